@@ -1,0 +1,110 @@
+patap loop: the closed loop on transistors at 4 GHz, from preset codes and a preset vctl, until it has settled
+* Every analog block of patap is transistors (spice/patap.spice -> patap_top -> the leaf cells of cells/).
+* No logic acts in this run: the band and pump-trim codes and the enables are DC levels (the codes that the band
+* search and the trim of patap_ctrl would leave at this corner), and vctl starts at a preset level away from lock.
+* Drive: the forwarded clock comes from two pulse sources with 15 ps edges, each through 100 ohm into a kit buffer
+* (BUFx4_ASAP7_75t_R) on its own supply vddb, so that power is the macro's alone; iref is fed from vddb too.
+* Loads: every lane phase ph0..ph7 / phb0..phb7 carries 20 fF (the lanes' load); clk_div carries 5 fF.
+* Figures: power_mw here (supply power of vdd over the last 40 cycles); locked, start_error_ps, static_error_ps,
+* error_pp_ps and settle_ns from benches/loop_post.py, which reads loop.txt and loop.params written below.
+
+.param period = 250p
+* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the slow corner's band
+* also depends on the temperature): the band that holds 250 ps (4 GHz) inside its fine-tune range, with vctl inside
+* the pump's compliance (at most about 0.45 V at the slow corner), from the delay line's band sweep (line, bias and
+* buffers on transistors, vctl 0.15 V to vdd - 0.15 V): tt 3, ss 100 C 1, ss 0 C 2, ff 5. icp code 7: the pump's
+* nominal current. These are the levels that the band search and the trim would leave; here they are DC sources.
+.func bandcode(t) = {cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? 5 : 3)}
+.param icpcode = 7
+* vctl preset: the end of the fine tune away from the band's lock point, so that the run starts with at least
+* 25 ps of error: tt and ff lock low in their band and start from 0.75 vdd; ss starts from 0.1 V.
+.param vctl0 = {cscale > 1.1 ? 0.1 : 0.75*vdd}
+.param i0 = {icpcode - 2*floor(icpcode/2)}
+.param i1 = {floor(icpcode/2) - 2*floor(icpcode/4)}
+.param i2 = {floor(icpcode/4) - 2*floor(icpcode/8)}
+.param i3 = {floor(icpcode/8) - 2*floor(icpcode/16)}
+
+.include spice/dl.spice
+.include spice/patap_top.spice
+.include spice/patap.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* forwarded clock, differential, real edges through kit buffers
+vckp ckp_s 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
+vckn ckn_s 0 pulse({vdd} 0 0 15p 15p {period/2-15p} {period})
+rckp ckp_s ckp_r 100
+rckn ckn_s ckn_r 100
+xdrvp 0 vddb ckp_r ck_p BUFx4_ASAP7_75t_R
+xdrvn 0 vddb ckn_r ck_n BUFx4_ASAP7_75t_R
+
+* control levels (no logic acts in this run)
+* band bits: DC levels of the corner's band code (B-sources only because the code depends on the temperature)
+bband0 band0 0 v = {vdd} * (bandcode(temper) - 2*floor(bandcode(temper)/2))
+bband1 band1 0 v = {vdd} * (floor(bandcode(temper)/2) - 2*floor(bandcode(temper)/4))
+bband2 band2 0 v = {vdd} * (floor(bandcode(temper)/4) - 2*floor(bandcode(temper)/8))
+bband3 band3 0 v = {vdd} * (floor(bandcode(temper)/8) - 2*floor(bandcode(temper)/16))
+vicp0 icp0 0 {vdd*i0}
+vicp1 icp1 0 {vdd*i1}
+vicp2 icp2 0 {vdd*i2}
+vicp3 icp3 0 {vdd*i3}
+* the pump is released at t_start = 1.5 ns, once the circuit has settled from the start of the run (uic, below);
+* until then vctl holds its preset on the filter capacitor.
+vcpen cp_en 0 pwl(0 0 1.5n 0 1.515n {vdd})
+vlfrst lf_rst 0 0
+ven en 0 {vdd}
+vrstb rstb 0 {vdd}
+iref vddb iref dc 10u
+
+xdut ck_p ck_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7
++ band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref vdd 0 patap
+
+* the lanes' loads
+cph0 ph0 0 20f
+cph1 ph1 0 20f
+cph2 ph2 0 20f
+cph3 ph3 0 20f
+cph4 ph4 0 20f
+cph5 ph5 0 20f
+cph6 ph6 0 20f
+cph7 ph7 0 20f
+cphb0 phb0 0 20f
+cphb1 phb1 0 20f
+cphb2 phb2 0 20f
+cphb3 phb3 0 20f
+cphb4 phb4 0 20f
+cphb5 phb5 0 20f
+cphb6 phb6 0 20f
+cphb7 phb7 0 20f
+cdiv clk_div 0 5f
+
+* vctl starts away from lock (the preset of the run). The run skips the operating point (uic): the kit buffers
+* do not solve it (doc/failures/bench-kit-buffer-operating-point.md); every other node starts at 0 V and settles
+* within the first nanosecond.
+.ic v(xdut.xtop.vctl) = {vctl0}
+
+.options method=trap
+.control
+set num_threads=1
+tran 1p 40n 0 1p uic
+let tstop = 40e-9
+let tend = time[length(time)-1]
+if tend < tstop - 1e-12
+  echo "the run stopped early, at $&tend s"
+  quit 1
+end
+meas tran iavg avg i(vdd) from=30n to=40n
+meas tran vddm avg v(vdd) from=30n to=40n
+let power_mw = -iavg*vddm*1e3
+echo "power_mw = $&power_mw"
+echo "vdd = $&vddm" > loop.params
+echo "period = 2.5e-10" >> loop.params
+echo "window_cycles = 40" >> loop.params
+echo "t_start = 1.5e-09" >> loop.params
+echo "tstop = 4e-08" >> loop.params
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3)
+.endc
+.end

@@ -1,0 +1,59 @@
+# patap: a multiphase delay-locked loop on ASAP7
+
+patap is the clock generator of the receive side of a serial-link macro: a delay-locked loop that takes the
+forwarded clock, 4 GHz (rated 3.2 to 4.8 GHz), and gives eight phases 45 degrees apart, shared by four lanes, at
+transistor level on the ASAP7 predictive FinFET kit, from 0.7 V +-5 % and 0 to 100 C. Its delay line is tuned by
+capacitance: each of its eight differential current-starved stages has a delay of ln2 * R_eff * C_eff, set by a
+binary switched-capacitor band load and a MOS-capacitor fine tune on vctl. A static-CMOS PFD whose reset path is
+lengthened against a dead zone drives a matched current-steering charge pump with a trimmed current into a
+capacitor filter, a first-order loop. A replica bias sets the stages' starving; TSPC samplers on alternate taps
+flag a false lock; a TSPC divide-by-8 clocks the control logic. This is a pre-layout design on predictive models.
+
+```
+ ck_p/ck_n ──► dl: 8 x dl_stage (differential, current-starved, band caps + MOS-cap fine tune) ──► dummy stage
+                taps t0 (line input) .. t8 (line output), each side
+                  │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler input)
+                  ├─ t0..t7 ──► ph0..ph7 / phb0..phb7 ──► the four lanes
+   refin buffered (ref) ─┐  t8 buffered (fb) ─┐
+                      pfd ◄────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
+ rbias ──► vbn/vbp (stage starving), vbcp (pump), vmid (vctl preset)
+ refin buffered (refs) ──► clk of 4 x tspc_sampler (d = ph1 ph3 ph5 ph7) ──► smp[3:0]
+ ck_p ──► tspc_div8 ──► clk_div
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows of the specification that are not met or not built yet are in `signoff/pending`, with their reasons; CI prints
+that list.
+
+## Set-up on a fresh machine
+
+The machine needs ngspice (45, with OSDI), xschem, the ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the
+sign-off command that judges the project (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+
+The main job, the closed loop at the typical corner (it also writes `doc/plots/lock_tt.png`):
+
+    make loop
+
+The tests (the command that `.ci/run` calls after `signoff run`):
+
+    make test
+
+Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `cells/` | leaf cells: xschem schematics (`CELL.sch`, the source) and the netlists that xschem writes from them (`CELL.spice`, `make netlists`) |
+| `sym/` | the xschem symbols of the kit's BSIM-CMG transistors |
+| `spice/` | the levels above, hand-written SPICE: `dl`, `patap_top`, `patap` |
+| `benches/` | ngspice decks of the benches, and their post scripts |
+| `meas/` | the measurement code of the benches (edge times, phase errors, lock figures) |
+| `signoff/` | `patap.toml` (the configuration), `patap.limits.toml` (the locked limits, an equal copy), `pending` |
+| `doc/` | `blocks.md` (blocks and ports), `failures/` (design failures: cause and fix), `attempts/`, `plots/` |
+| `tests/` | the project's tests; `tests/cases/` inputs that the project writes, `tests/fixtures/` files from elsewhere |
+| `rtl/`, `model/`, `flow/` | the control logic, the loop model and the logic's flow (not built yet: see `signoff/pending`) |
