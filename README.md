@@ -23,7 +23,35 @@ flag a false lock; a TSPC divide-by-8 clocks the control logic. This is a pre-la
 
 ## Results
 
-RESULTS_TABLE
+Figures of the closed loop on transistors (bench `loop`: `benches/loop.sp` and `benches/loop_post.py`), all from the
+schematic (the leaf cells' xschem netlists with `{cwire}` on every net; no layout), made by
+`signoff sim signoff/patap.toml loop --corner tt_0p70v_25c,ss_0p665v_100c,ss_0p665v_0c,ff_0p735v_0c,ff_0p735v_100c -j 5`
+at commit eb78581 (the sources of the loop are unchanged since). Each run starts from preset band and trim codes and a
+preset vctl, releases the pump at 1.5 ns and runs to 40 ns at 4 GHz.
+
+| figure | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
+|---|---|---|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| start error, ps (lock_start) | at least 25 | 55.7 | 34.0 | 44.8 | 66.8 | 43.8 | schematic |
+| static phase error, ps (static_phase_error) | at most 5 | 0.94 | 3.27 | 2.57 | 1.38 | 2.96 | schematic |
+| error variation over the last 40 cycles, ps | under 1 | 0.63 | 0.52 | 0.53 | 0.78 | 0.71 | schematic |
+| settled within 1 ps by, ns | | 13.7 | 19.7 | 20.5 | 22.9 | 21.9 | schematic |
+| power, mW (power; stretch power_stretch) | at most 5 (stretch 3), at tt | 1.37 | 1.14 | 1.15 | 1.66 | 1.66 | schematic |
+
+The band codes of these runs are the deck's presets (tt 3, ss 100 C 1, ss 0 C 2, ff 5; pump code 7); no control
+logic acts yet. Power is the macro's supply (line, bias, phase buffers with their 20 fF loads, samplers, PFD, pump,
+divider) averaged over the last 40 cycles; the kit buffers that drive the clock are on a supply of their own. The
+limits of power are set at the typical corner; the other corners are printed for information. One run takes
+about 15 minutes on one core.
+
+![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
+
+`doc/plots/lock_tt.png`: the typical run above (`benches/loop_post.py --plot`, also written by `make loop`), schematic.
+
+Not built yet, and so not judged: the range and band overlap of the delay line (bench tuning), the loop model and
+its rows (bandwidth, supply-ripple jitter, cold start, random jitter), the model's agreement with the transistors
+(bench step), tap spacing under mismatch, the control logic, its bench and its flow, the doubled-wire-load run,
+the datasheet and the four planted faults.
 
 Rows of the specification that are not met or not built yet are in `signoff/pending`, with their reasons; CI prints
 that list.
