@@ -28,6 +28,15 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* tspc_div8
 *     Ns*n4 pulled y down to 0.55 V for the whole high half of stage 3's clock (625 ps at 3.2 GHz in), leaving
 *     Ns*p4 slightly on; the keeper restores y to vdd (0.735 V at ff_0p735v_100c).
 *   Output inverters Nop1/Non1 nfin=2/2 and Nop2/Non2 nfin=4/4: q drives a small clock tree (5 fF).
+* Measured (schematic simulations, benches named by deck; clk from a kit BUFx4, rstb from a kit BUFx2, q into
+* 5 fF, cwire 0.15 fF):
+*   division after reset release, released at four phases of the clock, reset again and released again
+*     (decks divide_<corner>_3.2g and _4.8g): every q period after the first is 8.000 input periods at 3.2 and
+*     4.8 GHz at all five corners; q below 0.1 mV in reset; duty 50.4 to 50.9 %; q 20-80 % rise / fall
+*     24 / 19 ps at tt_0p70v_25c, 37 / 28 ps at ss_0p665v_100c. It still divides at 7 GHz at ss_0p665v_100c.
+*   The release is not synchronised: a release while clk is high opens the gate at once and counts as the
+*     first edge, so the first q period is 7.57 to 8.0 input periods (release sweep, tt and ff_0p735v_0c).
+*   power at 4 GHz, tt_0p70v_25c, with the 5 fF load (deck divpower): 10.3 uW.
 * Every local net carries \{cwire\} to vss. The kit's model cards set no junction parameters (BSIM-CMG defaults,
 * no junction areas given) and zero fringe capacitance."}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}

@@ -24,12 +24,21 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* tspc_samp
 *   Np6/Nn6 nfin=1: output inverter; q drives one logic input (a synchroniser's flip-flop).
 *   Keeper Np7+Np8 (two in series) nfin=1 l=42n, Nn7 nfin=1 l=42n: weak, so stage 3 overrides it in every
 *     evaluation (the pmos are stacked because stage 3 pulls qb down through two nmos). It makes qb static:
-*     with clk held low (the dummies) qb would float from power-up, and without it the race at the falling
-*     clock edge (y's precharge against Nn5 turning off) left qb at 0.52 V with d = 0 at ff_0p735v_100c.
+*     with clk held low (the dummies) qb would float from power-up, and without it the falling clock edge (y's
+*     precharge turns Nn4 on while node c sits at 0 V) left qb at 0.52 V with d = 0 at ff_0p735v_100c.
 *     Leakage alone moved the keeper-less qb by 10 mV and y by 15 mV over 8 held cycles at 3.2 GHz at
 *     ff_0p735v_100c (deck droop_s, schematic), so the keeper is there for the dummies and the race.
 * With clk held low every gate is driven: x = not d (Np1/Np2 or Nn1), y by Np3, qb and q by the keeper latch,
 * ck/ckb by the buffer. The diffusion node b between Nn2 and Nn3 floats while x = 0; no gate is on it.
+* Measured (schematic simulations, benches named by deck; d from a kit BUFx4 into 20 fF, clk from a kit BUFx4
+* into four samplers, q into one INVx1, cwire 0.15 fF):
+*   capture at 4.8 GHz, d edge 30 ps before and after the clk edge (both polarities): right at all five corners
+*     (decks capture_<corner>); q within 4 mV of its rail.
+*   setup / hold / aperture at 4.8 GHz, 10 % clock-to-q push-out (deck aperture_<corner>): tt_0p70v_25c 3.4 / 4.6 /
+*     8.0 ps; ss_0p665v_100c 2.6 / 6.5 / 9.1 ps; ss_0p665v_0c 7.4 / 3.6 / 11.0 ps; ff_0p735v_0c 2.4 / 4.6 / 7.0 ps;
+*     ff_0p735v_100c 0.5 / 5.5 / 6.0 ps. With cwire doubled, ss_0p665v_0c: 8.2 / 7.6 / 15.8 ps.
+*   power at 4 GHz, tt_0p70v_25c (deck smppower): 4.8 uW clocked (q = 0), 3.8 uW (q = 1), 1.2 uW as a dummy;
+*     d input 0.32 fF.
 * Every local net carries \{cwire\} to vss. The kit's model cards set no junction parameters (BSIM-CMG defaults,
 * no junction areas given) and zero fringe capacitance."}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=d}
