@@ -14,7 +14,15 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* phase_buf
 *     about 4 to 5 per stage into 20 fF plus one sampler d input; the pmos is 1.25x the nmos because the
 *     kit's rvt pmos gives about 0.9x the nmos current per fin at l=21n and the output edges should match.
 * Every local net carries \{cwire\} to vss. The kit's model cards set no junction parameters (BSIM-CMG defaults,
-* no junction areas given) and zero fringe capacitance."}
+* no junction areas given) and zero fringe capacitance.
+* Measured (schematic, in the delay-line bench: each tap side of spice/dl.spice drives one phase_buf into
+* 20 fF plus a sampler-input stand-in (nmos+pmos gate, nfin=2); decks fin_*):
+*   output edges 20-80 %, rise / fall: ss_0p665v_100c at 4.8 GHz 30.6 / 28.0 ps (half period 104 ps);
+*     tt at 4 GHz 20.2 / 19.7 ps; ff_0p735v_0c at 3.2 GHz 14.4 / 14.6 ps.
+*   tap to output delay at tt 48 ps; against vdd -0.10 ps/mV (common to every tap, and to the ref and fb
+*     buffers of the loop); duty of the buffered phases 50.4 % at tt (51.1 % on tap 0).
+* Known weakness: its delay against vdd is five times the line's (per mV), so supply ripple moves every
+*   phase together against the lanes' data."}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=a}
 C {opin.sym} -400 30 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 60 0 0 {name=p3 lab=vdd}

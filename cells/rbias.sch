@@ -13,14 +13,25 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* rbias: re
 *     Nse1 from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/12 of a stage header (nfin=24): vbp.
 *   footer replica: Nm2 (pmos_rvt nfin=4 l=42n, gate vbp) sources about 40 uA into the diode-connected Nrn,
 *     nmos_rvt nfin=2 l=42n = 1/12 of a stage footer (nfin=24): vbn.
-*     The replicas run at 10 and 20 uA per fin, close to the stage devices' full-gate current, so the stage
-*     footers and headers limit the current only a little (light starving: delay +8 % at tt against vbn = vdd,
-*     vbp = vss); with a fixed iref, the footer/header limit stays put over process and temperature.
+*     The replicas run at about 10 and 20 uA per fin, so the stage footers and headers (24 fins each) limit
+*     the current only a little (light starving: about +8 % of delay at tt against vbn = vdd, vbp = vss);
+*     with a fixed iref, the footer/header limit stays put over process and temperature.
 *   vmid: a stack of five equal diode-connected nmos_slvt nfin=12 l=21n from vdd to vss; vmid is the second
-*     tap from vss, 2/5 vdd, the middle of the fine-tune range (the line's delay midpoint sits at
-*     vctl = 0.39 to 0.41 vdd at every corner); output resistance about 19 kOhm at tt, 1.5 uA.
+*     node from vss, 2/5 vdd, the middle of the fine-tune range (the line's delay midpoint sits at
+*     vctl = 0.39 to 0.41 vdd at every corner); equal devices make the ratio independent of process and
+*     temperature; nfin=12 for an output resistance of tens of kOhm (the preset of the loop filter).
 *   enable: en = 1 biases on; en = 0 opens Nse1, pulls vbp to vdd (Npu) and vbn to vss (Npd, from the
 *     inverter Nie/Nien), which stops the line. vbcp and vmid stay on (iref comes from outside).
+* Measured (schematic, operating point, iref = 10 uA from a bench source; decks rbf_*, rbz_*):
+*   corner          vbn    vbp    vbcp   vmid   R(vmid)  supply current (with iref)
+*   tt_0p70v_25c    0.530  0.173  0.442  0.280  19 kOhm  51 uA
+*   ss_0p665v_100c  0.514  0.143  0.462  0.266  15 kOhm  40 uA
+*   ss_0p665v_0c    0.526  0.134  0.470  0.266  61 kOhm  40 uA
+*   ff_0p735v_0c    0.524  0.224  0.422  0.294  14 kOhm  60 uA
+*   ff_0p735v_100c  0.521  0.232  0.408  0.294   5 kOhm  65 uA
+*   en = 0: vbn 0 V (under 6 uV), vbp = vdd at every corner; supply current 10-19 uA (iref, vmid stack).
+* Known weaknesses (first cut): vmid is a plain ratio of vdd and settles slowly against a large load at
+* ss_0p665v_0c (61 kOhm); the mirrors feeding the replicas have only 0.15-0.2 V of headroom.
 * No resistors (the kit has none) and no ideal sources. Every local net carries \{cwire\} to vss. The kit's model
 * cards set no junction parameters (BSIM-CMG defaults, no junction areas given)."}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=iref}
