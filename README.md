@@ -42,7 +42,7 @@ The band codes of these runs are the deck's presets (tt 3, ss 100 C 1, ss 0 C 2,
 logic acts yet. Power is the macro's supply (line, bias, phase buffers with their 20 fF loads, samplers, PFD, pump,
 divider) averaged over the last 40 cycles; the kit buffers that drive the clock are on a supply of their own. The
 limits of power are set at the typical corner; the other corners are printed for information. One run takes
-about 15 minutes on one core.
+15 to 19 minutes on one core here (40 ns of simulated time at a 1 ps step).
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
