@@ -4,7 +4,8 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * search and the trim of patap_ctrl would leave at this corner), and vctl starts at a preset level away from lock.
 * Drive: the forwarded clock comes from two pulse sources with 15 ps edges, each through 100 ohm into a kit buffer
 * (BUFx4_ASAP7_75t_R) on its own supply vddb, so that power is the macro's alone; iref is fed from vddb too.
-* Loads: every lane phase ph0..ph7 / phb0..phb7 carries 20 fF (the lanes' load); clk_div carries 5 fF.
+* Loads: every lane phase ph0..ph7 / phb0..phb7 carries 20 fF (the lanes' load); clk_div carries 5 fF. The bench's own
+* nets (the clock after its drivers, the lanes' phases, clk_div) carry {cwire} like every net of the IP.
 * Figures: power_mw here (supply power of vdd over the last 40 cycles); locked, start_error_ps, static_error_ps,
 * error_pp_ps and settle_ns from benches/loop_post.py, which reads loop.txt and loop.params written below.
 
@@ -78,6 +79,26 @@ cphb5 phb5 0 20f
 cphb6 phb6 0 20f
 cphb7 phb7 0 20f
 cdiv clk_div 0 5f
+* the wire load of the bench's own nets
+cwckp ck_p 0 {cwire}
+cwckn ck_n 0 {cwire}
+cwph0 ph0 0 {cwire}
+cwph1 ph1 0 {cwire}
+cwph2 ph2 0 {cwire}
+cwph3 ph3 0 {cwire}
+cwph4 ph4 0 {cwire}
+cwph5 ph5 0 {cwire}
+cwph6 ph6 0 {cwire}
+cwph7 ph7 0 {cwire}
+cwphb0 phb0 0 {cwire}
+cwphb1 phb1 0 {cwire}
+cwphb2 phb2 0 {cwire}
+cwphb3 phb3 0 {cwire}
+cwphb4 phb4 0 {cwire}
+cwphb5 phb5 0 {cwire}
+cwphb6 phb6 0 {cwire}
+cwphb7 phb7 0 {cwire}
+cwdiv clk_div 0 {cwire}
 
 * vctl starts away from lock (the preset of the run). The run skips the operating point (uic): the kit buffers
 * do not solve it (doc/failures/bench-kit-buffer-operating-point.md); every other node starts at 0 V and settles
@@ -87,7 +108,7 @@ cdiv clk_div 0 5f
 .options method=trap
 .control
 set num_threads=1
-tran 1p 40n 0 1p uic
+tran 2p 40n 0 2p uic
 let tstop = 40e-9
 let tend = time[length(time)-1]
 if tend < tstop - 1e-12

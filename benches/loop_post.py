@@ -5,7 +5,7 @@ Inputs, in the run folder (--dir, else $SIGNOFF_DIR, else the current folder):
   loop.txt     wrdata table: time, v(ref) v(fb) v(phb0) v(vctl) v(smp0) .. v(smp3) (columns found by name suffix)
   loop.params  lines `name = value`: vdd (V), period (s), window_cycles, optional tstop (s)
 Prints `name = number`:
-  start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, locked, settle_ns
+  start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, locked, settle_ns, gain_fit
 (definitions in meas/loop.py). The deck prints the power itself.
 Anything that can't be computed exits 1 with a message on stderr. A run whose error never settles within the run
 is a measured result, not a failed measurement: it prints the other figures (locked = 0 among them, since the
@@ -22,7 +22,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.io import MeasError, read_params, read_waves  # noqa: E402
 from meas.loop import SIGNALS, analyse_loop  # noqa: E402
 
-ORDER = ("start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok", "locked", "settle_ns")
+ORDER = ("start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok", "locked", "settle_ns",
+         "gain_fit")
 
 
 def main(argv=None):
@@ -50,6 +51,8 @@ def main(argv=None):
     if res.settle is None:
         print("loop_post: note: settle_ns not printed: the error is still 1 ps or more from its final mean at the "
               "last cycle of the run", file=sys.stderr)
+    if res.gain_fit is None:
+        print(f"loop_post: note: gain_fit not printed: {res.gain_note}", file=sys.stderr)
     if args.plot:
         from meas.plot import plot_lock
         corner = os.environ.get("SIGNOFF_CORNER")

@@ -9,8 +9,11 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* dl_stage:
 * in phase with inp): pmos header (gate vbp) - input pmos - output - input nmos - nmos footer (gate vbn).
 * A weak cross-coupled inverter pair between outp and outn keeps the sides complementary.
 * Delay = ln2 * R_eff * C_eff, tuned by the load capacitance on each output:
-*   band: b[3:0] switch binary capacitors 1,2,4,8 x 0.7 fF (x cscale), each an ideal capacitor in series with
-*         an nmos switch to vss; code 0 = least capacitance = fastest.
+*   band: b[3:0] switch capacitors 0.7, 1.3, 2.4, 4.7 fF (x cscale), each an ideal capacitor in series with
+*         an nmos switch to vss; code 0 = least capacitance = fastest. The weights are binary in effect, not in
+*         value: a switched-off branch keeps a residual capacitance (its capacitor in series with the cwire and
+*         switch capacitance of its lower node) that grows less than the branch, so with exact 1:2:4:8 values
+*         the steps 3->4 and 7->8 came out 1.6x the others; the larger capacitors are trimmed to even them.
 *   fine: an nmos_slvt MOS capacitor per output, gate = output, source/drain = vctl. The channel inverts only
 *         while the output is above vctl + Vt, so vctl up = less capacitance = less delay (falling edges are
 *         tuned; the cross-coupled pair drags the rising side along).
@@ -18,22 +21,42 @@ C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* dl_stage:
 *   input devices nmos/pmos_slvt nfin=3 l=21n: speed (the fixed part of the delay must stay under the slow
 *     corner's 4.8 GHz need), and slvt compresses the delay spread over process and temperature.
 *   header/footer rvt nfin=24 l=42n: starve lightly (the footer limit is well above the input devices' peak
-*     current; delay +8 % against an unstarved stage at tt); l=42n against flicker noise; matched by rbias.
+*     current; about +8 % of delay against an unstarved stage at tt); l=42n against flicker noise; matched by rbias.
 *   cross-coupled pair rvt nfin=3 l=42n: strong enough to keep the single-ended taps even (tap spacing
 *     alternation under 1 ps past tap 2), weak against the input devices (about 1/4 of their drive).
 *   fine-tune MOS capacitor nmos_slvt nfin=24 l=84n: about 0.2 fF/fin at l=84n; sized so that a band's
 *     fine-tune range is at least 1/0.7 of the band step at the slow corners (cscale 1.2).
-*   band unit 0.7 fF: the binary step must stay under 0.7 x the fine-tune range at ss (largest step/range
+*   band unit 0.7 fF: the band step must stay under 0.7 x the fine-tune range at ss (largest step/range
 *     ratio, since the ideal capacitors carry cscale 1.2 and the slow corner's R_eff); switches nmos_rvt
-*     nfin=1,2,4,8 l=21n (R_on x C equal in every bit, about 7 ps at tt).
+*     nfin=1,2,4,8 l=21n (R_on x C about 7 ps at tt, hand estimate).
 * Every local net carries \{cwire\} to vss. The kit's model cards set no junction parameters (BSIM-CMG defaults,
 * no junction areas given) and zero fringe capacitance (cfs, cfd), so the schematic is optimistic.
+* Measured (schematic; eight stages in spice/dl.spice, every tap side loaded by the next stage and one phase_buf
+* into 20 fF plus a sampler-input stand-in, a dummy ninth stage on t8, a dummy stage before t0 fed by
+* BUFx4_ASAP7_75t_R, rbias from 10 uA; periodic input, delay from the last four periods; decks sw_*, fin_*):
+*   line delay t0 -> t8, band 0 at vctl = vdd-0.15 (least) / band 15 at vctl = 0.15 (greatest):
+*     tt_0p70v_25c 122.5 / (band 12) 489.9 ps; ss_0p665v_100c 162.4 (also at 4.8 GHz) / (band 6) 482.1;
+*     ss_0p665v_0c 143.1 / (band 7) 470.6; ff_0p735v_0c 102.1 / 404.7 (407.5 at 3.2 GHz); ff_0p735v_100c
+*     115.1 / 447.5 ps (higher bands not run at tt and ss: beyond 400 ps).
+*   fine-tune range of a band (vctl 0.15..vdd-0.15): 74-80 ps tt, 76-82 ss_100c, 67-72 ss_0c, 83-88 ff_0c,
+*     90-96 ff_100c; band step 22-26 ps tt, 36-45 ss, 13-18 ff; step / range at most 0.61 (ss_0c, 5->6),
+*     so adjacent bands overlap by at least 38 % of a band's fine-tune range (43 % over the bands that
+*     reach into 208-313 ps).
+*   K_DL = |d(line delay)/d(vctl)| near vmid = 0.4 vdd: 264 ps/V tt (band 4), 289 ss_100c (band 1),
+*     270 ss_0c (band 2), 269 ff_0c (band 7), 282 ff_100c (band 6); steeper below vmid, flat above 0.45 V.
+*   tt, band 4, vctl 0.30 V (4 GHz locked, 250.7 ps): 31.3 ps a stage; duty of the buffered phases 50.4 %;
+*     line delay against vdd -0.022 ps/mV (vctl held); line + rbias + 18 phase_buf 1.13 mW.
+*   doubled wire load (cwire 0.3 fF): ss_0p665v_100c band 0 at vdd-0.15: 202.4 ps (4.8 GHz needs <= 208.3);
+*     ff_0p735v_0c band 15 at 0.15 V: 412.5 ps.
 * Known weaknesses (first cut): the fine tune acts on the falling edge only, so the single-ended taps rely on
 * the cross-coupled pair for evenness; the delay against vctl is not linear (K_DL falls about 4x from vctl
 * 0.15 V to 0.45 V and the top 0.1 V of the vctl range does little); the switched-off band nodes float
 * (their capacitor couples them to the output, the off switch clamps them below vss) and take a few
 * cycles to reach their periodic state after the line starts; the band step spreads about 3x over the
-* corners (cscale and process) while the fine-tune range stays near constant, so the slow corners set Cu."}
+* corners (cscale and process) while the fine-tune range stays near constant, so the slow corners set Cu;
+* the fast end at ss_0p665v_100c keeps only 3 % margin with the doubled wire load; at ss a band far slower
+* than the input (over about 1.5 periods) narrows the pulses along the line; about 3 % of the trap runs
+* stalled (see doc/failures); the first tap spacing depends on what drives inp/inn (see dl.spice)."}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 30 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 60 0 0 {name=p3 lab=outp}
@@ -120,13 +143,13 @@ C {lab_pin.sym} 1020 160 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 160 0 0 {name=Cb0P value="\{0.7e-15*cscale\}" m=1}
 C {lab_pin.sym} 1200 130 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 190 0 0 {name=l58 sig_type=std_logic lab=xp0}
-C {capa.sym} 1400 160 0 0 {name=Cb1P value="\{1.4e-15*cscale\}" m=1}
+C {capa.sym} 1400 160 0 0 {name=Cb1P value="\{1.3e-15*cscale\}" m=1}
 C {lab_pin.sym} 1400 130 0 0 {name=l59 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1400 190 0 0 {name=l60 sig_type=std_logic lab=xp1}
-C {capa.sym} 0 320 0 0 {name=Cb2P value="\{2.8e-15*cscale\}" m=1}
+C {capa.sym} 0 320 0 0 {name=Cb2P value="\{2.4e-15*cscale\}" m=1}
 C {lab_pin.sym} 0 290 0 0 {name=l61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 350 0 0 {name=l62 sig_type=std_logic lab=xp2}
-C {capa.sym} 200 320 0 0 {name=Cb3P value="\{5.6e-15*cscale\}" m=1}
+C {capa.sym} 200 320 0 0 {name=Cb3P value="\{4.7e-15*cscale\}" m=1}
 C {lab_pin.sym} 200 290 0 0 {name=l63 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 200 350 0 0 {name=l64 sig_type=std_logic lab=xp3}
 C {nfet.sym} 400 320 0 0 {name=Ns0P model=nmos_rvt nfin=1 l=21n}
@@ -152,13 +175,13 @@ C {lab_pin.sym} 1020 320 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 320 0 0 {name=Cb0N value="\{0.7e-15*cscale\}" m=1}
 C {lab_pin.sym} 1200 290 0 0 {name=l81 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 350 0 0 {name=l82 sig_type=std_logic lab=xn0}
-C {capa.sym} 1400 320 0 0 {name=Cb1N value="\{1.4e-15*cscale\}" m=1}
+C {capa.sym} 1400 320 0 0 {name=Cb1N value="\{1.3e-15*cscale\}" m=1}
 C {lab_pin.sym} 1400 290 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 350 0 0 {name=l84 sig_type=std_logic lab=xn1}
-C {capa.sym} 0 480 0 0 {name=Cb2N value="\{2.8e-15*cscale\}" m=1}
+C {capa.sym} 0 480 0 0 {name=Cb2N value="\{2.4e-15*cscale\}" m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 510 0 0 {name=l86 sig_type=std_logic lab=xn2}
-C {capa.sym} 200 480 0 0 {name=Cb3N value="\{5.6e-15*cscale\}" m=1}
+C {capa.sym} 200 480 0 0 {name=Cb3N value="\{4.7e-15*cscale\}" m=1}
 C {lab_pin.sym} 200 450 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 510 0 0 {name=l88 sig_type=std_logic lab=xn3}
 C {nfet.sym} 400 480 0 0 {name=Ns0N model=nmos_rvt nfin=1 l=21n}

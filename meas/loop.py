@@ -14,11 +14,20 @@ input tap), vctl (fine-tune control), smp0..smp3 (the tap samplers' outputs). Ed
 - error_pp: max(e) - min(e) over the window; final_error: mean(e) over the window (signed).
 - static_error: |mean over the window of (t_fb - t_phb0 - period)|, each fb edge paired with the phb0 edge nearest
   to t_fb - period (the buffered input tap and the buffered last tap, one period apart).
-- order_ok: at every window cycle, (smp0..smp3) read at t_ref + period/2 as logic levels (> vdd/2 = 1) equal
-  EXPECTED_ORDER = (1, 1, 0, 0).
+- order_ok: at every window cycle, (smp0..smp3) read at t_ref as logic levels (> vdd/2 = 1) equal
+  EXPECTED_ORDER where it is not None: smp0 (tap 2) = 0 and smp2 (tap 6) = 1, the one-period lock. The samplers
+  are clocked by the reference's rising edge, half a period before the rising edge of ref (the PFD's inverted
+  reference), so at t_ref each q holds the value sampled half a period earlier. smp1 (tap 4) and smp3 (tap 8) sit
+  on the sampling edge at lock (the band search's bang-bang detector) and are not judged.
 - locked: error_pp < 1 ps and order_ok.
 - settle: the simulation time of the first cycle after which |e - final_error| stays under 1 ps
   (None when the last cycle is still outside it).
+- gain_fit: the per-cycle loop gain K of the locking transient, from a straight-line fit of
+  ln|e_n - final_error| against the cycle number n over the cycles from the first one under GAIN_HI of the start
+  deviation |e_0 - final_error| to the last one above GAIN_LO of it (a first-order loop decays as (1 - K)^n, so
+  the slope is ln(1 - K)); None when fewer than GAIN_MIN_CYCLES cycles lie in that band or the start deviation is
+  under 5 ps (nothing to fit), or when the error crosses its final value inside that band (not a first-order
+  decay); analyse_loop then keeps the reason in gain_note and the post script says it on stderr.
 """
 from dataclasses import dataclass, field
 
@@ -27,7 +36,7 @@ import numpy as np
 from meas.edges import crossings
 from meas.io import MeasError
 
-EXPECTED_ORDER = (1, 1, 0, 0)
+EXPECTED_ORDER = (0, None, 1, None)   # (tap 2, tap 4, tap 6, tap 8); None: not judged
 SAMPLERS = ("smp0", "smp1", "smp2", "smp3")
 SIGNALS = ("ref", "fb", "phb0", "vctl") + SAMPLERS
 
@@ -36,6 +45,10 @@ SETTLE_TOL = 1e-12      # s: settled = within 1 ps of the final mean
 HYST_FRAC = 0.1         # edge hysteresis, as a share of vdd, against glitches around vdd/2
 PERIOD_TOL = 0.01       # mean reference period against loop.params period
 SPACING_TOL = 0.10      # each reference period against loop.params period
+GAIN_HI = 0.8           # gain fit: from the first cycle under 80 % of the start deviation ...
+GAIN_LO = 0.1           # ... to the last cycle above 10 % of it
+GAIN_MIN_CYCLES = 5
+GAIN_MIN_START = 5e-12  # s: a start deviation under this gives no fit
 
 
 @dataclass
@@ -135,6 +148,35 @@ def sampler_bits(t, signals, times, vdd):
     return np.stack(cols, axis=1) if cols else np.zeros((times.size, 0), dtype=int)
 
 
+def fit_gain(e, final, hi=GAIN_HI, lo=GAIN_LO, min_cycles=GAIN_MIN_CYCLES, min_start=GAIN_MIN_START):
+    """Per-cycle gain K of a first-order decay e_n = final + (e_0 - final) (1 - K)^n (see the module text).
+    Returns (K, number of cycles fitted), or (None, 0) when there is nothing to fit. Raises MeasError when the
+    deviation changes sign inside the fitted band (not a first-order decay) or K falls outside (0, 2)."""
+    d = np.asarray(e, dtype=float) - float(final)
+    if d.size == 0:
+        raise MeasError("no cycles to fit")
+    d0 = abs(d[0])
+    if d0 < min_start:
+        return None, 0
+    mag = np.abs(d)
+    under = np.nonzero(mag < hi * d0)[0]
+    over = np.nonzero(mag > lo * d0)[0]
+    if under.size == 0 or over.size == 0:
+        return None, 0
+    a, b = int(under[0]), int(over[-1])
+    if b - a + 1 < min_cycles:
+        return None, 0
+    seg = d[a:b + 1]
+    if np.any(np.sign(seg) != np.sign(d[0])):
+        raise MeasError(f"the error crosses its final value between cycles {a} and {b}: not a first-order decay")
+    n = np.arange(a, b + 1)
+    slope = np.polyfit(n, np.log(np.abs(seg)), 1)[0]
+    k = 1.0 - float(np.exp(slope))
+    if not 0 < k < 2:
+        raise MeasError(f"fitted per-cycle gain {k:.4f} lies outside (0, 2)")
+    return k, int(b - a + 1)
+
+
 def settle_time(t_cycle, e, final, tol=SETTLE_TOL):
     """Time of the first cycle after which |e - final| stays under tol, or None when the last cycle is outside."""
     t_cycle = np.asarray(t_cycle, dtype=float)
@@ -162,6 +204,9 @@ class LoopResult:
     window: slice
     bad_order_times: np.ndarray  # ref edge times of window cycles with a wrong sampler pattern
     params: dict = field(default_factory=dict)
+    gain_fit: object = None      # per-cycle gain of the locking transient, or None (nothing to fit)
+    gain_cycles: int = 0
+    gain_note: object = None     # why gain_fit is None
 
     def figures(self):
         """The bench's figures as {name: number}, in the printed units (ps, ns, 0/1). settle_ns is left out
@@ -176,6 +221,8 @@ class LoopResult:
         }
         if self.settle is not None:
             out["settle_ns"] = self.settle * 1e9
+        if self.gain_fit is not None:
+            out["gain_fit"] = self.gain_fit
         return out
 
 
@@ -258,14 +305,21 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
     error_pp = float(e_win.max() - e_win.min())
     final = float(e_win.mean())
 
-    bits = sampler_bits(t, [waves[s] for s in SAMPLERS], pe.t_ref[win] + period / 2, vdd)
-    wrong = np.any(bits != np.asarray(EXPECTED_ORDER), axis=1)
+    bits = sampler_bits(t, [waves[s] for s in SAMPLERS], pe.t_ref[win], vdd)
+    judged = [j for j, b in enumerate(EXPECTED_ORDER) if b is not None]
+    want = np.asarray([EXPECTED_ORDER[j] for j in judged])
+    wrong = np.any(bits[:, judged] != want, axis=1)
     order_ok = not bool(wrong.any())
 
     tap = tap_errors(pe.t_fb[win], q, period)
     static_signed = float(tap.mean())
 
     settle = settle_time(pe.t_fb, pe.e, final, tol=settle_tol)
+    try:
+        gain, gain_n = fit_gain(pe.e, final)
+        gain_note = None if gain is not None else "too few cycles between 80 % and 10 % of the start deviation"
+    except MeasError as exc:
+        gain, gain_n, gain_note = None, 0, str(exc)
     return LoopResult(
         start_error=float(abs(pe.e[0])),
         static_error=abs(static_signed),
@@ -279,4 +333,7 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
         window=win,
         bad_order_times=pe.t_ref[win][wrong],
         params=dict(params),
+        gain_fit=gain,
+        gain_cycles=gain_n,
+        gain_note=gain_note,
     )

@@ -1,38 +1,54 @@
 * patap_top: the whole analog macro of patap, hand-written SPICE (the level above the leaf cells).
 *
 * Ports (order of doc/blocks.md):
-*   ck_p ck_n   forwarded clock, differential, into the line (t0)
-*   refin       the PFD's reference input (patap ties it to ck_p; a bench may step it against the line's input)
+*   ck_p ck_n   forwarded clock, differential, into the line's input stage
+*   ref_p ref_n the PFD's reference input, differential (patap ties it to ck_p/ck_n; a bench may step it against
+*               the line's input)
 *   ph0..ph7 phb0..phb7   the eight loaded phases, each side (ph_k in phase with tap k's p side)
 *   band0..band3 icp0..icp3 cp_en lf_rst en rstb   control inputs from patap_ctrl
-*   smp0..smp3  the false-lock samplers' outputs (taps t1 t3 t5 t7 read at the reference's edge)
+*   smp0..smp3  the false-lock samplers' outputs (taps t2 t4 t6 t8 read at the reference's rising edge)
 *   clk_div     the input clock divided by 8, which clocks patap_ctrl
 *   iref        10 uA from the macro's bias block
 *
 * Topology (doc/blocks.md):
-*   xdl: 8 x dl_stage, taps t1..t8; t0 = (ck_p, ck_n). xdummy: a ninth dl_stage on t8, so that t8 carries the
-*   same load as t1..t7 (next stage + two phase buffers).
+*   xin: a dl_stage between the clock input and the line, so that the input tap t0 has the edges of every other tap
+*   (a stage's output, not the clock buffers'); xdl: 8 x dl_stage, taps t1..t8; xdummy: a ninth dl_stage on t8, so
+*   that t8 carries the same load as t0..t7 (next stage + two phase buffers).
+*   Reference path, matched to the input tap: xrin, a dl_stage from ref_p/ref_n to r0p/r0n (same band, vctl and
+*   biases as the line), loaded by a dummy dl_stage xrdum as t0 is loaded by the line's first stage;
+*   ref = phase_buf(r0p) matches phb0 = phase_buf(t0p), and refs = phase_buf(r0n) (the samplers' clock) matches
+*   ph0 = phase_buf(t0n), so r0p and r0n each carry one stage input and one phase buffer, like t0p and t0n.
+*   The PFD compares ref with fb = phase_buf(t8p): both have one input stage and one buffer, so at lock the
+*   eight stages t0 -> t8 span one period and the buffered last tap fb sits one period after phb0.
 *   Phase buffers: ph_k = phase_buf(t_kn), phb_k = phase_buf(t_kp) for k = 0..7 (the lanes load each with 20 fF);
-*   fb = phase_buf(t8p), fbb = phase_buf(t8n); ref = phase_buf(refin) and refs = phase_buf(refin) (the samplers' clock).
-*   Every buffer output carries one tspc_sampler d input: the four real samplers on ph1 ph3 ph5 ph7, clocked by refs,
-*   and dummies (clk tied to vss, q open) on the other phases, on fb, fbb and ref. ref, fb and fbb also carry a
-*   20 fF replica of the lanes' load, unscaled like the lanes' own 20 fF (the locked corners scale the IP's
-*   capacitors by cscale, not the lanes' loads): with it the ref and fb buffers see the load of phb0, so the PFD's
-*   zero is the lanes' zero.
+*   fb = phase_buf(t8p), fbb = phase_buf(t8n); ref and refs as above.
+*   Samplers on the even taps, clocked by refs (the rising edge of the reference, through the matched path):
+*   smp0..smp3 read ph2, ph4, ph6 and fbb (t8, in phase with t8p). At lock (line delay D = T) t4 and t8 sit on
+*   the sampling edge: they are the band search's bang-bang detector of D against T (t8 reads 1 for
+*   T/2 < D < T, 0 for T < D < 3T/2; t4 the opposite), while t2 reads 0 and t6 reads 1 for any D within
+*   2T/3 .. 4T/3: the one-period lock. (doc/blocks.md has the whole table.)
+*   Every other buffered output carries a sampler_load (a sampler's d-input stage alone): ph0 ph1 ph3 ph5 ph7,
+*   phb0..phb7, fb and ref, so every buffer drives one sampler d input; ref, fb and fbb also carry a 20 fF replica
+*   of the lanes' load, unscaled like the lanes' own 20 fF (the locked corners scale the IP's capacitors by cscale,
+*   not the lanes' loads): with it the ref and fb buffers see the load of phb0, so the PFD's zero is the lanes'
+*   zero. refs drives the four samplers' clock inputs.
 *   pfd (ref, fb) -> cp (current trim icp, enable cp_en) -> vctl on lf (C1, preset to vmid while lf_rst = 1) ->
 *   the fine tune of every stage. rbias: vbn/vbp (stage starving), vbcp (pump), vmid (preset) from iref.
 *   tspc_div8: ck_p / 8 -> clk_div, held by rstb.
-* Known first-cut weakness: t0 is driven by the macro's clock buffers, so ph0/phb0 see sharper input edges than the
-* phases of t1..t7; the tap-spacing row (mismatch bench) will show what that costs.
-.subckt patap_top ck_p ck_n refin
+.subckt patap_top ck_p ck_n ref_p ref_n
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref vdd vss
-xdl ck_p ck_n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctl band0 band1 band2 band3 vbn vbp vdd vss dl
+* the line: input stage, eight stages, a dummy ninth
+xin ck_p ck_n t0p t0n vctl band0 band1 band2 band3 vbn vbp vdd vss dl_stage
+xdl t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctl band0 band1 band2 band3 vbn vbp vdd vss dl
 xdummy t8p t8n d9p d9n vctl band0 band1 band2 band3 vbn vbp vdd vss dl_stage
+* the reference's matched stage and its dummy load
+xrin ref_p ref_n r0p r0n vctl band0 band1 band2 band3 vbn vbp vdd vss dl_stage
+xrdum r0p r0n r1p r1n vctl band0 band1 band2 band3 vbn vbp vdd vss dl_stage
 * phase buffers
-xbp0 ck_n ph0 vdd vss phase_buf
-xbn0 ck_p phb0 vdd vss phase_buf
+xbp0 t0n ph0 vdd vss phase_buf
+xbn0 t0p phb0 vdd vss phase_buf
 xbp1 t1n ph1 vdd vss phase_buf
 xbn1 t1p phb1 vdd vss phase_buf
 xbp2 t2n ph2 vdd vss phase_buf
@@ -49,33 +65,33 @@ xbp7 t7n ph7 vdd vss phase_buf
 xbn7 t7p phb7 vdd vss phase_buf
 xbfb t8p fb vdd vss phase_buf
 xbfbb t8n fbb vdd vss phase_buf
-xbref refin ref vdd vss phase_buf
-xbrefs refin refs vdd vss phase_buf
+xbref r0p ref vdd vss phase_buf
+xbrefs r0n refs vdd vss phase_buf
 * replicas of the lanes' 20 fF load on the internal buffered nodes
 cl_ref ref vss 20f
 cl_fb fb vss 20f
 cl_fbb fbb vss 20f
-* false-lock samplers on ph1 ph3 ph5 ph7, clocked by refs
-xs0 ph1 refs smp0 vdd vss tspc_sampler
-xs1 ph3 refs smp1 vdd vss tspc_sampler
-xs2 ph5 refs smp2 vdd vss tspc_sampler
-xs3 ph7 refs smp3 vdd vss tspc_sampler
-* dummy samplers: the same d load on every other buffered phase (clk held low, q open)
-xsd_ph0 ph0 vss sd_ph0 vdd vss tspc_sampler
-xsd_ph2 ph2 vss sd_ph2 vdd vss tspc_sampler
-xsd_ph4 ph4 vss sd_ph4 vdd vss tspc_sampler
-xsd_ph6 ph6 vss sd_ph6 vdd vss tspc_sampler
-xsd_phb0 phb0 vss sd_phb0 vdd vss tspc_sampler
-xsd_phb1 phb1 vss sd_phb1 vdd vss tspc_sampler
-xsd_phb2 phb2 vss sd_phb2 vdd vss tspc_sampler
-xsd_phb3 phb3 vss sd_phb3 vdd vss tspc_sampler
-xsd_phb4 phb4 vss sd_phb4 vdd vss tspc_sampler
-xsd_phb5 phb5 vss sd_phb5 vdd vss tspc_sampler
-xsd_phb6 phb6 vss sd_phb6 vdd vss tspc_sampler
-xsd_phb7 phb7 vss sd_phb7 vdd vss tspc_sampler
-xsd_fb fb vss sd_fb vdd vss tspc_sampler
-xsd_fbb fbb vss sd_fbb vdd vss tspc_sampler
-xsd_ref ref vss sd_ref vdd vss tspc_sampler
+* false-lock and band-search samplers on the even taps, clocked by refs
+xs0 ph2 refs smp0 vdd vss tspc_sampler
+xs1 ph4 refs smp1 vdd vss tspc_sampler
+xs2 ph6 refs smp2 vdd vss tspc_sampler
+xs3 fbb refs smp3 vdd vss tspc_sampler
+* a sampler's d load on every other buffered output
+xsl_ph0 ph0 vdd vss sampler_load
+xsl_ph1 ph1 vdd vss sampler_load
+xsl_ph3 ph3 vdd vss sampler_load
+xsl_ph5 ph5 vdd vss sampler_load
+xsl_ph7 ph7 vdd vss sampler_load
+xsl_phb0 phb0 vdd vss sampler_load
+xsl_phb1 phb1 vdd vss sampler_load
+xsl_phb2 phb2 vdd vss sampler_load
+xsl_phb3 phb3 vdd vss sampler_load
+xsl_phb4 phb4 vdd vss sampler_load
+xsl_phb5 phb5 vdd vss sampler_load
+xsl_phb6 phb6 vdd vss sampler_load
+xsl_phb7 phb7 vdd vss sampler_load
+xsl_fb fb vdd vss sampler_load
+xsl_ref ref vdd vss sampler_load
 * phase detector, pump, filter, bias, divider
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 vbcp vctl vdd vss cp

@@ -18,6 +18,7 @@ sys.path.insert(0, ROOT)
 from meas import (  # noqa: E402
     MeasError,
     analyse_loop,
+    fit_gain,
     crossings,
     phase_errors,
     read_params,
@@ -63,7 +64,7 @@ def square(t, rises, falls, start_high=False):
 def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), extra_fb=(), fb_stop=None,
              seed=1):
     """A synthetic lock run. Ref rises at r_k = T0 + k T (k = 0..n-1); fb at r_k + e_k; phb0 at r_k + p0.
-    wrong: {k: (b0, b1, b2, b3)} sampler levels around r_k + T/2 (otherwise 1, 1, 0, 0).
+    wrong: {k: (b0, b1, b2, b3)} sampler levels around r_k (otherwise 0, 1, 1, 0; bits 1 and 3 are not judged).
     Returns (waves, params, ref rise times, fb rise times)."""
     tstop = T0 + n * T
     t = sample_times(tstop, seed)
@@ -87,13 +88,13 @@ def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), ext
         "phb0": square(t, q, q + T / 2),
         "vctl": 0.30 + 0.05 * (1 - np.exp(-t / 3e-9)),
     }
-    base = (1, 1, 0, 0)
+    base = (0, 1, 1, 0)
     wrong = wrong or {}
     for j in range(4):
         lo_rise, lo_fall = [], []
         for k, pat in sorted(wrong.items()):
             if pat[j] != base[j]:
-                a, b = r[k] + T / 4, r[k] + 3 * T / 4
+                a, b = r[k] - T / 4, r[k] + T / 4
                 lo_rise.append(a)
                 lo_fall.append(b)
         if base[j]:
@@ -322,10 +323,17 @@ def test_sampler_pattern_wrong_in_one_window_cycle(k):
     assert res.figures()["error_pp_ps"] == pytest.approx(0.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("pattern", [(1, 0, 1, 0), (1, 1, 1, 1), (0, 0, 1, 1), (1, 1, 0, 1)])
+@pytest.mark.parametrize("pattern", [(1, 0, 1, 0), (1, 1, 1, 1), (0, 0, 0, 0), (0, 1, 0, 1)])
 def test_sampler_pattern_wrong_everywhere(pattern):
     waves, params, _, _ = make_run(wrong={k: pattern for k in range(50)})
     assert analyse_loop(waves, params).figures()["locked"] == 0
+
+
+@pytest.mark.parametrize("pattern", [(0, 0, 1, 1), (0, 0, 1, 0), (0, 1, 1, 1)])
+def test_sampler_bang_bang_taps_are_not_judged(pattern):
+    # taps 4 and 8 (smp1, smp3) sit on the sampling edge at lock: either level is a lock
+    waves, params, _, _ = make_run(wrong={k: pattern for k in range(0, 50, 3)})
+    assert analyse_loop(waves, params).figures()["order_ok"] == 1
 
 
 def test_sampler_pattern_wrong_before_the_window_is_ignored():
@@ -430,7 +438,7 @@ def test_post_prints_figures_and_plots(tmp_path):
     assert figs["static_error_ps"] == pytest.approx(5.0, abs=1e-3)
     assert figs["start_error_ps"] == pytest.approx(7.0, abs=1e-3)
     assert set(figs) == {"start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok",
-                         "locked", "settle_ns"}
+                         "locked", "settle_ns"}   # a constant error: no transient, so no gain_fit
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
@@ -521,3 +529,42 @@ def test_t_start_outside_the_run_fails():
     params["t_start"] = params["tstop"] * 2
     with pytest.raises(MeasError, match="t_start"):
         analyse_loop(waves, params)
+
+
+# ---------------------------------------------------------------- gain fit
+
+@pytest.mark.parametrize("k", [0.03, 0.06, 0.12])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_gain_known_decay(k, sign):
+    n = np.arange(200)
+    e = 1.5e-12 + sign * 30e-12 * (1 - k) ** n
+    got, used = fit_gain(e, 1.5e-12)
+    assert got == pytest.approx(k, rel=1e-6)
+    assert used >= 5
+
+
+def test_fit_gain_tells_a_factor_of_two():
+    n = np.arange(200)
+    e = 30e-12 * 0.95 ** n
+    got, _ = fit_gain(e, 0.0)
+    assert got == pytest.approx(0.05, rel=1e-6) and abs(got - 0.1) > 0.04
+
+
+def test_fit_gain_nothing_to_fit_and_ringing():
+    assert fit_gain(np.full(50, 2e-12), 0.0) == (None, 0)     # start deviation under 5 ps
+    n = np.arange(100)
+    ring = 30e-12 * (-0.9) ** n                               # crosses its final value every cycle
+    with pytest.raises(MeasError):
+        fit_gain(ring, 0.0)
+    with pytest.raises(MeasError):
+        fit_gain(np.array([]), 0.0)
+
+
+def test_post_prints_gain_of_a_locking_transient(tmp_path):
+    k = np.arange(150)
+    e = 1.0 + 30.0 * 0.9 ** k          # settled long before the 20-cycle window at the end
+    waves, params, _, _ = make_run(n=150, e=e * PS)
+    write_run(tmp_path, waves, params)
+    p, figs = run_post(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert figs["gain_fit"] == pytest.approx(0.1, rel=1e-3)
