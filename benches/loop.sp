@@ -50,9 +50,10 @@ vicp0 icp0 0 {vdd*i0}
 vicp1 icp1 0 {vdd*i1}
 vicp2 icp2 0 {vdd*i2}
 vicp3 icp3 0 {vdd*i3}
-* the pump is released at t_start = 1.5 ns, once the circuit has settled from the start of the run (uic, below);
+* the pump is released at t_start = 1.8 ns, once the circuit has settled from the start of the run (uic, below:
+* the line and the reference stage give regular edges from about 1.3 ns);
 * until then vctl holds its preset on the filter capacitor.
-vcpen cp_en 0 pwl(0 0 1.5n 0 1.515n {vdd})
+vcpen cp_en 0 pwl(0 0 1.8n 0 1.815n {vdd})
 vlfrst lf_rst 0 0
 ven en 0 {vdd}
 vrstb rstb 0 {vdd}
@@ -122,7 +123,7 @@ echo "power_mw = $&power_mw"
 echo "vdd = $&vddm" > loop.params
 echo "period = 2.5e-10" >> loop.params
 echo "window_cycles = 40" >> loop.params
-echo "t_start = 1.5e-09" >> loop.params
+echo "t_start = 1.8e-09" >> loop.params
 echo "tstop = 4e-08" >> loop.params
 set wr_singlescale
 set wr_vecnames

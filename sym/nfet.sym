@@ -23,4 +23,3 @@ B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
 T {@name} 25 -45 0 0 0.15 0.15 {}
 T {@model nfin=@nfin l=@l} 25 35 0 0 0.12 0.12 {}
-T {junctions per fin: 27 nm fin pitch x 54 nm gate pitch, area 1.458e-15 m2, perimeter 1.62e-7 m} 25 50 0 0 0.1 0.1 {}

@@ -5,14 +5,14 @@ The project's copy of the blocks page; changes to a port or block are made here 
 The contract between blocks. A port or block that changes is changed here first, in the project's copy of this page (doc/blocks.md), with its reason. Leaf blocks are xschem schematics with their SPICE netlists; the levels above are hand-written SPICE. Signals are rail-to-rail CMOS unless marked analog. Supply `vdd` 0.7 V +-5 %, ground `vss`.
 
 ```
- ck_p/ck_n ──► dl: 8 x dl_stage (differential, current-starved, band caps + MOS-cap fine tune)
-                taps t0 (line input) .. t8 (line output), each side
-                  │ phase_buf on every tap and side, every output loaded alike (20 fF)
+ ck_p/ck_n ──► xin (dl_stage) ──► t0 ──► dl: 8 x dl_stage (differential, current-starved, band caps + MOS-cap fine tune) ──► t8 ──► dummy stage
+                taps t0 (after the input stage) .. t8, each side
+                  │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler d input)
                   ├─ t0..t7 ──► ph0..ph7 / phb0..phb7 ──► the four lanes
-   refin buffered (ref) ─┐  t8 buffered (fb) ─┐   (matched buffers, matched loads; refin = ck_p in patap)
-                      pfd ◄────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
+ ref_p/ref_n ──► xrin (dl_stage, matched to xin) ──► r0 ──► ref = phase_buf(r0p) ─┐  fb = phase_buf(t8p) ─┐
+                                                          pfd ◄──────────────────┘ ◄──────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
  rbias ──► vbn/vbp (stage starving), cp bias vbcp, vmid (vctl preset)
- ref ──► clk of 4 x tspc_sampler (d = odd taps t1 t3 t5 t7) ──► smp[3:0] ──► patap_ctrl
+ refs = phase_buf(r0n) ──► clk of 4 x tspc_sampler (d = ph2, ph4, ph6, fbb: taps t2 t4 t6 t8) ──► smp[3:0] ──► patap_ctrl
  ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band[3:0] icp[3:0] cp_en lf_rst en
 ```
 
@@ -28,14 +28,15 @@ The contract between blocks. A port or block that changes is changed here first,
 | `phase_buf` | a y vdd vss | inverter phase buffer; one per tap per side |
 | `tspc_sampler` | d clk q vdd vss | TSPC flip-flop that samples a tap on the reference's rising edge |
 | `tspc_div8` | clk rstb q vdd vss | TSPC divide-by-8 of the input clock; clocks the logic |
+| `sampler_load` | d vdd vss | the d-input stage of tspc_sampler alone (clock held low): the load of one sampler d input, on every buffered output that carries no real sampler |
 
 ## Levels above (hand-written SPICE, included by the benches, never listed as cells)
 
 | block | ports | holds |
 |---|---|---|
 | `dl` | inp inn t1p t1n .. t8p t8n vctl b0 b1 b2 b3 vbn vbp vdd vss | 8 x dl_stage |
-| `patap_top` | ck_p ck_n refin ph0..ph7 phb0..phb7 band0..band3 icp0..icp3 cp_en lf_rst en rstb smp0..smp3 clk_div iref vdd vss | the whole analog macro; refin is the PFD's reference input, so that a bench can step the reference against the line's input |
-| `patap` | as patap_top, less refin | patap_top with refin tied to ck_p: the macro as the lanes use it |
+| `patap_top` | ck_p ck_n ref_p ref_n ph0..ph7 phb0..phb7 band0..band3 icp0..icp3 cp_en lf_rst en rstb smp0..smp3 clk_div iref vdd vss | the whole analog macro; ref_p/ref_n is the PFD's reference input, through a stage matched to the line's input stage, so that a bench can step the reference against the line's input |
+| `patap` | as patap_top, less ref_p/ref_n | patap_top with ref_p/ref_n tied to ck_p/ck_n: the macro as the lanes use it |
 
 ## Logic (SystemVerilog, one module a file, top `patap_ctrl`, clocked by clk_div)
 
@@ -45,7 +46,7 @@ Register map, first cut: 0 CTRL (enable, restart, input-rate code if the trim ne
 ## Rules that every block keeps
 
 - Each local net carries `{cwire}` to vss; every ideal capacitor is `{C*cscale}`. Both are corner parameters of the locked limits.
-- Transistors are the kit's BSIM-CMG devices (instance names start with N: `Nm1 d g s b nmos_rvt nfin=2 l=21n`); state in the comments which junction parameters are used.
+- Transistors are the kit's BSIM-CMG devices (instance names start with N: `Nm1 d g s b nmos_rvt nfin=2 l=21n`), drawn with the project's symbols sym/nfet.sym and sym/pfet.sym, whose netlist format gives every device its junctions by one per-fin rule: each source and each drain is, per fin, one fin pitch (27 nm) by one gate pitch (54 nm) of diffusion, so asej = adej = nfin x 1.458e-15 m2, and each fin's diffusion is counted as an island of its own for the sidewall, psej = pdej = nfin x 2 x (27 + 54) nm = nfin x 1.62e-7 m (no sharing of diffusion between neighbours is assumed: the rule errs on the heavy side).
 - No ideal source, switch, delay or amplifier inside or between the blocks. Benches drive clocks through kit cells (for example BUFx4_ASAP7_75t_R) with real edges, and load each block with its next stage.
 - Every tap sees the same load: where a sampler or the divider hangs on a phase, its twins hang on the others as dummies.
 - Comments give the topology and the reason for each size.
@@ -56,17 +57,26 @@ Register map, first cut: 0 CTRL (enable, restart, input-rate code if the trim ne
   - iref: 10 uA pushed into the rbias pin by the macro's bias block.
   - vbcp (rbias to cp): the gate voltage of a diode-connected nmos_rvt, nfin=2, l=42n, carrying 10 uA; the pump mirrors its currents from it.
   - vmid (rbias to lf): the vctl preset level, the middle of the line's fine-tune range.
-  - vctl: up = less delay; usable from about 0.15 V to vdd - 0.15 V.
+  - vctl: up = less delay; the range that the pump holds is its compliance at that corner (measured by meas/pump.py).
   - en (rbias) = 1 turns the biases on; cp en = 0 stops both pump currents; lf rst = 1 holds vctl at vmid (lf makes rst's inverse).
-- Loads, so that every tap sees the same load: t8 drives a dummy ninth dl_stage. ph_k = phase_buf(t_kn) (in phase with t_kp),
-  phb_k = phase_buf(t_kp), k = 0..7, with t0 = (ck_p, ck_n); fb = phase_buf(t8p), fbb = phase_buf(t8n), ref = phase_buf(refin),
-  refs = phase_buf(refin) (the samplers' clock). Every buffer output carries one tspc_sampler d input (the real samplers on ph1 ph3
-  ph5 ph7, clocked by refs; dummies with clk held low elsewhere); ref, fb and fbb carry a 20 fF replica of the lanes' load.
-- The samplers' pattern. At the rising edge of refs (the falling edge of refin, delayed by one buffer), sampler i reads the phase
-  ph_k, k = 1, 3, 5, 7, that is the forwarded clock as it was k/8 of the line's delay earlier. With the clock high for the first
-  half period:
-  | state of the line | (smp0, smp1, smp2, smp3) = (t1, t3, t5, t7) |
-  |---|---|
-  | locked to one period | (1, 1, 0, 0) |
-  | locked to two periods | (1, 0, 1, 0) |
-  | near-zero delay (a zero-period lock) | (1, 1, 1, 1) |
+- Loads, so that every tap sees the same load: an input stage xin (a dl_stage on the same band, vctl and biases)
+  drives t0, so that t0 has a stage's edges and not the clock buffers'; t8 drives a dummy ninth dl_stage. ph_k =
+  phase_buf(t_kn) (in phase with t_kp), phb_k = phase_buf(t_kp), k = 0..7; fb = phase_buf(t8p), fbb = phase_buf(t8n).
+  The reference goes through its own dl_stage xrin (loaded by a dummy stage, as t0 is by the line's first stage):
+  ref = phase_buf(r0p) (the PFD's reference, matched to phb0) and refs = phase_buf(r0n) (the samplers' clock,
+  matched to ph0). Every buffer output carries one sampler d input (the real samplers on ph2 ph4 ph6 fbb, clocked by
+  refs; a sampler_load on every other buffer output); ref, fb and fbb carry a 20 fF replica of the lanes' load.
+- The samplers' pattern. At the rising edge of refs (the rising edge of ref_p, through the matched stage and a
+  buffer; it coincides with the rising edge of ph0 when ref = ck), sampler i reads the phase of tap k = 2, 4, 6, 8,
+  which is the forwarded clock as it was k D / 8 earlier (D the line's delay t0 -> t8). With the clock high for the
+  first half period, tap k reads 1 where frac(k D / 8T) lies in (1/2, 1), else 0:
+  | tap | reads 1 for | at D = T (one-period lock) | at D = 2T (two-period lock) |
+  |---|---|---|---|
+  | t2 (smp0) | 2T < D < 4T (and 6T..) | 0, steady for 0 < D < 2T | on its edge |
+  | t4 (smp1) | T < D < 2T | on its edge: 0 for D < T, 1 for D > T (the band search's detector) | on its edge |
+  | t6 (smp2) | 2T/3 < D < 4T/3, 2T < D < 8T/3 | 1, steady for 2T/3 < D < 4T/3 | on its edge |
+  | t8 (smp3) | T/2 < D < T, 3T/2 < D < 2T | on its edge: 1 for D < T, 0 for D > T | on its edge |
+  One-period lock: (t2, t6) = (0, 1), with t4 and t8 toggling around the lock point. A line too short for a
+  one-period lock (D < 2T/3) reads t6 = 0; a two-period lock puts t2 and t6 on their edges (wrong pattern or
+  changing with the error); a line that the band search should shorten reads t4 = 1. t4 is unambiguous for
+  0 < D < 2T, which covers every band at every rate 3.2 to 4.8 GHz; t8 folds at D < T/2.
