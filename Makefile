@@ -1,9 +1,15 @@
-# patap: each step of the project is a target here.
+# patap: each step of the project is a target here (`make help` lists them).
 #   make netlists   leaf-cell netlists from the xschem schematics (cells/CELL.sch -> cells/CELL.spice, committed)
-#   make loop       the closed loop on transistors at the typical corner, and its plot doc/plots/lock_tt.png
-#   make signoff    signoff run, whole, on signoff/patap.toml
+#   make loop       the closed loop on transistors at one corner (CORNER, default tt), and doc/plots/lock_tt.png
+#   make tuning     the delay line's range and band overlap at one corner (bench tuning)
+#   make model      the blocks measured at one corner, then the loop model (bench model)
+#   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
+#   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
+#   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
+#   make signoff    signoff run, whole: every bench at every corner
+#   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
 #   make venv       build/venv with the Python packages of requirements.txt
-#   make test       the project's own tests of its measurement code
+#   make test       the project's own tests (measurement code, model, logic helpers)
 SHELL := /bin/bash
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
@@ -12,7 +18,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: venv netlists built-netlists loop signoff test clean
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch logic signoff plots test clean
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
 venv: $(VENV)/.installed
@@ -43,6 +49,21 @@ netlists: $(CELLS:%=cells/%.spice)
 loop: venv built-netlists
 	signoff sim signoff/patap.toml loop --corner $(CORNER)
 	$(PYTHON) benches/loop_post.py --dir build/signoff/patap.sim.loop/spec/loop/$(CORNER) --plot doc/plots/lock_tt.png
+
+# One bench at one corner, through signoff, into a folder of its own.
+tuning model step mismatch: venv built-netlists
+	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+logic: venv
+	signoff sim signoff/patap.toml logic --out build/signoff/logic
+
+help:
+	@sed -n 's/^#   make /make /p' Makefile
+
+# The plots from the folders that the last whole `make signoff` (or CI's signoff run) left.
+plots: venv
+	$(PYTHON) benches/tuning_plot.py --out doc/plots/tuning.png build/signoff/patap/spec/tuning/*
+	$(PYTHON) benches/step.py --dir build/signoff/patap/spec/step/tt_0p70v_25c --plot doc/plots/step_tt.png
 
 signoff: venv built-netlists
 	signoff run signoff/patap.toml

@@ -10,16 +10,19 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * error_pp_ps and settle_ns from benches/loop_post.py, which reads loop.txt and loop.params written below.
 
 .param period = 250p
-* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the slow corner's band
-* also depends on the temperature): the band that holds 250 ps (4 GHz) inside its fine-tune range, with vctl inside
-* the pump's compliance (at most about 0.45 V at the slow corner), from the delay line's band sweep (line, bias and
-* buffers on transistors, vctl 0.15 V to vdd - 0.15 V): tt 3, ss 100 C 1, ss 0 C 2, ff 5. icp code 7: the pump's
-* nominal current. These are the levels that the band search and the trim would leave; here they are DC sources.
-.func bandcode(t) = {cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? 5 : 3)}
-.param icpcode = 7
-* vctl preset: the end of the fine tune away from the band's lock point, so that the run starts with at least
-* 25 ps of error: tt and ff lock low in their band and start from 0.75 vdd; ss starts from 0.1 V.
-.param vctl0 = {cscale > 1.1 ? 0.1 : 0.75*vdd}
+* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the band also depends
+* on the temperature at the slow and fast corners): the band that the band search keeps at 4 GHz (the largest code
+* whose line delay at vmid is under one period), from the tuning bench's delay tables: tt 5, ss 100 C 2, ss 0 C 2,
+* ff 0 C 10, ff 100 C 9. These are the levels that the band search and the trim would leave; here they are DC sources.
+.func bandcode(t) = {cscale > 1.1 ? 2 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 5)}
+.param icpcode = 15
+* vctl preset: away from the band's lock point (lock at 4 GHz: tt 0.23 V, ss 100 C 0.37 V, ss 0 C 0.20 V, ff 0 C
+* 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error. A .param can't see the
+* temperature, so both slow corners start from the top like tt (vctl at vdd: the line fast, the pump's sink pulls
+* vctl down, which keeps its headroom) and ff from 0.1 V (below). The initial condition is shared at the first
+* time point with the capacitance that couples vctl to nodes that start at 0 V (the varactors' overlap, the fine
+* tune's followers): vctl starts about 20 % lower than the .ic value (tt: 0.35 V from 0.45 V).
+.param vctl0 = {cscale < 0.9 ? 0.1 : vdd}
 .param i0 = {icpcode - 2*floor(icpcode/2)}
 .param i1 = {floor(icpcode/2) - 2*floor(icpcode/4)}
 .param i2 = {floor(icpcode/4) - 2*floor(icpcode/8)}

@@ -4,245 +4,393 @@ K {}
 V {}
 S {}
 E {}
-C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* dl_stage: one differential current-starved stage of the patap delay line (ASAP7, BSIM-CMG through OSDI).
+C {code_shown.sym} 1560 -420 0 0 {name=notes only_toplevel=false value="* dl_stage: one differential current-starved stage of the patap delay line (ASAP7, BSIM-CMG through OSDI).
 * Topology: two starved inverters, side A inp -> outn and side B inn -> outp (each side inverts, so outp is
 * in phase with inp): pmos header (gate vbp) - input pmos - output - input nmos - nmos footer (gate vbn).
 * A weak cross-coupled inverter pair between outp and outn keeps the sides complementary.
 * Delay = ln2 * R_eff * C_eff, tuned by the load capacitance on each output:
-*   band: b[3:0] switch capacitors 0.7, 1.3, 2.4, 4.7 fF (x cscale), each an ideal capacitor in series with
-*         an nmos switch to vss; code 0 = least capacitance = fastest. The weights are binary in effect, not in
-*         value: a switched-off branch keeps a residual capacitance (its capacitor in series with the cwire and
-*         switch capacitance of its lower node) that grows less than the branch, so with exact 1:2:4:8 values
-*         the steps 3->4 and 7->8 came out 1.6x the others; the larger capacitors are trimmed to even them.
-*   fine: an nmos_slvt MOS capacitor per output, gate = output, source/drain = vctl. The channel inverts only
-*         while the output is above vctl + Vt, so vctl up = less capacitance = less delay (falling edges are
-*         tuned; the cross-coupled pair drags the rising side along).
+*   band: b[3:0] switch capacitors 1.4, 2.8, 5.6, 11.3 fF (x cscale), each an ideal capacitor in series with an
+*     nmos_slvt switch to vss; code 0 = least capacitance = fastest. A switched-off branch keeps a residue (its
+*     capacitor in series with its lower node: the switch's junction and \{cwire\}), and a branch's weight also
+*     depends on its switch's on-resistance, so the values are binary in effect, not in value
+*     (doc/failures/dl-band-step-nonuniform.md).
+*   fine: two nmos_slvt MOS capacitors per output, gate on the output. NvP/NvN have source/drain on vctl: the
+*     channel inverts while the output is above vctl + Vt, so vctl up = less capacitance = less delay; alone
+*     they tune mostly at low vctl (doc/failures/dl-fine-tune-nonlinear.md). NwP/NwN have source/drain on vs, a
+*     source follower of vctl (Nfo, gate vctl, drain vdd; sink Nsk, gate vbn; vs about 0.3 V below vctl,
+*     held by Cdv): the same curve moved up by the follower's Vgs, so they tune mostly at high vctl. Together
+*     the delay falls near-linearly with vctl over 0.15 V .. vdd - 0.15 V.
 * Sizes and reasons:
-*   input devices nmos/pmos_slvt nfin=3 l=21n: speed (the fixed part of the delay must stay under the slow
-*     corner's 4.8 GHz need), and slvt compresses the delay spread over process and temperature.
-*   header/footer rvt nfin=24 l=42n: starve lightly (the footer limit is well above the input devices' peak
-*     current; about +8 % of delay against an unstarved stage at tt); l=42n against flicker noise; matched by rbias.
-*   cross-coupled pair rvt nfin=3 l=42n: strong enough to keep the single-ended taps even (tap spacing
-*     alternation under 1 ps past tap 2), weak against the input devices (about 1/4 of their drive).
-*   fine-tune MOS capacitor nmos_slvt nfin=24 l=84n: about 0.2 fF/fin at l=84n; sized so that a band's
-*     fine-tune range is at least 1/0.7 of the band step at the slow corners (cscale 1.2).
-*   band unit 0.7 fF: the band step must stay under 0.7 x the fine-tune range at ss (largest step/range
-*     ratio, since the ideal capacitors carry cscale 1.2 and the slow corner's R_eff); switches nmos_rvt
-*     nfin=1,2,4,8 l=21n (R_on x C about 7 ps at tt, hand estimate).
-* Every local net carries \{cwire\} to vss. The kit's model cards set no junction parameters (BSIM-CMG defaults,
-* no junction areas given) and zero fringe capacitance (cfs, cfd), so the schematic is optimistic.
-* Measured (schematic; eight stages in spice/dl.spice, every tap side loaded by the next stage and one phase_buf
-* into 20 fF plus a sampler-input stand-in, a dummy ninth stage on t8, a dummy stage before t0 fed by
-* BUFx4_ASAP7_75t_R, rbias from 10 uA; periodic input, delay from the last four periods; decks sw_*, fin_*):
-*   line delay t0 -> t8, band 0 at vctl = vdd-0.15 (least) / band 15 at vctl = 0.15 (greatest):
-*     tt_0p70v_25c 122.5 / (band 12) 489.9 ps; ss_0p665v_100c 162.4 (also at 4.8 GHz) / (band 6) 482.1;
-*     ss_0p665v_0c 143.1 / (band 7) 470.6; ff_0p735v_0c 102.1 / 404.7 (407.5 at 3.2 GHz); ff_0p735v_100c
-*     115.1 / 447.5 ps (higher bands not run at tt and ss: beyond 400 ps).
-*   fine-tune range of a band (vctl 0.15..vdd-0.15): 74-80 ps tt, 76-82 ss_100c, 67-72 ss_0c, 83-88 ff_0c,
-*     90-96 ff_100c; band step 22-26 ps tt, 36-45 ss, 13-18 ff; step / range at most 0.61 (ss_0c, 5->6),
-*     so adjacent bands overlap by at least 38 % of a band's fine-tune range (43 % over the bands that
-*     reach into 208-313 ps).
-*   K_DL = |d(line delay)/d(vctl)| near vmid = 0.4 vdd: 264 ps/V tt (band 4), 289 ss_100c (band 1),
-*     270 ss_0c (band 2), 269 ff_0c (band 7), 282 ff_100c (band 6); steeper below vmid, flat above 0.45 V.
-*   tt, band 4, vctl 0.30 V (4 GHz locked, 250.7 ps): 31.3 ps a stage; duty of the buffered phases 50.4 %;
-*     line delay against vdd -0.022 ps/mV (vctl held); line + rbias + 18 phase_buf 1.13 mW.
-*   doubled wire load (cwire 0.3 fF): ss_0p665v_100c band 0 at vdd-0.15: 202.4 ps (4.8 GHz needs <= 208.3);
-*     ff_0p735v_0c band 15 at 0.15 V: 412.5 ps.
-* Known weaknesses (first cut): the fine tune acts on the falling edge only, so the single-ended taps rely on
-* the cross-coupled pair for evenness; the delay against vctl is not linear (K_DL falls about 4x from vctl
-* 0.15 V to 0.45 V and the top 0.1 V of the vctl range does little); the switched-off band nodes float
-* (their capacitor couples them to the output, the off switch clamps them below vss) and take a few
-* cycles to reach their periodic state after the line starts; the band step spreads about 3x over the
-* corners (cscale and process) while the fine-tune range stays near constant, so the slow corners set Cu;
-* the fast end at ss_0p665v_100c keeps only 3 % margin with the doubled wire load; at ss a band far slower
-* than the input (over about 1.5 periods) narrows the pulses along the line; about 3 % of the trap runs
-* stalled (see doc/failures); the first tap spacing depends on what drives inp/inn (see dl.spice)."}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 30 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 60 0 0 {name=p3 lab=outp}
-C {opin.sym} -400 90 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=vctl}
-C {ipin.sym} -400 150 0 0 {name=p6 lab=b0}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=b1}
-C {ipin.sym} -400 210 0 0 {name=p8 lab=b2}
-C {ipin.sym} -400 240 0 0 {name=p9 lab=b3}
-C {ipin.sym} -400 270 0 0 {name=p10 lab=vbn}
-C {ipin.sym} -400 300 0 0 {name=p11 lab=vbp}
-C {iopin.sym} -400 330 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p13 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=NhA model=pmos_rvt nfin=24 l=42n}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=spA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {pfet.sym} 200 0 0 0 {name=NpA model=pmos_slvt nfin=3 l=21n}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=spA}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {nfet.sym} 400 0 0 0 {name=NnA model=nmos_slvt nfin=3 l=21n}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=snA}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {nfet.sym} 600 0 0 0 {name=NfA model=nmos_rvt nfin=24 l=42n}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=snA}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {pfet.sym} 800 0 0 0 {name=NhB model=pmos_rvt nfin=24 l=42n}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=spB}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {pfet.sym} 1000 0 0 0 {name=NpB model=pmos_slvt nfin=3 l=21n}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=spB}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {nfet.sym} 1200 0 0 0 {name=NnB model=nmos_slvt nfin=3 l=21n}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=snB}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {nfet.sym} 1400 0 0 0 {name=NfB model=nmos_rvt nfin=24 l=42n}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=snB}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {pfet.sym} 0 160 0 0 {name=NlpP model=pmos_rvt nfin=3 l=42n}
-C {lab_pin.sym} 20 130 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 160 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 190 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 160 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {nfet.sym} 200 160 0 0 {name=NlnP model=nmos_rvt nfin=3 l=42n}
-C {lab_pin.sym} 220 130 0 0 {name=l37 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 180 160 0 0 {name=l38 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 220 190 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 160 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {pfet.sym} 400 160 0 0 {name=NlpN model=pmos_rvt nfin=3 l=42n}
-C {lab_pin.sym} 420 130 0 0 {name=l41 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 160 0 0 {name=l42 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 190 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 160 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {nfet.sym} 600 160 0 0 {name=NlnN model=nmos_rvt nfin=3 l=42n}
-C {lab_pin.sym} 620 130 0 0 {name=l45 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 580 160 0 0 {name=l46 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 620 190 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 160 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {nfet.sym} 800 160 0 0 {name=NvP model=nmos_slvt nfin=24 l=84n}
-C {lab_pin.sym} 820 130 0 0 {name=l49 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 780 160 0 0 {name=l50 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 820 190 0 0 {name=l51 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 820 160 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {nfet.sym} 1000 160 0 0 {name=NvN model=nmos_slvt nfin=24 l=84n}
-C {lab_pin.sym} 1020 130 0 0 {name=l53 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 980 160 0 0 {name=l54 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1020 190 0 0 {name=l55 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 1020 160 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 160 0 0 {name=Cb0P value="\{0.7e-15*cscale\}" m=1}
-C {lab_pin.sym} 1200 130 0 0 {name=l57 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1200 190 0 0 {name=l58 sig_type=std_logic lab=xp0}
-C {capa.sym} 1400 160 0 0 {name=Cb1P value="\{1.3e-15*cscale\}" m=1}
-C {lab_pin.sym} 1400 130 0 0 {name=l59 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1400 190 0 0 {name=l60 sig_type=std_logic lab=xp1}
-C {capa.sym} 0 320 0 0 {name=Cb2P value="\{2.4e-15*cscale\}" m=1}
-C {lab_pin.sym} 0 290 0 0 {name=l61 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 350 0 0 {name=l62 sig_type=std_logic lab=xp2}
-C {capa.sym} 200 320 0 0 {name=Cb3P value="\{4.7e-15*cscale\}" m=1}
-C {lab_pin.sym} 200 290 0 0 {name=l63 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 200 350 0 0 {name=l64 sig_type=std_logic lab=xp3}
-C {nfet.sym} 400 320 0 0 {name=Ns0P model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 420 290 0 0 {name=l65 sig_type=std_logic lab=xp0}
-C {lab_pin.sym} 380 320 0 0 {name=l66 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 420 350 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 320 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {nfet.sym} 600 320 0 0 {name=Ns1P model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 620 290 0 0 {name=l69 sig_type=std_logic lab=xp1}
-C {lab_pin.sym} 580 320 0 0 {name=l70 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 620 350 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 320 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {nfet.sym} 800 320 0 0 {name=Ns2P model=nmos_rvt nfin=4 l=21n}
-C {lab_pin.sym} 820 290 0 0 {name=l73 sig_type=std_logic lab=xp2}
-C {lab_pin.sym} 780 320 0 0 {name=l74 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 820 350 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 320 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {nfet.sym} 1000 320 0 0 {name=Ns3P model=nmos_rvt nfin=8 l=21n}
-C {lab_pin.sym} 1020 290 0 0 {name=l77 sig_type=std_logic lab=xp3}
-C {lab_pin.sym} 980 320 0 0 {name=l78 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1020 350 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 320 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 320 0 0 {name=Cb0N value="\{0.7e-15*cscale\}" m=1}
-C {lab_pin.sym} 1200 290 0 0 {name=l81 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1200 350 0 0 {name=l82 sig_type=std_logic lab=xn0}
-C {capa.sym} 1400 320 0 0 {name=Cb1N value="\{1.3e-15*cscale\}" m=1}
-C {lab_pin.sym} 1400 290 0 0 {name=l83 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1400 350 0 0 {name=l84 sig_type=std_logic lab=xn1}
-C {capa.sym} 0 480 0 0 {name=Cb2N value="\{2.4e-15*cscale\}" m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l85 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 0 510 0 0 {name=l86 sig_type=std_logic lab=xn2}
-C {capa.sym} 200 480 0 0 {name=Cb3N value="\{4.7e-15*cscale\}" m=1}
-C {lab_pin.sym} 200 450 0 0 {name=l87 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 510 0 0 {name=l88 sig_type=std_logic lab=xn3}
-C {nfet.sym} 400 480 0 0 {name=Ns0N model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 420 450 0 0 {name=l89 sig_type=std_logic lab=xn0}
-C {lab_pin.sym} 380 480 0 0 {name=l90 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 420 510 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 480 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {nfet.sym} 600 480 0 0 {name=Ns1N model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 620 450 0 0 {name=l93 sig_type=std_logic lab=xn1}
-C {lab_pin.sym} 580 480 0 0 {name=l94 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 620 510 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 480 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {nfet.sym} 800 480 0 0 {name=Ns2N model=nmos_rvt nfin=4 l=21n}
-C {lab_pin.sym} 820 450 0 0 {name=l97 sig_type=std_logic lab=xn2}
-C {lab_pin.sym} 780 480 0 0 {name=l98 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 820 510 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 480 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {nfet.sym} 1000 480 0 0 {name=Ns3N model=nmos_rvt nfin=8 l=21n}
-C {lab_pin.sym} 1020 450 0 0 {name=l101 sig_type=std_logic lab=xn3}
-C {lab_pin.sym} 980 480 0 0 {name=l102 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1020 510 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 480 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 480 0 0 {name=Cw1 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1200 450 0 0 {name=l105 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1200 510 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 480 0 0 {name=Cw2 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1400 450 0 0 {name=l107 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1400 510 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {capa.sym} 0 640 0 0 {name=Cw3 value="\{cwire\}" m=1}
-C {lab_pin.sym} 0 610 0 0 {name=l109 sig_type=std_logic lab=spA}
-C {lab_pin.sym} 0 670 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {capa.sym} 200 640 0 0 {name=Cw4 value="\{cwire\}" m=1}
-C {lab_pin.sym} 200 610 0 0 {name=l111 sig_type=std_logic lab=snA}
-C {lab_pin.sym} 200 670 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} 400 640 0 0 {name=Cw5 value="\{cwire\}" m=1}
-C {lab_pin.sym} 400 610 0 0 {name=l113 sig_type=std_logic lab=spB}
-C {lab_pin.sym} 400 670 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 600 640 0 0 {name=Cw6 value="\{cwire\}" m=1}
-C {lab_pin.sym} 600 610 0 0 {name=l115 sig_type=std_logic lab=snB}
-C {lab_pin.sym} 600 670 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 800 640 0 0 {name=Cw7 value="\{cwire\}" m=1}
-C {lab_pin.sym} 800 610 0 0 {name=l117 sig_type=std_logic lab=xp0}
-C {lab_pin.sym} 800 670 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 640 0 0 {name=Cw8 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1000 610 0 0 {name=l119 sig_type=std_logic lab=xp1}
-C {lab_pin.sym} 1000 670 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 640 0 0 {name=Cw9 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1200 610 0 0 {name=l121 sig_type=std_logic lab=xp2}
-C {lab_pin.sym} 1200 670 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 640 0 0 {name=Cw10 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1400 610 0 0 {name=l123 sig_type=std_logic lab=xp3}
-C {lab_pin.sym} 1400 670 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {capa.sym} 0 800 0 0 {name=Cw11 value="\{cwire\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l125 sig_type=std_logic lab=xn0}
-C {lab_pin.sym} 0 830 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {capa.sym} 200 800 0 0 {name=Cw12 value="\{cwire\}" m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l127 sig_type=std_logic lab=xn1}
-C {lab_pin.sym} 200 830 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {capa.sym} 400 800 0 0 {name=Cw13 value="\{cwire\}" m=1}
-C {lab_pin.sym} 400 770 0 0 {name=l129 sig_type=std_logic lab=xn2}
-C {lab_pin.sym} 400 830 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {capa.sym} 600 800 0 0 {name=Cw14 value="\{cwire\}" m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l131 sig_type=std_logic lab=xn3}
-C {lab_pin.sym} 600 830 0 0 {name=l132 sig_type=std_logic lab=vss}
+*   input devices nmos/pmos_slvt nfin=6 l=21n: against the fixed load of every output (its own drain junctions,
+*     the band branches' residue, the next stage, a phase_buf, \{cwire\}), so that band 0 at the fast end of the
+*     fine tune stays well under 1/4.8 GHz at ss_0p665v_100c; slvt for speed at the slow corner.
+*   header/footer rvt nfin=64 l=42n: light starving (the limit is well above the input devices' peak current);
+*     l=42n against flicker noise; their gates are rbias's vbp/vbn. Fewer fins starve more and slow the fast
+*     end at ss (doc/failures/dl-junction-areas-range.md).
+*   cross-coupled pair rvt nfin=3 l=42n: keeps the single-ended taps even, weak against the input devices;
+*     its drains and gates load both outputs, so no larger than the taps' evenness needs.
+*   MOS capacitors nmos_slvt nfin=18 l=84n, two per output: a band's fine-tune range (45 to 70 ps over
+*     0.15 V .. vdd - 0.15 V at every corner) at least 1.3x the band step over the bands that 3.2 .. 4.8 GHz
+*     need at the slow corners, where the ideal capacitors carry cscale 1.2 and the step is largest against
+*     the range. Each fin more slows band 0 at the fast end (the shifted half still tunes there).
+*   follower Nfo nmos_slvt nfin=2 l=21n, sink Nsk nmos_rvt nfin=1 l=42n at vbn, Cdv 20 fF x cscale: vs sits
+*     about a threshold below vctl and stays put while the outputs switch.
+*   band switches nmos_slvt nfin=1,2,2,4 l=21n: the fewest fins (least junction on the floating lower nodes)
+*     that still charge their capacitors within a stage delay (doc/failures/dl-band-step-nonuniform.md).
+*   band capacitors: the span of the sixteen bands must reach 3.2 GHz at ff_0p735v_0c (band 15 at vctl 0.15 V)
+*     while band 0 reaches 4.8 GHz at ss_0p665v_100c; bit 0 is trimmed down and bit 1 up against the
+*     weights measured at tt and ss, then scaled 1.2x for the span at ff. Bit 2's two-fin switch leaves the
+*     3 -> 4 step short (2 to 7 ps at tt and ss).
+* Every local net carries \{cwire\} to vss. Junction areas by the devices' per-fin rule (sym/nfet.sym); the kit's
+* model cards set zero fringe capacitance (cfs, cfd), so the schematic is optimistic: see the doubled-wire run.
+* Measured (schematic; bench tuning, benches/tuning.py --fixed-range with meas/linesweep.py: the line as
+* patap_top holds it, every band, vctl at four points over 0.15 V .. vdd - 0.15 V, each band at the period of
+* the rate it serves; the signoff command takes the pump's measured compliance instead, see the last line):
+*   corner           band 0 at vdd-0.15  band 15 at 0.15 V  f_high   f_low   fine range  band step  overlap
+*   tt_0p70v_25c     126.6 ps            521.7 ps           7.90 GHz 1.92 GHz 49.4-58.2 ps  3.9-29.6 ps 47 %
+*   ss_0p665v_100c   169.4               800.3              5.90     1.25     48.9-59.7     3.8-55.0    35
+*   ss_0p665v_0c     152.7               740.4              6.55     1.35     44.8-53.7     2.1-50.8    33
+*   ff_0p735v_0c     103.3               355.2              9.68     2.82     54.0-64.1     5.7-15.9    73
+*   ff_0p735v_100c   113.4               391.4              8.82     2.56     59.9-69.8     5.9-17.7    74
+*   (band step: over all sixteen bands; the longest steps at ss are between slow bands that no rate uses;
+*   overlap: the least over the pairs that 3.2 .. 4.8 GHz need, as a share of the smaller fine range)
+*   K_DL = |d(line delay)/d(vctl)| over every band and segment: 102-171 ps/V tt, 110-186 ss_100c, 99-162
+*     ss_0c, 99-179 ff_0c, 108-198 ff_100c (within a band it falls about 1.4x from 0.15 V to vdd - 0.15 V).
+*     At 4 GHz, in the band that the search keeps (the slowest whose delay at vmid is under 250 ps): vctl 0.23 V
+*     / K_DL 167 ps/V (tt, band 5), 0.37 / 153 (ss_100c, band 2), 0.20 / 153 (ss_0c, band 2), 0.37 / 145
+*     (ff_0c, band 10), 0.42 / 155 (ff_100c, band 9).
+*   K_DL / line delay at the same band and vctl agrees within -6 .. +10 % between ss_0p665v_100c and
+*     ss_0p665v_0c (R_eff 8-12 % apart) and within -6 .. +7 % between the two ff corners: the loop gain per
+*     cycle at lock, I_CP K_DL / (C1 T) = I_CP (dC/dvctl) / (C1 C_total), hardly depends on R_eff.
+*   doubled wire load (cwire 0.3 fF, --at cwire=0.3e-15): ss_0p665v_100c band 0 at 0.515 V 188.0 ps
+*     (f_high 5.32 GHz, 4.8 GHz needs 208.3 ps: 10 % to spare), overlap 34 %; ff_0p735v_0c band 15 at 0.15 V
+*     357.6 ps (f_low 2.80 GHz, 11 % to spare), overlap 74 %.
+*   with the pump's compliance as bench tuning measures it (benches/tuning.py without --fixed-range; tt only:
+*     0.24 .. 0.43 V at pump codes 10 and 15 of the trim table): f_low 1.97 GHz, f_high 7.21 GHz, overlap 1.6 %
+*     (bands 5 and 6): the fine-tune range over that window (26 to 31 ps) is no longer than the band step
+*     (up to 30 ps). Band step and fine range both scale with R_eff, so the overlap needs a window of about
+*     0.3 V or more at every corner.
+* Known weaknesses: the fine tune acts on the falling edge only, so the single-ended taps rely on the
+* cross-coupled pair for evenness; the switched-off band nodes float and take a few cycles to reach their
+* periodic state after the line starts (doc/failures/dl-floating-band-nodes.md); the band step spreads about
+* 3x over the corners while the fine-tune range stays near constant; a band far slower than the input loses
+* pulses along the line (doc/failures/dl-sweep-period-and-start.md); the first tap spacing depends on what
+* drives inp/inn (spice/patap_top.spice holds an input stage for it)."}
+C {ipin.sym} -300 -90 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 610 0 0 {name=p2 lab=inn}
+C {opin.sym} 1420 610 0 0 {name=p3 lab=outp}
+C {opin.sym} 1420 -90 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 1240 0 0 {name=p5 lab=vctl}
+C {ipin.sym} -300 1560 0 0 {name=p6 lab=b0}
+C {ipin.sym} -300 1630 0 0 {name=p7 lab=b1}
+C {ipin.sym} -300 1700 0 0 {name=p8 lab=b2}
+C {ipin.sym} -300 1770 0 0 {name=p9 lab=b3}
+C {ipin.sym} -300 120 0 0 {name=p10 lab=vbn}
+C {ipin.sym} -300 -300 0 0 {name=p11 lab=vbp}
+C {iopin.sym} -300 -380 0 1 {name=p12 lab=vdd}
+C {iopin.sym} -300 220 0 1 {name=p13 lab=vss}
+C {lab_pin.sym} -220 1560 0 1 {name=l1 sig_type=std_logic lab=b0}
+C {lab_pin.sym} -220 1630 0 1 {name=l2 sig_type=std_logic lab=b1}
+C {lab_pin.sym} -220 1700 0 1 {name=l3 sig_type=std_logic lab=b2}
+C {lab_pin.sym} -220 1770 0 1 {name=l4 sig_type=std_logic lab=b3}
+C {pfet.sym} 0 -300 2 1 {name=NhA model=pmos_rvt nfin=64 l=42n}
+C {lab_pin.sym} 20 -300 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {pfet.sym} 0 -180 2 1 {name=NpA model=pmos_slvt nfin=6 l=21n}
+C {lab_pin.sym} 20 -180 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {nfet.sym} 0 0 0 0 {name=NnA model=nmos_slvt nfin=6 l=21n}
+C {lab_pin.sym} 20 0 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {nfet.sym} 0 120 0 0 {name=NfA model=nmos_rvt nfin=64 l=42n}
+C {lab_pin.sym} 20 120 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {capa.sym} 100 -210 0 0 {name=Cw3 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 -180 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {capa.sym} 100 90 0 0 {name=Cw4 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 120 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {capa.sym} 100 -60 0 0 {name=Cw2 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 -30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {nfet.sym} 230 30 0 0 {name=NvN model=nmos_slvt nfin=18 l=84n}
+C {lab_pin.sym} 250 30 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 310 30 0 1 {name=l13 sig_type=std_logic lab=vctl}
+C {nfet.sym} 450 30 0 0 {name=NwN model=nmos_slvt nfin=18 l=84n}
+C {lab_pin.sym} 470 30 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 530 30 0 1 {name=l15 sig_type=std_logic lab=vs}
+C {capa.sym} 620 -60 0 0 {name=Cb0N value="\{1.4e-15*cscale\}" m=1}
+C {nfet.sym} 600 90 0 0 {name=Ns0N model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 620 90 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {capa.sym} 690 30 0 0 {name=Cw11 value="\{cwire\}" m=1}
+C {lab_pin.sym} 690 60 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 90 0 0 {name=l18 sig_type=std_logic lab=b0}
+C {lab_wire.sym} 660 0 0 0 {name=w1 sig_type=std_logic lab=xn0}
+C {capa.sym} 820 -60 0 0 {name=Cb1N value="\{2.8e-15*cscale\}" m=1}
+C {nfet.sym} 800 90 0 0 {name=Ns1N model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 820 90 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {capa.sym} 890 30 0 0 {name=Cw12 value="\{cwire\}" m=1}
+C {lab_pin.sym} 890 60 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 90 0 0 {name=l21 sig_type=std_logic lab=b1}
+C {lab_wire.sym} 860 0 0 0 {name=w2 sig_type=std_logic lab=xn1}
+C {capa.sym} 1020 -60 0 0 {name=Cb2N value="\{5.6e-15*cscale\}" m=1}
+C {nfet.sym} 1000 90 0 0 {name=Ns2N model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 1020 90 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {capa.sym} 1090 30 0 0 {name=Cw13 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1090 60 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 90 0 0 {name=l24 sig_type=std_logic lab=b2}
+C {lab_wire.sym} 1060 0 0 0 {name=w3 sig_type=std_logic lab=xn2}
+C {capa.sym} 1220 -60 0 0 {name=Cb3N value="\{11.3e-15*cscale\}" m=1}
+C {nfet.sym} 1200 90 0 0 {name=Ns3N model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 1220 90 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {capa.sym} 1290 30 0 0 {name=Cw14 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1290 60 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 90 0 0 {name=l27 sig_type=std_logic lab=b3}
+C {lab_wire.sym} 1260 0 0 0 {name=w4 sig_type=std_logic lab=xn3}
+C {lab_wire.sym} 60 -240 0 0 {name=w5 sig_type=std_logic lab=spA}
+C {lab_wire.sym} 60 60 0 0 {name=w6 sig_type=std_logic lab=snA}
+C {pfet.sym} 0 400 2 1 {name=NhB model=pmos_rvt nfin=64 l=42n}
+C {lab_pin.sym} 20 400 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {pfet.sym} 0 520 2 1 {name=NpB model=pmos_slvt nfin=6 l=21n}
+C {lab_pin.sym} 20 520 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {nfet.sym} 0 700 0 0 {name=NnB model=nmos_slvt nfin=6 l=21n}
+C {lab_pin.sym} 20 700 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {nfet.sym} 0 820 0 0 {name=NfB model=nmos_rvt nfin=64 l=42n}
+C {lab_pin.sym} 20 820 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {capa.sym} 100 490 0 0 {name=Cw5 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 520 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {capa.sym} 100 790 0 0 {name=Cw6 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 820 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 820 0 0 {name=l35 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -100 320 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 920 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {capa.sym} 100 640 0 0 {name=Cw1 value="\{cwire\}" m=1}
+C {lab_pin.sym} 100 670 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {nfet.sym} 230 730 0 0 {name=NvP model=nmos_slvt nfin=18 l=84n}
+C {lab_pin.sym} 250 730 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 310 730 0 1 {name=l40 sig_type=std_logic lab=vctl}
+C {nfet.sym} 450 730 0 0 {name=NwP model=nmos_slvt nfin=18 l=84n}
+C {lab_pin.sym} 470 730 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 530 730 0 1 {name=l42 sig_type=std_logic lab=vs}
+C {capa.sym} 620 640 0 0 {name=Cb0P value="\{1.4e-15*cscale\}" m=1}
+C {nfet.sym} 600 790 0 0 {name=Ns0P model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 620 790 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {capa.sym} 690 730 0 0 {name=Cw7 value="\{cwire\}" m=1}
+C {lab_pin.sym} 690 760 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 790 0 0 {name=l45 sig_type=std_logic lab=b0}
+C {lab_wire.sym} 660 700 0 0 {name=w7 sig_type=std_logic lab=xp0}
+C {capa.sym} 820 640 0 0 {name=Cb1P value="\{2.8e-15*cscale\}" m=1}
+C {nfet.sym} 800 790 0 0 {name=Ns1P model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 820 790 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {capa.sym} 890 730 0 0 {name=Cw8 value="\{cwire\}" m=1}
+C {lab_pin.sym} 890 760 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 790 0 0 {name=l48 sig_type=std_logic lab=b1}
+C {lab_wire.sym} 860 700 0 0 {name=w8 sig_type=std_logic lab=xp1}
+C {capa.sym} 1020 640 0 0 {name=Cb2P value="\{5.6e-15*cscale\}" m=1}
+C {nfet.sym} 1000 790 0 0 {name=Ns2P model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 1020 790 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {capa.sym} 1090 730 0 0 {name=Cw9 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1090 760 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 790 0 0 {name=l51 sig_type=std_logic lab=b2}
+C {lab_wire.sym} 1060 700 0 0 {name=w9 sig_type=std_logic lab=xp2}
+C {capa.sym} 1220 640 0 0 {name=Cb3P value="\{11.3e-15*cscale\}" m=1}
+C {nfet.sym} 1200 790 0 0 {name=Ns3P model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 1220 790 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 1290 730 0 0 {name=Cw10 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1290 760 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 790 0 0 {name=l54 sig_type=std_logic lab=b3}
+C {lab_wire.sym} 1260 700 0 0 {name=w10 sig_type=std_logic lab=xp3}
+C {lab_wire.sym} 60 460 0 0 {name=w11 sig_type=std_logic lab=spB}
+C {lab_wire.sym} 60 760 0 0 {name=w12 sig_type=std_logic lab=snB}
+C {nfet.sym} 0 1240 0 0 {name=Nfo model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 20 1240 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {nfet.sym} 0 1360 0 0 {name=Nsk model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 20 1360 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1360 0 0 {name=l57 sig_type=std_logic lab=vbn}
+C {capa.sym} 100 1330 0 0 {name=Cdv value="\{20e-15*cscale\}" m=1}
+C {lab_pin.sym} 100 1360 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {capa.sym} 280 1330 0 0 {name=Cw15 value="\{cwire\}" m=1}
+C {lab_pin.sym} 280 1360 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1300 0 1 {name=l60 sig_type=std_logic lab=vs}
+C {pfet.sym} 600 1240 2 1 {name=NlpP model=pmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 620 1240 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {nfet.sym} 600 1360 0 0 {name=NlnP model=nmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 620 1360 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {pfet.sym} 900 1240 2 1 {name=NlpN model=pmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 920 1240 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {nfet.sym} 900 1360 0 0 {name=NlnN model=nmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 920 1360 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1300 0 0 {name=l65 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 700 1300 0 1 {name=l66 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1000 1300 0 1 {name=l67 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -100 1140 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 1460 0 0 {name=l69 sig_type=std_logic lab=vss}
+N -300 1560 -220 1560 {lab=b0}
+N -300 1630 -220 1630 {lab=b1}
+N -300 1700 -220 1700 {lab=b2}
+N -300 1770 -220 1770 {lab=b3}
+N -300 610 -50 610 {lab=inn}
+N -50 520 -50 610 {lab=inn}
+N -50 520 -20 520 {lab=inn}
+N -50 610 -50 700 {lab=inn}
+N -50 700 -20 700 {lab=inn}
+N -300 -90 -50 -90 {lab=inp}
+N -50 -180 -50 -90 {lab=inp}
+N -50 -180 -20 -180 {lab=inp}
+N -50 -90 -50 0 {lab=inp}
+N -50 0 -20 0 {lab=inp}
+N 20 -150 20 -90 {lab=outn}
+N 20 -90 20 -30 {lab=outn}
+N 20 -90 100 -90 {lab=outn}
+N 100 -90 180 -90 {lab=outn}
+N 180 -90 180 30 {lab=outn}
+N 180 -90 400 -90 {lab=outn}
+N 180 30 210 30 {lab=outn}
+N 400 -90 400 30 {lab=outn}
+N 400 -90 620 -90 {lab=outn}
+N 400 30 430 30 {lab=outn}
+N 480 1300 550 1300 {lab=outn}
+N 550 1240 550 1300 {lab=outn}
+N 550 1240 580 1240 {lab=outn}
+N 550 1300 550 1360 {lab=outn}
+N 550 1360 580 1360 {lab=outn}
+N 620 -90 820 -90 {lab=outn}
+N 820 -90 1020 -90 {lab=outn}
+N 920 1270 920 1300 {lab=outn}
+N 920 1300 920 1330 {lab=outn}
+N 920 1300 1000 1300 {lab=outn}
+N 1020 -90 1220 -90 {lab=outn}
+N 1220 -90 1420 -90 {lab=outn}
+N 20 550 20 610 {lab=outp}
+N 20 610 20 670 {lab=outp}
+N 20 610 100 610 {lab=outp}
+N 100 610 180 610 {lab=outp}
+N 180 610 180 730 {lab=outp}
+N 180 610 400 610 {lab=outp}
+N 180 730 210 730 {lab=outp}
+N 400 610 400 730 {lab=outp}
+N 400 610 620 610 {lab=outp}
+N 400 730 430 730 {lab=outp}
+N 620 610 820 610 {lab=outp}
+N 620 1270 620 1300 {lab=outp}
+N 620 1300 620 1330 {lab=outp}
+N 620 1300 700 1300 {lab=outp}
+N 700 1300 850 1300 {lab=outp}
+N 820 610 1020 610 {lab=outp}
+N 850 1240 850 1300 {lab=outp}
+N 850 1240 880 1240 {lab=outp}
+N 850 1300 850 1360 {lab=outp}
+N 850 1360 880 1360 {lab=outp}
+N 1020 610 1220 610 {lab=outp}
+N 1220 610 1420 610 {lab=outp}
+N 20 30 20 60 {lab=snA}
+N 20 60 20 90 {lab=snA}
+N 20 60 60 60 {lab=snA}
+N 60 60 100 60 {lab=snA}
+N 20 730 20 760 {lab=snB}
+N 20 760 20 790 {lab=snB}
+N 20 760 60 760 {lab=snB}
+N 60 760 100 760 {lab=snB}
+N 20 -270 20 -240 {lab=spA}
+N 20 -240 20 -210 {lab=spA}
+N 20 -240 60 -240 {lab=spA}
+N 60 -240 100 -240 {lab=spA}
+N 20 430 20 460 {lab=spB}
+N 20 460 20 490 {lab=spB}
+N 20 460 60 460 {lab=spB}
+N 60 460 100 460 {lab=spB}
+N -300 120 -20 120 {lab=vbn}
+N -300 -300 -20 -300 {lab=vbp}
+N -300 1240 -20 1240 {lab=vctl}
+N 250 -20 250 0 {lab=vctl}
+N 250 -20 310 -20 {lab=vctl}
+N 250 60 250 80 {lab=vctl}
+N 250 80 310 80 {lab=vctl}
+N 250 680 250 700 {lab=vctl}
+N 250 680 310 680 {lab=vctl}
+N 250 760 250 780 {lab=vctl}
+N 250 780 310 780 {lab=vctl}
+N 310 -20 310 30 {lab=vctl}
+N 310 30 310 80 {lab=vctl}
+N 310 680 310 730 {lab=vctl}
+N 310 730 310 780 {lab=vctl}
+N -300 -380 20 -380 {lab=vdd}
+N -100 320 20 320 {lab=vdd}
+N -100 1140 20 1140 {lab=vdd}
+N 20 -380 20 -330 {lab=vdd}
+N 20 320 20 370 {lab=vdd}
+N 20 1140 20 1210 {lab=vdd}
+N 20 1140 620 1140 {lab=vdd}
+N 620 1140 620 1210 {lab=vdd}
+N 620 1140 920 1140 {lab=vdd}
+N 920 1140 920 1210 {lab=vdd}
+N 20 1270 20 1300 {lab=vs}
+N 20 1300 20 1330 {lab=vs}
+N 20 1300 100 1300 {lab=vs}
+N 100 1300 280 1300 {lab=vs}
+N 280 1300 360 1300 {lab=vs}
+N 470 -20 470 0 {lab=vs}
+N 470 -20 530 -20 {lab=vs}
+N 470 60 470 80 {lab=vs}
+N 470 80 530 80 {lab=vs}
+N 470 680 470 700 {lab=vs}
+N 470 680 530 680 {lab=vs}
+N 470 760 470 780 {lab=vs}
+N 470 780 530 780 {lab=vs}
+N 530 -20 530 30 {lab=vs}
+N 530 30 530 80 {lab=vs}
+N 530 680 530 730 {lab=vs}
+N 530 730 530 780 {lab=vs}
+N -300 220 20 220 {lab=vss}
+N -100 920 20 920 {lab=vss}
+N -100 1460 20 1460 {lab=vss}
+N 20 150 20 220 {lab=vss}
+N 20 220 620 220 {lab=vss}
+N 20 850 20 920 {lab=vss}
+N 20 920 620 920 {lab=vss}
+N 20 1390 20 1460 {lab=vss}
+N 20 1460 620 1460 {lab=vss}
+N 620 120 620 220 {lab=vss}
+N 620 220 820 220 {lab=vss}
+N 620 820 620 920 {lab=vss}
+N 620 920 820 920 {lab=vss}
+N 620 1390 620 1460 {lab=vss}
+N 620 1460 920 1460 {lab=vss}
+N 820 120 820 220 {lab=vss}
+N 820 220 1020 220 {lab=vss}
+N 820 820 820 920 {lab=vss}
+N 820 920 1020 920 {lab=vss}
+N 920 1390 920 1460 {lab=vss}
+N 1020 120 1020 220 {lab=vss}
+N 1020 220 1220 220 {lab=vss}
+N 1020 820 1020 920 {lab=vss}
+N 1020 920 1220 920 {lab=vss}
+N 1220 120 1220 220 {lab=vss}
+N 1220 820 1220 920 {lab=vss}
+N 620 -30 620 0 {lab=xn0}
+N 620 0 620 60 {lab=xn0}
+N 620 0 660 0 {lab=xn0}
+N 660 0 690 0 {lab=xn0}
+N 820 -30 820 0 {lab=xn1}
+N 820 0 820 60 {lab=xn1}
+N 820 0 860 0 {lab=xn1}
+N 860 0 890 0 {lab=xn1}
+N 1020 -30 1020 0 {lab=xn2}
+N 1020 0 1020 60 {lab=xn2}
+N 1020 0 1060 0 {lab=xn2}
+N 1060 0 1090 0 {lab=xn2}
+N 1220 -30 1220 0 {lab=xn3}
+N 1220 0 1220 60 {lab=xn3}
+N 1220 0 1260 0 {lab=xn3}
+N 1260 0 1290 0 {lab=xn3}
+N 620 670 620 700 {lab=xp0}
+N 620 700 620 760 {lab=xp0}
+N 620 700 660 700 {lab=xp0}
+N 660 700 690 700 {lab=xp0}
+N 820 670 820 700 {lab=xp1}
+N 820 700 820 760 {lab=xp1}
+N 820 700 860 700 {lab=xp1}
+N 860 700 890 700 {lab=xp1}
+N 1020 670 1020 700 {lab=xp2}
+N 1020 700 1020 760 {lab=xp2}
+N 1020 700 1060 700 {lab=xp2}
+N 1060 700 1090 700 {lab=xp2}
+N 1220 670 1220 700 {lab=xp3}
+N 1220 700 1220 760 {lab=xp3}
+N 1220 700 1260 700 {lab=xp3}
+N 1260 700 1290 700 {lab=xp3}

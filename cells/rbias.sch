@@ -4,156 +4,214 @@ K {}
 V {}
 S {}
 E {}
-C {code_shown.sym} 0 -300 0 0 {name=notes only_toplevel=false value="* rbias: replica bias of the patap delay line (ASAP7, BSIM-CMG through OSDI).
+C {code_shown.sym} -480 -1120 0 0 {name=notes only_toplevel=false value="* rbias: replica bias of the patap delay line (ASAP7, BSIM-CMG through OSDI).
 * Topology:
 *   iref (10 uA pushed in) -> diode Nd0 nmos_rvt nfin=2 l=42n; vbcp joins iref through an always-on pass gate
 *     (Ntn/Ntp, no dc current), so vbcp is the gate voltage of a diode-connected nmos_rvt nfin=2 l=42n carrying
 *     10 uA, as the pump expects.
-*   header replica: Nm1 (nmos_rvt nfin=4 l=42n, gate on the iref diode) sinks 20 uA through the enable switch
-*     Nse1 from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/12 of a stage header (nfin=24): vbp.
-*   footer replica: Nm2 (pmos_rvt nfin=4 l=42n, gate vbp) sources about 40 uA into the diode-connected Nrn,
-*     nmos_rvt nfin=2 l=42n = 1/12 of a stage footer (nfin=24): vbn.
-*     The replicas run at about 10 and 20 uA per fin, so the stage footers and headers (24 fins each) limit
-*     the current only a little (light starving: about +8 % of delay at tt against vbn = vdd, vbp = vss);
-*     with a fixed iref, the footer/header limit stays put over process and temperature.
-*   vmid: a stack of five equal diode-connected nmos_slvt nfin=12 l=21n from vdd to vss; vmid is the second
-*     node from vss, 2/5 vdd, the middle of the fine-tune range (the line's delay midpoint sits at
-*     vctl = 0.39 to 0.41 vdd at every corner); equal devices make the ratio independent of process and
-*     temperature; nfin=12 for an output resistance of tens of kOhm (the preset of the loop filter).
+*   header replica: Nm1 (nmos_rvt nfin=8 l=42n, gate on the iref diode) sinks 40 uA (mirror ratio) through the enable
+*     switch Nse1 from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/32 of a stage header (nfin=64): vbp.
+*   footer replica: Nm2 (pmos_rvt nfin=8 l=42n, gate vbp) sources about 160 uA (4x Nrp's, by the mirror ratio;
+*     a hand figure) into the diode-connected Nrn, nmos_rvt
+*     nfin=2 l=42n = 1/32 of a stage footer (nfin=64): vbn.
+*     The replicas run at about 20 and 80 uA a fin, so the stage footers and headers limit the current only
+*     a little (light starving); with a fixed iref, the limit stays put over process and temperature. Nm1 and
+*     Nm2 have 8 fins (twice the first cut's) so that vbp and vbn recharge the gates of the line's twenty
+*     headers and footers quickly (doc/failures/dl-bias-settling.md).
+*   vmid: a stack of five equal diode-connected nmos_slvt nfin=12 l=21n from vdd to vss; vmid is the third
+*     node from vss, 3/5 vdd. It is the level at which the band search holds vctl: the search keeps the
+*     slowest band whose delay at vmid is under the period, so the locked vctl lies below vmid by up to one
+*     band step of fine tune (at 4 GHz 0.02 to 0.20 V below it in bench tuning); 3/5 vdd keeps that inside 0.15 V .. vmid
+*     at every corner. Equal devices make the ratio independent of process and temperature; nfin=12 for an
+*     output resistance of tens of kOhm (the preset of the loop filter).
 *   enable: en = 1 biases on; en = 0 opens Nse1, pulls vbp to vdd (Npu) and vbn to vss (Npd, from the
 *     inverter Nie/Nien), which stops the line. vbcp and vmid stay on (iref comes from outside).
-* Measured (schematic, operating point, iref = 10 uA from a bench source; decks rbf_*, rbz_*):
-*   corner          vbn    vbp    vbcp   vmid   R(vmid)  supply current (with iref)
-*   tt_0p70v_25c    0.530  0.173  0.442  0.280  19 kOhm  51 uA
-*   ss_0p665v_100c  0.514  0.143  0.462  0.266  15 kOhm  40 uA
-*   ss_0p665v_0c    0.526  0.134  0.470  0.266  61 kOhm  40 uA
-*   ff_0p735v_0c    0.524  0.224  0.422  0.294  14 kOhm  60 uA
-*   ff_0p735v_100c  0.521  0.232  0.408  0.294   5 kOhm  65 uA
-*   en = 0: vbn 0 V (under 6 uV), vbp = vdd at every corner; supply current 10-19 uA (iref, vmid stack).
-* Known weaknesses (first cut): vmid is a plain ratio of vdd and settles slowly against a large load at
-* ss_0p665v_0c (61 kOhm); the mirrors feeding the replicas have only 0.15-0.2 V of headroom.
-* No resistors (the kit has none) and no ideal sources. Every local net carries \{cwire\} to vss. The kit's model
-* cards set no junction parameters (BSIM-CMG defaults, no junction areas given)."}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=iref}
-C {ipin.sym} -400 30 0 0 {name=p2 lab=en}
-C {opin.sym} -400 60 0 0 {name=p3 lab=vbn}
-C {opin.sym} -400 90 0 0 {name=p4 lab=vbp}
-C {opin.sym} -400 120 0 0 {name=p5 lab=vbcp}
-C {opin.sym} -400 150 0 0 {name=p6 lab=vmid}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 210 0 0 {name=p8 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=Nie model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {nfet.sym} 200 0 0 0 {name=Nien model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {nfet.sym} 400 0 0 0 {name=Nd0 model=nmos_rvt nfin=2 l=42n}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {nfet.sym} 600 0 0 0 {name=Ntn model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=vbcp}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {pfet.sym} 800 0 0 0 {name=Ntp model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vbcp}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {nfet.sym} 1000 0 0 0 {name=Nm1 model=nmos_rvt nfin=4 l=42n}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {nfet.sym} 1200 0 0 0 {name=Nse1 model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {pfet.sym} 1400 0 0 0 {name=Nrp model=pmos_rvt nfin=2 l=42n}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {pfet.sym} 0 160 0 0 {name=Npu model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 20 130 0 0 {name=l33 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 160 0 0 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 190 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 160 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {pfet.sym} 200 160 0 0 {name=Nm2 model=pmos_rvt nfin=4 l=42n}
-C {lab_pin.sym} 220 130 0 0 {name=l37 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 160 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 190 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 160 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {nfet.sym} 400 160 0 0 {name=Nrn model=nmos_rvt nfin=2 l=42n}
-C {lab_pin.sym} 420 130 0 0 {name=l41 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 380 160 0 0 {name=l42 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 190 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 160 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {nfet.sym} 600 160 0 0 {name=Npd model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 620 130 0 0 {name=l45 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 580 160 0 0 {name=l46 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 190 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 160 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {nfet.sym} 800 160 0 0 {name=Nk1 model=nmos_slvt nfin=12 l=21n}
-C {lab_pin.sym} 820 130 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 160 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 190 0 0 {name=l51 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 820 160 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {nfet.sym} 1000 160 0 0 {name=Nk2 model=nmos_slvt nfin=12 l=21n}
-C {lab_pin.sym} 1020 130 0 0 {name=l53 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 980 160 0 0 {name=l54 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1020 190 0 0 {name=l55 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1020 160 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {nfet.sym} 1200 160 0 0 {name=Nk3 model=nmos_slvt nfin=12 l=21n}
-C {lab_pin.sym} 1220 130 0 0 {name=l57 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1180 160 0 0 {name=l58 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1220 190 0 0 {name=l59 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1220 160 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {nfet.sym} 1400 160 0 0 {name=Nk4 model=nmos_slvt nfin=12 l=21n}
-C {lab_pin.sym} 1420 130 0 0 {name=l61 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1380 160 0 0 {name=l62 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1420 190 0 0 {name=l63 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1420 160 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {nfet.sym} 0 320 0 0 {name=Nk5 model=nmos_slvt nfin=12 l=21n}
-C {lab_pin.sym} 20 290 0 0 {name=l65 sig_type=std_logic lab=k1}
-C {lab_pin.sym} -20 320 0 0 {name=l66 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 20 350 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 320 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {capa.sym} 200 320 0 0 {name=Cw1 value="\{cwire\}" m=1}
-C {lab_pin.sym} 200 290 0 0 {name=l69 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 200 350 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 400 320 0 0 {name=Cw2 value="\{cwire\}" m=1}
-C {lab_pin.sym} 400 290 0 0 {name=l71 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 400 350 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {capa.sym} 600 320 0 0 {name=Cw3 value="\{cwire\}" m=1}
-C {lab_pin.sym} 600 290 0 0 {name=l73 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 600 350 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {capa.sym} 800 320 0 0 {name=Cw4 value="\{cwire\}" m=1}
-C {lab_pin.sym} 800 290 0 0 {name=l75 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 800 350 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 320 0 0 {name=Cw5 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1000 290 0 0 {name=l77 sig_type=std_logic lab=vbcp}
-C {lab_pin.sym} 1000 350 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 320 0 0 {name=Cw6 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1200 290 0 0 {name=l79 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1200 350 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 320 0 0 {name=Cw7 value="\{cwire\}" m=1}
-C {lab_pin.sym} 1400 290 0 0 {name=l81 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1400 350 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {capa.sym} 0 480 0 0 {name=Cw8 value="\{cwire\}" m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l83 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 0 510 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {capa.sym} 200 480 0 0 {name=Cw9 value="\{cwire\}" m=1}
-C {lab_pin.sym} 200 450 0 0 {name=l85 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 200 510 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {capa.sym} 400 480 0 0 {name=Cw10 value="\{cwire\}" m=1}
-C {lab_pin.sym} 400 450 0 0 {name=l87 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 400 510 0 0 {name=l88 sig_type=std_logic lab=vss}
+* Measured (schematic; bench tuning, benches/tuning.py: rbias from 10 uA in each of the line's runs, its
+* outputs averaged over the last period with the line switching; the mean over the sixteen bands' runs):
+*   corner           vbn      vbp      vmid
+*   tt_0p70v_25c     0.611 V  0.131 V  0.420 V
+*   ss_0p665v_100c   0.580    0.113    0.399
+*   ss_0p665v_0c     0.589    0.106    0.399
+*   ff_0p735v_0c     0.636    0.165    0.441
+*   ff_0p735v_100c   0.629    0.170    0.441
+*   (spread over the sixteen runs at most 2.3 mV; vbcp and the en = 0 state are not measured by this bench)
+* Known weaknesses: vmid is a plain ratio of vdd; the mirrors feeding the replicas have little headroom.
+* No resistors (the kit has none) and no ideal sources. Every local net carries \{cwire\} to vss; junction areas
+* by the devices' per-fin rule (sym/nfet.sym, sym/pfet.sym)."}
+C {ipin.sym} -480 -120 0 0 {name=p1 lab=iref}
+C {ipin.sym} -480 540 0 0 {name=p2 lab=en}
+C {opin.sym} 950 40 0 0 {name=p3 lab=vbn}
+C {opin.sym} 950 -120 0 0 {name=p4 lab=vbp}
+C {opin.sym} -480 0 0 1 {name=p5 lab=vbcp}
+C {opin.sym} 950 645 0 0 {name=p6 lab=vmid}
+C {iopin.sym} -480 -320 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -480 240 0 1 {name=p8 lab=vss}
+C {nfet.sym} -340 -60 0 0 {name=Ntn model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} -320 -60 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {pfet.sym} -140 -60 0 1 {name=Ntp model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} -160 -60 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 -60 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {capa.sym} -60 -90 0 0 {name=Cw6 value="\{cwire\}" m=1}
+C {lab_pin.sym} -60 -60 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {capa.sym} -420 30 0 0 {name=Cw5 value="\{cwire\}" m=1}
+C {lab_pin.sym} -420 60 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {nfet.sym} 0 130 0 1 {name=Nd0 model=nmos_rvt nfin=2 l=42n}
+C {lab_pin.sym} -20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {nfet.sym} 230 130 0 0 {name=Nm1 model=nmos_rvt nfin=8 l=42n}
+C {lab_pin.sym} 250 130 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {nfet.sym} 230 -20 0 0 {name=Nse1 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 250 -20 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {pfet.sym} 270 -220 2 0 {name=Nrp model=pmos_rvt nfin=2 l=42n}
+C {lab_pin.sym} 250 -220 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {pfet.sym} 50 -220 2 1 {name=Npu model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 70 -220 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 210 -20 0 0 {name=l12 sig_type=std_logic lab=en}
+C {lab_pin.sym} 30 -220 0 0 {name=l13 sig_type=std_logic lab=en}
+C {capa.sym} 330 80 0 0 {name=Cw2 value="\{cwire\}" m=1}
+C {lab_pin.sym} 330 110 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {capa.sym} 330 -90 0 0 {name=Cw3 value="\{cwire\}" m=1}
+C {lab_pin.sym} 330 -60 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 410 -120 0 1 {name=l16 sig_type=std_logic lab=vbp}
+C {pfet.sym} 530 -220 2 1 {name=Nm2 model=pmos_rvt nfin=8 l=42n}
+C {lab_pin.sym} 550 -220 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {nfet.sym} 570 130 0 1 {name=Nrn model=nmos_rvt nfin=2 l=42n}
+C {lab_pin.sym} 550 130 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {nfet.sym} 730 130 0 0 {name=Npd model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 750 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {capa.sym} 830 70 0 0 {name=Cw4 value="\{cwire\}" m=1}
+C {lab_pin.sym} 830 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 710 130 0 0 {name=l21 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 850 -120 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {pfet.sym} -250 480 2 1 {name=Nie model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} -230 480 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {nfet.sym} -250 600 0 0 {name=Nien model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} -230 600 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {capa.sym} -130 570 0 0 {name=Cw1 value="\{cwire\}" m=1}
+C {lab_pin.sym} -130 600 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 540 0 1 {name=l26 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -230 400 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -230 680 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {nfet.sym} 630 480 0 0 {name=Nk1 model=nmos_slvt nfin=12 l=21n}
+C {lab_pin.sym} 650 480 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 650 400 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {nfet.sym} 630 590 0 0 {name=Nk2 model=nmos_slvt nfin=12 l=21n}
+C {lab_pin.sym} 650 590 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {nfet.sym} 630 700 0 0 {name=Nk3 model=nmos_slvt nfin=12 l=21n}
+C {lab_pin.sym} 650 700 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {nfet.sym} 630 810 0 0 {name=Nk4 model=nmos_slvt nfin=12 l=21n}
+C {lab_pin.sym} 650 810 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {nfet.sym} 630 920 0 0 {name=Nk5 model=nmos_slvt nfin=12 l=21n}
+C {lab_pin.sym} 650 920 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 650 980 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {capa.sym} 750 565 0 0 {name=Cw10 value="\{cwire\}" m=1}
+C {lab_pin.sym} 750 595 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 710 535 0 0 {name=w1 sig_type=std_logic lab=k3}
+C {capa.sym} 750 675 0 0 {name=Cw9 value="\{cwire\}" m=1}
+C {lab_pin.sym} 750 705 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {capa.sym} 750 785 0 0 {name=Cw7 value="\{cwire\}" m=1}
+C {lab_pin.sym} 750 815 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 710 755 0 0 {name=w2 sig_type=std_logic lab=k2}
+C {capa.sym} 750 895 0 0 {name=Cw8 value="\{cwire\}" m=1}
+C {lab_pin.sym} 750 925 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 710 865 0 0 {name=w3 sig_type=std_logic lab=k1}
+C {lab_wire.sym} 300 50 0 0 {name=w4 sig_type=std_logic lab=x1}
+N -480 540 -300 540 {lab=en}
+N -300 480 -300 540 {lab=en}
+N -300 480 -270 480 {lab=en}
+N -300 540 -300 600 {lab=en}
+N -300 600 -270 600 {lab=en}
+N -230 510 -230 540 {lab=enb}
+N -230 540 -230 570 {lab=enb}
+N -230 540 -130 540 {lab=enb}
+N -130 540 -30 540 {lab=enb}
+N -480 -120 -320 -120 {lab=iref}
+N -320 -120 -320 -90 {lab=iref}
+N -320 -120 -160 -120 {lab=iref}
+N -160 -120 -160 -90 {lab=iref}
+N -160 -120 -60 -120 {lab=iref}
+N -60 -120 -20 -120 {lab=iref}
+N -20 -120 -20 40 {lab=iref}
+N -20 40 -20 100 {lab=iref}
+N -20 40 60 40 {lab=iref}
+N 20 130 60 130 {lab=iref}
+N 60 40 60 130 {lab=iref}
+N 60 130 210 130 {lab=iref}
+N 580 865 580 920 {lab=k1}
+N 580 865 650 865 {lab=k1}
+N 580 920 610 920 {lab=k1}
+N 650 840 650 865 {lab=k1}
+N 650 865 650 890 {lab=k1}
+N 650 865 710 865 {lab=k1}
+N 710 865 750 865 {lab=k1}
+N 580 755 580 810 {lab=k2}
+N 580 755 650 755 {lab=k2}
+N 580 810 610 810 {lab=k2}
+N 650 730 650 755 {lab=k2}
+N 650 755 650 780 {lab=k2}
+N 650 755 710 755 {lab=k2}
+N 710 755 750 755 {lab=k2}
+N 580 535 580 590 {lab=k3}
+N 580 535 650 535 {lab=k3}
+N 580 590 610 590 {lab=k3}
+N 650 510 650 535 {lab=k3}
+N 650 535 650 560 {lab=k3}
+N 650 535 710 535 {lab=k3}
+N 710 535 750 535 {lab=k3}
+N -480 0 -420 0 {lab=vbcp}
+N -420 0 -320 0 {lab=vbcp}
+N -320 -30 -320 0 {lab=vbcp}
+N -320 0 -160 0 {lab=vbcp}
+N -160 -30 -160 0 {lab=vbcp}
+N 550 -190 550 40 {lab=vbn}
+N 550 40 550 100 {lab=vbn}
+N 550 40 630 40 {lab=vbn}
+N 590 130 630 130 {lab=vbn}
+N 630 40 630 130 {lab=vbn}
+N 630 40 750 40 {lab=vbn}
+N 750 40 750 100 {lab=vbn}
+N 750 40 830 40 {lab=vbn}
+N 830 40 950 40 {lab=vbn}
+N 70 -190 70 -120 {lab=vbp}
+N 70 -120 250 -120 {lab=vbp}
+N 250 -190 250 -120 {lab=vbp}
+N 250 -120 250 -50 {lab=vbp}
+N 250 -120 330 -120 {lab=vbp}
+N 290 -220 330 -220 {lab=vbp}
+N 330 -220 330 -120 {lab=vbp}
+N 330 -220 510 -220 {lab=vbp}
+N 330 -120 410 -120 {lab=vbp}
+N 850 -120 950 -120 {lab=vbp}
+N -480 -320 70 -320 {lab=vdd}
+N -230 400 -230 450 {lab=vdd}
+N 70 -320 70 -250 {lab=vdd}
+N 70 -320 250 -320 {lab=vdd}
+N 250 -320 250 -250 {lab=vdd}
+N 250 -320 550 -320 {lab=vdd}
+N 550 -320 550 -250 {lab=vdd}
+N 580 425 580 480 {lab=vdd}
+N 580 425 650 425 {lab=vdd}
+N 580 480 610 480 {lab=vdd}
+N 650 400 650 425 {lab=vdd}
+N 650 425 650 450 {lab=vdd}
+N 580 645 580 700 {lab=vmid}
+N 580 645 650 645 {lab=vmid}
+N 580 700 610 700 {lab=vmid}
+N 650 620 650 645 {lab=vmid}
+N 650 645 650 670 {lab=vmid}
+N 650 645 750 645 {lab=vmid}
+N 750 645 950 645 {lab=vmid}
+N -480 240 -20 240 {lab=vss}
+N -230 630 -230 680 {lab=vss}
+N -20 160 -20 240 {lab=vss}
+N -20 240 250 240 {lab=vss}
+N 250 160 250 240 {lab=vss}
+N 250 240 550 240 {lab=vss}
+N 550 160 550 240 {lab=vss}
+N 550 240 750 240 {lab=vss}
+N 650 950 650 980 {lab=vss}
+N 750 160 750 240 {lab=vss}
+N 250 10 250 50 {lab=x1}
+N 250 50 250 100 {lab=x1}
+N 250 50 300 50 {lab=x1}
+N 300 50 330 50 {lab=x1}

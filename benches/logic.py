@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""bench logic: patap_ctrl (rtl/) closed around the loop model, in cocotb on Icarus, and its reset test.
+
+Run by signoff as a command bench with no corner of its own (the logic is RTL; the model's parameters are what
+carry a corner). Steps:
+  1. the typical corner's parameters: in a signoff run ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) the model
+     bench's block measurements (benches/model.py's measure: ngspice on the schematic blocks) at this run's
+     corner, written to the run folder; outside signoff, --params-tt, else tests/cases/params_tt_0p70v_25c.json
+     (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json.
+  2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
+     on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
+     a false lock at two periods, a false lock on a forced band that can't reach one period, and an input rate
+     out of range below and above (the band search must fail and say so in STATUS, then a restart recovers)
+     Two probes run beside the cases and are printed, never counted: rate jumps within the rated range (3.2 to
+     4.8 GHz and back), after which the line ends railed inside the lock window (2T/3, 4T/3), where the four
+     samplers can't tell it from a lock: a known limit of the macro's samplers, printed so that it stays seen.
+  3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL against model.plant.Plant, with HOME
+     empty and the trim table rtl/icp_trim.memh
+  4. the reset test (tests/logic/tb_reset.sv) in Icarus
+Prints (name = number):
+  failures              failed cases (each case is self-checking; a failed or crashed case counts)
+  cases                 cases run (probes not counted)
+  out_of_range_flagged  1 when every out-of-range case ended in a failed search reported in STATUS and BAND/TRIM
+  lock_time_us          release of reset to STATUS locked, the slowest of all cold starts (every rate and
+                        parameter set; a cold start that never locked counts with its whole simulated span)
+  unknown_outputs       output bits unknown (X or Z) after reset in the reset test
+A failure to run (no Icarus, no cocotb, a crash of the simulator, a results file missing or incomplete, a
+parameter file missing) exits non-zero and prints no figure.
+
+    python3 benches/logic.py [--params-tt FILE] [--extra FILE ...] [--out DIR]
+    python3 benches/logic.py --cold-start PARAMS.json --rate GHZ [--out DIR]   one cold start: lock_time_us
+"""
+from __future__ import annotations
+
+import argparse
+import glob
+import importlib.util
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# this script's folder holds model.py (the model bench), which must not stand for the model package
+sys.path[:] = [p for p in sys.path if os.path.realpath(p or ".") != os.path.realpath(os.path.dirname(__file__))]
+LOGIC = os.path.join(ROOT, "tests", "logic")
+RTL = os.path.join(ROOT, "rtl")
+TRIM = os.path.join(RTL, "icp_trim.memh")
+TT_CASE = os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json")
+TOP = "patap_ctrl"
+RTL_FILES = ("patap_rst_sync.sv", "patap_sync2.sv", "patap_band_search.sv", "patap_lock_det.sv",
+             "patap_icp_trim.sv", "patap_regs.sv", "patap_seq.sv", "patap_ctrl.sv")
+APERTURE_S = 5e-12          # the plant's sampler aperture (model.plant's default)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def say(msg):
+    print(f"# {msg}", flush=True)
+
+
+def venv_python():
+    """cocotb runs in build/venv: re-run there when this interpreter lacks it."""
+    try:
+        import cocotb  # noqa: F401
+        import cocotb_tools.runner  # noqa: F401
+        return
+    except ImportError:
+        pass
+    py = os.path.join(ROOT, "build", "venv", "bin", "python")
+    venv = os.path.join(ROOT, "build", "venv")
+    # (the venv's python is a link to the base interpreter: tell them apart by sys.prefix, not by the binary)
+    if os.path.realpath(sys.prefix) != os.path.realpath(venv) and os.path.isfile(py):
+        os.execv(py, [py, os.path.abspath(__file__)] + sys.argv[1:])
+    raise RunError("cocotb is not installed (make venv builds build/venv)")
+
+
+def run_dir(args):
+    d = args.out or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "work", "logic", "run")
+    d = os.path.abspath(d)
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def tt_params(args, folder):
+    """(path, where it came from)."""
+    if args.params_tt:
+        return os.path.abspath(args.params_tt), f"given: {args.params_tt}"
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        spec = importlib.util.spec_from_file_location("patap_model_bench", os.path.join(ROOT, "benches", "model.py"))
+        bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(bench)
+        meas_dir = os.path.join(folder, "blocks")
+        os.makedirs(meas_dir, exist_ok=True)
+        params = bench.measure(meas_dir)
+        path = os.path.join(meas_dir, f"params_{params.corner}.json")
+        if not os.path.isfile(path):
+            raise RunError(f"the block measurements wrote no {path}")
+        return path, f"block measurements of this run (benches/model.py's measure) at {params.corner}, in {meas_dir}"
+    if os.path.isfile(TT_CASE):
+        return TT_CASE, "tests/cases/params_tt_0p70v_25c.json (no simulation in this run)"
+    raise RunError(f"no typical parameters: not in a signoff run, no --params-tt, no {TT_CASE}")
+
+
+def extra_params(args):
+    if args.extra is not None:
+        paths = [os.path.abspath(p) for p in args.extra]
+    else:
+        paths = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "params_ss_*.json"))) + \
+            sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "params_ff_*.json")))
+    for p in paths:
+        if not os.path.isfile(p):
+            raise RunError(f"{p}: no such parameter file")
+    return paths
+
+
+def run_cocotb(cases, folder, table):
+    """Every case in one Icarus run; returns the results file's path."""
+    from cocotb_tools.runner import get_runner
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RunError("Icarus (iverilog, vvp) is not on PATH")
+    if not os.path.isfile(table):
+        raise RunError(f"{table}: no trim table")
+    results = os.path.join(folder, "logic_results.json")
+    if os.path.exists(results):
+        os.remove(results)
+    cfg = os.path.join(folder, "logic_cases.json")
+    with open(cfg, "w", encoding="utf-8") as fh:
+        json.dump({"results": results, "table": table, "cases": cases}, fh, indent=1)
+    home = os.path.join(folder, "home")
+    shutil.rmtree(home, ignore_errors=True)
+    os.makedirs(home)
+    build = os.path.join(folder, "sim_build")
+    runner = get_runner("icarus")
+    runner.build(sources=[os.path.join(RTL, f) for f in RTL_FILES], hdl_toplevel=TOP, build_dir=build,
+                 parameters={"TRIM_FILE": f'"{table}"'}, timescale=("1ps", "1ps"), always=True,
+                 log_file=os.path.join(folder, "build.log"))
+    env = {"PATAP_LOGIC_CONFIG": cfg, "HOME": home, "PYTHONPATH": os.pathsep.join([LOGIC, ROOT]),
+           "COCOTB_RANDOM_SEED": "1", "no_proxy": "*", "http_proxy": "", "https_proxy": "",
+           "PYTHONDONTWRITEBYTECODE": "1"}
+    runner.test(test_module="test_patap_ctrl", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+                extra_env=env, seed=1, results_xml=os.path.join(folder, "results.xml"),
+                log_file=os.path.join(folder, "sim.log"))
+    return results
+
+
+def run_reset_test(folder, table):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RunError("Icarus (iverilog, vvp) is not on PATH")
+    vvp = os.path.join(folder, "tb_reset.vvp")
+    cmd = ["iverilog", "-g2012", "-o", vvp, f"-DTRIM_FILE=\"{table}\"", "-s", "tb_reset",
+           os.path.join(LOGIC, "tb_reset.sv")] + [os.path.join(RTL, f) for f in RTL_FILES]
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=folder)
+    if r.returncode != 0:
+        raise RunError(f"iverilog failed on the reset test:\n{r.stdout}{r.stderr}")
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "reset.log"), "w", encoding="utf-8") as fh:
+        fh.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise RunError(f"vvp failed on the reset test (exit {r.returncode})")
+    return parse_reset_log(r.stdout + r.stderr)
+
+
+def parse_reset_log(text):
+    """unknown_outputs from the reset test's output; RunError unless it ran to its end and printed one count."""
+    import re
+    if not re.search(r"^reset_test_done = 1$", text, re.M):
+        raise RunError("the reset test did not reach its end")
+    counts = re.findall(r"^unknown_outputs = (\d+)$", text, re.M)
+    if len(counts) != 1:
+        raise RunError(f"the reset test printed {len(counts)} counts of unknown outputs")
+    if re.search(r"(ERROR|Unable to open|No such file)", text):
+        raise RunError("the reset test reported an error (a missing trim table?)")
+    return int(counts[0])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="bench logic (see the module text)")
+    ap.add_argument("--params-tt", help="the typical parameter file (default: measured in a signoff run, else "
+                                        "tests/cases/params_tt_0p70v_25c.json)")
+    ap.add_argument("--extra", nargs="*", help="the other parameter sets (default tests/cases/params_ss_*, _ff_*)")
+    ap.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/work/logic/run)")
+    ap.add_argument("--table", default=TRIM, help="the trim table (default rtl/icp_trim.memh)")
+    ap.add_argument("--cold-start", metavar="PARAMS", help="one cold start on this parameter file")
+    ap.add_argument("--rate", type=float, help="its input rate, GHz")
+    args = ap.parse_args(argv)
+    venv_python()
+    sys.path[:0] = [ROOT, LOGIC]
+    import checks
+    folder = run_dir(args)
+    table = os.path.abspath(args.table)
+
+    if args.cold_start:
+        if args.rate is None:
+            raise RunError("--cold-start needs --rate")
+        path = os.path.abspath(args.cold_start)
+        if not os.path.isfile(path):
+            raise RunError(f"{path}: no such parameter file")
+        f = args.rate * 1e9
+        from model.params import Params
+        p = Params.load(path)
+        case = {"name": f"cold_start_{p.corner}_{args.rate:.3f}GHz", "kind": "cold_start", "params": path,
+                "rate_hz": f, "aperture_s": APERTURE_S, "seed": 1}
+        res = checks.load_results(run_cocotb([case], folder, table))[0]
+        locked = isinstance(res.get("lock_time_s"), float)
+        if not res["passed"]:
+            print(f"# the cold start failed a check: {res.get('reason')}", file=sys.stderr)
+        t = res["lock_time_s"] if locked else res["run_time_s"]
+        if not locked:
+            print("# never locked: lock_time_us is the simulated span, a lower bound", file=sys.stderr)
+        print(f"locked = {1 if locked else 0}")
+        print(f"lock_time_us = {t * 1e6:.4f}")
+        return 0
+
+    tt, where = tt_params(args, folder)
+    say(f"typical parameters: {where}")
+    extra = extra_params(args)
+    say(f"other parameter sets: {', '.join(os.path.relpath(p, ROOT) for p in extra) or 'none'}")
+    cases, _ = checks.plan_cases(tt, extra, APERTURE_S)
+    results = run_cocotb(cases, folder, table)
+    figs = checks.summarise(results, min_cases=len(cases))
+    for c in checks.load_results(results):
+        if c.get("probe"):
+            last = c.get("last") or {}
+            say(f"{c['name']} (probe of a known limit, not a case): "
+                f"{'loss of lock seen' if c['passed'] else 'not seen'}; at the end STATUS "
+                f"{checks.status_fields(c['status_end']) if 'status_end' in c else '?'}, line at "
+                f"{last.get('delay_periods', float('nan')):.3f} T, error {last.get('err_ps') or float('nan'):.1f} ps, "
+                f"vctl {last.get('vctl_v', float('nan')):.3f} V")
+            continue
+        extra_txt = "" if c["passed"] else f": {c.get('reason', '')}"
+        lt = c.get("lock_time_s")
+        lt_txt = f", lock {lt * 1e6:.3f} us" if isinstance(lt, float) else ""
+        band = c.get("band", c.get("after_band"))
+        say(f"{c['name']}: {'pass' if c['passed'] else 'FAIL'}{lt_txt}"
+            f"{'' if band is None else f', band {band}'}{extra_txt}")
+    unknown = run_reset_test(folder, table)
+    for k in checks.FIGURES:
+        v = figs[k]
+        print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:  # every failure to run exits non-zero with its reason, never with figures
+        print(f"error: {type(exc).__name__}: {exc}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Bench mismatch (a command bench of signoff): tap-to-tap spacing of the loaded phases under threshold mismatch.
+
+Run by signoff once a corner (command = "python3 benches/mismatch.py", with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR and SIGNOFF_VDD/_CSCALE/_TEMP set). The kit has no mismatch models, so for each of the 20 fixed
+seeds below the bench writes a flat copy of the macro's netlist (meas/mismatch.py) in which every transistor of
+the IP that it simulates carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default
+generator seeded with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth),
+the reference's matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the
+PFD and the divider. signoff's own seed does nothing here.
+
+The circuit is spice/patap_top.spice as it stands, flattened, with its pump (xcp) and filter (xlf) left out: the
+loop is held open and vctl is held by a source at the corner's lock point, the vctl at which the nominal circuit
+(no mismatch) has a line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to
+the buffered last tap fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit
+(meas/mismatch.find_lock, within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band and
+moves to the next faster or slower band when the lock point lies outside that band's range, and tries the next
+band too when the lock point falls on an end of the range (keeping the first band if the next has none), so the
+band it prints is one whose lock point is inside its fine-tune range. Sources and loads (meas/mismatch.drive_lines): the forwarded
+clock from pulse sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own
+supply; the reference input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
+
+Runs: the first nominal run starts with every net at 0 V (uic: the kit buffers' operating point does not solve)
+and lasts COLD_PERIODS; every later run starts from the state of the run before it at a rising clock edge (an
+operating point with every net of the macro held by .ic but the bias block's, which it solves with the run's own
+offsets from the saved values as a first guess), nominal search runs from the previous one, each seed from the nominal run at the
+lock point, and lasts RUN_PERIODS; a start whose operating point does not solve is run again from 0 V. Measured over the last WINDOW periods of each run:
+for each side (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the
+eight spacings and their errors against the mean of the eight; a run fails when a spacing still moves by more than
+SETTLE_TOL over the window. A seed's figure is its largest |error| over the two sides, two edges and eight spacings.
+
+Prints (name = number): spacing_error_ps (the worst over seeds: the row tap_spacing), spacing_median_ps (the median
+over seeds of each seed's worst), spacing_nominal_ps (the same figure with no mismatch), spacing_ph_rise_ps (the
+worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sigma_mv (the standard deviation of
+every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
+vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
+phases in the nominal run), band. Exits 1 when any run or measurement fails.
+
+    python3 benches/mismatch.py                 the bench (through signoff)
+    python3 benches/mismatch.py --only phase_buf --seeds 10
+                                                a diagnostic: offsets on the named cells' transistors alone
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas.io import MeasError, read_waves  # noqa: E402
+from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, deck_body, draw_offsets,  # noqa: E402
+                           edge_chain, edge_time, find_lock, open_loop_macro, state_nets, summary,
+                           tap_spacing)
+from meas.spice import env_path, run_deck, run_folder  # noqa: E402
+
+SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163, 173, 181, 191, 199)
+SIGMA_V = 0.015
+PERIOD = 250e-12
+COLD_PERIODS = 14        # the first run, from every net at 0 V: the bias charges the line's gates in about 2 ns
+RUN_PERIODS = 7          # every later run, from the state of the one before it
+WINDOW = 2               # periods measured at the end of a run
+STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
+SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
+MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
+DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this close to one period
+VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
+
+
+def band_for(cscale, temp):
+    """The band at which the vctl search starts (cscale tells the process: 1.2 slow, 1.0 typical, 0.8 fast): the
+    lock bands that the search found with the line of this writing at tt (5), ss 100 C (2) and ff 0 C (9), guesses
+    elsewhere; the search moves from there."""
+    if cscale > 1.1:
+        return 2 if temp > 50 else 3
+    if cscale < 0.9:
+        return 9
+    return 5
+
+
+def measure(folder, wave_file, vdd, periods):
+    """Spacing figures of one run: {worst, ph_rise, delay} (s)."""
+    waves = read_waves(os.path.join(folder, wave_file), PH + PHB)
+    t_to = periods * PERIOD
+    last = t_to - 1.3 * PERIOD              # a chain (about one period long) must end inside the run
+    worst, ph_rise, delays = 0.0, None, []
+    for names in (PH, PHB):
+        for rising in (True, False):
+            rows = edge_chain(waves, names, vdd / 2, rising, last - WINDOW * PERIOD, last, min_gap=1e-12)
+            if rows.shape[0] < WINDOW:
+                raise MeasError(f"{names[0]}: {rows.shape[0]} periods measured, need {WINDOW}")
+            rows = rows[-WINDOW:]
+            res = tap_spacing(rows, settle_tol=SETTLE_TOL)
+            worst = max(worst, res["worst"])
+            delays.append(float(res["spacings"].sum()))
+            if names is PH and rising:
+                ph_rise = res["worst"]
+    edge = max(edge_time(waves["time"], waves[n], vdd, r, last - WINDOW * PERIOD, last)
+               for n in PH + PHB for r in (True, False))
+    return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing of the loaded phases under mismatch")
+    ap.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
+                    "a diagnostic: signoff runs the bench without it)")
+    ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
+    ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
+    ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
+    args = ap.parse_args(argv)
+    only = set(args.only.lower().split(",")) if args.only else None
+    seeds = SEEDS[:args.seeds]
+    try:
+        folder = run_folder()
+        netlist = env_path("SIGNOFF_NETLIST")
+        env_path("SIGNOFF_HEADER")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        cscale = float(os.environ["SIGNOFF_CSCALE"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as exc:
+        print(f"mismatch: FAIL: corner variables missing or garbled: {exc}", file=sys.stderr)
+        return 1
+    except MeasError as exc:
+        print(f"mismatch: FAIL: {exc}", file=sys.stderr)
+        return 1
+    try:
+        flat, devices, owner = open_loop_macro(netlist, ROOT)
+        mask = np.array([only is None or owner[d] in only for d in devices], dtype=float)
+        if not mask.any():
+            raise MeasError(f"--only {','.join(only)}: no transistor of those cells")
+        band = band_for(cscale, temp)
+        nets = state_nets(flat)
+
+        def run(tag, lines, vctl, periods, ic):
+            wave = f"{tag}.txt"
+            try:
+                vals, _ = run_deck(tag, deck_body(lines, band, vctl, wave, periods, PERIOD, STEP, ic=ic,
+                                                  snap_nets=nets),
+                                   folder=folder, levels=(), need=[f"state_{i}" for i in range(len(nets))])
+            except MeasError as exc:
+                if ic is None:
+                    raise
+                # the operating point from the saved state did not solve: this run starts cold instead
+                print(f"{tag}: the start from the saved state failed ({exc}); run again from 0 V", file=sys.stderr)
+                periods = COLD_PERIODS
+                vals, _ = run_deck(tag, deck_body(lines, band, vctl, wave, periods, PERIOD, STEP, snap_nets=nets),
+                                   folder=folder, levels=(), need=[f"state_{i}" for i in range(len(nets))])
+            res = measure(folder, wave, vdd, periods)
+            res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
+            return res
+
+        # The lock point: the vctl at which the nominal circuit's line delay is one period, searched within the
+        # fine-tune range (meas/mismatch.find_lock); a band whose lock point lies outside it moves the search to
+        # the next band, faster or slower.
+        lo, hi = VCTL_MARGIN, vdd - VCTL_MARGIN
+        runs = {"n": 0, "state": None, "last": None}
+
+        def nominal_delay(v):
+            periods = COLD_PERIODS if runs["state"] is None else RUN_PERIODS
+            res = run(f"nominal{runs['n']}", flat, v, periods, runs["state"])
+            runs["n"] += 1
+            runs["state"], runs["last"] = res["state"], res
+            print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps", file=sys.stderr)
+            return res["delay"]
+
+        bands_tried = []
+        if (args.band is None) != (args.vctl is None):
+            raise MeasError("--band and --vctl go together")
+        if args.band is not None:
+            band, vctl = args.band, args.vctl
+            nominal_delay(vctl)
+            nominal = runs["last"]
+        at_end = None      # (band, vctl) of a lock point found at an end of the range
+        while args.band is None:
+            try:
+                vctl, _, _ = find_lock(nominal_delay, lo, hi, PERIOD, DELAY_TOL, MAX_SEARCH)
+            except OutOfRange as exc:
+                bands_tried.append(band)
+                nxt = band - exc.side
+                if at_end is not None and nxt == at_end[0]:
+                    # the neighbour of a band that locks at an end of its range does not lock: back to that one
+                    band, vctl = at_end
+                    nominal_delay(vctl)
+                    nominal = runs["last"]
+                    break
+                band = nxt
+                if band < 0 or band > 15 or band in bands_tried:
+                    raise MeasError(f"no band holds {PERIOD * 1e12:.0f} ps inside vctl {lo:.2f}..{hi:.2f} V "
+                                    f"(bands tried: {bands_tried})") from None
+                continue
+            nxt = band + (1 if vctl <= lo else -1 if vctl >= hi else 0)
+            if at_end is None and nxt != band and 0 <= nxt <= 15 and nxt not in bands_tried:
+                # a lock point at an end of the range: the next band may hold it inside its range
+                at_end = (band, vctl)
+                bands_tried.append(band)
+                band = nxt
+                continue
+            nominal = runs["last"]
+            break
+
+        worst, ph_rise, offsets = [], [], []
+        for seed in seeds:
+            off = draw_offsets(seed, len(devices), SIGMA_V) * mask
+            res = run(f"seed{seed}", apply_offsets(flat, devices, off), vctl, RUN_PERIODS, nominal["state"])
+            print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
+                  f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)
+            worst.append(res["worst"])
+            ph_rise.append(res["ph_rise"])
+            offsets.append(off[mask > 0])
+        fig = summary(worst, offsets)
+    except (MeasError, OSError) as exc:
+        print(f"mismatch: FAIL: {exc}", file=sys.stderr)
+        return 1
+    allv = np.concatenate(offsets)
+    print(f"spacing_error_ps = {fig['spacing_error_ps']:.3f}")
+    print(f"spacing_median_ps = {fig['median_ps']:.3f}")
+    print(f"spacing_nominal_ps = {nominal['worst'] * 1e12:.3f}")
+    print(f"spacing_ph_rise_ps = {max(ph_rise) * 1e12:.3f}")
+    print(f"worst_seed = {seeds[fig['worst_seed_index']]}")
+    print(f"seeds = {fig['seeds']}")
+    print(f"vt_sigma_mv = {fig['vt_sigma_mv']:.3f}")
+    print(f"vt_mean_mv = {allv.mean() * 1e3:.3f}")
+    print(f"transistors = {int(mask.sum())}")
+    print(f"vctl_lock_v = {vctl:.4f}")
+    print(f"line_delay_ps = {nominal['delay'] * 1e12:.2f}")
+    print(f"phase_edge_ps = {nominal['edge'] * 1e12:.2f}")
+    print(f"band = {band}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

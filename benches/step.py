@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""bench step: the loop model against the corner's whole transistor loop, on a 10 ps step of the reference's phase.
+
+Run by signoff once per corner (command bench, every block in its `cell`): $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+$SIGNOFF_DIR give the corner's models, the cells' netlists (schematic) and the run folder. Steps:
+  1. the block measurements of the model bench (benches/model.py's measure: C1, vmid, the pump's compliance and
+     currents, the line's delay table, the detector offset, the supply sensitivity) -> model.params.Params
+  2. the trim table: rtl/icp_trim.memh where it exists, else the model's generator on this corner (said on stdout)
+  3. the model's lock point at 4 GHz: the band that the model's band search ends on (model.sequencer.cold_start),
+     the pump code of that band, the lock vctl (model.loop.lock_point), K = I_CP K_DL / C1 there (model.loop)
+  4. the model's step responses, from its lock point, to a step of the reference of +10 ps and of -10 ps: the
+     cycle plant's (model.plant.Plant: the measured delay table D(band, vctl), the up and down currents, the
+     pump's compliance; a 10 ps step moves vctl by some 80 mV, over which K_DL changes, so the large-signal plant
+     is the model that the row compares); and the small-signal one, 1 - H(z) of model.loop with K at the lock
+     point (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step response)
+  5. the transistor deck (meas/step.py: patap_top whole, the line's clock and the reference through kit buffers,
+     vctl preset by .ic, the pump released after start-up), twice at once: the reference stepped by +10 ps (up)
+     and by -10 ps (dn) at the same cycle. The run is long enough for the model's slowest response to fall under
+     10 % with a margin (RUN_MARGIN times its 10 % time, plus RUN_EXTRA cycles). The .ic is calibrated first
+     (calibrate_preset: two short decks up to the release) so that vctl stands at the model's lock vctl when the
+     pump is released
+  6. the comparison (meas/step.py): each run's 90 % -> 10 % time from its own baseline against the plant's for
+     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
+     a run has not fallen to 10 % by its end, its figure is a lower bound (agree_lower_bound), which decides the
+     row only above the row's 20 %; a sign that the model itself cannot follow to 10 % (vctl at the edge of its
+     compliance) leaves agree_pct at the other sign's figure where that exceeds 20 % (the worse of the two is at
+     least that), and otherwise fails the bench (exit 1) after the other figures are printed, as does an
+     undecided bound. The
+     pair's antisymmetric part (what the two runs share cancels) gives the transistors' small-signal gain
+Prints `name = number`:
+  agree_pct, t90_10_model_ns and t90_10_tran_ns (the worse sign's), tran_reached_10pct (0: that sign's
+  transistor time and agree_pct are lower bounds), worst_step_ps (+10 or -10); per sign (up, dn): agree_up_pct,
+  t90_10_model_up_ns, t90_10_tran_up_ns and the same for dn; gain_tran (K of the fit A (1 - K)^k + c of the
+  pair's response), gain_model (the model's K at the lock point), tran_uncorrected (c of that fit: the share of
+  the step the loop leaves), t90_10_hz_ns (H(z)'s 90-10 time), t90_10_pair_ns (the pair's, where it falls to
+  10 %); for information: band, icp_code, trim_from_file (1: the project's table, 0: generated here),
+  vctl_lock_v (the model's), vctl_ic_v (the calibrated .ic), vctl_release_v (the transistors' vctl over the cycle
+  before the release), vctl_step_v (at the step), baseline_ps (the up run's error before the step),
+  tran_minutes.
+Writes in the run folder: preset_0/1.sp/.log/.txt, step_up.sp/.log/.txt, step_dn.sp/.log/.txt, step.params,
+step_model.json.
+
+    python3 benches/step.py                              the bench (through signoff)
+    python3 benches/step.py --params FILE                the same with the block measurements read from a
+                                                         parameter file instead of measured (development only)
+    python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import importlib.util
+import json
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas.io import MeasError, read_params  # noqa: E402
+from meas.spice import run_deck  # noqa: E402
+from meas.step import (  # noqa: E402
+    StepDeck,
+    analyse_step,
+    read_run,
+    sign_agreement,
+    step_deck,
+    t90_10,
+    worst_agreement,
+)
+from model.params import Params, ParamsError  # noqa: E402
+from model.trim import TrimError  # noqa: E402
+
+F_IN_HZ = 4e9
+PERIOD_S = 1.0 / F_IN_HZ
+STEP_S = 10e-12             # the reference's step (the up run; the dn run has -STEP_S)
+N_RELEASE = 6               # cycles from the run's start (uic) to the pump's release
+N_SETTLE = 14               # cycles from the release to the step
+N_BASE = 8                  # cycles before the step that give each run's baseline
+RUN_MARGIN = 1.5            # the run goes on for RUN_MARGIN x the model's 10 % time after the step ...
+RUN_EXTRA = 8               # ... plus this many cycles
+MAX_AFTER = 240             # ... but at most this many cycles (60 ns at 4 GHz)
+TSTEP_S = 2e-12             # the transient's step
+PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
+MODEL_CYCLES = 400          # cycles of the model's response that are kept
+AGREE_MAX_PCT = 20.0        # the row model_agreement's limit: a lower bound decides it only above this
+CAL_DV = 0.05               # V: the second .ic of the preset's calibration, below the lock vctl
+
+
+def say(msg):
+    print(f"# {msg}", flush=True)
+
+
+def model_bench():
+    """benches/model.py as a module (its measure and trim_table): the model bench and this one share it."""
+    spec = importlib.util.spec_from_file_location("patap_model_bench", os.path.join(ROOT, "benches", "model.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# ------------------------------------------------------------------------------------------------ the model
+
+def model_response(k, n, period_s=PERIOD_S):
+    """The error after a unit step of the reference, per cycle from the step: 1 - (H(z) * step), from
+    model.loop.closed_loop and control's step response (sample 0 is the step's cycle, where H has not acted)."""
+    import control
+    from model.loop import closed_loop
+    h = closed_loop(k, period_s)
+    t = np.arange(int(n)) * period_s
+    resp = control.step_response(h, T=t)
+    y = np.asarray(resp.outputs, dtype=float).ravel()
+    return 1.0 - y
+
+
+def plant_response(params, band, icp, vctl0, n, step_s=STEP_S):
+    """The cycle plant's normalised response to a step of the reference from its own lock point."""
+    from model.plant import Plant
+    p = Plant(params, F_IN_HZ, vctl0=vctl0)
+    p.run(PLANT_SETTLE, band, icp)
+    base = p.error_s
+    p.step_phase_s(step_s)
+    e = p.run(n, band, icp)
+    # the plant's error of a cycle is the line's error at that cycle's comparison; its first cycle after the step
+    # is the step's cycle
+    return (np.asarray(e) - base) / (-step_s)
+
+
+def lock_at_4ghz(params, table):
+    """(band, pump code, lock vctl, K, how the band was found) from the model at 4 GHz."""
+    from model.loop import lock_point, loop_k
+    from model.sequencer import cold_start
+    cs = cold_start(params, F_IN_HZ, table)
+    if cs.cal_fail:
+        raise MeasError("the model's band search fails at 4 GHz (cal_fail): no band to start the loop in")
+    band = int(cs.band)
+    icp = int(table[band])
+    v = lock_point(params, band, PERIOD_S)
+    if v is None:
+        raise MeasError(f"the model's band {band} does not lock 4 GHz within the compliance")
+    k = loop_k(params, band, v, icp)
+    return band, icp, v, k, cs
+
+
+# ------------------------------------------------------------------------------------------------ the bench
+
+def calibrate_preset(folder, band, icp, v_lock, jobs=2):
+    """The .ic of vctl that puts vctl at v_lock when the pump is released. At the run's start (uic) the filter
+    shares its charge with the line's fine-tune capacitors, whose other nodes start at 0 V, and the circuit's
+    coming up moves it further; the level reached at the release is close to linear in the .ic. Two short decks
+    (the step deck up to two cycles after the release, .ic = v_lock and v_lock - CAL_DV) give that line.
+    Returns (ic, [(ic, level at release)])."""
+    ics = (v_lock, v_lock - CAL_DV)
+    decks = {f"preset_{i}": StepDeck(band=band, icp=icp, vctl0=v, step_s=STEP_S, period=PERIOD_S,
+                                     n_release=N_RELEASE, n_step=N_RELEASE + 1, n_cycles=N_RELEASE + 2,
+                                     tstep=TSTEP_S, out=f"preset_{i}.txt")
+             for i, v in enumerate(ics)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {name: pool.submit(run_deck, name, step_deck(d), folder, ("vctl_release_v",))
+                for name, d in decks.items()}
+        got = [futs[name].result()[0]["vctl_release_v"] for name in decks]
+    slope = (got[0] - got[1]) / (ics[0] - ics[1])
+    if not 0.2 < slope < 2.0:
+        raise MeasError(f"the preset's level at the release moves by {slope:.3f} V per V of .ic: not a usable "
+                        f"calibration ({list(zip(ics, got))})")
+    ic = ics[0] + (v_lock - got[0]) / slope
+    return ic, list(zip(ics, got))
+
+
+def run_pair(folder, band, icp, vctl0, n_cycles, jobs=2):
+    """The up and dn decks (same deck, steps of +STEP_S and -STEP_S), at most `jobs` at once."""
+    decks = {}
+    for name, s in (("step_up", STEP_S), ("step_dn", -STEP_S)):
+        decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
+                               n_step=N_RELEASE + N_SETTLE, n_cycles=n_cycles, tstep=TSTEP_S, out=f"{name}.txt")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {name: pool.submit(run_deck, name, step_deck(d), folder) for name, d in decks.items()}
+        for f in futs.values():
+            f.result()          # raises the deck's MeasError
+    return decks
+
+
+def run_deck_value(folder, name, key):
+    """A value that a deck printed, from its log in the run folder."""
+    from meas.spice import parse_values
+    path = os.path.join(folder, f"{name}.log")
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: no such log")
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        vals = parse_values(fh.read())
+    if key not in vals:
+        raise MeasError(f"{path}: no {key}")
+    return vals[key]
+
+
+def write_params(folder, deck, vdd):
+    with open(os.path.join(folder, "step.params"), "w", encoding="utf-8") as fh:
+        for k, v in dict(deck.params(), vdd=vdd, n_base=N_BASE).items():
+            fh.write(f"{k} = {v:.12e}\n")
+
+
+def analyse_folder(folder):
+    """(StepResult, model record, parameters) from a run folder's files."""
+    p = read_params(os.path.join(folder, "step.params"))
+    n_base = int(p.pop("n_base", N_BASE))
+    up = read_run(folder, "step_up")
+    dn = read_run(folder, "step_dn")
+    res = analyse_step(up, p, waves_dn=dn, n_base=n_base, allow_short=True)
+    path = os.path.join(folder, "step_model.json")
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: no such file")
+    with open(path, encoding="utf-8") as fh:
+        rec = json.load(fh)
+    for key in ("k", "y_model", "t90_10_model_s", "band", "icp", "vctl_lock_v"):
+        if key not in rec:
+            raise MeasError(f"{path}: no {key}")
+    return res, rec, p
+
+
+def bench(params_file=None, jobs=2):
+    from meas.spice import run_folder
+    folder = run_folder()
+    mb = model_bench()
+    t0 = time.monotonic()
+    if params_file:
+        params = Params.load(params_file)
+        say(f"block measurements read from {params_file} (corner {params.corner}): development run, not the bench")
+    else:
+        params = mb.measure(folder)
+    corner = os.environ.get("SIGNOFF_CORNER", params.corner)
+    if params.corner != corner:
+        raise MeasError(f"the parameters are of corner {params.corner}, the run is at {corner}")
+    table, where = mb.trim_table(params)
+    from_file = int(where == "rtl/icp_trim.memh")
+    say(f"trim table: {where}: {' '.join(f'{c:x}' for c in table)}")
+
+    band, icp, v_lock, k, cs = lock_at_4ghz(params, table)
+    say(f"model at 4 GHz: band search ends on band {band} (trials {cs.trials}), pump code {icp} (table), lock vctl "
+        f"{v_lock:.4f} V, K_DL {params.kdl(band, v_lock) * 1e12:.1f} ps/V, "
+        f"I_CP {params.icp(icp, v_lock) * 1e6:.2f} uA, "
+        f"C1 {params.c1_f * 1e15:.1f} fF, K = {k:.5f}")
+    y_model = model_response(k, MODEL_CYCLES)
+    t_model, km_hi, km_lo = t90_10(y_model, PERIOD_S)
+    plant = {}
+    for tag, sgn in (("up", 1.0), ("dn", -1.0)):
+        y = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S)
+        try:
+            tp, _, klo = t90_10(y, PERIOD_S)
+        except MeasError as exc:
+            tp, klo = None, None
+            say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: {exc}")
+        plant[tag] = (y, tp, klo)
+    longest = max([km_lo] + [v[2] for v in plant.values() if v[2] is not None])
+    n_after = min(int(math.ceil(RUN_MARGIN * longest)) + RUN_EXTRA, MAX_AFTER)
+    n_cycles = N_RELEASE + N_SETTLE + n_after
+    say(f"transistor decks: {n_cycles} cycles ({n_cycles * PERIOD_S * 1e9:.2f} ns), release at cycle {N_RELEASE}, "
+        f"step at cycle {N_RELEASE + N_SETTLE}, {n_after} cycles after it (the model's slowest response falls "
+        f"under 10 % at {longest:.1f}); steps of +-{STEP_S * 1e12:.0f} ps, {jobs} at once")
+    rec = {"corner": corner, "k": k, "band": band, "icp": icp, "vctl_lock_v": v_lock, "t90_10_model_s": t_model,
+           "y_model": y_model.tolist(), "trim": where,
+           "t90_10_plant_up_s": plant["up"][1], "t90_10_plant_dn_s": plant["dn"][1],
+           "y_plant_up": plant["up"][0].tolist(), "y_plant_dn": plant["dn"][0].tolist()}
+    with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
+        json.dump(rec, fh, indent=1)
+    t1 = time.monotonic()
+    ic, cal = calibrate_preset(folder, band, icp, v_lock, jobs=jobs)
+    say(f"preset: .ic {', '.join(f'{a:.4f} V -> {b:.4f} V' for a, b in cal)} at the release; .ic {ic:.4f} V "
+        f"for {v_lock:.4f} V")
+    decks = run_pair(folder, band, icp, ic, n_cycles, jobs=jobs)
+    tran_min = (time.monotonic() - t1) / 60.0
+    write_params(folder, decks["step_up"], params.vdd)
+    res, rec, p = analyse_folder(folder)
+    v_rel = run_deck_value(folder, "step_up", "vctl_release_v")
+
+    up_waves = read_run(folder, "step_up")
+    t_up = up_waves["time"]
+    v_step = float(np.interp(res.up.t_ref[res.up.k0], t_up, up_waves["vctl"]))
+    per_sign, failure = {}, None
+    for tag, t_tran, short in (("up", res.t90_10_up, res.short_up), ("dn", res.t90_10_dn, res.short_dn)):
+        what = f"the {'+' if tag == 'up' else '-'}{STEP_S * 1e12:.0f} ps step"
+        try:
+            per_sign[tag] = sign_agreement(plant[tag][1], t_tran, short, PERIOD_S, what)
+        except MeasError as exc:
+            last_t = (res.up if tag == "up" else res.dn).y[-1]
+            failure = failure or MeasError(
+                f"{exc} (the transistors' response ends at {last_t:.3f} of the step, the model's at "
+                f"{plant[tag][0][-1]:.3f}; lock vctl {v_lock:.3f} V, the model's compliance "
+                f"{params.vctl_lo_v:.3f} .. {params.vctl_hi_v:.3f} V)")
+    info(res, k, t_model, band, icp, from_file, v_lock, ic, v_rel, v_step, tran_min)
+    for tag, (a_s, t_s, ex) in per_sign.items():
+        print(f"agree_{tag}_pct = {a_s:.3f}")
+        print(f"t90_10_model_{tag}_ns = {plant[tag][1] * 1e9:.4f}")
+        print(f"t90_10_tran_{tag}_ns = {t_s * 1e9:.4f}")
+        if not ex:
+            say(f"the {tag} run's response did not fall to 10 % within the run: its 90-10 time is at least "
+                f"{t_s * 1e9:.3f} ns, and its agreement figure is that lower bound")
+    say(f"transistors, each run from its own baseline: 90-10 {fmt_ns(res.t90_10_up)} (+10 ps), "
+        f"{fmt_ns(res.t90_10_dn)} (-10 ps); the cycle plant {fmt_ns(plant['up'][1])} and {fmt_ns(plant['dn'][1])}; "
+        f"the pair {fmt_ns(res.t90_10)} against H(z) {fmt_ns(t_model)}; bench {(time.monotonic() - t0) / 60:.1f} min")
+    if failure is not None:
+        # a sign with no comparison: the row is still decided (failed) where another sign exceeds its limit, as
+        # the worse of the two is at least that; otherwise nothing decides it
+        over = {t: v for t, v in per_sign.items() if v[0] > AGREE_MAX_PCT}
+        if not over:
+            raise failure
+        say(f"{failure}; the other sign alone exceeds the row's {AGREE_MAX_PCT:.0f} %, so agree_pct (the worse of "
+            "the two signs) is at least its figure, printed below")
+        per_sign = over
+    worst_tag = max(per_sign, key=lambda t: per_sign[t][0])
+    agree, t_tran, exact = worst_agreement(list(per_sign.values()), AGREE_MAX_PCT)
+    print(f"agree_pct = {agree:.3f}")
+    print(f"t90_10_model_ns = {plant[worst_tag][1] * 1e9:.4f}")
+    print(f"t90_10_tran_ns = {t_tran * 1e9:.4f}")
+    print(f"tran_reached_10pct = {int(exact)}")
+    print(f"worst_step_ps = {STEP_S * 1e12 if worst_tag == 'up' else -STEP_S * 1e12:+.0f}")
+    return 0
+
+
+def fmt_ns(t):
+    return "not reached" if t is None else f"{t * 1e9:.3f} ns"
+
+
+def info(res, k, t_model, band, icp, from_file, v_lock, ic, v_rel, v_step, tran_min):
+    """The figures printed for information (no row judges them)."""
+    print(f"gain_tran = {res.gain:.5f}")
+    print(f"gain_model = {k:.5f}")
+    print(f"tran_uncorrected = {res.gain_floor:.4f}")
+    print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")
+    if res.t90_10 is not None:
+        print(f"t90_10_pair_ns = {res.t90_10 * 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"icp_code = {icp}")
+    print(f"trim_from_file = {from_file}")
+    print(f"vctl_lock_v = {v_lock:.4f}")
+    print(f"vctl_ic_v = {ic:.4f}")
+    print(f"vctl_release_v = {v_rel:.4f}")
+    print(f"vctl_step_v = {v_step:.4f}")
+    print(f"baseline_ps = {res.up.baseline * 1e12:.3f}")
+    print(f"tran_minutes = {tran_min:.2f}")
+
+
+def plot(folder, png):
+    """The plot of a run folder: each transistor run from its own baseline, the cycle plant's response to each
+    sign of the step, and H(z) at the lock point."""
+    from meas.step import plot_step
+    res, rec, _ = analyse_folder(folder)
+    fmt = lambda t: "not reached" if t is None else f"{t * 1e9:.2f} ns"  # noqa: E731
+    curves = []
+    for tag, sign in (("up", "+10"), ("dn", "-10")):
+        y = rec.get(f"y_plant_{tag}")
+        if y is not None:
+            curves.append((f"model (cycle plant), {sign} ps (90-10 {fmt(rec.get(f't90_10_plant_{tag}_s'))})", y))
+    curves.append((f"model H(z), K = {rec['k']:.4f} (90-10 {fmt(rec['t90_10_model_s'])})", rec["y_model"]))
+    plot_step(res, curves, png,
+              title=f"10 ps step of the reference at 4 GHz, {rec.get('corner', '')} (schematic)\n"
+                    f"band {rec['band']}, pump code {rec['icp']}, the model's lock vctl {rec['vctl_lock_v']:.3f} V")
+    print(f"plot written to {png}", file=sys.stderr)
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="bench step (see the module text)")
+    ap.add_argument("--params", help="read the block measurements from this file (development only)")
+    ap.add_argument("--dir", help="a run folder of this bench, for --plot")
+    ap.add_argument("--plot", metavar="PNG", help="write the plot of the run folder --dir")
+    ap.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="transistor decks at once (default 2)")
+    args = ap.parse_args(argv)
+    if args.plot:
+        if not args.dir:
+            raise MeasError("--plot needs --dir RUN_DIR")
+        return plot(args.dir, args.plot)
+    return bench(args.params, jobs=args.jobs)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasError, ParamsError, TrimError, ValueError, OSError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,312 @@
+"""Line delay against band and vctl, on transistors: the delay line as patap_top holds it.
+
+line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep") runs the line's decks in `folder` (a
+command bench's run folder; the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, which must
+hold dl_stage, rbias, phase_buf, sampler_load and BUFx4_ASAP7_75t_R) and returns a dict:
+
+    "bands":   the band codes, in the order given
+    "vctl":    the fine-tune voltages (V), in the order given
+    "delay_s": delay_s[i][j], the line delay (s) of band bands[i] at vctl[j]: from the buffered input tap
+               phb0 = phase_buf(t0p) to the buffered last tap fb = phase_buf(t8p), the edges that the PFD compares
+    "stage_s": stage_s[i][j], the eight buffered tap-to-tap delays phb0->phb1, ..., phb7->fb (s), whose sum is
+               delay_s[i][j]
+    "period_s": the input period of each band's run (one value a band); "periods": the edges averaged at each point
+    "bias_v":  per band, {"vbn", "vbp", "vmid"}: rbias's outputs (V) averaged over the run's last period
+
+The circuit of each band (one copy of it per band, by default one deck a band):
+  two pulse sources (15 ps edges, period_s) each through 100 ohm into a kit buffer BUFx4_ASAP7_75t_R on a supply of
+  its own (vddb), giving ck_p/ck_n; the input stage xin (a dl_stage, as in patap_top); the line dl (8 stages,
+  taps t1..t8); a dummy ninth stage on t8; rbias from 10 uA (from vddb) with en = 1, whose vbn/vbp feed every stage;
+  on every tap t0..t8 and side a phase_buf (ph_k = phase_buf(t_kn), phb_k = phase_buf(t_kp), fb and fbb on t8)
+  loaded with 20 fF, one sampler_load and {cwire}; the band bits are DC levels; ck_p/ck_n carry {cwire}.
+  The lines of several bands in one deck share nothing but vdd, vddb and the vctl source (ideal sources).
+
+How the delay is read:
+  vctl is a PWL source that holds each value of `vctl` in turn, in the order given, ramping between them in 20 ps.
+  The first value is held for SETTLE_FIRST periods more than the others: the run starts from uic (the kit
+  buffers' operating point does not solve, doc/failures/bench-kit-buffer-operating-point.md) and the line, with its
+  switched-off band nodes, settles with a time constant of about one period. At every value, each stage's delay is
+  read on the buffered taps: from a rising edge (vdd/2 crossing) of phb_k to the first rising edge of the next
+  buffered tap after it (phb_k+1, fb after phb7), for the first MEAS edges of phb_k that come at least SETTLE
+  periods after the ramp's end and whose next-tap edge comes before the next ramp starts. A stage is far shorter
+  than a period, so an edge is never paired with the wrong period even where the line is longer than one period;
+  a next-tap edge more than half a period later raises LostEdge (the pulses collapse along the line: a band far
+  slower than the input, which is run again at a longer period). The line delay at that value is the sum of the
+  eight stages' mean delays, phb0 -> fb: in the line's periodic state this equals the delay of one wavefront from
+  phb0 to fb, the edges that the PFD compares (the rising edges of the buffered t0p and t8p). "edge_spread_s" is
+  the largest spread among a stage's MEAS edges (a check that the line had settled).
+  The transient's largest step is MAX_STEP_S (5 ps: against 2 ps the line delay moved by at most 0.4 ps).
+  Cost: about 20 to 30 s of one core for one band at five vctl values at 4 GHz (tt, schematic), in proportion to
+  the period; one deck a band (two lines in one deck took longer than two decks).
+"""
+import os
+
+import numpy as np
+
+from meas.edges import crossings
+from meas.io import MeasError, read_waves
+from meas.spice import DONE_LINE, run_deck
+
+SETTLE_FIRST = 6      # extra periods held at the first vctl value (start-up from uic: the line settles with a
+                      # time constant of about one period; see doc/failures/dl-sweep-period-and-start.md)
+SETTLE = 1            # periods after a vctl ramp before a measured edge leaves a tap
+MEAS = 2              # measured edges (periods) of each stage at each vctl value
+SLACK = 0.5           # periods held after the last measured edge (a stage is shorter than half a period)
+RAMP_S = 20e-12       # vctl ramp between values
+MAX_STEP_S = 5e-12    # the transient's largest time step (10 ps moved the line delay by 5 ps; 5 ps by 0.3 ps)
+VBN_IC = 0.52            # start levels of the starving biases (uic), near rbias's operating point
+VDD_MINUS_VBP_IC = 0.5
+RETRIES = 3           # a band whose pulses collapse (LostEdge) is run again at a period RETRY_FACTOR longer
+RETRY_FACTOR = 1.5
+AUTO_MIN_S = 1 / 4.8e9   # period_s = "auto": each band at the period of the input rate it serves, the middle of
+AUTO_MAX_S = 2 / 3.2e9   # its delay range within 1/4.8 GHz .. 2/3.2 GHz; a band run at a period more than AUTO_TOL
+AUTO_TOL = 0.25          # away from that is run once more at it (a 50 % longer period moved the delay by 2 to 5 %)
+AUTO_FIRST_S = 250e-12
+BIAS_NETS = ("vbn", "vbp", "vmid")   # rbias's outputs in each line copy, printed by the deck
+TAPS = ["phb0", "phb1", "phb2", "phb3", "phb4", "phb5", "phb6", "phb7", "fb"]
+
+LINE_SUBCKT = """
+* one copy of the line as in patap_top, with its clock drivers, bias and loaded phase buffers
+.subckt lsline cks_p cks_n vctl b0 b1 b2 b3 vdd vddb vss
+rckp cks_p ckp_r 100
+rckn cks_n ckn_r 100
+xdrvp vss vddb ckp_r ck_p BUFx4_ASAP7_75t_R
+xdrvn vss vddb ckn_r ck_n BUFx4_ASAP7_75t_R
+cwckp ck_p vss {cwire}
+cwckn ck_n vss {cwire}
+iref vddb iref dc 10u
+xbias iref vdd vbn vbp vbcp vmid vdd vss rbias
+xin ck_p ck_n t0p t0n vctl b0 b1 b2 b3 vbn vbp vdd vss dl_stage
+xdl t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctl b0 b1 b2 b3 vbn vbp vdd vss dl
+xdummy t8p t8n d9p d9n vctl b0 b1 b2 b3 vbn vbp vdd vss dl_stage
+%s
+.ends lsline
+"""
+
+
+def _buffers():
+    lines = []
+    outs = [(f"t{k}n", f"ph{k}") for k in range(8)] + [(f"t{k}p", f"phb{k}") for k in range(8)]
+    outs += [("t8p", "fb"), ("t8n", "fbb")]
+    for tap, out in outs:
+        lines.append(f"xb_{out} {tap} {out} vdd vss phase_buf")
+        lines.append(f"cl_{out} {out} vss 20f")
+        lines.append(f"cw_{out} {out} vss {{cwire}}")
+        lines.append(f"xsl_{out} {out} vdd vss sampler_load")
+    return "\n".join(lines)
+
+
+def schedule(vctl, period_s):
+    """Hold times of the vctl values: a list of (t_start_hold, t_end_hold) in s (the ramp to value j ends at
+    t_start_hold of j and the ramp to j+1 starts at t_end_hold of j), and the run's stop time."""
+    t = 0.0
+    holds = []
+    for j in range(len(vctl)):
+        start = t if j == 0 else t + RAMP_S
+        hold = (SETTLE + MEAS + SLACK + (SETTLE_FIRST if j == 0 else 0)) * period_s
+        holds.append((start, start + hold))
+        t = start + hold
+    return holds, t
+
+
+def pwl_text(vctl, holds):
+    pts = []
+    for j, (a, b) in enumerate(holds):
+        pts.append((a, vctl[j]))
+        pts.append((b, vctl[j]))
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+
+
+def deck_body(bands, vctl, period_s):
+    holds, tstop = schedule(vctl, period_s)
+    lines = [LINE_SUBCKT % _buffers(),
+             "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+             f"vckp cks_p 0 pulse(0 {{vdd}} 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
+             f"vckn cks_n 0 pulse({{vdd}} 0 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
+             f"vctl vctl 0 pwl({pwl_text(vctl, holds)})"]
+    for c, band in enumerate(bands):
+        bits = [(band >> b) & 1 for b in range(4)]
+        for b, bit in enumerate(bits):
+            lines.append(f"vb{c}_{b} c{c}_b{b} 0 {{vdd*{bit}}}")
+        lines.append(f"x{c} cks_p cks_n vctl c{c}_b0 c{c}_b1 c{c}_b2 c{c}_b3 vdd vddb 0 lsline")
+        lines.append(f".ic v(x{c}.vbn) = {VBN_IC} v(x{c}.vbp) = {{vdd - {VDD_MINUS_VBP_IC}}}")
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 1p {tstop:.6e} 0 {MAX_STEP_S:.3e} uic",
+              f"let tstop = {tstop:.6e}",
+              "let tend = time[length(time)-1]",
+              "if tend < tstop - 1e-12",
+              '  echo "the run stopped early, at $&tend s"',
+              "  quit 1",
+              "end",
+              "set wr_singlescale", "set wr_vecnames"]
+    for c in range(len(bands)):
+        for net in BIAS_NETS:       # the biases of rbias, averaged over the run's last period
+            lines.append(f"meas tran {net}_c{c} avg v(x{c}.{net}) from={tstop - period_s:.6e} to={tstop:.6e}")
+            lines.append(f'echo "{net}_c{c} = $&{net}_c{c}"')
+    for c in range(len(bands)):
+        vecs = " ".join(f"v(x{c}.{n})" for n in TAPS)
+        lines.append(f"wrdata line{c}.txt {vecs}")
+    lines += [DONE_LINE, ".endc"]
+    return "\n".join(lines) + "\n", holds
+
+
+class LostEdge(MeasError):
+    """An edge of a tap that does not reach the next tap within half a period: the pulses collapse along the line
+    at this period (a band far slower than the input), or the line has not settled."""
+
+
+def stage_pairs(e_in, e_out, lo, hi, period_s):
+    """Delays from each rising edge of a tap (e_in, sorted) in [lo, hi) to the first rising edge of the next
+    tap (e_out, sorted) after it, where that edge also comes before hi. An edge of the next tap that comes more
+    than half a period later (a lost edge) raises MeasError."""
+    out = []
+    for t in e_in[(e_in >= lo) & (e_in < hi)]:
+        i = np.searchsorted(e_out, t, side="right")
+        if i >= e_out.size or e_out[i] >= hi:
+            break
+        d = e_out[i] - t
+        if d > 0.5 * period_s:
+            raise LostEdge(f"the edge after t = {t:.4e} s comes {d:.3e} s later, more than half a period "
+                            "(a lost or missing edge)")
+        out.append(d)
+    return out
+
+
+def delays_from_waves(waves, vdd, holds, period_s):
+    """Per vctl value: (line delay, stage delays (8,), spread of each stage's edges (8,)), from one copy's waves."""
+    t = waves["time"]
+    edges = [crossings(t, waves[n], 0.5 * vdd, rising=True, hyst=0.1 * vdd) for n in TAPS]
+    out = []
+    for j, (a, b) in enumerate(holds):
+        lo = a + (SETTLE_FIRST * period_s if j == 0 else 0.0) + SETTLE * period_s
+        st = []
+        spread = []
+        for k in range(len(TAPS) - 1):
+            try:
+                d = stage_pairs(edges[k], edges[k + 1], lo, b, period_s)
+            except LostEdge as exc:
+                raise LostEdge(f"vctl point {j}, {TAPS[k]} -> {TAPS[k + 1]}: {exc}") from None
+            if len(d) < MEAS:      # edges that die along the line: the pulses collapse at this period
+                raise LostEdge(f"vctl point {j} (hold {a:.4e} to {b:.4e} s), {TAPS[k]} -> {TAPS[k + 1]}: "
+                                f"{len(d)} edges, need {MEAS}")
+            d = np.asarray(d[:MEAS])
+            st.append(d.mean())
+            spread.append(d.max() - d.min())
+        st = np.asarray(st)
+        out.append((float(st.sum()), st, np.asarray(spread)))
+    return out
+
+
+def _auto_period(bands, delay, g):
+    """The period for band bands[g] under period_s = "auto": the middle of its delay range as predicted from
+    the bands already run (the last one plus the last step; the first band: AUTO_FIRST_S), within
+    AUTO_MIN_S .. AUTO_MAX_S."""
+    done = [(bands[i], 0.5 * (min(delay[i]) + max(delay[i]))) for i in range(g) if delay[i] is not None]
+    if not done:
+        guess = AUTO_FIRST_S
+    elif len(done) == 1:
+        guess = done[0][1]
+    else:
+        (b1, m1), (b2, m2) = done[-2], done[-1]
+        guess = m2 + (m2 - m1) / (b2 - b1) * (bands[g] - b2) if b2 != b1 else m2
+    return min(max(guess, AUTO_MIN_S), AUTO_MAX_S)
+
+
+def _run_group(folder, name, group, vctl, per, vdd, header, netlist):
+    """One deck: the bands of `group` at every vctl, period per; [per band: delays_from_waves's list]."""
+    dname = f"{name}_" + "_".join(f"b{b}" for b in group)
+    for c in range(len(group)):      # no waveform of an earlier deck may stand in for this one's
+        if os.path.exists(os.path.join(folder, f"line{c}.txt")):
+            os.remove(os.path.join(folder, f"line{c}.txt"))
+    body, holds = deck_body(group, vctl, per)
+    need = [f"{n}_c{c}" for c in range(len(group)) for n in BIAS_NETS]
+    values, _ = run_deck(dname, body, folder=folder, header=header, netlist=netlist, need=need)
+    out = []
+    for c in range(len(group)):
+        src = os.path.join(folder, f"line{c}.txt")
+        dst = os.path.join(folder, f"{dname}_band{group[c]}.txt")
+        if not os.path.isfile(src):
+            raise MeasError(f"deck {dname}: no waveform file line{c}.txt")
+        os.replace(src, dst)
+        waves = read_waves(dst, TAPS)
+        try:
+            pts = delays_from_waves(waves, vdd, holds, per)
+        except LostEdge as exc:
+            raise LostEdge(f"band {group[c]} at period {per:.4e} s: {exc}") from None
+        out.append((pts, {n: values[f"{n}_c{c}"] for n in BIAS_NETS}))
+    return out
+
+
+def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
+                     per_deck=None, header=None, netlist=None, vdd=None):
+    """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
+    period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
+    header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
+    vdd: the corner's supply (default $SIGNOFF_VDD).
+    A band whose pulses collapse along the line at its period (LostEdge: a band far slower than the input) is run
+    again at a period RETRY_FACTOR longer, at most RETRIES times; the table's "period_s" gives each band's period.
+    At lock a band runs at a period equal to its delay, so a longer period is nearer its use than the first one.
+    The delay depends on the period where the two differ (the edges of one period have not settled when the next
+    comes: ss_0p665v_100c band 1 at vctl 0.15 V, 376 ps at a 208 ps period, 397 ps at 312.5 ps; 6 ps apart at its
+    fast end), so period_s = "auto" runs each band at the period of the input rate it serves: the middle of its
+    delay range, within 1/4.8 GHz .. 2/3.2 GHz (see _auto_period): the fast bands at 4.8 GHz, a band that serves
+    3.2 GHz at 3.2 GHz, and a band slower than any input rate at its own delay (up to 625 ps), where its pulses
+    survive."""
+    bands = [int(b) for b in bands]
+    vctl = [float(v) for v in vctl]
+    if not bands or not vctl:
+        raise MeasError("line_delay_table: no bands or no vctl values")
+    if any(b < 0 or b > 15 for b in bands):
+        raise MeasError(f"line_delay_table: band codes must be 0..15, got {bands}")
+    if vdd is None:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasError("line_delay_table: vdd unknown ($SIGNOFF_VDD not set)")
+    per_deck = per_deck or 1
+    auto = isinstance(period_s, str)
+    if auto and period_s != "auto":
+        raise MeasError(f"line_delay_table: period_s must be a number, a list or 'auto', got {period_s!r}")
+    if auto:
+        per_deck = 1
+        periods = [None] * len(bands)
+    else:
+        periods = list(period_s) if np.ndim(period_s) else [float(period_s)] * len(bands)
+        if len(periods) != len(bands) or not all(p > 0 for p in periods):
+            raise MeasError(f"line_delay_table: period_s must be > 0, one value or one a band, got {period_s}")
+    delay = [None] * len(bands)
+    stage = [None] * len(bands)
+    jitter = [None] * len(bands)
+    bias = [None] * len(bands)
+    for g in range(0, len(bands), per_deck):
+        group = bands[g:g + per_deck]
+        if auto:
+            per = _auto_period(bands, delay, g)
+        else:
+            per = periods[g]
+            if any(p != per for p in periods[g:g + per_deck]):
+                raise MeasError("line_delay_table: the bands of one deck need one period")
+        pts_all = None
+        for attempt in range(RETRIES + 2):
+            try:
+                pts_all = _run_group(folder, name, group, vctl, per, vdd, header, netlist)
+            except LostEdge:
+                if attempt >= RETRIES:
+                    raise
+                per *= RETRY_FACTOR
+                continue
+            if not auto:
+                break
+            mid = 0.5 * (min(p[0] for p in pts_all[0][0]) + max(p[0] for p in pts_all[0][0]))
+            want = min(max(mid, AUTO_MIN_S), AUTO_MAX_S)
+            if abs(want - per) <= AUTO_TOL * per or attempt > 0:
+                break
+            per = want
+        for c, (pts, biasv) in enumerate(pts_all):
+            bias[g + c] = biasv
+            delay[g + c] = [p[0] for p in pts]
+            stage[g + c] = [p[1].tolist() for p in pts]
+            jitter[g + c] = [float(p[2].max()) for p in pts]
+            periods[g + c] = per
+    return {"bands": bands, "vctl": vctl, "delay_s": delay, "stage_s": stage, "period_s": periods,
+            "periods": MEAS, "edge_spread_s": jitter,
+            "bias_v": bias}

@@ -1,0 +1,465 @@
+"""Threshold mismatch for the mismatch bench: netlist flattening, seeded offsets, tap-spacing errors.
+
+The kit has no mismatch models, so the bench writes a flat copy of the netlist in which every transistor
+of the IP carries its own `delvtrand` (a BSIM-CMG instance parameter, in V) drawn from a seeded normal
+distribution. Subcircuit definitions are read from the cells' netlist and the levels above (parse_subckts);
+flatten() expands one instance line down to devices, naming each device and net by its path
+(N.xdut.xbp0.Np1, xdut.xbp0.y1), so that v(xdut.t0n) probes the same net as in the hierarchical deck.
+Instances of subcircuits that are not given (the kit's cells: the clock drivers) stay instance lines.
+
+tap_spacing(): from the crossing times of a chain of phases (ph0, ph1, ..., ph7, then the buffer of the last
+tap in phase with them), the eight spacings of each period, their mean over the periods, and each spacing's
+error against the mean of the eight.
+"""
+import os
+import re
+
+import numpy as np
+
+from meas.edges import crossings
+from meas.io import MeasError
+from meas.spice import DONE_LINE
+
+MODELS = re.compile(r"^[np]mos_(rvt|lvt|slvt|sram)$", re.I)
+
+
+class Subckt:
+    """A subcircuit definition: its name, its ports and its element lines (continuations joined)."""
+
+    def __init__(self, name, ports, lines):
+        self.name = name
+        self.ports = ports
+        self.lines = lines
+
+
+def _logical_lines(text):
+    """Lines of a SPICE text with '+' continuations joined; comment and blank lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise MeasError(f"a continuation line with nothing before it: {raw!r}")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def parse_subckts(text):
+    """Every .subckt of a SPICE text as {name (lower case): Subckt}. MeasError on a .subckt without .ends,
+    a nested .subckt, a subckt with parameters, or a name defined twice."""
+    subs = {}
+    cur = None
+    for line in _logical_lines(text):
+        tok = line.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            if cur is not None:
+                raise MeasError(f"nested .subckt {tok[1] if len(tok) > 1 else '?'} inside {cur.name}")
+            if len(tok) < 2:
+                raise MeasError(f"a .subckt line without a name: {line!r}")
+            ports = tok[2:]
+            if any("=" in p for p in ports) or any(p.lower() == "params:" for p in ports):
+                raise MeasError(f".subckt {tok[1]} has parameters, which flatten() does not handle")
+            cur = Subckt(tok[1].lower(), [p.lower() for p in ports], [])
+        elif key == ".ends":
+            if cur is None:
+                raise MeasError(f"an .ends with no .subckt open: {line!r}")
+            if cur.name in subs:
+                raise MeasError(f".subckt {cur.name} is defined twice")
+            subs[cur.name] = cur
+            cur = None
+        elif cur is not None:
+            cur.lines.append(line)
+    if cur is not None:
+        raise MeasError(f".subckt {cur.name} has no .ends")
+    return subs
+
+
+def _split_instance(tok):
+    """(nodes, subckt name, parameter tokens) of an X line's tokens."""
+    params = [t for t in tok[1:] if "=" in t]
+    rest = [t for t in tok[1:] if "=" not in t]
+    if len(rest) < 2:
+        raise MeasError(f"instance {tok[0]}: no nodes or no subcircuit name")
+    return rest[:-1], rest[-1].lower(), params
+
+
+def flatten(line, subs, omit=()):
+    """The device lines of one instance line (`xdut n1 n2 ... name`) expanded through `subs`.
+
+    Returns (lines, devices, owner): lines, the flat element lines (devices N.., C.., and instance lines of
+    subcircuits not in subs); devices, the names of the transistors (N lines) in the order of the lines;
+    owner, {transistor name: the subcircuit whose definition holds it}.
+    omit: instance paths to leave out (e.g. "xdut.xcp"). MeasError on an element of a kind other than N, C,
+    R and X inside a definition, on a port count that does not match, on an N line whose sixth field is not
+    one of the kit's models, or on a recursive definition."""
+    omit = {o.lower() for o in omit}
+    out, devices, owner = [], [], {}
+
+    def net(name, prefix, portmap):
+        low = name.lower()
+        if low in portmap:
+            return portmap[low]
+        if low == "0":
+            return "0"
+        return f"{prefix}.{low}" if prefix else low
+
+    def expand(tok, prefix, portmap, stack):
+        kind = tok[0][0].lower()
+        path = f"{prefix}.{tok[0].lower()}" if prefix else tok[0].lower()
+        if path in omit:
+            return
+        if kind == "x":
+            nodes, sub, params = _split_instance(tok)
+            nodes = [net(n, prefix, portmap) for n in nodes]
+            if sub not in subs:
+                out.append(" ".join([f"x.{path}" if prefix else tok[0]] + nodes + [sub] + params))
+                return
+            if sub in stack:
+                raise MeasError(f"subcircuit {sub} contains itself")
+            if params:
+                raise MeasError(f"instance {path} passes parameters to {sub}, which flatten() does not handle")
+            d = subs[sub]
+            if len(nodes) != len(d.ports):
+                raise MeasError(f"instance {path}: {len(nodes)} nodes for {sub}'s {len(d.ports)} ports")
+            inner = dict(zip(d.ports, nodes))
+            for ln in d.lines:
+                expand(ln.split(), path, inner, stack + (sub,))
+            return
+        if kind == "n":
+            if len(tok) < 6 or not MODELS.match(tok[5]):
+                raise MeasError(f"transistor {path}: expected 'N d g s b model ...', got {' '.join(tok)!r}")
+            nodes, rest = tok[1:5], tok[5:]
+            if any(t.lower().startswith("delvtrand=") for t in rest):
+                raise MeasError(f"transistor {path} already has a delvtrand")
+            name = f"N.{path}" if prefix else tok[0]
+            if name in owner:
+                raise MeasError(f"transistor {name} appears twice")
+            devices.append(name)
+            owner[name] = stack[-1] if stack else ""
+        elif kind in "cr":
+            if len(tok) < 4:
+                raise MeasError(f"element {path}: too few fields: {' '.join(tok)!r}")
+            nodes, rest = tok[1:3], tok[3:]
+            name = f"{tok[0][0]}.{path}" if prefix else tok[0]
+        else:
+            raise MeasError(f"element {path}: kind {tok[0][0]!r} is not handled (only N, C, R and X)")
+        out.append(" ".join([name] + [net(n, prefix, portmap) for n in nodes] + rest))
+
+    expand(line.split(), "", {}, ())
+    return out, devices, owner
+
+
+def draw_offsets(seed, count, sigma_v):
+    """`count` threshold offsets (V) from numpy's default generator seeded with `seed`, normal, sigma_v."""
+    if count <= 0 or not sigma_v > 0:
+        raise MeasError(f"draw_offsets: count {count} and sigma {sigma_v} must be positive")
+    return np.random.default_rng(seed).normal(0.0, sigma_v, count)
+
+
+def apply_offsets(lines, devices, offsets):
+    """The flat lines with `delvtrand=value` appended to each transistor of `devices`, in order."""
+    if len(devices) != len(offsets):
+        raise MeasError(f"{len(offsets)} offsets for {len(devices)} transistors")
+    value = dict(zip(devices, offsets))
+    out = []
+    for ln in lines:
+        name = ln.split(None, 1)[0]
+        if name in value:
+            ln = f"{ln} delvtrand={value.pop(name):.6e}"
+        out.append(ln)
+    if value:
+        raise MeasError(f"{len(value)} transistors were not found in the lines, e.g. {next(iter(value))}")
+    return out
+
+
+def edge_chain(waves, names, level, rising, t_from, t_to, min_gap=0.0):
+    """Crossing times of a chain of phases, one row a period: row i holds the i-th edge of names[0] in
+    [t_from, t_to] and, for each next name, its first edge of the same polarity after the previous one's.
+
+    Returns an array (periods, len(names)). MeasError when a phase has no such edge, or when an edge follows
+    its predecessor by min_gap or less (a chain that does not run in order)."""
+    if len(names) < 2:
+        raise MeasError("a chain needs at least two phases")
+    t = waves["time"]
+    edges = {}
+    for n in names:
+        if n not in waves:
+            raise MeasError(f"no waveform for {n}")
+        edges[n] = crossings(t, waves[n], level, rising=rising, hyst=0.1 * level)
+    starts = edges[names[0]]
+    starts = starts[(starts >= t_from) & (starts <= t_to)]
+    if starts.size == 0:
+        raise MeasError(f"{names[0]}: no {'rising' if rising else 'falling'} edge between "
+                        f"{t_from:.4g} and {t_to:.4g} s")
+    rows = []
+    for s in starts:
+        row = [s]
+        for n in names[1:]:
+            later = edges[n][edges[n] > row[-1] + min_gap]
+            if later.size == 0:
+                raise MeasError(f"{n}: no {'rising' if rising else 'falling'} edge after {row[-1]:.6g} s")
+            row.append(later[0])
+        rows.append(row)
+    return np.asarray(rows)
+
+
+def tap_spacing(times, settle_tol=None):
+    """Spacings of a chain from edge_chain(): a dict with
+    spacings (the mean over the periods of each of the len-1 spacings, s), errors (each spacing minus the mean
+    of the spacings, s), worst (the largest |error|, s), worst_index (its spacing, 0 = first),
+    spread (the largest range over the periods of any spacing, s: how far the run is from a periodic state).
+    settle_tol (s): MeasError when spread exceeds it (the run had not settled)."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 2 or times.shape[1] < 3 or times.shape[0] < 1:
+        raise MeasError(f"tap_spacing needs rows of at least 3 edge times, got shape {times.shape}")
+    if not np.all(np.isfinite(times)):
+        raise MeasError("tap_spacing: non-finite edge time")
+    sp = np.diff(times, axis=1)
+    if np.any(sp <= 0):
+        raise MeasError("tap_spacing: the edges do not run in order along the chain")
+    mean_sp = sp.mean(axis=0)
+    err = mean_sp - mean_sp.mean()
+    spread = float((sp.max(axis=0) - sp.min(axis=0)).max())
+    if settle_tol is not None and spread > settle_tol:
+        raise MeasError(f"tap_spacing: a spacing moves by {spread * 1e12:.2f} ps over the periods measured "
+                        f"(more than {settle_tol * 1e12:.2f} ps): the run had not settled")
+    k = int(np.argmax(np.abs(err)))
+    return {"spacings": mean_sp, "errors": err, "worst": float(abs(err[k])), "worst_index": k,
+            "spread": spread}
+
+
+def summary(worst_by_seed, offsets_by_seed):
+    """Figures of the bench from each seed's worst spacing error (s) and each seed's applied offsets (V):
+    spacing_error_ps (the worst over seeds), median_ps, seeds, vt_sigma_mv (the standard deviation of every
+    offset of every seed), worst_seed_index."""
+    w = np.asarray(worst_by_seed, dtype=float)
+    if w.ndim != 1 or w.size == 0 or not np.all(np.isfinite(w)) or np.any(w < 0):
+        raise MeasError("summary: no seeds, or a worst error that is negative or not finite")
+    if len(offsets_by_seed) != w.size:
+        raise MeasError(f"summary: {len(offsets_by_seed)} offset sets for {w.size} seeds")
+    allv = np.concatenate([np.asarray(o, dtype=float) for o in offsets_by_seed])
+    if allv.size < 2:
+        raise MeasError("summary: fewer than two offsets")
+    return {"spacing_error_ps": float(w.max() * 1e12), "median_ps": float(np.median(w) * 1e12),
+            "seeds": int(w.size), "vt_sigma_mv": float(allv.std() * 1e3),
+            "worst_seed_index": int(np.argmax(w))}
+
+
+# ---- The open-loop macro: spice/patap_top.spice flattened, its pump and filter left out, vctl held ----
+# Shared by the mismatch bench and the supply sensitivity (meas/supply.py). The forwarded clock comes from pulse
+# sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply vddb; the
+# reference input is tied to the clock input as in spice/patap.spice; every lane phase carries 20 fF and {cwire},
+# clk_div 5 fF and {cwire}; vctl is held by a source on the macro's vctl net.
+LEVELS = ("spice/dl.spice", "spice/patap_top.spice")
+OMIT = ("xdut.xcp", "xdut.xlf")   # the pump and the filter: vctl is held by a source
+PH = [f"ph{k}" for k in range(8)] + ["fbb"]
+PHB = [f"phb{k}" for k in range(8)] + ["fb"]
+PHASE_NETS = [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)] + ["xdut.fbb", "xdut.fb"]
+TOP_LINE = ("xdut ck_p ck_n ck_p ck_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 "
+            "band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref "
+            "vdd 0 patap_top")
+
+
+def drive_lines(band, vctl, period, vdd_expr="{vdd}"):
+    """The sources, loads and wire loads around the flattened macro. vdd_expr: the macro's supply (the clock
+    drivers and iref stay on vddb at {vdd}); the band and enable levels follow the macro's supply."""
+    bits = [(band >> i) & 1 for i in range(4)]
+    lines = [
+        f".param vctl_hold = {vctl:.6f}",
+        f"vdd vdd 0 {vdd_expr}",
+        "vddb vddb 0 {vdd}",
+        f"vckp ckp_s 0 pulse(0 {{vdd}} 0 15p 15p {{{period}/2-15p}} {period})",
+        f"vckn ckn_s 0 pulse({{vdd}} 0 0 15p 15p {{{period}/2-15p}} {period})",
+        "rckp ckp_s ckp_r 100",
+        "rckn ckn_s ckn_r 100",
+        "xdrvp 0 vddb ckp_r ck_p BUFx4_ASAP7_75t_R",
+        "xdrvn 0 vddb ckn_r ck_n BUFx4_ASAP7_75t_R",
+        "cwckp ck_p 0 {cwire}",
+        "cwckn ck_n 0 {cwire}",
+        "vvctl xdut.vctl 0 {vctl_hold}",
+        "ven en vdd 0",
+        "vrstb rstb vdd 0",
+        "iref vddb iref dc 10u",
+        "cdiv clk_div 0 5f",
+        "cwdiv clk_div 0 {cwire}",
+    ]
+    lines += [f"vband{i} band{i} {'vdd' if b else '0'} 0" for i, b in enumerate(bits)]
+    for n in [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)]:
+        lines += [f"c{n} {n} 0 20f", f"cw{n} {n} 0 {{cwire}}"]
+    return lines
+
+
+def state_nets(flat_lines):
+    """The nets of the flat macro whose state a run hands to the next (every net but ground and the nets that
+    the bench's sources hold)."""
+    held = {"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3", "iref"}
+    nets = []
+    seen = set()
+    for ln in flat_lines:
+        tok = ln.split()
+        if tok[0][0].lower() == "n":
+            nodes = tok[1:5]
+        elif tok[0][0].lower() in "cr":
+            nodes = tok[1:3]
+        else:
+            nodes = [t for t in tok[1:-1] if "=" not in t]
+        for n in nodes:
+            if n not in held and n not in seen:
+                seen.add(n)
+                nets.append(n)
+    return nets
+
+
+BIAS_NETS = ("xdut.vbn", "xdut.vbp", "xdut.vbcp", "xdut.vmid")
+
+
+def is_bias_net(net):
+    """A net of the bias block or one of its output lines: a run that starts from a saved state gives them to the
+    operating point as a first guess (.nodeset), not as held values, so that it solves them with the run's own
+    offsets (they are DC); every other net is held (.ic) while the operating point is solved."""
+    return net in BIAS_NETS or net.startswith("xdut.xbias.")
+
+
+def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None, snap_nets=(), probes=None,
+              vdd_expr="{vdd}"):
+    """The deck's body: sources, the flat macro, the transient of `periods` clock periods and the waveform table.
+    ic: {net: V}, the state at which the run starts (a previous run's state at a rising clock edge: .ic for every
+    net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). snap_nets: nets whose voltages at the start of the last period are printed as
+    state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
+    waveform table (default: the loaded phases of both sides with fbb and fb)."""
+    tstop = periods * period
+    items = list((ic or {}).items())
+    ic_lines = []
+    for card, part in ((".nodeset", [p for p in items if is_bias_net(p[0])]),
+                       (".ic", [p for p in items if not is_bias_net(p[0])])):
+        ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
+    probes = probes or PHASE_NETS
+    snap = [f"meas tran state_{i} find v({n}) at={(periods - 1) * period:.6g}" for i, n in enumerate(snap_nets)]
+    lines = drive_lines(band, vctl, period, vdd_expr) + flat_lines + ic_lines + [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}" + ("" if ic else " uic"),
+        "let tend = time[length(time)-1]",
+        f"if tend < {tstop - 1e-12:.6g}",
+        '  echo "the run stopped early, at $&tend s"',
+        "  quit 1",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {wave_file} {' '.join(f'v({n})' for n in probes)}",
+    ] + snap + [
+        DONE_LINE,
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+
+
+def macro_subckts(netlist_path, root):
+    """The subcircuits of the cells' netlist and of the levels above (spice/dl.spice, spice/patap_top.spice)."""
+    try:
+        text = open(netlist_path, encoding="utf-8").read()
+        for p in LEVELS:
+            text += "\n" + open(os.path.join(root, p), encoding="utf-8").read()
+    except OSError as exc:
+        raise MeasError(f"cannot read the netlist: {exc}") from None
+    subs = parse_subckts(text)
+    for cell in ("patap_top", "dl", "dl_stage", "phase_buf", "rbias", "tspc_sampler", "sampler_load"):
+        if cell not in subs:
+            raise MeasError(f"the netlist has no subcircuit {cell}")
+    return subs
+
+
+def open_loop_macro(netlist_path, root):
+    """(flat lines, transistors, owner) of the open-loop macro (see flatten). MeasError when a block of the macro
+    is not in the netlist (the bench's cell list must name dl_stage, rbias, phase_buf, tspc_sampler, sampler_load,
+    pfd and tspc_div8, and the kit's BUFx4_ASAP7_75t_R for the clock drivers)."""
+    lines, devices, owner = flatten(TOP_LINE, macro_subckts(netlist_path, root), omit=OMIT)
+    missing = sorted({ln.split()[-1] for ln in lines if ln[0].lower() == "x"})
+    if missing:
+        raise MeasError(f"the netlist has no subcircuit {', '.join(missing)}: list it in the bench's cells")
+    return lines, devices, owner
+
+
+class OutOfRange(MeasError):
+    """find_lock: the target lies beyond one end of the range (side = -1: below lo's value... see find_lock)."""
+
+    def __init__(self, msg, side):
+        super().__init__(msg)
+        self.side = side
+
+
+def find_lock(evaluate, lo, hi, target, tol, max_runs):
+    """The x in [lo, hi] at which a falling function evaluate(x) (the line delay against vctl) equals target
+    within tol: first the middle, then the end on the target's side, then inverse quadratic interpolation through
+    the three nearest points, kept inside the bracket (bisection when it leaves it).
+
+    Returns (x, value, points). Raises OutOfRange with side = +1 when even evaluate(hi) > target (a faster band
+    is needed), side = -1 when evaluate(lo) < target; MeasError when max_runs evaluations do not reach tol,
+    or the function rises."""
+    pts = []
+
+    def ev(x):
+        if len(pts) >= max_runs:
+            raise MeasError(f"find_lock: no point within {tol:.3g} of {target:.4g} in {max_runs} runs "
+                            f"({', '.join(f'{a:.4f}: {b:.4g}' for a, b in pts)})")
+        y = evaluate(x)
+        pts.append((x, y))
+        return y
+
+    mid = 0.5 * (lo + hi)
+    y = ev(mid)
+    if abs(y - target) <= tol:
+        return mid, y, pts
+    end = hi if y > target else lo
+    y_end = ev(end)
+    if abs(y_end - target) <= tol:
+        return end, y_end, pts
+    if (y_end - target) * (y - target) > 0:
+        if (y_end > y) == (end > mid):
+            raise MeasError("find_lock: the delay rises with vctl")
+        raise OutOfRange(f"find_lock: {target:.4g} lies beyond the {'high' if end == hi else 'low'} end "
+                         f"({end:.4f}: {y_end:.4g})", +1 if end == hi else -1)
+    a, b = sorted((mid, end))        # bracket: value(a) > target > value(b)
+    while True:
+        near = sorted(pts, key=lambda p: abs(p[1] - target))[:3]
+        ys = [p[1] for p in near]
+        x = None
+        if len(near) == 3 and len(set(ys)) == 3:
+            x = sum(p[0] * np.prod([(target - q[1]) / (p[1] - q[1]) for q in near if q is not p]) for p in near)
+        elif len(near) >= 2 and ys[0] != ys[1]:
+            (x0, y0), (x1, y1) = near[:2]
+            x = x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+        if x is None or not a < x < b:
+            x = 0.5 * (a + b)
+        y = ev(x)
+        if abs(y - target) <= tol:
+            return x, y, pts
+        if y > target:
+            a = x
+        else:
+            b = x
+
+
+def edge_time(t, v, vdd, rising, t_from, t_to):
+    """The longest 20-80 % transition time (s) of a wave's edges of one polarity that start in [t_from, t_to].
+    MeasError when there is no such edge."""
+    lo = crossings(t, v, 0.2 * vdd, rising=rising, hyst=0.05 * vdd)
+    hi = crossings(t, v, 0.8 * vdd, rising=rising, hyst=0.05 * vdd)
+    first, second = (lo, hi) if rising else (hi, lo)
+    first = first[(first >= t_from) & (first <= t_to)]
+    out = []
+    for x in first:
+        later = second[second > x]
+        if later.size:
+            out.append(later[0] - x)
+    if not out:
+        raise MeasError(f"no {'rising' if rising else 'falling'} edge between {t_from:.4g} and {t_to:.4g} s")
+    return float(max(out))

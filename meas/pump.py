@@ -1,0 +1,454 @@
+"""Block measurements of patap's charge pump and phase detector (run by the model bench and the tuning bench).
+
+Each function writes one ngspice deck through meas/spice.py's run_deck (the corner's $SIGNOFF_HEADER, the bench's
+$SIGNOFF_NETLIST, which must hold the cells of PUMP_CELLS), runs it in the given folder and returns its figures.
+The arithmetic (the compliance edges, the zero crossing and the detector gain) is in plain functions that take
+tables, so that it is tested without the kit (tests/test_pump.py).
+
+Bench set-up shared by the decks: vdd from {vdd}; iref = 10 uA pushed into rbias (as the macro's bias block
+does), whose vbcp biases the pump; vctl held by a voltage source vc (its current is the pump's output current);
+the pump's code bits and enable are DC levels. Every bench net carries {cwire}.
+
+- pump_currents: at each code and vctl, a short transient from the operating point with up and dn both off, in
+  which up alone (then dn alone) is turned on for about 120 ps (see currents_body). i_up = current that the pump
+  pushes into vctl with up on, i_dn = current that it pulls out with dn on (both positive for a working pump).
+- pump_compliance: pump_currents on a 10 mV grid (COMPLIANCE_GRID), then compliance_range (see there).
+- detector_offset: pfd + cp. ref and fb each come from a pulse source (15 ps edges) through 100 ohm into a kit
+  buffer BUFx4_ASAP7_75t_R, whose output drives the pfd input (and {cwire}). fb's source is delayed against
+  ref's by each shift of `shifts_s` (phase error e = t_fb - t_ref; e > 0: fb late, the line too slow, up wins).
+  At each vctl and shift one transient (uic: the kit buffers' operating point does not solve; see the doc's
+  failure notes) runs SETTLE_CYCLES cycles to settle the pump's bias and amplifiers, then the net charge into
+  vctl, integ i(vc), is taken over the next MEAS_CYCLES cycles and divided by their number. The up/dn overlap
+  width (both above vdd/2) is measured at the last measured cycle of the run at e = 0 (the shift nearest 0).
+  detector_fit gives the zero crossing (the offset) and the gain (charge per second of phase error).
+- line_gain_and_load: the other two factors of the loop's per-cycle gain K = I x K_DL / C at a lock point: the
+  whole macro with the pump disabled and vctl forced by a source (held, ramped by 2 dv, held): K_DL from the
+  reference-to-last-tap error on both plateaus, and the capacitance on vctl (the filter's C1 with every load on
+  vctl: the stages' fine-tune capacitors, the pump's output, the filter's switch) from the charge the source
+  delivers over the ramp. Its netlist must hold LOOP_CELLS.
+"""
+import os
+
+import numpy as np
+
+from meas.io import MeasError
+from meas.spice import DONE_LINE, run_deck
+
+# The cells that these decks instantiate (a command bench that calls them lists at least these in its `cell`).
+PUMP_CELLS = ("pfd", "cp", "rbias", "BUFx4_ASAP7_75t_R")
+
+COMPLIANCE_GRID = tuple(round(0.05 + 0.01 * k, 3) for k in range(61))   # 0.05 V .. 0.65 V
+SHIFTS_S = (-10e-12, -3e-12, 0.0, 3e-12, 10e-12)
+SETTLE_CYCLES = 16       # cycles before the charge is taken (the pump's bias, replica loop and follower settle)
+MEAS_CYCLES = 8          # cycles over which the charge is integrated
+EDGE_S = 15e-12          # edges of the pulse sources that feed the kit buffers
+SOURCE_OHM = 100         # source impedance into the kit buffers
+TSTEP_S = 1e-12          # maximum time step of the detector transients (0.5 ps gives the same charge within 0.1 %)
+
+
+def _bits(code):
+    return [(int(code) >> k) & 1 for k in range(4)]
+
+
+def _check_codes(codes):
+    codes = [int(c) for c in codes]
+    if not codes:
+        raise MeasError("no pump code given")
+    bad = [c for c in codes if not 0 <= c <= 15]
+    if bad:
+        raise MeasError(f"pump code {bad[0]} outside 0..15")
+    if len(set(codes)) != len(codes):
+        raise MeasError("a pump code is given twice")
+    return codes
+
+
+def _check_vctl(points):
+    pts = [float(v) for v in points]
+    if not pts:
+        raise MeasError("no vctl point given")
+    if any(not 0 < v < 1.0 for v in pts) or any(not np.isfinite(v) for v in pts):
+        raise MeasError("vctl points must lie between 0 and 1 V")
+    if len(set(pts)) != len(pts):
+        raise MeasError("a vctl point is given twice")
+    return pts
+
+
+BIAS_LINES = """vdd vdd 0 {vdd}
+iref vdd iref dc 10u
+ven en 0 {vdd}
+xbias iref en vbn vbp vbcp vmid vdd 0 rbias
+cwb1 iref 0 {cwire}
+cwb2 vbcp 0 {cwire}
+cwb3 vctl 0 {cwire}
+"""
+
+
+CUR_T_ON = 20e-12       # the pulse that turns up (or dn) on starts here (the run starts from the operating point
+CUR_EDGE = 10e-12       #   with both off), with these edges,
+CUR_FROM = 70e-12       # and the current is averaged from here ...
+CUR_TO = 130e-12        # ... to here (the pulse lasts to CUR_TO + 10 ps)
+CUR_STEP = 1e-12
+
+
+def currents_body(codes, vctl_points):
+    """Deck body of pump_currents: one short transient per code, state (up on / dn on) and vctl point.
+
+    Each run starts from the operating point with up and dn both off (both currents steered to the pump's dummy
+    node, its bias, replica loop and follower settled), turns up (or dn) on with a pulse at CUR_T_ON (its
+    complement turns off), and averages the current into the vctl source from CUR_FROM to CUR_TO, after the
+    switching edges have passed. (A held DC state would put the whole other current into the dummy node for good,
+    which the pump never does in operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J."""
+    codes = _check_codes(codes)
+    pts = _check_vctl(vctl_points)
+    t_end = CUR_TO + CUR_EDGE
+    width = CUR_TO - CUR_T_ON
+
+    def pulse(on):
+        if on:   # low, then high during the pulse
+            return f"[ 0 $vddv {CUR_T_ON:.4e} {CUR_EDGE:.4e} {CUR_EDGE:.4e} {width:.4e} 1e-9 ]"
+        return f"[ $vddv 0 {CUR_T_ON:.4e} {CUR_EDGE:.4e} {CUR_EDGE:.4e} {width:.4e} 1e-9 ]"
+
+    def const(level):
+        v = "$vddv" if level else "0"
+        return f"[ {v} {v} 0 {CUR_EDGE:.4e} {CUR_EDGE:.4e} 1e-9 2e-9 ]"
+
+    lines = ["* pump currents: up or dn turned on for a short time, vctl held by a source", BIAS_LINES.rstrip("\n"),
+             "vup up 0 pulse(0 0 0 10p 10p 1n 2n)", "vupb upb 0 pulse({vdd} {vdd} 0 10p 10p 1n 2n)",
+             "vdn dn 0 pulse(0 0 0 10p 10p 1n 2n)", "vdnb dnb 0 pulse({vdd} {vdd} 0 10p 10p 1n 2n)",
+             "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", "vi3 icp3 0 0",
+             f"vc vctl 0 {pts[0]}",
+             "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+             "cwp1 up 0 {cwire}", "cwp2 upb 0 {cwire}", "cwp3 dn 0 {cwire}", "cwp4 dnb 0 {cwire}",
+             ".options method=trap",
+             ".control", "set num_threads=1", "op", "let vdd_v = v(vdd)", 'set vddv = "$&vdd_v"']
+    for c in codes:
+        for k, b in enumerate(_bits(c)):
+            lines.append(f"alter vi{k} dc = {'$vddv' if b else 0}")
+        for state in ("up", "dn"):
+            up_on = state == "up"
+            lines.append(f"alter @vup[pulse] = {pulse(True) if up_on else const(0)}")
+            lines.append(f"alter @vupb[pulse] = {pulse(False) if up_on else const(1)}")
+            lines.append(f"alter @vdn[pulse] = {const(0) if up_on else pulse(True)}")
+            lines.append(f"alter @vdnb[pulse] = {const(1) if up_on else pulse(False)}")
+            for j, v in enumerate(pts):
+                lines.append(f"alter vc dc = {v}")
+                lines.append(f"tran {CUR_STEP:.3e} {t_end:.4e} 0 {CUR_STEP:.3e}")
+                lines.append(f"meas tran iav avg i(vc) from={CUR_FROM:.4e} to={CUR_TO:.4e}")
+                # i(vc) > 0: current pushed by the circuit into vc's + node (the pump raising vctl)
+                sign = "" if up_on else "-"
+                lines.append(f"let val = {sign}iav")
+                lines.append(f'echo "i{state}_c{c}_p{j} = $&val"')
+                lines.append("destroy all")
+    lines.append(DONE_LINE)
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def parse_currents(values, codes, vctl_points):
+    """The table of pump_currents from a deck's printed values (MeasError when one is missing)."""
+    codes = _check_codes(codes)
+    pts = _check_vctl(vctl_points)
+    out = {"vctl": pts, "codes": codes, "i_up": [], "i_dn": []}
+    for c in codes:
+        for state in ("up", "dn"):
+            row = []
+            for j in range(len(pts)):
+                name = f"i{state}_c{c}_p{j}"
+                if name not in values:
+                    raise MeasError(f"pump currents: no value for {name}")
+                val = float(values[name])
+                if not np.isfinite(val):
+                    raise MeasError(f"pump currents: {name} = {val} is not finite")
+                row.append(val)
+            out[f"i_{state}"].append(row)
+    return out
+
+
+def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents"):
+    """Pump currents (A) with up or dn held on, at each code and vctl (V).
+    Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}."""
+    body = currents_body(codes, vctl_points)
+    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist)
+    return parse_currents(values, codes, vctl_points)
+
+
+def compliance_range(vctl, i_up, i_dn, tol=0.05):
+    """Compliance of the pump from one code's currents on a vctl grid.
+
+    Definition: the widest run of consecutive grid points [vlo, vhi] such that at every point of it both i_up
+    and i_dn lie within tol (a fraction) of i_mid, and |i_up - i_dn| <= tol x (i_up + i_dn) / 2, where i_mid
+    is (i_up + i_dn) / 2 at the grid point nearest to (vlo + vhi) / 2 (the lower one on a tie). Among equally
+    wide runs the one at the lower vctl is taken. The edges are grid points (no interpolation), so the
+    range is known to the grid step. Raises MeasError for unequal or short tables, a vctl grid that is not
+    strictly increasing, a non-positive current, no run of at least two points, or a run that reaches an end
+    of the grid (the edge there is not known)."""
+    v = np.asarray(vctl, dtype=float)
+    up = np.asarray(i_up, dtype=float)
+    dn = np.asarray(i_dn, dtype=float)
+    if not (v.ndim == up.ndim == dn.ndim == 1) or not (v.size == up.size == dn.size):
+        raise MeasError("compliance: vctl, i_up and i_dn must be tables of equal length")
+    if v.size < 4:
+        raise MeasError(f"compliance: {v.size} points: need at least 4")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(up)) or not np.all(np.isfinite(dn)):
+        raise MeasError("compliance: a value is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasError("compliance: the vctl grid is not strictly increasing")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasError("compliance: a current is zero or negative (the pump is off or its sign is wrong)")
+    if not 0 < tol < 1:
+        raise MeasError(f"compliance: tol = {tol} must lie between 0 and 1")
+    mean = (up + dn) / 2
+    pair_ok = np.abs(up - dn) <= tol * mean
+    best = None
+    n = v.size
+    for i in range(n):
+        for j in range(i + 1, n):
+            if best is not None and j - i <= best[1] - best[0]:
+                continue
+            mid = (v[i] + v[j]) / 2
+            m = int(np.argmin(np.abs(v - mid) + 1e-15 * np.arange(n)))
+            ref = mean[m]
+            seg = slice(i, j + 1)
+            ok = (pair_ok[seg].all() and np.all(np.abs(up[seg] - ref) <= tol * ref)
+                  and np.all(np.abs(dn[seg] - ref) <= tol * ref))
+            if ok:
+                best = (i, j)
+    if best is None:
+        raise MeasError("compliance: no two neighbouring points meet the tolerance")
+    i, j = best
+    if i == 0 or j == n - 1:
+        raise MeasError(f"compliance: the range {v[i]:.3f} .. {v[j]:.3f} V reaches an end of the grid "
+                        f"({v[0]:.3f} .. {v[-1]:.3f} V): its edge there is not known")
+    return float(v[i]), float(v[j])
+
+
+def pump_compliance(folder, code, tol=0.05, header=None, netlist=None, grid=COMPLIANCE_GRID):
+    """(vlo, vhi), V: the pump's compliance at one code (definition in compliance_range), from pump_currents
+    on `grid` (default 0.05 .. 0.65 V in 10 mV steps)."""
+    tab = pump_currents(folder, [code], grid, header=header, netlist=netlist, name=f"pump_compliance_c{int(code)}")
+    return compliance_range(tab["vctl"], tab["i_up"][0], tab["i_dn"][0], tol=tol)
+
+
+def detector_fit(shifts_s, charge_c):
+    """Offset and gain of the detector from the net charge per cycle (C) at each phase shift (s).
+
+    The offset is the zero crossing of the charge, by linear interpolation between the two neighbouring shifts
+    (in increasing order of shift) where its sign changes; the gain (C per s of phase error) is the slope of a
+    least-squares line through all points. The charge must rise with the shift (fb later -> more up), cross
+    zero exactly once, and be monotonic. Returns {"offset_s", "charge_per_s"}. Raises MeasError otherwise, or for
+    unequal tables, fewer than 3 points, a shift given twice, or a value that is not finite."""
+    s = np.asarray(shifts_s, dtype=float)
+    q = np.asarray(charge_c, dtype=float)
+    if s.ndim != 1 or q.ndim != 1 or s.size != q.size:
+        raise MeasError("detector: shifts and charges must be tables of equal length")
+    if s.size < 3:
+        raise MeasError(f"detector: {s.size} points: need at least 3")
+    if not np.all(np.isfinite(s)) or not np.all(np.isfinite(q)):
+        raise MeasError("detector: a value is not finite")
+    order = np.argsort(s, kind="stable")
+    s, q = s[order], q[order]
+    if np.any(np.diff(s) <= 0):
+        raise MeasError("detector: a shift is given twice")
+    dq = np.diff(q)
+    if np.any(dq <= 0):
+        k = int(np.nonzero(dq <= 0)[0][0])
+        raise MeasError(f"detector: the charge does not rise with the phase error between {s[k] * 1e12:+.2f} "
+                        f"and {s[k + 1] * 1e12:+.2f} ps (a swapped sign, a dead zone or a failed run)")
+    if q[0] > 0 or q[-1] < 0:
+        raise MeasError(f"detector: the charge does not cross zero within {s[0] * 1e12:+.2f} .. "
+                        f"{s[-1] * 1e12:+.2f} ps: the offset lies outside the shifts")
+    k = int(np.nonzero(q >= 0)[0][0])
+    if k == 0:
+        off = float(s[0])
+    else:
+        off = float(s[k - 1] + (s[k] - s[k - 1]) * (-q[k - 1]) / (q[k] - q[k - 1]))
+    slope = float(np.polyfit(s, q, 1)[0])
+    return {"offset_s": off, "charge_per_s": slope}
+
+
+def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES,
+                  overlap=True):
+    """Deck body of one detector run: pfd + cp at one vctl, code and shift. Prints qcyc (C per cycle, net
+    charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle)."""
+    code = _check_codes([code])[0]
+    vctl = _check_vctl([vctl])[0]
+    if not 100e-12 <= period_s <= 1e-9:
+        raise MeasError(f"detector: period {period_s} s outside 100 ps .. 1 ns")
+    if abs(shift_s) >= period_s / 4:
+        raise MeasError(f"detector: shift {shift_s} s is not within a quarter period")
+    t0 = 2 * EDGE_S + 20e-12           # both sources start after their first full low level
+    t1 = t0 + settle_cycles * period_s
+    t2 = t1 + meas_cycles * period_s
+    tstop = t2 + 5e-12
+    hi = period_s / 2 - EDGE_S
+    b = _bits(code)
+    lines = [f"* detector: pfd + cp, vctl = {vctl} V, code {code}, fb shifted by {shift_s * 1e12:+.3f} ps",
+             BIAS_LINES.rstrip("\n"),
+             "vddb vddb 0 {vdd}",
+             f"vrs ref_s 0 pulse(0 {{vdd}} {t0:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {hi:.6e} {period_s:.6e})",
+             f"vfs fb_s 0 pulse(0 {{vdd}} {t0 + shift_s:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {hi:.6e} {period_s:.6e})",
+             f"rrs ref_s ref_r {SOURCE_OHM}", f"rfs fb_s fb_r {SOURCE_OHM}",
+             "xbr 0 vddb ref_r ref BUFx4_ASAP7_75t_R", "xbf 0 vddb fb_r fb BUFx4_ASAP7_75t_R",
+             "cw1 ref 0 {cwire}", "cw2 fb 0 {cwire}", "cw3 ref_r 0 {cwire}", "cw4 fb_r 0 {cwire}",
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "cw5 up 0 {cwire}", "cw6 upb 0 {cwire}", "cw7 dn 0 {cwire}", "cw8 dnb 0 {cwire}",
+             ] + [f"vi{k} icp{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(b)] + [
+             f"vc vctl 0 {vctl}",
+             "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+             ".options method=trap",
+             ".control", "set num_threads=1",
+             f"tran {TSTEP_S:.3e} {tstop:.6e} 0 {TSTEP_S:.3e} uic",
+             "let tend = time[length(time)-1]",
+             f"if tend < {tstop - 1e-13:.6e}",
+             '  echo "the run stopped early, at $&tend s"',
+             "  quit 1",
+             "end",
+             f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}",
+             f"let qcyc = qint / {meas_cycles}",
+             'echo "qcyc = $&qcyc"']
+    if overlap:
+        tw = t2 - period_s
+        lines += ["let vh = v(vdd)[0] / 2",
+                  f"meas tran tur when v(up)=$&vh rise=1 from={tw - period_s / 4:.6e}",
+                  f"meas tran tdr when v(dn)=$&vh rise=1 from={tw - period_s / 4:.6e}",
+                  f"meas tran tuf when v(up)=$&vh fall=1 from={tw - period_s / 4:.6e}",
+                  f"meas tran tdf when v(dn)=$&vh fall=1 from={tw - period_s / 4:.6e}",
+                  "let t_ov = (tuf + tdf - abs(tuf - tdf)) / 2 - (tur + tdr + abs(tur - tdr)) / 2",
+                  'echo "t_ov = $&t_ov"']
+    lines += [DONE_LINE, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS_S, header=None, netlist=None):
+    """Offset of pfd + cp at each vctl: the phase error at which the net charge into vctl is zero.
+
+    Returns {"vctl": [V], "offset_s": [s], "charge_per_s": [C/s], "overlap_s": [s], "shifts_s": [s],
+    "charge_c": [vctl][shift] (C per cycle)}. See the module text for the deck; detector_fit for the
+    arithmetic. The overlap is measured in the run at the shift nearest to zero."""
+    pts = _check_vctl(vctl_points)
+    shifts = [float(x) for x in shifts_s]
+    if len(shifts) < 3:
+        raise MeasError("detector: need at least 3 shifts")
+    k0 = int(np.argmin(np.abs(np.asarray(shifts))))
+    out = {"vctl": pts, "offset_s": [], "charge_per_s": [], "overlap_s": [], "shifts_s": shifts, "charge_c": []}
+    for j, v in enumerate(pts):
+        q = []
+        for k, s in enumerate(shifts):
+            name = f"detector_c{int(code)}_v{j}_s{k}"
+            need = ("qcyc", "t_ov") if k == k0 else ("qcyc",)
+            body = detector_body(v, code, s, period_s=period_s, overlap=(k == k0))
+            vals, _ = run_deck(name, body, folder=folder, need=need, header=header, netlist=netlist)
+            q.append(vals["qcyc"])
+            if k == k0:
+                if not 0 < vals["t_ov"] < period_s / 2:
+                    raise MeasError(f"detector {name}: overlap {vals['t_ov']} s is not between 0 and half a period")
+                out["overlap_s"].append(vals["t_ov"])
+        fit = detector_fit(shifts, q)
+        out["offset_s"].append(fit["offset_s"])
+        out["charge_per_s"].append(fit["charge_per_s"])
+        out["charge_c"].append(q)
+    return out
+
+
+# ---- the loop's other two factors at a lock point: line gain K_DL and the load on vctl ----
+
+LG_SETTLE_S = 5e-9      # first plateau (the macro's start from uic: bias, line, pump's own loops)
+LG_RAMP_S = 1e-9        # vctl ramp between the plateaus
+LG_HOLD_S = 3e-9        # second plateau
+LG_CYCLES = 8           # cycles averaged at the end of each plateau
+LG_STEP_S = 2e-12
+LOOP_CELLS = ("pfd", "cp", "lf", "dl_stage", "rbias", "phase_buf", "tspc_sampler", "tspc_div8", "sampler_load",
+              "BUFx4_ASAP7_75t_R")
+
+
+def line_gain_body(band, vctl0, dv=0.01, period_s=250e-12):
+    """Deck body of line_gain_and_load: the whole macro (spice/patap.spice) driven as the loop bench drives it
+    (pulse sources with 15 ps edges, 100 ohm, kit buffers on their own supply, iref 10 uA, 20 fF on every lane
+    phase, {cwire} on the bench's nets), the pump disabled (cp_en = 0, pump code 0), and vctl forced by a PWL
+    source: vctl0 - dv until LG_SETTLE_S, a ramp of LG_RAMP_S to vctl0 + dv, held for LG_HOLD_S. Writes
+    linegain.txt (time, ref, fb, ivf = i(vforce)) and prints tend."""
+    if not 0 <= int(band) <= 15:
+        raise MeasError(f"line gain: band {band} outside 0..15")
+    v_lo, v_hi = float(vctl0) - dv, float(vctl0) + dv
+    if not (0 < dv < 0.1 and 0 < v_lo and v_hi < 1.0):
+        raise MeasError(f"line gain: vctl0 {vctl0} and dv {dv} give a range outside 0 .. 1 V")
+    t1 = LG_SETTLE_S
+    t2 = t1 + LG_RAMP_S
+    tstop = t2 + LG_HOLD_S
+    bits = _bits(band)
+    lines = [f"* line gain and vctl load: band {int(band)}, vctl {v_lo:.4f} -> {v_hi:.4f} V",
+             "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+             f"vckp ckp_s 0 pulse(0 {{vdd}} 0 {EDGE_S:.3e} {EDGE_S:.3e} {period_s / 2 - EDGE_S:.6e} {period_s:.6e})",
+             f"vckn ckn_s 0 pulse({{vdd}} 0 0 {EDGE_S:.3e} {EDGE_S:.3e} {period_s / 2 - EDGE_S:.6e} {period_s:.6e})",
+             f"rckp ckp_s ckp_r {SOURCE_OHM}", f"rckn ckn_s ckn_r {SOURCE_OHM}",
+             "xdrvp 0 vddb ckp_r ck_p BUFx4_ASAP7_75t_R", "xdrvn 0 vddb ckn_r ck_n BUFx4_ASAP7_75t_R"]
+    lines += [f"vband{k} band{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)]
+    lines += [f"vicp{k} icp{k} 0 0" for k in range(4)]
+    lines += ["vcpen cp_en 0 0", "vlfrst lf_rst 0 0", "ven en 0 {vdd}", "vrstb rstb 0 {vdd}", "iref vddb iref dc 10u",
+              "xdut ck_p ck_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7",
+              "+ band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref vdd 0"
+              " patap",
+              f"vforce xdut.xtop.vctl 0 pwl(0 {v_lo:.5f} {t1:.4e} {v_lo:.5f} {t2:.4e} {v_hi:.5f} {tstop:.4e} {v_hi:.5f})"]
+    for k in range(8):
+        lines += [f"cph{k} ph{k} 0 20f", f"cphb{k} phb{k} 0 20f", f"cwph{k} ph{k} 0 {{cwire}}",
+                  f"cwphb{k} phb{k} 0 {{cwire}}"]
+    lines += ["cdiv clk_div 0 5f", "cwdiv clk_div 0 {cwire}", "cwckp ck_p 0 {cwire}", "cwckn ck_n 0 {cwire}",
+              ".options method=trap", ".control", "set num_threads=1",
+              f"tran {LG_STEP_S:.3e} {tstop:.4e} 0 {LG_STEP_S:.3e} uic",
+              "let tend = time[length(time)-1]", 'echo "tend = $&tend"',
+              "set wr_singlescale", "set wr_vecnames",
+              "let ivf = i(vforce)",
+              "wrdata linegain.txt v(xdut.xtop.ref) v(xdut.xtop.fb) ivf",
+              DONE_LINE, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def line_gain_from_waves(t, ref, fb, i_force, vdd, period_s, dv, t1, t2, tstop, cycles=LG_CYCLES):
+    """K_DL (s/V, the change of t_fb - t_ref per volt of vctl; negative: vctl up = less delay) and the
+    capacitance on vctl (F) from the waveforms of line_gain_body.
+    e = t_fb - t_ref at each fb edge (paired with its nearest ref edge); K_DL = (mean e over the last `cycles`
+    cycles that end a period before the run's end - mean e over the last `cycles` before t1) / (2 dv). The vctl source delivers the
+    charge of the load; C = (integral of -i(vforce) from t1 to the end) - (its mean over the first plateau's
+    last cycles) x (the same time), over 2 dv. Raises MeasError when edges are missing or the run is short."""
+    from meas.edges import crossings
+    from meas.loop import phase_errors
+    t = np.asarray(t, dtype=float)
+    if t.size < 10 or t[-1] < tstop - 2 * LG_STEP_S:
+        raise MeasError("line gain: the run stopped before its end")
+    r = crossings(t, ref, vdd / 2, rising=True, hyst=0.1 * vdd)
+    f = crossings(t, fb, vdd / 2, rising=True, hyst=0.1 * vdd)
+    pe = phase_errors(r, f, period_s, t_end=float(t[-1]))
+    means = []
+    for end in (t1, tstop - period_s):
+        sel = pe.e[(pe.t_fb > end - (cycles + 0.5) * period_s) & (pe.t_fb <= end)]
+        if sel.size < cycles:
+            raise MeasError(f"line gain: {sel.size} cycles before {end:.3e} s, need {cycles}")
+        means.append(float(np.mean(sel[-cycles:])))
+    k_dl = (means[1] - means[0]) / (2 * dv)
+    i_in = -np.asarray(i_force, dtype=float)    # current delivered by the source into vctl
+    pre = (t > t1 - cycles * period_s) & (t <= t1)
+    if np.count_nonzero(pre) < 10:
+        raise MeasError("line gain: too few samples on the first plateau")
+    i_dc = float(np.trapezoid(i_in[pre], t[pre]) / (t[pre][-1] - t[pre][0]))
+    post = t >= t1
+    q = float(np.trapezoid(i_in[post], t[post])) - i_dc * float(t[post][-1] - t[post][0])
+    return {"k_dl_s_per_v": k_dl, "c_vctl_f": q / (2 * dv), "e_lo_s": means[0], "e_hi_s": means[1]}
+
+
+def line_gain_and_load(folder, band, vctl0, dv=0.01, period_s=250e-12, header=None, netlist=None, vdd=None):
+    """K_DL and the capacitance on vctl at one band and lock point (see line_gain_body and
+    line_gain_from_waves). The netlist must hold LOOP_CELLS. vdd: the corner's supply (default $SIGNOFF_VDD)."""
+    from meas.io import read_waves
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan")) if vdd is None else float(vdd)
+    if not np.isfinite(vdd):
+        raise MeasError("line gain: vdd unknown ($SIGNOFF_VDD not set)")
+    body = line_gain_body(band, vctl0, dv, period_s)
+    src = os.path.join(folder, "linegain.txt")
+    if os.path.exists(src):
+        os.remove(src)
+    run_deck("line_gain", body, folder=folder, need=("tend",), header=header, netlist=netlist)
+    w = read_waves(src, ("ref", "fb", "ivf"))
+    t1 = LG_SETTLE_S
+    t2 = t1 + LG_RAMP_S
+    return line_gain_from_waves(w["time"], w["ref"], w["fb"], w["ivf"], vdd, period_s, dv, t1, t2,
+                                t2 + LG_HOLD_S)

@@ -1,0 +1,91 @@
+"""The model's figures at one corner: bandwidth after trim, supply-ripple jitter, cold start.
+
+Each is the sampled loop of 'A 4-GHz SiGe HBT DLL, Configurable for Skew Cancellation, Multiphase Clocking and
+Frequency Synthesizing Applications', section 3.2 (model.loop), on the corner's block measurements (model.params):
+  bandwidth: for every input rate and every band whose fine-tune range within the pump's compliance reaches T, the
+             lock vctl (D - T = offset), K_DL there, the trim code of the band, K = I_CP K_DL / C1, f_3dB of H(z)
+  ripple:    at every one of those lock points, the line's supply sensitivity through E = 1 - H at the ripple's
+             frequency plus the buffers' (uncorrected); the worst
+  cold start: model.sequencer.cold_start at each rate; the slowest
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.loop import bandwidth_hz, gain_per_cycle, lock_point, ripple_jitter_pp
+from model.params import N_BANDS
+from model.sequencer import cold_start
+
+RATES_HZ = tuple(np.round(np.arange(3.2e9, 4.8e9 + 1.0, 0.1e9), 3))
+COLD_RATES_HZ = (3.2e9, 3.6e9, 4.0e9, 4.4e9, 4.8e9)
+
+
+@dataclass
+class LockPoint:
+    f_in_hz: float
+    band: int
+    vctl: float
+    kdl_s_per_v: float
+    code: int
+    icp_a: float
+    k: float
+    bw_hz: float
+    k_over_2pit_hz: float
+
+
+def lock_points(params, table, rates_hz=RATES_HZ):
+    """Every (rate, band) that locks, with its loop constant and bandwidth after trim."""
+    out = []
+    for f in rates_hz:
+        t = 1.0 / f
+        for band in range(N_BANDS):
+            code = table[band]
+            v = lock_point(params, band, t, code=code)
+            if v is None:
+                continue
+            icp = params.icp(code, v)
+            kdl = params.kdl(band, v)
+            k = gain_per_cycle(icp, kdl, params.c1_f)
+            bw = bandwidth_hz(k, t) if 0 < k < 2 else math.inf
+            out.append(LockPoint(f, band, v, kdl, code, icp, k, bw, k / (2 * math.pi * t)))
+    return out
+
+
+def uncovered_rates(params, rates_hz=RATES_HZ, table=None):
+    """Rates that no band locks (with the trim table's codes' compliance where given): the bandwidth row cannot be
+    judged there, and the range rows fail."""
+    return [f for f in rates_hz
+            if all(lock_point(params, b, 1.0 / f, code=None if table is None else table[b]) is None
+                   for b in range(N_BANDS))]
+
+
+def bandwidth_extremes(points):
+    """(least, greatest) lock point by bandwidth; ValueError when there is none."""
+    if not points:
+        raise ValueError("no band locks any input rate: no bandwidth to judge")
+    lo = min(points, key=lambda p: p.bw_hz)
+    hi = max(points, key=lambda p: p.bw_hz)
+    return lo, hi
+
+
+def ripple_worst(params, points, ripple_vpp=0.02, f_rip=5e6):
+    """(jitter pp in s, the lock point) of the worst lock point."""
+    if not points:
+        raise ValueError("no lock point: no ripple jitter to judge")
+    best = None
+    for p in points:
+        j = ripple_jitter_pp(params, p.band, p.vctl, ripple_vpp, f_rip, 1.0 / p.f_in_hz, k=p.k)
+        if best is None or j > best[0]:
+            best = (j, p)
+    return best
+
+
+def cold_starts(params, table, rates_hz=COLD_RATES_HZ, seed=1):
+    """model.sequencer.cold_start at each rate; returns the list and the slowest. A failure (no LOCKED state, or a
+    LOCKED state with the loop not holding its lock point) counts as the slowest."""
+    res = [cold_start(params, f, table, seed=seed) for f in rates_hz]
+    slowest = max(res, key=lambda r: math.inf if (r.lock_time_s is None or not r.ok) else r.lock_time_s)
+    return res, slowest

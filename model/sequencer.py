@@ -1,0 +1,231 @@
+"""The control sequence of patap_ctrl, in Python, closed around the cycle plant (cold start, loss and false lock).
+
+The RTL (rtl/patap_ctrl.sv and its modules) and this file describe the same sequence; clk = clk_div = f_in / 8, so one clk is 8 reference
+cycles of the plant. smp[3:0] = (t2, t4, t6, t8) reaches the logic through a 2-flop synchroniser.
+
+  RESET      rst_n synchronised by 2 flops: en = 0, cp_en = 0, lf_rst = 1
+  BIAS       en = 1, wait N_BIAS clk
+  SEARCH     cp_en = 0, lf_rst = 1 (vctl at vmid); binary search of the band over 4 bits, MSB first: each trial
+             band is held N_SETTLE clk, then long = t2 | t4 is read N_READ times (majority, more than half ones =
+             1). t4 reads 1 for T < D < 2T and t2 for 2T < D < 4T, so long = 1 means D > T for any D below four
+             periods: the trial bit is cleared (a faster band); long = 0: D < T, the bit is kept.
+             The search ends on the largest code whose D(vmid) < T. Code 15 (D(15) < T: rate too low) fails; code
+             0 is checked with one more trial and fails where t4 = 1 (D(0) > T: rate too high): cal_fail, stop.
+  TRIM       icp = table[band]
+  RELEASE    lf_rst = 0, cp_en = 1
+  WAIT_LOCK  LOCKED when (t2, t6) = (0, 1) for N_LOCK consecutive clk; N_FALSE clk of a wrong (t2, t6) since the
+             release, consecutive or not (a two-period lock reads its taps at random), set false_lock (sticky)
+             and restart at SEARCH
+  LOCKED     (t2, t6) != (0, 1) for N_LOL consecutive clk sets loss_of_lock (sticky) and restarts at SEARCH
+"""
+from __future__ import annotations
+
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+N_SYNC = 2
+N_BIAS = 16
+N_SETTLE = 8
+N_READ = 8
+N_LOCK = 64
+N_LOL = 4
+N_FALSE = 64
+CYCLES_PER_CLK = 8
+
+RESET, BIAS, SEARCH, TRIM, RELEASE, WAIT_LOCK, LOCKED, FAIL = (
+    "RESET", "BIAS", "SEARCH", "TRIM", "RELEASE", "WAIT_LOCK", "LOCKED", "FAIL")
+
+
+class Sequencer:
+    """patap_ctrl's sequence, one clk at a time: outputs() gives the levels for the next clk, clock(smp) advances."""
+
+    def __init__(self, table, n_bias=N_BIAS, n_settle=N_SETTLE, n_read=N_READ, n_lock=N_LOCK, n_lol=N_LOL,
+                 n_false=N_FALSE, n_sync=N_SYNC):
+        if len(table) != 16 or any(not 0 <= int(c) <= 15 for c in table):
+            raise ValueError("trim table: 16 pump codes 0..15 expected")
+        self.table = [int(c) for c in table]
+        self.n_bias, self.n_settle, self.n_read = n_bias, n_settle, n_read
+        self.n_lock, self.n_lol, self.n_false, self.n_sync = n_lock, n_lol, n_false, n_sync
+        self.state = RESET
+        self.count = 0
+        self.band = 0
+        self.icp = 0
+        self.bit = 3
+        self.code = 0
+        self.checking_zero = False
+        self.ones = 0
+        self.reads = 0
+        self.cal_fail = False
+        self.false_lock = False
+        self.loss_of_lock = False
+        self.good = 0
+        self.bad = 0
+        self.clk = 0
+        self.trials = []          # (trial code, t4 majority)
+        self.states = []          # (clk, state entered)
+        self._sync = deque([(0, 0, 0, 0)] * n_sync, maxlen=n_sync)
+
+    def outputs(self):
+        """(band, icp, cp_en, lf_rst, en) for the coming clk."""
+        s = self.state
+        en = 0 if s == RESET else 1
+        if s in (RESET, BIAS, SEARCH, TRIM, FAIL):
+            return self.band, self.icp, 0, 1, en
+        return self.band, self.icp, 1, 0, en
+
+    def _go(self, state):
+        self.state = state
+        self.count = 0
+        self.states.append((self.clk, state))
+        if state in (WAIT_LOCK, LOCKED):
+            self.good = self.bad = 0
+        if state == SEARCH:
+            self.bit = 3
+            self.code = 0
+            self.checking_zero = False
+            self.band = 1 << 3
+            self.ones = self.reads = 0
+            self.good = self.bad = 0
+
+    def clock(self, smp):
+        """One clk edge: smp is the samplers' value at this edge (before the synchroniser)."""
+        synced = self._sync[0]
+        self._sync.append(tuple(int(b) for b in smp))
+        self.clk += 1
+        t2, t4, t6, _t8 = synced
+        s = self.state
+        self.count += 1
+        if s == RESET:
+            if self.count >= self.n_sync:
+                self._go(BIAS)
+        elif s == BIAS:
+            if self.count >= self.n_bias:
+                self._go(SEARCH)
+        elif s == SEARCH:
+            if self.count > self.n_settle:
+                self.reads += 1
+                self.ones += 1 if (t2 or t4) else 0
+                if self.reads >= self.n_read:
+                    long_line = 1 if 2 * self.ones > self.n_read else 0
+                    self.trials.append((self.band, long_line))
+                    self.count = 0
+                    self.ones = self.reads = 0
+                    if self.checking_zero:
+                        if long_line:
+                            self.cal_fail = True
+                            self._go(FAIL)
+                        else:
+                            self._go(TRIM)
+                        return
+                    if not long_line:
+                        self.code = self.band
+                    if self.bit == 0:
+                        if self.code == 15:
+                            self.cal_fail = True
+                            self._go(FAIL)
+                        elif self.code == 0:
+                            self.checking_zero = True
+                            self.band = 0
+                        else:
+                            self.band = self.code
+                            self._go(TRIM)
+                        return
+                    self.bit -= 1
+                    self.band = self.code | (1 << self.bit)
+        elif s == TRIM:
+            self.icp = self.table[self.band]
+            self._go(RELEASE)
+        elif s == RELEASE:
+            self._go(WAIT_LOCK)
+        elif s == WAIT_LOCK:
+            if (t2, t6) == (0, 1):
+                self.good += 1
+                if self.good >= self.n_lock:
+                    self._go(LOCKED)
+            else:
+                self.bad += 1          # counted since the release, consecutive or not
+                self.good = 0
+                if self.bad >= self.n_false:
+                    self.false_lock = True
+                    self._go(SEARCH)
+        elif s == LOCKED:
+            if (t2, t6) != (0, 1):
+                self.bad += 1
+                if self.bad >= self.n_lol:
+                    self.loss_of_lock = True
+                    self._go(SEARCH)
+            else:
+                self.bad = 0
+
+
+@dataclass
+class ColdStart:
+    f_in_hz: float
+    locked: bool
+    cal_fail: bool
+    false_lock: bool
+    lock_clk: int | None
+    lock_time_s: float | None           # release of reset to the LOCKED state
+    settle_time_s: float | None         # release of reset to |error - final error| < settle_tol_s for good
+    band: int
+    icp: int
+    final_error_s: float
+    final_vctl: float
+    trials: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+    preset_tau_assumed: bool = False
+    held: bool = False                  # the loop settled at its lock point: |error - offset| < settle_tol_s (a
+                                        # LOCKED state with the loop railed away from it is not)
+    at_rail: bool = False               # vctl ended within 1 mV of an end of the compliance (the pump's currents
+                                        # fall off beyond it: a lock there is marginal)
+
+    @property
+    def ok(self):
+        """Locked in the sense of the specification: the LOCKED state, and the loop holding its lock point."""
+        return self.locked and self.held
+
+
+def cold_start(params, f_in_hz, table, vctl0=None, seed=1, max_clk=2000, after_lock_clk=128, settle_tol_s=1e-12,
+               **constants):
+    """Release of reset at clk 0, the filter starting at vctl0 (default: the end of the delay table farther from
+    vmid, the longest preset), then the sequence to LOCKED (or FAIL, or max_clk), then after_lock_clk more clk."""
+    from model.plant import Plant
+    ends = (params.vctl_v[0], params.vctl_v[-1])
+    v0 = max(ends, key=lambda v: abs(v - params.vmid_v)) if vctl0 is None else vctl0
+    plant = Plant(params, f_in_hz, vctl0=v0, seed=seed)
+    seq = Sequencer(table, **constants)
+    errors = []
+    lock_clk = None
+    clk = 0
+    while clk < max_clk:
+        band, icp, cp_en, lf_rst, en = seq.outputs()
+        for _ in range(CYCLES_PER_CLK):
+            plant.cycle(band, icp, cp_en, lf_rst, en)
+            errors.append(plant.error_s if cp_en else math.nan)
+        seq.clock(plant.samplers())
+        clk += 1
+        if seq.state == LOCKED and lock_clk is None:
+            lock_clk = clk
+        if seq.state == FAIL:
+            break
+        if lock_clk is not None and clk >= lock_clk + after_lock_clk:
+            break
+    period = 1.0 / f_in_hz
+    err = [e for e in errors if not math.isnan(e)]
+    settle = None
+    if lock_clk is not None and err:
+        final = err[-1]
+        last_out = None
+        for n, e in enumerate(errors):
+            if math.isnan(e) or abs(e - final) >= settle_tol_s:
+                last_out = n
+        settle = (last_out + 1) * period if last_out is not None else 0.0
+    lo, hi = params.vctl_range(seq.icp)
+    held = bool(err) and abs(err[-1] - params.offset(plant.vctl)) < settle_tol_s
+    at_rail = not lo + 1e-3 < plant.vctl < hi - 1e-3
+    return ColdStart(
+        held=held, at_rail=at_rail, f_in_hz=f_in_hz, locked=lock_clk is not None, cal_fail=seq.cal_fail, false_lock=seq.false_lock,
+        lock_clk=lock_clk, lock_time_s=None if lock_clk is None else lock_clk * CYCLES_PER_CLK * period,
+        settle_time_s=settle, band=seq.band, icp=seq.icp, final_error_s=err[-1] if err else math.nan,
+        final_vctl=plant.vctl, trials=seq.trials, states=seq.states, preset_tau_assumed=plant.preset_tau_assumed)

@@ -1,0 +1,136 @@
+// patap_band_search: the band register and its binary search on the samplers.
+// While it runs, the sequencer holds vctl at vmid (lf_rst = 1) with the pump off, so that the line's delay D is
+// the band's delay at vmid. Each trial band is held N_SETTLE clk (the band switches settle, vctl reaches vmid,
+// the synchroniser's two flops fill), then the samplers are read N_READ times. long_i is t2 | t4: t4 reads 1
+// for T < D < 2T and t2 for 2T < D < 4T, so it tells D > T from D < T for any D below four periods (t4 alone
+// folds at D = 2T). win_i is the lock window (t2, t6) = (0, 1), 2T/3 < D < 4T/3. The verdict:
+//   every read in the window: the line is near one period, where t4 is the bang-bang test (it reads either way
+//     within a sampler's aperture of D = T, where either verdict is right): long when more than half the
+//     reads say long;
+//   any read outside the window: the line is shorter than 2T/3 (t2 = t4 = 0 on every read) or longer than 4T/3
+//     (long; near D = 2T every tap sits on an edge and t2 | t4 reads 0 one time in four): long when any read
+//     says long.
+// The search is successive approximation, MSB first: a long trial clears its bit (a faster band, a lower
+// code), a short one keeps it. It ends on the largest code whose D(vmid) < T. When that is code 0, code 0
+// itself is tried once more: long there means the rate is above the range (fail_hi). Code 15 short means the
+// rate is below the range (fail_lo). Trials: 4 (5 when the result is 0), each N_SETTLE + N_READ clk.
+// load sets the band at once (a forced band), with no search.
+`default_nettype none
+module patap_band_search #(
+  parameter int N_SETTLE = 8,
+  parameter int N_READ   = 8
+) (
+  input  wire        clk,
+  input  wire        rst_n,
+  input  wire        start,      // one clk: begin a search
+  input  wire        active,     // the sequencer is in SEARCH: a search left by a restart stops
+  input  wire        load,       // one clk: take load_band as the result, no search
+  input  wire  [3:0] load_band,
+  input  wire        long_i,     // synchronised t2 | t4
+  input  wire        win_i,      // synchronised !t2 & t6
+  output logic [3:0] band,       // the trial band while busy, then the result
+  output logic       done,       // one clk after the search ends (result or failure)
+  output logic       fail_hi,    // band 0 at vmid longer than a period: the input rate is above the range
+  output logic       fail_lo     // band 15 at vmid shorter than a period: the input rate is below the range
+);
+  localparam int CW = $clog2(N_SETTLE > N_READ ? N_SETTLE : N_READ);
+  localparam int OW = $clog2(N_READ + 1);
+  localparam logic [CW-1:0] SETTLE_LAST = CW'(N_SETTLE - 1);
+  localparam logic [CW-1:0] READ_LAST   = CW'(N_READ - 1);
+  localparam logic [OW-1:0] HALF        = OW'(N_READ / 2);
+
+  logic          busy;      // a search is running
+  logic          reading;   // 0: settling, 1: reading
+  logic          check0;    // the extra trial of code 0
+  logic [1:0]    bitp;      // the bit under trial
+  logic [3:0]    code;      // the bits kept so far
+  logic [CW-1:0] cnt;
+  logic [OW-1:0] ones;
+  logic          all_win;   // every read of this trial so far in the lock window
+
+  logic [OW-1:0] ones_d;
+  logic          is_long;
+  logic [3:0]    kept;      // the code after this trial
+  logic [3:0]    next_bit;
+  assign ones_d   = ones + OW'(long_i);
+  assign is_long  = (all_win && win_i) ? (ones_d > HALF) : (ones_d != '0);
+  assign kept     = is_long ? code : band;
+  assign next_bit = 4'b0001 << (bitp - 2'd1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band    <= 4'd0;
+      busy    <= 1'b0;
+      done    <= 1'b0;
+      fail_hi <= 1'b0;
+      fail_lo <= 1'b0;
+      reading <= 1'b0;
+      check0  <= 1'b0;
+      bitp    <= 2'd3;
+      code    <= 4'd0;
+      cnt     <= '0;
+      ones    <= '0;
+      all_win <= 1'b1;
+    end else begin
+      done <= 1'b0;
+      if (load) begin
+        band    <= load_band;
+        busy    <= 1'b0;
+        fail_hi <= 1'b0;
+        fail_lo <= 1'b0;
+      end else if (start) begin
+        band    <= 4'b1000;
+        code    <= 4'd0;
+        bitp    <= 2'd3;
+        check0  <= 1'b0;
+        reading <= 1'b0;
+        cnt     <= '0;
+        ones    <= '0;
+        busy    <= 1'b1;
+        fail_hi <= 1'b0;
+        fail_lo <= 1'b0;
+      end else if (!active) begin
+        busy <= 1'b0;
+      end else if (busy) begin
+        if (!reading) begin
+          if (cnt == SETTLE_LAST) begin
+            cnt     <= '0;
+            ones    <= '0;
+            all_win <= 1'b1;
+            reading <= 1'b1;
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end else if (cnt != READ_LAST) begin
+          cnt     <= cnt + 1'b1;
+          ones    <= ones_d;
+          all_win <= all_win && win_i;
+        end else begin
+          // the trial's verdict
+          cnt     <= '0;
+          ones    <= '0;
+          reading <= 1'b0;
+          if (check0) begin
+            band    <= 4'd0;
+            fail_hi <= is_long;
+            busy    <= 1'b0;
+            done    <= 1'b1;
+          end else if (bitp != 2'd0) begin
+            code <= kept;
+            band <= kept | next_bit;
+            bitp <= bitp - 2'd1;
+          end else if (kept == 4'd0) begin
+            check0 <= 1'b1;
+            band   <= 4'd0;
+          end else begin
+            band    <= kept;
+            fail_lo <= (kept == 4'd15);
+            busy    <= 1'b0;
+            done    <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+endmodule
+`default_nettype wire

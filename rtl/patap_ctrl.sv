@@ -1,0 +1,129 @@
+// patap_ctrl: the control logic of patap, clocked by clk_div (the input clock / 8: 1.67 to 2.5 ns).
+// It holds the start-up sequencer (patap_seq), the band search (patap_band_search), the pump-current trim
+// (patap_icp_trim, the table rtl/icp_trim.memh), lock, false-lock and loss-of-lock detection (patap_lock_det),
+// the register block (patap_regs), the reset synchroniser (patap_rst_sync) and the samplers' synchroniser
+// (patap_sync2).
+//
+// Samplers: smp = (t2, t4, t6, t8) = smp[0..3], the line's taps 2, 4, 6 and 8 read at the reference's rising
+// edge; tap k reads 1 where frac(k D / 8T) lies in (1/2, 1) (D the line delay, T the input period). They are
+// asynchronous to clk and pass two flops. The logic uses:
+//   long   = t2 | t4          D > T (for D < 4T): the band search's test
+//   win_ok = !t2 & t6         2T/3 < D < 4T/3: the lock window
+//
+// Sequence (patap_seq; constants as parameters below, in clk):
+//   OFF -> BIAS (en = 1, vctl preset, N_BIAS = 16) -> SEARCH (pump off, vctl at vmid; trials of N_SETTLE = 8
+//   plus N_READ = 8 clk: long by majority where every read is in the lock window, else by any read) -> TRIM (icp = table[band]) -> RELEASE (pump on, preset off) -> WAIT_LOCK -> LOCKED
+//   after N_LOCK = 64 consecutive win_ok; false lock after N_FALSE = 64 clk without win_ok in WAIT_LOCK
+//   (consecutive or not): back to SEARCH; loss of lock after N_LOL = 4 consecutive clk without win_ok in
+//   LOCKED: back to SEARCH; a failed search (rate out of range) stops in FAIL until restart.
+//   Known limit (patap_lock_det): a line railed inside the lock window reads as locked.
+//
+// Register map (reg_addr, 16-bit words; writes on the clk edge with reg_we = 1; reg_rdata is the word at
+// reg_addr one clk earlier):
+//   0 CTRL (read/write)
+//       [0]     enable       1 at reset: the sequence starts on its own after reset; 0 holds OFF
+//       [1]     restart      write 1: start again from BIAS (clears loss_of_lock, false_lock, cal_fail); reads 0
+//       [2]     force_band   1: the next start (reset, enable or restart) takes band_val instead of searching;
+//                            a search after a false lock or a loss of lock is automatic whatever this bit
+//       [3]     force_trim   1: icp = trim_val instead of the table, at once
+//       [7:4]   band_val
+//       [11:8]  trim_val
+//       [15:12] 0
+//   1 STATUS (read; bits 1 and 2 write 1 to clear)
+//       [0]     locked
+//       [1]     loss_of_lock sticky: cleared by writing 1 to it or by a restart
+//       [2]     false_lock   sticky: cleared by writing 1 to it or by a restart
+//       [3]     cal_fail     the band search failed (input rate out of range); until restart
+//       [7:4]   state        0 OFF, 1 BIAS, 2 SEARCH, 3 TRIM, 4 RELEASE, 5 WAIT_LOCK, 6 LOCKED, 7 FAIL
+//       [11:8]  band
+//       [15:12] trim (the icp code in use)
+//   2 BAND/TRIM read-back (read)
+//       [3:0]   band
+//       [7:4]   icp
+//       [8]     fail_hi      band 0 at vmid is longer than a period: the rate is above the range
+//       [9]     fail_lo      band 15 at vmid is shorter than a period: the rate is below the range
+//       [11:10] 0
+//       [15:12] the synchronised samplers (t8, t6, t4, t2)
+//   3       0
+//   4-7     reserved for the per-lane phase interpolators: read 0, writes ignored
+//   8-15    0
+`default_nettype none
+module patap_ctrl #(
+  parameter TRIM_FILE    = "rtl/icp_trim.memh",
+  parameter int N_BIAS   = 16,
+  parameter int N_SETTLE = 8,
+  parameter int N_READ   = 8,
+  parameter int N_LOCK   = 64,
+  parameter int N_FALSE  = 64,
+  parameter int N_LOL    = 4
+) (
+  input  wire         clk,
+  input  wire         rst_n,
+  input  wire  [3:0]  smp,
+  output logic [3:0]  band,
+  output logic [3:0]  icp,
+  output logic        cp_en,
+  output logic        lf_rst,
+  output logic        en,
+  input  wire  [3:0]  reg_addr,
+  input  wire  [15:0] reg_wdata,
+  input  wire         reg_we,
+  output logic [15:0] reg_rdata
+);
+  logic       rst_s;
+  logic [3:0] smp_s;
+  logic       long_s, win_ok;
+
+  logic       enable, restart, force_band, force_trim;
+  logic [3:0] band_val, trim_val;
+  logic       bs_start, bs_load, bs_active, bs_done, fail_hi, fail_lo;
+  logic       acq, trk, lock_hit, false_hit, lol_hit;
+  logic       locked, cal_fail, lol_set, fl_set;
+  logic [3:0] state;
+  logic [3:0] icp_tab;
+
+  patap_rst_sync u_rst (.clk(clk), .rst_n(rst_n), .rst_n_sync(rst_s));
+
+  patap_sync2 #(.W(4)) u_smp (.clk(clk), .rst_n(rst_s), .d(smp), .q(smp_s));
+  assign long_s = smp_s[0] | smp_s[1];
+  assign win_ok = !smp_s[0] && smp_s[2];
+
+  patap_regs u_regs (
+    .clk(clk), .rst_n(rst_s),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+    .enable(enable), .restart(restart), .force_band(force_band), .force_trim(force_trim),
+    .band_val(band_val), .trim_val(trim_val),
+    .locked(locked), .lol_set(lol_set), .fl_set(fl_set), .cal_fail(cal_fail),
+    .fail_hi(fail_hi), .fail_lo(fail_lo), .state(state), .band(band), .icp(icp), .smp_sync(smp_s)
+  );
+
+  patap_seq #(.N_BIAS(N_BIAS)) u_seq (
+    .clk(clk), .rst_n(rst_s),
+    .enable(enable), .restart(restart), .force_band(force_band),
+    .bs_start(bs_start), .bs_load(bs_load), .bs_active(bs_active), .bs_done(bs_done), .bs_fail(fail_hi | fail_lo),
+    .acq(acq), .trk(trk), .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit),
+    .en(en), .cp_en(cp_en), .lf_rst(lf_rst), .locked(locked), .cal_fail(cal_fail),
+    .lol_set(lol_set), .fl_set(fl_set), .state(state)
+  );
+
+  patap_band_search #(.N_SETTLE(N_SETTLE), .N_READ(N_READ)) u_search (
+    .clk(clk), .rst_n(rst_s),
+    .start(bs_start), .active(bs_active), .load(bs_load), .load_band(band_val), .long_i(long_s), .win_i(win_ok),
+    .band(band), .done(bs_done), .fail_hi(fail_hi), .fail_lo(fail_lo)
+  );
+
+  patap_lock_det #(.N_LOCK(N_LOCK), .N_FALSE(N_FALSE), .N_LOL(N_LOL)) u_lock (
+    .clk(clk), .rst_n(rst_s),
+    .acq(acq), .trk(trk), .win_ok(win_ok),
+    .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit)
+  );
+
+  patap_icp_trim #(.TRIM_FILE(TRIM_FILE)) u_trim (.band(band), .icp(icp_tab));
+
+  // the pump code is a flop: the table (or the forced code) one clk after the band
+  always_ff @(posedge clk or negedge rst_s) begin
+    if (!rst_s) icp <= 4'd0;
+    else        icp <= force_trim ? trim_val : icp_tab;
+  end
+endmodule
+`default_nettype wire

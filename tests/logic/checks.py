@@ -1,0 +1,336 @@
+"""The logic bench's measurements and verdicts, in plain Python (no simulator): used by the cocotb bench
+(tests/logic/test_patap_ctrl.py) and by benches/logic.py, tested by tests/test_logic.py.
+
+Names: a trace is the list of per-clk records that the bench keeps, one dict per clk with at least
+  clk (count from the release of rst_n, 1 = the first rising edge after it), status (the STATUS word read at that
+  edge), err_s (the plant's time error less its offset at the end of that clk's 8 reference cycles, or None while
+  the pump is off).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+
+CYCLES_PER_CLK = 8
+
+# STATUS (register 1) fields, as patap_ctrl.sv's header gives them
+ST_LOCKED = 1 << 0
+ST_LOL = 1 << 1
+ST_FALSE = 1 << 2
+ST_CAL_FAIL = 1 << 3
+S_OFF, S_BIAS, S_SEARCH, S_TRIM, S_RELEASE, S_WAIT_LOCK, S_LOCKED, S_FAIL = range(8)
+# BAND/TRIM (register 2) fields
+BT_FAIL_HI = 1 << 8
+BT_FAIL_LO = 1 << 9
+
+FIGURES = ("failures", "cases", "out_of_range_flagged", "lock_time_us")
+
+
+class BenchError(RuntimeError):
+    """The bench could not run or its results can't be read: never a pass, never a zero."""
+
+
+def status_fields(word):
+    """The STATUS word as a dict (locked, loss_of_lock, false_lock, cal_fail, state, band, trim)."""
+    if not isinstance(word, int) or not 0 <= word < 1 << 16:
+        raise BenchError(f"STATUS word {word!r} is not a 16-bit value")
+    return {
+        "locked": word & 1, "loss_of_lock": (word >> 1) & 1, "false_lock": (word >> 2) & 1,
+        "cal_fail": (word >> 3) & 1, "state": (word >> 4) & 15, "band": (word >> 8) & 15, "trim": (word >> 12) & 15,
+    }
+
+
+def clk_period_s(f_in_hz):
+    return CYCLES_PER_CLK / f_in_hz
+
+
+def search_outcomes(params, f_in_hz, aperture_s=0.0):
+    """Every end that patap_ctrl's band search can reach at this rate, with the line at vmid: a band code, 'hi'
+    (band 0 longer than a period: rate above the range) or 'lo' (band 15 shorter: rate below the range). The
+    trial's test is tap 4 against the reference edge, whose timing error is (D - T) / 2: a sampler of aperture
+    aperture_s reads either way within |D - T| < 2 aperture_s, long above, short below. (Near D = 2T, t2 | t4
+    reads long but for seven zeros in eight reads: counted long.)
+    The search: successive approximation over 4 bits, MSB first, a long trial clearing its bit; code 0 is tried
+    once more (long: 'hi'); code 15 is 'lo'."""
+    t = 1.0 / f_in_hz
+    d = [params.delay(b, params.vmid_v) for b in range(16)]
+    if any(b <= a for a, b in zip(d, d[1:])):
+        raise BenchError("the delay at vmid does not rise with the band code: the search's premise fails")
+
+    def reads(code):
+        out = []
+        if d[code] > t - 2 * aperture_s or d[code] >= t:     # D = T exactly counts long
+            out.append(True)
+        if d[code] < t + 2 * aperture_s:
+            out.append(False)
+        return out
+
+    ends = set()
+
+    def walk(code, bit):
+        trial = code | (1 << bit)
+        for long_line in reads(trial):
+            kept = code if long_line else trial
+            if bit > 0:
+                walk(kept, bit - 1)
+            elif kept == 15:
+                ends.add("lo")
+            elif kept == 0:
+                for long0 in reads(0):
+                    ends.add("hi" if long0 else 0)
+            else:
+                ends.add(kept)
+
+    walk(0, 3)
+    return ends
+
+
+def expected_band(params, f_in_hz, aperture_s=0.0):
+    """(strict, acceptable): strict is the search's end with no trial within the aperture (the largest code whose
+    delay at vmid is below one period, or 'hi' / 'lo'), acceptable every end it can reach (search_outcomes)."""
+    strict = search_outcomes(params, f_in_hz, 0.0)
+    if len(strict) != 1:
+        raise BenchError(f"the band search has no single end at {f_in_hz / 1e9:.3f} GHz: {strict}")
+    return next(iter(strict)), search_outcomes(params, f_in_hz, aperture_s)
+
+
+def reachable_bands(params, f_in_hz):
+    """Bands whose usable fine-tune range reaches one period at this rate."""
+    return [b for b in range(16) if params.lock_vctl(b, 1.0 / f_in_hz) is not None]
+
+
+def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12):
+    """(f_low, f_high): input rates that no band reaches and at which the band search fails whatever its samplers
+    read: each beyond the reach of the slowest / fastest band's whole fine-tune range by `margin`, and beyond the
+    search's ambiguity at vmid (2 aperture_s, see search_outcomes) by guard_s; rounded outwards to 0.1 GHz."""
+    lo, hi = params.vctl_range()
+    t_low = max(params.delay(15, lo) * (1 + margin), params.delay(15, params.vmid_v) + 2 * aperture_s + guard_s)
+    t_high = min(params.delay(0, hi) / (1 + margin), params.delay(0, params.vmid_v) - 2 * aperture_s - guard_s)
+    f_low = math.floor(1e-8 / t_low) / 10 * 1e9
+    f_high = math.ceil(1e-8 / t_high) / 10 * 1e9
+    return f_low, f_high
+
+
+def first_locked_clk(trace):
+    """The first clk whose STATUS reads locked, or None."""
+    for rec in trace:
+        if rec["status"] & ST_LOCKED:
+            return rec["clk"]
+    return None
+
+
+def lock_time_s(trace, f_in_hz):
+    """Release of reset to the first STATUS read that says locked (s), or None."""
+    n = first_locked_clk(trace)
+    return None if n is None else n * clk_period_s(f_in_hz)
+
+
+def settle_clk(trace, tol_s=1e-12):
+    """The first clk from which |err_s| stays below tol_s to the end of the trace (None if it never does, or if the
+    pump never ran). A clk with the pump off (err_s None) counts as unsettled."""
+    last_bad = None
+    seen = False
+    for rec in trace:
+        e = rec.get("err_s")
+        if e is None or not math.isfinite(e) or abs(e) >= tol_s:
+            last_bad = rec["clk"]
+        else:
+            seen = True
+    if not seen:
+        return None
+    if last_bad is None:
+        return trace[0]["clk"]
+    if last_bad >= trace[-1]["clk"]:
+        return None
+    return last_bad + 1
+
+
+def load_results(results_path, min_cases=1):
+    """The case records of the results file that the cocotb run wrote. BenchError when the file is missing or
+    garbled, the run did not complete, fewer cases ran than were planned, or a case lacks its verdict."""
+    if not os.path.isfile(results_path):
+        raise BenchError(f"{results_path}: no results file (the simulation did not run or crashed)")
+    try:
+        with open(results_path, encoding="utf-8") as fh:
+            data = json.load(fh)
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise BenchError(f"{results_path}: not a results file ({exc})") from None
+    if not isinstance(data, dict) or data.get("complete") is not True:
+        raise BenchError(f"{results_path}: the run did not complete")
+    cases = data.get("cases")
+    if not isinstance(cases, list) or len(cases) < min_cases:
+        raise BenchError(f"{results_path}: {0 if not isinstance(cases, list) else len(cases)} cases, "
+                         f"at least {min_cases} expected")
+    planned = data.get("planned")
+    if not isinstance(planned, int) or planned != len(cases):
+        raise BenchError(f"{results_path}: {len(cases)} cases ran of {planned!r} planned")
+    for c in cases:
+        if not isinstance(c, dict) or not isinstance(c.get("passed"), bool) or "kind" not in c:
+            raise BenchError(f"{results_path}: a case without its verdict: {c!r:.120}")
+    return cases
+
+
+def summarise(results_path, min_cases=1):
+    """The bench's figures (FIGURES) from the results file (load_results' checks first)."""
+    cases = load_results(results_path, min_cases)
+    failures = 0
+    lock_times = []
+    oor = []
+    cases = [c for c in cases if not c.get("probe")]     # probes of known limits: printed, never counted
+    for c in cases:
+        if not c["passed"]:
+            failures += 1
+        if c["kind"] == "cold_start":
+            t = c.get("lock_time_s")
+            if not (isinstance(t, (int, float)) and math.isfinite(t) and t > 0):
+                # never locked: the simulated span is a lower bound of its lock time
+                t = c.get("run_time_s")
+                if not (isinstance(t, (int, float)) and math.isfinite(t) and t > 0):
+                    raise BenchError(f"{results_path}: cold start {c.get('name')!r} has neither lock time nor span")
+            lock_times.append(t)
+        if c["kind"] == "out_of_range":
+            oor.append(1 if c.get("flagged") is True else 0)
+    if not lock_times:
+        raise BenchError(f"{results_path}: no cold-start case")
+    if not oor:
+        raise BenchError(f"{results_path}: no out-of-range case")
+    worst = max(lock_times)
+    return {
+        "failures": failures,
+        "cases": len(cases),
+        "out_of_range_flagged": 1 if all(oor) else 0,
+        "lock_time_us": worst * 1e6,
+    }
+
+
+# ---- the bench's plan: which rates, bands and jumps make each case ------------------------------------------
+RATES_HZ = (3.2e9, 4.0e9, 4.8e9)
+WINDOW_MARGIN = 0.05      # a rail must lie this far (share of the window's edge) outside the lock window
+
+
+def pfd_range_s(params, f_in_hz):
+    from model.plant import Plant
+    return Plant(params, f_in_hz).pfd_range_s
+
+
+def pick_loss_of_lock(params, rates_hz=RATES_HZ, step_hz=0.1e9, span=2.0):
+    """(f1, f2): lock at f1 (an end of the rated range), then jump to f2, a rate at which the band locked at f1
+    ends railed outside the lock window (2T/3, 4T/3) - so that the samplers must see the loss - and at which the
+    search finds a band again. Of the candidates upward from the top rate and downward from the bottom one, the
+    jump of the least ratio. None where no rate within a factor `span` qualifies."""
+    lo, hi = params.vctl_range()
+    best = None
+    f1 = min(rates_hz)
+    b1, _ = expected_band(params, f1)
+    if isinstance(b1, int):
+        d_min = params.delay(b1, hi)             # the fastest the line gets on that band
+        f2 = max(rates_hz)
+        while f2 <= f1 * span:
+            t2 = 1.0 / f2
+            b2, _ = expected_band(params, f2)
+            if d_min > (4 / 3) * (1 + WINDOW_MARGIN) * t2 and isinstance(b2, int) and reachable_bands(params, f2):
+                best = (f2 / f1, f1, f2)
+                break
+            f2 += step_hz
+    f1 = max(rates_hz)
+    b1, _ = expected_band(params, f1)
+    if isinstance(b1, int):
+        d_max = params.delay(b1, lo)
+        f2 = min(rates_hz)
+        while f2 >= f1 / span:
+            t2 = 1.0 / f2
+            b2, _ = expected_band(params, f2)
+            if d_max < (2 / 3) * (1 - WINDOW_MARGIN) * t2 and isinstance(b2, int) and reachable_bands(params, f2):
+                if best is None or f1 / f2 < best[0]:
+                    best = (f1 / f2, f1, f2)
+                break
+            f2 -= step_hz
+    return None if best is None else (best[1], round(best[2] / 1e6) * 1e6)
+
+
+def pick_two_period_band(params, f_in_hz, margin_s=3e-12):
+    """A band on which a start at vmid pairs the line with the reference two periods back (D(vmid) beyond 2T less
+    the PFD's reset, so the detector's first error exceeds its range) and whose fine-tune range holds 2T + offset;
+    of those, the one whose D(vmid) is nearest 2T. None where no band qualifies."""
+    t = 1.0 / f_in_hz
+    rng = pfd_range_s(params, f_in_hz)
+    best = None
+    for b in range(16):
+        d = params.delay(b, params.vmid_v)
+        if d - t <= rng + margin_s:
+            continue
+        if params.lock_vctl(b, 2 * t + params.offset_s) is None:
+            continue
+        if best is None or abs(d - 2 * t) < abs(params.delay(best, params.vmid_v) - 2 * t):
+            best = b
+    return best
+
+
+def pick_stuck_band(params, f_in_hz, margin_s=3e-12):
+    """A band whose whole fine-tune range lies beyond 4T/3 (by the window margin) and whose delay at vmid stays
+    within the detector's range (no two-period pairing): the loop pulls it down to its rail, outside the lock
+    window. The fastest such band, or None."""
+    t = 1.0 / f_in_hz
+    rng = pfd_range_s(params, f_in_hz)
+    lo, hi = params.vctl_range()
+    for b in range(16):
+        if params.delay(b, hi) > (4 / 3) * (1 + WINDOW_MARGIN) * t and \
+                params.delay(b, lo) - t < rng - margin_s:
+            return b
+    return None
+
+
+def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
+    """The bench's cases: cold starts at 3.2, 4.0 and 4.8 GHz on every parameter set, then, on the typical set,
+    loss of lock, false lock at two periods, false lock on a band that can't reach, a 10 ps phase step that must
+    not drop the lock, the register block, and the rates out of range below and above. Returns (cases, notes): a case that can't be built from the tables is planned as a case of
+    kind 'unbuildable' that fails with its reason."""
+    from model.params import Params
+    cases, notes = [], []
+    seed = 1
+
+    def add(**kw):
+        nonlocal seed
+        kw.setdefault("aperture_s", aperture_s)
+        kw["seed"] = seed
+        seed += 1
+        cases.append(kw)
+
+    for path in [tt_path] + list(extra_paths):
+        p = Params.load(path)
+        for f in RATES_HZ:
+            add(name=f"cold_start_{p.corner}_{f / 1e9:.1f}GHz", kind="cold_start", params=path, rate_hz=f)
+    p = Params.load(tt_path)
+    lol = pick_loss_of_lock(p)
+    if lol is None:
+        add(name=f"loss_of_lock_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=RATES_HZ[0],
+            reason="no rate jump within a factor 2 leaves the locked band railed outside the lock window")
+    else:
+        add(name=f"loss_of_lock_{p.corner}_{lol[0] / 1e9:.1f}_to_{lol[1] / 1e9:.1f}GHz", kind="loss_of_lock",
+            params=tt_path, rate_hz=lol[0], jump_hz=lol[1])
+    for detail, pick in (("two_periods", pick_two_period_band), ("stuck", pick_stuck_band)):
+        made = False
+        for f in sorted(RATES_HZ, reverse=True):
+            b = pick(p, f)
+            if b is not None:
+                add(name=f"false_lock_{detail}_{p.corner}_{f / 1e9:.1f}GHz_band{b}", kind="false_lock",
+                    kind_detail=detail, params=tt_path, rate_hz=f, band=b)
+                made = True
+                break
+        if not made:
+            add(name=f"false_lock_{detail}_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=RATES_HZ[-1],
+                reason=f"no band gives a {detail.replace('_', ' ')} start at 3.2 .. 4.8 GHz")
+    # probes (printed, not counted): rate jumps within the rated range, which leave the line railed inside the
+    # lock window where the samplers can't see it
+    lo_f, hi_f = min(RATES_HZ), max(RATES_HZ)
+    for f1, f2 in ((lo_f, hi_f), (hi_f, lo_f)):
+        add(name=f"probe_in_range_jump_{p.corner}_{f1 / 1e9:.1f}_to_{f2 / 1e9:.1f}GHz", kind="loss_of_lock",
+            params=tt_path, rate_hz=f1, jump_hz=f2, probe=True)
+    add(name=f"phase_step_{p.corner}_4.0GHz_10ps", kind="phase_step", params=tt_path, rate_hz=4.0e9, step_ps=10.0)
+    add(name=f"registers_{p.corner}_4.0GHz", kind="registers", params=tt_path, rate_hz=4.0e9)
+    f_low, f_high = out_of_range_rates(p, aperture_s=aperture_s)
+    for side, f in (("lo", f_low), ("hi", f_high)):
+        add(name=f"out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
+            params=tt_path, rate_hz=f, recover_hz=recover_hz)
+    return cases, notes

@@ -1,0 +1,294 @@
+"""Tests of the logic bench's measurement code (tests/logic/checks.py, benches/logic.py) on inputs with known answers.
+
+The parameter sets are synthetic (written here to pytest's tmp folders): a line whose delay at vmid rises by a
+known step per band code, so that the band the search must end on, and the rates out of range, are known by hand.
+One short cocotb run (a single cold start) checks the lock time against the sequence's clk count.
+"""
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
+
+import checks  # noqa: E402
+from model.params import Params  # noqa: E402
+
+BENCH = os.path.join(ROOT, "benches", "logic.py")
+VENV_PY = os.path.join(ROOT, "build", "venv", "bin", "python")
+PS = 1e-12
+VCTL = [0.15, 0.25, 0.35, 0.45, 0.55]
+VMID = 0.35
+
+
+def synth(d0_ps=150.0, step_ps=25.0, fine_ps=(40.0, 20.0, 0.0, -15.0, -30.0), corner="synth", **kw):
+    """D(band, vctl) = d0 + band * step + fine(vctl): at vmid (0.35 V) D = d0 + band * step exactly."""
+    delay = [[(d0_ps + b * step_ps + f) * PS for f in fine_ps] for b in range(16)]
+    fields = dict(corner=corner, vdd=0.7, temp=25.0, cscale=1.0, c1_f=250e-15, vctl_v=list(VCTL), delay_s=delay,
+                  vctl_lo_v=0.15, vctl_hi_v=0.55, vmid_v=VMID, icp_a=[3e-6 * (1 + c) for c in range(16)],
+                  offset_s=1e-12, source={"test": "tests/test_logic.py"})
+    fields.update(kw)
+    return Params(**fields)
+
+
+# ---- STATUS ---------------------------------------------------------------------------------------------------
+def test_status_fields_known_word():
+    # locked, false_lock, state 6, band 3, trim 0xa
+    f = checks.status_fields(0xA365)
+    assert f == {"locked": 1, "loss_of_lock": 0, "false_lock": 1, "cal_fail": 0, "state": 6, "band": 3, "trim": 10}
+    assert checks.status_fields(0x000A)["loss_of_lock"] == 1 and checks.status_fields(0x000A)["cal_fail"] == 1
+
+
+@pytest.mark.parametrize("bad", [-1, 1 << 16, "0x1", None, 1.5])
+def test_status_fields_garbled(bad):
+    with pytest.raises(checks.BenchError):
+        checks.status_fields(bad)
+
+
+# ---- the band the search must end on ---------------------------------------------------------------------------
+def test_expected_band_known_answer():
+    p = synth()                                   # D(vmid) = 150, 175, 200, ... ps
+    # T = 251 ps: code 4 (250 ps) is short, code 5 (275 ps) long: the search ends on 4 (5 with a swapped test)
+    strict, ok = checks.expected_band(p, 1 / 251e-12, 0.0)
+    assert strict == 4 and ok == {4}
+    assert checks.expected_band(p, 1 / 245e-12, 0.0)[0] == 3
+    assert checks.expected_band(p, 1 / 310e-12, 0.0)[0] == 6
+
+
+def test_expected_band_aperture_is_twice_the_samplers():
+    p = synth()
+    # D(4) = 250 ps, T = 258 ps: 8 ps short of T. Tap 4's timing error is (D - T) / 2 = 4 ps, within a 5 ps
+    # aperture: code 4 may read either way, so 3 and 4 are both ends; with a 3 ps aperture (4 > 3) only 4.
+    assert checks.expected_band(p, 1 / 258e-12, 5 * PS)[1] == {3, 4}
+    assert checks.expected_band(p, 1 / 258e-12, 3 * PS)[1] == {4}
+    # 13 ps short of T and 12 ps above it (6.5 and 6 ps at tap 4) are clear of a 5 ps aperture
+    assert checks.expected_band(p, 1 / 263e-12, 5 * PS)[1] == {4}
+
+
+def test_expected_band_out_of_range_sides():
+    p = synth()
+    assert checks.expected_band(p, 1 / 140e-12)[0] == "hi"      # band 0 at vmid (150 ps) longer than T
+    assert checks.expected_band(p, 1 / 600e-12)[0] == "lo"      # band 15 at vmid (525 ps) shorter than T
+    assert checks.expected_band(p, 1 / 160e-12)[0] == 0         # code 0 checked and short: 0
+
+
+def test_out_of_range_rates_reach_no_band():
+    p = synth()
+    f_lo, f_hi = checks.out_of_range_rates(p)
+    assert checks.reachable_bands(p, f_lo) == [] and checks.reachable_bands(p, f_hi) == []
+    # slowest band at 0.15 V: 565 ps -> below 1 / (565 ps x 1.05) = 1.69 GHz; fastest 120 ps -> above 8.75 GHz
+    assert f_lo == pytest.approx(1.6e9) and f_hi == pytest.approx(8.8e9)
+    assert checks.expected_band(p, f_lo)[0] == "lo" and checks.expected_band(p, f_hi)[0] == "hi"
+    # a line whose fastest band reaches little below its delay at vmid: the search's ambiguity sets the rate.
+    # D(0, vmid) = 150 ps, D(0, 0.55 V) = 145 ps: reach gives T < 138.1 ps, the search (5 ps aperture, 2 ps
+    # guard) T < 150 - 10 - 2 = 138 ps -> above 7.25 GHz -> 7.3 GHz, where every search end is 'hi'
+    q = synth(fine_ps=(40.0, 20.0, 0.0, -3.0, -5.0))
+    f_hi = checks.out_of_range_rates(q, aperture_s=5 * PS)[1]
+    assert f_hi == pytest.approx(7.3e9)
+    assert checks.expected_band(q, f_hi, 5 * PS) == ("hi", {"hi"})
+
+
+def test_non_monotone_bands_fail():
+    p = synth()
+    p.delay_s[3], p.delay_s[4] = p.delay_s[4], p.delay_s[3]
+    p2 = Params(**p.to_dict())
+    with pytest.raises(checks.BenchError):
+        checks.expected_band(p2, 1 / 250e-12)
+
+
+# ---- picks of the cases ---------------------------------------------------------------------------------------
+def test_pick_loss_of_lock_leaves_the_window():
+    p = synth()
+    f1, f2 = checks.pick_loss_of_lock(p)
+    # up from 3.2 GHz (band 6, fastest 270 ps): the first 0.1 GHz step with 270 > 4/3 x 1.05 T is 5.2 GHz;
+    # down from 4.8 GHz (band 2, slowest 240 ps) would need 2.6 GHz, a larger ratio
+    assert (f1, f2) == (3.2e9, 5.2e9)
+    b1 = checks.expected_band(p, f1)[0]
+    lo, hi = p.vctl_range()
+    d_min, d_max = p.delay(b1, hi), p.delay(b1, lo)
+    t2 = 1 / f2
+    assert d_min > 4 / 3 * t2 or d_max < 2 / 3 * t2          # the rail is outside the lock window
+    assert isinstance(checks.expected_band(p, f2)[0], int)    # and the search finds a band there
+
+
+def test_pick_two_period_band():
+    p = synth()
+    f = 4.8e9
+    b = checks.pick_two_period_band(p, f)
+    t = 1 / f
+    assert b is not None
+    assert p.delay(b, VMID) - t > checks.pfd_range_s(p, f)    # the first error exceeds the PFD's range
+    assert p.lock_vctl(b, 2 * t + p.offset_s) is not None
+
+
+def test_pick_stuck_band():
+    p = synth()
+    f = 4.8e9
+    b = checks.pick_stuck_band(p, f)
+    t = 1 / f
+    lo, hi = p.vctl_range()
+    assert p.delay(b, hi) > 4 / 3 * t and p.delay(b, lo) - t < checks.pfd_range_s(p, f)
+    assert b == 0 or p.delay(b - 1, hi) <= 4 / 3 * (1 + checks.WINDOW_MARGIN) * t   # the fastest such band
+
+
+# ---- traces -----------------------------------------------------------------------------------------------------
+def trace(locked_at=None, n=300, err=None):
+    out = []
+    for k in range(1, n + 1):
+        st = 0x0060 | (1 if locked_at is not None and k >= locked_at else 0)
+        out.append({"clk": k, "status": st, "err_s": None if err is None else err(k)})
+    return out
+
+
+def test_lock_time_known_answer():
+    tr = trace(locked_at=151)
+    assert checks.first_locked_clk(tr) == 151
+    assert checks.lock_time_s(tr, 3.2e9) == pytest.approx(151 * 2.5e-9)
+    assert checks.lock_time_s(trace(), 3.2e9) is None
+
+
+def test_settle_clk():
+    tr = trace(err=lambda k: None if k < 10 else (20e-12 * 0.9 ** (k - 10)))
+    # 20 ps x 0.9^n < 1 ps from n = 29 (0.9^29 = 0.047): clk 39
+    assert checks.settle_clk(tr, 1e-12) == 39
+    assert checks.settle_clk(trace(err=lambda k: 5e-12), 1e-12) is None
+    assert checks.settle_clk(trace(), 1e-12) is None
+
+
+# ---- the results file -------------------------------------------------------------------------------------------
+def results(tmp_path, cases, complete=True, planned=None):
+    path = tmp_path / "r.json"
+    path.write_text(json.dumps({"complete": complete, "planned": len(cases) if planned is None else planned,
+                                "cases": cases}))
+    return str(path)
+
+
+def cs(name, t, passed=True, span=1e-6):
+    return {"name": name, "kind": "cold_start", "passed": passed, "lock_time_s": t, "run_time_s": span}
+
+
+OOR = {"name": "oor", "kind": "out_of_range", "passed": True, "flagged": True}
+
+
+@pytest.mark.parametrize("order", [(0.3e-6, 0.4e-6), (0.4e-6, 0.3e-6)])
+def test_summarise_worst_lock_time_either_order(tmp_path, order):
+    f = checks.summarise(results(tmp_path, [cs("a", order[0]), cs("b", order[1]), OOR]))
+    assert f["lock_time_us"] == pytest.approx(0.4)
+    assert f["failures"] == 0 and f["cases"] == 3 and f["out_of_range_flagged"] == 1
+
+
+def test_summarise_counts_failures_and_unlocked(tmp_path):
+    bad_oor = dict(OOR, passed=False, flagged=False)
+    f = checks.summarise(results(tmp_path, [cs("a", 0.3e-6), cs("b", None, passed=False, span=15e-6), bad_oor]))
+    assert f["failures"] == 2
+    assert f["lock_time_us"] == pytest.approx(15.0)     # never locked: the span, a lower bound
+    assert f["out_of_range_flagged"] == 0
+
+
+def test_summarise_one_unflagged_out_of_range_is_not_flagged(tmp_path):
+    for order in ([OOR, dict(OOR, flagged=False)], [dict(OOR, flagged=False), OOR]):
+        assert checks.summarise(results(tmp_path, [cs("a", 1e-7)] + order))["out_of_range_flagged"] == 0
+
+
+def test_summarise_probes_are_not_counted(tmp_path):
+    probe = {"name": "p", "kind": "loss_of_lock", "passed": False, "probe": True}
+    f = checks.summarise(results(tmp_path, [cs("a", 1e-7), probe, OOR]))
+    assert f["failures"] == 0 and f["cases"] == 2
+    probe_cs = dict(cs("slow", 9e-6), probe=True)                        # a probe's lock time is not the figure
+    assert checks.summarise(results(tmp_path, [cs("a", 1e-7), probe_cs, OOR]))["lock_time_us"] == pytest.approx(0.1)
+
+
+def test_summarise_missing_or_garbled(tmp_path):
+    with pytest.raises(checks.BenchError):
+        checks.summarise(str(tmp_path / "none.json"))
+    g = tmp_path / "g.json"
+    g.write_text("{not json")
+    with pytest.raises(checks.BenchError):
+        checks.summarise(str(g))
+    with pytest.raises(checks.BenchError):                               # the run stopped
+        checks.summarise(results(tmp_path, [cs("a", 1e-7), OOR], complete=False))
+    with pytest.raises(checks.BenchError):                               # fewer ran than planned
+        checks.summarise(results(tmp_path, [cs("a", 1e-7), OOR], planned=3))
+    with pytest.raises(checks.BenchError):                               # a case without verdict
+        checks.summarise(results(tmp_path, [{"name": "x", "kind": "cold_start"}, OOR]))
+    with pytest.raises(checks.BenchError):                               # no out-of-range case
+        checks.summarise(results(tmp_path, [cs("a", 1e-7)]))
+    with pytest.raises(checks.BenchError):                               # no cold start
+        checks.summarise(results(tmp_path, [OOR]))
+    with pytest.raises(checks.BenchError):                               # neither lock time nor span
+        checks.summarise(results(tmp_path, [cs("a", None, span=None), OOR]))
+
+
+# ---- the reset test's output ------------------------------------------------------------------------------------
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_parse_reset_log():
+    lb = load_bench()
+    assert lb.parse_reset_log("checks = 403\nunknown_outputs = 3\nreset_test_done = 1\n") == 3
+    assert lb.parse_reset_log("unknown_outputs = 0\nreset_test_done = 1\n") == 0
+    for bad in ("unknown_outputs = 0\n",                                   # never reached its end
+                "reset_test_done = 1\n",                                   # no count
+                "unknown_outputs = 0\nunknown_outputs = 1\nreset_test_done = 1\n",
+                "unknown_outputs = x\nreset_test_done = 1\n",
+                "ERROR: Unable to open rtl/icp_trim.memh\nunknown_outputs = 0\nreset_test_done = 1\n"):
+        with pytest.raises(lb.RunError):
+            lb.parse_reset_log(bad)
+
+
+# ---- the bench as a command --------------------------------------------------------------------------------------
+def have_sim():
+    return shutil.which("iverilog") and shutil.which("vvp") and os.path.isfile(VENV_PY)
+
+
+def table(tmp_path, code=6):
+    t = tmp_path / "trim.memh"
+    t.write_text("// test table\n" + "".join(f"{code:x}\n" for _ in range(16)))
+    return str(t)
+
+
+def test_bench_without_icarus_fails_and_prints_no_figure(tmp_path):
+    p = synth()
+    path = str(tmp_path / "p.json")
+    p.save(path)
+    env = dict(os.environ, PATH=os.path.dirname(VENV_PY) if os.path.isfile(VENV_PY) else "/nonexistent")
+    r = subprocess.run([sys.executable, BENCH, "--params-tt", path, "--extra", "--table", table(tmp_path),
+                        "--out", str(tmp_path / "run")], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode != 0
+    assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout
+
+
+def test_bench_missing_params_fails(tmp_path):
+    r = subprocess.run([sys.executable, BENCH, "--params-tt", str(tmp_path / "none.json"), "--extra",
+                        "--table", table(tmp_path), "--out", str(tmp_path / "run")],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0 and "failures =" not in r.stdout
+
+
+@pytest.mark.skipif(not have_sim(), reason="needs Icarus and build/venv")
+def test_cold_start_lock_time_is_the_sequence(tmp_path):
+    """One cold start at 3.2 GHz on the synthetic line: the lock comes after the sequence's clk count: reset
+    synchroniser 2 + OFF 1 + BIAS 16 + four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 + the STATUS read 2 =
+    151 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk or more)."""
+    p = synth()
+    path = str(tmp_path / "p.json")
+    p.save(path)
+    r = subprocess.run([VENV_PY, BENCH, "--cold-start", path, "--rate", "3.2", "--table", table(tmp_path),
+                        "--out", str(tmp_path / "run")], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0, r.stderr[-2000:]
+    assert "locked = 1" in r.stdout
+    t = float(r.stdout.split("lock_time_us = ")[1].split()[0])
+    assert t == pytest.approx(151 * 2.5e-3, abs=2 * 2.5e-3)
+    res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
+    assert res["passed"], res.get("reason")
+    assert res["band"] == 6        # D(vmid): code 6 300 ps < T = 312.5 ps < code 7 325 ps

@@ -1,0 +1,290 @@
+"""Tests of the loop model's equations, its parameter file and its trim table (model.loop, model.params, model.trim)."""
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from model_synth import VCTL, c_total, kdl_analytic, synthetic  # noqa: E402
+
+from model import figures  # noqa: E402
+from model.loop import (K_NO_3DB, bandwidth_hz, bandwidth_numeric_hz, closed_loop, e_of, error_transfer,  # noqa: E402
+                        gain_per_cycle, h_mag, jitter_peaking, jitter_transfer, ripple_jitter_pp)
+from model.params import Params, ParamsError  # noqa: E402
+from model.trim import BW_MID_HZ, TrimError, generate, load_table, table_text  # noqa: E402
+
+T4 = 250e-12
+
+
+# ---- the loop's equations ----------------------------------------------------------------------------------
+def test_gain_per_cycle_known_value():
+    # 40 uA x 150 ps/V / 250 fF = 0.024
+    assert gain_per_cycle(40e-6, 150e-12, 250e-15) == pytest.approx(0.024, rel=1e-12)
+    with pytest.raises(ParamsError):
+        gain_per_cycle(-1e-6, 150e-12, 250e-15)
+    with pytest.raises(ParamsError):
+        gain_per_cycle(40e-6, 150e-12, 0.0)
+
+
+@pytest.mark.parametrize("k", [0.01, 0.05, 0.3, 0.9, 1.5])
+def test_h_at_dc_is_one(k):
+    sys_ = closed_loop(k, T4)
+    assert sys_.dt == T4
+    assert float(np.real(sys_.dcgain())) == pytest.approx(1.0, abs=1e-12)
+    assert float(h_mag(k, 0.0, T4)) == pytest.approx(1.0, abs=1e-12)
+    # the error transfer removes a constant disturbance entirely; the jitter transfer passes DC
+    assert abs(complex(e_of(k, 0.0, T4))) == pytest.approx(0.0, abs=1e-12)
+    assert float(np.real(error_transfer(k, T4).dcgain())) == pytest.approx(0.0, abs=1e-12)
+    assert float(np.real(jitter_transfer(k, T4).dcgain())) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_h_is_the_thesis_form():
+    # H(z) = K z^-1 / (1 - (1 - K) z^-1) = K / (z - 1 + K): one pole at 1 - K
+    k = 0.2
+    sys_ = closed_loop(k, T4)
+    assert np.allclose(np.sort(np.real(sys_.poles())), [1 - k])
+    z = np.exp(1j * 0.3)
+    assert complex(sys_(z)) == pytest.approx(k / (z - 1 + k))
+    assert jitter_peaking(k) == pytest.approx((2 + k) / (2 - k))
+
+
+@pytest.mark.parametrize("k", [0.005, 0.02])
+def test_small_k_bandwidth_is_k_over_2pi_t(k):
+    assert bandwidth_hz(k, T4) == pytest.approx(k / (2 * math.pi * T4), rel=0.02)
+
+
+@pytest.mark.parametrize("k", [0.005, 0.04, 0.1, 0.3, 0.6, 0.8])
+def test_bandwidth_against_control_frequency_response(k):
+    assert bandwidth_hz(k, T4) == pytest.approx(bandwidth_numeric_hz(k, T4), rel=1e-3)
+
+
+def test_bandwidth_known_value_and_scaling():
+    # K = 0.1 at 4 GHz: cos theta = (1 + 0.81 - 0.02) / 1.8 = 0.99444, theta = 0.1055 -> 67.1 MHz
+    # (the sampled loop's bandwidth lies a little above K / 2 pi T = 63.7 MHz)
+    theta = math.acos((1 + 0.9 ** 2 - 2 * 0.01) / (2 * 0.9))
+    assert bandwidth_hz(0.1, T4) == pytest.approx(theta / (2 * math.pi * T4), rel=1e-12)
+    assert 66.5e6 < bandwidth_hz(0.1, T4) < 67.5e6
+    # twice the period halves the bandwidth; twice K nearly doubles it
+    assert bandwidth_hz(0.02, 2 * T4) == pytest.approx(bandwidth_hz(0.02, T4) / 2, rel=1e-12)
+    assert 1.9 < bandwidth_hz(0.02, T4) / bandwidth_hz(0.01, T4) < 2.05
+
+
+def test_bandwidth_no_3db_point_and_unstable_k():
+    assert bandwidth_hz(K_NO_3DB + 0.01, T4) == math.inf
+    assert math.isfinite(bandwidth_hz(K_NO_3DB - 0.01, T4))
+    for bad in (0.0, -0.1, 2.0, 2.5, math.nan):
+        with pytest.raises(ParamsError):
+            bandwidth_hz(bad, T4)
+
+
+# ---- parameters ----------------------------------------------------------------------------------------------
+def test_params_round_trip(tmp_path):
+    p = synthetic()
+    path = tmp_path / "p.json"
+    p.save(str(path))
+    q = Params.load(str(path))
+    assert q.delay(3, 0.3) == pytest.approx(p.delay(3, 0.3))
+    assert q.icp(7) == pytest.approx(40e-6)
+
+
+def test_params_delay_and_kdl_interpolate():
+    p = synthetic()
+    r = 1.6e3
+    for band in (0, 7, 15):
+        for v in (0.12, 0.3, 0.55):
+            assert p.delay(band, v) == pytest.approx(8 * math.log(2) * r * c_total(band, v), rel=1e-6)
+            assert p.kdl(band, v) == pytest.approx(kdl_analytic(r), rel=1e-6)
+    with pytest.raises(ParamsError):
+        p.delay(3, 0.9)        # outside the table
+    with pytest.raises(ParamsError):
+        p.delay(16, 0.3)       # no such band
+
+
+def _write(tmp_path, data, name="p.json"):
+    path = tmp_path / name
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return str(path)
+
+
+def test_params_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no such"):
+        Params.load(str(tmp_path / "none.json"))
+
+
+def test_params_garbled_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="not a JSON"):
+        Params.load(_write(tmp_path, '{"corner": "tt", "vdd": 0.7,,}'))
+    with pytest.raises(ParamsError, match="JSON object"):
+        Params.load(_write(tmp_path, "[1, 2, 3]"))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda d: d.pop("c1_f"), "missing fields"),
+    (lambda d: d.update(c1f=1.0), "unknown fields"),
+    (lambda d: d.update(icp_a=d["icp_a"][:15]), "15 entries"),
+    (lambda d: d.update(delay_s=d["delay_s"][:15]), "16 rows"),
+    (lambda d: d["delay_s"][4].reverse(), "fall as vctl rises"),
+    (lambda d: d.update(vctl_v=list(reversed(d["vctl_v"]))), "increasing"),
+    (lambda d: d.update(c1_f="250f"), "not a number"),
+    (lambda d: d.update(c1_f=-1e-15), "positive"),
+    (lambda d: d.update(vctl_lo_v=0.6), "compliance"),
+    (lambda d: d["delay_s"][2].__setitem__(3, None), "not a number"),
+])
+def test_params_inconsistent_file_fails(tmp_path, change, match):
+    data = synthetic().to_dict()
+    change(data)
+    with pytest.raises(ParamsError, match=match):
+        Params.load(_write(tmp_path, json.dumps(data)))
+
+
+# ---- trim table ----------------------------------------------------------------------------------------------
+def test_load_table(tmp_path):
+    text = "// generated\n" + "\n".join(f"{c:x}" for c in range(16)) + "\n"
+    assert load_table(_write(tmp_path, text, "t.memh")) == list(range(16))
+
+
+@pytest.mark.parametrize("text, match", [
+    ("\n".join(["7"] * 15), "15 codes"),
+    ("\n".join(["7"] * 17), "17 codes"),
+    ("\n".join(["7"] * 15 + ["x7"]), "not one hex"),
+    ("\n".join(["7"] * 15 + ["1f"]), "out of 0..15"),
+    ("\n".join(["7"] * 15 + ["7 // x"]), "not one hex"),
+])
+def test_load_table_garbled_fails(tmp_path, text, match):
+    with pytest.raises(TrimError, match=match):
+        load_table(_write(tmp_path, text, "t.memh"))
+
+
+def test_load_table_missing_fails(tmp_path):
+    with pytest.raises(TrimError, match="no such"):
+        load_table(str(tmp_path / "none.memh"))
+
+
+def test_trim_property_bandwidth_independent_of_r_eff():
+    # at lock T = D(band, v): K / (2 pi T) = I_CP dC/dvctl / (2 pi C1 C_total) whatever R_eff is
+    for band in (0, 6, 13):
+        bws = []
+        for r in (1.2e3, 1.6e3, 2.4e3):
+            p = synthetic(r_eff=r)
+            t = p.delay(band, 0.3)
+            k = gain_per_cycle(p.icp(9), p.kdl(band, 0.3), p.c1_f)
+            bws.append(k / (2 * math.pi * t))
+        assert max(bws) / min(bws) == pytest.approx(1.0, abs=1e-6)
+        # the figure itself: I_CP (dC/dvctl) / (2 pi C1 C_total(band)), pump code 9 = 50 uA, dC/dvctl = 6 fF/V
+        want = 50e-6 * 6e-15 / (2 * math.pi * 250e-15 * c_total(band, 0.3))
+        assert bws[0] == pytest.approx(want, rel=1e-6)
+
+
+def test_trim_generator_picks_nearest_code_and_writes_table(tmp_path):
+    # pump current large enough that mid codes reach 26 MHz: I = 10 uA x (1 + code)
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    table, notes = generate(p)
+    pts = figures.lock_points(p, table)
+    for band in range(16):
+        mine = [q for q in pts if q.band == band]
+        if not mine:
+            continue
+        worst = max(abs(math.log(q.bw_hz / BW_MID_HZ)) for q in mine)
+        for code in range(16):          # no other code does better for this band
+            other = figures.lock_points(p, [code] * 16)
+            w = max(abs(math.log(q.bw_hz / BW_MID_HZ)) for q in other if q.band == band)
+            assert worst <= w + 1e-9
+    text = table_text(table, "p.json", p)
+    assert text.splitlines()[0].startswith("// generated by `python3 -m model.trim")
+    assert load_table(_write(tmp_path, text, "t.memh")) == table
+
+
+# ---- worst-case pickers, in both orders ------------------------------------------------------------------------
+def _pt(bw, band):
+    return figures.LockPoint(4e9, band, 0.3, 1e-10, 7, 4e-5, 0.05, bw, bw)
+
+
+def test_bandwidth_extremes_both_orders():
+    a, b, c = _pt(20e6, 1), _pt(10e6, 2), _pt(40e6, 3)
+    for order in ([a, b, c], [c, b, a]):
+        lo, hi = figures.bandwidth_extremes(order)
+        assert (lo.band, hi.band) == (2, 3)
+    with pytest.raises(ValueError):
+        figures.bandwidth_extremes([])
+
+
+# ---- supply ripple through the error transfer -------------------------------------------------------------------
+def test_ripple_jitter_formula():
+    p = synthetic(line_s_per_v=-200e-12, buf_s_per_v=0.0)
+    k, t, f = 0.05, 250e-12, 5e6
+    theta = 2 * math.pi * f * t
+    e = abs((np.exp(1j * theta) - 1) / (np.exp(1j * theta) - 1 + k))
+    got = ripple_jitter_pp(p, 5, 0.3, 0.02, f, t, k=k)
+    assert got == pytest.approx(2 * 0.01 * 200e-12 * e, rel=1e-9)
+    assert e == pytest.approx(theta / k, rel=0.05)            # well below the bandwidth: E ~ j 2 pi f T / K
+    # the buffers' part is not corrected: with no line part, jitter = 2 A |S_buf| whatever K
+    q = synthetic(line_s_per_v=0.0, buf_s_per_v=30e-12)
+    for kk in (0.01, 0.3):
+        assert ripple_jitter_pp(q, 5, 0.3, 0.02, f, t, k=kk) == pytest.approx(0.6e-12, rel=1e-9)
+    with pytest.raises(ParamsError):
+        ripple_jitter_pp(synthetic(line_s_per_v=None, buf_s_per_v=None), 5, 0.3, 0.02, f, t, k=k)
+    with pytest.raises(ParamsError):
+        ripple_jitter_pp(p, 5, 0.3, 0.02, f, t)                # no K, code or table
+
+
+def test_ripple_worst_both_orders():
+    p = synthetic(line_s_per_v=-200e-12, buf_s_per_v=-10e-12)
+    small_k = figures.LockPoint(4e9, 3, 0.3, 1e-10, 7, 4e-5, 0.02, 1, 1)   # less correction: more jitter
+    big_k = figures.LockPoint(4e9, 4, 0.3, 1e-10, 7, 4e-5, 0.2, 1, 1)
+    for order in ([small_k, big_k], [big_k, small_k]):
+        assert figures.ripple_worst(p, order)[1].band == 3
+
+
+def test_supply_rows_scale_with_the_delay():
+    # a row measured at D = 300 ps with -300 ps/V (1/V of fraction): at a point of 200 ps, -200 ps/V
+    rows = [{"band": 10.0, "vctl_v": 0.3, "delay_s": 300e-12, "line_s_per_v": -300e-12, "buf_s_per_v": -5e-12},
+            {"band": 2.0, "vctl_v": 0.3, "delay_s": 200e-12, "line_s_per_v": -100e-12, "buf_s_per_v": -12e-12}]
+    from model.loop import supply_sensitivity_at
+    for order in (rows, rows[::-1]):
+        p = synthetic(supply_table=[dict(r) for r in order])
+        d = p.delay(4, 0.3)
+        s_line, s_buf = supply_sensitivity_at(p, 4, 0.3)
+        assert s_line == pytest.approx(-1.0 * d, rel=1e-9)     # the larger fraction, 1/V
+        assert s_buf == pytest.approx(-12e-12)                  # the larger buffer figure
+
+
+def test_trim_command_writes_the_table(tmp_path, capsys):
+    from model.trim import main
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    src = tmp_path / "params_tt.json"
+    p.save(str(src))
+    out = tmp_path / "icp_trim.memh"
+    assert main(["--params", str(src), "--write", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("// generated by `python3 -m model.trim --params") and "corner synthetic" in lines[0]
+    assert load_table(str(out)) == generate(p)[0]
+    bad = tmp_path / "bad.json"
+    bad.write_text("{")
+    with pytest.raises(ParamsError):
+        main(["--params", str(bad), "--write", str(out)])
+
+
+@pytest.mark.parametrize("k", [0.01, 0.1, 0.5])
+def test_jitter_transfer_peaks_at_nyquist(k):
+    # J(z) = ((1 + K) z - 1) / (z - (1 - K)): 1 at DC, (2 + K) / (2 - K) at half the sampling rate, above 1 between
+    j = jitter_transfer(k, T4)
+    assert abs(complex(j(-1.0))) == pytest.approx((2 + k) / (2 - k), rel=1e-12)
+    assert abs(complex(j(1.0))) == pytest.approx(1.0, rel=1e-12)
+    mid = abs(complex(j(np.exp(1j * 1.0))))
+    assert 1.0 < mid < (2 + k) / (2 - k)
+
+
+def test_trim_over_several_corners_takes_the_worst():
+    # two corners whose loop gains differ by 2x: the joint code lies between the codes each would take alone
+    slow = synthetic(icp_unit=10e-6, c1=150e-15, corner="slow")
+    fast = synthetic(icp_unit=10e-6, c1=75e-15, corner="fast")
+    t_slow, _ = generate(slow)
+    t_fast, _ = generate(fast)
+    for order in ([slow, fast], [fast, slow]):
+        t_both, _ = generate(order)
+        for b in range(16):
+            assert min(t_slow[b], t_fast[b]) <= t_both[b] <= max(t_slow[b], t_fast[b])
+    assert any(t_slow[b] != t_fast[b] for b in range(16))

@@ -1,0 +1,302 @@
+"""Tests of the cycle plant and the control sequence (model.plant, model.sequencer)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from model_synth import synthetic  # noqa: E402
+
+from model import figures  # noqa: E402
+from model.loop import gain_per_cycle, ripple_jitter_pp  # noqa: E402
+from model.plant import Plant  # noqa: E402
+from model.sequencer import FAIL, LOCKED, Sequencer, cold_start  # noqa: E402
+
+
+def plant_at(ratio, band=6, vctl=0.34, aperture_s=0.0, **kw):
+    """A plant whose line delay is ratio x T at (band, vctl)."""
+    p = synthetic(**kw)
+    d = p.delay(band, vctl)
+    pl = Plant(p, ratio / d, vctl0=vctl, aperture_s=aperture_s)
+    pl.cycle(band, 7, 0, 0, 1)          # line on, pump off: vctl stays
+    return pl
+
+
+# the table of doc/blocks.md: tap k reads 1 where frac(k D / 8T) lies in (1/2, 1)
+@pytest.mark.parametrize("ratio, want", [
+    (1.0 + 0.05, (0, 1, 1, 0)),     # just too long: t4 = 1, t8 = 0, lock pattern (t2, t6) = (0, 1)
+    (1.0 - 0.05, (0, 0, 1, 1)),     # just too short: t4 = 0, t8 = 1
+    (0.60, (0, 0, 0, 1)),           # D < 2T/3: t6 = 0 (too short for a one-period lock)
+    (1.50, (0, 1, 0, 0)),           # 4T/3 < D < 2T: t6 = 0, t4 = 1
+    (2.50, (1, 0, 1, 0)),           # t2: 2T < D < 4T; t6: 2T < D < 8T/3; t4 = frac(1.25): 0; t8 = frac(2.5) = 0.5.. -> 0
+    (0.30, (0, 0, 0, 0)),           # t8: frac(0.3) < 1/2
+])
+def test_samplers_table(ratio, want):
+    pl = plant_at(ratio)
+    got = pl.samplers()
+    if ratio == 2.50:
+        got = got[:3] + (0,)        # t8 sits on its edge at 2.5 T (frac = 0.5 exactly)
+    assert got == want
+
+
+def test_samplers_dead_line_reads_zero():
+    pl = plant_at(1.05)
+    pl.cycle(6, 7, 0, 0, 0)
+    assert pl.samplers() == (0, 0, 0, 0)
+
+
+def test_samplers_aperture_random_but_seeded():
+    # D - T = +4 ps puts t4's edge 2 ps away: inside a 5 ps aperture the bit is drawn, reproducibly by seed
+    p = synthetic()
+    d = p.delay(6, 0.34)
+    draws = []
+    for seed in (1, 1, 2):
+        pl = Plant(p, 1 / (d - 4e-12), vctl0=0.34, seed=seed)
+        pl.cycle(6, 7, 0, 0, 1)
+        draws.append([pl.samplers()[1] for _ in range(64)])
+    assert draws[0] == draws[1]
+    assert 0 < sum(draws[0]) < 64
+    # outside the aperture the read is certain
+    pl = Plant(p, 1 / (d - 20e-12), vctl0=0.34, seed=1)
+    pl.cycle(6, 7, 0, 0, 1)
+    assert {pl.samplers()[1] for _ in range(64)} == {1}
+
+
+def test_samplers_follow_a_reference_step():
+    # the reference 10 ps later: the line looks 10 ps short, so t4 reads 0 at D = T + 5 ps
+    p = synthetic()
+    d = p.delay(6, 0.34)
+    pl = Plant(p, 1 / (d - 5e-12), vctl0=0.34, aperture_s=0.0)
+    pl.cycle(6, 7, 0, 0, 1)
+    assert pl.samplers()[1] == 1
+    pl.step_phase(10)
+    assert pl.samplers()[1] == 0
+
+
+@pytest.mark.parametrize("start", [+8e-12, -8e-12])
+def test_exponential_lock_rate_and_sign(start):
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    band, code = 6, 7
+    v_lock = 0.34
+    t = p.delay(band, v_lock)
+    v0 = p.lock_vctl(band, t + start)
+    assert v0 is not None
+    pl = Plant(p, 1 / t, vctl0=v0)
+    err = []
+    vs = []
+    for _ in range(60):
+        pl.cycle(band, code, 1, 0, 1)
+        err.append(pl.error_s)
+        vs.append(pl.vctl)
+    err = np.array(err)
+    k = gain_per_cycle(p.icp(code), p.kdl(band, v_lock), p.c1_f)
+    assert err[0] == pytest.approx(start, rel=1e-6)
+    ratios = err[1:20] / err[:19]
+    assert np.allclose(ratios, 1 - k, rtol=1e-3)       # e[n+1] = (1 - K) e[n]
+    assert np.all(np.sign(err) == np.sign(start))     # first order: no overshoot
+    # e = D - T > 0: line too slow -> up -> vctl rises -> less delay
+    assert (vs[-1] - v0) * start > 0
+    assert abs(err[-1]) < abs(start) * (1 - k) ** 55
+
+
+def test_offset_sets_the_lock_point():
+    p = synthetic(icp_unit=10e-6, c1=100e-15, offset=3e-12)
+    t = p.delay(6, 0.34)
+    pl = Plant(p, 1 / t, vctl0=0.34)
+    err = pl.run(300, 6, 7)
+    assert err[-1] == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_vctl_clipped_to_compliance_and_pfd_range():
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    # a band far too slow for the rate: the pump pushes vctl up to the compliance and stays there
+    pl = Plant(p, 1 / p.delay(0, 0.34), vctl0=0.34)
+    pl.run(400, 15, 15)
+    assert pl.vctl == pytest.approx(p.vctl_hi_v)
+    pl2 = Plant(p, 1 / p.delay(15, 0.34), vctl0=0.34)
+    pl2.run(400, 0, 15)
+    assert pl2.vctl == pytest.approx(p.vctl_lo_v)
+    # the detector's error never exceeds its range (T less the reset time)
+    pl3 = Plant(p, 1 / (0.45 * p.delay(15, 0.34)), vctl0=0.34)
+    pl3.cycle(15, 15, 1, 0, 1)
+    assert pl3.error_s > pl3.period_s
+    assert pl3.pfd_error_s == pytest.approx(pl3.pfd_range_s)
+
+
+def test_preset_holds_vmid():
+    p = synthetic()
+    pl = Plant(p, 4e9, vctl0=0.1)
+    pl.run(100, 6, 7, cp_en=1, lf_rst=1)
+    assert pl.vctl == pytest.approx(p.vmid_v, abs=1e-6)
+
+
+def test_ripple_formula_against_the_plant():
+    # a line disturbance d[n] = S A sin(2 pi f n T) is a reference step of -d[n]: the plant's error then holds
+    # what the loop leaves of it, whose pk-pk must equal 2 A |S E(f)| (the buffers' part set to zero)
+    p = synthetic(icp_unit=10e-6, c1=100e-15, line_s_per_v=-200e-12, buf_s_per_v=0.0)
+    band, t = 6, p.delay(6, 0.34)
+    pl = Plant(p, 1 / t, vctl0=0.34)
+    k = gain_per_cycle(p.icp(7), p.kdl(band, 0.34), p.c1_f)
+    f, amp = 40e6, 0.01
+    n_per = round(1 / (f * t))
+    f = 1 / (n_per * t)
+    err = []
+    for n in range(40 * n_per):
+        pl.phase_s = -(-200e-12) * amp * math.sin(2 * math.pi * f * n * t)
+        pl.cycle(band, 7, 1, 0, 1)
+        err.append(pl.error_s)
+    tail = np.array(err[-5 * n_per:])
+    want = ripple_jitter_pp(p, band, 0.34, 2 * amp, f, t, k=k)
+    assert (tail.max() - tail.min()) == pytest.approx(want, rel=0.03)
+
+
+# ---- the control sequence ---------------------------------------------------------------------------------------
+@pytest.mark.parametrize("f_in", [3.2e9, 4.0e9, 4.8e9])
+def test_cold_start_locks_on_the_right_band(f_in):
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    table, _ = __import__("model.trim", fromlist=["generate"]).generate(p)
+    res = cold_start(p, f_in, table)
+    assert res.locked and not res.cal_fail
+    t = 1 / f_in
+    # the largest code whose D(vmid) < T, or its neighbour where D(vmid) lies within the samplers' aperture
+    best = max(b for b in range(16) if p.delay(b, p.vmid_v) < t)
+    assert res.band in (best, best + 1)
+    assert abs(res.final_error_s) < 0.1e-12
+    # reset sync 2 + bias 16 + search 4 x 16 + trim, release 2 + lock 64 clk, at least
+    assert res.lock_clk >= 2 + 16 + 64 + 2 + 64
+    assert res.lock_time_s == pytest.approx(res.lock_clk * 8 * t)
+    assert res.lock_time_s < 2e-6
+
+
+@pytest.mark.parametrize("f_in", [2.0e9, 7.0e9])
+def test_cold_start_out_of_range_fails_calibration(f_in):
+    p = synthetic()
+    res = cold_start(p, f_in, [7] * 16)
+    assert res.cal_fail and not res.locked
+    assert res.states[-1][1] == FAIL
+
+
+def test_cold_starts_slowest_both_orders():
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    table = [7] * 16
+    res_a, slow_a = figures.cold_starts(p, table, rates_hz=(3.2e9, 4.8e9))
+    res_b, slow_b = figures.cold_starts(p, table, rates_hz=(4.8e9, 3.2e9))
+    assert slow_a.f_in_hz == slow_b.f_in_hz == 3.2e9      # the lowest rate has the longest clk
+    failed, slow_c = figures.cold_starts(p, table, rates_hz=(4.0e9, 7.0e9))
+    assert slow_c.f_in_hz == 7.0e9                          # a failure counts as the slowest
+
+
+def test_loss_of_lock_restarts_search():
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    seq = Sequencer([7] * 16)
+    pl = Plant(p, 4.0e9, vctl0=p.vmid_v)
+    for clk in range(600):
+        band, icp, cp_en, lf_rst, en = seq.outputs()
+        for _ in range(8):
+            pl.cycle(band, icp, cp_en, lf_rst, en)
+        seq.clock(pl.samplers())
+        if seq.state == LOCKED and clk > 300:
+            break
+    assert seq.state == LOCKED
+    pl.set_rate(2.2e9)          # the line now reads about half a period: (t2, t6) wrong
+    for _ in range(10):
+        band, icp, cp_en, lf_rst, en = seq.outputs()
+        for _ in range(8):
+            pl.cycle(band, icp, cp_en, lf_rst, en)
+        seq.clock(pl.samplers())
+    assert seq.loss_of_lock and seq.state != LOCKED
+
+
+def test_sequencer_refuses_a_bad_table():
+    with pytest.raises(ValueError):
+        Sequencer([7] * 15)
+    with pytest.raises(ValueError):
+        Sequencer([7] * 15 + [16])
+
+
+def _drive(seq, smp_of, n):
+    for _ in range(n):
+        seq.clock(smp_of(seq))
+
+
+def test_sequencer_search_fails_low_and_high_rate():
+    # every trial short (long = t2 | t4 = 0): the search keeps every bit, ends on 15: rate too low
+    seq = Sequencer([7] * 16)
+    _drive(seq, lambda s: (0, 0, 1, 1), 200)
+    assert seq.state == FAIL and seq.cal_fail and seq.band == 15
+    # every trial long (t4 = 1): ends on 0, and code 0 tried once more is long too: rate too high
+    seq = Sequencer([7] * 16)
+    _drive(seq, lambda s: (0, 1, 1, 0), 200)
+    assert seq.state == FAIL and seq.cal_fail and seq.band == 0
+    assert [t[0] for t in seq.trials] == [8, 4, 2, 1, 0]
+    # t2 alone (2T < D < 4T) also reads long
+    seq = Sequencer([7] * 16)
+    _drive(seq, lambda s: (1, 0, 0, 0), 200)
+    assert seq.state == FAIL and seq.band == 0
+
+
+def test_sequencer_search_result_and_trim():
+    # a line whose D(vmid) < T for codes up to 5: the search ends on 5 and takes the table's code for it
+    table = list(range(16))[::-1]
+    seq = Sequencer(table)
+
+    def smp(s):
+        return (0, 1, 1, 0) if s.band > 5 else (0, 0, 1, 1)
+    for _ in range(300):
+        seq.clock(smp(seq))
+        if seq.state == LOCKED:
+            break
+    assert seq.state == LOCKED and seq.band == 5 and seq.icp == table[5]
+    assert [t[0] for t in seq.trials] == [8, 4, 6, 5]
+
+
+def test_sequencer_false_lock_counts_wrong_reads_consecutive_or_not():
+    seq = Sequencer([7] * 16)
+
+    def smp(s):
+        if s.state != "WAIT_LOCK":
+            return (0, 1, 1, 0) if s.band > 5 else (0, 0, 1, 1)
+        # a two-period lock: t2 and t6 on their edges, right one read in three
+        return (0, 0, 1, 1) if s.clk % 3 == 0 else (1, 0, 0, 0)
+    for _ in range(400):
+        seq.clock(smp(seq))
+        if seq.false_lock:
+            break
+    assert seq.false_lock and not seq.loss_of_lock
+    assert seq.state == "SEARCH"
+
+
+def test_cold_start_railed_is_not_a_lock():
+    # vmid only 20 mV above the compliance's low end: the band that the search picks (D(vmid) < T) cannot lengthen
+    # enough for a rate just below the next band; the LOCKED state comes (t2, t6 = 0, 1 for +-T/3), but the loop
+    # sits on the compliance with an error left, which the model does not count as a lock
+    p = synthetic(icp_unit=10e-6, c1=100e-15, vctl_lo_v=0.32)
+    d5, d6 = p.delay(5, p.vmid_v), p.delay(6, p.vmid_v)
+    f = 1 / (d6 - 2e-12 - 10e-12)        # T between D(5, 0.32) and D(6, vmid), away from the aperture
+    assert p.delay(5, 0.32) < 1 / f < d6
+    res = cold_start(p, f, [7] * 16)
+    assert res.locked and not res.held and not res.ok
+    assert res.final_vctl == pytest.approx(0.32)
+    _, slow = figures.cold_starts(p, [7] * 16, rates_hz=(f, 4.0e9))
+    assert slow.f_in_hz == f
+
+
+def test_per_code_compliance_limits_the_band_of_that_code():
+    # code 15 holds only 0.15 .. 0.20 V, code 3 the whole 0.15 .. 0.55 V: a rate that needs vctl 0.34 in band 6
+    # locks with code 3 and not with code 15; the plant clips at the code's own range
+    p = synthetic(icp_unit=10e-6, c1=100e-15, compliance_v={"3": [0.15, 0.55], "15": [0.15, 0.20]})
+    t = p.delay(6, 0.34)
+    assert figures.lock_points(p, [3] * 16, rates_hz=(1 / t,))
+    assert not [q for q in figures.lock_points(p, [15] * 16, rates_hz=(1 / t,)) if q.band == 6]
+    pl = Plant(p, 1 / t, vctl0=0.15)
+    pl.run(300, 6, 15)
+    assert pl.vctl == pytest.approx(0.20)
+    pl = Plant(p, 1 / t, vctl0=0.15)
+    pl.run(1500, 6, 3)
+    assert pl.vctl == pytest.approx(0.34, abs=1e-4)
+    with pytest.raises(Exception):
+        synthetic(compliance_v={"16": [0.1, 0.2]})
+    with pytest.raises(Exception):
+        synthetic(compliance_v={"3": [0.3, 0.2]})

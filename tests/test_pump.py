@@ -1,0 +1,302 @@
+"""Tests of meas/pump.py: the arithmetic of the pump's block measurements on synthetic tables with known answers,
+and the completeness of its deck text (no kit needed)."""
+import numpy as np
+import pytest
+
+from meas.io import MeasError
+from meas.pump import (
+    COMPLIANCE_GRID,
+    PUMP_CELLS,
+    SHIFTS_S,
+    compliance_range,
+    currents_body,
+    detector_body,
+    detector_fit,
+    parse_currents,
+)
+from meas.spice import DONE_LINE
+
+GRID = np.round(np.arange(0.05, 0.651, 0.01), 3)
+
+
+def plateau(v, lo, hi, i0=40e-6, droop=0.5):
+    """A current that is i0 between lo and hi and falls by `droop` (a share of i0) per 0.1 V outside."""
+    out = np.full_like(v, i0)
+    out = np.where(v < lo, i0 * (1 - droop * (lo - v) / 0.1), out)
+    out = np.where(v > hi, i0 * (1 - droop * (v - hi) / 0.1), out)
+    return np.maximum(out, 0.01 * i0)
+
+
+# ---- compliance ----
+
+def test_compliance_known_edges():
+    # the sink current collapses below 0.17 V and the source current above 0.48 V
+    up = plateau(GRID, 0.0, 0.48)
+    dn = plateau(GRID, 0.17, 1.0)
+    lo, hi = compliance_range(GRID, up, dn, tol=0.05)
+    # 10 mV past a plateau's end one current is 5 % low: within 5 % of i_mid, but 5.1 % from the other
+    # current, so the edges are the plateaus' ends
+    assert lo == pytest.approx(0.17, abs=1e-9)
+    assert hi == pytest.approx(0.48, abs=1e-9)
+    # with 6 % allowed, the points 10 mV outside count too
+    assert compliance_range(GRID, up, dn, tol=0.06) == pytest.approx((0.16, 0.49), abs=1e-9)
+
+
+def test_compliance_swapped_sides_gives_mirrored_edges():
+    up = plateau(GRID, 0.30, 1.0)   # the other order: the source fails low, the sink high
+    dn = plateau(GRID, 0.0, 0.40)
+    assert compliance_range(GRID, up, dn) == pytest.approx((0.30, 0.40), abs=1e-9)
+    assert compliance_range(GRID, dn, up) == pytest.approx((0.30, 0.40), abs=1e-9)
+
+
+def test_compliance_mismatch_limits_the_range():
+    # equal levels but a slope of opposite sign: |up - dn| passes 5 % of their mean at |v - 0.35| > 0.125 V
+    up = 40e-6 * (1 + 0.2 * (GRID - 0.35))
+    dn = 40e-6 * (1 - 0.2 * (GRID - 0.35))
+    lo, hi = compliance_range(GRID, up, dn, tol=0.05)
+    assert lo == pytest.approx(0.23, abs=1e-9)
+    assert hi == pytest.approx(0.47, abs=1e-9)
+    # a tolerance twice as large: twice the half-width (about 0.25 V), clipped at neither end of the grid
+    lo2, hi2 = compliance_range(GRID, up, dn, tol=0.10)
+    assert (hi2 - lo2) == pytest.approx(0.48, abs=0.011)
+
+
+def test_compliance_reaching_the_grid_end_fails():
+    up = np.full(GRID.size, 40e-6)
+    dn = plateau(GRID, 0.2, 1.0)
+    with pytest.raises(MeasError, match="end of the grid"):
+        compliance_range(GRID, up, dn)
+
+
+@pytest.mark.parametrize("bad", ["short", "unequal", "nan", "negative", "unsorted", "nowhere"])
+def test_compliance_bad_input_fails(bad):
+    up = plateau(GRID, 0.17, 0.48)
+    dn = plateau(GRID, 0.17, 0.48)
+    v = GRID.copy()
+    if bad == "short":
+        v, up, dn = v[:3], up[:3], dn[:3]
+    elif bad == "unequal":
+        dn = dn[:-1]
+    elif bad == "nan":
+        up[10] = np.nan
+    elif bad == "negative":
+        dn = -dn
+    elif bad == "unsorted":
+        v = v[::-1]
+    elif bad == "nowhere":
+        up = up * np.where(np.arange(v.size) % 2, 1.0, 2.0)
+    with pytest.raises(MeasError):
+        compliance_range(v, up, dn)
+
+
+# ---- detector offset and gain ----
+
+def charges(shifts, offset, gain, curve=0.0):
+    s = np.asarray(shifts)
+    return gain * (s - offset) + curve * gain * (s - offset) ** 2 / 20e-12
+
+
+def test_detector_zero_crossing_and_gain():
+    q = charges(SHIFTS_S, offset=1.2e-12, gain=40e-6)   # 40 uA: 0.04 fC per ps
+    fit = detector_fit(SHIFTS_S, q)
+    assert fit["offset_s"] == pytest.approx(1.2e-12, abs=1e-15)
+    assert fit["charge_per_s"] == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_detector_negative_offset_and_any_order():
+    s = [10e-12, -3e-12, 0.0, -10e-12, 3e-12]
+    q = charges(s, offset=-2.5e-12, gain=20e-6)
+    fit = detector_fit(s, q)
+    assert fit["offset_s"] == pytest.approx(-2.5e-12, abs=1e-15)
+    assert fit["charge_per_s"] == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_detector_interpolates_between_neighbours():
+    # a slight curvature: the crossing is read between its two neighbours, not from the line through all
+    s = SHIFTS_S
+    q = charges(s, offset=0.5e-12, gain=40e-6, curve=0.2)
+    fit = detector_fit(s, q)
+    lo, hi = 0.0, 3e-12
+    qlo, qhi = charges([lo, hi], 0.5e-12, 40e-6, 0.2)
+    assert fit["offset_s"] == pytest.approx(lo + (hi - lo) * (-qlo) / (qhi - qlo), abs=1e-16)
+    assert 0 < fit["offset_s"] < 3e-12
+
+
+def test_detector_swapped_sign_fails():
+    q = -charges(SHIFTS_S, offset=0.0, gain=40e-6)
+    with pytest.raises(MeasError, match="does not rise"):
+        detector_fit(SHIFTS_S, q)
+
+
+def test_detector_dead_zone_fails():
+    q = np.array([-0.4e-15, 0.0, 0.0, 0.0, 0.4e-15])
+    with pytest.raises(MeasError, match="does not rise"):
+        detector_fit(SHIFTS_S, q)
+
+
+def test_detector_offset_outside_the_shifts_fails():
+    q = charges(SHIFTS_S, offset=15e-12, gain=40e-6)
+    with pytest.raises(MeasError, match="outside the shifts"):
+        detector_fit(SHIFTS_S, q)
+
+
+@pytest.mark.parametrize("bad", ["short", "unequal", "nan", "twice"])
+def test_detector_bad_input_fails(bad):
+    s = list(SHIFTS_S)
+    q = list(charges(s, 0.0, 40e-6))
+    if bad == "short":
+        s, q = s[:2], q[:2]
+    elif bad == "unequal":
+        q = q[:-1]
+    elif bad == "nan":
+        q[1] = float("nan")
+    elif bad == "twice":
+        s[1] = s[2]
+    with pytest.raises(MeasError):
+        detector_fit(s, q)
+
+
+# ---- the deck text and its parsing ----
+
+def test_currents_deck_is_complete():
+    body = currents_body([0, 7, 15], [0.2, 0.35])
+    assert DONE_LINE in body
+    assert body.rstrip().endswith(".endc")
+    assert body.index(DONE_LINE) > body.rindex("tran ")
+    # each run is measured after the pulse's edges and before it ends
+    from meas import pump
+    assert pump.CUR_T_ON + pump.CUR_EDGE < pump.CUR_FROM < pump.CUR_TO
+    assert "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp" in body
+    assert "rbias" in body and "iref vdd iref dc 10u" in body
+    # code 7 = icp0..2 on, icp3 off; each point printed once for each state
+    for c in (0, 7, 15):
+        for j in range(2):
+            assert body.count(f'echo "iup_c{c}_p{j} = ') == 1
+            assert body.count(f'echo "idn_c{c}_p{j} = ') == 1
+    assert not body.lstrip().startswith(("v", "x", "."))   # the title line is run_deck's, the body's first is a comment
+
+
+def test_currents_deck_bits_of_a_code():
+    body = currents_body([5], [0.3])
+    seg = body.split("alter vup")[0]
+    assert "alter vi0 dc = $vddv" in seg and "alter vi2 dc = $vddv" in seg
+    assert "alter vi1 dc = 0\n" in seg and "alter vi3 dc = 0\n" in seg
+    # the up state pulses up high and upb low, and holds dn low and dnb high; the dn state the reverse
+    up_state, dn_state = body.split("alter @vup[pulse]")[1:3]
+    assert up_state.startswith(" = [ 0 $vddv") and "alter @vupb[pulse] = [ $vddv 0" in up_state
+    assert "alter @vdn[pulse] = [ 0 0 " in up_state and "alter @vdnb[pulse] = [ $vddv $vddv " in up_state
+    assert dn_state.startswith(" = [ 0 0 ") and "alter @vdn[pulse] = [ 0 $vddv" in dn_state
+    assert "let val = iav" in up_state and "let val = -iav" in dn_state
+
+
+def test_detector_deck_is_complete():
+    body = detector_body(0.3, 7, 3e-12)
+    assert DONE_LINE in body and body.index(DONE_LINE) > body.index("tran ")
+    for part in ("BUFx4_ASAP7_75t_R", "xpfd ref fb up upb dn dnb vdd 0 pfd", "vc vctl 0 0.3", "integ i(vc)",
+                 'echo "qcyc = ', 'echo "t_ov = ', " 100\n", "uic"):
+        assert part in body
+    # fb's source is 3 ps later than ref's
+    t_ref = float(body.split("vrs ref_s 0 pulse(0 {vdd} ")[1].split()[0])
+    t_fb = float(body.split("vfs fb_s 0 pulse(0 {vdd} ")[1].split()[0])
+    assert t_fb - t_ref == pytest.approx(3e-12, abs=1e-18)
+    assert "vi3 icp3 0 {vdd*0}" in body and "vi0 icp0 0 {vdd*1}" in body
+
+
+@pytest.mark.parametrize("args", [(0.3, 16, 0.0), (0.3, 7, 100e-12), (1.5, 7, 0.0), (0.3, -1, 0.0)])
+def test_detector_deck_refuses_bad_arguments(args):
+    with pytest.raises(MeasError):
+        detector_body(*args)
+
+
+def test_parse_currents_table_and_missing_value():
+    vals = {"iup_c3_p0": 19e-6, "idn_c3_p0": 18.8e-6, "iup_c3_p1": 19.5e-6, "idn_c3_p1": 19.4e-6}
+    tab = parse_currents(vals, [3], [0.2, 0.3])
+    assert tab["i_up"] == [[19e-6, 19.5e-6]] and tab["i_dn"] == [[18.8e-6, 19.4e-6]]
+    assert tab["vctl"] == [0.2, 0.3] and tab["codes"] == [3]
+    del vals["idn_c3_p1"]
+    with pytest.raises(MeasError, match="idn_c3_p1"):
+        parse_currents(vals, [3], [0.2, 0.3])
+
+
+@pytest.mark.parametrize("codes,points", [([], [0.3]), ([3, 3], [0.3]), ([3], []), ([3], [0.3, 0.3]),
+                                          ([3], [-0.1]), ([20], [0.3])])
+def test_currents_deck_refuses_bad_arguments(codes, points):
+    with pytest.raises(MeasError):
+        currents_body(codes, points)
+
+
+def test_constants():
+    assert set(PUMP_CELLS) >= {"pfd", "cp", "rbias", "BUFx4_ASAP7_75t_R"}
+    assert COMPLIANCE_GRID[0] == pytest.approx(0.05) and COMPLIANCE_GRID[-1] == pytest.approx(0.65)
+    assert len(COMPLIANCE_GRID) == 61
+
+
+# ---- line gain and the load on vctl ----
+
+def square(t, edges, width, vdd=0.7, rise=10e-12):
+    """A train of pulses of `width` starting at `edges`, with linear edges of `rise`."""
+    v = np.zeros_like(t)
+    for e in edges:
+        v = np.maximum(v, np.clip((t - e) / rise, 0, 1) * np.clip((e + width - t) / rise + 1, 0, 1))
+    return vdd * v
+
+
+def synthetic_line(k_dl=-140e-12, c=300e-15, dv=0.01, i_dc=2e-9, order=1):
+    from meas import pump
+    per = 250e-12
+    t1 = pump.LG_SETTLE_S
+    t2 = t1 + pump.LG_RAMP_S
+    tstop = t2 + pump.LG_HOLD_S
+    t = np.arange(0, tstop + 1e-12, 1e-12)
+    ref_edges = np.arange(50e-12, tstop - per, per)
+    vctl = np.interp(ref_edges, [0, t1, t2, tstop], [-dv, -dv, dv, dv])
+    e = 3e-12 + k_dl * vctl * order
+    ref = square(t, ref_edges, per / 2)
+    fb = square(t, ref_edges + e, per / 2)
+    # the source delivers C dv/dt during the ramp plus a DC leakage (ivf = i(vforce) = minus the delivered current)
+    ramp = (t > t1) & (t < t2)
+    i_in = np.full_like(t, i_dc) + np.where(ramp, c * 2 * dv / (t2 - t1), 0.0)
+    return t, ref, fb, -i_in, per, dv, t1, t2, tstop
+
+
+def test_line_gain_known_answer():
+    from meas.pump import line_gain_from_waves
+    t, ref, fb, ivf, per, dv, t1, t2, tstop = synthetic_line()
+    out = line_gain_from_waves(t, ref, fb, ivf, 0.7, per, dv, t1, t2, tstop)
+    assert out["k_dl_s_per_v"] == pytest.approx(-140e-12, rel=0.01)
+    assert out["c_vctl_f"] == pytest.approx(300e-15, rel=0.01)
+    assert out["e_lo_s"] == pytest.approx(3e-12 + 140e-12 * 0.01, abs=0.05e-12)
+
+
+def test_line_gain_sign_follows_the_line():
+    from meas.pump import line_gain_from_waves
+    t, ref, fb, ivf, per, dv, t1, t2, tstop = synthetic_line(k_dl=-70e-12, c=150e-15)
+    out = line_gain_from_waves(t, ref, fb, ivf, 0.7, per, dv, t1, t2, tstop)
+    assert out["k_dl_s_per_v"] == pytest.approx(-70e-12, rel=0.01)     # half the gain, not twice
+    assert out["c_vctl_f"] == pytest.approx(150e-15, rel=0.01)
+    t, ref, fb, ivf, per, dv, t1, t2, tstop = synthetic_line(k_dl=+70e-12)
+    out = line_gain_from_waves(t, ref, fb, ivf, 0.7, per, dv, t1, t2, tstop)
+    assert out["k_dl_s_per_v"] > 0
+
+
+def test_line_gain_short_run_fails():
+    from meas.pump import line_gain_from_waves
+    t, ref, fb, ivf, per, dv, t1, t2, tstop = synthetic_line()
+    keep = t < t2
+    with pytest.raises(MeasError):
+        line_gain_from_waves(t[keep], ref[keep], fb[keep], ivf[keep], 0.7, per, dv, t1, t2, tstop)
+
+
+def test_line_gain_deck_is_complete():
+    from meas.pump import LOOP_CELLS, line_gain_body
+    body = line_gain_body(5, 0.3)
+    assert DONE_LINE in body and body.index(DONE_LINE) > body.index("tran ")
+    for part in ("BUFx4_ASAP7_75t_R", " patap", "vforce xdut.xtop.vctl 0 pwl(0 0.29000", "0.31000",
+                 "vcpen cp_en 0 0", "wrdata linegain.txt", "let ivf = i(vforce)", "vband0 band0 0 {vdd*1}",
+                 "vband1 band1 0 {vdd*0}", "vband2 band2 0 {vdd*1}", "uic"):
+        assert part in body
+    assert "dl_stage" in LOOP_CELLS and "BUFx4_ASAP7_75t_R" in LOOP_CELLS
+    with pytest.raises(MeasError):
+        line_gain_body(16, 0.3)
+    with pytest.raises(MeasError):
+        line_gain_body(5, 0.005)

@@ -1,0 +1,202 @@
+"""Tests of meas/tuning.py (figures of the line's tuning) and of the edge reading of meas/linesweep.py."""
+import numpy as np
+import pytest
+
+from meas.io import MeasError
+from meas.linesweep import TAPS, LostEdge, delays_from_waves, schedule, stage_pairs
+from meas import tuning
+
+PS = 1e-12
+
+
+def linear_table(n=4, d0=180.0, step=30.0, fine=80.0, vlo=0.15, vhi=0.55, npts=5):
+    """Band b: delay = d0 + b*step + fine*(vhi - v)/(vhi - vlo) ps, linear in vctl (known answers)."""
+    vs = np.linspace(vlo, vhi, npts)
+    delay = [[(d0 + b * step + fine * (vhi - v) / (vhi - vlo)) * PS for v in vs] for b in range(n)]
+    return {"bands": list(range(n)), "vctl": vs.tolist(), "delay_s": delay}
+
+
+def test_range_known_answers():
+    t = linear_table()
+    # greatest: band 3 at 0.15 V = 180 + 90 + 80 = 350 ps; least: band 0 at 0.55 V = 180 ps
+    assert tuning.f_low_ghz(t) == pytest.approx(1e3 / 350.0, rel=1e-9)
+    assert tuning.f_high_ghz(t) == pytest.approx(1e3 / 180.0, rel=1e-9)
+
+
+def test_overlap_known_answer():
+    # fine range 80 ps, step 30 ps: overlap 50 ps = 62.5 % of a band's range
+    assert tuning.overlap_pct(linear_table()) == pytest.approx(62.5, abs=1e-9)
+    # step 100 > range 80: a gap of 20 ps = -25 %
+    assert tuning.overlap_pct(linear_table(step=100.0, d0=150.0)) == pytest.approx(-25.0, abs=1e-9)
+
+
+def test_overlap_least_pair_both_orders():
+    t = linear_table(n=5, d0=100.0)
+    # widen the step between bands 1 and 2 (least overlap there), then between bands 3 and 4; both pairs'
+    # overlaps (200..210 ps, 260..270 ps) meet the delays of 3.2 to 4.8 GHz
+    for worst in (1, 3):
+        d = np.array(t["delay_s"])
+        d[worst + 1:] += 40 * PS                     # that pair: 80 - 70 = 10 ps = 12.5 %
+        tt = dict(t, delay_s=d.tolist())
+        assert tuning.overlap_pct(tt) == pytest.approx(12.5, abs=1e-9)
+        # listing bands and vctl backwards gives the same answers
+        rev = {"bands": tt["bands"][::-1], "vctl": tt["vctl"][::-1],
+               "delay_s": [row[::-1] for row in tt["delay_s"][::-1]]}
+        assert tuning.overlap_pct(rev) == pytest.approx(12.5, abs=1e-9)
+        assert tuning.f_low_ghz(rev) == pytest.approx(tuning.f_low_ghz(tt))
+
+
+def test_overlap_share_of_smaller_range():
+    t = linear_table(n=2)
+    d = np.array(t["delay_s"])
+    d[1] = d[0][0] - 10 * PS + (d[1] - d[1][-1]) * 0.5   # band 1: range 40 ps, from 250 - 50 .. 250 - 10
+    tt = dict(t, delay_s=d.tolist())
+    lo1, hi1 = d[1].min(), d[1].max()
+    ov = min(d[0].max(), hi1) - max(d[0].min(), lo1)
+    assert tuning.overlap_pct(tt) == pytest.approx(100 * ov / (hi1 - lo1), abs=1e-6)
+
+
+def test_overlap_only_pairs_the_input_range_needs():
+    t = linear_table(n=8, d0=100.0, step=40.0)
+    d = np.array(t["delay_s"])
+    d[7] += 60 * PS        # a gap between bands 6 and 7, above 312.5 ps (band 6 reaches 100+240+80 = 420 ps)
+    tt = dict(t, delay_s=d.tolist())
+    full = tuning.overlaps(tt)
+    assert full[-1][:2] == (6, 7) and full[-1][2] < 0 and full[-1][4] is False
+    assert tuning.overlap_pct(tt) == pytest.approx(50.0, abs=1e-9)    # (80 - 40) / 80
+    # a gap inside 208..312 ps counts
+    d2 = np.array(t["delay_s"])
+    d2[4:] += 60 * PS      # between bands 3 (220..300) and 4 (320.. ): gap inside the range
+    assert tuning.overlap_pct(dict(t, delay_s=d2.tolist())) < 0
+
+
+def test_kdl_known_answer_and_nonlinear():
+    t = linear_table()
+    # slope 80 ps / 0.4 V = 200 ps/V anywhere
+    assert tuning.kdl_at(t, 1, 250 * PS) == pytest.approx(200 * PS, rel=1e-9)
+    vs = np.array([0.15, 0.25, 0.35, 0.45, 0.55])
+    d = 300 - 400 * (vs - 0.15) + 300 * (vs - 0.15) ** 2     # slope -400 + 600 (v - 0.15): falls with vctl
+    tq = {"bands": [0], "vctl": vs.tolist(), "delay_s": [(d * PS).tolist()]}
+    # between 0.15 and 0.25 V the chord slope is 400 - 30 = 370 ps/V; between 0.45 and 0.55, 400 - 210 = 190
+    assert tuning.kdl_at(tq, 0, 0.5 * (d[0] + d[1]) * PS) == pytest.approx(370 * PS, rel=1e-9)
+    assert tuning.kdl_at(tq, 0, 0.5 * (d[3] + d[4]) * PS) == pytest.approx(190 * PS, rel=1e-9)
+    assert tuning.vctl_at(tq, 0, d[2] * PS) == pytest.approx(0.35, abs=1e-12)
+
+
+def test_band_steps_and_ranges():
+    t = linear_table()
+    assert tuning.fine_ranges_s(t) == pytest.approx({b: 80 * PS for b in range(4)})
+    assert tuning.band_steps_s(t) == pytest.approx({b: 30 * PS for b in range(1, 4)})
+
+
+@pytest.mark.parametrize("bad", [
+    {"vctl": [0.1, 0.2], "delay_s": [[1e-10, 2e-10]]},                        # no bands
+    {"bands": [0], "vctl": [0.1, 0.2], "delay_s": [[1e-10]]},                  # ragged
+    {"bands": [0], "vctl": [0.1, 0.2], "delay_s": [[1e-10, float("nan")]]},    # not finite
+    {"bands": [0], "vctl": [0.1, 0.2], "delay_s": [[1e-10, -2e-10]]},          # negative
+    {"bands": [0, 2], "vctl": [0.1, 0.2], "delay_s": [[1e-10, 2e-10], [3e-10, 4e-10]]},  # not consecutive
+    {"bands": [0], "vctl": [0.1, 0.1], "delay_s": [[1e-10, 2e-10]]},           # vctl repeats
+    {"bands": [0], "vctl": [0.1, 0.2], "delay_s": [["x", 2e-10]]},             # garbled
+    "not a table",
+])
+def test_garbled_table_fails(bad):
+    with pytest.raises(MeasError):
+        tuning.f_low_ghz(bad)
+
+
+def test_kdl_outside_band_fails():
+    with pytest.raises(MeasError, match="outside"):
+        tuning.kdl_at(linear_table(), 0, 400 * PS)
+    with pytest.raises(MeasError, match="not in the table"):
+        tuning.kdl_at(linear_table(), 9, 200 * PS)
+
+
+def test_overlap_needs_two_bands_in_range():
+    with pytest.raises(MeasError, match="no pair"):
+        tuning.overlap_pct(linear_table(n=2, d0=400.0))
+
+
+# ---- edge reading of the line sweep, on synthetic waveforms ----
+
+def square_waves(stage_ps, period=250e-12, t_end=6e-9, dt=1e-12, vdd=0.7, drop=None):
+    """Square waves on the nine buffered taps, tap k delayed by the sum of the first k stage delays, with
+    10 ps linear edges; drop = (tap, n): that tap misses its n-th rising edge (a lost pulse)."""
+    t = np.arange(0, t_end, dt)
+    waves = {"time": t}
+    off = np.concatenate([[0], np.cumsum(stage_ps)]) * PS
+    for k, n in enumerate(TAPS):
+        ph = ((t - off[k] - 50e-12) % period) / period
+        v = np.clip(np.minimum(ph * period / 10e-12, (0.5 - ph) * period / 10e-12 + 1), 0, 1) * vdd
+        v[t < off[k] + 50e-12] = 0
+        if drop and drop[0] == k:
+            t0 = off[k] + 50e-12 + drop[1] * period
+            v[(t > t0 - 5e-12) & (t < t0 + 0.5 * period)] = 0
+        waves[n] = v
+    return waves
+
+
+def test_delays_from_waves_known_answer():
+    stages = [30, 31, 32, 33, 34, 35, 36, 37]        # 268 ps, longer than one 250 ps period
+    holds, tstop = schedule([0.2, 0.4], 250e-12)
+    w = square_waves(stages, t_end=tstop)
+    pts = delays_from_waves(w, 0.7, holds, 250e-12)
+    for line, st, _ in pts:
+        assert line == pytest.approx(268 * PS, abs=0.05 * PS)
+        assert st == pytest.approx(np.array(stages) * PS, abs=0.05 * PS)
+
+
+def test_delays_from_waves_lost_edge_fails():
+    holds, tstop = schedule([0.2, 0.4], 250e-12)
+    w = square_waves([30] * 8, t_end=tstop, drop=(5, 10))
+    with pytest.raises(LostEdge):
+        delays_from_waves(w, 0.7, holds, 250e-12)
+
+
+def test_stage_pairs_first_edge_after():
+    e_in = np.array([0.0, 250.0, 500.0]) * PS
+    e_out = np.array([40.0, 290.0, 540.0]) * PS
+    assert stage_pairs(e_in, e_out, 0, 1e-9, 250e-12) == pytest.approx([40 * PS] * 3)
+    # swapped taps (the later tap given first) pair each edge with the next period: 210 ps, not 40 (here a
+    # lost edge, since 210 > 125 ps)
+    with pytest.raises(LostEdge):
+        stage_pairs(e_out, e_in, 0, 1e-9, 250e-12)
+
+
+def test_delays_from_waves_missing_tap_fails():
+    holds, tstop = schedule([0.2], 250e-12)
+    w = square_waves([30] * 8, t_end=tstop)
+    del w["fb"]
+    with pytest.raises(KeyError):
+        delays_from_waves(w, 0.7, holds, 250e-12)
+
+
+# ---- the tables that benches/tuning.py writes and benches/tuning_plot.py reads ----
+
+def test_csv_round_trip(tmp_path, monkeypatch):
+    import benches.tuning as bench
+    import benches.tuning_plot as tplot
+    t = linear_table()
+    t.update(stage_s=[[[d / 8] * 8 for d in row] for row in t["delay_s"]], period_s=[250e-12] * 4)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
+    bench.write_files(str(tmp_path), t, 0.15, 0.55, [0, 15])
+    back = tplot.read_tuning_csv(str(tmp_path / "tuning.csv"))
+    assert back["bands"] == t["bands"]
+    assert back["vctl"] == pytest.approx(t["vctl"])
+    assert np.asarray(back["delay_s"]) == pytest.approx(np.asarray(t["delay_s"]), abs=1e-15)
+    assert tuning.overlap_pct(back) == pytest.approx(62.5, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["tuning_garbled.csv", "tuning_missing_point.csv", "no_such_file.csv"])
+def test_csv_garbled_fails(name):
+    import os
+    import benches.tuning_plot as tplot
+    with pytest.raises(MeasError):
+        tplot.read_tuning_csv(os.path.join(os.path.dirname(__file__), "cases", name))
+
+
+def test_plot_corner_choice_both_orders():
+    import benches.tuning_plot as tplot
+    slow, fast = linear_table(d0=250.0), linear_table(d0=120.0)
+    for order in (("ss", "tt_0p70v_25c", "ff"), ("ff", "ss", "tt_0p70v_25c")):
+        tabs = {c: {"ss": slow, "ff": fast, "tt_0p70v_25c": linear_table()}[c] for c in order}
+        assert tplot.pick_corners(tabs) == ["tt_0p70v_25c", "ss", "ff"]

@@ -10,15 +10,15 @@ capacitor filter, a first-order loop. A replica bias sets the stages' starving; 
 flag a false lock; a TSPC divide-by-8 clocks the control logic. This is a pre-layout design on predictive models.
 
 ```
- ck_p/ck_n ──► dl: 8 x dl_stage (differential, current-starved, band caps + MOS-cap fine tune) ──► dummy stage
-                taps t0 (line input) .. t8 (line output), each side
-                  │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler input)
+ ck_p/ck_n ──► input stage (dl_stage) ──► t0 ──► dl: 8 x dl_stage (differential, current-starved,
+                band caps + MOS-cap fine tune) ──► t8 ──► dummy stage
+                  │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler d input)
                   ├─ t0..t7 ──► ph0..ph7 / phb0..phb7 ──► the four lanes
-   refin buffered (ref) ─┐  t8 buffered (fb) ─┐
-                      pfd ◄────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
+ ref_p/ref_n ──► reference stage (dl_stage, matched) ──► ref (buffered) ─┐   t8 buffered (fb) ─┐
+                      pfd ◄──────────────────────────────────────────────┘ ◄─────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
  rbias ──► vbn/vbp (stage starving), vbcp (pump), vmid (vctl preset)
- refin buffered (refs) ──► clk of 4 x tspc_sampler (d = ph1 ph3 ph5 ph7) ──► smp[3:0]
- ck_p ──► tspc_div8 ──► clk_div
+ refs (buffered, matched) ──► clk of 4 x tspc_sampler (d = ph2 ph4 ph6 and buffered t8) ──► smp[3:0] ──► patap_ctrl
+ ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band, pump trim, enables
 ```
 
 ## Results

@@ -41,7 +41,29 @@ The contract between blocks. A port or block that changes is changed here first,
 ## Logic (SystemVerilog, one module a file, top `patap_ctrl`, clocked by clk_div)
 
 Ports: `clk`, `rst_n`, `smp[3:0]` (asynchronous: synchronised inside), `band[3:0]`, `icp[3:0]`, `cp_en`, `lf_rst`, `en`, and a register port `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`. It holds the start-up sequencer, the band search, the pump-current trim, lock / loss-of-lock / false-lock detection and the register block.
-Register map, first cut: 0 CTRL (enable, restart, input-rate code if the trim needs it, force band and trim), 1 STATUS (locked, loss of lock (sticky), false lock, calibration failed, state, band, trim), 2 BAND/TRIM read-back, 4-7 reserved for the per-lane phase interpolators that will be driven from the same registers.
+Modules (rtl/, one a file): patap_rst_sync (two-flop reset synchroniser: the divider's first period after release
+is short), patap_sync2 (two-flop synchroniser on smp), patap_band_search (the band register and a 4-bit search, MSB
+first), patap_lock_det (lock, false-lock and loss-of-lock counters), patap_icp_trim (the pump-code table
+rtl/icp_trim.memh, read with $readmemh; the model reads the same file), patap_regs (the register block), patap_seq
+(the state machine), patap_ctrl (top).
+Sequence (state code in STATUS[7:4]; en / cp_en / lf_rst): OFF 0 (0/0/1) -> BIAS 1 (1/0/1) for 16 clk -> SEARCH 2
+(1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8 clk; "long" = t2 | t4) -> TRIM 3 ->
+RELEASE 4 (1/1/0) -> WAIT_LOCK 5 -> LOCKED 6 after 64 consecutive reads in the lock window (t2, t6) = (0, 1);
+false lock: 64 reads out of the window since the release (consecutive or not) -> SEARCH; loss of lock: 4
+consecutive reads out of the window in LOCKED -> SEARCH; FAIL 7 (1/0/1) when the search finds no band (code 0
+still long: rate too high; code 15 still short: rate too low), until a restart. Enable = 0 sends every state to
+OFF; restart goes to BIAS. A forced band is taken at the end of BIAS.
+Register map (writes take effect on the clk edge; reg_rdata is registered):
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL (r/w) | [0] enable (1 at reset), [1] restart (write 1; reads 0; clears loss_of_lock, false_lock, cal_fail), [2] force_band, [3] force_trim (acts at once), [7:4] band_val, [11:8] trim_val |
+| 1 | STATUS | [0] locked, [1] loss_of_lock (sticky; write 1 to clear, or restart), [2] false_lock (sticky, cleared the same ways), [3] cal_fail, [7:4] state, [11:8] band, [15:12] trim |
+| 2 | BAND/TRIM | [3:0] band, [7:4] icp, [8] rate too high, [9] rate too low, [15:12] synchronised (t8, t6, t4, t2) |
+| 3, 8-15 | - | read 0 |
+| 4-7 | reserved | for the per-lane phase interpolators: read 0, writes ignored |
+Known limit: with four samplers the logic can't tell a line held at the end of its vctl range (the pump at its
+compliance) from a locked one when the line's delay still lies within 2T/3 .. 4T/3; a vctl-range flag from the
+macro would let it re-band.
 
 ## Rules that every block keeps
 

@@ -10,3 +10,6 @@ vctl while the DLL moves it; the lag drives the amplifier to its limit and adds 
 moving (with 1 pF: run-away to a -18 ps error; 400 fF: ringing; 100 fF with a weaker trim: a slow tail).
 Fix for the first cut: the dummy-matching loop made much slower than the DLL (30 pF on dum): the DLL locks
 first-order at every corner; a slow tail of about 5 % of the initial error settles afterwards.
+
+Later: the design that replaced this first cut (a static replica and a follower on dum, no integrator) is
+described in the cell's comment and in cp-replica-loop-ringing.md and cp-follower-accuracy.md.
