@@ -11,22 +11,21 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 
 .param period = 250p
 * Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the band also depends
-* on the temperature at the slow and fast corners): the band that the band search keeps at 4 GHz (the largest code
-* whose line delay at vmid is under one period), from the tuning bench's delay tables: tt 5, ss 100 C 2, ss 0 C 2,
-* ff 0 C 10, ff 100 C 9. These are the levels that the band search and the trim would leave; here they are DC sources.
+* on the temperature at the fast corner): the band that holds 250 ps (4 GHz) at the band search's preset vctl side
+* (the largest code whose line delay at vmid is under one period), from the tuning bench's delay tables: tt 5,
+* ss 100 C 2, ss 0 C 2, ff 0 C 10, ff 100 C 9; the pump code of that band in the trim table rtl/icp_trim.memh:
+* tt 12, ss 15, ff 0 C 10, ff 100 C 9. These are the levels that the band search and the trim would leave; here
+* they are DC sources (B-sources where the code depends on the temperature).
 .func bandcode(t) = {cscale > 1.1 ? 2 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 5)}
-.param icpcode = 15
-* vctl preset: away from the band's lock point (lock at 4 GHz: tt 0.23 V, ss 100 C 0.37 V, ss 0 C 0.20 V, ff 0 C
-* 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error. A .param can't see the
-* temperature, so both slow corners start from the top like tt (vctl at vdd: the line fast, the pump's sink pulls
-* vctl down, which keeps its headroom) and ff from 0.1 V (below). The initial condition is shared at the first
-* time point with the capacitance that couples vctl to nodes that start at 0 V (the varactors' overlap, the fine
-* tune's followers): vctl starts about 20 % lower than the .ic value (tt: 0.35 V from 0.45 V).
+.func icpcode(t) = {cscale > 1.1 ? 15 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 12)}
+* vctl preset: away from the band's lock point (lock at 4 GHz about: tt 0.25 V, ss 100 C 0.34 V, ss 0 C 0.20 V,
+* ff 0 C 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error: from the top (vctl at vdd:
+* the line fast, the pump's sink pulls vctl down, which keeps its headroom) at tt and ss 0 C, from 0.1 V (below
+* the lock point) at ff and at 100 C. A .param can't see the temperature, so the control section sets vctl0 to
+* 0.1 V where the temperature is over 50 C (alterparam, then reset). The initial condition is shared at the
+* first time point with the capacitance that couples vctl to nodes that start at 0 V: vctl starts about 20 %
+* lower than the .ic value at the top (tt: 0.55 V from 0.70 V).
 .param vctl0 = {cscale < 0.9 ? 0.1 : vdd}
-.param i0 = {icpcode - 2*floor(icpcode/2)}
-.param i1 = {floor(icpcode/2) - 2*floor(icpcode/4)}
-.param i2 = {floor(icpcode/4) - 2*floor(icpcode/8)}
-.param i3 = {floor(icpcode/8) - 2*floor(icpcode/16)}
 
 .include spice/dl.spice
 .include spice/patap_top.spice
@@ -44,19 +43,19 @@ xdrvp 0 vddb ckp_r ck_p BUFx4_ASAP7_75t_R
 xdrvn 0 vddb ckn_r ck_n BUFx4_ASAP7_75t_R
 
 * control levels (no logic acts in this run)
-* band bits: DC levels of the corner's band code (B-sources only because the code depends on the temperature)
+* band and pump-code bits: DC levels of the corner's codes (B-sources only because the codes depend on the temperature)
 bband0 band0 0 v = {vdd} * (bandcode(temper) - 2*floor(bandcode(temper)/2))
 bband1 band1 0 v = {vdd} * (floor(bandcode(temper)/2) - 2*floor(bandcode(temper)/4))
 bband2 band2 0 v = {vdd} * (floor(bandcode(temper)/4) - 2*floor(bandcode(temper)/8))
 bband3 band3 0 v = {vdd} * (floor(bandcode(temper)/8) - 2*floor(bandcode(temper)/16))
-vicp0 icp0 0 {vdd*i0}
-vicp1 icp1 0 {vdd*i1}
-vicp2 icp2 0 {vdd*i2}
-vicp3 icp3 0 {vdd*i3}
-* the pump is released at t_start = 1.8 ns, once the circuit has settled from the start of the run (uic, below:
-* the line and the reference stage give regular edges from about 1.3 ns);
+bicp0 icp0 0 v = {vdd} * (icpcode(temper) - 2*floor(icpcode(temper)/2))
+bicp1 icp1 0 v = {vdd} * (floor(icpcode(temper)/2) - 2*floor(icpcode(temper)/4))
+bicp2 icp2 0 v = {vdd} * (floor(icpcode(temper)/4) - 2*floor(icpcode(temper)/8))
+bicp3 icp3 0 v = {vdd} * (floor(icpcode(temper)/8) - 2*floor(icpcode(temper)/16))
+* the pump is released at t_start = 2.3 ns, once the circuit has settled from the start of the run (uic, below:
+* the line and the reference stage give regular edges from about 1.75 ns at ss_0p665v_0c, the slowest to start);
 * until then vctl holds its preset on the filter capacitor.
-vcpen cp_en 0 pwl(0 0 1.8n 0 1.815n {vdd})
+vcpen cp_en 0 pwl(0 0 2.3n 0 2.315n {vdd})
 vlfrst lf_rst 0 0
 ven en 0 {vdd}
 vrstb rstb 0 {vdd}
@@ -112,6 +111,10 @@ cwdiv clk_div 0 {cwire}
 .options method=trap
 .control
 set num_threads=1
+if $temp > 50
+  alterparam vctl0 = 0.1
+  reset
+end
 tran 2p 40n 0 2p uic
 let tstop = 40e-9
 let tend = time[length(time)-1]
@@ -126,7 +129,7 @@ echo "power_mw = $&power_mw"
 echo "vdd = $&vddm" > loop.params
 echo "period = 2.5e-10" >> loop.params
 echo "window_cycles = 40" >> loop.params
-echo "t_start = 1.8e-09" >> loop.params
+echo "t_start = 2.3e-09" >> loop.params
 echo "tstop = 4e-08" >> loop.params
 set wr_singlescale
 set wr_vecnames

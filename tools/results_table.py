@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Writes the README's table of results from what a whole `signoff run` left (spec/values.csv) and the locked limits.
+
+    python3 tools/results_table.py --values build/signoff/patap/spec/values.csv --run "COMMAND at commit HASH"
+
+Prints a Markdown table: one line a row of the locked limits, its limit, its figure at each corner of the limits
+(a blank cell: the row is not judged at that corner; 'none': judged there but no value was measured), and its
+source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
+model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
+model against the transistor loop), 'schematic' for the rest (transistor benches on the
+leaf cells' xschem netlists). It fails on a values file with a row or corner that the limits don't hold.
+"""
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_BENCHES = ("model", "logic")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--values", required=True)
+    ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "patap.limits.toml"))
+    ap.add_argument("--run", required=True, help="the command and commit that made the values")
+    args = ap.parse_args(argv)
+    with open(args.limits, "rb") as fh:
+        limits = tomllib.load(fh)
+    corners = [c["name"] for c in limits["corner"]]
+    rows = {r["name"]: r for r in limits["spec"]}
+    got = {}
+    with open(args.values, newline="", encoding="utf-8") as fh:
+        for rec in csv.DictReader(fh):
+            if rec["row"] not in rows:
+                sys.exit(f"results_table: row {rec['row']} is not in the limits")
+            if rec["where"] not in corners:
+                sys.exit(f"results_table: corner {rec['where']} is not in the limits")
+            got[(rec["row"], rec["where"])] = rec["value"]
+    short = [c.replace("_0p", " 0.").replace("v_", " V ").replace("c", " C") for c in corners]
+    print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv.")
+    print()
+    print("| row | limit | " + " | ".join(short) + " | source |")
+    print("|---|---|" + "---|" * len(corners) + "---|")
+    for name, row in rows.items():
+        unit = row.get("unit", "")
+        lim = []
+        if "min" in row:
+            lim.append(f">= {row['min']}")
+        if "max" in row:
+            lim.append(f"<= {row['max']}")
+        limit = " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+        judged = row.get("corners", corners)
+        cells = []
+        for c in corners:
+            if c not in judged:
+                cells.append("")
+            else:
+                v = got.get((name, c))
+                cells.append("none" if v is None else f"{float(v):.4g}")
+        bench = row["figure"].split(".")[0]
+        source = "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
