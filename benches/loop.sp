@@ -14,18 +14,21 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * on the temperature at the fast corner): the band that holds 250 ps (4 GHz) at the band search's preset vctl side
 * (the largest code whose line delay at vmid is under one period), from the tuning bench's delay tables: tt 5,
 * ss 100 C 2, ss 0 C 2, ff 0 C 10, ff 100 C 9; the pump code of that band in the trim table rtl/icp_trim.memh:
-* tt 12, ss 15, ff 0 C 10, ff 100 C 9. These are the levels that the band search and the trim would leave; here
+* tt 14, ss 15, ff 0 C 13, ff 100 C 15. These are the levels that the band search and the trim would leave; here
 * they are DC sources (B-sources where the code depends on the temperature).
 .func bandcode(t) = {cscale > 1.1 ? 2 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 5)}
-.func icpcode(t) = {cscale > 1.1 ? 15 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 12)}
+.func icpcode(t) = {cscale > 1.1 ? 15 : (cscale < 0.9 ? (t > 50 ? 15 : 13) : 14)}
 * vctl preset: away from the band's lock point (lock at 4 GHz about: tt 0.25 V, ss 100 C 0.34 V, ss 0 C 0.20 V,
-* ff 0 C 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error: from the top (vctl at vdd:
-* the line fast, the pump's sink pulls vctl down, which keeps its headroom) at tt and ss 0 C, from 0.1 V (below
-* the lock point) at ff and at 100 C. A .param can't see the temperature, so the control section sets vctl0 to
-* 0.1 V where the temperature is over 50 C (alterparam, then reset). The initial condition is shared at the
-* first time point with the capacitance that couples vctl to nodes that start at 0 V: vctl starts about 20 %
-* lower than the .ic value at the top (tt: 0.55 V from 0.70 V).
-.param vctl0 = {cscale < 0.9 ? 0.1 : vdd}
+* ff 0 C 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error and settles within the run:
+* from the top (vctl at vdd: the line fast, the pump's sink pulls vctl down, which keeps its headroom) at tt, from
+* 0.5 V at ss 0 C (its loop is the slowest: from vdd, 42 ps of start error had not settled to under 1 ps of
+* variation by the window), from 0.1 V (below the lock point) at ff and at 100 C. A .param can't see the
+* temperature, so the control section sets the flags hot (over 50 C) and cold (under 10 C) by alterparam, then
+* resets. The initial condition is shared at the first time point with the capacitance that couples vctl to
+* nodes that start at 0 V: vctl starts about 20 % lower than the .ic value at the top (tt: 0.55 V from 0.70 V).
+.param hot = 0
+.param cold = 0
+.param vctl0 = {cscale < 0.9 ? 0.1 : (hot > 0.5 ? 0.1 : (cold > 0.5 ? 0.5 : vdd))}
 
 .include spice/dl.spice
 .include spice/patap_top.spice
@@ -112,25 +115,28 @@ cwdiv clk_div 0 {cwire}
 .control
 set num_threads=1
 if $temp > 50
-  alterparam vctl0 = 0.1
-  reset
+  alterparam hot = 1
 end
-tran 2p 40n 0 2p uic
-let tstop = 40e-9
+if $temp < 10
+  alterparam cold = 1
+end
+reset
+tran 2p 44n 0 2p uic
+let tstop = 44e-9
 let tend = time[length(time)-1]
 if tend < tstop - 1e-12
   echo "the run stopped early, at $&tend s"
   quit 1
 end
-meas tran iavg avg i(vdd) from=30n to=40n
-meas tran vddm avg v(vdd) from=30n to=40n
+meas tran iavg avg i(vdd) from=34n to=44n
+meas tran vddm avg v(vdd) from=34n to=44n
 let power_mw = -iavg*vddm*1e3
 echo "power_mw = $&power_mw"
 echo "vdd = $&vddm" > loop.params
 echo "period = 2.5e-10" >> loop.params
 echo "window_cycles = 40" >> loop.params
 echo "t_start = 2.3e-09" >> loop.params
-echo "tstop = 4e-08" >> loop.params
+echo "tstop = 4.4e-08" >> loop.params
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3)

@@ -14,6 +14,7 @@ it). A .param can't see the temperature, so one preset served both slow corners,
 (0.34 V at 100 C, 0.20 V at 0 C).
 
 Fix: the pump is released at 2.3 ns (edges regular from about 1.75 ns at ss_0p665v_0c, the slowest); the band and
-pump-code presets follow the tuning bench's lock bands and the trim table; vctl starts from vdd at tt and ss 0 C and
-from 0.1 V at ff and at 100 C (the control section reads the temperature and sets vctl0 by alterparam and reset).
-Figures of the runs: README's table.
+pump-code presets follow the tuning bench's lock bands and the trim table; vctl starts from vdd at tt, from 0.5 V
+at ss 0 C (from vdd its 42 ps of start error, at a loop gain of 0.030 a cycle, left 1.9 ps of variation in the
+40-cycle window) and from 0.1 V at ff and at 100 C (the control section reads the temperature and sets the flags
+hot and cold by alterparam, then resets). Figures of the runs: README's table.
