@@ -25,7 +25,52 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-RESULTS_TABLE
+Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit d89bc40; written by tools/results_table.py from its spec/values.csv.
+
+| row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
+|---|---|---|---|---|---|---|---|
+| lock_typical | >= 1 | 1 |  |  |  |  | schematic |
+| lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| lock_start | >= 25 ps | 35.85 | 43.69 | 27.42 | 36.65 | 48.18 | schematic |
+| static_phase_error | <= 5 ps | 0.4698 | 0.5134 | 0.8243 | 1.419 | 1.455 | schematic |
+| power | <= 5 mW | 2.348 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.348 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.907 | 1.245 | 1.337 | 2.825 | 2.564 | schematic |
+| range_high | >= 4.8 GHz | 7.791 | 5.919 | 6.492 | 9.329 | 8.498 | schematic |
+| band_overlap | >= 10 % | 48.32 | 38.28 | 40.26 | 70.81 | 71.64 | schematic |
+| bandwidth_low | >= 15 MHz | none | none | none | none | none | model |
+| bandwidth_high | <= 45 MHz | none | none | none | none | none | model |
+| supply_ripple_jitter | <= 3 ps | none | none | none | none | none | model |
+| cold_start | <= 2 us | none | none | none | none | none | model |
+| random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
+| model_agreement | <= 20 % | none | none | none | none | none | model and schematic |
+| tap_spacing | <= 6 ps | none | none | none | none | none | schematic |
+| mismatch_seeds | >= 20 | none | none | none | none | none | schematic |
+| mismatch_sigma | >= 14 and <= 16 mV | none | none | none | none | none | schematic |
+| logic_bench | <= 0 | 1 |  |  |  |  | model |
+| logic_cases | >= 6 | 16 |  |  |  |  | model |
+| logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
+| logic_lock_time | <= 2 us | 0.3775 |  |  |  |  | model |
+| logic_reset | <= 0 | 0 |  |  |  |  | model |
+| flow_drc | <= 0 | none |  |  |  |  | schematic |
+| flow_setup_slow | >= 0 ns | none |  |  |  |  | schematic |
+| flow_hold_slow | >= 0 ns | none |  |  |  |  | schematic |
+| flow_setup_fast | >= 0 ns | none |  |  |  |  | schematic |
+| flow_hold_fast | >= 0 ns | none |  |  |  |  | schematic |
+| flow_derate | >= 5 % | none |  |  |  |  | schematic |
+| flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
+
+Where a row shows none at every corner, one of its corners gave no value (the bench stopped there), and signoff
+leaves the whole row out of values.csv; the corners that did give one, read from the same run's bench logs
+(spec/BENCH/CORNER/command.log), tt / ss 100 C / ss 0 C / ff 0 C / ff 100 C, "-" for the corner that gave none:
+bandwidth_low 14.77 / 13.05 / - / 19.53 / 21.62 MHz and bandwidth_high 33.07 / 26.06 / - / 50.04 / 59.93 MHz
+(model); supply_ripple_jitter 2.32 / 2.70 / - / 1.32 / 1.04 ps (model); cold_start 0.370 / 0.506 / - / failed
+(printed 5 us: the search reports 3.2 GHz too low) / 0.370 us (model); model_agreement 63.7 / - / - / 41.5 / 71.8 %
+(model and schematic); tap_spacing - / 14.38 / 13.53 / 8.63 / 9.55 ps, mismatch_seeds - / 20 / 20 / 20 / 20,
+mismatch_sigma - / 14.99 / 14.99 / 14.99 / 14.99 mV (schematic). The model bench stopped at ss 0 C in its
+pump-current deck ('timestep too small'), the step bench at ss 100 C on a reference edge ('a ref spacing of
+234.33 ps away from the step') and at ss 0 C in the same block measurement, the mismatch bench at tt at its third
+seed (no rising edge on the buffered input tap in its window). The stretch row random_jitter is not built.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -38,22 +83,35 @@ pump at 2.3 ns and runs to 40 ns at a 2 ps time step. What was chosen for its co
 same cells: static error 0.078 ps at 2 ps against 0.056 ps at 1 ps, error variation 0.43 against 0.42 ps, fitted
 loop gain 0.0393 at both; `signoff sim` of the deck and of a copy at 1 ps, commit 80c354b's cells); a
 `sampler_load` cell (a sampler's d-input stage alone, 3 devices) in place of a whole dummy sampler on the 15
-unsampled phases; 40 ns, which holds the lock transient of a loop gain near 0.04 a cycle and its 40-cycle window.
-LOOP_TIME
+unsampled phases; 44 ns, which holds the lock transient of the slowest corner (ss 0 C, a loop gain near 0.03 a
+cycle) and its 40-cycle window. One run took 11 to 13 minutes on one core in CI's run (eight runs at once on 8
+cores) and about 9 minutes at tt with fewer runs beside it: over the aim of 8 minutes. The bench's presets (band
+tt 5, ss 2, ff 0 C 10, ff 100 C 9; pump code tt 14, ss 15, ff 0 C 13, ff 100 C 15) are the tuning tables' lock
+bands at 4 GHz and the trim table's codes for them; the model's band search on the tt parameter set of
+tests/cases ends on band 5 at 4.0 GHz too.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run (`make loop`), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit d89bc40 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 ![line delay against vctl, every band](doc/plots/tuning.png)
 
-`doc/plots/tuning.png`: bench tuning's delay tables at tt and the slowest- and fastest-tuning corners (`make plots`),
-schematic.
+`doc/plots/tuning.png`: bench tuning's delay tables at tt and the slowest- and fastest-tuning corners, from CI's run of
+commit d89bc40 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
+
+`doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run), model.
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 
 `doc/plots/step_tt.png`: bench step at tt, the transistor loop's error after a 10 ps step of the reference against
-the model's (`make plots`), schematic and model.
+the model's, from CI's run of commit d89bc40 (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
 
-CI_TIME
+CI's run of this state (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores, commit
+d89bc40) took 57 minutes (signoff run 54.4 minutes; the project's tests 36 s) and ended in SIGNOFF FAIL only because the
+pending list of that commit lacked the rows supply_ripple_jitter, mismatch_seeds and mismatch_sigma, which its run
+showed unmeasured at one corner each (they are on the list since); the aim of 30 minutes is not met (signoff/pending, row ci_time): the model bench's block
+measurements take 12 to 20 minutes a corner and the step bench repeats them before its transistor loop, and the
+mismatch bench takes 10 to 13 minutes a corner. The sum of its 26 runs' times was about 370 minutes of one core (the longest, a step run, 31 minutes).
 
 ## Set-up on a fresh machine
 

@@ -17,3 +17,8 @@ its edges are about as slow as its delay: shrinking the error needs faster tap e
 stage that delays by other means, or a sharpening stage per tap whose own offset is smaller than what it removes)
 or a per-tap trim, which the row excludes (untrimmed). The row stays pending with its best figure: 10.75 ps at
 its worst corner (ss_0p665v_0c, attempt 2).
+
+The final cells of this step (attempt 2's phase buffers with the line as the tuning bench left it and the pump
+and PFD that came after) gave, in CI's whole signoff run of commit d89bc40 (bench mismatch, 20 seeds, 15 mV):
+ff_0p735v_0c 8.63 ps, ff_0p735v_100c 9.55 ps, ss_0p665v_0c 13.53 ps, ss_0p665v_100c 14.38 ps (tt in the table of
+the README): worse at the slow corners than attempt 2's runs, whose line was an earlier version; not analysed yet.
