@@ -81,14 +81,16 @@ The loop bench (`benches/loop.sp`, `benches/loop_post.py`) starts from the band 
 and the trim leave at 4 GHz (DC levels: no logic acts in the run) and a preset vctl away from lock, releases the
 pump at 2.3 ns and runs to 40 ns at a 2 ps time step. What was chosen for its cost: the 2 ps step (at tt, with the
 same cells: static error 0.078 ps at 2 ps against 0.056 ps at 1 ps, error variation 0.43 against 0.42 ps, fitted
-loop gain 0.0393 at both; `signoff sim` of the deck and of a copy at 1 ps, commit 80c354b's cells); a
+loop gain 0.0393 at both; `signoff sim` of the deck and of a copy at 1 ps, both started at 07:03 UTC on the
+working tree's cells just before commit 80c354b, with the PFD and pump of that moment, not the final ones); a
 `sampler_load` cell (a sampler's d-input stage alone, 3 devices) in place of a whole dummy sampler on the 15
 unsampled phases; 44 ns, which holds the lock transient of the slowest corner (ss 0 C, a loop gain near 0.03 a
 cycle) and its 40-cycle window. One run took 11 to 13 minutes on one core in CI's run (eight runs at once on 8
-cores) and about 9 minutes at tt with fewer runs beside it: over the aim of 8 minutes. The bench's presets (band
+cores) and about 9 minutes at tt in an earlier run of this session with fewer runs beside it: over the aim of 8 minutes. The bench's presets (band
 tt 5, ss 2, ff 0 C 10, ff 100 C 9; pump code tt 14, ss 15, ff 0 C 13, ff 100 C 15) are the tuning tables' lock
-bands at 4 GHz and the trim table's codes for them; the model's band search on the tt parameter set of
-tests/cases ends on band 5 at 4.0 GHz too.
+bands at 4 GHz and the trim table's codes for them. They differ from the model's band search at tt: in CI's run the
+step bench's model search ended on band 6 (pump code 12, lock vctl near the top of the compliance) where the loop
+bench holds band 5.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
