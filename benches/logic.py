@@ -9,13 +9,16 @@ carry a corner). Steps:
      (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json.
   2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
      on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
-     a false lock at two periods, a false lock on a forced band that can't reach one period, and an input rate
-     out of range below and above (the band search must fail and say so in STATUS, then a restart recovers)
+     a false lock at two periods, a false lock on a forced band that can't reach one period, an input rate
+     out of range below and above (the search ends on its end code, the release there can't lock, and the logic
+     must end in a failed calibration and say so in STATUS and BAND/TRIM, then a restart recovers), and the end
+     codes' release that does lock (band 15 below its delay at vmid, band 0 above it). Every case sets CTRL's
+     input-rate code as the system would (model.trim.rate_code: an edge rate takes the upper class, 4.0 GHz -> 2)
      Two probes run beside the cases and are printed, never counted: rate jumps within the rated range (3.2 to
      4.8 GHz and back), after which the line ends railed inside the lock window (2T/3, 4T/3), where the four
      samplers can't tell it from a lock: a known limit of the macro's samplers, printed so that it stays seen.
   3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL against model.plant.Plant, with HOME
-     empty and the trim table rtl/icp_trim.memh
+     empty and the trim table rtl/icp_trim.memh (64 codes, {rate code, band})
   4. the reset test (tests/logic/tb_reset.sv) in Icarus
 Prints (name = number):
   failures              failed cases (each case is self-checking; a failed or crashed case counts)

@@ -10,25 +10,27 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * error_pp_ps and settle_ns from benches/loop_post.py, which reads loop.txt and loop.params written below.
 
 .param period = 250p
-* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the band also depends
-* on the temperature at the fast corner): the band that holds 250 ps (4 GHz) at the band search's preset vctl side
-* (the largest code whose line delay at vmid is under one period), from the tuning bench's delay tables: tt 5,
-* ss 100 C 2, ss 0 C 2, ff 0 C 10, ff 100 C 9; the pump code of that band in the trim table rtl/icp_trim.memh:
-* tt 14, ss 15, ff 0 C 13, ff 100 C 15. These are the levels that the band search and the trim would leave; here
-* they are DC sources (B-sources where the code depends on the temperature).
-.func bandcode(t) = {cscale > 1.1 ? 2 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 5)}
-.func icpcode(t) = {cscale > 1.1 ? 15 : (cscale < 0.9 ? (t > 50 ? 15 : 13) : 14)}
-* vctl preset: away from the band's lock point (lock at 4 GHz about: tt 0.25 V, ss 100 C 0.34 V, ss 0 C 0.20 V,
-* ff 0 C 0.37 V, ff 100 C 0.42 V), so that the run starts with at least 25 ps of error and settles within the run:
-* from the top (vctl at vdd: the line fast, the pump's sink pulls vctl down, which keeps its headroom) at tt, from
-* 0.5 V at ss 0 C (its loop is the slowest: from vdd, 42 ps of start error had not settled to under 1 ps of
-* variation by the window), from 0.1 V (below the lock point) at ff and at 100 C. A .param can't see the
-* temperature, so the control section sets the flags hot (over 50 C) and cold (under 10 C) by alterparam, then
-* resets. The initial condition is shared at the first time point with the capacitance that couples vctl to
-* nodes that start at 0 V: vctl starts about 20 % lower than the .ic value at the top (tt: 0.55 V from 0.70 V).
-.param hot = 0
-.param cold = 0
-.param vctl0 = {cscale < 0.9 ? 0.1 : (hot > 0.5 ? 0.1 : (cold > 0.5 ? 0.5 : vdd))}
+* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the temperature then
+* tells the two slow and the two fast corners apart): the band on which the model's band search (model.sequencer,
+* as patap_ctrl searches: the largest code whose line delay at vmid is under one period) ends at 4 GHz on the
+* corner's block measurements (tests/cases/params_CORNER.json), and that band's pump code in the trim table
+* rtl/icp_trim.memh at 4 GHz's rate code (2): tt band 6 / code 12, ss 100 C 2 / 15, ss 0 C 3 / 15, ff 0 C 11 / 14,
+* ff 100 C 9 / 11 (lock vctl in the model 0.43, 0.37, 0.44, 0.48, 0.42 V). Here they are DC sources (B-sources,
+* because the codes depend on the temperature).
+.func bandcode(t) = {cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6)}
+.func icpcode(t) = {cscale > 1.1 ? 15 : (cscale < 0.9 ? (t > 50 ? 11 : 14) : 12)}
+* vctl preset: 0.1 V at every corner, below every preset band's lock point at 4 GHz (0.37 .. 0.48 V): the line
+* starts slow and the pump's source legs, which keep their headroom at low vctl, raise vctl to lock. The run skips
+* the operating point (uic), so every node without an initial condition starts at 0 V and shares charge with vctl
+* at the first time point: the pump's output nodes px and ny (the legs' and switches' junctions) and its dummy
+* node dum, which the follower holds at vctl in the macro, start at the preset vctl too (below), as the follower
+* and the steering would leave them; without that, a preset at vdd fell to about 0.35 V before the first cycle at
+* tt with C1 = 120 fF (doc/failures/loop-bench-preset-sharing.md). The line's outputs, rising from 0 V, lift vctl
+* through the varactors by about 0.05 to 0.1 V before the first cycle: the run starts with about 35 to 50 ps of
+* error (the model's delay tables between 0.15 V and the lock point), which the slowest corner's loop (K about
+* 0.03 a cycle) brings to under 1.4 ps (1 ps of variation over the 40-cycle window) in about 110 cycles after the
+* release; the run, 44 ns, leaves that with 3 ns to spare before its window.
+.param vctl0 = 0.1
 
 .include spice/dl.spice
 .include spice/patap_top.spice
@@ -106,21 +108,14 @@ cwphb6 phb6 0 {cwire}
 cwphb7 phb7 0 {cwire}
 cwdiv clk_div 0 {cwire}
 
-* vctl starts away from lock (the preset of the run). The run skips the operating point (uic): the kit buffers
-* do not solve it (doc/failures/bench-kit-buffer-operating-point.md); every other node starts at 0 V and settles
-* within the first nanosecond.
-.ic v(xdut.xtop.vctl) = {vctl0}
+* vctl starts away from lock (the preset of the run), and the pump's px, ny and dum with it. The run skips the
+* operating point (uic): the kit buffers do not solve it (doc/failures/bench-kit-buffer-operating-point.md); every
+* other node starts at 0 V and settles within the first nanosecond.
+.ic v(xdut.xtop.vctl) = {vctl0} v(xdut.xtop.xcp.dum) = {vctl0} v(xdut.xtop.xcp.px) = {vctl0} v(xdut.xtop.xcp.ny) = {vctl0}
 
 .options method=trap
 .control
 set num_threads=1
-if $temp > 50
-  alterparam hot = 1
-end
-if $temp < 10
-  alterparam cold = 1
-end
-reset
 tran 2p 44n 0 2p uic
 let tstop = 44e-9
 let tend = time[length(time)-1]

@@ -16,25 +16,37 @@ the buffered last tap fbb (the buffer of t8n, in phase with ph). The bench finds
 (meas/mismatch.find_lock, within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band and
 moves to the next faster or slower band when the lock point lies outside that band's range, and tries the next
 band too when the lock point falls on an end of the range (keeping the first band if the next has none), so the
-band it prints is one whose lock point is inside its fine-tune range. Sources and loads (meas/mismatch.drive_lines): the forwarded
-clock from pulse sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own
-supply; the reference input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
+band it prints is one whose lock point is inside its fine-tune range. Sources and loads
+(meas/mismatch.drive_lines): the forwarded clock from pulse sources with 15 ps edges through 100 ohm into kit
+buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference input tied to the clock input, as in
+spice/patap.spice; every lane phase 20 fF and {cwire}.
 
-Runs: the first nominal run starts with every net at 0 V (uic: the kit buffers' operating point does not solve)
-and lasts COLD_PERIODS; every later run starts from the state of the run before it at a rising clock edge (an
-operating point with every net of the macro held by .ic but the bias block's, which it solves with the run's own
-offsets from the saved values as a first guess), nominal search runs from the previous one, each seed from the nominal run at the
-lock point, and lasts RUN_PERIODS; a start whose operating point does not solve is run again from 0 V. Measured over the last WINDOW periods of each run:
-for each side (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the
-eight spacings and their errors against the mean of the eight; a run fails when a spacing still moves by more than
-SETTLE_TOL over the window. A seed's figure is its largest |error| over the two sides, two edges and eight spacings.
+Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
+ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
+start from. Every measured run starts from a saved state at a rising clock edge, solved as an operating point:
+every net of the macro held by .ic at the saved value but the bias block's and its input iref's, which the
+operating point solves with the run's own offsets from the saved values as first guesses (.nodeset), and the
+nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating point. Nominal
+search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal run at the lock
+point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is checked before
+its run is measured (meas/mismatch.check_start): every bias net within the supply and within START_TOL of its
+saved value (not for the first nominal run, whose saved bias had not settled), the supply current under
+MAX_SUPPLY_A. A start with its free nodes guessed is solved by direct iteration alone, with KLU; one that does not
+solve or fails the check is run again from the saved state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V
+for COLD_PERIODS (deck TAG_restart); each such retry is printed and counted (the figure retries; at most
+MAX_RETRIES in the bench, then the bench fails); a run whose measurement fails fails the bench. Measured over the
+last WINDOW periods of each run: for each side (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising,
+falling) of the loaded phases, the eight spacings and their errors against the mean of the eight; a run fails when
+a spacing still moves by more than SETTLE_TOL over the window. A seed's figure is its largest |error| over the two
+sides, two edges and eight spacings.
 
 Prints (name = number): spacing_error_ps (the worst over seeds: the row tap_spacing), spacing_median_ps (the median
 over seeds of each seed's worst), spacing_nominal_ps (the same figure with no mismatch), spacing_ph_rise_ps (the
 worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sigma_mv (the standard deviation of
 every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
-phases in the nominal run), band. Exits 1 when any run or measurement fails.
+phases in the nominal run), band, retries (runs made again after a failed start). Exits 1 when any run or
+measurement fails.
 
     python3 benches/mismatch.py                 the bench (through signoff)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -50,16 +62,36 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, deck_body, draw_offsets,  # noqa: E402
-                           edge_chain, edge_time, find_lock, open_loop_macro, state_nets, summary,
-                           tap_spacing)
+from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, check_start, deck_body,  # noqa: E402
+                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, op_listing,
+                           open_loop_macro, state_nets, summary, tap_spacing)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163, 173, 181, 191, 199)
 SIGMA_V = 0.015
 PERIOD = 250e-12
-COLD_PERIODS = 14        # the first run, from every net at 0 V: the bias charges the line's gates in about 2 ns
-RUN_PERIODS = 7          # every later run, from the state of the one before it
+START_PERIODS = 8        # the first run, from every net at 0 V (not measured): the bias charges the line's gates
+                         # in about 2 ns, and the next run's operating point solves the bias (after 12 periods
+                         # the next run's spacings moved by 0.05 ps at most after its first period, schematic,
+                         # this bench at tt)
+COLD_PERIODS = 14        # a measured run from every net at 0 V (the last retry of a failed start)
+SEARCH_PERIODS = 6       # a nominal search run, from the previous one: after the search's largest vctl step at tt
+                         # (0.35 to 0.15 V) a spacing moved by 0.14 ps from the run's third period to its sixth,
+                         # 0.05 ps from its fourth (schematic, this bench at tt)
+SEED_PERIODS = 4.5       # a seed run, from the nominal state: a spacing moves by under 0.1 ps after its first
+                         # period, and the measured chains start after that period; each seed's figure lay within
+                         # 0.03 ps of a 7-period run's at tt and ss 100 C, within 0.09 ps with 4 periods
+                         # (schematic, this bench)
+START_TOL = 0.15         # V: a bias net's start may lie this far from its saved value (a seed's offsets move
+                         # vbp and vbn by about 20 mV)
+MAX_SUPPLY_A = 0.05      # A: the supply current of a start (about 3 mA at tt)
+MAX_RETRIES = 4          # runs made again after a failed start, at most, in the bench
+SOLVERS = [("klu gminsteps=0 srcsteps=0", "klu"), ("gminsteps=0 srcsteps=0", "sparse")]
+                         # a start with its free nodes guessed: direct iteration alone (a start that does not
+                         # solve fails in a few seconds), with KLU (a seed run takes about 0.85 of Sparse's time),
+                         # then with Sparse. Either alone failed once (schematic, this bench's decks by hand): seed
+                         # 53 at ss 0 C did not solve with KLU (Sparse solved it directly), seed 163 at ss 100 C
+                         # needed Sparse's source stepping (100 s; KLU solved it directly)
 WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
@@ -132,35 +164,76 @@ def main(argv=None):
         band = band_for(cscale, temp)
         nets = state_nets(flat)
 
-        def run(tag, lines, vctl, periods, ic):
-            wave = f"{tag}.txt"
-            try:
-                vals, _ = run_deck(tag, deck_body(lines, band, vctl, wave, periods, PERIOD, STEP, ic=ic,
-                                                  snap_nets=nets),
-                                   folder=folder, levels=(), need=[f"state_{i}" for i in range(len(nets))])
-            except MeasError as exc:
-                if ic is None:
-                    raise
-                # the operating point from the saved state did not solve: this run starts cold instead
-                print(f"{tag}: the start from the saved state failed ({exc}); run again from 0 V", file=sys.stderr)
+        retries = []
+
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL):
+            """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
+            print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on a
+            bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
+            settled). Returns measure()'s figures with state and guess (the free nodes of its operating point,
+            None for a run from 0 V)."""
+            need = [f"state_{i}" for i in range(len(nets))] if snap else []
+
+            def deck(name, p, st, options):
+                ic, guess = st if st is not None else (None, None)
+                return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
+                                 snap_nets=nets if snap else (), options=options, save_only=True)
+
+            listing, name = None, tag
+            if start is not None:
+                # with the free nodes guessed, the operating point solves by direct iteration, or not at all
+                # (then the other solver is tried); without them it may need gmin stepping
+                tries = SOLVERS if start[1] else [("", "")]
+                for k, (options, solver) in enumerate(tries):
+                    name = tag if k == 0 else f"{tag}_{solver}"
+                    try:
+                        vals, text = run_deck(name, deck(name, periods, start, options), folder=folder,
+                                              levels=(), need=need)
+                        listing = op_listing(text)
+                        check_start(listing, start[0], vdd, tol, MAX_SUPPLY_A)
+                        break
+                    except MeasError as exc:
+                        listing = None
+                        last = k == len(tries) - 1
+                        if len(retries) >= MAX_RETRIES:
+                            raise MeasError(f"{name}: the start from the saved state failed ({exc}); no retry left "
+                                            f"({MAX_RETRIES} used: {', '.join(retries)})") from None
+                        retries.append(name)
+                        what = (f"run again from 0 V for {COLD_PERIODS} periods" if last else
+                                f"run again from the saved state with {tries[k + 1][1]}")
+                        print(f"{name}: the start from the saved state failed ({exc}); retry {len(retries)} of at "
+                              f"most {MAX_RETRIES}: {what}", file=sys.stderr)
+                if listing is None:
+                    start, name = None, f"{tag}_restart"
+            if start is None:
                 periods = COLD_PERIODS
-                vals, _ = run_deck(tag, deck_body(lines, band, vctl, wave, periods, PERIOD, STEP, snap_nets=nets),
-                                   folder=folder, levels=(), need=[f"state_{i}" for i in range(len(nets))])
-            res = measure(folder, wave, vdd, periods)
-            res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
+                vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
+            res = measure(folder, f"{name}.txt", vdd, periods)
+            res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
+            res["guess"] = free_guess(listing, nets) if listing is not None else None
             return res
 
         # The lock point: the vctl at which the nominal circuit's line delay is one period, searched within the
         # fine-tune range (meas/mismatch.find_lock); a band whose lock point lies outside it moves the search to
         # the next band, faster or slower.
         lo, hi = VCTL_MARGIN, vdd - VCTL_MARGIN
-        runs = {"n": 0, "state": None, "last": None}
+        runs = {"n": 0, "state": None, "guess": None, "last": None}
 
         def nominal_delay(v):
-            periods = COLD_PERIODS if runs["state"] is None else RUN_PERIODS
-            res = run(f"nominal{runs['n']}", flat, v, periods, runs["state"])
+            tol = START_TOL
+            if runs["state"] is None:
+                # the first run, from every net at 0 V, only gives the first measured run a state to start from
+                need = [f"state_{i}" for i in range(len(nets))]
+                vals, _ = run_deck("start", deck_body(flat, band, v, "start.txt", START_PERIODS, PERIOD, STEP,
+                                                      snap_nets=nets, save_only=True),
+                                   folder=folder, levels=(), need=need)
+                runs["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
+                print(f"start: band {band}, vctl {v:.4f} V, {START_PERIODS} periods from 0 V", file=sys.stderr)
+                tol = None      # its bias was still charging (vbn 0.15 V short at ff 100 C): rails and supply only
+            res = run(f"nominal{runs['n']}", flat, v, SEARCH_PERIODS, (runs["state"], runs["guess"]), tol=tol)
             runs["n"] += 1
             runs["state"], runs["last"] = res["state"], res
+            runs["guess"] = res["guess"] or runs["guess"]
             print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps", file=sys.stderr)
             return res["delay"]
 
@@ -200,9 +273,14 @@ def main(argv=None):
             break
 
         worst, ph_rise, offsets = [], [], []
+        # the kit buffers' nodes carry no offsets: when the nominal run came from 0 V (no operating point of its
+        # own), the first seed's operating point gives their guesses to the seeds after it
+        guess = nominal["guess"] or runs["guess"]
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
-            res = run(f"seed{seed}", apply_offsets(flat, devices, off), vctl, RUN_PERIODS, nominal["state"])
+            res = run(f"seed{seed}", apply_offsets(flat, devices, off), vctl, SEED_PERIODS,
+                      (nominal["state"], guess), snap=False)
+            guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)
             worst.append(res["worst"])
@@ -226,6 +304,7 @@ def main(argv=None):
     print(f"line_delay_ps = {nominal['delay'] * 1e12:.2f}")
     print(f"phase_edge_ps = {nominal['edge'] * 1e12:.2f}")
     print(f"band = {band}")
+    print(f"retries = {len(retries)}")
     return 0
 
 

@@ -5,16 +5,21 @@ corner's models, the cells' netlists (schematic) and the run folder. Every simul
 run_deck. Steps:
   1. C1: lf's capacitor from the corner's netlist, times cscale (model.measure.c1_from_netlist)
   2. vmid and the preset's time constant: rbias + lf, rst = 1 (model.measure.preset)
-  3. the pump's compliance at every pump code of the trim table (meas.pump.pump_currents on a 20 mV grid,
-     meas.pump.compliance_range): each band locks within the range of its own code; the overlap over the codes is
-     the range of the table's generator. With no trim table yet: at the nominal code 7 first, then, once this
-     corner's own table is generated, at its codes too
+  3. the pump's compliance at every pump code of the trim table (compliance(): meas.pump.pump_currents on the grid
+     COMPLIANCE_COARSE over 0.05 .. 0.65 V, then at the 20 mV points next to each code's edges,
+     meas.pump.compliance_range on the union): each band locks within the range of its own code; the overlap over
+     the codes is the range of the table's generator. With no trim table yet: at the nominal code 7 first, then,
+     once this corner's own table is generated, at its codes too
   4. pump currents, every code, at the middle of the compliance (meas.pump.pump_currents; the compliance holds
-     them within COMPLIANCE_TOL over its range)
-  5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_offset), with the
-     PFD's up/dn overlap there (its reset time) and the charge per second of error
-  6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period of the
-     rate it serves (meas.linesweep.line_delay_table, period "auto")
+     them within COMPLIANCE_TOL over its range); the same deck prints the pump's operating point at the detector's
+     code there
+  5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_offset, started from
+     that operating point), with the PFD's up/dn overlap there (its reset time) and the charge per second of error
+  6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period
+     of the rate it serves (meas.linesweep.line_delay_table, period "auto"); a band that locks no input rate
+     3.2..4.8 GHz at its two end points is run there only (sparse_outside; Params.delay_filled names its other
+     points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
+     at every point, scaled to patap_top's 12 dl_stages) -> Params.c_line_vctl_v / c_line_f_table
   7. the supply sensitivity of line and buffers at the lock point of the longest delay (meas.supply.supply_sensitivity):
      the line's part (buffered input tap to buffered last tap), which the loop corrects, and the part outside the
      loop, the last tap against the clock input less the line (the input stage and the tap's buffer)
@@ -29,6 +34,40 @@ run_deck. Steps:
                             a LOCKED state with the loop railed at the compliance (not holding its lock point), a
                             failed search or no lock counts as no lock: printed as a bound past the limit
 All figures are the model's, on block measurements of the schematic.
+
+What the block measurements cost, and what was chosen for it (tt_0p70v_25c, one core, `signoff sim
+signoff/patap.toml model --corner tt_0p70v_25c`, schematic, the cells of 2026-12-19 with C1 180 fF and Cd 150 fF,
+the trim table's codes 12..15): the former settings took 22.4 minutes (compliance 376 s, currents 55 s, detector
+160 s, delay table 622 s, supply 123 s); these take 11.6 minutes (preset 4 s, compliance 112 s, currents 24 s,
+detector 46 s, delay table 414 s, supply 92 s, the model 1 s; on a machine shared with other runs, whose load moved
+a stage's time by up to a third between runs), short of the aim of 7 minutes: the delay table is the rest (a
+line deck costs about 5 s of one core for each ns that it simulates, and a band needs 6 periods of start-up and
+2.5 a vctl value). The model's figures, former -> these: bw_min_mhz 20.602 -> 20.877, bw_max_mhz
+46.321 -> 46.567 (its lock point moved from band 2 at 4.6 GHz to band 2 at 4.7 GHz), k_max 0.06354 -> 0.06494,
+k_min 0.03457 -> 0.03433, lock_points 46 and 46, dj_ripple_ps 1.7635 -> 1.7411, lock_time_us 0.3700 and 0.3700,
+settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 -> 1.328.
+  - compliance: COMPLIANCE_COARSE (40 mV), then 20 mV at the edges (18 points a code, against 31 on the 20 mV grid),
+    reference interpolated at the middle: on the 20 mV grid's currents of tt codes 12..15 and ss_0p665v_0c codes
+    6..9 the two passes give the 20 mV grid's edges (tests/cases/pump_currents_20mv.json); the run gave the same
+    ranges at every code (0.13 .. 0.53 V). Codes whose fine points are the same share a deck.
+  - the pump decks go straight to gmin stepping (meas.pump.OP_OPTIONS, the cause of the stop at ss_0p665v_0c)
+    and take a 2 ps step: I_CP at the middle (0.330 V) the same to 0.1 uA at all 16 codes (4.3 .. 68.4 uA).
+  - detector: from the pump's operating point, 8 cycles settled and 8 measured at a 2 ps step (16 + 8 at 1 ps from
+    0 V before). Started from 0 V the per-cycle charge still rang by +-0.25 fC in cycles 16..23 (a ring of about
+    8 cycles); from the operating point by +-0.1 fC in cycles 8..15. Figures: offset -0.78 ps against -0.61 ps,
+    charge per second of error 90.87 uA against 88.22 uA (+3 %), up/dn overlap 34.6 ps at both.
+  - delay table: one measured wavefront a vctl value (LINE_MEAS; 2 before) and the bands that lock no rate at their
+    two ends only. The bands run at every point moved by +0.3 .. +1.1 ps (0.1 .. 0.5 %: one period after each
+    step the line still lags, doc/failures/dl-sweep-direction.md, and the second wavefront of the former two lagged
+    less); the filled bands' middle points lie up to 3.6 ps (2.4 %) from the former simulated ones, in bands that
+    lock no rate (at tt bands 0 and 11..15; band 1, whose ends came within 3 % of 208 ps, was run again at every
+    point).
+  - supply sensitivity: unchanged (3 decks, about 120 s): its nominal run still drifts by 0.1 ps a period at its
+    end, so shorter runs would move the slope. At band 8, 3.2 GHz (vctl 0.326 -> 0.327 V): line -315.3 -> -314.5
+    ps/V, one buffer -55.5 -> -55.6 ps/V, last tap -345.8 -> -344.9 ps/V.
+  - the line's capacitance on vctl costs no run of its own (the delay table's decks); at tt 110.2 / 99.8 / 89.7 /
+    77.6 fF at 0.165 / 0.275 / 0.385 / 0.495 V (patap_top's 12 dl_stages), the bands within 5.5 % of each other
+    at every step (bands 1..10).
 
     python3 benches/model.py                       the bench (through signoff)
     python3 benches/model.py --params FILE         the model alone on a parameter file (no simulation)
@@ -46,6 +85,8 @@ import os
 import sys
 import time
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
@@ -58,10 +99,21 @@ TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
 PERIOD_S = 250e-12          # the block benches' input period (4 GHz)
 VCTL_POINTS = 5             # delay-table points over the compliance (the line's decks dominate the run time)
 VCTL_MARGIN_V = 0.02        # the table reaches this far beyond the compliance on each side
-OFFSET_POINTS = 1           # the detector's transients are the slowest block runs after the line's
 COMPLIANCE_TOL = 0.05       # the pump's currents within 5 % of their middle value, up and down within 5 %
-COMPLIANCE_GRID = tuple(round(0.05 + 0.02 * k, 3) for k in range(31))   # 0.05 .. 0.65 V in 20 mV steps
+# the compliance's first pass: 0.05 .. 0.65 V in 40 mV steps (points of the former 20 mV grid); then the 20 mV points
+# between each edge and the first-pass point outside it; the reference current interpolated at the middle
+# (compliance_range's ref="interp"). With the reference at the grid point nearest the middle, the two passes gave
+# other edges than the 20 mV grid at ss_0p665v_0c (codes 6 and 7 with a 60 mV first pass, code 9 with 40 mV);
+# with the interpolated one, the 20 mV grid's edges at every code measured on it (tt 12..15, ss 0 C 6..9,
+# tests/cases/pump_currents_20mv.json; doc/failures/cp-compliance-coarse-grid.md)
+COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
+COMPLIANCE_FINE_V = 0.02
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
+DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
+DET_MEAS_CYCLES = 8
+DET_STEP_S = 2e-12
+LINE_MEAS = 1               # edges measured a stage and vctl value in the delay table (meas.linesweep's MEAS is 2)
+DELAY_SPARSE = True         # bands that lock no input rate: their delay at the two ends of the table only
 NOMINAL_CODE = 7
 COLD_MAX_CLK = 2000         # model.sequencer.cold_start's max_clk
 RIPPLE_VPP = 0.02
@@ -97,17 +149,35 @@ def trim_table(params=None):
 def supply_points(params, table):
     """The lock point at which the supply sensitivity is measured: the longest line delay (at the lowest rate; a
     capacitor-tuned line's supply sensitivity grows with its delay), at the lowest vctl among equals. The model
-    scales the line's part to every other lock point by its delay (model.loop.supply_sensitivity_at)."""
-    pts = figures.lock_points(params, table)
+    scales the line's part to every other lock point by its delay (model.loop.supply_sensitivity_at). With a
+    subset of bands (Params.delay_bands): the lock points of those bands within the overlap of the compliance."""
+    if params.delay_bands is None:
+        pts = figures.lock_points(params, table)
+    else:
+        from types import SimpleNamespace
+
+        from model.loop import lock_point
+        pts = []
+        for f in figures.RATES_HZ:
+            for b in params.measured_bands():
+                v = lock_point(params, b, 1.0 / f)
+                if v is not None:
+                    pts.append(SimpleNamespace(band=b, vctl=v, f_in_hz=f))
     if not pts:
         raise MeasError("no band locks any input rate 3.2..4.8 GHz: no lock point for the supply sensitivity")
     return [max(pts, key=lambda p: (params.delay(p.band, p.vctl), -p.vctl))]
 
 
-def measure(folder, offset_given_s=None):
+def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     """Every block measurement of the corner -> Params (also written to folder/params_<corner>.json).
     offset_given_s (development runs only, --offset-ps): the detector offset is not simulated but taken as given,
-    and the parameter file's source says so."""
+    and the parameter file's source says so.
+    bands: the band codes of the delay table (default None: all 16, the bands that lock no input rate at their two
+    end points only, see DELAY_SPARSE); a list: those bands at every point, the others' rows left out
+    (Params.delay_bands). codes: the pump codes of the compliance, the currents and the detector (default None:
+    the trim table's, with the currents at all 16 codes); a list: those codes only (Params.icp_codes), the
+    detector at the middle one. supply: whether to measure the supply sensitivity (False: Params' supply fields
+    stay empty). The defaults are the model bench's; a subset is for another bench that needs one lock point."""
     from meas.linesweep import line_delay_table
     from meas.pump import detector_offset, pump_currents
     from meas.spice import env_path
@@ -119,6 +189,8 @@ def measure(folder, offset_given_s=None):
     src = {"bench": f"python3 benches/model.py at {corner}, run folder {_rel(folder)}"}
     clock = time.monotonic
     t0 = clock()
+    band_list = _check_list("bands", bands, N_BANDS)
+    code_list = _check_list("codes", codes, 16)
 
     c1 = c1_from_netlist(netlist, cscale)
     say(f"C1 = {c1 * 1e15:.1f} fF (lf's C1 x cscale {cscale})")
@@ -126,25 +198,39 @@ def measure(folder, offset_given_s=None):
     say(f"vmid = {pre['vmid_v']:.4f} V, preset tau {pre['preset_tau_s'] * 1e9:.2f} ns ({clock() - t0:.0f} s)")
 
     table, where = trim_table()
-    codes = sorted(set(table)) if table else [NOMINAL_CODE]
-    comp = compliance(folder, codes)
+    if code_list is not None:
+        comp_codes = code_list
+    else:
+        comp_codes = sorted(set(table)) if table else [NOMINAL_CODE]
+    comp = compliance(folder, comp_codes)
     lo, hi = _overlap(comp)
-    say(f"compliance {lo:.3f} .. {hi:.3f} V over codes {codes} ("
+    say(f"compliance {lo:.3f} .. {hi:.3f} V over codes {comp_codes} ("
         + ", ".join(f"{c}: {a:.2f}..{b:.2f}" for c, (a, b) in sorted(comp.items())) + f"; {clock() - t0:.0f} s)")
 
-    mid = 0.5 * (lo + hi)
-    cur = pump_currents(folder, list(range(16)), [round(mid, 4)], name="pump_currents_mid")
-    icp = [0.5 * (cur["i_up"][c][0] + cur["i_dn"][c][0]) for c in range(16)]
-    say(f"pump currents, 16 codes at {mid:.3f} V: " + " ".join(f"{i * 1e6:.1f}" for i in icp)
-        + f" uA ({clock() - t0:.0f} s)")
+    mid = round(0.5 * (lo + hi), 4)
+    cur_codes = code_list if code_list is not None else list(range(16))
+    if code_list is not None:
+        off_code = code_list[len(code_list) // 2]
+    else:
+        off_code = int(sorted(table)[len(table) // 2]) if table else NOMINAL_CODE
+    cur = pump_currents(folder, cur_codes, [mid], name="pump_currents_mid",
+                        state_at=(off_code, 0) if offset_given_s is None else None)
+    icp = [None] * 16
+    for k, c in enumerate(cur_codes):
+        icp[c] = 0.5 * (cur["i_up"][k][0] + cur["i_dn"][k][0])
+    say(f"pump currents, {len(cur_codes)} codes at {mid:.3f} V: "
+        + " ".join(f"{icp[c] * 1e6:.1f}" for c in cur_codes) + f" uA ({clock() - t0:.0f} s)")
 
-    opts = [round(mid, 4)] if OFFSET_POINTS == 1 else linspace(lo + 0.1 * (hi - lo), hi - 0.1 * (hi - lo),
-                                                                 OFFSET_POINTS)
-    off_code = int(sorted(table)[len(table) // 2]) if table else NOMINAL_CODE
+    opts = [mid]
     if offset_given_s is None:
-        det = detector_offset(folder, opts, off_code, PERIOD_S, shifts_s=OFFSET_SHIFTS_S)
+        det = detector_offset(folder, opts, off_code, PERIOD_S, shifts_s=OFFSET_SHIFTS_S, ic=[cur["state"]],
+                              settle_cycles=DET_SETTLE_CYCLES, meas_cycles=DET_MEAS_CYCLES, tstep_s=DET_STEP_S)
         say(f"detector offset {', '.join(f'{o * 1e12:+.2f}' for o in det['offset_s'])} ps at "
-            f"{', '.join(f'{v:.3f}' for v in opts)} V, code {off_code} ({clock() - t0:.0f} s)")
+            f"{', '.join(f'{v:.3f}' for v in opts)} V, code {off_code}, charge per second of error "
+            f"{det['charge_per_s'][0] * 1e6:.2f} uA, up/dn overlap {det['overlap_s'][0] * 1e12:.1f} ps "
+            f"({clock() - t0:.0f} s)")
+        src["detector"] = (f"pfd + cp from the pump's operating point at code {off_code}, {mid:.3f} V "
+                           f"(pump_currents_mid), {DET_SETTLE_CYCLES} cycles settled, {DET_MEAS_CYCLES} measured")
     else:
         det = {"offset_s": [offset_given_s] * len(opts), "charge_per_s": [math.nan] * len(opts),
                "overlap_s": [math.nan]}
@@ -158,21 +244,42 @@ def measure(folder, offset_given_s=None):
                     min(vdd - 0.05, max(u_hi, pre["vmid_v"]) + VCTL_MARGIN_V), VCTL_POINTS)
     if not lo <= pre["vmid_v"] <= hi:
         say(f"vmid {pre['vmid_v']:.3f} V lies outside the pump's compliance {lo:.3f}..{hi:.3f} V")
-    line = line_delay_table(folder, list(range(N_BANDS)), vctl, "auto")
-    if line["bands"] != list(range(N_BANDS)) or any(len(r) != len(vctl) for r in line["delay_s"]):
+    run_bands = band_list if band_list is not None else list(range(N_BANDS))
+    rates = figures.RATES_HZ + figures.COLD_RATES_HZ
+    sparse = (1.0 / max(rates), 1.0 / min(rates)) if band_list is None and DELAY_SPARSE else None
+    line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True)
+    if line["bands"] != run_bands or any(len(r) != len(vctl) for r in line["delay_s"]):
         raise MeasError("the delay table does not hold every band at every vctl point")
-    say(f"delay table, 16 bands x {len(vctl)} vctl ({clock() - t0:.0f} s)")
+    delay = [None] * N_BANDS
+    for b, row in zip(run_bands, line["delay_s"]):
+        delay[b] = row
+    filled = {str(b): idx for b, idx in line["filled"].items()}
+    say(f"delay table, {len(run_bands)} bands x {len(vctl)} vctl"
+        + (f", bands {sorted(line['filled'])} at their two ends only (they lock no rate)" if filled else "")
+        + f" ({clock() - t0:.0f} s)")
+
+    # the line's capacitance on vctl: the bands run at every point, per vctl step; their mean, scaled to
+    # patap_top's dl_stages
+    c_v, c_tab = None, None
+    if any(b not in line["filled"] for b in run_bands):
+        c_v, c_tab, spread, used = line_capacitance_table(line, len(vctl))
+        say("line capacitance on vctl (patap_top's 12 dl_stages): "
+            + ", ".join(f"{c * 1e15:.1f} fF at {v:.3f} V" for v, c in zip(c_v, c_tab))
+            + f"; mean of bands {used}, whose spread is {spread * 100:.1f} %")
+        src["c_line"] = (f"line decks of bands {used}: the vctl source's charge between neighbouring points "
+                         f"(meas.linesweep.line_capacitance), mean over the bands (spread {spread * 100:.1f} %), "
+                         f"times 12/10 dl_stages")
 
     params = Params(
-        corner=corner, vdd=vdd, temp=temp, cscale=cscale, c1_f=c1, vctl_v=vctl, delay_s=line["delay_s"],
+        corner=corner, vdd=vdd, temp=temp, cscale=cscale, c1_f=c1, vctl_v=vctl, delay_s=delay,
         vctl_lo_v=lo, vctl_hi_v=hi, vmid_v=pre["vmid_v"], icp_a=icp, offset_s=offset_mid,
         kpd_c_per_s=None if offset_given_s is not None else _interp(mid, opts, det["charge_per_s"]),
         kpd_code=None if offset_given_s is not None else off_code,
         compliance_v={str(c): list(r) for c, r in comp.items()}, preset_tau_s=pre["preset_tau_s"],
-        pfd_reset_s=None if offset_given_s is not None else min(det["overlap_s"]), source=src)
-    if len(opts) > 1:
-        params.offset_vctl_v, params.offset_s_table = opts, det["offset_s"]
-    if table is None:
+        pfd_reset_s=None if offset_given_s is not None else min(det["overlap_s"]), source=src,
+        c_line_vctl_v=c_v, c_line_f_table=c_tab, delay_bands=band_list,
+        delay_filled=filled or None, icp_codes=code_list)
+    if table is None and code_list is None:
         # this corner's own table: the compliance at its lowest and highest codes as well
         own, _ = generate(params)
         more = sorted(set(own) - set(comp))
@@ -187,38 +294,129 @@ def measure(folder, offset_given_s=None):
     src["line_periods_s"] = " ".join(f"{x:.4e}" for x in line["period_s"]) if isinstance(line["period_s"], list) \
         else str(line["period_s"])
 
-    # the supply sensitivity at the lock points that bound the ripple jitter
-    table_now, _ = trim_table(params)
-    rows = []
-    supply = _supply_function()
-    for p in supply_points(params, table_now):
-        s = supply(folder, p.band, p.vctl, 1.0 / p.f_in_hz)
-        row = {"band": p.band, "vctl_v": p.vctl, "delay_s": params.delay(p.band, p.vctl),
-               "line_s_per_v": s["line_s_per_v"], "buf_s_per_v": s["buf_s_per_v"]}
-        if "tap_s_per_v" in s:
-            row["tap_s_per_v"] = s["tap_s_per_v"]
-            row["uncorrected_s_per_v"] = s["tap_s_per_v"] - s["line_s_per_v"]
-        rows.append(row)
-        say(f"supply sensitivity at band {p.band}, vctl {p.vctl:.3f} V, {p.f_in_hz / 1e9:.1f} GHz: line "
-            f"{s['line_s_per_v'] * 1e12:+.1f} ps/V, one buffer {s['buf_s_per_v'] * 1e12:+.1f} ps/V, last tap "
-            f"against the clock input {s.get('tap_s_per_v', float('nan')) * 1e12:+.1f} ps/V ({clock() - t0:.0f} s)")
-    params.supply_table = rows
-    worst_line = max(rows, key=lambda r: abs(r["line_s_per_v"]))
-    params.line_s_per_v = worst_line["line_s_per_v"]
-    params.buf_s_per_v = max((r["buf_s_per_v"] for r in rows), key=abs)
-    params.tap_s_per_v = max((r.get("tap_s_per_v", 0.0) for r in rows), key=abs) if rows else None
+    if supply:
+        # the supply sensitivity at the lock points that bound the ripple jitter
+        table_now, _ = trim_table(params)
+        rows = []
+        supply_fn = _supply_function()
+        for p in supply_points(params, table_now):
+            s = supply_fn(folder, p.band, p.vctl, 1.0 / p.f_in_hz)
+            row = {"band": p.band, "vctl_v": p.vctl, "delay_s": params.delay(p.band, p.vctl),
+                   "line_s_per_v": s["line_s_per_v"], "buf_s_per_v": s["buf_s_per_v"]}
+            if "tap_s_per_v" in s:
+                row["tap_s_per_v"] = s["tap_s_per_v"]
+                row["uncorrected_s_per_v"] = s["tap_s_per_v"] - s["line_s_per_v"]
+            rows.append(row)
+            say(f"supply sensitivity at band {p.band}, vctl {p.vctl:.3f} V, {p.f_in_hz / 1e9:.1f} GHz: line "
+                f"{s['line_s_per_v'] * 1e12:+.1f} ps/V, one buffer {s['buf_s_per_v'] * 1e12:+.1f} ps/V, last tap "
+                f"against the clock input {s.get('tap_s_per_v', float('nan')) * 1e12:+.1f} ps/V ({clock() - t0:.0f} s)")
+        params.supply_table = rows
+        worst_line = max(rows, key=lambda r: abs(r["line_s_per_v"]))
+        params.line_s_per_v = worst_line["line_s_per_v"]
+        params.buf_s_per_v = max((r["buf_s_per_v"] for r in rows), key=abs)
+        params.tap_s_per_v = max((r.get("tap_s_per_v", 0.0) for r in rows), key=abs) if rows else None
+    else:
+        src["supply"] = "not measured (measure(..., supply=False))"
     params.save(os.path.join(folder, f"params_{corner}.json"))
     say(f"block measurements done in {clock() - t0:.0f} s: {os.path.join(folder, f'params_{corner}.json')}")
     return params
 
 
+def line_capacitance_table(line, n_vctl):
+    """(vctl points, capacitance table (F), spread, bands) of the line's part of the load on vctl, from a delay
+    table of meas.linesweep.line_delay_table: at each step between neighbouring vctl values, the mean over the
+    bands run at every value (not in line["filled"]) of their decks' capacitance (line_capacitance, one line copy:
+    10 dl_stages), times MACRO_STAGES / DECK_STAGES (patap_top's 12 dl_stages on vctl); spread: the largest
+    (max - min) / mean over the steps. MeasError when no band was run at every value, or a band's steps are
+    missing or lie at other vctl points than the others'."""
+    from meas.linesweep import DECK_STAGES, MACRO_STAGES
+    used = [k for k, b in enumerate(line["bands"]) if b not in line["filled"]]
+    if not used:
+        raise MeasError("line capacitance: no band was run at every vctl value")
+    rows = [line["c_vctl"][k] for k in used]
+    if any(r is None or len(r) != n_vctl - 1 for r in rows):
+        raise MeasError(f"line capacitance: a band has not {n_vctl - 1} steps")
+    c_v = [float(x[0]) for x in rows[0]]
+    if any(abs(x[0] - v) > 1e-9 for r in rows for x, v in zip(r, c_v)):
+        raise MeasError("line capacitance: the bands' steps lie at different vctl points")
+    per_step = [[r[j][1] for r in rows] for j in range(n_vctl - 1)]
+    tab = [float(np.mean(c)) * MACRO_STAGES / DECK_STAGES for c in per_step]
+    spread = max((max(c) - min(c)) / float(np.mean(c)) for c in per_step)
+    return c_v, tab, spread, [line["bands"][k] for k in used]
+
+
+def _check_list(name, val, n):
+    """None, or a list of distinct integer codes 0..n-1 (MeasError otherwise)."""
+    if val is None:
+        return None
+    try:
+        out = [int(v) for v in val]
+    except (TypeError, ValueError):
+        raise MeasError(f"{name}: a list of codes expected, got {val!r}") from None
+    if not out or any(isinstance(v, bool) or int(v) != v for v in val) or any(not 0 <= v < n for v in out) \
+            or len(set(out)) != len(out):
+        raise MeasError(f"{name}: distinct codes 0..{n - 1} expected, got {val!r}")
+    return out
+
+
+def compliance_grid():
+    """The first pass's grid of the compliance (V)."""
+    return list(COMPLIANCE_COARSE)
+
+
+def refine_points(grid, edge_lo, edge_hi, fine=COMPLIANCE_FINE_V):
+    """The second pass's points for one code: every `fine` step strictly between each edge of its first-pass range
+    and the grid point outside it (where the edge on the fine grid lies). An edge at an end of the grid gets none
+    (compliance_range refuses such a range)."""
+    g = sorted(grid)
+    pts = []
+    below = [x for x in g if x < edge_lo - 1e-9]
+    above = [x for x in g if x > edge_hi + 1e-9]
+    for edge, outside in ((edge_lo, below), (edge_hi, above)):
+        if not outside:
+            continue
+        far = outside[-1] if outside[-1] < edge else outside[0]
+        n = int(round(abs(edge - far) / fine))
+        step = fine if far > edge else -fine
+        pts += [round(edge + step * k, 4) for k in range(1, n)]
+    return sorted(pts)
+
+
 def compliance(folder, codes):
-    """{code: (vlo, vhi)}: the pump's compliance at each code (meas.pump.compliance_range) from one run of
-    meas.pump.pump_currents at those codes on COMPLIANCE_GRID."""
+    """{code: (vlo, vhi)}: the pump's compliance at each code (meas.pump.compliance_range, COMPLIANCE_TOL), on a
+    COMPLIANCE_FINE_V grid near its edges: a first run of meas.pump.pump_currents at those codes on the first-pass
+    grid (compliance_grid), then at the fine points next to each code's first-pass edges (refine_points: one deck for
+    each set of points, with the codes that need it), then
+    compliance_range on the union of each code's points. The edges are those of the fine grid wherever the
+    currents cross the tolerance once between two first-pass points; inside the range the points are the first
+    pass's."""
     from meas.pump import compliance_range, pump_currents
-    tab = pump_currents(folder, list(codes), COMPLIANCE_GRID, name="pump_compliance_" + "_".join(map(str, codes)))
-    return {c: compliance_range(tab["vctl"], tab["i_up"][i], tab["i_dn"][i], tol=COMPLIANCE_TOL)
-            for i, c in enumerate(tab["codes"])}
+    grid = compliance_grid()
+    tag = "_".join(map(str, codes))
+    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag)
+    first = {c: compliance_range(tab["vctl"], tab["i_up"][i], tab["i_dn"][i], tol=COMPLIANCE_TOL, ref="interp")
+             for i, c in enumerate(tab["codes"])}
+    extra = {c: refine_points(grid, *first[c]) for c in codes}
+    groups = {}                      # one deck for each set of fine points, with the codes that need that set
+    for c in codes:
+        if extra[c]:
+            groups.setdefault(tuple(extra[c]), []).append(c)
+    fine = {}
+    for pts, cs in groups.items():
+        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)))
+        for k, c in enumerate(tab2["codes"]):
+            fine[c] = (tab2["vctl"], tab2["i_up"][k], tab2["i_dn"][k])
+    out = {}
+    for i, c in enumerate(tab["codes"]):
+        v, up, dn = list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])
+        if c in fine:
+            v += list(fine[c][0])
+            up += list(fine[c][1])
+            dn += list(fine[c][2])
+        order = np.argsort(v)
+        out[c] = compliance_range(np.asarray(v)[order], np.asarray(up)[order], np.asarray(dn)[order],
+                                  tol=COMPLIANCE_TOL, ref="interp")
+    return out
 
 
 def _rel(path):

@@ -3,8 +3,9 @@
 The line as patap_top holds it (input stage, eight stages, dummy ninth, rbias from 10 uA, every tap's two phase
 buffers loaded with 20 fF and a sampler_load, the clock from kit buffers through 100 ohm), on transistors
 (meas/linesweep.py). Every band 0..15 is run at VCTL_POINTS values of vctl from the low to the high end of the range
-that the pump holds at this corner (meas/pump.py's pump_compliance at the lowest and the highest pump code of the
-trim table, the narrower of the two; with no trim table, codes 0 and 15), each band at the period of the input rate
+that the pump holds at this corner (the model bench's compliance(): meas/pump.py's pump currents on a 40 mV grid,
+then 20 mV next to each edge, at the lowest and the highest pump code of the trim table, the narrower of the two;
+with no trim table, codes 0 and 15), each band at the period of the input rate
 it serves (line_delay_table's period_s = "auto").
 
 Figures (meas/tuning.py; the specification's rows range_low, range_high, band_overlap):
@@ -40,6 +41,9 @@ VCTL_POINTS = 4
 LOCK_PERIOD_S = 250e-12
 TRIM_TABLE = "rtl/icp_trim.memh"
 FIXED_MARGIN_V = 0.15
+# one measured wavefront a stage and vctl value, as the model bench's delay table (meas.linesweep's MEAS is 2): the
+# bands simulated both ways moved by 0.3 .. 1.1 ps (0.1 .. 0.5 %) at tt (doc/failures/dl-sweep-direction.md)
+LINE_MEAS = 1
 
 
 def pump_codes():
@@ -52,10 +56,21 @@ def pump_codes():
     return sorted({min(table), max(table)}), TRIM_TABLE
 
 
+def model_bench():
+    """benches/model.py as a module: its compliance() is the one that the model bench measures, so that both benches
+    hold vctl to the same pump range."""
+    import importlib.util
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("patap_model_bench", os.path.join(root, "benches", "model.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def compliance(folder, vdd):
-    from meas.pump import pump_compliance
     codes, where = pump_codes()
-    comp = [pump_compliance(folder, c) for c in codes]
+    by_code = model_bench().compliance(folder, codes)
+    comp = [by_code[c] for c in codes]
     lo, hi = max(c[0] for c in comp), min(c[1] for c in comp)
     if not lo < hi:
         raise MeasError(f"the pump's compliance at codes {codes} does not overlap: {comp}")
@@ -121,7 +136,7 @@ def main(argv):
         lo, hi, codes = compliance(folder, vdd)
         print("compliance_measured = 1")
     vctl = [lo + (hi - lo) * k / (VCTL_POINTS - 1) for k in range(VCTL_POINTS)]
-    table = line_delay_table(folder, list(range(N_BANDS)), vctl, period_s="auto", name="tuning")
+    table = line_delay_table(folder, list(range(N_BANDS)), vctl, period_s="auto", name="tuning", meas=LINE_MEAS)
     write_files(folder, table, lo, hi, codes)
     for b, row, per in zip(table["bands"], table["delay_s"], table["period_s"]):
         print(f"# band {b:2d} (period {per * 1e12:.1f} ps): " + " ".join(f"{d * 1e12:.1f}" for d in row)

@@ -5,12 +5,18 @@ V {}
 S {}
 E {}
 C {code_shown.sym} -300 -760 0 0 {name=notes only_toplevel=false value="* lf: capacitor loop filter with a preset switch (patap).
-* Topology: C1 = 250 fF x cscale from vctl to vss (the whole filter: a first-order DLL loop). Preset: a
+* Topology: C1 = 200 fF x cscale from vctl to vss (the whole filter: a first-order DLL loop). Preset: a
 *   transmission gate (N3 nmos_slvt / N4 pmos_slvt nfin=2 l=21n) from vmid to vctl, closed while rst = 1; the
 *   cell makes rstb with its own inverter (N2 / N1, rvt nfin=1).
-* Sizes: C1 = 250 fF x cscale sets the loop's gain per reference cycle, K = I_CP x K_DL / C1 (I_CP the pump
-*   current, K_DL the delay line's gain; K measured by the model bench). A larger C1 also makes the pump's
-*   switching charge per cycle a smaller step on vctl. The pass gate is slvt because vmid sits near
+* Sizes: C1 = 200 fF x cscale sets the loop's gain per reference cycle, K = Q_PD x K_DL / C_vctl (Q_PD the
+*   detector's charge per second of phase error, about 1.3 x I_CP; K_DL the delay line's gain; C_vctl = C1 plus
+*   the line's varactors on vctl, about 80 to 110 fF at tt; all measured by the model bench). With 250 fF the
+*   pump's top code left the least bandwidth under 15 MHz at 3.2 GHz (the model on the block measurements of tt
+*   and ss 100 C: 14.8 and 13.9 MHz at code 15, taking C1 alone); 200 fF lifts the whole range and the trim
+*   brings the fast rates down. 200 fF is also the floor: the pump's follower needs its 200 fF x cscale on dum
+*   (at 100 fF it rang at ff 0 C and the detector's gain fell to 0.7 x I_CP: doc/failures/cp-follower-cd-100.md),
+*   and no capacitor of the pump may exceed C1. A larger C1 would make the pump's switching charge per cycle a
+*   smaller step on vctl. The pass gate is slvt because vmid sits near
 *   mid-supply, where rvt devices would barely conduct; nfin=2 keeps its on-resistance low enough to preset vctl
 *   while its off-leakage stays small against the pump current. The rstb inverter drives only the pmos gate.
 * Figures: the loop bench (benches/loop.sp) simulates this cell in the closed loop with rst = 0 (schematic; that
@@ -37,7 +43,7 @@ C {lab_pin.sym} 150 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {nfet.sym} 150 80 1 1 {name=N3 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 150 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 130 0 0 {name=l8 sig_type=std_logic lab=rst}
-C {capa.sym} 300 30 0 0 {name=C1 value="\{250e-15*cscale\}" m=1}
+C {capa.sym} 300 30 0 0 {name=C1 value="\{200e-15*cscale\}" m=1}
 C {lab_pin.sym} 300 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {capa.sym} 440 30 0 0 {name=Cw2 value="\{cwire\}" m=1}
 C {lab_pin.sym} 440 60 0 1 {name=l10 sig_type=std_logic lab=vss}

@@ -12,6 +12,10 @@ hold dl_stage, rbias, phase_buf, sampler_load and BUFx4_ASAP7_75t_R) and returns
                delay_s[i][j]
     "period_s": the input period of each band's run (one value a band); "periods": the edges averaged at each point
     "bias_v":  per band, {"vbn", "vbp", "vmid"}: rbias's outputs (V) averaged over the run's last period
+    "c_vctl":  per band (with capacitance=True; else None), [(v_mid, C)]: the capacitance on vctl of one line copy
+               (F, its 10 dl_stages' fine tune and the deck's {cwire} on vctl) between consecutive vctl values, in
+               the order given (line_capacitance; the deck's of a group's first band, per copy, where a deck holds
+               several)
 
 The circuit of each band (one copy of it per band, by default one deck a band):
   two pulse sources (15 ps edges, period_s) each through 100 ohm into a kit buffer BUFx4_ASAP7_75t_R on a supply of
@@ -50,7 +54,9 @@ from meas.spice import DONE_LINE, run_deck
 SETTLE_FIRST = 6      # extra periods held at the first vctl value (start-up from uic: the line settles with a
                       # time constant of about one period; see doc/failures/dl-sweep-period-and-start.md)
 SETTLE = 1            # periods after a vctl ramp before a measured edge leaves a tap
-MEAS = 2              # measured edges (periods) of each stage at each vctl value
+MEAS = 2              # measured edges (periods) of each stage at each vctl value (line_delay_table's meas; the
+                      # model bench takes 1: at tt, band 5, the two wavefronts of a vctl value gave line delays
+                      # 0.4 ps apart, 0.15 % of the delay, and one wavefront saves a period at every value)
 SLACK = 0.5           # periods held after the last measured edge (a stage is shorter than half a period)
 RAMP_S = 20e-12       # vctl ramp between values
 MAX_STEP_S = 5e-12    # the transient's largest time step (10 ps moved the line delay by 5 ps; 5 ps by 0.3 ps)
@@ -63,6 +69,8 @@ AUTO_MAX_S = 2 / 3.2e9   # its delay range within 1/4.8 GHz .. 2/3.2 GHz; a band
 AUTO_TOL = 0.25          # away from that is run once more at it (a 50 % longer period moved the delay by 2 to 5 %)
 AUTO_FIRST_S = 250e-12
 BIAS_NETS = ("vbn", "vbp", "vmid")   # rbias's outputs in each line copy, printed by the deck
+DECK_STAGES = 10      # dl_stages on vctl in one line copy (xin, the line's 8, xdummy); patap_top has 12 (also the
+MACRO_STAGES = 12     #   reference stage xrin and its dummy xrdum), see line_capacitance
 TAPS = ["phb0", "phb1", "phb2", "phb3", "phb4", "phb5", "phb6", "phb7", "fb"]
 
 LINE_SUBCKT = """
@@ -96,14 +104,14 @@ def _buffers():
     return "\n".join(lines)
 
 
-def schedule(vctl, period_s):
+def schedule(vctl, period_s, meas=MEAS):
     """Hold times of the vctl values: a list of (t_start_hold, t_end_hold) in s (the ramp to value j ends at
     t_start_hold of j and the ramp to j+1 starts at t_end_hold of j), and the run's stop time."""
     t = 0.0
     holds = []
     for j in range(len(vctl)):
         start = t if j == 0 else t + RAMP_S
-        hold = (SETTLE + MEAS + SLACK + (SETTLE_FIRST if j == 0 else 0)) * period_s
+        hold = (SETTLE + meas + SLACK + (SETTLE_FIRST if j == 0 else 0)) * period_s
         holds.append((start, start + hold))
         t = start + hold
     return holds, t
@@ -117,13 +125,13 @@ def pwl_text(vctl, holds):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
 
 
-def deck_body(bands, vctl, period_s):
-    holds, tstop = schedule(vctl, period_s)
+def deck_body(bands, vctl, period_s, meas=MEAS):
+    holds, tstop = schedule(vctl, period_s, meas)
     lines = [LINE_SUBCKT % _buffers(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
              f"vckp cks_p 0 pulse(0 {{vdd}} 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
              f"vckn cks_n 0 pulse({{vdd}} 0 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
-             f"vctl vctl 0 pwl({pwl_text(vctl, holds)})"]
+             f"vctl vctl 0 pwl({pwl_text(vctl, holds)})", "cwvctl vctl 0 {cwire}"]
     for c, band in enumerate(bands):
         bits = [(band >> b) & 1 for b in range(4)]
         for b, bit in enumerate(bits):
@@ -143,8 +151,9 @@ def deck_body(bands, vctl, period_s):
         for net in BIAS_NETS:       # the biases of rbias, averaged over the run's last period
             lines.append(f"meas tran {net}_c{c} avg v(x{c}.{net}) from={tstop - period_s:.6e} to={tstop:.6e}")
             lines.append(f'echo "{net}_c{c} = $&{net}_c{c}"')
+    lines.append("let ivc = i(vctl)")
     for c in range(len(bands)):
-        vecs = " ".join(f"v(x{c}.{n})" for n in TAPS)
+        vecs = " ".join(f"v(x{c}.{n})" for n in TAPS) + (" ivc" if c == 0 else "")
         lines.append(f"wrdata line{c}.txt {vecs}")
     lines += [DONE_LINE, ".endc"]
     return "\n".join(lines) + "\n", holds
@@ -172,7 +181,7 @@ def stage_pairs(e_in, e_out, lo, hi, period_s):
     return out
 
 
-def delays_from_waves(waves, vdd, holds, period_s):
+def delays_from_waves(waves, vdd, holds, period_s, meas=MEAS):
     """Per vctl value: (line delay, stage delays (8,), spread of each stage's edges (8,)), from one copy's waves."""
     t = waves["time"]
     edges = [crossings(t, waves[n], 0.5 * vdd, rising=True, hyst=0.1 * vdd) for n in TAPS]
@@ -186,14 +195,60 @@ def delays_from_waves(waves, vdd, holds, period_s):
                 d = stage_pairs(edges[k], edges[k + 1], lo, b, period_s)
             except LostEdge as exc:
                 raise LostEdge(f"vctl point {j}, {TAPS[k]} -> {TAPS[k + 1]}: {exc}") from None
-            if len(d) < MEAS:      # edges that die along the line: the pulses collapse at this period
+            if len(d) < meas:      # edges that die along the line: the pulses collapse at this period
                 raise LostEdge(f"vctl point {j} (hold {a:.4e} to {b:.4e} s), {TAPS[k]} -> {TAPS[k + 1]}: "
-                                f"{len(d)} edges, need {MEAS}")
-            d = np.asarray(d[:MEAS])
+                                f"{len(d)} edges, need {meas}")
+            d = np.asarray(d[:meas])
             st.append(d.mean())
             spread.append(d.max() - d.min())
         st = np.asarray(st)
         out.append((float(st.sum()), st, np.asarray(spread)))
+    return out
+
+
+def line_capacitance(t, i_src, holds, vctl, period_s, copies=1):
+    """The capacitance on vctl of one line copy (F) between consecutive vctl values, from the current of the vctl
+    source (i_src, ngspice's i(vctl): negative while the source delivers charge into the circuit).
+
+    q(t) = the charge delivered into vctl from t = 0 (trapezoid integral of -i_src). At each value j the level is
+    Q_j, the mean of q over the hold's last period [b_j - T, b_j], and the drift I_j = (q(b_j) - q(b_j - T)) / T,
+    the mean current over that period (the gates' leakage; the charge that the switching moves in and out sums to
+    zero over a whole period). Between values j and j+1: C = (Q_j+1 - Q_j - (I_j + I_j+1) / 2 x (t_j+1 - t_j)) /
+    (vctl_j+1 - vctl_j) / copies, t_j the middle of the window. A chord capacitance over the step (large signal),
+    at the steady switching of the line at its period. Returns [(v_mid, C)], one per step in the order of the values.
+    MeasError for unequal tables, fewer than two values, a hold shorter than a period or outside the run, equal
+    neighbouring values, a non-finite value or a capacitance that is not positive."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i_src, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 4:
+        raise MeasError("line capacitance: time and current must be tables of equal length (4 rows or more)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise MeasError("line capacitance: a value is not finite")
+    if len(holds) != len(vctl) or len(vctl) < 2:
+        raise MeasError("line capacitance: one hold a vctl value, at least two values")
+    if not period_s > 0 or copies < 1:
+        raise MeasError("line capacitance: the period and the copies must be positive")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))]) * -1.0
+    lev, drift, mid = [], [], []
+    for j, (a, b) in enumerate(holds):
+        if b - a < period_s or b > t[-1] + 1e-15 or b - period_s < t[0]:
+            raise MeasError(f"line capacitance: hold {j} ({a:.4e} .. {b:.4e} s) is shorter than a period or outside "
+                            f"the run (to {t[-1]:.4e} s)")
+        g = np.linspace(b - period_s, b, 201)
+        qg = np.interp(g, t, q)
+        lev.append(float(np.trapezoid(qg, g) / period_s))
+        drift.append(float((qg[-1] - qg[0]) / period_s))
+        mid.append(b - 0.5 * period_s)
+    out = []
+    for j in range(len(vctl) - 1):
+        dv = float(vctl[j + 1]) - float(vctl[j])
+        if dv == 0:
+            raise MeasError(f"line capacitance: vctl values {j} and {j + 1} are equal")
+        dq = lev[j + 1] - lev[j] - 0.5 * (drift[j] + drift[j + 1]) * (mid[j + 1] - mid[j])
+        c = dq / dv / copies
+        if not np.isfinite(c) or c <= 0:
+            raise MeasError(f"line capacitance: {c:.4g} F between {vctl[j]} and {vctl[j + 1]} V is not positive")
+        out.append((0.5 * (float(vctl[j]) + float(vctl[j + 1])), float(c)))
     return out
 
 
@@ -212,13 +267,13 @@ def _auto_period(bands, delay, g):
     return min(max(guess, AUTO_MIN_S), AUTO_MAX_S)
 
 
-def _run_group(folder, name, group, vctl, per, vdd, header, netlist):
+def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, capacitance=False):
     """One deck: the bands of `group` at every vctl, period per; [per band: delays_from_waves's list]."""
     dname = f"{name}_" + "_".join(f"b{b}" for b in group)
     for c in range(len(group)):      # no waveform of an earlier deck may stand in for this one's
         if os.path.exists(os.path.join(folder, f"line{c}.txt")):
             os.remove(os.path.join(folder, f"line{c}.txt"))
-    body, holds = deck_body(group, vctl, per)
+    body, holds = deck_body(group, vctl, per, meas)
     need = [f"{n}_c{c}" for c in range(len(group)) for n in BIAS_NETS]
     values, _ = run_deck(dname, body, folder=folder, header=header, netlist=netlist, need=need)
     out = []
@@ -228,17 +283,57 @@ def _run_group(folder, name, group, vctl, per, vdd, header, netlist):
         if not os.path.isfile(src):
             raise MeasError(f"deck {dname}: no waveform file line{c}.txt")
         os.replace(src, dst)
-        waves = read_waves(dst, TAPS)
+        waves = read_waves(dst, TAPS + (["ivc"] if c == 0 else []))
         try:
-            pts = delays_from_waves(waves, vdd, holds, per)
+            pts = delays_from_waves(waves, vdd, holds, per, meas)
         except LostEdge as exc:
             raise LostEdge(f"band {group[c]} at period {per:.4e} s: {exc}") from None
-        out.append((pts, {n: values[f"{n}_c{c}"] for n in BIAS_NETS}))
+        if c == 0:
+            cap = line_capacitance(waves["time"], waves["ivc"], holds, vctl, per, copies=len(group)) \
+                if capacitance and len(vctl) > 1 else None
+        out.append((pts, {n: values[f"{n}_c{c}"] for n in BIAS_NETS}, cap))
+    return out
+
+
+SPARSE_GUESS_MARGIN = 0.15   # sparse_outside: a band predicted (from the bands run before it) within 15 % of the
+SPARSE_MARGIN = 0.03         # period range gets every point; one whose two ends reach within 3 % is run again at
+                             # every point
+
+
+def _predicted_range(bands, delay, g):
+    """(least, greatest) delay of band bands[g] predicted from the last band run before it, scaled by the step
+    between the last two (None before the first band)."""
+    done = [(bands[i], min(delay[i]), max(delay[i])) for i in range(g) if delay[i] is not None]
+    if not done:
+        return None
+    b2, lo2, hi2 = done[-1]
+    r = 1.0
+    if len(done) > 1:
+        b1, lo1, hi1 = done[-2]
+        if b1 != b2:
+            r = ((lo2 + hi2) / (lo1 + hi1)) ** ((bands[g] - b2) / (b2 - b1))
+    return lo2 * r, hi2 * r
+
+
+def _reaches(rng, t_lo, t_hi, margin):
+    """Whether a delay range (least, greatest), widened by `margin` on each side, meets t_lo .. t_hi."""
+    lo, hi = rng
+    return lo / (1 + margin) <= t_hi and hi * (1 + margin) >= t_lo
+
+
+def _fill_ends(vctl, pts):
+    """A band's points at every vctl from its two end points (delays_from_waves's tuples): linear in vctl."""
+    (d0, s0, e0), (d1, s1, e1) = pts
+    out = []
+    for v in vctl:
+        w = (v - vctl[0]) / (vctl[-1] - vctl[0])
+        out.append((float(d0 + w * (d1 - d0)), s0 + w * (s1 - s0), np.maximum(e0, e1)))
     return out
 
 
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
-                     per_deck=None, header=None, netlist=None, vdd=None):
+                     per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
+                     capacitance=False):
     """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
     period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
     header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
@@ -251,7 +346,14 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     fast end), so period_s = "auto" runs each band at the period of the input rate it serves: the middle of its
     delay range, within 1/4.8 GHz .. 2/3.2 GHz (see _auto_period): the fast bands at 4.8 GHz, a band that serves
     3.2 GHz at 3.2 GHz, and a band slower than any input rate at its own delay (up to 625 ps), where its pulses
-    survive."""
+    survive. meas: the measured edges of each stage at each value (default MEAS). capacitance: also the line's
+    capacitance on vctl ("c_vctl", line_capacitance; None a band without it).
+    sparse_outside = (t_lo, t_hi), s: a band whose delay, predicted from the band run before it (_predicted_range),
+    stays more than SPARSE_GUESS_MARGIN away from t_lo .. t_hi is run at the first and last vctl value only; where
+    those two reach within SPARSE_MARGIN of t_lo .. t_hi it is run again at every value, else its other points are
+    filled by linear interpolation in vctl, and "filled" ({band: [vctl indices]}) names them. For a model whose
+    input periods are t_lo .. t_hi: such a band locks none of them, and its table only tells which side of a
+    period it lies on (the band search)."""
     bands = [int(b) for b in bands]
     vctl = [float(v) for v in vctl]
     if not bands or not vctl:
@@ -277,18 +379,20 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     stage = [None] * len(bands)
     jitter = [None] * len(bands)
     bias = [None] * len(bands)
-    for g in range(0, len(bands), per_deck):
-        group = bands[g:g + per_deck]
-        if auto:
-            per = _auto_period(bands, delay, g)
-        else:
-            per = periods[g]
-            if any(p != per for p in periods[g:g + per_deck]):
-                raise MeasError("line_delay_table: the bands of one deck need one period")
+    cline = [None] * len(bands)
+    if sparse_outside is not None:
+        t_lo, t_hi = (float(x) for x in sparse_outside)
+        if not 0 < t_lo < t_hi or len(vctl) < 3:
+            raise MeasError(f"line_delay_table: sparse_outside {sparse_outside} needs 0 < lo < hi and 3 vctl values")
+    filled = {}
+    ends = [0, len(vctl) - 1]
+
+    def run(group, per, idx):
+        vsub = [vctl[k] for k in idx]
         pts_all = None
         for attempt in range(RETRIES + 2):
             try:
-                pts_all = _run_group(folder, name, group, vctl, per, vdd, header, netlist)
+                pts_all = _run_group(folder, name, group, vsub, per, vdd, header, netlist, meas, capacitance)
             except LostEdge:
                 if attempt >= RETRIES:
                     raise
@@ -301,12 +405,36 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             if abs(want - per) <= AUTO_TOL * per or attempt > 0:
                 break
             per = want
-        for c, (pts, biasv) in enumerate(pts_all):
+        return pts_all, per
+
+    for g in range(0, len(bands), per_deck):
+        group = bands[g:g + per_deck]
+        if auto:
+            per = _auto_period(bands, delay, g)
+        else:
+            per = periods[g]
+            if any(p != per for p in periods[g:g + per_deck]):
+                raise MeasError("line_delay_table: the bands of one deck need one period")
+        idx = list(range(len(vctl)))
+        if sparse_outside is not None:
+            pred = _predicted_range(bands, delay, g)
+            if pred is None or not _reaches(pred, t_lo, t_hi, SPARSE_GUESS_MARGIN):
+                idx = ends
+        pts_all, per = run(group, per, idx)
+        if idx == ends and any(_reaches((min(p[0] for p in pa[0]), max(p[0] for p in pa[0])), t_lo, t_hi,
+                                        SPARSE_MARGIN) for pa in pts_all):
+            idx = list(range(len(vctl)))         # a band that serves a rate after all: every point
+            pts_all, per = run(group, per, idx)
+        for c, (pts, biasv, cap) in enumerate(pts_all):
             bias[g + c] = biasv
+            cline[g + c] = cap
+            if idx == ends:
+                filled[group[c]] = list(range(1, len(vctl) - 1))
+                pts = _fill_ends(vctl, pts)
             delay[g + c] = [p[0] for p in pts]
             stage[g + c] = [p[1].tolist() for p in pts]
             jitter[g + c] = [float(p[2].max()) for p in pts]
             periods[g + c] = per
     return {"bands": bands, "vctl": vctl, "delay_s": delay, "stage_s": stage, "period_s": periods,
-            "periods": MEAS, "edge_spread_s": jitter,
-            "bias_v": bias}
+            "periods": meas, "edge_spread_s": jitter,
+            "bias_v": bias, "c_vctl": cline, "filled": filled}

@@ -294,10 +294,13 @@ def drive_lines(band, vctl, period, vdd_expr="{vdd}"):
     return lines
 
 
+# Nets that the bench's voltage sources hold (iref is fed by a current source, so its voltage is a state).
+HELD = frozenset({"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3"})
+
+
 def state_nets(flat_lines):
     """The nets of the flat macro whose state a run hands to the next (every net but ground and the nets that
-    the bench's sources hold)."""
-    held = {"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3", "iref"}
+    the bench's voltage sources hold, HELD)."""
     nets = []
     seen = set()
     for ln in flat_lines:
@@ -309,41 +312,110 @@ def state_nets(flat_lines):
         else:
             nodes = [t for t in tok[1:-1] if "=" not in t]
         for n in nodes:
-            if n not in held and n not in seen:
+            if n not in HELD and n not in seen:
                 seen.add(n)
                 nets.append(n)
     return nets
 
 
-BIAS_NETS = ("xdut.vbn", "xdut.vbp", "xdut.vbcp", "xdut.vmid")
+BIAS_NETS = ("iref", "xdut.vbn", "xdut.vbp", "xdut.vbcp", "xdut.vmid")
 
 
 def is_bias_net(net):
-    """A net of the bias block or one of its output lines: a run that starts from a saved state gives them to the
-    operating point as a first guess (.nodeset), not as held values, so that it solves them with the run's own
-    offsets (they are DC); every other net is held (.ic) while the operating point is solved."""
+    """A net of the bias block, its input iref or one of its output lines: a run that starts from a saved state
+    gives them to the operating point as a first guess (.nodeset), not as held values, so that it solves them with
+    the run's own offsets (they are DC); every other net is held (.ic) while the operating point is solved."""
     return net in BIAS_NETS or net.startswith("xdut.xbias.")
 
 
+def op_listing(log_text):
+    """{node (lower case): V} of the operating point that ngspice prints at the start of a transient ('Initial
+    Transient Solution'); branch currents come as 'name#branch' (A). MeasError when the log has no such table."""
+    lines = log_text.splitlines()
+    try:
+        k = next(i for i, ln in enumerate(lines) if ln.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise MeasError("the log has no operating point ('Initial Transient Solution')") from None
+    out = {}
+    for ln in lines[k + 1:]:
+        tok = ln.split()
+        if not tok:
+            if out:
+                break          # the blank line after the table
+            continue
+        if set(ln.strip()) <= set("- ") or tok == ["Node", "Voltage"]:
+            continue
+        try:
+            if len(tok) != 2:
+                raise ValueError
+            out[tok[0].lower()] = float(tok[1])
+        except ValueError:
+            raise MeasError(f"a garbled line in the operating point table: {ln.strip()[:80]!r}") from None
+    if not out:
+        raise MeasError("the operating point table of the log is empty")
+    return out
+
+
+def free_guess(listing, nets):
+    """The nodes of an operating point (op_listing) that a run from a saved state leaves to the operating point
+    with no held value and no bias guess: the internal nodes of the kit's clock buffers and the nodes of the
+    bench's clock sources and their resistors. Given back as .nodeset guesses, they let the next run's operating
+    point converge directly (without them it goes through gmin stepping). Branch currents and the held and state
+    nets are left out."""
+    skip = set(nets) | HELD
+    return {n: v for n, v in listing.items() if "#" not in n and n not in skip}
+
+
+def check_start(listing, guess, vdd, tol_v, max_supply_a):
+    """A run's operating point from a saved state (op_listing) against the bias nets' guesses (is_bias_net,
+    {net: V}): MeasError when a bias net is missing, not finite, outside -0.1 V .. vdd + 0.1 V or more than tol_v
+    from its guess (tol_v None: no such bound, for a guess from a state whose bias had not settled), or when the
+    supply current |i(vdd)| exceeds max_supply_a (a solution that is not the circuit's state: a start that the run
+    must not be measured from)."""
+    bad = []
+    for n, g in guess.items():
+        if not is_bias_net(n):
+            continue
+        v = listing.get(n.lower())
+        if v is None or not np.isfinite(v):
+            bad.append(f"{n} missing")
+        elif not -0.1 <= v <= vdd + 0.1 or (tol_v is not None and abs(v - g) > tol_v):
+            bad.append(f"{n} = {v:.4g} V (guess {g:.4f} V)")
+    if not any(is_bias_net(n) for n in guess):
+        bad.append("no bias net to check")
+    i_vdd = listing.get("vdd#branch")
+    if i_vdd is None or not np.isfinite(i_vdd) or abs(i_vdd) > max_supply_a:
+        bad.append(f"i(vdd) = {i_vdd if i_vdd is not None else 'missing'} A")
+    if bad:
+        raise MeasError(f"operating point off the circuit's state: {'; '.join(bad[:4])}"
+                        + (f" and {len(bad) - 4} more" if len(bad) > 4 else ""))
+
+
 def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None, snap_nets=(), probes=None,
-              vdd_expr="{vdd}"):
+              vdd_expr="{vdd}", guess=None, options="", save_only=False):
     """The deck's body: sources, the flat macro, the transient of `periods` clock periods and the waveform table.
     ic: {net: V}, the state at which the run starts (a previous run's state at a rising clock edge: .ic for every
-    net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). snap_nets: nets whose voltages at the start of the last period are printed as
-    state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
-    waveform table (default: the loaded phases of both sides with fbb and fb)."""
+    net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). guess: {node: V},
+    further .nodeset guesses for the operating point from a saved state (free_guess). snap_nets: nets whose
+    voltages at the start of the run's last period (a rising clock edge, ceil(periods) - 1 periods in) are printed
+    as state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
+    waveform table (default: the loaded phases of both sides with fbb and fb). options: more .options (e.g.
+    "klu"). save_only: keep only the probes and snap nets in memory."""
     tstop = periods * period
     items = list((ic or {}).items())
     ic_lines = []
-    for card, part in ((".nodeset", [p for p in items if is_bias_net(p[0])]),
-                       (".ic", [p for p in items if not is_bias_net(p[0])])):
+    guesses = [p for p in items if is_bias_net(p[0])] + (list(guess.items()) if guess and ic else [])
+    for card, part in ((".nodeset", guesses), (".ic", [p for p in items if not is_bias_net(p[0])])):
         ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
     probes = probes or PHASE_NETS
-    snap = [f"meas tran state_{i} find v({n}) at={(periods - 1) * period:.6g}" for i, n in enumerate(snap_nets)]
+    t_snap = (np.ceil(periods - 1e-9) - 1) * period
+    snap = [f"meas tran state_{i} find v({n}) at={t_snap:.6g}" for i, n in enumerate(snap_nets)]
+    keep = [f"save {' '.join(f'v({n})' for n in list(probes) + list(snap_nets))}"] if save_only else []
     lines = drive_lines(band, vctl, period, vdd_expr) + flat_lines + ic_lines + [
-        ".options method=trap",
+        ".options method=trap" + (f" {options}" if options else ""),
         ".control",
         "set num_threads=1",
+    ] + keep + [
         f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}" + ("" if ic else " uic"),
         "let tend = time[length(time)-1]",
         f"if tend < {tstop - 1e-12:.6g}",

@@ -87,17 +87,56 @@ CUR_T_ON = 20e-12       # the pulse that turns up (or dn) on starts here (the ru
 CUR_EDGE = 10e-12       #   with both off), with these edges,
 CUR_FROM = 70e-12       # and the current is averaged from here ...
 CUR_TO = 130e-12        # ... to here (the pulse lasts to CUR_TO + 10 ps)
-CUR_STEP = 1e-12
+CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of codes 0, 7, 15 at 0.15 / 0.33 / 0.5 V
+                        # within 0.05 %, tt, schematic; 20 % less time)
+# How each run's operating point is found: straight to ngspice's dynamic gmin stepping (noopiter). Each `tran`
+# solves its own operating point, and ngspice's first, direct Newton attempt starts from the state that the previous
+# run left (the end of a transient at another code or vctl). At ss_0p665v_0c, code 8 at 0.29 V (after code 7), that
+# attempt diverged to NaN in every node, and the gmin and source stepping that followed started from NaN and failed:
+# 'Transient op failed, timestep too small' (the same operating point solved at the next run, dn on). Skipping the
+# direct attempt solves it (all 16 codes at 0.29 V there) and gives the same currents as before within 0.05 %
+# (doc/failures/cp-currents-op-from-previous-state.md). Fewer gmin steps (gminsteps=3) failed at code 0 there.
+OP_OPTIONS = "noopiter"
 
 
-def currents_body(codes, vctl_points):
+def pump_nets(netlist):
+    """The nets of the pump and bias decks whose voltages make the pump's state: vbcp, vbn, vbp, vmid, iref (the
+    bench's nets between rbias and cp) and every internal net of the instances xbias (rbias) and xcp (cp), as
+    `xbias.NET` / `xcp.NET`, from the subcircuits in the netlist. MeasError when either subcircuit is missing."""
+    from meas.mismatch import parse_subckts
+    if not netlist or not os.path.isfile(netlist):
+        raise MeasError(f"pump nets: no netlist {netlist!r}")
+    with open(netlist, encoding="utf-8", errors="replace") as fh:
+        subs = parse_subckts(fh.read())
+    out = ["iref", "vbcp", "vbn", "vbp", "vmid"]
+    for inst, name in (("xbias", "rbias"), ("xcp", "cp")):
+        if name not in subs:
+            raise MeasError(f"pump nets: no subcircuit {name} in {netlist}")
+        sub = subs[name]
+        seen = []
+        for line in sub.lines:
+            tok = line.split()
+            kind = tok[0][0].lower()
+            nodes = tok[1:5] if kind == "n" else tok[1:3] if kind in "cr" else []
+            for n in nodes:
+                n = n.lower()
+                if n not in sub.ports and n != "0" and n not in seen:
+                    seen.append(n)
+        out += [f"{inst}.{n}" for n in seen]
+    return out
+
+
+def currents_body(codes, vctl_points, state_at=None, nets=()):
     """Deck body of pump_currents: one short transient per code, state (up on / dn on) and vctl point.
 
     Each run starts from the operating point with up and dn both off (both currents steered to the pump's dummy
     node, its bias, replica loop and follower settled), turns up (or dn) on with a pulse at CUR_T_ON (its
     complement turns off), and averages the current into the vctl source from CUR_FROM to CUR_TO, after the
     switching edges have passed. (A held DC state would put the whole other current into the dummy node for good,
-    which the pump never does in operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J."""
+    which the pump never does in operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J.
+    state_at = (code, J): also print the operating point of that code at vctl point J (both off: the first point of
+    its up run) for each net of `nets`, as pst_K = V (K the net's index), the state that detector_body can start
+    from."""
     codes = _check_codes(codes)
     pts = _check_vctl(vctl_points)
     t_end = CUR_TO + CUR_EDGE
@@ -119,8 +158,12 @@ def currents_body(codes, vctl_points):
              f"vc vctl 0 {pts[0]}",
              "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
              "cwp1 up 0 {cwire}", "cwp2 upb 0 {cwire}", "cwp3 dn 0 {cwire}", "cwp4 dnb 0 {cwire}",
-             ".options method=trap",
+             f".options method=trap {OP_OPTIONS}",
              ".control", "set num_threads=1", "op", "let vdd_v = v(vdd)", 'set vddv = "$&vdd_v"']
+    if state_at is not None:
+        sc, sj = int(state_at[0]), int(state_at[1])
+        if sc not in codes or not 0 <= sj < len(pts) or not nets:
+            raise MeasError(f"pump currents: state_at {state_at} is not a code and vctl point of the deck, or no nets")
     for c in codes:
         for k, b in enumerate(_bits(c)):
             lines.append(f"alter vi{k} dc = {'$vddv' if b else 0}")
@@ -138,6 +181,10 @@ def currents_body(codes, vctl_points):
                 sign = "" if up_on else "-"
                 lines.append(f"let val = {sign}iav")
                 lines.append(f'echo "i{state}_c{c}_p{j} = $&val"')
+                if state_at is not None and up_on and (c, j) == (sc, sj):
+                    for k, n in enumerate(nets):
+                        lines.append(f"let pst = v({n})[0]")
+                        lines.append(f'echo "pst_{k} = $&pst"')
                 lines.append("destroy all")
     lines.append(DONE_LINE)
     lines.append(".endc")
@@ -164,23 +211,36 @@ def parse_currents(values, codes, vctl_points):
     return out
 
 
-def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents"):
+def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None):
     """Pump currents (A) with up or dn held on, at each code and vctl (V).
-    Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}."""
-    body = currents_body(codes, vctl_points)
-    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist)
-    return parse_currents(values, codes, vctl_points)
+    Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}; with state_at = (code, J)
+    also "state": {net: V}, the pump's operating point there (see currents_body)."""
+    nets = ()
+    if state_at is not None:
+        nets = pump_nets(netlist or os.environ.get("SIGNOFF_NETLIST"))
+    body = currents_body(codes, vctl_points, state_at=state_at, nets=nets)
+    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist,
+                         need=[f"pst_{k}" for k in range(len(nets))])
+    out = parse_currents(values, codes, vctl_points)
+    if state_at is not None:
+        out["state"] = {n: values[f"pst_{k}"] for k, n in enumerate(nets)}
+        bad = [n for n, v in out["state"].items() if not np.isfinite(v)]
+        if bad:
+            raise MeasError(f"pump currents: the operating point is not finite at {bad[0]}")
+    return out
 
 
-def compliance_range(vctl, i_up, i_dn, tol=0.05):
+def compliance_range(vctl, i_up, i_dn, tol=0.05, ref="nearest"):
     """Compliance of the pump from one code's currents on a vctl grid.
 
-    Definition: the widest run of consecutive grid points [vlo, vhi] such that at every point of it both i_up
-    and i_dn lie within tol (a fraction) of i_mid, and |i_up - i_dn| <= tol x (i_up + i_dn) / 2, where i_mid
-    is (i_up + i_dn) / 2 at the grid point nearest to (vlo + vhi) / 2 (the lower one on a tie). Among equally
-    wide runs the one at the lower vctl is taken. The edges are grid points (no interpolation), so the
-    range is known to the grid step. Raises MeasError for unequal or short tables, a vctl grid that is not
-    strictly increasing, a non-positive current, no run of at least two points, or a run that reaches an end
+    Definition: the widest run (in volts; the grid may be uneven) of consecutive grid points [vlo, vhi] such that at
+    every point of it both i_up and i_dn lie within tol (a fraction) of i_mid, and |i_up - i_dn| <= tol x (i_up +
+    i_dn) / 2, where i_mid is (i_up + i_dn) / 2 at the grid point nearest to (vlo + vhi) / 2 (the lower one on a
+    tie). Among equally wide runs the one at the lower vctl is taken. The edges are grid points (no interpolation),
+    so the range is known to the grid step. ref = "interp": i_mid is interpolated linearly in vctl at
+    (vlo + vhi) / 2 instead (for a grid with gaps, where the nearest point may lie far from the middle; on the 20 mV
+    grid's currents of tests/cases/pump_currents_20mv.json both give the same ranges). Raises MeasError for
+    unequal or short tables, a vctl grid that is not strictly increasing, a non-positive current, no run of at least two points, or a run that reaches an end
     of the grid (the edge there is not known)."""
     v = np.asarray(vctl, dtype=float)
     up = np.asarray(i_up, dtype=float)
@@ -197,20 +257,24 @@ def compliance_range(vctl, i_up, i_dn, tol=0.05):
         raise MeasError("compliance: a current is zero or negative (the pump is off or its sign is wrong)")
     if not 0 < tol < 1:
         raise MeasError(f"compliance: tol = {tol} must lie between 0 and 1")
+    if ref not in ("nearest", "interp"):
+        raise MeasError(f"compliance: ref = {ref!r}, 'nearest' or 'interp' expected")
     mean = (up + dn) / 2
     pair_ok = np.abs(up - dn) <= tol * mean
     best = None
     n = v.size
     for i in range(n):
         for j in range(i + 1, n):
-            if best is not None and j - i <= best[1] - best[0]:
+            if best is not None and v[j] - v[i] <= v[best[1]] - v[best[0]] + 1e-9:
                 continue
             mid = (v[i] + v[j]) / 2
-            m = int(np.argmin(np.abs(v - mid) + 1e-15 * np.arange(n)))
-            ref = mean[m]
+            if ref == "interp":
+                i_ref = float(np.interp(mid, v, mean))
+            else:
+                i_ref = mean[int(np.argmin(np.abs(v - mid) + 1e-15 * np.arange(n)))]
             seg = slice(i, j + 1)
-            ok = (pair_ok[seg].all() and np.all(np.abs(up[seg] - ref) <= tol * ref)
-                  and np.all(np.abs(dn[seg] - ref) <= tol * ref))
+            ok = (pair_ok[seg].all() and np.all(np.abs(up[seg] - i_ref) <= tol * i_ref)
+                  and np.all(np.abs(dn[seg] - i_ref) <= tol * i_ref))
             if ok:
                 best = (i, j)
     if best is None:
@@ -267,9 +331,12 @@ def detector_fit(shifts_s, charge_c):
 
 
 def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES,
-                  overlap=True):
+                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S):
     """Deck body of one detector run: pfd + cp at one vctl, code and shift. Prints qcyc (C per cycle, net
-    charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle)."""
+    charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle).
+    ic: {net: V}, start levels (.ic) for the pump's and bias's nets (pump_currents' state_at: the pump's operating
+    point at this code and vctl), so that the run starts with the pump settled; every other net starts at 0 V.
+    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development)."""
     code = _check_codes([code])[0]
     vctl = _check_vctl([vctl])[0]
     if not 100e-12 <= period_s <= 1e-9:
@@ -294,10 +361,15 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
              "cw5 up 0 {cwire}", "cw6 upb 0 {cwire}", "cw7 dn 0 {cwire}", "cw8 dnb 0 {cwire}",
              ] + [f"vi{k} icp{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(b)] + [
              f"vc vctl 0 {vctl}",
-             "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
-             ".options method=trap",
+             "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp"]
+    if ic:
+        bad = [n for n, v in ic.items() if not np.isfinite(float(v)) or not -0.1 < float(v) < 1.0]
+        if bad:
+            raise MeasError(f"detector: start level of {bad[0]} is not a voltage")
+        lines.append(".ic " + " ".join(f"v({n})={float(v):.6g}" for n, v in ic.items()))
+    lines += [".options method=trap",
              ".control", "set num_threads=1",
-             f"tran {TSTEP_S:.3e} {tstop:.6e} 0 {TSTEP_S:.3e} uic",
+             f"tran {tstep_s:.3e} {tstop:.6e} 0 {tstep_s:.3e} uic",
              "let tend = time[length(time)-1]",
              f"if tend < {tstop - 1e-13:.6e}",
              '  echo "the run stopped early, at $&tend s"',
@@ -306,6 +378,10 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
              f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}",
              f"let qcyc = qint / {meas_cycles}",
              'echo "qcyc = $&qcyc"']
+    if per_cycle:
+        for k in range(settle_cycles + meas_cycles):
+            lines += [f"meas tran qk integ i(vc) from={t0 + k * period_s:.6e} to={t0 + (k + 1) * period_s:.6e}",
+                      f'echo "q_{k} = $&qk"']
     if overlap:
         tw = t2 - period_s
         lines += ["let vh = v(vdd)[0] / 2",
@@ -319,13 +395,17 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
     return "\n".join(lines) + "\n"
 
 
-def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS_S, header=None, netlist=None):
+def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS_S, header=None, netlist=None,
+                    ic=None, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES, tstep_s=TSTEP_S):
     """Offset of pfd + cp at each vctl: the phase error at which the net charge into vctl is zero.
 
     Returns {"vctl": [V], "offset_s": [s], "charge_per_s": [C/s], "overlap_s": [s], "shifts_s": [s],
     "charge_c": [vctl][shift] (C per cycle)}. See the module text for the deck; detector_fit for the
-    arithmetic. The overlap is measured in the run at the shift nearest to zero."""
+    arithmetic. The overlap is measured in the run at the shift nearest to zero. ic: None, or one {net: V} a vctl
+    point (the pump's operating point there, see detector_body), with settle_cycles and meas_cycles for the run."""
     pts = _check_vctl(vctl_points)
+    if ic is not None and len(ic) != len(pts):
+        raise MeasError(f"detector: {len(ic)} start states for {len(pts)} vctl points")
     shifts = [float(x) for x in shifts_s]
     if len(shifts) < 3:
         raise MeasError("detector: need at least 3 shifts")
@@ -336,7 +416,8 @@ def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS
         for k, s in enumerate(shifts):
             name = f"detector_c{int(code)}_v{j}_s{k}"
             need = ("qcyc", "t_ov") if k == k0 else ("qcyc",)
-            body = detector_body(v, code, s, period_s=period_s, overlap=(k == k0))
+            body = detector_body(v, code, s, period_s=period_s, overlap=(k == k0), ic=None if ic is None else ic[j],
+                                 settle_cycles=settle_cycles, meas_cycles=meas_cycles, tstep_s=tstep_s)
             vals, _ = run_deck(name, body, folder=folder, need=need, header=header, netlist=netlist)
             q.append(vals["qcyc"])
             if k == k0:

@@ -3,10 +3,12 @@
 Each is the sampled loop of 'A 4-GHz SiGe HBT DLL, Configurable for Skew Cancellation, Multiphase Clocking and
 Frequency Synthesizing Applications', section 3.2 (model.loop), on the corner's block measurements (model.params):
   bandwidth: for every input rate and every band whose fine-tune range within the pump's compliance reaches T, the
-             lock vctl (D - T = offset), K_DL there, the trim code of the band, K = I_CP K_DL / C1, f_3dB of H(z)
+             lock vctl (D - T = offset), K_DL there, the trim code of the rate's class and the band (both classes'
+             codes at a class edge, which may be given either: model.trim), K = model.loop.loop_k, f_3dB of H(z)
   ripple:    at every one of those lock points, the line's supply sensitivity through E = 1 - H at the ripple's
              frequency plus the buffers' (uncorrected); the worst
-  cold start: model.sequencer.cold_start at each rate; the slowest
+  cold start: model.sequencer.cold_start at each rate (with the rate code that model.trim.rate_code gives it); the
+             slowest
 """
 from __future__ import annotations
 
@@ -15,9 +17,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.loop import bandwidth_hz, gain_per_cycle, lock_point, ripple_jitter_pp
+from model.loop import bandwidth_hz, lock_point, loop_k, ripple_jitter_pp
 from model.params import N_BANDS
 from model.sequencer import cold_start
+from model.trim import expand_table, index, rate_codes
 
 RATES_HZ = tuple(np.round(np.arange(3.2e9, 4.8e9 + 1.0, 0.1e9), 3))
 COLD_RATES_HZ = (3.2e9, 3.6e9, 4.0e9, 4.4e9, 4.8e9)
@@ -34,32 +37,44 @@ class LockPoint:
     k: float
     bw_hz: float
     k_over_2pit_hz: float
+    rate_code: int | None = None      # the rate code whose table line gave the pump code
 
 
 def lock_points(params, table, rates_hz=RATES_HZ):
-    """Every (rate, band) that locks, with its loop constant and bandwidth after trim."""
+    """Every (rate, band) that locks, with its loop constant and bandwidth after trim. table: the 64 codes of
+    rtl/icp_trim.memh (or 16, a band-only table: model.trim.expand_table). A rate on a class edge gives a point for
+    each code it may be given (one where both codes are equal)."""
+    tab = expand_table(table)
     out = []
     for f in rates_hz:
         t = 1.0 / f
         for band in range(N_BANDS):
-            code = table[band]
-            v = lock_point(params, band, t, code=code)
-            if v is None:
-                continue
-            icp = params.icp(code, v)
-            kdl = params.kdl(band, v)
-            k = gain_per_cycle(icp, kdl, params.c1_f)
-            bw = bandwidth_hz(k, t) if 0 < k < 2 else math.inf
-            out.append(LockPoint(f, band, v, kdl, code, icp, k, bw, k / (2 * math.pi * t)))
+            seen = set()
+            for rc in rate_codes(f):
+                code = tab[index(rc, band)]
+                if code in seen:
+                    continue
+                seen.add(code)
+                v = lock_point(params, band, t, code=code)
+                if v is None:
+                    continue
+                icp = params.icp(code, v)
+                kdl = params.kdl(band, v)
+                k = loop_k(params, band, v, code)
+                bw = bandwidth_hz(k, t) if 0 < k < 2 else math.inf
+                out.append(LockPoint(f, band, v, kdl, code, icp, k, bw, k / (2 * math.pi * t), rc))
     return out
 
 
 def uncovered_rates(params, rates_hz=RATES_HZ, table=None):
-    """Rates that no band locks (with the trim table's codes' compliance where given): the bandwidth row cannot be
-    judged there, and the range rows fail."""
+    """Rates that no band locks (with the trim table's codes' compliance where given, for every rate code the rate
+    may be given): the bandwidth row cannot be judged there, and the range rows fail."""
+    if table is None:
+        return [f for f in rates_hz if all(lock_point(params, b, 1.0 / f) is None for b in range(N_BANDS))]
+    tab = expand_table(table)
     return [f for f in rates_hz
-            if all(lock_point(params, b, 1.0 / f, code=None if table is None else table[b]) is None
-                   for b in range(N_BANDS))]
+            if any(all(lock_point(params, b, 1.0 / f, code=tab[index(rc, b)]) is None for b in range(N_BANDS))
+                   for rc in rate_codes(f))]
 
 
 def bandwidth_extremes(points):

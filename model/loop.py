@@ -3,11 +3,20 @@
 After 'A 4-GHz SiGe HBT DLL, Configurable for Skew Cancellation, Multiphase Clocking and Frequency Synthesizing
 Applications', section 3.2 (discrete-time model) and section 3.1 (the s-domain noise transfers):
 
-  detector + pump gain per cycle  K_PD_CPz = I_CP / C1: volts on C1 per second of time error, each cycle (the
+  detector + pump gain per cycle  K_PD_CPz = K_PD / C_vctl: volts on vctl per second of time error, each cycle (the
                                   thesis' equation 3.13, I_cp T_ref / (2 pi C_p) per radian of phase; a radian is
-                                  T_ref / 2 pi of time)
+                                  T_ref / 2 pi of time). K_PD is the charge that the detector and pump deliver per
+                                  second of error (detector_gain): I_CP for an ideal pump, the detector bench's
+                                  measured charge per second where the corner has it; C_vctl is the whole
+                                  capacitance on vctl (vctl_capacitance): C1, plus the line's fine-tune capacitors
+                                  where the corner has them measured
   line gain                        K_VCDL  = K_DL = |dD/dvctl| (s/V)
-  loop constant                    K = K_PD_CPz K_VCDL = I_CP K_DL / C1   (time error -> time correction per cycle)
+  offset slope                     the detector's static offset moves with vctl (offset_slope, d offset/d vctl,
+                                   zero where one offset was measured); the detector acts on D - T - offset(vctl),
+                                   whose slope against vctl is -(K_DL + d offset/d vctl)
+  loop constant                    K = K_PD (K_DL + d offset/d vctl) / C_vctl   (loop_k: time error -> time
+                                   correction per cycle); for an ideal pump, one offset and C1 alone, the thesis'
+                                   K = I_CP K_DL / C1
   closed loop, one cycle of loop delay (m = 1, the thesis' equation 3.15):
       H(z) = theta_out / theta_in = K / (z - 1 + K) = K z^-1 / (1 - (1 - K) z^-1)
   error (line-disturbance) transfer, the high-pass of the thesis' equation 3.12 in sampled form:
@@ -15,8 +24,10 @@ Applications', section 3.2 (discrete-time model) and section 3.1 (the s-domain n
   jitter transfer of a DLL whose output is derived from its input (the thesis' equation 3.16):
       J(z) = ((1 + K) z - 1) / (z - (1 - K)),  peaking at z = -1: (2 + K) / (2 - K)  (equation 3.17)
 
-Here the phase is in seconds of time error (the charge per cycle is I_CP x e, not I_CP / 2 pi per radian), so K is
-I_CP K_DL / C1 with K_DL in s/V: the same constant, written in time.
+Here the phase is in seconds of time error (the charge per cycle is K_PD x e, not I_CP / 2 pi per radian), so K is
+K_PD K_DL / C_vctl with K_DL in s/V: the same constant, written in time. The cycle plant (model.plant) takes the
+same factors cycle by cycle: pump_charge for the charge of a cycle, vctl_capacitance for the capacitance it lands
+on.
 """
 from __future__ import annotations
 
@@ -121,9 +132,68 @@ def time_constant_cycles(k):
     return -1.0 / math.log(1.0 - k)
 
 
+def detector_gain(params, icp_code, vctl=None):
+    """K_PD (C/s): the charge that the detector and pump deliver into vctl per second of time error, at a pump code.
+
+    Where the corner's detector bench measured it (Params.kpd_c_per_s at pump code Params.kpd_code, the slope of
+    the net charge per cycle against the phase shift at fixed vctl), it is scaled to the code by the pump's static
+    currents:  K_PD(code) = kpd x I_CP(code, vctl) / I_CP(kpd_code, vctl). Otherwise it is the pump's static
+    current, K_PD = I_CP(code, vctl): the thesis' charge per cycle I_cp x e (section 3.2)."""
+    icp = params.icp(icp_code, vctl)
+    kpd, kcode = getattr(params, "kpd_c_per_s", None), getattr(params, "kpd_code", None)
+    if kpd is None or kcode is None:
+        return icp
+    return kpd * icp / params.icp(kcode, vctl)
+
+
+def detector_ratio(params, icp_code, vctl=None):
+    """K_PD / I_CP at a code: the share by which the detector's charge per second of error exceeds the pump's static
+    current (1 where the detector's gain was not measured)."""
+    return detector_gain(params, icp_code, vctl) / params.icp(icp_code, vctl)
+
+
+def vctl_capacitance(params, vctl):
+    """C_vctl (F): the capacitance that the pump's charge lands on at vctl: Params.c_vctl(vctl) where the parameter
+    set gives it (C1 plus the line's measured fine-tune capacitance), else C1 (Params.c1_f)."""
+    fn = getattr(params, "c_vctl", None)
+    if callable(fn):
+        c = float(fn(vctl))
+        if not (math.isfinite(c) and c > 0):
+            raise ParamsError(f"the capacitance on vctl at {vctl} V is {c!r}: must be positive")
+        return c
+    return params.c1_f
+
+
+def offset_slope(params, vctl):
+    """d offset / d vctl (s/V) at vctl: the slope of the measured offset table (Params.offset_vctl_v,
+    offset_s_table; linear between its points, the end segments beyond them), 0 where one offset was measured."""
+    xs, ys = getattr(params, "offset_vctl_v", None), getattr(params, "offset_s_table", None)
+    if xs is None or ys is None or len(xs) < 2:
+        return 0.0
+    j = int(np.clip(np.searchsorted(xs, vctl) - 1, 0, len(xs) - 2))
+    return float((ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j]))
+
+
+def pump_charge(params, icp_code, vctl, e_s):
+    """The charge (C) that one cycle's detector error e_s (s, the error less the offset; > 0: the line too slow, up)
+    puts on vctl: the up or the down current at vctl (Params.icp_up_dn) times e_s, times the detector's ratio
+    K_PD / I_CP (detector_ratio). Its slope against e_s is detector_gain where up and down are equal."""
+    i_up, i_dn = params.icp_up_dn(icp_code, vctl)
+    return (i_up if e_s > 0 else i_dn) * e_s * detector_ratio(params, icp_code, vctl)
+
+
 def loop_k(params, band, vctl, icp_code):
-    """K at a band, vctl and pump code of a corner: I_CP(code, vctl) K_DL(band, vctl) / C1."""
-    return gain_per_cycle(params.icp(icp_code, vctl), params.kdl(band, vctl), params.c1_f)
+    """The loop constant K at a band, vctl and pump code of a corner (the thesis' section 3.2, in time):
+
+        K = K_PD(code, vctl) x (K_DL(band, vctl) + d offset/d vctl) / C_vctl(vctl)
+
+    detector_gain, Params.kdl, offset_slope and vctl_capacitance give the four factors; with an ideal pump, one
+    offset and C1 alone it is I_CP K_DL / C1 (gain_per_cycle)."""
+    slope = params.kdl(band, vctl) + offset_slope(params, vctl)
+    if not slope > 0:
+        raise ParamsError(f"band {band} at {vctl} V: K_DL + d offset/d vctl = {slope!r} s/V is not positive (the "
+                          "detector's error would not fall as the loop corrects)")
+    return gain_per_cycle(detector_gain(params, icp_code, vctl), slope, vctl_capacitance(params, vctl))
 
 
 def lock_point(params, band, period_s, iterations=4, code=None):

@@ -31,6 +31,22 @@ Optional:
                                       is used where it is given, vctl_lo_v..vctl_hi_v elsewhere)
   preset_tau_s                        time constant of the preset (lf's switch from vmid), if measured
   pfd_reset_s                         the PFD's reset time (its range is |e| < T - pfd_reset_s), if measured
+  c_line_vctl_v, c_line_f_table       the line's capacitance on vctl (F) at these vctl points (strictly increasing),
+                                      a table because it moves with vctl (MOS-capacitor fine tune): the fine-tune
+                                      capacitors of patap_top's 12 dl_stages on vctl (the line's 8, the input
+                                      stage, its dummy, the reference stage and its dummy) and one {cwire}, at
+                                      the line's steady switching; the pump's and the filter's own capacitance on
+                                      vctl are not in it. c_vctl(vctl) = C1 + the table (linear, held at its end
+                                      values outside it); C1 alone where the table is absent
+  delay_bands                         the band codes whose delay rows were measured (a subset run); the rows of
+                                      the other bands are null, and delay() / kdl() refuse those bands. Absent:
+                                      every band measured
+  icp_codes                           the pump codes whose currents were measured (a subset run); icp_a is null at
+                                      the others, and icp() refuses them. Absent: every code measured
+  delay_filled                        {"band": [j, ...]}: delay points (indices into vctl_v) not simulated but
+                                      filled by linear interpolation in vctl between the band's measured points
+                                      (bands that no input rate 3.2..4.8 GHz locks within the table's range, whose
+                                      table only tells the band search which side of a period they are on)
   source                              {name: "command and run folder that measured it"}
 
 A missing, garbled or inconsistent file raises ParamsError (a ValueError); nothing is given a default in its place.
@@ -80,6 +96,12 @@ def _table(name, val, rows, cols, positive=False):
     return [_vec(f"{name}[{i}]", r, cols, positive) for i, r in enumerate(val)]
 
 
+def _none(name, val, why):
+    if val is not None:
+        raise ParamsError(f"{name}: not in {why}, must be null")
+    return None
+
+
 def _increasing(name, vec):
     if len(vec) < 2 or any(b <= a for a, b in zip(vec, vec[1:])):
         raise ParamsError(f"{name}: at least two strictly increasing points expected, got {vec}")
@@ -114,11 +136,17 @@ class Params:
     preset_tau_s: float | None = None
     pfd_reset_s: float | None = None
     source: dict = field(default_factory=dict)
+    c_line_vctl_v: list | None = None
+    c_line_f_table: list | None = None
+    delay_bands: list | None = None
+    delay_filled: dict | None = None
+    icp_codes: list | None = None
 
     def __post_init__(self):
         self.validate()
-        self._interp = [PchipInterpolator(self.vctl_v, row, extrapolate=False) for row in self.delay_s]
-        self._slope = [f.derivative() for f in self._interp]
+        self._interp = [None if row is None else PchipInterpolator(self.vctl_v, row, extrapolate=False)
+                        for row in self.delay_s]
+        self._slope = [None if f is None else f.derivative() for f in self._interp]
 
     # ---- checks -------------------------------------------------------------------------------------------
     def validate(self):
@@ -130,7 +158,46 @@ class Params:
         self.c1_f = _num("c1_f", self.c1_f, positive=True)
         self.vctl_v = _vec("vctl_v", self.vctl_v)
         _increasing("vctl_v", self.vctl_v)
-        self.delay_s = _table("delay_s", self.delay_s, N_BANDS, len(self.vctl_v), positive=True)
+        if self.delay_bands is not None:
+            if not isinstance(self.delay_bands, list) or not self.delay_bands or any(
+                    isinstance(b, bool) or not isinstance(b, int) or not 0 <= b < N_BANDS for b in self.delay_bands) \
+                    or len(set(self.delay_bands)) != len(self.delay_bands):
+                raise ParamsError(f"delay_bands: distinct band codes 0..{N_BANDS - 1} expected, got "
+                                  f"{self.delay_bands!r:.80}")
+            if not isinstance(self.delay_s, (list, tuple)) or len(self.delay_s) != N_BANDS:
+                raise ParamsError(f"delay_s: {N_BANDS} rows expected")
+            rows = []
+            for b, row in enumerate(self.delay_s):
+                if b in self.delay_bands:
+                    rows.append(_vec(f"delay_s[{b}]", row, len(self.vctl_v), positive=True))
+                elif row is not None:
+                    raise ParamsError(f"delay_s[{b}]: band {b} is not in delay_bands, its row must be null")
+                else:
+                    rows.append(None)
+            self.delay_s = rows
+        else:
+            self.delay_s = _table("delay_s", self.delay_s, N_BANDS, len(self.vctl_v), positive=True)
+        if self.delay_filled is not None:
+            if not isinstance(self.delay_filled, dict):
+                raise ParamsError("delay_filled: a mapping of band to filled vctl indices expected")
+            filled = {}
+            for key, idx in self.delay_filled.items():
+                if not str(key).isdigit() or not 0 <= int(key) < N_BANDS or self.delay_s[int(key)] is None:
+                    raise ParamsError(f"delay_filled: {key!r} is not a measured band")
+                if not isinstance(idx, list) or any(isinstance(j, bool) or not isinstance(j, int) for j in idx) \
+                        or len(set(idx)) != len(idx) or any(not 0 < j < len(self.vctl_v) - 1 for j in idx):
+                    raise ParamsError(f"delay_filled[{key}]: inner vctl indices (not the ends) expected, got {idx!r}")
+                filled[str(int(key))] = sorted(idx)
+            self.delay_filled = filled
+        if (self.c_line_vctl_v is None) != (self.c_line_f_table is None):
+            raise ParamsError("c_line_vctl_v and c_line_f_table come together")
+        if self.c_line_vctl_v is not None:
+            self.c_line_vctl_v = _vec("c_line_vctl_v", self.c_line_vctl_v)
+            if len(self.c_line_vctl_v) > 1:
+                _increasing("c_line_vctl_v", self.c_line_vctl_v)
+            elif not self.c_line_vctl_v:
+                raise ParamsError("c_line_vctl_v: at least one point expected")
+            self.c_line_f_table = _vec("c_line_f_table", self.c_line_f_table, len(self.c_line_vctl_v), positive=True)
         self.vctl_lo_v = _num("vctl_lo_v", self.vctl_lo_v)
         self.vctl_hi_v = _num("vctl_hi_v", self.vctl_hi_v)
         if not self.vctl_lo_v < self.vctl_hi_v:
@@ -138,7 +205,18 @@ class Params:
         self.vmid_v = _num("vmid_v", self.vmid_v)
         if not self.vctl_v[0] <= self.vmid_v <= self.vctl_v[-1]:
             raise ParamsError(f"vmid_v {self.vmid_v} lies outside the delay table's vctl range")
-        self.icp_a = _vec("icp_a", self.icp_a, N_CODES, positive=True)
+        if self.icp_codes is not None:
+            if not isinstance(self.icp_codes, list) or not self.icp_codes or any(
+                    isinstance(c, bool) or not isinstance(c, int) or not 0 <= c < N_CODES for c in self.icp_codes) \
+                    or len(set(self.icp_codes)) != len(self.icp_codes):
+                raise ParamsError(f"icp_codes: distinct pump codes 0..{N_CODES - 1} expected, got "
+                                  f"{self.icp_codes!r:.80}")
+            if not isinstance(self.icp_a, (list, tuple)) or len(self.icp_a) != N_CODES:
+                raise ParamsError(f"icp_a: {N_CODES} entries expected")
+            self.icp_a = [_num(f"icp_a[{c}]", v, positive=True) if c in self.icp_codes else
+                          _none(f"icp_a[{c}]", v, "icp_codes") for c, v in enumerate(self.icp_a)]
+        else:
+            self.icp_a = _vec("icp_a", self.icp_a, N_CODES, positive=True)
         self.offset_s = _num("offset_s", self.offset_s)
         if self.icp_up_a is not None or self.icp_dn_a is not None or self.icp_vctl_v is not None:
             if self.icp_up_a is None or self.icp_dn_a is None or self.icp_vctl_v is None:
@@ -186,7 +264,7 @@ class Params:
         if not isinstance(self.source, dict):
             raise ParamsError("source: a mapping of name to how it was measured expected")
         for band, row in enumerate(self.delay_s):
-            if any(b >= a for a, b in zip(row, row[1:])):
+            if row is not None and any(b >= a for a, b in zip(row, row[1:])):
                 raise ParamsError(f"delay_s[{band}]: the delay must fall as vctl rises (vctl up = less delay)")
 
     # ---- file ---------------------------------------------------------------------------------------------
@@ -231,7 +309,28 @@ class Params:
     def _band(self, band):
         if isinstance(band, bool) or int(band) != band or not 0 <= int(band) < N_BANDS:
             raise ParamsError(f"band {band!r}: a code 0..{N_BANDS - 1} expected")
+        if self.delay_s[int(band)] is None:
+            raise ParamsError(f"band {int(band)} was not measured (delay_bands {self.delay_bands})")
         return int(band)
+
+    def measured_bands(self):
+        """The band codes with a delay row (every band unless delay_bands names a subset)."""
+        return [b for b in range(N_BANDS) if self.delay_s[b] is not None]
+
+    def c_line(self, vctl):
+        """The line's capacitance on vctl (F) at vctl: c_line_f_table, linear in vctl, held at its end values
+        outside its points; 0 where it was not measured."""
+        if self.c_line_vctl_v is None:
+            return 0.0
+        v = float(vctl)
+        if not math.isfinite(v):
+            raise ParamsError(f"vctl {vctl!r} is not finite")
+        return float(np.interp(v, self.c_line_vctl_v, self.c_line_f_table))
+
+    def c_vctl(self, vctl):
+        """The capacitance that the pump charges at vctl (F): C1 plus the line's part (c_line); C1 alone where the
+        line's part was not measured (an older parameter file)."""
+        return self.c1_f + self.c_line(vctl)
 
     def _in_table(self, vctl):
         v = np.asarray(vctl, dtype=float)
@@ -255,6 +354,8 @@ class Params:
         if isinstance(code, bool) or int(code) != code or not 0 <= int(code) < N_CODES:
             raise ParamsError(f"pump code {code!r}: 0..{N_CODES - 1} expected")
         code = int(code)
+        if self.icp_a[code] is None:
+            raise ParamsError(f"pump code {code} was not measured (icp_codes {self.icp_codes})")
         if vctl is None or self.icp_up_a is None:
             return self.icp_a[code]
         up = np.interp(vctl, self.icp_vctl_v, self.icp_up_a[code])

@@ -5,12 +5,16 @@ Each call of Plant.cycle is one reference period T, with the control levels that
   detector:  e = D - T - phase - offset, limited to the PFD's range |e| < T - t_reset
              (phase: a step of the reference against the line's input; offset: the detector + pump static offset,
              so the loop settles at D - T - phase = offset)
-  pump:      if cp_en and not lf_rst: vctl += I(icp, sign of e) x e / C1, clipped to the pump's compliance (at
-             the code icp where it was measured)
+  pump:      if cp_en and not lf_rst: vctl += Q(icp, vctl, e) / C_vctl(vctl), clipped to the pump's compliance
+             (at the code icp where it was measured); Q = I(icp, sign of e) x e x K_PD / I_CP, the up or down
+             current times the error, scaled by the detector's measured charge per second of error against the
+             pump's static current (model.loop.pump_charge), and C_vctl the capacitance on vctl, C1 plus the line's
+             fine-tune capacitors where measured (model.loop.vctl_capacitance): the factors of model.loop.loop_k
   preset:    if lf_rst: vctl -> vmid with the preset's time constant (lf's switch from rbias's vmid)
 This is the first-order sampled loop of 'A 4-GHz SiGe HBT DLL, Configurable for Skew Cancellation, Multiphase
 Clocking and Frequency Synthesizing Applications', section 3.2: D[n+1] - T = (1 - K)(D[n] - T) near lock, with
-K = I_CP K_DL / C1 (model.loop).
+K = K_PD (K_DL + d offset/d vctl) / C_vctl (model.loop.loop_k; the thesis' I_CP K_DL / C1 for an ideal pump, one
+offset and C1 alone).
 
 Samplers (doc/blocks.md, 'The samplers' pattern'): at the reference's rising edge, tap k = 2, 4, 6, 8 holds the clock
 as it was k D / 8 earlier; with the clock high for the first half period, tap k reads 1 where frac((k D / 8 -
@@ -23,6 +27,7 @@ import math
 
 import numpy as np
 
+from model.loop import pump_charge, vctl_capacitance
 from model.params import ParamsError
 
 TAPS = (2, 4, 6, 8)          # smp0..smp3
@@ -107,9 +112,9 @@ class Plant:
             a = 1.0 - math.exp(-self.period_s / self.preset_tau_s)
             self.vctl += (p.vmid_v - self.vctl) * a
         elif cp_en:
-            i_up, i_dn = p.icp_up_dn(self.icp_code, self.vctl)
-            dq = (i_up if e > 0 else i_dn) * e          # e > 0: line too slow -> up -> vctl rises -> less delay
-            self.vctl = min(max(self.vctl + dq / p.c1_f, lo), hi)
+            # e > 0: line too slow -> up -> vctl rises -> less delay
+            dq = pump_charge(p, self.icp_code, self.vctl, e)
+            self.vctl = min(max(self.vctl + dq / vctl_capacitance(p, self.vctl), lo), hi)
         self.cycles += 1
 
     def run(self, n, band, icp, cp_en=1, lf_rst=0, en=1):

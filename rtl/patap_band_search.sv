@@ -12,9 +12,14 @@
 //     says long.
 // The search is successive approximation, MSB first: a long trial clears its bit (a faster band, a lower
 // code), a short one keeps it. It ends on the largest code whose D(vmid) < T. When that is code 0, code 0
-// itself is tried once more: long there means the rate is above the range (fail_hi). Code 15 short means the
-// rate is below the range (fail_lo). Trials: 4 (5 when the result is 0), each N_SETTLE + N_READ clk.
-// load sets the band at once (a forced band), with no search.
+// itself is tried once more. Trials: 4 (5 when the result is 0), each N_SETTLE + N_READ clk.
+// The end codes: a band's fine tune reaches on both sides of vmid, so code 15 read short at vmid may still
+// lengthen to T below vmid, and code 0 read long may still shorten to T above it. The search does not fail
+// there: it ends on that code with end_lo (code 15, its trial short) or end_hi (code 0, its extra trial long)
+// set, and the sequencer releases the loop on it; the lock detector then decides (patap_lock_det: the line must
+// be seen across one period, and lock within N_EDGE clk, else the calibration fails with the rate too low or
+// too high). end_lo / end_hi hold until the next start or load.
+// load sets the band at once (a forced band), with no search, and clears end_lo / end_hi.
 `default_nettype none
 module patap_band_search #(
   parameter int N_SETTLE = 8,
@@ -29,9 +34,9 @@ module patap_band_search #(
   input  wire        long_i,     // synchronised t2 | t4
   input  wire        win_i,      // synchronised !t2 & t6
   output logic [3:0] band,       // the trial band while busy, then the result
-  output logic       done,       // one clk after the search ends (result or failure)
-  output logic       fail_hi,    // band 0 at vmid longer than a period: the input rate is above the range
-  output logic       fail_lo     // band 15 at vmid shorter than a period: the input rate is below the range
+  output logic       done,       // one clk after the search ends
+  output logic       end_hi,     // ended on code 0 with code 0 at vmid longer than a period
+  output logic       end_lo      // ended on code 15 with code 15 at vmid shorter than a period
 );
   localparam int CW = $clog2(N_SETTLE > N_READ ? N_SETTLE : N_READ);
   localparam int OW = $clog2(N_READ + 1);
@@ -62,8 +67,8 @@ module patap_band_search #(
       band    <= 4'd0;
       busy    <= 1'b0;
       done    <= 1'b0;
-      fail_hi <= 1'b0;
-      fail_lo <= 1'b0;
+      end_hi  <= 1'b0;
+      end_lo  <= 1'b0;
       reading <= 1'b0;
       check0  <= 1'b0;
       bitp    <= 2'd3;
@@ -76,8 +81,8 @@ module patap_band_search #(
       if (load) begin
         band    <= load_band;
         busy    <= 1'b0;
-        fail_hi <= 1'b0;
-        fail_lo <= 1'b0;
+        end_hi  <= 1'b0;
+        end_lo  <= 1'b0;
       end else if (start) begin
         band    <= 4'b1000;
         code    <= 4'd0;
@@ -87,8 +92,8 @@ module patap_band_search #(
         cnt     <= '0;
         ones    <= '0;
         busy    <= 1'b1;
-        fail_hi <= 1'b0;
-        fail_lo <= 1'b0;
+        end_hi  <= 1'b0;
+        end_lo  <= 1'b0;
       end else if (!active) begin
         busy <= 1'b0;
       end else if (busy) begin
@@ -112,7 +117,7 @@ module patap_band_search #(
           reading <= 1'b0;
           if (check0) begin
             band    <= 4'd0;
-            fail_hi <= is_long;
+            end_hi  <= is_long;
             busy    <= 1'b0;
             done    <= 1'b1;
           end else if (bitp != 2'd0) begin
@@ -124,7 +129,7 @@ module patap_band_search #(
             band   <= 4'd0;
           end else begin
             band    <= kept;
-            fail_lo <= (kept == 4'd15);
+            end_lo  <= (kept == 4'd15);
             busy    <= 1'b0;
             done    <= 1'b1;
           end

@@ -12,11 +12,16 @@
 //
 // Sequence (patap_seq; constants as parameters below, in clk):
 //   OFF -> BIAS (en = 1, vctl preset, N_BIAS = 16) -> SEARCH (pump off, vctl at vmid; trials of N_SETTLE = 8
-//   plus N_READ = 8 clk: long by majority where every read is in the lock window, else by any read) -> TRIM (icp = table[band]) -> RELEASE (pump on, preset off) -> WAIT_LOCK -> LOCKED
-//   after N_LOCK = 64 consecutive win_ok; false lock after N_FALSE = 64 clk without win_ok in WAIT_LOCK
-//   (consecutive or not): back to SEARCH; loss of lock after N_LOL = 4 consecutive clk without win_ok in
-//   LOCKED: back to SEARCH; a failed search (rate out of range) stops in FAIL until restart.
-//   Known limit (patap_lock_det): a line railed inside the lock window reads as locked.
+//   plus N_READ = 8 clk: long by majority where every read is in the lock window, else by any read) -> TRIM
+//   (icp = table[rate code, band]) -> RELEASE (pump on, preset off) -> WAIT_LOCK -> LOCKED after N_LOCK = 64
+//   consecutive win_ok; false lock after N_FALSE = 64 clk without win_ok in WAIT_LOCK (consecutive or not): back
+//   to SEARCH; loss of lock after N_LOL = 4 consecutive clk without win_ok in LOCKED: back to SEARCH.
+//   End codes: a search that ends on code 15 still short at vmid, or on code 0 still long, releases on that code
+//   all the same (its fine tune may reach T on the other side of vmid); the lock then also needs the line seen
+//   across one period (t2 | t4 read long once after 15, short once after 0), and where it does not lock within
+//   N_EDGE = 96 clk of WAIT_LOCK (or a false lock comes first) the sequence stops in FAIL until restart, with
+//   cal_fail and the side (rate too low / too high) flagged (patap_lock_det gives the count's reason).
+//   Known limit (patap_lock_det): a line railed inside the lock window reads as locked (outside the end codes).
 //
 // Register map (reg_addr, 16-bit words; writes on the clk edge with reg_we = 1; reg_rdata is the word at
 // reg_addr one clk earlier):
@@ -28,21 +33,26 @@
 //       [3]     force_trim   1: icp = trim_val instead of the table, at once
 //       [7:4]   band_val
 //       [11:8]  trim_val
-//       [15:12] 0
+//       [13:12] rate         the input rate's class, for the trim table: 0 3.2..3.6, 1 3.6..4.0, 2 4.0..4.4,
+//                            3 4.4..4.8 GHz (a rate on an edge may take either); 2 at reset. Set by the system
+//                            with every write of CTRL; it acts at once (the pump code is table[rate, band])
+//       [15:14] 0
 //   1 STATUS (read; bits 1 and 2 write 1 to clear)
 //       [0]     locked
 //       [1]     loss_of_lock sticky: cleared by writing 1 to it or by a restart
 //       [2]     false_lock   sticky: cleared by writing 1 to it or by a restart
-//       [3]     cal_fail     the band search failed (input rate out of range); until restart
+//       [3]     cal_fail     the calibration failed (input rate out of the bands' reach: an end code that did
+//                            not lock); until restart. The side is in BAND/TRIM [9:8]
 //       [7:4]   state        0 OFF, 1 BIAS, 2 SEARCH, 3 TRIM, 4 RELEASE, 5 WAIT_LOCK, 6 LOCKED, 7 FAIL
 //       [11:8]  band
 //       [15:12] trim (the icp code in use)
 //   2 BAND/TRIM read-back (read)
 //       [3:0]   band
 //       [7:4]   icp
-//       [8]     fail_hi      band 0 at vmid is longer than a period: the rate is above the range
-//       [9]     fail_lo      band 15 at vmid is shorter than a period: the rate is below the range
-//       [11:10] 0
+//       [8]     fail_hi      cal_fail after band 0 (long at vmid) did not lock: the rate is above the range
+//       [9]     fail_lo      cal_fail after band 15 (short at vmid) did not lock: the rate is below the range
+//       [10]    end_code     the last search ended on an end code (15 short or 0 long at vmid): the lock decides
+//       [11]    0
 //       [15:12] the synchronised samplers (t8, t6, t4, t2)
 //   3       0
 //   4-7     reserved for the per-lane phase interpolators: read 0, writes ignored
@@ -55,7 +65,8 @@ module patap_ctrl #(
   parameter int N_READ   = 8,
   parameter int N_LOCK   = 64,
   parameter int N_FALSE  = 64,
-  parameter int N_LOL    = 4
+  parameter int N_LOL    = 4,
+  parameter int N_EDGE   = 96
 ) (
   input  wire         clk,
   input  wire         rst_n,
@@ -76,8 +87,9 @@ module patap_ctrl #(
 
   logic       enable, restart, force_band, force_trim;
   logic [3:0] band_val, trim_val;
-  logic       bs_start, bs_load, bs_active, bs_done, fail_hi, fail_lo;
-  logic       acq, trk, lock_hit, false_hit, lol_hit;
+  logic [1:0] rate_code;
+  logic       bs_start, bs_load, bs_active, bs_done, end_hi, end_lo, fail_hi, fail_lo;
+  logic       acq, trk, lock_hit, false_hit, lol_hit, edge_hit;
   logic       locked, cal_fail, lol_set, fl_set;
   logic [3:0] state;
   logic [3:0] icp_tab;
@@ -92,16 +104,16 @@ module patap_ctrl #(
     .clk(clk), .rst_n(rst_s),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .enable(enable), .restart(restart), .force_band(force_band), .force_trim(force_trim),
-    .band_val(band_val), .trim_val(trim_val),
+    .band_val(band_val), .trim_val(trim_val), .rate_code(rate_code),
     .locked(locked), .lol_set(lol_set), .fl_set(fl_set), .cal_fail(cal_fail),
-    .fail_hi(fail_hi), .fail_lo(fail_lo), .state(state), .band(band), .icp(icp), .smp_sync(smp_s)
+    .fail_hi(fail_hi), .fail_lo(fail_lo), .end_code(end_hi | end_lo), .state(state), .band(band), .icp(icp), .smp_sync(smp_s)
   );
 
   patap_seq #(.N_BIAS(N_BIAS)) u_seq (
     .clk(clk), .rst_n(rst_s),
     .enable(enable), .restart(restart), .force_band(force_band),
-    .bs_start(bs_start), .bs_load(bs_load), .bs_active(bs_active), .bs_done(bs_done), .bs_fail(fail_hi | fail_lo),
-    .acq(acq), .trk(trk), .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit),
+    .bs_start(bs_start), .bs_load(bs_load), .bs_active(bs_active), .bs_done(bs_done), .bs_end(end_hi | end_lo),
+    .acq(acq), .trk(trk), .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit), .edge_hit(edge_hit),
     .en(en), .cp_en(cp_en), .lf_rst(lf_rst), .locked(locked), .cal_fail(cal_fail),
     .lol_set(lol_set), .fl_set(fl_set), .state(state)
   );
@@ -109,16 +121,19 @@ module patap_ctrl #(
   patap_band_search #(.N_SETTLE(N_SETTLE), .N_READ(N_READ)) u_search (
     .clk(clk), .rst_n(rst_s),
     .start(bs_start), .active(bs_active), .load(bs_load), .load_band(band_val), .long_i(long_s), .win_i(win_ok),
-    .band(band), .done(bs_done), .fail_hi(fail_hi), .fail_lo(fail_lo)
+    .band(band), .done(bs_done), .end_hi(end_hi), .end_lo(end_lo)
   );
+  // the side of a failed calibration: the end code that did not lock
+  assign fail_hi = cal_fail && end_hi;
+  assign fail_lo = cal_fail && end_lo;
 
-  patap_lock_det #(.N_LOCK(N_LOCK), .N_FALSE(N_FALSE), .N_LOL(N_LOL)) u_lock (
+  patap_lock_det #(.N_LOCK(N_LOCK), .N_FALSE(N_FALSE), .N_LOL(N_LOL), .N_EDGE(N_EDGE)) u_lock (
     .clk(clk), .rst_n(rst_s),
-    .acq(acq), .trk(trk), .win_ok(win_ok),
-    .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit)
+    .acq(acq), .trk(trk), .win_ok(win_ok), .long_i(long_s), .end_lo(end_lo), .end_hi(end_hi),
+    .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit), .edge_hit(edge_hit)
   );
 
-  patap_icp_trim #(.TRIM_FILE(TRIM_FILE)) u_trim (.band(band), .icp(icp_tab));
+  patap_icp_trim #(.TRIM_FILE(TRIM_FILE)) u_trim (.rate(rate_code), .band(band), .icp(icp_tab));
 
   // the pump code is a flop: the table (or the forced code) one clk after the band
   always_ff @(posedge clk or negedge rst_s) begin

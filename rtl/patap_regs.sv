@@ -15,6 +15,7 @@ module patap_regs (
   output logic        force_trim,
   output logic [3:0]  band_val,
   output logic [3:0]  trim_val,
+  output logic [1:0]  rate_code,   // the input rate's class, for the trim table
   // status, from the sequencer, the band search and the samplers
   input  wire         locked,
   input  wire         lol_set,
@@ -22,16 +23,17 @@ module patap_regs (
   input  wire         cal_fail,
   input  wire         fail_hi,
   input  wire         fail_lo,
+  input  wire         end_code,
   input  wire  [3:0]  state,
   input  wire  [3:0]  band,
   input  wire  [3:0]  icp,
   input  wire  [3:0]  smp_sync
 );
   logic lol_q, fl_q;
-  // CTRL bits 15:12 are reserved: written and ignored
+  // CTRL bits 15:14 are reserved: written and ignored
   /* verilator lint_off UNUSEDSIGNAL */
   logic wdata_reserved;
-  assign wdata_reserved = ^reg_wdata[15:12];
+  assign wdata_reserved = ^reg_wdata[15:14];
   /* verilator lint_on UNUSEDSIGNAL */
   logic wr_ctrl, wr_status;
   assign wr_ctrl   = reg_we && (reg_addr == 4'd0);
@@ -45,6 +47,7 @@ module patap_regs (
       force_trim <= 1'b0;
       band_val   <= 4'd0;
       trim_val   <= 4'd0;
+      rate_code  <= 2'd2;
       lol_q      <= 1'b0;
       fl_q       <= 1'b0;
       reg_rdata  <= 16'd0;
@@ -56,6 +59,7 @@ module patap_regs (
         force_trim <= reg_wdata[3];
         band_val   <= reg_wdata[7:4];
         trim_val   <= reg_wdata[11:8];
+        rate_code  <= reg_wdata[13:12];
       end
       // sticky flags: set by their event, cleared by a restart or by writing 1 to them; an event wins
       if (lol_set)                           lol_q <= 1'b1;
@@ -65,9 +69,9 @@ module patap_regs (
       else if (restart)                      fl_q <= 1'b0;
       else if (wr_status && reg_wdata[2])    fl_q <= 1'b0;
       case (reg_addr)
-        4'd0:    reg_rdata <= {4'd0, trim_val, band_val, force_trim, force_band, 1'b0, enable};
+        4'd0:    reg_rdata <= {2'd0, rate_code, trim_val, band_val, force_trim, force_band, 1'b0, enable};
         4'd1:    reg_rdata <= {icp, band, state, cal_fail, fl_q, lol_q, locked};
-        4'd2:    reg_rdata <= {smp_sync, 2'd0, fail_lo, fail_hi, icp, band};
+        4'd2:    reg_rdata <= {smp_sync, 1'b0, end_code, fail_lo, fail_hi, icp, band};
         default: reg_rdata <= 16'd0;   // 3 and 8-15 unused; 4-7 reserved for the lanes' phase interpolators
       endcase
     end

@@ -2,11 +2,13 @@
 //   state     code  en cp_en lf_rst  what                                      leaves for
 //   OFF        0    0   0     1      reset, or enable = 0                      BIAS when enabled
 //   BIAS       1    1   0     1      biases up, vctl to vmid, N_BIAS clk       SEARCH (or TRIM with a forced band)
-//   SEARCH     2    1   0     1      band search, pump off, vctl at vmid       TRIM, or FAIL when it fails
-//   TRIM       3    1   0     1      icp = table[band] (or the forced trim)    RELEASE after 1 clk
+//   SEARCH     2    1   0     1      band search, pump off, vctl at vmid       TRIM when it ends
+//   TRIM       3    1   0     1      icp = table[rate, band] (or forced trim)  RELEASE after 1 clk
 //   RELEASE    4    1   1     0      pump on, preset off                       WAIT_LOCK after 1 clk
-//   WAIT_LOCK  5    1   1     0      lock detection                            LOCKED on lock_hit; SEARCH on
-//                                                                              false_hit (false_lock set)
+//   WAIT_LOCK  5    1   1     0      lock detection                            LOCKED on lock_hit; after a search
+//                                                                              that ended on an end code (bs_end):
+//                                                                              FAIL on edge_hit or false_hit; else
+//                                                                              SEARCH on false_hit (false_lock set)
 //   LOCKED     6    1   1     0      locked = 1                                SEARCH on lol_hit (loss_of_lock set)
 //   FAIL       7    1   0     1      cal_fail = 1; stays until restart         BIAS on restart
 // enable = 0 sends every state to OFF; restart (with enable = 1) sends every state to BIAS. A forced band is
@@ -26,13 +28,14 @@ module patap_seq #(
   output logic       bs_load,
   output logic       bs_active,
   input  wire        bs_done,
-  input  wire        bs_fail,
+  input  wire        bs_end,       // the search ended on an end code (15 short or 0 long at vmid)
   // lock detection
   output logic       acq,
   output logic       trk,
   input  wire        lock_hit,
   input  wire        false_hit,
   input  wire        lol_hit,
+  input  wire        edge_hit,
   // to the macro and the registers
   output logic       en,
   output logic       cp_en,
@@ -80,11 +83,14 @@ module patap_seq #(
                          start_d = 1'b1;
                        end
                      end
-        S_SEARCH:    if (bs_done) state_d = bs_fail ? S_FAIL : S_TRIM;
+        S_SEARCH:    if (bs_done) state_d = S_TRIM;
         S_TRIM:      state_d = S_RELEASE;
         S_RELEASE:   state_d = S_WAIT_LOCK;
         S_WAIT_LOCK: if (lock_hit) begin
                        state_d = S_LOCKED;
+                     end else if (bs_end && (edge_hit || false_hit)) begin
+                       // an end code that did not lock: the rate is out of the bands' reach
+                       state_d = S_FAIL;
                      end else if (false_hit) begin
                        state_d = S_SEARCH;
                        start_d = 1'b1;

@@ -84,13 +84,16 @@ def test_out_of_range_rates_reach_no_band():
     # slowest band at 0.15 V: 565 ps -> below 1 / (565 ps x 1.05) = 1.69 GHz; fastest 120 ps -> above 8.75 GHz
     assert f_lo == pytest.approx(1.6e9) and f_hi == pytest.approx(8.8e9)
     assert checks.expected_band(p, f_lo)[0] == "lo" and checks.expected_band(p, f_hi)[0] == "hi"
-    # a line whose fastest band reaches little below its delay at vmid: the search's ambiguity sets the rate.
-    # D(0, vmid) = 150 ps, D(0, 0.55 V) = 145 ps: reach gives T < 138.1 ps, the search (5 ps aperture, 2 ps
-    # guard) T < 150 - 10 - 2 = 138 ps -> above 7.25 GHz -> 7.3 GHz, where every search end is 'hi'
+    # a line whose fastest band reaches little beyond its delay at vmid: the samplers' ambiguity at the reach sets
+    # the rate (the search releases on code 0 and the line, railed at 145 ps, must read clear of T at tap 4).
+    # D(0, vmid) = 150 ps, D(0, 0.55 V) = 145 ps: reach gives T < 138.1 ps, the samplers (5 ps aperture: either
+    # way within 10 ps of T; 2 ps guard) T < 145 - 10 - 2 = 133 ps -> above 7.52 GHz -> 7.6 GHz, where every
+    # search end is 'hi' and band 0 does not reach ('hi' after the release too)
     q = synth(fine_ps=(40.0, 20.0, 0.0, -3.0, -5.0))
     f_hi = checks.out_of_range_rates(q, aperture_s=5 * PS)[1]
-    assert f_hi == pytest.approx(7.3e9)
+    assert f_hi == pytest.approx(7.6e9)
     assert checks.expected_band(q, f_hi, 5 * PS) == ("hi", {"hi"})
+    assert checks.released_band(q, f_hi, "hi") == "hi"
 
 
 def test_non_monotone_bands_fail():
@@ -253,7 +256,7 @@ def have_sim():
 
 def table(tmp_path, code=6):
     t = tmp_path / "trim.memh"
-    t.write_text("// test table\n" + "".join(f"{code:x}\n" for _ in range(16)))
+    t.write_text("// test table\n" + "".join(f"{code:x}\n" for _ in range(64)))
     return str(t)
 
 
@@ -292,3 +295,145 @@ def test_cold_start_lock_time_is_the_sequence(tmp_path):
     res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
     assert res["passed"], res.get("reason")
     assert res["band"] == 6        # D(vmid): code 6 300 ps < T = 312.5 ps < code 7 325 ps
+
+
+# ---- the end codes: where the search's released band leads (checks.released_band, end_code_rate) ----------------
+def test_released_band_known_answer():
+    p = synth()          # band 15: 525 ps at vmid, 565 ps at 0.15 V; band 0: 150 ps at vmid, 120 ps at 0.55 V
+    assert checks.expected_band(p, 1 / 540e-12)[0] == "lo"
+    assert checks.released_band(p, 1 / 540e-12, "lo") == 15          # reaches 540 ps below vmid
+    assert checks.released_band(p, 1 / 600e-12, "lo") == "lo"        # beyond 565 ps: fails
+    assert checks.expected_band(p, 1 / 135e-12)[0] == "hi"
+    assert checks.released_band(p, 1 / 135e-12, "hi") == 0
+    assert checks.released_band(p, 1 / 110e-12, "hi") == "hi"
+    assert checks.released_band(p, 1 / 300e-12, 5) == 5
+
+
+def test_end_code_rate_known_answer():
+    p = synth()
+    # lo: T within (525 + 2 + 2, 565 - 2 - 2) ps with a 1 ps aperture: the middle, 545 ps -> 1.83 GHz
+    f = checks.end_code_rate(p, "lo", 1 * PS)
+    assert f == pytest.approx(1.83e9)
+    assert checks.expected_band(p, f, 1 * PS) == ("lo", {"lo"}) and checks.released_band(p, f, "lo") == 15
+    # hi: (120 + 4, 150 - 4) ps: 135 ps -> 7.41 GHz
+    f = checks.end_code_rate(p, "hi", 1 * PS)
+    assert f == pytest.approx(7.41e9)
+    assert checks.expected_band(p, f, 1 * PS) == ("hi", {"hi"}) and checks.released_band(p, f, "hi") == 0
+    # a band 0 that reaches only 5 ps beyond vmid leaves no room with a 5 ps aperture
+    q = synth(fine_ps=(40.0, 20.0, 0.0, -3.0, -5.0))
+    assert checks.end_code_rate(q, "hi", 5 * PS) is None
+    with pytest.raises(checks.BenchError):
+        checks.end_code_rate(p, "mid", PS)
+
+
+# ---- the sequencer's end-code rule (model.sequencer, the twin of patap_band_search / patap_lock_det / patap_seq) ---
+from model.sequencer import FAIL, LOCKED, N_EDGE, N_LOCK, SEARCH, WAIT_LOCK, Sequencer  # noqa: E402
+
+
+def run_seq(smp_of, n=400, table=None, **kw):
+    seq = Sequencer(table or [7] * 64, **kw)
+    for _ in range(n):
+        seq.clock(smp_of(seq))
+        if seq.state in (LOCKED, FAIL):
+            break
+    return seq
+
+
+def entered(seq, state):
+    return [clk for clk, s in seq.states if s == state]
+
+
+SHORT_IN_WINDOW = (0, 0, 1, 1)      # 2T/3 < D < T
+LONG_IN_WINDOW = (0, 1, 1, 0)       # T < D < 4T/3
+
+
+def test_end_lo_released_and_locks_once_read_long():
+    # the line reads short at every trial (the search keeps every bit: code 15), then after the release it reaches
+    # one period: t4 dithers
+    def smp(s):
+        if s.state == WAIT_LOCK and s.acq >= 10:
+            return LONG_IN_WINDOW if s.clk % 2 else SHORT_IN_WINDOW
+        return SHORT_IN_WINDOW
+    seq = run_seq(smp)
+    assert [t[0] for t in seq.trials] == [8, 12, 14, 15]
+    assert seq.state == LOCKED and seq.band == 15 and seq.end_lo and not seq.cal_fail
+    # the lock needs N_LOCK reads in the window: from the release, not from the crossing
+    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
+    # the first long read: presented from clk 10 of WAIT_LOCK on every other clk, two clk through the synchroniser
+    assert seq.cross_acq in (12, 13, 14)
+
+
+def test_end_lo_never_across_fails_after_n_edge():
+    seq = run_seq(lambda s: SHORT_IN_WINDOW)
+    assert seq.state == FAIL and seq.cal_fail and seq.fail_lo and not seq.fail_hi and seq.band == 15
+    # the window alone (every read in it) is not a lock after an end code: N_EDGE clk, then FAIL
+    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == N_EDGE
+    assert not entered(seq, LOCKED) and not seq.false_lock
+
+
+def test_end_hi_released_fails_or_locks():
+    # long at every trial: code 0, tried once more, still long: released on 0; never short after it: FAIL (hi)
+    seq = run_seq(lambda s: LONG_IN_WINDOW)
+    assert [t[0] for t in seq.trials] == [8, 4, 2, 1, 0]
+    assert seq.state == FAIL and seq.fail_hi and not seq.fail_lo and seq.band == 0
+    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == N_EDGE
+
+    # the same, but after the release the line reads short once: a lock on band 0, no failure
+    def smp(s):
+        return SHORT_IN_WINDOW if s.state == WAIT_LOCK and s.acq == 20 else LONG_IN_WINDOW
+    seq = run_seq(smp)
+    assert seq.state == LOCKED and seq.band == 0 and seq.end_hi and not seq.cal_fail
+    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
+
+
+def test_end_hi_out_of_window_fails_on_the_false_lock_count():
+    # band 0 beyond 4T/3 (t2 = 1, t6 = 0): never in the window; the false-lock count comes first (N_FALSE = 64 <
+    # N_EDGE) and ends in FAIL, not in another search
+    seq = run_seq(lambda s: (1, 0, 0, 0))
+    assert seq.state == FAIL and seq.fail_hi and not seq.false_lock
+    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == 64
+    assert len(entered(seq, SEARCH)) == 1
+
+
+def test_a_band_inside_needs_no_crossing():
+    # a search that ends on band 5 (no end code): the window alone locks, as before
+    def smp(s):
+        return LONG_IN_WINDOW if s.state == SEARCH and s.band > 5 else SHORT_IN_WINDOW
+    seq = run_seq(smp)
+    assert seq.state == LOCKED and seq.band == 5 and not seq.at_end
+    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
+
+
+def test_search_verdict_majority_in_window_any_outside():
+    # every read in the window: 4 long reads of 8 is not a majority -> short; one read outside the window and a
+    # single long read -> long (patap_band_search's rule)
+    def dither(s):
+        return LONG_IN_WINDOW if s.count % 2 else SHORT_IN_WINDOW
+    seq = run_seq(dither, n=40)
+    assert seq.trials[0] == (8, 0)
+
+    def one_out(s):
+        return (0, 1, 0, 0) if s.count == 12 else SHORT_IN_WINDOW
+    seq = run_seq(one_out, n=40)
+    assert seq.trials[0] == (8, 1)
+
+
+def test_sequencer_rate_code_and_table_checked():
+    table = [c // 16 for c in range(64)]            # the code is the rate code: 0, 1, 2, 3
+
+    def smp(s):
+        return LONG_IN_WINDOW if s.state == SEARCH and s.band > 5 else SHORT_IN_WINDOW
+    for rc in range(4):
+        seq = run_seq(smp, table=table, rate_code=rc)
+        assert seq.state == LOCKED and seq.icp == rc
+    seq.rate_code = 1                               # a new rate code acts on the pump code at once
+    seq.clock(SHORT_IN_WINDOW)
+    assert seq.icp == 1
+    for bad in ([7] * 63, [7] * 63 + [16]):
+        with pytest.raises(ValueError):
+            Sequencer(bad)
+    for rc in (-1, 4, 1.5, True):
+        with pytest.raises(ValueError):
+            Sequencer([7] * 64, rate_code=rc)
+    with pytest.raises(ValueError):
+        Sequencer([7] * 64, n_edge=N_LOCK)

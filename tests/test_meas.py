@@ -568,3 +568,98 @@ def test_post_prints_gain_of_a_locking_transient(tmp_path):
     p, figs = run_post(tmp_path)
     assert p.returncode == 0, p.stderr
     assert figs["gain_fit"] == pytest.approx(0.1, rel=1e-3)
+
+
+# ---- meas/linesweep.py: the line's capacitance on vctl, the sparse bands ----
+
+def _cap_waves(c_of_v, vctl, period, leak=2e-9, ripple=5e-6, copies=1):
+    """The vctl source's current of a line whose charge on vctl is Q(v) = integral of c_of_v, held at each value
+    of vctl (linesweep.schedule's holds), with a switching ripple of zero mean over a period and a leakage."""
+    from meas.linesweep import RAMP_S, schedule
+    holds, tstop = schedule(vctl, period)
+    t = np.linspace(0.0, tstop, 40001)
+    v = np.interp(t, [x for a, b in holds for x in (a, b)], [x for x in vctl for _ in (0, 1)])
+    vv = np.linspace(0, 1, 2001)
+    q_of_v = np.concatenate([[0], np.cumsum(0.5 * (c_of_v(vv[1:]) + c_of_v(vv[:-1])) * np.diff(vv))])
+    q = copies * (np.interp(v, vv, q_of_v) + leak * t) + ripple * period / (2 * np.pi) * np.sin(2 * np.pi * t / period)
+    i_into = np.gradient(q, t)
+    assert RAMP_S > 0
+    return t, -i_into, holds
+
+
+def test_line_capacitance_known_answer_and_copies():
+    from meas.linesweep import line_capacitance
+    vctl = [0.1, 0.2, 0.35, 0.5]
+    per = 250e-12
+    c = lambda v: 100e-15 + 200e-15 * v          # noqa: E731  (chord between a and b: 100f + 100f (a + b))
+    t, i, holds = _cap_waves(c, vctl, per)
+    out = line_capacitance(t, i, holds, vctl, per)
+    for (vm, cm), a, b in zip(out, vctl, vctl[1:]):
+        assert vm == pytest.approx(0.5 * (a + b))
+        assert cm == pytest.approx(100e-15 + 100e-15 * (a + b), rel=0.01)
+    t2, i2, _ = _cap_waves(c, vctl, per, copies=2)
+    out2 = line_capacitance(t2, i2, holds, vctl, per, copies=2)
+    assert [x[1] for x in out2] == pytest.approx([x[1] for x in out], rel=0.01)
+    # a factor of two in the current is a factor of two in C; the leakage alone gives no capacitance
+    assert line_capacitance(t, 2 * i, holds, vctl, per)[0][1] == pytest.approx(2 * out[0][1], rel=0.01)
+
+
+def test_line_capacitance_descending_values_and_leakage_removed():
+    from meas.linesweep import line_capacitance
+    vctl = [0.5, 0.3, 0.1]
+    per = 300e-12
+    t, i, holds = _cap_waves(lambda v: 150e-15 + 0 * v, vctl, per, leak=20e-9)
+    out = line_capacitance(t, i, holds, vctl, per)
+    assert [x[1] for x in out] == pytest.approx([150e-15, 150e-15], rel=0.01)
+    assert [x[0] for x in out] == pytest.approx([0.4, 0.2])
+
+
+def test_line_capacitance_bad_input_fails():
+    from meas.linesweep import line_capacitance
+    vctl = [0.1, 0.3]
+    per = 250e-12
+    t, i, holds = _cap_waves(lambda v: 100e-15 + 0 * v, vctl, per)
+    with pytest.raises(MeasError, match="not positive"):      # the current's sign swapped
+        line_capacitance(t, -i, holds, vctl, per)
+    bad = i.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasError, match="not finite"):
+        line_capacitance(t, bad, holds, vctl, per)
+    with pytest.raises(MeasError, match="equal length"):
+        line_capacitance(t, i[:-1], holds, vctl, per)
+    with pytest.raises(MeasError, match="one hold"):
+        line_capacitance(t, i, holds[:1], vctl, per)
+    with pytest.raises(MeasError, match="shorter than a period"):
+        line_capacitance(t, i, holds, vctl, 10 * per)
+    with pytest.raises(MeasError, match="equal"):
+        line_capacitance(t, i, holds, [0.1, 0.1], per)
+
+
+def test_sparse_band_rules():
+    from meas.linesweep import _fill_ends, _predicted_range, _reaches
+    assert _predicted_range([0, 1, 2], [None, None, None], 0) is None
+    # one band before: its own range; two: scaled by their step
+    assert _predicted_range([3, 4], [[120e-12, 100e-12], None], 1) == pytest.approx((100e-12, 120e-12))
+    lo, hi = _predicted_range([3, 4, 5], [[110e-12, 90e-12], [121e-12, 99e-12], None], 2)
+    assert (lo, hi) == pytest.approx((99e-12 * 1.1, 121e-12 * 1.1))
+    # the rate range 208 .. 312.5 ps: a band 150 .. 180 ps is out by more than 15 %, one 180 .. 200 ps is not
+    assert not _reaches((150e-12, 180e-12), 208e-12, 312.5e-12, 0.15)
+    assert _reaches((180e-12, 200e-12), 208e-12, 312.5e-12, 0.15)
+    assert not _reaches((180e-12, 200e-12), 208e-12, 312.5e-12, 0.03)
+    assert _reaches((320e-12, 400e-12), 208e-12, 312.5e-12, 0.03)
+    assert not _reaches((330e-12, 400e-12), 208e-12, 312.5e-12, 0.03)
+    st = np.arange(8.0)
+    pts = _fill_ends([0.1, 0.2, 0.4, 0.5], [(300e-12, st, np.ones(8)), (200e-12, 2 * st, 3 * np.ones(8))])
+    assert [p[0] for p in pts] == pytest.approx([300e-12, 275e-12, 225e-12, 200e-12])
+    assert pts[1][1] == pytest.approx(1.25 * st)
+    assert pts[2][2] == pytest.approx(3 * np.ones(8))
+
+
+def test_line_deck_writes_the_vctl_current_and_its_cwire():
+    from meas.linesweep import deck_body
+    body, holds = deck_body([3], [0.1, 0.3], 250e-12, meas=1)
+    assert "let ivc = i(vctl)" in body and "ivc" in body.split("wrdata line0.txt")[1].splitlines()[0]
+    assert "cwvctl vctl 0 {cwire}" in body
+    body2, holds2 = deck_body([3], [0.1, 0.3], 250e-12, meas=2)
+    # one measured edge a value holds each value one period shorter
+    assert (holds2[1][1] - holds2[1][0]) - (holds[1][1] - holds[1][0]) == pytest.approx(250e-12)

@@ -13,8 +13,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError  # noqa: E402
-from meas.mismatch import (OutOfRange, apply_offsets, draw_offsets, edge_chain, edge_time, find_lock,  # noqa: E402
-                           flatten, parse_subckts, state_nets, summary, tap_spacing)
+from meas.mismatch import (OutOfRange, apply_offsets, check_start, deck_body, draw_offsets,  # noqa: E402
+                           edge_chain, edge_time, find_lock, flatten, free_guess, op_listing, parse_subckts,
+                           state_nets, summary, tap_spacing)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 PS = 1e-12
@@ -265,3 +266,154 @@ def test_open_loop_macro_needs_every_block(tmp_path):
                             if c not in ("pfd.spice", "tspc_div8.spice")))
     with pytest.raises(MeasError, match="no subcircuit pfd, tspc_div8"):
         open_loop_macro(str(part), ROOT)
+
+
+# ---- starts from a saved state: the operating point's table, the guesses and the check ----
+
+GUESS = {"iref": 0.4419, "xdut.vbp": 0.1310, "xdut.vbn": 0.6114, "xdut.vbcp": 0.4419, "xdut.xbias.x1": 0.0601,
+         "ph0": 0.0037, "xdut.xdl.xs2.xp2": -0.18}
+
+
+def test_op_listing_known_answer_and_garbled():
+    good = op_listing(read("mismatch_op_good.log"))
+    assert len(good) == 14
+    assert good["iref"] == pytest.approx(0.446723)
+    assert good["xdrvp.x_pm_bufx4_asap7_75t_r%a.5"] == pytest.approx(1.14186e-10)
+    assert good["vdd#branch"] == pytest.approx(-0.00311042)
+    assert "state_0" not in good and "no." not in good                  # the table ends at its blank line
+    with pytest.raises(MeasError, match="garbled line"):
+        op_listing(read("mismatch_op_garbled.log"))
+    with pytest.raises(MeasError, match="no operating point"):
+        op_listing("No. of Data Rows : 523\ndeck_done = 1\n")          # a run from 0 V (uic) prints none
+    with pytest.raises(MeasError, match="empty"):
+        op_listing("Initial Transient Solution\n----\n\n")
+
+
+def test_free_guess_keeps_only_the_free_nodes():
+    g = free_guess(op_listing(read("mismatch_op_good.log")), ["iref", "ph0", "xdut.vbp", "xdut.vbn", "xdut.vbcp",
+                                                              "xdut.xbias.x1", "xdut.xdl.xs2.xp2"])
+    assert sorted(g) == ["ckp_r", "xdrvn.n_4_1", "xdrvp.n_m0_g", "xdrvp.x_pm_bufx4_asap7_75t_r%a.5"]
+    assert g["xdrvn.n_4_1"] == pytest.approx(0.7)
+
+
+def test_check_start_passes_the_circuit_and_fails_a_false_solution():
+    check_start(op_listing(read("mismatch_op_good.log")), GUESS, 0.7, 0.15, 0.05)
+    # the start at which the bench once stopped (tt, seed 37): iref at -4 kV, vbp above the supply
+    with pytest.raises(MeasError, match=r"iref = -4224 V.*xdut.vbp = 1.9 V"):
+        check_start(op_listing(read("mismatch_op_bad.log")), GUESS, 0.7, 0.15, 0.05)
+    listing = op_listing(read("mismatch_op_good.log"))
+    # inside the rails but far from its saved value: fails at a 0.15 V tolerance, passes at 0.6 V
+    off = dict(listing, **{"xdut.vbn": 0.3})
+    with pytest.raises(MeasError, match="xdut.vbn = 0.3 V"):
+        check_start(off, GUESS, 0.7, 0.15, 0.05)
+    check_start(off, GUESS, 0.7, 0.6, 0.05)
+    check_start(off, GUESS, 0.7, None, 0.05)                         # no distance bound: rails and supply only
+    with pytest.raises(MeasError, match="iref = -4224 V"):
+        check_start(op_listing(read("mismatch_op_bad.log")), GUESS, 0.7, None, 0.05)
+    # the supply current, in both signs; a missing bias net or supply current
+    for i in (-0.2, 0.2):
+        with pytest.raises(MeasError, match="i\\(vdd\\)"):
+            check_start(dict(listing, **{"vdd#branch": i}), GUESS, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="xdut.vbn missing"):
+        check_start({k: v for k, v in listing.items() if k != "xdut.vbn"}, GUESS, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="missing A"):
+        check_start({k: v for k, v in listing.items() if k != "vdd#branch"}, GUESS, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="no bias net"):
+        check_start(listing, {"ph0": 0.0}, 0.7, 0.15, 0.05)
+
+
+def test_state_nets_hold_iref_and_deck_cards():
+    lines = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
+             "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2", "C.d ph0 0 1f"]
+    nets = state_nets(lines)
+    assert nets == ["iref", "xdut.vbp", "ph0"]                       # iref is fed by a current source: a state
+    body = deck_body(lines, 5, 0.3, "w.txt", 4.5, 250e-12, 4e-12, ic={"iref": 0.44, "xdut.vbp": 0.13, "ph0": 0.7},
+                     snap_nets=nets, guess={"xdrvp.n_m0_g": 1e-3}, options="klu", save_only=True)
+    cards = [ln for ln in body.splitlines() if ln.startswith((".nodeset", ".ic", ".options", "save", "tran",
+                                                              "meas"))]
+    assert ".nodeset v(iref)=0.440000 v(xdut.vbp)=0.130000 v(xdrvp.n_m0_g)=0.001000" in cards
+    assert ".ic v(ph0)=0.700000" in cards
+    assert ".options method=trap klu" in cards
+    assert any(c.startswith("save v(ph0)") and "v(iref)" in c for c in cards)
+    assert "tran 4e-12 1.125e-09 0 4e-12" in cards                   # from the saved state: no uic
+    assert "meas tran state_0 find v(iref) at=1e-09" in cards        # the last rising clock edge, 4 periods in
+    cold = deck_body(lines, 5, 0.3, "w.txt", 7, 250e-12, 4e-12, snap_nets=nets, guess={"x": 1.0})
+    assert "tran 4e-12 1.75e-09 0 4e-12 uic" in cold and ".nodeset" not in cold and "\nsave " not in cold
+    assert "meas tran state_2 find v(ph0) at=1.5e-09" in cold
+    assert ".options method=trap\n" in cold
+
+
+# ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
+
+def _bench(monkeypatch, tmp_path, bad_starts):
+    """The bench module with open_loop_macro and run_deck replaced: a three-transistor macro, and runs that write
+    the phases of chain_waves (both sides; the ph side's rising spacings RISE) for the deck's length. A run from a
+    saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
+    bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
+    .options line."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    flat = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
+            "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2"]
+    devices = ["N.a", "N.b", "N.c"]
+    monkeypatch.setattr(bench, "open_loop_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
+    made = []
+
+    def fake_run_deck(tag, body, folder=None, need=(), levels=None):
+        tran = next(ln for ln in body.splitlines() if ln.startswith("tran "))
+        periods = int(round(float(tran.split()[2]) / T + 0.49))
+        cold = tran.endswith(" uic")
+        made.append((tag, cold))
+        bench.decks.append((tag, cold, next(ln for ln in body.splitlines() if ln.startswith(".options"))))
+        ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
+        phb = chain_waves(np.full(8, 31 * PS), np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS - T / 2)
+        t = ph["time"]
+        cols = [ph[f"p{k}"] for k in range(9)] + [np.interp(t, phb["time"], phb[f"p{k}"]) for k in range(9)]
+        names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
+        np.savetxt(os.path.join(folder, f"{tag}.txt"), np.column_stack([t] + cols),
+                   header=" ".join(["time"] + names), comments="")
+        good = op_listing(read("mismatch_op_good.log"))
+        vals = {f"state_{i}": good[n] for i, n in enumerate(state_nets(flat))}   # a state the good start matches
+        if tag == "start":
+            vals["state_1"] = good["xdut.vbp"] + 0.3      # the bias of the run from 0 V had not settled
+        text = "" if cold else read("mismatch_op_bad.log" if tag in bad_starts else "mismatch_op_good.log")
+        return vals, text
+
+    monkeypatch.setattr(bench, "run_deck", fake_run_deck)
+    bench.decks = []
+    for k, v in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=os.path.join(CASES, "mismatch_cells.spice"),
+                     SIGNOFF_HEADER=os.path.join(CASES, "mismatch_cells.spice"), SIGNOFF_VDD="0.7",
+                     SIGNOFF_CSCALE="1.0", SIGNOFF_TEMP="25").items():
+        monkeypatch.setenv(k, v)
+    return bench, made
+
+
+def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23", "seed23_sparse", "seed37"})
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0
+    out, err = capsys.readouterr()
+    # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
+    # with Sparse, then from 0 V; seed 37's with Sparse
+    assert made == [("start", True), ("nominal0", False), ("seed11", False), ("seed23", False),
+                    ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
+    assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
+    assert "retry 1 of at most 4: run again from the saved state with sparse" in err
+    assert "seed23_sparse: the start" in err and "retry 2 of at most 4: run again from 0 V for 14 periods" in err
+    assert "retries = 3" in out and "seeds = 3" in out
+    assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
+    options = {tag: opt for tag, _, opt in bench.decks}
+    assert options["seed11"] == ".options method=trap klu gminsteps=0 srcsteps=0"    # direct iteration alone
+    assert options["seed23_sparse"] == ".options method=trap gminsteps=0 srcsteps=0"
+    assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
+
+
+def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11", "seed11_sparse", "seed23", "seed23_sparse",
+                                                            "seed37"})
+    assert bench.main(["--seeds", "4", "--band", "5", "--vctl", "0.3"]) == 1
+    out, err = capsys.readouterr()
+    assert "spacing_error_ps" not in out
+    assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
+    assert [m[0] for m in made if m[1]] == ["start", "seed11_restart", "seed23_restart"]

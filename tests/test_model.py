@@ -11,8 +11,9 @@ sys.path.insert(0, os.path.dirname(__file__))
 from model_synth import VCTL, c_total, kdl_analytic, synthetic  # noqa: E402
 
 from model import figures  # noqa: E402
-from model.loop import (K_NO_3DB, bandwidth_hz, bandwidth_numeric_hz, closed_loop, e_of, error_transfer,  # noqa: E402
-                        gain_per_cycle, h_mag, jitter_peaking, jitter_transfer, ripple_jitter_pp)
+from model.loop import (K_NO_3DB, bandwidth_hz, bandwidth_numeric_hz, closed_loop, detector_gain,  # noqa: E402
+                        e_of, error_transfer, gain_per_cycle, h_mag, jitter_peaking, jitter_transfer, loop_k,
+                        offset_slope, pump_charge, ripple_jitter_pp, vctl_capacitance)
 from model.params import Params, ParamsError  # noqa: E402
 from model.trim import BW_MID_HZ, TrimError, generate, load_table, table_text  # noqa: E402
 
@@ -27,6 +28,54 @@ def test_gain_per_cycle_known_value():
         gain_per_cycle(-1e-6, 150e-12, 250e-15)
     with pytest.raises(ParamsError):
         gain_per_cycle(40e-6, 150e-12, 0.0)
+
+
+def test_loop_k_ideal_is_icp_kdl_over_c1():
+    # no detector gain, one offset, no c_vctl: the thesis' I_CP K_DL / C1; code 7 = 40 uA (5 uA units), 100 fF
+    p = synthetic(icp_unit=5e-6, c1=100e-15)
+    want = 40e-6 * kdl_analytic() / 100e-15
+    assert loop_k(p, 6, 0.3, 7) == pytest.approx(want, rel=1e-3)
+    assert detector_gain(p, 7, 0.3) == pytest.approx(40e-6)
+    assert vctl_capacitance(p, 0.3) == pytest.approx(100e-15)
+    assert offset_slope(p, 0.3) == 0.0
+
+
+def test_loop_k_measured_detector_gain_scales_per_code():
+    # kpd measured at code 15 (80 uA static) as 100 uC/s, i.e. 1.25 x I_CP: at code 7 (40 uA) K_PD = 50 uC/s
+    p = synthetic(icp_unit=5e-6, c1=100e-15, kpd_c_per_s=100e-6, kpd_code=15)
+    assert detector_gain(p, 7, 0.3) == pytest.approx(50e-6, rel=1e-9)
+    assert detector_gain(p, 15, 0.3) == pytest.approx(100e-6, rel=1e-9)
+    ideal = loop_k(synthetic(icp_unit=5e-6, c1=100e-15), 6, 0.3, 7)
+    assert loop_k(p, 6, 0.3, 7) == pytest.approx(1.25 * ideal, rel=1e-9)
+    # the charge of one cycle: 1.25 x the static current times the error, of its sign
+    assert pump_charge(p, 7, 0.3, 2e-12) == pytest.approx(1.25 * 40e-6 * 2e-12, rel=1e-9)
+    assert pump_charge(p, 7, 0.3, -2e-12) == pytest.approx(-1.25 * 40e-6 * 2e-12, rel=1e-9)
+
+
+def test_loop_k_takes_the_capacitance_on_vctl_where_given():
+    # a parameter set that gives c_vctl(vctl) (C1 plus the line's part): K falls by C1 / c_vctl
+    p = synthetic(icp_unit=5e-6, c1=100e-15)
+    ideal = loop_k(p, 6, 0.3, 7)
+    p.c_vctl = lambda v: 100e-15 + 100e-15 * v       # 130 fF at 0.3 V, 150 fF at 0.5 V
+    assert vctl_capacitance(p, 0.3) == pytest.approx(130e-15)
+    assert loop_k(p, 6, 0.3, 7) == pytest.approx(ideal * 100 / 130, rel=1e-9)
+    p.c_vctl = lambda v: -1e-15
+    with pytest.raises(ParamsError, match="positive"):
+        loop_k(p, 6, 0.3, 7)
+
+
+@pytest.mark.parametrize("slope_ps_per_v", [-10.0, 25.0])
+def test_loop_k_follows_the_offset_slope(slope_ps_per_v):
+    # an offset that moves with vctl adds its slope to K_DL (the detector acts on D - T - offset(vctl))
+    s = slope_ps_per_v * 1e-12
+    p = synthetic(icp_unit=5e-6, c1=100e-15, offset_vctl_v=[0.2, 0.4], offset_s_table=[0.0, 0.2 * s])
+    assert offset_slope(p, 0.3) == pytest.approx(s, rel=1e-9)
+    want = 40e-6 * (p.kdl(6, 0.3) + s) / 100e-15
+    assert loop_k(p, 6, 0.3, 7) == pytest.approx(want, rel=1e-9)
+    # a slope that cancels the line's gain leaves no loop
+    q = synthetic(offset_vctl_v=[0.2, 0.4], offset_s_table=[0.0, -0.2 * 2 * p.kdl(6, 0.3)])
+    with pytest.raises(ParamsError, match="not positive"):
+        loop_k(q, 6, 0.3, 7)
 
 
 @pytest.mark.parametrize("k", [0.01, 0.05, 0.3, 0.9, 1.5])
@@ -142,8 +191,9 @@ def test_params_inconsistent_file_fails(tmp_path, change, match):
 
 # ---- trim table ----------------------------------------------------------------------------------------------
 def test_load_table(tmp_path):
-    text = "// generated\n" + "\n".join(f"{c:x}" for c in range(16)) + "\n"
-    assert load_table(_write(tmp_path, text, "t.memh")) == list(range(16))
+    # 64 codes, {rate code, band}: rate code 0's bands first; unequal codes so that an order slip shows
+    text = "// generated\n" + "\n".join(f"{c % 16:x}" for c in range(64)) + "\n"
+    assert load_table(_write(tmp_path, text, "t.memh")) == [c % 16 for c in range(64)]
 
 
 @pytest.mark.parametrize("text, match", [
@@ -288,3 +338,85 @@ def test_trim_over_several_corners_takes_the_worst():
         for b in range(16):
             assert min(t_slow[b], t_fast[b]) <= t_both[b] <= max(t_slow[b], t_fast[b])
     assert any(t_slow[b] != t_fast[b] for b in range(16))
+
+
+# ---- Params: the line's capacitance on vctl, subsets of bands and codes, filled delay points ----
+
+def test_params_c_vctl_known_answer_and_fallback(tmp_path):
+    p = synthetic(c1=120e-15, c_line_vctl_v=[0.2, 0.4], c_line_f_table=[60e-15, 40e-15])
+    assert p.c_vctl(0.3) == pytest.approx(170e-15)
+    assert p.c_vctl(0.2) == pytest.approx(180e-15)
+    assert p.c_vctl(0.1) == pytest.approx(180e-15)      # held at the end values outside the table
+    assert p.c_vctl(0.5) == pytest.approx(160e-15)
+    path = tmp_path / "p.json"
+    p.save(str(path))
+    assert Params.load(str(path)).c_vctl(0.25) == pytest.approx(175e-15)
+    old = synthetic(c1=120e-15)                          # an older file: C1 alone
+    assert old.c_vctl(0.3) == pytest.approx(120e-15) and old.c_line(0.3) == 0.0
+
+
+@pytest.mark.parametrize("kw, match", [
+    (dict(c_line_vctl_v=[0.2, 0.4]), "come together"),
+    (dict(c_line_vctl_v=[0.2, 0.4], c_line_f_table=[60e-15]), "2 expected"),
+    (dict(c_line_vctl_v=[0.4, 0.2], c_line_f_table=[60e-15, 50e-15]), "increasing"),
+    (dict(c_line_vctl_v=[0.2, 0.4], c_line_f_table=[60e-15, -1e-15]), "positive"),
+    (dict(c_line_vctl_v=[0.2, 0.4], c_line_f_table=[60e-15, "x"]), "not a number"),
+])
+def test_params_c_line_garbled_fails(kw, match):
+    with pytest.raises(ParamsError, match=match):
+        synthetic(**kw)
+
+
+def test_params_band_and_code_subset(tmp_path):
+    full = synthetic()
+    rows = [r if b == 5 else None for b, r in enumerate(full.delay_s)]
+    icp = [i if c == 12 else None for c, i in enumerate(full.icp_a)]
+    p = synthetic(delay_s=rows, delay_bands=[5], icp_a=icp, icp_codes=[12])
+    assert p.measured_bands() == [5]
+    assert p.delay(5, 0.3) == pytest.approx(full.delay(5, 0.3))
+    assert p.icp(12) == pytest.approx(full.icp(12))
+    with pytest.raises(ParamsError, match="not measured"):
+        p.delay(4, 0.3)
+    with pytest.raises(ParamsError, match="not measured"):
+        p.icp(11)
+    path = tmp_path / "sub.json"
+    p.save(str(path))
+    q = Params.load(str(path))
+    assert q.delay_bands == [5] and q.icp_codes == [12] and q.delay(5, 0.3) == pytest.approx(p.delay(5, 0.3))
+    assert full.measured_bands() == list(range(16))
+
+
+@pytest.mark.parametrize("change, match", [
+    ("row_given", "must be null"),
+    ("row_missing", "not a list"),
+    ("band_twice", "distinct"),
+    ("band_range", "distinct"),
+    ("icp_given", "must be null"),
+    ("icp_missing", "not a number"),
+])
+def test_params_subset_garbled_fails(change, match):
+    full = synthetic()
+    rows = [r if b == 5 else None for b, r in enumerate(full.delay_s)]
+    kw = dict(delay_s=rows, delay_bands=[5])
+    if change == "row_given":
+        kw["delay_s"] = full.delay_s
+    elif change == "row_missing":
+        kw["delay_bands"] = [5, 6]
+    elif change == "band_twice":
+        kw["delay_bands"] = [5, 5]
+    elif change == "band_range":
+        kw["delay_bands"] = [16]
+    elif change == "icp_given":
+        kw.update(icp_a=full.icp_a, icp_codes=[12])
+    elif change == "icp_missing":
+        kw.update(icp_a=[None] * 16, icp_codes=[12])
+    with pytest.raises(ParamsError, match=match):
+        synthetic(**kw)
+
+
+def test_params_delay_filled():
+    p = synthetic(delay_filled={"0": [3, 1, 2]})
+    assert p.delay_filled == {"0": [1, 2, 3]}
+    for bad in ({"0": [0]}, {"0": [6]}, {"16": [1]}, {"0": "1"}, {"x": [1]}):
+        with pytest.raises(ParamsError, match="delay_filled"):
+            synthetic(delay_filled=bad)

@@ -5,6 +5,7 @@ import json
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(__file__))
@@ -108,3 +109,202 @@ def test_bench_copy_names_the_run(tmp_path):
     empty.mkdir()
     with pytest.raises(ParamsError, match="one params_"):
         bench.copy_params(str(empty), str(dest))
+
+
+# ---- the compliance's two passes, the subset arguments ----
+
+def test_compliance_grid_and_refine_points():
+    bench = _bench()
+    g = bench.compliance_grid()
+    assert g == sorted(g) and g[0] == pytest.approx(0.05) and g[-1] == pytest.approx(0.65)
+    # the fine points lie between each edge and the first-pass point outside it, 20 mV apart
+    assert g == pytest.approx([0.05 + 0.04 * k for k in range(16)])
+    assert bench.refine_points(g, 0.13, 0.53) == pytest.approx([0.11, 0.55])
+    assert bench.refine_points(g, 0.09, 0.61) == pytest.approx([0.07, 0.63])
+    # on an uneven grid: every 20 mV point between an edge and the grid point outside it
+    g2 = [0.05, 0.11, 0.17, 0.23, 0.35, 0.47, 0.53, 0.59, 0.65]
+    assert bench.refine_points(g2, 0.17, 0.53) == pytest.approx([0.13, 0.15, 0.55, 0.57])
+    assert bench.refine_points(g2, 0.35, 0.47) == pytest.approx([0.25, 0.27, 0.29, 0.31, 0.33, 0.49, 0.51])
+    # an edge at the grid's end: none there
+    assert bench.refine_points(g, 0.05, 0.53) == pytest.approx([0.55])
+
+
+def _fake_pump(monkeypatch, edges):
+    """meas.pump.pump_currents replaced by plateaus: code c flat (40 uA) on edges[c] (both ends inclusive), falling
+    as 1 / (1 + d / 20 mV)^2 at a distance d outside; the decks it was asked for are recorded."""
+    import meas.pump as mp
+    calls = []
+
+    def fake(folder, codes, pts, name="pump_currents", **kw):
+        calls.append((name, list(codes), list(pts)))
+        out = {"vctl": list(pts), "codes": list(codes), "i_up": [], "i_dn": []}
+        for c in codes:
+            lo, hi = edges[c]
+            row = [40e-6 / (1 + max(lo - v, v - hi, 0.0) / 0.02) ** 2 for v in pts]
+            out["i_up"].append(row)
+            out["i_dn"].append(row)
+        return out
+    monkeypatch.setattr(mp, "pump_currents", fake)
+    return calls
+
+
+@pytest.mark.parametrize("codes", [[12, 15], [15, 12]])
+def test_compliance_two_passes_give_the_fine_edges(monkeypatch, codes):
+    bench = _bench()
+    edges = {12: (0.13, 0.53), 15: (0.09, 0.55), 7: (0.29, 0.53)}
+    codes = codes + [7]
+    calls = _fake_pump(monkeypatch, edges)
+    comp = bench.compliance("/nonexistent", codes)
+    assert comp == {12: pytest.approx((0.13, 0.53)), 15: pytest.approx((0.09, 0.55)), 7: pytest.approx((0.29, 0.53))}
+    assert calls[0][2] == pytest.approx(bench.compliance_grid()) and sorted(calls[0][1]) == [7, 12, 15]
+    # one fine deck a code here (their edges differ), each at its own points only
+    fine = {tuple(c[1]): c[2] for c in calls[1:]}
+    assert len(calls) == 4
+    assert fine[(12,)] == pytest.approx([0.11, 0.55])
+    assert fine[(15,)] == pytest.approx([0.07, 0.55])
+    assert fine[(7,)] == pytest.approx([0.27, 0.55])
+    # the worst over the codes, whichever order they come in
+    assert bench._overlap(comp) == pytest.approx((0.29, 0.53))
+    assert bench._overlap({c: comp[c] for c in (12, 15)}) == pytest.approx((0.13, 0.53))
+
+
+def test_compliance_edge_on_the_coarse_grid(monkeypatch):
+    bench = _bench()
+    _fake_pump(monkeypatch, {7: (0.17, 0.47)})      # both edges coarse points: the fine points outside fail
+    assert bench.compliance("/nonexistent", [7]) == {7: pytest.approx((0.17, 0.47))}
+
+
+def test_overlap_both_orders_and_disjoint():
+    bench = _bench()
+    a = {1: (0.10, 0.50), 2: (0.20, 0.60)}
+    b = {2: (0.20, 0.60), 1: (0.10, 0.50)}
+    assert bench._overlap(a) == bench._overlap(b) == pytest.approx((0.20, 0.50))
+    with pytest.raises(MeasError, match="do not overlap"):
+        bench._overlap({1: (0.1, 0.2), 2: (0.3, 0.4)})
+
+
+@pytest.mark.parametrize("val", [[], [3, 3], [16], [-1], ["a"], [1.5], 7, [True]])
+def test_subset_lists_garbled_fail(val):
+    bench = _bench()
+    with pytest.raises(MeasError):
+        bench._check_list("bands", val, 16)
+
+
+def test_subset_lists():
+    bench = _bench()
+    assert bench._check_list("bands", None, 16) is None
+    assert bench._check_list("bands", [5, 2], 16) == [5, 2]
+    import inspect
+    sig = inspect.signature(bench.measure)
+    assert list(sig.parameters) == ["folder", "offset_given_s", "bands", "codes", "supply"]
+    assert sig.parameters["bands"].default is None and sig.parameters["codes"].default is None
+    assert sig.parameters["supply"].default is True
+
+
+def _line(c_by_band, filled=()):
+    return {"bands": list(c_by_band), "filled": {b: [1, 2, 3] for b in filled},
+            "c_vctl": [c_by_band[b] for b in c_by_band]}
+
+
+def test_line_capacitance_table_known_answer_both_orders():
+    bench = _bench()
+    steps = lambda cs: [(v, c) for v, c in zip([0.165, 0.275, 0.385, 0.495], cs)]  # noqa: E731
+    a = {2: steps([100e-15, 90e-15, 80e-15, 70e-15]), 3: steps([110e-15, 90e-15, 80e-15, 60e-15]),
+         11: [(0.33, 999e-15)]}
+    for order in (a, dict(reversed(list(a.items())))):
+        c_v, tab, spread, used = bench.line_capacitance_table(_line(order, filled=(11,)), 5)
+        assert c_v == pytest.approx([0.165, 0.275, 0.385, 0.495])
+        # the mean of the two bands, times 12 / 10 stages; the filled band left out
+        assert tab == pytest.approx([126e-15, 108e-15, 96e-15, 78e-15])
+        assert sorted(used) == [2, 3]
+        assert spread == pytest.approx(10e-15 / 65e-15)
+
+
+def test_line_capacitance_table_missing_or_garbled_fails():
+    bench = _bench()
+    steps = [(0.165, 1e-13), (0.275, 1e-13)]
+    with pytest.raises(MeasError, match="no band"):
+        bench.line_capacitance_table(_line({1: [(0.3, 1e-13)]}, filled=(1,)), 3)
+    with pytest.raises(MeasError, match="steps"):
+        bench.line_capacitance_table(_line({1: steps[:1]}), 3)
+    with pytest.raises(MeasError, match="different vctl"):
+        bench.line_capacitance_table(_line({1: steps, 2: [(0.17, 1e-13), (0.275, 1e-13)]}), 3)
+
+
+def test_supply_point_of_a_band_subset():
+    bench = _bench()
+    full = synthetic()
+    # the synthetic line: band 3 spans 223 .. 244 ps over the compliance, band 9 308 .. 329 ps, band 0 180 .. 201 ps
+    for bands in ([3, 9], [9, 3]):
+        rows = [r if b in bands else None for b, r in enumerate(full.delay_s)]
+        p = synthetic(delay_s=rows, delay_bands=bands)
+        pts = bench.supply_points(p, [7] * 16)
+        # the longest delay among the lock points: band 9 at 3.2 GHz (312.5 ps)
+        assert len(pts) == 1 and pts[0].band == 9 and pts[0].f_in_hz == pytest.approx(3.2e9)
+        assert p.delay(9, pts[0].vctl) == pytest.approx(312.5e-12, rel=0.01)
+    lone = synthetic(delay_s=[r if b == 0 else None for b, r in enumerate(full.delay_s)], delay_bands=[0])
+    with pytest.raises(MeasError, match="no band locks"):
+        bench.supply_points(lone, [7] * 16)
+
+
+def test_compliance_codes_with_equal_edges_share_one_fine_deck(monkeypatch):
+    bench = _bench()
+    calls = _fake_pump(monkeypatch, {12: (0.13, 0.53), 13: (0.13, 0.53), 14: (0.09, 0.53)})
+    comp = bench.compliance("/nonexistent", [12, 13, 14])
+    assert comp == {12: pytest.approx((0.13, 0.53)), 13: pytest.approx((0.13, 0.53)), 14: pytest.approx((0.09, 0.53))}
+    assert sorted(tuple(c[1]) for c in calls[1:]) == [(12, 13), (14,)]
+
+
+def _table_pump(monkeypatch, tab):
+    """meas.pump.pump_currents replaced by a lookup in a measured 20 mV-grid table (MeasError off the grid)."""
+    import meas.pump as mp
+
+    def fake(folder, codes, pts, name="pump_currents", **kw):
+        out = {"vctl": list(pts), "codes": list(codes), "i_up": [], "i_dn": []}
+        for c in codes:
+            k = tab["codes"].index(c)
+            idx = []
+            for p in pts:
+                j = int(np.argmin(np.abs(np.asarray(tab["vctl"]) - p)))
+                if abs(tab["vctl"][j] - p) > 1e-6:
+                    raise MeasError(f"{p} V is not on the table's grid")
+                idx.append(j)
+            out["i_up"].append([tab["i_up"][k][j] for j in idx])
+            out["i_dn"].append([tab["i_dn"][k][j] for j in idx])
+        return out
+    monkeypatch.setattr(mp, "pump_currents", fake)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_compliance_two_passes_equal_the_20mv_grid_on_measured_currents(monkeypatch, which):
+    from meas.pump import compliance_range
+    bench = _bench()
+    with open(os.path.join(ROOT, "tests", "cases", "pump_currents_20mv.json"), encoding="utf-8") as fh:
+        tab = json.load(fh)["sets"][which]
+    _table_pump(monkeypatch, tab)
+    comp = bench.compliance("/nonexistent", tab["codes"])
+    for k, c in enumerate(tab["codes"]):
+        full = compliance_range(tab["vctl"], tab["i_up"][k], tab["i_dn"][k])
+        assert comp[c] == pytest.approx(full, abs=1e-9), (tab["corner"], c)
+        # on the whole 20 mV grid the interpolated reference gives the former definition's range
+        assert compliance_range(tab["vctl"], tab["i_up"][k], tab["i_dn"][k], ref="interp") == pytest.approx(full)
+    # the known answers: ss 0 C codes 6, 7 0.13 .. 0.49 V, codes 8, 9 0.11 .. 0.49 V; tt 0.13 .. 0.53 V
+    want = {6: (0.13, 0.49), 7: (0.13, 0.49), 8: (0.11, 0.49), 9: (0.11, 0.49)} if which == 0 else \
+        {c: (0.13, 0.53) for c in (12, 13, 14, 15)}
+    assert comp == {c: pytest.approx(r, abs=1e-9) for c, r in want.items()}
+
+
+def test_compliance_nearest_reference_on_a_sparse_grid_differs(monkeypatch):
+    # the reason for ref="interp": on the points that the two passes pick with the reference at the nearest point
+    # (40 mV, then 0.07 and 0.47 V), ss 0 C code 9 comes out 0.09 .. 0.45 V, where the 20 mV grid gives 0.11 .. 0.49 V
+    from meas.pump import compliance_range
+    with open(os.path.join(ROOT, "tests", "cases", "pump_currents_20mv.json"), encoding="utf-8") as fh:
+        tab = json.load(fh)["sets"][0]
+    k = tab["codes"].index(9)
+    pts = [0.05 + 0.04 * i for i in range(16)] + [0.07, 0.47]
+    idx = sorted(int(round((p - 0.05) / 0.02)) for p in pts)
+    v = [tab["vctl"][i] for i in idx]
+    up = [tab["i_up"][k][i] for i in idx]
+    dn = [tab["i_dn"][k][i] for i in idx]
+    assert compliance_range(v, up, dn) == pytest.approx((0.09, 0.45))
+    assert compliance_range(tab["vctl"], tab["i_up"][k], tab["i_dn"][k]) == pytest.approx((0.11, 0.49))

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from model_synth import synthetic  # noqa: E402
 
 from model import figures  # noqa: E402
-from model.loop import gain_per_cycle, ripple_jitter_pp  # noqa: E402
+from model.loop import gain_per_cycle, loop_k, ripple_jitter_pp  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.sequencer import FAIL, LOCKED, Sequencer, cold_start  # noqa: E402
 
@@ -99,6 +99,24 @@ def test_exponential_lock_rate_and_sign(start):
     # e = D - T > 0: line too slow -> up -> vctl rises -> less delay
     assert (vs[-1] - v0) * start > 0
     assert abs(err[-1]) < abs(start) * (1 - k) ** 55
+
+
+@pytest.mark.parametrize("kpd_ratio, c_extra", [(1.0, 0.0), (1.3, 0.0), (1.0, 60e-15), (1.3, 60e-15)])
+def test_plant_decays_at_loop_k(kpd_ratio, c_extra):
+    # the plant's charge and capacitance are loop_k's factors: a measured detector gain (kpd_ratio x I_CP at code
+    # 15) and a capacitance on vctl (C1 + c_extra) change its decay per cycle as they change K
+    kw = {} if kpd_ratio == 1.0 else {"kpd_c_per_s": kpd_ratio * 80e-6, "kpd_code": 15}
+    p = synthetic(icp_unit=5e-6, c1=100e-15, **kw)
+    if c_extra:
+        p.c_vctl = lambda v: 100e-15 + c_extra
+    band, code, v_lock = 6, 7, 0.34
+    t = p.delay(band, v_lock)
+    pl = Plant(p, 1 / t, vctl0=p.lock_vctl(band, t + 0.5e-12))
+    err = np.array([pl.cycle(band, code, 1, 0, 1) or pl.error_s for _ in range(12)])
+    k = loop_k(p, band, v_lock, code)
+    want = gain_per_cycle(40e-6, p.kdl(band, v_lock), 100e-15) * kpd_ratio * 100e-15 / (100e-15 + c_extra)
+    assert k == pytest.approx(want, rel=1e-9)
+    assert np.allclose(err[1:] / err[:-1], 1 - k, rtol=2e-3)
 
 
 def test_offset_sets_the_lock_point():

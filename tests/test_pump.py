@@ -300,3 +300,96 @@ def test_line_gain_deck_is_complete():
         line_gain_body(16, 0.3)
     with pytest.raises(MeasError):
         line_gain_body(5, 0.005)
+
+
+# ---- the operating point of the currents deck, the pump's state and the detector's start from it ----
+
+CELLS = """.subckt rbias iref en vbn vbp vbcp vmid vdd vss
+N1 vbcp vbcp vss vss nmos_rvt nfin=2 l=42n
+C1 k1 vss 1f
+.ends
+.subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss
+N1 dum up vctl vss nmos_rvt nfin=2
+N2 oa dum vdd vdd pmos_rvt nfin=2
+Cd dum vss {150e-15*cscale}
+.ends
+"""
+
+
+def test_currents_deck_skips_the_direct_newton_attempt():
+    body = currents_body([7, 8], [0.29])
+    assert "noopiter" in body.split(".options")[1].splitlines()[0]
+    assert "pst_" not in body
+
+
+def test_currents_deck_prints_the_state_of_one_run(tmp_path):
+    from meas.pump import pump_nets
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    nets = pump_nets(str(path))
+    assert nets[:5] == ["iref", "vbcp", "vbn", "vbp", "vmid"]
+    assert "xbias.k1" in nets and "xcp.dum" in nets and "xcp.oa" in nets
+    assert "xcp.vctl" not in nets and "xcp.vss" not in nets      # ports are the bench's nets
+    body = currents_body([7, 8], [0.2, 0.3], state_at=(8, 1), nets=nets)
+    lines = body.splitlines()
+    # printed once, after the up run of code 8 at the second point, from that run's first time point
+    k = [i for i, ln in enumerate(lines) if ln.startswith('echo "pst_0 ')]
+    assert len(k) == 1
+    before = "\n".join(lines[:k[0]])
+    assert before.rstrip().rsplit("iup_c", 1)[1].startswith("8_p1")
+    assert f"let pst = v({nets[0]})[0]" in lines[k[0] - 1]
+    assert sum(ln.startswith('echo "pst_') for ln in lines) == len(nets)
+    with pytest.raises(MeasError, match="state_at"):
+        currents_body([7], [0.2], state_at=(8, 0), nets=nets)
+    with pytest.raises(MeasError, match="state_at"):
+        currents_body([7], [0.2], state_at=(7, 1), nets=nets)
+
+
+def test_pump_nets_missing_cell_fails(tmp_path):
+    from meas.pump import pump_nets
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.split(".subckt cp")[0])
+    with pytest.raises(MeasError, match="no subcircuit cp"):
+        pump_nets(str(path))
+    with pytest.raises(MeasError, match="no netlist"):
+        pump_nets(str(tmp_path / "none.spice"))
+
+
+def test_detector_deck_starts_from_a_given_state():
+    body = detector_body(0.3, 15, 0.0, ic={"xcp.dum": 0.3, "vbn": 0.45}, settle_cycles=8, meas_cycles=8,
+                         tstep_s=2e-12)
+    ic = [ln for ln in body.splitlines() if ln.startswith(".ic")]
+    assert ic == [".ic v(xcp.dum)=0.3 v(vbn)=0.45"]
+    assert "tran 2.000e-12" in body and " uic" in body
+    plain = detector_body(0.3, 15, 0.0)
+    assert ".ic" not in plain and "tran 1.000e-12" in plain
+    # 8 + 8 cycles end 8 periods earlier than 16 + 8
+    t_end = lambda b: float(b.split("if tend < ")[1].split()[0])  # noqa: E731
+    assert t_end(plain) - t_end(body) == pytest.approx(8 * 250e-12, rel=1e-3)
+    with pytest.raises(MeasError, match="not a voltage"):
+        detector_body(0.3, 15, 0.0, ic={"xcp.dum": float("nan")})
+    with pytest.raises(MeasError, match="not a voltage"):
+        detector_body(0.3, 15, 0.0, ic={"xcp.dum": 3.0})
+
+
+def test_compliance_on_an_uneven_grid_takes_the_widest_in_volts():
+    # coarse 60 mV grid with 20 mV points next to the edges: the plateau 0.13 .. 0.53 V
+    v = np.array([0.05, 0.11, 0.13, 0.15, 0.17, 0.23, 0.29, 0.35, 0.41, 0.47, 0.53, 0.55, 0.57, 0.59, 0.65])
+    up = plateau(v, 0.0, 0.53)
+    dn = plateau(v, 0.13, 1.0)
+    assert compliance_range(v, up, dn) == pytest.approx((0.13, 0.53), abs=1e-9)
+    # two runs: 0.07 .. 0.11 V (three points) and 0.30 .. 0.50 V (two points, the wider in volts)
+    v2 = np.array([0.05, 0.07, 0.09, 0.11, 0.13, 0.30, 0.50, 0.70])
+    up3 = np.array([10, 40, 40, 40, 10, 40, 40, 10]) * 1e-6
+    assert compliance_range(v2, up3, up3) == pytest.approx((0.30, 0.50), abs=1e-9)
+
+
+def test_compliance_reference_choice_and_garbled_ref():
+    # a current that falls 8 % over the grid: the range is where it stays within 5 % of the reference
+    v = np.round(np.arange(0.05, 0.651, 0.02), 3)
+    i = 40e-6 * (1 - 0.08 * (v - 0.05) / 0.6)
+    i[0] = i[-1] = 1e-6                                   # both ends outside
+    lo, hi = compliance_range(v, i, i)
+    assert compliance_range(v, i, i, ref="interp") == pytest.approx((lo, hi))
+    with pytest.raises(MeasError, match="ref"):
+        compliance_range(v, i, i, ref="middle")

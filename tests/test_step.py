@@ -63,12 +63,15 @@ def square(t, rises):
     return np.interp(t, bt, bv)
 
 
-def make_run(k=0.08, step=10 * PS, offset=1.5 * PS, residual=0.0, n=N, seed=1, moved=None, n_step=N_STEP):
+def make_run(k=0.08, step=10 * PS, offset=1.5 * PS, residual=0.0, n=N, seed=1, moved=None, n_step=N_STEP,
+             late_before=0, late=0.0):
     """A run whose error follows the first-order loop: e(n) = offset + residual (1-k)^(n - N_REL) - step (1-k)^(n -
-    n_step) for n >= n_step. moved: the step that the reference's edges really take (default: step)."""
+    n_step) for n >= n_step. moved: the step that the reference's edges really take (default: step). late_before,
+    late: the reference's edges of the cycles before late_before come `late` later (a reference path still coming
+    up: the spacing from cycle late_before - 1 to late_before is one period less `late`)."""
     moved = step if moved is None else moved
     idx = np.arange(n)
-    r = T0 + T * idx + np.where(idx >= n_step, moved, 0.0)
+    r = T0 + T * idx + np.where(idx >= n_step, moved, 0.0) + np.where(idx < late_before, late, 0.0)
     e = offset + residual * (1 - k) ** np.clip(idx - N_REL, 0, None)
     e = e - np.where(idx >= n_step, step * (1 - k) ** np.clip(idx - n_step, 0, None), 0.0)
     tstop = n * T
@@ -185,6 +188,17 @@ def test_missing_step_fails():
     waves, params = make_run(step=10 * PS, moved=0.0)
     with pytest.raises(MeasError, match="moved by"):
         analyse_step(waves, params)
+
+
+def test_reference_still_coming_up_at_the_release_fails():
+    # a 234.33 ps spacing (the reference's stage still coming up) between two edges after the release is refused;
+    # the same spacing before the release is not judged (the start-up is not part of the measurement)
+    waves, params = make_run(late_before=N_REL + 2, late=15.67 * PS)
+    with pytest.raises(MeasError, match="ref spacing of 234.33 ps"):
+        analyse_step(waves, params)
+    waves, params = make_run(late_before=N_REL - 2, late=15.67 * PS)
+    res = analyse_step(waves, params)
+    assert res.gain == pytest.approx(0.08, rel=0.02)
 
 
 def test_pair_of_equal_signs_fails():
@@ -319,3 +333,59 @@ def test_unsettled_baseline_fails():
     waves, params = make_run(residual=8 * PS)          # still 3 ps off and moving at the step
     with pytest.raises(MeasError, match="not settled"):
         analyse_step(waves, params)
+
+
+# ---------------------------------------------------------------- the bench's band search and pump code
+
+@pytest.mark.parametrize("delays_ps, want", [
+    ([205 + 10 * b for b in range(16)], 4),        # 245 ps short, 255 ps long: band 4
+    ([195 + 10 * b for b in range(16)], 5),        # one band later
+    ([100 + 5 * b for b in range(16)], 15),        # every band short: the search ends on 15 (kept all the same)
+    ([260 + 5 * b for b in range(16)], 0),         # every band long: 0, tried once more
+])
+def test_search_band_is_the_sequencers_search(monkeypatch, delays_ps, want):
+    import meas.linesweep as ls
+    asked = []
+
+    def fake(folder, bands, vctl, period_s=250e-12, name="x", **kw):
+        assert vctl == [0.42] and period_s == T
+        asked.append(bands[0])
+        return {"delay_s": [[delays_ps[bands[0]] * PS]]}
+
+    monkeypatch.setattr(ls, "line_delay_table", fake)
+    band, seen = _bench().search_band("folder", 0.42)
+    assert band == want
+    assert len(asked) == len(set(asked)) <= 5                  # a binary search: 4 trials, code 0 once more
+    # its answer is the largest band whose delay at vmid is under one period (where any is)
+    short = [b for b, d in enumerate(delays_ps) if d * PS < T]
+    assert band == (max(short) if short else 0)
+    assert set(seen) == set(asked)
+
+
+def test_table_code_reads_the_rate_line():
+    b = _bench()
+    band_only = list(range(16))[::-1]
+    assert b.table_code(band_only, 3) == 12
+    from model.trim import index, rate_code
+    table = [0] * 64
+    table[index(rate_code(4e9), 3)] = 9
+    table[index(rate_code(4e9) - 1, 3)] = 5          # the class below 4 GHz: not the one the system gives 4 GHz
+    assert b.table_code(table, 3) == 9
+
+
+def test_reduced_measure_needs_the_three_arguments():
+    b = _bench()
+
+    class Full:
+        @staticmethod
+        def measure(folder, offset_given_s=None):
+            return None
+
+    class Reduced:
+        @staticmethod
+        def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
+            return None
+
+    assert not b.reduced_measure(Full)
+    assert b.reduced_measure(Reduced)
+

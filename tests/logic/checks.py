@@ -23,6 +23,7 @@ S_OFF, S_BIAS, S_SEARCH, S_TRIM, S_RELEASE, S_WAIT_LOCK, S_LOCKED, S_FAIL = rang
 # BAND/TRIM (register 2) fields
 BT_FAIL_HI = 1 << 8
 BT_FAIL_LO = 1 << 9
+BT_END = 1 << 10          # the last search ended on an end code (15 short or 0 long at vmid)
 
 FIGURES = ("failures", "cases", "out_of_range_flagged", "lock_time_us")
 
@@ -47,12 +48,13 @@ def clk_period_s(f_in_hz):
 
 def search_outcomes(params, f_in_hz, aperture_s=0.0):
     """Every end that patap_ctrl's band search can reach at this rate, with the line at vmid: a band code, 'hi'
-    (band 0 longer than a period: rate above the range) or 'lo' (band 15 shorter: rate below the range). The
+    (it ends on code 0 with band 0 longer than a period at vmid) or 'lo' (on code 15, band 15 shorter). At 'lo' and
+    'hi' the logic releases the loop on that end code all the same and the lock decides (released_band). The
     trial's test is tap 4 against the reference edge, whose timing error is (D - T) / 2: a sampler of aperture
     aperture_s reads either way within |D - T| < 2 aperture_s, long above, short below. (Near D = 2T, t2 | t4
     reads long but for seven zeros in eight reads: counted long.)
     The search: successive approximation over 4 bits, MSB first, a long trial clearing its bit; code 0 is tried
-    once more (long: 'hi'); code 15 is 'lo'."""
+    once more (long: 'hi'); code 15 with its trial short is 'lo'."""
     t = 1.0 / f_in_hz
     d = [params.delay(b, params.vmid_v) for b in range(16)]
     if any(b <= a for a, b in zip(d, d[1:])):
@@ -95,18 +97,50 @@ def expected_band(params, f_in_hz, aperture_s=0.0):
     return next(iter(strict)), search_outcomes(params, f_in_hz, aperture_s)
 
 
+def released_band(params, f_in_hz, end):
+    """What a search end leads to: a band code as it is; 'lo' -> 15 and 'hi' -> 0 where that end band's fine tune
+    reaches the period (the release on the end code locks), else 'lo' / 'hi' (the lock detector gives up:
+    calibration failed, rate too low / too high)."""
+    if isinstance(end, int):
+        return end
+    band = {"lo": 15, "hi": 0}[end]
+    return band if params.lock_vctl(band, 1.0 / f_in_hz) is not None else end
+
+
+def end_code_rate(params, side, aperture_s, guard_s=2e-12):
+    """A rate at which the search ends on an end code whatever its samplers read ('lo': band 15 shorter than T at
+    vmid by over 2 aperture_s + guard_s; 'hi': band 0 longer by as much) and that end band's fine tune reaches T
+    with the same room to spare (the release on it locks): the middle of that span, to 10 MHz. None where the span
+    is empty."""
+    lo, hi = params.vctl_range()
+    room = 2 * aperture_s + guard_s
+    if side == "lo":
+        a, b = params.delay(15, params.vmid_v) + room, params.delay(15, lo) - room
+    elif side == "hi":
+        a, b = params.delay(0, hi) + room, params.delay(0, params.vmid_v) - room
+    else:
+        raise BenchError(f"side {side!r}: 'lo' or 'hi'")
+    if not a < b:
+        return None
+    f = round(2.0 / (a + b) / 1e7) * 1e7
+    return f if a < 1.0 / f < b else None
+
+
 def reachable_bands(params, f_in_hz):
     """Bands whose usable fine-tune range reaches one period at this rate."""
     return [b for b in range(16) if params.lock_vctl(b, 1.0 / f_in_hz) is not None]
 
 
 def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12):
-    """(f_low, f_high): input rates that no band reaches and at which the band search fails whatever its samplers
-    read: each beyond the reach of the slowest / fastest band's whole fine-tune range by `margin`, and beyond the
-    search's ambiguity at vmid (2 aperture_s, see search_outcomes) by guard_s; rounded outwards to 0.1 GHz."""
+    """(f_low, f_high): input rates that no band reaches and at which the calibration fails whatever the samplers
+    read: each beyond the reach of the slowest / fastest band's whole fine-tune range by `margin`, and by the
+    samplers' ambiguity there (2 aperture_s, see search_outcomes) plus guard_s: the search ends on the end code
+    and releases the loop on it, and the line, railed at the end of its fine tune, must stay clear of the aperture
+    of tap 4 at D = T, or the lock detector would read it across one period (patap_lock_det). Rounded outwards to
+    0.1 GHz."""
     lo, hi = params.vctl_range()
-    t_low = max(params.delay(15, lo) * (1 + margin), params.delay(15, params.vmid_v) + 2 * aperture_s + guard_s)
-    t_high = min(params.delay(0, hi) / (1 + margin), params.delay(0, params.vmid_v) - 2 * aperture_s - guard_s)
+    t_low = max(params.delay(15, lo) * (1 + margin), params.delay(15, lo) + 2 * aperture_s + guard_s)
+    t_high = min(params.delay(0, hi) / (1 + margin), params.delay(0, hi) - 2 * aperture_s - guard_s)
     f_low = math.floor(1e-8 / t_low) / 10 * 1e9
     f_high = math.ceil(1e-8 / t_high) / 10 * 1e9
     return f_low, f_high
@@ -207,6 +241,7 @@ def summarise(results_path, min_cases=1):
 # ---- the bench's plan: which rates, bands and jumps make each case ------------------------------------------
 RATES_HZ = (3.2e9, 4.0e9, 4.8e9)
 WINDOW_MARGIN = 0.05      # a rail must lie this far (share of the window's edge) outside the lock window
+END_APERTURE_S = 1e-12    # the sampler aperture of the end-code cases
 
 
 def pfd_range_s(params, f_in_hz):
@@ -222,25 +257,25 @@ def pick_loss_of_lock(params, rates_hz=RATES_HZ, step_hz=0.1e9, span=2.0):
     lo, hi = params.vctl_range()
     best = None
     f1 = min(rates_hz)
-    b1, _ = expected_band(params, f1)
+    b1 = released_band(params, f1, expected_band(params, f1)[0])
     if isinstance(b1, int):
         d_min = params.delay(b1, hi)             # the fastest the line gets on that band
         f2 = max(rates_hz)
         while f2 <= f1 * span:
             t2 = 1.0 / f2
-            b2, _ = expected_band(params, f2)
+            b2 = released_band(params, f2, expected_band(params, f2)[0])
             if d_min > (4 / 3) * (1 + WINDOW_MARGIN) * t2 and isinstance(b2, int) and reachable_bands(params, f2):
                 best = (f2 / f1, f1, f2)
                 break
             f2 += step_hz
     f1 = max(rates_hz)
-    b1, _ = expected_band(params, f1)
+    b1 = released_band(params, f1, expected_band(params, f1)[0])
     if isinstance(b1, int):
         d_max = params.delay(b1, lo)
         f2 = min(rates_hz)
         while f2 >= f1 / span:
             t2 = 1.0 / f2
-            b2, _ = expected_band(params, f2)
+            b2 = released_band(params, f2, expected_band(params, f2)[0])
             if d_max < (2 / 3) * (1 - WINDOW_MARGIN) * t2 and isinstance(b2, int) and reachable_bands(params, f2):
                 if best is None or f1 / f2 < best[0]:
                     best = (f1 / f2, f1, f2)
@@ -284,7 +319,8 @@ def pick_stuck_band(params, f_in_hz, margin_s=3e-12):
 def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
     """The bench's cases: cold starts at 3.2, 4.0 and 4.8 GHz on every parameter set, then, on the typical set,
     loss of lock, false lock at two periods, false lock on a band that can't reach, a 10 ps phase step that must
-    not drop the lock, the register block, and the rates out of range below and above. Returns (cases, notes): a case that can't be built from the tables is planned as a case of
+    not drop the lock, the register block, the rates out of range below and above, and the end codes' release
+    (a lock on band 15 below its delay at vmid, on band 0 above it). Returns (cases, notes): a case that can't be built from the tables is planned as a case of
     kind 'unbuildable' that fails with its reason."""
     from model.params import Params
     cases, notes = [], []
@@ -333,4 +369,15 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
     for side, f in (("lo", f_low), ("hi", f_high)):
         add(name=f"out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
             params=tt_path, rate_hz=f, recover_hz=recover_hz)
+    # the end codes' release: a rate at which the search ends on code 15 (code 0) with that band short (long) at
+    # vmid but reaching T by its fine tune; with a sampler aperture of END_APERTURE_S, so that the search's
+    # verdict at vmid is clean (band 0 reaches only about 10 ps beyond its delay at vmid)
+    for side in ("lo", "hi"):
+        f = end_code_rate(p, side, END_APERTURE_S)
+        if f is None:
+            add(name=f"end_code_{side}_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=RATES_HZ[0],
+                reason=f"no rate gives a clean end-code release on the {side} side")
+        else:
+            add(name=f"end_code_{side}_{p.corner}_{f / 1e9:.2f}GHz", kind="end_code", side=side, params=tt_path,
+                rate_hz=f, aperture_s=END_APERTURE_S)
     return cases, notes

@@ -9,6 +9,11 @@ the status word, not from inside the RTL. A value other than 0 or 1 on any outpu
 The cases come from the JSON file named by PATAP_LOGIC_CONFIG (written by benches/logic.py); the verdicts go to
 the results file it names, one record per case, with "complete" set only when every case has run. Each case is
 self-checking and a failed check fails only its own case; every case runs. Limits are counts of clk.
+
+The input-rate code (CTRL [13:12], which the trim table reads) is set as the system would set it: written with the
+first CTRL write after reset (4 clk after rst_n, within BIAS), again with every later write of CTRL, and at once
+when the case changes the input rate. Its value is model.trim.rate_code of the rate (a rate on a class edge takes
+the upper class: 4.0 GHz code 2; 4.8 GHz and above code 3, below 3.2 GHz code 0).
 """
 from __future__ import annotations
 
@@ -33,12 +38,16 @@ import checks  # noqa: E402
 from model.params import Params  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.sequencer import cold_start as model_cold_start  # noqa: E402
-from model.trim import load_table  # noqa: E402
+from model.trim import index, load_table, rate_code  # noqa: E402
 
 CTRL, STATUS, BANDTRIM = 0, 1, 2
 C_ENABLE, C_RESTART, C_FORCE_BAND, C_FORCE_TRIM = 1, 2, 4, 8
+C_RATE_SHIFT = 12
+RESET_RATE_CODE = 2     # CTRL's rate code at reset
+RATE_WRITE_CLK = 4      # the first CTRL write after rst_n (the registers leave reset two clk after it)
 
 MAX_CLK = 6000          # a case's sequence must end within this many clk
+N_EDGE = 96             # patap_ctrl's N_EDGE: an end-code release that has not locked by then fails
 HOLD_CLK = 256          # clk held and checked after each lock
 TOL_S = 1e-12           # settled: |time error - offset| below this
 RESET_CLK = 4
@@ -72,6 +81,7 @@ class Rig:
         self.rdata = 0
         self.rdata_addr = None
         self.outs = None
+        self.rc = RESET_RATE_CODE   # the rate code in CTRL
 
     def set_rate(self, f_in_hz):
         self.f = f_in_hz
@@ -164,6 +174,16 @@ class Rig:
         self.write = (addr, data)
         await self.step()      # the write's inputs are driven at this clk's falling edge
         await self.step()      # and taken at the next rising edge
+        if addr == CTRL:
+            self.rc = (data >> C_RATE_SHIFT) & 3
+
+    async def write_ctrl(self, bits):
+        """A CTRL write as the system makes it: the given bits with the rate code of the input rate in force."""
+        await self.write_reg(CTRL, bits | (rate_code(self.f) << C_RATE_SHIFT))
+
+    def code(self, table, band):
+        """The trim table's pump code for a band at the rate code in CTRL."""
+        return table[index(self.rc, band)]
 
     async def until(self, cond, max_clk, what):
         for _ in range(max_clk):
@@ -190,7 +210,8 @@ async def read_reg(rig, addr):
 
 
 async def hold_locked(rig, res, band_ok, table, n=HOLD_CLK, tag=""):
-    """n clk in lock: STATUS locked throughout, pump on, preset off, error within TOL_S, icp = table[band]."""
+    """n clk in lock: STATUS locked throughout, pump on, preset off, error within TOL_S, icp = the table's code
+    for {rate code, band}."""
     worst = 0.0
     for _ in range(n):
         await rig.step()
@@ -199,7 +220,8 @@ async def hold_locked(rig, res, band_ok, table, n=HOLD_CLK, tag=""):
         need(st["locked"] == 1 and st["state"] == checks.S_LOCKED, f"{tag}clk {rig.clk}: lock dropped: {st}")
         need(cp_en == 1 and lf_rst == 0 and en == 1, f"{tag}clk {rig.clk}: outputs in lock {rig.outs}")
         need(band in band_ok, f"{tag}band {band} not among {sorted(band_ok)}")
-        need(icp == table[band], f"{tag}icp {icp} is not the table's {table[band]} for band {band}")
+        need(icp == rig.code(table, band), f"{tag}icp {icp} is not the table's {rig.code(table, band)} for band "
+                                           f"{band} at rate code {rig.rc}")
         e = rig.trace[-1]["err_s"]
         need(e is not None and abs(e) < TOL_S, f"{tag}clk {rig.clk}: error {e} s in lock")
         worst = max(worst, abs(e))
@@ -207,8 +229,11 @@ async def hold_locked(rig, res, band_ok, table, n=HOLD_CLK, tag=""):
 
 
 def band_sets(params, f_in_hz, aperture_s):
+    """(strict, acceptable) bands of the lock: the search's ends (checks.expected_band) as the release takes them,
+    an end code ('lo', 'hi') as band 15 / 0 where that band reaches the rate (checks.released_band)."""
     strict, ok = checks.expected_band(params, f_in_hz, aperture_s)
-    return strict, {b for b in ok if isinstance(b, int)}
+    ok = {checks.released_band(params, f_in_hz, b) for b in ok}
+    return checks.released_band(params, f_in_hz, strict), {b for b in ok if isinstance(b, int)}
 
 
 async def acquire(rig, res, table, f_in_hz, aperture_s, tag=""):
@@ -227,7 +252,8 @@ async def acquire(rig, res, table, f_in_hz, aperture_s, tag=""):
     e = rig.trace[-1]["err_s"]
     res[f"{tag}error_at_lock_ps"] = None if e is None else e * 1e12
     need(st["band"] in ok, f"{tag}locked on band {st['band']}, the model expects {sorted(ok)}")
-    need(st["trim"] == table[st["band"]], f"{tag}trim {st['trim']} is not the table's {table[st['band']]}")
+    need(st["trim"] == rig.code(table, st["band"]),
+         f"{tag}trim {st['trim']} is not the table's {rig.code(table, st['band'])} (rate code {rig.rc})")
     need(e is not None and abs(e) < TOL_S, f"{tag}STATUS says locked with a time error of {e} s")
     await hold_locked(rig, res, {st["band"]}, table, tag=tag)
 
@@ -239,6 +265,21 @@ def new_plant(rig, case, f_in_hz, vctl0):
     rig.slips = 0
 
 
+async def set_rate_code(rig, bits=C_ENABLE):
+    """The system's first CTRL write after reset: the rate code (with `bits`), RATE_WRITE_CLK clk after rst_n."""
+    while rig.clk < RATE_WRITE_CLK:
+        await rig.step()
+    await rig.write_ctrl(bits)
+    need(rig.st()["state"] == checks.S_BIAS, f"the rate code's write came too late: {rig.st()}")
+
+
+async def change_rate(rig, f_in_hz):
+    """The input rate jumps (the plant's period and the divided clock together); the system writes its rate code."""
+    rig.plant.set_rate(f_in_hz)
+    rig.set_rate(f_in_hz)
+    await rig.write_ctrl(C_ENABLE)
+
+
 # ---- the cases ------------------------------------------------------------------------------------------------
 async def case_cold_start(rig, case, res, table):
     f = case["rate_hz"]
@@ -246,6 +287,7 @@ async def case_cold_start(rig, case, res, table):
     params = Params.load(case["params"])
     new_plant(rig, case, f, params.vctl_v[0])      # the filter starts at the far end from vmid
     try:
+        await set_rate_code(rig)
         await acquire(rig, res, table, f, case["aperture_s"])
     except CaseFailure:
         if "lock_clk" not in res:
@@ -263,10 +305,12 @@ async def case_cold_start(rig, case, res, table):
     word = await read_reg(rig, BANDTRIM)
     need(word & 0xff == (st["band"] | (st["trim"] << 4)), f"BAND/TRIM {word:#06x} disagrees with STATUS {st}")
     need(word & (checks.BT_FAIL_HI | checks.BT_FAIL_LO) == 0, f"BAND/TRIM {word:#06x} reports a failure")
+    res["rate_code"] = rig.rc
+    res["end_code"] = bool(word & checks.BT_END)
     # the model's own sequence (model.sequencer) on the same plant start, for comparison only
     m = model_cold_start(params, f, table, vctl0=params.vctl_v[0], seed=case["seed"])
     res["model_sequencer"] = {"locked": m.locked, "band": m.band, "lock_time_s": m.lock_time_s,
-                              "cal_fail": m.cal_fail}
+                              "cal_fail": m.cal_fail, "end_code": m.end_code, "rate_code": m.rate_code}
 
 
 async def case_loss_of_lock(rig, case, res, table):
@@ -274,11 +318,11 @@ async def case_loss_of_lock(rig, case, res, table):
     await rig.reset()
     params = Params.load(case["params"])
     new_plant(rig, case, f1, params.vctl_v[0])
+    await set_rate_code(rig)
     await acquire(rig, res, table, f1, case["aperture_s"], tag="before_")
-    # the input rate jumps: the plant's period and the divided clock change together
-    rig.plant.set_rate(f2)
-    rig.set_rate(f2)
+    # the input rate jumps: the plant's period and the divided clock change together; the system writes the code
     jump_clk = rig.clk
+    await change_rate(rig, f2)
     await rig.until(lambda: rig.st()["loss_of_lock"] == 1, 64, "loss of lock flagged")
     res["lol_flag_after_clk"] = rig.clk - jump_clk
     need(rig.st()["locked"] == 0, "STATUS still says locked with loss_of_lock set")
@@ -301,11 +345,8 @@ async def case_false_lock(rig, case, res, table):
     params = Params.load(case["params"])
     new_plant(rig, case, f, params.vmid_v)
     rig.slip = two
-    # force the band of this start (taken at the end of BIAS); the registers leave reset two clk after rst_n
-    for _ in range(4):
-        await rig.step()
-    await rig.write_reg(CTRL, C_ENABLE | C_FORCE_BAND | (band << 4))
-    need(rig.st()["state"] == checks.S_BIAS, f"the force came too late: {rig.st()}")
+    # force the band of this start (taken at the end of BIAS), with the rate code
+    await set_rate_code(rig, C_ENABLE | C_FORCE_BAND | (band << 4))
     await rig.until(lambda: rig.st()["state"] == checks.S_WAIT_LOCK, 64, "release on the forced band")
     need(rig.outs[0] == band, f"the forced band {band} is not on the port ({rig.outs[0]})")
     rel = rig.clk
@@ -329,7 +370,7 @@ async def case_false_lock(rig, case, res, table):
     need(rig.st()["false_lock"] == 1, "false_lock did not stay set (sticky) through the re-lock")
     # a restart clears the sticky flags and locks again
     rig.slip = False
-    await rig.write_reg(CTRL, C_ENABLE | C_RESTART)
+    await rig.write_ctrl(C_ENABLE | C_RESTART)
     await rig.step()
     await rig.step()
     need(rig.st()["false_lock"] == 0, f"restart did not clear false_lock: {rig.st()}")
@@ -348,8 +389,16 @@ async def case_out_of_range(rig, case, res, table):
     need(strict == side and ends == {side}, f"the model's tables put {f / 1e9:.3f} GHz at {strict!r} "
                                             f"(search ends {ends}), not {side!r} alone")
     res["flagged"] = False
+    await set_rate_code(rig)
     await rig.until(lambda: rig.st()["cal_fail"] == 1 or rig.st()["locked"] == 1, MAX_CLK, "calibration failure")
     res["fail_clk"] = rig.clk
+    # the search ends on the end code and releases the loop there; the lock detector must give up within N_EDGE
+    end_band = 15 if side == "lo" else 0
+    run = [r for r in rig.trace if r["cp_en"] == 1 and r["lf_rst"] == 0]
+    need(run and all(r["band"] == end_band for r in run), f"the loop was not released on band {end_band} alone "
+                                                          f"before the failure: {sorted({r['band'] for r in run})}")
+    res["released_clk"] = len(run)
+    need(len(run) <= N_EDGE + 2, f"the pump ran {len(run)} clk on the end code, over N_EDGE = {N_EDGE} (+2)")
     for _ in range(128):
         await rig.step()
         st = rig.st()
@@ -361,17 +410,44 @@ async def case_out_of_range(rig, case, res, table):
     res["bandtrim"] = word
     want = checks.BT_FAIL_LO if side == "lo" else checks.BT_FAIL_HI
     need(word & (checks.BT_FAIL_LO | checks.BT_FAIL_HI) == want, f"BAND/TRIM {word:#06x}: the side is not {side}")
+    need(word & checks.BT_END, f"BAND/TRIM {word:#06x}: the end-code bit is not set")
     need(st["band"] == (15 if side == "lo" else 0), f"band {st['band']} in FAIL")
     res["flagged"] = True
-    # the rate comes back into range: a restart locks
+    # the rate comes back into range (the system writes its code with the restart): a restart locks
     f2 = case["recover_hz"]
     rig.plant.set_rate(f2)
     rig.set_rate(f2)
-    await rig.write_reg(CTRL, C_ENABLE | C_RESTART)
+    await rig.write_ctrl(C_ENABLE | C_RESTART)
     await rig.step()
     await rig.step()
     need(rig.st()["cal_fail"] == 0, f"restart did not clear cal_fail: {rig.st()}")
     await acquire(rig, res, table, f2, case["aperture_s"], tag="recover_")
+
+
+async def case_end_code(rig, case, res, table):
+    """A rate at which the search ends on an end code (15 still short at vmid, or 0 still long) whose band reaches
+    the rate by its fine tune: the logic releases on it and locks there, BAND/TRIM saying end code, no failure."""
+    f, side = case["rate_hz"], case["side"]
+    band = 15 if side == "lo" else 0
+    await rig.reset()
+    params = Params.load(case["params"])
+    new_plant(rig, case, f, params.vctl_v[0])
+    strict, ends = checks.expected_band(params, f, case["aperture_s"])
+    need(strict == side and ends == {side}, f"the model's tables put {f / 1e9:.3f} GHz at {strict!r} "
+                                            f"(search ends {ends}), not {side!r} alone")
+    need(checks.released_band(params, f, side) == band, f"band {band} does not reach {f / 1e9:.3f} GHz")
+    await set_rate_code(rig)
+    await acquire(rig, res, table, f, case["aperture_s"])
+    need(res["band"] == band, f"locked on band {res['band']}, not the end code {band}")
+    run = [r for r in rig.trace if r["cp_en"] == 1 and r["lf_rst"] == 0]
+    res["release_to_lock_clk"] = res["lock_clk"] - run[0]["clk"] + 1
+    need(res["release_to_lock_clk"] <= N_EDGE + 2, f"lock {res['release_to_lock_clk']} clk after the release")
+    word = await read_reg(rig, BANDTRIM)
+    res["bandtrim"] = word
+    need(word & checks.BT_END, f"BAND/TRIM {word:#06x}: the end-code bit is not set")
+    need(word & (checks.BT_FAIL_HI | checks.BT_FAIL_LO) == 0, f"BAND/TRIM {word:#06x} reports a failure")
+    m = model_cold_start(params, f, table, vctl0=params.vctl_v[0], seed=case["seed"])
+    res["model_sequencer"] = {"locked": m.locked, "band": m.band, "end_code": m.end_code, "cal_fail": m.cal_fail}
 
 
 async def case_registers(rig, case, res, table):
@@ -381,34 +457,51 @@ async def case_registers(rig, case, res, table):
     await rig.reset()
     params = Params.load(case["params"])
     new_plant(rig, case, f, params.vctl_v[0])
+    for _ in range(RATE_WRITE_CLK):
+        await rig.step()
+    ctrl = await read_reg(rig, CTRL)
+    want = C_ENABLE | (RESET_RATE_CODE << C_RATE_SHIFT)
+    need(ctrl == want, f"CTRL after reset reads {ctrl:#06x}, not {want:#06x} (enable, rate code 2)")
+    await rig.write_ctrl(C_ENABLE)
+    need(rig.st()["state"] == checks.S_BIAS, f"the rate code's write came too late: {rig.st()}")
     await acquire(rig, res, table, f, case["aperture_s"])
     ctrl = await read_reg(rig, CTRL)
-    need(ctrl == C_ENABLE, f"CTRL after reset reads {ctrl:#06x}, not enable alone")
+    want = C_ENABLE | (rate_code(f) << C_RATE_SHIFT)
+    need(ctrl == want, f"CTRL reads {ctrl:#06x} after the rate code's write, not {want:#06x}")
     for addr in range(3, 16):
         await rig.write_reg(addr, 0xFFFF)
         word = await read_reg(rig, addr)
         need(word == 0, f"register {addr} reads {word:#06x} after a write of 0xffff")
     need(rig.st()["locked"] == 1, f"writes to unused registers disturbed the lock: {rig.st()}")
-    # force_trim: the pump code follows trim_val at once, the band stays
+    # the rate code acts on the pump code at once: every other code in turn, then back
     band = rig.st()["band"]
-    code = (table[band] + 3) % 16
-    await rig.write_reg(CTRL, C_ENABLE | C_FORCE_TRIM | (code << 8))
+    own = rig.rc
+    for rc in [c for c in range(4) if c != own] + [own]:
+        await rig.write_reg(CTRL, C_ENABLE | (rc << C_RATE_SHIFT))
+        await rig.step()
+        need(rig.outs[1] == table[index(rc, band)] and rig.outs[0] == band,
+             f"rate code {rc}: icp {rig.outs[1]}, the table's {table[index(rc, band)]} for band {band}")
+    # force_trim: the pump code follows trim_val at once, the band stays
+    code = (rig.code(table, band) + 3) % 16
+    await rig.write_ctrl(C_ENABLE | C_FORCE_TRIM | (code << 8))
     await rig.step()
     need(rig.outs[1] == code and rig.outs[0] == band, f"force_trim {code}: outputs {rig.outs}")
     word = await read_reg(rig, CTRL)
-    need(word == C_ENABLE | C_FORCE_TRIM | (code << 8), f"CTRL reads {word:#06x} after its write")
-    await rig.write_reg(CTRL, C_ENABLE)
+    want = C_ENABLE | C_FORCE_TRIM | (code << 8) | (rig.rc << C_RATE_SHIFT)
+    need(word == want, f"CTRL reads {word:#06x} after its write of {want:#06x}")
+    await rig.write_ctrl(C_ENABLE)
     await rig.step()
-    need(rig.outs[1] == table[band], f"the table's code {table[band]} not back after force_trim off: {rig.outs}")
+    need(rig.outs[1] == rig.code(table, band),
+         f"the table's code {rig.code(table, band)} not back after force_trim off: {rig.outs}")
     # enable = 0: OFF, the macro off
-    await rig.write_reg(CTRL, 0)
+    await rig.write_ctrl(0)
     for _ in range(8):
         await rig.step()
     st = rig.st()
     band_, icp, cp_en, lf_rst, en = rig.outs
     need(st["state"] == checks.S_OFF and st["locked"] == 0, f"enable = 0: STATUS {st}")
     need(en == 0 and cp_en == 0 and lf_rst == 1, f"enable = 0: outputs {rig.outs}")
-    await rig.write_reg(CTRL, C_ENABLE)
+    await rig.write_ctrl(C_ENABLE)
     await acquire(rig, res, table, f, case["aperture_s"], tag="enable_")
 
 
@@ -419,6 +512,7 @@ async def case_phase_step(rig, case, res, table):
     await rig.reset()
     params = Params.load(case["params"])
     new_plant(rig, case, f, params.vctl_v[0])
+    await set_rate_code(rig)
     await acquire(rig, res, table, f, case["aperture_s"])
     # the step's sign: towards the side where the locked band has more fine-tune range left, so that the new lock
     # point (D = T + step + offset) stays within the band; its size: step_ps, or half that room where it is less
@@ -450,7 +544,7 @@ async def case_unbuildable(rig, case, res, table):
 
 
 KINDS = {"unbuildable": case_unbuildable, "registers": case_registers, "phase_step": case_phase_step, "cold_start": case_cold_start, "loss_of_lock": case_loss_of_lock, "false_lock": case_false_lock,
-         "out_of_range": case_out_of_range}
+         "out_of_range": case_out_of_range, "end_code": case_end_code}
 
 
 def events(trace):

@@ -43,27 +43,58 @@ The contract between blocks. A port or block that changes is changed here first,
 Ports: `clk`, `rst_n`, `smp[3:0]` (asynchronous: synchronised inside), `band[3:0]`, `icp[3:0]`, `cp_en`, `lf_rst`, `en`, and a register port `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`. It holds the start-up sequencer, the band search, the pump-current trim, lock / loss-of-lock / false-lock detection and the register block.
 Modules (rtl/, one a file): patap_rst_sync (two-flop reset synchroniser: the divider's first period after release
 is short), patap_sync2 (two-flop synchroniser on smp), patap_band_search (the band register and a 4-bit search, MSB
-first), patap_lock_det (lock, false-lock and loss-of-lock counters), patap_icp_trim (the pump-code table
-rtl/icp_trim.memh, read with $readmemh; the model reads the same file), patap_regs (the register block), patap_seq
-(the state machine), patap_ctrl (top).
+first), patap_lock_det (lock, false-lock and loss-of-lock counters, and the end-code release's crossing test and
+count), patap_icp_trim (the pump-code table rtl/icp_trim.memh, 64 codes indexed {rate code, band}, read with
+$readmemh; the model reads the same file), patap_regs (the register block), patap_seq (the state machine),
+patap_ctrl (top).
 Sequence (state code in STATUS[7:4]; en / cp_en / lf_rst): OFF 0 (0/0/1) -> BIAS 1 (1/0/1) for 16 clk -> SEARCH 2
-(1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8 clk; "long" = t2 | t4) -> TRIM 3 ->
-RELEASE 4 (1/1/0) -> WAIT_LOCK 5 -> LOCKED 6 after 64 consecutive reads in the lock window (t2, t6) = (0, 1);
+(1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8 clk; "long" = t2 | t4, by majority
+where every read lies in the lock window, else by any read; successive approximation MSB first, ending on the
+largest code whose delay at vmid is below T; code 0 is tried once more) -> TRIM 3 (icp = table[rate code, band])
+-> RELEASE 4 (1/1/0) -> WAIT_LOCK 5 -> LOCKED 6 after 64 consecutive reads in the lock window (t2, t6) = (0, 1);
 false lock: 64 reads out of the window since the release (consecutive or not) -> SEARCH; loss of lock: 4
-consecutive reads out of the window in LOCKED -> SEARCH; FAIL 7 (1/0/1) when the search finds no band (code 0
-still long: rate too high; code 15 still short: rate too low), until a restart. Enable = 0 sends every state to
-OFF; restart goes to BIAS. A forced band is taken at the end of BIAS.
+consecutive reads out of the window in LOCKED -> SEARCH. End codes: a band's fine tune reaches on both sides of
+vmid, so a search that ends on code 15 still short at vmid (or on code 0 still long) does not fail: it releases
+on that code (BAND/TRIM [10] end code), and the lock decides. After such a release LOCKED also needs the line
+seen across one period since the release (t2 | t4 read 1 once after code 15, 0 once after code 0: tap 4 dithers
+at a true lock), and where LOCKED does not come within N_EDGE = 96 clk of WAIT_LOCK (the lock count 64 plus 32
+clk of pull-in from vmid; or the false-lock count comes first) the sequence goes to FAIL 7 (1/0/1) with cal_fail
+and the side (BAND/TRIM [9] rate too low after code 15, [8] rate too high after code 0), until a restart. Enable
+= 0 sends every state to OFF; restart goes to BIAS. A forced band is taken at the end of BIAS (no end-code rule).
+Why (model, the logic bench's parameter sets): at ff_0p735v_0c band 15's delay at vmid (312.37 ps) lies under
+the period of 3.2 GHz (312.5 ps) though its fine tune below vmid reaches 352 ps; the earlier rule, which failed on code 15,
+reported 3.2 GHz too low.
 Register map (writes take effect on the clk edge; reg_rdata is registered):
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (r/w) | [0] enable (1 at reset), [1] restart (write 1; reads 0; clears loss_of_lock, false_lock, cal_fail), [2] force_band, [3] force_trim (acts at once), [7:4] band_val, [11:8] trim_val |
-| 1 | STATUS | [0] locked, [1] loss_of_lock (sticky; write 1 to clear, or restart), [2] false_lock (sticky, cleared the same ways), [3] cal_fail, [7:4] state, [11:8] band, [15:12] trim |
-| 2 | BAND/TRIM | [3:0] band, [7:4] icp, [8] rate too high, [9] rate too low, [15:12] synchronised (t8, t6, t4, t2) |
+| 0 | CTRL (r/w) | [0] enable (1 at reset), [1] restart (write 1; reads 0; clears loss_of_lock, false_lock, cal_fail), [2] force_band, [3] force_trim (acts at once), [7:4] band_val, [11:8] trim_val, [13:12] rate code (2 at reset; acts at once), [15:14] 0 |
+| 1 | STATUS | [0] locked, [1] loss_of_lock (sticky; write 1 to clear, or restart), [2] false_lock (sticky, cleared the same ways), [3] cal_fail (an end code that did not lock), [7:4] state, [11:8] band, [15:12] trim |
+| 2 | BAND/TRIM | [3:0] band, [7:4] icp, [8] rate too high (cal_fail after code 0), [9] rate too low (cal_fail after code 15), [10] end code (the last search ended on 15 short or 0 long at vmid), [15:12] synchronised (t8, t6, t4, t2) |
 | 3, 8-15 | - | read 0 |
 | 4-7 | reserved | for the per-lane phase interpolators: read 0, writes ignored |
+Rate code (CTRL [13:12]; the first-cut register map foresees an 'input-rate code if the trim needs it' in CTRL): the input rate's class, set
+by the system that knows its rate, with every CTRL write: 0 3.2..3.6, 1 3.6..4.0, 2 4.0..4.4, 3 4.4..4.8 GHz. A
+rate on a class edge (3.6, 4.0, 4.4 GHz) may be given either code: the trim's generator holds each edge rate in
+both classes and the model judges an edge rate with both codes; the model's cold starts and the logic bench give an
+edge rate the upper class (4.0 GHz -> 2) and 4.8 GHz code 3, rates outside the range the nearer end class. Why: a
+band-indexed table can't hold 15..45 MHz over the corners: within a band the bandwidth moves strongly with the rate
+(the lock vctl moves along the varactors' C-V), and differently at each corner (the varactors' C-V and the
+capacitors' cscale move with the corner). On the three parameter sets of the logic bench (model; C1 250 fF x
+cscale as those sets hold it; the per-cycle gain from model.loop.loop_k as it stood on 2026-12-19), a band-only
+table made by the same rule over 3.2..4.8 GHz (model.trim.pick_code per band) gives 13.1..52.7 MHz over the three
+corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28.4 at ss_0p665v_100c and 20.5..39.2 at
+ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them).
+Trim table (rtl/icp_trim.memh, generated only by `python3 -m model.trim --params ... --write rtl/icp_trim.memh`,
+whose command line stands in its header): 64 lines of one hex pump code, line 16 x rate code + band; per (class,
+band) the code whose worst bandwidth over the class's rates (3.2..4.8 GHz in 50 MHz steps, edges in both classes)
+that the band locks, over every corner given, lies nearest sqrt(15 x 45) MHz in the log sense (minimises the worst
+|ln(f_3dB / 26 MHz)|); a band that locks no rate of the class gets the code over every rate it locks, a band that
+locks none the code over its own range.
 Known limit: with four samplers the logic can't tell a line held at the end of its vctl range (the pump at its
 compliance) from a locked one when the line's delay still lies within 2T/3 .. 4T/3; a vctl-range flag from the
-macro would let it re-band.
+macro would let it re-band. End codes: the crossing test is the tap-4 sampler's, so an end band railed within that
+sampler's aperture of D = T (in the model, 2 x 5 ps of D) reads as reaching it and locks with that static error;
+a rate farther out fails cleanly.
 
 ## Rules that every block keeps
 
@@ -75,6 +106,8 @@ macro would let it re-band.
 
 ## Changes and additions made in the project
 
+- Register map: CTRL [13:12] holds the input-rate code, which the trim needs (the trim table is indexed {rate code,
+  band}: see Logic, 'Rate code'); BAND/TRIM [10] says that the last search ended on an end code.
 - Interfaces fixed for the first loop:
   - iref: 10 uA pushed into the rbias pin by the macro's bias block.
   - vbcp (rbias to cp): the gate voltage of a diode-connected nmos_rvt, nfin=2, l=42n, carrying 10 uA; the pump mirrors its currents from it.
@@ -95,7 +128,7 @@ macro would let it re-band.
   | tap | reads 1 for | at D = T (one-period lock) | at D = 2T (two-period lock) |
   |---|---|---|---|
   | t2 (smp0) | 2T < D < 4T (and 6T..) | 0, steady for 0 < D < 2T | on its edge |
-  | t4 (smp1) | T < D < 2T | on its edge: 0 for D < T, 1 for D > T (the band search's detector) | on its edge |
+  | t4 (smp1) | T < D < 2T | on its edge: 0 for D < T, 1 for D > T (the band search's detector; after an end-code release, its read across T is the lock's condition) | on its edge |
   | t6 (smp2) | 2T/3 < D < 4T/3, 2T < D < 8T/3 | 1, steady for 2T/3 < D < 4T/3 | on its edge |
   | t8 (smp3) | T/2 < D < T, 3T/2 < D < 2T | on its edge: 1 for D < T, 0 for D > T | on its edge |
   One-period lock: (t2, t6) = (0, 1), with t4 and t8 toggling around the lock point. A line too short for a
