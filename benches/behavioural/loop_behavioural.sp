@@ -9,8 +9,9 @@
 *           gives about 52 uA of effective gain at tt, see the figures in the comments of cells/cp.sch)
 *   KDL   = 150 ps/V  delay-line gain |d(delay)/d(vctl)| (first-cut figure; vctl up = less delay)
 *   C1    = loop filter capacitance; K = ICP*KDL/C1 = 0.047 per reference cycle (about 30 MHz). The transistor
-*           filter (cells/lf) has 250 fF: with the transistor pump the locking transient shows more charge per ps
-*           than the static figure (its dummy-matching loop), K = 0.056 measured against an ideal line at tt
+*           filter (cells/lf) had 250 fF then (200 fF x cscale now): with the transistor pump of that time the
+*           locking transient showed more charge per ps than the static figure (its dummy-matching loop), K = 0.056
+*           measured against an ideal line at tt
 *   the line is built so that it locks at vctl = VM; the run starts at VC0 (a phase error of KDL*(VM-VC0))
 * Run: ngspice -b loop_behavioural.sp  (prints the phase error every 10 cycles, lock time and static error)
 *

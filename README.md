@@ -25,30 +25,30 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit d89bc40; written by tools/results_table.py from its spec/values.csv.
+Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit 78f52fa; written by tools/results_table.py from its spec/values.csv.
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 35.85 | 43.69 | 27.42 | 36.65 | 48.18 | schematic |
-| static_phase_error | <= 5 ps | 0.4698 | 0.5134 | 0.8243 | 1.419 | 1.455 | schematic |
-| power | <= 5 mW | 2.348 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.348 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.907 | 1.245 | 1.337 | 2.825 | 2.564 | schematic |
-| range_high | >= 4.8 GHz | 7.791 | 5.919 | 6.492 | 9.329 | 8.498 | schematic |
-| band_overlap | >= 10 % | 48.32 | 38.28 | 40.26 | 70.81 | 71.64 | schematic |
-| bandwidth_low | >= 15 MHz | none | none | none | none | none | model |
-| bandwidth_high | <= 45 MHz | none | none | none | none | none | model |
-| supply_ripple_jitter | <= 3 ps | none | none | none | none | none | model |
-| cold_start | <= 2 us | none | none | none | none | none | model |
+| lock_start | >= 25 ps | 44.45 | 42.67 | 44.33 | 47.68 | 46.4 | schematic |
+| static_phase_error | <= 5 ps | 0.8134 | 0.8259 | 0.419 | 0.3896 | 2.368 | schematic |
+| power | <= 5 mW | 2.416 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.416 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.916 | 1.254 | 1.342 | 2.832 | 2.57 | schematic |
+| range_high | >= 4.8 GHz | 7.763 | 5.799 | 6.433 | 9.228 | 8.393 | schematic |
+| band_overlap | >= 10 % | 46.76 | 27.87 | 37.04 | 69.99 | 70.94 | schematic |
+| bandwidth_low | >= 15 MHz | 17.58 | 16.84 | 15.88 | 21.43 | 22.98 | model |
+| bandwidth_high | <= 45 MHz | 33.21 | 28.35 | 26.87 | 38.64 | 39.74 | model |
+| supply_ripple_jitter | <= 3 ps | 1.986 | 2.442 | 3.089 | 1.215 | 0.9808 | model |
+| cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | none | none | none | none | none | model and schematic |
-| tap_spacing | <= 6 ps | none | none | none | none | none | schematic |
-| mismatch_seeds | >= 20 | none | none | none | none | none | schematic |
-| mismatch_sigma | >= 14 and <= 16 mV | none | none | none | none | none | schematic |
-| logic_bench | <= 0 | 1 |  |  |  |  | model |
-| logic_cases | >= 6 | 16 |  |  |  |  | model |
+| model_agreement | <= 20 % | 18.93 | 23.79 | 26.73 | 31.04 | 46.91 | model and schematic |
+| tap_spacing | <= 6 ps | 10.86 | 14.37 | 13.53 | 8.63 | 9.558 | schematic |
+| mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
+| mismatch_sigma | >= 14 and <= 16 mV | 14.99 | 14.99 | 14.99 | 14.99 | 14.99 | schematic |
+| logic_bench | <= 0 | 0 |  |  |  |  | model |
+| logic_cases | >= 6 | 24 |  |  |  |  | model |
 | logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
 | logic_lock_time | <= 2 us | 0.3775 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
@@ -60,17 +60,12 @@ Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
-Where a row shows none at every corner, one of its corners gave no value (the bench stopped there), and signoff
-leaves the whole row out of values.csv; the corners that did give one, read from the same run's bench logs
-(spec/BENCH/CORNER/command.log), tt / ss 100 C / ss 0 C / ff 0 C / ff 100 C, "-" for the corner that gave none:
-bandwidth_low 14.77 / 13.05 / - / 19.53 / 21.62 MHz and bandwidth_high 33.07 / 26.06 / - / 50.04 / 59.93 MHz
-(model); supply_ripple_jitter 2.32 / 2.70 / - / 1.32 / 1.04 ps (model); cold_start 0.370 / 0.506 / - / failed
-(printed 5 us: the search reports 3.2 GHz too low) / 0.370 us (model); model_agreement 63.7 / - / - / 41.5 / 71.8 %
-(model and schematic); tap_spacing - / 14.38 / 13.53 / 8.63 / 9.55 ps, mismatch_seeds - / 20 / 20 / 20 / 20,
-mismatch_sigma - / 14.99 / 14.99 / 14.99 / 14.99 mV (schematic). The model bench stopped at ss 0 C in its
-pump-current deck ('timestep too small'), the step bench at ss 100 C on a reference edge ('a ref spacing of
-234.33 ps away from the step') and at ss 0 C in the same block measurement, the mismatch bench at tt at its third
-seed (no rising edge on the buffered input tap in its window). The stretch row random_jitter is not built.
+Every built row has a figure at every corner it is judged at. Missed, and on `signoff/pending` with their reasons:
+supply_ripple_jitter at ss 0 C (3.09 ps: band 5 at 3.2 GHz, where the trim is already at the pump's top code and
+the loop's bandwidth is 15.9 MHz), model_agreement at every corner but tt (23.8 to 46.9 %: the transistor runs
+drift from a baseline that is not yet the lock, so one sign's step looks fast and the other slow, while the pair's
+mean response agrees with the model within 4 % at ff 100 C), tap_spacing at every corner (three attempts
+recorded), and the flow rows (not built). The stretch row random_jitter is not built.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -94,26 +89,27 @@ rate code.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit d89bc40 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 78f52fa (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 ![line delay against vctl, every band](doc/plots/tuning.png)
 
 `doc/plots/tuning.png`: bench tuning's delay tables at tt and the slowest- and fastest-tuning corners, from CI's run of
-commit d89bc40 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+commit 78f52fa (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
-trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run), model.
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 78f52fa), model.
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 
 `doc/plots/step_tt.png`: bench step at tt, the transistor loop's error after a 10 ps step of the reference against
-the model's, from CI's run of commit d89bc40 (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
+the model's, from CI's run of commit 78f52fa (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
 
 CI's run of this state (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores, commit
-d89bc40) took 57 minutes (signoff run 54.4 minutes; the project's tests 36 s) and ended in SIGNOFF FAIL only because the
-pending list of that commit lacked the rows supply_ripple_jitter, mismatch_seeds and mismatch_sigma, which its run
-showed unmeasured at one corner each (they are on the list since); the aim of 30 minutes is not met (signoff/pending, row ci_time): the model bench's block
-measurements take 12 to 20 minutes a corner and the step bench repeats them before its transistor loop, and the
-mismatch bench takes 10 to 13 minutes a corner. The sum of its 26 runs' times was about 370 minutes of one core (the longest, a step run, 31 minutes).
+78f52fa) took 60.5 minutes and ended in SIGNOFF OPEN (all that failed stands on the pending list); the project's
+tests: 418 passed. The sum of its runs' times was about 388 minutes of one core (the processes' user time); the
+longest runs are the step bench's, 26 to 30 minutes a corner (the band search and the block measurements of one
+band take about 3, its two transistor decks, one after the other, the rest), then the logic bench (the typical
+corner's whole block measurements and the cocotb bench), the model bench (12 to 16 minutes), the loop (13 to 15)
+and tuning (9 to 11). The aim of 30 minutes is not met (signoff/pending, row ci_time).
 
 ## Set-up on a fresh machine
 

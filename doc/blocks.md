@@ -79,11 +79,14 @@ both classes and the model judges an edge rate with both codes; the model's cold
 edge rate the upper class (4.0 GHz -> 2) and 4.8 GHz code 3, rates outside the range the nearer end class. Why: a
 band-indexed table can't hold 15..45 MHz over the corners: within a band the bandwidth moves strongly with the rate
 (the lock vctl moves along the varactors' C-V), and differently at each corner (the varactors' C-V and the
-capacitors' cscale move with the corner). On the three parameter sets of the logic bench (model; C1 250 fF x
-cscale as those sets hold it; the per-cycle gain from model.loop.loop_k as it stood on 2026-12-19), a band-only
-table made by the same rule over 3.2..4.8 GHz (model.trim.pick_code per band) gives 13.1..52.7 MHz over the three
-corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28.4 at ss_0p665v_100c and 20.5..39.2 at
-ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them).
+capacitors' cscale move with the corner). On the three parameter sets of the logic bench of that moment (model; C1
+250 fF x cscale as those sets held it; the per-cycle gain from model.loop.loop_k as it stood on 2026-12-19), a
+band-only table made by the same rule over 3.2..4.8 GHz (model.trim.pick_code per band) gave 13.1..52.7 MHz over
+the three corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28.4 at ss_0p665v_100c and 20.5..39.2
+at ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them). On
+the five parameter sets of tests/cases, measured on the final cells (C1 200 fF x cscale), with the table generated
+over all five: 17.7..33.2 MHz at tt_0p70v_25c, 16.9..28.4 at ss_0p665v_100c, 16.0..27.1 at ss_0p665v_0c,
+21.7..39.1 at ff_0p735v_0c, 23.2..40.0 at ff_0p735v_100c (the same command, model).
 Trim table (rtl/icp_trim.memh, generated only by `python3 -m model.trim --params ... --write rtl/icp_trim.memh`,
 whose command line stands in its header): 64 lines of one hex pump code, line 16 x rate code + band; per (class,
 band) the code whose worst bandwidth over the class's rates (3.2..4.8 GHz in 50 MHz steps, edges in both classes)
