@@ -229,7 +229,7 @@ def main(argv=None):
         if c.get("probe"):
             last = c.get("last") or {}
             say(f"{c['name']} (probe of a known limit, not a case): "
-                f"{'loss of lock seen' if c['passed'] else 'not seen'}; at the end STATUS "
+                f"{('passed' if c['passed'] else 'failed') if c.get('kind') == 'out_of_range' else ('loss of lock seen' if c['passed'] else 'not seen')}; at the end STATUS "
                 f"{checks.status_fields(c['status_end']) if 'status_end' in c else '?'}, line at "
                 f"{last.get('delay_periods', float('nan')):.3f} T, error {last.get('err_ps') or float('nan'):.1f} ps, "
                 f"vctl {last.get('vctl_v', float('nan')):.3f} V")

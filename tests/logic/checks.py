@@ -369,6 +369,13 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
     for side, f in (("lo", f_low), ("hi", f_high)):
         add(name=f"out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
             params=tt_path, rate_hz=f, recover_hz=recover_hz)
+    # probes (printed, not counted): the out-of-range rates as the bench chose them before the end codes' release,
+    # 5 % beyond the reach with no allowance for the samplers' aperture; there a line railed within the tap-4
+    # sampler's aperture of one period can read as locked (a known limit: the case that showed it stays in, here)
+    for side, f in zip(("lo", "hi"), out_of_range_rates(p)):
+        if f not in (f_low, f_high):
+            add(name=f"probe_out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
+                params=tt_path, rate_hz=f, recover_hz=recover_hz, probe=True)
     # the end codes' release: a rate at which the search ends on code 15 (code 0) with that band short (long) at
     # vmid but reaching T by its fine tune; with a sampler aperture of END_APERTURE_S, so that the search's
     # verdict at vmid is clean (band 0 reaches only about 10 ps beyond its delay at vmid)

@@ -10,7 +10,9 @@ may read either way within their aperture (5 ps of time, 10 ps of line delay D a
 that distance of one period by its range limit reads as crossing it, and the in-window count reaches lock. A real
 sampler has the same blind zone.
 
-Fix: the out-of-range cases are chosen clear of the aperture at the band plan's reach (too high: 8.7 GHz; too
-low: 1.8 GHz), and the bench has two end-code cases that must lock (1.99 GHz on band 15, 7.46 GHz on band 0). The
+Fix: the out-of-range cases are chosen clear of the aperture at the band plan's reach (on the final parameter
+sets: too high 8.5 GHz, too low 1.8 GHz), and the bench has two end-code cases that must lock (1.99 GHz on band 15,
+7.31 GHz on band 0). The rate of the former rule stays in the bench as a probe, printed and not counted (on the
+final sets probe_out_of_range_hi at 8.1 GHz: it fails, LOCKED on band 0), so that the miss stays seen. The
 blind zone itself stays: a rate within about 10 ps of line delay beyond the reach of band 0 or band 15 may be
 reported locked with an error up to that size; doc/blocks.md says so.
