@@ -83,7 +83,7 @@ working tree of 07:03 UTC just before commit 80c354b); a
 `sampler_load` cell (a sampler's d-input stage alone, 3 devices) in place of a whole dummy sampler on the 15
 unsampled phases; 44 ns, which holds the slowest corner's lock transient (ss 0 C, a loop gain near 0.03 a cycle,
 from about 40 ps of start error) and its 40-cycle window. One run took 13 to 15 minutes on one core (`signoff sim signoff/patap.toml loop --corner C`
-on the working tree of commit 9b5e88f, a shared machine; about the same in CI's run of 78f52fa): over the aim of 8
+on the working tree of commit 9b5e88f, a shared machine) and 15 to 17 minutes in CI's run of 78f52fa (eight runs at once): over the aim of 8
 minutes. The presets (band / pump code: tt 6 / 12, ss 100 C
 2 / 15, ss 0 C 3 / 15, ff 0 C 11 / 14, ff 100 C 9 / 11) are where the model's band search ends at 4 GHz on the
 corner's block measurements (tests/cases/params_CORNER.json) and the trim table's code for that band at 4 GHz's
