@@ -25,8 +25,9 @@ $SIGNOFF_DIR give the corner's models, the cells' netlists (schematic) and the r
      gives regular edges at every corner), one at a time by default (--jobs 2: both at once): the reference
      stepped by +10 ps (up) and by -10 ps (dn) at the same cycle. The run is long enough for the model's slowest
      response to fall under 10 % with a margin (RUN_MARGIN times its 10 % time, plus RUN_EXTRA cycles). The .ic
-     is calibrated first (calibrate_preset: two short decks up to the release) so that vctl stands at the model's
-     lock vctl when the pump is released
+     is calibrated first (calibrate_preset: two short decks that run 16 cycles past the release with the loop
+     closed) so that vctl stands at the transistors' own lock level when the pump is released: where vctl's
+     drift after the release is zero, between the two decks
   6. the comparison (meas/step.py): each run's 90 % -> 10 % time from its own baseline against the plant's for
      the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
      a run has not fallen to 10 % by its end, its figure is a lower bound (agree_lower_bound), which decides the
@@ -42,8 +43,9 @@ Prints `name = number`:
   pair's response), gain_model (the model's K at the lock point), tran_uncorrected (c of that fit: the share of
   the step the loop leaves), t90_10_hz_ns (H(z)'s 90-10 time), t90_10_pair_ns (the pair's, where it falls to
   10 %); for information: band, icp_code, trim_from_file (1: the project's table, 0: generated here),
-  vctl_lock_v (the model's), vctl_ic_v (the calibrated .ic), vctl_release_v (the transistors' vctl over the cycle
-  before the release), vctl_step_v (at the step), baseline_ps (the up run's error before the step),
+  vctl_lock_v (the model's), vctl_lock_tran_v and gain_cal (the transistors' lock level found by the
+  calibration, and vctl's restoring gain a cycle there), vctl_ic_v (the calibrated .ic), vctl_release_v (the
+  transistors' vctl over the cycle before the release), vctl_step_v (at the step), baseline_ps (the up run's error before the step),
   tran_minutes, bench_minutes; the loop's factors, model against transistors (terms_info): kdl_lock_ps_per_v,
   offset_slope_model_ps_per_v, kpd_over_icp, c_vctl_ff, gain_ideal (I_CP K_DL / C1), and per run gain_tran_up/dn
   and tran_uncorrected_up/dn (fit_gain on its own response), vctl_move_up/dn_mv and vctl_move_model_up/dn_mv,
@@ -104,6 +106,8 @@ PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its
 MODEL_CYCLES = 400          # cycles of the model's response that are kept
 AGREE_MAX_PCT = 20.0        # the row model_agreement's limit: a lower bound decides it only above this
 CAL_DV = 0.05               # V: the second .ic of the preset's calibration, below the lock vctl
+N_CAL = 16                  # cycles that the calibration's decks run after the release, with the loop closed ...
+N_CAL_SKIP = 4              # ... of which vctl's drift is read from this one on (the pump's amplifiers settle first)
 
 
 def say(msg):
@@ -252,18 +256,22 @@ def measure_for_step(folder, mb):
 # ------------------------------------------------------------------------------------------------ the bench
 
 def calibrate_preset(folder, band, icp, v_lock, jobs=1):
-    """The .ic of vctl that puts vctl at v_lock when the pump is released. At the run's start (uic) the filter
-    shares its charge with the line's fine-tune capacitors, whose other nodes start at 0 V, and the circuit's
-    coming up moves it further; the level reached at the release is close to linear in the .ic. Two short decks
-    (the step deck up to two cycles after the release, .ic = v_lock and v_lock - CAL_DV) give that line.
-    The level, not the error before the release, is the target: with the pump off the error still falls by 1.4 to
-    3 ps a cycle over the cycles before the release at 2.25 ns (tt; 1.9 to 6.8 ps at ss 100 C: this bench's preset
-    decks, schematic) as the circuit comes up, so it does not tell where the loop will settle
-    (doc/failures/step-baseline-not-at-lock.md).
-    Returns (ic, [(ic, level at release)])."""
+    """The .ic of vctl that puts vctl at the transistors' own lock level when the pump is released.
+    At the run's start (uic) the filter shares its charge with the line's fine-tune capacitors, whose other nodes
+    start at 0 V, and the circuit's coming up moves it further; the level reached at the release is close to linear
+    in the .ic. Two short decks (.ic = v_lock and v_lock - CAL_DV, the model's lock vctl) run on for N_CAL cycles
+    after the release with the loop closed: each gives its level at the release and vctl's drift over cycles
+    N_CAL_SKIP .. N_CAL after it (meas.step.drift_after_release). The transistors' lock is where the drift is zero
+    (meas.step.lock_level), which may lie 10 to 20 mV from the model's lock vctl; a loop preset at the model's
+    level was still settling at its step and both runs shared that residual
+    (doc/failures/step-baseline-not-at-lock.md). The error before the release is no target either: with the pump
+    off it still falls by 1.4 to 3 ps a cycle as the circuit comes up.
+    Returns (ic, [(ic, level at release)], transistors' lock level, its restoring gain a cycle)."""
+    from meas.step import drift_after_release, lock_level
     ics = (v_lock, v_lock - CAL_DV)
+    n_cycles = N_RELEASE + N_CAL + 1
     decks = {f"preset_{i}": StepDeck(band=band, icp=icp, vctl0=v, step_s=STEP_S, period=PERIOD_S,
-                                     n_release=N_RELEASE, n_step=N_RELEASE + 1, n_cycles=N_RELEASE + 2,
+                                     n_release=N_RELEASE, n_step=n_cycles - 1, n_cycles=n_cycles,
                                      tstep=TSTEP_S, out=f"preset_{i}.txt")
              for i, v in enumerate(ics)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -274,8 +282,15 @@ def calibrate_preset(folder, band, icp, v_lock, jobs=1):
     if not 0.2 < slope < 2.0:
         raise MeasError(f"the preset's level at the release moves by {slope:.3f} V per V of .ic: not a usable "
                         f"calibration ({list(zip(ics, got))})")
-    ic = ics[0] + (v_lock - got[0]) / slope
-    return ic, list(zip(ics, got))
+    drifts = []
+    for name, d in decks.items():
+        lv, dr = drift_after_release(read_run(folder, name), d.t_release, PERIOD_S, N_CAL_SKIP, N_CAL)
+        say(f"{name}: .ic {d.vctl0:.4f} V, level at the release {got[len(drifts)]:.4f} V, over cycles "
+            f"{N_CAL_SKIP} .. {N_CAL} after it {lv:.4f} V drifting {dr * 1e3:+.3f} mV a cycle")
+        drifts.append((lv, dr))
+    v_tran, g = lock_level(drifts)
+    ic = ics[0] + (v_tran - got[0]) / slope
+    return ic, list(zip(ics, got)), v_tran, g
 
 
 def run_pair(folder, band, icp, vctl0, n_cycles, jobs=2):
@@ -347,26 +362,32 @@ def bench(params_file=None, jobs=1):
     from_file = int(where == "rtl/icp_trim.memh")
     say(f"trim table: {where}: {' '.join(f'{c:x}' for c in table)}")
 
-    band, icp, v_lock, k, cs = lock_at_4ghz(params, table, band=band_tran)
-    how = "the transistors' band search" if cs is None else f"the model's band search (trials {cs.trials})"
-    terms = loop_terms(params, band, icp, v_lock)
-    say(f"model at 4 GHz: band {band} ({how}), pump code {icp} (table), lock vctl {v_lock:.4f} V, "
-        f"K_DL {terms['kdl'] * 1e12:.1f} ps/V, offset slope {terms['off_slope'] * 1e12:+.1f} ps/V, "
-        f"I_CP {terms['icp'] * 1e6:.2f} uA, K_PD {terms['kpd'] * 1e6:.2f} uC/s (x{terms['kpd_ratio']:.3f}), "
-        f"C_vctl {terms['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF), K = {k:.5f} "
-        f"(I_CP K_DL / C1 = {terms['k_ideal']:.5f}); block measurements {t_meas:.1f} min")
-    y_model = model_response(k, MODEL_CYCLES)
-    t_model, km_hi, km_lo = t90_10(y_model, PERIOD_S)
-    plant, plant_v = {}, {}
-    for tag, sgn in (("up", 1.0), ("dn", -1.0)):
-        y, vb, ve = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S, with_vctl=True)
-        plant_v[tag] = (vb, ve)
-        try:
-            tp, _, klo = t90_10(y, PERIOD_S)
-        except MeasError as exc:
-            tp, klo = None, None
-            say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: {exc}")
-        plant[tag] = (y, tp, klo)
+    def model_part():
+        """The model at 4 GHz on the current params: lock point, loop constant, H(z)'s and the plant's responses."""
+        band, icp, v_lock, k, cs = lock_at_4ghz(params, table, band=band_tran)
+        how = "the transistors' band search" if cs is None else f"the model's band search (trials {cs.trials})"
+        terms = loop_terms(params, band, icp, v_lock)
+        say(f"model at 4 GHz: band {band} ({how}), pump code {icp} (table), lock vctl {v_lock:.4f} V, "
+            f"K_DL {terms['kdl'] * 1e12:.1f} ps/V, offset slope {terms['off_slope'] * 1e12:+.1f} ps/V, "
+            f"I_CP {terms['icp'] * 1e6:.2f} uA, K_PD {terms['kpd'] * 1e6:.2f} uC/s (x{terms['kpd_ratio']:.3f}), "
+            f"C_vctl {terms['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF), K = {k:.5f} "
+            f"(I_CP K_DL / C1 = {terms['k_ideal']:.5f}); block measurements {t_meas:.1f} min")
+        y_model = model_response(k, MODEL_CYCLES)
+        t_model, km_hi, km_lo = t90_10(y_model, PERIOD_S)
+        plant, plant_v = {}, {}
+        for tag, sgn in (("up", 1.0), ("dn", -1.0)):
+            y, vb, ve = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S, with_vctl=True)
+            plant_v[tag] = (vb, ve)
+            try:
+                tp, _, klo = t90_10(y, PERIOD_S)
+            except MeasError as exc:
+                tp, klo = None, None
+                say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: "
+                    f"{exc}")
+            plant[tag] = (y, tp, klo)
+        return band, icp, v_lock, k, terms, y_model, t_model, km_lo, plant, plant_v
+
+    band, icp, v_lock, k, terms, y_model, t_model, km_lo, plant, plant_v = model_part()
     longest = max([km_lo] + [v[2] for v in plant.values() if v[2] is not None])
     n_after = min(int(math.ceil(RUN_MARGIN * longest)) + RUN_EXTRA, MAX_AFTER)
     n_cycles = N_RELEASE + N_SETTLE + n_after
@@ -380,9 +401,11 @@ def bench(params_file=None, jobs=1):
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t1 = time.monotonic()
-    ic, cal = calibrate_preset(folder, band, icp, v_lock, jobs=jobs)
-    say(f"preset: .ic {', '.join(f'{a:.4f} V -> {b:.4f} V' for a, b in cal)} at the release; .ic {ic:.4f} V "
-        f"for {v_lock:.4f} V")
+    ic, cal, v_tran, g_cal = calibrate_preset(folder, band, icp, v_lock, jobs=jobs)
+    say(f"preset: .ic {', '.join(f'{a:.4f} V -> {b:.4f} V' for a, b in cal)} at the release; the transistors' "
+        f"lock level {v_tran:.4f} V (the model's {v_lock:.4f} V; restoring {g_cal:.4f} a cycle); .ic {ic:.4f} V")
+    print(f"vctl_lock_tran_v = {v_tran:.4f}")
+    print(f"gain_cal = {g_cal:.5f}")
     decks = run_pair(folder, band, icp, ic, n_cycles, jobs=jobs)
     tran_min = (time.monotonic() - t1) / 60.0
     write_params(folder, decks["step_up"], params.vdd)

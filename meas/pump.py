@@ -96,7 +96,10 @@ CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of code
 # 'Transient op failed, timestep too small' (the same operating point solved at the next run, dn on). Skipping the
 # direct attempt solves it (all 16 codes at 0.29 V there) and gives the same currents as before within 0.05 %
 # (doc/failures/cp-currents-op-from-previous-state.md). Fewer gmin steps (gminsteps=3) failed at code 0 there.
-OP_OPTIONS = "noopiter"
+# With the pump's 12-fin units, ff_0p735v_0c's code 10 at 0.45 V (after 0.41 V) failed the same way under noopiter
+# alone; rshunt = 1e12 ohm on every node (1 pA at 1 V against the pump's 5 to 100 uA) solved it and gave the same
+# current, 72.2352 against 72.2352 uA with no option at all (code 10 at 0.41 V: 72.2363 uA under each).
+OP_OPTIONS = "noopiter rshunt=1e12"
 
 
 def pump_nets(netlist):

@@ -500,6 +500,64 @@ def analyse_step(waves_up, params, waves_dn=None, n_base=8, allow_short=False):
                       short=short, short_up=own.get("short_up"), short_dn=own.get("short_dn"))
 
 
+def cycle_means(waves, t_from, period, n):
+    """vctl averaged over each of n whole cycles from t_from on (V): the pump's pulses within a cycle average out,
+    wherever in the cycle they fall. Fails where the waveform does not cover the n cycles."""
+    for key in ("time", "vctl"):
+        if key not in waves:
+            raise MeasError(f"no waveform {key}")
+    t = np.asarray(waves["time"], dtype=float)
+    v = np.asarray(waves["vctl"], dtype=float)
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasError("the waveform's time does not rise")
+    t_end = t_from + n * period
+    if t_from < t[0] or t_end > t[-1] * (1 + 1e-9):
+        raise MeasError(f"the waveform ({t[0] * 1e9:.4f} .. {t[-1] * 1e9:.4f} ns) does not cover the cycles "
+                        f"{t_from * 1e9:.4f} .. {t_end * 1e9:.4f} ns")
+    means = []
+    for k in range(int(n)):
+        a, b = t_from + k * period, t_from + (k + 1) * period
+        inner = (t > a) & (t < b)
+        tt = np.concatenate(([a], t[inner], [b]))
+        vv = np.concatenate(([np.interp(a, t, v)], v[inner], [np.interp(b, t, v)]))
+        means.append(float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / period))
+    return np.asarray(means)
+
+
+def drift_after_release(waves, t_release, period, skip, n):
+    """(level, drift) of vctl after the pump's release: the cycle means of cycles skip .. n-1 after t_release
+    (cycle_means), their mean level (V) and the slope of a straight line through them (V a cycle). The first skip
+    cycles, while the pump's amplifiers take up their currents after the release, are left out."""
+    if not 0 <= skip < n - 2:
+        raise MeasError(f"drift_after_release needs at least 3 cycles after the first {skip} (n = {n})")
+    m = cycle_means(waves, t_release + skip * period, period, n - skip)
+    k = np.arange(m.size, dtype=float)
+    slope = float(np.polyfit(k, m, 1)[0])
+    return float(np.mean(m)), slope
+
+
+def lock_level(points, max_gain=0.5):
+    """The level at which vctl stops drifting, from (level, drift) pairs of decks started at different vctl
+    (drift_after_release): a straight line drift = -g (level - v_lock) through them, least squares. The loop must
+    restore (0 < g < max_gain a cycle), or the points do not give a lock and the function fails.
+    Returns (v_lock, g)."""
+    pts = [(float(a), float(b)) for a, b in points]
+    if len(pts) < 2:
+        raise MeasError("lock_level needs at least two decks")
+    lv = np.array([p[0] for p in pts])
+    dr = np.array([p[1] for p in pts])
+    if not np.all(np.isfinite(lv)) or not np.all(np.isfinite(dr)):
+        raise MeasError(f"lock_level: a level or drift is not a number ({pts})")
+    if np.ptp(lv) < 1e-3:
+        raise MeasError(f"the decks' levels lie within {np.ptp(lv) * 1e3:.2f} mV: no slope to find the lock from")
+    slope, icpt = np.polyfit(lv, dr, 1)
+    g = -float(slope)
+    if not 0 < g < max_gain:
+        raise MeasError(f"vctl's drift moves by {slope:+.4f} V a cycle per V of level: not a restoring loop "
+                        f"(points {pts})")
+    return float(icpt / g), g
+
+
 def first_order_response(k, n):
     """The sampled first-order loop's error after a unit step of the reference: (1 - K)^k, k = 0 .. n-1
     (what 1 - H(z) of model.loop gives; here for the tests and the plot's reference line)."""

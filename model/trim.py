@@ -20,8 +20,12 @@ starts of the model and of the logic bench), an edge rate takes the upper class 
 
 Generator (one corner, or several: then the worst over all of them): per (rate class, band), over the input rates
 of that class (3.2 .. 4.8 GHz in 50 MHz steps, the class's edges included) that the band locks (its fine-tune range
-within the pump's compliance reaches T), the pump code whose worst bandwidth (K from model.loop.loop_k) lies nearest
-the middle of 15 .. 45 MHz in the log sense (minimises max |ln(f_3dB / sqrt(15 x 45 MHz))|). A band that locks no
+within the pump's compliance reaches T at some pump code), the pump code whose worst bandwidth (K from
+model.loop.loop_k) lies nearest the middle of 15 .. 45 MHz in the log sense (minimises max |ln(f_3dB / sqrt(15 x 45
+MHz))|), each code judged at the rates that it locks within its own compliance, as the model's figures take their
+lock points (model.figures.lock_points). (Judged within the overlap of the compliance over the codes in use
+instead, the generator left out the slow corner's band 5 at 3.6 GHz, which locks only within the wider range of
+codes 9 .. 15 at ss 0 C, and gave it code 9: 15.0 MHz there.) A band that locks no
 rate of the class gets the code computed over every rate 3.2 .. 4.8 GHz that it locks (it is used there only when
 the rate code given is wrong); a band that locks none, the code computed over its own range (its delay at three
 points of the usable vctl range).
@@ -133,19 +137,33 @@ def load_table(path):
     return codes
 
 
-def locks(params, band, rate_hz):
-    """The lock vctl of a band at an input rate, or None where its usable range (the overlap of the compliance over
-    the codes in use) does not reach T."""
-    return lock_point(params, band, 1.0 / rate_hz)
+def locks(params, band, rate_hz, code=None):
+    """The lock vctl of a band at an input rate, or None where its usable range does not reach T: the pump's own
+    compliance at `code` where it was measured (as model.figures judges a lock point), else the overlap of the
+    compliance over the codes in use."""
+    return lock_point(params, band, 1.0 / rate_hz, code=code)
 
 
-def band_periods(params, band, rates_hz=RATES_HZ):
-    """[(T, lock vctl)] of the rates that the band locks, and True; ([], False) where it locks none."""
+def band_periods(params, band, rates_hz=RATES_HZ, code=None):
+    """[(T, lock vctl)] of the rates that the band locks (at `code`'s compliance, see locks), and True; ([], False)
+    where it locks none."""
     out = []
     for f in rates_hz:
-        v = locks(params, band, f)
+        v = locks(params, band, f, code)
         if v is not None:
             out.append((1.0 / f, v))
+    return out, bool(out)
+
+
+def any_code_periods(params, band, rates_hz=RATES_HZ):
+    """band_periods over the rates that the band locks at some pump code's compliance (each code's own range where
+    measured, the overlap otherwise), and True; ([], False) where it locks none at any code."""
+    got = {}
+    for code in [None] + list(range(N_CODES)):
+        per, ok = band_periods(params, band, rates_hz, code)
+        for t, v in per:
+            got.setdefault(t, v)
+    out = sorted(got.items(), key=lambda tv: -tv[0])
     return out, bool(out)
 
 
@@ -167,11 +185,18 @@ def log_miss(bw):
 
 
 def best_code(use):
-    """(code, worst log distance) over [(params, [(T, vctl)])]: the code whose worst bandwidth lies nearest the
-    middle; the lower code among equals."""
+    """(code, worst log distance) over [(params, band, [(T, vctl)])]: the code whose worst bandwidth lies nearest
+    the middle; the lower code among equals. Each code is judged where it locks: at each period the lock vctl
+    within that code's own compliance (model.loop.lock_point with the code, as model.figures.lock_points takes a
+    point), so that a point that locks only at some codes counts for those codes; a period that the code does not
+    lock there is judged at the given vctl (own_periods' points, which are not rates)."""
     best = None
     for code in range(N_CODES):
-        worst = max(log_miss(bandwidth_at(p, b, code, t, v)[1]) for p, b, per in use for t, v in per)
+        worst = 0.0
+        for p, b, per in use:
+            for t, v in per:
+                v_code = lock_point(p, b, t, code=code)
+                worst = max(worst, log_miss(bandwidth_at(p, b, code, t, v if v_code is None else v_code)[1]))
         if best is None or worst < best[1] - 1e-12:
             best = (code, worst)
     return best
@@ -183,10 +208,10 @@ def pick_code(params, band, rates_hz=RATES_HZ, fallback_rates_hz=None):
     band). how: 'rates' (some corner locks one of rates_hz), 'fallback' (none does; the band's codes over
     fallback_rates_hz, where given and some corner locks one of them), 'own' (over its own range)."""
     corners = params if isinstance(params, (list, tuple)) else [params]
-    use = [(p, per) for p in corners for per, ok in [band_periods(p, band, rates_hz)] if ok]
+    use = [(p, per) for p in corners for per, ok in [any_code_periods(p, band, rates_hz)] if ok]
     how = "rates"
     if not use and fallback_rates_hz is not None:
-        use = [(p, per) for p in corners for per, ok in [band_periods(p, band, fallback_rates_hz)] if ok]
+        use = [(p, per) for p in corners for per, ok in [any_code_periods(p, band, fallback_rates_hz)] if ok]
         how = "fallback"
     if not use:
         use = [(p, own_periods(p, band)) for p in corners]

@@ -247,6 +247,30 @@ def test_trim_generator_picks_nearest_code_and_writes_table(tmp_path):
     assert load_table(_write(tmp_path, text, "t.memh")) == table
 
 
+def test_trim_judges_each_code_within_its_own_compliance():
+    # a slow corner whose codes 4 .. 15 hold vctl up to 0.58 V (its overlap given: 0.55 V) locks some rates only
+    # there, at a loop gain half the fast corner's: those points count for the codes that reach them, as the model's
+    # figures count them. Judged the figures' way, each band's worst bandwidth after the trim lies within 0.05 (in
+    # ln) of the best that one code for the whole band gives; left out, band 4 came 0.37 over it.
+    wide = {str(c): [0.15, 0.58] for c in range(4, 16)}
+    slow = synthetic(r_eff=1.6e3 * 1.06, icp_unit=10e-6, c1=220e-15, compliance_v=wide, corner="slow")
+    fast = synthetic(icp_unit=10e-6, c1=100e-15, corner="fast")
+
+    def worst(table, band):
+        qs = [q for p in (slow, fast) for q in figures.lock_points(p, table) if q.band == band]
+        return max(abs(math.log(q.bw_hz / BW_MID_HZ)) for q in qs) if qs else None
+
+    assert any(q.vctl > 0.55 + 1e-9 for q in figures.lock_points(slow, [8] * 16)), "no point only the wide range locks"
+    for order in ([slow, fast], [fast, slow]):
+        table, _ = generate(order)
+        for band in range(16):
+            got = worst(table, band)
+            if got is None:
+                continue
+            best = min(w for w in (worst([c] * 16, band) for c in range(16)) if w is not None)
+            assert got <= best + 0.05, (band, got, best)
+
+
 # ---- worst-case pickers, in both orders ------------------------------------------------------------------------
 def _pt(bw, band):
     return figures.LockPoint(4e9, band, 0.3, 1e-10, 7, 4e-5, 0.05, bw, bw)

@@ -389,3 +389,63 @@ def test_reduced_measure_needs_the_three_arguments():
     assert not b.reduced_measure(Full)
     assert b.reduced_measure(Reduced)
 
+
+
+# ------------------------------------------------------------------ the preset's calibration to the transistors' lock
+
+def _converging(v0, v_lock, k, period=250e-12, n=30, ripple=2e-3, per_cycle=50):
+    """vctl converging to v_lock by (1 - k) a cycle from v0 at t = 0, with a pump-like ripple within each cycle
+    whose cycle mean is zero."""
+    t = np.arange(n * per_cycle + 1) * (period / per_cycle)
+    c = t / period
+    v = v_lock + (v0 - v_lock) * (1 - k) ** c + ripple * np.sin(2 * np.pi * c)
+    return {"time": t, "vctl": v}
+
+
+def test_cycle_means_known_ramp():
+    from meas.step import cycle_means
+    t = np.linspace(0, 10e-9, 4001)
+    w = {"time": t, "vctl": 0.3 + 1e6 * t}          # 1 mV a ns, 0.25 mV a 250 ps cycle
+    m = cycle_means(w, 1e-9, 250e-12, 4)
+    assert np.allclose(m, 0.3 + 1e-3 * (1 + 0.125 + 0.25 * np.arange(4)), atol=1e-9)
+
+
+def test_cycle_means_missing_or_short_fails():
+    from meas.step import cycle_means
+    w = _converging(0.3, 0.3, 0.03, n=5)
+    with pytest.raises(MeasError):
+        cycle_means(w, 0, 250e-12, 6)
+    with pytest.raises(MeasError):
+        cycle_means({"time": w["time"]}, 0, 250e-12, 2)
+
+
+@pytest.mark.parametrize("v_lock,k", [(0.30, 0.03), (0.42, 0.06)])
+def test_lock_level_finds_a_known_lock(v_lock, k):
+    from meas.step import drift_after_release, lock_level
+    pts = [drift_after_release(_converging(v0, v_lock, k), 0.0, 250e-12, 4, 16) for v0 in (v_lock + 0.02,
+                                                                                          v_lock - 0.03)]
+    v, g = lock_level(pts)
+    assert abs(v - v_lock) < 1e-3           # a 20 mV or a halved distance would be far outside
+    assert 0.5 * k < g < 1.5 * k
+    v2, g2 = lock_level(pts[::-1])          # either order of the decks
+    assert v2 == pytest.approx(v) and g2 == pytest.approx(g)
+
+
+def test_lock_level_drift_sign_matters():
+    from meas.step import drift_after_release, lock_level
+    # both decks above the lock, drifting down: the lock lies below them, not between
+    pts = [drift_after_release(_converging(v0, 0.25, 0.04), 0.0, 250e-12, 4, 16) for v0 in (0.30, 0.28)]
+    v, _ = lock_level(pts)
+    assert v == pytest.approx(0.25, abs=2e-3)
+
+
+def test_lock_level_fails_without_a_restoring_loop():
+    from meas.step import lock_level
+    with pytest.raises(MeasError):
+        lock_level([(0.30, +1e-3), (0.25, -1e-3)])      # drifting away from 0.275 V: not a lock
+    with pytest.raises(MeasError):
+        lock_level([(0.30, -1e-3), (0.3002, -1e-3)])    # the same level twice
+    with pytest.raises(MeasError):
+        lock_level([(0.30, -1e-3)])
+    with pytest.raises(MeasError):
+        lock_level([(0.30, float("nan")), (0.25, 1e-3)])

@@ -16,3 +16,18 @@ attempt: straight to dynamic gmin stepping) and `.options rshunt=1e12` each solv
 Fix: the pump decks take `noopiter` (it changes no element of the circuit; rshunt would add a resistor to every
 node). With it all 16 codes at 0.29 V solved at ss 0 C, and the currents at tt equal the former ones within
 0.05 %. Fewer gmin steps (gminsteps=3) failed at code 0 there, so the dynamic stepping stays.
+
+## Again at ff 0 C, with the pump's 12-fin units
+
+Seen: bench model at ff_0p735v_0c (`signoff sim signoff/patap.toml model --corner ff_0p735v_0c`, schematic, the
+pump with 12-fin units) stopped in its deck pump_compliance_8_9_10_11_12_13_14_15: code 10 at 0.45 V, after 0.41 V,
+'Transient op failed, timestep too small' for both the up and the dn run, under noopiter. The same two points in a
+deck of their own (ngspice -b in that run folder): noopiter alone failed at 0.45 V as in the bench; no option at all
+solved both (72.2363 and 72.2352 uA); noopiter with rshunt = 1e12 solved both (72.2363 and 72.2352 uA).
+
+Cause: as above, the run's operating point from the previous run's state; skipping the direct attempt is not
+enough at every corner and code.
+
+Fix: OP_OPTIONS = "noopiter rshunt=1e12": a 1 Tohm shunt on every node passes 1 pA at 1 V against the pump's 5 to
+100 uA, and gave the same currents to 0.01 % at both points. The five parameter sets of tests/cases were measured
+again with it (all decks solved).
