@@ -25,25 +25,25 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit 78f52fa; written by tools/results_table.py from its spec/values.csv.
+Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit 1335711; written by tools/results_table.py from its spec/values.csv.
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 44.45 | 42.67 | 44.33 | 47.68 | 46.4 | schematic |
-| static_phase_error | <= 5 ps | 0.8134 | 0.8259 | 0.419 | 0.3896 | 2.368 | schematic |
-| power | <= 5 mW | 2.416 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.416 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.916 | 1.254 | 1.342 | 2.832 | 2.57 | schematic |
-| range_high | >= 4.8 GHz | 7.763 | 5.799 | 6.433 | 9.228 | 8.393 | schematic |
-| band_overlap | >= 10 % | 46.76 | 27.87 | 37.04 | 69.99 | 70.94 | schematic |
-| bandwidth_low | >= 15 MHz | 17.58 | 16.84 | 15.88 | 21.43 | 22.98 | model |
-| bandwidth_high | <= 45 MHz | 33.21 | 28.35 | 26.87 | 38.64 | 39.74 | model |
-| supply_ripple_jitter | <= 3 ps | 1.986 | 2.442 | 3.089 | 1.215 | 0.9808 | model |
+| lock_start | >= 25 ps | 44.12 | 42.33 | 44.08 | 47.27 | 45.87 | schematic |
+| static_phase_error | <= 5 ps | 0.6834 | 1.37 | 0.78 | 0.412 | 2.622 | schematic |
+| power | <= 5 mW | 2.422 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.422 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.888 | 1.241 | 1.337 | 2.833 | 2.571 | schematic |
+| range_high | >= 4.8 GHz | 7.756 | 5.653 | 6.43 | 9.402 | 8.691 | schematic |
+| band_overlap | >= 10 % | 53.64 | 32.95 | 39.8 | 71.09 | 72.94 | schematic |
+| bandwidth_low | >= 15 MHz | 18.37 | 21.81 | 19.45 | 23.57 | 22.13 | model |
+| bandwidth_high | <= 45 MHz | 32.76 | 29.49 | 30.25 | 35.32 | 38.12 | model |
+| supply_ripple_jitter | <= 3 ps | 1.715 | 1.952 | 2.387 | 1.075 | 0.9104 | model |
 | cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | 18.93 | 23.79 | 26.73 | 31.04 | 46.91 | model and schematic |
+| model_agreement | <= 20 % | 20.48 | 25.1 | 26.97 | 19.02 | 23.72 | model and schematic |
 | tap_spacing | <= 6 ps | 10.86 | 14.37 | 13.53 | 8.63 | 9.558 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 14.99 | 14.99 | 14.99 | 14.99 | 14.99 | schematic |
@@ -61,11 +61,14 @@ Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
 Every built row has a figure at every corner it is judged at. Missed, and on `signoff/pending` with their reasons:
-supply_ripple_jitter at ss 0 C (3.09 ps: band 5 at 3.2 GHz, where the trim is already at the pump's top code and
-the loop's bandwidth is 15.9 MHz), model_agreement at every corner but tt (23.8 to 46.9 %: the transistor runs
-drift from a baseline that is not yet the lock, so one sign's step looks fast and the other slow, while the pair's
-mean response agrees with the model within 4 % at ff 100 C), tap_spacing at every corner (three attempts
-recorded), and the flow rows (not built). The stretch row random_jitter is not built.
+model_agreement at every corner but ff 0 C (20.5 % at tt, 25.1 % at ss 100 C, 27.0 % at ss 0 C, 23.7 % at ff 100 C;
+19.0 % at ff 0 C; three attempts recorded: the transistors' static error moves by up to about 1 ps, a tenth of the step,
+over a step's vctl excursion, which the model's one detector offset leaves out; the pair's antisymmetric response,
+where that cancels, agrees with H(z) within 2 to 12 %), tap_spacing at every corner (three attempts recorded), and
+the flow rows (not built). The stretch row random_jitter is not built. At tt model_agreement stood at 18.9 % in
+CI's run of 78f52fa, on the pump of 8-fin units at code 10, and stands at 20.5 % here on the 12-fin units at code 6.
+supply_ripple_jitter, missed at ss 0 C before (3.09 ps), is met at every corner: the pump's units are 1.5 times
+larger and the trim judges each code within its own compliance (doc/attempts/supply_ripple_jitter-3.md).
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -82,36 +85,39 @@ it releases the pump at 2.3 ns and runs to 44 ns at a 2 ps time step. What was c
 working tree of 07:03 UTC just before commit 80c354b); a
 `sampler_load` cell (a sampler's d-input stage alone, 3 devices) in place of a whole dummy sampler on the 15
 unsampled phases; 44 ns, which holds the slowest corner's lock transient (ss 0 C, a loop gain near 0.03 a cycle,
-from about 40 ps of start error) and its 40-cycle window. One run took 13 to 15 minutes on one core (`signoff sim signoff/patap.toml loop --corner C`
-on the working tree of commit 9b5e88f, a shared machine) and 15 to 17 minutes in CI's run of 78f52fa (eight runs at once): over the aim of 8
-minutes. The presets (band / pump code: tt 6 / 12, ss 100 C
-2 / 15, ss 0 C 3 / 15, ff 0 C 11 / 14, ff 100 C 9 / 11) are where the model's band search ends at 4 GHz on the
-corner's block measurements (tests/cases/params_CORNER.json) and the trim table's code for that band at 4 GHz's
-rate code.
+from about 40 ps of start error; settled at 30.5 ns in CI's run of 1335711) and its 40-cycle window. One run took
+13 to 15 minutes on one core (`signoff sim signoff/patap.toml loop --corner C` on the working tree of commit
+9b5e88f, a shared machine; 15.9 minutes at ff 0 C on the working tree before commit 1335711, seven runs at once)
+and 15 to 17 minutes in CI's run of 1335711 (eight runs at once): over the aim of 8 minutes. The presets (band /
+pump code: tt 6 / 8, ss 100 C 2 / 11, ss 0 C 3 / 10, ff 0 C 11 / 9, ff 100 C 9 / 7) are where the model's band
+search ends at 4 GHz on the corner's block measurements (tests/cases/params_CORNER.json) and the trim table's code
+for that band at 4 GHz's rate code.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 78f52fa (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 1335711 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 ![line delay against vctl, every band](doc/plots/tuning.png)
 
 `doc/plots/tuning.png`: bench tuning's delay tables at tt and the slowest- and fastest-tuning corners, from CI's run of
-commit 78f52fa (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+commit 1335711 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
-trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 78f52fa), model.
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 1335711), model.
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 
 `doc/plots/step_tt.png`: bench step at tt, the transistor loop's error after a 10 ps step of the reference against
-the model's, from CI's run of commit 78f52fa (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
+the model's, from CI's run of commit 1335711 (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
 
 CI's run of this state (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores, commit
-78f52fa) took 60.5 minutes and ended in SIGNOFF OPEN (all that failed stands on the pending list); the project's
-tests: 418 passed. The sum of its runs' times was about 388 minutes of one core (the processes' user time); the
-longest runs are the step bench's, 26 to 30 minutes a corner (the band search and the block measurements of one
-band take about 3, its two transistor decks, one after the other, the rest), then the logic bench (the typical
-corner's whole block measurements and the cocotb bench), the model bench (12 to 16 minutes), the loop (13 to 15)
-and tuning (9 to 11). The aim of 30 minutes is not met (signoff/pending, row ci_time).
+1335711) took 72.6 minutes and ended in SIGNOFF OPEN (all that failed stands on the pending list); the project's
+tests: 425 passed. The sum of its runs' times was about 437 minutes of one core (the processes' user time).
+signoff starts the benches in the order of their first rows: the five loop runs and tuning first (15 to 17 and 8 to
+11 minutes), then the model bench (21 to 25 minutes with the machine full), the step bench (19 to 25 minutes, its
+two preset decks and then its two step decks two at a time), mismatch (6 to 7) and last the logic bench (19
+minutes, the typical corner's whole block measurements and the cocotb bench), which started 44 minutes into the run
+and ended it. The aim of 30 minutes is not met (signoff/pending, row ci_time); CI's run of 78f52fa took 60.5
+minutes with the step bench's decks one at a time.
 
 ## Set-up on a fresh machine
 

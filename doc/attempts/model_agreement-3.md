@@ -31,4 +31,15 @@ shared part cancels, agrees with H(z) within 4 to 12 % in each of these runs. Wh
 in vctl (the detector's offset against vctl: the pump's up/down match and the px / ny charge at each edge), or a
 detector bench that measures the offset to 0.1 ps at five points.
 
-Figures of the final design at every corner: CI's run of the commit that brings this attempt (README's table).
+Figures of this design at every corner (CI's run of commit 1335711, `bash .ci/run` on a clean clone; bench step,
+model and schematic): agree_pct 20.5 % at tt (+10 ps 9.1 %, -10 ps 20.5 %), 25.1 % at ss 100 C (25.1 / 21.8 %),
+27.0 % at ss 0 C (27.0 / 15.4 %), 19.0 % at ff 0 C (19.0 / 12.9 %), 23.7 % at ff 100 C (23.7 / 22.7 %): met at ff 0 C
+only. The pair's antisymmetric part against H(z): 15.56 / 17.47 ns at tt, 13.49 / 13.04 at ss 100 C, 16.34 / 15.25
+at ss 0 C, 11.83 / 12.08 at ff 0 C, 12.93 / 13.37 at ff 100 C (2 to 12 %). The calibration did not hold vctl
+everywhere: between the release and the step vctl still moved by -3.3 mV at tt, -3.1 mV at ss 100 C, -2.4 mV at
+ss 0 C, -8.8 mV at ff 0 C and +1.2 mV at ff 100 C (CI's run of 78f52fa: -5.9, -2.6, -1.9, -10.2, -6.1 mV): the
+drift over cycles 4 .. 16 after the release still holds some of the circuit's coming up, common to both decks, which
+moves the level that the straight line finds. At tt the figure went from 18.9 % (78f52fa, the 8-fin pump at code 10)
+to 20.5 % (the 12-fin pump at code 6); there the transistors fall faster than the model at both signs (the pair
+15.56 ns against H(z)'s 17.47 ns: the model's K, 0.031, is some 11 % low at that code), a separate error of the
+loop constant.

@@ -18,7 +18,8 @@ tree of this revision before its commit; the parameter sets copied to tests/case
 Figures (model): supply_ripple_jitter 1.71 ps at tt, 1.95 ps at ss 100 C, 2.39 ps at ss 0 C (band 5 at 3.6 GHz),
 1.07 ps at ff 0 C, 0.91 ps at ff 100 C: met at every corner, 20 % under the limit at the worst. With it
 bandwidth_low 18.4 / 21.8 / 19.5 / 23.6 / 22.1 MHz and bandwidth_high 32.8 / 29.5 / 30.2 / 35.3 / 38.1 MHz; cold
-start 0.37 us at each corner.
+start 0.37 us at each corner. CI's run of commit 1335711 (`bash .ci/run` on a clean clone, the model bench measuring
+the blocks afresh at each corner) gave the same figures: 1.715 / 1.952 / 2.387 / 1.075 / 0.910 ps.
 
 What it cost: none in power at tt by design (the trim now uses codes of about 8 .. 11 where it used 12 .. 15, so the
 pump's current at lock is about the same); the legs' junctions on px and ny are 1.5 times larger. Before this, a

@@ -43,7 +43,10 @@ gives the level at which it stops drifting (a straight line through the two deck
 set for that level. At ff 100 C (`signoff sim signoff/patap.toml step --corner ff_0p735v_100c`, schematic, the
 pump's 12-fin units): the transistors' lock 0.3959 V against the model's 0.4114 V, restoring gain 0.042 a cycle
 (the model's K 0.045); vctl 0.3959 V at the release and 0.3965 V at the step (flat). agree_pct 19.65 % (+10 ps
-16.1 %, -10 ps 19.7 %), against 46.9 % in CI's run of 78f52fa.
+16.1 %, -10 ps 19.7 %), against 46.9 % in CI's run of 78f52fa. In CI's run of 1335711 (all five corners) vctl still
+moved between the release and the step by -3.3 mV at tt, -3.1 at ss 100 C, -2.4 at ss 0 C, -8.8 at ff 0 C and +1.2
+at ff 100 C: the drift read over cycles 4 .. 16 after the release holds some of the circuit's coming up as well,
+common to both calibration decks, so the level found is off by that much; still open.
 
 Left after fix 1: each run still ends off its baseline, both the same way (+10 ps run -0.76 ps after vctl moved
 -63 mV, -10 ps run -0.59 ps after +78 mV), so the +10 ps run's fall to 10 % comes late and the -10 ps run's early.
