@@ -117,7 +117,9 @@ signoff starts the benches in the order of their first rows: the five loop runs 
 two preset decks and then its two step decks two at a time), mismatch (6 to 7) and last the logic bench (19
 minutes, the typical corner's whole block measurements and the cocotb bench), which started 44 minutes into the run
 and ended it. The aim of 30 minutes is not met (signoff/pending, row ci_time); CI's run of 78f52fa took 60.5
-minutes with the step bench's decks one at a time.
+minutes with the step bench's decks one at a time. CI's run of commit d403699 (only cp's comment and these docs
+changed after 1335711) gave the same table, SIGNOFF OPEN and 425 tests passed, in 81.3 minutes (about 444 minutes of
+one core; its logic bench started later still).
 
 ## Set-up on a fresh machine
 
