@@ -2,23 +2,32 @@
 
 The line as patap_top holds it (input stage, eight stages, dummy ninth, rbias from 10 uA, every tap's two phase
 buffers loaded with 20 fF and a sampler_load, the clock from kit buffers through 100 ohm), on transistors
-(meas/linesweep.py). Every band 0..15 is run at VCTL_POINTS values of vctl from the low to the high end of the range
-that the pump holds at this corner (the model bench's compliance(): meas/pump.py's pump currents on a 40 mV grid,
-then 20 mV next to each edge, at the lowest and the highest pump code of the trim table, the narrower of the two;
-with no trim table, codes 0 and 15), each band at the period of the input rate
-it serves (line_delay_table's period_s = "auto").
+(meas/linesweep.py). Every band 0..15 is run at the two ends of the range of vctl that the pump holds at this
+corner (the model bench's compliance(): meas/pump.py's pump currents on a 40 mV grid, then 20 mV next to each
+edge, at the lowest and the highest pump code of the trim table, the narrower of the two; with no trim table,
+codes 0 and 15), low end first, each band at the period of the input rate it serves (line_delay_table's
+period_s = "auto"). The rows need only each band's two range ends: the delay falls monotonically with vctl, so a
+band's greatest and least delays over the compliance are those at its ends.
+Settling: rbias's outputs are clamped at their operating point (meas.linesweep.bias_operating_point) for the run's
+first CLAMP_PERIODS periods, against the start-up's kick of the biases (without it the low end read 5.6 ps long
+at tt band 1 after 7 periods; doc/failures/dl-sweep-start-bias-kick.md). The low end is read SETTLE_FIRST_S (at
+least SETTLE_FIRST_MIN periods) after the start, the high end SETTLE_S (at least SETTLE_MIN periods) after the
+step, and each reading is checked against the same reading one period earlier (settle_drift): a line that moved
+by more than DRIFT_TOL_S over that period fails the bench.
 
 Figures (meas/tuning.py; the specification's rows range_low, range_high, band_overlap):
   f_low_ghz, f_high_ghz, overlap_pct (with the pair that sets it: overlap_band), and for reading:
   vctl_lo, vctl_hi (the compliance, V), fine_min_ps / fine_max_ps (the bands' fine-tune ranges), step_min_ps /
-  step_max_ps (band steps at the middle vctl), step_ratio_max (greatest step / smaller fine range of the pair),
-  kdl_min_ps_per_v / kdl_max_ps_per_v (over every band and segment), kdl_lock_min / kdl_lock_max (K_DL at 250 ps
-  over the bands that hold it), lock_vctl_lo / lock_vctl_hi (vctl at 250 ps over those bands), vbn_v / vbp_v /
-  vmid_v (rbias's outputs in the line's runs, the mean over the bands' runs, and their spread in mV), runtime_s.
-Files in the run folder: tuning.csv (band, vctl_v, delay_ps, period_ps, stage1_ps .. stage8_ps), tuning.json
-(the whole table and the compliance), read by benches/tuning_plot.py.
+  step_max_ps (band steps at the high end of vctl), step_ratio_max (greatest step / smaller fine range of the
+  pair), kdl_min_ps_per_v / kdl_max_ps_per_v (each band's chord slope over the compliance), settle_drift_max_ps
+  (the largest |settle drift| of the table), vbn_v / vbp_v / vmid_v (rbias's outputs in the line's runs, the mean
+  over the bands' runs, and their spread in mV; vbn_op_v / vbp_op_v, its operating point, the clamp's levels),
+  runtime_s. The K_DL at a lock point is the model bench's (its delay table has five points a band).
+Files in the run folder: tuning.csv (band, vctl_v, delay_ps, period_ps, stage1_ps .. stage8_ps, drift_ps),
+tuning.json (the whole table and the compliance), read by benches/tuning_plot.py (the two ends of every band).
 `python3 benches/tuning.py --fixed-range` (design use only, never in signoff) takes vctl from 0.15 V to vdd - 0.15 V
-instead of the pump's compliance and prints compliance_measured = 0.
+instead of the pump's compliance and prints compliance_measured = 0. `--long-settle` (design use only) settles
+LONG_SETTLE_FIRST and LONG_SETTLE periods instead (the reference that the short settling is checked against).
 Exit status 1 when a simulation or a measurement fails (no figure is then printed as a pass).
 """
 import csv
@@ -33,17 +42,27 @@ import numpy as np  # noqa: E402
 
 from meas import tuning  # noqa: E402
 from meas.io import MeasError  # noqa: E402
-from meas.linesweep import line_delay_table  # noqa: E402
+from meas.linesweep import bias_operating_point, line_delay_table  # noqa: E402
 from meas.spice import run_folder  # noqa: E402
 
 N_BANDS = 16
-VCTL_POINTS = 4
-LOCK_PERIOD_S = 250e-12
 TRIM_TABLE = "rtl/icp_trim.memh"
 FIXED_MARGIN_V = 0.15
 # one measured wavefront a stage and vctl value, as the model bench's delay table (meas.linesweep's MEAS is 2): the
 # bands simulated both ways moved by 0.3 .. 1.1 ps (0.1 .. 0.5 %) at tt (doc/failures/dl-sweep-direction.md)
 LINE_MEAS = 1
+# Settling, from 20-period holds of single bands (a band's reading against its value after 18 periods, clamped start):
+# the low end, tt band 1 at 208 ps, -0.09 ps at 5 periods; ss band 0 at 250 ps, -0.30 ps at 4; ss band 15 at
+# 625 ps, +0.15 ps at 3 (at 2.5, +4 ps: the cycles that the switched-off band nodes need). The high end after the
+# step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss band 15 -0.03 ps at 2.
+CLAMP_PERIODS = 2            # rbias's outputs held at their operating point from the start for this many periods
+SETTLE_FIRST_S = 1.0e-9      # the low end's reading: at least this long after the start,
+SETTLE_FIRST_MIN = 3         #   and at least this many periods
+SETTLE_S = 0.875e-9          # the high end's reading: at least this long after the step,
+SETTLE_MIN = 2               #   and at least this many periods
+DRIFT_TOL_S = 1.0e-12        # a reading that moved by more than this over its last period of settling fails
+LONG_SETTLE_FIRST = 18       # --long-settle: periods before the low end's reading and after the step
+LONG_SETTLE = 12
 
 
 def pump_codes():
@@ -81,12 +100,15 @@ def compliance(folder, vdd):
 def write_files(folder, table, lo, hi, codes):
     with open(os.path.join(folder, "tuning.csv"), "w", newline="", encoding="utf-8") as fh:
         w = csv.writer(fh)
-        w.writerow(["band", "vctl_v", "delay_ps", "period_ps"] + [f"stage{k}_ps" for k in range(1, 9)])
+        w.writerow(["band", "vctl_v", "delay_ps", "period_ps"] + [f"stage{k}_ps" for k in range(1, 9)]
+                   + ["drift_ps"])
+        drift = table.get("drift_s")
         for i, b in enumerate(table["bands"]):
             for j, v in enumerate(table["vctl"]):
                 w.writerow([b, f"{v:.4f}", f"{table['delay_s'][i][j] * 1e12:.3f}",
                             f"{table['period_s'][i] * 1e12:.2f}"]
-                           + [f"{x * 1e12:.3f}" for x in table["stage_s"][i][j]])
+                           + [f"{x * 1e12:.3f}" for x in table["stage_s"][i][j]]
+                           + [f"{drift[i][j] * 1e12:.3f}" if drift else ""])
     meta = dict(table, corner=os.environ.get("SIGNOFF_CORNER", ""), vctl_lo=lo, vctl_hi=hi, pump_codes=codes)
     with open(os.path.join(folder, "tuning.json"), "w", encoding="utf-8") as fh:
         json.dump(meta, fh, indent=1)
@@ -107,41 +129,66 @@ def figures(table):
     kd = [k for b in table["bands"] for _, k in tuning.kdl_curve(table, b)]
     out["kdl_min_ps_per_v"] = min(kd) * 1e12
     out["kdl_max_ps_per_v"] = max(kd) * 1e12
-    lock = []
-    for b, row in zip(table["bands"], table["delay_s"]):
-        if min(row) <= LOCK_PERIOD_S <= max(row):
-            lock.append((b, tuning.vctl_at(table, b, LOCK_PERIOD_S), tuning.kdl_at(table, b, LOCK_PERIOD_S)))
-    for b, v, k in lock:
-        print(f"# 4 GHz: band {b} locks at vctl {v:.3f} V, K_DL {k * 1e12:.0f} ps/V")
-    if lock:
-        out["lock_vctl_lo"] = min(v for _, v, _ in lock)
-        out["lock_vctl_hi"] = max(v for _, v, _ in lock)
-        out["kdl_lock_min"] = min(k for _, _, k in lock) * 1e12
-        out["kdl_lock_max"] = max(k for _, _, k in lock) * 1e12
     return out
+
+
+def settle_drift_max(table, tol=DRIFT_TOL_S):
+    """The largest |settle drift| of the table (s); MeasError when a drift is missing or unknown (nan) or larger
+    than tol: the reading had not settled."""
+    drift = table.get("drift_s")
+    if not drift or any(row is None for row in drift):
+        raise MeasError("no settle drift in the line's table: the settling was not checked")
+    d = np.abs(np.asarray(drift, dtype=float))
+    if d.shape != (len(table["bands"]), len(table["vctl"])) or not np.isfinite(d).all():
+        raise MeasError(f"a settle drift is missing or unknown (the reading a period earlier had no edges): {drift}")
+    worst = float(d.max())
+    if worst > tol:
+        i, j = np.unravel_index(int(d.argmax()), d.shape)
+        raise MeasError(f"band {table['bands'][i]} at vctl {table['vctl'][j]:.3f} V moved by {worst * 1e12:.2f} ps "
+                        f"over its last period of settling (at most {tol * 1e12:.2f} ps): not settled")
+    return worst
 
 
 def main(argv):
     t0 = time.monotonic()
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if argv[1:] == ["--fixed-range"]:
+    args = argv[1:]
+    if any(a not in ("--fixed-range", "--long-settle") for a in args):
+        raise MeasError(f"unknown arguments {args} (only --fixed-range, --long-settle)")
+    if "--fixed-range" in args:
         # design use only: the fine tune from 0.15 V to vdd - 0.15 V instead of the pump's measured compliance
         lo, hi, codes = FIXED_MARGIN_V, vdd - FIXED_MARGIN_V, []
         print(f"# vctl range fixed at {lo:.3f} .. {hi:.3f} V (--fixed-range), not the pump's compliance")
         print("compliance_measured = 0")
-    elif argv[1:]:
-        raise MeasError(f"unknown arguments {argv[1:]} (only --fixed-range)")
     else:
         lo, hi, codes = compliance(folder, vdd)
         print("compliance_measured = 1")
-    vctl = [lo + (hi - lo) * k / (VCTL_POINTS - 1) for k in range(VCTL_POINTS)]
-    table = line_delay_table(folder, list(range(N_BANDS)), vctl, period_s="auto", name="tuning", meas=LINE_MEAS)
+    op = bias_operating_point(folder)
+    print(f"# rbias's operating point: vbn {op['vbn']:.4f} V, vbp {op['vbp']:.4f} V (the start-up clamp's levels, "
+          f"released after {CLAMP_PERIODS} periods)")
+    if "--long-settle" in args:
+        # design use only: the reference for the short settling
+        settle = dict(settle_first=LONG_SETTLE_FIRST - LONG_SETTLE, settle=LONG_SETTLE)
+        print(f"# --long-settle: {LONG_SETTLE_FIRST} periods before the low end, {LONG_SETTLE} after the step")
+    else:
+        settle = dict(settle_first=SETTLE_FIRST_MIN - SETTLE_MIN, settle=SETTLE_MIN,
+                      settle_time_s=(SETTLE_FIRST_S, SETTLE_S))
+    vctl = [lo, hi]
+    table = line_delay_table(folder, list(range(N_BANDS)), vctl, period_s="auto", name="tuning", meas=LINE_MEAS,
+                             clamp=(op["vbn"], op["vbp"], CLAMP_PERIODS), check_drift=True, **settle)
     write_files(folder, table, lo, hi, codes)
-    for b, row, per in zip(table["bands"], table["delay_s"], table["period_s"]):
-        print(f"# band {b:2d} (period {per * 1e12:.1f} ps): " + " ".join(f"{d * 1e12:.1f}" for d in row)
-              + " ps at vctl " + " ".join(f"{v:.3f}" for v in vctl))
+    for b, row, per, dr, sp in zip(table["bands"], table["delay_s"], table["period_s"], table["drift_s"],
+                                   table["settle_periods"]):
+        print(f"# band {b:2d} (period {per * 1e12:.1f} ps, read {sp[0]:g} periods after the start and {sp[1]:g} "
+              f"after the step): " + " ".join(f"{d * 1e12:.1f}" for d in row) + " ps at vctl "
+              + " ".join(f"{v:.3f}" for v in vctl) + ", settle drift " + " ".join(f"{x * 1e12:+.2f}" for x in dr)
+              + " ps")
+    drift = settle_drift_max(table)
     figs = figures(table)
+    figs["settle_drift_max_ps"] = drift * 1e12
+    figs["vbn_op_v"] = op["vbn"]
+    figs["vbp_op_v"] = op["vbp"]
     for net in ("vbn", "vbp", "vmid"):      # rbias's outputs in the line's runs (every band: the same bias)
         vals = [b[net] for b in table["bias_v"]]
         figs[f"{net}_v"] = float(np.mean(vals))

@@ -43,6 +43,7 @@ How the delay is read:
   Cost: about 20 to 30 s of one core for one band at five vctl values at 4 GHz (tt, schematic), in proportion to
   the period; one deck a band (two lines in one deck took longer than two decks).
 """
+import math
 import os
 
 import numpy as np
@@ -71,6 +72,7 @@ AUTO_FIRST_S = 250e-12
 BIAS_NETS = ("vbn", "vbp", "vmid")   # rbias's outputs in each line copy, printed by the deck
 DECK_STAGES = 10      # dl_stages on vctl in one line copy (xin, the line's 8, xdummy); patap_top has 12 (also the
 MACRO_STAGES = 12     #   reference stage xrin and its dummy xrdum), see line_capacitance
+CLAMP_MODEL = ".model lsclamp sw vt=0.5 vh=0 ron=10 roff=1e12"   # the start-up clamp's switch (deck_body)
 TAPS = ["phb0", "phb1", "phb2", "phb3", "phb4", "phb5", "phb6", "phb7", "fb"]
 
 LINE_SUBCKT = """
@@ -104,14 +106,17 @@ def _buffers():
     return "\n".join(lines)
 
 
-def schedule(vctl, period_s, meas=MEAS):
+def schedule(vctl, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE):
     """Hold times of the vctl values: a list of (t_start_hold, t_end_hold) in s (the ramp to value j ends at
-    t_start_hold of j and the ramp to j+1 starts at t_end_hold of j), and the run's stop time."""
+    t_start_hold of j and the ramp to j+1 starts at t_end_hold of j), and the run's stop time. settle_first,
+    settle: periods (any number >= 0) as SETTLE_FIRST and SETTLE."""
+    if settle_first < 0 or settle < 0:
+        raise MeasError(f"schedule: settling periods must be >= 0, got {settle_first}, {settle}")
     t = 0.0
     holds = []
     for j in range(len(vctl)):
         start = t if j == 0 else t + RAMP_S
-        hold = (SETTLE + meas + SLACK + (SETTLE_FIRST if j == 0 else 0)) * period_s
+        hold = (settle + meas + SLACK + (settle_first if j == 0 else 0)) * period_s
         holds.append((start, start + hold))
         t = start + hold
     return holds, t
@@ -125,9 +130,31 @@ def pwl_text(vctl, holds):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
 
 
-def deck_body(bands, vctl, period_s, meas=MEAS):
-    holds, tstop = schedule(vctl, period_s, meas)
-    lines = [LINE_SUBCKT % _buffers(),
+def clamp_lines(vbn, vbp, release_s):
+    """The start-up clamp (inside lsline): ideal sources at vbn, vbp, each through a switch (CLAMP_MODEL) onto the
+    copy's own vbn and vbp, closed from t = 0 and opened over RAMP_S at release_s."""
+    if not (np.isfinite(vbn) and np.isfinite(vbp) and release_s > 0):
+        raise MeasError(f"clamp: need finite levels and a release time > 0, got {vbn}, {vbp}, {release_s}")
+    return "\n".join([f"vclbn clbn vss {vbn:.6f}", f"vclbp clbp vss {vbp:.6f}",
+                      f"vclr clr vss pwl(0 1 {release_s:.6e} 1 {release_s + RAMP_S:.6e} 0)",
+                      "sclbn vbn clbn clr vss lsclamp", "sclbp vbp clbp clr vss lsclamp"])
+
+
+def deck_body(bands, vctl, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None):
+    """The deck body of one run (see the module text) and its holds. clamp = (vbn, vbp, release periods): rbias's
+    outputs in every copy held at vbn, vbp (V) through a switch from the start to that many periods
+    (clamp_lines), against the start-up's kick of the biases; None: no clamp (the former start)."""
+    holds, tstop = schedule(vctl, period_s, meas, settle_first, settle)
+    sub = LINE_SUBCKT % _buffers()
+    ic_bn, ic_bp = f"{VBN_IC}", f"{{vdd - {VDD_MINUS_VBP_IC}}}"
+    if clamp is not None:
+        cbn, cbp, rel = clamp
+        if not 0 < rel <= settle_first + settle:
+            raise MeasError(f"deck_body: the clamp's release ({rel} periods) must come before the first measured "
+                            f"edges ({settle_first + settle} periods)")
+        sub = sub.replace(".ends lsline", clamp_lines(float(cbn), float(cbp), rel * period_s) + "\n.ends lsline")
+        ic_bn, ic_bp = f"{float(cbn):.6f}", f"{float(cbp):.6f}"
+    lines = [sub,
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
              f"vckp cks_p 0 pulse(0 {{vdd}} 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
              f"vckn cks_n 0 pulse({{vdd}} 0 0 15p 15p {{{period_s:.6e}/2-15p}} {period_s:.6e})",
@@ -137,7 +164,9 @@ def deck_body(bands, vctl, period_s, meas=MEAS):
         for b, bit in enumerate(bits):
             lines.append(f"vb{c}_{b} c{c}_b{b} 0 {{vdd*{bit}}}")
         lines.append(f"x{c} cks_p cks_n vctl c{c}_b0 c{c}_b1 c{c}_b2 c{c}_b3 vdd vddb 0 lsline")
-        lines.append(f".ic v(x{c}.vbn) = {VBN_IC} v(x{c}.vbp) = {{vdd - {VDD_MINUS_VBP_IC}}}")
+        lines.append(f".ic v(x{c}.vbn) = {ic_bn} v(x{c}.vbp) = {ic_bp}")
+    if clamp is not None:
+        lines.append(CLAMP_MODEL)
     lines += [".options method=trap", ".control", "set num_threads=1",
               f"tran 1p {tstop:.6e} 0 {MAX_STEP_S:.3e} uic",
               f"let tstop = {tstop:.6e}",
@@ -181,15 +210,47 @@ def stage_pairs(e_in, e_out, lo, hi, period_s):
     return out
 
 
-def delays_from_waves(waves, vdd, holds, period_s, meas=MEAS):
-    """Per vctl value: (line delay, stage delays (8,), spread of each stage's edges (8,)), from one copy's waves."""
+def delays_from_waves(waves, vdd, holds, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE):
+    """Per vctl value: (line delay, stage delays (8,), spread of each stage's edges (8,)), from one copy's waves.
+    settle_first, settle: as schedule's (the holds' own)."""
+    return [(float(d.mean(axis=0).sum()), d.mean(axis=0), d.max(axis=0) - d.min(axis=0))
+            for d in stage_samples(waves, vdd, holds, period_s, meas, settle_first, settle)]
+
+
+def settle_drifts(waves, vdd, holds, period_s, settle_first=SETTLE_FIRST, settle=SETTLE):
+    """Per vctl value: the line delay read from each stage's first edge after the measured window's start (as
+    stage_samples) minus the same reading one period earlier (s, signed): how much the line still moved over its
+    last period of settling. With an exponential settling of time constant tau (periods), the part left at the
+    measured edges is drift / (exp(1 / tau) - 1), at most the drift for tau up to 1.44 periods. The earlier
+    reading needs settle_first + settle >= 1 at the first value and settle >= 1 at the others; a value whose earlier
+    edges are lost (the pulses not yet established) gives nan."""
+    if settle < 1 or settle_first + settle < 1:
+        raise MeasError(f"settle_drifts: need a period of settling before the measured edges, got {settle}")
     t = waves["time"]
     edges = [crossings(t, waves[n], 0.5 * vdd, rising=True, hyst=0.1 * vdd) for n in TAPS]
     out = []
     for j, (a, b) in enumerate(holds):
-        lo = a + (SETTLE_FIRST * period_s if j == 0 else 0.0) + SETTLE * period_s
+        lo = a + (settle_first * period_s if j == 0 else 0.0) + settle * period_s
+        reads = []
+        for start in (lo - period_s, lo):
+            try:
+                ds = [stage_pairs(edges[k], edges[k + 1], start, b, period_s) for k in range(len(TAPS) - 1)]
+            except LostEdge:
+                ds = None
+            reads.append(float(sum(d[0] for d in ds)) if ds and all(ds) else float("nan"))
+        out.append(reads[1] - reads[0])
+    return out
+
+
+def stage_samples(waves, vdd, holds, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE):
+    """Per vctl value: an array (meas, 8) of the stage delays of its measured edges, in time order (the reading of
+    delays_from_waves, which averages them)."""
+    t = waves["time"]
+    edges = [crossings(t, waves[n], 0.5 * vdd, rising=True, hyst=0.1 * vdd) for n in TAPS]
+    out = []
+    for j, (a, b) in enumerate(holds):
+        lo = a + (settle_first * period_s if j == 0 else 0.0) + settle * period_s
         st = []
-        spread = []
         for k in range(len(TAPS) - 1):
             try:
                 d = stage_pairs(edges[k], edges[k + 1], lo, b, period_s)
@@ -198,11 +259,8 @@ def delays_from_waves(waves, vdd, holds, period_s, meas=MEAS):
             if len(d) < meas:      # edges that die along the line: the pulses collapse at this period
                 raise LostEdge(f"vctl point {j} (hold {a:.4e} to {b:.4e} s), {TAPS[k]} -> {TAPS[k + 1]}: "
                                 f"{len(d)} edges, need {meas}")
-            d = np.asarray(d[:meas])
-            st.append(d.mean())
-            spread.append(d.max() - d.min())
-        st = np.asarray(st)
-        out.append((float(st.sum()), st, np.asarray(spread)))
+            st.append(d[:meas])
+        out.append(np.asarray(st).T)
     return out
 
 
@@ -252,6 +310,23 @@ def line_capacitance(t, i_src, holds, vctl, period_s, copies=1):
     return out
 
 
+def settle_counts(period_s, settle_first=SETTLE_FIRST, settle=SETTLE, settle_time_s=None):
+    """(settle_first, settle) in periods for a run at period_s: the given counts, or with settle_time_s =
+    (first_s, later_s) at least that long, rounded up to half a period: the first value's measured edges come
+    max(settle_first + settle, first_s / period) periods after the start, the others' max(settle, later_s / period)
+    periods after their ramp (a line settles partly in time, its biases and followers, and partly in cycles, its
+    switched-off band nodes)."""
+    if settle_time_s is None:
+        return settle_first, settle
+    t_first, t_later = (float(x) for x in settle_time_s)
+    if not (period_s > 0 and t_first >= 0 and t_later >= 0):
+        raise MeasError(f"settle_counts: need a period > 0 and times >= 0, got {period_s}, {settle_time_s}")
+    half = lambda x: math.ceil(2 * x - 1e-6) / 2       # noqa: E731  (up to half a period)
+    later = max(settle, half(t_later / period_s))
+    first = max(settle_first + settle, half(t_first / period_s))
+    return first - later, later
+
+
 def _auto_period(bands, delay, g):
     """The period for band bands[g] under period_s = "auto": the middle of its delay range as predicted from
     the bands already run (the last one plus the last step; the first band: AUTO_FIRST_S), within
@@ -267,13 +342,16 @@ def _auto_period(bands, delay, g):
     return min(max(guess, AUTO_MIN_S), AUTO_MAX_S)
 
 
-def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, capacitance=False):
-    """One deck: the bands of `group` at every vctl, period per; [per band: delays_from_waves's list]."""
+def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, capacitance=False,
+               settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None, check_drift=False):
+    """One deck: the bands of `group` at every vctl, period per; [per band: (delays_from_waves's list, rbias's
+    outputs, line_capacitance's list or None, settle_drifts's list or None)]. clamp: (vbn, vbp, release
+    periods) or None (deck_body)."""
     dname = f"{name}_" + "_".join(f"b{b}" for b in group)
     for c in range(len(group)):      # no waveform of an earlier deck may stand in for this one's
         if os.path.exists(os.path.join(folder, f"line{c}.txt")):
             os.remove(os.path.join(folder, f"line{c}.txt"))
-    body, holds = deck_body(group, vctl, per, meas)
+    body, holds = deck_body(group, vctl, per, meas, settle_first, settle, clamp)
     need = [f"{n}_c{c}" for c in range(len(group)) for n in BIAS_NETS]
     values, _ = run_deck(dname, body, folder=folder, header=header, netlist=netlist, need=need)
     out = []
@@ -285,13 +363,15 @@ def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, 
         os.replace(src, dst)
         waves = read_waves(dst, TAPS + (["ivc"] if c == 0 else []))
         try:
-            pts = delays_from_waves(waves, vdd, holds, per, meas)
+            samples = stage_samples(waves, vdd, holds, per, meas, settle_first, settle)
         except LostEdge as exc:
             raise LostEdge(f"band {group[c]} at period {per:.4e} s: {exc}") from None
+        pts = [(float(d.mean(axis=0).sum()), d.mean(axis=0), d.max(axis=0) - d.min(axis=0)) for d in samples]
+        drifts = settle_drifts(waves, vdd, holds, per, settle_first, settle) if check_drift else None
         if c == 0:
             cap = line_capacitance(waves["time"], waves["ivc"], holds, vctl, per, copies=len(group)) \
                 if capacitance and len(vctl) > 1 else None
-        out.append((pts, {n: values[f"{n}_c{c}"] for n in BIAS_NETS}, cap))
+        out.append((pts, {n: values[f"{n}_c{c}"] for n in BIAS_NETS}, cap, drifts))
     return out
 
 
@@ -333,7 +413,8 @@ def _fill_ends(vctl, pts):
 
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                      per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
-                     capacitance=False):
+                     capacitance=False, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None,
+                     check_drift=False, settle_time_s=None):
     """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
     period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
     header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
@@ -353,7 +434,15 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     those two reach within SPARSE_MARGIN of t_lo .. t_hi it is run again at every value, else its other points are
     filled by linear interpolation in vctl, and "filled" ({band: [vctl indices]}) names them. For a model whose
     input periods are t_lo .. t_hi: such a band locks none of them, and its table only tells which side of a
-    period it lies on (the band search)."""
+    period it lies on (the band search).
+    settle_first, settle: the periods of settling before the measured edges (default SETTLE_FIRST and SETTLE,
+    see schedule). clamp: (vbn, vbp, release periods), rbias's outputs held there from the start (deck_body; for
+    example at bias_operating_point's levels), or None. check_drift: "drift_s"[i][j], settle_drifts's figure
+    (how much the reading moved over the last period before the measured edges; nan where unknown, 0 at a
+    filled point), the check that a shorter settling settled; without it "drift_s" is None. settle_time_s =
+    (first_s, later_s): each band's settling from its period (settle_counts; settle_first and settle are then the
+    least counts); "settle_periods" gives each band's (periods before the first value's measured edges, periods
+    after each later ramp)."""
     bands = [int(b) for b in bands]
     vctl = [float(v) for v in vctl]
     if not bands or not vctl:
@@ -380,19 +469,24 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     jitter = [None] * len(bands)
     bias = [None] * len(bands)
     cline = [None] * len(bands)
+    drift = [None] * len(bands)
     if sparse_outside is not None:
         t_lo, t_hi = (float(x) for x in sparse_outside)
         if not 0 < t_lo < t_hi or len(vctl) < 3:
             raise MeasError(f"line_delay_table: sparse_outside {sparse_outside} needs 0 < lo < hi and 3 vctl values")
     filled = {}
     ends = [0, len(vctl) - 1]
+    counts = [None]
+    settled = [None] * len(bands)
 
     def run(group, per, idx):
         vsub = [vctl[k] for k in idx]
         pts_all = None
         for attempt in range(RETRIES + 2):
+            sf, st = settle_counts(per, settle_first, settle, settle_time_s)
             try:
-                pts_all = _run_group(folder, name, group, vsub, per, vdd, header, netlist, meas, capacitance)
+                pts_all = _run_group(folder, name, group, vsub, per, vdd, header, netlist, meas, capacitance,
+                                     sf, st, clamp, check_drift)
             except LostEdge:
                 if attempt >= RETRIES:
                     raise
@@ -405,6 +499,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             if abs(want - per) <= AUTO_TOL * per or attempt > 0:
                 break
             per = want
+        counts[0] = (sf + st, st)
         return pts_all, per
 
     for g in range(0, len(bands), per_deck):
@@ -421,20 +516,41 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             if pred is None or not _reaches(pred, t_lo, t_hi, SPARSE_GUESS_MARGIN):
                 idx = ends
         pts_all, per = run(group, per, idx)
-        if idx == ends and any(_reaches((min(p[0] for p in pa[0]), max(p[0] for p in pa[0])), t_lo, t_hi,
-                                        SPARSE_MARGIN) for pa in pts_all):
+        if sparse_outside is not None and idx == ends and any(
+                _reaches((min(p[0] for p in pa[0]), max(p[0] for p in pa[0])), t_lo, t_hi, SPARSE_MARGIN)
+                for pa in pts_all):
             idx = list(range(len(vctl)))         # a band that serves a rate after all: every point
             pts_all, per = run(group, per, idx)
-        for c, (pts, biasv, cap) in enumerate(pts_all):
+        for c, (pts, biasv, cap, dr) in enumerate(pts_all):
             bias[g + c] = biasv
             cline[g + c] = cap
-            if idx == ends:
+            if sparse_outside is not None and idx == ends:
                 filled[group[c]] = list(range(1, len(vctl) - 1))
                 pts = _fill_ends(vctl, pts)
+                dr = None if dr is None else [dr[0]] + [0.0] * (len(vctl) - 2) + [dr[-1]]
             delay[g + c] = [p[0] for p in pts]
             stage[g + c] = [p[1].tolist() for p in pts]
             jitter[g + c] = [float(p[2].max()) for p in pts]
             periods[g + c] = per
+            drift[g + c] = dr
+            settled[g + c] = counts[0]
     return {"bands": bands, "vctl": vctl, "delay_s": delay, "stage_s": stage, "period_s": periods,
             "periods": meas, "edge_spread_s": jitter,
-            "bias_v": bias, "c_vctl": cline, "filled": filled}
+            "bias_v": bias, "c_vctl": cline, "filled": filled,
+            "drift_s": drift if check_drift else None, "settle_periods": settled}
+
+
+def bias_operating_point(folder, header=None, netlist=None, name="rbias_op"):
+    """rbias's outputs at its operating point, {"vbn", "vbp", "vmid"} (V): rbias alone from 10 uA (from vdd, en =
+    vdd, as in the line's decks), an .op deck (no kit buffer, so the operating point solves). The levels of
+    deck_body's clamp: the line's runs average within 1 mV of them (tt_0p70v_25c: 0.6114 / 0.1310 V here, 0.6109 /
+    0.1318 V in the line's runs; ss_0p665v_100c: 0.5797 / 0.1124 against 0.5794 / 0.1130)."""
+    body = "\n".join(["vdd vdd 0 {vdd}", "iref vdd iref dc 10u", "xbias iref vdd vbn vbp vbcp vmid vdd 0 rbias",
+                      ".control", "set num_threads=1", "op"]
+                     + [x for n in BIAS_NETS for x in (f"let {n}_op = v({n})", f'echo "{n} = $&{n}_op"')]
+                     + [DONE_LINE, ".endc"]) + "\n"
+    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist, need=list(BIAS_NETS))
+    out = {n: float(values[n]) for n in BIAS_NETS}
+    if not all(np.isfinite(v) and v > 0 for v in out.values()):
+        raise MeasError(f"rbias's operating point is not a set of positive levels: {out}")
+    return out
