@@ -27,7 +27,8 @@ Files in the run folder: tuning.csv (band, vctl_v, delay_ps, period_ps, stage1_p
 tuning.json (the whole table and the compliance), read by benches/tuning_plot.py (the two ends of every band).
 `python3 benches/tuning.py --fixed-range` (design use only, never in signoff) takes vctl from 0.15 V to vdd - 0.15 V
 instead of the pump's compliance and prints compliance_measured = 0. `--long-settle` (design use only) settles
-LONG_SETTLE_FIRST and LONG_SETTLE periods instead (the reference that the short settling is checked against).
+LONG_SETTLE_FIRST and LONG_SETTLE periods instead (the reference that the short settling is checked against);
+`--bands A..B` (design use only) runs those bands alone.
 Exit status 1 when a simulation or a measurement fails (no figure is then printed as a pass).
 """
 import csv
@@ -51,13 +52,15 @@ FIXED_MARGIN_V = 0.15
 # one measured wavefront a stage and vctl value, as the model bench's delay table (meas.linesweep's MEAS is 2): the
 # bands simulated both ways moved by 0.3 .. 1.1 ps (0.1 .. 0.5 %) at tt (doc/failures/dl-sweep-direction.md)
 LINE_MEAS = 1
-# Settling, from 20-period holds of single bands (a band's reading against its value after 18 periods, clamped start):
-# the low end, tt band 1 at 208 ps, -0.09 ps at 5 periods; ss band 0 at 250 ps, -0.30 ps at 4; ss band 15 at
-# 625 ps, +0.15 ps at 3 (at 2.5, +4 ps: the cycles that the switched-off band nodes need). The high end after the
-# step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss band 15 -0.03 ps at 2.
+# Settling, from 12- to 20-period holds of single bands (a band's reading against its value at the hold's end,
+# clamped start): the low end, tt band 1 at 208 ps, -0.09 ps at 5 periods; ss band 0 at 250 ps, -0.30 ps at 4;
+# ss bands 5 (312 ps), 14 and 15 (625 ps) within 0.15 ps from 3 periods on, but 2 to 5 ps long up to 2.5 periods
+# (a settling in cycles), so that the check against the reading one period earlier needs 4. The high end after
+# the step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss bands 5, 14, 15 within 0.15 ps at 3,
+# 2, 2.
 CLAMP_PERIODS = 2            # rbias's outputs held at their operating point from the start for this many periods
 SETTLE_FIRST_S = 1.0e-9      # the low end's reading: at least this long after the start,
-SETTLE_FIRST_MIN = 3         #   and at least this many periods
+SETTLE_FIRST_MIN = 4         #   and at least this many periods
 SETTLE_S = 0.875e-9          # the high end's reading: at least this long after the step,
 SETTLE_MIN = 2               #   and at least this many periods
 DRIFT_TOL_S = 1.0e-12        # a reading that moved by more than this over its last period of settling fails
@@ -154,8 +157,21 @@ def main(argv):
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     args = argv[1:]
+    bands = list(range(N_BANDS))
+    if "--bands" in args:
+        # design use only: some bands (consecutive codes, as meas/tuning.py needs), for a reference of --long-settle
+        k = args.index("--bands")
+        try:
+            lo_b, hi_b = (int(x) for x in args[k + 1].split(".."))
+        except (IndexError, ValueError):
+            raise MeasError("--bands needs A..B (band codes)") from None
+        if not 0 <= lo_b < hi_b < N_BANDS:
+            raise MeasError(f"--bands {lo_b}..{hi_b}: need 0 <= A < B <= {N_BANDS - 1}")
+        bands = list(range(lo_b, hi_b + 1))
+        args = args[:k] + args[k + 2:]
+        print(f"# bands {lo_b}..{hi_b} only (--bands, design use)")
     if any(a not in ("--fixed-range", "--long-settle") for a in args):
-        raise MeasError(f"unknown arguments {args} (only --fixed-range, --long-settle)")
+        raise MeasError(f"unknown arguments {args} (only --fixed-range, --long-settle, --bands A..B)")
     if "--fixed-range" in args:
         # design use only: the fine tune from 0.15 V to vdd - 0.15 V instead of the pump's measured compliance
         lo, hi, codes = FIXED_MARGIN_V, vdd - FIXED_MARGIN_V, []
@@ -175,7 +191,7 @@ def main(argv):
         settle = dict(settle_first=SETTLE_FIRST_MIN - SETTLE_MIN, settle=SETTLE_MIN,
                       settle_time_s=(SETTLE_FIRST_S, SETTLE_S))
     vctl = [lo, hi]
-    table = line_delay_table(folder, list(range(N_BANDS)), vctl, period_s="auto", name="tuning", meas=LINE_MEAS,
+    table = line_delay_table(folder, bands, vctl, period_s="auto", name="tuning", meas=LINE_MEAS,
                              clamp=(op["vbn"], op["vbp"], CLAMP_PERIODS), check_drift=True, **settle)
     write_files(folder, table, lo, hi, codes)
     for b, row, per, dr, sp in zip(table["bands"], table["delay_s"], table["period_s"], table["drift_s"],

@@ -1,6 +1,11 @@
 """Plot of the delay line's tuning: line delay against vctl, every band, at tt and the slowest- and fastest-tuning
 corners, from the run folders of bench tuning (each holds the tuning.csv that benches/tuning.py writes).
 
+The bench measures each band at the two ends of the pump's compliance only (what its rows need: each band's range
+and the overlap of adjacent bands), so the plot draws those two points a band, joined by a dotted straight line
+that is no measurement (the fine tune is not linear: its slope falls about 1.4x within a band, which the model
+bench's five-point delay table holds). Each band's range is the span of its two markers on the delay axis.
+
     python3 benches/tuning_plot.py --out doc/plots/tuning.png RUN_FOLDER [RUN_FOLDER ...]
 
 A run folder is build/signoff/<configuration>/spec/tuning/<corner> (signoff run) or the --out folder of
@@ -71,7 +76,7 @@ def plot(tables, path):
     for ax, c in zip(axes[0], corners):
         t = tables[c]
         for i, b in enumerate(t["bands"]):
-            ax.plot(t["vctl"], np.asarray(t["delay_s"][i]) * 1e12, ".-", ms=3, lw=0.8,
+            ax.plot(t["vctl"], np.asarray(t["delay_s"][i]) * 1e12, "o:", ms=3, lw=0.7,
                     color=cmap(i / max(1, len(t["bands"]) - 1)), label=f"{b}" if i % 3 == 0 else None)
         for f, ls in ((3.2, ":"), (4.0, "--"), (4.8, ":")):
             ax.axhline(1e3 / f, color="0.4", lw=0.7, ls=ls)
@@ -80,7 +85,8 @@ def plot(tables, path):
         ax.grid(True, lw=0.3)
     axes[0][0].set_ylabel("line delay phb0 -> fb (ps), schematic")
     axes[0][-1].legend(title="band", fontsize=6, title_fontsize=7, loc="upper right")
-    fig.suptitle("bench tuning: line delay against vctl (dotted: 3.2 and 4.8 GHz; dashed: 4 GHz)", fontsize=9)
+    fig.suptitle("bench tuning: line delay at the ends of the compliance, every band (markers measured, dotted "
+                 "lines join them)\ngrey: the delays of 3.2 and 4.8 GHz (dotted) and 4 GHz (dashed)", fontsize=8)
     fig.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     fig.savefig(path)

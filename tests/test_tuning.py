@@ -200,3 +200,121 @@ def test_plot_corner_choice_both_orders():
     for order in (("ss", "tt_0p70v_25c", "ff"), ("ff", "ss", "tt_0p70v_25c")):
         tabs = {c: {"ss": slow, "ff": fast, "tt_0p70v_25c": linear_table()}[c] for c in order}
         assert tplot.pick_corners(tabs) == ["tt_0p70v_25c", "ss", "ff"]
+
+
+# ---- the line sweep's settling: counts from the period, the drift check, the start-up clamp ----
+
+def drifting_waves(stage_of_n, period=250e-12, t_end=6e-9, dt=1e-12, vdd=0.7):
+    """Square waves on the nine buffered taps whose n-th wavefront (the input's n-th rising edge at 50 ps + n
+    periods) has the stage delays stage_of_n(n) (ps, eight values): a line whose delay moves period by period."""
+    t = np.arange(0, t_end, dt)
+    n_max = int(t_end / period) + 2
+    rise = np.zeros((len(TAPS), n_max))
+    for n in range(n_max):
+        rise[:, n] = 50e-12 + n * period + np.concatenate([[0], np.cumsum(stage_of_n(n))]) * PS
+    waves = {"time": t}
+    for k, name in enumerate(TAPS):
+        v = np.zeros_like(t)
+        for r in rise[k]:
+            up = np.clip((t - r) / 10e-12, 0, 1)
+            down = np.clip((t - r - 0.5 * period) / 10e-12, 0, 1)
+            v = np.maximum(v, up - down)
+        waves[name] = v * vdd
+    return waves
+
+
+@pytest.mark.parametrize("rate", [0.1, -0.1])
+def test_settle_drift_known_answer_both_signs(rate):
+    from meas.linesweep import settle_drifts
+    per = 250e-12
+    holds, tstop = schedule([0.2, 0.4], per, meas=1, settle_first=2, settle=2)
+    # every stage moves by `rate` ps a wavefront: the line by 8 x rate a period, at every value
+    w = drifting_waves(lambda n: [30 + rate * n] * 8, period=per, t_end=tstop)
+    dr = settle_drifts(w, 0.7, holds, per, settle_first=2, settle=2)
+    assert dr == pytest.approx([8 * rate * PS] * 2, abs=0.05 * PS)
+    steady = drifting_waves(lambda n: [30, 31, 32, 33, 34, 35, 36, 37], period=per, t_end=tstop)
+    assert settle_drifts(steady, 0.7, holds, per, settle_first=2, settle=2) == pytest.approx([0, 0], abs=0.05 * PS)
+
+
+def test_settle_drift_needs_a_period_and_edges():
+    from meas.linesweep import settle_drifts
+    per = 250e-12
+    holds, tstop = schedule([0.2], per, meas=1, settle_first=0, settle=0.5)
+    w = drifting_waves(lambda n: [30] * 8, period=per, t_end=tstop)
+    with pytest.raises(MeasError, match="a period of settling"):
+        settle_drifts(w, 0.7, holds, per, settle_first=0, settle=0.5)
+    # no edges at all before the measured window (a line not yet running): unknown, not zero
+    holds, tstop = schedule([0.2], per, meas=1, settle_first=0, settle=1)
+    w = drifting_waves(lambda n: [30] * 8, period=per, t_end=tstop)
+    for name in TAPS:
+        w[name][w["time"] < holds[0][0] + 1.0 * per] = 0.0
+    assert np.isnan(settle_drifts(w, 0.7, holds, per, settle_first=0, settle=1)[0])
+
+
+def test_settle_counts_time_and_cycles():
+    from meas.linesweep import settle_counts
+    # no times: the counts as given
+    assert settle_counts(250e-12, 6, 1) == (6, 1)
+    # 1 ns / 0.875 ns at 250 ps: 4 and 3.5 periods (exact multiples stay, no rounding up by a half)
+    assert settle_counts(250e-12, 1, 2, (1.0e-9, 0.875e-9)) == (0.5, 3.5)
+    # at 208.3 ps: 4.8 -> 5 and 4.2 -> 4.5; at 625 ps the least counts (3 and 2) hold
+    assert settle_counts(1 / 4.8e9, 1, 2, (1.0e-9, 0.875e-9)) == (0.5, 4.5)
+    assert settle_counts(625e-12, 1, 2, (1.0e-9, 0.875e-9)) == (1, 2)
+    with pytest.raises(MeasError):
+        settle_counts(0.0, 1, 2, (1e-9, 1e-9))
+    with pytest.raises(MeasError):
+        schedule([0.2, 0.4], 250e-12, settle_first=-0.5)
+
+
+def test_clamp_in_the_deck_and_its_release():
+    from meas.linesweep import deck_body
+    body, holds = deck_body([3], [0.1, 0.3], 250e-12, meas=1, settle_first=1, settle=2,
+                            clamp=(0.6113, 0.1310, 2))
+    sub = body.split(".ends lsline")[0]
+    assert "sclbn vbn clbn clr vss lsclamp" in sub and "sclbp vbp clbp clr vss lsclamp" in sub
+    assert "vclbn clbn vss 0.611300" in sub and "vclbp clbp vss 0.131000" in sub
+    assert "vclr clr vss pwl(0 1 5.000000e-10 1 5.200000e-10 0)" in sub     # opened at 2 periods
+    assert ".model lsclamp sw" in body and ".ic v(x0.vbn) = 0.611300 v(x0.vbp) = 0.131000" in body
+    assert holds[0][1] - holds[0][0] == pytest.approx((1 + 2 + 1 + 0.5) * 250e-12)
+    plain, _ = deck_body([3], [0.1, 0.3], 250e-12, meas=1)
+    assert "lsclamp" not in plain
+    with pytest.raises(MeasError, match="release"):          # released after the first measured edges
+        deck_body([3], [0.1, 0.3], 250e-12, meas=1, settle_first=1, settle=2, clamp=(0.6, 0.13, 4))
+    with pytest.raises(MeasError):
+        deck_body([3], [0.1, 0.3], 250e-12, meas=1, clamp=(float("nan"), 0.13, 2))
+
+
+def test_bench_settle_drift_check():
+    import benches.tuning as bench
+    t = linear_table(n=2, npts=2)
+    t["drift_s"] = [[0.2 * PS, -0.6 * PS], [0.9 * PS, 0.1 * PS]]
+    assert bench.settle_drift_max(t) == pytest.approx(0.9 * PS)
+    # the worst in either order of sign and place
+    t["drift_s"] = [[-0.95 * PS, 0.1 * PS], [0.3 * PS, 0.2 * PS]]
+    assert bench.settle_drift_max(t) == pytest.approx(0.95 * PS)
+    for bad, match in (([[1.5 * PS, 0.0], [0.0, 0.0]], "not settled"),
+                       ([[0.0, -1.2 * PS], [0.0, 0.0]], "not settled"),
+                       ([[float("nan"), 0.0], [0.0, 0.0]], "unknown"),
+                       ([[0.0, 0.0]], "missing"),
+                       (None, "not checked")):
+        t["drift_s"] = bad
+        with pytest.raises(MeasError, match=match):
+            bench.settle_drift_max(t)
+
+
+def test_bias_operating_point_checks_its_values(monkeypatch):
+    import meas.linesweep as ls
+    seen = {}
+
+    def fake(name, body, folder=None, header=None, netlist=None, need=()):
+        seen["body"], seen["need"] = body, list(need)
+        return {"vbn": 0.61, "vbp": vbp, "vmid": 0.42}, ""
+
+    monkeypatch.setattr(ls, "run_deck", fake)
+    vbp = 0.13
+    assert ls.bias_operating_point("f") == {"vbn": 0.61, "vbp": 0.13, "vmid": 0.42}
+    assert "xbias iref vdd vbn vbp vbcp vmid vdd 0 rbias" in seen["body"] and "op" in seen["body"].splitlines()
+    assert seen["need"] == ["vbn", "vbp", "vmid"]
+    for vbp in (-0.1, float("nan")):
+        with pytest.raises(MeasError):
+            ls.bias_operating_point("f")
