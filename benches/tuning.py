@@ -20,7 +20,8 @@ Figures (meas/tuning.py; the specification's rows range_low, range_high, band_ov
   vctl_lo, vctl_hi (the compliance, V), fine_min_ps / fine_max_ps (the bands' fine-tune ranges), step_min_ps /
   step_max_ps (band steps at the high end of vctl), step_ratio_max (greatest step / smaller fine range of the
   pair), kdl_min_ps_per_v / kdl_max_ps_per_v (each band's chord slope over the compliance), settle_drift_max_ps
-  (the largest |settle drift| of the table), vbn_v / vbp_v / vmid_v (rbias's outputs in the line's runs, the mean
+  (the largest |settle drift| of the table), line_ns (the simulated time of the line's decks, the bench's cost
+  in a count), vbn_v / vbp_v / vmid_v (rbias's outputs in the line's runs, the mean
   over the bands' runs, and their spread in mV; vbn_op_v / vbp_op_v, its operating point, the clamp's levels),
   runtime_s. The K_DL at a lock point is the model bench's (its delay table has five points a band).
 Files in the run folder: tuning.csv (band, vctl_v, delay_ps, period_ps, stage1_ps .. stage8_ps, drift_ps),
@@ -43,7 +44,7 @@ import numpy as np  # noqa: E402
 
 from meas import tuning  # noqa: E402
 from meas.io import MeasError  # noqa: E402
-from meas.linesweep import bias_operating_point, line_delay_table  # noqa: E402
+from meas.linesweep import RAMP_S, SLACK, bias_operating_point, line_delay_table  # noqa: E402
 from meas.spice import run_folder  # noqa: E402
 
 N_BANDS = 16
@@ -57,12 +58,13 @@ LINE_MEAS = 1
 # ss bands 5 (312 ps), 14 and 15 (625 ps) within 0.15 ps from 3 periods on, but 2 to 5 ps long up to 2.5 periods
 # (a settling in cycles), so that the check against the reading one period earlier needs 4. The high end after
 # the step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss bands 5, 14, 15 within 0.15 ps at 3,
-# 2, 2.
+# 2, 2; in the bench, whose step comes half a period later in the clock's cycle, ss bands 13 to 15 read at 2
+# periods had moved by 1.7 to 2.5 ps over the period before, so 2.5.
 CLAMP_PERIODS = 2            # rbias's outputs held at their operating point from the start for this many periods
 SETTLE_FIRST_S = 1.0e-9      # the low end's reading: at least this long after the start,
 SETTLE_FIRST_MIN = 4         #   and at least this many periods
 SETTLE_S = 0.875e-9          # the high end's reading: at least this long after the step,
-SETTLE_MIN = 2               #   and at least this many periods
+SETTLE_MIN = 2.5             #   and at least this many periods
 DRIFT_TOL_S = 1.0e-12        # a reading that moved by more than this over its last period of settling fails
 LONG_SETTLE_FIRST = 18       # --long-settle: periods before the low end's reading and after the step
 LONG_SETTLE = 12
@@ -201,8 +203,11 @@ def main(argv):
               + " ".join(f"{v:.3f}" for v in vctl) + ", settle drift " + " ".join(f"{x * 1e12:+.2f}" for x in dr)
               + " ps")
     drift = settle_drift_max(table)
+    line_s = sum((sp[0] + sp[1] + 2 * (LINE_MEAS + SLACK)) * per + RAMP_S
+                 for sp, per in zip(table["settle_periods"], table["period_s"]))
     figs = figures(table)
     figs["settle_drift_max_ps"] = drift * 1e12
+    figs["line_ns"] = line_s * 1e9
     figs["vbn_op_v"] = op["vbn"]
     figs["vbp_op_v"] = op["vbp"]
     for net in ("vbn", "vbp", "vmid"):      # rbias's outputs in the line's runs (every band: the same bias)
