@@ -6,8 +6,9 @@ buffers loaded with 20 fF and a sampler_load, the clock from kit buffers through
 corner (the model bench's compliance(): meas/pump.py's pump currents on a 40 mV grid, then 20 mV next to each
 edge, at the lowest and the highest pump code of the trim table, the narrower of the two; with no trim table,
 codes 0 and 15), low end first, each band at the period of the input rate it serves (line_delay_table's
-period_s = "auto"). The rows need only each band's two range ends: the delay falls monotonically with vctl, so a
-band's greatest and least delays over the compliance are those at its ends.
+period_s = "auto"). The rows need only each band's two range ends: the delay falls monotonically with vctl (every
+band of the former four-point tables at tt_0p70v_25c and ss_0p665v_100c), so a band's greatest and least delays
+over the compliance are those at its ends.
 Settling: rbias's outputs are clamped at their operating point (meas.linesweep.bias_operating_point) for the run's
 first CLAMP_PERIODS periods, against the start-up's kick of the biases (without it the low end read 5.6 ps long
 at tt band 1 after 7 periods; doc/failures/dl-sweep-start-bias-kick.md). The low end is read SETTLE_FIRST_S (at
@@ -59,7 +60,8 @@ LINE_MEAS = 1
 # (a settling in cycles), so that the check against the reading one period earlier needs 4. The high end after
 # the step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss bands 5, 14, 15 within 0.15 ps at 3,
 # 2, 2; in the bench, whose step comes half a period later in the clock's cycle, ss bands 13 to 15 read at 2
-# periods had moved by 1.7 to 2.5 ps over the period before, so 2.5.
+# periods had moved by 1.7 to 2.5 ps over the period before, so 2.5. Against the bench's --long-settle runs the
+# readings were within 0.1 ps at tt and 0.3 ps at ss (bands 0..6 and 0..3; doc/costs/tuning.md).
 CLAMP_PERIODS = 2            # rbias's outputs held at their operating point from the start for this many periods
 SETTLE_FIRST_S = 1.0e-9      # the low end's reading: at least this long after the start,
 SETTLE_FIRST_MIN = 4         #   and at least this many periods

@@ -42,6 +42,10 @@ How the delay is read:
   The transient's largest step is MAX_STEP_S (5 ps: against 2 ps the line delay moved by at most 0.4 ps).
   Cost: about 20 to 30 s of one core for one band at five vctl values at 4 GHz (tt, schematic), in proportion to
   the period; one deck a band (two lines in one deck took longer than two decks).
+  Options of line_delay_table for a shorter sweep (all off by default): clamp, rbias's outputs held at their
+  operating point (bias_operating_point) for the run's first periods, against the start's kick of the biases
+  (doc/failures/dl-sweep-start-bias-kick.md); settle_time_s, each band's settling from its period (settle_counts);
+  check_drift, each reading against the same reading one period earlier (settle_drifts).
 """
 import math
 import os
