@@ -70,6 +70,13 @@ took 362.2 s (tt, 7 bands) and 247.9 s (ss, 4 bands).
 For the sign-off's sum (signoff/patap.toml runs the bench at five corners): about 4.5 to 7 minutes of one core
 a corner, by the machine's load, against 10 to 12 before; about 25 to 35 minutes in all against 50 to 60.
 
+At ff_0p735v_0c (the corner where the line settled slowest in the former stage's runs), the bench at commit
+71b794b (`--out build/signoff/tuning-ff_0p735v_0c-after3`) gave f_low_ghz 2.8497, f_high_ghz 9.4437,
+overlap_pct 68.4856 (pair 9-10), largest settle drift 0.058 ps, 44.3 ns of line decks, 305.7 s of one core; no
+run before was made there. The README's table, from CI's run of commit 1335711 (its bench and circuits are those
+of 1f4e4ee, only comments differ; the runs before at tt and ss gave that table's figures), gives 2.833, 9.402 and
+71.09 there.
+
 Machine: 8 cores shared with other runs; load average 8 to 13 during the runs before, 12 to 14 during the runs
 after (other benches and their tests), so the user times carry some of the load's slowing (two runs at tt of
 nearly the same schedule, commits c97ee75 and 96eb2cd with 50 and 53 ns of line decks, took 270 s and 338 s);
