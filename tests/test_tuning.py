@@ -318,3 +318,31 @@ def test_bias_operating_point_checks_its_values(monkeypatch):
     for vbp in (-0.1, float("nan")):
         with pytest.raises(MeasError):
             ls.bias_operating_point("f")
+
+
+def test_two_value_table_settles_each_band_by_its_period(monkeypatch):
+    import meas.linesweep as ls
+    calls = []
+
+    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, settle_first, settle,
+             clamp, check_drift):
+        calls.append((group[0], per, settle_first, settle, clamp, check_drift))
+        d0 = (150 + 40 * group[0]) * PS                 # band b: 150 + 40 b ps at the low end, 50 ps less at the high
+        pts = [(d0, np.full(8, d0 / 8), np.zeros(8)), (d0 - 50 * PS, np.full(8, (d0 - 50 * PS) / 8), np.zeros(8))]
+        return [(pts, {"vbn": 0.61, "vbp": 0.13, "vmid": 0.42}, None, [0.1 * PS, -0.2 * PS])]
+
+    monkeypatch.setattr(ls, "_run_group", fake)
+    t = ls.line_delay_table("f", [0, 8], [0.09, 0.53], period_s="auto", vdd=0.7, meas=1, settle_first=1.5,
+                            settle=2.5, settle_time_s=(1.0e-9, 0.875e-9), clamp=(0.61, 0.13, 2), check_drift=True)
+    assert t["delay_s"][1] == pytest.approx([470 * PS, 420 * PS])
+    assert t["drift_s"] == [[0.1 * PS, -0.2 * PS]] * 2 and t["filled"] == {}
+    # band 0 at 250 ps: 4 periods before the low end (1 ns), 3.5 after the step (0.875 ns); band 8, run again at
+    # its own 445 ps: the least counts, 4 and 2.5
+    assert calls[0][1:4] == (250e-12, 0.5, 3.5)
+    assert t["settle_periods"][0] == (4.0, 3.5)
+    assert calls[-1][1] == pytest.approx(445e-12) and calls[-1][2:4] == (1.5, 2.5)
+    assert t["settle_periods"][1] == (4.0, 2.5)
+    assert all(c[4] == (0.61, 0.13, 2) and c[5] is True for c in calls)
+    # without check_drift the table has no drift
+    t2 = ls.line_delay_table("f", [0, 1], [0.09, 0.53], period_s=250e-12, vdd=0.7)
+    assert t2["drift_s"] is None and t2["settle_periods"] == [(7, 1), (7, 1)]
