@@ -4,8 +4,9 @@
 Run by signoff as a command bench with no corner of its own (the logic is RTL; the model's parameters are what
 carry a corner). Steps:
   1. the typical corner's parameters: in a signoff run ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) the model
-     bench's block measurements (benches/model.py's measure: ngspice on the schematic blocks) at this run's
-     corner, written to the run folder; outside signoff, --params-tt, else tests/cases/params_tt_0p70v_25c.json
+     bench's block measurements (benches/model.py's measure: ngspice on the schematic blocks, the same decks, but
+     for the supply sensitivity, which no case uses: measure(..., supply=False)) at this run's corner, written to
+     the run folder; outside signoff, --params-tt, else tests/cases/params_tt_0p70v_25c.json
      (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json.
   2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
      on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
@@ -98,7 +99,9 @@ def tt_params(args, folder):
         spec.loader.exec_module(bench)
         meas_dir = os.path.join(folder, "blocks")
         os.makedirs(meas_dir, exist_ok=True)
-        params = bench.measure(meas_dir)
+        # every block measurement that the plant uses (the model bench's, the same decks); the supply
+        # sensitivity is left out: no case of this bench uses it
+        params = bench.measure(meas_dir, supply=False)
         path = os.path.join(meas_dir, f"params_{params.corner}.json")
         if not os.path.isfile(path):
             raise RunError(f"the block measurements wrote no {path}")

@@ -6,8 +6,8 @@ run_deck. Steps:
   1. C1: lf's capacitor from the corner's netlist, times cscale (model.measure.c1_from_netlist)
   2. vmid and the preset's time constant: rbias + lf, rst = 1 (model.measure.preset)
   3. the pump's compliance at every pump code of the trim table (compliance(): meas.pump.pump_currents on the grid
-     COMPLIANCE_COARSE over 0.05 .. 0.65 V, then at the 20 mV points next to each code's edges,
-     meas.pump.compliance_range on the union): each band locks within the range of its own code; the overlap over
+     COMPLIANCE_COARSE over 0.05 .. 0.57 V, its points above that only for a code whose range reaches 0.57 V, then
+     at the 20 mV points next to each code's edges, meas.pump.compliance_range on the union): each band locks within the range of its own code; the overlap over
      the codes is the range of the table's generator. With no trim table yet: at the nominal code 7 first, then,
      once this corner's own table is generated, at its codes too
   4. pump currents, every code, at the middle of the compliance (meas.pump.pump_currents; the compliance holds
@@ -30,9 +30,12 @@ run_deck. Steps:
                             compliance of its own code
   dj_ripple_ps              last tap, pk-pk, 20 mVpp 5 MHz supply ripple: the line's part through 1 - H, the
                             part outside the loop uncorrected, at the worst lock point
+  locked                    1 when the cold start of lock_time_us locked and held its lock point, else 0
   lock_time_us              release of reset to LOCKED (model.sequencer) at the slowest of 3.2, 3.6, 4.0, 4.4, 4.8 GHz;
                             a LOCKED state with the loop railed at the compliance (not holding its lock point), a
-                            failed search or no lock counts as no lock: printed as a bound past the limit
+                            failed search or no lock counts as no lock (locked = 0): then lock_time_us is the span
+                            that the model simulated (the run goes on to max_clk, 2000 clk), a lower bound on the
+                            lock time, and the output says so
 All figures are the model's, on block measurements of the schematic.
 
 What the block measurements cost, and what was chosen for it (tt_0p70v_25c, one core, `signoff sim
@@ -107,6 +110,11 @@ COMPLIANCE_TOL = 0.05       # the pump's currents within 5 % of their middle val
 # with the interpolated one, the 20 mV grid's edges at every code measured on it (tt 12..15, ss 0 C 6..9,
 # tests/cases/pump_currents_20mv.json; doc/failures/cp-compliance-coarse-grid.md)
 COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
+# the first pass runs the coarse points up to COMPLIANCE_FIRST_TOP_V only; a code whose first-pass range reaches that
+# point (its edge there not known) gets the coarse points above it in a deck of its own before its edges are taken.
+# The points above the first failing point can't join the range, so a code whose range ends below the top gives
+# the same edges as on the whole grid (every compliance edge measured so far lies at or below 0.55 V)
+COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
 DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
@@ -115,7 +123,6 @@ DET_STEP_S = 2e-12
 LINE_MEAS = 1               # edges measured a stage and vctl value in the delay table (meas.linesweep's MEAS is 2)
 DELAY_SPARSE = True         # bands that lock no input rate: their delay at the two ends of the table only
 NOMINAL_CODE = 7
-COLD_MAX_CLK = 2000         # model.sequencer.cold_start's max_clk
 RIPPLE_VPP = 0.02
 RIPPLE_HZ = 5e6
 
@@ -391,12 +398,27 @@ def compliance(folder, codes):
     currents cross the tolerance once between two first-pass points; inside the range the points are the first
     pass's."""
     from meas.pump import compliance_range, pump_currents
-    grid = compliance_grid()
+    full = compliance_grid()
+    grid = [v for v in full if v <= COMPLIANCE_FIRST_TOP_V + 1e-9]
+    upper = [v for v in full if v not in grid]
     tag = "_".join(map(str, codes))
     tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag)
-    first = {c: compliance_range(tab["vctl"], tab["i_up"][i], tab["i_dn"][i], tol=COMPLIANCE_TOL, ref="interp")
-             for i, c in enumerate(tab["codes"])}
-    extra = {c: refine_points(grid, *first[c]) for c in codes}
+    have = {c: (list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])) for i, c in enumerate(tab["codes"])}
+    first, reach = {}, []
+    for c in tab["codes"]:
+        try:
+            first[c] = compliance_range(*have[c], tol=COMPLIANCE_TOL, ref="interp")
+        except MeasError:
+            if not upper:
+                raise
+            reach.append(c)          # its range reaches the first pass's top (or fails): the whole grid decides
+    if reach:
+        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)))
+        for k, c in enumerate(tab_u["codes"]):
+            have[c] = (have[c][0] + list(tab_u["vctl"]), have[c][1] + list(tab_u["i_up"][k]),
+                       have[c][2] + list(tab_u["i_dn"][k]))
+            first[c] = compliance_range(*have[c], tol=COMPLIANCE_TOL, ref="interp")
+    extra = {c: refine_points(have[c][0], *first[c]) for c in codes}
     groups = {}                      # one deck for each set of fine points, with the codes that need that set
     for c in codes:
         if extra[c]:
@@ -407,8 +429,8 @@ def compliance(folder, codes):
         for k, c in enumerate(tab2["codes"]):
             fine[c] = (tab2["vctl"], tab2["i_up"][k], tab2["i_dn"][k])
     out = {}
-    for i, c in enumerate(tab["codes"]):
-        v, up, dn = list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])
+    for c in tab["codes"]:
+        v, up, dn = (list(x) for x in have[c])
         if c in fine:
             v += list(fine[c][0])
             up += list(fine[c][1])
@@ -503,12 +525,15 @@ def run_model(params, table, where):
         say(f"cold start {r.f_in_hz / 1e9:.1f} GHz: {state}, band {r.band}, code {r.icp}{lt}{st}, "
             f"final error {r.final_error_s * 1e12:+.2f} ps, search trials {r.trials}")
     if slow.lock_time_s is None or not slow.ok:
-        # no lock: the figure is the whole time that the model ran, a bound that the row's limit must see fail
-        ran = max(COLD_MAX_CLK * 8 / slow.f_in_hz, 2.5e-6)
-        say(f"cold start at {slow.f_in_hz / 1e9:.1f} GHz did not lock (and hold) in the model's run: lock_time_us "
-            f"is printed as {ran * 1e6:.2f} us, a bound past the limit")
-        print(f"lock_time_us = {ran * 1e6:.3f}")
+        # no lock: the lock time is known only to exceed the span that the model simulated (to max_clk)
+        span = slow.run_time_s
+        say(f"cold start at {slow.f_in_hz / 1e9:.1f} GHz did not lock (and hold) in the model's run: locked = 0, "
+            f"and lock_time_us is the span that the model simulated ({slow.run_clk} clk, {span * 1e6:.3f} us), "
+            f"a lower bound on a lock that did not come")
+        print("locked = 0")
+        print(f"lock_time_us = {span * 1e6:.4f}")
     else:
+        print("locked = 1")
         print(f"lock_time_us = {slow.lock_time_s * 1e6:.4f}")
     print(f"lock_time_rate_ghz = {slow.f_in_hz / 1e9:.2f}")
     settles = [r.settle_time_s for r in res if r.settle_time_s is not None]

@@ -25,8 +25,11 @@ from meas.mismatch import deck_body, edge_chain, open_loop_macro, state_nets
 from meas.spice import env_path, root, run_deck
 
 DV = 0.010          # supply step, V
-COLD_PERIODS = 14   # the first run from every net at 0 V
-RUN_PERIODS = 7     # each stepped run, from the first run's state
+COLD_PERIODS = 9    # the first run from every net at 0 V: it only gives the stepped runs their start (the slope
+                    # through the three points gives it no weight); 9 against 14 periods at tt (band 8, 0.3366 V,
+                    # 3.2 GHz): line -313.417 / -313.414 ps/V, buffer -55.677 / -55.674, tap -343.986 / -343.983
+RUN_PERIODS = 7     # each stepped run, from the first run's state (it still settles: 5 and 6 periods gave a line
+                    # slope of -302.3 and -309.5 ps/V against -313.4 at 7, tt, the point above)
 WINDOW = 3          # periods measured at the end of a run
 STEP = 4e-12        # largest time step
 TAPS = [f"xdut.t{k}n" for k in range(8)]
@@ -123,3 +126,4 @@ def supply_sensitivity(folder, band, vctl, period_s=250e-12):
         out[f"{k}_s_per_v"] = slope([vdd + p[0] for p in pts], [p[1] for p in pts])
         out["points"][k] = [p[1] for p in pts]
     return out
+

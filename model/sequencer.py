@@ -230,6 +230,14 @@ class ColdStart:
                                         # LOCKED state with the loop railed away from it is not)
     at_rail: bool = False               # vctl ended within 1 mV of an end of the compliance (the pump's currents
                                         # fall off beyond it: a lock there is marginal)
+    run_clk: int = 0                    # clk simulated in all (a run that does not lock and hold goes on to
+                                        # max_clk after its verdict, so that its span bounds the lock time)
+    max_clk: int = 0
+
+    @property
+    def run_time_s(self):
+        """The span that the model simulated (s): release of reset to its last clk."""
+        return self.run_clk * CYCLES_PER_CLK / self.f_in_hz
 
     @property
     def ok(self):
@@ -238,10 +246,14 @@ class ColdStart:
 
 
 def cold_start(params, f_in_hz, table, vctl0=None, seed=1, max_clk=2000, after_lock_clk=128, settle_tol_s=1e-12,
-               rate_code=None, **constants):
+               rate_code=None, run_out=True, **constants):
     """Release of reset at clk 0, the filter starting at vctl0 (default: the end of the delay table farther from
     vmid, the longest preset), then the sequence to LOCKED (or FAIL, or max_clk), then after_lock_clk more clk.
-    rate_code: CTRL's rate code, by default the one the system gives the rate (model.trim.rate_code)."""
+    rate_code: CTRL's rate code, by default the one the system gives the rate (model.trim.rate_code).
+    The figures are those at that point (the verdict). run_out: a run whose verdict is not ok (FAIL, which the
+    logic never leaves without a reset, or a LOCKED state with the loop railed) goes on to max_clk, the figures
+    kept from the verdict, so that run_clk (its whole span) is the model's full run: the lock time of a run that
+    did not lock is known only to exceed it."""
     from model.plant import Plant
     ends = (params.vctl_v[0], params.vctl_v[-1])
     v0 = max(ends, key=lambda v: abs(v - params.vmid_v)) if vctl0 is None else vctl0
@@ -251,6 +263,7 @@ def cold_start(params, f_in_hz, table, vctl0=None, seed=1, max_clk=2000, after_l
     errors = []
     lock_clk = None
     clk = 0
+    verdict = None
     while clk < max_clk:
         band, icp, cp_en, lf_rst, en = seq.outputs()
         for _ in range(CYCLES_PER_CLK):
@@ -258,12 +271,23 @@ def cold_start(params, f_in_hz, table, vctl0=None, seed=1, max_clk=2000, after_l
             errors.append(plant.error_s if cp_en else math.nan)
         seq.clock(plant.samplers())
         clk += 1
+        if verdict is not None:
+            continue
         if seq.state == LOCKED and lock_clk is None:
             lock_clk = clk
-        if seq.state == FAIL:
-            break
-        if lock_clk is not None and clk >= lock_clk + after_lock_clk:
-            break
+        if seq.state == FAIL or (lock_clk is not None and clk >= lock_clk + after_lock_clk):
+            verdict = _verdict(params, plant, seq, errors, lock_clk, f_in_hz, settle_tol_s, rc)
+            if verdict.ok or not run_out:
+                break
+    if verdict is None:
+        verdict = _verdict(params, plant, seq, errors, lock_clk, f_in_hz, settle_tol_s, rc)
+    verdict.run_clk = clk
+    verdict.max_clk = max_clk
+    return verdict
+
+
+def _verdict(params, plant, seq, errors, lock_clk, f_in_hz, settle_tol_s, rc):
+    """The ColdStart of a run at its present clk (copies of the sequencer's lists: the run may go on)."""
     period = 1.0 / f_in_hz
     err = [e for e in errors if not math.isnan(e)]
     settle = None
@@ -281,5 +305,5 @@ def cold_start(params, f_in_hz, table, vctl0=None, seed=1, max_clk=2000, after_l
         held=held, at_rail=at_rail, f_in_hz=f_in_hz, locked=lock_clk is not None, cal_fail=seq.cal_fail, false_lock=seq.false_lock,
         lock_clk=lock_clk, lock_time_s=None if lock_clk is None else lock_clk * CYCLES_PER_CLK * period,
         settle_time_s=settle, band=seq.band, icp=seq.icp, final_error_s=err[-1] if err else math.nan,
-        final_vctl=plant.vctl, trials=seq.trials, states=seq.states, preset_tau_assumed=plant.preset_tau_assumed,
+        final_vctl=plant.vctl, trials=list(seq.trials), states=list(seq.states), preset_tau_assumed=plant.preset_tau_assumed,
         rate_code=rc, end_code=seq.at_end, fail_lo=seq.fail_lo, fail_hi=seq.fail_hi, cross_clk=seq.cross_acq)

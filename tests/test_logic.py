@@ -264,25 +264,36 @@ def test_bench_without_icarus_fails_and_prints_no_figure(tmp_path):
     p = synth()
     path = str(tmp_path / "p.json")
     p.save(path)
-    env = dict(os.environ, PATH=os.path.dirname(VENV_PY) if os.path.isfile(VENV_PY) else "/nonexistent")
-    r = subprocess.run([sys.executable, BENCH, "--params-tt", path, "--extra", "--table", table(tmp_path),
+    # PATH holds the venv alone (cocotb there, no Icarus): the bench must stop at the simulator check, exit 2
+    # with that reason, and print no figure (a missing cocotb, or any other crash, fails this test)
+    if not os.path.isfile(VENV_PY):
+        pytest.fail("build/venv is missing (make venv): this test needs its cocotb")
+    env = dict(os.environ, PATH=os.path.dirname(VENV_PY))
+    r = subprocess.run([VENV_PY, BENCH, "--params-tt", path, "--extra", "--table", table(tmp_path),
                         "--out", str(tmp_path / "run")], capture_output=True, text=True, env=env, cwd=ROOT)
-    assert r.returncode != 0
+    assert r.returncode == 2, r.stderr[-2000:]
+    assert "error: RunError: Icarus (iverilog, vvp) is not on PATH" in r.stderr, r.stderr[-2000:]
+    assert "cocotb is not installed" not in r.stderr
     assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout
 
 
 def test_bench_missing_params_fails(tmp_path):
-    r = subprocess.run([sys.executable, BENCH, "--params-tt", str(tmp_path / "none.json"), "--extra",
+    # the bench must stop on the missing file, name it, exit 2 and print no figure
+    missing = str(tmp_path / "none.json")
+    r = subprocess.run([sys.executable, BENCH, "--params-tt", missing, "--extra",
                         "--table", table(tmp_path), "--out", str(tmp_path / "run")],
                        capture_output=True, text=True, cwd=ROOT)
-    assert r.returncode != 0 and "failures =" not in r.stdout
+    assert r.returncode == 2, r.stderr[-2000:]
+    assert f"error: ParamsError: {missing}: no such parameter file" in r.stderr, r.stderr[-2000:]
+    assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout
 
 
-@pytest.mark.skipif(not have_sim(), reason="needs Icarus and build/venv")
 def test_cold_start_lock_time_is_the_sequence(tmp_path):
     """One cold start at 3.2 GHz on the synthetic line: the lock comes after the sequence's clk count: reset
     synchroniser 2 + OFF 1 + BIAS 16 + four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 + the STATUS read 2 =
-    151 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk or more)."""
+    151 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk or more). It needs Icarus
+    and build/venv, and fails without them (a check that can't run is no pass)."""
+    assert have_sim(), "Icarus (iverilog, vvp) or build/venv is missing"
     p = synth()
     path = str(tmp_path / "p.json")
     p.save(path)

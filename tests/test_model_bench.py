@@ -156,7 +156,9 @@ def test_compliance_two_passes_give_the_fine_edges(monkeypatch, codes):
     calls = _fake_pump(monkeypatch, edges)
     comp = bench.compliance("/nonexistent", codes)
     assert comp == {12: pytest.approx((0.13, 0.53)), 15: pytest.approx((0.09, 0.55)), 7: pytest.approx((0.29, 0.53))}
-    assert calls[0][2] == pytest.approx(bench.compliance_grid()) and sorted(calls[0][1]) == [7, 12, 15]
+    # the first pass stops at COMPLIANCE_FIRST_TOP_V (no range here reaches it: no deck of the upper points)
+    assert calls[0][2] == pytest.approx([v for v in bench.compliance_grid() if v <= 0.57 + 1e-9])
+    assert len(calls[0][2]) == 14 and sorted(calls[0][1]) == [7, 12, 15]
     # one fine deck a code here (their edges differ), each at its own points only
     fine = {tuple(c[1]): c[2] for c in calls[1:]}
     assert len(calls) == 4
@@ -166,6 +168,26 @@ def test_compliance_two_passes_give_the_fine_edges(monkeypatch, codes):
     # the worst over the codes, whichever order they come in
     assert bench._overlap(comp) == pytest.approx((0.29, 0.53))
     assert bench._overlap({c: comp[c] for c in (12, 15)}) == pytest.approx((0.13, 0.53))
+
+
+def test_compliance_reaching_the_first_pass_top_runs_the_upper_points(monkeypatch):
+    # code 3's range reaches 0.57 V, the first pass's top: it alone gets 0.61 and 0.65 V, then its fine points;
+    # code 12's edges come from the first pass as before
+    bench = _bench()
+    calls = _fake_pump(monkeypatch, {3: (0.13, 0.59), 12: (0.13, 0.53)})
+    comp = bench.compliance("/nonexistent", [12, 3])
+    assert comp == {3: pytest.approx((0.13, 0.59)), 12: pytest.approx((0.13, 0.53))}
+    upper = [c for c in calls if c[2] == pytest.approx([0.61, 0.65])]
+    assert len(upper) == 1 and upper[0][1] == [3]
+    fine = {tuple(c[1]): c[2] for c in calls if c not in upper and c is not calls[0]}
+    assert fine[(3,)] == pytest.approx([0.11, 0.59]) and fine[(12,)] == pytest.approx([0.11, 0.55])
+
+
+def test_compliance_range_at_the_whole_grid_top_fails(monkeypatch):
+    bench = _bench()
+    _fake_pump(monkeypatch, {3: (0.13, 0.65)})
+    with pytest.raises(MeasError, match="end of the grid"):
+        bench.compliance("/nonexistent", [3])
 
 
 def test_compliance_edge_on_the_coarse_grid(monkeypatch):
@@ -308,3 +330,31 @@ def test_compliance_nearest_reference_on_a_sparse_grid_differs(monkeypatch):
     dn = [tab["i_dn"][k][i] for i in idx]
     assert compliance_range(v, up, dn) == pytest.approx((0.09, 0.45))
     assert compliance_range(tab["vctl"], tab["i_up"][k], tab["i_dn"][k]) == pytest.approx((0.11, 0.49))
+
+
+def test_bench_prints_no_lock_as_locked_0_and_the_simulated_span(tmp_path, capsys, monkeypatch):
+    # a cold start that did not lock: locked = 0 and lock_time_us = the span that the model simulated (its
+    # run_clk x 8 periods), said to be a lower bound; a locking one: locked = 1 and its lock time
+    from model import figures
+    from model.sequencer import ColdStart
+    bench = _bench()
+    p = synthetic(icp_unit=10e-6, c1=100e-15, supply_table=[
+        {"band": 3.0, "vctl_v": 0.3, "line_s_per_v": -150e-12, "buf_s_per_v": -15e-12}])
+
+    def fake(params, table):
+        r = ColdStart(f_in_hz=4e9, locked=False, cal_fail=True, false_lock=False, lock_clk=None, lock_time_s=None,
+                      settle_time_s=None, band=0, icp=7, final_error_s=1e-11, final_vctl=0.3, run_clk=1500,
+                      max_clk=2000)
+        return [r], r
+    monkeypatch.setattr(figures, "cold_starts", fake)
+    bench.run_model(p, [7] * 16, "test table")
+    out = capsys.readouterr().out
+    vals = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert vals["locked"] == "0"
+    assert float(vals["lock_time_us"]) == pytest.approx(1500 * 8 / 4e9 * 1e6)
+    assert "lower bound" in out and "did not lock" in out
+    monkeypatch.undo()
+    bench.run_model(p, [7] * 16, "test table")
+    vals = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line and not line.startswith("#"))
+    assert vals["locked"] == "1" and 0 < float(vals["lock_time_us"]) < 2

@@ -318,3 +318,20 @@ def test_per_code_compliance_limits_the_band_of_that_code():
         synthetic(compliance_v={"16": [0.1, 0.2]})
     with pytest.raises(Exception):
         synthetic(compliance_v={"3": [0.3, 0.2]})
+
+
+def test_cold_start_without_lock_runs_on_to_max_clk_with_the_verdict_kept():
+    # 6 GHz lies above every band (the search ends in FAIL at about 0.26 us) and 2 GHz below: with run_out the
+    # run goes on to max_clk (FAIL is final), its span is max_clk x 8 periods, and the verdict is the same as
+    # without run_out; a run that locks ends where it did
+    p = synthetic()
+    for f in (6e9, 2e9):
+        a = cold_start(p, f, [7] * 16)
+        b = cold_start(p, f, [7] * 16, run_out=False)
+        assert not a.ok and a.cal_fail and a.lock_time_s is None
+        assert a.run_clk == a.max_clk == 2000 and a.run_time_s == pytest.approx(2000 * 8 / f)
+        assert b.run_clk < 250 and b.run_time_s < 1e-6
+        assert (a.band, a.icp, a.final_error_s, a.final_vctl, a.states) == (b.band, b.icp, b.final_error_s,
+                                                                             b.final_vctl, b.states)
+    ok = cold_start(p, 3.2e9, [7] * 16)
+    assert ok.ok and ok.run_clk == ok.lock_clk + 128
