@@ -107,6 +107,17 @@ def _increasing(name, vec):
         raise ParamsError(f"{name}: at least two strictly increasing points expected, got {vec}")
 
 
+def _eval_one(poly, v):
+    """A piecewise polynomial (scipy PPoly, here a PCHIP or its derivative) at one point: the evaluation that its
+    __call__ makes (the same compiled routine on a one-element array; the coefficients made C-contiguous once, at
+    construction), without its per-call array handling, which dominated the model's loops (the trim generator's
+    110 000 delay look-ups: 33 s against 9 s for one corner)."""
+    x = np.array([v], dtype=np.float64)
+    out = np.empty((1, 1), dtype=poly.c.dtype)
+    poly._evaluate(x, 0, poly.extrapolate, out)
+    return float(out[0, 0])
+
+
 @dataclass
 class Params:
     corner: str
@@ -147,6 +158,9 @@ class Params:
         self._interp = [None if row is None else PchipInterpolator(self.vctl_v, row, extrapolate=False)
                         for row in self.delay_s]
         self._slope = [None if f is None else f.derivative() for f in self._interp]
+        for f in self._interp + self._slope:      # _eval_one calls their compiled evaluation directly
+            if f is not None:
+                f._ensure_c_contiguous()
 
     # ---- checks -------------------------------------------------------------------------------------------
     def validate(self):
@@ -333,6 +347,13 @@ class Params:
         return self.c1_f + self.c_line(vctl)
 
     def _in_table(self, vctl):
+        if isinstance(vctl, float) or (isinstance(vctl, int) and not isinstance(vctl, bool)):
+            # one value (the model's loops): the same check and clip without numpy's array calls
+            v = float(vctl)
+            lo, hi = self.vctl_v[0], self.vctl_v[-1]
+            if not lo - 1e-6 <= v <= hi + 1e-6:          # a NaN fails here too
+                raise ParamsError(f"vctl {vctl} lies outside the delay table ({lo} .. {hi} V)")
+            return min(max(v, lo), hi)
         v = np.asarray(vctl, dtype=float)
         tol = 1e-6
         if np.any(v < self.vctl_v[0] - tol) or np.any(v > self.vctl_v[-1] + tol) or np.any(~np.isfinite(v)):
@@ -341,12 +362,18 @@ class Params:
 
     def delay(self, band, vctl):
         """The line's delay D(band, vctl) in s (monotone cubic interpolation of the measured table)."""
-        out = self._interp[self._band(band)](self._in_table(vctl))
+        v = self._in_table(vctl)
+        if isinstance(v, float):
+            return _eval_one(self._interp[self._band(band)], v)
+        out = self._interp[self._band(band)](v)
         return float(out) if np.ndim(out) == 0 else out
 
     def kdl(self, band, vctl):
         """K_DL = |dD/dvctl| in s/V at (band, vctl)."""
-        out = np.abs(self._slope[self._band(band)](self._in_table(vctl)))
+        v = self._in_table(vctl)
+        if isinstance(v, float):
+            return abs(_eval_one(self._slope[self._band(band)], v))
+        out = np.abs(self._slope[self._band(band)](v))
         return float(out) if np.ndim(out) == 0 else out
 
     def icp(self, code, vctl=None):

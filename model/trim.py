@@ -137,11 +137,19 @@ def load_table(path):
     return codes
 
 
+_LOCKS = None   # within generate(): {(id(params), band, rate, code): lock vctl}, the same look-up made once
+
+
 def locks(params, band, rate_hz, code=None):
     """The lock vctl of a band at an input rate, or None where its usable range does not reach T: the pump's own
     compliance at `code` where it was measured (as model.figures judges a lock point), else the overlap of the
     compliance over the codes in use."""
-    return lock_point(params, band, 1.0 / rate_hz, code=code)
+    if _LOCKS is None:
+        return lock_point(params, band, 1.0 / rate_hz, code=code)
+    key = (id(params), band, rate_hz, code)
+    if key not in _LOCKS:
+        _LOCKS[key] = lock_point(params, band, 1.0 / rate_hz, code=code)
+    return _LOCKS[key]
 
 
 def band_periods(params, band, rates_hz=RATES_HZ, code=None):
@@ -223,13 +231,18 @@ def pick_code(params, band, rates_hz=RATES_HZ, fallback_rates_hz=None):
 def generate(params, rates_hz=RATES_HZ):
     """The 64 codes (line 16 x rate code + band), and per line (rate code, band, code, worst log distance, how: see
     pick_code). params: one corner's Params or a list of corners (the worst over all of them)."""
+    global _LOCKS
     table, notes = [], []
-    for rc in range(N_RATE_CODES):
-        mine = class_rates(rc, rates_hz)
-        for band in range(N_BANDS):
-            code, worst, _, how = pick_code(params, band, mine, fallback_rates_hz=rates_hz)
-            table.append(code)
-            notes.append((rc, band, code, worst, how))
+    outer, _LOCKS = _LOCKS, {}      # the parameter sets do not change during the call: each lock looked up once
+    try:
+        for rc in range(N_RATE_CODES):
+            mine = class_rates(rc, rates_hz)
+            for band in range(N_BANDS):
+                code, worst, _, how = pick_code(params, band, mine, fallback_rates_hz=rates_hz)
+                table.append(code)
+                notes.append((rc, band, code, worst, how))
+    finally:
+        _LOCKS = outer
     return table, notes
 
 

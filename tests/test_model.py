@@ -256,18 +256,23 @@ def test_trim_judges_each_code_within_its_own_compliance():
     slow = synthetic(r_eff=1.6e3 * 1.06, icp_unit=10e-6, c1=220e-15, compliance_v=wide, corner="slow")
     fast = synthetic(icp_unit=10e-6, c1=100e-15, corner="fast")
 
-    def worst(table, band):
-        qs = [q for p in (slow, fast) for q in figures.lock_points(p, table) if q.band == band]
+    def worst(pts, band):
+        qs = [q for q in pts if q.band == band]
         return max(abs(math.log(q.bw_hz / BW_MID_HZ)) for q in qs) if qs else None
 
+    def points(table):
+        return [q for p in (slow, fast) for q in figures.lock_points(p, table)]
+
+    one_code = {c: points([c] * 16) for c in range(16)}      # each code for the whole band, computed once
     assert any(q.vctl > 0.55 + 1e-9 for q in figures.lock_points(slow, [8] * 16)), "no point only the wide range locks"
     for order in ([slow, fast], [fast, slow]):
         table, _ = generate(order)
+        got_pts = points(table)
         for band in range(16):
-            got = worst(table, band)
+            got = worst(got_pts, band)
             if got is None:
                 continue
-            best = min(w for w in (worst([c] * 16, band) for c in range(16)) if w is not None)
+            best = min(w for w in (worst(one_code[c], band) for c in range(16)) if w is not None)
             assert got <= best + 0.05, (band, got, best)
 
 
@@ -444,3 +449,20 @@ def test_params_delay_filled():
     for bad in ({"0": [0]}, {"0": [6]}, {"16": [1]}, {"0": "1"}, {"x": [1]}):
         with pytest.raises(ParamsError, match="delay_filled"):
             synthetic(delay_filled=bad)
+
+
+def test_delay_one_point_equals_the_array_path_and_refuses_outside():
+    # the one-value path (model loops) gives the array path's numbers exactly, for D and K_DL, and refuses a vctl
+    # outside the table or not a number as the array path does
+    p = synthetic()
+    xs = np.linspace(p.vctl_v[0], p.vctl_v[-1], 37)
+    for band in (0, 7, 15):
+        arr_d, arr_k = p.delay(band, xs), p.kdl(band, xs)
+        assert [p.delay(band, float(x)) for x in xs] == list(arr_d)
+        assert [p.kdl(band, float(x)) for x in xs] == list(arr_k)
+    assert p.delay(3, 0.3) > p.delay(3, 0.4) and p.delay(4, 0.3) > p.delay(3, 0.3)
+    for bad in (p.vctl_v[0] - 0.01, p.vctl_v[-1] + 0.01, float("nan")):
+        with pytest.raises(ParamsError):
+            p.delay(3, bad)
+        with pytest.raises(ParamsError):
+            p.delay(3, np.array([bad]))

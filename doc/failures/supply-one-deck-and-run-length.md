@@ -1,0 +1,20 @@
+# Supply sensitivity: one deck with the supply stepped in the run read 2 % low; the stepped runs still settle
+
+Measured on the run folder of `signoff sim signoff/patap.toml model --corner tt_0p70v_25c` (working tree of commit
+1f4e4ee, schematic), band 8 at vctl 0.3366 V, 3.2 GHz, the open-loop macro of meas/supply.py:
+
+- The former three decks (14 periods from 0 V, then 7 at vdd - 10 mV and 7 at vdd + 10 mV, each from the first
+  run's state with the biases solved at their own supply): line -313.41 ps/V, one buffer -55.67 ps/V, tap
+  -343.98 ps/V.
+- One deck, the supply a PWL source (13 periods at vdd, then 7 each at -10, +10 and -10 mV, the two low segments
+  averaged against the high one to take out the drift): line -307.55, buffer -55.60, tap -337.58 ps/V (1.9 %
+  lower), and no cheaper (34 periods against 28). Period by period the line's delay still moved by about 0.1 ps a
+  period at the end of each segment, after a step of 6 ps: within a run the biases settle for nanoseconds after
+  a supply step (the stepped decks solve them at their new supply at once). A 5 MHz ripple is slow against both,
+  so the in-run step understates the sensitivity: rejected.
+- The first run's length: 9 periods against 14 gave -313.417 against -313.414 ps/V (buffer -55.677 / -55.674,
+  tap -343.986 / -343.983): it only starts the stepped runs, whose difference gives the slope. Taken: 9 periods.
+- The stepped runs' length: 5 and 6 periods (the window 3 periods long, ending 1.3 periods before the end, as
+  timing() takes it) gave -302.3 and -309.5 ps/V against -313.4 at 7. The figure still rises with the run's
+  length at 7, so the measured slope may lie below the settled one by a few per cent (not measured at longer
+  runs here); 7 periods kept.
