@@ -14,7 +14,11 @@ Measured on the run folder of `signoff sim signoff/patap.toml model --corner tt_
   so the in-run step understates the sensitivity: rejected.
 - The first run's length: 9 periods against 14 gave -313.417 against -313.414 ps/V (buffer -55.677 / -55.674,
   tap -343.986 / -343.983): it only starts the stepped runs, whose difference gives the slope. Taken: 9 periods.
-- The stepped runs' length: 5 and 6 periods (the window 3 periods long, ending 1.3 periods before the end, as
-  timing() takes it) gave -302.3 and -309.5 ps/V against -313.4 at 7. The figure still rises with the run's
-  length at 7, so the measured slope may lie below the settled one by a few per cent (not measured at longer
-  runs here); 7 periods kept.
+- The stepped runs' length (the first run 9 periods; the window 3 periods long, ending 1.3 periods before the
+  end, as timing() takes it): 5, 6, 7, 10 and 14 periods gave a line slope of -302.3, -309.5, -313.4, -318.3 and
+  -319.6 ps/V (tap -332.1, -339.8, -344.0, -349.3, -350.7; buffer -55.37, -55.59, -55.67, -55.78, -55.81). At the
+  bench's 7 periods the slope reads 2.0 % (tap 1.9 %) below the one at 14, where it has nearly settled. Scaling
+  the tt and ss_0p665v_0c parameter files of the model bench's runs on commit 9d14634 by the tt ratios, the
+  model's supply-ripple jitter becomes 1.748 against 1.715 ps at tt and 2.433 against 2.387 ps at ss 0 C (an
+  estimate: the ratio was measured at tt only). 7 periods kept here (the bench's figures unchanged); 14 periods
+  would cost about 14 more periods of the open-loop macro (some 45 s of one core).
