@@ -67,4 +67,8 @@ about 150 s. The aim of 8 minutes a corner is not met.
 ## The logic bench
 
 measure(..., supply=False): the plant uses no supply slope, so the logic bench runs the model bench's decks but
-the three supply decks. Its cost after the change is in the table of the logic run below.
+the three supply decks. Its run after the change (the logic run of the table above): failures 0, cases 24,
+out_of_range_flagged 1, lock_time_us 0.3775, unknown_outputs 0 (the figures of CI's run of 1335711); user time
+840.7 s (14.0 minutes), wall 17:32, of which the block measurements took 1012 s of wall time and the cocotb bench
+and the reset test well under a minute. The aim of 3 minutes is not met: the bench's cost is the block
+measurements' (no run of the logic bench before the change was made here; CI's run of 1335711 took 19 minutes).
