@@ -12,7 +12,7 @@ corner, less the supply sensitivity, before its cocotb run.
 | before, tt | `signoff sim signoff/patap.toml model --corner tt_0p70v_25c --out build/signoff/model-tt_0p70v_25c-before` under `/usr/bin/time -v` | commit 1f4e4ee | 8 cores, load average 12 to 15 (other benches' runs) |
 | after, tt | the same, `--out build/signoff/model-tt_0p70v_25c-after` | commit 9d14634 | 8 cores, load average 11 to 15 |
 | after, ss 0 C | the same at `--corner ss_0p665v_0c` | commit 9d14634 | the same, beside the run above |
-X
+| logic, after | `signoff sim signoff/patap.toml logic --out build/signoff/logic-after` under `/usr/bin/time -v` | commit 6bc974f with patap.toml's comment edited (the tree of 47881be but its doc) | the same |
 
 The run at ss_0p665v_0c before the change was stopped in its compliance deck to free a core for the
 measurements below; its figures before the change are those of CI's run of commit 1335711 (README), whose cells
