@@ -14,7 +14,7 @@ SHELL := /bin/bash
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
-CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load
+CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load div_load
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 

@@ -29,12 +29,16 @@
 *   2T/3 .. 4T/3: the one-period lock. (doc/blocks.md has the whole table.)
 *   Every other buffered output carries a sampler_load (a sampler's d-input stage alone): ph0 ph1 ph3 ph5 ph7,
 *   phb0..phb7, fb and ref, so every buffer drives one sampler d input; ref, fb and fbb also carry a 20 fF replica
-*   of the lanes' load, unscaled like the lanes' own 20 fF (the locked corners scale the IP's capacitors by cscale,
-*   not the lanes' loads): with it the ref and fb buffers see the load of phb0, so the PFD's zero is the lanes'
-*   zero. refs drives the four samplers' clock inputs.
+*   of the lanes' load (cl_ref, cl_fb, cl_fbb): with it the ref and fb buffers see the load of phb0, so the PFD's
+*   zero is the lanes' zero. The replicas are capacitors of the IP, so they take the corners' spread of ideal
+*   capacitors, 20 fF * cscale; the lanes' own 20 fF lie outside the IP and are not scaled (the specification's
+*   corners). refs drives the four samplers' clock inputs.
 *   pfd (ref, fb) -> cp (current trim icp, enable cp_en) -> vctl on lf (C1, preset to vmid while lf_rst = 1) ->
 *   the fine tune of every stage. rbias: vbn/vbp (stage starving), vbcp (pump), vmid (preset) from iref.
-*   tspc_div8: ck_p / 8 -> clk_div, held by rstb.
+*   tspc_div8: ck_p / 8 -> clk_div, held by rstb. Its clock-input gate loads ck_p (4 fins of gate beside the input
+*   stage's 12, and the reference stage's 12 in patap); xckn_load, a div_load (that gate alone, as the divider
+*   runs), gives ck_n the same load, so the differential clock into xin is loaded alike on both sides (patap
+*   blocks and ports, Clock input).
 .subckt patap_top ck_p ck_n ref_p ref_n
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7
@@ -68,9 +72,9 @@ xbfbb t8n fbb vdd vss phase_buf
 xbref r0p ref vdd vss phase_buf
 xbrefs r0n refs vdd vss phase_buf
 * replicas of the lanes' 20 fF load on the internal buffered nodes
-cl_ref ref vss 20f
-cl_fb fb vss 20f
-cl_fbb fbb vss 20f
+cl_ref ref vss {20e-15*cscale}
+cl_fb fb vss {20e-15*cscale}
+cl_fbb fbb vss {20e-15*cscale}
 * false-lock and band-search samplers on the even taps, clocked by refs
 xs0 ph2 refs smp0 vdd vss tspc_sampler
 xs1 ph4 refs smp1 vdd vss tspc_sampler
@@ -98,5 +102,7 @@ xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 vbcp vctl vdd vss cp
 xlf vctl lf_rst vmid vdd vss lf
 xbias iref en vbn vbp vbcp vmid vdd vss rbias
 xdiv ck_p rstb clk_div vdd vss tspc_div8
+* the divider's clock-input load on ck_n, matching xdiv's on ck_p
+xckn_load ck_n vdd vss div_load
 * Wire load: every net of this level is the output of a leaf cell, which carries its own {cwire} on it.
 .ends patap_top

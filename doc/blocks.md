@@ -29,6 +29,7 @@ The contract between blocks. A port or block that changes is changed here first,
 | `tspc_sampler` | d clk q vdd vss | TSPC flip-flop that samples a tap on the reference's rising edge |
 | `tspc_div8` | clk rstb q vdd vss | TSPC divide-by-8 of the input clock; clocks the logic |
 | `sampler_load` | d vdd vss | the d-input stage of tspc_sampler alone (clock held low): the load of one sampler d input, on every buffered output that carries no real sampler |
+| `div_load` | clk vdd vss | the clock-input gate of tspc_div8 alone (its nand2 with rstb high, and the inverter that it drives): the divider's load on ck_p, hung on ck_n |
 
 ## Levels above (hand-written SPICE, included by the benches, never listed as cells)
 
@@ -123,7 +124,16 @@ a rate farther out fails cleanly.
   The reference goes through its own dl_stage xrin (loaded by a dummy stage, as t0 is by the line's first stage):
   ref = phase_buf(r0p) (the PFD's reference, matched to phb0) and refs = phase_buf(r0n) (the samplers' clock,
   matched to ph0). Every buffer output carries one sampler d input (the real samplers on ph2 ph4 ph6 fbb, clocked by
-  refs; a sampler_load on every other buffer output); ref, fb and fbb carry a 20 fF replica of the lanes' load.
+  refs; a sampler_load on every other buffer output); ref, fb and fbb carry a 20 fF replica of the lanes' load,
+  an ideal capacitor of the IP and so 20 fF x cscale (the lanes' own 20 fF lie outside the IP and are not scaled).
+- Clock input: ck_p drives the input stage's p input (12 fins of gate: a 6-fin pmos and a 6-fin nmos) and the
+  divider's clock-input gate (4 fins: a 2-fin pmos and a 2-fin nmos of its nand2), ck_n only the input stage's n
+  input (12 fins); in patap, whose ref_p/ref_n are ck_p/ck_n, the reference stage adds 12 to each side: 28 fins
+  against 24. A div_load on ck_n, the divider's gate as it runs (rstb high) with the inverter that it drives,
+  loads ck_n alike: 16 fins on each side in patap_top, 28 in patap. Input capacitance of the two clk pins, measured by running one ngspice deck that drives tspc_div8
+  (rstb high) and div_load side by side from ideal 4 GHz pulse sources with 15 ps edges, on the tt corner's
+  header of `signoff sim` (0.7 V, 25 C, cwire 0.15 fF), charge over one edge divided by vdd, schematic: 0.2210 fF
+  each, rising and falling edges alike within 0.01 %. Before, ck_p carried that 0.22 fF more than ck_n.
 - The samplers' pattern. At the rising edge of refs (the rising edge of ref_p, through the matched stage and a
   buffer; it coincides with the rising edge of ph0 when ref = ck), sampler i reads the phase of tap k = 2, 4, 6, 8,
   which is the forwarded clock as it was k D / 8 earlier (D the line's delay t0 -> t8). With the clock high for the

@@ -1,0 +1,13 @@
+# top: the replicas of the lanes' load did not take the capacitors' spread
+
+Seen: patap_top's cl_ref, cl_fb and cl_fbb, the 20 fF replicas of the lanes' load on ref, fb and fbb, were
+written as plain 20f, and the macro's comment said that the corners do not scale them. The specification's
+corners spread every ideal capacitor of the IP by 20 % (the corner parameter cscale: 1.2 at ss, 0.8 at ff); only
+the lanes' own 20 fF, outside the IP, are not scaled.
+
+Cause: the replicas were taken for the lanes' loads that they copy, not for the capacitors of the IP that they
+are. At ss (cscale 1.2) the PFD's inputs ref and fb then carried 20 fF while every ideal capacitor inside the IP
+carried 1.2 times its value, and at ff 0.8 times: the corners did not hold the spread on these three nets.
+
+Fix: cl_ref, cl_fb and cl_fbb are {20e-15*cscale}, as every ideal capacitor of the IP is (patap blocks and
+ports, Rules that every block keeps); the comment says so. The lanes' 20 fF in the benches stay unscaled.
