@@ -8,6 +8,8 @@
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
+#   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
+#   make wire2x-doc doc/wire2x.md from a whole signoff run (RUN, RUN_AS) and the doubled run (RUN2X, RUN2X_AS)
 #   make venv       build/venv with the Python packages of requirements.txt
 #   make test       the project's own tests (measurement code, model, logic helpers)
 SHELL := /bin/bash
@@ -18,7 +20,8 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch logic signoff plots test clean
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch logic signoff plots test clean \
+	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
 venv: $(VENV)/.installed
@@ -67,6 +70,32 @@ plots: venv
 
 signoff: venv built-netlists
 	signoff run signoff/patap.toml
+
+# The layout step on ASAP7: every bench of signoff/patap.toml at every locked corner with every wire load doubled
+# (--at cwire=0.3e-15), on all the cores, into build/wire2x; signoff sim's output goes to build/wire2x.log and the
+# run's command and commit to build/wire2x.run. Then tools/wire2x_decks.py reads every deck that the run left and
+# fails unless each carried cwire = 0.3e-15. A failed or timed-out run leaves its row out of spec/values.csv (the
+# log's 'not measured' lines name it); the target ends with signoff sim's status, or 1 if the deck check failed.
+WIRE2X_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("signoff/patap.toml", "rb"))["bench"]))')
+wire2x: venv built-netlists
+	@mkdir -p build
+	echo "make wire2x (signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $$(nproc)) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo ' with uncommitted changes')" > build/wire2x.run
+	set -o pipefail; status=0; \
+	signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $$(nproc) --out build/wire2x 2>&1 \
+	    | tee build/wire2x.log || status=$$?; \
+	$(PYTHON) tools/wire2x_decks.py build/wire2x 2>&1 | tee -a build/wire2x.log || status=1; \
+	grep -E '^row .*, not measured' build/wire2x.log || true; \
+	echo "make wire2x: ended with status $$status (signoff sim and the deck check; build/wire2x.log)"; exit $$status
+
+# doc/wire2x.md from two runs: RUN, the whole signoff run at 0.15 fF (default build/signoff/patap) named by RUN_AS
+# (the command and the commit); RUN2X, the doubled run (default build/wire2x), named by RUN2X_AS (default: the
+# line that make wire2x wrote to build/wire2x.run).
+RUN ?= build/signoff/patap
+RUN2X ?= build/wire2x
+wire2x-doc: venv
+	@test -n "$(RUN_AS)" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
+	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$(RUN_AS)" \
+	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat build/wire2x.run)}" --out doc/wire2x.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q

@@ -20,6 +20,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_BENCHES = ("model", "logic")
 
 
+def short_corner(corner):
+    """tt_0p70v_25c -> 'tt 0.70 V 25 C'."""
+    return corner.replace("_0p", " 0.").replace("v_", " V ").replace("c", " C")
+
+
+def limit_text(row):
+    """A row's limit as the table shows it: '>= 15 MHz', '<= 3 mW (stretch)', '>= 14 and <= 16 mV'."""
+    unit = row.get("unit", "")
+    lim = []
+    if "min" in row:
+        lim.append(f">= {row['min']}")
+    if "max" in row:
+        lim.append(f"<= {row['max']}")
+    return " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+
+
+def source_of(row):
+    """Where a row's figure comes from, by its bench: 'model', 'model and schematic' or 'schematic'."""
+    bench = row["figure"].split(".")[0]
+    return "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--values", required=True)
@@ -38,19 +60,13 @@ def main(argv=None):
             if rec["where"] not in corners:
                 sys.exit(f"results_table: corner {rec['where']} is not in the limits")
             got[(rec["row"], rec["where"])] = rec["value"]
-    short = [c.replace("_0p", " 0.").replace("v_", " V ").replace("c", " C") for c in corners]
+    short = [short_corner(c) for c in corners]
     print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv.")
     print()
     print("| row | limit | " + " | ".join(short) + " | source |")
     print("|---|---|" + "---|" * len(corners) + "---|")
     for name, row in rows.items():
-        unit = row.get("unit", "")
-        lim = []
-        if "min" in row:
-            lim.append(f">= {row['min']}")
-        if "max" in row:
-            lim.append(f"<= {row['max']}")
-        limit = " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+        limit = limit_text(row)
         judged = row.get("corners", corners)
         cells = []
         for c in corners:
@@ -59,9 +75,7 @@ def main(argv=None):
             else:
                 v = got.get((name, c))
                 cells.append("none" if v is None else f"{float(v):.4g}")
-        bench = row["figure"].split(".")[0]
-        source = "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source} |")
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source_of(row)} |")
     return 0
 
 
