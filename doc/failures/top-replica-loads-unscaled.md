@@ -11,3 +11,10 @@ carried 1.2 times its value, and at ff 0.8 times: the corners did not hold the s
 
 Fix: cl_ref, cl_fb and cl_fbb are {20e-15*cscale}, as every ideal capacitor of the IP is (patap blocks and
 ports, Rules that every block keeps); the comment says so. The lanes' 20 fF in the benches stay unscaled.
+
+Measured: bench mismatch at ss 0.665 V 100 C (`signoff sim signoff/patap.toml mismatch --corner ss_0p665v_100c`,
+schematic), on commit 1f4e4ee against commit 2f1f19d (whose circuit is that of 5980c74: this fix with the
+div_load on ck_n): the longest 20-80 % edge over the lanes' phases and fb, fbb
+(phase_edge_ps) 21.97 -> 25.11 ps, fb and fbb's 24 fF now slower than the lanes' 20 fF; spacing with no
+mismatch 4.871 -> 4.369 ps; spacing_error_ps over 20 seeds 14.371 -> 13.825 ps (690 transistors against 684, so
+the seeds' draws fall on other devices too); the same lock point (vctl 0.3325 V, band 2).
