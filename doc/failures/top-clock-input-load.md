@@ -14,3 +14,7 @@ Fix: a leaf cell div_load, the divider's clock-input gate as it runs (rstb high:
 it drives), on ck_n (xckn_load in patap_top). Its clk draws 0.2210 fF too (the same deck, both cells side by
 side), so each side of the clock now carries 16 fins of gate in patap_top and 28 in patap. The benches that
 simulate patap_top list the cell (loop through the library, model, step, mismatch, logic in their cells).
+
+Measured with the replicas' cscale fix of the same commit, at ss 0.665 V 100 C, commit 1f4e4ee against commit
+2f1f19d (schematic): bench loop's static_error_ps 1.37 -> 0.788 and bench mismatch's spacing_nominal_ps 4.871 ->
+4.369 (both fixes together; the runs are named in the note on the replicas' capacitors).

@@ -18,3 +18,6 @@ div_load on ck_n): the longest 20-80 % edge over the lanes' phases and fb, fbb
 (phase_edge_ps) 21.97 -> 25.11 ps, fb and fbb's 24 fF now slower than the lanes' 20 fF; spacing with no
 mismatch 4.871 -> 4.369 ps; spacing_error_ps over 20 seeds 14.371 -> 13.825 ps (690 transistors against 684, so
 the seeds' draws fall on other devices too); the same lock point (vctl 0.3325 V, band 2).
+Bench loop at the same corner (`signoff sim signoff/patap.toml loop --corner ss_0p665v_100c`, the same two
+commits, schematic): static_error_ps 1.37 -> 0.788, start_error_ps 42.33 -> 42.15, error_pp_ps 0.183 -> 0.179,
+power_mw 1.879 -> 1.903, settle_ns 24.99 both, locked both.
