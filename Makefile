@@ -95,7 +95,7 @@ RUN2X ?= build/wire2x
 wire2x-doc: venv
 	@test -n "$(RUN_AS)" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
 	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$(RUN_AS)" \
-	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat build/wire2x.run)}" --out doc/wire2x.md
+	    --values2x $(RUN2X)/spec/values.csv --run2x "$(if $(RUN2X_AS),$(RUN2X_AS),$$(cat build/wire2x.run))" --out doc/wire2x.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q
