@@ -338,3 +338,26 @@ def test_decks_main_nominal_run_fails(tmp_path):
     run, conf = run_folder(tmp_path)
     # the same folders read as a run at another load fail: every deck holds 3e-16
     assert wd.main([run, "--config", conf, "--cwire", "0.15e-15"]) == 1
+
+
+# ---- tools/results_table.py, whose mapping the table reuses: a missing or garbled values file fails ----
+
+@pytest.mark.parametrize("bad", ["", "row,where\n", HEAD, HEAD + "err,tt_0p70v_25c,abc,,schematic\n",
+                                 HEAD + "err,tt_0p70v_25c\n", HEAD + "nosuchrow,tt_0p70v_25c,1,,schematic\n"])
+def test_results_table_garbled_fails(tmp_path, bad):
+    import results_table
+    lim = write(tmp_path, "limits.toml", LIMITS)
+    with pytest.raises(SystemExit) as exc:
+        results_table.main(["--values", write(tmp_path, "v.csv", bad), "--run", "r", "--limits", lim])
+    assert exc.value.code not in (0, None)
+
+
+def test_results_table_known_answer(tmp_path, capsys):
+    import results_table
+    lim = write(tmp_path, "limits.toml", LIMITS)
+    v = write(tmp_path, "v.csv", csv_text([("err", TT, 2.5), ("bw", SS, 18.0)]))
+    assert results_table.main(["--values", v, "--run", "r", "--limits", lim]) == 0
+    out = capsys.readouterr().out
+    assert "| err | <= 5 ps | 2.5 | none | schematic |" in out
+    assert "| bw | >= 15 MHz | none | 18 | model |" in out
+    assert "| agree | <= 20 | none | none | model and schematic |" in out

@@ -8,7 +8,8 @@ Prints a Markdown table: one line a row of the locked limits, its limit, its fig
 source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
 model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
 model against the transistor loop), 'schematic' for the rest (transistor benches on the
-leaf cells' xschem netlists). It fails on a values file with a row or corner that the limits don't hold.
+leaf cells' xschem netlists). It fails on a missing or empty values file, a wrong header, a short line, a value
+that is not a number, and a row or corner that the limits don't hold.
 """
 import argparse
 import csv
@@ -54,12 +55,23 @@ def main(argv=None):
     rows = {r["name"]: r for r in limits["spec"]}
     got = {}
     with open(args.values, newline="", encoding="utf-8") as fh:
-        for rec in csv.DictReader(fh):
+        reader = csv.DictReader(fh)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            sys.exit(f"results_table: {args.values} has no header row,where,value")
+        for rec in reader:
+            if None in rec.values() or None in rec:
+                sys.exit(f"results_table: {args.values} line {reader.line_num}: the fields don't match the header")
+            try:
+                float(rec["value"])
+            except ValueError:
+                sys.exit(f"results_table: {args.values} line {reader.line_num}: {rec['value']!r} is not a number")
             if rec["row"] not in rows:
                 sys.exit(f"results_table: row {rec['row']} is not in the limits")
             if rec["where"] not in corners:
                 sys.exit(f"results_table: corner {rec['where']} is not in the limits")
             got[(rec["row"], rec["where"])] = rec["value"]
+    if not got:
+        sys.exit(f"results_table: {args.values} holds no figure")
     short = [short_corner(c) for c in corners]
     print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv.")
     print()
