@@ -8,7 +8,8 @@ Prints a Markdown table: one line a row of the locked limits, its limit, its fig
 source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
 model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
 model against the transistor loop), 'schematic' for the rest (transistor benches on the
-leaf cells' xschem netlists). It fails on a values file with a row or corner that the limits don't hold.
+leaf cells' xschem netlists). It fails on a missing or empty values file, a wrong header, a short line, a value
+that is not a number, and a row or corner that the limits don't hold.
 """
 import argparse
 import csv
@@ -18,6 +19,28 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_BENCHES = ("model", "logic")
+
+
+def short_corner(corner):
+    """tt_0p70v_25c -> 'tt 0.70 V 25 C'."""
+    return corner.replace("_0p", " 0.").replace("v_", " V ").replace("c", " C")
+
+
+def limit_text(row):
+    """A row's limit as the table shows it: '>= 15 MHz', '<= 3 mW (stretch)', '>= 14 and <= 16 mV'."""
+    unit = row.get("unit", "")
+    lim = []
+    if "min" in row:
+        lim.append(f">= {row['min']}")
+    if "max" in row:
+        lim.append(f"<= {row['max']}")
+    return " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+
+
+def source_of(row):
+    """Where a row's figure comes from, by its bench: 'model', 'model and schematic' or 'schematic'."""
+    bench = row["figure"].split(".")[0]
+    return "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
 
 
 def main(argv=None):
@@ -32,25 +55,30 @@ def main(argv=None):
     rows = {r["name"]: r for r in limits["spec"]}
     got = {}
     with open(args.values, newline="", encoding="utf-8") as fh:
-        for rec in csv.DictReader(fh):
+        reader = csv.DictReader(fh)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            sys.exit(f"results_table: {args.values} has no header row,where,value")
+        for rec in reader:
+            if None in rec.values() or None in rec:
+                sys.exit(f"results_table: {args.values} line {reader.line_num}: the fields don't match the header")
+            try:
+                float(rec["value"])
+            except ValueError:
+                sys.exit(f"results_table: {args.values} line {reader.line_num}: {rec['value']!r} is not a number")
             if rec["row"] not in rows:
                 sys.exit(f"results_table: row {rec['row']} is not in the limits")
             if rec["where"] not in corners:
                 sys.exit(f"results_table: corner {rec['where']} is not in the limits")
             got[(rec["row"], rec["where"])] = rec["value"]
-    short = [c.replace("_0p", " 0.").replace("v_", " V ").replace("c", " C") for c in corners]
+    if not got:
+        sys.exit(f"results_table: {args.values} holds no figure")
+    short = [short_corner(c) for c in corners]
     print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv.")
     print()
     print("| row | limit | " + " | ".join(short) + " | source |")
     print("|---|---|" + "---|" * len(corners) + "---|")
     for name, row in rows.items():
-        unit = row.get("unit", "")
-        lim = []
-        if "min" in row:
-            lim.append(f">= {row['min']}")
-        if "max" in row:
-            lim.append(f"<= {row['max']}")
-        limit = " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+        limit = limit_text(row)
         judged = row.get("corners", corners)
         cells = []
         for c in corners:
@@ -59,9 +87,7 @@ def main(argv=None):
             else:
                 v = got.get((name, c))
                 cells.append("none" if v is None else f"{float(v):.4g}")
-        bench = row["figure"].split(".")[0]
-        source = "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source} |")
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source_of(row)} |")
     return 0
 
 
