@@ -2,59 +2,74 @@
 """bench step: the loop model against the corner's whole transistor loop, on a 10 ps step of the reference's phase.
 
 Run by signoff once per corner (command bench, every block in its `cell`): $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-$SIGNOFF_DIR give the corner's models, the cells' netlists (schematic) and the run folder. Steps:
-  1. the band: patap_ctrl's band search on transistors (search_band: the line's delay at vmid, one band at one
-     vctl point, in the sequence's binary search), then the block measurements of the model bench
-     (benches/model.py's measure) for that band and its pump code only, with no supply sensitivity: C1, vmid, the
-     pump's compliance and current at the code, the detector's offset and charge per second of error, the band's
-     delay table and the line's capacitance on vctl -> model.params.Params. Where the model bench's measure can't
-     take a subset, every block measurement, and the model's own band search (model.sequencer.cold_start) gives
-     the band
+$SIGNOFF_DIR give the corner's models, the cells' netlists (schematic) and the run folder. One simulation at a
+time. Steps:
+  1. the band: the preset deck (rbias + lf: vmid), then patap_ctrl's band search on transistors (search_band: the
+     line's delay at vmid, one band at one vctl point, in the sequence's binary search), then the block
+     measurements of the model bench (benches/model.py's measure) for that band and its pump code only, with no
+     supply sensitivity, which take the preset deck's result from this bench's run of it (measure_once_preset):
+     C1, the pump's compliance and current at the code, the detector's offset and charge per second of error,
+     the band's delay table and the line's capacitance on vctl -> model.params.Params. Where the model bench's
+     measure can't take a subset, every block measurement, and the model's own band search
+     (model.sequencer.cold_start) gives the band
   2. the trim table: rtl/icp_trim.memh where it exists, else the model's generator on this corner (said on stdout);
      the pump code is the table's for the band at the rate code of 4 GHz (model.trim)
-  3. the model's lock point at 4 GHz: the lock vctl (model.loop.lock_point) and the loop constant there,
-     K = K_PD (K_DL + d offset/d vctl) / C_vctl (model.loop.loop_k: the detector's measured charge per second of
-     error, scaled to the code; the band's K_DL; the capacitance on vctl, C1 plus the line's part)
-  4. the model's step responses, from its lock point, to a step of the reference of +10 ps and of -10 ps: the
-     cycle plant's (model.plant.Plant: the measured delay table D(band, vctl), the pump's charge and the
-     capacitance on vctl of model.loop, the pump's compliance; a 10 ps step moves vctl by some 80 mV, over which
-     K_DL changes, so the large-signal plant is the model that the row compares); and the small-signal one,
-     1 - H(z) of model.loop with K at the lock point (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step response)
-  5. the transistor deck (meas/step.py: patap_top whole, the line's clock and the reference through kit buffers,
-     vctl preset by .ic, the pump released after start-up at N_RELEASE cycles, once the reference's matched stage
-     gives regular edges at every corner), one at a time by default (--jobs 2: both at once): the reference
-     stepped by +10 ps (up) and by -10 ps (dn) at the same cycle. The run is long enough for the model's slowest
-     response to fall under 10 % with a margin (RUN_MARGIN times its 10 % time, plus RUN_EXTRA cycles). The .ic
-     is calibrated first (calibrate_preset: two short decks that run 16 cycles past the release with the loop
-     closed) so that vctl stands at the transistors' own lock level when the pump is released: where vctl's
-     drift after the release is zero, between the two decks
-  6. the comparison (meas/step.py): each run's 90 % -> 10 % time from its own baseline against the plant's for
-     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
-     a run has not fallen to 10 % by its end, its figure is a lower bound (agree_lower_bound), which decides the
-     row only above the row's 20 %; a sign that the model itself cannot follow to 10 % (vctl at the edge of its
-     compliance) leaves agree_pct at the other sign's figure where that exceeds 20 % (the worse of the two is at
-     least that), and otherwise fails the bench (exit 1) after the other figures are printed, as does an
-     undecided bound. The
-     pair's antisymmetric part (what the two runs share cancels) gives the transistors' small-signal gain
+  3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements), and there the loop's three
+     factors, measured in the macro (meas.step's factor deck and loop_factors: patap_top whole with the step
+     deck's sources, band and pump code; vctl floats from .ic = the lock vctl up to the release as in the step
+     decks, then, the pump running, a source forces it to the lock vctl - 20 mV, + 20 mV, - 20 mV, three or four
+     cycles measured on each plateau):
+       K_DL, the line's gain: the change of the error t_fb - t_ref (the buffered last tap against the buffered
+         reference, as the detector compares them) between the plateaus, per volt;
+       K_PD, the pump's charge per cycle at that code: the change of the net charge that the pump puts on vctl
+         each cycle (the source's charge over whole cycles) between the plateaus, per second of that error;
+       C_vctl, the capacitance on vctl: the source's charge over each ramp's two cycles, less the pump's charge
+         per cycle beside it, per volt (C1, the fine tune of the line's and the reference's stages, the pump's
+         output, the preset switch, the wires: all that the pump's charge lands on).
+     The two low plateaus are averaged (a drift of the circuit's coming up, linear in time, cancels). The loop
+     constant is K = K_PD K_DL / C_vctl (model.loop.loop_k's factors, printed beside the block measurements'
+     K_DL of the delay table, K_PD of the detector bench and C1 + the line decks' part, gain_model_table)
+  4. the model's step responses from its lock point, with the three factors set to the macro's there
+     (params_at_factors: the band's delay table scaled about the lock point to the macro's K_DL, the detector's
+     charge per second to K_PD, the line's capacitance shifted to C_vctl), to a step of the reference of +10 ps
+     and of -10 ps: the cycle plant's (model.plant.Plant: the delay table D(band, vctl), the pump's charge and
+     the capacitance on vctl, the pump's compliance; a 10 ps step moves vctl by some 65 mV, over which K_DL
+     changes, so the large-signal plant is the model that the row compares); and the small-signal one,
+     1 - H(z) of model.loop at K (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step response)
+  5. the transistor decks (meas/step.py: patap_top whole, the line's clock and the reference through kit buffers,
+     vctl preset by .ic (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at
+     the release over C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the reference's
+     matched stage gives regular edges at every corner): the twin, with no step, and the reference
+     stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE cycles after the release. The three decks are one deck
+     but for the reference's edges from the step on, at the same time step, so up to the step they are one
+     simulation (the measurement checks it). Their length is the model's: its slowest response (the plant's two
+     signs and H(z)) falls to 10 % within the cycles after the step, plus N_TAIL (the cycle after the crossing
+     and the pairing's last edge); no margin on top. Time step TSTEP_S with KLU (see its comment)
+  6. the comparison (meas/step.py): each sign's response is its stepped run less the twin, cycle by cycle, over
+     the step: what the loop does without the step (still settling from the preset, the start-up, the static
+     error) cancels, and no baseline before the step is needed. Its 90 % -> 10 % time against the plant's for
+     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. A
+     response that does not fall to 10 % within the run, or a model that gives no time, leaves the figure
+     undecided: the bench then prints its other figures (and the bound that the run gives, on a comment line)
+     and fails (exit 1). The verdict on the figure is the row's, not the bench's.
 Prints `name = number`:
-  agree_pct, t90_10_model_ns and t90_10_tran_ns (the worse sign's), tran_reached_10pct (0: that sign's
-  transistor time and agree_pct are lower bounds), worst_step_ps (+10 or -10); per sign (up, dn): agree_up_pct,
-  t90_10_model_up_ns, t90_10_tran_up_ns and the same for dn; gain_tran (K of the fit A (1 - K)^k + c of the
-  pair's response), gain_model (the model's K at the lock point), tran_uncorrected (c of that fit: the share of
-  the step the loop leaves), t90_10_hz_ns (H(z)'s 90-10 time), t90_10_pair_ns (the pair's, where it falls to
-  10 %); for information: band, icp_code, trim_from_file (1: the project's table, 0: generated here),
-  vctl_lock_v (the model's), vctl_lock_tran_v and gain_cal (the transistors' lock level found by the
-  calibration, and vctl's restoring gain a cycle there), vctl_ic_v (the calibrated .ic), vctl_release_v (the
-  transistors' vctl over the cycle before the release), vctl_step_v (at the step), baseline_ps (the up run's error before the step),
-  tran_minutes, bench_minutes; the loop's factors, model against transistors (terms_info): kdl_lock_ps_per_v,
-  offset_slope_model_ps_per_v, kpd_over_icp, c_vctl_ff, gain_ideal (I_CP K_DL / C1), and per run gain_tran_up/dn
-  and tran_uncorrected_up/dn (fit_gain on its own response), vctl_move_up/dn_mv and vctl_move_model_up/dn_mv,
-  kdl_secant_up/dn_ps_per_v (the delay table's secant over the run's vctl excursion),
-  static_slope_tran_up/dn_ps_per_v (the run's error at its end less its baseline, per volt of its excursion).
-Writes in the run folder: search_b*.sp/.log (the band search), the model bench's block decks, preset_0/1.sp/.log/.txt,
-step_up.sp/.log/.txt, step_dn.sp/.log/.txt, step.params, step_model.json.
+  agree_pct, t90_10_model_ns and t90_10_tran_ns (the worse sign's), worst_step_ps (+10 or -10); per sign (up,
+  dn): agree_up_pct, t90_10_model_up_ns, t90_10_tran_up_ns and the same for dn; the loop constant gain_model
+  (K from the macro's factors) and gain_model_table (from the block measurements), its factors
+  kdl_macro_ps_per_v / kdl_table_ps_per_v, kpd_macro_uc_per_s / kpd_table_uc_per_s, c_vctl_macro_ff /
+  c_vctl_table_ff, icp_ua, factor_drift_ps (the loop-factor deck's error, second low plateau less the first);
+  gain_tran and tran_uncorrected (K and c of the fit A (1 - K)^k + c of the two signs' antisymmetric part),
+  gain_tran_up/dn and tran_uncorrected_up/dn (the same on each sign), tran_end_up/dn (each response's last
+  cycle), t90_10_hz_ns (H(z)'s), t90_10_pair_ns (the antisymmetric part's); twin_pre_max_up/dn_ps (the largest
+  difference between a stepped run and the twin before the step), vctl_release_v, vctl_step_v and
+  twin_error_at_step_ps (the twin's vctl at the release and at the step, and its error at the step), vctl_ic_v
+  (the step decks' .ic) and vctl_release_factor_v (the factor deck's vctl at the release from .ic = the lock vctl),
+  vctl_move_model_up/dn_mv (the plant's excursion); band, icp_code, trim_from_file (1: the project's table,
+  0: generated here), vctl_lock_v (the model's); tran_minutes, factor_minutes, bench_minutes.
+Writes in the run folder: preset.sp/.log, search_b*.sp/.log (the band search), the model bench's block decks,
+factors.sp/.log/.txt, step_twin/up/dn.sp/.log/.txt, step.params, step_model.json.
 
-    python3 benches/step.py [--jobs 2]                   the bench (through signoff)
+    python3 benches/step.py                              the bench (through signoff)
     python3 benches/step.py --params FILE                the same with the block measurements read from a
                                                          parameter file instead of measured (development only)
     python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder
@@ -62,7 +77,6 @@ step_up.sp/.log/.txt, step_dn.sp/.log/.txt, step.params, step_model.json.
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
 import importlib.util
 import inspect
 import json
@@ -79,8 +93,12 @@ sys.path.insert(0, ROOT)
 from meas.io import MeasError, read_params  # noqa: E402
 from meas.spice import run_deck  # noqa: E402
 from meas.step import (  # noqa: E402
+    FACTOR_DV,
+    SIGNALS,
     StepDeck,
-    analyse_step,
+    agree_lower_bound,
+    analyse_twin,
+    fit_gain,
     read_run,
     sign_agreement,
     step_deck,
@@ -95,19 +113,14 @@ PERIOD_S = 1.0 / F_IN_HZ
 STEP_S = 10e-12             # the reference's step (the up run; the dn run has -STEP_S)
 N_RELEASE = 9               # cycles from the run's start (uic) to the pump's release (2.25 ns: after the reference's
                             # matched stage gives regular edges at every corner, as the loop bench's 2.3 ns)
-N_SETTLE = 14               # cycles from the release to the step
-N_BASE = 8                  # cycles before the step that give each run's baseline
-RUN_MARGIN = 1.25           # the run goes on for RUN_MARGIN x the model's 10 % time after the step ...
-RUN_EXTRA = 6               # ... plus this many cycles: a run whose response has not fallen to 10 % by then gives a
-                            # lower bound over the row's 20 % (agree_lower_bound), so the row is decided either way
-MAX_AFTER = 240             # ... but at most this many cycles (60 ns at 4 GHz)
-TSTEP_S = 2e-12             # the transient's step
+N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
+                            # the loop need not be settled, the twin holds what it has left)
+N_TAIL = 2                  # cycles after the model's 10 % crossing: the cycle that the crossing interpolates to,
+                            # and the fb edge that the pairing drops at a run's end
+TSTEP_S = 3e-12             # the transient's step (see the module text and doc/costs/step.md)
+KLU = False                 # .options klu: no gain on this deck (see doc/costs/step.md)
 PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
 MODEL_CYCLES = 400          # cycles of the model's response that are kept
-AGREE_MAX_PCT = 20.0        # the row model_agreement's limit: a lower bound decides it only above this
-CAL_DV = 0.05               # V: the second .ic of the preset's calibration, below the lock vctl
-N_CAL = 16                  # cycles that the calibration's decks run after the release, with the loop closed ...
-N_CAL_SKIP = 4              # ... of which vctl's drift is read from this one on (the pump's amplifiers settle first)
 
 
 def say(msg):
@@ -231,7 +244,9 @@ def measure_for_step(folder, mb):
     """(params, band or None, the band search's delays, trim table, where it came from). With the model bench's
     reduced measure: the band from the transistors' band search at vmid (search_band), then the block measurements
     of that band and its pump code only, no supply sensitivity (the step needs none). Without it: every block
-    measurement, and the model's own band search decides the band (lock_at_4ghz)."""
+    measurement, and the model's own band search decides the band (lock_at_4ghz). The preset deck (rbias + lf:
+    vmid) runs once: the band search needs vmid before the block measurements, and these take the same deck's
+    result (measure_once_preset)."""
     table, where = mb.trim_table()
     if not reduced_measure(mb) or table is None:
         say("block measurements: every band and code (benches/model.py's measure has no bands/codes/supply, or "
@@ -243,66 +258,102 @@ def measure_for_step(folder, mb):
     from model.measure import c1_from_netlist, preset
     corner, _, _, cscale = mb.corner_env()
     c1 = c1_from_netlist(env_path("SIGNOFF_NETLIST"), cscale)
-    vmid = preset(folder, c1, name="search_preset")["vmid_v"]
+    pre = preset(folder, c1)
+    vmid = pre["vmid_v"]
     band, delays = search_band(folder, vmid)
     say(f"band search on transistors at vmid {vmid:.4f} V, 4 GHz: " + ", ".join(
         f"band {b} {d * 1e12:.1f} ps ({'long' if d > PERIOD_S else 'short'})" for b, d in delays.items())
         + f" -> band {band}")
     icp = table_code(table, band)
-    params = mb.measure(folder, bands=[band], codes=[icp], supply=False)
+    params = measure_once_preset(mb, folder, c1, pre, bands=[band], codes=[icp], supply=False)
     return params, band, delays, table, where
+
+
+def measure_once_preset(mb, folder, c1, pre, **kw):
+    """benches/model.py's measure(folder, **kw), whose first deck is the preset (model.measure.preset(folder,
+    c1)): that call returns pre, the result of the same deck that this bench ran in the same folder, so the deck
+    runs once. Any other call of preset goes through."""
+    import model.measure as mm
+    orig = mm.preset
+
+    def once(folder_, c1_f, *args, **kwargs):
+        if not args and not kwargs and os.path.abspath(folder_) == os.path.abspath(folder) \
+                and math.isclose(c1_f, c1, rel_tol=1e-12):
+            return dict(pre)
+        return orig(folder_, c1_f, *args, **kwargs)
+
+    mm.preset = once
+    try:
+        return mb.measure(folder, **kw)
+    finally:
+        mm.preset = orig
 
 
 # ------------------------------------------------------------------------------------------------ the bench
 
-def calibrate_preset(folder, band, icp, v_lock, jobs=1):
-    """The .ic of vctl that puts vctl at the transistors' own lock level when the pump is released.
-    At the run's start (uic) the filter shares its charge with the line's fine-tune capacitors, whose other nodes
-    start at 0 V, and the circuit's coming up moves it further; the level reached at the release is close to linear
-    in the .ic. Two short decks (.ic = v_lock and v_lock - CAL_DV, the model's lock vctl) run on for N_CAL cycles
-    after the release with the loop closed: each gives its level at the release and vctl's drift over cycles
-    N_CAL_SKIP .. N_CAL after it (meas.step.drift_after_release). The transistors' lock is where the drift is zero
-    (meas.step.lock_level), which may lie 10 to 20 mV from the model's lock vctl; a loop preset at the model's
-    level was still settling at its step and both runs shared that residual
-    (doc/failures/step-baseline-not-at-lock.md). The error before the release is no target either: with the pump
-    off it still falls by 1.4 to 3 ps a cycle as the circuit comes up.
-    Returns (ic, [(ic, level at release)], transistors' lock level, its restoring gain a cycle)."""
-    from meas.step import drift_after_release, lock_level
-    ics = (v_lock, v_lock - CAL_DV)
-    n_cycles = N_RELEASE + N_CAL + 1
-    decks = {f"preset_{i}": StepDeck(band=band, icp=icp, vctl0=v, step_s=STEP_S, period=PERIOD_S,
-                                     n_release=N_RELEASE, n_step=n_cycles - 1, n_cycles=n_cycles,
-                                     tstep=TSTEP_S, out=f"preset_{i}.txt")
-             for i, v in enumerate(ics)}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {name: pool.submit(run_deck, name, step_deck(d), folder, ("vctl_release_v",))
-                for name, d in decks.items()}
-        got = [futs[name].result()[0]["vctl_release_v"] for name in decks]
-    slope = (got[0] - got[1]) / (ics[0] - ics[1])
-    if not 0.2 < slope < 2.0:
-        raise MeasError(f"the preset's level at the release moves by {slope:.3f} V per V of .ic: not a usable "
-                        f"calibration ({list(zip(ics, got))})")
-    drifts = []
-    for name, d in decks.items():
-        lv, dr = drift_after_release(read_run(folder, name), d.t_release, PERIOD_S, N_CAL_SKIP, N_CAL)
-        say(f"{name}: .ic {d.vctl0:.4f} V, level at the release {got[len(drifts)]:.4f} V, over cycles "
-            f"{N_CAL_SKIP} .. {N_CAL} after it {lv:.4f} V drifting {dr * 1e3:+.3f} mV a cycle")
-        drifts.append((lv, dr))
-    v_tran, g = lock_level(drifts)
-    ic = ics[0] + (v_tran - got[0]) / slope
-    return ic, list(zip(ics, got)), v_tran, g
+def measure_factors(folder, band, icp, v_lock):
+    """The loop's factors at the lock point in the macro (meas.step.factor_deck and loop_factors): the deck
+    factors.sp in the run folder."""
+    from meas.step import factor_deck, loop_factors
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
+    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE)
+    vals, _ = run_deck("factors", step_deck(d), folder, need=("vctl_release_v",))
+    fac = loop_factors(read_run(folder, "factors", SIGNALS + ("ivf",)), vdd, PERIOD_S, v_lock)
+    fac["vctl_release_v"] = vals["vctl_release_v"]
+    return fac
 
 
-def run_pair(folder, band, icp, vctl0, n_cycles, jobs=2):
-    """The up and dn decks (same deck, steps of +STEP_S and -STEP_S), at most `jobs` at once."""
+def preset_ic(v_lock, v_release, c_vctl, c1):
+    """The .ic of the step decks: vctl floats from its .ic up to the release, and the circuit's coming up takes
+    part of the filter's charge (doc/failures/step-preset-charge-sharing.md). The factor deck, started at .ic =
+    v_lock, shows where vctl stands at the release; the .ic is moved by that shortfall over C1 / C_vctl, the share
+    of the .ic that the filter keeps where the charge spreads over the whole capacitance on vctl (measured at
+    0.58 V per V of .ic at tt by the former calibration's two decks, against C1 / C_vctl = 0.60): an estimate,
+    whose error the twin takes up; the decks print where vctl stood at the release and at the step."""
+    if not (c_vctl > c1 > 0):
+        raise MeasError(f"the capacitance on vctl ({c_vctl}) must exceed C1 ({c1})")
+    return v_lock + (v_lock - v_release) * c_vctl / c1
+
+
+def params_at_factors(params, band, icp, v_lock, fac):
+    """The block measurements with the loop's three factors at the lock point set to the macro's (fac, from
+    loop_factors): the band's delay table scaled about D(v_lock) so that its slope there is the macro's K_DL (the
+    table's shape over the step's excursion kept), the detector's charge per second of error the macro's K_PD at
+    the code (kpd_code = icp), and the line's capacitance table shifted so that C1 plus it is the macro's C at
+    v_lock. The lock point stays where it was (D(v_lock) is unchanged). MeasError where the shift would leave a
+    line capacitance that is not positive."""
+    import copy
+    d = copy.deepcopy(params.to_dict())
+    d0 = params.delay(band, v_lock)
+    ratio = fac["kdl_s_per_v"] / params.kdl(band, v_lock)
+    d["delay_s"][band] = [d0 + (x - d0) * ratio for x in params.delay_s[band]]
+    d["kpd_c_per_s"] = fac["kpd_c_per_s"]
+    d["kpd_code"] = int(icp)
+    shift = fac["c_f"] - params.c_vctl(v_lock)
+    if params.c_line_f_table is None:
+        d["c_line_vctl_v"] = [float(v_lock)]
+        d["c_line_f_table"] = [fac["c_f"] - params.c1_f]
+    else:
+        d["c_line_f_table"] = [c + shift for c in params.c_line_f_table]
+    if min(d["c_line_f_table"]) <= 0:
+        raise MeasError(f"the macro's capacitance on vctl, {fac['c_f'] * 1e15:.1f} fF, leaves no positive line "
+                        f"part over C1 {params.c1_f * 1e15:.1f} fF")
+    d["source"] = dict(d.get("source") or {}, step_factors=(
+        "K_DL, K_PD and C_vctl at the lock point from the step bench's loop-factor deck (the macro, vctl forced)"))
+    return Params(**d)
+
+
+def run_decks(folder, band, icp, vctl0, n_cycles):
+    """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
+    reference's edges from the step on, at the same time step, so that up to the step they are one simulation."""
     decks = {}
-    for name, s in (("step_up", STEP_S), ("step_dn", -STEP_S)):
+    for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
-                               n_step=N_RELEASE + N_SETTLE, n_cycles=n_cycles, tstep=TSTEP_S, out=f"{name}.txt")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {name: pool.submit(run_deck, name, step_deck(d), folder) for name, d in decks.items()}
-        for f in futs.values():
-            f.result()          # raises the deck's MeasError
+                               n_step=N_RELEASE + N_SETTLE, n_cycles=n_cycles, tstep=TSTEP_S, out=f"{name}.txt",
+                               klu=KLU)
+        run_deck(name, step_deck(decks[name]), folder)
     return decks
 
 
@@ -321,17 +372,14 @@ def run_deck_value(folder, name, key):
 
 def write_params(folder, deck, vdd):
     with open(os.path.join(folder, "step.params"), "w", encoding="utf-8") as fh:
-        for k, v in dict(deck.params(), vdd=vdd, n_base=N_BASE).items():
+        for k, v in dict(deck.params(), vdd=vdd).items():
             fh.write(f"{k} = {v:.12e}\n")
 
 
 def analyse_folder(folder):
-    """(StepResult, model record, parameters) from a run folder's files."""
+    """(TwinResult, model record, parameters) from a run folder's files."""
     p = read_params(os.path.join(folder, "step.params"))
-    n_base = int(p.pop("n_base", N_BASE))
-    up = read_run(folder, "step_up")
-    dn = read_run(folder, "step_dn")
-    res = analyse_step(up, p, waves_dn=dn, n_base=n_base, allow_short=True)
+    res = analyse_twin(read_run(folder, "step_twin"), read_run(folder, "step_up"), read_run(folder, "step_dn"), p)
     path = os.path.join(folder, "step_model.json")
     if not os.path.isfile(path):
         raise MeasError(f"{path}: no such file")
@@ -343,7 +391,31 @@ def analyse_folder(folder):
     return res, rec, p
 
 
-def bench(params_file=None, jobs=1):
+def model_at(params, table, band_tran):
+    """The model at 4 GHz on a parameter set: (band, code, lock vctl, K, how the band was found, factors)."""
+    band, icp, v_lock, k, cs = lock_at_4ghz(params, table, band=band_tran)
+    return band, icp, v_lock, k, cs, loop_terms(params, band, icp, v_lock)
+
+
+def responses(params, band, icp, v_lock, k):
+    """H(z)'s response at K and the cycle plant's to each sign of the step: (y_hz, t_hz, k_lo_hz,
+    {sign: (y, t90_10 or None, k_lo or None)}, {sign: (vctl before, vctl at the end)})."""
+    y_model = model_response(k, MODEL_CYCLES)
+    t_model, _, km_lo = t90_10(y_model, PERIOD_S)
+    plant, plant_v = {}, {}
+    for tag, sgn in (("up", 1.0), ("dn", -1.0)):
+        y, vb, ve = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S, with_vctl=True)
+        plant_v[tag] = (vb, ve)
+        try:
+            tp, _, klo = t90_10(y, PERIOD_S)
+        except MeasError as exc:
+            tp, klo = None, None
+            say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: {exc}")
+        plant[tag] = (y, tp, klo)
+    return y_model, t_model, km_lo, plant, plant_v
+
+
+def bench(params_file=None):
     from meas.spice import run_folder
     folder = run_folder()
     mb = model_bench()
@@ -362,99 +434,124 @@ def bench(params_file=None, jobs=1):
     from_file = int(where == "rtl/icp_trim.memh")
     say(f"trim table: {where}: {' '.join(f'{c:x}' for c in table)}")
 
-    def model_part():
-        """The model at 4 GHz on the current params: lock point, loop constant, H(z)'s and the plant's responses."""
-        band, icp, v_lock, k, cs = lock_at_4ghz(params, table, band=band_tran)
-        how = "the transistors' band search" if cs is None else f"the model's band search (trials {cs.trials})"
-        terms = loop_terms(params, band, icp, v_lock)
-        say(f"model at 4 GHz: band {band} ({how}), pump code {icp} (table), lock vctl {v_lock:.4f} V, "
-            f"K_DL {terms['kdl'] * 1e12:.1f} ps/V, offset slope {terms['off_slope'] * 1e12:+.1f} ps/V, "
-            f"I_CP {terms['icp'] * 1e6:.2f} uA, K_PD {terms['kpd'] * 1e6:.2f} uC/s (x{terms['kpd_ratio']:.3f}), "
-            f"C_vctl {terms['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF), K = {k:.5f} "
-            f"(I_CP K_DL / C1 = {terms['k_ideal']:.5f}); block measurements {t_meas:.1f} min")
-        y_model = model_response(k, MODEL_CYCLES)
-        t_model, km_hi, km_lo = t90_10(y_model, PERIOD_S)
-        plant, plant_v = {}, {}
-        for tag, sgn in (("up", 1.0), ("dn", -1.0)):
-            y, vb, ve = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S, with_vctl=True)
-            plant_v[tag] = (vb, ve)
-            try:
-                tp, _, klo = t90_10(y, PERIOD_S)
-            except MeasError as exc:
-                tp, klo = None, None
-                say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: "
-                    f"{exc}")
-            plant[tag] = (y, tp, klo)
-        return band, icp, v_lock, k, terms, y_model, t_model, km_lo, plant, plant_v
-
-    band, icp, v_lock, k, terms, y_model, t_model, km_lo, plant, plant_v = model_part()
+    band, icp, v_lock, k_table, cs, terms_t = model_at(params, table, band_tran)
+    how = "the transistors' band search" if cs is None else f"the model's band search (trials {cs.trials})"
+    say(f"model at 4 GHz on the block measurements: band {band} ({how}), pump code {icp} (table), lock vctl "
+        f"{v_lock:.4f} V, K_DL {terms_t['kdl'] * 1e12:.1f} ps/V (delay table), K_PD {terms_t['kpd'] * 1e6:.2f} "
+        f"uC/s (x{terms_t['kpd_ratio']:.3f} I_CP, detector bench at the compliance's middle), C_vctl "
+        f"{terms_t['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF and the line decks' part): K = {k_table:.5f}; "
+        f"block measurements {t_meas:.1f} min")
+    t1 = time.monotonic()
+    fac = measure_factors(folder, band, icp, v_lock)
+    t_fac = (time.monotonic() - t1) / 60.0
+    adj = params_at_factors(params, band, icp, v_lock, fac)
+    band2, icp2, v2, k, _, terms = model_at(adj, table, band)
+    if (band2, icp2) != (band, icp) or abs(v2 - v_lock) > 1e-4 or not math.isclose(k, fac["k"], rel_tol=1e-3):
+        raise MeasError(f"the model on the macro's factors moved its lock point (band {band2}, code {icp2}, "
+                        f"{v2:.4f} V) or its K ({k:.5f} against the factors' {fac['k']:.5f})")
+    say(f"loop factors in the macro at {v_lock:.4f} V +- {1e3 * FACTOR_DV:.0f} mV (band {band}, code {icp}): "
+        f"K_DL {fac['kdl_s_per_v'] * 1e12:.1f} ps/V, K_PD {fac['kpd_c_per_s'] * 1e6:.2f} uC/s, C_vctl "
+        f"{fac['c_f'] * 1e15:.1f} fF: K = {k:.5f} (the block measurements' {k_table:.5f}); the error on the "
+        f"plateaus {', '.join(f'{n} {v * 1e12:+.2f} ps' for n, v in fac['e_s'].items())}; {t_fac:.1f} min")
+    ic = preset_ic(v_lock, fac["vctl_release_v"], fac["c_f"], params.c1_f)
+    say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
+        f"release; the step decks' .ic {ic:.4f} V")
+    y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
     longest = max([km_lo] + [v[2] for v in plant.values() if v[2] is not None])
-    n_after = min(int(math.ceil(RUN_MARGIN * longest)) + RUN_EXTRA, MAX_AFTER)
+    n_after = int(math.ceil(longest)) + N_TAIL
     n_cycles = N_RELEASE + N_SETTLE + n_after
-    say(f"transistor decks: {n_cycles} cycles ({n_cycles * PERIOD_S * 1e9:.2f} ns), release at cycle {N_RELEASE}, "
-        f"step at cycle {N_RELEASE + N_SETTLE}, {n_after} cycles after it (the model's slowest response falls "
-        f"under 10 % at {longest:.1f}); steps of +-{STEP_S * 1e12:.0f} ps, {jobs} at once")
-    rec = {"corner": corner, "k": k, "band": band, "icp": icp, "vctl_lock_v": v_lock, "t90_10_model_s": t_model,
-           "y_model": y_model.tolist(), "trim": where,
+    say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, {n_cycles} "
+        f"cycles ({n_cycles * PERIOD_S * 1e9:.2f} ns) at a {TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: "
+        f"release at cycle {N_RELEASE}, step at cycle {N_RELEASE + N_SETTLE}, {n_after} cycles after it (the "
+        f"model's slowest response falls to 10 % at cycle {longest:.1f} after the step)")
+    rec = {"corner": corner, "k": k, "k_table": k_table, "band": band, "icp": icp, "vctl_lock_v": v_lock,
+           "t90_10_model_s": t_model, "y_model": y_model.tolist(), "trim": where, "factors": {
+               key: fac[key] for key in ("kdl_s_per_v", "kpd_c_per_s", "c_f", "k")},
            "t90_10_plant_up_s": plant["up"][1], "t90_10_plant_dn_s": plant["dn"][1],
            "y_plant_up": plant["up"][0].tolist(), "y_plant_dn": plant["dn"][0].tolist()}
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
-    t1 = time.monotonic()
-    ic, cal, v_tran, g_cal = calibrate_preset(folder, band, icp, v_lock, jobs=jobs)
-    say(f"preset: .ic {', '.join(f'{a:.4f} V -> {b:.4f} V' for a, b in cal)} at the release; the transistors' "
-        f"lock level {v_tran:.4f} V (the model's {v_lock:.4f} V; restoring {g_cal:.4f} a cycle); .ic {ic:.4f} V")
-    print(f"vctl_lock_tran_v = {v_tran:.4f}")
-    print(f"gain_cal = {g_cal:.5f}")
-    decks = run_pair(folder, band, icp, ic, n_cycles, jobs=jobs)
-    tran_min = (time.monotonic() - t1) / 60.0
+    t2 = time.monotonic()
+    decks = run_decks(folder, band, icp, ic, n_cycles)
+    tran_min = (time.monotonic() - t2) / 60.0
     write_params(folder, decks["step_up"], params.vdd)
     res, rec, p = analyse_folder(folder)
-    v_rel = run_deck_value(folder, "step_up", "vctl_release_v")
 
-    up_waves = read_run(folder, "step_up")
-    t_up = up_waves["time"]
-    v_step = float(np.interp(res.up.t_ref[res.up.k0], t_up, up_waves["vctl"]))
+    twin_w = read_run(folder, "step_twin")
+    k0 = res.signs["up"].t_ref[0]
+    print(f"vctl_ic_v = {ic:.4f}")
+    print(f"vctl_release_factor_v = {fac['vctl_release_v']:.4f}")
+    print(f"vctl_release_v = {run_deck_value(folder, 'step_twin', 'vctl_release_v'):.4f}")
+    print(f"vctl_step_v = {float(np.interp(k0, twin_w['time'], twin_w['vctl'])):.4f}")
+    print(f"twin_error_at_step_ps = {res.signs['up'].e_twin_at_step_s * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"icp_code = {icp}")
+    print(f"trim_from_file = {from_file}")
+    print(f"vctl_lock_v = {v_lock:.4f}")
+    print(f"gain_model = {k:.5f}")
+    print(f"gain_model_table = {k_table:.5f}")
+    print(f"kdl_macro_ps_per_v = {fac['kdl_s_per_v'] * 1e12:.3f}")
+    print(f"kdl_table_ps_per_v = {terms_t['kdl'] * 1e12:.3f}")
+    print(f"kpd_macro_uc_per_s = {fac['kpd_c_per_s'] * 1e6:.3f}")
+    print(f"kpd_table_uc_per_s = {terms_t['kpd'] * 1e6:.3f}")
+    print(f"icp_ua = {terms_t['icp'] * 1e6:.3f}")
+    print(f"c_vctl_macro_ff = {fac['c_f'] * 1e15:.3f}")
+    print(f"c_vctl_table_ff = {terms_t['c'] * 1e15:.3f}")
+    print(f"factor_drift_ps = {fac['drift_s'] * 1e12:.3f}")
+    print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")
+    if res.t90_10_pair is not None:
+        print(f"t90_10_pair_ns = {res.t90_10_pair * 1e9:.4f}")
+    if res.fit_pair is not None:
+        print(f"gain_tran = {res.fit_pair[0]:.5f}")
+        print(f"tran_uncorrected = {res.fit_pair[2]:.4f}")
     per_sign, failure = {}, None
-    for tag, t_tran, short in (("up", res.t90_10_up, res.short_up), ("dn", res.t90_10_dn, res.short_dn)):
-        what = f"the {'+' if tag == 'up' else '-'}{STEP_S * 1e12:.0f} ps step"
+    for tag in ("up", "dn"):
+        r = res.signs[tag]
+        what = f"the {r.step_s * 1e12:+.0f} ps step"
+        print(f"twin_pre_max_{tag}_ps = {r.pre_max_s * 1e12:.4f}")
+        print(f"tran_end_{tag} = {r.y[-1]:.4f}")
         try:
-            per_sign[tag] = sign_agreement(plant[tag][1], t_tran, short, PERIOD_S, what)
+            kf, _, cf = fit_gain(r.y)
+            print(f"gain_tran_{tag} = {kf:.5f}")
+            print(f"tran_uncorrected_{tag} = {cf:.4f}")
+        except MeasError:
+            pass
+        vb, ve = plant_v[tag]
+        print(f"vctl_move_model_{tag}_mv = {(ve - vb) * 1e3:.2f}")
+        if plant[tag][1] is not None:
+            print(f"t90_10_model_{tag}_ns = {plant[tag][1] * 1e9:.4f}")
+        if r.t90_10 is not None:
+            print(f"t90_10_tran_{tag}_ns = {r.t90_10 * 1e9:.4f}")
+        try:
+            per_sign[tag] = sign_agreement(plant[tag][1], r.t90_10, what)
+            print(f"agree_{tag}_pct = {per_sign[tag]:.3f}")
         except MeasError as exc:
-            last_t = (res.up if tag == "up" else res.dn).y[-1]
-            failure = failure or MeasError(
-                f"{exc} (the transistors' response ends at {last_t:.3f} of the step, the model's at "
-                f"{plant[tag][0][-1]:.3f}; lock vctl {v_lock:.3f} V, the model's compliance "
-                f"{params.vctl_lo_v:.3f} .. {params.vctl_hi_v:.3f} V)")
-    info(res, k, t_model, band, icp, from_file, v_lock, ic, v_rel, v_step, tran_min)
-    terms_info(terms, res, params, band, plant_v, (up_waves, read_run(folder, "step_dn")))
-    for tag, (a_s, t_s, ex) in per_sign.items():
-        print(f"agree_{tag}_pct = {a_s:.3f}")
-        print(f"t90_10_model_{tag}_ns = {plant[tag][1] * 1e9:.4f}")
-        print(f"t90_10_tran_{tag}_ns = {t_s * 1e9:.4f}")
-        if not ex:
-            say(f"the {tag} run's response did not fall to 10 % within the run: its 90-10 time is at least "
-                f"{t_s * 1e9:.3f} ns, and its agreement figure is that lower bound")
-    say(f"transistors, each run from its own baseline: 90-10 {fmt_ns(res.t90_10_up)} (+10 ps), "
-        f"{fmt_ns(res.t90_10_dn)} (-10 ps); the cycle plant {fmt_ns(plant['up'][1])} and {fmt_ns(plant['dn'][1])}; "
-        f"the pair {fmt_ns(res.t90_10)} against H(z) {fmt_ns(t_model)}; bench {(time.monotonic() - t0) / 60:.1f} min")
+            note = ""
+            if r.short is not None and plant[tag][1] is not None:
+                try:
+                    bound, t_min = agree_lower_bound(plant[tag][1], r.short, PERIOD_S)
+                    note = (f"; its 90-10 time is at least {t_min * 1e9:.3f} ns, so its agreement is at least "
+                            f"{bound:.1f} % (a bound, not a figure)")
+                except MeasError as exc2:
+                    note = f"; {exc2}"
+            n_end = min(r.y.size, plant[tag][0].size) - 1
+            failure = failure or MeasError(f"{exc} (at the run's last cycle, {n_end} after the step, the response "
+                                           f"stands at {r.y[n_end]:.3f} of the step, the model's at "
+                                           f"{plant[tag][0][n_end]:.3f}){note}")
+    print(f"tran_minutes = {tran_min:.2f}")
+    print(f"factor_minutes = {t_fac:.2f}")
     print(f"bench_minutes = {(time.monotonic() - t0) / 60:.2f}")
+    say("transistors, each sign as the stepped run less its twin: 90-10 "
+        + ", ".join(f"{fmt_ns(res.signs[t].t90_10)} ({res.signs[t].step_s * 1e12:+.0f} ps)" for t in ("up", "dn"))
+        + f"; the cycle plant {fmt_ns(plant['up'][1])} and {fmt_ns(plant['dn'][1])}; the pair "
+        f"{fmt_ns(res.t90_10_pair)} against H(z) {fmt_ns(t_model)}")
     if failure is not None:
-        # a sign with no comparison: the row is still decided (failed) where another sign exceeds its limit, as
-        # the worse of the two is at least that; otherwise nothing decides it
-        over = {t: v for t, v in per_sign.items() if v[0] > AGREE_MAX_PCT}
-        if not over:
-            raise failure
-        say(f"{failure}; the other sign alone exceeds the row's {AGREE_MAX_PCT:.0f} %, so agree_pct (the worse of "
-            "the two signs) is at least its figure, printed below")
-        per_sign = over
-    worst_tag = max(per_sign, key=lambda t: per_sign[t][0])
-    agree, t_tran, exact = worst_agreement(list(per_sign.values()), AGREE_MAX_PCT)
+        raise failure
+    worst_tag, agree = worst_agreement(per_sign)
     print(f"agree_pct = {agree:.3f}")
     print(f"t90_10_model_ns = {plant[worst_tag][1] * 1e9:.4f}")
-    print(f"t90_10_tran_ns = {t_tran * 1e9:.4f}")
-    print(f"tran_reached_10pct = {int(exact)}")
-    print(f"worst_step_ps = {STEP_S * 1e12 if worst_tag == 'up' else -STEP_S * 1e12:+.0f}")
+    print(f"t90_10_tran_ns = {res.signs[worst_tag].t90_10 * 1e9:.4f}")
+    print(f"worst_step_ps = {res.signs[worst_tag].step_s * 1e12:+.0f}")
     return 0
 
 
@@ -462,75 +559,9 @@ def fmt_ns(t):
     return "not reached" if t is None else f"{t * 1e9:.3f} ns"
 
 
-def info(res, k, t_model, band, icp, from_file, v_lock, ic, v_rel, v_step, tran_min):
-    """The figures printed for information (no row judges them)."""
-    print(f"gain_tran = {res.gain:.5f}")
-    print(f"gain_model = {k:.5f}")
-    print(f"tran_uncorrected = {res.gain_floor:.4f}")
-    print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")
-    if res.t90_10 is not None:
-        print(f"t90_10_pair_ns = {res.t90_10 * 1e9:.4f}")
-    print(f"band = {band}")
-    print(f"icp_code = {icp}")
-    print(f"trim_from_file = {from_file}")
-    print(f"vctl_lock_v = {v_lock:.4f}")
-    print(f"vctl_ic_v = {ic:.4f}")
-    print(f"vctl_release_v = {v_rel:.4f}")
-    print(f"vctl_step_v = {v_step:.4f}")
-    print(f"baseline_ps = {res.up.baseline * 1e12:.3f}")
-    print(f"tran_minutes = {tran_min:.2f}")
-
-
-def own_fit(run):
-    """(K, c) of meas.step.fit_gain on one run's own response, or (nan, nan) where it does not fit."""
-    from meas.step import fit_gain
-    try:
-        k, _, c = fit_gain(run.y)
-    except MeasError:
-        return math.nan, math.nan
-    return k, c
-
-
-def vctl_at_cycles(run, waves, period_s=PERIOD_S):
-    """vctl half a period before each of a run's ref edges (between two pump pulses), V."""
-    return np.interp(np.asarray(run.t_ref) - period_s / 2, waves["time"], waves["vctl"])
-
-
-def terms_info(terms, res, params, band, plant_v, waves, n_end=10):
-    """The loop's factors, model against transistors, printed for information: K_DL at the lock point and its secant
-    over each run's vctl excursion (the delay table between the vctl before the step and at the run's end), the
-    static error's slope against vctl seen on transistors (each run's error at its end less its baseline, over its
-    vctl excursion) against the model's offset slope, each run's own fitted K, and the detector's and the
-    capacitance's factors."""
-    print(f"kdl_lock_ps_per_v = {terms['kdl'] * 1e12:.3f}")
-    print(f"offset_slope_model_ps_per_v = {terms['off_slope'] * 1e12:.3f}")
-    print(f"kpd_over_icp = {terms['kpd_ratio']:.4f}")
-    print(f"c_vctl_ff = {terms['c'] * 1e15:.3f}")
-    print(f"gain_ideal = {terms['k_ideal']:.5f}")
-    for tag, run, w in (("up", res.up, waves[0]), ("dn", res.dn, waves[1])):
-        if run is None:
-            continue
-        k, c = own_fit(run)
-        print(f"gain_tran_{tag} = {k:.5f}")
-        print(f"tran_uncorrected_{tag} = {c:.4f}")
-        v = vctl_at_cycles(run, w)
-        v_base = float(np.mean(v[run.k0 - N_BASE:run.k0]))
-        v_end = float(np.mean(v[-n_end:]))
-        e_end = float(np.mean(run.e[-n_end:]))
-        dv = v_end - v_base
-        print(f"vctl_move_{tag}_mv = {dv * 1e3:.2f}")
-        if abs(dv) > 1e-4:
-            sec = abs(params.delay(band, v_end) - params.delay(band, v_base)) / abs(dv)
-            print(f"kdl_secant_{tag}_ps_per_v = {sec * 1e12:.3f}")
-            print(f"static_slope_tran_{tag}_ps_per_v = {(e_end - run.baseline) / dv * 1e12:.3f}")
-        pv = plant_v.get(tag)
-        if pv is not None:
-            print(f"vctl_move_model_{tag}_mv = {(pv[1] - pv[0]) * 1e3:.2f}")
-
-
 def plot(folder, png):
-    """The plot of a run folder: each transistor run from its own baseline, the cycle plant's response to each
-    sign of the step, and H(z) at the lock point."""
+    """The plot of a run folder: each sign's response (the stepped run less its twin), the cycle plant's response
+    to each sign of the step, and H(z) at the lock point."""
     from meas.step import plot_step
     res, rec, _ = analyse_folder(folder)
     fmt = lambda t: "not reached" if t is None else f"{t * 1e9:.2f} ns"  # noqa: E731
@@ -552,13 +583,12 @@ def main(argv=None):
     ap.add_argument("--params", help="read the block measurements from this file (development only)")
     ap.add_argument("--dir", help="a run folder of this bench, for --plot")
     ap.add_argument("--plot", metavar="PNG", help="write the plot of the run folder --dir")
-    ap.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="transistor decks at once (default 1)")
     args = ap.parse_args(argv)
     if args.plot:
         if not args.dir:
             raise MeasError("--plot needs --dir RUN_DIR")
         return plot(args.dir, args.plot)
-    return bench(args.params, jobs=args.jobs)
+    return bench(args.params)
 
 
 if __name__ == "__main__":

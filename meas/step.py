@@ -1,45 +1,52 @@
-"""The step bench's deck and measurement (bench step): the whole transistor loop's response to a 10 ps step of the
-reference's phase, against the loop model's.
+"""The step bench's decks and measurement (bench step): the whole transistor loop's response to a 10 ps step of the
+reference's phase, against the loop model's, and the loop's factors at the lock point in the macro.
 
 The deck (step_deck) is the corner's whole macro patap_top on transistors, started near lock: the band, the pump
 code and the preset vctl (.ic) are given by the caller (benches/step.py takes them from the loop model). The line's
 clock ck_p/ck_n comes from two pulse sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R)
 on their own supply vddb, as in the loop bench (benches/loop.sp). The reference ref_p/ref_n comes from two PWL
 sources with the same edges through its own 100 ohm and kit buffers; from the cycle whose rising edge is the first
-after t_step, every edge of the reference's source is moved by step_s (positive: the reference later). The step is
-in the source's edge times: nothing ideal sits inside the IP. The pump is released (cp_en) at t_release, after
-the circuit has come up from the run's start (uic) with vctl held on the filter at its preset.
+after t_step, every edge of the reference's source is moved by step_s (positive: the reference later; 0: the twin,
+the same deck without the step). The step is in the source's edge times: nothing ideal sits inside the IP. The
+pump is released (cp_en) at t_release, after the circuit has come up from the run's start (uic) with vctl held on
+the filter at its preset. The decks of one set differ only in the reference's PWL points from the step on, so up to
+the step they are one simulation (the same time points).
 
-The measurement (analyse_step), per cycle k (one fb edge paired with its nearest ref edge, meas.loop.phase_errors):
-e(k) = t_fb - t_ref, the buffered last tap against the buffered reference (positive = fb late). Cycle 0 is the one
-whose ref edge is spaced furthest from one period after the ref edge before it: that spacing must be period +
-step_s (within STEP_TOL of step_s), the edge must come within two periods after t_step (the buffered reference
-lags its source by its path), and every other spacing from t_release on must be one period (within SPACING_TOL),
-or the step is not where the deck put it and the run fails. The baseline is the mean of e over the n_base cycles
-before cycle 0; they may vary by at most BASE_TOL of the step (the loop settled before its step), or the run
-fails. The normalised response is y(k) = (e(k) - baseline) / (-step_s): 1 at the step (the reference has moved,
-the line not yet), falling to 0 as the loop follows. A ref edge 10 ps later gives e 10 ps lower, so y is
-positive for either sign of the step.
-
-When a mirror run is given (waves_dn: the same deck with -step_s), the response is the pair's antisymmetric part,
-y(k) = (e_up(k) - e_dn(k)) / (-2 step_s), cycle by cycle: what the two runs share (such as the residual settling
-from the preset, the static offset, a ripple that the clock pattern puts on the error) cancels, and each run's own
-response, from its own pre-step baseline, is given too.
+The measurement, per cycle k (one fb edge paired with its nearest ref edge, meas.loop.phase_errors):
+e(k) = t_fb - t_ref, the buffered last tap against the buffered reference (positive = fb late). In a stepped run
+(run_cycles), cycle 0 is the one whose ref edge is spaced furthest from one period after the ref edge before it:
+that spacing must be period + step_s (within STEP_TOL of step_s), the edge must come within two periods after
+t_step (the buffered reference lags its source by its path), and every other spacing from t_release on must be one
+period (within SPACING_TOL), or the step is not where the deck put it and the run fails; in the twin no spacing may
+move by STEP_TOL of the bench's step. Each sign's response is its run less the twin (twin_response): each cycle of
+the run paired with the twin's cycle whose ref edge lies where the run's would be without the step,
+y(k) = (e_run(k) - e_twin(k)) / (-step_s) from the step's cycle on: 1 at the step (the reference has moved, the line
+not yet), falling to 0 as the loop follows (to c, the share that a static error moving with vctl leaves). What the
+loop does besides the step, the same in both runs (its settling from the preset, the start-up, the static offset,
+a ripple that the clock pattern puts on the error), cancels, and the loop need not be settled at the step. Before
+the step the two runs must agree within TWIN_TOL of the step at every cycle from the release on, or they are no
+twins and the measurement fails. A ref edge 10 ps later gives e 10 ps lower, so y is positive for either sign. The
+pair's antisymmetric part, (y_up + y_dn) / 2, is given too (pair_response): the large-signal asymmetry cancels in it.
 
 t90_10 (crossing_time_90_10): the time from the first cycle at which y has fallen to 0.9 to the first at which it
 has fallen to 0.1, each interpolated linearly between the two cycles around it, in periods, times the period. It
 fails when y does not start above 0.9 or never falls to 0.9; when y has not fallen to 0.1 by the run's end it
-raises NotReached, from which agree_lower_bound gives a lower bound on agree_pct (the 90-10 time is at least the
-time from the 90 % crossing to the run's last cycle). The same function is applied to the model's sampled
-response, so both are read alike.
+raises NotReached, which leaves the figure undecided (agree_lower_bound gives the bound that the run's end sets,
+for information). The same function is applied to the model's sampled response, so both are read alike.
 
 fit_gain: the per-cycle gain K of y(k) ~ A (1 - K)^k + c, least squares over the cycles from the step to the last
 cycle at which y is still above FIT_FLOOR (the tail below it is ripple); c is the share of the step left
 uncorrected (0 for a loop that integrates its error).
 
-agree_pct = |t_model - t_tran| / t_tran x 100; the bench compares each sign of the step with the model's response
-to that sign (sign_agreement) and takes the worst (worst_agreement).
+agree_pct = |t_model - t_tran| / t_tran x 100 for each sign (sign_agreement); the bench prints the worse of the two
+(worst_agreement). No limit is applied here: the row judges the figure.
+
+The loop's factors (factor_deck, loop_factors): the same macro and sources, no step, the pump running at its code
+and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
+the error and the pump's net charge per cycle (the source's charge), over each ramp the charge that moves vctl:
+K_DL, K_PD and C_vctl at the lock point (see loop_factors).
 """
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -55,7 +62,14 @@ HYST_FRAC = 0.1        # edge hysteresis as a share of vdd
 STEP_TOL = 0.3         # the ref spacing at the step must be period + step_s within this share of step_s
 SPACING_TOL = 0.05     # every other ref spacing within this share of the period
 FIT_FLOOR = 0.1        # fit_gain uses the cycles down to where y falls under this
-BASE_TOL = 0.1         # the baseline's cycles may vary by at most this share of the step (settled before it)
+TWIN_TOL = 0.01        # before the step a run and its twin may differ by at most this share of the step
+FACTOR_DV = 0.02       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
+FACTOR_LO1 = (13, 17)  # the loop-factor deck's plateaus (cycles [a, b) of the fb edges and the charge): low ...
+FACTOR_HI = (19, 23)   # ... high (vctl ramped up at the start of cycle FACTOR_UP) ...
+FACTOR_LO2 = (25, 29)  # ... and low again (ramped down at the start of cycle FACTOR_DN)
+FACTOR_UP, FACTOR_DN = 17, 23
+FACTOR_RAMP = 0.2      # periods of each ramp
+FACTOR_CYCLES = 30     # the loop-factor deck's length
 HI, LO = 0.9, 0.1
 
 
@@ -108,6 +122,9 @@ class StepDeck:
     n_cycles: int = 80          # cycles run in all (tstop = n_cycles periods)
     tstep: float = 2e-12        # the transient's step and largest step
     out: str = "step.txt"
+    klu: bool = False           # .options klu (KLU's sparse solver)
+    force: object = None        # None, or [(t, V), ...]: vctl forced by a PWL source from the release on (the
+                                # loop-factor deck) and its current written as ivf
 
     @property
     def t_release(self):
@@ -180,12 +197,26 @@ def step_deck(d):
     own = ["ck_p", "ck_n", "ref_p", "ref_n"] + [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)] \
         + ["clk_div"]
     lines += [f"cw_{n} {n} 0 {{cwire}}" for n in own]
+    if d.force is None:
+        lines += [
+            "* vctl starts at the preset (the model's lock point); the kit buffers do not solve an operating point,",
+            "* so the run starts from 0 V (uic) and the pump waits for the release",
+            f".ic v(xdut.vctl) = {d.vctl0:.6f}",
+        ]
+    else:
+        pts = " ".join(f"{t * 1e12:.3f}p {v:.6f}" for t, v in d.force)
+        lines += [
+            "* vctl forced by an ideal source (the loop opened at vctl) from the release on: its current is the",
+            "* charge that the line, C1, the pump and the preset switch take, and the pump's net charge each cycle.",
+            "* Until the release vctl floats from its .ic as in the step decks (a switch of 1 ohm / 1e15 ohm)",
+            f".ic v(xdut.vctl) = {d.vctl0:.6f}",
+            f"vforce vfrc 0 pwl({pts})",
+            "sforce xdut.vctl vfrc swon 0 swforce",
+            f"vswon swon 0 pwl(0 0 {rel * 1e12:.3f}p 0 {rel * 1e12 + e_ps:.3f}p 1)",
+            ".model swforce sw(vt=0.5 vh=0 ron=1 roff=1e15)",
+        ]
+    lines += [".options method=trap" + (" klu" if d.klu else ""), ".control"]
     lines += [
-        "* vctl starts at the preset (the model's lock point); the kit buffers do not solve an operating point, so",
-        "* the run starts from 0 V (uic) and the pump waits for the release",
-        f".ic v(xdut.vctl) = {d.vctl0:.6f}",
-        ".options method=trap",
-        ".control",
         "set num_threads=1",
         f"tran {d.tstep * 1e12:.3f}p {d.tstop * 1e12:.3f}p 0 {d.tstep * 1e12:.3f}p uic",
         "let tend = time[length(time)-1]",
@@ -197,7 +228,12 @@ def step_deck(d):
         'echo "vctl_release_v = $&vctl_release"',
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {d.out} v(xdut.ref) v(xdut.fb) v(xdut.vctl)",
+    ]
+    if d.force is None:
+        lines += [f"wrdata {d.out} v(xdut.ref) v(xdut.fb) v(xdut.vctl)"]
+    else:
+        lines += ["let ivf = i(vforce)", f"wrdata {d.out} v(xdut.ref) v(xdut.fb) v(xdut.vctl) ivf"]
+    lines += [
         'echo "deck_done = 1"',
         ".endc",
     ]
@@ -217,7 +253,8 @@ class NotReached(MeasError):
 def agree_lower_bound(t_model, err, period):
     """When the transistors' response has not fallen to 10 % within the run (err: NotReached), its 90-10 time is
     at least (n - 1 - k_hi) periods; where that exceeds t_model, |t_model - t| / t >= 1 - t_model / that bound.
-    Returns (bound on agree_pct, bound on t (s)); MeasError where the run's end does not bound it above t_model."""
+    Returns (bound on agree_pct, bound on t (s)); MeasError where the run's end does not bound it above t_model.
+    For information only: a bound is no figure of the row."""
     t_min = (err.n - 1 - err.k_hi) * period
     if not t_min > t_model > 0:
         raise MeasError(f"the transistors' response did not fall to 10 % within the run, and the run's end "
@@ -226,37 +263,29 @@ def agree_lower_bound(t_model, err, period):
     return (1.0 - t_model / t_min) * 100.0, t_min
 
 
-def sign_agreement(t_model, t_tran, tran_short, period, what="the step"):
-    """(agree, t, exact) for one sign of the step: agree_pct(t_model, t_tran) where the transistors' response fell
-    to 10 % (exact = True), else agree_lower_bound's bound and the least 90-10 time (exact = False). MeasError
-    where the model gives no time, or the transistors neither a time nor a NotReached."""
+def sign_agreement(t_model, t_tran, what="the step"):
+    """agree_pct(t_model, t_tran) for one sign of the step. MeasError where the model or the transistors give no
+    90-10 time (a response that did not fall to 10 % within the run leaves the figure undecided)."""
     if t_model is None:
         raise MeasError(f"the model's response to {what} does not fall to 10 %: no time to compare")
-    if t_tran is not None:
-        return agree_pct(t_model, t_tran), t_tran, True
-    if tran_short is None:
-        raise MeasError(f"the transistors' response to {what} gives no 90-10 time")
-    bound, t_min = agree_lower_bound(t_model, tran_short, period)
-    return bound, t_min, False
+    if t_tran is None:
+        raise MeasError(f"the transistors' response to {what} gives no 90-10 time within the run: the figure is "
+                        "undecided")
+    return agree_pct(t_model, t_tran)
 
 
-def worst_agreement(results, limit):
-    """The row's figure from the per-sign results [(agree, t, exact), ...]: the largest agree. Where a sign gave
-    only a lower bound, the figure is decided only if the largest value exceeds limit (a fail) or every sign is
-    exact; otherwise MeasError (undecided)."""
-    if not results:
+def worst_agreement(per_sign):
+    """(sign, agree) of the larger agreement figure among {sign: agree}. MeasError where there is none."""
+    if not per_sign:
         raise MeasError("no sign of the step was compared")
-    worst = max(results, key=lambda r: r[0])
-    if all(r[2] for r in results) or worst[0] > limit:
-        return worst
-    raise MeasError(f"a lower bound of {min(r[0] for r in results if not r[2]):.1f} % does not decide the row "
-                    f"(limit {limit} %), and no sign gives more than that")
+    tag = max(per_sign, key=lambda s: per_sign[s])
+    return tag, per_sign[tag]
 
 
 def crossing_time_90_10(y, hi=HI, lo=LO):
     """(k_hi, k_lo): the cycle (fractional, linear between cycles) at which y first falls to hi, and the first
     after it at which y falls to lo. y[0] is the cycle of the step. Raises MeasError when y[0] is not above hi,
-    or y never falls to hi or to lo."""
+    or y never falls to hi, and NotReached when it never falls to lo."""
     y = np.asarray(y, dtype=float)
     if y.ndim != 1 or y.size < 2:
         raise MeasError("the response has fewer than two cycles")
@@ -279,7 +308,7 @@ def crossing_time_90_10(y, hi=HI, lo=LO):
     if k_lo is None:
         raise NotReached(k_hi, y.size, float(y[-1]),
                          f"the response never falls to {lo} of the step within the run's {y.size} cycles "
-                         f"(last cycle {y[-1]:.3f}): run longer")
+                         f"(last cycle {y[-1]:.3f})")
     return k_hi, k_lo
 
 
@@ -315,20 +344,14 @@ def fit_gain(y, floor=FIT_FLOOR):
 
 
 @dataclass
-class StepRun:
-    """One run's cycles around its step: e (s) per cycle, the step's cycle index, its baseline."""
+class Cycles:
+    """One run's cycles from the release on: each cycle's ref edge t_ref (s) and error e (s); k0, the step's
+    cycle (None in the twin, which has no step); the step that the deck gave and the one seen on the reference."""
     t_ref: np.ndarray
     e: np.ndarray
-    k0: int
-    baseline: float
+    k0: object
     step_s: float
-    step_seen_s: float
-    base_spread: float = 0.0
-
-    @property
-    def y(self):
-        """The run's own normalised response from cycle 0 on, from its pre-step baseline."""
-        return (self.e[self.k0:] - self.baseline) / (-self.step_s)
+    step_seen_s: float = 0.0
 
 
 def _param(params, name):
@@ -337,9 +360,9 @@ def _param(params, name):
     return float(params[name])
 
 
-def step_cycles(waves, params, n_base=8, hyst_frac=HYST_FRAC):
-    """The per-cycle error of one run and where its step is (see the module text).
-    waves: {"time", "ref", "fb", ...}; params: vdd, period, t_release, t_step, step_s, tstop."""
+def run_cycles(waves, params, step_s, hyst_frac=HYST_FRAC):
+    """The per-cycle error of one run and where its step is (see the module text). step_s: the step of this run
+    (0 for the twin). waves: {"time", "ref", "fb", ...}; params: vdd, period, t_release, t_step, tstop."""
     for n in ("time", "ref", "fb"):
         if n not in waves:
             raise MeasError(f"no waveform {n}")
@@ -347,10 +370,10 @@ def step_cycles(waves, params, n_base=8, hyst_frac=HYST_FRAC):
     period = _param(params, "period")
     t_release = _param(params, "t_release")
     t_step = _param(params, "t_step")
-    step_s = _param(params, "step_s")
     tstop = _param(params, "tstop")
-    if step_s == 0 or not vdd > 0 or not period > 0:
-        raise MeasError("step parameters: step_s must be non-zero, vdd and period positive")
+    step_s = float(step_s)
+    if not vdd > 0 or not period > 0:
+        raise MeasError("step parameters: vdd and period must be positive")
     t = np.asarray(waves["time"], dtype=float)
     if t.size < 2:
         raise MeasError("fewer than two time samples")
@@ -364,56 +387,117 @@ def step_cycles(waves, params, n_base=8, hyst_frac=HYST_FRAC):
     if r.size < 4 or f.size < 4:
         raise MeasError(f"{r.size} ref and {f.size} fb rising edges after the release: too few")
     pe = phase_errors(r, f, period, t_end=float(t[-1]))
-    # the step's ref edge: the one whose spacing from the edge before it is furthest from one period; the buffered
-    # reference lags its source by the path's delay (kit buffer, matched stage, phase buffer), under two periods
     spacing = np.diff(r)
-    late = np.nonzero(r[1:] > t_step)[0]
-    if late.size == 0:
-        raise MeasError(f"no ref edge after the source's step at {t_step * 1e9:.4f} ns")
-    j0 = int(late[np.argmax(np.abs(spacing[late] - period))]) + 1
-    seen = float(spacing[j0 - 1] - period)
-    if abs(seen - step_s) > STEP_TOL * abs(step_s):
-        raise MeasError(f"the reference moved by {seen * 1e12:+.2f} ps at most, not by {step_s * 1e12:+.2f} ps: "
-                        "the step is not where the deck put it")
-    if not t_step < r[j0] < t_step + 2 * period:
-        raise MeasError(f"the reference's step comes at {r[j0] * 1e9:.4f} ns, not within two periods after the "
-                        f"source's step at {t_step * 1e9:.4f} ns")
     judged = np.nonzero(r[:-1] >= t_release)[0]      # spacings from the release on (the start-up is not judged)
-    rest = spacing[judged[judged != j0 - 1]]
+    j0, seen = None, 0.0
+    if step_s != 0:
+        # the step's ref edge: the one whose spacing from the edge before it is furthest from one period; the
+        # buffered reference lags its source by the path's delay (kit buffer, matched stage, phase buffer)
+        late = np.nonzero(r[1:] > t_step)[0]
+        if late.size == 0:
+            raise MeasError(f"no ref edge after the source's step at {t_step * 1e9:.4f} ns")
+        j0 = int(late[np.argmax(np.abs(spacing[late] - period))]) + 1
+        seen = float(spacing[j0 - 1] - period)
+        if abs(seen - step_s) > STEP_TOL * abs(step_s):
+            raise MeasError(f"the reference moved by {seen * 1e12:+.2f} ps at most, not by {step_s * 1e12:+.2f} "
+                            "ps: the step is not where the deck put it")
+        if not t_step < r[j0] < t_step + 2 * period:
+            raise MeasError(f"the reference's step comes at {r[j0] * 1e9:.4f} ns, not within two periods after "
+                            f"the source's step at {t_step * 1e9:.4f} ns")
+        judged = judged[judged != j0 - 1]
+    rest = spacing[judged]
     off = np.nonzero(np.abs(rest - period) > SPACING_TOL * period)[0]
     if off.size:
-        raise MeasError(f"a ref spacing of {rest[off[0]] * 1e12:.2f} ps away from the step: a missing or "
-                        "extra ref edge")
-    hit = np.nonzero(pe.ref_index == j0)[0]
-    if hit.size != 1:
-        raise MeasError(f"the step's ref edge at {r[j0] * 1e9:.4f} ns has no fb edge paired with it")
-    k0 = int(hit[0])
-    if k0 < n_base:
-        raise MeasError(f"{k0} cycles between the release and the step: the baseline needs {n_base}")
-    before = pe.e[k0 - n_base:k0]
-    base = float(np.mean(before))
-    spread = float(before.max() - before.min())
-    if spread > BASE_TOL * abs(step_s):
-        raise MeasError(f"the error varies by {spread * 1e12:.2f} ps over the {n_base} cycles before the step "
-                        f"(mean {base * 1e12:+.2f} ps), more than {BASE_TOL:.0%} of the step: the loop has not "
-                        "settled before the step")
-    return StepRun(t_ref=pe.t_ref, e=pe.e, k0=k0, baseline=base, step_s=step_s, step_seen_s=seen,
-                   base_spread=spread)
+        raise MeasError(f"a ref spacing of {rest[off[0]] * 1e12:.2f} ps"
+                        + (" away from the step" if step_s else " in a run without a step")
+                        + ": a missing or extra ref edge")
+    if step_s == 0 and "step_s" in params and rest.size:
+        # a run without a step: no spacing may move by as much as a share STEP_TOL of the bench's step
+        worst = float(np.max(np.abs(rest - period)))
+        if worst > STEP_TOL * abs(float(params["step_s"])):
+            raise MeasError(f"the reference moved by {worst * 1e12:.2f} ps in a run that should have no step")
+    k0 = None
+    if j0 is not None:
+        hit = np.nonzero(pe.ref_index == j0)[0]
+        if hit.size != 1:
+            raise MeasError(f"the step's ref edge at {r[j0] * 1e9:.4f} ns has no fb edge paired with it")
+        k0 = int(hit[0])
+    return Cycles(t_ref=np.asarray(pe.t_ref, dtype=float), e=np.asarray(pe.e, dtype=float), k0=k0, step_s=step_s,
+                  step_seen_s=seen)
 
 
-def pair_response(plus, minus, period):
-    """The antisymmetric part of a run and its mirror, cycle by cycle from the step on:
-    (e_plus - e_minus) / (-2 step_s). Raises MeasError unless the steps are equal and opposite and the runs
-    have their steps at the same cycle."""
-    if not np.isclose(plus.step_s, -minus.step_s, rtol=1e-9, atol=0):
-        raise MeasError(f"the pair's steps are {plus.step_s * 1e12:+.2f} and {minus.step_s * 1e12:+.2f} ps: "
+@dataclass
+class TwinResponse:
+    """One stepped run against its twin: y, the normalised response from the step's cycle on,
+    (e_run - e_twin) / (-step_s); pre_max_s, the largest |e_run - e_twin| over the cycles before the step (s);
+    n_pre, how many such cycles; t90_10 (s) and k_hi/k_lo (cycles after the step), with t90_10 = k_lo = None and
+    short = the NotReached error where y did not fall to 10 % within the run; e_twin_at_step_s, the twin's error
+    at the step's cycle; t_ref, the run's ref edges from the step on."""
+    y: np.ndarray
+    pre_max_s: float
+    n_pre: int
+    step_s: float
+    t90_10: object
+    k_hi: object
+    k_lo: object
+    short: object
+    e_twin_at_step_s: float
+    t_ref: np.ndarray
+
+
+def twin_response(run, twin, period, tol=TWIN_TOL):
+    """The stepped run less its twin, cycle by cycle (see the module text): each cycle of the run is paired with
+    the twin's cycle whose ref edge lies where the run's would be without the step (its own time before the step,
+    step_s earlier from the step on), within a quarter period, on consecutive cycles. Before the step the two runs
+    are one simulation (the same deck up to the step, at the same time step): they must agree within tol of the
+    step at every cycle from the release on, or they are no twins and the function fails. Fails too where the twin
+    has a step, the run has none, or the run has fewer than 2 cycles before its step."""
+    if run.k0 is None or run.step_s == 0:
+        raise MeasError("the stepped run has no step")
+    if twin.k0 is not None or twin.step_s != 0:
+        raise MeasError("the twin has a step: it must be the same deck without one")
+    if run.k0 < 2:
+        raise MeasError(f"{run.k0} cycles before the step: the twin check needs at least 2")
+    want = run.t_ref - np.where(np.arange(run.t_ref.size) >= run.k0, run.step_s, 0.0)
+    j = np.searchsorted(twin.t_ref, want)
+    j = np.clip(j, 1, twin.t_ref.size - 1)
+    j = np.where(np.abs(twin.t_ref[j - 1] - want) <= np.abs(twin.t_ref[j] - want), j - 1, j)
+    ok = np.abs(twin.t_ref[j] - want) <= 0.25 * period
+    if not ok[:run.k0 + 1].all():
+        raise MeasError("the twin has no cycle where the run has one before or at the step: not the same deck")
+    # the run's last cycles may outlast the twin's by one (the pairing drops an fb edge near the run's end)
+    last = run.t_ref.size if ok.all() else int(np.nonzero(~ok)[0][0])
+    if ok[last:].any():
+        raise MeasError("the twin misses a cycle of the run in the middle of the run")
+    j = j[:last]
+    if np.any(np.diff(j) != 1):
+        raise MeasError("the twin's cycles paired with the run's are not consecutive")
+    d = run.e[:last] - twin.e[j]
+    pre = d[:run.k0]
+    pre_max = float(np.max(np.abs(pre)))
+    if pre_max > tol * abs(run.step_s):
+        raise MeasError(f"before the step the run and its twin differ by up to {pre_max * 1e12:.3f} ps, more than "
+                        f"{tol:.0%} of the step: they are not the same simulation up to the step")
+    y = d[run.k0:] / (-run.step_s)
+    try:
+        k_hi, k_lo = crossing_time_90_10(y)
+        t, short = (k_lo - k_hi) * period, None
+    except NotReached as exc:
+        t, k_hi, k_lo, short = None, exc.k_hi, None, exc
+    return TwinResponse(y=y, pre_max_s=pre_max, n_pre=int(pre.size), step_s=run.step_s, t90_10=t, k_hi=k_hi,
+                        k_lo=k_lo, short=short, e_twin_at_step_s=float(twin.e[j[run.k0]]),
+                        t_ref=run.t_ref[run.k0:last])
+
+
+def pair_response(up, dn):
+    """The antisymmetric part of the two signs' responses, (y_up + y_dn) / 2 = (e_up - e_dn) / (-2 step_s) over
+    the cycles that both hold: what the two signs share (the large-signal asymmetry) cancels. MeasError unless
+    the steps are equal and opposite."""
+    if not np.isclose(up.step_s, -dn.step_s, rtol=1e-9, atol=0):
+        raise MeasError(f"the pair's steps are {up.step_s * 1e12:+.2f} and {dn.step_s * 1e12:+.2f} ps: "
                         "not a step and its mirror")
-    if abs(plus.t_ref[plus.k0] - minus.t_ref[minus.k0] - (plus.step_s - minus.step_s)) > 0.25 * period:
-        raise MeasError("the pair's steps are not at the same cycle")
-    n = min(plus.e.size - plus.k0, minus.e.size - minus.k0)
-    ep = plus.e[plus.k0:plus.k0 + n]
-    em = minus.e[minus.k0:minus.k0 + n]
-    return (ep - em) / (-2.0 * plus.step_s)
+    n = min(up.y.size, dn.y.size)
+    return 0.5 * (up.y[:n] + dn.y[:n])
 
 
 def t90_10(y, period):
@@ -423,139 +507,153 @@ def t90_10(y, period):
 
 
 def agree_pct(t_model, t_tran):
-    """|t_model - t_tran| / t_tran x 100. Raises MeasError for a non-positive transistor time."""
-    if not t_tran > 0 or not t_model > 0:
+    """|t_model - t_tran| / t_tran x 100. Raises MeasError for a non-positive time."""
+    if t_tran is None or t_model is None or not t_tran > 0 or not t_model > 0:
         raise MeasError(f"90-10 times must be positive (model {t_model}, transistors {t_tran})")
     return abs(t_model - t_tran) / t_tran * 100.0
 
 
 @dataclass
-class StepResult:
-    """What analyse_step found. y: the normalised response from the step's cycle on (the pair's where there is a
-    mirror run, else the run's own); t90_10 in s; k_hi/k_lo its crossings (cycles after the step); gain,
-    gain_amp, gain_floor: K, A and c of the fit y ~ A (1 - K)^k + c; up/dn: each run's cycles; t90_10_up/_dn:
-    each run's own 90-10 time from its own
-    baseline (None where that single run's response does not cross both levels); short: the NotReached error
-    where the response did not fall to 10 % within the run (analyse_step's allow_short), else None;
-    short_up/short_dn: the same for each run's own response."""
-    y: np.ndarray
-    t90_10: float
-    k_hi: float
-    k_lo: float
-    gain: float
-    gain_amp: float
-    gain_floor: float
+class TwinResult:
+    """What analyse_twin found: per sign ("up": +step_s, "dn": -step_s) its TwinResponse; the twin's cycles;
+    pair, the antisymmetric part (pair_response), its 90-10 time t90_10_pair (None where it does not fall to
+    10 %) and the fit (K, A, c) of fit_gain on it (None where it does not fit)."""
+    signs: dict
+    twin: Cycles
     period: float
-    up: StepRun
-    dn: object = None
-    t90_10_up: object = None
-    t90_10_dn: object = None
-    short: object = None
-    short_up: object = None
-    short_dn: object = None
+    pair: np.ndarray
+    t90_10_pair: object
+    fit_pair: object
 
 
-def analyse_step(waves_up, params, waves_dn=None, n_base=8, allow_short=False):
-    """The transistor loop's step response (see the module text). params: vdd, period, t_release, t_step,
-    step_s (of the up run; the mirror run, waves_dn, has -step_s), tstop. With allow_short, a response that has
-    not fallen to 10 % by the run's end gives a result with t90_10 = k_lo = None and short = the NotReached
-    error (for agree_lower_bound) instead of raising."""
+def analyse_twin(waves_twin, waves_up, waves_dn, params, tol=TWIN_TOL):
+    """The transistor loop's response to each sign of the step (see the module text). params: vdd, period,
+    t_release, t_step, step_s (of the up run; the dn run has -step_s, the twin none), tstop."""
     period = _param(params, "period")
-    up = step_cycles(waves_up, params, n_base=n_base)
-    dn = None
-    own = {}
-    if waves_dn is not None:
-        p_dn = dict(params)
-        p_dn["step_s"] = -_param(params, "step_s")
-        dn = step_cycles(waves_dn, p_dn, n_base=n_base)
-        y = pair_response(up, dn, period)
-        for name, run in (("up", up), ("dn", dn)):
-            try:
-                own[name] = t90_10(run.y, period)[0]
-            except NotReached as exc:
-                own[name] = None
-                own[f"short_{name}"] = exc
-            except MeasError:
-                own[name] = None
-    else:
-        y = up.y
+    step_s = _param(params, "step_s")
+    if step_s == 0:
+        raise MeasError("step parameters: step_s must be non-zero")
+    twin = run_cycles(waves_twin, params, 0.0)
+    signs = {}
+    for tag, w, s in (("up", waves_up, step_s), ("dn", waves_dn, -step_s)):
+        try:
+            signs[tag] = twin_response(run_cycles(w, params, s), twin, period, tol=tol)
+        except MeasError as exc:
+            raise MeasError(f"the {s * 1e12:+.0f} ps run: {exc}") from None
+    pair = pair_response(signs["up"], signs["dn"])
     try:
-        t, k_hi, k_lo = t90_10(y, period)
-        short = None
-    except NotReached as exc:
-        if not allow_short:
-            raise
-        t, k_hi, k_lo, short = None, exc.k_hi, None, exc
-    except MeasError as exc:
-        runs = [("up", up)] + ([("dn", dn)] if dn is not None else [])
-        raise MeasError(f"{exc}; the error before the step: "
-                        + ", ".join(f"{n} run {r.baseline * 1e12:+.2f} ps (its last {n_base} cycles "
-                                    f"{(r.e[r.k0 - n_base:r.k0].max() - r.e[r.k0 - n_base:r.k0].min()) * 1e12:.2f} ps"
-                                    " apart)" for n, r in runs)
-                        + " (a loop far from lock before its step gives no step response)") from None
-    gain, amp, floor = fit_gain(y)
-    return StepResult(y=y, t90_10=t, k_hi=k_hi, k_lo=k_lo, gain=gain, gain_amp=amp, gain_floor=floor,
-                      period=period, up=up,
-                      dn=dn, t90_10_up=own.get("up", t if dn is None else None), t90_10_dn=own.get("dn"),
-                      short=short, short_up=own.get("short_up"), short_dn=own.get("short_dn"))
+        t_pair = t90_10(pair, period)[0]
+    except MeasError:
+        t_pair = None
+    try:
+        fit = fit_gain(pair)
+    except MeasError:
+        fit = None
+    return TwinResult(signs=signs, twin=twin, period=period, pair=pair, t90_10_pair=t_pair, fit_pair=fit)
 
 
-def cycle_means(waves, t_from, period, n):
-    """vctl averaged over each of n whole cycles from t_from on (V): the pump's pulses within a cycle average out,
-    wherever in the cycle they fall. Fails where the waveform does not cover the n cycles."""
-    for key in ("time", "vctl"):
-        if key not in waves:
-            raise MeasError(f"no waveform {key}")
+# ------------------------------------------------------------------------------ the loop's factors at the lock point
+
+def factor_force(v_lock, period, dv=FACTOR_DV):
+    """The PWL points of the loop-factor deck's vctl source: v_lock - dv, up to v_lock + dv at the start of cycle
+    FACTOR_UP, back to v_lock - dv at the start of cycle FACTOR_DN, each ramp FACTOR_RAMP periods long."""
+    if not 0 < dv < 0.1 or not 0 < v_lock - dv or not v_lock + dv < 1.0:
+        raise MeasError(f"loop factors: vctl {v_lock} +- {dv} V lies outside 0 .. 1 V")
+    lo, hi = v_lock - dv, v_lock + dv
+    a, b, r = FACTOR_UP * period, FACTOR_DN * period, FACTOR_RAMP * period
+    return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((FACTOR_CYCLES + 1) * period, lo)]
+
+
+def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9):
+    """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (v_lock) up
+    to the release, as in the step decks, and forced from then on (factor_force)."""
+    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=n_release,
+                    n_step=FACTOR_CYCLES - 1, n_cycles=FACTOR_CYCLES, tstep=tstep, out=out, klu=klu,
+                    force=factor_force(v_lock, period))
+
+
+def _window_charge(t, i_in, a, b):
+    """The charge (C) that i_in (A, sampled at t) delivers over a .. b (trapezoids, the ends interpolated)."""
+    inner = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inner], [b]))
+    ii = np.concatenate(([np.interp(a, t, i_in)], i_in[inner], [np.interp(b, t, i_in)]))
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+
+
+def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
+    """The loop's three factors at a lock point, from the loop-factor deck (the macro with vctl forced to
+    v_lock - dv, v_lock + dv, v_lock - dv; the pump running at its code):
+      e over each plateau's comparisons (FACTOR_LO1, FACTOR_HI, FACTOR_LO2: those whose cycle, the period
+      centred on the ref edge, lies within those cycles; 3 at least) and the charge that the source delivers
+      into vctl each cycle there (q_in, the integral of -i(vforce) over those whole cycles, over their number). The two low plateaus are averaged, so that a drift of the circuit that is
+      linear in time cancels;
+      K_DL = -(e_hi - e_lo) / (2 dv): the line's gain in the macro (the buffered last tap against the buffered
+      reference, whose matched stage is on vctl too);
+      K_PD = (q_pump_hi - q_pump_lo) / (e_hi - e_lo), q_pump = -q_in: the pump's net charge per cycle per second
+      of the error, at that code and vctl, with what else on vctl draws charge as vctl moves;
+      C = (Q_up - Q_dn) / (4 dv): Q, the source's charge over a ramp's window (the two cycles from the end of
+      the last comparison's cycle before the ramp at FACTOR_UP, and the same at FACTOR_DN) plus the pump's
+      charge of the two comparisons in it (q_pump of the low
+      plateau + K_PD x each fb edge's error less e_lo): the whole capacitance on vctl (C1, the line's and the
+      reference stage's fine tune, the pump's output, the preset switch, the wires);
+      K = K_PD K_DL / C.
+    waves: time, ref, fb, ivf. MeasError on missing signals, a run short of its plateaus, or a factor that is
+    not positive."""
+    for n in ("time", "ref", "fb", "ivf"):
+        if n not in waves:
+            raise MeasError(f"loop factors: no waveform {n}")
     t = np.asarray(waves["time"], dtype=float)
-    v = np.asarray(waves["vctl"], dtype=float)
-    if t.size < 2 or not np.all(np.diff(t) > 0):
-        raise MeasError("the waveform's time does not rise")
-    t_end = t_from + n * period
-    if t_from < t[0] or t_end > t[-1] * (1 + 1e-9):
-        raise MeasError(f"the waveform ({t[0] * 1e9:.4f} .. {t[-1] * 1e9:.4f} ns) does not cover the cycles "
-                        f"{t_from * 1e9:.4f} .. {t_end * 1e9:.4f} ns")
-    means = []
-    for k in range(int(n)):
-        a, b = t_from + k * period, t_from + (k + 1) * period
-        inner = (t > a) & (t < b)
-        tt = np.concatenate(([a], t[inner], [b]))
-        vv = np.concatenate(([np.interp(a, t, v)], v[inner], [np.interp(b, t, v)]))
-        means.append(float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / period))
-    return np.asarray(means)
+    if t.size < 10 or t[-1] < FACTOR_CYCLES * period * (1 - 1e-6):
+        raise MeasError(f"loop factors: the run ends at {t[-1] * 1e9:.3f} ns, short of "
+                        f"{FACTOR_CYCLES * period * 1e9:.3f} ns")
+    hyst = hyst_frac * vdd
+    r = crossings(t, waves["ref"], vdd / 2, rising=True, hyst=hyst)
+    f = crossings(t, waves["fb"], vdd / 2, rising=True, hyst=hyst)
+    r = r[r >= (FACTOR_LO1[0] - 2) * period]
+    f = f[f >= (FACTOR_LO1[0] - 1) * period]
+    if r.size < 4 or f.size < 4:
+        raise MeasError(f"loop factors: {r.size} ref and {f.size} fb edges on the plateaus: too few")
+    pe = phase_errors(r, f, period, t_end=float(t[-1]))
+    tr = np.asarray(pe.t_ref, dtype=float)
+    i_in = -np.asarray(waves["ivf"], dtype=float)
+    # each comparison's cycle is the period centred on its ref edge: the pump's pulses (from the earlier edge to
+    # the PFD's reset) lie well inside it, wherever the reference's path puts the edges against the sources
+    e, q = {}, {}
+    for name, (a, b) in (("lo1", FACTOR_LO1), ("hi", FACTOR_HI), ("lo2", FACTOR_LO2)):
+        sel = np.nonzero((tr - period / 2 >= a * period - 1e-15) & (tr + period / 2 <= b * period + 1e-15))[0]
+        if sel.size < 3:
+            raise MeasError(f"loop factors: {sel.size} comparisons on the plateau {name} (cycles {a} .. {b}), "
+                            "need 3")
+        e[name] = float(np.mean(pe.e[sel]))
+        q[name] = _window_charge(t, i_in, tr[sel[0]] - period / 2, tr[sel[-1]] + period / 2) / sel.size
+    e_lo = 0.5 * (e["lo1"] + e["lo2"])
+    q_lo = 0.5 * (q["lo1"] + q["lo2"])
+    de = e["hi"] - e_lo
+    k_dl = -de / (2 * dv)
+    k_pd = (-q["hi"] + q_lo) / de if de != 0 else math.nan
+    # the ramps: the source's charge over two whole cycles from the last comparison's cycle end before the ramp
+    # plus the pump's charge of the two comparisons in them (each one's error, on the line through the low
+    # plateau at K_PD) is C dv
+    q_p_lo = -q_lo
 
+    def ramp_charge(a):
+        before = np.nonzero(tr + period / 2 <= a * period + 1e-15)[0]
+        if before.size == 0 or before[-1] + 2 >= tr.size:
+            raise MeasError(f"loop factors: no two comparisons after the ramp at cycle {a}")
+        j = int(before[-1])
+        t0 = tr[j] + period / 2
+        sel = pe.e[j + 1:j + 3]
+        if not (t0 < tr[j + 1] < tr[j + 2] < t0 + 2 * period):
+            raise MeasError(f"loop factors: the comparisons after the ramp at cycle {a} are not one a period")
+        pump = float(np.sum(q_p_lo + k_pd * (sel - e_lo)))
+        return _window_charge(t, i_in, t0, t0 + 2 * period) + pump
 
-def drift_after_release(waves, t_release, period, skip, n):
-    """(level, drift) of vctl after the pump's release: the cycle means of cycles skip .. n-1 after t_release
-    (cycle_means), their mean level (V) and the slope of a straight line through them (V a cycle). The first skip
-    cycles, while the pump's amplifiers take up their currents after the release, are left out."""
-    if not 0 <= skip < n - 2:
-        raise MeasError(f"drift_after_release needs at least 3 cycles after the first {skip} (n = {n})")
-    m = cycle_means(waves, t_release + skip * period, period, n - skip)
-    k = np.arange(m.size, dtype=float)
-    slope = float(np.polyfit(k, m, 1)[0])
-    return float(np.mean(m)), slope
-
-
-def lock_level(points, max_gain=0.5):
-    """The level at which vctl stops drifting, from (level, drift) pairs of decks started at different vctl
-    (drift_after_release): a straight line drift = -g (level - v_lock) through them, least squares. The loop must
-    restore (0 < g < max_gain a cycle), or the points do not give a lock and the function fails.
-    Returns (v_lock, g)."""
-    pts = [(float(a), float(b)) for a, b in points]
-    if len(pts) < 2:
-        raise MeasError("lock_level needs at least two decks")
-    lv = np.array([p[0] for p in pts])
-    dr = np.array([p[1] for p in pts])
-    if not np.all(np.isfinite(lv)) or not np.all(np.isfinite(dr)):
-        raise MeasError(f"lock_level: a level or drift is not a number ({pts})")
-    if np.ptp(lv) < 1e-3:
-        raise MeasError(f"the decks' levels lie within {np.ptp(lv) * 1e3:.2f} mV: no slope to find the lock from")
-    slope, icpt = np.polyfit(lv, dr, 1)
-    g = -float(slope)
-    if not 0 < g < max_gain:
-        raise MeasError(f"vctl's drift moves by {slope:+.4f} V a cycle per V of level: not a restoring loop "
-                        f"(points {pts})")
-    return float(icpt / g), g
+    c = (ramp_charge(FACTOR_UP) - ramp_charge(FACTOR_DN)) / (4 * dv)
+    for name, val in (("K_DL", k_dl), ("K_PD", k_pd), ("C", c)):
+        if not (math.isfinite(val) and val > 0):
+            raise MeasError(f"loop factors: {name} = {val!r} is not positive (e {e}, q_in {q})")
+    return {"kdl_s_per_v": k_dl, "kpd_c_per_s": k_pd, "c_f": c, "k": k_pd * k_dl / c, "e_s": e, "q_in_c": q,
+            "drift_s": e["lo2"] - e["lo1"]}
 
 
 def first_order_response(k, n):
@@ -566,19 +664,19 @@ def first_order_response(k, n):
     return (1.0 - k) ** np.arange(int(n), dtype=float)
 
 
-def read_run(folder, name):
-    """read_waves of folder/name.txt for SIGNALS."""
+def read_run(folder, name, signals=SIGNALS):
+    """read_waves of folder/name.txt for signals (SIGNALS; the loop-factor deck adds ivf)."""
     import os
     from meas.io import read_waves
-    return read_waves(os.path.join(folder, f"{name}.txt"), SIGNALS)
+    return read_waves(os.path.join(folder, f"{name}.txt"), signals)
 
 
 # ---------------------------------------------------------------------------------------------------- the plot
 
 def plot_step(result, curves, path, title="step response"):
-    """Write a PNG: each run's normalised response from its own baseline (transistors, per cycle) and the model's
-    curves (curves: [(label, y per cycle from the step)]), against the time after the step (ns), with the 90 %
-    and 10 % levels."""
+    """Write a PNG: each sign's response, the stepped run less its twin (transistors, per cycle; result: a
+    TwinResult), and the model's curves (curves: [(label, y per cycle from the step)]), against the time after the
+    step (ns), with the 90 % and 10 % levels."""
     import os
     import matplotlib
     matplotlib.use("Agg")
@@ -586,10 +684,9 @@ def plot_step(result, curves, path, title="step response"):
 
     T = result.period
     fig, ax = plt.subplots(1, 1, figsize=(6.4, 4.0), dpi=100)
-    runs = [("transistors, +10 ps", result.up, result.t90_10_up, "C0")]
-    if result.dn is not None:
-        runs.append(("transistors, -10 ps", result.dn, result.t90_10_dn, "C3"))
-    n = result.y.size
+    runs = [(f"transistors, {r.step_s * 1e12:+.0f} ps", r, r.t90_10, c)
+            for r, c in ((result.signs["up"], "C0"), (result.signs["dn"], "C3"))]
+    n = max(r.y.size for _, r, _, _ in runs)
     for label, run, t, color in runs:
         y = run.y[:n]
         t_txt = "not reached" if t is None else f"{t * 1e9:.2f} ns"

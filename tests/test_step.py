@@ -1,8 +1,10 @@
-"""Tests of meas/step.py (the step bench's measurement and deck) on synthesised runs with known answers.
+"""Tests of meas/step.py (the step bench's measurement and deck) and of benches/step.py's model side, on
+synthesised runs with known answers.
 
 A synthesised run: the buffered reference rises at T0 + n T (+ the step from cycle N_STEP on), the buffered last
 tap at the reference's edge plus a known error e(n); ramped square waves on irregular, seeded sample times, so
-that linear interpolation gives the edge times exactly.
+that linear interpolation gives the edge times exactly. A twin is the same run without the step: what the loop
+does besides the step (a residual settling, an offset) is the same in both.
 """
 import math
 import os
@@ -18,15 +20,16 @@ from meas.io import MeasError  # noqa: E402
 from meas.step import (  # noqa: E402
     StepDeck,
     agree_pct,
-    analyse_step,
+    analyse_twin,
     crossing_time_90_10,
     first_order_response,
     fit_gain,
     read_run,
     ref_pwl_points,
-    step_cycles,
+    run_cycles,
     step_deck,
     t90_10,
+    twin_response,
 )
 
 VDD = 0.7
@@ -64,22 +67,35 @@ def square(t, rises):
 
 
 def make_run(k=0.08, step=10 * PS, offset=1.5 * PS, residual=0.0, n=N, seed=1, moved=None, n_step=N_STEP,
-             late_before=0, late=0.0):
-    """A run whose error follows the first-order loop: e(n) = offset + residual (1-k)^(n - N_REL) - step (1-k)^(n -
-    n_step) for n >= n_step. moved: the step that the reference's edges really take (default: step). late_before,
-    late: the reference's edges of the cycles before late_before come `late` later (a reference path still coming
-    up: the spacing from cycle late_before - 1 to late_before is one period less `late`)."""
+             late_before=0, late=0.0, shared=None, k_res=None):
+    """A run whose error follows the first-order loop: e(n) = offset + residual (1-k_res)^(n - N_REL) + shared(n)
+    - step (1-k)^(n - n_step) for n >= n_step (step 0: the twin). moved: the step that the reference's edges really
+    take (default: step). late_before, late: the reference's edges of the cycles before late_before come `late`
+    later (a reference path still coming up). shared: an array of n more errors (s) that the run and its twin
+    share; k_res: the residual's decay (default k). Returns (waves, params), params for a step of +|step| (the up run's, as the bench writes them)."""
     moved = step if moved is None else moved
     idx = np.arange(n)
     r = T0 + T * idx + np.where(idx >= n_step, moved, 0.0) + np.where(idx < late_before, late, 0.0)
-    e = offset + residual * (1 - k) ** np.clip(idx - N_REL, 0, None)
+    e = offset + residual * (1 - (k if k_res is None else k_res)) ** np.clip(idx - N_REL, 0, None)
+    if shared is not None:
+        e = e + np.asarray(shared)[:n]
     e = e - np.where(idx >= n_step, step * (1 - k) ** np.clip(idx - n_step, 0, None), 0.0)
     tstop = n * T
     t = sample_times(tstop, seed)
     waves = {"time": t, "ref": square(t, r), "fb": square(t, r + e), "vctl": np.full(t.size, 0.3)}
-    d = StepDeck(band=3, icp=7, vctl0=0.3, step_s=step, n_release=N_REL, n_step=n_step, n_cycles=n)
+    d = StepDeck(band=3, icp=7, vctl0=0.3, step_s=abs(step) or 10 * PS, n_release=N_REL, n_step=n_step,
+                 n_cycles=n)
     params = dict(d.params(), vdd=VDD)
     return waves, params
+
+
+def make_set(k_up=0.08, k_dn=0.08, residual=8 * PS, **kw):
+    """(twin, up, dn, params): three runs that share a residual settling (8 ps at the release: far from lock, a
+    baseline before the step would be off and moving), steps of +10 and -10 ps decaying with k_up and k_dn."""
+    twin, params = make_run(step=0.0, residual=residual, seed=3, k_res=0.08, **kw)
+    up, _ = make_run(k=k_up, step=10 * PS, residual=residual, seed=1, k_res=0.08, **kw)
+    dn, _ = make_run(k=k_dn, step=-10 * PS, residual=residual, seed=2, k_res=0.08, **kw)
+    return twin, up, dn, params
 
 
 # ---------------------------------------------------------------- crossings and fit on known responses
@@ -144,96 +160,117 @@ def test_agree_pct_both_orders():
         agree_pct(1.0, 0.0)
 
 
-# ---------------------------------------------------------------- whole runs
+# ---------------------------------------------------------------- whole runs: each sign less its twin
 
-@pytest.mark.parametrize("step", [10 * PS, -10 * PS])
-def test_single_run_known_answer(step):
-    k = 0.08
-    waves, params = make_run(k=k, step=step)
-    res = analyse_step(waves, params)
-    assert res.up.step_seen_s == pytest.approx(step, abs=0.05 * PS)
-    assert res.up.baseline == pytest.approx(1.5 * PS, abs=0.01 * PS)
-    assert res.y[0] == pytest.approx(1.0, abs=1e-3)
-    assert res.t90_10 / T == pytest.approx(ln9_cycles(k), rel=0.01)
-    assert res.gain == pytest.approx(k, rel=0.02)
+@pytest.mark.parametrize("k_up,k_dn", [(0.08, 0.05), (0.05, 0.08)])
+def test_twin_known_answer_each_sign(k_up, k_dn):
+    """The residual settling cancels against the twin; each sign's 90-10 time is its own (in both orders)."""
+    twin, up, dn, params = make_set(k_up, k_dn)
+    res = analyse_twin(twin, up, dn, params)
+    for tag, k in (("up", k_up), ("dn", k_dn)):
+        r = res.signs[tag]
+        assert r.y[0] == pytest.approx(1.0, abs=1e-3)
+        assert r.t90_10 / T == pytest.approx(ln9_cycles(k), rel=0.01)
+        assert r.pre_max_s < 1e-15
+        assert r.n_pre >= N_STEP - N_REL - 2
+        assert fit_gain(r.y)[0] == pytest.approx(k, rel=0.02)
+    assert res.signs["up"].step_s == pytest.approx(10 * PS) and res.signs["dn"].step_s == pytest.approx(-10 * PS)
+    # the twin's error at the step: offset plus what is left of the residual
+    want = 1.5 * PS + 8 * PS * (1 - 0.08) ** (N_STEP - N_REL)
+    assert res.signs["up"].e_twin_at_step_s == pytest.approx(want, abs=0.01 * PS)
 
 
-def test_single_run_factor_two():
-    a = analyse_step(*make_run(k=0.06)).t90_10
-    b = analyse_step(*make_run(k=0.12)).t90_10
+def test_twin_factor_two():
+    a = analyse_twin(*make_set(0.06, 0.06)).signs["up"].t90_10
+    b = analyse_twin(*make_set(0.12, 0.12)).signs["up"].t90_10
     assert a / b == pytest.approx(ln9_cycles(0.06) / ln9_cycles(0.12), rel=0.02)
 
 
-def test_pair_cancels_the_residual():
-    """A residual settling from the preset (2 ps at the release, decaying with the loop) biases one run's
-    baseline; the pair's antisymmetric part removes it."""
-    k = 0.08
-    up, params = make_run(k=k, step=10 * PS, residual=2 * PS)
-    dn, _ = make_run(k=k, step=-10 * PS, residual=2 * PS, seed=2)
-    res = analyse_step(up, params, waves_dn=dn)
-    assert res.t90_10 / T == pytest.approx(ln9_cycles(k), rel=0.01)
-    assert res.gain == pytest.approx(k, rel=0.02)
-    assert res.t90_10_up is not None and res.t90_10_dn is not None
-    # each run alone is off by the residual that goes on decaying after its baseline was taken
-    assert abs(res.t90_10_up / T - ln9_cycles(k)) > 0.02 * ln9_cycles(k)
+def test_twin_removes_a_shared_ripple():
+    """A pattern that the clock puts on the error (here 0.6 ps every fourth cycle) is in the twin too."""
+    ripple = np.where(np.arange(N) % 4 == 0, 0.6 * PS, 0.0)
+    twin, up, dn, params = make_set(shared=ripple)
+    res = analyse_twin(twin, up, dn, params)
+    assert res.signs["dn"].t90_10 / T == pytest.approx(ln9_cycles(0.08), rel=0.01)
+    assert res.t90_10_pair / T == pytest.approx(ln9_cycles(0.08), rel=0.01)
+    assert res.fit_pair[0] == pytest.approx(0.08, rel=0.02)
+
+
+def test_runs_that_differ_before_the_step_are_no_twins():
+    twin, params = make_run(step=0.0, residual=8 * PS, offset=1.0 * PS, seed=3)      # another offset
+    up, _ = make_run(step=10 * PS, residual=8 * PS)
+    dn, _ = make_run(step=-10 * PS, residual=8 * PS, seed=2)
+    with pytest.raises(MeasError, match="not the same simulation"):
+        analyse_twin(twin, up, dn, params)
+
+
+def test_twin_with_a_step_or_run_without_one_fails():
+    twin, up, dn, params = make_set()
+    with pytest.raises(MeasError, match="moved by"):        # the twin has a step where there should be none
+        analyse_twin(up, up, dn, params)
+    with pytest.raises(MeasError, match="moved by"):        # a run without its step
+        analyse_twin(twin, twin, dn, params)
+    p = dict(params)
+    c_up = run_cycles(up, p, 10 * PS)
+    c_tw = run_cycles(twin, p, 0.0)
+    with pytest.raises(MeasError, match="twin has a step"):
+        twin_response(c_up, c_up, T)
+    with pytest.raises(MeasError, match="no step"):
+        twin_response(c_tw, c_tw, T)
 
 
 def test_sign_of_step_swapped_fails():
-    waves, params = make_run(step=10 * PS, moved=-10 * PS)
+    twin, params = make_run(step=0.0, seed=3)
+    up, _ = make_run(step=10 * PS, moved=-10 * PS)
+    dn, _ = make_run(step=-10 * PS, seed=2)
     with pytest.raises(MeasError, match="moved by"):
-        analyse_step(waves, params)
-
-
-def test_missing_step_fails():
-    waves, params = make_run(step=10 * PS, moved=0.0)
-    with pytest.raises(MeasError, match="moved by"):
-        analyse_step(waves, params)
+        analyse_twin(twin, up, dn, params)
+    with pytest.raises(MeasError, match="moved by"):       # the two signs swapped
+        analyse_twin(twin, dn, up, params)
 
 
 def test_reference_still_coming_up_at_the_release_fails():
     # a 234.33 ps spacing (the reference's stage still coming up) between two edges after the release is refused;
     # the same spacing before the release is not judged (the start-up is not part of the measurement)
-    waves, params = make_run(late_before=N_REL + 2, late=15.67 * PS)
+    twin, up, dn, params = make_set(late_before=N_REL + 2, late=15.67 * PS)
     with pytest.raises(MeasError, match="ref spacing of 234.33 ps"):
-        analyse_step(waves, params)
-    waves, params = make_run(late_before=N_REL - 2, late=15.67 * PS)
-    res = analyse_step(waves, params)
-    assert res.gain == pytest.approx(0.08, rel=0.02)
+        analyse_twin(twin, up, dn, params)
+    twin, up, dn, params = make_set(late_before=N_REL - 2, late=15.67 * PS)
+    res = analyse_twin(twin, up, dn, params)
+    assert res.signs["up"].t90_10 / T == pytest.approx(ln9_cycles(0.08), rel=0.01)
 
 
-def test_pair_of_equal_signs_fails():
-    up, params = make_run(step=10 * PS)
-    with pytest.raises(MeasError, match="moved by"):
-        analyse_step(up, params, waves_dn=up)
-
-
-def test_run_too_short_fails():
-    waves, params = make_run(k=0.02, n=60)
-    with pytest.raises(MeasError, match="never falls to 0.1"):
-        analyse_step(waves, params)
+def test_run_too_short_is_not_reached():
+    from meas.step import NotReached
+    twin, up, dn, params = make_set(0.02, 0.08, n=60)
+    res = analyse_twin(twin, up, dn, params)
+    assert res.signs["up"].t90_10 is None and isinstance(res.signs["up"].short, NotReached)
+    assert res.signs["dn"].t90_10 / T == pytest.approx(ln9_cycles(0.08), rel=0.01)
 
 
 def test_run_stopped_early_fails():
-    waves, params = make_run()
-    cut = waves["time"] < 0.8 * params["tstop"]
-    short = {n: v[cut] for n, v in waves.items()}
+    twin, up, dn, params = make_set()
+    cut = up["time"] < 0.8 * params["tstop"]
+    short = {n: v[cut] for n, v in up.items()}
     with pytest.raises(MeasError, match="short of tstop"):
-        analyse_step(short, params)
+        analyse_twin(twin, short, dn, params)
 
 
 def test_missing_signal_and_parameter_fail():
-    waves, params = make_run()
+    twin, up, dn, params = make_set()
     with pytest.raises(MeasError, match="no waveform fb"):
-        step_cycles({n: v for n, v in waves.items() if n != "fb"}, params)
+        analyse_twin(twin, {n: v for n, v in up.items() if n != "fb"}, dn, params)
     with pytest.raises(MeasError, match="no t_step"):
-        step_cycles(waves, {n: v for n, v in params.items() if n != "t_step"})
+        analyse_twin(twin, up, dn, {n: v for n, v in params.items() if n != "t_step"})
+    with pytest.raises(MeasError, match="non-zero"):
+        analyse_twin(twin, up, dn, dict(params, step_s=0.0))
 
 
-def test_baseline_needs_cycles_before_step():
-    waves, params = make_run()
-    params = dict(params, t_release=(N_STEP - 3) * T)
-    with pytest.raises(MeasError, match="baseline"):
-        step_cycles(waves, params)
+def test_twin_needs_cycles_before_step():
+    twin, up, dn, params = make_set()
+    params = dict(params, t_release=(N_STEP - 1) * T + 0.5 * T)
+    with pytest.raises(MeasError, match="twin check needs"):
+        analyse_twin(twin, up, dn, params)
 
 
 def test_read_run_missing_and_garbled(tmp_path):
@@ -297,42 +334,30 @@ def test_model_response_is_the_first_order_loop(k):
 
 
 
-def test_short_run_gives_a_bound_only_when_decided():
+def test_lower_bound_for_information():
     from meas.step import NotReached, agree_lower_bound
-    waves, params = make_run(k=0.02, n=60)
-    res = analyse_step(waves, params, allow_short=True)
-    assert res.t90_10 is None and isinstance(res.short, NotReached)
-    # 40 cycles after the step, 90 % at about 5.2: the transistors take at least ~33.8 cycles
-    bound, t_min = agree_lower_bound(10 * T, res.short, T)
-    assert t_min / T == pytest.approx(40 - 1 - res.k_hi, abs=1e-9)
-    assert bound == pytest.approx((1 - 10 * T / t_min) * 100, rel=1e-9)
+    short = NotReached(5.2, 45, 0.3, "x")                          # 90 % at 5.2, 45 cycles: at least 38.8
+    bound, t_min = agree_lower_bound(10 * T, short, T)
+    assert t_min / T == pytest.approx(45 - 1 - 5.2)
+    assert bound == pytest.approx((1 - 10 / 38.8) * 100, rel=1e-9)
     with pytest.raises(MeasError, match="no bound"):
-        agree_lower_bound(50 * T, res.short, T)
+        agree_lower_bound(50 * T, short, T)
 
 
 def test_sign_agreement_and_worst_in_both_orders():
-    from meas.step import NotReached, sign_agreement, worst_agreement
-    a = sign_agreement(10 * T, 12 * T, None, T)
-    b = sign_agreement(10 * T, 8 * T, None, T)
-    assert a[0] == pytest.approx(100 * 2 / 12) and a[2]
-    assert b[0] == pytest.approx(100 * 2 / 8) and b[2]
-    assert worst_agreement([a, b], 20)[0] == pytest.approx(25.0)
-    assert worst_agreement([b, a], 20)[0] == pytest.approx(25.0)
-    short = NotReached(2.0, 60, 0.3, "x")                     # at least 57 cycles against the model's 10
-    c = sign_agreement(10 * T, None, short, T)
-    assert not c[2] and c[0] == pytest.approx((1 - 10 / 57) * 100)
-    assert worst_agreement([a, c], 20)[0] == pytest.approx(c[0])
-    weak = sign_agreement(50 * T, None, short, T)              # 57 against 50: a bound of 12 %, undecided
-    with pytest.raises(MeasError, match="does not decide"):
-        worst_agreement([a, weak], 20)
+    from meas.step import sign_agreement, worst_agreement
+    a = sign_agreement(10 * T, 12 * T)
+    b = sign_agreement(10 * T, 8 * T)
+    assert a == pytest.approx(100 * 2 / 12)
+    assert b == pytest.approx(100 * 2 / 8)
+    assert worst_agreement({"up": a, "dn": b}) == ("dn", pytest.approx(25.0))
+    assert worst_agreement({"up": b, "dn": a}) == ("up", pytest.approx(25.0))
+    with pytest.raises(MeasError, match="undecided"):               # no transistor time: no figure at all
+        sign_agreement(10 * T, None)
     with pytest.raises(MeasError, match="model"):
-        sign_agreement(None, 10 * T, None, T)
-
-
-def test_unsettled_baseline_fails():
-    waves, params = make_run(residual=8 * PS)          # still 3 ps off and moving at the step
-    with pytest.raises(MeasError, match="not settled"):
-        analyse_step(waves, params)
+        sign_agreement(None, 10 * T)
+    with pytest.raises(MeasError):
+        worst_agreement({})
 
 
 # ---------------------------------------------------------------- the bench's band search and pump code
@@ -391,61 +416,129 @@ def test_reduced_measure_needs_the_three_arguments():
 
 
 
-# ------------------------------------------------------------------ the preset's calibration to the transistors' lock
+# ---------------------------------------------------------------- the loop's factors in the macro
 
-def _converging(v0, v_lock, k, period=250e-12, n=30, ripple=2e-3, per_cycle=50):
-    """vctl converging to v_lock by (1 - k) a cycle from v0 at t = 0, with a pump-like ripple within each cycle
-    whose cycle mean is zero."""
-    t = np.arange(n * per_cycle + 1) * (period / per_cycle)
-    c = t / period
-    v = v_lock + (v0 - v_lock) * (1 - k) ** c + ripple * np.sin(2 * np.pi * c)
-    return {"time": t, "vctl": v}
+def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.0, v_lock=0.3, seed=1):
+    """A loop-factor run with known factors: vctl follows meas.step.factor_force; each cycle's error is
+    e0 - kdl (v - v_lock) + drift t (v half a period before the reference's edge, as the wavefront that the
+    comparison reads), the pump puts kpd x e on vctl in a 40 ps pulse from each fb edge, and the source delivers
+    C dv/dt less the pump's current (ivf = i(vforce), minus what it delivers)."""
+    from meas.step import FACTOR_CYCLES, factor_force
+    tstop = FACTOR_CYCLES * T
+    t = sample_times(tstop, seed)
+    pts = factor_force(v_lock, T)
+    pv_t, pv_v = [p[0] for p in pts], [p[1] for p in pts]
+    v = np.interp(t, pv_t, pv_v)
+    idx = np.arange(FACTOR_CYCLES)
+    r = T0 + T * idx
+    e = e0 - kdl * (np.interp(r - T / 2, pv_t, pv_v) - v_lock) + drift * r
+    f = r + e
+    i_pump = np.zeros_like(t)
+    w = 40e-12                                  # a raised-cosine pulse of charge kpd x e from each fb edge on
+    for fe, en in zip(f, e):
+        x = (t - fe) / w
+        i_pump += np.where((x >= 0) & (x < 1), kpd * en / w * (1 - np.cos(2 * np.pi * x)), 0.0)
+    dvdt = np.gradient(v, t)
+    i_in = c * dvdt - i_pump
+    return {"time": t, "ref": square(t, r), "fb": square(t, f), "ivf": -i_in}, v_lock
 
 
-def test_cycle_means_known_ramp():
-    from meas.step import cycle_means
-    t = np.linspace(0, 10e-9, 4001)
-    w = {"time": t, "vctl": 0.3 + 1e6 * t}          # 1 mV a ns, 0.25 mV a 250 ps cycle
-    m = cycle_means(w, 1e-9, 250e-12, 4)
-    assert np.allclose(m, 0.3 + 1e-3 * (1 + 0.125 + 0.25 * np.arange(4)), atol=1e-9)
+@pytest.mark.parametrize("kdl,kpd,c", [(150 * PS, 60e-6, 300e-15), (300 * PS, 30e-6, 150e-15)])
+def test_loop_factors_known(kdl, kpd, c):
+    from meas.step import loop_factors
+    waves, v = make_factors(kdl, kpd, c, drift=2e-4)       # 0.2 ps a ns of drift, linear: cancels
+    f = loop_factors(waves, VDD, T, v)
+    assert f["kdl_s_per_v"] == pytest.approx(kdl, rel=0.01)
+    assert f["kpd_c_per_s"] == pytest.approx(kpd, rel=0.01)
+    assert f["c_f"] == pytest.approx(c, rel=0.02)
+    assert f["k"] == pytest.approx(kpd * kdl / c, rel=0.03)
 
 
-def test_cycle_means_missing_or_short_fails():
-    from meas.step import cycle_means
-    w = _converging(0.3, 0.3, 0.03, n=5)
+def test_loop_factors_tell_factor_two_and_fail_on_bad_input():
+    from meas.step import loop_factors
+    w1, v1 = make_factors(kdl=150 * PS)
+    w2, v2 = make_factors(kdl=300 * PS)
+    a = loop_factors(w1, VDD, T, v1)
+    b = loop_factors(w2, VDD, T, v2)
+    assert b["kdl_s_per_v"] / a["kdl_s_per_v"] == pytest.approx(2.0, rel=0.02)
+    waves, v = make_factors()
+    with pytest.raises(MeasError, match="no waveform ivf"):
+        loop_factors({n: x for n, x in waves.items() if n != "ivf"}, VDD, T, v)
+    cut = waves["time"] < 0.7 * waves["time"][-1]
+    with pytest.raises(MeasError, match="short of"):
+        loop_factors({n: x[cut] for n, x in waves.items()}, VDD, T, v)
+    # the error rising with vctl (a line whose gain has the wrong sign) gives no positive K_DL
+    w3, v3 = make_factors(kdl=-150 * PS)
+    with pytest.raises(MeasError, match="K_DL"):
+        loop_factors(w3, VDD, T, v3)
+
+
+def test_factor_deck_text():
+    from meas.step import factor_deck
+    d = factor_deck(5, 9, 0.3, T, 3e-12, klu=True)
+    text = step_deck(d)
+    assert "vforce vfrc 0 pwl(" in text and "sforce xdut.vctl vfrc swon 0 swforce" in text
+    assert ".ic v(xdut.vctl) = 0.300000" in text
+    assert "let ivf = i(vforce)" in text and "ivf" in text.split("wrdata")[1]
+    assert ".options method=trap klu" in text
+    assert "tran 3.000p" in text
     with pytest.raises(MeasError):
-        cycle_means(w, 0, 250e-12, 6)
+        factor_deck(5, 9, 0.01, T, 3e-12)
+
+
+def test_twin_deck_equals_the_stepped_deck_before_the_step():
+    kw = dict(band=5, icp=9, vctl0=0.31, n_release=9, n_step=13, n_cycles=80, tstep=3e-12)
+    twin = ref_pwl_points(T, 81, 13, 0.0)
+    up = ref_pwl_points(T, 81, 13, 10 * PS)
+    assert twin[:13 * 4] == up[:13 * 4] and twin[13 * 4:] != up[13 * 4:]
+    a = step_deck(StepDeck(step_s=0.0, out="x.txt", **kw)).splitlines()
+    b = step_deck(StepDeck(step_s=10 * PS, out="x.txt", **kw)).splitlines()
+    differ = [i for i, (x, y) in enumerate(zip(a, b)) if x != y]
+    assert len(a) == len(b) and differ                     # only the title and the reference's PWL lines
+    assert all(a[i].startswith(("* patap step", "+ ")) for i in differ)
+
+
+# ---------------------------------------------------------------- the bench: the factors in the model, one preset
+
+def test_params_at_factors_sets_the_three_factors():
+    from model.loop import loop_k
+    from model.params import Params
+    b = _bench()
+    p = Params.load(os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json"))
+    band, code = 5, 6
+    v = 0.27
+    fac = {"kdl_s_per_v": 1.2 * p.kdl(band, v), "kpd_c_per_s": 70e-6, "c_f": 320e-15, "k": None}
+    q = b.params_at_factors(p, band, code, v, fac)
+    assert q.kdl(band, v) == pytest.approx(fac["kdl_s_per_v"], rel=1e-6)
+    assert q.delay(band, v) == pytest.approx(p.delay(band, v), rel=1e-9)     # the lock point stays
+    assert q.c_vctl(v) == pytest.approx(320e-15, rel=1e-9)
+    assert loop_k(q, band, v, code) == pytest.approx(70e-6 * fac["kdl_s_per_v"] / 320e-15, rel=1e-6)
+    with pytest.raises(MeasError, match="no positive line part"):
+        b.params_at_factors(p, band, code, v, dict(fac, c_f=0.5 * p.c1_f))
+
+
+def test_preset_runs_once(monkeypatch, tmp_path):
+    import model.measure as mm
+    b = _bench()
+    calls = []
+    monkeypatch.setattr(mm, "preset", lambda folder, c1, *a, **k: calls.append((folder, c1)) or {"vmid_v": 0.4})
+
+    class MB:
+        @staticmethod
+        def measure(folder, bands=None, codes=None, supply=True):
+            from model.measure import preset
+            return preset(folder, 2e-13)["vmid_v"], preset(folder, 1e-13)["vmid_v"], bands
+
+    got = b.measure_once_preset(MB, str(tmp_path), 2e-13, {"vmid_v": 0.42}, bands=[5])
+    assert got == (0.42, 0.4, [5])                 # the same deck's result reused; another C1 runs its own
+    assert calls == [(str(tmp_path), 1e-13)]
+    assert mm.preset is not None and mm.preset(str(tmp_path), 2e-13)["vmid_v"] == 0.4     # put back
+
+
+def test_preset_ic_moves_by_the_shortfall():
+    b = _bench()
+    # 42.6 mV short at the release, C1 / C_vctl = 0.6: the .ic goes 71 mV higher; a vctl above the lock, lower
+    assert b.preset_ic(0.2647, 0.2221, 334e-15, 200e-15) == pytest.approx(0.2647 + 0.0426 * 334 / 200)
+    assert b.preset_ic(0.30, 0.31, 300e-15, 200e-15) == pytest.approx(0.30 - 0.015)
     with pytest.raises(MeasError):
-        cycle_means({"time": w["time"]}, 0, 250e-12, 2)
-
-
-@pytest.mark.parametrize("v_lock,k", [(0.30, 0.03), (0.42, 0.06)])
-def test_lock_level_finds_a_known_lock(v_lock, k):
-    from meas.step import drift_after_release, lock_level
-    pts = [drift_after_release(_converging(v0, v_lock, k), 0.0, 250e-12, 4, 16) for v0 in (v_lock + 0.02,
-                                                                                          v_lock - 0.03)]
-    v, g = lock_level(pts)
-    assert abs(v - v_lock) < 1e-3           # a 20 mV or a halved distance would be far outside
-    assert 0.5 * k < g < 1.5 * k
-    v2, g2 = lock_level(pts[::-1])          # either order of the decks
-    assert v2 == pytest.approx(v) and g2 == pytest.approx(g)
-
-
-def test_lock_level_drift_sign_matters():
-    from meas.step import drift_after_release, lock_level
-    # both decks above the lock, drifting down: the lock lies below them, not between
-    pts = [drift_after_release(_converging(v0, 0.25, 0.04), 0.0, 250e-12, 4, 16) for v0 in (0.30, 0.28)]
-    v, _ = lock_level(pts)
-    assert v == pytest.approx(0.25, abs=2e-3)
-
-
-def test_lock_level_fails_without_a_restoring_loop():
-    from meas.step import lock_level
-    with pytest.raises(MeasError):
-        lock_level([(0.30, +1e-3), (0.25, -1e-3)])      # drifting away from 0.275 V: not a lock
-    with pytest.raises(MeasError):
-        lock_level([(0.30, -1e-3), (0.3002, -1e-3)])    # the same level twice
-    with pytest.raises(MeasError):
-        lock_level([(0.30, -1e-3)])
-    with pytest.raises(MeasError):
-        lock_level([(0.30, float("nan")), (0.25, 1e-3)])
+        b.preset_ic(0.3, 0.28, 150e-15, 200e-15)
