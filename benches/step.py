@@ -17,14 +17,15 @@ time. Steps:
   3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements), and there the loop's three
      factors, measured in the macro (meas.step's factor deck and loop_factors: patap_top whole with the step
      deck's sources, band and pump code; vctl floats from .ic = the lock vctl up to the release as in the step
-     decks, then, the pump running, a source forces it to the lock vctl - 20 mV, + 20 mV, - 20 mV, three or four
-     cycles measured on each plateau):
+     decks, then, the pump running, a source forces it to the lock vctl - 30 mV, + 30 mV, - 30 mV, eight cycles
+     measured on each plateau, one period of the divider, whose pattern moves the pump's charge from cycle to
+     cycle by more than the plateaus' difference):
        K_DL, the line's gain: the change of the error t_fb - t_ref (the buffered last tap against the buffered
          reference, as the detector compares them) between the plateaus, per volt;
        K_PD, the pump's charge per cycle at that code: the change of the net charge that the pump puts on vctl
          each cycle (the source's charge over whole cycles) between the plateaus, per second of that error;
-       C_vctl, the capacitance on vctl: the source's charge over each ramp's two cycles, less the pump's charge
-         per cycle beside it, per volt (C1, the fine tune of the line's and the reference's stages, the pump's
+       C_vctl, the capacitance on vctl: the source's charge over each ramp's two cycles, plus the pump's charge
+         of the two comparisons in them (at K_PD), per volt (C1, the fine tune of the line's and the reference's stages, the pump's
          output, the preset switch, the wires: all that the pump's charge lands on).
      The two low plateaus are averaged (a drift of the circuit's coming up, linear in time, cancels). The loop
      constant is K = K_PD K_DL / C_vctl (model.loop.loop_k's factors, printed beside the block measurements'
@@ -44,7 +45,7 @@ time. Steps:
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
      simulation (the measurement checks it). Their length is the model's: its slowest response (the plant's two
      signs and H(z)) falls to 10 % within the cycles after the step, plus N_TAIL (the cycle after the crossing
-     and the pairing's last edge); no margin on top. Time step TSTEP_S with KLU (see its comment)
+     and the pairing's last edge); no margin on top. Time step TSTEP_S; ngspice's default solver (see KLU)
   6. the comparison (meas/step.py): each sign's response is its stepped run less the twin, cycle by cycle, over
      the step: what the loop does without the step (still settling from the preset, the start-up, the static
      error) cancels, and no baseline before the step is needed. Its 90 % -> 10 % time against the plant's for
@@ -73,6 +74,7 @@ factors.sp/.log/.txt, step_twin/up/dn.sp/.log/.txt, step.params, step_model.json
     python3 benches/step.py --params FILE                the same with the block measurements read from a
                                                          parameter file instead of measured (development only)
     python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder
+    python3 benches/step.py --tstep-ps 2                 the bench at another time step (development only)
 """
 from __future__ import annotations
 
@@ -117,8 +119,11 @@ N_SETTLE = 4                # cycles from the release to the step (the pump's am
                             # the loop need not be settled, the twin holds what it has left)
 N_TAIL = 2                  # cycles after the model's 10 % crossing: the cycle that the crossing interpolates to,
                             # and the fb edge that the pairing drops at a run's end
-TSTEP_S = 3e-12             # the transient's step (see the module text and doc/costs/step.md)
-KLU = False                 # .options klu: no gain on this deck (see doc/costs/step.md)
+TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, so the model's factors and the
+                            # loop that it is compared with see the same time step; at tt the factor deck's K came
+                            # out 2.6 % below its value at 2 ps (K_PD -3.0 %, K_DL +0.5 %, C_vctl 0.0 %) for 61 %
+                            # of the time (doc/costs/step.md)
+KLU = False                 # .options klu: the same factors, and no faster on this deck (doc/costs/step.md)
 PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
 MODEL_CYCLES = 400          # cycles of the model's response that are kept
 
@@ -309,9 +314,10 @@ def preset_ic(v_lock, v_release, c_vctl, c1):
     """The .ic of the step decks: vctl floats from its .ic up to the release, and the circuit's coming up takes
     part of the filter's charge (doc/failures/step-preset-charge-sharing.md). The factor deck, started at .ic =
     v_lock, shows where vctl stands at the release; the .ic is moved by that shortfall over C1 / C_vctl, the share
-    of the .ic that the filter keeps where the charge spreads over the whole capacitance on vctl (measured at
-    0.58 V per V of .ic at tt by the former calibration's two decks, against C1 / C_vctl = 0.60): an estimate,
-    whose error the twin takes up; the decks print where vctl stood at the release and at the step."""
+    of the .ic that the filter keeps where the charge spreads over the whole capacitance on vctl. At tt the level
+    at the release moved by 0.58 V per V of .ic (two decks at .ic 0.2647 and 0.2147 V: 0.2221 and 0.1931 V, bench
+    step of commit 1f4e4ee, schematic), against C1 / C_vctl = 200 / 334 fF = 0.60: an estimate, whose error the
+    twin takes up; the decks print where vctl stood at the release and at the step."""
     if not (c_vctl > c1 > 0):
         raise MeasError(f"the capacitance on vctl ({c_vctl}) must exceed C1 ({c1})")
     return v_lock + (v_lock - v_release) * c_vctl / c1
@@ -583,11 +589,18 @@ def main(argv=None):
     ap.add_argument("--params", help="read the block measurements from this file (development only)")
     ap.add_argument("--dir", help="a run folder of this bench, for --plot")
     ap.add_argument("--plot", metavar="PNG", help="write the plot of the run folder --dir")
+    ap.add_argument("--tstep-ps", type=float, help="development only: the decks' time step (ps) instead of TSTEP_S")
     args = ap.parse_args(argv)
     if args.plot:
         if not args.dir:
             raise MeasError("--plot needs --dir RUN_DIR")
         return plot(args.dir, args.plot)
+    if args.tstep_ps is not None:
+        global TSTEP_S
+        if not 0.5 <= args.tstep_ps <= 5:
+            raise MeasError(f"--tstep-ps {args.tstep_ps}: 0.5 .. 5 ps expected")
+        TSTEP_S = args.tstep_ps * 1e-12
+        say(f"development run: the decks' time step is {args.tstep_ps:g} ps, not the bench's")
     return bench(args.params)
 
 

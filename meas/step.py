@@ -63,13 +63,13 @@ STEP_TOL = 0.3         # the ref spacing at the step must be period + step_s wit
 SPACING_TOL = 0.05     # every other ref spacing within this share of the period
 FIT_FLOOR = 0.1        # fit_gain uses the cycles down to where y falls under this
 TWIN_TOL = 0.01        # before the step a run and its twin may differ by at most this share of the step
-FACTOR_DV = 0.02       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
-FACTOR_LO1 = (13, 17)  # the loop-factor deck's plateaus (cycles [a, b) of the fb edges and the charge): low ...
-FACTOR_HI = (19, 23)   # ... high (vctl ramped up at the start of cycle FACTOR_UP) ...
-FACTOR_LO2 = (25, 29)  # ... and low again (ramped down at the start of cycle FACTOR_DN)
-FACTOR_UP, FACTOR_DN = 17, 23
-FACTOR_RAMP = 0.2      # periods of each ramp
-FACTOR_CYCLES = 30     # the loop-factor deck's length
+FACTOR_DV = 0.03       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
+FACTOR_N = 8           # comparisons on each plateau: one period of the divider (tspc_div8), whose pattern moves the
+                       # pump's net charge from cycle to cycle by up to 1 fC, more than K_PD x 2 FACTOR_DV x K_DL
+FACTOR_LO1, FACTOR_HI, FACTOR_LO2 = 13, 25, 37   # each plateau: the FACTOR_N comparisons from this cycle on
+FACTOR_UP, FACTOR_DN = 22, 34                    # vctl ramped up, then down, at the start of these cycles
+FACTOR_RAMP = 0.2      # periods of each ramp (the line's delay follows within about 3 periods)
+FACTOR_CYCLES = 46     # the loop-factor deck's length
 HI, LO = 0.9, 0.1
 
 
@@ -583,9 +583,10 @@ def _window_charge(t, i_in, a, b):
 def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
     """The loop's three factors at a lock point, from the loop-factor deck (the macro with vctl forced to
     v_lock - dv, v_lock + dv, v_lock - dv; the pump running at its code):
-      e over each plateau's comparisons (FACTOR_LO1, FACTOR_HI, FACTOR_LO2: those whose cycle, the period
-      centred on the ref edge, lies within those cycles; 3 at least) and the charge that the source delivers
-      into vctl each cycle there (q_in, the integral of -i(vforce) over those whole cycles, over their number). The two low plateaus are averaged, so that a drift of the circuit that is
+      e over each plateau's FACTOR_N comparisons (from cycles FACTOR_LO1, FACTOR_HI, FACTOR_LO2 on: those whose
+      cycle, the period centred on the ref edge, starts there; the last one's cycle must end before the next
+      ramp) and the charge that the source delivers into vctl each cycle there (q_in, the integral of
+      -i(vforce) over those whole cycles, over their number: one period of the divider's pattern). The two low plateaus are averaged, so that a drift of the circuit that is
       linear in time cancels;
       K_DL = -(e_hi - e_lo) / (2 dv): the line's gain in the macro (the buffered last tap against the buffered
       reference, whose matched stage is on vctl too);
@@ -609,8 +610,8 @@ def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
     hyst = hyst_frac * vdd
     r = crossings(t, waves["ref"], vdd / 2, rising=True, hyst=hyst)
     f = crossings(t, waves["fb"], vdd / 2, rising=True, hyst=hyst)
-    r = r[r >= (FACTOR_LO1[0] - 2) * period]
-    f = f[f >= (FACTOR_LO1[0] - 1) * period]
+    r = r[r >= (FACTOR_LO1 - 2) * period]
+    f = f[f >= (FACTOR_LO1 - 1) * period]
     if r.size < 4 or f.size < 4:
         raise MeasError(f"loop factors: {r.size} ref and {f.size} fb edges on the plateaus: too few")
     pe = phase_errors(r, f, period, t_end=float(t[-1]))
@@ -619,11 +620,11 @@ def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
     # each comparison's cycle is the period centred on its ref edge: the pump's pulses (from the earlier edge to
     # the PFD's reset) lie well inside it, wherever the reference's path puts the edges against the sources
     e, q = {}, {}
-    for name, (a, b) in (("lo1", FACTOR_LO1), ("hi", FACTOR_HI), ("lo2", FACTOR_LO2)):
-        sel = np.nonzero((tr - period / 2 >= a * period - 1e-15) & (tr + period / 2 <= b * period + 1e-15))[0]
-        if sel.size < 3:
-            raise MeasError(f"loop factors: {sel.size} comparisons on the plateau {name} (cycles {a} .. {b}), "
-                            "need 3")
+    for name, a, b in (("lo1", FACTOR_LO1, FACTOR_UP), ("hi", FACTOR_HI, FACTOR_DN), ("lo2", FACTOR_LO2, FACTOR_CYCLES)):
+        sel = np.nonzero(tr - period / 2 >= a * period - 1e-15)[0][:FACTOR_N]
+        if sel.size < FACTOR_N or tr[sel[-1]] + period / 2 > b * period + 1e-15:
+            raise MeasError(f"loop factors: the plateau {name} has not {FACTOR_N} comparisons between cycles {a} and "
+                            f"{b}")
         e[name] = float(np.mean(pe.e[sel]))
         q[name] = _window_charge(t, i_in, tr[sel[0]] - period / 2, tr[sel[-1]] + period / 2) / sel.size
     e_lo = 0.5 * (e["lo1"] + e["lo2"])
