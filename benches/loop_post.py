@@ -5,8 +5,11 @@ Inputs, in the run folder (--dir, else $SIGNOFF_DIR, else the current folder):
   loop.txt     wrdata table: time, v(ref) v(fb) v(phb0) v(vctl) v(smp0) .. v(smp3) (columns found by name suffix)
   loop.params  lines `name = value`: vdd (V), period (s), window_cycles, optional tstop (s)
 Prints `name = number`:
-  start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, locked, settle_ns, gain_fit
-(definitions in meas/loop.py). The deck prints the power itself.
+  start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, vctl_drift_mv, locked, settle_ns,
+  gain_fit
+(definitions in meas/loop.py). locked = 1 only when, over the window, the error varies by under 1 ps, the static
+error is within the specification's 5 ps, vctl's fitted drift is within 5 mV and the taps are in order; when it
+prints 0 it says on stderr which of them failed. The deck prints the power itself.
 Anything that can't be computed exits 1 with a message on stderr. A run whose error never settles within the run
 is a measured result, not a failed measurement: it prints the other figures (locked = 0 among them, since the
 window's error then wanders by 1 ps or more), leaves settle_ns out, and says so on stderr.
@@ -22,8 +25,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.io import MeasError, read_params, read_waves  # noqa: E402
 from meas.loop import SIGNALS, analyse_loop  # noqa: E402
 
-ORDER = ("start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok", "locked", "settle_ns",
-         "gain_fit")
+ORDER = ("start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok", "vctl_drift_mv", "locked",
+         "settle_ns", "gain_fit")
 
 
 def main(argv=None):
@@ -47,6 +50,8 @@ def main(argv=None):
     if res.bad_order_times.size:
         print("loop_post: note: wrong sampler pattern at ref edges (ns): "
               + " ".join(f"{x * 1e9:.3f}" for x in res.bad_order_times[:10]), file=sys.stderr)
+    if res.unlocked_because:
+        print("loop_post: note: locked = 0: " + "; ".join(res.unlocked_because), file=sys.stderr)
     status = 0
     if res.settle is None:
         print("loop_post: note: settle_ns not printed: the error is still 1 ps or more from its final mean at the "

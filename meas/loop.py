@@ -19,7 +19,22 @@ input tap), vctl (fine-tune control), smp0..smp3 (the tap samplers' outputs). Ed
   are clocked by the reference's rising edge, half a period before the rising edge of ref (the PFD's inverted
   reference), so at t_ref each q holds the value sampled half a period earlier. smp1 (tap 4) and smp3 (tap 8) sit
   on the sampling edge at lock (the band search's bang-bang detector) and are not judged.
-- locked: error_pp < 1 ps and order_ok.
+- vctl_drift: the control's drift over the window: vctl averaged over each window cycle (one period centred on
+  the cycle's ref edge, so that the pump's kick inside a cycle averages out), a straight line fitted to those
+  means against the cycle number, and that line's change from the window's first cycle to its last (V, signed;
+  printed as a magnitude, vctl_drift_mv).
+- locked: all four of
+  error_pp < PP_LIMIT (1 ps): the error has stopped moving;
+  static_error <= STATIC_LIMIT (5 ps): the specification's static phase error limit. The bound is on the
+    specification's own quantity (the buffered input tap against the buffered last tap, one period apart), so a
+    loop that rests where the phases miss the specification is not called locked; a fraction of the period (T/16
+    = 15.6 ps, half a tap spacing) would call a loop locked that rests three times further off than the
+    specification allows;
+  |vctl_drift| <= VCTL_DRIFT_LIMIT (5 mV over the window): the control has stopped moving. 5 mV moves the line by
+    at most 1.04 ps at the largest fine-tune gain measured at any corner and band (207 ps/V, ff 0.735 V 100 C,
+    the model bench's block measurements), the same 1 ps as the error's own bound, so a control still creeping
+    by more than that is not at rest even when the error it leaves looks still;
+  order_ok: the taps in order.
 - settle: the simulation time of the first cycle after which |e - final_error| stays under 1 ps
   (None when the last cycle is still outside it).
 - gain_fit: the per-cycle loop gain K of the locking transient, from a straight-line fit of
@@ -41,6 +56,8 @@ SAMPLERS = ("smp0", "smp1", "smp2", "smp3")
 SIGNALS = ("ref", "fb", "phb0", "vctl") + SAMPLERS
 
 PP_LIMIT = 1e-12        # s: lock = error varying by under 1 ps over the window
+STATIC_LIMIT = 5e-12    # s: lock = static error within the specification's static phase error limit
+VCTL_DRIFT_LIMIT = 5e-3  # V: lock = vctl's fitted drift over the window within 5 mV (about 1 ps of line delay)
 SETTLE_TOL = 1e-12      # s: settled = within 1 ps of the final mean
 HYST_FRAC = 0.1         # edge hysteresis, as a share of vdd, against glitches around vdd/2
 PERIOD_TOL = 0.01       # mean reference period against loop.params period
@@ -148,6 +165,31 @@ def sampler_bits(t, signals, times, vdd):
     return np.stack(cols, axis=1) if cols else np.zeros((times.size, 0), dtype=int)
 
 
+def vctl_drift(t, v, t_centre, period):
+    """Fitted drift of v over the given cycles (see the module text): the mean of v over one period centred on
+    each time of t_centre, a least-squares line through those means against the cycle number, and the line's
+    change from the first cycle to the last (same unit as v). Returns (drift, means). Raises MeasError for fewer
+    than two cycles, a cycle that reaches outside the run, or a non-finite value."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    c = np.asarray(t_centre, dtype=float)
+    if c.size < 2:
+        raise MeasError(f"{c.size} cycles for the vctl drift: need at least 2")
+    if t.shape != v.shape or t.size < 2:
+        raise MeasError("vctl and time differ in length or have fewer than two samples")
+    if not np.all(np.isfinite(v)):
+        raise MeasError("vctl has a non-finite value")
+    a, b = c - period / 2, c + period / 2
+    if a[0] < t[0] or b[-1] > t[-1] * (1 + 1e-12):
+        raise MeasError(f"a vctl averaging cycle ({_ns(a[0])} to {_ns(b[-1])}) reaches outside the run "
+                        f"({_ns(t[0])} to {_ns(t[-1])})")
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    means = (np.interp(b, t, cum) - np.interp(a, t, cum)) / period
+    n = np.arange(c.size)
+    slope = np.polyfit(n, means, 1)[0]
+    return float(slope * (c.size - 1)), means
+
+
 def fit_gain(e, final, hi=GAIN_HI, lo=GAIN_LO, min_cycles=GAIN_MIN_CYCLES, min_start=GAIN_MIN_START):
     """Per-cycle gain K of a first-order decay e_n = final + (e_0 - final) (1 - K)^n (see the module text).
     Returns (K, number of cycles fitted), or (None, 0) when there is nothing to fit. Raises MeasError when the
@@ -207,6 +249,8 @@ class LoopResult:
     gain_fit: object = None      # per-cycle gain of the locking transient, or None (nothing to fit)
     gain_cycles: int = 0
     gain_note: object = None     # why gain_fit is None
+    vctl_drift: float = 0.0      # V, signed: fitted change of the per-cycle mean of vctl over the window
+    unlocked_because: tuple = ()  # the lock conditions that failed (empty when locked)
 
     def figures(self):
         """The bench's figures as {name: number}, in the printed units (ps, ns, 0/1). settle_ns is left out
@@ -218,6 +262,7 @@ class LoopResult:
             "final_error_ps": self.final_error * 1e12,
             "order_ok": int(self.order_ok),
             "locked": int(self.locked),
+            "vctl_drift_mv": abs(self.vctl_drift) * 1e3,
         }
         if self.settle is not None:
             out["settle_ns"] = self.settle * 1e9
@@ -239,7 +284,8 @@ def _param(params, name, integer=False):
     return float(val)
 
 
-def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_frac=HYST_FRAC):
+def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_frac=HYST_FRAC,
+                 static_limit=STATIC_LIMIT, drift_limit=VCTL_DRIFT_LIMIT):
     """All figures of one lock run.
 
     waves: {"time", "ref", "fb", "phb0", "vctl", "smp0".."smp3": arrays} (as read_waves gives).
@@ -314,6 +360,18 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
     tap = tap_errors(pe.t_fb[win], q, period)
     static_signed = float(tap.mean())
 
+    drift, _ = vctl_drift(t, waves["vctl"], pe.t_ref[win], period)
+    static = abs(static_signed)
+    why = []
+    if not error_pp < pp_limit:
+        why.append(f"error_pp {error_pp * 1e12:.3f} ps >= {pp_limit * 1e12:g} ps")
+    if not static <= static_limit:
+        why.append(f"static error {static * 1e12:.3f} ps > {static_limit * 1e12:g} ps")
+    if not abs(drift) <= drift_limit:
+        why.append(f"vctl drift {drift * 1e3:+.3f} mV over the window, beyond {drift_limit * 1e3:g} mV")
+    if not order_ok:
+        why.append("wrong sampler pattern in the window")
+
     settle = settle_time(pe.t_fb, pe.e, final, tol=settle_tol)
     try:
         gain, gain_n = fit_gain(pe.e, final)
@@ -322,12 +380,12 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
         gain, gain_n, gain_note = None, 0, str(exc)
     return LoopResult(
         start_error=float(abs(pe.e[0])),
-        static_error=abs(static_signed),
+        static_error=static,
         static_error_signed=static_signed,
         error_pp=error_pp,
         final_error=final,
         order_ok=order_ok,
-        locked=bool(error_pp < pp_limit and order_ok),
+        locked=not why,
         settle=settle,
         cycles=pe,
         window=win,
@@ -336,4 +394,6 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
         gain_fit=gain,
         gain_cycles=gain_n,
         gain_note=gain_note,
+        vctl_drift=drift,
+        unlocked_because=tuple(why),
     )

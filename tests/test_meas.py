@@ -61,10 +61,17 @@ def square(t, rises, falls, start_high=False):
     return np.interp(t, bt, bv)
 
 
+def vctl_ripple(t):
+    """The pump's kick at every ref edge as a 10 mV sawtooth of zero mean over each period."""
+    x = (t - T0) / T
+    return 0.01 * (x - np.floor(x) - 0.5)
+
+
 def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), extra_fb=(), fb_stop=None,
-             seed=1):
+             seed=1, vctl_slope=0.0):
     """A synthetic lock run. Ref rises at r_k = T0 + k T (k = 0..n-1); fb at r_k + e_k; phb0 at r_k + p0.
     wrong: {k: (b0, b1, b2, b3)} sampler levels around r_k (otherwise 0, 1, 1, 0; bits 1 and 3 are not judged).
+    vctl: 0.35 V + vctl_slope (V/s) * t + vctl_ripple(t).
     Returns (waves, params, ref rise times, fb rise times)."""
     tstop = T0 + n * T
     t = sample_times(tstop, seed)
@@ -86,7 +93,7 @@ def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), ext
         "ref": square(t, r, r + T / 2),
         "fb": square(t, fr, ff),
         "phb0": square(t, q, q + T / 2),
-        "vctl": 0.30 + 0.05 * (1 - np.exp(-t / 3e-9)),
+        "vctl": 0.35 + vctl_slope * t + vctl_ripple(t),
     }
     base = (0, 1, 1, 0)
     wrong = wrong or {}
@@ -225,15 +232,17 @@ def test_settle_time_takes_the_last_violation_not_the_largest():
 
 @pytest.mark.parametrize("delay", [7 * PS, -7 * PS])
 def test_locked_run_known_answers(delay):
-    waves, params, r, f = make_run(e=delay, p0=4 * PS)
+    p0 = 4 * PS * np.sign(delay)         # static error +3 ps, then -3 ps
+    waves, params, r, f = make_run(e=delay, p0=p0)
     res = analyse_loop(waves, params)
     fig = res.figures()
     assert fig["final_error_ps"] == pytest.approx(delay / PS, abs=1e-3)
     assert fig["start_error_ps"] == pytest.approx(7.0, abs=1e-3)
     assert fig["error_pp_ps"] == pytest.approx(0.0, abs=1e-3)
-    assert fig["static_error_ps"] == pytest.approx(abs(delay / PS - 4.0), abs=1e-3)
-    assert res.static_error_signed / PS == pytest.approx(delay / PS - 4.0, abs=1e-3)
-    assert fig["order_ok"] == 1 and fig["locked"] == 1
+    assert fig["static_error_ps"] == pytest.approx(3.0, abs=1e-3)
+    assert res.static_error_signed / PS == pytest.approx((delay - p0) / PS, abs=1e-3)
+    assert fig["vctl_drift_mv"] == pytest.approx(0.0, abs=0.01)    # the ripple averages out
+    assert fig["order_ok"] == 1 and fig["locked"] == 1 and res.unlocked_because == ()
     assert res.cycles.ref_index[0] == (1 if delay > 0 else 2)
     assert fig["settle_ns"] == pytest.approx(res.cycles.t_fb[0] * 1e9, abs=1e-9)
     # window: the last 20 cycles, ending at the last ref edge
@@ -428,17 +437,17 @@ def test_read_params():
 # ---------------------------------------------------------------- loop_post.py, end to end
 
 def test_post_prints_figures_and_plots(tmp_path):
-    waves, params, _, _ = make_run(e=-7 * PS, p0=-2 * PS)
+    waves, params, _, _ = make_run(e=-7 * PS, p0=-3 * PS)
     write_run(tmp_path, waves, params)
     png = tmp_path / "plots" / "lock.png"
     p, figs = run_post(tmp_path, "--plot", str(png))
     assert p.returncode == 0, p.stderr
     assert figs["locked"] == 1 and figs["order_ok"] == 1
     assert figs["final_error_ps"] == pytest.approx(-7.0, abs=1e-3)
-    assert figs["static_error_ps"] == pytest.approx(5.0, abs=1e-3)
+    assert figs["static_error_ps"] == pytest.approx(4.0, abs=1e-3)
     assert figs["start_error_ps"] == pytest.approx(7.0, abs=1e-3)
     assert set(figs) == {"start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok",
-                         "locked", "settle_ns"}   # a constant error: no transient, so no gain_fit
+                         "vctl_drift_mv", "locked", "settle_ns"}   # a constant error: no transient, so no gain_fit
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
@@ -506,6 +515,101 @@ def test_post_truncated_run_fails(tmp_path):
     write_run(tmp_path, {k: v[cut] for k, v in waves.items()}, params)
     p, figs = run_post(tmp_path)
     assert p.returncode != 0 and "tstop" in p.stderr and not figs
+
+
+# --- lock means lock: the static error within the specification's 5 ps and a control at rest, besides a still
+# --- error and the taps in order
+
+@pytest.mark.parametrize("static,locked", [(4.9, 1), (5.1, 0), (51.6, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_offset_sets_lock(static, locked, sign):
+    # the error holds still at 7 ps and the taps are in order: only the static error decides
+    waves, params, _, _ = make_run(e=7 * PS, p0=7 * PS - sign * static * PS)
+    res = analyse_loop(waves, params)
+    fig = res.figures()
+    assert fig["static_error_ps"] == pytest.approx(static, abs=1e-3)
+    assert res.static_error_signed / PS == pytest.approx(sign * static, abs=1e-3)
+    assert fig["error_pp_ps"] == pytest.approx(0.0, abs=1e-3) and fig["order_ok"] == 1
+    assert fig["locked"] == locked
+    assert any("static error" in w for w in res.unlocked_because) == (not locked)
+
+
+@pytest.mark.parametrize("drift_mv,locked", [(3.0, 1), (6.0, 0), (12.0, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vctl_drift_sets_lock(drift_mv, locked, sign):
+    # vctl on a straight line (plus the per-cycle ripple) while the error holds still: only the drift decides;
+    # the fitted drift runs over the window's 19 cycle steps
+    slope = sign * drift_mv * 1e-3 / (19 * T)
+    waves, params, _, _ = make_run(e=7 * PS, vctl_slope=slope)
+    res = analyse_loop(waves, params)
+    fig = res.figures()
+    assert fig["vctl_drift_mv"] == pytest.approx(drift_mv, abs=0.02)
+    assert res.vctl_drift * 1e3 == pytest.approx(sign * drift_mv, abs=0.02)
+    assert fig["error_pp_ps"] == pytest.approx(0.0, abs=1e-3) and fig["order_ok"] == 1
+    assert fig["locked"] == locked
+    assert any("vctl drift" in w for w in res.unlocked_because) == (not locked)
+
+
+def test_vctl_drift_is_the_window_fit_not_the_run():
+    # vctl falls 40 mV before the window, then holds: the drift over the window is zero
+    n = 50
+    waves, params, r, _ = make_run(n=n)
+    t = waves["time"]
+    waves["vctl"] = 0.35 + 0.04 * np.clip((r[25] - t) / (r[25] - r[0]), 0, 1) + vctl_ripple(t)
+    assert analyse_loop(waves, params).figures()["vctl_drift_mv"] == pytest.approx(0.0, abs=0.01)
+    # an exponential settling over the window: the fitted line's change, checked against numpy's fit
+    waves["vctl"] = 0.35 - 0.02 * np.exp(-(t - r[30]) / 2e-9)
+    res = analyse_loop(waves, params)
+    c = res.cycles.t_ref[res.window]
+    tt = np.linspace(0, 1, 2001)
+    means = [np.mean(0.35 - 0.02 * np.exp(-(x - T / 2 + T * tt - r[30]) / 2e-9)) for x in c]
+    want = np.polyfit(np.arange(c.size), means, 1)[0] * (c.size - 1)
+    assert res.vctl_drift == pytest.approx(want, rel=1e-3)
+    assert want > 0.005     # over the bound: not locked
+    assert res.figures()["locked"] == 0
+
+
+def test_vctl_drift_bad_input_fails():
+    from meas.loop import vctl_drift
+    t = np.linspace(0, 10 * T, 1001)
+    v = np.full(t.size, 0.3)
+    assert vctl_drift(t, v, T * np.arange(1, 9), T)[0] == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasError, match="outside the run"):
+        vctl_drift(t, v, T * np.arange(0, 9), T)     # the first cycle starts before the run
+    with pytest.raises(MeasError, match="at least 2"):
+        vctl_drift(t, v, [5 * T], T)
+    bad = v.copy()
+    bad[500] = np.nan
+    with pytest.raises(MeasError, match="non-finite"):
+        vctl_drift(t, bad, T * np.arange(1, 9), T)
+
+
+@pytest.mark.parametrize("case,want", [
+    ("loop_drift", {"locked": 0, "vctl_drift_mv": 12.0, "error_pp_ps": 0.6, "final_error_ps": 3.3,
+                    "static_error_ps": 2.3, "order_ok": 1}),
+    ("loop_offset", {"locked": 0, "vctl_drift_mv": 0.0, "error_pp_ps": 0.0, "final_error_ps": -2.0,
+                     "static_error_ps": 51.6, "order_ok": 1}),
+])
+def test_post_written_cases_known_answers(tmp_path, case, want):
+    shutil.copy(os.path.join(CASES, case + ".txt"), tmp_path / "loop.txt")
+    shutil.copy(os.path.join(CASES, case + ".params"), tmp_path / "loop.params")
+    p, figs = run_post(tmp_path)
+    assert p.returncode == 0, p.stderr
+    for name, val in want.items():
+        assert figs[name] == pytest.approx(val, abs=1e-3), name
+    assert "locked = 0:" in p.stderr
+
+
+def test_post_written_case_garbled_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "loop_offset.params"), tmp_path / "loop.params")
+    lines = open(os.path.join(CASES, "loop_offset.txt")).read().splitlines(True)
+    lines[100] = lines[100].replace("e-", "e-x", 1)
+    (tmp_path / "loop.txt").write_text("".join(lines))
+    p, figs = run_post(tmp_path)
+    assert p.returncode != 0 and "garbled" in p.stderr and not figs
+    (tmp_path / "loop.txt").write_text("".join(lines[:1] + lines[101:]))   # the first 100 rows missing
+    p, figs = run_post(tmp_path)
+    assert p.returncode != 0 and "need at least window_cycles + 2" in p.stderr and not figs
 
 
 # --- the release time t_start: cycles before it (the bench's start-up) are not read ---
