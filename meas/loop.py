@@ -30,10 +30,12 @@ input tap), vctl (fine-tune control), smp0..smp3 (the tap samplers' outputs). Ed
     loop that rests where the phases miss the specification is not called locked; a fraction of the period (T/16
     = 15.6 ps, half a tap spacing) would call a loop locked that rests three times further off than the
     specification allows;
-  |vctl_drift| <= VCTL_DRIFT_LIMIT (5 mV over the window): the control has stopped moving. 5 mV moves the line by
-    at most 1.04 ps at the largest fine-tune gain measured at any corner and band (207 ps/V, ff 0.735 V 100 C,
-    the model bench's block measurements), the same 1 ps as the error's own bound, so a control still creeping
-    by more than that is not at rest even when the error it leaves looks still;
+  |vctl_drift| <= VCTL_DRIFT_LIMIT (7 mV over the window): the control has stopped moving. 7 mV moves the line by
+    at most 1 ps, the error's own bound, at the largest fine-tune gain of the bench's preset bands at their lock
+    points (142 ps/V at ss 100 C, band 2, and ff 100 C, band 9; 114 to 142 ps/V over the five corners, from the
+    model bench's block measurements of each corner), so a control still creeping by more than that is not at
+    rest even when the error it leaves looks still. A pump slewing on a 40 ps error moves vctl by several mV a
+    cycle, hundreds over the window;
   order_ok: the taps in order.
 - settle: the simulation time of the first cycle after which |e - final_error| stays under 1 ps
   (None when the last cycle is still outside it).
@@ -57,7 +59,7 @@ SIGNALS = ("ref", "fb", "phb0", "vctl") + SAMPLERS
 
 PP_LIMIT = 1e-12        # s: lock = error varying by under 1 ps over the window
 STATIC_LIMIT = 5e-12    # s: lock = static error within the specification's static phase error limit
-VCTL_DRIFT_LIMIT = 5e-3  # V: lock = vctl's fitted drift over the window within 5 mV (about 1 ps of line delay)
+VCTL_DRIFT_LIMIT = 7e-3  # V: lock = vctl's fitted drift over the window within 7 mV (1 ps of line delay at lock)
 SETTLE_TOL = 1e-12      # s: settled = within 1 ps of the final mean
 HYST_FRAC = 0.1         # edge hysteresis, as a share of vdd, against glitches around vdd/2
 PERIOD_TOL = 0.01       # mean reference period against loop.params period

@@ -534,7 +534,7 @@ def test_static_offset_sets_lock(static, locked, sign):
     assert any("static error" in w for w in res.unlocked_because) == (not locked)
 
 
-@pytest.mark.parametrize("drift_mv,locked", [(3.0, 1), (6.0, 0), (12.0, 0)])
+@pytest.mark.parametrize("drift_mv,locked", [(3.0, 1), (6.5, 1), (7.5, 0), (12.0, 0)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_vctl_drift_sets_lock(drift_mv, locked, sign):
     # vctl on a straight line (plus the per-cycle ripple) while the error holds still: only the drift decides;
@@ -565,7 +565,7 @@ def test_vctl_drift_is_the_window_fit_not_the_run():
     means = [np.mean(0.35 - 0.02 * np.exp(-(x - T / 2 + T * tt - r[30]) / 2e-9)) for x in c]
     want = np.polyfit(np.arange(c.size), means, 1)[0] * (c.size - 1)
     assert res.vctl_drift == pytest.approx(want, rel=1e-3)
-    assert want > 0.005     # over the bound: not locked
+    assert want > 0.007     # over the bound: not locked
     assert res.figures()["locked"] == 0
 
 
