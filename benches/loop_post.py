@@ -14,7 +14,11 @@ Anything that can't be computed exits 1 with a message on stderr. A run whose er
 is a measured result, not a failed measurement: it prints the other figures (locked = 0 among them, since the
 window's error then wanders by 1 ps or more), leaves settle_ns out, and says so on stderr.
 
-    python3 benches/loop_post.py [--dir RUN_FOLDER] [--plot doc/plots/lock_tt.png]
+    python3 benches/loop_post.py [--dir RUN_FOLDER] [--plot doc/plots/lock_tt.png] [--until NS]
+
+--until NS reads the run as if it had stopped at NS nanoseconds (the samples after it dropped, tstop set to it):
+a run is causal, so this gives the figures of a shorter run of the same deck, as used to choose the run length
+(the power, which the deck measures, is not among them).
 """
 import argparse
 import os
@@ -29,15 +33,29 @@ ORDER = ("start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "
          "settle_ns", "gain_fit")
 
 
+def cut_run(waves, params, until):
+    """The run as if it had stopped at `until` (s): samples after it dropped, tstop = until. Raises MeasError
+    when `until` is not inside the run."""
+    t = waves["time"]
+    if not t[0] < until <= t[-1] * (1 + 1e-12):
+        raise MeasError(f"--until {until * 1e9:.4f} ns lies outside the run (0 to {t[-1] * 1e9:.4f} ns)")
+    keep = t <= until * (1 + 1e-12)
+    return {k: v[keep] for k, v in waves.items()}, dict(params, tstop=until)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="figures of the patap lock run")
     ap.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR, else the current folder)")
     ap.add_argument("--plot", default=None, metavar="PNG", help="also write the lock plot to this file")
+    ap.add_argument("--until", type=float, default=None, metavar="NS",
+                    help="read the run as if it had stopped at this time (ns)")
     args = ap.parse_args(argv)
     run_dir = args.dir or os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
         params = read_params(os.path.join(run_dir, "loop.params"))
         waves = read_waves(os.path.join(run_dir, "loop.txt"), SIGNALS)
+        if args.until is not None:
+            waves, params = cut_run(waves, params, args.until * 1e-9)
         res = analyse_loop(waves, params)
     except MeasError as exc:
         print(f"loop_post: FAIL: {exc}", file=sys.stderr)

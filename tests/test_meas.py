@@ -600,6 +600,26 @@ def test_post_written_cases_known_answers(tmp_path, case, want):
     assert "locked = 0:" in p.stderr
 
 
+def test_post_until_reads_a_shorter_run(tmp_path):
+    # the error steps from 3 ps to 3.8 ps at cycle 40: over the last 20 cycles of 50 the error varies by 0.8 ps;
+    # cut after cycle 35 (tstop at ref[36]) the window is cycles 16..35, where it holds still at 3 ps
+    e = np.full(50, 3.0)
+    e[40:] = 3.8
+    waves, params, r, _ = make_run(e=e * PS)
+    write_run(tmp_path, waves, params)
+    p, figs = run_post(tmp_path)
+    assert p.returncode == 0 and figs["error_pp_ps"] == pytest.approx(0.8, abs=1e-3)
+    p, figs = run_post(tmp_path, "--until", f"{r[36] * 1e9:.6f}")
+    assert p.returncode == 0, p.stderr
+    assert figs["error_pp_ps"] == pytest.approx(0.0, abs=1e-3) and figs["final_error_ps"] == pytest.approx(3.0, abs=1e-3)
+    short, sparams, _, _ = make_run(n=36, e=e[:36] * PS)
+    want = analyse_loop(short, sparams).figures()
+    for name in ("static_error_ps", "final_error_ps", "start_error_ps", "locked"):
+        assert figs[name] == pytest.approx(want[name], abs=1e-3), name
+    p, figs = run_post(tmp_path, "--until", "1000")
+    assert p.returncode != 0 and "outside the run" in p.stderr and not figs
+
+
 def test_post_written_case_garbled_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "loop_offset.params"), tmp_path / "loop.params")
     lines = open(os.path.join(CASES, "loop_offset.txt")).read().splitlines(True)
