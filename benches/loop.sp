@@ -26,10 +26,18 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * node dum, which the follower holds at vctl in the macro, start at the preset vctl too (below), as the follower
 * and the steering would leave them; without that, a preset at vdd fell to about 0.35 V before the first cycle at
 * tt with C1 = 120 fF (doc/failures/loop-bench-preset-sharing.md). The line's outputs, rising from 0 V, lift vctl
-* through the varactors by about 0.05 to 0.1 V before the first cycle: the run starts with about 35 to 50 ps of
-* error (the model's delay tables between 0.15 V and the lock point), which the slowest corner's loop (K about
-* 0.03 a cycle) brings to under 1.4 ps (1 ps of variation over the 40-cycle window) in about 110 cycles after the
-* release; the run, 44 ns, leaves that with 3 ns to spare before its window.
+* through the varactors by about 0.05 to 0.1 V before the first cycle: the run starts with about 42 to 47 ps of
+* error, well above the 25 ps that the row lock_start asks.
+* Run length, 44 ns, from the slowest corner's lock (ss 0.665 V 0 C, loop gain 0.034 a cycle from 44 ps): cut
+* earlier (loop_post.py --until), its run first passes the post script's four lock tests over the 40-cycle window
+* at 43 ns (vctl drift 6.97 mV against 7 mV), and at 42 ns it fails them (7.74 mV); 44 ns keeps that 1 ns (4
+* cycles) of margin (6.29 mV). settle_ns (30.7 ns there) compares the error with the window's own mean, which
+* still decays, so it reads early and does not set the length.
+* Time step, 3 ps (83 points a cycle): against 2 ps at ss 0.665 V 0 C the static error moved by 0.08 ps (it moves
+* by as much over the run's last nanosecond), settle_ns by one cycle and the drift by 0.09 mV, for 0.72 of the
+* run time; 4 ps moved the drift by 1.2 mV and lost the lock at 44 ns.
+* Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
+* that it writes and measures (the same figures, a seventh of the memory).
 .param vctl0 = 0.1
 
 .include spice/dl.spice
@@ -113,10 +121,11 @@ cwdiv clk_div 0 {cwire}
 * other node starts at 0 V and settles within the first nanosecond.
 .ic v(xdut.xtop.vctl) = {vctl0} v(xdut.xtop.xcp.dum) = {vctl0} v(xdut.xtop.xcp.px) = {vctl0} v(xdut.xtop.xcp.ny) = {vctl0}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
-tran 2p 44n 0 2p uic
+save v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch
+tran 3p 44n 0 3p uic
 let tstop = 44e-9
 let tend = time[length(time)-1]
 if tend < tstop - 1e-12
