@@ -38,7 +38,8 @@ input tap), vctl (fine-tune control), smp0..smp3 (the tap samplers' outputs). Ed
     cycle, hundreds over the window;
   order_ok: the taps in order.
 - settle: the simulation time of the first cycle after which |e - final_error| stays under 1 ps
-  (None when the last cycle is still outside it).
+  (None when the last cycle is still outside it). It compares with the window's own mean, so a window that still
+  decays makes it read early: the lock tests, not settle, tell a loop at rest.
 - gain_fit: the per-cycle loop gain K of the locking transient, from a straight-line fit of
   ln|e_n - final_error| against the cycle number n over the cycles from the first one under GAIN_HI of the start
   deviation |e_0 - final_error| to the last one above GAIN_LO of it (a first-order loop decays as (1 - K)^n, so
