@@ -94,7 +94,28 @@ tt_0p70v_25c against 15.9 and 16.8 min: the same deck's user time grows with the
 That is over the aim of about 7 minutes a corner. What would bring it there and was not taken: a 4 ps step (7.4
 min in run C) lost the lock at the slowest corner; a shorter run loses it too (42 ns fails the drift test at
 ss_0p665v_0c on both steps). What is left is the loop itself: the slowest corner's loop gain (0.034 a cycle) and
-its 44 ps start set about 120 cycles from the release to a window at rest, and the row lock_start asks for a start well above 25 ps,
-so the run stays near 44 ns at any step.
+its 44 ps start set about 120 cycles from the release to a window at rest, and the row lock_start asks for a
+start well above 25 ps, so the run stays near 44 ns at any step.
 
-The same deck at the other corners: FILL_OTHER
+The same deck at the other corners, `signoff sim signoff/patap.toml loop --corner C --out
+build/signoff/loop-C-after` on commit 8f6bf03's deck (the working trees of commit 8f6bf03 for ss 100 C and ff 0 C, of commit bc91e5a for ff
+100 C, which changed a docstring and docs only), against CI's run of commit 1335711 (Sparse, 2 ps; README's table) where this file has no before run:
+
+| figure | ss_0p665v_100c | ff_0p735v_0c | ff_0p735v_100c |
+|---|---|---|---|
+| start_error_ps (CI's run of 1335711) | 42.4251 (42.33) | 47.3119 (47.27) | 45.8929 (45.87) |
+| static_error_ps (CI's run of 1335711) | 1.4168 (1.37) | 0.3967 (0.412) | 2.6396 (2.622) |
+| error_pp_ps | 0.1882 | 0.5646 | 0.2142 |
+| vctl_drift_mv | 1.3272 | 4.5716 | 1.3729 |
+| locked | 1 | 1 | 1 |
+| settle_ns | 25.2350 | 29.4580 | 25.4630 |
+| gain_fit | 0.0414 | 0.0351 | 0.0390 |
+| power_mw (judged at tt only) | 1.8804 | 3.1889 | 3.1248 |
+| cut at 42 ns: error_pp_ps, vctl_drift_mv, locked | 0.2642, 1.8178, 1 | 0.7302, 5.9548, 1 | 0.3046, 1.9581, 1 |
+| cut at 40 ns: error_pp_ps, vctl_drift_mv, locked | 0.3760, 2.5070, 1 | 0.9484, 7.8501, 0 | 0.4308, 2.7855, 1 |
+| time points | 16914 | 16912 | 16912 |
+| user time (share of a core) | 588.9 s, 9.8 min (70 %) | 614.8 s, 10.2 min (71 %) | 647.4 s, 10.8 min (99 %) |
+
+Every corner locks by the four tests, and ss_0p665v_0c is the last to come to rest (it alone fails them cut at
+42 ns; ff_0p735v_0c fails them at 40 ns). The five corners took 51.5 min of one core in all with this deck
+(617.4 + 624.4 + 588.9 + 614.8 + 647.4 s), against 15 to 17 min a corner in CI's run of 1335711.
