@@ -98,8 +98,9 @@ its 44 ps start set about 120 cycles from the release to a window at rest, and t
 start well above 25 ps, so the run stays near 44 ns at any step.
 
 The same deck at the other corners, `signoff sim signoff/patap.toml loop --corner C --out
-build/signoff/loop-C-after` on commit 8f6bf03's deck (the working trees of commit 8f6bf03 for ss 100 C and ff 0 C, of commit bc91e5a for ff
-100 C, which changed a docstring and docs only), against CI's run of commit 1335711 (Sparse, 2 ps; README's table) where this file has no before run:
+build/signoff/loop-C-after` on commit 8f6bf03's deck (the working trees of commit 8f6bf03 for ss 100 C and
+ff 0 C, of commit bc91e5a for ff 100 C, which changed a docstring and docs only), against CI's run of commit
+1335711 (Sparse, 2 ps; README's table) where this file has no before run:
 
 | figure | ss_0p665v_100c | ff_0p735v_0c | ff_0p735v_100c |
 |---|---|---|---|
