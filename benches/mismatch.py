@@ -62,10 +62,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, check_start, deck_body,  # noqa: E402
-                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, op_listing,
-                           open_loop_macro, state_nets, summary, tap_spacing)
+from meas.mismatch import (PH, PHB, OutOfRange, Unreachable, apply_offsets, balance,  # noqa: E402
+                           charge_lines, check_start, closed_macro, deck_body, draw_offsets, edge_chain,
+                           edge_time, find_lock, free_guess, next_hold, op_listing, pump_lines, state_nets,
+                           summary, tap_spacing)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
+from model.trim import TrimError, load_table  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163, 173, 181, 191, 199)
 SIGMA_V = 0.015
@@ -92,27 +94,48 @@ SOLVERS = [("klu gminsteps=0 srcsteps=0", "klu"), ("gminsteps=0 srcsteps=0", "sp
                          # then with Sparse. Either alone failed once (schematic, this bench's decks by hand): seed
                          # 53 at ss 0 C did not solve with KLU (Sparse solved it directly), seed 163 at ss 100 C
                          # needed Sparse's source stepping (100 s; KLU solved it directly)
+SOLVERS_FAR = [("klu", "klu")]
+                         # a start at a vctl more than FAR_V from its saved state's: the pump's amplifiers and
+                         # replica, solved by the operating point, start far from their guesses, and direct
+                         # iteration failed with both solvers at tt (band 6, 0.35 to 0.55 V); KLU with gmin
+                         # stepping solved it (about 7 s more than directly). Steps of 0.03 and 0.05 V solved
+                         # directly (schematic, this bench's decks by hand)
+FAR_V = 0.06
 WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
+BALANCE_PERIODS = 3.5    # a held run of the balance search, from the seed's previous run at another vctl (the
+                         # pump's charge per cycle settles within a cycle or two of a start whose operating point
+                         # solves the pump at the run's vctl; every held run's cycles are checked: Q_SETTLE)
+Q_SETTLE = 0.5e-12       # s: the charge of a held run's window cycles may differ by this much phase error at most
+                         # (the charge per second of error from the nominal slopes), else it had not settled
+MAX_HOLDS = 3            # held runs of one seed's balance search, at most, the seed's spacing run included
+BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
+PROBE_DV = 0.03          # V: the nominal's second held run when the search left one point only
+REACH_V = 0.05           # V: the held runs keep vctl this far inside the supply (0 .. vdd): a balance beyond is
+                         # one that the loop can't reach (its vctl would rail)
+TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
+RATE_CODE = 2            # the trim table's rate code of 4 GHz (the table's line 16 x rate code + band)
 DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this close to one period
 VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
 
 
 def band_for(cscale, temp):
     """The band at which the vctl search starts (cscale tells the process: 1.2 slow, 1.0 typical, 0.8 fast): the
-    lock bands that the search found with the line of this writing at tt (5), ss 100 C (2) and ff 0 C (9), guesses
-    elsewhere; the search moves from there."""
+    band on which the model's band search at 4 GHz ends at the corner (as patap_ctrl searches), the loop bench's
+    preset: tt 6, ss 100 C 2, ss 0 C 3, ff 0 C 11, ff 100 C 9; the search moves from there only when the lock
+    point lies outside that band's fine-tune range."""
     if cscale > 1.1:
         return 2 if temp > 50 else 3
     if cscale < 0.9:
-        return 9
-    return 5
+        return 9 if temp > 50 else 11
+    return 6
 
 
 def measure(folder, wave_file, vdd, periods):
-    """Spacing figures of one run: {worst, ph_rise, delay} (s)."""
+    """Spacing figures of one run: {worst, ph_rise, delay, edge, error} (s); error: the mean over the window of the
+    buffered last tap fb's rising edge less the buffered input tap phb0's one period before, less the period."""
     waves = read_waves(os.path.join(folder, wave_file), PH + PHB)
     t_to = periods * PERIOD
     last = t_to - 1.3 * PERIOD              # a chain (about one period long) must end inside the run
@@ -128,9 +151,11 @@ def measure(folder, wave_file, vdd, periods):
             delays.append(float(res["spacings"].sum()))
             if names is PH and rising:
                 ph_rise = res["worst"]
+            if names is PHB and rising:
+                error = float(np.mean(rows[:, -1] - rows[:, 0])) - PERIOD
     edge = max(edge_time(waves["time"], waves[n], vdd, r, last - WINDOW * PERIOD, last)
                for n in PH + PHB for r in (True, False))
-    return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge}
+    return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge, "error": error}
 
 
 def main(argv=None):
@@ -157,7 +182,11 @@ def main(argv=None):
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
         return 1
     try:
-        flat, devices, owner = open_loop_macro(netlist, ROOT)
+        flat, devices, owner = closed_macro(netlist, ROOT)
+        try:
+            trim = load_table(TRIM_FILE)
+        except TrimError as exc:
+            raise MeasError(str(exc)) from None
         mask = np.array([only is None or owner[d] in only for d in devices], dtype=float)
         if not mask.any():
             raise MeasError(f"--only {','.join(only)}: no transistor of those cells")
@@ -166,24 +195,29 @@ def main(argv=None):
 
         retries = []
 
-        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL):
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False):
             """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
             print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on a
             bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
             settled). Returns measure()'s figures with state and guess (the free nodes of its operating point,
-            None for a run from 0 V)."""
+            None for a run from 0 V), and q, the pump's net charge per cycle into the held vctl over the last WINDOW
+            periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR)."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
+            need += ["qcyc"] + [f"qcyc_{k}" for k in range(WINDOW)]
 
             def deck(name, p, st, options):
                 ic, guess = st if st is not None else (None, None)
+                t_to = p * PERIOD
                 return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
-                                 snap_nets=nets if snap else (), options=options, save_only=True)
+                                 snap_nets=nets if snap else (), options=options, save_only=True,
+                                 drive=pump_lines(trim[16 * RATE_CODE + band]),
+                                 extra=charge_lines(t_to - WINDOW * PERIOD, t_to, WINDOW), save=("i(vvctl)",))
 
             listing, name = None, tag
             if start is not None:
                 # with the free nodes guessed, the operating point solves by direct iteration, or not at all
                 # (then the other solver is tried); without them it may need gmin stepping
-                tries = SOLVERS if start[1] else [("", "")]
+                tries = (SOLVERS_FAR if far else SOLVERS) if start[1] else [("", "")]
                 for k, (options, solver) in enumerate(tries):
                     name = tag if k == 0 else f"{tag}_{solver}"
                     try:
@@ -209,6 +243,8 @@ def main(argv=None):
                 periods = COLD_PERIODS
                 vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
             res = measure(folder, f"{name}.txt", vdd, periods)
+            res["q"] = vals["qcyc"]
+            res["q_cycles"] = [vals[f"qcyc_{k}"] for k in range(WINDOW)]
             res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
             res["guess"] = free_guess(listing, nets) if listing is not None else None
             return res
@@ -217,7 +253,7 @@ def main(argv=None):
         # fine-tune range (meas/mismatch.find_lock); a band whose lock point lies outside it moves the search to
         # the next band, faster or slower.
         lo, hi = VCTL_MARGIN, vdd - VCTL_MARGIN
-        runs = {"n": 0, "state": None, "guess": None, "last": None}
+        runs = {"n": 0, "state": None, "guess": None, "last": None, "v": None, "points": []}
 
         def nominal_delay(v):
             tol = START_TOL
@@ -225,16 +261,22 @@ def main(argv=None):
                 # the first run, from every net at 0 V, only gives the first measured run a state to start from
                 need = [f"state_{i}" for i in range(len(nets))]
                 vals, _ = run_deck("start", deck_body(flat, band, v, "start.txt", START_PERIODS, PERIOD, STEP,
-                                                      snap_nets=nets, save_only=True),
+                                                      snap_nets=nets, save_only=True,
+                                                      drive=pump_lines(trim[16 * RATE_CODE + band])),
                                    folder=folder, levels=(), need=need)
                 runs["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
+                runs["v"] = v
                 print(f"start: band {band}, vctl {v:.4f} V, {START_PERIODS} periods from 0 V", file=sys.stderr)
                 tol = None      # its bias was still charging (vbn 0.15 V short at ff 100 C): rails and supply only
-            res = run(f"nominal{runs['n']}", flat, v, SEARCH_PERIODS, (runs["state"], runs["guess"]), tol=tol)
+            far = runs.get("v") is not None and abs(v - runs["v"]) > FAR_V
+            res = run(f"nominal{runs['n']}", flat, v, SEARCH_PERIODS, (runs["state"], runs["guess"]), tol=tol,
+                      far=far)
             runs["n"] += 1
-            runs["state"], runs["last"] = res["state"], res
+            runs["state"], runs["last"], runs["v"] = res["state"], res, v
+            runs["points"].append((band, v, res["q"], res["error"], res["state"]))
             runs["guess"] = res["guess"] or runs["guess"]
-            print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps", file=sys.stderr)
+            print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps, pump charge "
+                  f"{res['q']:+.3e} C a cycle", file=sys.stderr)
             return res["delay"]
 
         bands_tried = []
@@ -272,20 +314,95 @@ def main(argv=None):
             nominal = runs["last"]
             break
 
-        worst, ph_rise, offsets = [], [], []
         # the kit buffers' nodes carry no offsets: when the nominal run came from 0 V (no operating point of its
         # own), the first seed's operating point gives their guesses to the seeds after it
         guess = nominal["guess"] or runs["guess"]
+        code = trim[16 * RATE_CODE + band]
+
+        def balance_search(tag, lines, first, slope):
+            """The balance point of one circuit (the nominal or a seed): held runs at the vctl that the secant of
+            its pump's charge against vctl points to, from the run `first` at the lock point, each from the state
+            of the one before, until the static error moves by under BALANCE_TOL (meas/mismatch.balance), within
+            REACH_V of the supply's ends. Returns (balance, held points)."""
+            r_lo, r_hi = REACH_V, vdd - REACH_V
+
+            def settled(name, res):
+                spread = (max(res["q_cycles"]) - min(res["q_cycles"])) * s_per_c
+                if not spread <= Q_SETTLE:
+                    raise MeasError(f"{name}: the pump's charge per cycle moves by {spread * 1e12:.2f} ps of phase "
+                                    f"error over the window (more than {Q_SETTLE * 1e12:.2f} ps): the run had not "
+                                    "settled, can't decide")
+
+            settled(tag, first)
+            holds = [(vctl, first["q"], first["error"])]
+            v = next_hold(vctl, first["q"], slope, r_lo, r_hi)
+            prev_v, state = vctl, first["state"]
+            while True:
+                if any(abs(v - h[0]) < 1e-5 for h in holds):
+                    raise Unreachable(f"the balance lies beyond vctl {v:.4f} V, an end of {r_lo:.3f} .. "
+                                      f"{r_hi:.3f} V, the range that the held runs may set")
+                if len(holds) >= MAX_HOLDS:
+                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs: "
+                                    "can't decide")
+                name = f"{tag}_hold{len(holds)}"
+                res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V)
+                settled(name, res)
+                holds.append((v, res["q"], res["error"]))
+                prev_v, state = v, res["state"]
+                bal = balance(holds, slope, r_lo, r_hi, BALANCE_TOL)
+                if bal["converged"]:
+                    return bal, holds
+                v = bal["vctl"]
+
+        def holds_text(holds):
+            return "; ".join(f"{v:.4f} V: {q:+.3e} C, {e * 1e12:+.2f} ps" for v, q, e in holds)
+
+        # the nominal slope of the pump's charge per cycle against vctl, the first step of each seed's search: the
+        # two nominal runs of the lock band nearest to the lock point (a probe run beside it when there is one)
+        near = {}
+        for b, v, q, e, _ in runs["points"]:
+            if b == band:
+                near[round(v, 6)] = (v, q, e)
+        pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
+        if len(pts) < 2:
+            vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
+            res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess))
+            pts.append((vp, res["q"], res["error"]))
+            runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
+        (va, qa, ea), (vb, qb, eb) = pts[:2]
+        slope_nom = (qb - qa) / (vb - va)
+        s_per_c = abs((eb - ea) / (qb - qa)) if qb != qa else float("inf")   # s of phase error per C a cycle
+        if not slope_nom < 0:
+            raise MeasError(f"the nominal pump's charge does not fall as vctl rises ({va:.4f} V: {qa:+.3e} C, "
+                            f"{vb:.4f} V: {qb:+.3e} C)")
+        try:
+            bal_nom, holds = balance_search("nominal", flat, nominal, slope_nom)
+        except MeasError as exc:
+            raise MeasError(f"the nominal circuit's balance point: {exc}") from None
+        print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
+              f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
+
+        worst, ph_rise, offsets, static, failed, n_holds = [], [], [], [], [], 0
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
-            res = run(f"seed{seed}", apply_offsets(flat, devices, off), vctl, SEED_PERIODS,
-                      (nominal["state"], guess), snap=False)
+            lines = apply_offsets(flat, devices, off)
+            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess))
             guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)
             worst.append(res["worst"])
             ph_rise.append(res["ph_rise"])
             offsets.append(off[mask > 0])
+            try:
+                bal, holds = balance_search(f"seed{seed}", lines, res, slope_nom)
+            except MeasError as exc:
+                failed.append(seed)
+                print(f"seed {seed}: static error: FAIL: {exc}", file=sys.stderr)
+                continue
+            n_holds += len(holds) - 1
+            static.append((abs(bal["error_s"]), bal["error_s"], seed))
+            print(f"seed {seed}: static error {bal['error_s'] * 1e12:+.2f} ps (balance at vctl {bal['vctl']:.4f} "
+                  f"V; held runs {holds_text(holds)})", file=sys.stderr)
         fig = summary(worst, offsets)
     except (MeasError, OSError) as exc:
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
@@ -304,7 +421,21 @@ def main(argv=None):
     print(f"line_delay_ps = {nominal['delay'] * 1e12:.2f}")
     print(f"phase_edge_ps = {nominal['edge'] * 1e12:.2f}")
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
+    print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
+    print(f"balance_holds = {n_holds}")
+    if failed:
+        print(f"static_failed_seeds = {len(failed)}")
+        print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "
+              "pump can reach or was not decided (the reasons above): static_error_ps is not printed",
+              file=sys.stderr)
+        return 1
+    mag = sorted(static, reverse=True)
+    print(f"static_error_ps = {mag[0][0] * 1e12:.3f}")
+    print(f"static_signed_ps = {mag[0][1] * 1e12:.3f}")
+    print(f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}")
+    print(f"static_worst_seed = {mag[0][2]}")
     return 0
 
 

@@ -295,7 +295,8 @@ def drive_lines(band, vctl, period, vdd_expr="{vdd}"):
 
 
 # Nets that the bench's voltage sources hold (iref is fed by a current source, so its voltage is a state).
-HELD = frozenset({"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3"})
+HELD = frozenset({"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3",
+                  "icp0", "icp1", "icp2", "icp3", "cp_en", "lf_rst"})
 
 
 def state_nets(flat_lines):
@@ -371,9 +372,16 @@ def check_start(listing, guess, vdd, tol_v, max_supply_a):
     {net: V}): MeasError when a bias net is missing, not finite, outside -0.1 V .. vdd + 0.1 V or more than tol_v
     from its guess (tol_v None: no such bound, for a guess from a state whose bias had not settled), or when the
     supply current |i(vdd)| exceeds max_supply_a (a solution that is not the circuit's state: a start that the run
-    must not be measured from)."""
+    must not be measured from). The pump's and filter's nets (is_pump_net, closed_macro), which the operating point
+    also solves, must lie within the supply; their amplifiers' outputs move far with a seed's offsets, so no bound
+    on their distance from the guess."""
     bad = []
     for n, g in guess.items():
+        if is_pump_net(n):
+            v = listing.get(n.lower())
+            if v is None or not np.isfinite(v) or not -0.1 <= v <= vdd + 0.1:
+                bad.append(f"{n} = {v} V (outside the supply)")
+            continue
         if not is_bias_net(n):
             continue
         v = listing.get(n.lower())
@@ -392,7 +400,7 @@ def check_start(listing, guess, vdd, tol_v, max_supply_a):
 
 
 def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None, snap_nets=(), probes=None,
-              vdd_expr="{vdd}", guess=None, options="", save_only=False):
+              vdd_expr="{vdd}", guess=None, options="", save_only=False, extra=(), drive=None, save=()):
     """The deck's body: sources, the flat macro, the transient of `periods` clock periods and the waveform table.
     ic: {net: V}, the state at which the run starts (a previous run's state at a rising clock edge: .ic for every
     net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). guess: {node: V},
@@ -400,18 +408,22 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
     voltages at the start of the run's last period (a rising clock edge, ceil(periods) - 1 periods in) are printed
     as state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
     waveform table (default: the loaded phases of both sides with fbb and fb). options: more .options (e.g.
-    "klu"). save_only: keep only the probes and snap nets in memory."""
+    "klu"). save_only: keep only the probes and snap nets in memory. extra: more control lines after the waveform
+    table (e.g. charge_lines). drive: more element lines beside drive_lines (e.g. pump_lines, for closed_macro).
+    save: more vectors to keep with save_only (e.g. "i(vvctl)" for charge_lines)."""
     tstop = periods * period
     items = list((ic or {}).items())
     ic_lines = []
-    guesses = [p for p in items if is_bias_net(p[0])] + (list(guess.items()) if guess and ic else [])
-    for card, part in ((".nodeset", guesses), (".ic", [p for p in items if not is_bias_net(p[0])])):
+    solved = [p for p in items if is_bias_net(p[0]) or is_pump_net(p[0])]
+    guesses = solved + (list(guess.items()) if guess and ic else [])
+    held = [p for p in items if not (is_bias_net(p[0]) or is_pump_net(p[0]))]
+    for card, part in ((".nodeset", guesses), (".ic", held)):
         ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
     probes = probes or PHASE_NETS
     t_snap = (np.ceil(periods - 1e-9) - 1) * period
     snap = [f"meas tran state_{i} find v({n}) at={t_snap:.6g}" for i, n in enumerate(snap_nets)]
-    keep = [f"save {' '.join(f'v({n})' for n in list(probes) + list(snap_nets))}"] if save_only else []
-    lines = drive_lines(band, vctl, period, vdd_expr) + flat_lines + ic_lines + [
+    keep = [f"save {' '.join([f'v({n})' for n in list(probes) + list(snap_nets)] + list(save))}"] if save_only else []
+    lines = drive_lines(band, vctl, period, vdd_expr) + list(drive or ()) + flat_lines + ic_lines + [
         ".options method=trap" + (f" {options}" if options else ""),
         ".control",
         "set num_threads=1",
@@ -425,7 +437,7 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {wave_file} {' '.join(f'v({n})' for n in probes)}",
-    ] + snap + [
+    ] + snap + list(extra) + [
         DONE_LINE,
         ".endc",
     ]
@@ -535,3 +547,116 @@ def edge_time(t, v, vdd, rising, t_from, t_to):
     if not out:
         raise MeasError(f"no {'rising' if rising else 'falling'} edge between {t_from:.4g} and {t_to:.4g} s")
     return float(max(out))
+
+
+# ---- The closed macro: the same, with the pump (xcp) and the filter (xlf) in, for the static error ----
+# The mismatch bench holds vctl by its source here too, and reads the pump's net charge per cycle as the charge that
+# the source takes (charge_lines); benches/mismatch_loop.py drops the source and closes the loop. The pump's code
+# bits come from pump_lines; cp_en is on and lf_rst off, as in the locked loop.
+PUMP_PATHS = ("xdut.xcp", "xdut.xlf")
+
+
+def is_pump_net(net):
+    """A net inside the pump or the filter (closed_macro): its operating point is solved with the run's own offsets
+    (.nodeset from a saved state), as the bias block's: the pump's replica and servo amplifiers are DC loops."""
+    return any(net.startswith(p + ".") for p in PUMP_PATHS)
+
+
+def _in_pump(device):
+    return any(device.lower().startswith(f"n.{p}.") for p in PUMP_PATHS)
+
+
+def closed_macro(netlist_path, root):
+    """(flat lines, transistors, owner) of the whole macro, pump and filter in (flatten of TOP_LINE, nothing
+    omitted). The transistors come in the open-loop macro's order first, then the pump's and the filter's, so that
+    draw_offsets (numpy's generator draws in sequence) gives every transistor of the open-loop macro the same offset
+    as there. MeasError when the netlist lacks a block (the bench's cell list must name cp and lf as well)."""
+    subs = macro_subckts(netlist_path, root)
+    for cell in ("cp", "lf", "pfd"):
+        if cell not in subs:
+            raise MeasError(f"the netlist has no subcircuit {cell}: list it in the bench's cells")
+    lines, devices, owner = flatten(TOP_LINE, subs)
+    missing = sorted({ln.split()[-1] for ln in lines if ln[0].lower() == "x"})
+    if missing:
+        raise MeasError(f"the netlist has no subcircuit {', '.join(missing)}: list it in the bench's cells")
+    inner = [d for d in devices if not _in_pump(d)]
+    outer = [d for d in devices if _in_pump(d)]
+    if not outer:
+        raise MeasError("the macro has no transistor in its pump or filter")
+    return lines, inner + outer, owner
+
+
+def pump_lines(code):
+    """The pump's code bits icp0..icp3 (from the macro's supply, as the band bits), cp_en on, lf_rst off."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= int(code) <= 15:
+        raise MeasError(f"pump code {code!r} is not 0..15")
+    bits = [(int(code) >> i) & 1 for i in range(4)]
+    return ([f"vicp{i} icp{i} {'vdd' if b else '0'} 0" for i, b in enumerate(bits)]
+            + ["vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"])
+
+
+def charge_lines(t_from, t_to, cycles, source="vvctl"):
+    """Control lines that print qcyc = the net charge per cycle (C) that the pump pushes into the held vctl: the
+    current into the source's positive node (i(vvctl) > 0 for up), integrated over `cycles` whole periods from
+    t_from to t_to, and qcyc_K, that of each of those cycles (K = 0 first), from which the bench judges whether the
+    run had settled. Over whole periods of a settled run the line's varactors take no net charge, and C1 is held."""
+    if not t_to > t_from or not isinstance(cycles, int) or cycles <= 0:
+        raise MeasError(f"charge window {t_from} .. {t_to} s over {cycles} cycles")
+    out = [f"meas tran qwin integ i({source}) from={t_from:.6e} to={t_to:.6e}",
+           f"let qcyc = qwin / {cycles}",
+           'echo "qcyc = $&qcyc"']
+    dt = (t_to - t_from) / cycles
+    for k in range(cycles):
+        out += [f"meas tran qk integ i({source}) from={t_from + k * dt:.6e} to={t_from + (k + 1) * dt:.6e}",
+                f'echo "qcyc_{k} = $&qk"']
+    return out
+
+
+class Unreachable(MeasError):
+    """balance(): the balance point lies outside the range that the held vctl may take."""
+
+
+def next_hold(v, q, slope, lo, hi):
+    """The vctl at which a line through (v, q) with slope dq/dv = slope (C per cycle per V, negative: a higher vctl
+    shortens the line, the feedback edge comes earlier, less up) reaches zero charge, kept within [lo, hi].
+    MeasError for a slope that is not negative and finite."""
+    if not np.isfinite(slope) or not slope < 0 or not np.isfinite(q):
+        raise MeasError(f"next_hold: slope {slope} C/V is not negative, or charge {q} not finite")
+    return float(min(hi, max(lo, v - q / slope)))
+
+
+def balance(points, slope_hint, lo, hi, tol_s, slope_factor=3.0):
+    """The balance point of detector and pump from held runs: points [(vctl V, charge per cycle C, e s)], e the
+    run's mean time error of the buffered last tap against the buffered input tap one period later. The two points
+    nearest to zero charge give a secant of q against vctl; its zero v* is where the loop, closed, would hold vctl,
+    and e* (the secant of e through the same two points, at v*) its static error.
+
+    Returns {"vctl", "error_s", "slope", "converged"}: converged when e* lies within tol_s of the e of the point
+    nearest to zero charge (a further hold at v* would move it by less). Raises Unreachable when v* lies outside
+    [lo, hi]; MeasError (the measurement can't decide) for fewer than two points, two at the same vctl, a value
+    that is not finite, or a secant slope that is not negative or lies outside slope_hint / slope_factor ..
+    slope_hint x slope_factor (a pump or detector that does not respond to the phase as the nominal one does)."""
+    pts = [(float(v), float(q), float(e)) for v, q, e in points]
+    if len(pts) < 2:
+        raise MeasError(f"balance: {len(pts)} held run(s), need two")
+    if not all(np.isfinite(x) for p in pts for x in p):
+        raise MeasError("balance: a held run's figure is not finite")
+    if not np.isfinite(slope_hint) or not slope_hint < 0:
+        raise MeasError(f"balance: the nominal slope {slope_hint} C/V is not negative")
+    near = sorted(pts, key=lambda p: abs(p[1]))[:2]
+    (v0, q0, e0), (v1, q1, e1) = near
+    if v0 == v1:
+        raise MeasError(f"balance: two held runs at the same vctl {v0:.4f} V")
+    slope = (q1 - q0) / (v1 - v0)
+    if not slope < 0:
+        raise MeasError(f"balance: the charge does not fall as vctl rises ({v0:.4f} V: {q0:.3e} C, {v1:.4f} V: "
+                        f"{q1:.3e} C): can't decide")
+    if not slope_hint * slope_factor <= slope <= slope_hint / slope_factor:       # both negative
+        raise MeasError(f"balance: the charge's slope {slope:.3e} C/V lies outside {slope_factor:g} times the "
+                        f"nominal {slope_hint:.3e} C/V either way: can't decide")
+    v = v0 - q0 / slope
+    e = e0 + (e1 - e0) / (v1 - v0) * (v - v0)
+    if not lo <= v <= hi:
+        raise Unreachable(f"balance point at vctl {v:.4f} V (static error {e * 1e12:+.2f} ps by the secant) lies "
+                          f"outside {lo:.3f} .. {hi:.3f} V, the range that the pump may hold")
+    return {"vctl": float(v), "error_s": float(e), "slope": float(slope), "converged": bool(abs(e - e0) <= tol_s)}

@@ -345,12 +345,13 @@ def test_state_nets_hold_iref_and_deck_cards():
 
 # ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
 
-def _bench(monkeypatch, tmp_path, bad_starts):
-    """The bench module with open_loop_macro and run_deck replaced: a three-transistor macro, and runs that write
-    the phases of chain_waves (both sides; the ph side's rising spacings RISE) for the deck's length. A run from a
-    saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
-    bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
-    .options line."""
+def _bench(monkeypatch, tmp_path, bad_starts, balance=None):
+    """The bench module with closed_macro and run_deck replaced: a three-transistor macro, and runs that write
+    the phases of chain_waves (both sides; the ph side's rising spacings RISE; the phb side's eight spacings of
+    31 ps put fb 2 ps early) for the deck's length, and print the pump's charge per cycle qcyc = S (vctl - v_bal),
+    v_bal = balance(tag) (default 0.31 V). A run from a saved state prints the operating point of
+    mismatch_op_good.log, or of mismatch_op_bad.log for the tags in bad_starts. Returns (module, list of (tag, from
+    0 V?) of the runs made); module.decks also holds each deck's .options line."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
@@ -358,7 +359,7 @@ def _bench(monkeypatch, tmp_path, bad_starts):
     flat = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
             "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2"]
     devices = ["N.a", "N.b", "N.c"]
-    monkeypatch.setattr(bench, "open_loop_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
+    monkeypatch.setattr(bench, "closed_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
     made = []
 
     def fake_run_deck(tag, body, folder=None, need=(), levels=None):
@@ -376,6 +377,9 @@ def _bench(monkeypatch, tmp_path, bad_starts):
                    header=" ".join(["time"] + names), comments="")
         good = op_listing(read("mismatch_op_good.log"))
         vals = {f"state_{i}": good[n] for i, n in enumerate(state_nets(flat))}   # a state the good start matches
+        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+        vals["qcyc"] = S * (vctl - (balance(tag) if balance else 0.31))
+        vals.update({f"qcyc_{k}": vals["qcyc"] for k in range(2)})
         if tag == "start":
             vals["state_1"] = good["xdut.vbp"] + 0.3      # the bias of the run from 0 V had not settled
         text = "" if cold else read("mismatch_op_bad.log" if tag in bad_starts else "mismatch_op_good.log")
@@ -396,13 +400,17 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
     out, err = capsys.readouterr()
     # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
     # with Sparse, then from 0 V; seed 37's with Sparse
-    assert made == [("start", True), ("nominal0", False), ("seed11", False), ("seed23", False),
-                    ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
+    assert made == [("start", True), ("nominal0", False), ("nominal_probe", False), ("nominal_hold1", False),
+                    ("seed11", False), ("seed11_hold1", False), ("seed23", False), ("seed23_sparse", False),
+                    ("seed23_restart", True), ("seed23_hold1", False), ("seed37", False), ("seed37_sparse", False),
+                    ("seed37_hold1", False)]
     assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
     assert "retry 1 of at most 4: run again from the saved state with sparse" in err
     assert "seed23_sparse: the start" in err and "retry 2 of at most 4: run again from 0 V for 14 periods" in err
     assert "retries = 3" in out and "seeds = 3" in out
     assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
+    assert "static_error_ps = 2.000" in out and "static_signed_ps = -2.000" in out   # fb 2 ps early at balance
+    assert "seed 23: static error -2.00 ps (balance at vctl 0.3100 V" in err
     options = {tag: opt for tag, _, opt in bench.decks}
     assert options["seed11"] == ".options method=trap klu gminsteps=0 srcsteps=0"    # direct iteration alone
     assert options["seed23_sparse"] == ".options method=trap gminsteps=0 srcsteps=0"
@@ -417,3 +425,149 @@ def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
     assert "spacing_error_ps" not in out
     assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
     assert [m[0] for m in made if m[1]] == ["start", "seed11_restart", "seed23_restart"]
+
+
+# ---- the closed macro and the balance point of detector and pump ----
+
+def test_closed_macro_keeps_the_open_loop_offsets(tmp_path):
+    from meas.mismatch import closed_macro, is_pump_net, open_loop_macro
+    cells = [c for c in sorted(os.listdir(os.path.join(ROOT, "cells"))) if c.endswith(".spice")]
+    full = tmp_path / "all.spice"
+    full.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells))
+    _, opened, _ = open_loop_macro(str(full), ROOT)
+    lines, devices, owner = closed_macro(str(full), ROOT)
+    n = len(opened)
+    assert devices[:n] == opened                                        # the open-loop macro's order first
+    rest = devices[n:]
+    assert rest and all(owner[d] in ("cp", "lf") for d in rest)
+    assert sum(owner[d] == "lf" for d in rest) == 4
+    # numpy's generator draws in sequence: the open-loop macro's transistors keep their offsets
+    assert np.array_equal(draw_offsets(11, len(devices), 0.015)[:n], draw_offsets(11, n, 0.015))
+    nets = state_nets(lines)
+    assert "xdut.xcp.dum" in nets and is_pump_net("xdut.xcp.dum") and is_pump_net("xdut.xlf.rstb")
+    assert not is_pump_net("xdut.vctl") and not is_pump_net("xdut.xcpx.a")
+    assert "icp3" not in nets and "cp_en" not in nets and "xdut.vctl" not in nets   # held by the bench's sources
+    part = tmp_path / "part.spice"
+    part.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells if c != "cp.spice"))
+    with pytest.raises(MeasError, match="no subcircuit cp"):
+        closed_macro(str(part), ROOT)
+
+
+def test_pump_and_charge_lines():
+    from meas.mismatch import charge_lines, pump_lines
+    assert pump_lines(8) == ["vicp0 icp0 0 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 vdd 0",
+                             "vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"]
+    assert pump_lines(1)[:4] == ["vicp0 icp0 vdd 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 0 0"]
+    for bad in (16, -1, 2.5):
+        with pytest.raises(MeasError, match="pump code"):
+            pump_lines(bad)
+    lines = charge_lines(1e-9, 1.5e-9, 2)
+    assert lines[0] == "meas tran qwin integ i(vvctl) from=1.000000e-09 to=1.500000e-09"
+    assert lines[1] == "let qcyc = qwin / 2"
+    with pytest.raises(MeasError, match="charge window"):
+        charge_lines(1.5e-9, 1e-9, 2)
+
+
+def test_deck_body_solves_the_pump_and_keeps_the_charge():
+    from meas.mismatch import charge_lines, pump_lines
+    lines = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.xcp.dum xdut.vctl 0 0 nmos_rvt nfin=2",
+             "N.c ph0 xdut.xcp.dum vdd vdd pmos_rvt nfin=2"]
+    body = deck_body(lines, 6, 0.45, "w.txt", 4.5, 250e-12, 4e-12,
+                     ic={"iref": 0.44, "xdut.xcp.dum": 0.45, "ph0": 0.7}, save_only=True,
+                     drive=pump_lines(8), extra=charge_lines(0.625e-9, 1.125e-9, 2), save=("i(vvctl)",))
+    cards = body.splitlines()
+    assert ".nodeset v(iref)=0.440000 v(xdut.xcp.dum)=0.450000" in cards    # solved with the run's offsets
+    assert ".ic v(ph0)=0.700000" in cards
+    assert "vicp3 icp3 vdd 0" in cards and "vvctl xdut.vctl 0 {vctl_hold}" in cards
+    assert any(c.startswith("save ") and c.endswith(" i(vvctl)") for c in cards)
+    assert cards.index('echo "qcyc = $&qcyc"') < cards.index('echo "deck_done = 1"')
+
+
+def test_check_start_bounds_the_pump_by_the_supply_only():
+    listing = op_listing(read("mismatch_op_good.log"))
+    guess = dict(GUESS, **{"xdut.xcp.oa": 0.35})
+    check_start(dict(listing, **{"xdut.xcp.oa": 0.05}), guess, 0.7, 0.15, 0.05)     # far from its guess: fine
+    for v in (0.85, -0.2, float("nan")):
+        with pytest.raises(MeasError, match="xdut.xcp.oa"):
+            check_start(dict(listing, **{"xdut.xcp.oa": v}), guess, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="xdut.xcp.oa"):
+        check_start(listing, guess, 0.7, 0.15, 0.05)                              # missing
+
+
+S = -1.5e-14           # C per cycle per V: the nominal slope of the charge against vctl
+
+
+def _line(v_bal, e_bal, s=S, de_dv=-150e-12):
+    """(v, q, e) of a pump whose charge is linear in vctl, zero at v_bal, where the error is e_bal."""
+    return lambda v: (v, s * (v - v_bal), e_bal + de_dv * (v - v_bal))
+
+
+def test_balance_known_answer_both_orders():
+    from meas.mismatch import balance
+    f = _line(0.47, 12e-12)
+    for pts in ([f(0.45), f(0.40)], [f(0.40), f(0.45)]):
+        b = balance(pts, S, 0.15, 0.55, 0.3e-12)
+        assert b["vctl"] == pytest.approx(0.47, abs=1e-9)
+        assert b["error_s"] == pytest.approx(12e-12, abs=1e-16)     # a factor of 2 or a swapped sign fails
+        assert b["slope"] == pytest.approx(S)
+        assert not b["converged"]                                   # 0.02 V from the nearest: 3 ps
+    # the two points nearest to zero charge are used, in either order of the list
+    g = _line(0.47, -7e-12, s=2 * S)
+    for pts in ([f(0.30), g(0.46), g(0.48)], [g(0.48), g(0.46), f(0.30)]):
+        b = balance(pts, S, 0.15, 0.55, 0.3e-12)
+        assert b["error_s"] == pytest.approx(-7e-12, abs=1e-16) and b["vctl"] == pytest.approx(0.47)
+    assert balance([f(0.4701), f(0.45)], S, 0.15, 0.55, 0.3e-12)["converged"]
+
+
+def test_balance_fails_where_it_cannot_decide_or_reach():
+    from meas.mismatch import Unreachable, balance
+    f = _line(0.47, 12e-12)
+    with pytest.raises(Unreachable, match="outside 0.150 .. 0.550 V"):
+        balance([_line(0.62, 40e-12)(0.5), _line(0.62, 40e-12)(0.45)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(Unreachable, match="outside"):
+        balance([_line(0.1, 40e-12)(0.2), _line(0.1, 40e-12)(0.25)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(MeasError, match="does not fall"):
+        balance([_line(0.47, 0, s=-S)(0.4), _line(0.47, 0, s=-S)(0.45)], S, 0.15, 0.55, 0.3e-12)
+    for s in (4 * S, S / 4):                                            # beyond 3 times the nominal, either way
+        with pytest.raises(MeasError, match="outside 3 times"):
+            balance([_line(0.47, 0, s=s)(0.4), _line(0.47, 0, s=s)(0.45)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(MeasError, match="need two"):
+        balance([f(0.4)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(MeasError, match="same vctl"):
+        balance([f(0.4), f(0.4)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(MeasError, match="not finite"):
+        balance([f(0.4), (0.45, float("nan"), 0.0)], S, 0.15, 0.55, 0.3e-12)
+    with pytest.raises(MeasError, match="nominal slope"):
+        balance([f(0.4), f(0.45)], -S, 0.15, 0.55, 0.3e-12)
+
+
+def test_next_hold_known_answer_and_ends():
+    from meas.mismatch import next_hold
+    assert next_hold(0.45, S * (0.45 - 0.47), S, 0.15, 0.55) == pytest.approx(0.47)
+    assert next_hold(0.45, S * (0.45 - 0.40), S, 0.15, 0.55) == pytest.approx(0.40)
+    assert next_hold(0.45, S * (0.45 - 0.70), S, 0.15, 0.55) == 0.55
+    assert next_hold(0.45, S * (0.45 - 0.05), S, 0.15, 0.55) == 0.15
+    with pytest.raises(MeasError, match="not negative"):
+        next_hold(0.45, 1e-16, -S, 0.15, 0.55)
+
+
+def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_path, capsys):
+    # seed 23's pump balances at 0.9 V, beyond the supply (0.05 V inside it: 0.05 .. 0.65 V): a failure, not a skip
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 1
+    out, err = capsys.readouterr()
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
+    assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
+    assert "seed 23: static error: FAIL: balance point at vctl 0.9000 V" in err and "outside 0.050 .. 0.650 V" in err
+    assert ("seed23_hold1", False) in made and ("seed37_hold1", False) in made
+
+
+def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, capsys):
+    # seed 11's charge rises with vctl (a swapped pump): its balance can't be decided
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         balance=lambda tag: {"seed11": 0.20, "seed11_hold1": 0.6}.get(tag, 0.31))
+    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 1
+    out, err = capsys.readouterr()
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
+    assert "seed 11: static error: FAIL: balance:" in err
