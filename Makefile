@@ -5,6 +5,7 @@
 #   make model      the blocks measured at one corner, then the loop model (bench model)
 #   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
 #   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
+#   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
@@ -18,7 +19,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch logic signoff plots test clean
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-loop logic signoff plots test clean
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
 venv: $(VENV)/.installed
@@ -53,6 +54,15 @@ loop: venv built-netlists
 # One bench at one corner, through signoff, into a folder of its own.
 tuning model step mismatch: venv built-netlists
 	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
+# corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.
+MM_RUN = $(CURDIR)/build/signoff/mismatch-$(CORNER)
+mismatch-loop: venv
+	mkdir -p build/mismatch_loop; for s in $(SEEDS); do SIGNOFF_HEADER=$(MM_RUN)/spec/mismatch/$(CORNER)/header.spice \
+	  SIGNOFF_NETLIST=$(MM_RUN)/spec/mismatch/$(CORNER)/cells.spice SPICE_USERINIT_DIR=$(MM_RUN)/spice \
+	  $(PYTHON) benches/mismatch_loop.py --seed $$s --band $(BAND) --code $(CODE) --vctl0 $(VCTL0) \
+	  --out build/mismatch_loop/$(CORNER)-s$$s > build/mismatch_loop/$(CORNER)-s$$s.out 2>&1 & done; wait
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic

@@ -1,52 +1,80 @@
 #!/usr/bin/env python3
-"""Bench mismatch (a command bench of signoff): tap-to-tap spacing of the loaded phases under threshold mismatch.
+"""Bench mismatch (a command bench of signoff): tap-to-tap spacing and static phase error under threshold mismatch.
 
 Run by signoff once a corner (command = "python3 benches/mismatch.py", with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR and SIGNOFF_VDD/_CSCALE/_TEMP set). The kit has no mismatch models, so for each of the 20 fixed
 seeds below the bench writes a flat copy of the macro's netlist (meas/mismatch.py) in which every transistor of
-the IP that it simulates carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default
-generator seeded with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth),
-the reference's matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the
-PFD and the divider. signoff's own seed does nothing here.
+the IP carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default generator seeded
+with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth), the reference's
+matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the PFD, the divider,
+the pump and the filter. The pump's and filter's transistors come last in the draw, so every other transistor
+has the offset that it had when the bench left them out. signoff's own seed does nothing here.
 
-The circuit is spice/patap_top.spice as it stands, flattened, with its pump (xcp) and filter (xlf) left out: the
-loop is held open and vctl is held by a source at the corner's lock point, the vctl at which the nominal circuit
-(no mismatch) has a line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to
-the buffered last tap fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit
-(meas/mismatch.find_lock, within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band and
-moves to the next faster or slower band when the lock point lies outside that band's range, and tries the next
-band too when the lock point falls on an end of the range (keeping the first band if the next has none), so the
-band it prints is one whose lock point is inside its fine-tune range. Sources and loads
-(meas/mismatch.drive_lines): the forwarded clock from pulse sources with 15 ps edges through 100 ohm into kit
-buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference input tied to the clock input, as in
-spice/patap.spice; every lane phase 20 fF and {cwire}.
+The circuit is spice/patap_top.spice as it stands, flattened (meas/mismatch.closed_macro), its pump and filter in,
+with vctl held by a source at the corner's lock point: the vctl at which the nominal circuit (no mismatch) has a
+line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to the buffered last tap
+fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit (meas/mismatch.find_lock,
+within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band (the band that the loop locks
+on at the corner, the loop bench's preset) and moves to the next faster or slower band when the lock point lies
+outside that band's range, and tries the next band too when the lock point falls on an end of the range (keeping
+the first band if the next has none), so the band it prints is one whose lock point is inside its fine-tune range.
+The pump runs at that band's code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (pump_code), enabled,
+the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_lines): the forwarded clock from pulse
+sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
+input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
+
+Static error (the row static_phase_error_mismatch): the balance point of detector and pump, found with the line's
+control held, not a closed loop. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
+that the source takes over whole periods, meas/mismatch.window_charge) and the time error e = t_fb - t_phb0 - period
+of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's
+static error). The closed loop settles at the vctl where that charge is zero, and its static error is e there. Each
+circuit (the nominal one, then each seed) starts with its run at the lock point; the next held run is at the vctl
+where a line through that point with the nominal slope of charge against vctl reaches zero (meas/mismatch.next_hold;
+the slope from the two nominal search runs nearest the lock point), and each run after that at the zero of the
+secant through the two runs nearest zero charge (meas/mismatch.balance), each from the state of the run before.
+Each circuit so gets the pump's charge per cycle at two phase offsets of the line at least (the held vctl moves
+the feedback edge against the reference). The search stops when the secant's e lies within BALANCE_TOL of the e of
+the run nearest zero charge: that e* is the seed's static error. Each held run lasts
+BALANCE_PERIODS; its window's per-cycle charges must agree within Q_SETTLE of phase error (else the run had not
+settled). A seed fails, with its reason printed, when its balance lies outside REACH_V .. vdd - REACH_V (the loop's
+vctl would rail: what the pump can't reach), when MAX_HOLDS runs do not decide it, or when the secant's slope is not
+negative or lies beyond three times the nominal slope either way (a pump or detector that does not respond as the
+nominal one does); then static_error_ps is not printed and the bench exits 1, after its other figures.
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
 start from. Every measured run starts from a saved state at a rising clock edge, solved as an operating point:
-every net of the macro held by .ic at the saved value but the bias block's and its input iref's, which the
-operating point solves with the run's own offsets from the saved values as first guesses (.nodeset), and the
-nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating point. Nominal
-search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal run at the lock
-point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is checked before
-its run is measured (meas/mismatch.check_start): every bias net within the supply and within START_TOL of its
-saved value (not for the first nominal run, whose saved bias had not settled), the supply current under
-MAX_SUPPLY_A. A start with its free nodes guessed is solved by direct iteration alone, with KLU; one that does not
-solve or fails the check is run again from the saved state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V
-for COLD_PERIODS (deck TAG_restart); each such retry is printed and counted (the figure retries; at most
-MAX_RETRIES in the bench, then the bench fails); a run whose measurement fails fails the bench. Measured over the
-last WINDOW periods of each run: for each side (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising,
-falling) of the loaded phases, the eight spacings and their errors against the mean of the eight; a run fails when
-a spacing still moves by more than SETTLE_TOL over the window. A seed's figure is its largest |error| over the two
-sides, two edges and eight spacings.
+every net of the macro held by .ic at the saved value but the bias block's and its input iref's and the pump's and
+filter's, which the operating point solves with the run's own offsets and vctl from the saved values as first
+guesses (.nodeset: the pump's replica and servo amplifiers are DC loops whose transient settling would take many
+cycles), and the nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating
+point. Nominal search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal
+run at the lock point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is
+checked before its run is measured (meas/mismatch.check_start): every bias net within the supply and within
+START_TOL of its saved value (not for the first nominal run, whose saved bias had not settled), every net of the
+pump and filter within the supply, the supply current under MAX_SUPPLY_A. A start with its free nodes guessed is
+solved by direct iteration alone, with KLU; one that does not solve or fails the check is run again from the saved
+state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V for COLD_PERIODS (deck TAG_restart); a start at a vctl
+more than FAR_V from its saved state's is solved by KLU with gmin stepping (SOLVERS_FAR), then from 0 V. Each
+retry is printed and counted (the figure retries; at most MAX_RETRIES in the bench, then the bench fails); a run
+whose measurement fails fails the bench. Measured over the last WINDOW periods of each run: for each side
+(ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the eight spacings
+and their errors against the mean of the eight; a run fails when a spacing still moves by more than SETTLE_TOL over
+the window. A seed's spacing figure is its largest |error| over the two sides, two edges and eight spacings, from
+its run at the lock point.
 
 Prints (name = number): spacing_error_ps (the worst over seeds: the row tap_spacing), spacing_median_ps (the median
 over seeds of each seed's worst), spacing_nominal_ps (the same figure with no mismatch), spacing_ph_rise_ps (the
 worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sigma_mv (the standard deviation of
 every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
-phases in the nominal run), band, retries (runs made again after a failed start). Exits 1 when any run or
-measurement fails.
+phases in the nominal run), band, pump_code, retries (runs made again after a failed start), static_nominal_ps (the
+nominal circuit's |e*|), balance_holds (held runs of the seeds' balance searches beyond their runs at the lock
+point), then static_error_ps (the largest |e*| over the seeds: the row static_phase_error_mismatch),
+static_signed_ps (that seed's e*, signed: positive = fb late, the line slow), static_median_ps and
+static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place. Each seed's e*, its
+balance vctl and its held runs (vctl, charge per cycle, e) are printed on stderr for reading. Exits 1 when any run
+or measurement fails.
 
     python3 benches/mismatch.py                 the bench (through signoff)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -63,9 +91,9 @@ sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import (PH, PHB, OutOfRange, Unreachable, apply_offsets, balance,  # noqa: E402
-                           charge_lines, check_start, closed_macro, deck_body, draw_offsets, edge_chain,
+                           check_start, closed_macro, deck_body, draw_offsets, edge_chain,
                            edge_time, find_lock, free_guess, next_hold, op_listing, pump_lines, state_nets,
-                           summary, tap_spacing)
+                           summary, tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
 
@@ -203,15 +231,13 @@ def main(argv=None):
             None for a run from 0 V), and q, the pump's net charge per cycle into the held vctl over the last WINDOW
             periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR)."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
-            need += ["qcyc"] + [f"qcyc_{k}" for k in range(WINDOW)]
 
             def deck(name, p, st, options):
                 ic, guess = st if st is not None else (None, None)
-                t_to = p * PERIOD
                 return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
                                  snap_nets=nets if snap else (), options=options, save_only=True,
                                  drive=pump_lines(trim[16 * RATE_CODE + band]),
-                                 extra=charge_lines(t_to - WINDOW * PERIOD, t_to, WINDOW), save=("i(vvctl)",))
+                                 save=("i(vvctl)",))
 
             listing, name = None, tag
             if start is not None:
@@ -243,8 +269,9 @@ def main(argv=None):
                 periods = COLD_PERIODS
                 vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
             res = measure(folder, f"{name}.txt", vdd, periods)
-            res["q"] = vals["qcyc"]
-            res["q_cycles"] = [vals[f"qcyc_{k}"] for k in range(WINDOW)]
+            waves = read_waves(os.path.join(folder, f"{name}.txt"), ["vvctl"])
+            res["q"], res["q_cycles"] = window_charge(waves["time"], waves["vvctl"], (periods - WINDOW) * PERIOD,
+                                                      periods * PERIOD, WINDOW)
             res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
             res["guess"] = free_guess(listing, nets) if listing is not None else None
             return res

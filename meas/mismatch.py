@@ -409,8 +409,8 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
     as state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
     waveform table (default: the loaded phases of both sides with fbb and fb). options: more .options (e.g.
     "klu"). save_only: keep only the probes and snap nets in memory. extra: more control lines after the waveform
-    table (e.g. charge_lines). drive: more element lines beside drive_lines (e.g. pump_lines, for closed_macro).
-    save: more vectors to keep with save_only (e.g. "i(vvctl)" for charge_lines)."""
+    table. drive: more element lines beside drive_lines (e.g. pump_lines, for closed_macro).
+    save: more vectors to keep and to write to the waveform table (e.g. "i(vvctl)" for window_charge)."""
     tstop = periods * period
     items = list((ic or {}).items())
     ic_lines = []
@@ -436,7 +436,7 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
         "end",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave_file} {' '.join(f'v({n})' for n in probes)}",
+        f"wrdata {wave_file} {' '.join([f'v({n})' for n in probes] + list(save))}",
     ] + snap + list(extra) + [
         DONE_LINE,
         ".endc",
@@ -551,7 +551,7 @@ def edge_time(t, v, vdd, rising, t_from, t_to):
 
 # ---- The closed macro: the same, with the pump (xcp) and the filter (xlf) in, for the static error ----
 # The mismatch bench holds vctl by its source here too, and reads the pump's net charge per cycle as the charge that
-# the source takes (charge_lines); benches/mismatch_loop.py drops the source and closes the loop. The pump's code
+# the source takes (window_charge); benches/mismatch_loop.py drops the source and closes the loop. The pump's code
 # bits come from pump_lines; cp_en is on and lf_rst off, as in the locked loop.
 PUMP_PATHS = ("xdut.xcp", "xdut.xlf")
 
@@ -595,21 +595,29 @@ def pump_lines(code):
             + ["vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"])
 
 
-def charge_lines(t_from, t_to, cycles, source="vvctl"):
-    """Control lines that print qcyc = the net charge per cycle (C) that the pump pushes into the held vctl: the
-    current into the source's positive node (i(vvctl) > 0 for up), integrated over `cycles` whole periods from
-    t_from to t_to, and qcyc_K, that of each of those cycles (K = 0 first), from which the bench judges whether the
-    run had settled. Over whole periods of a settled run the line's varactors take no net charge, and C1 is held."""
-    if not t_to > t_from or not isinstance(cycles, int) or cycles <= 0:
-        raise MeasError(f"charge window {t_from} .. {t_to} s over {cycles} cycles")
-    out = [f"meas tran qwin integ i({source}) from={t_from:.6e} to={t_to:.6e}",
-           f"let qcyc = qwin / {cycles}",
-           'echo "qcyc = $&qcyc"']
-    dt = (t_to - t_from) / cycles
-    for k in range(cycles):
-        out += [f"meas tran qk integ i({source}) from={t_from + k * dt:.6e} to={t_from + (k + 1) * dt:.6e}",
-                f'echo "qcyc_{k} = $&qk"']
-    return out
+def window_charge(t, i, t_from, t_to, cycles):
+    """The net charge per cycle (C) that the pump pushes into the held vctl: the current into the source's positive
+    node (i(vvctl) > 0 for up) integrated over `cycles` whole periods from t_from to t_to, by the trapezoid rule on
+    the run's own time points with the current interpolated at each cycle's ends (ngspice's meas integ takes the
+    nearest time point there, which on a line whose varactors draw current all period long was off by about 10 %
+    of a held run's charge: schematic, this bench at tt). Returns (mean over the cycles, [each cycle's]). Over
+    whole periods of a settled run the line's varactors take no net charge, and C1 is held. MeasError for a window
+    outside the run, a cycle count that is not a positive integer, or unequal or unordered tables."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasError("window_charge: time and current must be equal tables, time in order")
+    if not isinstance(cycles, (int, np.integer)) or cycles <= 0 or not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasError(f"window_charge: window {t_from:.4g} .. {t_to:.4g} s over {cycles} cycles lies outside "
+                        f"the run ({t[0]:.4g} .. {t[-1]:.4g} s) or is empty")
+    edges = np.linspace(t_from, t_to, int(cycles) + 1)
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        inner = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[inner], [b]])
+        ii = np.concatenate([[np.interp(a, t, i)], i[inner], [np.interp(b, t, i)]])
+        out.append(float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
+    return float(np.mean(out)), out
 
 
 class Unreachable(MeasError):

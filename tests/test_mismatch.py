@@ -348,7 +348,7 @@ def test_state_nets_hold_iref_and_deck_cards():
 def _bench(monkeypatch, tmp_path, bad_starts, balance=None):
     """The bench module with closed_macro and run_deck replaced: a three-transistor macro, and runs that write
     the phases of chain_waves (both sides; the ph side's rising spacings RISE; the phb side's eight spacings of
-    31 ps put fb 2 ps early) for the deck's length, and print the pump's charge per cycle qcyc = S (vctl - v_bal),
+    31 ps put fb 2 ps early) for the deck's length, and print the pump's charge per cycle a constant pump current i(vvctl) = S (vctl - v_bal) / period,
     v_bal = balance(tag) (default 0.31 V). A run from a saved state prints the operating point of
     mismatch_op_good.log, or of mismatch_op_bad.log for the tags in bad_starts. Returns (module, list of (tag, from
     0 V?) of the runs made); module.decks also holds each deck's .options line."""
@@ -373,13 +373,14 @@ def _bench(monkeypatch, tmp_path, bad_starts, balance=None):
         t = ph["time"]
         cols = [ph[f"p{k}"] for k in range(9)] + [np.interp(t, phb["time"], phb[f"p{k}"]) for k in range(9)]
         names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
+        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+        cols.append(np.full(t.size, S * (vctl - (balance(tag) if balance else 0.31)) / T))   # the pump's current
+        names.append("i(vvctl)")
         np.savetxt(os.path.join(folder, f"{tag}.txt"), np.column_stack([t] + cols),
                    header=" ".join(["time"] + names), comments="")
         good = op_listing(read("mismatch_op_good.log"))
         vals = {f"state_{i}": good[n] for i, n in enumerate(state_nets(flat))}   # a state the good start matches
         vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
-        vals["qcyc"] = S * (vctl - (balance(tag) if balance else 0.31))
-        vals.update({f"qcyc_{k}": vals["qcyc"] for k in range(2)})
         if tag == "start":
             vals["state_1"] = good["xdut.vbp"] + 0.3      # the bias of the run from 0 V had not settled
         text = "" if cold else read("mismatch_op_bad.log" if tag in bad_starts else "mismatch_op_good.log")
@@ -453,34 +454,48 @@ def test_closed_macro_keeps_the_open_loop_offsets(tmp_path):
         closed_macro(str(part), ROOT)
 
 
-def test_pump_and_charge_lines():
-    from meas.mismatch import charge_lines, pump_lines
+def test_pump_lines_and_window_charge():
+    from meas.mismatch import pump_lines, window_charge
     assert pump_lines(8) == ["vicp0 icp0 0 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 vdd 0",
                              "vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"]
     assert pump_lines(1)[:4] == ["vicp0 icp0 vdd 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 0 0"]
     for bad in (16, -1, 2.5):
         with pytest.raises(MeasError, match="pump code"):
             pump_lines(bad)
-    lines = charge_lines(1e-9, 1.5e-9, 2)
-    assert lines[0] == "meas tran qwin integ i(vvctl) from=1.000000e-09 to=1.500000e-09"
-    assert lines[1] == "let qcyc = qwin / 2"
-    with pytest.raises(MeasError, match="charge window"):
-        charge_lines(1.5e-9, 1e-9, 2)
+    # a 40 uA up pulse of 30 ps and a 50 uA dn pulse of 20 ps each cycle, plus a varactor current that sums to zero
+    # over a period, on irregular time points whose cycle ends fall between points: +0.2 fC a cycle, then the
+    # second cycle's up pulse 10 ps longer (+0.4 fC more)
+    rng = np.random.default_rng(5)
+    t = np.sort(np.concatenate([[0.0, 3 * T], rng.uniform(0, 3 * T, 4000)]))
+    ph = np.mod(t, T)
+    i = np.where((ph > 40 * PS) & (ph < 70 * PS), 40e-6, 0.0) - np.where((ph > 45 * PS) & (ph < 65 * PS), 50e-6, 0.0)
+    i = i + 80e-6 * np.sin(2 * np.pi * t / T)
+    i = i + np.where((t > T + 70 * PS) & (t < T + 80 * PS), 40e-6, 0.0)
+    q, per = window_charge(t, i, 0.0, 2 * T, 2)
+    assert per == pytest.approx([0.2e-15, 0.6e-15], abs=0.01e-15)     # a factor of 2 or a swapped sign fails
+    assert q == pytest.approx(0.4e-15, abs=0.01e-15)
+    assert window_charge(t, -i, 0.0, 2 * T, 2)[0] == pytest.approx(-0.4e-15, abs=0.01e-15)
+    for bad in ((0.0, 4 * T, 2), (T, T, 1), (0.0, 2 * T, 0), (0.0, 2 * T, 1.5)):
+        with pytest.raises(MeasError, match="window"):
+            window_charge(t, i, *bad)
+    with pytest.raises(MeasError, match="equal tables"):
+        window_charge(t, i[:-1], 0.0, T, 1)
 
 
 def test_deck_body_solves_the_pump_and_keeps_the_charge():
-    from meas.mismatch import charge_lines, pump_lines
+    from meas.mismatch import pump_lines
     lines = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.xcp.dum xdut.vctl 0 0 nmos_rvt nfin=2",
              "N.c ph0 xdut.xcp.dum vdd vdd pmos_rvt nfin=2"]
     body = deck_body(lines, 6, 0.45, "w.txt", 4.5, 250e-12, 4e-12,
                      ic={"iref": 0.44, "xdut.xcp.dum": 0.45, "ph0": 0.7}, save_only=True,
-                     drive=pump_lines(8), extra=charge_lines(0.625e-9, 1.125e-9, 2), save=("i(vvctl)",))
+                     drive=pump_lines(8), extra=['echo "x = 1"'], save=("i(vvctl)",))
     cards = body.splitlines()
     assert ".nodeset v(iref)=0.440000 v(xdut.xcp.dum)=0.450000" in cards    # solved with the run's offsets
     assert ".ic v(ph0)=0.700000" in cards
     assert "vicp3 icp3 vdd 0" in cards and "vvctl xdut.vctl 0 {vctl_hold}" in cards
     assert any(c.startswith("save ") and c.endswith(" i(vvctl)") for c in cards)
-    assert cards.index('echo "qcyc = $&qcyc"') < cards.index('echo "deck_done = 1"')
+    assert any(c.startswith("wrdata w.txt v(ph0)") and c.endswith(" i(vvctl)") for c in cards)
+    assert cards.index('echo "x = 1"') < cards.index('echo "deck_done = 1"')
 
 
 def test_check_start_bounds_the_pump_by_the_supply_only():
