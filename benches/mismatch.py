@@ -90,9 +90,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHB, OutOfRange, Unreachable, apply_offsets, balance,  # noqa: E402
+from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, balance_step,  # noqa: E402
                            check_start, closed_macro, deck_body, draw_offsets, edge_chain,
-                           edge_time, find_lock, free_guess, next_hold, op_listing, pump_lines, state_nets,
+                           edge_time, find_lock, free_guess, op_listing, pump_lines, state_nets,
                            summary, tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
@@ -138,10 +138,11 @@ BALANCE_PERIODS = 3.5    # a held run of the balance search, from the seed's pre
                          # solves the pump at the run's vctl; every held run's cycles are checked: Q_SETTLE)
 Q_SETTLE = 0.5e-12       # s: the charge of a held run's window cycles may differ by this much phase error at most
                          # (the charge per second of error from the nominal slopes), else it had not settled
-MAX_HOLDS = 3            # held runs of one seed's balance search, at most, the seed's spacing run included
+MAX_HOLDS = 6            # held runs of one seed's balance search, at most, the seed's spacing run included
+MAX_STEP_V = 0.08        # V: the largest step of vctl between held runs before the balance is bracketed
 BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
 PROBE_DV = 0.03          # V: the nominal's second held run when the search left one point only
-REACH_V = 0.05           # V: the held runs keep vctl this far inside the supply (0 .. vdd): a balance beyond is
+REACH_V = 0.02           # V: the held runs keep vctl this far inside the supply (0 .. vdd): a balance beyond is
                          # one that the loop can't reach (its vctl would rail)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
 RATE_CODE = 2            # the trim table's rate code of 4 GHz (the table's line 16 x rate code + band)
@@ -362,24 +363,19 @@ def main(argv=None):
 
             settled(tag, first)
             holds = [(vctl, first["q"], first["error"])]
-            v = next_hold(vctl, first["q"], slope, r_lo, r_hi)
             prev_v, state = vctl, first["state"]
             while True:
-                if any(abs(v - h[0]) < 1e-5 for h in holds):
-                    raise Unreachable(f"the balance lies beyond vctl {v:.4f} V, an end of {r_lo:.3f} .. "
-                                      f"{r_hi:.3f} V, the range that the held runs may set")
+                kind, v, e = balance_step(holds, slope, r_lo, r_hi, BALANCE_TOL, MAX_STEP_V)
+                if kind == "done":
+                    return {"vctl": v, "error_s": e}, holds
                 if len(holds) >= MAX_HOLDS:
-                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs: "
-                                    "can't decide")
+                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs "
+                                    f"({holds_text(holds)}): can't decide")
                 name = f"{tag}_hold{len(holds)}"
                 res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V)
                 settled(name, res)
                 holds.append((v, res["q"], res["error"]))
                 prev_v, state = v, res["state"]
-                bal = balance(holds, slope, r_lo, r_hi, BALANCE_TOL)
-                if bal["converged"]:
-                    return bal, holds
-                v = bal["vctl"]
 
         def holds_text(holds):
             return "; ".join(f"{v:.4f} V: {q:+.3e} C, {e * 1e12:+.2f} ps" for v, q, e in holds)
@@ -408,6 +404,12 @@ def main(argv=None):
             raise MeasError(f"the nominal circuit's balance point: {exc}") from None
         print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
               f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
+        # the seeds' first step and settling check take the nominal's slopes at its balance (the charge is far from
+        # linear in vctl): its two held runs nearest the balance
+        (va, qa, ea), (vb, qb, eb) = (sorted(holds, key=lambda p: abs(p[0] - bal_nom["vctl"])) * 2)[:2]
+        if va != vb and qa != qb and (qb - qa) / (vb - va) < 0:
+            slope_nom = (qb - qa) / (vb - va)
+            s_per_c = abs((eb - ea) / (qb - qa))
 
         worst, ph_rise, offsets, static, failed, n_holds = [], [], [], [], [], 0
         for seed in seeds:

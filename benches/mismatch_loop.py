@@ -49,7 +49,7 @@ def loop_deck(flat, band, code, vctl0, tstop):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        "save v(xdut.ref) v(xdut.fb) v(phb0) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3) i(vdd)",
+        "save v(xdut.ref) v(xdut.fb) v(phb0) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd)",
         f"tran {STEP:.3g} {tstop:.6g} 0 {STEP:.3g} uic",
         "let tend = time[length(time)-1]",
         f"if tend < {tstop - 1e-12:.6g}",

@@ -607,7 +607,8 @@ def window_charge(t, i, t_from, t_to, cycles):
     i = np.asarray(i, dtype=float)
     if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) < 0):
         raise MeasError("window_charge: time and current must be equal tables, time in order")
-    if not isinstance(cycles, (int, np.integer)) or cycles <= 0 or not t[0] <= t_from < t_to <= t[-1]:
+    slack = 1e-14       # s: a run's last time point may fall short of its stop time by rounding
+    if not isinstance(cycles, (int, np.integer)) or cycles <= 0 or not t[0] - slack <= t_from < t_to <= t[-1] + slack:
         raise MeasError(f"window_charge: window {t_from:.4g} .. {t_to:.4g} s over {cycles} cycles lies outside "
                         f"the run ({t[0]:.4g} .. {t[-1]:.4g} s) or is empty")
     edges = np.linspace(t_from, t_to, int(cycles) + 1)
@@ -621,50 +622,57 @@ def window_charge(t, i, t_from, t_to, cycles):
 
 
 class Unreachable(MeasError):
-    """balance(): the balance point lies outside the range that the held vctl may take."""
+    """balance_step(): the balance point lies beyond the range that the held vctl may take (the loop would rail)."""
 
 
-def next_hold(v, q, slope, lo, hi):
-    """The vctl at which a line through (v, q) with slope dq/dv = slope (C per cycle per V, negative: a higher vctl
-    shortens the line, the feedback edge comes earlier, less up) reaches zero charge, kept within [lo, hi].
-    MeasError for a slope that is not negative and finite."""
-    if not np.isfinite(slope) or not slope < 0 or not np.isfinite(q):
-        raise MeasError(f"next_hold: slope {slope} C/V is not negative, or charge {q} not finite")
-    return float(min(hi, max(lo, v - q / slope)))
+def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
+    """One step of the search for the balance point of detector and pump, from held runs: points [(vctl V, charge
+    per cycle C, e s)] in the order run, the first at the lock point; e the run's mean time error of the buffered
+    last tap against the buffered input tap one period before. The loop, closed at the lock point, moves vctl the
+    way the charge pushes it (up for a positive charge) and settles where the charge first crosses zero that way:
+    the search follows it. Before a bracket: the next vctl is where the secant through the two runs furthest that
+    way (the first run and slope_hint, C/V, when there is one) reaches zero, at most max_step (V) beyond the furthest
+    run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
+    that way): the secant's zero v* inside it, and e* (the secant of e at v*).
 
-
-def balance(points, slope_hint, lo, hi, tol_s, slope_factor=3.0):
-    """The balance point of detector and pump from held runs: points [(vctl V, charge per cycle C, e s)], e the
-    run's mean time error of the buffered last tap against the buffered input tap one period later. The two points
-    nearest to zero charge give a secant of q against vctl; its zero v* is where the loop, closed, would hold vctl,
-    and e* (the secant of e through the same two points, at v*) its static error.
-
-    Returns {"vctl", "error_s", "slope", "converged"}: converged when e* lies within tol_s of the e of the point
-    nearest to zero charge (a further hold at v* would move it by less). Raises Unreachable when v* lies outside
-    [lo, hi]; MeasError (the measurement can't decide) for fewer than two points, two at the same vctl, a value
-    that is not finite, or a secant slope that is not negative or lies outside slope_hint / slope_factor ..
-    slope_hint x slope_factor (a pump or detector that does not respond to the phase as the nominal one does)."""
+    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less (or a run's charge is 0:
+    its own vctl and e), else ("next", vctl to hold, None). Raises Unreachable when the furthest run already sits at
+    lo or hi with the first run's sign (the balance lies beyond); MeasError for no point, a value that is not finite,
+    or a hint that is not negative. Where the charge grows away from zero the way the loop moves, the next step is
+    max_step (the loop goes on too); the caller bounds the number of runs (then the search can't decide)."""
     pts = [(float(v), float(q), float(e)) for v, q, e in points]
-    if len(pts) < 2:
-        raise MeasError(f"balance: {len(pts)} held run(s), need two")
+    if not pts:
+        raise MeasError("balance: no held run")
     if not all(np.isfinite(x) for p in pts for x in p):
         raise MeasError("balance: a held run's figure is not finite")
+    v0, q0, e0 = pts[0]
+    for v, q, e in pts:
+        if q == 0.0:
+            return ("done", v, e)
+    d = 1.0 if q0 > 0 else -1.0
+    ahead = sorted([p for p in pts if d * (p[0] - v0) >= 0], key=lambda p: d * (p[0] - v0))
+    for k, p in enumerate(ahead):
+        if (p[1] > 0) != (q0 > 0):
+            (va, qa, ea), (vb, qb, eb) = ahead[k - 1], p
+            if abs(eb - ea) <= 2 * tol_s:
+                x = va - qa * (vb - va) / (qb - qa)
+                return ("done", float(x), float(ea + (eb - ea) * (x - va) / (vb - va)))
+            x = va - qa * (vb - va) / (qb - qa)
+            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
+                x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
+            return ("next", float(x), None)
+    vf, qf, _ = ahead[-1]
+    if (d > 0 and vf >= hi) or (d < 0 and vf <= lo):
+        raise Unreachable(f"the pump's charge keeps its sign ({qf:+.3e} C a cycle at vctl {vf:.4f} V) up to the "
+                          f"end of {lo:.3f} .. {hi:.3f} V, the range that the held runs may set: the loop would rail")
+    if len(ahead) >= 2:
+        (vp, qp, _) = ahead[-2]
+        slope = (qf - qp) / (vf - vp)
+    else:
+        slope = slope_hint
     if not np.isfinite(slope_hint) or not slope_hint < 0:
         raise MeasError(f"balance: the nominal slope {slope_hint} C/V is not negative")
-    near = sorted(pts, key=lambda p: abs(p[1]))[:2]
-    (v0, q0, e0), (v1, q1, e1) = near
-    if v0 == v1:
-        raise MeasError(f"balance: two held runs at the same vctl {v0:.4f} V")
-    slope = (q1 - q0) / (v1 - v0)
-    if not slope < 0:
-        raise MeasError(f"balance: the charge does not fall as vctl rises ({v0:.4f} V: {q0:.3e} C, {v1:.4f} V: "
-                        f"{q1:.3e} C): can't decide")
-    if not slope_hint * slope_factor <= slope <= slope_hint / slope_factor:       # both negative
-        raise MeasError(f"balance: the charge's slope {slope:.3e} C/V lies outside {slope_factor:g} times the "
-                        f"nominal {slope_hint:.3e} C/V either way: can't decide")
-    v = v0 - q0 / slope
-    e = e0 + (e1 - e0) / (v1 - v0) * (v - v0)
-    if not lo <= v <= hi:
-        raise Unreachable(f"balance point at vctl {v:.4f} V (static error {e * 1e12:+.2f} ps by the secant) lies "
-                          f"outside {lo:.3f} .. {hi:.3f} V, the range that the pump may hold")
-    return {"vctl": float(v), "error_s": float(e), "slope": float(slope), "converged": bool(abs(e - e0) <= tol_s)}
+    # where the charge grows away from zero the way the loop moves, the loop goes on: so does the search
+    step = abs(qf / slope) if np.isfinite(slope) and slope < 0 else max_step
+    x = vf + d * min(step, max_step)
+    return ("next", float(min(hi, max(lo, x))), None)

@@ -345,11 +345,11 @@ def test_state_nets_hold_iref_and_deck_cards():
 
 # ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
 
-def _bench(monkeypatch, tmp_path, bad_starts, balance=None):
+def _bench(monkeypatch, tmp_path, bad_starts, balance=None, unsettled=()):
     """The bench module with closed_macro and run_deck replaced: a three-transistor macro, and runs that write
     the phases of chain_waves (both sides; the ph side's rising spacings RISE; the phb side's eight spacings of
-    31 ps put fb 2 ps early) for the deck's length, and print the pump's charge per cycle a constant pump current i(vvctl) = S (vctl - v_bal) / period,
-    v_bal = balance(tag) (default 0.31 V). A run from a saved state prints the operating point of
+    31 ps put fb 2 ps early at vctl 0.31 V, the last one 100 ps per V shorter as vctl rises) for the deck's length, and a constant pump current i(vvctl) = S (vctl - v_bal) / period,
+    v_bal = balance(tag) (default 0.31 V), a ramp added for the tags in unsettled. A run from a saved state prints the operating point of
     mismatch_op_good.log, or of mismatch_op_bad.log for the tags in bad_starts. Returns (module, list of (tag, from
     0 V?) of the runs made); module.decks also holds each deck's .options line."""
     import importlib.util
@@ -369,12 +369,15 @@ def _bench(monkeypatch, tmp_path, bad_starts, balance=None):
         made.append((tag, cold))
         bench.decks.append((tag, cold, next(ln for ln in body.splitlines() if ln.startswith(".options"))))
         ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
-        phb = chain_waves(np.full(8, 31 * PS), np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS - T / 2)
+        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+        last = 31 * PS - 100 * PS * (vctl - 0.31) / 1.0           # fb: 100 ps per V earlier as vctl rises
+        phb = chain_waves(np.r_[np.full(7, 31 * PS), last], np.full(8, 31 * PS), periods=periods + 1,
+                          t0=90 * PS - T / 2)
         t = ph["time"]
         cols = [ph[f"p{k}"] for k in range(9)] + [np.interp(t, phb["time"], phb[f"p{k}"]) for k in range(9)]
         names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
-        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
-        cols.append(np.full(t.size, S * (vctl - (balance(tag) if balance else 0.31)) / T))   # the pump's current
+        cols.append(np.full(t.size, S * (vctl - (balance(tag) if balance else 0.31)) / T)   # the pump's current
+                    + (t * 1e-6 / T if tag in unsettled else 0.0))
         names.append("i(vvctl)")
         np.savetxt(os.path.join(folder, f"{tag}.txt"), np.column_stack([t] + cols),
                    header=" ".join(["time"] + names), comments="")
@@ -475,6 +478,7 @@ def test_pump_lines_and_window_charge():
     assert per == pytest.approx([0.2e-15, 0.6e-15], abs=0.01e-15)     # a factor of 2 or a swapped sign fails
     assert q == pytest.approx(0.4e-15, abs=0.01e-15)
     assert window_charge(t, -i, 0.0, 2 * T, 2)[0] == pytest.approx(-0.4e-15, abs=0.01e-15)
+    assert window_charge(t, i, 2 * T, 3 * T + 1e-15, 1)[0] == pytest.approx(0.2e-15, abs=0.01e-15)  # rounding at the end
     for bad in ((0.0, 4 * T, 2), (T, T, 1), (0.0, 2 * T, 0), (0.0, 2 * T, 1.5)):
         with pytest.raises(MeasError, match="window"):
             window_charge(t, i, *bad)
@@ -517,72 +521,71 @@ def _line(v_bal, e_bal, s=S, de_dv=-150e-12):
     return lambda v: (v, s * (v - v_bal), e_bal + de_dv * (v - v_bal))
 
 
-def test_balance_known_answer_both_orders():
-    from meas.mismatch import balance
+def test_balance_follows_the_loop_to_its_balance():
+    from meas.mismatch import balance_step
     f = _line(0.47, 12e-12)
-    for pts in ([f(0.45), f(0.40)], [f(0.40), f(0.45)]):
-        b = balance(pts, S, 0.15, 0.55, 0.3e-12)
-        assert b["vctl"] == pytest.approx(0.47, abs=1e-9)
-        assert b["error_s"] == pytest.approx(12e-12, abs=1e-16)     # a factor of 2 or a swapped sign fails
-        assert b["slope"] == pytest.approx(S)
-        assert not b["converged"]                                   # 0.02 V from the nearest: 3 ps
-    # the two points nearest to zero charge are used, in either order of the list
-    g = _line(0.47, -7e-12, s=2 * S)
-    for pts in ([f(0.30), g(0.46), g(0.48)], [g(0.48), g(0.46), f(0.30)]):
-        b = balance(pts, S, 0.15, 0.55, 0.3e-12)
-        assert b["error_s"] == pytest.approx(-7e-12, abs=1e-16) and b["vctl"] == pytest.approx(0.47)
-    assert balance([f(0.4701), f(0.45)], S, 0.15, 0.55, 0.3e-12)["converged"]
+    # the first step with the nominal slope lands on a linear pump's balance; the next run's zero charge ends it
+    kind, v, _ = balance_step([f(0.45)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.47)
+    assert balance_step([f(0.45), f(0.47)], S, 0.02, 0.68, 0.3e-12, 0.08)[0] == "done"
+    # a hint twice too steep: half way, then the secant through the two runs
+    kind, v, _ = balance_step([f(0.45)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert v == pytest.approx(0.46)
+    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.47)
+    # a bracket: the secant's zero inside it, then done when its ends are within 2 tol in e
+    g = _line(0.47, 12e-12, s=S * 3)
+    for pts in ([f(0.45), g(0.49)], [g(0.49), f(0.45)][::-1]):
+        kind, v, _ = balance_step(pts, S, 0.02, 0.68, 0.3e-12, 0.08)
+        assert kind == "next" and 0.45 < v < 0.49
+    kind, v, e = balance_step([f(0.4695), f(0.4712)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "done" and v == pytest.approx(0.47) and e == pytest.approx(12e-12, abs=1e-16)
+    # a negative charge: the loop lowers vctl, and so does the search; a run the other way is not a bracket
+    h = _line(0.40, -6e-12)
+    kind, v, _ = balance_step([h(0.45), h(0.55)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.40)
+    kind, v, e = balance_step([h(0.45), h(0.4005), h(0.3995)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "done" and e == pytest.approx(-6e-12, abs=1e-16)   # a factor of 2 or a swapped sign fails
+    # the first step is at most max_step; a charge that grows away from zero the way the loop moves: max_step on
+    far = _line(0.67, -23e-12)
+    assert balance_step([far(0.42)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.50)
+    grows = [(0.42, 1e-16, 0.0), (0.50, 2e-16, -10e-12)]
+    assert balance_step(grows, S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.58)
+    assert balance_step(grows + [(0.62, 3e-16, -15e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.68)
 
 
-def test_balance_fails_where_it_cannot_decide_or_reach():
-    from meas.mismatch import Unreachable, balance
-    f = _line(0.47, 12e-12)
-    with pytest.raises(Unreachable, match="outside 0.150 .. 0.550 V"):
-        balance([_line(0.62, 40e-12)(0.5), _line(0.62, 40e-12)(0.45)], S, 0.15, 0.55, 0.3e-12)
-    with pytest.raises(Unreachable, match="outside"):
-        balance([_line(0.1, 40e-12)(0.2), _line(0.1, 40e-12)(0.25)], S, 0.15, 0.55, 0.3e-12)
-    with pytest.raises(MeasError, match="does not fall"):
-        balance([_line(0.47, 0, s=-S)(0.4), _line(0.47, 0, s=-S)(0.45)], S, 0.15, 0.55, 0.3e-12)
-    for s in (4 * S, S / 4):                                            # beyond 3 times the nominal, either way
-        with pytest.raises(MeasError, match="outside 3 times"):
-            balance([_line(0.47, 0, s=s)(0.4), _line(0.47, 0, s=s)(0.45)], S, 0.15, 0.55, 0.3e-12)
-    with pytest.raises(MeasError, match="need two"):
-        balance([f(0.4)], S, 0.15, 0.55, 0.3e-12)
-    with pytest.raises(MeasError, match="same vctl"):
-        balance([f(0.4), f(0.4)], S, 0.15, 0.55, 0.3e-12)
+def test_balance_fails_where_the_loop_rails_or_the_input_is_bad():
+    from meas.mismatch import Unreachable, balance_step
+    with pytest.raises(Unreachable, match="up to the end of 0.020 .. 0.680 V"):
+        balance_step([(0.42, 1e-16, 0.0), (0.68, 1e-17, -30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(Unreachable, match="loop would rail"):
+        balance_step([(0.42, -1e-16, 0.0), (0.02, -1e-17, 30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(MeasError, match="no held run"):
+        balance_step([], S, 0.02, 0.68, 0.3e-12, 0.08)
     with pytest.raises(MeasError, match="not finite"):
-        balance([f(0.4), (0.45, float("nan"), 0.0)], S, 0.15, 0.55, 0.3e-12)
+        balance_step([(0.42, float("nan"), 0.0)], S, 0.02, 0.68, 0.3e-12, 0.08)
     with pytest.raises(MeasError, match="nominal slope"):
-        balance([f(0.4), f(0.45)], -S, 0.15, 0.55, 0.3e-12)
-
-
-def test_next_hold_known_answer_and_ends():
-    from meas.mismatch import next_hold
-    assert next_hold(0.45, S * (0.45 - 0.47), S, 0.15, 0.55) == pytest.approx(0.47)
-    assert next_hold(0.45, S * (0.45 - 0.40), S, 0.15, 0.55) == pytest.approx(0.40)
-    assert next_hold(0.45, S * (0.45 - 0.70), S, 0.15, 0.55) == 0.55
-    assert next_hold(0.45, S * (0.45 - 0.05), S, 0.15, 0.55) == 0.15
-    with pytest.raises(MeasError, match="not negative"):
-        next_hold(0.45, 1e-16, -S, 0.15, 0.55)
+        balance_step([(0.42, 1e-16, 0.0)], -S, 0.02, 0.68, 0.3e-12, 0.08)
 
 
 def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_path, capsys):
-    # seed 23's pump balances at 0.9 V, beyond the supply (0.05 V inside it: 0.05 .. 0.65 V): a failure, not a skip
+    # seed 23's pump balances at 0.9 V, beyond the supply (0.02 V inside it: 0.02 .. 0.68 V): a failure, not a skip
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
     assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 1
     out, err = capsys.readouterr()
     assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
     assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
-    assert "seed 23: static error: FAIL: balance point at vctl 0.9000 V" in err and "outside 0.050 .. 0.650 V" in err
+    assert "seed 23: static error: FAIL: the pump's charge keeps its sign" in err
+    assert "at vctl 0.6800 V) up to the end of 0.020 .. 0.680 V" in err and "the loop would rail" in err
     assert ("seed23_hold1", False) in made and ("seed37_hold1", False) in made
 
 
 def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, capsys):
-    # seed 11's charge rises with vctl (a swapped pump): its balance can't be decided
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         balance=lambda tag: {"seed11": 0.20, "seed11_hold1": 0.6}.get(tag, 0.31))
+    # seed 11's held run does not settle (its charge per cycle drifts): its balance can't be decided
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), unsettled={"seed11_hold1"})
     assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 1
     out, err = capsys.readouterr()
     assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
-    assert "seed 11: static error: FAIL: balance:" in err
+    assert "seed 11: static error: FAIL: seed11_hold1: the pump's charge per cycle moves by" in err
+    assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err
