@@ -55,7 +55,8 @@ START_TOL of its saved value (not for the first nominal run, whose saved bias ha
 pump and filter within the supply, the supply current under MAX_SUPPLY_A. A start with its free nodes guessed is
 solved by direct iteration alone, with KLU; one that does not solve or fails the check is run again from the saved
 state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V for COLD_PERIODS (deck TAG_restart); a start at a vctl
-more than FAR_V from its saved state's is solved by KLU with gmin stepping (SOLVERS_FAR), then from 0 V. Each
+more than FAR_V from its saved state's, and a seed's first run, are solved by KLU with gmin stepping allowed
+(SOLVERS_FAR: KLU, then Sparse), then from 0 V. Each
 retry is printed and counted (the figure retries; at most MAX_RETRIES in the bench, then the bench fails); a run
 whose measurement fails fails the bench. Measured over the last WINDOW periods of each run: for each side
 (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the eight spacings
@@ -93,7 +94,7 @@ from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, balance_step,  # noqa: E402
                            check_start, closed_macro, deck_body, draw_offsets, edge_chain,
                            edge_time, find_lock, free_guess, op_listing, pump_lines, state_nets,
-                           summary, tap_spacing, window_charge)
+                           summary, tap_error, tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
 
@@ -108,10 +109,10 @@ COLD_PERIODS = 14        # a measured run from every net at 0 V (the last retry 
 SEARCH_PERIODS = 6       # a nominal search run, from the previous one: after the search's largest vctl step at tt
                          # (0.35 to 0.15 V) a spacing moved by 0.14 ps from the run's third period to its sixth,
                          # 0.05 ps from its fourth (schematic, this bench at tt)
-SEED_PERIODS = 4.5       # a seed run, from the nominal state: a spacing moves by under 0.1 ps after its first
+SEED_PERIODS = 4         # a seed run, from the nominal state: a spacing moves by under 0.1 ps after its first
                          # period, and the measured chains start after that period; each seed's figure lay within
-                         # 0.03 ps of a 7-period run's at tt and ss 100 C, within 0.09 ps with 4 periods
-                         # (schematic, this bench)
+                         # 0.03 ps of a 7-period run's at tt and ss 100 C with 4.5 periods, within 0.09 ps with 4
+                         # (schematic, this bench with the loop held open and no pump)
 START_TOL = 0.15         # V: a bias net's start may lie this far from its saved value (a seed's offsets move
                          # vbp and vbn by about 20 mV)
 MAX_SUPPLY_A = 0.05      # A: the supply current of a start (about 3 mA at tt)
@@ -122,18 +123,20 @@ SOLVERS = [("klu gminsteps=0 srcsteps=0", "klu"), ("gminsteps=0 srcsteps=0", "sp
                          # then with Sparse. Either alone failed once (schematic, this bench's decks by hand): seed
                          # 53 at ss 0 C did not solve with KLU (Sparse solved it directly), seed 163 at ss 100 C
                          # needed Sparse's source stepping (100 s; KLU solved it directly)
-SOLVERS_FAR = [("klu", "klu")]
+SOLVERS_FAR = [("klu", "klu"), ("", "sparse")]
                          # a start at a vctl more than FAR_V from its saved state's: the pump's amplifiers and
                          # replica, solved by the operating point, start far from their guesses, and direct
                          # iteration failed with both solvers at tt (band 6, 0.35 to 0.55 V); KLU with gmin
                          # stepping solved it (about 7 s more than directly). Steps of 0.03 and 0.05 V solved
-                         # directly (schematic, this bench's decks by hand)
+                         # directly (schematic, this bench's decks by hand). A seed's first run, whose offsets
+                         # move the pump's amplifiers as far, is solved so too (seed 11 at tt did not solve
+                         # directly with either solver)
 FAR_V = 0.06
 WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
-BALANCE_PERIODS = 3.5    # a held run of the balance search, from the seed's previous run at another vctl (the
+BALANCE_PERIODS = 3      # a held run of the balance search, from the seed's previous run at another vctl (the
                          # pump's charge per cycle settles within a cycle or two of a start whose operating point
                          # solves the pump at the run's vctl; every held run's cycles are checked: Q_SETTLE)
 Q_SETTLE = 0.5e-12       # s: the charge of a held run's window cycles may differ by this much phase error at most
@@ -224,13 +227,14 @@ def main(argv=None):
 
         retries = []
 
-        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False):
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False, hold=False):
             """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
             print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on a
             bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
             settled). Returns measure()'s figures with state and guess (the free nodes of its operating point,
             None for a run from 0 V), and q, the pump's net charge per cycle into the held vctl over the last WINDOW
-            periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR)."""
+            periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR). hold: a held run
+            of the balance search, whose spacings are not measured: its error alone, from fb and phb0."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
 
             def deck(name, p, st, options):
@@ -269,8 +273,14 @@ def main(argv=None):
             if start is None:
                 periods = COLD_PERIODS
                 vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
-            res = measure(folder, f"{name}.txt", vdd, periods)
-            waves = read_waves(os.path.join(folder, f"{name}.txt"), ["vvctl"])
+            if hold:
+                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["fb", "phb0", "vvctl"])
+                t_to = periods * PERIOD
+                res = {"error": tap_error(waves["time"], waves["fb"], waves["phb0"], vdd / 2,
+                                          t_to - WINDOW * PERIOD, t_to, PERIOD, SETTLE_TOL)}
+            else:
+                res = measure(folder, f"{name}.txt", vdd, periods)
+                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["vvctl"])
             res["q"], res["q_cycles"] = window_charge(waves["time"], waves["vvctl"], (periods - WINDOW) * PERIOD,
                                                       periods * PERIOD, WINDOW)
             res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
@@ -372,7 +382,7 @@ def main(argv=None):
                     raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs "
                                     f"({holds_text(holds)}): can't decide")
                 name = f"{tag}_hold{len(holds)}"
-                res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V)
+                res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V, hold=True)
                 settled(name, res)
                 holds.append((v, res["q"], res["error"]))
                 prev_v, state = v, res["state"]
@@ -389,7 +399,7 @@ def main(argv=None):
         pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
         if len(pts) < 2:
             vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
-            res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess))
+            res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess), hold=True)
             pts.append((vp, res["q"], res["error"]))
             runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
         (va, qa, ea), (vb, qb, eb) = pts[:2]
@@ -415,7 +425,8 @@ def main(argv=None):
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
             lines = apply_offsets(flat, devices, off)
-            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess))
+            # a seed's offsets move the pump's amplifiers far from the nominal's guesses: SOLVERS_FAR
+            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True)
             guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)

@@ -635,8 +635,9 @@ def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
     run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
     that way): the secant's zero v* inside it, and e* (the secant of e at v*).
 
-    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less (or a run's charge is 0:
-    its own vctl and e), else ("next", vctl to hold, None). Raises Unreachable when the furthest run already sits at
+    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* (inside the
+    bracket, or the secant's zero a step beyond the two furthest runs) moves e by tol_s or less from the run nearest
+    zero charge (or a run's charge is 0: its own vctl and e), else ("next", vctl to hold, None). Raises Unreachable when the furthest run already sits at
     lo or hi with the first run's sign (the balance lies beyond); MeasError for no point, a value that is not finite,
     or a hint that is not negative. Where the charge grows away from zero the way the loop moves, the next step is
     max_step (the loop goes on too); the caller bounds the number of runs (then the search can't decide)."""
@@ -654,10 +655,11 @@ def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
     for k, p in enumerate(ahead):
         if (p[1] > 0) != (q0 > 0):
             (va, qa, ea), (vb, qb, eb) = ahead[k - 1], p
-            if abs(eb - ea) <= 2 * tol_s:
-                x = va - qa * (vb - va) / (qb - qa)
-                return ("done", float(x), float(ea + (eb - ea) * (x - va) / (vb - va)))
             x = va - qa * (vb - va) / (qb - qa)
+            ex = ea + (eb - ea) * (x - va) / (vb - va)
+            e_near = ea if abs(qa) <= abs(qb) else eb
+            if abs(eb - ea) <= 2 * tol_s or abs(ex - e_near) <= tol_s:
+                return ("done", float(x), float(ex))
             if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
                 x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
             return ("next", float(x), None)
@@ -666,8 +668,13 @@ def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
         raise Unreachable(f"the pump's charge keeps its sign ({qf:+.3e} C a cycle at vctl {vf:.4f} V) up to the "
                           f"end of {lo:.3f} .. {hi:.3f} V, the range that the held runs may set: the loop would rail")
     if len(ahead) >= 2:
-        (vp, qp, _) = ahead[-2]
+        (vp, qp, ep) = ahead[-2]
         slope = (qf - qp) / (vf - vp)
+        if slope < 0:
+            x = vf - qf / slope
+            ex = ahead[-1][2] + (ahead[-1][2] - ep) / (vf - vp) * (x - vf)
+            if abs(x - vf) <= max_step and lo <= x <= hi and abs(ex - ahead[-1][2]) <= tol_s:
+                return ("done", float(x), float(ex))    # the last run lies within tol_s of the balance
     else:
         slope = slope_hint
     if not np.isfinite(slope_hint) or not slope_hint < 0:
@@ -676,3 +683,20 @@ def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
     step = abs(qf / slope) if np.isfinite(slope) and slope < 0 else max_step
     x = vf + d * min(step, max_step)
     return ("next", float(min(hi, max(lo, x))), None)
+
+
+def tap_error(t, fb, phb0, level, t_from, t_to, period, settle_tol):
+    """The mean time error of the buffered last tap fb against the buffered input tap phb0 one period before:
+    t_fb - t_phb0 - period over fb's rising edges in [t_from, t_to] (each paired with the phb0 edge nearest one
+    period before it, as the loop bench's static error). MeasError when fewer than two fb edges lie in the window,
+    when a pair is not found, or when the errors differ by more than settle_tol (the run had not settled)."""
+    from meas.loop import tap_errors
+    f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
+    f = f[(f >= t_from) & (f <= t_to)]
+    if f.size < 2:
+        raise MeasError(f"fb: {f.size} rising edges between {t_from:.4g} and {t_to:.4g} s, need 2")
+    e = tap_errors(f, crossings(t, phb0, level, rising=True, hyst=0.1 * level), period)
+    if float(e.max() - e.min()) > settle_tol:
+        raise MeasError(f"the tap error moves by {(e.max() - e.min()) * 1e12:.2f} ps over the window (more than "
+                        f"{settle_tol * 1e12:.2f} ps): the run had not settled")
+    return float(e.mean())

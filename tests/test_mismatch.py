@@ -416,8 +416,9 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
     assert "static_error_ps = 2.000" in out and "static_signed_ps = -2.000" in out   # fb 2 ps early at balance
     assert "seed 23: static error -2.00 ps (balance at vctl 0.3100 V" in err
     options = {tag: opt for tag, _, opt in bench.decks}
-    assert options["seed11"] == ".options method=trap klu gminsteps=0 srcsteps=0"    # direct iteration alone
-    assert options["seed23_sparse"] == ".options method=trap gminsteps=0 srcsteps=0"
+    assert options["nominal_hold1"] == ".options method=trap klu gminsteps=0 srcsteps=0"   # direct iteration alone
+    assert options["seed11"] == ".options method=trap klu"       # a seed's first run: gmin stepping allowed
+    assert options["seed23_sparse"] == ".options method=trap"
     assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
 
 
