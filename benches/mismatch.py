@@ -26,20 +26,22 @@ input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF a
 Static error (the row static_phase_error_mismatch): the balance point of detector and pump, found with the line's
 control held, not a closed loop. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
 that the source takes over whole periods, meas/mismatch.window_charge) and the time error e = t_fb - t_phb0 - period
-of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's
-static error). The closed loop settles at the vctl where that charge is zero, and its static error is e there. Each
-circuit (the nominal one, then each seed) starts with its run at the lock point; the next held run is at the vctl
-where a line through that point with the nominal slope of charge against vctl reaches zero (meas/mismatch.next_hold;
-the slope from the two nominal search runs nearest the lock point), and each run after that at the zero of the
-secant through the two runs nearest zero charge (meas/mismatch.balance), each from the state of the run before.
-Each circuit so gets the pump's charge per cycle at two phase offsets of the line at least (the held vctl moves
-the feedback edge against the reference). The search stops when the secant's e lies within BALANCE_TOL of the e of
-the run nearest zero charge: that e* is the seed's static error. Each held run lasts
-BALANCE_PERIODS; its window's per-cycle charges must agree within Q_SETTLE of phase error (else the run had not
-settled). A seed fails, with its reason printed, when its balance lies outside REACH_V .. vdd - REACH_V (the loop's
-vctl would rail: what the pump can't reach), when MAX_HOLDS runs do not decide it, or when the secant's slope is not
-negative or lies beyond three times the nominal slope either way (a pump or detector that does not respond as the
-nominal one does); then static_error_ps is not printed and the bench exits 1, after its other figures.
+of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's static
+error). The closed loop settles at the vctl where that charge first crosses zero the way it pushes vctl (the charge
+is far from linear in vctl, and at tt it turns positive again above about 0.45 V), and its static error is e there.
+Each circuit (the nominal one, then each seed) starts with its run at the lock point; held runs at other vctl follow
+the loop (meas/mismatch.balance_step): first where a line through that point with the nominal slope of charge
+against vctl reaches zero (the slope of the nominal's two held runs nearest its balance; for the nominal itself, of
+its two search runs nearest the lock point), then by the secant of the two runs furthest that way, at most
+MAX_STEP_V a step, and once the charge changes sign, by the secant inside the bracket; each held run starts from
+the state of the run before. Each circuit so gets the pump's charge per cycle at two phase offsets of the line at
+least (the held vctl moves the feedback edge against the reference). The search stops when the secant's zero moves
+e by BALANCE_TOL or less from the run nearest zero charge (or the bracket is that narrow): that e* is the static
+error. A held run lasts BALANCE_PERIODS and measures e and the charge alone; its window's per-cycle charges must
+agree within Q_SETTLE of phase error, its errors within SETTLE_TOL (else the run had not settled). A seed fails,
+with its reason printed, when the charge keeps its sign up to REACH_V from an end of the supply (the loop's vctl
+would rail: a balance that the pump can't reach), when MAX_HOLDS runs do not decide it, or when a held run had not
+settled; then static_error_ps is not printed and the bench exits 1, after its other figures.
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
@@ -136,12 +138,14 @@ WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
-BALANCE_PERIODS = 3      # a held run of the balance search, from the seed's previous run at another vctl (the
+BALANCE_PERIODS = 3.5    # a held run of the balance search, from the seed's previous run at another vctl (the
                          # pump's charge per cycle settles within a cycle or two of a start whose operating point
-                         # solves the pump at the run's vctl; every held run's cycles are checked: Q_SETTLE)
+                         # solves the pump at the run's vctl; every held run's cycles are checked: Q_SETTLE). With 3
+                         # periods the nominal's first held run at tt missed Q_SETTLE (0.56 ps); with 3.5 its three
+                         # held runs met it (schematic, this bench)
 Q_SETTLE = 0.5e-12       # s: the charge of a held run's window cycles may differ by this much phase error at most
                          # (the charge per second of error from the nominal slopes), else it had not settled
-MAX_HOLDS = 6            # held runs of one seed's balance search, at most, the seed's spacing run included
+MAX_HOLDS = 8            # held runs of one seed's balance search, at most, the seed's spacing run included
 MAX_STEP_V = 0.08        # V: the largest step of vctl between held runs before the balance is bracketed
 BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
 PROBE_DV = 0.03          # V: the nominal's second held run when the search left one point only

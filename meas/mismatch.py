@@ -625,14 +625,14 @@ class Unreachable(MeasError):
     """balance_step(): the balance point lies beyond the range that the held vctl may take (the loop would rail)."""
 
 
-def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
+def balance_step(points, slope_hint, lo, hi, tol_s, max_step, overshoot=2.0):
     """One step of the search for the balance point of detector and pump, from held runs: points [(vctl V, charge
     per cycle C, e s)] in the order run, the first at the lock point; e the run's mean time error of the buffered
     last tap against the buffered input tap one period before. The loop, closed at the lock point, moves vctl the
     way the charge pushes it (up for a positive charge) and settles where the charge first crosses zero that way:
     the search follows it. Before a bracket: the next vctl is where the secant through the two runs furthest that
-    way (the first run and slope_hint, C/V, when there is one) reaches zero, at most max_step (V) beyond the furthest
-    run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
+    way (the first run and slope_hint, C/V, when there is one) reaches zero, that step stretched by `overshoot` once
+    there are two runs, at most max_step (V) beyond the furthest run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
     that way): the secant's zero v* inside it, and e* (the secant of e at v*).
 
     Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* (inside the
@@ -679,8 +679,14 @@ def balance_step(points, slope_hint, lo, hi, tol_s, max_step):
         slope = slope_hint
     if not np.isfinite(slope_hint) or not slope_hint < 0:
         raise MeasError(f"balance: the nominal slope {slope_hint} C/V is not negative")
-    # where the charge grows away from zero the way the loop moves, the loop goes on: so does the search
-    step = abs(qf / slope) if np.isfinite(slope) and slope < 0 else max_step
+    # where the charge grows away from zero the way the loop moves, the loop goes on: so does the search. After the
+    # first step the secant's step is stretched by `overshoot`: the charge decays toward its zero far slower than
+    # linearly, and the plain secant crawls (at tt, seed 11: +6.7, +3.0, +1.3, +0.64, +0.36 x 1e-16 C a cycle at
+    # 0.416, 0.442, 0.464, 0.481, 0.497 V), while a bracket, once found, closes by the secant inside it
+    if np.isfinite(slope) and slope < 0:
+        step = abs(qf / slope) * (overshoot if len(ahead) >= 2 else 1.0)
+    else:
+        step = max_step
     x = vf + d * min(step, max_step)
     return ("next", float(min(hi, max(lo, x))), None)
 

@@ -532,8 +532,10 @@ def test_balance_follows_the_loop_to_its_balance():
     # a hint twice too steep: half way, then the secant through the two runs
     kind, v, _ = balance_step([f(0.45)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
     assert v == pytest.approx(0.46)
-    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08, overshoot=1.0)
     assert kind == "next" and v == pytest.approx(0.47)
+    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.48)                 # the secant's step stretched twice
     # a bracket: the secant's zero inside it, then done when its ends are within 2 tol in e
     g = _line(0.47, 12e-12, s=S * 3)
     for pts in ([f(0.45), g(0.49)], [g(0.49), f(0.45)][::-1]):
