@@ -38,7 +38,8 @@ the state of the run before. Each circuit so gets the pump's charge per cycle at
 least (the held vctl moves the feedback edge against the reference). The search stops when the secant's zero moves
 e by BALANCE_TOL or less from the run nearest zero charge (or the bracket is that narrow): that e* is the static
 error. A held run lasts BALANCE_PERIODS and measures e and the charge alone; its window's per-cycle charges must
-agree within HOLD_SETTLE of phase error, its errors within HOLD_SETTLE (else the run had not settled). A seed fails,
+agree within HOLD_SETTLE of phase error, its errors within HOLD_SETTLE, else it runs on once at the same vctl from
+its own end (deck TAG_on, counted in balance_runs_on) and must have settled then. A seed fails,
 with its reason printed, when the charge keeps its sign up to REACH_V from an end of the supply (the loop's vctl
 would rail: a balance that the pump can't reach), when MAX_HOLDS runs do not decide it, or when a held run had not
 settled; then static_error_ps is not printed and the bench exits 1, after its other figures.
@@ -297,7 +298,7 @@ def main(argv=None):
         # fine-tune range (meas/mismatch.find_lock); a band whose lock point lies outside it moves the search to
         # the next band, faster or slower.
         lo, hi = VCTL_MARGIN, vdd - VCTL_MARGIN
-        runs = {"n": 0, "state": None, "guess": None, "last": None, "v": None, "points": []}
+        runs = {"n": 0, "state": None, "guess": None, "last": None, "v": None, "points": [], "ons": 0}
 
         def nominal_delay(v):
             tol = START_TOL
@@ -389,7 +390,15 @@ def main(argv=None):
                                     f"({holds_text(holds)}): can't decide")
                 name = f"{tag}_hold{len(holds)}"
                 res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V, hold=True)
-                settled(name, res)
+                try:
+                    settled(name, res)
+                except MeasError as exc:
+                    # not settled after a long step: once more at the same vctl, from that run's own end
+                    print(f"{name}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
+                    name = f"{name}_on"
+                    res = run(name, lines, v, BALANCE_PERIODS, (res["state"], guess), hold=True)
+                    settled(name, res)
+                    runs["ons"] += 1
                 holds.append((v, res["q"], res["error"]))
                 prev_v, state = v, res["state"]
 
@@ -471,6 +480,7 @@ def main(argv=None):
     print(f"retries = {len(retries)}")
     print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
     print(f"balance_holds = {n_holds}")
+    print(f"balance_runs_on = {runs['ons']}")
     if failed:
         print(f"static_failed_seeds = {len(failed)}")
         print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "

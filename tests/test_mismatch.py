@@ -585,10 +585,13 @@ def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_pat
 
 
 def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, capsys):
-    # seed 11's held run does not settle (its charge per cycle drifts): its balance can't be decided
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), unsettled={"seed11_hold1"})
+    # seed 11's held run does not settle (its charge per cycle drifts), nor when it runs on: its balance can't be
+    # decided; seed 23's settles when it runs on
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         unsettled={"seed11_hold1", "seed11_hold1_on", "seed23_hold1"})
     assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 1
     out, err = capsys.readouterr()
     assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
-    assert "seed 11: static error: FAIL: seed11_hold1: the pump's charge per cycle moves by" in err
+    assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
+    assert ("seed23_hold1_on", False) in made and "balance_runs_on = 1" in out
     assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err
