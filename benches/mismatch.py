@@ -378,7 +378,13 @@ def main(argv=None):
                                     f"error over the window (more than {HOLD_SETTLE * 1e12:.2f} ps): the run had not "
                                     "settled, can't decide")
 
-            settled(tag, first)
+            try:
+                settled(tag, first)
+            except MeasError as exc:
+                print(f"{tag}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
+                first = run(f"{tag}_on", lines, vctl, BALANCE_PERIODS, (first["state"], guess), hold=True)
+                settled(f"{tag}_on", first)
+                runs["ons"] += 1
             holds = [(vctl, first["q"], first["error"])]
             prev_v, state = vctl, first["state"]
             while True:
