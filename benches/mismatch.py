@@ -42,7 +42,9 @@ agree within HOLD_SETTLE of phase error, its errors within HOLD_SETTLE, else it 
 its own end (deck TAG_on, counted in balance_runs_on) and must have settled then. A seed fails,
 with its reason printed, when the charge keeps its sign up to REACH_V from an end of the supply (the loop's vctl
 would rail: a balance that the pump can't reach), when MAX_HOLDS runs do not decide it, or when a held run had not
-settled; then static_error_ps is not printed and the bench exits 1, after its other figures.
+settled; then static_error_ps is not printed (the row has no figure, and fails), the bench's other figures are,
+and the bench exits 0 so that signoff judges them (a command that exits 1 leaves every row of its bench without a
+figure: the run at tt on commit a12fbd6).
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
@@ -78,7 +80,7 @@ point), then static_error_ps (the largest |e*| over the seeds: the row static_ph
 static_signed_ps (that seed's e*, signed: positive = fb late, the line slow), static_median_ps and
 static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place. Each seed's e*, its
 balance vctl and its held runs (vctl, charge per cycle, e) are printed on stderr for reading. Exits 1 when any run
-or measurement fails.
+or measurement but a seed's balance fails.
 
     python3 benches/mismatch.py                 the bench (through signoff)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -489,10 +491,12 @@ def main(argv=None):
     print(f"balance_runs_on = {runs['ons']}")
     if failed:
         print(f"static_failed_seeds = {len(failed)}")
+        # the row static_phase_error_mismatch has no figure and fails; the other rows keep theirs (an exit 1 would
+        # leave every row of the bench unmeasured: signoff reads no figure from a command that fails)
         print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "
               "pump can reach or was not decided (the reasons above): static_error_ps is not printed",
               file=sys.stderr)
-        return 1
+        return 0
     mag = sorted(static, reverse=True)
     print(f"static_error_ps = {mag[0][0] * 1e12:.3f}")
     print(f"static_signed_ps = {mag[0][1] * 1e12:.3f}")

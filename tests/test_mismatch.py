@@ -575,9 +575,9 @@ def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_pat
     # seed 23's pump balances at 0.9 V, beyond the supply (0.02 V inside it: 0.02 .. 0.68 V): a failure, not a skip
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 1
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0      # the other rows keep figures
     out, err = capsys.readouterr()
-    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
     assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
     assert "seed 23: static error: FAIL: the pump's charge keeps its sign" in err
     assert "at vctl 0.6800 V) up to the end of 0.020 .. 0.680 V" in err and "the loop would rail" in err
@@ -589,9 +589,9 @@ def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, ca
     # decided; seed 23's settles when it runs on
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          unsettled={"seed11_hold1", "seed11_hold1_on", "seed23_hold1"})
-    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 1
+    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 0
     out, err = capsys.readouterr()
-    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
     assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
     assert ("seed23_hold1_on", False) in made and "balance_runs_on = 1" in out
     assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err

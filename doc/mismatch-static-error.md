@@ -13,7 +13,7 @@ layout), tt_0p70v_25c, band 6, pump code 8 (the loop bench's preset band and the
 ## Runs
 
 - Bench: `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c --out build/signoff/mismatch-tt-after`,
-  branch mismatch (the commit that added held runs of 4 periods, and its working tree).
+  commit a12fbd6.
 - Closed loops from a preset (as the loop bench starts: every node at 0 V but vctl and the pump's px, ny and dum,
   the pump enabled at 2.3 ns): `python3 benches/mismatch_loop.py --seed S --band 6 --code 8 --vctl0 V --ns N --out
   build/mismatch_loop/...`, with the bench's header and cells, branch mismatch from commit f22edf5 on.
@@ -22,40 +22,59 @@ layout), tt_0p70v_25c, band 6, pump code 8 (the loop bench's preset band and the
 
 Window: the last 40 cycles (10 ns). half drift: the window's second half's mean error less its first half's.
 
-| circuit | bench: e* and balance vctl | closed loop | start | e (ps) | vctl at end | error p-p over the window | half drift |
-|---|---|---|---|---|---|---|---|
-| nominal (no offsets) | +0.30 ps at 0.4179 V | held state | nominal_hold2, 0.4191 V, 15 ns | +0.19 | 0.4177 V | 0.08 ps | +0.04 ps |
-| nominal (no offsets) | +0.30 ps at 0.4179 V | preset | 0.42 V, 30 ns | +0.91 | 0.4126 V | 0.80 ps | -0.38 ps |
-| seed 11 | -18.81 ps at 0.6491 V | preset | 0.45 V, 44 ns | -4.68 | 0.4914 V | 1.03 ps | -0.52 ps |
-| seed 11 | | preset | 0.49 V, 30 ns | -3.06 | 0.4765 V | 1.52 ps | -0.75 ps |
-| seed 11 | | held state | seed11_hold7, 0.6458 V, 15 ns | PENDING | | | |
-| seed 23 | PENDING | preset | 0.45 V, 44 ns | -23.13 | 0.6723 V | 0.01 ps | +0.00 ps |
-| seed 37 | PENDING | preset | 0.42 V, 44 ns | PENDING | | | |
+| circuit | bench: e* at its balance vctl | closed loop: start | e (ps) | vctl at end | error p-p in the window | half drift |
+|---|---|---|---|---|---|---|
+| nominal (no offsets) | +0.30 ps at 0.4179 V | held state nominal_hold2 (0.4191 V), 15 ns | +0.19 | 0.4177 V | 0.08 ps | +0.04 ps |
+| nominal (no offsets) | | preset 0.42 V, 30 ns | +0.91 | 0.4126 V | 0.80 ps | -0.38 ps |
+| seed 11 | -18.81 ps at 0.6491 V | held state seed11_hold7 (0.6458 V), 15 ns | -19.02 | 0.6486 V | 0.01 ps | +0.01 ps |
+| seed 11 | | preset 0.45 V, 44 ns | -4.68 | 0.4914 V | 1.03 ps | -0.52 ps |
+| seed 11 | | preset 0.49 V, 30 ns | -3.06 | 0.4765 V | 1.52 ps | -0.75 ps |
+| seed 67 | +5.58 ps at 0.3318 V | held state seed67_hold4 (0.3319 V), 15 ns | +5.49 | 0.3310 V | 0.02 ps | +0.00 ps |
+| seed 79 | -19.46 ps at 0.6541 V | held state seed79_hold3 (0.6557 V), 15 ns | -19.72 | 0.6542 V | 0.02 ps | +0.01 ps |
+| seed 23 | failed: a held run had not settled (0.98 ps, 0.89 ps run on) | preset 0.45 V, 44 ns | -23.13 | 0.6723 V | 0.01 ps | +0.00 ps |
+| seed 37 | -19.79 ps at 0.6361 V (commit 09d576b, its held run at 0.4957 V run on once); failed on a12fbd6 (0.83 ps, not settled) | preset 0.42 V, 44 ns | -19.90 | 0.6353 V | 0.01 ps | +0.00 ps |
+
+Seed 37's bench figure is from `python3 benches/mismatch.py --seeds 3` at tt on commit 09d576b (the bench's own
+command with the header and cells of the signoff run's folder; its nominal and seeds 11 and 23 gave the same
+figures as the signoff run, seed 23 again undecided after running on: 0.89 ps). The other bench figures are those
+of its run at tt on commit a12fbd6 (held runs of 4 periods; the runs on of
+05d4e18 and 09d576b came after it). The closed loops from held states start from that run's folder; the draw of
+offsets is the bench's, so each is the same circuit. The preset loops of seeds 11 and 23 ran on commit f22edf5's
+benches/mismatch_loop.py, which left v(vdd) unsaved: their loop.params got vdd = 0.7 (the held supply) by hand
+and were read again with --post; the others ran on 3636efd's and later.
 
 ## What the runs show
 
-- The nominal circuit: the bench's balance (+0.30 ps at 0.4179 V) and the loop closed from the bench's held state
-  (+0.19 ps at 0.4177 V, settled: 0.08 ps peak to peak) agree within 0.11 ps and 0.2 mV. The loop closed from a
-  preset had not settled in 30 ns (still drifting by 0.4 ps a half window), at +0.91 ps.
+- Agreement where both decided: the bench's e* and the loop closed from its last held run's state differ by
+  0.11 ps (nominal), 0.21 ps (seed 11), 0.09 ps (seed 67), 0.26 ps (seed 79), and the loop closed from a preset
+  0.42 V (44 ns, settled) by 0.11 ps from the bench's figure for seed 37. The balance vctl agree within 2 mV. The
+  loops closed from held states settled at once (within 1 ns) and stayed (0.01 to 0.08 ps peak to peak), so each
+  held run sat at its loop's balance. The loops closed from a preset settle slowly where the pump's charge is small
+  (seed 11: still climbing at 0.48 to 0.49 V after 30 and 44 ns; the nominal still 0.6 ps off after 30 ns).
 - The pump's charge is far from linear in vctl and turns positive again above about 0.45 V at this corner
-  (doc/failures/cp-second-balance-near-supply.md): the nominal circuit's held runs gave +6.0e-16 C a cycle at
-  0.35 V (e +7.8 ps), -5.6e-17 C at 0.4224 V (e -0.25 ps) and +1.2e-16 C at 0.55 V (e -16 ps). Where a seed's
-  charge stays positive past the first balance, the loop climbs, slowly where the charge is small, to a second
-  balance near the supply. Seed 23's loop, closed from 0.45 V, settled there: vctl 0.672 V, -23.1 ps. Seed 11's
-  held runs found its charge positive up to 0.6458 V (+6.3e-17 C at 0.4856 V, +4.7e-17 C at 0.5085 V, then
-  +1.1e-15 C at 0.5885 V) and a balance at 0.6491 V, -18.8 ps; its loops closed from presets were still climbing
-  at 0.48 to 0.49 V after 30 and 44 ns (the loop is slow where the charge is small), consistent with that.
-- The brief's cheap estimate, the charge at two phase offsets with vctl held at the lock point alone, would miss
-  this: at the lock point seed 11's charge falls with the phase error as the nominal's does, and a linear estimate
-  there puts its balance within 1 ps of zero error, where its loop in fact goes on to -18.8 ps. The bench therefore
-  follows vctl, at the cost of several held runs a seed (doc/costs/mismatch.md).
+  (doc/failures/cp-second-balance-near-supply.md): the nominal circuit gave +6.0e-16 C a cycle at 0.35 V (e
+  +7.8 ps), -5.6e-17 C at 0.4224 V (e -0.25 ps) and +1.2e-16 C at 0.55 V (e -16 ps). Where a seed's charge stays
+  positive past the lock point, its loop climbs to a second balance near the supply: seeds 11, 37, 53, 79 at 0.64
+  to 0.66 V with -14 to -20 ps, seed 23 at 0.672 V with -23.1 ps (closed loop); others stop between (149: -6.6 ps
+  at 0.551 V, 151: -4.6 ps at 0.470 V). Where it is negative, the loop falls to a balance below the lock point:
+  seeds 67, 97, 113, 131, 181 at 0.31 to 0.36 V with +5 to +13 ps; 127 and 191 stay near it (+7.3 and +7.2 ps at
+  0.414 and 0.413 V).
+- The cheap estimate, the charge at two phase offsets with vctl held at the lock point alone, would miss this: at
+  the lock point seed 11's charge (+6.7e-16 C, e +4.1 ps) against the nominal's slope there (1.4e-16 C per ps)
+  puts its balance near -0.8 ps, where its loop in fact goes on to -19 ps. The bench therefore follows vctl with
+  held runs, at a cost of several held runs a seed (doc/costs/mismatch.md).
+- Undecided seeds: in 8 of the 20 seeds of the signoff run (23, 37, 41, 83, 101, 163, 173, 199) a run's per-cycle
+  charges differed by 0.77 to 5.4 ps of phase error between the window's two cycles, and running on at the same vctl did not reduce it (seed 23:
+  0.98, then 0.89 ps). Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
+  The spread's cause is not established; a pattern with the divider's period (8 cycles: clk_div toggles every 4)
+  would read so in a window of 2 cycles, and a window of 8 cycles would average it (not tried).
 - The bench's search steps up to 0.08 V before a bracket; a dip of the charge below zero narrower than a step
-  would be stepped over (seed 11 between 0.5085 and 0.5885 V is not checked run by run; the closed loops from
-  presets had not reached it).
+  would be stepped over. The loops closed from presets of seeds 23 and 37 found no balance below the bench's.
 
 ## The row
 
-Expect static_phase_error_mismatch to fail at tt: the nominal circuit balances within 0.3 ps, but seeds whose
-pump's charge stays positive past the first balance settle near the supply with about 19 to 23 ps of error
-(seed 11: -18.8 ps by the bench; seed 23: -23.1 ps closed loop). The design that holds the row (the pump's
-behaviour above about 0.45 V, and its offset under mismatch) is a later step's.
+static_phase_error_mismatch fails at tt: the nominal circuit balances within 0.3 ps, but every decided seed's loop
+settles 4.6 to 19.5 ps from zero (12 of 20 seeds decided in the signoff run, the largest seed 79's -19.46 ps; seed
+23's closed loop -23.1 ps), and the bench prints no static_error_ps while a seed stays undecided (8 seeds in that
+run), so the row has no figure. The design that holds the row (the pump's charge against
+vctl above the lock point, its offset under mismatch) is a later step's.
