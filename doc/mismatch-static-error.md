@@ -24,7 +24,7 @@ Window: the last 40 cycles (10 ns). half drift: the window's second half's mean 
 
 | circuit | bench: e* at its balance vctl | closed loop: start | e (ps) | vctl at end | error p-p in the window | half drift |
 |---|---|---|---|---|---|---|
-| nominal (no offsets) | +0.30 ps at 0.4179 V | held state nominal_hold2 (0.4191 V), 15 ns | +0.19 | 0.4177 V | 0.08 ps | +0.04 ps |
+| nominal (no offsets) | +0.30 ps at 0.4179 V | held state nominal_hold2 (0.4191 V; run of dda12bd), 15 ns | +0.19 | 0.4177 V | 0.08 ps | +0.04 ps |
 | nominal (no offsets) | | preset 0.42 V, 30 ns | +0.91 | 0.4126 V | 0.80 ps | -0.38 ps |
 | seed 11 | -18.81 ps at 0.6491 V | held state seed11_hold7 (0.6458 V), 15 ns | -19.02 | 0.6486 V | 0.01 ps | +0.01 ps |
 | seed 11 | | preset 0.45 V, 44 ns | -4.68 | 0.4914 V | 1.03 ps | -0.52 ps |
@@ -39,7 +39,8 @@ command with the header and cells of the signoff run's folder; its nominal and s
 figures as the signoff run, seed 23 again undecided after running on: 0.89 ps). The other bench figures are those
 of its run at tt on commit a12fbd6 (held runs of 4 periods; the runs on of
 05d4e18 and 09d576b came after it). The closed loops from held states start from that run's folder; the draw of
-offsets is the bench's, so each is the same circuit. The preset loops of seeds 11 and 23 ran on commit f22edf5's
+offsets is the bench's, so each is the same circuit. The nominal's held state is from the bench's run on commit dda12bd
+(held runs of 3.5 periods, stopped after its third seed), whose nominal balance gave the same figures within 0.02 ps. The preset loops of seeds 11 and 23 ran on commit f22edf5's
 benches/mismatch_loop.py, which left v(vdd) unsaved: their loop.params got vdd = 0.7 (the held supply) by hand
 and were read again with --post; the others ran on 3636efd's and later.
 
@@ -52,7 +53,7 @@ and were read again with --post; the others ran on 3636efd's and later.
   held run sat at its loop's balance. The loops closed from a preset settle slowly where the pump's charge is small
   (seed 11: still climbing at 0.48 to 0.49 V after 30 and 44 ns; the nominal still 0.6 ps off after 30 ns).
 - The pump's charge is far from linear in vctl and turns positive again above about 0.45 V at this corner
-  (doc/failures/cp-second-balance-near-supply.md): the nominal circuit gave +6.0e-16 C a cycle at 0.35 V (e
+  (the failure note 'cp: the pump's charge turns positive again at high vctl, a second balance near the supply'): the nominal circuit gave +6.0e-16 C a cycle at 0.35 V (e
   +7.8 ps), -5.6e-17 C at 0.4224 V (e -0.25 ps) and +1.2e-16 C at 0.55 V (e -16 ps). Where a seed's charge stays
   positive past the lock point, its loop climbs to a second balance near the supply: seeds 11, 37, 53, 79 at 0.64
   to 0.66 V with -14 to -20 ps, seed 23 at 0.672 V with -23.1 ps (closed loop); others stop between (149: -6.6 ps
@@ -62,14 +63,15 @@ and were read again with --post; the others ran on 3636efd's and later.
 - The cheap estimate, the charge at two phase offsets with vctl held at the lock point alone, would miss this: at
   the lock point seed 11's charge (+6.7e-16 C, e +4.1 ps) against the nominal's slope there (1.4e-16 C per ps)
   puts its balance near -0.8 ps, where its loop in fact goes on to -19 ps. The bench therefore follows vctl with
-  held runs, at a cost of several held runs a seed (doc/costs/mismatch.md).
-- Undecided seeds: in 8 of the 20 seeds of the signoff run (23, 37, 41, 83, 101, 163, 173, 199) a run's per-cycle
-  charges differed by 0.77 to 5.4 ps of phase error between the window's two cycles, and running on at the same vctl did not reduce it (seed 23:
-  0.98, then 0.89 ps). Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
+  held runs, at a cost of several held runs a seed ('Cost of the mismatch bench: before and after the static error').
+- Undecided seeds: in 8 of the 20 seeds of the signoff run on a12fbd6 (23, 37, 41, 83, 101, 163, 173, 199) a
+  run's per-cycle charges differed by 0.77 to 5.4 ps of phase error between the window's two cycles. Running on
+  at the same vctl (09d576b) settled seed 37 but not seed 23 (0.98, then 0.89 ps). Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
   The spread's cause is not established; a pattern with the divider's period (8 cycles: clk_div toggles every 4)
   would read so in a window of 2 cycles, and a window of 8 cycles would average it (not tried).
 - The bench's search steps up to 0.08 V before a bracket; a dip of the charge below zero narrower than a step
-  would be stepped over. The loops closed from presets of seeds 23 and 37 found no balance below the bench's.
+  would be stepped over. The loops closed from presets of seeds 23 and 37 climbed past 0.5 V to 0.67 and 0.64 V,
+  where the bench's search for seed 37 also ends.
 
 ## The row
 

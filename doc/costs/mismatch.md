@@ -39,7 +39,7 @@ Where the time goes after: each seed's first run (4 periods, its operating point
 allowed, since its offsets move the pump's amplifiers far from the nominal's guesses: about 45 s wall at the
 load above) and its held runs (4 periods each, 15 to 30 s wall), 1 to 7 of them a seed: the pump's charge is far
 from linear in vctl, and most seeds' loops climb to a second balance near the supply
-(doc/failures/cp-second-balance-near-supply.md), which takes the search several steps of up to 0.08 V.
+(the failure note 'cp: the pump's charge turns positive again at high vctl, a second balance near the supply'), which takes the search several steps of up to 0.08 V.
 
 The aim was about 5 minutes a corner on one core, 10 at most. The bench as it stands is about four times over it
 (20.2 minutes at tt), and its static figure is not decided for 8 of 20 seeds. What
