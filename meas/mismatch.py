@@ -1,4 +1,5 @@
-"""Threshold mismatch for the mismatch bench: netlist flattening, seeded offsets, tap-spacing errors.
+"""Threshold mismatch for the mismatch bench: netlist flattening, seeded offsets, tap-spacing errors, and the
+pump's charge per cycle and the balance search of the static error.
 
 The kit has no mismatch models, so the bench writes a flat copy of the netlist in which every transistor
 of the IP carries its own `delvtrand` (a BSIM-CMG instance parameter, in V) drawn from a seeded normal
@@ -10,6 +11,11 @@ Instances of subcircuits that are not given (the kit's cells: the clock drivers)
 tap_spacing(): from the crossing times of a chain of phases (ph0, ph1, ..., ph7, then the buffer of the last
 tap in phase with them), the eight spacings of each period, their mean over the periods, and each spacing's
 error against the mean of the eight.
+
+closed_macro() flattens the whole macro with its pump and filter (their transistors drawn last); window_charge()
+integrates the held vctl source's current over whole periods; tap_error() gives the buffered last tap's error
+against the buffered input tap one period before; balance_step() is one step of the search that follows the
+loop, with vctl held, to where the pump's charge per cycle first crosses zero the way it pushes vctl.
 """
 import os
 import re
