@@ -66,9 +66,11 @@ and were read again with --post; the others ran on 3636efd's and later.
   held runs, at a cost of several held runs a seed ('Cost of the mismatch bench: before and after the static error').
 - Undecided seeds: in 8 of the 20 seeds of the signoff run on a12fbd6 (23, 37, 41, 83, 101, 163, 173, 199) a
   run's per-cycle charges differed by 0.77 to 5.4 ps of phase error between the window's two cycles. Running on
-  at the same vctl (09d576b) settled seed 37 but not seed 23 (0.98, then 0.89 ps). Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
-  The spread's cause is not established; a pattern with the divider's period (8 cycles: clk_div toggles every 4)
-  would read so in a window of 2 cycles, and a window of 8 cycles would average it (not tried).
+  at the same vctl (09d576b) settled seed 37 but not seed 23 (0.98, then 0.89 ps) nor seed 41 (3.10, then
+  3.11 ps): there the spread is a steady pattern, not a transient. Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
+  The pattern's cause is not established; one with the divider's period (8 cycles: clk_div toggles every 4)
+  would read so in a window of 2 cycles, and a window of 8 cycles, its halves compared, would average it and
+  still judge settling (not tried).
 - The bench's search steps up to 0.08 V before a bracket; a dip of the charge below zero narrower than a step
   would be stepped over. The loops closed from presets of seeds 23 and 37 climbed past 0.5 V to 0.67 and 0.64 V,
   where the bench's search for seed 37 also ends.
