@@ -77,8 +77,13 @@ and were read again with --post; the others ran on 3636efd's and later.
 
 ## The row
 
+The bench's whole run at tt on commit 92dd513 ('Cost of the mismatch bench: before and after the static error',
+its last section) decided 13 of 20 seeds, among them seed 199 at +55.78 ps with vctl 0.0466 V, a balance near the
+lower rail like the 39 to 52 ps that loops closed from the loop bench's preset showed for other seeds; 7 stayed
+undecided (a steady spread between cycles, or starts that did not solve once the retries were spent).
+
 static_phase_error_mismatch fails at tt: the nominal circuit balances within 0.3 ps, but every decided seed's loop
-settles 4.6 to 19.5 ps from zero (12 of 20 seeds decided in the signoff run, the largest seed 79's -19.46 ps; seed
+settles 4.6 to 19.8 ps from zero in the run on a12fbd6 and up to 55.8 ps in that on 92dd513 (seed 199); seed
 23's closed loop -23.1 ps), and the bench prints no static_error_ps while a seed stays undecided (8 seeds in that
 run), so the row has no figure. The design that holds the row (the pump's charge against
 vctl above the lock point, its offset under mismatch) is a later step's.

@@ -47,3 +47,14 @@ would bring it down, not done here: fewer held runs by a better first step (a se
 against the nominal's curve of charge over vctl, measured once in the nominal search), held runs shorter than
 4 periods once the steps are small (settling is what sets their length), and the seeds' first runs with the
 pump's nets guessed from a solution nearer their own (their gmin stepping costs about 7 s each).
+
+## The bench at commit 92dd513, tt, whole
+
+`signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c --out build/signoff/mismatch-tt-final` on commit
+92dd513 (the bench's files as committed there): 1508.7 s user (25.1 min), 25 min 20 s wall, the machine about as
+loaded. signoff judged the rows this time: tap_spacing missed, 11.242 ps (seed 181); mismatch_seeds met, 20;
+mismatch_sigma met, 15.04 mV; static_phase_error_mismatch not measured (no static_error_ps printed). 13 of 20
+seeds decided: +0.30 ps nominal; seeds 11 -18.81, 37 -19.79, 53 -13.94, 67 +5.58, 79 -19.46, 97 +12.95, 113
++5.07, 127 +7.31, 131 +8.33, 151 -4.56, 181 +10.27, 191 +7.15, and 199 +55.78 ps at vctl 0.0466 V (a balance
+near the lower rail). Undecided: 23, 41, 83, 173 (a steady cycle-to-cycle spread of 0.86 to 3.11 ps after running
+on), 101, 149, 163 (a start that did not solve once the bench's four retries were spent: retries = 4).
