@@ -1,52 +1,86 @@
 #!/usr/bin/env python3
-"""Bench mismatch (a command bench of signoff): tap-to-tap spacing of the loaded phases under threshold mismatch.
+"""Bench mismatch (a command bench of signoff): tap-to-tap spacing and static phase error under threshold mismatch.
 
 Run by signoff once a corner (command = "python3 benches/mismatch.py", with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR and SIGNOFF_VDD/_CSCALE/_TEMP set). The kit has no mismatch models, so for each of the 20 fixed
 seeds below the bench writes a flat copy of the macro's netlist (meas/mismatch.py) in which every transistor of
-the IP that it simulates carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default
-generator seeded with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth),
-the reference's matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the
-PFD and the divider. signoff's own seed does nothing here.
+the IP carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default generator seeded
+with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth), the reference's
+matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the PFD, the divider,
+the pump and the filter. The pump's and filter's transistors come last in the draw, so every other transistor
+has the offset that it had when the bench left them out. signoff's own seed does nothing here.
 
-The circuit is spice/patap_top.spice as it stands, flattened, with its pump (xcp) and filter (xlf) left out: the
-loop is held open and vctl is held by a source at the corner's lock point, the vctl at which the nominal circuit
-(no mismatch) has a line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to
-the buffered last tap fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit
-(meas/mismatch.find_lock, within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band and
-moves to the next faster or slower band when the lock point lies outside that band's range, and tries the next
-band too when the lock point falls on an end of the range (keeping the first band if the next has none), so the
-band it prints is one whose lock point is inside its fine-tune range. Sources and loads
-(meas/mismatch.drive_lines): the forwarded clock from pulse sources with 15 ps edges through 100 ohm into kit
-buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference input tied to the clock input, as in
-spice/patap.spice; every lane phase 20 fF and {cwire}.
+The circuit is spice/patap_top.spice as it stands, flattened (meas/mismatch.closed_macro), its pump and filter in,
+with vctl held by a source at the corner's lock point: the vctl at which the nominal circuit (no mismatch) has a
+line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to the buffered last tap
+fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit (meas/mismatch.find_lock,
+within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band (the band that the loop locks
+on at the corner, the loop bench's preset) and moves to the next faster or slower band when the lock point lies
+outside that band's range, and tries the next band too when the lock point falls on an end of the range (keeping
+the first band if the next has none), so the band it prints is one whose lock point is inside its fine-tune range.
+The pump runs at that band's code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (pump_code), enabled,
+the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_lines): the forwarded clock from pulse
+sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
+input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
+
+Static error (the row static_phase_error_mismatch): the balance point of detector and pump, found with the line's
+control held, not a closed loop. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
+that the source takes over whole periods, meas/mismatch.window_charge) and the time error e = t_fb - t_phb0 - period
+of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's static
+error). The closed loop settles at the vctl where that charge first crosses zero the way it pushes vctl (the charge
+is far from linear in vctl, and at tt it turns positive again above about 0.45 V), and its static error is e there.
+Each circuit (the nominal one, then each seed) starts with its run at the lock point; held runs at other vctl follow
+the loop (meas/mismatch.balance_step): first where a line through that point with the nominal slope of charge
+against vctl reaches zero (the slope of the nominal's two held runs nearest its balance; for the nominal itself, of
+its two search runs nearest the lock point), then by the secant of the two runs furthest that way, at most
+MAX_STEP_V a step, and once the charge changes sign, by the secant inside the bracket; each held run starts from
+the state of the run before. Each circuit so gets the pump's charge per cycle at two phase offsets of the line at
+least (the held vctl moves the feedback edge against the reference). The search stops when the secant's zero moves
+e by BALANCE_TOL or less from the run nearest zero charge (or the bracket is that narrow): that e* is the static
+error. A held run lasts BALANCE_PERIODS and measures e and the charge alone; its window's per-cycle charges must
+agree within HOLD_SETTLE of phase error, its errors within HOLD_SETTLE, else it runs on once at the same vctl from
+its own end (deck TAG_on, counted in balance_runs_on) and must have settled then. A seed fails,
+with its reason printed, when the charge keeps its sign up to REACH_V from an end of the supply (the loop's vctl
+would rail: a balance that the pump can't reach), when MAX_HOLDS runs do not decide it, or when a held run had not
+settled; then static_error_ps is not printed (the row has no figure, and fails), the bench's other figures are,
+and the bench exits 0 so that signoff judges them (a command that exits 1 leaves every row of its bench without a
+figure: the run at tt on commit a12fbd6).
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
 start from. Every measured run starts from a saved state at a rising clock edge, solved as an operating point:
-every net of the macro held by .ic at the saved value but the bias block's and its input iref's, which the
-operating point solves with the run's own offsets from the saved values as first guesses (.nodeset), and the
-nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating point. Nominal
-search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal run at the lock
-point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is checked before
-its run is measured (meas/mismatch.check_start): every bias net within the supply and within START_TOL of its
-saved value (not for the first nominal run, whose saved bias had not settled), the supply current under
-MAX_SUPPLY_A. A start with its free nodes guessed is solved by direct iteration alone, with KLU; one that does not
-solve or fails the check is run again from the saved state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V
-for COLD_PERIODS (deck TAG_restart); each such retry is printed and counted (the figure retries; at most
-MAX_RETRIES in the bench, then the bench fails); a run whose measurement fails fails the bench. Measured over the
-last WINDOW periods of each run: for each side (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising,
-falling) of the loaded phases, the eight spacings and their errors against the mean of the eight; a run fails when
-a spacing still moves by more than SETTLE_TOL over the window. A seed's figure is its largest |error| over the two
-sides, two edges and eight spacings.
+every net of the macro held by .ic at the saved value but the bias block's and its input iref's and the pump's and
+filter's, which the operating point solves with the run's own offsets and vctl from the saved values as first
+guesses (.nodeset: the pump's replica and servo amplifiers are DC loops whose transient settling would take many
+cycles), and the nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating
+point. Nominal search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal
+run at the lock point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is
+checked before its run is measured (meas/mismatch.check_start): every bias net within the supply and within
+START_TOL of its saved value (not for the first nominal run, whose saved bias had not settled), every net of the
+pump and filter within the supply, the supply current under MAX_SUPPLY_A. A start with its free nodes guessed is
+solved by direct iteration alone, with KLU; one that does not solve or fails the check is run again from the saved
+state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V for COLD_PERIODS (deck TAG_restart); a start at a vctl
+more than FAR_V from its saved state's, and a seed's first run, are solved by KLU with gmin stepping allowed
+(SOLVERS_FAR: KLU, then Sparse), then from 0 V. Each
+retry is printed and counted (the figure retries; at most MAX_RETRIES in the bench, then the bench fails); a run
+whose measurement fails fails the bench. Measured over the last WINDOW periods of each run: for each side
+(ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the eight spacings
+and their errors against the mean of the eight; a run fails when a spacing still moves by more than SETTLE_TOL over
+the window. A seed's spacing figure is its largest |error| over the two sides, two edges and eight spacings, from
+its run at the lock point.
 
 Prints (name = number): spacing_error_ps (the worst over seeds: the row tap_spacing), spacing_median_ps (the median
 over seeds of each seed's worst), spacing_nominal_ps (the same figure with no mismatch), spacing_ph_rise_ps (the
 worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sigma_mv (the standard deviation of
 every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
-phases in the nominal run), band, retries (runs made again after a failed start). Exits 1 when any run or
-measurement fails.
+phases in the nominal run), band, pump_code, retries (runs made again after a failed start), static_nominal_ps (the
+nominal circuit's |e*|), balance_holds (held runs of the seeds' balance searches beyond their runs at the lock
+point), then static_error_ps (the largest |e*| over the seeds: the row static_phase_error_mismatch),
+static_signed_ps (that seed's e*, signed: positive = fb late, the line slow), static_median_ps and
+static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place. Each seed's e*, its
+balance vctl and its held runs (vctl, charge per cycle, e) are printed on stderr for reading. Exits 1 when any run
+or measurement but a seed's balance fails.
 
     python3 benches/mismatch.py                 the bench (through signoff)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -62,10 +96,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, check_start, deck_body,  # noqa: E402
-                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, op_listing,
-                           open_loop_macro, state_nets, summary, tap_spacing)
+from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, balance_step,  # noqa: E402
+                           check_start, closed_macro, deck_body, draw_offsets, edge_chain,
+                           edge_time, find_lock, free_guess, op_listing, pump_lines, state_nets,
+                           summary, tap_error, tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
+from model.trim import TrimError, load_table  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163, 173, 181, 191, 199)
 SIGMA_V = 0.015
@@ -78,10 +114,10 @@ COLD_PERIODS = 14        # a measured run from every net at 0 V (the last retry 
 SEARCH_PERIODS = 6       # a nominal search run, from the previous one: after the search's largest vctl step at tt
                          # (0.35 to 0.15 V) a spacing moved by 0.14 ps from the run's third period to its sixth,
                          # 0.05 ps from its fourth (schematic, this bench at tt)
-SEED_PERIODS = 4.5       # a seed run, from the nominal state: a spacing moves by under 0.1 ps after its first
+SEED_PERIODS = 4         # a seed run, from the nominal state: a spacing moves by under 0.1 ps after its first
                          # period, and the measured chains start after that period; each seed's figure lay within
-                         # 0.03 ps of a 7-period run's at tt and ss 100 C, within 0.09 ps with 4 periods
-                         # (schematic, this bench)
+                         # 0.03 ps of a 7-period run's at tt and ss 100 C with 4.5 periods, within 0.09 ps with 4
+                         # (schematic, this bench with the loop held open and no pump)
 START_TOL = 0.15         # V: a bias net's start may lie this far from its saved value (a seed's offsets move
                          # vbp and vbn by about 20 mV)
 MAX_SUPPLY_A = 0.05      # A: the supply current of a start (about 3 mA at tt)
@@ -92,27 +128,55 @@ SOLVERS = [("klu gminsteps=0 srcsteps=0", "klu"), ("gminsteps=0 srcsteps=0", "sp
                          # then with Sparse. Either alone failed once (schematic, this bench's decks by hand): seed
                          # 53 at ss 0 C did not solve with KLU (Sparse solved it directly), seed 163 at ss 100 C
                          # needed Sparse's source stepping (100 s; KLU solved it directly)
+SOLVERS_FAR = [("klu", "klu"), ("", "sparse")]
+                         # a start at a vctl more than FAR_V from its saved state's: the pump's amplifiers and
+                         # replica, solved by the operating point, start far from their guesses, and direct
+                         # iteration failed with both solvers at tt (band 6, 0.35 to 0.55 V); KLU with gmin
+                         # stepping solved it (about 7 s more than directly). Steps of 0.03 and 0.05 V solved
+                         # directly (schematic, this bench's decks by hand). A seed's first run, whose offsets
+                         # move the pump's amplifiers as far, is solved so too (seed 11 at tt did not solve
+                         # directly with either solver)
+FAR_V = 0.06
 WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
+BALANCE_PERIODS = 4      # a held run of the balance search, from the seed's previous run at another vctl (the
+                         # pump's charge per cycle settles within a cycle or two of a start whose operating point
+                         # solves the pump at the run's vctl; every held run's cycles are checked: HOLD_SETTLE). With 3
+                         # periods the nominal's first held run at tt missed a 0.5 ps bound (0.56 ps); with 3.5 its three
+                         # held runs met it, but held runs of seeds 11, 23 and 37 missed it by
+                         # 0.01 to 0.17 ps (schematic, this bench)
+HOLD_SETTLE = 0.75e-12   # s: a held run's two window cycles may differ by this much in tap error, and in charge
+                         # by this much phase error (the charge per second of error from the nominal slopes), at
+                         # most, else it had not settled
+MAX_HOLDS = 8            # held runs of one seed's balance search, at most, the seed's spacing run included
+MAX_STEP_V = 0.08        # V: the largest step of vctl between held runs before the balance is bracketed
+BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
+PROBE_DV = 0.03          # V: the nominal's second held run when the search left one point only
+REACH_V = 0.02           # V: the held runs keep vctl this far inside the supply (0 .. vdd): a balance beyond is
+                         # one that the loop can't reach (its vctl would rail)
+TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
+RATE_CODE = 2            # the trim table's rate code of 4 GHz (the table's line 16 x rate code + band)
 DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this close to one period
 VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
 
 
 def band_for(cscale, temp):
     """The band at which the vctl search starts (cscale tells the process: 1.2 slow, 1.0 typical, 0.8 fast): the
-    lock bands that the search found with the line of this writing at tt (5), ss 100 C (2) and ff 0 C (9), guesses
-    elsewhere; the search moves from there."""
+    band on which the model's band search at 4 GHz ends at the corner (as patap_ctrl searches), the loop bench's
+    preset: tt 6, ss 100 C 2, ss 0 C 3, ff 0 C 11, ff 100 C 9; the search moves from there only when the lock
+    point lies outside that band's fine-tune range."""
     if cscale > 1.1:
         return 2 if temp > 50 else 3
     if cscale < 0.9:
-        return 9
-    return 5
+        return 9 if temp > 50 else 11
+    return 6
 
 
 def measure(folder, wave_file, vdd, periods):
-    """Spacing figures of one run: {worst, ph_rise, delay} (s)."""
+    """Spacing figures of one run: {worst, ph_rise, delay, edge, error} (s); error: the mean over the window of the
+    buffered last tap fb's rising edge less the buffered input tap phb0's one period before, less the period."""
     waves = read_waves(os.path.join(folder, wave_file), PH + PHB)
     t_to = periods * PERIOD
     last = t_to - 1.3 * PERIOD              # a chain (about one period long) must end inside the run
@@ -128,9 +192,11 @@ def measure(folder, wave_file, vdd, periods):
             delays.append(float(res["spacings"].sum()))
             if names is PH and rising:
                 ph_rise = res["worst"]
+            if names is PHB and rising:
+                error = float(np.mean(rows[:, -1] - rows[:, 0])) - PERIOD
     edge = max(edge_time(waves["time"], waves[n], vdd, r, last - WINDOW * PERIOD, last)
                for n in PH + PHB for r in (True, False))
-    return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge}
+    return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge, "error": error}
 
 
 def main(argv=None):
@@ -157,7 +223,11 @@ def main(argv=None):
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
         return 1
     try:
-        flat, devices, owner = open_loop_macro(netlist, ROOT)
+        flat, devices, owner = closed_macro(netlist, ROOT)
+        try:
+            trim = load_table(TRIM_FILE)
+        except TrimError as exc:
+            raise MeasError(str(exc)) from None
         mask = np.array([only is None or owner[d] in only for d in devices], dtype=float)
         if not mask.any():
             raise MeasError(f"--only {','.join(only)}: no transistor of those cells")
@@ -166,24 +236,28 @@ def main(argv=None):
 
         retries = []
 
-        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL):
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False, hold=False):
             """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
             print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on a
             bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
             settled). Returns measure()'s figures with state and guess (the free nodes of its operating point,
-            None for a run from 0 V)."""
+            None for a run from 0 V), and q, the pump's net charge per cycle into the held vctl over the last WINDOW
+            periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR). hold: a held run
+            of the balance search, whose spacings are not measured: its error alone, from fb and phb0."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
 
             def deck(name, p, st, options):
                 ic, guess = st if st is not None else (None, None)
                 return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
-                                 snap_nets=nets if snap else (), options=options, save_only=True)
+                                 snap_nets=nets if snap else (), options=options, save_only=True,
+                                 drive=pump_lines(trim[16 * RATE_CODE + band]),
+                                 save=("i(vvctl)",))
 
             listing, name = None, tag
             if start is not None:
                 # with the free nodes guessed, the operating point solves by direct iteration, or not at all
                 # (then the other solver is tried); without them it may need gmin stepping
-                tries = SOLVERS if start[1] else [("", "")]
+                tries = (SOLVERS_FAR if far else SOLVERS) if start[1] else [("", "")]
                 for k, (options, solver) in enumerate(tries):
                     name = tag if k == 0 else f"{tag}_{solver}"
                     try:
@@ -208,7 +282,16 @@ def main(argv=None):
             if start is None:
                 periods = COLD_PERIODS
                 vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
-            res = measure(folder, f"{name}.txt", vdd, periods)
+            if hold:
+                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["fb", "phb0", "vvctl"])
+                t_to = periods * PERIOD
+                res = {"error": tap_error(waves["time"], waves["fb"], waves["phb0"], vdd / 2,
+                                          t_to - WINDOW * PERIOD, t_to, PERIOD, HOLD_SETTLE)}
+            else:
+                res = measure(folder, f"{name}.txt", vdd, periods)
+                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["vvctl"])
+            res["q"], res["q_cycles"] = window_charge(waves["time"], waves["vvctl"], (periods - WINDOW) * PERIOD,
+                                                      periods * PERIOD, WINDOW)
             res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
             res["guess"] = free_guess(listing, nets) if listing is not None else None
             return res
@@ -217,7 +300,7 @@ def main(argv=None):
         # fine-tune range (meas/mismatch.find_lock); a band whose lock point lies outside it moves the search to
         # the next band, faster or slower.
         lo, hi = VCTL_MARGIN, vdd - VCTL_MARGIN
-        runs = {"n": 0, "state": None, "guess": None, "last": None}
+        runs = {"n": 0, "state": None, "guess": None, "last": None, "v": None, "points": [], "ons": 0}
 
         def nominal_delay(v):
             tol = START_TOL
@@ -225,16 +308,22 @@ def main(argv=None):
                 # the first run, from every net at 0 V, only gives the first measured run a state to start from
                 need = [f"state_{i}" for i in range(len(nets))]
                 vals, _ = run_deck("start", deck_body(flat, band, v, "start.txt", START_PERIODS, PERIOD, STEP,
-                                                      snap_nets=nets, save_only=True),
+                                                      snap_nets=nets, save_only=True,
+                                                      drive=pump_lines(trim[16 * RATE_CODE + band])),
                                    folder=folder, levels=(), need=need)
                 runs["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
+                runs["v"] = v
                 print(f"start: band {band}, vctl {v:.4f} V, {START_PERIODS} periods from 0 V", file=sys.stderr)
                 tol = None      # its bias was still charging (vbn 0.15 V short at ff 100 C): rails and supply only
-            res = run(f"nominal{runs['n']}", flat, v, SEARCH_PERIODS, (runs["state"], runs["guess"]), tol=tol)
+            far = runs.get("v") is not None and abs(v - runs["v"]) > FAR_V
+            res = run(f"nominal{runs['n']}", flat, v, SEARCH_PERIODS, (runs["state"], runs["guess"]), tol=tol,
+                      far=far)
             runs["n"] += 1
-            runs["state"], runs["last"] = res["state"], res
+            runs["state"], runs["last"], runs["v"] = res["state"], res, v
+            runs["points"].append((band, v, res["q"], res["error"], res["state"]))
             runs["guess"] = res["guess"] or runs["guess"]
-            print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps", file=sys.stderr)
+            print(f"search: band {band}, vctl {v:.4f} V, line delay {res['delay'] * 1e12:.2f} ps, pump charge "
+                  f"{res['q']:+.3e} C a cycle", file=sys.stderr)
             return res["delay"]
 
         bands_tried = []
@@ -272,20 +361,111 @@ def main(argv=None):
             nominal = runs["last"]
             break
 
-        worst, ph_rise, offsets = [], [], []
         # the kit buffers' nodes carry no offsets: when the nominal run came from 0 V (no operating point of its
         # own), the first seed's operating point gives their guesses to the seeds after it
         guess = nominal["guess"] or runs["guess"]
+        code = trim[16 * RATE_CODE + band]
+
+        def balance_search(tag, lines, first, slope):
+            """The balance point of one circuit (the nominal or a seed): held runs at the vctl that the secant of
+            its pump's charge against vctl points to, from the run `first` at the lock point, each from the state
+            of the one before, until the static error moves by under BALANCE_TOL (meas/mismatch.balance), within
+            REACH_V of the supply's ends. Returns (balance, held points)."""
+            r_lo, r_hi = REACH_V, vdd - REACH_V
+
+            def settled(name, res):
+                spread = (max(res["q_cycles"]) - min(res["q_cycles"])) * s_per_c
+                if not spread <= HOLD_SETTLE:
+                    raise MeasError(f"{name}: the pump's charge per cycle moves by {spread * 1e12:.2f} ps of phase "
+                                    f"error over the window (more than {HOLD_SETTLE * 1e12:.2f} ps): the run had not "
+                                    "settled, can't decide")
+
+            try:
+                settled(tag, first)
+            except MeasError as exc:
+                print(f"{tag}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
+                first = run(f"{tag}_on", lines, vctl, BALANCE_PERIODS, (first["state"], guess), hold=True)
+                settled(f"{tag}_on", first)
+                runs["ons"] += 1
+            holds = [(vctl, first["q"], first["error"])]
+            prev_v, state = vctl, first["state"]
+            while True:
+                kind, v, e = balance_step(holds, slope, r_lo, r_hi, BALANCE_TOL, MAX_STEP_V)
+                if kind == "done":
+                    return {"vctl": v, "error_s": e}, holds
+                if len(holds) >= MAX_HOLDS:
+                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs "
+                                    f"({holds_text(holds)}): can't decide")
+                name = f"{tag}_hold{len(holds)}"
+                res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V, hold=True)
+                try:
+                    settled(name, res)
+                except MeasError as exc:
+                    # not settled after a long step: once more at the same vctl, from that run's own end
+                    print(f"{name}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
+                    name = f"{name}_on"
+                    res = run(name, lines, v, BALANCE_PERIODS, (res["state"], guess), hold=True)
+                    settled(name, res)
+                    runs["ons"] += 1
+                holds.append((v, res["q"], res["error"]))
+                prev_v, state = v, res["state"]
+
+        def holds_text(holds):
+            return "; ".join(f"{v:.4f} V: {q:+.3e} C, {e * 1e12:+.2f} ps" for v, q, e in holds)
+
+        # the nominal slope of the pump's charge per cycle against vctl, the first step of each seed's search: the
+        # two nominal runs of the lock band nearest to the lock point (a probe run beside it when there is one)
+        near = {}
+        for b, v, q, e, _ in runs["points"]:
+            if b == band:
+                near[round(v, 6)] = (v, q, e)
+        pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
+        if len(pts) < 2:
+            vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
+            res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess), hold=True)
+            pts.append((vp, res["q"], res["error"]))
+            runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
+        (va, qa, ea), (vb, qb, eb) = pts[:2]
+        slope_nom = (qb - qa) / (vb - va)
+        s_per_c = abs((eb - ea) / (qb - qa)) if qb != qa else float("inf")   # s of phase error per C a cycle
+        if not slope_nom < 0:
+            raise MeasError(f"the nominal pump's charge does not fall as vctl rises ({va:.4f} V: {qa:+.3e} C, "
+                            f"{vb:.4f} V: {qb:+.3e} C)")
+        try:
+            bal_nom, holds = balance_search("nominal", flat, nominal, slope_nom)
+        except MeasError as exc:
+            raise MeasError(f"the nominal circuit's balance point: {exc}") from None
+        print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
+              f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
+        # the seeds' first step and settling check take the nominal's slopes at its balance (the charge is far from
+        # linear in vctl): its two held runs nearest the balance
+        (va, qa, ea), (vb, qb, eb) = (sorted(holds, key=lambda p: abs(p[0] - bal_nom["vctl"])) * 2)[:2]
+        if va != vb and qa != qb and (qb - qa) / (vb - va) < 0:
+            slope_nom = (qb - qa) / (vb - va)
+            s_per_c = abs((eb - ea) / (qb - qa))
+
+        worst, ph_rise, offsets, static, failed, n_holds = [], [], [], [], [], 0
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
-            res = run(f"seed{seed}", apply_offsets(flat, devices, off), vctl, SEED_PERIODS,
-                      (nominal["state"], guess), snap=False)
+            lines = apply_offsets(flat, devices, off)
+            # a seed's offsets move the pump's amplifiers far from the nominal's guesses: SOLVERS_FAR
+            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True)
             guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)
             worst.append(res["worst"])
             ph_rise.append(res["ph_rise"])
             offsets.append(off[mask > 0])
+            try:
+                bal, holds = balance_search(f"seed{seed}", lines, res, slope_nom)
+            except MeasError as exc:
+                failed.append(seed)
+                print(f"seed {seed}: static error: FAIL: {exc}", file=sys.stderr)
+                continue
+            n_holds += len(holds) - 1
+            static.append((abs(bal["error_s"]), bal["error_s"], seed))
+            print(f"seed {seed}: static error {bal['error_s'] * 1e12:+.2f} ps (balance at vctl {bal['vctl']:.4f} "
+                  f"V; held runs {holds_text(holds)})", file=sys.stderr)
         fig = summary(worst, offsets)
     except (MeasError, OSError) as exc:
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
@@ -304,7 +484,24 @@ def main(argv=None):
     print(f"line_delay_ps = {nominal['delay'] * 1e12:.2f}")
     print(f"phase_edge_ps = {nominal['edge'] * 1e12:.2f}")
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
+    print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
+    print(f"balance_holds = {n_holds}")
+    print(f"balance_runs_on = {runs['ons']}")
+    if failed:
+        print(f"static_failed_seeds = {len(failed)}")
+        # the row static_phase_error_mismatch has no figure and fails; the other rows keep theirs (an exit 1 would
+        # leave every row of the bench unmeasured: signoff reads no figure from a command that fails)
+        print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "
+              "pump can reach or was not decided (the reasons above): static_error_ps is not printed",
+              file=sys.stderr)
+        return 0
+    mag = sorted(static, reverse=True)
+    print(f"static_error_ps = {mag[0][0] * 1e12:.3f}")
+    print(f"static_signed_ps = {mag[0][1] * 1e12:.3f}")
+    print(f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}")
+    print(f"static_worst_seed = {mag[0][2]}")
     return 0
 
 

@@ -1,4 +1,5 @@
-"""Threshold mismatch for the mismatch bench: netlist flattening, seeded offsets, tap-spacing errors.
+"""Threshold mismatch for the mismatch bench: netlist flattening, seeded offsets, tap-spacing errors, and the
+pump's charge per cycle and the balance search of the static error.
 
 The kit has no mismatch models, so the bench writes a flat copy of the netlist in which every transistor
 of the IP carries its own `delvtrand` (a BSIM-CMG instance parameter, in V) drawn from a seeded normal
@@ -10,6 +11,11 @@ Instances of subcircuits that are not given (the kit's cells: the clock drivers)
 tap_spacing(): from the crossing times of a chain of phases (ph0, ph1, ..., ph7, then the buffer of the last
 tap in phase with them), the eight spacings of each period, their mean over the periods, and each spacing's
 error against the mean of the eight.
+
+closed_macro() flattens the whole macro with its pump and filter (their transistors drawn last); window_charge()
+integrates the held vctl source's current over whole periods; tap_error() gives the buffered last tap's error
+against the buffered input tap one period before; balance_step() is one step of the search that follows the
+loop, with vctl held, to where the pump's charge per cycle first crosses zero the way it pushes vctl.
 """
 import os
 import re
@@ -295,7 +301,8 @@ def drive_lines(band, vctl, period, vdd_expr="{vdd}"):
 
 
 # Nets that the bench's voltage sources hold (iref is fed by a current source, so its voltage is a state).
-HELD = frozenset({"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3"})
+HELD = frozenset({"0", "vdd", "vddb", "en", "rstb", "xdut.vctl", "band0", "band1", "band2", "band3",
+                  "icp0", "icp1", "icp2", "icp3", "cp_en", "lf_rst"})
 
 
 def state_nets(flat_lines):
@@ -371,9 +378,16 @@ def check_start(listing, guess, vdd, tol_v, max_supply_a):
     {net: V}): MeasError when a bias net is missing, not finite, outside -0.1 V .. vdd + 0.1 V or more than tol_v
     from its guess (tol_v None: no such bound, for a guess from a state whose bias had not settled), or when the
     supply current |i(vdd)| exceeds max_supply_a (a solution that is not the circuit's state: a start that the run
-    must not be measured from)."""
+    must not be measured from). The pump's and filter's nets (is_pump_net, closed_macro), which the operating point
+    also solves, must lie within the supply; their amplifiers' outputs move far with a seed's offsets, so no bound
+    on their distance from the guess."""
     bad = []
     for n, g in guess.items():
+        if is_pump_net(n):
+            v = listing.get(n.lower())
+            if v is None or not np.isfinite(v) or not -0.1 <= v <= vdd + 0.1:
+                bad.append(f"{n} = {v} V (outside the supply)")
+            continue
         if not is_bias_net(n):
             continue
         v = listing.get(n.lower())
@@ -392,7 +406,7 @@ def check_start(listing, guess, vdd, tol_v, max_supply_a):
 
 
 def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None, snap_nets=(), probes=None,
-              vdd_expr="{vdd}", guess=None, options="", save_only=False):
+              vdd_expr="{vdd}", guess=None, options="", save_only=False, extra=(), drive=None, save=()):
     """The deck's body: sources, the flat macro, the transient of `periods` clock periods and the waveform table.
     ic: {net: V}, the state at which the run starts (a previous run's state at a rising clock edge: .ic for every
     net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). guess: {node: V},
@@ -400,18 +414,22 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
     voltages at the start of the run's last period (a rising clock edge, ceil(periods) - 1 periods in) are printed
     as state_K = V (K their index), the state that the next run starts from. probes: the nets written to the
     waveform table (default: the loaded phases of both sides with fbb and fb). options: more .options (e.g.
-    "klu"). save_only: keep only the probes and snap nets in memory."""
+    "klu"). save_only: keep only the probes and snap nets in memory. extra: more control lines after the waveform
+    table. drive: more element lines beside drive_lines (e.g. pump_lines, for closed_macro).
+    save: more vectors to keep and to write to the waveform table (e.g. "i(vvctl)" for window_charge)."""
     tstop = periods * period
     items = list((ic or {}).items())
     ic_lines = []
-    guesses = [p for p in items if is_bias_net(p[0])] + (list(guess.items()) if guess and ic else [])
-    for card, part in ((".nodeset", guesses), (".ic", [p for p in items if not is_bias_net(p[0])])):
+    solved = [p for p in items if is_bias_net(p[0]) or is_pump_net(p[0])]
+    guesses = solved + (list(guess.items()) if guess and ic else [])
+    held = [p for p in items if not (is_bias_net(p[0]) or is_pump_net(p[0]))]
+    for card, part in ((".nodeset", guesses), (".ic", held)):
         ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
     probes = probes or PHASE_NETS
     t_snap = (np.ceil(periods - 1e-9) - 1) * period
     snap = [f"meas tran state_{i} find v({n}) at={t_snap:.6g}" for i, n in enumerate(snap_nets)]
-    keep = [f"save {' '.join(f'v({n})' for n in list(probes) + list(snap_nets))}"] if save_only else []
-    lines = drive_lines(band, vctl, period, vdd_expr) + flat_lines + ic_lines + [
+    keep = [f"save {' '.join([f'v({n})' for n in list(probes) + list(snap_nets)] + list(save))}"] if save_only else []
+    lines = drive_lines(band, vctl, period, vdd_expr) + list(drive or ()) + flat_lines + ic_lines + [
         ".options method=trap" + (f" {options}" if options else ""),
         ".control",
         "set num_threads=1",
@@ -424,8 +442,8 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
         "end",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave_file} {' '.join(f'v({n})' for n in probes)}",
-    ] + snap + [
+        f"wrdata {wave_file} {' '.join([f'v({n})' for n in probes] + list(save))}",
+    ] + snap + list(extra) + [
         DONE_LINE,
         ".endc",
     ]
@@ -535,3 +553,162 @@ def edge_time(t, v, vdd, rising, t_from, t_to):
     if not out:
         raise MeasError(f"no {'rising' if rising else 'falling'} edge between {t_from:.4g} and {t_to:.4g} s")
     return float(max(out))
+
+
+# ---- The closed macro: the same, with the pump (xcp) and the filter (xlf) in, for the static error ----
+# The mismatch bench holds vctl by its source here too, and reads the pump's net charge per cycle as the charge that
+# the source takes (window_charge); benches/mismatch_loop.py drops the source and closes the loop. The pump's code
+# bits come from pump_lines; cp_en is on and lf_rst off, as in the locked loop.
+PUMP_PATHS = ("xdut.xcp", "xdut.xlf")
+
+
+def is_pump_net(net):
+    """A net inside the pump or the filter (closed_macro): its operating point is solved with the run's own offsets
+    (.nodeset from a saved state), as the bias block's: the pump's replica and servo amplifiers are DC loops."""
+    return any(net.startswith(p + ".") for p in PUMP_PATHS)
+
+
+def _in_pump(device):
+    return any(device.lower().startswith(f"n.{p}.") for p in PUMP_PATHS)
+
+
+def closed_macro(netlist_path, root):
+    """(flat lines, transistors, owner) of the whole macro, pump and filter in (flatten of TOP_LINE, nothing
+    omitted). The transistors come in the open-loop macro's order first, then the pump's and the filter's, so that
+    draw_offsets (numpy's generator draws in sequence) gives every transistor of the open-loop macro the same offset
+    as there. MeasError when the netlist lacks a block (the bench's cell list must name cp and lf as well)."""
+    subs = macro_subckts(netlist_path, root)
+    for cell in ("cp", "lf", "pfd"):
+        if cell not in subs:
+            raise MeasError(f"the netlist has no subcircuit {cell}: list it in the bench's cells")
+    lines, devices, owner = flatten(TOP_LINE, subs)
+    missing = sorted({ln.split()[-1] for ln in lines if ln[0].lower() == "x"})
+    if missing:
+        raise MeasError(f"the netlist has no subcircuit {', '.join(missing)}: list it in the bench's cells")
+    inner = [d for d in devices if not _in_pump(d)]
+    outer = [d for d in devices if _in_pump(d)]
+    if not outer:
+        raise MeasError("the macro has no transistor in its pump or filter")
+    return lines, inner + outer, owner
+
+
+def pump_lines(code):
+    """The pump's code bits icp0..icp3 (from the macro's supply, as the band bits), cp_en on, lf_rst off."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= int(code) <= 15:
+        raise MeasError(f"pump code {code!r} is not 0..15")
+    bits = [(int(code) >> i) & 1 for i in range(4)]
+    return ([f"vicp{i} icp{i} {'vdd' if b else '0'} 0" for i, b in enumerate(bits)]
+            + ["vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"])
+
+
+def window_charge(t, i, t_from, t_to, cycles):
+    """The net charge per cycle (C) that the pump pushes into the held vctl: the current into the source's positive
+    node (i(vvctl) > 0 for up) integrated over `cycles` whole periods from t_from to t_to, by the trapezoid rule on
+    the run's own time points with the current interpolated at each cycle's ends (ngspice's meas integ takes the
+    nearest time point there, which on a line whose varactors draw current all period long was off by about 10 %
+    of a held run's charge: schematic, this bench at tt). Returns (mean over the cycles, [each cycle's]). Over
+    whole periods of a settled run the line's varactors take no net charge, and C1 is held. MeasError for a window
+    outside the run, a cycle count that is not a positive integer, or unequal or unordered tables."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasError("window_charge: time and current must be equal tables, time in order")
+    slack = 1e-14       # s: a run's last time point may fall short of its stop time by rounding
+    if not isinstance(cycles, (int, np.integer)) or cycles <= 0 or not t[0] - slack <= t_from < t_to <= t[-1] + slack:
+        raise MeasError(f"window_charge: window {t_from:.4g} .. {t_to:.4g} s over {cycles} cycles lies outside "
+                        f"the run ({t[0]:.4g} .. {t[-1]:.4g} s) or is empty")
+    edges = np.linspace(t_from, t_to, int(cycles) + 1)
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        inner = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[inner], [b]])
+        ii = np.concatenate([[np.interp(a, t, i)], i[inner], [np.interp(b, t, i)]])
+        out.append(float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
+    return float(np.mean(out)), out
+
+
+class Unreachable(MeasError):
+    """balance_step(): the balance point lies beyond the range that the held vctl may take (the loop would rail)."""
+
+
+def balance_step(points, slope_hint, lo, hi, tol_s, max_step, overshoot=2.0):
+    """One step of the search for the balance point of detector and pump, from held runs: points [(vctl V, charge
+    per cycle C, e s)] in the order run, the first at the lock point; e the run's mean time error of the buffered
+    last tap against the buffered input tap one period before. The loop, closed at the lock point, moves vctl the
+    way the charge pushes it (up for a positive charge) and settles where the charge first crosses zero that way:
+    the search follows it. Before a bracket: the next vctl is where the secant through the two runs furthest that
+    way (the first run and slope_hint, C/V, when there is one) reaches zero, that step stretched by `overshoot` once
+    there are two runs, at most max_step (V) beyond the furthest run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
+    that way): the secant's zero v* inside it, and e* (the secant of e at v*).
+
+    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* (inside the
+    bracket, or the secant's zero a step beyond the two furthest runs) moves e by tol_s or less from the run nearest
+    zero charge (or a run's charge is 0: its own vctl and e), else ("next", vctl to hold, None). Raises Unreachable when the furthest run already sits at
+    lo or hi with the first run's sign (the balance lies beyond); MeasError for no point, a value that is not finite,
+    or a hint that is not negative. Where the charge grows away from zero the way the loop moves, the next step is
+    max_step (the loop goes on too); the caller bounds the number of runs (then the search can't decide)."""
+    pts = [(float(v), float(q), float(e)) for v, q, e in points]
+    if not pts:
+        raise MeasError("balance: no held run")
+    if not all(np.isfinite(x) for p in pts for x in p):
+        raise MeasError("balance: a held run's figure is not finite")
+    v0, q0, e0 = pts[0]
+    for v, q, e in pts:
+        if q == 0.0:
+            return ("done", v, e)
+    d = 1.0 if q0 > 0 else -1.0
+    ahead = sorted([p for p in pts if d * (p[0] - v0) >= 0], key=lambda p: d * (p[0] - v0))
+    for k, p in enumerate(ahead):
+        if (p[1] > 0) != (q0 > 0):
+            (va, qa, ea), (vb, qb, eb) = ahead[k - 1], p
+            x = va - qa * (vb - va) / (qb - qa)
+            ex = ea + (eb - ea) * (x - va) / (vb - va)
+            e_near = ea if abs(qa) <= abs(qb) else eb
+            if abs(eb - ea) <= 2 * tol_s or abs(ex - e_near) <= tol_s:
+                return ("done", float(x), float(ex))
+            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
+                x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
+            return ("next", float(x), None)
+    vf, qf, _ = ahead[-1]
+    if (d > 0 and vf >= hi) or (d < 0 and vf <= lo):
+        raise Unreachable(f"the pump's charge keeps its sign ({qf:+.3e} C a cycle at vctl {vf:.4f} V) up to the "
+                          f"end of {lo:.3f} .. {hi:.3f} V, the range that the held runs may set: the loop would rail")
+    if len(ahead) >= 2:
+        (vp, qp, ep) = ahead[-2]
+        slope = (qf - qp) / (vf - vp)
+        if slope < 0:
+            x = vf - qf / slope
+            ex = ahead[-1][2] + (ahead[-1][2] - ep) / (vf - vp) * (x - vf)
+            if abs(x - vf) <= max_step and lo <= x <= hi and abs(ex - ahead[-1][2]) <= tol_s:
+                return ("done", float(x), float(ex))    # the last run lies within tol_s of the balance
+    else:
+        slope = slope_hint
+    if not np.isfinite(slope_hint) or not slope_hint < 0:
+        raise MeasError(f"balance: the nominal slope {slope_hint} C/V is not negative")
+    # where the charge grows away from zero the way the loop moves, the loop goes on: so does the search. After the
+    # first step the secant's step is stretched by `overshoot`: the charge decays toward its zero far slower than
+    # linearly, and the plain secant crawls (at tt, seed 11: +6.7, +3.0, +1.3, +0.64, +0.36 x 1e-16 C a cycle at
+    # 0.416, 0.442, 0.464, 0.481, 0.497 V), while a bracket, once found, closes by the secant inside it
+    if np.isfinite(slope) and slope < 0:
+        step = abs(qf / slope) * (overshoot if len(ahead) >= 2 else 1.0)
+    else:
+        step = max_step
+    x = vf + d * min(step, max_step)
+    return ("next", float(min(hi, max(lo, x))), None)
+
+
+def tap_error(t, fb, phb0, level, t_from, t_to, period, settle_tol):
+    """The mean time error of the buffered last tap fb against the buffered input tap phb0 one period before:
+    t_fb - t_phb0 - period over fb's rising edges in [t_from, t_to] (each paired with the phb0 edge nearest one
+    period before it, as the loop bench's static error). MeasError when fewer than two fb edges lie in the window,
+    when a pair is not found, or when the errors differ by more than settle_tol (the run had not settled)."""
+    from meas.loop import tap_errors
+    f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
+    f = f[(f >= t_from) & (f <= t_to)]
+    if f.size < 2:
+        raise MeasError(f"fb: {f.size} rising edges between {t_from:.4g} and {t_to:.4g} s, need 2")
+    e = tap_errors(f, crossings(t, phb0, level, rising=True, hyst=0.1 * level), period)
+    if float(e.max() - e.min()) > settle_tol:
+        raise MeasError(f"the tap error moves by {(e.max() - e.min()) * 1e12:.2f} ps over the window (more than "
+                        f"{settle_tol * 1e12:.2f} ps): the run had not settled")
+    return float(e.mean())

@@ -345,12 +345,13 @@ def test_state_nets_hold_iref_and_deck_cards():
 
 # ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
 
-def _bench(monkeypatch, tmp_path, bad_starts):
-    """The bench module with open_loop_macro and run_deck replaced: a three-transistor macro, and runs that write
-    the phases of chain_waves (both sides; the ph side's rising spacings RISE) for the deck's length. A run from a
-    saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
-    bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
-    .options line."""
+def _bench(monkeypatch, tmp_path, bad_starts, balance=None, unsettled=()):
+    """The bench module with closed_macro and run_deck replaced: a three-transistor macro, and runs that write
+    the phases of chain_waves (both sides; the ph side's rising spacings RISE; the phb side's eight spacings of
+    31 ps put fb 2 ps early at vctl 0.31 V, the last one 100 ps per V shorter as vctl rises) for the deck's length, and a constant pump current i(vvctl) = S (vctl - v_bal) / period,
+    v_bal = balance(tag) (default 0.31 V), a ramp added for the tags in unsettled. A run from a saved state prints the operating point of
+    mismatch_op_good.log, or of mismatch_op_bad.log for the tags in bad_starts. Returns (module, list of (tag, from
+    0 V?) of the runs made); module.decks also holds each deck's .options line."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
@@ -358,7 +359,7 @@ def _bench(monkeypatch, tmp_path, bad_starts):
     flat = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
             "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2"]
     devices = ["N.a", "N.b", "N.c"]
-    monkeypatch.setattr(bench, "open_loop_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
+    monkeypatch.setattr(bench, "closed_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
     made = []
 
     def fake_run_deck(tag, body, folder=None, need=(), levels=None):
@@ -368,14 +369,21 @@ def _bench(monkeypatch, tmp_path, bad_starts):
         made.append((tag, cold))
         bench.decks.append((tag, cold, next(ln for ln in body.splitlines() if ln.startswith(".options"))))
         ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
-        phb = chain_waves(np.full(8, 31 * PS), np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS - T / 2)
+        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+        last = 31 * PS - 100 * PS * (vctl - 0.31) / 1.0           # fb: 100 ps per V earlier as vctl rises
+        phb = chain_waves(np.r_[np.full(7, 31 * PS), last], np.full(8, 31 * PS), periods=periods + 1,
+                          t0=90 * PS - T / 2)
         t = ph["time"]
         cols = [ph[f"p{k}"] for k in range(9)] + [np.interp(t, phb["time"], phb[f"p{k}"]) for k in range(9)]
         names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
+        cols.append(np.full(t.size, S * (vctl - (balance(tag) if balance else 0.31)) / T)   # the pump's current
+                    + (t * 1e-6 / T if tag in unsettled else 0.0))
+        names.append("i(vvctl)")
         np.savetxt(os.path.join(folder, f"{tag}.txt"), np.column_stack([t] + cols),
                    header=" ".join(["time"] + names), comments="")
         good = op_listing(read("mismatch_op_good.log"))
         vals = {f"state_{i}": good[n] for i, n in enumerate(state_nets(flat))}   # a state the good start matches
+        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
         if tag == "start":
             vals["state_1"] = good["xdut.vbp"] + 0.3      # the bias of the run from 0 V had not settled
         text = "" if cold else read("mismatch_op_bad.log" if tag in bad_starts else "mismatch_op_good.log")
@@ -396,16 +404,21 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
     out, err = capsys.readouterr()
     # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
     # with Sparse, then from 0 V; seed 37's with Sparse
-    assert made == [("start", True), ("nominal0", False), ("seed11", False), ("seed23", False),
-                    ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
+    assert made == [("start", True), ("nominal0", False), ("nominal_probe", False), ("nominal_hold1", False),
+                    ("seed11", False), ("seed11_hold1", False), ("seed23", False), ("seed23_sparse", False),
+                    ("seed23_restart", True), ("seed23_hold1", False), ("seed37", False), ("seed37_sparse", False),
+                    ("seed37_hold1", False)]
     assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
     assert "retry 1 of at most 4: run again from the saved state with sparse" in err
     assert "seed23_sparse: the start" in err and "retry 2 of at most 4: run again from 0 V for 14 periods" in err
     assert "retries = 3" in out and "seeds = 3" in out
     assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
+    assert "static_error_ps = 2.000" in out and "static_signed_ps = -2.000" in out   # fb 2 ps early at balance
+    assert "seed 23: static error -2.00 ps (balance at vctl 0.3100 V" in err
     options = {tag: opt for tag, _, opt in bench.decks}
-    assert options["seed11"] == ".options method=trap klu gminsteps=0 srcsteps=0"    # direct iteration alone
-    assert options["seed23_sparse"] == ".options method=trap gminsteps=0 srcsteps=0"
+    assert options["nominal_hold1"] == ".options method=trap klu gminsteps=0 srcsteps=0"   # direct iteration alone
+    assert options["seed11"] == ".options method=trap klu"       # a seed's first run: gmin stepping allowed
+    assert options["seed23_sparse"] == ".options method=trap"
     assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
 
 
@@ -417,3 +430,168 @@ def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
     assert "spacing_error_ps" not in out
     assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
     assert [m[0] for m in made if m[1]] == ["start", "seed11_restart", "seed23_restart"]
+
+
+# ---- the closed macro and the balance point of detector and pump ----
+
+def test_closed_macro_keeps_the_open_loop_offsets(tmp_path):
+    from meas.mismatch import closed_macro, is_pump_net, open_loop_macro
+    cells = [c for c in sorted(os.listdir(os.path.join(ROOT, "cells"))) if c.endswith(".spice")]
+    full = tmp_path / "all.spice"
+    full.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells))
+    _, opened, _ = open_loop_macro(str(full), ROOT)
+    lines, devices, owner = closed_macro(str(full), ROOT)
+    n = len(opened)
+    assert devices[:n] == opened                                        # the open-loop macro's order first
+    rest = devices[n:]
+    assert rest and all(owner[d] in ("cp", "lf") for d in rest)
+    assert sum(owner[d] == "lf" for d in rest) == 4
+    # numpy's generator draws in sequence: the open-loop macro's transistors keep their offsets
+    assert np.array_equal(draw_offsets(11, len(devices), 0.015)[:n], draw_offsets(11, n, 0.015))
+    nets = state_nets(lines)
+    assert "xdut.xcp.dum" in nets and is_pump_net("xdut.xcp.dum") and is_pump_net("xdut.xlf.rstb")
+    assert not is_pump_net("xdut.vctl") and not is_pump_net("xdut.xcpx.a")
+    assert "icp3" not in nets and "cp_en" not in nets and "xdut.vctl" not in nets   # held by the bench's sources
+    part = tmp_path / "part.spice"
+    part.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells if c != "cp.spice"))
+    with pytest.raises(MeasError, match="no subcircuit cp"):
+        closed_macro(str(part), ROOT)
+
+
+def test_pump_lines_and_window_charge():
+    from meas.mismatch import pump_lines, window_charge
+    assert pump_lines(8) == ["vicp0 icp0 0 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 vdd 0",
+                             "vcpen cp_en vdd 0", "vlfrst lf_rst 0 0"]
+    assert pump_lines(1)[:4] == ["vicp0 icp0 vdd 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", "vicp3 icp3 0 0"]
+    for bad in (16, -1, 2.5):
+        with pytest.raises(MeasError, match="pump code"):
+            pump_lines(bad)
+    # a 40 uA up pulse of 30 ps and a 50 uA dn pulse of 20 ps each cycle, plus a varactor current that sums to zero
+    # over a period, on irregular time points whose cycle ends fall between points: +0.2 fC a cycle, then the
+    # second cycle's up pulse 10 ps longer (+0.4 fC more)
+    rng = np.random.default_rng(5)
+    t = np.sort(np.concatenate([[0.0, 3 * T], rng.uniform(0, 3 * T, 4000)]))
+    ph = np.mod(t, T)
+    i = np.where((ph > 40 * PS) & (ph < 70 * PS), 40e-6, 0.0) - np.where((ph > 45 * PS) & (ph < 65 * PS), 50e-6, 0.0)
+    i = i + 80e-6 * np.sin(2 * np.pi * t / T)
+    i = i + np.where((t > T + 70 * PS) & (t < T + 80 * PS), 40e-6, 0.0)
+    q, per = window_charge(t, i, 0.0, 2 * T, 2)
+    assert per == pytest.approx([0.2e-15, 0.6e-15], abs=0.01e-15)     # a factor of 2 or a swapped sign fails
+    assert q == pytest.approx(0.4e-15, abs=0.01e-15)
+    assert window_charge(t, -i, 0.0, 2 * T, 2)[0] == pytest.approx(-0.4e-15, abs=0.01e-15)
+    assert window_charge(t, i, 2 * T, 3 * T + 1e-15, 1)[0] == pytest.approx(0.2e-15, abs=0.01e-15)  # rounding at the end
+    for bad in ((0.0, 4 * T, 2), (T, T, 1), (0.0, 2 * T, 0), (0.0, 2 * T, 1.5)):
+        with pytest.raises(MeasError, match="window"):
+            window_charge(t, i, *bad)
+    with pytest.raises(MeasError, match="equal tables"):
+        window_charge(t, i[:-1], 0.0, T, 1)
+
+
+def test_deck_body_solves_the_pump_and_keeps_the_charge():
+    from meas.mismatch import pump_lines
+    lines = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.xcp.dum xdut.vctl 0 0 nmos_rvt nfin=2",
+             "N.c ph0 xdut.xcp.dum vdd vdd pmos_rvt nfin=2"]
+    body = deck_body(lines, 6, 0.45, "w.txt", 4.5, 250e-12, 4e-12,
+                     ic={"iref": 0.44, "xdut.xcp.dum": 0.45, "ph0": 0.7}, save_only=True,
+                     drive=pump_lines(8), extra=['echo "x = 1"'], save=("i(vvctl)",))
+    cards = body.splitlines()
+    assert ".nodeset v(iref)=0.440000 v(xdut.xcp.dum)=0.450000" in cards    # solved with the run's offsets
+    assert ".ic v(ph0)=0.700000" in cards
+    assert "vicp3 icp3 vdd 0" in cards and "vvctl xdut.vctl 0 {vctl_hold}" in cards
+    assert any(c.startswith("save ") and c.endswith(" i(vvctl)") for c in cards)
+    assert any(c.startswith("wrdata w.txt v(ph0)") and c.endswith(" i(vvctl)") for c in cards)
+    assert cards.index('echo "x = 1"') < cards.index('echo "deck_done = 1"')
+
+
+def test_check_start_bounds_the_pump_by_the_supply_only():
+    listing = op_listing(read("mismatch_op_good.log"))
+    guess = dict(GUESS, **{"xdut.xcp.oa": 0.35})
+    check_start(dict(listing, **{"xdut.xcp.oa": 0.05}), guess, 0.7, 0.15, 0.05)     # far from its guess: fine
+    for v in (0.85, -0.2, float("nan")):
+        with pytest.raises(MeasError, match="xdut.xcp.oa"):
+            check_start(dict(listing, **{"xdut.xcp.oa": v}), guess, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="xdut.xcp.oa"):
+        check_start(listing, guess, 0.7, 0.15, 0.05)                              # missing
+
+
+S = -1.5e-14           # C per cycle per V: the nominal slope of the charge against vctl
+
+
+def _line(v_bal, e_bal, s=S, de_dv=-150e-12):
+    """(v, q, e) of a pump whose charge is linear in vctl, zero at v_bal, where the error is e_bal."""
+    return lambda v: (v, s * (v - v_bal), e_bal + de_dv * (v - v_bal))
+
+
+def test_balance_follows_the_loop_to_its_balance():
+    from meas.mismatch import balance_step
+    f = _line(0.47, 12e-12)
+    # the first step with the nominal slope lands on a linear pump's balance; the next run's zero charge ends it
+    kind, v, _ = balance_step([f(0.45)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.47)
+    assert balance_step([f(0.45), f(0.47)], S, 0.02, 0.68, 0.3e-12, 0.08)[0] == "done"
+    # a hint twice too steep: half way, then the secant through the two runs
+    kind, v, _ = balance_step([f(0.45)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert v == pytest.approx(0.46)
+    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08, overshoot=1.0)
+    assert kind == "next" and v == pytest.approx(0.47)
+    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.48)                 # the secant's step stretched twice
+    # a bracket: the secant's zero inside it, then done when its ends are within 2 tol in e
+    g = _line(0.47, 12e-12, s=S * 3)
+    for pts in ([f(0.45), g(0.49)], [g(0.49), f(0.45)][::-1]):
+        kind, v, _ = balance_step(pts, S, 0.02, 0.68, 0.3e-12, 0.08)
+        assert kind == "next" and 0.45 < v < 0.49
+    kind, v, e = balance_step([f(0.4695), f(0.4712)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "done" and v == pytest.approx(0.47) and e == pytest.approx(12e-12, abs=1e-16)
+    # a negative charge: the loop lowers vctl, and so does the search; a run the other way is not a bracket
+    h = _line(0.40, -6e-12)
+    kind, v, _ = balance_step([h(0.45), h(0.55)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "next" and v == pytest.approx(0.40)
+    kind, v, e = balance_step([h(0.45), h(0.4005), h(0.3995)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    assert kind == "done" and e == pytest.approx(-6e-12, abs=1e-16)   # a factor of 2 or a swapped sign fails
+    # the first step is at most max_step; a charge that grows away from zero the way the loop moves: max_step on
+    far = _line(0.67, -23e-12)
+    assert balance_step([far(0.42)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.50)
+    grows = [(0.42, 1e-16, 0.0), (0.50, 2e-16, -10e-12)]
+    assert balance_step(grows, S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.58)
+    assert balance_step(grows + [(0.62, 3e-16, -15e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.68)
+
+
+def test_balance_fails_where_the_loop_rails_or_the_input_is_bad():
+    from meas.mismatch import Unreachable, balance_step
+    with pytest.raises(Unreachable, match="up to the end of 0.020 .. 0.680 V"):
+        balance_step([(0.42, 1e-16, 0.0), (0.68, 1e-17, -30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(Unreachable, match="loop would rail"):
+        balance_step([(0.42, -1e-16, 0.0), (0.02, -1e-17, 30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(MeasError, match="no held run"):
+        balance_step([], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(MeasError, match="not finite"):
+        balance_step([(0.42, float("nan"), 0.0)], S, 0.02, 0.68, 0.3e-12, 0.08)
+    with pytest.raises(MeasError, match="nominal slope"):
+        balance_step([(0.42, 1e-16, 0.0)], -S, 0.02, 0.68, 0.3e-12, 0.08)
+
+
+def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_path, capsys):
+    # seed 23's pump balances at 0.9 V, beyond the supply (0.02 V inside it: 0.02 .. 0.68 V): a failure, not a skip
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0      # the other rows keep figures
+    out, err = capsys.readouterr()
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
+    assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
+    assert "seed 23: static error: FAIL: the pump's charge keeps its sign" in err
+    assert "at vctl 0.6800 V) up to the end of 0.020 .. 0.680 V" in err and "the loop would rail" in err
+    assert ("seed23_hold1", False) in made and ("seed37_hold1", False) in made
+
+
+def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, capsys):
+    # seed 11's held run does not settle (its charge per cycle drifts), nor when it runs on: its balance can't be
+    # decided; seed 23's settles when it runs on
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         unsettled={"seed11_hold1", "seed11_hold1_on", "seed23_hold1"})
+    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
+    assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
+    assert ("seed23_hold1_on", False) in made and "balance_runs_on = 1" in out
+    assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err
