@@ -10,16 +10,20 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * error_pp_ps and settle_ns from benches/loop_post.py, which reads loop.txt and loop.params written below.
 
 .param period = 250p
-* Preset codes by corner (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the temperature then
-* tells the two slow and the two fast corners apart): the band on which the model's band search (model.sequencer,
-* as patap_ctrl searches: the largest code whose line delay at vmid is under one period) ends at 4 GHz on the
-* corner's block measurements (tests/cases/params_CORNER.json), and that band's pump code in the trim table
-* rtl/icp_trim.memh at 4 GHz's rate code (2): tt band 6 / code 8, ss 100 C 2 / 11, ss 0 C 3 / 10, ff 0 C 11 / 9,
-* ff 100 C 9 / 7 (lock vctl in the model 0.45, 0.38, 0.44, 0.48, 0.42 V; model bandwidth there 21.5, 26.7, 20.2,
-* 26.9, 25.8 MHz). Here they are DC sources (B-sources, because the codes depend on the temperature).
-.func bandcode(t) = {cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6)}
-.func icpcode(t) = {cscale > 1.1 ? (t > 50 ? 11 : 10) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 8)}
-* vctl preset: 0.1 V at every corner, below every preset band's lock point at 4 GHz (0.38 .. 0.48 V): the line
+* Preset codes by corner and wire load (cscale tells the process corner: 1.2 slow, 1.0 typical, 0.8 fast; the
+* temperature then tells the two slow and the two fast corners apart; cwire the locked 0.15 fF from the doubled run's
+* 0.3 fF): the band on which the model's band search (model.sequencer, as patap_ctrl searches: the largest code whose
+* line delay at vmid is under one period) ends at 4 GHz on the corner's block measurements, and that band's pump
+* code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (2), as `python3 tools/loop_presets.py` prints them
+* (tests/test_loop_presets.py holds these functions to it). At 0.15 fF, on tests/cases/params_CORNER.json: tt band
+* 6 / code 8, ss 100 C 2 / 11, ss 0 C 3 / 10, ff 0 C 11 / 9, ff 100 C 9 / 7 (lock vctl in the model 0.45, 0.38,
+* 0.44, 0.48, 0.42 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
+* 5 / 6, ss 100 C 1 / 9, ss 0 C 2 / 11, ff 0 C 11 / 9, ff 100 C 9 / 7 (0.31, 0.24, 0.30, 0.52, 0.48 V): the slower
+* line moves the search to a faster band, as the macro's own search would. Here they are DC sources (B-sources,
+* because the codes depend on the temperature).
+.func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 5)) : (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6))}
+.func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 9 : 11) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 6)) : (cscale > 1.1 ? (t > 50 ? 11 : 10) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 8))}
+* vctl preset: 0.1 V at every corner, below every preset band's lock point at 4 GHz (0.24 .. 0.52 V): the line
 * starts slow and the pump's source legs, which keep their headroom at low vctl, raise vctl to lock. The run skips
 * the operating point (uic), so every node without an initial condition starts at 0 V and shares charge with vctl
 * at the first time point: the pump's output nodes px and ny (the legs' and switches' junctions) and its dummy

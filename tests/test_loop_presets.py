@@ -1,0 +1,120 @@
+"""tools/loop_presets.py: the loop bench's preset codes from a corner's block measurements, and the deck's copy."""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.params import Params  # noqa: E402
+from model.trim import load_table  # noqa: E402
+from tools.loop_presets import presets  # noqa: E402
+
+TOOL = os.path.join(ROOT, "tools", "loop_presets.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+TABLE = os.path.join(ROOT, "rtl", "icp_trim.memh")
+# the locked corners' parameters that the deck's functions read (cscale, temperature)
+CORNERS = {"tt_0p70v_25c": (1.0, 25), "ss_0p665v_100c": (1.2, 100), "ss_0p665v_0c": (1.2, 0),
+           "ff_0p735v_0c": (0.8, 0), "ff_0p735v_100c": (0.8, 100)}
+
+
+def test_typical_set_gives_band_6_code_8():
+    band, code, vctl = presets(Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json")), load_table(TABLE), 4e9)
+    assert (band, code) == (6, 8)
+    assert 0.40 < vctl < 0.50
+
+
+def test_slow_hot_set_gives_another_band_and_code():
+    band, code, _ = presets(Params.load(os.path.join(CASES, "params_ss_0p665v_100c.json")), load_table(TABLE), 4e9)
+    assert (band, code) == (2, 11)
+
+
+def test_out_of_range_rate_fails():
+    with pytest.raises(ValueError, match="did not lock"):
+        presets(Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json")), load_table(TABLE), 12e9)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    for path in (str(tmp_path / "none.json"), str(bad)):
+        r = subprocess.run([sys.executable, TOOL, path], capture_output=True, text=True)
+        assert r.returncode == 1 and "error:" in r.stderr and "band" not in r.stdout
+
+
+def _eval_ternary(text, names):
+    """Evaluates the deck's preset expressions: numbers, names, parentheses, < and >, and right-nested a ? b : c."""
+    toks = re.findall(r"\d+\.?\d*(?:e[+-]?\d+)?|[a-z_]\w*|[()?:<>]", text, re.I)
+    assert "".join(toks) == re.sub(r"\s+", "", text), f"can't read {text!r}"
+    pos = 0
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "(":
+            v = expr()
+            assert take() == ")", text
+            return v
+        return names[t] if t in names else float(t)
+
+    def cmp():
+        v = atom()
+        if pos < len(toks) and toks[pos] in "<>":
+            op, w = take(), atom()
+            v = v < w if op == "<" else v > w
+        return v
+
+    def expr():
+        c = cmp()
+        if pos < len(toks) and toks[pos] == "?":
+            take()
+            a = expr()
+            assert take() == ":", text
+            b = expr()
+            return a if c else b
+        return c
+
+    v = expr()
+    assert pos == len(toks), f"can't read {text!r}"
+    return v
+
+
+def _deck_code(name, cscale, temp, cwire):
+    """bandcode(t) or icpcode(t) of benches/loop.sp evaluated for one corner."""
+    deck = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    m = re.search(rf"^\.func {name}\(t\) = \{{(.*)\}}\s*$", deck, re.M)
+    assert m, f"benches/loop.sp has no .func {name}(t)"
+    return int(_eval_ternary(m.group(1), {"cscale": cscale, "t": temp, "cwire": cwire}))
+
+
+def test_ternary_reader_knows_both_branches_and_nesting():
+    e = "x > 1.1 ? (t > 50 ? 2 : 3) : (x < 0.9 ? 9 : 6)"
+    assert [_eval_ternary(e, {"x": x, "t": t}) for x, t in ((1.2, 60), (1.2, 0), (0.8, 0), (1.0, 0))] == [2, 3, 9, 6]
+    with pytest.raises((AssertionError, ValueError)):
+        _eval_ternary("x >> 2 ? 1 : 0", {"x": 1.0})
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cwire, folder", [(0.15e-15, CASES), (0.3e-15, os.path.join(CASES, "wire2x"))])
+def test_deck_presets_are_the_tools(corner, cwire, folder):
+    """The deck's codes at the locked 0.15 fF and at the doubled run's 0.3 fF are the model's band search on that
+    load's block measurements (tests/cases/params_CORNER.json, tests/cases/wire2x/params_CORNER.json)."""
+    cscale, temp = CORNERS[corner]
+    band, code, _ = presets(Params.load(os.path.join(folder, f"params_{corner}.json")), load_table(TABLE), 4e9)
+    assert _deck_code("bandcode", cscale, temp, cwire) == band
+    assert _deck_code("icpcode", cscale, temp, cwire) == code
+
+
+def test_doubled_load_moves_the_typical_band():
+    """A known answer at 0.3 fF: the slower line sends the search from band 6 to band 5 at tt."""
+    band, code, _ = presets(Params.load(os.path.join(CASES, "wire2x", "params_tt_0p70v_25c.json")),
+                            load_table(TABLE), 4e9)
+    assert (band, code) == (5, 6)
