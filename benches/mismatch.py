@@ -78,7 +78,9 @@ phases in the nominal run), band, pump_code, retries (runs made again after a fa
 nominal circuit's |e*|), balance_holds (held runs of the seeds' balance searches beyond their runs at the lock
 point), then static_error_ps (the largest |e*| over the seeds: the row static_phase_error_mismatch),
 static_signed_ps (that seed's e*, signed: positive = fb late, the line slow), static_median_ps and
-static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place. Each seed's e*, its
+static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place, with, for reading only,
+static_decided_max_ps, static_decided_seeds and static_decided_worst_seed (the decided seeds' largest |e*|: a
+bound from below on the row's figure, never the figure). Each seed's e*, its
 balance vctl and its held runs (vctl, charge per cycle, e) are printed on stderr for reading. Exits 1 when any run
 or measurement but a seed's balance fails.
 
@@ -491,6 +493,11 @@ def main(argv=None):
     print(f"balance_runs_on = {runs['ons']}")
     if failed:
         print(f"static_failed_seeds = {len(failed)}")
+        if static:      # for reading only: the decided seeds' largest |error|, not the row's figure
+            worst = max(static)
+            print(f"static_decided_max_ps = {worst[0] * 1e12:.3f}")
+            print(f"static_decided_seeds = {len(static)}")
+            print(f"static_decided_worst_seed = {worst[2]}")
         # the row static_phase_error_mismatch has no figure and fails; the other rows keep theirs (an exit 1 would
         # leave every row of the bench unmeasured: signoff reads no figure from a command that fails)
         print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "

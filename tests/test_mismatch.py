@@ -595,3 +595,6 @@ def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, ca
     assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
     assert ("seed23_hold1_on", False) in made and "balance_runs_on = 1" in out
     assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err
+    # for reading only: the decided seed's |error| under names of their own, never as the row's figure
+    assert "static_decided_max_ps = 2.000" in out and "static_decided_seeds = 1" in out
+    assert "static_decided_worst_seed = 23" in out
