@@ -126,6 +126,18 @@ DET_MEAS_CYCLES = 8
 DET_STEP_S = 2e-12
 LINE_MEAS = 1               # edges measured a stage and vctl value in the delay table (meas.linesweep's MEAS is 2)
 DELAY_SPARSE = True         # bands that lock no input rate: their delay at the two ends of the table only
+DELAY_GUESS_MARGIN = 0.05   # a band predicted (scaled from the two bands before it) more than 5 % outside the input
+                            # periods runs at its two ends first (meas.linesweep's margin is 15 %: at tt band 10,
+                            # 8.5 % outside, ran at every point); its ends within 3 % run it again at every point
+# the delay table's start, as the tuning bench's (doc/failures/dl-sweep-start-bias-kick.md): rbias's outputs clamped
+# at their operating point for the first LINE_CLAMP_PERIODS periods; the first value read at least
+# LINE_FIRST_MIN periods and LINE_FIRST_S after the start (7 periods after an unclamped start before: several ps
+# long); each later value LINE_SETTLE periods after its ramp, as before (a step of a quarter of the table)
+LINE_CLAMP_PERIODS = 2
+LINE_FIRST_MIN = 4
+LINE_FIRST_S = 1.0e-9
+LINE_SETTLE = 1
+LINE_DRIFT_TOL_S = 1.0e-12  # the first value's reading may move by at most this over its last period of settling
 NOMINAL_CODE = 7
 RIPPLE_VPP = 0.02
 RIPPLE_HZ = 5e6
@@ -189,7 +201,7 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     the trim table's, with the currents at all 16 codes); a list: those codes only (Params.icp_codes), the
     detector at the middle one. supply: whether to measure the supply sensitivity (False: Params' supply fields
     stay empty). The defaults are the model bench's; a subset is for another bench that needs one lock point."""
-    from meas.linesweep import line_delay_table
+    from meas.linesweep import bias_operating_point, line_delay_table
     from meas.pump import detector_offset, pump_currents
     from meas.spice import env_path
     from model.measure import c1_from_netlist, preset
@@ -258,9 +270,26 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     run_bands = band_list if band_list is not None else list(range(N_BANDS))
     rates = figures.RATES_HZ + figures.COLD_RATES_HZ
     sparse = (1.0 / max(rates), 1.0 / min(rates)) if band_list is None and DELAY_SPARSE else None
-    line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True)
+    op = bias_operating_point(folder)
+    line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True,
+                            clamp=(op["vbn"], op["vbp"], LINE_CLAMP_PERIODS), check_drift=True,
+                            settle_first=LINE_FIRST_MIN - LINE_SETTLE, settle=LINE_SETTLE,
+                            settle_time_s=(LINE_FIRST_S, 0.0), guess_margin=DELAY_GUESS_MARGIN)
     if line["bands"] != run_bands or any(len(r) != len(vctl) for r in line["delay_s"]):
         raise MeasError("the delay table does not hold every band at every vctl point")
+    first_drift, later_drift = line_drifts(line)
+    print(f"line_first_drift_max_ps = {first_drift * 1e12:.4f}")
+    print(f"line_later_drift_max_ps = {later_drift * 1e12:.4f}")
+    print(f"line_ns = {line['simulated_s'] * 1e9:.2f}")
+    say(f"delay table: rbias clamped at vbn {op['vbn']:.4f} V, vbp {op['vbp']:.4f} V for {LINE_CLAMP_PERIODS} "
+        "periods; per band (period, periods before the first reading, delays ps, drift over the last period ps): "
+        + "; ".join(f"{b}: {per * 1e12:.1f} ps, {sp[0]:g}, " + " ".join(f"{d * 1e12:.1f}" for d in row) + ", "
+                    + " ".join(f"{x * 1e12:+.2f}" for x in dr)
+                    for b, row, per, sp, dr in zip(line["bands"], line["delay_s"], line["period_s"],
+                                                   line["settle_periods"], line["drift_s"])))
+    if not first_drift <= LINE_DRIFT_TOL_S:
+        raise MeasError(f"the delay table's first readings moved by {first_drift * 1e12:.3f} ps over their last "
+                        f"period of settling (more than {LINE_DRIFT_TOL_S * 1e12:g} ps): not settled")
     delay = [None] * N_BANDS
     for b, row in zip(run_bands, line["delay_s"]):
         delay[b] = row
@@ -354,6 +383,19 @@ def line_capacitance_table(line, n_vctl):
     tab = [float(np.mean(c)) * MACRO_STAGES / DECK_STAGES for c in per_step]
     spread = max((max(c) - min(c)) / float(np.mean(c)) for c in per_step)
     return c_v, tab, spread, [line["bands"][k] for k in used]
+
+
+def line_drifts(line):
+    """(largest |drift| of the first vctl value, largest |drift| of the later ones) over the bands of a delay table
+    of meas.linesweep.line_delay_table run with check_drift (its "drift_s"; a filled point's 0 counts as nothing).
+    MeasError when the table has no drifts, or a drift is not a number (a reading whose earlier edges were lost)."""
+    rows = line.get("drift_s")
+    if not rows or any(r is None or not len(r) for r in rows):
+        raise MeasError("the delay table has no settling drifts (run it with check_drift)")
+    vals = [float(x) for r in rows for x in r]
+    if not all(math.isfinite(x) for x in vals):
+        raise MeasError("a settling drift of the delay table is not a number (edges lost before the reading)")
+    return max(abs(float(r[0])) for r in rows), max((abs(float(x)) for r in rows for x in r[1:]), default=0.0)
 
 
 def _check_list(name, val, n):

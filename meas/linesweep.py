@@ -386,7 +386,7 @@ SPARSE_MARGIN = 0.03         # period range gets every point; one whose two ends
 
 def _predicted_range(bands, delay, g):
     """(least, greatest) delay of band bands[g] predicted from the last band run before it, scaled by the step
-    between the last two (None before the first band)."""
+    between the last two (None before the first band; unscaled after the first band alone: see _scaled)."""
     done = [(bands[i], min(delay[i]), max(delay[i])) for i in range(g) if delay[i] is not None]
     if not done:
         return None
@@ -397,6 +397,13 @@ def _predicted_range(bands, delay, g):
         if b1 != b2:
             r = ((lo2 + hi2) / (lo1 + hi1)) ** ((bands[g] - b2) / (b2 - b1))
     return lo2 * r, hi2 * r
+
+
+def _scaled(bands, delay, g):
+    """Whether _predicted_range has two bands run before bands[g] to scale by (else its guess is the last band's
+    range itself: at tt, schematic, band 1 from band 0 alone came out 11 % short)."""
+    done = [bands[i] for i in range(g) if delay[i] is not None]
+    return len(done) > 1 and done[-1] != done[-2]
 
 
 def _reaches(rng, t_lo, t_hi, margin):
@@ -418,7 +425,7 @@ def _fill_ends(vctl, pts):
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                      per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
                      capacitance=False, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None,
-                     check_drift=False, settle_time_s=None):
+                     check_drift=False, settle_time_s=None, guess_margin=SPARSE_GUESS_MARGIN):
     """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
     period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
     header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
@@ -436,7 +443,10 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     sparse_outside = (t_lo, t_hi), s: a band whose delay, predicted from the band run before it (_predicted_range),
     stays more than SPARSE_GUESS_MARGIN away from t_lo .. t_hi is run at the first and last vctl value only; where
     those two reach within SPARSE_MARGIN of t_lo .. t_hi it is run again at every value, else its other points are
-    filled by linear interpolation in vctl, and "filled" ({band: [vctl indices]}) names them. For a model whose
+    filled by linear interpolation in vctl, and "filled" ({band: [vctl indices]}) names them. guess_margin: the
+    margin of that prediction where it is scaled from two bands (_scaled; default SPARSE_GUESS_MARGIN, which an
+    unscaled prediction always gets): a tighter one runs a band that locks no rate at its ends only, and costs a
+    second run of a band whose ends come within SPARSE_MARGIN after all (the figures are the same). For a model whose
     input periods are t_lo .. t_hi: such a band locks none of them, and its table only tells which side of a
     period it lies on (the band search).
     settle_first, settle: the periods of settling before the measured edges (default SETTLE_FIRST and SETTLE,
@@ -446,7 +456,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     filled point), the check that a shorter settling settled; without it "drift_s" is None. settle_time_s =
     (first_s, later_s): each band's settling from its period (settle_counts; settle_first and settle are then the
     least counts); "settle_periods" gives each band's (periods before the first value's measured edges, periods
-    after each later ramp)."""
+    after each later ramp). "simulated_s": the sum of the stop times of every deck run (a count of the cost)."""
     bands = [int(b) for b in bands]
     vctl = [float(v) for v in vctl]
     if not bands or not vctl:
@@ -482,12 +492,16 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     ends = [0, len(vctl) - 1]
     counts = [None]
     settled = [None] * len(bands)
+    simulated = [0.0]
+    if not 0 <= float(guess_margin) <= SPARSE_GUESS_MARGIN:
+        raise MeasError(f"line_delay_table: guess_margin {guess_margin!r} must lie in 0 .. {SPARSE_GUESS_MARGIN}")
 
     def run(group, per, idx):
         vsub = [vctl[k] for k in idx]
         pts_all = None
         for attempt in range(RETRIES + 2):
             sf, st = settle_counts(per, settle_first, settle, settle_time_s)
+            simulated[0] += schedule(vsub, per, meas, sf, st)[1]
             try:
                 pts_all = _run_group(folder, name, group, vsub, per, vdd, header, netlist, meas, capacitance,
                                      sf, st, clamp, check_drift)
@@ -517,7 +531,8 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
         idx = list(range(len(vctl)))
         if sparse_outside is not None:
             pred = _predicted_range(bands, delay, g)
-            if pred is None or not _reaches(pred, t_lo, t_hi, SPARSE_GUESS_MARGIN):
+            margin = float(guess_margin) if _scaled(bands, delay, g) else SPARSE_GUESS_MARGIN
+            if pred is None or not _reaches(pred, t_lo, t_hi, margin):
                 idx = ends
         pts_all, per = run(group, per, idx)
         if sparse_outside is not None and idx == ends and any(
@@ -541,7 +556,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     return {"bands": bands, "vctl": vctl, "delay_s": delay, "stage_s": stage, "period_s": periods,
             "periods": meas, "edge_spread_s": jitter,
             "bias_v": bias, "c_vctl": cline, "filled": filled,
-            "drift_s": drift if check_drift else None, "settle_periods": settled}
+            "drift_s": drift if check_drift else None, "settle_periods": settled, "simulated_s": simulated[0]}
 
 
 def bias_operating_point(folder, header=None, netlist=None, name="rbias_op"):

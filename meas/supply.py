@@ -28,8 +28,9 @@ DV = 0.010          # supply step, V
 COLD_PERIODS = 9    # the first run from every net at 0 V: it only gives the stepped runs their start (the slope
                     # through the three points gives it no weight); 9 against 14 periods at tt (band 8, 0.3366 V,
                     # 3.2 GHz): line -313.417 / -313.414 ps/V, buffer -55.677 / -55.674, tap -343.986 / -343.983
-RUN_PERIODS = 7     # each stepped run, from the first run's state (it still settles: 5 and 6 periods gave a line
-                    # slope of -302.3 and -309.5 ps/V against -313.4 at 7, tt, the point above)
+RUN_PERIODS = 14    # each stepped run, from the first run's state: it settles over about 10 periods (at tt, band 8,
+                    # 3.2 GHz: 5, 6, 7, 10 and 14 periods gave a line slope of -302.3, -309.5, -313.4, -318.3 and
+                    # -319.6 ps/V; the last step 0.4 % of the slope, so 14 reads within about 0.2 % of settled)
 WINDOW = 3          # periods measured at the end of a run
 STEP = 4e-12        # largest time step
 TAPS = [f"xdut.t{k}n" for k in range(8)]
