@@ -663,3 +663,60 @@ def test_line_deck_writes_the_vctl_current_and_its_cwire():
     body2, holds2 = deck_body([3], [0.1, 0.3], 250e-12, meas=2)
     # one measured edge a value holds each value one period shorter
     assert (holds2[1][1] - holds2[1][0]) - (holds[1][1] - holds[1][0]) == pytest.approx(250e-12)
+
+
+def _fake_line(monkeypatch, ranges):
+    """line_delay_table on a fake deck: band b's delay linear in vctl from ranges[b][0] (first vctl) to
+    ranges[b][1] (last); returns the list of (band, vctl points) that the fake ran."""
+    import meas.linesweep as ls
+    ran = []
+
+    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift):
+        out = []
+        for b in group:
+            ran.append((b, len(vctl)))
+            a, z = ranges[b]
+            v0, v1 = 0.1, 0.5
+            pts = [(a + (z - a) * (v - v0) / (v1 - v0), np.full(8, 1e-12), np.zeros(8)) for v in vctl]
+            out.append((pts, {"vbn": 0.6, "vbp": 0.13, "vmid": 0.4}, None, [0.0] * len(vctl)))
+        return out
+    monkeypatch.setattr(ls, "_run_group", fake)
+    return ran
+
+
+def test_guess_margin_runs_a_band_scaled_from_two_at_its_ends(monkeypatch):
+    from meas.linesweep import line_delay_table, schedule
+    # the periods 208 .. 312.5 ps; bands 0, 1 lock rates; band 2 predicted (scaled by 310 / 270) 333 .. 379 ps,
+    # 6.5 % outside: at its ends with a 5 % margin, at every point with the default 15 %
+    ranges = {0: (300e-12, 240e-12), 1: (330e-12, 290e-12), 2: (380e-12, 335e-12)}
+    vctl = [0.1, 0.2, 0.3, 0.4, 0.5]
+    for margin, n2 in ((0.05, 2), (0.15, 5)):
+        ran = _fake_line(monkeypatch, ranges)
+        t = line_delay_table("f", [0, 1, 2], vctl, 250e-12, vdd=0.7, sparse_outside=(208e-12, 312.5e-12),
+                             meas=1, guess_margin=margin)
+        assert ran == [(0, 2), (0, 5), (1, 5), (2, n2)]   # band 0: no prediction, its ends, then every point
+        assert (2 in t["filled"]) == (n2 == 2)
+        assert t["delay_s"][2][2] == pytest.approx(357.5e-12)
+        want = sum(schedule(vctl[:n] if n == 5 else [0.1, 0.5], 250e-12, 1)[1] for _, n in ran)
+        assert t["simulated_s"] == pytest.approx(want)
+
+
+def test_guess_margin_unscaled_prediction_keeps_the_wide_margin(monkeypatch):
+    from meas.linesweep import _scaled, line_delay_table
+    assert not _scaled([0, 1], [None, None], 1)
+    assert not _scaled([0, 1], [[1.0, 2.0], None], 1)
+    assert _scaled([0, 1, 2], [[1.0, 2.0], [1.5, 2.5], None], 2)
+    # band 1 predicted from band 0 alone (150 .. 190 ps, 9 % short of 208 ps): every point even at 5 %
+    ran = _fake_line(monkeypatch, {0: (190e-12, 150e-12), 1: (230e-12, 180e-12)})
+    line_delay_table("f", [0, 1], [0.1, 0.3, 0.5], 250e-12, vdd=0.7, sparse_outside=(208e-12, 312.5e-12),
+                     meas=1, guess_margin=0.05)
+    assert ran == [(0, 2), (1, 3)]          # a 5 % margin would leave band 1 (199.5 ps) at its ends
+
+
+@pytest.mark.parametrize("margin", [-0.01, 0.2, float("nan")])
+def test_guess_margin_out_of_range_fails(monkeypatch, margin):
+    from meas.linesweep import line_delay_table
+    _fake_line(monkeypatch, {0: (280e-12, 220e-12)})
+    with pytest.raises(MeasError, match="guess_margin"):
+        line_delay_table("f", [0], [0.1, 0.3, 0.5], 250e-12, vdd=0.7, sparse_outside=(208e-12, 312.5e-12),
+                         guess_margin=margin)

@@ -358,3 +358,20 @@ def test_bench_prints_no_lock_as_locked_0_and_the_simulated_span(tmp_path, capsy
     vals = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                 if " = " in line and not line.startswith("#"))
     assert vals["locked"] == "1" and 0 < float(vals["lock_time_us"]) < 2
+
+
+def test_line_drifts_known_answer_both_orders():
+    mod = _bench()
+    ps = 1e-12
+    a = {"drift_s": [[0.3 * ps, -0.9 * ps, 0.1 * ps], [-0.7 * ps, 0.2 * ps, 0.0]]}
+    assert mod.line_drifts(a) == pytest.approx((0.7 * ps, 0.9 * ps))
+    b = {"drift_s": a["drift_s"][::-1]}
+    assert mod.line_drifts(b) == pytest.approx((0.7 * ps, 0.9 * ps))
+    assert mod.line_drifts({"drift_s": [[2 * ps, 0.1 * ps]]}) == pytest.approx((2 * ps, 0.1 * ps))
+
+
+@pytest.mark.parametrize("line", [{}, {"drift_s": None}, {"drift_s": [None]}, {"drift_s": [[]]},
+                                  {"drift_s": [[0.1e-12, float("nan")]]}])
+def test_line_drifts_missing_or_garbled_fails(line):
+    with pytest.raises(MeasError, match="drift"):
+        _bench().line_drifts(line)
