@@ -16,9 +16,12 @@ run_deck. Steps:
   5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_offset, started from
      that operating point), with the PFD's up/dn overlap there (its reset time) and the charge per second of error
   6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period
-     of the rate it serves (meas.linesweep.line_delay_table, period "auto"); a band that locks no input rate
-     3.2..4.8 GHz at its two end points is run there only (sparse_outside; Params.delay_filled names its other
-     points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
+     of the rate it serves (meas.linesweep.line_delay_table, period "auto"), rbias's outputs clamped at their
+     operating point for the run's first LINE_CLAMP_PERIODS periods, the first point read at least LINE_FIRST_MIN
+     periods and LINE_FIRST_S after the start and checked against the reading a period earlier
+     (LINE_DRIFT_TOL_S), each later point LINE_SETTLE period after its ramp; a band that locks no input rate
+     3.2..4.8 GHz at its two end points is run there only (sparse_outside, predicted with DELAY_GUESS_MARGIN;
+     Params.delay_filled names its other points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
      at every point, scaled to patap_top's 12 dl_stages) -> Params.c_line_vctl_v / c_line_f_table
   7. the supply sensitivity of line and buffers at the lock point of the longest delay (meas.supply.supply_sensitivity):
      the line's part (buffered input tap to buffered last tap), which the loop corrects, and the part outside the
@@ -277,9 +280,8 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
                             settle_time_s=(LINE_FIRST_S, 0.0), guess_margin=DELAY_GUESS_MARGIN)
     if line["bands"] != run_bands or any(len(r) != len(vctl) for r in line["delay_s"]):
         raise MeasError("the delay table does not hold every band at every vctl point")
-    first_drift, later_drift = line_drifts(line)
+    first_drift = line_drifts(line)
     print(f"line_first_drift_max_ps = {first_drift * 1e12:.4f}")
-    print(f"line_later_drift_max_ps = {later_drift * 1e12:.4f}")
     print(f"line_ns = {line['simulated_s'] * 1e9:.2f}")
     say(f"delay table: rbias clamped at vbn {op['vbn']:.4f} V, vbp {op['vbp']:.4f} V for {LINE_CLAMP_PERIODS} "
         "periods; per band (period, periods before the first reading, delays ps, drift over the last period ps): "
@@ -386,16 +388,19 @@ def line_capacitance_table(line, n_vctl):
 
 
 def line_drifts(line):
-    """(largest |drift| of the first vctl value, largest |drift| of the later ones) over the bands of a delay table
-    of meas.linesweep.line_delay_table run with check_drift (its "drift_s"; a filled point's 0 counts as nothing).
-    MeasError when the table has no drifts, or a drift is not a number (a reading whose earlier edges were lost)."""
+    """The largest |drift| of the first vctl value over the bands of a delay table of
+    meas.linesweep.line_delay_table run with check_drift (its "drift_s"): how much the first reading moved over its
+    last period of settling. The later values are read LINE_SETTLE = 1 period after their ramp, so the reading a
+    period earlier is the wavefront in flight during the ramp (at tt 1.5 to 5.7 ps from the reading, 9.4 ps after
+    the whole range's step of a band run at its ends), no measure of the settling: they are not judged here.
+    MeasError when the table has no drifts, or a first value's drift is not a number (its earlier edges lost)."""
     rows = line.get("drift_s")
     if not rows or any(r is None or not len(r) for r in rows):
         raise MeasError("the delay table has no settling drifts (run it with check_drift)")
-    vals = [float(x) for r in rows for x in r]
-    if not all(math.isfinite(x) for x in vals):
-        raise MeasError("a settling drift of the delay table is not a number (edges lost before the reading)")
-    return max(abs(float(r[0])) for r in rows), max((abs(float(x)) for r in rows for x in r[1:]), default=0.0)
+    first = [float(r[0]) for r in rows]
+    if not all(math.isfinite(x) for x in first):
+        raise MeasError("a first reading's settling drift is not a number (edges lost before the reading)")
+    return max(abs(x) for x in first)
 
 
 def _check_list(name, val, n):

@@ -364,14 +364,13 @@ def test_line_drifts_known_answer_both_orders():
     mod = _bench()
     ps = 1e-12
     a = {"drift_s": [[0.3 * ps, -0.9 * ps, 0.1 * ps], [-0.7 * ps, 0.2 * ps, 0.0]]}
-    assert mod.line_drifts(a) == pytest.approx((0.7 * ps, 0.9 * ps))
-    b = {"drift_s": a["drift_s"][::-1]}
-    assert mod.line_drifts(b) == pytest.approx((0.7 * ps, 0.9 * ps))
-    assert mod.line_drifts({"drift_s": [[2 * ps, 0.1 * ps]]}) == pytest.approx((2 * ps, 0.1 * ps))
+    assert mod.line_drifts(a) == pytest.approx(0.7 * ps)       # the first value's only; sign does not matter
+    assert mod.line_drifts({"drift_s": a["drift_s"][::-1]}) == pytest.approx(0.7 * ps)
+    assert mod.line_drifts({"drift_s": [[0.2 * ps, 9 * ps], [-2 * ps, float("nan")]]}) == pytest.approx(2 * ps)
 
 
 @pytest.mark.parametrize("line", [{}, {"drift_s": None}, {"drift_s": [None]}, {"drift_s": [[]]},
-                                  {"drift_s": [[0.1e-12, float("nan")]]}])
+                                  {"drift_s": [[0.1e-12], [float("nan"), 0.1e-12]]}])
 def test_line_drifts_missing_or_garbled_fails(line):
     with pytest.raises(MeasError, match="drift"):
         _bench().line_drifts(line)
