@@ -123,6 +123,10 @@ COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
 # the same edges as on the whole grid (every compliance edge measured so far lies at or below 0.55 V)
 COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
+# the compliance's pump runs take a 4 ps step (meas.pump's CUR_STEP, 2 ps, for the currents at the middle that set
+# I_CP): at tt, codes 5, 9, 14 at 0.07 / 0.09 / 0.33 / 0.51 / 0.53 V, every current within 0.21 % of the 2 ps run's
+# (the tolerance is 5 %), a run 0.85 s of one core against 1.14 s
+COMPLIANCE_STEP_S = 4e-12
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
 DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
 DET_MEAS_CYCLES = 8
@@ -135,11 +139,12 @@ DELAY_GUESS_MARGIN = 0.05   # a band predicted (scaled from the two bands before
 # the delay table's start, as the tuning bench's (doc/failures/dl-sweep-start-bias-kick.md): rbias's outputs clamped
 # at their operating point for the first LINE_CLAMP_PERIODS periods; the first value read at least
 # LINE_FIRST_MIN periods and LINE_FIRST_S after the start (7 periods after an unclamped start before: several ps
-# long); each later value LINE_SETTLE periods after its ramp, as before (a step of a quarter of the table)
+# long); each later value LINE_SETTLE periods after its ramp (a step of a quarter of the table; one period, as
+# before, read up to 2.1 ps long against readings 6 periods after the ramp: ss_0p665v_0c band 1)
 LINE_CLAMP_PERIODS = 2
 LINE_FIRST_MIN = 4
 LINE_FIRST_S = 1.0e-9
-LINE_SETTLE = 1
+LINE_SETTLE = 2
 LINE_DRIFT_TOL_S = 1.0e-12  # the first value's reading may move by at most this over its last period of settling
 NOMINAL_CODE = 7
 RIPPLE_VPP = 0.02
@@ -390,9 +395,9 @@ def line_capacitance_table(line, n_vctl):
 def line_drifts(line):
     """The largest |drift| of the first vctl value over the bands of a delay table of
     meas.linesweep.line_delay_table run with check_drift (its "drift_s"): how much the first reading moved over its
-    last period of settling. The later values are read LINE_SETTLE = 1 period after their ramp, so the reading a
-    period earlier is the wavefront in flight during the ramp (at tt 1.5 to 5.7 ps from the reading, 9.4 ps after
-    the whole range's step of a band run at its ends), no measure of the settling: they are not judged here.
+    last period of settling. The later values are not judged here: read one period after their ramp, the reading a
+    period earlier was the wavefront in flight during the ramp (at tt 1.5 to 5.7 ps from the reading, 9.4 ps after
+    the whole range's step of a band run at its ends), no measure of the settling.
     MeasError when the table has no drifts, or a first value's drift is not a number (its earlier edges lost)."""
     rows = line.get("drift_s")
     if not rows or any(r is None or not len(r) for r in rows):
@@ -453,7 +458,7 @@ def compliance(folder, codes):
     grid = [v for v in full if v <= COMPLIANCE_FIRST_TOP_V + 1e-9]
     upper = [v for v in full if v not in grid]
     tag = "_".join(map(str, codes))
-    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag)
+    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag, step_s=COMPLIANCE_STEP_S)
     have = {c: (list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])) for i, c in enumerate(tab["codes"])}
     first, reach = {}, []
     for c in tab["codes"]:
@@ -464,7 +469,8 @@ def compliance(folder, codes):
                 raise
             reach.append(c)          # its range reaches the first pass's top (or fails): the whole grid decides
     if reach:
-        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)))
+        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)),
+                              step_s=COMPLIANCE_STEP_S)
         for k, c in enumerate(tab_u["codes"]):
             have[c] = (have[c][0] + list(tab_u["vctl"]), have[c][1] + list(tab_u["i_up"][k]),
                        have[c][2] + list(tab_u["i_dn"][k]))
@@ -476,7 +482,8 @@ def compliance(folder, codes):
             groups.setdefault(tuple(extra[c]), []).append(c)
     fine = {}
     for pts, cs in groups.items():
-        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)))
+        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)),
+                             step_s=COMPLIANCE_STEP_S)
         for k, c in enumerate(tab2["codes"]):
             fine[c] = (tab2["vctl"], tab2["i_up"][k], tab2["i_dn"][k])
     out = {}
