@@ -196,7 +196,26 @@ def supply_points(params, table):
                     pts.append(SimpleNamespace(band=b, vctl=v, f_in_hz=f))
     if not pts:
         raise MeasError("no band locks any input rate 3.2..4.8 GHz: no lock point for the supply sensitivity")
-    return [max(pts, key=lambda p: (params.delay(p.band, p.vctl), -p.vctl))]
+    return [pick_longest(pts, lambda p: params.delay(p.band, p.vctl))]
+
+
+SUPPLY_DELAY_RES_S = 1e-15  # supply_points: delays equal within this are equal (every band that locks the lowest rate
+                            # locks it at the same delay, T plus the offset, to the last bits of the lock search: at
+                            # tt band 8 at 0.337 V won over band 7 at 0.191 V by 2e-20 s)
+
+
+def pick_longest(pts, delay_of):
+    """The point of pts (each with .vctl) with the longest delay_of(point), delays within SUPPLY_DELAY_RES_S equal,
+    and among equals the one at the lowest vctl. MeasError for no point or a delay that is not a number."""
+    if not pts:
+        raise MeasError("no lock point to choose from")
+    keyed = []
+    for p in pts:
+        d = float(delay_of(p))
+        if not math.isfinite(d):
+            raise MeasError(f"the delay at a lock point (vctl {p.vctl}) is not a number")
+        keyed.append((round(d / SUPPLY_DELAY_RES_S), -float(p.vctl), p))
+    return max(keyed, key=lambda k: k[:2])[2]
 
 
 def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):

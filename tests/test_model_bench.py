@@ -374,3 +374,19 @@ def test_line_drifts_known_answer_both_orders():
 def test_line_drifts_missing_or_garbled_fails(line):
     with pytest.raises(MeasError, match="drift"):
         _bench().line_drifts(line)
+
+
+def test_supply_point_ties_go_to_the_lowest_vctl_both_orders():
+    from types import SimpleNamespace as P
+    bench = _bench()
+    a, b = P(band=8, vctl=0.337, d=310.757405738548e-12), P(band=7, vctl=0.191, d=310.757405762e-12)
+    c = P(band=5, vctl=0.45, d=300.0e-12)
+    for pts in ([a, b, c], [c, b, a], [b, a, c]):
+        assert bench.pick_longest(pts, lambda p: p.d).band == 7          # equal within 1 fs: the lower vctl
+    far = P(band=8, vctl=0.337, d=311.0e-12)                               # 0.24 ps longer: the longer one
+    for pts in ([far, b], [b, far]):
+        assert bench.pick_longest(pts, lambda p: p.d).band == 8
+    with pytest.raises(MeasError, match="no lock point"):
+        bench.pick_longest([], lambda p: p.d)
+    with pytest.raises(MeasError, match="not a number"):
+        bench.pick_longest([a, P(band=1, vctl=0.2, d=float("nan"))], lambda p: p.d)
