@@ -123,10 +123,6 @@ COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
 # the same edges as on the whole grid (every compliance edge measured so far lies at or below 0.55 V)
 COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
-# the compliance's pump runs take a 4 ps step (meas.pump's CUR_STEP, 2 ps, for the currents at the middle that set
-# I_CP): at tt, codes 5, 9, 14 at 0.07 / 0.09 / 0.33 / 0.51 / 0.53 V, every current within 0.21 % of the 2 ps run's
-# (the tolerance is 5 %), a run 0.85 s of one core against 1.14 s
-COMPLIANCE_STEP_S = 4e-12
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
 DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
 DET_MEAS_CYCLES = 8
@@ -477,7 +473,7 @@ def compliance(folder, codes):
     grid = [v for v in full if v <= COMPLIANCE_FIRST_TOP_V + 1e-9]
     upper = [v for v in full if v not in grid]
     tag = "_".join(map(str, codes))
-    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag, step_s=COMPLIANCE_STEP_S)
+    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag)
     have = {c: (list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])) for i, c in enumerate(tab["codes"])}
     first, reach = {}, []
     for c in tab["codes"]:
@@ -488,8 +484,7 @@ def compliance(folder, codes):
                 raise
             reach.append(c)          # its range reaches the first pass's top (or fails): the whole grid decides
     if reach:
-        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)),
-                              step_s=COMPLIANCE_STEP_S)
+        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)))
         for k, c in enumerate(tab_u["codes"]):
             have[c] = (have[c][0] + list(tab_u["vctl"]), have[c][1] + list(tab_u["i_up"][k]),
                        have[c][2] + list(tab_u["i_dn"][k]))
@@ -501,8 +496,7 @@ def compliance(folder, codes):
             groups.setdefault(tuple(extra[c]), []).append(c)
     fine = {}
     for pts, cs in groups.items():
-        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)),
-                             step_s=COMPLIANCE_STEP_S)
+        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)))
         for k, c in enumerate(tab2["codes"]):
             fine[c] = (tab2["vctl"], tab2["i_up"][k], tab2["i_dn"][k])
     out = {}

@@ -129,7 +129,7 @@ def pump_nets(netlist):
     return out
 
 
-def currents_body(codes, vctl_points, state_at=None, nets=(), step_s=None):
+def currents_body(codes, vctl_points, state_at=None, nets=()):
     """Deck body of pump_currents: one short transient per code, state (up on / dn on) and vctl point.
 
     Each run starts from the operating point with up and dn both off (both currents steered to the pump's dummy
@@ -139,12 +139,9 @@ def currents_body(codes, vctl_points, state_at=None, nets=(), step_s=None):
     which the pump never does in operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J.
     state_at = (code, J): also print the operating point of that code at vctl point J (both off: the first point of
     its up run) for each net of `nets`, as pst_K = V (K the net's index), the state that detector_body can start
-    from. step_s: the transients' largest time step (default CUR_STEP)."""
+    from."""
     codes = _check_codes(codes)
     pts = _check_vctl(vctl_points)
-    step = CUR_STEP if step_s is None else float(step_s)
-    if not 0 < step <= CUR_EDGE:
-        raise MeasError(f"pump currents: time step {step_s!r} must be > 0 and at most the pulses' edge {CUR_EDGE}")
     t_end = CUR_TO + CUR_EDGE
     width = CUR_TO - CUR_T_ON
 
@@ -181,7 +178,7 @@ def currents_body(codes, vctl_points, state_at=None, nets=(), step_s=None):
             lines.append(f"alter @vdnb[pulse] = {const(1) if up_on else pulse(False)}")
             for j, v in enumerate(pts):
                 lines.append(f"alter vc dc = {v}")
-                lines.append(f"tran {step:.3e} {t_end:.4e} 0 {step:.3e}")
+                lines.append(f"tran {CUR_STEP:.3e} {t_end:.4e} 0 {CUR_STEP:.3e}")
                 lines.append(f"meas tran iav avg i(vc) from={CUR_FROM:.4e} to={CUR_TO:.4e}")
                 # i(vc) > 0: current pushed by the circuit into vc's + node (the pump raising vctl)
                 sign = "" if up_on else "-"
@@ -217,16 +214,14 @@ def parse_currents(values, codes, vctl_points):
     return out
 
 
-def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None,
-                  step_s=None):
+def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None):
     """Pump currents (A) with up or dn held on, at each code and vctl (V).
     Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}; with state_at = (code, J)
-    also "state": {net: V}, the pump's operating point there (see currents_body). step_s: the transients' largest
-    time step (default CUR_STEP)."""
+    also "state": {net: V}, the pump's operating point there (see currents_body)."""
     nets = ()
     if state_at is not None:
         nets = pump_nets(netlist or os.environ.get("SIGNOFF_NETLIST"))
-    body = currents_body(codes, vctl_points, state_at=state_at, nets=nets, step_s=step_s)
+    body = currents_body(codes, vctl_points, state_at=state_at, nets=nets)
     values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist,
                          need=[f"pst_{k}" for k in range(len(nets))])
     out = parse_currents(values, codes, vctl_points)

@@ -393,14 +393,3 @@ def test_compliance_reference_choice_and_garbled_ref():
     assert compliance_range(v, i, i, ref="interp") == pytest.approx((lo, hi))
     with pytest.raises(MeasError, match="ref"):
         compliance_range(v, i, i, ref="middle")
-
-
-def test_currents_body_time_step():
-    from meas.pump import CUR_STEP, currents_body
-    body = currents_body([5], [0.3])
-    assert f"tran {CUR_STEP:.3e} " in body and body.count("\ntran ") == 2          # up and dn, one point
-    body4 = currents_body([5], [0.3], step_s=4e-12)
-    assert "tran 4.000e-12 " in body4 and f"tran {CUR_STEP:.3e} " not in body4
-    for bad in (0, -1e-12, 50e-12, float("nan")):
-        with pytest.raises(MeasError, match="time step"):
-            currents_body([5], [0.3], step_s=bad)

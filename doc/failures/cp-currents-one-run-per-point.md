@@ -21,3 +21,12 @@ about 465 Newton iterations an operating point) and 0.5 s the 140 ps transient. 
 
 Kept: one run a code, state and point, each from its own operating point by dynamic gmin stepping. The compliance
 saves runs instead by stopping its first pass at 0.57 V (benches/model.py, COMPLIANCE_FIRST_TOP_V).
+
+A longer time step for the compliance's runs, rejected: at 4 ps instead of 2 ps (meas/pump.py's CUR_STEP), codes 5, 9
+and 14 at 0.07, 0.09, 0.33, 0.51 and 0.53 V on the run folder of `signoff sim signoff/patap.toml model --corner
+tt_0p70v_25c` (commit bc4d266) gave every current within 0.21 % of the 2 ps run's (up; dn within 0.06 %) and cost
+25.6 s of one core for the 30 runs against 34.3 s (0.85 against 1.14 s a run). In the model bench with the
+compliance's three passes at 4 ps (commit a972168; the currents at the middle kept at 2 ps), code 10 at tt lost its
+last point (0.09..0.51 V against 0.09..0.53) and code 9 at ss_0p665v_0c too (0.07..0.47 against 0.07..0.49): a code
+whose current at an edge point lies within 0.2 % of the 5 % tolerance moves its edge by a 20 mV step. The edges are
+what the trim judges each code by, so the step stays at 2 ps.

@@ -22,3 +22,12 @@ Measured on the run folder of `signoff sim signoff/patap.toml model --corner tt_
   model's supply-ripple jitter becomes 1.748 against 1.715 ps at tt and 2.433 against 2.387 ps at ss 0 C (an
   estimate: the ratio was measured at tt only). 7 periods kept here (the bench's figures unchanged); 14 periods
   would cost about 14 more periods of the open-loop macro (some 45 s of one core).
+- Since taken: 14 periods for each stepped run (meas/supply.py, RUN_PERIODS). The model bench's runs on commit
+  bc4d266 (`signoff sim signoff/patap.toml model --corner C`, schematic): at ss_0p665v_0c, the same lock point as
+  before (band 5, 3.2 GHz, vctl 0.238 -> 0.236 V), line -419.5 -> -426.3 ps/V (+1.6 %), buffer -80.7 -> -81.1,
+  tap -475.3 -> -482.5 (+1.5 %), dj_ripple_ps 2.3874 -> 2.4455 (estimated above: 2.433); at tt the point moved
+  (band 7 at 0.191 V, doc/failures/supply-point-tie-by-float-noise.md), line -318.4 ps/V, dj_ripple_ps
+  1.7147 -> 1.7529 (estimated above: 1.748). From 10 to 14 periods the slope moved by 0.4 %, so the 14-period
+  slope lies within about 0.2 % of the settled one (the step from 7 to 10 periods was 1.6 %, from 10 to 14 0.4 %:
+  a settling that falls by about 2.5 times over 3 to 4 periods leaves about 0.15 % after 14).
+
