@@ -41,10 +41,11 @@ run_deck. Steps:
                             lock time, and the output says so
 All figures are the model's, on block measurements of the schematic.
 
-What the block measurements cost now (the cells of 1f4e4ee, the trim table's ten codes 5..14): at tt about 15
-minutes of one core on a loaded machine, the compliance (320 pump runs of about 1.1 s) and the delay table (78 ns
-of line decks at about 5 s a ns) nearly all of it; the figures, the runs and what was tried are in the model
-bench's costs note (What the model bench costs, and what was cut). The settings' history, from their first cut
+What the block measurements cost now (the cells of 1f4e4ee, the trim table's ten codes 5..14): at tt about 14 to
+15 minutes of one core, the compliance (320 pump runs of about 1.1 s) and the delay table (72 ns of line decks at
+about 5 s a ns, from a clamped start with each later value read 2 periods after its ramp) nearly all of it, the
+supply's stepped runs 14 periods each; the figures, the runs and what was tried are in the model bench's costs note
+(What the model bench costs, and what was cut, its second pass). The settings' history, from their first cut
 (tt_0p70v_25c, one core, `signoff sim
 signoff/patap.toml model --corner tt_0p70v_25c`, schematic, the cells of 2026-12-19 with C1 180 fF and Cd 150 fF,
 the trim table's codes 12..15): the former settings took 22.4 minutes (compliance 376 s, currents 55 s, detector
@@ -73,7 +74,8 @@ settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 ->
     lock no rate (at tt bands 0 and 11..15; band 1, whose ends came within 3 % of 208 ps, was run again at every
     point).
   - supply sensitivity: 3 decks (about 120 s then); the nominal run since cut from 14 to 9 periods (it only starts
-    the stepped runs: -313.417 against -313.414 ps/V at tt), the stepped runs kept at 7 periods. At band 8, 3.2 GHz (vctl 0.326 -> 0.327 V): line -315.3 -> -314.5
+    the stepped runs: -313.417 against -313.414 ps/V at tt), the stepped runs then kept at 7 periods (since 14,
+    doc/failures/supply-one-deck-and-run-length.md). At band 8, 3.2 GHz (vctl 0.326 -> 0.327 V): line -315.3 -> -314.5
     ps/V, one buffer -55.5 -> -55.6 ps/V, last tap -345.8 -> -344.9 ps/V.
   - the line's capacitance on vctl costs no run of its own (the delay table's decks); at tt 110.2 / 99.8 / 89.7 /
     77.6 fF at 0.165 / 0.275 / 0.385 / 0.495 V (patap_top's 12 dl_stages), the bands within 5.5 % of each other
