@@ -16,9 +16,12 @@ run_deck. Steps:
   5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_offset, started from
      that operating point), with the PFD's up/dn overlap there (its reset time) and the charge per second of error
   6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period
-     of the rate it serves (meas.linesweep.line_delay_table, period "auto"); a band that locks no input rate
-     3.2..4.8 GHz at its two end points is run there only (sparse_outside; Params.delay_filled names its other
-     points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
+     of the rate it serves (meas.linesweep.line_delay_table, period "auto"), rbias's outputs clamped at their
+     operating point for the run's first LINE_CLAMP_PERIODS periods, the first point read at least LINE_FIRST_MIN
+     periods and LINE_FIRST_S after the start and checked against the reading a period earlier
+     (LINE_DRIFT_TOL_S), each later point LINE_SETTLE period after its ramp; a band that locks no input rate
+     3.2..4.8 GHz at its two end points is run there only (sparse_outside, predicted with DELAY_GUESS_MARGIN;
+     Params.delay_filled names its other points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
      at every point, scaled to patap_top's 12 dl_stages) -> Params.c_line_vctl_v / c_line_f_table
   7. the supply sensitivity of line and buffers at the lock point of the longest delay (meas.supply.supply_sensitivity):
      the line's part (buffered input tap to buffered last tap), which the loop corrects, and the part outside the
@@ -38,10 +41,11 @@ run_deck. Steps:
                             lock time, and the output says so
 All figures are the model's, on block measurements of the schematic.
 
-What the block measurements cost now (the cells of 1f4e4ee, the trim table's ten codes 5..14): at tt about 15
-minutes of one core on a loaded machine, the compliance (320 pump runs of about 1.1 s) and the delay table (78 ns
-of line decks at about 5 s a ns) nearly all of it; the figures, the runs and what was tried are in the model
-bench's costs note (What the model bench costs, and what was cut). The settings' history, from their first cut
+What the block measurements cost now (the cells of 1f4e4ee, the trim table's ten codes 5..14): at tt about 14 to
+15 minutes of one core, the compliance (320 pump runs of about 1.1 s) and the delay table (72 ns of line decks at
+about 5 s a ns, from a clamped start with each later value read 2 periods after its ramp) nearly all of it, the
+supply's stepped runs 14 periods each; the figures, the runs and what was tried are in the model bench's costs note
+(What the model bench costs, and what was cut, its second pass). The settings' history, from their first cut
 (tt_0p70v_25c, one core, `signoff sim
 signoff/patap.toml model --corner tt_0p70v_25c`, schematic, the cells of 2026-12-19 with C1 180 fF and Cd 150 fF,
 the trim table's codes 12..15): the former settings took 22.4 minutes (compliance 376 s, currents 55 s, detector
@@ -70,7 +74,8 @@ settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 ->
     lock no rate (at tt bands 0 and 11..15; band 1, whose ends came within 3 % of 208 ps, was run again at every
     point).
   - supply sensitivity: 3 decks (about 120 s then); the nominal run since cut from 14 to 9 periods (it only starts
-    the stepped runs: -313.417 against -313.414 ps/V at tt), the stepped runs kept at 7 periods. At band 8, 3.2 GHz (vctl 0.326 -> 0.327 V): line -315.3 -> -314.5
+    the stepped runs: -313.417 against -313.414 ps/V at tt), the stepped runs then kept at 7 periods (since 14,
+    doc/failures/supply-one-deck-and-run-length.md). At band 8, 3.2 GHz (vctl 0.326 -> 0.327 V): line -315.3 -> -314.5
     ps/V, one buffer -55.5 -> -55.6 ps/V, last tap -345.8 -> -344.9 ps/V.
   - the line's capacitance on vctl costs no run of its own (the delay table's decks); at tt 110.2 / 99.8 / 89.7 /
     77.6 fF at 0.165 / 0.275 / 0.385 / 0.495 V (patap_top's 12 dl_stages), the bands within 5.5 % of each other
@@ -126,6 +131,19 @@ DET_MEAS_CYCLES = 8
 DET_STEP_S = 2e-12
 LINE_MEAS = 1               # edges measured a stage and vctl value in the delay table (meas.linesweep's MEAS is 2)
 DELAY_SPARSE = True         # bands that lock no input rate: their delay at the two ends of the table only
+DELAY_GUESS_MARGIN = 0.05   # a band predicted (scaled from the two bands before it) more than 5 % outside the input
+                            # periods runs at its two ends first (meas.linesweep's margin is 15 %: at tt band 10,
+                            # 8.5 % outside, ran at every point); its ends within 3 % run it again at every point
+# the delay table's start, as the tuning bench's (doc/failures/dl-sweep-start-bias-kick.md): rbias's outputs clamped
+# at their operating point for the first LINE_CLAMP_PERIODS periods; the first value read at least
+# LINE_FIRST_MIN periods and LINE_FIRST_S after the start (7 periods after an unclamped start before: several ps
+# long); each later value LINE_SETTLE periods after its ramp (a step of a quarter of the table; one period, as
+# before, read up to 2.1 ps long against readings 6 periods after the ramp: ss_0p665v_0c band 1)
+LINE_CLAMP_PERIODS = 2
+LINE_FIRST_MIN = 4
+LINE_FIRST_S = 1.0e-9
+LINE_SETTLE = 2
+LINE_DRIFT_TOL_S = 1.0e-12  # the first value's reading may move by at most this over its last period of settling
 NOMINAL_CODE = 7
 RIPPLE_VPP = 0.02
 RIPPLE_HZ = 5e6
@@ -176,7 +194,26 @@ def supply_points(params, table):
                     pts.append(SimpleNamespace(band=b, vctl=v, f_in_hz=f))
     if not pts:
         raise MeasError("no band locks any input rate 3.2..4.8 GHz: no lock point for the supply sensitivity")
-    return [max(pts, key=lambda p: (params.delay(p.band, p.vctl), -p.vctl))]
+    return [pick_longest(pts, lambda p: params.delay(p.band, p.vctl))]
+
+
+SUPPLY_DELAY_RES_S = 1e-15  # supply_points: delays equal within this are equal (every band that locks the lowest rate
+                            # locks it at the same delay, T plus the offset, to the last bits of the lock search: at
+                            # tt band 8 at 0.337 V won over band 7 at 0.191 V by 2e-20 s)
+
+
+def pick_longest(pts, delay_of):
+    """The point of pts (each with .vctl) with the longest delay_of(point), delays within SUPPLY_DELAY_RES_S equal,
+    and among equals the one at the lowest vctl. MeasError for no point or a delay that is not a number."""
+    if not pts:
+        raise MeasError("no lock point to choose from")
+    keyed = []
+    for p in pts:
+        d = float(delay_of(p))
+        if not math.isfinite(d):
+            raise MeasError(f"the delay at a lock point (vctl {p.vctl}) is not a number")
+        keyed.append((round(d / SUPPLY_DELAY_RES_S), -float(p.vctl), p))
+    return max(keyed, key=lambda k: k[:2])[2]
 
 
 def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
@@ -189,7 +226,7 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     the trim table's, with the currents at all 16 codes); a list: those codes only (Params.icp_codes), the
     detector at the middle one. supply: whether to measure the supply sensitivity (False: Params' supply fields
     stay empty). The defaults are the model bench's; a subset is for another bench that needs one lock point."""
-    from meas.linesweep import line_delay_table
+    from meas.linesweep import bias_operating_point, line_delay_table
     from meas.pump import detector_offset, pump_currents
     from meas.spice import env_path
     from model.measure import c1_from_netlist, preset
@@ -258,9 +295,25 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     run_bands = band_list if band_list is not None else list(range(N_BANDS))
     rates = figures.RATES_HZ + figures.COLD_RATES_HZ
     sparse = (1.0 / max(rates), 1.0 / min(rates)) if band_list is None and DELAY_SPARSE else None
-    line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True)
+    op = bias_operating_point(folder)
+    line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True,
+                            clamp=(op["vbn"], op["vbp"], LINE_CLAMP_PERIODS), check_drift=True,
+                            settle_first=LINE_FIRST_MIN - LINE_SETTLE, settle=LINE_SETTLE,
+                            settle_time_s=(LINE_FIRST_S, 0.0), guess_margin=DELAY_GUESS_MARGIN)
     if line["bands"] != run_bands or any(len(r) != len(vctl) for r in line["delay_s"]):
         raise MeasError("the delay table does not hold every band at every vctl point")
+    first_drift = line_drifts(line)
+    print(f"line_first_drift_max_ps = {first_drift * 1e12:.4f}")
+    print(f"line_ns = {line['simulated_s'] * 1e9:.2f}")
+    say(f"delay table: rbias clamped at vbn {op['vbn']:.4f} V, vbp {op['vbp']:.4f} V for {LINE_CLAMP_PERIODS} "
+        "periods; per band (period, periods before the first reading, delays ps, drift over the last period ps): "
+        + "; ".join(f"{b}: {per * 1e12:.1f} ps, {sp[0]:g}, " + " ".join(f"{d * 1e12:.1f}" for d in row) + ", "
+                    + " ".join(f"{x * 1e12:+.2f}" for x in dr)
+                    for b, row, per, sp, dr in zip(line["bands"], line["delay_s"], line["period_s"],
+                                                   line["settle_periods"], line["drift_s"])))
+    if not first_drift <= LINE_DRIFT_TOL_S:
+        raise MeasError(f"the delay table's first readings moved by {first_drift * 1e12:.3f} ps over their last "
+                        f"period of settling (more than {LINE_DRIFT_TOL_S * 1e12:g} ps): not settled")
     delay = [None] * N_BANDS
     for b, row in zip(run_bands, line["delay_s"]):
         delay[b] = row
@@ -354,6 +407,22 @@ def line_capacitance_table(line, n_vctl):
     tab = [float(np.mean(c)) * MACRO_STAGES / DECK_STAGES for c in per_step]
     spread = max((max(c) - min(c)) / float(np.mean(c)) for c in per_step)
     return c_v, tab, spread, [line["bands"][k] for k in used]
+
+
+def line_drifts(line):
+    """The largest |drift| of the first vctl value over the bands of a delay table of
+    meas.linesweep.line_delay_table run with check_drift (its "drift_s"): how much the first reading moved over its
+    last period of settling. The later values are not judged here: read one period after their ramp, the reading a
+    period earlier was the wavefront in flight during the ramp (at tt 1.5 to 5.7 ps from the reading, 9.4 ps after
+    the whole range's step of a band run at its ends), no measure of the settling.
+    MeasError when the table has no drifts, or a first value's drift is not a number (its earlier edges lost)."""
+    rows = line.get("drift_s")
+    if not rows or any(r is None or not len(r) for r in rows):
+        raise MeasError("the delay table has no settling drifts (run it with check_drift)")
+    first = [float(r[0]) for r in rows]
+    if not all(math.isfinite(x) for x in first):
+        raise MeasError("a first reading's settling drift is not a number (edges lost before the reading)")
+    return max(abs(x) for x in first)
 
 
 def _check_list(name, val, n):

@@ -358,3 +358,35 @@ def test_bench_prints_no_lock_as_locked_0_and_the_simulated_span(tmp_path, capsy
     vals = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                 if " = " in line and not line.startswith("#"))
     assert vals["locked"] == "1" and 0 < float(vals["lock_time_us"]) < 2
+
+
+def test_line_drifts_known_answer_both_orders():
+    mod = _bench()
+    ps = 1e-12
+    a = {"drift_s": [[0.3 * ps, -0.9 * ps, 0.1 * ps], [-0.7 * ps, 0.2 * ps, 0.0]]}
+    assert mod.line_drifts(a) == pytest.approx(0.7 * ps)       # the first value's only; sign does not matter
+    assert mod.line_drifts({"drift_s": a["drift_s"][::-1]}) == pytest.approx(0.7 * ps)
+    assert mod.line_drifts({"drift_s": [[0.2 * ps, 9 * ps], [-2 * ps, float("nan")]]}) == pytest.approx(2 * ps)
+
+
+@pytest.mark.parametrize("line", [{}, {"drift_s": None}, {"drift_s": [None]}, {"drift_s": [[]]},
+                                  {"drift_s": [[0.1e-12], [float("nan"), 0.1e-12]]}])
+def test_line_drifts_missing_or_garbled_fails(line):
+    with pytest.raises(MeasError, match="drift"):
+        _bench().line_drifts(line)
+
+
+def test_supply_point_ties_go_to_the_lowest_vctl_both_orders():
+    from types import SimpleNamespace as P
+    bench = _bench()
+    a, b = P(band=8, vctl=0.337, d=310.757405738548e-12), P(band=7, vctl=0.191, d=310.757405762e-12)
+    c = P(band=5, vctl=0.45, d=300.0e-12)
+    for pts in ([a, b, c], [c, b, a], [b, a, c]):
+        assert bench.pick_longest(pts, lambda p: p.d).band == 7          # equal within 1 fs: the lower vctl
+    far = P(band=8, vctl=0.337, d=311.0e-12)                               # 0.24 ps longer: the longer one
+    for pts in ([far, b], [b, far]):
+        assert bench.pick_longest(pts, lambda p: p.d).band == 8
+    with pytest.raises(MeasError, match="no lock point"):
+        bench.pick_longest([], lambda p: p.d)
+    with pytest.raises(MeasError, match="not a number"):
+        bench.pick_longest([a, P(band=1, vctl=0.2, d=float("nan"))], lambda p: p.d)
