@@ -23,8 +23,15 @@ the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_line
 sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
 input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
 
-Static error (the row static_phase_error_mismatch): the balance point of detector and pump, found with the line's
-control held, not a closed loop. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
+Static error (the row static_phase_error_mismatch), with --static only: not yet in the sign-off run, whose command
+leaves it out, so that the row has no figure and stands pending. At tt it decided 13 of 20 seeds (closed loops of
+four seeds agree within 0.26 ps, doc/mismatch-static-error.md), but in CI's run of commit 0abc4b9 it could not
+find the nominal's balance at ss 100 C (the charge rose with vctl at the lock point) and its held runs' failed
+starts ran out the bench's retries at ff 0 C and ff 100 C, so that the bench failed and the spacing rows had no
+figure there; it costs about 20 minutes a corner against the spacing's 5. With --static: the balance point of
+detector and pump, found with the line's control held, not a closed loop. A nominal whose balance can't be found
+leaves every seed's static error unmeasured (static_failed_seeds = the seeds), and the held runs' failed starts
+take retries from a budget of their own (balance_retries), never the spacing runs'. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
 that the source takes over whole periods, meas/mismatch.window_charge) and the time error e = t_fb - t_phb0 - period
 of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's static
 error). The closed loop settles at the vctl where that charge first crosses zero the way it pushes vctl (the charge
@@ -208,6 +215,8 @@ def main(argv=None):
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
     ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
     ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
+    ap.add_argument("--static", action="store_true", help="also each seed's static error from the balance point of "
+                    "its detector and pump (held runs; not yet in the sign-off run, see the docstring)")
     args = ap.parse_args(argv)
     only = set(args.only.lower().split(",")) if args.only else None
     seeds = SEEDS[:args.seeds]
@@ -237,6 +246,8 @@ def main(argv=None):
         nets = state_nets(flat)
 
         retries = []
+        hold_retries = []       # the balance search's held runs have a budget of their own, so that their failed
+                                # starts never take the spacing runs' retries
 
         def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False, hold=False):
             """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
@@ -271,13 +282,14 @@ def main(argv=None):
                     except MeasError as exc:
                         listing = None
                         last = k == len(tries) - 1
-                        if len(retries) >= MAX_RETRIES:
+                        budget = hold_retries if hold else retries
+                        if len(budget) >= MAX_RETRIES:
                             raise MeasError(f"{name}: the start from the saved state failed ({exc}); no retry left "
-                                            f"({MAX_RETRIES} used: {', '.join(retries)})") from None
-                        retries.append(name)
+                                            f"({MAX_RETRIES} used: {', '.join(budget)})") from None
+                        budget.append(name)
                         what = (f"run again from 0 V for {COLD_PERIODS} periods" if last else
                                 f"run again from the saved state with {tries[k + 1][1]}")
-                        print(f"{name}: the start from the saved state failed ({exc}); retry {len(retries)} of at "
+                        print(f"{name}: the start from the saved state failed ({exc}); retry {len(budget)} of at "
                               f"most {MAX_RETRIES}: {what}", file=sys.stderr)
                 if listing is None:
                     start, name = None, f"{tag}_restart"
@@ -417,35 +429,49 @@ def main(argv=None):
 
         # the nominal slope of the pump's charge per cycle against vctl, the first step of each seed's search: the
         # two nominal runs of the lock band nearest to the lock point (a probe run beside it when there is one)
-        near = {}
-        for b, v, q, e, _ in runs["points"]:
-            if b == band:
-                near[round(v, 6)] = (v, q, e)
-        pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
-        if len(pts) < 2:
-            vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
-            res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess), hold=True)
-            pts.append((vp, res["q"], res["error"]))
-            runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
-        (va, qa, ea), (vb, qb, eb) = pts[:2]
-        slope_nom = (qb - qa) / (vb - va)
-        s_per_c = abs((eb - ea) / (qb - qa)) if qb != qa else float("inf")   # s of phase error per C a cycle
-        if not slope_nom < 0:
-            raise MeasError(f"the nominal pump's charge does not fall as vctl rises ({va:.4f} V: {qa:+.3e} C, "
-                            f"{vb:.4f} V: {qb:+.3e} C)")
-        try:
-            bal_nom, holds = balance_search("nominal", flat, nominal, slope_nom)
-        except MeasError as exc:
-            raise MeasError(f"the nominal circuit's balance point: {exc}") from None
-        print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
-              f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
-        # the seeds' first step and settling check take the nominal's slopes at its balance (the charge is far from
-        # linear in vctl): its two held runs nearest the balance
-        (va, qa, ea), (vb, qb, eb) = (sorted(holds, key=lambda p: abs(p[0] - bal_nom["vctl"])) * 2)[:2]
-        if va != vb and qa != qb and (qb - qa) / (vb - va) < 0:
+        def nominal_balance():
+            """The nominal circuit's slope of charge against vctl and its balance point (for the seeds' searches)."""
+            nonlocal slope_nom, s_per_c
+            near = {}
+            for b, v, q, e, _ in runs["points"]:
+                if b == band:
+                    near[round(v, 6)] = (v, q, e)
+            pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
+            if len(pts) < 2:
+                vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
+                res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess), hold=True)
+                pts.append((vp, res["q"], res["error"]))
+                runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
+            (va, qa, ea), (vb, qb, eb) = pts[:2]
             slope_nom = (qb - qa) / (vb - va)
-            s_per_c = abs((eb - ea) / (qb - qa))
+            s_per_c = abs((eb - ea) / (qb - qa)) if qb != qa else float("inf")   # s of phase error per C a cycle
+            if not slope_nom < 0:
+                raise MeasError(f"the nominal pump's charge does not fall as vctl rises ({va:.4f} V: {qa:+.3e} C, "
+                                f"{vb:.4f} V: {qb:+.3e} C)")
+            try:
+                bal_nom, holds = balance_search("nominal", flat, nominal, slope_nom)
+            except MeasError as exc:
+                raise MeasError(f"the nominal circuit's balance point: {exc}") from None
+            print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
+                  f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
+            # the seeds' first step and settling check take the nominal's slopes at its balance (the charge is far from
+            # linear in vctl): its two held runs nearest the balance
+            (va, qa, ea), (vb, qb, eb) = (sorted(holds, key=lambda p: abs(p[0] - bal_nom["vctl"])) * 2)[:2]
+            if va != vb and qa != qb and (qb - qa) / (vb - va) < 0:
+                slope_nom = (qb - qa) / (vb - va)
+                s_per_c = abs((eb - ea) / (qb - qa))
+            return bal_nom
 
+        slope_nom = s_per_c = None
+        bal_nom, static_reason = None, None
+        if args.static:
+            try:
+                bal_nom = nominal_balance()
+            except MeasError as exc:
+                # the seeds' searches start from the nominal's slope: without it no seed's static error is measured,
+                # and the row has no figure; the spacing rows keep theirs
+                static_reason = str(exc)
+                print(f"nominal: static error: FAIL: {exc}", file=sys.stderr)
         worst, ph_rise, offsets, static, failed, n_holds = [], [], [], [], [], 0
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
@@ -458,6 +484,11 @@ def main(argv=None):
             worst.append(res["worst"])
             ph_rise.append(res["ph_rise"])
             offsets.append(off[mask > 0])
+            if not args.static:
+                continue
+            if bal_nom is None:
+                failed.append(seed)
+                continue
             try:
                 bal, holds = balance_search(f"seed{seed}", lines, res, slope_nom)
             except MeasError as exc:
@@ -488,9 +519,18 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
-    print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
+    if not args.static:
+        return 0
+    print(f"balance_retries = {len(hold_retries)}")
+    if bal_nom is not None:
+        print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
     print(f"balance_holds = {n_holds}")
     print(f"balance_runs_on = {runs['ons']}")
+    if static_reason is not None:
+        print(f"static_failed_seeds = {len(failed)}")
+        print(f"mismatch: FAIL: the nominal circuit's balance, which every seed's search starts from: {static_reason}: "
+              "static_error_ps is not printed", file=sys.stderr)
+        return 0
     if failed:
         print(f"static_failed_seeds = {len(failed)}")
         if static:      # for reading only: the decided seeds' largest |error|, not the row's figure

@@ -400,7 +400,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, balance=None, unsettled=()):
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23", "seed23_sparse", "seed37"})
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--static"]) == 0
     out, err = capsys.readouterr()
     # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
     # with Sparse, then from 0 V; seed 37's with Sparse
@@ -420,6 +420,16 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
     assert options["seed11"] == ".options method=trap klu"       # a seed's first run: gmin stepping allowed
     assert options["seed23_sparse"] == ".options method=trap"
     assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
+
+
+def test_bench_without_static_makes_no_held_run_and_prints_no_static_figure(monkeypatch, tmp_path, capsys):
+    # the sign-off run's command: the spacing rows alone, no balance search
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0
+    out, err = capsys.readouterr()
+    assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]
+    assert "spacing_error_ps = 2.000" in out and "seeds = 3" in out
+    assert "static" not in out and "balance" not in out
 
 
 def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
@@ -575,7 +585,7 @@ def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_pat
     # seed 23's pump balances at 0.9 V, beyond the supply (0.02 V inside it: 0.02 .. 0.68 V): a failure, not a skip
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0      # the other rows keep figures
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--static"]) == 0   # the other rows keep figures
     out, err = capsys.readouterr()
     assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
     assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
@@ -589,7 +599,7 @@ def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, ca
     # decided; seed 23's settles when it runs on
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          unsettled={"seed11_hold1", "seed11_hold1_on", "seed23_hold1"})
-    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3"]) == 0
+    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3", "--static"]) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
     assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
