@@ -20,12 +20,19 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
                       pfd ◄──────────────────────────────────────────────┘ ◄─────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
  rbias ──► vbn/vbp (stage starving), vbcp (pump), vmid (vctl preset)
  refs (buffered, matched) ──► clk of 4 x tspc_sampler (d = ph2 ph4 ph6 and buffered t8) ──► smp[3:0] ──► patap_ctrl
- ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band, pump trim, enables
+ ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band, pump trim, enables   (ck_n: div_load, the divider's
+                                                                             clock-input gate, for an equal load)
 ```
 
 ## Results
 
-Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of commit 1335711; written by tools/results_table.py from its spec/values.csv.
+The whole run of this state (CI's run of commit 25c3749, `bash .ci/run` on a clean clone) had not ended when this
+file was written, so its table is not here yet; nor is doc/wire2x.md, which is written from that run and the doubled
+run (`make wire2x-doc`). The table below is CI's run of commit 1335711, before this state's changes: the benches
+loop (KLU, 3 ps, the stricter lock), tuning (two points a band from a clamped start), model (the settled delay
+table and supply runs: bandwidth_low 18.18 MHz at tt and 18.32 MHz at ss 0 C in `signoff sim` on a39b01c), step
+(the twin runs: model_agreement 54.3 % at tt on c68bd27) and mismatch (the loop's band, with the pump: tap_spacing
+11.24 ps at tt on 92dd513), and the circuit repairs (the replicas' cscale, div_load on ck_n).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
@@ -60,66 +67,80 @@ Made by `bash .ci/run` (signoff run signoff/patap.toml -j 8) on a clean clone of
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
-Every built row has a figure at every corner it is judged at. Missed, and on `signoff/pending` with their reasons:
-model_agreement at every corner but ff 0 C (20.5 % at tt, 25.1 % at ss 100 C, 27.0 % at ss 0 C, 23.7 % at ff 100 C;
-19.0 % at ff 0 C; three attempts recorded: the transistors' static error moves by up to about 1 ps, a tenth of the step,
-over a step's vctl excursion, which the model's one detector offset leaves out; the pair's antisymmetric response,
-where that cancels, agrees with H(z) within 2 to 12 %), tap_spacing at every corner (three attempts recorded), and
-the flow rows (not built). The stretch row random_jitter is not built. At tt model_agreement stood at 18.9 % in
-CI's run of 78f52fa, on the pump of 8-fin units at code 10, and stands at 20.5 % here on the 12-fin units at code 6.
-supply_ripple_jitter, missed at ss 0 C before (3.09 ps), is met at every corner: the pump's units are 1.5 times
-larger and the trim judges each code within its own compliance (doc/attempts/supply_ripple_jitter-3.md).
+Missed, and on `signoff/pending` with their reasons: model_agreement (the step bench now takes each sign's response
+less a twin run without the step, and the model's loop constant from the loop's factors measured in the macro, which
+agree with the transistors' fitted constant within 3 to 5 %; what is left is the transistors' static error moving
+with vctl over a step's excursion, which the model's one detector offset leaves out; three attempts recorded),
+tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch (its balance-point measurement,
+`benches/mismatch.py --static`, is built and checked against closed loops at tt, but not yet in the sign-off run:
+it failed at three corners), and the flow rows (not built). The stretch row random_jitter is not built.
+
+The doubled-load run of this state (every bench at every corner at 0.3 fF, in parts: build/wire2x.run names
+them) gave, against the limits: lock_corners missed at ff 0 C (vctl still drifting 23.6 mV at a lock point near the
+top of the compliance), lock_start 22.8 ps at ss 100 C (the preset's start error, under 25 ps), bandwidth_low
+15.71 MHz at tt (4.7 % of margin), model_agreement with no figure at three corners (the step bench's transistor
+runs did not reach 10 %), tap_spacing 9.2 to 14.4 ps; every other row met.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
 comes from the schematic (the leaf cells' xschem netlists with `{cwire}` on every net and junction areas on every
 transistor; no layout) or from the loop model on block measurements of the schematic, as the source column says.
 
-The loop bench (`benches/loop.sp`, `benches/loop_post.py`) starts from the band and pump codes that the band search
-and the trim leave at 4 GHz (DC levels: no logic acts in the run) and a preset vctl of 0.1 V, below every preset
-band's lock point, with the pump's px, ny and dum started at vctl too (the run skips the operating point, and
-without that their junctions took half the preset from the smaller filter: doc/failures/loop-bench-preset-sharing.md);
-it releases the pump at 2.3 ns and runs to 44 ns at a 2 ps time step. What was chosen for its cost: the 2 ps step
-(at tt, with an earlier PFD and pump: static error 0.078 ps at 2 ps against 0.056 ps at 1 ps, error variation
-0.43 against 0.42 ps, fitted loop gain 0.0393 at both; `signoff sim` of the deck and of a copy at 1 ps on the
-working tree of 07:03 UTC just before commit 80c354b); a
-`sampler_load` cell (a sampler's d-input stage alone, 3 devices) in place of a whole dummy sampler on the 15
-unsampled phases; 44 ns, which holds the slowest corner's lock transient (ss 0 C, a loop gain near 0.03 a cycle,
-from about 40 ps of start error; settled at 30.5 ns in CI's run of 1335711) and its 40-cycle window. One run took
-13 to 15 minutes on one core (`signoff sim signoff/patap.toml loop --corner C` on the working tree of commit
-9b5e88f, a shared machine; 15.9 minutes at ff 0 C on the working tree before commit 1335711, seven runs at once)
-and 15 to 17 minutes in CI's run of 1335711 (eight runs at once): over the aim of 8 minutes. The presets (band /
-pump code: tt 6 / 8, ss 100 C 2 / 11, ss 0 C 3 / 10, ff 0 C 11 / 9, ff 100 C 9 / 7) are where the model's band
-search ends at 4 GHz on the corner's block measurements (tests/cases/params_CORNER.json) and the trim table's code
-for that band at 4 GHz's rate code.
+## What a sign-off costs
+
+The benches' cost per corner on one core, from the runs named in doc/costs/ (machines loaded, user time): loop 8.9 to
+10.8 minutes (15.9 before), tuning 5 to 7 (10 to 12), model about 15 (18), step 26 to 29 (33, two at a time), mismatch
+5 to 7 with the spacing alone (about 25 with the static error's held runs, which the sign-off run leaves out), logic
+about 13 (19). CI prints `signoff run`'s wall time and core-minutes (/usr/bin/time); its run of 25c3749 had not ended
+when this was written.
+
+What each bench measures for its cost, what was cut and what was tried, with the runs: doc/costs/loop.md,
+tuning.md, model.md, step.md, mismatch.md. The aims (per corner on one core: loop 7 minutes, tuning 5, model 8,
+step 10, mismatch 5; logic 3; the whole `signoff run` within about 200 core-minutes and CI within 30 minutes on 8
+cores) are not met yet (signoff/pending, bench_cost and ci_time).
+
+## The benches in short
+
+- loop (`benches/loop.sp`, `benches/loop_post.py`): the closed loop on transistors at 4 GHz from the band and pump
+  codes that the band search and the trim leave (DC levels: no logic acts in the run; at each wire load the codes
+  of the model's band search on that load's block measurements, `tools/loop_presets.py`) and a preset vctl of
+  0.1 V; KLU at a 3 ps step to 44 ns (the slowest corner first passes the lock tests at 43 ns). locked = 1 only
+  when, over the last 40 cycles, the error varies by under 1 ps, the static error is within the specification's
+  5 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands' largest gain) and the samplers
+  read the taps in order.
+- tuning: every band at the two ends of the pump's compliance (a clamped start, a drift check on each reading).
+- model: the blocks on transistors (the pump's compliance at every code of the trim table, the currents, the
+  detector's offset and gain, the line's delay table from a clamped start, the line's capacitance on vctl, the
+  supply sensitivity from 14-period stepped runs), then the model's bandwidth, ripple jitter and cold start.
+- step: the model against the whole transistor loop on a 10 ps step of the reference; each sign's response is its
+  stepped run less a twin run without the step from the same state, and the model's loop constant comes from the
+  loop's factors measured in the macro at the lock point.
+- mismatch: 20 fixed seeds, 15 mV on every transistor of the IP; the tap spacing at the lock point, and each seed's
+  static error from the balance point of its detector and pump with vctl held (checked against closed loops:
+  doc/mismatch-static-error.md).
+- logic: patap_ctrl in cocotb on Icarus against the model, on the typical corner's block measurements made in the
+  run and the slow and fast sets of tests/cases, and its Icarus reset test.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
 `doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 1335711 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
-![line delay against vctl, every band](doc/plots/tuning.png)
 
-`doc/plots/tuning.png`: bench tuning's delay tables at tt and the slowest- and fastest-tuning corners, from CI's run of
-commit 1335711 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+![line delay at the ends of the compliance, every band](doc/plots/tuning.png)
+
+`doc/plots/tuning.png`: bench tuning's delay tables as it measured before (four points a band) at tt and the
+slowest- and fastest-tuning corners, from CI's run of commit 1335711 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
 trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 1335711), model.
+
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 
-`doc/plots/step_tt.png`: bench step at tt, the transistor loop's error after a 10 ps step of the reference against
-the model's, from CI's run of commit 1335711 (`benches/step.py --plot`, as `make plots` calls it), schematic and model.
-
-CI's run of this state (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores, commit
-1335711) took 72.6 minutes and ended in SIGNOFF OPEN (all that failed stands on the pending list); the project's
-tests: 425 passed. The sum of its runs' times was about 437 minutes of one core (the processes' user time).
-signoff starts the benches in the order of their first rows: the five loop runs and tuning first (15 to 17 and 8 to
-11 minutes), then the model bench (21 to 25 minutes with the machine full), the step bench (19 to 25 minutes, its
-two preset decks and then its two step decks two at a time), mismatch (6 to 7) and last the logic bench (19
-minutes, the typical corner's whole block measurements and the cocotb bench), which started 44 minutes into the run
-and ended it. The aim of 30 minutes is not met (signoff/pending, row ci_time); CI's run of 78f52fa took 60.5
-minutes with the step bench's decks one at a time. CI's run of commit d403699 (only cp's comment and these docs
-changed after 1335711) gave the same table, SIGNOFF OPEN and 425 tests passed, in 81.3 minutes (about 444 minutes of
-one core; its logic bench started later still).
+`doc/plots/step_tt.png`: bench step at tt as it measured before the twin runs (each sign's response from its own
+baseline), the transistor loop's error after a 10 ps step of the reference against the model's, from CI's run of
+commit 1335711 (`benches/step.py --plot`, as
+`make plots` calls it), schematic and model.
 
 ## Set-up on a fresh machine
 
@@ -131,13 +152,15 @@ The main job, the closed loop at the typical corner (it also writes `doc/plots/l
 
     make loop
 
-The tests (the command that `.ci/run` calls after `signoff run`):
+The tests (the command that `.ci/run` calls, beside `signoff run`):
 
     make test
 
 Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`. `make help` lists
 a target for each step: one bench at one corner (`make tuning CORNER=ss_0p665v_100c`, and model, step, mismatch),
-the logic's bench (`make logic`), every bench at every corner (`make signoff`), the plots (`make plots`).
+the logic's bench (`make logic`), every bench at every corner (`make signoff`), every bench at every corner with
+doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the closed-loop check of mismatch seeds
+(`make mismatch-loop`), the plots (`make plots`).
 
 ## Where things are
 
@@ -151,6 +174,6 @@ the logic's bench (`make logic`), every bench at every corner (`make signoff`), 
 | `model/` | the sampled z-domain loop model: parameters, H(z) and bandwidth, the cycle plant, the sequencer, the trim generator |
 | `rtl/` | patap_ctrl in SystemVerilog, one module a file, and the trim table `icp_trim.memh` (generated by `python3 -m model.trim`) |
 | `signoff/` | `patap.toml` (the configuration), `patap.limits.toml` (the locked limits, an equal copy), `pending` |
-| `doc/` | `blocks.md` (blocks, ports, the samplers' table, the register map), `failures/` (design failures: cause and fix), `attempts/`, `plots/` |
-| `tests/` | the project's tests; `tests/logic/` the cocotb bench and the Icarus reset test; `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them) |
-| `tools/` | `results_table.py`, which writes the table above from a run's spec/values.csv |
+| `doc/` | `blocks.md` (blocks, ports, the samplers' table, the register map), `wire2x.md` (generated: every margin at both wire loads), `costs/` (what each bench costs and what was cut, with the runs), `mismatch-static-error.md`, `failures/` (design failures: cause and fix), `attempts/`, `plots/` |
+| `tests/` | the project's tests; `tests/logic/` the cocotb bench and the Icarus reset test; `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them; `tests/cases/wire2x/` the same sets at doubled wire loads, which the loop bench's presets at 0.3 fF come from) |
+| `tools/` | `results_table.py` (the table above, from a run's spec/values.csv), `wire2x_table.py` (doc/wire2x.md: every row at both wire loads, from two runs), `wire2x_decks.py` (checks that every deck of a doubled run carried cwire = 0.3 fF), `loop_presets.py` (the loop bench's preset codes from a corner's block measurements), `run_costs.py` (each run's time in a signoff run folder) |
