@@ -26,34 +26,33 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-The whole run of this state (CI's run of commit 25c3749, `bash .ci/run` on a clean clone) had not ended when this
-file was written, so its table is not here yet; nor is doc/wire2x.md, which is written from that run and the doubled
-run (`make wire2x-doc`). The table below is CI's run of commit 1335711, before this state's changes: the benches
-loop (KLU, 3 ps, the stricter lock), tuning (two points a band from a clamped start), model (the settled delay
-table and supply runs: bandwidth_low 18.18 MHz at tt and 18.32 MHz at ss 0 C in `signoff sim` on a39b01c), step
-(the twin runs: model_agreement 54.3 % at tt on c68bd27) and mismatch (the loop's band, with the pump: tap_spacing
-11.24 ps at tt on 92dd513), and the circuit repairs (the replicas' cscale, div_load on ck_n).
+Made by CI's run of commit 25c3749 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME,
+8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
+
+Made by bash .ci/run on commit 25c3749; written by tools/results_table.py from its spec/values.csv.
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 44.12 | 42.33 | 44.08 | 47.27 | 45.87 | schematic |
-| static_phase_error | <= 5 ps | 0.6834 | 1.37 | 0.78 | 0.412 | 2.622 | schematic |
-| power | <= 5 mW | 2.422 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.422 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.888 | 1.241 | 1.337 | 2.833 | 2.571 | schematic |
-| range_high | >= 4.8 GHz | 7.756 | 5.653 | 6.43 | 9.402 | 8.691 | schematic |
-| band_overlap | >= 10 % | 53.64 | 32.95 | 39.8 | 71.09 | 72.94 | schematic |
-| bandwidth_low | >= 15 MHz | 18.37 | 21.81 | 19.45 | 23.57 | 22.13 | model |
-| bandwidth_high | <= 45 MHz | 32.76 | 29.49 | 30.25 | 35.32 | 38.12 | model |
-| supply_ripple_jitter | <= 3 ps | 1.715 | 1.952 | 2.387 | 1.075 | 0.9104 | model |
+| lock_start | >= 25 ps | 44.07 | 42.23 | 43.98 | 47.19 | 45.82 | schematic |
+| static_phase_error | <= 5 ps | 0.5856 | 0.7672 | 1.085 | 0.8743 | 1.47 | schematic |
+| power | <= 5 mW | 2.427 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.427 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.889 | 1.241 | 1.337 | 2.85 | 2.588 | schematic |
+| range_high | >= 4.8 GHz | 7.83 | 5.712 | 6.495 | 9.444 | 8.747 | schematic |
+| band_overlap | >= 10 % | 49.13 | 24.06 | 35.17 | 68.49 | 68.94 | schematic |
+| bandwidth_low | >= 15 MHz | 18.18 | 16.37 | 18.32 | 18.19 | 20.12 | model |
+| bandwidth_high | <= 45 MHz | 31.41 | 29.61 | 29.16 | 30.03 | 32.71 | model |
+| supply_ripple_jitter | <= 3 ps | 1.742 | 2.147 | 2.449 | 1.23 | 1.045 | model |
 | cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | 20.48 | 25.1 | 26.97 | 19.02 | 23.72 | model and schematic |
-| tap_spacing | <= 6 ps | 10.86 | 14.37 | 13.53 | 8.63 | 9.558 | schematic |
+| model_agreement | <= 20 % | none | none | none | none | none | model and schematic |
+| tap_spacing | <= 6 ps | 11.05 | 13.8 | 12.95 | 8.916 | 9.561 | schematic |
+| static_phase_error_mismatch | <= 5 ps | none | none | none | none | none | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
-| mismatch_sigma | >= 14 and <= 16 mV | 14.99 | 14.99 | 14.99 | 14.99 | 14.99 | schematic |
+| mismatch_sigma | >= 14 and <= 16 mV | 15.04 | 15.04 | 15.04 | 15.04 | 15.04 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
 | logic_cases | >= 6 | 24 |  |  |  |  | model |
 | logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
@@ -67,19 +66,13 @@ table and supply runs: bandwidth_low 18.18 MHz at tt and 18.32 MHz at ss 0 C in 
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
-Missed, and on `signoff/pending` with their reasons: model_agreement (the step bench now takes each sign's response
+Missed, and on `signoff/pending` with their reasons: model_agreement (no figure in this run: the step bench exited 1 at four corners, where a sign's transistor run did not reach 10 % or another check failed, see each run's command.log; the bench now takes each sign's response
 less a twin run without the step, and the model's loop constant from the loop's factors measured in the macro, which
 agree with the transistors' fitted constant within 3 to 5 %; what is left is the transistors' static error moving
 with vctl over a step's excursion, which the model's one detector offset leaves out; three attempts recorded),
 tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch (its balance-point measurement,
 `benches/mismatch.py --static`, is built and checked against closed loops at tt, but not yet in the sign-off run:
 it failed at three corners), and the flow rows (not built). The stretch row random_jitter is not built.
-
-The doubled-load run of this state (every bench at every corner at 0.3 fF, in parts: build/wire2x.run names
-them) gave, against the limits: lock_corners missed at ff 0 C (vctl still drifting 23.6 mV at a lock point near the
-top of the compliance), lock_start 22.8 ps at ss 100 C (the preset's start error, under 25 ps), bandwidth_low
-15.71 MHz at tt (4.7 % of margin), model_agreement with no figure at three corners (the step bench's transistor
-runs did not reach 10 %), tap_spacing 9.2 to 14.4 ps; every other row met.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -88,11 +81,17 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The benches' cost per corner on one core, from the runs named in doc/costs/ (machines loaded, user time): loop 8.9 to
-10.8 minutes (15.9 before), tuning 5 to 7 (10 to 12), model about 15 (18), step 26 to 29 (33, two at a time), mismatch
-5 to 7 with the spacing alone (about 25 with the static error's held runs, which the sign-off run leaves out), logic
-about 13 (19). CI prints `signoff run`'s wall time and core-minutes (/usr/bin/time); its run of 25c3749 had not ended
-when this was written.
+CI's run of commit 25c3749 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores) took 54.5 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list); the project's tests, run beside signoff: 536 passed. Its `signoff run` took 53.8 minutes and 318 core-minutes (the user and system time of signoff and every process that it waited for, /usr/bin/time in .ci/run). The machine also ran the doubled-load run of the mismatch bench (five one-thread runs) during that run's first 30 minutes, so its times are a little over one core's. Each run's wall time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run folder's file times, about one core's time with every core busy):
+
+| bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
+|---|---|---|---|---|---|---|
+| logic |  |  |  |  | 14.6 | 14.6 |
+| loop | 15.9 | 16.2 | 15.5 | 15.0 | 16.1 | 78.6 |
+| mismatch | 8.5 | 7.8 | 11.5 | 6.3 | 7.3 | 41.4 |
+| model | 17.6 | 15.7 | 16.9 | 15.8 | 18.7 | 84.7 |
+| step | 19.6 | 21.5 | 25.1 | 21.5 | 29.5 | 117.2 |
+| tuning | 9.4 | 8.6 | 9.6 | 9.3 | 8.3 | 45.2 |
+| all |  |  |  |  |  | 381.8 |
 
 What each bench measures for its cost, what was cut and what was tried, with the runs: doc/costs/loop.md,
 tuning.md, model.md, step.md, mismatch.md. The aims (per corner on one core: loop 7 minutes, tuning 5, model 8,
@@ -123,23 +122,23 @@ cores) are not met yet (signoff/pending, bench_cost and ci_time).
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 1335711 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 25c3749 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 
 ![line delay at the ends of the compliance, every band](doc/plots/tuning.png)
 
-`doc/plots/tuning.png`: bench tuning's delay tables as it measured before (four points a band) at tt and the
-slowest- and fastest-tuning corners, from CI's run of commit 1335711 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+`doc/plots/tuning.png`: bench tuning's delays at the two ends of the pump's compliance (the points that it
+measures, joined by dotted lines) at tt and the slowest- and fastest-tuning corners, from CI's run of commit
+25c3749 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
 
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
-trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 1335711), model.
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 25c3749), model.
 
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 
-`doc/plots/step_tt.png`: bench step at tt as it measured before the twin runs (each sign's response from its own
-baseline), the transistor loop's error after a 10 ps step of the reference against the model's, from CI's run of
-commit 1335711 (`benches/step.py --plot`, as
+`doc/plots/step_tt.png`: bench step at tt, the transistor loop's response to a 10 ps step of the reference (each
+sign less its twin run) against the model's, from CI's run of commit 25c3749 (`benches/step.py --plot`, as
 `make plots` calls it), schematic and model.
 
 ## Set-up on a fresh machine
