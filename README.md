@@ -30,8 +30,6 @@ Made by CI's run of commit 25c3749 (`bash .ci/run` on a clean clone with ../shar
 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
-Made by bash .ci/run on commit 25c3749; written by tools/results_table.py from its spec/values.csv.
-
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
