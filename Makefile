@@ -102,10 +102,13 @@ wire2x: venv built-netlists
 # line that make wire2x wrote to build/wire2x.run).
 RUN ?= build/signoff/patap
 RUN2X ?= build/wire2x
+# The two names reach the shell through the environment, never as recipe text, so that quotes and backticks in them
+# stay text.
+export RUN_AS RUN2X_AS
 wire2x-doc: venv
-	@test -n "$(RUN_AS)" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
-	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$(RUN_AS)" \
-	    --values2x $(RUN2X)/spec/values.csv --run2x "$(if $(RUN2X_AS),$(RUN2X_AS),$$(cat build/wire2x.run))" --out doc/wire2x.md
+	@test -n "$$RUN_AS" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
+	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" \
+	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat build/wire2x.run)}" --out doc/wire2x.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q
