@@ -23,15 +23,24 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * because the codes depend on the temperature).
 .func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 5)) : (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6))}
 .func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 9 : 11) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 6)) : (cscale > 1.1 ? (t > 50 ? 11 : 10) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 8))}
-* vctl preset: 0.1 V at every corner, below every preset band's lock point at 4 GHz (0.24 .. 0.52 V): the line
-* starts slow and the pump's source legs, which keep their headroom at low vctl, raise vctl to lock. The run skips
-* the operating point (uic), so every node without an initial condition starts at 0 V and shares charge with vctl
-* at the first time point: the pump's output nodes px and ny (the legs' and switches' junctions) and its dummy
-* node dum, which the follower holds at vctl in the macro, start at the preset vctl too (below), as the follower
-* and the steering would leave them; without that, a preset at vdd fell to about 0.35 V before the first cycle at
-* tt with C1 = 120 fF (doc/failures/loop-bench-preset-sharing.md). The line's outputs, rising from 0 V, lift vctl
-* through the varactors by about 0.05 to 0.1 V before the first cycle: the run starts with about 42 to 47 ps of
-* error, well above the 25 ps that the row lock_start asks.
+* vctl preset, as `python3 tools/loop_presets.py` prints it (start_preset): 0.1 V, below the lock point, where the
+* model's start error from there (the band's delay at 0.12 V, the level at the release, less the period) is 35 ps
+* or more: every corner at 0.15 fF and both fast corners at 0.3 fF; the line starts slow and the pump's source legs,
+* which keep their headroom at low vctl, raise vctl to lock. At 0.3 fF the lock points of tt and of both slow
+* corners lie at 0.24 to 0.31 V in the model (the faster bands that the search takes on the slower line), where 0.1 V
+* left 22.8 to 28.4 ps of start (doc/failures/wire2x-loop-start-near-lock.md): there the run starts from whichever
+* end of the supply gives the model's larger start, 0 V (tt, ss 0 C) or vdd (ss 100 C: above the lock point, the
+* pump's sink legs, which keep their headroom near the supply, pull vctl down). A .param can't see the temperature:
+* vctl0 holds the 0 C value, and the control section sets the 100 C one (.csparam vctl0_hot) by alterparam, then
+* resets, where the temperature is over 50 C.
+* The run skips the operating point (uic), so every node without an initial condition starts at 0 V and shares
+* charge with vctl at the first time point: the pump's output nodes px and ny (the legs' and switches' junctions)
+* and its dummy node dum, which the follower holds at vctl in the macro, start at the preset vctl too (below), as
+* the follower and the steering would leave them; without that, a preset at vdd fell to about 0.35 V before the
+* first cycle at tt with C1 = 120 fF (doc/failures/loop-bench-preset-sharing.md). The line's outputs, rising from
+* 0 V, move vctl through the varactors before the first cycle (0.100 -> 0.124 V, 0 -> 0.056 V and 0.665 -> 0.538 V
+* at the release at ss 100 C with 0.3 fF): the run starts with about 42 to 47 ps of error at 0.15 fF, well above
+* the 25 ps that the row lock_start asks.
 * Run length, 44 ns, from the slowest corner's lock (ss 0.665 V 0 C, loop gain 0.034 a cycle from 44 ps): cut
 * earlier (loop_post.py --until), its run first passes the post script's four lock tests over the 40-cycle window
 * at 43 ns (vctl drift 6.97 mV against 7 mV), and at 42 ns it fails them (7.74 mV); 44 ns keeps that 1 ns (4
@@ -42,7 +51,9 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * run time; 4 ps moved the drift by 1.2 mV and lost the lock at 44 ns.
 * Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
 * that it writes and measures (the same figures, a seventh of the memory).
-.param vctl0 = 0.1
+.func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? vdd : 0) : (cscale < 0.9 ? 0.1 : 0)) : 0.1}
+.param vctl0 = {vctl0f(0)}
+.csparam vctl0_hot = {vctl0f(100)}
 
 .include spice/dl.spice
 .include spice/patap_top.spice
@@ -128,6 +139,10 @@ cwdiv clk_div 0 {cwire}
 .options method=trap klu
 .control
 set num_threads=1
+if $temp > 50
+  alterparam vctl0 = $&vctl0_hot
+  reset
+end
 save v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch
 tran 3p 44n 0 3p uic
 let tstop = 44e-9

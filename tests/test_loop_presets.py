@@ -12,14 +12,14 @@ sys.path.insert(0, ROOT)
 
 from model.params import Params  # noqa: E402
 from model.trim import load_table  # noqa: E402
-from tools.loop_presets import presets  # noqa: E402
+from tools.loop_presets import ROW_START_S, presets, start_preset  # noqa: E402
 
 TOOL = os.path.join(ROOT, "tools", "loop_presets.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 TABLE = os.path.join(ROOT, "rtl", "icp_trim.memh")
-# the locked corners' parameters that the deck's functions read (cscale, temperature)
-CORNERS = {"tt_0p70v_25c": (1.0, 25), "ss_0p665v_100c": (1.2, 100), "ss_0p665v_0c": (1.2, 0),
-           "ff_0p735v_0c": (0.8, 0), "ff_0p735v_100c": (0.8, 100)}
+# the locked corners' parameters that the deck's functions read (cscale, temperature, vdd)
+CORNERS = {"tt_0p70v_25c": (1.0, 25, 0.70), "ss_0p665v_100c": (1.2, 100, 0.665), "ss_0p665v_0c": (1.2, 0, 0.665),
+           "ff_0p735v_0c": (0.8, 0, 0.735), "ff_0p735v_100c": (0.8, 100, 0.735)}
 
 
 def test_typical_set_gives_band_6_code_8():
@@ -87,12 +87,17 @@ def _eval_ternary(text, names):
     return v
 
 
-def _deck_code(name, cscale, temp, cwire):
-    """bandcode(t) or icpcode(t) of benches/loop.sp evaluated for one corner."""
+def _deck_func(name, cscale, temp, cwire, vdd=0.7):
+    """A .func NAME(t) of benches/loop.sp (bandcode, icpcode, vctl0f) evaluated for one corner."""
     deck = open(os.path.join(ROOT, "benches", "loop.sp")).read()
     m = re.search(rf"^\.func {name}\(t\) = \{{(.*)\}}\s*$", deck, re.M)
     assert m, f"benches/loop.sp has no .func {name}(t)"
-    return int(_eval_ternary(m.group(1), {"cscale": cscale, "t": temp, "cwire": cwire}))
+    return float(_eval_ternary(m.group(1), {"cscale": cscale, "t": temp, "cwire": cwire, "vdd": vdd}))
+
+
+def _deck_code(name, cscale, temp, cwire):
+    """bandcode(t) or icpcode(t) of benches/loop.sp evaluated for one corner."""
+    return int(_deck_func(name, cscale, temp, cwire))
 
 
 def test_ternary_reader_knows_both_branches_and_nesting():
@@ -107,7 +112,7 @@ def test_ternary_reader_knows_both_branches_and_nesting():
 def test_deck_presets_are_the_tools(corner, cwire, folder):
     """The deck's codes at the locked 0.15 fF and at the doubled run's 0.3 fF are the model's band search on that
     load's block measurements (tests/cases/params_CORNER.json, tests/cases/wire2x/params_CORNER.json)."""
-    cscale, temp = CORNERS[corner]
+    cscale, temp, _ = CORNERS[corner]
     band, code, _ = presets(Params.load(os.path.join(folder, f"params_{corner}.json")), load_table(TABLE), 4e9)
     assert _deck_code("bandcode", cscale, temp, cwire) == band
     assert _deck_code("icpcode", cscale, temp, cwire) == code
@@ -118,3 +123,53 @@ def test_doubled_load_moves_the_typical_band():
     band, code, _ = presets(Params.load(os.path.join(CASES, "wire2x", "params_tt_0p70v_25c.json")),
                             load_table(TABLE), 4e9)
     assert (band, code) == (5, 6)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cwire, folder", [(0.15e-15, CASES), (0.3e-15, os.path.join(CASES, "wire2x"))])
+def test_deck_vctl_preset_is_the_tools(corner, cwire, folder):
+    """The deck's vctl preset vctl0f(t) at each corner and load is start_preset on that load's block measurements,
+    and the model starts the run at least the row's 25 ps from lock."""
+    cscale, temp, vdd = CORNERS[corner]
+    p = Params.load(os.path.join(folder, f"params_{corner}.json"))
+    band, _, _ = presets(p, load_table(TABLE), 4e9)
+    v0, e0 = start_preset(p, band, 4e9)
+    assert _deck_func("vctl0f", cscale, temp, cwire, vdd) == pytest.approx(v0, abs=1e-9)
+    assert abs(e0) >= ROW_START_S
+
+
+def test_deck_sets_the_hot_preset_by_temperature():
+    """A .param can't see the temperature: the deck's vctl0 is vctl0f's value at 0 C, and its control section sets
+    the 100 C value (vctl0f(100), through .csparam) by alterparam and reset before the run, where it is over 50 C."""
+    deck = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    assert re.search(r"^\.param vctl0 = \{vctl0f\(0\)\}\s*$", deck, re.M)
+    assert re.search(r"^\.csparam vctl0_hot = \{vctl0f\(100\)\}\s*$", deck, re.M)
+    ctl = deck[deck.index(".control"):]
+    m = re.search(r"^if \$temp > 50\s*\n\s*alterparam vctl0 = \$&vctl0_hot\s*\n\s*reset\s*\nend\s*$", ctl, re.M)
+    assert m and m.start() < ctl.index("tran "), "the hot preset must be set before the run"
+    assert "{vctl0}" in deck[deck.index(".ic "):]
+
+
+def test_presets_known_answers_at_doubled_loads():
+    """Known answers at 0.3 fF: ss 100 C (lock 0.24 V) starts from vdd, above the lock point, the line fast; ss 0 C
+    and tt from 0 V; ff 0 C stays at 0.1 V; every one at least the row's 25 ps from lock in the model."""
+    got = {}
+    for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c"):
+        p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
+        band, _, _ = presets(p, load_table(TABLE), 4e9)
+        got[corner] = start_preset(p, band, 4e9)
+    assert got["ss_0p665v_100c"][0] == pytest.approx(0.665) and -40e-12 < got["ss_0p665v_100c"][1] < -30e-12
+    assert got["ss_0p665v_0c"][0] == 0.0 and 30e-12 < got["ss_0p665v_0c"][1] < 40e-12
+    assert got["tt_0p70v_25c"][0] == 0.0 and got["ff_0p735v_0c"][0] == pytest.approx(0.1)
+    assert got["ff_0p735v_0c"][1] > 50e-12
+
+
+def test_preset_fails_where_no_level_starts_far_enough():
+    """A band whose whole delay table lies within 25 ps of the period has no preset: start_preset fails."""
+    p = Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json"))
+    flat = [[250e-12 + 20e-12 - 40e-12 * k / (len(p.vctl_v) - 1) for k in range(len(p.vctl_v))]] * len(p.delay_s)
+    d = p.to_dict()
+    d["delay_s"] = flat
+    q = Params(**d)
+    with pytest.raises(ValueError, match="no vctl preset"):
+        start_preset(q, 6, 4e9)
