@@ -19,20 +19,26 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * 6 / code 8, ss 100 C 2 / 11, ss 0 C 3 / 10, ff 0 C 11 / 9, ff 100 C 9 / 7 (lock vctl in the model 0.45, 0.38,
 * 0.44, 0.48, 0.42 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
 * 5 / 6, ss 100 C 1 / 9, ss 0 C 2 / 11, ff 0 C 11 / 9, ff 100 C 9 / 7 (0.31, 0.24, 0.30, 0.52, 0.48 V): the slower
-* line moves the search to a faster band, as the macro's own search would. Here they are DC sources (B-sources,
-* because the codes depend on the temperature).
+* line moves the search to a faster band, as the macro's own search would. The search's end is the model's at its
+* seed 1: where a band's delay at vmid lies within the samplers' window of the period, the search may end on either
+* neighbour (ff 0 C: bands 9, 10 or 11 by seed), and the bench runs seed 1's. At ff 0 C with 0.3 fF band 11 does not
+* lock (the pump's offset falls faster than the line's gain above 0.47 V; band 10 locks):
+* doc/failures/wire2x-ff0c-band11-pump-offset.md, a listed miss of the design. Here they are DC sources
+* (B-sources, because the codes depend on the temperature).
 .func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 5)) : (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6))}
 .func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 9 : 11) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 6)) : (cscale > 1.1 ? (t > 50 ? 11 : 10) : (cscale < 0.9 ? (t > 50 ? 7 : 9) : 8))}
 * vctl preset, as `python3 tools/loop_presets.py` prints it (start_preset): 0.1 V, below the lock point, where the
-* model's start error from there (the band's delay at 0.12 V, the level at the release, less the period) is 35 ps
-* or more: every corner at 0.15 fF and both fast corners at 0.3 fF; the line starts slow and the pump's source legs,
-* which keep their headroom at low vctl, raise vctl to lock. At 0.3 fF the lock points of tt and of both slow
-* corners lie at 0.24 to 0.31 V in the model (the faster bands that the search takes on the slower line), where 0.1 V
-* left 22.8 to 28.4 ps of start (doc/failures/wire2x-loop-start-near-lock.md): there the run starts from whichever
-* end of the supply gives the model's larger start, 0 V (tt, ss 0 C) or vdd (ss 100 C: above the lock point, the
-* pump's sink legs, which keep their headroom near the supply, pull vctl down). A .param can't see the temperature:
-* vctl0 holds the 0 C value, and the control section sets the 100 C one (.csparam vctl0_hot) by alterparam, then
-* resets, where the temperature is over 50 C.
+* model's start error from there (the band's delay at 0.12 V, the level at the release, less the period) is 26 ps
+* or more (the row lock_start's 25 ps with 10 % of margin, less the least by which the model under-read the
+* transistors' start): every corner at 0.15 fF, and tt and both fast corners at 0.3 fF; the line starts slow and the
+* pump's source legs, which keep their headroom at low vctl, raise vctl to lock. At 0.3 fF the slow corners' lock
+* points lie at 0.24 and 0.30 V in the model (the faster bands that the search takes on the slower line), where
+* 0.1 V left 22.8 and 27.4 ps of start (doc/failures/wire2x-loop-start-near-lock.md): there the run starts from
+* whichever end of the supply gives the model's larger start, 0 V at ss 0 C, vdd at ss 100 C (above the lock
+* point: the pump's sink legs, which keep their headroom near the supply, pull vctl down). No farther than that: at
+* tt with 0.3 fF (loop gain 0.0245 a cycle) a start from 0 V (36.2 ps) did not lock within the run. A .param can't
+* see the temperature: vctl0 holds the 0 C value, and the control section sets the 100 C one (.csparam vctl0_hot)
+* by alterparam, then resets, where the temperature is over 50 C.
 * The run skips the operating point (uic), so every node without an initial condition starts at 0 V and shares
 * charge with vctl at the first time point: the pump's output nodes px and ny (the legs' and switches' junctions)
 * and its dummy node dum, which the follower holds at vctl in the macro, start at the preset vctl too (below), as
@@ -51,7 +57,7 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * run time; 4 ps moved the drift by 1.2 mV and lost the lock at 44 ns.
 * Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
 * that it writes and measures (the same figures, a seventh of the memory).
-.func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? vdd : 0) : (cscale < 0.9 ? 0.1 : 0)) : 0.1}
+.func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? vdd : 0) : 0.1) : 0.1}
 .param vctl0 = {vctl0f(0)}
 .csparam vctl0_hot = {vctl0f(100)}
 

@@ -152,7 +152,8 @@ def test_deck_sets_the_hot_preset_by_temperature():
 
 def test_presets_known_answers_at_doubled_loads():
     """Known answers at 0.3 fF: ss 100 C (lock 0.24 V) starts from vdd, above the lock point, the line fast; ss 0 C
-    and tt from 0 V; ff 0 C stays at 0.1 V; every one at least the row's 25 ps from lock in the model."""
+    from 0 V; tt (26.9 ps from 0.1 V in the model) and ff 0 C stay at 0.1 V; every one at least the row's 25 ps from
+    lock in the model."""
     got = {}
     for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c"):
         p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
@@ -160,7 +161,8 @@ def test_presets_known_answers_at_doubled_loads():
         got[corner] = start_preset(p, band, 4e9)
     assert got["ss_0p665v_100c"][0] == pytest.approx(0.665) and -40e-12 < got["ss_0p665v_100c"][1] < -30e-12
     assert got["ss_0p665v_0c"][0] == 0.0 and 30e-12 < got["ss_0p665v_0c"][1] < 40e-12
-    assert got["tt_0p70v_25c"][0] == 0.0 and got["ff_0p735v_0c"][0] == pytest.approx(0.1)
+    assert got["tt_0p70v_25c"][0] == pytest.approx(0.1) and 26e-12 < got["tt_0p70v_25c"][1] < 28e-12
+    assert got["ff_0p735v_0c"][0] == pytest.approx(0.1)
     assert got["ff_0p735v_0c"][1] > 50e-12
 
 

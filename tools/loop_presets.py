@@ -31,8 +31,11 @@ from model.trim import TrimError, code_of, load_table, rate_code  # noqa: E402
 # under-read the start, the safe side).
 VCTL_LOW_V = 0.1
 LIFT_V = 0.02
-MIN_START_S = 35e-12      # the row lock_start's 25 ps and 10 ps against the model's start (1.5 to 4 ps under the
-                          # transistors' at the three corners measured) and the start's lift, which it leaves out
+MIN_START_S = 26e-12      # the row lock_start's 25 ps with 10 % of margin on the transistors (27.5 ps), less the
+                          # least by which the model's start fell under theirs (1.5 ps, tt at 0.3 fF; 2.4 and 3.9 ps
+                          # at ss 0 C and ss 100 C). Not more: a farther start costs lock time, and at tt with
+                          # 0.3 fF (loop gain 0.0245 a cycle) a start of 36.2 ps from 0 V left the error moving by
+                          # 1.13 ps over the window at 44 ns (not locked), where 28.4 ps from 0.1 V locked
 ROW_START_S = 25e-12      # the row lock_start's minimum: a preset whose model start lies under it fails
 
 
