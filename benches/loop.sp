@@ -49,12 +49,16 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * the 25 ps that the row lock_start asks.
 * Run length, 44 ns, from the slowest corner's lock (ss 0.665 V 0 C, loop gain 0.034 a cycle from 44 ps): cut
 * earlier (loop_post.py --until), its run first passes the post script's four lock tests over the 40-cycle window
-* at 43 ns (vctl drift 6.97 mV against 7 mV), and at 42 ns it fails them (7.74 mV); 44 ns keeps that 1 ns (4
-* cycles) of margin (6.29 mV). settle_ns (30.7 ns there) compares the error with the window's own mean, which
+* at 43 ns (vctl drift 6.90 mV against 7 mV), and at 42 ns it fails them (7.68 mV); 44 ns keeps that 1 ns (4
+* cycles) of margin (6.21 mV; on the circuit of CI's run of 25c3749, doc/costs/loop.md). ff 0.735 V 0 C is now as
+* slow (band 11, near the pump's falling offset): it fails the drift test cut at 43 ns (7.12 mV) and keeps 6.58 mV
+* at 44 ns. settle_ns (30.7 ns there) compares the error with the window's own mean, which
 * still decays, so it reads early and does not set the length.
 * Time step, 3 ps (83 points a cycle): against 2 ps at ss 0.665 V 0 C the static error moved by 0.08 ps (it moves
 * by as much over the run's last nanosecond), settle_ns by one cycle and the drift by 0.09 mV, for 0.72 of the
-* run time; 4 ps moved the drift by 1.2 mV and lost the lock at 44 ns.
+* run time. 4 ps, on the circuit of CI's run of 25c3749: the drift +0.72 mV at ss 0 C (1 % of the lock test's bound
+* left at 44 ns), and no lock at ff 0.735 V 0 C even at 45 ns (7.13 mV); clock sources without breakpoints
+* (B-sources) took 0.87 of the points and added 0.14 ps to error_pp at ss 0 C. Neither taken (doc/costs/loop.md).
 * Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
 * that it writes and measures (the same figures, a seventh of the memory).
 .func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? vdd : 0) : 0.1) : 0.1}

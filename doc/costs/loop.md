@@ -120,3 +120,129 @@ ff 0 C, of commit bc91e5a for ff 100 C, which changed a docstring and docs only)
 Every corner locks by the four tests, and ss_0p665v_0c is the last to come to rest (it alone fails them cut at
 42 ns; ff_0p735v_0c fails them at 40 ns). The five corners took 51.5 min of one core in all with this deck
 (617.4 + 624.4 + 588.9 + 614.8 + 647.4 s), against 15 to 17 min a corner in CI's run of 1335711.
+
+## A 4 ps step against 3 ps on the circuit of CI's run of 25c3749
+
+The runs above were made on earlier circuits. These are on the circuit and deck of commit b5ae60c (the same as CI's
+run of 25c3749: only docs and signoff/pending changed between them), at 0.15 fF, schematic, on this machine with
+three other workers' runs beside them (load average 7 to 8; each run 90 to 97 % of a core):
+
+| run | how it was run |
+|---|---|
+| 3 ps, ss 0 C | `signoff sim signoff/patap.toml loop --corner ss_0p665v_0c --out build/signoff/base-ss0c-2da24cd` on commit 2da24cd (its deck is b5ae60c's at 0.15 fF: the presets there are unchanged) |
+| 3 ps, tt | `signoff sim signoff/patap.toml loop --corner tt_0p70v_25c --out build/signoff/base-tt-2da24cd`, the same commit |
+| 4 ps | that deck as signoff composes it (run.sp, the corner's header and cells), with `tran 4p 48n 0 4p uic` and the power still taken over 34 to 44 ns, `ngspice -b` with signoff's start-up file (build/diag/s0_4ps, build/diag/tt_4ps); read at 44 to 47 ns with `benches/loop_post.py --dir RUN --until NS` (a run is causal, so the cut is the shorter run) |
+
+| figure | ss 0 C, 3 ps, 44 ns | ss 0 C, 4 ps, cut at 44 ns | ss 0 C, 4 ps, cut at 45 ns | tt, 3 ps, 44 ns | tt, 4 ps, cut at 44 ns | tt, 4 ps, cut at 45 ns |
+|---|---|---|---|---|---|---|
+| start_error_ps (lock_start, at least 25) | 43.985 | 44.0836 | 44.0836 | 44.065 | 44.1564 | 44.1564 |
+| static_error_ps (static_phase_error, at most 5) | 1.0849 | 1.1058 | 1.0222 | 0.5856 | 0.5717 | 0.5123 |
+| error_pp_ps (lock test, under 1) | 0.8111 | 0.8676 | 0.7794 | 0.5626 | 0.6106 | 0.5485 |
+| final_error_ps | -1.0526 | -1.0146 | -1.0991 | 0.3906 | 0.3891 | 0.3295 |
+| vctl_drift_mv (lock test, at most 7) | 6.205 | 6.9259 | 6.2105 | 4.1418 | 4.5881 | 4.1872 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| settle_ns | 30.733 | 30.9831 | 31.4830 | 28.969 | 28.9691 | 29.4690 |
+| gain_fit | 0.0338 | 0.0337 | 0.0335 | 0.0349 | 0.0351 | 0.0349 |
+| power_mw (34 to 44 ns; judged at tt) | 1.9239 | 1.92598 | (35 to 45 ns not taken) | 2.42744 | 2.43093 | |
+| time points | 16914 | 13043 | 13339 | 16912 | 13041 | 13337 |
+| user time | 608.4 s (10.1 min, 95 % of a core) | 515 s (8.6 min)* | 527 s (8.8 min)* | 651.2 s (10.9 min, 98 %) | 560 s (9.3 min)* | 572 s (9.5 min)* |
+
+\* the 48 ns run's user time (ss 0 C 561.3 s for 14227 points, 39.5 ms a point, 92 % of a core; tt 610.7 s for
+14225, 42.9 ms) scaled to the cut's points; the 3 ps runs took 36.0 and 38.5 ms a point.
+
+The 3 ps runs reproduce CI's run of 25c3749 (lock_start 43.98 and 44.07 ps, static error 1.085 and 0.5856 ps).
+At 44 ns the 4 ps step moves the start error by +0.10 / +0.09 ps, the static error by +0.021 / -0.014 ps (under
+its resolution of about 0.1 ps at ss 0 C, where it falls by 0.08 ps over the run's last nanosecond), error_pp by
++0.06 / +0.05 ps, settle_ns by one cycle / none and the power by 0.1 %; but the drift by +0.72 / +0.45 mV: the
+4 ps run behaves as the 3 ps one about a nanosecond later (the 3 ps run cut at 43 ns: 6.8996 mV, locked; at 42 ns
+7.6754 mV, not locked), and at the slowest corner it leaves 0.07 mV of the 7 mV bound (1 %) against 0.80 mV
+(11 %). So a 4 ps step at 44 ns is not taken: the lock test's margin at ss 0 C would go. With 4 ps the run needs
+45 ns to keep that margin (6.2105 mV against 6.205 mV), which takes 0.79 of the points and, at the larger cost of
+a 4 ps point (39.5 against 36.0 ms at ss 0 C), about 0.87 of the time: 8.8 min at ss 0 C against 10.1. At 45 ns
+every figure of the two corners stays within its resolution of the 3 ps run's or moves toward the settled value
+that a longer run reads (static error -0.06 ps; settle_ns +3 cycles, since it is read against a later window); the
+power's window would move with the end of the run (35 to 45 ns).
+
+### The clock sources' breakpoints (tried, not taken)
+
+A 3 ps run takes 16914 points where 44 ns / 3 ps is 14667: the pulse sources' edges are breakpoints (four each
+250 ps), and after each one ngspice restarts with a small step and grows it back. The same trapezoid (0 to vdd in
+15 ps, high to 125 ps, down by 140 ps) from B-sources of `time` sets no breakpoints. At ss 0 C (0.15 fF, the deck
+of commit 2da24cd composed by signoff with the two `pulse` sources replaced, ngspice -b, build/diag/s0_bsrc) it
+took 14688 points (0.87) and 575.6 s against 608.4 s (0.95: its points cost 39.2 against 36.0 ms), and moved
+error_pp from 0.8111 to 0.9514 ps (1 ps bound, 5 % left), the start error by +0.12 ps (44.1014) and the static
+error by +0.045 ps (1.1301); drift 6.1421 mV, locked, settle 30.7331 ns, gain 0.0340, power 1.92374 mW. The edges
+now fall at a different phase of the time grid each cycle, which adds cycle-to-cycle noise to the measured error;
+the breakpoints keep the grid on the source's edges. Not taken.
+
+### 4 ps at 45 ns at the other corners (not taken)
+
+The same 4 ps deck run to 45 ns (power over 35 to 45 ns), 0.15 fF, ngspice -b on the composed deck of commit
+2da24cd (build/diag/CORNER_4ps45), against the 3 ps runs: CI's run of 25c3749 (the rows' figures only) and, at
+ff 0 C, `signoff sim signoff/patap.toml loop --corner ff_0p735v_0c --out build/signoff/base-ff0c-81ffb12` on
+commit fb3d33e (the deck of 81ffb12, the same as b5ae60c's at 0.15 fF):
+
+| figure | ff 0 C, 3 ps, 44 ns | ff 0 C, 4 ps, cut at 44 ns | ff 0 C, 4 ps, 45 ns | ff 100 C, 3 ps (CI) | ff 100 C, 4 ps, cut at 44 ns | ff 100 C, 4 ps, 45 ns |
+|---|---|---|---|---|---|---|
+| start_error_ps | 47.189 | 47.1974 | 47.1974 | 45.82 | 45.8510 | 45.8510 |
+| static_error_ps | 0.8743 | 1.4002 | 1.4912 | 1.47 | 1.7455 | 1.7353 |
+| error_pp_ps | 0.8134 | 0.9430 | 0.8644 | | 0.1097 | 0.0908 |
+| vctl_drift_mv | 6.5781 | 7.8524 | 7.1270 | | 0.6944 | 0.5764 |
+| locked | 1 | 0 | 0 | 1 | 1 | 1 |
+| settle_ns | 29.707 | 31.2062 | 31.7061 | | 24.2131 | 24.2131 |
+| gain_fit | 0.0349 | 0.0341 | 0.0339 | | 0.0391 | 0.0391 |
+| power_mw | 3.1683 | | 3.18492 | | | 3.10843 |
+| time points | 16912 | | 13337 | | | 13337 |
+| user time | 583.7 s | | 535.6 s | | | 515.4 s |
+
+At ff 0 C the 4 ps run does not lock by 45 ns (drift 7.13 mV) and its static error reads 0.5 ps above the 3 ps
+run's (1.4002 against 0.8743 ps at 44 ns); at ff 100 C the static error reads 0.27 ps above CI's. The ss 100 C run and a doubled-load tt run at 4 ps
+were stopped unfinished once ff 0 C had failed. ff 0 C's band 11 locks near 0.48 V, where the pump's offset already
+falls with vctl (doc/failures/wire2x-ff0c-band11-pump-offset.md, measured there at 0.3 fF); why the step moves that
+corner more than the others was not measured. The 3 ps step stays.
+
+## What a run costs now (the deck of commit 81ffb12)
+
+Unchanged at 0.15 fF: the deck's runs there are those of before (the vctl presets there are still 0.1 V), 44 ns at
+3 ps, KLU: 16912 to 16914 points, on this machine with three other workers' runs beside it 608.4 s (10.1 min) at
+ss 0 C and 651.2 s (10.9 min) at tt (36.0 and 38.5 ms a point), 583.7 s (9.7 min) at ff 0 C, 556.6 s (9.3 min) at
+ss 100 C; at 0.3 fF 639 to 658 s. The aim of about 7 minutes is not met: neither a 4 ps step (its lock margin,
+above) nor breakpoint-free sources (its error_pp) keeps what the run measures, and the length is set by the
+slowest corners' lock. The 3 ps run at ss 0 C cut at 43 ns: drift 6.8996 mV, locked; at 42 ns 7.6754 mV, not
+locked. ff 0 C is now as slow to come to rest: its 3 ps run (base-ff0c-81ffb12) cut at 43 ns fails the drift test
+(7.1192 mV) and at 42 ns too (7.6731 mV), and at 44 ns keeps 0.42 mV of the 7 mV bound (6 %; vctl 0.462 V and
+still rising, the band 11 lock near the pump's falling offset). The 44 ns run has no margin to give back at
+either corner. The same deck at ss 100 C (base-ss100c-81ffb12, commit fb3d33e, which sets its preset through the
+control section's alterparam and reset) gave CI's figures to the digit (start 42.227 ps, static error 0.7672 ps;
+error_pp 0.1834 ps, drift 1.2881 mV, locked, settle 24.988 ns, gain 0.0414, power 1.9042 mW, 16914 points). What would bring it down is in the loop, not the bench: a larger loop gain at ss 0 C (0.0338 a cycle)
+would shorten the run in proportion.
+
+## The doubled-load corners with the derived preset
+
+The vctl preset now comes from tools/loop_presets.py (start_preset; doc/failures/wire2x-loop-start-near-lock.md):
+at 0.3 fF ss 0 C starts from 0 V and ss 100 C from vdd; every other corner and load keeps 0.1 V, so its runs are
+those of before. Every wire load 0.3 fF, schematic; 'doubled run': doc/wire2x.md's (loop on commit 803c4cc, whose
+deck and circuit equal b5ae60c's), of which only the rows' figures are kept there; the others `signoff sim
+signoff/patap.toml loop --corner C --at cwire=0.3e-15 --out build/signoff/w2-C-2da24cd` on commit 2da24cd, whose
+presets at ss 0 C and ss 100 C are those of commit 81ffb12 (81ffb12 moved only tt back to 0.1 V).
+
+| figure | ss 100 C, doubled run (0.1 V) | ss 100 C, vdd | ss 0 C, doubled run (0.1 V) | ss 0 C, 0 V | tt, 0 V (2da24cd only) | tt, doubled run (0.1 V, kept) |
+|---|---|---|---|---|---|---|
+| start_error_ps (lock_start, at least 25) | 22.77 | 41.988 | 27.36 | 35.585 | 36.206 | 28.4 |
+| static_error_ps | 0.3527 | 0.7859 | 0.5929 | 0.7019 | 0.1852 | 0.6069 |
+| error_pp_ps | | 0.7901 | | 0.4372 | 1.1301 | |
+| vctl_drift_mv | | 4.7095 | | 2.7966 | 6.9244 | |
+| locked | 1 | 1 | 1 | 1 | 0 | 1 |
+| settle_ns | | 31.239 | | 28.987 | 32.722 | |
+| gain_fit | | 0.0338 | | 0.0302 | 0.0245 | |
+| power_mw | | 1.9004 | | 1.8927 | 2.3899 | 2.389 |
+| user time | | 650.3 s (10.8 min) | | 657.9 s (11.0 min) | 639.1 s (10.7 min) | |
+
+From 0 V, tt with doubled loads starts 36.2 ps from lock and its loop (0.0245 a cycle, the slowest of these runs)
+still moves by 1.13 ps over the window at 44 ns; from 0.1 V it locked. So the preset moves only where the model
+starts under 26 ps from 0.1 V (ss 0 C 25.0 ps, ss 100 C 18.9 ps; tt 26.9 ps keeps 0.1 V). ff 0 C with doubled
+loads does not lock on band 11 at any preset tried here for a reason of the design's
+(doc/failures/wire2x-ff0c-band11-pump-offset.md): ngspice on the composed deck (build/diag/f0w_b11, 677.9 s)
+reproduced the doubled run's miss (drift 23.5875 mV, error_pp 2.4399 ps, start 50.96 ps, static 3.5545 ps), and
+band 10 / code 8 there (build/diag/f0w_b10, 720.5 s) locked (drift 0.3010 mV, error_pp 0.0460 ps, static
+1.0008 ps, start 39.87 ps, gain 0.0383, power 3.1036 mW).

@@ -52,7 +52,11 @@ Band 11 is a band that the search ends on, not a fault of the bench's preset: it
 259.0 ps, 9 ps over the period, so tap 4 lies 4.5 ps from the sampling edge, inside the sampler's window; the
 model's search (5 ps aperture) ends on band 9, 10 or 11 at this corner by seed (15, 8 and 17 of seeds 1 to 40),
 and the bench takes seed 1's band, as it does at every corner. At 0.15 fF band 11's lock point (0.477 V in the
-model) lies below the steep part and the loop locks. So the design leaves no lock on one of the bands that its
+model) lies below the steep part and the loop locks, though with the least margin of the five corners: `signoff sim
+signoff/patap.toml loop --corner ff_0p735v_0c` on commit fb3d33e (the 0.15 fF deck of b5ae60c; schematic) locked
+with vctl drift 6.5781 mV against 7 mV at 44 ns (vctl 0.462 V and still rising; error_pp 0.8134 ps, static
+0.8743 ps, gain_fit 0.0349), failed the drift test cut at 43 ns (7.1192 mV), and with a 4 ps step did not lock
+by 45 ns (doc/costs/loop.md). So the design leaves no lock on one of the bands that its
 search may choose at ff 0 C with doubled loads: the failure is the pump's (its offset's fall above 0.47 V), with
 the search's window, which lets the lock point land up to about 10 ps / K_DL (0.08 V) above vmid.
 
