@@ -214,7 +214,8 @@ locked. ff 0 C is now as slow to come to rest: its 3 ps run (base-ff0c-81ffb12) 
 still rising, the band 11 lock near the pump's falling offset). The 44 ns run has no margin to give back at
 either corner. The same deck at ss 100 C (base-ss100c-81ffb12, commit fb3d33e, which sets its preset through the
 control section's alterparam and reset) gave CI's figures to the digit (start 42.227 ps, static error 0.7672 ps;
-error_pp 0.1834 ps, drift 1.2881 mV, locked, settle 24.988 ns, gain 0.0414, power 1.9042 mW, 16914 points). What would bring it down is in the loop, not the bench: a larger loop gain at ss 0 C (0.0338 a cycle)
+error_pp 0.1834 ps, drift 1.2881 mV, locked, settle 24.988 ns, gain 0.0414, power 1.9042 mW, 16914 points). What would bring it down is in the loop, not the
+bench: a larger loop gain at ss 0 C (0.0338 a cycle) and a lock at ff 0 C away from the pump's falling offset
 would shorten the run in proportion.
 
 ## The doubled-load corners with the derived preset
