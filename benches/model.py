@@ -5,11 +5,12 @@ corner's models, the cells' netlists (schematic) and the run folder. Every simul
 run_deck. Steps:
   1. C1: lf's capacitor from the corner's netlist, times cscale (model.measure.c1_from_netlist)
   2. vmid and the preset's time constant: rbias + lf, rst = 1 (model.measure.preset)
-  3. the pump's compliance at every pump code of the trim table (compliance(): meas.pump.pump_currents on the grid
-     COMPLIANCE_COARSE over 0.05 .. 0.57 V, its points above that only for a code whose range reaches 0.57 V, then
-     at the 20 mV points next to each code's edges, meas.pump.compliance_range on the union): each band locks within the range of its own code; the overlap over
-     the codes is the range of the table's generator. With no trim table yet: at the nominal code 7 first, then,
-     once this corner's own table is generated, at its codes too
+  3. the pump's compliance at every pump code of the trim table (compliance(): a search for each code's edges on the
+     20 mV grid in decks of meas.pump.pump_currents, the middle code first on the 40 mV grid COMPLIANCE_COARSE up
+     to 0.57 V, the others from its edges, each run only next to its own edges and at its middle, then
+     meas.pump.compliance_range on each code's points): each band locks within the range of its own code; the
+     overlap over the codes is the range of the table's generator. With no trim table yet: at the nominal code 7
+     first, then, once this corner's own table is generated, at its codes too
   4. pump currents, every code, at the middle of the compliance (meas.pump.pump_currents; the compliance holds
      them within COMPLIANCE_TOL over its range); the same deck prints the pump's operating point at the detector's
      code there
@@ -41,11 +42,11 @@ run_deck. Steps:
                             lock time, and the output says so
 All figures are the model's, on block measurements of the schematic.
 
-What the block measurements cost now (the cells of 1f4e4ee, the trim table's ten codes 5..14): at tt about 14 to
-15 minutes of one core, the compliance (320 pump runs of about 1.1 s) and the delay table (72 ns of line decks at
-about 5 s a ns, from a clamped start with each later value read 2 periods after its ramp) nearly all of it, the
-supply's stepped runs 14 periods each; the figures, the runs and what was tried are in the model bench's costs note
-(What the model bench costs, and what was cut, its second pass). The settings' history, from their first cut
+What the block measurements cost now (the cells of b5ae60c, the trim table's ten codes 5..14): the compliance
+search about 150 pump runs of about 1.1 s (320 on the two full passes before), the delay table 72 ns of line decks
+at about 5 s a ns (from a clamped start, each later value read 2 periods after its ramp), the supply's three decks
+37 periods of the open-loop macro; the figures, the runs and what was tried are in the model bench's costs note
+(What the model bench costs, and what was cut, its passes). The settings' history, from their first cut
 (tt_0p70v_25c, one core, `signoff sim
 signoff/patap.toml model --corner tt_0p70v_25c`, schematic, the cells of 2026-12-19 with C1 180 fF and Cd 150 fF,
 the trim table's codes 12..15): the former settings took 22.4 minutes (compliance 376 s, currents 55 s, detector
@@ -125,6 +126,7 @@ COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
 # the same edges as on the whole grid (every compliance edge measured so far lies at or below 0.55 V)
 COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
+COMPLIANCE_PASSES = 12      # compliance(): decks of the search after its first deck, at most
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
 DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
 DET_MEAS_CYCLES = 8
@@ -462,56 +464,128 @@ def refine_points(grid, edge_lo, edge_hi, fine=COMPLIANCE_FINE_V):
     return sorted(pts)
 
 
+def _grid_point(v):
+    """v rounded to the 20 mV grid's 0.1 mV (the points' keys)."""
+    return round(float(v), 4)
+
+
+def mid_bracket(lo, hi, coarse=COMPLIANCE_COARSE):
+    """The first-pass (40 mV) points that compliance_range's interpolated reference reads at the middle of lo .. hi:
+    the point there where the middle is one, else the two around it."""
+    mid = 0.5 * (lo + hi)
+    g = sorted(coarse)
+    on = [x for x in g if abs(x - mid) < 1e-9]
+    if on:
+        return on
+    below = [x for x in g if x < mid]
+    above = [x for x in g if x > mid]
+    if not below or not above:
+        raise MeasError(f"compliance: the middle {mid:.3f} V of {lo:.3f} .. {hi:.3f} V lies off the first-pass grid")
+    return [below[-1], above[0]]
+
+
+def compliance_needs(points, fine=COMPLIANCE_FINE_V, lo_v=COMPLIANCE_COARSE[0], hi_v=COMPLIANCE_COARSE[-1]):
+    """The points that one code's compliance search still needs, from its currents so far (points: {vctl: (i_up,
+    i_dn)}): the widest run of compliance_range's definition on them (meas.pump.widest_run), then on each side the
+    20 mV point next to the run's end outside it where no point lies there (a run that ends on the set's last point
+    walks outward by one step), else, where the nearest point outside lies farther than one step, the point one step
+    inside that failing point (the edge lies between the run's end and it; a code's edges lie within a step or two
+    of the first code's), or the point halfway where the search has already walked two steps inward from there
+    and the gap is more than three steps, and the first-pass points that the reference reads at the run's middle (mid_bracket).
+    [] when the edges are known to the 20 mV step. MeasError when a side needs a point beyond lo_v .. hi_v (the
+    range reaches the grid's end there: its edge is not known)."""
+    from meas.pump import widest_run
+    v = np.array(sorted(points))
+    up = np.array([points[x][0] for x in v])
+    dn = np.array([points[x][1] for x in v])
+    i, j = widest_run(v, up, dn, tol=COMPLIANCE_TOL, ref="interp")
+    lo, hi = float(v[i]), float(v[j])
+    want = []
+    for end, k, step in ((lo, i, -fine), (hi, j, fine)):
+        nxt = k - 1 if step < 0 else k + 1
+        if not 0 <= nxt < v.size:
+            p = end + step
+        elif abs(float(v[nxt]) - end) > fine + 1e-9:
+            f = float(v[nxt])
+            n = int(round(abs(f - end) / fine))
+            have = {_grid_point(x) for x in v}
+            walked = all(_grid_point(f + step * m) in have for m in (1, 2))
+            # one step inside the failing point (the edge is expected next to it), or halfway once the search
+            # has walked two steps inward from there
+            p = end + step * (n // 2) if walked and n > 3 else f - step
+        else:
+            continue
+        if not lo_v - 1e-9 <= p <= hi_v + 1e-9:
+            raise MeasError(f"compliance: the range {lo:.3f} .. {hi:.3f} V reaches an end of the grid "
+                            f"({lo_v:.3f} .. {hi_v:.3f} V): its edge there is not known")
+        want.append(_grid_point(p))
+    want += [_grid_point(x) for x in mid_bracket(lo, hi)]
+    return sorted({x for x in want if x not in {_grid_point(y) for y in points}})
+
+
 def compliance(folder, codes):
-    """{code: (vlo, vhi)}: the pump's compliance at each code (meas.pump.compliance_range, COMPLIANCE_TOL), on a
-    COMPLIANCE_FINE_V grid near its edges: a first run of meas.pump.pump_currents at those codes on the first-pass
-    grid (compliance_grid), then at the fine points next to each code's first-pass edges (refine_points: one deck for
-    each set of points, with the codes that need it), then
-    compliance_range on the union of each code's points. The edges are those of the fine grid wherever the
-    currents cross the tolerance once between two first-pass points; inside the range the points are the first
-    pass's."""
+    """{code: (vlo, vhi)}: the pump's compliance at each code (meas.pump.compliance_range, COMPLIANCE_TOL,
+    reference interpolated at the middle), its edges on the COMPLIANCE_FINE_V grid, found by a search in decks of
+    meas.pump.pump_currents (each deck the codes that need the same points):
+      - the first code (the middle one of the sorted codes) on the first-pass grid up to COMPLIANCE_FIRST_TOP_V,
+        then the points that compliance_needs asks for until it asks for none (the 20 mV points next to each edge,
+        a step outward where the range reaches the set's end);
+      - every other code from the first code's edges: the 20 mV points on both sides of each of them and the
+        first-pass points at the middle, then what compliance_needs asks for (a step at a time) until none.
+    Inside a range only the points at its middle are run for the other codes: the search takes the currents
+    between the middle and each edge to lie within the tolerance wherever they do at the edge (the currents move
+    monotonically with vctl there: the pump's output conductance), which on the 20 mV grid's tables
+    (tests/cases/pump_currents_20mv.json) and the first-pass tables of the typical and the slow cold corner's
+    runs gives the edges of the whole grid. At most COMPLIANCE_PASSES decks after the first; MeasError beyond."""
     from meas.pump import compliance_range, pump_currents
-    full = compliance_grid()
-    grid = [v for v in full if v <= COMPLIANCE_FIRST_TOP_V + 1e-9]
-    upper = [v for v in full if v not in grid]
-    tag = "_".join(map(str, codes))
-    tab = pump_currents(folder, list(codes), grid, name="pump_compliance_" + tag)
-    have = {c: (list(tab["vctl"]), list(tab["i_up"][i]), list(tab["i_dn"][i])) for i, c in enumerate(tab["codes"])}
-    first, reach = {}, []
-    for c in tab["codes"]:
-        try:
-            first[c] = compliance_range(*have[c], tol=COMPLIANCE_TOL, ref="interp")
-        except MeasError:
-            if not upper:
-                raise
-            reach.append(c)          # its range reaches the first pass's top (or fails): the whole grid decides
-    if reach:
-        tab_u = pump_currents(folder, reach, upper, name="pump_compliance_upper_" + "_".join(map(str, reach)))
-        for k, c in enumerate(tab_u["codes"]):
-            have[c] = (have[c][0] + list(tab_u["vctl"]), have[c][1] + list(tab_u["i_up"][k]),
-                       have[c][2] + list(tab_u["i_dn"][k]))
-            first[c] = compliance_range(*have[c], tol=COMPLIANCE_TOL, ref="interp")
-    extra = {c: refine_points(have[c][0], *first[c]) for c in codes}
-    groups = {}                      # one deck for each set of fine points, with the codes that need that set
-    for c in codes:
-        if extra[c]:
-            groups.setdefault(tuple(extra[c]), []).append(c)
-    fine = {}
-    for pts, cs in groups.items():
-        tab2 = pump_currents(folder, cs, list(pts), name="pump_compliance_fine_" + "_".join(map(str, cs)))
-        for k, c in enumerate(tab2["codes"]):
-            fine[c] = (tab2["vctl"], tab2["i_up"][k], tab2["i_dn"][k])
+    codes = list(codes)
+    first = sorted(codes)[len(codes) // 2]
+    pts = {c: {} for c in codes}
+    counter = [0]
+
+    def run(asked):
+        groups = {}
+        for c, want in asked.items():
+            if want:
+                groups.setdefault(tuple(want), []).append(c)
+        for want, cs in sorted(groups.items(), key=lambda g: g[1]):
+            counter[0] += 1
+            tab = pump_currents(folder, cs, list(want),
+                                name=f"pump_compliance_{counter[0]}_" + "_".join(map(str, cs)))
+            for k, c in enumerate(tab["codes"]):
+                for j, v in enumerate(tab["vctl"]):
+                    pts[c][_grid_point(v)] = (tab["i_up"][k][j], tab["i_dn"][k][j])
+
+    def search(cs):
+        for _ in range(COMPLIANCE_PASSES):
+            asked = {c: compliance_needs(pts[c]) for c in cs}
+            if not any(asked.values()):
+                return
+            run(asked)
+        raise MeasError(f"compliance: codes {cs} not settled to the 20 mV step in {COMPLIANCE_PASSES} passes")
+
+    run({first: [_grid_point(v) for v in compliance_grid() if v <= COMPLIANCE_FIRST_TOP_V + 1e-9]})
+    search([first])
     out = {}
-    for c in tab["codes"]:
-        v, up, dn = (list(x) for x in have[c])
-        if c in fine:
-            v += list(fine[c][0])
-            up += list(fine[c][1])
-            dn += list(fine[c][2])
-        order = np.argsort(v)
-        out[c] = compliance_range(np.asarray(v)[order], np.asarray(up)[order], np.asarray(dn)[order],
-                                  tol=COMPLIANCE_TOL, ref="interp")
-    return out
+
+    def result(c):
+        v = sorted(pts[c])
+        return compliance_range(v, [pts[c][x][0] for x in v], [pts[c][x][1] for x in v], tol=COMPLIANCE_TOL,
+                                ref="interp")
+
+    out[first] = result(first)
+    rest = [c for c in codes if c != first]
+    if rest:
+        lo, hi = out[first]
+        start = {_grid_point(x) for x in (lo - COMPLIANCE_FINE_V, lo, hi, hi + COMPLIANCE_FINE_V)}
+        start |= {_grid_point(x) for x in mid_bracket(lo, hi)}
+        run({c: sorted(start) for c in rest})
+        search(rest)
+        for c in rest:
+            out[c] = result(c)
+    say(f"compliance search: {sum(len(p) for p in pts.values())} points ({2 * sum(len(p) for p in pts.values())} "
+        f"pump runs) in {counter[0]} decks")
+    return {c: out[c] for c in codes}
 
 
 def _rel(path):

@@ -262,6 +262,19 @@ def compliance_range(vctl, i_up, i_dn, tol=0.05, ref="nearest"):
         raise MeasError(f"compliance: tol = {tol} must lie between 0 and 1")
     if ref not in ("nearest", "interp"):
         raise MeasError(f"compliance: ref = {ref!r}, 'nearest' or 'interp' expected")
+    i, j = widest_run(v, up, dn, tol, ref)
+    n = v.size
+    if i == 0 or j == n - 1:
+        raise MeasError(f"compliance: the range {v[i]:.3f} .. {v[j]:.3f} V reaches an end of the grid "
+                        f"({v[0]:.3f} .. {v[-1]:.3f} V): its edge there is not known")
+    return float(v[i]), float(v[j])
+
+
+def widest_run(v, up, dn, tol=0.05, ref="nearest"):
+    """(i, j): the indices of the widest run of compliance_range's definition on checked tables (numpy arrays, v
+    strictly increasing), with no check that the run stays off the grid's ends (compliance_range makes it; the
+    model bench's compliance search reads which end a run reaches). MeasError when no two neighbouring points meet
+    the tolerance."""
     mean = (up + dn) / 2
     pair_ok = np.abs(up - dn) <= tol * mean
     best = None
@@ -282,11 +295,7 @@ def compliance_range(vctl, i_up, i_dn, tol=0.05, ref="nearest"):
                 best = (i, j)
     if best is None:
         raise MeasError("compliance: no two neighbouring points meet the tolerance")
-    i, j = best
-    if i == 0 or j == n - 1:
-        raise MeasError(f"compliance: the range {v[i]:.3f} .. {v[j]:.3f} V reaches an end of the grid "
-                        f"({v[0]:.3f} .. {v[-1]:.3f} V): its edge there is not known")
-    return float(v[i]), float(v[j])
+    return best
 
 
 def pump_compliance(folder, code, tol=0.05, header=None, netlist=None, grid=COMPLIANCE_GRID):

@@ -149,38 +149,66 @@ def _fake_pump(monkeypatch, edges):
 
 
 @pytest.mark.parametrize("codes", [[12, 15], [15, 12]])
-def test_compliance_two_passes_give_the_fine_edges(monkeypatch, codes):
+def test_compliance_search_gives_the_fine_edges(monkeypatch, codes):
     bench = _bench()
     edges = {12: (0.13, 0.53), 15: (0.09, 0.55), 7: (0.29, 0.53)}
     codes = codes + [7]
     calls = _fake_pump(monkeypatch, edges)
     comp = bench.compliance("/nonexistent", codes)
     assert comp == {12: pytest.approx((0.13, 0.53)), 15: pytest.approx((0.09, 0.55)), 7: pytest.approx((0.29, 0.53))}
-    # the first pass stops at COMPLIANCE_FIRST_TOP_V (no range here reaches it: no deck of the upper points)
+    assert list(comp) == codes
+    # the first deck: the middle code (12) alone on the first pass's grid, which stops at COMPLIANCE_FIRST_TOP_V
+    assert calls[0][1] == [12]
     assert calls[0][2] == pytest.approx([v for v in bench.compliance_grid() if v <= 0.57 + 1e-9])
-    assert len(calls[0][2]) == 14 and sorted(calls[0][1]) == [7, 12, 15]
-    # one fine deck a code here (their edges differ), each at its own points only
-    fine = {tuple(c[1]): c[2] for c in calls[1:]}
-    assert len(calls) == 4
-    assert fine[(12,)] == pytest.approx([0.11, 0.55])
-    assert fine[(15,)] == pytest.approx([0.07, 0.55])
-    assert fine[(7,)] == pytest.approx([0.27, 0.55])
+    # then its 20 mV points next to the edges
+    assert calls[1][1] == [12] and calls[1][2] == pytest.approx([0.11, 0.55])
+    # the others start from code 12's edges and the middle's first-pass points, together
+    assert sorted(calls[2][1]) == [7, 15] and calls[2][2] == pytest.approx([0.11, 0.13, 0.33, 0.53, 0.55])
+    # no deck runs the other codes inside their ranges but at the middle and next to the edges
+    asked = {c: set() for c in (7, 15)}
+    for _, cs, pts in calls[2:]:
+        for c in cs:
+            asked[c] |= {round(p, 4) for p in pts}
+    assert asked[15] == {0.07, 0.09, 0.11, 0.13, 0.29, 0.33, 0.53, 0.55, 0.57}
+    assert 0.41 in asked[7] and not asked[7] & {0.37, 0.49}
+    # fewer pump runs than the two full passes (14 + 2 points a code)
+    assert sum(len(c[1]) * len(c[2]) for c in calls) < 3 * 16
     # the worst over the codes, whichever order they come in
     assert bench._overlap(comp) == pytest.approx((0.29, 0.53))
     assert bench._overlap({c: comp[c] for c in (12, 15)}) == pytest.approx((0.13, 0.53))
 
 
-def test_compliance_reaching_the_first_pass_top_runs_the_upper_points(monkeypatch):
-    # code 3's range reaches 0.57 V, the first pass's top: it alone gets 0.61 and 0.65 V, then its fine points;
-    # code 12's edges come from the first pass as before
+def test_compliance_reaching_the_first_pass_top_walks_upward(monkeypatch):
+    # code 3's range reaches 0.57 V, the first pass's top: the search runs 0.59, then 0.61 (which fails)
     bench = _bench()
     calls = _fake_pump(monkeypatch, {3: (0.13, 0.59), 12: (0.13, 0.53)})
     comp = bench.compliance("/nonexistent", [12, 3])
     assert comp == {3: pytest.approx((0.13, 0.59)), 12: pytest.approx((0.13, 0.53))}
-    upper = [c for c in calls if c[2] == pytest.approx([0.61, 0.65])]
-    assert len(upper) == 1 and upper[0][1] == [3]
-    fine = {tuple(c[1]): c[2] for c in calls if c not in upper and c is not calls[0]}
-    assert fine[(3,)] == pytest.approx([0.11, 0.59]) and fine[(12,)] == pytest.approx([0.11, 0.55])
+    ran3 = sorted({round(p, 4) for _, cs, pts in calls if 3 in cs for p in pts})
+    assert 0.59 in ran3 and 0.61 in ran3 and 0.63 not in ran3
+
+
+def test_compliance_needs_and_mid_bracket_known_answers():
+    bench = _bench()
+    assert bench.mid_bracket(0.09, 0.53) == pytest.approx([0.29, 0.33])
+    assert bench.mid_bracket(0.09, 0.57) == pytest.approx([0.33])
+    assert bench.mid_bracket(0.13, 0.55) == pytest.approx([0.33, 0.37])
+    flat = lambda vs, lo, hi: {round(v, 4): ((40e-6, 40e-6) if lo - 1e-9 <= v <= hi + 1e-9 else (30e-6, 30e-6))
+                               for v in vs}  # noqa: E731
+    # edges known to 20 mV and the middle's points there: nothing more
+    assert bench.compliance_needs(flat([0.07, 0.09, 0.29, 0.33, 0.53, 0.55], 0.09, 0.53)) == []
+    # the upper point passes: one step outward; the lower edge 40 mV from its failing point: the step inside it
+    assert bench.compliance_needs(flat([0.05, 0.09, 0.29, 0.33, 0.53, 0.55], 0.09, 0.55)) == \
+        pytest.approx([0.07, 0.57])
+    # a lower edge far from its failing point: first the step inside that point (and the middle of 0.29 .. 0.53 V,
+    # a first-pass point), then, once two steps have been walked inward, halfway
+    assert bench.compliance_needs(flat([0.05, 0.29, 0.33, 0.53, 0.55], 0.21, 0.53)) == pytest.approx([0.07, 0.41])
+    assert bench.compliance_needs(flat([0.05, 0.07, 0.09, 0.29, 0.33, 0.41, 0.53, 0.55], 0.21, 0.53)) == \
+        pytest.approx([0.19])
+    with pytest.raises(MeasError, match="end of the grid"):
+        bench.compliance_needs(flat([0.61, 0.65, 0.29, 0.33], 0.29, 0.65))
+    with pytest.raises(MeasError, match="no two neighbouring"):
+        bench.compliance_needs({0.29: (40e-6, 30e-6), 0.33: (30e-6, 40e-6)})   # up and dn 30 % apart
 
 
 def test_compliance_range_at_the_whole_grid_top_fails(monkeypatch):
@@ -269,12 +297,13 @@ def test_supply_point_of_a_band_subset():
         bench.supply_points(lone, [7] * 16)
 
 
-def test_compliance_codes_with_equal_edges_share_one_fine_deck(monkeypatch):
+def test_compliance_codes_that_need_the_same_points_share_one_deck(monkeypatch):
     bench = _bench()
     calls = _fake_pump(monkeypatch, {12: (0.13, 0.53), 13: (0.13, 0.53), 14: (0.09, 0.53)})
     comp = bench.compliance("/nonexistent", [12, 13, 14])
     assert comp == {12: pytest.approx((0.13, 0.53)), 13: pytest.approx((0.13, 0.53)), 14: pytest.approx((0.09, 0.53))}
-    assert sorted(tuple(c[1]) for c in calls[1:]) == [(12, 13), (14,)]
+    # 13 first (two decks), then 12 and 14 in one deck, then 14 alone walks down to its edge
+    assert [tuple(c[1]) for c in calls] == [(13,), (13,), (12, 14), (14,), (14,)]
 
 
 def _table_pump(monkeypatch, tab):
