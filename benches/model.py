@@ -21,8 +21,7 @@ run_deck. Steps:
      operating point for the run's first LINE_CLAMP_PERIODS periods, the first point read at least LINE_FIRST_MIN
      periods and LINE_FIRST_S after the start and checked against the reading a period earlier
      (LINE_DRIFT_TOL_S), each later point LINE_SETTLE period after its ramp; a band that locks no input rate
-     3.2..4.8 GHz at its two end points is run there only, at the input period nearest its delay (sparse_outside,
-     sparse_period_max; predicted with DELAY_GUESS_MARGIN;
+     3.2..4.8 GHz at its two end points is run there only (sparse_outside, predicted with DELAY_GUESS_MARGIN;
      Params.delay_filled names its other points); from the same decks, the line's capacitance on vctl (meas.linesweep.line_capacitance, the bands run
      at every point, scaled to patap_top's 12 dl_stages) -> Params.c_line_vctl_v / c_line_f_table
   7. the supply sensitivity of line and buffers at the lock point of the longest delay (meas.supply.supply_sensitivity):
@@ -137,9 +136,6 @@ DELAY_SPARSE = True         # bands that lock no input rate: their delay at the 
 DELAY_GUESS_MARGIN = 0.05   # a band predicted (scaled from the two bands before it) more than 5 % outside the input
                             # periods runs at its two ends first (meas.linesweep's margin is 15 %: at tt band 10,
                             # 8.5 % outside, ran at every point); its ends within 3 % run it again at every point
-DELAY_SPARSE_AT_RATE = True # a band that locks no input rate runs (at its two ends) at the input period nearest its
-                            # delay, at most 1/3.2 GHz, where the band search compares it with a period, not at its
-                            # own delay (up to 625 ps; meas.linesweep's sparse_period_max)
 # the delay table's start, as the tuning bench's (doc/failures/dl-sweep-start-bias-kick.md): rbias's outputs clamped
 # at their operating point for the first LINE_CLAMP_PERIODS periods; the first value read at least
 # LINE_FIRST_MIN periods and LINE_FIRST_S after the start (7 periods after an unclamped start before: several ps
@@ -305,8 +301,7 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     line = line_delay_table(folder, run_bands, vctl, "auto", sparse_outside=sparse, meas=LINE_MEAS, capacitance=True,
                             clamp=(op["vbn"], op["vbp"], LINE_CLAMP_PERIODS), check_drift=True,
                             settle_first=LINE_FIRST_MIN - LINE_SETTLE, settle=LINE_SETTLE,
-                            settle_time_s=(LINE_FIRST_S, 0.0), guess_margin=DELAY_GUESS_MARGIN,
-                            sparse_period_max=None if sparse is None or not DELAY_SPARSE_AT_RATE else sparse[1])
+                            settle_time_s=(LINE_FIRST_S, 0.0), guess_margin=DELAY_GUESS_MARGIN)
     if line["bands"] != run_bands or any(len(r) != len(vctl) for r in line["delay_s"]):
         raise MeasError("the delay table does not hold every band at every vctl point")
     first_drift = line_drifts(line)

@@ -425,8 +425,7 @@ def _fill_ends(vctl, pts):
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                      per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
                      capacitance=False, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None,
-                     check_drift=False, settle_time_s=None, guess_margin=SPARSE_GUESS_MARGIN,
-                     sparse_period_max=None):
+                     check_drift=False, settle_time_s=None, guess_margin=SPARSE_GUESS_MARGIN):
     """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
     period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
     header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
@@ -457,13 +456,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     filled point), the check that a shorter settling settled; without it "drift_s" is None. settle_time_s =
     (first_s, later_s): each band's settling from its period (settle_counts; settle_first and settle are then the
     least counts); "settle_periods" gives each band's (periods before the first value's measured edges, periods
-    after each later ramp). "simulated_s": the sum of the stop times of every deck run (a count of the cost).
-    sparse_period_max (s, with period_s = "auto" and sparse_outside): a band run at its two ends only runs at a
-    period of at most this (its "auto" period and the correction toward its measured delay held there; a LostEdge
-    retry may go beyond it): such a band locks no input rate, and the band search compares it with an input
-    period, at most t_hi, so it is measured at the input period nearest its own delay instead of at its delay (up
-    to AUTO_MAX_S); a band that is then run at every point after all (its ends within SPARSE_MARGIN) runs at its
-    "auto" period from its measured ends."""
+    after each later ramp). "simulated_s": the sum of the stop times of every deck run (a count of the cost)."""
     bands = [int(b) for b in bands]
     vctl = [float(v) for v in vctl]
     if not bands or not vctl:
@@ -503,10 +496,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     if not 0 <= float(guess_margin) <= SPARSE_GUESS_MARGIN:
         raise MeasError(f"line_delay_table: guess_margin {guess_margin!r} must lie in 0 .. {SPARSE_GUESS_MARGIN}")
 
-    if sparse_period_max is not None and not (auto and sparse_outside is not None and float(sparse_period_max) > 0):
-        raise MeasError("line_delay_table: sparse_period_max needs period_s = 'auto', sparse_outside and a period > 0")
-
-    def run(group, per, idx, cap=None):
+    def run(group, per, idx):
         vsub = [vctl[k] for k in idx]
         pts_all = None
         for attempt in range(RETRIES + 2):
@@ -524,8 +514,6 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                 break
             mid = 0.5 * (min(p[0] for p in pts_all[0][0]) + max(p[0] for p in pts_all[0][0]))
             want = min(max(mid, AUTO_MIN_S), AUTO_MAX_S)
-            if cap is not None:
-                want = min(want, cap)
             if abs(want - per) <= AUTO_TOL * per or attempt > 0:
                 break
             per = want
@@ -546,18 +534,11 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             margin = float(guess_margin) if _scaled(bands, delay, g) else SPARSE_GUESS_MARGIN
             if pred is None or not _reaches(pred, t_lo, t_hi, margin):
                 idx = ends
-        cap = None
-        if sparse_period_max is not None and idx == ends:
-            cap = float(sparse_period_max)
-            per = min(per, cap)
-        pts_all, per = run(group, per, idx, cap)
+        pts_all, per = run(group, per, idx)
         if sparse_outside is not None and idx == ends and any(
                 _reaches((min(p[0] for p in pa[0]), max(p[0] for p in pa[0])), t_lo, t_hi, SPARSE_MARGIN)
                 for pa in pts_all):
             idx = list(range(len(vctl)))         # a band that serves a rate after all: every point
-            if cap is not None:                  # at the period of the rate it serves, from its measured ends
-                mid = 0.5 * (min(p[0] for p in pts_all[0][0]) + max(p[0] for p in pts_all[0][0]))
-                per = min(max(mid, AUTO_MIN_S), AUTO_MAX_S)
             pts_all, per = run(group, per, idx)
         for c, (pts, biasv, cap, dr) in enumerate(pts_all):
             bias[g + c] = biasv

@@ -844,37 +844,3 @@ def test_guess_margin_out_of_range_fails(monkeypatch, margin):
     with pytest.raises(MeasError, match="guess_margin"):
         line_delay_table("f", [0], [0.1, 0.3, 0.5], 250e-12, vdd=0.7, sparse_outside=(208e-12, 312.5e-12),
                          guess_margin=margin)
-
-
-def test_sparse_period_max_runs_a_band_that_locks_no_rate_at_the_input_period(monkeypatch):
-    import meas.linesweep as ls
-    # bands 0, 1 lock rates; bands 2, 3 are far slower than 312.5 ps (3.2 GHz): at their ends only, at 312.5 ps
-    # with the cap, at their delay without it
-    ranges = {0: (300e-12, 240e-12), 1: (330e-12, 290e-12), 2: (420e-12, 380e-12), 3: (470e-12, 430e-12),
-              4: (325e-12, 300e-12)}
-    ran = []
-
-    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift):
-        out = []
-        for b in group:
-            ran.append((b, len(vctl), round(per * 1e12, 1)))
-            a, z = ranges[b]
-            pts = [(a + (z - a) * (v - 0.1) / 0.4, np.full(8, 1e-12), np.zeros(8)) for v in vctl]
-            out.append((pts, {"vbn": 0.6, "vbp": 0.13, "vmid": 0.4}, None, [0.0] * len(vctl)))
-        return out
-    monkeypatch.setattr(ls, "_run_group", fake)
-    vctl = [0.1, 0.2, 0.3, 0.4, 0.5]
-    kw = dict(vdd=0.7, sparse_outside=(208e-12, 312.5e-12), meas=1, guess_margin=0.05)
-    t = ls.line_delay_table("f", [0, 1, 2, 3], vctl, "auto", sparse_period_max=312.5e-12, **kw)
-    per = {b: p for b, n, p in ran if n == 2}
-    assert per[2] == pytest.approx(312.5) and per[3] == pytest.approx(312.5)
-    assert t["period_s"][2] == pytest.approx(312.5e-12) and sorted(t["filled"]) == [2, 3]
-    ran.clear()
-    ls.line_delay_table("f", [0, 1, 2, 3], vctl, "auto", **kw)
-    assert {b: p for b, n, p in ran if n == 2}[2] == pytest.approx(350.0)   # its predicted delay
-    # a band capped at its ends whose ends then reach a rate: every point, at the period from its measured ends
-    ran.clear()
-    ls.line_delay_table("f", [2, 4], vctl, "auto", sparse_period_max=250e-12, **kw)
-    assert ran[-1] == (4, 5, 312.5) and (4, 2, 250.0) in ran
-    with pytest.raises(MeasError, match="sparse_period_max"):
-        ls.line_delay_table("f", [0], vctl, 250e-12, sparse_period_max=312.5e-12, **kw)
