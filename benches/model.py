@@ -42,11 +42,12 @@ run_deck. Steps:
                             lock time, and the output says so
 All figures are the model's, on block measurements of the schematic.
 
-What the block measurements cost now (the cells of b5ae60c, the trim table's ten codes 5..14): the compliance
-search about 150 pump runs of about 1.1 s (320 on the two full passes before), the delay table 72 ns of line decks
-at about 5 s a ns (from a clamped start, each later value read 2 periods after its ramp), the supply's three decks
-37 periods of the open-loop macro; the figures, the runs and what was tried are in the model bench's costs note
-(What the model bench costs, and what was cut, its passes). The settings' history, from their first cut
+What the block measurements cost now (the cells of b5ae60c, the trim table's ten codes 5..14): 13 to 16 minutes of
+one core a corner (17.4 at tt before the compliance search): the compliance search 148 to 176 pump runs of about
+1.1 s (320 on the two full passes before), the delay table 72 to 85 ns of line decks at about 5 s a ns (from a
+clamped start, each later value read 2 periods after its ramp), the supply's three decks 37 periods of the
+open-loop macro; the figures, the runs and what was tried are in the model bench's costs note (What the model bench
+costs, and what was cut, its passes). The settings' history, from their first cut
 (tt_0p70v_25c, one core, `signoff sim
 signoff/patap.toml model --corner tt_0p70v_25c`, schematic, the cells of 2026-12-19 with C1 180 fF and Cd 150 fF,
 the trim table's codes 12..15): the former settings took 22.4 minutes (compliance 376 s, currents 55 s, detector

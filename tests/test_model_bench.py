@@ -193,6 +193,8 @@ def test_compliance_needs_and_mid_bracket_known_answers():
     assert bench.mid_bracket(0.09, 0.53) == pytest.approx([0.29, 0.33])
     assert bench.mid_bracket(0.09, 0.57) == pytest.approx([0.33])
     assert bench.mid_bracket(0.13, 0.55) == pytest.approx([0.33, 0.37])
+    with pytest.raises(MeasError, match="off the first-pass grid"):
+        bench.mid_bracket(0.01, 0.03)
     flat = lambda vs, lo, hi: {round(v, 4): ((40e-6, 40e-6) if lo - 1e-9 <= v <= hi + 1e-9 else (30e-6, 30e-6))
                                for v in vs}  # noqa: E731
     # edges known to 20 mV and the middle's points there: nothing more

@@ -211,3 +211,174 @@ measured against a shorter one).
 
 Runs of the logic bench (`signoff sim signoff/patap.toml logic --out build/signoff/NAME`, the block measurements at
 tt): A (commit bc4d266) and final (commit a39b01c): A: line_first_drift_max_ps=0.2115, line_later_drift_max_ps=9.3715, line_ns=60.27, failures=0, cases=24, out_of_range_flagged=1, lock_time_us=0.3775, unknown_outputs=0; user time 762.75 s, wall 12:55.04. Final: line_first_drift_max_ps=0.2115, line_ns=72.31, failures=0, cases=24, out_of_range_flagged=1, lock_time_us=0.3775, unknown_outputs=0; user time 735.36 s, wall 12:29.24. Before (the first pass's logic run above): failures 0, cases 24, out_of_range_flagged 1, lock_time_us 0.3775, unknown_outputs 0, 840.7 s.
+
+# Third pass: the pump's compliance by a search for each code's edges
+
+## What each consumer uses, and how finely (model, on the block measurements of the runs below)
+
+- The band search (model.sequencer, patap_ctrl in the logic bench): each trial band's delay at vmid against the
+  period, the taps (t2, t4, t6) read there; no pump current (cp_en = 0 while it searches). Trial bands at the cold
+  starts: tt 8, 12, 10, 9 (3.2 GHz) and 8, 4, 6, 7 or 5 (3.6 to 4.8 GHz); ss 0 C 8, 4, 6, 5 and 8, 4, 2, 3 or 1.
+  Every band of the table can be a trial band at some rate or corner; a band that locks no rate serves only this
+  question (which side of the period it lies on), which its two end points answer (the filled bands).
+- The pump trim: rtl/icp_trim.memh holds codes 5 to 14 (hex 5 .. e), ten codes, over its 64 lines; the model reads
+  the code of (rate code, band) there (model.trim.index); the search reaches no code but through the table. At a
+  corner the lock points use only some of them: tt codes 6 to 11 (bands 2 to 8), ss 0 C codes 9 to 14 (bands 1 to
+  5); the ff corners' parameter files in tests/cases use codes 5 to 11, ss 100 C 8 to 14. Every code of the table
+  is used at some corner, and which codes a corner uses is known only once its delay table is measured, whose
+  vctl span is set by the compliance of the codes (their union, 20 mV beyond) and whose mid point (the currents',
+  the detector's) by their overlap. The logic bench's cases use codes beyond the rated lock points as well (the
+  end codes' bands 0 and 15, the out-of-range rates). So the bench keeps the compliance at all ten codes and makes
+  each code cheap instead.
+- The bandwidth over rates and bands: at every (rate, band) that locks within its code's compliance, 3.2 to
+  4.8 GHz in 0.1 GHz steps: the lock vctl (D - T = offset), K_DL there (the slope of the PCHIP through the band's
+  five points: a lock point between points j and j + 1 reads points j - 1 .. j + 2), the pump current of the code,
+  the detector's charge per second of error, C1 and the line's capacitance on vctl. Lock points at tt lie at
+  0.090 .. 0.513 V (table 0.07 .. 0.55 V, compliance overlap 0.09 .. 0.51 V); at ss 0 C at 0.096 .. 0.486 V (table
+  0.05 .. 0.51 V). The table's span is already the compliance's union and 20 mV on each side.
+- The ripple jitter: the supply sensitivity at one lock point (the longest delay), scaled to every lock point by
+  its delay; one stepped pair of runs.
+- The cold start: the band search as above, then the plant from vmid to the lock point with the band's delay
+  table, the code's currents and compliance, the detector, the preset.
+
+## What was cut
+
+The compliance (benches/model.py's compliance, compliance_needs, mid_bracket; meas.pump.widest_run): the middle
+code of the table (10) runs the first pass's 40 mV grid up to 0.57 V as before, then the 20 mV points next to its
+edges; every other code starts from that code's edges: the 20 mV points on both sides of each edge and the
+first-pass points at the middle of the range (the interpolated reference reads them), and then asks, a deck at a
+time, for the point one step inside a failing point or one step outside a passing end (halfway where it has
+walked two steps and the gap is longer than three), until each edge is known to 20 mV and the middle's points are
+there. The edges are compliance_range's on each code's points, as before. Inside a range only the middle is run for
+the other codes: the search takes the currents between the middle and each edge to lie within the tolerance
+wherever they do at the edge (the pump's currents move monotonically with vctl over the range); the first code's
+whole first pass is measured at every corner. Checks: on the recorded tables of the runs before the change (every
+first-pass and fine point of the ten codes at tt and ss 0 C, read from their logs, the few points that the search
+asks for and they lack taken by interpolation only for this check) the search gives every code's edges; on the
+20 mV grid's tables (tests/cases/pump_currents_20mv.json) the grid's edges; in the runs below the same edges at
+every code. Pump runs: tt 148 (4 decks), ss 0 C 162 (5 decks), against 320.
+
+## Runs (schematic; `signoff sim signoff/patap.toml model --corner C --out build/signoff/NAME` under `/usr/bin/time -v`)
+
+| run | NAME | tree |
+|---|---|---|
+| before | before-C, C = tt_0p70v_25c, ss_0p665v_0c (two at once) | commit b5ae60c |
+| cut | cut1-C, the same corners (two at once) | commit 54b8b53 |
+| cut, other corners | cut1-C, C = ss_0p665v_100c and ff_0p735v_0c (two at once), then ff_0p735v_100c beside the logic run | the tree of 54b8b53 (commit 505a374: the same code, a doc added) |
+| rejected (below) | cut2-C, tt and ss 0 C | commit 4c93d34 |
+
+The machine was shared with three other workers' runs (load average 6 to 10 on 8 cores).
+
+## Figures (model, on block measurements of the schematic)
+
+Every printed figure of the cut runs is the same as the run before it at tt and at ss 0 C, to its last digit, and
+their parameter files are the same in every field but the run folder (compared field by field):
+
+| figure | tt before | tt cut | ss 0 C before | ss 0 C cut |
+|---|---|---|---|---|
+| bw_min_mhz | 18.178 | 18.178 | 18.323 | 18.323 |
+| bw_max_mhz | 31.412 | 31.412 | 29.163 | 29.163 |
+| dj_ripple_ps | 1.7423 | 1.7423 | 2.4493 | 2.4493 |
+| locked | 1 | 1 | 1 | 1 |
+| lock_time_us | 0.3700 | 0.3700 | 0.3700 | 0.3700 |
+| lock_points | 54 | 54 | 40 | 40 |
+| bw_min_kdl_ps_per_v (band, rate) | 110.44 (7, 3.7 GHz) | 110.44 | 113.48 (1, 4.4 GHz) | 113.48 |
+| bw_max_kdl_ps_per_v (band, rate) | 155.65 (4, 4.4 GHz) | 155.65 | 141.38 (2, 4.4 GHz) | 141.38 |
+| k_min / k_max | 0.02544 / 0.05246 | the same | 0.02582 / 0.05206 | the same |
+| dj_line_ps_per_v / dj_outside_ps_per_v | -275.072 / -30.206 | the same | -415.051 / -55.621 | the same |
+| settle_time_us | 0.2253 | 0.2253 | 0.2266 | 0.2266 |
+| kpd_over_icp | 1.321 | 1.321 | 1.257 | 1.257 |
+| compliance | 0.09..0.53 V, codes 8, 9 0.09..0.51 | the same at every code | 0.07..0.49 (codes 5..10), 0.09..0.49 (11..14), code 8 0.07..0.47 | the same at every code |
+| supply point: line / buffer / tap (ps/V) | band 7, 0.192 V: -318.3 / -53.0 / -348.5 | the same | band 5, 0.235 V: -428.0 / -81.2 / -483.7 | the same |
+
+The tt and ss 0 C figures before are those of CI's run of 25c3749 as well (README's table, to its four digits).
+The loop bench's presets (`python3 tools/loop_presets.py` on the cut runs' parameter files): tt band 6 code 8
+(lock vctl 0.441 V), ss 0 C band 3 code 10 (0.432 V), the same band and code as tests/cases' files give
+(tests/test_loop_presets.py); the lock vctl differs from tests/cases' (0.449 and 0.440 V), which came from earlier
+runs, not from this change.
+
+## Cost (user time of signoff and its processes, /usr/bin/time -v; one core)
+
+| | tt before | tt cut | ss 0 C before | ss 0 C cut |
+|---|---|---|---|---|
+| user time | 1045.4 s (17.4 min) | 854.2 s (14.2 min) | 1100.2 s (18.3 min) | 930.2 s (15.5 min) |
+| wall time | 17:50 | 15:34 | 18:48 | 16:50 |
+| compliance: pump runs (wall) | 320 (370 s) | 148 (166 s) | 320 (390 s) | 162 (232 s) |
+| pump currents, detector (wall) | 38 s, 60 s | 59 s, 67 s | 40 s, 60 s | 42 s, 68 s |
+| delay table: line decks simulated (wall) | 72.31 ns (430 s) | 72.31 ns (454 s) | 84.13 ns (484 s) | 84.13 ns (515 s) |
+| supply: 3 decks, 37 periods at 3.2 GHz (wall) | 160 s | 177 s | 140 s | 140 s |
+
+The cut takes 170 to 190 s of one core a corner, all of it in the compliance; the other stages are the same decks
+and moved only with the machine's load. At 14 to 16 minutes a corner the bench is still short of the aim of 8:
+the delay table (about 430 s of wall time at tt on the loaded machine, 16 decks of which 9 at every point) and the
+supply's three decks (about 150 s) are now nearly three quarters of it.
+
+## Tried and rejected in this pass
+
+- A band that locks no rate run at the input period nearest its delay (at most 312.5 ps) instead of its own delay
+  (runs cut2-C on commit 4c93d34): its first reading did not settle (tt bands 11 to 15, 1.5 to 6.3 ps over the last
+  period, the bench stopped) and at ss 0 C bands 10 to 14 lost edges and ran again at 469 ps: the doc/failures
+  note on a slow band run at the input period. Reverted.
+- The pump runs' operating point solved by ngspice's direct Newton attempt from the previous run's state instead of
+  gmin stepping (noopiter), on the tt run's deck of the currents at the middle (32 runs, one process): 38.9 s
+  against 35.2 s of one core, slower. In that deck a run's operating point costs 0.63 s (32 `op` alone: 20.2 s)
+  and its 140 ps transient 0.51 s (32 transients from uic: 16.3 s): neither is cheap to cut without moving the
+  currents (a 4 ps step moved two edges: the second pass above).
+- A band run at its two ends first where its prediction from the bands before it does not reach a rate without a
+  margin (band 1, predicted from band 0 alone, at every point now): estimated from the decks' times of the runs
+  before (band 1 at every point 28 s, a band at its ends about 14 s at tt), it would save about 14 s at tt, where
+  band 1 locks no rate, and cost about 16 s at ss 0 C, where band 1 locks 4.4 to 4.8 GHz and would run twice. Not
+  taken (not run).
+
+## Not done, and why
+
+- The compliance only at the codes that a corner's lock points use (six of ten at tt and ss 0 C): which codes those
+  are is known only after the delay table, whose span the compliance sets; the overlap that sets the currents' and
+  the detector's point would move at ss 0 C (code 8's 0.47 V edge), and the logic's cases use other codes. With
+  the search a code costs about 12 pump runs (14 s), so the four unused codes cost about 55 s a corner.
+- A narrower table or fewer points: the table's span is the compliance's union and 20 mV on each side; with five
+  points over it a lock point's K_DL reads four of them, and fewer points or other places move K_DL and the
+  bandwidth (the fine tune is not linear: doc/failures on the fine tune).
+- The supply sensitivity from one deck: stepped within one run it read 1.9 % low (the supply note in doc/failures);
+  two copies of the macro in one deck, each from 0 V at its own supply, would simulate 46 copy-periods against the
+  37 periods of the three decks, and lines in one deck cost more than in two.
+
+## The other corners (runs cut1-C on the tree of 54b8b53; model, on block measurements of the schematic)
+
+No run before the change was made at these corners here; the reference is CI's run of 25c3749 (README's table, four
+digits), whose cells and benches commit b5ae60c keeps (its tt and ss 0 C figures are those of the runs before
+above to every digit). Compliance edges: those of tests/cases' parameter files at every code (made by the two-pass
+bench on earlier runs).
+
+| figure | ss 100 C cut | CI 25c3749 | ff 0 C cut | CI 25c3749 | ff 100 C cut | CI 25c3749 |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 16.366 | 16.37 | 18.187 | 18.19 | 20.118 | 20.12 |
+| bw_max_mhz | 29.615 | 29.61 | 30.029 | 30.03 | 32.710 | 32.71 |
+| dj_ripple_ps | 2.1467 | 2.147 | 1.2296 | 1.23 | 1.0448 | 1.045 |
+| locked, lock_time_us | 1, 0.3700 | 0.37 | 1, 0.3700 | 0.37 | 1, 0.3700 | 0.37 |
+| lock_points | 36 | | 65 | | 67 | |
+| bw_min_kdl_ps_per_v (band, rate) | 123.76 (1, 4.0 GHz) | | 128.54 (8, 4.0 GHz) | | 152.05 (8, 3.7 GHz) | |
+| bw_max_kdl_ps_per_v (band, rate) | 171.72 (4, 3.4 GHz) | | 153.79 (13, 3.3 GHz) | | 155.74 (6, 4.4 GHz) | |
+| compliance | 0.09..0.47 (codes 6, 7, 9..12), 0.09..0.45 (5, 8), 0.11..0.47 (13, 14) | | 0.15..0.55 (6..13), 0.17..0.55 (5), 0.13..0.57 (14) | | 0.15..0.57 (8..14), 0.17..0.57 (5..7) | |
+| pump runs (decks) | 164 (5) | | 150 (5) | | 176 (6) | |
+| user time | 858.5 s (14.3 min) | 15.8 min wall | 961.4 s (16.0 min) | 17.6 min wall | 776.5 s (12.9 min) | 15.7 min wall |
+| wall time | 15:15 | | 16:57 | | 13:10 | |
+
+The loop bench's presets from the cut runs' parameter files (`python3 tools/loop_presets.py`): ss 100 C band 2 code
+11 (lock vctl 0.367 V), ff 0 C band 11 code 9 (0.476 V), ff 100 C band 9 code 7 (0.417 V); with tt band 6 code 8 and
+ss 0 C band 3 code 10 above, the bands and codes that tests/cases' files give at every corner (their lock vctl
+0.378, 0.477, 0.422 V came from earlier runs). A parameter file copied from a cut run is the same as one from the
+bench before it (tt and ss 0 C above), so this change moves no file of tests/cases.
+
+## The logic bench (run `signoff sim signoff/patap.toml logic --out build/signoff/logic-cut1` under `/usr/bin/time -v`, the tree of 54b8b53)
+
+Its cases need nothing that the model bench's block measurements leave out but the supply sensitivity, which none
+uses: the plant reads the delay table of every band (the search's trial bands at vmid, the locked band's path to
+its lock point, the end codes' bands 0 and 15 on their fine tune), each code's currents and compliance (the end
+codes' and out-of-range cases use codes of bands that lock no rated rate), the detector, C1 and the line's
+capacitance, the preset. So it keeps measure(..., supply=False), which now takes the compliance search. Figures:
+failures 0, cases 24, out_of_range_flagged 1, lock_time_us 0.3775, unknown_outputs 0 (those of CI's run of 25c3749);
+its block measurements printed the tt cut run's compliance, currents, detector and delay table to every digit.
+User time 669.7 s (11.2 minutes), wall 11:22, of which the block measurements 645 s of wall time; CI's run of
+25c3749 took 14.6 minutes of wall time, the final run of the second pass 735.4 s of user time. The aim of 3 minutes
+is not met: its cost is the block measurements', whose delay table alone takes about 7 minutes at tt.
