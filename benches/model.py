@@ -114,17 +114,18 @@ PERIOD_S = 250e-12          # the block benches' input period (4 GHz)
 VCTL_POINTS = 5             # delay-table points over the compliance (the line's decks dominate the run time)
 VCTL_MARGIN_V = 0.02        # the table reaches this far beyond the compliance on each side
 COMPLIANCE_TOL = 0.05       # the pump's currents within 5 % of their middle value, up and down within 5 %
-# the compliance's first pass: 0.05 .. 0.65 V in 40 mV steps (points of the former 20 mV grid); then the 20 mV points
-# between each edge and the first-pass point outside it; the reference current interpolated at the middle
-# (compliance_range's ref="interp"). With the reference at the grid point nearest the middle, the two passes gave
+# the compliance's first pass (the first code of compliance()'s search): 0.05 .. 0.65 V in 40 mV steps (points of the
+# former 20 mV grid); then the 20 mV points next to each edge; the other codes' middle points are the 40 mV grid's
+# there; the reference current interpolated at the middle (compliance_range's ref="interp"). With the reference at
+# the grid point nearest the middle, the two passes gave
 # other edges than the 20 mV grid at ss_0p665v_0c (codes 6 and 7 with a 60 mV first pass, code 9 with 40 mV);
 # with the interpolated one, the 20 mV grid's edges at every code measured on it (tt 12..15, ss 0 C 6..9,
 # tests/cases/pump_currents_20mv.json; doc/failures/cp-compliance-coarse-grid.md)
 COMPLIANCE_COARSE = tuple(round(0.05 + 0.04 * k, 3) for k in range(16))
-# the first pass runs the coarse points up to COMPLIANCE_FIRST_TOP_V only; a code whose first-pass range reaches that
-# point (its edge there not known) gets the coarse points above it in a deck of its own before its edges are taken.
-# The points above the first failing point can't join the range, so a code whose range ends below the top gives
-# the same edges as on the whole grid (every compliance edge measured so far lies at or below 0.55 V)
+# the first pass runs the coarse points up to COMPLIANCE_FIRST_TOP_V only; where its range reaches that point (its
+# edge there not known) the search walks upward in 20 mV steps to the first failing point. The points above the
+# first failing point can't join the range, so a range that ends below the top gives the same edges as on the whole
+# grid (the upper edges measured so far lie at 0.45 .. 0.57 V)
 COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
 COMPLIANCE_PASSES = 12      # compliance(): decks of the search after its first deck, at most
@@ -447,24 +448,6 @@ def compliance_grid():
     return list(COMPLIANCE_COARSE)
 
 
-def refine_points(grid, edge_lo, edge_hi, fine=COMPLIANCE_FINE_V):
-    """The second pass's points for one code: every `fine` step strictly between each edge of its first-pass range
-    and the grid point outside it (where the edge on the fine grid lies). An edge at an end of the grid gets none
-    (compliance_range refuses such a range)."""
-    g = sorted(grid)
-    pts = []
-    below = [x for x in g if x < edge_lo - 1e-9]
-    above = [x for x in g if x > edge_hi + 1e-9]
-    for edge, outside in ((edge_lo, below), (edge_hi, above)):
-        if not outside:
-            continue
-        far = outside[-1] if outside[-1] < edge else outside[0]
-        n = int(round(abs(edge - far) / fine))
-        step = fine if far > edge else -fine
-        pts += [round(edge + step * k, 4) for k in range(1, n)]
-    return sorted(pts)
-
-
 def _grid_point(v):
     """v rounded to the 20 mV grid's 0.1 mV (the points' keys)."""
     return round(float(v), 4)
@@ -492,7 +475,8 @@ def compliance_needs(points, fine=COMPLIANCE_FINE_V, lo_v=COMPLIANCE_COARSE[0], 
     walks outward by one step), else, where the nearest point outside lies farther than one step, the point one step
     inside that failing point (the edge lies between the run's end and it; a code's edges lie within a step or two
     of the first code's), or the point halfway where the search has already walked two steps inward from there
-    and the gap is more than three steps, and the first-pass points that the reference reads at the run's middle (mid_bracket).
+    and the gap is more than three steps, and the first-pass points that the reference reads at the run's middle
+    (mid_bracket).
     [] when the edges are known to the 20 mV step. MeasError when a side needs a point beyond lo_v .. hi_v (the
     range reaches the grid's end there: its edge is not known)."""
     from meas.pump import widest_run

@@ -113,20 +113,11 @@ def test_bench_copy_names_the_run(tmp_path):
 
 # ---- the compliance's two passes, the subset arguments ----
 
-def test_compliance_grid_and_refine_points():
+def test_compliance_grid():
     bench = _bench()
     g = bench.compliance_grid()
     assert g == sorted(g) and g[0] == pytest.approx(0.05) and g[-1] == pytest.approx(0.65)
-    # the fine points lie between each edge and the first-pass point outside it, 20 mV apart
     assert g == pytest.approx([0.05 + 0.04 * k for k in range(16)])
-    assert bench.refine_points(g, 0.13, 0.53) == pytest.approx([0.11, 0.55])
-    assert bench.refine_points(g, 0.09, 0.61) == pytest.approx([0.07, 0.63])
-    # on an uneven grid: every 20 mV point between an edge and the grid point outside it
-    g2 = [0.05, 0.11, 0.17, 0.23, 0.35, 0.47, 0.53, 0.59, 0.65]
-    assert bench.refine_points(g2, 0.17, 0.53) == pytest.approx([0.13, 0.15, 0.55, 0.57])
-    assert bench.refine_points(g2, 0.35, 0.47) == pytest.approx([0.25, 0.27, 0.29, 0.31, 0.33, 0.49, 0.51])
-    # an edge at the grid's end: none there
-    assert bench.refine_points(g, 0.05, 0.53) == pytest.approx([0.55])
 
 
 def _fake_pump(monkeypatch, edges):
