@@ -517,11 +517,11 @@ def compliance(folder, codes):
         a step outward where the range reaches the set's end);
       - every other code from the first code's edges: the 20 mV points on both sides of each of them and the
         first-pass points at the middle, then what compliance_needs asks for (a step at a time) until none.
-    Inside a range only the points at its middle are run for the other codes: the search takes the currents
-    between the middle and each edge to lie within the tolerance wherever they do at the edge (the currents move
-    monotonically with vctl there: the pump's output conductance), which on the 20 mV grid's tables
-    (tests/cases/pump_currents_20mv.json) and the first-pass tables of the typical and the slow cold corner's
-    runs gives the edges of the whole grid. At most COMPLIANCE_PASSES decks after the first; MeasError beyond."""
+    Inside a range only the points at its middle are run for the other codes: the search takes every point
+    between the middle and each edge to meet the tolerance, as the edges and the middle do (a point inside that
+    failed is not seen). On the whole 20 mV grid of all ten codes at tt and ss 0 C (the model bench's costs note,
+    its third pass) the points inside lie within 4.2 % of the reference and the search gives the grid's edges.
+    At most COMPLIANCE_PASSES decks after the first; MeasError beyond."""
     from meas.pump import compliance_range, pump_currents
     codes = list(codes)
     first = sorted(codes)[len(codes) // 2]

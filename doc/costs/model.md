@@ -250,13 +250,23 @@ first-pass points at the middle of the range (the interpolated reference reads t
 time, for the point one step inside a failing point or one step outside a passing end (halfway where it has
 walked two steps and the gap is longer than three), until each edge is known to 20 mV and the middle's points are
 there. The edges are compliance_range's on each code's points, as before. Inside a range only the middle is run for
-the other codes: the search takes the currents between the middle and each edge to lie within the tolerance
-wherever they do at the edge (the pump's currents move monotonically with vctl over the range); the first code's
-whole first pass is measured at every corner. Checks: on the recorded tables of the runs before the change (every
-first-pass and fine point of the ten codes at tt and ss 0 C, read from their logs, the few points that the search
-asks for and they lack taken by interpolation only for this check) the search gives every code's edges; on the
-20 mV grid's tables (tests/cases/pump_currents_20mv.json) the grid's edges; in the runs below the same edges at
-every code. Pump runs: tt 148 (4 decks), ss 0 C 162 (5 decks), against 320.
+the other codes: the search takes every point between the middle and each edge to meet the tolerance, as the edge
+points and the middle do (a point inside that failed would have cut the range there on the whole grid and is not
+seen); the first code's whole first pass is measured at every corner. Checks:
+- the whole 20 mV grid, 0.05 .. 0.65 V, at all ten codes, one deck of meas.pump.pump_currents called by hand on the
+  header and cells of the cut runs' folders (SIGNOFF_HEADER and SIGNOFF_NETLIST set; 620 pump runs a corner),
+  compliance_range with the interpolated reference on each code: at tt and at ss 0 C the search's edges at every
+  code. On that grid the points inside each range, two steps or more from its edges, lie within 4.2 % of the
+  reference at tt and 3.9 % at ss 0 C (tolerance 5 %; at ss 0 C code 8 a point inside, 2.97 %, lies farther
+  from it than either edge, 2.17 and 2.72 %: the search needs the inside within the tolerance, not below the
+  edges);
+- the recorded tables of the runs before the change (every first-pass and fine point of the ten codes at tt and
+  ss 0 C, read from their logs; the few points that the search asks for and they lack taken by interpolation for
+  this check only): the search gives every code's edges; the 20 mV grid's tables of tests/cases
+  (pump_currents_20mv.json): the grid's edges;
+- the runs below: the same edges as the runs before at every code (tt, ss 0 C), and as tests/cases' parameter files
+  at the other three corners.
+Pump runs: tt 148 (4 decks), ss 0 C 162 (5 decks), ss 100 C 164, ff 0 C 150, ff 100 C 176, against 320.
 
 ## Runs (schematic; `signoff sim signoff/patap.toml model --corner C --out build/signoff/NAME` under `/usr/bin/time -v`)
 
@@ -266,6 +276,7 @@ every code. Pump runs: tt 148 (4 decks), ss 0 C 162 (5 decks), against 320.
 | cut | cut1-C, the same corners (two at once) | commit 54b8b53 |
 | cut, other corners | cut1-C, C = ss_0p665v_100c and ff_0p735v_0c (two at once), then ff_0p735v_100c beside the logic run | the tree of 54b8b53 (commit 505a374: the same code, a doc added) |
 | rejected (below) | cut2-C, tt and ss 0 C | commit 4c93d34 |
+| reference | the whole 20 mV grid at ten codes (Checks above), one deck a corner in build/grid20-C, C = tt_0p70v_25c, ss_0p665v_0c (two at once); 576 and 601 s of user time | meas/pump.py of commit 5925e0e, on the cut1-C folders' header and cells |
 
 The machine was shared with three other workers' runs (load average 6 to 10 on 8 cores).
 
