@@ -224,7 +224,8 @@ tt): A (commit bc4d266) and final (commit a39b01c): A: line_first_drift_max_ps=0
 - The pump trim: rtl/icp_trim.memh holds codes 5 to 14 (hex 5 .. e), ten codes, over its 64 lines; the model reads
   the code of (rate code, band) there (model.trim.index); the search reaches no code but through the table. At a
   corner the lock points use only some of them: tt codes 6 to 11 (bands 2 to 8), ss 0 C codes 9 to 14 (bands 1 to
-  5); the ff corners' parameter files in tests/cases use codes 5 to 11, ss 100 C 8 to 14. Every code of the table
+  5); in the cut runs at the other corners ss 100 C codes 8 to 14 (bands 0 to 5), ff 0 C 5 to 11 (bands 5 to 15),
+  ff 100 C 5 to 10 (bands 4 to 13). Every code of the table
   is used at some corner, and which codes a corner uses is known only once its delay table is measured, whose
   vctl span is set by the compliance of the codes (their union, 20 mV beyond) and whose mid point (the currents',
   the detector's) by their overlap. The logic bench's cases use codes beyond the rated lock points as well (the
