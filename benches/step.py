@@ -43,19 +43,31 @@ time. Steps:
      matched stage gives regular edges at every corner): the twin, with no step, and the reference
      stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE cycles after the release. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
-     simulation (the measurement checks it). Their length is the model's: its slowest response (the plant's two
-     signs and H(z)) falls to 10 % within the cycles after the step, plus N_TAIL (the cycle after the crossing
-     and the pairing's last edge); no margin on top. Time step TSTEP_S; ngspice's default solver (see KLU)
+     simulation (the measurement checks it). Their length is sized to decide the row (meas.step.decide_cycles):
+     each stepped run, after the step, to its sign's cycle-plant 90 % crossing plus 1 / (1 - 0.20) = 1.25 times
+     the plant's 90-10 time for that sign (the row's max, AGREE_MAX_PCT), rounded up, plus N_TAIL (the cycle that
+     a 10 % crossing interpolates to, the fb edge that the pairing drops at a run's end) and N_LATE90 (the
+     transistors' 90 % crossing up to 2 cycles after the model's); the twin as long as the longer stepped run.
+     A transistor response still above 10 % at such a run's end has a 90-10 time over 1.25 times the model's,
+     which alone puts that sign's agreement over 20 %. Time step TSTEP_S; ngspice's default solver (see KLU)
   6. the comparison (meas/step.py): each sign's response is its stepped run less the twin, cycle by cycle, over
      the step: what the loop does without the step (still settling from the preset, the start-up, the static
      error) cancels, and no baseline before the step is needed. Its 90 % -> 10 % time against the plant's for
-     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. A
-     response that does not fall to 10 % within the run, or a model that gives no time, leaves the figure
-     undecided: the bench then prints its other figures (and the bound that the run gives, on a comment line)
-     and fails (exit 1). The verdict on the figure is the row's, not the bench's.
+     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
+     a sign's response does not fall to 10 % within its run, that sign's figure is the lower bound that the run's
+     end gives (meas.step.decide_sign: its 90-10 time is at least the run's last cycle less its 90 % crossing),
+     over 20 % by the run's length: agree_pct is then a lower bound, not an exact figure, and the bench says so
+     with agree_bound = 1 (0 for an exact figure; agree_up_bound / agree_dn_bound per sign) and a comment line
+     "agree_pct_is_lower_bound". It fails (exit 1) where the cycle plant gives no 90-10 time for a sign (before
+     any transistor deck runs), where a run is missing, short or garbled or its response can't be read (no step,
+     no twin, no 90 % crossing), and where a run's end bounds a sign only to 20 % or less (undecided). The verdict
+     on the figure is the row's, not the bench's.
 Prints `name = number`:
-  agree_pct, t90_10_model_ns and t90_10_tran_ns (the worse sign's), worst_step_ps (+10 or -10); per sign (up,
-  dn): agree_up_pct, t90_10_model_up_ns, t90_10_tran_up_ns and the same for dn; the loop constant gain_model
+  agree_pct and agree_bound (1: agree_pct is a lower bound), t90_10_model_ns and t90_10_tran_ns (the worse
+  sign's; t90_10_tran_ns only where it is a figure), worst_step_ps (+10 or -10); per sign (up, dn):
+  agree_up_pct, agree_up_bound, t90_10_model_up_ns, t90_10_tran_up_ns (or t90_10_tran_up_min_ns, the bound
+  on it) and the same for dn; tstep_ps, run_cycles_twin/up/dn (each deck's cycles after the step); the loop
+  constant gain_model
   (K from the macro's factors) and gain_model_table (from the block measurements), its factors
   kdl_macro_ps_per_v / kdl_table_ps_per_v, kpd_macro_uc_per_s / kpd_table_uc_per_s, c_vctl_macro_ff /
   c_vctl_table_ff, icp_ua, factor_drift_ps (the loop-factor deck's error, second low plateau less the first);
@@ -98,14 +110,14 @@ from meas.step import (  # noqa: E402
     FACTOR_DV,
     SIGNALS,
     StepDeck,
-    agree_lower_bound,
     analyse_twin,
+    decide_cycles,
+    decide_sign,
     fit_gain,
     read_run,
-    sign_agreement,
     step_deck,
     t90_10,
-    worst_agreement,
+    worst_decided,
 )
 from model.params import Params, ParamsError  # noqa: E402
 from model.trim import TrimError  # noqa: E402
@@ -117,8 +129,12 @@ N_RELEASE = 9               # cycles from the run's start (uic) to the pump's re
                             # matched stage gives regular edges at every corner, as the loop bench's 2.3 ns)
 N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
                             # the loop need not be settled, the twin holds what it has left)
-N_TAIL = 2                  # cycles after the model's 10 % crossing: the cycle that the crossing interpolates to,
+AGREE_MAX_PCT = 20.0        # the row model_agreement's max (the locked limits; a test reads it there): it sizes the
+                            # runs so that the row's verdict is decided (meas.step.decide_cycles)
+N_TAIL = 2                  # cycles on top of the decision point: the cycle that a 10 % crossing interpolates to,
                             # and the fb edge that the pairing drops at a run's end
+N_LATE90 = 2                # cycles by which the transistors' 90 % crossing may come after the model's (both follow
+                            # the plant within 0.02 of the step over their first 10 cycles at tt: about one cycle)
 TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, so the model's factors and the
                             # loop that it is compared with see the same time step; at tt the factor deck's K came
                             # out 2.6 % below its value at 2 ps (K_PD -3.0 %, K_DL +0.5 %, C_vctl 0.0 %) for 61 %
@@ -351,14 +367,32 @@ def params_at_factors(params, band, icp, v_lock, fac):
     return Params(**d)
 
 
-def run_decks(folder, band, icp, vctl0, n_cycles):
+def run_lengths(plant):
+    """Cycles after the step of each deck, {"twin", "up", "dn"}: each stepped run long enough to decide its sign's
+    figure against the row (meas.step.decide_cycles on that sign's cycle plant: its 90 % crossing plus its 90-10
+    time / (1 - AGREE_MAX_PCT / 100), plus N_TAIL and N_LATE90), the twin as long as the longer of the two.
+    plant: {sign: (y, t90_10, k_lo, k_hi)}. MeasError where the model gives no time for a sign."""
+    n = {}
+    for tag in ("up", "dn"):
+        _, t, _, k_hi = plant[tag]
+        if t is None:
+            raise MeasError(f"the cycle plant's response to the {tag} step gives no 90-10 time: nothing to compare "
+                            "the transistors with")
+        n[tag] = decide_cycles(k_hi, t, PERIOD_S, AGREE_MAX_PCT, N_TAIL, N_LATE90)
+    n["twin"] = max(n["up"], n["dn"])
+    return n
+
+
+def run_decks(folder, band, icp, vctl0, n_after):
     """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
-    reference's edges from the step on, at the same time step, so that up to the step they are one simulation."""
+    reference's edges from the step on and its length (n_after: cycles after the step, per deck), at the same
+    time step, so that up to the step they are one simulation."""
     decks = {}
+    n_step = N_RELEASE + N_SETTLE
     for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
-                               n_step=N_RELEASE + N_SETTLE, n_cycles=n_cycles, tstep=TSTEP_S, out=f"{name}.txt",
-                               klu=KLU)
+                               n_step=n_step, n_cycles=n_step + n_after[name[5:]], tstep=TSTEP_S,
+                               out=f"{name}.txt", klu=KLU)
         run_deck(name, step_deck(decks[name]), folder)
     return decks
 
@@ -376,9 +410,14 @@ def run_deck_value(folder, name, key):
     return vals[key]
 
 
-def write_params(folder, deck, vdd):
+def write_params(folder, decks, vdd):
+    """step.params: the up deck's parameters, the supply, and each run's own end (tstop_twin, tstop_up,
+    tstop_dn)."""
+    p = dict(decks["step_up"].params(), vdd=vdd)
+    for name, d in decks.items():
+        p[f"tstop_{name[5:]}"] = d.tstop
     with open(os.path.join(folder, "step.params"), "w", encoding="utf-8") as fh:
-        for k, v in dict(deck.params(), vdd=vdd).items():
+        for k, v in p.items():
             fh.write(f"{k} = {v:.12e}\n")
 
 
@@ -405,7 +444,7 @@ def model_at(params, table, band_tran):
 
 def responses(params, band, icp, v_lock, k):
     """H(z)'s response at K and the cycle plant's to each sign of the step: (y_hz, t_hz, k_lo_hz,
-    {sign: (y, t90_10 or None, k_lo or None)}, {sign: (vctl before, vctl at the end)})."""
+    {sign: (y, t90_10 or None, k_lo or None, k_hi or None)}, {sign: (vctl before, vctl at the end)})."""
     y_model = model_response(k, MODEL_CYCLES)
     t_model, _, km_lo = t90_10(y_model, PERIOD_S)
     plant, plant_v = {}, {}
@@ -413,11 +452,11 @@ def responses(params, band, icp, v_lock, k):
         y, vb, ve = plant_response(params, band, icp, v_lock, MODEL_CYCLES, step_s=sgn * STEP_S, with_vctl=True)
         plant_v[tag] = (vb, ve)
         try:
-            tp, _, klo = t90_10(y, PERIOD_S)
+            tp, khi, klo = t90_10(y, PERIOD_S)
         except MeasError as exc:
-            tp, klo = None, None
+            tp, klo, khi = None, None, None
             say(f"the cycle plant's response to the {sgn * STEP_S * 1e12:+.0f} ps step gives no 90-10 time: {exc}")
-        plant[tag] = (y, tp, klo)
+        plant[tag] = (y, tp, klo, khi)
     return y_model, t_model, km_lo, plant, plant_v
 
 
@@ -463,13 +502,15 @@ def bench(params_file=None):
     say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
         f"release; the step decks' .ic {ic:.4f} V")
     y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
-    longest = max([km_lo] + [v[2] for v in plant.values() if v[2] is not None])
-    n_after = int(math.ceil(longest)) + N_TAIL
-    n_cycles = N_RELEASE + N_SETTLE + n_after
-    say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, {n_cycles} "
-        f"cycles ({n_cycles * PERIOD_S * 1e9:.2f} ns) at a {TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: "
-        f"release at cycle {N_RELEASE}, step at cycle {N_RELEASE + N_SETTLE}, {n_after} cycles after it (the "
-        f"model's slowest response falls to 10 % at cycle {longest:.1f} after the step)")
+    n_after = run_lengths(plant)
+    n_step = N_RELEASE + N_SETTLE
+    say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, at a "
+        f"{TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: release at cycle {N_RELEASE}, step at cycle {n_step}, "
+        f"then {n_after['twin']} / {n_after['up']} / {n_after['dn']} cycles (twin / up / dn): each sign's cycle "
+        f"plant reaches 90 % at cycle {plant['up'][3]:.1f} / {plant['dn'][3]:.1f} after the step and 10 % "
+        f"{plant['up'][1] * 1e9:.2f} / {plant['dn'][1] * 1e9:.2f} ns later; a run to its 90 % crossing plus "
+        f"{1 / (1 - AGREE_MAX_PCT / 100):.2f} x that time, plus {N_TAIL + N_LATE90} cycles, decides the row's "
+        f"{AGREE_MAX_PCT:g} %")
     rec = {"corner": corner, "k": k, "k_table": k_table, "band": band, "icp": icp, "vctl_lock_v": v_lock,
            "t90_10_model_s": t_model, "y_model": y_model.tolist(), "trim": where, "factors": {
                key: fac[key] for key in ("kdl_s_per_v", "kpd_c_per_s", "c_f", "k")},
@@ -478,9 +519,9 @@ def bench(params_file=None):
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t2 = time.monotonic()
-    decks = run_decks(folder, band, icp, ic, n_cycles)
+    decks = run_decks(folder, band, icp, ic, n_after)
     tran_min = (time.monotonic() - t2) / 60.0
-    write_params(folder, decks["step_up"], params.vdd)
+    write_params(folder, decks, params.vdd)
     res, rec, p = analyse_folder(folder)
 
     twin_w = read_run(folder, "step_twin")
@@ -504,6 +545,9 @@ def bench(params_file=None):
     print(f"c_vctl_macro_ff = {fac['c_f'] * 1e15:.3f}")
     print(f"c_vctl_table_ff = {terms_t['c'] * 1e15:.3f}")
     print(f"factor_drift_ps = {fac['drift_s'] * 1e12:.3f}")
+    print(f"tstep_ps = {TSTEP_S * 1e12:g}")
+    for tag in ("twin", "up", "dn"):
+        print(f"run_cycles_{tag} = {n_after[tag]}")
     print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")
     if res.t90_10_pair is not None:
         print(f"t90_10_pair_ns = {res.t90_10_pair * 1e9:.4f}")
@@ -528,22 +572,23 @@ def bench(params_file=None):
             print(f"t90_10_model_{tag}_ns = {plant[tag][1] * 1e9:.4f}")
         if r.t90_10 is not None:
             print(f"t90_10_tran_{tag}_ns = {r.t90_10 * 1e9:.4f}")
+        n_end = min(r.y.size, plant[tag][0].size) - 1
         try:
-            per_sign[tag] = sign_agreement(plant[tag][1], r.t90_10, what)
-            print(f"agree_{tag}_pct = {per_sign[tag]:.3f}")
+            val, is_bound, t_tr = decide_sign(plant[tag][1], r, PERIOD_S, AGREE_MAX_PCT, what)
+            per_sign[tag] = (val, is_bound)
+            print(f"agree_{tag}_pct = {val:.3f}")
+            print(f"agree_{tag}_bound = {int(is_bound)}")
+            if is_bound:
+                print(f"t90_10_tran_{tag}_min_ns = {t_tr * 1e9:.4f}")
+                say(f"agree_{tag}_pct_is_lower_bound: the transistors' response to {what} stands at "
+                    f"{r.y[-1]:.3f} of the step at the run's last cycle ({r.y.size - 1} after the step; the model "
+                    f"at {plant[tag][0][n_end]:.3f}), so its 90-10 time is at least {t_tr * 1e9:.3f} ns against "
+                    f"the model's {plant[tag][1] * 1e9:.3f} ns, and its agreement at least {val:.1f} %, over the "
+                    f"row's {AGREE_MAX_PCT:g} %")
         except MeasError as exc:
-            note = ""
-            if r.short is not None and plant[tag][1] is not None:
-                try:
-                    bound, t_min = agree_lower_bound(plant[tag][1], r.short, PERIOD_S)
-                    note = (f"; its 90-10 time is at least {t_min * 1e9:.3f} ns, so its agreement is at least "
-                            f"{bound:.1f} % (a bound, not a figure)")
-                except MeasError as exc2:
-                    note = f"; {exc2}"
-            n_end = min(r.y.size, plant[tag][0].size) - 1
             failure = failure or MeasError(f"{exc} (at the run's last cycle, {n_end} after the step, the response "
                                            f"stands at {r.y[n_end]:.3f} of the step, the model's at "
-                                           f"{plant[tag][0][n_end]:.3f}){note}")
+                                           f"{plant[tag][0][n_end]:.3f})")
     print(f"tran_minutes = {tran_min:.2f}")
     print(f"factor_minutes = {t_fac:.2f}")
     print(f"bench_minutes = {(time.monotonic() - t0) / 60:.2f}")
@@ -553,11 +598,18 @@ def bench(params_file=None):
         f"{fmt_ns(res.t90_10_pair)} against H(z) {fmt_ns(t_model)}")
     if failure is not None:
         raise failure
-    worst_tag, agree = worst_agreement(per_sign)
+    worst_tag, agree, is_bound = worst_decided(per_sign)
     print(f"agree_pct = {agree:.3f}")
+    print(f"agree_bound = {int(is_bound)}")
     print(f"t90_10_model_ns = {plant[worst_tag][1] * 1e9:.4f}")
-    print(f"t90_10_tran_ns = {res.signs[worst_tag].t90_10 * 1e9:.4f}")
+    if res.signs[worst_tag].t90_10 is not None:
+        print(f"t90_10_tran_ns = {res.signs[worst_tag].t90_10 * 1e9:.4f}")
     print(f"worst_step_ps = {res.signs[worst_tag].step_s * 1e12:+.0f}")
+    if is_bound:
+        bounded = [f"{res.signs[t].step_s * 1e12:+.0f} ps" for t in ("up", "dn") if per_sign[t][1]]
+        say(f"agree_pct_is_lower_bound: agree_pct = {agree:.3f} is a lower bound, not an exact figure: the "
+            f"transistors' response to the {' and '.join(bounded)} step had not fallen to 10 % at the run's end, "
+            f"which puts its agreement over the row's {AGREE_MAX_PCT:g} % (agree_bound = 1)")
     return 0
 
 

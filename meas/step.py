@@ -31,15 +31,19 @@ pair's antisymmetric part, (y_up + y_dn) / 2, is given too (pair_response): the 
 t90_10 (crossing_time_90_10): the time from the first cycle at which y has fallen to 0.9 to the first at which it
 has fallen to 0.1, each interpolated linearly between the two cycles around it, in periods, times the period. It
 fails when y does not start above 0.9 or never falls to 0.9; when y has not fallen to 0.1 by the run's end it
-raises NotReached, which leaves the figure undecided (agree_lower_bound gives the bound that the run's end sets,
-for information). The same function is applied to the model's sampled response, so both are read alike.
+raises NotReached: the run's end then bounds the 90-10 time from below (agree_lower_bound). The same function is
+applied to the model's sampled response, so both are read alike.
 
 fit_gain: the per-cycle gain K of y(k) ~ A (1 - K)^k + c, least squares over the cycles from the step to the last
 cycle at which y is still above FIT_FLOOR (the tail below it is ripple); c is the share of the step left
 uncorrected (0 for a loop that integrates its error).
 
 agree_pct = |t_model - t_tran| / t_tran x 100 for each sign (sign_agreement); the bench prints the worse of the two
-(worst_agreement). No limit is applied here: the row judges the figure.
+(worst_agreement). A run long enough to decide the row (decide_cycles: the model's 90 % crossing plus its 90-10
+time / (1 - max / 100), the row's max) gives each sign either that figure or, where the transistors are still above
+10 % at the run's end, the lower bound that the end gives, which is then over the row's max (decide_sign); the
+worse of the two signs is a lower bound where either is one (worst_decided). The row's limit sizes the runs and
+tells a decided bound from an undecided one; the verdict is the row's.
 
 The loop's factors (factor_deck, loop_factors): the same macro and sources, no step, the pump running at its code
 and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
@@ -254,13 +258,60 @@ def agree_lower_bound(t_model, err, period):
     """When the transistors' response has not fallen to 10 % within the run (err: NotReached), its 90-10 time is
     at least (n - 1 - k_hi) periods; where that exceeds t_model, |t_model - t| / t >= 1 - t_model / that bound.
     Returns (bound on agree_pct, bound on t (s)); MeasError where the run's end does not bound it above t_model.
-    For information only: a bound is no figure of the row."""
+    The bench prints the bound as agree_pct, flagged, only where it is over the row's limit (decide_sign)."""
     t_min = (err.n - 1 - err.k_hi) * period
     if not t_min > t_model > 0:
         raise MeasError(f"the transistors' response did not fall to 10 % within the run, and the run's end "
                         f"({t_min * 1e9:.3f} ns after its 90 %) does not exceed the model's {t_model * 1e9:.3f} ns: "
                         "no bound on the agreement")
     return (1.0 - t_model / t_min) * 100.0, t_min
+
+
+def decide_cycles(k_hi, t_model, period, max_pct, tail, late):
+    """Cycles after the step that a stepped run needs so that its sign's figure is decided against the row's
+    max_pct: the model's 90 % crossing k_hi (cycles after the step) plus its 90-10 time t_model / (1 - max_pct /
+    100), rounded up, plus tail (the cycle that the 10 % crossing interpolates to, the fb edge that the pairing
+    drops at a run's end, the run's last cycle that the bound counts from) and late (cycles by which the
+    transistors' 90 % crossing may come after the model's). A response still above 10 % at that run's end has a
+    90-10 time over t_model / (1 - max_pct / 100), so its agreement is over max_pct (agree_lower_bound). MeasError
+    for a model time that is not positive, or a max_pct outside 0 .. 100."""
+    if t_model is None or not t_model > 0 or not period > 0:
+        raise MeasError(f"the model gives no positive 90-10 time ({t_model}): no run length to decide the figure")
+    if not 0 < max_pct < 100:
+        raise MeasError(f"the row's limit {max_pct} %: 0 .. 100 expected")
+    if k_hi is None or not k_hi >= 0:
+        raise MeasError(f"the model's 90 % crossing {k_hi}: not a cycle after the step")
+    return int(math.ceil(k_hi + t_model / period / (1.0 - max_pct / 100.0))) + int(tail) + int(late)
+
+
+def decide_sign(t_model, resp, period, max_pct, what="the step"):
+    """(agree, is_bound, t_tran) for one sign: the figure agree_pct(t_model, t_tran) where the transistors' response
+    (resp: a TwinResponse) falls to 10 % within the run; where it does not, the lower bound that the run's end
+    gives (agree_lower_bound: t_tran is then the bound on the 90-10 time), if that bound is over max_pct, the
+    row's limit, so that the row's verdict is decided. MeasError where the model gives no time, or where the run
+    ends before its bound exceeds max_pct (undecided)."""
+    if t_model is None:
+        raise MeasError(f"the model's response to {what} does not fall to 10 %: no time to compare")
+    if resp.t90_10 is not None:
+        return agree_pct(t_model, resp.t90_10), False, resp.t90_10
+    if resp.short is None:
+        raise MeasError(f"the transistors' response to {what} gives no 90-10 time and no bound")
+    bound, t_min = agree_lower_bound(t_model, resp.short, period)
+    if not bound > max_pct:
+        raise MeasError(f"the transistors' response to {what} does not fall to 10 % within the run, whose end "
+                        f"bounds its agreement only to at least {bound:.1f} %, not over the row's {max_pct:g} %: "
+                        "the figure is undecided")
+    return bound, True, t_min
+
+
+def worst_decided(per_sign):
+    """(sign, agree, is_bound) of {sign: (agree, is_bound)}: the larger agree (the row's worse sign), and whether
+    the result is a lower bound, which it is where any sign is a bound (that sign's figure may be larger still).
+    MeasError where there is none."""
+    if not per_sign:
+        raise MeasError("no sign of the step was compared")
+    tag = max(per_sign, key=lambda s: per_sign[s][0])
+    return tag, float(per_sign[tag][0]), any(bool(v[1]) for v in per_sign.values())
 
 
 def sign_agreement(t_model, t_tran, what="the step"):
@@ -528,16 +579,22 @@ class TwinResult:
 
 def analyse_twin(waves_twin, waves_up, waves_dn, params, tol=TWIN_TOL):
     """The transistor loop's response to each sign of the step (see the module text). params: vdd, period,
-    t_release, t_step, step_s (of the up run; the dn run has -step_s, the twin none), tstop."""
+    t_release, t_step, step_s (of the up run; the dn run has -step_s, the twin none), tstop, and where the runs
+    differ in length tstop_twin, tstop_up and tstop_dn (each run's own; the twin at least as long as either)."""
     period = _param(params, "period")
     step_s = _param(params, "step_s")
     if step_s == 0:
         raise MeasError("step parameters: step_s must be non-zero")
-    twin = run_cycles(waves_twin, params, 0.0)
+    def own(tag):
+        # each run's own end where the runs differ in length (tstop_twin, tstop_up, tstop_dn), else tstop
+        key = f"tstop_{tag}"
+        return dict(params, tstop=_param(params, key)) if key in params else params
+
+    twin = run_cycles(waves_twin, own("twin"), 0.0)
     signs = {}
     for tag, w, s in (("up", waves_up, step_s), ("dn", waves_dn, -step_s)):
         try:
-            signs[tag] = twin_response(run_cycles(w, params, s), twin, period, tol=tol)
+            signs[tag] = twin_response(run_cycles(w, own(tag), s), twin, period, tol=tol)
         except MeasError as exc:
             raise MeasError(f"the {s * 1e12:+.0f} ps run: {exc}") from None
     pair = pair_response(signs["up"], signs["dn"])
