@@ -542,3 +542,112 @@ def test_preset_ic_moves_by_the_shortfall():
     assert b.preset_ic(0.30, 0.31, 300e-15, 200e-15) == pytest.approx(0.30 - 0.015)
     with pytest.raises(MeasError):
         b.preset_ic(0.3, 0.28, 150e-15, 200e-15)
+
+
+# ---------------------------------------------------------------- runs sized to decide the row, and the bound
+
+def test_decide_cycles_known_and_factor_two():
+    from meas.step import decide_cycles
+    # 90 % at 4.2 cycles, 90-10 in 80 cycles, the row's 20 %: 4.2 + 80 / 0.8 = 104.2 -> 105, plus 2 + 2
+    assert decide_cycles(4.2, 80 * T, T, 20.0, 2, 2) == 109
+    assert decide_cycles(4.2, 40 * T, T, 20.0, 2, 2) == 59          # half the model's time
+    assert decide_cycles(4.2, 80 * T, T, 50.0, 0, 0) == 165         # 4.2 + 160
+    for bad in (None, 0.0, -T):
+        with pytest.raises(MeasError, match="no positive 90-10 time"):
+            decide_cycles(4.2, bad, T, 20.0, 2, 2)
+    with pytest.raises(MeasError, match="0 .. 100"):
+        decide_cycles(4.2, 80 * T, T, 0.0, 2, 2)
+    with pytest.raises(MeasError, match="not a cycle"):
+        decide_cycles(None, 80 * T, T, 20.0, 2, 2)
+
+
+def _resp(t90_10=None, short=None):
+    from meas.step import TwinResponse
+    return TwinResponse(y=np.ones(3), pre_max_s=0.0, n_pre=5, step_s=10 * PS, t90_10=t90_10, k_hi=4.0, k_lo=None,
+                        short=short, e_twin_at_step_s=0.0, t_ref=np.zeros(3))
+
+
+def test_decide_sign_figure_bound_and_undecided():
+    from meas.step import NotReached, decide_sign
+    val, is_bound, t = decide_sign(10 * T, _resp(t90_10=12 * T), T, 20.0)
+    assert (val, is_bound, t) == (pytest.approx(100 * 2 / 12), False, 12 * T)
+    val, is_bound, t = decide_sign(10 * T, _resp(t90_10=8 * T), T, 20.0)        # the other order: 25 %
+    assert val == pytest.approx(25.0) and not is_bound
+    # still above 10 % at the end of 140 cycles, 90 % at 5.2: at least 133.8 cycles against the model's 100
+    short = NotReached(5.2, 140, 0.12, "x")
+    val, is_bound, t = decide_sign(100 * T, _resp(short=short), T, 20.0)
+    assert is_bound and t / T == pytest.approx(133.8)
+    assert val == pytest.approx((1 - 100 / 133.8) * 100, rel=1e-9) and val > 20.0
+    # a run that ends before the bound passes the row's 20 %: undecided, a failure
+    with pytest.raises(MeasError, match="undecided"):
+        decide_sign(120 * T, _resp(short=short), T, 20.0)
+    with pytest.raises(MeasError, match="no bound"):
+        decide_sign(140 * T, _resp(short=short), T, 20.0)
+    with pytest.raises(MeasError, match="no time to compare"):
+        decide_sign(None, _resp(t90_10=12 * T), T, 20.0)
+    with pytest.raises(MeasError, match="no 90-10 time and no bound"):
+        decide_sign(10 * T, _resp(), T, 20.0)
+
+
+def test_worst_decided_in_both_orders():
+    from meas.step import worst_decided
+    assert worst_decided({"up": (30.0, False), "dn": (25.0, True)}) == ("up", 30.0, True)
+    assert worst_decided({"up": (25.0, True), "dn": (30.0, False)}) == ("dn", 30.0, True)
+    assert worst_decided({"up": (10.0, False), "dn": (12.0, False)}) == ("dn", 12.0, False)
+    assert worst_decided({"up": (12.0, False), "dn": (10.0, False)}) == ("up", 12.0, False)
+    assert worst_decided({"up": (10.0, False), "dn": (24.0, True)}) == ("dn", 24.0, True)
+    with pytest.raises(MeasError):
+        worst_decided({})
+
+
+def _slow_share(step, k, n, n_step=N_STEP, c=0.15):
+    """Extra error of a stepped run that leaves a share c of its step uncorrected: y = (1 - c)(1 - K)^k + c."""
+    idx = np.arange(n)
+    return np.where(idx >= n_step, -c * step * (1 - (1 - k) ** np.clip(idx - n_step, 0, None)), 0.0)
+
+
+def test_runs_sized_to_decide_give_a_bound_over_the_row():
+    """A sign whose response stays at 0.15 of the step never reaches 10 %: run to the decision point of a model
+    with the same K, its bound is over 20 %; the other sign, a plain first-order response, gives its figure. The
+    runs differ in length (each its own tstop), the twin the longest."""
+    from meas.step import decide_cycles, decide_sign, worst_decided
+    k = 0.08
+    y_model = first_order_response(k, 300)
+    t_m, k_hi_m, _ = t90_10(y_model, T)
+    n_up = decide_cycles(k_hi_m, t_m, T, 20.0, 2, 2)
+    n_dn = decide_cycles(k_hi_m, 0.8 * t_m, T, 20.0, 2, 2)
+    assert n_dn < n_up
+    nu, nd = N_STEP + n_up, N_STEP + n_dn
+    twin, params = make_run(step=0.0, residual=8 * PS, seed=3, n=nu)
+    up, _ = make_run(k=k, step=10 * PS, residual=8 * PS, seed=1, n=nu, shared=_slow_share(10 * PS, k, nu))
+    dn, _ = make_run(k=k, step=-10 * PS, residual=8 * PS, seed=2, n=nd)
+    params = dict(params, tstop=nu * T, tstop_twin=nu * T, tstop_up=nu * T, tstop_dn=nd * T)
+    res = analyse_twin(twin, up, dn, params)
+    assert res.signs["up"].t90_10 is None and res.signs["up"].y[-1] == pytest.approx(0.15 + 0.85 * (1 - k) ** (
+        res.signs["up"].y.size - 1), abs=1e-3)
+    assert res.signs["dn"].t90_10 / T == pytest.approx(ln9_cycles(k), rel=0.01)
+    up_v = decide_sign(t_m, res.signs["up"], T, 20.0)
+    dn_v = decide_sign(0.8 * t_m, res.signs["dn"], T, 20.0)
+    assert up_v[1] and up_v[0] > 20.0 and up_v[2] > 1.25 * t_m
+    assert not dn_v[1] and dn_v[0] == pytest.approx(20.0, rel=0.03)       # |0.8 t - t| / t
+    assert worst_decided({"up": up_v[:2], "dn": dn_v[:2]})[2]
+    # the dn run claimed to be as long as the twin, but ended at its own length: short, a failure
+    with pytest.raises(MeasError, match="short of tstop"):
+        analyse_twin(twin, up, dn, dict(params, tstop_dn=nu * T))
+
+
+def test_bench_run_lengths_and_the_rows_limit():
+    import tomllib
+    b = _bench()
+    y = first_order_response(0.025, 400)
+    t, k_hi, k_lo = t90_10(y, T)
+    n = b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, 0.5 * t, k_lo, k_hi)})
+    want_up = math.ceil(k_hi + 1.25 * t / T) + b.N_TAIL + b.N_LATE90
+    assert n["up"] == want_up and n["twin"] == want_up
+    assert n["dn"] == math.ceil(k_hi + 0.625 * t / T) + b.N_TAIL + b.N_LATE90
+    with pytest.raises(MeasError, match="no 90-10 time"):
+        b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, None, None, None)})
+    with open(os.path.join(ROOT, "signoff", "patap.limits.toml"), "rb") as fh:
+        rows = {r["name"]: r for r in tomllib.load(fh)["spec"]}
+    assert rows["model_agreement"]["figure"] == "step.agree_pct"
+    assert b.AGREE_MAX_PCT == rows["model_agreement"]["max"]
