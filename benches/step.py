@@ -135,9 +135,10 @@ N_TAIL = 2                  # cycles on top of the decision point: the cycle tha
                             # and the fb edge that the pairing drops at a run's end
 N_LATE90 = 2                # cycles by which the transistors' 90 % crossing may come after the model's (both follow
                             # the plant within 0.02 of the step over their first 10 cycles at tt: about one cycle)
-TSTEP_S = 5e-12             # the transient's step, in every deck of the bench, so the model's factors and the
-                            # loop that it is compared with see the same time step; the bench at tt at 5, 4 and
-                            # 3 ps, and the factor deck at 3 ps against 2 ps, in doc/costs/step.md
+TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, so the model's factors and the
+                            # loop that it is compared with see the same time step. No coarser: at tt a 4 ps step
+                            # moved the -10 ps response's 90-10 time by -17 % and agree_pct from 64.7 to 50.0 %,
+                            # and 5 ps took 15 % off the factor deck's K_PD (doc/costs/step.md)
 KLU = False                 # .options klu: the same factors, and no faster on this deck (doc/costs/step.md)
 PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
 MODEL_CYCLES = 400          # cycles of the model's response that are kept
