@@ -747,7 +747,12 @@ def plot_step(result, curves, path, title="step response"):
     n = max(r.y.size for _, r, _, _ in runs)
     for label, run, t, color in runs:
         y = run.y[:n]
-        t_txt = "not reached" if t is None else f"{t * 1e9:.2f} ns"
+        if t is not None:
+            t_txt = f"{t * 1e9:.2f} ns"
+        elif run.short is not None:
+            t_txt = f"at least {(run.short.n - 1 - run.short.k_hi) * T * 1e9:.2f} ns: not at 10 % at the run's end"
+        else:
+            t_txt = "not reached"
         ax.plot(np.arange(y.size) * T * 1e9, y, ".", ms=3, color=color, label=f"{label} (90-10 {t_txt})")
     styles = ["-", "--", ":"]
     for i, (label, y) in enumerate(curves):

@@ -651,3 +651,13 @@ def test_bench_run_lengths_and_the_rows_limit():
         rows = {r["name"]: r for r in tomllib.load(fh)["spec"]}
     assert rows["model_agreement"]["figure"] == "step.agree_pct"
     assert b.AGREE_MAX_PCT == rows["model_agreement"]["max"]
+
+
+def test_plot_of_a_run_with_a_bound(tmp_path):
+    """The plot draws a sign that did not reach 10 % (labelled with the bound that its run's end gives)."""
+    from meas.step import plot_step
+    twin, up, dn, params = make_set(0.02, 0.08, n=60)
+    res = analyse_twin(twin, up, dn, params)
+    assert res.signs["up"].t90_10 is None
+    png = plot_step(res, [("model", first_order_response(0.05, 60))], str(tmp_path / "p.png"))
+    assert os.path.getsize(png) > 1000
