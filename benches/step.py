@@ -138,7 +138,8 @@ N_LATE90 = 2                # cycles by which the transistors' 90 % crossing may
 TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, so the model's factors and the
                             # loop that it is compared with see the same time step. No coarser: at tt a 4 ps step
                             # moved the -10 ps response's 90-10 time by -17 % and agree_pct from 64.7 to 50.0 %,
-                            # and 5 ps took 15 % off the factor deck's K_PD (doc/costs/step.md)
+                            # and 5 ps took 15 % off the factor deck's K_PD ("What bench step costs, and what it
+                            # gives", section "The time step")
 KLU = False                 # .options klu: the same factors, and no faster on this deck (doc/costs/step.md)
 PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
 MODEL_CYCLES = 400          # cycles of the model's response that are kept

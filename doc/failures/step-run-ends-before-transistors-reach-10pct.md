@@ -12,6 +12,21 @@ and the transistors' worse sign falls more slowly than the model (the static err
 doc/failures/step-response-not-first-order.md). A run that ends before the transistors reach 10 % can't give the
 figure, and the bench rightly fails rather than print a bound as the figure.
 
-Fix: not made yet. A run long enough to decide the row (to 1.2 times the model's 10 % time, where a transistor
-response still over 10 % already puts the figure above the row's 20 %), printed as a figure that signoff judges,
-costs about a fifth more of the bench's three runs; the bench is already the costliest of the sign-off.
+Fix (commit 43a89d9; tests in tests/test_step.py): each stepped run is sized to decide the row rather than to
+reach the model's 10 % time. After the step it lasts its sign's cycle-plant 90 % crossing plus 1.25 times the
+plant's 90-10 time for that sign (1 / (1 - 0.20), the row's max), rounded up, plus 4 cycles (the cycle that a 10 %
+crossing interpolates to, the fb edge that the pairing drops at a run's end, and up to 2 cycles by which the
+transistors' 90 % crossing may come after the model's: 0.9 and 0.3 cycles at tt); the twin runs as long as the
+longer stepped run. A transistor response still above 10 % at such a run's end has a 90-10 time of at least the
+run's last cycle less its own 90 % crossing, over 1.25 times the model's, which alone puts that sign's figure over
+20 %: the bench then prints that lower bound as the sign's figure (agree_up_pct or agree_dn_pct, with
+agree_up_bound / agree_dn_bound = 1 and t90_10_tran_up_min_ns / _dn_min_ns) and as agree_pct where it is the
+worse sign, with agree_bound = 1 and a comment line "agree_pct_is_lower_bound" (agree_bound = 0 for an exact
+figure). The row's verdict is then decided at every corner: a figure, or a bound that misses it. The bench still
+fails where the cycle plant gives a sign no 90-10 time (before any transistor deck runs), where a run is missing,
+short or garbled or its response can't be read, and where a run's end bounds a sign only to 20 % or less.
+
+At tt the runs grew from 94 cycles after the step to 124 / 124 / 121 (twin / +10 ps / -10 ps), 137 / 137 / 134
+cycles in all, and the bench from 28.4 to 37.7 minutes of one core ("What bench step costs, and what it gives",
+section "Cost, before and after"). Its figures at the five corners after the fix are in the same document,
+section "The five corners".
