@@ -3,8 +3,9 @@
 Bench step (row model_agreement) at one corner: the band search and the block measurements for one band and pump
 code, the loop's factors at the lock point, the model, then the corner's whole transistor loop on a 10 ps step of
 the reference. This file holds the runs that set its sizes, the bench's figures before and after the change to a
-twin measurement, and its cost. Every figure names its run; "schematic" is the transistor loop, "model" the loop
-model on block measurements of the schematic.
+twin measurement, the runs sized to decide the row at every corner and the time step that they can take, and its
+cost. Every figure names its run; "schematic" is the transistor loop, "model" the loop model on block measurements
+of the schematic.
 
 ## The runs
 
@@ -15,10 +16,20 @@ model on block measurements of the schematic.
   and the same at ss_0p665v_0c, on commit c68bd27 (one simulation at a time: the factor deck, then the twin, the
   +10 ps and the -10 ps decks; each sign's response is its run less the twin; 3 ps step), both runs at once.
 
-All on a machine shared with other runs (load average 9 to 12 on 8 cores throughout); the minutes below are the
-processes' user time (`/usr/bin/time -v` around `signoff sim`) and the wall-clock times of the run folders' files.
+- decided: `/usr/bin/time -v signoff sim signoff/patap.toml step --corner tt_0p70v_25c --out
+  build/signoff/step2-tt-3ps` on commit 43a89d9 (the runs sized to decide the row, below; 3 ps step), and the same
+  at ss_0p665v_100c and ss_0p665v_0c (out build/signoff/step2-ss100, -ss0) on commit e982634 and at
+  ff_0p735v_0c and ff_0p735v_100c (out build/signoff/step2-ff0, -ff100) on commit 1f8d962, whose bench is
+  43a89d9's but for comments (and, in 1f8d962, the plot's label); two at a time;
+- 4 ps: the same at tt on commit dad2b21 (43a89d9 with a 4 ps step; out build/signoff/step2-tt-4ps), at the same
+  time as the 3 ps run at tt; 5 ps: the same on commit b02df37 (out build/signoff/step2-tt-5ps), stopped after its
+  factor deck.
 
-## Figures, before and after (model and schematic)
+All on a machine shared with other runs (load average 9 to 12 on 8 cores for the runs of c68bd27, 7 to 8 for the
+runs of 43a89d9 .. e982634); the minutes below are the processes' user time (`/usr/bin/time -v` around `signoff
+sim`) and the wall-clock times of the run folders' files or of `/usr/bin/time`.
+
+## Figures before and after the twin measurement, commit c68bd27 (model and schematic)
 
 | | before, tt | after, tt | after, ss 0.665 V 0 C |
 |---|---|---|---|
@@ -43,7 +54,7 @@ at ss 0 C the -10 ps one ends 0.156 below), the static error moving with vctl th
 out (doc/failures/step-response-not-first-order.md). The block measurements' higher constant made up for it by
 chance at tt.
 
-## Cost (one core)
+## Cost of commit c68bd27 (one core)
 
 | | before, tt (two at a time) | after, tt | after, ss 0 C |
 |---|---|---|---|
@@ -73,10 +84,148 @@ time point on this loaded machine.
 - Time step 3 ps in every deck of the bench: the factor deck at tt (four-cycle plateaus, development runs outside
   signoff on the working tree before commit 4b59dcc) gave K_DL 155.48 / 154.74 ps/V, K_PD 71.23 / 73.46 uC/s,
   C_vctl 334.2 / 334.3 fF, K 0.03314 / 0.03400 at 3 / 2 ps: 2.6 % in K, in 92 s against 150 s of user time. The
-  model's factors and the transistor loop see the same step. The figures were not run at 2 ps with the twin
-  (no time left in this session): how much the 3 ps step moves agree_pct is not measured.
+  model's factors and the transistor loop see the same step. The whole bench was not run at 2 ps. 4 ps and 5 ps
+  against 3 ps: section "The time step" (neither kept).
 - The default solver: `.options klu` gave the same factors to six digits in 101 s of user time against 92 s
   without it (the same four-cycle factor deck at tt, at the same time on the same machine).
-- The run's length: the model's slowest response (the cycle plant's two signs and H(z)) at its 10 % crossing plus
-  2 cycles, no margin. At ss 0 C the +10 ps response stood at 0.101 of the step at the run's last cycle, so that
-  sign's figure is undecided and the bench fails there (its bound, at least 23.5 %, is printed on a comment line).
+- The run's length, on commit c68bd27: the model's slowest response (the cycle plant's two signs and H(z)) at its
+  10 % crossing plus 2 cycles, no margin. At ss 0 C the +10 ps response stood at 0.101 of the step at the run's
+  last cycle, so that sign's figure was undecided and the bench failed there (its bound, at least 23.5 %, printed
+  on a comment line); in CI's run of 25c3749 it failed so at four corners. Replaced on commit 43a89d9 by runs sized
+  to decide the row (next section).
+
+## Runs sized to decide the row (commit 43a89d9)
+
+The row's verdict needs no more of a run than the point where a transistor response still above 10 % alone puts
+the figure over the row's 20 %: a 90-10 time over the model's / (1 - 0.20) = 1.25 x the model's. Each stepped
+run now lasts, after the step, its own sign's cycle-plant 90 % crossing plus 1.25 x the plant's 90-10 time for
+that sign, rounded up, plus 4 cycles: the cycle that a 10 % crossing interpolates to, the fb edge that the
+pairing drops at a run's end, and 2 cycles by which the transistors' 90 % crossing may come after the model's (at
+tt it came 0.9 cycles after it at +10 ps and 0.3 at -10 ps; 0.7 to 2.3 at the other corners, section "The five
+corners"). The twin lasts as long as the longer stepped run.
+Where the transistors have not fallen to 10 % by their run's end, the run's end bounds their 90-10 time from
+below (the run's last cycle less their own 90 % crossing), and with it the sign's figure, over 20 %: the bench
+prints that bound as the sign's figure and, where it is the worse sign, as agree_pct, with agree_bound = 1 and a
+comment line "agree_pct_is_lower_bound"; an exact figure has agree_bound = 0. A model with no 90-10 time fails
+the bench before any transistor deck runs; a missing, short or garbled run, a response that can't be read, or a
+run whose end bounds a sign to 20 % or less still fails it.
+
+At tt this took the transistor decks from three of 108 cycles (commit c68bd27: the model's 10 % time plus 2
+after the step) to 137 (twin), 137 (+10 ps) and 134 (-10 ps), of which 124 / 124 / 121 after the step: 26 % more
+transistor cycles.
+
+## The time step: 3, 4 and 5 ps at tt (model and schematic)
+
+The decided bench at tt on commit 43a89d9 (3 ps) and on dad2b21 (4 ps), run at the same time, and the 5 ps run
+(b02df37) to the end of its factor deck:
+
+| tt_0p70v_25c | 3 ps | 4 ps | 5 ps |
+|---|---|---|---|
+| factor deck: K_DL, K_PD, C_vctl | 154.5 ps/V, 53.14 uC/s, 329.7 fF | 154.2 ps/V, 54.88 uC/s, 329.9 fF | 154.9 ps/V, 45.38 uC/s, 329.5 fF |
+| the model's K (macro's factors) | 0.02491 | 0.02565 (+3.0 %) | 0.02133 (-14.4 %) |
+| t90_10 model (cycle plant), +10 / -10 ps | 22.98 / 22.38 ns | 22.32 / 21.73 ns | not run |
+| t90_10 transistors, +10 / -10 ps | 13.95 / 20.36 ns | 14.88 / 16.92 ns | not run |
+| agree_up_pct / agree_dn_pct | 64.71 / 9.92 % | 49.98 / 28.42 % | not run |
+| agree_pct (the worse sign) | 64.71 % (+10 ps) | 49.98 % (+10 ps) | not run |
+| the pair against H(z) | 15.79 / 21.77 ns | 15.51 / 21.14 ns | not run |
+| the transistors' K (fit of the pair) | 0.02445 | 0.02425 | not run |
+| time points: factor deck; twin, +10, -10 ps | 4435; 13163, 14403, 14087 | 3423; 9853, 11293, 11038 | 2871 |
+| user time of the whole bench | 37.7 min | 30.2 min | |
+| wall clock (bench_minutes) | 38.9 min | 30.9 min | |
+| of which transistor decks / factor deck | 32.2 / 3.4 min | 24.7 / 2.7 min | - / 2.5 min |
+
+A point costs the same at either step (46.4 and 46.1 ms of the transistor decks' wall clock a point), so the decks'
+time goes with their points: 4 ps gives 23 % fewer of them (not 25 %: each source edge is a breakpoint, after
+which ngspice takes shorter steps, some 12 to 13 points a cycle at either step; the stepped runs have 9 % more points
+than the twin because their reference's edges no longer fall on the line clock's). But the figures move: the
+responses differ by up to 0.037 of the step between 3 and 4 ps (the +10 ps one by 0.027 at cycle 40 and 0.036
+at 60, the -10 ps one by -0.030 at cycle 60 and -0.033 at 80), and where a response flattens out near 10 % (the
+-10 ps one falls by 0.003 of the step a cycle around cycle 80) that moves its 10 % crossing by 13 cycles: the
+-10 ps time from 20.36 to 16.92 ns (-17 %) and its figure from 9.9 to 28.4 %, agree_pct from 64.7 to 50.0 %. 5 ps
+took 15 % off the factor deck's K_PD (presumably the pump's short pulses at lock on too few points; not looked
+into). The
+bench stays at 3 ps. Whether 3 ps is itself close enough to a finer step is not known: the whole bench was not
+run at 2 ps (about 50 to 55 minutes of one core), and its responses can move by a few hundredths of the step
+with the time step, which shifts a flat response's 10 % crossing by many cycles.
+
+## The five corners (model and schematic)
+
+The decided bench (`/usr/bin/time -v signoff sim signoff/patap.toml step --corner C --out build/signoff/step2-N`:
+tt on commit 43a89d9, ss 100 C and ss 0 C on e982634, ff 0 C and ff 100 C on 1f8d962, the same bench code at a
+3 ps step; two runs at a time, with other runs on the machine, load average 7 to 8 on 8 cores). "bound" marks a
+lower bound: that sign's transistor response had not fallen to 10 % at its run's end, which puts its figure over
+20 % (agree_up_bound / agree_dn_bound = 1), and agree_pct is then a lower bound too (agree_bound = 1).
+
+| | tt_0p70v_25c | ss_0p665v_100c | ss_0p665v_0c | ff_0p735v_0c | ff_0p735v_100c |
+|---|---|---|---|---|---|
+| agree_pct (the worse sign) | 64.71 % (+10 ps) | 22.84 % (+10 ps), bound | 37.36 % (-10 ps), bound | 4.42 % (-10 ps) | 22.59 % (+10 ps), bound |
+| agree_up_pct (+10 ps) | 64.71 % | 22.84 % (bound) | 22.66 % (bound) | 2.77 % | 22.59 % (bound) |
+| agree_dn_pct (-10 ps) | 9.92 % | 20.38 % | 37.36 % | 4.42 % | 12.88 % |
+| t90_10 model (cycle plant), +10 / -10 ps, ns | 22.98 / 22.38 | 12.76 / 14.65 | 16.74 / 19.91 | 10.22 / 11.10 | 12.43 / 13.57 |
+| t90_10 transistors, +10 / -10 ps, ns | 13.95 / 20.36 | at least 16.54 / 12.17 | at least 21.65 / 14.50 | 10.51 / 11.62 | at least 16.06 / 12.02 |
+| each sign's last cycle (less the twin), of the step | -0.190 / +0.059 | +0.105 / -0.040 | +0.100 / -0.135 | +0.043 / +0.033 | +0.101 / -0.053 |
+| the pair against H(z), ns | 15.79 / 21.77 | 13.52 / 13.37 | 16.27 / 17.89 | 11.23 / 10.79 | 13.01 / 12.74 |
+| K: the model's (macro) / the transistors' (pair's fit) / the block measurements' | 0.02491 / 0.02445 / 0.03155 | 0.04026 / 0.03741 / 0.04193 | 0.03024 / 0.02842 / 0.03371 | 0.04965 / 0.03347 / 0.04365 | 0.04219 / 0.03244 / 0.04021 |
+| K_DL ps/V, K_PD uC/s, C_vctl fF (macro) | 154.5, 53.14, 329.7 | 148.4, 107.81, 397.4 | 137.1, 89.03, 403.5 | 144.3, 85.00, 247.1 | 145.7, 75.62, 261.2 |
+| band, pump code, the model's lock vctl | 5, 6, 0.2626 V | 2, 11, 0.3637 V | 4, 9, 0.3784 V | 10, 8, 0.3634 V | 9, 7, 0.4052 V |
+| cycles after the step: twin / +10 / -10 ps | 124 / 124 / 121 | 80 / 71 / 80 | 108 / 92 / 108 | 62 / 58 / 62 | 75 / 69 / 75 |
+| user time of the whole bench (one core) | 37.7 min | 25.7 min | 31.9 min | 21.2 min | 22.6 min |
+| wall clock | 38.9 min | 26.9 min | 33.2 min | 21.6 min | 22.9 min |
+| of which transistor decks / factor deck (wall) | 32.2 / 3.4 min | 20.4 / 3.0 min | 26.7 / 3.0 min | 15.0 / 3.3 min | 17.0 / 3.3 min |
+
+The row is decided at every corner: signoff read agree_pct at each of the five and judged it, met at ff 0.735 V 0 C
+(4.42 %) and missed at the other four (64.71 % at tt; at least 22.84 %, 37.36 % and 22.59 % at ss 100 C, ss 0 C
+and ff 100 C). At those three the +10 ps response stood at 0.100 to 0.105 of the step at its run's end, against
+the model's 0.049 to 0.051, so its figure is a bound over 20 % (22.6 to 22.8 %); where agree_pct is a bound the
+row's verdict (missed) is exact and the figure is at least the printed one. The transistors' 90 % crossing came
+0.3 to 2.3 cycles after the model's (the latest at ff 0 C, -10 ps, which reached 10 % within its run); the run's
+end gives a bound over 20 % while that delay stays under 3 cycles (the 4 cycles on top of the decision point less
+the run's last cycle, with N_LATE90 = 2), so at ff 0 C the margin was 0.7 cycles. At ff 0 C the 90-10 times agree
+although the curves do not: the transistors' responses lie up to 0.15 of the step (-10 ps; +10 ps 0.08) above
+the model's in the middle (the plot of that run), the pair's fitted K is 0.0335 against the model's 0.0497, and
+the two meet again near 10 %. The model's K from the macro's factors is within 2 to 8 % of the transistors' fit at tt and ss,
+and 30 to 48 % above it at ff (C_vctl from the factor deck 247 and 261 fF at ff against 330 to 404 fF at tt and
+ss): an error of the loop constant at ff that this work did not look into.
+
+## Cost, before and after (one core)
+
+| user minutes of the whole bench | tt | ss 100 C | ss 0 C | ff 0 C | ff 100 C |
+|---|---|---|---|---|---|
+| before: CI's run of 25c3749 (wall time of each run folder, about one core with every core busy) | 29.5 | 21.5 | 25.1 | 19.6 | 21.5 |
+| before: commit c68bd27 (`/usr/bin/time -v`, section "Cost of commit c68bd27") | 28.4 | | 26.5 | | |
+| after: runs sized to decide, 3 ps (`/usr/bin/time -v`, section "The five corners") | 37.7 | 25.7 | 31.9 | 21.2 | 22.6 |
+| after, wall clock | 38.9 | 26.9 | 33.2 | 21.6 | 22.9 |
+
+Over the five corners 139.1 minutes of one core after, against 117.2 in CI's run of 25c3749 (19 % more; per
+corner 5 to 28 % more, the most at tt, whose loop is the slowest). The runs sized to decide the row are the
+cause: at tt 26 % more transistor cycles, at the ff corners, whose loops are fast, little. The aims are not met:
+about 10 minutes a corner (the transistor decks alone are 15 to 32 minutes of it), and no more than before.
+What was measured against them: a 4 ps step would have brought tt back to 30.2 minutes, about its cost before,
+but it moves agree_pct there by 15 points and the -10 ps time by 17 % (section "The time step"), and 5 ps moves
+the factors further; stopping
+each stepped run at its 10 % crossing would save about 23 % of the transistor cycles at tt and nothing on a
+sign that gives a bound (section "Levers looked at and not taken"). The block measurements (the model bench's
+measure, 1.7 to 2.3 minutes by their own count, 2.5 to 3.5 by the bench's clock with the preset and the band
+search) and the factor deck (3.0 to 3.4 minutes) are the rest. These runs' minutes are from a machine with
+load average 7 to 8 on 8 cores; CI's are from a machine with every core busy.
+
+## Levers looked at and not taken
+
+- Stopping each stepped run once its response has fallen to 10 % (plus the 2 cycles that the crossing and the
+  pairing need), the twin run first and as long as now: checked on the data of the 3 ps run at tt (commit
+  43a89d9) by cutting the stepped runs' waveforms there and measuring again: the same 90-10 times to the
+  digit (13.9533 and 20.3615 ns), the +10 ps run ending 64 cycles after the step instead of 124 and the -10 ps
+  run 89 instead of 121, 316 transistor cycles instead of 408 (23 % fewer; 304 instead of 396 at 4 ps). Not
+  built: it needs a stop inside ngspice (a `stop when` on an observer of fb against the twin's fb edges, which
+  must leave the circuit's solution as it is) and transistor runs at every corner to show that it gives the
+  figures of the full runs; and where a sign gives a bound it saves nothing on that sign's run.
+- Sources without corners: each edge of the line's clock and of the reference is a breakpoint of ngspice, after
+  which it takes shorter steps: 96 points a cycle at 3 ps against 83.3 (13 % more). Edges made of smooth
+  functions would take that off, but they change the stimulus of the reference's path and the line's input; not
+  tried.
+- A shorter start-up before the release (9 cycles, then 4 to the step, in each of the four decks of patap_top):
+  the reference's matched stage needs about 2.25 ns to give regular edges at every corner (the measurement
+  refuses irregular spacings from the release on); 3 cycles less in each deck would save 3 %. Not tried.
+- Solver options: `.options klu` is no faster on the factor deck (section "What was chosen, and why"); reltol,
+  gear, bypass and abstol were not run on this bench's decks. A point costs the same at 3 and 4 ps (section "The
+  time step"): the cost follows the number of points.

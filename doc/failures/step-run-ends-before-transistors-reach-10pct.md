@@ -28,5 +28,8 @@ short or garbled or its response can't be read, and where a run's end bounds a s
 
 At tt the runs grew from 94 cycles after the step to 124 / 124 / 121 (twin / +10 ps / -10 ps), 137 / 137 / 134
 cycles in all, and the bench from 28.4 to 37.7 minutes of one core ("What bench step costs, and what it gives",
-section "Cost, before and after"). Its figures at the five corners after the fix are in the same document,
-section "The five corners".
+section "Cost, before and after"). After the fix the bench gave agree_pct at all five corners (`signoff sim
+signoff/patap.toml step --corner C` on commits 43a89d9, e982634 and 1f8d962, one bench code; schematic and model):
+64.71 % at tt, at least 22.84 % at ss 100 C, 37.36 % (a lower bound) at ss 0 C, 4.42 % at ff 0 C, at least
+22.59 % at ff 100 C; at the three bounded corners the +10 ps response stood at 0.100 to 0.105 of the step at its
+run's end. Every figure and the runs' cost: the same document, section "The five corners".
