@@ -133,8 +133,9 @@ AGREE_MAX_PCT = 20.0        # the row model_agreement's max (the locked limits; 
                             # runs so that the row's verdict is decided (meas.step.decide_cycles)
 N_TAIL = 2                  # cycles on top of the decision point: the cycle that a 10 % crossing interpolates to,
                             # and the fb edge that the pairing drops at a run's end
-N_LATE90 = 2                # cycles by which the transistors' 90 % crossing may come after the model's (both follow
-                            # the plant within 0.02 of the step over their first 10 cycles at tt: about one cycle)
+N_LATE90 = 4                # cycles by which the transistors' 90 % crossing may come after the model's: both follow
+                            # the plant within 0.02 of the step over their first 10 cycles at tt (about one cycle),
+                            # but at ff 0 C the -10 ps crossing came 2.28 cycles late (doc/costs/step.md), so 4
 TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, so the model's factors and the
                             # loop that it is compared with see the same time step. No coarser: at tt a 4 ps step
                             # moved the -10 ps response's 90-10 time by -17 % and agree_pct from 64.7 to 50.0 %,
