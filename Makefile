@@ -83,23 +83,26 @@ signoff: venv built-netlists
 
 # The layout step on ASAP7: every bench of signoff/patap.toml at every locked corner with every wire load doubled
 # (--at cwire=0.3e-15), on all the cores, into build/wire2x; signoff sim's output goes to build/wire2x.log and the
-# run's command and commit to build/wire2x.run. Then tools/wire2x_decks.py reads every deck that the run left and
+# run's command and commit to build/wire2x.run. WIRE2X_BENCHES, WIRE2X_JOBS and WIRE2X_OUT run a part of it (some
+# benches, on fewer cores, into another folder, whose .log and .run lie beside it). Then tools/wire2x_decks.py reads every deck that the run left and
 # fails unless each carried cwire = 0.3e-15. A failed or timed-out run leaves its row out of spec/values.csv (the
 # log's 'not measured' lines name it); the target ends with signoff sim's status, or 1 if the deck check failed.
 WIRE2X_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("signoff/patap.toml", "rb"))["bench"]))')
+WIRE2X_JOBS ?= $(shell nproc)
+WIRE2X_OUT ?= build/wire2x
 wire2x: venv built-netlists
 	@mkdir -p build
-	echo "make wire2x (signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $$(nproc)) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo ' with uncommitted changes')" > build/wire2x.run
+	echo "make wire2x (signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $(WIRE2X_JOBS)) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo ' with uncommitted changes')" > $(WIRE2X_OUT).run
 	set -o pipefail; status=0; \
-	signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $$(nproc) --out build/wire2x 2>&1 \
-	    | tee build/wire2x.log || status=$$?; \
-	$(PYTHON) tools/wire2x_decks.py build/wire2x 2>&1 | tee -a build/wire2x.log || status=1; \
-	grep -E '^row .*, not measured' build/wire2x.log || true; \
-	echo "make wire2x: ended with status $$status (signoff sim and the deck check; build/wire2x.log)"; exit $$status
+	signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $(WIRE2X_JOBS) --out $(WIRE2X_OUT) 2>&1 \
+	    | tee $(WIRE2X_OUT).log || status=$$?; \
+	$(PYTHON) tools/wire2x_decks.py $(WIRE2X_OUT) 2>&1 | tee -a $(WIRE2X_OUT).log || status=1; \
+	grep -E '^row .*, not measured' $(WIRE2X_OUT).log || true; \
+	echo "make wire2x: ended with status $$status (signoff sim and the deck check; $(WIRE2X_OUT).log)"; exit $$status
 
 # doc/wire2x.md from two runs: RUN, the whole signoff run at 0.15 fF (default build/signoff/patap) named by RUN_AS
 # (the command and the commit); RUN2X, the doubled run (default build/wire2x), named by RUN2X_AS (default: the
-# line that make wire2x wrote to build/wire2x.run).
+# line that make wire2x wrote to RUN2X.run beside its folder).
 RUN ?= build/signoff/patap
 RUN2X ?= build/wire2x
 # The two names reach the shell through the environment, never as recipe text, so that quotes and backticks in them
@@ -108,7 +111,7 @@ export RUN_AS RUN2X_AS
 wire2x-doc: venv
 	@test -n "$$RUN_AS" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
 	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" \
-	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat build/wire2x.run)}" --out doc/wire2x.md
+	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat $(RUN2X).run)}" --out doc/wire2x.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q
