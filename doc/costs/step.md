@@ -180,7 +180,7 @@ the model's 0.049 to 0.051, so its figure is a bound over 20 % (22.6 to 22.8 %);
 row's verdict (missed) is exact and the figure is at least the printed one. The transistors' 90 % crossing came
 0.3 to 2.3 cycles after the model's (the latest at ff 0 C, -10 ps, which reached 10 % within its run); the run's
 end gives a bound over 20 % while that delay stays under 3 cycles (the 4 cycles on top of the decision point less
-the run's last cycle, with N_LATE90 = 2), so at ff 0 C the margin was 0.7 cycles. At ff 0 C the 90-10 times agree
+the run's last cycle, with N_LATE90 = 2), so at ff 0 C the margin was 0.7 cycles. After these runs N_LATE90 became 4 (commit f1f92e3), which adds 2 cycles to every stepped run and the twin (about 2 % of the transistor cycles at tt); no run of the five corners was made with it before CI's run. At ff 0 C the 90-10 times agree
 although the curves do not: the transistors' responses lie up to 0.15 of the step (-10 ps; +10 ps 0.08) above
 the model's in the middle (the plot of that run), the pair's fitted K is 0.0335 against the model's 0.0497, and
 the two meet again near 10 %. The model's K from the macro's factors is within 2 to 8 % of the transistors' fit at tt and ss,
