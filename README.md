@@ -100,18 +100,22 @@ cores) are not met yet (signoff/pending, bench_cost and ci_time).
 
 - loop (`benches/loop.sp`, `benches/loop_post.py`): the closed loop on transistors at 4 GHz from the band and pump
   codes that the band search and the trim leave (DC levels: no logic acts in the run; at each wire load the codes
-  of the model's band search on that load's block measurements, `tools/loop_presets.py`) and a preset vctl of
-  0.1 V; KLU at a 3 ps step to 44 ns (the slowest corner first passes the lock tests at 43 ns). locked = 1 only
-  when, over the last 40 cycles, the error varies by under 1 ps, the static error is within the specification's
-  5 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands' largest gain) and the samplers
-  read the taps in order.
+  of the model's band search on that load's block measurements, `tools/loop_presets.py`) and a preset vctl, 0.1 V
+  wherever the model starts 26 ps or more from lock there, else the end of the supply that starts farther (with
+  doubled loads at both slow corners); KLU at a 3 ps step to 44 ns (the slowest corners first pass the lock tests
+  at 43 ns). locked = 1 only when, over the last 40 cycles, the error varies by under 1 ps, the static error is
+  within the specification's 5 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands'
+  largest gain) and the samplers read the taps in order.
 - tuning: every band at the two ends of the pump's compliance (a clamped start, a drift check on each reading).
-- model: the blocks on transistors (the pump's compliance at every code of the trim table, the currents, the
-  detector's offset and gain, the line's delay table from a clamped start, the line's capacitance on vctl, the
-  supply sensitivity from 14-period stepped runs), then the model's bandwidth, ripple jitter and cold start.
+- model: the blocks on transistors (the pump's compliance at every code of the trim table, found by a search for
+  each code's edges to 20 mV, the currents, the detector's offset and gain, the line's delay table from a clamped
+  start, the line's capacitance on vctl, the supply sensitivity from 14-period stepped runs), then the model's
+  bandwidth, ripple jitter and cold start.
 - step: the model against the whole transistor loop on a 10 ps step of the reference; each sign's response is its
   stepped run less a twin run without the step from the same state, and the model's loop constant comes from the
-  loop's factors measured in the macro at the lock point.
+  loop's factors measured in the macro at the lock point. Each stepped run lasts the model's 90 % crossing plus
+  1.25 times its 90-10 time, so the row is decided at every corner: a sign still above 10 % at its run's end gives
+  a lower bound over the row's 20 %, printed as agree_pct with agree_bound = 1.
 - mismatch: 20 fixed seeds, 15 mV on every transistor of the IP; the tap spacing at the lock point, and each seed's
   static error from the balance point of its detector and pump with vctl held (checked against closed loops:
   doc/mismatch-static-error.md).
