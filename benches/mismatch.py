@@ -82,14 +82,15 @@ worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sig
 every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
 phases in the nominal run), band, pump_code, retries (runs made again after a failed start), static_nominal_ps (the
-nominal circuit's |e*|), balance_holds (held runs of the seeds' balance searches beyond their runs at the lock
-point), then static_error_ps (the largest |e*| over the seeds: the row static_phase_error_mismatch),
-static_signed_ps (that seed's e*, signed: positive = fb late, the line slow), static_median_ps and
-static_worst_seed; or, when a seed's balance failed, static_failed_seeds in their place, with, for reading only,
-static_decided_max_ps, static_decided_seeds and static_decided_worst_seed (the decided seeds' largest |e*|: a
-bound from below on the row's figure, never the figure). Each seed's e*, its
-balance vctl and its held runs (vctl, charge per cycle, e) are printed on stderr for reading. Exits 1 when any run
-or measurement but a seed's balance fails.
+nominal circuit's |e*|), static_retries (runs of the static part made again), pump_points (points of the
+detector-and-pump deck run), curve_check_ps (the line's curve against the nominal's other held search runs of the
+lock band, when there are any), split_check_ps (above, over the split_check_seeds seeds whose macro charge at the
+lock point lies within SPLIT_NEAR of phase error of zero), then static_error_ps (the largest |e*| over the seeds: the
+row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb late, the line slow),
+static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl) and static_undecided (0); with seeds
+undecided, as above, or static_undecided with static_decided_max_ps and static_decided_seeds for reading only. Each
+seed's e*, its balance vctl and its points (vctl, charge per cycle) are printed on stderr for reading. Exits 1 when
+any run or measurement of the spacing part fails, or when the static figure is undecided within the limit.
 
     python3 benches/mismatch.py                 the bench (through signoff)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -105,10 +106,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHB, OutOfRange, apply_offsets, balance_step,  # noqa: E402
-                           check_start, closed_macro, deck_body, draw_offsets, edge_chain,
-                           edge_time, find_lock, free_guess, op_listing, pump_lines, state_nets,
-                           summary, tap_error, tap_spacing, window_charge)
+from meas.mismatch import (PH, PHASE_NETS, PHB, OutOfRange, apply_offsets, check_start,  # noqa: E402
+                           closed_macro, curve_at, curve_deck, curve_point, deck_body, detector_offset,
+                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, op_listing,
+                           period_table, pump_deck, pump_lines, pump_part, split_step, state_nets, summary,
+                           tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
 
@@ -150,22 +152,31 @@ WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
-BALANCE_PERIODS = 4      # a held run of the balance search, from the seed's previous run at another vctl (the
-                         # pump's charge per cycle settles within a cycle or two of a start whose operating point
-                         # solves the pump at the run's vctl; every held run's cycles are checked: HOLD_SETTLE). With 3
-                         # periods the nominal's first held run at tt missed a 0.5 ps bound (0.56 ps); with 3.5 its three
-                         # held runs met it, but held runs of seeds 11, 23 and 37 missed it by
-                         # 0.01 to 0.17 ps (schematic, this bench)
-HOLD_SETTLE = 0.75e-12   # s: a held run's two window cycles may differ by this much in tap error, and in charge
-                         # by this much phase error (the charge per second of error from the nominal slopes), at
-                         # most, else it had not settled
-MAX_HOLDS = 8            # held runs of one seed's balance search, at most, the seed's spacing run included
-MAX_STEP_V = 0.08        # V: the largest step of vctl between held runs before the balance is bracketed
+PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its first cycle carries the start (the
+                         # detector's state from the saved one, fb moved), and its charge alternates by about 0.5 ps
+                         # of phase error between cycles; the mean of cycles 2 and 3 is the figure, and the mean of
+                         # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck by hand at
+                         # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
+PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
+PUMP_ON_PERIODS = 8      # a point that had not settled runs once more, this long (cycles 6-7 against 5-6)
+PUMP_MAX_RUNS = 8        # points of one circuit's balance search, at most, its point at the lock point included
+PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
+GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
+GAIN_DT = 2e-12          # s: the nominal's second point at the lock point, fb this much later: the detector's gain
 BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
-PROBE_DV = 0.03          # V: the nominal's second held run when the search left one point only
-REACH_V = 0.02           # V: the held runs keep vctl this far inside the supply (0 .. vdd): a balance beyond is
-                         # one that the loop can't reach (its vctl would rail)
+CURVE_LEVELS = 7         # the line's curve: the nominal macro held at this many vctl from 0 to vdd (and its lock
+                         # run), each with its own operating point, the stage followers solved at that vctl (a ramp
+                         # of vctl lagged by about 0.04 V at 0.1 V a period: the followers' sink is a few uA into
+                         # 20 fF; schematic, this bench at tt)
+CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.87 period in and fb one period and
+                         # e later (e up to +50 ps at vctl 0 at tt)
+SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
+                         # phase error of zero (near their balance, where the check bears on e*; seed 41 at tt,
+                         # far from it, -7.7e-15 C in the deck against about -5.4e-15 C in the macro)
+STATIC_RETRIES = 6       # runs of the static part made again after a failed start or solve, at most (its own
+                         # budget: the spacing runs' MAX_RETRIES is never touched by it)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
+LIMITS_FILE = os.path.join(ROOT, "signoff", "patap.limits.toml")
 RATE_CODE = 2            # the trim table's rate code of 4 GHz (the table's line 16 x rate code + band)
 DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this close to one period
 VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
@@ -208,16 +219,63 @@ def measure(folder, wave_file, vdd, periods):
     return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge, "error": error}
 
 
+def row_limit():
+    """The row static_phase_error_mismatch's max (ps) from the locked limits (signoff/patap.limits.toml)."""
+    import tomllib
+    with open(LIMITS_FILE, "rb") as fh:
+        limits = tomllib.load(fh)
+    rows = [r for r in limits.get("spec", []) if r.get("name") == "static_phase_error_mismatch"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise MeasError(f"{LIMITS_FILE}: no one row static_phase_error_mismatch with a max")
+    return float(rows[0]["max"]) * 1e-12
+
+
+def static_verdict(static, failed, limit):
+    """The static figure's lines and the bench's exit code from the decided seeds [(|e*|, e*, seed, vctl)] and the
+    undecided ones [(seed, reason)]. Undecided is never a pass: with every seed decided, the largest |e*| is the
+    figure (exit 0); with seeds undecided, the decided seeds' largest is printed as the figure, a bound from below,
+    only when it already exceeds the row's limit (so that the row fails on it), with static_undecided and a comment
+    line saying so; else (the decided seeds' largest within the limit, or no seed decided) no figure and exit 1.
+    Returns (stdout lines, exit code)."""
+    out = []
+    if static:
+        mag = sorted(static, reverse=True)
+        worst = mag[0]
+    if not failed:
+        if not static:
+            return ["# static_error_ps: no seed was run"], 1
+        out += [f"static_error_ps = {worst[0] * 1e12:.3f}", f"static_signed_ps = {worst[1] * 1e12:.3f}",
+                f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}",
+                f"static_worst_seed = {worst[2]}", f"static_worst_vctl_v = {worst[3]:.4f}", "static_undecided = 0"]
+        return out, 0
+    if static and worst[0] > limit:
+        out += [f"static_error_ps = {worst[0] * 1e12:.3f}", f"static_signed_ps = {worst[1] * 1e12:.3f}",
+                f"static_worst_seed = {worst[2]}", f"static_worst_vctl_v = {worst[3]:.4f}",
+                f"static_undecided = {len(failed)}",
+                f"# static_error_ps is a lower bound: {len(failed)} of {len(failed) + len(static)} seeds undecided "
+                f"({', '.join(str(f[0]) for f in failed)}); the decided seeds' largest already exceeds "
+                f"{limit * 1e12:.3g} ps"]
+        return out, 0
+    out += [f"static_undecided = {len(failed)}"]
+    if static:
+        out += [f"static_decided_max_ps = {worst[0] * 1e12:.3f}", f"static_decided_seeds = {len(static)}"]
+    out += [f"# static_error_ps not printed: {len(failed)} seeds undecided "
+            f"({', '.join(str(f[0]) for f in failed)}) and the decided seeds' largest is within "
+            f"{limit * 1e12:.3g} ps: undecided is never a pass"]
+    return out, 1
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing of the loaded phases under mismatch")
+    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch")
     ap.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
                     "a diagnostic: signoff runs the bench without it)")
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
     ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
     ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
-    ap.add_argument("--static", action="store_true", help="also each seed's static error from the balance point of "
-                    "its detector and pump (held runs; not yet in the sign-off run, see the docstring)")
+    ap.add_argument("--no-static", action="store_true", help="leave the static error out (a diagnostic: the "
+                    "spacing rows alone)")
     args = ap.parse_args(argv)
+    do_static = not args.no_static
     only = set(args.only.lower().split(",")) if args.only else None
     seeds = SEEDS[:args.seeds]
     try:
@@ -234,6 +292,7 @@ def main(argv=None):
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
         return 1
     try:
+        limit = row_limit() if do_static else None
         flat, devices, owner = closed_macro(netlist, ROOT)
         try:
             trim = load_table(TRIM_FILE)
@@ -246,17 +305,17 @@ def main(argv=None):
         nets = state_nets(flat)
 
         retries = []
-        hold_retries = []       # the balance search's held runs have a budget of their own, so that their failed
-                                # starts never take the spacing runs' retries
+        static_retries = []     # the static part's runs have a budget of their own, so that their failed starts
+                                # never take the spacing runs' retries
 
-        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False, hold=False):
-            """One run: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run. snap:
-            print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on a
-            bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
-            settled). Returns measure()'s figures with state and guess (the free nodes of its operating point,
-            None for a run from 0 V), and q, the pump's net charge per cycle into the held vctl over the last WINDOW
-            periods. far: the run's vctl lies more than FAR_V from the saved state's (SOLVERS_FAR). hold: a held run
-            of the balance search, whose spacings are not measured: its error alone, from fb and phb0."""
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False):
+            """One run of the macro: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run.
+            snap: print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on
+            a bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
+            settled). Returns measure()'s figures with state and guess (the free nodes of its operating point, None
+            for a run from 0 V), q, the pump's net charge per cycle into the held vctl over the last WINDOW periods,
+            and wave (the waveform table's path) and periods. far: the run's vctl lies more than FAR_V from the saved
+            state's (SOLVERS_FAR)."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
 
             def deck(name, p, st, options):
@@ -264,7 +323,7 @@ def main(argv=None):
                 return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
                                  snap_nets=nets if snap else (), options=options, save_only=True,
                                  drive=pump_lines(trim[16 * RATE_CODE + band]),
-                                 save=("i(vvctl)",))
+                                 save=("i(vvctl)",), probes=PHASE_NETS + ["xdut.ref"])
 
             listing, name = None, tag
             if start is not None:
@@ -282,32 +341,28 @@ def main(argv=None):
                     except MeasError as exc:
                         listing = None
                         last = k == len(tries) - 1
-                        budget = hold_retries if hold else retries
-                        if len(budget) >= MAX_RETRIES:
+                        budget, most = retries, MAX_RETRIES
+                        if len(budget) >= most:
                             raise MeasError(f"{name}: the start from the saved state failed ({exc}); no retry left "
-                                            f"({MAX_RETRIES} used: {', '.join(budget)})") from None
+                                            f"({most} used: {', '.join(budget)})") from None
                         budget.append(name)
                         what = (f"run again from 0 V for {COLD_PERIODS} periods" if last else
                                 f"run again from the saved state with {tries[k + 1][1]}")
                         print(f"{name}: the start from the saved state failed ({exc}); retry {len(budget)} of at "
-                              f"most {MAX_RETRIES}: {what}", file=sys.stderr)
+                              f"most {most}: {what}", file=sys.stderr)
                 if listing is None:
                     start, name = None, f"{tag}_restart"
             if start is None:
                 periods = COLD_PERIODS
                 vals, _ = run_deck(name, deck(name, periods, None, ""), folder=folder, levels=(), need=need)
-            if hold:
-                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["fb", "phb0", "vvctl"])
-                t_to = periods * PERIOD
-                res = {"error": tap_error(waves["time"], waves["fb"], waves["phb0"], vdd / 2,
-                                          t_to - WINDOW * PERIOD, t_to, PERIOD, HOLD_SETTLE)}
-            else:
-                res = measure(folder, f"{name}.txt", vdd, periods)
-                waves = read_waves(os.path.join(folder, f"{name}.txt"), ["vvctl"])
+            path = os.path.join(folder, f"{name}.txt")
+            res = measure(folder, f"{name}.txt", vdd, periods)
+            waves = read_waves(path, ["vvctl"])
             res["q"], res["q_cycles"] = window_charge(waves["time"], waves["vvctl"], (periods - WINDOW) * PERIOD,
                                                       periods * PERIOD, WINDOW)
             res["state"] = {n: vals[f"state_{i}"] for i, n in enumerate(nets)} if snap else None
             res["guess"] = free_guess(listing, nets) if listing is not None else None
+            res["wave"], res["periods"] = path, periods
             return res
 
         # The lock point: the vctl at which the nominal circuit's line delay is one period, searched within the
@@ -380,99 +435,160 @@ def main(argv=None):
         guess = nominal["guess"] or runs["guess"]
         code = trim[16 * RATE_CODE + band]
 
-        def balance_search(tag, lines, first, slope):
-            """The balance point of one circuit (the nominal or a seed): held runs at the vctl that the secant of
-            its pump's charge against vctl points to, from the run `first` at the lock point, each from the state
-            of the one before, until the static error moves by under BALANCE_TOL (meas/mismatch.balance), within
-            REACH_V of the supply's ends. Returns (balance, held points)."""
-            r_lo, r_hi = REACH_V, vdd - REACH_V
+        # ---- the static error's parts (see the module text): the line's curve, the nominal's grid and balance ----
+        st = {"curve": None, "grid": None, "gain": None, "runs": 0, "reason": None}
 
-            def settled(name, res):
-                spread = (max(res["q_cycles"]) - min(res["q_cycles"])) * s_per_c
-                if not spread <= HOLD_SETTLE:
-                    raise MeasError(f"{name}: the pump's charge per cycle moves by {spread * 1e12:.2f} ps of phase "
-                                    f"error over the window (more than {HOLD_SETTLE * 1e12:.2f} ps): the run had not "
-                                    "settled, can't decide")
+        def e_curve(v):
+            return curve_at(st["curve"][:2], v)
 
-            try:
-                settled(tag, first)
-            except MeasError as exc:
-                print(f"{tag}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
-                first = run(f"{tag}_on", lines, vctl, BALANCE_PERIODS, (first["state"], guess), hold=True)
-                settled(f"{tag}_on", first)
-                runs["ons"] += 1
-            holds = [(vctl, first["q"], first["error"])]
-            prev_v, state = vctl, first["state"]
-            while True:
-                kind, v, e = balance_step(holds, slope, r_lo, r_hi, BALANCE_TOL, MAX_STEP_V)
-                if kind == "done":
-                    return {"vctl": v, "error_s": e}, holds
-                if len(holds) >= MAX_HOLDS:
-                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {MAX_HOLDS} held runs "
-                                    f"({holds_text(holds)}): can't decide")
-                name = f"{tag}_hold{len(holds)}"
-                res = run(name, lines, v, BALANCE_PERIODS, (state, guess), far=abs(v - prev_v) > FAR_V, hold=True)
+        def d_curve(v):
+            return curve_at((st["curve"][0], st["curve"][2]), v)
+
+        def curve_runs(levels):
+            """(vctl, e, fb - ref) of the nominal macro held at each of levels (curve_deck), from its lock run's
+            state; each point's start checked (check_start). Its retries come from the static part's budget."""
+            probes = ["phb0", "xdut.fb", "xdut.ref"]
+            for attempt, (opts, solver) in enumerate(SOLVERS_FAR):
+                name = "curve" if attempt == 0 else f"curve_{solver}"
                 try:
-                    settled(name, res)
+                    _, text = run_deck(name, curve_deck(flat, band, levels, PERIOD, STEP, CURVE_PERIODS,
+                                                        nominal["state"], guess, pump_lines(code), probes,
+                                                        f"{name}_pt", options=opts),
+                                       folder=folder, levels=(), need=[f"point_done_{k}" for k in range(len(levels))])
+                    parts = text.split("Initial Transient Solution")[1:]
+                    if len(parts) != len(levels):
+                        raise MeasError(f"{name}: {len(parts)} operating points for {len(levels)} points")
+                    for part in parts:
+                        check_start(op_listing("Initial Transient Solution" + part), nominal["state"], vdd,
+                                    START_TOL, MAX_SUPPLY_A)
+                    break
                 except MeasError as exc:
-                    # not settled after a long step: once more at the same vctl, from that run's own end
-                    print(f"{name}: {exc}; run on from its end (TAG_on)", file=sys.stderr)
-                    name = f"{name}_on"
-                    res = run(name, lines, v, BALANCE_PERIODS, (res["state"], guess), hold=True)
-                    settled(name, res)
-                    runs["ons"] += 1
-                holds.append((v, res["q"], res["error"]))
-                prev_v, state = v, res["state"]
+                    if attempt == len(SOLVERS_FAR) - 1 or len(static_retries) >= STATIC_RETRIES:
+                        raise
+                    static_retries.append(name)
+                    print(f"{name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static part's "
+                          f"own budget): again with {SOLVERS_FAR[attempt + 1][1]}", file=sys.stderr)
+            es, ds = [], []
+            for k in range(len(levels)):
+                w = read_waves(os.path.join(folder, f"{name}_pt{k}.txt"), ["phb0", "fb", "ref"])
+                e, d = curve_point(w["time"], w["fb"], w["phb0"], w["ref"], vdd / 2, PERIOD, 0.0)
+                es.append(e)
+                ds.append(d)
+            return levels, es, ds
 
-        def holds_text(holds):
-            return "; ".join(f"{v:.4f} V: {q:+.3e} C, {e * 1e12:+.2f} ps" for v, q, e in holds)
+        def drive_of(res):
+            """The detector's drive of a run at the lock point: its ref and fb over its last period, the delay that
+            moves fb's last period to the window's mean offset, and its bias lines."""
+            waves = read_waves(res["wave"], ["ref", "fb"])
+            p = res["periods"]
+            t_a = (np.ceil(p - 1e-9) - 1) * PERIOD
+            d_last = detector_offset(waves["time"], waves["ref"], waves["fb"], vdd / 2, t_a, t_a + PERIOD, PERIOD)
+            d_mean = detector_offset(waves["time"], waves["ref"], waves["fb"], vdd / 2, (p - WINDOW) * PERIOD,
+                                     p * PERIOD, PERIOD)
+            return {"ref": period_table(waves["time"], waves["ref"], t_a, PERIOD),
+                    "fb": period_table(waves["time"], waves["fb"], t_a, PERIOD),
+                    "shift": d_mean - d_last, "d": d_mean, "state": res["state"]}
 
-        # the nominal slope of the pump's charge per cycle against vctl, the first step of each seed's search: the
-        # two nominal runs of the lock band nearest to the lock point (a probe run beside it when there is one)
-        def nominal_balance():
-            """The nominal circuit's slope of charge against vctl and its balance point (for the seeds' searches)."""
-            nonlocal slope_nom, s_per_c
-            near = {}
-            for b, v, q, e, _ in runs["points"]:
-                if b == band:
-                    near[round(v, 6)] = (v, q, e)
-            pts = sorted(near.values(), key=lambda p: abs(p[0] - vctl))
-            if len(pts) < 2:
-                vp = vctl - PROBE_DV if vctl - PROBE_DV >= lo else vctl + PROBE_DV
-                res = run("nominal_probe", flat, vp, BALANCE_PERIODS, (nominal["state"], guess), hold=True)
-                pts.append((vp, res["q"], res["error"]))
-                runs["points"].append((band, vp, res["q"], res["error"], res["state"]))
-            (va, qa, ea), (vb, qb, eb) = pts[:2]
-            slope_nom = (qb - qa) / (vb - va)
-            s_per_c = abs((eb - ea) / (qb - qa)) if qb != qa else float("inf")   # s of phase error per C a cycle
-            if not slope_nom < 0:
-                raise MeasError(f"the nominal pump's charge does not fall as vctl rises ({va:.4f} V: {qa:+.3e} C, "
-                                f"{vb:.4f} V: {qb:+.3e} C)")
+        def pump_points(tag, part, drive, vs, extra=()):
+            """The pump's net charge per cycle (C) at each vctl of vs, fb moved by the line's curve from the lock
+            point (and by each extra delay of `extra`, [(vctl, delay)]), in one run of the detector-and-pump deck;
+            each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled."""
+            pts = [(v, drive["shift"] + d_curve(v) - d_curve(vctl)) for v in vs]
+            pts += [(v, drive["shift"] + d_curve(v) - d_curve(vctl) + dt) for v, dt in extra]
+            out = [None] * len(pts)
+            todo = list(range(len(pts)))
+            for periods in (PUMP_PERIODS, PUMP_ON_PERIODS):
+                if not todo:
+                    break
+                name = tag if periods == PUMP_PERIODS else f"{tag}_on"
+                sub = [pts[k] for k in todo]
+                for attempt, opts in enumerate(("", "klu")):
+                    run_name = name if attempt == 0 else f"{name}_klu"
+                    try:
+                        st["runs"] += len(sub)
+                        run_deck(run_name, pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code,
+                                                     periods, PERIOD, STEP, f"{run_name}_pt", ic=drive["state"],
+                                                     options=opts), folder=folder, levels=(),
+                                 need=[f"point_done_{k}" for k in range(len(sub))])
+                        break
+                    except MeasError as exc:
+                        if attempt == 1 or len(static_retries) >= STATIC_RETRIES:
+                            raise MeasError(f"{run_name}: {exc}") from None
+                        static_retries.append(run_name)
+                        print(f"{run_name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static "
+                              "part's own budget): again with KLU", file=sys.stderr)
+                again = []
+                for j, k in enumerate(todo):
+                    w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl"])
+                    _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
+                    late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
+                    s_per_c = 1.0 / st["gain"] if st["gain"] else None
+                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
+                        if periods == PUMP_ON_PERIODS:
+                            raise MeasError(f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle "
+                                            f"moves by {abs(late - early) * s_per_c * 1e12:.2f} ps of phase error "
+                                            "after running on: not settled, can't decide")
+                        again.append(k)
+                    out[k] = late
+                todo = again
+            return out
+
+        def balance(tag, part, drive, e_lock, first_q, model):
+            """A circuit's balance point (see meas/mismatch.split_step): (vctl, e*, points)."""
+            def e_of_v(v):
+                return e_lock + e_curve(v) - e_curve(vctl)
+            pts = [(vctl, first_q)]
+            while True:
+                kind, v, e = split_step(pts, model, e_of_v, 0.0, vdd, BALANCE_TOL, PUMP_STEP_V)
+                if kind == "done":
+                    return v, e, pts
+                if len(pts) >= PUMP_MAX_RUNS:
+                    raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {PUMP_MAX_RUNS} points "
+                                    f"({pts_text(pts)}): can't decide")
+                q, = pump_points(f"{tag}_p{len(pts)}", part, drive, [v])
+                pts.append((v, q))
+
+        def pts_text(pts):
+            return "; ".join(f"{v:.4f} V: {q:+.3e} C" for v, q in pts)
+
+        bal_nom = None
+        if do_static:
             try:
-                bal_nom, holds = balance_search("nominal", flat, nominal, slope_nom)
+                # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
+                drive_nom = drive_of(nominal)
+                levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS)]
+                cv, ce, cd = curve_runs(levels)
+                st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
+                near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]
+                print("curve: the line's e and fb - ref against vctl: " + ", ".join(
+                    f"{v:.3f} V {e * 1e12:+.2f} ps {d * 1e12:+.2f} ps" for v, e, d in zip(*st["curve"]))
+                    + (f"; the nominal's other held runs of band {band}: " + ", ".join(
+                        f"{v:.4f} V {e * 1e12:+.2f} ps (curve {e_curve(v) * 1e12:+.2f})" for v, e in near)
+                       if near else ""), file=sys.stderr)
+                st["check"] = max((abs(e_curve(v) - e) for v, e in near), default=None)
+                # the nominal's grid of points along the line's curve, and the detector's gain at the lock point
+                part_nom = pump_part(flat)
+                grid = [float(v) for v in np.linspace(0.0, vdd, int(round(vdd / GRID_DV)) + 1)]
+                qs = pump_points("pump_nominal", part_nom, drive_nom, [vctl], extra=[(vctl, GAIN_DT)])
+                st["gain"] = (qs[1] - qs[0]) / GAIN_DT
+                if not st["gain"] > 0:
+                    raise MeasError(f"the nominal detector's charge does not rise with fb's delay ({qs[0]:+.3e} C, "
+                                    f"{qs[1]:+.3e} C with fb {GAIN_DT * 1e12:.0f} ps later)")
+                gq = pump_points("pump_grid", part_nom, drive_nom, grid)
+                st["grid"] = (np.array(grid), np.array(gq))
+                print("grid: the nominal's charge per cycle along the line's curve: " + pts_text(zip(grid, gq))
+                      + f"; detector gain {st['gain'] * 1e-12:.3e} C per ps at the lock point", file=sys.stderr)
+                model = lambda v: float(np.interp(v, *st["grid"]))   # noqa: E731
+                v_n, e_n, pts_n = balance("nominal_bal", part_nom, drive_nom, nominal["error"], qs[0], model)
+                bal_nom = (v_n, e_n)
+                print(f"nominal: static error {e_n * 1e12:+.2f} ps (balance at vctl {v_n:.4f} V; points "
+                      f"{pts_text(pts_n)})", file=sys.stderr)
             except MeasError as exc:
-                raise MeasError(f"the nominal circuit's balance point: {exc}") from None
-            print(f"nominal: static error {bal_nom['error_s'] * 1e12:+.2f} ps (balance at vctl {bal_nom['vctl']:.4f} "
-                  f"V, pump code {code}; held runs {holds_text(holds)})", file=sys.stderr)
-            # the seeds' first step and settling check take the nominal's slopes at its balance (the charge is far from
-            # linear in vctl): its two held runs nearest the balance
-            (va, qa, ea), (vb, qb, eb) = (sorted(holds, key=lambda p: abs(p[0] - bal_nom["vctl"])) * 2)[:2]
-            if va != vb and qa != qb and (qb - qa) / (vb - va) < 0:
-                slope_nom = (qb - qa) / (vb - va)
-                s_per_c = abs((eb - ea) / (qb - qa))
-            return bal_nom
-
-        slope_nom = s_per_c = None
-        bal_nom, static_reason = None, None
-        if args.static:
-            try:
-                bal_nom = nominal_balance()
-            except MeasError as exc:
-                # the seeds' searches start from the nominal's slope: without it no seed's static error is measured,
-                # and the row has no figure; the spacing rows keep theirs
-                static_reason = str(exc)
+                # without the line's curve or the nominal's grid no seed's static error is measured: every seed is
+                # undecided (the verdict below); the spacing rows keep their figures
+                st["reason"] = str(exc)
                 print(f"nominal: static error: FAIL: {exc}", file=sys.stderr)
-        worst, ph_rise, offsets, static, failed, n_holds = [], [], [], [], [], 0
+        worst, ph_rise, offsets, static, failed, split_dev = [], [], [], [], [], []
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
             lines = apply_offsets(flat, devices, off)
@@ -484,21 +600,27 @@ def main(argv=None):
             worst.append(res["worst"])
             ph_rise.append(res["ph_rise"])
             offsets.append(off[mask > 0])
-            if not args.static:
+            if not do_static:
                 continue
-            if bal_nom is None:
-                failed.append(seed)
+            if st["reason"] is not None:
+                failed.append((seed, st["reason"]))
                 continue
             try:
-                bal, holds = balance_search(f"seed{seed}", lines, res, slope_nom)
+                drive = drive_of(res)
+                part = pump_part(lines)
+                q0, = pump_points(f"seed{seed}_p0", part, drive, [vctl])
+                dev = (q0 - res["q"]) / st["gain"]
+                if abs(res["q"]) / st["gain"] <= SPLIT_NEAR:
+                    split_dev.append(abs(dev))
+                v_s, e_s, pts_s = balance(f"seed{seed}", part, drive, res["error"], q0, model)
             except MeasError as exc:
-                failed.append(seed)
+                failed.append((seed, str(exc)))
                 print(f"seed {seed}: static error: FAIL: {exc}", file=sys.stderr)
                 continue
-            n_holds += len(holds) - 1
-            static.append((abs(bal["error_s"]), bal["error_s"], seed))
-            print(f"seed {seed}: static error {bal['error_s'] * 1e12:+.2f} ps (balance at vctl {bal['vctl']:.4f} "
-                  f"V; held runs {holds_text(holds)})", file=sys.stderr)
+            static.append((abs(e_s), e_s, seed, v_s))
+            print(f"seed {seed}: static error {e_s * 1e12:+.2f} ps (balance at vctl {v_s:.4f} V; points "
+                  f"{pts_text(pts_s)}; at the lock point the deck's charge less the macro run's, "
+                  f"{dev * 1e12:+.2f} ps of phase error)", file=sys.stderr)
         fig = summary(worst, offsets)
     except (MeasError, OSError) as exc:
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
@@ -519,37 +641,23 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
-    if not args.static:
+    if not do_static:
         return 0
-    print(f"balance_retries = {len(hold_retries)}")
+    print(f"static_retries = {len(static_retries)}")
+    print(f"pump_points = {st['runs']}")
+    if st.get("check") is not None:
+        print(f"curve_check_ps = {st['check'] * 1e12:.3f}")
     if bal_nom is not None:
-        print(f"static_nominal_ps = {abs(bal_nom['error_s']) * 1e12:.3f}")
-    print(f"balance_holds = {n_holds}")
-    print(f"balance_runs_on = {runs['ons']}")
-    if static_reason is not None:
-        print(f"static_failed_seeds = {len(failed)}")
-        print(f"mismatch: FAIL: the nominal circuit's balance, which every seed's search starts from: {static_reason}: "
-              "static_error_ps is not printed", file=sys.stderr)
-        return 0
-    if failed:
-        print(f"static_failed_seeds = {len(failed)}")
-        if static:      # for reading only: the decided seeds' largest |error|, not the row's figure
-            worst = max(static)
-            print(f"static_decided_max_ps = {worst[0] * 1e12:.3f}")
-            print(f"static_decided_seeds = {len(static)}")
-            print(f"static_decided_worst_seed = {worst[2]}")
-        # the row static_phase_error_mismatch has no figure and fails; the other rows keep theirs (an exit 1 would
-        # leave every row of the bench unmeasured: signoff reads no figure from a command that fails)
-        print(f"mismatch: FAIL: the balance point of seed(s) {', '.join(map(str, failed))} lies outside what the "
-              "pump can reach or was not decided (the reasons above): static_error_ps is not printed",
-              file=sys.stderr)
-        return 0
-    mag = sorted(static, reverse=True)
-    print(f"static_error_ps = {mag[0][0] * 1e12:.3f}")
-    print(f"static_signed_ps = {mag[0][1] * 1e12:.3f}")
-    print(f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}")
-    print(f"static_worst_seed = {mag[0][2]}")
-    return 0
+        print(f"static_nominal_ps = {abs(bal_nom[1]) * 1e12:.3f}")
+    print(f"split_check_seeds = {len(split_dev)}")
+    if split_dev:
+        print(f"split_check_ps = {max(split_dev) * 1e12:.3f}")
+    lines_out, code_out = static_verdict(static, failed, limit)
+    for ln in lines_out:
+        print(ln)
+    if code_out:
+        print("mismatch: FAIL: " + lines_out[-1].lstrip("# "), file=sys.stderr)
+    return code_out
 
 
 if __name__ == "__main__":

@@ -14,8 +14,9 @@ mean error less its first half's: a loop still settling shows it).
 
     python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0.45 --ns 44 --out build/mismatch_loop/s11
     python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0 --ns 15 --out ... \
-        --from-run RUN_FOLDER:seed11_hold3   (a start from that held run's saved state, vctl freed: its drift
-        tells whether the held run sat at the balance; the window then is the run's last WINDOW cycles)
+        --from-run RUN_FOLDER:seed11 [--vctl-at 0.59]   (a start from that run's saved state, vctl freed, preset
+        to the run's vctl or to --vctl-at, the bench's balance, with the line stages' followers solved there: its
+        drift tells whether the loop sits at that balance; the window then is the run's last WINDOW cycles)
         with SIGNOFF_HEADER, SIGNOFF_NETLIST (the bench's cells with cp and lf) and SPICE_USERINIT_DIR set
         (e.g. from a run folder of `signoff sim signoff/patap.toml mismatch`); --seed 0: no offsets.
 """
@@ -32,7 +33,7 @@ from meas.io import MeasError, read_params, read_waves  # noqa: E402
 from meas.edges import crossings  # noqa: E402
 from meas.loop import SIGNALS, analyse_loop, tap_errors  # noqa: E402
 from meas.mismatch import (apply_offsets, closed_macro, deck_body, draw_offsets, drive_lines,  # noqa: E402
-                           free_guess, op_listing, pump_lines, state_nets)
+                           free_guess, is_follower_net, op_listing, pump_lines, state_nets)
 from meas.spice import DONE_LINE, parse_values, run_deck  # noqa: E402
 
 SIGMA_V = 0.015          # as the bench
@@ -74,16 +75,19 @@ def loop_deck(flat, band, code, vctl0, tstop):
     ]) + "\n"
 
 
-def state_deck(flat, band, code, folder, tag, nets, tstop):
+def state_deck(flat, band, code, folder, tag, nets, tstop, vctl_at=None):
     """The deck body of a closed-loop run that starts from the saved state of one of the mismatch bench's held runs
     (its log in `folder`: state_K, the state at its last rising clock edge, K the index in nets; its operating
-    point's free nodes as first guesses), with vctl free (the held source removed) and preset to that run's vctl."""
+    point's free nodes as first guesses), with vctl free (the held source removed) and preset to that run's vctl,
+    or to vctl_at (then the operating point also solves the line stages' followers at that vctl)."""
     log = open(os.path.join(folder, f"{tag}.log"), encoding="utf-8", errors="replace").read()
     vals = parse_values(log)
     state = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
     guess = free_guess(op_listing(log), nets)
     sp = open(os.path.join(folder, f"{tag}.sp"), encoding="utf-8").read()
     vctl = float(next(ln for ln in sp.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+    if vctl_at is not None:
+        vctl = vctl_at
     extra = [f"meas tran vddm avg v(vdd) from={tstop - 5e-9:.6g} to={tstop:.6g}",
              'echo "vdd = $&vddm" > loop.params',
              f'echo "period = {PERIOD:.6g}" >> loop.params',
@@ -92,7 +96,8 @@ def state_deck(flat, band, code, folder, tag, nets, tstop):
              f'echo "tstop = {tstop:.6g}" >> loop.params']
     body = deck_body(flat, band, vctl, "loop.txt", tstop / PERIOD, PERIOD, STEP, ic=state, guess=guess,
                      options="klu", save_only=True, drive=pump_lines(code), extra=extra, save=("v(vdd)",),
-                     probes=["xdut.ref", "xdut.fb", "phb0", "xdut.vctl", "smp0", "smp1", "smp2", "smp3"])
+                     probes=["xdut.ref", "xdut.fb", "phb0", "xdut.vctl", "smp0", "smp1", "smp2", "smp3"],
+                     solve=is_follower_net if vctl_at is not None else None)
     lines = [ln for ln in body.splitlines() if not ln.startswith("vvctl ")]
     k = next(i for i, ln in enumerate(lines) if ln.startswith(".options"))
     lines.insert(k, f".ic v(xdut.vctl)={vctl:.6f}")
@@ -110,6 +115,8 @@ def main(argv=None):
     ap.add_argument("--post", action="store_true", help="only read the folder's loop.txt again")
     ap.add_argument("--from-run", default=None, metavar="FOLDER:TAG",
                     help="start from the saved state of the mismatch bench's run TAG in FOLDER (vctl0 unused)")
+    ap.add_argument("--vctl-at", type=float, default=None,
+                    help="with --from-run: preset vctl to this (e.g. the bench's balance) instead of the run's own")
     args = ap.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     try:
@@ -119,7 +126,8 @@ def main(argv=None):
                 flat = apply_offsets(flat, devices, draw_offsets(args.seed, len(devices), SIGMA_V))
             if args.from_run:
                 folder, tag = args.from_run.rsplit(":", 1)
-                body, v0 = state_deck(flat, args.band, args.code, folder, tag, state_nets(flat), args.ns * 1e-9)
+                body, v0 = state_deck(flat, args.band, args.code, folder, tag, state_nets(flat), args.ns * 1e-9,
+                                      vctl_at=args.vctl_at)
                 print(f"start: the state of {tag}, vctl {v0:.4f} V", file=sys.stderr)
             else:
                 body = loop_deck(flat, args.band, args.code, args.vctl0, args.ns * 1e-9)

@@ -406,7 +406,7 @@ def check_start(listing, guess, vdd, tol_v, max_supply_a):
 
 
 def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None, snap_nets=(), probes=None,
-              vdd_expr="{vdd}", guess=None, options="", save_only=False, extra=(), drive=None, save=()):
+              vdd_expr="{vdd}", guess=None, options="", save_only=False, extra=(), drive=None, save=(), solve=None):
     """The deck's body: sources, the flat macro, the transient of `periods` clock periods and the waveform table.
     ic: {net: V}, the state at which the run starts (a previous run's state at a rising clock edge: .ic for every
     net, .nodeset for the bias block's, see is_bias_net), else every net starts at 0 V (uic). guess: {node: V},
@@ -416,13 +416,18 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
     waveform table (default: the loaded phases of both sides with fbb and fb). options: more .options (e.g.
     "klu"). save_only: keep only the probes and snap nets in memory. extra: more control lines after the waveform
     table. drive: more element lines beside drive_lines (e.g. pump_lines, for closed_macro).
-    save: more vectors to keep and to write to the waveform table (e.g. "i(vvctl)" for window_charge)."""
+    save: more vectors to keep and to write to the waveform table (e.g. "i(vvctl)" for window_charge).
+    solve: a test of a net name: the nets that pass it are also solved by the operating point (.nodeset), not held
+    (e.g. is_follower_net, for a run whose vctl differs from the saved state's)."""
     tstop = periods * period
+
+    def solved_net(n):
+        return is_bias_net(n) or is_pump_net(n) or (solve is not None and solve(n))
     items = list((ic or {}).items())
     ic_lines = []
-    solved = [p for p in items if is_bias_net(p[0]) or is_pump_net(p[0])]
+    solved = [p for p in items if solved_net(p[0])]
     guesses = solved + (list(guess.items()) if guess and ic else [])
-    held = [p for p in items if not (is_bias_net(p[0]) or is_pump_net(p[0]))]
+    held = [p for p in items if not solved_net(p[0])]
     for card, part in ((".nodeset", guesses), (".ic", held)):
         ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
     probes = probes or PHASE_NETS
@@ -712,3 +717,304 @@ def tap_error(t, fb, phb0, level, t_from, t_to, period, settle_tol):
         raise MeasError(f"the tap error moves by {(e.max() - e.min()) * 1e12:.2f} ps over the window (more than "
                         f"{settle_tol * 1e12:.2f} ps): the run had not settled")
     return float(e.mean())
+
+
+# ---- The split static error: the detector-and-pump deck, the line's curve, the balance search ----
+# The static error of a seed's closed loop is e(v*) at the vctl v* where the pump's net charge per cycle first crosses
+# zero the way it pushes vctl from the lock point. It is split into two parts that add: the detector's and pump's
+# charge at a given pair of input edges and vctl (pump_deck: the detector, pump and filter alone, with the seed's
+# offsets, vctl held, the bias lines held at the seed's values, ref and fb driven by the seed's own recorded edges),
+# and the line's part, the move of the fb edge against ref (and of e) with vctl, from the nominal's ramp run
+# (ramp_table) added to the seed's own edges at the lock point.
+PUMP_CELLS = ("xdut.xpfd", "xdut.xcp", "xdut.xlf")
+PUMP_BIAS = ("xdut.vbcp", "xdut.vmid")
+PUMP_INPUTS = ("xdut.ref", "xdut.fb")
+
+
+def pump_part(flat_lines):
+    """The flat lines of the detector, the pump and the filter alone (devices, capacitors and resistors whose path
+    lies inside xdut.xpfd, xdut.xcp or xdut.xlf), with whatever offsets the lines carry. MeasError when one of the
+    three has no line."""
+    out, seen = [], set()
+    for ln in flat_lines:
+        name = ln.split(None, 1)[0].lower()
+        if len(name) < 3 or name[1] != "." or name[0] not in "ncr":
+            continue
+        for p in PUMP_CELLS:
+            if name[2:].startswith(p + "."):
+                out.append(ln)
+                seen.add(p)
+    missing = [p for p in PUMP_CELLS if p not in seen]
+    if missing:
+        raise MeasError(f"the flat macro has no element inside {', '.join(missing)}")
+    return out
+
+
+def period_table(t, v, t_from, period):
+    """One period of a recorded wave as (phase s, V) from t_from (the recorded points inside it, with both ends
+    interpolated), for a periodic drive. MeasError when the period lies outside the record, the tables differ or the
+    times are out of order, or the wave ends its period more than 5 % of its swing from where it began (not
+    periodic)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 4 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasError("period_table: time and value must be equal tables, time strictly in order")
+    slack = 1e-14
+    if not period > 0 or not (t[0] - slack <= t_from and t_from + period <= t[-1] + slack):
+        raise MeasError(f"period_table: the period {t_from:.4g} .. {t_from + period:.4g} s lies outside the record "
+                        f"({t[0]:.4g} .. {t[-1]:.4g} s)")
+    inner = (t > t_from + 1e-15) & (t < t_from + period - 1e-15)
+    v_a, v_b = float(np.interp(t_from, t, v)), float(np.interp(t_from + period, t, v))
+    swing = float(np.ptp(v[inner])) if inner.sum() > 1 else 0.0
+    if not swing > 0 or abs(v_b - v_a) > 0.05 * swing:
+        raise MeasError(f"period_table: the wave ends its period at {v_b:.4f} V, not at its start {v_a:.4f} V "
+                        f"(swing {swing:.4f} V): not periodic")
+    ph = np.concatenate([[0.0], t[inner] - t_from, [period]])
+    return ph, np.concatenate([[v_a], v[inner], [v_b]])
+
+
+def periodic_source(name, node, table, period, shift_node=None, per_line=8):
+    """A B source that drives `node` with the periodic wave `table` (period_table), delayed by the voltage of
+    shift_node read as ps (None: no delay; a DC source there sets the delay, and `alter` changes it between runs).
+    The wave is looked up by ngspice's pwl() at the time modulo the period, so the source sets no breakpoints."""
+    ph, v = table
+    tp = period * 1e12
+    x = "time*1e12" + (f"-v({shift_node})" if shift_node else "")
+    arg = f"({x})-{tp:.6g}*floor(({x})/{tp:.6g})"
+    pairs = [f"{a * 1e12:.5f},{b:.6f}" for a, b in zip(ph, v)]
+    rows = [", ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return f"{name} {node} 0 v = pwl({arg},\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, period, step, wave_prefix, ic=None,
+              options=""):
+    """The deck body of the detector-and-pump deck (see above): part_lines from pump_part, points [(vctl V, delay of
+    fb s)] (one transient each, with its own operating point, in one ngspice run: `alter` sets the held vctl and
+    fb's delay), ref_table and fb_table the detector's inputs (period_table), bias {net: V} with vbcp and vmid (the
+    seed's values, held by sources), the pump's code. ic: {net: V}, the seed's saved state: the detector's nets held
+    (.ic) and the pump's and filter's guessed (.nodeset) while each operating point is solved. Point k writes time,
+    i(vvctl) (the pump's current into vctl, for window_charge), up and dn to WAVE_PREFIXk.txt. MeasError when a bias
+    net is missing or off the supply, or there is no point."""
+    for n in PUMP_BIAS:
+        b = bias.get(n)
+        if b is None or not np.isfinite(b) or not -0.05 <= b <= 1.5:
+            raise MeasError(f"pump deck: the bias net {n} = {b} V is missing or off the supply")
+    if not points:
+        raise MeasError("pump deck: no point to run")
+    tstop = periods * period
+    v0, s0 = points[0]
+    lines = [
+        "vdd vdd 0 {vdd}",
+        f"vvctl xdut.vctl 0 dc {v0:.6f}",
+        f"vtau ntau 0 dc {s0 * 1e12:.6f}",
+        "rtau ntau 0 1meg",
+        periodic_source("bref", "xdut.ref", ref_table, period),
+        periodic_source("bfb", "xdut.fb", fb_table, period, shift_node="ntau"),
+    ] + [f"v{n.split('.')[-1]} {n} 0 {bias[n]:.6f}" for n in PUMP_BIAS] + pump_lines(code) + list(part_lines)
+    own = set()
+    for ln in part_lines:
+        tok = ln.split()
+        own.update(tok[1:5] if tok[0][0].lower() == "n" else tok[1:3])
+    items = [(n, v) for n, v in (ic or {}).items() if n in own and n not in PUMP_INPUTS and n not in PUMP_BIAS
+             and n != "xdut.vctl" and n not in HELD]
+    for card, part in ((".nodeset", [p for p in items if is_pump_net(p[0])]),
+                       (".ic", [p for p in items if not is_pump_net(p[0])])):
+        lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
+    lines += [".options method=trap" + (f" {options}" if options else ""), ".control", "set num_threads=1",
+              "save i(vvctl) v(xdut.up) v(xdut.dn)", "set wr_singlescale", "set wr_vecnames"]
+    for k, (v, s) in enumerate(points):
+        if not np.isfinite(v) or not np.isfinite(s):
+            raise MeasError(f"pump deck: point {k} ({v}, {s}) is not finite")
+        if k:
+            lines += [f"alter vvctl dc = {v:.6f}", f"alter vtau dc = {s * 1e12:.6f}"]
+        lines += [
+            f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
+            "let tend = time[length(time)-1]",
+            f"if tend < {tstop - 1e-12:.6g}",
+            f'  echo "point {k}: the run stopped early, at $&tend s"',
+            "  quit 1",
+            "end",
+            f"wrdata {wave_prefix}{k}.txt i(vvctl) v(xdut.up) v(xdut.dn)",
+            f'echo "point_done_{k} = 1"',
+        ]
+    lines += [DONE_LINE, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_offset(t, ref, fb, level, t_from, t_to, period):
+    """The mean over fb's rising edges in [t_from, t_to] of t_fb less the nearest rising edge of ref (s): the
+    detector's input offset (positive: fb late). MeasError when fb has no edge there or ref none within a third of
+    a period of one."""
+    f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
+    f = f[(f >= t_from) & (f <= t_to)]
+    r = crossings(t, ref, level, rising=True, hyst=0.1 * level)
+    if f.size == 0 or r.size == 0:
+        raise MeasError(f"detector_offset: no fb or ref edge between {t_from:.4g} and {t_to:.4g} s")
+    out = []
+    for x in f:
+        k = int(np.argmin(np.abs(r - x)))
+        if abs(r[k] - x) > period / 3:
+            raise MeasError(f"detector_offset: the fb edge at {x:.6g} s has no ref edge within a third of a period")
+        out.append(x - r[k])
+    return float(np.mean(out))
+
+
+_FOLLOWER = re.compile(r"xdut\.(xin|xdummy|xrin|xrdum|xdl\.xs\d+)\.vs")
+
+
+def is_follower_net(net):
+    """The source follower's output vs of a line stage (dl_stage: vctl through Nfo, held by Cdv): a slow node (its
+    sink is a few uA into 20 fF), so a run at a vctl other than its saved state's has the operating point solve it."""
+    return bool(_FOLLOWER.fullmatch(net))
+
+
+def curve_deck(flat_lines, band, points, period, step, periods, ic, guess, drive, probes, wave_prefix, options=""):
+    """The deck body of the line's curve: the macro held at each vctl of `points` in turn (one transient each, with
+    its own operating point from the saved state ic: every net held but the bias's, the pump's and the stage
+    followers' (is_follower_net), which it solves at that vctl), `periods` long, point k's probes written to
+    WAVE_PREFIXk.txt."""
+    if not points:
+        raise MeasError("curve deck: no point")
+    body = deck_body(flat_lines, band, points[0], f"{wave_prefix}0.txt", periods, period, step, ic=ic, guess=guess,
+                     options=options, save_only=True, drive=drive, probes=probes, solve=is_follower_net,
+                     extra=['echo "point_done_0 = 1"'])
+    lines = body.splitlines()
+    tran = next(ln for ln in lines if ln.startswith("tran "))
+    k_end = lines.index(DONE_LINE)
+    wr = next(ln for ln in lines if ln.startswith("wrdata "))
+    check = lines[lines.index(tran) + 1:lines.index(tran) + 6]
+    more = []
+    for k, v in enumerate(points[1:], 1):
+        if not np.isfinite(v):
+            raise MeasError(f"curve deck: point {k} ({v}) is not finite")
+        more += [f"alter vvctl dc = {v:.6f}", tran] + check + [
+            wr.replace(f"{wave_prefix}0.txt", f"{wave_prefix}{k}.txt"), f'echo "point_done_{k} = 1"']
+    return "\n".join(lines[:k_end] + more + lines[k_end:]) + "\n"
+
+
+def curve_point(t, fb, phb0, ref, level, period, t_from):
+    """(e, d) of one point of the line's curve: the last rising edge of fb whose phb0 edge one period before lies
+    after t_from: e = t_fb - t_phb0 - period, d = t_fb less the nearest rising edge of ref (s). MeasError when there
+    is no such edge."""
+    from meas.loop import tap_errors
+    f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
+    p = crossings(t, phb0, level, rising=True, hyst=0.1 * level)
+    r = crossings(t, ref, level, rising=True, hyst=0.1 * level)
+    if f.size == 0 or p.size == 0 or r.size == 0:
+        raise MeasError("curve point: no fb, phb0 or ref edge")
+    f = f[f > max(t_from, p[0]) + period / 2]
+    if f.size == 0:
+        raise MeasError("curve point: no fb edge after phb0's first")
+    e = tap_errors(f, p, period)
+    for k in range(f.size - 1, -1, -1):
+        if f[k] - period - e[k] < t_from:
+            break
+        j = int(np.argmin(np.abs(r - f[k])))
+        if abs(r[j] - f[k]) <= period / 3:
+            return float(e[k]), float(f[k] - r[j])
+    raise MeasError(f"curve point: no fb edge with its phb0 edge after {t_from:.4g} s and a ref edge within a third "
+                    "of a period")
+
+
+def line_curve(vs, es, ds):
+    """The line's curve from its points: (vctl, e) and (vctl, d), vctl rising. MeasError when two points share a vctl,
+    or e does not fall as vctl rises."""
+    order = np.argsort(vs)
+    v, e, d = (np.asarray(x, dtype=float)[order] for x in (vs, es, ds))
+    if v.size < 3 or np.any(np.diff(v) <= 0):
+        raise MeasError("line curve: fewer than three points, or two at one vctl")
+    if np.any(np.diff(e) >= 0):
+        raise MeasError("line curve: e does not fall as vctl rises ("
+                        + ", ".join(f"{a:.3f} V: {b * 1e12:+.2f} ps" for a, b in zip(v, e)) + ")")
+    return v, e, d
+
+
+def curve_at(table, v):
+    """The curve (vctl, value) at v: a monotone cubic (PCHIP) through its points, and along its end segments
+    beyond them."""
+    from scipy.interpolate import PchipInterpolator
+    vs, ys = (np.asarray(x, dtype=float) for x in table)
+    v = np.asarray(v, dtype=float)
+    out = PchipInterpolator(vs, ys, extrapolate=True)(np.clip(v, vs[0], vs[-1]))
+    lo = (ys[1] - ys[0]) / (vs[1] - vs[0])
+    hi = (ys[-1] - ys[-2]) / (vs[-1] - vs[-2])
+    out = np.where(v < vs[0], ys[0] + lo * (v - vs[0]), out)
+    out = np.where(v > vs[-1], ys[-1] + hi * (v - vs[-1]), out)
+    return out if out.ndim else float(out)
+
+
+def first_zero(fn, a, b, steps=400):
+    """The first v from a toward b (either order) at which fn changes sign (linear between the scan's points), or
+    None. fn(a) == 0 gives a."""
+    xs = np.linspace(a, b, steps + 1)
+    ys = np.array([fn(x) for x in xs], dtype=float)
+    if ys[0] == 0:
+        return float(a)
+    for k in range(steps):
+        if ys[k + 1] == 0:
+            return float(xs[k + 1])
+        if (ys[k] > 0) != (ys[k + 1] > 0):
+            return float(xs[k] - ys[k] * (xs[k + 1] - xs[k]) / (ys[k + 1] - ys[k]))
+    return None
+
+
+def split_step(points, model, e_of_v, lo, hi, tol_s, max_step):
+    """One step of a circuit's balance search (the nominal's or a seed's): points [(vctl V, charge per cycle C)]
+    measured by the detector-and-pump deck, the first at the lock point; model(v), the nominal's charge per cycle
+    along the line's curve (interpolated from its grid); e_of_v(v), the circuit's tap error at vctl v. The loop
+    moves vctl the way the charge pushes it (up for a positive charge) and settles where the charge first crosses
+    zero that way. The circuit's charge is taken as the model plus an offset that is linear between the measured
+    points (each point's charge less the model's there) and constant beyond them; its first zero ahead of the
+    lock point, inside the first bracket of measured points of opposite sign when there is one, is the next vctl to
+    run, at most max_step beyond the furthest point ahead, within [lo, hi].
+
+    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* moves e by tol_s
+    or less from the measured point nearest it that has the lock point's sign or lies inside the bracket (a point
+    whose charge is 0: its own vctl), else ("next", vctl to run, None). Raises Unreachable when the furthest point
+    ahead already sits at lo or hi with the lock point's sign; MeasError for no point or a value that is not
+    finite."""
+    pts = [(float(v), float(q)) for v, q in points]
+    if not pts:
+        raise MeasError("balance: no point")
+    if not all(np.isfinite(x) for p in pts for x in p):
+        raise MeasError("balance: a point's figure is not finite")
+    v0, q0 = pts[0]
+    for v, q in pts:
+        if q == 0.0:
+            return ("done", v, float(e_of_v(v)))
+    d = 1.0 if q0 > 0 else -1.0
+    ahead = sorted([p for p in pts if d * (p[0] - v0) >= 0], key=lambda p: d * (p[0] - v0))
+    av = np.array([p[0] for p in ahead])
+    off = np.array([p[1] - model(p[0]) for p in ahead])
+
+    def est(v):
+        if len(ahead) == 1:
+            return model(v) + off[0]
+        return model(v) + float(np.interp(d * v, d * av, off))
+
+    for k, p in enumerate(ahead):
+        if (p[1] > 0) != (q0 > 0):
+            (va, _), (vb, _) = ahead[k - 1], p
+            x = first_zero(est, va, vb)
+            if x is None:       # cannot happen (the ends differ in sign); the secant as a fallback
+                x = va - ahead[k - 1][1] * (vb - va) / (p[1] - ahead[k - 1][1])
+            ex = float(e_of_v(x))
+            ea, eb = float(e_of_v(va)), float(e_of_v(vb))
+            if abs(eb - ea) <= 2 * tol_s or min(abs(ex - ea), abs(ex - eb)) <= tol_s:
+                return ("done", float(x), ex)
+            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
+                x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
+            return ("next", float(x), None)
+    vf = ahead[-1][0]
+    end = hi if d > 0 else lo
+    if d * (vf - end) >= 0:
+        raise Unreachable(f"the pump's charge keeps its sign ({ahead[-1][1]:+.3e} C a cycle at vctl {vf:.4f} V) up "
+                          f"to the end of {lo:.3f} .. {hi:.3f} V: the loop would rail")
+    x = first_zero(est, vf, end)
+    if x is not None and len(ahead) >= 2 and abs(float(e_of_v(x)) - float(e_of_v(vf))) <= tol_s \
+            and abs(x - vf) <= max_step:
+        return ("done", float(x), float(e_of_v(x)))
+    if x is None:
+        x = end
+    x = vf + d * min(abs(x - vf), max_step)
+    return ("next", float(min(hi, max(lo, x))), None)

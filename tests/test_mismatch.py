@@ -345,48 +345,123 @@ def test_state_nets_hold_iref_and_deck_cards():
 
 # ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
 
-def _bench(monkeypatch, tmp_path, bad_starts, balance=None, unsettled=()):
-    """The bench module with closed_macro and run_deck replaced: a three-transistor macro, and runs that write
-    the phases of chain_waves (both sides; the ph side's rising spacings RISE; the phb side's eight spacings of
-    31 ps put fb 2 ps early at vctl 0.31 V, the last one 100 ps per V shorter as vctl rises) for the deck's length, and a constant pump current i(vvctl) = S (vctl - v_bal) / period,
-    v_bal = balance(tag) (default 0.31 V), a ramp added for the tags in unsettled. A run from a saved state prints the operating point of
-    mismatch_op_good.log, or of mismatch_op_bad.log for the tags in bad_starts. Returns (module, list of (tag, from
-    0 V?) of the runs made); module.decks also holds each deck's .options line."""
+R_OFF = 1 * PS          # ref's rising edge lies this much after phb0's, one period on: the detector sees fb - ref = e - 1 ps
+G = 6.5e-17             # C per cycle per ps of detector offset: the synthetic pump's gain
+
+
+def _e_of_v(v):
+    """The synthetic line: fb 2 ps early at vctl 0.31 V, 100 ps per V earlier as vctl rises."""
+    return -2 * PS - 100 * PS * (v - 0.31)
+
+
+def _tables(body, name):
+    """(phase s, V) of the B source `name` of a pump deck."""
+    k = body.index(f"{name} ")
+    text = body[k:body.index(")\n", k)]
+    pairs = text.split("floor(", 1)[1].split(",", 1)[1]
+    vals = [float(x) for x in pairs.replace("+", " ").replace("\n", " ").replace(",", " ").split()]
+    return np.array(vals[0::2]) * PS, np.array(vals[1::2])
+
+
+def _cross(table):
+    ph, v = table
+    k = int(np.nonzero((v[:-1] < VDD / 2) & (v[1:] >= VDD / 2))[0][0])
+    return ph[k] + (VDD / 2 - v[k]) * (ph[k + 1] - ph[k]) / (v[k + 1] - v[k])
+
+
+def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=()):
+    """The bench module with closed_macro and run_deck replaced: a three-transistor macro (one device in each of the
+    detector, the pump and the filter besides), macro runs that write the phases of chain_waves (both sides; the ph
+    side's rising spacings RISE; the phb side's last spacing set by the held vctl as _e_of_v, ref R_OFF after phb0
+    one period on), the ramp run's phases with fb following its vctl likewise, and detector-and-pump decks whose
+    pump current is constant: G (d - d0(tag)) a cycle, d the detector's offset (fb's table's crossing less ref's,
+    plus fb's delay), d0 default 0 (a ramp added for the tags in unsettled; the tags in bad_pumps fail). A run from
+    a saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
+    bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
+    .options line."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     flat = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
-            "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2"]
-    devices = ["N.a", "N.b", "N.c"]
+            "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2", "N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt nfin=2",
+            "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.vbcp 0 nmos_rvt nfin=2",
+            "N.xdut.xlf.n1 xdut.vctl 0 xdut.vmid 0 nmos_rvt nfin=2"]
+    devices = [ln.split()[0] for ln in flat]
     monkeypatch.setattr(bench, "closed_macro", lambda *a: (flat, devices, {d: "rbias" for d in devices}))
     made = []
 
+    def pump_run(tag, body, folder):
+        ref, fb = _tables(body, "bref"), _tables(body, "bfb")
+        d_rec = _cross(fb) - _cross(ref)
+        v = float(next(ln for ln in body.splitlines() if ln.startswith("vvctl ")).split()[-1])
+        tau = float(next(ln for ln in body.splitlines() if ln.startswith("vtau ")).split()[-1]) * PS
+        tran = next(ln for ln in body.splitlines() if ln.startswith("tran "))
+        tstop = float(tran.split()[2])
+        points = [(v, tau)]
+        for ln in body.splitlines():
+            if ln.startswith("alter vvctl"):
+                v = float(ln.split()[-1])
+            if ln.startswith("alter vtau"):
+                points.append((v, float(ln.split()[-1]) * PS))
+        vals = {"deck_done": 1.0}
+        for k, (v, tau) in enumerate(points):
+            t = np.linspace(0.0, tstop, 801)
+            base = tag.split("_")[0]
+            q = G * ((d_rec + tau) - (d0(base, v) if d0 else 0.0)) / PS
+            i = np.full(t.size, q / T) + (t * 2e3 if tag.split("_pt")[0] in unsettled else 0.0)
+            np.savetxt(os.path.join(folder, f"{tag}_pt{k}.txt"), np.column_stack([t, i, 0 * t, 0 * t]),
+                       header="time i(vvctl) v(xdut.up) v(xdut.dn)", comments="")
+            vals[f"point_done_{k}"] = 1.0
+        return vals, ""
+
+    good_text = read("mismatch_op_good.log").replace("\niref ", "\nxdut.vmid 0.42\nxdut.vbcp 0.4467\niref ", 1)
+    good = op_listing(good_text)
+
+    def held_waves(vctl, periods):
+        """The phases of a macro run held at vctl, with ref, as (names, columns, time)."""
+        ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
+        t = ph["time"]
+        last = 33 * PS + _e_of_v(vctl)
+        phb = chain_waves(np.r_[np.full(7, 31 * PS), last], np.full(8, 31 * PS), periods=periods + 1,
+                          t0=90 * PS - T / 2)
+        phb = {k: np.interp(t, phb["time"], x) for k, x in phb.items()}
+        cols = [ph[f"p{k}"] for k in range(9)] + [phb[f"p{k}"] for k in range(9)]
+        names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
+        cols.append(np.interp(t - R_OFF, t, phb["p0"]))
+        names.append("v(xdut.ref)")
+        cols.append(np.full(t.size, 1e-6))      # the macro's pump current: read, and compared with the deck's
+        names.append("i(vvctl)")
+        return names, cols, t
+
     def fake_run_deck(tag, body, folder=None, need=(), levels=None):
+        if "\nbfb xdut.fb" in body:
+            made.append((tag, "pump"))
+            if tag in bad_pumps:
+                raise MeasError(f"deck {tag} failed: Timestep too small (synthetic)")
+            return pump_run(tag, body, folder)
         tran = next(ln for ln in body.splitlines() if ln.startswith("tran "))
         periods = int(round(float(tran.split()[2]) / T + 0.49))
         cold = tran.endswith(" uic")
-        made.append((tag, cold))
         bench.decks.append((tag, cold, next(ln for ln in body.splitlines() if ln.startswith(".options"))))
-        ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
         vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
-        last = 31 * PS - 100 * PS * (vctl - 0.31) / 1.0           # fb: 100 ps per V earlier as vctl rises
-        phb = chain_waves(np.r_[np.full(7, 31 * PS), last], np.full(8, 31 * PS), periods=periods + 1,
-                          t0=90 * PS - T / 2)
-        t = ph["time"]
-        cols = [ph[f"p{k}"] for k in range(9)] + [np.interp(t, phb["time"], phb[f"p{k}"]) for k in range(9)]
-        names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
-        cols.append(np.full(t.size, S * (vctl - (balance(tag) if balance else 0.31)) / T)   # the pump's current
-                    + (t * 1e-6 / T if tag in unsettled else 0.0))
-        names.append("i(vvctl)")
+        if 'echo "point_done_0 = 1"' in body:          # the line's curve: one held run a point
+            made.append((tag, "curve"))
+            vs = [vctl] + [float(ln.split()[-1]) for ln in body.splitlines() if ln.startswith("alter vvctl")]
+            for k, v in enumerate(vs):
+                names, cols, t = held_waves(v, periods)
+                np.savetxt(os.path.join(folder, f"{tag}_pt{k}.txt"), np.column_stack([t] + cols),
+                           header=" ".join(["time"] + names), comments="")
+            return {"deck_done": 1.0, **{f"point_done_{k}": 1.0 for k in range(len(vs))}}, good_text * len(vs)
+        made.append((tag, cold))
+        names, cols, t = held_waves(vctl, periods)
         np.savetxt(os.path.join(folder, f"{tag}.txt"), np.column_stack([t] + cols),
                    header=" ".join(["time"] + names), comments="")
-        good = op_listing(read("mismatch_op_good.log"))
-        vals = {f"state_{i}": good[n] for i, n in enumerate(state_nets(flat))}   # a state the good start matches
-        vctl = float(next(ln for ln in body.splitlines() if ln.startswith(".param vctl_hold")).split()[-1])
+        vals = {f"state_{i}": good.get(n, 0.3) for i, n in enumerate(state_nets(flat))}   # a state the start matches
         if tag == "start":
             vals["state_1"] = good["xdut.vbp"] + 0.3      # the bias of the run from 0 V had not settled
-        text = "" if cold else read("mismatch_op_bad.log" if tag in bad_starts else "mismatch_op_good.log")
+        bad = read("mismatch_op_bad.log").replace("\niref ", "\nxdut.vmid 0.42\niref ", 1)
+        text = "" if cold else (bad if tag in bad_starts else good_text)
         return vals, text
 
     monkeypatch.setattr(bench, "run_deck", fake_run_deck)
@@ -398,48 +473,120 @@ def _bench(monkeypatch, tmp_path, bad_starts, balance=None, unsettled=()):
     return bench, made
 
 
+ARGS = ["--band", "5", "--vctl", "0.3"]
+
+
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23", "seed23_sparse", "seed37"})
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--static"]) == 0
+    assert bench.main(["--seeds", "3"] + ARGS) == 0
     out, err = capsys.readouterr()
     # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
     # with Sparse, then from 0 V; seed 37's with Sparse
-    assert made == [("start", True), ("nominal0", False), ("nominal_probe", False), ("nominal_hold1", False),
-                    ("seed11", False), ("seed11_hold1", False), ("seed23", False), ("seed23_sparse", False),
-                    ("seed23_restart", True), ("seed23_hold1", False), ("seed37", False), ("seed37_sparse", False),
-                    ("seed37_hold1", False)]
+    macro = [m for m in made if m[1] != "pump"]
+    assert macro == [("start", True), ("nominal0", False), ("curve", "curve"), ("seed11", False), ("seed23", False),
+                     ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
     assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
     assert "retry 1 of at most 4: run again from the saved state with sparse" in err
     assert "seed23_sparse: the start" in err and "retry 2 of at most 4: run again from 0 V for 14 periods" in err
-    assert "retries = 3" in out and "seeds = 3" in out
+    assert "retries = 3" in out and "seeds = 3" in out and "static_retries = 0" in out
     assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
-    assert "static_error_ps = 2.000" in out and "static_signed_ps = -2.000" in out   # fb 2 ps early at balance
-    assert "seed 23: static error -2.00 ps (balance at vctl 0.3100 V" in err
     options = {tag: opt for tag, _, opt in bench.decks}
-    assert options["nominal_hold1"] == ".options method=trap klu gminsteps=0 srcsteps=0"   # direct iteration alone
+    assert options["curve"] == ".options method=trap klu"     # the curve's far starts: gmin stepping allowed
     assert options["seed11"] == ".options method=trap klu"       # a seed's first run: gmin stepping allowed
     assert options["seed23_sparse"] == ".options method=trap"
     assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
 
 
-def test_bench_without_static_makes_no_held_run_and_prints_no_static_figure(monkeypatch, tmp_path, capsys):
-    # the sign-off run's command: the spacing rows alone, no balance search
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0
+def test_bench_static_known_answer(monkeypatch, tmp_path, capsys):
+    # the pumps balance where the detector's offset fb - ref is d0: seed 23 at +3 ps, the others and the nominal at
+    # -3 ps; ref lies 1 ps after phb0, so e* = d0 + 1 ps: +4 ps (seed 23), -2 ps; the synthetic line puts those at
+    # vctl 0.25 and 0.31 V (100 ps per V)
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         d0=lambda tag, v: 3 * PS if tag == "seed23" else -3 * PS)
+    assert bench.main(["--seeds", "3"] + ARGS) == 0
     out, err = capsys.readouterr()
-    assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]
+    assert "static_error_ps = 4.000" in out and "static_signed_ps = 4.000" in out   # a factor of 2 or a sign fails
+    assert "static_worst_seed = 23" in out and "static_undecided = 0" in out
+    assert "static_worst_vctl_v = 0.2500" in out and "static_nominal_ps = 2.000" in out
+    assert "static_median_ps = 2.000" in out
+    assert "seed 11: static error -2.00 ps (balance at vctl 0.3100 V" in err
+    assert "spacing_error_ps = 2.000" in out                 # the spacing rows as before
+    # the pump decks: the nominal's gain pair, its grid of 15 points over 0 .. 0.7 V, each seed's point at the lock
+    # point and its search
+    assert ("pump_nominal", "pump") in made and ("pump_grid", "pump") in made and ("seed11_p0", "pump") in made
+
+
+def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_path, capsys):
+    # the same with the large one on seed 37 and of the other sign: -5.5 ps
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         d0=lambda tag, v: -6.5 * PS if tag == "seed37" else -3 * PS)
+    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 5.500" in out and "static_signed_ps = -5.500" in out and "static_worst_seed = 37" in out
+
+
+def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert bench.main(["--seeds", "3", "--no-static"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]     # no curve, no pump deck
     assert "spacing_error_ps = 2.000" in out and "seeds = 3" in out
-    assert "static" not in out and "balance" not in out
+    assert "static" not in out
 
 
 def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11", "seed11_sparse", "seed23", "seed23_sparse",
                                                             "seed37"})
-    assert bench.main(["--seeds", "4", "--band", "5", "--vctl", "0.3"]) == 1
+    assert bench.main(["--seeds", "4", "--no-static"] + ARGS) == 1
     out, err = capsys.readouterr()
     assert "spacing_error_ps" not in out
     assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
-    assert [m[0] for m in made if m[1]] == ["start", "seed11_restart", "seed23_restart"]
+    assert [m[0] for m in made if m[1] is True] == ["start", "seed11_restart", "seed23_restart"]
+
+
+def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_path, capsys):
+    # seed 11's pump deck fails with both solvers: the seed is undecided, from the static part's own budget; the
+    # spacing runs keep all four retries. The decided seeds' largest (2 ps) is within the row's 5 ps: exit 1
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+                         bad_pumps={"seed11_p0", "seed11_p0_klu"})
+    assert bench.main(["--seeds", "3"] + ARGS) == 1
+    out, err = capsys.readouterr()
+    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 1" in out
+    assert "retries = 0" in out and "spacing_error_ps = 2.000" in out
+    assert "seed 11: static error: FAIL: seed11_p0_klu" in err and "undecided is never a pass" in err
+    assert "static_decided_max_ps = 2.000" in out
+
+
+def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp_path, capsys):
+    # seed 37 decided at -7.5 ps, over the row's 5 ps; seed 11 undecided (its charge does not settle): the figure is
+    # printed as a lower bound, with the count and a comment line, and the bench exits 0
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         d0=lambda tag, v: -8.5 * PS if tag == "seed37" else -3 * PS,
+                         unsettled={"seed11_p0", "seed11_p0_on"})
+    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 7.500" in out and "static_undecided = 1" in out
+    assert "# static_error_ps is a lower bound: 1 of 3 seeds undecided (11)" in out
+    assert "seed 11: static error: FAIL:" in err and "not settled, can't decide" in err
+    assert ("seed11_p0_on", "pump") in made
+
+
+def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), bad_pumps={"pump_nominal", "pump_nominal_klu"})
+    assert bench.main(["--seeds", "2"] + ARGS) == 1
+    out, err = capsys.readouterr()
+    assert "static_error_ps =" not in out and "static_undecided = 2" in out and "spacing_error_ps = 2.000" in out
+    assert "nominal: static error: FAIL: pump_nominal_klu" in err
+
+
+def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, capsys):
+    # seed 23's pump balances 27 ps late: its loop falls to vctl 0.01 V with e +28 ps, 0.01 V inside the supply:
+    # decided (a balance near a rail is the loop's static error there, not a failure)
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         d0=lambda tag, v: 27 * PS if tag == "seed23" else -3 * PS)
+    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 28.000" in out and "static_worst_vctl_v = 0.0100" in out
 
 
 # ---- the closed macro and the balance point of detector and pump ----
@@ -524,87 +671,158 @@ def test_check_start_bounds_the_pump_by_the_supply_only():
         check_start(listing, guess, 0.7, 0.15, 0.05)                              # missing
 
 
-S = -1.5e-14           # C per cycle per V: the nominal slope of the charge against vctl
 
 
-def _line(v_bal, e_bal, s=S, de_dv=-150e-12):
-    """(v, q, e) of a pump whose charge is linear in vctl, zero at v_bal, where the error is e_bal."""
-    return lambda v: (v, s * (v - v_bal), e_bal + de_dv * (v - v_bal))
+# ---- the split static error: the detector-and-pump deck, the line's curve, the balance search ----
+
+def test_pump_part_keeps_the_detector_pump_and_filter():
+    from meas.mismatch import pump_part
+    lines = ["N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt nfin=2 delvtrand=1e-3", "N.xdut.xin.n1 a b 0 0 nmos_rvt",
+             "C.xdut.xcp.cw1 xdut.xcp.dum 0 1f", "N.xdut.xcp.n1 xdut.vctl xdut.up 0 0 nmos_rvt",
+             "N.xdut.xlf.n4 xdut.vctl x xdut.vmid vdd pmos_slvt", "x.xdut.xcpx 0 vdd a b KIT", "vvctl xdut.vctl 0 1"]
+    assert pump_part(lines) == [lines[0], lines[2], lines[3], lines[4]]      # offsets kept, others left out
+    with pytest.raises(MeasError, match="xdut.xlf"):
+        pump_part(lines[:4])
 
 
-def test_balance_follows_the_loop_to_its_balance():
-    from meas.mismatch import balance_step
-    f = _line(0.47, 12e-12)
-    # the first step with the nominal slope lands on a linear pump's balance; the next run's zero charge ends it
-    kind, v, _ = balance_step([f(0.45)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert kind == "next" and v == pytest.approx(0.47)
-    assert balance_step([f(0.45), f(0.47)], S, 0.02, 0.68, 0.3e-12, 0.08)[0] == "done"
-    # a hint twice too steep: half way, then the secant through the two runs
-    kind, v, _ = balance_step([f(0.45)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert v == pytest.approx(0.46)
-    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08, overshoot=1.0)
-    assert kind == "next" and v == pytest.approx(0.47)
-    kind, v, _ = balance_step([f(0.45), f(0.46)], 2 * S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert kind == "next" and v == pytest.approx(0.48)                 # the secant's step stretched twice
-    # a bracket: the secant's zero inside it, then done when its ends are within 2 tol in e
-    g = _line(0.47, 12e-12, s=S * 3)
-    for pts in ([f(0.45), g(0.49)], [g(0.49), f(0.45)][::-1]):
-        kind, v, _ = balance_step(pts, S, 0.02, 0.68, 0.3e-12, 0.08)
-        assert kind == "next" and 0.45 < v < 0.49
-    kind, v, e = balance_step([f(0.4695), f(0.4712)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert kind == "done" and v == pytest.approx(0.47) and e == pytest.approx(12e-12, abs=1e-16)
-    # a negative charge: the loop lowers vctl, and so does the search; a run the other way is not a bracket
-    h = _line(0.40, -6e-12)
-    kind, v, _ = balance_step([h(0.45), h(0.55)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert kind == "next" and v == pytest.approx(0.40)
-    kind, v, e = balance_step([h(0.45), h(0.4005), h(0.3995)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    assert kind == "done" and e == pytest.approx(-6e-12, abs=1e-16)   # a factor of 2 or a swapped sign fails
-    # the first step is at most max_step; a charge that grows away from zero the way the loop moves: max_step on
-    far = _line(0.67, -23e-12)
-    assert balance_step([far(0.42)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.50)
-    grows = [(0.42, 1e-16, 0.0), (0.50, 2e-16, -10e-12)]
-    assert balance_step(grows, S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.58)
-    assert balance_step(grows + [(0.62, 3e-16, -15e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)[1] == pytest.approx(0.68)
+def test_period_table_and_source():
+    from meas.mismatch import period_table, periodic_source
+    t = np.linspace(0, 3 * T, 3001)
+    v = trapezoid(t, [50 * PS + k * T for k in range(3)], [175 * PS + k * T for k in range(3)])
+    ph, vv = period_table(t, v, T, T)
+    assert ph[0] == 0 and ph[-1] == pytest.approx(T) and np.all(np.diff(ph) > 0)
+    assert np.interp(50 * PS, ph, vv) == pytest.approx(VDD / 2, abs=1e-3)     # the crossing keeps its phase
+    with pytest.raises(MeasError, match="outside the record"):
+        period_table(t, v, 2.5 * T, T)
+    with pytest.raises(MeasError, match="not periodic"):
+        period_table(t, v, T + 40 * PS, T + 20 * PS)
+    with pytest.raises(MeasError, match="equal tables"):
+        period_table(t, v[:-1], T, T)
+    src = periodic_source("bfb", "xdut.fb", (ph, vv), T, shift_node="ntau")
+    assert src.startswith("bfb xdut.fb 0 v = pwl((time*1e12-v(ntau))-250*floor((time*1e12-v(ntau))/250),")
+    assert "0.00000,0.000000" in src and src.endswith(")")
 
 
-def test_balance_fails_where_the_loop_rails_or_the_input_is_bad():
-    from meas.mismatch import Unreachable, balance_step
-    with pytest.raises(Unreachable, match="up to the end of 0.020 .. 0.680 V"):
-        balance_step([(0.42, 1e-16, 0.0), (0.68, 1e-17, -30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
+def test_pump_deck_points_bias_and_start():
+    from meas.mismatch import pump_deck
+    part = ["N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt", "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.xcp.dum 0 nmos_rvt"]
+    tab = (np.array([0, 100e-12, 130e-12, 250e-12]), np.array([0, 0, 0.7, 0.7]))
+    bias = {"xdut.vbcp": 0.44, "xdut.vmid": 0.42}
+    state = {"xdut.up": 0.0, "xdut.xcp.dum": 0.41, "xdut.ref": 0.0, "xdut.vbcp": 0.44, "ph0": 0.7}
+    body = pump_deck(part, [(0.41, 0.0), (0.5, -3e-12)], tab, tab, bias, 8, 4, T, 4e-12, "p", ic=state)
+    cards = body.splitlines()
+    assert "vvctl xdut.vctl 0 dc 0.410000" in cards and "vtau ntau 0 dc 0.000000" in cards
+    assert "alter vvctl dc = 0.500000" in cards and "alter vtau dc = -3.000000" in cards
+    assert cards.count("tran 4e-12 1e-09 0 4e-12") == 2 and "wrdata p1.txt i(vvctl) v(xdut.up) v(xdut.dn)" in cards
+    assert ".ic v(xdut.up)=0.000000" in cards and ".nodeset v(xdut.xcp.dum)=0.410000" in cards
+    assert not any("ph0" in c or "v(xdut.ref)=" in c for c in cards)       # only the deck's own nets
+    assert "vvbcp xdut.vbcp 0 0.440000" in cards and "vicp3 icp3 vdd 0" in cards
+    assert cards.index('echo "point_done_1 = 1"') < cards.index('echo "deck_done = 1"')
+    with pytest.raises(MeasError, match="vmid"):
+        pump_deck(part, [(0.41, 0.0)], tab, tab, {"xdut.vbcp": 0.44}, 8, 4, T, 4e-12, "p")
+    with pytest.raises(MeasError, match="no point"):
+        pump_deck(part, [], tab, tab, bias, 8, 4, T, 4e-12, "p")
+
+
+def test_detector_offset_known_answer_both_signs():
+    from meas.mismatch import detector_offset
+    t = np.sort(np.random.default_rng(3).uniform(0, 4 * T, 20000))
+    ref = trapezoid(t, [40 * PS + k * T for k in range(4)], [165 * PS + k * T for k in range(4)])
+    late = trapezoid(t, [43 * PS + k * T for k in range(4)], [168 * PS + k * T for k in range(4)])
+    early = trapezoid(t, [35 * PS + k * T for k in range(4)], [160 * PS + k * T for k in range(4)])
+    assert detector_offset(t, ref, late, VDD / 2, 2 * T, 4 * T, T) == pytest.approx(3 * PS, abs=0.02 * PS)
+    assert detector_offset(t, ref, early, VDD / 2, 2 * T, 4 * T, T) == pytest.approx(-5 * PS, abs=0.02 * PS)
+    with pytest.raises(MeasError, match="no fb or ref edge"):
+        detector_offset(t, ref, np.zeros_like(t), VDD / 2, 2 * T, 4 * T, T)
+    far = trapezoid(t, [140 * PS + k * T for k in range(4)], [265 * PS + k * T for k in range(4)])
+    with pytest.raises(MeasError, match="third of a period"):
+        detector_offset(t, ref, far, VDD / 2, 2 * T, 4 * T, T)
+
+
+def test_curve_point_line_curve_and_curve_at():
+    from meas.mismatch import curve_at, curve_point, is_follower_net, line_curve
+    t = np.sort(np.random.default_rng(4).uniform(0, 2.3 * T, 20000))
+    phb0 = trapezoid(t, [-33 * PS, 217 * PS, 467 * PS], [92 * PS, 342 * PS, 592 * PS])
+    fb = trapezoid(t, [-36 * PS, 214 * PS, 464 * PS + 12 * PS], [89 * PS, 339 * PS, 589 * PS])
+    ref = trapezoid(t, [217.5 * PS, 467.5 * PS], [342.5 * PS, 592.5 * PS])
+    e, d = curve_point(t, fb, phb0, ref, VDD / 2, T, 0.0)
+    assert e == pytest.approx(9 * PS, abs=0.05 * PS) and d == pytest.approx(8.5 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasError, match="no fb edge with its phb0 edge after"):
+        curve_point(t, fb, phb0, ref, VDD / 2, T, 300 * PS)
+    v, ee, dd = line_curve([0.7, 0.0, 0.35], [-20 * PS, 40 * PS, 10 * PS], [-21 * PS, 39 * PS, 9 * PS])
+    assert list(v) == [0.0, 0.35, 0.7] and ee[0] == pytest.approx(40 * PS) and dd[2] == pytest.approx(-21 * PS)
+    with pytest.raises(MeasError, match="does not fall"):
+        line_curve([0.0, 0.35, 0.7], [40 * PS, 10 * PS, 12 * PS], [0, 0, 0])
+    with pytest.raises(MeasError, match="two at one vctl"):
+        line_curve([0.0, 0.35, 0.35], [40 * PS, 10 * PS, 9 * PS], [0, 0, 0])
+    # a monotone cubic through the points; beyond them, the end segments
+    assert curve_at(([0.0, 0.35, 0.7], [40.0, 10.0, -20.0]), 0.175) == pytest.approx(25.0)
+    assert curve_at(([0.1, 0.2, 0.3], [1.0, 0.0, -1.0]), 0.4) == pytest.approx(-2.0)
+    assert curve_at(([0.1, 0.2, 0.3], [1.0, 0.0, -1.0]), 0.0) == pytest.approx(2.0)
+    assert is_follower_net("xdut.xdl.xs3.vs") and is_follower_net("xdut.xrin.vs")
+    assert not is_follower_net("xdut.vs") and not is_follower_net("xdut.xcp.vs")
+
+
+def test_split_step_follows_the_loop_both_ways():
+    from meas.mismatch import first_zero, split_step
+    assert first_zero(lambda v: v - 0.3, 0.0, 1.0) == pytest.approx(0.3)
+    assert first_zero(lambda v: v - 0.3, 1.0, 0.0) == pytest.approx(0.3)
+    assert first_zero(lambda v: v + 1.0, 0.0, 1.0) is None
+    e_of = lambda v: 5 * PS - 120 * PS * (v - 0.42)                          # noqa: E731
+    # the nominal's charge along the line: zero at 0.40 V; this circuit's is the same plus 3e-16 C: zero at 0.45 V
+    model = lambda v: -6e-15 * (v - 0.40)                                    # noqa: E731
+    circ = lambda v: model(v) + 3e-16                                        # noqa: E731
+    kind, v, _ = split_step([(0.42, circ(0.42))], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    assert kind == "next" and v == pytest.approx(0.45, abs=1e-3)
+    kind, v, e = split_step([(0.42, circ(0.42)), (0.45, circ(0.45) - 1e-18)], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    assert kind == "done" and v == pytest.approx(0.45, abs=1e-3) and e == pytest.approx(e_of(0.45), abs=0.05 * PS)
+    # a negative charge: the loop lowers vctl, and the search with it
+    low = lambda v: model(v) - 6e-16                                         # noqa: E731
+    kind, v, _ = split_step([(0.42, low(0.42))], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    assert kind == "next" and v == pytest.approx(0.30, abs=1e-3)
+    # a model with a dip: the nominal's charge falls below zero at 0.45 V and rises again above 0.5 V; a circuit
+    # 2e-16 C above it crosses nowhere near 0.45 V and goes on to the second zero near the supply
+    dip = lambda v: 1e-15 * (v - 0.45) * (v - 0.52) * (v - 0.65) / ((0.45 - 0.42) * (0.52 - 0.42) * (0.65 - 0.42)) * -6e-17  # noqa: E731,E501
+    up = lambda v: dip(v) + 1e-15 * 1e-3                                     # noqa: E731
+    kind, v, _ = split_step([(0.42, up(0.42))], dip, e_of, 0.0, 0.7, 0.3 * PS, 0.5)
+    assert kind == "next" and v > 0.6
+    # a bracket whose ends differ in e by under 2 tol: done at the zero between them
+    kind, v, e = split_step([(0.42, 1e-16), (0.4210, -1e-16)], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    assert kind == "done" and v == pytest.approx(0.4205, abs=1e-4)
+
+
+def test_split_step_fails_where_the_loop_rails_or_the_input_is_bad():
+    from meas.mismatch import Unreachable, split_step
+    model = lambda v: 1e-16                                                  # noqa: E731
+    e_of = lambda v: 0.0                                                     # noqa: E731
     with pytest.raises(Unreachable, match="loop would rail"):
-        balance_step([(0.42, -1e-16, 0.0), (0.02, -1e-17, 30e-12)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    with pytest.raises(MeasError, match="no held run"):
-        balance_step([], S, 0.02, 0.68, 0.3e-12, 0.08)
+        split_step([(0.42, 1e-16), (0.7, 1e-16)], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    with pytest.raises(MeasError, match="no point"):
+        split_step([], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
     with pytest.raises(MeasError, match="not finite"):
-        balance_step([(0.42, float("nan"), 0.0)], S, 0.02, 0.68, 0.3e-12, 0.08)
-    with pytest.raises(MeasError, match="nominal slope"):
-        balance_step([(0.42, 1e-16, 0.0)], -S, 0.02, 0.68, 0.3e-12, 0.08)
+        split_step([(0.42, float("nan"))], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    # a charge that keeps its sign: steps of at most max_step up to the end
+    kind, v, _ = split_step([(0.42, 1e-16)], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
+    assert kind == "next" and v == pytest.approx(0.57)
 
 
-def test_bench_fails_a_seed_whose_balance_lies_out_of_reach(monkeypatch, tmp_path, capsys):
-    # seed 23's pump balances at 0.9 V, beyond the supply (0.02 V inside it: 0.02 .. 0.68 V): a failure, not a skip
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         balance=lambda tag: 0.9 if tag.startswith("seed23") else 0.31)
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--static"]) == 0   # the other rows keep figures
-    out, err = capsys.readouterr()
-    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
-    assert "spacing_error_ps = 2.000" in out                 # the other rows' figures are still printed
-    assert "seed 23: static error: FAIL: the pump's charge keeps its sign" in err
-    assert "at vctl 0.6800 V) up to the end of 0.020 .. 0.680 V" in err and "the loop would rail" in err
-    assert ("seed23_hold1", False) in made and ("seed37_hold1", False) in made
-
-
-def test_bench_fails_a_seed_whose_balance_is_undecided(monkeypatch, tmp_path, capsys):
-    # seed 11's held run does not settle (its charge per cycle drifts), nor when it runs on: its balance can't be
-    # decided; seed 23's settles when it runs on
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         unsettled={"seed11_hold1", "seed11_hold1_on", "seed23_hold1"})
-    assert bench.main(["--seeds", "2", "--band", "5", "--vctl", "0.3", "--static"]) == 0
-    out, err = capsys.readouterr()
-    assert "static_error_ps" not in out and "static_failed_seeds = 1" in out and "mismatch: FAIL:" in err
-    assert "seed 11: static error: FAIL: seed11_hold1_on: the pump's charge per cycle moves by" in err
-    assert ("seed23_hold1_on", False) in made and "balance_runs_on = 1" in out
-    assert "had not settled, can't decide" in err and "seed 23: static error -2.00 ps" in err
-    # for reading only: the decided seed's |error| under names of their own, never as the row's figure
-    assert "static_decided_max_ps = 2.000" in out and "static_decided_seeds = 1" in out
-    assert "static_decided_worst_seed = 23" in out
+def test_static_verdict_rules():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_bench2", os.path.join(ROOT, "benches", "mismatch.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    lim = 5 * PS
+    a, b = (2 * PS, -2 * PS, 11, 0.4), (7 * PS, 7 * PS, 23, 0.3)
+    for order in ([a, b], [b, a]):                      # the worst whatever the order
+        out, code = bench.static_verdict(order, [], lim)
+        assert code == 0 and "static_error_ps = 7.000" in out and "static_worst_seed = 23" in out
+    out, code = bench.static_verdict([a, b], [(37, "x")], lim)
+    assert code == 0 and "static_error_ps = 7.000" in out and "static_undecided = 1" in out
+    assert any(ln.startswith("# static_error_ps is a lower bound") for ln in out)
+    out, code = bench.static_verdict([a], [(37, "x")], lim)
+    assert code == 1 and not any(ln.startswith("static_error_ps") for ln in out)
+    out, code = bench.static_verdict([], [(11, "x"), (23, "y")], lim)
+    assert code == 1 and "static_undecided = 2" in out
+    out, code = bench.static_verdict([], [], lim)
+    assert code == 1
+    assert bench.row_limit() == pytest.approx(5 * PS)
