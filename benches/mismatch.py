@@ -168,6 +168,7 @@ CURVE_LEVELS = 7         # the line's curve: the nominal macro held at this many
                          # run), each with its own operating point, the stage followers solved at that vctl (a ramp
                          # of vctl lagged by about 0.04 V at 0.1 V a period: the followers' sink is a few uA into
                          # 20 fF; schematic, this bench at tt)
+CURVE_NEAR_V = 0.01      # V: a level this close to the lock point is left out (the lock run stands for it)
 CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.87 period in and fb one period and
                          # e later (e up to +50 ps at vctl 0 at tt)
 SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
@@ -556,7 +557,7 @@ def main(argv=None):
             try:
                 # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
                 drive_nom = drive_of(nominal)
-                levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS)]
+                levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS) if abs(v - vctl) > CURVE_NEAR_V]
                 cv, ce, cd = curve_runs(levels)
                 st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
                 near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]

@@ -826,3 +826,14 @@ def test_static_verdict_rules():
     out, code = bench.static_verdict([], [], lim)
     assert code == 1
     assert bench.row_limit() == pytest.approx(5 * PS)
+
+
+def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path, capsys):
+    # a lock point on one of the curve's levels (0.35 V of 0 .. 0.7 V in seven): that level is left out, the lock
+    # run stands for it (two points at one vctl failed the curve at ss 100 C, lock point 0.3325 V)
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS)
+    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35"]) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
+    curve = next(line for line in err.splitlines() if line.startswith("curve:"))
+    assert curve.count("0.350 V") == 1
