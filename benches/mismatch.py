@@ -172,8 +172,7 @@ CURVE_NEAR_V = 0.01      # V: a level this close to the lock point is left out (
 CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.87 period in and fb one period and
                          # e later (e up to +50 ps at vctl 0 at tt)
 SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
-                         # phase error of zero (near their balance, where the check bears on e*; seed 41 at tt,
-                         # far from it, -7.7e-15 C in the deck against about -5.4e-15 C in the macro)
+                         # phase error of zero (near their balance, where the check bears on e*)
 STATIC_RETRIES = 6       # runs of the static part made again after a failed start or solve, at most (its own
                          # budget: the spacing runs' MAX_RETRIES is never touched by it)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
@@ -493,10 +492,13 @@ def main(argv=None):
         def pump_points(tag, part, drive, vs, extra=()):
             """The pump's net charge per cycle (C) at each vctl of vs, fb moved by the line's curve from the lock
             point (and by each extra delay of `extra`, [(vctl, delay)]), in one run of the detector-and-pump deck;
-            each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled."""
+            each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled. st["first"]
+            keeps each point's figure from its first run (PUMP_PERIODS long, like a seed's spacing run, for the
+            split check)."""
             pts = [(v, drive["shift"] + d_curve(v) - d_curve(vctl)) for v in vs]
             pts += [(v, drive["shift"] + d_curve(v) - d_curve(vctl) + dt) for v, dt in extra]
             out = [None] * len(pts)
+            first = [None] * len(pts)
             todo = list(range(len(pts)))
             for periods in (PUMP_PERIODS, PUMP_ON_PERIODS):
                 if not todo:
@@ -531,7 +533,10 @@ def main(argv=None):
                                             "after running on: not settled, can't decide")
                         again.append(k)
                     out[k] = late
+                    if periods == PUMP_PERIODS:
+                        first[k] = late
                 todo = again
+            st["first"] = first
             return out
 
         def balance(tag, part, drive, e_lock, first_q, model):
@@ -610,7 +615,7 @@ def main(argv=None):
                 drive = drive_of(res)
                 part = pump_part(lines)
                 q0, = pump_points(f"seed{seed}_p0", part, drive, [vctl])
-                dev = (q0 - res["q"]) / st["gain"]
+                dev = (st["first"][0] - res["q"]) / st["gain"]
                 if abs(res["q"]) / st["gain"] <= SPLIT_NEAR:
                     split_dev.append(abs(dev))
                 v_s, e_s, pts_s = balance(f"seed{seed}", part, drive, res["error"], q0, model)
