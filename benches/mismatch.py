@@ -158,8 +158,11 @@ PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its 
                          # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck by hand at
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
-PUMP_ON_PERIODS = 8      # a point that had not settled runs once more, this long (cycles 6-7 against 5-6)
-PUMP_MAX_RUNS = 8        # points of one circuit's balance search, at most, its point at the lock point included
+PUMP_ON_PERIODS = 9      # a point that had not settled runs once more, this long: the mean of cycles 5 to 8 is its
+                         # figure, against that of cycles 1 to 4 (seed 11 at ff 0 C: its charge went 0.49, 0.51,
+                         # 0.61, 0.74, 0.45, 0.58, 0.70 x 1e-16 C over cycles 1 to 7, a pattern of about three
+                         # cycles that two-cycle means call unsettled: schematic, this bench on 3ee41a3)
+PUMP_MAX_RUNS = 12       # points of one circuit's balance search, at most, its point at the lock point included
 PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
 GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
 GAIN_DT = 2e-12          # s: the nominal's second point at the lock point, fb this much later: the detector's gain
@@ -173,7 +176,7 @@ CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.
                          # e later (e up to +50 ps at vctl 0 at tt)
 SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
                          # phase error of zero (near their balance, where the check bears on e*)
-STATIC_RETRIES = 6       # runs of the static part made again after a failed start or solve, at most (its own
+STATIC_RETRIES = 8       # runs of the static part made again after a failed start or solve, at most (its own
                          # budget: the spacing runs' MAX_RETRIES is never touched by it)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
 LIMITS_FILE = os.path.join(ROOT, "signoff", "patap.limits.toml")
@@ -505,26 +508,36 @@ def main(argv=None):
                     break
                 name = tag if periods == PUMP_PERIODS else f"{tag}_on"
                 sub = [pts[k] for k in todo]
-                for attempt, opts in enumerate(("", "klu")):
-                    run_name = name if attempt == 0 else f"{name}_klu"
+                # the detector's nets held at the saved state only while no point moves fb's level at the start
+                ph, fv = drive["fb"]
+                hold = all(abs(np.interp((-sh) % PERIOD, ph, fv) - fv[0]) <= 0.1 * vdd for _, sh in sub)
+                tries = [("", hold, name)] + ([("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")] if hold
+                                              else [("klu", False, f"{name}_klu")])
+                for attempt, (opts, held, run_name) in enumerate(tries):
                     try:
                         st["runs"] += len(sub)
                         run_deck(run_name, pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code,
                                                      periods, PERIOD, STEP, f"{run_name}_pt", ic=drive["state"],
-                                                     options=opts), folder=folder, levels=(),
+                                                     options=opts, hold_detector=held), folder=folder, levels=(),
                                  need=[f"point_done_{k}" for k in range(len(sub))])
                         break
                     except MeasError as exc:
-                        if attempt == 1 or len(static_retries) >= STATIC_RETRIES:
+                        if attempt == len(tries) - 1 or len(static_retries) >= STATIC_RETRIES:
                             raise MeasError(f"{run_name}: {exc}") from None
                         static_retries.append(run_name)
+                        nxt = tries[attempt + 1]
                         print(f"{run_name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static "
-                              "part's own budget): again with KLU", file=sys.stderr)
+                              f"part's own budget): again{' with KLU' if nxt[0] else ''}"
+                              f"{', the detector guessed, not held' if not nxt[1] else ''}", file=sys.stderr)
                 again = []
                 for j, k in enumerate(todo):
                     w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl"])
-                    _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
-                    late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
+                    if periods == PUMP_PERIODS:
+                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
+                        late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
+                    else:
+                        _, cyc = window_charge(w["time"], w["vvctl"], PERIOD, periods * PERIOD, periods - 1)
+                        late, early = float(np.mean(cyc[-4:])), float(np.mean(cyc[-8:-4]))
                     s_per_c = 1.0 / st["gain"] if st["gain"] else None
                     if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
                         if periods == PUMP_ON_PERIODS:

@@ -787,12 +787,13 @@ def periodic_source(name, node, table, period, shift_node=None, per_line=8):
 
 
 def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, period, step, wave_prefix, ic=None,
-              options=""):
+              options="", hold_detector=True):
     """The deck body of the detector-and-pump deck (see above): part_lines from pump_part, points [(vctl V, delay of
     fb s)] (one transient each, with its own operating point, in one ngspice run: `alter` sets the held vctl and
     fb's delay), ref_table and fb_table the detector's inputs (period_table), bias {net: V} with vbcp and vmid (the
     seed's values, held by sources), the pump's code. ic: {net: V}, the seed's saved state: the detector's nets held
-    (.ic) and the pump's and filter's guessed (.nodeset) while each operating point is solved. Point k writes time,
+    (.ic; with hold_detector False guessed, .nodeset, as the pump's and filter's always are) while each operating
+    point is solved (held, they conflict with an fb moved far enough to change its level at the start). Point k writes time,
     i(vvctl) (the pump's current into vctl, for window_charge), up and dn to WAVE_PREFIXk.txt. MeasError when a bias
     net is missing or off the supply, or there is no point."""
     for n in PUMP_BIAS:
@@ -817,8 +818,8 @@ def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, peri
         own.update(tok[1:5] if tok[0][0].lower() == "n" else tok[1:3])
     items = [(n, v) for n, v in (ic or {}).items() if n in own and n not in PUMP_INPUTS and n not in PUMP_BIAS
              and n != "xdut.vctl" and n not in HELD]
-    for card, part in ((".nodeset", [p for p in items if is_pump_net(p[0])]),
-                       (".ic", [p for p in items if not is_pump_net(p[0])])):
+    held = [p for p in items if hold_detector and not is_pump_net(p[0])]
+    for card, part in ((".nodeset", [p for p in items if p not in held]), (".ic", held)):
         lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
     lines += [".options method=trap" + (f" {options}" if options else ""), ".control", "set num_threads=1",
               "save i(vvctl) v(xdut.up) v(xdut.dn)", "set wr_singlescale", "set wr_vecnames"]
@@ -966,7 +967,8 @@ def split_step(points, model, e_of_v, lo, hi, tol_s, max_step):
     zero that way. The circuit's charge is taken as the model plus an offset that is linear between the measured
     points (each point's charge less the model's there) and constant beyond them; its first zero ahead of the
     lock point, inside the first bracket of measured points of opposite sign when there is one, is the next vctl to
-    run, at most max_step beyond the furthest point ahead, within [lo, hi].
+    run, at most max_step beyond the furthest point ahead, within [lo, hi]; inside a bracket, its middle instead when
+    that zero hugs one end or the last point did not halve the bracket (so that it at least halves every two points).
 
     Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* moves e by tol_s
     or less from the measured point nearest it that has the lock point's sign or lies inside the bracket (a point
@@ -992,6 +994,12 @@ def split_step(points, model, e_of_v, lo, hi, tol_s, max_step):
             return model(v) + off[0]
         return model(v) + float(np.interp(d * v, d * av, off))
 
+    def bracket(points_ahead):
+        for k, p in enumerate(points_ahead):
+            if (p[1] > 0) != (q0 > 0):
+                return points_ahead[k - 1][0], p[0]
+        return None
+
     for k, p in enumerate(ahead):
         if (p[1] > 0) != (q0 > 0):
             (va, _), (vb, _) = ahead[k - 1], p
@@ -1002,8 +1010,10 @@ def split_step(points, model, e_of_v, lo, hi, tol_s, max_step):
             ea, eb = float(e_of_v(va)), float(e_of_v(vb))
             if abs(eb - ea) <= 2 * tol_s or min(abs(ex - ea), abs(ex - eb)) <= tol_s:
                 return ("done", float(x), ex)
-            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
-                x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
+            before = bracket(sorted([q for q in pts[:-1] if d * (q[0] - v0) >= 0], key=lambda q: d * (q[0] - v0)))
+            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va) or \
+                    (before is not None and len(pts) > 2 and abs(vb - va) > 0.5 * abs(before[1] - before[0])):
+                x = 0.5 * (va + vb)         # a zero hugging one end, or a bracket that the last point did not halve
             return ("next", float(x), None)
     vf = ahead[-1][0]
     end = hi if d > 0 else lo

@@ -545,16 +545,28 @@ def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_path, capsys):
-    # seed 11's pump deck fails with both solvers: the seed is undecided, from the static part's own budget; the
-    # spacing runs keep all four retries. The decided seeds' largest (2 ps) is within the row's 5 ps: exit 1
+    # seed 11's pump deck fails with the detector held, then guessed, then guessed with KLU: the seed is undecided,
+    # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps)
+    # is within the row's 5 ps: exit 1
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
-                         bad_pumps={"seed11_p0", "seed11_p0_klu"})
+                         bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu"})
     assert bench.main(["--seeds", "3"] + ARGS) == 1
     out, err = capsys.readouterr()
-    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 1" in out
+    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 2" in out
     assert "retries = 0" in out and "spacing_error_ps = 2.000" in out
-    assert "seed 11: static error: FAIL: seed11_p0_klu" in err and "undecided is never a pass" in err
+    assert "seed 11: static error: FAIL: seed11_p0_free_klu" in err and "undecided is never a pass" in err
+    assert "again, the detector guessed, not held" in err and "again with KLU, the detector guessed" in err
     assert "static_decided_max_ps = 2.000" in out
+
+
+def test_bench_static_a_failed_start_retried_with_the_detector_guessed(monkeypatch, tmp_path, capsys):
+    # seed 23's first point fails with the detector held and solves with it guessed: decided, one static retry
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+                         bad_pumps={"seed23_p0"})
+    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out and "static_retries = 1" in out
+    assert ("seed23_p0_free", "pump") in made
 
 
 def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp_path, capsys):
@@ -572,11 +584,12 @@ def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp
 
 
 def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), bad_pumps={"pump_nominal", "pump_nominal_klu"})
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         bad_pumps={"pump_nominal", "pump_nominal_free", "pump_nominal_free_klu"})
     assert bench.main(["--seeds", "2"] + ARGS) == 1
     out, err = capsys.readouterr()
     assert "static_error_ps =" not in out and "static_undecided = 2" in out and "spacing_error_ps = 2.000" in out
-    assert "nominal: static error: FAIL: pump_nominal_klu" in err
+    assert "nominal: static error: FAIL: pump_nominal_free_klu" in err
 
 
 def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, capsys):
@@ -786,6 +799,13 @@ def test_split_step_follows_the_loop_both_ways():
     up = lambda v: dip(v) + 1e-15 * 1e-3                                     # noqa: E731
     kind, v, _ = split_step([(0.42, up(0.42))], dip, e_of, 0.0, 0.7, 0.3 * PS, 0.5)
     assert kind == "next" and v > 0.6
+    # a bracket that the last point did not halve: its middle next (the model's zero would hug the + end again)
+    steep = lambda v: 1e-16 if v < 0.29 else -5e-16                         # noqa: E731
+    pts = [(0.4564, -2.8e-15), (0.1564, 4e-16)]
+    kind, v, _ = split_step(pts + [(0.2075, 3.7e-16)], steep, e_of, 0.0, 0.7, 0.3 * PS, 0.3)
+    assert kind == "next" and v == pytest.approx(0.5 * (0.4564 + 0.2075))    # 0.2075 V left it 0.25 of 0.30 V wide
+    kind, v, _ = split_step(pts + [(0.2789, 0.3e-16)], steep, e_of, 0.0, 0.7, 0.3 * PS, 0.3)
+    assert 0.2789 <= v < 0.2901                                             # halved: the model's zero, not the middle
     # a bracket whose ends differ in e by under 2 tol: done at the zero between them
     kind, v, e = split_step([(0.42, 1e-16), (0.4210, -1e-16)], model, e_of, 0.0, 0.7, 0.3 * PS, 0.15)
     assert kind == "done" and v == pytest.approx(0.4205, abs=1e-4)
