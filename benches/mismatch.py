@@ -159,9 +159,11 @@ PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its 
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
 PUMP_ON_PERIODS = 9      # a point that had not settled runs once more, this long: the mean of cycles 5 to 8 is its
-                         # figure, against that of cycles 1 to 4 (seed 11 at ff 0 C: its charge went 0.49, 0.51,
-                         # 0.61, 0.74, 0.45, 0.58, 0.70 x 1e-16 C over cycles 1 to 7, a pattern of about three
-                         # cycles that two-cycle means call unsettled: schematic, this bench on 3ee41a3)
+                         # figure, against that of cycles 1 to 4, within PUMP_SETTLE or a quarter of the charge (far
+                         # from a balance only its sign and rough size count); seed 11 at ff 0 C: its charge went
+                         # 0.49, 0.51, 0.61, 0.74, 0.45, 0.58, 0.70 x 1e-16 C over cycles 1 to 7, a pattern of about
+                         # three cycles that two-cycle means call unsettled (schematic, this bench on 3ee41a3). A
+                         # point of the nominal's grid, which only guides the search, is taken as it ends
 PUMP_MAX_RUNS = 12       # points of one circuit's balance search, at most, its point at the lock point included
 PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
 GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
@@ -492,7 +494,7 @@ def main(argv=None):
                     "fb": period_table(waves["time"], waves["fb"], t_a, PERIOD),
                     "shift": d_mean - d_last, "d": d_mean, "state": res["state"]}
 
-        def pump_points(tag, part, drive, vs, extra=()):
+        def pump_points(tag, part, drive, vs, extra=(), guide=False):
             """The pump's net charge per cycle (C) at each vctl of vs, fb moved by the line's curve from the lock
             point (and by each extra delay of `extra`, [(vctl, delay)]), in one run of the detector-and-pump deck;
             each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled. st["first"]
@@ -539,12 +541,17 @@ def main(argv=None):
                         _, cyc = window_charge(w["time"], w["vvctl"], PERIOD, periods * PERIOD, periods - 1)
                         late, early = float(np.mean(cyc[-4:])), float(np.mean(cyc[-8:-4]))
                     s_per_c = 1.0 / st["gain"] if st["gain"] else None
-                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
+                    rel = 0.1 if periods == PUMP_PERIODS else 0.25
+                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, rel * abs(late) * s_per_c):
                         if periods == PUMP_ON_PERIODS:
-                            raise MeasError(f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle "
-                                            f"moves by {abs(late - early) * s_per_c * 1e12:.2f} ps of phase error "
-                                            "after running on: not settled, can't decide")
-                        again.append(k)
+                            msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle moves by "
+                                   f"{abs(late - early) * s_per_c * 1e12:.2f} ps of phase error after running on")
+                            if not guide:
+                                raise MeasError(msg + ": not settled, can't decide")
+                            print(f"{msg}: taken as it ends (a point of the nominal's grid only guides the search)",
+                                  file=sys.stderr)
+                        else:
+                            again.append(k)
                     out[k] = late
                     if periods == PUMP_PERIODS:
                         first[k] = late
@@ -593,7 +600,7 @@ def main(argv=None):
                 if not st["gain"] > 0:
                     raise MeasError(f"the nominal detector's charge does not rise with fb's delay ({qs[0]:+.3e} C, "
                                     f"{qs[1]:+.3e} C with fb {GAIN_DT * 1e12:.0f} ps later)")
-                gq = pump_points("pump_grid", part_nom, drive_nom, grid)
+                gq = pump_points("pump_grid", part_nom, drive_nom, grid, guide=True)
                 st["grid"] = (np.array(grid), np.array(gq))
                 print("grid: the nominal's charge per cycle along the line's curve: " + pts_text(zip(grid, gq))
                       + f"; detector gain {st['gain'] * 1e-12:.3e} C per ps at the lock point", file=sys.stderr)

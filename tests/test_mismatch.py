@@ -857,3 +857,15 @@ def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path,
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     curve = next(line for line in err.splitlines() if line.startswith("curve:"))
     assert curve.count("0.350 V") == 1
+
+
+def test_bench_static_an_unsettled_grid_point_only_guides(monkeypatch, tmp_path, capsys):
+    # the nominal's grid drifts and still does after running on (at ss 0 C and ff 0 C on 9c1dd9e, far from a
+    # balance): taken as it ends, with a note; the seeds are decided
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+                         unsettled={"pump_grid", "pump_grid_on"})
+    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
+    assert "taken as it ends (a point of the nominal's grid only guides the search)" in err
+    assert ("pump_grid_on", "pump") in made
