@@ -159,8 +159,9 @@ PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its 
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
 PUMP_ON_PERIODS = 9      # a point that had not settled runs once more, this long: the mean of cycles 5 to 8 is its
-                         # figure, against that of cycles 1 to 4, within PUMP_SETTLE or a quarter of the charge (far
-                         # from a balance only its sign and rough size count); seed 11 at ff 0 C: its charge went
+                         # figure, against that of cycles 1 to 4, within PUMP_SETTLE or half the charge with its sign
+                         # kept (far from a balance only its sign and rough size count; the pump's slowest node
+                         # settles by about 10 % a cycle there); seed 11 at ff 0 C: its charge went
                          # 0.49, 0.51, 0.61, 0.74, 0.45, 0.58, 0.70 x 1e-16 C over cycles 1 to 7, a pattern of about
                          # three cycles that two-cycle means call unsettled (schematic, this bench on 3ee41a3). A
                          # point of the nominal's grid, which only guides the search, is taken as it ends
@@ -178,7 +179,7 @@ CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.
                          # e later (e up to +50 ps at vctl 0 at tt)
 SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
                          # phase error of zero (near their balance, where the check bears on e*)
-STATIC_RETRIES = 8       # runs of the static part made again after a failed start or solve, at most (its own
+STATIC_RETRIES = 12      # runs of the static part made again after a failed start or solve, at most (its own
                          # budget: the spacing runs' MAX_RETRIES is never touched by it)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
 LIMITS_FILE = os.path.join(ROOT, "signoff", "patap.limits.toml")
@@ -514,23 +515,26 @@ def main(argv=None):
                 ph, fv = drive["fb"]
                 hold = all(abs(np.interp((-sh) % PERIOD, ph, fv) - fv[0]) <= 0.1 * vdd for _, sh in sub)
                 tries = [("", hold, name)] + ([("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")] if hold
-                                              else [("klu", False, f"{name}_klu")])
+                                              else [("klu", False, f"{name}_klu"), ("", True, f"{name}_held")])
+                tries.append(("", None, f"{name}_cold"))     # no saved state at all: the operating point from scratch
                 for attempt, (opts, held, run_name) in enumerate(tries):
                     try:
                         st["runs"] += len(sub)
                         run_deck(run_name, pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code,
-                                                     periods, PERIOD, STEP, f"{run_name}_pt", ic=drive["state"],
-                                                     options=opts, hold_detector=held), folder=folder, levels=(),
-                                 need=[f"point_done_{k}" for k in range(len(sub))])
+                                                     periods, PERIOD, STEP, f"{run_name}_pt",
+                                                     ic=drive["state"] if held is not None else None,
+                                                     options=opts, hold_detector=bool(held)), folder=folder,
+                                 levels=(), need=[f"point_done_{k}" for k in range(len(sub))])
                         break
                     except MeasError as exc:
                         if attempt == len(tries) - 1 or len(static_retries) >= STATIC_RETRIES:
                             raise MeasError(f"{run_name}: {exc}") from None
                         static_retries.append(run_name)
                         nxt = tries[attempt + 1]
+                        how = ("the operating point from scratch" if nxt[1] is None else
+                               "the detector held" if nxt[1] else "the detector guessed, not held")
                         print(f"{run_name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static "
-                              f"part's own budget): again{' with KLU' if nxt[0] else ''}"
-                              f"{', the detector guessed, not held' if not nxt[1] else ''}", file=sys.stderr)
+                              f"part's own budget): again{' with KLU' if nxt[0] else ''}, {how}", file=sys.stderr)
                 again = []
                 for j, k in enumerate(todo):
                     w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl"])
@@ -541,8 +545,10 @@ def main(argv=None):
                         _, cyc = window_charge(w["time"], w["vvctl"], PERIOD, periods * PERIOD, periods - 1)
                         late, early = float(np.mean(cyc[-4:])), float(np.mean(cyc[-8:-4]))
                     s_per_c = 1.0 / st["gain"] if st["gain"] else None
-                    rel = 0.1 if periods == PUMP_PERIODS else 0.25
-                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, rel * abs(late) * s_per_c):
+                    rel = 0.1 if periods == PUMP_PERIODS else 0.5
+                    if s_per_c is not None and (abs(late - early) * s_per_c > max(PUMP_SETTLE, rel * abs(late) * s_per_c)
+                                                or (periods == PUMP_ON_PERIODS and (late > 0) != (early > 0)
+                                                    and abs(late - early) * s_per_c > PUMP_SETTLE)):
                         if periods == PUMP_ON_PERIODS:
                             msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle moves by "
                                    f"{abs(late - early) * s_per_c * 1e12:.2f} ps of phase error after running on")

@@ -549,13 +549,14 @@ def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_pa
     # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps)
     # is within the row's 5 ps: exit 1
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
-                         bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu"})
+                         bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu", "seed11_p0_cold"})
     assert bench.main(["--seeds", "3"] + ARGS) == 1
     out, err = capsys.readouterr()
-    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 2" in out
+    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 3" in out
     assert "retries = 0" in out and "spacing_error_ps = 2.000" in out
-    assert "seed 11: static error: FAIL: seed11_p0_free_klu" in err and "undecided is never a pass" in err
+    assert "seed 11: static error: FAIL: seed11_p0_cold" in err and "undecided is never a pass" in err
     assert "again, the detector guessed, not held" in err and "again with KLU, the detector guessed" in err
+    assert "again, the operating point from scratch" in err
     assert "static_decided_max_ps = 2.000" in out
 
 
@@ -585,11 +586,11 @@ def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp
 
 def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         bad_pumps={"pump_nominal", "pump_nominal_free", "pump_nominal_free_klu"})
+                         bad_pumps={"pump_nominal", "pump_nominal_free", "pump_nominal_free_klu", "pump_nominal_cold"})
     assert bench.main(["--seeds", "2"] + ARGS) == 1
     out, err = capsys.readouterr()
     assert "static_error_ps =" not in out and "static_undecided = 2" in out and "spacing_error_ps = 2.000" in out
-    assert "nominal: static error: FAIL: pump_nominal_free_klu" in err
+    assert "nominal: static error: FAIL: pump_nominal_cold" in err
 
 
 def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, capsys):
