@@ -23,35 +23,51 @@ the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_line
 sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
 input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
 
-Static error (the row static_phase_error_mismatch), with --static only: not yet in the sign-off run, whose command
-leaves it out, so that the row has no figure and stands pending. At tt it decided 13 of 20 seeds (closed loops of
-four seeds agree within 0.26 ps, doc/mismatch-static-error.md), but in CI's run of commit 0abc4b9 it could not
-find the nominal's balance at ss 100 C (the charge rose with vctl at the lock point) and its held runs' failed
-starts ran out the bench's retries at ff 0 C and ff 100 C, so that the bench failed and the spacing rows had no
-figure there; it costs about 20 minutes a corner against the spacing's 5. With --static: the balance point of
-detector and pump, found with the line's control held, not a closed loop. A nominal whose balance can't be found
-leaves every seed's static error unmeasured (static_failed_seeds = the seeds), and the held runs' failed starts
-take retries from a budget of their own (balance_retries), never the spacing runs'. A run with vctl held gives the pump's net charge per cycle into vctl (the charge
-that the source takes over whole periods, meas/mismatch.window_charge) and the time error e = t_fb - t_phb0 - period
-of the buffered last tap against the buffered input tap one period before (rising edges, the loop bench's static
-error). The closed loop settles at the vctl where that charge first crosses zero the way it pushes vctl (the charge
-is far from linear in vctl, and at tt it turns positive again above about 0.45 V), and its static error is e there.
-Each circuit (the nominal one, then each seed) starts with its run at the lock point; held runs at other vctl follow
-the loop (meas/mismatch.balance_step): first where a line through that point with the nominal slope of charge
-against vctl reaches zero (the slope of the nominal's two held runs nearest its balance; for the nominal itself, of
-its two search runs nearest the lock point), then by the secant of the two runs furthest that way, at most
-MAX_STEP_V a step, and once the charge changes sign, by the secant inside the bracket; each held run starts from
-the state of the run before. Each circuit so gets the pump's charge per cycle at two phase offsets of the line at
-least (the held vctl moves the feedback edge against the reference). The search stops when the secant's zero moves
-e by BALANCE_TOL or less from the run nearest zero charge (or the bracket is that narrow): that e* is the static
-error. A held run lasts BALANCE_PERIODS and measures e and the charge alone; its window's per-cycle charges must
-agree within HOLD_SETTLE of phase error, its errors within HOLD_SETTLE, else it runs on once at the same vctl from
-its own end (deck TAG_on, counted in balance_runs_on) and must have settled then. A seed fails,
-with its reason printed, when the charge keeps its sign up to REACH_V from an end of the supply (the loop's vctl
-would rail: a balance that the pump can't reach), when MAX_HOLDS runs do not decide it, or when a held run had not
-settled; then static_error_ps is not printed (the row has no figure, and fails), the bench's other figures are,
-and the bench exits 0 so that signoff judges them (a command that exits 1 leaves every row of its bench without a
-figure: the run at tt on commit a12fbd6).
+Static error (the row static_phase_error_mismatch; on by default, --no-static leaves it out): each seed's loop is
+not closed. Its static error is taken as the balance point of its detector and pump with the line's control held,
+split into two parts that add. The closed loop moves vctl the way the pump's net charge per cycle pushes it (up for
+a positive charge) and settles where that charge first crosses zero that way from the lock point; its static error
+is e = t_fb - t_phb0 - period there (buffered last tap against the buffered input tap one period before, rising
+edges, the loop bench's static error). (1) The line's part: how e and the detector's input offset d = t_fb - t_ref
+move with vctl. The nominal macro is held at CURVE_LEVELS vctl from 0 to vdd (meas/mismatch.curve_deck: one ngspice
+run, each point with its own operating point from the nominal's lock state, the line stages' source followers
+solved at that vctl, a level within CURVE_NEAR_V of the lock point left out), which with the nominal's lock run
+gives the line's curve (a monotone cubic through the points); a seed's e and d at any vctl are its own, from its
+spacing run at the lock point, moved by the curve's change from the lock point (the seed's line is taken to move
+with vctl as the nominal's does). (2) The detector's and pump's part: the charge per cycle of the seed's detector,
+pump and filter alone (meas/mismatch.pump_deck: their transistors with the seed's offsets, vctl held, vbcp and vmid
+held at the seed's own values, ref and fb driven by B sources that repeat the seed's own recorded ref and fb of its
+spacing run's last period, fb delayed so that the offset d is the seed's own at the lock point plus the curve's
+change), a run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one, or
+guessed when fb's moved level at the start would conflict with it; a start that fails is tried with the other,
+with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
+the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
+for PUMP_ON_PERIODS and judged on the means of cycles 1-4 and 5-8 (within PUMP_SETTLE, or half the charge with its
+sign kept: far from a balance only the sign and rough size count; a point of the nominal's grid, a guide only, is
+taken as it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
+its first run, as long as the spacing run) is checked against the spacing run's own (the macro's pump charge
+there): the largest difference over the seeds near their balance there, as phase error, is split_check_ps. The
+search (meas/mismatch.split_step): the nominal's charge along the line's curve on a grid of points GRID_DV apart
+over 0 .. vdd (one ngspice run) guides it; a circuit's charge is taken as that grid plus an offset that is linear
+between its own measured points (constant beyond them); each next point is the first zero of that ahead of the lock
+point (at most PUMP_STEP_V beyond the furthest point; inside the first bracket of points of opposite sign once there
+is one, or its middle when the last point did not halve it), until the bracket's ends differ in e by 2 BALANCE_TOL
+or less, or the zero moves e by BALANCE_TOL or less from a measured point; e* = e at that vctl, from the curve. The
+range is the whole supply, 0 .. vdd: at vctl 0 the pump's down current has no headroom and at vdd its up current
+none, so the charge changes sign inside it, and a balance near a rail (the pump out of compliance) is the loop's
+static error there, decided like any other. The nominal's own balance gives static_nominal_ps. The figure is the
+largest |e*| over the seeds. Against closed loops of the same seeds (benches/mismatch_loop.py) the detector's part
+adds within about 0.5 ps; the line's part, taken from the nominal's shape, leaves an error that grows with the
+seed's excursion from the lock point (a few ps at the seeds that balance near a rail: 'Static phase error under
+threshold mismatch: the mismatch bench's split balance point against closed loops').
+
+Undecided is never a pass. A seed is undecided when its points fail to start or solve (the static part's retries,
+at most STATIC_RETRIES, are a budget of their own: the spacing runs' MAX_RETRIES is never touched by them), when a
+point has not settled after running on, or when PUMP_MAX_RUNS points do not decide it; without the line's curve or
+the nominal's grid every seed is. With seeds undecided, the decided seeds' largest |e*| is printed as
+static_error_ps only when it already exceeds the row's limit (read from signoff/patap.limits.toml), with
+static_undecided = N and a comment line saying that the figure is then a lower bound (exit 0); otherwise no figure is
+printed and the bench exits 1 (and signoff then reads none of its figures at that corner).
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
@@ -93,7 +109,7 @@ seed's e*, its balance vctl and its points (vctl, charge per cycle) are printed 
 any run or measurement of the spacing part fails, or when the static figure is undecided within the limit.
 
     python3 benches/mismatch.py                 the bench (through signoff)
-    python3 benches/mismatch.py --only phase_buf --seeds 10
+    python3 benches/mismatch.py --only phase_buf --seeds 10 --no-static
                                                 a diagnostic: offsets on the named cells' transistors alone
 """
 import argparse

@@ -14,8 +14,10 @@ error against the mean of the eight.
 
 closed_macro() flattens the whole macro with its pump and filter (their transistors drawn last); window_charge()
 integrates the held vctl source's current over whole periods; tap_error() gives the buffered last tap's error
-against the buffered input tap one period before; balance_step() is one step of the search that follows the
-loop, with vctl held, to where the pump's charge per cycle first crosses zero the way it pushes vctl.
+against the buffered input tap one period before. The split static error: curve_deck() and curve_point() give the
+line's curve (the macro held at several vctl), pump_part() and pump_deck() the detector-and-pump deck (the
+detector, pump and filter alone, driven by recorded edges), split_step() one step of the search that follows the
+loop to where the pump's charge per cycle first crosses zero the way it pushes vctl.
 """
 import os
 import re
@@ -633,73 +635,7 @@ def window_charge(t, i, t_from, t_to, cycles):
 
 
 class Unreachable(MeasError):
-    """balance_step(): the balance point lies beyond the range that the held vctl may take (the loop would rail)."""
-
-
-def balance_step(points, slope_hint, lo, hi, tol_s, max_step, overshoot=2.0):
-    """One step of the search for the balance point of detector and pump, from held runs: points [(vctl V, charge
-    per cycle C, e s)] in the order run, the first at the lock point; e the run's mean time error of the buffered
-    last tap against the buffered input tap one period before. The loop, closed at the lock point, moves vctl the
-    way the charge pushes it (up for a positive charge) and settles where the charge first crosses zero that way:
-    the search follows it. Before a bracket: the next vctl is where the secant through the two runs furthest that
-    way (the first run and slope_hint, C/V, when there is one) reaches zero, that step stretched by `overshoot` once
-    there are two runs, at most max_step (V) beyond the furthest run and within [lo, hi]. With a bracket (the last run of the first run's sign and the first of the other sign,
-    that way): the secant's zero v* inside it, and e* (the secant of e at v*).
-
-    Returns ("done", v*, e*) once the bracket's two ends differ in e by 2 tol_s or less, or once v* (inside the
-    bracket, or the secant's zero a step beyond the two furthest runs) moves e by tol_s or less from the run nearest
-    zero charge (or a run's charge is 0: its own vctl and e), else ("next", vctl to hold, None). Raises Unreachable when the furthest run already sits at
-    lo or hi with the first run's sign (the balance lies beyond); MeasError for no point, a value that is not finite,
-    or a hint that is not negative. Where the charge grows away from zero the way the loop moves, the next step is
-    max_step (the loop goes on too); the caller bounds the number of runs (then the search can't decide)."""
-    pts = [(float(v), float(q), float(e)) for v, q, e in points]
-    if not pts:
-        raise MeasError("balance: no held run")
-    if not all(np.isfinite(x) for p in pts for x in p):
-        raise MeasError("balance: a held run's figure is not finite")
-    v0, q0, e0 = pts[0]
-    for v, q, e in pts:
-        if q == 0.0:
-            return ("done", v, e)
-    d = 1.0 if q0 > 0 else -1.0
-    ahead = sorted([p for p in pts if d * (p[0] - v0) >= 0], key=lambda p: d * (p[0] - v0))
-    for k, p in enumerate(ahead):
-        if (p[1] > 0) != (q0 > 0):
-            (va, qa, ea), (vb, qb, eb) = ahead[k - 1], p
-            x = va - qa * (vb - va) / (qb - qa)
-            ex = ea + (eb - ea) * (x - va) / (vb - va)
-            e_near = ea if abs(qa) <= abs(qb) else eb
-            if abs(eb - ea) <= 2 * tol_s or abs(ex - e_near) <= tol_s:
-                return ("done", float(x), float(ex))
-            if min(abs(x - va), abs(x - vb)) < 0.05 * abs(vb - va):
-                x = 0.5 * (va + vb)         # a zero hugging one end: halve the bracket instead
-            return ("next", float(x), None)
-    vf, qf, _ = ahead[-1]
-    if (d > 0 and vf >= hi) or (d < 0 and vf <= lo):
-        raise Unreachable(f"the pump's charge keeps its sign ({qf:+.3e} C a cycle at vctl {vf:.4f} V) up to the "
-                          f"end of {lo:.3f} .. {hi:.3f} V, the range that the held runs may set: the loop would rail")
-    if len(ahead) >= 2:
-        (vp, qp, ep) = ahead[-2]
-        slope = (qf - qp) / (vf - vp)
-        if slope < 0:
-            x = vf - qf / slope
-            ex = ahead[-1][2] + (ahead[-1][2] - ep) / (vf - vp) * (x - vf)
-            if abs(x - vf) <= max_step and lo <= x <= hi and abs(ex - ahead[-1][2]) <= tol_s:
-                return ("done", float(x), float(ex))    # the last run lies within tol_s of the balance
-    else:
-        slope = slope_hint
-    if not np.isfinite(slope_hint) or not slope_hint < 0:
-        raise MeasError(f"balance: the nominal slope {slope_hint} C/V is not negative")
-    # where the charge grows away from zero the way the loop moves, the loop goes on: so does the search. After the
-    # first step the secant's step is stretched by `overshoot`: the charge decays toward its zero far slower than
-    # linearly, and the plain secant crawls (at tt, seed 11: +6.7, +3.0, +1.3, +0.64, +0.36 x 1e-16 C a cycle at
-    # 0.416, 0.442, 0.464, 0.481, 0.497 V), while a bracket, once found, closes by the secant inside it
-    if np.isfinite(slope) and slope < 0:
-        step = abs(qf / slope) * (overshoot if len(ahead) >= 2 else 1.0)
-    else:
-        step = max_step
-    x = vf + d * min(step, max_step)
-    return ("next", float(min(hi, max(lo, x))), None)
+    """split_step(): the balance point lies beyond the range that the held vctl may take (the loop would rail)."""
 
 
 def tap_error(t, fb, phb0, level, t_from, t_to, period, settle_tol):
