@@ -42,9 +42,8 @@ change), a run of PUMP_PERIODS with its own operating point (the detector's stat
 guessed when fb's moved level at the start would conflict with it; a start that fails is tried with the other,
 with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
 the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
-for PUMP_ON_PERIODS and judged on the means of cycles 1-4 and 5-8 (within PUMP_SETTLE, or half the charge with its
-sign kept: far from a balance only the sign and rough size count; a point of the nominal's grid, a guide only, is
-taken as it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
+for PUMP_ON_PERIODS, its figure the mean of cycles 5-8, whose halves must agree as before (a point of the nominal's
+grid, a guide only, is taken as it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
 its first run, as long as the spacing run) is checked against the spacing run's own (the macro's pump charge
 there): the largest difference over the seeds near their balance there, as phase error, is split_check_ps. The
 search (meas/mismatch.split_step): the nominal's charge along the line's curve on a grid of points GRID_DV apart
@@ -175,12 +174,11 @@ PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its 
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
 PUMP_ON_PERIODS = 9      # a point that had not settled runs once more, this long: the mean of cycles 5 to 8 is its
-                         # figure, against that of cycles 1 to 4, within PUMP_SETTLE or half the charge with its sign
-                         # kept (far from a balance only its sign and rough size count; the pump's slowest node
-                         # settles by about 10 % a cycle there); seed 11 at ff 0 C: its charge went
-                         # 0.49, 0.51, 0.61, 0.74, 0.45, 0.58, 0.70 x 1e-16 C over cycles 1 to 7, a pattern of about
-                         # three cycles that two-cycle means call unsettled (schematic, this bench on 3ee41a3). A
-                         # point of the nominal's grid, which only guides the search, is taken as it ends
+                         # figure, and the means of cycles 5-6 and 7-8 must agree within PUMP_SETTLE (or 10 % of the
+                         # charge). At ss 0 C (this bench on 04d2ba0) a start at a far vctl took two cycles to leave
+                         # (seed 41: -362, -108, -21, -25, -26, -27, -28, -28, -29 x 1e-16 C), and seed 11 at ff 0 C
+                         # showed a steady pattern of about three cycles (0.49, 0.51, 0.61, 0.74, 0.45, 0.58, 0.70 x
+                         # 1e-16 C). A point of the nominal's grid, which only guides the search, is taken as it ends
 PUMP_MAX_RUNS = 12       # points of one circuit's balance search, at most, its point at the lock point included
 PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
 GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
@@ -558,13 +556,13 @@ def main(argv=None):
                         _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
                         late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
                     else:
-                        _, cyc = window_charge(w["time"], w["vvctl"], PERIOD, periods * PERIOD, periods - 1)
-                        late, early = float(np.mean(cyc[-4:])), float(np.mean(cyc[-8:-4]))
+                        # the last four cycles give the figure; their two halves must agree (the first cycles
+                        # carry the start, which from a poor guess takes two cycles to leave)
+                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 4) * PERIOD, periods * PERIOD, 4)
+                        late = float(np.mean(cyc))
+                        early = late - (float(np.mean(cyc[2:])) - float(np.mean(cyc[:2])))   # |late - early|: halves
                     s_per_c = 1.0 / st["gain"] if st["gain"] else None
-                    rel = 0.1 if periods == PUMP_PERIODS else 0.5
-                    if s_per_c is not None and (abs(late - early) * s_per_c > max(PUMP_SETTLE, rel * abs(late) * s_per_c)
-                                                or (periods == PUMP_ON_PERIODS and (late > 0) != (early > 0)
-                                                    and abs(late - early) * s_per_c > PUMP_SETTLE)):
+                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
                         if periods == PUMP_ON_PERIODS:
                             msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle moves by "
                                    f"{abs(late - early) * s_per_c * 1e12:.2f} ps of phase error after running on")
