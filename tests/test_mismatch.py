@@ -473,7 +473,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     return bench, made
 
 
-ARGS = ["--band", "5", "--vctl", "0.3"]
+ARGS = ["--band", "5", "--vctl", "0.3", "--static"]
 
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
@@ -527,7 +527,7 @@ def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_pa
 
 def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert bench.main(["--seeds", "3", "--no-static"] + ARGS) == 0
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0    # the sign-off command: no --static
     out, err = capsys.readouterr()
     assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]     # no curve, no pump deck
     assert "spacing_error_ps = 2.000" in out and "seeds = 3" in out
@@ -537,7 +537,7 @@ def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys)
 def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11", "seed11_sparse", "seed23", "seed23_sparse",
                                                             "seed37"})
-    assert bench.main(["--seeds", "4", "--no-static"] + ARGS) == 1
+    assert bench.main(["--seeds", "4", "--band", "5", "--vctl", "0.3"]) == 1
     out, err = capsys.readouterr()
     assert "spacing_error_ps" not in out
     assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
@@ -853,7 +853,7 @@ def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path,
     # a lock point on one of the curve's levels (0.35 V of 0 .. 0.7 V in seven): that level is left out, the lock
     # run stands for it (two points at one vctl failed the curve at ss 100 C, lock point 0.3325 V)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS)
-    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35"]) == 0
+    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35", "--static"]) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     curve = next(line for line in err.splitlines() if line.startswith("curve:"))
