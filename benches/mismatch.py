@@ -39,12 +39,11 @@ with vctl as the nominal's does). (2) The detector's and pump's part: the charge
 pump and filter alone (meas/mismatch.pump_deck: their transistors with the seed's offsets, vctl held, vbcp and vmid
 held at the seed's own values, ref and fb driven by B sources that repeat the seed's own recorded ref and fb of its
 spacing run's last period, fb delayed so that the offset d is the seed's own at the lock point plus the curve's
-change), a run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one, or
-guessed when fb's moved level at the start would conflict with it; a start that fails is tried with the other,
-with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
+change), a run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one; a start
+that fails is tried with it guessed, with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
 the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
-for PUMP_ON_PERIODS, its figure the mean of cycles 5-8, whose halves must agree as before (a point of the nominal's
-grid, a guide only, is taken as it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
+for PUMP_ON_PERIODS and judged so on its last three cycles (a point of the nominal's grid, a guide only, is taken as
+it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
 its first run, as long as the spacing run) is checked against the spacing run's own (the macro's pump charge
 there): the largest difference over the seeds near their balance there, as phase error, is split_check_ps. The
 search (meas/mismatch.split_step): the nominal's charge along the line's curve on a grid of points GRID_DV apart
@@ -175,12 +174,10 @@ PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its 
                          # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck by hand at
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
-PUMP_ON_PERIODS = 9      # a point that had not settled runs once more, this long: the mean of cycles 5 to 8 is its
-                         # figure, and the means of cycles 5-6 and 7-8 must agree within PUMP_SETTLE (or 10 % of the
-                         # charge). At ss 0 C (this bench on 04d2ba0) a start at a far vctl took two cycles to leave
-                         # (seed 41: -362, -108, -21, -25, -26, -27, -28, -28, -29 x 1e-16 C), and seed 11 at ff 0 C
-                         # showed a steady pattern of about three cycles (0.49, 0.51, 0.61, 0.74, 0.45, 0.58, 0.70 x
-                         # 1e-16 C). A point of the nominal's grid, which only guides the search, is taken as it ends
+PUMP_ON_PERIODS = 8      # a point that had not settled runs once more, this long, judged as a first run on its last
+                         # three cycles (3ee41a3's rule, which decided every seed at tt and ss 100 C; on 9bb861b a
+                         # four-cycle rule decided 16 seeds at ff 0 C where this one decided 18). A point of the
+                         # nominal's grid, which only guides the search, is taken as it ends
 PUMP_MAX_RUNS = 12       # points of one circuit's balance search, at most, its point at the lock point included
 PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
 GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
@@ -527,11 +524,9 @@ def main(argv=None):
                     break
                 name = tag if periods == PUMP_PERIODS else f"{tag}_on"
                 sub = [pts[k] for k in todo]
-                # the detector's nets held at the saved state only while no point moves fb's level at the start
-                ph, fv = drive["fb"]
-                hold = all(abs(np.interp((-sh) % PERIOD, ph, fv) - fv[0]) <= 0.1 * vdd for _, sh in sub)
-                tries = [("", hold, name)] + ([("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")] if hold
-                                              else [("klu", False, f"{name}_klu"), ("", True, f"{name}_held")])
+                # the detector's nets held at the saved state first (as on 3ee41a3, which decided every seed at tt
+                # and ss 100 C); a start that fails is tried with them guessed, with KLU, then from scratch
+                tries = [("", True, name), ("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")]
                 tries.append(("", None, f"{name}_cold"))     # no saved state at all: the operating point from scratch
                 for attempt, (opts, held, run_name) in enumerate(tries):
                     try:
@@ -558,11 +553,9 @@ def main(argv=None):
                         _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
                         late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
                     else:
-                        # the last four cycles give the figure; their two halves must agree (the first cycles
-                        # carry the start, which from a poor guess takes two cycles to leave)
-                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 4) * PERIOD, periods * PERIOD, 4)
-                        late = float(np.mean(cyc))
-                        early = late - (float(np.mean(cyc[2:])) - float(np.mean(cyc[:2])))   # |late - early|: halves
+                        # as the first run, over the run's last three cycles
+                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
+                        late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
                     s_per_c = 1.0 / st["gain"] if st["gain"] else None
                     if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
                         if periods == PUMP_ON_PERIODS:
