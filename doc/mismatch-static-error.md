@@ -1,89 +1,111 @@
-# Static phase error under threshold mismatch: the mismatch bench's balance point against closed loops
+# Static phase error under threshold mismatch: the mismatch bench's split balance point against closed loops
 
-The row static_phase_error_mismatch asks for the largest static error over the mismatch bench's seeds. The bench
-(benches/mismatch.py, its module text has the whole method) does not close each seed's loop: it holds vctl by a
-source, reads the pump's net charge per cycle into vctl and the tap error e (t_fb - t_phb0 - period, rising edges,
-the loop bench's static error), and follows the loop with held runs at other vctl to where the charge first
-crosses zero the way it pushes vctl. This file records the runs that check it against closed loops of the same
-seeds, built by benches/mismatch_loop.py (`make mismatch-loop`): the same flat macro (meas/mismatch.closed_macro),
-every transistor of the IP with the offset that the bench gives it, the same sources and loads, the pump at the
-bench's code, vctl free. All figures are from the schematic (the cells' xschem netlists, {cwire} on every net, no
-layout), tt_0p70v_25c, band 6, pump code 8 (the loop bench's preset band and the trim table's code for it).
+The row static_phase_error_mismatch asks for the largest static error over the mismatch bench's 20 seeds. The
+bench (benches/mismatch.py; its module text has the whole method) does not close each seed's loop. It finds the
+balance point of the seed's detector and pump with the line's control held, in two parts that add:
+
+- the line's part: how the tap error e = t_fb - t_phb0 - period and the detector's input offset d = t_fb - t_ref
+  move with vctl. The nominal macro is held at seven vctl from 0 to vdd, each point with its own operating point
+  from the nominal's lock state and the line stages' source followers solved there (a ramp of vctl lagged: the
+  failure note 'mm: a ramp of vctl gave the line's curve 0.04 V late'); with the lock run this gives the line's
+  curve. A seed's e and d at any vctl are its own at the lock point (its spacing run) moved by the curve's change;
+- the detector's and pump's part: the net charge per cycle into a held vctl of the seed's detector, pump and
+  filter alone (their transistors with the seed's offsets, vbcp and vmid held at the seed's values), driven by
+  the seed's own recorded ref and fb, fb delayed so that d is the seed's at that vctl.
+
+The loop moves vctl the way that charge pushes it and settles where it first crosses zero that way from the lock
+point; e there is the seed's static error e*. The search runs one point of the small deck at a time, guided by the
+nominal's charge along the line's curve on a grid over the whole supply. A point of the small deck costs about a
+tenth of a run of the macro. The approximations: the seed's line is taken to move with vctl as the nominal's does
+(its own e and d only at the lock point), vctl is held (no ripple), and the bias lines vbcp and vmid are held at
+their DC values.
+
+All figures here are from the schematic (the cells' xschem netlists, {cwire} on every net, junction areas, no
+layout), at tt_0p70v_25c (band 6, pump code 8) and ss_0p665v_100c (band 2, pump code 11), the bench's own bands.
 
 ## Runs
 
-- Bench: `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c --out build/signoff/mismatch-tt-after`,
-  commit a12fbd6.
-- Closed loops from a preset (as the loop bench starts: every node at 0 V but vctl and the pump's px, ny and dum,
-  the pump enabled at 2.3 ns): `python3 benches/mismatch_loop.py --seed S --band 6 --code 8 --vctl0 V --ns N --out
-  build/mismatch_loop/...`, with the bench's header and cells, branch mismatch from commit f22edf5 on.
-- Closed loops from a held run's saved state (`--from-run FOLDER:TAG`): the loop starts where the bench's held run
-  ended, with every internal state settled, and vctl freed; if the held run sat at the balance, the loop stays.
+- Bench: `signoff sim signoff/patap.toml mismatch --corner CORNER --out build/signoff/mm2-COMMIT-CORNER`, the
+  static part on by default on those commits: every corner but ff 100 C on commit 3ee41a3; ss 0 C and ff 0 C again
+  on 9bb861b (its changes, for the seeds that 3ee41a3 left undecided there, decided fewer: the failure note 'mm: the
+  split static error left three seeds undecided at ss 0 C and ff 0 C'); ff 100 C on 5938e55 (3ee41a3's starts and
+  settling checks again, with the fallbacks of a failed start, the grid as a guide and the bracket halving). The
+  static part now runs with `--static` only (commit acbdef3 on).
+- A seed's own line held at a vctl (a diagnostic by hand, not a bench: meas/mismatch.curve_deck on the seed's
+  transistors from its spacing run's state, in build/dev), to tell the line's part of a difference from the rest.
+- Closed loops: `python3 benches/mismatch_loop.py --seed S --band B --code K --vctl0 0 --ns 14 --from-run
+  FOLDER:seedS --vctl-at V` (the script as of commit c431003, unchanged since) with the header, cells and start-up
+  file of the tt or ss 100 C bench run's folder (as `make mismatch-loop` sets them): the seed's loop closed (vctl
+  free on the filter, the pump at the bench's code), starting from the state of the seed's spacing run at the lock
+  point, with vctl preset to V, the bench's balance for that seed, and the line stages' followers solved there by
+  the operating point. If the bench's balance is the loop's, the loop stays there; the window is the run's last 40
+  cycles (4 to 14 ns), half drift the window's second half's mean error less its first half's.
 
-Window: the last 40 cycles (10 ns). half drift: the window's second half's mean error less its first half's.
+## The bench against closed loops
 
-| circuit | bench: e* at its balance vctl | closed loop: start | e (ps) | vctl at end | error p-p in the window | half drift |
-|---|---|---|---|---|---|---|
-| nominal (no offsets) | +0.30 ps at 0.4179 V | held state nominal_hold2 (0.4191 V; run of dda12bd), 15 ns | +0.19 | 0.4177 V | 0.08 ps | +0.04 ps |
-| nominal (no offsets) | | preset 0.42 V, 30 ns | +0.91 | 0.4126 V | 0.80 ps | -0.38 ps |
-| seed 11 | -18.81 ps at 0.6491 V | held state seed11_hold7 (0.6458 V), 15 ns | -19.02 | 0.6486 V | 0.01 ps | +0.01 ps |
-| seed 11 | | preset 0.45 V, 44 ns | -4.68 | 0.4914 V | 1.03 ps | -0.52 ps |
-| seed 11 | | preset 0.49 V, 30 ns | -3.06 | 0.4765 V | 1.52 ps | -0.75 ps |
-| seed 67 | +5.58 ps at 0.3318 V | held state seed67_hold4 (0.3319 V), 15 ns | +5.49 | 0.3310 V | 0.02 ps | +0.00 ps |
-| seed 79 | -19.46 ps at 0.6541 V | held state seed79_hold3 (0.6557 V), 15 ns | -19.72 | 0.6542 V | 0.02 ps | +0.01 ps |
-| seed 23 | failed: a held run had not settled (0.98 ps, 0.89 ps run on) | preset 0.45 V, 44 ns | -23.13 | 0.6723 V | 0.01 ps | +0.00 ps |
-| seed 37 | -19.79 ps at 0.6361 V (commit 09d576b, its held run at 0.4957 V run on once); failed on a12fbd6 (0.83 ps, not settled) | preset 0.42 V, 44 ns | -19.90 | 0.6353 V | 0.01 ps | +0.00 ps |
-
-Seed 37's bench figure is from `python3 benches/mismatch.py --seeds 3` at tt on commit 09d576b (the bench's own
-command with the header and cells of the signoff run's folder; its nominal and seeds 11 and 23 gave the same
-figures as the signoff run, seed 23 again undecided after running on: 0.89 ps). The other bench figures are those
-of its run at tt on commit a12fbd6 (held runs of 4 periods; the runs on of
-05d4e18 and 09d576b came after it). The closed loops from held states start from that run's folder; the draw of
-offsets is the bench's, so each is the same circuit. The nominal's held state is from the bench's run on commit dda12bd
-(held runs of 3.5 periods, stopped after its third seed), whose nominal balance gave the same figures within 0.02 ps. The preset loops of seeds 11 and 23 ran on commit f22edf5's
-benches/mismatch_loop.py, which left v(vdd) unsaved: their loop.params got vdd = 0.7 (the held supply) by hand
-and were read again with --post; the others ran on 3636efd's and later.
+| corner | circuit | bench: e* at its balance vctl | closed loop: e (ps) | vctl at end | error p-p | half drift | the seed's own line held at the loop's vctl: e |
+|---|---|---|---|---|---|---|---|
+| tt | seed 41 (the row's worst) | +57.84 ps at 0.0424 V | +61.62 | 0.0435 V | 0.08 ps | -0.02 ps | +59.91 ps at 0.0435 V |
+| tt | seed 23 | -21.93 ps at 0.6611 V | -22.69 | 0.6627 V | 0.01 ps | +0.00 ps | |
+SS_LOOPS
 
 ## What the runs show
 
-- Agreement where both decided: the bench's e* and the loop closed from its last held run's state differ by
-  0.11 ps (nominal), 0.21 ps (seed 11), 0.09 ps (seed 67), 0.26 ps (seed 79), and the loop closed from a preset
-  0.42 V (44 ns, settled) by 0.11 ps from the bench's figure for seed 37. The balance vctl agree within 2 mV. The
-  loops closed from held states settled at once (within 1 ns) and stayed (0.01 to 0.08 ps peak to peak), so each
-  held run sat at its loop's balance. The loops closed from a preset settle slowly where the pump's charge is small
-  (seed 11: still climbing at 0.48 to 0.49 V after 30 and 44 ns; the nominal still 0.6 ps off after 30 ns).
-- The pump's charge is far from linear in vctl and turns positive again above about 0.45 V at this corner
-  (the failure note 'cp: the pump's charge turns positive again at high vctl, a second balance near the supply'): the nominal circuit gave +6.0e-16 C a cycle at 0.35 V (e
-  +7.8 ps), -5.6e-17 C at 0.4224 V (e -0.25 ps) and +1.2e-16 C at 0.55 V (e -16 ps). Where a seed's charge stays
-  positive past the lock point, its loop climbs to a second balance near the supply: seeds 11, 37, 53, 79 at 0.64
-  to 0.66 V with -14 to -20 ps, seed 23 at 0.672 V with -23.1 ps (closed loop); others stop between (149: -6.6 ps
-  at 0.551 V, 151: -4.6 ps at 0.470 V). Where it is negative, the loop falls to a balance below the lock point:
-  seeds 67, 97, 113, 131, 181 at 0.31 to 0.36 V with +5 to +13 ps; 127 and 191 stay near it (+7.3 and +7.2 ps at
-  0.414 and 0.413 V).
-- The cheap estimate, the charge at two phase offsets with vctl held at the lock point alone, would miss this: at
-  the lock point seed 11's charge (+6.7e-16 C, e +4.1 ps) against the nominal's slope there (1.4e-16 C per ps)
-  puts its balance near -0.8 ps, where its loop in fact goes on to -19 ps. The bench therefore follows vctl with
-  held runs, at a cost of several held runs a seed ('Cost of the mismatch bench: before and after the static error').
-- Undecided seeds: in 8 of the 20 seeds of the signoff run on a12fbd6 (23, 37, 41, 83, 101, 163, 173, 199) a
-  run's per-cycle charges differed by 0.77 to 5.4 ps of phase error between the window's two cycles. Running on
-  at the same vctl (09d576b) settled seed 37 but not seed 23 (0.98, then 0.89 ps) nor seed 41 (3.10, then
-  3.11 ps): there the spread is a steady pattern, not a transient. Such a seed is a failure with its reason printed, and static_error_ps is then not printed.
-  The pattern's cause is not established; one with the divider's period (8 cycles: clk_div toggles every 4)
-  would read so in a window of 2 cycles, and a window of 8 cycles, its halves compared, would average it and
-  still judge settling (not tried).
-- The bench's search steps up to 0.08 V before a bracket; a dip of the charge below zero narrower than a step
-  would be stepped over. The loops closed from presets of seeds 23 and 37 climbed past 0.5 V to 0.67 and 0.64 V,
-  where the bench's search for seed 37 also ends.
+- Where a seed balances near the supply (seed 23 at tt: -21.9 ps at 0.661 V), its closed loop settles within
+  1.6 mV and 0.8 ps of the bench's balance and stays (0.01 ps peak to peak).
+- Near the lower rail (seed 41 at tt, the row's worst: +57.8 ps at 0.042 V) the loop settles within 1.1 mV of the
+  bench's vctl but 3.8 ps further out. The seed's own line held at the loop's vctl gives +59.9 ps, so 2.1 ps of the
+  difference is the line's part (over that excursion of 0.37 V the seed's line moves about 4 % more than the
+  nominal's, whose shape the split takes), and 1.7 ps is the closed loop against a held vctl there (the pump is out
+  of compliance at 0.04 V; the loop's ripple on vctl, which the held runs leave out, is largest there). The parts
+  add where the excursion from the lock point is small; at seeds that balance near a rail the bench's figure is low
+  by up to about 6 %. What would close it: each seed's own line held at its balance (one point of the macro, about
+  12 s a seed), not done for the cost.
+
+- The detector-and-pump deck reproduces the macro's own pump charge at the lock point: over every seed the two
+  differ by 0.02 to 0.54 ps of phase error (tt and ss 100 C, the deck's first run against the spacing run, the
+  bench's stderr line for each seed), except seed 41 at tt, whose pump is still settling by about 10 % a cycle
+  in both runs alike (cycle by cycle -14.1, -12.0, -10.6, -9.6 x 1e-15 C in the macro and -13.7, -12.0, -10.7,
+  -9.7 x 1e-15 C in the deck); the bench prints the figure over the seeds near their balance as split_check_ps.
+- The line's curve against the nominal's own held search runs at tt: 0.35 V +9.49 ps (curve +9.23), 0.55 V
+  -14.39 ps (curve -14.34) (curve_check_ps 0.26; those search runs start from the previous run with the followers
+  held, so they settle for six periods, while the curve's points start settled).
+- The nominal circuit balances within 1.2 ps at both corners (+0.80 ps at 0.4127 V at tt, +1.18 ps at 0.3605 V at
+  ss 100 C). Its charge along the line at tt (the bench's grid) is positive up to about 0.42 V, negative from there to
+  about 0.53 V, positive again to about 0.63 V and negative above (the failure note 'cp: the pump's charge turns positive again at
+  high vctl, a second balance near the supply'); a seed's pump offset moves that curve up or down, so its loop stops
+  near the lock point, climbs to the balance near the supply (-10 to -32 ps at 0.54 to 0.69 V) or falls to one
+  near the lower rail (+36 to +58 ps at 0.04 to 0.15 V, where the pump's down current runs out of headroom).
 
 ## The row
 
-The bench's whole run at tt on commit 92dd513 ('Cost of the mismatch bench: before and after the static error',
-its last section) decided 13 of 20 seeds, among them seed 199 at +55.78 ps with vctl 0.0466 V, a balance near the
-lower rail like the 39 to 52 ps that loops closed from the loop bench's preset showed for other seeds; 7 stayed
-undecided (a steady spread between cycles, or starts that did not solve once the retries were spent).
+| corner | commit | seeds decided | static_error_ps (worst seed, its balance vctl) | static_median_ps | static_nominal_ps | split_check_ps (seeds) | curve_check_ps |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 3ee41a3 | 20 | 57.844 (seed 41, +57.84 ps at 0.0424 V) | 20.783 | 0.802 | 0.137 (2) | 0.26 |
+| ss_0p665v_100c | 3ee41a3 | 20 | 53.976 (seed 41, +53.98 ps at 0.0685 V) | 23.606 | 1.183 | 0.544 (3) | (no other held run in band 2) |
+| ss_0p665v_0c | 3ee41a3 | 19 | 59.881, a lower bound (seed 41 at 0.0451 V; 151 undecided) | | 0.927 | 0.292 (5) | |
+| ff_0p735v_0c | 3ee41a3 | 18 | 59.621, a lower bound (seed 37 at 0.0040 V; 11, 83 undecided) | | 1.410 | 0.133 (2) | |
+| ss_0p665v_0c | 9bb861b | 11 | 50.893, a lower bound | | 0.927 | 0.292 (5) | 0.185 |
+| ff_0p735v_0c | 9bb861b | 16 | 63.759, a lower bound (seed 41 at 0.0035 V) | | 1.411 | 0.133 (2) | 0.194 |
+FF100_ROW
 
-static_phase_error_mismatch fails at tt: the nominal circuit balances within 0.3 ps, but every decided seed's loop
-settles 4.6 to 19.8 ps from zero in the run on a12fbd6 and up to 55.8 ps in that on 92dd513 (seed 199); seed
-23's closed loop -23.1 ps), and the bench prints no static_error_ps while a seed stays undecided (8 seeds in that
-run), so the row has no figure. The design that holds the row (the pump's charge against
-vctl above the lock point, its offset under mismatch) is a later step's.
+Seeds over the row's 5 ps at tt: 18 of 20 (all but 11, -0.07 ps, and 67, +1.02 ps); they lie from -28.8 to +57.8
+ps. The decided seeds already put the figure over 5 ps at every corner, so where seeds stay
+undecided the bench prints the figure as a lower bound with static_undecided (9bb861b and 3ee41a3 alike); no
+corner has every seed decided but tt and ss 100 C.
+
+static_phase_error_mismatch fails at every corner: the nominal balances within 1.2 ps, but under 15 mV of
+mismatch the decided seeds' loops settle up to about 58 ps from zero, most of them at a balance that the pump's
+charge curve makes near one rail or the other. The design that holds the row (the pump's charge against vctl
+away from the lock point, its offset under mismatch) is a later step's.
+
+## Before: the held-run search
+
+The bench's first static-error measurement (commits f22edf5 to 25c3749, `--static`) followed each seed's loop with
+held runs of the whole macro, up to eight a seed (about 20 minutes more a corner at tt). At tt on 92dd513 it decided
+13 of 20 seeds (4.6 to 55.8 ps); closed loops of the nominal and of seeds 11, 37, 67 and 79 from its held states
+agreed with it within 0.26 ps. It left 7 seeds undecided (the charge of its two-cycle window alternating between
+cycles, or starts that did not solve), could not find the nominal's balance at ss 100 C, and its failed starts ran
+out the retries at both fast corners in CI's run of 0abc4b9 (the failure note 'Mismatch bench: the static error's
+held runs took the spacing rows down at three corners'). Those figures are of an earlier circuit (819 transistors
+with offsets, now 825).

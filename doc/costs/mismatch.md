@@ -1,4 +1,53 @@
-# Cost of the mismatch bench: before and after the static error
+# Cost of the mismatch bench
+
+## The split static error (--static), every corner
+
+Each row one `signoff sim signoff/patap.toml mismatch --corner CORNER --out build/signoff/mm2-COMMIT-CORNER`,
+schematic (the cells' xschem netlists, {cwire} on every net), one ngspice thread a run, at most two of these runs at
+once on the shared 8-core machine (1-minute load average 7 to 9 throughout: three other workers' runs beside them).
+User time: the whole `signoff sim` command under `/usr/bin/time -v`. Static share: the part of the user time that
+the static error's ngspice runs took: the wall time of each of the bench's decks (the time of its .log less that of
+its .sp, in the run folder), summed over the static part's decks (curve, pump_*, nominal_bal*, seed*_p*) against
+the spacing runs' decks, applied to the user time (the bench's runs go one after another).
+
+| corner | commit | user time (min) | wall | static share (min) | spacing share (min) | detector-and-pump points | static retries | seeds decided | static_error_ps | spacing_error_ps (CI's run of 25c3749) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 3ee41a3 | 13.1 | 13:20 | 4.9 (4.5 against the run before, below) | 8.2 | 97 | 0 | 20 | 57.844 | 11.046 (11.05) |
+| ss_0p665v_100c | 3ee41a3 | 12.4 | 12:52 | 5.3 | 7.1 | 102 | 0 | 20 | 53.976 | 13.8 (13.8) |
+| ss_0p665v_0c | 3ee41a3 | 17.2 | 17:26 | 5.2 | 12.0 | 92 | 1 | 19 | 59.881, a lower bound | 12.951 (12.95) |
+| ff_0p735v_0c | 3ee41a3 | 14.6 | 14:45 | 6.1 | 8.5 | 115 | 0 | 18 | 59.621, a lower bound | 8.916 (8.916) |
+| ss_0p665v_0c | 9bb861b | 19.7 | 19:59 | 8.1 | 11.6 | 114 | 2 | 11 | 50.893, a lower bound | 12.951 |
+| ff_0p735v_0c | 9bb861b | 15.8 | 15:56 | 7.7 | 8.1 | 123 | 5 | 16 | 63.759, a lower bound | 8.916 |
+FF100_ROW
+
+Every spacing figure (spacing_error_ps, the median, the nominal's, the ph side's rising edges, the worst seed,
+vt_sigma_mv 15.041, the band and pump code) is the same as without the static part: the seeds' spacing runs are
+the same runs. The ss 0 C runs made 3 retries of spacing runs (the spacing part's own budget, as before).
+The commits between (9c1dd9e to 9bb861b) changed the static part's starts and settling checks for the seeds that
+3ee41a3 left undecided at ss 0 C and ff 0 C; their run-on check decided fewer seeds and cost more (the failure note
+'mm: the split static error left three seeds undecided at ss 0 C and ff 0 C'), and commit 5938e55 put 3ee41a3's
+first start and run-on check back, keeping the fallbacks of a failed start, the grid as a guide and the bracket
+halving.
+
+Before (the spacing alone, the static error left out of the sign-off run): `signoff sim signoff/patap.toml mismatch
+--corner tt_0p70v_25c --out build/signoff/mm2-base-tt` on b5ae60c, 513.0 s user (8.6 min), 8 min 40 s wall, under
+the same load; its figures were the same as the run at tt above (spacing_error_ps 11.046, median 6.284, nominal
+2.378, ph rise 7.66, worst seed 181, vt_sigma_mv 15.041, band 6, pump code 8, retries 0): the static part leaves the
+spacing runs as they were. The other corners were not run before the change on this machine; CI's run of 25c3749
+(README, 'What a sign-off costs') took 6.3 to 11.5 minutes of wall time a corner for the spacing alone, with every
+core busy.
+
+Where the static part's time goes (tt, 3ee41a3, from the decks' wall times): the line's curve, one ngspice run of
+the macro held at seven vctl, 2.3 periods each, about 70 s; the nominal's gain pair and its grid of 15 points of the
+detector-and-pump deck, about 40 s; each seed's points, 2 to 6 of them (about 2.6 s each: 4 periods of a deck of
+195 transistors, at the bench's 4 ps step), about 10 s a seed. Cut or tried: a ramp of vctl in place of the
+curve's held points (one run of 10.5 periods, about 30 s) lagged by 0.04 V and was dropped (the failure note 'mm:
+a ramp of vctl gave the line's curve 0.04 V late'); the held-run search of the whole macro that it replaces cost
+about 20 minutes a corner (below). What would cut more, not done: the seed's point at the lock point taken from its
+spacing run's own charge (the two agree within 0.6 ps; about 50 s a corner, but the split check would go), a grid
+of 11 points (about 10 s), six curve levels (about 10 s).
+
+## Before: the held-run search (--static)
 
 Both runs through signoff at tt_0p70v_25c, schematic (the cells' xschem netlists, {cwire} on every net), one
 ngspice thread a run, on the shared 8-core machine. Cost: the user time of the whole `signoff sim` command
@@ -48,7 +97,7 @@ against the nominal's curve of charge over vctl, measured once in the nominal se
 4 periods once the steps are small (settling is what sets their length), and the seeds' first runs with the
 pump's nets guessed from a solution nearer their own (their gmin stepping costs about 7 s each).
 
-## The bench at commit 92dd513, tt, whole
+### The bench at commit 92dd513, tt, whole
 
 `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c --out build/signoff/mismatch-tt-final` on commit
 92dd513 (the bench's files as committed there): 1508.7 s user (25.1 min), 25 min 20 s wall, the machine about as

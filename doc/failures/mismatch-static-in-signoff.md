@@ -23,3 +23,12 @@ held runs have a retry budget of their own (tests/test_mismatch.py). Not yet don
 100 C, where the pump's charge at the lock point rises with vctl (the second balance of
 doc/failures/cp-second-balance-near-supply.md, met here at 0.33 V), and a start for the held runs that solves at the
 fast corners.
+
+Fixed since (commits c431003 to 9c1dd9e): the held-run search is replaced by a split measurement (the line's curve
+from the nominal macro held at seven vctl, and each seed's detector, pump and filter alone in a small deck driven by
+its own recorded edges; the bench's module text and 'Static phase error under threshold mismatch: the mismatch
+bench's split balance point against closed loops'), which runs by default in the sign-off command. Its range is the
+whole supply, where the charge always changes sign, so that the nominal's slope at the lock point no longer has to
+fall (at ss 100 C it decides the nominal at 0.3605 V, +1.18 ps), and its points' failed starts come from a retry
+budget of its own. An undecided seed is never a pass: the bench exits 1 unless the decided seeds already exceed the
+row's limit, and then prints the figure as a lower bound with static_undecided.

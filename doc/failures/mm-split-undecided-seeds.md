@@ -25,3 +25,13 @@ detector's state (.nodeset) instead of holding it, and a failed start is tried a
 means of cycles 1-4 and 5-8; inside a bracket, a point that did not halve the bracket is followed by its middle; up
 to 12 points a seed and 8 retries of the static part's own. Tests: tests/test_mismatch.py (the detector guessed
 after a failed start, the bracket halved).
+
+Later runs: on 9c1dd9e the four-cycle check failed the nominal's grid at ss 0 C and ff 0 C (points far from the
+balance still settling by about 10 % a cycle), leaving every seed undecided; on 0f57e01 (grid points taken as they
+end) and 04d2ba0 (within half the charge, sign kept) it still failed seeds 23, 37 and 41 at ss 0 C, because its
+early block held the start, which from a far vctl takes two cycles to leave (seed 41: -362, -108, -21, -25, -26,
+-27, -28, -28, -29 x 1e-16 C); those runs were stopped. On 9bb861b (the run-on's figure the mean of its last four
+cycles, their halves within PUMP_SETTLE or 10 %) ss 0 C left seed 41 undecided (a point at 0.0225 V, 5.25 ps between
+the halves) and ff 0 C seeds 11 and 67 (1.96 and 2.41 ps: seed 11's pattern of about three cycles, which halves of
+two cycles do not cancel). Not fixed: a run-on long enough for a pattern of three cycles (a mean over six), and for
+a point beside a rail, where the pump has no headroom, a settling check on the charge's sign alone.
