@@ -47,19 +47,24 @@ layout), at tt_0p70v_25c (band 6, pump code 8) and ss_0p665v_100c (band 2, pump 
 |---|---|---|---|---|---|---|---|
 | tt | seed 41 (the row's worst) | +57.84 ps at 0.0424 V | +61.62 | 0.0435 V | 0.08 ps | -0.02 ps | +59.91 ps at 0.0435 V |
 | tt | seed 23 | -21.93 ps at 0.6611 V | -22.69 | 0.6627 V | 0.01 ps | +0.00 ps | |
-SS_LOOPS
+| ss 100 C | seed 41 (the row's worst there) | +53.98 ps at 0.0685 V | +56.17 | 0.0663 V | 0.03 ps | +0.02 ps | |
+| ss 100 C | seed 11 | +0.50 ps at 0.3772 V | +0.10 | 0.3799 V | 0.06 ps | +0.02 ps | |
+| ss 100 C | seed 23 | -23.73 ps at 0.5943 V | -24.75 | 0.5963 V | 0.05 ps | +0.02 ps | |
 
 ## What the runs show
 
-- Where a seed balances near the supply (seed 23 at tt: -21.9 ps at 0.661 V), its closed loop settles within
-  1.6 mV and 0.8 ps of the bench's balance and stays (0.01 ps peak to peak).
+- Every loop closed from the bench's balance stayed there (peak to peak 0.01 to 0.08 ps over the window, half drift
+  0.02 ps at most), within 1.1 to 2.7 mV of the bench's vctl: the bench finds the loop's balance.
+- Near the lock point (seed 11 at ss 100 C: +0.50 ps at 0.377 V) and near the supply (seed 23: -21.9 ps at 0.661 V
+  at tt, -23.7 ps at 0.594 V at ss 100 C) the closed loop's error lies within 0.4, 0.8 and 1.0 ps of the bench's,
+  the closed loop's a little further from zero each time.
 - Near the lower rail (seed 41 at tt, the row's worst: +57.8 ps at 0.042 V) the loop settles within 1.1 mV of the
   bench's vctl but 3.8 ps further out. The seed's own line held at the loop's vctl gives +59.9 ps, so 2.1 ps of the
   difference is the line's part (over that excursion of 0.37 V the seed's line moves about 4 % more than the
   nominal's, whose shape the split takes), and 1.7 ps is the closed loop against a held vctl there (the pump is out
-  of compliance at 0.04 V; the loop's ripple on vctl, which the held runs leave out, is largest there). The parts
-  add where the excursion from the lock point is small; at seeds that balance near a rail the bench's figure is low
-  by up to about 6 %. What would close it: each seed's own line held at its balance (one point of the macro, about
+  of compliance at 0.04 V; the loop's ripple on vctl, which the held runs leave out, is largest there). At ss 100 C the same seed, near the rail
+  too (0.068 V), is 2.2 ps (4 %) further out in its loop. The parts add where the excursion from the lock point is
+  small; at seeds that balance near a rail the bench's figure is low by up to about 6 %. What would close it: each seed's own line held at its balance (one point of the macro, about
   12 s a seed), not done for the cost.
 
 - The detector-and-pump deck reproduces the macro's own pump charge at the lock point: over every seed the two

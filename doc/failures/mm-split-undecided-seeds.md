@@ -35,3 +35,7 @@ cycles, their halves within PUMP_SETTLE or 10 %) ss 0 C left seed 41 undecided (
 the halves) and ff 0 C seeds 11 and 67 (1.96 and 2.41 ps: seed 11's pattern of about three cycles, which halves of
 two cycles do not cancel). Not fixed: a run-on long enough for a pattern of three cycles (a mean over six), and for
 a point beside a rail, where the pump has no headroom, a settling check on the charge's sign alone.
+On 9bb861b ss 0 C left 9 seeds undecided and ff 0 C 4 (signoff sim signoff/patap.toml mismatch at both corners):
+worse than 3ee41a3. Commit 5938e55 put 3ee41a3's first start (the detector held) and run-on check (8 periods, its
+last three cycles) back, keeping the fallbacks of a failed start (the detector guessed, KLU, from scratch), the grid
+as a guide and the bracket halving; it was run at ff 100 C only ('Cost of the mismatch bench', its first section).
