@@ -92,7 +92,7 @@ layout), at tt_0p70v_25c (band 6, pump code 8) and ss_0p665v_100c (band 2, pump 
 | ff_0p735v_0c | 3ee41a3 | 18 | 59.621, a lower bound (seed 37 at 0.0040 V; 11, 83 undecided) | | 1.410 | 0.133 (2) | |
 | ss_0p665v_0c | 9bb861b | 11 | 50.893, a lower bound | | 0.927 | 0.292 (5) | 0.185 |
 | ff_0p735v_0c | 9bb861b | 16 | 63.759, a lower bound (seed 41 at 0.0035 V) | | 1.411 | 0.133 (2) | 0.194 |
-FF100_ROW
+| ff_0p735v_100c | 5938e55 (the static part switched on for the run) | 18 | 48.26, a lower bound (seed 37 at 0.0846 V; 79, 163 undecided: no balance within 0.3 ps after 12 points, the charge flat along vctl) | | 0.217 | 0.556 (8) | 0.154 |
 
 Seeds over the row's 5 ps at tt: 18 of 20 (all but 11, -0.07 ps, and 67, +1.02 ps); they lie from -28.8 to +57.8
 ps. The decided seeds already put the figure over 5 ps at every corner, so where seeds stay

@@ -18,7 +18,13 @@ the spacing runs' decks, applied to the user time (the bench's runs go one after
 | ff_0p735v_0c | 3ee41a3 | 14.6 | 14:45 | 6.1 | 8.5 | 115 | 0 | 18 | 59.621, a lower bound | 8.916 (8.916) |
 | ss_0p665v_0c | 9bb861b | 19.7 | 19:59 | 8.1 | 11.6 | 114 | 2 | 11 | 50.893, a lower bound | 12.951 |
 | ff_0p735v_0c | 9bb861b | 15.8 | 15:56 | 7.7 | 8.1 | 123 | 5 | 16 | 63.759, a lower bound | 8.916 |
-FF100_ROW
+| ff_0p735v_100c | 5938e55, the static part switched on for the run | 16.0 | 16:08 | 8.7 | 7.2 | 157 | 0 | 18 | 48.26, a lower bound | 9.561 (9.561) |
+
+The ff 100 C run was made on commit 5938e55 with its one line `do_static = args.static` set to True in the working
+tree for that run alone (the sign-off command passes no --static), `--out build/signoff/mm2-5938e55s-ff_0p735v_100c`.
+The static part costs 4.5 to 8.7 minutes a corner on this machine: within the aim of about 5 at tt, ss 100 C and
+ss 0 C on 3ee41a3, over it at both fast corners (more points a seed where the charge is flat along vctl), and over
+it on the later commits.
 
 Every spacing figure (spacing_error_ps, the median, the nominal's, the ph side's rising edges, the worst seed,
 vt_sigma_mv 15.041, the band and pump code) is the same as without the static part: the seeds' spacing runs are
