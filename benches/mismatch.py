@@ -23,9 +23,9 @@ the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_line
 sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
 input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
 
-Static error (the row static_phase_error_mismatch), with --static: not yet in the sign-off command, which is to
-run it once it decides every seed at all five corners (it decided all 20 at tt and ss 100 C, 19 at ss 0 C and 18 at
-ff 0 C: 'Cost of the mismatch bench', its first section). Each seed's loop is not closed. Its static error is taken as the balance point of its detector and pump with the line's control held,
+Static error (the row static_phase_error_mismatch), in the sign-off command (--no-static leaves it out, a
+diagnostic). In the runs before it went in it decided all 20 seeds at tt and ss 100 C, 19 at ss 0 C and 18 at ff 0 C
+and ff 100 C ('Cost of the mismatch bench', its first section). Each seed's loop is not closed. Its static error is taken as the balance point of its detector and pump with the line's control held,
 split into two parts that add. The closed loop moves vctl the way the pump's net charge per cycle pushes it (up for
 a positive charge) and settles where that charge first crosses zero that way from the lock point; its static error
 is e = t_fb - t_phb0 - period there (buffered last tap against the buffered input tap one period before, rising
@@ -65,8 +65,10 @@ at most STATIC_RETRIES, are a budget of their own: the spacing runs' MAX_RETRIES
 point has not settled after running on, or when PUMP_MAX_RUNS points do not decide it; without the line's curve or
 the nominal's grid every seed is. With seeds undecided, the decided seeds' largest |e*| is printed as
 static_error_ps only when it already exceeds the row's limit (read from signoff/patap.limits.toml), with
-static_undecided = N and a comment line saying that the figure is then a lower bound (exit 0); otherwise no figure is
-printed and the bench exits 1 (and signoff then reads none of its figures at that corner).
+static_undecided = N and a comment line saying that the figure is then a lower bound; otherwise no figure is
+printed (the row is then not met at that corner), with the reason on a comment line and on stderr. Either way the
+bench ends 0 once the spacing is measured, so that the spacing, seed and sigma rows keep their figures (a static
+part that failed the bench took them with it in CI's run of 0abc4b9: doc/failures/mismatch-static-in-signoff.md).
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
@@ -108,7 +110,7 @@ seed's e*, its balance vctl and its points (vctl, charge per cycle) are printed 
 any run or measurement of the spacing part fails, or when the static figure is undecided within the limit.
 
     python3 benches/mismatch.py                 the bench (through signoff)
-    python3 benches/mismatch.py --static          the bench with the static error
+    python3 benches/mismatch.py --no-static       the spacing alone (a diagnostic)
     python3 benches/mismatch.py --only phase_buf --seeds 10
                                                 a diagnostic: offsets on the named cells' transistors alone
 """
@@ -291,10 +293,10 @@ def main(argv=None):
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
     ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
     ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
-    ap.add_argument("--static", action="store_true", help="also each seed's static error (the split balance point; "
-                    "not yet in the sign-off command: see the module text)")
+    ap.add_argument("--no-static", action="store_true", help="the spacing alone, without each seed's static error "
+                    "(a diagnostic: signoff runs the bench without it)")
     args = ap.parse_args(argv)
-    do_static = args.static
+    do_static = not args.no_static
     only = set(args.only.lower().split(",")) if args.only else None
     seeds = SEEDS[:args.seeds]
     try:
@@ -693,12 +695,15 @@ def main(argv=None):
     print(f"split_check_seeds = {len(split_dev)}")
     if split_dev:
         print(f"split_check_ps = {max(split_dev) * 1e12:.3f}")
-    lines_out, code_out = static_verdict(static, failed, limit)
+    lines_out, no_figure = static_verdict(static, failed, limit)
     for ln in lines_out:
         print(ln)
-    if code_out:
-        print("mismatch: FAIL: " + lines_out[-1].lstrip("# "), file=sys.stderr)
-    return code_out
+    if no_figure:
+        # the row static_phase_error_mismatch has no figure at this corner, which signoff judges as not met; the
+        # bench still ends 0 so that the spacing, seed and sigma rows keep the figures that it measured
+        print("mismatch: static_error_ps has no figure at this corner: " + lines_out[-1].lstrip("# "),
+              file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

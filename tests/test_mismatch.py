@@ -473,7 +473,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     return bench, made
 
 
-ARGS = ["--band", "5", "--vctl", "0.3", "--static"]
+ARGS = ["--band", "5", "--vctl", "0.3"]
 
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
@@ -527,7 +527,7 @@ def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_pa
 
 def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3"]) == 0    # the sign-off command: no --static
+    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--no-static"]) == 0    # a diagnostic
     out, err = capsys.readouterr()
     assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]     # no curve, no pump deck
     assert "spacing_error_ps = 2.000" in out and "seeds = 3" in out
@@ -547,14 +547,15 @@ def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
 def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_path, capsys):
     # seed 11's pump deck fails with the detector held, then guessed, then guessed with KLU: the seed is undecided,
     # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps)
-    # is within the row's 5 ps: exit 1
+    # is within the row's 5 ps: no static figure, and the bench ends 0 with the spacing figures
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
                          bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu", "seed11_p0_cold"})
-    assert bench.main(["--seeds", "3"] + ARGS) == 1
+    assert bench.main(["--seeds", "3"] + ARGS) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 3" in out
     assert "retries = 0" in out and "spacing_error_ps = 2.000" in out
     assert "seed 11: static error: FAIL: seed11_p0_cold" in err and "undecided is never a pass" in err
+    assert "static_error_ps has no figure at this corner" in err
     assert "again, the detector guessed, not held" in err and "again with KLU, the detector guessed" in err
     assert "again, the operating point from scratch" in err
     assert "static_decided_max_ps = 2.000" in out
@@ -587,10 +588,11 @@ def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp
 def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          bad_pumps={"pump_nominal", "pump_nominal_free", "pump_nominal_free_klu", "pump_nominal_cold"})
-    assert bench.main(["--seeds", "2"] + ARGS) == 1
+    assert bench.main(["--seeds", "2"] + ARGS) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps =" not in out and "static_undecided = 2" in out and "spacing_error_ps = 2.000" in out
     assert "nominal: static error: FAIL: pump_nominal_cold" in err
+    assert "static_error_ps has no figure at this corner" in err
 
 
 def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, capsys):
@@ -853,7 +855,7 @@ def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path,
     # a lock point on one of the curve's levels (0.35 V of 0 .. 0.7 V in seven): that level is left out, the lock
     # run stands for it (two points at one vctl failed the curve at ss 100 C, lock point 0.3325 V)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS)
-    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35", "--static"]) == 0
+    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35"]) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     curve = next(line for line in err.splitlines() if line.startswith("curve:"))

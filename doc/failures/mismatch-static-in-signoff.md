@@ -32,3 +32,10 @@ whole supply, where the charge always changes sign, so that the nominal's slope 
 fall (at ss 100 C it decides the nominal at 0.3605 V, +1.18 ps), and its points' failed starts come from a retry
 budget of its own. An undecided seed is never a pass: the bench exits 1 unless the decided seeds already exceed the
 row's limit, and then prints the figure as a lower bound with static_undecided.
+
+Since (the commit after the merge of that work): the static part is in the sign-off command again, and the bench no
+longer exits 1 when the static part gives no figure. An exit of 1 would leave the spacing, seed and sigma rows
+without their figures at that corner, as in CI's run of 0abc4b9; instead static_error_ps is then not printed (a
+comment line and stderr say why), so that only static_phase_error_mismatch is not met there. The lower-bound rule
+with seeds undecided stays as above. The 25-minute time-out of the bench became 35 (12 to 17 minutes of one core a
+corner with the static part on a loaded machine).
