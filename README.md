@@ -26,7 +26,7 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-Made by CI's run of commit 25c3749 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME,
+Made by CI's run of commit 7e23abb (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME,
 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
@@ -46,9 +46,9 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | supply_ripple_jitter | <= 3 ps | 1.742 | 2.147 | 2.449 | 1.23 | 1.045 | model |
 | cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | none | none | none | none | none | model and schematic |
+| model_agreement | <= 20 % | 64.71 | 25.11 | 37.36 | 4.418 | 22.88 | model and schematic |
 | tap_spacing | <= 6 ps | 11.05 | 13.8 | 12.95 | 8.916 | 9.561 | schematic |
-| static_phase_error_mismatch | <= 5 ps | none | none | none | none | none | schematic |
+| static_phase_error_mismatch | <= 5 ps | 57.84 | 53.98 | 59.88 | 59.62 | 48.26 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.04 | 15.04 | 15.04 | 15.04 | 15.04 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -64,13 +64,23 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
-Missed, and on `signoff/pending` with their reasons: model_agreement (no figure in this run: the step bench exited 1 at four corners, where a sign's transistor run did not reach 10 % or another check failed, see each run's command.log; the bench now takes each sign's response
-less a twin run without the step, and the model's loop constant from the loop's factors measured in the macro, which
-agree with the transistors' fitted constant within 3 to 5 %; what is left is the transistors' static error moving
-with vctl over a step's excursion, which the model's one detector offset leaves out; three attempts recorded),
-tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch (its balance-point measurement,
-`benches/mismatch.py --static`, is built and checked against closed loops at tt, but not yet in the sign-off run:
-it failed at three corners), and the flow rows (not built). The stretch row random_jitter is not built.
+Missed, and on `signoff/pending` with their reasons: model_agreement at four corners (decided at every corner now:
+each stepped run lasts the model's 90 % crossing plus 1.25 times its 90-10 time; at ss 0.665 V 100 C the figure is
+a lower bound, agree_bound = 1; what is left is the transistors' static error moving with vctl over a step's
+excursion, which the model's one detector offset leaves out, and at the fast corners a model loop constant above
+the transistors'; three attempts recorded), tap_spacing at every corner (three attempts recorded),
+static_phase_error_mismatch at every corner (now measured in the sign-off run by a split balance point: 48 to 60
+ps, set by the pump's offsets; at ss 0 C, ff 0 C and ff 100 C one or two seeds are undecided and the figure is a
+lower bound), and the flow rows (not built). The stretch row random_jitter is not built.
+
+With every wire load doubled (doc/wire2x.md, from CI's run of 7e23abb and the doubled run of the same circuits):
+lock_corners fails at ff 0.735 V 0 C (the band search may end on band 11 there, where the pump's offset falls
+faster with vctl than the line's gain rises, so the loop has no stable lock point: doc/failures/
+wire2x-ff0c-band11-pump-offset.md; a change of the pump is proposed, not made), and three binding rows keep under
+10 % of margin: bandwidth_low at tt (15.71 MHz, 4.7 %) and at ss 0.665 V 100 C (16.05 MHz, 7.0 %; 9.1 % at 0.15 fF),
+and range_high at ss 0.665 V 100 C (5.16 GHz, 7.5 %). Every other row with a figure and a margin that is met at
+0.15 fF holds there with 10 % or more, but for the counts and flags (lock, seeds, the logic's), whose margin is
+nil by their kind, mismatch_sigma (the draw's own 15.04 mV) and model_agreement at ff 0 C (19.17 %, pending).
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -79,22 +89,33 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-CI's run of commit 25c3749 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores) took 54.5 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list); the project's tests, run beside signoff: 536 passed. Its `signoff run` took 53.8 minutes and 318 core-minutes (the user and system time of signoff and every process that it waited for, /usr/bin/time in .ci/run). The machine also ran the doubled-load run of the mismatch bench (five one-thread runs) during that run's first 30 minutes, so its times are a little over one core's. Each run's wall time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run folder's file times, about one core's time with every core busy):
+CI's run of commit 7e23abb (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
+took 54.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);
+the project's tests, run beside signoff: 569 passed in 3.3 minutes. Its `signoff run` took 54.0 minutes and 367.8
+core-minutes (the user and system time of signoff and every process that it waited for, /usr/bin/time in
+.ci/run). For the first 8 minutes of that run two runs of the doubled-load mismatch bench shared the machine. Each
+run's wall time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run
+folder's file times, about one core's time with every core busy):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| logic |  |  |  |  | 14.6 | 14.6 |
-| loop | 15.9 | 16.2 | 15.5 | 15.0 | 16.1 | 78.6 |
-| mismatch | 8.5 | 7.8 | 11.5 | 6.3 | 7.3 | 41.4 |
-| model | 17.6 | 15.7 | 16.9 | 15.8 | 18.7 | 84.7 |
-| step | 19.6 | 21.5 | 25.1 | 21.5 | 29.5 | 117.2 |
-| tuning | 9.4 | 8.6 | 9.6 | 9.3 | 8.3 | 45.2 |
-| all |  |  |  |  |  | 381.8 |
+| logic |  |  |  |  | 11.9 | 11.9 |
+| loop | 13.0 | 12.9 | 12.8 | 12.5 | 12.9 | 64.1 |
+| mismatch | 15.3 | 16.3 | 17.3 | 11.2 | 11.8 | 71.9 |
+| model | 14.3 | 12.8 | 13.6 | 13.1 | 13.6 | 67.6 |
+| step | 21.9 | 24.4 | 30.8 | 24.3 | 35.0 | 136.4 |
+| tuning | 6.0 | 5.5 | 8.4 | 8.0 | 7.3 | 35.3 |
+| all |  |  |  |  |  | 387.2 |
 
-What each bench measures for its cost, what was cut and what was tried, with the runs: doc/costs/loop.md,
-tuning.md, model.md, step.md, mismatch.md. The aims (per corner on one core: loop 7 minutes, tuning 5, model 8,
-step 10, mismatch 5; logic 3; the whole `signoff run` within about 200 core-minutes and CI within 30 minutes on 8
-cores) are not met yet (signoff/pending, bench_cost and ci_time).
+Against CI's run of 25c3749 (318 core-minutes, 54.5 minutes): the model and logic benches are cheaper (the
+model's compliance is found by a search, with half the pump runs and the same figures), the loop bench is the same
+bench (its shorter wall times here are the machine's), the step bench costs more (its runs are now long enough to
+decide the row at every corner) and the mismatch bench now measures the static error (5 to 9 minutes a corner). Signoff starts the runs in the order of the locked rows, so the step bench's five runs (21 to
+35 minutes each) start about 15 minutes in and end the run. What each bench measures for its cost, what was cut
+and what was tried, with the runs: doc/costs/loop.md, tuning.md, model.md, step.md, mismatch.md. The aims (per
+corner on one core: loop 7 minutes, tuning 5, model 8, step 10, mismatch 5; logic 3; the whole `signoff run`
+within about 200 core-minutes and CI within 30 minutes on 8 cores) are not met (signoff/pending, bench_cost and
+ci_time).
 
 ## The benches in short
 
@@ -117,31 +138,35 @@ cores) are not met yet (signoff/pending, bench_cost and ci_time).
   1.25 times its 90-10 time, so the row is decided at every corner: a sign still above 10 % at its run's end gives
   a lower bound over the row's 20 %, printed as agree_pct with agree_bound = 1.
 - mismatch: 20 fixed seeds, 15 mV on every transistor of the IP; the tap spacing at the lock point, and each seed's
-  static error from the balance point of its detector and pump with vctl held (checked against closed loops:
-  doc/mismatch-static-error.md).
+  static error from the balance point of its detector and pump with vctl held, split into the line's curve (the
+  nominal macro held at seven vctl) and the seed's detector, pump and filter alone driven by its own recorded edges
+  (checked against closed loops of five seeds at tt and ss 100 C: doc/mismatch-static-error.md). With seeds
+  undecided the figure is printed only as a lower bound already over the row's limit, and otherwise not at all.
 - logic: patap_ctrl in cocotb on Icarus against the model, on the typical corner's block measurements made in the
   run and the slow and fast sets of tests/cases, and its Icarus reset test.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 25c3749 (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 7e23abb (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 
 ![line delay at the ends of the compliance, every band](doc/plots/tuning.png)
 
 `doc/plots/tuning.png`: bench tuning's delays at the two ends of the pump's compliance (the points that it
 measures, joined by dotted lines) at tt and the slowest- and fastest-tuning corners, from CI's run of commit
-25c3749 (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+7e23abb (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
 
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
-trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 25c3749), model.
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 7e23abb), model.
 
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
+![10 ps reference step at ss 0.665 V 0 C](doc/plots/step_ss_0p665v_0c.png)
 
-`doc/plots/step_tt.png`: bench step at tt, the transistor loop's response to a 10 ps step of the reference (each
-sign less its twin run) against the model's, from CI's run of commit 25c3749 (`benches/step.py --plot`, as
-`make plots` calls it), schematic and model.
+`doc/plots/step_tt.png` and `doc/plots/step_ss_0p665v_0c.png`: bench step at tt and at ss 0.665 V 0 C, the
+transistor loop's response to a 10 ps step of the reference (each sign less its twin run) against the model's, from
+CI's run of commit 7e23abb (`benches/step.py --dir RUN_FOLDER --plot PNG`; `make plots` draws the tt one),
+schematic and model.
 
 ## Set-up on a fresh machine
 
