@@ -89,29 +89,29 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-CI's run of commit 7e23abb (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
-took 54.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);
-the project's tests, run beside signoff: 569 passed in 3.3 minutes. Its `signoff run` took 54.0 minutes and 367.8
-core-minutes (the user and system time of signoff and every process that it waited for, /usr/bin/time in
-.ci/run). For the first 8 minutes of that run two runs of the doubled-load mismatch bench shared the machine. Each
+CI's run of commit e3b88b3 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
+nothing else running) took 48.1 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on
+the pending list); the project's tests, run beside signoff: 569 passed in 2.5 minutes. Its `signoff run` took 47.4
+minutes and 336.1 core-minutes (the user and system time of signoff and every process that it waited for,
+/usr/bin/time in .ci/run); every figure of the table above was the same in it as in CI's run of 7e23abb. Each
 run's wall time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run
 folder's file times, about one core's time with every core busy):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| logic |  |  |  |  | 11.9 | 11.9 |
-| loop | 13.0 | 12.9 | 12.8 | 12.5 | 12.9 | 64.1 |
-| mismatch | 15.3 | 16.3 | 17.3 | 11.2 | 11.8 | 71.9 |
-| model | 14.3 | 12.8 | 13.6 | 13.1 | 13.6 | 67.6 |
-| step | 21.9 | 24.4 | 30.8 | 24.3 | 35.0 | 136.4 |
-| tuning | 6.0 | 5.5 | 8.4 | 8.0 | 7.3 | 35.3 |
-| all |  |  |  |  |  | 387.2 |
+| logic |  |  |  |  | 9.5 | 9.5 |
+| loop | 11.3 | 10.9 | 10.7 | 10.7 | 10.9 | 54.4 |
+| mismatch | 12.6 | 13.9 | 15.3 | 10.0 | 10.5 | 62.2 |
+| model | 13.5 | 12.3 | 12.8 | 12.5 | 12.9 | 63.9 |
+| step | 19.1 | 20.9 | 26.9 | 21.5 | 30.8 | 119.1 |
+| tuning | 5.8 | 5.6 | 6.6 | 6.6 | 5.8 | 30.4 |
+| all |  |  |  |  |  | 339.5 |
 
 Against CI's run of 25c3749 (318 core-minutes, 54.5 minutes): the model and logic benches are cheaper (the
 model's compliance is found by a search, with half the pump runs and the same figures), the loop bench is the same
 bench (its shorter wall times here are the machine's), the step bench costs more (its runs are now long enough to
-decide the row at every corner) and the mismatch bench now measures the static error (5 to 9 minutes a corner). Signoff starts the runs in the order of the locked rows, so the step bench's five runs (21 to
-35 minutes each) start about 15 minutes in and end the run. What each bench measures for its cost, what was cut
+decide the row at every corner) and the mismatch bench now measures the static error (5 to 9 minutes a corner). Signoff starts the runs in the order of the locked rows, so the step bench's five runs (19 to
+31 minutes each) start about 15 minutes in and end the run. What each bench measures for its cost, what was cut
 and what was tried, with the runs: doc/costs/loop.md, tuning.md, model.md, step.md, mismatch.md. The aims (per
 corner on one core: loop 7 minutes, tuning 5, model 8, step 10, mismatch 5; logic 3; the whole `signoff run`
 within about 200 core-minutes and CI within 30 minutes on 8 cores) are not met (signoff/pending, bench_cost and
