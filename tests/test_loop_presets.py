@@ -22,9 +22,9 @@ CORNERS = {"tt_0p70v_25c": (1.0, 25, 0.70), "ss_0p665v_100c": (1.2, 100, 0.665),
            "ff_0p735v_0c": (0.8, 0, 0.735), "ff_0p735v_100c": (0.8, 100, 0.735)}
 
 
-def test_typical_set_gives_band_6_code_8():
+def test_typical_set_gives_band_6_code_9():
     band, code, vctl = presets(Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json")), load_table(TABLE), 4e9)
-    assert (band, code) == (6, 8)
+    assert (band, code) == (6, 9)
     assert 0.40 < vctl < 0.50
 
 
@@ -122,7 +122,7 @@ def test_doubled_load_moves_the_typical_band():
     """A known answer at 0.3 fF: the slower line sends the search from band 6 to band 5 at tt."""
     band, code, _ = presets(Params.load(os.path.join(CASES, "wire2x", "params_tt_0p70v_25c.json")),
                             load_table(TABLE), 4e9)
-    assert (band, code) == (5, 6)
+    assert (band, code) == (5, 8)
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -151,9 +151,9 @@ def test_deck_sets_the_hot_preset_by_temperature():
 
 
 def test_presets_known_answers_at_doubled_loads():
-    """Known answers at 0.3 fF: ss 100 C (lock 0.24 V) starts from vdd, above the lock point, the line fast; ss 0 C
-    from 0 V; tt (26.9 ps from 0.1 V in the model) and ff 0 C stay at 0.1 V; every one at least the row's 25 ps from
-    lock in the model."""
+    """Known answers at 0.3 fF: ss 100 C (lock 0.23 V) and tt (lock 0.31 V, 24.4 ps from 0.1 V in the model, under
+    the rule's 26 ps) start from vdd, above the lock point, the line fast; ss 0 C from 0 V; ff 0 C stays at 0.1 V;
+    every one at least the row's 25 ps from lock in the model."""
     got = {}
     for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c"):
         p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
@@ -161,7 +161,7 @@ def test_presets_known_answers_at_doubled_loads():
         got[corner] = start_preset(p, band, 4e9)
     assert got["ss_0p665v_100c"][0] == pytest.approx(0.665) and -40e-12 < got["ss_0p665v_100c"][1] < -30e-12
     assert got["ss_0p665v_0c"][0] == 0.0 and 30e-12 < got["ss_0p665v_0c"][1] < 40e-12
-    assert got["tt_0p70v_25c"][0] == pytest.approx(0.1) and 26e-12 < got["tt_0p70v_25c"][1] < 28e-12
+    assert got["tt_0p70v_25c"][0] == pytest.approx(0.70) and -35e-12 < got["tt_0p70v_25c"][1] < -30e-12
     assert got["ff_0p735v_0c"][0] == pytest.approx(0.1)
     assert got["ff_0p735v_0c"][1] > 50e-12
 

@@ -84,10 +84,15 @@ capacitors' cscale move with the corner). On the three parameter sets of the log
 250 fF x cscale as those sets held it; the per-cycle gain from model.loop.loop_k as it stood on 2026-12-19), a
 band-only table made by the same rule over 3.2..4.8 GHz (model.trim.pick_code per band) gave 13.1..52.7 MHz over
 the three corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28.4 at ss_0p665v_100c and 20.5..39.2
-at ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them). On
-the five parameter sets of tests/cases, measured on the final cells (C1 200 fF x cscale), with the table generated
-over all five: 17.7..33.2 MHz at tt_0p70v_25c, 16.9..28.4 at ss_0p665v_100c, 16.0..27.1 at ss_0p665v_0c,
-21.7..39.1 at ff_0p735v_0c, 23.2..40.0 at ff_0p735v_100c (the same command, model).
+at ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them). The table
+is generated over the five corners at both wire loads, the locked 0.15 fF (tests/cases/params_CORNER.json, from
+CI's whole signoff run of 7e23abb) and the doubled 0.3 fF (tests/cases/wire2x/params_CORNER.json, from `make
+wire2x` on ebddafc, the same circuits), so that the bandwidth keeps its margin whichever load the layout gives. On
+those ten sets (`python3 benches/model.py --params SET` on each, model): 20.2..32.5 MHz at tt_0p70v_25c, 23.1..33.1
+at ss_0p665v_100c, 20.6..30.6 at ss_0p665v_0c, 20.8..30.4 at ff_0p735v_0c, 21.8..36.9 at ff_0p735v_100c with 0.15
+fF, and 19.8..34.2, 21.7..33.1, 20.7..30.8, 22.3..32.1, 21.5..38.0 MHz with 0.3 fF. The table generated from the
+0.15 fF sets of an earlier measurement alone gave, on the same ten sets, 16.4..32.7 MHz at 0.15 fF and 15.7..34.1
+MHz at 0.3 fF (4.7 % over bandwidth_low's 15 MHz at tt with doubled loads).
 Trim table (rtl/icp_trim.memh, generated only by `python3 -m model.trim --params ... --write rtl/icp_trim.memh`,
 whose command line stands in its header): 64 lines of one hex pump code, line 16 x rate code + band; per (class,
 band) the code whose worst bandwidth over the class's rates (3.2..4.8 GHz in 50 MHz steps, edges in both classes)
