@@ -9,7 +9,7 @@ C {code_shown.sym} 1560 -420 0 0 {name=notes only_toplevel=false value="* dl_sta
 * in phase with inp): pmos header (gate vbp) - input pmos - output - input nmos - nmos footer (gate vbn).
 * A weak cross-coupled inverter pair between outp and outn keeps the sides complementary.
 * Delay = ln2 * R_eff * C_eff, tuned by the load capacitance on each output:
-*   band: b[3:0] switch capacitors 1.4, 2.8, 5.6, 11.3 fF (x cscale), each an ideal capacitor in series with an
+*   band: b[3:0] switch capacitors 1.4, 2.8, 5.6, 11.6 fF (x cscale), each an ideal capacitor in series with an
 *     nmos_slvt switch to vss; code 0 = least capacitance = fastest. A switched-off branch keeps a residue (its
 *     capacitor in series with its lower node: the switch's junction and \{cwire\}), and a branch's weight also
 *     depends on its switch's on-resistance, so the values are binary in effect, not in value
@@ -17,9 +17,10 @@ C {code_shown.sym} 1560 -420 0 0 {name=notes only_toplevel=false value="* dl_sta
 *   fine: two nmos_slvt MOS capacitors per output, gate on the output. NvP/NvN have source/drain on vctl: the
 *     channel inverts while the output is above vctl + Vt, so vctl up = less capacitance = less delay; alone
 *     they tune mostly at low vctl (doc/failures/dl-fine-tune-nonlinear.md). NwP/NwN have source/drain on vs, a
-*     source follower of vctl (Nfo, gate vctl, drain vdd; sink Nsk, gate vbn; vs about 0.3 V below vctl,
-*     held by Cdv): the same curve moved up by the follower's Vgs, so they tune mostly at high vctl. Together
-*     the delay falls near-linearly with vctl over 0.15 V .. vdd - 0.15 V.
+*     source follower of vctl (Nfo, gate vctl, drain vdd; sink Nsk, gate vbn; vs about 0.2 V below vctl
+*     at the fast end, held by Cdv): the same curve moved up by the follower's Vgs, so they tune mostly at high
+*     vctl. Together the delay falls with vctl over the whole compliance (bench tuning reads each band's two
+*     ends; the shape within a band was not rerun with the 8-fin follower).
 * Sizes and reasons:
 *   input devices nmos/pmos_slvt nfin=6 l=21n: against the fixed load of every output (its own drain junctions,
 *     the band branches' residue, the next stage, a phase_buf, \{cwire\}), so that band 0 at the fast end of the
@@ -29,47 +30,44 @@ C {code_shown.sym} 1560 -420 0 0 {name=notes only_toplevel=false value="* dl_sta
 *     end at ss (doc/failures/dl-junction-areas-range.md).
 *   cross-coupled pair rvt nfin=3 l=42n: keeps the single-ended taps even, weak against the input devices;
 *     its drains and gates load both outputs, so no larger than the taps' evenness needs.
-*   MOS capacitors nmos_slvt nfin=18 l=84n, two per output: a band's fine-tune range (45 to 70 ps over
-*     0.15 V .. vdd - 0.15 V at every corner) at least 1.3x the band step over the bands that 3.2 .. 4.8 GHz
-*     need at the slow corners, where the ideal capacitors carry cscale 1.2 and the step is largest against
+*   MOS capacitors nmos_slvt nfin=18 l=84n, two per output: a band's fine-tune range (52 to 69 ps over the
+*     pump's compliance at every corner, table below) at least 1.5x the band step over the bands that 3.2 .. 4.8
+*     GHz need at the slow corners (overlap 33 % or more there), where the ideal capacitors carry cscale 1.2 and the step is largest against
 *     the range. Each fin more slows band 0 at the fast end (the shifted half still tunes there).
-*   follower Nfo nmos_slvt nfin=2 l=21n, sink Nsk nmos_rvt nfin=1 l=42n at vbn, Cdv 20 fF x cscale: vs sits
-*     about a threshold below vctl and stays put while the outputs switch.
+*   follower Nfo nmos_slvt nfin=8 l=21n, sink Nsk nmos_rvt nfin=1 l=42n at vbn, Cdv 20 fF x cscale: vs sits
+*     the follower's Vgs below vctl and stays put while the outputs switch. The wide follower keeps that Vgs
+*     small at the sink's current (an .op of the follower alone: vs 0.254 V at vctl 0.45 V and 0.013 V at 0.11 V,
+*     ss_0p665v_100c; 0.177 and 0.004 V with 2 fins), so that at the fast end of the fine tune NwP/NwN invert
+*     over less of the output's swing: the fast end widens and the slow end (vs near 0 V) stays. With 2 fins,
+*     band 0 at ss_0p665v_100c with doubled wire loads ended at 193.8 ps (5.16 GHz, 7.5 % of margin; the failure
+*     note 'dl: with doubled wire loads the line's fast end kept 7.5 % of margin at ss 100 C').
 *   band switches nmos_slvt nfin=1,2,2,4 l=21n: the fewest fins (least junction on the floating lower nodes)
 *     that still charge their capacitors within a stage delay (doc/failures/dl-band-step-nonuniform.md).
 *   band capacitors: the span of the sixteen bands must reach 3.2 GHz at ff_0p735v_0c (band 15 at vctl 0.15 V)
 *     while band 0 reaches 4.8 GHz at ss_0p665v_100c; bit 0 is trimmed down and bit 1 up against the
-*     weights measured at tt and ss, then scaled 1.2x for the span at ff. Bit 2's two-fin switch leaves the
-*     3 -> 4 step short (2 to 7 ps at tt and ss).
+*     weights measured at tt and ss, then scaled 1.2x for the span at ff; bit 3 at 11.6 fF gives band 15 at
+*     ff_0p735v_0c back the 1 to 2 ps of slow end that the 8-fin follower takes (range_low keeps 10 % of margin
+*     there at both wire loads). Bit 2's two-fin switch leaves the 3 -> 4 step short at the top of vctl (2.2 ps
+*     at tt, 2.1 ps at ss_0p665v_100c, -0.1 ps at ss_0p665v_0c, where bands 3 and 4 meet).
 * Every local net carries \{cwire\} to vss. Junction areas by the devices' per-fin rule (sym/nfet.sym); the kit's
 * model cards set zero fringe capacitance (cfs, cfd), so the schematic is optimistic: see the doubled-wire run.
-* Measured (schematic; bench tuning, benches/tuning.py --fixed-range with meas/linesweep.py: the line as
-* patap_top holds it, every band, vctl at four points over 0.15 V .. vdd - 0.15 V, each band at the period of
-* the rate it serves; the signoff command takes the pump's measured compliance instead, see the last line):
-*   corner           band 0 at vdd-0.15  band 15 at 0.15 V  f_high   f_low   fine range  band step  overlap
-*   tt_0p70v_25c     126.6 ps            521.7 ps           7.90 GHz 1.92 GHz 49.4-58.2 ps  3.9-29.6 ps 47 %
-*   ss_0p665v_100c   169.4               800.3              5.90     1.25     48.9-59.7     3.8-55.0    35
-*   ss_0p665v_0c     152.7               740.4              6.55     1.35     44.8-53.7     2.1-50.8    33
-*   ff_0p735v_0c     103.3               355.2              9.68     2.82     54.0-64.1     5.7-15.9    73
-*   ff_0p735v_100c   113.4               391.4              8.82     2.56     59.9-69.8     5.9-17.7    74
-*   (band step: over all sixteen bands; the longest steps at ss are between slow bands that no rate uses;
-*   overlap: the least over the pairs that 3.2 .. 4.8 GHz need, as a share of the smaller fine range)
-*   K_DL = |d(line delay)/d(vctl)| over every band and segment: 102-171 ps/V tt, 110-186 ss_100c, 99-162
-*     ss_0c, 99-179 ff_0c, 108-198 ff_100c (within a band it falls about 1.4x from 0.15 V to vdd - 0.15 V).
-*     At 4 GHz, in the band that the search keeps (the slowest whose delay at vmid is under 250 ps): vctl 0.23 V
-*     / K_DL 167 ps/V (tt, band 5), 0.37 / 153 (ss_100c, band 2), 0.20 / 153 (ss_0c, band 2), 0.37 / 145
-*     (ff_0c, band 10), 0.42 / 155 (ff_100c, band 9).
-*   K_DL / line delay at the same band and vctl agrees within -6 .. +10 % between ss_0p665v_100c and
-*     ss_0p665v_0c (R_eff 8-12 % apart) and within -6 .. +7 % between the two ff corners: the loop gain per
-*     cycle at lock, I_CP K_DL / (C1 T) = I_CP (dC/dvctl) / (C1 C_total), hardly depends on R_eff.
-*   doubled wire load (cwire 0.3 fF, --at cwire=0.3e-15): ss_0p665v_100c band 0 at 0.515 V 188.0 ps
-*     (f_high 5.32 GHz, 4.8 GHz needs 208.3 ps: 10 % to spare), overlap 34 %; ff_0p735v_0c band 15 at 0.15 V
-*     357.6 ps (f_low 2.80 GHz, 11 % to spare), overlap 74 %.
-*   with the pump's compliance as bench tuning measures it (benches/tuning.py without --fixed-range; tt only:
-*     0.24 .. 0.43 V at pump codes 10 and 15 of the trim table): f_low 1.97 GHz, f_high 7.21 GHz, overlap 1.6 %
-*     (bands 5 and 6): the fine-tune range over that window (26 to 31 ps) is no longer than the band step
-*     (up to 30 ps). Band step and fine range both scale with R_eff, so the overlap needs a window of about
-*     0.3 V or more at every corner.
+* Measured (schematic; bench tuning, `signoff sim signoff/patap.toml tuning --corner C [--at cwire=0.3e-15]`,
+* benches/tuning.py with meas/linesweep.py: the line as patap_top holds it, every band at the two ends of the
+* pump's measured compliance, each band at the period of the rate it serves; this stage, Nfo 8 fins, bit 3 11.6 fF):
+*   corner          cwire  vctl          band 0 fast band 15 slow f_high    f_low     fine range band step overlap K_DL
+*   tt_0p70v_25c    0.15f  0.09..0.53 V  121.0 ps    533.7 ps    8.27 GHz  1.874 GHz 59.6-68.9  2.3-29.9  54.5 %  135-157
+*   ss_0p665v_100c  0.15f  0.11..0.45    167.1       810.8       5.98      1.233     54.3-65.9  2.1-55.1  35.8    160-194
+*   ss_0p665v_100c  0.3f   0.11..0.45    185.8       814.5       5.38      1.228     54.1-64.5  7.4-52.2  33.4    159-190
+*   ss_0p665v_0c    0.15f  0.09..0.49    147.3       754.2       6.79      1.326     54.6-67.1  -0.1-51.0 43.4    136-168
+*   ff_0p735v_0c    0.15f  0.17..0.55    98.3        351.8       10.17     2.843     52.8-59.5  4.1-16.8  71.9    139-157
+*   ff_0p735v_0c    0.3f   0.17..0.55    107.6       354.3       9.29      2.822     52.5-58.8  5.9-17.5  69.2    138-155
+*   ff_0p735v_100c  0.15f  0.17..0.57    106.4       386.0       9.40      2.591     58.0-64.2  4.7-18.2  71.5    145-161
+*   (band 0 fast: at the compliance's top; band 15 slow: at its bottom; fine range and band step in ps, the step
+*   over all sixteen bands at the top of vctl, the longest at ss between slow bands that no rate uses; overlap: the
+*   least over the pairs that 3.2 .. 4.8 GHz need, as a share of the smaller fine range; K_DL in ps/V, each band's
+*   chord slope over the compliance.) 4.8 GHz needs band 0 at 208.3 ps or less, 3.2 GHz band 15 at 312.5 ps or more.
+*   Closed loop at tt_0p70v_25c (bench loop, `signoff sim signoff/patap.toml loop --corner tt_0p70v_25c`): locked,
+*   static phase error 0.17 ps, lock_start 43.2 ps, settled in 25.5 ns, power 2.416 mW.
 * Known weaknesses: the fine tune acts on the falling edge only, so the single-ended taps rely on the
 * cross-coupled pair for evenness; the switched-off band nodes float and take a few cycles to reach their
 * periodic state after the line starts (doc/failures/dl-floating-band-nodes.md); the band step spreads about
@@ -134,7 +132,7 @@ C {capa.sym} 1090 30 0 0 {name=Cw13 value="\{cwire\}" m=1}
 C {lab_pin.sym} 1090 60 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 90 0 0 {name=l24 sig_type=std_logic lab=b2}
 C {lab_wire.sym} 1060 0 0 0 {name=w3 sig_type=std_logic lab=xn2}
-C {capa.sym} 1220 -60 0 0 {name=Cb3N value="\{11.3e-15*cscale\}" m=1}
+C {capa.sym} 1220 -60 0 0 {name=Cb3N value="\{11.6e-15*cscale\}" m=1}
 C {nfet.sym} 1200 90 0 0 {name=Ns3N model=nmos_slvt nfin=4 l=21n}
 C {lab_pin.sym} 1220 90 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {capa.sym} 1290 30 0 0 {name=Cw14 value="\{cwire\}" m=1}
@@ -188,7 +186,7 @@ C {capa.sym} 1090 730 0 0 {name=Cw9 value="\{cwire\}" m=1}
 C {lab_pin.sym} 1090 760 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 790 0 0 {name=l51 sig_type=std_logic lab=b2}
 C {lab_wire.sym} 1060 700 0 0 {name=w9 sig_type=std_logic lab=xp2}
-C {capa.sym} 1220 640 0 0 {name=Cb3P value="\{11.3e-15*cscale\}" m=1}
+C {capa.sym} 1220 640 0 0 {name=Cb3P value="\{11.6e-15*cscale\}" m=1}
 C {nfet.sym} 1200 790 0 0 {name=Ns3P model=nmos_slvt nfin=4 l=21n}
 C {lab_pin.sym} 1220 790 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {capa.sym} 1290 730 0 0 {name=Cw10 value="\{cwire\}" m=1}
@@ -197,7 +195,7 @@ C {lab_pin.sym} 1180 790 0 0 {name=l54 sig_type=std_logic lab=b3}
 C {lab_wire.sym} 1260 700 0 0 {name=w10 sig_type=std_logic lab=xp3}
 C {lab_wire.sym} 60 460 0 0 {name=w11 sig_type=std_logic lab=spB}
 C {lab_wire.sym} 60 760 0 0 {name=w12 sig_type=std_logic lab=snB}
-C {nfet.sym} 0 1240 0 0 {name=Nfo model=nmos_slvt nfin=2 l=21n}
+C {nfet.sym} 0 1240 0 0 {name=Nfo model=nmos_slvt nfin=8 l=21n}
 C {lab_pin.sym} 20 1240 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {nfet.sym} 0 1360 0 0 {name=Nsk model=nmos_rvt nfin=1 l=42n}
 C {lab_pin.sym} 20 1360 0 1 {name=l56 sig_type=std_logic lab=vss}
