@@ -68,6 +68,9 @@ C {code_shown.sym} 1560 -420 0 0 {name=notes only_toplevel=false value="* dl_sta
 *   chord slope over the compliance.) 4.8 GHz needs band 0 at 208.3 ps or less, 3.2 GHz band 15 at 312.5 ps or more.
 *   Closed loop at tt_0p70v_25c (bench loop, `signoff sim signoff/patap.toml loop --corner tt_0p70v_25c`): locked,
 *   static phase error 0.17 ps, lock_start 43.2 ps, settled in 25.5 ns, power 2.416 mW.
+*   The larger fine range raises K_DL and the loop bandwidth (bench model with doubled wire loads, `signoff sim
+*   signoff/patap.toml model --corner C --at cwire=0.3e-15`): 17.3 .. 37.6 MHz at tt_0p70v_25c, 19.0 .. 38.8 MHz at
+*   ff_0p735v_100c. Tap spacing under mismatch at tt_0p70v_25c (bench mismatch): 11.11 ps, unmet against 6 ps.
 * Known weaknesses: the fine tune acts on the falling edge only, so the single-ended taps rely on the
 * cross-coupled pair for evenness; the switched-off band nodes float and take a few cycles to reach their
 * periodic state after the line starts (doc/failures/dl-floating-band-nodes.md); the band step spreads about

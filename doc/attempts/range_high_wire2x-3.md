@@ -59,3 +59,20 @@ simulated time (line_ns) moved by under 1 %, so the differences are the machine'
 Kept: range_high at ss 100 C with doubled loads has 12.1 % of margin, range_low keeps over 10 % at ff 0 C at both
 loads, and the least band overlap at every run corner rose. What else it moves is in the stage's opening comment
 and the report of this change (power and the loop at tt, the rows not run).
+
+Other rows on this stage (schematic; each a `signoff sim signoff/patap.toml BENCH --corner C [--at cwire=0.3e-15]
+--out build/signoff/NAME` under /usr/bin/time -v; before from commit 8f6bb50's stage or from CI's run of 7e23abb
+and the doubled run of the same circuits that the table of every margin at doubled wire loads is made from):
+
+| bench, corner, cwire | figure | before | after | after run, user time |
+|---|---|---|---|---|
+| loop, tt, 0.15 fF | locked / power / static_phase_error / lock_start / settle | 1 / 2.427 mW / 0.586 ps / 44.07 ps (CI, 7e23abb) | 1 / 2.416 mW / 0.167 ps / 43.17 ps / 25.5 ns | new_loop_tt, 557.9 s |
+| mismatch, tt, 0.15 fF | tap_spacing / static_phase_error_mismatch | 11.046 / 57.844 ps (base_mismatch_tt, 8f6bb50's stage, 663.5 s) | 11.107 / 58.036 ps | new_mismatch_tt, 662.3 s |
+| model, tt, 0.3 fF | bandwidth_low / bandwidth_high / supply_ripple_jitter | 15.71 / 31.05 MHz / 1.951 ps (doubled run of ebddafc) | 17.334 / 37.62 MHz / 1.763 ps | new_model_tt_w2, 658.7 s |
+| model, ff 100 C, 0.3 fF | bandwidth_low / bandwidth_high / supply_ripple_jitter | 19.71 / 34.12 MHz / 1.138 ps (doubled run of ebddafc) | 19.003 / 38.837 MHz / 1.277 ps | new_model_ff100_w2, 674.7 s |
+
+tap_spacing at tt moves by +0.06 ps (unmet before and after). The loop bandwidth follows the larger K_DL:
+bandwidth_high at ff 100 C with doubled loads keeps 13.7 % of margin (24.2 % before), bandwidth_low at tt with
+doubled loads rises to 15.6 % of margin (4.7 % before). Not run on this stage: the model bench at the other
+corners and loads, the loop at every corner but tt, the step bench (model_agreement), the mismatch bench at every
+corner but tt, and the tuning bench at ss 0 C and ff 100 C with doubled loads.
