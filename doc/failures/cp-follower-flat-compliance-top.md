@@ -2,7 +2,7 @@
 
 Seen: with the follower's pmos mirror loads widened so that dum - vctl stays flat at the top of vctl (the fix of
 doc/failures/cp-follower-offset-against-vctl.md), the pump's compliance at code 9 at ff 0.735 V 0 C with 0.3 fF
-falls from 0.14 .. 0.56 V to 0.14 .. 0.55 V (6 fins), 0.14 .. 0.54 V (7 fins, the kept design) and 0.14 .. 0.53 V (8
+falls from 0.14 .. 0.56 V to 0.14 .. 0.55 V (6 fins), 0.14 .. 0.54 V (7 fins, attempt 4, not kept) and 0.14 .. 0.53 V (8
 fins). Run: build/study/comp.py (a study script, not committed): meas/pump.py's pump_currents at code 9 on its
 COMPLIANCE_GRID (0.05 .. 0.65 V, 10 mV) and compliance_range (5 %), on commit 8f6bb50's cells with N112 and N113
 set to each size (7 fins: the circuit of commit c00c4f5); schematic.

@@ -53,10 +53,13 @@ diode and dum rises above vctl, by +9.3 mV at 0.54 V and +24.8 mV at 0.58 V (ff 
 above 0.47 V. The steering switches (the suspect named before) are not its cause at ff 0 C; at tt the up switch's
 charge grows by 0.08 fC from 0.38 to 0.50 V with static currents matched, a smaller second part.
 
-## Fix
+## Fix (tried, not kept)
 
-The pmos mirror loads of the follower's nmos pair (N112, N113) from 4 to 7 fins: the diode's Vsg falls at the same
+The pmos mirror loads of the follower's nmos pair (N112, N113) from 4 to 7 fins (commit c00c4f5, set back
+afterwards): the diode's Vsg falls at the same
 current, fa stays above o1 over more of the range, and dum - vctl stays within -3.6 .. -0.7 mV from 0.46 to 0.58 V
 at ff 0 C (dc sweep). The record of this and of the other sizes is doc/attempts/lock_corners_wire2x-1.md. The
 follower's offset had also held the source legs' current up at the top of the range (the replica sits at dum), so
-flattening it narrows the compliance's top at ff 0 C by 0.02 V (see there).
+flattening it narrows the compliance's top at ff 0 C by 0.02 V, widens it at tt by 0.02 V, which brings a lock
+point of low line gain into the model's bandwidth set (bandwidth_low 12.964 MHz at tt), and moves the tt static
+error by +0.69 ps: the change was not kept (doc/attempts/lock_corners_wire2x-4.md). The cell is unchanged.
