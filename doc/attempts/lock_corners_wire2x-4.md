@@ -125,3 +125,17 @@ What a next attempt needs: the flat follower together with source legs that keep
 (so that the compliance's top does not depend on the follower's offset); with the compliance's top at tt where it was, or
 bandwidth_low checked at the new top (the miss comes from the window's top rising at tt, not from a change of K_DL
 or I_CP).
+
+## After the attempt: the trim table, and the model bench at ff 0 C
+
+Two further findings on this attempt's cell, after the trim table was generated over both wire loads (commit
+50f6c26):
+- the bandwidth_low miss at tt is the table's, not the pump's: with the table generated again over the ten sets
+  of 50f6c26, the parameter set of the model bench run at tt above in place of tt's 0.15 fF set, the model gives 17.88 .. 31.91
+  MHz at tt (`python3 benches/model.py --params SET --table TABLE`; with 50f6c26's table 14.60 .. 31.91 MHz),
+  supply_ripple_jitter 1.99 ps (model);
+- with the line of the next merge (dl_stage's follower Nfo 8 fins, bit 3 11.6 fF) the model bench at ff 0.735 V
+  0 C stopped at both wire loads: its compliance deck found no operating point
+  (doc/failures/cp-follower-7fin-compliance-op-nan.md).
+So the attempt stays not kept: the corner's bench fails with it, and there was no time left in this step to find
+the deck's start and to measure the other corners again.
