@@ -16,27 +16,27 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * line delay at vmid is under one period) ends at 4 GHz on the corner's block measurements, and that band's pump
 * code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (2), as `python3 tools/loop_presets.py` prints them
 * (tests/test_loop_presets.py holds these functions to it). At 0.15 fF, on tests/cases/params_CORNER.json: tt band
-* 6 / code 9, ss 100 C 2 / 11, ss 0 C 3 / 11, ff 0 C 11 / 9, ff 100 C 9 / 8 (lock vctl in the model 0.44, 0.37,
-* 0.43, 0.48, 0.42 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
-* 5 / 8, ss 100 C 1 / 12, ss 0 C 2 / 11, ff 0 C 11 / 9, ff 100 C 9 / 8 (0.31, 0.23, 0.29, 0.52, 0.47 V): the slower
+* 6 / code 8, ss 100 C 2 / 10, ss 0 C 4 / 8, ff 0 C 11 / 8, ff 100 C 10 / 8 (lock vctl in the model 0.38, 0.32,
+* 0.39, 0.43, 0.50 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
+* 6 / 8, ss 100 C 2 / 10, ss 0 C 3 / 9, ff 0 C 11 / 8, ff 100 C 9 / 7 (0.44, 0.42, 0.46, 0.47, 0.42 V): the slower
 * line moves the search to a faster band, as the macro's own search would. The search's end is the model's at its
 * seed 1: where a band's delay at vmid lies within the samplers' window of the period, the search may end on either
-* neighbour (ff 0 C: bands 9, 10 or 11 by seed), and the bench runs seed 1's. At ff 0 C with 0.3 fF band 11 does not
-* lock (the pump's offset falls faster than the line's gain above 0.47 V; band 10 locks):
-* doc/failures/wire2x-ff0c-band11-pump-offset.md, a listed miss of the design. Here they are DC sources
+* neighbour (ff 0 C: bands 9, 10 or 11 by seed), and the bench runs seed 1's. At ff 0 C with 0.3 fF and the line
+* before its follower was widened, band 11 locked at about 0.52 V in the model and did not lock on transistors
+* (the pump's offset falls faster than the line's gain above 0.47 V): doc/failures/wire2x-ff0c-band11-pump-offset.md;
+* the line's wider fine tune puts that lock point at 0.47 V. Here they are DC sources
 * (B-sources, because the codes depend on the temperature).
-.func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 1 : 2) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 5)) : (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6))}
-.func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 12 : 11) : (cscale < 0.9 ? (t > 50 ? 8 : 9) : 8)) : (cscale > 1.1 ? (t > 50 ? 11 : 11) : (cscale < 0.9 ? (t > 50 ? 8 : 9) : 9))}
+.func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6)) : (cscale > 1.1 ? (t > 50 ? 2 : 4) : (cscale < 0.9 ? (t > 50 ? 10 : 11) : 6))}
+.func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 10 : 9) : (cscale < 0.9 ? (t > 50 ? 7 : 8) : 8)) : (cscale > 1.1 ? (t > 50 ? 10 : 8) : (cscale < 0.9 ? (t > 50 ? 8 : 8) : 8))}
 * vctl preset, as `python3 tools/loop_presets.py` prints it (start_preset): 0.1 V, below the lock point, where the
 * model's start error from there (the band's delay at 0.12 V, the level at the release, less the period) is 26 ps
 * or more (the row lock_start's 25 ps with 10 % of margin, less the least by which the model under-read the
-* transistors' start): every corner at 0.15 fF and both fast corners at 0.3 fF; the line starts slow and the
-* pump's source legs, which keep their headroom at low vctl, raise vctl to lock. At 0.3 fF the lock points of tt
-* and both slow corners lie at 0.23 to 0.31 V in the model (the faster bands that the search takes on the slower
-* line), where 0.1 V left 22.8 and 27.4 ps of start at the slow corners (doc/failures/wire2x-loop-start-near-lock.md)
-* and gives 24.4 ps in the model at tt: there the run starts from whichever end of the supply gives the model's
-* larger start, 0 V at ss 0 C, vdd at ss 100 C and tt (above the lock point: the pump's sink legs, which keep their
-* headroom near the supply, pull vctl down). No farther than that: at tt with 0.3 fF and an earlier trim table
+* transistors' start): every corner at both loads; the line starts slow and the pump's source legs, which keep
+* their headroom at low vctl, raise vctl to lock. Where a lock point lies so low that 0.1 V starts nearer than that
+* (with an earlier line at 0.3 fF the slow corners' lock points lay at 0.24 and 0.30 V, where 0.1 V left 22.8 and
+* 27.4 ps of start: doc/failures/wire2x-loop-start-near-lock.md), the run starts from whichever end of the supply
+* gives the model's larger start (vdd lies above the lock point: the pump's sink legs, which keep their headroom
+* near the supply, pull vctl down). No farther than that: at tt with 0.3 fF, an earlier line and trim table
 * (code 6, loop gain 0.0245 a cycle) a start from 0 V (36.2 ps) did not lock within the run. A .param can't
 * see the temperature: vctl0 holds the 0 C value, and the control section sets the 100 C one (.csparam vctl0_hot)
 * by alterparam, then resets, where the temperature is over 50 C.
@@ -48,13 +48,14 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * 0 V, move vctl through the varactors before the first cycle (0.100 -> 0.124 V, 0 -> 0.056 V and 0.665 -> 0.538 V
 * at the release at ss 100 C with 0.3 fF): the run starts with about 42 to 47 ps of error at 0.15 fF, well above
 * the 25 ps that the row lock_start asks.
-* Run length, 44 ns, from the slowest corners' lock. ss 0.665 V 0 C at code 10 (loop gain 0.034 a cycle from 44
-* ps), cut earlier (loop_post.py --until), first passed the post script's four lock tests over the 40-cycle window
-* at 43 ns (vctl drift 6.90 mV against 7 mV) and failed them at 42 ns (7.68 mV; the circuit of CI's run of
-* 25c3749, doc/costs/loop.md); at code 11, the trim table's since it took in the doubled loads, it keeps 4.83 mV at
-* 44 ns (gain_fit 0.0362). ff 0.735 V 0 C (band 11 code 9, near the pump's falling offset) now sets the length: it
-* fails the drift test cut at 43 ns (7.12 mV) and keeps 6.58 mV at 44 ns. settle_ns (30.7 ns there) compares the
-* error with the window's own mean, which
+* Run length, 44 ns, from the slowest corners' lock: on earlier circuits and presets ss 0.665 V 0 C (code 10, loop
+* gain 0.034 a cycle from 44 ps), cut earlier (loop_post.py --until), first passed the post script's four lock
+* tests over the 40-cycle window at 43 ns (vctl drift 6.90 mV against 7 mV) and failed them at 42 ns (7.68 mV; the
+* circuit of CI's run of 25c3749, doc/costs/loop.md), and ff 0.735 V 0 C (band 11, code 9) failed the drift test
+* cut at 43 ns (7.12 mV) and kept 6.58 mV at 44 ns. With the line's follower at 8 fins and the presets above, the
+* drift at 44 ns is 0.69 to 5.12 mV at 0.15 fF (ff 100 C the largest, from a 59.9 ps start; runs of `signoff sim
+* signoff/patap.toml loop --corner C` on the tree of commit 986240d with these presets); shorter runs were not
+* measured. settle_ns compares the error with the window's own mean, which
 * still decays, so it reads early and does not set the length.
 * Time step, 3 ps (83 points a cycle): against 2 ps at ss 0.665 V 0 C the static error moved by 0.08 ps (it moves
 * by as much over the run's last nanosecond), settle_ns by one cycle and the drift by 0.09 mV, for 0.72 of the
@@ -63,7 +64,7 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * (B-sources) took 0.87 of the points and added 0.14 ps to error_pp at ss 0 C. Neither taken (doc/costs/loop.md).
 * Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
 * that it writes and measures (the same figures, a seventh of the memory).
-.func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? vdd : 0) : (cscale < 0.9 ? 0.1 : vdd)) : 0.1}
+.func vctl0f(t) = {0.1}
 .param vctl0 = {vctl0f(0)}
 .csparam vctl0_hot = {vctl0f(100)}
 

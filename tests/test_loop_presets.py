@@ -22,15 +22,15 @@ CORNERS = {"tt_0p70v_25c": (1.0, 25, 0.70), "ss_0p665v_100c": (1.2, 100, 0.665),
            "ff_0p735v_0c": (0.8, 0, 0.735), "ff_0p735v_100c": (0.8, 100, 0.735)}
 
 
-def test_typical_set_gives_band_6_code_9():
+def test_typical_set_gives_band_6_code_8():
     band, code, vctl = presets(Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json")), load_table(TABLE), 4e9)
-    assert (band, code) == (6, 9)
-    assert 0.40 < vctl < 0.50
+    assert (band, code) == (6, 8)
+    assert 0.33 < vctl < 0.43
 
 
 def test_slow_hot_set_gives_another_band_and_code():
     band, code, _ = presets(Params.load(os.path.join(CASES, "params_ss_0p665v_100c.json")), load_table(TABLE), 4e9)
-    assert (band, code) == (2, 11)
+    assert (band, code) == (2, 10)
 
 
 def test_out_of_range_rate_fails():
@@ -118,11 +118,18 @@ def test_deck_presets_are_the_tools(corner, cwire, folder):
     assert _deck_code("icpcode", cscale, temp, cwire) == code
 
 
-def test_doubled_load_moves_the_typical_band():
-    """A known answer at 0.3 fF: the slower line sends the search from band 6 to band 5 at tt."""
-    band, code, _ = presets(Params.load(os.path.join(CASES, "wire2x", "params_tt_0p70v_25c.json")),
-                            load_table(TABLE), 4e9)
-    assert (band, code) == (5, 8)
+def test_doubled_load_moves_the_lock_point():
+    """Known answers at 0.3 fF: the slower line moves the search from band 4 to band 3 at ss 0 C, and at tt keeps
+    band 6 with its lock point higher on the fine tune (0.38 -> 0.44 V in the model)."""
+    got = {}
+    for folder in (CASES, os.path.join(CASES, "wire2x")):
+        for corner in ("ss_0p665v_0c", "tt_0p70v_25c"):
+            got[folder, corner] = presets(Params.load(os.path.join(folder, f"params_{corner}.json")),
+                                          load_table(TABLE), 4e9)
+    w2 = os.path.join(CASES, "wire2x")
+    assert got[CASES, "ss_0p665v_0c"][0] == 4 and got[w2, "ss_0p665v_0c"][0] == 3
+    assert got[CASES, "tt_0p70v_25c"][0] == got[w2, "tt_0p70v_25c"][0] == 6
+    assert got[w2, "tt_0p70v_25c"][2] - got[CASES, "tt_0p70v_25c"][2] > 0.04
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -151,19 +158,31 @@ def test_deck_sets_the_hot_preset_by_temperature():
 
 
 def test_presets_known_answers_at_doubled_loads():
-    """Known answers at 0.3 fF: ss 100 C (lock 0.23 V) and tt (lock 0.31 V, 24.4 ps from 0.1 V in the model, under
-    the rule's 26 ps) start from vdd, above the lock point, the line fast; ss 0 C from 0 V; ff 0 C stays at 0.1 V;
-    every one at least the row's 25 ps from lock in the model."""
-    got = {}
-    for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c"):
+    """Known answers at 0.3 fF: every corner's lock point lies at 0.42 V or more in the model, so that the run
+    starts from 0.1 V, below it, at least 26 ps from lock (the rule's level; the row's 25 ps in the model)."""
+    for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c", "ff_0p735v_100c"):
         p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
-        band, _, _ = presets(p, load_table(TABLE), 4e9)
-        got[corner] = start_preset(p, band, 4e9)
-    assert got["ss_0p665v_100c"][0] == pytest.approx(0.665) and -40e-12 < got["ss_0p665v_100c"][1] < -30e-12
-    assert got["ss_0p665v_0c"][0] == 0.0 and 30e-12 < got["ss_0p665v_0c"][1] < 40e-12
-    assert got["tt_0p70v_25c"][0] == pytest.approx(0.70) and -35e-12 < got["tt_0p70v_25c"][1] < -30e-12
-    assert got["ff_0p735v_0c"][0] == pytest.approx(0.1)
-    assert got["ff_0p735v_0c"][1] > 50e-12
+        band, _, vctl = presets(p, load_table(TABLE), 4e9)
+        v0, e0 = start_preset(p, band, 4e9)
+        assert vctl > 0.41, corner
+        assert v0 == pytest.approx(0.1) and e0 >= 26e-12, corner
+
+
+def test_start_preset_takes_a_supply_end_when_0p1_v_starts_too_near():
+    """A known answer of the rule's other branch: the typical set with the line made 30 ps faster at every point
+    starts 0.1 V under 26 ps from lock, so the run starts from whichever end of the supply gives the larger start."""
+    p = Params.load(os.path.join(CASES, "params_tt_0p70v_25c.json"))
+    d = p.to_dict()
+    d["delay_s"] = [[x - 30e-12 for x in row] for row in p.delay_s]
+    q = Params(**d)
+    band = 6
+    e_low = q.delay(band, 0.12) - 250e-12
+    assert e_low < 26e-12
+    v0, e0 = start_preset(q, band, 4e9)
+    e_zero = q.delay(band, q.vctl_v[0]) - 250e-12
+    e_top = q.delay(band, q.vctl_v[-1]) - 250e-12
+    assert v0 in (0.0, q.vdd)
+    assert abs(e0) == pytest.approx(max(e_zero, -e_top)) and abs(e0) >= 25e-12
 
 
 def test_preset_fails_where_no_level_starts_far_enough():

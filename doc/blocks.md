@@ -85,14 +85,17 @@ capacitors' cscale move with the corner). On the three parameter sets of the log
 band-only table made by the same rule over 3.2..4.8 GHz (model.trim.pick_code per band) gave 13.1..52.7 MHz over
 the three corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28.4 at ss_0p665v_100c and 20.5..39.2
 at ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them). The table
-is generated over the five corners at both wire loads, the locked 0.15 fF (tests/cases/params_CORNER.json, from
-CI's whole signoff run of 7e23abb) and the doubled 0.3 fF (tests/cases/wire2x/params_CORNER.json, from `make
-wire2x` on ebddafc, the same circuits), so that the bandwidth keeps its margin whichever load the layout gives. On
-those ten sets (`python3 benches/model.py --params SET` on each, model): 20.2..32.5 MHz at tt_0p70v_25c, 23.1..33.1
-at ss_0p665v_100c, 20.6..30.6 at ss_0p665v_0c, 20.8..30.4 at ff_0p735v_0c, 21.8..36.9 at ff_0p735v_100c with 0.15
-fF, and 19.8..34.2, 21.7..33.1, 20.7..30.8, 22.3..32.1, 21.5..38.0 MHz with 0.3 fF. The table generated from the
-0.15 fF sets of an earlier measurement alone gave, on the same ten sets, 16.4..32.7 MHz at 0.15 fF and 15.7..34.1
-MHz at 0.3 fF (4.7 % over bandwidth_low's 15 MHz at tt with doubled loads).
+is generated over the five corners at both wire loads, the locked 0.15 fF (tests/cases/params_CORNER.json) and the
+doubled 0.3 fF (tests/cases/wire2x/params_CORNER.json), both from `signoff sim signoff/patap.toml model --corner C
+[--at cwire=0.3e-15]` on commit 986240d (the line with its follower at 8 fins), so that the bandwidth keeps its
+margin whichever load the layout gives. On those ten sets (`python3 benches/model.py --params SET` on each,
+model): 17.7..32.8 MHz at tt_0p70v_25c, 21.1..35.3 at ss_0p665v_100c, 17.6..33.5 at ss_0p665v_0c, 20.8..37.6 at
+ff_0p735v_0c, 20.4..36.6 at ff_0p735v_100c with 0.15 fF, and 17.6..37.2, 21.6..35.0, 18.2..33.3, 23.1..37.9,
+19.2..38.8 MHz with 0.3 fF. The table of commit 50f6c26 (generated over the same corners and loads on the line
+before, whose fine tune's gain was 15 to 20 % lower) gave on the same sets 15.9..36.5 MHz at tt with 0.15 fF and
+18.8..43.8 MHz at ff 100 C with 0.3 fF (the bench's own runs above), and the first table, generated from the 0.15
+fF sets of an earlier measurement alone, 15.7..34.1 MHz at tt with 0.3 fF on the line before (4.7 % over
+bandwidth_low's 15 MHz).
 Trim table (rtl/icp_trim.memh, generated only by `python3 -m model.trim --params ... --write rtl/icp_trim.memh`,
 whose command line stands in its header): 64 lines of one hex pump code, line 16 x rate code + band; per (class,
 band) the code whose worst bandwidth over the class's rates (3.2..4.8 GHz in 50 MHz steps, edges in both classes)
