@@ -96,6 +96,21 @@ def test_out_of_range_rates_reach_no_band():
     assert checks.released_band(q, f_hi, "hi") == "hi"
 
 
+def test_out_of_range_rail_is_the_widest_compliance():
+    """The rail is the union of the codes' compliance: a code whose range reaches 0.53 V (band 0 faster there) moves
+    the hi rate up, in either order of the codes; the codes' overlap is the rule before; a wrong rail name fails."""
+    for order in ((("8", [0.15, 0.45]), ("10", [0.13, 0.53])), (("10", [0.13, 0.53]), ("8", [0.15, 0.45]))):
+        p = synth(vctl_lo_v=0.15, vctl_hi_v=0.45, compliance_v=dict(order))
+        assert checks.widest_vctl_range(p) == (0.15, 0.53)       # 0.13 V lies below the table: its first point
+        # fastest band 0 at 0.53 V: 150 - 15 - (15 x 0.8) = 123 ps; 5 % beyond: 117.1 ps -> 8.6 GHz (rounded
+        # outwards); at the overlap's 0.45 V: 135 ps / 1.05 = 128.6 ps -> 7.8 GHz
+        assert checks.out_of_range_rates(p)[1] == pytest.approx(8.6e9)
+        assert checks.out_of_range_rates(p, rail="overlap")[1] == pytest.approx(7.8e9)
+    assert checks.widest_vctl_range(synth()) == synth().vctl_range()     # no code measured: the overlap
+    with pytest.raises(ValueError):
+        checks.out_of_range_rates(synth(), rail="codes")
+
+
 def test_non_monotone_bands_fail():
     p = synth()
     p.delay_s[3], p.delay_s[4] = p.delay_s[4], p.delay_s[3]

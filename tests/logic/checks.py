@@ -131,14 +131,30 @@ def reachable_bands(params, f_in_hz):
     return [b for b in range(16) if params.lock_vctl(b, 1.0 / f_in_hz) is not None]
 
 
-def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12):
+def widest_vctl_range(params):
+    """The widest vctl range that the plant may rail at: the union of the pump's compliance over the codes whose
+    own range was measured (the plant clips vctl to the range of the code in use), within the delay table; the
+    codes' overlap (Params.vctl_range()) where no code's range was measured."""
+    ranges = [tuple(r) for r in (params.compliance_v or {}).values()]
+    if not ranges:
+        return params.vctl_range()
+    lo = max(min(r[0] for r in ranges), params.vctl_v[0])
+    hi = min(max(r[1] for r in ranges), params.vctl_v[-1])
+    return lo, hi
+
+
+def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12, rail="widest"):
     """(f_low, f_high): input rates that no band reaches and at which the calibration fails whatever the samplers
     read: each beyond the reach of the slowest / fastest band's whole fine-tune range by `margin`, and by the
     samplers' ambiguity there (2 aperture_s, see search_outcomes) plus guard_s: the search ends on the end code
     and releases the loop on it, and the line, railed at the end of its fine tune, must stay clear of the aperture
-    of tap 4 at D = T, or the lock detector would read it across one period (patap_lock_det). Rounded outwards to
-    0.1 GHz."""
-    lo, hi = params.vctl_range()
+    of tap 4 at D = T, or the lock detector would read it across one period (patap_lock_det). The rail is the
+    widest range that any trim code's compliance gives (widest_vctl_range; rail="overlap": the codes' overlap,
+    Params.vctl_range(), the rule before, under which the line at the end code's own wider compliance could rail
+    inside the aperture). Rounded outwards to 0.1 GHz."""
+    if rail not in ("widest", "overlap"):
+        raise ValueError(f"rail {rail!r}: 'widest' or 'overlap'")
+    lo, hi = widest_vctl_range(params) if rail == "widest" else params.vctl_range()
     t_low = max(params.delay(15, lo) * (1 + margin), params.delay(15, lo) + 2 * aperture_s + guard_s)
     t_high = min(params.delay(0, hi) / (1 + margin), params.delay(0, hi) - 2 * aperture_s - guard_s)
     f_low = math.floor(1e-8 / t_low) / 10 * 1e9
@@ -376,6 +392,14 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
         if f not in (f_low, f_high):
             add(name=f"probe_out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
                 params=tt_path, rate_hz=f, recover_hz=recover_hz, probe=True)
+    # probes (printed, not counted): the rates that the rule chose while it took the codes' overlap of the
+    # compliance as the rail; on the line with its follower at 8 fins the hi one (8.9 GHz on the typical set)
+    # failed as a case, the line railed at code 10's wider compliance inside the tap-4 sampler's aperture (the same
+    # known limit; the case that showed it stays in, here)
+    for side, f in zip(("lo", "hi"), out_of_range_rates(p, aperture_s=aperture_s, rail="overlap")):
+        if f not in (f_low, f_high):
+            add(name=f"probe_out_of_range_overlap_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range",
+                side=side, params=tt_path, rate_hz=f, recover_hz=recover_hz, probe=True)
     # the end codes' release: a rate at which the search ends on code 15 (code 0) with that band short (long) at
     # vmid but reaching T by its fine tune; with a sampler aperture of END_APERTURE_S, so that the search's
     # verdict at vmid is clean (band 0 reaches only about 10 ps beyond its delay at vmid)
