@@ -26,29 +26,28 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
 
 ## Results
 
-Made by CI's run of commit 7e23abb (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME,
-8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+Made by CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 44.07 | 42.23 | 43.98 | 47.19 | 45.82 | schematic |
-| static_phase_error | <= 5 ps | 0.5856 | 0.7672 | 1.085 | 0.8743 | 1.47 | schematic |
-| power | <= 5 mW | 2.427 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.427 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.889 | 1.241 | 1.337 | 2.85 | 2.588 | schematic |
-| range_high | >= 4.8 GHz | 7.83 | 5.712 | 6.495 | 9.444 | 8.747 | schematic |
-| band_overlap | >= 10 % | 49.13 | 24.06 | 35.17 | 68.49 | 68.94 | schematic |
-| bandwidth_low | >= 15 MHz | 18.18 | 16.37 | 18.32 | 18.19 | 20.12 | model |
-| bandwidth_high | <= 45 MHz | 31.41 | 29.61 | 29.16 | 30.03 | 32.71 | model |
-| supply_ripple_jitter | <= 3 ps | 1.742 | 2.147 | 2.449 | 1.23 | 1.045 | model |
+| lock_start | >= 25 ps | 43.17 | 40.34 | 42.46 | 48.15 | 59.94 | schematic |
+| static_phase_error | <= 5 ps | 0.1667 | 0.2239 | 0.8881 | 0.1453 | 0.3952 | schematic |
+| power | <= 5 mW | 2.416 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.416 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.874 | 1.233 | 1.326 | 2.842 | 2.591 | schematic |
+| range_high | >= 4.8 GHz | 8.268 | 5.985 | 6.789 | 10.17 | 9.398 | schematic |
+| band_overlap | >= 10 % | 54.52 | 35.84 | 43.44 | 71.86 | 71.49 | schematic |
+| bandwidth_low | >= 15 MHz | 17.6 | 21.02 | 17.51 | 20.93 | 20.69 | model |
+| bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 37.51 | 36.62 | model |
+| supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.022 | model |
 | cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | 64.71 | 25.11 | 37.36 | 4.418 | 22.88 | model and schematic |
-| tap_spacing | <= 6 ps | 11.05 | 13.8 | 12.95 | 8.916 | 9.561 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 57.84 | 53.98 | 59.88 | 59.62 | 48.26 | schematic |
+| model_agreement | <= 20 % | 24.89 | 26.08 | 24.6 | 54.66 | 26.83 | model and schematic |
+| tap_spacing | <= 6 ps | 11.11 | 13.75 | 12.93 | 8.957 | 9.618 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 58.04 | 54.77 | 59.39 | 62.09 | 49.17 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.04 | 15.04 | 15.04 | 15.04 | 15.04 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -64,23 +63,25 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
-Missed, and on `signoff/pending` with their reasons: model_agreement at four corners (decided at every corner now:
-each stepped run lasts the model's 90 % crossing plus 1.25 times its 90-10 time; at ss 0.665 V 100 C the figure is
-a lower bound, agree_bound = 1; what is left is the transistors' static error moving with vctl over a step's
-excursion, which the model's one detector offset leaves out, and at the fast corners a model loop constant above
-the transistors'; three attempts recorded), tap_spacing at every corner (three attempts recorded),
-static_phase_error_mismatch at every corner (now measured in the sign-off run by a split balance point: 48 to 60
-ps, set by the pump's offsets; at ss 0 C, ff 0 C and ff 100 C one or two seeds are undecided and the figure is a
-lower bound), and the flow rows (not built). The stretch row random_jitter is not built.
+Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (at four corners a lower
+bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which lasts the model's 90 % crossing
+plus 1.25 times its 90-10 time; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
+what is left is the transistors' static error moving with vctl, which the model's one detector offset leaves out;
+three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch at
+every corner (49 to 62 ps from the split balance point, set by the pump's offsets; at ss 0 C and ff 0 C one or two
+seeds are undecided and the figure is a lower bound), and the flow rows (not built). The stretch row random_jitter
+is not built.
 
-With every wire load doubled (doc/wire2x.md, from CI's run of 7e23abb and the doubled run of the same circuits):
-lock_corners fails at ff 0.735 V 0 C (the band search may end on band 11 there, where the pump's offset falls
-faster with vctl than the line's gain rises, so the loop has no stable lock point: doc/failures/
-wire2x-ff0c-band11-pump-offset.md; a change of the pump is proposed, not made), and three binding rows keep under
-10 % of margin: bandwidth_low at tt (15.71 MHz, 4.7 %) and at ss 0.665 V 100 C (16.05 MHz, 7.0 %; 9.1 % at 0.15 fF),
-and range_high at ss 0.665 V 100 C (5.16 GHz, 7.5 %). Every other row with a figure and a margin that is met at
-0.15 fF holds there with 10 % or more, but for the counts and flags (lock, seeds, the logic's), whose margin is
-nil by their kind, mismatch_sigma (the draw's own 15.04 mV) and model_agreement at ff 0 C (19.17 %, pending).
+With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
+circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V
+0 C, where the line's wider fine tune moved the lock point to about 0.47 V and the pump's dum follower's offset
+weakens the restoring force there, so the run has not settled by 44 ns (doc/failures/
+wire2x-ss0c-lock-near-follower-offset.md; four attempts at the follower recorded, doc/attempts/
+lock_corners_wire2x-1.md .. -4.md). ff 0.735 V 0 C, which failed the same way before, now locks (band 11 at 0.47
+V). Every other binding row with a figure holds there with 10 % of margin or more: bandwidth_low 17.33 MHz at tt
+(15.6 %; 4.7 % before the trim table took in the doubled loads), range_high 5.38 GHz at ss 0.665 V 100 C (12.1 %;
+7.5 % before the line's follower was widened), bandwidth_high 38.84 MHz at ff 0.735 V 100 C (13.7 %),
+supply_ripple_jitter 2.52 ps at ss 0.665 V 0 C (15.9 %), range_low 2.82 GHz at ff 0.735 V 0 C (11.8 %).
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -89,42 +90,44 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-CI's run of commit e3b88b3 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
-nothing else running) took 48.1 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on
-the pending list); the project's tests, run beside signoff: 569 passed in 2.5 minutes. Its `signoff run` took 47.4
-minutes and 336.1 core-minutes (the user and system time of signoff and every process that it waited for,
-/usr/bin/time in .ci/run); every figure of the table above was the same in it as in CI's run of 7e23abb. Each
-run's wall time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run
-folder's file times, about one core's time with every core busy):
+CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
+took 67.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);
+the project's tests, run beside signoff: 571 passed in 3.9 minutes. Its `signoff run` took 67.1 minutes and 342.5
+core-minutes (the user and system time of signoff and every process that it waited for, /usr/bin/time in
+.ci/run), with the doubled run of the loop, tuning, model and logic benches (four jobs) beside it for its first 55
+minutes; every figure of the table above was the same in it as in CI's run of cae8cba, but for the logic bench's
+two rows (its out-of-range case changed between them). CI's run of cae8cba, with nothing else on the machine for
+its first 45 minutes, took 52.0 minutes, its `signoff run` 51.3 minutes and 350.7 core-minutes. Each run's wall
+time in that run (minutes; `python3 tools/run_costs.py` on its run folder: the span of each run folder's file
+times, about one core's time with every core busy):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| logic |  |  |  |  | 9.5 | 9.5 |
-| loop | 11.3 | 10.9 | 10.7 | 10.7 | 10.9 | 54.4 |
-| mismatch | 12.6 | 13.9 | 15.3 | 10.0 | 10.5 | 62.2 |
-| model | 13.5 | 12.3 | 12.8 | 12.5 | 12.9 | 63.9 |
-| step | 19.1 | 20.9 | 26.9 | 21.5 | 30.8 | 119.1 |
-| tuning | 5.8 | 5.6 | 6.6 | 6.6 | 5.8 | 30.4 |
-| all |  |  |  |  |  | 339.5 |
+| logic |  |  |  |  | 10.2 | 10.2 |
+| loop | 11.7 | 12.0 | 11.4 | 11.0 | 11.5 | 57.5 |
+| mismatch | 15.2 | 12.2 | 15.1 | 15.4 | 13.3 | 71.2 |
+| model | 13.6 | 12.2 | 12.1 | 11.6 | 12.1 | 61.6 |
+| step | 26.9 | 21.6 | 25.6 | 23.4 | 26.4 | 124.0 |
+| tuning | 6.1 | 5.1 | 7.8 | 7.6 | 6.6 | 33.1 |
+| all |  |  |  |  |  | 357.6 |
 
-Against CI's run of 25c3749 (318 core-minutes, 54.5 minutes): the model and logic benches are cheaper (the
-model's compliance is found by a search, with half the pump runs and the same figures), the loop bench is the same
-bench (its shorter wall times here are the machine's), the step bench costs more (its runs are now long enough to
-decide the row at every corner) and the mismatch bench now measures the static error (5 to 9 minutes a corner). Signoff starts the runs in the order of the locked rows, so the step bench's five runs (19 to
-31 minutes each) start about 15 minutes in and end the run. What each bench measures for its cost, what was cut
-and what was tried, with the runs: doc/costs/loop.md, tuning.md, model.md, step.md, mismatch.md. The aims (per
-corner on one core: loop 7 minutes, tuning 5, model 8, step 10, mismatch 5; logic 3; the whole `signoff run`
-within about 200 core-minutes and CI within 30 minutes on 8 cores) are not met (signoff/pending, bench_cost and
-ci_time).
+The best whole run so far is CI's run of e3b88b3 (48.1 minutes, 336.1 core-minutes). What each bench measures for
+its cost, what was cut and what was tried, with the runs: doc/costs/loop.md, tuning.md, model.md, step.md,
+mismatch.md; the three attempts at the aims and why they are out of reach with this design (the loop and step
+benches alone need 115 to 135 core-minutes at about 11 s of one core a simulated nanosecond of patap_top):
+doc/attempts/bench_cost-1.md .. -3.md. The aims (per corner on one core: loop 7 minutes, tuning 5, model 8, step
+10, mismatch 5; logic 3; the whole `signoff run` within about 200 core-minutes and CI within 30 minutes on 8 cores)
+are not met (signoff/pending, bench_cost and ci_time).
 
 ## The benches in short
 
 - loop (`benches/loop.sp`, `benches/loop_post.py`): the closed loop on transistors at 4 GHz from the band and pump
   codes that the band search and the trim leave (DC levels: no logic acts in the run; at each wire load the codes
   of the model's band search on that load's block measurements, `tools/loop_presets.py`) and a preset vctl, 0.1 V
-  wherever the model starts 26 ps or more from lock there, else the end of the supply that starts farther (with
-  doubled loads at both slow corners); KLU at a 3 ps step to 44 ns (the slowest corners first pass the lock tests
-  at 43 ns). locked = 1 only when, over the last 40 cycles, the error varies by under 1 ps, the static error is
+  wherever the model starts 26 ps or more from lock there (every corner at both loads now), else the end of the
+  supply that starts farther; KLU at a 3 ps step to 44 ns (sized when the slowest corners first passed the lock
+  tests at 43 ns; every corner at 0.15 fF now passes them at 42 ns). The trim table that sets the codes is
+  generated over the five corners at both wire loads (doc/blocks.md, Trim table). locked = 1 only when, over the last 40 cycles, the error varies by under 1 ps, the static error is
   within the specification's 5 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands'
   largest gain) and the samplers read the taps in order.
 - tuning: every band at the two ends of the pump's compliance (a clamped start, a drift check on each reading).
@@ -147,25 +150,25 @@ ci_time).
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
-`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit 7e23abb (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
+`doc/plots/lock_tt.png`: the typical loop run of CI's run of commit cae8cba (`benches/loop_post.py --plot` on its run folder; `make loop` makes it anew), schematic.
 
 ![line delay at the ends of the compliance, every band](doc/plots/tuning.png)
 
 `doc/plots/tuning.png`: bench tuning's delays at the two ends of the pump's compliance (the points that it
 measures, joined by dotted lines) at tt and the slowest- and fastest-tuning corners, from CI's run of commit
-7e23abb (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
+cae8cba (`benches/tuning_plot.py`, as `make plots` calls it), schematic.
 
 ![loop bandwidth against the input rate after the trim, tt](doc/plots/model_bw_tt.png)
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
-trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit 7e23abb), model.
+trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit cae8cba), model.
 
 ![10 ps reference step: transistors and model](doc/plots/step_tt.png)
 ![10 ps reference step at ss 0.665 V 0 C](doc/plots/step_ss_0p665v_0c.png)
 
 `doc/plots/step_tt.png` and `doc/plots/step_ss_0p665v_0c.png`: bench step at tt and at ss 0.665 V 0 C, the
 transistor loop's response to a 10 ps step of the reference (each sign less its twin run) against the model's, from
-CI's run of commit 7e23abb (`benches/step.py --dir RUN_FOLDER --plot PNG`; `make plots` draws the tt one),
+CI's run of commit cae8cba (`benches/step.py --dir RUN_FOLDER --plot PNG`; `make plots` draws the tt one),
 schematic and model.
 
 ## Set-up on a fresh machine
