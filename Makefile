@@ -5,6 +5,7 @@
 #   make model      the blocks measured at one corner, then the loop model (bench model)
 #   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
 #   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
+#   make mismatch-diag  the mismatch bench through signoff with a diagnostic's arguments (MM_ARGS, into MM_TAG's folder)
 #   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
@@ -21,7 +22,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-loop logic signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop logic signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -57,6 +58,18 @@ loop: venv built-netlists
 # One bench at one corner, through signoff, into a folder of its own.
 tuning model step mismatch: venv built-netlists
 	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# A diagnostic of the mismatch bench through signoff (MM_ARGS, e.g. "--only cp" or "--only-inst xrin,xbref"): a copy
+# of signoff/patap.toml in build/ whose mismatch command takes the arguments from an entry of [vars], set by -D.
+# The sign-off configuration itself passes none.
+MM_TAG ?= diag
+mismatch-diag: venv built-netlists
+	mkdir -p build
+	sed -e 's#^command = "python3 benches/mismatch.py"$$#command = "python3 benches/mismatch.py $$mmargs"#' \
+	  -e '0,/^\[library\]/s//[vars]\nmmargs = ""\n\n[library]/' signoff/patap.toml > build/mismatch-$(MM_TAG).toml
+	grep -q 'benches/mismatch.py $$mmargs"' build/mismatch-$(MM_TAG).toml
+	signoff sim build/mismatch-$(MM_TAG).toml mismatch --corner $(CORNER) -D "mmargs=$(MM_ARGS)" \
+	  --out build/signoff/mismatch-$(MM_TAG)-$(CORNER)
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
 # corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.

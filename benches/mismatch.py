@@ -113,6 +113,12 @@ any run or measurement of the spacing part fails, or when the static figure is u
     python3 benches/mismatch.py --no-static       the spacing alone (a diagnostic)
     python3 benches/mismatch.py --only phase_buf --seeds 10
                                                 a diagnostic: offsets on the named cells' transistors alone
+    python3 benches/mismatch.py --only-inst xrin,xbref
+                                                a diagnostic: offsets on the transistors inside the named
+                                                instances of the flattened macro alone (paths below xdut)
+With --only or --only-inst every seed's draw is the full run's (every transistor drawn in the same order) and only
+the selected transistors keep theirs, so that runs of several selections add up against the full run's seeds; a
+name that selects no transistor fails the bench.
 """
 import argparse
 import os
@@ -126,8 +132,8 @@ sys.path.insert(0, ROOT)
 from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import (PH, PHASE_NETS, PHB, OutOfRange, apply_offsets, check_start,  # noqa: E402
                            closed_macro, curve_at, curve_deck, curve_point, deck_body, detector_offset,
-                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, op_listing,
-                           period_table, pump_deck, pump_lines, pump_part, split_step, state_nets, summary,
+                           draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, offset_mask,
+                           op_listing, period_table, pump_deck, pump_lines, pump_part, split_step, state_nets, summary,
                            tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
@@ -288,8 +294,12 @@ def static_verdict(static, failed, limit):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch")
-    ap.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
-                    "a diagnostic: signoff runs the bench without it)")
+    sel = ap.add_mutually_exclusive_group()
+    sel.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
+                     "a diagnostic: signoff runs the bench without it)")
+    sel.add_argument("--only-inst", default=None, help="offsets only on the transistors inside these instances of "
+                     "the flattened macro (comma-separated paths below xdut, e.g. xrin,xbref or xdl.xs1; a "
+                     "diagnostic: signoff runs the bench without it)")
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
     ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
     ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
@@ -297,7 +307,8 @@ def main(argv=None):
                     "(a diagnostic: signoff runs the bench without it)")
     args = ap.parse_args(argv)
     do_static = not args.no_static
-    only = set(args.only.lower().split(",")) if args.only else None
+    only = args.only.split(",") if args.only is not None else None
+    only_inst = args.only_inst.split(",") if args.only_inst is not None else None
     seeds = SEEDS[:args.seeds]
     try:
         folder = run_folder()
@@ -319,9 +330,11 @@ def main(argv=None):
             trim = load_table(TRIM_FILE)
         except TrimError as exc:
             raise MeasError(str(exc)) from None
-        mask = np.array([only is None or owner[d] in only for d in devices], dtype=float)
-        if not mask.any():
-            raise MeasError(f"--only {','.join(only)}: no transistor of those cells")
+        # the full draw for every transistor; a diagnostic's selection only masks it (meas/mismatch.offset_mask)
+        mask, counts = offset_mask(devices, owner, cells=only, insts=only_inst)
+        if counts:
+            print("offsets only on " + ", ".join(f"{n} ({c} transistors)" for n, c in counts.items())
+                  + f": {int(mask.sum())} of {len(devices)} (a diagnostic)", file=sys.stderr)
         band = band_for(cscale, temp)
         nets = state_nets(flat)
 

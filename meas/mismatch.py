@@ -162,6 +162,39 @@ def flatten(line, subs, omit=()):
     return out, devices, owner
 
 
+def offset_mask(devices, owner, cells=None, insts=None, top="xdut"):
+    """Which transistors keep their drawn offsets (a diagnostic's selection; the bench's own run keeps them all).
+
+    cells: names of subcircuits; a transistor is selected when the definition that holds it (owner) is one of
+    them. insts: instance paths in the flattened macro, below the top instance `top` or from it (`xrin`,
+    `xdl.xs1` and `xdut.xrin` alike); a transistor is selected when its own path (its name less `N.`) lies inside
+    one of them or is one of them. At most one of the two. Returns (mask, counts): mask, 1.0 for a selected
+    transistor and 0.0 otherwise, in the order of devices (the draw stays the full one, only the mask changes);
+    counts, {each name given: the transistors that it selects}. Neither given: every transistor. MeasError when
+    both are given, or a name is empty or selects no transistor."""
+    if cells is not None and insts is not None:
+        raise MeasError("offsets by cell or by instance, not both")
+    if cells is None and insts is None:
+        return np.ones(len(devices)), {}
+    names = [n.strip().lower() for n in (cells if cells is not None else insts)]
+    if not names or any(not n for n in names):
+        raise MeasError(f"an empty name in the selection {','.join(names)!r}")
+    paths = [d[2:].lower() if d[:2].lower() == "n." else d.lower() for d in devices]
+    counts, mask = {}, np.zeros(len(devices))
+    for n in names:
+        if cells is not None:
+            hit = np.array([owner.get(d) == n for d in devices], dtype=bool)
+        else:
+            p = n if n == top or n.startswith(top + ".") else f"{top}.{n}"
+            hit = np.array([q == p or q.startswith(p + ".") for q in paths], dtype=bool)
+        counts[n] = int(hit.sum())
+        if not counts[n]:
+            raise MeasError(f"{'cell' if cells is not None else 'instance'} {n}: no transistor of the macro "
+                            f"{'is defined in it' if cells is not None else 'lies inside it'}")
+        mask[hit] = 1.0
+    return mask, counts
+
+
 def draw_offsets(seed, count, sigma_v):
     """`count` threshold offsets (V) from numpy's default generator seeded with `seed`, normal, sigma_v."""
     if count <= 0 or not sigma_v > 0:

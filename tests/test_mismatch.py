@@ -77,6 +77,35 @@ def test_offsets_are_seeded_and_have_the_sigma():
         draw_offsets(1, 0, 0.015)
 
 
+def test_offset_mask_by_instance_and_by_cell():
+    from meas.mismatch import offset_mask
+    subs = parse_subckts(read("mismatch_cells.spice"))
+    _, devices, owner = flatten("xdut a b vdd 0 top", subs)
+    assert devices == ["N.xdut.xb.xi1.np1", "N.xdut.xb.xi1.nn1", "N.xdut.xb.xi2.np1", "N.xdut.xb.xi2.nn1",
+                       "N.xdut.xskip.np1", "N.xdut.xskip.nn1"]
+    mask, counts = offset_mask(devices, owner, insts=["xb.xi2", "xskip"])
+    assert mask.tolist() == [0, 0, 1, 1, 1, 1] and counts == {"xb.xi2": 2, "xskip": 2}
+    assert offset_mask(devices, owner, insts=["xdut.xb"])[0].tolist() == [1, 1, 1, 1, 0, 0]   # from the top too
+    assert offset_mask(devices, owner, insts=["XB.XI1.NN1"])[0].tolist() == [0, 1, 0, 0, 0, 0]  # one transistor
+    # a path is matched whole: xb.xi selects nothing (not xb.xi1 and xb.xi2)
+    with pytest.raises(MeasError, match="instance xb.xi: no transistor"):
+        offset_mask(devices, owner, insts=["xb.xi"])
+    for bad in (["xnone"], ["xb", "xnone"], ["xk"], [""]):      # unknown, or a kit cell with no transistor, or empty
+        with pytest.raises(MeasError):
+            offset_mask(devices, owner, insts=bad)
+    # by cell: every transistor of inv; an unknown cell fails; both at once fail; neither keeps every transistor
+    assert offset_mask(devices, owner, cells=["inv"])[0].tolist() == [1] * 6
+    with pytest.raises(MeasError, match="cell buf2: no transistor"):
+        offset_mask(devices, owner, cells=["inv", "buf2"])
+    with pytest.raises(MeasError, match="not both"):
+        offset_mask(devices, owner, cells=["inv"], insts=["xb"])
+    assert offset_mask(devices, owner)[0].tolist() == [1] * 6
+    # the draw stays the full one: the selected transistors keep the full run's offsets, the others none
+    full = draw_offsets(11, len(devices), 0.015)
+    kept = full * offset_mask(devices, owner, insts=["xskip"])[0]
+    assert np.array_equal(kept[4:], full[4:]) and not kept[:4].any()
+
+
 def test_apply_offsets_appends_in_order_and_checks_count():
     subs = parse_subckts(read("mismatch_cells.spice"))
     lines, devices, _ = flatten("xdut a b vdd 0 top", subs, omit=["xdut.xskip"])
@@ -523,6 +552,20 @@ def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_pa
     assert bench.main(["--seeds", "3"] + ARGS) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 5.500" in out and "static_signed_ps = -5.500" in out and "static_worst_seed = 37" in out
+
+
+def test_bench_only_inst_selects_the_instances_and_fails_on_an_unknown_one(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert bench.main(["--seeds", "2", "--only-inst", "xcp,xlf", "--no-static"] + ARGS) == 0
+    out, err = capsys.readouterr()
+    assert "transistors = 2" in out and "offsets only on xcp (1 transistors), xlf (1 transistors): 2 of 6" in err
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert bench.main(["--seeds", "2", "--only-inst", "xcp,xnone", "--no-static"] + ARGS) == 1
+    out, err = capsys.readouterr()
+    assert "instance xnone: no transistor" in err and "spacing_error_ps" not in out
+    assert not [m for m in made if m[0].startswith("seed")]         # it fails before any seed is run
+    with pytest.raises(SystemExit):                                 # by cell and by instance at once: refused
+        bench.main(["--only", "cp", "--only-inst", "xcp"] + ARGS)
 
 
 def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys):
