@@ -63,14 +63,21 @@ def vector_suffix(name):
 def read_waves(path, names):
     """Read a wrdata table (single time scale, vector names in the header).
 
-    names: the short names wanted (e.g. ["ref", "fb"]). Returns a dict {"time": t, name: values...}
-    of float arrays. Raises MeasError on a missing or empty file, a header whose first column is not
-    time, a wanted name missing or matched by two columns, a row that is garbled (a non-number or a
-    wrong count of columns), a non-finite value, fewer than two rows, or time going backwards."""
+    names: the short names wanted (e.g. ["ref", "fb"]). Lines starting with '#' before the header are
+    skipped (a generated test table says so there; ngspice's wrdata writes none). Returns a dict
+    {"time": t, name: values...} of float arrays. Raises MeasError on a missing or empty file, a header
+    whose first column is not time, a wanted name missing or matched by two columns, a row that is
+    garbled (a non-number or a wrong count of columns), a non-finite value, fewer than two rows, or time
+    going backwards."""
     if not os.path.isfile(path):
         raise MeasError(f"{path}: no such file")
+    skip = 0
     with open(path, encoding="utf-8", errors="replace") as fh:
-        header = fh.readline().split()
+        line = fh.readline()
+        while line.startswith("#"):
+            skip += 1
+            line = fh.readline()
+        header = line.split()
     if not header:
         raise MeasError(f"{path}: empty file or empty header line")
     if vector_suffix(header[0]) != "time":
@@ -89,7 +96,7 @@ def read_waves(path, names):
                             + ", ".join(header[i] for i in hits))
         index[n] = hits[0]
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2, dtype=float, comments=None)
+        data = np.loadtxt(path, skiprows=skip + 1, ndmin=2, dtype=float, comments=None)
     except ValueError as exc:  # a non-number or a changed column count; numpy gives the row
         raise MeasError(f"{path}: garbled data (numpy counts rows from 0 at the line after the header): {exc}") from None
     if data.shape[0] < 2:
