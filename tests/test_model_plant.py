@@ -11,6 +11,7 @@ from model_synth import synthetic  # noqa: E402
 
 from model import figures  # noqa: E402
 from model.loop import gain_per_cycle, loop_k, ripple_jitter_pp  # noqa: E402
+from model.params import ParamsError  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.sequencer import FAIL, LOCKED, Sequencer, cold_start  # noqa: E402
 
@@ -314,9 +315,9 @@ def test_per_code_compliance_limits_the_band_of_that_code():
     pl = Plant(p, 1 / t, vctl0=0.15)
     pl.run(1500, 6, 3)
     assert pl.vctl == pytest.approx(0.34, abs=1e-4)
-    with pytest.raises(Exception):
+    with pytest.raises(ParamsError, match=r"compliance_v: '16' is not a pump code 0\.\.15"):
         synthetic(compliance_v={"16": [0.1, 0.2]})
-    with pytest.raises(Exception):
+    with pytest.raises(ParamsError, match=r"compliance_v\[3\]: 0\.3 is not below 0\.2"):
         synthetic(compliance_v={"3": [0.3, 0.2]})
 
 

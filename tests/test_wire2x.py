@@ -342,14 +342,30 @@ def test_decks_main_nominal_run_fails(tmp_path):
 
 # ---- tools/results_table.py, whose mapping the table reuses: a missing or garbled values file fails ----
 
-@pytest.mark.parametrize("bad", ["", "row,where\n", HEAD, HEAD + "err,tt_0p70v_25c,abc,,schematic\n",
-                                 HEAD + "err,tt_0p70v_25c\n", HEAD + "nosuchrow,tt_0p70v_25c,1,,schematic\n"])
-def test_results_table_garbled_fails(tmp_path, bad):
+@pytest.mark.parametrize("bad,says", [
+    ("", "has no header row,where,value"),
+    ("row,where\n", "has no header row,where,value"),
+    (HEAD, "holds no figure"),
+    (HEAD + "err,tt_0p70v_25c,abc,,schematic\n", "line 2: 'abc' is not a number"),
+    (HEAD + "err,tt_0p70v_25c\n", "line 2: the fields don't match the header"),
+    (HEAD + "nosuchrow,tt_0p70v_25c,1,,schematic\n", "row nosuchrow is not in the limits"),
+    (HEAD + "err,ff_0p735v_0c,1,,schematic\n", "corner ff_0p735v_0c is not in the limits"),
+])
+def test_results_table_garbled_fails(tmp_path, bad, says):
+    # each input fails with its own reason (sys.exit with the message: exit status 1 and the text on stderr)
     import results_table
     lim = write(tmp_path, "limits.toml", LIMITS)
     with pytest.raises(SystemExit) as exc:
         results_table.main(["--values", write(tmp_path, "v.csv", bad), "--run", "r", "--limits", lim])
-    assert exc.value.code not in (0, None)
+    assert isinstance(exc.value.code, str) and exc.value.code.startswith("results_table: ")
+    assert says in exc.value.code
+
+
+def test_results_table_missing_values_file_fails(tmp_path):
+    import results_table
+    lim = write(tmp_path, "limits.toml", LIMITS)
+    with pytest.raises(FileNotFoundError, match="no_such.csv"):
+        results_table.main(["--values", str(tmp_path / "no_such.csv"), "--run", "r", "--limits", lim])
 
 
 def test_results_table_known_answer(tmp_path, capsys):
