@@ -185,7 +185,7 @@ The tests (the command that `.ci/run` calls, beside `signoff run`):
 
     make test
 
-Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`. `make help` lists
+Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`: it installs the Debian packages that it uses (make, rsync, git, time, python3, python3-venv; as root, or through sudo) before it checks for every tool. `make help` lists
 a target for each step: one bench at one corner (`make tuning CORNER=ss_0p665v_100c`, and model, step, mismatch),
 the logic's bench (`make logic`), every bench at every corner (`make signoff`), every bench at every corner with
 doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the closed-loop check of mismatch seeds
