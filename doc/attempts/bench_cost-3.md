@@ -6,7 +6,7 @@ ss 0.665 V 0 C 10 -> 11, ff 0.735 V 100 C 7 -> 8 at 0.15 fF). A higher loop gain
 step bench's runs, which are sized from the model's loop constant.
 
 Runs on 50f6c26 (schematic; `signoff sim signoff/patap.toml BENCH --corner C --out build/verify/NAME`, two to six
-at once beside two other workers' runs; user time of `/usr/bin/time -v`):
+at once beside two other simulations on the machine; user time of `/usr/bin/time -v`):
 - step at tt_0p70v_25c: 1482 s (24.7 minutes; 30.8 minutes of wall in CI's run of e3b88b3), its transistor decks
   97 / 97 / 95 cycles after the step (twin / up / dn) at a loop constant of 0.0323; agree_pct 53.46 % (64.71 %);
 - step at ss_0p665v_0c: 1546 s (25.8 minutes; 26.9 in that run): the bench's own band search ends on band 4, whose

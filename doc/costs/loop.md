@@ -125,7 +125,7 @@ Every corner locks by the four tests, and ss_0p665v_0c is the last to come to re
 
 The runs above were made on earlier circuits. These are on the circuit and deck of commit b5ae60c (the same as CI's
 run of 25c3749: only docs and signoff/pending changed between them), at 0.15 fF, schematic, on this machine with
-three other workers' runs beside them (load average 7 to 8; each run 90 to 97 % of a core):
+three other simulations on the machine beside them (load average 7 to 8; each run 90 to 97 % of a core):
 
 | run | how it was run |
 |---|---|
@@ -204,7 +204,7 @@ corner more than the others was not measured. The 3 ps step stays.
 ## What a run costs now (the deck of commit 81ffb12)
 
 Unchanged at 0.15 fF: the deck's runs there are those of before (the vctl presets there are still 0.1 V), 44 ns at
-3 ps, KLU: 16912 to 16914 points, on this machine with three other workers' runs beside it 608.4 s (10.1 min) at
+3 ps, KLU: 16912 to 16914 points, on this machine with three other simulations beside it 608.4 s (10.1 min) at
 ss 0 C and 651.2 s (10.9 min) at tt (36.0 and 38.5 ms a point), 583.7 s (9.7 min) at ff 0 C, 556.6 s (9.3 min) at
 ss 100 C; at 0.3 fF 639 to 658 s. The aim of about 7 minutes is not met: neither a 4 ps step (its lock margin,
 above) nor breakpoint-free sources (its error_pp) keeps what the run measures, and the length is set by the

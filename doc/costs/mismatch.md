@@ -4,7 +4,7 @@
 
 Each row one `signoff sim signoff/patap.toml mismatch --corner CORNER --out build/signoff/mm2-COMMIT-CORNER`,
 schematic (the cells' xschem netlists, {cwire} on every net), one ngspice thread a run, at most two of these runs at
-once on the shared 8-core machine (1-minute load average 7 to 9 throughout: three other workers' runs beside them).
+once on the shared 8-core machine (1-minute load average 7 to 9 throughout: three other simulations on the machine beside them).
 User time: the whole `signoff sim` command under `/usr/bin/time -v`. Static share: the part of the user time that
 the static error's ngspice runs took: the wall time of each of the bench's decks (the time of its .log less that of
 its .sp, in the run folder), summed over the static part's decks (curve, pump_*, nominal_bal*, seed*_p*) against

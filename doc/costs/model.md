@@ -83,7 +83,7 @@ measurements' (no run of the logic bench before the change was made here; CI's r
 | A | model tt, ss 0 C (`model-C-after`); logic (`logic-after`) | commit bc4d266 | the delay table from a start clamped 2 periods at rbias's operating point, its first value read max(4 periods, 1 ns) after the start (drift check 1 ps), the later values 1 period after their ramp as before; guess margin 5 %; stepped supply runs 14 periods |
 | B | model tt, ss 0 C (`model-C-after2`) | commit a972168 | A, the later values read 2 periods after their ramp, the compliance's pump runs at a 4 ps step (rejected: below) |
 | final | model tt, ss 0 C (`model-C-final`); logic (`logic-final`) | commit a39b01c | B with the compliance back at 2 ps (the bench's settings now) |
-| reference | line_delay_table called by hand on run A's header and cells (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and the start-up file of the run folder set), bands' own periods and vctl points of run A, clamp 2 periods, first value 12 periods after the start, each later one 6 after its ramp | working tree of bc4d266 | tt bands 2 and 5, ss 0 C bands 1 and 5: every reading within 0.02 ps of the one a period earlier |
+| reference | line_delay_table called directly, outside the bench, on run A's header and cells (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and the start-up file of the run folder set), bands' own periods and vctl points of run A, clamp 2 periods, first value 12 periods after the start, each later one 6 after its ramp | working tree of bc4d266 | tt bands 2 and 5, ss 0 C bands 1 and 5: every reading within 0.02 ps of the one a period earlier |
 
 ## The delay table against the reference (ps; vctl 0.07 / 0.19 / 0.31 / 0.43 / 0.55 V at tt, 0.05 / 0.165 / 0.28 / 0.395 / 0.51 V at ss 0 C)
 
@@ -254,7 +254,7 @@ there. The edges are compliance_range's on each code's points, as before. Inside
 the other codes: the search takes every point between the middle and each edge to meet the tolerance, as the edge
 points and the middle do (a point inside that failed would have cut the range there on the whole grid and is not
 seen); the first code's whole first pass is measured at every corner. Checks:
-- the whole 20 mV grid, 0.05 .. 0.65 V, at all ten codes, one deck of meas.pump.pump_currents called by hand on the
+- the whole 20 mV grid, 0.05 .. 0.65 V, at all ten codes, one deck of meas.pump.pump_currents called directly, outside the bench, on the
   header and cells of the cut runs' folders (SIGNOFF_HEADER and SIGNOFF_NETLIST set; 620 pump runs a corner),
   compliance_range with the interpolated reference on each code: at tt and at ss 0 C the search's edges at every
   code. On that grid the points inside each range, two steps or more from its edges, lie within 4.2 % of the
@@ -279,7 +279,7 @@ Pump runs: tt 148 (4 decks), ss 0 C 162 (5 decks), ss 100 C 164, ff 0 C 150, ff 
 | rejected (below) | cut2-C, tt and ss 0 C | commit 4c93d34 |
 | reference | the whole 20 mV grid at ten codes (Checks above), one deck a corner in build/grid20-C, C = tt_0p70v_25c, ss_0p665v_0c (two at once); 576 and 601 s of user time | meas/pump.py of commit 5925e0e, on the cut1-C folders' header and cells |
 
-The machine was shared with three other workers' runs (load average 6 to 10 on 8 cores).
+Three other simulations ran on the machine beside these (load average 6 to 10 on 8 cores).
 
 ## Figures (model, on block measurements of the schematic)
 

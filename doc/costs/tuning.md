@@ -48,7 +48,7 @@ The delays that set them (ps; low end / high end of the compliance, tt 0.090 / 0
 
 Runs: before, `signoff sim signoff/patap.toml tuning --corner CORNER --out build/signoff/tuning-CORNER-before` on a
 worktree at commit 1f4e4ee; after, the same command (`--out build/signoff/tuning-CORNER-after3`) on a worktree at
-commit 71b794b; reference, the bench at commit 71b794b run by hand in a folder with the after run's header and
+commit 71b794b; reference, the bench at commit 71b794b run outside signoff in a folder with the after run's header and
 cells (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`, `SIGNOFF_CORNER` set, then
 `python3 benches/tuning.py --long-settle --bands 0..6` at tt and `--bands 0..3` at ss), whose bands ran at the
 same periods as the after run's. The reference's f_low_ghz covers only its bands and is not the row's figure.
