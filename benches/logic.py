@@ -7,7 +7,10 @@ carry a corner). Steps:
      bench's block measurements (benches/model.py's measure: ngspice on the schematic blocks, the same decks, but
      for the supply sensitivity, which no case uses: measure(..., supply=False)) at this run's corner, written to
      the run folder; outside signoff, --params-tt, else tests/cases/params_tt_0p70v_25c.json
-     (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json.
+     (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json, recorded
+     from the model bench's runs named in each file's source (`signoff sim signoff/patap.toml model --corner C`
+     on commit 986240d for the sets committed now), not measured in this run: a comment line for each set says
+     so and names its run, read from the file; a set that names no run fails the bench.
   2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
      on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
      a false lock at two periods, a false lock on a forced band that can't reach one period, an input rate
@@ -107,8 +110,21 @@ def tt_params(args, folder):
             raise RunError(f"the block measurements wrote no {path}")
         return path, f"block measurements of this run (benches/model.py's measure) at {params.corner}, in {meas_dir}"
     if os.path.isfile(TT_CASE):
-        return TT_CASE, "tests/cases/params_tt_0p70v_25c.json (no simulation in this run)"
+        return TT_CASE, (f"tests/cases/params_tt_0p70v_25c.json, recorded from an earlier run, not measured in this "
+                         f"run: {recorded_from(TT_CASE)}")
     raise RunError(f"no typical parameters: not in a signoff run, no --params-tt, no {TT_CASE}")
+
+
+def recorded_from(path):
+    """The run that made a recorded parameter set, from its own source (model.params.Params.source: the bench
+    field names the command, corner and commit of the model bench's run; a copy says so in its params field).
+    RunError where the file names no run: a set whose origin is not recorded is not used."""
+    from model.params import Params
+    src = Params.load(path).source or {}
+    bench = src.get("bench")
+    if not isinstance(bench, str) or not bench.strip():
+        raise RunError(f"{path}: the parameter set names no run that made it (no source.bench)")
+    return bench.strip()
 
 
 def extra_params(args):
@@ -224,7 +240,11 @@ def main(argv=None):
     tt, where = tt_params(args, folder)
     say(f"typical parameters: {where}")
     extra = extra_params(args)
-    say(f"other parameter sets: {', '.join(os.path.relpath(p, ROOT) for p in extra) or 'none'}")
+    if not extra:
+        say("other parameter sets: none")
+    for p in extra:
+        say(f"parameter set {os.path.relpath(p, ROOT)}: recorded from an earlier run, not measured in this run: "
+            f"{recorded_from(p)}")
     cases, _ = checks.plan_cases(tt, extra, APERTURE_S)
     results = run_cocotb(cases, folder, table)
     figs = checks.summarise(results, min_cases=len(cases))

@@ -1,9 +1,11 @@
 """Tests of the logic bench's measurement code (tests/logic/checks.py, benches/logic.py) on inputs with known answers.
 
 The parameter sets are synthetic (written here to pytest's tmp folders): a line whose delay at vmid rises by a
-known step per band code, so that the band the search must end on, and the rates out of range, are known by hand.
+known step per band code, so that the band the search must end on, and the rates out of range, follow from the set
+as it is built.
 One short cocotb run (a single cold start) checks the lock time against the sequence's clk count.
 """
+import importlib.util
 import json
 import os
 import shutil
@@ -290,6 +292,44 @@ def test_bench_without_icarus_fails_and_prints_no_figure(tmp_path):
     assert "error: RunError: Icarus (iverilog, vvp) is not on PATH" in r.stderr, r.stderr[-2000:]
     assert "cocotb is not installed" not in r.stderr
     assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout
+
+
+def test_bench_says_the_other_sets_are_recorded_and_names_their_runs(tmp_path):
+    # each slow or fast set gets a comment line: recorded from an earlier run (named from the file's own source),
+    # not measured in this run; a set that names no run fails the bench (exit 2, no figure). PATH without Icarus
+    # stops the bench after those lines.
+    if not os.path.isfile(VENV_PY):
+        pytest.fail("build/venv is missing (make venv): this test needs its cocotb")
+    tt = str(tmp_path / "tt.json")
+    synth().save(tt)
+    slow = str(tmp_path / "slow.json")
+    synth(corner="ss_0p665v_0c", source={"bench": "RUN-S on commit aaaa"}).save(slow)
+    fast = str(tmp_path / "fast.json")
+    synth(corner="ff_0p735v_0c", source={"bench": "RUN-F on commit bbbb"}).save(fast)
+    env = dict(os.environ, PATH=os.path.dirname(VENV_PY))
+    cmd = [VENV_PY, BENCH, "--params-tt", tt, "--table", table(tmp_path), "--out", str(tmp_path / "run"), "--extra"]
+    r = subprocess.run(cmd + [slow, fast], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 2 and "Icarus (iverilog, vvp) is not on PATH" in r.stderr, r.stderr[-2000:]
+    lines = [ln for ln in r.stdout.splitlines() if ln.startswith("# parameter set ")]
+    assert len(lines) == 2
+    assert "slow.json: recorded from an earlier run, not measured in this run: RUN-S on commit aaaa" in lines[0]
+    assert "fast.json: recorded from an earlier run, not measured in this run: RUN-F on commit bbbb" in lines[1]
+    bare = str(tmp_path / "bare.json")
+    synth(corner="ss_0p665v_100c").save(bare)             # its source names no run
+    r = subprocess.run(cmd + [slow, bare], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 2
+    assert f"error: RunError: {bare}: the parameter set names no run that made it" in r.stderr, r.stderr[-2000:]
+    assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout
+
+
+def test_committed_sets_name_their_runs():
+    # the slow and fast sets that the bench takes by default each name the model bench's run that made them
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "ff_0p735v_0c", "ff_0p735v_100c", "tt_0p70v_25c"):
+        run = bench.recorded_from(os.path.join(ROOT, "tests", "cases", f"params_{corner}.json"))
+        assert f"signoff sim signoff/patap.toml model --corner {corner}` on commit " in run
 
 
 def test_bench_missing_params_fails(tmp_path):
