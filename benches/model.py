@@ -220,10 +220,8 @@ def pick_longest(pts, delay_of):
     return max(keyed, key=lambda k: k[:2])[2]
 
 
-def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
+def measure(folder, bands=None, codes=None, supply=True):
     """Every block measurement of the corner -> Params (also written to folder/params_<corner>.json).
-    offset_given_s (development runs only, --offset-ps): the detector offset is not simulated but taken as given,
-    and the parameter file's source says so.
     bands: the band codes of the delay table (default None: all 16, the bands that lock no input rate at their two
     end points only, see DELAY_SPARSE); a list: those bands at every point, the others' rows left out
     (Params.delay_bands). codes: the pump codes of the compliance, the currents and the detector (default None:
@@ -265,8 +263,7 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
         off_code = code_list[len(code_list) // 2]
     else:
         off_code = int(sorted(table)[len(table) // 2]) if table else NOMINAL_CODE
-    cur = pump_currents(folder, cur_codes, [mid], name="pump_currents_mid",
-                        state_at=(off_code, 0) if offset_given_s is None else None)
+    cur = pump_currents(folder, cur_codes, [mid], name="pump_currents_mid", state_at=(off_code, 0))
     icp = [None] * 16
     for k, c in enumerate(cur_codes):
         icp[c] = 0.5 * (cur["i_up"][k][0] + cur["i_dn"][k][0])
@@ -274,20 +271,14 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
         + " ".join(f"{icp[c] * 1e6:.1f}" for c in cur_codes) + f" uA ({clock() - t0:.0f} s)")
 
     opts = [mid]
-    if offset_given_s is None:
-        det = detector_offset(folder, opts, off_code, PERIOD_S, shifts_s=OFFSET_SHIFTS_S, ic=[cur["state"]],
-                              settle_cycles=DET_SETTLE_CYCLES, meas_cycles=DET_MEAS_CYCLES, tstep_s=DET_STEP_S)
-        say(f"detector offset {', '.join(f'{o * 1e12:+.2f}' for o in det['offset_s'])} ps at "
-            f"{', '.join(f'{v:.3f}' for v in opts)} V, code {off_code}, charge per second of error "
-            f"{det['charge_per_s'][0] * 1e6:.2f} uA, up/dn overlap {det['overlap_s'][0] * 1e12:.1f} ps "
-            f"({clock() - t0:.0f} s)")
-        src["detector"] = (f"pfd + cp from the pump's operating point at code {off_code}, {mid:.3f} V "
-                           f"(pump_currents_mid), {DET_SETTLE_CYCLES} cycles settled, {DET_MEAS_CYCLES} measured")
-    else:
-        det = {"offset_s": [offset_given_s] * len(opts), "charge_per_s": [math.nan] * len(opts),
-               "overlap_s": [math.nan]}
-        src["offset"] = f"NOT MEASURED: given on the command line (--offset-ps {offset_given_s * 1e12:g})"
-        say(f"detector offset NOT MEASURED: taken as {offset_given_s * 1e12:+.2f} ps (--offset-ps)")
+    det = detector_offset(folder, opts, off_code, PERIOD_S, shifts_s=OFFSET_SHIFTS_S, ic=[cur["state"]],
+                          settle_cycles=DET_SETTLE_CYCLES, meas_cycles=DET_MEAS_CYCLES, tstep_s=DET_STEP_S)
+    say(f"detector offset {', '.join(f'{o * 1e12:+.2f}' for o in det['offset_s'])} ps at "
+        f"{', '.join(f'{v:.3f}' for v in opts)} V, code {off_code}, charge per second of error "
+        f"{det['charge_per_s'][0] * 1e6:.2f} uA, up/dn overlap {det['overlap_s'][0] * 1e12:.1f} ps "
+        f"({clock() - t0:.0f} s)")
+    src["detector"] = (f"pfd + cp from the pump's operating point at code {off_code}, {mid:.3f} V "
+                       f"(pump_currents_mid), {DET_SETTLE_CYCLES} cycles settled, {DET_MEAS_CYCLES} measured")
     offset_mid = _interp(mid, opts, det["offset_s"])
 
     # the table spans the compliance and vmid (where the band search holds vctl), whichever reaches farther
@@ -341,10 +332,9 @@ def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
     params = Params(
         corner=corner, vdd=vdd, temp=temp, cscale=cscale, c1_f=c1, vctl_v=vctl, delay_s=delay,
         vctl_lo_v=lo, vctl_hi_v=hi, vmid_v=pre["vmid_v"], icp_a=icp, offset_s=offset_mid,
-        kpd_c_per_s=None if offset_given_s is not None else _interp(mid, opts, det["charge_per_s"]),
-        kpd_code=None if offset_given_s is not None else off_code,
+        kpd_c_per_s=_interp(mid, opts, det["charge_per_s"]), kpd_code=off_code,
         compliance_v={str(c): list(r) for c, r in comp.items()}, preset_tau_s=pre["preset_tau_s"],
-        pfd_reset_s=None if offset_given_s is not None else min(det["overlap_s"]), source=src,
+        pfd_reset_s=min(det["overlap_s"]), source=src,
         c_line_vctl_v=c_v, c_line_f_table=c_tab, delay_bands=band_list,
         delay_filled=filled or None, icp_codes=code_list)
     if table is None and code_list is None:
@@ -722,9 +712,6 @@ def main(argv=None):
     ap.add_argument("--to", help="where --copy writes")
     ap.add_argument("--plot", help="with --params: also write this plot (PNG)")
     ap.add_argument("--table", help="with --params: this trim table instead of rtl/icp_trim.memh")
-    ap.add_argument("--offset-ps", type=float,
-                    help="development runs only: take the detector offset as given instead of simulating it "
-                         "(the parameter file and the output say so)")
     args = ap.parse_args(argv)
     if args.copy:
         if not args.to:
@@ -733,19 +720,19 @@ def main(argv=None):
         return 0
     if args.params:
         params = Params.load(args.params)
+        if "offset" in params.source:
+            # a set whose detector offset was given, not measured (a switch of the bench before, since removed)
+            raise ParamsError(f"{args.params}: its detector offset was not measured ({params.source['offset']})")
         say(f"model alone on {args.params} (corner {params.corner}); no simulation in this run")
     else:
         from meas.spice import run_folder
-        params = measure(run_folder(), None if args.offset_ps is None else args.offset_ps * 1e-12)
+        params = measure(run_folder())
     if args.table:
         if not args.params:
             raise ParamsError("--table goes with --params (the bench itself reads rtl/icp_trim.memh)")
         table, where = load_table(args.table), args.table
     else:
         table, where = trim_table(params)
-    if "offset" in params.source:
-        say(f"offset: {params.source['offset']}")
-        print("offset_measured = 0")
     run_model(params, table, where)
     if args.plot:
         plot(params, table, where, args.plot)

@@ -27,10 +27,9 @@ Figures (meas/tuning.py; the specification's rows range_low, range_high, band_ov
   runtime_s. The K_DL at a lock point is the model bench's (its delay table has five points a band).
 Files in the run folder: tuning.csv (band, vctl_v, delay_ps, period_ps, stage1_ps .. stage8_ps, drift_ps),
 tuning.json (the whole table and the compliance), read by benches/tuning_plot.py (the two ends of every band).
-`python3 benches/tuning.py --fixed-range` (design use only, never in signoff) takes vctl from 0.15 V to vdd - 0.15 V
-instead of the pump's compliance and prints compliance_measured = 0. `--long-settle` (design use only) settles
-LONG_SETTLE_FIRST and LONG_SETTLE periods instead (the reference that the short settling is checked against);
-`--bands A..B` (design use only) runs those bands alone.
+The bench takes no arguments (one given fails it): the range is always the pump's measured compliance, every band is
+run, and the settling is the bench's own (the reference runs with longer settling that doc/costs/tuning.md names were
+made with a switch of the bench at commit 71b794b, since removed).
 Exit status 1 when a simulation or a measurement fails (no figure is then printed as a pass).
 """
 import csv
@@ -50,7 +49,6 @@ from meas.spice import run_folder  # noqa: E402
 
 N_BANDS = 16
 TRIM_TABLE = "rtl/icp_trim.memh"
-FIXED_MARGIN_V = 0.15
 # one measured wavefront a stage and vctl value, as the model bench's delay table (meas.linesweep's MEAS is 2): the
 # bands simulated both ways moved by 0.3 .. 1.1 ps (0.1 .. 0.5 %) at tt (doc/failures/dl-sweep-direction.md)
 LINE_MEAS = 1
@@ -60,16 +58,15 @@ LINE_MEAS = 1
 # (a settling in cycles), so that the check against the reading one period earlier needs 4. The high end after
 # the step: tt band 1 +0.02 ps at 4.5 periods, ss band 0 +0.19 ps at 3.5, ss bands 5, 14, 15 within 0.15 ps at 3,
 # 2, 2; in the bench, whose step comes half a period later in the clock's cycle, ss bands 13 to 15 read at 2
-# periods had moved by 1.7 to 2.5 ps over the period before, so 2.5. Against the bench's --long-settle runs the
-# readings were within 0.1 ps at tt and 0.3 ps at ss (bands 0..6 and 0..3; doc/costs/tuning.md).
+# periods had moved by 1.7 to 2.5 ps over the period before, so 2.5. Against reference runs settled 18 periods
+# before the low end and 12 after the step the readings were within 0.1 ps at tt and 0.3 ps at ss (bands 0..6 and
+# 0..3; doc/costs/tuning.md).
 CLAMP_PERIODS = 2            # rbias's outputs held at their operating point from the start for this many periods
 SETTLE_FIRST_S = 1.0e-9      # the low end's reading: at least this long after the start,
 SETTLE_FIRST_MIN = 4         #   and at least this many periods
 SETTLE_S = 0.875e-9          # the high end's reading: at least this long after the step,
 SETTLE_MIN = 2.5             #   and at least this many periods
 DRIFT_TOL_S = 1.0e-12        # a reading that moved by more than this over its last period of settling fails
-LONG_SETTLE_FIRST = 18       # --long-settle: periods before the low end's reading and after the step
-LONG_SETTLE = 12
 
 
 def pump_codes():
@@ -157,43 +154,18 @@ def settle_drift_max(table, tol=DRIFT_TOL_S):
 
 
 def main(argv):
+    if argv[1:]:
+        raise MeasError(f"unknown arguments {argv[1:]}: the bench takes none")
     t0 = time.monotonic()
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    args = argv[1:]
     bands = list(range(N_BANDS))
-    if "--bands" in args:
-        # design use only: some bands (consecutive codes, as meas/tuning.py needs), for a reference of --long-settle
-        k = args.index("--bands")
-        try:
-            lo_b, hi_b = (int(x) for x in args[k + 1].split(".."))
-        except (IndexError, ValueError):
-            raise MeasError("--bands needs A..B (band codes)") from None
-        if not 0 <= lo_b < hi_b < N_BANDS:
-            raise MeasError(f"--bands {lo_b}..{hi_b}: need 0 <= A < B <= {N_BANDS - 1}")
-        bands = list(range(lo_b, hi_b + 1))
-        args = args[:k] + args[k + 2:]
-        print(f"# bands {lo_b}..{hi_b} only (--bands, design use)")
-    if any(a not in ("--fixed-range", "--long-settle") for a in args):
-        raise MeasError(f"unknown arguments {args} (only --fixed-range, --long-settle, --bands A..B)")
-    if "--fixed-range" in args:
-        # design use only: the fine tune from 0.15 V to vdd - 0.15 V instead of the pump's measured compliance
-        lo, hi, codes = FIXED_MARGIN_V, vdd - FIXED_MARGIN_V, []
-        print(f"# vctl range fixed at {lo:.3f} .. {hi:.3f} V (--fixed-range), not the pump's compliance")
-        print("compliance_measured = 0")
-    else:
-        lo, hi, codes = compliance(folder, vdd)
-        print("compliance_measured = 1")
+    lo, hi, codes = compliance(folder, vdd)
     op = bias_operating_point(folder)
     print(f"# rbias's operating point: vbn {op['vbn']:.4f} V, vbp {op['vbp']:.4f} V (the start-up clamp's levels, "
           f"released after {CLAMP_PERIODS} periods)")
-    if "--long-settle" in args:
-        # design use only: the reference for the short settling
-        settle = dict(settle_first=LONG_SETTLE_FIRST - LONG_SETTLE, settle=LONG_SETTLE)
-        print(f"# --long-settle: {LONG_SETTLE_FIRST} periods before the low end, {LONG_SETTLE} after the step")
-    else:
-        settle = dict(settle_first=SETTLE_FIRST_MIN - SETTLE_MIN, settle=SETTLE_MIN,
-                      settle_time_s=(SETTLE_FIRST_S, SETTLE_S))
+    settle = dict(settle_first=SETTLE_FIRST_MIN - SETTLE_MIN, settle=SETTLE_MIN,
+                  settle_time_s=(SETTLE_FIRST_S, SETTLE_S))
     vctl = [lo, hi]
     table = line_delay_table(folder, bands, vctl, period_s="auto", name="tuning", meas=LINE_MEAS,
                              clamp=(op["vbn"], op["vbp"], CLAMP_PERIODS), check_drift=True, **settle)

@@ -96,6 +96,21 @@ def test_bench_model_alone_prints_every_row(tmp_path, capsys):
     assert vals["uncovered_rates"] == 0 and vals["cold_start_failures"] == 0
 
 
+def test_bench_has_no_given_offset_and_refuses_a_set_with_one(tmp_path):
+    # the bench measures the detector's offset every time: no switch gives it one, and a parameter set whose source
+    # says that its offset was given (as the removed switch wrote) fails the model-alone run with that reason
+    bench = _bench()
+    with pytest.raises(SystemExit) as exc:
+        bench.main(["--offset-ps", "1.0"])
+    assert exc.value.code == 2                       # argparse: an unknown argument
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    p.source = dict(p.source, offset="NOT MEASURED: given on the command line (--offset-ps 1)")
+    path = tmp_path / "params_given.json"
+    p.save(str(path))
+    with pytest.raises(ParamsError, match="its detector offset was not measured"):
+        bench.main(["--params", str(path)])
+
+
 def test_bench_copy_names_the_run(tmp_path):
     bench = _bench()
     run = tmp_path / "run"
@@ -239,7 +254,7 @@ def test_subset_lists():
     assert bench._check_list("bands", [5, 2], 16) == [5, 2]
     import inspect
     sig = inspect.signature(bench.measure)
-    assert list(sig.parameters) == ["folder", "offset_given_s", "bands", "codes", "supply"]
+    assert list(sig.parameters) == ["folder", "bands", "codes", "supply"]     # no given offset: always measured
     assert sig.parameters["bands"].default is None and sig.parameters["codes"].default is None
     assert sig.parameters["supply"].default is True
 

@@ -403,12 +403,12 @@ def test_reduced_measure_needs_the_three_arguments():
 
     class Full:
         @staticmethod
-        def measure(folder, offset_given_s=None):
+        def measure(folder):
             return None
 
     class Reduced:
         @staticmethod
-        def measure(folder, offset_given_s=None, bands=None, codes=None, supply=True):
+        def measure(folder, bands=None, codes=None, supply=True):
             return None
 
     assert not b.reduced_measure(Full)

@@ -346,3 +346,22 @@ def test_two_value_table_settles_each_band_by_its_period(monkeypatch):
     # without check_drift the table has no drift
     t2 = ls.line_delay_table("f", [0, 1], [0.09, 0.53], period_s=250e-12, vdd=0.7)
     assert t2["drift_s"] is None and t2["settle_periods"] == [(7, 1), (7, 1)]
+
+
+@pytest.mark.parametrize("args", [["--fixed-range"], ["--long-settle"], ["--bands", "0..3"], ["x"]])
+def test_tuning_bench_takes_no_switch(args, monkeypatch, tmp_path):
+    # the range is the pump's measured compliance and every band is run: any argument fails the bench before it
+    # simulates (the switches that gave a fixed range, longer settling or some bands are gone)
+    import importlib.util
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("tuning_bench", os.path.join(root, "benches", "tuning.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    ran = []
+    monkeypatch.setattr(bench, "compliance", lambda *a: ran.append(a))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(MeasError, match="unknown arguments .*the bench takes none"):
+        bench.main(["tuning.py"] + args)
+    assert not ran

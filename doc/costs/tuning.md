@@ -24,7 +24,7 @@ both and is not this bench's to cut; it took about 70 to 80 s of one core a corn
 
 ## Figures and cost
 
-| corner | figure | before (1f4e4ee) | after (71b794b) | reference (--long-settle) |
+| corner | figure | before (1f4e4ee) | after (71b794b) | reference (--long-settle at 71b794b) |
 |---|---|---|---|---|
 | tt_0p70v_25c | f_low_ghz (range_low, <= 3.2) | 1.8880 | 1.8888 | (bands 0..6 only) |
 | tt_0p70v_25c | f_high_ghz (range_high, >= 4.8) | 7.7559 | 7.8295 | 7.8305 |
@@ -50,7 +50,8 @@ Runs: before, `signoff sim signoff/patap.toml tuning --corner CORNER --out build
 worktree at commit 1f4e4ee; after, the same command (`--out build/signoff/tuning-CORNER-after3`) on a worktree at
 commit 71b794b; reference, the bench at commit 71b794b run outside signoff in a folder with the after run's header and
 cells (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`, `SIGNOFF_CORNER` set, then
-`python3 benches/tuning.py --long-settle --bands 0..6` at tt and `--bands 0..3` at ss), whose bands ran at the
+`python3 benches/tuning.py --long-settle --bands 0..6` at tt and `--bands 0..3` at ss; switches of the bench at
+that commit, since removed: the bench takes no argument now), whose bands ran at the
 same periods as the after run's. The reference's f_low_ghz covers only its bands and is not the row's figure.
 
 Run time on one core (user time, /usr/bin/time -v) and the simulated time of the line's decks (line_ns, a count
@@ -87,7 +88,8 @@ line_ns is exact.
 The delay at a vctl end is one measured wavefront through each stage, its edges interpolated on a time step of at
 most 5 ps (against 2 ps the delay moved by at most 0.4 ps, the same in both). After the cut, the settling checks
 bound what is left of the settling to about the largest drift printed (settle_drift_max_ps, at most 0.6 ps here);
-the reference runs (`--long-settle`: 18 periods before the low end, 12 after the step) give the settled delays.
+the reference runs (`--long-settle` at 71b794b: 18 periods before the low end, 12 after the step) give the settled
+delays.
 So the after figures resolve a delay to about 0.5 ps: f_high_ghz to about 0.4 % (0.03 GHz at tt, 0.02 at ss),
 f_low_ghz to about 0.1 %, overlap_pct to about 2 points (two delays of 0.5 ps over a fine range of 50 ps). Against
 the reference they were within 0.1 ps at tt and 0.3 ps at ss (the low ends still a little short, the high ends a

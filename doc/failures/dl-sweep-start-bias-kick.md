@@ -6,7 +6,7 @@ vctl 0.09 V, read 204.8 ps at the former first reading (7 periods after the star
 ss_0p665v_100c band 0 at 250 ps, vctl 0.11 V, 227.4 against 222.8 ps. The bench tuning's figures of commit
 1f4e4ee (four values a band, the first one read 7 periods after the start) carried that error at the slow end of
 every band whose period is short: band 1 at ss_0p665v_100c read 257.6 ps there against 248.9 ps in the bench's
-own reference run (`--long-settle`, 18 periods), so that band_overlap read 32.9 % at that corner where the
+own reference run (`--long-settle`, a switch since removed, 18 periods), so that band_overlap read 32.9 % at that corner where the
 settled pair 1-2 gives 24.8 % (still above its 10 %).
 
 Cause: the run starts from uic (doc/failures/bench-kit-buffer-operating-point.md), and the charging of the
