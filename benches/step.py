@@ -83,10 +83,10 @@ Writes in the run folder: preset.sp/.log, search_b*.sp/.log (the band search), t
 factors.sp/.log/.txt, step_twin/up/dn.sp/.log/.txt, step.params, step_model.json.
 
     python3 benches/step.py                              the bench (through signoff)
-    python3 benches/step.py --params FILE                the same with the block measurements read from a
-                                                         parameter file instead of measured (development only)
-    python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder
-    python3 benches/step.py --tstep-ps 2                 the bench at another time step (development only)
+    python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder (it
+                                                         prints no figure)
+The bench measures every figure that it prints in its own run: no switch gives it block measurements or another
+time step.
 """
 from __future__ import annotations
 
@@ -462,18 +462,12 @@ def responses(params, band, icp, v_lock, k):
     return y_model, t_model, km_lo, plant, plant_v
 
 
-def bench(params_file=None):
+def bench():
     from meas.spice import run_folder
     folder = run_folder()
     mb = model_bench()
     t0 = time.monotonic()
-    band_tran = None
-    if params_file:
-        params = Params.load(params_file)
-        say(f"block measurements read from {params_file} (corner {params.corner}): development run, not the bench")
-        table, where = mb.trim_table(params)
-    else:
-        params, band_tran, _, table, where = measure_for_step(folder, mb)
+    params, band_tran, _, table, where = measure_for_step(folder, mb)
     t_meas = (time.monotonic() - t0) / 60.0
     corner = os.environ.get("SIGNOFF_CORNER", params.corner)
     if params.corner != corner:
@@ -640,22 +634,14 @@ def plot(folder, png):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="bench step (see the module text)")
-    ap.add_argument("--params", help="read the block measurements from this file (development only)")
     ap.add_argument("--dir", help="a run folder of this bench, for --plot")
     ap.add_argument("--plot", metavar="PNG", help="write the plot of the run folder --dir")
-    ap.add_argument("--tstep-ps", type=float, help="development only: the decks' time step (ps) instead of TSTEP_S")
     args = ap.parse_args(argv)
-    if args.plot:
-        if not args.dir:
-            raise MeasError("--plot needs --dir RUN_DIR")
+    if args.plot or args.dir:
+        if not (args.plot and args.dir):
+            raise MeasError("--plot and --dir go together: the plot of a run folder")
         return plot(args.dir, args.plot)
-    if args.tstep_ps is not None:
-        global TSTEP_S
-        if not 0.5 <= args.tstep_ps <= 5:
-            raise MeasError(f"--tstep-ps {args.tstep_ps}: 0.5 .. 5 ps expected")
-        TSTEP_S = args.tstep_ps * 1e-12
-        say(f"development run: the decks' time step is {args.tstep_ps:g} ps, not the bench's")
-    return bench(args.params)
+    return bench()
 
 
 if __name__ == "__main__":

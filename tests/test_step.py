@@ -661,3 +661,20 @@ def test_plot_of_a_run_with_a_bound(tmp_path):
     assert res.signs["up"].t90_10 is None
     png = plot_step(res, [("model", first_order_response(0.05, 60))], str(tmp_path / "p.png"))
     assert os.path.getsize(png) > 1000
+
+
+@pytest.mark.parametrize("args", [["--params", "p.json"], ["--tstep-ps", "2"]])
+def test_bench_has_no_switch_that_replaces_a_measurement(args, capsys):
+    # block measurements from a file and another time step were switches of the bench: both are gone (argparse
+    # refuses them, exit 2), so every figure that the bench prints comes from its own run
+    b = _bench()
+    with pytest.raises(SystemExit) as exc:
+        b.main(args)
+    assert exc.value.code == 2 and "unrecognized arguments" in capsys.readouterr().err
+
+
+def test_bench_plot_needs_both_the_folder_and_the_file():
+    b = _bench()
+    for args in (["--dir", "x"], ["--plot", "x.png"]):
+        with pytest.raises(MeasError, match="--plot and --dir go together"):
+            b.main(args)
