@@ -43,25 +43,32 @@ time. Steps:
      matched stage gives regular edges at every corner): the twin, with no step, and the reference
      stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE cycles after the release. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
-     simulation (the measurement checks it). Their length is sized to decide the row (meas.step.decide_cycles):
-     each stepped run, after the step, to its sign's cycle-plant 90 % crossing plus 1 / (1 - 0.20) = 1.25 times
-     the plant's 90-10 time for that sign (the row's max, AGREE_MAX_PCT), rounded up, plus N_TAIL (the cycle that
-     a 10 % crossing interpolates to, the fb edge that the pairing drops at a run's end) and N_LATE90 (the
-     transistors' 90 % crossing up to 2 cycles after the model's); the twin as long as the longer stepped run.
-     A transistor response still above 10 % at such a run's end has a 90-10 time over 1.25 times the model's,
-     which alone puts that sign's agreement over 20 %. Time step TSTEP_S; ngspice's default solver (see KLU)
+     simulation (the measurement checks it). Their length follows from the model's loop, never from the row's
+     limit (meas.step.settle_cycles): each stepped run lasts, after the step, until its sign's cycle plant has
+     settled, its response fallen to SETTLE_FRAC = 5 % of the step, and N_TAU = 3 loop time constants (3 / K
+     cycles, K the model's loop constant per cycle from the macro's factors) have passed, the later of the two
+     (the same for a first-order loop: e^-3 = 5 %), rounded up, plus N_TAIL (the cycle that a 10 % crossing
+     interpolates to, the fb edge that the pairing drops at a run's end) and N_LATE90 (the transistors' 90 %
+     crossing up to 4 cycles after the model's); the twin as long as the longer stepped run. So a run's length in
+     cycles is about 3 / K + 6: at K = 0.025 to 0.045 a cycle (the corners' range in CI's run of cae8cba) 126 to
+     73 cycles after the step, about 5 % more than the former rule's 2.85 / K + 6 (the model's 90 % crossing plus
+     1.25 times its 90-10 time), at the same 3 ps step. The run carries the model 0.69 time constants past its
+     own 10 % crossing: a transistor loop up to 1.3 times slower than the model still gives its 90-10 time
+     within the run. Time step TSTEP_S; ngspice's default solver (see KLU)
   6. the comparison (meas/step.py): each sign's response is its stepped run less the twin, cycle by cycle, over
      the step: what the loop does without the step (still settling from the preset, the start-up, the static
      error) cancels, and no baseline before the step is needed. Its 90 % -> 10 % time against the plant's for
      the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
      a sign's response does not fall to 10 % within its run, that sign's figure is the lower bound that the run's
-     end gives (meas.step.decide_sign: its 90-10 time is at least the run's last cycle less its 90 % crossing),
-     over 20 % by the run's length: agree_pct is then a lower bound, not an exact figure, and the bench says so
-     with agree_bound = 1 (0 for an exact figure; agree_up_bound / agree_dn_bound per sign) and a comment line
-     "agree_pct_is_lower_bound". It fails (exit 1) where the cycle plant gives no 90-10 time for a sign (before
-     any transistor deck runs), where a run is missing, short or garbled or its response can't be read (no step,
-     no twin, no 90 % crossing), and where a run's end bounds a sign only to 20 % or less (undecided). The verdict
-     on the figure is the row's, not the bench's.
+     end gives (meas.step.sign_figure: its 90-10 time is at least the run's last cycle less its 90 % crossing),
+     whatever its value: agree_pct is then a lower bound, not an exact figure, and the bench says so with
+     agree_bound = 1 (0 for an exact figure; agree_up_bound / agree_dn_bound per sign) and a comment line
+     "agree_pct_is_lower_bound"; it still ends 0 and prints the bound as agree_pct, which signoff judges (the
+     project's row model_agreement_decided, on agree_bound, keeps a bound from passing as a figure). The bench
+     reads no limit. It fails (exit 1) where the cycle plant gives no 90-10 time for a sign or does not settle
+     (before any transistor deck runs), where a run is missing, short or garbled or its response can't be read
+     (no step, no twin, no 90 % crossing), and where a run's end gives no bound (it does not reach past the
+     model's 90-10 time after the transistors' 90 % crossing).
 Prints `name = number`:
   agree_pct and agree_bound (1: agree_pct is a lower bound), t90_10_model_ns and t90_10_tran_ns (the worse
   sign's; t90_10_tran_ns only where it is a figure), worst_step_ps (+10 or -10); per sign (up, dn):
@@ -111,8 +118,8 @@ from meas.step import (  # noqa: E402
     SIGNALS,
     StepDeck,
     analyse_twin,
-    decide_cycles,
-    decide_sign,
+    settle_cycles,
+    sign_figure,
     fit_gain,
     read_run,
     step_deck,
@@ -129,8 +136,14 @@ N_RELEASE = 9               # cycles from the run's start (uic) to the pump's re
                             # matched stage gives regular edges at every corner, as the loop bench's 2.3 ns)
 N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
                             # the loop need not be settled, the twin holds what it has left)
-AGREE_MAX_PCT = 20.0        # the row model_agreement's max (the locked limits; a test reads it there): it sizes the
-                            # runs so that the row's verdict is decided (meas.step.decide_cycles)
+SETTLE_FRAC = 0.05          # a stepped run lasts until the model's (the cycle plant's) response to its sign has
+N_TAU = 3.0                 # fallen to 5 % of the step and 3 loop time constants (3 / K cycles) have passed, the
+                            # later of the two (meas.step.settle_cycles): 95 % settled, the two the same for a
+                            # first-order loop (e^-3 = 5 %); the run carries the model 0.69 time constants past its
+                            # own 10 % crossing, so a transistor loop up to ln 20 / ln 10 = 1.3 times slower than the
+                            # model (after the same 90 % crossing) still gives a 90-10 time, and a slower one a
+                            # lower bound. The former rule (the model's 90 % crossing plus 1.25 times its 90-10 time)
+                            # came to 2.85 / K cycles on a first-order loop, this one to 3.0 / K: about 5 % more
 N_TAIL = 2                  # cycles on top of the decision point: the cycle that a 10 % crossing interpolates to,
                             # and the fb edge that the pairing drops at a run's end
 N_LATE90 = 4                # cycles by which the transistors' 90 % crossing may come after the model's: both follow
@@ -369,18 +382,19 @@ def params_at_factors(params, band, icp, v_lock, fac):
     return Params(**d)
 
 
-def run_lengths(plant):
-    """Cycles after the step of each deck, {"twin", "up", "dn"}: each stepped run long enough to decide its sign's
-    figure against the row (meas.step.decide_cycles on that sign's cycle plant: its 90 % crossing plus its 90-10
-    time / (1 - AGREE_MAX_PCT / 100), plus N_TAIL and N_LATE90), the twin as long as the longer of the two.
-    plant: {sign: (y, t90_10, k_lo, k_hi)}. MeasError where the model gives no time for a sign."""
+def run_lengths(plant, k):
+    """Cycles after the step of each deck, {"twin", "up", "dn"}: each stepped run until its sign's cycle plant has
+    settled (meas.step.settle_cycles: its response at SETTLE_FRAC of the step and N_TAU loop time constants 1 / k
+    passed, the later, plus N_TAIL and N_LATE90), the twin as long as the longer of the two. plant: {sign: (y,
+    t90_10, k_lo, k_hi)}; k: the model's loop constant per cycle (from the macro's factors). MeasError where the
+    model gives no 90-10 time for a sign (nothing to compare with) or does not settle."""
     n = {}
     for tag in ("up", "dn"):
-        _, t, _, k_hi = plant[tag]
+        y, t, _, _ = plant[tag]
         if t is None:
             raise MeasError(f"the cycle plant's response to the {tag} step gives no 90-10 time: nothing to compare "
                             "the transistors with")
-        n[tag] = decide_cycles(k_hi, t, PERIOD_S, AGREE_MAX_PCT, N_TAIL, N_LATE90)
+        n[tag] = settle_cycles(y, k, SETTLE_FRAC, N_TAU, N_TAIL, N_LATE90)
     n["twin"] = max(n["up"], n["dn"])
     return n
 
@@ -498,15 +512,15 @@ def bench():
     say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
         f"release; the step decks' .ic {ic:.4f} V")
     y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
-    n_after = run_lengths(plant)
+    n_after = run_lengths(plant, k)
     n_step = N_RELEASE + N_SETTLE
     say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, at a "
         f"{TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: release at cycle {N_RELEASE}, step at cycle {n_step}, "
         f"then {n_after['twin']} / {n_after['up']} / {n_after['dn']} cycles (twin / up / dn): each sign's cycle "
         f"plant reaches 90 % at cycle {plant['up'][3]:.1f} / {plant['dn'][3]:.1f} after the step and 10 % "
-        f"{plant['up'][1] * 1e9:.2f} / {plant['dn'][1] * 1e9:.2f} ns later; a run to its 90 % crossing plus "
-        f"{1 / (1 - AGREE_MAX_PCT / 100):.2f} x that time, plus {N_TAIL + N_LATE90} cycles, decides the row's "
-        f"{AGREE_MAX_PCT:g} %")
+        f"{plant['up'][1] * 1e9:.2f} / {plant['dn'][1] * 1e9:.2f} ns later; each stepped run lasts until its "
+        f"plant is at {SETTLE_FRAC:g} of the step and {N_TAU:g} loop time constants ({N_TAU / k:.1f} cycles at "
+        f"K = {k:.5f}) have passed, the later, plus {N_TAIL + N_LATE90} cycles")
     rec = {"corner": corner, "k": k, "k_table": k_table, "band": band, "icp": icp, "vctl_lock_v": v_lock,
            "t90_10_model_s": t_model, "y_model": y_model.tolist(), "trim": where, "factors": {
                key: fac[key] for key in ("kdl_s_per_v", "kpd_c_per_s", "c_f", "k")},
@@ -570,7 +584,7 @@ def bench():
             print(f"t90_10_tran_{tag}_ns = {r.t90_10 * 1e9:.4f}")
         n_end = min(r.y.size, plant[tag][0].size) - 1
         try:
-            val, is_bound, t_tr = decide_sign(plant[tag][1], r, PERIOD_S, AGREE_MAX_PCT, what)
+            val, is_bound, t_tr = sign_figure(plant[tag][1], r, PERIOD_S, what)
             per_sign[tag] = (val, is_bound)
             print(f"agree_{tag}_pct = {val:.3f}")
             print(f"agree_{tag}_bound = {int(is_bound)}")
@@ -579,8 +593,8 @@ def bench():
                 say(f"agree_{tag}_pct_is_lower_bound: the transistors' response to {what} stands at "
                     f"{r.y[-1]:.3f} of the step at the run's last cycle ({r.y.size - 1} after the step; the model "
                     f"at {plant[tag][0][n_end]:.3f}), so its 90-10 time is at least {t_tr * 1e9:.3f} ns against "
-                    f"the model's {plant[tag][1] * 1e9:.3f} ns, and its agreement at least {val:.1f} %, over the "
-                    f"row's {AGREE_MAX_PCT:g} %")
+                    f"the model's {plant[tag][1] * 1e9:.3f} ns, and its agreement at least {val:.1f} % (a lower "
+                    f"bound, agree_{tag}_bound = 1)")
         except MeasError as exc:
             failure = failure or MeasError(f"{exc} (at the run's last cycle, {n_end} after the step, the response "
                                            f"stands at {r.y[n_end]:.3f} of the step, the model's at "
@@ -605,7 +619,7 @@ def bench():
         bounded = [f"{res.signs[t].step_s * 1e12:+.0f} ps" for t in ("up", "dn") if per_sign[t][1]]
         say(f"agree_pct_is_lower_bound: agree_pct = {agree:.3f} is a lower bound, not an exact figure: the "
             f"transistors' response to the {' and '.join(bounded)} step had not fallen to 10 % at the run's end, "
-            f"which puts its agreement over the row's {AGREE_MAX_PCT:g} % (agree_bound = 1)")
+            f"so its agreement is at least this (agree_bound = 1)")
     return 0
 
 

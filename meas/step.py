@@ -39,11 +39,12 @@ cycle at which y is still above FIT_FLOOR (the tail below it is ripple); c is th
 uncorrected (0 for a loop that integrates its error).
 
 agree_pct = |t_model - t_tran| / t_tran x 100 for each sign (sign_agreement); the bench prints the worse of the two
-(worst_agreement). A run long enough to decide the row (decide_cycles: the model's 90 % crossing plus its 90-10
-time / (1 - max / 100), the row's max) gives each sign either that figure or, where the transistors are still above
-10 % at the run's end, the lower bound that the end gives, which is then over the row's max (decide_sign); the
-worse of the two signs is a lower bound where either is one (worst_decided). The row's limit sizes the runs and
-tells a decided bound from an undecided one; the verdict is the row's.
+(worst_agreement). A stepped run lasts until the model's response has settled (settle_cycles: the model's response
+fallen to a small fraction of the step and a number of loop time constants 1 / K passed, whichever is later, from
+the loop's physics, not from any row's limit). Each sign's figure (sign_figure) is the agreement where the
+transistors' response falls to 10 % within the run, else the lower bound that the run's end gives, flagged as one
+whatever its value; the worse of the two signs is a lower bound where either is one (worst_decided). No limit enters
+the measurement: the verdict is signoff's.
 
 The loop's factors (factor_deck, loop_factors): the same macro and sources, no step, the pump running at its code
 and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
@@ -258,7 +259,7 @@ def agree_lower_bound(t_model, err, period):
     """When the transistors' response has not fallen to 10 % within the run (err: NotReached), its 90-10 time is
     at least (n - 1 - k_hi) periods; where that exceeds t_model, |t_model - t| / t >= 1 - t_model / that bound.
     Returns (bound on agree_pct, bound on t (s)); MeasError where the run's end does not bound it above t_model.
-    The bench prints the bound as agree_pct, flagged, only where it is over the row's limit (decide_sign)."""
+    The bench prints the bound as agree_pct, flagged as a bound (sign_figure)."""
     t_min = (err.n - 1 - err.k_hi) * period
     if not t_min > t_model > 0:
         raise MeasError(f"the transistors' response did not fall to 10 % within the run, and the run's end "
@@ -267,29 +268,34 @@ def agree_lower_bound(t_model, err, period):
     return (1.0 - t_model / t_min) * 100.0, t_min
 
 
-def decide_cycles(k_hi, t_model, period, max_pct, tail, late):
-    """Cycles after the step that a stepped run needs so that its sign's figure is decided against the row's
-    max_pct: the model's 90 % crossing k_hi (cycles after the step) plus its 90-10 time t_model / (1 - max_pct /
-    100), rounded up, plus tail (the cycle that the 10 % crossing interpolates to, the fb edge that the pairing
-    drops at a run's end, the run's last cycle that the bound counts from) and late (cycles by which the
-    transistors' 90 % crossing may come after the model's). A response still above 10 % at that run's end has a
-    90-10 time over t_model / (1 - max_pct / 100), so its agreement is over max_pct (agree_lower_bound). MeasError
-    for a model time that is not positive, or a max_pct outside 0 .. 100."""
-    if t_model is None or not t_model > 0 or not period > 0:
-        raise MeasError(f"the model gives no positive 90-10 time ({t_model}): no run length to decide the figure")
-    if not 0 < max_pct < 100:
-        raise MeasError(f"the row's limit {max_pct} %: 0 .. 100 expected")
-    if k_hi is None or not k_hi >= 0:
-        raise MeasError(f"the model's 90 % crossing {k_hi}: not a cycle after the step")
-    return int(math.ceil(k_hi + t_model / period / (1.0 - max_pct / 100.0))) + int(tail) + int(late)
+def settle_cycles(y, k_loop, frac, n_tau, tail, late):
+    """Cycles after the step that a stepped run lasts: until the model's response y (normalised, y[0] the step's
+    cycle) has fallen to frac of the step (its first fall to frac after its 90 % crossing, linear between cycles)
+    and n_tau loop time constants, n_tau / K cycles (K, the model's loop constant per cycle), have passed, whichever
+    comes later, rounded up, plus tail (the cycle that a crossing interpolates to, the fb edge that the pairing
+    drops at a run's end) and late (cycles by which the transistors' response may lag the model's). MeasError for a
+    K outside 0 .. 1, a frac outside 0 .. 0.1 (the run must carry the model past its own 10 % crossing), an n_tau
+    that is not positive, a garbled response, or one that never falls to frac within its cycles."""
+    if not (isinstance(k_loop, (int, float)) and 0 < k_loop < 1):
+        raise MeasError(f"the model's loop constant {k_loop!r}: 0 < K < 1 a cycle expected")
+    if not 0 < frac < LO:
+        raise MeasError(f"the settling fraction {frac!r}: 0 .. {LO} expected")
+    if not n_tau > 0:
+        raise MeasError(f"the loop time constants to run {n_tau!r}: a positive number expected")
+    try:
+        _, k_frac = crossing_time_90_10(y, HI, frac)
+    except NotReached as exc:
+        raise MeasError(f"the model's response never falls to {frac:g} of the step within its {exc.n} cycles "
+                        f"(last {exc.y_last:.3f}): no settled end to run to") from None
+    return int(math.ceil(max(k_frac, n_tau / k_loop))) + int(tail) + int(late)
 
 
-def decide_sign(t_model, resp, period, max_pct, what="the step"):
-    """(agree, is_bound, t_tran) for one sign: the figure agree_pct(t_model, t_tran) where the transistors' response
-    (resp: a TwinResponse) falls to 10 % within the run; where it does not, the lower bound that the run's end
-    gives (agree_lower_bound: t_tran is then the bound on the 90-10 time), if that bound is over max_pct, the
-    row's limit, so that the row's verdict is decided. MeasError where the model gives no time, or where the run
-    ends before its bound exceeds max_pct (undecided)."""
+def sign_figure(t_model, resp, period, what="the step"):
+    """(agree, is_bound, t_tran) for one sign: agree_pct(t_model, t_tran) where the transistors' response (resp: a
+    TwinResponse) falls to 10 % within the run; where it does not, the lower bound that the run's end gives
+    (agree_lower_bound: t_tran is then the bound on the 90-10 time), flagged as a bound whatever its value. MeasError
+    where the model gives no time, the response gives neither a time nor a bound, or the run's end gives no bound
+    (it does not reach past the model's 90-10 time)."""
     if t_model is None:
         raise MeasError(f"the model's response to {what} does not fall to 10 %: no time to compare")
     if resp.t90_10 is not None:
@@ -297,10 +303,6 @@ def decide_sign(t_model, resp, period, max_pct, what="the step"):
     if resp.short is None:
         raise MeasError(f"the transistors' response to {what} gives no 90-10 time and no bound")
     bound, t_min = agree_lower_bound(t_model, resp.short, period)
-    if not bound > max_pct:
-        raise MeasError(f"the transistors' response to {what} does not fall to 10 % within the run, whose end "
-                        f"bounds its agreement only to at least {bound:.1f} %, not over the row's {max_pct:g} %: "
-                        "the figure is undecided")
     return bound, True, t_min
 
 

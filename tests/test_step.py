@@ -544,21 +544,41 @@ def test_preset_ic_moves_by_the_shortfall():
         b.preset_ic(0.3, 0.28, 150e-15, 200e-15)
 
 
-# ---------------------------------------------------------------- runs sized to decide the row, and the bound
+# ---------------------------------------------------------------- runs sized from the model's settling, and the bound
 
-def test_decide_cycles_known_and_factor_two():
-    from meas.step import decide_cycles
-    # 90 % at 4.2 cycles, 90-10 in 80 cycles, the row's 20 %: 4.2 + 80 / 0.8 = 104.2 -> 105, plus 2 + 2
-    assert decide_cycles(4.2, 80 * T, T, 20.0, 2, 2) == 109
-    assert decide_cycles(4.2, 40 * T, T, 20.0, 2, 2) == 59          # half the model's time
-    assert decide_cycles(4.2, 80 * T, T, 50.0, 0, 0) == 165         # 4.2 + 160
-    for bad in (None, 0.0, -T):
-        with pytest.raises(MeasError, match="no positive 90-10 time"):
-            decide_cycles(4.2, bad, T, 20.0, 2, 2)
-    with pytest.raises(MeasError, match="0 .. 100"):
-        decide_cycles(4.2, 80 * T, T, 0.0, 2, 2)
-    with pytest.raises(MeasError, match="not a cycle"):
-        decide_cycles(None, 80 * T, T, 20.0, 2, 2)
+def test_settle_cycles_known_answers_the_later_of_the_two():
+    from meas.step import settle_cycles
+    y = 0.95 ** np.arange(200)          # a first-order response of K = 0.05: at 5 % at cycle 58.42 (58 .. 59)
+    # K = 0.05: 3 / K = 60 cycles is the later: 60, plus 2 + 4
+    assert settle_cycles(y, 0.05, 0.05, 3.0, 2, 4) == 66
+    # the same response with a model K twice as large: 3 / K = 30, so its fall to 5 % (58.42 -> 59) is the later
+    assert settle_cycles(y, 0.10, 0.05, 3.0, 2, 4) == 65
+    # a loop twice as fast (0.9^n, K = 0.1): 3 / K = 30 against a fall to 5 % at 28.43: about half the cycles
+    assert settle_cycles(0.9 ** np.arange(200), 0.10, 0.05, 3.0, 2, 4) == 36
+    # a smaller fraction or more time constants run longer: 1 % at 89.78 cycles; 4 / K = 80
+    assert settle_cycles(y, 0.05, 0.01, 3.0, 0, 0) == 90
+    assert settle_cycles(y, 0.05, 0.05, 4.0, 0, 0) == 80
+
+
+def test_settle_cycles_bad_input_fails():
+    from meas.step import settle_cycles
+    y = 0.95 ** np.arange(200)
+    with pytest.raises(MeasError, match="never falls to 0.05"):
+        settle_cycles(0.5 + 0.5 * y, 0.05, 0.05, 3.0, 2, 4)           # a model that keeps half its step
+    bad = y.copy()
+    bad[30] = np.nan
+    with pytest.raises(MeasError, match="non-finite"):
+        settle_cycles(bad, 0.05, 0.05, 3.0, 2, 4)
+    with pytest.raises(MeasError, match="no step seen"):
+        settle_cycles(-y, 0.05, 0.05, 3.0, 2, 4)                      # a swapped sign
+    for k in (0.0, 1.2, None, float("nan")):
+        with pytest.raises(MeasError, match="loop constant"):
+            settle_cycles(y, k, 0.05, 3.0, 2, 4)
+    for frac in (0.0, 0.1, 0.5):
+        with pytest.raises(MeasError, match="settling fraction"):
+            settle_cycles(y, 0.05, frac, 3.0, 2, 4)
+    with pytest.raises(MeasError, match="time constants"):
+        settle_cycles(y, 0.05, 0.05, 0.0, 2, 4)
 
 
 def _resp(t90_10=None, short=None):
@@ -567,26 +587,26 @@ def _resp(t90_10=None, short=None):
                         short=short, e_twin_at_step_s=0.0, t_ref=np.zeros(3))
 
 
-def test_decide_sign_figure_bound_and_undecided():
-    from meas.step import NotReached, decide_sign
-    val, is_bound, t = decide_sign(10 * T, _resp(t90_10=12 * T), T, 20.0)
+def test_sign_figure_exact_or_bound_whatever_its_value():
+    from meas.step import NotReached, sign_figure
+    val, is_bound, t = sign_figure(10 * T, _resp(t90_10=12 * T), T)
     assert (val, is_bound, t) == (pytest.approx(100 * 2 / 12), False, 12 * T)
-    val, is_bound, t = decide_sign(10 * T, _resp(t90_10=8 * T), T, 20.0)        # the other order: 25 %
+    val, is_bound, t = sign_figure(10 * T, _resp(t90_10=8 * T), T)        # the other order: 25 %
     assert val == pytest.approx(25.0) and not is_bound
     # still above 10 % at the end of 140 cycles, 90 % at 5.2: at least 133.8 cycles against the model's 100
     short = NotReached(5.2, 140, 0.12, "x")
-    val, is_bound, t = decide_sign(100 * T, _resp(short=short), T, 20.0)
+    val, is_bound, t = sign_figure(100 * T, _resp(short=short), T)
     assert is_bound and t / T == pytest.approx(133.8)
-    assert val == pytest.approx((1 - 100 / 133.8) * 100, rel=1e-9) and val > 20.0
-    # a run that ends before the bound passes the row's 20 %: undecided, a failure
-    with pytest.raises(MeasError, match="undecided"):
-        decide_sign(120 * T, _resp(short=short), T, 20.0)
+    assert val == pytest.approx((1 - 100 / 133.8) * 100, rel=1e-9)
+    # a bound of 10.3 % is a bound too (no limit decides it here): flagged, and its value the run's end gives
+    val, is_bound, t = sign_figure(120 * T, _resp(short=short), T)
+    assert is_bound and val == pytest.approx((1 - 120 / 133.8) * 100, rel=1e-9)
     with pytest.raises(MeasError, match="no bound"):
-        decide_sign(140 * T, _resp(short=short), T, 20.0)
+        sign_figure(140 * T, _resp(short=short), T)                    # the run's end gives nothing
     with pytest.raises(MeasError, match="no time to compare"):
-        decide_sign(None, _resp(t90_10=12 * T), T, 20.0)
+        sign_figure(None, _resp(t90_10=12 * T), T)
     with pytest.raises(MeasError, match="no 90-10 time and no bound"):
-        decide_sign(10 * T, _resp(), T, 20.0)
+        sign_figure(10 * T, _resp(), T)
 
 
 def test_worst_decided_in_both_orders():
@@ -606,51 +626,58 @@ def _slow_share(step, k, n, n_step=N_STEP, c=0.15):
     return np.where(idx >= n_step, -c * step * (1 - (1 - k) ** np.clip(idx - n_step, 0, None)), 0.0)
 
 
-def test_runs_sized_to_decide_give_a_bound_over_the_row():
-    """A sign whose response stays at 0.15 of the step never reaches 10 %: run to the decision point of a model
-    with the same K, its bound is over 20 %; the other sign, a plain first-order response, gives its figure. The
-    runs differ in length (each its own tstop), the twin the longest."""
-    from meas.step import decide_cycles, decide_sign, worst_decided
+def test_runs_sized_from_the_model_give_a_bound_where_the_transistors_stay_up():
+    """A sign whose response stays at 0.15 of the step never reaches 10 %: run until its model (K = 0.08) has
+    settled, it gives the bound that its run's end sets, flagged; the other sign, a plain first-order response of
+    the same K against a faster model (K = 0.1, a shorter run), gives its figure. The runs differ in length (each
+    its own tstop), the twin the longest."""
+    from meas.step import settle_cycles, sign_figure, worst_decided
     k = 0.08
-    y_model = first_order_response(k, 300)
-    t_m, k_hi_m, _ = t90_10(y_model, T)
-    n_up = decide_cycles(k_hi_m, t_m, T, 20.0, 2, 2)
-    n_dn = decide_cycles(k_hi_m, 0.8 * t_m, T, 20.0, 2, 2)
-    assert n_dn < n_up
+    y_up, y_dn = first_order_response(k, 300), first_order_response(0.1, 300)
+    t_up, _, _ = t90_10(y_up, T)
+    t_dn, _, _ = t90_10(y_dn, T)
+    n_up = settle_cycles(y_up, k, 0.05, 3.0, 2, 2)
+    n_dn = settle_cycles(y_dn, 0.1, 0.05, 3.0, 2, 2)
+    assert (n_up, n_dn) == (38 + 4, 30 + 4)              # 3 / K: 37.5 and 30 cycles, the later than 5 %
     nu, nd = N_STEP + n_up, N_STEP + n_dn
     twin, params = make_run(step=0.0, residual=8 * PS, seed=3, n=nu)
     up, _ = make_run(k=k, step=10 * PS, residual=8 * PS, seed=1, n=nu, shared=_slow_share(10 * PS, k, nu))
     dn, _ = make_run(k=k, step=-10 * PS, residual=8 * PS, seed=2, n=nd)
     params = dict(params, tstop=nu * T, tstop_twin=nu * T, tstop_up=nu * T, tstop_dn=nd * T)
     res = analyse_twin(twin, up, dn, params)
-    assert res.signs["up"].t90_10 is None and res.signs["up"].y[-1] == pytest.approx(0.15 + 0.85 * (1 - k) ** (
-        res.signs["up"].y.size - 1), abs=1e-3)
+    r_up = res.signs["up"]
+    assert r_up.t90_10 is None and r_up.y[-1] == pytest.approx(0.15 + 0.85 * (1 - k) ** (r_up.y.size - 1), abs=1e-3)
     assert res.signs["dn"].t90_10 / T == pytest.approx(ln9_cycles(k), rel=0.01)
-    up_v = decide_sign(t_m, res.signs["up"], T, 20.0)
-    dn_v = decide_sign(0.8 * t_m, res.signs["dn"], T, 20.0)
-    assert up_v[1] and up_v[0] > 20.0 and up_v[2] > 1.25 * t_m
-    assert not dn_v[1] and dn_v[0] == pytest.approx(20.0, rel=0.03)       # |0.8 t - t| / t
+    up_v = sign_figure(t_up, r_up, T)
+    dn_v = sign_figure(t_dn, res.signs["dn"], T)
+    t_min = (r_up.short.n - 1 - r_up.short.k_hi) * T
+    assert up_v[1] and up_v[2] == pytest.approx(t_min) and up_v[0] == pytest.approx((1 - t_up / t_min) * 100)
+    want = abs(t_dn - res.signs["dn"].t90_10) / res.signs["dn"].t90_10 * 100      # the transistors 1.25 x slower
+    assert not dn_v[1] and dn_v[0] == pytest.approx(want) and dn_v[0] == pytest.approx(20.0, rel=0.05)
     assert worst_decided({"up": up_v[:2], "dn": dn_v[:2]})[2]
     # the dn run claimed to be as long as the twin, but ended at its own length: short, a failure
     with pytest.raises(MeasError, match="short of tstop"):
         analyse_twin(twin, up, dn, dict(params, tstop_dn=nu * T))
 
 
-def test_bench_run_lengths_and_the_rows_limit():
-    import tomllib
+def test_bench_run_lengths_follow_the_loop_constant_and_read_no_limit():
     b = _bench()
+    assert not hasattr(b, "AGREE_MAX_PCT")                    # no row's limit in the bench
+    assert (b.SETTLE_FRAC, b.N_TAU) == (0.05, 3.0)
     y = first_order_response(0.025, 400)
     t, k_hi, k_lo = t90_10(y, T)
-    n = b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, 0.5 * t, k_lo, k_hi)})
-    want_up = math.ceil(k_hi + 1.25 * t / T) + b.N_TAIL + b.N_LATE90
-    assert n["up"] == want_up and n["twin"] == want_up
-    assert n["dn"] == math.ceil(k_hi + 0.625 * t / T) + b.N_TAIL + b.N_LATE90
+    y_fast = first_order_response(0.05, 400)
+    t_f, kh_f, kl_f = t90_10(y_fast, T)
+    n = b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y_fast, t_f, kl_f, kh_f)}, 0.025)
+    assert n["up"] == 120 + b.N_TAIL + b.N_LATE90            # 3 / 0.025 (the fall to 5 % comes at 118.3)
+    assert n["dn"] == 120 + b.N_TAIL + b.N_LATE90            # 3 / K = 120 is later than the faster one's 58.4
+    assert n["twin"] == n["up"]
+    n2 = b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, t, k_lo, k_hi)}, 0.05)
+    assert n2["up"] == 119 + b.N_TAIL + b.N_LATE90           # K twice as large: the response's own 5 % is later
     with pytest.raises(MeasError, match="no 90-10 time"):
-        b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, None, None, None)})
-    with open(os.path.join(ROOT, "signoff", "patap.limits.toml"), "rb") as fh:
-        rows = {r["name"]: r for r in tomllib.load(fh)["spec"]}
-    assert rows["model_agreement"]["figure"] == "step.agree_pct"
-    assert b.AGREE_MAX_PCT == rows["model_agreement"]["max"]
+        b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, None, None, None)}, 0.025)
+    with pytest.raises(MeasError, match="loop constant"):
+        b.run_lengths({"up": (y, t, k_lo, k_hi), "dn": (y, t, k_lo, k_hi)}, 0.0)
 
 
 def test_plot_of_a_run_with_a_bound(tmp_path):

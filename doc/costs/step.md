@@ -3,8 +3,8 @@
 Bench step (row model_agreement) at one corner: the band search and the block measurements for one band and pump
 code, the loop's factors at the lock point, the model, then the corner's whole transistor loop on a 10 ps step of
 the reference. This file holds the runs that set its sizes, the bench's figures before and after the change to a
-twin measurement, the runs sized to decide the row at every corner and the time step that they can take, and its
-cost. Every figure names its run; "schematic" is the transistor loop, "model" the loop model on block measurements
+twin measurement, the runs sized to decide the row at every corner (the rule of commit 43a89d9, since replaced by runs
+sized from the model's settling) and the time step that they can take, and its cost. Every figure names its run; "schematic" is the transistor loop, "model" the loop model on block measurements
 of the schematic.
 
 ## The runs
@@ -94,7 +94,7 @@ time point on this loaded machine.
   on a comment line); in CI's run of 25c3749 it failed so at four corners. Replaced on commit 43a89d9 by runs sized
   to decide the row (next section).
 
-## Runs sized to decide the row (commit 43a89d9)
+## Runs sized to decide the row (commit 43a89d9; replaced, next section)
 
 The row's verdict needs no more of a run than the point where a transistor response still above 10 % alone puts
 the figure over the row's 20 %: a 90-10 time over the model's / (1 - 0.20) = 1.25 x the model's. Each stepped
@@ -113,6 +113,23 @@ run whose end bounds a sign to 20 % or less still fails it.
 At tt this took the transistor decks from three of 108 cycles (commit c68bd27: the model's 10 % time plus 2
 after the step) to 137 (twin), 137 (+10 ps) and 134 (-10 ps), of which 124 / 124 / 121 after the step: 26 % more
 transistor cycles.
+
+## Runs sized from the model's settling (since the repairs after CI's run of 83c9a6e)
+
+The rule above took its length from the row's 20 % (1 / (1 - 0.20) = 1.25), which a bench must not read: a bench
+prints its figure and signoff judges it. Each stepped run now lasts, after the step, until its sign's cycle plant
+has settled: its response fallen to 5 % of the step and 3 loop time constants (3 / K cycles, K the model's loop
+constant per cycle from the macro's factors) passed, the later of the two (meas.step.settle_cycles; for a
+first-order loop the two coincide, e^-3 = 5 %), rounded up, plus the same N_TAIL = 2 and N_LATE90 = 4 cycles; the
+twin as long as the longer one. On a first-order loop the old rule came to about 2.85 / K + 6 cycles after the step
+(the 90 % crossing at 0.105 / K plus 1.25 x 2.197 / K) and this one to 3.0 / K + 6: at K = 0.025 (tt's loop, the
+slowest) 126 against 120 cycles, at 0.045 73 against 70, about 5 % more transistor cycles after the step and some
+3 to 4 % more of the whole bench (the transistor decks are 60 to 80 % of it; section "Cost, before and after").
+These are estimates from that arithmetic: no run of the step bench was made with the new rule before CI's next run.
+A transistor response still above 10 % at its run's end gives the lower bound that the end sets, whatever its value,
+printed as agree_pct with agree_bound = 1; the bench ends 0 then, and the project's row model_agreement_decided
+(agree_bound at most 0) keeps a bound from passing as a figure. A run whose end gives no bound at all (not past the
+model's 90-10 time after the transistors' 90 % crossing) still fails the bench.
 
 ## The time step: 3, 4 and 5 ps at tt (model and schematic)
 
