@@ -82,13 +82,18 @@ def write(tmp_path, name, text):
     return str(p)
 
 
+def no_rows(tmp_path):
+    """A configuration with no [[spec]] rows of its own."""
+    return write(tmp_path, "conf.toml", 'include = "limits.toml"\n')
+
+
 def run_table(tmp_path, nominal, doubled, capsys=None):
     lim = write(tmp_path, "limits.toml", LIMITS)
     a = write(tmp_path, "a.csv", nominal)
     b = write(tmp_path, "b.csv", doubled)
     out = str(tmp_path / "wire2x.md")
     rc = wt.main(["--values", a, "--run", "RUN-A at commit aaaa", "--values2x", b, "--run2x", "RUN-B at commit bbbb",
-                  "--limits", lim, "--out", out])
+                  "--limits", lim, "--config", no_rows(tmp_path), "--out", out])
     return rc, (open(out).read() if rc == 0 else "")
 
 
@@ -211,26 +216,34 @@ def test_table_missing_file_fails(tmp_path):
     lim = write(tmp_path, "limits.toml", LIMITS)
     b = write(tmp_path, "b.csv", csv_text(good_runs()[1], X2))
     assert wt.main(["--values", str(tmp_path / "none.csv"), "--run", "a", "--values2x", b, "--run2x", "b",
-                    "--limits", lim]) == 1
+                    "--limits", lim, "--config", no_rows(tmp_path)]) == 1
 
 
 def test_table_needs_both_run_names(tmp_path):
     lim = write(tmp_path, "limits.toml", LIMITS)
     a = write(tmp_path, "a.csv", csv_text(good_runs()[0]))
     b = write(tmp_path, "b.csv", csv_text(good_runs()[1], X2))
-    assert wt.main(["--values", a, "--run", "a", "--values2x", b, "--run2x", " ", "--limits", lim]) == 1
+    assert wt.main(["--values", a, "--run", "a", "--values2x", b, "--run2x", " ", "--limits", lim,
+                    "--config", no_rows(tmp_path)]) == 1
 
 
-def test_table_reads_the_locked_limits(tmp_path):
-    """The project's own limits file: every row at every corner it is judged at gets a line."""
+def test_table_reads_the_locked_limits_and_the_configurations_rows(tmp_path):
+    """The project's own limits file and configuration: every row at every corner it is judged at gets a line, the
+    configuration's own rows after the locked ones."""
     import tomllib
+    from results_table import load_rows
+    corners, rows = load_rows(os.path.join(ROOT, "signoff", "patap.limits.toml"),
+                              os.path.join(ROOT, "signoff", "patap.toml"))
     with open(os.path.join(ROOT, "signoff", "patap.limits.toml"), "rb") as fh:
-        lim = tomllib.load(fh)
-    corners = [c["name"] for c in lim["corner"]]
-    first = lim["spec"][0]
-    text = wt.build(lim, {(first["name"], corners[0]): [1.0]}, {(first["name"], corners[0]): [1.0]}, "a", "b")
-    n = sum(len(r.get("corners") or corners) for r in lim["spec"])
+        locked = [r["name"] for r in tomllib.load(fh)["spec"]]
+    own = [n for n, r in rows.items() if r.get("own")]
+    assert list(rows) == locked + own and own        # the configuration adds rows of its own
+    first = rows[locked[0]]
+    text = wt.build(corners, list(rows.values()), {(first["name"], corners[0]): [1.0]},
+                    {(first["name"], corners[0]): [1.0]}, "a", "b")
+    n = sum(len(r.get("corners") or corners) for r in rows.values())
     assert text.count("\n| ") - 1 == n
+    assert all(f"| {name} | " in text for name in own)
 
 
 # ---- the deck check ----
@@ -348,7 +361,7 @@ def test_decks_main_nominal_run_fails(tmp_path):
     (HEAD, "holds no figure"),
     (HEAD + "err,tt_0p70v_25c,abc,,schematic\n", "line 2: 'abc' is not a number"),
     (HEAD + "err,tt_0p70v_25c\n", "line 2: the fields don't match the header"),
-    (HEAD + "nosuchrow,tt_0p70v_25c,1,,schematic\n", "row nosuchrow is not in the limits"),
+    (HEAD + "nosuchrow,tt_0p70v_25c,1,,schematic\n", "row nosuchrow is not in the limits or the configuration"),
     (HEAD + "err,ff_0p735v_0c,1,,schematic\n", "corner ff_0p735v_0c is not in the limits"),
 ])
 def test_results_table_garbled_fails(tmp_path, bad, says):
@@ -356,7 +369,8 @@ def test_results_table_garbled_fails(tmp_path, bad, says):
     import results_table
     lim = write(tmp_path, "limits.toml", LIMITS)
     with pytest.raises(SystemExit) as exc:
-        results_table.main(["--values", write(tmp_path, "v.csv", bad), "--run", "r", "--limits", lim])
+        results_table.main(["--values", write(tmp_path, "v.csv", bad), "--run", "r", "--limits", lim,
+                            "--config", no_rows(tmp_path)])
     assert isinstance(exc.value.code, str) and exc.value.code.startswith("results_table: ")
     assert says in exc.value.code
 
@@ -365,14 +379,32 @@ def test_results_table_missing_values_file_fails(tmp_path):
     import results_table
     lim = write(tmp_path, "limits.toml", LIMITS)
     with pytest.raises(FileNotFoundError, match="no_such.csv"):
-        results_table.main(["--values", str(tmp_path / "no_such.csv"), "--run", "r", "--limits", lim])
+        results_table.main(["--values", str(tmp_path / "no_such.csv"), "--run", "r", "--limits", lim,
+                            "--config", no_rows(tmp_path)])
+
+
+def test_results_table_lists_the_configurations_own_rows(tmp_path, capsys):
+    import results_table
+    lim = write(tmp_path, "limits.toml", LIMITS)
+    conf = write(tmp_path, "conf.toml", 'include = "limits.toml"\n[[spec]]\nname = "err_decided"\n'
+                 'figure = "b.err_bound"\nmax = 0\n')
+    v = write(tmp_path, "v.csv", csv_text([("err", TT, 2.5), ("err_decided", TT, 1)]))
+    assert results_table.main(["--values", v, "--run", "r", "--limits", lim, "--config", conf]) == 0
+    out = capsys.readouterr().out
+    lines = [ln for ln in out.splitlines() if ln.startswith("| ")]
+    assert lines[-1] == "| err_decided | <= 0 (project's row) | 1 | none | schematic |"     # after the locked rows
+    # a row in both files fails
+    both = write(tmp_path, "both.toml", 'include = "limits.toml"\n[[spec]]\nname = "err"\nfigure = "b.x"\nmax = 1\n')
+    with pytest.raises(SystemExit) as exc:
+        results_table.main(["--values", v, "--run", "r", "--limits", lim, "--config", both])
+    assert "row err is in both" in exc.value.code
 
 
 def test_results_table_known_answer(tmp_path, capsys):
     import results_table
     lim = write(tmp_path, "limits.toml", LIMITS)
     v = write(tmp_path, "v.csv", csv_text([("err", TT, 2.5), ("bw", SS, 18.0)]))
-    assert results_table.main(["--values", v, "--run", "r", "--limits", lim]) == 0
+    assert results_table.main(["--values", v, "--run", "r", "--limits", lim, "--config", no_rows(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "| err | <= 5 ps | 2.5 | none | schematic |" in out
     assert "| bw | >= 15 MHz | none | 18 | model |" in out

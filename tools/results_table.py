@@ -3,13 +3,16 @@
 
     python3 tools/results_table.py --values build/signoff/patap/spec/values.csv --run "COMMAND at commit HASH"
 
-Prints a Markdown table: one line a row of the locked limits, its limit, its figure at each corner of the limits
+Prints a Markdown table: one line a row of the locked limits, then one a row of the configuration's own (--config,
+signoff/patap.toml: rows that the project adds, marked so in the limit column), its limit, its figure at each corner
+of the limits
 (a blank cell: the row is not judged at that corner; 'none': judged there but no value was measured), and its
 source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
 model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
 model against the transistor loop), 'schematic' for the rest (transistor benches on the
 leaf cells' xschem netlists). It fails on a missing or empty values file, a wrong header, a short line, a value
-that is not a number, and a row or corner that the limits don't hold.
+that is not a number, a row or corner that neither the limits nor the configuration holds, and a row that both
+name.
 """
 import argparse
 import csv
@@ -34,7 +37,8 @@ def limit_text(row):
         lim.append(f">= {row['min']}")
     if "max" in row:
         lim.append(f"<= {row['max']}")
-    return " and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+    return (" and ".join(lim) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
+            + (" (project's row)" if row.get("own") else ""))
 
 
 def source_of(row):
@@ -43,16 +47,35 @@ def source_of(row):
     return "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
 
 
+def load_rows(limits_path, config_path):
+    """(corners, {name: row}) of the locked limits' rows, then the configuration's own [[spec]] rows (each marked
+    own = True). ValueError where a row is named twice; OSError or tomllib's error for a file that can't be read."""
+    with open(limits_path, "rb") as fh:
+        limits = tomllib.load(fh)
+    corners = [c["name"] for c in limits["corner"]]
+    rows = {r["name"]: r for r in limits["spec"]}
+    if config_path:
+        with open(config_path, "rb") as fh:
+            conf = tomllib.load(fh)
+        for r in conf.get("spec", []):
+            if r.get("name") in rows:
+                raise ValueError(f"row {r.get('name')} is in both {limits_path} and {config_path}")
+            rows[r["name"]] = dict(r, own=True)
+    return corners, rows
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--values", required=True)
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "patap.limits.toml"))
+    ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "patap.toml"),
+                    help="the configuration whose own [[spec]] rows are listed after the locked ones")
     ap.add_argument("--run", required=True, help="the command and commit that made the values")
     args = ap.parse_args(argv)
-    with open(args.limits, "rb") as fh:
-        limits = tomllib.load(fh)
-    corners = [c["name"] for c in limits["corner"]]
-    rows = {r["name"]: r for r in limits["spec"]}
+    try:
+        corners, rows = load_rows(args.limits, args.config)
+    except ValueError as exc:
+        sys.exit(f"results_table: {exc}")
     got = {}
     with open(args.values, newline="", encoding="utf-8") as fh:
         reader = csv.DictReader(fh)
@@ -66,14 +89,15 @@ def main(argv=None):
             except ValueError:
                 sys.exit(f"results_table: {args.values} line {reader.line_num}: {rec['value']!r} is not a number")
             if rec["row"] not in rows:
-                sys.exit(f"results_table: row {rec['row']} is not in the limits")
+                sys.exit(f"results_table: row {rec['row']} is not in the limits or the configuration")
             if rec["where"] not in corners:
                 sys.exit(f"results_table: corner {rec['where']} is not in the limits")
             got[(rec["row"], rec["where"])] = rec["value"]
     if not got:
         sys.exit(f"results_table: {args.values} holds no figure")
     short = [short_corner(c) for c in corners]
-    print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv.")
+    print(f"Made by {args.run}; written by tools/results_table.py from its spec/values.csv (the locked rows, then the "
+          "configuration's own).")
     print()
     print("| row | limit | " + " | ".join(short) + " | source |")
     print("|---|---|" + "---|" * len(corners) + "---|")

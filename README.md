@@ -64,13 +64,15 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
 Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (at four corners a lower
-bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which lasts the model's 90 % crossing
-plus 1.25 times its 90-10 time; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
+bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which in that run lasted the model's
+90 % crossing plus 1.25 times its 90-10 time, a rule since replaced by runs sized from the model's settling; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
 what is left is the transistors' static error moving with vctl, which the model's one detector offset leaves out;
 three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch at
 every corner (49 to 62 ps from the split balance point, set by the pump's offsets; at ss 0 C and ff 0 C one or two
 seeds are undecided and the figure is a lower bound), and the flow rows (not built). The stretch row random_jitter
-is not built.
+is not built. The configuration's own rows model_agreement_decided and static_phase_error_mismatch_decided (a lower
+bound flagged by its bench fails them) came after this run, which has no figure for them; by its figures they would
+fail where the bounds above stand (model_agreement at four corners, the mismatch static error at ss 0 C and ff 0 C).
 
 With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
 circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V
@@ -137,14 +139,19 @@ are not met (signoff/pending, bench_cost and ci_time).
   bandwidth, ripple jitter and cold start.
 - step: the model against the whole transistor loop on a 10 ps step of the reference; each sign's response is its
   stepped run less a twin run without the step from the same state, and the model's loop constant comes from the
-  loop's factors measured in the macro at the lock point. Each stepped run lasts the model's 90 % crossing plus
-  1.25 times its 90-10 time, so the row is decided at every corner: a sign still above 10 % at its run's end gives
-  a lower bound over the row's 20 %, printed as agree_pct with agree_bound = 1.
+  loop's factors measured in the macro at the lock point. Each stepped run lasts until the model's response to its
+  sign has fallen to 5 % of the step and 3 loop time constants have passed (about 3 / K + 6 cycles after the step,
+  K the model's loop constant a cycle), from the loop and never from the row's limit: a sign still above 10 % at its
+  run's end gives the lower bound that the end sets, printed as agree_pct with agree_bound = 1 and a comment line;
+  signoff judges agree_pct, and the project's row model_agreement_decided (agree_bound at most 0) fails on a bound.
 - mismatch: 20 fixed seeds, 15 mV on every transistor of the IP; the tap spacing at the lock point, and each seed's
   static error from the balance point of its detector and pump with vctl held, split into the line's curve (the
   nominal macro held at seven vctl) and the seed's detector, pump and filter alone driven by its own recorded edges
   (checked against closed loops of five seeds at tt and ss 100 C: doc/mismatch-static-error.md). With seeds
-  undecided the figure is printed only as a lower bound already over the row's limit, and otherwise not at all.
+  undecided static_error_ps is the decided seeds' largest, a lower bound, printed with static_undecided = N,
+  static_bound = 1 and a comment line saying so (no figure where no seed is decided); the bench reads no limit,
+  ends 0 once the spacing is measured, and the project's row static_phase_error_mismatch_decided (static_undecided
+  at most 0) fails on an undecided seed.
 - logic: patap_ctrl in cocotb on Icarus against the model, on the typical corner's block measurements made in the
   run and the slow and fast sets of tests/cases, and its Icarus reset test. The slow and fast sets are recorded from
   an earlier run, not measured in the bench's run: the model bench's `signoff sim signoff/patap.toml model --corner
