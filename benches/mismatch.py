@@ -23,8 +23,8 @@ the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_line
 sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
 input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
 
-Static error (the row static_phase_error_mismatch), in the sign-off command (--no-static leaves it out, a
-diagnostic). In the runs before it went in it decided all 20 seeds at tt and ss 100 C, 19 at ss 0 C and 18 at ff 0 C
+Static error (the row static_phase_error_mismatch), always run. In the runs before it went into the sign-off
+command it decided all 20 seeds at tt and ss 100 C, 19 at ss 0 C and 18 at ff 0 C
 and ff 100 C ('Cost of the mismatch bench', its first section). Each seed's loop is not closed. Its static error is taken as the balance point of its detector and pump with the line's control held,
 split into two parts that add. The closed loop moves vctl the way the pump's net charge per cycle pushes it (up for
 a positive charge) and settles where that charge first crosses zero that way from the lock point; its static error
@@ -63,12 +63,15 @@ threshold mismatch: the mismatch bench's split balance point against closed loop
 Undecided is never a pass. A seed is undecided when its points fail to start or solve (the static part's retries,
 at most STATIC_RETRIES, are a budget of their own: the spacing runs' MAX_RETRIES is never touched by them), when a
 point has not settled after running on, or when PUMP_MAX_RUNS points do not decide it; without the line's curve or
-the nominal's grid every seed is. With seeds undecided, the decided seeds' largest |e*| is printed as
-static_error_ps only when it already exceeds the row's limit (read from signoff/patap.limits.toml), with
-static_undecided = N and a comment line saying that the figure is then a lower bound; otherwise no figure is
-printed (the row is then not met at that corner), with the reason on a comment line and on stderr. Either way the
-bench ends 0 once the spacing is measured, so that the spacing, seed and sigma rows keep their figures (a static
-part that failed the bench took them with it in CI's run of 0abc4b9: doc/failures/mismatch-static-in-signoff.md).
+the nominal's grid every seed is. With seeds undecided and some decided, the decided seeds' largest |e*| is printed
+as static_error_ps, a lower bound on the figure, whatever its value, with static_undecided = N, static_bound = 1 and
+a comment line that says it is a lower bound and names the undecided seeds; with no seed decided no static_error_ps
+is printed (static_undecided = N and a comment line say why). The bench reads no limit: signoff judges
+static_error_ps against the row static_phase_error_mismatch, and the project's row
+static_phase_error_mismatch_decided (static_undecided at most 0) fails wherever a seed is undecided, so a bound never
+passes as a figure. Either way the bench ends 0 once the spacing is measured, so that the spacing, seed and sigma
+rows keep their figures (a static part that failed the bench took them with it in CI's run of 0abc4b9:
+doc/failures/mismatch-static-in-signoff.md).
 
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
@@ -104,15 +107,15 @@ detector-and-pump deck run), curve_check_ps (the line's curve against the nomina
 lock band, when there are any), split_check_ps (above, over the split_check_seeds seeds whose macro charge at the
 lock point lies within SPLIT_NEAR of phase error of zero), then static_error_ps (the largest |e*| over the seeds: the
 row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb late, the line slow),
-static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl) and static_undecided (0); with seeds
-undecided, as above, or static_undecided with static_decided_max_ps and static_decided_seeds for reading only. Each
-seed's e*, its balance vctl and its points (vctl, charge per cycle) are printed on stderr for reading. Exits 1 when
-any run or measurement of the spacing part fails, or when the static figure is undecided within the limit.
+static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl), static_undecided (0) and static_bound
+(0); with seeds undecided, as above (static_decided_seeds, the count of decided seeds, beside them). Each seed's e*,
+its balance vctl and its points (vctl, charge per cycle) are printed on stderr for reading. Exits 1 when any run or
+measurement of the spacing part fails; the static part never changes the exit status.
 
-    python3 benches/mismatch.py                 the bench (through signoff)
-    python3 benches/mismatch.py --no-static       the spacing alone (a diagnostic)
-    python3 benches/mismatch.py --only phase_buf --seeds 10
-                                                a diagnostic: offsets on the named cells' transistors alone
+    python3 benches/mismatch.py                 the bench (through signoff; it takes no argument)
+Every seed, every transistor's offset, the lock point's search and the static part are always run: no switch
+leaves any of them out or gives the bench a lock point (a diagnostic that changed the printed figures, such as a
+subset of seeds or cells, is gone with them).
 """
 import argparse
 import os
@@ -154,7 +157,7 @@ MAX_RETRIES = 4          # runs made again after a failed start, at most, in the
 SOLVERS = [("klu gminsteps=0 srcsteps=0", "klu"), ("gminsteps=0 srcsteps=0", "sparse")]
                          # a start with its free nodes guessed: direct iteration alone (a start that does not
                          # solve fails in a few seconds), with KLU (a seed run takes about 0.85 of Sparse's time),
-                         # then with Sparse. Either alone failed once (schematic, this bench's decks by hand): seed
+                         # then with Sparse. Either alone failed once (schematic, this bench's decks run alone): seed
                          # 53 at ss 0 C did not solve with KLU (Sparse solved it directly), seed 163 at ss 100 C
                          # needed Sparse's source stepping (100 s; KLU solved it directly)
 SOLVERS_FAR = [("klu", "klu"), ("", "sparse")]
@@ -162,7 +165,7 @@ SOLVERS_FAR = [("klu", "klu"), ("", "sparse")]
                          # replica, solved by the operating point, start far from their guesses, and direct
                          # iteration failed with both solvers at tt (band 6, 0.35 to 0.55 V); KLU with gmin
                          # stepping solved it (about 7 s more than directly). Steps of 0.03 and 0.05 V solved
-                         # directly (schematic, this bench's decks by hand). A seed's first run, whose offsets
+                         # directly (schematic, this bench's decks run alone). A seed's first run, whose offsets
                          # move the pump's amplifiers as far, is solved so too (seed 11 at tt did not solve
                          # directly with either solver)
 FAR_V = 0.06
@@ -173,7 +176,7 @@ MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
 PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its first cycle carries the start (the
                          # detector's state from the saved one, fb moved), and its charge alternates by about 0.5 ps
                          # of phase error between cycles; the mean of cycles 2 and 3 is the figure, and the mean of
-                         # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck by hand at
+                         # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck run alone at
                          # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
 PUMP_ON_PERIODS = 8      # a point that had not settled runs once more, this long, judged as a first run on its last
@@ -197,7 +200,6 @@ SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge 
 STATIC_RETRIES = 12      # runs of the static part made again after a failed start or solve, at most (its own
                          # budget: the spacing runs' MAX_RETRIES is never touched by it)
 TRIM_FILE = os.path.join(ROOT, "rtl", "icp_trim.memh")
-LIMITS_FILE = os.path.join(ROOT, "signoff", "patap.limits.toml")
 RATE_CODE = 2            # the trim table's rate code of 4 GHz (the table's line 16 x rate code + band)
 DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this close to one period
 VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
@@ -240,65 +242,35 @@ def measure(folder, wave_file, vdd, periods):
     return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge, "error": error}
 
 
-def row_limit():
-    """The row static_phase_error_mismatch's max (ps) from the locked limits (signoff/patap.limits.toml)."""
-    import tomllib
-    with open(LIMITS_FILE, "rb") as fh:
-        limits = tomllib.load(fh)
-    rows = [r for r in limits.get("spec", []) if r.get("name") == "static_phase_error_mismatch"]
-    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
-        raise MeasError(f"{LIMITS_FILE}: no one row static_phase_error_mismatch with a max")
-    return float(rows[0]["max"]) * 1e-12
-
-
-def static_verdict(static, failed, limit):
-    """The static figure's lines and the bench's exit code from the decided seeds [(|e*|, e*, seed, vctl)] and the
-    undecided ones [(seed, reason)]. Undecided is never a pass: with every seed decided, the largest |e*| is the
-    figure (exit 0); with seeds undecided, the decided seeds' largest is printed as the figure, a bound from below,
-    only when it already exceeds the row's limit (so that the row fails on it), with static_undecided and a comment
-    line saying so; else (the decided seeds' largest within the limit, or no seed decided) no figure and exit 1.
-    Returns (stdout lines, exit code)."""
-    out = []
-    if static:
-        mag = sorted(static, reverse=True)
-        worst = mag[0]
+def static_verdict(static, failed):
+    """The static figure's lines from the decided seeds [(|e*|, e*, seed, vctl)] and the undecided ones [(seed,
+    reason)]. With every seed decided, the largest |e*| is the figure (static_undecided = 0, static_bound = 0); with
+    seeds undecided and some decided, the decided seeds' largest is printed as the figure, a lower bound whatever its
+    value, with static_undecided = N, static_bound = 1 and a comment line that says so; with none decided, no figure,
+    static_undecided = N and a comment line; with no seed at all, a comment line only. No limit is read: signoff
+    judges the figure, and the project's row on static_undecided fails on an undecided seed. Returns stdout lines."""
+    if not static and not failed:
+        return ["# static_error_ps: no seed was run"]
+    undecided = f"{len(failed)} of {len(failed) + len(static)} seeds undecided ({', '.join(str(f[0]) for f in failed)})"
+    if not static:
+        return [f"static_undecided = {len(failed)}", f"# static_error_ps not printed: {undecided}, none decided"]
+    worst = max(static)
+    out = [f"static_error_ps = {worst[0] * 1e12:.3f}", f"static_signed_ps = {worst[1] * 1e12:.3f}"]
     if not failed:
-        if not static:
-            return ["# static_error_ps: no seed was run"], 1
-        out += [f"static_error_ps = {worst[0] * 1e12:.3f}", f"static_signed_ps = {worst[1] * 1e12:.3f}",
-                f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}",
-                f"static_worst_seed = {worst[2]}", f"static_worst_vctl_v = {worst[3]:.4f}", "static_undecided = 0"]
-        return out, 0
-    if static and worst[0] > limit:
-        out += [f"static_error_ps = {worst[0] * 1e12:.3f}", f"static_signed_ps = {worst[1] * 1e12:.3f}",
-                f"static_worst_seed = {worst[2]}", f"static_worst_vctl_v = {worst[3]:.4f}",
-                f"static_undecided = {len(failed)}",
-                f"# static_error_ps is a lower bound: {len(failed)} of {len(failed) + len(static)} seeds undecided "
-                f"({', '.join(str(f[0]) for f in failed)}); the decided seeds' largest already exceeds "
-                f"{limit * 1e12:.3g} ps"]
-        return out, 0
-    out += [f"static_undecided = {len(failed)}"]
-    if static:
-        out += [f"static_decided_max_ps = {worst[0] * 1e12:.3f}", f"static_decided_seeds = {len(static)}"]
-    out += [f"# static_error_ps not printed: {len(failed)} seeds undecided "
-            f"({', '.join(str(f[0]) for f in failed)}) and the decided seeds' largest is within "
-            f"{limit * 1e12:.3g} ps: undecided is never a pass"]
-    return out, 1
+        out.append(f"static_median_ps = {float(np.median([m[0] for m in static])) * 1e12:.3f}")
+    out += [f"static_worst_seed = {worst[2]}", f"static_worst_vctl_v = {worst[3]:.4f}",
+            f"static_decided_seeds = {len(static)}", f"static_undecided = {len(failed)}",
+            f"static_bound = {int(bool(failed))}"]
+    if failed:
+        out.append(f"# static_error_ps is a lower bound: {undecided}; the figure is the decided seeds' largest")
+    return out
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch")
-    ap.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
-                    "a diagnostic: signoff runs the bench without it)")
-    ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
-    ap.add_argument("--band", type=int, default=None, help="with --vctl: no search, hold this band (a diagnostic)")
-    ap.add_argument("--vctl", type=float, default=None, help="with --band: no search, hold this vctl (a diagnostic)")
-    ap.add_argument("--no-static", action="store_true", help="the spacing alone, without each seed's static error "
-                    "(a diagnostic: signoff runs the bench without it)")
-    args = ap.parse_args(argv)
-    do_static = not args.no_static
-    only = set(args.only.lower().split(",")) if args.only else None
-    seeds = SEEDS[:args.seeds]
+    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch (no "
+                                 "argument: see the module text)")
+    ap.parse_args(argv)
+    seeds = SEEDS
     try:
         folder = run_folder()
         netlist = env_path("SIGNOFF_NETLIST")
@@ -313,15 +285,12 @@ def main(argv=None):
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
         return 1
     try:
-        limit = row_limit() if do_static else None
-        flat, devices, owner = closed_macro(netlist, ROOT)
+        flat, devices, _ = closed_macro(netlist, ROOT)
         try:
             trim = load_table(TRIM_FILE)
         except TrimError as exc:
             raise MeasError(str(exc)) from None
-        mask = np.array([only is None or owner[d] in only for d in devices], dtype=float)
-        if not mask.any():
-            raise MeasError(f"--only {','.join(only)}: no transistor of those cells")
+        mask = np.ones(len(devices))
         band = band_for(cscale, temp)
         nets = state_nets(flat)
 
@@ -417,14 +386,8 @@ def main(argv=None):
             return res["delay"]
 
         bands_tried = []
-        if (args.band is None) != (args.vctl is None):
-            raise MeasError("--band and --vctl go together")
-        if args.band is not None:
-            band, vctl = args.band, args.vctl
-            nominal_delay(vctl)
-            nominal = runs["last"]
         at_end = None      # (band, vctl) of a lock point found at an end of the range
-        while args.band is None:
+        while True:
             try:
                 vctl, _, _ = find_lock(nominal_delay, lo, hi, PERIOD, DELAY_TOL, MAX_SEARCH)
             except OutOfRange as exc:
@@ -595,42 +558,41 @@ def main(argv=None):
             return "; ".join(f"{v:.4f} V: {q:+.3e} C" for v, q in pts)
 
         bal_nom = None
-        if do_static:
-            try:
-                # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
-                drive_nom = drive_of(nominal)
-                levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS) if abs(v - vctl) > CURVE_NEAR_V]
-                cv, ce, cd = curve_runs(levels)
-                st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
-                near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]
-                print("curve: the line's e and fb - ref against vctl: " + ", ".join(
-                    f"{v:.3f} V {e * 1e12:+.2f} ps {d * 1e12:+.2f} ps" for v, e, d in zip(*st["curve"]))
-                    + (f"; the nominal's other held runs of band {band}: " + ", ".join(
-                        f"{v:.4f} V {e * 1e12:+.2f} ps (curve {e_curve(v) * 1e12:+.2f})" for v, e in near)
-                       if near else ""), file=sys.stderr)
-                st["check"] = max((abs(e_curve(v) - e) for v, e in near), default=None)
-                # the nominal's grid of points along the line's curve, and the detector's gain at the lock point
-                part_nom = pump_part(flat)
-                grid = [float(v) for v in np.linspace(0.0, vdd, int(round(vdd / GRID_DV)) + 1)]
-                qs = pump_points("pump_nominal", part_nom, drive_nom, [vctl], extra=[(vctl, GAIN_DT)])
-                st["gain"] = (qs[1] - qs[0]) / GAIN_DT
-                if not st["gain"] > 0:
-                    raise MeasError(f"the nominal detector's charge does not rise with fb's delay ({qs[0]:+.3e} C, "
-                                    f"{qs[1]:+.3e} C with fb {GAIN_DT * 1e12:.0f} ps later)")
-                gq = pump_points("pump_grid", part_nom, drive_nom, grid, guide=True)
-                st["grid"] = (np.array(grid), np.array(gq))
-                print("grid: the nominal's charge per cycle along the line's curve: " + pts_text(zip(grid, gq))
-                      + f"; detector gain {st['gain'] * 1e-12:.3e} C per ps at the lock point", file=sys.stderr)
-                model = lambda v: float(np.interp(v, *st["grid"]))   # noqa: E731
-                v_n, e_n, pts_n = balance("nominal_bal", part_nom, drive_nom, nominal["error"], qs[0], model)
-                bal_nom = (v_n, e_n)
-                print(f"nominal: static error {e_n * 1e12:+.2f} ps (balance at vctl {v_n:.4f} V; points "
-                      f"{pts_text(pts_n)})", file=sys.stderr)
-            except MeasError as exc:
-                # without the line's curve or the nominal's grid no seed's static error is measured: every seed is
-                # undecided (the verdict below); the spacing rows keep their figures
-                st["reason"] = str(exc)
-                print(f"nominal: static error: FAIL: {exc}", file=sys.stderr)
+        try:
+            # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
+            drive_nom = drive_of(nominal)
+            levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS) if abs(v - vctl) > CURVE_NEAR_V]
+            cv, ce, cd = curve_runs(levels)
+            st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
+            near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]
+            print("curve: the line's e and fb - ref against vctl: " + ", ".join(
+                f"{v:.3f} V {e * 1e12:+.2f} ps {d * 1e12:+.2f} ps" for v, e, d in zip(*st["curve"]))
+                + (f"; the nominal's other held runs of band {band}: " + ", ".join(
+                    f"{v:.4f} V {e * 1e12:+.2f} ps (curve {e_curve(v) * 1e12:+.2f})" for v, e in near)
+                   if near else ""), file=sys.stderr)
+            st["check"] = max((abs(e_curve(v) - e) for v, e in near), default=None)
+            # the nominal's grid of points along the line's curve, and the detector's gain at the lock point
+            part_nom = pump_part(flat)
+            grid = [float(v) for v in np.linspace(0.0, vdd, int(round(vdd / GRID_DV)) + 1)]
+            qs = pump_points("pump_nominal", part_nom, drive_nom, [vctl], extra=[(vctl, GAIN_DT)])
+            st["gain"] = (qs[1] - qs[0]) / GAIN_DT
+            if not st["gain"] > 0:
+                raise MeasError(f"the nominal detector's charge does not rise with fb's delay ({qs[0]:+.3e} C, "
+                                f"{qs[1]:+.3e} C with fb {GAIN_DT * 1e12:.0f} ps later)")
+            gq = pump_points("pump_grid", part_nom, drive_nom, grid, guide=True)
+            st["grid"] = (np.array(grid), np.array(gq))
+            print("grid: the nominal's charge per cycle along the line's curve: " + pts_text(zip(grid, gq))
+                  + f"; detector gain {st['gain'] * 1e-12:.3e} C per ps at the lock point", file=sys.stderr)
+            model = lambda v: float(np.interp(v, *st["grid"]))   # noqa: E731
+            v_n, e_n, pts_n = balance("nominal_bal", part_nom, drive_nom, nominal["error"], qs[0], model)
+            bal_nom = (v_n, e_n)
+            print(f"nominal: static error {e_n * 1e12:+.2f} ps (balance at vctl {v_n:.4f} V; points "
+                  f"{pts_text(pts_n)})", file=sys.stderr)
+        except MeasError as exc:
+            # without the line's curve or the nominal's grid no seed's static error is measured: every seed is
+            # undecided (the verdict below); the spacing rows keep their figures
+            st["reason"] = str(exc)
+            print(f"nominal: static error: FAIL: {exc}", file=sys.stderr)
         worst, ph_rise, offsets, static, failed, split_dev = [], [], [], [], [], []
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
@@ -643,8 +605,6 @@ def main(argv=None):
             worst.append(res["worst"])
             ph_rise.append(res["ph_rise"])
             offsets.append(off[mask > 0])
-            if not do_static:
-                continue
             if st["reason"] is not None:
                 failed.append((seed, st["reason"]))
                 continue
@@ -684,8 +644,6 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
-    if not do_static:
-        return 0
     print(f"static_retries = {len(static_retries)}")
     print(f"pump_points = {st['runs']}")
     if st.get("check") is not None:
@@ -695,14 +653,13 @@ def main(argv=None):
     print(f"split_check_seeds = {len(split_dev)}")
     if split_dev:
         print(f"split_check_ps = {max(split_dev) * 1e12:.3f}")
-    lines_out, no_figure = static_verdict(static, failed, limit)
+    lines_out = static_verdict(static, failed)
     for ln in lines_out:
         print(ln)
-    if no_figure:
-        # the row static_phase_error_mismatch has no figure at this corner, which signoff judges as not met; the
-        # bench still ends 0 so that the spacing, seed and sigma rows keep the figures that it measured
-        print("mismatch: static_error_ps has no figure at this corner: " + lines_out[-1].lstrip("# "),
-              file=sys.stderr)
+    if failed:
+        # the figure is a lower bound (or absent); the bench still ends 0 so that the spacing, seed and sigma rows
+        # keep the figures that it measured, and the row on static_undecided fails on it
+        print("mismatch: " + lines_out[-1].lstrip("# "), file=sys.stderr)
     return 0
 
 

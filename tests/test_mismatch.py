@@ -1,7 +1,7 @@
 """Tests of meas/mismatch.py (the mismatch bench's flattening, offsets, spacing errors and lock search).
 
 Waveforms are synthesised: trapezoids with 20 ps linear edges on irregular, seeded sample times, so that linear
-interpolation gives the edge times exactly. Hand-written netlists are in tests/cases/.
+interpolation gives the edge times exactly. Fixed netlists and operating-point listings are in tests/cases/.
 """
 import os
 import sys
@@ -473,12 +473,23 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     return bench, made
 
 
-ARGS = ["--band", "5", "--vctl", "0.3"]
+def _main(bench, n_seeds, vctl=0.3, band=5):
+    """The bench's main on its first n_seeds seeds, its band search started at band and its lock search
+    (meas.mismatch.find_lock) standing at vctl at once: one nominal run there (the bench itself has no switch for
+    either)."""
+    bench.SEEDS = bench.SEEDS[:n_seeds]
+    bench.band_for = lambda cscale, temp: band
+
+    def at_vctl(delay_of, lo, hi, *args):
+        delay_of(vctl)
+        return vctl, None, None
+    bench.find_lock = at_vctl
+    return bench.main([])
 
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23", "seed23_sparse", "seed37"})
-    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
     # with Sparse, then from 0 V; seed 37's with Sparse
@@ -503,10 +514,10 @@ def test_bench_static_known_answer(monkeypatch, tmp_path, capsys):
     # vctl 0.25 and 0.31 V (100 ps per V)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          d0=lambda tag, v: 3 * PS if tag == "seed23" else -3 * PS)
-    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 4.000" in out and "static_signed_ps = 4.000" in out   # a factor of 2 or a sign fails
-    assert "static_worst_seed = 23" in out and "static_undecided = 0" in out
+    assert "static_worst_seed = 23" in out and "static_undecided = 0" in out and "static_bound = 0" in out
     assert "static_worst_vctl_v = 0.2500" in out and "static_nominal_ps = 2.000" in out
     assert "static_median_ps = 2.000" in out
     assert "seed 11: static error -2.00 ps (balance at vctl 0.3100 V" in err
@@ -520,24 +531,27 @@ def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_pa
     # the same with the large one on seed 37 and of the other sign: -5.5 ps
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          d0=lambda tag, v: -6.5 * PS if tag == "seed37" else -3 * PS)
-    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 5.500" in out and "static_signed_ps = -5.500" in out and "static_worst_seed = 37" in out
 
 
-def test_bench_without_static_makes_no_static_run(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("args", [["--no-static"], ["--seeds", "3"], ["--only", "phase_buf"],
+                                  ["--band", "5", "--vctl", "0.3"]])
+def test_bench_takes_no_switch(monkeypatch, tmp_path, capsys, args):
+    # a subset of seeds or cells, no static part, or a given lock point changed the printed figures: the bench has no
+    # such switch (argparse refuses each, exit 2) and runs nothing
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert bench.main(["--seeds", "3", "--band", "5", "--vctl", "0.3", "--no-static"]) == 0    # a diagnostic
-    out, err = capsys.readouterr()
-    assert [m[0] for m in made] == ["start", "nominal0", "seed11", "seed23", "seed37"]     # no curve, no pump deck
-    assert "spacing_error_ps = 2.000" in out and "seeds = 3" in out
-    assert "static" not in out
+    with pytest.raises(SystemExit) as exc:
+        bench.main(args)
+    assert exc.value.code == 2 and "unrecognized arguments" in capsys.readouterr().err
+    assert made == []
 
 
 def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11", "seed11_sparse", "seed23", "seed23_sparse",
                                                             "seed37"})
-    assert bench.main(["--seeds", "4", "--band", "5", "--vctl", "0.3"]) == 1
+    assert _main(bench, 4) == 1
     out, err = capsys.readouterr()
     assert "spacing_error_ps" not in out
     assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
@@ -546,40 +560,42 @@ def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
 
 def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_path, capsys):
     # seed 11's pump deck fails with the detector held, then guessed, then guessed with KLU: the seed is undecided,
-    # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps)
-    # is within the row's 5 ps: no static figure, and the bench ends 0 with the spacing figures
+    # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps,
+    # within the row's 5 ps) is printed as the figure, a lower bound, flagged; the bench ends 0 with the spacing
+    # figures, and reads no limit (the row on static_undecided fails it)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
                          bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu", "seed11_p0_cold"})
-    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
-    assert "static_error_ps =" not in out and "static_undecided = 1" in out and "static_retries = 3" in out
+    assert "static_error_ps = 2.000" in out and "static_undecided = 1" in out and "static_bound = 1" in out
+    assert "static_decided_seeds = 2" in out and "static_retries = 3" in out
+    assert "# static_error_ps is a lower bound: 1 of 3 seeds undecided (11)" in out
+    assert "static_median_ps" not in out                      # no median of a partial set
     assert "retries = 0" in out and "spacing_error_ps = 2.000" in out
-    assert "seed 11: static error: FAIL: seed11_p0_cold" in err and "undecided is never a pass" in err
-    assert "static_error_ps has no figure at this corner" in err
+    assert "seed 11: static error: FAIL: seed11_p0_cold" in err
     assert "again, the detector guessed, not held" in err and "again with KLU, the detector guessed" in err
     assert "again, the operating point from scratch" in err
-    assert "static_decided_max_ps = 2.000" in out
 
 
 def test_bench_static_a_failed_start_retried_with_the_detector_guessed(monkeypatch, tmp_path, capsys):
     # seed 23's first point fails with the detector held and solves with it guessed: decided, one static retry
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
                          bad_pumps={"seed23_p0"})
-    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out and "static_retries = 1" in out
     assert ("seed23_p0_free", "pump") in made
 
 
-def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp_path, capsys):
-    # seed 37 decided at -7.5 ps, over the row's 5 ps; seed 11 undecided (its charge does not settle): the figure is
-    # printed as a lower bound, with the count and a comment line, and the bench exits 0
+def test_bench_static_lower_bound_over_the_limit_too(monkeypatch, tmp_path, capsys):
+    # seed 37 decided at -7.5 ps (over the row's 5 ps, which the bench does not read); seed 11 undecided (its charge
+    # does not settle): the figure is printed as a lower bound, flagged, with the count and a comment line, exit 0
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          d0=lambda tag, v: -8.5 * PS if tag == "seed37" else -3 * PS,
                          unsettled={"seed11_p0", "seed11_p0_on"})
-    assert bench.main(["--seeds", "3"] + ARGS) == 0
+    assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
-    assert "static_error_ps = 7.500" in out and "static_undecided = 1" in out
+    assert "static_error_ps = 7.500" in out and "static_undecided = 1" in out and "static_bound = 1" in out
     assert "# static_error_ps is a lower bound: 1 of 3 seeds undecided (11)" in out
     assert "seed 11: static error: FAIL:" in err and "not settled, can't decide" in err
     assert ("seed11_p0_on", "pump") in made
@@ -588,11 +604,12 @@ def test_bench_static_lower_bound_when_the_decided_already_fail(monkeypatch, tmp
 def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          bad_pumps={"pump_nominal", "pump_nominal_free", "pump_nominal_free_klu", "pump_nominal_cold"})
-    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps =" not in out and "static_undecided = 2" in out and "spacing_error_ps = 2.000" in out
+    assert "static_bound" not in out                          # no figure, so nothing to be a bound
+    assert "# static_error_ps not printed: 2 of 2 seeds undecided (11, 23), none decided" in out
     assert "nominal: static error: FAIL: pump_nominal_cold" in err
-    assert "static_error_ps has no figure at this corner" in err
 
 
 def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, capsys):
@@ -600,7 +617,7 @@ def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, caps
     # decided (a balance near a rail is the loop's static error there, not a failure)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          d0=lambda tag, v: 27 * PS if tag == "seed23" else -3 * PS)
-    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 28.000" in out and "static_worst_vctl_v = 0.0100" in out
 
@@ -831,31 +848,38 @@ def test_split_step_fails_where_the_loop_rails_or_the_input_is_bad():
 
 def test_static_verdict_rules():
     import importlib.util
+    import inspect
     spec = importlib.util.spec_from_file_location("mismatch_bench2", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    lim = 5 * PS
+    # no limit in the bench: the verdict takes the seeds alone, and nothing reads the limits file
+    assert list(inspect.signature(bench.static_verdict).parameters) == ["static", "failed"]
+    assert not hasattr(bench, "row_limit") and not hasattr(bench, "LIMITS_FILE")
+    src = open(os.path.join(ROOT, "benches", "mismatch.py")).read()
+    assert "limits.toml" not in src and "tomllib" not in src
     a, b = (2 * PS, -2 * PS, 11, 0.4), (7 * PS, 7 * PS, 23, 0.3)
+    small, tiny = (2 * PS, 2 * PS, 11, 0.4), (1 * PS, -1 * PS, 23, 0.3)
     for order in ([a, b], [b, a]):                      # the worst whatever the order
-        out, code = bench.static_verdict(order, [], lim)
-        assert code == 0 and "static_error_ps = 7.000" in out and "static_worst_seed = 23" in out
-    out, code = bench.static_verdict([a, b], [(37, "x")], lim)
-    assert code == 0 and "static_error_ps = 7.000" in out and "static_undecided = 1" in out
-    assert any(ln.startswith("# static_error_ps is a lower bound") for ln in out)
-    out, code = bench.static_verdict([a], [(37, "x")], lim)
-    assert code == 1 and not any(ln.startswith("static_error_ps") for ln in out)
-    out, code = bench.static_verdict([], [(11, "x"), (23, "y")], lim)
-    assert code == 1 and "static_undecided = 2" in out
-    out, code = bench.static_verdict([], [], lim)
-    assert code == 1
-    assert bench.row_limit() == pytest.approx(5 * PS)
+        out = bench.static_verdict(order, [])
+        assert "static_error_ps = 7.000" in out and "static_worst_seed = 23" in out
+        assert "static_undecided = 0" in out and "static_bound = 0" in out and "static_median_ps = 4.500" in out
+    # undecided seeds: the decided largest as a lower bound, flagged, over a limit of 5 ps or under it alike
+    for decided, want in (([a, b], "7.000"), ([small, tiny], "2.000"), ([tiny, small], "2.000")):
+        out = bench.static_verdict(decided, [(37, "x")])
+        assert f"static_error_ps = {want}" in out and "static_undecided = 1" in out and "static_bound = 1" in out
+        assert "# static_error_ps is a lower bound: 1 of 3 seeds undecided (37); the figure is the decided " \
+               "seeds' largest" in out
+    out = bench.static_verdict([], [(11, "x"), (23, "y")])
+    assert out == ["static_undecided = 2", "# static_error_ps not printed: 2 of 2 seeds undecided (11, 23), none "
+                   "decided"]
+    assert bench.static_verdict([], []) == ["# static_error_ps: no seed was run"]
 
 
 def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path, capsys):
     # a lock point on one of the curve's levels (0.35 V of 0 .. 0.7 V in seven): that level is left out, the lock
     # run stands for it (two points at one vctl failed the curve at ss 100 C, lock point 0.3325 V)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS)
-    assert bench.main(["--seeds", "1", "--band", "5", "--vctl", "0.35"]) == 0
+    assert _main(bench, 1, vctl=0.35) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     curve = next(line for line in err.splitlines() if line.startswith("curve:"))
@@ -867,7 +891,7 @@ def test_bench_static_an_unsettled_grid_point_only_guides(monkeypatch, tmp_path,
     # balance): taken as it ends, with a note; the seeds are decided
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
                          unsettled={"pump_grid", "pump_grid_on"})
-    assert bench.main(["--seeds", "2"] + ARGS) == 0
+    assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     assert "taken as it ends (a point of the nominal's grid only guides the search)" in err

@@ -31,7 +31,7 @@ layout), at tt_0p70v_25c (band 6, pump code 8) and ss_0p665v_100c (band 2, pump 
   split static error left three seeds undecided at ss 0 C and ff 0 C'); ff 100 C on 5938e55 (3ee41a3's starts and
   settling checks again, with the fallbacks of a failed start, the grid as a guide and the bracket halving). The
   static part ran with `--static` only from commit acbdef3 to the merge of that work, and by default again from
-  commit e156586 on (`--no-static` leaves it out), as in CI's run of 7e23abb, whose figures at every corner are
+  commit e156586 on (`--no-static` left it out until the bench's switches were removed; it always runs now), as in CI's run of 7e23abb, whose figures at every corner are
   README's: 57.84 ps at tt, 53.98 at ss 100 C, and lower bounds of 59.88 at ss 0 C, 59.62 at ff 0 C and 48.26 at
   ff 100 C (1, 1 and 2 seeds undecided), the same as the runs above.
 - A seed's own line held at a vctl (a diagnostic by hand, not a bench: meas/mismatch.curve_deck on the seed's

@@ -81,7 +81,7 @@ ngspice thread a run, on the shared 8-core machine. Cost: the user time of the w
 That run exited 1 (its seeds' balances undecided), so signoff judged none of the bench's rows; the figures above
 are the bench's own printed ones (its command.log). The bench's later commits (a held run or a seed's first run
 that has not settled runs on once; exit 0 when only balances failed) were not run over all 20 seeds: a run of its
-own command with --seeds 3 on commit 09d576b (same header and cells) took 411.5 s user (417.7 s wall) for the
+own command with --seeds 3 (a switch of the bench then, since removed) on commit 09d576b (same header and cells) took 411.5 s user (417.7 s wall) for the
 start, the search, the nominal's balance and seeds 11, 23, 37, which puts a whole corner at about 20 to 25 minutes
 of one core at tt. No slow corner was run after the change (the slow corners before: CI's run of 1335711, 6 to 7
 minutes a corner, README's figures).

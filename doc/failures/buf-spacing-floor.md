@@ -3,7 +3,7 @@
 Seen: bench mismatch with the slvt phase buffers (cells/phase_buf.sch) and the line of this writing, 20 seeds,
 15 mV on every transistor (schematic): tt_0p70v_25c 7.81 ps worst, 5.32 ps median, 2.06 ps without mismatch;
 ss_0p665v_100c 10.43 / 7.22 / 3.96 ps, against the specification's 6 ps. With the same seeds and lock points and
-the offsets on one kind of cell alone (bench mismatch --only): phase buffers alone 6.20 / 4.36 ps at tt and
+the offsets on one kind of cell alone (bench mismatch --only, a switch since removed): phase buffers alone 6.20 / 4.36 ps at tt and
 8.88 / 6.15 ps at ss; the twelve
 dl_stage cells alone 5.30 / 4.02 ps at tt and 7.59 / 5.29 ps at ss.
 

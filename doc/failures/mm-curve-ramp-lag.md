@@ -3,7 +3,7 @@
 Seen: while the mismatch bench's static error was being split into the line's part and the detector's and pump's
 part, the line's curve e(vctl) was first taken from one nominal run of the macro with vctl ramped from 0 to vdd
 over 7 periods (about 0.1 V a period, one edge a period, each edge's e put at the mean of vctl over its flight
-from phb0 to fb). At tt (schematic, band 6, `python3 benches/mismatch.py --seeds 3 --band 6 --vctl 0.4157` with
+from phb0 to fb). At tt (schematic, band 6, `python3 benches/mismatch.py --seeds 3 --band 6 --vctl 0.4157`, switches of the bench then, since removed, with
 the header and cells of `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c` on b5ae60c) the ramp's
 curve gave +5.36 ps at 0.4157 V, where the held nominal run there gave +0.45 ps: the curve lay about 0.04 V of
 vctl behind the held runs, and with it one seed's balance moved from 0.45 V to 0.59 V.
