@@ -124,7 +124,8 @@ first-order loop the two coincide, e^-3 = 5 %), rounded up, plus the same N_TAIL
 twin as long as the longer one. On a first-order loop the old rule came to about 2.85 / K + 6 cycles after the step
 (the 90 % crossing at 0.105 / K plus 1.25 x 2.197 / K) and this one to 3.0 / K + 6: at K = 0.025 (tt's loop, the
 slowest) 126 against 120 cycles, at 0.045 73 against 70, about 5 % more transistor cycles after the step and some
-3 to 4 % more of the whole bench (the transistor decks are 60 to 80 % of it; section "Cost, before and after").
+3.5 to 4.5 % more of the whole bench (the transistor decks are 15 to 32 of its 21 to 38 minutes, some 70 to 85 %;
+section "Cost, before and after").
 These are estimates from that arithmetic: no run of the step bench was made with the new rule before CI's next run.
 A transistor response still above 10 % at its run's end gives the lower bound that the end sets, whatever its value,
 printed as agree_pct with agree_bound = 1; the bench ends 0 then, and the project's row model_agreement_decided
