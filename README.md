@@ -64,13 +64,15 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
 
 Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (at four corners a lower
-bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which lasts the model's 90 % crossing
-plus 1.25 times its 90-10 time; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
+bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which in that run lasted the model's
+90 % crossing plus 1.25 times its 90-10 time, a rule since replaced by runs sized from the model's settling; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
 what is left is the transistors' static error moving with vctl, which the model's one detector offset leaves out;
 three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch at
 every corner (49 to 62 ps from the split balance point, set by the pump's offsets; at ss 0 C and ff 0 C one or two
 seeds are undecided and the figure is a lower bound), and the flow rows (not built). The stretch row random_jitter
-is not built.
+is not built. The configuration's own rows model_agreement_decided and static_phase_error_mismatch_decided (a lower
+bound flagged by its bench fails them) came after this run, which has no figure for them; by its figures they would
+fail where the bounds above stand (model_agreement at four corners, the mismatch static error at ss 0 C and ff 0 C).
 
 With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
 circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V
@@ -137,16 +139,24 @@ are not met (signoff/pending, bench_cost and ci_time).
   bandwidth, ripple jitter and cold start.
 - step: the model against the whole transistor loop on a 10 ps step of the reference; each sign's response is its
   stepped run less a twin run without the step from the same state, and the model's loop constant comes from the
-  loop's factors measured in the macro at the lock point. Each stepped run lasts the model's 90 % crossing plus
-  1.25 times its 90-10 time, so the row is decided at every corner: a sign still above 10 % at its run's end gives
-  a lower bound over the row's 20 %, printed as agree_pct with agree_bound = 1.
+  loop's factors measured in the macro at the lock point. Each stepped run lasts until the model's response to its
+  sign has fallen to 5 % of the step and 3 loop time constants have passed (about 3 / K + 6 cycles after the step,
+  K the model's loop constant a cycle), from the loop and never from the row's limit: a sign still above 10 % at its
+  run's end gives the lower bound that the end sets, printed as agree_pct with agree_bound = 1 and a comment line;
+  signoff judges agree_pct, and the project's row model_agreement_decided (agree_bound at most 0) fails on a bound.
 - mismatch: 20 fixed seeds, 15 mV on every transistor of the IP; the tap spacing at the lock point, and each seed's
   static error from the balance point of its detector and pump with vctl held, split into the line's curve (the
   nominal macro held at seven vctl) and the seed's detector, pump and filter alone driven by its own recorded edges
   (checked against closed loops of five seeds at tt and ss 100 C: doc/mismatch-static-error.md). With seeds
-  undecided the figure is printed only as a lower bound already over the row's limit, and otherwise not at all.
+  undecided static_error_ps is the decided seeds' largest, a lower bound, printed with static_undecided = N,
+  static_bound = 1 and a comment line saying so (no figure where no seed is decided); the bench reads no limit,
+  ends 0 once the spacing is measured, and the project's row static_phase_error_mismatch_decided (static_undecided
+  at most 0) fails on an undecided seed.
 - logic: patap_ctrl in cocotb on Icarus against the model, on the typical corner's block measurements made in the
-  run and the slow and fast sets of tests/cases, and its Icarus reset test.
+  run and the slow and fast sets of tests/cases, and its Icarus reset test. The slow and fast sets are recorded from
+  an earlier run, not measured in the bench's run: the model bench's `signoff sim signoff/patap.toml model --corner
+  C` on commit 986240d, as each file's source says; the bench prints a comment line for each set that says so and
+  names its run.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
@@ -185,7 +195,7 @@ The tests (the command that `.ci/run` calls, beside `signoff run`):
 
     make test
 
-Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`. `make help` lists
+Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`: it installs the Debian packages that it uses (make, rsync, git, time, python3, python3-venv; as root, or through sudo) before it checks for every tool. `make help` lists
 a target for each step: one bench at one corner (`make tuning CORNER=ss_0p665v_100c`, and model, step, mismatch),
 the logic's bench (`make logic`), every bench at every corner (`make signoff`), every bench at every corner with
 doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the closed-loop check of mismatch seeds
@@ -204,5 +214,5 @@ doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the close
 | `rtl/` | patap_ctrl in SystemVerilog, one module a file, and the trim table `icp_trim.memh` (generated by `python3 -m model.trim`) |
 | `signoff/` | `patap.toml` (the configuration), `patap.limits.toml` (the locked limits, an equal copy), `pending` |
 | `doc/` | `blocks.md` (blocks, ports, the samplers' table, the register map), `wire2x.md` (generated: every margin at both wire loads), `costs/` (what each bench costs and what was cut, with the runs), `mismatch-static-error.md`, `failures/` (design failures: cause and fix), `attempts/`, `plots/` |
-| `tests/` | the project's tests; `tests/logic/` the cocotb bench and the Icarus reset test; `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them; `tests/cases/wire2x/` the same sets at doubled wire loads, which the loop bench's presets at 0.3 fF come from) |
+| `tests/` | the project's tests; `tests/logic/` the cocotb bench and the Icarus reset test; `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them; `tests/cases/wire2x/` the same sets at doubled wire loads, which the loop bench's presets at 0.3 fF come from; the loop post script's .params files and its two long tables, generated by `tests/cases/make_loop_cases.py`) |
 | `tools/` | `results_table.py` (the table above, from a run's spec/values.csv), `wire2x_table.py` (doc/wire2x.md: every row at both wire loads, from two runs), `wire2x_decks.py` (checks that every deck of a doubled run carried cwire = 0.3 fF), `loop_presets.py` (the loop bench's preset codes from a corner's block measurements), `run_costs.py` (each run's time in a signoff run folder) |
