@@ -59,7 +59,7 @@ loop: venv built-netlists
 tuning model step mismatch: venv built-netlists
 	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
-# A diagnostic of the mismatch bench through signoff (MM_ARGS, e.g. "--only cp" or "--only-inst xrin,xbref"): a copy
+# A diagnostic of the mismatch bench through signoff (MM_ARGS, e.g. "--only cp" or "--only-inst xin,xbn0,xbfb"): a copy
 # of signoff/patap.toml in build/ whose mismatch command takes the arguments from an entry of [vars], set by -D.
 # The sign-off configuration itself passes none.
 MM_TAG ?= diag

@@ -1,5 +1,7 @@
 patap loop: the closed loop on transistors at 4 GHz, from preset codes and a preset vctl, until it has settled
-* Every analog block of patap is transistors (spice/patap.spice -> patap_top -> the leaf cells of cells/).
+* Every analog block of patap is transistors (spice/patap.spice -> patap_top -> the leaf cells of cells/), with
+* patap's own ties: the samplers' reference input on the forwarded clock, the PFD's reference pref on phb0, so that
+* the PFD compares phb0 with fb, the nodes whose spacing the static error is.
 * No logic acts in this run: the band and pump-trim codes and the enables are DC levels (the codes that the band
 * search and the trim of patap_ctrl would leave at this corner), and vctl starts at a preset level away from lock.
 * Drive: the forwarded clock comes from two pulse sources with 15 ps edges, each through 100 ohm into a kit buffer
@@ -156,7 +158,7 @@ if $temp > 50
   alterparam vctl0 = $&vctl0_hot
   reset
 end
-save v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch
+save v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch
 tran 3p 44n 0 3p uic
 let tstop = 44e-9
 let tend = time[length(time)-1]
@@ -175,6 +177,6 @@ echo "t_start = 2.3e-09" >> loop.params
 echo "tstop = 4.4e-08" >> loop.params
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xdut.xtop.ref) v(xdut.xtop.fb) v(phb0) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3)
+wrdata loop.txt v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3)
 .endc
 .end

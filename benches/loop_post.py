@@ -2,7 +2,8 @@
 """Post script of the closed-loop bench (bench loop): reads what the loop deck wrote and prints its figures.
 
 Inputs, in the run folder (--dir, else $SIGNOFF_DIR, else the current folder):
-  loop.txt     wrdata table: time, v(ref) v(fb) v(phb0) v(vctl) v(smp0) .. v(smp3) (columns found by name suffix)
+  loop.txt     wrdata table: time, v(phb0) v(fb) v(vctl) v(smp0) .. v(smp3) (columns found by name suffix; phb0 is
+               the PFD's reference, as patap ties pref to it)
   loop.params  lines `name = value`: vdd (V), period (s), window_cycles, optional tstop (s)
 Prints `name = number`:
   start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, vctl_drift_mv, locked, settle_ns,
@@ -66,7 +67,7 @@ def main(argv=None):
             val = figs[name]
             print(f"{name} = {val}" if isinstance(val, int) else f"{name} = {val:.4f}")
     if res.bad_order_times.size:
-        print("loop_post: note: wrong sampler pattern at ref edges (ns): "
+        print("loop_post: note: wrong sampler pattern at phb0 edges (ns): "
               + " ".join(f"{x * 1e9:.3f}" for x in res.bad_order_times[:10]), file=sys.stderr)
     if res.unlocked_because:
         print("loop_post: note: locked = 0: " + "; ".join(res.unlocked_because), file=sys.stderr)

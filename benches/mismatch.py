@@ -5,9 +5,9 @@ Run by signoff once a corner (command = "python3 benches/mismatch.py", with $SIG
 $SIGNOFF_DIR and SIGNOFF_VDD/_CSCALE/_TEMP set). The kit has no mismatch models, so for each of the 20 fixed
 seeds below the bench writes a flat copy of the macro's netlist (meas/mismatch.py) in which every transistor of
 the IP carries its own delvtrand (a BSIM-CMG instance parameter, V), drawn from numpy's default generator seeded
-with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth), the reference's
-matched stage and its dummy, the bias, the 20 phase buffers, the samplers and sampler loads, the PFD, the divider,
-the pump and the filter. The pump's and filter's transistors come last in the draw, so every other transistor
+with that seed, normal with a 15 mV sigma: the line (input stage xin, eight stages, dummy ninth), the samplers'
+reference stage and its dummy, the bias, the 19 phase buffers, the samplers and sampler loads, the PFD, the
+divider, the pump and the filter. The pump's and filter's transistors come last in the draw, so every other transistor
 has the offset that it had when the bench left them out. signoff's own seed does nothing here.
 
 The circuit is spice/patap_top.spice as it stands, flattened (meas/mismatch.closed_macro), its pump and filter in,
@@ -20,8 +20,9 @@ outside that band's range, and tries the next band too when the lock point falls
 the first band if the next has none), so the band it prints is one whose lock point is inside its fine-tune range.
 The pump runs at that band's code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (pump_code), enabled,
 the filter's preset off. Sources and loads (meas/mismatch.drive_lines, pump_lines): the forwarded clock from pulse
-sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the reference
-input tied to the clock input, as in spice/patap.spice; every lane phase 20 fF and {cwire}.
+sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply; the samplers'
+reference input tied to the clock input and the PFD's reference pref to phb0, as in spice/patap.spice (the detector
+compares phb0 with fb); every lane phase 20 fF and {cwire}.
 
 Static error (the row static_phase_error_mismatch), always run. In the runs before it went into the sign-off
 command it decided all 20 seeds at tt and ss 100 C, 19 at ss 0 C and 18 at ff 0 C
@@ -29,16 +30,16 @@ and ff 100 C ('Cost of the mismatch bench', its first section). Each seed's loop
 split into two parts that add. The closed loop moves vctl the way the pump's net charge per cycle pushes it (up for
 a positive charge) and settles where that charge first crosses zero that way from the lock point; its static error
 is e = t_fb - t_phb0 - period there (buffered last tap against the buffered input tap one period before, rising
-edges, the loop bench's static error). (1) The line's part: how e and the detector's input offset d = t_fb - t_ref
-move with vctl. The nominal macro is held at CURVE_LEVELS vctl from 0 to vdd (meas/mismatch.curve_deck: one ngspice
+edges, the loop bench's static error). (1) The line's part: how e and the detector's input offset d = t_fb - t_phb0
+(fb against the nearest edge of phb0, the detector's reference) move with vctl. The nominal macro is held at CURVE_LEVELS vctl from 0 to vdd (meas/mismatch.curve_deck: one ngspice
 run, each point with its own operating point from the nominal's lock state, the line stages' source followers
 solved at that vctl, a level within CURVE_NEAR_V of the lock point left out), which with the nominal's lock run
 gives the line's curve (a monotone cubic through the points); a seed's e and d at any vctl are its own, from its
 spacing run at the lock point, moved by the curve's change from the lock point (the seed's line is taken to move
 with vctl as the nominal's does). (2) The detector's and pump's part: the charge per cycle of the seed's detector,
 pump and filter alone (meas/mismatch.pump_deck: their transistors with the seed's offsets, vctl held, vbcp and vmid
-held at the seed's own values, ref and fb driven by B sources that repeat the seed's own recorded ref and fb of its
-spacing run's last period, fb delayed so that the offset d is the seed's own at the lock point plus the curve's
+held at the seed's own values, the detector's inputs phb0 and fb driven by B sources that repeat the seed's own
+recorded phb0 and fb of its spacing run's last period, fb delayed so that the offset d is the seed's own at the lock point plus the curve's
 change), a run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one; a start
 that fails is tried with it guessed, with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
 the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
@@ -115,7 +116,7 @@ measurement of the spacing part fails; the static part never changes the exit st
     python3 benches/mismatch.py                 the bench (through signoff, with no argument)
     python3 benches/mismatch.py --only phase_buf --seeds 10
                                                 a diagnostic: offsets on the named cells' transistors alone
-    python3 benches/mismatch.py --only-inst xrin,xbref
+    python3 benches/mismatch.py --only-inst xin,xbn0,xbfb
                                                 a diagnostic: offsets on the transistors inside the named
                                                 instances of the flattened macro alone (paths below xdut)
 The lock point's search and the static part are always run: no switch gives the bench a lock point or leaves a
@@ -280,7 +281,7 @@ def main(argv=None):
     sel.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
                      "a diagnostic: signoff runs the bench without it)")
     sel.add_argument("--only-inst", default=None, help="offsets only on the transistors inside these instances of "
-                     "the flattened macro (comma-separated paths below xdut, e.g. xrin,xbref or xdl.xs1; a "
+                     "the flattened macro (comma-separated paths below xdut, e.g. xin,xbn0,xbfb or xdl.xs1; a "
                      "diagnostic: signoff runs the bench without it)")
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
     args = ap.parse_args(argv)
@@ -336,7 +337,7 @@ def main(argv=None):
                 return deck_body(lines, band, vctl, f"{name}.txt", p, PERIOD, STEP, ic=ic, guess=guess,
                                  snap_nets=nets if snap else (), options=options, save_only=True,
                                  drive=pump_lines(trim[16 * RATE_CODE + band]),
-                                 save=("i(vvctl)",), probes=PHASE_NETS + ["xdut.ref"])
+                                 save=("i(vvctl)",), probes=PHASE_NETS)
 
             listing, name = None, tag
             if start is not None:
@@ -452,9 +453,10 @@ def main(argv=None):
             return curve_at((st["curve"][0], st["curve"][2]), v)
 
         def curve_runs(levels):
-            """(vctl, e, fb - ref) of the nominal macro held at each of levels (curve_deck), from its lock run's
-            state; each point's start checked (check_start). Its retries come from the static part's budget."""
-            probes = ["phb0", "xdut.fb", "xdut.ref"]
+            """(vctl, e, d) of the nominal macro held at each of levels (curve_deck), from its lock run's state
+            (d: fb less the nearest edge of phb0, the detector's reference); each point's start checked
+            (check_start). Its retries come from the static part's budget."""
+            probes = ["phb0", "xdut.fb"]
             for attempt, (opts, solver) in enumerate(SOLVERS_FAR):
                 name = "curve" if attempt == 0 else f"curve_{solver}"
                 try:
@@ -477,22 +479,23 @@ def main(argv=None):
                           f"own budget): again with {SOLVERS_FAR[attempt + 1][1]}", file=sys.stderr)
             es, ds = [], []
             for k in range(len(levels)):
-                w = read_waves(os.path.join(folder, f"{name}_pt{k}.txt"), ["phb0", "fb", "ref"])
-                e, d = curve_point(w["time"], w["fb"], w["phb0"], w["ref"], vdd / 2, PERIOD, 0.0)
+                w = read_waves(os.path.join(folder, f"{name}_pt{k}.txt"), ["phb0", "fb"])
+                e, d = curve_point(w["time"], w["fb"], w["phb0"], w["phb0"], vdd / 2, PERIOD, 0.0)
                 es.append(e)
                 ds.append(d)
             return levels, es, ds
 
         def drive_of(res):
-            """The detector's drive of a run at the lock point: its ref and fb over its last period, the delay that
-            moves fb's last period to the window's mean offset, and its bias lines."""
-            waves = read_waves(res["wave"], ["ref", "fb"])
+            """The detector's drive of a run at the lock point: its two inputs, phb0 (its reference) and fb, over
+            the run's last period, the delay that moves fb's last period to the window's mean offset, and its bias
+            lines."""
+            waves = read_waves(res["wave"], ["phb0", "fb"])
             p = res["periods"]
             t_a = (np.ceil(p - 1e-9) - 1) * PERIOD
-            d_last = detector_offset(waves["time"], waves["ref"], waves["fb"], vdd / 2, t_a, t_a + PERIOD, PERIOD)
-            d_mean = detector_offset(waves["time"], waves["ref"], waves["fb"], vdd / 2, (p - WINDOW) * PERIOD,
+            d_last = detector_offset(waves["time"], waves["phb0"], waves["fb"], vdd / 2, t_a, t_a + PERIOD, PERIOD)
+            d_mean = detector_offset(waves["time"], waves["phb0"], waves["fb"], vdd / 2, (p - WINDOW) * PERIOD,
                                      p * PERIOD, PERIOD)
-            return {"ref": period_table(waves["time"], waves["ref"], t_a, PERIOD),
+            return {"ref": period_table(waves["time"], waves["phb0"], t_a, PERIOD),
                     "fb": period_table(waves["time"], waves["fb"], t_a, PERIOD),
                     "shift": d_mean - d_last, "d": d_mean, "state": res["state"]}
 
@@ -588,7 +591,7 @@ def main(argv=None):
             cv, ce, cd = curve_runs(levels)
             st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
             near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]
-            print("curve: the line's e and fb - ref against vctl: " + ", ".join(
+            print("curve: the line's e and fb - phb0 against vctl: " + ", ".join(
                 f"{v:.3f} V {e * 1e12:+.2f} ps {d * 1e12:+.2f} ps" for v, e, d in zip(*st["curve"]))
                 + (f"; the nominal's other held runs of band {band}: " + ", ".join(
                     f"{v:.4f} V {e * 1e12:+.2f} ps (curve {e_curve(v) * 1e12:+.2f})" for v, e in near)

@@ -3,9 +3,10 @@
 
 The mismatch bench finds each seed's static error from the balance point of detector and pump with vctl held
 (benches/mismatch.py). This script closes the loop instead: the whole macro flattened as the bench flattens it
-(meas/mismatch.closed_macro: every transistor of the IP, pump and filter in), each transistor with the offset
-that the bench gives it for the seed (the same draw, in the same order), the bench's sources and loads
-(meas/mismatch.drive_lines without its vctl source, the pump's code bits from pump_lines), and a start like the
+(meas/mismatch.closed_macro: every transistor of the IP, pump and filter in, the PFD's reference pref tied to
+phb0 as patap ties it), each transistor with the offset that the bench gives it for the seed (the same draw, in the
+same order), the bench's sources and loads (meas/mismatch.drive_lines without its vctl source, the pump's code
+bits from pump_lines), and a start like the
 loop bench's deck: every node at 0 V but vctl and the pump's px, ny and dum, preset by .ic (uic: the kit buffers'
 operating point does not solve), the pump enabled at T_START. It writes loop.txt and loop.params as the loop
 bench does and prints meas/loop.analyse_loop's figures: static_error_signed_ps (mean over the window's last
@@ -54,7 +55,7 @@ def loop_deck(flat, band, code, vctl0, tstop):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        "save v(xdut.ref) v(xdut.fb) v(phb0) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd)",
+        "save v(phb0) v(xdut.fb) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd)",
         f"tran {STEP:.3g} {tstop:.6g} 0 {STEP:.3g} uic",
         "let tend = time[length(time)-1]",
         f"if tend < {tstop - 1e-12:.6g}",
@@ -69,7 +70,7 @@ def loop_deck(flat, band, code, vctl0, tstop):
         f'echo "tstop = {tstop:.6g}" >> loop.params',
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(xdut.ref) v(xdut.fb) v(phb0) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3)",
+        "wrdata loop.txt v(phb0) v(xdut.fb) v(xdut.vctl) v(smp0) v(smp1) v(smp2) v(smp3)",
         DONE_LINE,
         ".endc",
     ]) + "\n"
@@ -96,7 +97,7 @@ def state_deck(flat, band, code, folder, tag, nets, tstop, vctl_at=None):
              f'echo "tstop = {tstop:.6g}" >> loop.params']
     body = deck_body(flat, band, vctl, "loop.txt", tstop / PERIOD, PERIOD, STEP, ic=state, guess=guess,
                      options="klu", save_only=True, drive=pump_lines(code), extra=extra, save=("v(vdd)",),
-                     probes=["xdut.ref", "xdut.fb", "phb0", "xdut.vctl", "smp0", "smp1", "smp2", "smp3"],
+                     probes=["phb0", "xdut.fb", "xdut.vctl", "smp0", "smp1", "smp2", "smp3"],
                      solve=is_follower_net if vctl_at is not None else None)
     lines = [ln for ln in body.splitlines() if not ln.startswith("vvctl ")]
     k = next(i for i, ln in enumerate(lines) if ln.startswith(".options"))

@@ -1,26 +1,31 @@
 """Figures of the closed-loop bench (bench loop): the DLL locking from preset codes and voltages at 4 GHz.
 
-Signals (short names of the bench's vectors): ref (buffered reference), fb (buffered last tap), phb0 (buffered
-input tap), vctl (fine-tune control), smp0..smp3 (the tap samplers' outputs). Edges are rising crossings of vdd/2.
+Signals (short names of the bench's vectors): phb0 (the buffered input tap, which is the PFD's reference: patap
+ties the PFD's reference input pref to phb0), fb (buffered last tap), vctl (fine-tune control), smp0..smp3 (the
+tap samplers' outputs). Edges are rising crossings of vdd/2.
 
 - Release: where loop.params gives t_start (the time at which the bench lets the loop act, after the circuit has
-  settled from its start), ref and phb0 edges before t_start - 2 * period and fb edges before t_start - period/2
-  are not read, so the first full cycle is the one at the release.
-- Cycle k: a rising edge of fb, paired with the nearest rising edge of ref (|e| < period/2 or the run fails).
-  e = t_fb - t_ref; positive = fb late = the line too slow. Cycles start at the first fb edge after the first
-  two ref edges (the first full cycle) and go on, one per ref edge, to the end of the run.
+  settled from its start), phb0 edges before t_start - 2 * period and fb edges before t_start - period/2 are not
+  read, so the first full cycle is the one at the release.
+- Cycle k: a rising edge of fb, paired with the nearest rising edge of phb0, the detector's comparison
+  (|e| < period/2 or the run fails). e = t_fb - t_phb0; positive = fb late = the line too slow. Cycles start at
+  the first fb edge after the first two phb0 edges (the first full cycle) and go on, one per phb0 edge, to the end
+  of the run.
 - start_error: |e| of the first full cycle.
-- window: the last window_cycles cycles whose sampling instant (t_ref + period/2) lies inside the run.
+- window: the last window_cycles cycles whose sampling instant (t_phb0 + period/2) lies inside the run.
 - error_pp: max(e) - min(e) over the window; final_error: mean(e) over the window (signed).
 - static_error: |mean over the window of (t_fb - t_phb0 - period)|, each fb edge paired with the phb0 edge nearest
-  to t_fb - period (the buffered input tap and the buffered last tap, one period apart).
-- order_ok: at every window cycle, (smp0..smp3) read at t_ref as logic levels (> vdd/2 = 1) equal
+  to t_fb - period (the buffered input tap and the buffered last tap, one period apart: the specification's
+  quantity). With the PFD's reference on phb0 it differs from final_error only by phb0's own period from cycle
+  to cycle.
+- order_ok: at every window cycle, (smp0..smp3) read at t_phb0 as logic levels (> vdd/2 = 1) equal
   EXPECTED_ORDER where it is not None: smp0 (tap 2) = 0 and smp2 (tap 6) = 1, the one-period lock. The samplers
-  are clocked by the reference's rising edge, half a period before the rising edge of ref (the PFD's inverted
-  reference), so at t_ref each q holds the value sampled half a period earlier. smp1 (tap 4) and smp3 (tap 8) sit
-  on the sampling edge at lock (the band search's bang-bang detector) and are not judged.
+  are clocked by the reference input's rising edge (through the matched stage xrin and refs's buffer), half a
+  period before the rising edge of phb0 (the buffer inverts t0p, which is in phase with the input), so at t_phb0
+  each q holds the value sampled half a period earlier. smp1 (tap 4) and smp3 (tap 8) sit on the sampling edge at
+  lock (the band search's bang-bang detector) and are not judged.
 - vctl_drift: the control's drift over the window: vctl averaged over each window cycle (one period centred on
-  the cycle's ref edge, so that the pump's kick inside a cycle averages out), a straight line fitted to those
+  the cycle's phb0 edge, so that the pump's kick inside a cycle averages out), a straight line fitted to those
   means against the cycle number, and that line's change from the window's first cycle to its last (V, signed;
   printed as a magnitude, vctl_drift_mv).
 - locked: all four of
@@ -56,7 +61,7 @@ from meas.io import MeasError
 
 EXPECTED_ORDER = (0, None, 1, None)   # (tap 2, tap 4, tap 6, tap 8); None: not judged
 SAMPLERS = ("smp0", "smp1", "smp2", "smp3")
-SIGNALS = ("ref", "fb", "phb0", "vctl") + SAMPLERS
+SIGNALS = ("phb0", "fb", "vctl") + SAMPLERS
 
 PP_LIMIT = 1e-12        # s: lock = error varying by under 1 ps over the window
 STATIC_LIMIT = 5e-12    # s: lock = static error within the specification's static phase error limit
@@ -247,7 +252,7 @@ class LoopResult:
     settle: object               # float seconds, or None when not settled
     cycles: PhaseErrors
     window: slice
-    bad_order_times: np.ndarray  # ref edge times of window cycles with a wrong sampler pattern
+    bad_order_times: np.ndarray  # phb0 edge times of window cycles with a wrong sampler pattern
     params: dict = field(default_factory=dict)
     gain_fit: object = None      # per-cycle gain of the locking transient, or None (nothing to fit)
     gain_cycles: int = 0
@@ -291,7 +296,8 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
                  static_limit=STATIC_LIMIT, drift_limit=VCTL_DRIFT_LIMIT):
     """All figures of one lock run.
 
-    waves: {"time", "ref", "fb", "phb0", "vctl", "smp0".."smp3": arrays} (as read_waves gives).
+    waves: {"time", "phb0", "fb", "vctl", "smp0".."smp3": arrays} (as read_waves gives); phb0 is the detector's
+    reference (pref = phb0 in patap).
     params: {"vdd": V, "period": s, "window_cycles": n, optional "tstop": s, optional "t_start": s}.
     Raises MeasError for anything that can't be computed (see the module text)."""
     for n in ("time",) + SIGNALS:
@@ -312,43 +318,41 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
                             "(the simulator stopped early)")
 
     level, hyst = vdd / 2, hyst_frac * vdd
-    r = crossings(t, waves["ref"], level, rising=True, hyst=hyst)
+    r = crossings(t, waves["phb0"], level, rising=True, hyst=hyst)     # the detector's reference
     f = crossings(t, waves["fb"], level, rising=True, hyst=hyst)
-    q = crossings(t, waves["phb0"], level, rising=True, hyst=hyst)
     if "t_start" in params:
         t_start = float(params["t_start"])
         if not 0 <= t_start < t_end:
             raise MeasError(f"loop.params t_start = {t_start}: must lie within the run")
         r = r[r >= t_start - 2 * period]
         f = f[f >= t_start - period / 2]
-        q = q[q >= t_start - 2 * period]
     need = window + 2
-    for name, edges in (("ref", r), ("fb", f)):
+    for name, edges in (("phb0", r), ("fb", f)):
         if edges.size < need:
             raise MeasError(f"{edges.size} rising edges of {name}: need at least window_cycles + 2 = {need}")
 
     spacing = np.diff(r)
     mean_period = (r[-1] - r[0]) / (r.size - 1)
     if abs(mean_period / period - 1) > PERIOD_TOL:
-        raise MeasError(f"mean ref period {mean_period * 1e12:.3f} ps is not loop.params period "
+        raise MeasError(f"mean phb0 period {mean_period * 1e12:.3f} ps is not loop.params period "
                         f"{period * 1e12:.3f} ps")
     off = np.nonzero(np.abs(spacing / period - 1) > SPACING_TOL)[0]
     if off.size:
         k = off[0]
-        raise MeasError(f"ref edges at {_ns(r[k])} and {_ns(r[k + 1])} are {spacing[k] * 1e12:.2f} ps apart, "
-                        f"not one period ({period * 1e12:.2f} ps): a missing or extra ref edge")
+        raise MeasError(f"phb0 edges at {_ns(r[k])} and {_ns(r[k + 1])} are {spacing[k] * 1e12:.2f} ps apart, "
+                        f"not one period ({period * 1e12:.2f} ps): a missing or extra phb0 edge")
     if t_end - r[-1] > 1.5 * period:
-        raise MeasError(f"the last ref edge is at {_ns(r[-1])} but the run goes on to {_ns(t_end)}")
+        raise MeasError(f"the last phb0 edge is at {_ns(r[-1])} but the run goes on to {_ns(t_end)}")
 
     pe = phase_errors(r, f, period, t_end=t_end)
-    # every ref edge whose fb edge must have come within the run is paired
+    # every phb0 edge whose fb edge must have come within the run is paired
     last_needed = int(np.nonzero(r + period / 2 <= t_end)[0][-1])
     if pe.ref_index[-1] < last_needed:
-        raise MeasError(f"the ref edge at {_ns(r[pe.ref_index[-1] + 1])} has no fb edge "
+        raise MeasError(f"the phb0 edge at {_ns(r[pe.ref_index[-1] + 1])} has no fb edge "
                         f"(the last fb edge is at {_ns(pe.t_fb[-1])})")
     n_ok = int(np.count_nonzero(pe.t_ref + period / 2 <= t_end))
     if n_ok < window:
-        raise MeasError(f"{n_ok} full cycles after the first two ref edges: need window_cycles = {window}")
+        raise MeasError(f"{n_ok} full cycles after the first two phb0 edges: need window_cycles = {window}")
     win = slice(n_ok - window, n_ok)
     e_win = pe.e[win]
     error_pp = float(e_win.max() - e_win.min())
@@ -360,7 +364,7 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
     wrong = np.any(bits[:, judged] != want, axis=1)
     order_ok = not bool(wrong.any())
 
-    tap = tap_errors(pe.t_fb[win], q, period)
+    tap = tap_errors(pe.t_fb[win], r, period)
     static_signed = float(tap.mean())
 
     drift, _ = vctl_drift(t, waves["vctl"], pe.t_ref[win], period)

@@ -294,14 +294,15 @@ def summary(worst_by_seed, offsets_by_seed):
 # ---- The open-loop macro: spice/patap_top.spice flattened, its pump and filter left out, vctl held ----
 # Shared by the mismatch bench and the supply sensitivity (meas/supply.py). The forwarded clock comes from pulse
 # sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R) on their own supply vddb; the
-# reference input is tied to the clock input as in spice/patap.spice; every lane phase carries 20 fF and {cwire},
+# samplers' reference input is tied to the clock input and the PFD's reference pref to phb0, as in
+# spice/patap.spice; every lane phase carries 20 fF and {cwire},
 # clk_div 5 fF and {cwire}; vctl is held by a source on the macro's vctl net.
 LEVELS = ("spice/dl.spice", "spice/patap_top.spice")
 OMIT = ("xdut.xcp", "xdut.xlf")   # the pump and the filter: vctl is held by a source
 PH = [f"ph{k}" for k in range(8)] + ["fbb"]
 PHB = [f"phb{k}" for k in range(8)] + ["fb"]
 PHASE_NETS = [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)] + ["xdut.fbb", "xdut.fb"]
-TOP_LINE = ("xdut ck_p ck_n ck_p ck_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 "
+TOP_LINE = ("xdut ck_p ck_n ck_p ck_n phb0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 "
             "band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref "
             "vdd 0 patap_top")
 
@@ -692,12 +693,13 @@ def tap_error(t, fb, phb0, level, t_from, t_to, period, settle_tol):
 # The static error of a seed's closed loop is e(v*) at the vctl v* where the pump's net charge per cycle first crosses
 # zero the way it pushes vctl from the lock point. It is split into two parts that add: the detector's and pump's
 # charge at a given pair of input edges and vctl (pump_deck: the detector, pump and filter alone, with the seed's
-# offsets, vctl held, the bias lines held at the seed's values, ref and fb driven by the seed's own recorded edges),
-# and the line's part, the move of the fb edge against ref (and of e) with vctl, from the nominal's ramp run
-# (ramp_table) added to the seed's own edges at the lock point.
+# offsets, vctl held, the bias lines held at the seed's values, the detector's two inputs, phb0 (its reference: pref
+# is tied to phb0) and fb, driven by the seed's own recorded edges), and the line's part, the move of the fb edge
+# against phb0 (and of e) with vctl, from the nominal's ramp run (ramp_table) added to the seed's own edges at the
+# lock point.
 PUMP_CELLS = ("xdut.xpfd", "xdut.xcp", "xdut.xlf")
 PUMP_BIAS = ("xdut.vbcp", "xdut.vmid")
-PUMP_INPUTS = ("xdut.ref", "xdut.fb")
+PUMP_INPUTS = ("phb0", "xdut.fb")   # the detector's reference (pref = phb0) and its fb input
 
 
 def pump_part(flat_lines):
@@ -759,8 +761,8 @@ def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, peri
               options="", hold_detector=True):
     """The deck body of the detector-and-pump deck (see above): part_lines from pump_part, points [(vctl V, delay of
     fb s)] (one transient each, with its own operating point, in one ngspice run: `alter` sets the held vctl and
-    fb's delay), ref_table and fb_table the detector's inputs (period_table), bias {net: V} with vbcp and vmid (the
-    seed's values, held by sources), the pump's code. ic: {net: V}, the seed's saved state: the detector's nets held
+    fb's delay), ref_table and fb_table the detector's inputs (period_table; ref_table drives its reference,
+    phb0), bias {net: V} with vbcp and vmid (the seed's values, held by sources), the pump's code. ic: {net: V}, the seed's saved state: the detector's nets held
     (.ic; with hold_detector False guessed, .nodeset, as the pump's and filter's always are) while each operating
     point is solved (held, they conflict with an fb moved far enough to change its level at the start). Point k writes time,
     i(vvctl) (the pump's current into vctl, for window_charge), up and dn to WAVE_PREFIXk.txt. MeasError when a bias
@@ -778,8 +780,8 @@ def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, peri
         f"vvctl xdut.vctl 0 dc {v0:.6f}",
         f"vtau ntau 0 dc {s0 * 1e12:.6f}",
         "rtau ntau 0 1meg",
-        periodic_source("bref", "xdut.ref", ref_table, period),
-        periodic_source("bfb", "xdut.fb", fb_table, period, shift_node="ntau"),
+        periodic_source("bref", PUMP_INPUTS[0], ref_table, period),
+        periodic_source("bfb", PUMP_INPUTS[1], fb_table, period, shift_node="ntau"),
     ] + [f"v{n.split('.')[-1]} {n} 0 {bias[n]:.6f}" for n in PUMP_BIAS] + pump_lines(code) + list(part_lines)
     own = set()
     for ln in part_lines:
@@ -812,9 +814,9 @@ def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, peri
 
 
 def detector_offset(t, ref, fb, level, t_from, t_to, period):
-    """The mean over fb's rising edges in [t_from, t_to] of t_fb less the nearest rising edge of ref (s): the
-    detector's input offset (positive: fb late). MeasError when fb has no edge there or ref none within a third of
-    a period of one."""
+    """The mean over fb's rising edges in [t_from, t_to] of t_fb less the nearest rising edge of ref, the
+    detector's reference (phb0 in patap), in s: the detector's input offset (positive: fb late). MeasError when fb
+    has no edge there or ref none within a third of a period of one."""
     f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
     f = f[(f >= t_from) & (f <= t_to)]
     r = crossings(t, ref, level, rising=True, hyst=0.1 * level)
@@ -864,8 +866,9 @@ def curve_deck(flat_lines, band, points, period, step, periods, ic, guess, drive
 
 def curve_point(t, fb, phb0, ref, level, period, t_from):
     """(e, d) of one point of the line's curve: the last rising edge of fb whose phb0 edge one period before lies
-    after t_from: e = t_fb - t_phb0 - period, d = t_fb less the nearest rising edge of ref (s). MeasError when there
-    is no such edge."""
+    after t_from: e = t_fb - t_phb0 - period, d = t_fb less the nearest rising edge of ref, the detector's
+    reference (s; in patap ref is phb0 itself, so d and e differ only by phb0's period against the nominal one).
+    MeasError when there is no such edge."""
     from meas.loop import tap_errors
     f = crossings(t, fb, level, rising=True, hyst=0.1 * level)
     p = crossings(t, phb0, level, rising=True, hyst=0.1 * level)

@@ -5,8 +5,8 @@ import numpy as np
 
 
 def plot_lock(result, waves, path, title="lock run"):
-    """Write a small PNG to path: top, e = t_fb - t_ref per cycle (ps) with the window shaded;
-    bottom, vctl (V). result: a meas.loop.LoopResult; waves: the dict that read_waves gave."""
+    """Write a small PNG to path: top, e = t_fb - t_phb0 per cycle (ps; phb0 is the detector's reference) with the
+    window shaded; bottom, vctl (V). result: a meas.loop.LoopResult; waves: the dict that read_waves gave."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -25,7 +25,7 @@ def plot_lock(result, waves, path, title="lock run"):
     if e_ps.max() - e_ps.min() < 2.0:          # a flat trace: show +-1 ps around it, not float noise
         mid = 0.5 * (e_ps.max() + e_ps.min())
         ax1.set_ylim(mid - 1.0, mid + 1.0)
-    ax1.set_ylabel("t_fb - t_ref (ps)")
+    ax1.set_ylabel("t_fb - t_phb0 (ps)")
     ax1.legend(loc="upper right", fontsize=7)
     ax1.set_title(title, fontsize=9)
     ax2.plot(t[::stride] * 1e9, vctl[::stride], lw=0.8)

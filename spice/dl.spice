@@ -6,7 +6,9 @@
 * biases vbn/vbp from rbias.
 * Loads, outside this level (spice/patap_top.spice): the input stage xin (a dl_stage) drives inp/inn, so that t0
 * has a stage's own edges (doc/failures/dl-first-stage-slew.md); every tap side drives the next stage and one
-* phase_buf; t8 drives a dummy ninth dl_stage so that every tap sees the same load.
+* phase_buf; t8 drives a dummy ninth dl_stage so that every tap sees the same load. The PFD compares the buffered
+* input tap phb0 = phase_buf(t0p), which patap ties to the PFD's reference, with the buffered last tap
+* fb = phase_buf(t8p): the loop holds this line's delay t0 -> t8 at one period.
 * Figures: bench tuning (benches/tuning.py; meas/linesweep.py runs this line as patap_top holds it, every band,
 * vctl over the pump's range) gives the line delay phb0 -> fb and the eight buffered stage delays; they are in the
 * comment of dl_stage.

@@ -37,7 +37,7 @@ VDD = 0.7
 T = 250e-12
 PS = 1e-12
 TR = 20e-12       # edge ramp
-T0 = 100e-12      # first ref edge
+T0 = 100e-12      # first phb0 edge (the detector's reference)
 
 
 # ---------------------------------------------------------------- synthesis helpers
@@ -64,17 +64,18 @@ def square(t, rises, falls, start_high=False):
 
 
 def vctl_ripple(t):
-    """The pump's kick at every ref edge as a 10 mV sawtooth of zero mean over each period."""
+    """The pump's kick at every phb0 edge as a 10 mV sawtooth of zero mean over each period."""
     x = (t - T0) / T
     return 0.01 * (x - np.floor(x) - 0.5)
 
 
-def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), extra_fb=(), fb_stop=None,
+def make_run(n=50, e=3 * PS, fb_duty=0.5, wrong=None, drop_fb=(), extra_fb=(), fb_stop=None,
              seed=1, vctl_slope=0.0):
-    """A synthetic lock run. Ref rises at r_k = T0 + k T (k = 0..n-1); fb at r_k + e_k; phb0 at r_k + p0.
+    """A synthetic lock run. phb0, the detector's reference (patap ties pref to it), rises at r_k = T0 + k T
+    (k = 0..n-1); fb at r_k + e_k.
     wrong: {k: (b0, b1, b2, b3)} sampler levels around r_k (otherwise 0, 1, 1, 0; bits 1 and 3 are not judged).
     vctl: 0.35 V + vctl_slope (V/s) * t + vctl_ripple(t).
-    Returns (waves, params, ref rise times, fb rise times)."""
+    Returns (waves, params, phb0 rise times, fb rise times)."""
     tstop = T0 + n * T
     t = sample_times(tstop, seed)
     r = T0 + T * np.arange(n)
@@ -89,12 +90,10 @@ def make_run(n=50, e=7 * PS, p0=4 * PS, fb_duty=0.5, wrong=None, drop_fb=(), ext
     for x in extra_fb:   # a narrow extra pulse
         fr.append(x)
         ff.append(x + 3 * TR)
-    q = r + p0
     waves = {
         "time": t,
-        "ref": square(t, r, r + T / 2),
+        "phb0": square(t, r, r + T / 2),
         "fb": square(t, fr, ff),
-        "phb0": square(t, q, q + T / 2),
         "vctl": 0.35 + vctl_slope * t + vctl_ripple(t),
     }
     base = (0, 1, 1, 0)
@@ -232,17 +231,17 @@ def test_settle_time_takes_the_last_violation_not_the_largest():
 
 # ---------------------------------------------------------------- whole-run analysis
 
-@pytest.mark.parametrize("delay", [7 * PS, -7 * PS])
+@pytest.mark.parametrize("delay", [3 * PS, -3 * PS])
 def test_locked_run_known_answers(delay):
-    p0 = 4 * PS * np.sign(delay)         # static error +3 ps, then -3 ps
-    waves, params, r, f = make_run(e=delay, p0=p0)
+    waves, params, r, f = make_run(e=delay)    # fb 3 ps after phb0's next edge, then 3 ps before it
     res = analyse_loop(waves, params)
     fig = res.figures()
     assert fig["final_error_ps"] == pytest.approx(delay / PS, abs=1e-3)
-    assert fig["start_error_ps"] == pytest.approx(7.0, abs=1e-3)
+    assert fig["start_error_ps"] == pytest.approx(3.0, abs=1e-3)
     assert fig["error_pp_ps"] == pytest.approx(0.0, abs=1e-3)
+    # the static error: fb against the phb0 edge one period before, the same edges as the detector's here
     assert fig["static_error_ps"] == pytest.approx(3.0, abs=1e-3)
-    assert res.static_error_signed / PS == pytest.approx((delay - p0) / PS, abs=1e-3)
+    assert res.static_error_signed / PS == pytest.approx(delay / PS, abs=1e-3)
     assert fig["vctl_drift_mv"] == pytest.approx(0.0, abs=0.01)    # the ripple averages out
     assert fig["order_ok"] == 1 and fig["locked"] == 1 and res.unlocked_because == ()
     assert res.cycles.ref_index[0] == (1 if delay > 0 else 2)
@@ -253,12 +252,14 @@ def test_locked_run_known_answers(delay):
 
 
 def test_rising_falling_swap_caught():
-    # fb duty 30 %: its falling edges are 50 ps earlier relative to ref's than its rising edges
+    # fb duty 30 %: its falling edges are 50 ps earlier relative to phb0's than its rising edges
     waves, params, _, _ = make_run(e=7 * PS, fb_duty=0.3)
     assert analyse_loop(waves, params).final_error / PS == pytest.approx(7.0, abs=1e-3)
-    # ref inverted (its rising edges where the real falling edges are) moves e by half a period
-    swapped = dict(waves, ref=VDD - waves["ref"])
-    assert analyse_loop(swapped, params).final_error / PS == pytest.approx(7.0 - 125.0, abs=1e-3)
+    # phb0 inverted (its rising edges where the real falling edges are) moves e by half a period
+    swapped = dict(waves, phb0=VDD - waves["phb0"])
+    res = analyse_loop(swapped, params)
+    assert res.final_error / PS == pytest.approx(7.0 - 125.0, abs=1e-3)
+    assert res.static_error_signed / PS == pytest.approx(7.0 - 125.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -274,30 +275,30 @@ def test_static_error_is_the_window_mean(rising):
     e = np.full(50, 30.0)
     ramp = np.linspace(7.0, 7.5, 20)
     e[30:] = ramp if rising else ramp[::-1]           # mean 7.25, first and last 7.0 / 7.5 either way
-    waves, params, _, _ = make_run(e=e * PS, p0=4 * PS)
+    waves, params, _, _ = make_run(e=e * PS)
     fig = analyse_loop(waves, params).figures()
-    assert fig["static_error_ps"] == pytest.approx(3.25, abs=1e-3)
+    assert fig["static_error_ps"] == pytest.approx(7.25, abs=1e-3)
     assert fig["final_error_ps"] == pytest.approx(7.25, abs=1e-3)
 
 
 def test_period_three_percent_off_fails():
     waves, params, _, _ = make_run()
     params["period"] = T * 1.03
-    with pytest.raises(MeasError, match="mean ref period"):
+    with pytest.raises(MeasError, match="mean phb0 period"):
         analyse_loop(waves, params)
 
 
 @pytest.mark.parametrize("first,second", [(40, 30), (30, 40)])
 def test_start_error_is_the_first_full_cycle(first, second):
     e = np.full(50, 7.0)
-    e[0], e[1], e[2] = 60.0, first, second     # cycle 0 (fb edge before ref[1]) is not a full cycle
+    e[0], e[1], e[2] = 60.0, first, second     # cycle 0 (fb edge before phb0[1]) is not a full cycle
     waves, params, _, _ = make_run(e=e * PS)
     assert analyse_loop(waves, params).figures()["start_error_ps"] == pytest.approx(first, abs=1e-3)
 
 
 def test_start_error_magnitude_when_fb_early():
     e = np.full(50, -7.0)
-    e[1], e[2] = -40.0, -35.0   # fb for ref[1] comes before ref[1]: the first full cycle is ref[2]'s
+    e[1], e[2] = -40.0, -35.0   # fb for phb0[1] comes before phb0[1]: the first full cycle is phb0[2]'s
     waves, params, _, _ = make_run(e=e * PS)
     assert analyse_loop(waves, params).figures()["start_error_ps"] == pytest.approx(35.0, abs=1e-3)
 
@@ -305,9 +306,9 @@ def test_start_error_magnitude_when_fb_early():
 @pytest.mark.parametrize("pp,locked", [(1.5, 0), (0.5, 1)])
 @pytest.mark.parametrize("rising", [True, False])
 def test_wander_sets_lock(pp, locked, rising):
-    e = np.full(50, 7.0)
+    e = np.full(50, 3.0)
     ramp = np.linspace(0.0, pp, 20)
-    e[30:] = 7.0 + (ramp if rising else ramp[::-1])    # max last or max first in the window
+    e[30:] = 3.0 + (ramp if rising else ramp[::-1])    # max last or max first in the window
     waves, params, _, _ = make_run(e=e * PS)
     fig = analyse_loop(waves, params).figures()
     assert fig["error_pp_ps"] == pytest.approx(pp, abs=1e-3)
@@ -316,7 +317,7 @@ def test_wander_sets_lock(pp, locked, rising):
 
 
 def test_wander_before_the_window_does_not_count():
-    e = np.full(50, 7.0)
+    e = np.full(50, 3.0)
     e[10:29] = 12.0
     waves, params, _, f = make_run(e=e * PS)
     res = analyse_loop(waves, params)
@@ -354,11 +355,11 @@ def test_sampler_pattern_wrong_before_the_window_is_ignored():
 
 def test_settle_from_a_decay():
     k = np.arange(50)
-    e = 7.0 + 30.0 * 0.8 ** k
+    e = 3.0 + 30.0 * 0.8 ** k
     waves, params, _, f = make_run(e=e * PS)
     res = analyse_loop(waves, params)
     final = e[30:].mean()
-    last_bad = np.nonzero(np.abs(e[1:] - final) >= 1.0)[0][-1] + 1   # cycles start at ref[1]
+    last_bad = np.nonzero(np.abs(e[1:] - final) >= 1.0)[0][-1] + 1   # cycles start at phb0[1]
     assert res.figures()["settle_ns"] == pytest.approx(f[last_bad + 1] * 1e9, abs=1e-9)
     assert res.figures()["locked"] == 1
 
@@ -406,7 +407,6 @@ def test_short_run_fails_tstop():
 def test_read_waves_by_suffix():
     w = read_waves(os.path.join(CASES, "loop_tiny.txt"), SIGNALS)
     assert set(w) == {"time"} | set(SIGNALS)
-    assert crossings(w["time"], w["ref"], 0.35)[0] == pytest.approx(2.0e-12, abs=1e-18)
     assert crossings(w["time"], w["fb"], 0.35, rising=False)[0] == pytest.approx(2.5e-12, abs=1e-18)
     assert crossings(w["time"], w["phb0"], 0.35)[0] == pytest.approx(4.5e-12, abs=1e-18)
     assert w["smp1"].tolist() == [0.7] * 5 and w["smp3"].tolist() == [0.0] * 5
@@ -473,23 +473,23 @@ def test_generated_cases_are_what_their_generator_writes(tmp_path):
 # ---------------------------------------------------------------- loop_post.py, end to end
 
 def test_post_prints_figures_and_plots(tmp_path):
-    waves, params, _, _ = make_run(e=-7 * PS, p0=-3 * PS)
+    waves, params, _, _ = make_run(e=-4 * PS)
     write_run(tmp_path, waves, params)
     png = tmp_path / "plots" / "lock.png"
     p, figs = run_post(tmp_path, "--plot", str(png))
     assert p.returncode == 0, p.stderr
     assert figs["locked"] == 1 and figs["order_ok"] == 1
-    assert figs["final_error_ps"] == pytest.approx(-7.0, abs=1e-3)
+    assert figs["final_error_ps"] == pytest.approx(-4.0, abs=1e-3)
     assert figs["static_error_ps"] == pytest.approx(4.0, abs=1e-3)
-    assert figs["start_error_ps"] == pytest.approx(7.0, abs=1e-3)
+    assert figs["start_error_ps"] == pytest.approx(4.0, abs=1e-3)
     assert set(figs) == {"start_error_ps", "static_error_ps", "error_pp_ps", "final_error_ps", "order_ok",
                          "vctl_drift_mv", "locked", "settle_ns"}   # a constant error: no transient, so no gain_fit
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_post_not_locked_prints_zero_lock(tmp_path):
-    e = np.full(50, 7.0)
-    e[40] = 8.5
+    e = np.full(50, 3.0)
+    e[40] = 4.5
     waves, params, _, _ = make_run(e=e * PS)
     write_run(tmp_path, waves, params)
     p, figs = run_post(tmp_path)
@@ -498,8 +498,8 @@ def test_post_not_locked_prints_zero_lock(tmp_path):
 
 
 def test_post_not_settled_prints_unlocked_without_settle(tmp_path):
-    e = np.full(50, 7.0)
-    e[49] = 9.0
+    e = np.full(50, 3.0)
+    e[49] = 5.0
     waves, params, _, _ = make_run(e=e * PS)
     write_run(tmp_path, waves, params)
     p, figs = run_post(tmp_path)
@@ -520,7 +520,7 @@ def test_post_missing_file_fails(tmp_path):
 def test_post_missing_column_fails(tmp_path):
     waves, params, _, _ = make_run()
     names = ["time"] + [f"v(xdut.{s})" for s in SIGNALS]
-    names[3] = "v(xdut.phb1)"
+    names[SIGNALS.index("phb0") + 1] = "v(xdut.phb1)"
     write_run(tmp_path, waves, params, header_names=names)
     p, figs = run_post(tmp_path)
     assert p.returncode != 0 and "no column for phb0" in p.stderr and not figs
@@ -559,8 +559,8 @@ def test_post_truncated_run_fails(tmp_path):
 @pytest.mark.parametrize("static,locked", [(4.9, 1), (5.1, 0), (51.6, 0)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_static_offset_sets_lock(static, locked, sign):
-    # the error holds still at 7 ps and the taps are in order: only the static error decides
-    waves, params, _, _ = make_run(e=7 * PS, p0=7 * PS - sign * static * PS)
+    # the error holds still and the taps are in order: only the static error decides
+    waves, params, _, _ = make_run(e=sign * static * PS)
     res = analyse_loop(waves, params)
     fig = res.figures()
     assert fig["static_error_ps"] == pytest.approx(static, abs=1e-3)
@@ -576,7 +576,7 @@ def test_vctl_drift_sets_lock(drift_mv, locked, sign):
     # vctl on a straight line (plus the per-cycle ripple) while the error holds still: only the drift decides;
     # the fitted drift runs over the window's 19 cycle steps
     slope = sign * drift_mv * 1e-3 / (19 * T)
-    waves, params, _, _ = make_run(e=7 * PS, vctl_slope=slope)
+    waves, params, _, _ = make_run(e=3 * PS, vctl_slope=slope)
     res = analyse_loop(waves, params)
     fig = res.figures()
     assert fig["vctl_drift_mv"] == pytest.approx(drift_mv, abs=0.02)
@@ -622,8 +622,8 @@ def test_vctl_drift_bad_input_fails():
 
 @pytest.mark.parametrize("case,want", [
     ("loop_drift", {"locked": 0, "vctl_drift_mv": 12.0, "error_pp_ps": 0.6, "final_error_ps": 3.3,
-                    "static_error_ps": 2.3, "order_ok": 1}),
-    ("loop_offset", {"locked": 0, "vctl_drift_mv": 0.0, "error_pp_ps": 0.0, "final_error_ps": -2.0,
+                    "static_error_ps": 3.3, "order_ok": 1}),
+    ("loop_offset", {"locked": 0, "vctl_drift_mv": 0.0, "error_pp_ps": 0.0, "final_error_ps": -51.6,
                      "static_error_ps": 51.6, "order_ok": 1}),
 ])
 def test_post_written_cases_known_answers(tmp_path, case, want):
@@ -638,7 +638,7 @@ def test_post_written_cases_known_answers(tmp_path, case, want):
 
 def test_post_until_reads_a_shorter_run(tmp_path):
     # the error steps from 3 ps to 3.8 ps at cycle 40: over the last 20 cycles of 50 the error varies by 0.8 ps;
-    # cut after cycle 35 (tstop at ref[36]) the window is cycles 16..35, where it holds still at 3 ps
+    # cut after cycle 35 (tstop at phb0[36]) the window is cycles 16..35, where it holds still at 3 ps
     e = np.full(50, 3.0)
     e[40:] = 3.8
     waves, params, r, _ = make_run(e=e * PS)
@@ -673,7 +673,7 @@ def test_post_written_case_garbled_fails(tmp_path):
 
 def test_t_start_skips_start_up_cycles_and_takes_the_release_error():
     e = np.full(50, 3.0)
-    e[:6] = 200.0        # start-up: fb more than half a period from ref, which can't be paired
+    e[:6] = 200.0        # start-up: fb more than half a period from phb0, which can't be paired
     e[6:10] = 31.0       # held at the preset before the release
     e[10] = 30.0         # the first cycle at the release
     e[11:] = np.linspace(20.0, 3.0, 39)

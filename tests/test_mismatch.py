@@ -288,8 +288,13 @@ def test_open_loop_macro_needs_every_block(tmp_path):
     full.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells))
     lines, devices, owner = open_loop_macro(str(full), ROOT)
     assert devices and not any(ln.lower().startswith("x") for ln in lines)
-    assert sum(owner[d] == "phase_buf" for d in devices) == 20 * 6      # 20 buffers of 6 transistors
+    assert sum(owner[d] == "phase_buf" for d in devices) == 19 * 6      # 19 buffers of 6 transistors
     assert not any(".xcp." in d or ".xlf." in d for d in devices)       # pump and filter left out
+    # the PFD's reference is phb0 (pref tied as patap ties it): its six reference-input gates sit on phb0, and no
+    # reference buffer or its load is left
+    pfd_gates = [ln.split()[2] for ln in lines if ln.lower().startswith("n.xdut.xpfd.")]
+    assert pfd_gates.count("phb0") == 6 and "xdut.ref" not in pfd_gates and "xdut.pref" not in pfd_gates
+    assert not any(d.lower().startswith(("n.xdut.xbref.", "n.xdut.xsl_ref.")) for d in devices)
     part = tmp_path / "part.spice"
     part.write_text("".join(open(os.path.join(ROOT, "cells", c)).read() for c in cells
                             if c not in ("pfd.spice", "tspc_div8.spice")))
@@ -374,7 +379,6 @@ def test_state_nets_hold_iref_and_deck_cards():
 
 # ---- the bench's starts and restarts, with ngspice replaced by synthetic runs ----
 
-R_OFF = 1 * PS          # ref's rising edge lies this much after phb0's, one period on: the detector sees fb - ref = e - 1 ps
 G = 6.5e-17             # C per cycle per ps of detector offset: the synthetic pump's gain
 
 
@@ -401,10 +405,10 @@ def _cross(table):
 def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=()):
     """The bench module with closed_macro and run_deck replaced: a three-transistor macro (one device in each of the
     detector, the pump and the filter besides), macro runs that write the phases of chain_waves (both sides; the ph
-    side's rising spacings RISE; the phb side's last spacing set by the held vctl as _e_of_v, ref R_OFF after phb0
-    one period on), the ramp run's phases with fb following its vctl likewise, and detector-and-pump decks whose
-    pump current is constant: G (d - d0(tag)) a cycle, d the detector's offset (fb's table's crossing less ref's,
-    plus fb's delay), d0 default 0 (a ramp added for the tags in unsettled; the tags in bad_pumps fail). A run from
+    side's rising spacings RISE; the phb side's last spacing set by the held vctl as _e_of_v; no other column: the
+    detector's reference is phb0, as patap ties pref to it), the ramp run's phases with fb following its vctl
+    likewise, and detector-and-pump decks whose pump current is constant: G (d - d0(tag)) a cycle, d the detector's
+    offset (fb's table's crossing less its reference's, phb0's, plus fb's delay), d0 default 0 (a ramp added for the tags in unsettled; the tags in bad_pumps fail). A run from
     a saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
     bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
     .options line."""
@@ -413,7 +417,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     flat = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.vbp iref 0 0 nmos_rvt nfin=2",
-            "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2", "N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt nfin=2",
+            "N.c ph0 xdut.vbp vdd vdd pmos_rvt nfin=2", "N.xdut.xpfd.n1 xdut.up phb0 0 0 nmos_rvt nfin=2",
             "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.vbcp 0 nmos_rvt nfin=2",
             "N.xdut.xlf.n1 xdut.vctl 0 xdut.vmid 0 nmos_rvt nfin=2"]
     devices = [ln.split()[0] for ln in flat]
@@ -421,6 +425,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     made = []
 
     def pump_run(tag, body, folder):
+        assert "\nbref phb0 0 v = pwl(" in body           # the detector's reference is phb0
         ref, fb = _tables(body, "bref"), _tables(body, "bfb")
         d_rec = _cross(fb) - _cross(ref)
         v = float(next(ln for ln in body.splitlines() if ln.startswith("vvctl ")).split()[-1])
@@ -448,7 +453,7 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     good = op_listing(good_text)
 
     def held_waves(vctl, periods):
-        """The phases of a macro run held at vctl, with ref, as (names, columns, time)."""
+        """The phases of a macro run held at vctl, as (names, columns, time)."""
         ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
         t = ph["time"]
         last = 33 * PS + _e_of_v(vctl)
@@ -457,8 +462,6 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
         phb = {k: np.interp(t, phb["time"], x) for k, x in phb.items()}
         cols = [ph[f"p{k}"] for k in range(9)] + [phb[f"p{k}"] for k in range(9)]
         names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
-        cols.append(np.interp(t - R_OFF, t, phb["p0"]))
-        names.append("v(xdut.ref)")
         cols.append(np.full(t.size, 1e-6))      # the macro's pump current: read, and compared with the deck's
         names.append("i(vvctl)")
         return names, cols, t
@@ -538,11 +541,11 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
 
 
 def test_bench_static_known_answer(monkeypatch, tmp_path, capsys):
-    # the pumps balance where the detector's offset fb - ref is d0: seed 23 at +3 ps, the others and the nominal at
-    # -3 ps; ref lies 1 ps after phb0, so e* = d0 + 1 ps: +4 ps (seed 23), -2 ps; the synthetic line puts those at
-    # vctl 0.25 and 0.31 V (100 ps per V)
+    # the pumps balance where the detector's offset fb - phb0 is d0: seed 23 at +4 ps, the others and the nominal at
+    # -2 ps; the detector's reference is phb0 itself, so e* = d0: +4 ps (seed 23), -2 ps; the synthetic line puts
+    # those at vctl 0.25 and 0.31 V (100 ps per V)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         d0=lambda tag, v: 3 * PS if tag == "seed23" else -3 * PS)
+                         d0=lambda tag, v: 4 * PS if tag == "seed23" else -2 * PS)
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 4.000" in out and "static_signed_ps = 4.000" in out   # a factor of 2 or a sign fails
@@ -559,7 +562,7 @@ def test_bench_static_known_answer(monkeypatch, tmp_path, capsys):
 def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_path, capsys):
     # the same with the large one on seed 37 and of the other sign: -5.5 ps
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         d0=lambda tag, v: -6.5 * PS if tag == "seed37" else -3 * PS)
+                         d0=lambda tag, v: -5.5 * PS if tag == "seed37" else -2 * PS)
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 5.500" in out and "static_signed_ps = -5.500" in out and "static_worst_seed = 37" in out
@@ -616,7 +619,7 @@ def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_pa
     # from the static part's own budget; the spacing runs keep all four retries. The decided seeds' largest (2 ps,
     # within the row's 5 ps) is printed as the figure, a lower bound, flagged; the bench ends 0 with the spacing
     # figures, and reads no limit (the row on static_undecided fails it)
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -2 * PS,
                          bad_pumps={"seed11_p0", "seed11_p0_free", "seed11_p0_free_klu", "seed11_p0_cold"})
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
@@ -632,7 +635,7 @@ def test_bench_static_failures_keep_the_spacing_runs_retries(monkeypatch, tmp_pa
 
 def test_bench_static_a_failed_start_retried_with_the_detector_guessed(monkeypatch, tmp_path, capsys):
     # seed 23's first point fails with the detector held and solves with it guessed: decided, one static retry
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -2 * PS,
                          bad_pumps={"seed23_p0"})
     assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
@@ -644,7 +647,7 @@ def test_bench_static_lower_bound_over_the_limit_too(monkeypatch, tmp_path, caps
     # seed 37 decided at -7.5 ps (over the row's 5 ps, which the bench does not read); seed 11 undecided (its charge
     # does not settle): the figure is printed as a lower bound, flagged, with the count and a comment line, exit 0
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         d0=lambda tag, v: -8.5 * PS if tag == "seed37" else -3 * PS,
+                         d0=lambda tag, v: -7.5 * PS if tag == "seed37" else -2 * PS,
                          unsettled={"seed11_p0", "seed11_p0_on"})
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
@@ -669,7 +672,7 @@ def test_bench_static_balance_near_a_rail_is_decided(monkeypatch, tmp_path, caps
     # seed 23's pump balances 27 ps late: its loop falls to vctl 0.01 V with e +28 ps, 0.01 V inside the supply:
     # decided (a balance near a rail is the loop's static error there, not a failure)
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
-                         d0=lambda tag, v: 27 * PS if tag == "seed23" else -3 * PS)
+                         d0=lambda tag, v: 28 * PS if tag == "seed23" else -2 * PS)
     assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 28.000" in out and "static_worst_vctl_v = 0.0100" in out
@@ -763,7 +766,7 @@ def test_check_start_bounds_the_pump_by_the_supply_only():
 
 def test_pump_part_keeps_the_detector_pump_and_filter():
     from meas.mismatch import pump_part
-    lines = ["N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt nfin=2 delvtrand=1e-3", "N.xdut.xin.n1 a b 0 0 nmos_rvt",
+    lines = ["N.xdut.xpfd.n1 xdut.up phb0 0 0 nmos_rvt nfin=2 delvtrand=1e-3", "N.xdut.xin.n1 a b 0 0 nmos_rvt",
              "C.xdut.xcp.cw1 xdut.xcp.dum 0 1f", "N.xdut.xcp.n1 xdut.vctl xdut.up 0 0 nmos_rvt",
              "N.xdut.xlf.n4 xdut.vctl x xdut.vmid vdd pmos_slvt", "x.xdut.xcpx 0 vdd a b KIT", "vvctl xdut.vctl 0 1"]
     assert pump_part(lines) == [lines[0], lines[2], lines[3], lines[4]]      # offsets kept, others left out
@@ -791,17 +794,18 @@ def test_period_table_and_source():
 
 def test_pump_deck_points_bias_and_start():
     from meas.mismatch import pump_deck
-    part = ["N.xdut.xpfd.n1 xdut.up xdut.ref 0 0 nmos_rvt", "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.xcp.dum 0 nmos_rvt"]
+    part = ["N.xdut.xpfd.n1 xdut.up phb0 0 0 nmos_rvt", "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.xcp.dum 0 nmos_rvt"]
     tab = (np.array([0, 100e-12, 130e-12, 250e-12]), np.array([0, 0, 0.7, 0.7]))
     bias = {"xdut.vbcp": 0.44, "xdut.vmid": 0.42}
-    state = {"xdut.up": 0.0, "xdut.xcp.dum": 0.41, "xdut.ref": 0.0, "xdut.vbcp": 0.44, "ph0": 0.7}
+    state = {"xdut.up": 0.0, "xdut.xcp.dum": 0.41, "phb0": 0.0, "xdut.vbcp": 0.44, "ph0": 0.7}
     body = pump_deck(part, [(0.41, 0.0), (0.5, -3e-12)], tab, tab, bias, 8, 4, T, 4e-12, "p", ic=state)
     cards = body.splitlines()
     assert "vvctl xdut.vctl 0 dc 0.410000" in cards and "vtau ntau 0 dc 0.000000" in cards
     assert "alter vvctl dc = 0.500000" in cards and "alter vtau dc = -3.000000" in cards
     assert cards.count("tran 4e-12 1e-09 0 4e-12") == 2 and "wrdata p1.txt i(vvctl) v(xdut.up) v(xdut.dn)" in cards
     assert ".ic v(xdut.up)=0.000000" in cards and ".nodeset v(xdut.xcp.dum)=0.410000" in cards
-    assert not any("ph0" in c or "v(xdut.ref)=" in c for c in cards)       # only the deck's own nets
+    assert not any("ph0" in c or "v(phb0)=" in c for c in cards)       # only the deck's own nets, not its inputs
+    assert "bref phb0 0 v = pwl(" in body and "bfb xdut.fb 0 v = pwl(" in body   # the detector's two inputs
     assert "vvbcp xdut.vbcp 0 0.440000" in cards and "vicp3 icp3 vdd 0" in cards
     assert cards.index('echo "point_done_1 = 1"') < cards.index('echo "deck_done = 1"')
     with pytest.raises(MeasError, match="vmid"):
@@ -931,7 +935,7 @@ def test_static_verdict_rules():
 def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path, capsys):
     # a lock point on one of the curve's levels (0.35 V of 0 .. 0.7 V in seven): that level is left out, the lock
     # run stands for it (two points at one vctl failed the curve at ss 100 C, lock point 0.3325 V)
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS)
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -2 * PS)
     assert _main(bench, 1, vctl=0.35) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
@@ -942,7 +946,7 @@ def test_bench_curve_leaves_out_a_level_at_the_lock_point(monkeypatch, tmp_path,
 def test_bench_static_an_unsettled_grid_point_only_guides(monkeypatch, tmp_path, capsys):
     # the nominal's grid drifts and still does after running on (at ss 0 C and ff 0 C on 9c1dd9e, far from a
     # balance): taken as it ends, with a note; the seeds are decided
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -3 * PS,
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -2 * PS,
                          unsettled={"pump_grid", "pump_grid_on"})
     assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
