@@ -22,7 +22,9 @@ The circuit of each band (one copy of it per band, by default one deck a band):
   its own (vddb), giving ck_p/ck_n; the input stage xin (a dl_stage, as in patap_top); the line dl (8 stages,
   taps t1..t8); a dummy ninth stage on t8; rbias from 10 uA (from vddb) with en = 1, whose vbn/vbp feed every stage;
   on every tap t0..t8 and side a phase_buf (ph_k = phase_buf(t_kn), phb_k = phase_buf(t_kp), fb and fbb on t8)
-  loaded with 20 fF, one sampler_load and {cwire}; the band bits are DC levels; ck_p/ck_n carry {cwire}.
+  loaded with 20 fF, one sampler_load and {cwire}; the band bits are DC levels; ck_p/ck_n carry {cwire}. In
+  patap_top phb0 and fb, the PFD's two inputs (pref is tied to phb0), each carry one PFD input besides: this copy
+  leaves it out on both alike, so that the same load is missing at both ends of its delay phb0 -> fb.
   The lines of several bands in one deck share nothing but vdd, vddb and the vctl source (ideal sources).
 
 How the delay is read:

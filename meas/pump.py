@@ -23,7 +23,7 @@ the pump's code bits and enable are DC levels. Every bench net carries {cwire}.
   detector_fit gives the zero crossing (the offset) and the gain (charge per second of phase error).
 - line_gain_and_load: the other two factors of the loop's per-cycle gain K = I x K_DL / C at a lock point: the
   whole macro with the pump disabled and vctl forced by a source (held, ramped by 2 dv, held): K_DL from the
-  reference-to-last-tap error on both plateaus, and the capacitance on vctl (the filter's C1 with every load on
+  error of the buffered last tap fb against the detector's reference phb0 (patap ties pref to it) on both plateaus, and the capacitance on vctl (the filter's C1 with every load on
   vctl: the stages' fine-tune capacitors, the pump's output, the filter's switch) from the charge the source
   delivers over the ramp. Its netlist must hold LOOP_CELLS.
 """
@@ -459,7 +459,8 @@ def line_gain_body(band, vctl0, dv=0.01, period_s=250e-12):
     (pulse sources with 15 ps edges, 100 ohm, kit buffers on their own supply, iref 10 uA, 20 fF on every lane
     phase, {cwire} on the bench's nets), the pump disabled (cp_en = 0, pump code 0), and vctl forced by a PWL
     source: vctl0 - dv until LG_SETTLE_S, a ramp of LG_RAMP_S to vctl0 + dv, held for LG_HOLD_S. Writes
-    linegain.txt (time, ref, fb, ivf = i(vforce)) and prints tend."""
+    linegain.txt (time, phb0, fb, ivf = i(vforce); phb0 is the detector's reference, as patap ties pref to it) and
+    prints tend."""
     if not 0 <= int(band) <= 15:
         raise MeasError(f"line gain: band {band} outside 0..15")
     v_lo, v_hi = float(vctl0) - dv, float(vctl0) + dv
@@ -491,14 +492,14 @@ def line_gain_body(band, vctl0, dv=0.01, period_s=250e-12):
               "let tend = time[length(time)-1]", 'echo "tend = $&tend"',
               "set wr_singlescale", "set wr_vecnames",
               "let ivf = i(vforce)",
-              "wrdata linegain.txt v(xdut.xtop.ref) v(xdut.xtop.fb) ivf",
+              "wrdata linegain.txt v(phb0) v(xdut.xtop.fb) ivf",
               DONE_LINE, ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def line_gain_from_waves(t, ref, fb, i_force, vdd, period_s, dv, t1, t2, tstop, cycles=LG_CYCLES):
     """K_DL (s/V, the change of t_fb - t_ref per volt of vctl; negative: vctl up = less delay) and the
-    capacitance on vctl (F) from the waveforms of line_gain_body.
+    capacitance on vctl (F) from the waveforms of line_gain_body. ref: the detector's reference (phb0 there).
     e = t_fb - t_ref at each fb edge (paired with its nearest ref edge); K_DL = (mean e over the last `cycles`
     cycles that end a period before the run's end - mean e over the last `cycles` before t1) / (2 dv). The vctl source delivers the
     charge of the load; C = (integral of -i(vforce) from t1 to the end) - (its mean over the first plateau's
@@ -540,8 +541,8 @@ def line_gain_and_load(folder, band, vctl0, dv=0.01, period_s=250e-12, header=No
     if os.path.exists(src):
         os.remove(src)
     run_deck("line_gain", body, folder=folder, need=("tend",), header=header, netlist=netlist)
-    w = read_waves(src, ("ref", "fb", "ivf"))
+    w = read_waves(src, ("phb0", "fb", "ivf"))
     t1 = LG_SETTLE_S
     t2 = t1 + LG_RAMP_S
-    return line_gain_from_waves(w["time"], w["ref"], w["fb"], w["ivf"], vdd, period_s, dv, t1, t2,
+    return line_gain_from_waves(w["time"], w["phb0"], w["fb"], w["ivf"], vdd, period_s, dv, t1, t2,
                                 t2 + LG_HOLD_S)

@@ -1,7 +1,8 @@
 """Supply sensitivity of the delay line and the phase buffers, for the loop model's supply-ripple row.
 
 supply_sensitivity(folder, band, vctl, period_s) runs the open-loop macro of meas/mismatch.py (spice/patap_top.spice
-flattened, pump and filter left out, vctl held by a source, every lane phase loaded with 20 fF) at the corner of
+flattened with patap's ties, the PFD's reference pref on phb0, pump and filter left out, vctl held by a source,
+every lane phase loaded with 20 fF) at the corner of
 $SIGNOFF_HEADER / $SIGNOFF_NETLIST: first at the corner's vdd from every net at 0 V (COLD_PERIODS), then, each
 from that run's settled state, with the macro's supply stepped by -DV and +DV. The clock drivers (kit buffers)
 and iref stay on their own supply at the corner's vdd: the forwarded clock arrives from outside the macro.

@@ -1,5 +1,7 @@
 """Tests of meas/pump.py: the arithmetic of the pump's block measurements on synthetic tables with known answers,
 and the completeness of its deck text (no kit needed)."""
+import os
+
 import numpy as np
 import pytest
 
@@ -287,14 +289,40 @@ def test_line_gain_short_run_fails():
         line_gain_from_waves(t[keep], ref[keep], fb[keep], ivf[keep], 0.7, per, dv, t1, t2, tstop)
 
 
+@pytest.mark.parametrize("ref_column", ["v(phb0)", "v(xdut.xtop.ref)"])
+def test_line_gain_and_load_reads_phb0_as_the_reference(monkeypatch, tmp_path, ref_column):
+    # the deck's table read back: fb against phb0 gives the known K_DL and C; a table whose reference column is the
+    # former internal ref (no phb0) fails
+    from meas import pump
+    t, ref, fb, ivf, per, dv, t1, t2, tstop = synthetic_line()
+    keep = np.arange(t.size) % 4 == 0
+    keep[-1] = True
+
+    def fake_run_deck(name, body, folder=None, need=(), header=None, netlist=None):
+        with open(os.path.join(folder, "linegain.txt"), "w") as fh:
+            fh.write(f" time {ref_column} v(xdut.xtop.fb) ivf\n")
+            np.savetxt(fh, np.column_stack([t[keep], ref[keep], fb[keep], ivf[keep]]), fmt="%.12e")
+        return {"tend": float(t[-1])}, ""
+    monkeypatch.setattr(pump, "run_deck", fake_run_deck)
+    if ref_column == "v(phb0)":
+        out = pump.line_gain_and_load(str(tmp_path), 5, 0.3, dv=dv, period_s=per, vdd=0.7)
+        assert out["k_dl_s_per_v"] == pytest.approx(-140e-12, rel=0.01)
+        assert out["c_vctl_f"] == pytest.approx(300e-15, rel=0.02)
+    else:
+        with pytest.raises(MeasError, match="no column for phb0"):
+            pump.line_gain_and_load(str(tmp_path), 5, 0.3, dv=dv, period_s=per, vdd=0.7)
+
+
 def test_line_gain_deck_is_complete():
     from meas.pump import LOOP_CELLS, line_gain_body
     body = line_gain_body(5, 0.3)
     assert DONE_LINE in body and body.index(DONE_LINE) > body.index("tran ")
     for part in ("BUFx4_ASAP7_75t_R", " patap", "vforce xdut.xtop.vctl 0 pwl(0 0.29000", "0.31000",
-                 "vcpen cp_en 0 0", "wrdata linegain.txt", "let ivf = i(vforce)", "vband0 band0 0 {vdd*1}",
+                 "vcpen cp_en 0 0", "let ivf = i(vforce)", "vband0 band0 0 {vdd*1}",
                  "vband1 band1 0 {vdd*0}", "vband2 band2 0 {vdd*1}", "uic"):
         assert part in body
+    # the error is fb against phb0, the detector's reference in patap (pref tied to phb0)
+    assert "wrdata linegain.txt v(phb0) v(xdut.xtop.fb) ivf" in body and "xtop.ref" not in body
     assert "dl_stage" in LOOP_CELLS and "BUFx4_ASAP7_75t_R" in LOOP_CELLS
     with pytest.raises(MeasError):
         line_gain_body(16, 0.3)
