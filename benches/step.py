@@ -14,19 +14,24 @@ time. Steps:
      (model.sequencer.cold_start) gives the band
   2. the trim table: rtl/icp_trim.memh where it exists, else the model's generator on this corner (said on stdout);
      the pump code is the table's for the band at the rate code of 4 GHz (model.trim)
-  3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements), and there the loop's three
-     factors, measured in the macro (meas.step's factor deck and loop_factors: patap_top whole with the step
-     deck's sources, band and pump code; vctl floats from .ic = the lock vctl up to the release as in the step
-     decks, then, the pump running, a source forces it to the lock vctl - 30 mV, + 30 mV, - 30 mV, eight cycles
-     measured on each plateau, one period of the divider, whose pattern moves the pump's charge from cycle to
-     cycle by more than the plateaus' difference):
-       K_DL, the line's gain: the change of the error t_fb - t_ref (the buffered last tap against the buffered
-         reference, as the detector compares them) between the plateaus, per volt;
+  3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements); there the reference's
+     alignment (meas.step's align_deck and align_delay: patap_top whole with the step deck's sources, band and
+     pump code, the reference's source at the clock's timing, vctl forced to the lock vctl, ALIGN_CYCLES long:
+     the delay by which the reference's source must follow the clock's for the driven pref to meet phb0 there, so
+     that the transistor loop locks where patap, whose PFD's reference is phb0, locks), and the loop's three
+     factors, measured in the macro (meas.step's factor deck and loop_factors: the same macro, sources and delay;
+     vctl floats from .ic = the lock vctl up to the release as in the step decks, then, the pump running, a source
+     forces it to the lock vctl - 30 mV, + 30 mV, - 30 mV, eight cycles measured on each plateau, one period of the
+     divider, whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference):
+       K_DL, the line's gain: the change of the error t_fb - t_pref (the buffered last tap against the driven
+         reference, as the detector compares them) between the plateaus, per volt (nine stages on vctl, the input
+         stage's and the line's eight: pref passes no stage);
        K_PD, the pump's charge per cycle at that code: the change of the net charge that the pump puts on vctl
          each cycle (the source's charge over whole cycles) between the plateaus, per second of that error;
        C_vctl, the capacitance on vctl: the source's charge over each ramp's two cycles, plus the pump's charge
-         of the two comparisons in them (at K_PD), per volt (C1, the fine tune of the line's and the reference's stages, the pump's
-         output, the preset switch, the wires: all that the pump's charge lands on).
+         of the two comparisons in them (at K_PD), per volt (C1, the fine tune of the line's stages and the
+         samplers' reference stage, the pump's output, the preset switch, the wires: all that the pump's charge
+         lands on).
      The two low plateaus are averaged (a drift of the circuit's coming up, linear in time, cancels). The loop
      constant is K = K_PD K_DL / C_vctl (model.loop.loop_k's factors, printed beside the block measurements'
      K_DL of the delay table, K_PD of the detector bench and C1 + the line decks' part, gain_model_table)
@@ -37,11 +42,13 @@ time. Steps:
      the capacitance on vctl, the pump's compliance; a 10 ps step moves vctl by some 65 mV, over which K_DL
      changes, so the large-signal plant is the model that the row compares); and the small-signal one,
      1 - H(z) of model.loop at K (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step response)
-  5. the transistor decks (meas/step.py: patap_top whole, the line's clock and the reference through kit buffers,
-     vctl preset by .ic (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at
-     the release over C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the reference's
-     matched stage gives regular edges at every corner): the twin, with no step, and the reference
-     stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE cycles after the release. The three decks are one deck
+  5. the transistor decks (meas/step.py: patap_top whole, the line's clock through kit buffers, the samplers'
+     reference input tied to it as in patap, the PFD's reference pref driven from its own source, delayed as the
+     alignment found, through 100 ohm, a kit buffer and an IP phase_buf loaded like phb0, vctl preset by .ic
+     (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at the release over
+     C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the line gives regular edges at
+     every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE
+     cycles after the release. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
      simulation (the measurement checks it). Their length follows from the model's loop, never from the row's
      limit (meas.step.settle_cycles): each stepped run lasts, after the step, until its sign's cycle plant has
@@ -73,7 +80,9 @@ Prints `name = number`:
   agree_pct and agree_bound (1: agree_pct is a lower bound), t90_10_model_ns and t90_10_tran_ns (the worse
   sign's; t90_10_tran_ns only where it is a figure), worst_step_ps (+10 or -10); per sign (up, dn):
   agree_up_pct, agree_up_bound, t90_10_model_up_ns, t90_10_tran_up_ns (or t90_10_tran_up_min_ns, the bound
-  on it) and the same for dn; tstep_ps, run_cycles_twin/up/dn (each deck's cycles after the step); the loop
+  on it) and the same for dn; tstep_ps, run_cycles_twin/up/dn (each deck's cycles after the step);
+  pref_delay_ps (the reference's source after the clock's, from the alignment deck) and pref_residual_ps (phb0
+  less pref in the factor deck, the mean of its low and high plateaus': the alignment's check); the loop
   constant gain_model
   (K from the macro's factors) and gain_model_table (from the block measurements), its factors
   kdl_macro_ps_per_v / kdl_table_ps_per_v, kpd_macro_uc_per_s / kpd_table_uc_per_s, c_vctl_macro_ff /
@@ -87,7 +96,7 @@ Prints `name = number`:
   vctl_move_model_up/dn_mv (the plant's excursion); band, icp_code, trim_from_file (1: the project's table,
   0: generated here), vctl_lock_v (the model's); tran_minutes, factor_minutes, bench_minutes.
 Writes in the run folder: preset.sp/.log, search_b*.sp/.log (the band search), the model bench's block decks,
-factors.sp/.log/.txt, step_twin/up/dn.sp/.log/.txt, step.params, step_model.json.
+align.sp/.log/.txt, factors.sp/.log/.txt, step_twin/up/dn.sp/.log/.txt, step.params, step_model.json.
 
     python3 benches/step.py                              the bench (through signoff)
     python3 benches/step.py --dir RUN_DIR --plot PNG     the plot (transistors and model) from a run folder (it
@@ -132,8 +141,8 @@ from model.trim import TrimError  # noqa: E402
 F_IN_HZ = 4e9
 PERIOD_S = 1.0 / F_IN_HZ
 STEP_S = 10e-12             # the reference's step (the up run; the dn run has -STEP_S)
-N_RELEASE = 9               # cycles from the run's start (uic) to the pump's release (2.25 ns: after the reference's
-                            # matched stage gives regular edges at every corner, as the loop bench's 2.3 ns)
+N_RELEASE = 9               # cycles from the run's start (uic) to the pump's release (2.25 ns: after the line
+                            # gives regular edges at every corner, as the loop bench's 2.3 ns)
 N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
                             # the loop need not be settled, the twin holds what it has left)
 SETTLE_FRAC = 0.05          # a stepped run lasts until the model's (the cycle plant's) response to its sign has
@@ -328,16 +337,27 @@ def measure_once_preset(mb, folder, c1, pre, **kw):
 # ------------------------------------------------------------------------------------------------ the bench
 
 def measure_factors(folder, band, icp, v_lock):
-    """The loop's factors at the lock point in the macro (meas.step.factor_deck and loop_factors): the deck
-    factors.sp in the run folder."""
-    from meas.step import factor_deck, loop_factors
+    """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
+    (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
+    after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
+    factors.sp) runs with that delay, and its low and high plateaus give the alignment's check (pref_offset, their
+    mean: phb0 less pref about v_lock). Returns loop_factors' dict with vctl_release_v, ref_delay_s, the measured
+    offset align_offset_s and the check pref_residual_s."""
+    from meas.step import (FACTOR_DN, FACTOR_HI, FACTOR_LO1, FACTOR_UP, align_deck, align_delay, factor_deck,
+                           loop_factors, pref_offset)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
-    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE)
+    run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU)), folder)
+    delay, offset = align_delay(read_run(folder, "align", ("pref", "phb0")), vdd, PERIOD_S)
+    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE, ref_delay=delay)
     vals, _ = run_deck("factors", step_deck(d), folder, need=("vctl_release_v",))
-    fac = loop_factors(read_run(folder, "factors", SIGNALS + ("ivf",)), vdd, PERIOD_S, v_lock)
-    fac["vctl_release_v"] = vals["vctl_release_v"]
+    waves = read_run(folder, "factors", SIGNALS + ("ivf", "phb0"))
+    fac = loop_factors(waves, vdd, PERIOD_S, v_lock)
+    lo = pref_offset(waves, vdd, PERIOD_S, FACTOR_LO1 * PERIOD_S, FACTOR_UP * PERIOD_S)
+    hi = pref_offset(waves, vdd, PERIOD_S, FACTOR_HI * PERIOD_S, FACTOR_DN * PERIOD_S)
+    fac.update(vctl_release_v=vals["vctl_release_v"], ref_delay_s=delay, align_offset_s=offset,
+               pref_residual_s=0.5 * (lo + hi))
     return fac
 
 
@@ -399,16 +419,17 @@ def run_lengths(plant, k):
     return n
 
 
-def run_decks(folder, band, icp, vctl0, n_after):
+def run_decks(folder, band, icp, vctl0, n_after, ref_delay):
     """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
     reference's edges from the step on and its length (n_after: cycles after the step, per deck), at the same
-    time step, so that up to the step they are one simulation."""
+    time step and the same delay of the reference's source (ref_delay, from the alignment), so that up to the step
+    they are one simulation."""
     decks = {}
     n_step = N_RELEASE + N_SETTLE
     for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
                                n_step=n_step, n_cycles=n_step + n_after[name[5:]], tstep=TSTEP_S,
-                               out=f"{name}.txt", klu=KLU)
+                               out=f"{name}.txt", klu=KLU, ref_delay=ref_delay)
         run_deck(name, step_deck(decks[name]), folder)
     return decks
 
@@ -508,6 +529,10 @@ def bench():
         f"K_DL {fac['kdl_s_per_v'] * 1e12:.1f} ps/V, K_PD {fac['kpd_c_per_s'] * 1e6:.2f} uC/s, C_vctl "
         f"{fac['c_f'] * 1e15:.1f} fF: K = {k:.5f} (the block measurements' {k_table:.5f}); the error on the "
         f"plateaus {', '.join(f'{n} {v * 1e12:+.2f} ps' for n, v in fac['e_s'].items())}; {t_fac:.1f} min")
+    say(f"reference's alignment: with the reference's source at the clock's timing phb0 came "
+        f"{fac['align_offset_s'] * 1e12:+.3f} ps after pref at {v_lock:.4f} V, so the source follows the clock's by "
+        f"{fac['ref_delay_s'] * 1e12:.3f} ps in the factor and step decks; in the factor deck phb0 less pref is "
+        f"{fac['pref_residual_s'] * 1e12:+.3f} ps about the lock vctl (its two plateaus' mean)")
     ic = preset_ic(v_lock, fac["vctl_release_v"], fac["c_f"], params.c1_f)
     say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
         f"release; the step decks' .ic {ic:.4f} V")
@@ -529,7 +554,7 @@ def bench():
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t2 = time.monotonic()
-    decks = run_decks(folder, band, icp, ic, n_after)
+    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"])
     tran_min = (time.monotonic() - t2) / 60.0
     write_params(folder, decks, params.vdd)
     res, rec, p = analyse_folder(folder)
@@ -555,6 +580,8 @@ def bench():
     print(f"c_vctl_macro_ff = {fac['c_f'] * 1e15:.3f}")
     print(f"c_vctl_table_ff = {terms_t['c'] * 1e15:.3f}")
     print(f"factor_drift_ps = {fac['drift_s'] * 1e12:.3f}")
+    print(f"pref_delay_ps = {fac['ref_delay_s'] * 1e12:.3f}")
+    print(f"pref_residual_ps = {fac['pref_residual_s'] * 1e12:.3f}")
     print(f"tstep_ps = {TSTEP_S * 1e12:g}")
     for tag in ("twin", "up", "dn"):
         print(f"run_cycles_{tag} = {n_after[tag]}")

@@ -4,28 +4,36 @@ reference's phase, against the loop model's, and the loop's factors at the lock 
 The deck (step_deck) is the corner's whole macro patap_top on transistors, started near lock: the band, the pump
 code and the preset vctl (.ic) are given by the caller (benches/step.py takes them from the loop model). The line's
 clock ck_p/ck_n comes from two pulse sources with 15 ps edges through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R)
-on their own supply vddb, as in the loop bench (benches/loop.sp). The reference ref_p/ref_n comes from two PWL
-sources with the same edges through its own 100 ohm and kit buffers; from the cycle whose rising edge is the first
-after t_step, every edge of the reference's source is moved by step_s (positive: the reference later; 0: the twin,
-the same deck without the step). The step is in the source's edge times: nothing ideal sits inside the IP. The
-pump is released (cp_en) at t_release, after the circuit has come up from the run's start (uic) with vctl held on
-the filter at its preset. The decks of one set differ only in the reference's PWL points from the step on, so up to
-the step they are one simulation (the same time points).
+on their own supply vddb, as in the loop bench (benches/loop.sp); the samplers' reference input ref_p/ref_n is tied
+to it, as patap ties it. In patap the PFD's reference pref is phb0, the line's own buffered input tap, so a step of
+the reference against the line's input does not exist there: the deck drives pref itself, the same kind of path as
+phb0's last part. A PWL source with the clock's edges, ref_delay later than the clock's source, goes through its
+own 100 ohm into a kit buffer on vddb and then one of the IP's phase_buf cells on vdd, loaded like phb0 (20 fF, a
+sampler_load and {cwire}, and the PFD's input, which pref carries in the macro), into pref. The bench chooses
+ref_delay so that pref meets phb0 at the lock vctl (align_deck, pref_offset): the loop then locks where patap
+locks. From the cycle whose rising edge is the first after t_step, every edge of the reference's source is moved
+by step_s (positive: the reference later; 0: the twin, the same deck without the step). The step is in the
+source's edge times: nothing ideal sits inside the IP or between it and the PFD's reference. The line's input
+stage xin lies inside the loop here (the clock reaches fb through it, pref does not), so the line's gain in these
+decks is that of nine stages on vctl, xin's and the line's eight, where patap's is the eight's; the factor deck
+measures it. The pump is released (cp_en) at t_release, after the circuit has come up from the run's start (uic)
+with vctl held on the filter at its preset. The decks of one set differ only in the reference's PWL points from
+the step on, so up to the step they are one simulation (the same time points).
 
-The measurement, per cycle k (one fb edge paired with its nearest ref edge, meas.loop.phase_errors):
-e(k) = t_fb - t_ref, the buffered last tap against the buffered reference (positive = fb late). In a stepped run
-(run_cycles), cycle 0 is the one whose ref edge is spaced furthest from one period after the ref edge before it:
+The measurement, per cycle k (one fb edge paired with its nearest pref edge, meas.loop.phase_errors):
+e(k) = t_fb - t_pref, the buffered last tap against the driven reference (positive = fb late). In a stepped run
+(run_cycles), cycle 0 is the one whose pref edge is spaced furthest from one period after the pref edge before it:
 that spacing must be period + step_s (within STEP_TOL of step_s), the edge must come within two periods after
-t_step (the buffered reference lags its source by its path), and every other spacing from t_release on must be one
+t_step (pref lags its source by its path), and every other spacing from t_release on must be one
 period (within SPACING_TOL), or the step is not where the deck put it and the run fails; in the twin no spacing may
 move by STEP_TOL of the bench's step. Each sign's response is its run less the twin (twin_response): each cycle of
-the run paired with the twin's cycle whose ref edge lies where the run's would be without the step,
+the run paired with the twin's cycle whose pref edge lies where the run's would be without the step,
 y(k) = (e_run(k) - e_twin(k)) / (-step_s) from the step's cycle on: 1 at the step (the reference has moved, the line
 not yet), falling to 0 as the loop follows (to c, the share that a static error moving with vctl leaves). What the
 loop does besides the step, the same in both runs (its settling from the preset, the start-up, the static offset,
 a ripple that the clock pattern puts on the error), cancels, and the loop need not be settled at the step. Before
 the step the two runs must agree within TWIN_TOL of the step at every cycle from the release on, or they are no
-twins and the measurement fails. A ref edge 10 ps later gives e 10 ps lower, so y is positive for either sign. The
+twins and the measurement fails. A pref edge 10 ps later gives e 10 ps lower, so y is positive for either sign. The
 pair's antisymmetric part, (y_up + y_dn) / 2, is given too (pair_response): the large-signal asymmetry cancels in it.
 
 t90_10 (crossing_time_90_10): the time from the first cycle at which y has fallen to 0.9 to the first at which it
@@ -50,6 +58,13 @@ The loop's factors (factor_deck, loop_factors): the same macro and sources, no s
 and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
 the error and the pump's net charge per cycle (the source's charge), over each ramp the charge that moves vctl:
 K_DL, K_PD and C_vctl at the lock point (see loop_factors).
+
+The reference's alignment (align_deck, pref_offset): the same macro and sources with the reference's source at the
+clock's timing (ref_delay 0), vctl forced to the lock vctl from the first period on, ALIGN_CYCLES long; pref_offset
+gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
+follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
+edge). phb0 in these decks lacks the PFD's input that it carries in patap (about 3 % of its load), so pref is set
+to meet a phb0 that is that load's delay early.
 """
 import math
 from dataclasses import dataclass
@@ -60,12 +75,12 @@ from meas.edges import crossings
 from meas.io import MeasError
 from meas.loop import phase_errors
 
-SIGNALS = ("ref", "fb", "vctl")
+SIGNALS = ("pref", "fb", "vctl")   # pref: the PFD's reference as the deck drives it
 EDGE = 15e-12          # s: the sources' rise and fall time
 R_SOURCE = 100.0       # ohm: each source's impedance into its kit buffer
 HYST_FRAC = 0.1        # edge hysteresis as a share of vdd
-STEP_TOL = 0.3         # the ref spacing at the step must be period + step_s within this share of step_s
-SPACING_TOL = 0.05     # every other ref spacing within this share of the period
+STEP_TOL = 0.3         # the pref spacing at the step must be period + step_s within this share of step_s
+SPACING_TOL = 0.05     # every other pref spacing within this share of the period
 FIT_FLOOR = 0.1        # fit_gain uses the cycles down to where y falls under this
 TWIN_TOL = 0.01        # before the step a run and its twin may differ by at most this share of the step
 FACTOR_DV = 0.03       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
@@ -76,6 +91,11 @@ FACTOR_UP, FACTOR_DN = 22, 34                    # vctl ramped up, then down, at
 FACTOR_RAMP = 0.2      # periods of each ramp (the line's delay follows within about 3 periods)
 FACTOR_CYCLES = 46     # the loop-factor deck's length
 HI, LO = 0.9, 0.1
+PREF_LOAD_F = 20e-15   # the lanes' load on phb0, which the deck's pref carries too (unscaled, outside the IP)
+ALIGN_CYCLES = 16      # the alignment deck's length: vctl forced from the first period, the bias up by cycle 9 at
+                       # every corner (the release of the step decks, N_RELEASE in benches/step.py)
+ALIGN_N = 4            # pref edges averaged at its end
+ALIGN_TOL = 0.5e-12    # s: those edges' offsets from phb0 may spread by this at most (else the deck had not settled)
 
 
 # ---------------------------------------------------------------------------------------------------- the deck
@@ -86,18 +106,21 @@ def _bits(code, n=4):
     return [(int(code) >> i) & 1 for i in range(n)]
 
 
-def ref_pwl_points(period, n_cycles, n_step, step_s, edge=EDGE):
-    """(time, level) points of the reference's p-side source, level 0 or 1 (times vdd in the deck): a clock like
-    the line's pulse source (rising edge from n T to n T + edge, falling from n T + T/2 to n T + T/2 + edge),
-    every edge of cycles n >= n_step moved by step_s. Raises MeasError when the step would reorder edges."""
+def ref_pwl_points(period, n_cycles, n_step, step_s, edge=EDGE, delay=0.0):
+    """(time, level) points of the reference's source, level 0 or 1 (times vdd in the deck): a clock like the
+    line's p-side pulse source, delay later (rising edge from n T + delay to n T + delay + edge, falling from
+    n T + T/2 + delay), every edge of cycles n >= n_step moved by step_s. Raises MeasError when the step would
+    reorder edges or the delay lies outside 0 .. one period."""
     if not abs(step_s) < period / 2 - 2 * edge:
         raise MeasError(f"step {step_s * 1e12:.1f} ps: must be under half a period less two edges")
     if not 0 < n_step < n_cycles:
         raise MeasError(f"step cycle {n_step}: must lie within the run's {n_cycles} cycles")
+    if not 0 <= delay < period:
+        raise MeasError(f"the reference's delay {delay * 1e12:.2f} ps: must lie within 0 .. one period")
     pts = []
     for n in range(n_cycles):
         s = step_s if n >= n_step else 0.0
-        t0 = n * period + s
+        t0 = n * period + delay + s
         pts += [(t0, 0.0), (t0 + edge, 1.0), (t0 + period / 2, 1.0), (t0 + period / 2 + edge, 0.0)]
     return pts
 
@@ -130,6 +153,8 @@ class StepDeck:
     klu: bool = False           # .options klu (KLU's sparse solver)
     force: object = None        # None, or [(t, V), ...]: vctl forced by a PWL source from the release on (the
                                 # loop-factor deck) and its current written as ivf
+    ref_delay: float = 0.0      # the reference's source this much later than the clock's (s, 0 .. one period):
+                                # the bench's alignment of pref with phb0 (align_deck)
 
     @property
     def t_release(self):
@@ -137,9 +162,9 @@ class StepDeck:
 
     @property
     def t_step(self):
-        """The source's step time: a quarter period before the rising edge of cycle n_step, after the falling
+        """The source's step time: a quarter period before its rising edge of cycle n_step, after the falling
         edge before it, so that the moved edges keep their order for either sign."""
-        return (self.n_step - 0.25) * self.period
+        return (self.n_step - 0.25) * self.period + self.ref_delay
 
     @property
     def tstop(self):
@@ -148,7 +173,7 @@ class StepDeck:
     def params(self):
         """The measurement's parameters (written to the run folder by the bench)."""
         return {"period": self.period, "t_release": self.t_release, "t_step": self.t_step,
-                "step_s": self.step_s, "tstop": self.tstop}
+                "step_s": self.step_s, "tstop": self.tstop, "ref_delay": self.ref_delay}
 
 
 def step_deck(d):
@@ -157,13 +182,14 @@ def step_deck(d):
         raise MeasError("the deck needs n_release < n_step < n_cycles")
     b = _bits(d.band)
     i = _bits(d.icp)
-    pts = ref_pwl_points(d.period, d.n_cycles + 1, d.n_step, d.step_s)
+    pts = ref_pwl_points(d.period, d.n_cycles + 1, d.n_step, d.step_s, delay=d.ref_delay)
     T = d.period
     e_ps = EDGE * 1e12
     rel = d.t_release
     lines = [
         f"* patap step: the whole macro patap_top on transistors, band {d.band}, pump code {d.icp}, vctl preset "
-        f"{d.vctl0:.4f} V, reference step {d.step_s * 1e12:+.1f} ps at {d.t_step * 1e9:.4f} ns",
+        f"{d.vctl0:.4f} V, reference step {d.step_s * 1e12:+.1f} ps at {d.t_step * 1e9:.4f} ns, the reference's "
+        f"source {d.ref_delay * 1e12:.3f} ps after the clock's",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "* the line's clock: two pulse sources with 15 ps edges, each through 100 ohm into a kit buffer on vddb",
@@ -173,14 +199,15 @@ def step_deck(d):
         f"rckn ckn_s ckn_r {R_SOURCE:g}",
         "xdrvp 0 vddb ckp_r ck_p BUFx4_ASAP7_75t_R",
         "xdrvn 0 vddb ckn_r ck_n BUFx4_ASAP7_75t_R",
-        "* the reference: PWL sources with the same edges, moved by the step from the step time on, through its own",
-        "* 100 ohm and kit buffers",
-        _pwl_text(pts, "vrefp", "refp_s", invert=False),
-        _pwl_text(pts, "vrefn", "refn_s", invert=True),
-        f"rrefp refp_s refp_r {R_SOURCE:g}",
-        f"rrefn refn_s refn_r {R_SOURCE:g}",
-        "xdrvrp 0 vddb refp_r ref_p BUFx4_ASAP7_75t_R",
-        "xdrvrn 0 vddb refn_r ref_n BUFx4_ASAP7_75t_R",
+        "* the PFD's reference pref (phb0 in patap): a PWL source with the clock's edges, ref_delay later, moved by",
+        "* the step from the step time on, through 100 ohm into a kit buffer on vddb, then an IP phase_buf loaded",
+        "* like phb0 (20 fF, a sampler_load, {cwire}; the PFD's input is the macro's)",
+        _pwl_text(pts, "vpref", "pref_s", invert=False),
+        f"rpref pref_s pref_r {R_SOURCE:g}",
+        "xdrvr 0 vddb pref_r pref_a BUFx4_ASAP7_75t_R",
+        "xbpref pref_a pref vdd 0 phase_buf",
+        f"cpref pref 0 {PREF_LOAD_F * 1e15:g}f",
+        "xslpref pref vdd 0 sampler_load",
         "* control levels: the band and pump codes as DC levels, the pump released once the circuit has come up",
     ]
     lines += [f"vband{k} band{k} 0 {'{vdd}' if v else '0'}" for k, v in enumerate(b)]
@@ -191,7 +218,8 @@ def step_deck(d):
         "ven en 0 {vdd}",
         "vrstb rstb 0 {vdd}",
         "iref vddb iref dc 10u",
-        "xdut ck_p ck_n ref_p ref_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7",
+        "* the macro: the samplers' reference input on the clock (as in patap), the PFD's reference on pref",
+        "xdut ck_p ck_n ck_p ck_n pref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7",
         "+ band0 band1 band2 band3 icp0 icp1 icp2 icp3 cp_en lf_rst en rstb smp0 smp1 smp2 smp3 clk_div iref vdd 0",
         "+ patap_top",
         "* the lanes' loads (20 fF on every phase, unscaled) and the divider's 5 fF",
@@ -199,7 +227,7 @@ def step_deck(d):
     lines += [f"cph{k} ph{k} 0 20f" for k in range(8)]
     lines += [f"cphb{k} phb{k} 0 20f" for k in range(8)]
     lines += ["cdiv clk_div 0 5f", "* the wire load of the bench's own nets"]
-    own = ["ck_p", "ck_n", "ref_p", "ref_n"] + [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)] \
+    own = ["ck_p", "ck_n", "pref_a", "pref"] + [f"ph{k}" for k in range(8)] + [f"phb{k}" for k in range(8)] \
         + ["clk_div"]
     lines += [f"cw_{n} {n} 0 {{cwire}}" for n in own]
     if d.force is None:
@@ -235,9 +263,9 @@ def step_deck(d):
         "set wr_vecnames",
     ]
     if d.force is None:
-        lines += [f"wrdata {d.out} v(xdut.ref) v(xdut.fb) v(xdut.vctl)"]
+        lines += [f"wrdata {d.out} v(pref) v(xdut.fb) v(xdut.vctl) v(phb0)"]
     else:
-        lines += ["let ivf = i(vforce)", f"wrdata {d.out} v(xdut.ref) v(xdut.fb) v(xdut.vctl) ivf"]
+        lines += ["let ivf = i(vforce)", f"wrdata {d.out} v(pref) v(xdut.fb) v(xdut.vctl) v(phb0) ivf"]
     lines += [
         'echo "deck_done = 1"',
         ".endc",
@@ -398,7 +426,7 @@ def fit_gain(y, floor=FIT_FLOOR):
 
 @dataclass
 class Cycles:
-    """One run's cycles from the release on: each cycle's ref edge t_ref (s) and error e (s); k0, the step's
+    """One run's cycles from the release on: each cycle's pref edge t_ref (s) and error e (s); k0, the step's
     cycle (None in the twin, which has no step); the step that the deck gave and the one seen on the reference."""
     t_ref: np.ndarray
     e: np.ndarray
@@ -415,8 +443,8 @@ def _param(params, name):
 
 def run_cycles(waves, params, step_s, hyst_frac=HYST_FRAC):
     """The per-cycle error of one run and where its step is (see the module text). step_s: the step of this run
-    (0 for the twin). waves: {"time", "ref", "fb", ...}; params: vdd, period, t_release, t_step, tstop."""
-    for n in ("time", "ref", "fb"):
+    (0 for the twin). waves: {"time", "pref", "fb", ...}; params: vdd, period, t_release, t_step, tstop."""
+    for n in ("time", "pref", "fb"):
         if n not in waves:
             raise MeasError(f"no waveform {n}")
     vdd = _param(params, "vdd")
@@ -433,22 +461,22 @@ def run_cycles(waves, params, step_s, hyst_frac=HYST_FRAC):
     if t[-1] < tstop - (t[-1] - t[-2]) * (1 + 1e-6):
         raise MeasError(f"the run ended at {t[-1] * 1e9:.4f} ns, short of tstop = {tstop * 1e9:.4f} ns")
     level, hyst = vdd / 2, hyst_frac * vdd
-    r = crossings(t, waves["ref"], level, rising=True, hyst=hyst)
+    r = crossings(t, waves["pref"], level, rising=True, hyst=hyst)
     f = crossings(t, waves["fb"], level, rising=True, hyst=hyst)
     r = r[r >= t_release - 2 * period]
     f = f[f >= t_release - period / 2]
     if r.size < 4 or f.size < 4:
-        raise MeasError(f"{r.size} ref and {f.size} fb rising edges after the release: too few")
+        raise MeasError(f"{r.size} pref and {f.size} fb rising edges after the release: too few")
     pe = phase_errors(r, f, period, t_end=float(t[-1]))
     spacing = np.diff(r)
     judged = np.nonzero(r[:-1] >= t_release)[0]      # spacings from the release on (the start-up is not judged)
     j0, seen = None, 0.0
     if step_s != 0:
-        # the step's ref edge: the one whose spacing from the edge before it is furthest from one period; the
-        # buffered reference lags its source by the path's delay (kit buffer, matched stage, phase buffer)
+        # the step's pref edge: the one whose spacing from the edge before it is furthest from one period; pref
+        # lags its source by the path's delay (kit buffer, phase buffer)
         late = np.nonzero(r[1:] > t_step)[0]
         if late.size == 0:
-            raise MeasError(f"no ref edge after the source's step at {t_step * 1e9:.4f} ns")
+            raise MeasError(f"no pref edge after the source's step at {t_step * 1e9:.4f} ns")
         j0 = int(late[np.argmax(np.abs(spacing[late] - period))]) + 1
         seen = float(spacing[j0 - 1] - period)
         if abs(seen - step_s) > STEP_TOL * abs(step_s):
@@ -461,9 +489,9 @@ def run_cycles(waves, params, step_s, hyst_frac=HYST_FRAC):
     rest = spacing[judged]
     off = np.nonzero(np.abs(rest - period) > SPACING_TOL * period)[0]
     if off.size:
-        raise MeasError(f"a ref spacing of {rest[off[0]] * 1e12:.2f} ps"
+        raise MeasError(f"a pref spacing of {rest[off[0]] * 1e12:.2f} ps"
                         + (" away from the step" if step_s else " in a run without a step")
-                        + ": a missing or extra ref edge")
+                        + ": a missing or extra pref edge")
     if step_s == 0 and "step_s" in params and rest.size:
         # a run without a step: no spacing may move by as much as a share STEP_TOL of the bench's step
         worst = float(np.max(np.abs(rest - period)))
@@ -473,7 +501,7 @@ def run_cycles(waves, params, step_s, hyst_frac=HYST_FRAC):
     if j0 is not None:
         hit = np.nonzero(pe.ref_index == j0)[0]
         if hit.size != 1:
-            raise MeasError(f"the step's ref edge at {r[j0] * 1e9:.4f} ns has no fb edge paired with it")
+            raise MeasError(f"the step's pref edge at {r[j0] * 1e9:.4f} ns has no fb edge paired with it")
         k0 = int(hit[0])
     return Cycles(t_ref=np.asarray(pe.t_ref, dtype=float), e=np.asarray(pe.e, dtype=float), k0=k0, step_s=step_s,
                   step_seen_s=seen)
@@ -485,7 +513,7 @@ class TwinResponse:
     (e_run - e_twin) / (-step_s); pre_max_s, the largest |e_run - e_twin| over the cycles before the step (s);
     n_pre, how many such cycles; t90_10 (s) and k_hi/k_lo (cycles after the step), with t90_10 = k_lo = None and
     short = the NotReached error where y did not fall to 10 % within the run; e_twin_at_step_s, the twin's error
-    at the step's cycle; t_ref, the run's ref edges from the step on."""
+    at the step's cycle; t_ref, the run's pref edges from the step on."""
     y: np.ndarray
     pre_max_s: float
     n_pre: int
@@ -500,7 +528,7 @@ class TwinResponse:
 
 def twin_response(run, twin, period, tol=TWIN_TOL):
     """The stepped run less its twin, cycle by cycle (see the module text): each cycle of the run is paired with
-    the twin's cycle whose ref edge lies where the run's would be without the step (its own time before the step,
+    the twin's cycle whose pref edge lies where the run's would be without the step (its own time before the step,
     step_s earlier from the step on), within a quarter period, on consecutive cycles. Before the step the two runs
     are one simulation (the same deck up to the step, at the same time step): they must agree within tol of the
     step at every cycle from the release on, or they are no twins and the function fails. Fails too where the twin
@@ -623,12 +651,60 @@ def factor_force(v_lock, period, dv=FACTOR_DV):
     return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((FACTOR_CYCLES + 1) * period, lo)]
 
 
-def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9):
+def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9, ref_delay=0.0):
     """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (v_lock) up
-    to the release, as in the step decks, and forced from then on (factor_force)."""
+    to the release, as in the step decks, and forced from then on (factor_force); the reference's source ref_delay
+    after the clock's, as in the step decks."""
     return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=n_release,
                     n_step=FACTOR_CYCLES - 1, n_cycles=FACTOR_CYCLES, tstep=tstep, out=out, klu=klu,
-                    force=factor_force(v_lock, period))
+                    force=factor_force(v_lock, period), ref_delay=ref_delay)
+
+
+def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False):
+    """The reference's alignment deck: the step deck's macro and sources, no step, the reference's source at the
+    clock's timing (ref_delay 0), vctl forced to v_lock from the end of the first period (the force switch closes
+    there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES long."""
+    end = (ALIGN_CYCLES + 1) * period
+    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=1,
+                    n_step=ALIGN_CYCLES - 1, n_cycles=ALIGN_CYCLES, tstep=tstep, out=out, klu=klu,
+                    force=[(0.0, v_lock), (end, v_lock)])
+
+
+def pref_offset(waves, vdd, period, t_from, t_to, settle_tol=None, hyst_frac=HYST_FRAC):
+    """The mean over pref's rising edges in [t_from, t_to] of the nearest rising edge of phb0 less the pref edge
+    (s): how much later the reference's source must come for pref to meet phb0 there (negative: earlier).
+    settle_tol: the offsets may spread by at most this (None: not checked). MeasError on a missing signal, fewer
+    than two pref edges in the window, a pref edge with no phb0 edge within a third of a period, or a spread over
+    settle_tol (the deck had not settled)."""
+    for n in ("time", "pref", "phb0"):
+        if n not in waves:
+            raise MeasError(f"pref offset: no waveform {n}")
+    t = np.asarray(waves["time"], dtype=float)
+    hyst = hyst_frac * vdd
+    r = crossings(t, waves["pref"], vdd / 2, rising=True, hyst=hyst)
+    q = crossings(t, waves["phb0"], vdd / 2, rising=True, hyst=hyst)
+    r = r[(r >= t_from) & (r <= t_to)]
+    if r.size < 2 or q.size == 0:
+        raise MeasError(f"pref offset: {r.size} pref edges between {t_from * 1e9:.4f} and {t_to * 1e9:.4f} ns and "
+                        f"{q.size} phb0 edges: too few")
+    d = np.array([q[int(np.argmin(np.abs(q - x)))] - x for x in r])
+    far = np.nonzero(np.abs(d) > period / 3)[0]
+    if far.size:
+        raise MeasError(f"pref offset: the pref edge at {r[far[0]] * 1e9:.4f} ns has no phb0 edge within a third of "
+                        "a period")
+    if settle_tol is not None and float(np.ptp(d)) > settle_tol:
+        raise MeasError(f"pref offset: phb0 less pref moves by {np.ptp(d) * 1e12:.3f} ps over the window, more than "
+                        f"{settle_tol * 1e12:.2f} ps: not settled")
+    return float(np.mean(d))
+
+
+def align_delay(waves, vdd, period):
+    """The reference's source delay (s, 0 .. one period) from the alignment deck's waves: pref_offset over its last
+    ALIGN_N cycles (within ALIGN_TOL), taken modulo the period (a periodic drive: a source one period later is the
+    same drive after the start)."""
+    t_end = ALIGN_CYCLES * period - period / 2     # each pref edge's phb0 edge inside the run
+    off = pref_offset(waves, vdd, period, t_end - ALIGN_N * period, t_end, settle_tol=ALIGN_TOL)
+    return float(np.mod(off, period)), off
 
 
 def _window_charge(t, i_in, a, b):
@@ -643,23 +719,23 @@ def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
     """The loop's three factors at a lock point, from the loop-factor deck (the macro with vctl forced to
     v_lock - dv, v_lock + dv, v_lock - dv; the pump running at its code):
       e over each plateau's FACTOR_N comparisons (from cycles FACTOR_LO1, FACTOR_HI, FACTOR_LO2 on: those whose
-      cycle, the period centred on the ref edge, starts there; the last one's cycle must end before the next
+      cycle, the period centred on the pref edge, starts there; the last one's cycle must end before the next
       ramp) and the charge that the source delivers into vctl each cycle there (q_in, the integral of
       -i(vforce) over those whole cycles, over their number: one period of the divider's pattern). The two low plateaus are averaged, so that a drift of the circuit that is
       linear in time cancels;
-      K_DL = -(e_hi - e_lo) / (2 dv): the line's gain in the macro (the buffered last tap against the buffered
-      reference, whose matched stage is on vctl too);
+      K_DL = -(e_hi - e_lo) / (2 dv): the line's gain in the macro (the buffered last tap against the driven
+      reference pref, which no stage on vctl delays: the input stage xin's gain and the line's eight stages');
       K_PD = (q_pump_hi - q_pump_lo) / (e_hi - e_lo), q_pump = -q_in: the pump's net charge per cycle per second
       of the error, at that code and vctl, with what else on vctl draws charge as vctl moves;
       C = (Q_up - Q_dn) / (4 dv): Q, the source's charge over a ramp's window (the two cycles from the end of
       the last comparison's cycle before the ramp at FACTOR_UP, and the same at FACTOR_DN) plus the pump's
       charge of the two comparisons in it (q_pump of the low
       plateau + K_PD x each fb edge's error less e_lo): the whole capacitance on vctl (C1, the line's and the
-      reference stage's fine tune, the pump's output, the preset switch, the wires);
+      samplers' reference stage's fine tune, the pump's output, the preset switch, the wires);
       K = K_PD K_DL / C.
-    waves: time, ref, fb, ivf. MeasError on missing signals, a run short of its plateaus, or a factor that is
+    waves: time, pref, fb, ivf. MeasError on missing signals, a run short of its plateaus, or a factor that is
     not positive."""
-    for n in ("time", "ref", "fb", "ivf"):
+    for n in ("time", "pref", "fb", "ivf"):
         if n not in waves:
             raise MeasError(f"loop factors: no waveform {n}")
     t = np.asarray(waves["time"], dtype=float)
@@ -667,16 +743,16 @@ def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
         raise MeasError(f"loop factors: the run ends at {t[-1] * 1e9:.3f} ns, short of "
                         f"{FACTOR_CYCLES * period * 1e9:.3f} ns")
     hyst = hyst_frac * vdd
-    r = crossings(t, waves["ref"], vdd / 2, rising=True, hyst=hyst)
+    r = crossings(t, waves["pref"], vdd / 2, rising=True, hyst=hyst)
     f = crossings(t, waves["fb"], vdd / 2, rising=True, hyst=hyst)
     r = r[r >= (FACTOR_LO1 - 2) * period]
     f = f[f >= (FACTOR_LO1 - 1) * period]
     if r.size < 4 or f.size < 4:
-        raise MeasError(f"loop factors: {r.size} ref and {f.size} fb edges on the plateaus: too few")
+        raise MeasError(f"loop factors: {r.size} pref and {f.size} fb edges on the plateaus: too few")
     pe = phase_errors(r, f, period, t_end=float(t[-1]))
     tr = np.asarray(pe.t_ref, dtype=float)
     i_in = -np.asarray(waves["ivf"], dtype=float)
-    # each comparison's cycle is the period centred on its ref edge: the pump's pulses (from the earlier edge to
+    # each comparison's cycle is the period centred on its pref edge: the pump's pulses (from the earlier edge to
     # the PFD's reset) lie well inside it, wherever the reference's path puts the edges against the sources
     e, q = {}, {}
     for name, a, b in (("lo1", FACTOR_LO1, FACTOR_UP), ("hi", FACTOR_HI, FACTOR_DN), ("lo2", FACTOR_LO2, FACTOR_CYCLES)):
@@ -725,7 +801,7 @@ def first_order_response(k, n):
 
 
 def read_run(folder, name, signals=SIGNALS):
-    """read_waves of folder/name.txt for signals (SIGNALS; the loop-factor deck adds ivf)."""
+    """read_waves of folder/name.txt for signals (SIGNALS; the loop-factor deck adds ivf, the alignment phb0)."""
     import os
     from meas.io import read_waves
     return read_waves(os.path.join(folder, f"{name}.txt"), signals)

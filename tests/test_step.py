@@ -1,7 +1,7 @@
 """Tests of meas/step.py (the step bench's measurement and deck) and of benches/step.py's model side, on
 synthesised runs with known answers.
 
-A synthesised run: the buffered reference rises at T0 + n T (+ the step from cycle N_STEP on), the buffered last
+A synthesised run: the driven reference pref rises at T0 + n T (+ the step from cycle N_STEP on), the buffered last
 tap at the reference's edge plus a known error e(n); ramped square waves on irregular, seeded sample times, so
 that linear interpolation gives the edge times exactly. A twin is the same run without the step: what the loop
 does besides the step (a residual settling, an offset) is the same in both.
@@ -36,7 +36,7 @@ VDD = 0.7
 T = 250e-12
 PS = 1e-12
 TR = 15e-12
-T0 = 240e-12         # the buffered reference's delay after its source's edge (as seen on transistors)
+T0 = 240e-12         # the driven reference's delay after its source's edge
 N_REL = 6
 N_STEP = 20
 N = 90
@@ -82,7 +82,7 @@ def make_run(k=0.08, step=10 * PS, offset=1.5 * PS, residual=0.0, n=N, seed=1, m
     e = e - np.where(idx >= n_step, step * (1 - k) ** np.clip(idx - n_step, 0, None), 0.0)
     tstop = n * T
     t = sample_times(tstop, seed)
-    waves = {"time": t, "ref": square(t, r), "fb": square(t, r + e), "vctl": np.full(t.size, 0.3)}
+    waves = {"time": t, "pref": square(t, r), "fb": square(t, r + e), "vctl": np.full(t.size, 0.3)}
     d = StepDeck(band=3, icp=7, vctl0=0.3, step_s=abs(step) or 10 * PS, n_release=N_REL, n_step=n_step,
                  n_cycles=n)
     params = dict(d.params(), vdd=VDD)
@@ -230,10 +230,10 @@ def test_sign_of_step_swapped_fails():
 
 
 def test_reference_still_coming_up_at_the_release_fails():
-    # a 234.33 ps spacing (the reference's stage still coming up) between two edges after the release is refused;
+    # a 234.33 ps spacing (the reference's path still coming up) between two edges after the release is refused;
     # the same spacing before the release is not judged (the start-up is not part of the measurement)
     twin, up, dn, params = make_set(late_before=N_REL + 2, late=15.67 * PS)
-    with pytest.raises(MeasError, match="ref spacing of 234.33 ps"):
+    with pytest.raises(MeasError, match="pref spacing of 234.33 ps"):
         analyse_twin(twin, up, dn, params)
     twin, up, dn, params = make_set(late_before=N_REL - 2, late=15.67 * PS)
     res = analyse_twin(twin, up, dn, params)
@@ -276,11 +276,15 @@ def test_twin_needs_cycles_before_step():
 def test_read_run_missing_and_garbled(tmp_path):
     with pytest.raises(MeasError, match="no such file"):
         read_run(str(tmp_path), "step_up")
-    (tmp_path / "step_up.txt").write_text(" time v(xdut.ref) v(xdut.fb) v(xdut.vctl)\n0 0 0 0.3\n1e-12 0 x 0.3\n")
+    (tmp_path / "step_up.txt").write_text(" time v(pref) v(xdut.fb) v(xdut.vctl)\n0 0 0 0.3\n1e-12 0 x 0.3\n")
     with pytest.raises(MeasError, match="garbled"):
         read_run(str(tmp_path), "step_up")
-    (tmp_path / "step_up.txt").write_text(" time v(xdut.ref) v(xdut.vctl)\n0 0 0.3\n1e-12 0 0.3\n")
+    (tmp_path / "step_up.txt").write_text(" time v(pref) v(xdut.vctl)\n0 0 0.3\n1e-12 0 0.3\n")
     with pytest.raises(MeasError, match="no column for fb"):
+        read_run(str(tmp_path), "step_up")
+    # the former internal reference is not the PFD's reference any more: a table with it and no pref fails
+    (tmp_path / "step_up.txt").write_text(" time v(xdut.ref) v(xdut.fb) v(xdut.vctl)\n0 0 0 0.3\n1e-12 0 0 0.3\n")
+    with pytest.raises(MeasError, match="no column for pref"):
         read_run(str(tmp_path), "step_up")
 
 
@@ -297,6 +301,12 @@ def test_pwl_moves_only_edges_after_the_step():
     assert np.all(np.diff([p[0] for p in pts]) > 0)
     with pytest.raises(MeasError):
         ref_pwl_points(T, 10, 4, 120 * PS)
+    # a delay moves every edge by it, the step's too; one outside 0 .. a period is refused
+    late = np.array([p[0] for p in ref_pwl_points(T, 10, 4, 10 * PS, delay=31 * PS)])
+    assert late - t == pytest.approx(np.full(t.size, 31 * PS))
+    for bad in (-1 * PS, T):
+        with pytest.raises(MeasError, match="delay"):
+            ref_pwl_points(T, 10, 4, 10 * PS, delay=bad)
 
 
 def test_deck_text():
@@ -309,6 +319,25 @@ def test_deck_text():
     assert 'echo "deck_done = 1"' in text
     assert "patap_top" in text and "BUFx4_ASAP7_75t_R" in text
     assert d.t_step == pytest.approx(19.75 * T)
+    lines = text.splitlines()
+    # the macro: the samplers' reference input on the clock, the PFD's reference on the bench's pref
+    assert any(ln.startswith("xdut ck_p ck_n ck_p ck_n pref ph0 ") for ln in lines)
+    # pref: source -> 100 ohm -> kit buffer on vddb -> an IP phase_buf on vdd, loaded like phb0, with {cwire}
+    for want in ("rpref pref_s pref_r 100", "xdrvr 0 vddb pref_r pref_a BUFx4_ASAP7_75t_R",
+                 "xbpref pref_a pref vdd 0 phase_buf", "cpref pref 0 20f", "xslpref pref vdd 0 sampler_load",
+                 "cw_pref pref 0 {cwire}", "cw_pref_a pref_a 0 {cwire}"):
+        assert want in lines, want
+    assert not any(ln.startswith(("vrefn", "xdrvrp", "xdrvrn")) for ln in lines)    # no separate ref_p/ref_n
+    assert any(ln.startswith("vpref pref_s 0 pwl(") for ln in lines)
+    # the line's clock is not stepped: its pulse sources are as in the loop bench
+    assert "vckp ckp_s 0 pulse(0 {vdd} 0 15.000p 15.000p 110.000p 250.000p)" in lines
+    assert "wrdata step_up.txt v(pref) v(xdut.fb) v(xdut.vctl) v(phb0)" in lines
+    # the reference's delay moves its source's edges and the step time, nothing else
+    dd = StepDeck(band=5, icp=9, vctl0=0.31, step_s=10 * PS, n_release=6, n_step=20, n_cycles=70,
+                  out="step_up.txt", ref_delay=30 * PS)
+    assert dd.t_step == pytest.approx(19.75 * T + 30 * PS) and dd.params()["ref_delay"] == pytest.approx(30 * PS)
+    first = next(ln for ln in step_deck(dd).splitlines() if ln.startswith("+ "))
+    assert first.startswith("+ 30.000p 0 45.000p {vdd}")
     with pytest.raises(MeasError):
         step_deck(StepDeck(band=16, icp=7, vctl0=0.3, step_s=10 * PS))
 
@@ -440,7 +469,7 @@ def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.
         i_pump += np.where((x >= 0) & (x < 1), kpd * en / w * (1 - np.cos(2 * np.pi * x)), 0.0)
     dvdt = np.gradient(v, t)
     i_in = c * dvdt - i_pump
-    return {"time": t, "ref": square(t, r), "fb": square(t, f), "ivf": -i_in}, v_lock
+    return {"time": t, "pref": square(t, r), "fb": square(t, f), "ivf": -i_in}, v_lock
 
 
 @pytest.mark.parametrize("kdl,kpd,c", [(150 * PS, 60e-6, 300e-15), (300 * PS, 30e-6, 150e-15)])
@@ -484,6 +513,105 @@ def test_factor_deck_text():
     assert "tran 3.000p" in text
     with pytest.raises(MeasError):
         factor_deck(5, 9, 0.01, T, 3e-12)
+
+
+def test_factor_and_align_decks_carry_the_reference_delay():
+    from meas.step import ALIGN_CYCLES, align_deck, factor_deck
+    d = factor_deck(5, 9, 0.3, T, 3e-12, ref_delay=28 * PS)
+    assert d.ref_delay == pytest.approx(28 * PS)
+    assert "v(phb0) ivf" in step_deck(d).split("wrdata")[1].splitlines()[0]
+    a = align_deck(5, 9, 0.3, T, 3e-12)
+    assert a.ref_delay == 0.0 and a.n_cycles == ALIGN_CYCLES and a.n_release == 1 and a.step_s == 0.0
+    text = step_deck(a)
+    assert f"vforce vfrc 0 pwl(0.000p 0.300000 {(ALIGN_CYCLES + 1) * 250:.3f}p 0.300000)" in text
+    assert "wrdata align.txt v(pref) v(xdut.fb) v(xdut.vctl) v(phb0) ivf" in text
+
+
+def _align_waves(off, n=16, drift=0.0, seed=5):
+    """pref rising at T0 + k T, phb0 off later (plus drift per cycle)."""
+    t = sample_times(n * T, seed)
+    r = T0 + T * np.arange(n - 1)
+    return {"time": t, "pref": square(t, r), "phb0": square(t, r + off + drift * np.arange(n - 1))}
+
+
+@pytest.mark.parametrize("off", [27 * PS, -5 * PS])
+def test_pref_offset_and_align_delay_known_answers(off):
+    from meas.step import align_delay, pref_offset
+    w = _align_waves(off)
+    assert pref_offset(w, VDD, T, 0.0, 16 * T) == pytest.approx(off, abs=0.01 * PS)
+    delay, got = align_delay(w, VDD, T)
+    assert got == pytest.approx(off, abs=0.01 * PS)
+    assert delay == pytest.approx(off if off > 0 else off + T, abs=0.01 * PS)    # a period later for a lead
+
+
+def test_pref_offset_bad_inputs_fail():
+    from meas.step import align_delay, pref_offset
+    w = _align_waves(27 * PS)
+    with pytest.raises(MeasError, match="no waveform phb0"):
+        pref_offset({n: v for n, v in w.items() if n != "phb0"}, VDD, T, 0.0, 16 * T)
+    # phb0 inverted (its rising edges where the falling edges are): no phb0 edge within a third of a period
+    with pytest.raises(MeasError, match="third of a period"):
+        pref_offset(dict(w, phb0=VDD - w["phb0"]), VDD, T, 0.0, 16 * T)
+    with pytest.raises(MeasError, match="too few"):
+        pref_offset(w, VDD, T, 20 * T, 21 * T)
+    # a deck still moving by 0.3 ps a cycle: not settled over the alignment's window
+    with pytest.raises(MeasError, match="not settled"):
+        align_delay(_align_waves(27 * PS, drift=0.3 * PS), VDD, T)
+
+
+def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
+    # the alignment deck's phb0 comes 31 ps after pref: the factor deck runs with the reference's source 31 ps
+    # late, and its plateaus' phb0 - pref (0.2 ps here) is the check
+    b = _bench()
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    ran = {}
+
+    def write(name, cols):
+        names = " ".join(k for k, _ in cols)
+        np.savetxt(os.path.join(str(tmp_path), f"{name}.txt"), np.column_stack([c for _, c in cols]),
+                   header=names, comments="")
+
+    def fake_run_deck(name, body, folder=None, need=()):
+        ran[name] = body
+        if name == "align":
+            w = _align_waves(31 * PS)
+            t = w["time"]
+            write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["pref"]),
+                         ("v(xdut.vctl)", np.full(t.size, 0.3)), ("v(phb0)", w["phb0"]), ("ivf", 0 * t)])
+            return {"deck_done": 1.0}, ""
+        w, _ = make_factors()
+        t = w["time"]
+        r = crossings_of(w["pref"], t)
+        write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["fb"]),
+                     ("v(xdut.vctl)", np.full(t.size, 0.3)), ("v(phb0)", square(t, r + 0.2 * PS)),
+                     ("ivf", w["ivf"])])
+        return {"deck_done": 1.0, "vctl_release_v": 0.29}, ""
+    monkeypatch.setattr(b, "run_deck", fake_run_deck)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3)
+    assert list(ran) == ["align", "factors"]
+    assert "the reference's source 0.000 ps after the clock's" in ran["align"].splitlines()[0]
+    assert "the reference's source 31.000 ps after the clock's" in ran["factors"].splitlines()[0]
+    assert fac["ref_delay_s"] == pytest.approx(31 * PS, abs=0.01 * PS)
+    assert fac["pref_residual_s"] == pytest.approx(0.2 * PS, abs=0.01 * PS)
+    assert fac["kdl_s_per_v"] == pytest.approx(150 * PS, rel=0.01) and fac["vctl_release_v"] == 0.29
+
+
+def test_bench_step_decks_share_the_reference_delay(monkeypatch, tmp_path):
+    b = _bench()
+    bodies = {}
+    monkeypatch.setattr(b, "run_deck", lambda name, body, folder=None, need=(): bodies.setdefault(name, body))
+    decks = b.run_decks(str(tmp_path), 5, 9, 0.31, {"twin": 12, "up": 10, "dn": 11}, 30 * PS)
+    assert list(bodies) == ["step_twin", "step_up", "step_dn"]
+    for name, d in decks.items():
+        assert d.ref_delay == pytest.approx(30 * PS)
+        assert "the reference's source 30.000 ps after the clock's" in bodies[name].splitlines()[0]
+        assert d.t_step == pytest.approx((b.N_RELEASE + b.N_SETTLE - 0.25) * T + 30 * PS)
+    assert decks["step_up"].step_s == -decks["step_dn"].step_s == b.STEP_S and decks["step_twin"].step_s == 0.0
+
+
+def crossings_of(v, t):
+    from meas.edges import crossings
+    return crossings(t, v, VDD / 2, rising=True)
 
 
 def test_twin_deck_equals_the_stepped_deck_before_the_step():
