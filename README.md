@@ -16,13 +16,18 @@ designed with a sampled z-domain model in Python (model/). This is a pre-layout 
                 band caps + MOS-cap fine tune) ──► t8 ──► dummy stage
                   │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler d input)
                   ├─ t0..t7 ──► ph0..ph7 / phb0..phb7 ──► the four lanes
- ref_p/ref_n ──► reference stage (dl_stage, matched) ──► ref (buffered) ─┐   t8 buffered (fb) ─┐
-                      pfd ◄──────────────────────────────────────────────┘ ◄─────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
+                  t0 buffered (phb0) = the PFD's reference ─┐   t8 buffered (fb) ─┐
+                      pfd ◄─────────────────────────────────┘ ◄─────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
  rbias ──► vbn/vbp (stage starving), vbcp (pump), vmid (vctl preset)
- refs (buffered, matched) ──► clk of 4 x tspc_sampler (d = ph2 ph4 ph6 and buffered t8) ──► smp[3:0] ──► patap_ctrl
+ ref_p/ref_n (= ck_p/ck_n) ──► reference stage (dl_stage, matched) ──► refs (buffered) ──► clk of 4 x tspc_sampler
+                (d = ph2 ph4 ph6 and buffered t8) ──► smp[3:0] ──► patap_ctrl
  ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band, pump trim, enables   (ck_n: div_load, the divider's
                                                                              clock-input gate, for an equal load)
 ```
+
+The PFD compares phb0 with fb, the two nodes whose spacing the row static_phase_error measures (patap ties
+patap_top's PFD reference port pref to phb0): no device outside the loop stands between the detector's zero and
+the row's. The reference stage feeds only the samplers, which need a coarse edge.
 
 ## Results
 
@@ -137,9 +142,12 @@ are not met (signoff/pending, bench_cost and ci_time).
   each code's edges to 20 mV, the currents, the detector's offset and gain, the line's delay table from a clamped
   start, the line's capacitance on vctl, the supply sensitivity from 14-period stepped runs), then the model's
   bandwidth, ripple jitter and cold start.
-- step: the model against the whole transistor loop on a 10 ps step of the reference; each sign's response is its
-  stepped run less a twin run without the step from the same state, and the model's loop constant comes from the
-  loop's factors measured in the macro at the lock point. Each stepped run lasts until the model's response to its
+- step: the model against the whole transistor loop on a 10 ps step of the reference; in patap the PFD's reference
+  is the line's own buffered input tap, so the bench drives patap_top's pref itself (a stepped source through
+  100 ohm, a kit buffer and an IP phase_buf loaded like phb0, its delay set by a short deck so that pref meets phb0
+  at the lock point), the line's clock unstepped; each sign's response is its stepped run less a twin run without
+  the step from the same state, and the model's loop constant comes from the loop's factors measured in the macro
+  at the lock point (with the input stage inside the loop there). Each stepped run lasts until the model's response to its
   sign has fallen to 5 % of the step and 3 loop time constants have passed (about 3 / K + 6 cycles after the step,
   K the model's loop constant a cycle), from the loop and never from the row's limit: a sign still above 10 % at its
   run's end gives the lower bound that the end sets, printed as agree_pct with agree_bound = 1 and a comment line;

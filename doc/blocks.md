@@ -9,10 +9,10 @@ The contract between blocks. A port or block that changes is changed here first,
                 taps t0 (after the input stage) .. t8, each side
                   │ phase_buf on every tap and side, every output loaded alike (20 fF + one sampler d input)
                   ├─ t0..t7 ──► ph0..ph7 / phb0..phb7 ──► the four lanes
- ref_p/ref_n ──► xrin (dl_stage, matched to xin) ──► r0 ──► ref = phase_buf(r0p) ─┐  fb = phase_buf(t8p) ─┐
-                                                          pfd ◄──────────────────┘ ◄──────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
+                  phb0 = phase_buf(t0p) ──► pref (patap: pref = phb0) ─┐  fb = phase_buf(t8p) ─┐
+                                                          pfd ◄────────┘ ◄──────────────────┘ ──up/dn──► cp ──► vctl (lf) ──► every dl_stage fine tune
  rbias ──► vbn/vbp (stage starving), cp bias vbcp, vmid (vctl preset)
- refs = phase_buf(r0n) ──► clk of 4 x tspc_sampler (d = ph2, ph4, ph6, fbb: taps t2 t4 t6 t8) ──► smp[3:0] ──► patap_ctrl
+ ref_p/ref_n ──► xrin (dl_stage, matched to xin) ──► r0 ──► refs = phase_buf(r0n) ──► clk of 4 x tspc_sampler (d = ph2, ph4, ph6, fbb: taps t2 t4 t6 t8) ──► smp[3:0] ──► patap_ctrl
  ck_p ──► tspc_div8 ──► clk_div ──► patap_ctrl ──► band[3:0] icp[3:0] cp_en lf_rst en
 ```
 
@@ -20,7 +20,7 @@ The contract between blocks. A port or block that changes is changed here first,
 
 | block | ports (order) | function |
 |---|---|---|
-| `pfd` | ref fb up upb dn dnb vdd vss | static-CMOS phase-frequency detector; reset delayed by its own three-gate loop (NAND of the two outputs, the slave set pmos, the output inverter), so that up and dn overlap at zero error: no dead zone. up: ref leads fb (line too slow) |
+| `pfd` | ref fb up upb dn dnb vdd vss | static-CMOS phase-frequency detector; reset delayed by its own three-gate loop (NAND of the two outputs, the slave set pmos, the output inverter), so that up and dn overlap at zero error: no dead zone. up: ref leads fb (line too slow). In patap_top its ref input is the port pref (patap: phb0) |
 | `cp` | up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss | matched current-steering charge pump; binary current trim icp[3:0]; en = 0 stops both currents. up raises vctl |
 | `lf` | vctl rst vmid vdd vss | capacitor loop filter (C x cscale) with the preset switch: rst = 1 holds vctl at vmid |
 | `dl_stage` | inp inn outp outn vctl b0 b1 b2 b3 vbn vbp vdd vss | one differential current-starved stage with its binary switched-capacitor band load (b[3:0], code 0 = least capacitance = fastest) and MOS-capacitor fine tune on vctl (vctl up = less delay) |
@@ -36,8 +36,8 @@ The contract between blocks. A port or block that changes is changed here first,
 | block | ports | holds |
 |---|---|---|
 | `dl` | inp inn t1p t1n .. t8p t8n vctl b0 b1 b2 b3 vbn vbp vdd vss | 8 x dl_stage |
-| `patap_top` | ck_p ck_n ref_p ref_n ph0..ph7 phb0..phb7 band0..band3 icp0..icp3 cp_en lf_rst en rstb smp0..smp3 clk_div iref vdd vss | the whole analog macro; ref_p/ref_n is the PFD's reference input, through a stage matched to the line's input stage, so that a bench can step the reference against the line's input |
-| `patap` | as patap_top, less ref_p/ref_n | patap_top with ref_p/ref_n tied to ck_p/ck_n: the macro as the lanes use it |
+| `patap_top` | ck_p ck_n ref_p ref_n pref ph0..ph7 phb0..phb7 band0..band3 icp0..icp3 cp_en lf_rst en rstb smp0..smp3 clk_div iref vdd vss | the whole analog macro; ref_p/ref_n is the samplers' reference input, through a stage matched to the line's input stage (refs, their clock); pref is the PFD's reference input, single-ended, so that a bench can drive it and step it against the line's input |
+| `patap` | as patap_top, less ref_p/ref_n and pref | patap_top with ref_p/ref_n tied to ck_p/ck_n and pref tied to phb0: the macro as the lanes use it, its PFD comparing phb0 with fb |
 
 ## Logic (SystemVerilog, one module a file, top `patap_ctrl`, clocked by clk_div)
 
@@ -129,21 +129,32 @@ a rate farther out fails cleanly.
 - Loads, so that every tap sees the same load: an input stage xin (a dl_stage on the same band, vctl and biases)
   drives t0, so that t0 has a stage's edges and not the clock buffers'; t8 drives a dummy ninth dl_stage. ph_k =
   phase_buf(t_kn) (in phase with t_kp), phb_k = phase_buf(t_kp), k = 0..7; fb = phase_buf(t8p), fbb = phase_buf(t8n).
-  The reference goes through its own dl_stage xrin (loaded by a dummy stage, as t0 is by the line's first stage):
-  ref = phase_buf(r0p) (the PFD's reference, matched to phb0) and refs = phase_buf(r0n) (the samplers' clock,
-  matched to ph0). Every buffer output carries one sampler d input (the real samplers on ph2 ph4 ph6 fbb, clocked by
-  refs; a sampler_load on every other buffer output); ref, fb and fbb carry a 20 fF replica of the lanes' load,
-  an ideal capacitor of the IP and so 20 fF x cscale (the lanes' own 20 fF lie outside the IP and are not scaled).
+  The samplers' reference goes through its own dl_stage xrin (loaded by a dummy stage, as t0 is by the line's first
+  stage): refs = phase_buf(r0n) (the samplers' clock, matched to ph0 in its path; r0p carries the dummy's input
+  alone, since the samplers need only a coarse edge). Every buffer output carries one sampler d input (the real
+  samplers on ph2 ph4 ph6 fbb, clocked by refs; a sampler_load on every other buffer output); fb and fbb carry a
+  20 fF replica of the lanes' load, an ideal capacitor of the IP and so 20 fF x cscale (the lanes' own 20 fF lie
+  outside the IP and are not scaled).
+- The PFD's reference (port pref, added to patap_top): patap ties it to phb0, the buffered input tap, so that the
+  PFD compares phb0 with fb, the very nodes whose spacing the row static_phase_error measures, each a tap of the
+  line through a phase_buf. Before, the reference came from a separate path, ref = phase_buf(r0p) after the
+  matched stage xrin, whose devices sat outside the loop: under the mismatch bench's 15 mV offsets the reference
+  and tap-0 paths alone gave 2.37 ps sigma and 5.29 ps worst of static error at tt (doc/static-error-budget.md).
+  That buffer (xbref) and its loads (cl_ref, xsl_ref) are gone. phb0 now carries the PFD's reference input (16
+  fins of gate) besides its lane load and sampler_load, as fb carries the PFD's other input besides its replica
+  and sampler_load, so the two compared buffers see one load; phb1..phb7 do not carry it, so the spacing
+  phb0 -> phb1 is the shorter by that load's delay on phb0 (and phb7 -> fb, as before, the longer). A bench may
+  drive pref itself (the step bench: a source, 100 ohm, a kit buffer and an IP phase_buf loaded like phb0).
 - Clock input: ck_p drives the input stage's p input (12 fins of gate: a 6-fin pmos and a 6-fin nmos) and the
   divider's clock-input gate (4 fins: a 2-fin pmos and a 2-fin nmos of its nand2), ck_n only the input stage's n
-  input (12 fins); in patap, whose ref_p/ref_n are ck_p/ck_n, the reference stage adds 12 to each side: 28 fins
-  against 24. A div_load on ck_n, the divider's gate as it runs (rstb high) with the inverter that it drives,
+  input (12 fins); in patap, whose ref_p/ref_n are ck_p/ck_n, the samplers' reference stage adds 12 to each side:
+  28 fins against 24. A div_load on ck_n, the divider's gate as it runs (rstb high) with the inverter that it drives,
   loads ck_n alike: 16 fins on each side in patap_top, 28 in patap. Input capacitance of the two clk pins, measured by running one ngspice deck that drives tspc_div8
   (rstb high) and div_load side by side from ideal 4 GHz pulse sources with 15 ps edges, on the tt corner's
   header of `signoff sim` (0.7 V, 25 C, cwire 0.15 fF), charge over one edge divided by vdd, schematic: 0.2210 fF
   each, rising and falling edges alike within 0.01 %. Before, ck_p carried that 0.22 fF more than ck_n.
 - The samplers' pattern. At the rising edge of refs (the rising edge of ref_p, through the matched stage and a
-  buffer; it coincides with the rising edge of ph0 when ref = ck), sampler i reads the phase of tap k = 2, 4, 6, 8,
+  buffer; it coincides with the rising edge of ph0 when ref_p = ck_p), sampler i reads the phase of tap k = 2, 4, 6, 8,
   which is the forwarded clock as it was k D / 8 earlier (D the line's delay t0 -> t8). With the clock high for the
   first half period, tap k reads 1 where frac(k D / 8T) lies in (1/2, 1), else 0:
   | tap | reads 1 for | at D = T (one-period lock) | at D = 2T (two-period lock) |
