@@ -63,8 +63,8 @@ The reference's alignment (align_deck, pref_offset): the same macro and sources 
 clock's timing (ref_delay 0), vctl forced to the lock vctl from the first period on, ALIGN_CYCLES long; pref_offset
 gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
 follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
-edge). phb0 in these decks lacks the PFD's input that it carries in patap (about 3 % of its load), so pref is set
-to meet a phb0 that is that load's delay early.
+edge). phb0 in these decks lacks the PFD's input that it carries in patap (16 fins of gate beside its 20 fF), so
+pref is set to meet a phb0 that is that load's delay early (not measured here).
 """
 import math
 from dataclasses import dataclass
