@@ -89,3 +89,39 @@ against the pump's 32.81 ps; seed by seed rms 20.9 ps).
   5.40 ps, every other selection 2.37 to 2.49 ps (the nominal's 2.37 ps).
 
 Not run: any corner but tt, more than 20 seeds, and the closed loop of any seed of these runs.
+
+## After the PFD's reference moved to phb0 (commit b91061d)
+
+The runs above found the reference's and tap 0's paths (the separate reference stage xrin and buffer xbref against
+xin and xbn0) worth 2.37 ps of sigma and 5.29 ps at the worst seed, all outside the loop. Since b91061d the PFD's
+reference is patap_top's port pref, which patap ties to phb0: the detector compares phb0 with fb, the nodes that the
+row measures, and xbref with its loads (cl_ref, xsl_ref) is gone; xrin, xrdum and xbrefs stay for the samplers'
+clock. The draw has 9 transistors fewer (xbref's 6, xsl_ref's 3), so every transistor after them in the draw's
+order gets another offset than in the runs above for the same seed: the seeds are a new sample, comparable with
+the old ones by their spread, not seed by seed. Runs at tt_0p70v_25c, schematic, one thread each, two at a time:
+
+- the loop bench, `signoff sim signoff/patap.toml loop --corner tt_0p70v_25c --out build/signoff/refpath-loop`:
+  locked = 1, static_error_ps 0.0067 (CI's run of 83c9a6e: 0.1667), final_error_ps 0.0075, error_pp_ps 0.263,
+  start_error_ps 43.12, vctl_drift_mv 1.53, power_mw 2.352 (2.416: the reference buffer's 20 fF load is gone);
+- the paths, `make mismatch-diag MM_TAG=refpath-paths MM_ARGS="--only-inst xin,xbn0,xbp0,xbfb,xrin,xrdum,xbrefs"`
+  (the input stage and tap 0's two buffers, the feedback buffer, the samplers' reference stage, its dummy and its
+  buffer: 102 transistors);
+- the full run, `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c --out build/signoff/refpath-mismatch`
+  (one seed's start retried once with Sparse).
+
+| run | transistors | sigma ps | worst \|e*\| ps (seed, balance vctl V) | median \|e*\| ps | undecided | nominal e* ps | linear sigma ps | spacing_error_ps |
+|---|---|---|---|---|---|---|---|---|
+| paths | 102 | 0.24 | 0.53 (199, 0.366) | 0.22 | 0 | +0.31 | 0.23 | 5.07 |
+| full | 816 | 26.15 | 53.33 (163, 0.033) | 20.46 | 0 | +0.31 | 22.37 | 11.24 |
+
+(`python3 tools/static_shares.py full=build/signoff/refpath-mismatch paths=build/signoff/mismatch-refpath-paths-tt_0p70v_25c`.)
+The paths' share falls from 2.37 to 0.24 ps of sigma and from 5.29 to 0.53 ps at the worst seed: with the
+compared nodes the row's own, the offsets of these paths move the line's delay (which the loop takes out) and the
+detector's input edges alike. What is left, within 0.6 ps of the nominal's +0.31 ps at every seed, is of the size
+of the split method's own check (split_check_ps 0.665 in the paths run). The full figure is still set by the pump:
+53.33 ps at a seed whose loop falls to 0.033 V, sigma 26.15 ps (34.23 ps above, on the old draw). The nominal's
+worst spacing error is 2.369 ps (2.37 ps above): phb0's added PFD input (16 fins of gate) does not change it at
+the printed precision.
+
+Not run: any corner but tt, the doubled wire load, the closed loop of any seed, and the other selections of the
+table above on this circuit.
