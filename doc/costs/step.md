@@ -205,6 +205,34 @@ the two meet again near 10 %. The model's K from the macro's factors is within 2
 and 30 to 48 % above it at ff (C_vctl from the factor deck 247 and 261 fF at ff against 330 to 404 fF at tt and
 ss): an error of the loop constant at ff that this work did not look into.
 
+## The PFD's reference driven by the bench (commit a03cc45; model and schematic)
+
+Since b91061d patap's PFD compares phb0 with fb (pref tied to phb0), so the bench drives patap_top's pref itself:
+its stepped PWL source through 100 ohm into a kit buffer on vddb and an IP phase_buf on vdd loaded like phb0 (20 fF,
+a sampler_load, {cwire}), the line's clock unstepped and the samplers' reference input on it. A new deck comes
+first, the alignment (16 cycles, vctl forced to the lock vctl): with the reference's source at the clock's timing it
+gives phb0 less pref, and the factor and step decks run with the source that much later, so that pref meets phb0 at
+the lock point and the loop locks where patap does. The run lengths are as before. Run: `signoff sim
+signoff/patap.toml step --corner tt_0p70v_25c --out build/signoff/refpath-step`, one thread, beside one other
+transistor run on a machine shared with other simulations.
+
+- Alignment: phb0 came 26.463 ps after pref, so the source follows the clock's by 26.463 ps (the input stage's
+  delay, less the difference of the two phase_bufs' input edges); in the factor deck phb0 less pref was +0.015 ps
+  about the lock vctl (pref_residual_ps, the mean of its low and high plateaus).
+- Factors at 0.3784 V (band 6, code 8): K_DL 178.9 ps/V in the macro against the delay table's 163.1 ps/V. The
+  input stage is inside the loop here (the clock reaches fb through it, pref passes no stage on vctl), so the gain is
+  that of nine stages, about 9/8 of the table's eight; K_PD 82.57 uC/s, C_vctl 332.4 fF, K = 0.04443.
+- Responses: +10 ps, not at 10 % at its run's end (0.116 of the step 73 cycles after it; the model at 0.031), so
+  agree_up_pct = 33.845 is a lower bound (agree_up_bound = 1, its 90-10 time at least 17.37 ns against the model's
+  11.49 ns); -10 ps, 90-10 16.58 ns against the model's 14.13 ns, agree_dn_pct = 14.807. agree_pct = 33.845,
+  agree_bound = 1. The fitted loop constant of the pair's antisymmetric part, 0.04484, lies within 1 % of the
+  model's 0.04443; its uncorrected share, 0.066 (0.081 for +10 ps, 0.046 for -10 ps), keeps the +10 ps sign above
+  10 %: the static error moving with vctl, as before (doc/failures/step-response-not-first-order.md).
+- Cost (wall clock of the run folder's files): the bench 30.2 minutes (its own clock), the alignment deck 1.5
+  minutes, the factor deck 4.3, the twin, +10 ps and -10 ps decks 7.9, 6.3 and 6.9 (tran_minutes 21.1).
+
+Not run: any other corner, the doubled wire load.
+
 ## Cost, before and after (one core)
 
 | user minutes of the whole bench | tt | ss 100 C | ss 0 C | ff 0 C | ff 100 C |
