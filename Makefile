@@ -7,6 +7,7 @@
 #   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
 #   make mismatch-diag  the mismatch bench through signoff with a diagnostic's arguments (MM_ARGS, into MM_TAG's folder)
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
+#   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
 #   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
@@ -23,7 +24,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector logic signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity logic signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -72,20 +73,29 @@ mismatch-diag: venv built-netlists
 	signoff sim build/mismatch-$(MM_TAG).toml mismatch --corner $(CORNER) -D "mmargs=$(MM_ARGS)" \
 	  --out build/signoff/mismatch-$(MM_TAG)-$(CORNER)
 
-# The PFD's own bench (benches/pfd_detector.py: pfd + the pump cell of the tree, the net charge per cycle at each phase
-# error and period, the zero crossing, the gain through zero against the gain at the outer shifts, the overlap) at one
-# corner through signoff: a copy of signoff/patap.toml in build/ with this one command bench added, whose arguments
-# come from an entry of [vars] set by -D (PFD_ARGS). No row of the specification reads it; the sign-off configuration
-# does not hold it.
+# The PFD's own benches at one corner through signoff, each into its own folder: pfd-detector (benches/pfd_detector.py:
+# pfd + the pump cell of the tree, the net charge per cycle at each phase error and period, the zero crossing, the gain
+# through zero against the gain at the outer shifts, the overlap; PFD_ARGS) and pfd-sensitivity
+# (benches/pfd_sensitivity.py: the pulse widths with the pump's input load and each transistor's first-order shift of
+# the offset; SENS_ARGS). Both run from build/pfd-benches.toml, a copy of signoff/patap.toml with the two command
+# benches added, whose arguments come from entries of [vars] set by -D. No row of the specification reads them; the
+# sign-off configuration does not hold them.
 PFD_ARGS ?= --periods 250,208.333,312.5
-pfd-detector: venv built-netlists
+SENS_ARGS ?=
+PFD_CELLS = ["pfd", "cp", "lf", "dl_stage", "rbias", "phase_buf", "tspc_sampler", "tspc_div8", "sampler_load", "div_load", "BUFx4_ASAP7_75t_R"]
+build/pfd-benches.toml: signoff/patap.toml Makefile
 	mkdir -p build
-	{ sed -e '0,/^\[library\]/s//[vars]\npfdargs = ""\n\n[library]/' signoff/patap.toml; \
+	{ sed -e '0,/^\[library\]/s//[vars]\npfdargs = ""\nsensargs = ""\n\n[library]/' signoff/patap.toml; \
 	  printf '\n[[bench]]\nname = "pfd_detector"\ncommand = "python3 benches/pfd_detector.py $$pfdargs"\n'; \
-	  printf 'cell = ["pfd", "cp", "lf", "dl_stage", "rbias", "phase_buf", "tspc_sampler", "tspc_div8", "sampler_load", "div_load", "BUFx4_ASAP7_75t_R"]\n'; \
-	  printf 'minutes = 60\n'; } > build/pfd-detector.toml
-	signoff sim build/pfd-detector.toml pfd_detector --corner $(CORNER) -D "pfdargs=$(PFD_ARGS)" \
+	  printf 'cell = %s\nminutes = 60\n' '$(PFD_CELLS)'; \
+	  printf '\n[[bench]]\nname = "pfd_sensitivity"\ncommand = "python3 benches/pfd_sensitivity.py $$sensargs"\n'; \
+	  printf 'cell = %s\nminutes = 60\n' '$(PFD_CELLS)'; } > $@
+pfd-detector: venv built-netlists build/pfd-benches.toml
+	signoff sim build/pfd-benches.toml pfd_detector --corner $(CORNER) -D "pfdargs=$(PFD_ARGS)" \
 	  --out build/signoff/pfd-detector-$(CORNER)
+pfd-sensitivity: venv built-netlists build/pfd-benches.toml
+	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) -D "sensargs=$(SENS_ARGS)" \
+	  --out build/signoff/pfd-sensitivity-$(CORNER)
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
 # corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.

@@ -81,6 +81,26 @@ def detector_sweep(shifts_s, charge_c):
             "monotonic": bool(np.all(np.diff(q) > 0))}
 
 
+def bench_paths(args):
+    """(folder, header, netlist): --dir, --header, --netlist, else signoff's $SIGNOFF_DIR, _HEADER, _NETLIST."""
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasError("no run folder: run through signoff or give --dir")
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasError("no netlist: run through signoff or give --netlist")
+    return folder, args.header or os.environ.get("SIGNOFF_HEADER"), netlist
+
+
+def run_guarded(main, name):
+    """Exit with main()'s status; a MeasError is printed with the bench's name and exits 1."""
+    try:
+        sys.exit(main())
+    except MeasError as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--periods", default="250", help="periods in ps, comma-separated (default 250)")
@@ -89,11 +109,7 @@ def main(argv=None):
     ap.add_argument("--vctl", type=float, default=VCTL_V)
     ap.add_argument("--header"), ap.add_argument("--netlist"), ap.add_argument("--dir")
     a = ap.parse_args(argv)
-    folder = a.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        raise MeasError("no run folder: run through signoff or give --dir")
-    header = a.header or os.environ.get("SIGNOFF_HEADER")
-    netlist = a.netlist or os.environ.get("SIGNOFF_NETLIST")
+    folder, header, netlist = bench_paths(a)
     periods = [float(x) * 1e-12 for x in a.periods.split(",")]
     shifts = [float(x) * 1e-12 for x in a.shifts.split(",")]
     cur = pump_currents(folder, [a.code], [a.vctl], header=header, netlist=netlist, name="pfd_det_currents",
@@ -130,8 +146,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasError as exc:
-        print(f"pfd_detector: {exc}", file=sys.stderr)
-        sys.exit(1)
+    run_guarded(main, "pfd_detector")
