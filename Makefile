@@ -77,11 +77,12 @@ mismatch-diag: venv built-netlists
 # pfd + the pump cell of the tree, the net charge per cycle at each phase error and period, the zero crossing, the gain
 # through zero against the gain at the outer shifts, the overlap; PFD_ARGS) and pfd-sensitivity
 # (benches/pfd_sensitivity.py: the pulse widths with the pump's input load and each transistor's first-order shift of
-# the offset; SENS_ARGS). Both run from build/pfd-benches.toml, a copy of signoff/patap.toml with the two command
-# benches added, whose arguments come from entries of [vars] set by -D. No row of the specification reads them; the
-# sign-off configuration does not hold them.
+# the offset; SENS_ARGS); PFD_TAG names a second folder for a run with other arguments. Both run from
+# build/pfd-benches.toml, a copy of signoff/patap.toml with the two command benches added, whose arguments come from
+# entries of [vars] set by -D. No row of the specification reads them; the sign-off configuration does not hold them.
 PFD_ARGS ?= --periods 250,208.333,312.5
 SENS_ARGS ?=
+PFD_TAG ?=
 PFD_CELLS = ["pfd", "cp", "lf", "dl_stage", "rbias", "phase_buf", "tspc_sampler", "tspc_div8", "sampler_load", "div_load", "BUFx4_ASAP7_75t_R"]
 build/pfd-benches.toml: signoff/patap.toml Makefile
 	mkdir -p build
@@ -92,10 +93,10 @@ build/pfd-benches.toml: signoff/patap.toml Makefile
 	  printf 'cell = %s\nminutes = 60\n' '$(PFD_CELLS)'; } > $@
 pfd-detector: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_detector --corner $(CORNER) -D "pfdargs=$(PFD_ARGS)" \
-	  --out build/signoff/pfd-detector-$(CORNER)
+	  --out build/signoff/pfd-detector$(PFD_TAG)-$(CORNER)
 pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) -D "sensargs=$(SENS_ARGS)" \
-	  --out build/signoff/pfd-sensitivity-$(CORNER)
+	  --out build/signoff/pfd-sensitivity$(PFD_TAG)-$(CORNER)
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
 # corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.

@@ -4,8 +4,8 @@ patap is the clock generator of the receive side of a serial-link macro: a delay
 forwarded clock, 4 GHz (rated 3.2 to 4.8 GHz), and gives eight phases 45 degrees apart, shared by four lanes, at
 transistor level on the ASAP7 predictive FinFET kit, from 0.7 V +-5 % and 0 to 100 C. Its delay line is tuned by
 capacitance: each of its eight differential current-starved stages has a delay of ln2 * R_eff * C_eff, set by a
-binary switched-capacitor band load and a MOS-capacitor fine tune on vctl. A static-CMOS PFD whose reset is delayed
-by its own three-gate loop (an up/down overlap against a dead zone) drives a matched current-steering charge pump
+binary switched-capacitor band load and a MOS-capacitor fine tune on vctl. A static-CMOS PFD whose reset is self-timed
+by a C-element of its two set nodes (an up/down overlap against a dead zone; both pulses end together) drives a matched current-steering charge pump
 with a trimmed current into a capacitor filter, a first-order loop. A replica bias sets the stages' starving; TSPC
 samplers on alternate taps steer the band search and flag a false lock; a TSPC divide-by-8 clocks the control
 logic (patap_ctrl, SystemVerilog: start-up, band search, pump trim, lock detection, registers). The loop is

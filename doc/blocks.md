@@ -20,7 +20,7 @@ The contract between blocks. A port or block that changes is changed here first,
 
 | block | ports (order) | function |
 |---|---|---|
-| `pfd` | ref fb up upb dn dnb vdd vss | static-CMOS phase-frequency detector; reset delayed by its own three-gate loop (NAND of the two outputs, the slave set pmos, the output inverter), so that up and dn overlap at zero error: no dead zone. up: ref leads fb (line too slow) |
+| `pfd` | ref fb up upb dn dnb vdd vss | static-CMOS phase-frequency detector: per side a set node pulled low by two nmos in series at the input's rising edge, up through one inverter and upb through a matched transmission gate; a self-timed reset (a C-element of the two set nodes, an inverter, the reset pmos), so that up and dn overlap at zero error: no dead zone; equalisers join the two set nodes and up and dn during the reset, so that both pulses end together. up: ref leads fb (line too slow) |
 | `cp` | up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss | matched current-steering charge pump; binary current trim icp[3:0]; en = 0 stops both currents. up raises vctl |
 | `lf` | vctl rst vmid vdd vss | capacitor loop filter (C x cscale) with the preset switch: rst = 1 holds vctl at vmid |
 | `dl_stage` | inp inn outp outn vctl b0 b1 b2 b3 vbn vbp vdd vss | one differential current-starved stage with its binary switched-capacitor band load (b[3:0], code 0 = least capacitance = fastest) and MOS-capacitor fine tune on vctl (vctl up = less delay) |
