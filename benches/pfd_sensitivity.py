@@ -7,8 +7,9 @@ buffers (BUFx4_ASAP7_75t_R), then a phase_buf each, loaded by the 20 fF x cscale
 sampler_load, as spice/patap_top.spice loads ref and fb; the pfd; each of up, upb, dn, dnb drives one inverter of
 LOAD_FINS + LOAD_FINS fins of lvt gate (the input inverter of the pump being designed), whose output drives the gate
 of a 32-fin slvt switch (pmos for up and upb, nmos for dn and dnb, as the pump's switches) and {cwire}; {cwire} on
-every bench net. ref and fb rise together (zero phase error); the run lasts CYCLES periods, and the last one is
-measured at vdd/2: up's effective on and off times are the means of the crossings of its two switch gates (gs_up
+every bench net. The phase buffer inverts, so the sources fall at t0 + k x period and ref and fb rise together
+(zero phase error) a buffer delay later; the run lasts CYCLES periods, and the last one is measured at vdd/2, from a
+quarter period before its edge: up's effective on and off times are the means of the crossings of its two switch gates (gs_up
 falls and gs_upb rises at the start, the reverse at the end), the pump's charge following the mean of its two
 switches; dn's likewise. offset = W_dn - W_up, the phase error (fb late positive) at which the two widths would be
 equal; overlap = the time both up and dn are above vdd/2.
@@ -104,8 +105,8 @@ def sensitivity_deck(pfd_lines, ports, offset=None, period_s=PERIOD_S):
     tw = t0 + (CYCLES - 1) * period_s - period_s / 4
     lines = ["* pfd sensitivity: pfd_t with its loads, ref and fb together"] + sub + [
         "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
-        f"vrs ref_s 0 pulse(0 {{vdd}} {t0:.6e} 15p 15p {hi:.6e} {period_s:.6e})",
-        f"vfs fb_s 0 pulse(0 {{vdd}} {t0:.6e} 15p 15p {hi:.6e} {period_s:.6e})",
+        f"vrs ref_s 0 pulse({{vdd}} 0 {t0:.6e} 15p 15p {hi:.6e} {period_s:.6e})",
+        f"vfs fb_s 0 pulse({{vdd}} 0 {t0:.6e} 15p 15p {hi:.6e} {period_s:.6e})",
         "rrs ref_s ref_r 100", "rfs fb_s fb_r 100",
         "xbr 0 vddb ref_r ref_k BUFx4_ASAP7_75t_R", "xbf 0 vddb fb_r fb_k BUFx4_ASAP7_75t_R",
         "xpr ref_k ref vdd 0 phase_buf", "xpf fb_k fb vdd 0 phase_buf",
