@@ -33,10 +33,10 @@ C {code_shown.sym} 2200 -300 0 0 {name=notes only_toplevel=false value="* pfd: s
 *   that edge's slope, which no sizing of the PFD removes.
 * Sizes (nfin; l=21n slvt unless said):
 *   N2/N3 20: X carries the output inverter, the transmission gate with upb's load, the C-element and the junctions;
-*     a larger stack moves the input device's share down (the share fell from 12 to 20 fins) and lengthens the reset
-*     (X rises later).
+*     a larger stack lowers the input device's shift (doc/attempts/pfd-7.md) and lengthens the reset (X rises
+*     later).
 *   N1 14: X's rise at the reset, which with the equaliser sets the end of both pulses.
-*   N10/N11 8/8: up drives the pump's input inverter (12 + 12 fins of lvt gate in the pump being designed, 8 + 8 rvt in
+*   N10/N11 8/8: up drives the pump's input inverter (12 + 12 fins of lvt gate in the pump's next version, 8 + 8 rvt in
 *     the pump cell of this tree) and \{cwire\}; upb gets the same load through the transmission gate N14 2 / N15 1,
 *     sized so that its edges meet up's.
 *   N31/N32 8, N33/N34 4: the C-element's rise (both X low) sets the reset's start; its fall only ends the reset.
@@ -46,7 +46,59 @@ C {code_shown.sym} 2200 -300 0 0 {name=notes only_toplevel=false value="* pfd: s
 *     off the timing paths; the keepers only hold nodes and are weak so that the set and the reset overrule them.
 * Junction areas come from the symbols' per-fin rule (sym/nfet.sym, sym/pfet.sym); the \{cwire\} load on every net
 *   stands in for the wiring and the fringe capacitance that the model cards set to zero.
-* Figures: none yet on this netlist."}
+* Figures (schematic: the cells' xschem netlists, \{cwire\} on every net, junction areas; no layout). The cell is the
+*   same on commits 8485b0e to f7336e4; each run names the commit that it ran on.
+*   Share of the static phase error under mismatch, the offsets on the PFD's 44 transistors alone (the pump cell of
+*   this tree, 8 + 8 rvt input inverters): `make mismatch-diag MM_ARGS='--only pfd' MM_TAG=pfd CORNER=C`, 20 seeds,
+*   sigma (n - 1) of e* / worst |e*| (seed) / median / the macro's nominal e* with no offset, every seed decided:
+*     tt (8485b0e) 0.90 / 2.49 (127) / 0.69 / +0.61 ps; ss 0.665 V 100 C (4952c32) 1.59 / 4.54 (127) / 1.43 / +1.55;
+*     ff 0.735 V 0 C (4952c32) 0.76 / 1.68 (127) / 0.48 / +0.32; ff 0.735 V 100 C (f7336e4) 0.76 / 1.64 (53) / 0.65 /
+*     +0.09; ss 0.665 V 0 C (f7336e4): no seed decided, the bench's nominal point did not settle
+*     (doc/failures/pfd-mismatch-ss0-start-mid-edge.md). The cell before (commit 25f6267's pfd): 1.53 / 2.88 at
+*     tt (doc/static-error-budget.md); 2.36 / 4.27 (113) / 1.53 / +0.82 at ss 100 C (the same command with
+*     MM_TAG=pfdbefore, on e31bd34 with that netlist).
+*   The budget, first order (`make pfd-sensitivity CORNER=C`: this cell with the pump's input load of 12 + 12 fins of
+*   lvt gate on each output, behind the macro's ref and fb drive; each transistor +15 mV alone, the offset's shift):
+*     tt (4952c32): root-sum-square 1.00 ps: the input nmos N2 and N17 0.62 ps each (0.88 ps together), the output
+*     inverter's pmos 0.21 and nmos 0.14, the reset pmos 0.13, the arm stack nmos 0.13, the arm's clearing nmos 0.10,
+*     the transmission gate's nmos 0.09 ps each, every other transistor under 0.04 ps; 0.49 ps without N2 and N17.
+*     ss 0.665 V 100 C (e31bd34): 1.65 ps, N2 and N17 1.05 ps each. The input nmos reads ref's (fb's) edge from the
+*     phase buffer with its 20 fF replica load: its shift is that edge's time to cross 15 mV more.
+*   With that load (`make pfd-sensitivity CORNER=C SENS_ARGS='--only N2' PFD_TAG=-nom`, f7336e4), overlap / buffered
+*     ref to up / upb's edge less up's: tt 30.9 / 14.8 / -0.4 ps; ss 100 C 41.0 / 19.7 / -1.2; ss 0 C 36.5 / 19.1 /
+*     -1.0; ff 0 C 25.4 / 11.6 / +0.2; ff 100 C 28.1 / 12.3 / +0.1.
+*   Detector, pfd + the pump cell of this tree at code 8, vctl held at 0.35 V, ref and fb from kit buffers
+*     (`make pfd-detector CORNER=C`: periods 250, 208.3 and 312.5 ps, shifts -10, -3, -1, 0, +1, +3, +10 ps, 8 cycles
+*     settled from the pump's operating point, 8 measured): the charge rose at every step in every run (no dead zone);
+*     overlap / zero crossing / slope through zero (-1 .. +1 ps) / mean slope between +-3 and +-10 ps (their ratio):
+*     tt (8485b0e): 4 GHz 30.9 ps / -0.16 ps / 69.2 uA / 65.4 uA (1.06); 4.8 GHz 30.8 / +1.00 / 71.5 / 65.4 (1.09);
+*       3.2 GHz 30.9 / +0.20 / 70.0 / 64.8 (1.08);
+*     ss 0.665 V 100 C (4952c32): 40.9 / +0.16 / 65.6 / 62.0 (1.06); 40.9 / +2.04 / 63.7 / 60.3 (1.06);
+*       41.0 / -0.34 / 67.2 / 63.4 (1.06);
+*     ss 0.665 V 0 C (e31bd34): 36.4 / +0.67 / 70.6 / 65.1 (1.08); 36.4 / +3.17 / 67.0 / 62.6 (1.07);
+*       36.4 / -0.59 / 70.3 / 64.8 (1.08);
+*     ff 0.735 V 0 C (e31bd34): 25.4 / +0.34 / 78.6 / 66.4 (1.18); 25.4 / -0.15 / 70.8 / 66.9 (1.06);
+*       25.4 / +0.48 / 63.4 / 55.8 (1.14);
+*     ff 0.735 V 100 C (f7336e4): 28.1 / +0.76 / 72.0 / 66.7 (1.08); 28.1 / +0.56 / 71.3 / 67.0 (1.06);
+*       28.1 / +0.74 / 63.0 / 58.9 (1.07).
+*   The zero crossing's change with the period is the pump's: the cell before, in the same deck at ss 100 C
+*     (`python3 benches/pfd_detector.py --periods 208.333,250` with that corner's signoff header and the tree's cells
+*     with the cell before, on e31bd34): -0.44 ps at 4 GHz, +1.41 ps at 4.8 GHz (overlap 47.1 ps); this cell's own
+*     widths differ by 0.27 ps at 4.8 GHz and 0.28 ps at 4 GHz (pfd-sensitivity at ss 100 C, SENS_ARGS='--period
+*     208.333 --only N2' and '--period 250 --only N2', e31bd34).
+*   4.8 GHz at ss 0.665 V 100 C with large errors (`make pfd-detector CORNER=ss_0p665v_100c PFD_ARGS='--periods 208.333
+*     --shifts=-50,-30,-10,0,10,30,50' PFD_TAG=-large`, f7336e4): the charge rose at every step from -50 to +50 ps (a
+*     quarter period), -2.94e-15 to +2.58e-15 C a cycle: the reset and the arm node's recovery finish before the next
+*     edge.
+* Known weaknesses: the overlap (30.9 ps at tt) is longer than the pump's switches need; shorter resets (21 to 24 ps,
+*   a faster C-element and reset pmos) raised the input nmos's share (doc/attempts/pfd-6.md). The zero crossing with
+*   the pump moves with the corner (-0.16 to +0.76 ps at 4 GHz) while the cell's own widths differ by 0.21 to 0.35 ps
+*   (pfd-sensitivity); not traced further (up is an inverter's edge, upb a transmission gate's, and the pump turns
+*   up's rise and dnb's fall into its two currents). The DC operating point at ref = fb = 0 is the reset
+*   loop's midpoint (doc/failures/pfd-dc-op-midpoint-reset-loop.md); the benches start this cell from uic or held
+*   states. The input nmos's share under mismatch is set by ref's and fb's edges, which the PFD does not shape.
+*   The mismatch bench's detector-and-pump deck starts at an instant where this cell's up and dn are mid-edge at ss
+*   0.665 V 0 C, and there it decides no seed (doc/failures/pfd-mismatch-ss0-start-mid-edge.md)."}
 C {ipin.sym} -60 330 0 0 {name=p1 lab=ref}
 C {ipin.sym} -60 1430 0 0 {name=p2 lab=fb}
 C {opin.sym} 2000 60 0 0 {name=p3 lab=up}

@@ -89,3 +89,12 @@ against the pump's 32.81 ps; seed by seed rms 20.9 ps).
   5.40 ps, every other selection 2.37 to 2.49 ps (the nominal's 2.37 ps).
 
 Not run: any corner but tt, more than 20 seeds, and the closed loop of any seed of these runs.
+
+## Since: the PFD redrawn (commit 8485b0e)
+
+The pfd row above is the cell before. The cell of commit 8485b0e (cells/pfd.spice's comment; doc/attempts/pfd-7.md),
+by the same selection (`make mismatch-diag MM_ARGS="--only pfd" MM_TAG=pfd CORNER=C`, 44 transistors, 20 seeds,
+schematic): sigma 0.90 ps, worst 2.49 ps (seed 127), median 0.69 ps, nominal +0.61 ps at tt (the cell before 1.53 /
+2.88 / 0.97 / +0.48 ps); 1.59 / 4.54 / 1.43 / +1.55 ps at ss 0.665 V 100 C (the cell before, by the same command on
+e31bd34 with its netlist: 2.36 / 4.27 / 1.53 / +0.82 ps); 0.76 / 1.68 / 0.48 / +0.32 ps at ff 0.735 V 0 C. The other
+selections were not run again.
