@@ -55,8 +55,9 @@ C {code_shown.sym} 2200 -300 0 0 {name=notes only_toplevel=false value="* pfd: s
 *     ff 0.735 V 0 C (4952c32) 0.76 / 1.68 (127) / 0.48 / +0.32; ff 0.735 V 100 C (f7336e4) 0.76 / 1.64 (53) / 0.65 /
 *     +0.09; ss 0.665 V 0 C (f7336e4): no seed decided, the bench's nominal point did not settle
 *     (doc/failures/pfd-mismatch-ss0-start-mid-edge.md). The cell before (commit 25f6267's pfd): 1.53 / 2.88 at
-*     tt (doc/static-error-budget.md); 2.36 / 4.27 (113) / 1.53 / +0.82 at ss 100 C (the same command with
-*     MM_TAG=pfdbefore, on e31bd34 with that netlist).
+*     tt (doc/static-error-budget.md); 2.36 / 4.27 (113) / 1.53 / +0.82 at ss 100 C and 2.44 / 4.96 (113) / 2.16 /
+*     +1.62 at ss 0 C, every seed decided (the same command with MM_TAG=pfdbefore, on e31bd34 and f7336e4 with that
+*     netlist).
 *   The budget, first order (`make pfd-sensitivity CORNER=C`: this cell with the pump's input load of 12 + 12 fins of
 *   lvt gate on each output, behind the macro's ref and fb drive; each transistor +15 mV alone, the offset's shift):
 *     tt (4952c32): root-sum-square 1.00 ps: the input nmos N2 and N17 0.62 ps each (0.88 ps together), the output

@@ -17,7 +17,9 @@ cell before's at 0 / 0 V at ss 100 C (its clock to up is 35 to 47 ps against thi
 
 Cause (likely, not proven): the start instant of the bench's detector-and-pump deck falls on this faster cell's
 output edges at ss 0 C, and the pump's servo loops then take longer than the deck's runs to recover. The cell before
-at ss 0 C by the same command (MM_TAG=pfdbefore): see doc/attempts/pfd-7.md.
+at ss 0 C by the same command (MM_TAG=pfdbefore, on f7336e4 with commit 25f6267's cells/pfd.spice): its outputs at 0 /
+0 V at the deck's start, the nominal decided (+1.62 ps) and every seed decided (sigma 2.44 ps, worst 4.96 ps), so
+the failure comes with this cell.
 
 Not fixed here: the PFD's timing is not the thing to change, and the mismatch bench is not this cell's; a start of
 the deck at an instant where no detector output is switching (or a longer first run) would remove the dependence.
