@@ -13,13 +13,19 @@ of gain: 10 ps of phase error per 7e-16 C): the pump is still settling from its 
 state at the clock's edge, solved as an operating point with the detector's nets held, and at that instant this
 cell's up and dn were at 0.26 and 0.33 V (mid-edge): the pump's operating point was solved with its switches half
 on. At the same instant they were at 0.70 / 0.70 V at tt (both on, in the overlap), 0.05 / 0.04 V at ss 100 C, and the
-cell before's at 0 / 0 V at ss 100 C (its clock to up is 35 to 47 ps against this cell's 15 to 20 ps).
+cell before's at 0 / 0 V at ss 100 C (it is slower from ref to up: four stages against this cell's two; this cell's
+19.1 ps at ss 0 C, pfd-sensitivity).
 
-Cause (likely, not proven): the start instant of the bench's detector-and-pump deck falls on this faster cell's
-output edges at ss 0 C, and the pump's servo loops then take longer than the deck's runs to recover. The cell before
-at ss 0 C by the same command (MM_TAG=pfdbefore, on f7336e4 with commit 25f6267's cells/pfd.spice): its outputs at 0 /
+Cause: the start instant of the bench's detector-and-pump deck falls on this faster cell's output edges at ss 0 C,
+and the pump's servo loops then take longer than the deck's runs to recover. Check: the same deck
+(nominal_bal_p1_on.sp of that run folder, run by hand with ngspice and the run's start-up file) with the PFD's held
+state replaced by its state before the edge (both set nodes, upb, dnb, rstb and the C-element's middle node at vdd;
+up, dn, c_m and rst_eq at 0) gave +2.1e-16 C in its first cycle and +7.5e-16 to +8.2e-16 C in each of the next seven
+(within 0.3 ps of phase error): settled.
+The cell before at ss 0 C by the same command (MM_TAG=pfdbefore, on f7336e4 with commit 25f6267's cells/pfd.spice): its outputs at 0 /
 0 V at the deck's start, the nominal decided (+1.62 ps) and every seed decided (sigma 2.44 ps, worst 4.96 ps), so
 the failure comes with this cell.
 
 Not fixed here: the PFD's timing is not the thing to change, and the mismatch bench is not this cell's; a start of
-the deck at an instant where no detector output is switching (or a longer first run) would remove the dependence.
+the deck at an instant where no detector output is switching (or a held state taken there) would remove the
+dependence.
