@@ -3,7 +3,8 @@
 Tried (aim: pfd-1.md): attempt 6's cell with a second equaliser, a transmission gate that joins up and dn during the
 reset (nmos 2 gate rst_eq, pmos 2 gate rstb), so that the output inverters' nmos of either side do not set their
 pulse's end alone, and the set stack at 20 + 20 fins. 44 transistors. Drawn with wires (cells/pfd.sch), netlisted by
-`make netlists`; the cell of commits 8485b0e to f7336e4. The cell's comment has every figure below with its run.
+`make netlists`; the circuit of commits 8485b0e onwards (later commits change its comment only). The cell's
+comment has every figure below with its run.
 
 Development runs before the drawing (the development deck of pfd-1.md, the up side's transistors, tt): with the
 output equaliser the up side's root-sum-square fell from 0.82 ps to 0.75 ps (the output inverter's nmos 0.27 to
@@ -31,11 +32,10 @@ Figures of the kept cell (schematic):
 
 The cell before, in the same benches: share 1.53 / 2.88 ps at tt (doc/static-error-budget.md), 2.36 / 4.27 / 1.53 /
 +0.82 ps at ss 100 C, 2.44 / 4.96 / 2.16 / +1.62 ps at ss 0 C (every seed decided); overlap 34.6 ps at tt,
-47.1 ps at ss 100 C; in the detector deck at ss 100 C -0.44 ps at 4 GHz
-and +1.41 ps at 4.8 GHz. The charge rose at every step of every detector run (every corner, every period, shifts
+47.1 ps at ss 100 C; in the detector deck at ss 100 C -0.44 ps at 4 GHz and +1.41 ps at 4.8 GHz. The charge rose at every step of every detector run (every corner, every period, shifts
 -10 .. +10 ps; and -50 .. +50 ps at 4.8 GHz at ss 100 C), and the gain through zero was 106 to 118 % of the outer
-gain (116 % over -50 .. +50 ps): no dead zone. Each output drives the pump's input inverter of 12 + 12 fins of lvt gate in the sensitivity
-bench; the detector and mismatch benches run the pump cell of this tree (8 + 8 rvt inputs).
+gain (116 % over -50 .. +50 ps): no dead zone. Each output drives the pump's input inverter of 12 + 12 fins of lvt
+gate in the sensitivity bench; the detector and mismatch benches run the pump cell of this tree (8 + 8 rvt inputs).
 
 Against the aims: the share fell by 41 % at tt (1.53 to 0.90 ps sigma) and by 33 % at ss 100 C (2.36 to 1.59 ps), but
 misses about 0.8 ps sigma at tt and 2 ps worst (2.49 ps, of which the macro's nominal +0.61 ps); at ss 100 C the worst
@@ -52,7 +52,10 @@ overlap 24.6 ps) the ends fall 0.12 ps apart, and a larger set-node equaliser (1
 reset, the less the equalisers make the two ends one.
 
 At ss 0 C the bench decides no seed with this cell (its detector-and-pump deck starts while this cell's up and dn
-are mid-edge there), a regression against the cell before; a start of that deck where no detector output switches
-would likely remove it (not tried: the bench is not this cell's). Not run: the sensitivity bench's full run at ff 0 C, ss 0 C and ff 100 C,
-any run with the doubled wire load, the whole loop (loop, step, model benches) with this cell, and the pump being
-designed (every pump figure here is the pump cell of this tree).
+are mid-edge there), a regression against the cell before; the same deck run by hand from the PFD's state before
+the edge settled from its second cycle (doc/failures/pfd-mismatch-ss0-start-mid-edge.md), so a start of that deck
+where no detector output switches would remove it; the bench is not this cell's and was not changed.
+
+Not run: the sensitivity bench's full run at ff 0 C, ss 0 C and ff 100 C, any run with the doubled wire load, the
+whole loop (loop, step, model benches) with this cell, and the pump's next version (every pump figure here is the
+pump cell of this tree).
