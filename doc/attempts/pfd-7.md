@@ -54,7 +54,7 @@ reset, the less the equalisers make the two ends one.
 At ss 0 C the bench decides no seed with this cell (its detector-and-pump deck starts while this cell's up and dn
 are mid-edge there), a regression against the cell before; the same deck run by hand from the PFD's state before
 the edge settled from its second cycle (doc/failures/pfd-mismatch-ss0-start-mid-edge.md), so a start of that deck
-where no detector output switches would remove it; the bench is not this cell's and was not changed.
+where no detector output switches would likely remove it (one point checked); the bench is not this cell's and was not changed.
 
 Not run: the sensitivity bench's full run at ff 0 C, ss 0 C and ff 100 C, any run with the doubled wire load, the
 whole loop (loop, step, model benches) with this cell, and the pump's next version (every pump figure here is the
