@@ -1,0 +1,79 @@
+"""tools/pump_mc.py (the pump-variant exploration tool) and tools/pump_variants.py: the zero crossing, the offsets'
+draw, the netlist reading and the variants' netlists; no simulation."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import pump_mc  # noqa: E402
+import pump_variants  # noqa: E402
+
+PS = 1e-12
+
+
+def test_zero_crossing_known_answer_in_both_orders():
+    # charge 2 fC/ps x (s - 1.5 ps): zero at +1.5 ps, gain 2e-3 C/s; the same whichever shift comes first
+    q = lambda s: 2e-15 / PS * (s - 1.5 * PS)  # noqa: E731
+    for shifts in ((-5 * PS, 5 * PS), (5 * PS, -5 * PS)):
+        off, g = pump_mc.zero_crossing(shifts, [q(s) for s in shifts])
+        assert off == pytest.approx(1.5 * PS, rel=1e-9) and g == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_zero_crossing_refuses_a_falling_charge_and_equal_shifts():
+    with pytest.raises(pump_mc.McError, match="does not rise"):
+        pump_mc.zero_crossing((-5 * PS, 5 * PS), [1e-15, -1e-15])
+    with pytest.raises(pump_mc.McError, match="equal"):
+        pump_mc.zero_crossing((5 * PS, 5 * PS), [0.0, 1e-15])
+
+
+def test_offsets_on_every_transistor_line_with_the_sigma():
+    text = "\n".join(["* c", "N1 a b c d nmos_rvt nfin=1", "Cw1 a 0 1f"] + [f"N{k} a b c d pmos_rvt nfin=1"
+                                                                          for k in range(2, 2001)])
+    out, applied = pump_mc.with_offsets(text, np.random.default_rng(7), use=True)
+    assert len(applied) == 2000 and out.count("delvtrand=") == 2000 and "Cw1 a 0 1f\n" in out
+    assert np.std(applied) == pytest.approx(0.015, rel=0.05) and abs(np.mean(applied)) < 0.002
+    out2, applied2 = pump_mc.with_offsets(text, np.random.default_rng(7), use=False)
+    assert applied2 == [] and "delvtrand" not in out2
+
+
+def test_a_selection_keeps_the_full_draw():
+    texts = {"pfd": "N1 a b c d n\nN2 a b c d n\n", "cp": "N3 a b c d n\n", "rbias": "N4 a b c d n\n"}
+    full, n_full = pump_mc.seed_cells(texts, 5, set(pump_mc.BLOCKS))
+    part, n_part = pump_mc.seed_cells(texts, 5, {"cp"})
+    nominal, n_nom = pump_mc.seed_cells(texts, 0, set(pump_mc.BLOCKS))
+    cp_line = [ln for ln in full.splitlines() if ln.startswith("N3")][0]
+    assert cp_line in part.splitlines() and n_full == 4 and n_part == 1 and n_nom == 0
+    assert "delvtrand" not in nominal
+
+
+def test_subckt_reads_one_cell_and_fails_without_it():
+    text = "* x\n.subckt other a\nN9 a a a a n\n.ends\n.subckt cp up dn\n* comment\nN1 up dn 0 0 n\n.ends\n"
+    got = pump_mc.subckt(text, "cp")
+    assert got.startswith(".subckt cp") and "N1 up dn" in got and "N9" not in got and "comment" not in got
+    with pytest.raises(pump_mc.McError):
+        pump_mc.subckt(text, "pfd")
+
+
+def test_main_fails_on_a_missing_file_and_a_bad_corner(tmp_path, capsys):
+    assert pump_mc.main(["--pump", str(tmp_path / "none.spice"), "--kit-cells", str(tmp_path / "none")]) == 1
+    good = tmp_path / "cp.spice"
+    good.write_text(pump_variants.pump(pump_variants.ATTEMPTS[1]))
+    kit = tmp_path / "kit.spice"
+    kit.write_text("* kit\n")
+    assert pump_mc.main(["--pump", str(good), "--kit-cells", str(kit), "--corner", "nokit_corner"]) == 1
+    assert "no corner nokit_corner" in capsys.readouterr().err
+    assert pump_mc.main(["--pump", str(good), "--kit-cells", str(kit), "--blocks", "cp,line"]) == 1
+
+
+@pytest.mark.parametrize("n", sorted(pump_variants.ATTEMPTS))
+def test_variants_have_the_pump_ports_and_junctions(n):
+    text = pump_variants.pump(pump_variants.ATTEMPTS[n])
+    first = text.splitlines()[0].split()
+    assert first[:2] == [".subckt", "cp"] and first[2:] == "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss".split()
+    devs = [ln for ln in text.splitlines() if ln.startswith("N")]
+    assert devs and all("asej=" in ln and "pdej=" in ln for ln in devs)
+    assert "Cd dum vss" in text and text.rstrip().endswith(".ends")
+    assert (("Vrh vhn" in text) == (n == 1)) and (("Nr2 vhn vhn" in text) == (n == 3))

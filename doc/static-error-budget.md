@@ -125,3 +125,18 @@ the printed precision.
 
 Not run: any corner but tt, the doubled wire load, the closed loop of any seed, and the other selections of the
 table above on this circuit.
+
+## A redrawn PFD (commit 8485b0e), recorded and not in the cells
+
+The pfd row above is the cell in use. A redrawn cell, on the branch merged at this section's commit and taken out
+of cells/ again after it (see below), the cell of commit 8485b0e (cells/pfd.spice's comment; doc/attempts/pfd-7.md),
+by the same selection (`make mismatch-diag MM_ARGS="--only pfd" MM_TAG=pfd CORNER=C`, 44 transistors, 20 seeds,
+schematic): sigma 0.90 ps, worst 2.49 ps (seed 127), median 0.69 ps, nominal +0.61 ps at tt (the cell before 1.53 /
+2.88 / 0.97 / +0.48 ps); 1.59 / 4.54 / 1.43 / +1.55 ps at ss 0.665 V 100 C (the cell before, by the same command on
+e31bd34 with its netlist: 2.36 / 4.27 / 1.53 / +0.82 ps); 0.76 / 1.68 / 0.48 / +0.32 ps at ff 0.735 V 0 C. The other
+selections were not run again.
+That cell is not in cells/: with the pump unchanged its gain is a PFD share of about 1 ps against the pump's 30 ps
+or more, and with it the mismatch bench's detector-and-pump deck at ss 0.665 V 0 C starts with up and dn mid-edge
+and decides no seed (doc/failures/pfd-mismatch-ss0-start-mid-edge.md); the loop, model and step benches were not
+run with it. It waits for the pump that its share is meant for (doc/attempts/pfd-7.md; `git show
+8485b0e:cells/pfd.sch`).
