@@ -9,6 +9,7 @@
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
 #   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
+#   make pump-mc    a recorded pump attempt (PUMP_ATTEMPT) behind the pfd under mismatch, vctl held, by seed (design tool)
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
@@ -24,7 +25,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity logic signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity pump-mc logic signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -97,6 +98,20 @@ pfd-detector: venv built-netlists build/pfd-benches.toml
 pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) -D "sensargs=$(SENS_ARGS)" \
 	  --out build/signoff/pfd-sensitivity$(PFD_TAG)-$(CORNER)
+
+# A design exploration of the pump under mismatch (tools/pump_mc.py, outside signoff): the pump of one recorded
+# attempt (tools/pump_variants.py --attempt PUMP_ATTEMPT) behind the tree's pfd and rbias, vctl held, the detector's
+# offset by seed at one corner. KIT_CELLS is a netlist holding the kit's BUFx4_ASAP7_75t_R (any signoff run folder's
+# cells.spice whose bench uses it, e.g. one that `make tuning` leaves).
+PUMP_ATTEMPT ?= 1
+PUMP_ARGS ?=
+KIT_CELLS ?= build/signoff/tuning-$(CORNER)/spec/tuning/$(CORNER)/cells.spice
+pump-mc: venv
+	mkdir -p build/pump_mc
+	$(PYTHON) tools/pump_variants.py --attempt $(PUMP_ATTEMPT) --out build/pump_mc/cp_attempt$(PUMP_ATTEMPT).spice
+	set -o pipefail; $(PYTHON) tools/pump_mc.py --pump build/pump_mc/cp_attempt$(PUMP_ATTEMPT).spice --kit-cells $(KIT_CELLS) \
+	  --corner $(CORNER) $(PUMP_ARGS) --out build/pump_mc/runs$(PUMP_ATTEMPT)-$(CORNER) \
+	  | tee build/pump_mc/attempt$(PUMP_ATTEMPT)-$(CORNER).txt
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
 # corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.

@@ -77,3 +77,14 @@ def test_variants_have_the_pump_ports_and_junctions(n):
     assert devs and all("asej=" in ln and "pdej=" in ln for ln in devs)
     assert "Cd dum vss" in text and text.rstrip().endswith(".ends")
     assert (("Vrh vhn" in text) == (n == 1)) and (("Nr2 vhn vhn" in text) == (n == 3))
+
+
+def test_kit_buffer_takes_the_buffer_and_its_parts_only():
+    text = ("* cells\n.subckt cp a b\nN1 a b 0 0 n\n.ends\n.subckt PM_BUFx4_ASAP7_75t_R%A vss 1 2\nc1 1 vss 1f\n.ends\n"
+            ".subckt BUFx4_ASAP7_75t_R VSS VDD A Y\nx1 VSS A Y PM_BUFx4_ASAP7_75t_R%A\n.ends\n"
+            ".subckt PM_BUFx2_ASAP7_75t_R%A vss 1\n.ends\n")
+    got = pump_mc.kit_buffer(text)
+    assert "PM_BUFx4_ASAP7_75t_R%A" in got and ".subckt BUFx4_ASAP7_75t_R" in got and got.count(".ends") == 2
+    assert ".subckt cp" not in got and "BUFx2" not in got and "N1 a b" not in got
+    with pytest.raises(pump_mc.McError, match="no .subckt BUFx4"):
+        pump_mc.kit_buffer(".subckt PM_BUFx4_ASAP7_75t_R%A vss 1\n.ends\n")

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Design exploration of the detector and pump's static offset under threshold mismatch, outside signoff.
+
+A pump cell is tried here before it replaces cells/cp: this tool takes any netlist that defines `.subckt cp` with
+cells/cp's ports, puts it behind the project's pfd (cells/pfd.spice) with the project's rbias feeding vbcp, and
+finds for each of a number of fixed seeds the phase error at which the net charge into vctl per cycle is zero (the
+detector's offset) with vctl held by a source: a block-level stand-in for the mismatch bench's balance point, which
+leaves out the line's part (the line's curve) and the closed loop. Every transistor line (N...) of the selected
+cells gets its own delvtrand, drawn with a 15 mV sigma from numpy's default generator seeded with 1000 + seed, in
+the order pfd, cp, rbias, every transistor drawn whether or not its cell is selected (so that selections of cells
+add up against the full draw); seed 0 is the nominal circuit. ref and fb come from pulse sources with 15 ps edges
+through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R and its PM_ parts, taken from the netlist given by --kit-cells:
+the cells.spice of any signoff run folder whose bench holds the buffer, or a file of the buffer alone), as in meas/pump.py's
+detector deck; every bench net carries {cwire}. Each run starts from 0 V (uic), settles SETTLE cycles, and the
+charge is integrated over MEAS cycles at two shifts of fb against ref (SHIFTS); the zero crossing of the line
+through them is the offset (positive: fb late at balance), its slope the detector's gain.
+
+It is a tool of the design, not a sign-off bench: the figures it prints come from these block runs at the corner's
+models, supply, temperature and capacitor spread (read from signoff/patap.limits.toml's corners), and say so.
+
+    python3 tools/pump_mc.py --pump FILE --kit-cells FILE [--corner tt_0p70v_25c] [--vctl 0.38] [--code 8]
+                             [--seeds 20] [--blocks pfd,cp,rbias] [--jobs 4] [--out build/pump_mc]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIGMA_V = 0.015
+SHIFTS = (-5e-12, 5e-12)
+SETTLE = 30
+MEAS = 8
+PERIOD = 250e-12
+EDGE = 15e-12
+BLOCKS = ("pfd", "cp", "rbias")
+_NUM = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class McError(Exception):
+    pass
+
+
+def corners(limits=os.path.join(ROOT, "signoff", "patap.limits.toml")):
+    """{name: (process, vdd, temp, cscale, cwire)} of the locked corners."""
+    with open(limits, "rb") as fh:
+        data = tomllib.load(fh)
+    return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"]), float(c["params"]["cscale"]),
+                        float(c["params"]["cwire"])) for c in data["corner"]}
+
+
+def subckt(text, name):
+    """The lines of `.subckt name ... .ends` in text (comments dropped); McError when it is not there."""
+    out, inside = [], False
+    for ln in text.splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt ") and low.split()[1] == name.lower():
+            inside = True
+        if inside and not ln.startswith("*"):
+            out.append(ln)
+        if inside and low.startswith(".ends"):
+            return "\n".join(out) + "\n"
+    raise McError(f"no .subckt {name} in the netlist")
+
+
+def kit_buffer(text, name="BUFx4_ASAP7_75t_R"):
+    """The kit buffer's subcircuits in text (name and every PM_name%... part, comments dropped); McError when the
+    buffer itself is not there."""
+    out, inside, found = [], False, False
+    for ln in text.splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt "):
+            sub = low.split()[1]
+            inside = sub == name.lower() or sub.startswith(f"pm_{name.lower()}%")
+            found |= sub == name.lower()
+        if inside and not ln.startswith("*"):
+            out.append(ln)
+        if low.startswith(".ends"):
+            inside = False
+    if not found:
+        raise McError(f"no .subckt {name} in the kit cells' netlist")
+    return "\n".join(out) + "\n"
+
+
+def with_offsets(text, rng, use, sigma=SIGMA_V):
+    """text with a delvtrand on every transistor line (N...), drawn from rng in line order; the draw is made for
+    every transistor, and written only when use is true. Returns (text, [offsets applied])."""
+    out, applied = [], []
+    for ln in text.splitlines():
+        if re.match(r"^N\S*\s", ln):
+            d = float(rng.normal(0.0, sigma))
+            if use:
+                ln = f"{ln} delvtrand={d:.6e}"
+                applied.append(d)
+        out.append(ln)
+    return "\n".join(out) + "\n", applied
+
+
+def zero_crossing(shifts, charges):
+    """(offset, gain) of the line through two (shift, charge) points: the shift at zero charge and the charge per
+    second of shift. McError when the shifts are equal or the gain is not positive (no detector there)."""
+    (s0, s1), (q0, q1) = shifts, charges
+    if s1 == s0:
+        raise McError("two equal shifts")
+    g = (q1 - q0) / (s1 - s0)
+    if not g > 0:
+        raise McError(f"the charge does not rise with fb's delay ({q0:+.3e} C at {s0:+.3e} s, {q1:+.3e} C at "
+                      f"{s1:+.3e} s)")
+    return s0 - q0 / g, g
+
+
+def deck(corner, cells, kit_cells, vctl, code, shift):
+    """One detector run: the corner's header, the kit buffer's text (kit_cells), the cells, pfd + cp (+ rbias for
+    vbcp), vctl held, fb shifted."""
+    proc, vdd, temp, cscale, cwire = corner
+    t0 = 2 * EDGE + 20e-12
+    t1 = t0 + SETTLE * PERIOD
+    t2 = t1 + MEAS * PERIOD
+    hi = PERIOD / 2 - EDGE
+    bits = [(code >> k) & 1 for k in range(4)]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        "pump_mc: pfd + cp + rbias, vctl held",
+        f".include {pdk}/asap7/models/ngspice/7nm_{proc.upper()}.pm", f".temp {temp:g}",
+        f".param vdd={vdd:g}", f".param cscale={cscale:g}", f".param cwire={cwire:g}",
+        kit_cells, cells,
+        "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+        f"vrs ref_s 0 pulse(0 {{vdd}} {t0:.6e} {EDGE:.3e} {EDGE:.3e} {hi:.6e} {PERIOD:.6e})",
+        f"vfs fb_s 0 pulse(0 {{vdd}} {t0 + shift:.6e} {EDGE:.3e} {EDGE:.3e} {hi:.6e} {PERIOD:.6e})",
+        "rrs ref_s ref_r 100", "rfs fb_s fb_r 100",
+        "xbr 0 vddb ref_r ref BUFx4_ASAP7_75t_R", "xbf 0 vddb fb_r fb BUFx4_ASAP7_75t_R",
+        "cw1 ref 0 {cwire}", "cw2 fb 0 {cwire}", "cw3 up 0 {cwire}", "cw4 upb 0 {cwire}", "cw5 dn 0 {cwire}",
+        "cw6 dnb 0 {cwire}",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "iref vddb iref dc 10u", "ven en 0 {vdd}", "xbias iref en vbn_l vbp_l vbcp vmid vdd 0 rbias",
+        *[f"vi{k} icp{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)],
+        f"vc vctl 0 {vctl}",
+        "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+        ".options method=trap",
+        ".control", "set num_threads=1", f"tran 1p {t2 + 5e-12:.6e} 0 1p uic",
+        f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}", f"let qcyc = qint / {MEAS}", 'echo "qcyc = $&qcyc"',
+        'echo "deck_done = 1"', ".endc", ".end"]) + "\n"
+
+
+def run_one(text, folder):
+    """Runs a deck in its own folder; the charge per cycle. McError when ngspice fails or does not finish."""
+    d = tempfile.mkdtemp(dir=folder)
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        fh.write(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    with open(os.path.join(d, "d.sp"), "w") as fh:
+        fh.write(text)
+    r = subprocess.run(["ngspice", "-b", "d.sp"], cwd=d, capture_output=True, text=True)
+    vals = {m.group(1): float(m.group(2)) for m in map(_NUM.match, r.stdout.splitlines()) if m}
+    if r.returncode != 0 or "deck_done" not in vals or "qcyc" not in vals:
+        raise McError(f"the run in {d} failed or did not finish (exit {r.returncode})")
+    return vals["qcyc"]
+
+
+def seed_cells(texts, seed, blocks):
+    """The cells' text for a seed: seed 0 nominal; otherwise every transistor drawn in the order of BLOCKS."""
+    rng = np.random.default_rng(1000 + seed)
+    parts, n = [], 0
+    for name in BLOCKS:
+        t, applied = with_offsets(texts[name], rng, use=seed > 0 and name in blocks)
+        parts.append(t)
+        n += len(applied)
+    return "\n".join(parts), n
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="pump and detector offset under mismatch, by seed (design tool)")
+    ap.add_argument("--pump", required=True, help="a netlist defining .subckt cp with cells/cp's ports")
+    ap.add_argument("--kit-cells", required=True,
+                    help="a netlist defining BUFx4_ASAP7_75t_R (the kit's cell), e.g. a signoff run folder's cells.spice")
+    ap.add_argument("--corner", default="tt_0p70v_25c")
+    ap.add_argument("--vctl", type=float, default=0.38)
+    ap.add_argument("--code", type=int, default=8)
+    ap.add_argument("--seeds", type=int, default=20)
+    ap.add_argument("--blocks", default=",".join(BLOCKS))
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "pump_mc"))
+    a = ap.parse_args(argv)
+    try:
+        blocks = set(a.blocks.split(","))
+        if not blocks <= set(BLOCKS):
+            raise McError(f"--blocks: unknown {sorted(blocks - set(BLOCKS))}")
+        if not 0 <= a.code <= 15 or not a.seeds >= 1 or not 0 < a.vctl < 1:
+            raise McError("code 0 .. 15, at least one seed and vctl between 0 and 1 V")
+        corner = corners().get(a.corner)
+        if corner is None:
+            raise McError(f"no corner {a.corner}")
+        with open(a.kit_cells) as fh:
+            kit = kit_buffer(fh.read())
+        with open(a.pump) as fh:
+            texts = {"cp": subckt(fh.read(), "cp")}
+        for name in ("pfd", "rbias"):
+            with open(os.path.join(ROOT, "cells", f"{name}.spice")) as fh:
+                texts[name] = subckt(fh.read(), name)
+        os.makedirs(a.out, exist_ok=True)
+        jobs = [(sd, s) for sd in range(a.seeds + 1) for s in SHIFTS]
+
+        def one(job):
+            cells, n = seed_cells(texts, job[0], blocks)
+            return job, run_one(deck(corner, cells, kit, a.vctl, a.code, job[1]), a.out), n
+
+        with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+            res = {job: (q, n) for job, q, n in ex.map(one, jobs)}
+        offs = []
+        print(f"# pump_mc: {a.pump}, {a.corner}, vctl {a.vctl} V held, code {a.code}, offsets on "
+              f"{','.join(b for b in BLOCKS if b in blocks)} (sigma {SIGMA_V * 1e3:g} mV), block runs (schematic)")
+        for sd in range(a.seeds + 1):
+            off, g = zero_crossing(SHIFTS, [res[(sd, s)][0] for s in SHIFTS])
+            print(f"seed {sd:3d}  offset {off * 1e12:+8.3f} ps  gain {g * 1e-12 * 1e15:8.4f} fC/ps  "
+                  f"transistors {res[(sd, SHIFTS[0])][1]}")
+            if sd:
+                offs.append(off)
+        o = np.array(offs) * 1e12
+        print(f"nominal_ps = {zero_crossing(SHIFTS, [res[(0, s)][0] for s in SHIFTS])[0] * 1e12:.3f}")
+        print(f"sigma_ps = {o.std(ddof=1) if len(o) > 1 else 0.0:.3f}")
+        print(f"worst_ps = {np.abs(o).max():.3f}")
+        print(f"seeds = {len(o)}")
+        return 0
+    except (McError, OSError, KeyError, ValueError) as exc:
+        print(f"pump_mc: FAIL: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
