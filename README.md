@@ -79,6 +79,20 @@ is not built. The configuration's own rows model_agreement_decided and static_ph
 bound flagged by its bench fails them) came after this run, which has no figure for them; by its figures they would
 fail where the bounds above stand (model_agreement at four corners, the mismatch static error at ss 0 C and ff 0 C).
 
+Since that run one circuit changed (b91061d: the PFD's reference is phb0, so that the detector compares the row's
+own nodes). Runs of it, each at the corners named, schematic: the loop bench at every corner (`signoff sim
+signoff/patap.toml loop -j 5` on 3f2e654) locked everywhere with static errors of 0.0067 ps at tt, 2.845 ps at ss
+100 C, 1.874 ps at ss 0 C, 2.102 ps at ff 0 C and 1.615 ps at ff 100 C, the last four larger than before (the lanes'
+unscaled 20 fF on phb0 against fb's replica of 20 fF x cscale gives 0.67 ps of the 2.85 ps at ss 100 C:
+doc/failures/loop-static-error-corners-after-refpath.md), power 2.352 mW at tt; the mismatch bench at tt 53.33 ps
+(the reference's and tap 0's paths' share 0.24 ps of sigma against 2.37 before: doc/static-error-budget.md). Three
+pump designs for static_phase_error_mismatch were tried at block level and none went into the cells
+(doc/attempts/static_phase_error_mismatch-1.md .. -3.md: sigma 3.00 to 4.61 ps and worst 6.49 to 12.84 ps at tt
+against the row's 5 ps); the row stays pending with its best figure. With doubled loads the loop bench on these
+circuits (`make wire2x WIRE2X_BENCHES=loop` on 75aa3de) fails lock_corners at ss 100 C and ss 0 C and holds it at tt,
+ff 0 C and ff 100 C (doc/failures/wire2x-ss100c-lock-after-refpath.md). The other benches' figures above are of the
+circuits before the change.
+
 With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
 circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V
 0 C, where the line's wider fine tune moved the lock point to about 0.47 V and the pump's dum follower's offset

@@ -117,3 +117,23 @@ cycles, or starts that did not solve), could not find the nominal's balance at s
 out the retries at both fast corners in CI's run of 0abc4b9 (the failure note 'Mismatch bench: the static error's
 held runs took the spacing rows down at three corners'). Those figures are of an earlier circuit (819 transistors
 with offsets, now 825).
+
+## Closed loops from the loop bench's preset, since the PFD's reference moved to phb0
+
+`make mismatch-loop CORNER=tt_0p70v_25c SEEDS="163 127 67" BAND=6 CODE=8 VCTL0=0.1` on commit 75aa3de, with the
+header, cells and start-up file of the tt bench run of commit 3f2e654 (`signoff sim signoff/patap.toml mismatch
+--corner tt_0p70v_25c`; the circuits, meas/mismatch.py and benches/mismatch_loop.py are the same in both commits):
+each seed's whole macro with its offsets, vctl preset to the loop bench's 0.1 V, the pump enabled at 2.3 ns, 44 ns
+at 2 ps, one thread each, schematic. Seeds 163 and 127 are the row's two worst at tt, 67 the worst of the other sign.
+
+| seed | bench: e* at its balance vctl | closed loop: e (ps) | vctl at end | error p-p | half drift | settle |
+|---|---|---|---|---|---|---|
+| 163 | +53.33 ps at 0.0325 V | +56.90 | 0.0338 V | 0.006 ps | +0.003 ps | 6.3 ns |
+| 127 | +52.14 ps at 0.0916 V | +54.44 | 0.0980 V | 0.016 ps | +0.007 ps | 13.3 ns |
+| 67 | -35.00 ps at 0.6791 V | -33.88 | 0.6809 V | 0.005 ps | +0.003 ps | 18.4 ns |
+
+Each loop settles from the preset (peak to peak under 0.02 ps over the window, half drift under 0.01 ps) within 1.3,
+6.4 and 1.8 mV of the bench's vctl. The closed loop's error lies 3.57, 2.30 and 1.12 ps from the bench's, further
+from zero at the two seeds near the lower rail, as above (the line's part and the pump out of compliance there):
+the bench's figure is confirmed within 1 ps at none of the three, and is low by 4.4 to 6.7 % at the seeds near the
+rail. The row's worst corner was not run this way (no mismatch run at the other corners on these circuits).

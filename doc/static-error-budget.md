@@ -140,3 +140,25 @@ or more, and with it the mismatch bench's detector-and-pump deck at ss 0.665 V 0
 and decides no seed (doc/failures/pfd-mismatch-ss0-start-mid-edge.md); the loop, model and step benches were not
 run with it. It waits for the pump that its share is meant for (doc/attempts/pfd-7.md; `git show
 8485b0e:cells/pfd.sch`).
+
+## A budget for the row, against the shares
+
+For the worst of 20 seeds to stay within the row's 5 ps, the static error's sigma has to be at most about 2.3 ps
+(the largest |x| of 20 normal draws has its median at about 2.1 sigma). Split by source, with the measured share at
+tt of the cells in use beside each (sigma over the 20 seeds, ps; the runs above):
+
+| source | budget sigma ps | measured share sigma ps (run) |
+|---|---|---|
+| the pump's legs and their copies (the up/down ratio times the overlap) | 1.2 | 28.56 with the switches and the code logic (cp_core) |
+| the pump's charge sharing between the switch nodes and vctl (the follower's and the servos' offsets) | 1.2 | 19.36 (cp_follower), 16.97 (cp_servo: the replica and the servo amplifiers A1, A3) |
+| the switches' injection and feedthrough | 0.6 | in cp_core, not split |
+| the PFD's up and down paths | 1.0 | 1.53 (pfd) |
+| the reference against tap 0 | 0.3 | 0.24 since the reference moved to phb0 (2.37 before) |
+| filter and bias | 0.2 | 0.19 (lf, rbias) |
+| root-sum-square | 2.1 | 32.81 for the pump alone (its parts do not add) |
+
+The pump's three parts each exceed the whole budget by a factor of 7 or more. Three pump attempts at block level
+(doc/attempts/static_phase_error_mismatch-1.md .. -3.md, tools/pump_mc.py: pfd, cp and rbias with offsets, vctl held,
+tt) gave sigma 3.00, 3.38 and 4.61 ps and worst 6.49, 7.07 and 12.84 ps: the dense legs and the servo on the pumping
+legs bring the pump within a few ps, and the charge shared at each switch turn-on (C_x x dV / I_CP, the switch pair's
+offset on the switch node's capacitance) and the rails' offsets hold it over the budget; none went into the cells.
