@@ -90,8 +90,11 @@ pump designs for static_phase_error_mismatch were tried at block level and none 
 (doc/attempts/static_phase_error_mismatch-1.md .. -3.md: sigma 3.00 to 4.61 ps and worst 6.49 to 12.84 ps at tt
 against the row's 5 ps); the row stays pending with its best figure. With doubled loads the loop bench on these
 circuits (`make wire2x WIRE2X_BENCHES=loop` on 75aa3de) fails lock_corners at ss 100 C and ss 0 C and holds it at tt,
-ff 0 C and ff 100 C (doc/failures/wire2x-ss100c-lock-after-refpath.md). The other benches' figures above are of the
-circuits before the change.
+ff 0 C and ff 100 C (doc/failures/wire2x-ss100c-lock-after-refpath.md). The model bench at every corner on 75aa3de
+(`signoff sim signoff/patap.toml model -j 5`) gives the table's bandwidth_low, bandwidth_high, supply_ripple_jitter and
+cold_start figures again at the printed precision (17.51 to 21.02 MHz, 32.94 to 37.51 MHz, 1.02 to 2.58 ps, 0.37
+us). The tuning and step benches' figures above are of the circuits before the change (the step bench at tt after it:
+doc/costs/step.md).
 
 With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
 circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V

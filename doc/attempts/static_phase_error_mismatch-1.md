@@ -37,16 +37,25 @@ and rbias with its own offset, 20 seeds, vctl held at 0.38 V, code 8, 4 GHz:
 | corner | vctl V, code | nominal ps | sigma ps | worst \|offset\| ps (seed) | gain fC/ps, nominal (seeds' range) |
 |---|---|---|---|---|---|
 | tt_0p70v_25c | 0.38, 8 | +0.377 | 2.995 | 6.493 (1) | 0.1044 (0.047 .. 0.150) |
+| ss_0p665v_100c | 0.339, 10 | +4.323 | 3.865 | 10.687 (19) | 0.1020 (0.067 .. 0.121) |
+| ss_0p665v_0c | 0.353, 8 | +1.446 | 4.250 | 8.881 (19) | 0.0935 (0.046 .. 0.122) |
+| ff_0p735v_0c | 0.396, 8 | -0.276 | 2.392 | 6.720 (1) | 0.1092 (0.040 .. 0.195) |
+| ff_0p735v_100c | 0.455, 8 | +0.724 | 2.542 | 5.377 (19) | 0.1127 (0.055 .. 0.172) |
 
-The other corners: see the section below.
+At the other corners vctl and the code are those at which the loop bench locks on the cells in use (the loop
+bench's presets, its vctl at the run's end: `signoff sim signoff/patap.toml loop -j 5` on 3f2e654), by the same
+tool on the same commit: `python3 tools/pump_mc.py --pump build/pump_mc/cp_attempt1.spice --kit-cells
+build/pump_mc/kit_buf.spice --corner C --code K --vctl V --jobs 2 --out build/pump_mc/runs1-C`.
 
 ## What the figures say
-- The figure misses the row's 5 ps at block level already (6.49 ps at seed 1, sigma 3.0 ps against the budget's
-  2.3 ps for the whole loop); the line's and the paths' shares (2.4 and 0.24 ps of sigma in the bench) come on top.
-- The detector's gain (the pump's current) ranges over 3:1 across the seeds (0.047 to 0.150 fC/ps): the 2-fin bias
-  mirrors (N30, N34 against rbias's vbcp) set the current, and a 15 mV offset on a 2-fin diode at this density moves
-  it by tens of per cent. That does not move the static error by itself, but the loop's bandwidth would follow it
-  (the bandwidth rows and the trim take the current per die).
+- The figure misses the row's 5 ps at block level already at every corner (5.38 to 10.69 ps at the worst seed,
+  sigma 2.39 to 4.25 ps against the budget's 2.1 ps for the whole loop); the line's and the paths' shares (2.4 and
+  0.24 ps of sigma in the bench at tt) come on top. The slow corners are the worst: at ss 100 C the nominal alone
+  sits at +4.32 ps (code 10; not split by block there).
+- The detector's gain (the pump's current) ranges over 3:1 across the seeds at tt (0.047 to 0.150 fC/ps) and
+  about 5:1 at ff 0 C: the current comes through 2-fin bias mirrors (N30, N34 from rbias's vbcp), whose offsets
+  at this density are the likely cause (not split by device). That does not move the static error by itself, but
+  the loop's bandwidth would follow it (the bandwidth rows and the trim take the current per die).
 - The floor. Each switch-pair's threshold difference (about 21 mV sigma for two devices) sets the voltage at which
   its switch node parks against vctl, and each turn-on shares that difference times the node's junction and wire
   capacitance C_x with vctl: a phase error of C_x x dV / I_CP per side. With the 8-fin switches and 32 fins of leg
