@@ -151,7 +151,12 @@ START_PERIODS = 8        # the first run, from every net at 0 V (not measured): 
                          # in about 2 ns, and the next run's operating point solves the bias (after 12 periods
                          # the next run's spacings moved by 0.05 ps at most after its first period, schematic,
                          # this bench at tt)
-COLD_PERIODS = 14        # a measured run from every net at 0 V (the last retry of a failed start)
+COLD_PERIODS = 40        # a measured run from every net at 0 V (the last retry of a failed start): seed 199 at ff
+                         # 0.735 V, whose offsets move vbn by 0.16 V and rbias's x1 by 0.15 to 0.18 V (past
+                         # START_TOL, so its start from the nominal state fails), began to switch only about 2.7 ns
+                         # after 0 V (its bias charging), and its last tap's delay then fell by 5.3 ps from 5 to
+                         # 9.7 ns (a time constant of about 1.5 ns); from 40 periods its spacings move by under 0.1 ps
+                         # over the window, from 14 the line had switched for under 1 ns (schematic, this bench)
 SEARCH_PERIODS = 6       # a nominal search run, from the previous one: after the search's largest vctl step at tt
                          # (0.35 to 0.15 V) a spacing moved by 0.14 ps from the run's third period to its sixth,
                          # 0.05 ps from its fourth (schematic, this bench at tt)

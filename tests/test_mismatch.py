@@ -530,7 +530,7 @@ def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys
                      ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
     assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
     assert "retry 1 of at most 4: run again from the saved state with sparse" in err
-    assert "seed23_sparse: the start" in err and "retry 2 of at most 4: run again from 0 V for 14 periods" in err
+    assert "seed23_sparse: the start" in err and f"retry 2 of at most 4: run again from 0 V for {bench.COLD_PERIODS} periods" in err
     assert "retries = 3" in out and "seeds = 3" in out and "static_retries = 0" in out
     assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
     options = {tag: opt for tag, _, opt in bench.decks}
