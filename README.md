@@ -114,6 +114,12 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
+The final run: CI's run of commit bc08efb (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores, nothing else on the machine) took 62.9 minutes (aim: 30) and ended in SIGNOFF OPEN; its `signoff run`
+took 62.3 minutes and 408.1 core-minutes (aim: about 200, so a 2-core machine would need about 3.4 hours and not
+land within CI's 120 minutes); 629 tests passed in 3.0 minutes beside it. Both aims stay on signoff/pending (ci_time,
+bench_cost). The paragraphs below are of the earlier runs they name.
+
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
 took 67.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);
 the project's tests, run beside signoff: 571 passed in 3.9 minutes. Its `signoff run` took 67.1 minutes and 342.5
