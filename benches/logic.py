@@ -9,7 +9,7 @@ carry a corner). Steps:
      the run folder; outside signoff, --params-tt, else tests/cases/params_tt_0p70v_25c.json
      (said on the output). The slow and fast sets: tests/cases/params_ss_*.json and params_ff_*.json, recorded
      from the model bench's runs named in each file's source (`signoff sim signoff/patap.toml model --corner C`
-     on commit 986240d for the sets committed now), not measured in this run: a comment line for each set says
+     on commit 28468b0 for the sets committed now), not measured in this run: a comment line for each set says
      so and names its run, read from the file; a set that names no run fails the bench.
   2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
      on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),

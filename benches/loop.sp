@@ -17,16 +17,17 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * 0.3 fF): the band on which the model's band search (model.sequencer, as patap_ctrl searches: the largest code whose
 * line delay at vmid is under one period) ends at 4 GHz on the corner's block measurements, and that band's pump
 * code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (2), as `python3 tools/loop_presets.py` prints them
-* (tests/test_loop_presets.py holds these functions to it). At 0.15 fF, on tests/cases/params_CORNER.json: tt band
+* (tests/test_loop_presets.py holds these functions to it) on the parameter sets of the model bench's runs on commit
+* 28468b0 (each file's source names its run). At 0.15 fF, on tests/cases/params_CORNER.json: tt band
 * 6 / code 8, ss 100 C 2 / 10, ss 0 C 4 / 8, ff 0 C 11 / 8, ff 100 C 10 / 8 (lock vctl in the model 0.38, 0.32,
 * 0.39, 0.43, 0.50 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
-* 6 / 8, ss 100 C 2 / 10, ss 0 C 3 / 9, ff 0 C 11 / 8, ff 100 C 9 / 7 (0.44, 0.42, 0.46, 0.47, 0.42 V): the slower
+* 6 / 8, ss 100 C 2 / 10, ss 0 C 3 / 9, ff 0 C 11 / 8, ff 100 C 9 / 7 (0.45, 0.42, 0.46, 0.46, 0.42 V): the slower
 * line moves the search to a faster band, as the macro's own search would. The search's end is the model's at its
 * seed 1: where a band's delay at vmid lies within the samplers' window of the period, the search may end on either
 * neighbour (ff 0 C: bands 9, 10 or 11 by seed), and the bench runs seed 1's. At ff 0 C with 0.3 fF and the line
 * before its follower was widened, band 11 locked at about 0.52 V in the model and did not lock on transistors
 * (the pump's offset falls faster than the line's gain above 0.47 V): doc/failures/wire2x-ff0c-band11-pump-offset.md;
-* the line's wider fine tune puts that lock point at 0.47 V. Here they are DC sources
+* the line's wider fine tune puts that lock point at 0.46 V. Here they are DC sources
 * (B-sources, because the codes depend on the temperature).
 .func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6)) : (cscale > 1.1 ? (t > 50 ? 2 : 4) : (cscale < 0.9 ? (t > 50 ? 10 : 11) : 6))}
 .func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 10 : 9) : (cscale < 0.9 ? (t > 50 ? 7 : 8) : 8)) : (cscale > 1.1 ? (t > 50 ? 10 : 8) : (cscale < 0.9 ? (t > 50 ? 8 : 8) : 8))}

@@ -87,8 +87,9 @@ settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 ->
     python3 benches/model.py --params FILE         the model alone on a parameter file (no simulation)
     python3 benches/model.py --params FILE [--table MEMH] --plot PNG
                                                    also plot the bandwidth of every lock point against the rate
-    python3 benches/model.py --copy RUN_DIR --to tests/cases/params_CORNER.json
-                                                   copy a run's parameter file, naming the run that made it
+    python3 benches/model.py --copy RUN_DIR --to tests/cases/params_CORNER.json [--run 'COMMAND' --commit SHA]
+                                                   copy a run's parameter file, naming the run that made it (and
+                                                   the command and commit of that run, when given)
 """
 from __future__ import annotations
 
@@ -96,6 +97,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import time
 
@@ -690,8 +692,15 @@ def plot(params, table, where, png):
     print(f"wrote {png}")
 
 
-def copy_params(run_dir, dest):
-    """Copy the parameter file of a bench run, recording the run (command and corner) in its source field."""
+def copy_params(run_dir, dest, run=None, commit=None):
+    """Copy the parameter file of a bench run, recording the run (command and corner) in its source field. run
+    (the command that made the run folder, e.g. `signoff sim signoff/patap.toml model --corner C --out F`) and
+    commit (the commit of the tree it ran on), when given, go into the source's bench field before its run folder
+    and into the params field; given one, the other is needed too."""
+    if (run is None) != (commit is None):
+        raise ParamsError("--run and --commit go together")
+    if run is not None and (not run.strip() or "`" in run or "'" in run or not re.fullmatch(r"[0-9a-f]{7,40}", commit)):
+        raise ParamsError(f"--run must be a command without quotes, --commit a hex commit: {run!r}, {commit!r}")
     names = [n for n in os.listdir(run_dir) if n.startswith("params_") and n.endswith(".json")] \
         if os.path.isdir(run_dir) else []
     if len(names) != 1:
@@ -699,8 +708,16 @@ def copy_params(run_dir, dest):
     path = os.path.join(run_dir, names[0])
     p = Params.load(path)
     p.source = {k: v.replace(ROOT + os.sep, "") for k, v in p.source.items()}
-    p.source["params"] = (f"copied by `python3 benches/model.py --copy {_rel(run_dir)} --to {_rel(dest)}` from the "
-                          f"run of bench model at corner {p.corner}")
+    cmd = f"python3 benches/model.py --copy {_rel(run_dir)} --to {_rel(dest)}"
+    made = f"the run of bench model at corner {p.corner}"
+    if run is not None:
+        cmd += f" --run '{run}' --commit {commit}"
+        made = f"the run `{run.strip()}` on commit {commit} of bench model at corner {p.corner}"
+        bench = p.source.get("bench", "")
+        key = ", run folder "
+        p.source["bench"] = (bench.replace(key, f", `{run.strip()}` on commit {commit}{key}", 1) if key in bench
+                             else f"{bench}, `{run.strip()}` on commit {commit}".lstrip(", "))
+    p.source["params"] = f"copied by `{cmd}` from {made}"
     p.save(dest)
     print(f"wrote {dest} (corner {p.corner}, from {path})")
 
@@ -710,13 +727,15 @@ def main(argv=None):
     ap.add_argument("--params", help="run the model on this parameter file, with no simulation")
     ap.add_argument("--copy", help="a run folder of this bench whose parameter file is copied")
     ap.add_argument("--to", help="where --copy writes")
+    ap.add_argument("--run", help="with --copy: the command that made the run folder, recorded in the copy")
+    ap.add_argument("--commit", help="with --copy and --run: the commit of the tree that the run ran on")
     ap.add_argument("--plot", help="with --params: also write this plot (PNG)")
     ap.add_argument("--table", help="with --params: this trim table instead of rtl/icp_trim.memh")
     args = ap.parse_args(argv)
     if args.copy:
         if not args.to:
             raise ParamsError("--copy needs --to")
-        copy_params(args.copy, args.to)
+        copy_params(args.copy, args.to, args.run, args.commit)
         return 0
     if args.params:
         params = Params.load(args.params)

@@ -126,6 +126,25 @@ def test_bench_copy_names_the_run(tmp_path):
         bench.copy_params(str(empty), str(dest))
 
 
+def test_bench_copy_records_the_runs_command_and_commit(tmp_path):
+    bench = _bench()
+    run = tmp_path / "run"
+    run.mkdir()
+    p = synthetic()
+    p.source = {"bench": "python3 benches/model.py at synthetic, run folder build/x/spec/model/synthetic"}
+    p.save(str(run / "params_synthetic.json"))
+    dest = tmp_path / "params_out.json"
+    cmd = "signoff sim signoff/patap.toml model --corner synthetic --out build/x"
+    bench.main(["--copy", str(run), "--to", str(dest), "--run", cmd, "--commit", "28468b0"])
+    src = json.loads(dest.read_text())["source"]
+    assert src["bench"] == (f"python3 benches/model.py at synthetic, `{cmd}` on commit 28468b0, "
+                            "run folder build/x/spec/model/synthetic")
+    assert f"--run '{cmd}' --commit 28468b0" in src["params"] and f"`{cmd}` on commit 28468b0" in src["params"]
+    for run_arg, commit in ((cmd, None), (None, "28468b0"), (cmd, "not-a-sha"), ("a `b`", "28468b0"), (" ", "abc1234")):
+        with pytest.raises(ParamsError):
+            bench.copy_params(str(run), str(dest), run_arg, commit)
+
+
 # ---- the compliance's two passes, the subset arguments ----
 
 def test_compliance_grid():

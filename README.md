@@ -186,7 +186,7 @@ are not met (signoff/pending, bench_cost and ci_time).
 - logic: patap_ctrl in cocotb on Icarus against the model, on the typical corner's block measurements made in the
   run and the slow and fast sets of tests/cases, and its Icarus reset test. The slow and fast sets are recorded from
   an earlier run, not measured in the bench's run: the model bench's `signoff sim signoff/patap.toml model --corner
-  C` on commit 986240d, as each file's source says; the bench prints a comment line for each set that says so and
+  C` on commit 28468b0, as each file's source says; the bench prints a comment line for each set that says so and
   names its run.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)

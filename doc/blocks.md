@@ -87,13 +87,16 @@ the three corners, the rate-class table 16.1..28.4 MHz at tt_0p70v_25c, 17.6..28
 at ff_0p735v_0c (`python3 benches/model.py --params` on each set with rtl/icp_trim.memh generated from them). The table
 is generated over the five corners at both wire loads, the locked 0.15 fF (tests/cases/params_CORNER.json) and the
 doubled 0.3 fF (tests/cases/wire2x/params_CORNER.json), both from `signoff sim signoff/patap.toml model --corner C
-[--at cwire=0.3e-15]` on commit 986240d (the line with its follower at 8 fins), so that the bandwidth keeps its
-margin whichever load the layout gives. On those ten sets (`python3 benches/model.py --params SET` on each,
-model): 17.7..32.8 MHz at tt_0p70v_25c, 21.1..35.3 at ss_0p665v_100c, 17.6..33.5 at ss_0p665v_0c, 20.8..37.6 at
-ff_0p735v_0c, 20.4..36.6 at ff_0p735v_100c with 0.15 fF, and 17.6..37.2, 21.6..35.0, 18.2..33.3, 23.1..37.9,
-19.2..38.8 MHz with 0.3 fF. The table of commit 50f6c26 (generated over the same corners and loads on the line
-before, whose fine tune's gain was 15 to 20 % lower) gave on the same sets 15.9..36.5 MHz at tt with 0.15 fF and
-18.8..43.8 MHz at ff 100 C with 0.3 fF (the bench's own runs above), and the first table, generated from the 0.15
+[--at cwire=0.3e-15]` on commit 28468b0 (the PFD's reference at phb0; run folders build/regen/model-C[-2x]),
+so that the bandwidth keeps its margin whichever load the layout gives. On those ten sets (`python3 benches/model.py
+--params SET` on each, model): 17.6..32.9 MHz at tt_0p70v_25c, 21.0..35.4 at ss_0p665v_100c, 17.5..33.5 at
+ss_0p665v_0c, 21.7..35.1 at ff_0p735v_0c, 20.7..36.6 at ff_0p735v_100c with 0.15 fF, and 17.3..37.3, 21.5..35.1,
+18.1..33.3, 21.8..35.6, 19.0..38.8 MHz with 0.3 fF. The table before it, generated the same way from the model
+bench's runs of commit 986240d (before the PFD's reference moved to phb0, b91061d), gave on those runs' sets
+17.7..32.8, 21.1..35.3, 17.6..33.5, 20.8..37.6, 20.4..36.6 MHz with 0.15 fF and 17.6..37.2, 21.6..35.0,
+18.2..33.3, 23.1..37.9, 19.2..38.8 MHz with 0.3 fF. The table of commit 50f6c26 (generated over the same corners
+and loads on the line before, whose fine tune's gain was 15 to 20 % lower) gave on 986240d's sets 15.9..36.5 MHz
+at tt with 0.15 fF and 18.8..43.8 MHz at ff 100 C with 0.3 fF (the bench's own runs above), and the first table, generated from the 0.15
 fF sets of an earlier measurement alone, 15.7..34.1 MHz at tt with 0.3 fF on the line before (4.7 % over
 bandwidth_low's 15 MHz).
 Trim table (rtl/icp_trim.memh, generated only by `python3 -m model.trim --params ... --write rtl/icp_trim.memh`,
