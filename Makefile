@@ -114,12 +114,15 @@ pump-mc: venv
 	  | tee build/pump_mc/attempt$(PUMP_ATTEMPT)-$(CORNER).txt
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
-# corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side.
+# corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side. MM_LOOP_ARGS:
+# more arguments of the script (e.g. --from-ns 7 for a seed whose line starts switching late; with --post it only
+# reads a run's loop.txt again).
 MM_RUN = $(CURDIR)/build/signoff/mismatch-$(CORNER)
+MM_LOOP_ARGS ?=
 mismatch-loop: venv
 	mkdir -p build/mismatch_loop; for s in $(SEEDS); do SIGNOFF_HEADER=$(MM_RUN)/spec/mismatch/$(CORNER)/header.spice \
 	  SIGNOFF_NETLIST=$(MM_RUN)/spec/mismatch/$(CORNER)/cells.spice SPICE_USERINIT_DIR=$(MM_RUN)/spice \
-	  $(PYTHON) benches/mismatch_loop.py --seed $$s --band $(BAND) --code $(CODE) --vctl0 $(VCTL0) \
+	  $(PYTHON) benches/mismatch_loop.py --seed $$s --band $(BAND) --code $(CODE) --vctl0 $(VCTL0) $(MM_LOOP_ARGS) \
 	  --out build/mismatch_loop/$(CORNER)-s$$s > build/mismatch_loop/$(CORNER)-s$$s.out 2>&1 & done; wait
 
 logic: venv
@@ -151,13 +154,14 @@ wire2x: venv built-netlists
 	set -o pipefail; status=0; \
 	signoff sim signoff/patap.toml $(WIRE2X_BENCHES) --at cwire=0.3e-15 -j $(WIRE2X_JOBS) --out $(WIRE2X_OUT) 2>&1 \
 	    | tee $(WIRE2X_OUT).log || status=$$?; \
-	$(PYTHON) tools/wire2x_decks.py $(WIRE2X_OUT) 2>&1 | tee -a $(WIRE2X_OUT).log || status=1; \
+	$(PYTHON) tools/wire2x_decks.py $(WIRE2X_OUT) $(WIRE2X_BENCHES:%=--bench %) 2>&1 | tee -a $(WIRE2X_OUT).log || status=1; \
 	grep -E '^row .*, not measured' $(WIRE2X_OUT).log || true; \
 	echo "make wire2x: ended with status $$status (signoff sim and the deck check; $(WIRE2X_OUT).log)"; exit $$status
 
 # doc/wire2x.md from two runs: RUN, the whole signoff run at 0.15 fF (default build/signoff/patap) named by RUN_AS
 # (the command and the commit); RUN2X, the doubled run (default build/wire2x), named by RUN2X_AS (default: the
-# line that make wire2x wrote to RUN2X.run beside its folder).
+# line that make wire2x wrote to RUN2X.run beside its folder). RUN2X may name several folders, the doubled run's parts
+# (make wire2x with WIRE2X_BENCHES and WIRE2X_OUT for each), each named by its own .run line.
 RUN ?= build/signoff/patap
 RUN2X ?= build/wire2x
 # The two names reach the shell through the environment, never as recipe text, so that quotes and backticks in them
@@ -165,8 +169,10 @@ RUN2X ?= build/wire2x
 export RUN_AS RUN2X_AS
 wire2x-doc: venv
 	@test -n "$$RUN_AS" || { echo "make wire2x-doc: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
-	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" \
-	    --values2x $(RUN2X)/spec/values.csv --run2x "$${RUN2X_AS:-$$(cat $(RUN2X).run)}" --out doc/wire2x.md
+	set -e; parts=(); for d in $(RUN2X); do \
+	  if [ -n "$$RUN2X_AS" ] && [ "$(words $(RUN2X))" = 1 ]; then name=$$RUN2X_AS; else name=$$(cat $$d.run); fi; \
+	  parts+=(--values2x $$d/spec/values.csv --run2x "$$name"); done; \
+	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" "$${parts[@]}" --out doc/wire2x.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q

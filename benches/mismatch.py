@@ -34,13 +34,19 @@ edges, the loop bench's static error). (1) The line's part: how e and the detect
 (fb against the nearest edge of phb0, the detector's reference) move with vctl. The nominal macro is held at CURVE_LEVELS vctl from 0 to vdd (meas/mismatch.curve_deck: one ngspice
 run, each point with its own operating point from the nominal's lock state, the line stages' source followers
 solved at that vctl, a level within CURVE_NEAR_V of the lock point left out), which with the nominal's lock run
-gives the line's curve (a monotone cubic through the points); a seed's e and d at any vctl are its own, from its
-spacing run at the lock point, moved by the curve's change from the lock point (the seed's line is taken to move
-with vctl as the nominal's does). (2) The detector's and pump's part: the charge per cycle of the seed's detector,
-pump and filter alone (meas/mismatch.pump_deck: their transistors with the seed's offsets, vctl held, vbcp and vmid
-held at the seed's own values, the detector's inputs phb0 and fb driven by B sources that repeat the seed's own
-recorded phb0 and fb of its spacing run's last period, fb delayed so that the offset d is the seed's own at the lock point plus the curve's
-change), a run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one; a start
+gives the line's curve (a monotone cubic through the points; each point read on fb's second edge, CURVE_PERIODS, as
+the followers settle in the first period); a seed's e and d at any vctl are its own, from its spacing run at the lock
+point, moved by the curve's change from the lock point (the seed's line taken to move with vctl as the nominal's
+does), until its own line is held: see 'own points' below. (2) The detector's and pump's part: the charge per
+cycle of the seed's detector, pump and filter alone (meas/mismatch.pump_deck: their transistors with the seed's
+offsets, vctl held, vbcp and vmid held at the seed's own values, the detector's inputs phb0 and fb driven by B
+sources that repeat the seed's own recorded phb0 and fb of its spacing run's last period, fb delayed so that the
+offset d is the seed's own at the lock point plus the curve's change; the delay starts at the lock point's, which
+the held state of the detector belongs to, and moves to the point's over the first period, fb_ramp, as the closed
+loop moves fb: started at the point's delay, the detector took its other branch at seed 163 at ff 0.735 V 0 C, fb
+57 to 61 ps late, and gave a charge a whole period off; a point whose up pulse less dn pulse a cycle lies more than
+BRANCH_TOL from its fb offset is on that branch and is not taken, the seed undecided, a note for a grid point), a
+run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one; a start
 that fails is tried with it guessed, with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
 the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
 for PUMP_ON_PERIODS and judged so on its last three cycles (a point of the nominal's grid, a guide only, is taken as
@@ -52,14 +58,32 @@ over 0 .. vdd (one ngspice run) guides it; a circuit's charge is taken as that g
 between its own measured points (constant beyond them); each next point is the first zero of that ahead of the lock
 point (at most PUMP_STEP_V beyond the furthest point; inside the first bracket of points of opposite sign once there
 is one, or its middle when the last point did not halve it), until the bracket's ends differ in e by 2 BALANCE_TOL
-or less, or the zero moves e by BALANCE_TOL or less from a measured point; e* = e at that vctl, from the curve. The
+or less, or the zero moves e by BALANCE_TOL or less from a measured point; e* = e at that vctl, from the curve.
+Own points: where a seed's balance so found lies more than OWN_SPAN of the curve's move of e from the lock point, the
+seed's own macro is held there (one point of curve_deck on the seed's own transistors from its spacing run's state,
+the followers solved at that vctl, read like a curve point: deck seedN_lineK); its e and d there against its own at
+the lock point give the seed's own move as ke and kd times the curve's (within OWN_SCALE, else the seed is
+undecided), the line's part of that seed from then on (e = e_lock + ke x the curve's move, fb's delay in the deck
+likewise with kd). The balance is then searched again from the own point (a point of the deck there with fb so
+moved, then secant steps along the charge's slope between the earlier search's points on either side, at most
+OWN_STEPS, to the same BALANCE_TOL; without such a slope or when the steps do not close, the search above from the
+lock point and the own point); when that moves the balance more than OWN_SPAN of curve from the own point, a second
+own point there and a search again (OWN_POINTS). The split alone, with each seed's line taken to move as the
+nominal's, read 1.7 to 2.0 ps of a 33 to 50 ps move off at tt (3 to 5 %; seeds 163, 127 and 67, own lines held by
+hand, schematic). The
 range is the whole supply, 0 .. vdd: at vctl 0 the pump's down current has no headroom and at vdd its up current
 none, so the charge changes sign inside it, and a balance near a rail (the pump out of compliance) is the loop's
 static error there, decided like any other. The nominal's own balance gives static_nominal_ps. The figure is the
-largest |e*| over the seeds. Against closed loops of the same seeds (benches/mismatch_loop.py) the detector's part
-adds within about 0.5 ps; the line's part, taken from the nominal's shape, leaves an error that grows with the
-seed's excursion from the lock point (a few ps at the seeds that balance near a rail: 'Static phase error under
-threshold mismatch: the mismatch bench's split balance point against closed loops').
+largest |e*| over the seeds. Against closed loops of the same seeds from the loop bench's preset (make
+mismatch-loop, benches/mismatch_loop.py; schematic): at tt seeds 163, 127 and 67 within 0.05, 0.01 and 0.26 ps, at
+ff 0.735 V 0 C seeds 199, 163 and 67 within 0.86, 0.03 and 0.15 ps (the bench low at 199, which balances mid-range,
+where about 0.6 ps is the closed loop's ripple on vctl that a held vctl leaves out; doc/mismatch-static-error.md,
+its last section; before the own points, the second edge and fb moved in, 1.12 to 3.57 ps at tt, the bench low by 4
+to 7 % at seeds near the lower rail, and 0.25 to 1.31 ps at ff 0 C, seed 163's balance there on the detector's other
+branch). Cost of the own points and the longer curve points: about a quarter of the bench's run, 3 to 5 minutes of
+one core a corner (at tt 18 own points, 241 s, and 22 points of the detector-and-pump deck, 58 s, of 1229 s of
+decks; at ff 0 C 14 own points and 21 deck points, 22 % of the decks' time; the curve, its points 3.3 periods
+instead of 2.3, 6 to 29 s more).
 
 Undecided is never a pass. A seed is undecided when its points fail to start or solve (the static part's retries,
 at most STATIC_RETRIES, are a budget of their own: the spacing runs' MAX_RETRIES is never touched by them), when a
@@ -104,13 +128,15 @@ every offset applied, over every transistor and seed), vt_mean_mv, transistors (
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
 phases in the nominal run), band, pump_code, retries (runs made again after a failed start), static_nominal_ps (the
 nominal circuit's |e*|), static_retries (runs of the static part made again), pump_points (points of the
-detector-and-pump deck run), curve_check_ps (the line's curve against the nominal's other held search runs of the
-lock band, when there are any), split_check_ps (above, over the split_check_seeds seeds whose macro charge at the
-lock point lies within SPLIT_NEAR of phase error of zero), then static_error_ps (the largest |e*| over the seeds: the
+detector-and-pump deck run), own_points (the seeds' own points), curve_check_ps (the line's curve against the
+nominal's other held search runs of the lock band, when there are any), split_check_ps (above, over the
+split_check_seeds seeds whose macro charge at the lock point lies within SPLIT_NEAR of phase error of zero), then
+static_error_ps (the largest |e*| over the seeds: the
 row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb late, the line slow),
 static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl), static_undecided (0) and static_bound
 (0); with seeds undecided, as above (static_decided_seeds, the count of decided seeds, beside them). Each seed's e*,
-its balance vctl and its points (vctl, charge per cycle) are printed on stderr for reading. Exits 1 when any run or
+its balance vctl and its points (vctl, charge per cycle), the split's balance before its own points and each own
+point's e, ke and kd are printed on stderr for reading. Exits 1 when any run or
 measurement of the spacing part fails; the static part never changes the exit status.
 
     python3 benches/mismatch.py                 the bench (through signoff, with no argument)
@@ -207,8 +233,34 @@ CURVE_LEVELS = 7         # the line's curve: the nominal macro held at this many
                          # of vctl lagged by about 0.04 V at 0.1 V a period: the followers' sink is a few uA into
                          # 20 fF; schematic, this bench at tt)
 CURVE_NEAR_V = 0.01      # V: a level this close to the lock point is left out (the lock run stands for it)
-CURVE_PERIODS = 2.3      # a curve point: the edge measured leaves phb0 about 0.87 period in and fb one period and
-                         # e later (e up to +50 ps at vctl 0 at tt)
+CURVE_PERIODS = 3.3      # a curve point (the nominal's or a seed's own): the edge measured is fb's second, leaving
+                         # phb0 about 1.87 periods in and fb one period and e later (e up to +60 ps near vctl 0).
+                         # The operating point solves the stage followers' vs at DC, and the line's switching pumps
+                         # them up within the first period (near the lower rail by 5 to 10 mV, 0.0002 to 0.0105 V);
+                         # near the lower rail the first edge read 1.5 to 1.8 ps short of the settled figure, the second
+                         # 0.11 to 0.13 ps, the third 0.05 to 0.07 ps (seeds 163 and 127 at tt held 40 periods at
+                         # 0.0338 and 0.0980 V: +55.21, +56.86, +56.92, settled +56.97 ps; +52.95, +54.33, +54.39,
+                         # +54.46 ps); near vdd the second edge within 0.01 ps of the settled figure (seed 67 at
+                         # 0.6809 V, 12 periods). On 2.3 periods (the first edge, until this change) the bench read
+                         # 1.5 to 1.7 ps low at the seeds near the lower rail (schematic, these runs by hand)
+OWN_SPAN = 5e-12         # s: a seed's own line is held at its balance when the balance lies more than this much of
+                         # the line's curve (e's move) from the nearest vctl where its own line was held (the lock
+                         # point, or an own point before); the split's line part, taken from the nominal's shape,
+                         # was off by 3 to 5 % of the move (seeds 163, 127 and 67 at tt: 2.03, 1.68 and 1.72 ps over
+                         # about 50, 40 and 33 ps of curve), so under 0.3 ps within this span
+OWN_POINTS = 2           # own points of a seed, at most (the second only when the balance searched again moved more
+                         # than OWN_SPAN of curve from the first)
+OWN_STEPS = 4            # points of the search again near a seed's own point, at most, before the search from the
+                         # lock point (a secant from the slope of the search before: 1 or 2 points where the own point
+                         # moved e by a few ps)
+BRANCH_TOL = 62.5e-12    # s: a point of the detector-and-pump deck is on the detector's branch of the closed loop
+                         # when its up pulse less its dn pulse, a cycle, lies within this (a quarter period) of fb's
+                         # offset against the reference there; on the other branch it lies a whole period off
+                         # (seed 163 at ff 0.735 V 0 C, fb 57 to 61 ps late at vctl 0 .. 0.042 V, started there:
+                         # dn 212 ps, up 16 to 24 ps, a charge of -1.69e-14 C a cycle at 0.0422 V; with fb moved
+                         # there over the first period, fb_ramp, up 80 to 92 ps, dn 24 to 28 ps, -0.75e-15 C)
+OWN_SCALE = (0.5, 2.0)   # a seed's own line must move e and d within these times the nominal's curve's move between
+                         # the lock point and its own point (else the point is not the line's, and the seed undecided)
 SPLIT_NEAR = 10e-12      # s: split_check_ps takes the seeds whose macro charge at the lock point is within this much
                          # phase error of zero (near their balance, where the check bears on e*)
 STATIC_RETRIES = 12      # runs of the static part made again after a failed start or solve, at most (its own
@@ -254,6 +306,39 @@ def measure(folder, wave_file, vdd, periods):
     edge = max(edge_time(waves["time"], waves[n], vdd, r, last - WINDOW * PERIOD, last)
                for n in PH + PHB for r in (True, False))
     return {"worst": worst, "ph_rise": ph_rise, "delay": float(np.mean(delays)), "edge": edge, "error": error}
+
+
+def fb_ramp(body, shift, period):
+    """A detector-and-pump deck (meas/mismatch.pump_deck) whose fb delay starts each point at `shift` (s: the delay
+    that repeats the saved run's own fb, consistent with the detector's held state) and moves linearly to the point's
+    own delay over the first period, instead of starting there: the detector then follows fb to its new place as in
+    the closed loop, where a start at the new place put it on its other branch (fb a whole period off; module text).
+    MeasError when the deck does not have the delay source's lines once each."""
+    old_v, old_r = "\nvtau ntau 0 dc ", "\nrtau ntau 0 1meg\n"
+    if body.count(old_v) != 1 or body.count(old_r) != 1:
+        raise MeasError("the detector-and-pump deck has no single delay source vtau ntau (its form changed)")
+    ramp = (f"\nrtau ntgt 0 1meg\nvlock nlock 0 dc {shift * 1e12:.6f}\nrlock nlock 0 1meg\n"
+            f"btau ntau 0 v = v(ntgt) + (v(nlock) - v(ntgt)) * max(0, 1 - time / {period:.6g})\n")
+    return body.replace(old_v, "\nvtau ntgt 0 dc ").replace(old_r, ramp)
+
+
+def high_time(t, v, level, t_from, t_to):
+    """The time (s) that v spends above level between t_from and t_to, v linear between its samples. MeasError for
+    unequal or unordered tables or a window outside them."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasError("high_time: time and value must be equal finite tables, time strictly in order")
+    if not t[0] - 1e-14 <= t_from < t_to <= t[-1] + 1e-14:
+        raise MeasError(f"high_time: window {t_from:.4g} .. {t_to:.4g} s outside the record")
+    inner = (t > t_from) & (t < t_to)
+    tt = np.concatenate([[t_from], t[inner], [t_to]])
+    vv = np.concatenate([[np.interp(t_from, t, v)], v[inner], [np.interp(t_to, t, v)]]) - level
+    a, b, dt = vv[:-1], vv[1:], np.diff(tt)
+    both = (a > 0) & (b > 0)
+    cross = (a > 0) != (b > 0)
+    frac = np.where(cross, np.where(a > 0, a, b) / np.where(cross, np.abs(a - b), 1.0), 0.0)
+    return float(np.sum(dt * both) + np.sum(dt * frac))
 
 
 def static_verdict(static, failed):
@@ -449,7 +534,7 @@ def main(argv=None):
         code = trim[16 * RATE_CODE + band]
 
         # ---- the static error's parts (see the module text): the line's curve, the nominal's grid and balance ----
-        st = {"curve": None, "grid": None, "gain": None, "runs": 0, "reason": None}
+        st = {"curve": None, "grid": None, "gain": None, "runs": 0, "own": 0, "reason": None}
 
         def e_curve(v):
             return curve_at(st["curve"][:2], v)
@@ -457,23 +542,23 @@ def main(argv=None):
         def d_curve(v):
             return curve_at((st["curve"][0], st["curve"][2]), v)
 
-        def curve_runs(levels):
-            """(vctl, e, d) of the nominal macro held at each of levels (curve_deck), from its lock run's state
-            (d: fb less the nearest edge of phb0, the detector's reference); each point's start checked
-            (check_start). Its retries come from the static part's budget."""
+        def held_runs(tag, lines, state, levels):
+            """(vctl, e, d) of a macro (lines: the nominal's or a seed's) held at each of levels (curve_deck), from
+            the saved state of its run at the lock point (d: fb less the nearest edge of phb0, the detector's
+            reference); each point's start checked (check_start). Its retries come from the static part's budget."""
             probes = ["phb0", "xdut.fb"]
             for attempt, (opts, solver) in enumerate(SOLVERS_FAR):
-                name = "curve" if attempt == 0 else f"curve_{solver}"
+                name = tag if attempt == 0 else f"{tag}_{solver}"
                 try:
-                    _, text = run_deck(name, curve_deck(flat, band, levels, PERIOD, STEP, CURVE_PERIODS,
-                                                        nominal["state"], guess, pump_lines(code), probes,
+                    _, text = run_deck(name, curve_deck(lines, band, levels, PERIOD, STEP, CURVE_PERIODS,
+                                                        state, guess, pump_lines(code), probes,
                                                         f"{name}_pt", options=opts),
                                        folder=folder, levels=(), need=[f"point_done_{k}" for k in range(len(levels))])
                     parts = text.split("Initial Transient Solution")[1:]
                     if len(parts) != len(levels):
                         raise MeasError(f"{name}: {len(parts)} operating points for {len(levels)} points")
                     for part in parts:
-                        check_start(op_listing("Initial Transient Solution" + part), nominal["state"], vdd,
+                        check_start(op_listing("Initial Transient Solution" + part), state, vdd,
                                     START_TOL, MAX_SUPPLY_A)
                     break
                 except MeasError as exc:
@@ -488,7 +573,7 @@ def main(argv=None):
                 e, d = curve_point(w["time"], w["fb"], w["phb0"], w["phb0"], vdd / 2, PERIOD, 0.0)
                 es.append(e)
                 ds.append(d)
-            return levels, es, ds
+            return list(levels), es, ds
 
         def drive_of(res):
             """The detector's drive of a run at the lock point: its two inputs, phb0 (its reference) and fb, over
@@ -504,14 +589,15 @@ def main(argv=None):
                     "fb": period_table(waves["time"], waves["fb"], t_a, PERIOD),
                     "shift": d_mean - d_last, "d": d_mean, "state": res["state"]}
 
-        def pump_points(tag, part, drive, vs, extra=(), guide=False):
+        def pump_points(tag, part, drive, vs, extra=(), guide=False, kd=1.0):
             """The pump's net charge per cycle (C) at each vctl of vs, fb moved by the line's curve from the lock
-            point (and by each extra delay of `extra`, [(vctl, delay)]), in one run of the detector-and-pump deck;
+            point (kd times the curve's move: a seed's own scale, see own_scale) (and by each extra delay of `extra`,
+            [(vctl, delay)]), in one run of the detector-and-pump deck;
             each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled. st["first"]
             keeps each point's figure from its first run (PUMP_PERIODS long, like a seed's spacing run, for the
             split check)."""
-            pts = [(v, drive["shift"] + d_curve(v) - d_curve(vctl)) for v in vs]
-            pts += [(v, drive["shift"] + d_curve(v) - d_curve(vctl) + dt) for v, dt in extra]
+            pts = [(v, drive["shift"] + kd * (d_curve(v) - d_curve(vctl))) for v in vs]
+            pts += [(v, drive["shift"] + kd * (d_curve(v) - d_curve(vctl)) + dt) for v, dt in extra]
             out = [None] * len(pts)
             first = [None] * len(pts)
             todo = list(range(len(pts)))
@@ -527,11 +613,11 @@ def main(argv=None):
                 for attempt, (opts, held, run_name) in enumerate(tries):
                     try:
                         st["runs"] += len(sub)
-                        run_deck(run_name, pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code,
-                                                     periods, PERIOD, STEP, f"{run_name}_pt",
-                                                     ic=drive["state"] if held is not None else None,
-                                                     options=opts, hold_detector=bool(held)), folder=folder,
-                                 levels=(), need=[f"point_done_{k}" for k in range(len(sub))])
+                        body = pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code, periods, PERIOD,
+                                         STEP, f"{run_name}_pt", ic=drive["state"] if held is not None else None,
+                                         options=opts, hold_detector=bool(held))
+                        run_deck(run_name, fb_ramp(body, drive["shift"], PERIOD), folder=folder, levels=(),
+                                 need=[f"point_done_{k}" for k in range(len(sub))])
                         break
                     except MeasError as exc:
                         if attempt == len(tries) - 1 or len(static_retries) >= STATIC_RETRIES:
@@ -544,7 +630,20 @@ def main(argv=None):
                               f"part's own budget): again{' with KLU' if nxt[0] else ''}, {how}", file=sys.stderr)
                 again = []
                 for j, k in enumerate(todo):
-                    w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl"])
+                    w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl", "up", "dn"])
+                    # the detector's branch: its up pulse less its dn pulse, a cycle, must be the point's own offset
+                    # of fb against the reference (within BRANCH_TOL), not that a whole period off
+                    t_a, t_b = (periods - 3) * PERIOD, periods * PERIOD
+                    pulses = (high_time(w["time"], w["up"], vdd / 2, t_a, t_b)
+                              - high_time(w["time"], w["dn"], vdd / 2, t_a, t_b)) / 3
+                    d_pt = drive["d"] + pts[k][1] - drive["shift"]
+                    if abs(pulses - d_pt) > BRANCH_TOL:
+                        msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the detector's up less dn pulse is "
+                               f"{pulses * 1e12:+.1f} ps a cycle where fb lies {d_pt * 1e12:+.1f} ps from the "
+                               f"reference: the detector runs a period off")
+                        if not guide:
+                            raise MeasError(msg + ", can't decide")
+                        print(msg + " (a point of the nominal's grid only guides the search)", file=sys.stderr)
                     if periods == PUMP_PERIODS:
                         _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
                         late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
@@ -570,11 +669,13 @@ def main(argv=None):
             st["first"] = first
             return out
 
-        def balance(tag, part, drive, e_lock, first_q, model):
-            """A circuit's balance point (see meas/mismatch.split_step): (vctl, e*, points)."""
+        def balance(tag, part, drive, e_lock, start, model, ke=1.0, kd=1.0):
+            """A circuit's balance point (see meas/mismatch.split_step) from its measured points `start` [(vctl,
+            charge)], the lock point's first, its e and d moved by ke and kd times the line's curve (1: the nominal's
+            move; a seed's own scale from its own line's point, own_scale): (vctl, e*, points)."""
             def e_of_v(v):
-                return e_lock + e_curve(v) - e_curve(vctl)
-            pts = [(vctl, first_q)]
+                return e_lock + ke * (e_curve(v) - e_curve(vctl))
+            pts = list(start)
             while True:
                 kind, v, e = split_step(pts, model, e_of_v, 0.0, vdd, BALANCE_TOL, PUMP_STEP_V)
                 if kind == "done":
@@ -582,8 +683,57 @@ def main(argv=None):
                 if len(pts) >= PUMP_MAX_RUNS:
                     raise MeasError(f"no balance within {BALANCE_TOL * 1e12:.2f} ps after {PUMP_MAX_RUNS} points "
                                     f"({pts_text(pts)}): can't decide")
-                q, = pump_points(f"{tag}_p{len(pts)}", part, drive, [v])
+                q, = pump_points(f"{tag}_p{len(pts)}", part, drive, [v], kd=kd)
                 pts.append((v, q))
+
+        def rebalance(tag, part, drive, e_lock, q_lock, v_o, q_o, old, ke, kd):
+            """A seed's balance searched again near its own point v_o (charge q_o there, fb at the seed's own scale
+            kd), its e and d moved by ke and kd times the line's curve: secant steps from v_o, the first along the
+            slope of the charge between the points of the search before (old) nearest v_o on either side, until a
+            step moves e by BALANCE_TOL or less (at most OWN_STEPS points). Where that slope does not fall with vctl,
+            or the steps do not close, the search of balance() from the lock point (its charge q_lock: at the lock
+            point fb's delay does not depend on the scale) and v_o instead. Returns (vctl,
+            e*, points)."""
+            def e_of_v(v):
+                return e_lock + ke * (e_curve(v) - e_curve(vctl))
+            below = [p for p in old if p[0] < v_o]
+            above = [p for p in old if p[0] > v_o]
+            pts = [(v_o, q_o)]
+            if below and above:
+                (va, qa), (vb, qb) = max(below), min(above)
+                slope = (qb - qa) / (vb - va)
+                v, q = v_o, q_o
+                while slope < 0 and len(pts) <= OWN_STEPS:
+                    x = min(vdd, max(0.0, v - q / slope))
+                    x = v + max(-PUMP_STEP_V, min(PUMP_STEP_V, x - v))
+                    if abs(e_of_v(x) - e_of_v(v)) <= BALANCE_TOL:
+                        return x, float(e_of_v(x)), pts
+                    q_x, = pump_points(f"{tag}_p{len(pts)}", part, drive, [x], kd=kd)
+                    pts.append((x, q_x))
+                    if x == v:
+                        break
+                    slope = (q_x - q) / (x - v)
+                    v, q = x, q_x
+            why = ("did not close" if below and above else
+                   "have no slope (no point of the search before on both sides)")
+            print(f"{tag}: the secant steps from {v_o:.4f} V {why} (points {pts_text(pts)}): the search from the lock "
+                  "point", file=sys.stderr)
+            return balance(f"{tag}_s", part, drive, e_lock, [(vctl, q_lock)] + pts, model, ke=ke, kd=kd)
+
+        def own_scale(e_lock, d_lock, v, e_own, d_own):
+            """(ke, kd): how many times the nominal's curve a seed's own line moves e and d from the lock point to v,
+            from the seed's own macro held at v (e_own, d_own). MeasError outside OWN_SCALE (a point that is not the
+            line's: the seed is undecided)."""
+            ks = []
+            for what, lock, own, fn in (("e", e_lock, e_own, e_curve), ("d", d_lock, d_own, d_curve)):
+                k = (own - lock) / (fn(v) - fn(vctl))
+                if not OWN_SCALE[0] <= k <= OWN_SCALE[1]:
+                    raise MeasError(f"the seed's own line held at {v:.4f} V moves {what} by {(own - lock) * 1e12:+.2f} "
+                                    f"ps from the lock point, {k:.2f} times the nominal's curve "
+                                    f"({(fn(v) - fn(vctl)) * 1e12:+.2f} ps), outside {OWN_SCALE[0]} .. "
+                                    f"{OWN_SCALE[1]}: can't decide")
+                ks.append(float(k))
+            return ks[0], ks[1]
 
         def pts_text(pts):
             return "; ".join(f"{v:.4f} V: {q:+.3e} C" for v, q in pts)
@@ -593,7 +743,7 @@ def main(argv=None):
             # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
             drive_nom = drive_of(nominal)
             levels = [float(v) for v in np.linspace(0.0, vdd, CURVE_LEVELS) if abs(v - vctl) > CURVE_NEAR_V]
-            cv, ce, cd = curve_runs(levels)
+            cv, ce, cd = held_runs("curve", flat, nominal["state"], levels)
             st["curve"] = line_curve(cv + [vctl], ce + [nominal["error"]], cd + [drive_nom["d"]])
             near = [(v, e) for b, v, q, e, _ in runs["points"] if b == band and abs(v - vctl) > 1e-6]
             print("curve: the line's e and fb - phb0 against vctl: " + ", ".join(
@@ -615,7 +765,7 @@ def main(argv=None):
             print("grid: the nominal's charge per cycle along the line's curve: " + pts_text(zip(grid, gq))
                   + f"; detector gain {st['gain'] * 1e-12:.3e} C per ps at the lock point", file=sys.stderr)
             model = lambda v: float(np.interp(v, *st["grid"]))   # noqa: E731
-            v_n, e_n, pts_n = balance("nominal_bal", part_nom, drive_nom, nominal["error"], qs[0], model)
+            v_n, e_n, pts_n = balance("nominal_bal", part_nom, drive_nom, nominal["error"], [(vctl, qs[0])], model)
             bal_nom = (v_n, e_n)
             print(f"nominal: static error {e_n * 1e12:+.2f} ps (balance at vctl {v_n:.4f} V; points "
                   f"{pts_text(pts_n)})", file=sys.stderr)
@@ -646,14 +796,36 @@ def main(argv=None):
                 dev = (st["first"][0] - res["q"]) / st["gain"]
                 if abs(res["q"]) / st["gain"] <= SPLIT_NEAR:
                     split_dev.append(abs(dev))
-                v_s, e_s, pts_s = balance(f"seed{seed}", part, drive, res["error"], q0, model)
+                v_s, e_s, pts_s = balance(f"seed{seed}", part, drive, res["error"], [(vctl, q0)], model)
+                # the seed's own line held at its balance, and the balance searched again with the seed's own scale
+                # of the curve, while the balance lies more than OWN_SPAN of the line's curve from the nearest vctl
+                # where the seed's own line was held (the lock point, or its own points), at most OWN_POINTS times
+                ke = kd = 1.0
+                held = [vctl]
+                notes = [f"split {e_s * 1e12:+.2f} ps at {v_s:.4f} V (points {pts_text(pts_s)})"]
+                for n in range(1, OWN_POINTS + 1):
+                    if min(abs(ke * (e_curve(v_s) - e_curve(h))) for h in held) <= OWN_SPAN:
+                        break
+                    _, (e_o,), (d_o,) = held_runs(f"seed{seed}_line{n}", lines, res["state"], [v_s])
+                    st["own"] += 1
+                    e_was = e_s
+                    ke, kd = own_scale(res["error"], drive["d"], v_s, e_o, d_o)
+                    q_o, = pump_points(f"seed{seed}_own{n}_p1", part, drive, [v_s], kd=kd)
+                    v_ref = v_s
+                    held.append(v_ref)
+                    old = pts_s if n == 1 else old + pts_s
+                    v_s, e_s, pts_s = rebalance(f"seed{seed}_own{n}", part, drive, res["error"], q0, v_ref, q_o,
+                                                old, ke, kd)
+                    notes.append(f"its own line held at {v_ref:.4f} V: e {e_o * 1e12:+.2f} ps (the curve's "
+                                 f"{e_was * 1e12:+.2f}), {ke:.3f} and {kd:.3f} times the nominal's move of e and d; "
+                                 f"again {e_s * 1e12:+.2f} ps at {v_s:.4f} V (points {pts_text(pts_s)})")
             except MeasError as exc:
                 failed.append((seed, str(exc)))
                 print(f"seed {seed}: static error: FAIL: {exc}", file=sys.stderr)
                 continue
             static.append((abs(e_s), e_s, seed, v_s))
-            print(f"seed {seed}: static error {e_s * 1e12:+.2f} ps (balance at vctl {v_s:.4f} V; points "
-                  f"{pts_text(pts_s)}; at the lock point the deck's charge less the macro run's, "
+            print(f"seed {seed}: static error {e_s * 1e12:+.2f} ps (balance at vctl {v_s:.4f} V; "
+                  f"{'; '.join(notes)}; at the lock point the deck's charge less the macro run's, "
                   f"{dev * 1e12:+.2f} ps of phase error)", file=sys.stderr)
         fig = summary(worst, offsets)
     except (MeasError, OSError) as exc:
@@ -677,6 +849,7 @@ def main(argv=None):
     print(f"retries = {len(retries)}")
     print(f"static_retries = {len(static_retries)}")
     print(f"pump_points = {st['runs']}")
+    print(f"own_points = {st['own']}")
     if st.get("check") is not None:
         print(f"curve_check_ps = {st['check'] * 1e12:.3f}")
     if bal_nom is not None:

@@ -14,6 +14,8 @@ WINDOW cycles of t_fb - t_phb0 - period), error_pp_ps, settle_ns, and half_drift
 mean error less its first half's: a loop still settling shows it).
 
     python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0.45 --ns 44 --out build/mismatch_loop/s11
+        [--from-ns 4]   (the edges and the settling checked from 4 ns instead of from the pump's release: seed 199 at
+        ff 0.735 V 0 C, from 0 V, switches first at 3.26 ns and its phb0 takes one short period, 195 ps, there)
     python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0 --ns 15 --out ... \
         --from-run RUN_FOLDER:seed11 [--vctl-at 0.59]   (a start from that run's saved state, vctl freed, preset
         to the run's vctl or to --vctl-at, the bench's balance, with the line stages' followers solved there: its
@@ -114,6 +116,9 @@ def main(argv=None):
     ap.add_argument("--ns", type=float, default=44.0, help="run length (ns)")
     ap.add_argument("--out", required=True, help="run folder")
     ap.add_argument("--post", action="store_true", help="only read the folder's loop.txt again")
+    ap.add_argument("--from-ns", type=float, default=None, metavar="NS",
+                    help="check the edges and the settling from NS (ns) on instead of from the pump's release (for a "
+                         "seed whose line starts switching after the release; the window is the run's end either way)")
     ap.add_argument("--from-run", default=None, metavar="FOLDER:TAG",
                     help="start from the saved state of the mismatch bench's run TAG in FOLDER (vctl0 unused)")
     ap.add_argument("--vctl-at", type=float, default=None,
@@ -134,6 +139,13 @@ def main(argv=None):
                 body = loop_deck(flat, args.band, args.code, args.vctl0, args.ns * 1e-9)
             run_deck("loop", body, folder=args.out, levels=())
         params = read_params(os.path.join(args.out, "loop.params"))
+        if args.from_ns is not None:
+            t_from = args.from_ns * 1e-9
+            if not params.get("t_start", 0.0) <= t_from < params.get("tstop", float("inf")) - (WINDOW + 2) * PERIOD:
+                raise MeasError(f"--from-ns {args.from_ns}: must lie after the pump's release and leave the window")
+            print(f"mismatch_loop: note: edges and settling checked from {args.from_ns:g} ns (the pump's release at "
+                  f"{params.get('t_start', 0.0) * 1e9:g} ns)", file=sys.stderr)
+            params["t_start"] = t_from
         waves = read_waves(os.path.join(args.out, "loop.txt"), SIGNALS)
         res = analyse_loop(waves, params)
     except (MeasError, KeyError, OSError) as exc:

@@ -402,7 +402,8 @@ def _cross(table):
     return ph[k] + (VDD / 2 - v[k]) * (ph[k + 1] - ph[k]) / (v[k + 1] - v[k])
 
 
-def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=()):
+def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(), own_line=None, first_edge=0.0,
+           wrong_branch=()):
     """The bench module with closed_macro and run_deck replaced: a three-transistor macro (one device in each of the
     detector, the pump and the filter besides), macro runs that write the phases of chain_waves (both sides; the ph
     side's rising spacings RISE; the phb side's last spacing set by the held vctl as _e_of_v; no other column: the
@@ -410,8 +411,14 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     likewise, and detector-and-pump decks whose pump current is constant: G (d - d0(tag)) a cycle, d the detector's
     offset (fb's table's crossing less its reference's, phb0's, plus fb's delay), d0 default 0 (a ramp added for the tags in unsettled; the tags in bad_pumps fail). A run from
     a saved state prints the operating point of mismatch_op_good.log, or of mismatch_op_bad.log for the tags in
-    bad_starts. Returns (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's
-    .options line."""
+    bad_starts. own_line: {seed tag: e(vctl)}, the seed's own line in its held runs (its decks seedN_lineK; default the
+    nominal's, _e_of_v). first_edge: added to the first fb edge of every held run of the line (the curve and the own
+    points) that has its phb0 edge one period before inside the run (an edge that has not settled), whose records end
+    at the run's stop time. The detector-and-pump decks write up and dn pulses of the detector's branch: up
+    max(d, 0) + 20 ps, dn max(-d, 0) + 20 ps a cycle, d the point's offset; on the other branch (d a period off, and
+    its charge likewise) for the tags in wrong_branch and for a point whose deck starts fb more than 20 ps from its
+    lock delay (no ramp, fb_ramp; the synthetic fb moves by 30 ps at most). Returns (module, list of (tag, from 0 V?)
+    of the runs made); module.decks also holds each deck's .options line."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
@@ -439,12 +446,19 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
             if ln.startswith("alter vtau"):
                 points.append((v, float(ln.split()[-1]) * PS))
         vals = {"deck_done": 1.0}
+        ramp = "\nbtau ntau 0 v = v(ntgt) + (v(nlock) - v(ntgt)) * max(0, 1 - time / 2.5e-10)\n" in body
         for k, (v, tau) in enumerate(points):
-            t = np.linspace(0.0, tstop, 801)
+            t = np.linspace(0.0, tstop, 1601)
             base = tag.split("_")[0]
-            q = G * ((d_rec + tau) - (d0(base, v) if d0 else 0.0)) / PS
+            d = d_rec + tau
+            if tag in wrong_branch or (not ramp and abs(tau) > 20 * PS):
+                d = d - T if d > 0 else d + T
+            q = G * (d - (d0(base, v) if d0 else 0.0)) / PS
             i = np.full(t.size, q / T) + (t * 2e3 if tag.split("_pt")[0] in unsettled else 0.0)
-            np.savetxt(os.path.join(folder, f"{tag}_pt{k}.txt"), np.column_stack([t, i, 0 * t, 0 * t]),
+            starts = np.arange(int(tstop / T)) * T + 60 * PS
+            up = trapezoid(t, starts, starts + max(d, 0.0) + 20 * PS)
+            dn = trapezoid(t, starts, starts + max(-d, 0.0) + 20 * PS)
+            np.savetxt(os.path.join(folder, f"{tag}_pt{k}.txt"), np.column_stack([t, i, up, dn]),
                        header="time i(vvctl) v(xdut.up) v(xdut.dn)", comments="")
             vals[f"point_done_{k}"] = 1.0
         return vals, ""
@@ -452,14 +466,22 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     good_text = read("mismatch_op_good.log").replace("\niref ", "\nxdut.vmid 0.42\nxdut.vbcp 0.4467\niref ", 1)
     good = op_listing(good_text)
 
-    def held_waves(vctl, periods):
-        """The phases of a macro run held at vctl, as (names, columns, time)."""
+    def held_waves(vctl, periods, e_of_v=_e_of_v, first=0.0, t_stop=None):
+        """The phases of a macro run held at vctl, as (names, columns, time); fb's first edge paired with a phb0
+        edge (465 ps + e) moved by `first`, the record cut at t_stop (None: not cut)."""
         ph = chain_waves(RISE, np.full(8, 31 * PS), periods=periods + 1, t0=90 * PS)
         t = ph["time"]
-        last = 33 * PS + _e_of_v(vctl)
+        last = 33 * PS + e_of_v(vctl)
         phb = chain_waves(np.r_[np.full(7, 31 * PS), last], np.full(8, 31 * PS), periods=periods + 1,
                           t0=90 * PS - T / 2)
         phb = {k: np.interp(t, phb["time"], x) for k, x in phb.items()}
+        if first:
+            early = chain_waves(np.r_[np.full(7, 31 * PS), last + first], np.full(8, 31 * PS), periods=periods + 1,
+                                t0=90 * PS - T / 2)
+            phb["p8"] = np.where(t < 530 * PS, np.interp(t, early["time"], early["p8"]), phb["p8"])
+        if t_stop is not None:
+            keep = t <= t_stop
+            t, ph, phb = t[keep], {k: x[keep] for k, x in ph.items()}, {k: x[keep] for k, x in phb.items()}
         cols = [ph[f"p{k}"] for k in range(9)] + [phb[f"p{k}"] for k in range(9)]
         names = [f"v(ph{k})" for k in range(8)] + ["v(xdut.fbb)"] + [f"v(phb{k})" for k in range(8)] + ["v(xdut.fb)"]
         cols.append(np.full(t.size, 1e-6))      # the macro's pump current: read, and compared with the deck's
@@ -480,8 +502,9 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
         if 'echo "point_done_0 = 1"' in body:          # the line's curve: one held run a point
             made.append((tag, "curve"))
             vs = [vctl] + [float(ln.split()[-1]) for ln in body.splitlines() if ln.startswith("alter vvctl")]
+            line = (own_line or {}).get(tag.split("_")[0], _e_of_v) if "_line" in tag else _e_of_v
             for k, v in enumerate(vs):
-                names, cols, t = held_waves(v, periods)
+                names, cols, t = held_waves(v, periods, line, first_edge, float(tran.split()[2]))
                 np.savetxt(os.path.join(folder, f"{tag}_pt{k}.txt"), np.column_stack([t] + cols),
                            header=" ".join(["time"] + names), comments="")
             return {"deck_done": 1.0, **{f"point_done_{k}": 1.0 for k in range(len(vs))}}, good_text * len(vs)
@@ -953,3 +976,192 @@ def test_bench_static_an_unsettled_grid_point_only_guides(monkeypatch, tmp_path,
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     assert "taken as it ends (a point of the nominal's grid only guides the search)" in err
     assert ("pump_grid_on", "pump") in made
+
+
+# ---- a seed's own line at its balance, and the settled edge of a held run ----
+
+def _rail_pump(tag, v):
+    """A pump out of compliance near the lower rail for seed 23 (its balance offset d0 rises 2000 ps per V with
+    vctl, so the balance vctl is pinned and e* follows the line there); -2 ps elsewhere."""
+    return (40 * PS + 2000 * PS * (v - 0.05)) if tag == "seed23" else -2 * PS
+
+
+def _own_scaled(k):
+    """A seed's own line that moves k times the synthetic nominal's from the lock point 0.3 V."""
+    return lambda v: _e_of_v(0.3) + k * (_e_of_v(v) - _e_of_v(0.3))
+
+
+def test_bench_static_own_line_known_answer(monkeypatch, tmp_path, capsys):
+    # seed 23's line moves 1.5 times the nominal's: d = e = -1 ps + 150 ps/V (0.3 V - v) against the pump's
+    # 40 ps + 2000 ps/V (v - 0.05 V): balance at 104/2150 V = 0.04837 V, e* = +36.74 ps. The split alone (the
+    # nominal's move: 89/2100 V) gives +24.76 ps, twice the move +48.18 ps: both fail
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, own_line={"seed23": _own_scaled(1.5)})
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert float(out.split("static_error_ps = ")[1].split()[0]) == pytest.approx(36.744, abs=0.35)
+    assert "static_signed_ps = 36." in out and "static_worst_seed = 23" in out and "static_undecided = 0" in out
+    assert float(out.split("static_worst_vctl_v = ")[1].split()[0]) == pytest.approx(0.04837, abs=0.0003)
+    line = next(ln for ln in err.splitlines() if ln.startswith("seed 23: static error"))
+    assert "split +24.7" in line or "split +24.8" in line
+    assert "its own line held at 0.04" in line and "1.500 and 1.500 times the nominal's move" in line
+    # one own point for seed 23; seed 11 balances 1 ps from its lock point (within OWN_SPAN): none
+    assert ("seed23_line1", "curve") in made and not any(m[0].startswith("seed11_line") for m in made)
+    assert ("seed23_line2", "curve") not in made and "own_points = 1" in out
+
+
+def test_bench_static_own_line_moving_the_wrong_way_is_undecided(monkeypatch, tmp_path, capsys):
+    # a seed's own point that moves e the other way from the nominal's curve is not the line's: seed 23 undecided,
+    # the figure a lower bound
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, own_line={"seed23": _own_scaled(-1)})
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert "static_undecided = 1" in out and "static_bound = 1" in out and "static_error_ps = 2.000" in out
+    assert "-1.00 times the nominal's curve" in err and "can't decide" in err
+
+
+def test_bench_held_runs_read_the_settled_edge(monkeypatch, tmp_path, capsys):
+    # every held run's first fb edge 5 ps early (the followers not yet pumped up): with CURVE_PERIODS the bench reads
+    # the second edge and gets the settled answer (seed 23's own line 1.5 times the nominal's, +36.74 ps); read on
+    # 2.3 periods (the first edge) the curve and the own point both read 5 ps early, and the figure moves
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, own_line={"seed23": _own_scaled(1.5)},
+                         first_edge=-5 * PS)
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert float(out.split("static_error_ps = ")[1].split()[0]) == pytest.approx(36.744, abs=0.35)
+    curve = next(ln for ln in err.splitlines() if ln.startswith("curve:"))
+    assert "0.000 V +29.00 ps" in curve                     # the synthetic line's settled e at 0 V
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, own_line={"seed23": _own_scaled(1.5)},
+                         first_edge=-5 * PS)
+    bench.CURVE_PERIODS = 2.3
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    curve = next(ln for ln in err.splitlines() if ln.startswith("curve:"))
+    assert "0.000 V +24.00 ps" in curve
+    assert abs(float(out.split("static_error_ps = ")[1].split()[0]) - 36.744) > 2
+
+
+def test_bench_static_own_line_search_from_the_lock_point_when_the_secant_does_not_close(monkeypatch, tmp_path,
+                                                                                          capsys):
+    # no secant step allowed: the search again runs from the lock point and the own point, to the same answer
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, own_line={"seed23": _own_scaled(1.5)})
+    bench.OWN_STEPS = 0
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert float(out.split("static_error_ps = ")[1].split()[0]) == pytest.approx(36.744, abs=0.35)
+    assert "seed23_own1: the secant steps from 0.04" in err and "did not close" in err
+    assert any(m[0].startswith("seed23_own1_s_p") for m in made)
+
+
+# ---- the detector's branch in the detector-and-pump deck ----
+
+def _bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_bench_h", os.path.join(ROOT, "benches", "mismatch.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_high_time_known_answer_and_bad_input():
+    bench = _bench_module()
+    rng = np.random.default_rng(3)
+    t = np.cumsum(rng.uniform(0.5, 1.5, 3000)) * PS
+    v = trapezoid(t, [100 * PS, 600 * PS], [180 * PS, 630 * PS])          # 80 ps and 30 ps above VDD/2
+    assert bench.high_time(t, v, VDD / 2, 20 * PS, 1000 * PS) == pytest.approx(110 * PS, abs=0.05 * PS)
+    assert bench.high_time(t, v, VDD / 2, 150 * PS, 1000 * PS) == pytest.approx(60 * PS, abs=0.05 * PS)
+    assert bench.high_time(t, VDD - v, VDD / 2, 20 * PS, 1000 * PS) == pytest.approx(870 * PS, abs=0.1 * PS)
+    with pytest.raises(MeasError):
+        bench.high_time(t, v, VDD / 2, 0.0, 10 * t[-1])                   # window outside the record
+    with pytest.raises(MeasError):
+        bench.high_time(t[::-1], v, VDD / 2, 20 * PS, 100 * PS)           # time out of order
+    with pytest.raises(MeasError):
+        bench.high_time(t, v[:-1], VDD / 2, 20 * PS, 100 * PS)            # unequal tables
+
+
+def test_fb_ramp_moves_fb_from_the_lock_delay_over_the_first_period():
+    from meas.mismatch import pump_deck
+    bench = _bench_module()
+    part = ["N.xdut.xpfd.n1 xdut.up phb0 0 0 nmos_rvt nfin=2", "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.vbcp 0 nmos_rvt"]
+    ph = np.linspace(0, T, 11)
+    tab = (ph, np.where(ph < T / 2, VDD, 0.0))
+    body = pump_deck(part, [(0.1, 57e-12), (0.0, 61e-12)], tab, tab, {"xdut.vbcp": 0.44, "xdut.vmid": 0.42}, 8, 4, T,
+                     4e-12, "p")
+    out = bench.fb_ramp(body, -0.0084e-12, T)
+    lines = out.splitlines()
+    assert "vtau ntgt 0 dc 57.000000" in lines and "vlock nlock 0 dc -0.008400" in lines
+    assert "btau ntau 0 v = v(ntgt) + (v(nlock) - v(ntgt)) * max(0, 1 - time / 2.5e-10)" in lines
+    assert "alter vtau dc = 61.000000" in lines               # each point's own delay, as before
+    assert "vtau ntau" not in out and "v(ntau)" in out        # fb reads the ramped node
+    with pytest.raises(MeasError, match="delay source"):
+        bench.fb_ramp(body.replace("vtau ntau", "vdel ntau"), 0.0, T)
+
+
+def test_bench_static_a_point_on_the_detectors_other_branch_is_not_taken(monkeypatch, tmp_path, capsys):
+    # seed 23's second point runs on the detector's other branch (its pulses a period off): the seed is undecided,
+    # the figure a lower bound; without the ramp of fb (fb_ramp) the synthetic detector starts there for every point
+    # more than 20 ps from its lock delay: seed 23's balance near the rail is undecided too
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump, wrong_branch={"seed23_p1"})
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert "static_undecided = 1" in out and "static_bound = 1" in out and "static_error_ps = 2.000" in out
+    assert "seed23_p1 point 0" in err and "the detector runs a period off, can't decide" in err
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=_rail_pump)
+    bench.fb_ramp = lambda body, shift, period: body
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert "static_undecided = 1" in out and "the detector runs a period off" in err
+    assert "(a point of the nominal's grid only guides the search)" in err   # the grid's far points: a note only
+
+
+def test_bench_static_a_second_own_point_where_the_balance_moved_far(monkeypatch, tmp_path, capsys):
+    # seed 23's pump balances at d = +14 ps (mid-range: the charge set by d alone) and its own line moves 0.6 times
+    # the nominal's: the split's balance at 0.15 V, its own point there moves it to 0.05 V, 6 ps of curve away (more
+    # than OWN_SPAN), so a second own point is held at 0.05 V; e* stays d0 = +14 ps, the balance vctl 0.05 V (the
+    # nominal's scale gives 0.15 V, twice the move 0.225 V)
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
+                         d0=lambda tag, v: 14 * PS if tag == "seed23" else -2 * PS,
+                         own_line={"seed23": _own_scaled(0.6)})
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert float(out.split("static_error_ps = ")[1].split()[0]) == pytest.approx(14.0, abs=0.35)
+    assert float(out.split("static_worst_vctl_v = ")[1].split()[0]) == pytest.approx(0.05, abs=0.004)
+    assert ("seed23_line1", "curve") in made and ("seed23_line2", "curve") in made and "own_points = 2" in out
+    line = next(ln for ln in err.splitlines() if ln.startswith("seed 23: static error"))
+    assert line.count("its own line held at") == 2 and "0.600 and 0.600 times" in line
+
+
+# ---- benches/mismatch_loop.py: the analysis of a closed loop from a later time (--from-ns) ----
+
+def _loop_folder(tmp_path, e=20 * PS):
+    """A closed loop's loop.txt and loop.params: phb0 rising every period from 2.5 ns with one short period (195 ps)
+    at 2.75 ns, as a seed whose line starts late, and fb e after each phb0 edge (static error e), 20 ns."""
+    r = np.concatenate([[2.5e-9, 2.75e-9], 2.945e-9 + T * np.arange(69)])
+    t = np.arange(0.0, 20e-9 + 1e-15, 2 * PS)
+    cols = {"phb0": trapezoid(t, r, r + T / 2), "fb": trapezoid(t, r + e, r + e + T / 2)}
+    cols["vctl"] = np.full(t.size, 0.3)
+    for k in range(4):
+        cols[f"smp{k}"] = np.zeros(t.size)
+    names = ["phb0", "xdut.fb", "xdut.vctl", "smp0", "smp1", "smp2", "smp3"]
+    data = np.column_stack([t] + [cols[n.split(".")[-1]] for n in names])
+    np.savetxt(tmp_path / "loop.txt", data, header=" ".join(["time"] + [f"v({n})" for n in names]), comments="")
+    (tmp_path / "loop.params").write_text(f"vdd = {VDD}\nperiod = {T}\nwindow_cycles = 40\nt_start = 2.3e-09\n"
+                                          "tstop = 2e-08\n")
+    return str(tmp_path)
+
+
+def test_mismatch_loop_from_ns_skips_a_late_start(tmp_path, capsys):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_loop", os.path.join(ROOT, "benches", "mismatch_loop.py"))
+    ml = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ml)
+    folder = _loop_folder(tmp_path)
+    base = ["--seed", "199", "--band", "11", "--code", "8", "--vctl0", "0.1", "--out", folder, "--post"]
+    assert ml.main(base) == 1                                   # from the release: the short period fails it
+    assert "are 195.00 ps apart" in capsys.readouterr().err
+    assert ml.main(base + ["--from-ns", "4"]) == 0
+    out, err = capsys.readouterr()
+    assert "static_error_signed_ps = 20.000" in out and "half_drift_ps = 0.000" in out   # a sign or 2x fails
+    assert "edges and settling checked from 4 ns" in err
+    for bad in ("1", "19"):                                     # before the release, or no window left after it
+        assert ml.main(base + ["--from-ns", bad]) == 1
+        assert "--from-ns" in capsys.readouterr().err

@@ -185,6 +185,35 @@ def test_table_row_at_one_load_only_is_reported(tmp_path):
     assert cells[3] == "none" and cells[5] == "3" and "no figure at 0.15 fF" in cells[9]
 
 
+def test_table_doubled_run_in_two_parts(tmp_path):
+    # the doubled run split by bench into two signoff sims gives the same table as one run, both names in it
+    nominal, doubled = good_runs()
+    _, whole = run_table(tmp_path, csv_text(nominal), csv_text(doubled, X2))
+    lim = write(tmp_path, "limits.toml", LIMITS)
+    a = write(tmp_path, "a.csv", csv_text(nominal))
+    b1 = write(tmp_path, "b1.csv", csv_text([r for r in doubled if r[0] == "err"], X2))
+    b2 = write(tmp_path, "b2.csv", csv_text([r for r in doubled if r[0] != "err"], X2))
+    out = str(tmp_path / "parts.md")
+    args = ["--values", a, "--run", "RUN-A at commit aaaa", "--limits", lim, "--config", no_rows(tmp_path),
+            "--out", out]
+    assert wt.main(args + ["--values2x", b1, "--run2x", "RUN-B at commit bbbb",
+                           "--values2x", b2, "--run2x", "RUN-C at commit cccc"]) == 0
+    text = open(out).read()
+    assert "RUN-B at commit bbbb; and RUN-C at commit cccc" in text
+    assert text.split("| row |")[1] == whole.split("| row |")[1]
+    assert line_of(text, "err", SS)[3:6] == ["4", "+20.0 %", "6"]
+    # a row at a corner in both parts fails (two runs of one bench), in either order
+    both = write(tmp_path, "both.csv", csv_text(doubled, X2))
+    for first, second in ((b1, both), (both, b1)):
+        assert wt.main(args + ["--values2x", first, "--run2x", "x", "--values2x", second, "--run2x", "y"]) == 1
+    # a part without its name, or a name without its part, fails
+    assert wt.main(args + ["--values2x", b1, "--run2x", "x", "--values2x", b2]) == 1
+    assert wt.main(args + ["--values2x", b1, "--run2x", "x", "--run2x", "y"]) == 1
+    # an empty part fails
+    empty = write(tmp_path, "empty.csv", HEAD)
+    assert wt.main(args + ["--values2x", b1, "--run2x", "x", "--values2x", empty, "--run2x", "y"]) == 1
+
+
 def test_table_swapped_runs_fail(tmp_path):
     nominal, doubled = good_runs()
     rc, _ = run_table(tmp_path, csv_text(doubled, X2), csv_text(nominal))

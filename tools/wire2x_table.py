@@ -2,12 +2,15 @@
 """Writes doc/wire2x.md: every locked row's figure and margin at the nominal and at the doubled wire load.
 
     python3 tools/wire2x_table.py --values RUN/spec/values.csv --run "COMMAND at commit HASH" \
-        --values2x RUN2X/spec/values.csv --run2x "COMMAND at commit HASH" [--out doc/wire2x.md]
+        --values2x RUN2X/spec/values.csv --run2x "COMMAND at commit HASH" [--values2x ... --run2x ...] \
+        [--out doc/wire2x.md]
 
 On ASAP7 nothing analog is drawn, so the layout step is a run with every wire load doubled (cwire 0.15 fF ->
 0.3 fF, `signoff sim ... --at cwire=0.3e-15`) and a report of the change in each margin. --values is the whole
 `signoff run` (its points are named by the corner alone: the locked corners' cwire of 0.15 fF), --values2x the
-doubled run (points 'CORNER cwire=3e-16'); a file given in the other's place fails. For each row of the locked
+doubled run (points 'CORNER cwire=3e-16'); a file given in the other's place fails. The doubled run may come in
+parts (some benches in one signoff sim, the rest in another): --values2x and --run2x once each a part, paired in
+order; a row at a corner that two parts both give fails (two runs of one bench). For each row of the locked
 limits, then each of the configuration's own rows (--config, signoff/patap.toml), and each corner it is judged at: the figure at each load, the margin to the limit at each (in % of the
 limit, signed: negative when missed; for a limit of 0, in the row's unit), the change, and the figure's source
 (tools/results_table.py's mapping). Where a run printed several values at one point, the worst (least margin)
@@ -190,28 +193,38 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--values", required=True, help="spec/values.csv of the whole signoff run at 0.15 fF")
     ap.add_argument("--run", required=True, help="that run: the command and the commit")
-    ap.add_argument("--values2x", required=True, help="spec/values.csv of the doubled run at 0.3 fF")
-    ap.add_argument("--run2x", required=True, help="that run: the command and the commit")
+    ap.add_argument("--values2x", required=True, action="append",
+                    help="spec/values.csv of the doubled run at 0.3 fF (once for each part of it)")
+    ap.add_argument("--run2x", required=True, action="append",
+                    help="that run: the command and the commit (once for each --values2x, in the same order)")
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "patap.limits.toml"))
     ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "patap.toml"),
                     help="the configuration whose own [[spec]] rows follow the locked ones")
     ap.add_argument("--out", help="the file to write (default: print)")
     args = ap.parse_args(argv)
     try:
-        if not args.run.strip() or not args.run2x.strip():
+        if not args.run.strip() or not all(r.strip() for r in args.run2x):
             raise TableError("each run needs its name: the command and the commit (--run, --run2x)")
+        if len(args.values2x) != len(args.run2x):
+            raise TableError(f"{len(args.values2x)} doubled runs (--values2x) but {len(args.run2x)} names (--run2x)")
         try:
             corners, rows = load_rows(args.limits, args.config)
         except (OSError, tomllib.TOMLDecodeError, ValueError) as exc:
             raise TableError(f"cannot read the limits {args.limits} and the configuration {args.config}: "
                              f"{exc}") from None
         nominal = read_values(args.values, rows, corners, None)
-        doubled = read_values(args.values2x, rows, corners, DOUBLED_F)
         if not nominal:
             raise TableError(f"{args.values} holds no figure")
-        if not doubled:
-            raise TableError(f"{args.values2x} holds no figure")
-        text = build(corners, list(rows.values()), nominal, doubled, args.run, args.run2x)
+        doubled = {}
+        for path in args.values2x:
+            part = read_values(path, rows, corners, DOUBLED_F)
+            if not part:
+                raise TableError(f"{path} holds no figure")
+            twice = sorted(set(part) & set(doubled))
+            if twice:
+                raise TableError(f"{path}: row {twice[0][0]} at {twice[0][1]} is also in an earlier doubled run")
+            doubled.update(part)
+        text = build(corners, list(rows.values()), nominal, doubled, args.run, "; and ".join(args.run2x))
     except TableError as exc:
         print(f"wire2x_table: {exc}", file=sys.stderr)
         return 1
