@@ -76,8 +76,9 @@ none, so the charge changes sign inside it, and a balance near a rail (the pump 
 static error there, decided like any other. The nominal's own balance gives static_nominal_ps. The figure is the
 largest |e*| over the seeds. Against closed loops of the same seeds from the loop bench's preset (make
 mismatch-loop, benches/mismatch_loop.py; schematic): at tt seeds 163, 127 and 67 within 0.05, 0.01 and 0.26 ps, at
-ff 0.735 V 0 C seeds 199, 163 and 67 within 0.86, 0.03 and 0.15 ps (the bench low at 199, which balances mid-range,
-where about 0.6 ps is the closed loop's ripple on vctl that a held vctl leaves out; doc/mismatch-static-error.md,
+ss 0.665 V 0 C seeds 199, 163 and 67 within 0.32, 0.19 and 0.24 ps, at ff 0.735 V 0 C seeds 199, 163, 67 and 127
+within 0.86, 0.03, 0.15 and 0.57 ps (the bench low at 199, which balances mid-range there, where about 0.6 ps is the
+closed loop's ripple on vctl that a held vctl leaves out; doc/mismatch-static-error.md,
 its last section; before the own points, the second edge and fb moved in, 1.12 to 3.57 ps at tt, the bench low by 4
 to 7 % at seeds near the lower rail, and 0.25 to 1.31 ps at ff 0 C, seed 163's balance there on the detector's other
 branch). Cost of the own points and the longer curve points: about a quarter of the bench's run, 3 to 5 minutes of
@@ -242,7 +243,7 @@ CURVE_PERIODS = 3.3      # a curve point (the nominal's or a seed's own): the ed
                          # 0.0338 and 0.0980 V: +55.21, +56.86, +56.92, settled +56.97 ps; +52.95, +54.33, +54.39,
                          # +54.46 ps); near vdd the second edge within 0.01 ps of the settled figure (seed 67 at
                          # 0.6809 V, 12 periods). On 2.3 periods (the first edge, until this change) the bench read
-                         # 1.5 to 1.7 ps low at the seeds near the lower rail (schematic, these runs by hand)
+                         # 1.5 to 1.7 ps low at the seeds near the lower rail (schematic, diagnostic runs outside the bench)
 OWN_SPAN = 5e-12         # s: a seed's own line is held at its balance when the balance lies more than this much of
                          # the line's curve (e's move) from the nearest vctl where its own line was held (the lock
                          # point, or an own point before); the split's line part, taken from the nominal's shape,
