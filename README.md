@@ -31,30 +31,30 @@ the row's. The reference stage feeds only the samplers, which need a coarse edge
 
 ## Results
 
-Made by CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+Made by CI's run of commit b0fe98a (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 43.17 | 40.34 | 42.46 | 48.15 | 59.94 | schematic |
-| static_phase_error | <= 5 ps | 0.1667 | 0.2239 | 0.8881 | 0.1453 | 0.3952 | schematic |
-| power | <= 5 mW | 2.416 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.416 |  |  |  |  | schematic |
+| lock_start | >= 25 ps | 43.12 | 42.41 | 44.31 | 47 | 58.74 | schematic |
+| static_phase_error | <= 5 ps | 0.0067 | 2.845 | 1.874 | 2.102 | 1.615 | schematic |
+| power | <= 5 mW | 2.352 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.352 |  |  |  |  | schematic |
 | range_low | <= 3.2 GHz | 1.874 | 1.233 | 1.326 | 2.842 | 2.591 | schematic |
 | range_high | >= 4.8 GHz | 8.268 | 5.985 | 6.789 | 10.17 | 9.398 | schematic |
 | band_overlap | >= 10 % | 54.52 | 35.84 | 43.44 | 71.86 | 71.49 | schematic |
-| bandwidth_low | >= 15 MHz | 17.6 | 21.02 | 17.51 | 20.93 | 20.69 | model |
-| bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 37.51 | 36.62 | model |
-| supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.022 | model |
+| bandwidth_low | >= 15 MHz | 17.6 | 21.02 | 17.51 | 21.68 | 20.69 | model |
+| bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 35.13 | 36.62 | model |
+| supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.056 | model |
 | cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
-| model_agreement | <= 20 % | 24.89 | 26.08 | 24.6 | 54.66 | 26.83 | model and schematic |
-| tap_spacing | <= 6 ps | 11.11 | 13.75 | 12.93 | 8.957 | 9.618 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 58.04 | 54.77 | 59.39 | 62.09 | 49.17 | schematic |
+| model_agreement | <= 20 % | 33.84 | 27.75 | 31.14 | 41.74 | 36.01 | model and schematic |
+| tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 56.85 | 53.79 | 66.8 | 63.83 | 62.53 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
-| mismatch_sigma | >= 14 and <= 16 mV | 15.04 | 15.04 | 15.04 | 15.04 | 15.04 | schematic |
+| mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
 | logic_cases | >= 6 | 24 |  |  |  |  | model |
 | logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
@@ -67,45 +67,25 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | flow_hold_fast | >= 0 ns | none |  |  |  |  | schematic |
 | flow_derate | >= 5 % | none |  |  |  |  | schematic |
 | flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
+| model_agreement_decided | <= 0 (project's row) | 1 | 0 | 1 | 0 | 1 | model and schematic |
+| static_phase_error_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
 
-Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (at four corners a lower
-bound over 20 %, agree_bound = 1: one sign still above 10 % at its run's end, which in that run lasted the model's
-90 % crossing plus 1.25 times its 90-10 time, a rule since replaced by runs sized from the model's settling; 54.66 % at ff 0.735 V 0 C, 4.42 % and met before the line and the trim changed;
-what is left is the transistors' static error moving with vctl, which the model's one detector offset leaves out;
-three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch at
-every corner (49 to 62 ps from the split balance point, set by the pump's offsets; at ss 0 C and ff 0 C one or two
-seeds are undecided and the figure is a lower bound), and the flow rows (not built). The stretch row random_jitter
-is not built. The configuration's own rows model_agreement_decided and static_phase_error_mismatch_decided (a lower
-bound flagged by its bench fails them) came after this run, which has no figure for them; by its figures they would
-fail where the bounds above stand (model_agreement at four corners, the mismatch static error at ss 0 C and ff 0 C).
+Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (lower bounds at tt, ss 0 C
+and ff 100 C, agree_bound = 1; what is left is the transistors' static error moving with vctl, which the model's one
+detector offset leaves out; three attempts recorded), tap_spacing at every corner (three attempts recorded),
+static_phase_error_mismatch at every corner (53.8 to 66.8 ps, every seed decided, set by the pump's offsets; three
+pump attempts at block level recorded, none in the cells; closed loops of three seeds at tt, ss 0 C and ff 0 C agree
+with the bench within 0.26, 0.32 and 0.86 ps: doc/mismatch-static-error.md), and the flow rows (not built). The
+stretch row random_jitter is not built. The project's row model_agreement_decided fails where model_agreement's
+figure is a lower bound.
 
-Since that run one circuit changed (b91061d: the PFD's reference is phb0, so that the detector compares the row's
-own nodes). Runs of it, each at the corners named, schematic: the loop bench at every corner (`signoff sim
-signoff/patap.toml loop -j 5` on 3f2e654) locked everywhere with static errors of 0.0067 ps at tt, 2.845 ps at ss
-100 C, 1.874 ps at ss 0 C, 2.102 ps at ff 0 C and 1.615 ps at ff 100 C, the last four larger than before (the lanes'
-unscaled 20 fF on phb0 against fb's replica of 20 fF x cscale gives 0.67 ps of the 2.85 ps at ss 100 C:
-doc/failures/loop-static-error-corners-after-refpath.md), power 2.352 mW at tt; the mismatch bench at tt 53.33 ps
-(the reference's and tap 0's paths' share 0.24 ps of sigma against 2.37 before: doc/static-error-budget.md). Three
-pump designs for static_phase_error_mismatch were tried at block level and none went into the cells
-(doc/attempts/static_phase_error_mismatch-1.md .. -3.md: sigma 3.00 to 4.61 ps and worst 6.49 to 12.84 ps at tt
-against the row's 5 ps); the row stays pending with its best figure. With doubled loads the loop bench on these
-circuits (`make wire2x WIRE2X_BENCHES=loop` on 75aa3de) fails lock_corners at ss 100 C and ss 0 C and holds it at tt,
-ff 0 C and ff 100 C (doc/failures/wire2x-ss100c-lock-after-refpath.md). The model bench at every corner on 75aa3de
-(`signoff sim signoff/patap.toml model -j 5`) gives the table's bandwidth_low, bandwidth_high, supply_ripple_jitter and
-cold_start figures again at the printed precision (17.51 to 21.02 MHz, 32.94 to 37.51 MHz, 1.02 to 2.58 ps, 0.37
-us). The tuning and step benches' figures above are of the circuits before the change (the step bench at tt after it:
-doc/costs/step.md).
-
-With every wire load doubled (doc/wire2x.md, from CI's run of commit 83c9a6e and the doubled run of the same
-circuits; the step and mismatch benches were not run with doubled loads on them): lock_corners fails at ss 0.665 V
-0 C, where the line's wider fine tune moved the lock point to about 0.47 V and the pump's dum follower's offset
-weakens the restoring force there, so the run has not settled by 44 ns (doc/failures/
-wire2x-ss0c-lock-near-follower-offset.md; four attempts at the follower recorded, doc/attempts/
-lock_corners_wire2x-1.md .. -4.md). ff 0.735 V 0 C, which failed the same way before, now locks (band 11 at 0.47
-V). Every other binding row with a figure holds there with 10 % of margin or more: bandwidth_low 17.33 MHz at tt
-(15.6 %; 4.7 % before the trim table took in the doubled loads), range_high 5.38 GHz at ss 0.665 V 100 C (12.1 %;
-7.5 % before the line's follower was widened), bandwidth_high 38.84 MHz at ff 0.735 V 100 C (13.7 %),
-supply_ripple_jitter 2.52 ps at ss 0.665 V 0 C (15.9 %), range_low 2.82 GHz at ff 0.735 V 0 C (11.8 %).
+With every wire load doubled (doc/wire2x.md, from CI's run of b0fe98a and the doubled run of the same circuits in two
+parts, every bench in it): lock_corners fails at ss 0.665 V 100 C and ss 0.665 V 0 C, where the lock points lie at
+0.42 to 0.46 V and the pump's dum follower's offset weakens the restoring force, so the runs have not settled by
+44 ns (doc/failures/wire2x-ss100c-lock-after-refpath.md, wire2x-ss0c-lock-near-follower-offset.md; four attempts
+at the follower recorded, doc/attempts/lock_corners_wire2x-1.md .. -4.md); the mismatch bench leaves one or two
+seeds undecided at tt, ff 0 C and ff 100 C there (static_phase_error_mismatch_decided). The other rows' margins at
+both loads are in that file.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -114,11 +94,11 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit bc08efb (`bash .ci/run` on a clean clone with ../shared beside it and an empty
-HOME, 8 cores, nothing else on the machine) took 62.9 minutes (aim: 30) and ended in SIGNOFF OPEN; its `signoff run`
-took 62.3 minutes and 408.1 core-minutes (aim: about 200, so a 2-core machine would need about 3.4 hours and not
-land within CI's 120 minutes); 629 tests passed in 3.0 minutes beside it. Both aims stay on signoff/pending (ci_time,
-bench_cost). The paragraphs below are of the earlier runs they name.
+The final run: CI's run of commit b0fe98a (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores, the last three minutes of a doubled mismatch run beside its start) took 77.4 minutes (aim: 30) and
+ended in SIGNOFF OPEN; its `signoff run` took 76.4 minutes and 465.2 core-minutes (aim: about 200; the mismatch
+bench's own points, which make its static figure agree with closed loops, cost about a quarter of that bench's run);
+640 tests passed in 5.6 minutes beside it. Both aims stay on signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
 
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
 took 67.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);

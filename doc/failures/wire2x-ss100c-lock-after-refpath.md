@@ -27,3 +27,11 @@ lock vctl), nor was the detector's offset against vctl at ss with doubled loads.
 Fix: not made. The follower's offset against vctl is the pump's, whose redesign (doc/attempts/
 static_phase_error_mismatch-1.md .. -3.md) is not in the cells. lock_corners at ss 100 C and ss 0 C with doubled
 loads stands failing.
+
+Again on commit 5aeb164 (the design inputs regenerated from the model bench's runs of 28468b0; the same bands, pump
+codes and presets at every corner): `make wire2x WIRE2X_BENCHES='loop tuning model step logic' WIRE2X_JOBS=5` gave
+the loop bench's figures of the table above at every corner to the printed digit (ss 100 C: drift 8.97 mV, -3.36
+ps; ss 0 C: 39.96 mV, -3.58 ps), and the step bench with doubled loads model_agreement 89.19 % at ss 100 C, whose
+loop has not settled (29.28, 16.89, 5.93 and 32.56 % at tt, ss 0 C, ff 0 C and ff 100 C). doc/wire2x.md is generated
+from that run, the doubled mismatch run of 7e05ba0 and CI's whole run; lock_corners at ss 100 C and ss 0 C with
+doubled loads stands failing there.
