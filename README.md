@@ -97,7 +97,8 @@ transistor; no layout) or from the loop model on block measurements of the schem
 The final run: CI's run of commit b0fe98a (`bash .ci/run` on a clean clone with ../shared beside it and an empty
 HOME, 8 cores, the last three minutes of a doubled mismatch run beside its start) took 77.4 minutes (aim: 30) and
 ended in SIGNOFF OPEN; its `signoff run` took 76.4 minutes and 465.2 core-minutes (aim: about 200; the mismatch
-bench's own points, which make its static figure agree with closed loops, cost about a quarter of that bench's run);
+bench's own points, which make its static figure agree with closed loops, cost about a quarter of that bench's run; on a 2-core machine that is about 3.9 hours, so CI there would not land
+within its 120 minutes);
 640 tests passed in 5.6 minutes beside it. Both aims stay on signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
 
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
