@@ -8,8 +8,12 @@
 #   make mismatch-diag  the mismatch bench through signoff with a diagnostic's arguments (MM_ARGS, into MM_TAG's folder)
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
+#   make rbias      the bias's own bench through signoff at one corner (CORNER, RBIAS_ARGS): operating point, bandwidth, line slope
 #   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
 #   make pump-mc    a recorded pump attempt (PUMP_ATTEMPT) behind the pfd under mismatch, vctl held, by seed (design tool)
+#   make ripple     the loop deck with the 20 mVpp 5 MHz supply ripple on transistors (RIPPLE_CORNERS) against the model
+#   make ripple-point  one other lock point under the ripple at one corner (CORNER, RIPPLE_POINT, RIPPLE_TAG)
+#   make ripple-blocks  the line's and the reference path's vctl slopes (rho) and the detector offset's vctl slope (sigma) at one corner (CORNER, RB_ARGS)
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
@@ -25,7 +29,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity pump-mc logic signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -99,6 +103,24 @@ pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) -D "sensargs=$(SENS_ARGS)" \
 	  --out build/signoff/pfd-sensitivity$(PFD_TAG)-$(CORNER)
 
+# The bias's own bench at one corner through signoff, into build/signoff/rbias$(RBIAS_TAG)-$(CORNER) (benches/rbias.py:
+# rbias's branch currents, regions and outputs over vdd +-5 % with the twelve stages' gates on vbp/vbn, how fast vbp
+# and vbn follow the supply (.ac), and the line's supply slope with rbias live, with its outputs held fixed, held as
+# a perfect current replica would hold them and only vbn so held, and at a second iref; RBIAS_ARGS, e.g. "--iref2-ua 0"
+# or "--no-line"; doc/rbias.md). About 11 minutes of one core a corner. It runs from build/rbias-benches.toml, a copy
+# of signoff/patap.toml with the command bench rbias added, whose arguments come from an entry of [vars] set by -D.
+# No row of the specification reads it; the sign-off configuration does not hold it.
+RBIAS_ARGS ?=
+RBIAS_TAG ?=
+build/rbias-benches.toml: signoff/patap.toml Makefile
+	mkdir -p build
+	{ sed -e '0,/^\[library\]/s//[vars]\nrbiasargs = ""\n\n[library]/' signoff/patap.toml; \
+	  printf '\n[[bench]]\nname = "rbias"\ncommand = "python3 benches/rbias.py $$rbiasargs"\n'; \
+	  printf 'cell = %s\nminutes = 40\n' '$(PFD_CELLS)'; } > $@
+rbias: venv built-netlists build/rbias-benches.toml
+	signoff sim build/rbias-benches.toml rbias --corner $(CORNER) -D "rbiasargs=$(RBIAS_ARGS)" \
+	  --out build/signoff/rbias$(RBIAS_TAG)-$(CORNER)
+
 # A design exploration of the pump under mismatch (tools/pump_mc.py, outside signoff): the pump of one recorded
 # attempt (tools/pump_variants.py --attempt PUMP_ATTEMPT) behind the tree's pfd and rbias, vctl held, the detector's
 # offset by seed at one corner. KIT_CELLS is a netlist holding the kit's BUFx4_ASAP7_75t_R (any signoff run folder's
@@ -124,6 +146,52 @@ mismatch-loop: venv
 	  SIGNOFF_NETLIST=$(MM_RUN)/spec/mismatch/$(CORNER)/cells.spice SPICE_USERINIT_DIR=$(MM_RUN)/spice \
 	  $(PYTHON) benches/mismatch_loop.py --seed $$s --band $(BAND) --code $(CODE) --vctl0 $(VCTL0) $(MM_LOOP_ARGS) \
 	  --out build/mismatch_loop/$(CORNER)-s$$s > build/mismatch_loop/$(CORNER)-s$$s.out 2>&1 & done; wait
+
+# The supply ripple on transistors (row supply_ripple_jitter's check): the loop deck with the specification's 20 mVpp
+# 5 MHz ripple on the macro's supply (tools/ripple_deck.py writes it from benches/loop.sp), run to 260 ns at each of
+# RIPPLE_CORNERS at once, each into its own folder, through build/ripple-benches.toml (signoff/patap.toml with the
+# deck bench ripple added; no row of the specification reads it); then benches/ripple_post.py reads each run against
+# the model at the same band and pump code (the model bench's parameter set of the corner, RIPPLE_PARAMS) and
+# writes build/ripple/CORNER.txt. About an hour of one core a corner.
+RIPPLE_CORNERS ?= tt_0p70v_25c ss_0p665v_0c
+RIPPLE_PARAMS ?= tests/cases
+build/ripple-benches.toml: signoff/patap.toml Makefile
+	mkdir -p build
+	{ sed -e '0,/^\[library\]/s//[vars]\nrbargs = ""\n\n[library]/' signoff/patap.toml; \
+	  printf '\n[[bench]]\nname = "ripple"\ndeck = "build/ripple/ripple.sp"\npost = "python3 benches/ripple_post.py"\nminutes = 180\n'; \
+	  printf '\n[[bench]]\nname = "ripple_blocks"\ncommand = "python3 benches/ripple_blocks.py $$rbargs"\n'; \
+	  printf 'cell = %s\nminutes = 60\n' '$(PFD_CELLS)'; } > $@
+build/ripple/ripple.sp: benches/loop.sp tools/ripple_deck.py
+	$(PYTHON) tools/ripple_deck.py --out $@
+ripple: venv built-netlists build/ripple-benches.toml build/ripple/ripple.sp
+	status=0; for c in $(RIPPLE_CORNERS); do signoff sim build/ripple-benches.toml ripple --corner $$c \
+	  --out build/signoff/ripple-$$c > build/ripple/sim-$$c.log 2>&1 & done; wait; \
+	for c in $(RIPPLE_CORNERS); do $(PYTHON) benches/ripple_post.py --dir build/signoff/ripple-$$c/spec/ripple/$$c \
+	  --params $(RIPPLE_PARAMS)/params_$$c.json | tee build/ripple/$$c.txt || status=1; done; exit $$status
+# One other lock point under the ripple at one corner (CORNER): RIPPLE_POINT = RATE_GHZ,BAND,CODE,VCTL0 (the rate, the
+# band and pump code, and the vctl the run starts from: the model's lock point there), into build/signoff/ripple-TAG.
+RIPPLE_POINT ?=
+RIPPLE_TAG ?= point-$(CORNER)
+ripple-point: venv built-netlists
+	@test -n "$(RIPPLE_POINT)" || { echo "make ripple-point: say RIPPLE_POINT=RATE_GHZ,BAND,CODE,VCTL0"; exit 1; }
+	mkdir -p build/ripple
+	$(PYTHON) tools/ripple_deck.py --out build/ripple/$(RIPPLE_TAG).sp --point $(RIPPLE_POINT)
+	{ cat signoff/patap.toml; printf '\n[[bench]]\nname = "ripple"\ndeck = "build/ripple/$(RIPPLE_TAG).sp"\n'; \
+	  printf 'post = "python3 benches/ripple_post.py"\nminutes = 180\n'; } > build/ripple/$(RIPPLE_TAG).toml
+	signoff sim build/ripple/$(RIPPLE_TAG).toml ripple --corner $(CORNER) --out build/signoff/ripple-$(RIPPLE_TAG) \
+	  > build/ripple/sim-$(RIPPLE_TAG).log 2>&1
+	set -o pipefail; $(PYTHON) benches/ripple_post.py --dir build/signoff/ripple-$(RIPPLE_TAG)/spec/ripple/$(CORNER) \
+	  --params $(RIPPLE_PARAMS)/params_$(CORNER).json --point $$(echo $(RIPPLE_POINT) | cut -d, -f1-3) \
+	  | tee build/ripple/$(RIPPLE_TAG).txt
+# The blocks behind the ripple's two effects that the model leaves out, at one corner (benches/ripple_blocks.py: the
+# open-loop line's and the reference path's (ck_p -> ph0) slopes against vctl and their ratio rho, and the detector's
+# offset at vctl points around the lock point and its slope sigma), through build/ripple-benches.toml's command bench
+# ripple_blocks, into build/signoff/ripple-blocks-$(CORNER). RB_ARGS: --band B --code C --vctl V0 [--period-ps 250]
+# [--dv 0.02] [--points 5]. No row of the specification reads it.
+RB_ARGS ?= --band 6 --code 8 --vctl 0.367
+ripple-blocks: venv built-netlists build/ripple-benches.toml
+	signoff sim build/ripple-benches.toml ripple_blocks --corner $(CORNER) -D "rbargs=$(RB_ARGS)" \
+	  --out build/signoff/ripple-blocks-$(CORNER)
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic

@@ -34,6 +34,11 @@ run_deck. Steps:
                             compliance of its own code
   dj_ripple_ps              last tap, pk-pk, 20 mVpp 5 MHz supply ripple: the line's part through 1 - H, the
                             part outside the loop uncorrected, at the worst lock point
+  vctl_room_mv, vctl_ripple_mv, vctl_room_after_ripple_mv, vctl_room_rate_ghz, vctl_room_band
+                            the cold starts' lock point nearest an end of its pump code's compliance once the
+                            ripple's vctl excursion there is taken off (model.figures.compliance_room): its room,
+                            the excursion's amplitude and the room left (negative: the ripple takes vctl past the
+                            compliance); no row reads them
   locked                    1 when the cold start of lock_time_us locked and held its lock point, else 0
   lock_time_us              release of reset to LOCKED (model.sequencer) at the slowest of 3.2, 3.6, 4.0, 4.4, 4.8 GHz;
                             a LOCKED state with the loop railed at the compliance (not holding its lock point), a
@@ -665,6 +670,19 @@ def run_model(params, table, where):
         print(f"settle_time_us = {max(settles) * 1e6:.4f}")
     print(f"cold_start_failures = {sum(1 for r in res if not r.ok)}")
     print(f"cold_start_at_rail = {sum(1 for r in res if r.ok and r.at_rail)}")
+    if not any(r.ok for r in res):
+        say("no room to the compliance printed: no cold start locked and held its lock point")
+        say(f"model run {time.monotonic() - t:.1f} s")
+        return
+    rooms, tight = figures.compliance_room(params, res, RIPPLE_VPP, RIPPLE_HZ)
+    say("room to the compliance at each cold start's lock point (vctl, room to the nearer end, the ripple's vctl "
+        "amplitude): " + "; ".join(f"{r.f_in_hz / 1e9:.1f} GHz band {r.band} code {r.code} {r.vctl:.3f} V "
+                                   f"{r.room_v * 1e3:.0f} mV {r.ripple_v * 1e3:.1f} mV" for r in rooms))
+    print(f"vctl_room_mv = {tight.room_v * 1e3:.2f}")
+    print(f"vctl_ripple_mv = {tight.ripple_v * 1e3:.2f}")
+    print(f"vctl_room_after_ripple_mv = {tight.after_ripple_v * 1e3:.2f}")
+    print(f"vctl_room_rate_ghz = {tight.f_in_hz / 1e9:.2f}")
+    print(f"vctl_room_band = {tight.band}")
     say(f"model run {time.monotonic() - t:.1f} s")
 
 

@@ -4,38 +4,59 @@ K {}
 V {}
 S {}
 E {}
-C {code_shown.sym} -480 -1120 0 0 {name=notes only_toplevel=false value="* rbias: replica bias of the patap delay line (ASAP7, BSIM-CMG through OSDI).
-* Topology:
+C {code_shown.sym} -480 -1350 0 0 {name=notes only_toplevel=false value="* rbias: the bias of the patap delay line (ASAP7, BSIM-CMG through OSDI): a fixed-current mirror whose
+* diode-connected replicas of a stage's header and footer give the starving gates vbp and vbn; vbcp for the pump and
+* vmid for the filter's preset.
+* Topology and sizes:
 *   iref (10 uA pushed in) -> diode Nd0 nmos_rvt nfin=2 l=42n; vbcp joins iref through an always-on pass gate
 *     (Ntn/Ntp, no dc current), so vbcp is the gate voltage of a diode-connected nmos_rvt nfin=2 l=42n carrying
 *     10 uA, as the pump expects.
-*   header replica: Nm1 (nmos_rvt nfin=8 l=42n, gate on the iref diode) sinks 40 uA (mirror ratio) through the enable
-*     switch Nse1 from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/32 of a stage header (nfin=64): vbp.
-*   footer replica: Nm2 (pmos_rvt nfin=8 l=42n, gate vbp) sources about 160 uA (4x Nrp's, by the mirror ratio;
-*     a hand figure) into the diode-connected Nrn, nmos_rvt
-*     nfin=2 l=42n = 1/32 of a stage footer (nfin=64): vbn.
-*     The replicas run at about 20 and 80 uA a fin, so the stage footers and headers limit the current only
-*     a little (light starving); with a fixed iref, the limit stays put over process and temperature. Nm1 and
-*     Nm2 have 8 fins (twice the first cut's) so that vbp and vbn recharge the gates of the line's twenty
-*     headers and footers quickly (doc/failures/dl-bias-settling.md).
+*   header replica: Nm1 (nmos_rvt nfin=8 l=42n, gate on the iref diode) sinks through the enable switch Nse1
+*     (nmos_rvt nfin=2 l=21n) from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/32 of a stage header
+*     (nfin=64): vbp.
+*   footer replica: Nm2 (pmos_rvt nfin=8 l=42n, gate vbp) sources into the diode-connected Nrn, nmos_rvt nfin=2
+*     l=42n = 1/32 of a stage footer (nfin=64): vbn.
+*   Nm1 and Nm2 have four times the fins of the diodes that gate them (twice the first cut's), so that vbp and vbn
+*     recharge the gates of the twelve stages' headers and footers quickly (doc/failures/dl-bias-settling.md);
+*     l=42n for the mirrors and replicas, as for the stages' headers and footers (flicker noise).
+*   The mirrors do not saturate (doc/failures/rbias-mirror-triode.md): Nm1's drain is vbp less Nse1's drop, 0.041 to
+*     0.085 V against a Vdsat of 0.135 to 0.193 V, and Nm2's |Vds| is vdd - vbn, 0.077 to 0.105 V against 0.266 to
+*     0.334 V. Both run in triode at every corner and over vdd +-5 %, so the replicas carry 14.2 to 28.9 uA (Nm1) and
+*     23.9 to 58.3 uA (Nm2), not the 40 and 160 uA of the fin ratios, and their currents rise with the supply. The
+*     replicas run at 7 to 15 and 12 to 29 uA a fin, so a stage's header and footer (32 times the fins) would pass
+*     0.45 to 0.93 and 0.76 to 1.87 mA at the replicas' own Vds: light starving.
 *   vmid: a stack of five equal diode-connected nmos_slvt nfin=12 l=21n from vdd to vss; vmid is the third
 *     node from vss, 3/5 vdd. It is the level at which the band search holds vctl: the search keeps the
 *     slowest band whose delay at vmid is under the period, so the locked vctl lies below vmid by up to one
-*     band step of fine tune (at 4 GHz 0.02 to 0.20 V below it in bench tuning); 3/5 vdd keeps that inside 0.15 V .. vmid
-*     at every corner. Equal devices make the ratio independent of process and temperature; nfin=12 for an
-*     output resistance of tens of kOhm (the preset of the loop filter).
+*     band step of fine tune; 3/5 vdd keeps that inside 0.15 V .. vmid at every corner. Equal devices make the
+*     ratio independent of process and temperature; nfin=12 for an output resistance of tens of kOhm (the preset of
+*     the loop filter). The stack carries 0.5 to 9.2 uA.
 *   enable: en = 1 biases on; en = 0 opens Nse1, pulls vbp to vdd (Npu) and vbn to vss (Npd, from the
 *     inverter Nie/Nien), which stops the line. vbcp and vmid stay on (iref comes from outside).
-* Measured (schematic; bench tuning, benches/tuning.py: rbias from 10 uA in each of the line's runs, its
-* outputs averaged over the last period with the line switching; the mean over the sixteen bands' runs):
-*   corner           vbn      vbp      vmid
-*   tt_0p70v_25c     0.611 V  0.131 V  0.420 V
-*   ss_0p665v_100c   0.580    0.113    0.399
-*   ss_0p665v_0c     0.589    0.106    0.399
-*   ff_0p735v_0c     0.636    0.165    0.441
-*   ff_0p735v_100c   0.629    0.170    0.441
-*   (spread over the sixteen runs at most 2.3 mV; vbcp and the en = 0 state are not measured by this bench)
-* Known weaknesses: vmid is a plain ratio of vdd; the mirrors feeding the replicas have little headroom.
+* Measured (schematic; bench rbias, `make rbias CORNER=C`, benches/rbias.py, doc/rbias.md: rbias with the twelve
+* stages' gates on vbp and vbn, DC over vdd +-5 % and .ac; the line's slope ph0 -> fbb on the open-loop macro at the
+* corner's 4 GHz lock point, rbias live and with vbp and vbn held by ideal sources as a perfect current replica would
+* hold them, a fixed Vsg below vdd and a fixed Vgs above vss):
+*   corner          I(Nm1) I(Nm2) Vds/Vdsat vbp     vbn     vmid    dvbp  dvbn  f_vbp   f_vbn   line slope    replica
+*                   uA     uA     Nm1  Nm2  V       V       V       /dvdd /dvdd MHz     MHz     live ps/V     ps/V
+*   tt_0p70v_25c    21.06  38.49  0.37 0.31 0.131   0.611   0.420   0.46  0.80  256     412     -220.2        -170.2
+*   ss_0p665v_100c  14.17  23.86  0.22 0.26 0.112   0.580   0.399   0.35  0.79  230     361     -227.2        -165.2
+*   ss_0p665v_0c    15.33  26.50  0.25 0.28 0.106   0.589   0.399   0.39  0.81  272     412     -301.0        -234.6
+*   ff_0p735v_0c    28.95  58.33  0.63 0.37 0.164   0.637   0.441   0.62  0.77  233     419     -176.9        -144.6
+*   ff_0p735v_100c  26.77  51.58  0.53 0.33 0.169   0.630   0.441   0.55  0.78  205     377     -168.8        -132.1
+*   (vbp, vbn, vmid at the corner's vdd; dvbp, dvbn: least-squares slopes over vdd +-5 %, dvmid/dvdd 0.600 at every
+*   corner; f_vbp, f_vbn: where (vbp - vdd) / vdd and vbn / vdd depart from their DC values by 1/sqrt(2) of them, a
+*   single pole's -3 dB frequency.)
+* What the mirror costs the line: the headers' Vsg rises by 0.38 to 0.65 V and the footers' Vgs by 0.77 to 0.81 V a
+*   volt of supply, and the replicas' currents by 2.6 to 4.3 and 3.3 to 4.7 % a 10 mV (d ln I / d vdd). A perfect
+*   current replica would lower the line's supply slope by 18.3 % (ff_0p735v_0c) to 27.3 % (ss_0p665v_100c), 22.7 %
+*   at tt (the mirror adds 22 to 37 % to a perfect replica's slope), 15 to 20 points of it the header's; fixed
+*   levels instead would raise the slope by 4 to 22 %. With iref at 5 uA Nm1 comes nearer saturation and the slope
+*   falls by 2.7 to 14.1 % (the line 1.7 to 6.3 ps slower). The bias follows the supply to 205 MHz or more, far above
+*   the specification's 5 MHz ripple, at which it acts as at DC. A replica loop holding the gate drives (doc/rbias.md,
+*   'A replica loop') is not in this cell: it would move vbp and vbn at every corner and with them every design input.
+* Known weaknesses: vmid is a plain ratio of vdd; the mirrors run in triode (above); from a cold start the outputs
+* settle for nanoseconds (1.2 to 1.9 ns after every net at 0 V, vbn was still 0.38 to 0.46 V, doc/rbias.md).
 * No resistors (the kit has none) and no ideal sources. Every local net carries \{cwire\} to vss; junction areas
 * by the devices' per-fin rule (sym/nfet.sym, sym/pfet.sym)."}
 C {ipin.sym} -480 -120 0 0 {name=p1 lab=iref}

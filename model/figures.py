@@ -9,6 +9,9 @@ Frequency Synthesizing Applications', section 3.2 (model.loop), on the corner's 
              frequency plus the buffers' (uncorrected); the worst
   cold start: model.sequencer.cold_start at each rate (with the rate code that model.trim.rate_code gives it); the
              slowest
+  room:      at each cold start's lock point, its vctl's distance to the nearer end of its pump code's compliance, and
+             the vctl excursion that the supply ripple asks there (the loop moves vctl to cancel the line's part of
+             the ripple: amplitude A |S_line| |H(f_rip)| / K_DL); the least room less that excursion
 """
 from __future__ import annotations
 
@@ -17,7 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.loop import bandwidth_hz, lock_point, loop_k, ripple_jitter_pp
+from model.loop import bandwidth_hz, h_mag, lock_point, loop_k, ripple_jitter_pp, supply_sensitivity_at
 from model.params import N_BANDS
 from model.sequencer import cold_start
 from model.trim import expand_table, index, rate_codes
@@ -104,3 +107,35 @@ def cold_starts(params, table, rates_hz=COLD_RATES_HZ, seed=1):
     res = [cold_start(params, f, table, seed=seed) for f in rates_hz]
     slowest = max(res, key=lambda r: math.inf if (r.lock_time_s is None or not r.ok) else r.lock_time_s)
     return res, slowest
+
+
+@dataclass
+class Room:
+    f_in_hz: float
+    band: int
+    code: int
+    vctl: float
+    room_v: float          # distance to the nearer end of the code's compliance (V; negative: outside it)
+    ripple_v: float        # the ripple's vctl amplitude there (V)
+
+    @property
+    def after_ripple_v(self):
+        return self.room_v - self.ripple_v
+
+
+def compliance_room(params, results, ripple_vpp=0.02, f_rip=5e6):
+    """(every Room, the least by room_v less ripple_v) over the cold starts that locked and held (results of
+    cold_starts). ValueError when none did."""
+    rooms = []
+    for r in results:
+        if not r.ok:
+            continue
+        lo, hi = params.vctl_range(r.icp)
+        v = r.final_vctl
+        k = loop_k(params, r.band, v, r.icp)
+        s_line, _ = supply_sensitivity_at(params, r.band, v)
+        amp = ripple_vpp / 2.0 * abs(s_line) * float(h_mag(k, f_rip, 1.0 / r.f_in_hz)) / abs(params.kdl(r.band, v))
+        rooms.append(Room(r.f_in_hz, r.band, r.icp, v, min(v - lo, hi - v), amp))
+    if not rooms:
+        raise ValueError("no cold start locked and held: no lock point to measure the room of")
+    return rooms, min(rooms, key=lambda x: x.after_ripple_v)

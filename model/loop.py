@@ -232,6 +232,27 @@ def supply_sensitivity_at(params, band, vctl):
     return params.line_s_per_v, params.buf_s_per_v
 
 
+def ripple_tap_per_volt(k, f_rip, period_s, s_line, s_out, kdl, sigma=0.0, kdl_in=0.0):
+    """The last tap's time against the clock input per volt of a supply ripple at f_rip (s/V, complex), with the
+    two terms that the row's formula (ripple_jitter_pp) leaves out:
+
+        tap / v = S_out + S_line [E + H (sigma - kdl_in) / G],   G = kdl + sigma,
+
+    kdl = |dD/dvctl| of the line (s/V), sigma = d offset / d vctl (s/V, signed: the detector's static offset
+    against vctl, so that the loop's equilibrium D - T = offset(vctl) moves as vctl follows the ripple),
+    kdl_in = |d/d vctl| of the reference path ck -> phb0 (the input stage is a line stage on the same vctl, so the
+    loop's correction moves it too). The loop moves vctl by H S_line v / G; the line then leaves
+    S_line v - kdl H S_line v / G = S_line v (E + H sigma / G) and the reference path S_out v - kdl_in H S_line v / G.
+    With sigma = kdl_in = 0 it is S_out + S_line E, the row's formula. K is the loop constant a cycle (loop_k, which
+    has G in it where the parameters hold an offset table)."""
+    g = kdl + sigma
+    if not g > 0:
+        raise ParamsError(f"ripple_tap_per_volt: K_DL + sigma = {g!r} s/V is not positive")
+    e = complex(e_of(k, f_rip, period_s))
+    h = 1.0 - e
+    return s_out + s_line * (e + h * (sigma - kdl_in) / g)
+
+
 def ripple_jitter_pp(params, band, vctl, ripple_vpp=0.02, f_rip=5e6, period_s=None, icp_code=None, k=None,
                      table=None):
     """Deterministic jitter at the last tap, peak to peak (s), for a sinusoidal supply ripple.

@@ -466,3 +466,50 @@ def test_delay_one_point_equals_the_array_path_and_refuses_outside():
             p.delay(3, bad)
         with pytest.raises(ParamsError):
             p.delay(3, np.array([bad]))
+
+
+def _cold(f, band, code, vctl, ok=True):
+    from model.sequencer import ColdStart
+    return ColdStart(f_in_hz=f, locked=ok, cal_fail=False, false_lock=False, lock_clk=10, lock_time_s=1e-7,
+                     settle_time_s=1e-7, band=band, icp=code, final_error_s=0.0, final_vctl=vctl, held=ok)
+
+
+def test_compliance_room_known_answer_both_orders_and_none():
+    # synthetic: compliance 0.15 .. 0.55 V, K_DL = 8 ln2 R C_fine = 53.2 ps/V, S_line -200 ps/V
+    p = synthetic(line_s_per_v=-200e-12, buf_s_per_v=0.0)
+    near_top = _cold(4e9, 5, 7, 0.53)        # 20 mV from the top
+    middle = _cold(4e9, 5, 7, 0.35)          # 200 mV from either end
+    for order in ([near_top, middle], [middle, near_top]):
+        rooms, tight = figures.compliance_room(p, order)
+        assert tight.vctl == 0.53 and tight.room_v == pytest.approx(0.02, abs=1e-12)
+    k = loop_k(p, 5, 0.53, 7)
+    from model.loop import h_mag
+    want = 0.01 * 200e-12 * float(h_mag(k, 5e6, 250e-12)) / kdl_analytic()
+    assert tight.ripple_v == pytest.approx(want, rel=1e-6)
+    assert 0.3 * 0.01 * 200 / 53.2 < tight.ripple_v <= 0.01 * 200 / 53.2 * 1.0001   # |H| <= 1: A |S| / K_DL at most
+    assert tight.after_ripple_v == pytest.approx(0.02 - tight.ripple_v)     # negative here: 28 mV of excursion
+    # a lock point below the bottom end counts as negative room; one that did not hold is left out
+    rooms, tight = figures.compliance_room(p, [_cold(4e9, 5, 7, 0.14), _cold(4e9, 5, 7, 0.53, ok=False)])
+    assert len(rooms) == 1 and tight.room_v == pytest.approx(-0.01, abs=1e-12)
+    with pytest.raises(ValueError):
+        figures.compliance_room(p, [_cold(4e9, 5, 7, 0.3, ok=False)])
+
+
+def test_ripple_tap_per_volt_reduces_to_the_row_formula_and_takes_sigma_and_the_input_stage():
+    from model.loop import e_of, ripple_tap_per_volt
+    k, f, t = 0.04, 5e6, 250e-12
+    s_line, s_out, kdl = -300e-12, -50e-12, 150e-12
+    e = complex(e_of(k, f, t))
+    base = ripple_tap_per_volt(k, f, t, s_line, s_out, kdl)
+    assert base == pytest.approx(s_out + s_line * e, rel=1e-12)
+    # quasi-static (H ~ 1, E ~ 0): the line leaves S_line sigma / (kdl + sigma); the input stage takes kdl_in / kdl
+    # of the line's ripple back out of the reference path
+    slow = ripple_tap_per_volt(k, 1.0, t, s_line, 0.0, kdl, sigma=-50e-12)
+    assert slow.real == pytest.approx(s_line * (-50e-12) / 100e-12, rel=1e-6)    # +150 ps/V: sign flips
+    slow = ripple_tap_per_volt(k, 1.0, t, s_line, s_out, kdl, kdl_in=kdl / 8)
+    assert slow.real == pytest.approx(s_out - s_line / 8, rel=1e-6)               # -50 + 37.5 ps/V
+    # a sigma of the other sign moves it the other way
+    up = ripple_tap_per_volt(k, 1.0, t, s_line, 0.0, kdl, sigma=+50e-12)
+    assert up.real == pytest.approx(s_line * 50e-12 / 200e-12, rel=1e-6)
+    with pytest.raises(ParamsError):
+        ripple_tap_per_volt(k, f, t, s_line, s_out, kdl, sigma=-kdl)

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""The supply-ripple run on transistors: benches/loop.sp with the specification's ripple on the macro's supply.
+
+    python3 tools/ripple_deck.py [--loop benches/loop.sp] --out build/ripple/ripple.sp [--stop-ns 260]
+        [--point RATE_GHZ,BAND,CODE,VCTL0]
+
+The closed loop of the loop bench, unchanged in every other line (the same presets, drives, loads and ties), with
+a 20 mVpp 5 MHz sine on vdd from the run's start (the clock drivers and iref stay on their own clean supply vddb:
+the forwarded clock arrives from outside the macro), run to --stop-ns, and the clock input ck_p and the buffered
+last tap fbb saved beside the loop deck's own vectors (benches/ripple_post.py measures the last tap against the
+clock input). The default 260 ns is the loop bench's 44 ns of lock, 16 ns for the ripple's own start to die away
+(the loop's time constant is 6 to 10 ns at every corner) and one whole ripple period, 200 ns, to measure over.
+--point runs another lock point than the loop deck's 4 GHz presets: the input rate, the band and pump code (for
+every corner alike: run it at one corner) and the vctl that the run starts from (the model's lock vctl there, so
+that the run starts near lock). Each edit must match the loop deck exactly once, so that a change there fails here instead of leaving a deck that
+runs without the ripple. The deck it writes says that it is generated, and by what.
+"""
+import argparse
+import os
+import re
+import sys
+
+RIPPLE_VPP = 0.020
+RIPPLE_HZ = 5e6
+LOOP_STOP = "44n"
+
+
+def edits(stop_ns):
+    """(old, new) pairs: each old text must occur exactly once in the loop deck."""
+    stop_s = f"{stop_ns * 1e-9:.4g}"
+    return [
+        ("vdd vdd 0 {vdd}\n",
+         "* the specification's supply ripple on the macro's supply, from the run's start (tools/ripple_deck.py)\n"
+         f".param ripple_vpp = {RIPPLE_VPP:g}\n.param ripple_hz = {RIPPLE_HZ:g}\n"
+         "vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz} 0 0 0)\n"),
+        (f"tran 3p {LOOP_STOP} 0 3p uic\n", f"tran 3p {stop_ns:g}n 0 3p uic\n"),
+        ("let tstop = 44e-9\n", f"let tstop = {stop_s}\n"),
+        # the supply's mean and the power over the last whole ripple period (the loop deck's last 10 ns would read
+        # vdd at one phase of the ripple)
+        ("meas tran iavg avg i(vdd) from=34n to=44n\n",
+         f"meas tran iavg avg i(vdd) from={stop_ns - 200:g}n to={stop_ns:g}n\n"),
+        ("meas tran vddm avg v(vdd) from=34n to=44n\n",
+         f"meas tran vddm avg v(vdd) from={stop_ns - 200:g}n to={stop_ns:g}n\n"),
+        ('echo "tstop = 4.4e-08" >> loop.params\n',
+         f'echo "tstop = {stop_s}" >> loop.params\n'
+         f'echo "ripple_vpp = {RIPPLE_VPP:g}" >> loop.params\necho "ripple_hz = {RIPPLE_HZ:g}" >> loop.params\n'),
+        ("save v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch\n",
+         "save v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(vdd) vdd#branch "
+         "v(ck_p) v(xdut.xtop.fbb)\n"),
+        ("wrdata loop.txt v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3)\n",
+         "wrdata loop.txt v(phb0) v(xdut.xtop.fb) v(xdut.xtop.vctl) v(smp0) v(smp1) v(smp2) v(smp3) v(ck_p) "
+         "v(xdut.xtop.fbb) v(vdd)\n"),
+    ]
+
+
+def point_edits(rate_ghz, band, code, vctl0):
+    """(old, new) pairs that move the run to another lock point (see --point)."""
+    if not (3.0 <= rate_ghz <= 5.0 and 0 <= band <= 15 and 0 <= code <= 15 and 0.0 <= vctl0 <= 0.8):
+        raise ValueError(f"--point {rate_ghz},{band},{code},{vctl0}: out of range")
+    period = 1.0 / (rate_ghz * 1e9)
+    return [
+        (".param period = 250p\n", f".param period = {period:.6g}\n"),
+        (re.compile(r"^\.func bandcode\(t\) = .*\n", re.M), f".func bandcode(t) = {{{band}}}\n"),
+        (re.compile(r"^\.func icpcode\(t\) = .*\n", re.M), f".func icpcode(t) = {{{code}}}\n"),
+        (".func vctl0f(t) = {0.1}\n", f".func vctl0f(t) = {{{vctl0:g}}}\n"),
+        ('echo "period = 2.5e-10" >> loop.params\n', f'echo "period = {period:.6g}" >> loop.params\n'),
+    ]
+
+
+def make_deck(text, stop_ns, point=None):
+    if not stop_ns >= 244:
+        raise ValueError(f"--stop-ns {stop_ns}: the run must hold the loop bench's 44 ns of lock and one whole "
+                         "ripple period (200 ns) after it")
+    todo = edits(stop_ns) + (point_edits(*point) if point else [])
+    for old, new in todo:
+        if isinstance(old, str):
+            n = text.count(old)
+            what = old.strip()
+        else:
+            n = len(old.findall(text))
+            what = old.pattern
+        if n != 1:
+            raise ValueError(f"the loop deck holds {n} copies of {what!r} (one expected): "
+                             "tools/ripple_deck.py no longer matches it")
+        text = text.replace(old, new) if isinstance(old, str) else old.sub(lambda m: new, text)
+    first, rest = text.split("\n", 1)
+    head = ("* GENERATED by tools/ripple_deck.py from benches/loop.sp (do not edit): the loop bench with a "
+            f"{RIPPLE_VPP * 1e3:g} mVpp {RIPPLE_HZ / 1e6:g} MHz\n* sine on the macro's supply vdd, run to "
+            f"{stop_ns:g} ns, ck_p and fbb saved"
+            + (f"; at {point[0]:g} GHz, band {point[1]}, pump code {point[2]}, from vctl {point[3]:g} V" if point else "")
+            + ".\n")
+    return first.replace("patap loop:", "patap ripple (generated from the loop deck):", 1) + "\n" + head + rest
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--loop", default=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                   "benches", "loop.sp"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--stop-ns", type=float, default=260.0)
+    ap.add_argument("--point", default=None, metavar="RATE_GHZ,BAND,CODE,VCTL0")
+    a = ap.parse_args(argv)
+    try:
+        point = None
+        if a.point:
+            r, b, c, v = a.point.split(",")
+            point = (float(r), int(b), int(c), float(v))
+        with open(a.loop) as f:
+            deck = make_deck(f.read(), a.stop_ns, point)
+    except (OSError, ValueError) as exc:
+        print(f"ripple_deck: FAIL: {exc}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    with open(a.out, "w") as f:
+        f.write(deck)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

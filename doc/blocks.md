@@ -24,7 +24,7 @@ The contract between blocks. A port or block that changes is changed here first,
 | `cp` | up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss | matched current-steering charge pump; binary current trim icp[3:0]; en = 0 stops both currents. up raises vctl |
 | `lf` | vctl rst vmid vdd vss | capacitor loop filter (C x cscale) with the preset switch: rst = 1 holds vctl at vmid |
 | `dl_stage` | inp inn outp outn vctl b0 b1 b2 b3 vbn vbp vdd vss | one differential current-starved stage with its binary switched-capacitor band load (b[3:0], code 0 = least capacitance = fastest) and MOS-capacitor fine tune on vctl (vctl up = less delay) |
-| `rbias` | iref en vbn vbp vbcp vmid vdd vss | replica bias: a replica stage sets the starving bias vbn/vbp over PVT; also the pump bias and the preset level vmid. iref: 10 uA reference current from the macro's bias block, where the design needs one |
+| `rbias` | iref en vbn vbp vbcp vmid vdd vss | the line's bias: a fixed-current mirror (iref) into diode-connected replicas of a stage's header and footer (1/32 of their fins) sets the starving gates vbn/vbp, a light starving limit that moves with the supply and the corner (14 to 29 uA through the header replica; no replica loop: cells/rbias.spice, doc/rbias.md); also the pump bias vbcp and the preset level vmid (3/5 vdd). iref: 10 uA reference current from the macro's bias block, where the design needs one |
 | `phase_buf` | a y vdd vss | inverter phase buffer; one per tap per side |
 | `tspc_sampler` | d clk q vdd vss | TSPC flip-flop that samples a tap on the reference's rising edge |
 | `tspc_div8` | clk rstb q vdd vss | TSPC divide-by-8 of the input clock; clocks the logic |
@@ -126,7 +126,7 @@ a rate farther out fails cleanly.
 - Interfaces fixed for the first loop:
   - iref: 10 uA pushed into the rbias pin by the macro's bias block.
   - vbcp (rbias to cp): the gate voltage of a diode-connected nmos_rvt, nfin=2, l=42n, carrying 10 uA; the pump mirrors its currents from it.
-  - vmid (rbias to lf): the vctl preset level, the middle of the line's fine-tune range.
+  - vmid (rbias to lf): the vctl preset level at which the band search reads the line, 3/5 vdd (a stack of five equal diodes).
   - vctl: up = less delay; the range that the pump holds is its compliance at that corner (measured by meas/pump.py).
   - en (rbias) = 1 turns the biases on; cp en = 0 stops both pump currents; lf rst = 1 holds vctl at vmid (lf makes rst's inverse).
 - Loads, so that every tap sees the same load: an input stage xin (a dl_stage on the same band, vctl and biases)
