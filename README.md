@@ -31,7 +31,7 @@ the row's. The reference stage feeds only the samplers, which need a coarse edge
 
 ## Results
 
-Made by CI's run of commit b0fe98a (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+Made by CI's run of commit 6059897 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
@@ -86,7 +86,7 @@ stage on vctl; and the cold starts' lock points at tt 3.2 GHz and ss 100 C 4.4 G
 2 mV under the pump's compliance top, run away to the pump's rail on transistors under the ripple (doc/ripple.md;
 signoff/pending: supply_ripple_transistors, lock_point_room).
 
-With every wire load doubled (doc/wire2x.md, from CI's run of b0fe98a and the doubled run of the same circuits in two
+With every wire load doubled (doc/wire2x.md, from CI's run of 6059897 and the doubled run of the same circuits in two
 parts, every bench in it): lock_corners fails at ss 0.665 V 100 C and ss 0.665 V 0 C, where the lock points lie at
 0.42 to 0.46 V and the pump's dum follower's offset weakens the restoring force, so the runs have not settled by
 44 ns (doc/failures/wire2x-ss100c-lock-after-refpath.md, wire2x-ss0c-lock-near-follower-offset.md; four attempts
@@ -101,12 +101,13 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit b0fe98a (`bash .ci/run` on a clean clone with ../shared beside it and an empty
-HOME, 8 cores, the last three minutes of a doubled mismatch run beside its start) took 77.4 minutes (aim: 30) and
-ended in SIGNOFF OPEN; its `signoff run` took 76.4 minutes and 465.2 core-minutes (aim: about 200; the mismatch
-bench's own points, which make its static figure agree with closed loops, cost about a quarter of that bench's run; on a 2-core machine that is about 3.9 hours, so CI there would not land
-within its 120 minutes);
-640 tests passed in 5.6 minutes beside it. Both aims stay on signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
+The final run: CI's run of commit 6059897 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores; two 17-minute block runs of `make ripple-blocks` beside its first 20 minutes) took 70.8 minutes (aim:
+30) and ended in SIGNOFF OPEN; its `signoff run` took 70.1 minutes and 432.5 core-minutes (aim: about 200; on a
+2-core machine that is about 3.6 hours, so CI there would not land within its 120 minutes); 698 tests passed in 4.3
+minutes beside it. Its figures equal those of CI's run of b0fe98a at every row and corner (no circuit changed;
+b0fe98a's run: 77.4 minutes, 465.2 core-minutes, with a doubled mismatch run beside its start). Both aims stay on
+signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
 
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
 took 67.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);

@@ -89,11 +89,17 @@ the middle three. V is the transistors' mean vctl of the ripple run. Then `bench
 | corner | rho | detector offset at V - 40 .. V + 40 mV (ps) | sigma (ps/V) | transistors (ps) | row's formula (ps) | corrected (ps) | transistors against corrected |
 |---|---|---|---|---|---|---|---|
 | tt (V 0.367) | 0.109 | -1.52, -0.82, -0.12, +0.05, -0.23 | +21.8 | 1.278 | 1.160 | 1.124 | +13.7 % |
+| ss 100 C (V 0.339) | 0.107 | -0.91, -0.75, -0.58, -0.40, -0.27 | +8.8 | 1.083 | 1.454 | 1.230 | -11.9 % |
 | ss 0 C (V 0.355) | 0.102 | -0.15, +0.28, +0.48, +0.10, -0.22 | -4.4 | 1.926 | 2.014 | 1.767 | +9.0 % |
+| ff 0 C (V 0.396) | 0.112 | -0.04, +0.04, +0.23, +0.48, +0.54 | +10.9 | 1.464 | 0.736 | 0.655 | +123.5 % |
 | ff 100 C (V 0.460) | 0.111 | +1.11, +0.97, +0.44, -0.44, -1.77 | -35.4 | 4.386 | 0.794 | 1.988 | +120.7 % |
 
-The reference path's vctl gain is a tenth of the line's (0.102 to 0.111: one stage's of nine, less the buffer's
-share). With both terms the model lies within 14 % of the transistors at tt and ss 0 C, and at ff 100 C it moves
+The ss 100 C and ff 0 C rows ran beside CI's run of the commit that added these tools (two cores of eight). The
+reference path's vctl gain is a tenth of the line's (0.102 to 0.112: one stage's of nine, less the buffer's share).
+With both terms the model lies within 14 % of the transistors at tt, ss 100 C and ss 0 C. At ff 0 C the two terms
+do not explain the gap: the transistors' reference path and loop both carry about +0.02 to +0.03 ps/mV in phase
+with the supply that neither term gives (sigma is small and positive there); the detector's offset against the
+supply itself, with vctl held, is a candidate that no bench here measures. At ff 100 C the corrected model moves
 from a fifth of the transistors to under half: the offset there is not linear over the ripple's excursion (-35 ps/V
 over 0.44 .. 0.48 V, -66 ps/V over 0.48 .. 0.50 V), and the loop's vctl climbs to 0.49 V over the ripple's low
 half, where the slope nears the line's K_DL (133 ps/V there) and G = K_DL + sigma falls toward zero, which a slope

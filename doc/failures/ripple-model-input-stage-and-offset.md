@@ -18,6 +18,9 @@ At tt and ss 0 C the two nearly cancel; at the fast corners the second dominates
 
 Fix, in part: model.loop.ripple_tap_per_volt holds both terms (tap/v = S_out + S_line [E + H (sigma - kdl_in)/G],
 G = K_DL + sigma), benches/ripple_blocks.py measures sigma and the reference path's vctl gain on the blocks, and
-benches/ripple_post.py --blocks sets the corrected model beside each run (doc/ripple.md). Not done: the model bench
+benches/ripple_post.py --blocks sets the corrected model beside each run (doc/ripple.md): rho 0.102 to 0.112 and
+sigma -35.4 (ff 100 C) to +21.8 ps/V (tt) measured; the corrected model gives 1.124 / 1.230 / 1.767 / 0.655 /
+1.988 ps, within 14 % of the transistors at tt, ss 100 C and ss 0 C, and still under them at the fast corners (ff
+100 C: the offset's curvature over the excursion; ff 0 C: an in-phase term neither gives). Not done: the model bench
 measuring both at each corner's lock points so that the row stands on the corrected formula (signoff/pending:
 supply_ripple_transistors).
