@@ -101,12 +101,12 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit 6059897 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
-HOME, 8 cores; two 17-minute block runs of `make ripple-blocks` beside its first 20 minutes) took 70.8 minutes (aim:
-30) and ended in SIGNOFF OPEN; its `signoff run` took 70.1 minutes and 432.5 core-minutes (aim: about 200; on a
-2-core machine that is about 3.6 hours, so CI there would not land within its 120 minutes); 698 tests passed in 4.3
-minutes beside it. Its figures equal those of CI's run of b0fe98a at every row and corner (no circuit changed;
-b0fe98a's run: 77.4 minutes, 465.2 core-minutes, with a doubled mismatch run beside its start). Both aims stay on
+The final run: CI's run of commit 7549509 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores, nothing else on the machine) took 61.2 minutes (aim: 30) and ended in SIGNOFF OPEN; its `signoff run`
+took 60.5 minutes and 400.3 core-minutes (aim: about 200; on a 2-core machine that is about 3.3 hours, so CI there
+would not land within its 120 minutes); 698 tests passed in 3.5 minutes beside it. Its figures equal those of CI's
+runs of 6059897 (70.8 minutes, 432.5 core-minutes, two block runs beside its start) and b0fe98a (77.4 minutes, 465.2
+core-minutes, a doubled mismatch run beside its start) at every row and corner. Both aims stay on
 signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
 
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
