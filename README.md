@@ -31,7 +31,7 @@ the row's. The reference stage feeds only the samplers, which need a coarse edge
 
 ## Results
 
-Made by CI's run of commit 6059897 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+Made by CI's run of commit 7549509 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
