@@ -14,6 +14,7 @@
 #   make ripple     the loop deck with the 20 mVpp 5 MHz supply ripple on transistors (RIPPLE_CORNERS) against the model
 #   make ripple-point  one other lock point under the ripple at one corner (CORNER, RIPPLE_POINT, RIPPLE_TAG)
 #   make ripple-blocks  the line's and the reference path's vctl slopes (rho) and the detector offset's vctl slope (sigma) at one corner (CORNER, RB_ARGS)
+#   make loop-point the loop deck at one corner from another band and vctl preset (LOOP_POINT), and where its samplers decided
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
@@ -29,7 +30,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -192,6 +193,25 @@ RB_ARGS ?= --band 6 --code 8 --vctl 0.367
 ripple-blocks: venv built-netlists build/ripple-benches.toml
 	signoff sim build/ripple-benches.toml ripple_blocks --corner $(CORNER) -D "rbargs=$(RB_ARGS)" \
 	  --out build/signoff/ripple-blocks-$(CORNER)
+
+# The loop deck at one corner (CORNER) from another band and vctl preset (LOOP_POINT = BAND,VCTL0), its pump code
+# as the bench's, into build/signoff/loop-point-CORNER-BAND-VCTL0; then where its samplers changed against the
+# loop's phase error (tools/sampler_crossings.py): a start on the short side shows the tap-4 sampler's decision, the
+# loop bench's own start (long side) the tap-8 sampler's. A diagnostic of the lock test; no row reads it.
+LOOP_POINT ?=
+loop-point: venv built-netlists
+	@test -n "$(LOOP_POINT)" || { echo "make loop-point: say LOOP_POINT=BAND,VCTL0"; exit 1; }
+	mkdir -p build/loop-point
+	set -eo pipefail; b=$$(echo "$(LOOP_POINT)" | cut -d, -f1); v=$$(echo "$(LOOP_POINT)" | cut -d, -f2); \
+	tag=$(CORNER)-$$b-$$v; deck=build/loop-point/$$tag.sp; \
+	sed -e "s/^\.func vctl0f(t) = .*/.func vctl0f(t) = {$$v}/" -e "s/^\.func bandcode(t) = .*/.func bandcode(t) = {$$b}/" \
+	  benches/loop.sp > $$deck; \
+	grep -qx ".func vctl0f(t) = {$$v}" $$deck && grep -qx ".func bandcode(t) = {$$b}" $$deck; \
+	{ cat signoff/patap.toml; printf '\n[[bench]]\nname = "loop_point"\ndeck = "%s"\npost = "python3 benches/loop_post.py"\nminutes = 40\n' $$deck; } \
+	  > build/loop-point/$$tag.toml; \
+	signoff sim build/loop-point/$$tag.toml loop_point --corner $(CORNER) --out build/signoff/loop-point-$$tag \
+	  > build/loop-point/$$tag.log 2>&1; \
+	$(PYTHON) tools/sampler_crossings.py build/signoff/loop-point-$$tag/spec/loop_point/$(CORNER) | tee build/loop-point/$$tag.txt
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic
