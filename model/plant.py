@@ -16,10 +16,19 @@ Clocking and Frequency Synthesizing Applications', section 3.2: D[n+1] - T = (1 
 K = K_PD (K_DL + d offset/d vctl) / C_vctl (model.loop.loop_k; the thesis' I_CP K_DL / C1 for an ideal pump, one
 offset and C1 alone).
 
-Samplers (doc/blocks.md, 'The samplers' pattern'): at the reference's rising edge, tap k = 2, 4, 6, 8 holds the clock
-as it was k D / 8 earlier; with the clock high for the first half period, tap k reads 1 where frac((k D / 8 -
-phase) / T) lies in (1/2, 1), else 0. Within aperture_s of a decision edge a real sampler may read either way: the
-plant draws the bit from a seeded numpy generator.
+Detector pairing: the PFD compares the line's edge with the reference edge n periods back (n = 1 normally), so the
+error it sees is D - n T - phase. Where that error leaves the PFD's range (|e| > T - t_reset) the edge is paired
+with the neighbouring reference edge instead: n rises by one above the range and falls by one below it (never under
+0). A start at n = 2 is the two-period false lock; n = 0 (the line's edge paired with the edge that launched it,
+stable only while D < T - t_reset) is the zero-period pairing, which drives the line to its fast rail.
+
+Samplers (doc/blocks.md, 'The samplers' pattern', and the patap_ctrl contract's sampler rule): at the reference's
+rising edge, tap k = 2, 4, 6, 8 holds the clock as it was k D / 8 earlier. Each sampler has a time offset tau_k (its
+tap's edge at the sampler against the reference; positive = later) and a duty d_k (the share of the period that the
+tap reads 1 in the ideal case: 0.5); tap k reads 1 where frac(x) lies in (1 - d_k, 1), x = (k D / 8 - phase +
+tau_k) / T. The defaults (tau = 0, d = 0.5) are the ideal plant. Within aperture_s of either decision edge (frac(x)
+= 0 or 1 - d_k) a real sampler may read either way: the plant draws the bit from a seeded numpy generator. A stuck
+sampler (stuck = {k: value}) reads its value whatever the line.
 """
 from __future__ import annotations
 
@@ -34,10 +43,70 @@ TAPS = (2, 4, 6, 8)          # smp0..smp3
 DEFAULT_APERTURE_S = 5e-12
 DEFAULT_PFD_RESET_S = 30e-12  # used only where the corner's file gives no measured reset time
 PRESET_CYCLES_DEFAULT = 4.0   # preset time constant in cycles where none was measured ('within a few cycles')
+IDEAL_TAU_S = (0.0, 0.0, 0.0, 0.0)
+IDEAL_DUTY = (0.5, 0.5, 0.5, 0.5)
+# The transistor straddle at tt (the closed transistor loop at tt_0p70v_25c, schematic, commit 769fe15): t8 flipped
+# from 0 to 1 at an error of about +6.9 ps during the pull-in, so it decides at D = T + 6.9 ps: tau_8 = -6.9 ps.
+# t4 decides short of T (it read 1 at every one of the loop's last 80 cycles); its threshold is not measured yet, so
+# the stand-in puts it at D4 = T - 4 ps (straddle_samplers), to be replaced by the measured figure.
+STRADDLE_TAU8_S = -6.9e-12
+STRADDLE_D4_SHORT_S = 4e-12   # stand-in: t4's threshold this far short of T
+
+
+def straddle_samplers(period_s, tau8_s=STRADDLE_TAU8_S, d4_short_s=STRADDLE_D4_SHORT_S):
+    """(tau, duty) of the straddle plant at period T: t8's time offset tau8_s (its decision at D = T - tau8_s) and
+    t4's duty d_4 = 1/2 + d4_short_s / (2 T), which puts t4's threshold D4 = 2 (1 - d_4) T at T - d4_short_s (a
+    stand-in until the cell gives a measured figure); t2 and t6 ideal."""
+    if not (math.isfinite(period_s) and period_s > 0):
+        raise ParamsError(f"period {period_s!r} must be positive")
+    return (0.0, 0.0, 0.0, float(tau8_s)), (0.5, 0.5 + float(d4_short_s) / (2.0 * period_s), 0.5, 0.5)
+
+
+def _four(name, val, lo, hi):
+    try:
+        out = tuple(float(v) for v in val)
+    except (TypeError, ValueError):
+        raise ParamsError(f"{name} {val!r}: four numbers expected") from None
+    if len(out) != 4 or not all(math.isfinite(v) and lo <= v <= hi for v in out):
+        raise ParamsError(f"{name} {val!r}: four numbers within [{lo}, {hi}] expected")
+    return out
+
+
+def blend_params(a, b, w):
+    """The parameter set a share w of the way from set a to set b (0: a, 1: b): every number, and every list or
+    table of the same shape, linearly between them (the line's delay, the pump's currents and compliance, the
+    offsets and the capacitances); a field whose shape differs between the two (or that one of them lacks) is a's
+    below w = 1/2 and b's from it. For a slow drift between two measured corners (temperature at one supply)."""
+    from model.params import Params
+    if not (isinstance(w, (int, float)) and math.isfinite(w) and 0.0 <= w <= 1.0):
+        raise ParamsError(f"blend weight {w!r}: 0..1 expected")
+
+    def mix(x, y):
+        if isinstance(x, bool) or isinstance(y, bool):
+            return x if w < 0.5 else y
+        if isinstance(x, (int, float)) and isinstance(y, (int, float)):
+            if isinstance(x, int) and isinstance(y, int):
+                return x if w < 0.5 else y     # integers are codes (kpd_code): never between two codes
+            return (1.0 - w) * x + w * y
+        if isinstance(x, list) and isinstance(y, list) and len(x) == len(y):
+            return [mix(u, v) for u, v in zip(x, y)]
+        if isinstance(x, dict) and isinstance(y, dict) and set(x) == set(y):
+            return {k: mix(x[k], y[k]) for k in x}
+        return x if w < 0.5 else y
+
+    da, db = a.to_dict(), b.to_dict()
+    out = {k: mix(da[k], db.get(k)) for k in da}
+    out["corner"] = f"{a.corner}~{b.corner}@{w:.3f}"
+    out["source"] = {"blend": [a.corner, b.corner, w]}
+    return Params(**out)
 
 
 class Plant:
-    def __init__(self, params, f_in_hz, vctl0=None, phase_step_s=0.0, aperture_s=DEFAULT_APERTURE_S, seed=1):
+    def __init__(self, params, f_in_hz, vctl0=None, phase_step_s=0.0, aperture_s=DEFAULT_APERTURE_S, seed=1,
+                 tau_s=IDEAL_TAU_S, duty=IDEAL_DUTY, pairing=1, stuck=None, pump_scale=1.0):
+        """tau_s, duty: each sampler's time offset (s) and duty, (t2, t4, t6, t8); pairing: the detector's n at the
+        start (0, 1 or 2); stuck: {tap index 0..3: 0 or 1}, samplers that read a constant; pump_scale: the pump's
+        currents times this (0: a dead pump)."""
         self.params = params
         self.set_rate(f_in_hz)
         lo, hi = params.vctl_v[0], params.vctl_v[-1]
@@ -48,12 +117,28 @@ class Plant:
         self.phase_s = float(phase_step_s)
         self.aperture_s = float(aperture_s)
         self.rng = np.random.default_rng(seed)
+        self.tau_s = _four("tau_s", tau_s, -1e-9, 1e-9)
+        self.duty = _four("duty", duty, 0.0, 1.0)
+        if not all(0.0 < d < 1.0 for d in self.duty):
+            raise ParamsError(f"duty {duty!r}: each strictly between 0 and 1")
+        if isinstance(pairing, bool) or pairing not in (0, 1, 2):
+            raise ParamsError(f"pairing {pairing!r}: 0, 1 or 2 expected")
+        self.pairing = int(pairing)
+        self.slips = 0                # pairing moves since the start
+        self.stuck = {}
+        for k, val in dict(stuck or {}).items():
+            if isinstance(k, bool) or k not in (0, 1, 2, 3) or val not in (0, 1) or isinstance(val, bool):
+                raise ParamsError(f"stuck {stuck!r}: {{tap index 0..3: 0 or 1}} expected")
+            self.stuck[int(k)] = int(val)
+        if not (isinstance(pump_scale, (int, float)) and math.isfinite(pump_scale) and pump_scale >= 0):
+            raise ParamsError(f"pump_scale {pump_scale!r}: a number >= 0 expected")
+        self.pump_scale = float(pump_scale)
         self.band = 0
         self.icp_code = 0
         self.en = 0
         self.cycles = 0
         self.delay_s = math.nan
-        self.error_s = math.nan       # D - T - phase of the last cycle: the line's time error against the reference
+        self.error_s = math.nan       # D - n T - phase of the last cycle: the line's time error as the PFD pairs it
         self.pfd_error_s = 0.0        # what the detector acted on (error less offset, limited to its range)
         self.preset_tau_assumed = params.preset_tau_s is None
         self.pfd_reset_assumed = params.pfd_reset_s is None
@@ -64,6 +149,10 @@ class Plant:
             raise ParamsError(f"input rate {f_in_hz!r} must be positive")
         self.f_in_hz = float(f_in_hz)
         self.period_s = 1.0 / self.f_in_hz
+
+    def set_params(self, params):
+        """Another parameter set from this cycle on (a drift: blend_params); vctl stays where it is."""
+        self.params = params
 
     def step_phase(self, ps):
         """Step the reference's phase against the line's input by ps picoseconds (positive: reference later)."""
@@ -87,6 +176,19 @@ class Plant:
     def line_delay(self, band=None):
         return self.params.delay(self.band if band is None else band, self.vctl)
 
+    def _pair(self, delay_s):
+        """The detector's pairing for this cycle's edge: one step towards the reference edge that brings the error
+        back into the PFD's range, where it left it; returns D - n T - phase."""
+        rng = self.pfd_range_s
+        raw = delay_s - self.pairing * self.period_s - self.phase_s
+        if raw > rng:
+            self.pairing += 1
+            self.slips += 1
+        elif raw < -rng and self.pairing > 0:
+            self.pairing -= 1
+            self.slips += 1
+        return delay_s - self.pairing * self.period_s - self.phase_s
+
     def cycle(self, band, icp, cp_en, lf_rst, en):
         """One reference cycle with these control levels (see the module text)."""
         p = self.params
@@ -98,7 +200,7 @@ class Plant:
         limit = self.pfd_range_s
         if self.en:
             self.delay_s = p.delay(self.band, self.vctl)
-            self.error_s = self.delay_s - self.period_s - self.phase_s
+            self.error_s = self._pair(self.delay_s)
             e = self.error_s - p.offset(self.vctl)
         else:
             # a dead line gives the PFD reference edges only: up stays on for all of its range
@@ -113,7 +215,7 @@ class Plant:
             self.vctl += (p.vmid_v - self.vctl) * a
         elif cp_en:
             # e > 0: line too slow -> up -> vctl rises -> less delay
-            dq = pump_charge(p, self.icp_code, self.vctl, e)
+            dq = self.pump_scale * pump_charge(p, self.icp_code, self.vctl, e)
             self.vctl = min(max(self.vctl + dq / vctl_capacitance(p, self.vctl), lo), hi)
         self.cycles += 1
 
@@ -126,18 +228,32 @@ class Plant:
         return out
 
     # ---- samplers -----------------------------------------------------------------------------------------
+    def tap_reads(self, i, delay_s):
+        """Tap index i (0..3: t2, t4, t6, t8) at line delay delay_s with no aperture: 1 where frac(x) lies in
+        (1 - d_i, 1)."""
+        k = TAPS[i]
+        x = (k * delay_s / 8.0 - self.phase_s + self.tau_s[i]) / self.period_s
+        frac = x - math.floor(x)
+        return 1 if 1.0 - self.duty[i] < frac < 1.0 else 0
+
+    def edge_distance_s(self, i, delay_s):
+        """Time at the sampler from tap i's nearer decision edge (frac(x) = 0 or 1 - d_i)."""
+        k = TAPS[i]
+        x = (k * delay_s / 8.0 - self.phase_s + self.tau_s[i]) / self.period_s
+        frac = x - math.floor(x)
+        e = 1.0 - self.duty[i]
+        return min(frac, 1.0 - frac, abs(frac - e)) * self.period_s
+
     def samplers(self):
         """(t2, t4, t6, t8) as read at the reference's rising edge (smp0..smp3); all 0 while the line is off."""
         if not self.en:
             return (0, 0, 0, 0)
         d = self.params.delay(self.band, self.vctl)
         out = []
-        for k in TAPS:
-            x = (k * d / 8.0 - self.phase_s) / self.period_s     # tap k's lag in periods
-            frac = x - math.floor(x)
-            edge_dist_s = abs(2.0 * x - round(2.0 * x)) * self.period_s / 2.0
-            if edge_dist_s < self.aperture_s:
-                out.append(int(self.rng.integers(0, 2)))
+        for i in range(4):
+            if self.edge_distance_s(i, d) < self.aperture_s:
+                bit = int(self.rng.integers(0, 2))
             else:
-                out.append(1 if 0.5 < frac < 1.0 else 0)
+                bit = self.tap_reads(i, d)
+            out.append(self.stuck.get(i, bit))
         return tuple(out)

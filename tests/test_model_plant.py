@@ -12,7 +12,7 @@ from model_synth import synthetic  # noqa: E402
 from model import figures  # noqa: E402
 from model.loop import gain_per_cycle, loop_k, ripple_jitter_pp  # noqa: E402
 from model.params import ParamsError  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import Plant, blend_params, straddle_samplers  # noqa: E402
 from model.sequencer import FAIL, LOCKED, Sequencer, cold_start  # noqa: E402
 
 
@@ -137,10 +137,12 @@ def test_vctl_clipped_to_compliance_and_pfd_range():
     pl2 = Plant(p, 1 / p.delay(15, 0.34), vctl0=0.34)
     pl2.run(400, 0, 15)
     assert pl2.vctl == pytest.approx(p.vctl_lo_v)
-    # the detector's error never exceeds its range (T less the reset time)
-    pl3 = Plant(p, 1 / (0.45 * p.delay(15, 0.34)), vctl0=0.34)
+    # the detector's error never exceeds its range (T less the reset time): D = 3.5 T pairs one period further
+    # back in the first cycle (n = 2), which still leaves 1.5 T, beyond the range
+    pl3 = Plant(p, 1 / (p.delay(15, 0.34) / 3.5), vctl0=0.34)
     pl3.cycle(15, 15, 1, 0, 1)
-    assert pl3.error_s > pl3.period_s
+    assert pl3.pairing == 2
+    assert pl3.error_s == pytest.approx(1.5 * pl3.period_s)
     assert pl3.pfd_error_s == pytest.approx(pl3.pfd_range_s)
 
 
@@ -336,3 +338,109 @@ def test_cold_start_without_lock_runs_on_to_max_clk_with_the_verdict_kept():
                                                                              b.final_vctl, b.states)
     ok = cold_start(p, 3.2e9, [7] * 16)
     assert ok.ok and ok.run_clk == ok.lock_clk + 128
+
+
+# ---- the samplers' time offsets and duties, the detector's pairing, stuck samplers, a dead pump, a drift --------
+def line_at(excess_s, band=6, vctl=0.34, aperture_s=0.0, **kw):
+    """A plant whose line delay is T + excess_s at (band, vctl), line on, pump off."""
+    p = synthetic()
+    d = p.delay(band, vctl)
+    pl = Plant(p, 1.0 / (d - excess_s), vctl0=vctl, aperture_s=aperture_s, **kw)
+    pl.cycle(band, 7, 0, 0, 1)
+    assert pl.delay_s - pl.period_s == pytest.approx(excess_s, abs=1e-16)
+    return pl
+
+
+@pytest.mark.parametrize("tau8, short_at, long_at", [
+    (-6.9e-12, +6e-12, +8e-12),      # t8 later by 6.9 ps: it decides at D = T + 6.9 ps
+    (+6.9e-12, -8e-12, -6e-12),      # the other sign: at D = T - 6.9 ps
+    (0.0, -1e-12, +1e-12),           # ideal: at D = T
+])
+def test_t8_offset_moves_its_decision_by_tau(tau8, short_at, long_at):
+    tau = (0.0, 0.0, 0.0, tau8)
+    assert line_at(short_at, tau_s=tau).samplers()[3] == 1     # t8 = 1: short
+    assert line_at(long_at, tau_s=tau).samplers()[3] == 0      # t8 = 0: long
+
+
+def test_straddle_t4_threshold_is_four_ps_short_of_t():
+    for f in (3.2e9, 4.8e9):
+        tau, duty = straddle_samplers(1.0 / f)
+        assert tau == (0.0, 0.0, 0.0, -6.9e-12)
+        # D4 = 2 (1 - d4) T = T - 4 ps
+        assert 2 * (1 - duty[1]) / f == pytest.approx(1.0 / f - 4e-12, abs=1e-16)
+    for excess, t4 in ((-3e-12, 1), (-5e-12, 0)):     # D = T - 3 ps: beyond D4, long; T - 5 ps: short of it
+        tau, duty = straddle_samplers(synthetic().delay(6, 0.34) - excess)
+        assert line_at(excess, tau_s=tau, duty=duty).samplers()[1] == t4
+    # between the thresholds the straddle reads the lock pattern 0111; the ideal plant reads 0110 just long of T
+    tau, duty = straddle_samplers(synthetic().delay(6, 0.34) - 2e-12)
+    assert line_at(+2e-12, tau_s=tau, duty=duty).samplers() == (0, 1, 1, 1)
+    assert line_at(+2e-12).samplers() == (0, 1, 1, 0)
+
+
+def test_aperture_at_the_duty_edge():
+    tau, duty = straddle_samplers(synthetic().delay(6, 0.34) + 3e-12)
+    # D = T - 4 ps + 1 ps: tap 4's edge 0.5 ps away at the sampler; a 1 ps aperture draws, a 0.2 ps one does not
+    pl = line_at(-3e-12, aperture_s=1e-12, tau_s=tau, duty=duty)
+    assert pl.edge_distance_s(1, pl.delay_s) == pytest.approx(0.5e-12, abs=1e-15)
+    assert {pl.samplers()[1] for _ in range(64)} == {0, 1}
+    pl = line_at(-3e-12, aperture_s=0.2e-12, tau_s=tau, duty=duty)
+    assert {pl.samplers()[1] for _ in range(64)} == {1}
+
+
+def test_pairing_zero_holds_and_rails_fast():
+    # D = 0.7 T < T - t_reset: a zero-period pairing stays, its error is D itself (positive: up), vctl rails high
+    p = synthetic(icp_unit=10e-6, c1=100e-15)
+    d = p.delay(6, 0.34)
+    pl = Plant(p, 0.7 / d, vctl0=0.34, pairing=0)
+    pl.cycle(6, 15, 1, 0, 1)
+    assert pl.pairing == 0
+    assert pl.error_s == pytest.approx(d, rel=1e-6)
+    pl.run(400, 6, 15)
+    assert pl.pairing == 0 and pl.slips == 0
+    assert pl.vctl == pytest.approx(p.vctl_hi_v)
+
+
+@pytest.mark.parametrize("start, ratio, after", [(2, 1.05, 1), (1, 2.02, 2), (0, 1.05, 1)])
+def test_pairing_moves_by_one_out_of_range(start, ratio, after):
+    # n = 2 with D near T: the error -T is beyond the range below: n falls to 1; D = 2.02 T at n = 1: beyond it
+    # above, n rises to 2; n = 0 with D near T (beyond T - t_reset): n rises to 1
+    p = synthetic()
+    d = p.delay(6, 0.34)
+    pl = Plant(p, ratio / d, vctl0=0.34, pairing=start)
+    pl.cycle(6, 7, 0, 0, 1)
+    assert pl.pairing == after and pl.slips == 1
+    assert pl.error_s == pytest.approx(d - after * pl.period_s, rel=1e-9)
+
+
+def test_stuck_sampler_and_dead_pump():
+    pl = line_at(+20e-12, stuck={1: 0})
+    assert pl.samplers() == (0, 0, 1, 0)          # t4 would read 1 (long)
+    p = synthetic()
+    pl = Plant(p, 1 / (p.delay(6, 0.34) - 20e-12), vctl0=0.34, pump_scale=0.0)
+    pl.run(200, 6, 15)
+    assert pl.vctl == 0.34
+
+
+def test_blend_params_between_two_sets():
+    a = synthetic()
+    b = synthetic(delay_scale=1.2) if "delay_scale" in synthetic.__code__.co_varnames else None
+    if b is None:
+        from model.params import Params
+        d = a.to_dict()
+        d["delay_s"] = [[1.2 * v for v in row] for row in d["delay_s"]]
+        b = Params(**d)
+    for w, k in ((0.0, 1.0), (1.0, 1.2), (0.25, 1.05)):
+        assert blend_params(a, b, w).delay(6, 0.34) == pytest.approx(k * a.delay(6, 0.34), rel=1e-3)
+    for bad in (-0.1, 1.5, float("nan"), "x"):
+        with pytest.raises(ParamsError):
+            blend_params(a, b, bad)
+
+
+@pytest.mark.parametrize("kw", [
+    {"tau_s": (0.0, 0.0, 0.0)}, {"tau_s": (0.0, 0.0, 0.0, float("nan"))}, {"tau_s": "abcd"},
+    {"duty": (0.5, 0.5, 0.5, 1.0)}, {"duty": (0.5, 0.5, 0.5, -0.1)}, {"pairing": 3}, {"pairing": True},
+    {"stuck": {4: 0}}, {"stuck": {1: 2}}, {"pump_scale": -1.0}, {"pump_scale": float("nan")},
+])
+def test_plant_garbled_settings_fail(kw):
+    with pytest.raises(ParamsError):
+        Plant(synthetic(), 4e9, **kw)
