@@ -1,7 +1,9 @@
-// patap_rst_sync: the reset synchroniser of patap_ctrl.
-// rst_n is asynchronous. Its assertion reaches every flop at once; its release is taken through two flops on
-// clk, so that no flop of the logic leaves reset on a short first period of the divider (the divider's first
-// output period after its own release is short).
+// patap_rst_sync: a reset synchroniser of patap_ctrl, one for each clock domain (clk and reg_clk).
+// rst_n is asynchronous. Its assertion reaches every flop of the domain at once (it clears both flops here at
+// once); its release is taken through two flops on the domain's clock, so that no flop of the domain leaves
+// reset near one of its clock edges, nor on a short first period of the divider (clk's first output period after
+// the divider's own release by the same rst_n is short). The path rst_n -> both flops' reset pins is the
+// asynchronous one (recovery and removal are met by the two flops, not by rst_n's own timing).
 `default_nettype none
 module patap_rst_sync (
   input  wire  clk,
