@@ -56,8 +56,6 @@ RTL = os.path.join(ROOT, "rtl")
 TRIM = os.path.join(RTL, "icp_trim.memh")
 TT_CASE = os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json")
 TOP = "patap_ctrl"
-RTL_FILES = ("patap_rst_sync.sv", "patap_sync2.sv", "patap_band_search.sv", "patap_lock_det.sv",
-             "patap_icp_trim.sv", "patap_regs.sv", "patap_seq.sv", "patap_ctrl.sv")
 APERTURE_S = 5e-12          # the plant's sampler aperture (model.plant's default)
 
 
@@ -157,8 +155,10 @@ def run_cocotb(cases, folder, table):
     os.makedirs(home)
     build = os.path.join(folder, "sim_build")
     runner = get_runner("icarus")
-    runner.build(sources=[os.path.join(RTL, f) for f in RTL_FILES], hdl_toplevel=TOP, build_dir=build,
-                 parameters={"TRIM_FILE": f'"{table}"'}, timescale=("1ps", "1ps"), always=True,
+    # every file of rtl/, sorted (the logic's modules are the folder's, not a list kept here); the trim table is
+    # the compiled ROM rtl/patap_icp_trim.sv, which must be the one generated from the table the cases read
+    check_rom(table)
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"), always=True,
                  log_file=os.path.join(folder, "build.log"))
     env = {"PATAP_LOGIC_CONFIG": cfg, "HOME": home, "PYTHONPATH": os.pathsep.join([LOGIC, ROOT]),
            "COCOTB_RANDOM_SEED": "1", "no_proxy": "*", "http_proxy": "", "https_proxy": "",
@@ -167,6 +167,29 @@ def run_cocotb(cases, folder, table):
                 extra_env=env, seed=1, results_xml=os.path.join(folder, "results.xml"),
                 log_file=os.path.join(folder, "sim.log"))
     return results
+
+
+def rtl_sources():
+    files = sorted(glob.glob(os.path.join(RTL, "*.sv")))
+    if not files:
+        raise RunError(f"{RTL}: no RTL")
+    return files
+
+
+def check_rom(table):
+    """RunError unless rtl/patap_icp_trim.sv is the ROM that tools/trim_rom.py generates from `table` (the logic
+    and the model must read one table)."""
+    spec = importlib.util.spec_from_file_location("trim_rom", os.path.join(ROOT, "tools", "trim_rom.py"))
+    trim_rom = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(trim_rom)
+    rom = os.path.join(RTL, "patap_icp_trim.sv")
+    try:
+        want = trim_rom.rom_text(trim_rom.read_table(table), os.path.relpath(os.path.abspath(table), ROOT))
+    except trim_rom.RomError as exc:
+        raise RunError(str(exc)) from exc
+    with open(rom, encoding="utf-8") as fh:
+        if fh.read() != want:
+            raise RunError(f"{rom} is not the ROM generated from {table} (make trim-rom)")
 
 
 def run_reset_test(folder, table):

@@ -62,14 +62,24 @@ def test_expected_band_known_answer():
     assert checks.expected_band(p, 1 / 310e-12, 0.0)[0] == 6
 
 
-def test_expected_band_aperture_is_twice_the_samplers():
+def test_expected_band_aperture_is_t8s_own():
     p = synth()
-    # D(4) = 250 ps, T = 258 ps: 8 ps short of T. Tap 4's timing error is (D - T) / 2 = 4 ps, within a 5 ps
-    # aperture: code 4 may read either way, so 3 and 4 are both ends; with a 3 ps aperture (4 > 3) only 4.
-    assert checks.expected_band(p, 1 / 258e-12, 5 * PS)[1] == {3, 4}
-    assert checks.expected_band(p, 1 / 258e-12, 3 * PS)[1] == {4}
-    # 13 ps short of T and 12 ps above it (6.5 and 6 ps at tap 4) are clear of a 5 ps aperture
-    assert checks.expected_band(p, 1 / 263e-12, 5 * PS)[1] == {4}
+    # D(4) = 250 ps, T = 254 ps: 4 ps short of T. t8, the in-window trial's test, is timed D - T at its sampler:
+    # within a 5 ps aperture code 4 may read either way, so 3 and 4 are both ends; with a 3 ps aperture only 4.
+    # (The rule before took tap 4, whose timing is half of that: a factor of 2 would move these.)
+    assert checks.expected_band(p, 1 / 254e-12, 5 * PS)[1] == {3, 4}
+    assert checks.expected_band(p, 1 / 254e-12, 3 * PS)[1] == {4}
+    # 8 ps short of T is clear of a 5 ps aperture (tap 4's rule would have called it ambiguous)
+    assert checks.expected_band(p, 1 / 258e-12, 5 * PS)[1] == {4}
+
+
+@pytest.mark.parametrize("tau8, want", [(-6.9 * PS, 4), (+6.9 * PS, 3)])
+def test_expected_band_follows_t8s_offset(tau8, want):
+    p = synth()
+    # D(4) = 250 ps, T = 247 ps: band 4 is 3 ps long of T. t8 later by 6.9 ps decides at T + 6.9 ps: band 4 reads
+    # short and is kept; t8 earlier by 6.9 ps decides at T - 6.9 ps: 4 reads long, the search ends on 3
+    assert checks.expected_band(p, 1 / 247e-12, 0.0, tau8_s=tau8)[0] == want
+    assert checks.expected_band(p, 1 / 247e-12, 0.0)[0] == 3
 
 
 def test_expected_band_out_of_range_sides():
@@ -255,13 +265,23 @@ def load_bench():
 
 def test_parse_reset_log():
     lb = load_bench()
-    assert lb.parse_reset_log("checks = 403\nunknown_outputs = 3\nreset_test_done = 1\n") == 3
-    assert lb.parse_reset_log("unknown_outputs = 0\nreset_test_done = 1\n") == 0
-    for bad in ("unknown_outputs = 0\n",                                   # never reached its end
+
+    def log(unknown=0, wrong=0, fired=1, false=0, done=True):
+        text = (f"checks = 403\nunknown_outputs = {unknown}\nwrong_reset_values = {wrong}\n"
+                f"port_check_fired = {fired}\nport_check_false_reports = {false}\n")
+        return text + ("reset_test_done = 1\n" if done else "")
+
+    assert lb.parse_reset_log(log()) == 0
+    assert lb.parse_reset_log(log(unknown=3)) == 3
+    assert lb.parse_reset_log(log(wrong=2)) == 2
+    assert lb.parse_reset_log(log(fired=0)) == 1         # the port's check did not fire on an unknown reg_we
+    assert lb.parse_reset_log(log(false=4)) == 4
+    for bad in (log(done=False),                                           # never reached its end
                 "reset_test_done = 1\n",                                   # no count
-                "unknown_outputs = 0\nunknown_outputs = 1\nreset_test_done = 1\n",
-                "unknown_outputs = x\nreset_test_done = 1\n",
-                "ERROR: Unable to open rtl/icp_trim.memh\nunknown_outputs = 0\nreset_test_done = 1\n"):
+                log() + "unknown_outputs = 1\n",                           # a count twice
+                log().replace("unknown_outputs = 0", "unknown_outputs = x"),
+                log(fired=2),
+                "ERROR: something\n" + log()):
         with pytest.raises(lb.RunError):
             lb.parse_reset_log(bad)
 

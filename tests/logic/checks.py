@@ -46,25 +46,28 @@ def clk_period_s(f_in_hz):
     return CYCLES_PER_CLK / f_in_hz
 
 
-def search_outcomes(params, f_in_hz, aperture_s=0.0):
+def search_outcomes(params, f_in_hz, aperture_s=0.0, tau8_s=0.0):
     """Every end that patap_ctrl's band search can reach at this rate, with the line at vmid: a band code, 'hi'
     (it ends on code 0 with band 0 longer than a period at vmid) or 'lo' (on code 15, band 15 shorter). At 'lo' and
-    'hi' the logic releases the loop on that end code all the same and the lock decides (released_band). The
-    trial's test is tap 4 against the reference edge, whose timing error is (D - T) / 2: a sampler of aperture
-    aperture_s reads either way within |D - T| < 2 aperture_s, long above, short below. (Near D = 2T, t2 | t4
-    reads long but for seven zeros in eight reads: counted long.)
+    'hi' the logic releases the loop on that end code all the same and the lock decides (released_band). A trial
+    whose reads all lie in the lock window (2T/3 < D < 4T/3) is long where most reads have t8 = 0; t8 decides at
+    D8 = T - tau8_s (its time offset at the sampler; tau8_s = 0 the ideal plant) and its timing at the sampler is
+    D - D8, so a sampler of aperture aperture_s reads either way within |D - D8| < aperture_s, long above, short
+    below. Outside the window the trial is long where any read has t2 | t4, which is D > T there (far from every
+    decision edge but the window's own, where both rules agree: long near 4T/3, short near 2T/3).
     The search: successive approximation over 4 bits, MSB first, a long trial clearing its bit; code 0 is tried
     once more (long: 'hi'); code 15 with its trial short is 'lo'."""
     t = 1.0 / f_in_hz
+    d8 = t - tau8_s
     d = [params.delay(b, params.vmid_v) for b in range(16)]
     if any(b <= a for a, b in zip(d, d[1:])):
         raise BenchError("the delay at vmid does not rise with the band code: the search's premise fails")
 
     def reads(code):
         out = []
-        if d[code] > t - 2 * aperture_s or d[code] >= t:     # D = T exactly counts long
+        if d[code] > d8 - aperture_s or d[code] >= d8:     # D = D8 exactly counts long
             out.append(True)
-        if d[code] < t + 2 * aperture_s:
+        if d[code] < d8 + aperture_s:
             out.append(False)
         return out
 
@@ -88,13 +91,14 @@ def search_outcomes(params, f_in_hz, aperture_s=0.0):
     return ends
 
 
-def expected_band(params, f_in_hz, aperture_s=0.0):
+def expected_band(params, f_in_hz, aperture_s=0.0, tau8_s=0.0):
     """(strict, acceptable): strict is the search's end with no trial within the aperture (the largest code whose
-    delay at vmid is below one period, or 'hi' / 'lo'), acceptable every end it can reach (search_outcomes)."""
-    strict = search_outcomes(params, f_in_hz, 0.0)
+    delay at vmid is below t8's decision D8 = T - tau8_s, or 'hi' / 'lo'), acceptable every end it can reach
+    (search_outcomes)."""
+    strict = search_outcomes(params, f_in_hz, 0.0, tau8_s)
     if len(strict) != 1:
         raise BenchError(f"the band search has no single end at {f_in_hz / 1e9:.3f} GHz: {strict}")
-    return next(iter(strict)), search_outcomes(params, f_in_hz, aperture_s)
+    return next(iter(strict)), search_outcomes(params, f_in_hz, aperture_s, tau8_s)
 
 
 def released_band(params, f_in_hz, end):
@@ -332,12 +336,38 @@ def pick_stuck_band(params, f_in_hz, margin_s=3e-12):
     return None
 
 
-def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
-    """The bench's cases: cold starts at 3.2, 4.0 and 4.8 GHz on every parameter set, then, on the typical set,
-    loss of lock, false lock at two periods, false lock on a band that can't reach, a 10 ps phase step that must
-    not drop the lock, the register block, the rates out of range below and above, and the end codes' release
-    (a lock on band 15 below its delay at vmid, on band 0 above it). Returns (cases, notes): a case that can't be built from the tables is planned as a case of
-    kind 'unbuildable' that fails with its reason."""
+def pick_zero_pairing_band(params, f_in_hz, margin_s=3e-12):
+    """A band on which a zero-period pairing holds (D at vmid short of the PFD's range T - t_reset, by margin_s)
+    and whose delay at vmid lies in the lock window (beyond 2T/3), so that only the pair test can refuse it: the
+    slowest such band, or None."""
+    t = 1.0 / f_in_hz
+    rng = pfd_range_s(params, f_in_hz)
+    best = None
+    for b in range(16):
+        d = params.delay(b, params.vmid_v)
+        if (2 / 3) * t < d < rng - margin_s:
+            best = b
+    return best
+
+
+STRADDLE_APERTURE_S = 1e-12   # the straddle plant's sampler aperture (see plan_cases)
+DRIFT_RATE_HZ = 3.57e9
+DRIFT_CLK = 3000
+
+
+def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=None):
+    """The bench's cases. Cold starts at 3.2, 4.0 and 4.8 GHz on every parameter set, on the ideal plant and on the
+    straddle plant (model.plant.straddle_samplers: t8 deciding at T + 6.9 ps as the transistors at tt do, t4 at the
+    stand-in T - 4 ps; its aperture STRADDLE_APERTURE_S, since the transistor loop read t4 = 1 at each of its last
+    80 cycles 2 ps from that threshold at the sampler, which a 5 ps aperture would draw at random). Then, on the
+    typical set: loss of lock on rate jumps (the least one that leaves the band railed outside the lock window,
+    and 3.2 -> 4.8 and 4.8 -> 3.2 GHz, which leave it railed inside the window, where the pair test must see it),
+    false lock at two periods and on a band that can't reach (with false_lock's write-1-to-clear), a 10 ps phase
+    step that must not drop the lock, the register block with the host at 100, 250 and 25 MHz, the rates out of
+    range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end codes' release, enable = 0
+    and a restart mid-search, a restart 10 clk into BIAS, a forced band, a slow drift from ss 0 C to ss 100 C at
+    3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4 or t8 stuck at 0. Returns (cases, notes): a
+    case that can't be built from the tables is planned as a case of kind 'unbuildable' that fails with its reason."""
     from model.params import Params
     cases, notes = [], []
     seed = 1
@@ -349,10 +379,14 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
         seed += 1
         cases.append(kw)
 
-    for path in [tt_path] + list(extra_paths):
-        p = Params.load(path)
-        for f in RATES_HZ:
-            add(name=f"cold_start_{p.corner}_{f / 1e9:.1f}GHz", kind="cold_start", params=path, rate_hz=f)
+    for plant in ("ideal", "straddle"):
+        for path in [tt_path] + list(extra_paths):
+            p = Params.load(path)
+            for f in RATES_HZ:
+                suffix = "" if plant == "ideal" else "_straddle"
+                kw = {} if plant == "ideal" else {"aperture_s": STRADDLE_APERTURE_S}
+                add(name=f"cold_start_{p.corner}_{f / 1e9:.1f}GHz{suffix}", kind="cold_start", params=path,
+                    rate_hz=f, plant=plant, **kw)
     p = Params.load(tt_path)
     lol = pick_loss_of_lock(p)
     if lol is None:
@@ -361,6 +395,12 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
     else:
         add(name=f"loss_of_lock_{p.corner}_{lol[0] / 1e9:.1f}_to_{lol[1] / 1e9:.1f}GHz", kind="loss_of_lock",
             params=tt_path, rate_hz=lol[0], jump_hz=lol[1])
+    # rate jumps within the rated range: the line ends railed inside the lock window (2T/3, 4T/3), where only the
+    # pair test (t4 = 0 or t8 = 0 for N_BAL clk) can see the loss
+    lo_f, hi_f = min(RATES_HZ), max(RATES_HZ)
+    for f1, f2 in ((lo_f, hi_f), (hi_f, lo_f)):
+        add(name=f"loss_of_lock_in_range_{p.corner}_{f1 / 1e9:.1f}_to_{f2 / 1e9:.1f}GHz", kind="loss_of_lock",
+            params=tt_path, rate_hz=f1, jump_hz=f2)
     for detail, pick in (("two_periods", pick_two_period_band), ("stuck", pick_stuck_band)):
         made = False
         for f in sorted(RATES_HZ, reverse=True):
@@ -373,33 +413,26 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
         if not made:
             add(name=f"false_lock_{detail}_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=RATES_HZ[-1],
                 reason=f"no band gives a {detail.replace('_', ' ')} start at 3.2 .. 4.8 GHz")
-    # probes (printed, not counted): rate jumps within the rated range, which leave the line railed inside the
-    # lock window where the samplers can't see it
-    lo_f, hi_f = min(RATES_HZ), max(RATES_HZ)
-    for f1, f2 in ((lo_f, hi_f), (hi_f, lo_f)):
-        add(name=f"probe_in_range_jump_{p.corner}_{f1 / 1e9:.1f}_to_{f2 / 1e9:.1f}GHz", kind="loss_of_lock",
-            params=tt_path, rate_hz=f1, jump_hz=f2, probe=True)
     add(name=f"phase_step_{p.corner}_4.0GHz_10ps", kind="phase_step", params=tt_path, rate_hz=4.0e9, step_ps=10.0)
-    add(name=f"registers_{p.corner}_4.0GHz", kind="registers", params=tt_path, rate_hz=4.0e9)
+    for mhz in (100.0, 250.0, 25.0):
+        add(name=f"registers_{p.corner}_4.0GHz_host{mhz:.0f}MHz", kind="registers", params=tt_path, rate_hz=4.0e9,
+            reg_mhz=mhz)
     f_low, f_high = out_of_range_rates(p, aperture_s=aperture_s)
     for side, f in (("lo", f_low), ("hi", f_high)):
         add(name=f"out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
             params=tt_path, rate_hz=f, recover_hz=recover_hz)
-    # probes (printed, not counted): the out-of-range rates as the bench chose them before the end codes' release,
-    # 5 % beyond the reach with no allowance for the samplers' aperture; there a line railed within the tap-4
-    # sampler's aperture of one period can read as locked (a known limit: the case that showed it stays in, here)
-    for side, f in zip(("lo", "hi"), out_of_range_rates(p)):
-        if f not in (f_low, f_high):
-            add(name=f"probe_out_of_range_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range", side=side,
-                params=tt_path, rate_hz=f, recover_hz=recover_hz, probe=True)
-    # probes (printed, not counted): the rates that the rule chose while it took the codes' overlap of the
-    # compliance as the rail; on the line with its follower at 8 fins the hi one (8.9 GHz on the typical set)
-    # failed as a case, the line railed at code 10's wider compliance inside the tap-4 sampler's aperture (the same
-    # known limit; the case that showed it stays in, here)
-    for side, f in zip(("lo", "hi"), out_of_range_rates(p, aperture_s=aperture_s, rail="overlap")):
-        if f not in (f_low, f_high):
-            add(name=f"probe_out_of_range_overlap_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range",
-                side=side, params=tt_path, rate_hz=f, recover_hz=recover_hz, probe=True)
+    # the out-of-range rates of the rules before: 5 % beyond the reach with no allowance for the samplers'
+    # aperture (8.7 GHz on the typical set), and the codes' overlap of the compliance as the rail (8.9 GHz); under
+    # the old lock test a line railed within tap 4's aperture of one period read as locked there. Counted cases
+    # now: the pair test must refuse such a line.
+    seen = {f_low, f_high}
+    for rule, rates in (("margin_only", out_of_range_rates(p)),
+                        ("overlap", out_of_range_rates(p, aperture_s=aperture_s, rail="overlap"))):
+        for side, f in zip(("lo", "hi"), rates):
+            if f not in seen:
+                seen.add(f)
+                add(name=f"out_of_range_{rule}_{side}_{p.corner}_{f / 1e9:.1f}GHz", kind="out_of_range",
+                    side=side, params=tt_path, rate_hz=f, recover_hz=recover_hz)
     # the end codes' release: a rate at which the search ends on code 15 (code 0) with that band short (long) at
     # vmid but reaching T by its fine tune; with a sampler aperture of END_APERTURE_S, so that the search's
     # verdict at vmid is clean (band 0 reaches only about 10 ps beyond its delay at vmid)
@@ -411,4 +444,34 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9):
         else:
             add(name=f"end_code_{side}_{p.corner}_{f / 1e9:.2f}GHz", kind="end_code", side=side, params=tt_path,
                 rate_hz=f, aperture_s=END_APERTURE_S)
+    # directed cases of the sequence and the register block
+    add(name=f"enable_restart_mid_search_{p.corner}_4.0GHz", kind="enable_restart", params=tt_path, rate_hz=4.0e9)
+    # a restart 10 clk into BIAS: the host at 250 MHz, whose crossing rounds (about 12 clk) can land a second
+    # restart within BIAS; at 4.8 GHz the lock band (4) is not the search's first trial (8)
+    add(name=f"restart_in_bias_{p.corner}_4.8GHz_host250MHz", kind="restart_in_bias", params=tt_path,
+        rate_hz=4.8e9, reg_mhz=250.0)
+    add(name=f"forced_band_{p.corner}_4.0GHz", kind="forced_band", params=tt_path, rate_hz=4.0e9)
+    if drift_paths is None:
+        here = os.path.dirname(os.path.abspath(__file__))
+        cases_dir = os.path.join(os.path.dirname(here), "cases")
+        drift_paths = (os.path.join(cases_dir, "params_ss_0p665v_0c.json"),
+                       os.path.join(cases_dir, "params_ss_0p665v_100c.json"))
+    if all(os.path.isfile(x) for x in drift_paths):
+        add(name=f"drift_ss_0p665v_0c_to_100c_{DRIFT_RATE_HZ / 1e9:.2f}GHz", kind="drift", params=drift_paths[0],
+            params_to=drift_paths[1], rate_hz=DRIFT_RATE_HZ, drift_clk=DRIFT_CLK)
+    else:
+        add(name="drift_ss_0p665v_0c_to_100c", kind="unbuildable", params=tt_path, rate_hz=DRIFT_RATE_HZ,
+            reason=f"the drift's parameter sets are missing: {drift_paths}")
+    add(name=f"dead_pump_{p.corner}_4.0GHz", kind="dead_pump", params=tt_path, rate_hz=4.0e9, pump_scale=0.0)
+    add(name=f"no_input_clock_{p.corner}_4.0GHz", kind="no_clock", params=tt_path, rate_hz=4.0e9)
+    b = pick_zero_pairing_band(p, 4.0e9)
+    if b is None:
+        add(name=f"zero_pairing_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=4.0e9,
+            reason="no band at 4.0 GHz lies in the lock window and short of the PFD's range at vmid")
+    else:
+        add(name=f"zero_pairing_{p.corner}_4.0GHz_band{b}", kind="zero_pairing", params=tt_path, rate_hz=4.0e9,
+            band=b, pairing=0)
+    for tap, name in ((1, "t4"), (3, "t8")):
+        add(name=f"sampler_stuck_{name}_at_0_{p.corner}_4.0GHz", kind="sampler_stuck", params=tt_path,
+            rate_hz=4.0e9, stuck={str(tap): 0})
     return cases, notes
