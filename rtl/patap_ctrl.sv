@@ -7,22 +7,25 @@
 // Samplers: smp = (t2, t4, t6, t8) = smp[0..3], the line's taps 2, 4, 6 and 8 read at the reference's rising
 // edge; tap k reads 1 where frac(k D / 8T) lies in (1/2, 1) (D the line delay, T the input period). They are
 // asynchronous to clk and pass two flops. The logic uses:
-//   long   = t2 | t4          D > T (for D < 4T): the band search's test
+//   long   = t2 | t4          D > T (for D < 4T): the band search's test outside the lock window
 //   win_ok = !t2 & t6         2T/3 < D < 4T/3: the lock window
 //
 // Sequence (patap_seq; constants as parameters below, in clk):
-//   OFF -> BIAS (en = 1, vctl preset, N_BIAS = 16) -> SEARCH (pump off, vctl at vmid; trials of N_SETTLE = 8
-//   plus N_READ = 8 clk: long by majority where every read is in the lock window, else by any read) -> TRIM
-//   (icp = table[rate code, band]) -> RELEASE (pump on, preset off) -> WAIT_LOCK -> LOCKED after N_LOCK = 64
-//   consecutive win_ok; false lock after N_FALSE = 64 clk without win_ok in WAIT_LOCK (consecutive or not): back
-//   to SEARCH; loss of lock after N_LOL = 4 consecutive clk without win_ok in LOCKED: back to SEARCH.
-//   End codes: a search that ends on code 15 still short at vmid, or on code 0 still long, releases on that code
-//   all the same (its fine tune may reach T on the other side of vmid); the lock then also needs the line seen
-//   across one period (t2 | t4 read long once after 15, short once after 0), and where it does not lock within
-//   N_EDGE = 96 clk of WAIT_LOCK (or a false lock comes first) the sequence stops in FAIL until restart, with
-//   cal_fail and the side (rate too low / too high) flagged (patap_lock_det gives the count's reason).
-//   Known limit (patap_lock_det): a line railed inside the lock window reads as locked (outside the end codes).
-//
+//   OFF -> BIAS (en = 1, vctl preset, N_BIAS = 16; a restart counts it again from 0) -> SEARCH (pump off, vctl
+//   at vmid; trials of N_SETTLE = 8 plus N_READ = 8 clk: in the lock window long when more than half the reads
+//   have t8 = 0, outside it long when any read has t2 | t4 = 1) -> TRIM (icp = table[rate code, band]) ->
+//   RELEASE (pump on, preset off) -> WAIT_LOCK -> LOCKED after N_LOCK = 64 consecutive clk of win_ok with the
+//   pair test balanced (patap_lock_det: t8 = 0 or t4 = 0 for N_BAL = 32 consecutive clk is unbal; at lock the
+//   transistor loop reads 0111, t8 constant, its threshold about 6.9 ps long of the detector's zero and t4's
+//   short of it). In WAIT_LOCK, first to come: a sampler fault (0010 or 1000 for N_SF = 32 consecutive clk, also
+//   counted in SEARCH and LOCKED) -> FAIL sampler_fault; the lock; after a search that ended on an end code (15
+//   still short at vmid, 0 still long: released all the same, the fine tune may reach T) a timeout (N_ACQ = 96
+//   clk without lock) or a false lock -> FAIL fail_lo / fail_hi (rate too low / too high); a false lock (N_FALSE
+//   = 64 clk without win_ok since the release, consecutive or not) -> false_lock set; a timeout -> no_lock set.
+//   In LOCKED: a sampler fault -> FAIL; N_LOL = 4 consecutive clk without win_ok, or unbal -> loss_of_lock set.
+//   After a false lock, a timeout or a loss of lock the search runs again, or after K_RETRY = 4 of them without
+//   a lock that held N_HOLD = 1024 clk, FAIL fail_retry. FAIL (pump off, preset on) holds cal_fail with exactly
+//   one reason until restart or enable = 0.
 // Register map (reg_addr, 16-bit words; writes on the clk edge with reg_we = 1; reg_rdata is the word at
 // reg_addr one clk earlier):
 //   0 CTRL (read/write)
@@ -66,7 +69,11 @@ module patap_ctrl #(
   parameter int N_LOCK   = 64,
   parameter int N_FALSE  = 64,
   parameter int N_LOL    = 4,
-  parameter int N_EDGE   = 96
+  parameter int N_BAL    = 32,
+  parameter int N_ACQ    = 96,
+  parameter int N_SF     = 32,
+  parameter int K_RETRY  = 4,
+  parameter int N_HOLD   = 1024
 ) (
   input  wire         clk,
   input  wire         rst_n,
@@ -89,8 +96,14 @@ module patap_ctrl #(
   logic [3:0] band_val, trim_val;
   logic [1:0] rate_code;
   logic       bs_start, bs_load, bs_active, bs_done, end_hi, end_lo, fail_hi, fail_lo;
-  logic       acq, trk, lock_hit, false_hit, lol_hit, edge_hit;
+  logic       acq, trk, lock_hit, false_hit, lol_hit, timeout_hit, sf_hit;
   logic       locked, cal_fail, lol_set, fl_set;
+  logic       fail_retry, sampler_fault;
+  // the DIAG word's inputs (unbal, no_lock, retries), which this register block does not read yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       unbal, nolock_set;
+  logic [2:0] retries;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0] state;
   logic [3:0] icp_tab;
 
@@ -109,28 +122,34 @@ module patap_ctrl #(
     .fail_hi(fail_hi), .fail_lo(fail_lo), .end_code(end_hi | end_lo), .state(state), .band(band), .icp(icp), .smp_sync(smp_s)
   );
 
-  patap_seq #(.N_BIAS(N_BIAS)) u_seq (
+  patap_seq #(.N_BIAS(N_BIAS), .K_RETRY(K_RETRY), .N_HOLD(N_HOLD)) u_seq (
     .clk(clk), .rst_n(rst_s),
     .enable(enable), .restart(restart), .force_band(force_band),
     .bs_start(bs_start), .bs_load(bs_load), .bs_active(bs_active), .bs_done(bs_done), .bs_end(end_hi | end_lo),
-    .acq(acq), .trk(trk), .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit), .edge_hit(edge_hit),
+    .acq(acq), .trk(trk), .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit),
+    .timeout_hit(timeout_hit), .sf_hit(sf_hit),
     .en(en), .cp_en(cp_en), .lf_rst(lf_rst), .locked(locked), .cal_fail(cal_fail),
-    .lol_set(lol_set), .fl_set(fl_set), .state(state)
+    .lol_set(lol_set), .fl_set(fl_set), .nolock_set(nolock_set), .fail_retry(fail_retry),
+    .sampler_fault(sampler_fault), .retries(retries), .state(state)
   );
 
   patap_band_search #(.N_SETTLE(N_SETTLE), .N_READ(N_READ)) u_search (
     .clk(clk), .rst_n(rst_s),
     .start(bs_start), .active(bs_active), .load(bs_load), .load_band(band_val), .long_i(long_s), .win_i(win_ok),
+    .t8_i(smp_s[3]),
     .band(band), .done(bs_done), .end_hi(end_hi), .end_lo(end_lo)
   );
-  // the side of a failed calibration: the end code that did not lock
-  assign fail_hi = cal_fail && end_hi;
-  assign fail_lo = cal_fail && end_lo;
+  // the side of a failed calibration: the end code that did not lock; a FAIL for another reason (fail_retry,
+  // sampler_fault) flags no side, so that cal_fail has exactly one reason bit
+  assign fail_hi = cal_fail && end_hi && !fail_retry && !sampler_fault;
+  assign fail_lo = cal_fail && end_lo && !fail_retry && !sampler_fault;
 
-  patap_lock_det #(.N_LOCK(N_LOCK), .N_FALSE(N_FALSE), .N_LOL(N_LOL), .N_EDGE(N_EDGE)) u_lock (
+  patap_lock_det #(.N_LOCK(N_LOCK), .N_BAL(N_BAL), .N_FALSE(N_FALSE), .N_LOL(N_LOL), .N_ACQ(N_ACQ),
+                   .N_SF(N_SF)) u_lock (
     .clk(clk), .rst_n(rst_s),
-    .acq(acq), .trk(trk), .win_ok(win_ok), .long_i(long_s), .end_lo(end_lo), .end_hi(end_hi),
-    .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit), .edge_hit(edge_hit)
+    .srch(bs_active), .acq(acq), .trk(trk), .smp_s(smp_s),
+    .lock_hit(lock_hit), .false_hit(false_hit), .lol_hit(lol_hit), .timeout_hit(timeout_hit),
+    .unbal(unbal), .sf_hit(sf_hit)
   );
 
   patap_icp_trim #(.TRIM_FILE(TRIM_FILE)) u_trim (.rate(rate_code), .band(band), .icp(icp_tab));

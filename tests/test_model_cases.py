@@ -205,15 +205,16 @@ def test_committed_table_is_the_generators():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_end_code_release_locks_well_within_n_edge(corner):
+def test_end_code_release_locks_well_within_n_acq(corner):
     """At a rate between band 15's delay at vmid and its reach below vmid, the model's cold start ends its search on
-    code 15 still short, releases there and locks (model), and reads the line across one period long before the
-    32 clk that N_EDGE allows beyond N_LOCK."""
-    from model.sequencer import N_EDGE, N_LOCK, cold_start
+    code 15 still short, releases there and locks (model) with no retry, and reads t4 = 1 (the line past t4's
+    threshold) long before the 32 clk that N_ACQ allows beyond N_LOCK, and before the pair test's N_BAL."""
+    from model.sequencer import N_ACQ, N_BAL, N_LOCK, cold_start
     p = Params.load(os.path.join(CASES, f"params_{corner}.json"))
     lo, _ = p.vctl_range()
     t = 0.5 * (p.delay(15, p.vmid_v) + p.delay(15, lo))
     table, _ = trim.generate(p)
     res = cold_start(p, 1.0 / t, table)
     assert res.end_code and res.band == 15 and res.ok and not res.cal_fail
-    assert res.cross_clk is not None and res.cross_clk <= (N_EDGE - N_LOCK) // 2
+    assert res.retries == 0 and not res.no_lock and not res.fail_retry and not res.sampler_fault
+    assert res.cross_clk is not None and res.cross_clk <= min((N_ACQ - N_LOCK) // 2, N_BAL // 2)
