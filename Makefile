@@ -15,6 +15,7 @@
 #   make ripple-point  one other lock point under the ripple at one corner (CORNER, RIPPLE_POINT, RIPPLE_TAG)
 #   make ripple-blocks  the line's and the reference path's vctl slopes (rho) and the detector offset's vctl slope (sigma) at one corner (CORNER, RB_ARGS)
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
+#   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
 #   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
@@ -29,7 +30,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic trim-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -192,6 +193,11 @@ RB_ARGS ?= --band 6 --code 8 --vctl 0.367
 ripple-blocks: venv built-netlists build/ripple-benches.toml
 	signoff sim build/ripple-benches.toml ripple_blocks --corner $(CORNER) -D "rbargs=$(RB_ARGS)" \
 	  --out build/signoff/ripple-blocks-$(CORNER)
+
+# The trim ROM is generated from the table (the one source, which the model reads too) and committed; the
+# generator needs only the standard library, so no venv.
+trim-rom:
+	python3 tools/trim_rom.py --table rtl/icp_trim.memh --out rtl/patap_icp_trim.sv
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic
