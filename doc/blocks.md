@@ -65,14 +65,42 @@ and the side (BAND/TRIM [9] rate too low after code 15, [8] rate too high after 
 Why (model, the logic bench's parameter sets): at ff_0p735v_0c band 15's delay at vmid (312.37 ps) lies under
 the period of 3.2 GHz (312.5 ps) though its fine tune below vmid reaches 352 ps; the earlier rule, which failed on code 15,
 reported 3.2 GHz too low.
-Register map (writes take effect on the clk edge; reg_rdata is registered):
+Register map (on the host's clock reg_clk: writes on the reg_clk edge with reg_we = 1; reg_rdata is a reg_clk flop, the word at reg_addr one reg_clk earlier, and answers whether clk runs or not; CTRL reads back at once and acts in the loop's domain after the crossing; words 1, 2 and 3 but clk_dead are the loop domain's snapshot of the last completed crossing round):
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (r/w) | [0] enable (1 at reset), [1] restart (write 1; reads 0; clears loss_of_lock, false_lock, cal_fail), [2] force_band, [3] force_trim (acts at once), [7:4] band_val, [11:8] trim_val, [13:12] rate code (2 at reset; acts at once), [15:14] 0 |
-| 1 | STATUS | [0] locked, [1] loss_of_lock (sticky; write 1 to clear, or restart), [2] false_lock (sticky, cleared the same ways), [3] cal_fail (an end code that did not lock), [7:4] state, [11:8] band, [15:12] trim |
-| 2 | BAND/TRIM | [3:0] band, [7:4] icp, [8] rate too high (cal_fail after code 0), [9] rate too low (cal_fail after code 15), [10] end code (the last search ended on 15 short or 0 long at vmid), [15:12] synchronised (t8, t6, t4, t2) |
-| 3, 8-15 | - | read 0 |
+| 0 | CTRL (r/w) | [0] enable (1 at reset), [1] restart (write 1; reads 0; clears loss_of_lock, false_lock, no_lock, cal_fail; writes within one round make one restart), [2] force_band, [3] force_trim, [7:4] band_val, [11:8] trim_val, [13:12] rate code (2 at reset), [15:14] 0 |
+| 1 | STATUS | [0] locked (reads 0 while clk_dead), [1] loss_of_lock (sticky; write 1 to clear, or restart), [2] false_lock (sticky, cleared the same ways), [3] cal_fail, [7:4] state, [11:8] band, [15:12] trim (the icp code in use) |
+| 2 | BAND/TRIM | [3:0] band, [7:4] icp, [8] fail_hi (rate too high: cal_fail after code 0), [9] fail_lo (rate too low: cal_fail after code 15), [10] end code (the last search ended on 15 short or 0 long at vmid), [11] fail_retry, [15:12] synchronised (t8, t6, t4, t2) |
+| 3 | DIAG | [0] clk_dead (no crossing round completed within N_DEAD = 64 reg_clk; clears when rounds resume; the host's own, not in the snapshot), [1] sampler_fault, [2] no_lock (sticky: an acquisition timed out; write 1 to clear, or restart), [3] unbal (the pair test at this moment), [6:4] retries, [15:7] 0 |
+| 8-15 | - | read 0 |
 | 4-7 | reserved | for the per-lane phase interpolators: read 0, writes ignored |
+Clocks and crossing: two clock domains. The loop's domain (sequencer, band search, lock detector, trim flop, the
+sticky flags) runs on clk (clk_div, 400 to 600 MHz); the register port on the host's reg_clk (up to 250 MHz, any
+ratio to clk, running while rst_n holds the divider and so stops clk). patap_xfer crosses them with a continuous
+toggle handshake: the host side holds the command word (CTRL's levels and one toggle each for restart and the
+three clears) stable while a round is open; the loop side passes req through two flops, applies the word (each
+changed toggle one clk pulse), captures the status snapshot and toggles ack; the host side passes ack through two
+flops, copies the snapshot and opens the next round on the same edge. A round lasts at most 3 clk + 3 reg_clk; a
+CTRL write acts in the loop's domain at most 3 reg_clk + 6 clk after its edge (tests/logic/tb_regs.sv checks both
+at reg_clk 25 to 250 MHz against clk 400 and 600 MHz). clk_dead is a reg_clk counter since the last completed
+round. Each domain has its own reset synchroniser (patap_rst_sync u_rst_clk, u_rst_reg): rst_n asserts every
+flop at once and releases through two flops of the domain's clock; at reset both sides hold the reset CTRL, so
+the sequence starts without waiting for a round. Paths that cross clocks, for the flow's constraints (not timed
+as single-cycle paths): smp -> clk at u_smp_sync.sync_meta (asynchronous: the reference clocks the samplers);
+rst_n -> both domains' reset synchronisers (asynchronous assertion; recovery and removal met by their flops);
+the handshake's req -> clk at u_regs.u_xfer.u_req_sync.sync_meta and ack -> reg_clk at
+u_regs.u_xfer.u_ack_sync.sync_meta; the command word u_regs.u_xfer.cmd_q (reg_clk -> clk, into cmd_l) and the
+snapshot u_regs.u_xfer.snap_q (clk -> reg_clk, into snap_h), multi-bit data held stable by the handshake while the
+other side samples them (a max-delay of one clk period on these buses keeps the skew under the synchronisers'
+two cycles).
+Size on the kit's slow libraries (ASAP7 RVT, SS NLDM; before placement, no clock tree, no buffering): 744 cells,
+203 flip-flops (DFFASRHQNx1, every flop with its asynchronous reset), 117.75 um^2 of which 76.95 um^2 the
+flip-flops (65 %), with the lock detector's and the sequencer's new tests not yet in (their signals tied to 0),
+from `yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top patap_ctrl; synth -top patap_ctrl -flatten; dfflibmap
+-liberty L/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib; abc LIBS; opt_clean; stat LIBS"` with L =
+$FLOW_HOME/platforms/asap7/lib/NLDM and LIBS = -liberty L/F for F in asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib,
+asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz, asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz,
+asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz and asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz (Yosys 0.69).
 Rate code (CTRL [13:12]; the first-cut register map foresees an 'input-rate code if the trim needs it' in CTRL): the input rate's class, set
 by the system that knows its rate, with every CTRL write: 0 3.2..3.6, 1 3.6..4.0, 2 4.0..4.4, 3 4.4..4.8 GHz. A
 rate on a class edge (3.6, 4.0, 4.4 GHz) may be given either code: the trim's generator holds each edge rate in
