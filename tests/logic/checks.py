@@ -350,6 +350,21 @@ def pick_zero_pairing_band(params, f_in_hz, margin_s=3e-12):
     return best
 
 
+def mid_gap_rate(params, aperture_s, near_hz=4.0e9, guard_s=2e-12):
+    """A rate whose period lies midway between two neighbouring bands' delays at vmid, with both more than tap 4's
+    resolution (2 aperture_s in D, see search_outcomes' rule before) plus guard_s away: a line left at vmid on the
+    band the search picks reads short beyond every sampler's doubt (a dead pump can't look locked). Of those, the
+    one nearest near_hz, to 10 MHz; None where no gap is wide enough."""
+    d = [params.delay(b, params.vmid_v) for b in range(16)]
+    best = None
+    for a, b in zip(d, d[1:]):
+        if (b - a) / 2 > 2 * aperture_s + guard_s:
+            f = round(2.0 / (a + b) / 1e7) * 1e7
+            if best is None or abs(f - near_hz) < abs(best - near_hz):
+                best = f
+    return best
+
+
 STRADDLE_APERTURE_S = 1e-12   # the straddle plant's sampler aperture (see plan_cases)
 DRIFT_RATE_HZ = 3.57e9
 DRIFT_CLK = 3000
@@ -462,7 +477,14 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
     else:
         add(name="drift_ss_0p665v_0c_to_100c", kind="unbuildable", params=tt_path, rate_hz=DRIFT_RATE_HZ,
             reason=f"the drift's parameter sets are missing: {drift_paths}")
-    add(name=f"dead_pump_{p.corner}_4.0GHz", kind="dead_pump", params=tt_path, rate_hz=4.0e9, pump_scale=0.0)
+    # a dead pump leaves the line at vmid: at a rate midway between two bands, so that it reads short clearly
+    f = mid_gap_rate(p, aperture_s)
+    if f is None:
+        add(name=f"dead_pump_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=4.0e9,
+            reason="no two bands' delays at vmid are far enough apart for a rate between them")
+    else:
+        add(name=f"dead_pump_{p.corner}_{f / 1e9:.2f}GHz", kind="dead_pump", params=tt_path, rate_hz=f,
+            pump_scale=0.0)
     add(name=f"no_input_clock_{p.corner}_4.0GHz", kind="no_clock", params=tt_path, rate_hz=4.0e9)
     b = pick_zero_pairing_band(p, 4.0e9)
     if b is None:

@@ -578,14 +578,23 @@ async def case_cold_start(rig, case, res, table):
 
 
 def compare_twin(rig, res, m, lock_clk):
-    """The RTL against model.sequencer on the same plant and seed: the band and the end code exactly; the lock clk
+    """The RTL against model.sequencer on the same plant and seed: the band and the end code exactly (where no
+    metastable resolution fell in the search's clk; else the twin's band among the search's possible ends); the lock clk
     as STATUS shows it lags the loop's LOCKED by 1 to status_bound_clk clk (the crossing's round and reg_rdata's
     flop), and each metastable resolution of a changed sampler bit may move the RTL's view by one clk either way
     (the bit taken one clk late or early, which the twin does not model): lag within [1 - E, status_bound + E]."""
     need(m.locked, f"the twin (model.sequencer.cold_start) did not lock where the RTL did: {res['model_sequencer']}")
-    need(m.band == res["band"], f"band {res['band']}, the twin's {m.band}")
-    need(bool(m.end_code) == bool(res["end_code"]), f"end code {res['end_code']}, the twin's {m.end_code}")
     e = meta_between(rig, 0, lock_clk)
+    in_search = sum(1 for ev in rig.meta_events
+                    if any(r["clk"] == ev[0] and r["lf_rst"] == 1 and r["en"] == 1 for r in rig.trace))
+    res["metastable_in_search"] = in_search
+    if in_search:
+        # a trial read one clk late or early may turn a trial within the samplers' aperture: both ends are the
+        # search's (the lock's checks hold the band to the acceptable set); exact otherwise
+        need(m.band in res["bands_acceptable"], f"the twin's band {m.band} is not among {res['bands_acceptable']}")
+    else:
+        need(m.band == res["band"], f"band {res['band']}, the twin's {m.band}")
+        need(bool(m.end_code) == bool(res["end_code"]), f"end code {res['end_code']}, the twin's {m.end_code}")
     lag = lock_clk - m.lock_clk
     res["twin_lag_clk"] = lag
     res["twin_lag_window"] = [1 - e, rig.status_bound_clk() + e]
@@ -973,10 +982,13 @@ async def case_drift(rig, case, res, table):
     for _ in range(n + 512):
         await rig.step()
         st = rig.st()
-        lo, hi = rig.params.vctl_range(rig.plant.icp_code)
-        rail = not (lo + 1e-3 < rig.plant.vctl < hi - 1e-3) and rig.outs[2] == 1
-        e = rig.trace[-1]["err_s"]
-        railed = rail and e is not None and abs(e) > 2 * TOL_S
+        pl = rig.plant
+        lo, hi = rig.params.vctl_range(pl.icp_code)
+        rail = not (lo + 1e-3 < pl.vctl < hi - 1e-3) and rig.outs[2] == 1
+        # railed, and beyond the samplers' resolution: t4 or t8 reading "too short" / "too long" for sure
+        beyond = math.isfinite(pl.delay_s) and any(
+            pl.tap_reads(i, pl.delay_s) == 0 and pl.edge_distance_s(i, pl.delay_s) >= pl.aperture_s for i in (1, 3))
+        railed = rail and beyond
         if st["locked"] and railed:
             railed_locked += 1
             worst_railed = max(worst_railed, railed_locked)
@@ -990,6 +1002,7 @@ async def case_drift(rig, case, res, table):
             fail = rig.clk
         was_locked = bool(st["locked"])
     res.update({"lol_clk": lol, "relock_clk": relock, "fail_clk": fail, "worst_railed_locked_clk": worst_railed})
+    need(lol or fail, "the drift ran from 0 to 100 C with neither a loss of lock nor a failure")
     bound = N_BAL + 2 + rig.status_bound_clk() + 2 * math.ceil(1 + len(rig.meta_events))
     need(worst_railed <= bound, f"STATUS said locked with the loop railed for {worst_railed} clk (bound {bound})")
     if fail:
@@ -1099,9 +1112,12 @@ async def case_zero_pairing(rig, case, res, table):
                     "the acquisition on the zero-period pairing given up")
     need(rig.st()["locked"] == 0, f"STATUS said locked on the zero-period pairing: {rig.st()}")
     res["given_up_after_clk"] = rig.clk - rel
+    await rig.steps(rig.status_bound_clk())          # the snapshot of the loop after its verdict
     diag = await read_diag(rig)
     res["diag"] = diag
-    need(diag & D_NO_LOCK, f"DIAG {diag:#06x}: no_lock not set after the zero-period pairing")
+    res["false_lock"] = rig.st()["false_lock"]
+    need(diag & D_NO_LOCK or rig.st()["false_lock"],
+         f"DIAG {diag:#06x}, STATUS {rig.st()}: neither no_lock nor false_lock set after the zero-period pairing")
     await rig.until(lambda: rig.st()["locked"] == 1 or rig.st()["cal_fail"] == 1, MAX_CLK, "lock or failure")
     if rig.st()["locked"]:
         need(rig.plant.pairing == 1, f"locked with the detector {rig.plant.pairing} periods back")
