@@ -628,6 +628,20 @@ async def case_loss_of_lock(rig, case, res, table):
     need(rig.clk <= limit, f"loss of lock flagged at clk {rig.clk}, over the stated bound {limit} (the samplers "
                            f"called the line unlocked at {first})")
     need(rig.st()["locked"] == 0, "STATUS still says locked with loss_of_lock set")
+    # the port's reaction (the pump off for the search) after the presented words that make the loss
+    port = next((r["clk"] for r in rig.trace if r["clk"] > first and r["lf_rst"] == 1), None)
+    res["port_reaction_clk"] = None if port is None else port - first
+    res["metastable_near_loss"] = meta_between(rig, first - N_BAL, first + 8)
+    # the word that completes the loss, presented in clk `first`, passes the synchroniser's two flops (taken at
+    # the edges first + 1 and first + 2), where the lock detector's hit is combinational on its count, and the
+    # sequencer's state flop turns the pump off at edge first + 3: N_SYNC + 1 clk (the contract's N_LOL + 2 from
+    # the first word out of the window). A metastable resolution near the loss may move it by one each way; an
+    # earlier reaction than that means fewer flops between smp and the logic.
+    want = N_SYNC + 1
+    slack = res["metastable_near_loss"]
+    need(port is not None and abs(res["port_reaction_clk"] - want) <= slack,
+         f"the pump went off {res['port_reaction_clk']} clk after the words that make the loss, {want} expected "
+         f"(two synchroniser flops and the state flop; {slack} metastable resolutions near it)")
     await acquire(rig, res, table, f2, case["aperture_s"], tag="after_")
     res["relock_after_clk"] = res["after_lock_clk"] - jump_clk
     need(rig.st()["loss_of_lock"] == 1, "loss_of_lock did not stay set (sticky) through the re-lock")
