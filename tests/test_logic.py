@@ -364,20 +364,26 @@ def test_bench_missing_params_fails(tmp_path):
 
 
 def test_cold_start_lock_time_is_the_sequence(tmp_path):
-    """One cold start at 3.2 GHz on the synthetic line: the lock comes after the sequence's clk count: reset
-    synchroniser 2 + OFF 1 + BIAS 16 + four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 + the STATUS read 2 =
-    151 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk or more). It needs Icarus
-    and build/venv, and fails without them (a check that can't run is no pass)."""
+    """One cold start at 3.2 GHz on the synthetic line, the trim table rtl/icp_trim.memh (the compiled ROM's): the
+    loop locks after the sequence's clk count, reset synchroniser 2 + OFF 1 + BIAS 16 + the search's start 1 and
+    four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 = 150 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk
+    or more), and STATUS says so through the crossing. It needs Icarus and build/venv, and fails without them (a
+    check that can't run is no pass)."""
     assert have_sim(), "Icarus (iverilog, vvp) or build/venv is missing"
     p = synth()
     path = str(tmp_path / "p.json")
     p.save(path)
-    r = subprocess.run([VENV_PY, BENCH, "--cold-start", path, "--rate", "3.2", "--table", table(tmp_path),
+    r = subprocess.run([VENV_PY, BENCH, "--cold-start", path, "--rate", "3.2",
                         "--out", str(tmp_path / "run")], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr[-2000:]
     assert "locked = 1" in r.stdout
     t = float(r.stdout.split("lock_time_us = ")[1].split()[0])
-    assert t == pytest.approx(151 * 2.5e-3, abs=2 * 2.5e-3)
+    res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
+    # the loop's LOCKED at 150 clk (the twin's count), then STATUS through the crossing: 1 to its bound (4 clk + 5
+    # reg_clk of 10 ns, + 2) later
+    assert res["model_sequencer"]["lock_clk"] == 150
+    assert 150 + 1 <= t / 2.5e-3 + 1e-6 and t / 2.5e-3 - 1e-6 <= 150 + 4 + 20 + 2
+    assert t == pytest.approx(res["lock_clk"] * 2.5e-3)
     res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
     assert res["passed"], res.get("reason")
     assert res["band"] == 6        # D(vmid): code 6 300 ps < T = 312.5 ps < code 7 325 ps
@@ -410,3 +416,51 @@ def test_end_code_rate_known_answer():
     assert checks.end_code_rate(q, "hi", 5 * PS) is None
     with pytest.raises(checks.BenchError):
         checks.end_code_rate(p, "mid", PS)
+
+
+# ---- the loss's timing from the presented words, the directed cases' rates and bands -----------------------------
+def words(seq, start=1):
+    return [{"clk": start + i, "smp": w} for i, w in enumerate(seq)]
+
+
+def test_first_unlocked_clk_each_rule_and_order():
+    lock = 0b1110                   # t2 = 0, t4 = t6 = t8 = 1: 0111 as printed t2 first
+    # four words out of the window (t6 = 0) complete N_LOL = 4 at clk 14
+    tr = words([lock] * 10 + [0b1010] * 4 + [lock] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 14
+    # three out, one in, four out: the run restarts
+    tr = words([lock] * 10 + [0b1010] * 3 + [lock] + [0b1010] * 4)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 18
+    # t4 = 0 in the window (0101 printed): only after N_BAL = 32 words
+    tr = words([lock] * 5 + [0b1100] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 37
+    # t8 = 0 in the window: the same; the earlier of two rules wins, in both orders
+    tr = words([0b0110] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 32
+    tr = words([0b0110] * 20 + [0b1010] * 4)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 24
+    tr = words([0b1010] * 4 + [0b0110] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 4
+    # since_clk excludes what came before; none complete: None
+    assert checks.first_unlocked_clk(words([0b1010] * 4), 2, 4, 32) is None
+    with pytest.raises(checks.BenchError):
+        checks.streak_end(tr, 0, checks.out_of_window, 0)
+
+
+def test_mid_gap_rate_and_zero_pairing_band():
+    p = synth()
+    d = [p.delay(b, p.vmid_v) for b in range(16)]
+    f = checks.mid_gap_rate(p, 5 * PS)
+    t = 1 / f
+    b = max(i for i in range(16) if d[i] < t)
+    # the period lies between two bands' delays, each more than 2 x 5 ps + 2 ps away
+    assert d[b] + 12 * PS < t < d[b + 1] - 12 * PS
+    assert abs((d[b] + d[b + 1]) / 2 - t) < 0.5 * PS
+    # an aperture wider than every gap: no rate
+    assert checks.mid_gap_rate(p, 1e-9) is None
+    # zero pairing: in the window, short of T - t_reset at vmid, the slowest such band
+    f = 4e9
+    zb = checks.pick_zero_pairing_band(p, f)
+    rng = checks.pfd_range_s(p, f)
+    assert (2 / 3) / f < d[zb] < rng - 3 * PS
+    assert zb == 15 or not (2 / 3) / f < d[zb + 1] < rng - 3 * PS

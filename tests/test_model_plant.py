@@ -252,19 +252,25 @@ def test_sequencer_search_fails_low_and_high_rate():
     _drive(seq, lambda s: (0, 1, 1, 0), 200)
     assert seq.state == FAIL and seq.cal_fail and seq.band == 0
     assert [t[0] for t in seq.trials] == [8, 4, 2, 1, 0]
-    # t2 alone (2T < D < 4T) also reads long
+    # t2 with t6 (2T < D < 8T/3, out of the window) also reads long
+    seq = Sequencer([7] * 16)
+    _drive(seq, lambda s: (1, 0, 1, 0), 200)
+    assert seq.state == FAIL and seq.band == 0
+    # t2 alone (1000) is a contradictory pattern: a sampler fault, counted in SEARCH too
     seq = Sequencer([7] * 16)
     _drive(seq, lambda s: (1, 0, 0, 0), 200)
-    assert seq.state == FAIL and seq.band == 0
+    assert seq.state == FAIL and seq.sampler_fault
 
 
 def test_sequencer_search_result_and_trim():
-    # a line whose D(vmid) < T for codes up to 5: the search ends on 5 and takes the table's code for it
+    # a line whose D(vmid) < T for codes up to 5 (t8 = 1, short); at 5 it reads the lock pattern of the
+    # transistors' straddle, 0111 (t4 long of its threshold, t8 short of its own): the search ends on 5, takes the
+    # table's code for it and locks
     table = list(range(16))[::-1]
     seq = Sequencer(table)
 
     def smp(s):
-        return (0, 1, 1, 0) if s.band > 5 else (0, 0, 1, 1)
+        return (0, 1, 1, 0) if s.band > 5 else (0, 1, 1, 1)
     for _ in range(300):
         seq.clock(smp(seq))
         if seq.state == LOCKED:
@@ -278,9 +284,10 @@ def test_sequencer_false_lock_counts_wrong_reads_consecutive_or_not():
 
     def smp(s):
         if s.state != "WAIT_LOCK":
-            return (0, 1, 1, 0) if s.band > 5 else (0, 0, 1, 1)
-        # a two-period lock: t2 and t6 on their edges, right one read in three
-        return (0, 0, 1, 1) if s.clk % 3 == 0 else (1, 0, 0, 0)
+            return (0, 1, 1, 0) if s.band > 5 else (0, 1, 1, 1)
+        # a two-period lock: t2 and t6 on their edges, right one read in four (N_FALSE wrong reads come before
+        # the N_ACQ timeout; never N_SF contradictory reads in a row)
+        return (0, 1, 1, 1) if s.clk % 4 == 0 else (1, 0, 0, 0)
     for _ in range(400):
         seq.clock(smp(seq))
         if seq.false_lock:

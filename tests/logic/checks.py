@@ -166,6 +166,36 @@ def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12, rail=
     return f_low, f_high
 
 
+def streak_end(trace, since_clk, bad, n):
+    """The first clk (after since_clk) that completes n consecutive presented sampler words (a trace record's smp:
+    t2 bit 0 .. t8 bit 3) with bad(word), or None."""
+    if not isinstance(n, int) or n < 1:
+        raise BenchError(f"streak length {n!r}: a count >= 1 expected")
+    run = 0
+    for r in trace:
+        if r["clk"] <= since_clk:
+            continue
+        run = run + 1 if bad(r["smp"]) else 0
+        if run >= n:
+            return r["clk"]
+    return None
+
+
+def out_of_window(word):
+    """A sampler word outside the lock window: not (t2, t6) = (0, 1)."""
+    return not (not (word & 1) and (word >> 2) & 1)
+
+
+def first_unlocked_clk(trace, since_clk, n_lol, n_bal):
+    """The earliest clk at which the contract's tests must call the line unlocked, from the presented words: n_lol
+    consecutive words out of the window, or n_bal with t4 = 0, or n_bal with t8 = 0; None where none is complete."""
+    ends = [streak_end(trace, since_clk, out_of_window, n_lol),
+            streak_end(trace, since_clk, lambda w: not (w >> 1) & 1, n_bal),
+            streak_end(trace, since_clk, lambda w: not (w >> 3) & 1, n_bal)]
+    ends = [e for e in ends if e is not None]
+    return min(ends) if ends else None
+
+
 def first_locked_clk(trace):
     """The first clk whose STATUS reads locked, or None."""
     for rec in trace:

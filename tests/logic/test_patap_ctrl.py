@@ -496,30 +496,8 @@ async def change_rate(rig, f_in_hz):
     await rig.write_ctrl(C_ENABLE, wait=False)
 
 
-def streak_end(trace, since_clk, bad, n):
-    """The first clk (after since_clk) that completes n consecutive presented sampler words with bad(word)."""
-    run = 0
-    for r in trace:
-        if r["clk"] <= since_clk:
-            continue
-        run = run + 1 if bad(r["smp"]) else 0
-        if run >= n:
-            return r["clk"]
-    return None
-
-
-def out_of_window(w):
-    return not (not (w & 1) and (w >> 2) & 1)
-
-
 def first_unlocked_clk(trace, since_clk):
-    """The earliest clk at which the contract's tests must call the line unlocked, from the presented words: N_LOL
-    words out of the window, or N_BAL with t4 = 0, or N_BAL with t8 = 0, consecutive."""
-    ends = [streak_end(trace, since_clk, out_of_window, N_LOL),
-            streak_end(trace, since_clk, lambda w: not (w >> 1) & 1, N_BAL),
-            streak_end(trace, since_clk, lambda w: not (w >> 3) & 1, N_BAL)]
-    ends = [e for e in ends if e is not None]
-    return min(ends) if ends else None
+    return checks.first_unlocked_clk(trace, since_clk, N_LOL, N_BAL)
 
 
 def meta_between(rig, c0, c1):
