@@ -11,18 +11,19 @@ carry a corner). Steps:
      from the model bench's runs named in each file's source (`signoff sim signoff/patap.toml model --corner C`
      on commit 28468b0 for the sets committed now), not measured in this run: a comment line for each set says
      so and names its run, read from the file; a set that names no run fails the bench.
-  2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
-     on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
-     a false lock at two periods, a false lock on a forced band that can't reach one period, an input rate
-     out of range below and above (the search ends on its end code, the release there can't lock, and the logic
-     must end in a failed calibration and say so in STATUS and BAND/TRIM, then a restart recovers), and the end
-     codes' release that does lock (band 15 below its delay at vmid, band 0 above it). Every case sets CTRL's
-     input-rate code as the system would (model.trim.rate_code: an edge rate takes the upper class, 4.0 GHz -> 2)
-     Two probes run beside the cases and are printed, never counted: rate jumps within the rated range (3.2 to
-     4.8 GHz and back), after which the line ends railed inside the lock window (2T/3, 4T/3), where the four
-     samplers can't tell it from a lock: a known limit of the macro's samplers, printed so that it stays seen.
-  3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL against model.plant.Plant, with HOME
-     empty and the trim table rtl/icp_trim.memh (64 codes, {rate code, band})
+  2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set, on
+     the ideal plant and on the straddle plant (t8 deciding at T + 6.9 ps as the transistors at tt do, t4 at a
+     stand-in T - 4 ps), each compared with model.sequencer's twin on the same plant and seed; on the typical set
+     loss of lock on rate jumps (3.2 -> 5.0 GHz out of the lock window, 3.2 -> 4.8 and 4.8 -> 3.2 GHz railed
+     inside it), false lock at two periods and on a forced band that can't reach one period (with false_lock's
+     write-1-to-clear), a 10 ps phase step, the register block with the host's reg_clk at 100, 250 and 25 MHz,
+     input rates out of range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end
+     codes' release that does lock, enable = 0 and a restart mid-search, a restart 10 clk into BIAS, a forced
+     band, a drift from ss 0 C to ss 100 C at 3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4
+     or t8 stuck at 0. Every case sets CTRL's input-rate code as the system would (model.trim.rate_code: an edge
+     rate takes the upper class, 4.0 GHz -> 2).
+  3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL (every rtl/*.sv, sorted; the trim table is
+     the compiled ROM, checked against rtl/icp_trim.memh) against model.plant.Plant, with HOME empty
   4. the reset test (tests/logic/tb_reset.sv) in Icarus
 Prints (name = number):
   failures              failed cases (each case is self-checking; a failed or crashed case counts)
@@ -252,7 +253,8 @@ def main(argv=None):
                                         "tests/cases/params_tt_0p70v_25c.json)")
     ap.add_argument("--extra", nargs="*", help="the other parameter sets (default tests/cases/params_ss_*, _ff_*)")
     ap.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/work/logic/run)")
-    ap.add_argument("--table", default=TRIM, help="the trim table (default rtl/icp_trim.memh)")
+    ap.add_argument("--table", default=TRIM, help="the trim table (default rtl/icp_trim.memh; the logic's compiled ROM must "
+                                                  "be the one generated from it)")
     ap.add_argument("--cold-start", metavar="PARAMS", help="one cold start on this parameter file")
     ap.add_argument("--rate", type=float, help="its input rate, GHz")
     args = ap.parse_args(argv)
