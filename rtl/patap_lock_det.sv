@@ -33,6 +33,11 @@
 // Sampler fault: given D4 < D8 no line reads t4 = 0 (D < D4) and t8 = 0 (D > D8) together near one period, nor
 // its analogue near 3T; the contradictory patterns (t2, t4, t6, t8) = 0010 and 1000 read for N_SF consecutive
 // clk in SEARCH (srch), WAIT_LOCK or LOCKED give sf_hit (a stuck or swapped sampler output).
+// Stated flag times, from the line's change at the samplers (two clk through the synchroniser): out of the window
+// when LOCKED within N_LOL + 2 clk, unbal within N_BAL + 2, a sampler fault within N_SF + 2.
+// Known limit: the samplers are clocked by the reference, so the pair test needs the reference to be the line's
+// input (ref tied to ck, the macro as the lanes use it). A held offset phi between the two moves t8's threshold by
+// phi and t4's by 2 phi (tap k decides on k D / 8 - phi), and beyond the pair's margin a held lock reads unbal.
 // Each counter clears whenever its phase is not active. Every counter is at least one bit wide, so that any
 // N >= 1 elaborates (N = 1: the hit on the first read).
 `default_nettype none

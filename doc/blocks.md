@@ -48,20 +48,30 @@ first), patap_lock_det (lock, false-lock and loss-of-lock counters, and the end-
 count), patap_icp_trim (the pump-code table rtl/icp_trim.memh, 64 codes indexed {rate code, band}, read with
 $readmemh; the model reads the same file), patap_regs (the register block), patap_seq (the state machine),
 patap_ctrl (top).
-Sequence (state code in STATUS[7:4]; en / cp_en / lf_rst): OFF 0 (0/0/1) -> BIAS 1 (1/0/1) for 16 clk -> SEARCH 2
-(1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8 clk; "long" = t2 | t4, by majority
-where every read lies in the lock window, else by any read; successive approximation MSB first, ending on the
-largest code whose delay at vmid is below T; code 0 is tried once more) -> TRIM 3 (icp = table[rate code, band])
--> RELEASE 4 (1/1/0) -> WAIT_LOCK 5 -> LOCKED 6 after 64 consecutive reads in the lock window (t2, t6) = (0, 1);
-false lock: 64 reads out of the window since the release (consecutive or not) -> SEARCH; loss of lock: 4
-consecutive reads out of the window in LOCKED -> SEARCH. End codes: a band's fine tune reaches on both sides of
-vmid, so a search that ends on code 15 still short at vmid (or on code 0 still long) does not fail: it releases
-on that code (BAND/TRIM [10] end code), and the lock decides. After such a release LOCKED also needs the line
-seen across one period since the release (t2 | t4 read 1 once after code 15, 0 once after code 0: tap 4 dithers
-at a true lock), and where LOCKED does not come within N_EDGE = 96 clk of WAIT_LOCK (the lock count 64 plus 32
-clk of pull-in from vmid; or the false-lock count comes first) the sequence goes to FAIL 7 (1/0/1) with cal_fail
-and the side (BAND/TRIM [9] rate too low after code 15, [8] rate too high after code 0), until a restart. Enable
-= 0 sends every state to OFF; restart goes to BIAS. A forced band is taken at the end of BIAS (no end-code rule).
+Sequence (state code in STATUS[7:4]; en / cp_en / lf_rst): OFF 0 (0/0/1) -> BIAS 1 (1/0/1) for 16 clk (a restart
+counts them again from 0) -> SEARCH 2 (1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8
+clk; where every read lies in the lock window, long when more than half the reads have t8 = 0, else long when any
+read has t2 | t4 = 1; successive approximation MSB first, ending on the largest code read short; code 0 is tried
+once more) -> TRIM 3 (icp = table[rate code, band]) -> RELEASE 4 (1/1/0) -> WAIT_LOCK 5 -> LOCKED 6 after 64
+consecutive reads in the lock window (t2, t6) = (0, 1) with the pair test balanced. The pair test: t4 and t8
+straddle the lock point (on transistors at tt the closed loop reads 0111 at lock, t8 constant; t8 decides about
+6.9 ps long of the detector's zero, t4 short of it), so 32 consecutive reads of t8 = 0 (too long) or of t4 = 0 (too
+short) are "unbal": a line held beyond either (railed, a dead pump, a zero-period pairing) is seen within 32 clk,
+in the window or not. A sampler fault, (t2, t4, t6, t8) = 0010 or 1000 (t4 short and t8 long at once) for 32
+consecutive reads in SEARCH, WAIT_LOCK or LOCKED, goes to FAIL at once. In WAIT_LOCK, after the fault and the lock:
+false lock, 64 reads out of the window since the release (consecutive or not), sets false_lock; a timeout, 96 clk
+(the lock count 64 plus 32 clk of pull-in from vmid) without lock, sets no_lock; either is a retry: a new search, or
+after the 4th retry without a lock that held 1024 clk, FAIL with fail_retry. In LOCKED, 4 consecutive reads out of
+the window or unbal set loss_of_lock and are a retry the same way. End codes: a band's fine tune reaches on both
+sides of vmid, so a search that ends on code 15 still short at vmid (or on code 0 still long) does not fail: it
+releases on that code (BAND/TRIM [10] end code), and the lock decides; to lock, t4 and t8 must both read 1 within
+every 32 clk, which a band that can't reach one period does not, and where the timeout or the false-lock count
+comes first the sequence goes to FAIL 7 (1/0/1) with cal_fail and the side (BAND/TRIM [9] rate too low after code
+15, [8] rate too high after code 0). FAIL holds cal_fail with exactly one reason (the side, fail_retry or
+sampler_fault) until a restart or enable = 0. Stated flag times: a loss of lock out of the window within 6 clk, a
+line held beyond the pair's resolution within 34 clk when LOCKED (no_lock within 96 clk of a release), a sampler
+fault within 34 clk. Enable = 0 sends every state to OFF; restart goes to BIAS; both clear the retries. A forced
+band is taken at the end of BIAS (no end-code rule).
 Why (model, the logic bench's parameter sets): at ff_0p735v_0c band 15's delay at vmid (312.37 ps) lies under
 the period of 3.2 GHz (312.5 ps) though its fine tune below vmid reaches 352 ps; the earlier rule, which failed on code 15,
 reported 3.2 GHz too low.
