@@ -16,6 +16,7 @@
 #   make ripple-blocks  the line's and the reference path's vctl slopes (rho) and the detector offset's vctl slope (sigma) at one corner (CORNER, RB_ARGS)
 #   make loop-point the loop deck at one corner from another band and vctl preset (LOOP_POINT), and where its samplers decided
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
+#   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
 #   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
@@ -30,7 +31,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -212,6 +213,16 @@ loop-point: venv built-netlists
 	signoff sim build/loop-point/$$tag.toml loop_point --corner $(CORNER) --out build/signoff/loop-point-$$tag \
 	  > build/loop-point/$$tag.log 2>&1; \
 	$(PYTHON) tools/sampler_crossings.py build/signoff/loop-point-$$tag/spec/loop_point/$(CORNER) | tee build/loop-point/$$tag.txt
+
+# The trim ROM is generated from the table (the one source, which the model reads too) and committed: built-rom
+# writes build/rtl/patap_icp_trim.sv (CI builds it, and signoff's [[rebuilt]] check compares it with the committed
+# rtl/patap_icp_trim.sv), trim-rom copies it over the committed one. The generator needs only the standard library.
+built-rom:
+	mkdir -p build/rtl
+	python3 tools/trim_rom.py --table rtl/icp_trim.memh --out build/rtl/patap_icp_trim.sv
+
+trim-rom: built-rom
+	cp build/rtl/patap_icp_trim.sv rtl/patap_icp_trim.sv
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic

@@ -11,18 +11,19 @@ carry a corner). Steps:
      from the model bench's runs named in each file's source (`signoff sim signoff/patap.toml model --corner C`
      on commit 28468b0 for the sets committed now), not measured in this run: a comment line for each set says
      so and names its run, read from the file; a set that names no run fails the bench.
-  2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set;
-     on the typical set a loss of lock (a rate jump that leaves the locked band railed outside the lock window),
-     a false lock at two periods, a false lock on a forced band that can't reach one period, an input rate
-     out of range below and above (the search ends on its end code, the release there can't lock, and the logic
-     must end in a failed calibration and say so in STATUS and BAND/TRIM, then a restart recovers), and the end
-     codes' release that does lock (band 15 below its delay at vmid, band 0 above it). Every case sets CTRL's
-     input-rate code as the system would (model.trim.rate_code: an edge rate takes the upper class, 4.0 GHz -> 2)
-     Two probes run beside the cases and are printed, never counted: rate jumps within the rated range (3.2 to
-     4.8 GHz and back), after which the line ends railed inside the lock window (2T/3, 4T/3), where the four
-     samplers can't tell it from a lock: a known limit of the macro's samplers, printed so that it stays seen.
-  3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL against model.plant.Plant, with HOME
-     empty and the trim table rtl/icp_trim.memh (64 codes, {rate code, band})
+  2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set, on
+     the ideal plant and on the straddle plant (t8 deciding at T + 6.9 ps as the transistors at tt do, t4 at a
+     stand-in T - 4 ps), each compared with model.sequencer's twin on the same plant and seed; on the typical set
+     loss of lock on rate jumps (3.2 -> 5.0 GHz out of the lock window, 3.2 -> 4.8 and 4.8 -> 3.2 GHz railed
+     inside it), false lock at two periods and on a forced band that can't reach one period (with false_lock's
+     write-1-to-clear), a 10 ps phase step, the register block with the host's reg_clk at 100, 250 and 25 MHz,
+     input rates out of range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end
+     codes' release that does lock, enable = 0 and a restart mid-search, a restart 10 clk into BIAS, a forced
+     band, a drift from ss 0 C to ss 100 C at 3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4
+     or t8 stuck at 0. Every case sets CTRL's input-rate code as the system would (model.trim.rate_code: an edge
+     rate takes the upper class, 4.0 GHz -> 2).
+  3. cocotb (tests/logic/test_patap_ctrl.py) runs every case on the RTL (every rtl/*.sv, sorted; the trim table is
+     the compiled ROM, checked against rtl/icp_trim.memh) against model.plant.Plant, with HOME empty
   4. the reset test (tests/logic/tb_reset.sv) in Icarus
 Prints (name = number):
   failures              failed cases (each case is self-checking; a failed or crashed case counts)
@@ -56,8 +57,6 @@ RTL = os.path.join(ROOT, "rtl")
 TRIM = os.path.join(RTL, "icp_trim.memh")
 TT_CASE = os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json")
 TOP = "patap_ctrl"
-RTL_FILES = ("patap_rst_sync.sv", "patap_sync2.sv", "patap_band_search.sv", "patap_lock_det.sv",
-             "patap_icp_trim.sv", "patap_regs.sv", "patap_seq.sv", "patap_ctrl.sv")
 APERTURE_S = 5e-12          # the plant's sampler aperture (model.plant's default)
 
 
@@ -157,8 +156,10 @@ def run_cocotb(cases, folder, table):
     os.makedirs(home)
     build = os.path.join(folder, "sim_build")
     runner = get_runner("icarus")
-    runner.build(sources=[os.path.join(RTL, f) for f in RTL_FILES], hdl_toplevel=TOP, build_dir=build,
-                 parameters={"TRIM_FILE": f'"{table}"'}, timescale=("1ps", "1ps"), always=True,
+    # every file of rtl/, sorted (the logic's modules are the folder's, not a list kept here); the trim table is
+    # the compiled ROM rtl/patap_icp_trim.sv, which must be the one generated from the table the cases read
+    check_rom(table)
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"), always=True,
                  log_file=os.path.join(folder, "build.log"))
     env = {"PATAP_LOGIC_CONFIG": cfg, "HOME": home, "PYTHONPATH": os.pathsep.join([LOGIC, ROOT]),
            "COCOTB_RANDOM_SEED": "1", "no_proxy": "*", "http_proxy": "", "https_proxy": "",
@@ -169,12 +170,50 @@ def run_cocotb(cases, folder, table):
     return results
 
 
+def rtl_sources():
+    files = sorted(glob.glob(os.path.join(RTL, "*.sv")))
+    if not files:
+        raise RunError(f"{RTL}: no RTL")
+    return files
+
+
+def check_rom(table):
+    """RunError unless rtl/patap_icp_trim.sv is the ROM that tools/trim_rom.py generates from `table` (the logic
+    and the model must read one table)."""
+    spec = importlib.util.spec_from_file_location("trim_rom", os.path.join(ROOT, "tools", "trim_rom.py"))
+    trim_rom = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(trim_rom)
+    rom = os.path.join(RTL, "patap_icp_trim.sv")
+    try:
+        want = trim_rom.rom_text(trim_rom.read_table(table), os.path.relpath(os.path.abspath(table), ROOT))
+    except trim_rom.RomError as exc:
+        raise RunError(str(exc)) from exc
+    with open(rom, encoding="utf-8") as fh:
+        if fh.read() != want:
+            raise RunError(f"{rom} is not the ROM generated from {table} (make trim-rom)")
+
+
 def run_reset_test(folder, table):
+    """The reset test (tests/logic/tb_reset.sv) in Icarus on every file of rtl/; its figure (parse_reset_log).
+    The logic holds the trim table as a constant ROM (rtl/patap_icp_trim.sv, generated by tools/trim_rom.py), so
+    the table is not passed to the simulator: where the ROM is not the one generated from `table`, the logic and
+    the model would use different tables, and this fails."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RunError("Icarus (iverilog, vvp) is not on PATH")
+    spec = importlib.util.spec_from_file_location("trim_rom", os.path.join(ROOT, "tools", "trim_rom.py"))
+    trim_rom = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(trim_rom)
+    rom = os.path.join(RTL, "patap_icp_trim.sv")
+    try:
+        want = trim_rom.rom_text(trim_rom.read_table(table), os.path.relpath(os.path.abspath(table), ROOT))
+    except trim_rom.RomError as exc:
+        raise RunError(str(exc)) from exc
+    with open(rom, encoding="utf-8") as fh:
+        if fh.read() != want:
+            raise RunError(f"{rom} is not the ROM generated from {table} (make trim-rom)")
     vvp = os.path.join(folder, "tb_reset.vvp")
-    cmd = ["iverilog", "-g2012", "-o", vvp, f"-DTRIM_FILE=\"{table}\"", "-s", "tb_reset",
-           os.path.join(LOGIC, "tb_reset.sv")] + [os.path.join(RTL, f) for f in RTL_FILES]
+    cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "tb_reset",
+           os.path.join(LOGIC, "tb_reset.sv")] + sorted(glob.glob(os.path.join(RTL, "*.sv")))
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=folder)
     if r.returncode != 0:
         raise RunError(f"iverilog failed on the reset test:\n{r.stdout}{r.stderr}")
@@ -187,16 +226,25 @@ def run_reset_test(folder, table):
 
 
 def parse_reset_log(text):
-    """unknown_outputs from the reset test's output; RunError unless it ran to its end and printed one count."""
+    """The reset test's figure unknown_outputs: the output bits unknown at a check, plus the bits known but not at
+    their reset value at a reset-value check (wrong_reset_values), plus 1 where the register port's check did not
+    fire on its unknown reg_we (port_check_fired = 0), plus the port check's reports where the port was known
+    (port_check_false_reports). RunError unless it ran to its end and printed each of the four counts once."""
     import re
     if not re.search(r"^reset_test_done = 1$", text, re.M):
         raise RunError("the reset test did not reach its end")
-    counts = re.findall(r"^unknown_outputs = (\d+)$", text, re.M)
-    if len(counts) != 1:
-        raise RunError(f"the reset test printed {len(counts)} counts of unknown outputs")
+    counts = {}
+    for name in ("unknown_outputs", "wrong_reset_values", "port_check_fired", "port_check_false_reports"):
+        found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            raise RunError(f"the reset test printed {len(found)} counts of {name}")
+        counts[name] = int(found[0])
+    if counts["port_check_fired"] not in (0, 1):
+        raise RunError(f"port_check_fired = {counts['port_check_fired']}: not 0 or 1")
     if re.search(r"(ERROR|Unable to open|No such file)", text):
-        raise RunError("the reset test reported an error (a missing trim table?)")
-    return int(counts[0])
+        raise RunError("the reset test reported an error")
+    return (counts["unknown_outputs"] + counts["wrong_reset_values"] + (1 - counts["port_check_fired"])
+            + counts["port_check_false_reports"])
 
 
 def main(argv=None):
@@ -205,7 +253,8 @@ def main(argv=None):
                                         "tests/cases/params_tt_0p70v_25c.json)")
     ap.add_argument("--extra", nargs="*", help="the other parameter sets (default tests/cases/params_ss_*, _ff_*)")
     ap.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/work/logic/run)")
-    ap.add_argument("--table", default=TRIM, help="the trim table (default rtl/icp_trim.memh)")
+    ap.add_argument("--table", default=TRIM, help="the trim table (default rtl/icp_trim.memh; the logic's compiled ROM must "
+                                                  "be the one generated from it)")
     ap.add_argument("--cold-start", metavar="PARAMS", help="one cold start on this parameter file")
     ap.add_argument("--rate", type=float, help="its input rate, GHz")
     args = ap.parse_args(argv)

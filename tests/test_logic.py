@@ -62,14 +62,24 @@ def test_expected_band_known_answer():
     assert checks.expected_band(p, 1 / 310e-12, 0.0)[0] == 6
 
 
-def test_expected_band_aperture_is_twice_the_samplers():
+def test_expected_band_aperture_is_t8s_own():
     p = synth()
-    # D(4) = 250 ps, T = 258 ps: 8 ps short of T. Tap 4's timing error is (D - T) / 2 = 4 ps, within a 5 ps
-    # aperture: code 4 may read either way, so 3 and 4 are both ends; with a 3 ps aperture (4 > 3) only 4.
-    assert checks.expected_band(p, 1 / 258e-12, 5 * PS)[1] == {3, 4}
-    assert checks.expected_band(p, 1 / 258e-12, 3 * PS)[1] == {4}
-    # 13 ps short of T and 12 ps above it (6.5 and 6 ps at tap 4) are clear of a 5 ps aperture
-    assert checks.expected_band(p, 1 / 263e-12, 5 * PS)[1] == {4}
+    # D(4) = 250 ps, T = 254 ps: 4 ps short of T. t8, the in-window trial's test, is timed D - T at its sampler:
+    # within a 5 ps aperture code 4 may read either way, so 3 and 4 are both ends; with a 3 ps aperture only 4.
+    # (The rule before took tap 4, whose timing is half of that: a factor of 2 would move these.)
+    assert checks.expected_band(p, 1 / 254e-12, 5 * PS)[1] == {3, 4}
+    assert checks.expected_band(p, 1 / 254e-12, 3 * PS)[1] == {4}
+    # 8 ps short of T is clear of a 5 ps aperture (tap 4's rule would have called it ambiguous)
+    assert checks.expected_band(p, 1 / 258e-12, 5 * PS)[1] == {4}
+
+
+@pytest.mark.parametrize("tau8, want", [(-6.9 * PS, 4), (+6.9 * PS, 3)])
+def test_expected_band_follows_t8s_offset(tau8, want):
+    p = synth()
+    # D(4) = 250 ps, T = 247 ps: band 4 is 3 ps long of T. t8 later by 6.9 ps decides at T + 6.9 ps: band 4 reads
+    # short and is kept; t8 earlier by 6.9 ps decides at T - 6.9 ps: 4 reads long, the search ends on 3
+    assert checks.expected_band(p, 1 / 247e-12, 0.0, tau8_s=tau8)[0] == want
+    assert checks.expected_band(p, 1 / 247e-12, 0.0)[0] == 3
 
 
 def test_expected_band_out_of_range_sides():
@@ -255,13 +265,23 @@ def load_bench():
 
 def test_parse_reset_log():
     lb = load_bench()
-    assert lb.parse_reset_log("checks = 403\nunknown_outputs = 3\nreset_test_done = 1\n") == 3
-    assert lb.parse_reset_log("unknown_outputs = 0\nreset_test_done = 1\n") == 0
-    for bad in ("unknown_outputs = 0\n",                                   # never reached its end
+
+    def log(unknown=0, wrong=0, fired=1, false=0, done=True):
+        text = (f"checks = 403\nunknown_outputs = {unknown}\nwrong_reset_values = {wrong}\n"
+                f"port_check_fired = {fired}\nport_check_false_reports = {false}\n")
+        return text + ("reset_test_done = 1\n" if done else "")
+
+    assert lb.parse_reset_log(log()) == 0
+    assert lb.parse_reset_log(log(unknown=3)) == 3
+    assert lb.parse_reset_log(log(wrong=2)) == 2
+    assert lb.parse_reset_log(log(fired=0)) == 1         # the port's check did not fire on an unknown reg_we
+    assert lb.parse_reset_log(log(false=4)) == 4
+    for bad in (log(done=False),                                           # never reached its end
                 "reset_test_done = 1\n",                                   # no count
-                "unknown_outputs = 0\nunknown_outputs = 1\nreset_test_done = 1\n",
-                "unknown_outputs = x\nreset_test_done = 1\n",
-                "ERROR: Unable to open rtl/icp_trim.memh\nunknown_outputs = 0\nreset_test_done = 1\n"):
+                log() + "unknown_outputs = 1\n",                           # a count twice
+                log().replace("unknown_outputs = 0", "unknown_outputs = x"),
+                log(fired=2),
+                "ERROR: something\n" + log()):
         with pytest.raises(lb.RunError):
             lb.parse_reset_log(bad)
 
@@ -344,20 +364,26 @@ def test_bench_missing_params_fails(tmp_path):
 
 
 def test_cold_start_lock_time_is_the_sequence(tmp_path):
-    """One cold start at 3.2 GHz on the synthetic line: the lock comes after the sequence's clk count: reset
-    synchroniser 2 + OFF 1 + BIAS 16 + four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 + the STATUS read 2 =
-    151 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk or more). It needs Icarus
-    and build/venv, and fails without them (a check that can't run is no pass)."""
+    """One cold start at 3.2 GHz on the synthetic line, the trim table rtl/icp_trim.memh (the compiled ROM's): the
+    loop locks after the sequence's clk count, reset synchroniser 2 + OFF 1 + BIAS 16 + the search's start 1 and
+    four trials of 16 + TRIM 1 + RELEASE 1 + N_LOCK 64 = 150 clk of 2.5 ns (a factor of 2 in any constant, or a lost trial, moves it by 16 clk
+    or more), and STATUS says so through the crossing. It needs Icarus and build/venv, and fails without them (a
+    check that can't run is no pass)."""
     assert have_sim(), "Icarus (iverilog, vvp) or build/venv is missing"
     p = synth()
     path = str(tmp_path / "p.json")
     p.save(path)
-    r = subprocess.run([VENV_PY, BENCH, "--cold-start", path, "--rate", "3.2", "--table", table(tmp_path),
+    r = subprocess.run([VENV_PY, BENCH, "--cold-start", path, "--rate", "3.2",
                         "--out", str(tmp_path / "run")], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr[-2000:]
     assert "locked = 1" in r.stdout
     t = float(r.stdout.split("lock_time_us = ")[1].split()[0])
-    assert t == pytest.approx(151 * 2.5e-3, abs=2 * 2.5e-3)
+    res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
+    # the loop's LOCKED at 150 clk (the twin's count), then STATUS through the crossing: 1 to its bound (4 clk + 5
+    # reg_clk of 10 ns, + 2) later
+    assert res["model_sequencer"]["lock_clk"] == 150
+    assert 150 + 1 <= t / 2.5e-3 + 1e-6 and t / 2.5e-3 - 1e-6 <= 150 + 4 + 20 + 2
+    assert t == pytest.approx(res["lock_clk"] * 2.5e-3)
     res = json.load(open(tmp_path / "run" / "logic_results.json"))["cases"][0]
     assert res["passed"], res.get("reason")
     assert res["band"] == 6        # D(vmid): code 6 300 ps < T = 312.5 ps < code 7 325 ps
@@ -392,114 +418,49 @@ def test_end_code_rate_known_answer():
         checks.end_code_rate(p, "mid", PS)
 
 
-# ---- the sequencer's end-code rule (model.sequencer, the twin of patap_band_search / patap_lock_det / patap_seq) ---
-from model.sequencer import FAIL, LOCKED, N_EDGE, N_LOCK, SEARCH, WAIT_LOCK, Sequencer  # noqa: E402
+# ---- the loss's timing from the presented words, the directed cases' rates and bands -----------------------------
+def words(seq, start=1):
+    return [{"clk": start + i, "smp": w} for i, w in enumerate(seq)]
 
 
-def run_seq(smp_of, n=400, table=None, **kw):
-    seq = Sequencer(table or [7] * 64, **kw)
-    for _ in range(n):
-        seq.clock(smp_of(seq))
-        if seq.state in (LOCKED, FAIL):
-            break
-    return seq
+def test_first_unlocked_clk_each_rule_and_order():
+    lock = 0b1110                   # t2 = 0, t4 = t6 = t8 = 1: 0111 as printed t2 first
+    # four words out of the window (t6 = 0) complete N_LOL = 4 at clk 14
+    tr = words([lock] * 10 + [0b1010] * 4 + [lock] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 14
+    # three out, one in, four out: the run restarts
+    tr = words([lock] * 10 + [0b1010] * 3 + [lock] + [0b1010] * 4)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 18
+    # t4 = 0 in the window (0101 printed): only after N_BAL = 32 words
+    tr = words([lock] * 5 + [0b1100] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 37
+    # t8 = 0 in the window: the same; the earlier of two rules wins, in both orders
+    tr = words([0b0110] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 32
+    tr = words([0b0110] * 20 + [0b1010] * 4)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 24
+    tr = words([0b1010] * 4 + [0b0110] * 40)
+    assert checks.first_unlocked_clk(tr, 0, 4, 32) == 4
+    # since_clk excludes what came before; none complete: None
+    assert checks.first_unlocked_clk(words([0b1010] * 4), 2, 4, 32) is None
+    with pytest.raises(checks.BenchError):
+        checks.streak_end(tr, 0, checks.out_of_window, 0)
 
 
-def entered(seq, state):
-    return [clk for clk, s in seq.states if s == state]
-
-
-SHORT_IN_WINDOW = (0, 0, 1, 1)      # 2T/3 < D < T
-LONG_IN_WINDOW = (0, 1, 1, 0)       # T < D < 4T/3
-
-
-def test_end_lo_released_and_locks_once_read_long():
-    # the line reads short at every trial (the search keeps every bit: code 15), then after the release it reaches
-    # one period: t4 dithers
-    def smp(s):
-        if s.state == WAIT_LOCK and s.acq >= 10:
-            return LONG_IN_WINDOW if s.clk % 2 else SHORT_IN_WINDOW
-        return SHORT_IN_WINDOW
-    seq = run_seq(smp)
-    assert [t[0] for t in seq.trials] == [8, 12, 14, 15]
-    assert seq.state == LOCKED and seq.band == 15 and seq.end_lo and not seq.cal_fail
-    # the lock needs N_LOCK reads in the window: from the release, not from the crossing
-    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
-    # the first long read: presented from clk 10 of WAIT_LOCK on every other clk, two clk through the synchroniser
-    assert seq.cross_acq in (12, 13, 14)
-
-
-def test_end_lo_never_across_fails_after_n_edge():
-    seq = run_seq(lambda s: SHORT_IN_WINDOW)
-    assert seq.state == FAIL and seq.cal_fail and seq.fail_lo and not seq.fail_hi and seq.band == 15
-    # the window alone (every read in it) is not a lock after an end code: N_EDGE clk, then FAIL
-    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == N_EDGE
-    assert not entered(seq, LOCKED) and not seq.false_lock
-
-
-def test_end_hi_released_fails_or_locks():
-    # long at every trial: code 0, tried once more, still long: released on 0; never short after it: FAIL (hi)
-    seq = run_seq(lambda s: LONG_IN_WINDOW)
-    assert [t[0] for t in seq.trials] == [8, 4, 2, 1, 0]
-    assert seq.state == FAIL and seq.fail_hi and not seq.fail_lo and seq.band == 0
-    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == N_EDGE
-
-    # the same, but after the release the line reads short once: a lock on band 0, no failure
-    def smp(s):
-        return SHORT_IN_WINDOW if s.state == WAIT_LOCK and s.acq == 20 else LONG_IN_WINDOW
-    seq = run_seq(smp)
-    assert seq.state == LOCKED and seq.band == 0 and seq.end_hi and not seq.cal_fail
-    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
-
-
-def test_end_hi_out_of_window_fails_on_the_false_lock_count():
-    # band 0 beyond 4T/3 (t2 = 1, t6 = 0): never in the window; the false-lock count comes first (N_FALSE = 64 <
-    # N_EDGE) and ends in FAIL, not in another search
-    seq = run_seq(lambda s: (1, 0, 0, 0))
-    assert seq.state == FAIL and seq.fail_hi and not seq.false_lock
-    assert entered(seq, FAIL)[0] - entered(seq, WAIT_LOCK)[0] == 64
-    assert len(entered(seq, SEARCH)) == 1
-
-
-def test_a_band_inside_needs_no_crossing():
-    # a search that ends on band 5 (no end code): the window alone locks, as before
-    def smp(s):
-        return LONG_IN_WINDOW if s.state == SEARCH and s.band > 5 else SHORT_IN_WINDOW
-    seq = run_seq(smp)
-    assert seq.state == LOCKED and seq.band == 5 and not seq.at_end
-    assert entered(seq, LOCKED)[0] - entered(seq, WAIT_LOCK)[0] == N_LOCK
-
-
-def test_search_verdict_majority_in_window_any_outside():
-    # every read in the window: 4 long reads of 8 is not a majority -> short; one read outside the window and a
-    # single long read -> long (patap_band_search's rule)
-    def dither(s):
-        return LONG_IN_WINDOW if s.count % 2 else SHORT_IN_WINDOW
-    seq = run_seq(dither, n=40)
-    assert seq.trials[0] == (8, 0)
-
-    def one_out(s):
-        return (0, 1, 0, 0) if s.count == 12 else SHORT_IN_WINDOW
-    seq = run_seq(one_out, n=40)
-    assert seq.trials[0] == (8, 1)
-
-
-def test_sequencer_rate_code_and_table_checked():
-    table = [c // 16 for c in range(64)]            # the code is the rate code: 0, 1, 2, 3
-
-    def smp(s):
-        return LONG_IN_WINDOW if s.state == SEARCH and s.band > 5 else SHORT_IN_WINDOW
-    for rc in range(4):
-        seq = run_seq(smp, table=table, rate_code=rc)
-        assert seq.state == LOCKED and seq.icp == rc
-    seq.rate_code = 1                               # a new rate code acts on the pump code at once
-    seq.clock(SHORT_IN_WINDOW)
-    assert seq.icp == 1
-    for bad in ([7] * 63, [7] * 63 + [16]):
-        with pytest.raises(ValueError):
-            Sequencer(bad)
-    for rc in (-1, 4, 1.5, True):
-        with pytest.raises(ValueError):
-            Sequencer([7] * 64, rate_code=rc)
-    with pytest.raises(ValueError):
-        Sequencer([7] * 64, n_edge=N_LOCK)
+def test_mid_gap_rate_and_zero_pairing_band():
+    p = synth()
+    d = [p.delay(b, p.vmid_v) for b in range(16)]
+    f = checks.mid_gap_rate(p, 5 * PS)
+    t = 1 / f
+    b = max(i for i in range(16) if d[i] < t)
+    # the period lies between two bands' delays, each more than 2 x 5 ps + 2 ps away
+    assert d[b] + 12 * PS < t < d[b + 1] - 12 * PS
+    assert abs((d[b] + d[b + 1]) / 2 - t) < 0.5 * PS
+    # an aperture wider than every gap: no rate
+    assert checks.mid_gap_rate(p, 1e-9) is None
+    # zero pairing: in the window, short of T - t_reset at vmid, the slowest such band
+    f = 4e9
+    zb = checks.pick_zero_pairing_band(p, f)
+    rng = checks.pfd_range_s(p, f)
+    assert (2 / 3) / f < d[zb] < rng - 3 * PS
+    assert zb == 15 or not (2 / 3) / f < d[zb + 1] < rng - 3 * PS
