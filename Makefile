@@ -15,6 +15,7 @@
 #   make ripple-point  one other lock point under the ripple at one corner (CORNER, RIPPLE_POINT, RIPPLE_TAG)
 #   make ripple-blocks  the line's and the reference path's vctl slopes (rho) and the detector offset's vctl slope (sigma) at one corner (CORNER, RB_ARGS)
 #   make loop-point the loop deck at one corner from another band and vctl preset (LOOP_POINT), and where its samplers decided
+#   make sampler-thresholds  tests/cases/sampler_thresholds.json: the loop bench and a short-side loop-point at every corner (the logic bench's straddle plant)
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
 #   make signoff    signoff run, whole: every bench at every corner
@@ -31,7 +32,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -223,6 +224,24 @@ built-rom:
 
 trim-rom: built-rom
 	cp build/rtl/patap_icp_trim.sv rtl/patap_icp_trim.sv
+
+# The logic bench's straddle plant (tests/cases/sampler_thresholds.json, its one source): at every corner the loop
+# bench's run (the long-side pull-in, where t8 changes) and a loop-point run from the short side (where t4 changes,
+# SAMPLER_POINTS: each corner's BAND,VCTL0, a band one or more faster than the loop bench's, whose lock vctl lies low
+# enough that a start near the top of the compliance starts short), ten runs on as many cores, then
+# tools/sampler_thresholds.py. About ten minutes of one core a run.
+SAMPLER_POINTS = tt_0p70v_25c:5,0.5 ss_0p665v_100c:2,0.5 ss_0p665v_0c:2,0.5 ff_0p735v_0c:9,0.55 ff_0p735v_100c:8,0.55
+sampler-thresholds: venv built-netlists
+	mkdir -p build/loop-point
+	set -o pipefail; status=0; pids=(); \
+	for cp in $(SAMPLER_POINTS); do c=$${cp%%:*}; \
+	  signoff sim signoff/patap.toml loop --corner $$c --out build/signoff/loop-$$c > build/loop-point/loop-$$c.log 2>&1 & pids+=($$!); \
+	  make -s loop-point CORNER=$$c LOOP_POINT=$${cp#*:} > build/loop-point/point-$$c.log 2>&1 & pids+=($$!); done; \
+	for p in "$${pids[@]}"; do wait $$p || status=1; done; [ $$status = 0 ] || { echo "a run failed (build/loop-point/*.log)"; exit 1; }; \
+	args=(); for cp in $(SAMPLER_POINTS); do c=$${cp%%:*}; p=$${cp#*:}; \
+	  args+=(--corner $$c build/signoff/loop-$$c/spec/loop/$$c build/signoff/loop-point-$$c-$${p/,/-}/spec/loop_point/$$c); done; \
+	rev=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo '+uncommitted'); \
+	$(PYTHON) tools/sampler_thresholds.py "$${args[@]}" --commit-long $$rev --commit-short $$rev --points "$(SAMPLER_POINTS)"
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic

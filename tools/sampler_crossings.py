@@ -9,6 +9,8 @@ long, as meas/loop.py) and the samplers' logic levels (t2, t4, t6, t8) = (smp0 .
 period later (each q then holds the value sampled at the reference's edge after the fb edge). It prints:
   lock_t2 .. lock_t8    the levels at the last cycle (the lock pattern, t2 t4 t6 t8)
   lock_pattern_cycles   how many of the last window_cycles cycles read that pattern (all of them: constant)
+  first_error_ps        e of the first cycle read (where a sampler never changed, its threshold lies beyond the
+                        run's span of e on the side away from its level at lock)
   tK_flips              the number of changes of sampler K's level over the run's cycles
   tK_flip_error_ps      e of the first cycle after sampler K's last change (the decision lies between it and the
                         cycle before, printed as tK_flip_error_before_ps); absent where K never changed
@@ -57,6 +59,7 @@ def sampler_crossings(waves, params):
     last = bits[-1]
     out = {f"lock_t{k}": int(last[j]) for j, k in enumerate(TAPS)}
     out["lock_pattern_cycles"] = int(np.count_nonzero(np.all(bits[-window:] == last, axis=1)))
+    out["first_error_ps"] = float(e[0] * 1e12)
     for j, k in enumerate(TAPS):
         change = np.nonzero(np.diff(bits[:, j]) != 0)[0]
         out[f"t{k}_flips"] = int(change.size)
