@@ -131,11 +131,8 @@ module patap_ctrl #(
   logic       acq, trk, lock_hit, false_hit, lol_hit, timeout_hit, sf_hit;
   logic       locked, cal_fail, lol_set, fl_set;
   logic       fail_retry, sampler_fault;
-  // the DIAG word's inputs (unbal, no_lock, retries), which this register block does not read yet
-  /* verilator lint_off UNUSEDSIGNAL */
   logic       unbal, nolock_set;
   logic [2:0] retries;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0] state;
   logic [3:0] icp_tab;
 

@@ -1,7 +1,9 @@
 """Lint of the control logic (rtl/*.sv, top patap_ctrl): Verilator's -Wall lint and Yosys's slang front end with
 synthesis and `check -assert` must both be clean. A missing tool fails the test (never a skip).
-A planted problem (a copy of rtl/ with a signal that nothing reads, tests/logic/patches/lint_unread_signal.patch) must give a Verilator warning, so that a clean run
-is not an empty one.
+A planted problem (a copy of rtl/ with a signal that nothing reads, tests/logic/patches/lint_unread_signal.patch)
+must give a Verilator warning, so that a clean run is not an empty one. The patch is applied with no fuzz: a hunk
+whose context moved fails to apply instead of landing in another place (a generate block that does not elaborate,
+or a lint_off block, would hide the planted signal).
 """
 import glob
 import os
@@ -34,8 +36,8 @@ def test_verilator_wall_clean():
 def test_verilator_sees_a_planted_warning(tmp_path):
     tool("patch")
     shutil.copytree(RTL, tmp_path / "rtl")
-    r = subprocess.run(["patch", "-p1", "-i", os.path.join(ROOT, "tests", "logic", "patches",
-                                                           "lint_unread_signal.patch")],
+    r = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", os.path.join(ROOT, "tests", "logic", "patches",
+                                                                       "lint_unread_signal.patch")],
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     r = verilator_lint(sorted(str(p) for p in (tmp_path / "rtl").glob("*.sv")))
