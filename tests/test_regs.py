@@ -8,7 +8,7 @@
   the wrong values on copies of rtl/ with reset values inverted (tests/logic/patches/*.patch, deliberate test
   bugs); its parse fails on a missing or garbled count;
 - the crossing (tests/logic/tb_regs.sv) at reg_clk 25..250 MHz against clk 400 and 600 MHz, two of them exact
-  integer ratios; and the same checks on the first cut's RTL (commit 769fe15, registers on clk), where the
+  integer ratios, with the samplers on the lock pattern 0111 (the loop locks and its DIAG word reads 0); and the same checks on the first cut's RTL (commit 769fe15, registers on clk), where the
   checks of the bugs it has (several restart pulses from one write, no clk_dead, no read port while clk is
   stopped) must fail.
 """
@@ -262,6 +262,9 @@ def test_crossing_at_clock_ratios(tmp_path):
         assert all(checks.values()), (key, out)
         assert count(out, "clk_dead_rise_reg_clk") in range(64 - 6, 64 + 5)
         assert 0 < count(out, "ctrl_latency_worst_ps") <= count(out, "ctrl_latency_bound_ps")
+        # the clock stopped with the sequence in WAIT_LOCK or LOCKED, where the pair test counts: DIAG's unbal
+        # was live there and read 0 because the samplers read the balanced lock pattern
+        assert count(out, "clk_stop_state") in (5, 6), (key, out)
 
 
 def test_crossing_checks_fail_on_the_first_cut(tmp_path):

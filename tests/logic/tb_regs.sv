@@ -13,6 +13,11 @@
 //   locked_gated   STATUS[0] (locked forced to 1) reads 1 while clk is stopped but before clk_dead, 0 after,
 //                  the rest of STATUS unchanged
 //   clk_dead_clears clk running again: DIAG[0] reads 0 within 6 reg_clk + 3 clk, and STATUS[0] 1 again
+// The samplers read the lock pattern (t2, t4, t6, t8) = 0111 throughout, so that the loop searches, locks and
+// stays LOCKED with no fault, no retry and the pair test balanced: DIAG[15:1] then reads 0, which rdata_answers
+// expects (with the samplers at 0000 the pair test reads unbal in WAIT_LOCK after N_BAL clk, DIAG[3], and where
+// the clock stop fell there the check read it). The state in STATUS just before the stop is printed as
+// clk_stop_state (6, LOCKED, on the present RTL).
 // Defining OLD_PORTS instantiates the first cut's patap_ctrl (its registers on clk, no reg_clk, the TRIM_FILE
 // parameter), so that the same checks run on it.
 `timescale 1ps/1ps
@@ -23,7 +28,7 @@ module tb_regs;
   int rhalf = 2000, chalf = 1250, rphase = 0;
   logic clk = 1'b0, clk_run = 1'b0, reg_clk = 1'b0, reg_clk_run = 1'b0;
   logic        rst_n;
-  logic [3:0]  smp = 4'd0;
+  logic [3:0]  smp = 4'b1110;   // {t8, t6, t4, t2}: the lock pattern 0111
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -212,6 +217,7 @@ module tb_regs;
     if (d !== 16'h2001) begin ok = 0; $display("clk stopped: CTRL read %h, not 2001", d); end
     read(4'd1, st_before);  k += 1;
     ok2 = (st_before[0] === 1'b1);
+    $display("clk_stop_state = %0d", st_before[7:4]);
     if (!ok2) $display("clk stopped, before clk_dead: STATUS read %h, locked not 1", st_before);
     @(negedge reg_clk);
     reg_addr = 4'd3;
