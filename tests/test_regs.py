@@ -8,9 +8,9 @@
   the wrong values on copies of rtl/ with reset values inverted (tests/logic/patches/*.patch, deliberate test
   bugs); its parse fails on a missing or garbled count;
 - the crossing (tests/logic/tb_regs.sv) at reg_clk 25..250 MHz against clk 400 and 600 MHz, two of them exact
-  integer ratios, with the samplers on the lock pattern 0111 (the loop locks and its DIAG word reads 0); and the same checks on the first cut's RTL (commit 769fe15, registers on clk), where the
-  checks of the bugs it has (several restart pulses from one write, no clk_dead, no read port while clk is
-  stopped) must fail.
+  integer ratios, with the samplers on the lock pattern 0111 (the loop locks and its DIAG word reads 0); and the
+  same checks on the first cut's RTL (commit 769fe15, registers on clk), where the checks of the bugs it has
+  (several restart pulses from one write, no clk_dead, no read port while clk is stopped) must fail.
 """
 import glob
 import importlib.util
