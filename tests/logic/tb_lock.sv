@@ -1,13 +1,24 @@
 // tb_lock: directed sampler streams on patap_ctrl (its default parameters), one test per run (+test=NAME), for the
 // lock detection and the sequence: the restart in BIAS, the search's in-window verdict from t8, the pair test in
 // WAIT_LOCK and LOCKED, the sampler fault, the retry limit and its clear after a lock that holds, and one FAIL
-// reason with cal_fail. No plant: the streams are what a line at a known place reads. Only the top's ports are
-// used (the samplers in, band / cp_en / en out, STATUS and BAND/TRIM through the register port), so that the same
-// bench runs on any patap_ctrl with these ports. Prints "RESULT name PASS" or "RESULT name FAIL why"; a test that
-// runs past its clk limit fails. Run by tests/test_lock_rtl.py (Icarus, from the folder that holds rtl/).
+// reason with cal_fail. No plant: the streams are what a line at a known place reads. Prints "RESULT name PASS" or
+// "RESULT name FAIL why"; a test that runs past its clk limit fails. Run by tests/test_lock_rtl.py (Icarus, from
+// the folder that holds rtl/).
+// The register port runs on the host's clock reg_clk (200 MHz, its edges 0.3 ns off clk's so that no edge of one
+// falls on an edge of the other; a crossing round then takes about 8 clk, so that a restart written at BIAS's
+// entry acts well inside BIAS's N_BIAS = 16 clk, which at 100 MHz it would do only 2 clk short of its end):
+// writes and reads on reg_clk. STATUS, BAND/TRIM and DIAG are the loop domain's snapshot at the last completed
+// crossing round, so a count that is exact in clk is not read there: the moments are taken from patap_ctrl's own
+// loop-domain nets (dut.restart, the one-clk pulse that the sequencer takes; dut.locked, dut.cal_fail and
+// dut.state, the sequencer's flops behind STATUS), and the registers are read once the snapshot has caught up
+// (two rounds later) for what they must show then.
+// Defining OLD_PORTS instantiates a patap_ctrl whose register port is on clk (no reg_clk, a TRIM_FILE parameter
+// left at its default, the first cut of commit 769fe15 and the lock detection's own cut): the bench then drives the
+// port on clk, as that port needs, so that the same tests run on those cuts.
 // Timing: smp is set at a falling edge after rising edge k; the two-flop synchroniser gives the logic its first
-// read of it at edge k + 3, so the n-th read is edge k + 2 + n. Outputs are looked at on falling edges, where
-// ck is the count of rising edges since rst_n rose.
+// read of it at edge k + 3, so the n-th read is edge k + 2 + n. Outputs and the loop's nets are looked at on
+// falling edges, where ck is the count of rising edges since rst_n rose: a flop that changes at edge e is seen
+// with ck = e.
 `timescale 1ns/1ps
 `default_nettype none
 module tb_lock;
@@ -20,8 +31,7 @@ module tb_lock;
   localparam int K_RETRY = 4;
   localparam int N_HOLD  = 1024;
   localparam int MAX_CK  = 20000;
-  localparam logic [15:0] CTRL_RUN = 16'h2001;   // enable, rate code 2
-  localparam logic [15:0] CTRL_RESTART = 16'h2003;
+  localparam logic [15:0] CTRL_RESTART = 16'h2003;   // enable, restart, rate code 2
 
   // patterns as (t2, t4, t6, t8); smp = {t8, t6, t4, t2}
   localparam logic [3:0] P_LOCK  = 4'b1110;  // 0111: between t4's and t8's thresholds
@@ -31,7 +41,7 @@ module tb_lock;
   localparam logic [3:0] P_0010  = 4'b0100;
   localparam logic [3:0] P_1000  = 4'b0001;
 
-  logic        clk = 1'b0, rst_n = 1'b0;
+  logic        clk = 1'b0, reg_clk = 1'b0, rst_n = 1'b0;
   logic [3:0]  smp;
   logic [3:0]  band, icp;
   logic        cp_en, lf_rst, en;
@@ -40,12 +50,39 @@ module tb_lock;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
 
+`ifdef OLD_PORTS
   patap_ctrl dut (.clk(clk), .rst_n(rst_n), .smp(smp), .band(band), .icp(icp), .cp_en(cp_en), .lf_rst(lf_rst),
                   .en(en), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata));
+  wire port_clk = clk;        // the register port's clock
+`else
+  patap_ctrl dut (.clk(clk), .rst_n(rst_n), .smp(smp), .band(band), .icp(icp), .cp_en(cp_en), .lf_rst(lf_rst),
+                  .en(en), .reg_clk(reg_clk), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+                  .reg_rdata(reg_rdata));
+  wire port_clk = reg_clk;
+`endif
+  // the loop's domain, where a count is exact (both cuts have these nets in patap_ctrl)
+  wire       lp_restart  = dut.restart;    // one clk: the restart as the sequencer takes it at the next edge
+  wire       lp_locked   = dut.locked;
+  wire       lp_cal_fail = dut.cal_fail;
+  wire [3:0] lp_state    = dut.state;
 
-  always #1.25 clk = ~clk;
+  localparam realtime CLK_HALF = 1.25;   // clk 400 MHz
+  localparam realtime REG_HALF = 2.5;    // reg_clk 200 MHz
+  always #(CLK_HALF) clk = ~clk;
   int ck = 0;
   always @(posedge clk) if (rst_n) ck <= ck + 1;
+  // the restarts as the sequencer takes them: k_restart is the clk edge that samples a pulse of dut.restart (read
+  // before the edge's own updates, as the sequencer reads it), n_restart counts them
+  int k_restart = -1, n_restart = 0;
+  always @(posedge clk) if (rst_n && lp_restart === 1'b1) begin
+    k_restart = ck + 1;
+    n_restart++;
+  end
+  // reg_clk runs in reset too, as the host's clock does
+  initial begin
+    #0.3;
+    forever #(REG_HALF) reg_clk = ~reg_clk;
+  end
 
   // the stream: in the search (pump off) long above search_b, short at or below it (or search_pat when set);
   // with the pump on, wait_pat
@@ -67,11 +104,6 @@ module tb_lock;
     failed = 1;
   endtask
 
-  // STATUS is on the port (reg_addr 1) except during a BAND/TRIM read; reg_rdata is one clk late
-  function automatic logic st_locked();   return reg_rdata[0];   endfunction
-  function automatic logic st_cal_fail(); return reg_rdata[3];   endfunction
-  function automatic logic [3:0] st_state(); return reg_rdata[7:4]; endfunction
-
   task automatic tick(input int n = 1);
     repeat (n) @(negedge clk);
     if (ck > MAX_CK) begin
@@ -89,22 +121,51 @@ module tb_lock;
     rst_n = 1'b1;
   endtask
 
-  task automatic write_ctrl(input logic [15:0] w);
-    reg_addr = 4'd0;
-    reg_wdata = w;
+  // one write on the port's clock: the word is taken at the edge between two falling edges; t_wr is its time
+  realtime t_wr;
+  task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
+    @(negedge port_clk);
+    reg_addr = a;
+    reg_wdata = d;
     reg_we = 1'b1;
-    tick();
+    @(posedge port_clk);
+    t_wr = $realtime;
+    @(negedge port_clk);
     reg_we = 1'b0;
+    reg_wdata = 16'd0;
     reg_addr = 4'd1;
   endtask
 
-  // BAND/TRIM through the port (two clk), STATUS back on it (two clk)
-  task automatic read_bandtrim(output logic [15:0] w);
-    reg_addr = 4'd2;
-    tick();
-    w = reg_rdata;
+  // one read of the word at a, as it stands: reg_rdata after the port clock's edge that follows setting reg_addr
+  task automatic reg_read(input logic [3:0] a, output logic [15:0] d);
+    @(negedge port_clk);
+    reg_addr = a;
+    @(negedge port_clk);
+    d = reg_rdata;
     reg_addr = 4'd1;
-    tick(2);
+  endtask
+
+  // a read once the snapshot holds the loop's state of now (that state held meanwhile): two crossing rounds of
+  // at most 3 clk + 3 reg_clk each, 8 reg_clk + 8 clk here
+  task automatic reg_read_fresh(input logic [3:0] a, output logic [15:0] d);
+    repeat (8) @(negedge port_clk);
+    repeat (8) @(negedge clk);
+    reg_read(a, d);
+  endtask
+
+  // a restart written on the port; k: the clk edge where the sequencer takes it (-1 and a FAIL if it does not
+  // arrive within 3 reg_clk + 6 clk, patap_xfer's bound, plus a margin of one reg_clk)
+  task automatic restart_now(output int k);
+    int n0;
+    realtime lim;
+    n0 = n_restart;
+    reg_write(4'd0, CTRL_RESTART);
+    lim = t_wr + 8 * REG_HALF + 12 * CLK_HALF;
+    while (n_restart == n0 && $realtime < lim) tick();
+    if (n_restart != n0 + 1) begin
+      fail($sformatf("%0d restarts from one write within the crossing's bound, not 1", n_restart - n0));
+      k = -1;
+    end else k = k_restart;
   endtask
 
   // the next release (cp_en rising): returns the edge of RELEASE; fails after `limit` clk
@@ -133,19 +194,32 @@ module tb_lock;
     end
   endtask
 
-  // lock on P_LOCK: LOCKED at edge w + N_LOCK (w = rel + 1, the WAIT_LOCK edge); STATUS shows it one clk later
+  // lock on P_LOCK: LOCKED at edge w + N_LOCK (w = rel + 1, the WAIT_LOCK edge); then STATUS reads it (locked,
+  // state 6) once the snapshot has caught up
   task automatic lock_now(output int lk);
     int rel;
+    logic [15:0] st;
     wait_pat = P_LOCK;
     next_release(400, rel);
     lk = -1;
     if (failed) return;
-    while (!st_locked()) begin
+    while (!lp_locked) begin
       tick();
       if (ck - rel > N_ACQ + 10) begin fail("no lock on the lock pattern"); return; end
     end
-    lk = ck - 1;
+    lk = ck;
     if (lk != rel + 1 + N_LOCK) fail($sformatf("LOCKED at edge %0d, not release %0d + 1 + N_LOCK", lk, rel));
+    reg_read_fresh(4'd1, st);
+    if (!failed && (st[0] !== 1'b1 || st[7:4] !== 4'd6))
+      fail($sformatf("STATUS %h: locked is not read as LOCKED", st));
+  endtask
+
+  // FAIL through the port: STATUS with cal_fail and state 7, and BAND/TRIM (for its reason and side bits)
+  task automatic read_fail(output logic [15:0] bt);
+    logic [15:0] st;
+    reg_read_fresh(4'd1, st);
+    if (st[3] !== 1'b1 || st[7:4] !== 4'd7) fail($sformatf("STATUS %h: not FAIL with cal_fail", st));
+    reg_read(4'd2, bt);
   endtask
 
   int rel, at, lk, s0, k, n;
@@ -159,24 +233,31 @@ module tb_lock;
     end
     smp = 4'd0;
     do_reset();
-      // a restart 10 clk into BIAS: BIAS counts N_BIAS from the restart's edge (the search's first band, 8,
-      // on the port N_BIAS edges later); without the restart, N_BIAS from BIAS's entry
+      // a restart inside BIAS: BIAS counts N_BIAS from the edge where the sequencer takes the restart (the
+      // search's first band, 8, on the port N_BIAS edges later); without it, N_BIAS from BIAS's entry. BIAS is
+      // entered by a first restart (once the search has left band 8, so that band 8 marks the next search's
+      // start), and the second is written as soon as the first has acted: it acts one crossing round later,
+      // which must fall inside BIAS (at least 2 clk from either end, else the test can't tell) for the test to
+      // stand
       if (name == "restart_bias") begin
         while (!en) tick();
         s0 = ck;                          // BIAS entered at this edge
         while (band != 4'd8) tick();
         if (ck != s0 + N_BIAS) fail($sformatf("BIAS lasted %0d clk, not N_BIAS", ck - s0));
-        do_reset();
-        while (!en) tick();
-        s0 = ck;
-        tick(9);                          // the write at the falling edge after edge s0 + 9 ...
-        write_ctrl(CTRL_RESTART);         // ... is taken at s0 + 10; the restart acts at s0 + 11
-        k = s0 + 11;
-        while (band != 4'd8) begin
+        while (band == 4'd8) tick();
+        restart_now(s0);                  // BIAS entered at edge s0 ...
+        restart_now(k);                   // ... and restarted at edge k
+        if (!failed && (lp_state !== 4'd1 || band == 4'd8))
+          fail($sformatf("state %0d, band %0d after the restarts: not BIAS before the search", lp_state, band));
+        if (!failed && (k - s0 < 2 || k - s0 > N_BIAS - 2))
+          fail($sformatf("the second restart acted %0d clk into BIAS: not inside it", k - s0));
+        $display("INFO restart_bias: the second restart acted %0d clk into BIAS", k - s0);
+        while (!failed && band != 4'd8) begin
           tick();
-          if (ck > s0 + 3 * N_BIAS) break;
+          if (ck > k + 3 * N_BIAS) break;
         end
-        if (ck != k + N_BIAS) fail($sformatf("after the restart BIAS lasted %0d clk, not N_BIAS", ck - k));
+        if (!failed && ck != k + N_BIAS)
+          fail($sformatf("after a restart %0d clk into BIAS, BIAS lasted %0d clk, not N_BIAS", k - s0, ck - k));
       end
       // every read of the first trial 0111: t4 says long, t8 says short; in the window the verdict is t8's:
       // short, the bit kept (band 8 -> 12; t2 | t4 by majority would give 4)
@@ -197,7 +278,7 @@ module tb_lock;
         else if (at != rel + 1 + N_ACQ) fail($sformatf("the release ended at %0d, not %0d + 1 + N_ACQ", at, rel));
         for (int i = 0; i < 4 && !failed; i++) begin
           tick();
-          if (st_locked() || st_state() == 4'd6) fail("LOCKED on an unbalanced line");
+          if (lp_locked || lp_state == 4'd6) fail("LOCKED on an unbalanced line");
         end
         if (!failed && band != 4'd8) fail($sformatf("no new search after the timeout (band %0d)", band));
       end
@@ -228,31 +309,29 @@ module tb_lock;
         pump_stop(N_SF + 40, at);
         if (at < 0) fail("0010 held did not stop the pump");
         else if (at != k + 2 + N_SF) fail($sformatf("the fault's FAIL at edge %0d, not %0d + 2 + N_SF", at, k));
-        tick(2);
-        if (!st_cal_fail() || st_state() != 4'd7) fail($sformatf("STATUS %h: not FAIL with cal_fail", reg_rdata));
-        read_bandtrim(w);
+        read_fail(w);
         if (w[9:8] != 2'b00) fail($sformatf("BAND/TRIM %h: a side bit with a sampler fault", w));
       end
-      // 1000 on every read from reset: the search starts, and N_SF reads into it the sequence is in FAIL (STATUS
-      // shows it one clk later), long before a search of 80 clk could end
+      // 1000 on every read from reset: the search starts (band 8 and SEARCH at edge s0), and cal_fail rises at
+      // edge s0 + N_SF, after the N_SF-th read, long before a search of 80 clk could end; STATUS then reads FAIL
       else if (name == "sf_search_1000") begin
         use_search_pat = 1'b1;
         search_pat = P_1000;
         while (band != 4'd8) tick();
         s0 = ck;
-        while (!st_cal_fail()) begin
+        while (!lp_cal_fail) begin
           tick();
           if (ck > s0 + 400) break;
         end
-        if (ck != s0 + N_SF + 1) fail($sformatf("cal_fail at %0d, not SEARCH %0d + N_SF + 1", ck, s0));
-        read_bandtrim(w);
+        if (ck != s0 + N_SF) fail($sformatf("cal_fail at %0d, not SEARCH %0d + N_SF", ck, s0));
+        read_fail(w);
         if (w[9:8] != 2'b00) fail($sformatf("BAND/TRIM %h: a side bit with a sampler fault", w));
       end
       // every release reads out of the window (a false lock each): FAIL after the K_RETRY-th, no side bit
       else if (name == "retry_limit") begin
         wait_pat = P_BELOW;
         n = 0;
-        while (!st_cal_fail() && !failed) begin
+        while (!lp_cal_fail && !failed) begin
           next_release(400, rel);
           if (failed) break;
           n++;
@@ -262,9 +341,8 @@ module tb_lock;
         end
         if (!failed && n != K_RETRY) fail($sformatf("FAIL after %0d releases, not K_RETRY", n));
         if (!failed) begin
-          read_bandtrim(w);
+          read_fail(w);
           if (w[9:8] != 2'b00) fail($sformatf("BAND/TRIM %h: a side bit with fail_retry", w));
-          if (st_state() != 4'd7) fail("not in FAIL");
         end
       end
       // K_RETRY - 1 false locks, then a lock that holds N_HOLD + 20 clk (retries clear) or N_HOLD - 20 (they
@@ -278,12 +356,12 @@ module tb_lock;
         lock_now(lk);
         if (!failed) begin
           tick(((name == "retry_hold") ? N_HOLD + 20 : N_HOLD - 20) - (ck - lk));
-          if (!st_locked()) fail("the lock did not hold");
+          if (!lp_locked) fail("the lock did not hold");
           wait_pat = P_BELOW;
           pump_stop(40, at);
           n = 0;
           tick(3);
-          while (!st_cal_fail() && !failed) begin
+          while (!lp_cal_fail && !failed) begin
             next_release(400, rel);
             if (failed) break;
             n++;
@@ -306,9 +384,7 @@ module tb_lock;
         wait_pat = P_0010;
         pump_stop(N_SF + 40, at);
         if (at < 0) fail("0010 held did not stop the pump");
-        tick(2);
-        read_bandtrim(w);
-        if (!st_cal_fail()) fail("no cal_fail");
+        read_fail(w);
         if (w[10] != 1'b1) fail($sformatf("BAND/TRIM %h: the end-code bit is not set", w));
         if (w[9:8] != 2'b00) fail($sformatf("BAND/TRIM %h: a side bit with a sampler fault", w));
       end
