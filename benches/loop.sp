@@ -18,27 +18,33 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * line delay at vmid is under one period) ends at 4 GHz on the corner's block measurements, and that band's pump
 * code in the trim table rtl/icp_trim.memh at 4 GHz's rate code (2), as `python3 tools/loop_presets.py` prints them
 * (tests/test_loop_presets.py holds these functions to it) on the parameter sets of the model bench's runs on commit
-* 28468b0 (each file's source names its run). At 0.15 fF, on tests/cases/params_CORNER.json: tt band
-* 6 / code 8, ss 100 C 2 / 10, ss 0 C 4 / 8, ff 0 C 11 / 8, ff 100 C 10 / 8 (lock vctl in the model 0.38, 0.32,
-* 0.39, 0.43, 0.50 V). At 0.3 fF, on tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt
-* 6 / 8, ss 100 C 2 / 10, ss 0 C 3 / 9, ff 0 C 11 / 8, ff 100 C 9 / 7 (0.45, 0.42, 0.46, 0.46, 0.42 V): the slower
-* line moves the search to a faster band, as the macro's own search would. The search's end is the model's at its
-* seed 1: where a band's delay at vmid lies within the samplers' window of the period, the search may end on either
-* neighbour (ff 0 C: bands 9, 10 or 11 by seed), and the bench runs seed 1's. At ff 0 C with 0.3 fF and the line
+* 28468b0 (each file's source names its run), with the search's in-window verdict on t8 (model.sequencer as
+* patap_ctrl now searches). At 0.15 fF, on tests/cases/params_CORNER.json: tt band 6 / code 8, ss 100 C 2 / 10,
+* ss 0 C 4 / 8, ff 0 C 11 / 8, ff 100 C 9 / 7 (lock vctl in the model 0.38, 0.32, 0.39, 0.43, 0.37 V). At 0.3 fF, on
+* tests/cases/wire2x/params_CORNER.json (the model bench at doubled loads): tt 6 / 8, ss 100 C 2 / 10, ss 0 C 2 / 10,
+* ff 0 C 10 / 8, ff 100 C 9 / 7 (0.45, 0.42, 0.26, 0.38, 0.42 V): the slower line moves the search to a faster band,
+* as the macro's own search would. The search's end is the model's at its seed 1: where a band's delay at vmid lies
+* within the model's sampler aperture of the period (5 ps of line delay for t8), the search may end on either
+* neighbour, and the bench runs seed 1's. The verdict on t4 before it (10 ps) ended on band 10 at ff 100 C with
+* 0.15 fF (7.4 ps over the period at vmid), on 3 at ss 0 C and 11 at ff 0 C with 0.3 fF (9.0 and 2.7 ps over);
+* the macro's own t8 decides 6.4 to 8.5 ps long of the detector's zero (tests/cases/sampler_thresholds.json), so
+* its search may end one band higher than the model's where a band lies that close over the period (ff 100 C's
+* band 10, 7.4 ps over against t8's 7.04 ps). At ff 0 C with 0.3 fF and the line
 * before its follower was widened, band 11 locked at about 0.52 V in the model and did not lock on transistors
 * (the pump's offset falls faster than the line's gain above 0.47 V): doc/failures/wire2x-ff0c-band11-pump-offset.md;
 * the line's wider fine tune puts that lock point at 0.46 V. Here they are DC sources
 * (B-sources, because the codes depend on the temperature).
-.func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 2 : 3) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6)) : (cscale > 1.1 ? (t > 50 ? 2 : 4) : (cscale < 0.9 ? (t > 50 ? 10 : 11) : 6))}
-.func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 10 : 9) : (cscale < 0.9 ? (t > 50 ? 7 : 8) : 8)) : (cscale > 1.1 ? (t > 50 ? 10 : 8) : (cscale < 0.9 ? (t > 50 ? 8 : 8) : 8))}
+.func bandcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? 2 : (cscale < 0.9 ? (t > 50 ? 9 : 10) : 6)) : (cscale > 1.1 ? (t > 50 ? 2 : 4) : (cscale < 0.9 ? (t > 50 ? 9 : 11) : 6))}
+.func icpcode(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? 10 : (cscale < 0.9 ? (t > 50 ? 7 : 8) : 8)) : (cscale > 1.1 ? (t > 50 ? 10 : 8) : (cscale < 0.9 ? (t > 50 ? 7 : 8) : 8))}
 * vctl preset, as `python3 tools/loop_presets.py` prints it (start_preset): 0.1 V, below the lock point, where the
 * model's start error from there (the band's delay at 0.12 V, the level at the release, less the period) is 26 ps
 * or more (the row lock_start's 25 ps with 10 % of margin, less the least by which the model under-read the
-* transistors' start): every corner at both loads; the line starts slow and the pump's source legs, which keep
+* transistors' start): every corner at 0.15 fF and all but ss 0 C at 0.3 fF; the line starts slow and the pump's source legs, which keep
 * their headroom at low vctl, raise vctl to lock. Where a lock point lies so low that 0.1 V starts nearer than that
 * (with an earlier line at 0.3 fF the slow corners' lock points lay at 0.24 and 0.30 V, where 0.1 V left 22.8 and
-* 27.4 ps of start: doc/failures/wire2x-loop-start-near-lock.md), the run starts from whichever end of the supply
-* gives the model's larger start (vdd lies above the lock point: the pump's sink legs, which keep their headroom
+* 27.4 ps of start: doc/failures/wire2x-loop-start-near-lock.md; now ss 0 C at 0.3 fF, band 2 locking at 0.26 V),
+* the run starts from whichever end of the supply gives the model's larger start (vdd at ss 0 C with 0.3 fF, a start
+* of -33.9 ps in the model) (vdd lies above the lock point: the pump's sink legs, which keep their headroom
 * near the supply, pull vctl down). No farther than that: at tt with 0.3 fF, an earlier line and trim table
 * (code 6, loop gain 0.0245 a cycle) a start from 0 V (36.2 ps) did not lock within the run. A .param can't
 * see the temperature: vctl0 holds the 0 C value, and the control section sets the 100 C one (.csparam vctl0_hot)
@@ -67,7 +73,7 @@ patap loop: the closed loop on transistors at 4 GHz, from preset codes and a pre
 * (B-sources) took 0.87 of the points and added 0.14 ps to error_pp at ss 0 C. Neither taken (doc/costs/loop.md).
 * Solver, KLU: the same figures as Sparse to four digits, in 0.78 of its run time. The run saves only the vectors
 * that it writes and measures (the same figures, a seventh of the memory).
-.func vctl0f(t) = {0.1}
+.func vctl0f(t) = {cwire > 0.2e-15 ? (cscale > 1.1 ? (t > 50 ? 0.1 : vdd) : 0.1) : 0.1}
 .param vctl0 = {vctl0f(0)}
 .csparam vctl0_hot = {vctl0f(100)}
 

@@ -119,7 +119,9 @@ def test_deck_presets_are_the_tools(corner, cwire, folder):
 
 
 def test_doubled_load_moves_the_lock_point():
-    """Known answers at 0.3 fF: the slower line moves the search from band 4 to band 3 at ss 0 C, and at tt keeps
+    """Known answers at 0.3 fF: the slower line moves the search from band 4 to band 2 at ss 0 C (band 3's delay at
+    vmid lies 9.0 ps over the period there, which the search's in-window verdict on t8, 5 ps of line delay in the
+    model, reads long; the verdict on t4 before it, 10 ps, read it either way and seed 1 kept 3), and at tt keeps
     band 6 with its lock point higher on the fine tune (0.38 -> 0.44 V in the model)."""
     got = {}
     for folder in (CASES, os.path.join(CASES, "wire2x")):
@@ -127,7 +129,7 @@ def test_doubled_load_moves_the_lock_point():
             got[folder, corner] = presets(Params.load(os.path.join(folder, f"params_{corner}.json")),
                                           load_table(TABLE), 4e9)
     w2 = os.path.join(CASES, "wire2x")
-    assert got[CASES, "ss_0p665v_0c"][0] == 4 and got[w2, "ss_0p665v_0c"][0] == 3
+    assert got[CASES, "ss_0p665v_0c"][0] == 4 and got[w2, "ss_0p665v_0c"][0] == 2
     assert got[CASES, "tt_0p70v_25c"][0] == got[w2, "tt_0p70v_25c"][0] == 6
     assert got[w2, "tt_0p70v_25c"][2] - got[CASES, "tt_0p70v_25c"][2] > 0.04
 
@@ -158,14 +160,20 @@ def test_deck_sets_the_hot_preset_by_temperature():
 
 
 def test_presets_known_answers_at_doubled_loads():
-    """Known answers at 0.3 fF: every corner's lock point lies at 0.42 V or more in the model, so that the run
-    starts from 0.1 V, below it, at least 26 ps from lock (the rule's level; the row's 25 ps in the model)."""
-    for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "tt_0p70v_25c", "ff_0p735v_0c", "ff_0p735v_100c"):
+    """Known answers at 0.3 fF (model, the search's in-window verdict on t8): the band, and the preset that starts
+    the run at least 26 ps from lock (the rule's level; the row's 25 ps in the model). At ss 0 C band 2's lock point
+    lies at 0.26 V, where 0.1 V starts too near, so the run starts from vdd, above it; elsewhere from 0.1 V, below
+    it. ff 0 C ends on band 10: band 11's delay at vmid lies 2.7 ps over the period, inside the model's aperture of
+    t8, and seed 1 reads it long."""
+    want = {"ss_0p665v_100c": (2, 0.1), "ss_0p665v_0c": (2, 0.665), "tt_0p70v_25c": (6, 0.1),
+            "ff_0p735v_0c": (10, 0.1), "ff_0p735v_100c": (9, 0.1)}
+    for corner, (band_want, v_want) in want.items():
         p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
         band, _, vctl = presets(p, load_table(TABLE), 4e9)
         v0, e0 = start_preset(p, band, 4e9)
-        assert vctl > 0.41, corner
-        assert v0 == pytest.approx(0.1) and e0 >= 26e-12, corner
+        assert band == band_want, corner
+        assert v0 == pytest.approx(v_want) and abs(e0) >= 26e-12, corner
+        assert (e0 > 0) == (v0 < vctl), corner          # a start below the lock point is slow, above it fast
 
 
 def test_start_preset_takes_a_supply_end_when_0p1_v_starts_too_near():

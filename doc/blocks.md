@@ -39,15 +39,21 @@ The contract between blocks. A port or block that changes is changed here first,
 | `patap_top` | ck_p ck_n ref_p ref_n pref ph0..ph7 phb0..phb7 band0..band3 icp0..icp3 cp_en lf_rst en rstb smp0..smp3 clk_div iref vdd vss | the whole analog macro; ref_p/ref_n is the samplers' reference input, through a stage matched to the line's input stage (refs, their clock); pref is the PFD's reference input, single-ended, so that a bench can drive it and step it against the line's input |
 | `patap` | as patap_top, less ref_p/ref_n and pref | patap_top with ref_p/ref_n tied to ck_p/ck_n and pref tied to phb0: the macro as the lanes use it, its PFD comparing phb0 with fb |
 
-## Logic (SystemVerilog, one module a file, top `patap_ctrl`, clocked by clk_div)
+## Logic (SystemVerilog, one module a file, top `patap_ctrl`; the loop's side on clk_div, the register port on the host's clock)
 
-Ports: `clk`, `rst_n`, `smp[3:0]` (asynchronous: synchronised inside), `band[3:0]`, `icp[3:0]`, `cp_en`, `lf_rst`, `en`, and a register port `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`. It holds the start-up sequencer, the band search, the pump-current trim, lock / loss-of-lock / false-lock detection and the register block.
-Modules (rtl/, one a file): patap_rst_sync (two-flop reset synchroniser: the divider's first period after release
-is short), patap_sync2 (two-flop synchroniser on smp), patap_band_search (the band register and a 4-bit search, MSB
-first), patap_lock_det (lock, false-lock and loss-of-lock counters, and the end-code release's crossing test and
-count), patap_icp_trim (the pump-code table rtl/icp_trim.memh, 64 codes indexed {rate code, band}, read with
-$readmemh; the model reads the same file), patap_regs (the register block), patap_seq (the state machine),
-patap_ctrl (top).
+Ports: `clk` (clk_div), `rst_n` (the macro's rstb, which also holds the divider, so clk stops while it is low),
+`smp[3:0]` (asynchronous: synchronised inside), `band[3:0]`, `icp[3:0]`, `cp_en`, `lf_rst`, `en`, and the register
+port on the host's clock: `reg_clk`, `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`. It holds the
+start-up sequencer, the band search, the pump-current trim, lock / loss-of-lock / false-lock detection, the sampler
+fault, the retry limit and the register block.
+Modules (rtl/, one a file): patap_rst_sync (two-flop reset synchroniser, one for each clock), patap_sync2 (two-flop
+synchroniser, its first flops named sync_meta), patap_band_search (the band register and a 4-bit search, MSB first),
+patap_lock_det (the window, the pair test, lock, false lock, loss of lock, the acquisition timeout and the sampler
+fault), patap_seq (the state machine, the retries and the failure's reason), patap_icp_trim (the pump-code table as
+a constant ROM, 64 codes indexed {rate code, band}, generated from rtl/icp_trim.memh by tools/trim_rom.py, `make
+trim-rom`; the model reads the same table; no file is read at run time), patap_regs (the register block on
+reg_clk) with patap_xfer (the handshake across the two clocks and the dead-clock monitor), patap_ctrl (top; its
+parameters' relations are checked at elaboration: N_ACQ > N_LOCK > N_BAL, every count at least 1, K_RETRY 1..7).
 Sequence (state code in STATUS[7:4]; en / cp_en / lf_rst): OFF 0 (0/0/1) -> BIAS 1 (1/0/1) for 16 clk (a restart
 counts them again from 0) -> SEARCH 2 (1/0/1: vctl held at vmid, pump off; each trial band held 8 clk, then read 8
 clk; where every read lies in the lock window, long when more than half the reads have t8 = 0, else long when any
@@ -70,7 +76,7 @@ comes first the sequence goes to FAIL 7 (1/0/1) with cal_fail and the side (BAND
 15, [8] rate too high after code 0). FAIL holds cal_fail with exactly one reason (the side, fail_retry or
 sampler_fault) until a restart or enable = 0. Stated flag times: a loss of lock out of the window within 6 clk, a
 line held beyond the pair's resolution within 34 clk when LOCKED (no_lock within 96 clk of a release), a sampler
-fault within 34 clk. Enable = 0 sends every state to OFF; restart goes to BIAS; both clear the retries. A forced
+fault within 34 clk (each to STATUS through the status path, at most 3 clk + 3 reg_clk more). Enable = 0 sends every state to OFF; restart goes to BIAS; both clear the retries. A forced
 band is taken at the end of BIAS (no end-code rule).
 Why (model, the logic bench's parameter sets): at ff_0p735v_0c band 15's delay at vmid (312.37 ps) lies under
 the period of 3.2 GHz (312.5 ps) though its fine tune below vmid reaches 352 ps; the earlier rule, which failed on code 15,
@@ -103,14 +109,14 @@ u_regs.u_xfer.u_ack_sync.sync_meta; the command word u_regs.u_xfer.cmd_q (reg_cl
 snapshot u_regs.u_xfer.snap_q (clk -> reg_clk, into snap_h), multi-bit data held stable by the handshake while the
 other side samples them (a max-delay of one clk period on these buses keeps the skew under the synchronisers'
 two cycles).
-Size on the kit's slow libraries (ASAP7 RVT, SS NLDM; before placement, no clock tree, no buffering): 744 cells,
-203 flip-flops (DFFASRHQNx1, every flop with its asynchronous reset), 117.75 um^2 of which 76.95 um^2 the
-flip-flops (65 %), with the lock detector's and the sequencer's new tests not yet in (their signals tied to 0),
-from `yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top patap_ctrl; synth -top patap_ctrl -flatten; dfflibmap
--liberty L/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib; abc LIBS; opt_clean; stat LIBS"` with L =
+Size on the kit's slow libraries (ASAP7 RVT, SS NLDM; before placement, no clock tree, no buffering): 1003 cells,
+255 flip-flops (DFFASRHQNx1, every flop with its asynchronous reset), 153.79 um^2 of which 96.67 um^2 the
+flip-flops (63 %), from `yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top patap_ctrl; synth -top patap_ctrl -flatten;
+dfflibmap -liberty L/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib; abc LIBS; opt_clean; stat LIBS"` with L =
 $FLOW_HOME/platforms/asap7/lib/NLDM and LIBS = -liberty L/F for F in asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib,
 asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz, asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz,
-asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz and asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz (Yosys 0.69).
+asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz and asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz (Yosys 0.69, on the RTL of the
+commit that wrote this line).
 Rate code (CTRL [13:12]; the first-cut register map foresees an 'input-rate code if the trim needs it' in CTRL): the input rate's class, set
 by the system that knows its rate, with every CTRL write: 0 3.2..3.6, 1 3.6..4.0, 2 4.0..4.4, 3 4.4..4.8 GHz. A
 rate on a class edge (3.6, 4.0, 4.4 GHz) may be given either code: the trim's generator holds each edge rate in
@@ -143,11 +149,37 @@ band) the code whose worst bandwidth over the class's rates (3.2..4.8 GHz in 50 
 that the band locks, over every corner given, lies nearest sqrt(15 x 45) MHz in the log sense (minimises the worst
 |ln(f_3dB / 26 MHz)|); a band that locks no rate of the class gets the code over every rate it locks, a band that
 locks none the code over its own range.
-Known limit: with four samplers the logic can't tell a line held at the end of its vctl range (the pump at its
-compliance) from a locked one when the line's delay still lies within 2T/3 .. 4T/3; a vctl-range flag from the
-macro would let it re-band. End codes: the crossing test is the tap-4 sampler's, so an end band railed within that
-sampler's aperture of D = T (in the model, 2 x 5 ps of D) reads as reaching it and locks with that static error;
-a rate farther out fails cleanly.
+Lock detection on the transistors' samplers (the pair test's premise; doc/failures/lock-test-t8-constant-at-lock.md):
+the closed transistor loop (schematic) reads (t2, t4, t6, t8) = 0111 at every one of its last 40 cycles at every
+corner, so t8 is constant at a true lock and a test that wants it to read both values would call every lock
+unlocked. Where each sampler changes against the detector's error fb - phb0 (tests/cases/sampler_thresholds.json,
+`make sampler-thresholds`: the loop bench's own run, which pulls in from the long side, and a `make loop-point` run
+from the short side on a faster band; `python3 tools/sampler_crossings.py` on each):
+
+| corner | lock error (ps) | t8 decides (ps, long) | t4 decides (ps, short) | short run's band |
+|---|---|---|---|---|
+| tt_0p70v_25c | +0.01 | +6.92 | -19.07 | 5 |
+| ss_0p665v_100c | -2.84 | +8.46 | beyond -12.88 (a bound) | 2 |
+| ss_0p665v_0c | -1.87 | +6.90 | -26.54 | 2 |
+| ff_0p735v_0c | +2.10 | +6.44 | -12.33 | 9 |
+| ff_0p735v_100c | +1.62 | +7.04 | -12.85 | 8 |
+
+(each the error of the first cycle after the change; the cycle before lay 0.2 to 0.8 ps farther out; the lock
+error is the loop bench's final_error_ps, the mean over its last 40 cycles; the loop runs on commit 25a510b's circuits, the loop-point runs
+on 12fef26's, the same cells.) So the lock test resolves the line to about -12 .. +6.4 ps of the detector's zero
+at every corner, with 4.3 ps (ff 0 C) to 11.3 ps (ss 100 C) of room on the long side and at least 10 ps on the
+short side from the loop's rest. The logic bench's straddle plant takes these figures per corner.
+Known limits:
+- A line held inside the straddle (at most some 6 ps long or 12 ps short of the detector's zero) reads as balanced:
+  the lock test can't tell a rail there from a lock. A line held beyond it, in the window or out, is flagged within
+  N_BAL + 2 clk (loss of lock, or no lock at the timeout).
+- The pair test needs the detector to rest inside the straddle. A loop whose detector and pump rest farther off
+  (the mismatch bench's 54 to 67 ps of static error under the specification's 15 mV offsets, signoff/pending:
+  static_phase_error_mismatch) never balances: it ends in FAIL with fail_retry after K_RETRY acquisitions.
+- A held offset of the PFD's reference against the line's input (pref, which the step bench drives; patap ties it
+  to phb0, so a lane never holds one) moves the lock point against the samplers, which the input clock clocks: one
+  beyond the straddle's room reads as a loss of lock.
+- The straddle's short side at ss 100 C is a bound (the short-side run started inside it).
 
 ## Rules that every block keeps
 

@@ -9,8 +9,8 @@ the last 40 cycles at every corner: t8 is constant at lock (1, "short") and t4 i
 
 Cause: the t8 sampler decides about 6.4 to 8.5 ps long of the PFD's zero (t8 changed from 0 to 1 during the pull-in
 from the long side when fb - phb0 was +6.92 ps at tt, +8.46 at ss 100 C, +6.90 at ss 0 C, +6.44 at ff 0 C and
-+7.04 at ff 100 C, the cycle before at +7.26, +9.01, +7.29, +6.64, +7.27 ps), while the loop rests at -2.9 to
-+2.1 ps; the sampler is clocked by the reference's own matched stage, not by the PFD's reference, and a TSPC
++7.04 at ff 100 C, the cycle before at +7.26, +9.01, +7.29, +6.64, +7.27 ps), while the loop rests at -2.84 to
++2.10 ps (the loop bench's final_error_ps); the sampler is clocked by the reference's own matched stage, not by the PFD's reference, and a TSPC
 flip-flop's decision lies off its clock edge by its own set-up. A noiseless transient never dithers across a
 threshold 4 to 10 ps away, and in silicon the loop's jitter is far under that. t4's threshold, D = 2(1 - d)T with
 d the duty at ph4 plus the same path offsets, lies on the short side of every corner's lock point: t4 never changed
