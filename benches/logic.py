@@ -12,11 +12,18 @@ carry a corner). Steps:
      on commit 28468b0 for the sets committed now), not measured in this run: a comment line for each set says
      so and names its run, read from the file; a set that names no run fails the bench.
   2. the cases (tests/logic/checks.py, plan_cases): cold start at 3.2, 4.0 and 4.8 GHz on every parameter set, on
-     the ideal plant and on the straddle plant (t8 deciding at T + 6.9 ps as the transistors at tt do, t4 at a
-     stand-in T - 4 ps), each compared with model.sequencer's twin on the same plant and seed; on the typical set
-     loss of lock on rate jumps (3.2 -> 5.0 GHz out of the lock window, 3.2 -> 4.8 and 4.8 -> 3.2 GHz railed
-     inside it), false lock at two periods and on a forced band that can't reach one period (with false_lock's
-     write-1-to-clear), a 10 ps phase step, the register block with the host's reg_clk at 100, 250 and 25 MHz,
+     the ideal plant and on the straddle plant of the set's corner, each compared with model.sequencer's twin on
+     the same plant and seed. The straddle is measured, not assumed: tests/cases/sampler_thresholds.json (generated
+     by tools/sampler_thresholds.py from two closed transistor loops per corner, schematic, which it names) gives
+     where t8 decides long of the PFD's zero and t4 short of it at each of the five corners (at ss 0.665 V 100 C
+     t4's figure is a bound, the narrower straddle, used as it is); a comment line per corner says so; a corner
+     missing from the file fails its cases and a garbled file fails the bench. On the typical set loss of lock on
+     rate jumps (3.2 -> 5.0 GHz out of the lock window, 3.2 -> 4.8 and 4.8 -> 3.2 GHz railed inside it), false
+     lock at two periods and on a forced band that can't reach one period (with false_lock's write-1-to-clear), a
+     held offset of the PFD's reference pref (the step bench's stimulus, which the samplers never see) on the
+     straddle plant, its sign and size from the band's and the pair's rooms (printed), and one beyond the pair's
+     room (+10 ps, past t8's threshold) that must be a loss of lock within N_BAL and the status path, since the
+     pair test bounds a held offset by design, the register block with the host's reg_clk at 100, 250 and 25 MHz,
      input rates out of range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end
      codes' release that does lock, enable = 0 and a restart mid-search, a restart 10 clk into BIAS, a forced
      band, a drift from ss 0 C to ss 100 C at 3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4
@@ -294,7 +301,9 @@ def main(argv=None):
     for p in extra:
         say(f"parameter set {os.path.relpath(p, ROOT)}: recorded from an earlier run, not measured in this run: "
             f"{recorded_from(p)}")
-    cases, _ = checks.plan_cases(tt, extra, APERTURE_S)
+    cases, notes = checks.plan_cases(tt, extra, APERTURE_S)
+    for line in notes:
+        say(line)
     results = run_cocotb(cases, folder, table)
     figs = checks.summarise(results, min_cases=len(cases))
     for c in checks.load_results(results):
@@ -310,8 +319,9 @@ def main(argv=None):
         lt = c.get("lock_time_s")
         lt_txt = f", lock {lt * 1e6:.3f} us" if isinstance(lt, float) else ""
         band = c.get("band", c.get("after_band"))
+        detail = f"; {c['detail']}" if c.get("detail") else ""
         say(f"{c['name']}: {'pass' if c['passed'] else 'FAIL'}{lt_txt}"
-            f"{'' if band is None else f', band {band}'}{extra_txt}")
+            f"{'' if band is None else f', band {band}'}{detail}{extra_txt}")
     unknown = run_reset_test(folder, table)
     for k in checks.FIGURES:
         v = figs[k]

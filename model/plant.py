@@ -3,8 +3,9 @@
 Each call of Plant.cycle is one reference period T, with the control levels that the logic holds in it:
   line:      D = D(band, vctl) from the corner's measured delay table (the line is dead while en = 0)
   detector:  e = D - T - phase - offset, limited to the PFD's range |e| < T - t_reset
-             (phase: a step of the reference against the line's input; offset: the detector + pump static offset,
-             so the loop settles at D - T - phase = offset)
+             (phase: an offset of the PFD's reference pref against the line's input, the step bench's stimulus,
+             which the samplers do not see; offset: the detector + pump static offset, so the loop settles at
+             D - T - phase = offset)
   pump:      if cp_en and not lf_rst: vctl += Q(icp, vctl, e) / C_vctl(vctl), clipped to the pump's compliance
              (at the code icp where it was measured); Q = I(icp, sign of e) x e x K_PD / I_CP, the up or down
              current times the error, scaled by the detector's measured charge per second of error against the
@@ -22,13 +23,18 @@ with the neighbouring reference edge instead: n rises by one above the range and
 0). A start at n = 2 is the two-period false lock; n = 0 (the line's edge paired with the edge that launched it,
 stable only while D < T - t_reset) is the zero-period pairing, which drives the line to its fast rail.
 
-Samplers (doc/blocks.md, 'The samplers' pattern', and the patap_ctrl contract's sampler rule): at the reference's
-rising edge, tap k = 2, 4, 6, 8 holds the clock as it was k D / 8 earlier. Each sampler has a time offset tau_k (its
-tap's edge at the sampler against the reference; positive = later) and a duty d_k (the share of the period that the
-tap reads 1 in the ideal case: 0.5); tap k reads 1 where frac(x) lies in (1 - d_k, 1), x = (k D / 8 - phase +
-tau_k) / T. The defaults (tau = 0, d = 0.5) are the ideal plant. Within aperture_s of either decision edge (frac(x)
-= 0 or 1 - d_k) a real sampler may read either way: the plant draws the bit from a seeded numpy generator. A stuck
-sampler (stuck = {k: value}) reads its value whatever the line.
+Samplers (doc/blocks.md, 'The samplers' pattern', and the patap_ctrl contract's sampler rule): at the rising edge of
+their clock, tap k = 2, 4, 6, 8 holds the clock as it was k D / 8 earlier. In the macro the samplers are clocked by
+refs, which comes from ref_p / ref_n through the matched stage xrin, and patap ties ref_p / ref_n to the input clock
+ck_p / ck_n, while the PFD's reference pref is phb0; the step bench drives pref alone from its own source and keeps
+ref_p / ref_n on the clock. phase_s is exactly that pref offset (the PFD's reference against the line's input), so
+it moves the detector's error and never the samplers: they read the line's delay against the period only. Each
+sampler has a time offset tau_k (its tap's edge at the sampler against its clock; positive = later) and a duty d_k
+(the share of the period that the tap reads 1 in the ideal case: 0.5); tap k reads 1 where frac(x) lies in
+(1 - d_k, 1), x = (k D / 8 + tau_k) / T. The defaults (tau = 0, d = 0.5) are the ideal plant; straddle_samplers
+gives the straddle of the transistors from a corner's two measured thresholds. Within aperture_s of either decision
+edge (frac(x) = 0 or 1 - d_k) a real sampler may read either way: the plant draws the bit from a seeded numpy
+generator. A stuck sampler (stuck = {k: value}) reads its value whatever the line.
 """
 from __future__ import annotations
 
@@ -45,21 +51,22 @@ DEFAULT_PFD_RESET_S = 30e-12  # used only where the corner's file gives no measu
 PRESET_CYCLES_DEFAULT = 4.0   # preset time constant in cycles where none was measured ('within a few cycles')
 IDEAL_TAU_S = (0.0, 0.0, 0.0, 0.0)
 IDEAL_DUTY = (0.5, 0.5, 0.5, 0.5)
-# The transistor straddle at tt (the closed transistor loop at tt_0p70v_25c, schematic, commit 769fe15): t8 flipped
-# from 0 to 1 at an error of about +6.9 ps during the pull-in, so it decides at D = T + 6.9 ps: tau_8 = -6.9 ps.
-# t4 decides short of T (it read 1 at every one of the loop's last 80 cycles); its threshold is not measured yet, so
-# the stand-in puts it at D4 = T - 4 ps (straddle_samplers), to be replaced by the measured figure.
-STRADDLE_TAU8_S = -6.9e-12
-STRADDLE_D4_SHORT_S = 4e-12   # stand-in: t4's threshold this far short of T
 
 
-def straddle_samplers(period_s, tau8_s=STRADDLE_TAU8_S, d4_short_s=STRADDLE_D4_SHORT_S):
-    """(tau, duty) of the straddle plant at period T: t8's time offset tau8_s (its decision at D = T - tau8_s) and
-    t4's duty d_4 = 1/2 + d4_short_s / (2 T), which puts t4's threshold D4 = 2 (1 - d_4) T at T - d4_short_s (a
-    stand-in until the cell gives a measured figure); t2 and t6 ideal."""
-    if not (math.isfinite(period_s) and period_s > 0):
+def straddle_samplers(period_s, t8_long_s, t4_short_s):
+    """(tau, duty) of the straddle plant at period T from a corner's two measured thresholds (the samplers'
+    thresholds file, tests/cases/sampler_thresholds.json, made from closed transistor loops): t8 decides t8_long_s
+    long of the PFD's zero, so tau_8 = -t8_long_s (its decision at D = T + t8_long_s); t4 decides t4_short_s short
+    of it, so d_4 = 1/2 + t4_short_s / (2 T), which puts t4's threshold D4 = 2 (1 - d_4) T at T - t4_short_s; t2 and
+    t6 ideal. Both figures are required (no default stands for a measurement); each must be positive (the pair
+    straddles the lock point) and below T / 3 (each threshold inside the lock window, 2T/3 < D < 4T/3)."""
+    if not (isinstance(period_s, (int, float)) and math.isfinite(period_s) and period_s > 0):
         raise ParamsError(f"period {period_s!r} must be positive")
-    return (0.0, 0.0, 0.0, float(tau8_s)), (0.5, 0.5 + float(d4_short_s) / (2.0 * period_s), 0.5, 0.5)
+    for name, v in (("t8_long_s", t8_long_s), ("t4_short_s", t4_short_s)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) \
+                or not 0.0 < v < period_s / 3.0:
+            raise ParamsError(f"{name} {v!r}: a time between 0 and T / 3 = {period_s / 3.0!r} s expected")
+    return (0.0, 0.0, 0.0, -float(t8_long_s)), (0.5, 0.5 + float(t4_short_s) / (2.0 * period_s), 0.5, 0.5)
 
 
 def _four(name, val, lo, hi):
@@ -155,7 +162,8 @@ class Plant:
         self.params = params
 
     def step_phase(self, ps):
-        """Step the reference's phase against the line's input by ps picoseconds (positive: reference later)."""
+        """Step the PFD's reference (pref) against the line's input by ps picoseconds (positive: pref later); the
+        samplers' clock stays on the input clock (see the module text)."""
         self.phase_s += ps * 1e-12
 
     def step_phase_s(self, s):
@@ -232,14 +240,14 @@ class Plant:
         """Tap index i (0..3: t2, t4, t6, t8) at line delay delay_s with no aperture: 1 where frac(x) lies in
         (1 - d_i, 1)."""
         k = TAPS[i]
-        x = (k * delay_s / 8.0 - self.phase_s + self.tau_s[i]) / self.period_s
+        x = (k * delay_s / 8.0 + self.tau_s[i]) / self.period_s     # the line against the period: no pref offset
         frac = x - math.floor(x)
         return 1 if 1.0 - self.duty[i] < frac < 1.0 else 0
 
     def edge_distance_s(self, i, delay_s):
         """Time at the sampler from tap i's nearer decision edge (frac(x) = 0 or 1 - d_i)."""
         k = TAPS[i]
-        x = (k * delay_s / 8.0 - self.phase_s + self.tau_s[i]) / self.period_s
+        x = (k * delay_s / 8.0 + self.tau_s[i]) / self.period_s
         frac = x - math.floor(x)
         e = 1.0 - self.duty[i]
         return min(frac, 1.0 - frac, abs(frac - e)) * self.period_s

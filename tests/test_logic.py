@@ -464,3 +464,129 @@ def test_mid_gap_rate_and_zero_pairing_band():
     rng = checks.pfd_range_s(p, f)
     assert (2 / 3) / f < d[zb] < rng - 3 * PS
     assert zb == 15 or not (2 / 3) / f < d[zb + 1] < rng - 3 * PS
+
+
+# ---- the straddle plant's measured thresholds, the phase step's rooms -------------------------------------------
+def thresholds_file(tmp_path, corners, name="th.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps({"generated": "by a test", "corners": corners}))
+    return str(path)
+
+
+def th(t8_ps, t4_ps, bound=False):
+    return {"t8_long_s": t8_ps * PS, "t4_short_s": t4_ps * PS, "t4_bound": bound, "long_run": "RUN-L",
+            "short_run": "RUN-S"}
+
+
+def test_load_sampler_thresholds_known_answer(tmp_path):
+    got = checks.load_sampler_thresholds(thresholds_file(tmp_path, {"ca": th(6.9, 19.0), "cb": th(8.5, 12.9, True)}))
+    assert got["ca"]["t8_long_s"] == pytest.approx(6.9 * PS) and got["ca"]["t4_short_s"] == pytest.approx(19.0 * PS)
+    assert got["ca"]["t4_bound"] is False and got["cb"]["t4_bound"] is True
+    assert got["cb"]["t8_long_s"] == pytest.approx(8.5 * PS) and got["cb"]["long_run"] == "RUN-L"
+
+
+def test_committed_thresholds_hold_the_five_corners():
+    got = checks.load_sampler_thresholds()
+    assert set(got) == {"tt_0p70v_25c", "ss_0p665v_0c", "ss_0p665v_100c", "ff_0p735v_0c", "ff_0p735v_100c"}
+    assert got["tt_0p70v_25c"]["t8_long_s"] == pytest.approx(6.92e-12, abs=0.01e-12)
+    assert [c for c, v in got.items() if v["t4_bound"]] == ["ss_0p665v_100c"]
+
+
+@pytest.mark.parametrize("corners", [
+    {}, {"ca": "x"}, {"ca": dict(th(6.9, 19.0), t8_long_s=-1e-12)}, {"ca": dict(th(6.9, 19.0), t4_short_s=None)},
+    {"ca": dict(th(6.9, 19.0), t4_short_s=float("nan"))}, {"ca": dict(th(6.9, 19.0), t8_long_s="6.9e-12")},
+    {"ca": dict(th(6.9, 19.0), t8_long_s=True)}, {"ca": dict(th(6.9, 19.0), t4_short_s=2e-9)},
+    {"ca": dict(th(6.9, 19.0), t4_bound="no")}, {"ca": dict(th(6.9, 19.0), long_run="")},
+    {"ca": {k: v for k, v in th(6.9, 19.0).items() if k != "short_run"}},
+])
+def test_load_sampler_thresholds_garbled(tmp_path, corners):
+    with pytest.raises(checks.BenchError):
+        checks.load_sampler_thresholds(thresholds_file(tmp_path, corners))
+
+
+def test_load_sampler_thresholds_missing_or_not_json(tmp_path):
+    with pytest.raises(checks.BenchError, match="no samplers' thresholds file"):
+        checks.load_sampler_thresholds(str(tmp_path / "none.json"))
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    with pytest.raises(checks.BenchError):
+        checks.load_sampler_thresholds(str(bad))
+    bad.write_text("[1, 2]")
+    with pytest.raises(checks.BenchError):
+        checks.load_sampler_thresholds(str(bad))
+
+
+def test_pair_rooms_known_answer():
+    # tt: t8 6.9 ps long, t4 19 ps short, offset -1.7 ps (the lock point 1.7 ps short), aperture 1 ps: a later
+    # pref has 6.9 + 1.7 - 1 = 7.6 ps, an earlier one 19 - 1.7 - 2 x 1 = 15.3 ps (tap 4's aperture counts twice in D)
+    long_s, short_s = checks.pair_rooms_s(6.9 * PS, 19.0 * PS, -1.7 * PS, 1.0 * PS)
+    assert long_s == pytest.approx(7.6 * PS) and short_s == pytest.approx(15.3 * PS)
+    # the figures swapped, and the offset's sign the other way, move each room
+    assert checks.pair_rooms_s(19.0 * PS, 6.9 * PS, -1.7 * PS, 1.0 * PS) == \
+        (pytest.approx(19.7 * PS), pytest.approx(3.2 * PS))
+    assert checks.pair_rooms_s(6.9 * PS, 19.0 * PS, +1.7 * PS, 1.0 * PS) == \
+        (pytest.approx(4.2 * PS), pytest.approx(18.7 * PS))
+
+
+def test_choose_phase_step_both_rooms_and_orders():
+    # tt, band 6: band room 47.1 up and 16.8 down; pair room 7.7 long and 15.3 short: the earlier pref has the
+    # larger room (15.3 against 7.7), the size half of it, 7.65 ps, under the 10 ps asked
+    assert checks.choose_phase_step(47.1, 16.8, 7.7, 15.3, 10.0) == (pytest.approx(-7.65), 7.7, 15.3)
+    # the rooms the other way round: a later pref
+    assert checks.choose_phase_step(16.8, 47.1, 15.3, 7.7, 10.0) == (pytest.approx(7.65), 15.3, 7.7)
+    # the band's room the smaller one: it decides; a room of 30 ps is cut to the step asked
+    assert checks.choose_phase_step(3.0, 40.0, 30.0, 30.0, 10.0) == (pytest.approx(-10.0), 3.0, 30.0)
+    assert checks.choose_phase_step(40.0, 3.0, 30.0, 30.0, 10.0) == (pytest.approx(10.0), 30.0, 3.0)
+    # a tie is a later pref
+    assert checks.choose_phase_step(5.0, 5.0, 9.0, 9.0, 10.0)[0] == pytest.approx(2.5)
+
+
+def test_plan_gives_each_straddle_case_its_corner(tmp_path):
+    # two sets of unequal thresholds: each straddle case carries its own corner's; a corner missing from the file
+    # plans its straddle cases as failing ones (never an ideal plant); a garbled file fails the plan
+    paths = []
+    for corner in ("ca", "cb", "cc"):
+        path = str(tmp_path / f"{corner}.json")
+        synth(corner=corner).save(path)
+        paths.append(path)
+    tf = thresholds_file(tmp_path, {"ca": th(6.9, 19.0), "cb": th(8.5, 12.9, True)})
+    cases, notes = checks.plan_cases(paths[0], paths[1:], 5 * PS, drift_paths=("none",), thresholds_path=tf)
+    straddle = [c for c in cases if c["name"].endswith("_straddle")]
+    assert len(straddle) == 9
+    for c in straddle:
+        corner = c["name"].split("_")[2]
+        if corner == "cc":
+            assert c["kind"] == "unbuildable" and "cc has no measured thresholds" in c["reason"]
+            assert "plant" not in c
+        else:
+            want = {"ca": th(6.9, 19.0), "cb": th(8.5, 12.9, True)}[corner]
+            assert c["kind"] == "cold_start" and c["plant"] == "straddle"
+            assert c["t8_long_s"] == pytest.approx(want["t8_long_s"])
+            assert c["t4_short_s"] == pytest.approx(want["t4_short_s"])
+            assert c["t4_bound"] is want["t4_bound"] and c["aperture_s"] == checks.STRADDLE_APERTURE_S
+    held = {c["kind"]: c for c in cases if c["name"].startswith(("phase_step", "held_offset"))}
+    assert set(held) == {"phase_step", "held_offset"}
+    assert held["phase_step"]["t8_long_s"] == pytest.approx(6.9 * PS) and held["phase_step"]["plant"] == "straddle"
+    assert held["held_offset"]["step_ps"] == 10.0 and cases[-1] is held["held_offset"]
+    assert any("cb" in n and "a bound" in n for n in notes) and not any("ca" in n and "a bound" in n for n in notes)
+    with pytest.raises(checks.BenchError):
+        checks.plan_cases(paths[0], paths[1:], 5 * PS, drift_paths=("none",),
+                          thresholds_path=thresholds_file(tmp_path, {"ca": th(-6.9, 19.0)}, "bad.json"))
+    # the typical corner missing: its phase step and held offset fail too
+    tf = thresholds_file(tmp_path, {"cb": th(8.5, 12.9)}, "cb_only.json")
+    cases, _ = checks.plan_cases(paths[0], [], 5 * PS, drift_paths=("none",), thresholds_path=tf)
+    assert [c["kind"] for c in cases if c["name"].startswith(("phase_step", "held_offset"))] == ["unbuildable"] * 2
+
+
+def test_rig_straddle_plant_needs_its_figures():
+    # the cocotb bench's plant settings: a straddle case without its corner's figures, or with figures the plant
+    # refuses, fails the case (never an ideal plant in its place); with them, t8's offset and t4's duty follow
+    import test_patap_ctrl as bench
+    with pytest.raises(bench.CaseFailure, match="without its corner's measured thresholds"):
+        bench.plant_settings({"plant": "straddle", "t8_long_s": 6.9 * PS}, 4e9)
+    with pytest.raises(bench.CaseFailure, match="refuses"):
+        bench.plant_settings({"plant": "straddle", "t8_long_s": 6.9 * PS, "t4_short_s": -1 * PS}, 4e9)
+    kw = bench.plant_settings({"plant": "straddle", "t8_long_s": 6.9 * PS, "t4_short_s": 19.0 * PS}, 4e9)
+    assert kw["tau_s"] == (0.0, 0.0, 0.0, -6.9 * PS)
+    assert kw["duty"][1] == pytest.approx(0.5 + 19.0 / (2 * 250.0))
+    assert bench.plant_settings({}, 4e9) == {}

@@ -65,15 +65,42 @@ def test_samplers_aperture_random_but_seeded():
     assert {pl.samplers()[1] for _ in range(64)} == {1}
 
 
-def test_samplers_follow_a_reference_step():
-    # the reference 10 ps later: the line looks 10 ps short, so t4 reads 0 at D = T + 5 ps
+def test_pref_offset_moves_the_pfd_error_and_not_the_samplers():
+    # the samplers are clocked by the input clock (refs), not by the PFD's reference pref: a pref step of +10 ps at
+    # D = T + 5 ps leaves (t4, t8) = (1, 0), "long", and moves the detector's error from +5 ps to -5 ps
     p = synthetic()
     d = p.delay(6, 0.34)
     pl = Plant(p, 1 / (d - 5e-12), vctl0=0.34, aperture_s=0.0)
     pl.cycle(6, 7, 0, 0, 1)
-    assert pl.samplers()[1] == 1
+    before = pl.samplers()
+    assert before == (0, 1, 1, 0)
+    assert pl.error_s == pytest.approx(5e-12, abs=1e-16)
     pl.step_phase(10)
-    assert pl.samplers()[1] == 0
+    pl.cycle(6, 7, 0, 0, 1)
+    assert pl.samplers() == before
+    assert pl.error_s == pytest.approx(-5e-12, abs=1e-16)
+    pl.step_phase(-20)                     # pref 10 ps earlier than the input: the error +15 ps, samplers still
+    pl.cycle(6, 7, 0, 0, 1)
+    assert pl.samplers() == before
+    assert pl.error_s == pytest.approx(15e-12, abs=1e-16)
+
+
+def test_closed_loop_follows_pref_and_the_samplers_see_the_line_move():
+    # locked at D = T + offset (3 ps), a held pref offset of +6 ps moves the lock point to D = T + 9 ps: the
+    # samplers, which read the line against the period, see it 9 ps long (t8 = 0, t4 = 1); -6 ps gives D = T - 3 ps,
+    # short (t8 = 1, t4 = 0); the line within its fine tune, not railed
+    p = synthetic(icp_unit=10e-6, c1=100e-15, offset=3e-12)
+    t = p.delay(6, 0.40)
+    for step, want in ((+6, (0, 1, 1, 0)), (-6, (0, 0, 1, 1))):
+        pl = Plant(p, 1 / t, vctl0=0.40, aperture_s=0.0)
+        pl.run(300, 6, 7)
+        assert pl.samplers() == (0, 1, 1, 0)        # D = T + 3 ps: long at both taps on the ideal plant
+        pl.step_phase(step)
+        pl.run(600, 6, 7)
+        assert p.vctl_range(7)[0] + 0.01 < pl.vctl < p.vctl_range(7)[1] - 0.01
+        assert pl.delay_s - pl.period_s == pytest.approx(3e-12 + step * 1e-12, abs=1e-14)
+        assert pl.error_s == pytest.approx(3e-12, abs=1e-14)
+        assert pl.samplers() == want
 
 
 @pytest.mark.parametrize("start", [+8e-12, -8e-12])
@@ -369,29 +396,51 @@ def test_t8_offset_moves_its_decision_by_tau(tau8, short_at, long_at):
     assert line_at(long_at, tau_s=tau).samplers()[3] == 0      # t8 = 0: long
 
 
-def test_straddle_t4_threshold_is_four_ps_short_of_t():
+@pytest.mark.parametrize("t8_long, t4_short", [(6.9e-12, 19e-12), (12e-12, 5e-12)])
+def test_straddle_from_the_measured_figures(t8_long, t4_short):
+    # unequal figures in both orders: a swap of t8's and t4's figure, or a factor of 2 in d_4, moves a read
     for f in (3.2e9, 4.8e9):
-        tau, duty = straddle_samplers(1.0 / f)
-        assert tau == (0.0, 0.0, 0.0, -6.9e-12)
-        # D4 = 2 (1 - d4) T = T - 4 ps
-        assert 2 * (1 - duty[1]) / f == pytest.approx(1.0 / f - 4e-12, abs=1e-16)
-    for excess, t4 in ((-3e-12, 1), (-5e-12, 0)):     # D = T - 3 ps: beyond D4, long; T - 5 ps: short of it
-        tau, duty = straddle_samplers(synthetic().delay(6, 0.34) - excess)
+        tau, duty = straddle_samplers(1.0 / f, t8_long, t4_short)
+        assert tau == (0.0, 0.0, 0.0, -t8_long)
+        assert 2 * (1 - duty[1]) / f == pytest.approx(1.0 / f - t4_short, abs=1e-16)     # D4 = T - t4_short
+        assert (duty[0], duty[2], duty[3]) == (0.5, 0.5, 0.5)
+    d = synthetic().delay(6, 0.34)
+    for excess, t4 in ((-t4_short + 1e-12, 1), (-t4_short - 1e-12, 0)):   # just long of D4: 1; just short: 0
+        tau, duty = straddle_samplers(d - excess, t8_long, t4_short)
         assert line_at(excess, tau_s=tau, duty=duty).samplers()[1] == t4
+    for excess, t8 in ((t8_long - 1e-12, 1), (t8_long + 1e-12, 0)):       # just short of T + t8_long: 1; beyond: 0
+        tau, duty = straddle_samplers(d - excess, t8_long, t4_short)
+        assert line_at(excess, tau_s=tau, duty=duty).samplers()[3] == t8
     # between the thresholds the straddle reads the lock pattern 0111; the ideal plant reads 0110 just long of T
-    tau, duty = straddle_samplers(synthetic().delay(6, 0.34) - 2e-12)
+    tau, duty = straddle_samplers(d - 2e-12, t8_long, t4_short)
     assert line_at(+2e-12, tau_s=tau, duty=duty).samplers() == (0, 1, 1, 1)
     assert line_at(+2e-12).samplers() == (0, 1, 1, 0)
 
 
+def test_straddle_needs_both_figures_and_refuses_garbled_ones():
+    with pytest.raises(TypeError):
+        straddle_samplers(250e-12)                     # no default stands for a measurement
+    with pytest.raises(TypeError):
+        straddle_samplers(250e-12, 6.9e-12)
+    for t8, t4 in ((0.0, 19e-12), (-6.9e-12, 19e-12), (6.9e-12, float("nan")), (6.9e-12, 84e-12), (True, 19e-12),
+                   ("6.9e-12", 19e-12), (None, 19e-12)):
+        with pytest.raises(ParamsError):
+            straddle_samplers(250e-12, t8, t4)        # T / 3 = 83.3 ps: 84 ps would leave the lock window
+    with pytest.raises(ParamsError):
+        straddle_samplers(0.0, 6.9e-12, 19e-12)
+
+
 def test_aperture_at_the_duty_edge():
-    tau, duty = straddle_samplers(synthetic().delay(6, 0.34) + 3e-12)
+    tau, duty = straddle_samplers(synthetic().delay(6, 0.34) + 3e-12, 6.9e-12, 4e-12)
     # D = T - 4 ps + 1 ps: tap 4's edge 0.5 ps away at the sampler; a 1 ps aperture draws, a 0.2 ps one does not
     pl = line_at(-3e-12, aperture_s=1e-12, tau_s=tau, duty=duty)
     assert pl.edge_distance_s(1, pl.delay_s) == pytest.approx(0.5e-12, abs=1e-15)
     assert {pl.samplers()[1] for _ in range(64)} == {0, 1}
     pl = line_at(-3e-12, aperture_s=0.2e-12, tau_s=tau, duty=duty)
     assert {pl.samplers()[1] for _ in range(64)} == {1}
+    # a pref offset does not move the edge: still 0.5 ps away
+    pl.step_phase(3)
+    assert pl.edge_distance_s(1, pl.delay_s) == pytest.approx(0.5e-12, abs=1e-15)
 
 
 def test_pairing_zero_holds_and_rails_fast():

@@ -230,16 +230,21 @@ def settle_clk(trace, tol_s=1e-12):
     return last_bad + 1
 
 
+def read_json(path, what, why_missing):
+    """A JSON file's content; BenchError where it is missing (why_missing says what that means) or not JSON."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no {what} ({why_missing})")
+    try:
+        with open(path, encoding="utf-8") as fh:
+            return json.load(fh)
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise BenchError(f"{path}: not a {what} ({exc})") from None
+
+
 def load_results(results_path, min_cases=1):
     """The case records of the results file that the cocotb run wrote. BenchError when the file is missing or
     garbled, the run did not complete, fewer cases ran than were planned, or a case lacks its verdict."""
-    if not os.path.isfile(results_path):
-        raise BenchError(f"{results_path}: no results file (the simulation did not run or crashed)")
-    try:
-        with open(results_path, encoding="utf-8") as fh:
-            data = json.load(fh)
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise BenchError(f"{results_path}: not a results file ({exc})") from None
+    data = read_json(results_path, "results file", "the simulation did not run or crashed")
     if not isinstance(data, dict) or data.get("complete") is not True:
         raise BenchError(f"{results_path}: the run did not complete")
     cases = data.get("cases")
@@ -398,24 +403,102 @@ def mid_gap_rate(params, aperture_s, near_hz=4.0e9, guard_s=2e-12):
 STRADDLE_APERTURE_S = 1e-12   # the straddle plant's sampler aperture (see plan_cases)
 DRIFT_RATE_HZ = 3.57e9
 DRIFT_CLK = 3000
+THRESHOLDS_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases",
+                               "sampler_thresholds.json")
+PHASE_STEP_PS = 10.0      # the phase step's largest size (the step bench's), cut to half the room it has
+HELD_OFFSET_PS = 10.0     # the held pref offset beyond the pair's room at tt (t8 decides 6.9 ps long there)
 
 
-def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=None):
+def load_sampler_thresholds(path=THRESHOLDS_PATH):
+    """The samplers' measured thresholds per corner, from the file that tools/sampler_thresholds.py generates from
+    closed transistor loops: {corner: {"t8_long_s", "t4_short_s", "t4_bound", "long_run", "short_run"}}. t8_long_s:
+    t8 decides that far long of the PFD's zero; t4_short_s: t4 decides that far short of it (t4_bound: a bound, at
+    least that far short, which gives the narrower straddle and is used as it is). BenchError where the file is
+    missing or garbled: a corner's figure that is not a positive time below 1 ns, a bound flag that is not true or
+    false, or a figure that names no run."""
+    data = read_json(path, "samplers' thresholds file", "make sampler-thresholds")
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise BenchError(f"{path}: no corners")
+    out = {}
+    for corner, rec in corners.items():
+        if not isinstance(rec, dict):
+            raise BenchError(f"{path}: corner {corner!r} is not a record")
+        fig = {}
+        for key in ("t8_long_s", "t4_short_s"):
+            v = rec.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or not 0 < v < 1e-9:
+                raise BenchError(f"{path}: {corner} {key} = {v!r}, not a positive time below 1 ns")
+            fig[key] = float(v)
+        if not isinstance(rec.get("t4_bound"), bool):
+            raise BenchError(f"{path}: {corner} t4_bound = {rec.get('t4_bound')!r}, not true or false")
+        fig["t4_bound"] = rec["t4_bound"]
+        for key in ("long_run", "short_run"):
+            if not isinstance(rec.get(key), str) or not rec[key].strip():
+                raise BenchError(f"{path}: {corner} names no {key}")
+            fig[key] = rec[key].strip()
+        out[corner] = fig
+    return out
+
+
+def pair_rooms_s(t8_long_s, t4_short_s, offset_s, aperture_s):
+    """(long, short): how far a held pref offset may move the lock point, each way, with the pair of crossing
+    samplers still reading it for sure (outside each one's aperture). The loop settles at D - T = phase + offset, so
+    a later pref (positive phase) moves the lock point long toward t8's threshold (t8_long_s long of the PFD's
+    zero) and an earlier one short toward t4's (t4_short_s short of it): long = t8_long_s - offset - aperture;
+    short = t4_short_s + offset - 2 aperture (tap 4 holds the clock D / 2 earlier, so its aperture at the sampler
+    is twice that in D; the offset's sign moves the lock point toward one threshold and away from the other)."""
+    return t8_long_s - offset_s - aperture_s, t4_short_s + offset_s - 2.0 * aperture_s
+
+
+def choose_phase_step(band_up_ps, band_dn_ps, pair_long_ps, pair_short_ps, step_ps):
+    """(step, room_up, room_dn), ps: a positive step (pref later) has room min(band's fine-tune room up, pair's room
+    long) and a negative one min(band's room down, pair's room short); the sign with the larger room (positive on a
+    tie), the size min(step_ps, half of that room)."""
+    room_up = min(band_up_ps, pair_long_ps)
+    room_dn = min(band_dn_ps, pair_short_ps)
+    room = max(room_up, room_dn)
+    size = min(step_ps, 0.5 * room)
+    return (size if room_up >= room_dn else -size), room_up, room_dn
+
+
+def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=None,
+               thresholds_path=THRESHOLDS_PATH):
     """The bench's cases. Cold starts at 3.2, 4.0 and 4.8 GHz on every parameter set, on the ideal plant and on the
-    straddle plant (model.plant.straddle_samplers: t8 deciding at T + 6.9 ps as the transistors at tt do, t4 at the
-    stand-in T - 4 ps; its aperture STRADDLE_APERTURE_S, since the transistor loop read t4 = 1 at each of its last
-    80 cycles 2 ps from that threshold at the sampler, which a 5 ps aperture would draw at random). Then, on the
-    typical set: loss of lock on rate jumps (the least one that leaves the band railed outside the lock window,
-    and 3.2 -> 4.8 and 4.8 -> 3.2 GHz, which leave it railed inside the window, where the pair test must see it),
-    false lock at two periods and on a band that can't reach (with false_lock's write-1-to-clear), a 10 ps phase
-    step that must not drop the lock, the register block with the host at 100, 250 and 25 MHz, the rates out of
+    straddle plant of the set's corner (model.plant.straddle_samplers on that corner's measured thresholds, read
+    once from the samplers' thresholds file, load_sampler_thresholds: t8 deciding t8_long_s long of the PFD's zero,
+    t4 t4_short_s short of it, where a bound the bound, the narrower straddle; a corner missing from the file makes
+    its straddle cases fail, a garbled file fails the plan). The straddle plant's aperture STRADDLE_APERTURE_S is
+    not measured: the transistor loops read t4 and t8 constant at every cycle of their lock, 6.4 to 8.5 ps (t8) and
+    12 to 27 ps (t4, in D) from the thresholds, so it lies below those; 1 ps keeps the band search's verdicts
+    clean. Then, on the typical set: loss of lock on rate jumps (the least one that leaves the band railed outside
+    the lock window, and 3.2 -> 4.8 and 4.8 -> 3.2 GHz, which leave it railed inside the window, where the pair
+    test must see it), false lock at two periods and on a band that can't reach (with false_lock's
+    write-1-to-clear), a phase step of pref (on the straddle plant, within both the band's and the pair's room)
+    that must not drop the lock, a held pref offset beyond the pair's room that must be a loss of lock (the pair
+    test bounds a held offset by design), the register block with the host at 100, 250 and 25 MHz, the rates out of
     range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end codes' release, enable = 0
     and a restart mid-search, a restart 10 clk into BIAS, a forced band, a slow drift from ss 0 C to ss 100 C at
     3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4 or t8 stuck at 0. Returns (cases, notes): a
-    case that can't be built from the tables is planned as a case of kind 'unbuildable' that fails with its reason."""
+    case that can't be built from the tables is planned as a case of kind 'unbuildable' that fails with its reason;
+    notes are lines for the bench's output (each corner's thresholds and their runs)."""
     from model.params import Params
     cases, notes = [], []
     seed = 1
+    thresholds = load_sampler_thresholds(thresholds_path)
+    for corner, th in sorted(thresholds.items()):
+        bound = " (a bound: t4 decides at least that far short; the bound is used, the narrower straddle)"
+        notes.append(f"straddle plant at {corner}: t8 decides {th['t8_long_s'] * 1e12:.3f} ps long of the PFD's "
+                     f"zero ({th['long_run']}), t4 {th['t4_short_s'] * 1e12:.3f} ps short of it"
+                     f"{bound if th['t4_bound'] else ''} ({th['short_run']})")
+
+    def straddle(corner):
+        """The case keys of a corner's straddle plant, or None where the file lacks the corner."""
+        th = thresholds.get(corner)
+        if th is None:
+            return None
+        return {"plant": "straddle", "aperture_s": STRADDLE_APERTURE_S, "t8_long_s": th["t8_long_s"],
+                "t4_short_s": th["t4_short_s"], "t4_bound": th["t4_bound"]}
 
     def add(**kw):
         nonlocal seed
@@ -428,10 +511,14 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
         for path in [tt_path] + list(extra_paths):
             p = Params.load(path)
             for f in RATES_HZ:
-                suffix = "" if plant == "ideal" else "_straddle"
-                kw = {} if plant == "ideal" else {"aperture_s": STRADDLE_APERTURE_S}
-                add(name=f"cold_start_{p.corner}_{f / 1e9:.1f}GHz{suffix}", kind="cold_start", params=path,
-                    rate_hz=f, plant=plant, **kw)
+                name = f"cold_start_{p.corner}_{f / 1e9:.1f}GHz{'' if plant == 'ideal' else '_straddle'}"
+                if plant == "ideal":
+                    add(name=name, kind="cold_start", params=path, rate_hz=f, plant=plant)
+                elif straddle(p.corner) is None:
+                    add(name=name, kind="unbuildable", params=path, rate_hz=f,
+                        reason=f"corner {p.corner} has no measured thresholds in {thresholds_path}")
+                else:
+                    add(name=name, kind="cold_start", params=path, rate_hz=f, **straddle(p.corner))
     p = Params.load(tt_path)
     lol = pick_loss_of_lock(p)
     if lol is None:
@@ -458,7 +545,19 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
         if not made:
             add(name=f"false_lock_{detail}_{p.corner}", kind="unbuildable", params=tt_path, rate_hz=RATES_HZ[-1],
                 reason=f"no band gives a {detail.replace('_', ' ')} start at 3.2 .. 4.8 GHz")
-    add(name=f"phase_step_{p.corner}_4.0GHz_10ps", kind="phase_step", params=tt_path, rate_hz=4.0e9, step_ps=10.0)
+    # the step bench's stimulus, a held offset of pref (which the samplers never see), on the straddle plant: within
+    # the band's and the pair's rooms it must hold the lock (its counterpart beyond the pair's room is the last case)
+    held = [(f"phase_step_{p.corner}_4.0GHz_straddle_upto{PHASE_STEP_PS:.0f}ps", "phase_step", PHASE_STEP_PS),
+            (f"held_offset_beyond_pair_{p.corner}_4.0GHz_{HELD_OFFSET_PS:+.0f}ps_loss_of_lock", "held_offset",
+             HELD_OFFSET_PS)]
+
+    def add_held(name, kind, step):
+        if straddle(p.corner) is None:
+            add(name=name, kind="unbuildable", params=tt_path, rate_hz=4.0e9,
+                reason=f"corner {p.corner} has no measured thresholds in {thresholds_path}")
+        else:
+            add(name=name, kind=kind, params=tt_path, rate_hz=4.0e9, step_ps=step, **straddle(p.corner))
+    add_held(*held[0])
     for mhz in (100.0, 250.0, 25.0):
         add(name=f"registers_{p.corner}_4.0GHz_host{mhz:.0f}MHz", kind="registers", params=tt_path, rate_hz=4.0e9,
             reg_mhz=mhz)
@@ -526,4 +625,8 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
     for tap, name in ((1, "t4"), (3, "t8")):
         add(name=f"sampler_stuck_{name}_at_0_{p.corner}_4.0GHz", kind="sampler_stuck", params=tt_path,
             rate_hz=4.0e9, stuck={str(tap): 0})
+    # a held pref offset beyond the pair's room (a later pref, past t8's threshold): the pair test bounds a held
+    # offset by design, so this is a loss of lock within N_BAL and the status path (planned last, so that the
+    # other cases keep their seeds)
+    add_held(*held[1])
     return cases, notes

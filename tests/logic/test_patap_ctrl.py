@@ -49,7 +49,7 @@ sys.path[:0] = [ROOT, HERE]
 
 import checks  # noqa: E402
 import model.plant as model_plant  # noqa: E402
-from model.params import Params  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
 from model.plant import Plant, blend_params, straddle_samplers  # noqa: E402
 from model.sequencer import cold_start as model_cold_start  # noqa: E402
 from model.trim import index, load_table, rate_code  # noqa: E402
@@ -176,9 +176,13 @@ class Rig:
         return 8 + math.ceil(5 * self.reg_ps / self.tc_ps) + 2
 
     def status_bound_clk(self):
-        """clk from an event in the loop's domain to STATUS at the bench, at worst: a round to take the snapshot
-        and bring it back (4 clk + 4 reg_clk) and reg_rdata's flop (1 reg_clk); two clk to spare."""
-        return 4 + math.ceil(5 * self.reg_ps / self.tc_ps) + 2
+        """clk from an event in the loop's domain to STATUS at the bench, at worst: the round in flight may have
+        captured the snapshot at the event's own edge, and the next capture follows within a round (at most 3 clk
+        + 3 reg_clk, take to take, in patap_xfer's round); then the answer's way to the host's take (3 reg_clk: two
+        synchroniser flops and the take) and reg_rdata's flop (1 reg_clk): 3 clk + 7 reg_clk; two clk to spare.
+        (The bound before counted one round, 4 clk + 5 reg_clk, and left out the round in flight: a loss of lock
+        flagged one clk after a capture reached STATUS 32 clk later at 4 GHz with the host at 100 MHz, over its 31.)"""
+        return 3 + math.ceil(7 * self.reg_ps / self.tc_ps) + 2
 
     async def _op(self, op):
         self.ops.append(op)
@@ -426,12 +430,19 @@ async def acquire(rig, res, table, f_in_hz, aperture_s, tag=""):
 
 
 def plant_settings(case, f_in_hz):
-    """The plant's keyword settings of a case: the samplers (ideal, or the straddle of the transistors at tt),
-    the detector's pairing at the start, stuck samplers, the pump's scale."""
+    """The plant's keyword settings of a case: the samplers (ideal, or the straddle of the transistors at the case's
+    corner, from its measured thresholds t8_long_s and t4_short_s, which the plan gives each straddle case), the
+    detector's pairing at the start, stuck samplers, the pump's scale. A straddle case without its figures, or
+    with figures that the plant refuses, fails: never an ideal plant in its place."""
     kw = {}
     kind = case.get("plant", "ideal")
     if kind == "straddle":
-        kw["tau_s"], kw["duty"] = straddle_samplers(1.0 / f_in_hz)
+        if not all(k in case for k in ("t8_long_s", "t4_short_s")):
+            raise CaseFailure("a straddle case without its corner's measured thresholds (t8_long_s, t4_short_s)")
+        try:
+            kw["tau_s"], kw["duty"] = straddle_samplers(1.0 / f_in_hz, case["t8_long_s"], case["t4_short_s"])
+        except ParamsError as exc:
+            raise CaseFailure(f"the straddle plant refuses the corner's thresholds: {exc}") from None
     elif kind != "ideal":
         raise CaseFailure(f"plant {kind!r}: 'ideal' or 'straddle'")
     if "pairing" in case:
@@ -807,9 +818,11 @@ async def case_registers(rig, case, res, table):
     await acquire(rig, res, table, f, case["aperture_s"], tag="enable_")
 
 
-async def case_phase_step(rig, case, res, table):
-    """A reference phase step of up to step_ps after lock (the step bench's stimulus): the loop settles again
-    within 1 ps, STATUS stays locked with no loss-of-lock flag - the detector must not be over-sensitive."""
+async def lock_for_held_offset(rig, case, res, table):
+    """A cold start to LOCKED (acquire's checks), then at the lock on its band: the band's fine-tune room each way
+    (more delay for a later pref, less for an earlier one) and the pair's room each way (checks.pair_rooms_s on the
+    case's thresholds, the plant's offset at the lock and its aperture), in ps, recorded in res. Returns (band,
+    (band up, band down, pair long, pair short))."""
     f = case["rate_hz"]
     await rig.reset()
     params = Params.load(case["params"])
@@ -818,25 +831,96 @@ async def case_phase_step(rig, case, res, table):
     await acquire(rig, res, table, f, case["aperture_s"])
     band = rig.st()["band"]
     lo, hi = params.vctl_range()
-    t = 1.0 / f
-    room_up = params.delay(band, lo) - t - params.offset_s        # more delay available (a later reference)
-    room_dn = t + params.offset_s - params.delay(band, hi)        # less delay available
-    room = max(room_up, room_dn) * 1e12
-    size = min(case["step_ps"], 0.5 * room)
-    step_ps = size if room_up >= room_dn else -size
-    res["step_ps"] = step_ps
-    need(abs(step_ps) >= 2.0, f"band {band} has under 4 ps of fine-tune range left either way at lock")
+    t = 1.0 / rig.f
+    off = params.offset(rig.plant.vctl)
+    band_up = (params.delay(band, lo) - t - params.offset_s) * 1e12     # more delay available (a later pref)
+    band_dn = (t + params.offset_s - params.delay(band, hi)) * 1e12     # less delay available
+    pair_long, pair_short = (x * 1e12 for x in checks.pair_rooms_s(case["t8_long_s"], case["t4_short_s"], off,
+                                                                    rig.plant.aperture_s))
+    res.update({"offset_ps": off * 1e12, "t8_long_ps": case["t8_long_s"] * 1e12,
+                "t4_short_ps": case["t4_short_s"] * 1e12, "t4_bound": bool(case.get("t4_bound")),
+                "band_room_up_ps": band_up, "band_room_dn_ps": band_dn, "pair_room_long_ps": pair_long,
+                "pair_room_short_ps": pair_short})
+    return band, (band_up, band_dn, pair_long, pair_short)
+
+
+async def case_phase_step(rig, case, res, table):
+    """A held offset of pref after lock (the step bench's stimulus; the samplers, on the input clock, never see it)
+    on the straddle plant of the case's corner: its sign and size chosen from both rooms (checks.choose_phase_step:
+    the band's fine-tune room and the pair's room toward t8's threshold for a later pref, toward t4's for an earlier
+    one; the sign with the larger, the size min(step_ps, half of it)); the loop settles again within 1 ps, STATUS
+    stays locked with no loss-of-lock flag - the detector must not be over-sensitive."""
+    band, (up, dn, pl, ps) = await lock_for_held_offset(rig, case, res, table)
+    step_ps, room_up, room_dn = checks.choose_phase_step(up, dn, pl, ps, case["step_ps"])
+    res.update({"room_up_ps": room_up, "room_dn_ps": room_dn, "step_ps": step_ps})
+    res["detail"] = (f"rooms: later pref min(band {up:.2f}, pair {pl:.2f}) = {room_up:.2f} ps, earlier pref "
+                     f"min(band {dn:.2f}, pair {ps:.2f}) = {room_dn:.2f} ps (offset {res['offset_ps']:+.2f} ps, "
+                     f"t8 {res['t8_long_ps']:.2f} ps long, t4 {res['t4_short_ps']:.2f} ps short); step "
+                     f"{step_ps:+.2f} ps")
+    need(abs(step_ps) >= 2.0, f"band {band}: under 4 ps of room either way at lock ({res['detail']})")
     rig.plant.step_phase(step_ps)
     step_clk = rig.clk
     for _ in range(HOLD_CLK):
         await rig.step()
         st = rig.st()
-        need(st["locked"] == 1 and st["loss_of_lock"] == 0, f"clk {rig.clk}: a {step_ps:.1f} ps step "
-                                                             f"dropped the lock: {st}")
+        need(st["locked"] == 1 and st["state"] == checks.S_LOCKED and st["loss_of_lock"] == 0,
+             f"clk {rig.clk}: a {step_ps:+.2f} ps step dropped the lock: {st}")
     settle = checks.settle_clk([r for r in rig.trace if r["clk"] > step_clk], TOL_S)
     need(settle is not None, f"the error did not settle within 1 ps in {HOLD_CLK} clk after the step")
     res["resettle_clk"] = settle - step_clk
     res["peak_error_ps"] = max(abs(r["err_s"]) for r in rig.trace if r["clk"] > step_clk) * 1e12
+    diag = await read_diag(rig)
+    need(not diag & D_NO_LOCK and (diag >> 4) & 7 == 0, f"DIAG {diag:#06x} after the step: no_lock or a retry")
+
+
+async def case_held_offset(rig, case, res, table):
+    """A held pref offset beyond the pair's room (a later pref by step_ps, past t8's threshold, which the band's
+    fine tune follows): the loop settles at D - T = step + offset, where t8 reads "too long" for sure, and the pair
+    test must report a loss of lock within N_BAL + 2 clk of the words that make it, plus the status path - the pair
+    test bounds a held offset by design. What follows (the searches and their end) is recorded."""
+    band, (up, dn, pl, ps) = await lock_for_held_offset(rig, case, res, table)
+    step_ps = case["step_ps"]
+    res["step_ps"] = step_ps
+    # beyond the pair's room by more than t8's own aperture (the room leaves one aperture short of the threshold)
+    beyond = step_ps - pl - 2 * rig.plant.aperture_s * 1e12
+    res["beyond_t8_ps"] = beyond
+    res["detail"] = (f"held {step_ps:+.2f} ps: pair's room later {pl:.2f} ps (t8 {res['t8_long_ps']:.2f} ps long, "
+                     f"offset {res['offset_ps']:+.2f} ps), {beyond:.2f} ps beyond t8's aperture; band's room "
+                     f"{up:.2f} ps")
+    need(step_ps > 0 and beyond > 0, f"the offset is not beyond t8's threshold and aperture ({res['detail']})")
+    need(step_ps < up, f"band {band}'s fine tune can't follow the offset ({res['detail']})")
+    rig.plant.step_phase(step_ps)
+    step_clk = rig.clk
+    await rig.until(lambda: rig.st()["loss_of_lock"] == 1 or rig.st()["cal_fail"] == 1, MAX_CLK,
+                    "loss of lock flagged")
+    flag = rig.clk
+    need(rig.st()["loss_of_lock"] == 1 and rig.st()["cal_fail"] == 0,
+         f"the held offset ended in a failure, not a loss of lock: {rig.st()}")
+    need(rig.st()["locked"] == 0, "STATUS still says locked with loss_of_lock set")
+    first = first_unlocked_clk(rig.trace, step_clk)
+    t8_end = checks.streak_end(rig.trace, step_clk, lambda w: not (w >> 3) & 1, N_BAL)
+    need(first is not None and t8_end == first,
+         f"the words that make the loss are not t8's: first {first}, t8's streak {t8_end}")
+    # the stated time: within N_BAL + 2 clk of the first of the N_BAL words with t8 long (the line leaving the
+    # samplers' resolution), plus the status path
+    left = first - N_BAL + 1
+    limit = left + N_BAL + 2 + rig.status_bound_clk() + meta_between(rig, step_clk, flag)
+    res.update({"lol_flag_after_step_clk": flag - step_clk, "left_resolution_after_step_clk": left - step_clk,
+                "lol_flag_after_left_clk": flag - left, "bound_after_left_clk": limit - left})
+    res["detail"] += (f"; t8 long for sure from clk {left - step_clk} after the step, loss of lock in STATUS "
+                      f"{flag - left} clk later (bound N_BAL + 2 + status path = {limit - left})")
+    need(flag <= limit, f"loss of lock flagged at clk {flag}, over the stated bound {limit} (the line left the "
+                        f"samplers' resolution at clk {left})")
+    # what follows with the offset still held: recorded, no verdict
+    for _ in range(MAX_CLK):
+        await rig.step()
+        if rig.st()["cal_fail"]:
+            break
+    diag = await read_diag(rig)
+    word = await read_reg(rig, BANDTRIM)
+    res["after"] = {"status": rig.st(), "diag": diag, "bandtrim": word, "clk_after_step": rig.clk - step_clk}
+    res["detail"] += (f"; then state {rig.st()['state']} at clk {rig.clk - step_clk} after the step (cal_fail "
+                      f"{rig.st()['cal_fail']}, DIAG {diag:#06x}, BAND/TRIM {word:#06x})")
 
 
 def search_start_clks(trace):
@@ -1153,6 +1237,7 @@ async def case_unbuildable(rig, case, res, table):
 
 
 KINDS = {"unbuildable": case_unbuildable, "registers": case_registers, "phase_step": case_phase_step,
+         "held_offset": case_held_offset,
          "cold_start": case_cold_start, "loss_of_lock": case_loss_of_lock, "false_lock": case_false_lock,
          "out_of_range": case_out_of_range, "end_code": case_end_code, "enable_restart": case_enable_restart,
          "restart_in_bias": case_restart_in_bias, "forced_band": case_forced_band, "drift": case_drift,
