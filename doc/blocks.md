@@ -162,11 +162,11 @@ from the short side on a faster band; `python3 tools/sampler_crossings.py` on ea
 | ss_0p665v_100c | -2.84 | +8.46 | beyond -12.88 (a bound) | 2 |
 | ss_0p665v_0c | -1.87 | +6.90 | -26.54 | 2 |
 | ff_0p735v_0c | +2.10 | +6.44 | -12.33 | 9 |
-| ff_0p735v_100c | +1.62 | +7.04 | -12.85 | 8 |
+| ff_0p735v_100c | +2.57 | +7.12 | -13.16 | 8 |
 
 (each the error of the first cycle after the change; the cycle before lay 0.2 to 0.8 ps farther out; the lock
-error is the loop bench's final_error_ps, the mean over its last 40 cycles; the loop runs on commit 25a510b's circuits, the loop-point runs
-on 12fef26's, the same cells.) So the lock test resolves the line to about -12 .. +6.4 ps of the detector's zero
+error is the loop bench's final_error_ps, the mean over its last 40 cycles; every run on commit 667f2be, `make
+sampler-thresholds`.) So the lock test resolves the line to about -12 .. +6.4 ps of the detector's zero
 at every corner, with 4.3 ps (ff 0 C) to 11.3 ps (ss 100 C) of room on the long side and at least 10 ps on the
 short side from the loop's rest. The logic bench's straddle plant takes these figures per corner.
 Known limits:

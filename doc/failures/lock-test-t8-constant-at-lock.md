@@ -27,3 +27,7 @@ which the sampler-fault test reads. What this leaves: a line held inside the str
 lock test resolves the line's error to about -12 .. +6.4 ps at the corners above (the straddle less its least
 figures), and a loop whose detector rests beyond it does not lock (the mismatch bench's 54 to 67 ps of static error
 under the specification's offsets lies far beyond it: such a loop ends in a failed calibration).
+
+Made again by `make sampler-thresholds` on commit 667f2be (tests/cases/sampler_thresholds.json), with the loop
+bench's ff 100 C preset moved to band 9 / code 7 (the model's search on t8): t8 at +7.12 ps and t4 at -13.16 ps
+there (the loop resting at +2.57 ps), every other corner's figure as above.
