@@ -217,10 +217,11 @@ loop-point: venv built-netlists
 
 # The trim ROM is generated from the table (the one source, which the model reads too) and committed: built-rom
 # writes build/rtl/patap_icp_trim.sv (CI builds it, and signoff's [[rebuilt]] check compares it with the committed
-# rtl/patap_icp_trim.sv), trim-rom copies it over the committed one. The generator needs only the standard library.
-built-rom:
+# rtl/patap_icp_trim.sv), trim-rom copies it over the committed one. The generator reads the table with the model's
+# own reader (model.trim.load_table), so it runs in build/venv.
+built-rom: venv
 	mkdir -p build/rtl
-	python3 tools/trim_rom.py --table rtl/icp_trim.memh --out build/rtl/patap_icp_trim.sv
+	$(PYTHON) tools/trim_rom.py --table rtl/icp_trim.memh --out build/rtl/patap_icp_trim.sv
 
 trim-rom: built-rom
 	cp build/rtl/patap_icp_trim.sv rtl/patap_icp_trim.sv

@@ -207,17 +207,7 @@ def run_reset_test(folder, table):
     the model would use different tables, and this fails."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RunError("Icarus (iverilog, vvp) is not on PATH")
-    spec = importlib.util.spec_from_file_location("trim_rom", os.path.join(ROOT, "tools", "trim_rom.py"))
-    trim_rom = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(trim_rom)
-    rom = os.path.join(RTL, "patap_icp_trim.sv")
-    try:
-        want = trim_rom.rom_text(trim_rom.read_table(table), os.path.relpath(os.path.abspath(table), ROOT))
-    except trim_rom.RomError as exc:
-        raise RunError(str(exc)) from exc
-    with open(rom, encoding="utf-8") as fh:
-        if fh.read() != want:
-            raise RunError(f"{rom} is not the ROM generated from {table} (make trim-rom)")
+    check_rom(table)
     vvp = os.path.join(folder, "tb_reset.vvp")
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "tb_reset",
            os.path.join(LOGIC, "tb_reset.sv")] + sorted(glob.glob(os.path.join(RTL, "*.sv")))

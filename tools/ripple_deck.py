@@ -62,7 +62,7 @@ def point_edits(rate_ghz, band, code, vctl0):
         (".param period = 250p\n", f".param period = {period:.6g}\n"),
         (re.compile(r"^\.func bandcode\(t\) = .*\n", re.M), f".func bandcode(t) = {{{band}}}\n"),
         (re.compile(r"^\.func icpcode\(t\) = .*\n", re.M), f".func icpcode(t) = {{{code}}}\n"),
-        (".func vctl0f(t) = {0.1}\n", f".func vctl0f(t) = {{{vctl0:g}}}\n"),
+        (re.compile(r"^\.func vctl0f\(t\) = .*\n", re.M), f".func vctl0f(t) = {{{vctl0:g}}}\n"),
         ('echo "period = 2.5e-10" >> loop.params\n', f'echo "period = {period:.6g}" >> loop.params\n'),
     ]
 

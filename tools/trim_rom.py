@@ -7,15 +7,16 @@ The table rtl/icp_trim.memh is the one source (the loop model reads it too): 64 
 (0..f), line 16 x rate code + band, with '//' comment lines and blank lines anywhere. The logic holds the same
 codes as a case statement, so that no simulator or synthesis tool opens a file at run time (no $readmemh, no
 path parameter). A table with other than 64 codes, a line that is neither a comment nor one hex code, or a code
-above 15 fails (exit 1) and writes nothing. --check compares the ROM file with what would be written and fails
+above 15 fails (exit 1) and writes nothing (the table is read by model.trim.load_table, the model's own reader, so
+it runs in build/venv). --check compares the ROM file with what would be written and fails
 (exit 1) where they differ. `make trim-rom` runs it.
 """
 import argparse
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 TABLE = os.path.join(ROOT, "rtl", "icp_trim.memh")
 OUT = os.path.join(ROOT, "rtl", "patap_icp_trim.sv")
 TABLE_LEN = 64   # 4 rate codes x 16 bands
@@ -27,24 +28,13 @@ class RomError(RuntimeError):
 
 
 def read_table(path):
-    """The 64 codes of the table, in line order (16 x rate code + band). RomError on anything else."""
-    if not os.path.isfile(path):
-        raise RomError(f"{path}: no such trim table")
-    codes = []
-    with open(path, encoding="utf-8", errors="replace") as fh:
-        for num, line in enumerate(fh, 1):
-            text = line.strip()
-            if not text or text.startswith("//"):
-                continue
-            if not re.fullmatch(r"[0-9a-fA-F]{1,2}", text):
-                raise RomError(f"{path}:{num}: not one hex pump code: {text!r}")
-            val = int(text, 16)
-            if val >= N_CODES:
-                raise RomError(f"{path}:{num}: pump code {val} out of 0..{N_CODES - 1}")
-            codes.append(val)
-    if len(codes) != TABLE_LEN:
-        raise RomError(f"{path}: {len(codes)} codes, {TABLE_LEN} expected (16 bands for each of 4 rate codes)")
-    return codes
+    """The 64 codes of the table, in line order (16 x rate code + band): model.trim.load_table, the loop model's own
+    reader of the same file, so that the two read it alike. RomError on anything it refuses."""
+    from model.trim import TrimError, load_table
+    try:
+        return load_table(path)
+    except TrimError as exc:
+        raise RomError(str(exc)) from None
 
 
 def rom_text(codes, table_name="rtl/icp_trim.memh"):
