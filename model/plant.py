@@ -23,7 +23,7 @@ with the neighbouring reference edge instead: n rises by one above the range and
 0). A start at n = 2 is the two-period false lock; n = 0 (the line's edge paired with the edge that launched it,
 stable only while D < T - t_reset) is the zero-period pairing, which drives the line to its fast rail.
 
-Samplers (doc/blocks.md, 'The samplers' pattern', and the patap_ctrl contract's sampler rule): at the rising edge of
+Samplers (doc/blocks.md, 'The samplers' pattern' and 'Lock detection'): at the rising edge of
 their clock, tap k = 2, 4, 6, 8 holds the clock as it was k D / 8 earlier. In the macro the samplers are clocked by
 refs, which comes from ref_p / ref_n through the matched stage xrin, and patap ties ref_p / ref_n to the input clock
 ck_p / ck_n, while the PFD's reference pref is phb0; the step bench drives pref alone from its own source and keeps

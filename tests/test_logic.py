@@ -567,7 +567,10 @@ def test_plan_gives_each_straddle_case_its_corner(tmp_path):
     held = {c["kind"]: c for c in cases if c["name"].startswith(("phase_step", "held_offset"))}
     assert set(held) == {"phase_step", "held_offset"}
     assert held["phase_step"]["t8_long_s"] == pytest.approx(6.9 * PS) and held["phase_step"]["plant"] == "straddle"
-    assert held["held_offset"]["step_ps"] == 10.0 and cases[-1] is held["held_offset"]
+    # planned after the other cases (so that those keep their seeds): the held offset, then t4 stuck at 1
+    assert held["held_offset"]["step_ps"] == 10.0 and cases[-2] is held["held_offset"]
+    assert cases[-1]["kind"] == "sampler_stuck_high" and cases[-1]["stuck"] == {"1": 1}
+    assert cases[-1]["rate_hz"] == pytest.approx(1 / 260e-12)
     assert any("cb" in n and "a bound" in n for n in notes) and not any("ca" in n and "a bound" in n for n in notes)
     with pytest.raises(checks.BenchError):
         checks.plan_cases(paths[0], paths[1:], 5 * PS, drift_paths=("none",),

@@ -187,7 +187,7 @@ def out_of_window(word):
 
 
 def first_unlocked_clk(trace, since_clk, n_lol, n_bal):
-    """The earliest clk at which the contract's tests must call the line unlocked, from the presented words: n_lol
+    """The earliest clk at which patap_ctrl's tests (doc/blocks.md, Sequence) must call the line unlocked, from the presented words: n_lol
     consecutive words out of the window, or n_bal with t4 = 0, or n_bal with t8 = 0; None where none is complete."""
     ends = [streak_end(trace, since_clk, out_of_window, n_lol),
             streak_end(trace, since_clk, lambda w: not (w >> 1) & 1, n_bal),
@@ -479,7 +479,7 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
     test bounds a held offset by design), the register block with the host at 100, 250 and 25 MHz, the rates out of
     range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end codes' release, enable = 0
     and a restart mid-search, a restart 10 clk into BIAS, a forced band, a slow drift from ss 0 C to ss 100 C at
-    3.57 GHz, a dead pump, no input clock, a zero-period pairing, and t4 or t8 stuck at 0. Returns (cases, notes): a
+    3.57 GHz, a dead pump, no input clock, a zero-period pairing, t4 or t8 stuck at 0, and t4 stuck at 1 at 260 ps. Returns (cases, notes): a
     case that can't be built from the tables is planned as a case of kind 'unbuildable' that fails with its reason;
     notes are lines for the bench's output (each corner's thresholds and their runs)."""
     from model.params import Params
@@ -629,4 +629,8 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
     # offset by design, so this is a loss of lock within N_BAL and the status path (planned last, so that the
     # other cases keep their seeds)
     add_held(*held[1])
+    # t4 stuck at 1 at T = 260 ps, a rate in range (planned after the others, so that they keep their seeds): the
+    # logic must lock on the model's band, never read the stuck sampler as a rate out of range
+    add(name=f"sampler_stuck_t4_at_1_{p.corner}_3.85GHz", kind="sampler_stuck_high", params=tt_path,
+        rate_hz=1.0 / 260e-12, stuck={"1": 1})
     return cases, notes

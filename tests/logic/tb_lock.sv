@@ -22,7 +22,7 @@
 `timescale 1ns/1ps
 `default_nettype none
 module tb_lock;
-  // the contract's defaults (patap_ctrl's parameters, not overridden here)
+  // patap_ctrl's parameters' defaults (not overridden here)
   localparam int N_BIAS  = 16;
   localparam int N_LOCK  = 64;
   localparam int N_BAL   = 32;

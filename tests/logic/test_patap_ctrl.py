@@ -68,7 +68,7 @@ REG_RESET_CYCLES = 8    # reg_clk cycles with rst_n low before its release
 REG_OUT_OF_RESET = 4    # reg_clk cycles after rst_n's release before the host writes (its reset synchroniser: 2)
 META_WINDOW_PS = 10     # a change of smp this close to a rising edge of clk (either side) is metastable there
 SYNC_FIRST_FLOP = "u_smp_sync.sync_meta"   # the samplers' synchroniser's first flop (patap_ctrl)
-# the patap_ctrl contract's constants (defaults of the parameters; the bench builds with the defaults)
+# patap_ctrl's constants (the defaults of its parameters; the bench builds with the defaults)
 N_BIAS, N_LOCK, N_BAL, N_LOL, N_ACQ, N_SF, K_RETRY, N_DEAD = 16, 64, 32, 4, 96, 32, 4, 64
 N_SYNC = 2              # the samplers' synchroniser's flops
 
@@ -623,7 +623,7 @@ async def case_loss_of_lock(rig, case, res, table):
     res["metastable_near_loss"] = meta_between(rig, first - N_BAL, first + 8)
     # the word that completes the loss, presented in clk `first`, passes the synchroniser's two flops (taken at
     # the edges first + 1 and first + 2), where the lock detector's hit is combinational on its count, and the
-    # sequencer's state flop turns the pump off at edge first + 3: N_SYNC + 1 clk (the contract's N_LOL + 2 from
+    # sequencer's state flop turns the pump off at edge first + 3: N_SYNC + 1 clk (doc/blocks.md's N_LOL + 2 from
     # the first word out of the window). A metastable resolution near the loss may move it by one each way; an
     # earlier reaction than that means fewer flops between smp and the logic.
     want = N_SYNC + 1
@@ -1232,6 +1232,24 @@ async def case_sampler_stuck(rig, case, res, table):
     res["reason"] = "sampler_fault" if sf else "fail_retry"
 
 
+async def case_sampler_stuck_high(rig, case, res, table):
+    """t4 stuck at 1 from the start, at an input rate in range. The first cut read t2 | t4 in the window too, so every
+    trial read long, the search ended on code 0 and the release there failed as a rate above the range (fail_hi, a
+    sampler fault reported as the rate's). The search's in-window verdict is t8's now: the logic locks on the
+    model's band and holds it, and no failure bit is set. (A t4 stuck at 1 takes away the pair test's short side,
+    which no sampler pattern shows: doc/blocks.md, Lock detection.)"""
+    f = case["rate_hz"]
+    await rig.reset()
+    params = Params.load(case["params"])
+    new_plant(rig, case, f, params.vctl_v[0])
+    await set_rate_code(rig)
+    await acquire(rig, res, table, f, case["aperture_s"])
+    word = await read_reg(rig, BANDTRIM)
+    res["bandtrim"] = word
+    need(not word & (checks.BT_FAIL_HI | checks.BT_FAIL_LO | BT_FAIL_RETRY),
+         f"a failure's bit set with t4 stuck at 1: BAND/TRIM {word:#06x}")
+
+
 async def case_unbuildable(rig, case, res, table):
     raise CaseFailure(f"the case could not be built from the tables: {case['reason']}")
 
@@ -1242,7 +1260,7 @@ KINDS = {"unbuildable": case_unbuildable, "registers": case_registers, "phase_st
          "out_of_range": case_out_of_range, "end_code": case_end_code, "enable_restart": case_enable_restart,
          "restart_in_bias": case_restart_in_bias, "forced_band": case_forced_band, "drift": case_drift,
          "dead_pump": case_dead_pump, "no_clock": case_no_clock, "zero_pairing": case_zero_pairing,
-         "sampler_stuck": case_sampler_stuck}
+         "sampler_stuck": case_sampler_stuck, "sampler_stuck_high": case_sampler_stuck_high}
 
 
 def events(trace):

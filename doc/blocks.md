@@ -180,6 +180,11 @@ Known limits:
   to phb0, so a lane never holds one) moves the lock point against the samplers, which the input clock clocks: one
   beyond the straddle's room reads as a loss of lock.
 - The straddle's short side at ss 100 C is a bound (the short-side run started inside it).
+- A crossing sampler stuck at its "in" value (t4 at 1, t8 at 1) takes away that side of the pair, which no sampler
+  pattern shows; stuck at 0 it ends the calibration (sampler_fault or fail_retry, no side bit). With t4 stuck at 1
+  the search still ends on the right band, since its in-window verdict is t8's, and the logic locks there (the logic
+  bench's case at 260 ps; the first cut's sequence, model/sequencer.py of commit 769fe15 on the same plant, ended in
+  FAIL with fail_hi there: every trial read long).
 
 ## Rules that every block keeps
 
