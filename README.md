@@ -31,15 +31,18 @@ the row's. The reference stage feeds only the samplers, which need a coarse edge
 
 ## Results
 
-Made by CI's run of commit 7549509 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
-row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated).
+Made by CI's run of commit 6ef97b9 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated, from CI's run
+of 6059897 and the doubled run of its circuits: the loop bench's ff 100 C preset has since moved to band 9 / code 7,
+so its figures there at 0.15 fF are this table's: lock_start 43.8 ps, was 58.74; static_phase_error 2.565 ps, was
+1.615; and the doubled run's presets at ss 0 C and ff 0 C have moved too, not run since).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 43.12 | 42.41 | 44.31 | 47 | 58.74 | schematic |
-| static_phase_error | <= 5 ps | 0.0067 | 2.845 | 1.874 | 2.102 | 1.615 | schematic |
+| lock_start | >= 25 ps | 43.12 | 42.41 | 44.31 | 47 | 43.8 | schematic |
+| static_phase_error | <= 5 ps | 0.0067 | 2.845 | 1.874 | 2.102 | 2.565 | schematic |
 | power | <= 5 mW | 2.352 |  |  |  |  | schematic |
 | power_stretch | <= 3 mW (stretch) | 2.352 |  |  |  |  | schematic |
 | range_low | <= 3.2 GHz | 1.874 | 1.233 | 1.326 | 2.842 | 2.591 | schematic |
@@ -48,7 +51,7 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | bandwidth_low | >= 15 MHz | 17.6 | 21.02 | 17.51 | 21.68 | 20.69 | model |
 | bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 35.13 | 36.62 | model |
 | supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.056 | model |
-| cold_start | <= 2 us | 0.37 | 0.37 | 0.37 | 0.37 | 0.37 | model |
+| cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
 | random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
 | model_agreement | <= 20 % | 33.84 | 27.75 | 31.14 | 41.74 | 36.01 | model and schematic |
 | tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
@@ -56,9 +59,9 @@ row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/w
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
-| logic_cases | >= 6 | 24 |  |  |  |  | model |
+| logic_cases | >= 6 | 56 |  |  |  |  | model |
 | logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
-| logic_lock_time | <= 2 us | 0.3775 |  |  |  |  | model |
+| logic_lock_time | <= 2 us | 0.4275 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
 | flow_drc | <= 0 | none |  |  |  |  | schematic |
 | flow_setup_slow | >= 0 ns | none |  |  |  |  | schematic |
@@ -101,13 +104,14 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit 7549509 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
-HOME, 8 cores, nothing else on the machine) took 61.2 minutes (aim: 30) and ended in SIGNOFF OPEN; its `signoff run`
-took 60.5 minutes and 400.3 core-minutes (aim: about 200; on a 2-core machine that is about 3.3 hours, so CI there
-would not land within its 120 minutes); 698 tests passed in 3.5 minutes beside it. Its figures equal those of CI's
-runs of 6059897 (70.8 minutes, 432.5 core-minutes, two block runs beside its start) and b0fe98a (77.4 minutes, 465.2
-core-minutes, a doubled mismatch run beside its start) at every row and corner. Both aims stay on
-signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
+The final run: CI's run of commit 6ef97b9 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores, nothing else on the machine) took 55.9 minutes (aim: 30) and ended in SIGNOFF OPEN, the logic's
+planted fault caught (faults: 1 of 1, 7.3 minutes); its `signoff run` took 55.4 minutes and 323.7 core-minutes (aim:
+about 200; on a 2-core machine that is about 2.7 hours, so CI there would not land within its 120 minutes); 840
+tests passed and 2 listed misses in 10.9 minutes beside it. Its figures equal those of CI's run of 7549509 (61.2
+minutes, 400.3 core-minutes on another machine) at every row and corner but the loop at ff 100 C (its preset moved
+to band 9), the model's cold start (0.375 us, was 0.37) and the logic's rows (56 cases, lock time 0.4275 us). Both
+aims stay on signoff/pending (ci_time, bench_cost). The paragraphs below are of the earlier runs they name.
 
 CI's run of commit 83c9a6e (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
 took 67.8 minutes and ended in SIGNOFF OPEN patap (not signed off) (all that failed stands on the pending list);
