@@ -296,7 +296,8 @@ def parse_sta_output(text):
     out["area_um2"] = vals["area_um2"][0]
     if out["period_ns"] <= 0:
         raise RunError(f"period_ns = {out['period_ns']}: not positive")
-    out["comments"] = [line[2:].strip() for line in text.splitlines() if line.startswith("# flow_sta:")]
+    out["comments"] = [line[len("# flow_sta:"):].strip() for line in text.splitlines()
+                       if line.startswith("# flow_sta:")]
     return out
 
 
@@ -308,6 +309,11 @@ def run_sta(libs, sdc, clock, log, odb=None, spef=None, verilog=None, lefs=None,
         raise RunError("openroad is not on PATH")
     if not os.path.isfile(STA_TCL):
         raise RunError(f"no {STA_TCL}")
+    # the session runs in LOG's folder: every path made absolute first
+    def fix(path):
+        return None if path is None else os.path.abspath(path)
+    libs, sdc, odb, spef, verilog = [fix(f) for f in libs], fix(sdc), fix(odb), fix(spef), fix(verilog)
+    lefs = [fix(f) for f in lefs or []]
     env = dict(os.environ)
     for key in list(env):
         if key.startswith("FLOW_STA_"):
@@ -317,7 +323,7 @@ def run_sta(libs, sdc, clock, log, odb=None, spef=None, verilog=None, lefs=None,
     if odb is not None:
         env.update({"FLOW_STA_ODB": odb, "FLOW_STA_SPEF": spef or ""})
     else:
-        env.update({"FLOW_STA_VERILOG": verilog or "", "FLOW_STA_LEFS": " ".join("{%s}" % f for f in lefs or []),
+        env.update({"FLOW_STA_VERILOG": verilog or "", "FLOW_STA_LEFS": " ".join("{%s}" % f for f in lefs),
                     "FLOW_STA_TOP": top or "", "FLOW_STA_SPEF": spef or ""})
     cmd = [exe, "-exit", "-no_init", "-threads", "1", STA_TCL]
     try:

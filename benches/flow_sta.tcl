@@ -32,16 +32,36 @@ proc out {args} {
   puts "flow_sta [join $args { }]"
 }
 
-# ---- inputs
+# ---- inputs: every file checked before any is read (a missing one fails at once, not after the libraries)
 set libs [need_env FLOW_STA_LIBS]
 if {[llength $libs] == 0} {
   error "flow_sta: FLOW_STA_LIBS lists no library"
 }
 foreach lib $libs {
-  read_liberty [need_file $lib "Liberty file"]
+  need_file $lib "Liberty file"
+}
+set odb_mode [expr {[info exists ::env(FLOW_STA_ODB)] && $::env(FLOW_STA_ODB) ne ""}]
+if {$odb_mode} {
+  need_file $::env(FLOW_STA_ODB) "database"
+  need_file [need_env FLOW_STA_SPEF] "parasitics file"
+} else {
+  foreach lef [need_env FLOW_STA_LEFS] {
+    need_file $lef "LEF file"
+  }
+  need_file [need_env FLOW_STA_VERILOG] "netlist"
+  need_env FLOW_STA_TOP
+  if {[info exists ::env(FLOW_STA_SPEF)] && $::env(FLOW_STA_SPEF) ne ""} {
+    need_file $::env(FLOW_STA_SPEF) "parasitics file"
+  }
+}
+need_file [need_env FLOW_STA_SDC] "SDC file"
+need_env FLOW_STA_CLOCK
+
+foreach lib $libs {
+  read_liberty $lib
 }
 
-if {[info exists ::env(FLOW_STA_ODB)] && $::env(FLOW_STA_ODB) ne ""} {
+if {$odb_mode} {
   read_db [need_file $::env(FLOW_STA_ODB) "database"]
   # the routed block is timed with its extracted wires: a missing SPEF is an error, never a wireless timing
   read_spef [need_file [need_env FLOW_STA_SPEF] "parasitics file"]
