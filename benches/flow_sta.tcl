@@ -95,6 +95,45 @@ proc ns {ui} {
   return [format %.6f [expr {$ui * $::time_unit_s / 1e-9}]]
 }
 
+# 1 where the driver NAME (an instance pin or an input port, as the annotation report names it) drives a net that
+# has a load (an instance input or an output port)
+proc driver_has_load {name} {
+  if {[llength [get_ports -quiet $name]] == 1} {
+    # OpenSTA gives no net of a port (get_nets -of_objects refuses a Port): the database's terminal has it
+    set bterm [[ord::get_db_block] findBTerm $name]
+    if {$bterm eq "NULL" || $bterm eq ""} {
+      error "flow_sta: the annotation report names the port $name, which the database lacks"
+    }
+    set net [$bterm getNet]
+    if {$net eq "NULL" || $net eq ""} {
+      return 0
+    }
+    foreach iterm [$net getITerms] {
+      if {[$iterm getIoType] eq "INPUT"} {
+        return 1
+      }
+    }
+    foreach bt [$net getBTerms] {
+      if {[$bt getIoType] eq "OUTPUT"} {
+        return 1
+      }
+    }
+    return 0
+  }
+  set drv [get_pins -quiet $name]
+  if {[llength $drv] != 1} {
+    error "flow_sta: the annotation report names $name, which is not one pin"
+  }
+  # (a pin on no net comes back as the object NULL)
+  set net [get_nets -quiet -of_objects $drv]
+  if {[llength $net] == 0 || $net eq "NULL"} {
+    return 0
+  }
+  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+  set load_ports [get_ports -quiet -of_objects $net -filter "direction == output"]
+  return [expr {[llength $loads] + [llength $load_ports] > 0}]
+}
+
 # ---- parasitics: every driver that has a load must be annotated (a SPEF of another block, or one whose nets
 # don't match, leaves drivers bare with only warnings). Drivers with no load (an adder's unused output, the tree's
 # dummy loads) have no wire to annotate.
@@ -108,21 +147,7 @@ if {$have_spef} {
     if {$name eq "" || [string match "Found *" $name]} {
       continue
     }
-    set drv [get_pins -quiet $name]
-    if {[llength $drv] == 0} {
-      set drv [get_ports -quiet $name]
-    }
-    if {[llength $drv] != 1} {
-      error "flow_sta: the annotation report names $name, which is not one pin"
-    }
-    # (a pin on no net comes back as the object NULL)
-    set net [get_nets -quiet -of_objects $drv]
-    if {[llength $net] == 0 || $net eq "NULL"} {
-      continue
-    }
-    set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
-    set load_ports [get_ports -quiet -of_objects $net -filter "direction == output"]
-    if {[llength $loads] + [llength $load_ports] > 0} {
+    if {[driver_has_load $name]} {
       lappend bare $name
     }
   }

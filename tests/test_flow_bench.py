@@ -456,10 +456,11 @@ def test_session_on_a_database_with_parasitics(libs, tiny_odb, sessions, tmp_pat
     assert s["setup_slack_ns"] < sessions["plain"]["setup_slack_ns"]
 
 
-def test_session_net_without_parasitics_fails(libs, tiny_odb, tmp_path):
+@pytest.mark.parametrize("net", ["n2", "d"])                 # a cell's output, an input port's net
+def test_session_net_without_parasitics_fails(libs, tiny_odb, tmp_path, net):
     with pytest.raises(RunError, match="no parasitics"):
         flow.run_sta(few(libs["slow"]), case("tiny.sdc"), flow.CLOCK, str(tmp_path / "s.log"), odb=tiny_odb,
-                     spef=tiny_spef(tmp_path / "tiny.spef", drop=("n2",)))
+                     spef=tiny_spef(tmp_path / "tiny.spef", drop=(net,)))
 
 
 @pytest.mark.parametrize("bad,reason", [("lib", "no Liberty file"), ("sdc", "no SDC file"), ("ideal", "is ideal"),
