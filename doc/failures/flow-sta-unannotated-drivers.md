@@ -14,5 +14,5 @@ annotate; only a driver that has a load needs its wire.
 
 Fix: benches/flow_sta.tcl fails only on an unannotated driver whose net has a load (an input pin or an output
 port), treating NULL as no net and taking a port's net from the database's terminal, and on any partially
-annotated driver. A SPEF that misses a loaded net (the test
-drops one net of the hand-written netlist's parasitics) fails the session.
+annotated driver. A SPEF that misses a loaded net fails the session (the tests drop a cell output's net and an
+input port's net from the hand-written netlist's parasitics).
