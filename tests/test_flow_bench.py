@@ -326,6 +326,26 @@ def test_main_failure_prints_no_figure(tmp_path, monkeypatch, capsys):
     assert figure_lines(capsys.readouterr().out) == []
 
 
+def test_flow_run_that_stops_fails(tmp_path, monkeypatch, capsys):
+    # a flow script that stops (exit 3) fails the bench; one that leaves no routed block fails it too
+    stop = tmp_path / "stop.sh"
+    stop.write_text("echo routing failed\nexit 3\n")
+    monkeypatch.setattr(flow, "RUN_SH", str(stop))
+    with pytest.raises(RunError, match="exit 3"):
+        flow.main(["--work", str(tmp_path / "w"), "--out", str(tmp_path / "o")])
+    with open(tmp_path / "o" / "flow_run.log") as fh:
+        assert "routing failed" in fh.read()
+    empty = tmp_path / "empty.sh"
+    empty.write_text('test -n "$1" && mkdir -p "$1"\n')
+    monkeypatch.setattr(flow, "RUN_SH", str(empty))
+    with pytest.raises(RunError, match="6_final.odb"):
+        flow.main(["--work", str(tmp_path / "w2"), "--out", str(tmp_path / "o")])
+    monkeypatch.setattr(flow, "RUN_SH", str(tmp_path / "nothere.sh"))
+    with pytest.raises(RunError, match="nothere.sh"):
+        flow.main(["--work", str(tmp_path / "w3"), "--out", str(tmp_path / "o")])
+    assert figure_lines(capsys.readouterr().out) == []
+
+
 def test_command_fails_without_figures(tmp_path):
     # the script as signoff runs it: a run that isn't there exits non-zero, with no figure on its output
     r = subprocess.run([sys.executable, BENCH, "--from", str(tmp_path / "nothere"), "--out", str(tmp_path / "o")],
