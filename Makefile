@@ -17,9 +17,10 @@
 #   make loop-point the loop deck at one corner from another band and vctl preset (LOOP_POINT), and where its samplers decided
 #   make sampler-thresholds  tests/cases/sampler_thresholds.json: the loop bench and a short-side loop-point at every corner (the logic bench's straddle plant)
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
+#   make flow       the control logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (bench flow)
 #   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
 #   make signoff    signoff run, whole: every bench at every corner
-#   make plots      doc/plots/tuning.png and doc/plots/step_tt.png from the last whole signoff run's folders
+#   make plots      doc/plots/tuning.png, step_tt.png and ctrl_layout.png from the last whole signoff run's folders
 #   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
 #   make wire2x-doc doc/wire2x.md from a whole signoff run (RUN, RUN_AS) and the doubled run (RUN2X, RUN2X_AS)
 #   make venv       build/venv with the Python packages of requirements.txt
@@ -32,7 +33,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -247,24 +248,33 @@ sampler-thresholds: venv built-netlists
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic
 
+# The flow alone (bench flow: flow/run.sh into the bench's run folder, then each corner timed in its own session).
+flow: venv
+	signoff sim signoff/patap.toml flow --out build/signoff/flow
+
 help:
 	@sed -n 's/^#   make /make /p' Makefile
 
-# The plots from the folders that the last whole `make signoff` (or CI's signoff run) left.
+# The plots from the folders that the last whole `make signoff` (or CI's signoff run) left. The routed block is
+# drawn with the klayout module of $PYTHON_EXE (the machine's EDA Python, not build/venv).
+PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_GDS ?= build/signoff/patap/spec/flow/tt_0p70v_25c/flow/results/asap7/patap_ctrl/base/6_final.gds
 plots: venv
 	$(PYTHON) benches/tuning_plot.py --out doc/plots/tuning.png build/signoff/patap/spec/tuning/*
 	$(PYTHON) benches/step.py --dir build/signoff/patap/spec/step/tt_0p70v_25c --plot doc/plots/step_tt.png
+	$(PYTHON_EXE) tools/layout_plot.py --gds $(FLOW_GDS) --out doc/plots/ctrl_layout.png
 
 signoff: venv built-netlists
 	signoff run signoff/patap.toml
 
-# The layout step on ASAP7: every bench of signoff/patap.toml at every locked corner with every wire load doubled
+# The layout step on ASAP7: every bench of signoff/patap.toml that runs a deck or names a cell, at every locked corner with every wire load doubled
 # (--at cwire=0.3e-15), on all the cores, into build/wire2x; signoff sim's output goes to build/wire2x.log and the
 # run's command and commit to build/wire2x.run. WIRE2X_BENCHES, WIRE2X_JOBS and WIRE2X_OUT run a part of it (some
 # benches, on fewer cores, into another folder, whose .log and .run lie beside it). Then tools/wire2x_decks.py reads every deck that the run left and
 # fails unless each carried cwire = 0.3e-15. A failed or timed-out run leaves its row out of spec/values.csv (the
 # log's 'not measured' lines name it); the target ends with signoff sim's status, or 1 if the deck check failed.
-WIRE2X_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("signoff/patap.toml", "rb"))["bench"]))')
+# The flow (a bench with no deck and no cell) times the kit's logic libraries: no wire load of the analog bears on it.
+WIRE2X_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("signoff/patap.toml", "rb"))["bench"] if b.get("cell") or b.get("deck")))')
 WIRE2X_JOBS ?= $(shell nproc)
 WIRE2X_OUT ?= build/wire2x
 wire2x: venv built-netlists

@@ -42,9 +42,11 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
@@ -97,6 +99,7 @@ def run_flow(work, out):
     env = dict(os.environ)
     env.setdefault("NUM_CORES", "2")
     say(f"flow: bash flow/run.sh {work} (NUM_CORES={env['NUM_CORES']}), its output in {log}")
+    t0, c0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w", encoding="utf-8") as fh:
         try:
             r = subprocess.run(["bash", RUN_SH, work], cwd=ROOT, env=env, stdout=fh, stderr=subprocess.STDOUT,
@@ -105,6 +108,11 @@ def run_flow(work, out):
             raise RunError(f"the flow did not end within the {FLOW_GUARD_S} s guard (see {log})") from exc
     if r.returncode != 0:
         raise RunError(f"the flow stopped (flow/run.sh exit {r.returncode}; see {log})")
+    # the flow's cost, for the project's notes (a comment, not a figure): its wall time, and the user and system
+    # time of run.sh and every process that it waited for
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
+    say(f"flow: {(time.monotonic() - t0) / 60:.1f} minutes of wall, {cpu / 60:.1f} core-minutes (user and system)")
 
 
 # ---- detailed routing's violations -----------------------------------------------------------------------------

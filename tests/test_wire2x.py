@@ -438,3 +438,11 @@ def test_results_table_known_answer(tmp_path, capsys):
     assert "| err | <= 5 ps | 2.5 | none | schematic |" in out
     assert "| bw | >= 15 MHz | none | 18 | model |" in out
     assert "| agree | <= 20 | none | none | model and schematic |" in out
+
+
+def test_results_table_sources_by_bench():
+    # each bench's source, one of each kind, so that a swapped or dropped entry shows
+    from results_table import source_of
+    got = {b: source_of({"figure": f"{b}.x"}) for b in ("model", "logic", "step", "flow", "loop", "mismatch")}
+    assert got == {"model": "model", "logic": "model", "step": "model and schematic", "flow": "layout",
+                   "loop": "schematic", "mismatch": "schematic"}

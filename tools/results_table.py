@@ -9,7 +9,8 @@ of the limits
 (a blank cell: the row is not judged at that corner; 'none': judged there but no value was measured), and its
 source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
 model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
-model against the transistor loop), 'schematic' for the rest (transistor benches on the
+model against the transistor loop), 'layout' for the bench flow (the control logic's routed block, timed on the
+kit's logic libraries with its extracted wires), 'schematic' for the rest (transistor benches on the
 leaf cells' xschem netlists). It fails on a missing or empty values file, a wrong header, a short line, a value
 that is not a number, a row or corner that neither the limits nor the configuration holds, and a row that both
 name.
@@ -42,9 +43,11 @@ def limit_text(row):
 
 
 def source_of(row):
-    """Where a row's figure comes from, by its bench: 'model', 'model and schematic' or 'schematic'."""
+    """Where a row's figure comes from, by its bench: 'model', 'model and schematic', 'layout' or 'schematic'."""
     bench = row["figure"].split(".")[0]
-    return "model" if bench in MODEL_BENCHES else ("model and schematic" if bench == "step" else "schematic")
+    if bench in MODEL_BENCHES:
+        return "model"
+    return {"step": "model and schematic", "flow": "layout"}.get(bench, "schematic")
 
 
 def load_rows(limits_path, config_path):

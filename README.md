@@ -194,6 +194,18 @@ are not met (signoff/pending, bench_cost and ci_time).
   on the host's clock with a handshake to the loop's; a dead clk_div clears locked and sets clk_dead. Mutants of the
   RTL (tests/mutants/, applied to copies by tests/test_logic_mutants.py) and the logic's planted fault
   (tests/faults/search_t8_polarity.patch, a [[fault]] of signoff/patap.toml) must each fail the bench.
+- flow (`benches/flow.py`, `make flow`): patap_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts
+  in `$FLOW_HOME`, platform asap7) by `flow/run.sh` with `flow/config.mk` and `flow/patap_ctrl.sdc`, to a routed
+  block in the bench's run folder: synthesis on the slow libraries, repair at the slow and fast corners, a square
+  core at 45 % utilisation. The SDC, in ps as this kit's is: clk_div at 4.8 GHz / 8 (1666.7 ps), the host's reg_clk
+  at 250 MHz, the samplers' outputs, the reset and the handshake's crossings as asynchronous paths (a max delay of
+  one clk_div period, no hold check; doc/blocks.md, Clocks and crossing), and the 5 % derate early and late, which
+  ASAP7 has no file for. The bench counts the detailed router's violations (its report against its log) and times
+  the routed block (6_final.odb and .spef) at the slow and at the fast corner, each in its own OpenROAD session with
+  that corner's libraries alone, where it also measures the derate (the worst late and early paths' data delays
+  with the SDC's derate and with it unset), the clock's period, the logic cells and their area. The layout's
+  planted fault (tests/faults/flow_no_derate.patch, a [[fault]]: the two set_timing_derate lines left out) must
+  fail the row flow_derate.
 
 ![lock transient at the typical corner: phase error and vctl](doc/plots/lock_tt.png)
 
@@ -220,7 +232,9 @@ schematic and model.
 
 ## Set-up on a fresh machine
 
-The machine needs ngspice (45, with OSDI), xschem, Icarus Verilog, Verilator, the ASAP7 kit under `$PDK_ROOT`, and
+The machine needs ngspice (45, with OSDI), xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (platform asap7) and KLayout (the flow streams the GDS with it; `make
+plots` draws the layout with the klayout module of `$PYTHON_EXE`), the ASAP7 kit under `$PDK_ROOT`, and
 **`signoff`**, the sign-off command that judges the project (`signoff help`). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
@@ -234,7 +248,7 @@ The tests (the command that `.ci/run` calls, beside `signoff run`):
 
 Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`: it installs the Debian packages that it uses (make, rsync, git, time, python3, python3-venv; as root, or through sudo) before it checks for every tool. `make help` lists
 a target for each step: one bench at one corner (`make tuning CORNER=ss_0p665v_100c`, and model, step, mismatch),
-the logic's bench (`make logic`), the loop from another band and preset with its samplers' crossings (`make loop-point`),
+the logic's bench (`make logic`), the logic's flow and its timing (`make flow`), the loop from another band and preset with its samplers' crossings (`make loop-point`),
 the samplers' thresholds at every corner (`make sampler-thresholds`), the trim ROM (`make trim-rom`), every bench at every corner (`make signoff`), every bench at every corner with
 doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the closed-loop check of mismatch seeds
 (`make mismatch-loop`), the supply ripple on transistors against the model (`make ripple`, `make ripple-point`,
@@ -247,11 +261,12 @@ doubled wire loads (`make wire2x`, then `make wire2x-doc RUN_AS=...`), the close
 | `cells/` | leaf cells: xschem schematics drawn with wires (`CELL.sch`, the source) and the netlists that xschem writes from them (`CELL.spice`, `make netlists`) |
 | `sym/` | the xschem symbols of the kit's BSIM-CMG transistors; their netlist format gives every device its junction areas by one per-fin rule (doc/blocks.md) |
 | `spice/` | the levels above, hand-written SPICE: `dl`, `patap_top`, `patap` |
-| `benches/` | the benches: the loop deck and its post script, the command benches tuning, model, step, mismatch, logic, and the plot scripts |
+| `benches/` | the benches: the loop deck and its post script, the command benches tuning, model, step, mismatch, logic, flow (with its OpenROAD timing script `flow_sta.tcl`), and the plot scripts |
 | `meas/` | the measurement code of the benches (deck runner, edges, lock figures, line sweeps, pump and detector, supply, mismatch, step) |
 | `model/` | the sampled z-domain loop model: parameters, H(z) and bandwidth, the cycle plant, the sequencer, the trim generator |
+| `flow/` | the control logic's layout: `config.mk` and `patap_ctrl.sdc` for the kit's stock OpenROAD flow, and `run.sh`, which runs it |
 | `rtl/` | patap_ctrl in SystemVerilog, one module a file, the trim table `icp_trim.memh` (generated by `python3 -m model.trim`) and its constant ROM `patap_icp_trim.sv` (generated from it by `tools/trim_rom.py`, `make trim-rom`) |
 | `signoff/` | `patap.toml` (the configuration), `patap.limits.toml` (the locked limits, an equal copy), `pending` |
 | `doc/` | `blocks.md` (blocks, ports, the samplers' table, the register map), `wire2x.md` (generated: every margin at both wire loads), `costs/` (what each bench costs and what was cut, with the runs), `mismatch-static-error.md`, `ripple.md` (the supply ripple on transistors against the model), `rbias.md` (the bias's own measurements), `failures/` (design failures: cause and fix), `attempts/`, `plots/` |
-| `tests/` | the project's tests; `tests/logic/` the cocotb bench, the Icarus reset test and the directed RTL benches of the lock detection and the register crossing; `tests/mutants/` and `tests/faults/` deliberate test bugs (patches applied to copies); `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them; `sampler_thresholds.json`, where the transistors' tap-4 and tap-8 samplers decide at each corner, generated by `tools/sampler_thresholds.py`; `tests/cases/wire2x/` the same sets at doubled wire loads, which the loop bench's presets at 0.3 fF come from; the loop post script's .params files and its two long tables, generated by `tests/cases/make_loop_cases.py`) |
-| `tools/` | `results_table.py` (the table above, from a run's spec/values.csv), `wire2x_table.py` (doc/wire2x.md: every row at both wire loads, from two runs), `wire2x_decks.py` (checks that every deck of a doubled run carried cwire = 0.3 fF), `loop_presets.py` (the loop bench's preset codes from a corner's block measurements), `run_costs.py` (each run's time in a signoff run folder), `sampler_crossings.py` and `sampler_thresholds.py` (where a loop run's samplers change against its phase error; the logic bench's straddle from them), `trim_rom.py` (the trim ROM from the table) |
+| `tests/` | the project's tests; `tests/logic/` the cocotb bench, the Icarus reset test and the directed RTL benches of the lock detection and the register crossing; `tests/mutants/` and `tests/faults/` deliberate test bugs (patches applied to copies); `tests/cases/` inputs that the project writes (the five corners' parameter sets that the trim table is generated from and the logic bench uses, with the runs that made them; `sampler_thresholds.json`, where the transistors' tap-4 and tap-8 samplers decide at each corner, generated by `tools/sampler_thresholds.py`; `tests/cases/wire2x/` the same sets at doubled wire loads, which the loop bench's presets at 0.3 fF come from; the loop post script's .params files and its two long tables, generated by `tests/cases/make_loop_cases.py`; `tests/cases/flow/` the flow bench's router reports and logs, written to known counts, and a hand-written gate netlist with its SDCs) |
+| `tools/` | `results_table.py` (the table above, from a run's spec/values.csv), `wire2x_table.py` (doc/wire2x.md: every row at both wire loads, from two runs), `wire2x_decks.py` (checks that every deck of a doubled run carried cwire = 0.3 fF), `loop_presets.py` (the loop bench's preset codes from a corner's block measurements), `run_costs.py` (each run's time in a signoff run folder), `sampler_crossings.py` and `sampler_thresholds.py` (where a loop run's samplers change against its phase error; the logic bench's straddle from them), `trim_rom.py` (the trim ROM from the table), `layout_plot.py` (the routed block's GDS drawn to a PNG) |

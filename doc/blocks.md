@@ -117,6 +117,16 @@ $FLOW_HOME/platforms/asap7/lib/NLDM and LIBS = -liberty L/F for F in asap7sc7p5t
 asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz, asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz,
 asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz and asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz (Yosys 0.69, on the RTL of the
 commit that wrote this line).
+Layout (bench flow: flow/run.sh, the kit's stock OpenROAD flow with flow/config.mk and flow/patap_ctrl.sdc; `make
+flow`, that is `signoff sim signoff/patap.toml flow`, on the rtl/ and flow/ of commit 6cbfb80): a square core of
+402.4 um^2 at 45 % utilisation in a 24.25 x 24.25 um die, routed with 0 violations; 1705 logic cells of 217.6
+um^2 (the bench's count), besides 148 tap cells and the fill; among them (the flow's own final report,
+6_report.json, of the same run) 255 flip-flops, 257 tie cells (one for each flip-flop's unused set pin), 280
+timing-repair buffers and 48 clock-tree cells. Timed on the routed block (6_final.odb and
+.spef) with a 5 % derate early and late, each corner in its own session: setup slack 0.788 ns and hold slack
+0.083 ns at the slow corner (the kit's WC libraries), 1.093 and 0.039 ns at the fast one (BC); the measured derate
+5.000 % (the worst paths' data delays x1.05000 late and x0.95000 early against the same paths with it unset).
+doc/plots/ctrl_layout.png draws it (tools/layout_plot.py, `make plots`).
 Rate code (CTRL [13:12]; the first-cut register map foresees an 'input-rate code if the trim needs it' in CTRL): the input rate's class, set
 by the system that knows its rate, with every CTRL write: 0 3.2..3.6, 1 3.6..4.0, 2 4.0..4.4, 3 4.4..4.8 GHz. A
 rate on a class edge (3.6, 4.0, 4.4 GHz) may be given either code: the trim's generator holds each edge rate in
