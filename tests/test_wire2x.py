@@ -446,3 +446,15 @@ def test_results_table_sources_by_bench():
     got = {b: source_of({"figure": f"{b}.x"}) for b in ("model", "logic", "step", "flow", "loop", "mismatch")}
     assert got == {"model": "model", "logic": "model", "step": "model and schematic", "flow": "layout",
                    "loop": "schematic", "mismatch": "schematic"}
+
+
+def test_results_table_shows_a_figure_on_its_own_side_of_the_limit():
+    # a figure at its bound is shown with the digits that keep it there, at a max and at a min; others at 4
+    from results_table import shown
+    assert shown(1.6667, {"max": 1.6667}) == "1.6667"          # 4 digits would read 1.667, over the bound
+    assert shown(1.66674, {"max": 1.6667}) == "1.667"            # over the bound, and shown over it at 4 digits
+    assert shown(4.99996, {"min": 5}) == "4.99996"             # a miss stays a miss (4 digits would read 5)
+    assert shown(5.0, {"min": 5}) == "5"
+    assert shown(43.1234, {"min": 25}) == "43.12"
+    assert shown(56.85, {"max": 5}) == "56.85"
+    assert shown(15.03, {"min": 14, "max": 16}) == "15.03"

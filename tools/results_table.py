@@ -6,7 +6,8 @@
 Prints a Markdown table: one line a row of the locked limits, then one a row of the configuration's own (--config,
 signoff/patap.toml: rows that the project adds, marked so in the limit column), its limit, its figure at each corner
 of the limits
-(a blank cell: the row is not judged at that corner; 'none': judged there but no value was measured), and its
+(a blank cell: the row is not judged at that corner; 'none': judged there but no value was measured; 4 significant
+digits, or more where 4 would put a figure on the other side of its limit), and its
 source: 'model' for the figures of the benches model and logic (the loop model and the logic against it; the
 model's parameters come from block benches on the schematic), 'model and schematic' for the bench step (the
 model against the transistor loop), 'layout' for the bench flow (the control logic's routed block, timed on the
@@ -48,6 +49,19 @@ def source_of(row):
     if bench in MODEL_BENCHES:
         return "model"
     return {"step": "model and schematic", "flow": "layout"}.get(bench, "schematic")
+
+
+def shown(value, row):
+    """A figure as the table shows it: 4 significant digits, or as many more as it takes for the shown figure to
+    stand on the same side of each of the row's bounds as the figure itself (1.6667 against at most 1.6667 is
+    shown as 1.6667, never as 1.667)."""
+    def side(v):
+        return tuple(((v >= row[k]) if k == "min" else (v <= row[k])) for k in ("min", "max") if k in row)
+    for digits in range(4, 16):
+        text = f"{value:.{digits}g}"
+        if side(float(text)) == side(value):
+            return text
+    return repr(value)
 
 
 def load_rows(limits_path, config_path):
@@ -113,7 +127,7 @@ def main(argv=None):
                 cells.append("")
             else:
                 v = got.get((name, c))
-                cells.append("none" if v is None else f"{float(v):.4g}")
+                cells.append("none" if v is None else shown(float(v), row))
         print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source_of(row)} |")
     return 0
 

@@ -31,14 +31,13 @@ the row's. The reference stage feeds only the samplers, which need a coarse edge
 
 ## Results
 
-Made by CI's run of commit 6ef97b9 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
+Made by CI's run of commit 1ac46a4 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv. Every
 row at both wire loads, its margin at each and the change: [doc/wire2x.md](doc/wire2x.md) (generated, from CI's run
 of 6059897 and the doubled run of its circuits: the loop bench's ff 100 C preset has since moved to band 9 / code 7,
 so its figures there at 0.15 fF are this table's: lock_start 43.8 ps, was 58.74; static_phase_error 2.565 ps, was
 1.615; and the doubled run's presets at ss 0 C and ff 0 C have moved too, not run since).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
-|---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | lock_start | >= 25 ps | 43.12 | 42.41 | 44.31 | 47 | 43.8 | schematic |
@@ -63,13 +62,13 @@ so its figures there at 0.15 fF are this table's: lock_start 43.8 ps, was 58.74;
 | logic_out_of_range | >= 1 | 1 |  |  |  |  | model |
 | logic_lock_time | <= 2 us | 0.4275 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
-| flow_drc | <= 0 | none |  |  |  |  | schematic |
-| flow_setup_slow | >= 0 ns | none |  |  |  |  | schematic |
-| flow_hold_slow | >= 0 ns | none |  |  |  |  | schematic |
-| flow_setup_fast | >= 0 ns | none |  |  |  |  | schematic |
-| flow_hold_fast | >= 0 ns | none |  |  |  |  | schematic |
-| flow_derate | >= 5 % | none |  |  |  |  | schematic |
-| flow_period | <= 1.6667 ns | none |  |  |  |  | schematic |
+| flow_drc | <= 0 | 0 |  |  |  |  | layout |
+| flow_setup_slow | >= 0 ns | 0.7876 |  |  |  |  | layout |
+| flow_hold_slow | >= 0 ns | 0.0831 |  |  |  |  | layout |
+| flow_setup_fast | >= 0 ns | 1.093 |  |  |  |  | layout |
+| flow_hold_fast | >= 0 ns | 0.0385 |  |  |  |  | layout |
+| flow_derate | >= 5 % | 5 |  |  |  |  | layout |
+| flow_period | <= 1.6667 ns | 1.6667 |  |  |  |  | layout |
 | model_agreement_decided | <= 0 (project's row) | 1 | 0 | 1 | 0 | 1 | model and schematic |
 | static_phase_error_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
 
@@ -78,8 +77,8 @@ and ff 100 C, agree_bound = 1; what is left is the transistors' static error mov
 detector offset leaves out; three attempts recorded), tap_spacing at every corner (three attempts recorded),
 static_phase_error_mismatch at every corner (53.8 to 66.8 ps, every seed decided, set by the pump's offsets; three
 pump attempts at block level recorded, none in the cells; closed loops of three seeds at tt, ss 0 C and ff 0 C agree
-with the bench within 0.26, 0.32 and 0.86 ps: doc/mismatch-static-error.md), and the flow rows (not built). The
-stretch row random_jitter is not built. The project's row model_agreement_decided fails where model_agreement's
+with the bench within 0.26, 0.32 and 0.86 ps: doc/mismatch-static-error.md). The stretch row random_jitter is not
+built. The project's row model_agreement_decided fails where model_agreement's
 figure is a lower bound.
 
 The row supply_ripple_jitter is met on the model at every corner, but transistor ripple runs confirm the model only
@@ -97,6 +96,10 @@ at the follower recorded, doc/attempts/lock_corners_wire2x-1.md .. -4.md); the m
 seeds undecided at tt, ff 0 C and ff 100 C there (static_phase_error_mismatch_decided). The other rows' margins at
 both loads are in that file.
 
+The flow's rows are met on the control logic's routed block (source 'layout': the kit's stock OpenROAD flow,
+timed on the kit's slow and fast logic libraries with the extracted wires and the 5 % derate; doc/blocks.md,
+Layout), the least margin the fast corner's hold slack, 38.5 ps.
+
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
 comes from the schematic (the leaf cells' xschem netlists with `{cwire}` on every net and junction areas on every
@@ -104,7 +107,29 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit 6ef97b9 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+The final run: CI's run of commit 1ac46a4 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores) took 61.4 minutes (aim: 30) and ended in SIGNOFF OPEN, both planted faults caught (faults: 2 of 2,
+8.0 minutes, the two at once); its `signoff run` took 60.8 minutes and 373.2 core-minutes (aim: about 200); 919
+tests passed and 2 listed misses in 12.0 minutes beside it. Every figure equals that of CI's run of 6ef97b9 below
+at every row and corner; the flow's rows are new. The flow bench took 7.8 minutes of wall and 11.8 core-minutes
+(its own comment line: the user and system time of flow/run.sh and its processes, on 2 threads), its run with the
+layout's fault 6.8 minutes and 10.3 core-minutes, so the flow adds about 22 core-minutes to a whole run; the rest of
+the rise against 6ef97b9's 323.7 is in the transistor benches (the mismatch bench's five runs 91.1 minutes of wall
+against 71.2 in cae8cba's run below), whose decks are unchanged: the two runs were not made side by side. Each run
+folder's wall time in this run (minutes; `python3 tools/run_costs.py` on its run folder):
+
+| bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
+|---|---|---|---|---|---|---|
+| flow |  |  |  |  | 8.0 | 8.0 |
+| logic |  |  |  |  | 8.8 | 8.8 |
+| loop | 10.8 | 10.7 | 10.6 | 10.8 | 10.5 | 53.4 |
+| mismatch | 19.0 | 16.2 | 18.4 | 17.0 | 20.5 | 91.1 |
+| model | 11.3 | 11.0 | 12.1 | 11.8 | 12.0 | 58.1 |
+| step | 23.5 | 19.0 | 25.1 | 22.1 | 23.2 | 112.9 |
+| tuning | 5.8 | 4.8 | 6.9 | 6.9 | 5.9 | 30.2 |
+| all |  |  |  |  |  | 362.4 |
+
+CI's run of commit 6ef97b9 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
 HOME, 8 cores, nothing else on the machine) took 55.9 minutes (aim: 30) and ended in SIGNOFF OPEN, the logic's
 planted fault caught (faults: 1 of 1, 7.3 minutes); its `signoff run` took 55.4 minutes and 323.7 core-minutes (aim:
 about 200; on a 2-core machine that is about 2.7 hours, so CI there would not land within its 120 minutes); 840
@@ -229,6 +254,13 @@ trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of
 transistor loop's response to a 10 ps step of the reference (each sign less its twin run) against the model's, from
 CI's run of commit cae8cba (`benches/step.py --dir RUN_FOLDER --plot PNG`; `make plots` draws the tt one),
 schematic and model.
+
+![the control logic's routed block](doc/plots/ctrl_layout.png)
+
+`doc/plots/ctrl_layout.png`: patap_ctrl routed by the kit's stock OpenROAD flow (flow/run.sh), metal 1 to 7 and
+their vias, drawn by tools/layout_plot.py from the flow's 6_final.gds; the committed file is from flow/run.sh on
+commit 6cbfb80 and byte for byte the drawing of CI's run of commit 1ac46a4 (`make plots` draws it from a whole
+run's folder), layout.
 
 ## Set-up on a fresh machine
 

@@ -118,7 +118,8 @@ asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz, asap7sc7p5t_INVBUF_RVT_SS_nldm_220
 asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz and asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz (Yosys 0.69, on the RTL of the
 commit that wrote this line).
 Layout (bench flow: flow/run.sh, the kit's stock OpenROAD flow with flow/config.mk and flow/patap_ctrl.sdc; `make
-flow`, that is `signoff sim signoff/patap.toml flow`, on the rtl/ and flow/ of commit 6cbfb80): a square core of
+flow`, that is `signoff sim signoff/patap.toml flow`, on the rtl/ and flow/ of commit 6cbfb80; CI's run of 1ac46a4 gave
+the same figures): a square core of
 402.4 um^2 at 45 % utilisation in a 24.25 x 24.25 um die, routed with 0 violations; 1705 logic cells of 217.6
 um^2 (the bench's count), besides 148 tap cells and the fill; among them (the flow's own final report,
 6_report.json, of the same run) 255 flip-flops, 257 tie cells (one for each flip-flop's unused set pin), 280
