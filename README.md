@@ -107,7 +107,16 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 ## What a sign-off costs
 
-The final run: CI's run of commit 1ac46a4 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+The final run: CI's run of commit 0051b27 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores; its tree that of 1ac46a4 but for the README, signoff/pending, tools/results_table.py and its tests)
+took 70.9 minutes (aim: 30) and ended in SIGNOFF OPEN, both planted faults caught (faults: 2 of 2, 10.4 minutes);
+its `signoff run` took 70.2 minutes and 420.5 core-minutes (aim: about 200); 920 tests passed and 2 listed misses in
+13.8 minutes beside it. Every figure equals that of 1ac46a4's run below. Every bench's run folders took longer than
+in that run, made on the same machine some two hours before (run_costs' sum 405.2 minutes against 362.4; the flow
+10.1 minutes of wall and 15.1 core-minutes, its fault run 13.1): the same tree's cost moved by 13 % between two runs
+on one machine, so compare the paragraphs below with that in mind.
+
+CI's run of commit 1ac46a4 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
 HOME, 8 cores) took 61.4 minutes (aim: 30) and ended in SIGNOFF OPEN, both planted faults caught (faults: 2 of 2,
 8.0 minutes, the two at once); its `signoff run` took 60.8 minutes and 373.2 core-minutes (aim: about 200); 919
 tests passed and 2 listed misses in 12.0 minutes beside it. Every figure equals that of CI's run of 6ef97b9 below
