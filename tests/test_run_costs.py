@@ -45,3 +45,10 @@ def test_missing_or_empty_folders_fail(tmp_path):
         costs(str(tmp_path))
     r = subprocess.run([sys.executable, TOOL, str(tmp_path / "none")], capture_output=True, text=True)
     assert r.returncode == 1 and "error:" in r.stderr and r.stdout == ""
+
+
+def test_equal_file_times_fail(tmp_path):
+    # a copy made without keeping the times (cp -r) leaves every file at one time: no span, not a zero-cost run
+    _run(tmp_path, "loop", "tt", 4000.0, 4000.0)
+    with pytest.raises(CostError, match="same time"):
+        costs(str(tmp_path))

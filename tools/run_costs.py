@@ -6,8 +6,9 @@
 signoff leaves one folder a run, spec/BENCH/CORNER/, whose first file is written as the run starts (its deck or
 command line) and whose last as it ends (its log). A run's time is the span of its files' modification times. In
 a whole `signoff run -j N` on N cores every run has a core of its own (one ngspice thread a run), so the span is
-that run's cost on one core, a little over it where the machine also ran other work. A missing or empty folder, or
-a run folder without files, fails (exit 1).
+that run's cost on one core, a little over it where the machine also ran other work. A missing or empty folder, a
+run folder without files, or one whose files all bear the same time (a copy that did not keep the times, or a run
+of one file), fails (exit 1): such a folder has no span to read, and a zero would pass for a free run.
 """
 import argparse
 import os
@@ -23,7 +24,10 @@ def run_span_s(folder):
     times = [os.path.getmtime(os.path.join(d, f)) for d, _, files in os.walk(folder) for f in files]
     if not times:
         raise CostError(f"{folder}: no files")
-    return max(times) - min(times)
+    span = max(times) - min(times)
+    if span <= 0:
+        raise CostError(f"{folder}: every file bears the same time, so the run's span can't be read")
+    return span
 
 
 def costs(run_dir):
