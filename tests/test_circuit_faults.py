@@ -1,10 +1,10 @@
 """The circuits' planted faults (tests/faults/*.patch on cells/): each says that it is a deliberate test bug, applies
 to a copy of the tracked tree, and leaves a netlist that equals xschem's netlist of its patched schematic (make
 built-netlists on the copy: xschem is needed, and its absence fails); signoff/patap.toml runs each against its row.
-The offline predictions of tools/fault_predict.py on tests/cases: the pump slip takes the bandwidth after trim
+The offline predictions of tools/fault_predict.py on tests/cases: the trim-leg slip takes the bandwidth after trim
 below the 15 MHz of bandwidth_low at every corner (by 2.2 MHz or more at four of them), where the clean sets keep it
-above; the band slip leaves the loop bench's preset band at tt_0p70v_25c with no lock point at 4 GHz. The tool's
-own mapping is tested on known answers, in both directions, and on garbled input.
+above; the reversed pump leaves the loop bench's start at tt_0p70v_25c running to an end of vctl's range, tens of ps
+from lock. The tool's own mapping is tested on known answers, in both directions, and on garbled input.
 """
 import os
 import re
@@ -14,8 +14,6 @@ import tomllib
 
 import pytest
 
-from meas import tuning
-from meas.io import MeasError
 from model.params import Params
 from model.trim import load_table
 from tools import fault_predict as fp
@@ -27,7 +25,7 @@ SWAP23 = (0, 1, 3, 2)
 # patch name: (cells it changes, the row of its [[fault]] entry)
 FAULTS = {
     "cp_trim_bits_swapped": (("cp",), "spec:bandwidth_low"),
-    "dl_band_bits_swapped": (("dl_stage",), "spec:lock_typical"),
+    "cp_steering_up_dn_swapped": (("cp",), "spec:lock_typical"),
 }
 BW_LOW_HZ = 15e6            # the row bandwidth_low's minimum (the specification's)
 # the corners where the pump slip's least bandwidth lies 2.2 MHz or more under 15 MHz (predicted on tests/cases:
@@ -176,47 +174,33 @@ def test_pump_slip_predicts_bandwidth_low_failing(corner, table):
         assert slipped.icp_a < 0.75 * p.icp(slipped.code)
 
 
-def test_band_slip_leaves_the_tt_loop_preset_without_a_lock_point(table):
-    r = fp.loop_band(params("tt_0p70v_25c"), table, SWAP23)
+def test_reversed_pump_runs_the_tt_loop_away_from_lock(table):
+    r = fp.reversed_pump(params("tt_0p70v_25c"), table)
     assert (r["band"], r["code"]) == (6, 8)     # benches/loop.sp's bandcode() and icpcode() at tt, 0.15 fF
-    assert r["slipped_band"] == 10
-    assert r["clean_vctl"] is not None and r["slipped_vctl"] is None
-    lo, hi = r["slipped_range_s"]
-    assert lo > r["period_s"] + 50e-12          # band 10's fastest delay lies far above one period
-    assert hi > lo
+    assert r["vctl0"] < r["lock_vctl"] and r["start_error_s"] > 25e-12   # the start: below lock, the line slow
+    # the error grows from the start to the band's delay at the table's lowest vctl less one period
+    p = params("tt_0p70v_25c")
+    assert r["end_error_s"] == pytest.approx(p.delay(6, p.vctl_v[0]) - 250e-12, rel=1e-12)
+    assert r["end_error_s"] > r["start_error_s"] and r["end_error_s"] > 40e-12
 
 
-def test_band_slip_keeps_a_band_that_the_swap_leaves_alone(table):
-    r = fp.loop_band(params("ss_0p665v_100c"), table, SWAP23)
-    assert r["band"] == r["slipped_band"] == 2 and r["slipped_vctl"] == pytest.approx(r["clean_vctl"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reversed_pump_leaves_every_corner_far_from_lock(corner, table):
+    r = fp.reversed_pump(params(corner), table)
+    assert r["end_error_s"] >= r["start_error_s"] > 25e-12     # static_phase_error's 5 ps, many times over
 
 
-def synthetic_tuning():
-    """Sixteen bands, band b from 200 + 10 b to 230 + 10 b ps over two vctl points (each band's fine range 30 ps,
-    the step 10 ps: every adjacent pair overlaps by 20 ps, 66.7 %)."""
-    return {"bands": list(range(16)), "vctl": [0.1, 0.5],
-            "delay_s": [[(230 + 10 * b) * 1e-12, (200 + 10 * b) * 1e-12] for b in range(16)]}
+def test_runaway_error_takes_the_end_on_the_starts_side():
+    p = params("tt_0p70v_25c")
+    slow = fp.runaway_error(p, 6, +1e-12, 250e-12)
+    fast = fp.runaway_error(p, 6, -1e-12, 250e-12)
+    assert slow == pytest.approx(p.delay(6, p.vctl_v[0]) - 250e-12, rel=1e-12) and slow > 0
+    assert fast == pytest.approx(p.delay(6, p.vctl_v[-1]) - 250e-12, rel=1e-12) and fast < 0
+    for bad in (0.0, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            fp.runaway_error(p, 6, bad, 250e-12)
 
 
-def test_band_slip_table_known_overlap():
-    tab = synthetic_tuning()
-    assert tuning.overlap_pct(tab) == pytest.approx(200 / 3)
-    out = fp.band_slip_table(tab, SWAP23)
-    assert out["delay_s"][4] == tab["delay_s"][8] and out["delay_s"][8] == tab["delay_s"][4]
-    # bands 3 and 4 now hold the clean bands 3 and 8: 230 + 30 = 260 ps against 200 + 80 = 280 ps, a gap of 20 ps
-    pairs = {(a, b): pct for a, b, pct, _, _ in tuning.overlaps(out)}
-    assert pairs[(3, 4)] == pytest.approx(-200 / 3)
-    assert tuning.overlap_pct(out) < 0
-
-
-def test_band_slip_table_refuses_a_short_or_garbled_table(tmp_path):
-    tab = synthetic_tuning()
-    short = {"bands": tab["bands"][:15], "vctl": tab["vctl"], "delay_s": tab["delay_s"][:15]}
-    with pytest.raises(MeasError):
-        fp.band_slip_table(short, SWAP23)
-    with pytest.raises(MeasError):
-        fp.read_tuning(str(tmp_path / "none.json"))
-    bad = tmp_path / "bad.json"
-    bad.write_text('{"bands": [0, 1], "vctl": [0.1]')
-    with pytest.raises(MeasError):
-        fp.read_tuning(str(bad))
+def test_cli_refuses_a_pump_slip_without_bits(capsys):
+    with pytest.raises(ValueError):
+        fp.main(["pump", os.path.join(CASES, "params_tt_0p70v_25c.json")])
