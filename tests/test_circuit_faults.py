@@ -2,8 +2,9 @@
 to a copy of the tracked tree, and leaves a netlist that equals xschem's netlist of its patched schematic (make
 built-netlists on the copy: xschem is needed, and its absence fails); signoff/patap.toml runs each against its row.
 The offline predictions of tools/fault_predict.py on tests/cases: the trim-leg slip takes the bandwidth after trim
-below the 15 MHz of bandwidth_low at every corner (by 2.2 MHz or more at four of them), where the clean sets keep it
-above; the reversed pump leaves the loop bench's start at tt_0p70v_25c running to an end of vctl's range, tens of ps
+2.2 MHz or more below the 15 MHz of bandwidth_low at four corners, where the clean sets keep it above (at ss 100 C
+it falls by a third too, to 14.6 MHz, where the bench measured 15.071 on a patched copy: a corner that the fault
+does not rely on); the reversed pump leaves the loop bench's start at tt_0p70v_25c running to an end of vctl's range, tens of ps
 from lock. The tool's own mapping is tested on known answers, in both directions, and on garbled input.
 """
 import os
@@ -28,8 +29,10 @@ FAULTS = {
     "cp_steering_up_dn_swapped": (("cp",), "spec:lock_typical"),
 }
 BW_LOW_HZ = 15e6            # the row bandwidth_low's minimum (the specification's)
-# the corners where the pump slip's least bandwidth lies 2.2 MHz or more under 15 MHz (predicted on tests/cases:
-# tt 10.5, ss 0 C 10.5, ff 0 C 12.7, ff 100 C 11.6 MHz; ss 100 C 14.6 MHz, under it by less)
+# the corners where the pump slip's least bandwidth lies 2.2 MHz or more under 15 MHz (tools/fault_predict.py pump
+# --bits 0,1,3,2 on tests/cases: tt 10.5, ss 0 C 10.5, ff 0 C 12.7, ff 100 C 11.6 MHz). Not ss 100 C: predicted
+# 14.6 MHz, and `signoff sim signoff/patap.toml model --corner ss_0p665v_100c` on a copy of 36308f5 with the patch
+# measured 15.071 MHz (its detector gain 1.283 x I_CP against the clean 1.258 that the prediction holds)
 CLEAR_CORNERS = ("tt_0p70v_25c", "ss_0p665v_0c", "ff_0p735v_0c", "ff_0p735v_100c")
 
 
@@ -167,7 +170,7 @@ def test_pump_slip_predicts_bandwidth_low_failing(corner, table):
     clean, _ = fp.bandwidths(p, table)
     slipped, _ = fp.bandwidths(fp.pump_slip(p, SWAP23), table)
     assert clean.bw_hz > BW_LOW_HZ, f"{corner}: the clean set already fails ({clean.bw_hz / 1e6:.2f} MHz)"
-    assert slipped.bw_hz < BW_LOW_HZ, f"{corner}: {slipped.bw_hz / 1e6:.2f} MHz"
+    assert slipped.bw_hz < 0.75 * clean.bw_hz, f"{corner}: {slipped.bw_hz / 1e6:.2f} MHz"
     if corner in CLEAR_CORNERS:
         assert slipped.bw_hz < BW_LOW_HZ - 2.2e6, f"{corner}: {slipped.bw_hz / 1e6:.2f} MHz"
         # the slip lowers the current at the lock point that sets the least bandwidth, by about a third or more
