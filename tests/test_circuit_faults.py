@@ -3,8 +3,8 @@ to a copy of the tracked tree, and leaves a netlist that equals xschem's netlist
 built-netlists on the copy: xschem is needed, and its absence fails); signoff/patap.toml runs each against its row.
 The offline predictions of tools/fault_predict.py on tests/cases: the trim-leg slip takes the bandwidth after trim
 2.2 MHz or more below the 15 MHz of bandwidth_low at four corners, where the clean sets keep it above (at ss 100 C
-it falls by a third too, to 14.6 MHz, where the bench measured 15.071 on a patched copy: a corner that the fault
-does not rely on); the reversed pump leaves the loop bench's start at tt_0p70v_25c running to an end of vctl's range, tens of ps
+it falls by a third too, to 14.6 MHz, where the model bench on a patched copy measured 15.071, CLEAR_CORNERS' run:
+a corner that the fault does not rely on); the reversed pump leaves the loop bench's start at tt_0p70v_25c running to an end of vctl's range, tens of ps
 from lock. The tool's own mapping is tested on known answers, in both directions, and on garbled input.
 """
 import os
@@ -32,7 +32,8 @@ BW_LOW_HZ = 15e6            # the row bandwidth_low's minimum (the specification
 # the corners where the pump slip's least bandwidth lies 2.2 MHz or more under 15 MHz (tools/fault_predict.py pump
 # --bits 0,1,3,2 on tests/cases: tt 10.5, ss 0 C 10.5, ff 0 C 12.7, ff 100 C 11.6 MHz). Not ss 100 C: predicted
 # 14.6 MHz, and `signoff sim signoff/patap.toml model --corner ss_0p665v_100c` on a copy of 36308f5 with the patch
-# measured 15.071 MHz (its detector gain 1.283 x I_CP against the clean 1.258 that the prediction holds)
+# measured 15.071 MHz (its detector gain 1.283 x I_CP against the clean 1.258 that the prediction holds); the same
+# at tt and ff_0p735v_0c measured 10.548 and 13.136 MHz
 CLEAR_CORNERS = ("tt_0p70v_25c", "ss_0p665v_0c", "ff_0p735v_0c", "ff_0p735v_100c")
 
 
