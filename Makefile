@@ -1,6 +1,6 @@
 # patap: each step of the project is a target here (`make help` lists them).
 #   make netlists   leaf-cell netlists from the xschem schematics (cells/CELL.sch -> cells/CELL.spice, committed)
-#   make loop       the closed loop on transistors at one corner (CORNER, default tt), and doc/plots/lock_tt.png
+#   make loop       the closed loop on transistors at one corner (CORNER, default tt), and its lock plot build/plots/lock_CORNER.png
 #   make tuning     the delay line's range and band overlap at one corner (bench tuning)
 #   make model      the blocks measured at one corner, then the loop model (bench model)
 #   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
@@ -20,9 +20,12 @@
 #   make flow       the control logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (bench flow)
 #   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
 #   make signoff    signoff run, whole: every bench at every corner
-#   make plots      doc/plots/tuning.png, step_tt.png and ctrl_layout.png from the last whole signoff run's folders
+#   make plots      doc/plots/tuning.png, lock_tt.png, step_tt.png, ctrl_layout.png, jitter_sources.png from a whole signoff run's folder (RUN, RUN_AS)
 #   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
 #   make wire2x-doc doc/wire2x.md from a whole signoff run (RUN, RUN_AS) and the doubled run (RUN2X, RUN2X_AS)
+#   make power-blocks  doc/power_blocks.md: the loop bench's circuit at tt, each block group on its own supply, against RUN's power_mw (RUN_AS)
+#   make datasheet  doc/datasheet.md from a whole signoff run's folder (RUN, RUN_AS) and the project's documents
+#   make readme-table  the README's table of results from a whole signoff run's folder (RUN, RUN_AS)
 #   make venv       build/venv with the Python packages of requirements.txt
 #   make test       the project's own tests (measurement code, model, logic helpers)
 SHELL := /bin/bash
@@ -34,7 +37,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
 .PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
-	wire2x wire2x-doc
+	wire2x wire2x-doc power-blocks datasheet readme-table
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
 venv: $(VENV)/.installed
@@ -61,10 +64,12 @@ cells/%.spice: build/netlists/%.spice
 
 netlists: $(CELLS:%=cells/%.spice)
 
-# The typical lock run: the bench loop through signoff at one corner, then the lock plot from its waveform.
+# The typical lock run: the bench loop through signoff at one corner, then the lock plot from its waveform (under
+# build/: the committed doc/plots/lock_tt.png is drawn by make plots from a whole run, with the others).
 loop: venv built-netlists
 	signoff sim signoff/patap.toml loop --corner $(CORNER)
-	$(PYTHON) benches/loop_post.py --dir build/signoff/patap.sim.loop/spec/loop/$(CORNER) --plot doc/plots/lock_tt.png
+	mkdir -p build/plots
+	$(PYTHON) benches/loop_post.py --dir build/signoff/patap.sim.loop/spec/loop/$(CORNER) --plot build/plots/lock_$(CORNER).png
 
 # One bench at one corner, through signoff, into a folder of its own.
 tuning model step mismatch: venv built-netlists
@@ -255,14 +260,27 @@ flow: venv
 help:
 	@sed -n 's/^#   make /make /p' Makefile
 
-# The plots from the folders that the last whole `make signoff` (or CI's signoff run) left. The routed block is
-# drawn with the klayout module of $PYTHON_EXE (the machine's EDA Python, not build/venv).
+# The plots from a whole signoff run's folder: RUN (below; default build/signoff/patap, what the last `make signoff`
+# left, or a folder of CI's run), named by RUN_AS (the command and the commit; default the folder and this tree's
+# commit), which goes to doc/plots/run.txt for the datasheet. Each plot is removed first, so that one that the run
+# can't draw is missing rather than another run's. The routed block is drawn with the klayout module of $PYTHON_EXE
+# (the machine's EDA Python, not build/venv). The jitter plot reads the model bench's jitter_sources.json at tt and
+# comes last: where the run has none, the target fails there, the other plots drawn.
 PYTHON_EXE ?= /opt/eda/bin/python3
-FLOW_GDS ?= build/signoff/patap/spec/flow/tt_0p70v_25c/flow/results/asap7/patap_ctrl/base/6_final.gds
+TT = tt_0p70v_25c
+FLOW_GDS ?= $(RUN)/spec/flow/$(TT)/flow/results/asap7/patap_ctrl/base/6_final.gds
+PLOTS = tuning lock_tt step_tt ctrl_layout jitter_sources
 plots: venv
-	$(PYTHON) benches/tuning_plot.py --out doc/plots/tuning.png build/signoff/patap/spec/tuning/*
-	$(PYTHON) benches/step.py --dir build/signoff/patap/spec/step/tt_0p70v_25c --plot doc/plots/step_tt.png
+	test -d $(RUN)/spec || { echo "make plots: no run folder $(RUN)/spec (say RUN=...)"; exit 1; }
+	rm -f $(PLOTS:%=doc/plots/%.png)
+	echo "# Written by make plots: the run that the plots of this folder are drawn from (tools/datasheet.py reads it)." > doc/plots/run.txt
+	if [ -n "$$RUN_AS" ]; then echo "$$RUN_AS" >> doc/plots/run.txt; else \
+	  echo "the signoff run in $(RUN), plotted on commit $$(git rev-parse --short HEAD)" >> doc/plots/run.txt; fi
+	$(PYTHON) benches/tuning_plot.py --out doc/plots/tuning.png $(RUN)/spec/tuning/*
+	$(PYTHON) benches/loop_post.py --dir $(RUN)/spec/loop/$(TT) --plot doc/plots/lock_tt.png
+	$(PYTHON) benches/step.py --dir $(RUN)/spec/step/$(TT) --plot doc/plots/step_tt.png
 	$(PYTHON_EXE) tools/layout_plot.py --gds $(FLOW_GDS) --out doc/plots/ctrl_layout.png
+	$(PYTHON) tools/jitter_plot.py --json $(RUN)/spec/model/$(TT)/jitter_sources.json --out doc/plots/jitter_sources.png
 
 signoff: venv built-netlists
 	signoff run signoff/patap.toml
@@ -302,6 +320,31 @@ wire2x-doc: venv
 	  if [ -n "$$RUN2X_AS" ] && [ "$(words $(RUN2X))" = 1 ]; then name=$$RUN2X_AS; else name=$$(cat $$d.run); fi; \
 	  parts+=(--values2x $$d/spec/values.csv --run2x "$$name"); done; \
 	$(PYTHON) tools/wire2x_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" "$${parts[@]}" --out doc/wire2x.md
+
+# Power by block at tt: tools/power_blocks.py writes build/power_blocks/ (patap_top with each block group's vdd pins
+# on its own supply source, the loop deck on it, and a configuration with that deck as the bench power_blocks), then
+# the deck runs through signoff at tt (about 10 minutes of one core), then doc/power_blocks.md compares the groups'
+# sum with the row power of the whole run RUN (named by RUN_AS). The run's command and commit go to
+# build/power_blocks/run.txt before it starts.
+power-blocks: venv built-netlists
+	@test -n "$$RUN_AS" || { echo "make power-blocks: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
+	$(PYTHON) tools/power_blocks.py deck --out-dir build/power_blocks
+	echo "make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_blocks --corner $(TT)) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo ' with uncommitted changes')" > build/power_blocks/run.txt
+	signoff sim build/power_blocks/power_blocks.toml power_blocks --corner $(TT) --out build/signoff/power-blocks
+	$(PYTHON) tools/power_blocks.py doc --dir build/signoff/power-blocks/spec/power_blocks/$(TT) \
+	  --run "$$(cat build/power_blocks/run.txt)" --loop-values $(RUN)/spec/values.csv --loop-run "$$RUN_AS" \
+	  --corner $(TT) --out doc/power_blocks.md
+
+# The datasheet from a whole signoff run's folder (RUN, named by RUN_AS) and doc/wire2x.md, doc/power_blocks.md,
+# doc/plots/ (make plots from the same run), signoff/pending and the pins' and registers' sources.
+datasheet: venv
+	@test -n "$$RUN_AS" || { echo "make datasheet: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --run-as "$$RUN_AS" --out doc/datasheet.md
+
+# The README's table of results, written again between its markers from a whole signoff run's folder (RUN, RUN_AS).
+readme-table: venv
+	@test -n "$$RUN_AS" || { echo "make readme-table: say RUN_AS='the command and the commit of $(RUN)'"; exit 1; }
+	$(PYTHON) tools/results_table.py --values $(RUN)/spec/values.csv --run "$$RUN_AS" --into README.md
 
 test: venv
 	$(PYTHON) -m pytest tests -q

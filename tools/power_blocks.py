@@ -35,8 +35,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # group holds their d-input loads on the other buffered outputs; the divider's group its clock-input load on ck_n.
 GROUPS = [
     ("line", "delay line: input stage, eight stages, dummy, reference stage and its dummy", ("dl", "dl_stage")),
-    ("buf", "phase buffers (19)", ("phase_buf",)),
-    ("smp", "samplers (4) and sampler loads (14)", ("tspc_sampler", "sampler_load")),
+    ("buf", "phase buffers", ("phase_buf",)),
+    ("smp", "samplers and sampler loads", ("tspc_sampler", "sampler_load")),
     ("pfd", "phase-frequency detector", ("pfd",)),
     ("cp", "charge pump", ("cp",)),
     ("lf", "loop filter", ("lf",)),
@@ -220,7 +220,8 @@ def doc_text(figs, run, loop_mw, loop_run, corner):
         f"The loop bench's circuit (benches/loop.sp: the closed loop at 4 GHz from its preset codes) at {corner}, "
         "each block group of patap_top on its own supply source (a generated copy of spice/patap_top.spice in "
         "which only each instance's vdd pin is renamed to its group's supply), each group's power averaged over "
-        f"the loop bench's window for power_mw ({WINDOW[0]}s to {WINDOW[1]}s, the last 40 cycles, locked). "
+        f"the loop bench's window for power_mw ({WINDOW[0][:-1]} to {WINDOW[1][:-1]} ns, the last 40 cycles, "
+        "locked). "
         "Source: schematic (the leaf cells' xschem netlists). The kit buffers that drive the clock and the iref "
         "source are on the bench's own supply, as in the loop bench, and are not counted.",
         "",
@@ -235,7 +236,7 @@ def doc_text(figs, run, loop_mw, loop_run, corner):
     lines.append(f"| sum | {total:.4g} | 100 % |")
     lines += [
         "",
-        f"Left on the macro's own vdd port: {figs['power_vdd_port_mw']:.3g} mW (no instance is on it).",
+        f"Left on the macro's own vdd port: {figs['power_vdd_port_mw'] + 0.0:.3g} mW (no instance is on it).",
         "",
     ]
     diff = total - loop_mw

@@ -1,0 +1,3 @@
+### Test notes
+
+A hand-written test paragraph.
