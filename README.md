@@ -103,7 +103,8 @@ the README's table).
 
 ## Pending
 
-What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet):
+What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
+those of CI's run of commit 0051b27 unless a line names another run:
 
 - spec:model_agreement: model and transistors differ by 27.8 to 41.7 % on the 10 ps step (20 % allowed), lower
   bounds at three corners: the transistors' static error moves with vctl, which the model's one detector offset
@@ -121,9 +122,11 @@ What stands in `signoff/pending`, one line a key (the reasons in full there and 
 - fault_circuit: no planted fault yet in a circuit.
 - random_jitter_estimate: the stretch row random_jitter is not built; the model bench prints no rj_ps.
 - ci_time: CI takes 70.9 minutes against an aim of 30 on 8 cores; three attempts recorded.
-- loop_run_time: a loop run takes 10.6 to 11.1 minutes of one core against an aim of about 7; not yet shortened.
+- loop_run_time: a loop run takes 10.6 to 11.1 minutes of one core against an aim of about 7 (eight at once on
+  cae8cba's tree); not yet shortened.
 - supply_ripple_transistors: the ripple row stands on the model's formula, which transistor runs confirm at tt and
-  ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps).
+  ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps: make ripple on the cells of
+  5aeb164, doc/ripple.md).
 - lock_point_room: two cold-start lock points lie too near their pump code's compliance and run to the rail under
   the ripple on transistors.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
