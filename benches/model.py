@@ -27,7 +27,12 @@ run_deck. Steps:
   7. the supply sensitivity of line and buffers at the lock point of the longest delay (meas.supply.supply_sensitivity):
      the line's part (buffered input tap to buffered last tap), which the loop corrects, and the part outside the
      loop, the last tap against the clock input less the line (the input stage and the tap's buffer)
-  -> $SIGNOFF_DIR/params_<corner>.json (model.params.Params), then the model (model.figures):
+  -> $SIGNOFF_DIR/params_<corner>.json (model.params.Params), then the model (model.figures), then
+  8. the random-jitter estimate at the 4 GHz lock point of the loop bench's presets (jitter(), meas.jitter): charge
+     kicks in one transient of the open-loop line give each stage output's and the last tap's buffer's impulse
+     sensitivity, .noise at the cycle's frozen bias points their equivalent noise currents, combined with the loop's
+     error transfer at that lock point -> rj_ps and its parts, and $SIGNOFF_DIR/jitter_sources.json.
+  The figures:
   bw_min_mhz, bw_max_mhz    least / greatest closed-loop -3 dB bandwidth of H(z) over every input rate 3.2..4.8 GHz
                             (0.1 GHz steps) and every band whose fine-tune range within the compliance reaches T,
                             with the trim table's pump code of the band (rtl/icp_trim.memh), each band within the
@@ -45,7 +50,13 @@ run_deck. Steps:
                             failed search or no lock counts as no lock (locked = 0): then lock_time_us is the span
                             that the model simulated (the run goes on to max_clk, 2000 clk), a lower bound on the
                             lock time, and the output says so
-All figures are the model's, on block measurements of the schematic.
+  rj_ps, rj_rise_ps, rj_fall_ps  random jitter that line and buffers add at the last tap (the lanes' last phase fbb),
+                            rms, the worse of its two edges: an estimate from simulated sensitivities and .noise, not
+                            a noise transient (the bench prints a comment line saying so); its parts rj_line_white_ps,
+                            rj_line_flicker_ps, rj_buf_white_ps, rj_buf_flicker_ps and each source's rj_<name>_ps
+                            (doc/jitter.md)
+All figures but rj are the model's, on block measurements of the schematic; rj is the schematic's, combined with
+the model's loop.
 
 What the block measurements cost now (the cells of b5ae60c, the trim table's ten codes 5..14): 13 to 16 minutes of
 one core a corner (17.4 at tt before the compliance search): the compliance search 148 to 176 pump runs of about
@@ -686,6 +697,39 @@ def run_model(params, table, where):
     say(f"model run {time.monotonic() - t:.1f} s")
 
 
+JITTER_RATE_HZ = 4e9    # the random-jitter estimate's lock point: the loop bench's rate
+
+
+def jitter(params, table):
+    """The last measurement step: the random-jitter estimate at the corner's 4 GHz lock point (meas.jitter), on the
+    band and pump code on which the model's cold start at 4 GHz ends (tools/loop_presets.presets, the loop bench's
+    presets), at that band's lock vctl and loop constant in the model; prints rj_ps and its parts and writes
+    $SIGNOFF_DIR/jitter_sources.json."""
+    from meas.jitter import ISF_NODE, jitter_estimate, report_lines, write_json
+    from meas.linesweep import bias_operating_point
+    from meas.spice import run_folder
+    from model.loop import e_of, lock_point, loop_k
+    from tools.loop_presets import presets
+    folder = run_folder()
+    t = time.monotonic()
+    period = 1.0 / JITTER_RATE_HZ
+    band, code, _ = presets(params, table, JITTER_RATE_HZ)
+    vctl = lock_point(params, band, period, code=code)
+    if vctl is None:
+        raise MeasError(f"jitter: band {band} does not lock {JITTER_RATE_HZ / 1e9:g} GHz in the model")
+    k = loop_k(params, band, vctl, code)
+    op = bias_operating_point(folder, name="jitter_rbias_op")
+    res = jitter_estimate(folder, band, vctl, period, lambda f: e_of(k, f, period), (op["vbn"], op["vbp"]),
+                          params.corner, params.vdd, say=say)
+    say(f"jitter: lock point band {band}, code {code}, vctl {vctl:.4f} V, K {k:.5f}; {len(res['kicks'])} kicks in "
+        f"{res['stop_s'] * 1e9:.2f} ns; stage outputs' gains to fbb against {ISF_NODE}'s: "
+        + ", ".join(f"{n} {v:.3f}" for n, v in sorted(res["ratios"].items())))
+    for line in report_lines(res):
+        print(line)
+    write_json(os.path.join(folder, "jitter_sources.json"), res)
+    say(f"jitter estimate {time.monotonic() - t:.0f} s: {os.path.join(folder, 'jitter_sources.json')}")
+
+
 def plot(params, table, where, png):
     """The bandwidth after trim of every (rate, band) lock point, with the specification's 15 .. 45 MHz."""
     import matplotlib
@@ -771,6 +815,8 @@ def main(argv=None):
     else:
         table, where = trim_table(params)
     run_model(params, table, where)
+    if not args.params:
+        jitter(params, table)
     if args.plot:
         plot(params, table, where, args.plot)
     return 0
