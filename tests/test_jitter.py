@@ -320,3 +320,74 @@ def test_jitter_plot_writes_a_small_png_and_fails_on_garbled(tmp_path):
     run = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "jitter_plot.py"), "--json",
                           str(tmp_path / "g.json"), "--out", str(tmp_path / "g.png")], capture_output=True, text=True)
     assert run.returncode != 0 and not (tmp_path / "g.png").exists()
+
+
+# ---- windows and the kicks' grid on synthetic waveforms (known crossings)
+def _square(t, c_rise, width=20e-12, vdd=0.7):
+    """A clock-like wave: rising through vdd/2 at c_rise (+ n T), falling at c_rise + T/2, linear edges."""
+    ph = (t - c_rise + T / 4) % T - T / 4           # time from the nearest rising crossing, in -T/4 .. 3T/4
+    up = np.clip(0.5 + ph / width, 0, 1)
+    down = np.clip(0.5 - (ph - T / 2) / width, 0, 1)
+    return vdd * np.where(ph < T / 4, up, down)
+
+
+def _waves():
+    t = np.arange(0, 5 * T, 0.25e-12)
+    w = {"time": t}
+    for k in range(9):
+        w[f"t{k}p"] = _square(t, 20e-12 + k * 31e-12)
+        w[f"t{k}n"] = 0.7 - w[f"t{k}p"]
+    w["fbb_y1"] = _square(t, 290e-12, 10e-12)
+    w["fbb_y2"] = 0.7 - _square(t, 296e-12, 10e-12)
+    w["fbb"] = _square(t, 302e-12, 10e-12)
+    return w
+
+
+def test_node_windows_known_crossings_and_edges():
+    w = J.node_windows(_waves(), 0.7, T, 5 * T, ("t4p", "t7n"))
+    t4r = w[("t4p", "rise")]
+    c = 20e-12 + 4 * 31e-12 + 3 * T                    # the last whole period's rising crossing of t4p
+    assert t4r["cross"] == pytest.approx(c, abs=1e-15)
+    assert t4r["start"] == pytest.approx(c - 0.4 * 20e-12 - J.WINDOW_LEAD_S, abs=1e-14)
+    assert t4r["end"] == pytest.approx(c + 31e-12, abs=1e-15)      # t5p's crossing
+    assert t4r["edge"] == "rise" and w[("t4p", "fall")]["edge"] == "fall"
+    assert w[("t7n", "rise")]["edge"] == "fall" and w[("t7n", "fall")]["edge"] == "rise"
+    assert w[("fbb_y1", "rise")]["edge"] == "rise"
+    assert w[("fbb_y2", "rise")]["edge"] == "fall" and w[("fbb_y2", "fall")]["edge"] == "rise"
+    # fbb_y1's rising transition ends at fbb_y2's falling crossing; fbb's window ends at its own crossing
+    y1 = w[("fbb_y1", "rise")]
+    assert y1["end"] - y1["cross"] == pytest.approx(6e-12, abs=1e-15)
+    assert w[("fbb", "fall")]["end"] == pytest.approx(w[("fbb", "fall")]["cross"])
+
+
+def test_kick_grid_points_and_gain_references():
+    w = J.node_windows(_waves(), 0.7, T, 5 * T, ("t4p", "t7n"))
+    g = J.kick_grid(w, "t4p", ("t7n",))
+    t4 = [x for x in g if x["node"] == "t4p" and x["window"] == "rise"]
+    assert len(t4) == J.LINE_POINTS and t4[0]["tk"] == pytest.approx(w[("t4p", "rise")]["start"])
+    assert t4[-1]["tk"] + t4[-1]["dtau"] == pytest.approx(w[("t4p", "rise")]["end"])
+    assert sum(1 for x in g if x["node"] == "fbb_y1") == 2 * J.BUF_POINTS["fbb_y1"]
+    gain = [x for x in g if x["node"] == "t7n"]
+    assert len(gain) == 2 and all(x["point"] == -1 for x in gain)
+    rise = next(x for x in gain if x["window"] == "rise")
+    assert rise["ref"] == "fall" and rise["edge"] == "fall"       # a side-n rise is a side-p fall
+    ref = min((x for x in g if x["node"] == "t4p" and x["window"] == "fall"), key=lambda x: abs(x["offset"]))
+    assert rise["offset"] == ref["offset"]
+    assert rise["tk"] == pytest.approx(w[("t7n", "rise")]["cross"] + ref["offset"])
+
+
+def test_node_windows_missing_crossing_fails():
+    w = _waves()
+    w["fbb_y2"] = np.zeros_like(w["time"])
+    with pytest.raises(MeasError):
+        J.node_windows(w, 0.7, T, 5 * T, ("t4p",))
+
+
+def test_line_deck_kicks_the_named_nodes_of_the_line_copy():
+    body = J.line_deck(6, 0.38, T, 2e-9, (0.61, 0.13), {"t4p": [1e-9], "fbb_y1": [1.2e-9]}, "VARIANT")
+    assert "xb_fbb t8n fbb vdd vss fbb_y1 fbb_y2 jphase_buf" in body and "VARIANT" in body
+    sub = body[body.index(".subckt lsline"):body.index(".ends lsline")]
+    assert "ikick0 0 fbb_y1 pwl(" in sub and "ikick1 0 t4p pwl(" in sub      # inside the copy, into the node
+    assert f"{2 * J.KICK_Q_C['fbb_y1'] / J.KICK_W_S:.6e}" in sub            # the node's own peak current
+    assert "vctl vctl 0 0.380000" in body and f"{J.MAX_STEP_S:.3e} uic" in body
+    assert "vb_1 c_b1 0 {vdd*1}" in body and "vb_0 c_b0 0 {vdd*0}" in body   # band 6 = 0110

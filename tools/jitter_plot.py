@@ -39,8 +39,8 @@ def draw(doc, png):
     ax.set_xlim(0, max(share) * 1.25 + 1)
     ax.set_xlabel("share of the variance at the last tap (%)", fontsize=8)
     ax.tick_params(axis="x", labelsize=7)
-    ax.set_title(f"random jitter, {doc['corner']}: rj_ps = {doc['rj_ps']:.3f} ps rms (an estimate from simulated "
-                 "sensitivities and .noise)", fontsize=7)
+    ax.set_title(f"random jitter at the last tap, {doc['corner']}: rj_ps = {doc['rj_ps']:.3f} ps rms\n"
+                 "an estimate from simulated impulse sensitivities and .noise, not a noise transient", fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
     plt.close(fig)

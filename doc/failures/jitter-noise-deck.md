@@ -8,4 +8,4 @@ Seen (meas/jitter.py in development, ngspice-45, tt_0p70v_25c):
 
 Fix: `let jv = inoise_spectrum[3]` then `echo "name = $&jv"` prints the value. One copy per kind of cell (a
 dl_stage, and the phase buffer once for each of its three kicked nodes), whose DC sources `alter` sets to each
-point's voltages before its noise analysis: 28 points in about 2 s.
+point's voltages before its noise analysis: the 24 points of the model bench at tt in 1.4 s.

@@ -10,7 +10,7 @@ reaches t8n directly where that side is p and k is odd (or n and k even), and ot
 the weak cross-coupled pairs of the stages carry it over to t8n. Near the end of the line the two classes differ by
 up to ten times; far from it they approach one value.
 
-Fix: the shape of the sensitivity over a transition still comes from t4p's grid of kicks, and each of nine other
-stage outputs of both sides gets one kick a transition for its gain against t4p's (meas.jitter.GAIN_NODES); the
+Fix: the shape of the sensitivity over a transition still comes from t4p's grid of kicks, and eight other stage
+outputs of both sides get one kick a transition each for their gain against t4p's (meas.jitter.GAIN_NODES); the
 gains of the outputs not kicked are interpolated within their class by the distance to the line's end
-(stage_gains). rj at tt went from 0.271 to 0.293 ps.
+(stage_gains). rj at tt went from 0.271 to 0.297 ps (doc/jitter.md, its development runs).
