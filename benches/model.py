@@ -59,9 +59,10 @@ All figures but rj are the model's, on block measurements of the schematic; rj i
 the model's loop.
 
 The jitter step (8.) adds four decks (rbias's operating point, the line copy kick-free for 5 periods and with the
-kicks for 8.18 ns, a .noise deck of 24 frozen points): 88 s of one core at
-tt_0p70v_25c and 77 s at ss_0p665v_100c (`signoff sim signoff/patap.toml model --corner C`, f117b94, schematic,
-two runs at once on a machine shared with other runs), within the bench's 10.3 minutes of wall each there.
+kicks for 8.18 ns, a .noise deck of 24 frozen points): 65 to 88 s of one core a corner (tt_0p70v_25c 88 s,
+ss_0p665v_100c 77, ss_0p665v_0c 65, ff_0p735v_0c 72, ff_0p735v_100c 65; `signoff sim signoff/patap.toml model
+--corner C`, f117b94, schematic, two runs at once on a machine shared with other runs, the whole bench 10.1 to 12.1
+minutes of wall each there).
 What the block measurements cost now (the cells of b5ae60c, the trim table's ten codes 5..14): 13 to 16 minutes of
 one core a corner (17.4 at tt before the compliance search): the compliance search 148 to 176 pump runs of about
 1.1 s (320 on the two full passes before), the delay table 72 to 85 ns of line decks at about 5 s a ns (from a

@@ -413,8 +413,8 @@ def stage_gains(ratios):
             if e == edge:
                 cls[(side == "p") == (k % 2 == 1)].append((8 - k, abs(float(g))))
         if not cls[True] or not cls[False]:
-            raise MeasError(f"stage_gains: no gain of a stage output {'leading to t8p' if cls[True] else 'leading to t8n'}"
-                            f" for the {edge} edge")
+            lack = "t8p" if cls[True] else "t8n"
+            raise MeasError(f"stage_gains: no gain of a stage output leading to {lack} for the {edge} edge")
 
         def gain(k, side):
             d, g = zip(*sorted(cls[(side == "p") == (k % 2 == 1)]))

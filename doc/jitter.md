@@ -103,17 +103,32 @@ it.)
 
 The model bench through signoff, `PATH=build/venv/bin:$PATH signoff sim signoff/patap.toml model --corner C --out
 build/signoff/model-C` on f117b94 (schematic, {cwire} 0.15 fF), two corners at once on a machine shared with other
-runs. Every other figure of the bench equals that of CI's run of 0051b27 at the same corner (the step runs after
-them). rj in ps, rms; the jitter step's wall time (one core, one ngspice at a time) from the bench's log:
+runs; the whole bench took 10.1 to 12.1 minutes of wall and 10.1 to 12.1 minutes of user time a corner there.
+Every other figure of the bench equals that of CI's run of 0051b27 at the same corner (the step runs after them). rj in ps, rms; the jitter step's wall time (one core, one ngspice at a time) from the bench's log:
 
 | corner | lock point (band, code, vctl, K) | rj_ps | rise / fall | line white | line flicker | buf white | buf flicker | residual | step |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt_0p70v_25c | 6, 8, 0.3801 V, 0.04349 | 0.2969 | 0.2576 / 0.2969 | 0.2369 | 0.0110 | 0.1778 | 0.0161 | 13.9 fs | 88 s |
 | ss_0p665v_100c | 2, 10, 0.3176 V, 0.04718 | 0.3515 | 0.3366 / 0.3515 | 0.2523 | 0.0089 | 0.2437 | 0.0212 | 11.4 fs | 77 s |
+| ss_0p665v_0c | 4, 8, 0.3857 V, 0.03546 | 0.3937 | 0.3176 / 0.3937 | 0.3419 | 0.0167 | 0.1934 | 0.0199 | 42.3 fs | 65 s |
+| ff_0p735v_0c | 11, 8, 0.4286 V, 0.04696 | 0.2178 | 0.2073 / 0.2178 | 0.1643 | 0.0080 | 0.1422 | 0.0120 | 6.7 fs | 72 s |
+| ff_0p735v_100c | 9, 7, 0.3733 V, 0.04602 | 0.3032 | 0.2473 / 0.3032 | 0.2423 | 0.0083 | 0.1818 | 0.0125 | 10.1 fs | 65 s |
 
 (line: the line's stages and the input stage; buf: fbb's buffer and the PFD's two buffers; residual:
 rj_reference_residual_fs.) At tt the sources at the falling edge: the line's stages 0.221 (white) and 0.009
 (flicker), the input stage 0.086 / 0.006, fbb's buffer 0.174 / 0.010, the PFD's buffers 0.037 / 0.012. The stage
-outputs' gains against t4p: 0.15 (t8p, falling) to 1.91 (t8n, falling) at tt, 0.14 to 1.97 at ss 100 C. The
-specification's 1 ps (a stretch row) holds at both with a margin of about 3x; the white noise of the stage outputs
-near the line's end and of the buffer's first inverter carry most of it.
+outputs' gains against t4p: 0.15 (t8p, falling) to 1.91 (t8n, falling) at tt, 0.14 to 1.97 at ss 100 C, 0.09 to
+1.40 at ss 0 C, 0.17 to 1.94 at ff 0 C, 0.22 to 2.08 at ff 100 C. The white noise of the line's stage outputs
+and of the last tap buffer's first inverter carries most of rj at every corner; the flicker parts stay at 0.02 ps
+or less (the equivalent noise currents' flicker corners, F / W, lie at about 1 to 10 MHz at tt, so the white part
+integrates over the edges' whole 2 GHz and the flicker part over a few decades; the loop removes the line's below
+its bandwidth). ss 0 C gives the largest figure, 0.394 ps, against the specification's 1 ps (a stretch row).
+
+The kicks' spacing. ss 0 C has the largest reference residual (42 fs: a kick moves the edges of the next periods
+too, through some slow node of the line that was not identified here, and the free edges after kicked ones show
+it). The same decks at that corner's lock point with every other edge free instead of every fifth (meas.jitter
+driven directly on the header of CI's run of 0051b27 at ss_0p665v_0c and the same cells, FREE_EVERY = 2, 120 s of
+one core): rj 0.3875 against 0.3937 ps (-1.6 %), line white 0.331 against 0.342, buffer white 0.200 against 0.193;
+single gains moved by up to 33 % (t2p rising 1.25 against 0.94), their sum over the line by less. The settings keep
+every fifth edge free: the estimate moves by a few % with the spacing, and twice the free edges would cost about
+40 s more a corner.
