@@ -9,8 +9,8 @@ Bench set-up shared by the decks: vdd from {vdd}; iref = 10 uA pushed into rbias
 does), whose vbcp biases the pump; vctl held by a voltage source vc (its current is the pump's output current);
 the pump's code bits and enable are DC levels. Every bench net carries {cwire}.
 
-- pump_currents: at each code and vctl, a short transient from the operating point with up and dn both off, in
-  which up alone (then dn alone) is turned on for about 120 ps (see currents_body). i_up = current that the pump
+- pump_currents: at each code and vctl, the operating point with up and dn both off, solved once, and from it two
+  short transients, in which up alone (then dn alone) is turned on for about 120 ps (see currents_body). i_up = current that the pump
   pushes into vctl with up on, i_dn = current that it pulls out with dn on (both positive for a working pump).
 - pump_compliance: pump_currents on a 10 mV grid (COMPLIANCE_GRID), then compliance_range (see there).
 - detector_offset: pfd + cp. ref and fb each come from a pulse source (15 ps edges) through 100 ohm into a kit
@@ -28,6 +28,7 @@ the pump's code bits and enable are DC levels. Every bench net carries {cwire}.
   delivers over the ramp. Its netlist must hold LOOP_CELLS.
 """
 import os
+import re
 
 import numpy as np
 
@@ -89,9 +90,9 @@ CUR_FROM = 70e-12       # and the current is averaged from here ...
 CUR_TO = 130e-12        # ... to here (the pulse lasts to CUR_TO + 10 ps)
 CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of codes 0, 7, 15 at 0.15 / 0.33 / 0.5 V
                         # within 0.05 %, tt, schematic; 20 % less time)
-# How each run's operating point is found: straight to ngspice's dynamic gmin stepping (noopiter). Each `tran`
-# solves its own operating point, and ngspice's first, direct Newton attempt starts from the state that the previous
-# run left (the end of a transient at another code or vctl). At ss_0p665v_0c, code 8 at 0.29 V (after code 7), that
+# How each code's and vctl point's operating point is found (its `op`; the two transients start from it, see
+# currents_body): straight to ngspice's dynamic gmin stepping (noopiter). ngspice's first, direct Newton attempt
+# starts from the state that the previous run left (the end of a transient at another code or vctl). At ss_0p665v_0c, code 8 at 0.29 V (after code 7), that
 # attempt diverged to NaN in every node, and the gmin and source stepping that followed started from NaN and failed:
 # 'Transient op failed, timestep too small' (the same operating point solved at the next run, dn on). Skipping the
 # direct attempt solves it (all 16 codes at 0.29 V there) and gives the same currents as before within 0.05 %
@@ -129,19 +130,48 @@ def pump_nets(netlist):
     return out
 
 
-def currents_body(codes, vctl_points, state_at=None, nets=()):
-    """Deck body of pump_currents: one short transient per code, state (up on / dn on) and vctl point.
+# The bench's own nets of the currents deck (pump_nets gives the rest: the nets between rbias and cp and the two
+# cells' internal nets). Every net of the deck gets a start level (.ic) from its operating point.
+CUR_BENCH_NETS = ("vdd", "en", "vctl", "up", "upb", "dn", "dnb", "icp0", "icp1", "icp2", "icp3")
+# A start level is passed to ngspice as the sum of two printed numbers, hi + lo: hi = the level rounded down to
+# CUR_IC_QUANT (4 decimals: printed exactly within ngspice's 6 digits for any level below 10 V) and lo = the rest
+# (below 1e-4 V, printed to 6 digits): the start holds the operating point to about 1e-10 V, not to the 6 digits
+# (about 1e-6 V) of one printed number.
+CUR_IC_QUANT = 1e4
 
-    Each run starts from the operating point with up and dn both off (both currents steered to the pump's dummy
-    node, its bias, replica loop and follower settled), turns up (or dn) on with a pulse at CUR_T_ON (its
-    complement turns off), and averages the current into the vctl source from CUR_FROM to CUR_TO, after the
-    switching edges have passed. (A held DC state would put the whole other current into the dummy node for good,
-    which the pump never does in operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J.
-    state_at = (code, J): also print the operating point of that code at vctl point J (both off: the first point of
-    its up run) for each net of `nets`, as pst_K = V (K the net's index), the state that detector_body can start
-    from."""
+
+def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None, klu=False):
+    """Deck body of pump_currents: one operating point per code and vctl point, and from it one short transient
+    with up on and one with dn on.
+
+    The operating point (up and dn both off: both currents steered to the pump's dummy node, its bias, replica loop
+    and follower settled) is solved once per code and vctl point by `op`, straight by gmin stepping (OP_OPTIONS).
+    Its level at every net of the deck (CUR_BENCH_NETS and `nets`, pump_nets' nets) becomes that net's start
+    level: a parameter icnK of `.ic v(NET)={icnK}`, set by alterparam and made effective by reset (which also
+    restores every source that an alter changed and the deck's options, so the code, vctl and pulses are set
+    again). Both transients then start from that solution: without uic, a transient's operating point holds every
+    net with a start level at it, so ngspice's direct iteration (noopiter off for the transients) solves it at
+    once, where each transient solved the same operating point again by gmin stepping before (0.63 s of a 1.14 s
+    run at tt). (With uic the kit's devices start with no charge and the nets leave their levels in the first
+    femtoseconds.) Each transient turns up (or dn) on with a pulse at CUR_T_ON (its complement turns off) and
+    averages the current into the vctl source from CUR_FROM to CUR_TO, after the switching edges have passed. (A
+    held DC state would put the whole other current into the dummy node for good, which the pump never does in
+    operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J.
+    state_at = (code, J): also print the operating point of that code at vctl point J for each net of `nets`, as
+    pst_K = V (K the net's index), the state that detector_body can start from. nodes_file: the file (in the run
+    folder) into which the deck's first operating point writes the level of every node of the circuit (ngspice's
+    wrnodev), which pump_currents compares with the nets given a start level. klu: ngspice's KLU solver
+    (.options klu) instead of its default sparse solver."""
     codes = _check_codes(codes)
     pts = _check_vctl(vctl_points)
+    nets = [str(n) for n in nets]
+    if not nets:
+        raise MeasError("pump currents: no nets of the pump given (pump_nets)")
+    ic_nets = list(CUR_BENCH_NETS) + [n for n in nets if n not in CUR_BENCH_NETS]
+    if len(set(ic_nets)) != len(ic_nets):
+        raise MeasError("pump currents: a net is given twice")
+    if len(ic_nets) > 999:
+        raise MeasError(f"pump currents: {len(ic_nets)} nets, at most 999 (the start levels' names have 3 digits)")
     t_end = CUR_TO + CUR_EDGE
     width = CUR_TO - CUR_T_ON
 
@@ -154,44 +184,84 @@ def currents_body(codes, vctl_points, state_at=None, nets=()):
         v = "$vddv" if level else "0"
         return f"[ {v} {v} 0 {CUR_EDGE:.4e} {CUR_EDGE:.4e} 1e-9 2e-9 ]"
 
-    lines = ["* pump currents: up or dn turned on for a short time, vctl held by a source", BIAS_LINES.rstrip("\n"),
+    def pulses(up_on):
+        return [f"alter @vup[pulse] = {pulse(True) if up_on else const(0)}",
+                f"alter @vupb[pulse] = {pulse(False) if up_on else const(1)}",
+                f"alter @vdn[pulse] = {const(0) if up_on else pulse(True)}",
+                f"alter @vdnb[pulse] = {const(1) if up_on else pulse(False)}"]
+
+    lines = ["* pump currents: up or dn turned on for a short time from the both-off operating point, vctl held by "
+             "a source", BIAS_LINES.rstrip("\n"),
              "vup up 0 pulse(0 0 0 10p 10p 1n 2n)", "vupb upb 0 pulse({vdd} {vdd} 0 10p 10p 1n 2n)",
              "vdn dn 0 pulse(0 0 0 10p 10p 1n 2n)", "vdnb dnb 0 pulse({vdd} {vdd} 0 10p 10p 1n 2n)",
              "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", "vi3 icp3 0 0",
              f"vc vctl 0 {pts[0]}",
              "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
              "cwp1 up 0 {cwire}", "cwp2 upb 0 {cwire}", "cwp3 dn 0 {cwire}", "cwp4 dnb 0 {cwire}",
-             f".options method=trap {OP_OPTIONS}",
+             # names of one width: no name is the start of another
+             ".param " + " ".join(f"icn{k:03d}=0" for k in range(len(ic_nets))),
+             ".ic " + " ".join(f"v({n})={{icn{k:03d}}}" for k, n in enumerate(ic_nets)),
+             f".options method=trap {OP_OPTIONS}" + (" klu" if klu else ""),
              ".control", "set num_threads=1", "op", "let vdd_v = v(vdd)", 'set vddv = "$&vdd_v"']
+    if nodes_file:
+        lines.append(f"wrnodev {nodes_file}")
+    lines.append("destroy all")
     if state_at is not None:
         sc, sj = int(state_at[0]), int(state_at[1])
-        if sc not in codes or not 0 <= sj < len(pts) or not nets:
-            raise MeasError(f"pump currents: state_at {state_at} is not a code and vctl point of the deck, or no nets")
+        if sc not in codes or not 0 <= sj < len(pts):
+            raise MeasError(f"pump currents: state_at {state_at} is not a code and vctl point of the deck")
     for c in codes:
-        for k, b in enumerate(_bits(c)):
-            lines.append(f"alter vi{k} dc = {'$vddv' if b else 0}")
-        for state in ("up", "dn"):
-            up_on = state == "up"
-            lines.append(f"alter @vup[pulse] = {pulse(True) if up_on else const(0)}")
-            lines.append(f"alter @vupb[pulse] = {pulse(False) if up_on else const(1)}")
-            lines.append(f"alter @vdn[pulse] = {const(0) if up_on else pulse(True)}")
-            lines.append(f"alter @vdnb[pulse] = {const(1) if up_on else pulse(False)}")
-            for j, v in enumerate(pts):
-                lines.append(f"alter vc dc = {v}")
+        bits = [f"alter vi{k} dc = {'$vddv' if b else 0}" for k, b in enumerate(_bits(c))]
+        for j, v in enumerate(pts):
+            # the operating point by gmin stepping (noopiter: the transients before turned it off)
+            lines += bits + [f"alter vc dc = {v}", "option noopiter", "op"]
+            for k, n in enumerate(ic_nets):
+                lines += [f"let x = v({n})", f"let hi = floor(x * {CUR_IC_QUANT:g}) / {CUR_IC_QUANT:g}",
+                          "let lo = x - hi", f"alterparam icn{k:03d} = $&hi+$&lo"]
+            if state_at is not None and (c, j) == (sc, sj):
+                for k, n in enumerate(nets):
+                    lines.append(f"let pst = v({n})")
+                    lines.append(f'echo "pst_{k} = $&pst"')
+            # reset: the start levels take effect, and the deck's sources and options come back; the transients'
+            # operating points, held at the start levels, by direct iteration
+            lines += ["destroy all", "reset", "option noopiter=0"] + bits + [f"alter vc dc = {v}"]
+            for state in ("up", "dn"):
+                up_on = state == "up"
+                lines += pulses(up_on)
                 lines.append(f"tran {CUR_STEP:.3e} {t_end:.4e} 0 {CUR_STEP:.3e}")
                 lines.append(f"meas tran iav avg i(vc) from={CUR_FROM:.4e} to={CUR_TO:.4e}")
                 # i(vc) > 0: current pushed by the circuit into vc's + node (the pump raising vctl)
                 sign = "" if up_on else "-"
                 lines.append(f"let val = {sign}iav")
                 lines.append(f'echo "i{state}_c{c}_p{j} = $&val"')
-                if state_at is not None and up_on and (c, j) == (sc, sj):
-                    for k, n in enumerate(nets):
-                        lines.append(f"let pst = v({n})[0]")
-                        lines.append(f'echo "pst_{k} = $&pst"')
                 lines.append("destroy all")
     lines.append(DONE_LINE)
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def read_nodes_file(path):
+    """The node names of an ngspice wrnodev file (`.ic v(NODE) = V` lines), lower case, in order. MeasError for a
+    missing or empty file or a line of another form."""
+    if not os.path.isfile(path):
+        raise MeasError(f"pump currents: no node file {path} (the deck's wrnodev)")
+    out = []
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        for line in fh:
+            s = line.strip()
+            if not s or s.startswith("*"):
+                continue
+            m = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", s, re.I)
+            if not m:
+                raise MeasError(f"pump currents: {path}: a line that is no node level: {s[:80]!r}")
+            try:
+                float(m.group(2))
+            except ValueError:
+                raise MeasError(f"pump currents: {path}: a node level that is no number: {s[:80]!r}") from None
+            out.append(m.group(1).lower())
+    if not out:
+        raise MeasError(f"pump currents: {path} names no node")
+    return out
 
 
 def parse_currents(values, codes, vctl_points):
@@ -214,16 +284,25 @@ def parse_currents(values, codes, vctl_points):
     return out
 
 
-def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None):
-    """Pump currents (A) with up or dn held on, at each code and vctl (V).
+def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None,
+                  klu=False):
+    """Pump currents (A) with up or dn held on, at each code and vctl (V). klu: the deck with KLU (currents_body).
     Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}; with state_at = (code, J)
-    also "state": {net: V}, the pump's operating point there (see currents_body)."""
-    nets = ()
-    if state_at is not None:
-        nets = pump_nets(netlist or os.environ.get("SIGNOFF_NETLIST"))
-    body = currents_body(codes, vctl_points, state_at=state_at, nets=nets)
-    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist,
-                         need=[f"pst_{k}" for k in range(len(nets))])
+    also "state": {net: V}, the pump's operating point there (see currents_body). MeasError also when a node of
+    the circuit got no start level (the deck's node file against the nets of currents_body)."""
+    nets = pump_nets(netlist or os.environ.get("SIGNOFF_NETLIST"))
+    nodes_file = f"{name}_nodes.txt"
+    path = os.path.join(folder, nodes_file)
+    if os.path.exists(path):
+        os.remove(path)
+    body = currents_body(codes, vctl_points, nets, state_at=state_at, nodes_file=nodes_file, klu=klu)
+    need = [f"pst_{k}" for k in range(len(nets))] if state_at is not None else []
+    values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist, need=need)
+    given = set(CUR_BENCH_NETS) | {n.lower() for n in nets}
+    missing = [n for n in read_nodes_file(path) if n not in given]
+    if missing:
+        raise MeasError(f"pump currents {name}: node {missing[0]} of the circuit has no start level (of "
+                        f"{len(missing)} such nodes): pump_nets misses it")
     out = parse_currents(values, codes, vctl_points)
     if state_at is not None:
         out["state"] = {n: values[f"pst_{k}"] for k, n in enumerate(nets)}
@@ -343,12 +422,13 @@ def detector_fit(shifts_s, charge_c):
 
 
 def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES,
-                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S):
+                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S, klu=False):
     """Deck body of one detector run: pfd + cp at one vctl, code and shift. Prints qcyc (C per cycle, net
     charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle).
     ic: {net: V}, start levels (.ic) for the pump's and bias's nets (pump_currents' state_at: the pump's operating
     point at this code and vctl), so that the run starts with the pump settled; every other net starts at 0 V.
-    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development)."""
+    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development).
+    klu: ngspice's KLU solver (.options klu) instead of its default sparse solver."""
     code = _check_codes([code])[0]
     vctl = _check_vctl([vctl])[0]
     if not 100e-12 <= period_s <= 1e-9:
@@ -379,7 +459,7 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
         if bad:
             raise MeasError(f"detector: start level of {bad[0]} is not a voltage")
         lines.append(".ic " + " ".join(f"v({n})={float(v):.6g}" for n, v in ic.items()))
-    lines += [".options method=trap",
+    lines += [".options method=trap" + (" klu" if klu else ""),
              ".control", "set num_threads=1",
              f"tran {tstep_s:.3e} {tstop:.6e} 0 {tstep_s:.3e} uic",
              "let tend = time[length(time)-1]",
@@ -408,13 +488,14 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
 
 
 def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS_S, header=None, netlist=None,
-                    ic=None, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES, tstep_s=TSTEP_S):
+                    ic=None, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES, tstep_s=TSTEP_S, klu=False):
     """Offset of pfd + cp at each vctl: the phase error at which the net charge into vctl is zero.
 
     Returns {"vctl": [V], "offset_s": [s], "charge_per_s": [C/s], "overlap_s": [s], "shifts_s": [s],
     "charge_c": [vctl][shift] (C per cycle)}. See the module text for the deck; detector_fit for the
     arithmetic. The overlap is measured in the run at the shift nearest to zero. ic: None, or one {net: V} a vctl
-    point (the pump's operating point there, see detector_body), with settle_cycles and meas_cycles for the run."""
+    point (the pump's operating point there, see detector_body), with settle_cycles and meas_cycles for the run.
+    klu: every run with KLU (detector_body)."""
     pts = _check_vctl(vctl_points)
     if ic is not None and len(ic) != len(pts):
         raise MeasError(f"detector: {len(ic)} start states for {len(pts)} vctl points")
@@ -429,7 +510,7 @@ def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS
             name = f"detector_c{int(code)}_v{j}_s{k}"
             need = ("qcyc", "t_ov") if k == k0 else ("qcyc",)
             body = detector_body(v, code, s, period_s=period_s, overlap=(k == k0), ic=None if ic is None else ic[j],
-                                 settle_cycles=settle_cycles, meas_cycles=meas_cycles, tstep_s=tstep_s)
+                                 settle_cycles=settle_cycles, meas_cycles=meas_cycles, tstep_s=tstep_s, klu=klu)
             vals, _ = run_deck(name, body, folder=folder, need=need, header=header, netlist=netlist)
             q.append(vals["qcyc"])
             if k == k0:

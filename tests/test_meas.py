@@ -832,7 +832,8 @@ def _fake_line(monkeypatch, ranges):
     import meas.linesweep as ls
     ran = []
 
-    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift):
+    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift,
+             klu=False):
         out = []
         for b in group:
             ran.append((b, len(vctl)))

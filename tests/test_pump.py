@@ -18,6 +18,9 @@ from meas.pump import (
 )
 from meas.spice import DONE_LINE
 
+# the pump's nets as pump_nets gives them (the bench's nets between rbias and cp, then internal nets)
+NETS = ["iref", "vbcp", "vbn", "vbp", "vmid", "xbias.k1", "xcp.dum", "xcp.oa"]
+
 GRID = np.round(np.arange(0.05, 0.651, 0.01), 3)
 
 
@@ -161,7 +164,7 @@ def test_detector_bad_input_fails(bad):
 # ---- the deck text and its parsing ----
 
 def test_currents_deck_is_complete():
-    body = currents_body([0, 7, 15], [0.2, 0.35])
+    body = currents_body([0, 7, 15], [0.2, 0.35], NETS)
     assert DONE_LINE in body
     assert body.rstrip().endswith(".endc")
     assert body.index(DONE_LINE) > body.rindex("tran ")
@@ -179,7 +182,7 @@ def test_currents_deck_is_complete():
 
 
 def test_currents_deck_bits_of_a_code():
-    body = currents_body([5], [0.3])
+    body = currents_body([5], [0.3], NETS)
     seg = body.split("alter vup")[0]
     assert "alter vi0 dc = $vddv" in seg and "alter vi2 dc = $vddv" in seg
     assert "alter vi1 dc = 0\n" in seg and "alter vi3 dc = 0\n" in seg
@@ -224,7 +227,7 @@ def test_parse_currents_table_and_missing_value():
                                           ([3], [-0.1]), ([20], [0.3])])
 def test_currents_deck_refuses_bad_arguments(codes, points):
     with pytest.raises(MeasError):
-        currents_body(codes, points)
+        currents_body(codes, points, NETS)
 
 
 def test_constants():
@@ -345,9 +348,92 @@ Cd dum vss {150e-15*cscale}
 
 
 def test_currents_deck_skips_the_direct_newton_attempt():
-    body = currents_body([7, 8], [0.29])
+    body = currents_body([7, 8], [0.29], NETS)
     assert "noopiter" in body.split(".options")[1].splitlines()[0]
     assert "pst_" not in body
+
+
+def test_currents_deck_starts_both_runs_from_one_operating_point():
+    body = currents_body([7, 8], [0.2, 0.3], NETS, nodes_file="cur_nodes.txt")
+    lines = body.splitlines()
+    ic_nets = ["vdd", "en", "vctl", "up", "upb", "dn", "dnb", "icp0", "icp1", "icp2", "icp3"] + NETS
+    # every net of the deck has a start level, a parameter of its own (names of one width)
+    ic = [ln for ln in lines if ln.startswith(".ic ")]
+    assert len(ic) == 1
+    assert ic[0].split()[1:] == [f"v({n})={{icn{k:03d}}}" for k, n in enumerate(ic_nets)]
+    assert f".param icn000=0" in body and f"icn{len(ic_nets) - 1:03d}=0" in body
+    # one op per code and point (after the first op, which reads vdd and writes the node file), two transients
+    # per op, none with uic (a transient's operating point is held at the start levels)
+    ops = [i for i, ln in enumerate(lines) if ln == "op"]
+    trans = [i for i, ln in enumerate(lines) if ln.startswith("tran ")]
+    assert len(ops) == 1 + 4 and len(trans) == 2 * 4
+    assert not any("uic" in lines[i] for i in trans)
+    assert lines[ops[0] + 3] == "wrnodev cur_nodes.txt"
+    for k, i in enumerate(ops[1:]):
+        # gmin stepping for the op; its levels into every start level; reset; direct iteration for the two runs
+        assert lines[i - 1] == "option noopiter"
+        seg = lines[i:trans[2 * k]]
+        assert [ln for ln in seg if ln.startswith("alterparam")] == \
+            [f"alterparam icn{j:03d} = $&hi+$&lo" for j in range(len(ic_nets))]
+        assert seg.index("reset") < seg.index("option noopiter=0")
+        assert max(j for j, ln in enumerate(seg) if ln.startswith("alterparam")) < seg.index("reset")
+        # after reset the code and vctl are set again before the runs
+        after = seg[seg.index("reset"):]
+        assert any(ln.startswith("alter vi0 dc = ") for ln in after) and any(ln.startswith("alter vc dc = ")
+                                                                          for ln in after)
+        if k + 1 < 4:   # the next point's op after this point's two runs
+            assert ops[k + 2] > trans[2 * k + 1]
+    # each point's level is split into a rounded part and the rest (printed exactly, then to 6 digits)
+    assert "let hi = floor(x * 10000) / 10000" in body and "let lo = x - hi" in body
+
+
+def test_currents_deck_needs_the_pump_nets():
+    with pytest.raises(MeasError, match="no nets"):
+        currents_body([7], [0.2], [])
+    with pytest.raises(MeasError, match="twice"):
+        currents_body([7], [0.2], NETS + ["vbcp"])
+
+
+def test_read_nodes_file(tmp_path):
+    from meas.pump import read_nodes_file
+    good = tmp_path / "n.txt"
+    good.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                    ".ic v(vdd) = 0.7\n.ic v(xcp.DUM) = 9.8e-08\n.ic v(vbcp) = -1e-09\n")
+    assert read_nodes_file(str(good)) == ["vdd", "xcp.dum", "vbcp"]
+    bad = tmp_path / "b.txt"
+    bad.write_text(".ic v(vdd) = 0.7\n.nodeset v(x) = 1\n")
+    with pytest.raises(MeasError, match="no node level"):
+        read_nodes_file(str(bad))
+    bad.write_text(".ic v(vdd) = abc\n")
+    with pytest.raises(MeasError, match="no number"):
+        read_nodes_file(str(bad))
+    bad.write_text("* only a comment\n")
+    with pytest.raises(MeasError, match="names no node"):
+        read_nodes_file(str(bad))
+    with pytest.raises(MeasError, match="no node file"):
+        read_nodes_file(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("extra", [None, "xcp.hidden"])
+def test_pump_currents_refuses_a_node_without_start_level(tmp_path, monkeypatch, extra):
+    """pump_currents on a faked deck run: the node file names the deck's nets (a pass) or one more (a fail)."""
+    from meas import pump
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    nets = pump.pump_nets(str(path))
+
+    def fake_run_deck(name, body, folder=None, need=(), header=None, netlist=None):
+        names = list(pump.CUR_BENCH_NETS) + nets + ([extra] if extra else [])
+        with open(os.path.join(folder, f"{name}_nodes.txt"), "w") as fh:
+            fh.write("* Intermediate Transient Solution\n" + "".join(f".ic v({n}) = 0.1\n" for n in names))
+        return {"iup_c7_p0": 40e-6, "idn_c7_p0": 39e-6}, ""
+    monkeypatch.setattr(pump, "run_deck", fake_run_deck)
+    if extra is None:
+        tab = pump.pump_currents(str(tmp_path), [7], [0.3], netlist=str(path), name="cur")
+        assert tab["i_up"] == [[40e-6]] and tab["i_dn"] == [[39e-6]]
+    else:
+        with pytest.raises(MeasError, match="xcp.hidden"):
+            pump.pump_currents(str(tmp_path), [7], [0.3], netlist=str(path), name="cur")
 
 
 def test_currents_deck_prints_the_state_of_one_run(tmp_path):
@@ -358,19 +444,21 @@ def test_currents_deck_prints_the_state_of_one_run(tmp_path):
     assert nets[:5] == ["iref", "vbcp", "vbn", "vbp", "vmid"]
     assert "xbias.k1" in nets and "xcp.dum" in nets and "xcp.oa" in nets
     assert "xcp.vctl" not in nets and "xcp.vss" not in nets      # ports are the bench's nets
-    body = currents_body([7, 8], [0.2, 0.3], state_at=(8, 1), nets=nets)
+    body = currents_body([7, 8], [0.2, 0.3], nets, state_at=(8, 1))
     lines = body.splitlines()
-    # printed once, after the up run of code 8 at the second point, from that run's first time point
+    # printed once, from the operating point of code 8 at the second point, before that point's runs
     k = [i for i, ln in enumerate(lines) if ln.startswith('echo "pst_0 ')]
     assert len(k) == 1
     before = "\n".join(lines[:k[0]])
-    assert before.rstrip().rsplit("iup_c", 1)[1].startswith("8_p1")
-    assert f"let pst = v({nets[0]})[0]" in lines[k[0] - 1]
+    assert before.rstrip().rsplit("iup_c", 1)[1].startswith("8_p0")
+    assert before.rsplit("\nop\n", 1)[0].rstrip().endswith("alter vc dc = 0.3\noption noopiter")
+    assert "tran " not in before.rsplit("\nop\n", 1)[1]
+    assert f"let pst = v({nets[0]})" == lines[k[0] - 1]
     assert sum(ln.startswith('echo "pst_') for ln in lines) == len(nets)
     with pytest.raises(MeasError, match="state_at"):
-        currents_body([7], [0.2], state_at=(8, 0), nets=nets)
+        currents_body([7], [0.2], nets, state_at=(8, 0))
     with pytest.raises(MeasError, match="state_at"):
-        currents_body([7], [0.2], state_at=(7, 1), nets=nets)
+        currents_body([7], [0.2], nets, state_at=(7, 1))
 
 
 def test_pump_nets_missing_cell_fails(tmp_path):
