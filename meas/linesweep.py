@@ -146,11 +146,10 @@ def clamp_lines(vbn, vbp, release_s):
                       "sclbn vbn clbn clr vss lsclamp", "sclbp vbp clbp clr vss lsclamp"])
 
 
-def deck_body(bands, vctl, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None, klu=False):
+def deck_body(bands, vctl, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None):
     """The deck body of one run (see the module text) and its holds. clamp = (vbn, vbp, release periods): rbias's
     outputs in every copy held at vbn, vbp (V) through a switch from the start to that many periods
-    (clamp_lines), against the start-up's kick of the biases; None: no clamp (the former start). klu: ngspice's
-    KLU solver (.options klu) instead of its default sparse solver."""
+    (clamp_lines), against the start-up's kick of the biases; None: no clamp (the former start)."""
     holds, tstop = schedule(vctl, period_s, meas, settle_first, settle)
     sub = LINE_SUBCKT % _buffers()
     ic_bn, ic_bp = f"{VBN_IC}", f"{{vdd - {VDD_MINUS_VBP_IC}}}"
@@ -174,7 +173,7 @@ def deck_body(bands, vctl, period_s, meas=MEAS, settle_first=SETTLE_FIRST, settl
         lines.append(f".ic v(x{c}.vbn) = {ic_bn} v(x{c}.vbp) = {ic_bp}")
     if clamp is not None:
         lines.append(CLAMP_MODEL)
-    lines += [".options method=trap" + (" klu" if klu else ""), ".control", "set num_threads=1",
+    lines += [".options method=trap", ".control", "set num_threads=1",
               f"tran 1p {tstop:.6e} 0 {MAX_STEP_S:.3e} uic",
               f"let tstop = {tstop:.6e}",
               "let tend = time[length(time)-1]",
@@ -350,7 +349,7 @@ def _auto_period(bands, delay, g):
 
 
 def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, capacitance=False,
-               settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None, check_drift=False, klu=False):
+               settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None, check_drift=False):
     """One deck: the bands of `group` at every vctl, period per; [per band: (delays_from_waves's list, rbias's
     outputs, line_capacitance's list or None, settle_drifts's list or None)]. clamp: (vbn, vbp, release
     periods) or None (deck_body)."""
@@ -358,7 +357,7 @@ def _run_group(folder, name, group, vctl, per, vdd, header, netlist, meas=MEAS, 
     for c in range(len(group)):      # no waveform of an earlier deck may stand in for this one's
         if os.path.exists(os.path.join(folder, f"line{c}.txt")):
             os.remove(os.path.join(folder, f"line{c}.txt"))
-    body, holds = deck_body(group, vctl, per, meas, settle_first, settle, clamp, klu)
+    body, holds = deck_body(group, vctl, per, meas, settle_first, settle, clamp)
     need = [f"{n}_c{c}" for c in range(len(group)) for n in BIAS_NETS]
     values, _ = run_deck(dname, body, folder=folder, header=header, netlist=netlist, need=need)
     out = []
@@ -428,7 +427,7 @@ def _fill_ends(vctl, pts):
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                      per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
                      capacitance=False, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None,
-                     check_drift=False, settle_time_s=None, guess_margin=SPARSE_GUESS_MARGIN, klu=False):
+                     check_drift=False, settle_time_s=None, guess_margin=SPARSE_GUESS_MARGIN):
     """The line delay of every band at every vctl (see the module text). bands: band codes 0..15; vctl: volts.
     period_s: the input period (s), one value or one a band. per_deck: the bands simulated in one deck (default 1).
     header, netlist: the corner's header and the cells' netlist (default $SIGNOFF_HEADER, $SIGNOFF_NETLIST);
@@ -459,8 +458,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     filled point), the check that a shorter settling settled; without it "drift_s" is None. settle_time_s =
     (first_s, later_s): each band's settling from its period (settle_counts; settle_first and settle are then the
     least counts); "settle_periods" gives each band's (periods before the first value's measured edges, periods
-    after each later ramp). "simulated_s": the sum of the stop times of every deck run (a count of the cost).
-    klu: every deck with ngspice's KLU solver (deck_body)."""
+    after each later ramp). "simulated_s": the sum of the stop times of every deck run (a count of the cost)."""
     bands = [int(b) for b in bands]
     vctl = [float(v) for v in vctl]
     if not bands or not vctl:
@@ -508,7 +506,7 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             simulated[0] += schedule(vsub, per, meas, sf, st)[1]
             try:
                 pts_all = _run_group(folder, name, group, vsub, per, vdd, header, netlist, meas, capacitance,
-                                     sf, st, clamp, check_drift, klu=klu)
+                                     sf, st, clamp, check_drift)
             except LostEdge:
                 if attempt >= RETRIES:
                     raise

@@ -140,7 +140,7 @@ CUR_BENCH_NETS = ("vdd", "en", "vctl", "up", "upb", "dn", "dnb", "icp0", "icp1",
 CUR_IC_QUANT = 1e4
 
 
-def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None, klu=False):
+def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None):
     """Deck body of pump_currents: one operating point per code and vctl point, and from it one short transient
     with up on and one with dn on.
 
@@ -151,17 +151,16 @@ def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None, klu=
     restores every source that an alter changed and the deck's options, so the code, vctl and pulses are set
     again). Both transients then start from that solution: without uic, a transient's operating point holds every
     net with a start level at it, so ngspice's direct iteration (noopiter off for the transients) solves it at
-    once, where each transient solved the same operating point again by gmin stepping before (0.63 s of a 1.14 s
-    run at tt). (With uic the kit's devices start with no charge and the nets leave their levels in the first
-    femtoseconds.) Each transient turns up (or dn) on with a pulse at CUR_T_ON (its complement turns off) and
+    once: gmin stepping runs once a point, not once a run (the model bench's costs note, its fourth pass). (With
+    uic the kit's devices start with no charge and the nets leave their levels in the first femtoseconds: the
+    failure note 'Pump currents: the shared operating point lost in a start with uic'.) Each transient turns up (or dn) on with a pulse at CUR_T_ON (its complement turns off) and
     averages the current into the vctl source from CUR_FROM to CUR_TO, after the switching edges have passed. (A
     held DC state would put the whole other current into the dummy node for good, which the pump never does in
     operation.) Prints iup_cC_pJ and idn_cC_pJ (A) for code C and vctl point J.
     state_at = (code, J): also print the operating point of that code at vctl point J for each net of `nets`, as
     pst_K = V (K the net's index), the state that detector_body can start from. nodes_file: the file (in the run
     folder) into which the deck's first operating point writes the level of every node of the circuit (ngspice's
-    wrnodev), which pump_currents compares with the nets given a start level. klu: ngspice's KLU solver
-    (.options klu) instead of its default sparse solver."""
+    wrnodev), which pump_currents compares with the nets given a start level."""
     codes = _check_codes(codes)
     pts = _check_vctl(vctl_points)
     nets = [str(n) for n in nets]
@@ -201,7 +200,7 @@ def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None, klu=
              # names of one width: no name is the start of another
              ".param " + " ".join(f"icn{k:03d}=0" for k in range(len(ic_nets))),
              ".ic " + " ".join(f"v({n})={{icn{k:03d}}}" for k, n in enumerate(ic_nets)),
-             f".options method=trap {OP_OPTIONS}" + (" klu" if klu else ""),
+             f".options method=trap {OP_OPTIONS}",
              ".control", "set num_threads=1", "op", "let vdd_v = v(vdd)", 'set vddv = "$&vdd_v"']
     if nodes_file:
         lines.append(f"wrnodev {nodes_file}")
@@ -284,9 +283,8 @@ def parse_currents(values, codes, vctl_points):
     return out
 
 
-def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None,
-                  klu=False):
-    """Pump currents (A) with up or dn held on, at each code and vctl (V). klu: the deck with KLU (currents_body).
+def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="pump_currents", state_at=None):
+    """Pump currents (A) with up or dn held on, at each code and vctl (V).
     Returns {"vctl": [V], "codes": [int], "i_up": [code][vctl], "i_dn": [code][vctl]}; with state_at = (code, J)
     also "state": {net: V}, the pump's operating point there (see currents_body). MeasError also when a node of
     the circuit got no start level (the deck's node file against the nets of currents_body)."""
@@ -295,7 +293,7 @@ def pump_currents(folder, codes, vctl_points, header=None, netlist=None, name="p
     path = os.path.join(folder, nodes_file)
     if os.path.exists(path):
         os.remove(path)
-    body = currents_body(codes, vctl_points, nets, state_at=state_at, nodes_file=nodes_file, klu=klu)
+    body = currents_body(codes, vctl_points, nets, state_at=state_at, nodes_file=nodes_file)
     need = [f"pst_{k}" for k in range(len(nets))] if state_at is not None else []
     values, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist, need=need)
     given = set(CUR_BENCH_NETS) | {n.lower() for n in nets}
@@ -422,13 +420,12 @@ def detector_fit(shifts_s, charge_c):
 
 
 def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES,
-                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S, klu=False):
+                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S):
     """Deck body of one detector run: pfd + cp at one vctl, code and shift. Prints qcyc (C per cycle, net
     charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle).
     ic: {net: V}, start levels (.ic) for the pump's and bias's nets (pump_currents' state_at: the pump's operating
     point at this code and vctl), so that the run starts with the pump settled; every other net starts at 0 V.
-    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development).
-    klu: ngspice's KLU solver (.options klu) instead of its default sparse solver."""
+    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development)."""
     code = _check_codes([code])[0]
     vctl = _check_vctl([vctl])[0]
     if not 100e-12 <= period_s <= 1e-9:
@@ -459,7 +456,7 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
         if bad:
             raise MeasError(f"detector: start level of {bad[0]} is not a voltage")
         lines.append(".ic " + " ".join(f"v({n})={float(v):.6g}" for n, v in ic.items()))
-    lines += [".options method=trap" + (" klu" if klu else ""),
+    lines += [".options method=trap",
              ".control", "set num_threads=1",
              f"tran {tstep_s:.3e} {tstop:.6e} 0 {tstep_s:.3e} uic",
              "let tend = time[length(time)-1]",
@@ -488,14 +485,13 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
 
 
 def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS_S, header=None, netlist=None,
-                    ic=None, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES, tstep_s=TSTEP_S, klu=False):
+                    ic=None, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES, tstep_s=TSTEP_S):
     """Offset of pfd + cp at each vctl: the phase error at which the net charge into vctl is zero.
 
     Returns {"vctl": [V], "offset_s": [s], "charge_per_s": [C/s], "overlap_s": [s], "shifts_s": [s],
     "charge_c": [vctl][shift] (C per cycle)}. See the module text for the deck; detector_fit for the
     arithmetic. The overlap is measured in the run at the shift nearest to zero. ic: None, or one {net: V} a vctl
-    point (the pump's operating point there, see detector_body), with settle_cycles and meas_cycles for the run.
-    klu: every run with KLU (detector_body)."""
+    point (the pump's operating point there, see detector_body), with settle_cycles and meas_cycles for the run."""
     pts = _check_vctl(vctl_points)
     if ic is not None and len(ic) != len(pts):
         raise MeasError(f"detector: {len(ic)} start states for {len(pts)} vctl points")
@@ -510,7 +506,7 @@ def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS
             name = f"detector_c{int(code)}_v{j}_s{k}"
             need = ("qcyc", "t_ov") if k == k0 else ("qcyc",)
             body = detector_body(v, code, s, period_s=period_s, overlap=(k == k0), ic=None if ic is None else ic[j],
-                                 settle_cycles=settle_cycles, meas_cycles=meas_cycles, tstep_s=tstep_s, klu=klu)
+                                 settle_cycles=settle_cycles, meas_cycles=meas_cycles, tstep_s=tstep_s)
             vals, _ = run_deck(name, body, folder=folder, need=need, header=header, netlist=netlist)
             q.append(vals["qcyc"])
             if k == k0:

@@ -832,8 +832,7 @@ def _fake_line(monkeypatch, ranges):
     import meas.linesweep as ls
     ran = []
 
-    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift,
-             klu=False):
+    def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, sf, st, clamp, check_drift):
         out = []
         for b in group:
             ran.append((b, len(vctl)))

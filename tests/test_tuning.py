@@ -325,7 +325,7 @@ def test_two_value_table_settles_each_band_by_its_period(monkeypatch):
     calls = []
 
     def fake(folder, name, group, vctl, per, vdd, header, netlist, meas, capacitance, settle_first, settle,
-             clamp, check_drift, klu=False):
+             clamp, check_drift):
         calls.append((group[0], per, settle_first, settle, clamp, check_drift))
         d0 = (150 + 40 * group[0]) * PS                 # band b: 150 + 40 b ps at the low end, 50 ps less at the high
         pts = [(d0, np.full(8, d0 / 8), np.zeros(8)), (d0 - 50 * PS, np.full(8, (d0 - 50 * PS) / 8), np.zeros(8))]
