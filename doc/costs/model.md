@@ -394,3 +394,93 @@ its block measurements printed the tt cut run's compliance, currents, detector a
 User time 669.7 s (11.2 minutes), wall 11:22, of which the block measurements 645 s of wall time; CI's run of
 25c3749 took 14.6 minutes of wall time, the final run of the second pass 735.4 s of user time. The aim of 3 minutes
 is not met: its cost is the block measurements', whose delay table alone takes about 7 minutes at tt.
+
+# Fourth pass: the pump's operating point solved once for its two runs; fewer codes and KLU looked at
+
+## Runs (schematic; `signoff sim signoff/patap.toml model --corner tt_0p70v_25c --out build/signoff/NAME` under `/usr/bin/time -v`, each in its own tree)
+
+| run | NAME | tree | beside it |
+|---|---|---|---|
+| before | model-A-before | commit 36308f5 (a `git worktree` of it) | model-A-cut1, started 7 s later |
+| cut | model-A-cut1 | commit d053179 | model-A-before |
+| cut, again | model-B-cut1 | commit d053179 | model-B-cut3 for its first 2 minutes, then single decks |
+| KLU, rejected | model-B-cut3 | the tree of d053179 with benches/model.py passing klu=True to its compliance, currents, detector and delay-table decks | model-B-cut1 |
+
+The machine's 8 cores were shared with other runs (load average 4 to 7). The run before alone, earlier and on a
+busier machine (model-before), took 659.9 s of user time (11:01 wall) and printed the same figures.
+
+## Figures (model, on block measurements of the schematic)
+
+Every figure that the cut run prints (38 of them) is the same as the run before it to its last digit (model-A-cut1
+and model-B-cut1 alike), and so are those of CI's run of 0051b27 at tt (/work/plan/run0051b27's model folder at
+tt). The parameter files are the same in every field but the run folder and icp_a[0], 6.484715e-06 against
+6.48471e-06 A: one of the two currents of code 0 moved in its sixth printed digit (7.7e-7 of it).
+
+| figure | before | cut |
+|---|---|---|
+| bw_min_mhz | 17.599 | 17.599 |
+| bw_max_mhz | 32.944 | 32.944 |
+| dj_ripple_ps | 2.0036 | 2.0036 |
+| locked, lock_time_us | 1, 0.3750 | 1, 0.3750 |
+| settle_time_us | 0.2284 | 0.2284 |
+| k_min / k_max | 0.02849 / 0.05609 | the same |
+| lock_points | 54 | 54 |
+| bw_min_kdl_ps_per_v, bw_min_icp_ua | 111.46, 64.331 | the same |
+| bw_max_kdl_ps_per_v, bw_max_icp_ua | 182.91, 57.938 | the same |
+| kpd_over_icp | 1.321 | 1.321 |
+| dj_line_ps_per_v / dj_outside_ps_per_v | -316.059 / -29.727 | the same |
+| vctl_room_mv / vctl_room_after_ripple_mv | 129.85 / 114.80 | the same |
+| compliance | 0.09..0.53 V (codes 5, 6, 7, 10, 11, 13), 0.09..0.51 V (8, 9) | the same at every code |
+| pump currents at 0.300 V, codes 0..15 (uA) | 6.5 12.9 19.4 25.8 32.3 38.7 45.1 51.5 57.9 64.3 70.7 77.1 83.5 89.9 96.3 102.6 | the same |
+| detector offset, charge per second, overlap | -1.74 ps, 85.01 uA, 34.6 ps | the same |
+
+## Cost (one core each)
+
+| | A before | A cut | B cut |
+|---|---|---|---|
+| user time (whole run) | 522.9 s (8.7 min) | 481.0 s (8.0 min) | 493.6 s (8.2 min) |
+| wall time | 8:43 | 8:02 | 8:15 |
+| gmin-stepping solutions in the pump decks | 165 | 85 | 85 |
+| compliance, 128 pump runs in 4 decks (wall) | 80 s | 60 s | 79 s |
+| currents at 16 codes (wall) | 20 s | 15 s | 18 s |
+| detector, delay table, supply (wall) | 37, 282, 98 s | 33, 267, 101 s | 36, 262, 90 s |
+
+Only the pump decks changed; the other stages moved with the machine's load (run B shared the machine with
+single-deck measurements on the second core: its pump stages took 97 s of wall time, against A's 100 s before and
+75 s cut). The pump decks measured alone, the
+five of each run (the A runs' decks, each with `ngspice -b` in a copy of its run folder, the two sets at once on
+two cores, twice): 113.3 and 98.5 s of user time before, 87.8 and 72.9 s cut, 25 s (23 to 26 %) less. The same cut
+serves every bench that runs these decks: the logic bench's block measurements at tt (the same decks) and the step
+bench's (one code), so a whole sign-off run saves about 25 s at each of the model bench's five corners and at the
+logic bench, some 2.5 core-minutes on this machine. That is less than the 80 operating points dropped would give
+at 0.63 s each (about 50 s): each run still solves an operating point, held at the start levels and by direct
+iteration, and the deck is reset once a point.
+
+## What was cut
+
+- meas/pump.py's currents deck: each code's and vctl point's operating point (up and dn both off) by one `op`
+  (gmin stepping with noopiter and rshunt, as before), its level at every net made a start level (.ic through
+  alterparam and reset), and the up and dn runs, without uic, from it (the failure note 'Pump currents: the
+  shared operating point lost in a start with uic').
+
+## Not done, and why
+
+- The currents only at the codes that something reads: the model's own figures read the codes of its lock points
+  and cold starts (6..10 at tt) and the detector's (9), but the trim table's generator reads every code: model.trim's
+  best_code tries codes 0..15 for each band, and rtl/icp_trim.memh is generated from parameter files that this
+  bench writes (tests/cases/params_*.json, copied from its runs, named in the table's header and checked by
+  tests/test_model_cases.py); the logic bench's cases (its own block measurements, the same function) also read
+  codes that no lock point uses (the end codes' and out-of-range cases, on bands that lock no rated rate) and, in
+  the force_trim case, the table's code plus 3. The eight codes outside the table cost about 7 s at tt (half of the
+  currents deck).
+- The compliance only at the codes that some lock point uses (at tt 6..10 of the eight): which codes those are is
+  known only after the delay table, whose span the compliance of every code sets, and the currents and the
+  detector are measured at the middle of the overlap of every code's range (the third pass's note); the trim
+  table's generator reads each code's own range where it is measured (model.trim's lock_point at each code). Codes
+  5, 11 and 13 took 21 of the 64 points, about 18 s at tt after this cut.
+- KLU in the pump's and the line's decks (run model-B-cut3): the operating point of code 11 at 0.55 V failed with
+  KLU at tt (every stepping, NaN at iref), where the default solver solves it (the failure note 'Pump currents:
+  KLU's operating point failed at tt'). KLU in the pump's transients only (the operating points by sparse) took
+  5.08 s against 5.14 s on a compliance deck, a detector run 11.6 s against 10.6 s, a line deck 20.1 s against
+  20.0 s (each alone, the least of two or three runs), with the same figures (currents within 1.4e-6, edges within
+  2e-6 ps): no gain worth a change. The decks keep the default solver.
