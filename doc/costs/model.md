@@ -456,6 +456,25 @@ logic bench, some 2.5 core-minutes on this machine. That is less than the 80 ope
 at 0.63 s each (about 50 s): each run still solves an operating point, held at the start levels and by direct
 iteration, and the deck is reset once a point.
 
+## Two other corners, after the cut (figures only)
+
+Runs model-final-C, C = ss_0p665v_0c and ff_0p735v_0c (`signoff sim signoff/patap.toml model --corner C --out
+build/signoff/model-final-C`, two at once, commit b98d86c: the decks of d053179), against CI's run of 0051b27 at
+the same corners (/work/plan/run0051b27's model folders; another machine and load, so its times are not compared):
+all 38 printed figures equal to their last digit at both corners, and the parameter files in every field but the
+run folder and, at ss 0 C, icp_a[11] (7.49031e-05 against 7.490305e-05 A, one current's sixth printed digit).
+
+| figure | ss 0 C, CI | ss 0 C, cut | ff 0 C, CI | ff 0 C, cut |
+|---|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 17.510 / 33.510 | the same | 21.681 / 35.134 | the same |
+| dj_ripple_ps | 2.5788 | 2.5788 | 1.1385 | 1.1385 |
+| locked, lock_time_us | 1, 0.3750 | the same | 1, 0.3750 | the same |
+| k_min / k_max, lock_points | 0.02795 / 0.05876, 46 | the same | 0.02998 / 0.06510, 74 | the same |
+| kpd_over_icp | 1.257 | 1.257 | 1.347 | 1.347 |
+| compliance (overlap) | 0.09 .. 0.47 V | the same at every code | 0.17 .. 0.55 V | the same at every code |
+| user time, wall | | 622.8 s, 10:25 | | 656.3 s, 10:59 |
+| gmin solutions in the pump decks | | 87 | | 82 |
+
 ## What was cut
 
 - meas/pump.py's currents deck: each code's and vctl point's operating point (up and dn both off) by one `op`
@@ -473,11 +492,16 @@ iteration, and the deck is reset once a point.
   codes that no lock point uses (the end codes' and out-of-range cases, on bands that lock no rated rate) and, in
   the force_trim case, the table's code plus 3. The eight codes outside the table cost about 7 s at tt (half of the
   currents deck).
-- The compliance only at the codes that some lock point uses (at tt 6..10 of the eight): which codes those are is
-  known only after the delay table, whose span the compliance of every code sets, and the currents and the
-  detector are measured at the middle of the overlap of every code's range (the third pass's note); the trim
-  table's generator reads each code's own range where it is measured (model.trim's lock_point at each code). Codes
-  5, 11 and 13 took 21 of the 64 points, about 18 s at tt after this cut.
+- The compliance only at the codes that some lock point uses (6..10 of the eight at tt, 8..11 and 13 at ss 0 C,
+  5..10 at ff 0 C): which codes those are is known only after the delay table, whose span the compliance of every
+  code sets, and the currents and the detector are measured at the middle of the overlap of every code's range
+  (the third pass's note), so the bench would have to be reordered; the trim table's generator reads each code's
+  own range where it is measured (model.trim's lock_point at each code), and the logic bench's cases (the same
+  measure) clip vctl at the compliance of codes that no lock point uses (end codes, out-of-range rates). At these
+  three corners the lock points' codes alone give the same overlap and span as every code (tt 0.09 .. 0.51 V and
+  0.09 .. 0.53 V, ss 0 C 0.09 .. 0.47 and 0.07 .. 0.49 V, ff 0 C 0.17 .. 0.55 and 0.15 .. 0.55 V), so the figures
+  there would not move; the generator's input would. Codes 5, 11 and 13 took 21 of tt's 64 points, about 18 s
+  after this cut.
 - KLU in the pump's and the line's decks (run model-B-cut3): the operating point of code 11 at 0.55 V failed with
   KLU at tt (every stepping, NaN at iref), where the default solver solves it (the failure note 'Pump currents:
   KLU's operating point failed at tt'). KLU in the pump's transients only (the operating points by sparse) took
