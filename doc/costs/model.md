@@ -447,14 +447,15 @@ tt). The parameter files are the same in every field but the run folder and icp_
 
 Only the pump decks changed; the other stages moved with the machine's load (run B shared the machine with
 single-deck measurements on the second core: its pump stages took 97 s of wall time, against A's 100 s before and
-75 s cut). The pump decks measured alone, the
-five of each run (the A runs' decks, each with `ngspice -b` in a copy of its run folder, the two sets at once on
-two cores, twice): 113.3 and 98.5 s of user time before, 87.8 and 72.9 s cut, 25 s (23 to 26 %) less. The same cut
-serves every bench that runs these decks: the logic bench's block measurements at tt (the same decks) and the step
-bench's (one code), so a whole sign-off run saves about 25 s at each of the model bench's five corners and at the
-logic bench, some 2.5 core-minutes on this machine. That is less than the 80 operating points dropped would give
-at 0.63 s each (about 50 s): each run still solves an operating point, held at the start levels and by direct
-iteration, and the deck is reset once a point.
+75 s cut). The pump decks measured alone, the five of each run (the A runs' decks, each with `ngspice -b` in a copy
+of its run folder, the two sets at once on two cores, twice): 113.3 and 98.5 s of user time before, 87.8 and 72.9 s
+cut, 25 s (23 to 26 %) less. The same cut serves every bench that runs these decks: the logic bench's block
+measurements at tt (the same decks), the tuning bench's compliance search (the model bench's compliance(), about 20
+s of these 25 s) and the step bench's (one code), so a whole sign-off run saves about 25 s at each of the model
+bench's five corners and at the logic bench and about 20 s at each of the tuning bench's, some 4 core-minutes on
+this machine (estimated from these tt figures, not measured at the other corners or benches). That is less than the
+80 operating points dropped would give at 0.63 s each (about 50 s): each run still solves an operating point, held
+at the start levels and by direct iteration, and the deck is reset once a point.
 
 ## Two other corners, after the cut (figures only)
 
