@@ -412,7 +412,7 @@ busier machine (model-before), took 659.9 s of user time (11:01 wall) and printe
 ## Figures (model, on block measurements of the schematic)
 
 Every figure that the cut run prints (38 of them) is the same as the run before it to its last digit (model-A-cut1
-and model-B-cut1 alike), and so are those of CI's run of 0051b27 at tt (/work/plan/run0051b27's model folder at
+and model-B-cut1 alike), and so are those of CI's run of 0051b27 at tt (its model folder at
 tt). The parameter files are the same in every field but the run folder and icp_a[0], 6.484715e-06 against
 6.48471e-06 A: one of the two currents of code 0 moved in its sixth printed digit (7.7e-7 of it).
 
@@ -461,7 +461,7 @@ at the start levels and by direct iteration, and the deck is reset once a point.
 
 Runs model-final-C, C = ss_0p665v_0c and ff_0p735v_0c (`signoff sim signoff/patap.toml model --corner C --out
 build/signoff/model-final-C`, two at once, commit b98d86c: the decks of d053179), against CI's run of 0051b27 at
-the same corners (/work/plan/run0051b27's model folders; another machine and load, so its times are not compared):
+the same corners (that run's model folders; another machine and load, so its times are not compared):
 all 38 printed figures equal to their last digit at both corners, and the parameter files in every field but the
 run folder and, at ss 0 C, icp_a[11] (7.49031e-05 against 7.490305e-05 A, one current's sixth printed digit).
 
