@@ -275,3 +275,62 @@ load average 7 to 8 on 8 cores; CI's are from a machine with every core busy.
 - Solver options: `.options klu` is no faster on the factor deck (section "What was chosen, and why"); reltol,
   gear, bypass and abstol were not run on this bench's decks. A point costs the same at 3 and 4 ps (section "The
   time step"): the cost follows the number of points.
+
+## KLU in the macro decks, N_RELEASE and the shared prefix (on commit 36308f5)
+
+The runs, at the same time on one machine (8 cores, load average 3.5 to 4.5, each run one core):
+
+- before: `signoff sim signoff/patap.toml step --corner tt_0p70v_25c --out build/signoff/step-tt-before` on a
+  clean checkout of commit 36308f5 (the default solver in the alignment, factor and step decks);
+- after: the same (out build/signoff/step-tt-after) on commit 36308f5 with `KLU = True` in benches/step.py
+  (`.options method=trap klu` in the alignment deck, the factor deck and the three step decks; the block
+  measurements' decks, which are the model bench's, unchanged).
+
+Minutes are the user time of `/usr/bin/time -v` around `signoff sim` and the wall clock between the run folder's
+files. Schematic; the model on the bench's own block measurements.
+
+| tt_0p70v_25c | before (Sparse) | after (KLU) |
+|---|---|---|
+| agree_pct (a lower bound, agree_bound = 1) | 33.845 % | 33.858 % |
+| agree_up_pct / agree_dn_pct | 33.845 / 14.807 % | 33.858 / 14.814 % |
+| t90_10_tran_dn_ns / t90_10_tran_up_min_ns | 16.5828 / 17.3672 ns | 16.5842 / 17.3707 ns |
+| t90_10_model_up_ns / dn (cycle plant) | 11.4893 / 14.1274 ns | the same |
+| gain_model (macro) / gain_model_table | 0.04443 / 0.04327 | the same |
+| kdl_macro_ps_per_v, kpd_macro_uc_per_s, c_vctl_macro_ff | 178.886, 82.574, 332.433 | the same |
+| pref_delay_ps, pref_residual_ps, factor_drift_ps | 26.463, 0.015, -0.132 | the same |
+| gain_tran (up / dn) | 0.04484 (0.04776 / 0.04178) | 0.04485 (0.04780 / 0.04177) |
+| tran_uncorrected (up / dn) | 0.0657 (0.0814 / 0.0464) | 0.0658 (0.0815 / 0.0463) |
+| tran_end_up / tran_end_dn | 0.1156 / 0.0787 | 0.1155 / 0.0787 |
+| vctl_ic_v, vctl_release_v, vctl_step_v, twin_error_at_step_ps | 0.5402, 0.3692, 0.3686, 0.412 | the same |
+| run_cycles twin / up / dn | 84 / 74 / 84 | the same |
+| time points: align, factors, twin, up, dn | 1550, 4985, 10487, 9701, 10655 | 1550, 4985, 10487, 9729, 10677 |
+| wall clock: align, factors, twin, up, dn | 57, 164, 367, 328, 330 s | 60, 169, 370, 317, 316 s |
+| tran_minutes / factor_minutes / bench_minutes (the bench's clock) | 17.08 / 3.69 / 23.44 | 16.70 / 3.82 / 23.12 |
+| user time of the whole bench | 1409.6 s (23.5 min) | 1391.3 s (23.2 min) |
+
+Every figure up to the step decks is the same to its last digit; the transistors' figures move by 0.013 points
+(agree_pct) and 1.4 to 3.5 ps of 16.6 to 17.4 ns (the 90-10 times), within their resolution (a 90-10 time is
+read between cycles of 0.25 ns). The cost does not move: 18.4 s (1.3 %) less user time, the twin deck 3 s slower
+with KLU and the stepped decks 11 and 14 s faster, the alignment and factor decks 3 and 5 s slower, about as much
+as two like runs differ. KLU is not taken: it changes no figure beyond its resolution, and it cuts nothing that
+these runs can tell from their own spread (on the factor deck it was no faster before either, section "What was
+chosen, and why"). The loop bench's 0.78 of Sparse's time (its run at ss 0 C, 16914 points) does not carry over:
+in these decks of the same macro a KLU point costs what a Sparse one does.
+
+N_RELEASE 6 instead of 9 (not taken, not run): the pump must wait until the line gives regular edges, and it does
+not by cycle 6 at any corner. In the twin decks of CI's run of 0051b27 (step_twin.txt of each corner, fb's rising
+edges at vdd / 2; schematic) fb, the buffered last tap, gives its first edge after the start at 1.736 ns (tt),
+1.995 ns (ss 0 C), 1.783 ns (ss 100 C), 1.727 ns (ff 0 C) and 1.737 ns (ff 100 C), and its next spacings differ
+from the period by -14.5, -1.7 ps (tt) and by -36.4, -5.9, -1.3 ps (ss 100 C). A release at cycle 6 (1.5 ns) would
+let the detector compare pref with a line that has not yet given one edge; at cycle 8 (2.0 ns) ss 0 C has given
+one. Cycle 9 (2.25 ns) is the first at which every corner's fb spacing lies within about 6 ps of the period; the
+alignment deck's bias comes up by then too (meas/step.py, ALIGN_CYCLES). The factor deck's plateaus start at fixed
+cycles (13, 25, 37), so a shorter start-up would save only the step decks' 3 cycles each: 9 of about 280 cycles.
+
+The 13-cycle prefix (N_RELEASE + N_SETTLE) that the twin, +10 ps and -10 ps decks simulate alike can't be shared
+in ngspice without changing what is measured: ngspice keeps no whole state of a transient to start other runs from
+(a run can be paused and resumed, once, but not forked), and a restart from saved node voltages (`.ic`, uic) drops
+the devices' own charges and the integration history at the restart, so the stepped runs would start from a
+disturbance at the step instead of continuing the twin's simulation, and the bench's check that they are one
+simulation up to the step (twin_pre_max, 0.0000 ps in both runs above) would no longer hold. The three decks
+would save 26 of about 280 cycles (9 %) with a shared prefix.
