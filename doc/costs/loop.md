@@ -247,3 +247,39 @@ loads does not lock on band 11 at any preset tried here for a reason of the desi
 reproduced the doubled run's miss (drift 23.5875 mV, error_pp 2.4399 ps, start 50.96 ps, static 3.5545 ps), and
 band 10 / code 8 there (build/diag/f0w_b10, 720.5 s) locked (drift 0.3010 mV, error_pp 0.0460 ps, static
 1.0008 ps, start 39.87 ps, gain 0.0383, power 3.1036 mW).
+
+## The run cut at 42 ns (checked, not taken; commit 36308f5)
+
+The check with no simulation: each corner's run folder of CI's run of 0051b27 (spec/loop/CORNER/, schematic)
+copied to build/loopcut/CORNER/, its loop.txt cut after 42 ns and loop.params' tstop set to 4.2e-08, then
+`benches/loop_post.py --dir build/loopcut/CORNER` (the same figures as `--until 42` on the kept folder, at every
+corner). Then the deck itself at tt, both at once on one machine (load average 3 to 4 on 8 cores, one core each):
+`signoff sim signoff/patap.toml loop --corner tt_0p70v_25c --out build/signoff/loop-tt-before` on a clean checkout
+of commit 36308f5 (44 ns), and the same (out build/signoff/loop-tt-after) on that commit with benches/loop.sp's run
+and power window moved to 42 ns and 32 to 42 ns.
+
+| figure: 44 ns / cut at 42 ns | tt | ss 0 C | ss 100 C | ff 0 C | ff 100 C |
+|---|---|---|---|---|---|
+| start_error_ps (lock_start) | 43.1194 / 43.1194 | 44.3051 / 44.3051 | 42.4133 / 42.4133 | 47.0033 / 47.0033 | 43.8023 / 43.8023 |
+| static_error_ps (static_phase_error) | 0.0067 / 0.0690 | 1.8744 / 1.7819 | 2.8452 / 2.8146 | 2.1021 / 2.1349 | 2.5653 / 2.5862 |
+| error_pp_ps (lock test, under 1) | 0.2631 / 0.3487 | 0.3852 / 0.5233 | 0.1220 / 0.1784 | 0.1291 / 0.1951 | 0.0829 / 0.1240 |
+| final_error_ps | 0.0075 / 0.0701 | -1.8732 / -1.7803 | -2.8448 / -2.8141 | 2.1025 / 2.1355 | 2.5655 / 2.5866 |
+| vctl_drift_mv (lock test, at most 7) | 1.5277 / 2.0233 | 2.2071 / 2.9255 | 0.7454 / 1.0454 | 0.7928 / 1.1887 | 0.4442 / 0.6645 |
+| order_ok, locked (lock_typical, lock_corners) | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
+| settle_ns | 25.2187 / 24.9687 | 27.9793 / 27.4794 | 23.7344 / 23.4844 | 24.9602 / 24.9602 | 22.2141 / 22.2141 |
+| gain_fit | 0.0410 / 0.0412 | 0.0358 / 0.0360 | 0.0437 / 0.0438 | 0.0409 / 0.0410 | 0.0446 / 0.0446 |
+| power_mw (power, judged at tt; 34-44 / 32-42 ns) | 2.35184 / 2.35177 | 1.87812 / not run | 1.84055 / not run | 3.05809 / not run | 3.05852 / not run |
+
+The deck's own run at tt gave every figure of the cut waveform above to its last digit (so the cut reads what a
+42 ns run does) and the power 2.35177 mW against 2.35184; the 44 ns run reproduced CI's figures to the last digit.
+Cost at tt: 16144 time points against 16912, 426.4 s of user time (7.1 min wall) against 448.6 s (7.5 min), 0.95.
+
+Every corner still locks, the start error is the same and the static error moves by 0.02 to 0.09 ps, within its
+resolution of about 0.1 ps (section "ss_0p665v_0c, the slowest corner"). But the two lock tests' figures move
+well beyond theirs, toward their bounds: error_pp by +0.04 to +0.14 ps (+32 to +51 %) and the drift by +0.22 to
++0.72 mV (+32 to +50 %; ss 0 C 2.93 mV of 7), where a change of the time step from 2 to 3 ps moved them by 0.015 ps
+and 0.09 mV; settle_ns moves by up to two cycles. The window is read 2 ns earlier in a loop that is still settling,
+so these figures are of a less settled loop, not the same figures read more cheaply. Not taken: the cut saves
+about 5 % of the bench's run (22 s of user time at tt, under 2 core-minutes over five corners) and moves printed
+figures beyond their resolution; and with doubled wire loads (0.3 fF) the ss corners already fail the lock tests
+at 44 ns (doc/wire2x.md), where a shorter window would take the other corners nearer to their bounds too.
