@@ -113,10 +113,13 @@ START_TOL of its saved value (not for the first nominal run, whose saved bias ha
 pump and filter within the supply, the supply current under MAX_SUPPLY_A. A start with its free nodes guessed is
 solved by direct iteration alone, with KLU; one that does not solve or fails the check is run again from the saved
 state with Sparse (SOLVERS, deck TAG_sparse), then from 0 V for COLD_PERIODS (deck TAG_restart); a start at a vctl
-more than FAR_V from its saved state's, and a seed's first run, are solved by KLU with gmin stepping allowed
-(SOLVERS_FAR: KLU, then Sparse), then from 0 V. Each
-retry is printed and counted (the figure retries; at most MAX_RETRIES in the bench, then the bench fails); a run
-whose measurement fails fails the bench. Measured over the last WINDOW periods of each run: for each side
+more than FAR_V from its saved state's is solved by KLU with gmin stepping allowed (SOLVERS_FAR: KLU, then
+Sparse), then from 0 V. A seed's first run is solved by direct iteration (DC_SOLVER) from its own bias block, pump
+and filter solved alone with its offsets (dc_start: meas/mismatch.dc_deck, every other net held at the saved value;
+deck TAG_dc), its failure no retry (dc_start_misses counts them), then as a start far from its saved state (deck
+TAG_again, then TAG_sparse, TAG_restart). Each retry is printed and
+counted (the figure retries; at most MAX_RETRIES in the bench, then the bench fails); a run whose measurement fails
+fails the bench. Measured over the last WINDOW periods of each run: for each side
 (ph0..ph7 then fbb; phb0..phb7 then fb) and each edge (rising, falling) of the loaded phases, the eight spacings
 and their errors against the mean of the eight; a run fails when a spacing still moves by more than SETTLE_TOL over
 the window. A seed's spacing figure is its largest |error| over the two sides, two edges and eight spacings, from
@@ -127,18 +130,18 @@ over seeds of each seed's worst), spacing_nominal_ps (the same figure with no mi
 worst over seeds of the ph side's rising edges alone), worst_seed, seeds, vt_sigma_mv (the standard deviation of
 every offset applied, over every transistor and seed), vt_mean_mv, transistors (with an offset, per seed),
 vctl_lock_v, line_delay_ps (nominal, at vctl_lock_v), phase_edge_ps (the longest 20-80 % edge of the loaded
-phases in the nominal run), band, pump_code, retries (runs made again after a failed start), static_nominal_ps (the
-nominal circuit's |e*|), static_retries (runs of the static part made again), pump_points (points of the
-detector-and-pump deck run), own_points (the seeds' own points), curve_check_ps (the line's curve against the
-nominal's other held search runs of the lock band, when there are any), split_check_ps (above, over the
-split_check_seeds seeds whose macro charge at the lock point lies within SPLIT_NEAR of phase error of zero), then
-static_error_ps (the largest |e*| over the seeds: the
-row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb late, the line slow),
-static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl), static_undecided (0) and static_bound
-(0); with seeds undecided, as above (static_decided_seeds, the count of decided seeds, beside them). Each seed's e*,
-its balance vctl and its points (vctl, charge per cycle), the split's balance before its own points and each own
-point's e, ke and kd are printed on stderr for reading. Exits 1 when any run or
-measurement of the spacing part fails; the static part never changes the exit status.
+phases in the nominal run), band, pump_code, retries (runs made again after a failed start), dc_start_misses
+(seeds whose start from their own bias and pump failed), static_nominal_ps (the nominal circuit's |e*|),
+static_retries (runs of the static part made again), pump_points (points of the detector-and-pump deck run),
+own_points (the seeds' own points), curve_check_ps (the line's curve against the nominal's other held search runs
+of the lock band, when there are any), split_check_ps (above, over the split_check_seeds seeds whose macro
+charge at the lock point lies within SPLIT_NEAR of phase error of zero), then static_error_ps (the largest |e*|
+over the seeds: the row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb
+late, the line slow), static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl),
+static_undecided (0) and static_bound (0); with seeds undecided, as above (static_decided_seeds, the count of
+decided seeds, beside them). Each seed's e*, its balance vctl and its points (vctl, charge per cycle), the split's
+balance before its own points and each own point's e, ke and kd are printed on stderr for reading. Exits 1 when
+any run or measurement of the spacing part fails; the static part never changes the exit status.
 
     python3 benches/mismatch.py                 the bench (through signoff, with no argument)
     python3 benches/mismatch.py --only phase_buf --seeds 10
@@ -164,7 +167,8 @@ sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import (PH, PHASE_NETS, PHB, OutOfRange, apply_offsets, check_start,  # noqa: E402
-                           closed_macro, curve_at, curve_deck, curve_point, deck_body, detector_offset,
+                           closed_macro, curve_at, curve_deck, curve_point, dc_deck, dc_part, deck_body,
+                           detector_offset,
                            draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, offset_mask,
                            op_listing, period_table, pump_deck, pump_lines, pump_part, split_step, state_nets, summary,
                            tap_spacing, window_charge)
@@ -210,6 +214,15 @@ SOLVERS_FAR = [("klu", "klu"), ("", "sparse")]
                          # move the pump's amplifiers as far, is solved so too (seed 11 at tt did not solve
                          # directly with either solver)
 FAR_V = 0.06
+DC_SOLVER = "klu gminsteps=0 srcsteps=0"
+                         # a seed's first run: direct iteration alone, with KLU, from its own bias block, pump and
+                         # filter solved alone (dc_start), then SOLVERS_FAR. Gmin stepping starts every node of the
+                         # macro from 0 V: seeds 11 and 23 at tt took 8.1 and 12.7 s for the deck's start and two
+                         # time steps, against 0.4 s for the bias and pump deck and 0.6 s for the deck started from
+                         # it, whose operating point was gmin stepping's within 1e-7 V at every node (schematic, the
+                         # decks of CI's run of 0051b27 run alone). Not a direct start from the saved state first:
+                         # it failed for 14 seeds of 20 at tt, 5 of them after 6 to 15 s of ngspice's own further
+                         # tries (doc/costs/mismatch.md, section "The seeds' first operating points")
 WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
@@ -410,17 +423,30 @@ def main(argv=None):
         nets = state_nets(flat)
 
         retries = []
+        dc_misses = []          # seed runs whose start from their own bias and pump (dc_start) failed
         static_retries = []     # the static part's runs have a budget of their own, so that their failed starts
                                 # never take the spacing runs' retries
 
-        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False):
+        def dc_start(name, lines, state, vctl):
+            """{net: V} of the bias block, pump and filter of `lines` solved alone (meas/mismatch.dc_deck), every
+            other net held at the saved state's value, or None (said on stderr) where that deck fails."""
+            try:
+                body, solved = dc_deck(dc_part(lines), state, band, vctl, trim[16 * RATE_CODE + band])
+                vals, _ = run_deck(name, body, folder=folder, levels=(), need=[f"dc_{k}" for k in range(len(solved))])
+            except MeasError as exc:
+                print(f"{name}: the bias block, pump and filter alone did not solve ({exc})", file=sys.stderr)
+                return None
+            return {n: vals[f"dc_{k}"] for k, n in enumerate(solved)}
+
+        def run(tag, lines, vctl, periods, start, snap=True, tol=START_TOL, far=False, dc_first=False):
             """One run of the macro: start None (every net at 0 V, COLD_PERIODS) or (state, guess) of an earlier run.
             snap: print the state at the run's last rising clock edge (for a later run). tol: check_start's bound on
             a bias net's distance from the saved state (None after the first run from 0 V, whose bias had not
             settled). Returns measure()'s figures with state and guess (the free nodes of its operating point, None
             for a run from 0 V), q, the pump's net charge per cycle into the held vctl over the last WINDOW periods,
             and wave (the waveform table's path) and periods. far: the run's vctl lies more than FAR_V from the saved
-            state's (SOLVERS_FAR)."""
+            state's (SOLVERS_FAR). dc_first: first from the bias block, pump and filter solved alone (dc_start), by
+            direct iteration (DC_SOLVER); where that fails, the solvers of far or not."""
             need = [f"state_{i}" for i in range(len(nets))] if snap else []
 
             def deck(name, p, st, options):
@@ -431,12 +457,28 @@ def main(argv=None):
                                  save=("i(vvctl)",), probes=PHASE_NETS)
 
             listing, name = None, tag
-            if start is not None:
+            if start is not None and dc_first and start[1]:
+                # from the seed's own bias block, pump and filter solved alone, by direct iteration; a failure is no
+                # retry: the start then goes on as a far one
+                dc = dc_start(f"{tag}_dc", lines, start[0], vctl)
+                try:
+                    if dc is None:
+                        raise MeasError("no start from the bias block, pump and filter alone")
+                    vals, text = run_deck(tag, deck(tag, periods, ({**start[0], **dc}, start[1]), DC_SOLVER),
+                                          folder=folder, levels=(), need=need)
+                    listing = op_listing(text)
+                    check_start(listing, start[0], vdd, tol, MAX_SUPPLY_A)
+                except MeasError as exc:
+                    listing = None
+                    dc_misses.append(tag)
+                    print(f"{tag}: the start from its own bias and pump failed ({exc}); not a retry",
+                          file=sys.stderr)
+            if start is not None and listing is None:
                 # with the free nodes guessed, the operating point solves by direct iteration, or not at all
                 # (then the other solver is tried); without them it may need gmin stepping
                 tries = (SOLVERS_FAR if far else SOLVERS) if start[1] else [("", "")]
                 for k, (options, solver) in enumerate(tries):
-                    name = tag if k == 0 else f"{tag}_{solver}"
+                    name = (f"{tag}_again" if dc_first else tag) if k == 0 else f"{tag}_{solver}"
                     try:
                         vals, text = run_deck(name, deck(name, periods, start, options), folder=folder,
                                               levels=(), need=need)
@@ -779,8 +821,9 @@ def main(argv=None):
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
             lines = apply_offsets(flat, devices, off)
-            # a seed's offsets move the pump's amplifiers far from the nominal's guesses: SOLVERS_FAR
-            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True)
+            # a seed's offsets move the pump's amplifiers far from the nominal's guesses: its own bias and pump
+            # solved alone first (dc_first), then SOLVERS_FAR
+            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True, dc_first=True)
             guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)
@@ -848,6 +891,7 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"retries = {len(retries)}")
+    print(f"dc_start_misses = {len(dc_misses)}")
     print(f"static_retries = {len(static_retries)}")
     print(f"pump_points = {st['runs']}")
     print(f"own_points = {st['own']}")

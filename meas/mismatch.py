@@ -347,14 +347,7 @@ def state_nets(flat_lines):
     nets = []
     seen = set()
     for ln in flat_lines:
-        tok = ln.split()
-        if tok[0][0].lower() == "n":
-            nodes = tok[1:5]
-        elif tok[0][0].lower() in "cr":
-            nodes = tok[1:3]
-        else:
-            nodes = [t for t in tok[1:-1] if "=" not in t]
-        for n in nodes:
+        for n in element_nets(ln):
             if n not in HELD and n not in seen:
                 seen.add(n)
                 nets.append(n)
@@ -633,6 +626,94 @@ def closed_macro(netlist_path, root):
     return lines, inner + outer, owner
 
 
+
+# ---- A seed's start: its bias block, pump and filter solved alone first ----
+# A seed's offsets move the pump's replica and servo amplifiers far from the nominal's operating point, so its first
+# run's operating point, started from the nominal's state, does not solve directly and went through gmin stepping,
+# which starts every node of the whole macro from 0 V (about 7 s at tt). The nets that the operating point solves
+# (is_bias_net, is_pump_net) depend only on the bias block, the pump and the filter and on the nets that the deck
+# holds (.ic, the sources): solved alone with the seed's offsets, every other net held at the saved state's value,
+# they give the whole deck guesses from which it solves directly. The whole deck's operating point is still the
+# one that its run starts from: these are guesses (.nodeset), not held values.
+DC_PATHS = ("xdut.xbias", "xdut.xcp", "xdut.xlf")
+
+
+def element_nets(line):
+    """The nets of one flat element line: a transistor's four, a capacitor's or resistor's two, else every token
+    between the name and the last that is not a parameter."""
+    tok = line.split()
+    kind = tok[0][0].lower()
+    if kind == "n":
+        return tok[1:5]
+    if kind in "cr":
+        return tok[1:3]
+    return [t for t in tok[1:-1] if "=" not in t]
+
+
+def cells_part(flat_lines, paths):
+    """The flat lines of the devices, capacitors and resistors whose path lies inside one of paths (instance paths
+    of the flat macro), with whatever offsets the lines carry. MeasError when one of them has no line."""
+    out, seen = [], set()
+    for ln in flat_lines:
+        name = ln.split(None, 1)[0].lower()
+        if len(name) < 3 or name[1] != "." or name[0] not in "ncr":
+            continue
+        for p in paths:
+            if name[2:].startswith(p + "."):
+                out.append(ln)
+                seen.add(p)
+    missing = [p for p in paths if p not in seen]
+    if missing:
+        raise MeasError(f"the flat macro has no element inside {', '.join(missing)}")
+    return out
+
+
+def dc_part(flat_lines):
+    """The flat lines of the bias block, the pump and the filter alone (inside xdut.xbias, xdut.xcp or xdut.xlf):
+    cells_part."""
+    return cells_part(flat_lines, DC_PATHS)
+
+
+def dc_deck(part_lines, state, band, vctl, code, vdd_expr="{vdd}"):
+    """(deck body, solved nets): the operating point of dc_part's lines with the bench's sources that reach them
+    (the supplies, iref's current, vctl held, the band and pump code bits, cp_en on and lf_rst off, as drive_lines
+    and pump_lines give them), every other net that they touch held by a source at the saved state's value, solved
+    with KLU and gmin stepping allowed. The solved nets (is_bias_net or is_pump_net) are printed as dc_K = V in the
+    order of the list returned. MeasError when a held net has no finite value in the state."""
+    solved, held = [], []
+    for ln in part_lines:
+        for n in element_nets(ln):
+            if n in HELD or n in solved or n in held:
+                continue
+            (solved if is_bias_net(n) or is_pump_net(n) else held).append(n)
+    if not solved:
+        raise MeasError("the bias block, pump and filter have no net to solve")
+    bad = [n for n in held if n not in state or not np.isfinite(state[n])]
+    if bad:
+        raise MeasError(f"no saved value for the held net(s) {', '.join(bad[:4])}")
+    bits = [(int(band) >> i) & 1 for i in range(4)]
+    lines = [
+        f".param vctl_hold = {vctl:.6f}",
+        f"vdd vdd 0 {vdd_expr}",
+        "vddb vddb 0 {vdd}",
+        "vvctl xdut.vctl 0 {vctl_hold}",
+        "ven en vdd 0",
+        "vrstb rstb vdd 0",
+        "iref vddb iref dc 10u",
+    ] + [f"vband{i} band{i} {'vdd' if b else '0'} 0" for i, b in enumerate(bits)] + pump_lines(code)
+    lines += [f"vdch{k} {n} 0 {state[n]:.6f}" for k, n in enumerate(held)]
+    lines += list(part_lines) + [
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for k, n in enumerate(solved):
+        lines += [f"let dc_{k} = v({n})", f'echo "dc_{k} = $&dc_{k}"']
+    lines += [DONE_LINE, ".endc"]
+    return "\n".join(lines) + "\n", solved
+
+
 def pump_lines(code):
     """The pump's code bits icp0..icp3 (from the macro's supply, as the band bits), cp_en on, lf_rst off."""
     if not isinstance(code, (int, np.integer)) or not 0 <= int(code) <= 15:
@@ -704,21 +785,9 @@ PUMP_INPUTS = ("phb0", "xdut.fb")   # the detector's reference (pref = phb0) and
 
 def pump_part(flat_lines):
     """The flat lines of the detector, the pump and the filter alone (devices, capacitors and resistors whose path
-    lies inside xdut.xpfd, xdut.xcp or xdut.xlf), with whatever offsets the lines carry. MeasError when one of the
-    three has no line."""
-    out, seen = [], set()
-    for ln in flat_lines:
-        name = ln.split(None, 1)[0].lower()
-        if len(name) < 3 or name[1] != "." or name[0] not in "ncr":
-            continue
-        for p in PUMP_CELLS:
-            if name[2:].startswith(p + "."):
-                out.append(ln)
-                seen.add(p)
-    missing = [p for p in PUMP_CELLS if p not in seen]
-    if missing:
-        raise MeasError(f"the flat macro has no element inside {', '.join(missing)}")
-    return out
+    lies inside xdut.xpfd, xdut.xcp or xdut.xlf), with whatever offsets the lines carry (cells_part). MeasError when
+    one of the three has no line."""
+    return cells_part(flat_lines, PUMP_CELLS)
 
 
 def period_table(t, v, t_from, period):

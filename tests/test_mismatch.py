@@ -489,6 +489,10 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
         return names, cols, t
 
     def fake_run_deck(tag, body, folder=None, need=(), levels=None):
+        if '\necho "dc_0 = $&dc_0"' in body:              # a seed's bias block, pump and filter alone
+            made.append((tag, "dc"))
+            nets = [ln.split("v(", 1)[1][:-1] for ln in body.splitlines() if ln.startswith("let dc_")]
+            return {f"dc_{k}": DC_V + 0.01 * k for k in range(len(nets))}, ""
         if "\nbfb xdut.fb" in body:
             made.append((tag, "pump"))
             if tag in bad_pumps:
@@ -528,6 +532,37 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     return bench, made
 
 
+DC_V = 0.5     # the synthetic bias and pump deck's first solved net; each next one 10 mV higher
+
+
+def test_bench_starts_a_seed_from_its_own_bias_and_pump(monkeypatch, tmp_path, capsys):
+    # each seed's bias and pump deck (dc_part made to find the macro's pump line) gives the guesses of its first run,
+    # which starts by direct iteration: no retry, no miss. Then the same with seed 23's run failing: one miss, and
+    # the far start as before (seed23_again), still no retry
+    for bad, misses, seq in ((set(), 0, ["seed23_dc", "seed23"]),
+                             ({"seed23"}, 1, ["seed23_dc", "seed23", "seed23_again"])):
+        bench, made = _bench(monkeypatch, tmp_path, bad_starts=bad)
+        monkeypatch.setattr(bench, "dc_part", lambda lines: [ln for ln in lines if ln.startswith("N.xdut.xcp.")])
+        bodies, inner = {}, bench.run_deck
+
+        def spy(tag, body, **kw):
+            bodies[tag] = body
+            return inner(tag, body, **kw)
+        monkeypatch.setattr(bench, "run_deck", spy)
+        assert _main(bench, 2) == 0
+        out, err = capsys.readouterr()
+        assert [m[0] for m in made if m[0].startswith("seed23") and m[1] != "pump"] == seq
+        assert f"dc_start_misses = {misses}" in out and "retries = 0" in out
+        assert ("seed11_dc", "dc") in made
+        options = {tag: opt for tag, _, opt in bench.decks}
+        assert options["seed23"] == ".options method=trap klu gminsteps=0 srcsteps=0"
+        # the pump line's one solved net, the bias net vbcp: the dc deck's value (DC_V) is the seed deck's guess,
+        # where a far start has the saved state's
+        assert "let dc_0 = v(xdut.vbcp)" in bodies["seed23_dc"] and "let dc_1" not in bodies["seed23_dc"]
+        assert f"v(xdut.vbcp)={DC_V:.6f}" in bodies["seed23"]
+    assert f"v(xdut.vbcp)={DC_V:.6f}" not in bodies["seed23_again"] and "v(xdut.vbcp)=" in bodies["seed23_again"]
+
+
 def _main(bench, n_seeds, vctl=0.3, band=5, argv=()):
     """The bench's main on its first n_seeds seeds, its band search started at band and its lock search
     (meas.mismatch.find_lock) standing at vctl at once: one nominal run there (the bench itself has no switch for
@@ -543,22 +578,27 @@ def _main(bench, n_seeds, vctl=0.3, band=5, argv=()):
 
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23", "seed23_sparse", "seed37"})
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed23_again", "seed23_sparse", "seed37_again"})
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
-    # the first run from 0 V (not measured), then each run from a saved state; seed 23's false start is run again
-    # with Sparse, then from 0 V; seed 37's with Sparse
+    # the first run from 0 V (not measured), then each run from a saved state; with no bias block in the macro no
+    # seed starts from its own bias and pump (no retry), so each goes on as a far start: seed 23's false start is run
+    # again with Sparse, then from 0 V; seed 37's with Sparse
     macro = [m for m in made if m[1] != "pump"]
-    assert macro == [("start", True), ("nominal0", False), ("curve", "curve"), ("seed11", False), ("seed23", False),
-                     ("seed23_sparse", False), ("seed23_restart", True), ("seed37", False), ("seed37_sparse", False)]
-    assert "seed23: the start from the saved state failed" in err and "iref = -4224 V" in err
+    assert macro == [("start", True), ("nominal0", False), ("curve", "curve"), ("seed11_again", False),
+                     ("seed23_again", False), ("seed23_sparse", False), ("seed23_restart", True),
+                     ("seed37_again", False), ("seed37_sparse", False)]
+    assert "seed23: the start from its own bias and pump failed" in err and "not a retry" in err
+    assert "seed23_dc: the bias block, pump and filter alone did not solve" in err
+    assert "seed23_again: the start from the saved state failed" in err and "iref = -4224 V" in err
     assert "retry 1 of at most 4: run again from the saved state with sparse" in err
     assert "seed23_sparse: the start" in err and f"retry 2 of at most 4: run again from 0 V for {bench.COLD_PERIODS} periods" in err
     assert "retries = 3" in out and "seeds = 3" in out and "static_retries = 0" in out
+    assert "dc_start_misses = 3" in out                      # no bias block: no seed's dc start
     assert "spacing_error_ps = 2.000" in out                 # RISE's worst error, 2 ps (a factor of 2 fails)
     options = {tag: opt for tag, _, opt in bench.decks}
     assert options["curve"] == ".options method=trap klu"     # the curve's far starts: gmin stepping allowed
-    assert options["seed11"] == ".options method=trap klu"       # a seed's first run: gmin stepping allowed
+    assert options["seed11_again"] == ".options method=trap klu"   # a far start: gmin stepping allowed
     assert options["seed23_sparse"] == ".options method=trap"
     assert options["nominal0"] == options["seed23_restart"] == ".options method=trap"  # no guesses: gmin allowed
 
@@ -628,12 +668,12 @@ def test_bench_takes_no_lock_point(monkeypatch, tmp_path, capsys, args):
 
 
 def test_bench_fails_when_the_retries_run_out(monkeypatch, tmp_path, capsys):
-    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11", "seed11_sparse", "seed23", "seed23_sparse",
-                                                            "seed37"})
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts={"seed11_again", "seed11_sparse", "seed23_again",
+                                                            "seed23_sparse", "seed37_again"})
     assert _main(bench, 4) == 1
     out, err = capsys.readouterr()
     assert "spacing_error_ps" not in out
-    assert "seed37: the start from the saved state failed" in err and "no retry left (4 used" in err
+    assert "seed37_again: the start from the saved state failed" in err and "no retry left (4 used" in err
     assert [m[0] for m in made if m[1] is True] == ["start", "seed11_restart", "seed23_restart"]
 
 
@@ -1165,3 +1205,44 @@ def test_mismatch_loop_from_ns_skips_a_late_start(tmp_path, capsys):
     for bad in ("1", "19"):                                     # before the release, or no window left after it
         assert ml.main(base + ["--from-ns", bad]) == 1
         assert "--from-ns" in capsys.readouterr().err
+
+
+# ---- a seed's start: its bias block, pump and filter solved alone ----
+
+DC_LINES = ["N.xdut.xbias.n1 xdut.vbn xdut.vbn 0 0 nmos_rvt nfin=4 delvtrand=2e-3",
+            "N.xdut.xin.n1 a xdut.vbn 0 0 nmos_rvt", "C.xdut.xcp.cw1 xdut.xcp.dum 0 1f",
+            "N.xdut.xcp.n1 xdut.vctl xdut.up xdut.xcp.dum 0 nmos_rvt", "R.xdut.xlf.r1 xdut.vctl xdut.xlf.m 1k",
+            "N.xdut.xpfd.n1 xdut.up phb0 0 0 nmos_rvt", "x.xdut.xcpx 0 vdd a b KIT"]
+
+
+def test_dc_part_keeps_the_bias_pump_and_filter():
+    from meas.mismatch import dc_part
+    assert dc_part(DC_LINES) == [DC_LINES[0], DC_LINES[2], DC_LINES[3], DC_LINES[4]]   # offsets kept, pfd out
+    with pytest.raises(MeasError, match="xdut.xbias"):
+        dc_part(DC_LINES[1:])
+    with pytest.raises(MeasError, match="xdut.xlf"):
+        dc_part(DC_LINES[:4])
+
+
+def test_dc_deck_solves_bias_and_pump_nets_and_holds_the_rest():
+    from meas.mismatch import dc_deck, dc_part
+    state = {"xdut.vbn": 0.61, "xdut.xcp.dum": 0.41, "xdut.up": 0.02, "xdut.xlf.m": 0.3, "a": 0.7}
+    body, solved = dc_deck(dc_part(DC_LINES), state, 6, 0.35, 9)
+    cards = body.splitlines()
+    assert solved == ["xdut.vbn", "xdut.xcp.dum", "xdut.xlf.m"]      # bias and pump nets, in the order met
+    assert "vdch0 xdut.up 0 0.020000" in cards                        # the detector's output held at its state
+    assert not any(c.startswith("vdch") and ("vbn" in c or "dum" in c or " a " in c) for c in cards)
+    assert ".param vctl_hold = 0.350000" in cards and "vvctl xdut.vctl 0 {vctl_hold}" in cards
+    assert "vicp0 icp0 vdd 0" in cards and "vicp1 icp1 0 0" in cards and "vicp3 icp3 vdd 0" in cards  # code 9
+    assert "vband1 band1 vdd 0" in cards and "vband0 band0 0 0" in cards                            # band 6
+    assert "op" in cards and ".options klu" in cards
+    assert cards.index('echo "dc_1 = $&dc_1"') > cards.index("let dc_1 = v(xdut.xcp.dum)")
+    assert DC_LINES[0] in cards and DC_LINES[5] not in cards
+
+
+def test_dc_deck_fails_without_a_held_value():
+    from meas.mismatch import dc_deck, dc_part
+    with pytest.raises(MeasError, match="xdut.up"):
+        dc_deck(dc_part(DC_LINES), {"xdut.vbn": 0.6}, 6, 0.35, 9)
+    with pytest.raises(MeasError, match="xdut.up"):
+        dc_deck(dc_part(DC_LINES), {"xdut.up": float("nan")}, 6, 0.35, 9)

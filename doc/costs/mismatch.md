@@ -113,3 +113,38 @@ seeds decided: +0.30 ps nominal; seeds 11 -18.81, 37 -19.79, 53 -13.94, 67 +5.58
 +5.07, 127 +7.31, 131 +8.33, 151 -4.56, 181 +10.27, 191 +7.15, and 199 +55.78 ps at vctl 0.0466 V (a balance
 near the lower rail). Undecided: 23, 41, 83, 173 (a steady cycle-to-cycle spread of 0.86 to 3.11 ps after running
 on), 101, 149, 163 (a start that did not solve once the bench's four retries were spent: retries = 4).
+
+## The seeds' first operating points
+
+A seed's offsets move the pump's replica and servo amplifiers far from the nominal's operating point, so its first
+run, started from the nominal's saved state, solved by gmin stepping, which starts every node of the macro from
+0 V. The cut: the seed's bias block, pump and filter solved alone first, with its offsets, every other net held at
+the saved state's value (meas/mismatch.dc_deck, deck seedN_dc), and the whole deck started from those levels as
+guesses by direct iteration with KLU (benches/mismatch.py, DC_SOLVER); where that fails (dc_start_misses counts
+it, no retry) the start goes on as before (deck seedN_again, then Sparse, then from 0 V). The whole deck's
+operating point is still the one its run starts from.
+
+Runs (schematic), both at once on one machine, one core each, nothing else running but the tests for their
+first five minutes: `signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c -j 1 --out OUT` under
+`/usr/bin/time`, before on commit fd8cd29's tree (the bench as in CI's run of 0051b27), cut on commit d1b0299's tree with this
+section's change (its cells, benches and meas/ the same as fd8cd29's but for the change).
+
+| tt_0p70v_25c | before | cut |
+|---|---|---|
+| spacing_error_ps, spacing_median_ps, spacing_nominal_ps, spacing_ph_rise_ps | 11.244, 6.339, 2.369, 7.802 | the same |
+| static_error_ps, static_median_ps, static_nominal_ps, split_check_ps | 56.854, 20.476, 0.296, 0.716 | the same |
+| worst_seed, static_worst_seed, static_worst_vctl_v | 181, 163, 0.0339 | the same |
+| vt_sigma_mv, vt_mean_mv, static_decided_seeds | 15.033, -0.115, 20 | the same |
+| retries, static_retries | 1, 1 | the same |
+| dc_start_misses | (none) | 1 (seed 181, which then took Sparse as before) |
+| pump_points | 162 | 164 |
+| each seed's worst spacing error | | the same for all 20 seeds |
+| each seed's static error | | the same for 19 seeds; seed 37 -1.25 ps against -1.28 |
+| the 20 seeds' first runs (their first deck's start to its waveform's end) | 233.1 s | 173.2 s |
+| user time, wall | 658.2 s, 11:01 | 592.7 s, 9:56 |
+
+The seeds' runs start from levels within about 1e-7 V of gmin stepping's, so their waveforms differ in the last
+digits; the static part's search, which steps from them, took other points at seeds 11, 37 and 131 (two points
+more in all) and moved seed 37's balance by 0.03 ps, within the search's resolution; no row's figure moved. The
+cut takes 10 % of the bench's user time at tt (65 s), about 5 core-minutes over the five corners if the other
+corners save as much (not measured there). Taken.
