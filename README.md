@@ -39,7 +39,7 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of commit 0051b27 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of commit 8c35518 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Made by CI's run of commit 0051b27 (`bash .ci/run` on a clean clone with ../shar
 | bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 35.13 | 36.62 | model |
 | supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.056 | model |
 | cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
-| random_jitter | <= 1 ps (stretch) | none | none | none | none | none | model |
+| random_jitter | <= 1 ps (stretch) | 0.2969 | 0.3515 | 0.3937 | 0.2178 | 0.3032 | model |
 | model_agreement | <= 20 % | 33.84 | 27.75 | 31.14 | 41.74 | 36.01 | model and schematic |
 | tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
 | static_phase_error_mismatch | <= 5 ps | 56.85 | 53.79 | 66.8 | 63.83 | 62.53 | schematic |
