@@ -283,3 +283,12 @@ so these figures are of a less settled loop, not the same figures read more chea
 about 5 % of the bench's run (22 s of user time at tt, under 2 core-minutes over five corners) and moves printed
 figures beyond their resolution; and with doubled wire loads (0.3 fF) the ss corners already fail the lock tests
 at 44 ns (doc/wire2x.md), where a shorter window would take the other corners nearer to their bounds too.
+
+## The loop run's time in CI's run of 8c35518
+
+The same deck (44 ns at 3 ps, KLU) took 5.0 to 5.2 minutes of wall a corner in CI's run of 8c35518, every run on a
+core of its own (`python3 tools/run_costs.py` on its run folder), under the aim of about 7 minutes of one core;
+10.5 to 10.8 minutes in CI's run of 1ac46a4, 11.0 to 12.0 in cae8cba's. No change of the deck since accounts for
+it: that run's machine ran every bench in about half the time of 0051b27's (README, "What a sign-off costs"), so the
+aim is met there by the machine, not by a cut; on a machine like the earlier one a run would take about 10 minutes
+again.
