@@ -104,7 +104,7 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit 8c35518 unless a line names another run:
+those of CI's run of commit e5559a8 unless a line names another run:
 
 - spec:model_agreement: model and transistors differ by 27.8 to 41.7 % on the 10 ps step (20 % allowed), lower
   bounds at three corners: the transistors' static error moves with vctl, which the model's one detector offset
@@ -116,9 +116,9 @@ those of CI's run of commit 8c35518 unless a line names another run:
 - spec:model_agreement_decided: the step bench's agree_pct is a lower bound at tt, ss 0 C and ff 100 C.
 - doubled_wire_load_run: with every wire load doubled, lock_corners fails at both slow corners (the pump
   follower's offset near the lock points) and the mismatch bench leaves seeds undecided; four follower attempts.
-- bench_cost: a whole signoff run takes 209.2 core-minutes, its four faults' runs among them, against an aim of
-  about 200; three attempts recorded.
-- ci_time: CI takes 42.3 minutes against an aim of 30 on 8 cores; three attempts recorded.
+- bench_cost: a whole signoff run takes 230.3 core-minutes (209.2 in the run before), its four faults' runs
+  among them, against an aim of about 200; three attempts recorded.
+- ci_time: CI takes 44.1 minutes (42.3 in the run before) against an aim of 30 on 8 cores; three attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula, which transistor runs confirm at tt and
   ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps: make ripple on the cells of
   5aeb164, doc/ripple.md).
@@ -132,35 +132,37 @@ those of CI's run of commit 8c35518 unless a line names another run:
 
 ## What a sign-off costs
 
-CI's run of commit 8c35518 (`bash .ci/run` on a clean clone, 8 cores, nothing else running) took 42.3 minutes
-(2540 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 42.0 minutes of wall (2517 s) and 209.2
-core-minutes (aim: about 200), the tests 5.4 minutes beside it (1035 passed, 2 listed misses). The rows took 23.9
-minutes of wall (the report's spec check, 1433 s), then the four planted faults, each caught, 18.0 minutes
-(its fault check, 1079 s). Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on
+CI's run of commit e5559a8 (`bash .ci/run` on a clean clone, 8 cores, nothing else running) took 44.1 minutes
+(2647 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 43.8 minutes of wall (2625 s) and 230.3
+core-minutes (aim: about 200), the tests 5.9 minutes beside it (1035 passed, 2 listed misses). The rows took 27.8
+minutes of wall (the report's spec check, 1666 s), then the four planted faults, each caught, 16.0 minutes
+(its fault check, 958 s). Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on
 faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners (5.3 to 6.8 each) | bandwidth_low, 10.548 MHz at tt | 30.7 |
-| cp_steering_up_dn_swapped | loop at tt | lock_typical, 0 | 5.9 |
-| flow_no_derate | flow | flow_derate, 0 % | 5.2 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 6.1 |
+| cp_trim_bits_swapped | model, five corners (5.2 to 5.5 each) | bandwidth_low, 10.548 MHz at tt | 26.7 |
+| cp_steering_up_dn_swapped | loop at tt | lock_typical, 0 | 4.2 |
+| flow_no_derate | flow | flow_derate, 0 % | 3.8 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 4.5 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 4.2 | 4.2 |
-| logic |  |  |  |  | 4.0 | 4.0 |
-| loop | 5.2 | 5.2 | 5.1 | 5.0 | 5.1 | 25.6 |
-| mismatch | 9.3 | 8.5 | 7.5 | 7.0 | 9.2 | 41.5 |
-| model | 5.3 | 5.3 | 5.2 | 5.0 | 5.2 | 26.0 |
-| step | 10.1 | 8.4 | 10.2 | 8.6 | 10.3 | 47.6 |
-| tuning | 2.4 | 2.1 | 3.2 | 3.2 | 2.8 | 13.6 |
-| all |  |  |  |  |  | 162.4 |
+| flow |  |  |  |  | 4.4 | 4.4 |
+| logic |  |  |  |  | 4.3 | 4.3 |
+| loop | 6.0 | 6.0 | 6.0 | 5.7 | 6.1 | 29.8 |
+| mismatch | 10.1 | 8.9 | 8.9 | 8.4 | 10.8 | 47.2 |
+| model | 6.3 | 6.3 | 6.3 | 6.1 | 6.7 | 31.6 |
+| step | 12.5 | 10.5 | 13.3 | 11.5 | 12.9 | 60.6 |
+| tuning | 3.1 | 2.9 | 3.2 | 3.2 | 2.8 | 15.2 |
+| all |  |  |  |  |  | 193.0 |
 
-The same benches took about twice as long in CI's run of 0051b27 (420.5 core-minutes, 70.9 minutes, two faults
+The same circuits and benches in CI's run of 8c35518 on the same machine an hour before: 42.3 minutes, 209.2
+core-minutes (the rows 23.9 minutes, the faults 18.0), so a whole run's cost moves by about 10 % between two runs.
+They took about twice as long in CI's run of 0051b27 (420.5 core-minutes, 70.9 minutes, two faults
 fewer), on the machine of that day: the two cuts taken since (the pump's shared operating point, the mismatch
 seeds' starts, about 9 core-minutes between them, estimated from their runs at tt) account for little of it, the machine for the
 rest, so a cut is compared with the bench before it on one machine, side by side (doc/costs/).

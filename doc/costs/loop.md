@@ -292,3 +292,4 @@ core of its own (`python3 tools/run_costs.py` on its run folder), under the aim 
 it: that run's machine ran every bench in about half the time of 0051b27's (README, "What a sign-off costs"), so the
 aim is met there by the machine, not by a cut; on a machine like the earlier one a run would take about 10 minutes
 again.
+In CI's run of e5559a8 an hour later, the same machine and deck: 5.7 to 6.1 minutes a corner.
