@@ -5,7 +5,7 @@
 #   make model      the blocks measured at one corner, then the loop model (bench model)
 #   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
 #   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
-#   make mismatch-diag  the mismatch bench through signoff with a diagnostic's arguments (MM_ARGS, into MM_TAG's folder)
+#   make mismatch-diag  the mismatch bench through signoff with a narrowed draw (benches/mismatch_diag.py, MM_ARGS, into MM_TAG's folder)
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
 #   make rbias      the bias's own bench through signoff at one corner (CORNER, RBIAS_ARGS): operating point, bandwidth, line slope
@@ -76,14 +76,14 @@ tuning model step mismatch: venv built-netlists
 	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # A diagnostic of the mismatch bench through signoff (MM_ARGS, e.g. "--only cp" or "--only-inst xin,xbn0,xbfb"): a copy
-# of signoff/patap.toml in build/ whose mismatch command takes the arguments from an entry of [vars], set by -D.
-# The sign-off configuration itself passes none.
+# of signoff/patap.toml in build/ whose mismatch command is benches/mismatch_diag.py (the bench's run with a narrowed
+# draw) with the arguments from an entry of [vars], set by -D. The sign-off bench benches/mismatch.py takes none.
 MM_TAG ?= diag
 mismatch-diag: venv built-netlists
 	mkdir -p build
-	sed -e 's#^command = "python3 benches/mismatch.py"$$#command = "python3 benches/mismatch.py $$mmargs"#' \
+	sed -e 's#^command = "python3 benches/mismatch.py"$$#command = "python3 benches/mismatch_diag.py $$mmargs"#' \
 	  -e '0,/^\[library\]/s//[vars]\nmmargs = ""\n\n[library]/' signoff/patap.toml > build/mismatch-$(MM_TAG).toml
-	grep -q 'benches/mismatch.py $$mmargs"' build/mismatch-$(MM_TAG).toml
+	grep -q 'benches/mismatch_diag.py $$mmargs"' build/mismatch-$(MM_TAG).toml
 	signoff sim build/mismatch-$(MM_TAG).toml mismatch --corner $(CORNER) -D "mmargs=$(MM_ARGS)" \
 	  --out build/signoff/mismatch-$(MM_TAG)-$(CORNER)
 

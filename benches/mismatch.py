@@ -143,18 +143,11 @@ decided seeds, beside them). Each seed's e*, its balance vctl and its points (vc
 balance before its own points and each own point's e, ke and kd are printed on stderr for reading. Exits 1 when
 any run or measurement of the spacing part fails; the static part never changes the exit status.
 
-    python3 benches/mismatch.py                 the bench (through signoff, with no argument)
-    python3 benches/mismatch.py --only phase_buf --seeds 10
-                                                a diagnostic: offsets on the named cells' transistors alone
-    python3 benches/mismatch.py --only-inst xin,xbn0,xbfb
-                                                a diagnostic: offsets on the transistors inside the named
-                                                instances of the flattened macro alone (paths below xdut)
-The lock point's search and the static part are always run: no switch gives the bench a lock point or leaves a
-part out. The diagnostics only narrow which offsets are applied or how many seeds run, and say so on stderr; with
---only or --only-inst every seed's draw is the full run's (every transistor drawn in the same order) and only the
-selected transistors keep theirs, so that runs of several selections add up against the full run's seeds; a name
-that selects no transistor fails the bench. signoff runs the bench without them (signoff/patap.toml), and a run
-with fewer seeds prints its seed count, which the row mismatch_seeds judges.
+    python3 benches/mismatch.py                 the bench (through signoff; it takes no argument)
+The lock point's search and the static part are always run, on every seed and every transistor: no switch gives the
+bench a lock point, leaves a part out, or narrows the draw (argparse refuses any argument). The diagnostics that
+narrow which offsets are applied or how many seeds run are benches/mismatch_diag.py's, which runs this bench's
+run_bench() with its selection; signoff runs this file (signoff/patap.toml).
 """
 import argparse
 import os
@@ -380,21 +373,19 @@ def static_verdict(static, failed):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch")
-    sel = ap.add_mutually_exclusive_group()
-    sel.add_argument("--only", default=None, help="offsets only on the transistors of these cells (comma-separated; "
-                     "a diagnostic: signoff runs the bench without it)")
-    sel.add_argument("--only-inst", default=None, help="offsets only on the transistors inside these instances of "
-                     "the flattened macro (comma-separated paths below xdut, e.g. xin,xbn0,xbfb or xdl.xs1; a "
-                     "diagnostic: signoff runs the bench without it)")
-    ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first N seeds (a diagnostic)")
-    args = ap.parse_args(argv)
-    only = args.only.split(",") if args.only is not None else None
-    only_inst = args.only_inst.split(",") if args.only_inst is not None else None
-    if not 1 <= args.seeds <= len(SEEDS):
-        print(f"mismatch: FAIL: --seeds {args.seeds} is not within 1 .. {len(SEEDS)}", file=sys.stderr)
-        return 1
-    seeds = SEEDS[:args.seeds]
+    """The sign-off bench: every seed of SEEDS, every transistor's offset. It takes no argument (argparse refuses
+    any, exit 2): the diagnostics that narrow the draw are benches/mismatch_diag.py's."""
+    ap = argparse.ArgumentParser(description="bench mismatch: tap spacing and static error under mismatch (no "
+                                 "argument; diagnostics: benches/mismatch_diag.py)")
+    ap.parse_args(argv)
+    return run_bench(SEEDS)
+
+
+def run_bench(seeds, only=None, only_inst=None):
+    """The bench on `seeds` (a list of SEEDS' seeds); only / only_inst (lists of cell names / instance paths, at
+    most one of them given) keep the offsets of those transistors alone (meas/mismatch.offset_mask), each seed's
+    draw the full run's: a diagnostic's selection, which main() never passes. Prints the figures; returns the exit
+    status."""
     try:
         folder = run_folder()
         netlist = env_path("SIGNOFF_NETLIST")

@@ -563,10 +563,10 @@ def test_bench_starts_a_seed_from_its_own_bias_and_pump(monkeypatch, tmp_path, c
     assert f"v(xdut.vbcp)={DC_V:.6f}" not in bodies["seed23_again"] and "v(xdut.vbcp)=" in bodies["seed23_again"]
 
 
-def _main(bench, n_seeds, vctl=0.3, band=5, argv=()):
+def _main(bench, n_seeds, vctl=0.3, band=5, argv=(), diag=False):
     """The bench's main on its first n_seeds seeds, its band search started at band and its lock search
     (meas.mismatch.find_lock) standing at vctl at once: one nominal run there (the bench itself has no switch for
-    either)."""
+    either). diag: benches/mismatch_diag.py's main with argv on that bench instead of the bench's own."""
     bench.SEEDS = bench.SEEDS[:n_seeds]
     bench.band_for = lambda cscale, temp: band
 
@@ -574,7 +574,18 @@ def _main(bench, n_seeds, vctl=0.3, band=5, argv=()):
         delay_of(vctl)
         return vctl, None, None
     bench.find_lock = at_vctl
+    if diag:
+        return _diag().main(list(argv), bench=bench)
     return bench.main(list(argv))
+
+
+def _diag():
+    """benches/mismatch_diag.py as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_diag", os.path.join(ROOT, "benches", "mismatch_diag.py"))
+    diag = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(diag)
+    return diag
 
 
 def test_bench_retries_a_false_start_and_counts_it(monkeypatch, tmp_path, capsys):
@@ -631,29 +642,53 @@ def test_bench_static_seeds_in_either_order_pick_the_largest(monkeypatch, tmp_pa
     assert "static_error_ps = 5.500" in out and "static_signed_ps = -5.500" in out and "static_worst_seed = 37" in out
 
 
-def test_bench_only_inst_selects_the_instances_and_fails_on_an_unknown_one(monkeypatch, tmp_path, capsys):
+def test_diag_only_inst_selects_the_instances_and_fails_on_an_unknown_one(monkeypatch, tmp_path, capsys):
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert _main(bench, 2, argv=["--only-inst", "xcp,xlf"]) == 0
+    assert _main(bench, 2, argv=["--only-inst", "xcp,xlf"], diag=True) == 0
     out, err = capsys.readouterr()
     assert "transistors = 2" in out and "offsets only on xcp (1 transistors), xlf (1 transistors): 2 of 6" in err
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert _main(bench, 2, argv=["--only-inst", "xcp,xnone"]) == 1
+    assert _main(bench, 2, argv=["--only-inst", "xcp,xnone"], diag=True) == 1
     out, err = capsys.readouterr()
     assert "instance xnone: no transistor" in err and "spacing_error_ps" not in out
     assert not [m for m in made if m[0].startswith("seed")]         # it fails before any seed is run
-    with pytest.raises(SystemExit):                                 # by cell and by instance at once: refused
-        bench.main(["--only", "cp", "--only-inst", "xcp"])
+    with pytest.raises(SystemExit) as exc:                          # by cell and by instance at once: refused
+        _diag().main(["--only", "cp", "--only-inst", "xcp"], bench=bench)
+    assert exc.value.code == 2
 
 
-def test_bench_seeds_diagnostic_runs_the_first_seeds_and_refuses_a_bad_count(monkeypatch, tmp_path, capsys):
+def test_diag_only_selects_a_cell_and_the_bench_alone_applies_every_offset(monkeypatch, tmp_path, capsys):
+    # the synthetic macro's six transistors all belong to rbias: --only rbias keeps all six, the bench's own run
+    # applies all six too
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-    assert _main(bench, 20, argv=["--seeds", "3"]) == 0
+    assert _main(bench, 2, argv=["--only", "rbias"], diag=True) == 0
+    out, err = capsys.readouterr()
+    assert "transistors = 6" in out and "offsets only on rbias (6 transistors): 6 of 6 (a diagnostic)" in err
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert _main(bench, 2) == 0
+    out, err = capsys.readouterr()
+    assert "transistors = 6" in out and "offsets only on" not in err
+
+
+def test_diag_seeds_runs_the_first_seeds_and_refuses_a_bad_count(monkeypatch, tmp_path, capsys):
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    assert _main(bench, 20, argv=["--seeds", "3"], diag=True) == 0
     out, _ = capsys.readouterr()
     assert "seeds = 3" in out
     for bad in ("0", "21"):
         bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
-        assert _main(bench, 20, argv=["--seeds", bad]) == 1
+        assert _main(bench, 20, argv=["--seeds", bad], diag=True) == 1
         assert made == []
+
+
+@pytest.mark.parametrize("args", [["--only", "pfd"], ["--only-inst", "xcp"], ["--seeds", "3"]])
+def test_bench_takes_no_selection(monkeypatch, tmp_path, capsys, args):
+    # the sign-off bench cannot narrow the draw: argparse refuses a diagnostic's argument (exit 2), nothing is run
+    bench, made = _bench(monkeypatch, tmp_path, bad_starts=set())
+    with pytest.raises(SystemExit) as exc:
+        bench.main(args)
+    assert exc.value.code == 2 and "unrecognized arguments" in capsys.readouterr().err
+    assert made == []
 
 
 @pytest.mark.parametrize("args", [["--band", "5", "--vctl", "0.3"], ["--vctl", "0.3"], ["--band", "5"]])

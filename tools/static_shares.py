@@ -5,11 +5,12 @@
         [--full full] [--sum cp,pfd,...] [--markdown]
 
 Each argument LABEL=PATH names a run: PATH is a signoff run folder (its one spec/mismatch/CORNER/command.log) or a
-log file of benches/mismatch.py (its stderr and stdout). From each log: the line's curve (the line 'curve: ...'), the
-nominal detector's gain (the line 'grid: ...'), the nominal circuit's signed e* and its charge at the lock point (the
-line 'nominal: static error ...'), each seed's signed e*, balance vctl and charge at the lock point (the lines
-'seed S: static error ...', the first of their points), the seeds that failed ('seed S: static error: FAIL: ...'),
-and the bench's figures (static_error_ps and the rest).
+log file (its stderr and stdout) of benches/mismatch.py or of its diagnostic benches/mismatch_diag.py, whose
+selections (--only, --only-inst; `make mismatch-diag`) make the runs of the shares. From each log: the line's curve
+(the line 'curve: ...'), the nominal detector's gain (the line 'grid: ...'), the nominal circuit's signed e* and
+its charge at the lock point (the line 'nominal: static error ...'), each seed's signed e*, balance vctl and charge
+at the lock point (the lines 'seed S: static error ...', the first of their points), the seeds that failed ('seed S:
+static error: FAIL: ...'), and the bench's figures (static_error_ps and the rest).
 
 Prints, for each run: the seeds decided and undecided, sigma (the sample standard deviation, n - 1, of the decided
 seeds' signed e*), their mean, the worst |e*| with its seed and balance vctl, the median |e*|, the nominal's e*, the
