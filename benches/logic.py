@@ -44,6 +44,9 @@ parameter file missing) exits non-zero and prints no figure.
 
     python3 benches/logic.py [--params-tt FILE] [--extra FILE ...] [--out DIR]
     python3 benches/logic.py --cold-start PARAMS.json --rate GHZ [--out DIR]   one cold start: lock_time_us
+Every argument is for use outside signoff: in signoff's environment (any of SIGNOFF_VARS set) the bench refuses
+any argument (argparse's error, exit 2), so that no given file takes the place of the run's own typical
+measurement, of the recorded slow and fast sets or of the trim table, and no single cold start stands for the cases.
 """
 from __future__ import annotations
 
@@ -244,6 +247,9 @@ def parse_reset_log(text):
             + counts["port_check_false_reports"])
 
 
+SIGNOFF_VARS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")   # set in a signoff run
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="bench logic (see the module text)")
     ap.add_argument("--params-tt", help="the typical parameter file (default: measured in a signoff run, else "
@@ -255,6 +261,10 @@ def main(argv=None):
     ap.add_argument("--cold-start", metavar="PARAMS", help="one cold start on this parameter file")
     ap.add_argument("--rate", type=float, help="its input rate, GHz")
     args = ap.parse_args(argv)
+    given = sys.argv[1:] if argv is None else list(argv)
+    under = [v for v in SIGNOFF_VARS if os.environ.get(v)]
+    if given and under:
+        ap.error(f"in a signoff run ({', '.join(under)} set) the bench takes no argument; given: {' '.join(given)}")
     venv_python()
     sys.path[:0] = [ROOT, LOGIC]
     import checks

@@ -352,6 +352,21 @@ def test_committed_sets_name_their_runs():
         assert f"signoff sim signoff/patap.toml model --corner {corner}` on commit " in run
 
 
+@pytest.mark.parametrize("var", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"])
+@pytest.mark.parametrize("args", [["--params-tt", "P.json"], ["--extra"], ["--cold-start", "P.json", "--rate", "4"],
+                                  ["--table", "T.memh"], ["--out", "D"]])
+def test_bench_under_signoff_takes_no_argument(tmp_path, var, args):
+    # in signoff's environment a given typical set (or any other argument) would take the place of the run's own
+    # measurement: refused by argparse (exit 2) before anything runs, no figure; the same arguments outside
+    # signoff are taken (the tests above and below run them)
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env[var] = str(tmp_path / "x")
+    r = subprocess.run([sys.executable, BENCH] + args, capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 2, r.stderr[-2000:]
+    assert f"in a signoff run ({var} set) the bench takes no argument; given: {' '.join(args)}" in r.stderr
+    assert "failures =" not in r.stdout and "lock_time_us" not in r.stdout and "typical parameters" not in r.stdout
+
+
 def test_bench_missing_params_fails(tmp_path):
     # the bench must stop on the missing file, name it, exit 2 and print no figure
     missing = str(tmp_path / "none.json")
