@@ -8,9 +8,9 @@ Inputs, in the run folder (--dir, else $SIGNOFF_DIR, else the current folder):
 Prints `name = number`:
   start_error_ps, static_error_ps, error_pp_ps, final_error_ps, order_ok, vctl_drift_mv, locked, settle_ns,
   gain_fit
-(definitions in meas/loop.py). locked = 1 only when, over the window, the error varies by under 1 ps, the static
-error is within the specification's 5 ps, vctl's fitted drift is within 7 mV and the taps are in order; when it
-prints 0 it says on stderr which of them failed. The deck prints the power itself.
+(definitions in meas/loop.py). locked = 1 only when, over the window, the error varies by under 1 ps, vctl's
+fitted drift is within 7 mV and the taps are in order (the lock rows' definition; the static error is judged by its
+own row, not by locked); when it prints 0 it says on stderr which of them failed. The deck prints the power itself.
 Anything that can't be computed exits 1 with a message on stderr. A run whose error never settles within the run
 is a measured result, not a failed measurement: it prints the other figures (locked = 0 among them, since the
 window's error then wanders by 1 ps or more), leaves settle_ns out, and says so on stderr.

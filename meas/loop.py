@@ -28,13 +28,9 @@ tap samplers' outputs). Edges are rising crossings of vdd/2.
   the cycle's phb0 edge, so that the pump's kick inside a cycle averages out), a straight line fitted to those
   means against the cycle number, and that line's change from the window's first cycle to its last (V, signed;
   printed as a magnitude, vctl_drift_mv).
-- locked: all four of
+- locked: what the lock rows define (lock_typical, lock_corners: over the last 40 reference cycles the
+  reference-to-last-tap error varies by under 1 ps and the samplers read the right tap order), all three of
   error_pp < PP_LIMIT (1 ps): the error has stopped moving;
-  static_error <= STATIC_LIMIT (5 ps): the specification's static phase error limit. The bound is on the
-    specification's own quantity (the buffered input tap against the buffered last tap, one period apart), so a
-    loop that rests where the phases miss the specification is not called locked; a fraction of the period (T/16
-    = 15.6 ps, half a tap spacing) would call a loop locked that rests three times further off than the
-    specification allows;
   |vctl_drift| <= VCTL_DRIFT_LIMIT (7 mV over the window): the control has stopped moving. 7 mV moves the line by
     at most 1 ps, the error's own bound, at the largest fine-tune gain of the bench's preset bands at their lock
     points (142 ps/V at ss 100 C, band 2, and ff 100 C, band 9; 114 to 142 ps/V over the five corners, from the
@@ -42,6 +38,9 @@ tap samplers' outputs). Edges are rising crossings of vdd/2.
     rest even when the error it leaves looks still. A pump slewing on a 40 ps error moves vctl by several mV a
     cycle, hundreds over the window;
   order_ok: the taps in order.
+  The static error is not one of them: its own row (static_phase_error) judges static_error_ps, and this module
+  reads no limit of the specification. A loop that rests still, in order, far from its lock point is locked by
+  this definition and fails that row.
 - settle: the simulation time of the first cycle after which |e - final_error| stays under 1 ps
   (None when the last cycle is still outside it). It compares with the window's own mean, so a window that still
   decays makes it read early: the lock tests, not settle, tell a loop at rest.
@@ -64,7 +63,6 @@ SAMPLERS = ("smp0", "smp1", "smp2", "smp3")
 SIGNALS = ("phb0", "fb", "vctl") + SAMPLERS
 
 PP_LIMIT = 1e-12        # s: lock = error varying by under 1 ps over the window
-STATIC_LIMIT = 5e-12    # s: lock = static error within the specification's static phase error limit
 VCTL_DRIFT_LIMIT = 7e-3  # V: lock = vctl's fitted drift over the window within 7 mV (1 ps of line delay at lock)
 SETTLE_TOL = 1e-12      # s: settled = within 1 ps of the final mean
 HYST_FRAC = 0.1         # edge hysteresis, as a share of vdd, against glitches around vdd/2
@@ -293,7 +291,7 @@ def _param(params, name, integer=False):
 
 
 def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_frac=HYST_FRAC,
-                 static_limit=STATIC_LIMIT, drift_limit=VCTL_DRIFT_LIMIT):
+                 drift_limit=VCTL_DRIFT_LIMIT):
     """All figures of one lock run.
 
     waves: {"time", "phb0", "fb", "vctl", "smp0".."smp3": arrays} (as read_waves gives); phb0 is the detector's
@@ -372,8 +370,6 @@ def analyse_loop(waves, params, pp_limit=PP_LIMIT, settle_tol=SETTLE_TOL, hyst_f
     why = []
     if not error_pp < pp_limit:
         why.append(f"error_pp {error_pp * 1e12:.3f} ps >= {pp_limit * 1e12:g} ps")
-    if not static <= static_limit:
-        why.append(f"static error {static * 1e12:.3f} ps > {static_limit * 1e12:g} ps")
     if not abs(drift) <= drift_limit:
         why.append(f"vctl drift {drift * 1e3:+.3f} mV over the window, beyond {drift_limit * 1e3:g} mV")
     if not order_ok:

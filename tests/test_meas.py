@@ -553,21 +553,29 @@ def test_post_truncated_run_fails(tmp_path):
     assert p.returncode != 0 and "tstop" in p.stderr and not figs
 
 
-# --- lock means lock: the static error within the specification's 5 ps and a control at rest, besides a still
-# --- error and the taps in order
+# --- lock means lock as the lock rows define it: a still error, a control at rest and the taps in order; the static
+# --- error is printed for its own row and does not decide lock
 
-@pytest.mark.parametrize("static,locked", [(4.9, 1), (5.1, 0), (51.6, 0)])
+@pytest.mark.parametrize("static", [4.9, 5.1, 51.6])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_static_offset_sets_lock(static, locked, sign):
-    # the error holds still and the taps are in order: only the static error decides
+def test_static_offset_leaves_lock_to_the_other_tests(static, sign):
+    # the error holds still and the taps are in order: locked whatever the static error, which is measured
     waves, params, _, _ = make_run(e=sign * static * PS)
     res = analyse_loop(waves, params)
     fig = res.figures()
     assert fig["static_error_ps"] == pytest.approx(static, abs=1e-3)
     assert res.static_error_signed / PS == pytest.approx(sign * static, abs=1e-3)
     assert fig["error_pp_ps"] == pytest.approx(0.0, abs=1e-3) and fig["order_ok"] == 1
-    assert fig["locked"] == locked
-    assert any("static error" in w for w in res.unlocked_because) == (not locked)
+    assert fig["locked"] == 1 and res.unlocked_because == ()
+
+
+def test_static_offset_with_a_moving_error_is_not_locked():
+    # the same 51.6 ps offset with the error still moving by 2 ps over the window: not locked, for the error alone
+    e = -51.6 + np.r_[np.zeros(30), np.linspace(0.0, 2.0, 20)]
+    waves, params, _, _ = make_run(e=e * PS)
+    res = analyse_loop(waves, params)
+    assert res.figures()["locked"] == 0
+    assert len(res.unlocked_because) == 1 and res.unlocked_because[0].startswith("error_pp 2.000 ps")
 
 
 @pytest.mark.parametrize("drift_mv,locked", [(3.0, 1), (6.5, 1), (7.5, 0), (12.0, 0)])
@@ -623,7 +631,7 @@ def test_vctl_drift_bad_input_fails():
 @pytest.mark.parametrize("case,want", [
     ("loop_drift", {"locked": 0, "vctl_drift_mv": 12.0, "error_pp_ps": 0.6, "final_error_ps": 3.3,
                     "static_error_ps": 3.3, "order_ok": 1}),
-    ("loop_offset", {"locked": 0, "vctl_drift_mv": 0.0, "error_pp_ps": 0.0, "final_error_ps": -51.6,
+    ("loop_offset", {"locked": 1, "vctl_drift_mv": 0.0, "error_pp_ps": 0.0, "final_error_ps": -51.6,
                      "static_error_ps": 51.6, "order_ok": 1}),
 ])
 def test_post_written_cases_known_answers(tmp_path, case, want):
@@ -633,7 +641,7 @@ def test_post_written_cases_known_answers(tmp_path, case, want):
     assert p.returncode == 0, p.stderr
     for name, val in want.items():
         assert figs[name] == pytest.approx(val, abs=1e-3), name
-    assert "locked = 0:" in p.stderr
+    assert ("locked = 0:" in p.stderr) == (want["locked"] == 0)
 
 
 def test_post_until_reads_a_shorter_run(tmp_path):

@@ -44,8 +44,8 @@ CASE_TEXT = {
     "loop_offset": (
         "# A test case (tests/test_meas.py reads it), a loop resting off its lock point: fb rises 51.6 ps before\n"
         "# phb0 at every cycle (error_pp 0, final_error -51.6 ps, static error 51.6 ps), vctl holds 0.35 V, the\n"
-        "# samplers read 0 1 1 0. Known answers: static_error_ps = 51.6, vctl_drift_mv = 0, locked = 0 (the static\n"
-        "# error alone is over the specification's 5 ps).\n"),
+        "# samplers read 0 1 1 0. Known answers: static_error_ps = 51.6, vctl_drift_mv = 0, locked = 1 (the error\n"
+        "# holds still, the control too and the taps are in order; the static error is its own row's to judge).\n"),
 }
 TABLE_TEXT = {"loop_drift": "the loop run of loop_drift.params (a drifting control)",
               "loop_offset": "the loop run of loop_offset.params (a loop resting off its lock point)"}
