@@ -144,9 +144,8 @@ def main(argv=None):
             more = model_lines(a.params, a.table, fig, point, blocks)
             lines += more
     except (MeasError, OSError, ValueError) as exc:
-        print(f"ripple_post: FAIL: {exc}", file=sys.stderr)
-        return 1
-    except Exception as exc:  # a parameter file the model refuses (ParamsError, TrimError) is a failure too
+        # ValueError holds the model's refusals too (model.params.ParamsError, model.trim.TrimError); any other
+        # exception is a bug of this script and ends it with its traceback
         print(f"ripple_post: FAIL: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     print(f"# ripple run {run}: transistors (schematic), window {fig['window_from'] * 1e9:.1f} .. "

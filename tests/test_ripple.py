@@ -154,7 +154,26 @@ def test_post_prints_figures_and_fails_on_a_garbled_run(tmp_path, capsys):
     with open(tmp_path / "loop.txt", "a") as f:
         f.write("1.0 garbled\n")
     assert ripple_post.main(["--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert f"ripple_post: FAIL: MeasError: {tmp_path / 'loop.txt'}: garbled data" in err and " = " not in out
     assert ripple_post.main(["--dir", str(tmp_path / "none")]) == 1
+    out, err = capsys.readouterr()
+    assert f"ripple_post: FAIL: MeasError: {tmp_path / 'none' / 'loop.params'}: no such file" in err
+    assert " = " not in out
+
+
+def test_post_does_not_hide_a_bug_as_a_failed_run(tmp_path, monkeypatch):
+    # an exception that is no failure of the run or of its inputs (here a TypeError from the analysis) is the
+    # script's bug: it ends the script with its traceback, not with a FAIL line and exit 1
+    (tmp_path / "loop.params").write_text("vdd = 0.7\n")
+    (tmp_path / "loop.txt").write_text("time v(ck_p)\n0 0\n1e-12 0\n")
+    monkeypatch.setattr(ripple_post, "read_waves", lambda *a: {})
+
+    def broken(waves, params):
+        raise TypeError("a bug")
+    monkeypatch.setattr(ripple_post, "analyse_ripple", broken)
+    with pytest.raises(TypeError, match="a bug"):
+        ripple_post.main(["--dir", str(tmp_path)])
 
 
 def test_deck_edits_match_the_loop_deck_once_each():
