@@ -654,7 +654,8 @@ def test_diag_only_inst_selects_the_instances_and_fails_on_an_unknown_one(monkey
     assert not [m for m in made if m[0].startswith("seed")]         # it fails before any seed is run
     with pytest.raises(SystemExit) as exc:                          # by cell and by instance at once: refused
         _diag().main(["--only", "cp", "--only-inst", "xcp"], bench=bench)
-    assert exc.value.code == 2
+    assert exc.value.code == 2 and "argument --only-inst: not allowed with argument --only" in capsys.readouterr().err
+    assert not [m for m in made if m[0].startswith("seed")]
 
 
 def test_diag_only_selects_a_cell_and_the_bench_alone_applies_every_offset(monkeypatch, tmp_path, capsys):

@@ -242,22 +242,30 @@ def test_dc_ac_body_sweeps_the_supply_and_ends_with_the_done_line():
     assert body.rstrip().endswith('echo "deck_done = 1"\n.endc'.rstrip())
 
 
-def test_the_bench_fails_without_its_inputs(tmp_path, monkeypatch):
-    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(k, raising=False)
-    with pytest.raises(MeasError):
-        rb.main([])                                               # no run folder
-    with pytest.raises(MeasError):
-        rb.main(["--dir", str(tmp_path)])                         # no header or netlist
-    h = tmp_path / "h.spice"
-    n = tmp_path / "n.spice"
-    h.write_text("* header\n")
-    n.write_text(RBIAS)
-    with pytest.raises(MeasError):                                # no vdd
-        rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n)])
-    with pytest.raises(MeasError):                                # a corner with no lock point
-        rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n), "--vdd", "0.7",
-                 "--corner", "xx_0p70v_25c"])
-    with pytest.raises(MeasError):                                # vctl beyond the supply
-        rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n), "--vdd", "0.7",
-                 "--band", "6", "--vctl", "0.9"])
+def test_the_bench_fails_without_its_inputs(tmp_path):
+    # benches/rbias.py writes --header and --netlist into os.environ (SIGNOFF_HEADER, SIGNOFF_NETLIST): each
+    # variable is set through monkeypatch first, so that its undo puts back the state from before the test (unset
+    # where it was unset), checked after the block; delenv alone records nothing for a variable that is not set
+    keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    before = {k: os.environ.get(k) for k in keys}
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        for k in keys:
+            monkeypatch.setenv(k, "")
+            monkeypatch.delenv(k)
+        with pytest.raises(MeasError):
+            rb.main([])                                               # no run folder
+        with pytest.raises(MeasError):
+            rb.main(["--dir", str(tmp_path)])                         # no header or netlist
+        h = tmp_path / "h.spice"
+        n = tmp_path / "n.spice"
+        h.write_text("* header\n")
+        n.write_text(RBIAS)
+        with pytest.raises(MeasError):                                # no vdd
+            rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n)])
+        with pytest.raises(MeasError):                                # a corner with no lock point
+            rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n), "--vdd", "0.7",
+                     "--corner", "xx_0p70v_25c"])
+        with pytest.raises(MeasError):                                # vctl beyond the supply
+            rb.main(["--dir", str(tmp_path), "--header", str(h), "--netlist", str(n), "--vdd", "0.7",
+                     "--band", "6", "--vctl", "0.9"])
+    assert {k: os.environ.get(k) for k in keys} == before
