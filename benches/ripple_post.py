@@ -8,7 +8,9 @@ specification's 20 mVpp 5 MHz ripple, and, with --params, the model's at the sam
 Reads loop.txt and loop.params that the ripple deck (tools/ripple_deck.py: benches/loop.sp with the ripple) wrote in
 the run folder (--dir, else $SIGNOFF_DIR, else the current folder) and prints `name = number` (meas/ripple.py has
 the definitions), in ps, mV and mVpp: tap_pp_ps (the fitted pk-pk at the last tap, fbb against the clock input),
-tap_pp_20mvpp_ps (the same scaled to 20 mVpp), tap_raw_pp_ps, tap_resid_rms_ps, tap_resid_max_ps, vdd_pp_mv,
+tap_pp_20mvpp_ps (the same scaled to 20 mVpp), beside them the raw pk-pk, max - min of the last tap's deviation
+(tap_raw_pp_ps and tap_raw_pp_20mvpp_ps: the fit reads the ripple's fundamental alone, and where the response is
+not linear, as at ff 100 C, the raw pk-pk stands above it), tap_resid_rms_ps, tap_resid_max_ps, vdd_pp_mv,
 vctl_mean_v, vctl_min_v, vctl_max_v, vctl_pp_mv, static_error_ps (signed, the window's mean), error_pp_ps,
 order_ok, order_bad_cycles.
 --params: the model bench's parameter set of the same corner (model.params.Params) and the trim table: the band
@@ -47,7 +49,8 @@ def transistor_lines(fig):
     ps, mv = 1e12, 1e3
     return [
         ("tap_pp_ps", fig["tap_pp"] * ps), ("tap_pp_20mvpp_ps", fig["tap_pp_20mvpp"] * ps),
-        ("tap_raw_pp_ps", fig["tap_raw_pp"] * ps), ("tap_resid_rms_ps", fig["tap_resid_rms"] * ps),
+        ("tap_raw_pp_ps", fig["tap_raw_pp"] * ps), ("tap_raw_pp_20mvpp_ps", fig["tap_raw_pp_20mvpp"] * ps),
+        ("tap_resid_rms_ps", fig["tap_resid_rms"] * ps),
         ("tap_resid_max_ps", fig["tap_resid_max"] * ps), ("tap_edges", fig["tap_edges"]),
         ("vdd_pp_mv", fig["vdd_pp"] * mv), ("vdd_mean_v", fig["vdd_mean"]),
         ("vctl_mean_v", fig["vctl_mean"]), ("vctl_min_v", fig["vctl_min"]), ("vctl_max_v", fig["vctl_max"]),

@@ -15,9 +15,11 @@ tstop and ripple_hz.
 - sine_fit: least squares of y = c + a cos(2 pi f t) + b sin(2 pi f t) at the ripple's known frequency: the fitted
   pk-pk 2 sqrt(a^2 + b^2), its phase, and the residual (rms and largest). Over one whole period the three basis
   functions are orthogonal, so the fit reads the ripple's fundamental alone.
-- Figures: tap_pp (the fit's pk-pk of d: the deterministic jitter at the last tap), tap_raw_pp (max - min of d),
-  vdd_pp (the fit's pk-pk of the supply, read from the waveform), tap_pp scaled to 20 mVpp (tap_pp_20mvpp: the
-  specification's ripple; the run's is close to it, and the jitter is linear in so small a ripple), vctl's mean,
+- Figures: tap_pp (the fit's pk-pk of d: the deterministic jitter at the last tap, the ripple's fundamental
+  alone), tap_raw_pp (max - min of d: the whole response, its harmonics and residual in; where the response is
+  not linear in the supply, as at ff 100 C, it stands above tap_pp), vdd_pp (the fit's pk-pk of the supply, read
+  from the waveform), tap_pp and tap_raw_pp scaled to 20 mVpp (tap_pp_20mvpp, tap_raw_pp_20mvpp: the
+  specification's ripple; the run's is close to it, so the scale is close to 1), vctl's mean,
   least, greatest and fitted pk-pk, the detector's mean error over the window (static error, t_fb - t_phb0 less a
   period with the pairing of meas.loop.tap_errors) and its fitted pk-pk, and order_ok (the samplers' one-period
   pattern, meas.loop.EXPECTED_ORDER, at every cycle of the window).
@@ -157,6 +159,7 @@ def analyse_ripple(waves, params):
         "tap_resid_max": fit.resid_max, "tap_phase_rad": fit.phase, "tap_delay": median, "tap_edges": int(d.size),
         "vdd_pp": vfit.pp, "vdd_mean": vfit.mean, "vdd_phase_rad": vfit.phase, "vdd_resid_rms": vfit.resid_rms,
         "tap_pp_20mvpp": fit.pp * SPEC_VPP / vfit.pp,
+        "tap_raw_pp_20mvpp": float(d.max() - d.min()) * SPEC_VPP / vfit.pp,
         "vctl_mean": float(vctl_w.mean()), "vctl_min": float(vctl_w.min()), "vctl_max": float(vctl_w.max()),
         "vctl_pp": cfit.pp,
         "static_error": float(err.mean()), "error_pp": efit.pp, "error_raw_pp": float(err.max() - err.min()),

@@ -37,12 +37,15 @@ def square(t, rises, scale):
     return np.interp(t, knots_t, knots_v) * scale
 
 
-def run(jitter_pp=2e-12, vdd_pp=0.020, static=1.5e-12, phase=0.3, smp=(0, 0, 1, 0), err_pp=0.0):
+def run(jitter_pp=2e-12, vdd_pp=0.020, static=1.5e-12, phase=0.3, smp=(0, 0, 1, 0), err_pp=0.0, second_pp=0.0):
+    """A synthetic ripple run: the last tap's deviation jitter_pp / 2 cos(y) + second_pp / 2 cos(2 y), y the
+    ripple's phase at the tap's edge less `phase` (second_pp: a second harmonic, a response that is not a sine)."""
     t = np.arange(0.0, TSTOP + 0.5e-12, 1e-12)
     vdd = VDD + vdd_pp / 2 * np.sin(2 * np.pi * F_RIP * t)
     ck_edges = np.arange(40e-12, TSTOP, T)
     delay = 280e-12
-    tap_edges = ck_edges + delay + jitter_pp / 2 * np.cos(2 * np.pi * F_RIP * (ck_edges + delay) - phase)
+    y = 2 * np.pi * F_RIP * (ck_edges + delay) - phase
+    tap_edges = ck_edges + delay + jitter_pp / 2 * np.cos(y) + second_pp / 2 * np.cos(2 * y)
     ref_edges = ck_edges + 30e-12
     fb_edges = ref_edges + T + static + err_pp / 2 * np.cos(2 * np.pi * F_RIP * (ref_edges + T))
     waves = {"time": t, "ck_p": square(t, ck_edges, VDD), "fbb": square(t, tap_edges, vdd),
@@ -99,6 +102,23 @@ def test_ripple_run_known_answer_factor_two_and_sign():
     assert analyse_ripple(w, p)["static_error"] == pytest.approx(-2e-12, abs=0.05e-12)
 
 
+def test_ripple_run_raw_pk_pk_of_a_response_that_is_not_a_sine():
+    # cos y + 0.5 cos 2y (ps): the fit reads the fundamental alone, 2 ps; the raw pk-pk is 1.5 (at y = 0) less
+    # -0.75 (at cos y = -1/2), 2.25 ps. A pure sine has both equal; half the run's ripple doubles both at 20 mVpp
+    w, p = run(jitter_pp=2e-12, second_pp=1e-12)
+    f = analyse_ripple(w, p)
+    assert f["tap_pp"] == pytest.approx(2e-12, rel=0.02)
+    assert f["tap_raw_pp"] == pytest.approx(2.25e-12, rel=0.01)
+    assert f["tap_raw_pp_20mvpp"] == pytest.approx(2.25e-12, rel=0.01)
+    w, p = run(jitter_pp=2e-12)
+    f = analyse_ripple(w, p)
+    assert f["tap_raw_pp"] == pytest.approx(2e-12, rel=0.01) and f["tap_pp"] == pytest.approx(2e-12, rel=0.02)
+    w, p = run(jitter_pp=2e-12, second_pp=1e-12, vdd_pp=0.010)
+    f = analyse_ripple(w, p)
+    assert f["tap_raw_pp"] == pytest.approx(2.25e-12, rel=0.01)
+    assert f["tap_raw_pp_20mvpp"] == pytest.approx(4.5e-12, rel=0.015)
+
+
 def test_ripple_run_error_ripple_and_wrong_order():
     w, p = run(err_pp=3e-12)
     assert analyse_ripple(w, p)["error_pp"] == pytest.approx(3e-12, rel=0.03)
@@ -150,6 +170,8 @@ def test_post_prints_figures_and_fails_on_a_garbled_run(tmp_path, capsys):
     assert ripple_post.main(["--dir", str(tmp_path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(out["tap_pp_ps"]) == pytest.approx(2.0, rel=0.02)
+    assert float(out["tap_raw_pp_ps"]) == pytest.approx(2.0, rel=0.01)
+    assert float(out["tap_raw_pp_20mvpp_ps"]) == pytest.approx(2.0, rel=0.01)
     assert float(out["vdd_pp_mv"]) == pytest.approx(20.0, rel=0.005)
     with open(tmp_path / "loop.txt", "a") as f:
         f.write("1.0 garbled\n")
