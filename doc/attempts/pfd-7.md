@@ -58,8 +58,9 @@ overlap 24.6 ps) the ends fall 0.12 ps apart, and a larger set-node equaliser (1
 reset, the less the equalisers make the two ends one.
 
 At ss 0 C the bench decides no seed with this cell (its detector-and-pump deck starts while this cell's up and dn
-are mid-edge there), a regression against the cell before; the same deck run by hand from the PFD's state before
-the edge settled from its second cycle (doc/failures/pfd-mismatch-ss0-start-mid-edge.md), so a start of that deck
+are mid-edge there), a regression against the cell before; the same deck (nominal_bal_p1_on.sp of that run, run
+again outside the bench with ngspice; the record gives no command line) from the PFD's state before the edge settled
+from its second cycle (doc/failures/pfd-mismatch-ss0-start-mid-edge.md), so a start of that deck
 where no detector output switches would likely remove it (one point checked); the bench is not this cell's and was not changed.
 
 Not run: the sensitivity bench's full run at ff 0 C, ss 0 C and ff 100 C, any run with the doubled wire load, the

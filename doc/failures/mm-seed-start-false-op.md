@@ -11,8 +11,10 @@ started with iref at 0.42 to 0.45 V and about 3 mA from vdd.
 Cause: the bench took iref for a net that a source holds (a current source feeds it), so a start gave the operating
 point no value for it, neither held nor guessed: Newton started it at 0 V, direct iteration failed, and gmin
 stepping ended on a false solution for that draw of offsets. The 230 internal nodes of the two kit clock buffers
-had no guess either, which is why every start went through gmin stepping (about 10 s of each 30 s seed run: the
-bench's deck by hand with the transient cut to one step).
+had no guess either, which is why every start went through gmin stepping (about 10 s of each 30 s seed run: a
+seed's deck of the bench run again outside it with its transient cut to one step; the record does not name which
+seed's deck, its folder or the command; the bench of 9b5e88f wrote each seed's deck as seedS.sp in its run folder
+and ran it there with `ngspice -b seedS.sp`, meas/spice.py's run_deck).
 
 Fix: iref is a state net with a first guess like the bias block's own nets (with that alone, seed 37 at tt started
 with iref at 0.454 V and gave 4.27 ps). The kit buffers' internal nodes get an earlier run's operating point as
@@ -25,4 +27,5 @@ printed and counted in the figure retries (at most four in the bench), and a run
 Why both solvers: from the guesses, the start of seed 53 at ss_0p665v_0c did not solve with KLU (gmin and source
 stepping failed after 65 s, 'Transient op failed, timestep too small'), and Sparse solved it directly; the start
 of seed 163 at ss_0p665v_100c went through Sparse's gmin and source stepping (100 s), and KLU solved it directly
-(the bench's decks by hand, schematic). With direct iteration alone, each of these fails in 3 to 7 s.
+(schematic: those seeds' decks of the bench, seed53.sp and seed163.sp in the bench's naming of 9b5e88f, run again
+outside it with each solver on their .options line; the record names neither the run folders nor the command). With direct iteration alone, each of these fails in 3 to 7 s.

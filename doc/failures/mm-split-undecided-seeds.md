@@ -21,7 +21,9 @@ search inside a bracket trusted the model's zero with no bound on how slowly the
 
 Fix (commit 9c1dd9e): a point whose fb changes its level at the start by more than a tenth of vdd guesses the
 detector's state (.nodeset) instead of holding it, and a failed start is tried again with it guessed, then with KLU
-(the deck of seed 151's point solved at once so, by hand); a point that runs on runs 9 periods and is judged on the
+(the deck of seed 151's point, run again outside the bench with the detector guessed, solved at once so: in the
+bench of 3ee41a3 that point's deck is seed151_p1.sp, TAG_pN with N from 0, in the run folder; the record names
+neither that folder nor the command); a point that runs on runs 9 periods and is judged on the
 means of cycles 1-4 and 5-8; inside a bracket, a point that did not halve the bracket is followed by its middle; up
 to 12 points a seed and 8 retries of the static part's own. Tests: tests/test_mismatch.py (the detector guessed
 after a failed start, the bracket halved).

@@ -18,7 +18,10 @@ cell before's at 0 / 0 V at ss 100 C (it is slower from ref to up: four stages a
 
 Cause: the start instant of the bench's detector-and-pump deck falls on this faster cell's output edges at ss 0 C,
 and the pump's servo loops then take longer than the deck's runs to recover. Check: the same deck
-(nominal_bal_p1_on.sp of that run folder, run by hand with ngspice and the run's start-up file) with the PFD's held
+(nominal_bal_p1_on.sp in the bench's folder of that run,
+build/signoff/mismatch-pfd-ss_0p665v_0c/spec/mismatch/ss_0p665v_0c as make mismatch-diag names it, run again outside
+the bench with ngspice and the run's start-up file; the record gives neither the command line nor the edited deck's
+name) with the PFD's held
 state replaced by its state before the edge (both set nodes, upb, dnb, rstb and the C-element's middle node at vdd;
 up, dn, c_m and rst_eq at 0) gave +2.1e-16 C in its first cycle and +7.5e-16 to +8.2e-16 C in each of the next seven
 (within 0.3 ps of phase error): settled.
