@@ -26,7 +26,7 @@ SWAP23 = (0, 1, 3, 2)
 # patch name: (cells it changes, the row of its [[fault]] entry)
 FAULTS = {
     "cp_trim_bits_swapped": (("cp",), "spec:bandwidth_low"),
-    "cp_steering_up_dn_swapped": (("cp",), "spec:lock_typical"),
+    "cp_steering_up_dn_swapped": (("cp",), "spec:static_phase_error"),
 }
 BW_LOW_HZ = 15e6            # the row bandwidth_low's minimum (the specification's)
 # the corners where the pump slip's least bandwidth lies 2.2 MHz or more under 15 MHz (tools/fault_predict.py pump

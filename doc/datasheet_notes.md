@@ -116,9 +116,9 @@ are not met (signoff/pending, bench_cost and ci_time).
   wherever the model starts 26 ps or more from lock there (every corner at both loads now), else the end of the
   supply that starts farther; KLU at a 3 ps step to 44 ns (sized when the slowest corners first passed the lock
   tests at 43 ns; every corner at 0.15 fF now passes them at 42 ns). The trim table that sets the codes is
-  generated over the five corners at both wire loads (doc/blocks.md, Trim table). locked = 1 only when, over the last 40 cycles, the error varies by under 1 ps, the static error is
-  within the specification's 5 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands'
-  largest gain) and the samplers read the taps in order.
+  generated over the five corners at both wire loads (doc/blocks.md, Trim table). locked = 1 only when, over the last 40 cycles, the error varies by under 1 ps, vctl's fitted drift is within 7 mV (1 ps of line delay at the preset bands'
+  largest gain) and the samplers read the taps in order; the static error is judged by its own row,
+  static_phase_error, not by the lock test.
 - tuning: every band at the two ends of the pump's compliance (a clamped start, a drift check on each reading).
 - model: the blocks on transistors (the pump's compliance at every code of the trim table, found by a search for
   each code's edges to 20 mV, the currents, the detector's offset and gain, the line's delay table from a clamped
