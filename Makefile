@@ -19,6 +19,8 @@
 #   make logic      the control logic's cocotb bench against the model and its Icarus reset test (bench logic)
 #   make flow       the control logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (bench flow)
 #   make trim-rom   rtl/patap_icp_trim.sv, the trim table's constant ROM, from rtl/icp_trim.memh (tools/trim_rom.py)
+#   make design-inputs  every design input again from the cells, in order (the ten model runs on DI_JOBS cores, their
+#                   copies into tests/cases, the trim table and its ROM, the loop presets, the logic's sets, the samplers' thresholds)
 #   make signoff    signoff run, whole: every bench at every corner
 #   make plots      doc/plots/tuning.png, lock_tt.png, step_tt.png, ctrl_layout.png, jitter_sources.png from a whole signoff run's folder (RUN, RUN_AS)
 #   make wire2x     every bench at every corner with every wire load doubled (cwire 0.3 fF), into build/wire2x
@@ -37,6 +39,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
 .PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
+	design-inputs design-inputs-models design-inputs-params design-inputs-trim design-inputs-presets design-inputs-logic \
 	wire2x wire2x-doc power-blocks datasheet readme-table
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -249,6 +252,87 @@ sampler-thresholds: venv built-netlists
 	  args+=(--corner $$c build/signoff/loop-$$c/spec/loop/$$c build/signoff/loop-point-$$c-$${p/,/-}/spec/loop_point/$$c); done; \
 	rev=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!build' || echo '+uncommitted'); \
 	$(PYTHON) tools/sampler_thresholds.py "$${args[@]}" --commit-long $$rev --commit-short $$rev --points "$(SAMPLER_POINTS)"
+
+# Every design input made again from the cells, in order, each step a target of its own; the chain stops at the
+# first step that fails (each is a recipe line of design-inputs):
+#   design-inputs-models   the model bench at each of DI_CORNERS at each of DI_LOADS (1x: the locked 0.15 fF, 2x:
+#                          --at cwire=0.3e-15), DI_JOBS runs at once, one core each, into build/design-inputs/model-C-L
+#                          (its command in model-C-L.run, its output in model-C-L.log); on a committed tree only, as each
+#                          set names the commit that its run ran on (build/design-inputs/commit)
+#   design-inputs-params   each run's parameter set copied to tests/cases/params_C.json (1x) or
+#                          tests/cases/wire2x/params_C.json (2x) by benches/model.py --copy, naming its run and commit
+#   design-inputs-trim     the trim table rtl/icp_trim.memh from the ten sets (model.trim; its first line gives the
+#                          command), then its ROM (make trim-rom)
+#   design-inputs-presets  the loop bench's presets spice/loop_presets.inc from the ten sets and the table
+#                          (tools/loop_presets.py --write), which benches/loop.sp includes and the mismatch, rbias and
+#                          mismatch-loop benches read
+#   design-inputs-logic    the logic bench's recorded sets: it reads the copies themselves (tests/cases/params_ss_*,
+#                          params_ff_*, and params_tt_0p70v_25c.json outside a signoff run); the step fails unless each
+#                          names its run on this chain's commit
+#   sampler-thresholds     tests/cases/sampler_thresholds.json (ten loop runs, above)
+# About 100 core-minutes in all (the model runs 6 to 16 minutes of one core each, the loop runs about 10).
+DI_CORNERS = tt_0p70v_25c ss_0p665v_100c ss_0p665v_0c ff_0p735v_0c ff_0p735v_100c
+DI_LOADS = 1x 2x
+DI_JOBS ?= $(shell nproc)
+DI_OUT = build/design-inputs
+DI_CWIRE_1x = 0.15e-15
+DI_CWIRE_2x = 0.3e-15
+DI_AT_1x =
+DI_AT_2x = --at cwire=$(DI_CWIRE_2x)
+DI_CASES_1x = tests/cases
+DI_CASES_2x = tests/cases/wire2x
+DI_SETS = $(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS),$(DI_CASES_$(l))/params_$(c).json))
+LOOP_PRESETS = spice/loop_presets.inc
+design-inputs: venv built-netlists
+	$(MAKE) design-inputs-models
+	$(MAKE) design-inputs-params
+	$(MAKE) design-inputs-trim
+	$(MAKE) design-inputs-presets
+	$(MAKE) design-inputs-logic
+	$(MAKE) sampler-thresholds
+
+design-inputs-models: venv built-netlists
+	@git diff --quiet HEAD -- . ':!build' || { echo "make design-inputs-models: commit first (each set names the commit that its run ran on)"; exit 1; }
+	mkdir -p $(DI_OUT)
+	git rev-parse --short HEAD > $(DI_OUT)/commit
+	$(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS),rm -rf $(DI_OUT)/model-$(c)-$(l); \
+	  echo "signoff sim signoff/patap.toml model --corner $(c) $(DI_AT_$(l)) -j 1 --out $(DI_OUT)/model-$(c)-$(l)" \
+	  | tr -s ' ' > $(DI_OUT)/model-$(c)-$(l).run;))
+	set -o pipefail; ls $(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS),$(DI_OUT)/model-$(c)-$(l).run)) \
+	  | xargs -P $(DI_JOBS) -I{} bash -c 'f={}; $$(cat $$f) > $${f%.run}.log 2>&1 || { echo "failed: $$(cat $$f) ($${f%.run}.log)"; exit 1; }'
+
+design-inputs-params: venv
+	set -e; commit=$$(cat $(DI_OUT)/commit); $(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS), \
+	  dirs=($$(ls -d $(DI_OUT)/model-$(c)-$(l)/spec/model/*/)); \
+	  [ $${#dirs[@]} = 1 ] || { echo "$(DI_OUT)/model-$(c)-$(l): one run folder expected, found $${#dirs[@]}"; exit 1; }; \
+	  $(PYTHON) benches/model.py --copy $${dirs[0]%/} --to $(DI_CASES_$(l))/params_$(c).json \
+	    --run "$$(cat $(DI_OUT)/model-$(c)-$(l).run)" --commit $$commit;))
+
+design-inputs-trim: venv
+	$(PYTHON) -m model.trim $(DI_SETS:%=--params %) --write rtl/icp_trim.memh
+	$(MAKE) trim-rom
+
+design-inputs-presets: venv
+	$(PYTHON) tools/loop_presets.py $(foreach l,$(DI_LOADS),--load $(DI_CWIRE_$(l)) $(foreach c,$(DI_CORNERS),$(DI_CASES_$(l))/params_$(c).json)) \
+	  --table rtl/icp_trim.memh --write $(LOOP_PRESETS)
+
+# benches/logic.py's own readers: the sets it reads outside a signoff run (TT_CASE, extra_params) and the run that
+# each names (recorded_from), which must be this chain's commit's.
+define DI_LOGIC_CHECK
+import importlib.util, os, sys
+spec = importlib.util.spec_from_file_location("logic_bench", "benches/logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+commit = os.environ["DI_COMMIT"]
+for path in [bench.TT_CASE] + bench.extra_params(type("Args", (), {"extra": None})()):
+    run = bench.recorded_from(path)
+    print(f"{os.path.relpath(path)}: {run}")
+    if f"on commit {commit}" not in run:
+        sys.exit(f"{os.path.relpath(path)}: its run is not on this chain's commit {commit}")
+endef
+export DI_LOGIC_CHECK
+design-inputs-logic: venv
+	DI_COMMIT=$$(cat $(DI_OUT)/commit) $(PYTHON) -c "$$DI_LOGIC_CHECK"
 
 logic: venv
 	signoff sim signoff/patap.toml logic --out build/signoff/logic
