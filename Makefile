@@ -9,7 +9,7 @@
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
 #   make rbias      the bias's own bench through signoff at one corner (CORNER, RBIAS_ARGS): operating point, bandwidth, line slope
-#   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
+#   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS; BAND, CODE, VCTL0, default the loop bench's preset) from `make mismatch`'s folder
 #   make pump-mc    a recorded pump attempt (PUMP_ATTEMPT) behind the pfd under mismatch, vctl held, by seed (design tool)
 #   make ripple     the loop deck with the 20 mVpp 5 MHz supply ripple on transistors (RIPPLE_CORNERS) against the model
 #   make ripple-point  one other lock point under the ripple at one corner (CORNER, RIPPLE_POINT, RIPPLE_TAG)
@@ -148,7 +148,8 @@ pump-mc: venv
 	  | tee build/pump_mc/attempt$(PUMP_ATTEMPT)-$(CORNER).txt
 
 # The check of the mismatch bench's static error: each seed's loop closed (benches/mismatch_loop.py), with the
-# corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side. MM_LOOP_ARGS:
+# corner's header and cells from the folder that `make mismatch` left; the seeds' runs side by side, from BAND, CODE
+# and VCTL0, each where not given the loop bench's preset at that corner (spice/loop_presets.inc). MM_LOOP_ARGS:
 # more arguments of the script (e.g. --from-ns 7 for a seed whose line starts switching late; with --post it only
 # reads a run's loop.txt again).
 MM_RUN = $(CURDIR)/build/signoff/mismatch-$(CORNER)
@@ -156,7 +157,8 @@ MM_LOOP_ARGS ?=
 mismatch-loop: venv
 	mkdir -p build/mismatch_loop; for s in $(SEEDS); do SIGNOFF_HEADER=$(MM_RUN)/spec/mismatch/$(CORNER)/header.spice \
 	  SIGNOFF_NETLIST=$(MM_RUN)/spec/mismatch/$(CORNER)/cells.spice SPICE_USERINIT_DIR=$(MM_RUN)/spice \
-	  $(PYTHON) benches/mismatch_loop.py --seed $$s --band $(BAND) --code $(CODE) --vctl0 $(VCTL0) $(MM_LOOP_ARGS) \
+	  $(PYTHON) benches/mismatch_loop.py --seed $$s $(if $(BAND),--band $(BAND)) $(if $(CODE),--code $(CODE)) \
+	  $(if $(VCTL0),--vctl0 $(VCTL0)) $(MM_LOOP_ARGS) \
 	  --out build/mismatch_loop/$(CORNER)-s$$s > build/mismatch_loop/$(CORNER)-s$$s.out 2>&1 & done; wait
 
 # The supply ripple on transistors (row supply_ripple_jitter's check): the loop deck with the specification's 20 mVpp
@@ -237,7 +239,7 @@ trim-rom: built-rom
 
 # The logic bench's straddle plant (tests/cases/sampler_thresholds.json, its one source): at every corner the loop
 # bench's run (the long-side pull-in, where t8 changes) and a loop-point run from the short side (where t4 changes,
-# SAMPLER_POINTS: each corner's BAND,VCTL0, a band one or more faster than the loop bench's, whose lock vctl lies low
+# SAMPLER_POINTS: each corner's BAND,VCTL0, the loop bench's band or a faster one, whose lock vctl lies low
 # enough that a start near the top of the compliance starts short), ten runs on as many cores, then
 # tools/sampler_thresholds.py. About ten minutes of one core a run.
 SAMPLER_POINTS = tt_0p70v_25c:5,0.5 ss_0p665v_100c:2,0.5 ss_0p665v_0c:2,0.5 ff_0p735v_0c:9,0.55 ff_0p735v_100c:8,0.55

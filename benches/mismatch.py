@@ -286,15 +286,18 @@ VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
 
 
 def band_for(cscale, temp):
-    """The band at which the vctl search starts (cscale tells the process: 1.2 slow, 1.0 typical, 0.8 fast): the
-    band on which the model's band search at 4 GHz ends at the corner (as patap_ctrl searches), the loop bench's
-    preset: tt 6, ss 100 C 2, ss 0 C 3, ff 0 C 11, ff 100 C 9; the search moves from there only when the lock
-    point lies outside that band's fine-tune range."""
-    if cscale > 1.1:
-        return 2 if temp > 50 else 3
-    if cscale < 0.9:
-        return 9 if temp > 50 else 11
-    return 6
+    """The band at which the vctl search starts: the loop bench's preset band at the corner (cscale tells the
+    process: 1.2 slow, 1.0 typical, 0.8 fast; the temperature the two slow and the two fast corners apart) and at the
+    wire load of $SIGNOFF_HEADER's cwire, read from the generated spice/loop_presets.inc (tools/loop_presets.py: the
+    band on which the model's band search at 4 GHz ends, as patap_ctrl searches); the search moves from there only
+    when the lock point lies outside that band's fine-tune range. MeasError where the file or the corner's preset
+    is missing or garbled."""
+    from tools.loop_presets import PresetsError, find_preset, header_corner, read_presets
+    try:
+        _, _, cwire = header_corner(env_path("SIGNOFF_HEADER"))
+        return find_preset(read_presets(), cwire, cscale=cscale, temp=temp).band
+    except PresetsError as exc:
+        raise MeasError(f"the loop bench's preset band: {exc}") from None
 
 
 def measure(folder, wave_file, vdd, periods):

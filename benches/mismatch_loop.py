@@ -13,7 +13,9 @@ bench does and prints meas/loop.analyse_loop's figures: static_error_signed_ps (
 WINDOW cycles of t_fb - t_phb0 - period), error_pp_ps, settle_ns, and half_drift_ps (the window's second half's
 mean error less its first half's: a loop still settling shows it).
 
-    python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0.45 --ns 44 --out build/mismatch_loop/s11
+    python3 benches/mismatch_loop.py --seed 11 [--band 6 --code 8 --vctl0 0.45] --ns 44 --out build/mismatch_loop/s11
+        (each of --band, --code and --vctl0 not given: the loop bench's preset at the header's corner and wire load,
+        spice/loop_presets.inc)
         [--from-ns 4]   (the edges and the settling checked from 4 ns instead of from the pump's release: seed 199 at
         ff 0.735 V 0 C, from 0 V, switches first at 3.26 ns and its phb0 takes one short period, 195 ps, there)
     python3 benches/mismatch_loop.py --seed 11 --band 6 --code 8 --vctl0 0 --ns 15 --out ... \
@@ -107,12 +109,30 @@ def state_deck(flat, band, code, folder, tag, nets, tstop, vctl_at=None):
     return "\n".join(lines) + "\n", vctl
 
 
+def loop_preset(args):
+    """Fills --band, --code and --vctl0 where not given from the loop bench's preset at $SIGNOFF_HEADER's corner
+    and wire load (cscale, temperature, cwire; the generated spice/loop_presets.inc, tools/loop_presets.py), and
+    says so. MeasError where the file or the corner's preset is missing."""
+    if None not in (args.band, args.code, args.vctl0):
+        return
+    from tools.loop_presets import PresetsError, preset_at_header
+    try:
+        p = preset_at_header(os.environ.get("SIGNOFF_HEADER", ""))
+    except PresetsError as exc:
+        raise MeasError(f"the loop bench's preset: {exc}; give --band, --code and --vctl0") from None
+    args.band = p.band if args.band is None else args.band
+    args.code = p.code if args.code is None else args.code
+    args.vctl0 = p.preset_vctl_v if args.vctl0 is None else args.vctl0
+    print(f"mismatch_loop: band {args.band}, code {args.code}, vctl0 {args.vctl0:g} V (the loop bench's preset of "
+          f"{p.corner} at cwire {p.cwire:g} F where not given)", file=sys.stderr)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="closed-loop run of one mismatch seed")
     ap.add_argument("--seed", type=int, required=True, help="the bench's seed (0: no offsets)")
-    ap.add_argument("--band", type=int, required=True)
-    ap.add_argument("--code", type=int, required=True, help="the pump code")
-    ap.add_argument("--vctl0", type=float, required=True, help="vctl preset (V)")
+    ap.add_argument("--band", type=int, help="the band (default: the loop bench's preset at the header's corner)")
+    ap.add_argument("--code", type=int, help="the pump code (default: the loop bench's preset)")
+    ap.add_argument("--vctl0", type=float, help="vctl preset (V) (default: the loop bench's preset)")
     ap.add_argument("--ns", type=float, default=44.0, help="run length (ns)")
     ap.add_argument("--out", required=True, help="run folder")
     ap.add_argument("--post", action="store_true", help="only read the folder's loop.txt again")
@@ -127,6 +147,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     try:
         if not args.post:
+            loop_preset(args)
             flat, devices, _ = closed_macro(os.environ["SIGNOFF_NETLIST"], ROOT)
             if args.seed:
                 flat = apply_offsets(flat, devices, draw_offsets(args.seed, len(devices), SIGMA_V))

@@ -3,8 +3,8 @@
 line's supply sensitivity (a bench of the bias's own, run through signoff by `make rbias CORNER=C`; no row of the
 specification reads it).
 
-Corner: $SIGNOFF_HEADER / $SIGNOFF_NETLIST, the band and vctl of the corner's lock point at 4 GHz (LOCK_POINTS: the
-band search's end and the lock vctl of the model on the corner's parameter set, as benches/loop.sp states them).
+Corner: $SIGNOFF_HEADER / $SIGNOFF_NETLIST, the band and vctl of the corner's lock point at 4 GHz (lock_point: the
+loop bench's preset band and the model's lock vctl there at the header's cwire, spice/loop_presets.inc).
 One ngspice run at a time, one thread each.
 
 1. Operating point (deck rbias_dc): rbias (iref 10 uA from its own supply at the corner's vdd) driving the twelve
@@ -68,11 +68,6 @@ from meas.spice import DONE_LINE, run_deck  # noqa: E402
 from meas.supply import (COLD_PERIODS, DV, PROBES, RUN_PERIODS, STEP, TAPS, PHS, WINDOW, slope,  # noqa: E402
                          timing)
 
-# The corner's lock point at 4 GHz: (band, vctl V), the band search's end and the model's lock vctl on the corner's
-# parameter set at 0.15 fF (benches/loop.sp's comment: tt band 6 at 0.38 V, ss 100 C 2 at 0.32, ss 0 C 4 at 0.39,
-# ff 0 C 11 at 0.43, ff 100 C 10 at 0.50).
-LOCK_POINTS = {"tt_0p70v_25c": (6, 0.38), "ss_0p665v_100c": (2, 0.32), "ss_0p665v_0c": (4, 0.39),
-               "ff_0p735v_0c": (11, 0.43), "ff_0p735v_100c": (10, 0.50)}
 PERIOD_S = 250e-12         # 4 GHz
 DC_SPAN = 0.05             # the DC sweep: vdd x (1 - DC_SPAN) .. vdd x (1 + DC_SPAN)
 DC_POINTS = 11             # points of the sweep (odd: the middle one is the corner's vdd)
@@ -119,6 +114,18 @@ def local_slope(x, y, k):
     if not 0 < k < x.size - 1 or x.shape != y.shape or x[k + 1] == x[k - 1]:
         raise MeasError(f"local_slope: point {k} has no neighbour on both sides, or the lengths differ")
     return float((y[k + 1] - y[k - 1]) / (x[k + 1] - x[k - 1]))
+
+
+def lock_point(corner, header):
+    """(band, vctl V) of the corner's lock point at 4 GHz: the band on which the model's band search ends and the
+    model's lock vctl there, on the corner's parameter set at the header's cwire (the generated
+    spice/loop_presets.inc, tools/loop_presets.py). MeasError where the file or the corner's preset is missing."""
+    from tools.loop_presets import PresetsError, preset_at_header
+    try:
+        p = preset_at_header(header, corner=corner)
+    except PresetsError as exc:
+        raise MeasError(f"no lock point for corner {corner!r} ({exc}): give --band and --vctl") from None
+    return p.band, p.lock_vctl_v
 
 
 def bandwidth(f, g, flat_tol=AC_FLAT_TOL):
@@ -360,9 +367,7 @@ def main(argv=None):
         raise MeasError("$SIGNOFF_VDD is not set or not a number: run through signoff or give --vdd") from None
     corner = a.corner or os.environ.get("SIGNOFF_CORNER", "")
     if a.band is None or a.vctl is None:
-        if corner not in LOCK_POINTS:
-            raise MeasError(f"no lock point for corner {corner!r}: give --band and --vctl")
-        band, vctl = LOCK_POINTS[corner]
+        band, vctl = lock_point(corner, os.environ["SIGNOFF_HEADER"])
     else:
         band, vctl = a.band, a.vctl
     if not 0 <= band <= 15 or not 0 < vctl < vdd or not a.iref2_ua >= 0:
