@@ -259,8 +259,9 @@ sampler-thresholds: venv built-netlists
 # first step that fails (each is a recipe line of design-inputs):
 #   design-inputs-models   the model bench at each of DI_CORNERS at each of DI_LOADS (1x: the locked 0.15 fF, 2x:
 #                          --at cwire=0.3e-15), DI_JOBS runs at once, one core each, into build/design-inputs/model-C-L
-#                          (its command in model-C-L.run, its output in model-C-L.log); on a committed tree only, as each
-#                          set names the commit that its run ran on (build/design-inputs/commit)
+#                          (its command in model-C-L.run, its output in model-C-L.log; a run that fails or leaves a row
+#                          not measured fails the step); on a committed tree only, as each set names the commit that its
+#                          run ran on (build/design-inputs/commit)
 #   design-inputs-params   each run's parameter set copied to tests/cases/params_C.json (1x) or
 #                          tests/cases/wire2x/params_C.json (2x) by benches/model.py --copy, naming its run and commit
 #   design-inputs-trim     the trim table rtl/icp_trim.memh from the ten sets (model.trim; its first line gives the
@@ -301,7 +302,8 @@ design-inputs-models: venv built-netlists
 	  echo "signoff sim signoff/patap.toml model --corner $(c) $(DI_AT_$(l)) -j 1 --out $(DI_OUT)/model-$(c)-$(l)" \
 	  | tr -s ' ' > $(DI_OUT)/model-$(c)-$(l).run;))
 	set -o pipefail; ls $(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS),$(DI_OUT)/model-$(c)-$(l).run)) \
-	  | xargs -P $(DI_JOBS) -I{} bash -c 'f={}; $$(cat $$f) > $${f%.run}.log 2>&1 || { echo "failed: $$(cat $$f) ($${f%.run}.log)"; exit 1; }'
+	  | xargs -P $(DI_JOBS) -I{} bash -c 'f={}; $$(cat $$f) > $${f%.run}.log 2>&1 && ! grep -E "^row .*, not measured" $${f%.run}.log \
+	    || { echo "failed: $$(cat $$f) ($${f%.run}.log)"; exit 1; }'
 
 design-inputs-params: venv
 	set -e; commit=$$(cat $(DI_OUT)/commit); $(foreach c,$(DI_CORNERS),$(foreach l,$(DI_LOADS), \
