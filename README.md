@@ -126,8 +126,6 @@ those of CI's run of commit e5559a8 unless a line names another run:
   the ripple on transistors.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
-- loop_presets_one_source: the loop bench's band presets are typed again in the mismatch bench, and differ at
-  ss 0 C.
 - attempts_in_cells: recorded pfd and pump attempts are block runs that never reached the cells.
 
 ## What a sign-off costs
