@@ -8,6 +8,8 @@
 #   make mismatch-diag  the mismatch bench through signoff with a diagnostic's arguments (MM_ARGS, into MM_TAG's folder)
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
+#   make pump-sensitivity  each pump transistor's shift of the detector's offset at one corner (CORNER, PUMP_SENS_ARGS)
+#   make pump-slope  the loop's restoring slope K_DL + d off / d vctl over the lock code's compliance at one corner (CORNER, SLOPE_ARGS)
 #   make rbias      the bias's own bench through signoff at one corner (CORNER, RBIAS_ARGS): operating point, bandwidth, line slope
 #   make mismatch-loop  closed-loop runs of mismatch seeds (SEEDS, BAND, CODE, VCTL0) from `make mismatch`'s folder
 #   make pump-mc    a recorded pump attempt (PUMP_ATTEMPT) behind the pfd under mismatch, vctl held, by seed (design tool)
@@ -36,7 +38,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity pump-sensitivity pump-slope rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	wire2x wire2x-doc power-blocks datasheet readme-table
 
 # Python 3.11 and the packages of requirements.txt, in build/venv.
@@ -111,6 +113,39 @@ pfd-detector: venv built-netlists build/pfd-benches.toml
 pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) -D "sensargs=$(SENS_ARGS)" \
 	  --out build/signoff/pfd-sensitivity$(PFD_TAG)-$(CORNER)
+# The same split for the pump's transistors (benches/pfd_sensitivity.py --pump: each transistor of cells/cp at
+# +15 mV alone, the first-order shift of the detector's offset at pump code 8 and vctl 0.35 V, the rss by the groups
+# of PUMP_GROUPS; PUMP_SENS_ARGS, e.g. "--only N84,N86" or "--code 9 --vctl 0.3"), into
+# build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER). About 10 s of one core a transistor at tt (131 in cells/cp).
+PUMP_GROUPS ?= benches/pump_groups_cp.json
+PUMP_SENS_ARGS ?=
+pump-sensitivity: venv built-netlists build/pfd-benches.toml
+	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) \
+	  -D "sensargs=--pump $(if $(PUMP_GROUPS),--groups $(PUMP_GROUPS)) $(PUMP_SENS_ARGS)" --out build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER)
+
+# The loop's restoring slope at one corner through signoff, into build/signoff/pump-slope$(SLOPE_TAG)-$(CORNER)
+# (benches/pump_slope.py: the loop bench's lock band and pump code from benches/loop.sp, the pump's compliance at
+# every code of the trim table, then over the lock code's compliance the detector's offset and the line's K_DL on
+# one vctl grid, S = K_DL + d off / d vctl at each point, its least value and where, and the pump's supply power at
+# the lock point; SLOPE_ARGS, e.g. "--step-max 0.04"; doc/pump-slope.md). About 10 to 15 minutes of one core. It
+# runs from build/pump-slope.toml, a copy of signoff/patap.toml with the command bench pump_slope added, whose
+# arguments come from an entry of [vars] set by -D. No row of the specification reads it; the sign-off
+# configuration does not hold it.
+SLOPE_ARGS ?=
+SLOPE_TAG ?=
+# $(call command_bench_toml,VAR,BENCH,SCRIPT,MINUTES) writes $@: a copy of signoff/patap.toml with an entry VAR of
+# [vars] (set by -D) and the command bench BENCH, `python3 SCRIPT $$VAR`, on the cells of PFD_CELLS.
+define command_bench_toml
+	mkdir -p build
+	{ sed -e '0,/^\[library\]/s//[vars]\n$(1) = ""\n\n[library]/' signoff/patap.toml; \
+	  printf '\n[[bench]]\nname = "$(2)"\ncommand = "python3 $(3) $$$(1)"\n'; \
+	  printf 'cell = %s\nminutes = $(4)\n' '$(PFD_CELLS)'; } > $@
+endef
+build/pump-slope.toml: signoff/patap.toml Makefile
+	$(call command_bench_toml,slopeargs,pump_slope,benches/pump_slope.py,40)
+pump-slope: venv built-netlists build/pump-slope.toml
+	signoff sim build/pump-slope.toml pump_slope --corner $(CORNER) -D "slopeargs=$(SLOPE_ARGS)" \
+	  --out build/signoff/pump-slope$(SLOPE_TAG)-$(CORNER)
 
 # The bias's own bench at one corner through signoff, into build/signoff/rbias$(RBIAS_TAG)-$(CORNER) (benches/rbias.py:
 # rbias's branch currents, regions and outputs over vdd +-5 % with the twelve stages' gates on vbp/vbn, how fast vbp
@@ -122,10 +157,7 @@ pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 RBIAS_ARGS ?=
 RBIAS_TAG ?=
 build/rbias-benches.toml: signoff/patap.toml Makefile
-	mkdir -p build
-	{ sed -e '0,/^\[library\]/s//[vars]\nrbiasargs = ""\n\n[library]/' signoff/patap.toml; \
-	  printf '\n[[bench]]\nname = "rbias"\ncommand = "python3 benches/rbias.py $$rbiasargs"\n'; \
-	  printf 'cell = %s\nminutes = 40\n' '$(PFD_CELLS)'; } > $@
+	$(call command_bench_toml,rbiasargs,rbias,benches/rbias.py,40)
 rbias: venv built-netlists build/rbias-benches.toml
 	signoff sim build/rbias-benches.toml rbias --corner $(CORNER) -D "rbiasargs=$(RBIAS_ARGS)" \
 	  --out build/signoff/rbias$(RBIAS_TAG)-$(CORNER)

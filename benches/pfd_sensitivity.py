@@ -21,10 +21,25 @@ the nominal's, for +15 mV), and linear_sigma_ps: the root-sum-square of the shif
 offset with an independent 15 mV sigma on every transistor. The arithmetic is widths() and linear_sigma()
 (tests/test_pfd_sensitivity.py).
 
+With --pump, the same split for the pump cell's transistors (every N line of the subcircuit cp, whatever its
+nets): the detector of meas/pump.py (pfd + cp, vctl held by a source at --vctl, pump code --code, the period; its
+runs from the pump's operating point, 8 cycles settled and 8 measured at a 2 ps step, as the model bench's). The
+nominal offset and the detector's gain (charge a cycle per second of phase error) from three shifts 4 ps apart
+about it (meas.slope.detector_point), then the nominal charge a cycle at the phase error of that offset; for each
+transistor a copy of the netlist with that transistor's delvtrand = +DVT (pump_netlist), the pump's operating
+point from it (meas.pump.pump_currents) and one detector run at the same phase error: its offset's shift, to first
+order, is -(its charge - the nominal charge) / the gain (pump_shift). Figures: nominal_offset_ps, gain_ua,
+nominal_charge_c, shift_NAME_ps for each transistor, linear_sigma_ps (the root-sum-square), and with --groups FILE
+(a JSON object {group: [transistor names]}, each transistor in one group at most; those in none make the group
+other) rss_GROUP_ps for each group (group_rss); comment lines list the shifts largest first. About 10 s of one core
+a transistor at tt.
+
     python3 benches/pfd_sensitivity.py                         through signoff
     python3 benches/pfd_sensitivity.py --period 208.333 --header H --netlist N --dir D [--only N2,N17]
+    python3 benches/pfd_sensitivity.py --pump [--code 8 --vctl 0.35] [--groups FILE] [--only N84,N86]
 """
 import argparse
+import json
 import os
 import re
 import sys
@@ -38,7 +53,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from meas.io import MeasError  # noqa: E402
 from meas.mismatch import parse_subckts  # noqa: E402
 from meas.spice import DONE_LINE, run_deck  # noqa: E402
-from pfd_detector import bench_paths, run_guarded  # noqa: E402
+from pfd_detector import CODE, VCTL_V, bench_paths, run_guarded  # noqa: E402
 
 DVT = 0.015
 LOAD_FINS = 12
@@ -132,6 +147,168 @@ def sensitivity_deck(pfd_lines, ports, offset=None, period_s=PERIOD_S):
     return "\n".join(lines) + "\n"
 
 
+def pick_devices(devs, only, cell):
+    """The transistors to run: every one of devs, or those of the comma-separated list `only` (MeasError for a
+    name that the cell does not have)."""
+    if not only:
+        return list(devs)
+    pick = [d.strip() for d in only.split(",")]
+    bad = [d for d in pick if d not in devs]
+    if bad:
+        raise MeasError(f"no transistor {bad[0]} in the {cell}")
+    return pick
+
+
+def pump_netlist(text, device, dvt, subckt="cp"):
+    """The netlist text with delvtrand=dvt on one transistor of the subcircuit (every other line as it was).
+    MeasError when the subcircuit or the transistor is not there, or the transistor's line continues on the next."""
+    lines = text.splitlines()
+    inside, hits = False, []
+    for k, ln in enumerate(lines):
+        tok = ln.split()
+        if not tok:
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == subckt.lower()
+        elif key == ".ends":
+            inside = False
+        elif inside and key == device.lower():
+            hits.append(k)
+    if len(hits) != 1:
+        raise MeasError(f"pump netlist: {len(hits)} lines of transistor {device} in subcircuit {subckt}, one expected")
+    k = hits[0]
+    if k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+"):
+        raise MeasError(f"pump netlist: the line of {device} continues on the next line")
+    if "delvtrand" in lines[k].lower():
+        raise MeasError(f"pump netlist: {device} already has a delvtrand")
+    lines[k] = f"{lines[k]} delvtrand={dvt:.6e}"
+    return "\n".join(lines) + "\n"
+
+
+def pump_devices(netlist):
+    """The transistors' names of the subcircuit cp (its N lines), in the netlist's order."""
+    with open(netlist, encoding="utf-8", errors="replace") as fh:
+        subs = parse_subckts(fh.read())
+    if "cp" not in subs:
+        raise MeasError(f"no subcircuit cp in {netlist}")
+    devs = [ln.split()[0] for ln in subs["cp"].lines if ln[:1] in ("N", "n")]
+    if not devs:
+        raise MeasError("the subcircuit cp has no transistor")
+    return devs
+
+
+def pump_shift(q_dev, q_nom, gain):
+    """The first-order shift of the offset (s) from the charge a cycle with the offset (q_dev) and without it
+    (q_nom), both at the nominal offset's phase error, and the detector's gain (C a cycle per s of phase error):
+    more charge into vctl at the same error means the zero lies at an earlier phase error."""
+    q_dev, q_nom, gain = float(q_dev), float(q_nom), float(gain)
+    if not (np.isfinite(q_dev) and np.isfinite(q_nom) and np.isfinite(gain)):
+        raise MeasError("pump shift: a charge or the gain is not finite")
+    if not gain > 0:
+        raise MeasError(f"pump shift: the detector's gain {gain} is not positive")
+    return -(q_dev - q_nom) / gain
+
+
+def group_rss(shifts, groups, devices):
+    """{group: root-sum-square of its measured transistors' shifts}; the measured transistors of no group make the
+    group "other" (when there are any); a group none of whose transistors was measured (--only) is left out.
+    devices: every transistor of the pump. MeasError for a group that names a transistor that the pump does not
+    have, a transistor in two groups, an empty group or a group named other."""
+    seen = {}
+    out = {}
+    for g, devs in groups.items():
+        if g == "other" or not devs:
+            raise MeasError(f"groups: the group {g!r} is empty or named other")
+        for d in devs:
+            if d not in devices:
+                raise MeasError(f"groups: the pump has no transistor {d} (group {g})")
+            if d in seen:
+                raise MeasError(f"groups: {d} is in groups {seen[d]} and {g}")
+            seen[d] = g
+        got = [shifts[d] for d in devs if d in shifts]
+        if got:
+            out[g] = linear_sigma(got)
+    rest = [d for d in shifts if d not in seen]
+    if rest:
+        out["other"] = linear_sigma(shifts[d] for d in rest)
+    return out
+
+
+def read_groups(path):
+    """The groups file: a JSON object {group: [transistor names]} (an "about" entry, a string, is skipped)."""
+    try:
+        with open(path, encoding="utf-8") as fh:
+            data = json.load(fh)
+    except (OSError, ValueError) as exc:
+        raise MeasError(f"groups file {path}: {exc}") from None
+    if not isinstance(data, dict):
+        raise MeasError(f"groups file {path}: not a JSON object")
+    out = {}
+    for g, devs in data.items():
+        if g == "about" and isinstance(devs, str):
+            continue
+        if not re.fullmatch(r"[A-Za-z]\w*", g) or not isinstance(devs, list) or \
+                not all(isinstance(d, str) for d in devs):
+            raise MeasError(f"groups file {path}: {g!r} is not a name with a list of transistor names")
+        out[g] = devs
+    return out
+
+
+def pump_main(a, folder, header, netlist):
+    """The pump's split (--pump; module text)."""
+    from meas import slope as sl
+    from meas.pump import pump_currents
+    period = a.period * 1e-12
+    every = pump_devices(netlist)
+    devs = pick_devices(every, a.only, "pump")
+    groups = read_groups(a.groups) if a.groups else {}
+    group_rss({}, groups, every)            # a group file that names another pump fails before any run
+    with open(netlist, encoding="utf-8", errors="replace") as fh:
+        text = fh.read()
+
+    def state(name, nl):
+        cur = pump_currents(folder, [a.code], [a.vctl], header=header, netlist=nl, name=name,
+                            state_at=(a.code, 0))
+        return cur["state"]
+
+    def charge(name, st, shift, nl):
+        return sl.detector_charge(folder, a.vctl, a.code, shift, st, period, name, PUMP_SETTLE, PUMP_MEAS,
+                                  PUMP_STEP_S, netlist=nl, header=header)[0]
+
+    st0 = state("pump_sens_nominal_op", netlist)
+    det = sl.detector_point(folder, a.vctl, a.code, st0, period, [-4e-12, 0.0, 4e-12], "pump_sens_nominal",
+                            PUMP_SETTLE, PUMP_MEAS, PUMP_STEP_S, netlist=netlist, header=header)
+    e0, gain = det["offset_s"], det["gain"]
+    q0 = charge("pump_sens_nominal_at", st0, e0, netlist)
+    print(f"nominal_offset_ps = {e0 * 1e12:.4f}")
+    print(f"gain_ua = {gain * 1e6:.4f}")
+    print(f"nominal_charge_c = {q0:.6e}")
+    sys.stdout.flush()
+    shifts = {}
+    path = os.path.join(folder, "pump_sens_netlist.spice")
+    for d in devs:
+        with open(path, "w", encoding="utf-8") as fh:
+            fh.write(pump_netlist(text, d, DVT))
+        # lower-case deck names: ngspice's wrnodev writes its file under a lower-case name
+        q = charge(f"pump_sens_{d.lower()}", state(f"pump_sens_{d.lower()}_op", path), e0, path)
+        shifts[d] = pump_shift(q, q0, gain)
+        print(f"shift_{d}_ps = {shifts[d] * 1e12:+.4f}")
+        sys.stdout.flush()
+    for d in sorted(shifts, key=lambda x: -abs(shifts[x])):
+        print(f"# {d}: {shifts[d] * 1e12:+.4f} ps")
+    print(f"linear_sigma_ps = {linear_sigma(shifts.values()) * 1e12:.4f}")
+    if groups:
+        for g, v in group_rss(shifts, groups, every).items():
+            print(f"rss_{g}_ps = {v * 1e12:.4f}")
+    return 0
+
+
+PUMP_SETTLE = 8          # the pump split's detector runs: the model bench's settling, measured cycles and step
+PUMP_MEAS = 8
+PUMP_STEP_S = 2e-12
+
+
 def run_one(folder, name, body, header, netlist):
     vals, _ = run_deck(name, body, folder=folder, header=header, netlist=netlist, levels=(),
                        need=[f"t_{n}_{e}" for n, e in EDGES])
@@ -142,18 +319,19 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--period", type=float, default=PERIOD_S * 1e12, help="ps")
     ap.add_argument("--only", help="comma-separated transistor names (default every transistor of the pfd)")
+    ap.add_argument("--pump", action="store_true", help="the pump's transistors (module text)")
+    ap.add_argument("--code", type=int, default=CODE, help="--pump: the pump code")
+    ap.add_argument("--vctl", type=float, default=VCTL_V, help="--pump: vctl (V)")
+    ap.add_argument("--groups", help="--pump: a JSON file of transistor groups")
     ap.add_argument("--header"), ap.add_argument("--netlist"), ap.add_argument("--dir")
     a = ap.parse_args(argv)
     folder, header, netlist = bench_paths(a)
+    if a.pump:
+        return pump_main(a, folder, header, netlist)
     period = a.period * 1e-12
     lines, devs = pfd_devices(netlist)
     ports = ["ref", "fb", "up", "upb", "dn", "dnb", "vdd", "vss"]
-    if a.only:
-        pick = [d.strip() for d in a.only.split(",")]
-        bad = [d for d in pick if d not in devs]
-        if bad:
-            raise MeasError(f"no transistor {bad[0]} in the pfd")
-        devs = pick
+    devs = pick_devices(devs, a.only, "pfd")
     nom = run_one(folder, "pfd_sens_nominal", sensitivity_deck(lines, ports, period_s=period), header, netlist)
     print(f"nominal_offset_ps = {nom['offset'] * 1e12:.4f}")
     print(f"nominal_overlap_ps = {nom['overlap'] * 1e12:.3f}")

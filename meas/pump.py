@@ -420,9 +420,11 @@ def detector_fit(shifts_s, charge_c):
 
 
 def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CYCLES, meas_cycles=MEAS_CYCLES,
-                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S):
+                  overlap=True, ic=None, per_cycle=False, tstep_s=TSTEP_S, pump_supply=False):
     """Deck body of one detector run: pfd + cp at one vctl, code and shift. Prints qcyc (C per cycle, net
     charge into vctl) and, with overlap, t_ov (s, the up/dn overlap width of the last measured cycle).
+    pump_supply: the pump cell's supply pin on a source of its own (vcpsup, {vdd}; the pfd and rbias stay on vdd),
+    and p_cp printed, its mean supply power (W) over the measured cycles.
     ic: {net: V}, start levels (.ic) for the pump's and bias's nets (pump_currents' state_at: the pump's operating
     point at this code and vctl), so that the run starts with the pump settled; every other net starts at 0 V.
     per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development)."""
@@ -449,8 +451,11 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
              "cw5 up 0 {cwire}", "cw6 upb 0 {cwire}", "cw7 dn 0 {cwire}", "cw8 dnb 0 {cwire}",
              ] + [f"vi{k} icp{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(b)] + [
-             f"vc vctl 0 {vctl}",
-             "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp"]
+             f"vc vctl 0 {vctl}"]
+    if pump_supply:
+        lines += ["vcpsup vddcp 0 {vdd}", "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vddcp 0 cp"]
+    else:
+        lines.append("xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp")
     if ic:
         bad = [n for n, v in ic.items() if not np.isfinite(float(v)) or not -0.1 < float(v) < 1.0]
         if bad:
@@ -467,6 +472,10 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
              f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}",
              f"let qcyc = qint / {meas_cycles}",
              'echo "qcyc = $&qcyc"']
+    if pump_supply:
+        # i(vcpsup) < 0 while the source delivers current into the pump
+        lines += ["let pcp_t = -i(vcpsup) * v(vddcp)", f"meas tran p_cp avg pcp_t from={t1:.6e} to={t2:.6e}",
+                  'echo "p_cp = $&p_cp"']
     if per_cycle:
         for k in range(settle_cycles + meas_cycles):
             lines += [f"meas tran qk integ i(vc) from={t0 + k * period_s:.6e} to={t0 + (k + 1) * period_s:.6e}",

@@ -60,3 +60,74 @@ def test_deck_offsets_only_the_named_transistor():
     assert body.count("delvtrand") == 1
     assert "xpfd ref fb up upb dn dnb vdd 0 pfd_t" in body
     assert 'echo "deck_done = 1"' in body
+
+
+# ---- the pump's split (--pump) ----
+
+NETLIST = """.subckt pfd ref fb up upb dn dnb vdd vss
+N1 a ref vss vss nmos_rvt nfin=1 l=21n
+.ends
+.subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss
+N1 enb en vss vss nmos_rvt nfin=1 l=21n
+N84 px gs1 vctl vdd pmos_slvt nfin=32 l=21n
+Cd dum vss {200e-15*cscale} m=1
+.ends
+"""
+
+
+def test_pump_netlist_offsets_one_transistor_of_cp_only():
+    out = sens.pump_netlist(NETLIST, "N1", 0.015)
+    assert "N1 enb en vss vss nmos_rvt nfin=1 l=21n delvtrand=1.500000e-02" in out
+    assert "N1 a ref vss vss nmos_rvt nfin=1 l=21n\n" in out           # the pfd's N1 as it was
+    assert out.count("delvtrand") == 1
+    with pytest.raises(MeasError):
+        sens.pump_netlist(NETLIST, "N99", 0.015)
+    with pytest.raises(MeasError):
+        sens.pump_netlist(NETLIST, "N84", 0.015, subckt="nokit")
+    with pytest.raises(MeasError):
+        sens.pump_netlist(NETLIST.replace("l=21n\nCd", "l=21n\n+ m=1\nCd"), "N84", 0.015)
+    with pytest.raises(MeasError):
+        sens.pump_netlist(sens.pump_netlist(NETLIST, "N84", 0.015), "N84", 0.015)
+
+
+def test_pump_devices_are_cps_transistors(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(NETLIST)
+    assert sens.pump_devices(str(p)) == ["N1", "N84"]
+    p.write_text(NETLIST.replace(".subckt cp", ".subckt cq"))
+    with pytest.raises(MeasError):
+        sens.pump_devices(str(p))
+
+
+def test_pump_shift_sign_and_size():
+    """More charge into vctl at the same phase error: the zero moves to an earlier error (negative shift); 1e-16 C
+    more at 80 uA is -1.25 ps."""
+    assert sens.pump_shift(3e-18 + 1e-16, 3e-18, 80e-6) == pytest.approx(-1.25e-12)
+    assert sens.pump_shift(3e-18 - 1e-16, 3e-18, 80e-6) == pytest.approx(+1.25e-12)
+    with pytest.raises(MeasError):
+        sens.pump_shift(1e-16, 0.0, -80e-6)
+    with pytest.raises(MeasError):
+        sens.pump_shift(float("nan"), 0.0, 80e-6)
+
+
+def test_group_rss_by_group_and_the_rest():
+    shifts = {"N1": 0.3e-12, "N2": -0.4e-12, "N3": 1.2e-12, "N4": 0.5e-12}
+    every = ["N1", "N2", "N3", "N4", "N5"]
+    got = sens.group_rss(shifts, {"legs": ["N1", "N2"], "amp": ["N3", "N5"]}, every)
+    assert got == {"legs": pytest.approx(0.5e-12), "amp": pytest.approx(1.2e-12), "other": pytest.approx(0.5e-12)}
+    assert "other" not in sens.group_rss(shifts, {"all": ["N1", "N2", "N3", "N4"]}, every)
+    assert sens.group_rss({"N1": 1e-12}, {"legs": ["N1"], "amp": ["N3"]}, every) == {"legs": pytest.approx(1e-12)}
+    for bad in ({"legs": ["N1"], "amp": ["N1"]}, {"legs": ["N9"]}, {"legs": []}, {"other": ["N1"]}):
+        with pytest.raises(MeasError):
+            sens.group_rss(shifts, bad, every)
+
+
+def test_read_groups(tmp_path):
+    p = tmp_path / "g.json"
+    p.write_text('{"about": "text", "legs": ["N1", "N2"]}')
+    assert sens.read_groups(str(p)) == {"legs": ["N1", "N2"]}
+    for text in ('["N1"]', '{"legs": "N1"}', '{"a b": ["N1"]}', '{"legs": [1]}', "{"):
+        p.write_text(text)
+        with pytest.raises(MeasError):
+            sens.read_groups(str(p))
+
