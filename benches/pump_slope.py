@@ -15,7 +15,8 @@ internal net of it is named here):
   2. the pump's compliance at every code of the trim table rtl/icp_trim.memh: the model bench's search
      (benches/model.py's compliance(), meas.pump.compliance_range, both currents within 5 % of their middle and of
      each other, edges on the 20 mV grid)
-  3. a vctl grid over the lock code's whole compliance, both ends included, steps of at most STEP_MAX_V
+  3. a vctl grid over the lock code's whole compliance, both ends included, steps of at most STEP_MAX_V (with
+     --above, on at the same step beyond its top)
   4. at each grid point the pump's operating point at the lock code (meas.pump.pump_currents, state_at; once a
      point), then the detector's offset (meas.pump.detector_body from that state, the model bench's 8 cycles settled
      and 8 measured at a 2 ps step, the period of step 1): three shifts SHIFT_STEP_S apart about the offset
@@ -40,6 +41,8 @@ lock_points_stable, lock_points_unstable, lock_vctl_v, pump_power_uw. Schematic 
 
     python3 benches/pump_slope.py                    through signoff ($SIGNOFF_HEADER, _NETLIST, _DIR)
     python3 benches/pump_slope.py --step-max 0.04    a coarser grid
+    python3 benches/pump_slope.py --above 0.09       the grid on beyond the compliance's top, by up to 90 mV (every
+                                                     figure then over the longer grid)
 """
 import argparse
 import os
@@ -110,6 +113,8 @@ def line_delays(folder, band, grid, period_s):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--step-max", type=float, default=STEP_MAX_V, help="the grid's largest step (V)")
+    ap.add_argument("--above", type=float, default=0.0,
+                    help="grid points at the same step beyond the compliance's top, up to this far above it (V)")
     a = ap.parse_args(argv)
     from meas.spice import env_path, run_folder
 
@@ -134,7 +139,7 @@ def main(argv=None):
     say(f"compliance at {len(codes)} codes: {time.monotonic() - t0:.0f} s")
 
     lo, hi = comp[code]
-    grid = sl.vctl_grid(lo, hi, a.step_max)
+    grid = sl.vctl_grid(lo, hi, a.step_max, a.above)
     fig("grid_points", len(grid), "d")
     offsets, gains, icp, last_ok = [], [], [], None
     for k, v in enumerate(grid):

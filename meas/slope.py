@@ -43,20 +43,26 @@ def _table(x, y, name, n_min=3):
     return x, y
 
 
-def vctl_grid(lo, hi, step_max=0.03):
+def vctl_grid(lo, hi, step_max=0.03, above=0.0):
     """Points from lo to hi (V), both ends included, equally spaced by the fewest steps of at most step_max, at
-    least 3 points; rounded to 0.1 mV. MeasError for lo >= hi, a point outside 0 .. 1 V or a step that is not
-    positive."""
+    least 3 points; with above > 0, more points at the same step beyond hi, up to hi + above; rounded to 0.1 mV.
+    MeasError for lo >= hi, a point outside 0 .. 1 V, a step that is not positive or a negative `above`."""
     try:
-        lo, hi, step_max = float(lo), float(hi), float(step_max)
+        lo, hi, step_max, above = float(lo), float(hi), float(step_max), float(above)
     except (TypeError, ValueError):
-        raise MeasError(f"vctl grid: {lo!r}, {hi!r}, {step_max!r} are not numbers") from None
-    if not (np.isfinite(lo) and np.isfinite(hi) and np.isfinite(step_max)) or not step_max > 0:
-        raise MeasError(f"vctl grid: {lo}, {hi}, step {step_max} not finite or the step not positive")
+        raise MeasError(f"vctl grid: {lo!r}, {hi!r}, {step_max!r}, {above!r} are not numbers") from None
+    if not all(np.isfinite([lo, hi, step_max, above])) or not step_max > 0 or above < 0:
+        raise MeasError(f"vctl grid: {lo}, {hi}, step {step_max}, above {above} not finite, or the step not "
+                        "positive, or above negative")
     if not 0 < lo < hi < 1.0:
         raise MeasError(f"vctl grid: {lo} .. {hi} V is not a range within 0 .. 1 V")
     n = max(2, int(np.ceil((hi - lo) / step_max - 1e-9))) + 1
-    return [round(lo + (hi - lo) * k / (n - 1), 4) for k in range(n)]
+    step = (hi - lo) / (n - 1)
+    m = int(np.floor(above / step + 1e-9))
+    out = [round(lo + step * k, 4) for k in range(n + m)]
+    if out[-1] >= 1.0:
+        raise MeasError(f"vctl grid: {out[-1]} V above the compliance leaves 0 .. 1 V")
+    return out
 
 
 def derivative(x, y):

@@ -216,3 +216,12 @@ def test_the_pump_supply_option_moves_only_the_pump_onto_its_own_source():
     assert "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vddcp 0 cp" in own
     assert "vcpsup vddcp 0 {vdd}" in own and "xpfd ref fb up upb dn dnb vdd 0 pfd" in own
     assert "pcp_t = -i(vcpsup) * v(vddcp)" in own and 'echo "p_cp = $&p_cp"' in own
+
+
+def test_grid_goes_on_above_the_top_at_the_same_step():
+    g = sl.vctl_grid(0.09, 0.51, 0.03, above=0.09)
+    assert g[:15] == sl.vctl_grid(0.09, 0.51, 0.03) and g[15:] == pytest.approx([0.54, 0.57, 0.60])
+    assert sl.vctl_grid(0.09, 0.51, 0.03, above=0.02) == sl.vctl_grid(0.09, 0.51, 0.03)
+    for bad in (-0.01, 0.6):
+        with pytest.raises(MeasError):
+            sl.vctl_grid(0.09, 0.51, 0.03, above=bad)
