@@ -116,21 +116,23 @@ pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 # The same split for the pump's transistors (benches/pfd_sensitivity.py --pump: each transistor of cells/cp at
 # +15 mV alone, the first-order shift of the detector's offset at pump code 8 and vctl 0.35 V, the rss by the groups
 # of PUMP_GROUPS; PUMP_SENS_ARGS, e.g. "--only N84,N86" or "--code 9 --vctl 0.3"), into
-# build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER). About 10 s of one core a transistor at tt (131 in cells/cp).
+# build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER). About 10 s of one core a transistor at tt (131 in cells/cp,
+# 18.5 minutes in all: doc/pump-slope.md).
 PUMP_GROUPS ?= benches/pump_groups_cp.json
 PUMP_SENS_ARGS ?=
 pump-sensitivity: venv built-netlists build/pfd-benches.toml
 	signoff sim build/pfd-benches.toml pfd_sensitivity --corner $(CORNER) \
-	  -D "sensargs=--pump $(if $(PUMP_GROUPS),--groups $(PUMP_GROUPS)) $(PUMP_SENS_ARGS)" --out build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER)
+	  -D "sensargs=--pump $(if $(PUMP_GROUPS),--groups $(PUMP_GROUPS)) $(PUMP_SENS_ARGS)" \
+	  --out build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER)
 
 # The loop's restoring slope at one corner through signoff, into build/signoff/pump-slope$(SLOPE_TAG)-$(CORNER)
 # (benches/pump_slope.py: the loop bench's lock band and pump code from benches/loop.sp, the pump's compliance at
 # every code of the trim table, then over the lock code's compliance the detector's offset and the line's K_DL on
 # one vctl grid, S = K_DL + d off / d vctl at each point, its least value and where, and the pump's supply power at
-# the lock point; SLOPE_ARGS, e.g. "--step-max 0.04" or "--above 0.09"; doc/pump-slope.md). About 10 to 15 minutes of one core. It
-# runs from build/pump-slope.toml, a copy of signoff/patap.toml with the command bench pump_slope added, whose
-# arguments come from an entry of [vars] set by -D. No row of the specification reads it; the sign-off
-# configuration does not hold it.
+# the lock point; SLOPE_ARGS, e.g. "--step-max 0.04" or "--above 0.09"; doc/pump-slope.md). About 7 minutes of one
+# core a corner (doc/pump-slope.md). It runs from build/pump-slope.toml, a copy of signoff/patap.toml with the
+# command bench pump_slope added, whose arguments come from an entry of [vars] set by -D. No row of the
+# specification reads it; the sign-off configuration does not hold it.
 SLOPE_ARGS ?=
 SLOPE_TAG ?=
 # $(call command_bench_toml,VAR,BENCH,SCRIPT,MINUTES) writes $@: a copy of signoff/patap.toml with an entry VAR of
