@@ -19,12 +19,12 @@ internal net of it is named here):
      --above, on at the same step beyond its top)
   4. at each grid point the pump's operating point at the lock code (meas.pump.pump_currents, state_at; once a
      point), then the detector's offset (meas.pump.detector_body from that state, the model bench's 8 cycles settled
-     and 8 measured at a 2 ps step, the period of step 1): three shifts SHIFT_STEP_S apart about the offset
+     and 8 measured at a 2 ps step, the period of step 1): three shifts meas.slope.SHIFT_STEP_S apart about the offset
      predicted from the points before, one more beyond the outer shift while the charges do not cross zero; the
      zero crossing by meas.pump.detector_fit
   5. the line's delay at the lock band on the same grid (meas.linesweep.line_delay_table at the period of step 1,
-     the model bench's start: rbias clamped at its operating point for 2 periods, the first value read at least 1 ns
-     in; LINE_SETTLE periods after each later ramp), rising and then falling through the grid (two decks), the mean
+     the model bench's decks and start: rbias clamped at its operating point for 2 periods, the first value read at least 1 ns
+     in, each later value 2 periods after its ramp), rising and then falling through the grid (two decks), the mean
      of the two at each point (a reading leans toward the value before it: doc/failures/dl-sweep-direction.md)
   6. d off / d vctl, K_DL and S at each point (meas.slope.slope_table: central differences inside, one-sided at
      the ends), the least S and where it lies
@@ -61,15 +61,8 @@ from pfd_detector import run_guarded  # noqa: E402
 from step import model_bench  # noqa: E402
 
 STEP_MAX_V = 0.03            # the grid's largest step (V)
-DET_SETTLE_CYCLES = 8        # the model bench's detector: from the pump's operating point, 8 cycles settled,
-DET_MEAS_CYCLES = 8          # 8 measured,
-DET_STEP_S = 2e-12           # at a 2 ps step
-LINE_CLAMP_PERIODS = 2       # the line's decks as the model bench starts them (benches/model.py)
-LINE_FIRST_MIN = 4
-LINE_FIRST_S = 1.0e-9
-LINE_SETTLE = 2
-LINE_MEAS = 1
-
+# The detector's runs and the line's decks are the model bench's (benches/model.py's DET_SETTLE_CYCLES,
+# DET_MEAS_CYCLES, DET_STEP_S, LINE_CLAMP_PERIODS, LINE_FIRST_MIN, LINE_FIRST_S, LINE_SETTLE, LINE_MEAS), read from it.
 
 def say(msg):
     print(f"# {msg}", flush=True)
@@ -87,16 +80,17 @@ def trim_codes(mb):
     return sorted(set(int(c) for c in table))
 
 
-def line_delays(folder, band, grid, period_s):
-    """The line's delay (s) at each grid point: the mean of a rising and a falling pass (step 5 of the module)."""
+def line_delays(mb, folder, band, grid, period_s):
+    """The line's delay (s) at each grid point: the mean of a rising and a falling pass (step 5 of the module), in
+    the model bench's (mb) decks."""
     from meas.linesweep import bias_operating_point, line_delay_table
     op = bias_operating_point(folder, name="slope_rbias_op")
     runs = []
     for tag, pts in (("up", list(grid)), ("down", list(grid)[::-1])):
-        tab = line_delay_table(folder, [band], pts, period_s, name=f"slope_line_{tag}", meas=LINE_MEAS,
-                               clamp=(op["vbn"], op["vbp"], LINE_CLAMP_PERIODS),
-                               settle_first=LINE_FIRST_MIN - LINE_SETTLE, settle=LINE_SETTLE,
-                               settle_time_s=(LINE_FIRST_S, 0.0))
+        tab = line_delay_table(folder, [band], pts, period_s, name=f"slope_line_{tag}", meas=mb.LINE_MEAS,
+                               clamp=(op["vbn"], op["vbp"], mb.LINE_CLAMP_PERIODS),
+                               settle_first=mb.LINE_FIRST_MIN - mb.LINE_SETTLE, settle=mb.LINE_SETTLE,
+                               settle_time_s=(mb.LINE_FIRST_S, 0.0))
         if tab["bands"] != [band] or len(tab["delay_s"][0]) != len(pts):
             raise MeasError(f"line {tag}: the delay table does not hold band {band} at every point")
         if abs(tab["period_s"][0] - period_s) > 1e-15:
@@ -138,6 +132,7 @@ def main(argv=None):
         fig(f"compliance_hi_v_c{c}", comp[c][1], ".3f")
     say(f"compliance at {len(codes)} codes: {time.monotonic() - t0:.0f} s")
 
+    det_runs = (mb.DET_SETTLE_CYCLES, mb.DET_MEAS_CYCLES, mb.DET_STEP_S)
     lo, hi = comp[code]
     grid = sl.vctl_grid(lo, hi, a.step_max, a.above)
     fig("grid_points", len(grid), "d")
@@ -148,8 +143,7 @@ def main(argv=None):
             say(f"pump state at {v:.4f} V solved from {ps['from']:.4f} V")
         last_ok = v
         shifts = sl.next_shifts(offsets, grid[:k], v)
-        det = sl.detector_point(folder, v, code, ps["state"], period_s, shifts, f"slope_det_{k:02d}",
-                                DET_SETTLE_CYCLES, DET_MEAS_CYCLES, DET_STEP_S)
+        det = sl.detector_point(folder, v, code, ps["state"], period_s, shifts, f"slope_det_{k:02d}", *det_runs)
         offsets.append(det["offset_s"])
         gains.append(det["gain"])
         icp.append(0.5 * (ps["i_up"] + ps["i_dn"]))
@@ -157,7 +151,7 @@ def main(argv=None):
             + " ".join(f"{s * 1e12:+.0f}" for s in sorted(det["charges"]))
             + f" ps, i_up {ps['i_up'] * 1e6:.2f} uA, i_dn {ps['i_dn'] * 1e6:.2f} uA ({time.monotonic() - t0:.0f} s)")
 
-    delays, spread = line_delays(folder, band, grid, period_s)
+    delays, spread = line_delays(mb, folder, band, grid, period_s)
     fig("line_pass_spread_ps", spread * 1e12, ".3f")
     say(f"line: {time.monotonic() - t0:.0f} s")
 
@@ -189,8 +183,8 @@ def main(argv=None):
     fig("lock_vctl_v", v_lock)
     near = grid[int(np.argmin(np.abs(np.asarray(grid) - v_lock)))]
     ps = sl.pump_state(folder, code, v_lock, "slope_pump_lock", fallback=near)
-    q, p = sl.detector_charge(folder, v_lock, code, off_lock, ps["state"], period_s, "slope_det_lock",
-                              DET_SETTLE_CYCLES, DET_MEAS_CYCLES, DET_STEP_S, pump_supply=True)
+    q, p = sl.detector_charge(folder, v_lock, code, off_lock, ps["state"], period_s, "slope_det_lock", *det_runs,
+                              pump_supply=True)
     fig("pump_power_uw", p * 1e6, ".3f")
     say(f"at the lock point {v_lock:.4f} V, phase error {off_lock * 1e12:+.3f} ps: charge {q:+.3e} C a cycle")
     say(f"done in {time.monotonic() - t0:.0f} s")
