@@ -129,8 +129,8 @@ pump-sensitivity: venv built-netlists build/pfd-benches.toml
 # (benches/pump_slope.py: the loop bench's lock band and pump code from benches/loop.sp, the pump's compliance at
 # every code of the trim table, then over the lock code's compliance the detector's offset and the line's K_DL on
 # one vctl grid, S = K_DL + d off / d vctl at each point, its least value and where, and the pump's supply power at
-# the lock point; SLOPE_ARGS, e.g. "--step-max 0.04" or "--above 0.09"; doc/pump-slope.md). About 7 minutes of one
-# core a corner (doc/pump-slope.md). It runs from build/pump-slope.toml, a copy of signoff/patap.toml with the
+# the lock point; SLOPE_ARGS, e.g. "--step-max 0.04" or "--above 0.09"; doc/pump-slope.md). About 7 to 10 minutes of
+# one core a corner (doc/pump-slope.md). It runs from build/pump-slope.toml, a copy of signoff/patap.toml with the
 # command bench pump_slope added, whose arguments come from an entry of [vars] set by -D. No row of the
 # specification reads it; the sign-off configuration does not hold it.
 SLOPE_ARGS ?=

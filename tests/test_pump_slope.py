@@ -225,3 +225,15 @@ def test_grid_goes_on_above_the_top_at_the_same_step():
     for bad in (-0.01, 0.6):
         with pytest.raises(MeasError):
             sl.vctl_grid(0.09, 0.51, 0.03, above=bad)
+
+
+def test_trim_codes_are_the_tables_distinct_codes():
+    import importlib.util
+    from types import SimpleNamespace
+    spec = importlib.util.spec_from_file_location("pump_slope", os.path.join(ROOT, "benches", "pump_slope.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    mb = SimpleNamespace(trim_table=lambda: ([8, 13, 5, 8, 13, 7], "table"))
+    assert bench.trim_codes(mb) == [5, 7, 8, 13]
+    with pytest.raises(MeasError):
+        bench.trim_codes(SimpleNamespace(trim_table=lambda: (None, None)))
