@@ -107,7 +107,8 @@ filter's, which the operating point solves with the run's own offsets and vctl f
 guesses (.nodeset: the pump's replica and servo amplifiers are DC loops whose transient settling would take many
 cycles), and the nodes that nothing holds (the kit buffers' internal nodes) guessed from an earlier run's operating
 point. Nominal search runs start from the previous one and last SEARCH_PERIODS; each seed starts from the nominal
-run at the lock point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS. A start is
+run at the lock point (the same state for every seed, not the previous seed's) and lasts SEED_PERIODS (a seed whose
+spacings had not settled by then runs once more from the same start for SEED_LONG_PERIODS). A start is
 checked before its run is measured (meas/mismatch.check_start): every bias net within the supply and within
 START_TOL of its saved value (not for the first nominal run, whose saved bias had not settled), every net of the
 pump and filter within the supply, the supply current under MAX_SUPPLY_A. A start with its free nodes guessed is
@@ -159,7 +160,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
-from meas.mismatch import (PH, PHASE_NETS, PHB, OutOfRange, apply_offsets, check_start,  # noqa: E402
+from meas.mismatch import (PH, PHASE_NETS, PHB, NotSettled, OutOfRange, apply_offsets, check_start,  # noqa: E402
                            closed_macro, curve_at, curve_deck, curve_point, dc_deck, dc_part, deck_body,
                            detector_offset,
                            draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, offset_mask,
@@ -188,6 +189,9 @@ SEED_PERIODS = 4         # a seed run, from the nominal state: a spacing moves b
                          # period, and the measured chains start after that period; each seed's figure lay within
                          # 0.03 ps of a 7-period run's at tt and ss 100 C with 4.5 periods, within 0.09 ps with 4
                          # (schematic, this bench with the loop held open and no pump)
+SEED_LONG_PERIODS = 10   # a seed run whose spacings had not settled over SEED_PERIODS runs once more from the same
+                         # start this long (seed 53 at ss 0.665 V 0 C on band 4, the loop bench's preset there: a
+                         # spacing moved by 0.58 ps over the window after 4 periods; schematic, this bench)
 START_TOL = 0.15         # V: a bias net's start may lie this far from its saved value (a seed's offsets move
                          # vbp and vbn by about 20 mV)
 MAX_SUPPLY_A = 0.05      # A: the supply current of a start (about 3 mA at tt)
@@ -817,7 +821,14 @@ def run_bench(seeds, only=None, only_inst=None):
             lines = apply_offsets(flat, devices, off)
             # a seed's offsets move the pump's amplifiers far from the nominal's guesses: its own bias and pump
             # solved alone first (dc_first), then SOLVERS_FAR
-            res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True, dc_first=True)
+            try:
+                res = run(f"seed{seed}", lines, vctl, SEED_PERIODS, (nominal["state"], guess), far=True,
+                          dc_first=True)
+            except NotSettled as exc:
+                print(f"seed {seed}: {exc}; run again from the same start for {SEED_LONG_PERIODS} periods",
+                      file=sys.stderr)
+                res = run(f"seed{seed}_long", lines, vctl, SEED_LONG_PERIODS, (nominal["state"], guess), far=True,
+                          dc_first=True)
             guess = guess or res["guess"]
             print(f"seed {seed}: worst spacing error {res['worst'] * 1e12:.2f} ps, line delay "
                   f"{res['delay'] * 1e12:.1f} ps", file=sys.stderr)

@@ -249,12 +249,16 @@ def edge_chain(waves, names, level, rising, t_from, t_to, min_gap=0.0):
     return np.asarray(rows)
 
 
+class NotSettled(MeasError):
+    """tap_spacing: a spacing moved by more than settle_tol over the periods measured (the run had not settled)."""
+
+
 def tap_spacing(times, settle_tol=None):
     """Spacings of a chain from edge_chain(): a dict with
     spacings (the mean over the periods of each of the len-1 spacings, s), errors (each spacing minus the mean
     of the spacings, s), worst (the largest |error|, s), worst_index (its spacing, 0 = first),
     spread (the largest range over the periods of any spacing, s: how far the run is from a periodic state).
-    settle_tol (s): MeasError when spread exceeds it (the run had not settled)."""
+    settle_tol (s): NotSettled (a MeasError) when spread exceeds it (the run had not settled)."""
     times = np.asarray(times, dtype=float)
     if times.ndim != 2 or times.shape[1] < 3 or times.shape[0] < 1:
         raise MeasError(f"tap_spacing needs rows of at least 3 edge times, got shape {times.shape}")
@@ -267,7 +271,7 @@ def tap_spacing(times, settle_tol=None):
     err = mean_sp - mean_sp.mean()
     spread = float((sp.max(axis=0) - sp.min(axis=0)).max())
     if settle_tol is not None and spread > settle_tol:
-        raise MeasError(f"tap_spacing: a spacing moves by {spread * 1e12:.2f} ps over the periods measured "
+        raise NotSettled(f"tap_spacing: a spacing moves by {spread * 1e12:.2f} ps over the periods measured "
                         f"(more than {settle_tol * 1e12:.2f} ps): the run had not settled")
     k = int(np.argmax(np.abs(err)))
     return {"spacings": mean_sp, "errors": err, "worst": float(abs(err[k])), "worst_index": k,

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas.io import MeasError  # noqa: E402
-from meas.mismatch import (OutOfRange, apply_offsets, check_start, deck_body, draw_offsets,  # noqa: E402
+from meas.mismatch import (NotSettled, OutOfRange, apply_offsets, check_start, deck_body, draw_offsets,  # noqa: E402
                            edge_chain, edge_time, find_lock, flatten, free_guess, op_listing, parse_subckts,
                            state_nets, summary, tap_spacing)
 
@@ -199,8 +199,13 @@ def test_spacing_fails_on_missing_garbled_or_unsettled_input():
     rows = edge_chain(chain_waves(RISE, FALL), NAMES, VDD / 2, True, 0.5 * T, 4 * T)
     moved = rows.copy()
     moved[-1, 3:] += 1 * PS                                 # spacing 3 grows by 1 ps in the last period
-    with pytest.raises(MeasError, match="had not settled"):
+    with pytest.raises(NotSettled, match="had not settled"):     # the bench runs such a seed once more, longer
         tap_spacing(moved, settle_tol=0.5 * PS)
+    assert issubclass(NotSettled, MeasError)
+    assert tap_spacing(moved, settle_tol=1.5 * PS)["spread"] == pytest.approx(1 * PS)
+    with pytest.raises(MeasError) as other:                     # a garbled chain is no NotSettled: no retry
+        tap_spacing(rows[:, ::-1], settle_tol=0.5 * PS)
+    assert not isinstance(other.value, NotSettled)
     bad = rows.copy()
     bad[0, 5] = np.nan
     with pytest.raises(MeasError, match="non-finite"):
