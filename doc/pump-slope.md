@@ -17,8 +17,9 @@ vctl changes the next cycle's charge by -K_PD S dv: the loop pulls vctl back onl
 loop constant has the same factor (loop_k: K = K_PD (K_DL + d offset/d vctl) / C_vctl, and lock_point solves
 D - T = offset(vctl)).
 
-At one corner the bench takes the loop bench's lock band, pump code and period from benches/loop.sp's own lines
-(bandcode(), icpcode() and the period, evaluated by ngspice at the corner), the pump's compliance at every code of
+At one corner the bench takes the loop bench's lock band and pump code at the run's corner and wire load from
+spice/loop_presets.inc (the presets' one source, which benches/loop.sp includes; the runs on 9227327 below evaluated
+loop.sp's own preset lines by ngspice, which gave the same band and code) and the period from benches/loop.sp, the pump's compliance at every code of
 the trim table rtl/icp_trim.memh (the model bench's search, benches/model.py's compliance(): both currents within
 5 % of their middle and of each other, edges on the 20 mV grid), and over the lock code's whole compliance, both
 ends included, in equal steps of at most 30 mV:
@@ -45,7 +46,9 @@ The bench names no internal net of cp, so it runs on any pump cell with cp's por
 shared with other runs), each into build/signoff/pump-slope-C. Wall minutes a run (tools/run_costs.py on its folder): tt 7.5,
 ss 100 C 6.6, ss 0 C 7.8, ff 0 C 7.9, ff 100 C 7.4. A run at tt on the tree just before that commit (the same
 circuits and decks) gave every figure that both print the same to its last digit, and so did one at tt on commit
-81943e6 (the bench reads the model bench's settings; 8.7 minutes beside another run).
+81943e6 (the bench reads the model bench's settings; 8.7 minutes beside another run), and so did one at tt on
+commit 2c6c7af, which reads the presets from spice/loop_presets.inc (`make pump-slope CORNER=tt_0p70v_25c
+SLOPE_TAG=-check`: least S 1.22 ps/V at 0.510 V, pump power 149.603 uW).
 
 | corner | band / code | compliance of the code (V) | grid | least S (ps/V) | at vctl (V) | S at the top end (ps/V) | lock vctl (V) | stable / unstable lock points | pump power at lock (uW) | line passes apart (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
