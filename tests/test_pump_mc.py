@@ -70,7 +70,7 @@ def test_main_fails_on_a_missing_file_and_a_bad_corner(tmp_path, capsys):
 
 @pytest.mark.parametrize("n", sorted(pump_variants.ATTEMPTS))
 def test_variants_have_the_pump_ports_and_junctions(n):
-    text = pump_variants.pump(pump_variants.ATTEMPTS[n])
+    text = pump_variants.build(pump_variants.ATTEMPTS[n])
     first = text.splitlines()[0].split()
     assert first[:2] == [".subckt", "cp"] and first[2:] == "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss".split()
     devs = [ln for ln in text.splitlines() if ln.startswith("N")]
@@ -88,3 +88,36 @@ def test_kit_buffer_takes_the_buffer_and_its_parts_only():
     assert ".subckt cp" not in got and "BUFx2" not in got and "N1 a b" not in got
     with pytest.raises(pump_mc.McError, match="no .subckt BUFx4"):
         pump_mc.kit_buffer(".subckt PM_BUFx4_ASAP7_75t_R%A vss 1\n.ends\n")
+
+
+def test_chopped_variant_toggles_on_up_and_freeze_holds_it():
+    p = dict(pump_variants.ATTEMPTS[5])
+    text = pump_variants.build(p)
+    assert "Nk1n ckb up vss vss" in text and "Nk3n dnk dn vss vss" in text
+    # the input chop: vctl reaches ia while ch is high and ib while chb is; dum the other way round
+    assert "Ni1n vctl ch ia vss" in text and "Ni4n vctl chb ib vss" in text and "Ni2n dum ch ib vss" in text
+    assert "Nfr" not in text and "vhn" not in text
+    p["freeze"] = True
+    frozen = pump_variants.build(p)
+    assert "Nk1n ckb vss vss vss" in frozen and "Nk1n ckb up" not in frozen
+    nets = set(pump_mc.internal_nets(pump_mc.subckt(text, "cp")))
+    assert {"dum", "vtr", "px", "ny", "ch", "chb", "q", "vbp", "vbn"} <= nets
+    assert not nets & {"vctl", "up", "dn", "vdd", "vss", "en", "vbcp"}
+
+
+def test_freeze_is_refused_for_an_unchopped_attempt(tmp_path):
+    with pytest.raises(SystemExit):
+        pump_variants.main(["--attempt", "1", "--freeze", "--out", str(tmp_path / "x.spice")])
+
+
+def test_deck_sets_start_levels_and_prints_the_alternation():
+    corner = ("tt", 0.7, 25.0, 1.0, 1.5e-16)
+    text = pump_mc.deck(corner, "* cells", "* kit", 0.38, 8, 0.0, ic={"dum": 0.37, "vtr": 0.36}, state=("dum",),
+                        settle=4)
+    assert ".ic v(xcp.dum)=0.37 v(xcp.vtr)=0.36" in text and 'echo "st_dum = $&st"' in text
+    # the alternation over the measured cycles: even cycles added, odd ones taken off, over their number
+    alt = [ln for ln in text.splitlines() if ln.startswith("let qalt")][0]
+    assert alt.count("+ qc") == pump_mc.MEAS // 2 and alt.count("- qc") == pump_mc.MEAS // 2
+    assert alt.endswith(f"/ {pump_mc.MEAS}") and pump_mc.MEAS % 2 == 0
+    t1 = 2 * pump_mc.EDGE + 20e-12 + 4 * pump_mc.PERIOD
+    assert f"from={t1:.6e}" in text

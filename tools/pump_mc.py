@@ -11,15 +11,21 @@ the order pfd, cp, rbias, every transistor drawn whether or not its cell is sele
 add up against the full draw); seed 0 is the nominal circuit. ref and fb come from pulse sources with 15 ps edges
 through 100 ohm into kit buffers (BUFx4_ASAP7_75t_R and its PM_ parts, taken from the netlist given by --kit-cells:
 the cells.spice of any signoff run folder whose bench holds the buffer, or a file of the buffer alone), as in meas/pump.py's
-detector deck; every bench net carries {cwire}. Each run starts from 0 V (uic), settles SETTLE cycles, and the
-charge is integrated over MEAS cycles at two shifts of fb against ref (SHIFTS); the zero crossing of the line
-through them is the offset (positive: fb late at balance), its slope the detector's gain.
+detector deck; every bench net carries {cwire}. Each run starts from 0 V (uic), settles SETTLE cycles (--settle), and
+the charge is integrated over MEAS cycles at two shifts of fb against ref (SHIFTS); the zero crossing of the line
+through them is the offset (positive: fb late at balance), its slope the detector's gain. MEAS is even, so a pump
+with a two-cycle state (a chopper toggled every cycle) is measured over whole chop periods; the alternation is the
+mean of (even cycle's charge - odd cycle's charge) / 2 over the measured cycles, as phase error (over the gain), the
+larger of the two shifts'. --start-cycles N: a pump whose own loops settle slowly from 0 V is first run once
+nominal at zero shift for N cycles, and every run then starts with the pump's internal nets at that run's end levels
+(.ic; every other net at 0 V).
 
 It is a tool of the design, not a sign-off bench: the figures it prints come from these block runs at the corner's
 models, supply, temperature and capacitor spread (read from signoff/patap.limits.toml's corners), and say so.
 
     python3 tools/pump_mc.py --pump FILE --kit-cells FILE [--corner tt_0p70v_25c] [--vctl 0.38] [--code 8]
                              [--seeds 20] [--blocks pfd,cp,rbias] [--jobs 4] [--out build/pump_mc]
+                             [--settle 30] [--start-cycles 0]
 """
 import argparse
 import os
@@ -115,12 +121,28 @@ def zero_crossing(shifts, charges):
     return s0 - q0 / g, g
 
 
-def deck(corner, cells, kit_cells, vctl, code, shift):
+def internal_nets(text):
+    """The internal nets of the pump's subcircuit text (every net of a device line that is not a port)."""
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    ports = {p.lower() for p in lines[0].split()[2:]}
+    nets = []
+    for ln in lines[1:]:
+        tok = ln.split()
+        kind = tok[0][0].lower()
+        for n in tok[1:5] if kind == "n" else tok[1:3] if kind == "c" else []:
+            n = n.lower()
+            if n not in ports and n not in ("0", "vss", "vdd") and n not in nets:
+                nets.append(n)
+    return nets
+
+
+def deck(corner, cells, kit_cells, vctl, code, shift, ic=None, state=(), settle=SETTLE):
     """One detector run: the corner's header, the kit buffer's text (kit_cells), the cells, pfd + cp (+ rbias for
-    vbcp), vctl held, fb shifted."""
+    vbcp), vctl held, fb shifted. ic: {pump net: V}, start levels of the pump's nets (the rest start at 0 V);
+    state: pump nets whose levels at the run's end are printed (st_NET = V)."""
     proc, vdd, temp, cscale, cwire = corner
     t0 = 2 * EDGE + 20e-12
-    t1 = t0 + SETTLE * PERIOD
+    t1 = t0 + settle * PERIOD
     t2 = t1 + MEAS * PERIOD
     hi = PERIOD / 2 - EDGE
     bits = [(code >> k) & 1 for k in range(4)]
@@ -142,14 +164,21 @@ def deck(corner, cells, kit_cells, vctl, code, shift):
         *[f"vi{k} icp{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)],
         f"vc vctl 0 {vctl}",
         "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+        *([".ic " + " ".join(f"v(xcp.{n})={v:.6g}" for n, v in ic.items())] if ic else []),
         ".options method=trap",
         ".control", "set num_threads=1", f"tran 1p {t2 + 5e-12:.6e} 0 1p uic",
         f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}", f"let qcyc = qint / {MEAS}", 'echo "qcyc = $&qcyc"',
+        *[f"meas tran qc{k} integ i(vc) from={t1 + k * PERIOD:.6e} to={t1 + (k + 1) * PERIOD:.6e}"
+          for k in range(MEAS)],
+        "let qalt = (" + " ".join(f"{'+' if k % 2 == 0 else '-'} qc{k}" for k in range(MEAS)) + f") / {MEAS}",
+        'echo "qalt = $&qalt"',
+        *[f'let st = v(xcp.{n})[length(time)-1]\necho "st_{n} = $&st"' for n in state],
         'echo "deck_done = 1"', ".endc", ".end"]) + "\n"
 
 
-def run_one(text, folder):
-    """Runs a deck in its own folder; the charge per cycle. McError when ngspice fails or does not finish."""
+def run_one(text, folder, state=False):
+    """Runs a deck in its own folder; the charge per cycle (and with state, the printed end levels {net: V}).
+    McError when ngspice fails or does not finish."""
     d = tempfile.mkdtemp(dir=folder)
     with open(os.path.join(d, ".spiceinit"), "w") as fh:
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -158,9 +187,11 @@ def run_one(text, folder):
         fh.write(text)
     r = subprocess.run(["ngspice", "-b", "d.sp"], cwd=d, capture_output=True, text=True)
     vals = {m.group(1): float(m.group(2)) for m in map(_NUM.match, r.stdout.splitlines()) if m}
-    if r.returncode != 0 or "deck_done" not in vals or "qcyc" not in vals:
+    if r.returncode != 0 or "deck_done" not in vals or "qcyc" not in vals or "qalt" not in vals:
         raise McError(f"the run in {d} failed or did not finish (exit {r.returncode})")
-    return vals["qcyc"]
+    if state:
+        return (vals["qcyc"], vals["qalt"]), {k[3:]: v for k, v in vals.items() if k.startswith("st_")}
+    return vals["qcyc"], vals["qalt"]
 
 
 def seed_cells(texts, seed, blocks):
@@ -186,6 +217,10 @@ def main(argv=None):
     ap.add_argument("--blocks", default=",".join(BLOCKS))
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "pump_mc"))
+    ap.add_argument("--settle", type=int, default=SETTLE, help="cycles before the charge is taken")
+    ap.add_argument("--start-cycles", type=int, default=0,
+                    help="first a nominal run of this many cycles at zero shift; every run then starts with the "
+                         "pump's nets at its end levels (a pump whose own loops settle slowly from 0 V)")
     a = ap.parse_args(argv)
     try:
         blocks = set(a.blocks.split(","))
@@ -205,26 +240,38 @@ def main(argv=None):
                 texts[name] = subckt(fh.read(), name)
         os.makedirs(a.out, exist_ok=True)
         jobs = [(sd, s) for sd in range(a.seeds + 1) for s in SHIFTS]
+        ic = None
+        if a.start_cycles > 0:
+            nets = internal_nets(texts["cp"])
+            _, ic = run_one(deck(corner, seed_cells(texts, 0, blocks)[0], kit, a.vctl, a.code, 0.0, state=nets,
+                                 settle=a.start_cycles), a.out, state=True)
+            if set(ic) != set(nets):
+                raise McError("the start run did not print every pump net")
 
         def one(job):
             cells, n = seed_cells(texts, job[0], blocks)
-            return job, run_one(deck(corner, cells, kit, a.vctl, a.code, job[1]), a.out), n
+            return job, run_one(deck(corner, cells, kit, a.vctl, a.code, job[1], ic=ic, settle=a.settle), a.out), n
 
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:
-            res = {job: (q, n) for job, q, n in ex.map(one, jobs)}
-        offs = []
+            res = {job: (q[0], n, q[1]) for job, q, n in ex.map(one, jobs)}
+        offs, alts = [], []
         print(f"# pump_mc: {a.pump}, {a.corner}, vctl {a.vctl} V held, code {a.code}, offsets on "
-              f"{','.join(b for b in BLOCKS if b in blocks)} (sigma {SIGMA_V * 1e3:g} mV), block runs (schematic)")
+              f"{','.join(b for b in BLOCKS if b in blocks)} (sigma {SIGMA_V * 1e3:g} mV), settle {a.settle} cycles, "
+              f"measured {MEAS}, start {'from a nominal run of %d cycles' % a.start_cycles if ic else '0 V'}, "
+              f"block runs (schematic)")
         for sd in range(a.seeds + 1):
             off, g = zero_crossing(SHIFTS, [res[(sd, s)][0] for s in SHIFTS])
+            alt = max(abs(res[(sd, s)][2]) for s in SHIFTS) / g
             print(f"seed {sd:3d}  offset {off * 1e12:+8.3f} ps  gain {g * 1e-12 * 1e15:8.4f} fC/ps  "
-                  f"transistors {res[(sd, SHIFTS[0])][1]}")
+                  f"alternation {alt * 1e12:7.3f} ps  transistors {res[(sd, SHIFTS[0])][1]}")
+            alts.append(alt)
             if sd:
                 offs.append(off)
         o = np.array(offs) * 1e12
         print(f"nominal_ps = {zero_crossing(SHIFTS, [res[(0, s)][0] for s in SHIFTS])[0] * 1e12:.3f}")
         print(f"sigma_ps = {o.std(ddof=1) if len(o) > 1 else 0.0:.3f}")
         print(f"worst_ps = {np.abs(o).max():.3f}")
+        print(f"alternation_worst_ps = {max(alts) * 1e12:.3f}")
         print(f"seeds = {len(o)}")
         return 0
     except (McError, OSError, KeyError, ValueError) as exc:

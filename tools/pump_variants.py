@@ -11,6 +11,33 @@ vbn, pmos_slvt with its tail on vbpf) compares dum with vctl and trims the sourc
 that in equilibrium the parked currents of the very legs that pump are equal (a servo on dum, not on a replica).
 The switch gates swing between vss and a rail vhn (nmos switches) and between a rail vlp and vdd (pmos switches);
 with rails below the supply the switches work in saturation and hold xn and xp while they steer.
+Attempts 1 .. 3 use that topology. Attempts 4 on (kind "chop") keep cells/cp's bias chain, its code logic and its
+sink-current servo A3 (a unit sink leg whose drain nd is fed a fixed share of vbpf; A3 compares nd with dum and
+trims the vbn diode, so that the sink legs carry the share at the drain voltage dum), and replace its replica, its
+match amplifier A1 and its dum follower A2 by a servo on the pumping legs' own parked charge, chopped:
+  legs: a base leg and binary legs of 1, 2, 4, 8 units of UNIT fins (nmos_rvt on vbn, pmos_rvt on vbp, l=42n),
+      gated at their gates by icp_k AND en as in cells/cp, their drains on the switch nodes px (source) and ny (sink);
+  steering: full-swing inverter drivers (DRV fins) on up, upb, dnb, dn; pmos_slvt switches of SW fins send px to vctl
+      (up) or dum (upb), nmos_slvt switches of SW fins send ny to vctl (dn) or dum (dnb), each nmos switch with a
+      pmos_slvt helper of HELPER fins; dum is a capacitor (CD fF x cscale) and gates alone, so the legs' parked
+      imbalance I_up - I_dn integrates on it;
+  the chop toggle: a static master-slave flip-flop (transmission gates and inverters) clocked by up through a
+      2-fin inverter (the same inverter on dn as its dummy load), its slave node fed back, so that ch and chb change
+      at every rising edge of up (every cycle at lock: the reset overlap fires up every cycle); buffered (2 and 4
+      fins) to the chop switches;
+  G1, the chopped integrator: input chop transmission gates (slvt, 1 fin) give the pairs' inputs ia = vctl,
+      ib = dum while ch is high and the other way round while chb is; a complementary pair of pairs (nmos_slvt with
+      a tail on vbn, pmos_slvt with a tail on vbpf; G1F fins, tails G1T) each with a mirror (pmos_rvt, nmos_rvt)
+      whose diode side and output side are exchanged with the input (transmission gates from each branch's drain to
+      the mirror's gate and to the output), so that the pairs' and the mirrors' offsets change sign every cycle and
+      average out over two cycles while the signal (vctl - dum) keeps its sign; the output current integrates on
+      vtr (CTR fF x cscale), which drives an nmos_rvt trim device (TRIM fins) from the vbp diode to vss beside the
+      fixed copy N34 (N34 fins on vbcp): vtr up, more source current;
+  G2, the proportional path (not chopped, for the loop's zero): attempt 1's two tailed pairs (G2F fins, tails G2T)
+      whose vctl-side branches go into vbp. Its offset only moves vtr's level: at DC the integrator G1 holds
+      dum = vctl on average over the chop, whatever G2's offset.
+The servo sees dum and vctl only (never the phase error): I_up = I_dn at the pump's working point, with no
+follower, replica or second integrator on the phase error.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -27,6 +54,10 @@ ATTEMPTS = {
     1: dict(rails="ideal", vh=0.55, servo="vbp", ptail=16, ntail=4, pf=4, drv=12, cd=200),
     2: dict(rails="full", servo="vbp", ptail=32, ntail=8, pf=8, drv=4, cd=600),
     3: dict(rails="diode", rn=2, servo="vbp2", ptail=32, ntail=8, pf=8, n34=5, pdio=4, drv=4, cd=500),
+    4: dict(kind="chop", unit=4, ndio=6, n34=1, pdio=8, drv=4, sw=12, helper=6, nrsw=2, share=5, g1f=2, g1t=3,
+            ctr=400, trim=4, g2f=2, g2t=3, cd=200),
+    5: dict(kind="chop", unit=8, ndio=10, n34=1, pdio=12, drv=4, sw=20, helper=10, nrsw=3, share=5, g1f=2, g1t=3,
+            ctr=150, trim=4, g2f=4, g2t=6, cd=150),
 }
 
 
@@ -35,44 +66,57 @@ def dev(name, d, g, s, b, model, nf, length):
             f"psej={{{nf} * 1.62e-7}} pdej={{{nf} * 1.62e-7}}")
 
 
+def code_logic():
+    """The enable inverter and each code bit's icp_k AND en (e_k, eb_k), as cells/cp."""
+    out = [dev("N1", "enb", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
+           dev("N2", "enb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n")]
+    for k in range(4):
+        out += [dev(f"Nc{k}a", f"eb{k}", f"icp{k}", f"eb{k}_x", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Nc{k}b", f"eb{k}_x", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Nc{k}c", f"eb{k}", f"icp{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"Nc{k}d", f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"Nc{k}e", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Nc{k}f", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n")]
+    return out
+
+
+def legs(u, up_, xn, xp, ll="42n"):
+    """The base leg (gated by en) and the binary legs of 1, 2, 4, 8 units (gated by icp_k AND en) at their gates:
+    sink legs of u fins on vbn into xn, source legs of up_ fins on vbp into xp."""
+    out = [dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"),
+           dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"),
+           dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"),
+           dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"),
+           dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"),
+           dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+           dev("N42", xn, "gnb", "vss", "vss", "nmos_rvt", u, ll),
+           dev("N43", xp, "gpb", "vdd", "vdd", "pmos_rvt", up_, ll)]
+    for k in range(4):
+        out += [dev(f"Ng{k}a", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Ng{k}b", "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"Ng{k}c", f"gn{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Ng{k}d", "vbp", f"e{k}", f"gp{k}", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"Ng{k}e", "vbp", f"eb{k}", f"gp{k}", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"Ng{k}f", f"gp{k}", f"e{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"Nl{k}n", xn, f"gn{k}", "vss", "vss", "nmos_rvt", u * 2 ** k, ll),
+                dev(f"Nl{k}p", xp, f"gp{k}", "vdd", "vdd", "pmos_rvt", up_ * 2 ** k, ll)]
+    return out
+
+
 def pump(p):
     """The netlist text of one variant (see the module text)."""
     lines = []
     a = lines.append
     u, up_, ll = p.get("unit", 2), p.get("unitp", 2), "42n"
     a(".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss")
-    a(dev("N1", "enb", "en", "vss", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N2", "enb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-    for k in range(4):
-        a(dev(f"Nc{k}a", f"eb{k}", f"icp{k}", f"eb{k}_x", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Nc{k}b", f"eb{k}_x", "en", "vss", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Nc{k}c", f"eb{k}", f"icp{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-        a(dev(f"Nc{k}d", f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-        a(dev(f"Nc{k}e", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Nc{k}f", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
+    lines.extend(code_logic())
     a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
     a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
     a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
     a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", 2, ll))
     a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n"))
     a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p.get("pdio", 2), ll))
-    a(dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N42", "xn", "gnb", "vss", "vss", "nmos_rvt", u, ll))
-    a(dev("N43", "xp", "gpb", "vdd", "vdd", "pmos_rvt", up_, ll))
-    for k in range(4):
-        a(dev(f"Ng{k}a", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Ng{k}b", "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"))
-        a(dev(f"Ng{k}c", f"gn{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Ng{k}d", "vbp", f"e{k}", f"gp{k}", "vss", "nmos_rvt", 1, "21n"))
-        a(dev(f"Ng{k}e", "vbp", f"eb{k}", f"gp{k}", "vdd", "pmos_rvt", 1, "21n"))
-        a(dev(f"Ng{k}f", f"gp{k}", f"e{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-        a(dev(f"Nl{k}n", "xn", f"gn{k}", "vss", "vss", "nmos_rvt", u * 2 ** k, ll))
-        a(dev(f"Nl{k}p", "xp", f"gp{k}", "vdd", "vdd", "pmos_rvt", up_ * 2 ** k, ll))
+    lines.extend(legs(u, up_, "xn", "xp"))
     rails = p["rails"]
     if rails == "ideal":
         a(f"Vrh vhn vss {p['vh']:g}")
@@ -135,14 +179,146 @@ def pump(p):
     return "\n".join(lines) + "\n"
 
 
+def tg(name, a, b, gn, gp, nf=1, model="slvt"):
+    """A transmission gate between a and b: nmos gated by gn, pmos by gp."""
+    return [dev(f"{name}n", a, gn, b, "vss", f"nmos_{model}", nf, "21n"),
+            dev(f"{name}p", a, gp, b, "vdd", f"pmos_{model}", nf, "21n")]
+
+
+def inv(name, i, o, nf=1, model="rvt"):
+    return [dev(f"{name}n", o, i, "vss", "vss", f"nmos_{model}", nf, "21n"),
+            dev(f"{name}p", o, i, "vdd", "vdd", f"pmos_{model}", nf, "21n")]
+
+
+def chop_mirror(name, k, xa, xb, gate, out="vtr"):
+    """The output chop of one pair's mirror: while ch is high branch xa is the diode (to the mirror's gate) and xb
+    the output, while chb is high the other way round (transmission gates name k .. k+3)."""
+    return (tg(f"{name}{k}", xa, gate, "ch", "chb") + tg(f"{name}{k + 1}", xb, out, "ch", "chb")
+            + tg(f"{name}{k + 2}", xb, gate, "chb", "ch") + tg(f"{name}{k + 3}", xa, out, "chb", "ch"))
+
+
+def pump_chop(p):
+    """The netlist text of a chopped-servo variant (kind "chop", attempts 4 on; see the module text)."""
+    lines = []
+    a = lines.append
+    ext = lines.extend
+    u, ll = p["unit"], "42n"
+    a(".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss")
+    ext(code_logic())
+    # bias from vbcp: vbpf (pmos diode), vbn (nmos diode, trimmed by A3), vbp (pmos diode, trimmed by the servo)
+    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
+    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
+    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
+    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", p["ndio"], ll))
+    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p["n34"], "42n"))
+    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p["pdio"], ll))
+    # base leg gates (en) and binary leg gates (icp_k AND en), as cells/cp
+    ext(legs(u, u, "ny", "px"))
+    # steering: full-swing drivers, slvt switches, a pmos helper beside each nmos switch
+    df, sw, hp = p["drv"], p["sw"], p["helper"]
+    ext(inv("N76", "up", "gs1", df))
+    ext(inv("N78", "upb", "gs2", df))
+    ext(inv("N80", "dnb", "gs3", df))
+    ext(inv("N82", "dn", "gs4", df))
+    a(dev("N84", "px", "gs1", "vctl", "vdd", "pmos_slvt", sw, "21n"))
+    a(dev("N85", "px", "gs2", "dum", "vdd", "pmos_slvt", sw, "21n"))
+    a(dev("N86", "ny", "gs3", "vctl", "vss", "nmos_slvt", sw, "21n"))
+    a(dev("N87", "ny", "gs4", "dum", "vss", "nmos_slvt", sw, "21n"))
+    if hp:
+        a(dev("N88", "ny", "gs4", "vctl", "vdd", "pmos_slvt", hp, "21n"))
+        a(dev("N89", "ny", "gs3", "dum", "vdd", "pmos_slvt", hp, "21n"))
+    # A3 (as cells/cp): the sink legs' current set at the drain voltage dum (= vctl) against a share of vbpf
+    a(dev("N130", "nrs", "vbn", "vss", "vss", "nmos_rvt", u, ll))
+    a(dev("N131", "nd", "vdd", "nrs", "vss", "nmos_slvt", p["nrsw"], "21n"))
+    a(dev("N132", "pcs", "vbpf", "vdd", "vdd", "pmos_rvt", p["share"], "42n"))
+    a(dev("N133", "nd", "vbpf", "pcs", "vdd", "pmos_slvt", p["share"], "42n"))
+    a(dev("N134", "c1", "dum", "vss", "vss", "nmos_rvt", 4, "42n"))
+    a(dev("N135", "ob", "nd", "vss", "vss", "nmos_rvt", 4, "42n"))
+    a(dev("N136", "c1", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
+    a(dev("N137", "ob", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
+    a(dev("N138", "d1", "dum", "vdd", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N139", "ob", "nd", "vdd", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N140", "d1", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
+    a(dev("N141", "ob", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
+    a(dev("N142", "pty", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("a3p", 4), "42n"))
+    a(dev("N143", "vbn", "ob", "pty", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N144", "nty", "vbn", "vss", "vss", "nmos_rvt", 4, "42n"))
+    a(dev("N145", "vbn", "ob", "nty", "vss", "nmos_rvt", 4, "42n"))
+    a("Cc3 ob vss {100e-15*cscale}")
+    # the chop toggle: a static master-slave flip-flop clocked by up (through a 1-fin inverter; the same inverter
+    # on dn as its dummy load), its slave's node fed back: ch and chb change at every rising edge of up
+    ext(inv("Nk1", "vss" if p.get("freeze") else "up", "ckb", 2))
+    ext(inv("Nk2", "ckb", "ck", 4))
+    ext(inv("Nk3", "dn", "dnk", 2))
+    ext(tg("Nt1", "sk", "m", "ckb", "ck", 2, "rvt"))       # master, open while up is low
+    ext(inv("Nt2", "m", "mb", 4))
+    ext(inv("Nt3", "mb", "mk", 1))
+    ext(tg("Nt4", "mk", "m", "ck", "ckb", 1, "rvt"))       # master's keeper, while up is high
+    ext(tg("Nt5", "mb", "q", "ck", "ckb", 4, "rvt"))       # slave, open while up is high
+    ext(inv("Nt6", "q", "qb", 1))
+    ext(inv("Nt7", "qb", "sk", 1))
+    ext(tg("Nt8", "sk", "q", "ckb", "ck", 1, "rvt"))       # slave's keeper, while up is low
+    ext(inv("Nt9", "q", "chb", 2))                          # the chop switches' drivers
+    ext(inv("Nt10", "chb", "ch", 4))
+    # G1, the chopped integrating transconductor: input chop (ch: ia = vctl, ib = dum; chb: swapped), a
+    # complementary pair of pairs, each with a mirror whose diode side is chopped with the input, out into vtr
+    ext(tg("Ni1", "vctl", "ia", "ch", "chb"))
+    ext(tg("Ni2", "dum", "ib", "ch", "chb"))
+    ext(tg("Ni3", "dum", "ia", "chb", "ch"))
+    ext(tg("Ni4", "vctl", "ib", "chb", "ch"))
+    pf, tf, tfp = p["g1f"], p["g1t"], p.get("g1tp", p["g1t"])
+    a(dev("Na", "da", "ia", "tn1", "vss", "nmos_slvt", pf, ll))
+    a(dev("Nb", "db", "ib", "tn1", "vss", "nmos_slvt", pf, ll))
+    a(dev("Nta", "tn1", "vbn", "vss", "vss", "nmos_rvt", tf, ll))
+    a(dev("Npa", "da", "g1", "vdd", "vdd", "pmos_rvt", pf, ll))
+    a(dev("Npb", "db", "g1", "vdd", "vdd", "pmos_rvt", pf, ll))
+    ext(chop_mirror("Nm", 1, "da", "db", "g1"))
+    a(dev("Nqc", "dc", "ia", "tp1", "vdd", "pmos_slvt", pf, ll))
+    a(dev("Nqd", "dd", "ib", "tp1", "vdd", "pmos_slvt", pf, ll))
+    a(dev("Nqt", "tp1", "vbpf", "vdd", "vdd", "pmos_rvt", tfp, ll))
+    a(dev("Nnc", "dc", "g2", "vss", "vss", "nmos_rvt", pf, ll))
+    a(dev("Nnd", "dd", "g2", "vss", "vss", "nmos_rvt", pf, ll))
+    ext(chop_mirror("Nm", 5, "dc", "dd", "g2"))
+    a(f"Ctr vtr vss {{{p['ctr']}e-15*cscale}}")
+    a(dev("Ntr", "vbp", "vtr", "vss", "vss", "nmos_rvt", p["trim"], ll))   # vtr up: more source current
+    # G2, the proportional path (not chopped): each pair's vctl-side branch into vbp
+    g2f, g2t, g2tp = p["g2f"], p["g2t"], p.get("g2tp", p["g2t"])
+    a(dev("Ns1", "vdd", "dum", "tn2", "vss", "nmos_slvt", g2f, ll))
+    a(dev("Ns2", "vbp", "vctl", "tn2", "vss", "nmos_slvt", g2f, ll))
+    a(dev("Ns3", "tn2", "vbn", "vss", "vss", "nmos_rvt", g2t, ll))
+    a(dev("Ns6", "vss", "dum", "tp2", "vdd", "pmos_slvt", g2f, ll))
+    a(dev("Ns7", "vbp", "vctl", "tp2", "vdd", "pmos_slvt", g2f, ll))
+    a(dev("Ns8", "tp2", "vbpf", "vdd", "vdd", "pmos_rvt", g2tp, ll))
+    a(f"Cd dum vss {{{p['cd']}e-15*cscale}}")
+    nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
+                  - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp", "icp0", "icp1", "icp2", "icp3"})
+    for i, n in enumerate(nets):
+        a(f"Cw{i} {n} vss {{cwire}}")
+    a(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def build(p):
+    """The netlist text of the variant p (its kind: the shared topology above, or "chop")."""
+    return pump_chop(p) if p.get("kind") == "chop" else pump(p)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="pump netlists of the static-error attempts (design exploration)")
     ap.add_argument("--attempt", type=int, required=True, choices=sorted(ATTEMPTS))
     ap.add_argument("--out", required=True)
+    ap.add_argument("--freeze", action="store_true",
+                    help='kind "chop": the toggle clocked by vss instead of up, so the chop stays in one state (the '
+                         'servo unchopped, its offsets in: what a start from a DC operating point sees at first)')
     a = ap.parse_args(argv)
+    p = dict(ATTEMPTS[a.attempt])
+    if a.freeze:
+        if p.get("kind") != "chop":
+            ap.error("--freeze is for the chopped attempts")
+        p["freeze"] = True
     with open(a.out, "w") as fh:
         fh.write(f"* Pump of attempt {a.attempt} at static_phase_error_mismatch (doc/attempts/), generated by "
-                 f"tools/pump_variants.py --attempt {a.attempt}: {ATTEMPTS[a.attempt]}\n" + pump(ATTEMPTS[a.attempt]))
+                 f"tools/pump_variants.py --attempt {a.attempt}{' --freeze' if a.freeze else ''}: {p}\n" + build(p))
     return 0
 
 
