@@ -117,7 +117,6 @@ def test_deck_sets_start_levels_and_prints_the_alternation():
     assert ".ic v(xcp.dum)=0.37 v(xcp.vtr)=0.36" in text and 'echo "st_dum = $&st"' in text
     # the alternation over the measured cycles: even cycles added, odd ones taken off, over their number
     alt = [ln for ln in text.splitlines() if ln.startswith("let qalt")][0]
-    assert alt.count("+ qc") == pump_mc.MEAS // 2 and alt.count("- qc") == pump_mc.MEAS // 2
-    assert alt.endswith(f"/ {pump_mc.MEAS}") and pump_mc.MEAS % 2 == 0
+    assert pump_mc.MEAS == 8 and alt == "let qalt = (qc0 - qc1 + qc2 - qc3 + qc4 - qc5 + qc6 - qc7) / 8"
     t1 = 2 * pump_mc.EDGE + 20e-12 + 4 * pump_mc.PERIOD
     assert f"from={t1:.6e}" in text

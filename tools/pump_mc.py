@@ -170,7 +170,7 @@ def deck(corner, cells, kit_cells, vctl, code, shift, ic=None, state=(), settle=
         f"meas tran qint integ i(vc) from={t1:.6e} to={t2:.6e}", f"let qcyc = qint / {MEAS}", 'echo "qcyc = $&qcyc"',
         *[f"meas tran qc{k} integ i(vc) from={t1 + k * PERIOD:.6e} to={t1 + (k + 1) * PERIOD:.6e}"
           for k in range(MEAS)],
-        "let qalt = (" + " ".join(f"{'+' if k % 2 == 0 else '-'} qc{k}" for k in range(MEAS)) + f") / {MEAS}",
+        "let qalt = (qc0 " + " ".join(f"{'+' if k % 2 == 0 else '-'} qc{k}" for k in range(1, MEAS)) + f") / {MEAS}",
         'echo "qalt = $&qalt"',
         *[f'let st = v(xcp.{n})[length(time)-1]\necho "st_{n} = $&st"' for n in state],
         'echo "deck_done = 1"', ".endc", ".end"]) + "\n"
@@ -205,6 +205,44 @@ def seed_cells(texts, seed, blocks):
     return "\n".join(parts), n
 
 
+COMPLIANCE_GRID = tuple(round(0.05 + 0.02 * k, 3) for k in range(31))   # 0.05 .. 0.65 V
+
+
+def compliance(a, corner, texts, kit):
+    """--compliance: the nominal pump's currents and compliance per code at the corner (meas/pump.py), printed."""
+    sys.path.insert(0, ROOT)
+    from meas import pump as mp
+    from meas.io import MeasError
+    codes = [int(c) for c in a.compliance.split(",")]
+    proc, vdd, temp, cscale, cwire = corner
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(os.path.join(a.out, ".spiceinit"), "w") as fh:
+        fh.write(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    folder = os.path.abspath(a.out)
+    hdr, net = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+    with open(hdr, "w") as fh:
+        fh.write(f"* {a.corner}\n.include {pdk}/asap7/models/ngspice/7nm_{proc.upper()}.pm\n.temp {temp:g}\n"
+                 f".param vdd={vdd:g}\n.param cscale={cscale:g}\n.param cwire={cwire:g}\n")
+    with open(net, "w") as fh:
+        fh.write("\n".join([texts["cp"], texts["pfd"], texts["rbias"], kit]))
+    try:
+        tab = mp.pump_currents(folder, codes, COMPLIANCE_GRID, header=hdr, netlist=net, name="compliance")
+    except MeasError as exc:
+        raise McError(f"pump currents: {exc}") from None
+    print(f"# pump_mc --compliance: {a.pump}, {a.corner}, nominal, 20 mV grid {COMPLIANCE_GRID[0]} .. "
+          f"{COMPLIANCE_GRID[-1]} V, block runs (schematic)")
+    mid = COMPLIANCE_GRID.index(0.37)
+    for i, c in enumerate(codes):
+        up, dn = tab["i_up"][i], tab["i_dn"][i]
+        try:
+            lo, hi = mp.compliance_range(COMPLIANCE_GRID, up, dn)
+            rng = f"{lo:.2f} .. {hi:.2f} V"
+        except MeasError as exc:
+            rng = f"none ({exc})"
+        print(f"code {c:2d}  compliance {rng}  at 0.37 V i_up {up[mid] * 1e6:.2f} uA i_dn {dn[mid] * 1e6:.2f} uA")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="pump and detector offset under mismatch, by seed (design tool)")
     ap.add_argument("--pump", required=True, help="a netlist defining .subckt cp with cells/cp's ports")
@@ -218,6 +256,10 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "pump_mc"))
     ap.add_argument("--settle", type=int, default=SETTLE, help="cycles before the charge is taken")
+    ap.add_argument("--compliance", default="",
+                    help="CODES (comma-separated): instead of the seeds, the nominal pump's currents with up or dn "
+                         "on at each code on a 20 mV vctl grid (meas/pump.py's pump_currents) and its compliance "
+                         "(meas/pump.py's compliance_range)")
     ap.add_argument("--start-cycles", type=int, default=0,
                     help="first a nominal run of this many cycles at zero shift; every run then starts with the "
                          "pump's nets at its end levels (a pump whose own loops settle slowly from 0 V)")
@@ -239,6 +281,8 @@ def main(argv=None):
             with open(os.path.join(ROOT, "cells", f"{name}.spice")) as fh:
                 texts[name] = subckt(fh.read(), name)
         os.makedirs(a.out, exist_ok=True)
+        if a.compliance:
+            return compliance(a, corner, texts, kit)
         jobs = [(sd, s) for sd in range(a.seeds + 1) for s in SHIFTS]
         ic = None
         if a.start_cycles > 0:
