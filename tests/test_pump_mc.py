@@ -120,3 +120,14 @@ def test_deck_sets_start_levels_and_prints_the_alternation():
     assert pump_mc.MEAS == 8 and alt == "let qalt = (qc0 - qc1 + qc2 - qc3 + qc4 - qc5 + qc6 - qc7) / 8"
     t1 = 2 * pump_mc.EDGE + 20e-12 + 4 * pump_mc.PERIOD
     assert f"from={t1:.6e}" in text
+
+
+@pytest.mark.parametrize("codes", ["5,x", "5,16", "5,5"])
+def test_compliance_refuses_bad_codes_before_any_run(tmp_path, capsys, codes):
+    good = tmp_path / "cp.spice"
+    good.write_text(pump_variants.build(pump_variants.ATTEMPTS[5]))
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt BUFx4_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    out = tmp_path / "run"
+    assert pump_mc.main(["--pump", str(good), "--kit-cells", str(kit), "--compliance", codes, "--out", str(out)]) == 1
+    assert "--compliance" in capsys.readouterr().err and not (out / "compliance.sp").exists()

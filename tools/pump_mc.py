@@ -18,14 +18,16 @@ with a two-cycle state (a chopper toggled every cycle) is measured over whole ch
 mean of (even cycle's charge - odd cycle's charge) / 2 over the measured cycles, as phase error (over the gain), the
 larger of the two shifts'. --start-cycles N: a pump whose own loops settle slowly from 0 V is first run once
 nominal at zero shift for N cycles, and every run then starts with the pump's internal nets at that run's end levels
-(.ic; every other net at 0 V).
+(.ic; every other net at 0 V). --compliance CODES: no seeds; the nominal pump's currents with up or dn on at each code
+on a 20 mV grid (meas/pump.py's pump_currents, as the model and tuning benches measure them) and its compliance
+per code (meas/pump.py's compliance_range).
 
 It is a tool of the design, not a sign-off bench: the figures it prints come from these block runs at the corner's
 models, supply, temperature and capacitor spread (read from signoff/patap.limits.toml's corners), and say so.
 
     python3 tools/pump_mc.py --pump FILE --kit-cells FILE [--corner tt_0p70v_25c] [--vctl 0.38] [--code 8]
                              [--seeds 20] [--blocks pfd,cp,rbias] [--jobs 4] [--out build/pump_mc]
-                             [--settle 30] [--start-cycles 0]
+                             [--settle 30] [--start-cycles 0] [--compliance CODES]
 """
 import argparse
 import os
@@ -213,7 +215,12 @@ def compliance(a, corner, texts, kit):
     sys.path.insert(0, ROOT)
     from meas import pump as mp
     from meas.io import MeasError
-    codes = [int(c) for c in a.compliance.split(",")]
+    try:
+        codes = [int(c) for c in a.compliance.split(",")]
+    except ValueError:
+        raise McError(f"--compliance {a.compliance!r}: codes 0 .. 15, comma-separated") from None
+    if not codes or any(not 0 <= c <= 15 for c in codes) or len(set(codes)) != len(codes):
+        raise McError(f"--compliance {a.compliance!r}: codes 0 .. 15, comma-separated, each once")
     proc, vdd, temp, cscale, cwire = corner
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     with open(os.path.join(a.out, ".spiceinit"), "w") as fh:

@@ -32,7 +32,8 @@ match amplifier A1 and its dum follower A2 by a servo on the pumping legs' own p
       the mirror's gate and to the output), so that the pairs' and the mirrors' offsets change sign every cycle and
       average out over two cycles while the signal (vctl - dum) keeps its sign; the output current integrates on
       vtr (CTR fF x cscale), which drives an nmos_rvt trim device (TRIM fins) from the vbp diode to vss beside the
-      fixed copy N34 (N34 fins on vbcp): vtr up, more source current;
+      fixed copy N34 (N34 fins on vbcp, or on vbn with N34G = "vbn": a copy of the sink legs' bias, so that the
+      source's reference follows the sink's and the trim covers only their mismatch): vtr up, more source current;
   G2, the proportional path (not chopped, for the loop's zero): attempt 1's two tailed pairs (G2F fins, tails G2T)
       whose vctl-side branches go into vbp. Its offset only moves vtr's level: at DC the integrator G1 holds
       dum = vctl on average over the chop, whatever G2's offset.
@@ -58,6 +59,8 @@ ATTEMPTS = {
             ctr=400, trim=4, g2f=2, g2t=3, cd=200),
     5: dict(kind="chop", unit=8, ndio=10, n34=1, pdio=12, drv=4, sw=20, helper=10, nrsw=3, share=5, g1f=2, g1t=3,
             ctr=150, trim=4, g2f=4, g2t=6, cd=150),
+    6: dict(kind="chop", unit=8, ndio=10, n34=4, n34g="vbn", pdio=12, drv=4, sw=20, helper=10, nrsw=3, share=5,
+            g1f=2, g1t=3, ctr=150, trim=4, g2f=4, g2t=6, cd=150),
 }
 
 
@@ -210,7 +213,7 @@ def pump_chop(p):
     a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
     a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
     a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", p["ndio"], ll))
-    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p["n34"], "42n"))
+    a(dev("N34", "vbp", p.get("n34g", "vbcp"), "vss", "vss", "nmos_rvt", p["n34"], "42n"))
     a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p["pdio"], ll))
     # base leg gates (en) and binary leg gates (icp_k AND en), as cells/cp
     ext(legs(u, u, "ny", "px"))
