@@ -1,6 +1,6 @@
 # cp (chopped servo, block attempts): a DC operating point holds one chop state and its offset
 
-Seen, on the block attempts of tools/pump_variants.py's kind "chop" (doc/attempts/static_phase_error_mismatch-4.md
+Seen, on the block attempts of tools/pump_variants.py's kind "chop" (doc/explorations/pump-chopped-servo-4.md
 .. -6.md; schematic, pfd + pump + rbias, vctl held at 0.38 V, code 8, tt_0p70v_25c):
 - the servo's integrator reaches its chopped average slowly: from 0 V the nominal's charge per cycle settled in
   about 120 cycles (attempt 4) and 100 cycles (attempt 5), its last part with a time constant of about 8 cycles

@@ -1,4 +1,8 @@
-# static_phase_error_mismatch, attempt 4: no follower, the servo on the pumping legs' parked charge, chopped
+# Pump exploration at block level, variant 4 of tools/pump_variants.py (not an attempt at a row): no follower, the servo on the pumping legs' parked charge, chopped
+
+A design exploration of the pump behind the pfd with vctl held (tools/pump_mc.py), recorded so that its figures are
+not lost; it changed no cell and no bench of signoff ran it, so it is no attempt at the row static_phase_error_mismatch
+(an attempt is a change of the cells measured by the row's bench at every corner).
 
 Row and starting point: doc/attempts/static_phase_error_mismatch-1.md .. -3.md and doc/static-error-budget.md
 (the pump sets the row: 53.8 to 66.8 ps on the cells in use, through the dum follower's offset against vctl shared by
@@ -14,7 +18,7 @@ of signoff ran it.
 - A servo holds dum at vctl by trimming the source legs (their diode vbp): G1, an integrating transconductor
   (complementary nmos_slvt and pmos_slvt pairs of 2 fins, tails of 3 fins, each pair's mirror chopped with it) into
   vtr (400 fF x cscale), which drives a 4-fin nmos_rvt trim device beside the 1-fin copy of vbcp into the vbp diode
-  (8 fins); G2, an unchopped proportional path for the loop's zero (attempt 1's two tailed pairs, 2 fins, tails 3,
+  (8 fins); G2, an unchopped proportional path for the loop's zero (variant 1's (tools/pump_variants.py --attempt 1) two tailed pairs, 2 fins, tails 3,
   their vctl-side branches into vbp). The servo sees dum and vctl only.
 - The chop: input transmission gates exchange dum and vctl at G1's pairs, and the mirrors' diode and output sides
   are exchanged with them, at every rising edge of up (a static master-slave toggle clocked by up through a 2-fin
@@ -57,5 +61,5 @@ ss_0p665v_100c; a study script calling those functions, the same as `tools/pump_
 - The compliance's low end rose to 0.17 .. 0.19 V at ss 100 C (the denser legs and the smaller switches), over the
   0.13 V that the band overlap needs; the top stayed at 0.45 V.
 
-Unmet; not taken into cells/cp. Attempt 5 (doc/attempts/static_phase_error_mismatch-5.md) goes back to legs of
+Unmet; not taken into cells/cp. Variant 5 (doc/explorations/pump-chopped-servo-5.md) goes back to legs of
 lower density for the compliance and makes the servo's loop faster.
