@@ -116,8 +116,9 @@ those of CI's run of commit e5559a8 unless a line names another run:
   its legs; attempt 4 (the follower gone, a servo on the legs' parked charge, in cells/cp) gave 47.1 to 52.9 ps at tt
   and did not lock at ff 0 C, so it left the cells again.
 - spec:model_agreement_decided: the step bench's agree_pct is a lower bound at tt, ss 0 C and ff 100 C.
-- doubled_wire_load_run: with every wire load doubled, lock_corners fails at both slow corners (the pump
-  follower's offset near the lock points) and the mismatch bench leaves seeds undecided; four follower attempts.
+- doubled_wire_load_run: with every wire load doubled, lock_corners fails at ss 100 C (still settling at 44 ns),
+  the mismatch bench leaves seeds undecided at three corners and the logic bench fails one case of 56 (make wire2x
+  on 2c6c7af); four follower attempts.
 - bench_cost: a whole signoff run takes 230.3 core-minutes (209.2 in the run before), its four faults' runs
   among them, against an aim of about 200; three attempts recorded.
 - ci_time: CI takes 44.1 minutes (42.3 in the run before) against an aim of 30 on 8 cores; three attempts recorded.
