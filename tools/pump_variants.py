@@ -11,6 +11,14 @@ vbn, pmos_slvt with its tail on vbpf) compares dum with vctl and trims the sourc
 that in equilibrium the parked currents of the very legs that pump are equal (a servo on dum, not on a replica).
 The switch gates swing between vss and a rail vhn (nmos switches) and between a rail vlp and vdd (pmos switches);
 with rails below the supply the switches work in saturation and hold xn and xp while they steer.
+Attempts 10 on (kind "robust", an unchopped servo) keep cells/cp's bias chain, code logic, switch drivers and sink-current
+servo A3, and remove its replica and its dum follower A2: dum is a capacitor (CD fF x cscale) and gates alone, so the
+pumping legs' own parked imbalance integrates on it; A1 (cells/cp's complementary pseudo-differential pairs, its output
+oa on CC fF x cscale) compares dum with vctl and steers a bidirectional trim current (pmos_rvt of TP fins on vbpf, nmos_rvt
+of TN fins on vbn) into the source legs' diode vbp (NDIO fins), so that the parked source and sink currents are equal
+at dum = vctl; A3 compares its servo leg's drain nd with vctl. Legs of UNIT fins at length LL, steering switches of SW
+fins with nmos-side helpers of HP fins, drivers of DRV fins; TIE (a length) adds an always-on pass gate (nmos_rvt and
+pmos_rvt, one fin) from dum to vctl, a DC path for dum so that the operating point solves.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -27,6 +35,15 @@ ATTEMPTS = {
     1: dict(rails="ideal", vh=0.55, servo="vbp", ptail=16, ntail=4, pf=4, drv=12, cd=200),
     2: dict(rails="full", servo="vbp", ptail=32, ntail=8, pf=8, drv=4, cd=600),
     3: dict(rails="diode", rn=2, servo="vbp2", ptail=32, ntail=8, pf=8, n34=5, pdio=4, drv=4, cd=500),
+    10: dict(kind="robust", unit=6, ll="21n", sw=16, hp=8, drv=8, cd=200),
+    11: dict(kind="robust", unit=3, ll="21n", sw=8, hp=4, drv=4, cd=200),
+    12: dict(kind="robust", unit=2, ndio=3, ll="21n", sw=6, hp=3, drv=4, cd=200),
+    13: dict(kind="robust", unit=3, ll="21n", sw=8, hp=4, drv=4, cd=200, tp=8, tn=4, tf=8),
+    14: dict(kind="robust", unit=3, ll="21n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=4, tf=8),
+    15: dict(kind="robust", unit=4, ndio=6, ll="21n", sw=32, hp=16, drv=8, cd=200, tp=8, tn=6, tf=8),
+    16: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, pf=4, tp=4, tn=3, tf=8),
+    17: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8),
+    18: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n"),
 }
 
 
@@ -51,8 +68,9 @@ def pump(p):
         a(dev(f"Nc{k}e", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"))
         a(dev(f"Nc{k}f", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
     a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
-    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
-    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
+    pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
+    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
+    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
     a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", 2, ll))
     a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n"))
     a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p.get("pdio", 2), ll))
@@ -126,13 +144,130 @@ def pump(p):
         a(dev("Nm4", "vbp", "dm2", "vss", "vss", "nmos_rvt", 2, ll))
     else:
         raise ValueError(f"servo {p['servo']!r}")
-    a(f"Cd dum vss {{{p['cd']}e-15*cscale}}")
+    a(f"Cd dum vss {{{p['cd']}e-15*cscale}} m=1")
     nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
                   - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp"})
     for i, n in enumerate(nets):
         a(f"Cw{i} {n} vss {{cwire}}")
     a(".ends")
     return "\n".join(lines) + "\n"
+
+
+def code_logic():
+    """The enable inverter and each code bit's eb_k = NAND(icp_k, en) and e_k, as in cells/cp."""
+    out = [dev("N1", "enb", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
+           dev("N2", "enb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n")]
+    for k in range(4):
+        b = 3 + 6 * k
+        out += [dev(f"N{b}", f"eb{k}", f"icp{k}", f"eb{k}_x", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"N{b + 1}", f"eb{k}_x", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"N{b + 2}", f"eb{k}", f"icp{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"N{b + 3}", f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(f"N{b + 4}", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(f"N{b + 5}", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n")]
+    return out
+
+
+def robust(p):
+    """Attempts 10 on (kind "robust"): cells/cp's bias chain, code logic, switch drivers and sink-current servo A3
+    kept; its replica, its match amplifier's replica input and its dum follower A2 removed. dum is a capacitor (CD fF
+    x cscale) and gates alone, so the pumping legs' own parked imbalance integrates on it, and A1 (cells/cp's
+    complementary pseudo-differential pairs, output oa with CC fF x cscale) compares dum with vctl and steers its
+    bidirectional trim current into the source legs' diode vbp: dum above vctl, less source current. A3 compares
+    its servo leg's drain nd with vctl. Legs of UNIT fins at length LL, switches of SW fins (helpers HP fins)."""
+    u, ll, ld = p["unit"], p["ll"], p.get("ld", "42n")
+    nd_ = p.get("ndio", u * 4 // 3)
+    sw, hp, drv = p["sw"], p["hp"], p["drv"]
+    L = code_logic()
+    a = L.append
+    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
+    pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
+    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
+    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
+    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", nd_, ll))
+    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
+    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", nd_, ll))
+    a(dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"))
+    a(dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"))
+    a(dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"))
+    a(dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"))
+    a(dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"))
+    a(dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
+    a(dev("N42", "ny", "gnb", "vss", "vss", "nmos_rvt", u, ll))
+    a(dev("N43", "px", "gpb", "vdd", "vdd", "pmos_rvt", u, ll))
+    for k in range(4):
+        b = 44 + 8 * k
+        a(dev(f"N{b}", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 1}", "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 2}", f"gn{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 3}", "vbp", f"e{k}", f"gp{k}", "vss", "nmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 4}", "vbp", f"eb{k}", f"gp{k}", "vdd", "pmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 5}", f"gp{k}", f"e{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
+        a(dev(f"N{b + 6}", "ny", f"gn{k}", "vss", "vss", "nmos_rvt", u * 2 ** k, ll))
+        a(dev(f"N{b + 7}", "px", f"gp{k}", "vdd", "vdd", "pmos_rvt", u * 2 ** k, ll))
+    for n_, p_, i, o in (("N76", "N77", "up", "gs1"), ("N78", "N79", "upb", "gs2"), ("N80", "N81", "dnb", "gs3"),
+                         ("N82", "N83", "dn", "gs4")):
+        a(dev(n_, o, i, "vss", "vss", "nmos_rvt", drv, "21n"))
+        a(dev(p_, o, i, "vdd", "vdd", "pmos_rvt", drv, "21n"))
+    a(dev("N84", "px", "gs1", "vctl", "vdd", "pmos_slvt", sw, "21n"))
+    a(dev("N85", "px", "gs2", "dum", "vdd", "pmos_slvt", sw, "21n"))
+    a(dev("N86", "ny", "gs3", "vctl", "vss", "nmos_slvt", sw, "21n"))
+    a(dev("N87", "ny", "gs4", "dum", "vss", "nmos_slvt", sw, "21n"))
+    a(dev("N88", "ny", "gs4", "vctl", "vdd", "pmos_slvt", hp, "21n"))
+    a(dev("N89", "ny", "gs3", "dum", "vdd", "pmos_slvt", hp, "21n"))
+    af, tf = p.get("af", 4), p.get("tf", 4)
+    # A1: dum against vctl (cells/cp's pairs; the vctl side on the diode branches a1/b1, dum on the output oa)
+    a(dev("N96", "a1", "vctl", "vss", "vss", "nmos_rvt", af, ld))
+    a(dev("N97", "oa", "dum", "vss", "vss", "nmos_rvt", af, ld))
+    a(dev("N98", "a1", "a1", "vdd", "vdd", "pmos_slvt", af, ld))
+    a(dev("N99", "oa", "a1", "vdd", "vdd", "pmos_slvt", af, ld))
+    a(dev("N101", "b1", "vctl", "vdd", "vdd", "pmos_rvt", af, ld))
+    a(dev("N102", "oa", "dum", "vdd", "vdd", "pmos_rvt", af, ld))
+    a(dev("N103", "b1", "b1", "vss", "vss", "nmos_slvt", af, ld))
+    a(dev("N104", "oa", "b1", "vss", "vss", "nmos_slvt", af, ld))
+    tp, tn = p.get("tp", 4), p.get("tn", 2)   # trim sources: tp fins on vbpf (42n), tn fins on vbn (length LL)
+    a(dev("N105", "ptx", "vbpf", "vdd", "vdd", "pmos_rvt", tp, "42n"))
+    a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", tf, "42n"))
+    a(dev("N107", "ntx", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
+    a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", tf, "42n"))
+    # the servo leg Nr and A3 (nd against vctl)
+    a(dev("N130", "nrs", "vbn", "vss", "vss", "nmos_rvt", u, ll))
+    a(dev("N131", "nd", "vdd", "nrs", "vss", "nmos_slvt", p.get("nrsw", max(1, round(sw / 16))), "21n"))
+    a(dev("N132", "pcs", "vbpf", "vdd", "vdd", "pmos_rvt", pf * 3 // 4, "42n"))
+    a(dev("N133", "nd", "vbpf", "pcs", "vdd", "pmos_slvt", pf * 3 // 4, "42n"))
+    a(dev("N134", "c1", "vctl", "vss", "vss", "nmos_rvt", 4, "42n"))
+    a(dev("N135", "ob", "nd", "vss", "vss", "nmos_rvt", 4, "42n"))
+    a(dev("N136", "c1", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
+    a(dev("N137", "ob", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
+    a(dev("N138", "d1", "vctl", "vdd", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N139", "ob", "nd", "vdd", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N140", "d1", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
+    a(dev("N141", "ob", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
+    a(dev("N142", "pty", "vbpf", "vdd", "vdd", "pmos_rvt", tp, "42n"))
+    a(dev("N143", "vbn", "ob", "pty", "vdd", "pmos_rvt", 4, "42n"))
+    a(dev("N144", "nty", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
+    a(dev("N145", "vbn", "ob", "nty", "vss", "nmos_rvt", 4, "42n"))
+    if p.get("tie"):   # a long always-on pass gate from dum to vctl: a DC path for dum (see the attempt's note)
+        a(dev("N119", "dum", "vdd", "vctl", "vss", "nmos_rvt", 1, p["tie"]))
+        a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
+    a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
+    a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
+    a(f"Cd dum vss {{{p['cd']}e-15*cscale}} m=1")
+    return L
+
+
+def with_wires(lines):
+    """The subcircuit text: cells/cp's ports, the lines, and {cwire} on every internal net."""
+    nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
+                  - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp", "icp0", "icp1", "icp2", "icp3"})
+    out = [".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss", *lines]
+    out += [f"Cw{i} {n} vss {{cwire}} m=1" for i, n in enumerate(nets)]
+    return "\n".join(out + [".ends"]) + "\n"
+
+
+def build(p):
+    """The netlist text of the variant p (its kind: attempts 1 .. 3's topology, or "robust")."""
+    return with_wires(robust(p)) if p.get("kind") == "robust" else pump(p)
 
 
 def main(argv=None):
@@ -142,7 +277,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     with open(a.out, "w") as fh:
         fh.write(f"* Pump of attempt {a.attempt} at static_phase_error_mismatch (doc/attempts/), generated by "
-                 f"tools/pump_variants.py --attempt {a.attempt}: {ATTEMPTS[a.attempt]}\n" + pump(ATTEMPTS[a.attempt]))
+                 f"tools/pump_variants.py --attempt {a.attempt}: {ATTEMPTS[a.attempt]}\n" + build(ATTEMPTS[a.attempt]))
     return 0
 
 
