@@ -52,6 +52,26 @@ def dev(name, d, g, s, b, model, nf, length):
             f"psej={{{nf} * 1.62e-7}} pdej={{{nf} * 1.62e-7}}")
 
 
+def bias_and_base(ndio, n34, pdio, pf, ll, xn, xp, u, up_):
+    """The reference mirrors (vbcp copies N30 and N34, the vbpf diode of pf fins and its copy N32, the vbn diode of
+    ndio fins and the vbp diode of pdio fins at length ll), the base leg's gate networks and the base leg (u and
+    up_ fins on the switch nodes xn and xp), as in cells/cp."""
+    return [dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"),
+            dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
+            dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
+            dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", ndio, ll),
+            dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", n34, "42n"),
+            dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", pdio, ll),
+            dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"),
+            dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"),
+            dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"),
+            dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"),
+            dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"),
+            dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+            dev("N42", xn, "gnb", "vss", "vss", "nmos_rvt", u, ll),
+            dev("N43", xp, "gpb", "vdd", "vdd", "pmos_rvt", up_, ll)]
+
+
 def pump(p):
     """The netlist text of one variant (see the module text)."""
     lines = []
@@ -67,21 +87,7 @@ def pump(p):
         a(dev(f"Nc{k}d", f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
         a(dev(f"Nc{k}e", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"))
         a(dev(f"Nc{k}f", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
-    pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
-    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
-    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
-    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", 2, ll))
-    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n"))
-    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p.get("pdio", 2), ll))
-    a(dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N42", "xn", "gnb", "vss", "vss", "nmos_rvt", u, ll))
-    a(dev("N43", "xp", "gpb", "vdd", "vdd", "pmos_rvt", up_, ll))
+    lines += bias_and_base(2, p.get("n34", 2), p.get("pdio", 2), 8, ll, "xn", "xp", u, up_)
     for k in range(4):
         a(dev(f"Ng{k}a", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"))
         a(dev(f"Ng{k}b", "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"))
@@ -144,7 +150,7 @@ def pump(p):
         a(dev("Nm4", "vbp", "dm2", "vss", "vss", "nmos_rvt", 2, ll))
     else:
         raise ValueError(f"servo {p['servo']!r}")
-    a(f"Cd dum vss {{{p['cd']}e-15*cscale}} m=1")
+    a(f"Cd dum vss {{{p['cd']}e-15*cscale}}")
     nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
                   - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp"})
     for i, n in enumerate(nets):
@@ -180,21 +186,8 @@ def robust(p):
     sw, hp, drv = p["sw"], p["hp"], p["drv"]
     L = code_logic()
     a = L.append
-    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
     pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
-    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
-    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"))
-    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", nd_, ll))
-    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
-    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", nd_, ll))
-    a(dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N39", "vbp", "en", "gpb", "vss", "nmos_rvt", 1, "21n"))
-    a(dev("N40", "vbp", "enb", "gpb", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N41", "gpb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"))
-    a(dev("N42", "ny", "gnb", "vss", "vss", "nmos_rvt", u, ll))
-    a(dev("N43", "px", "gpb", "vdd", "vdd", "pmos_rvt", u, ll))
+    L += bias_and_base(nd_, 2, nd_, pf, ll, "ny", "px", u, u)
     for k in range(4):
         b = 44 + 8 * k
         a(dev(f"N{b}", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"))
