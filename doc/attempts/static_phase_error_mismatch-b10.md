@@ -1,0 +1,68 @@
+# static_phase_error_mismatch, attempt b10: an unchopped servo on the pumping legs' parked charge, in cells/cp
+
+Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV sigma on every transistor's
+threshold), at most 5 ps, at every corner. Before this attempt the cells gave 56.85 ps at tt, 53.79 ps at ss 100 C,
+66.80 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C (CI's run of b0fe98a, every seed decided), set by
+cells/cp's dum follower, whose offset against vctl each switch node (about 48 fF) shared with vctl at every turn-on.
+
+In cells/cp (commit 0f14506; its comment since carries the figures, 66ab848): schematic, the cells' xschem netlists
+with {cwire} on every net.
+
+## What was tried
+cells/cp's bias chain, code logic, switch drivers and sink-current servo A3 kept; its replica, the replica input of
+its match amplifier A1 and its dum follower A2 removed. dum is a capacitor (200 fF x cscale) and gates, so the legs'
+parked imbalance integrates on it; A1 compares dum with vctl and steers a bidirectional trim into the source legs'
+diode vbp: the servo sees dum and vctl only, never the phase error. The variants, written by
+`python3 tools/pump_variants.py --attempt N` (kind "robust"; the tool's text gives the topology):
+
+| attempt | legs (unit, length) | switches / helpers | trims on the diodes | other | outcome |
+|---|---|---|---|---|---|
+| 10 | 6 fins, 21 nm | 16 / 8 | cells/cp's (about +5 / -2.5 uA) | | tt seed 1: A1 at its rail, +155 ps (doc/failures/cp-servo-trim-range.md) |
+| 11, 12 | 3 and 2 fins, 21 nm | 8 / 4, 6 / 3 | cells/cp's | | not run (13 first) |
+| 13 | 3 fins, 21 nm | 8 / 4 | about +-10 uA | | ss 100 C code 14 compliance 0.21 .. 0.41 V (doc/failures/cp-switch-size-compliance.md) |
+| 14 | 3 fins, 21 nm | 24 / 12 | about +-10 uA | | tt block: sigma 12.55 ps, worst 39.38 ps |
+| 15 | 4 fins, 21 nm | 32 / 16 | about +-10 uA | | not run |
+| 16 | 2 fins, 42 nm | 24 / 12 | about +-10 uA | vbpf diode 4 fins | ss 100 C compliance top 0.37 .. 0.41 V (doc/failures/cp-share-mirror-spread.md) |
+| 17 | 2 fins, 42 nm | 24 / 12 | about +-10 uA | | tt block: sigma 9.97 ps, worst 27.01 ps; ss 0 C operating point failed (doc/failures/cp-parked-node-operating-point.md) |
+| 18 | as 17 | 24 / 12 | about +-10 uA | tie dum - vctl (1 fin, l = 336 nm) | the cell |
+
+The 2-fin units at 42 nm run at about 3.3 uA a fin at tt, code 8 (gm/Id about 10.6 /V sink, 8.5 /V source, against
+about 21 /V for the 3-fin units at 21 nm and the former 12-fin units in weak inversion). Switch nodes about 8.4 fF
+(px) and 10.6 fF (ny) at about 0.088 fF a fin (an ac run of one fin at 1 GHz, tt, junction by the per-fin rule and
+overlap), against about 48 fF together in the former cell.
+
+## Figures
+Block runs (tools/pump_mc.py, pfd + cp + rbias with offsets, vctl held at 0.37 V, code 8, tt_0p70v_25c, 20 seeds;
+`python3 tools/pump_mc.py --pump build/pump_mc/cp_attemptN.spice --kit-cells KIT --corner tt_0p70v_25c --vctl 0.37
+--code 8 --jobs 2` on the tree of commit 56bda47 with the variants added):
+
+| attempt | nominal ps | sigma ps | worst ps (seed) | gain fC/ps nominal (seeds) |
+|---|---|---|---|---|
+| 14 | +2.772 | 12.549 | 39.384 (3) | 0.0883 (0.0096 .. 0.1672) |
+| 17 | -3.662 | 9.972 | 27.007 (3) | 0.1044 (0.0272 .. 0.1620) |
+
+Compliance (meas/pump.py's pump_currents and compliance_range on a 40 mV grid, decks of the variants built outside
+signoff): attempt 17 at ss 100 C 0.13 .. 0.45 V (code 5), 0.17 .. 0.45 V (code 14); attempt 18 at ss 0 C 0.13 .. 0.49 V
+(code 5), 0.13 .. 0.45 V (code 14).
+
+The cell, by signoff's benches (`signoff sim signoff/patap.toml BENCH --corner C -j 1 --out build/signoff/...` on
+commit 0f14506):
+
+| corner | static_phase_error_mismatch ps (seed) | decided | sigma of decided seeds ps | nominal ps | lock, lock_start ps, static_phase_error ps | power mW | compliance (model bench) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 47.13 (199) | 19 of 20 (79) | 15.6 | -0.40 | 1, 44.26, 0.565 | 2.320 | 0.11 .. 0.51 V (codes 5 .. 8), 0.13 .. 0.51 V (9 .. 13) |
+
+Model bench at tt besides: I_CP 6.4 uA x (1 + code), detector offset +0.34 ps at 0.32 V and code 9, 90.6 uA a second
+of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz, supply_ripple_jitter 1.81 ps,
+random_jitter 0.302 ps.
+
+## What the figures say
+- Better than the follower's cell at tt (47.13 against 56.85 ps) but far from 5 ps; seed 79 undecided, so the
+  project's row static_phase_error_mismatch_decided, met before, misses at tt.
+- What sets it: the servos' range and the spread of I_CP. The share of the reference that A3 sets the sink legs to is
+  a weak-inversion pmos pair (1.25 uA a fin); under mismatch it drives A3 and then A1 to their rails (block seed 3),
+  and the detector gain spreads about 6:1 over the seeds, so the charge each switch node shares with vctl,
+  C_x x (dum - vctl) / I_CP, grows where I_CP is small. A denser share pair lowers the compliance's top through the
+  share cascode's headroom (attempt 16); a separate cascode bias is the next step, not made.
+- The bench's windows: seed 79's balance lies near 0.49 V, close to the compliance's top at tt (0.51 V), where the
+  charge per cycle still moved by 0.76 ps of phase error when the bench ran on; the servo's settling there is slow.
