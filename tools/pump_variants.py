@@ -44,6 +44,11 @@ ATTEMPTS = {
     16: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, pf=4, tp=4, tn=3, tf=8),
     17: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8),
     18: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n"),
+    19: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=50, tp=8, tn=3, tf=8, tie="336n", cc=10,
+             cc3=20),
+    20: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000),
+    21: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000,
+             tf1=2),
 }
 
 
@@ -225,9 +230,9 @@ def robust(p):
     a(dev("N104", "oa", "b1", "vss", "vss", "nmos_slvt", af, ld))
     tp, tn = p.get("tp", 4), p.get("tn", 2)   # trim sources: tp fins on vbpf (42n), tn fins on vbn (length LL)
     a(dev("N105", "ptx", "vbpf", "vdd", "vdd", "pmos_rvt", tp, "42n"))
-    a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", tf, "42n"))
+    a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", p.get("tf1", tf), "42n"))
     a(dev("N107", "ntx", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
-    a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", tf, "42n"))
+    a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", p.get("tf1", tf), "42n"))
     # the servo leg Nr and A3 (nd against vctl)
     a(dev("N130", "nrs", "vbn", "vss", "vss", "nmos_rvt", u, ll))
     a(dev("N131", "nd", "vdd", "nrs", "vss", "nmos_slvt", p.get("nrsw", max(1, round(sw / 16))), "21n"))

@@ -5,8 +5,10 @@ threshold), at most 5 ps, at every corner. Before this attempt the cells gave 56
 66.80 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C (CI's run of b0fe98a, every seed decided), set by
 cells/cp's dum follower, whose offset against vctl each switch node (about 48 fF) shared with vctl at every turn-on.
 
-In cells/cp (commit 0f14506; its comment since carries the figures, 66ab848): schematic, the cells' xschem netlists
-with {cwire} on every net.
+Taken into cells/cp on commit 0f14506 (its comment with the figures on 66ab848) and measured there by signoff's benches
+(schematic, the cells' xschem netlists with {cwire} on every net); the former cell restored afterwards (its servo
+rings and stops the mismatch bench at ss 0 C, below). The drawn cell stays in the branch's history (cells/cp.sch of
+66ab848); `python3 tools/pump_variants.py --attempt 18` writes its netlist.
 
 ## What was tried
 cells/cp's bias chain, code logic, switch drivers and sink-current servo A3 kept; its replica, the replica input of
@@ -24,7 +26,9 @@ diode vbp: the servo sees dum and vctl only, never the phase error. The variants
 | 15 | 4 fins, 21 nm | 32 / 16 | about +-10 uA | | not run |
 | 16 | 2 fins, 42 nm | 24 / 12 | about +-10 uA | vbpf diode 4 fins | ss 100 C compliance top 0.37 .. 0.41 V (doc/failures/cp-share-mirror-spread.md) |
 | 17 | 2 fins, 42 nm | 24 / 12 | about +-10 uA | | tt block: sigma 9.97 ps, worst 27.01 ps; ss 0 C operating point failed (doc/failures/cp-parked-node-operating-point.md) |
-| 18 | as 17 | 24 / 12 | about +-10 uA | tie dum - vctl (1 fin, l = 336 nm) | the cell |
+| 18 | as 17 | 24 / 12 | about +-10 uA | tie dum - vctl (1 fin, l = 336 nm) | the cell: its servo rings (doc/failures/cp-parked-servo-rings.md) |
+| 19 | as 18 | 24 / 12 | about +-10 uA | Cd 50 fF, Cc 10 fF, Cc3 20 fF | rings harder (block transient, seed 5) |
+| 20, 21 | as 18 | 24 / 12 | about +-10 uA | Cc 2 pF (21: trim gates 2 fins) | oa slews about 25 mV a ns from 0 V; stability not judged |
 
 The 2-fin units at 42 nm run at about 3.3 uA a fin at tt, code 8 (gm/Id about 10.6 /V sink, 8.5 /V source, against
 about 21 /V for the 3-fin units at 21 nm and the former 12-fin units in weak inversion). Switch nodes about 8.4 fF
@@ -51,6 +55,12 @@ commit 0f14506):
 | corner | static_phase_error_mismatch ps (seed) | decided | sigma of decided seeds ps | nominal ps | lock, lock_start ps, static_phase_error ps | power mW | compliance (model bench) |
 |---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 47.13 (199) | 19 of 20 (79) | 15.6 | -0.40 | 1, 44.26, 0.565 | 2.320 | 0.11 .. 0.51 V (codes 5 .. 8), 0.13 .. 0.51 V (9 .. 13) |
+| ss_0p665v_100c | not run (stopped to free the core) | | | | 1, 43.63, 1.645 | 1.816 | not run |
+| ss_0p665v_0c | no figure: the run stopped after 5 seeds (tap_spacing not settled) | | | -1.34 | 1, 45.22, 1.747 | 1.859 | not run |
+
+At ss 0 C the five seeds before the stop gave -2.30, -7.71, -11.35 and -6.36 ps (seeds 11, 23, 37, 41) and the
+nominal -1.34 ps. The ff corners: no mismatch run; the loop bench at ff 0 C was started on 0f14506 and its figures are
+in the report of the run, not here.
 
 Model bench at tt besides: I_CP 6.4 uA x (1 + code), detector offset +0.34 ps at 0.32 V and code 9, 90.6 uA a second
 of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz, supply_ripple_jitter 1.81 ps,
@@ -64,5 +74,10 @@ random_jitter 0.302 ps.
   and the detector gain spreads about 6:1 over the seeds, so the charge each switch node shares with vctl,
   C_x x (dum - vctl) / I_CP, grows where I_CP is small. A denser share pair lowers the compliance's top through the
   share cascode's headroom (attempt 16); a separate cascode bias is the next step, not made.
-- The bench's windows: seed 79's balance lies near 0.49 V, close to the compliance's top at tt (0.51 V), where the
-  charge per cycle still moved by 0.76 ps of phase error when the bench ran on; the servo's settling there is slow.
+- The bench's windows: seed 79's charge per cycle still moved by 0.76 ps of phase error when the bench ran on, and at
+  ss 0 C a tap spacing moved by 0.58 ps over the periods measured: the servo loop rings (two integrators, dum and
+  A1's output, and no zero; doc/failures/cp-parked-servo-rings.md). The bench is right to refuse it.
+- Not taken: the cell misses the project's row static_phase_error_mismatch_decided at tt (met before) and gives no
+  mismatch figure at ss 0 C, so cells/cp is the former cell again. The next step for this structure: a zero in the
+  servo loop (a MOS resistor in series with Cd, or a proportional path beside the integrator) and a denser share of
+  the reference under its own cascode bias.
