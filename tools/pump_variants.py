@@ -49,6 +49,10 @@ ATTEMPTS = {
     20: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000),
     21: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000,
              tf1=2),
+    22: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
+             zf=1),
+    23: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=400, tp=8, tn=3, tf=8, tie="336n", cc=1000,
+             zf=1),
 }
 
 
@@ -255,7 +259,10 @@ def robust(p):
         a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
     a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
     a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
-    a(f"Cd dum vss {{{p['cd']}e-15*cscale}} m=1")
+    if p.get("zf"):   # a zero in the servo loop: Cd behind an always-on slvt pass gate of ZF fins (dum to dz)
+        a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
+        a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
+    a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
     return L
 
 

@@ -29,6 +29,8 @@ diode vbp: the servo sees dum and vctl only, never the phase error. The variants
 | 18 | as 17 | 24 / 12 | about +-10 uA | tie dum - vctl (1 fin, l = 336 nm) | the cell: its servo rings (doc/failures/cp-parked-servo-rings.md) |
 | 19 | as 18 | 24 / 12 | about +-10 uA | Cd 50 fF, Cc 10 fF, Cc3 20 fF | rings harder (block transient, seed 5) |
 | 20, 21 | as 18 | 24 / 12 | about +-10 uA | Cc 2 pF (21: trim gates 2 fins) | oa slews about 25 mV a ns from 0 V; stability not judged |
+| 22 | as 18 | 24 / 12 | about +-10 uA | a zero: Cd behind a 1-fin slvt pass gate; Cc 500 fF | block transient at tt, seed 5: oa rises to 0.43 V by 6 ns and eases to 0.41 V, dum reaches 0.373 V (vctl 0.37 V) by 9 ns, no ringing; compliance at ss 100 C 0.13 .. 0.45 V (code 5), 0.17 .. 0.45 V (code 14), ss 0 C 0.13 .. 0.49 V (code 5); ss 0 C code 14: the operating point failed at 0.05 V |
+| 23 | as 22 | 24 / 12 | about +-10 uA | Cd 400 fF, Cc 1 pF | slower start (dum 0.23 V at 9 ns); not judged |
 
 The 2-fin units at 42 nm run at about 3.3 uA a fin at tt, code 8 (gm/Id about 10.6 /V sink, 8.5 /V source, against
 about 21 /V for the 3-fin units at 21 nm and the former 12-fin units in weak inversion). Switch nodes about 8.4 fF
@@ -77,6 +79,8 @@ random_jitter 0.302 ps.
 - The bench's windows: seed 79's charge per cycle still moved by 0.76 ps of phase error when the bench ran on, and at
   ss 0 C a tap spacing moved by 0.58 ps over the periods measured: the servo loop rings (two integrators, dum and
   A1's output, and no zero; doc/failures/cp-parked-servo-rings.md). The bench is right to refuse it.
+- Attempt 22 (a zero in the servo loop) removed the ringing in its block transient but its operating point failed at
+  ss 0 C, code 14, 0.05 V, and no bench of signoff ran it: not taken, for want of time, not of a measured fault.
 - Not taken: the cell misses the project's row static_phase_error_mismatch_decided at tt (met before) and gives no
   mismatch figure at ss 0 C, so cells/cp is the former cell again. The next step for this structure: a zero in the
   servo loop (a MOS resistor in series with Cd, or a proportional path beside the integrator) and a denser share of
