@@ -5,10 +5,10 @@ threshold), at most 5 ps, at every corner. Before this attempt the cells gave 56
 66.80 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C (CI's run of b0fe98a, every seed decided), set by
 cells/cp's dum follower, whose offset against vctl each switch node (about 48 fF) shared with vctl at every turn-on.
 
-Taken into cells/cp on commit 0f14506 (its comment with the figures on 66ab848) and measured there by signoff's benches
-(schematic, the cells' xschem netlists with {cwire} on every net); the former cell restored afterwards (its servo
-rings and stops the mismatch bench at ss 0 C, below). The drawn cell stays in the branch's history (cells/cp.sch of
-66ab848); `python3 tools/pump_variants.py --attempt 18` writes its netlist.
+Taken into cells/cp twice and measured there by signoff's benches (schematic, the cells' xschem netlists with {cwire}
+on every net): first as attempt 18 (commit 0f14506), whose servo rang (the former cell was restored on f92068f), then
+as attempt 24, the same with a zero in the servo loop (commit cc6e100, in cells/cp now; `python3
+tools/pump_variants.py --attempt 24` writes its netlist).
 
 ## What was tried
 cells/cp's bias chain, code logic, switch drivers and sink-current servo A3 kept; its replica, the replica input of
@@ -31,6 +31,7 @@ diode vbp: the servo sees dum and vctl only, never the phase error. The variants
 | 20, 21 | as 18 | 24 / 12 | about +-10 uA | Cc 2 pF (21: trim gates 2 fins) | oa slews about 25 mV a ns from 0 V; stability not judged |
 | 22 | as 18 | 24 / 12 | about +-10 uA | a zero: Cd behind a 1-fin slvt pass gate; Cc 500 fF | block transient at tt, seed 5: oa rises to 0.43 V by 6 ns and eases to 0.41 V, dum reaches 0.373 V (vctl 0.37 V) by 9 ns, no ringing; compliance at ss 100 C 0.13 .. 0.45 V (code 5), 0.17 .. 0.45 V (code 14), ss 0 C 0.13 .. 0.49 V (code 5); ss 0 C code 14: the operating point failed at 0.05 V |
 | 23 | as 22 | 24 / 12 | about +-10 uA | Cd 400 fF, Cc 1 pF | slower start (dum 0.23 V at 9 ns); not judged |
+| 24 | as 22 | 24 / 12 | about +-10 uA | the zero's pass gate 2 fins | ss 0 C compliance 0.13 .. 0.45 V (code 14), 0.13 .. 0.49 V (code 5), every point solved; block transient at tt, seed 5, no ringing: the cell |
 
 The 2-fin units at 42 nm run at about 3.3 uA a fin at tt, code 8 (gm/Id about 10.6 /V sink, 8.5 /V source, against
 about 21 /V for the 3-fin units at 21 nm and the former 12-fin units in weak inversion). Switch nodes about 8.4 fF
@@ -51,8 +52,18 @@ Compliance (meas/pump.py's pump_currents and compliance_range on a 40 mV grid, d
 signoff): attempt 17 at ss 100 C 0.13 .. 0.45 V (code 5), 0.17 .. 0.45 V (code 14); attempt 18 at ss 0 C 0.13 .. 0.49 V
 (code 5), 0.13 .. 0.45 V (code 14).
 
-The cell, by signoff's benches (`signoff sim signoff/patap.toml BENCH --corner C -j 1 --out build/signoff/...` on
-commit 0f14506):
+Attempt 24, the cell, by signoff's benches (`signoff sim signoff/patap.toml BENCH --corner C -j 1 --out
+build/signoff/...` on commit cc6e100):
+
+| corner | static_phase_error_mismatch ps (seed) | decided | sigma ps | nominal ps | lock, lock_start ps, static_phase_error ps | power mW | compliance (model bench) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 52.87 (199) | 20 of 20 | 19.8 | -0.55 | 1, 46.05, 0.881 | 2.320 | 0.13 .. 0.51 V at every code in use |
+
+Model bench at tt besides: I_CP 6.3 uA x (1 + code), detector offset -0.46 ps at 0.32 V and code 9, 89.4 uA a second
+of phase error, overlap 34.6 ps; bandwidth_low 19.41 MHz, bandwidth_high 33.87 MHz, supply_ripple_jitter 1.87 ps,
+random_jitter 0.300 ps.
+
+Attempt 18 by the same benches on commit 0f14506:
 
 | corner | static_phase_error_mismatch ps (seed) | decided | sigma of decided seeds ps | nominal ps | lock, lock_start ps, static_phase_error ps | power mW | compliance (model bench) |
 |---|---|---|---|---|---|---|---|
@@ -61,11 +72,11 @@ commit 0f14506):
 | ss_0p665v_0c | no figure: the run stopped after 5 seeds (tap_spacing not settled) | | | -1.34 | 1, 45.22, 1.747 | 1.859 | not run |
 
 At ss 0 C the five seeds before the stop gave -2.30, -7.71, -11.35 and -6.36 ps (seeds 11, 23, 37, 41) and the
-nominal -1.34 ps. The ff corners: no mismatch run; the loop bench at ff 0 C was started on 0f14506 and its figures are
-in the report of the run, not here.
+nominal -1.34 ps. At ff 0 C attempt 18's loop did not lock (lock_typical 0: error 1.465 ps peak to peak against the
+lock test's 1 ps, vctl wandering by some mV: the ringing servo), lock_start 48.79 ps, static_phase_error 1.308 ps.
 
-Model bench at tt besides: I_CP 6.4 uA x (1 + code), detector offset +0.34 ps at 0.32 V and code 9, 90.6 uA a second
-of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz, supply_ripple_jitter 1.81 ps,
+Attempt 18's model bench at tt besides: I_CP 6.4 uA x (1 + code), detector offset +0.34 ps at 0.32 V and code 9,
+90.6 uA a second of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz, supply_ripple_jitter 1.81 ps,
 random_jitter 0.302 ps.
 
 ## What the figures say
@@ -79,9 +90,12 @@ random_jitter 0.302 ps.
 - The bench's windows: seed 79's charge per cycle still moved by 0.76 ps of phase error when the bench ran on, and at
   ss 0 C a tap spacing moved by 0.58 ps over the periods measured: the servo loop rings (two integrators, dum and
   A1's output, and no zero; doc/failures/cp-parked-servo-rings.md). The bench is right to refuse it.
-- Attempt 22 (a zero in the servo loop) removed the ringing in its block transient but its operating point failed at
-  ss 0 C, code 14, 0.05 V, and no bench of signoff ran it: not taken, for want of time, not of a measured fault.
-- Not taken: the cell misses the project's row static_phase_error_mismatch_decided at tt (met before) and gives no
-  mismatch figure at ss 0 C, so cells/cp is the former cell again. The next step for this structure: a zero in the
-  servo loop (a MOS resistor in series with Cd, or a proportional path beside the integrator) and a denser share of
-  the reference under its own cascode bias.
+- Attempt 22 (a zero in the servo loop behind a 1-fin pass gate) removed the ringing in its block transient but its
+  operating point failed at ss 0 C, code 14, 0.05 V; with a 2-fin pass gate (attempt 24) every point solved.
+- Attempt 18 missed the project's row static_phase_error_mismatch_decided at tt (met before), gave no mismatch figure
+  at ss 0 C and did not lock at ff 0 C; attempt 24 (the zero) decides every seed at tt and locks there; its tt row
+  figure, 52.87 ps, is a little under the former cell's 56.85 ps, its sigma (19.8 ps) no better.
+- The compliance's low end at tt rose from 0.09 to 0.13 V (the dense legs); the tuning bench's band_overlap at the
+  slow corners, computed at that end, is not run for this cell.
+- The next step for this structure: a denser share of the reference under its own cascode bias (the spread of I_CP
+  and the servos' range), and smaller switch nodes for the C_x x (dum - vctl) / I_CP term.

@@ -11,8 +11,9 @@ swung harder, and A3's output ob too. The mismatch bench saw it as charge that d
 tt, and at ss 0.665 V 0 C the whole run stopped ('tap_spacing: a spacing moves by 0.58 ps over the periods measured:
 the run had not settled').
 
-Not fixed: a zero in the loop (a resistor in series with Cd, or a proportional path beside A1's integrator) or a loop
-gain low enough that one node dominates; Cc at 2 pF (attempt 20) slews oa at about 25 mV a ns from a start at 0 V,
-too slow for the loop bench's start. The old cell was restored in cells/cp.
+Fix: a zero in the loop, Cd behind an always-on slvt pass gate of 2 fins (about the resistance that puts the zero
+below the loop's crossing), and Cc at 500 fF (attempt 24, cells/cp on cc6e100): the block transient of seed 5 settles
+without ringing, every seed of the mismatch bench at tt is decided and the loop at tt locks. Cc at 2 pF alone
+(attempt 20) slewed oa at about 25 mV a ns from a start at 0 V, too slow for the loop bench's start.
 Runs: `signoff sim signoff/patap.toml mismatch --corner ss_0p665v_0c -j 1` and `... --corner tt_0p70v_25c` on
 0f14506; the block transients by a deck of tools/pump_mc.py's kind with node prints, on the tree of commit 4a26e87.
