@@ -7,8 +7,9 @@ cells/cp's dum follower, whose offset against vctl each switch node (about 48 fF
 
 Taken into cells/cp twice and measured there by signoff's benches (schematic, the cells' xschem netlists with {cwire}
 on every net): first as attempt 18 (commit 0f14506), whose servo rang (the former cell was restored on f92068f), then
-as attempt 24, the same with a zero in the servo loop (commit cc6e100, in cells/cp now; `python3
-tools/pump_variants.py --attempt 24` writes its netlist).
+as attempt 24, the same with a zero in the servo loop (commit cc6e100; `python3 tools/pump_variants.py --attempt 24`
+writes its netlist, and cells/cp.sch of 4b26954 is its drawing). Attempt 24 did not lock at ff 0 C either, so cells/cp
+is the former cell again.
 
 ## What was tried
 cells/cp's bias chain, code logic, switch drivers and sink-current servo A3 kept; its replica, the replica input of
@@ -58,6 +59,7 @@ build/signoff/...` on commit cc6e100):
 | corner | static_phase_error_mismatch ps (seed) | decided | sigma ps | nominal ps | lock, lock_start ps, static_phase_error ps | power mW | compliance (model bench) |
 |---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 52.87 (199) | 20 of 20 | 19.8 | -0.55 | 1, 46.05, 0.881 | 2.320 | 0.13 .. 0.51 V at every code in use |
+| ff_0p735v_0c | not run | | | | 0 (error 1.135 ps peak to peak against 1 ps; vctl wandering by about 8 mV), 51.02, 0.697 | 3.021 | not run |
 
 Model bench at tt besides: I_CP 6.3 uA x (1 + code), detector offset -0.46 ps at 0.32 V and code 9, 89.4 uA a second
 of phase error, overlap 34.6 ps; bandwidth_low 19.41 MHz, bandwidth_high 33.87 MHz, supply_ripple_jitter 1.87 ps,
@@ -94,7 +96,9 @@ random_jitter 0.302 ps.
   operating point failed at ss 0 C, code 14, 0.05 V; with a 2-fin pass gate (attempt 24) every point solved.
 - Attempt 18 missed the project's row static_phase_error_mismatch_decided at tt (met before), gave no mismatch figure
   at ss 0 C and did not lock at ff 0 C; attempt 24 (the zero) decides every seed at tt and locks there; its tt row
-  figure, 52.87 ps, is a little under the former cell's 56.85 ps, its sigma (19.8 ps) no better.
+  figure, 52.87 ps, is a little under the former cell's 56.85 ps, its sigma (19.8 ps) no better; at ff 0 C it still
+  does not lock (the lock test's peak-to-peak error 1.135 ps: the servo's slow settling moves vctl, and with it the
+  line, by some mV over the run). Not taken: lock_corners is met at every corner by the former cell.
 - The compliance's low end at tt rose from 0.09 to 0.13 V (the dense legs); the tuning bench's band_overlap at the
   slow corners, computed at that end, is not run for this cell.
 - The next step for this structure: a denser share of the reference under its own cascode bias (the spread of I_CP

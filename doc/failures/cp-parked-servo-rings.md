@@ -13,7 +13,9 @@ the run had not settled').
 
 Fix: a zero in the loop, Cd behind an always-on slvt pass gate of 2 fins (about the resistance that puts the zero
 below the loop's crossing), and Cc at 500 fF (attempt 24, cells/cp on cc6e100): the block transient of seed 5 settles
-without ringing, every seed of the mismatch bench at tt is decided and the loop at tt locks. Cc at 2 pF alone
+without ringing, every seed of the mismatch bench at tt is decided and the loop at tt locks; at ff 0 C the loop still
+did not lock (error 1.135 ps peak to peak, vctl wandering by about 8 mV), so the fix is partial and the former cell
+is in cells/cp. Cc at 2 pF alone
 (attempt 20) slewed oa at about 25 mV a ns from a start at 0 V, too slow for the loop bench's start.
 Runs: `signoff sim signoff/patap.toml mismatch --corner ss_0p665v_0c -j 1` and `... --corner tt_0p70v_25c` on
 0f14506; the block transients by a deck of tools/pump_mc.py's kind with node prints, on the tree of commit 4a26e87.
