@@ -75,7 +75,8 @@ def test_variants_have_the_pump_ports_and_junctions(n):
     assert first[:2] == [".subckt", "cp"] and first[2:] == "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss".split()
     devs = [ln for ln in text.splitlines() if ln.startswith("N")]
     assert devs and all("asej=" in ln and "pdej=" in ln for ln in devs)
-    assert "Cd dum vss" in text and text.rstrip().endswith(".ends")
+    parked = "Cd dum vss" in text or ("Cd dz vss" in text and "N123 dum vdd dz" in text)   # dz: a zero's node
+    assert parked and text.rstrip().endswith(".ends")
     assert (("Vrh vhn" in text) == (n == 1)) and (("Nr2 vhn vhn" in text) == (n == 3))
 
 
