@@ -71,15 +71,15 @@ Attempt 18 by the same benches on commit 0f14506:
 |---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 47.13 (199) | 19 of 20 (79) | 15.6 | -0.40 | 1, 44.26, 0.565 | 2.320 | 0.11 .. 0.51 V (codes 5 .. 8), 0.13 .. 0.51 V (9 .. 13) |
 | ss_0p665v_100c | not run (stopped to free the core) | | | | 1, 43.63, 1.645 | 1.816 | not run |
-| ss_0p665v_0c | no figure: the run stopped after 5 seeds (tap_spacing not settled) | | | -1.34 | 1, 45.22, 1.747 | 1.859 | not run |
+| ss_0p665v_0c | no figure: the run stopped after 4 seeds (tap_spacing not settled) | | | -1.34 | 1, 45.22, 1.747 | 1.859 | not run |
 
-At ss 0 C the five seeds before the stop gave -2.30, -7.71, -11.35 and -6.36 ps (seeds 11, 23, 37, 41) and the
+At ss 0 C the four seeds before the stop gave -2.30, -7.71, -11.35 and -6.36 ps (seeds 11, 23, 37, 41) and the
 nominal -1.34 ps. At ff 0 C attempt 18's loop did not lock (lock_typical 0: error 1.465 ps peak to peak against the
 lock test's 1 ps, vctl wandering by some mV: the ringing servo), lock_start 48.79 ps, static_phase_error 1.308 ps.
 
 Attempt 18's model bench at tt besides: I_CP 6.4 uA x (1 + code), detector offset +0.34 ps at 0.32 V and code 9,
-90.6 uA a second of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz, supply_ripple_jitter 1.81 ps,
-random_jitter 0.302 ps.
+90.6 uA a second of phase error, overlap 34.6 ps; bandwidth_low 20.28 MHz, bandwidth_high 33.50 MHz,
+supply_ripple_jitter 1.81 ps, random_jitter 0.302 ps.
 
 ## What the figures say
 - Better than the follower's cell at tt (47.13 against 56.85 ps) but far from 5 ps; seed 79 undecided, so the
@@ -97,8 +97,8 @@ random_jitter 0.302 ps.
 - Attempt 18 missed the project's row static_phase_error_mismatch_decided at tt (met before), gave no mismatch figure
   at ss 0 C and did not lock at ff 0 C; attempt 24 (the zero) decides every seed at tt and locks there; its tt row
   figure, 52.87 ps, is a little under the former cell's 56.85 ps, its sigma (19.8 ps) no better; at ff 0 C it still
-  does not lock (the lock test's peak-to-peak error 1.135 ps: the servo's slow settling moves vctl, and with it the
-  line, by some mV over the run). Not taken: lock_corners is met at every corner by the former cell.
+  does not lock (the lock test's peak-to-peak error 1.135 ps, vctl wandering by about 8 mV over the run; its cause
+  not looked into). Not taken: lock_corners is met at every corner by the former cell.
 - The compliance's low end at tt rose from 0.09 to 0.13 V (the dense legs); the tuning bench's band_overlap at the
   slow corners, computed at that end, is not run for this cell.
 - The next step for this structure: a denser share of the reference under its own cascode bias (the spread of I_CP
