@@ -60,7 +60,7 @@ def test_subckt_reads_one_cell_and_fails_without_it():
 def test_main_fails_on_a_missing_file_and_a_bad_corner(tmp_path, capsys):
     assert pump_mc.main(["--pump", str(tmp_path / "none.spice"), "--kit-cells", str(tmp_path / "none")]) == 1
     good = tmp_path / "cp.spice"
-    good.write_text(pump_variants.pump(pump_variants.ATTEMPTS[1]))
+    good.write_text(pump_variants.build(pump_variants.ATTEMPTS[1]))
     kit = tmp_path / "kit.spice"
     kit.write_text("* kit\n")
     assert pump_mc.main(["--pump", str(good), "--kit-cells", str(kit), "--corner", "nokit_corner"]) == 1
@@ -75,8 +75,20 @@ def test_variants_have_the_pump_ports_and_junctions(n):
     assert first[:2] == [".subckt", "cp"] and first[2:] == "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss".split()
     devs = [ln for ln in text.splitlines() if ln.startswith("N")]
     assert devs and all("asej=" in ln and "pdej=" in ln for ln in devs)
-    assert "Cd dum vss" in text and text.rstrip().endswith(".ends")
+    parked = "Cd dum vss" in text or ("Cd dz vss" in text and "N123 dum vdd dz" in text)   # dz: a zero's node
+    assert parked and text.rstrip().endswith(".ends")
     assert (("Vrh vhn" in text) == (n == 1)) and (("Nr2 vhn vhn" in text) == (n == 3))
+
+
+def test_each_kind_keeps_its_device_names_and_wire_loads():
+    rails, chop, rob = (pump_variants.build(pump_variants.ATTEMPTS[n]) for n in (2, 5, 17))
+    assert "\nNc0a eb0 icp0 eb0_x" in rails and "\nNc0a eb0 icp0 eb0_x" in chop and "\nN3 eb0 icp0 eb0_x" in rob
+    assert "\nNl3p xp gp3 vdd" in rails and "\nNl3p px gp3 vdd" in chop and "\nN75 px gp3 vdd" in rob
+    assert "\nN76n gs1 up vss" in chop and "\nN77 gs1 up vdd" in rob and "\nN77 gs1 up vdd vdd pmos_lvt" in rails
+    assert "\nN144 nty vbn vss vss nmos_rvt nfin=4 l=42n" in chop and "\nN144 nty vbn vss vss nmos_rvt nfin=3 l=42n" in rob
+    assert "N134 c1 dum vss" in chop and "N134 c1 vctl vss" in rob
+    cw = [[ln for ln in t.splitlines() if ln.startswith("Cw")] for t in (chop, rob)]
+    assert all(ln.endswith("{cwire}") for ln in cw[0]) and all(ln.endswith("{cwire} m=1") for ln in cw[1])
 
 
 def test_kit_buffer_takes_the_buffer_and_its_parts_only():

@@ -11,7 +11,7 @@ vbn, pmos_slvt with its tail on vbpf) compares dum with vctl and trims the sourc
 that in equilibrium the parked currents of the very legs that pump are equal (a servo on dum, not on a replica).
 The switch gates swing between vss and a rail vhn (nmos switches) and between a rail vlp and vdd (pmos switches);
 with rails below the supply the switches work in saturation and hold xn and xp while they steer.
-Attempts 1 .. 3 use that topology. Attempts 4 on (kind "chop") keep cells/cp's bias chain, its code logic and its
+Attempts 1 .. 3 use that topology. Attempts 4 .. 6 (kind "chop") keep cells/cp's bias chain, its code logic and its
 sink-current servo A3 (a unit sink leg whose drain nd is fed a fixed share of vbpf; A3 compares nd with dum and
 trims the vbn diode, so that the sink legs carry the share at the drain voltage dum), and replace its replica, its
 match amplifier A1 and its dum follower A2 by a servo on the pumping legs' own parked charge, chopped:
@@ -39,6 +39,14 @@ match amplifier A1 and its dum follower A2 by a servo on the pumping legs' own p
       dum = vctl on average over the chop, whatever G2's offset.
 The servo sees dum and vctl only (never the phase error): I_up = I_dn at the pump's working point, with no
 follower, replica or second integrator on the phase error.
+Attempts 10 on (kind "robust", an unchopped servo) keep cells/cp's bias chain, code logic, switch drivers and sink-current
+servo A3, and remove its replica and its dum follower A2: dum is a capacitor (CD fF x cscale) and gates alone, so the
+pumping legs' own parked imbalance integrates on it; A1 (cells/cp's complementary pseudo-differential pairs, its output
+oa on CC fF x cscale) compares dum with vctl and steers a bidirectional trim current (pmos_rvt of TP fins on vbpf, nmos_rvt
+of TN fins on vbn) into the source legs' diode vbp (NDIO fins), so that the parked source and sink currents are equal
+at dum = vctl; A3 compares its servo leg's drain nd with vctl. Legs of UNIT fins at length LL, steering switches of SW
+fins with nmos-side helpers of HP fins, drivers of DRV fins; TIE (a length) adds an always-on pass gate (nmos_rvt and
+pmos_rvt, one fin) from dum to vctl, a DC path for dum so that the operating point solves.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -61,7 +69,29 @@ ATTEMPTS = {
             ctr=150, trim=4, g2f=4, g2t=6, cd=150),
     6: dict(kind="chop", unit=8, ndio=10, n34=4, n34g="vbn", pdio=12, drv=4, sw=20, helper=10, nrsw=3, share=5,
             g1f=2, g1t=3, ctr=150, trim=4, g2f=4, g2t=6, cd=150),
+    10: dict(kind="robust", unit=6, ll="21n", sw=16, hp=8, drv=8, cd=200),
+    11: dict(kind="robust", unit=3, ll="21n", sw=8, hp=4, drv=4, cd=200),
+    12: dict(kind="robust", unit=2, ndio=3, ll="21n", sw=6, hp=3, drv=4, cd=200),
+    13: dict(kind="robust", unit=3, ll="21n", sw=8, hp=4, drv=4, cd=200, tp=8, tn=4, tf=8),
+    14: dict(kind="robust", unit=3, ll="21n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=4, tf=8),
+    15: dict(kind="robust", unit=4, ndio=6, ll="21n", sw=32, hp=16, drv=8, cd=200, tp=8, tn=6, tf=8),
+    16: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, pf=4, tp=4, tn=3, tf=8),
+    17: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8),
+    18: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n"),
+    19: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=50, tp=8, tn=3, tf=8, tie="336n", cc=10,
+             cc3=20),
+    20: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000),
+    21: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=2000,
+             tf1=2),
+    22: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
+             zf=1),
+    24: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
+             zf=2),
+    23: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=400, tp=8, tn=3, tf=8, tie="336n", cc=1000,
+             zf=1),
 }
+PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
+ICP = ("icp0", "icp1", "icp2", "icp3")
 
 
 def dev(name, d, g, s, b, model, nf, length):
@@ -69,23 +99,43 @@ def dev(name, d, g, s, b, model, nf, length):
             f"psej={{{nf} * 1.62e-7}} pdej={{{nf} * 1.62e-7}}")
 
 
-def code_logic():
-    """The enable inverter and each code bit's icp_k AND en (e_k, eb_k), as cells/cp."""
+def names(numbered, first, named):
+    """The device names of one repeated group: numbered from N{first} on as in cells/cp, or else those named."""
+    return [f"N{first + i}" for i in range(len(named))] if numbered else named
+
+
+def code_logic(numbered=False):
+    """The enable inverter and each code bit's eb_k = NAND(icp_k, en) and e_k, as in cells/cp (the devices numbered
+    as there with numbered, else named Nc{k}a .. Nc{k}f)."""
     out = [dev("N1", "enb", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
            dev("N2", "enb", "en", "vdd", "vdd", "pmos_rvt", 1, "21n")]
     for k in range(4):
-        out += [dev(f"Nc{k}a", f"eb{k}", f"icp{k}", f"eb{k}_x", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Nc{k}b", f"eb{k}_x", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Nc{k}c", f"eb{k}", f"icp{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
-                dev(f"Nc{k}d", f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
-                dev(f"Nc{k}e", f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Nc{k}f", f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n")]
+        n = names(numbered, 3 + 6 * k, [f"Nc{k}{c}" for c in "abcdef"])
+        out += [dev(n[0], f"eb{k}", f"icp{k}", f"eb{k}_x", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[1], f"eb{k}_x", "en", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[2], f"eb{k}", f"icp{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(n[3], f"eb{k}", "en", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(n[4], f"e{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[5], f"e{k}", f"eb{k}", "vdd", "vdd", "pmos_rvt", 1, "21n")]
     return out
 
 
-def legs(u, up_, xn, xp, ll="42n"):
+def bias(pf, ndio, n34, pdio, ll, n34g="vbcp"):
+    """The reference mirrors, as in cells/cp: the vbcp copy N30 into the vbpf diode of pf fins and its copy N32 into
+    the vbn diode of ndio fins, the copy N34 (n34 fins, its gate n34g) into the vbp diode of pdio fins (the diodes
+    of the legs at length ll)."""
+    return [dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"),
+            dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
+            dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
+            dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", ndio, ll),
+            dev("N34", "vbp", n34g, "vss", "vss", "nmos_rvt", n34, "42n"),
+            dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", pdio, ll)]
+
+
+def legs(u, up_, xn, xp, ll, numbered=False):
     """The base leg (gated by en) and the binary legs of 1, 2, 4, 8 units (gated by icp_k AND en) at their gates:
-    sink legs of u fins on vbn into xn, source legs of up_ fins on vbp into xp."""
+    sink legs of u fins on vbn into xn, source legs of up_ fins on vbp into xp, at length ll (the binary legs'
+    devices numbered as in cells/cp with numbered, else named Ng{k}a .. Ng{k}f, Nl{k}n and Nl{k}p)."""
     out = [dev("N36", "vbn", "en", "gnb", "vss", "nmos_rvt", 1, "21n"),
            dev("N37", "vbn", "enb", "gnb", "vdd", "pmos_rvt", 1, "21n"),
            dev("N38", "gnb", "enb", "vss", "vss", "nmos_rvt", 1, "21n"),
@@ -95,31 +145,81 @@ def legs(u, up_, xn, xp, ll="42n"):
            dev("N42", xn, "gnb", "vss", "vss", "nmos_rvt", u, ll),
            dev("N43", xp, "gpb", "vdd", "vdd", "pmos_rvt", up_, ll)]
     for k in range(4):
-        out += [dev(f"Ng{k}a", "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Ng{k}b", "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"),
-                dev(f"Ng{k}c", f"gn{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Ng{k}d", "vbp", f"e{k}", f"gp{k}", "vss", "nmos_rvt", 1, "21n"),
-                dev(f"Ng{k}e", "vbp", f"eb{k}", f"gp{k}", "vdd", "pmos_rvt", 1, "21n"),
-                dev(f"Ng{k}f", f"gp{k}", f"e{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
-                dev(f"Nl{k}n", xn, f"gn{k}", "vss", "vss", "nmos_rvt", u * 2 ** k, ll),
-                dev(f"Nl{k}p", xp, f"gp{k}", "vdd", "vdd", "pmos_rvt", up_ * 2 ** k, ll)]
+        n = names(numbered, 44 + 8 * k, [f"Ng{k}{c}" for c in "abcdef"] + [f"Nl{k}n", f"Nl{k}p"])
+        out += [dev(n[0], "vbn", f"e{k}", f"gn{k}", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[1], "vbn", f"eb{k}", f"gn{k}", "vdd", "pmos_rvt", 1, "21n"),
+                dev(n[2], f"gn{k}", f"eb{k}", "vss", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[3], "vbp", f"e{k}", f"gp{k}", "vss", "nmos_rvt", 1, "21n"),
+                dev(n[4], "vbp", f"eb{k}", f"gp{k}", "vdd", "pmos_rvt", 1, "21n"),
+                dev(n[5], f"gp{k}", f"e{k}", "vdd", "vdd", "pmos_rvt", 1, "21n"),
+                dev(n[6], xn, f"gn{k}", "vss", "vss", "nmos_rvt", u * 2 ** k, ll),
+                dev(n[7], xp, f"gp{k}", "vdd", "vdd", "pmos_rvt", up_ * 2 ** k, ll)]
     return out
 
 
+def drivers(drv, numbered=False):
+    """The switch drivers, inverters of drv fins (nmos_rvt, pmos_rvt) from up, upb, dnb and dn to gs1 .. gs4 (named
+    N76 .. N83 as in cells/cp with numbered, else N76n, N76p, N78n, ..)."""
+    out = []
+    for b, i, o in ((76, "up", "gs1"), (78, "upb", "gs2"), (80, "dnb", "gs3"), (82, "dn", "gs4")):
+        nn, np_ = names(numbered, b, [f"N{b}n", f"N{b}p"])
+        out += [dev(nn, o, i, "vss", "vss", "nmos_rvt", drv, "21n"),
+                dev(np_, o, i, "vdd", "vdd", "pmos_rvt", drv, "21n")]
+    return out
+
+
+def steering(sw, hp):
+    """The slvt switches of sw fins: px to vctl (gs1) or dum (gs2), ny to vctl (gs3) or dum (gs4), and beside each
+    nmos switch a pmos helper of hp fins (none with hp = 0)."""
+    out = [dev("N84", "px", "gs1", "vctl", "vdd", "pmos_slvt", sw, "21n"),
+           dev("N85", "px", "gs2", "dum", "vdd", "pmos_slvt", sw, "21n"),
+           dev("N86", "ny", "gs3", "vctl", "vss", "nmos_slvt", sw, "21n"),
+           dev("N87", "ny", "gs4", "dum", "vss", "nmos_slvt", sw, "21n")]
+    if hp:
+        out += [dev("N88", "ny", "gs4", "vctl", "vdd", "pmos_slvt", hp, "21n"),
+                dev("N89", "ny", "gs3", "dum", "vdd", "pmos_slvt", hp, "21n")]
+    return out
+
+
+def a3(u, ll, nrsw, share, ref, tp, tn, ltn):
+    """The servo leg and A3, as in cells/cp: a sink leg of u fins (length ll) behind an slvt cascode of nrsw fins,
+    its drain nd fed a share of vbpf (share fins); A3 compares nd with ref and trims the vbn diode with a current
+    from vbpf (tp fins) and into vss (tn fins at length ltn)."""
+    return [dev("N130", "nrs", "vbn", "vss", "vss", "nmos_rvt", u, ll),
+            dev("N131", "nd", "vdd", "nrs", "vss", "nmos_slvt", nrsw, "21n"),
+            dev("N132", "pcs", "vbpf", "vdd", "vdd", "pmos_rvt", share, "42n"),
+            dev("N133", "nd", "vbpf", "pcs", "vdd", "pmos_slvt", share, "42n"),
+            dev("N134", "c1", ref, "vss", "vss", "nmos_rvt", 4, "42n"),
+            dev("N135", "ob", "nd", "vss", "vss", "nmos_rvt", 4, "42n"),
+            dev("N136", "c1", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"),
+            dev("N137", "ob", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"),
+            dev("N138", "d1", ref, "vdd", "vdd", "pmos_rvt", 4, "42n"),
+            dev("N139", "ob", "nd", "vdd", "vdd", "pmos_rvt", 4, "42n"),
+            dev("N140", "d1", "d1", "vss", "vss", "nmos_slvt", 4, "42n"),
+            dev("N141", "ob", "d1", "vss", "vss", "nmos_slvt", 4, "42n"),
+            dev("N142", "pty", "vbpf", "vdd", "vdd", "pmos_rvt", tp, "42n"),
+            dev("N143", "vbn", "ob", "pty", "vdd", "pmos_rvt", 4, "42n"),
+            dev("N144", "nty", "vbn", "vss", "vss", "nmos_rvt", tn, ltn),
+            dev("N145", "vbn", "ob", "nty", "vss", "nmos_rvt", 4, "42n")]
+
+
+def subckt(lines, skip=(), m=""):
+    """The subcircuit text: cells/cp's ports, the lines, and {cwire} (with the suffix m) on every net of a device
+    but the supplies, the pump's inputs, vbcp and the nets in skip."""
+    nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
+                  - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp", *skip})
+    out = [f".subckt cp {PORTS}", *lines]
+    out += [f"Cw{i} {n} vss {{cwire}}{m}" for i, n in enumerate(nets)]
+    return "\n".join(out + [".ends"]) + "\n"
+
+
 def pump(p):
-    """The netlist text of one variant (see the module text)."""
-    lines = []
+    """The lines of one variant of attempts 1 .. 3's topology (see the module text)."""
+    lines = code_logic()
     a = lines.append
     u, up_, ll = p.get("unit", 2), p.get("unitp", 2), "42n"
-    a(".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss")
-    lines.extend(code_logic())
-    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
-    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
-    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", 8, "42n"))
-    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", 2, ll))
-    a(dev("N34", "vbp", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n"))
-    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p.get("pdio", 2), ll))
-    lines.extend(legs(u, up_, "xn", "xp"))
+    lines += bias(8, 2, p.get("n34", 2), p.get("pdio", 2), ll)
+    lines += legs(u, up_, "xn", "xp", ll)
     rails = p["rails"]
     if rails == "ideal":
         a(f"Vrh vhn vss {p['vh']:g}")
@@ -174,12 +274,7 @@ def pump(p):
     else:
         raise ValueError(f"servo {p['servo']!r}")
     a(f"Cd dum vss {{{p['cd']}e-15*cscale}}")
-    nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
-                  - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp"})
-    for i, n in enumerate(nets):
-        a(f"Cw{i} {n} vss {{cwire}}")
-    a(".ends")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def tg(name, a, b, gn, gp, nf=1, model="slvt"):
@@ -201,52 +296,20 @@ def chop_mirror(name, k, xa, xb, gate, out="vtr"):
 
 
 def pump_chop(p):
-    """The netlist text of a chopped-servo variant (kind "chop", attempts 4 on; see the module text)."""
-    lines = []
+    """The lines of a chopped-servo variant (kind "chop", attempts 4 .. 6; see the module text)."""
+    lines = code_logic()
     a = lines.append
     ext = lines.extend
     u, ll = p["unit"], "42n"
-    a(".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss")
-    ext(code_logic())
     # bias from vbcp: vbpf (pmos diode), vbn (nmos diode, trimmed by A3), vbp (pmos diode, trimmed by the servo)
-    a(dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"))
-    a(dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
-    a(dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("pf31", 8), "42n"))
-    a(dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", p["ndio"], ll))
-    a(dev("N34", "vbp", p.get("n34g", "vbcp"), "vss", "vss", "nmos_rvt", p["n34"], "42n"))
-    a(dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", p["pdio"], ll))
+    ext(bias(p.get("pf31", 8), p["ndio"], p["n34"], p["pdio"], ll, p.get("n34g", "vbcp")))
     # base leg gates (en) and binary leg gates (icp_k AND en), as cells/cp
-    ext(legs(u, u, "ny", "px"))
+    ext(legs(u, u, "ny", "px", ll))
     # steering: full-swing drivers, slvt switches, a pmos helper beside each nmos switch
-    df, sw, hp = p["drv"], p["sw"], p["helper"]
-    ext(inv("N76", "up", "gs1", df))
-    ext(inv("N78", "upb", "gs2", df))
-    ext(inv("N80", "dnb", "gs3", df))
-    ext(inv("N82", "dn", "gs4", df))
-    a(dev("N84", "px", "gs1", "vctl", "vdd", "pmos_slvt", sw, "21n"))
-    a(dev("N85", "px", "gs2", "dum", "vdd", "pmos_slvt", sw, "21n"))
-    a(dev("N86", "ny", "gs3", "vctl", "vss", "nmos_slvt", sw, "21n"))
-    a(dev("N87", "ny", "gs4", "dum", "vss", "nmos_slvt", sw, "21n"))
-    if hp:
-        a(dev("N88", "ny", "gs4", "vctl", "vdd", "pmos_slvt", hp, "21n"))
-        a(dev("N89", "ny", "gs3", "dum", "vdd", "pmos_slvt", hp, "21n"))
+    ext(drivers(p["drv"]))
+    ext(steering(p["sw"], p["helper"]))
     # A3 (as cells/cp): the sink legs' current set at the drain voltage dum (= vctl) against a share of vbpf
-    a(dev("N130", "nrs", "vbn", "vss", "vss", "nmos_rvt", u, ll))
-    a(dev("N131", "nd", "vdd", "nrs", "vss", "nmos_slvt", p["nrsw"], "21n"))
-    a(dev("N132", "pcs", "vbpf", "vdd", "vdd", "pmos_rvt", p["share"], "42n"))
-    a(dev("N133", "nd", "vbpf", "pcs", "vdd", "pmos_slvt", p["share"], "42n"))
-    a(dev("N134", "c1", "dum", "vss", "vss", "nmos_rvt", 4, "42n"))
-    a(dev("N135", "ob", "nd", "vss", "vss", "nmos_rvt", 4, "42n"))
-    a(dev("N136", "c1", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
-    a(dev("N137", "ob", "c1", "vdd", "vdd", "pmos_slvt", 4, "42n"))
-    a(dev("N138", "d1", "dum", "vdd", "vdd", "pmos_rvt", 4, "42n"))
-    a(dev("N139", "ob", "nd", "vdd", "vdd", "pmos_rvt", 4, "42n"))
-    a(dev("N140", "d1", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
-    a(dev("N141", "ob", "d1", "vss", "vss", "nmos_slvt", 4, "42n"))
-    a(dev("N142", "pty", "vbpf", "vdd", "vdd", "pmos_rvt", p.get("a3p", 4), "42n"))
-    a(dev("N143", "vbn", "ob", "pty", "vdd", "pmos_rvt", 4, "42n"))
-    a(dev("N144", "nty", "vbn", "vss", "vss", "nmos_rvt", 4, "42n"))
-    a(dev("N145", "vbn", "ob", "nty", "vss", "nmos_rvt", 4, "42n"))
+    ext(a3(u, ll, p["nrsw"], p["share"], "dum", p.get("a3p", 4), 4, "42n"))
     a("Cc3 ob vss {100e-15*cscale}")
     # the chop toggle: a static master-slave flip-flop clocked by up (through a 1-fin inverter; the same inverter
     # on dn as its dummy load), its slave's node fed back: ch and chb change at every rising edge of up
@@ -293,17 +356,60 @@ def pump_chop(p):
     a(dev("Ns7", "vbp", "vctl", "tp2", "vdd", "pmos_slvt", g2f, ll))
     a(dev("Ns8", "tp2", "vbpf", "vdd", "vdd", "pmos_rvt", g2tp, ll))
     a(f"Cd dum vss {{{p['cd']}e-15*cscale}}")
-    nets = sorted({w for ln in lines if ln.startswith("N") for w in ln.split()[1:4]}
-                  - {"vdd", "vss", "up", "upb", "dn", "dnb", "en", "vbcp", "icp0", "icp1", "icp2", "icp3"})
-    for i, n in enumerate(nets):
-        a(f"Cw{i} {n} vss {{cwire}}")
-    a(".ends")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def robust(p):
+    """The lines of an unchopped-servo variant (kind "robust", attempts 10 on; see the module text): A1 compares dum
+    with vctl and steers its bidirectional trim current into vbp (dum above vctl, less source current); A3 compares
+    its servo leg's drain nd with vctl."""
+    u, ll, ld = p["unit"], p["ll"], p.get("ld", "42n")
+    nd_ = p.get("ndio", u * 4 // 3)
+    sw, hp, drv = p["sw"], p["hp"], p["drv"]
+    L = code_logic(numbered=True)
+    a = L.append
+    pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
+    L += bias(pf, nd_, 2, nd_, ll)
+    L += legs(u, u, "ny", "px", ll, numbered=True)
+    L += drivers(drv, numbered=True)
+    L += steering(sw, hp)
+    af, tf = p.get("af", 4), p.get("tf", 4)
+    # A1: dum against vctl (cells/cp's pairs; the vctl side on the diode branches a1/b1, dum on the output oa)
+    a(dev("N96", "a1", "vctl", "vss", "vss", "nmos_rvt", af, ld))
+    a(dev("N97", "oa", "dum", "vss", "vss", "nmos_rvt", af, ld))
+    a(dev("N98", "a1", "a1", "vdd", "vdd", "pmos_slvt", af, ld))
+    a(dev("N99", "oa", "a1", "vdd", "vdd", "pmos_slvt", af, ld))
+    a(dev("N101", "b1", "vctl", "vdd", "vdd", "pmos_rvt", af, ld))
+    a(dev("N102", "oa", "dum", "vdd", "vdd", "pmos_rvt", af, ld))
+    a(dev("N103", "b1", "b1", "vss", "vss", "nmos_slvt", af, ld))
+    a(dev("N104", "oa", "b1", "vss", "vss", "nmos_slvt", af, ld))
+    tp, tn = p.get("tp", 4), p.get("tn", 2)   # trim sources: tp fins on vbpf (42n), tn fins on vbn (length LL)
+    a(dev("N105", "ptx", "vbpf", "vdd", "vdd", "pmos_rvt", tp, "42n"))
+    a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", p.get("tf1", tf), "42n"))
+    a(dev("N107", "ntx", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
+    a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", p.get("tf1", tf), "42n"))
+    # the servo leg Nr and A3 (nd against vctl)
+    L += a3(u, ll, p.get("nrsw", max(1, round(sw / 16))), pf * 3 // 4, "vctl", tp, tn, ll)
+    if p.get("tie"):   # a long always-on pass gate from dum to vctl: a DC path for dum (see the attempt's note)
+        a(dev("N119", "dum", "vdd", "vctl", "vss", "nmos_rvt", 1, p["tie"]))
+        a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
+    a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
+    a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
+    if p.get("zf"):   # a zero in the servo loop: Cd behind an always-on slvt pass gate of ZF fins (dum to dz)
+        a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
+        a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
+    a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
+    return L
 
 
 def build(p):
-    """The netlist text of the variant p (its kind: the shared topology above, or "chop")."""
-    return pump_chop(p) if p.get("kind") == "chop" else pump(p)
+    """The netlist text of the variant p (its kind: attempts 1 .. 3's topology, "chop" or "robust")."""
+    kind = p.get("kind")
+    if kind == "chop":
+        return subckt(pump_chop(p), ICP)
+    if kind == "robust":
+        return subckt(robust(p), ICP, " m=1")
+    return subckt(pump(p))
 
 
 def main(argv=None):
