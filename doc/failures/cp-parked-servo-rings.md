@@ -1,6 +1,6 @@
 # Pump: the servo on the parked node rang (two integrators, no zero)
 
-Cause: in the servoed pump of doc/attempts/static_phase_error_mismatch-b10.md (tools/pump_variants.py --attempt 18,
+Cause: in the servoed pump of doc/attempts/static_phase_error_mismatch-4.md (tools/pump_variants.py --attempt 18,
 in cells/cp on commit 0f14506) the parked node dum integrates the legs' imbalance on Cd (200 fF x cscale) and A1's
 output oa integrates A1's current on Cc (50 fF x cscale): two integrating nodes in one loop with no zero. The legs'
 transconductance at code 8 (about 0.5 mS on the source side) against the dum node's own resistance (the legs' output

@@ -1,4 +1,4 @@
-# static_phase_error_mismatch, attempt b10: an unchopped servo on the pumping legs' parked charge, in cells/cp
+# static_phase_error_mismatch, attempt 4: an unchopped servo on the pumping legs' parked charge, in cells/cp
 
 Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV sigma on every transistor's
 threshold), at most 5 ps, at every corner. Before this attempt the cells gave 56.85 ps at tt, 53.79 ps at ss 100 C,
@@ -9,7 +9,14 @@ Taken into cells/cp twice and measured there by signoff's benches (schematic, th
 on every net): first as attempt 18 (commit 0f14506), whose servo rang (the former cell was restored on f92068f), then
 as attempt 24, the same with a zero in the servo loop (commit cc6e100; `python3 tools/pump_variants.py --attempt 24`
 writes its netlist, and cells/cp.sch of 4b26954 is its drawing). Attempt 24 did not lock at ff 0 C either, so cells/cp
-is the former cell again.
+is the former cell again. ("Attempt N" below names tools/pump_variants.py's variant --attempt N; the row's attempt is
+this file as a whole.)
+
+Measured at every corner: no. The mismatch bench, the row's bench, ran on the cell at tt (both variants) and, for
+variant 18, at ss 0 C (where it stopped after four seeds: a spacing had not settled; at ss 100 C it was started and
+stopped to free the core); the loop bench at tt, ss 100 C,
+ss 0 C and ff 0 C. The cell broke lock_corners at ff 0 C, a row that the former cell meets, so the other corners'
+mismatch runs were not made.
 
 ## What was tried
 cells/cp's bias chain, code logic, switch drivers and sink-current servo A3 kept; its replica, the replica input of
