@@ -39,7 +39,7 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of commit e5559a8 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ Made by CI's run of commit e5559a8 (`bash .ci/run` on a clean clone with ../shar
 | cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
 | random_jitter | <= 1 ps (stretch) | 0.2969 | 0.3515 | 0.3937 | 0.2178 | 0.3032 | model |
 | model_agreement | <= 20 % | 33.84 | 27.75 | 31.14 | 41.74 | 36.01 | model and schematic |
-| tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 56.85 | 53.79 | 66.8 | 63.83 | 62.53 | schematic |
+| tap_spacing | <= 6 ps | 11.24 | 13.69 | 13.88 | 11.98 | 9.869 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 56.85 | 53.79 | 65.47 | 63.83 | 62.53 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -104,7 +104,7 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit e5559a8 unless a line names another run:
+those of CI's run of commit 152c0d1 unless a line names another run:
 
 - spec:model_agreement: model and transistors differ by 27.8 to 41.7 % on the 10 ps step (20 % allowed), lower
   bounds at three corners: the transistors' static error moves with vctl, which the model's one detector offset
@@ -119,9 +119,10 @@ those of CI's run of commit e5559a8 unless a line names another run:
 - doubled_wire_load_run: with every wire load doubled, lock_corners fails at ss 100 C (still settling at 44 ns),
   the mismatch bench leaves seeds undecided at three corners and the logic bench fails one case of 56 (make wire2x
   on 2c6c7af); four follower attempts.
-- bench_cost: a whole signoff run takes 230.3 core-minutes (209.2 in the run before), its four faults' runs
-  among them, against an aim of about 200; three attempts recorded.
-- ci_time: CI takes 44.1 minutes (42.3 in the run before) against an aim of 30 on 8 cores; three attempts recorded.
+- bench_cost: a whole signoff run takes 267.8 core-minutes (230.3 in the run before; the reversed-pump fault now
+  reruns the loop at five corners), its four faults' runs among them, against an aim of about 200; three attempts
+  recorded.
+- ci_time: CI takes 50.0 minutes (44.1 in the run before) against an aim of 30 on 8 cores; three attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula, which transistor runs confirm at tt and
   ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps: make ripple on the cells of
   5aeb164, doc/ripple.md).
@@ -136,40 +137,46 @@ those of CI's run of commit e5559a8 unless a line names another run:
 
 ## What a sign-off costs
 
-CI's run of commit e5559a8 (`bash .ci/run` on a clean clone, 8 cores, nothing else running) took 44.1 minutes
-(2647 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 43.8 minutes of wall (2625 s) and 230.3
-core-minutes (aim: about 200), the tests 5.9 minutes beside it (1035 passed, 2 listed misses). The rows took 27.8
-minutes of wall (the report's spec check, 1666 s), then the four planted faults, each caught, 16.0 minutes
-(its fault check, 958 s). Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on
-faults/NAME/run):
+CI's run of commit 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
+took 50.0 minutes (3001 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 49.7 minutes of wall (2980 s)
+and 267.8 core-minutes (aim: about 200), the tests 6.1 minutes beside it (1138 passed, 2 listed misses). The machine
+was not idle for all of it: another tree's `make test` (about 5 minutes of one or two cores) ran during its first
+minutes, and a `make power-blocks` run (one core) during its last six. The rows took 30.0 minutes of wall (the
+report's spec check, 1798 s), then the four planted faults, each caught, 19.7 minutes (its fault check, 1182 s).
+Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners (5.2 to 5.5 each) | bandwidth_low, 10.548 MHz at tt | 26.7 |
-| cp_steering_up_dn_swapped | loop at tt | lock_typical, 0 | 4.2 |
-| flow_no_derate | flow | flow_derate, 0 % | 3.8 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 4.5 |
+| cp_trim_bits_swapped | model, five corners (5.6 to 7.7 each) | bandwidth_low, 10.548 MHz at tt | 32.9 |
+| cp_steering_up_dn_swapped | loop, five corners (4.4 to 6.0 each) | static_phase_error, 48.3 to 58.1 ps | 25.4 |
+| flow_no_derate | flow | flow_derate, 0 % | 4.1 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 4.8 |
+
+The reversed-pump fault is now judged by static_phase_error, at five corners, where it was lock_typical at tt alone
+in the run before: the lock test reads no limit of the static error any more, and the loop that the fault leaves rests
+at the end of vctl's range with its taps in order and still, which the lock test alone passes. That adds four loop
+runs, about 21 minutes of one core, to a whole run.
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 4.4 | 4.4 |
-| logic |  |  |  |  | 4.3 | 4.3 |
-| loop | 6.0 | 6.0 | 6.0 | 5.7 | 6.1 | 29.8 |
-| mismatch | 10.1 | 8.9 | 8.9 | 8.4 | 10.8 | 47.2 |
-| model | 6.3 | 6.3 | 6.3 | 6.1 | 6.7 | 31.6 |
-| step | 12.5 | 10.5 | 13.3 | 11.5 | 12.9 | 60.6 |
-| tuning | 3.1 | 2.9 | 3.2 | 3.2 | 2.8 | 15.2 |
-| all |  |  |  |  |  | 193.0 |
+| flow |  |  |  |  | 5.4 | 5.4 |
+| logic |  |  |  |  | 4.8 | 4.8 |
+| loop | 6.1 | 6.3 | 5.9 | 5.9 | 6.1 | 30.4 |
+| mismatch | 12.3 | 10.5 | 10.2 | 8.5 | 11.6 | 53.1 |
+| model | 6.6 | 6.1 | 6.1 | 6.1 | 7.0 | 31.8 |
+| step | 13.2 | 10.4 | 12.7 | 11.5 | 13.5 | 61.4 |
+| tuning | 3.1 | 2.9 | 3.2 | 3.2 | 2.7 | 15.2 |
+| all |  |  |  |  |  | 202.2 |
 
-The same circuits and benches in CI's run of 8c35518 on the same machine an hour before: 42.3 minutes, 209.2
-core-minutes (the rows 23.9 minutes, the faults 18.0), so a whole run's cost moves by about 10 % between two runs.
-They took about twice as long in CI's run of 0051b27 (420.5 core-minutes, 70.9 minutes, two faults
-fewer), on the machine of that day: the two cuts taken since (the pump's shared operating point, the mismatch
-seeds' starts, about 9 core-minutes between them, estimated from their runs at tt) account for little of it, the machine for the
-rest, so a cut is compared with the bench before it on one machine, side by side (doc/costs/).
+The circuits are those of CI's run of e5559a8 (44.1 minutes, 230.3 core-minutes, the rows 27.8 minutes and the
+faults 16.0), whose benches differ from these by the mismatch bench's start band at ss 0 C (4, the loop bench's
+preset, where it was 3) and its longer rerun of a seed whose spacings had not settled, and by the fault's row
+above. A whole run's cost moves by about 10 % between two runs on one machine (CI's runs of 8c35518 and e5559a8,
+209.2 and 230.3 core-minutes, the same tree), so a cut is compared with the bench before it on one machine, side by
+side (doc/costs/).
 
 The runs before, and what each bench measures for its cost: the datasheet's last section, doc/costs/ and
 doc/attempts/bench_cost-1.md .. -3.md.

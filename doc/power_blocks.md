@@ -3,7 +3,7 @@
 
 The loop bench's circuit (benches/loop.sp: the closed loop at 4 GHz from its preset codes) at tt_0p70v_25c, each block group of patap_top on its own supply source (a generated copy of spice/patap_top.spice in which only each instance's vdd pin is renamed to its group's supply), each group's power averaged over the loop bench's window for power_mw (34 to 44 ns, the last 40 cycles, locked). Source: schematic (the leaf cells' xschem netlists). The kit buffers that drive the clock and the iref source are on the bench's own supply, as in the loop bench, and are not counted.
 
-Run: make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_blocks --corner tt_0p70v_25c) on commit da688b7.
+Run: make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_blocks --corner tt_0p70v_25c) on commit bd22141.
 
 | block group | power (mW) | share |
 |---|---|---|
@@ -19,4 +19,4 @@ Run: make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_b
 
 Left on the macro's own vdd port: 0 mW (no instance is on it).
 
-The loop bench's power_mw at tt_0p70v_25c (the row power) in CI's run of commit e5559a8 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`): 2.352 mW; the groups' sum differs from it by +4.19e-06 mW (+0.00 %).
+The loop bench's power_mw at tt_0p70v_25c (the row power) in CI's run of 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores): 2.352 mW; the groups' sum differs from it by +4.19e-06 mW (+0.00 %).
