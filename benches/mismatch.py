@@ -14,7 +14,7 @@ The circuit is spice/patap_top.spice as it stands, flattened (meas/mismatch.clos
 with vctl held by a source at the corner's lock point: the vctl at which the nominal circuit (no mismatch) has a
 line delay of one 4 GHz period (250 ps, within DELAY_TOL) from the buffered input tap ph0 to the buffered last tap
 fbb (the buffer of t8n, in phase with ph). The bench finds it itself on the nominal circuit (meas/mismatch.find_lock,
-within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in band_for()'s band (the band that the loop locks
+within the fine-tune range 0.15 V .. vdd - 0.15 V); it starts in preset_band()'s band (the band that the loop locks
 on at the corner, the loop bench's preset) and moves to the next faster or slower band when the lock point lies
 outside that band's range, and tries the next band too when the lock point falls on an end of the range (keeping
 the first band if the next has none), so the band it prints is one whose lock point is inside its fine-tune range.
@@ -282,7 +282,7 @@ DELAY_TOL = 2.5e-12      # the search stops when the nominal line delay is this 
 VCTL_MARGIN = 0.15       # the fine-tune range: vctl from this to vdd less this
 
 
-def band_for(cscale, temp):
+def preset_band(cscale, temp):
     """The band at which the vctl search starts: the loop bench's preset band at the corner (cscale tells the
     process: 1.2 slow, 1.0 typical, 0.8 fast; the temperature the two slow and the two fast corners apart) and at the
     wire load of $SIGNOFF_HEADER's cwire, read from the generated spice/loop_presets.inc (tools/loop_presets.py: the
@@ -417,7 +417,7 @@ def run_bench(seeds, only=None, only_inst=None):
         if counts:
             print("offsets only on " + ", ".join(f"{n} ({c} transistors)" for n, c in counts.items())
                   + f": {int(mask.sum())} of {len(devices)} (a diagnostic)", file=sys.stderr)
-        band = band_for(cscale, temp)
+        band = preset_band(cscale, temp)
         nets = state_nets(flat)
 
         retries = []

@@ -399,19 +399,19 @@ def _header(tmp_path, cscale, temp, cwire):
 
 
 def test_mismatch_bench_starts_in_the_loop_benchs_band(tmp_path, monkeypatch):
-    """benches/mismatch.py's band_for reads the include at the header's load: ss 0 C starts in band 4 at 0.15 fF
+    """benches/mismatch.py's preset_band reads the include at the header's load: ss 0 C starts in band 4 at 0.15 fF
     (it was 3, typed) and band 2 at 0.3 fF; tt in 6, ff 0 C in 11 and 10; no header fails."""
     bench = _load_bench("mismatch")
     for (cscale, temp, cwire), want in {(1.2, 0, 1.5e-16): 4, (1.2, 0, 3e-16): 2, (1.0, 25, 1.5e-16): 6,
                                         (0.8, 0, 1.5e-16): 11, (0.8, 0, 3e-16): 10, (1.2, 100, 1.5e-16): 2}.items():
         monkeypatch.setenv("SIGNOFF_HEADER", _header(tmp_path, cscale, temp, cwire))
-        assert bench.band_for(cscale, temp) == want
+        assert bench.preset_band(cscale, temp) == want
     monkeypatch.setenv("SIGNOFF_HEADER", _header(tmp_path, 1.0, 25, 4.5e-16))
     with pytest.raises(bench.MeasError, match="0 loop presets"):
-        bench.band_for(1.0, 25)
+        bench.preset_band(1.0, 25)
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(bench.MeasError):
-        bench.band_for(1.0, 25)
+        bench.preset_band(1.0, 25)
 
 
 def test_rbias_lock_point_is_the_presets(tmp_path):

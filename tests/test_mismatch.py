@@ -573,7 +573,7 @@ def _main(bench, n_seeds, vctl=0.3, band=5, argv=(), diag=False):
     (meas.mismatch.find_lock) standing at vctl at once: one nominal run there (the bench itself has no switch for
     either). diag: benches/mismatch_diag.py's main with argv on that bench instead of the bench's own."""
     bench.SEEDS = bench.SEEDS[:n_seeds]
-    bench.band_for = lambda cscale, temp: band
+    bench.preset_band = lambda cscale, temp: band
 
     def at_vctl(delay_of, lo, hi, *args):
         delay_of(vctl)
