@@ -15,7 +15,9 @@ which period an edge belongs to, and it stops with an error rather than print a 
 
 Fix: the loop's planted fault is a slip whose run stays measurable: the pump's sign reversed
 (tests/faults/cp_steering_up_dn_swapped.patch). Its loop runs from the preset to the end of vctl's range and
-settles 52.5 ps slow, within half a period, and the bench prints locked = 0 and static_error_ps = 52.524.
+settles 52.5 ps slow, within half a period, and the bench prints static_error_ps = 52.524 (and, while the lock
+test still held the static error to 5 ps, locked = 0; since the lock test reads no limit, static_phase_error
+catches the fault, at five corners: signoff/patap.toml).
 The band-bit swap would be caught by a figure in the tuning bench instead (band_overlap, predicted on CI's run of
 0051b27's tuning tables by the same command with --tuning: -172.7 / 35.8 / -378.7 / -71.8 / -76.6 % at tt / ss
 100 C / ss 0 C / ff 0 C / ff 100 C against 54.5 / 35.8 / 43.4 / 71.9 / 71.5 % clean), at the cost of five tuning
