@@ -143,3 +143,40 @@ def test_compliance_refuses_bad_codes_before_any_run(tmp_path, capsys, codes):
     out = tmp_path / "run"
     assert pump_mc.main(["--pump", str(good), "--kit-cells", str(kit), "--compliance", codes, "--out", str(out)]) == 1
     assert "--compliance" in capsys.readouterr().err and not (out / "compliance.sp").exists()
+
+
+def test_op_table_gives_density_and_gm_over_id_of_each_device():
+    # 10 uA in 2 fins with gm 100 uS: 5 uA a fin, gm/Id 10 /V; a pmos's negative current counts by its magnitude
+    out = "op_N30_ids = 1e-05\nop_N30_gm = 1e-04\nop_N31_ids = -2e-06\nop_N31_gm = 4e-05\ndeck_done = 1\n"
+    rows = pump_mc.op_table(out, {"N31": 4, "N30": 2})
+    assert [r[0] for r in rows] == ["N31", "N30"]
+    d, nf, i, ipf, gmid = rows[1]
+    assert (nf, i, ipf, gmid) == (2, pytest.approx(1e-5), pytest.approx(5e-6), pytest.approx(10.0))
+    assert rows[0][2:] == (pytest.approx(2e-6), pytest.approx(0.5e-6), pytest.approx(20.0))
+
+
+def test_op_table_fails_on_a_missing_figure_or_an_unfinished_run():
+    with pytest.raises(pump_mc.McError, match="no operating point figure for N31"):
+        pump_mc.op_table("op_N30_ids = 1e-05\nop_N30_gm = 1e-04\nop_N31_ids = 1e-06\ndeck_done = 1\n",
+                         {"N30": 2, "N31": 4})
+    with pytest.raises(pump_mc.McError, match="did not finish"):
+        pump_mc.op_table("op_N30_ids = 1e-05\nop_N30_gm = 1e-04\n", {"N30": 2})
+
+
+def test_op_deck_parks_the_pump_and_prints_each_device():
+    corner = ("tt", 0.7, 25.0, 1.0, 1.5e-16)
+    text = pump_mc.op_deck(corner, "* cells", 0.37, 8, ["N30", "N42"])
+    assert "vupb upb 0 {vdd}" in text and "vup up 0 0" in text and "vdn dn 0 0" in text
+    assert "vi3 icp3 0 {vdd*1}" in text and "vi0 icp0 0 {vdd*0}" in text and "vc vctl 0 0.37" in text
+    assert "let v = @n.xcp.n42[gm]" in text and 'echo "op_N30_ids = $&v"' in text
+
+
+def test_variant_30_has_no_sink_servo_and_a_dense_chain():
+    text = pump_variants.build(pump_variants.ATTEMPTS[30])
+    assert "N130" not in text and "N145" not in text and "Cc3" not in text and " nd " not in text
+    assert "\nN30 vbpf vbcp vss vss nmos_rvt nfin=4 l=42n" in text and "\nN31 vbpf vbpf vdd vdd pmos_rvt nfin=3" in text
+    assert "\nN32 vbn vbpf vdd vdd pmos_rvt nfin=2" in text and "\nN34 vbp vbcp vss vss nmos_rvt nfin=3" in text
+    assert "\nN42 ny gnb vss vss nmos_rvt nfin=1 l=42n" in text and "\nN74 ny gn3 vss vss nmos_rvt nfin=8" in text
+    # attempt 24 keeps its A3 and its chain
+    t24 = pump_variants.build(pump_variants.ATTEMPTS[24])
+    assert "N130 nrs vbn vss" in t24 and "\nN30 vbpf vbcp vss vss nmos_rvt nfin=2 l=42n" in t24

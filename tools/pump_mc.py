@@ -20,14 +20,16 @@ larger of the two shifts'. --start-cycles N: a pump whose own loops settle slowl
 nominal at zero shift for N cycles, and every run then starts with the pump's internal nets at that run's end levels
 (.ic; every other net at 0 V). --compliance CODES: no seeds; the nominal pump's currents with up or dn on at each code
 on a 20 mV grid (meas/pump.py's pump_currents, as the model and tuning benches measure them) and its compliance
-per code (meas/pump.py's compliance_range).
+per code (meas/pump.py's compliance_range). --op: no seeds; the nominal pump's DC operating point with up and dn
+off (upb and dnb high, so the legs park into dum and the pump's own servos hold their DC state), vctl held, code as
+given: each pump transistor's drain current, its current a fin and its gm/Id (the bias chain's densities).
 
 It is a tool of the design, not a sign-off bench: the figures it prints come from these block runs at the corner's
 models, supply, temperature and capacitor spread (read from signoff/patap.limits.toml's corners), and say so.
 
     python3 tools/pump_mc.py --pump FILE --kit-cells FILE [--corner tt_0p70v_25c] [--vctl 0.38] [--code 8]
                              [--seeds 20] [--blocks pfd,cp,rbias] [--jobs 4] [--out build/pump_mc]
-                             [--settle 30] [--start-cycles 0] [--compliance CODES]
+                             [--settle 30] [--start-cycles 0] [--compliance CODES] [--op]
 """
 import argparse
 import os
@@ -250,6 +252,69 @@ def compliance(a, corner, texts, kit):
     return 0
 
 
+def op_deck(corner, cells, vctl, code, devices):
+    """The --op deck: the corner's header, the cells, rbias feeding vbcp, the pump with up and dn off (upb, dnb at
+    vdd), vctl held; prints each pump device's ids and gm (op_NAME_ids = A, op_NAME_gm = S)."""
+    proc, vdd, temp, cscale, cwire = corner
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    bits = [(code >> k) & 1 for k in range(4)]
+    shows = []
+    for d in devices:
+        for q in ("ids", "gm"):
+            shows += [f"let v = @n.xcp.{d.lower()}[{q}]", f'echo "op_{d}_{q} = $&v"']
+    return "\n".join([
+        "pump_mc --op: cp + rbias, up and dn off, vctl held",
+        f".include {pdk}/asap7/models/ngspice/7nm_{proc.upper()}.pm", f".temp {temp:g}",
+        f".param vdd={vdd:g}", f".param cscale={cscale:g}", f".param cwire={cwire:g}", cells,
+        "vdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vupb upb 0 {vdd}", "vdnb dnb 0 {vdd}",
+        "iref vdd iref dc 10u", "ven en 0 {vdd}", "xbias iref en vbn_l vbp_l vbcp vmid vdd 0 rbias",
+        *[f"vi{k} icp{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)],
+        f"vc vctl 0 {vctl}",
+        "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+        ".control", "set num_threads=1", "op", *shows, 'echo "deck_done = 1"', ".endc", ".end"]) + "\n"
+
+
+def op_table(stdout, fins):
+    """[(device, nfin, |ids| A, |ids| per fin A, gm/|ids| 1/V)] from an --op run's printed lines, in the order of
+    fins ({device: nfin}). McError when the run did not finish or a device's figure is missing or not finite."""
+    vals = {m.group(1): float(m.group(2)) for m in map(_NUM.match, stdout.splitlines()) if m}
+    if "deck_done" not in vals:
+        raise McError("the operating point run did not finish")
+    rows = []
+    for d, nf in fins.items():
+        ids, gm = vals.get(f"op_{d}_ids"), vals.get(f"op_{d}_gm")
+        if ids is None or gm is None or not np.isfinite(ids) or not np.isfinite(gm):
+            raise McError(f"no operating point figure for {d}")
+        i = abs(ids)
+        rows.append((d, nf, i, i / nf, abs(gm) / i if i > 0 else float("inf")))
+    return rows
+
+
+def op_point(a, corner, texts):
+    """--op: the nominal pump's operating point, each device's current, current a fin and gm/Id, printed."""
+    fins = {}
+    for ln in texts["cp"].splitlines():
+        m = re.match(r"^(N\S*)\s.*\bnfin=(\d+)", ln)
+        if m:
+            fins[m.group(1)] = int(m.group(2))
+    if not fins:
+        raise McError("no transistors in the pump")
+    d = tempfile.mkdtemp(dir=a.out)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    with open(os.path.join(d, "op.sp"), "w") as fh:
+        fh.write(op_deck(corner, "\n".join([texts["cp"], texts["rbias"]]), a.vctl, a.code, list(fins)))
+    r = subprocess.run(["ngspice", "-b", "op.sp"], cwd=d, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise McError(f"the operating point run in {d} failed (exit {r.returncode})")
+    print(f"# pump_mc --op: {a.pump}, {a.corner}, nominal, vctl {a.vctl} V held, code {a.code}, up and dn off, "
+          f"block run (schematic)")
+    for dv, nf, i, ipf, gmid in op_table(r.stdout, fins):
+        print(f"{dv:6s} nfin {nf:3d}  id {i * 1e6:8.3f} uA  per fin {ipf * 1e6:7.3f} uA  gm/Id {gmid:6.2f} /V")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="pump and detector offset under mismatch, by seed (design tool)")
     ap.add_argument("--pump", required=True, help="a netlist defining .subckt cp with cells/cp's ports")
@@ -267,6 +332,9 @@ def main(argv=None):
                     help="CODES (comma-separated): instead of the seeds, the nominal pump's currents with up or dn "
                          "on at each code on a 20 mV vctl grid (meas/pump.py's pump_currents) and its compliance "
                          "(meas/pump.py's compliance_range)")
+    ap.add_argument("--op", action="store_true",
+                    help="instead of the seeds, the nominal pump's operating point (up and dn off): each "
+                         "transistor's current, current a fin and gm/Id")
     ap.add_argument("--start-cycles", type=int, default=0,
                     help="first a nominal run of this many cycles at zero shift; every run then starts with the "
                          "pump's nets at its end levels (a pump whose own loops settle slowly from 0 V)")
@@ -290,6 +358,8 @@ def main(argv=None):
         os.makedirs(a.out, exist_ok=True)
         if a.compliance:
             return compliance(a, corner, texts, kit)
+        if a.op:
+            return op_point(a, corner, texts)
         jobs = [(sd, s) for sd in range(a.seeds + 1) for s in SHIFTS]
         ic = None
         if a.start_cycles > 0:

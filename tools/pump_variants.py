@@ -46,7 +46,10 @@ oa on CC fF x cscale) compares dum with vctl and steers a bidirectional trim cur
 of TN fins on vbn) into the source legs' diode vbp (NDIO fins), so that the parked source and sink currents are equal
 at dum = vctl; A3 compares its servo leg's drain nd with vctl. Legs of UNIT fins at length LL, steering switches of SW
 fins with nmos-side helpers of HP fins, drivers of DRV fins; TIE (a length) adds an always-on pass gate (nmos_rvt and
-pmos_rvt, one fin) from dum to vctl, a DC path for dum so that the operating point solves.
+pmos_rvt, one fin) from dum to vctl, a DC path for dum so that the operating point solves. Attempts 30 on (the bias
+chain dense): N30 of N30 fins on vbcp into the vbpf diode of PF fins, N32 of N32 fins on vbpf into the vbn diode, N34
+of N34 fins on vbcp into the vbp diode, each at a few microamps a fin; with no_a3 the servo leg, A3 and its trims
+are left out, so that the sink legs are set by their diode vbn alone and A1 matches the source legs to them.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -89,6 +92,10 @@ ATTEMPTS = {
              zf=2),
     23: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=400, tp=8, tn=3, tf=8, tie="336n", cc=1000,
              zf=1),
+    30: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
+             zf=2, pf=3, n30=4, n32=2, n34=3, no_a3=True),
+    31: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
+             zf=2, pf=3, n30=4, n32=3, n34=4, no_a3=True),
 }
 PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
 ICP = ("icp0", "icp1", "icp2", "icp3")
@@ -120,13 +127,13 @@ def code_logic(numbered=False):
     return out
 
 
-def bias(pf, ndio, n34, pdio, ll, n34g="vbcp"):
-    """The reference mirrors, as in cells/cp: the vbcp copy N30 into the vbpf diode of pf fins and its copy N32 into
-    the vbn diode of ndio fins, the copy N34 (n34 fins, its gate n34g) into the vbp diode of pdio fins (the diodes
-    of the legs at length ll)."""
-    return [dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", 2, "42n"),
+def bias(pf, ndio, n34, pdio, ll, n34g="vbcp", n30=2, n32=None):
+    """The reference mirrors, as in cells/cp: the vbcp copy N30 (n30 fins) into the vbpf diode of pf fins and its
+    copy N32 (n32 fins, else pf) into the vbn diode of ndio fins, the copy N34 (n34 fins, its gate n34g) into the vbp
+    diode of pdio fins (the diodes of the legs at length ll)."""
+    return [dev("N30", "vbpf", "vbcp", "vss", "vss", "nmos_rvt", n30, "42n"),
             dev("N31", "vbpf", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
-            dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf, "42n"),
+            dev("N32", "vbn", "vbpf", "vdd", "vdd", "pmos_rvt", pf if n32 is None else n32, "42n"),
             dev("N33", "vbn", "vbn", "vss", "vss", "nmos_rvt", ndio, ll),
             dev("N34", "vbp", n34g, "vss", "vss", "nmos_rvt", n34, "42n"),
             dev("N35", "vbp", "vbp", "vdd", "vdd", "pmos_rvt", pdio, ll)]
@@ -369,7 +376,7 @@ def robust(p):
     L = code_logic(numbered=True)
     a = L.append
     pf = p.get("pf", 8)   # the vbpf diode's fins (10 uA); its copies scale with it
-    L += bias(pf, nd_, 2, nd_, ll)
+    L += bias(pf, nd_, p.get("n34", 2), nd_, ll, n30=p.get("n30", 2), n32=p.get("n32"))
     L += legs(u, u, "ny", "px", ll, numbered=True)
     L += drivers(drv, numbered=True)
     L += steering(sw, hp)
@@ -388,12 +395,13 @@ def robust(p):
     a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", p.get("tf1", tf), "42n"))
     a(dev("N107", "ntx", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
     a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", p.get("tf1", tf), "42n"))
-    # the servo leg Nr and A3 (nd against vctl)
-    L += a3(u, ll, p.get("nrsw", max(1, round(sw / 16))), pf * 3 // 4, "vctl", tp, tn, ll)
+    if not p.get("no_a3"):   # the servo leg Nr and A3 (nd against vctl)
+        L += a3(u, ll, p.get("nrsw", max(1, round(sw / 16))), pf * 3 // 4, "vctl", tp, tn, ll)
     if p.get("tie"):   # a long always-on pass gate from dum to vctl: a DC path for dum (see the attempt's note)
         a(dev("N119", "dum", "vdd", "vctl", "vss", "nmos_rvt", 1, p["tie"]))
         a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
-    a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
+    if not p.get("no_a3"):
+        a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
     a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
     if p.get("zf"):   # a zero in the servo loop: Cd behind an always-on slvt pass gate of ZF fins (dum to dz)
         a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
