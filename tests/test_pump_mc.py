@@ -180,3 +180,10 @@ def test_variant_30_has_no_sink_servo_and_a_dense_chain():
     # attempt 24 keeps its A3 and its chain
     t24 = pump_variants.build(pump_variants.ATTEMPTS[24])
     assert "N130 nrs vbn vss" in t24 and "\nN30 vbpf vbcp vss vss nmos_rvt nfin=2 l=42n" in t24
+
+
+def test_variant_32_puts_the_sink_legs_on_vbcp():
+    text = pump_variants.build(pump_variants.ATTEMPTS[32])
+    assert " vbn " not in text and "\nN32 " not in text and "\nN33 " not in text
+    assert "\nN36 vbcp en gnb vss" in text and "\nN107 ntx vbcp vss vss nmos_rvt nfin=2" in text
+    assert "\nN34 vbp vbcp vss vss nmos_rvt nfin=2 l=42n" in text and "Cw" in text and " vbcp vss {cwire}" not in text

@@ -49,7 +49,9 @@ fins with nmos-side helpers of HP fins, drivers of DRV fins; TIE (a length) adds
 pmos_rvt, one fin) from dum to vctl, a DC path for dum so that the operating point solves. Attempts 30 on (the bias
 chain dense): N30 of N30 fins on vbcp into the vbpf diode of PF fins, N32 of N32 fins on vbpf into the vbn diode, N34
 of N34 fins on vbcp into the vbp diode, each at a few microamps a fin; with no_a3 the servo leg, A3 and its trims
-are left out, so that the sink legs are set by their diode vbn alone and A1 matches the source legs to them.
+are left out, so that the sink legs are set by their diode vbn alone and A1 matches the source legs to them; with
+sink_vbcp the sink legs' gates (and the vbn trim) take vbcp itself, rbias's diode, and N32 and the vbn diode are
+left out (one mirror on the sink side).
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -96,6 +98,8 @@ ATTEMPTS = {
              zf=2, pf=3, n30=4, n32=2, n34=3, no_a3=True),
     31: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
              zf=2, pf=3, n30=4, n32=3, n34=4, no_a3=True),
+    32: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
+             zf=2, pf=2, n30=2, n34=2, no_a3=True, sink_vbcp=True),
 }
 PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
 ICP = ("icp0", "icp1", "icp2", "icp3")
@@ -407,6 +411,9 @@ def robust(p):
         a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
         a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
     a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
+    if p.get("sink_vbcp"):   # the sink legs (and the vbn trim) on vbcp itself: N32 and the vbn diode N33 left out
+        L = [" ".join("vbcp" if w == "vbn" else w for w in ln.split(" ")) for ln in L
+             if not ln.startswith(("N32 ", "N33 "))]
     return L
 
 
