@@ -187,3 +187,15 @@ def test_variant_32_puts_the_sink_legs_on_vbcp():
     assert " vbn " not in text and "\nN32 " not in text and "\nN33 " not in text
     assert "\nN36 vbcp en gnb vss" in text and "\nN107 ntx vbcp vss vss nmos_rvt nfin=2" in text
     assert "\nN34 vbp vbcp vss vss nmos_rvt nfin=2 l=42n" in text and "Cw" in text and " vbcp vss {cwire}" not in text
+
+
+def test_state_nets_refuses_a_net_that_is_not_the_pumps_before_any_run(tmp_path, capsys):
+    good = tmp_path / "cp.spice"
+    good.write_text(pump_variants.build(pump_variants.ATTEMPTS[31]))
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt BUFx4_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    out = tmp_path / "run"
+    args = ["--pump", str(good), "--kit-cells", str(kit), "--out", str(out), "--start-cycles", "10"]
+    assert pump_mc.main(args + ["--state-nets", "oa,nokit_net"]) == 1
+    assert "nokit_net" in capsys.readouterr().err and not any(out.iterdir())
+    assert pump_mc.main(args + ["--state-nets", "vctl"]) == 1   # a port, not a pump net

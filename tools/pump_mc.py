@@ -23,6 +23,7 @@ on a 20 mV grid (meas/pump.py's pump_currents, as the model and tuning benches m
 per code (meas/pump.py's compliance_range). --op: no seeds; the nominal pump's DC operating point with up and dn
 off (upb and dnb high, so the legs park into dum and the pump's own servos hold their DC state), vctl held, code as
 given: each pump transistor's drain current, its current a fin and its gm/Id (the bias chain's densities).
+--state-nets NETS: each seed's end levels of those pump nets at both shifts, printed on its line.
 
 It is a tool of the design, not a sign-off bench: the figures it prints come from these block runs at the corner's
 models, supply, temperature and capacitor spread (read from signoff/patap.limits.toml's corners), and say so.
@@ -332,6 +333,9 @@ def main(argv=None):
                     help="CODES (comma-separated): instead of the seeds, the nominal pump's currents with up or dn "
                          "on at each code on a 20 mV vctl grid (meas/pump.py's pump_currents) and its compliance "
                          "(meas/pump.py's compliance_range)")
+    ap.add_argument("--state-nets", default="",
+                    help="NETS (comma-separated pump nets): each seed's end levels of these nets at each shift, "
+                         "printed beside its offset")
     ap.add_argument("--op", action="store_true",
                     help="instead of the seeds, the nominal pump's operating point (up and dn off): each "
                          "transistor's current, current a fin and gm/Id")
@@ -360,6 +364,9 @@ def main(argv=None):
             return compliance(a, corner, texts, kit)
         if a.op:
             return op_point(a, corner, texts)
+        shown = [x.strip().lower() for x in a.state_nets.split(",") if x.strip()]
+        if shown and not set(shown) <= set(internal_nets(texts["cp"])):
+            raise McError(f"--state-nets: not pump nets {sorted(set(shown) - set(internal_nets(texts['cp'])))}")
         jobs = [(sd, s) for sd in range(a.seeds + 1) for s in SHIFTS]
         ic = None
         if a.start_cycles > 0:
@@ -369,9 +376,17 @@ def main(argv=None):
             if set(ic) != set(nets):
                 raise McError("the start run did not print every pump net")
 
+        ends = {}
+
         def one(job):
             cells, n = seed_cells(texts, job[0], blocks)
-            return job, run_one(deck(corner, cells, kit, a.vctl, a.code, job[1], ic=ic, settle=a.settle), a.out), n
+            text = deck(corner, cells, kit, a.vctl, a.code, job[1], ic=ic, state=shown, settle=a.settle)
+            if shown:
+                q, ends[job] = run_one(text, a.out, state=True)
+                if set(ends[job]) != set(shown):
+                    raise McError("a run did not print every net of --state-nets")
+                return job, q, n
+            return job, run_one(text, a.out), n
 
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:
             res = {job: (q[0], n, q[1]) for job, q, n in ex.map(one, jobs)}
@@ -384,7 +399,8 @@ def main(argv=None):
             off, g = zero_crossing(SHIFTS, [res[(sd, s)][0] for s in SHIFTS])
             alt = max(abs(res[(sd, s)][2]) for s in SHIFTS) / g
             print(f"seed {sd:3d}  offset {off * 1e12:+8.3f} ps  gain {g * 1e-12 * 1e15:8.4f} fC/ps  "
-                  f"alternation {alt * 1e12:7.3f} ps  transistors {res[(sd, SHIFTS[0])][1]}")
+                  f"alternation {alt * 1e12:7.3f} ps  transistors {res[(sd, SHIFTS[0])][1]}"
+                  + "".join(f"  {n} {' / '.join(f'{ends[(sd, sh)][n]:.3f}' for sh in SHIFTS)} V" for n in shown))
             alts.append(alt)
             if sd:
                 offs.append(off)
