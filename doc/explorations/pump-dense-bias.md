@@ -71,22 +71,29 @@ Seeds: `python3 tools/pump_mc.py --pump build/pump_mc/cp_attemptN.spice --kit-ce
 | 32 | nominal run of 200 cycles | -0.551 | 13.090 | 33.905 (12) | 0.0740 (0.0275 .. 0.0956; 0.0697) | 25 % | 0.288 |
 | 24 | nominal run of 200 cycles | -0.100 | 10.575 | 38.777 (3) | 0.0917 (0.0406 .. 0.1509; 0.0925) | 31 % | 1.959 |
 
+The servo's state in variant 31's seeds (the same run again with `--state-nets oa,dum,vbp,vbn`, commit bfefb2f,
+every figure above repeated; end levels at the shifts -5 / +5 ps): A1's output oa lies at 0.25 .. 0.46 V and dum
+within 0.33 .. 0.42 V (vctl 0.37 V) in most seeds; in the worst ones A1 is at or near a rail and dum stays away from
+vctl: seed 18 oa 0.053 / 0.081 V, dum 0.457 / 0.443 V (-34.4 ps, gain 0.0469); seed 12 oa 0.170 / 0.203 V, dum
+0.392 / 0.387 V (-15.6 ps, gain 0.0446); seed 15 oa 0.583 / 0.626 V, dum 0.328 / 0.306 V (+14.5 ps). vbn spreads
+0.428 .. 0.505 V over the seeds (nominal 0.482 V).
+
 A seed is a draw in the netlist's line order, so with another number of transistors (179 in variants 30 and 31, 177 in
 32, 195 in 24) a seed's offsets fall on other devices: compare the variants by sigma, worst and spread, not seed by
 seed. From a 0 V start variant 30's servo had not settled within 30 cycles (the nominal at -11.5 ps against -0.85 ps
 after the 200-cycle start), so the settled rows are the ones to compare.
 
 Not run: the compliance at the slow corners and the nominal's settling at ff 0 C (the next steps, left because the
-gain's spread is not within about +-25 %, the condition for them), every other corner, and a look into the low-gain
-seeds.
+gain's spread is not within about +-25 %, the condition for them), and every other corner.
 
 ## What the figures say
 - The gain's spread over the seeds fell from 3.7:1 in variant 24's run (and 6 to 8:1 in the earlier runs of
   static_phase_error_mismatch, attempt 4, and of the chopped variants) to 2.8:1 (variant 30), 2.2:1 (variant 31) and
   3.5:1 (variant 32): from the seeds' median -55 % .. +23 %, -47 % .. +18 % and -61 % .. +37 %. None is within about
   +-25 %: in each two seeds sit near half the median or below (30 and 31: seeds 12 and 18; 32: seeds 12 and 20) while
-  the other 18 lie within about +-25 %, which looks less like a Gaussian spread of the mirrors' ratios than like a
-  servo or a leg at a limit in those seeds (A1's trim at its rail is one candidate); not looked into.
+  the other 18 lie within about +-25 %. In variant 31 the two low-gain seeds are seeds whose servo is at or near its
+  rail (A1's output oa at 0.05 .. 0.20 V, dum 20 to 90 mV above vctl): the trims' range (2 fins each way) or A1's
+  output swing does not cover the source side's spread there, and the parked charge stays unbalanced.
 - The shorter sink chain (variant 32, one mirror at gm/Id about 12 /V) did not narrow the spread against variant 31
   (three mirrors at 7.8 .. 11.9 /V): the sink's mirrors are not the whole of the gain's spread.
 - The seeds' gain lies mostly below the nominal's (median 0.064 against 0.078 fC/ps in variant 30): the spread is
@@ -98,8 +105,8 @@ seeds.
   in variant 24's run, seeds' gain std / mean 31 %) but did not lower sigma. The worst seed has the lowest gain in
   each (18 in 30 and 31, 12 in 32), as before: the charge that each switch node shares, C_x (dum - vctl), over a
   small I_CP.
-- What remains: the copies on vbcp sit at rbias's density (gm/Id about 12 /V), which no variant here can change, and
-  the two low-gain seeds of each run, whose cause is the next thing to find (A1's output and the legs' drain
-  voltages in those seeds) before a denser vbcp (rbias's diode) or a change of the loop's I_CP is weighed.
+- What remains: the copies on vbcp sit at rbias's density (gm/Id about 12 /V), which no variant here can change;
+  the servo's range (wider trims, or A1's output swing) for the seeds at its rail is the next step to try, then the
+  compliance at the slow corners and the settling at ff 0 C.
 
 Unmet; not taken into cells/cp.
