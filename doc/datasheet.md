@@ -255,7 +255,7 @@ What is not met or not built yet, as signoff/pending says it (a key spec:ROW is 
 
 - **patap:spec:model_agreement**: missed at every corner in CI's run of cae8cba: at least 24.89 % at tt, 26.08 % at ss 100 C, 24.60 % at ss 0 C and 26.83 % at ff 100 C (lower bounds, agree_bound = 1: one sign still above 10 % at its run's end, which in that run lasted the model's 90 % crossing plus 1.25 times its 90-10 time, a rule since replaced by runs that last until the model has settled, 5 % of the step and 3 loop time constants), and 54.66 % at ff 0 C (decided; 4.42 % and met in CI's run of 7e23abb, on the line before its follower was widened and the trim table before it took in the doubled loads; not looked into). What is left: the transistors' static error moving with vctl over a step's excursion, which the model's one detector offset leaves out (doc/failures/step-response-not-first-order.md; the detector's offset against vctl is the pump follower's, doc/failures/cp-follower-offset-against-vctl.md), and at the fast corners a model loop constant above the transistors' fitted one (doc/costs/step.md). Three attempts recorded (doc/attempts/model_agreement-1.md .. -3.md); best figure at the worst corner 26.97 % at ss 0 C in CI's run of 1335711, before the twin runs (the worst corner of each whole run recorded in the README's history and these notes: 46.91 % at ff 100 C in CI's run of 78f52fa, 26.97 % at ss 0 C in 1335711's, 64.71 % at tt in 7e23abb's (e3b88b3's the same), 54.66 % at ff 0 C in cae8cba's and 83c9a6e's; no figure at any corner in d89bc40's and 25c3749's; attempt 2's runs were at three corners only; the records of 1335711's run do not say whether its 26.97 % was exact or a lower bound) In CI's run of 4b8b2d1 (the PFD's reference at phb0): 33.85 % at tt, 27.75 % at ss 100 C, 31.14 % at ss 0 C, 41.74 % at ff 0 C and 36.01 % at ff 100 C, those at tt, ss 0 C and ff 100 C lower bounds (agree_bound = 1); its worst corner ff 0 C at 41.74 % (the best figure stays 1335711's above). In CI's run of b0fe98a (design inputs regenerated, no circuit change): 33.84 % at tt, 27.75 % at ss 100 C, 31.14 % at ss 0 C, 41.74 % at ff 0 C and 36.01 % at ff 100 C, the same as 4b8b2d1's.
 - **patap:spec:tap_spacing**: unmet at every corner: 8.96 ps (ff 0 C) to 13.75 ps (ss 100 C), 11.11 ps at tt, against 6 ps in CI's run of cae8cba (8.63 to 14.37 ps in that of 1335711); the mismatch bench now measures at the band and lock point that the loop locks on (band 6 at tt, was 5) with the pump and filter in the circuit: 11.24 ps at tt (`signoff sim signoff/patap.toml mismatch --corner tt_0p70v_25c` on commit 92dd513), 13.83 ps at ss 100 C with the replicas' cscale (commit 2f1f19d, band as before); best figure of the three recorded attempts (doc/attempts/tap_spacing-1.md .. -3.md) 10.75 ps at its worst corner; the random spread of the phase buffers' first inverters and of the line's single-ended taps against their 25 to 36 ps edges sets it In CI's run of 4b8b2d1: 11.24 ps at tt, 13.69 ps at ss 100 C, 12.98 ps at ss 0 C (the ff corners gave no figure: the bench failed on seed 199's start, doc/failures/mm-seed199-ff-cold-start.md; with the fix, seed 199 alone gives 11.98 ps at ff 0 C and 6.20 ps at ff 100 C). In CI's run of 6d6fcb8: 11.98 ps at ff 0 C and 9.87 ps at ff 100 C, the other corners as above. In CI's run of b0fe98a: 11.24 ps at tt, 13.69 ps at ss 100 C, 12.98 ps at ss 0 C, 11.98 ps at ff 0 C and 9.869 ps at ff 100 C. With the mismatch bench's start band at ss 0 C now the loop bench's preset band 4 (read from spice/loop_presets.inc; it was a typed 3): 13.875 ps at ss 0 C (`signoff sim signoff/patap.toml mismatch --corner ss_0p665v_0c` on commit 861b0cc, every seed decided).
-- **patap:spec:static_phase_error_mismatch**: unmet at every corner, set by cells/cp's dum follower and its legs: 56.85 ps at tt, 53.79 at ss 100 C, 66.80 at ss 0 C, 63.83 at ff 0 C and 62.53 at ff 100 C in CI's run of e5559a8 (every seed decided), and 65.47 ps at ss 0 C with the bench's start band there now the loop bench's preset band 4 (`signoff sim signoff/patap.toml mismatch --corner ss_0p665v_0c` on commit 861b0cc). Attempts: 1 .. 3 block runs of tools/pump_mc.py (doc/attempts/static_phase_error_mismatch-1.md .. -3.md: sigma 3.00, 3.38 and 4.61 ps at tt with vctl held, none in cells/); 4, the follower, replica and match amplifier removed and a servo on the pumping legs' own parked charge in cells/cp (doc/attempts/static_phase_error_mismatch-4.md): 47.13 ps at tt with one seed undecided, and with a zero in the servo's loop 52.87 ps at tt with every seed decided, but the loop did not lock at ff 0 C (error 1.135 ps peak to peak against the lock test's 1 ps), so it left cells/ again; its mismatch bench was run at tt only. Explored at block level beside them, no attempt (doc/explorations/pump-chopped-servo-4.md .. -6.md): a chopped servo, sigma 13.1 to 18.3 ps at tt. What sets the figure (the device split at tt, doc/pump-slope.md, make pump-sensitivity: first-order sigma 24.86 ps; the follower 13.9, the replica 13.4, the sink legs 12.3, the source legs 9.4 ps): the follower's and the replica's offsets shared through the switch nodes, and in every servoed pump tried the pump current's spread under mismatch (6 to 8 : 1 over the seeds), from the weak-inversion reference share and bias mirrors, which takes the servos to their rails and divides the switch nodes' shared charge by a small current. Not tried yet: a dense reference share under its own cascode bias, then switch nodes of a few fF; the PFD's overlap is unchanged.
+- **patap:spec:static_phase_error_mismatch**: unmet at every corner, set by cells/cp's dum follower and its legs: 56.85 ps at tt, 53.79 at ss 100 C, 66.80 at ss 0 C, 63.83 at ff 0 C and 62.53 at ff 100 C in CI's run of e5559a8 (every seed decided), and 65.47 ps at ss 0 C with the bench's start band there now the loop bench's preset band 4 (`signoff sim signoff/patap.toml mismatch --corner ss_0p665v_0c` on commit 861b0cc). Attempts: 1 .. 3 block runs of tools/pump_mc.py (doc/attempts/static_phase_error_mismatch-1.md .. -3.md: sigma 3.00, 3.38 and 4.61 ps at tt with vctl held, none in cells/); 4, the follower, replica and match amplifier removed and a servo on the pumping legs' own parked charge in cells/cp (doc/attempts/static_phase_error_mismatch-4.md): 47.13 ps at tt with one seed undecided, and with a zero in the servo's loop 52.87 ps at tt with every seed decided, but the loop did not lock at ff 0 C (error 1.135 ps peak to peak against the lock test's 1 ps), so it left cells/ again; its mismatch bench was run at tt only. Explored at block level beside them, no attempt (doc/explorations/pump-chopped-servo-4.md .. -6.md): a chopped servo, sigma 13.1 to 18.3 ps at tt. What sets the figure (the device split at tt, doc/pump-slope.md, make pump-sensitivity: first-order sigma 24.86 ps; the follower 13.9, the replica 13.4, the sink legs 12.3, the source legs 9.4 ps): the follower's and the replica's offsets shared through the switch nodes, and in every servoed pump tried the pump current's spread under mismatch (6 to 8 : 1 over the seeds), from the weak-inversion reference share and bias mirrors, which takes the servos to their rails and divides the switch nodes' shared charge by a small current. A dense bias chain without the sink servo (doc/explorations/pump-dense-bias.md, block runs, variants 30 .. 32 of tools/pump_variants.py) narrowed the gain's spread to 2.2 : 1 but left sigma at 10.3 ps at tt with vctl held, its worst seeds with the servo at its rail. Not tried yet: a servo with the range that the source side's spread needs, then switch nodes of a few fF; the PFD's overlap is unchanged.
 - **patap:spec:model_agreement_decided**: the project's row on agree_bound, new since CI's run of 83c9a6e: in CI's run of cae8cba (the same figures) agree_pct was a lower bound at tt, ss 100 C, ss 0 C and ff 100 C (a sign's transistor response still above 10 % at its run's end) and a figure at ff 0 C; the step bench's runs are now sized from the model's settling (3 / K + 6 cycles after the step, about 5 % longer than before) and no run of it was made since; the cause is model_agreement's (the transistors' static error moving with vctl keeps a sign up) Since then one run, at tt only, on commit a03cc45 (the bench drives the PFD's reference pref, which patap ties to phb0): agree_pct at least 33.85 %, agree_bound = 1 (the +10 ps response at 0.116 of the step at its run's end; the -10 ps one decided, 14.81 %; doc/costs/step.md). In CI's run of 4b8b2d1: lower bounds at tt, ss 0 C and ff 100 C, decided at ss 100 C and ff 0 C. In CI's run of b0fe98a: lower bounds at tt, ss 0 C and ff 100 C, decided at ss 100 C and ff 0 C.
 - **doubled_wire_load_run**: built and run: make wire2x (every bench that runs a deck or names a cell, at every corner, cwire = 0.3 fF, `make wire2x WIRE2X_JOBS=4` on commit 2c6c7af, schematic; its deck check: 1344 decks, cwire 0.3 fF in each), and doc/wire2x.md, generated from a whole run at 0.15 fF and that doubled run (make wire2x-doc). Not met with doubled loads: lock_corners at ss 100 C (vctl drift 8.97 mV against the lock test's 7 mV, error 1.105 ps peak to peak against 1 ps, static error -3.36 ps: the loop still settling at 44 ns; the four other corners lock, ss 0 C among them since its preset moved to band 2 from vdd), four follower attempts recorded (doc/attempts/lock_corners_wire2x-1.md .. -4.md, on the circuits before the PFD's reference moved to phb0; the follower's offset against vctl is the pump's, whose redesign (static_phase_error_mismatch) is not in the cells); the mismatch bench leaves 1, 3 and 2 seeds undecided at tt, ff 0 C and ff 100 C (static_phase_error_mismatch_decided; its figures there 49.6 to 68.5 ps); the logic bench fails 1 case of 56 with the tt block measurements at doubled loads (zero_pairing at 4.0 GHz on band 4: the zero-period pairing did not hold, n = 1), met at 0.15 fF; model_agreement 5.9 to 89.2 %, three corners over 20 %, two lower bounds. Every other row met at both loads (doc/wire2x.md).
 - **bench_cost**: the whole signoff run is over its aim of about 200 core-minutes, after three recorded attempts (doc/attempts/bench_cost-1.md .. -3.md): best figure 209.2 core-minutes (CI's run of 8c35518, below); 336.1 in CI's run of e3b88b3; 350.7 in CI's run of cae8cba (the trim table and presets over both wire loads, the line's follower at 8 fins). Per corner, wall minutes with every core busy in that run (tools/run_costs.py): loop 11.0 to 12.0 (aim 7: 44 ns at 3 ps, 8 to 9 minutes of one core; 42 ns would now do, about 5 % less), tuning 5.1 to 7.8 (aim 5), model 11.6 to 13.6 (aim 8), step 21.6 to 26.9 (aim 10: three transistor runs of 95 to 124 cycles after the step, the row's own figure at a loop constant of 0.025 to 0.045 a cycle), mismatch 12.2 to 15.4 (aim 5), logic 10.2 once (aim 3). The analysis in attempt 3: the loop and step benches alone need 115 to 135 core-minutes at about 11.4 s of one core a simulated nanosecond of patap_top, and the bandwidth rows leave the loop gain no factor of two CI's run of b0fe98a: 465.2 core-minutes (the mismatch bench's own points added about a quarter to that bench). CI's run of 6059897: 432.5 core-minutes (two block runs of 17 minutes beside its start); CI's run of 7549509, nothing else on the machine: 400.3 core-minutes. CI's run of 6ef97b9 (the logic's fault added, about 7 minutes of one core): 323.7 core-minutes. CI's run of 1ac46a4 (the flow bench and the layout's fault added, 11.8 and 10.3 core-minutes): 373.2 core-minutes. CI's run of 0051b27 (the same circuits and benches, some two hours later on the same machine): 420.5 core-minutes. Cuts read and measured at one corner against the bench before them (doc/costs/): taken, the pump's both-off operating point solved once for its up and dn runs (the model bench's figures the same to their last digit, 8 % of its user time at tt, about 4 core-minutes a run), and each mismatch seed's first operating point from its own bias block, pump and filter solved alone (the rows' figures the same at tt, 10 % of that bench's user time there, about 5 core-minutes a run if the other corners save as much); not taken, KLU in the step bench's macro decks (no gain beyond two like runs' spread) and in the model bench's pump and line decks (an operating point failed with it at tt), N_RELEASE 6 (the line gives no regular edges by cycle 6), a shared prefix of the step decks (ngspice can't fork a transient), currents and compliance at fewer codes (the trim table's generator reads every code) and the loop run cut at 42 ns (it moves the lock tests' figures by 32 to 51 % toward their bounds and saves under 2 core-minutes: doc/costs/loop.md). CI's run of 8c35518 (the two circuit faults and the random-jitter estimate added, the two cuts above; nothing else running, on a machine that ran each bench in about half its time in 0051b27's run): 209.2 core-minutes, the four faults' runs 47.9 minutes of it by their run folders' spans; per corner, wall minutes: loop 5.0 to 5.2 (its aim of about 7 met on this machine; 10.5 to 10.8 on the machine of 1ac46a4's run, doc/costs/loop.md), tuning 2.1 to 3.2, model 5.0 to 5.3, step 8.4 to 10.3, mismatch 7.0 to 9.3, logic 4.0 and flow 4.2 once. CI's run of e5559a8 (the same circuits and benches, an hour later on the same machine): 230.3 core-minutes; per corner, wall minutes: loop 5.7 to 6.1, tuning 2.8 to 3.2, model 6.1 to 6.7, step 10.5 to 13.3, mismatch 8.4 to 10.8, logic 4.3 and flow 4.4 once; the four faults' runs 39.2 minutes. CI's run of 152c0d1 (the same circuits; the reversed-pump fault judged by static_phase_error, so it reruns the loop bench at five corners where it ran once; the mismatch bench's start band at ss 0 C 4, was 3; another tree's tests and a power-blocks run beside it for some minutes): 267.8 core-minutes; per corner, wall minutes: loop 5.9 to 6.3, tuning 2.7 to 3.2, model 6.1 to 7.0, step 10.4 to 13.5, mismatch 8.5 to 12.3, logic 4.8 and flow 5.4 once; the four faults' runs 67.2 minutes (the reversed pump's five loop runs 25.4 of them).
