@@ -52,6 +52,12 @@ of N34 fins on vbcp into the vbp diode, each at a few microamps a fin; with no_a
 are left out, so that the sink legs are set by their diode vbn alone and A1 matches the source legs to them; with
 sink_vbcp the sink legs' gates (and the vbn trim) take vbcp itself, rbias's diode, and N32 and the vbn diode are
 left out (one mirror on the sink side).
+Attempt 5's variants: 40 to 47 (attempts 1 .. 3's topology, rails "full") try denser legs, a dense bias chain
+(VPF, N30, N32, NDIO, N34, PDIO: fins of the vbpf diode, the copies and the legs' diodes; LL the legs' and diodes'
+length), REP (the servo pairs' dum-side branches into vbr, a replica of the vbp diode fed by its own copy of vbcp,
+instead of the rails) and servo "vbp2"; 50 and 51 (kind "robust", servo "pairs") put attempt 2's tailed pairs in
+place of A1 beside A3 (pair_servo); 52 to 56 (kind "robust") are variant 24 with wider trims (TP, TN: both servos'
+trim sources), 16-fin switches and 8-fin helpers, and A3's and A1's capacitors (CC3, CC): variant 56 is cells/cp.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -90,16 +96,46 @@ ATTEMPTS = {
              tf1=2),
     22: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
              zf=1),
-    24: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
-             zf=2),
     23: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=400, tp=8, tn=3, tf=8, tie="336n", cc=1000,
              zf=1),
+    24: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n", cc=500,
+             zf=2),
     30: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
              zf=2, pf=3, n30=4, n32=2, n34=3, no_a3=True),
     31: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
              zf=2, pf=3, n30=4, n32=3, n34=4, no_a3=True),
     32: dict(kind="robust", unit=1, ndio=2, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=2, tn=2, tf=8, tie="336n", cc=500,
              zf=2, pf=2, n30=2, n34=2, no_a3=True, sink_vbcp=True),
+    40: dict(rails="full", servo="vbp", ptail=6, ntail=4, pf=8, drv=4, sw=8, cd=600, unit=1, unitp=1,
+             vpf=3, n30=4, n32=3, ndio=2, n34=4, pdio=2),
+    41: dict(rails="full", servo="vbp", ptail=6, ntail=4, pf=8, drv=4, sw=8, cd=600, unit=2, unitp=2,
+             vpf=3, n30=4, n32=3, ndio=2, n34=4, pdio=2),
+    42: dict(rails="full", servo="vbp", rep=True, ptail=6, ntail=4, pf=8, drv=4, sw=8, cd=600, ll="84n", unit=2,
+             unitp=3, vpf=3, n30=4, n32=3, ndio=4, n34=4, pdio=6),
+    43: dict(rails="full", servo="vbp", rep=True, ptail=6, ntail=8, pf=8, drv=4, sw=8, cd=600, ll="168n", unit=4,
+             unitp=6, vpf=3, n30=4, n32=3, ndio=8, n34=4, pdio=12),
+    44: dict(rails="full", servo="vbp", rep=True, ptail=6, ntail=4, pf=8, drv=4, sw=8, cd=600, unit=1, unitp=1,
+             vpf=3, n30=4, n32=3, ndio=2, n34=4, pdio=2),
+    45: dict(rails="full", servo="vbp2", ptail=2, ntail=4, pf=8, drv=4, sw=8, cd=600, ll="42n", unit=4,
+             unitp=6, vpf=3, n30=4, n32=3, ndio=8, n34=4, pdio=12),
+    46: dict(rails="full", servo="vbp2", ptail=2, ntail=4, pf=8, drv=4, sw=8, cd=600, ll="42n", unit=3,
+             unitp=4, vpf=3, n30=4, n32=3, ndio=6, n34=4, pdio=8),
+    47: dict(rails="full", servo="vbp2", ptail=2, ntail=4, pf=8, drv=4, sw=8, cd=600, ll="84n", unit=4,
+             unitp=6, vpf=3, n30=4, n32=3, ndio=8, n34=4, pdio=12),
+    50: dict(kind="robust", servo="pairs", unit=2, ndio=3, ll="42n", sw=8, hp=4, drv=8, cd=600, tp=8, tn=3,
+             ntail=4, ptail=6),
+    51: dict(kind="robust", servo="pairs", unit=2, ndio=3, ll="42n", sw=12, hp=6, drv=8, cd=600, tp=8, tn=3,
+             ntail=4, ptail=6),
+    52: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=24, hp=12, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=500, zf=2),
+    53: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n",
+             cc=500, zf=2),
+    54: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=500, zf=2),
+    55: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=500, zf=2, cc3=400),
+    56: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=2, cc3=400),
 }
 PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
 ICP = ("icp0", "icp1", "icp2", "icp3")
@@ -228,8 +264,9 @@ def pump(p):
     """The lines of one variant of attempts 1 .. 3's topology (see the module text)."""
     lines = code_logic()
     a = lines.append
-    u, up_, ll = p.get("unit", 2), p.get("unitp", 2), "42n"
-    lines += bias(8, 2, p.get("n34", 2), p.get("pdio", 2), ll)
+    u, up_, ll = p.get("unit", 2), p.get("unitp", 2), p.get("ll", "42n")
+    lines += bias(p.get("vpf", 8), p.get("ndio", 2), p.get("n34", 2), p.get("pdio", 2), ll, n30=p.get("n30", 2),
+                  n32=p.get("n32"))
     lines += legs(u, up_, "xn", "xp", ll)
     rails = p["rails"]
     if rails == "ideal":
@@ -265,10 +302,16 @@ def pump(p):
     a(dev("N87", "dum", "gs4", "xn", "vss", "nmos_slvt", sw, "21n"))
     pf, tl = p.get("pf", 2), "42n"
     if p["servo"] == "vbp":
-        a(dev("Ns1", "vdd", "dum", "tn", "vss", "nmos_slvt", pf, tl))
+        # rep: the pairs' dum-side branches into a replica of the vbp diode (vbr, fed by its own copy of vbcp)
+        # instead of the rails, so that both branches of each pair see the same drain voltage at balance
+        dn_, dp_ = ("vbr", "vbr") if p.get("rep") else ("vdd", "vss")
+        if p.get("rep"):
+            a(dev("Nr5", "vbr", "vbr", "vdd", "vdd", "pmos_rvt", p.get("pdio", 2), ll))
+            a(dev("Nr6", "vbr", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n"))
+        a(dev("Ns1", dn_, "dum", "tn", "vss", "nmos_slvt", pf, tl))
         a(dev("Ns2", "vbp", "vctl", "tn", "vss", "nmos_slvt", pf, tl))
         a(dev("Ns3", "tn", "vbn", "vss", "vss", "nmos_rvt", p["ntail"], ll))
-        a(dev("Ns6", "vss", "dum", "tp", "vdd", "pmos_slvt", pf, tl))
+        a(dev("Ns6", dp_, "dum", "tp", "vdd", "pmos_slvt", pf, tl))
         a(dev("Ns7", "vbp", "vctl", "tp", "vdd", "pmos_slvt", pf, tl))
         a(dev("Ns8", "tp", "vbpf", "vdd", "vdd", "pmos_rvt", p["ptail"], "42n"))
     elif p["servo"] == "vbp2":
@@ -385,6 +428,52 @@ def robust(p):
     L += drivers(drv, numbered=True)
     L += steering(sw, hp)
     af, tf = p.get("af", 4), p.get("tf", 4)
+    if p.get("servo") == "pairs":
+        L += pair_servo(p, ll)
+    else:
+        L += a1_servo(p, ll, ld, af, tf)
+    if not p.get("no_a3"):   # the servo leg Nr and A3 (nd against vctl)
+        L += a3(u, ll, p.get("nrsw", max(1, round(sw / 16))), pf * 3 // 4, "vctl", p.get("tp", 4), p.get("tn", 2),
+                ll)
+    if p.get("tie"):   # a long always-on pass gate from dum to vctl: a DC path for dum (see the attempt's note)
+        a(dev("N119", "dum", "vdd", "vctl", "vss", "nmos_rvt", 1, p["tie"]))
+        a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
+    if not p.get("no_a3"):
+        a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
+    if p.get("servo") != "pairs":
+        a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
+    if p.get("zf"):   # a zero in the servo loop: Cd behind an always-on slvt pass gate of ZF fins (dum to dz)
+        a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
+        a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
+    a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
+    if p.get("sink_vbcp"):   # the sink legs (and the vbn trim) on vbcp itself: N32 and the vbn diode N33 left out
+        L = [" ".join("vbcp" if w == "vbn" else w for w in ln.split(" ")) for ln in L
+             if not ln.startswith(("N32 ", "N33 "))]
+    return L
+
+
+def pair_servo(p, ll):
+    """servo "pairs": attempt 2's servo in place of A1: an nmos_slvt pair (tail on vbn) and a pmos_slvt pair (tail
+    on vbpf) of PF fins compare dum with vctl; their vctl-side branches go straight into the vbp diode, their dum-side
+    branches into vbr, a replica of the vbp diode fed by its own copy of vbcp, so that at balance both branches of
+    each pair see the same drain voltage. dum is then the servo's only integrator (the vbp diode is a low-impedance
+    node): dum above vctl takes current out of the vctl branches of both pairs, so vbp rises."""
+    pf, tl = p.get("spf", 8), "42n"
+    nd_ = p.get("ndio", p["unit"] * 4 // 3)
+    return [dev("N96", "vbr", "dum", "tn", "vss", "nmos_slvt", pf, tl),
+            dev("N97", "vbp", "vctl", "tn", "vss", "nmos_slvt", pf, tl),
+            dev("N98", "tn", "vbn", "vss", "vss", "nmos_rvt", p["ntail"], ll),
+            dev("N99", "vbr", "dum", "tp", "vdd", "pmos_slvt", pf, tl),
+            dev("N100", "vbp", "vctl", "tp", "vdd", "pmos_slvt", pf, tl),
+            dev("N101", "tp", "vbpf", "vdd", "vdd", "pmos_rvt", p["ptail"], "42n"),
+            dev("N102", "vbr", "vbr", "vdd", "vdd", "pmos_rvt", nd_, ll),
+            dev("N103", "vbr", "vbcp", "vss", "vss", "nmos_rvt", p.get("n34", 2), "42n")]
+
+
+def a1_servo(p, ll, ld, af, tf):
+    """A1 and its bidirectional trim into vbp (attempts 10 on)."""
+    L = []
+    a = L.append
     # A1: dum against vctl (cells/cp's pairs; the vctl side on the diode branches a1/b1, dum on the output oa)
     a(dev("N96", "a1", "vctl", "vss", "vss", "nmos_rvt", af, ld))
     a(dev("N97", "oa", "dum", "vss", "vss", "nmos_rvt", af, ld))
@@ -399,21 +488,6 @@ def robust(p):
     a(dev("N106", "vbp", "oa", "ptx", "vdd", "pmos_rvt", p.get("tf1", tf), "42n"))
     a(dev("N107", "ntx", "vbn", "vss", "vss", "nmos_rvt", tn, ll))
     a(dev("N108", "vbp", "oa", "ntx", "vss", "nmos_rvt", p.get("tf1", tf), "42n"))
-    if not p.get("no_a3"):   # the servo leg Nr and A3 (nd against vctl)
-        L += a3(u, ll, p.get("nrsw", max(1, round(sw / 16))), pf * 3 // 4, "vctl", tp, tn, ll)
-    if p.get("tie"):   # a long always-on pass gate from dum to vctl: a DC path for dum (see the attempt's note)
-        a(dev("N119", "dum", "vdd", "vctl", "vss", "nmos_rvt", 1, p["tie"]))
-        a(dev("N120", "dum", "vss", "vctl", "vdd", "pmos_rvt", 1, p["tie"]))
-    if not p.get("no_a3"):
-        a(f"Cc3 ob vss {{{p.get('cc3', 100)}e-15*cscale}} m=1")
-    a(f"Cc oa vss {{{p.get('cc', 50)}e-15*cscale}} m=1")
-    if p.get("zf"):   # a zero in the servo loop: Cd behind an always-on slvt pass gate of ZF fins (dum to dz)
-        a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
-        a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
-    a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
-    if p.get("sink_vbcp"):   # the sink legs (and the vbn trim) on vbcp itself: N32 and the vbn diode N33 left out
-        L = [" ".join("vbcp" if w == "vbn" else w for w in ln.split(" ")) for ln in L
-             if not ln.startswith(("N32 ", "N33 "))]
     return L
 
 
