@@ -56,8 +56,9 @@ Attempt 5's variants: 40 to 47 (attempts 1 .. 3's topology, rails "full") try de
 (VPF, N30, N32, NDIO, N34, PDIO: fins of the vbpf diode, the copies and the legs' diodes; LL the legs' and diodes'
 length), REP (the servo pairs' dum-side branches into vbr, a replica of the vbp diode fed by its own copy of vbcp,
 instead of the rails) and servo "vbp2"; 50 and 51 (kind "robust", servo "pairs") put attempt 2's tailed pairs in
-place of A1 beside A3 (pair_servo); 52 to 56 (kind "robust") are variant 24 with wider trims (TP, TN: both servos'
-trim sources), 16-fin switches and 8-fin helpers, and A3's and A1's capacitors (CC3, CC): variant 56 is cells/cp.
+place of A1 beside A3 (pair_servo); 52 to 59 (kind "robust") are variant 24 with wider trims (TP, TN: both servos'
+trim sources), 16-fin switches and 8-fin helpers, A3's and A1's capacitors (CC3, CC) and CDUM (a capacitor on dum
+itself): variant 57 is cells/cp.
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -135,6 +136,12 @@ ATTEMPTS = {
     55: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
              cc=500, zf=2, cc3=400),
     56: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=2, cc3=400),
+    57: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=2, cc3=400, cdum=100),
+    58: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=4, cc3=400),
+    59: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n",
              cc=200, zf=2, cc3=400),
 }
 PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
@@ -446,6 +453,8 @@ def robust(p):
         a(dev("N123", "dum", "vdd", "dz", "vss", "nmos_slvt", p["zf"], "21n"))
         a(dev("N124", "dum", "vss", "dz", "vdd", "pmos_slvt", p["zf"], "21n"))
     a(f"Cd {'dz' if p.get('zf') else 'dum'} vss {{{p['cd']}e-15*cscale}} m=1")
+    if p.get("cdum"):   # a capacitor on dum itself, beside Cd behind the zero's pass gate
+        a(f"Cdm dum vss {{{p['cdum']}e-15*cscale}} m=1")
     if p.get("sink_vbcp"):   # the sink legs (and the vbn trim) on vbcp itself: N32 and the vbn diode N33 left out
         L = [" ".join("vbcp" if w == "vbn" else w for w in ln.split(" ")) for ln in L
              if not ln.startswith(("N32 ", "N33 "))]

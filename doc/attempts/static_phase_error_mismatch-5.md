@@ -1,0 +1,82 @@
+# static_phase_error_mismatch, attempt 5: the servoed pump with trims of twice the diodes' current, in cells/cp
+
+Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV sigma on every transistor's
+threshold), at most 5 ps, at every corner. Before this attempt the cells (the follower pump) gave 56.85 ps at tt,
+53.79 ps at ss 100 C, 65.47 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C, every seed decided.
+
+The cell: tools/pump_variants.py --attempt 56, drawn as cells/cp.sch (the drawing of attempt 4's variant 24 with
+its sizes and capacitors changed; no device or wire added). No follower and no replica: the pumping legs park on
+dum, a capacitor, and A1 trims the source legs until dum sits at vctl, so the parked source and sink currents of
+the very legs that pump are equal; A3 holds the sink legs' current flat over vctl. Against attempt 4's cell:
+- A1's and A3's trim sources at about twice the diodes' 10 uA (pmos_rvt 16 fins on vbpf, nmos_rvt 6 fins on vbn;
+  were 8 and 3), so that the servos stay inside their range under mismatch;
+- steering switches of 16 fins with 8-fin helpers (were 24 and 12): the switch nodes about a third smaller;
+- A3's Cc3 400 fF (was 100 fF: A3's loop oscillated at about 1.36 GHz at ff 0 C and the loop did not lock there)
+  and A1's Cc 200 fF (was 500 fF: oa's start from 0 V kept the loop off lock at the slow corners;
+  doc/failures/cp-servo-ff0c-wander.md).
+
+The mismatch bench itself changed with it: every operating point is solved with the pump's inputs parked
+(doc/failures/mm-servo-op-overlap.md); before that the bench decided 1 seed of 20 at ff 100 C on this cell.
+
+## What was tried on the way (block runs, tools/pump_mc.py; no bench of signoff)
+`python3 tools/pump_mc.py --pump build/pump_mc/cp_attemptN.spice --kit-cells KIT --corner tt_0p70v_25c --vctl 0.38
+--code 8 --jobs 2 [--start-cycles 200]` (20 seeds, every transistor of pfd, cp and rbias with its own offset, vctl
+held), and `... --corner C --compliance CODES` (the nominal pump's currents on a 20 mV grid, meas/pump.py's
+compliance_range), on the tree of commit f71fb7b with the variants added; KIT the cells.spice of a model bench run.
+
+| variant | what | sigma ps | worst ps | compliance at ss 100 C (code: V) |
+|---|---|---|---|---|
+| 2 | attempt 2 (for reference) | 3.38 | 7.07 | not run |
+| 40 | attempt 2's servo, dense bias, 1-fin units | 3.76 | 8.09 | 3: 0.27 .. 0.35, 8: 0.27 .. 0.31, 14: none |
+| 41 | 40 with 2-fin units | 3.34 | 7.32 | not run |
+| 42, 43, 44 | 40 with longer legs (84, 168 nm) or the pairs' dum branches on a replica diode | not run | | 0.25 .. 0.43 at best |
+| 45, 46, 47 | servo "vbp2" (mirrors), 3- and 4-fin units, 42 and 84 nm | not run | | 0.39 .. 0.47 (45, code 8); 46's ss 100 C and 47's ss 0 C operating points failed |
+| 50 | attempt 24 with attempt 2's pairs in place of A1 | 19.13 | 64.03 | 5: 0.21 .. 0.45, 14: 0.23 .. 0.33 |
+| 52 | attempt 24, trims doubled | 5.83 | 15.89 | not run |
+| 53 | attempt 24, 16-fin switches | not run | | 5: 0.11 .. 0.43, 14: 0.15 .. 0.43 (ss 0 C failed) |
+| 54 | attempt 24, trims doubled and 16-fin switches | 4.48 | 12.60 | 5: 0.11 .. 0.41, 9: 0.13 .. 0.45, 14: 0.15 .. 0.43 |
+
+Attempt 2's family (variants 40 to 47) is the best at block level but its legs, dense enough for gm/Id under 10 /V,
+put the compliance's low end at 0.25 to 0.39 V at ss 100 C, where the line's bands need about 0.17 V
+(doc/failures/cp-dense-legs-compliance.md); its tailed pairs beside A3 (variant 50) left dum off vctl at low common
+mode (doc/failures/cp-pair-servo-low-cm.md). Variant 54 (attempt 24 with wider trims and smaller switches) keeps the
+compliance and more than halves attempt 24's sigma at block level (10.6 ps in a run of the same settings); with
+Cc3 400 fF and Cc 200 fF it is variant 56, the cell.
+
+## Figures of the cell (schematic, the cells' xschem netlists, {cwire} on every net)
+Loop bench, `signoff sim signoff/patap.toml loop --corner C -j 1`, this cell with the trim table and presets of
+commit f71fb7b (made for the follower pump): locked at every corner.
+
+| corner | static_phase_error ps | error peak to peak ps | lock_start ps | power mW |
+|---|---|---|---|---|
+| tt_0p70v_25c | 0.699 | 0.003 | 46.45 | 2.319 |
+| ss_0p665v_100c | 1.814 | 0.005 | 45.22 | 1.815 |
+| ss_0p665v_0c | 1.847 | 0.018 | 46.74 | 1.857 |
+| ff_0p735v_0c | 0.580 | 0.692 | 51.57 | 3.017 |
+| ff_0p735v_100c | 0.710 | 0.134 | 49.40 | 2.998 |
+
+Mismatch bench, `signoff sim signoff/patap.toml mismatch --corner C -j 1`, on the same tree (at tt and ss 0 C the
+bench before its parked operating points, which decided every seed there; at the other corners the bench of this
+attempt):
+
+| corner | static_phase_error_mismatch ps (worst seed) | decided | tap_spacing ps |
+|---|---|---|---|
+| tt_0p70v_25c | 23.97 | 20 of 20 | 11.24 |
+| ss_0p665v_100c | 18.92 | 20 of 20 | 13.69 |
+| ss_0p665v_0c | 22.88 | 20 of 20 | 13.88 |
+| ff_0p735v_0c | 52.87 (199) | 20 of 20 | 11.98 |
+| ff_0p735v_100c | 31.58 (127) | 20 of 20 | 9.87 |
+
+CI_FIGURES
+
+## What the figures say
+- Better than the follower pump at every corner, every seed decided, far from 5 ps: by a factor of 2.4 at tt, 2.8
+  at ss 100 C, 2.9 at ss 0 C, 2.0 at ff 100 C, and 1.2 at ff 0 C, where seed 199 sets the figure (+52.87 ps, +63.83
+  ps with the follower pump): its bias block starts off the nominal's state there (xdut.xbias.x1 0.267 V against
+  0.086 V, the seed's line 306.5 ps long at the lock point), and the next seed lies at 23.23 ps.
+- The seeds still balance far along vctl (0.21 to 0.57 V where the lock point is 0.35 to 0.41 V): the pump's charge
+  per cycle moves little with vctl, so a small charge offset moves the balance far. What sets the offsets is what
+  attempt 4 found: the charge each switch node shares with vctl at turn-on, C_x (dum - vctl) / I_CP, with A1's offset
+  in dum - vctl, and I_CP's spread from the weak-inversion share of the reference (block gain 0.043 .. 0.161 fC/ps).
+- The next steps: a chopped A1 (its offset out of dum - vctl), a denser share of the reference, and the PFD's
+  overlap; the legs' density is held by the compliance that the bands need.
