@@ -4,8 +4,8 @@ Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV si
 threshold), at most 5 ps, at every corner. Before this attempt the cells (the follower pump) gave 56.85 ps at tt,
 53.79 ps at ss 100 C, 65.47 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C, every seed decided.
 
-The cell: tools/pump_variants.py --attempt 56, drawn as cells/cp.sch (the drawing of attempt 4's variant 24 with
-its sizes and capacitors changed; no device or wire added). No follower and no replica: the pumping legs park on
+The cell: tools/pump_variants.py --attempt 57, drawn as cells/cp.sch (the drawing of attempt 4's variant 24 with
+its sizes and capacitors changed and one capacitor added on dum). No follower and no replica: the pumping legs park on
 dum, a capacitor, and A1 trims the source legs until dum sits at vctl, so the parked source and sink currents of
 the very legs that pump are equal; A3 holds the sink legs' current flat over vctl. Against attempt 4's cell:
 - A1's and A3's trim sources at about twice the diodes' 10 uA (pmos_rvt 16 fins on vbpf, nmos_rvt 6 fins on vbn;
@@ -13,7 +13,10 @@ the very legs that pump are equal; A3 holds the sink legs' current flat over vct
 - steering switches of 16 fins with 8-fin helpers (were 24 and 12): the switch nodes about a third smaller;
 - A3's Cc3 400 fF (was 100 fF: A3's loop oscillated at about 1.36 GHz at ff 0 C and the loop did not lock there)
   and A1's Cc 200 fF (was 500 fF: oa's start from 0 V kept the loop off lock at the slow corners;
-  doc/failures/cp-servo-ff0c-wander.md).
+  doc/failures/cp-servo-ff0c-wander.md);
+- Cdm, 100 fF on dum itself beside Cd behind the zero's pass gate (variant 57): without it dum stepped by some
+  tenths of a volt while one half pumped and the compliance at ff 0 C shrank to 0.25 .. 0.37 V at code 13
+  (doc/failures/cp-dum-step-compliance-ff0c.md).
 
 The mismatch bench itself changed with it: every operating point is solved with the pump's inputs parked
 (doc/failures/mm-servo-op-overlap.md); before that the bench decided 1 seed of 20 at ff 100 C on this cell.
@@ -35,29 +38,31 @@ compliance_range), on the tree of commit f71fb7b with the variants added; KIT th
 | 52 | attempt 24, trims doubled | 5.83 | 15.89 | not run |
 | 53 | attempt 24, 16-fin switches | not run | | 5: 0.11 .. 0.43, 14: 0.15 .. 0.43 (ss 0 C failed) |
 | 54 | attempt 24, trims doubled and 16-fin switches | 4.48 | 12.60 | 5: 0.11 .. 0.41, 9: 0.13 .. 0.45, 14: 0.15 .. 0.43 |
+| 56 | 54 with Cc3 400 fF, Cc 200 fF | not run | | ff 0 C (model bench): 5: 0.17 .. 0.45, 13: 0.25 .. 0.37 |
+| 57 | 56 with Cdm 100 fF on dum: the cell | not run | | 5: 0.11 .. 0.37, 9: 0.11 .. 0.43, 13: 0.13 .. 0.43; ff 0 C 0.13 .. 0.55 at each |
 
 Attempt 2's family (variants 40 to 47) is the best at block level but its legs, dense enough for gm/Id under 10 /V,
 put the compliance's low end at 0.25 to 0.39 V at ss 100 C, where the line's bands need about 0.17 V
 (doc/failures/cp-dense-legs-compliance.md); its tailed pairs beside A3 (variant 50) left dum off vctl at low common
 mode (doc/failures/cp-pair-servo-low-cm.md). Variant 54 (attempt 24 with wider trims and smaller switches) keeps the
 compliance and more than halves attempt 24's sigma at block level (10.6 ps in a run of the same settings); with
-Cc3 400 fF and Cc 200 fF it is variant 56, the cell.
+Cc3 400 fF, Cc 200 fF and Cdm it is variant 57, the cell.
 
 ## Figures of the cell (schematic, the cells' xschem netlists, {cwire} on every net)
-Loop bench, `signoff sim signoff/patap.toml loop --corner C -j 1`, this cell with the trim table and presets of
-commit f71fb7b (made for the follower pump): locked at every corner.
+Loop bench, `signoff sim signoff/patap.toml loop --corner C -j 1`, the cell (variant 57) with the trim table and
+presets of commit f71fb7b (made for the cell before): locked at every corner.
 
-| corner | static_phase_error ps | error peak to peak ps | lock_start ps | power mW |
-|---|---|---|---|---|
-| tt_0p70v_25c | 0.699 | 0.003 | 46.45 | 2.319 |
-| ss_0p665v_100c | 1.814 | 0.005 | 45.22 | 1.815 |
-| ss_0p665v_0c | 1.847 | 0.018 | 46.74 | 1.857 |
-| ff_0p735v_0c | 0.580 | 0.692 | 51.57 | 3.017 |
-| ff_0p735v_100c | 0.710 | 0.134 | 49.40 | 2.998 |
+| corner | static_phase_error ps | error peak to peak ps | power mW |
+|---|---|---|---|
+| tt_0p70v_25c | 0.484 | 0.001 | 2.319 |
+| ss_0p665v_100c | 1.703 | 0.039 | 1.816 |
+| ss_0p665v_0c | 1.796 | 0.137 | 1.858 |
+| ff_0p735v_0c | 0.849 | 0.497 | 3.018 |
+| ff_0p735v_100c | 1.436 | 0.071 | 2.998 |
 
-Mismatch bench, `signoff sim signoff/patap.toml mismatch --corner C -j 1`, on the same tree (at tt and ss 0 C the
-bench before its parked operating points, which decided every seed there; at the other corners the bench of this
-attempt):
+Mismatch bench, `signoff sim signoff/patap.toml mismatch --corner C -j 1`, on variant 56 (before Cdm) with the same
+trim table and presets (at tt and ss 0 C the bench before its parked operating points, which decided every seed
+there; at the other corners the bench of this attempt):
 
 | corner | static_phase_error_mismatch ps (worst seed) | decided | tap_spacing ps |
 |---|---|---|---|
