@@ -100,11 +100,7 @@ CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of code
 # With the pump's 12-fin units, ff_0p735v_0c's code 10 at 0.45 V (after 0.41 V) failed the same way under noopiter
 # alone; rshunt = 1e12 ohm on every node (1 pA at 1 V against the pump's 5 to 100 uA) solved it and gave the same
 # current, 72.2352 against 72.2352 uA with no option at all (code 10 at 0.41 V: 72.2363 uA under each).
-# With the servoed pump (dum a capacitor, its match servo and A3 two DC loops), ff_0p735v_0c's code 11 at 0.37 V
-# (after 0.23 V) failed every homotopy under rshunt = 1e12 ohm ('Transient op failed, timestep too small'; the model
-# bench's deck pump_compliance_5_11_13 on the cells of commit 1930e09); rshunt = 1e10 ohm (100 pA at 1 V) solves it
-# and gives 81.4568 against 81.4667 uA for up (0.01 %) where the direct attempt alone solves it, 1e9 ohm 81.3668 uA.
-OP_OPTIONS = "noopiter rshunt=1e10"
+OP_OPTIONS = "noopiter rshunt=1e12"
 
 
 def pump_nets(netlist):

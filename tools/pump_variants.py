@@ -58,7 +58,8 @@ length), REP (the servo pairs' dum-side branches into vbr, a replica of the vbp 
 instead of the rails) and servo "vbp2"; 50 and 51 (kind "robust", servo "pairs") put attempt 2's tailed pairs in
 place of A1 beside A3 (pair_servo); 52 to 59 (kind "robust") are variant 24 with wider trims (TP, TN: both servos'
 trim sources), 16-fin switches and 8-fin helpers, A3's and A1's capacitors (CC3, CC) and CDUM (a capacitor on dum
-itself): variant 57 is cells/cp.
+itself): variant 57 was attempt 5's cell (cells/cp from commit 0aa26ae to b83b8be); 60 and 61 give A3's switch copy
+2 and 3 fins (NRSW).
 Options (--attempt N picks the set of the attempt's note):
   rails: "ideal" (voltage sources inside the cell at vhn = VH and vlp = vdd - VH: an exploration of the floor, not a
          buildable cell), "diode" (vhn = Vgs of a diode-connected nmos_rvt, vlp = vdd - Vsg of a pmos_rvt diode, each
@@ -143,6 +144,10 @@ ATTEMPTS = {
              cc=200, zf=4, cc3=400),
     59: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=8, tn=3, tf=8, tie="336n",
              cc=200, zf=2, cc3=400),
+    60: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=2, cc3=400, cdum=100, nrsw=2),
+    61: dict(kind="robust", unit=2, ndio=3, ll="42n", sw=16, hp=8, drv=8, cd=200, tp=16, tn=6, tf=8, tie="336n",
+             cc=200, zf=2, cc3=400, cdum=100, nrsw=3),
 }
 PORTS = "up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd vss"
 ICP = ("icp0", "icp1", "icp2", "icp3")

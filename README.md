@@ -112,13 +112,14 @@ those of CI's run of commit 152c0d1 unless a line names another run:
 - spec:tap_spacing: 9.9 to 13.9 ps against 6 ps at every corner (13.9 at ss 0 C since the mismatch bench starts
   there on the loop bench's preset band): the random spread of the phase buffers' first inverters and of the line's
   single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 53.8 to 66.8 ps against 5 ps under mismatch, set by the pump's follower and
-  its legs; attempt 4 (the follower gone, a servo on the legs' parked charge, in cells/cp) gave 47.1 to 52.9 ps at tt
-  and did not lock at ff 0 C, so it left the cells again.
+- spec:static_phase_error_mismatch: 53.8 to 65.5 ps against 5 ps under mismatch, set by the pump's follower and
+  its legs; attempt 5 (the follower gone, a servo on the legs' parked charge with wider trims, in cells/cp with its
+  design inputs) gave 18.3 to 26.2 ps at four corners and 51.0 ps at ff 0 C (CI's run of b83b8be),
+  but broke band_overlap at ss 100 C (3.56 %), so it left the cells again.
 - spec:model_agreement_decided: the step bench's agree_pct is a lower bound at tt, ss 0 C and ff 100 C.
 - doubled_wire_load_run: with every wire load doubled, lock_corners fails at ss 100 C (still settling at 44 ns),
   the mismatch bench leaves seeds undecided at three corners and the logic bench fails one case of 56 (make wire2x
-  on 2c6c7af); four follower attempts.
+  on 2c6c7af); four follower attempts; attempt 5's pump locked at every corner with doubled loads.
 - bench_cost: a whole signoff run takes 267.8 core-minutes (230.3 in the run before; the reversed-pump fault now
   reruns the loop at five corners), its four faults' runs among them, against an aim of about 200; three attempts
   recorded.
@@ -131,9 +132,10 @@ those of CI's run of commit 152c0d1 unless a line names another run:
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
 - attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells; attempt 4
-  reached them and was measured at tt only.
+  reached them and was measured at tt only; attempt 5 reached them, was measured at every corner and left again.
 - restoring_slope: the loop's restoring slope turns negative at the top of the pump's compliance at both fast
-  corners (-82.9 and -250.2 ps/V), through the follower's offset (make pump-slope, doc/pump-slope.md).
+  corners (-82.9 and -250.2 ps/V), through the follower's offset (make pump-slope, doc/pump-slope.md); attempt 5's
+  pump kept it above 147 ps/V at every corner.
 
 ## What a sign-off costs
 

@@ -42,8 +42,9 @@ The bench names no internal net of cp, so it runs on any pump cell with cp's por
 
 ## Runs on the servoed pump
 
-`make pump-slope CORNER=C` for each corner C on commit 8c7d3b0 (cells/cp the servoed pump of
-doc/attempts/static_phase_error_mismatch-5.md, no follower; the design inputs made again by make design-inputs on
+`make pump-slope CORNER=C` for each corner C on commit 8c7d3b0 (cells/cp then the servoed pump of
+doc/attempts/static_phase_error_mismatch-5.md, no follower, which later left cells/ again, so the cells in use are
+the follower pump of the runs below; the design inputs made again by make design-inputs on
 0aa26ae), five runs at once beside five loop runs, one core each; 9.3 to 10.3 wall minutes a run (tools/run_costs.py).
 S stays above zero over the lock code's whole compliance at every corner, least 147.0 ps/V (tt), and each corner has
 one lock point, stable: the follower's offset, which turned S negative at the top of the compliance (below), is gone.

@@ -1,11 +1,15 @@
-# static_phase_error_mismatch, attempt 5: the servoed pump with trims of twice the diodes' current, in cells/cp
+# static_phase_error_mismatch, attempt 5: the servoed pump with trims of twice the diodes' current, in cells/cp and out again
 
 Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV sigma on every transistor's
 threshold), at most 5 ps, at every corner. Before this attempt the cells (the follower pump) gave 56.85 ps at tt,
 53.79 ps at ss 100 C, 65.47 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C, every seed decided.
 
 The cell: tools/pump_variants.py --attempt 57, drawn as cells/cp.sch (the drawing of attempt 4's variant 24 with
-its sizes and capacitors changed and one capacitor added on dum). No follower and no replica: the pumping legs park on
+its sizes and capacitors changed and one capacitor added on dum), in cells/cp from commit 1930e09 (variant 56) and
+0aa26ae (57) to b83b8be, with the design inputs made again from it by make design-inputs (commit 823bc1f). It left
+cells/ again: with it the tuning bench's least band overlap at ss 0.665 V 100 C fell to 3.56 %, under the
+specification's 10 %, and the mismatch bench left one seed undecided at ss 100 C and ff 100 C (below); cells/cp is
+the follower pump again, and the design inputs those of commit f71fb7b. No follower and no replica: the pumping legs park on
 dum, a capacitor, and A1 trims the source legs until dum sits at vctl, so the parked source and sink currents of
 the very legs that pump are equal; A3 holds the sink legs' current flat over vctl. Against attempt 4's cell:
 - A1's and A3's trim sources at about twice the diodes' 10 uA (pmos_rvt 16 fins on vbpf, nmos_rvt 6 fins on vbn;
@@ -72,13 +76,47 @@ there; at the other corners the bench of this attempt):
 | ff_0p735v_0c | 52.87 (199) | 20 of 20 | 11.98 |
 | ff_0p735v_100c | 31.58 (127) | 20 of 20 | 9.87 |
 
-CI_FIGURES
+CI's run of b83b8be (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores; the cell
+and the design inputs made again from it), the rows that this cell moves; the run was stopped after its rows, at its
+faults, once its result (SIGNOFF FAIL on band_overlap and static_phase_error_mismatch_decided, both met by the cells
+before) was known:
+
+| corner | static_phase_error_mismatch ps (seed) | undecided | tap_spacing ps | static_phase_error ps | band_overlap % | bandwidth_low / high MHz | supply_ripple_jitter ps | random_jitter ps | model_agreement % |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 25.54 (101) | 0 | 11.24 | 0.405 | 48.66 | 20.43 / 34.14 | 1.794 | 0.303 | 40.04 (a lower bound) |
+| ss_0p665v_100c | 18.32 (97), a lower bound | 1 (127) | 13.69 | 1.715 | 3.56 | 22.41 / 32.70 | 1.832 | 0.372 | not run: the run was stopped first |
+| ss_0p665v_0c | 18.85 (101) | 0 | 12.98 | 1.672 | 35.48 | 19.67 / 31.67 | 2.382 | 0.292 | not run: the run was stopped first |
+| ff_0p735v_0c | 51.03 (199) | 0 | 11.98 | 0.849 | 74.91 | 19.90 / 29.87 | 1.301 | 0.215 | 19.85 |
+| ff_0p735v_100c | 26.15 (101), a lower bound | 1 (127) | 9.87 | 1.757 | 73.09 | 20.46 / 34.93 | 1.083 | 0.299 | 55.59 |
+
+Every loop locked (lock_corners) and power at tt was 2.314 mW (2.352 mW with the follower pump). Seed 127's balance
+search ended without a balance within its twelve points at both corners: its charge per cycle moves little with
+vctl (+8.9e-17 to +3.7e-17 C from 0.305 to 0.334 V at ss 100 C), so the search's steps stay short.
+
+Why band_overlap fell at ss 100 C: the tuning bench holds vctl to the compliance at the trim table's two extreme
+codes (5 and 12); at code 5 this cell's currents fall by about 7 % from 0.15 to 0.41 V at ss 100 C (parked currents
+39.46 to 36.47 uA, `python3 tools/pump_mc.py --op` on variant 57), so the compliance's top came out at 0.35 V
+(0.43 V in the model bench's search of the same corner; 0.45 to 0.47 V with the follower pump), and the bands' fine
+ranges over 0.13 .. 0.35 V no longer overlap by 10 %. The cause is A3's switch copy: one fin beside 16-fin switches
+(attempt 4's cell had 2 beside 24), so the servo leg's drain sits lower than the sink legs' by a drop that changes
+with vctl; with 2 fins (variant 60) the parked current at code 5 falls by 2.0 % over the same range and the
+compliance at ss 100 C is 0.13 .. 0.45 V at code 5 (tools/pump_mc.py --compliance 5,9,12), but the same grid's
+operating point failed at ss 0 C, code 5, 0.31 V (every homotopy, 'timestep too small'), so it was not taken into
+cells/ in this step (doc/failures/cp-servo-copy-switch-compliance.md).
 
 ## What the figures say
-- Better than the follower pump at every corner, every seed decided, far from 5 ps: by a factor of 2.4 at tt, 2.8
-  at ss 100 C, 2.9 at ss 0 C, 2.0 at ff 100 C, and 1.2 at ff 0 C, where seed 199 sets the figure (+52.87 ps, +63.83
-  ps with the follower pump): its bias block starts off the nominal's state there (xdut.xbias.x1 0.267 V against
-  0.086 V, the seed's line 306.5 ps long at the lock point), and the next seed lies at 23.23 ps.
+- Better than the follower pump at every corner, far from 5 ps: in CI's run 25.54 against 56.85 ps at tt, 18.32
+  against 53.79 at ss 100 C, 18.85 against 65.47 at ss 0 C and 26.15 against 62.53 at ff 100 C (the last two of
+  the fast corners' and ss 100 C's figures lower bounds, one seed undecided). At ff 0 C seed 199 sets the figure
+  (+52.87 ps on variant 56, +51.03 ps on 57 in CI's run, +63.83 ps with the follower pump): its bias block starts off the
+  nominal's state there (xdut.xbias.x1 0.267 V against 0.086 V, the seed's line 306.5 ps long at the lock point),
+  and the next seed lies at 23.2 ps.
+- Not taken: band_overlap at ss 100 C (3.56 %) and static_phase_error_mismatch_decided at ss 100 C and ff 100 C,
+  both met with the follower pump, miss with it. The restoring slope is above zero over the whole compliance at
+  every corner with it (doc/pump-slope.md), and the loop locks at every corner with doubled wire loads
+  (`signoff sim signoff/patap.toml loop --corner C --at cwire=0.3e-15 -j 1` on 8c7d3b0: static error 0.23 to 1.05
+  ps, error peak to peak 0.04 to 0.55 ps, vctl drift under 0.5 mV), where the follower pump does not settle at
+  ss 100 C.
 - The seeds still balance far along vctl (0.21 to 0.57 V where the lock point is 0.35 to 0.41 V): the pump's charge
   per cycle moves little with vctl, so a small charge offset moves the balance far. What sets the offsets is what
   attempt 4 found: the charge each switch node shares with vctl at turn-on, C_x (dum - vctl) / I_CP, with A1's offset

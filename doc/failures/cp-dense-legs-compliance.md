@@ -15,6 +15,6 @@ delays interpolated linearly at the compliance's ends) is 21.7 % (ss 100 C) and 
 7.4 and -35.1 % for 0.21 .. 0.45 V, 11.3 and 13.6 % for 0.17 .. 0.41 V. The range rows' margins (range_low 2.84 GHz at ff 0 C against
 3.2 GHz) leave no room for smaller band steps, and more bands would change the logic.
 
-Fix: none within this cell's structure; the cell keeps 2-fin units at l = 42 nm (about 3.3 uA a fin at tt, gm/Id about
+Fix: none within this cell's structure; attempt 5's cell kept 2-fin units at l = 42 nm (about 3.3 uA a fin at tt, gm/Id about
 10.6 /V sink, 8.5 /V source) with A3 holding the sink current flat over vctl, whose compliance at ss 100 C is
 0.11 .. 0.45 V (doc/attempts/static_phase_error_mismatch-5.md).

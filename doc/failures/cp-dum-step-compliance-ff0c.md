@@ -13,5 +13,5 @@ tools/pump_mc.py --pump ... --corner ff_0p735v_0c --compliance 5,9,13`), and the
 design-inputs on commit 0586497). Wider trims back at the diodes' current (variant 59) or a 4-fin pass gate
 (variant 58) widened it to 0.17 .. 0.57 V and 0.21 .. 0.43 V at code 13.
 
-Fix: Cdm, 100 fF x cscale on dum itself (variant 57, the cell): compliance 0.13 .. 0.55 V at codes 5, 9 and 13 at
+Fix: Cdm, 100 fF x cscale on dum itself (variant 57, attempt 5's cell on commit 0aa26ae, which later left cells/): compliance 0.13 .. 0.55 V at codes 5, 9 and 13 at
 ff 0 C, up and dn within 1.2 %.

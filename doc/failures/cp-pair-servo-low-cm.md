@@ -9,5 +9,5 @@ match it: dum settled below vctl, the parked sink current (51.7 uA) fell under t
 compliance's low end rose to 0.21 .. 0.23 V at ss (`... --compliance 5,9,14`). At tt its block run gave sigma 19.1 ps,
 worst 64.0 ps, the alternation up to 1.39 ps.
 
-Fix: not taken; A1 of the former cell (complementary pseudo-differential pairs without tails, mirror loads, its
-output integrating on Cc) is kept, with a wider trim (doc/attempts/static_phase_error_mismatch-5.md).
+Fix: not taken; attempt 5 kept A1 of attempt 4's cell (complementary pseudo-differential pairs without tails,
+mirror loads, its output integrating on Cc), with a wider trim (doc/attempts/static_phase_error_mismatch-5.md).

@@ -17,7 +17,8 @@ level from its bias block, pump and filter solved parked. The nominal's balance 
 then did not settle (ss 0.665 V 100 C and ff 0.735 V 100 C: 'nominal_bal_p2_on point 0 ... not settled'), since the
 servo's level at the lock point is not its level at another vctl.
 
-Fix (meas/mismatch.py, PUMP_PARKED and parked): every operating point of the bench (the macro's runs from a saved
+Fix (meas/mismatch.py, PUMP_PARKED and parked, on commit 1930e09, with the servoed pump; both left the tree with the
+cell, doc/attempts/static_phase_error_mismatch-5.md, and the bench is the one before again): every operating point of the bench (the macro's runs from a saved
 state, the detector-and-pump points, a seed's bias block, pump and filter solved alone) is solved with the pump's
 four inputs at their parked levels (up and dn low, upb and dnb high: the state that the pump holds for most of a
 cycle, where its servo's DC balance is its working one), held while it is solved and driven by the detector from
