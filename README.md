@@ -39,7 +39,7 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of 6fd5e65 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,8 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit 152c0d1 unless a line names another run:
+those of CI's run of commit 6fd5e65 (the same as its run of 152c0d1, on the same circuits) unless a line names
+another run:
 
 - spec:model_agreement: model and transistors differ by 27.8 to 41.7 % on the 10 ps step (20 % allowed), lower
   bounds at three corners: the transistors' static error moves with vctl, which the model's one detector offset
@@ -120,10 +121,11 @@ those of CI's run of commit 152c0d1 unless a line names another run:
 - doubled_wire_load_run: with every wire load doubled, lock_corners fails at ss 100 C (still settling at 44 ns),
   the mismatch bench leaves seeds undecided at three corners and the logic bench fails one case of 56 (make wire2x
   on 2c6c7af); four follower attempts; attempt 5's pump locked at every corner with doubled loads.
-- bench_cost: a whole signoff run takes 267.8 core-minutes (230.3 in the run before; the reversed-pump fault now
+- bench_cost: a whole signoff run takes 270.0 core-minutes (267.8 in the run of 152c0d1; the reversed-pump fault
   reruns the loop at five corners), its four faults' runs among them, against an aim of about 200; three attempts
   recorded.
-- ci_time: CI takes 50.0 minutes (44.1 in the run before) against an aim of 30 on 8 cores; three attempts recorded.
+- ci_time: CI takes 48.3 minutes (50.0 in the run of 152c0d1) against an aim of 30 on 8 cores; three attempts
+  recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula, which transistor runs confirm at tt and
   ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps: make ripple on the cells of
   5aeb164, doc/ripple.md).
@@ -139,20 +141,19 @@ those of CI's run of commit 152c0d1 unless a line names another run:
 
 ## What a sign-off costs
 
-CI's run of commit 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
-took 50.0 minutes (3001 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 49.7 minutes of wall (2980 s)
-and 267.8 core-minutes (aim: about 200), the tests 6.1 minutes beside it (1138 passed, 2 listed misses). The machine
-was not idle for all of it: another tree's `make test` (about 5 minutes of one or two cores) ran during its first
-minutes, and a `make power-blocks` run (one core) during its last six. The rows took 30.0 minutes of wall (the
-report's spec check, 1798 s), then the four planted faults, each caught, 19.7 minutes (its fault check, 1182 s).
-Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
+CI's run of commit 6fd5e65 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
+took 48.3 minutes (2896 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 47.8 minutes of wall (the
+report's spec check 1771 s, then its fault check 1096 s) and 270.0 core-minutes (aim: about 200), the tests 5.9
+minutes beside it (1183 passed, 2 listed misses). Nothing else ran on the machine during it. The rows took 29.5
+minutes of wall, then the four planted faults, each caught, 18.3 minutes. Each fault's runs, by the span of their
+run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners (5.6 to 7.7 each) | bandwidth_low, 10.548 MHz at tt | 32.9 |
-| cp_steering_up_dn_swapped | loop, five corners (4.4 to 6.0 each) | static_phase_error, 48.3 to 58.1 ps | 25.4 |
-| flow_no_derate | flow | flow_derate, 0 % | 4.1 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 4.8 |
+| cp_trim_bits_swapped | model, five corners | bandwidth_low, 10.548 MHz at tt | 31.0 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 48.3 to 58.1 ps | 24.8 |
+| flow_no_derate | flow | flow_derate, 0 % | 5.3 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 5.9 |
 
 The reversed-pump fault is now judged by static_phase_error, at five corners, where it was lock_typical at tt alone
 in the run before: the lock test reads no limit of the static error any more, and the loop that the fault leaves rests
@@ -164,14 +165,14 @@ its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 5.4 | 5.4 |
-| logic |  |  |  |  | 4.8 | 4.8 |
-| loop | 6.1 | 6.3 | 5.9 | 5.9 | 6.1 | 30.4 |
-| mismatch | 12.3 | 10.5 | 10.2 | 8.5 | 11.6 | 53.1 |
-| model | 6.6 | 6.1 | 6.1 | 6.1 | 7.0 | 31.8 |
-| step | 13.2 | 10.4 | 12.7 | 11.5 | 13.5 | 61.4 |
-| tuning | 3.1 | 2.9 | 3.2 | 3.2 | 2.7 | 15.2 |
-| all |  |  |  |  |  | 202.2 |
+| flow |  |  |  |  | 4.7 | 4.7 |
+| logic |  |  |  |  | 4.6 | 4.6 |
+| loop | 6.0 | 6.0 | 5.8 | 5.7 | 5.8 | 29.2 |
+| mismatch | 10.7 | 9.6 | 9.5 | 8.4 | 11.0 | 49.2 |
+| model | 7.1 | 7.2 | 7.2 | 7.0 | 7.7 | 36.1 |
+| step | 13.3 | 10.7 | 14.6 | 12.1 | 14.1 | 64.7 |
+| tuning | 3.0 | 2.8 | 3.0 | 3.2 | 2.6 | 14.6 |
+| all |  |  |  |  |  | 203.0 |
 
 The circuits are those of CI's run of e5559a8 (44.1 minutes, 230.3 core-minutes, the rows 27.8 minutes and the
 faults 16.0), whose benches differ from these by the mismatch bench's start band at ss 0 C (4, the loop bench's
