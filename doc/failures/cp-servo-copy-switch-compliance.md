@@ -12,6 +12,7 @@ code 5 the 5 % band then ended at 0.35 V: the least band overlap at ss 100 C was
 
 Fix tried: the copy at 2 fins (variant 60): the parked current at code 5 falls by 2.0 % over 0.15 .. 0.41 V, and the
 compliance on tools/pump_mc.py's 20 mV grid is 0.13 .. 0.45 V at codes 5 and 9 and 0.15 .. 0.45 V at 12 at ss 100 C,
-0.13 .. 0.55 V at ff 0 C; but the grid's operating point at ss 0.665 V 0 C, code 5, 0.31 V failed every homotopy
+0.13 .. 0.55 V at ff 0 C (`python3 tools/pump_mc.py --pump ... --compliance 5,9,12` on the tree of b83b8be, whose
+meas/pump.py shunted every node by 10 Gohm); but the grid's operating point at ss 0.665 V 0 C, code 5, 0.31 V failed every homotopy
 ('Transient op failed, timestep too small'), so it did not go into cells/ in this step: the servoed pump's DC
 solution (two integrating servos and a capacitor node behind a pass gate) is the next thing to make robust.
