@@ -14,5 +14,7 @@ Fix tried: the copy at 2 fins (variant 60): the parked current at code 5 falls b
 compliance on tools/pump_mc.py's 20 mV grid is 0.13 .. 0.45 V at codes 5 and 9 and 0.15 .. 0.45 V at 12 at ss 100 C,
 0.13 .. 0.55 V at ff 0 C (`python3 tools/pump_mc.py --pump ... --compliance 5,9,12` on the tree of b83b8be, whose
 meas/pump.py shunted every node by 10 Gohm); but the grid's operating point at ss 0.665 V 0 C, code 5, 0.31 V failed every homotopy
-('Transient op failed, timestep too small'), so it did not go into cells/ in this step: the servoed pump's DC
+('Transient op failed, timestep too small'), so it did not go into cells/ in this step. On the tree of 78a6cbb
+(meas/pump.py's 1 Tohm shunt) the same grid failed at ss 0 C too, at code 9, 0.27 V, and with a 3-fin copy (variant
+61; 0.13 .. 0.45 V at ss 100 C) at code 9, 0.23 V: the failing point moves with the shunt and the copy. The servoed pump's DC
 solution (two integrating servos and a capacitor node behind a pass gate) is the next thing to make robust.
