@@ -144,7 +144,8 @@ another run:
 CI's run of commit 6fd5e65 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
 took 48.3 minutes (2896 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 47.8 minutes of wall (the
 report's spec check 1771 s, then its fault check 1096 s) and 270.0 core-minutes (aim: about 200), the tests 5.9
-minutes beside it (1183 passed, 2 listed misses). Nothing else ran on the machine during it. The rows took 29.5
+minutes beside it (1183 passed, 2 listed misses). The machine was not idle for all of it: block runs of
+tools/pump_mc.py (up to five of one core each, some 15 minutes) ran during its rows. The rows took 29.5
 minutes of wall, then the four planted faults, each caught, 18.3 minutes. Each fault's runs, by the span of their
 run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
