@@ -258,7 +258,7 @@ What is not met or not built yet, as signoff/pending says it (a key spec:ROW is 
 - **patap:spec:static_phase_error_mismatch**: unmet at every corner, set by cells/cp's dum follower and its legs: 56.85 ps at tt, 53.79 at ss 100 C, 65.47 at ss 0 C, 63.83 at ff 0 C and 62.53 at ff 100 C (CI's run of 152c0d1, every seed decided). Best figure, attempt 5 (doc/attempts/static_phase_error_mismatch-5.md: no follower, a servo on the pumping legs' parked charge with trims of twice the diodes' current, 16-fin switches, a capacitor on dum; in cells/cp from commit 1930e09 to b83b8be with the design inputs made again from it): 25.54 ps at tt, 18.32 at ss 100 C, 18.85 at ss 0 C, 26.15 at ff 100 C in CI's run of b83b8be (one seed undecided at ss 100 C and ff 100 C), and 51.03 ps at ff 0 C (seed 199, whose bias block starts off the nominal's state); it left cells/ again because band_overlap fell to 3.56 % at ss 100 C (doc/failures/cp-servo-copy-switch-compliance.md) and static_phase_error_mismatch_decided missed at two corners. Attempts 1 .. 3 are block runs of tools/pump_mc.py (sigma 3.00 to 4.61 ps at tt with vctl held); attempt 4 (the servo without the wider trims) left cells/ because the loop did not lock at ff 0 C. What sets the figure with a servoed pump: the charge that each switch node shares with vctl at turn-on, C_x (dum - vctl) / I_CP, with A1's offset in dum - vctl, and I_CP's spread from the weak-inversion share of the reference. Next: A3's switch copy at 2 fins (variant 60 of tools/pump_variants.py: the compliance at ss 100 C back to 0.13 .. 0.45 V) with an operating point that solves at every corner (its ss 0 C one failed), then a chopped A1, a denser share and the PFD's overlap
 - **patap:spec:model_agreement_decided**: the project's row on agree_bound, new since CI's run of 83c9a6e: in CI's run of cae8cba (the same figures) agree_pct was a lower bound at tt, ss 100 C, ss 0 C and ff 100 C (a sign's transistor response still above 10 % at its run's end) and a figure at ff 0 C; the step bench's runs are now sized from the model's settling (3 / K + 6 cycles after the step, about 5 % longer than before) and no run of it was made since; the cause is model_agreement's (the transistors' static error moving with vctl keeps a sign up) Since then one run, at tt only, on commit a03cc45 (the bench drives the PFD's reference pref, which patap ties to phb0): agree_pct at least 33.85 %, agree_bound = 1 (the +10 ps response at 0.116 of the step at its run's end; the -10 ps one decided, 14.81 %; doc/costs/step.md). In CI's run of 4b8b2d1: lower bounds at tt, ss 0 C and ff 100 C, decided at ss 100 C and ff 0 C. In CI's run of b0fe98a: lower bounds at tt, ss 0 C and ff 100 C, decided at ss 100 C and ff 0 C.
 - **doubled_wire_load_run**: built and run: make wire2x (every bench that runs a deck or names a cell, at every corner, cwire = 0.3 fF, `make wire2x WIRE2X_JOBS=4` on commit 2c6c7af, schematic; its deck check: 1344 decks, cwire 0.3 fF in each), and doc/wire2x.md, generated from a whole run at 0.15 fF and that doubled run (make wire2x-doc). Not met with doubled loads: lock_corners at ss 100 C (vctl drift 8.97 mV against the lock test's 7 mV, error 1.105 ps peak to peak against 1 ps, static error -3.36 ps: the loop still settling at 44 ns; the four other corners lock, ss 0 C among them since its preset moved to band 2 from vdd), four follower attempts recorded (doc/attempts/lock_corners_wire2x-1.md .. -4.md, on the circuits before the PFD's reference moved to phb0; the follower's offset against vctl is the pump's, whose redesign (static_phase_error_mismatch) is not in the cells); the mismatch bench leaves 1, 3 and 2 seeds undecided at tt, ff 0 C and ff 100 C (static_phase_error_mismatch_decided; its figures there 49.6 to 68.5 ps); the logic bench fails 1 case of 56 with the tt block measurements at doubled loads (zero_pairing at 4.0 GHz on band 4: the zero-period pairing did not hold, n = 1), met at 0.15 fF; model_agreement 5.9 to 89.2 %, three corners over 20 %, two lower bounds. Every other row met at both loads (doc/wire2x.md). Attempt 5's servoed pump (commit 8c7d3b0, since out of cells/) locked at every corner at 0.3 fF: `signoff sim signoff/patap.toml loop --corner C --at cwire=0.3e-15 -j 1`, static error 0.23 to 1.05 ps, error peak to peak 0.04 to 0.55 ps, vctl drift under 0.5 mV; make wire2x was not run on it.
-- **bench_cost**: the whole signoff run is over its aim of about 200 core-minutes, after three recorded attempts (doc/attempts/bench_cost-1.md .. -3.md): best figure 209.2 core-minutes (CI's run of 8c35518, below); 336.1 in CI's run of e3b88b3; 350.7 in CI's run of cae8cba (the trim table and presets over both wire loads, the line's follower at 8 fins). Per corner, wall minutes with every core busy in that run (tools/run_costs.py): loop 11.0 to 12.0 (aim 7: 44 ns at 3 ps, 8 to 9 minutes of one core; 42 ns would now do, about 5 % less), tuning 5.1 to 7.8 (aim 5), model 11.6 to 13.6 (aim 8), step 21.6 to 26.9 (aim 10: three transistor runs of 95 to 124 cycles after the step, the row's own figure at a loop constant of 0.025 to 0.045 a cycle), mismatch 12.2 to 15.4 (aim 5), logic 10.2 once (aim 3). The analysis in attempt 3: the loop and step benches alone need 115 to 135 core-minutes at about 11.4 s of one core a simulated nanosecond of patap_top, and the bandwidth rows leave the loop gain no factor of two CI's run of b0fe98a: 465.2 core-minutes (the mismatch bench's own points added about a quarter to that bench). CI's run of 6059897: 432.5 core-minutes (two block runs of 17 minutes beside its start); CI's run of 7549509, nothing else on the machine: 400.3 core-minutes. CI's run of 6ef97b9 (the logic's fault added, about 7 minutes of one core): 323.7 core-minutes. CI's run of 1ac46a4 (the flow bench and the layout's fault added, 11.8 and 10.3 core-minutes): 373.2 core-minutes. CI's run of 0051b27 (the same circuits and benches, some two hours later on the same machine): 420.5 core-minutes. Cuts read and measured at one corner against the bench before them (doc/costs/): taken, the pump's both-off operating point solved once for its up and dn runs (the model bench's figures the same to their last digit, 8 % of its user time at tt, about 4 core-minutes a run), and each mismatch seed's first operating point from its own bias block, pump and filter solved alone (the rows' figures the same at tt, 10 % of that bench's user time there, about 5 core-minutes a run if the other corners save as much); not taken, KLU in the step bench's macro decks (no gain beyond two like runs' spread) and in the model bench's pump and line decks (an operating point failed with it at tt), N_RELEASE 6 (the line gives no regular edges by cycle 6), a shared prefix of the step decks (ngspice can't fork a transient), currents and compliance at fewer codes (the trim table's generator reads every code) and the loop run cut at 42 ns (it moves the lock tests' figures by 32 to 51 % toward their bounds and saves under 2 core-minutes: doc/costs/loop.md). CI's run of 8c35518 (the two circuit faults and the random-jitter estimate added, the two cuts above; nothing else running, on a machine that ran each bench in about half its time in 0051b27's run): 209.2 core-minutes, the four faults' runs 47.9 minutes of it by their run folders' spans; per corner, wall minutes: loop 5.0 to 5.2 (its aim of about 7 met on this machine; 10.5 to 10.8 on the machine of 1ac46a4's run, doc/costs/loop.md), tuning 2.1 to 3.2, model 5.0 to 5.3, step 8.4 to 10.3, mismatch 7.0 to 9.3, logic 4.0 and flow 4.2 once. CI's run of e5559a8 (the same circuits and benches, an hour later on the same machine): 230.3 core-minutes; per corner, wall minutes: loop 5.7 to 6.1, tuning 2.8 to 3.2, model 6.1 to 6.7, step 10.5 to 13.3, mismatch 8.4 to 10.8, logic 4.3 and flow 4.4 once; the four faults' runs 39.2 minutes. CI's run of 152c0d1 (the same circuits; the reversed-pump fault judged by static_phase_error, so it reruns the loop bench at five corners where it ran once; the mismatch bench's start band at ss 0 C 4, was 3; another tree's tests and a power-blocks run beside it for some minutes): 267.8 core-minutes; per corner, wall minutes: loop 5.9 to 6.3, tuning 2.7 to 3.2, model 6.1 to 7.0, step 10.4 to 13.5, mismatch 8.5 to 12.3, logic 4.8 and flow 5.4 once; the four faults' runs 67.2 minutes (the reversed pump's five loop runs 25.4 of them). CI's run of 6fd5e65 (the same circuits and benches, nothing else on the machine): 270.0 core-minutes; per corner, wall minutes: loop 5.7 to 6.0, tuning 2.6 to 3.2, model 7.0 to 7.7, step 10.7 to 14.6, mismatch 8.4 to 11.0, logic 4.6 and flow 4.7 once; the four faults' runs 67.0 minutes.
+- **bench_cost**: the whole signoff run is over its aim of about 200 core-minutes, after three recorded attempts (doc/attempts/bench_cost-1.md .. -3.md): best figure 209.2 core-minutes (CI's run of 8c35518, below); 336.1 in CI's run of e3b88b3; 350.7 in CI's run of cae8cba (the trim table and presets over both wire loads, the line's follower at 8 fins). Per corner, wall minutes with every core busy in that run (tools/run_costs.py): loop 11.0 to 12.0 (aim 7: 44 ns at 3 ps, 8 to 9 minutes of one core; 42 ns would now do, about 5 % less), tuning 5.1 to 7.8 (aim 5), model 11.6 to 13.6 (aim 8), step 21.6 to 26.9 (aim 10: three transistor runs of 95 to 124 cycles after the step, the row's own figure at a loop constant of 0.025 to 0.045 a cycle), mismatch 12.2 to 15.4 (aim 5), logic 10.2 once (aim 3). The analysis in attempt 3: the loop and step benches alone need 115 to 135 core-minutes at about 11.4 s of one core a simulated nanosecond of patap_top, and the bandwidth rows leave the loop gain no factor of two CI's run of b0fe98a: 465.2 core-minutes (the mismatch bench's own points added about a quarter to that bench). CI's run of 6059897: 432.5 core-minutes (two block runs of 17 minutes beside its start); CI's run of 7549509, nothing else on the machine: 400.3 core-minutes. CI's run of 6ef97b9 (the logic's fault added, about 7 minutes of one core): 323.7 core-minutes. CI's run of 1ac46a4 (the flow bench and the layout's fault added, 11.8 and 10.3 core-minutes): 373.2 core-minutes. CI's run of 0051b27 (the same circuits and benches, some two hours later on the same machine): 420.5 core-minutes. Cuts read and measured at one corner against the bench before them (doc/costs/): taken, the pump's both-off operating point solved once for its up and dn runs (the model bench's figures the same to their last digit, 8 % of its user time at tt, about 4 core-minutes a run), and each mismatch seed's first operating point from its own bias block, pump and filter solved alone (the rows' figures the same at tt, 10 % of that bench's user time there, about 5 core-minutes a run if the other corners save as much); not taken, KLU in the step bench's macro decks (no gain beyond two like runs' spread) and in the model bench's pump and line decks (an operating point failed with it at tt), N_RELEASE 6 (the line gives no regular edges by cycle 6), a shared prefix of the step decks (ngspice can't fork a transient), currents and compliance at fewer codes (the trim table's generator reads every code) and the loop run cut at 42 ns (it moves the lock tests' figures by 32 to 51 % toward their bounds and saves under 2 core-minutes: doc/costs/loop.md). CI's run of 8c35518 (the two circuit faults and the random-jitter estimate added, the two cuts above; nothing else running, on a machine that ran each bench in about half its time in 0051b27's run): 209.2 core-minutes, the four faults' runs 47.9 minutes of it by their run folders' spans; per corner, wall minutes: loop 5.0 to 5.2 (its aim of about 7 met on this machine; 10.5 to 10.8 on the machine of 1ac46a4's run, doc/costs/loop.md), tuning 2.1 to 3.2, model 5.0 to 5.3, step 8.4 to 10.3, mismatch 7.0 to 9.3, logic 4.0 and flow 4.2 once. CI's run of e5559a8 (the same circuits and benches, an hour later on the same machine): 230.3 core-minutes; per corner, wall minutes: loop 5.7 to 6.1, tuning 2.8 to 3.2, model 6.1 to 6.7, step 10.5 to 13.3, mismatch 8.4 to 10.8, logic 4.3 and flow 4.4 once; the four faults' runs 39.2 minutes. CI's run of 152c0d1 (the same circuits; the reversed-pump fault judged by static_phase_error, so it reruns the loop bench at five corners where it ran once; the mismatch bench's start band at ss 0 C 4, was 3; another tree's tests and a power-blocks run beside it for some minutes): 267.8 core-minutes; per corner, wall minutes: loop 5.9 to 6.3, tuning 2.7 to 3.2, model 6.1 to 7.0, step 10.4 to 13.5, mismatch 8.5 to 12.3, logic 4.8 and flow 5.4 once; the four faults' runs 67.2 minutes (the reversed pump's five loop runs 25.4 of them). CI's run of 6fd5e65 (the same circuits and benches; block runs of tools/pump_mc.py beside its rows for some 15 minutes): 270.0 core-minutes; per corner, wall minutes: loop 5.7 to 6.0, tuning 2.6 to 3.2, model 7.0 to 7.7, step 10.7 to 14.6, mismatch 8.4 to 11.0, logic 4.6 and flow 4.7 once; the four faults' runs 67.0 minutes.
 - **ci_time**: CI takes longer than its aim of 30 minutes on 8 cores, after three recorded attempts (doc/attempts/bench_cost-1.md .. -3.md): best figure 42.3 minutes (CI's run of 8c35518, below); 48.1 minutes in CI's run of e3b88b3 (its signoff run 47.4 minutes); CI's run of cae8cba 52.0 minutes (signoff run 51.3 minutes, 350.7 core-minutes). Its core-minutes over 8 cores are 42 minutes already; the step bench's five runs (21.6 to 26.9 minutes each), which signoff starts in the locked rows' order, end the run CI's run of b0fe98a: 77.4 minutes (signoff run 76.4 minutes). CI's run of 6059897: 70.8 minutes (signoff run 70.1 minutes); CI's run of 7549509: 61.2 minutes (signoff run 60.5 minutes). CI's run of 6ef97b9: 55.9 minutes (signoff run 55.4 minutes). CI's run of 1ac46a4 (the flow added, 8.0 minutes beside the transistor benches): 61.4 minutes (signoff run 60.8 minutes). CI's run of 0051b27: 70.9 minutes (signoff run 70.2 minutes). CI's run of 8c35518 (four faults; a machine about twice as fast as 0051b27's): 42.3 minutes (signoff run 42.0 minutes: the rows 23.9, then the four faults 18.0). CI's run of e5559a8 (8c35518's circuits, benches and tests; only docs, README and this file's text changed): 44.1 minutes (signoff run 43.8 minutes: the rows 27.8, then the four faults 16.0). CI's run of 152c0d1 (the fault above rerunning five loop runs): 50.0 minutes (signoff run 49.7 minutes: the rows 30.0, then the four faults 19.7). CI's run of 6fd5e65: 48.3 minutes (signoff run 47.8 minutes: the rows 29.5, then the four faults 18.3).
 - **supply_ripple_transistors**: the row supply_ripple_jitter stands on the model bench's formula (2A |S_line E + S_out|, supply sensitivities measured with vctl held), which transistor ripple runs do not confirm at every corner: make ripple (the loop bench's deck with 20 mVpp at 5 MHz on the macro's supply, 260 ns, the loop bench's 4 GHz lock points; the cells of 5aeb164, schematic; doc/ripple.md) gives at the last tap 1.278 ps at tt, 1.083 at ss 100 C, 1.926 at ss 0 C, 1.464 at ff 0 C and 4.386 ps at ff 100 C (over the specification's 3 ps), where the formula gives 1.160, 1.454, 2.014, 0.736 and 0.794 ps at the same bands and codes: within 10 % at tt and at the row's worst corner (ss 0 C), 34 % high at ss 100 C, half and a fifth of the transistors at the fast corners; every corner held its lock. What the formula leaves out: the input stage on the loop's vctl and the detector's offset against vctl (doc/failures/ripple-model-input-stage-and-offset.md); model.loop.ripple_tap_per_volt holds both and benches/ripple_blocks.py measures them on the blocks: the corrected formula lies within 14 % of the transistors at tt, ss 100 C and ss 0 C, and gives 0.655 ps at ff 0 C and 1.988 ps at ff 100 C, where the rest is the offset's curvature over the excursion (ff 100 C) and an in-phase term that neither gives (ff 0 C; the detector's offset against the supply itself is not measured) (doc/ripple.md). Not done: the model bench measuring both at each corner's lock points so that the row stands on the corrected formula, and a detector whose offset does not fall against vctl near the fast corners' lock points (the pump's follower) The loop bench's ff 100 C preset has since moved to band 9 / code 7 (the band search's in-window verdict on t8); the ripple runs there were on band 10 / code 8.
 - **lock_point_room**: a lock point needs room to its pump's compliance for the ripple and for temperature drift after the search, and a loop past its compliance must not run away; neither holds: the model bench's new figure vctl_room_after_ripple_mv (the least room of a cold start's lock point to its code's compliance, less the ripple's vctl amplitude there) is -9.06 mV at tt (3.2 GHz, band 9), -17.21 at ss 100 C (4.4 GHz, band 2), +28.40 at ss 0 C, +23.51 at ff 0 C, +33.79 at ff 100 C, and with doubled loads -14.89 at ss 100 C and -3.02 at ss 0 C (on the parameter sets of tests/cases, the model bench's runs on 28468b0); on transistors (make ripple-point, doc/ripple.md) the loops at tt 3.2 GHz band 9 and ss 100 C 4.4 GHz band 2 ran past the compliance's top to the pump's rail (0.607 and 0.57 V, static error -18.6 and -9.6 ps): above about 0.5 V the detector's offset falls faster than the line's gain (doc/failures/ripple-lock-point-runaway.md). Temperature drift after the search is not measured. Not repaired: the search holds vctl at vmid = 3/5 vdd and the samplers' aperture lets a lock point lie up to about 70 mV above it; the logic sees no vctl
