@@ -460,9 +460,9 @@ def deck_body(flat_lines, band, vctl, wave_file, periods, period, step, ic=None,
     ic_lines = []
     solved = [p for p in items if solved_net(p[0])]
     guesses = solved + (list(guess.items()) if guess and ic else [])
-    held = [p for p in items if not solved_net(p[0])]
+    held = parked([p for p in items if not solved_net(p[0])], vdd_expr)
     for card, part in ((".nodeset", guesses), (".ic", held)):
-        ic_lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
+        ic_lines += ic_cards(card, part)
     probes = probes or PHASE_NETS
     t_snap = (np.ceil(periods - 1e-9) - 1) * period
     snap = [f"meas tran state_{i} find v({n}) at={t_snap:.6g}" for i, n in enumerate(snap_nets)]
@@ -602,8 +602,34 @@ PUMP_PATHS = ("xdut.xcp", "xdut.xlf")
 
 def is_pump_net(net):
     """A net inside the pump or the filter (closed_macro): its operating point is solved with the run's own offsets
-    (.nodeset from a saved state), as the bias block's: the pump's replica and servo amplifiers are DC loops."""
+    (.nodeset from a saved state), as the bias block's: the pump's servo amplifiers are DC loops (solved with the
+    pump's inputs parked, PUMP_PARKED)."""
     return any(net.startswith(p + ".") for p in PUMP_PATHS)
+
+
+# A saved state lies on a rising clock edge, inside the detector's reset overlap, where both pump halves steer into
+# vctl. A pump whose match servo integrates the parked legs' charge (cells/cp's A1 on dum) has no DC balance there:
+# the parked legs are cut off from dum, and an operating point solved in that state takes the servo's integrator to a
+# rail (the charge per cycle then moved by up to 32 ps of phase error over a point's run at ff 0.735 V 100 C:
+# doc/failures/mm-servo-op-overlap.md). So every operating point of the bench is solved with the pump's four inputs
+# at their parked levels (PUMP_PARKED: up and dn low, upb and dnb high, the state that the pump holds for most of a
+# cycle), held while it is solved (.ic) and driven by the detector from the run's first step.
+PUMP_PARKED = (("xdut.up", False), ("xdut.upb", True), ("xdut.dn", False), ("xdut.dnb", True))
+
+
+def parked(items, vdd_expr="{vdd}"):
+    """[(net, level)] of a saved state's [(net, V)] with the pump's inputs (PUMP_PARKED) at their parked levels: 0,
+    or vdd_expr (the deck's supply expression) for upb and dnb."""
+    levels = {n: (vdd_expr if hi else 0.0) for n, hi in PUMP_PARKED}
+    return [(n, levels.get(n, v)) for n, v in items]
+
+
+def ic_cards(card, items, per_line=8):
+    """.ic or .nodeset lines of [(net, level)], per_line to a line; a level is a number (V) or an expression."""
+    def lv(v):
+        return v if isinstance(v, str) else f"{v:.6f}"
+    return [f"{card} " + " ".join(f"v({n})={lv(v)}" for n, v in items[i:i + per_line])
+            for i in range(0, len(items), per_line)]
 
 
 def _in_pump(device):
@@ -681,8 +707,9 @@ def dc_part(flat_lines):
 def dc_deck(part_lines, state, band, vctl, code, vdd_expr="{vdd}"):
     """(deck body, solved nets): the operating point of dc_part's lines with the bench's sources that reach them
     (the supplies, iref's current, vctl held, the band and pump code bits, cp_en on and lf_rst off, as drive_lines
-    and pump_lines give them), every other net that they touch held by a source at the saved state's value, solved
-    with KLU and gmin stepping allowed. The solved nets (is_bias_net or is_pump_net) are printed as dc_K = V in the
+    and pump_lines give them), the pump's up, upb, dn and dnb at their parked levels (PUMP_PARKED: both halves
+    steering into dum, so that the match servo has its DC balance), every other net that they touch held by a source
+    at the saved state's value, solved with KLU and gmin stepping allowed. The solved nets (is_bias_net or is_pump_net) are printed as dc_K = V in the
     order of the list returned. MeasError when a held net has no finite value in the state."""
     solved, held = [], []
     for ln in part_lines:
@@ -705,7 +732,9 @@ def dc_deck(part_lines, state, band, vctl, code, vdd_expr="{vdd}"):
         "vrstb rstb vdd 0",
         "iref vddb iref dc 10u",
     ] + [f"vband{i} band{i} {'vdd' if b else '0'} 0" for i, b in enumerate(bits)] + pump_lines(code)
-    lines += [f"vdch{k} {n} 0 {state[n]:.6f}" for k, n in enumerate(held)]
+    levels = dict(PUMP_PARKED)
+    lines += [f"vdch{k} {n} 0 " + ((vdd_expr if levels[n] else "0") if n in levels else f"{state[n]:.6f}")
+              for k, n in enumerate(held)]
     lines += list(part_lines) + [
         ".options klu",
         ".control",
@@ -862,9 +891,10 @@ def pump_deck(part_lines, points, ref_table, fb_table, bias, code, periods, peri
         own.update(tok[1:5] if tok[0][0].lower() == "n" else tok[1:3])
     items = [(n, v) for n, v in (ic or {}).items() if n in own and n not in PUMP_INPUTS and n not in PUMP_BIAS
              and n != "xdut.vctl" and n not in HELD]
-    held = [p for p in items if hold_detector and not is_pump_net(p[0])]
-    for card, part in ((".nodeset", [p for p in items if p not in held]), (".ic", held)):
-        lines += [f"{card} " + " ".join(f"v({n})={v:.6f}" for n, v in part[i:i + 8]) for i in range(0, len(part), 8)]
+    inputs = {n for n, _ in PUMP_PARKED}
+    held = parked([p for p in items if (hold_detector and not is_pump_net(p[0])) or p[0] in inputs])
+    for card, part in ((".nodeset", [p for p in items if p[0] not in dict(held)]), (".ic", held)):
+        lines += ic_cards(card, part)
     lines += [".options method=trap" + (f" {options}" if options else ""), ".control", "set num_threads=1",
               "save i(vvctl) v(xdut.up) v(xdut.dn)", "set wr_singlescale", "set wr_vecnames"]
     for k, (v, s) in enumerate(points):

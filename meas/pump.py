@@ -91,15 +91,17 @@ CUR_TO = 130e-12        # ... to here (the pulse lasts to CUR_TO + 10 ps)
 CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of codes 0, 7, 15 at 0.15 / 0.33 / 0.5 V
                         # within 0.05 %, tt, schematic; 20 % less time)
 # How each code's and vctl point's operating point is found (its `op`; the two transients start from it, see
-# currents_body): straight to ngspice's dynamic gmin stepping (noopiter). ngspice's first, direct Newton attempt
-# starts from the state that the previous run left (the end of a transient at another code or vctl). At ss_0p665v_0c, code 8 at 0.29 V (after code 7), that
-# attempt diverged to NaN in every node, and the gmin and source stepping that followed started from NaN and failed:
-# 'Transient op failed, timestep too small' (the same operating point solved at the next run, dn on). Skipping the
-# direct attempt solves it (all 16 codes at 0.29 V there) and gives the same currents as before within 0.05 %
-# (doc/failures/cp-currents-op-from-previous-state.md). Fewer gmin steps (gminsteps=3) failed at code 0 there.
-# With the pump's 12-fin units, ff_0p735v_0c's code 10 at 0.45 V (after 0.41 V) failed the same way under noopiter
-# alone; rshunt = 1e12 ohm on every node (1 pA at 1 V against the pump's 5 to 100 uA) solved it and gave the same
-# current, 72.2352 against 72.2352 uA with no option at all (code 10 at 0.41 V: 72.2363 uA under each).
+# currents_body). The deck's first op goes straight to ngspice's dynamic gmin stepping (noopiter), from 0 V. Every
+# later op starts from the point before it: reset gives every net of the deck its level at the previous op as a
+# .nodeset (the same parameters as the transients' .ic), and ngspice's direct Newton attempt (noopiter off) starts
+# there, with gmin and source stepping behind it. Without that start the ops went straight to gmin stepping from the
+# state that the previous transient left (with up or dn on): at ss_0p665v_0c, code 8 at 0.29 V (after code 7) a
+# direct attempt from that state diverged to NaN in every node (doc/failures/cp-currents-op-from-previous-state.md),
+# and with the servoed pump of cells/cp gmin stepping itself failed at code 8, 0.31 V there, from that state and
+# from 0 V alike ('Transient op failed, timestep too small'), where the direct attempt from the previous op solves
+# at once (doc/failures/cp-servo-op-continuation.md). rshunt = 1e12 ohm on every node (1 pA at 1 V against the
+# pump's 5 to 100 uA): with the pump's 12-fin units, ff_0p735v_0c's code 10 at 0.45 V failed without it, and it
+# gave the same current, 72.2352 against 72.2352 uA with no option at all (code 10 at 0.41 V: 72.2363 uA under each).
 OP_OPTIONS = "noopiter rshunt=1e12"
 
 
@@ -144,10 +146,11 @@ def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None):
     """Deck body of pump_currents: one operating point per code and vctl point, and from it one short transient
     with up on and one with dn on.
 
-    The operating point (up and dn both off: both currents steered to the pump's dummy node, its bias, replica loop
-    and follower settled) is solved once per code and vctl point by `op`, straight by gmin stepping (OP_OPTIONS).
-    Its level at every net of the deck (CUR_BENCH_NETS and `nets`, pump_nets' nets) becomes that net's start
-    level: a parameter icnK of `.ic v(NET)={icnK}`, set by alterparam and made effective by reset (which also
+    The operating point (up and dn both off: both currents steered to the pump's dummy node, its bias and servos
+    settled) is solved once per code and vctl point by `op`: the first by gmin stepping, every later one by direct
+    iteration from the point before it (OP_OPTIONS' comment). Its level at every net of the deck (CUR_BENCH_NETS
+    and `nets`, pump_nets' nets) becomes that net's start level: a parameter icnK of `.ic v(NET)={icnK}` (and of
+    `.nodeset v(NET)={icnK}`, the next point's first guess), set by alterparam and made effective by reset (which also
     restores every source that an alter changed and the deck's options, so the code, vctl and pulses are set
     again). Both transients then start from that solution: without uic, a transient's operating point holds every
     net with a start level at it, so ngspice's direct iteration (noopiter off for the transients) solves it at
@@ -200,6 +203,7 @@ def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None):
              # names of one width: no name is the start of another
              ".param " + " ".join(f"icn{k:03d}=0" for k in range(len(ic_nets))),
              ".ic " + " ".join(f"v({n})={{icn{k:03d}}}" for k, n in enumerate(ic_nets)),
+             ".nodeset " + " ".join(f"v({n})={{icn{k:03d}}}" for k, n in enumerate(ic_nets)),
              f".options method=trap {OP_OPTIONS}",
              ".control", "set num_threads=1", "op", "let vdd_v = v(vdd)", 'set vddv = "$&vdd_v"']
     if nodes_file:
@@ -212,8 +216,10 @@ def currents_body(codes, vctl_points, nets, state_at=None, nodes_file=None):
     for c in codes:
         bits = [f"alter vi{k} dc = {'$vddv' if b else 0}" for k, b in enumerate(_bits(c))]
         for j, v in enumerate(pts):
-            # the operating point by gmin stepping (noopiter: the transients before turned it off)
-            lines += bits + [f"alter vc dc = {v}", "option noopiter", "op"]
+            # the operating point: the first by gmin stepping from the deck's first op's state; every later one
+            # after reset, from the previous point's levels (.nodeset) by direct iteration first (OP_OPTIONS' text)
+            first = (c, j) == (codes[0], 0)
+            lines += ([] if first else ["reset", "option noopiter=0"]) + bits + [f"alter vc dc = {v}", "op"]
             for k, n in enumerate(ic_nets):
                 lines += [f"let x = v({n})", f"let hi = floor(x * {CUR_IC_QUANT:g}) / {CUR_IC_QUANT:g}",
                           "let lo = x - hi", f"alterparam icn{k:03d} = $&hi+$&lo"]

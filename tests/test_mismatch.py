@@ -855,15 +855,45 @@ def test_deck_body_solves_the_pump_and_keeps_the_charge():
 
 def test_check_start_bounds_the_pump_by_the_supply_only():
     listing = op_listing(read("mismatch_op_good.log"))
-    guess = dict(GUESS, **{"xdut.xcp.oa": 0.35})
-    check_start(dict(listing, **{"xdut.xcp.oa": 0.05}), guess, 0.7, 0.15, 0.05)     # far from its guess: fine
+    guess = dict(GUESS, **{"xdut.xcp.ob": 0.35})
+    check_start(dict(listing, **{"xdut.xcp.ob": 0.05}), guess, 0.7, 0.15, 0.05)     # far from its guess: fine
     for v in (0.85, -0.2, float("nan")):
-        with pytest.raises(MeasError, match="xdut.xcp.oa"):
-            check_start(dict(listing, **{"xdut.xcp.oa": v}), guess, 0.7, 0.15, 0.05)
-    with pytest.raises(MeasError, match="xdut.xcp.oa"):
+        with pytest.raises(MeasError, match="xdut.xcp.ob"):
+            check_start(dict(listing, **{"xdut.xcp.ob": v}), guess, 0.7, 0.15, 0.05)
+    with pytest.raises(MeasError, match="xdut.xcp.ob"):
         check_start(listing, guess, 0.7, 0.15, 0.05)                              # missing
 
 
+def test_operating_points_are_solved_with_the_pump_parked():
+    # a saved state lies inside the detector's reset overlap (up and dn high): every operating point holds the pump's
+    # inputs at their parked levels instead (up, dn 0; upb, dnb the supply), whatever the state says, in either order
+    from meas.mismatch import dc_deck, parked, pump_deck, pump_lines
+    lines = ["N.a iref iref 0 0 nmos_rvt nfin=2", "N.b xdut.xcp.dum xdut.vctl 0 0 nmos_rvt nfin=2",
+             "N.c xdut.xcp.oa xdut.xcp.dum xdut.up 0 nmos_rvt nfin=2", "C.xdut.xcp.cc xdut.xcp.oa 0 200f",
+             "N.d xdut.upb xdut.dn xdut.dnb 0 nmos_rvt nfin=2"]
+    overlap = {"xdut.up": 0.69, "xdut.upb": 0.01, "xdut.dn": 0.68, "xdut.dnb": 0.02}
+    assert parked(list(overlap.items())) == [("xdut.up", 0.0), ("xdut.upb", "{vdd}"), ("xdut.dn", 0.0),
+                                             ("xdut.dnb", "{vdd}")]
+    assert parked([("xdut.dnb", 0.02), ("a", 0.3)], "{vddx}") == [("xdut.dnb", "{vddx}"), ("a", 0.3)]
+    for ic in (dict(overlap, **{"iref": 0.44, "xdut.xcp.oa": 0.31}),
+               dict(reversed(list(dict(overlap, **{"iref": 0.44, "xdut.xcp.oa": 0.31}).items())))):
+        cards = " ".join(deck_body(lines, 6, 0.45, "w.txt", 4.5, 250e-12, 4e-12, ic=ic, save_only=True,
+                                   drive=pump_lines(8)).splitlines())
+        for held in ("v(xdut.up)=0.000000", "v(xdut.upb)={vdd}", "v(xdut.dn)=0.000000", "v(xdut.dnb)={vdd}"):
+            assert held in cards
+        assert "0.690000" not in cards and "v(xdut.xcp.oa)=0.310000" in cards      # the servo's level a guess
+    bias = {"xdut.vbcp": 0.45, "xdut.vmid": 0.42}
+    tab = (np.array([0.0, 1e-10, 2.5e-10]), np.array([0.0, 0.7, 0.0]))
+    for hold in (True, False):
+        cards = pump_deck(lines, [(0.4, 0.0)], tab, tab, bias, 8, 4, 250e-12, 4e-12, "p",
+                          ic=dict(overlap, **{"xdut.xcp.oa": 0.29}), hold_detector=hold).splitlines()
+        ic = " ".join(c for c in cards if c.startswith(".ic"))
+        assert "v(xdut.up)=0.000000" in ic and "v(xdut.dnb)={vdd}" in ic and "0.680000" not in ic
+        assert any(c.startswith(".nodeset") and "v(xdut.xcp.oa)=0.290000" in c for c in cards)
+    body, solved = dc_deck(lines, dict(overlap, **{"xdut.vctl": 0.4, "iref": 0.44}), 6, 0.45, 8)
+    drv = {c.split()[1]: c.split()[3] for c in body.splitlines() if c.startswith("vdch")}
+    assert drv == {"xdut.up": "0", "xdut.upb": "{vdd}", "xdut.dn": "0", "xdut.dnb": "{vdd}"}
+    assert "xdut.xcp.oa" in solved
 
 
 # ---- the split static error: the detector-and-pump deck, the line's curve, the balance search ----
@@ -1271,7 +1301,7 @@ def test_dc_deck_solves_bias_and_pump_nets_and_holds_the_rest():
     body, solved = dc_deck(dc_part(DC_LINES), state, 6, 0.35, 9)
     cards = body.splitlines()
     assert solved == ["xdut.vbn", "xdut.xcp.dum", "xdut.xlf.m"]      # bias and pump nets, in the order met
-    assert "vdch0 xdut.up 0 0.020000" in cards                        # the detector's output held at its state
+    assert "vdch0 xdut.up 0 0" in cards    # the pump input held parked (PUMP_PARKED), not at the state's 0.02 V
     assert not any(c.startswith("vdch") and ("vbn" in c or "dum" in c or " a " in c) for c in cards)
     assert ".param vctl_hold = 0.350000" in cards and "vvctl xdut.vctl 0 {vctl_hold}" in cards
     assert "vicp0 icp0 vdd 0" in cards and "vicp1 icp1 0 0" in cards and "vicp3 icp3 vdd 0" in cards  # code 9

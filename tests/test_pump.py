@@ -347,10 +347,27 @@ Cd dum vss {150e-15*cscale}
 """
 
 
-def test_currents_deck_skips_the_direct_newton_attempt():
+def test_currents_deck_starts_each_op_from_the_one_before():
     body = currents_body([7, 8], [0.29], NETS)
+    # the deck's first op by gmin stepping (noopiter in the deck's options, which reset brings back)
     assert "noopiter" in body.split(".options")[1].splitlines()[0]
     assert "pst_" not in body
+    # every start level is also the next op's first guess: one parameter for both cards
+    lines = body.splitlines()
+    ic = [ln for ln in lines if ln.startswith(".ic ")]
+    ns = [ln for ln in lines if ln.startswith(".nodeset ")]
+    assert len(ic) == len(ns) == 1 and ic[0].split()[1:] == ns[0].split()[1:]
+    ops = [i for i, ln in enumerate(lines) if ln == "op"]
+    assert len(ops) == 3
+    # the first point's op follows the deck's first op with no reset between; the second's starts after a reset
+    # that takes in the first point's levels, with direct iteration on
+    between = lines[ops[0]:ops[1]]
+    assert "reset" not in between and "option noopiter=0" not in between
+    seg = lines[ops[1]:ops[2]]
+    last_tran = max(k for k, ln in enumerate(seg) if ln.startswith("tran "))
+    tail = seg[last_tran:]
+    assert tail.index("reset") < tail.index("option noopiter=0")
+    assert any(ln.startswith("alter vi3 dc = ") for ln in tail[tail.index("reset"):])
 
 
 def test_currents_deck_starts_both_runs_from_one_operating_point():
@@ -370,8 +387,12 @@ def test_currents_deck_starts_both_runs_from_one_operating_point():
     assert not any("uic" in lines[i] for i in trans)
     assert lines[ops[0] + 3] == "wrnodev cur_nodes.txt"
     for k, i in enumerate(ops[1:]):
-        # gmin stepping for the op; its levels into every start level; reset; direct iteration for the two runs
-        assert lines[i - 1] == "option noopiter"
+        # each op after the first point's from the point before (reset, direct iteration); its levels into every
+        # start level; reset; direct iteration for the two runs
+        if k:
+            before = lines[trans[2 * k - 1]:i]
+            assert before.index("reset") < before.index("option noopiter=0")
+        assert lines[i - 1].startswith("alter vc dc = ")
         seg = lines[i:trans[2 * k]]
         assert [ln for ln in seg if ln.startswith("alterparam")] == \
             [f"alterparam icn{j:03d} = $&hi+$&lo" for j in range(len(ic_nets))]
@@ -451,7 +472,8 @@ def test_currents_deck_prints_the_state_of_one_run(tmp_path):
     assert len(k) == 1
     before = "\n".join(lines[:k[0]])
     assert before.rstrip().rsplit("iup_c", 1)[1].startswith("8_p0")
-    assert before.rsplit("\nop\n", 1)[0].rstrip().endswith("alter vc dc = 0.3\noption noopiter")
+    assert before.rsplit("\nop\n", 1)[0].rstrip().endswith("alter vc dc = 0.3")
+    assert "reset\noption noopiter=0\nalter vi0" in before.rsplit("\nop\n", 1)[0].rsplit("tran ", 1)[1]
     assert "tran " not in before.rsplit("\nop\n", 1)[1]
     assert f"let pst = v({nets[0]})" == lines[k[0] - 1]
     assert sum(ln.startswith('echo "pst_') for ln in lines) == len(nets)
