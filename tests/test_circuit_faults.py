@@ -180,11 +180,13 @@ def test_pump_slip_predicts_bandwidth_low_failing(corner, table):
 
 def test_reversed_pump_runs_the_tt_loop_away_from_lock(table):
     r = fp.reversed_pump(params("tt_0p70v_25c"), table)
-    assert (r["band"], r["code"]) == (6, 8)     # benches/loop.sp's bandcode() and icpcode() at tt, 0.15 fF
+    from tools.loop_presets import find_preset, read_presets
+    tt = find_preset(read_presets(), 0.15e-15, corner="tt_0p70v_25c")   # the loop bench's preset (its one source)
+    assert (r["band"], r["code"]) == (tt.band, tt.code)
     assert r["vctl0"] < r["lock_vctl"] and r["start_error_s"] > 25e-12   # the start: below lock, the line slow
     # the error grows from the start to the band's delay at the table's lowest vctl less one period
     p = params("tt_0p70v_25c")
-    assert r["end_error_s"] == pytest.approx(p.delay(6, p.vctl_v[0]) - 250e-12, rel=1e-12)
+    assert r["end_error_s"] == pytest.approx(p.delay(tt.band, p.vctl_v[0]) - 250e-12, rel=1e-12)
     assert r["end_error_s"] > r["start_error_s"] and r["end_error_s"] > 40e-12
 
 

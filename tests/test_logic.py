@@ -8,6 +8,7 @@ One short cocotb run (a single cold start) checks the lock time against the sequ
 import importlib.util
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -349,7 +350,8 @@ def test_committed_sets_name_their_runs():
     spec.loader.exec_module(bench)
     for corner in ("ss_0p665v_100c", "ss_0p665v_0c", "ff_0p735v_0c", "ff_0p735v_100c", "tt_0p70v_25c"):
         run = bench.recorded_from(os.path.join(ROOT, "tests", "cases", f"params_{corner}.json"))
-        assert f"signoff sim signoff/patap.toml model --corner {corner}` on commit " in run
+        assert re.search(rf"`signoff sim signoff/patap\.toml model --corner {corner}( [^`]*)?` on commit [0-9a-f]{{7}}",
+                         run), run
 
 
 @pytest.mark.parametrize("var", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"])
@@ -503,7 +505,7 @@ def test_load_sampler_thresholds_known_answer(tmp_path):
 def test_committed_thresholds_hold_the_five_corners():
     got = checks.load_sampler_thresholds()
     assert set(got) == {"tt_0p70v_25c", "ss_0p665v_0c", "ss_0p665v_100c", "ff_0p735v_0c", "ff_0p735v_100c"}
-    assert got["tt_0p70v_25c"]["t8_long_s"] == pytest.approx(6.92e-12, abs=0.01e-12)
+    assert got["tt_0p70v_25c"]["t8_long_s"] == pytest.approx(7.46e-12, abs=0.01e-12)
     assert [c for c, v in got.items() if v["t4_bound"]] == ["ss_0p665v_100c"]
 
 

@@ -219,7 +219,9 @@ def test_post_model_lines_on_a_recorded_parameter_set():
     f = analyse_ripple(w, p)
     lines = dict(ripple_post.model_lines(os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json"),
                                          os.path.join(ROOT, "rtl", "icp_trim.memh"), f))
-    assert lines["model_band"] == 6 and lines["model_code"] == 8      # the loop deck's tt preset
+    from tools.loop_presets import find_preset, read_presets
+    tt = find_preset(read_presets(), 0.15e-15, corner="tt_0p70v_25c")   # the loop deck's tt preset (its one source)
+    assert (lines["model_band"], lines["model_code"]) == (tt.band, tt.code)
     parts = lines["model_line_part_ps"], lines["model_outside_part_ps"]
     assert lines["model_dj_ps"] <= sum(parts) + 1e-9                 # |a + b| <= |a| + |b|
     assert lines["model_dj_ps"] >= abs(parts[0] - parts[1]) - 1e-9
@@ -245,12 +247,14 @@ def test_post_model_lines_at_a_given_point():
     f = analyse_ripple(w, p)
     case = os.path.join(ROOT, "tests", "cases", "params_ss_0p665v_100c.json")
     table = os.path.join(ROOT, "rtl", "icp_trim.memh")
-    a = dict(ripple_post.model_lines(case, table, f, (4.4, 2, 9)))
+    a = dict(ripple_post.model_lines(case, table, f, (4.3, 2, 9)))
     b = dict(ripple_post.model_lines(case, table, f, (4.0, 2, 10)))
     assert (a["model_band"], a["model_code"]) == (2, 9)
     assert a["model_lock_vctl_v"] > b["model_lock_vctl_v"]      # a faster rate locks band 2 at a higher vctl
     with pytest.raises(ValueError):
         ripple_post.model_lines(case, table, f, (3.2, 0, 9))    # band 0 does not reach 3.2 GHz
+    with pytest.raises(ValueError, match="compliance"):
+        ripple_post.model_lines(case, table, f, (4.4, 2, 9))    # band 2 locks 4.4 GHz above code 9's compliance
 
 
 def test_phasors_sign_phase_and_parts():

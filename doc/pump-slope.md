@@ -42,30 +42,31 @@ The bench names no internal net of cp, so it runs on any pump cell with cp's por
 
 ## Runs on the servoed pump
 
-`make pump-slope CORNER=C` for each corner C on commit 8c7d3b0 (cells/cp then the servoed pump of
-doc/attempts/static_phase_error_mismatch-5.md, no follower, which later left cells/ again, so the cells in use are
-the follower pump of the runs below; the design inputs made again by make design-inputs on
-0aa26ae), five runs at once beside five loop runs, one core each; 9.3 to 10.3 wall minutes a run (tools/run_costs.py).
-S stays above zero over the lock code's whole compliance at every corner, least 147.0 ps/V (tt), and each corner has
-one lock point, stable: the follower's offset, which turned S negative at the top of the compliance (below), is gone.
+`make pump-slope CORNER=C` for each corner C on commit 867f982 (cells/cp the servoed pump of
+doc/attempts/static_phase_error_mismatch-6.md, no follower, with the design inputs made again from it by make
+design-inputs on 50994ff), five runs beside the mismatch, tuning and loop benches' runs, one core each; 8.3 to 9.2
+wall minutes a run (tools/run_costs.py). S stays above zero over the lock code's whole compliance at every corner,
+least 133.5 ps/V (ff 0 C), and each corner has one lock point, stable: the follower's offset, which turned S
+negative at the top of the compliance (below), is gone. (Attempt 5's cell, the same pump with a 1-fin switch copy,
+gave least S 147.0 to 167.2 ps/V in the same runs on commit 8c7d3b0.)
 
 | corner | band / code | compliance of the code (V) | grid | least S (ps/V) | at vctl (V) | S at the top end (ps/V) | lock vctl (V) | stable / unstable lock points | pump power at lock (uW) | line passes apart (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 6 / 7 | 0.11 .. 0.51 | 15 | 147.0 | 0.424 | 162.8 | 0.369 | 1 / 0 | 111.3 | 0.06 |
-| ss_0p665v_100c | 2 / 8 | 0.11 .. 0.43 | 12 | 167.2 | 0.430 | 167.2 | 0.319 | 1 / 0 | 98.8 | 0.34 |
-| ss_0p665v_0c | 3 / 8 | 0.11 .. 0.47 | 13 | 147.5 | 0.470 | 147.5 | 0.382 | 1 / 0 | 92.4 | 0.26 |
-| ff_0p735v_0c | 11 / 8 | 0.13 .. 0.55 | 15 | 151.9 | 0.370 | 185.2 | 0.421 | 1 / 0 | 169.7 | 0.02 |
-| ff_0p735v_100c | 9 / 6 | 0.13 .. 0.53 | 15 | 161.8 | 0.444 | 205.7 | 0.368 | 1 / 0 | 161.3 | 0.06 |
+| tt_0p70v_25c | 6 / 7 | 0.13 .. 0.51 | 14 | 144.8 | 0.452 | 157.3 | 0.368 | 1 / 0 | 110.2 | 0.04 |
+| ss_0p665v_100c | 2 / 9 | 0.15 .. 0.45 | 11 | 167.6 | 0.390 | 169.2 | 0.319 | 1 / 0 | 101.9 | 0.28 |
+| ss_0p665v_0c | 3 / 9 | 0.13 .. 0.47 | 13 | 140.6 | 0.130 | 145.7 | 0.381 | 1 / 0 | 95.6 | 0.22 |
+| ff_0p735v_0c | 11 / 9 | 0.13 .. 0.55 | 15 | 133.5 | 0.460 | 184.2 | 0.419 | 1 / 0 | 173.4 | 0.02 |
+| ff_0p735v_100c | 9 / 7 | 0.13 .. 0.53 | 15 | 159.6 | 0.444 | 191.0 | 0.369 | 1 / 0 | 164.9 | 0.06 |
 
 The pump's compliance at each code of the trim table (V):
 
 | corner | code 5 | code 6 | code 7 | code 8 | code 9 | code 10 | code 11 | code 12 |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 0.13 .. 0.51 | 0.11 .. 0.51 | 0.11 .. 0.51 | 0.11 .. 0.51 | 0.11 .. 0.51 | 0.11 .. 0.51 | 0.11 .. 0.51 | 0.13 .. 0.51 |
-| ss_0p665v_100c | 0.11 .. 0.43 | 0.11 .. 0.43 | 0.11 .. 0.43 | 0.11 .. 0.43 | 0.11 .. 0.43 | 0.13 .. 0.43 | 0.13 .. 0.43 | 0.13 .. 0.43 |
-| ss_0p665v_0c | 0.13 .. 0.47 | 0.11 .. 0.49 | 0.11 .. 0.47 | 0.11 .. 0.47 | 0.11 .. 0.47 | 0.11 .. 0.47 | 0.11 .. 0.47 | 0.13 .. 0.47 |
-| ff_0p735v_0c | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 |
-| ff_0p735v_100c | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 |
+| tt_0p70v_25c | 0.11 .. 0.51 | 0.13 .. 0.51 | 0.13 .. 0.51 | 0.13 .. 0.51 | 0.13 .. 0.51 | 0.13 .. 0.51 | 0.15 .. 0.51 | 0.15 .. 0.51 |
+| ss_0p665v_100c | 0.13 .. 0.45 | 0.13 .. 0.45 | 0.13 .. 0.45 | 0.13 .. 0.45 | 0.15 .. 0.45 | 0.15 .. 0.45 | 0.15 .. 0.45 | 0.15 .. 0.45 |
+| ss_0p665v_0c | 0.11 .. 0.49 | 0.11 .. 0.49 | 0.13 .. 0.49 | 0.13 .. 0.47 | 0.13 .. 0.47 | 0.13 .. 0.47 | 0.15 .. 0.47 | 0.15 .. 0.47 |
+| ff_0p735v_0c | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.13 .. 0.55 | 0.15 .. 0.55 | 0.15 .. 0.55 | 0.15 .. 0.55 |
+| ff_0p735v_100c | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.13 .. 0.53 | 0.15 .. 0.53 | 0.15 .. 0.53 | 0.15 .. 0.53 |
 
 ## Runs on the follower pump (the cell before)
 

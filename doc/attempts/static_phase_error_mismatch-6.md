@@ -1,0 +1,68 @@
+# static_phase_error_mismatch, attempt 6: the servoed pump with a 2-fin switch copy, in cells/cp
+
+Row: the largest static phase error over the mismatch bench's 20 seeds (15 mV sigma on every transistor's
+threshold), at most 5 ps, at every corner. Before this attempt the cells (the follower pump) gave 56.85 ps at tt,
+53.79 ps at ss 100 C, 65.47 ps at ss 0 C, 63.83 ps at ff 0 C and 62.53 ps at ff 100 C (CI's run of 152c0d1), every
+seed decided; attempt 5 (the same servoed pump with a 1-fin switch copy) gave 18.32 to 51.03 ps and left cells/
+again because band_overlap fell to 3.56 % at ss 100 C.
+
+The cell: tools/pump_variants.py --attempt 60, drawn as cells/cp.sch: attempt 5's cell (variant 57) with A3's
+switch copy N131 at 2 fins (was 1). No follower and no replica: the pumping legs park on dum, a capacitor, A1
+trims the source legs until dum sits at vctl, so that the parked source and sink currents of the very legs that
+pump are equal, and A3 holds the sink legs' current flat over vctl. With the copy at 1 fin beside the 16-fin
+switches the copy dropped more than the switches, by an amount that moves with vctl, and the sink current fell 7 %
+over code 5's compliance at ss 100 C (doc/failures/cp-servo-copy-switch-compliance.md); at 2 fins it falls 2.0 %.
+
+What else changed with it:
+- meas/pump.py: every pump-currents operating point after a deck's first starts from the point before it (a
+  `.nodeset` of every net at the previous op's level, direct iteration first). Solved straight by gmin stepping, the
+  operating point at ss 0 C, code 8, 0.31 V failed from the previous transient's state and from 0 V alike
+  (doc/failures/cp-servo-op-continuation.md). The currents at tt and ff 0 C are the same to the printed digits.
+- meas/mismatch.py solves every operating point with the pump's inputs parked, as in attempt 5
+  (doc/failures/mm-servo-op-overlap.md), and the two pump faults are made again on the cell.
+- Every design input made again from the cells by `make design-inputs` on commit 50994ff (commit 867f982): the ten
+  model runs and their parameter sets, the trim table and ROM, the loop presets (tt band 6 code 7, ss 100 C band 2
+  code 9, ss 0 C band 3 code 9, ff 0 C band 11 code 9, ff 100 C band 9 code 7) and the samplers' thresholds. It
+  ran in 19.8 minutes on 8 cores.
+
+## Figures of the cell (schematic, the cells' xschem netlists, {cwire} on every net)
+Compliance, `python3 tools/pump_mc.py --pump build/v60.spice --kit-cells KIT --corner C --compliance
+5,6,7,8,9,10,11,12` (the nominal pump's currents on a 20 mV grid, meas/pump.py's compliance_range; KIT the
+cells.spice of a model bench run): ss 100 C 0.13 .. 0.45 V at codes 5 .. 8 and 0.15 .. 0.45 V at 9 .. 12; ss 0 C
+0.11 .. 0.49 V at 5 and 6 down to 0.15 .. 0.47 V at 11 and 12; tt 0.11 .. 0.51 V to 0.15 .. 0.51 V; ff 0 C
+0.13 .. 0.55 V and ff 100 C 0.13 .. 0.53 V, the low end 0.15 V at codes 10 .. 12.
+
+Loop bench (`signoff sim signoff/patap.toml loop --corner C`, make design-inputs' own runs on the presets made for
+the cell): locked at every corner.
+
+| corner | static_phase_error ps | error peak to peak ps | vctl drift mV |
+|---|---|---|---|
+| tt_0p70v_25c | 0.405 | 0.006 | 0.061 |
+| ss_0p665v_100c | 1.716 | 0.035 | 0.156 |
+| ss_0p665v_0c | 1.662 | 0.004 | 0.033 |
+| ff_0p735v_0c | 0.857 | 0.676 | 0.187 |
+| ff_0p735v_100c | 1.450 | 0.090 | 0.247 |
+
+Power at tt 2.314 mW (2.352 mW with the follower pump).
+
+Mismatch bench (`signoff sim signoff/patap.toml mismatch --corner C -j 1` on commit 867f982) and tuning bench
+(`signoff sim signoff/patap.toml tuning --corner C -j 1`, same tree):
+
+| corner | static_phase_error_mismatch ps (worst seed) | median ps | decided | tap_spacing ps | band_overlap % |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 25.65 (101) | 7.40 | 20 of 20 | 11.24 | not run here |
+| ss_0p665v_100c | 18.22 (97) | 5.98 | 20 of 20 | 13.69 | 28.02 |
+| ss_0p665v_0c | 18.32 (101) | 6.51 | 20 of 20 | 12.98 | 31.91 |
+| ff_0p735v_0c | 50.04 (199) | 5.95 | 20 of 20 | 11.98 | 73.62 |
+| ff_0p735v_100c | 24.93 (101) | 8.06 | 20 of 20 | 9.87 | not run here |
+
+Restoring slope (`make pump-slope CORNER=C`, benches/pump_slope.py, the lock code's compliance at the loop bench's
+preset band): see doc/pump-slope.md, its section on this cell.
+
+## What the figures say
+- Better than the follower pump at every corner by a factor of 1.3 (ff 0 C) to 3.6 (ss 0 C), far from 5 ps, and
+  every seed decided at every corner (attempt 5 left seed 127 undecided at ss 100 C and ff 100 C). band_overlap is
+  back above 10 % at ss 100 C (28.02 %; 35.84 % with the follower pump, whose compliance reached 0.47 V there).
+- Seed 101 sets the figure at tt, ss 0 C and ff 100 C and seed 199 at ff 0 C (its bias block starts off the
+  nominal's state there, as in attempt 5); the medians lie at 6 to 8 ps, so the spread of every seed, not one
+  outlier, keeps the row unmet.
