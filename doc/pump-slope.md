@@ -242,7 +242,46 @@ holds a second time, at 0.566 V, an unstable lock point: above it the loop drive
 run stopped there. Every corner's end values in the tables above are one-sided in the same way: the slope over
 the grid's last step.
 
-## The pump's device split at tt
+## The pump's device split at tt, on the servoed pump
+
+`make pump-sensitivity CORNER=tt_0p70v_25c PUMP_GROUPS= PFD_TAG=-v60` (benches/pfd_sensitivity.py --pump, no
+groups: benches/pump_groups_cp.json names the follower pump's devices) on commit 867f982 (cells/cp the servoed pump
+of doc/attempts/static_phase_error_mismatch-6.md), one core, 20.0 minutes (tools/run_costs.py), beside other runs.
+The same method as below: pump code 8, vctl held at 0.35 V, 4 GHz; nominal offset -0.176 ps, detector gain
+93.56 uA; each of the 118 transistors of cp with delvtrand = +15 mV alone. The root-sum-square, the first-order
+sigma of the pump's offset, is 4.70 ps (24.86 ps on the follower pump, below); A1's eight transistors give 4.63 ps
+of it, every other transistor together 0.78 ps.
+
+The 15 largest:
+
+| rank | transistor | nets (d g s) | device | shift (ps) |
+|---|---|---|---|---|
+| 1 | N104 | oa b1 vss | nmos_slvt nfin=4 l=42n | +2.0175 |
+| 2 | N96 | a1 vctl vss | nmos_rvt nfin=4 l=42n | -2.0057 |
+| 3 | N97 | oa dum vss | nmos_rvt nfin=4 l=42n | +1.8186 |
+| 4 | N99 | oa a1 vdd | pmos_slvt nfin=4 l=42n | -1.6030 |
+| 5 | N101 | b1 vctl vdd | pmos_rvt nfin=4 l=42n | +1.4736 |
+| 6 | N103 | b1 b1 vss | nmos_slvt nfin=4 l=42n | -1.4450 |
+| 7 | N98 | a1 a1 vdd | pmos_slvt nfin=4 l=42n | +1.3473 |
+| 8 | N102 | oa dum vdd | pmos_rvt nfin=4 l=42n | -1.1978 |
+| 9 | N84 | px gs1 vctl | pmos_slvt nfin=16 l=21n | -0.3421 |
+| 10 | N85 | px gs2 dum | pmos_slvt nfin=16 l=21n | +0.3101 |
+| 11 | N86 | ny gs3 vctl | nmos_slvt nfin=16 l=21n | +0.2552 |
+| 12 | N77 | gs1 up vdd | pmos_rvt nfin=8 l=21n | +0.2128 |
+| 13 | N80 | gs3 dnb vss | nmos_rvt nfin=8 l=21n | -0.2124 |
+| 14 | N79 | gs2 upb vdd | pmos_rvt nfin=8 l=21n | -0.1831 |
+| 15 | N81 | gs3 dnb vdd | pmos_rvt nfin=8 l=21n | +0.1667 |
+
+What it says: A1's offset alone is left. A1 holds dum at vctl plus its input offset, and at every turn-on both
+switch nodes px and ny (about 6 and 7 fF) move from dum to vctl, so each cycle they put about (C_px + C_ny) x Vos
+into vctl, both of one sign: 13 fF x 15 mV is about 0.2 fC, 2.1 ps at this gain, the size of each A1 transistor's
+shift. A1's loads (slvt mirrors) weigh as much as its inputs. The mismatch bench's own split at tt on the same commit
+(`make mismatch-diag CORNER=tt_0p70v_25c MM_TAG=only-B MM_ARGS="--only B"`, each seed's offsets on block B alone)
+gives the largest |e*| of 20 seeds: cp 21.33 ps (median 7.98 ps), pfd 6.16 ps (median 1.13 ps), rbias 0.88 ps and
+the line, its buffers, samplers, divider and filter together 0.89 ps: the seeds' spread is about twice the first
+order's 4.70 ps sigma, so the shift grows faster than the offsets where a seed balances far along vctl.
+
+## The pump's device split at tt, on the follower pump (the cell before)
 
 `make pump-sensitivity CORNER=tt_0p70v_25c` (benches/pfd_sensitivity.py --pump --groups benches/pump_groups_cp.json)
 on commit 9227327, the cells/cp of d403699, one core, 18.5 minutes (tools/run_costs.py). The detector of

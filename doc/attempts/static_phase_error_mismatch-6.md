@@ -66,3 +66,23 @@ preset band): see doc/pump-slope.md, its section on this cell.
 - Seed 101 sets the figure at tt, ss 0 C and ff 100 C and seed 199 at ff 0 C (its bias block starts off the
   nominal's state there, as in attempt 5); the medians lie at 6 to 8 ps, so the spread of every seed, not one
   outlier, keeps the row unmet.
+- The split at tt (doc/pump-slope.md, its section on the servoed pump's device split): first-order, every pump
+  transistor with +15 mV alone, the pump's sigma is 4.70 ps, 4.63 ps of it A1's eight transistors (1.2 to 2.0 ps
+  each), every other transistor together 0.78 ps. A1 holds dum at vctl plus its offset, and at each turn-on the
+  switch nodes px and ny (about 13 fF together) carry that offset's charge into vctl, both of one sign. The mismatch
+  bench's split at tt (each seed's offsets on one block alone, `make mismatch-diag`): cp 21.33 ps worst (median
+  7.98), pfd 6.16 ps (1.13), rbias 0.88 ps, the line and the rest 0.89 ps.
+- Next: take A1's offset out of dum - vctl (a chopped A1, its inputs and mirrors exchanged every cycle, or a servo
+  that compares the switch nodes' charge rather than two voltages), then the PFD's share.
+
+## Doubled wire loads
+`signoff sim signoff/patap.toml loop --corner C --at cwire=0.3e-15 -j 1` on commit 867f982 (the presets at 0.3 fF
+from the same make design-inputs): locked at every corner, where the follower pump did not settle at ss 100 C.
+
+| corner | static_phase_error ps | error peak to peak ps | vctl drift mV |
+|---|---|---|---|
+| tt_0p70v_25c | 0.235 | 0.037 | 0.167 |
+| ss_0p665v_100c | 0.995 | 0.015 | 0.043 |
+| ss_0p665v_0c | 0.884 | 0.069 | 0.150 |
+| ff_0p735v_0c | 1.083 | 0.661 | 0.195 |
+| ff_0p735v_100c | 0.665 | 0.477 | 0.080 |
