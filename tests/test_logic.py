@@ -464,6 +464,29 @@ def test_first_unlocked_clk_each_rule_and_order():
         checks.streak_end(tr, 0, checks.out_of_window, 0)
 
 
+def test_a_streak_running_at_the_stimulus_counts_whole():
+    """patap_lock_det's pair counts run on through a stimulus: two t8 = 0 reads just before it and 30 after complete
+    N_BAL = 32 two clk earlier than the count from the stimulus; a t4 streak and an out-of-window one likewise, in
+    both orders of the rules; a streak done before the stimulus is returned as such; from_clk after since fails."""
+    lock, long8, short4, out = 0b1110, 0b0110, 0b1100, 0b1010
+    tr = words([lock] * 50 + [long8] * 2 + [long8] * 40)        # the stimulus at clk 52, after the two
+    assert checks.first_unlocked_clk(tr, 52, 4, 32) == 52 + 32
+    assert checks.first_unlocked_clk(tr, 52, 4, 32, from_clk=10) == 52 + 30
+    assert checks.streak_end(tr, 52, lambda w: not (w >> 3) & 1, 32, 10) == 82
+    tr = words([lock] * 50 + [short4] * 5 + [short4] * 40)
+    assert checks.first_unlocked_clk(tr, 55, 4, 32, from_clk=0) == 55 + 27
+    # out of the window: 3 before and 1 after complete N_LOL = 4 at once, before a t8 streak that began earlier
+    tr = words([lock] * 20 + [long8] * 10 + [out] * 3 + [out] * 10)
+    assert checks.first_unlocked_clk(tr, 33, 4, 32, from_clk=0) == 34
+    assert checks.first_unlocked_clk(tr, 33, 4, 32) == 37
+    # a streak done before the stimulus (the line unlocked already)
+    tr = words([lock] * 5 + [out] * 6 + [lock] * 20)
+    assert checks.first_unlocked_clk(tr, 20, 4, 32, from_clk=0) == 9
+    assert checks.first_unlocked_clk(tr, 20, 4, 32) is None
+    with pytest.raises(checks.BenchError, match="after the stimulus"):
+        checks.first_unlocked_clk(tr, 20, 4, 32, from_clk=21)
+
+
 def test_mid_gap_rate_and_zero_pairing_band():
     p = synth()
     d = [p.delay(b, p.vmid_v) for b in range(16)]

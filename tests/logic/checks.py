@@ -166,14 +166,20 @@ def out_of_range_rates(params, margin=0.05, aperture_s=0.0, guard_s=2e-12, rail=
     return f_low, f_high
 
 
-def streak_end(trace, since_clk, bad, n):
-    """The first clk (after since_clk) that completes n consecutive presented sampler words (a trace record's smp:
-    t2 bit 0 .. t8 bit 3) with bad(word), or None."""
+def streak_end(trace, since_clk, bad, n, from_clk=None):
+    """The first clk that completes n consecutive presented sampler words (a trace record's smp: t2 bit 0 .. t8
+    bit 3) with bad(word), or None. The words are counted from the first record after from_clk (default since_clk):
+    patap_lock_det's counters run on through a stimulus at since_clk, from the entry into the phase in which they
+    count, so a streak that is running at since_clk completes early, and the clk returned may then lie at or before
+    since_clk (the line called unlocked before the stimulus)."""
     if not isinstance(n, int) or n < 1:
         raise BenchError(f"streak length {n!r}: a count >= 1 expected")
+    start = since_clk if from_clk is None else from_clk
+    if start > since_clk:
+        raise BenchError(f"streak from clk {start}, after the stimulus at clk {since_clk}")
     run = 0
     for r in trace:
-        if r["clk"] <= since_clk:
+        if r["clk"] <= start:
             continue
         run = run + 1 if bad(r["smp"]) else 0
         if run >= n:
@@ -186,12 +192,13 @@ def out_of_window(word):
     return not (not (word & 1) and (word >> 2) & 1)
 
 
-def first_unlocked_clk(trace, since_clk, n_lol, n_bal):
+def first_unlocked_clk(trace, since_clk, n_lol, n_bal, from_clk=None):
     """The earliest clk at which patap_ctrl's tests (doc/blocks.md, Sequence) must call the line unlocked, from the presented words: n_lol
-    consecutive words out of the window, or n_bal with t4 = 0, or n_bal with t8 = 0; None where none is complete."""
-    ends = [streak_end(trace, since_clk, out_of_window, n_lol),
-            streak_end(trace, since_clk, lambda w: not (w >> 1) & 1, n_bal),
-            streak_end(trace, since_clk, lambda w: not (w >> 3) & 1, n_bal)]
+    consecutive words out of the window, or n_bal with t4 = 0, or n_bal with t8 = 0; None where none is complete.
+    from_clk: the words counted from there (see streak_end), so that a streak running at since_clk counts whole."""
+    ends = [streak_end(trace, since_clk, out_of_window, n_lol, from_clk),
+            streak_end(trace, since_clk, lambda w: not (w >> 1) & 1, n_bal, from_clk),
+            streak_end(trace, since_clk, lambda w: not (w >> 3) & 1, n_bal, from_clk)]
     ends = [e for e in ends if e is not None]
     return min(ends) if ends else None
 

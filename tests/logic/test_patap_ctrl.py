@@ -507,8 +507,20 @@ async def change_rate(rig, f_in_hz):
     await rig.write_ctrl(C_ENABLE, wait=False)
 
 
-def first_unlocked_clk(trace, since_clk):
-    return checks.first_unlocked_clk(trace, since_clk, N_LOL, N_BAL)
+def first_unlocked_clk(trace, since_clk, from_clk=None):
+    return checks.first_unlocked_clk(trace, since_clk, N_LOL, N_BAL, from_clk)
+
+
+def locked_since(res, tag, since_clk):
+    """The clk from which the pair test's and the window's counts run into a stimulus at since_clk: STATUS's first
+    locked read of the acquisition `tag` (patap_lock_det clears its counts on entering LOCKED, one to the status
+    bound of clk before that read). Exact where the stimulus comes at least N_BAL clk later: a streak that began
+    before the read and ran to the stimulus would be N_BAL long and have been called unlocked already, which the
+    counts from the read find too."""
+    lock = res[f"{tag}lock_clk"]
+    need(since_clk - lock >= N_BAL, f"the stimulus at clk {since_clk} came under N_BAL = {N_BAL} clk after the lock "
+                                    f"at {lock}")
+    return lock
 
 
 def meta_between(rig, c0, c1):
@@ -609,8 +621,11 @@ async def case_loss_of_lock(rig, case, res, table):
     res["lol_flag_after_clk"] = rig.clk - jump_clk
     # the stated time: within N_LOL + 2 clk of N_LOL words out of the window, N_BAL + 2 of N_BAL words on one
     # side of the pair test (t4 = 0 or t8 = 0), plus the status path
-    first = first_unlocked_clk(rig.trace, jump_clk)
+    # the words counted from the lock: a streak of t8 = 0 (or t4 = 0) reads that runs at the jump counts whole, as
+    # patap_lock_det counts it
+    first = first_unlocked_clk(rig.trace, jump_clk, locked_since(res, "before_", jump_clk))
     need(first is not None, "loss of lock flagged where the samplers never called the line unlocked")
+    need(first > jump_clk, f"the samplers called the line unlocked at clk {first}, before the jump at {jump_clk}")
     limit = first + 2 + rig.status_bound_clk() + meta_between(rig, jump_clk, rig.clk)
     res["unlocked_from_clk"] = first - jump_clk
     res["lol_flag_after_unlocked_clk"] = rig.clk - first
@@ -897,8 +912,11 @@ async def case_held_offset(rig, case, res, table):
     need(rig.st()["loss_of_lock"] == 1 and rig.st()["cal_fail"] == 0,
          f"the held offset ended in a failure, not a loss of lock: {rig.st()}")
     need(rig.st()["locked"] == 0, "STATUS still says locked with loss_of_lock set")
-    first = first_unlocked_clk(rig.trace, step_clk)
-    t8_end = checks.streak_end(rig.trace, step_clk, lambda w: not (w >> 3) & 1, N_BAL)
+    since = locked_since(res, "", step_clk)       # a streak running at the step counts whole
+    first = first_unlocked_clk(rig.trace, step_clk, since)
+    t8_end = checks.streak_end(rig.trace, step_clk, lambda w: not (w >> 3) & 1, N_BAL, since)
+    need(first is not None and first > step_clk,
+         f"the samplers called the line unlocked at clk {first}, before the step at {step_clk}")
     need(first is not None and t8_end == first,
          f"the words that make the loss are not t8's: first {first}, t8's streak {t8_end}")
     # the stated time: within N_BAL + 2 clk of the first of the N_BAL words with t8 long (the line leaving the
