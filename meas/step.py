@@ -86,10 +86,19 @@ TWIN_TOL = 0.01        # before the step a run and its twin may differ by at mos
 FACTOR_DV = 0.03       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
 FACTOR_N = 8           # comparisons on each plateau: one period of the divider (tspc_div8), whose pattern moves the
                        # pump's net charge from cycle to cycle by up to 1 fC, more than K_PD x 2 FACTOR_DV x K_DL
-FACTOR_LO1, FACTOR_HI, FACTOR_LO2 = 13, 25, 37   # each plateau: the FACTOR_N comparisons from this cycle on
-FACTOR_UP, FACTOR_DN = 22, 34                    # vctl ramped up, then down, at the start of these cycles
+# Each plateau starts FACTOR_SETTLE cycles after the release (cycle 9) or after its ramp: the pump's servos (A1 on
+# dum, A3) take the pump's net charge a cycle to its new level with a time constant of about 7 cycles at the slow
+# corners after a 60 mV move of vctl (CI's run of 3f96126, ss 0.665 V 0 C: the charge moved from -2.04 to +0.63 fC a
+# cycle over the 11 cycles after the down ramp, by 0.44 to 0.14 fC a cycle), and plateaus 3 and 4 cycles after their
+# ramps read K_PD < 0 at both ss corners there; 28 cycles is 4 time constants.
+FACTOR_SETTLE = 28
+FACTOR_LO1 = 9 + FACTOR_SETTLE                                 # each plateau: the FACTOR_N comparisons from this
+FACTOR_UP = FACTOR_LO1 + FACTOR_N + 1                          # cycle on; vctl ramped up, then down, at the start
+FACTOR_HI = FACTOR_UP + FACTOR_SETTLE                          # of FACTOR_UP and FACTOR_DN
+FACTOR_DN = FACTOR_HI + FACTOR_N + 1
+FACTOR_LO2 = FACTOR_DN + FACTOR_SETTLE
 FACTOR_RAMP = 0.2      # periods of each ramp (the line's delay follows within about 3 periods)
-FACTOR_CYCLES = 46     # the loop-factor deck's length
+FACTOR_CYCLES = FACTOR_LO2 + FACTOR_N + 1     # the loop-factor deck's length (120 cycles; 46 before)
 HI, LO = 0.9, 0.1
 PREF_LOAD_F = 20e-15   # the lanes' load on phb0, which the deck's pref carries too (unscaled, outside the IP)
 ALIGN_CYCLES = 16      # the alignment deck's length: vctl forced from the first period, the bias up by cycle 9 at

@@ -5,8 +5,9 @@ forwarded clock, 4 GHz (rated 3.2 to 4.8 GHz), and gives eight phases 45 degrees
 transistor level on the ASAP7 predictive FinFET kit, from 0.7 V +-5 % and 0 to 100 C. Its delay line is tuned by
 capacitance: each of its eight differential current-starved stages has a delay of ln2 * R_eff * C_eff, set by a
 binary switched-capacitor band load and a MOS-capacitor fine tune on vctl. A static-CMOS PFD whose reset is delayed
-by its own three-gate loop (an up/down overlap against a dead zone) drives a matched current-steering charge pump
-with a trimmed current into a capacitor filter, a first-order loop. A replica bias sets the stages' starving; TSPC
+by its own three-gate loop (an up/down overlap against a dead zone) drives a current-steering charge pump
+with a trimmed current, whose up/down match a servo on its own parked charge holds, into a capacitor filter, a
+first-order loop. A replica bias sets the stages' starving; TSPC
 samplers on alternate taps steer the band search and flag a false lock; a TSPC divide-by-8 clocks the control
 logic (patap_ctrl, SystemVerilog: start-up, band search, pump trim, lock detection, registers on the host's clock). The loop is
 designed with a sampled z-domain model in Python (model/). This is a pre-layout design on predictive models.
@@ -104,40 +105,34 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit 6fd5e65 (the same as its run of 152c0d1, on the same circuits) unless a line names
-another run:
+those of CI's run of commit 3f96126 unless a line names another run:
 
-- spec:model_agreement: model and transistors differ by 27.8 to 41.7 % on the 10 ps step (20 % allowed), lower
-  bounds at three corners: the transistors' static error moves with vctl, which the model's one detector offset
-  leaves out; three attempts recorded.
-- spec:tap_spacing: 9.9 to 13.9 ps against 6 ps at every corner (13.9 at ss 0 C since the mismatch bench starts
-  there on the loop bench's preset band): the random spread of the phase buffers' first inverters and of the line's
-  single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 53.8 to 65.5 ps against 5 ps under mismatch, set by the pump's follower and
-  its legs; attempt 5 (the follower gone, a servo on the legs' parked charge with wider trims, in cells/cp with its
-  design inputs) gave 18.3 to 26.2 ps at four corners and 51.0 ps at ff 0 C (CI's run of b83b8be),
-  but broke band_overlap at ss 100 C (3.56 %), so it left the cells again.
-- spec:model_agreement_decided: the step bench's agree_pct is a lower bound at tt, ss 0 C and ff 100 C.
-- doubled_wire_load_run: with every wire load doubled, lock_corners fails at ss 100 C (still settling at 44 ns),
-  the mismatch bench leaves seeds undecided at three corners and the logic bench fails one case of 56 (make wire2x
-  on 2c6c7af); four follower attempts; attempt 5's pump locked at every corner with doubled loads.
-- bench_cost: a whole signoff run takes 270.0 core-minutes (267.8 in the run of 152c0d1; the reversed-pump fault
-  reruns the loop at five corners), its four faults' runs among them, against an aim of about 200; three attempts
-  recorded.
-- ci_time: CI takes 48.3 minutes (50.0 in the run of 152c0d1) against an aim of 30 on 8 cores; three attempts
-  recorded.
-- supply_ripple_transistors: the ripple row stands on the model's formula, which transistor runs confirm at tt and
-  ss 0 C but not at ff 100 C (4.39 ps on transistors against the model's 0.79 ps: make ripple on the cells of
-  5aeb164, doc/ripple.md).
-- lock_point_room: two cold-start lock points lie too near their pump code's compliance and run to the rail under
-  the ripple on transistors.
+- spec:model_agreement: model and transistors differ by 41.2 to 89.0 % on the 10 ps step at four corners
+  (20 % allowed; 18.8 % at tt, met), every figure decided, in the step bench's runs on this tree: the
+  transistors' static error moves with vctl, and the servoed pump's balance settles over some cycles after a move of
+  vctl, both of which the model's one detector offset and first-order loop leave out; three attempts recorded.
+- spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
+  inverters and of the line's single-ended taps against their edges; three attempts recorded.
+- spec:static_phase_error_mismatch: 18.2 to 50.0 ps against 5 ps under mismatch (53.8 to 65.5 ps with the
+  follower pump before), every seed decided; attempt 6, the servoed pump without a follower, is in cells/cp with its
+  design inputs. A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left.
+- doubled_wire_load_run: with every wire load doubled on the follower pump lock_corners failed at ss 100 C and the
+  mismatch bench left seeds undecided (make wire2x on 2c6c7af); the servoed pump's loop locks at every corner at
+  0.3 fF (loop bench runs on 867f982), and make wire2x has not been run on it.
+- bench_cost: a whole signoff run took 221.1 core-minutes in CI's run of 3f96126, its four faults' runs among them (the
+  step bench's runs at the ss corners stopped early there), against an aim of
+  about 200; three attempts recorded.
+- ci_time: CI took 45.5 minutes against an aim of 30 on 8 cores; three attempts recorded.
+- supply_ripple_transistors: the ripple row stands on the model's formula; the transistor runs that tested it (make
+  ripple, doc/ripple.md) were of the follower pump, which gave 4.39 ps at ff 100 C, and have not been made on the
+  servoed pump.
+- lock_point_room: the lock points' room to their code's compliance under the ripple is positive at every corner
+  now (least 2.5 mV at ss 0 C, in the model) and the restoring slope stays above zero over the whole compliance,
+  but temperature drift after the search is not measured.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
-- attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells; attempt 4
-  reached them and was measured at tt only; attempt 5 reached them, was measured at every corner and left again.
-- restoring_slope: the loop's restoring slope turns negative at the top of the pump's compliance at both fast
-  corners (-82.9 and -250.2 ps/V), through the follower's offset (make pump-slope, doc/pump-slope.md); attempt 5's
-  pump kept it above 147 ps/V at every corner.
+- attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells, attempt 4
+  was measured at tt only and attempt 5 left the cells again; attempt 6 is in them.
 
 ## What a sign-off costs
 
