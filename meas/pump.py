@@ -40,7 +40,7 @@ PUMP_CELLS = ("pfd", "cp", "rbias", "BUFx4_ASAP7_75t_R")
 
 COMPLIANCE_GRID = tuple(round(0.05 + 0.01 * k, 3) for k in range(61))   # 0.05 V .. 0.65 V
 SHIFTS_S = (-10e-12, -3e-12, 0.0, 3e-12, 10e-12)
-SETTLE_CYCLES = 16       # cycles before the charge is taken (the pump's bias, replica loop and follower settle)
+SETTLE_CYCLES = 16       # cycles before the charge is taken (the pump's bias and servos settle)
 MEAS_CYCLES = 8          # cycles over which the charge is integrated
 EDGE_S = 15e-12          # edges of the pulse sources that feed the kit buffers
 SOURCE_OHM = 100         # source impedance into the kit buffers

@@ -40,27 +40,27 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of 6fd5e65 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of 3dc75ed (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 43.12 | 42.41 | 44.31 | 47 | 43.8 | schematic |
-| static_phase_error | <= 5 ps | 0.0067 | 2.845 | 1.874 | 2.102 | 2.565 | schematic |
-| power | <= 5 mW | 2.352 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.352 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.874 | 1.233 | 1.326 | 2.842 | 2.591 | schematic |
-| range_high | >= 4.8 GHz | 8.268 | 5.985 | 6.789 | 10.17 | 9.398 | schematic |
-| band_overlap | >= 10 % | 54.52 | 35.84 | 43.44 | 71.86 | 71.49 | schematic |
-| bandwidth_low | >= 15 MHz | 17.6 | 21.02 | 17.51 | 21.68 | 20.69 | model |
-| bandwidth_high | <= 45 MHz | 32.94 | 35.38 | 33.51 | 35.13 | 36.62 | model |
-| supply_ripple_jitter | <= 3 ps | 2.004 | 1.902 | 2.579 | 1.139 | 1.056 | model |
+| lock_start | >= 25 ps | 46.07 | 44.86 | 47.34 | 51.23 | 49.03 | schematic |
+| static_phase_error | <= 5 ps | 0.4049 | 1.716 | 1.662 | 0.8565 | 1.45 | schematic |
+| power | <= 5 mW | 2.314 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.314 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.905 | 1.243 | 1.34 | 2.816 | 2.565 | schematic |
+| range_high | >= 4.8 GHz | 8.155 | 5.985 | 6.699 | 10.17 | 9.097 | schematic |
+| band_overlap | >= 10 % | 45.83 | 28.02 | 31.91 | 73.62 | 71.55 | schematic |
+| bandwidth_low | >= 15 MHz | 20.2 | 23.16 | 17.14 | 20.04 | 20.86 | model |
+| bandwidth_high | <= 45 MHz | 34.52 | 34.67 | 32.2 | 32.38 | 34.43 | model |
+| supply_ripple_jitter | <= 3 ps | 1.811 | 1.813 | 2.442 | 1.294 | 1.111 | model |
 | cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
-| random_jitter | <= 1 ps (stretch) | 0.2969 | 0.3515 | 0.3937 | 0.2178 | 0.3032 | model |
-| model_agreement | <= 20 % | 33.84 | 27.75 | 31.14 | 41.74 | 36.01 | model and schematic |
-| tap_spacing | <= 6 ps | 11.24 | 13.69 | 13.88 | 11.98 | 9.869 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 56.85 | 53.79 | 65.47 | 63.83 | 62.53 | schematic |
+| random_jitter | <= 1 ps (stretch) | 0.3026 | 0.3519 | 0.2915 | 0.2135 | 0.2941 | model |
+| model_agreement | <= 20 % | 18.76 | 51.09 | 89.02 | 67.89 | 41.21 | model and schematic |
+| tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 25.65 | 18.22 | 18.32 | 50.04 | 24.93 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -69,13 +69,13 @@ Made by CI's run of 6fd5e65 (`bash .ci/run` on a clean clone with ../shared besi
 | logic_lock_time | <= 2 us | 0.4275 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
 | flow_drc | <= 0 | 0 |  |  |  |  | layout |
-| flow_setup_slow | >= 0 ns | 0.7876 |  |  |  |  | layout |
-| flow_hold_slow | >= 0 ns | 0.0831 |  |  |  |  | layout |
-| flow_setup_fast | >= 0 ns | 1.093 |  |  |  |  | layout |
-| flow_hold_fast | >= 0 ns | 0.0385 |  |  |  |  | layout |
+| flow_setup_slow | >= 0 ns | 0.7994 |  |  |  |  | layout |
+| flow_hold_slow | >= 0 ns | 0.0825 |  |  |  |  | layout |
+| flow_setup_fast | >= 0 ns | 1.089 |  |  |  |  | layout |
+| flow_hold_fast | >= 0 ns | 0.0347 |  |  |  |  | layout |
 | flow_derate | >= 5 % | 5 |  |  |  |  | layout |
 | flow_period | <= 1.6667 ns | 1.6667 |  |  |  |  | layout |
-| model_agreement_decided | <= 0 (project's row) | 1 | 0 | 1 | 0 | 1 | model and schematic |
+| model_agreement_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | model and schematic |
 | static_phase_error_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
 <!-- end of the results table -->
 
@@ -105,10 +105,10 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit 3f96126 unless a line names another run:
+those of CI's run of commit 3dc75ed unless a line names another run:
 
 - spec:model_agreement: model and transistors differ by 41.2 to 89.0 % on the 10 ps step at four corners
-  (20 % allowed; 18.8 % at tt, met), every figure decided, in the step bench's runs on this tree: the
+  (20 % allowed; 18.8 % at tt, met), every figure decided: the
   transistors' static error moves with vctl, and the servoed pump's balance settles over some cycles after a move of
   vctl, both of which the model's one detector offset and first-order loop leave out; three attempts recorded.
 - spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
@@ -116,13 +116,13 @@ those of CI's run of commit 3f96126 unless a line names another run:
 - spec:static_phase_error_mismatch: 18.2 to 50.0 ps against 5 ps under mismatch (53.8 to 65.5 ps with the
   follower pump before), every seed decided; attempt 6, the servoed pump without a follower, is in cells/cp with its
   design inputs. A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left.
-- doubled_wire_load_run: with every wire load doubled on the follower pump lock_corners failed at ss 100 C and the
-  mismatch bench left seeds undecided (make wire2x on 2c6c7af); the servoed pump's loop locks at every corner at
-  0.3 fF (loop bench runs on 867f982), and make wire2x has not been run on it.
-- bench_cost: a whole signoff run took 221.1 core-minutes in CI's run of 3f96126, its four faults' runs among them (the
-  step bench's runs at the ss corners stopped early there), against an aim of
+- doubled_wire_load_run: with every wire load doubled (make wire2x on 3dc75ed) lock_corners holds at every corner
+  and the mismatch bench decides every seed, but the logic bench fails one case of 56 (zero_pairing at 4.0 GHz on
+  band 4, as on the follower pump's doubled run) and model_agreement misses at tt too (doc/wire2x.md).
+- bench_cost: a whole signoff run takes 248.5 core-minutes, its four faults' runs among them, against an aim of
   about 200; three attempts recorded.
-- ci_time: CI took 45.5 minutes against an aim of 30 on 8 cores; three attempts recorded.
+- ci_time: CI took 62.7 minutes with make wire2x beside it (45.5 in the run of 3f96126, whose step bench stopped
+  early at two corners) against an aim of 30 on 8 cores; three attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula; the transistor runs that tested it (make
   ripple, doc/ripple.md) were of the follower pump, which gave 4.39 ps at ff 100 C, and have not been made on the
   servoed pump.
@@ -136,46 +136,42 @@ those of CI's run of commit 3f96126 unless a line names another run:
 
 ## What a sign-off costs
 
-CI's run of commit 6fd5e65 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
-took 48.3 minutes (2896 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 47.8 minutes of wall (the
-report's spec check 1771 s, then its fault check 1096 s) and 270.0 core-minutes (aim: about 200), the tests 5.9
-minutes beside it (1183 passed, 2 listed misses). The machine was not idle for all of it: block runs of
-tools/pump_mc.py (up to five of one core each, some 15 minutes) ran during its rows. The rows took 29.5
-minutes of wall, then the four planted faults, each caught, 18.3 minutes. Each fault's runs, by the span of their
-run folders (`python3 tools/run_costs.py` on faults/NAME/run):
+CI's run of commit 3dc75ed (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
+took 62.7 minutes (3761 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 62.3 minutes of wall (the
+report's spec check 2503 s, then its fault check 1231 s) and 248.5 core-minutes (aim: about 200), the tests 7.4
+minutes beside it (1185 passed, 2 listed misses). The machine was not idle: make wire2x (four runs of one core at a
+time) and one transistor ripple run (one core) ran beside the whole of it, so its wall times are long; CI's run of
+3f96126 the same day, with one core beside its first 8 minutes only, took 45.5 minutes (221.1 core-minutes), but its
+step bench stopped early at the two ss corners (a failure since repaired: the loop-factor deck now lasts 120 cycles,
+46 before, doc/failures/step-factor-plateaus-servo-settle.md). Each fault's runs in the run of 3dc75ed, by the span
+of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners | bandwidth_low, 10.548 MHz at tt | 31.0 |
-| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 48.3 to 58.1 ps | 24.8 |
-| flow_no_derate | flow | flow_derate, 0 % | 5.3 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 5.9 |
-
-The reversed-pump fault is now judged by static_phase_error, at five corners, where it was lock_typical at tt alone
-in the run before: the lock test reads no limit of the static error any more, and the loop that the fault leaves rests
-at the end of vctl's range with its taps in order and still, which the lock test alone passes. That adds four loop
-runs, about 21 minutes of one core, to a whole run.
+| cp_trim_bits_swapped | model, five corners | bandwidth_low, 9.044 MHz at ss 0 C (under 15 MHz at every corner) | 35.3 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 58.0 ps | 30.0 |
+| flow_no_derate | flow | flow_derate, 0 % | 6.1 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 6.5 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 4.7 | 4.7 |
-| logic |  |  |  |  | 4.6 | 4.6 |
-| loop | 6.0 | 6.0 | 5.8 | 5.7 | 5.8 | 29.2 |
-| mismatch | 10.7 | 9.6 | 9.5 | 8.4 | 11.0 | 49.2 |
-| model | 7.1 | 7.2 | 7.2 | 7.0 | 7.7 | 36.1 |
-| step | 13.3 | 10.7 | 14.6 | 12.1 | 14.1 | 64.7 |
-| tuning | 3.0 | 2.8 | 3.0 | 3.2 | 2.6 | 14.6 |
-| all |  |  |  |  |  | 203.0 |
+| flow |  |  |  |  | 6.2 | 6.2 |
+| logic |  |  |  |  | 6.2 | 6.2 |
+| loop | 7.7 | 7.6 | 7.6 | 7.4 | 7.8 | 38.0 |
+| mismatch | 16.8 | 11.0 | 8.9 | 7.8 | 13.1 | 57.5 |
+| model | 9.9 | 9.6 | 9.6 | 9.5 | 9.6 | 48.1 |
+| step | 19.8 | 18.2 | 24.7 | 19.0 | 19.9 | 101.5 |
+| tuning | 3.4 | 3.1 | 4.3 | 4.1 | 3.6 | 18.6 |
+| all |  |  |  |  |  | 276.1 |
 
-The circuits are those of CI's run of e5559a8 (44.1 minutes, 230.3 core-minutes, the rows 27.8 minutes and the
-faults 16.0), whose benches differ from these by the mismatch bench's start band at ss 0 C (4, the loop bench's
-preset, where it was 3) and its longer rerun of a seed whose spacings had not settled, and by the fault's row
-above. A whole run's cost moves by about 10 % between two runs on one machine (CI's runs of 8c35518 and e5559a8,
-209.2 and 230.3 core-minutes, the same tree), so a cut is compared with the bench before it on one machine, side by
-side (doc/costs/).
+The step bench's loop-factor deck grew from 46 to 120 cycles, about 3.5 minutes of one core a corner: the servoed
+pump's balance settles over about 7 cycles after each move of vctl, and the deck's plateaus now start 28 cycles
+after their ramps. A whole run's cost moves by about 10 % between two runs on one machine (CI's runs of 8c35518 and
+e5559a8, 209.2 and 230.3 core-minutes, the same tree), so a cut is compared with the bench before it on one machine,
+side by side (doc/costs/).
 
 The runs before, and what each bench measures for its cost: the datasheet's last section, doc/costs/ and
 doc/attempts/bench_cost-1.md .. -3.md.

@@ -1,35 +1,36 @@
 <!-- Hand-written notes on how the figures were made and on the runs before; tools/datasheet.py includes this file whole (less this line) in doc/datasheet.md, under 'How the figures were made'. -->
 ### The results, row by row
 
-The doubled-load report doc/wire2x.md is generated from CI's run of 6059897 and the doubled run of its circuits: the loop bench's ff 100 C preset has since moved to band 9 / code 7, so its figures there at 0.15 fF are those of the runs since: lock_start 43.8 ps, was 58.74; static_phase_error 2.565 ps, was 1.615; and the doubled run's presets at ss 0 C and ff 0 C have moved too, not run since.
+The doubled-load report doc/wire2x.md is generated from CI's run of 3dc75ed and the doubled run of the same commit (make wire2x on 3dc75ed, every bench in it).
 
-Missed, and on `signoff/pending` with their reasons: model_agreement at every corner (lower bounds at tt, ss 0 C
-and ff 100 C, agree_bound = 1; what is left is the transistors' static error moving with vctl, which the model's one
-detector offset leaves out; three attempts recorded), tap_spacing at every corner (three attempts recorded),
-static_phase_error_mismatch at every corner (53.8 to 66.8 ps, every seed decided, set by the pump's offsets; three
-pump attempts at block level recorded, none in the cells; closed loops of three seeds at tt, ss 0 C and ff 0 C agree
-with the bench within 0.26, 0.32 and 0.86 ps: doc/mismatch-static-error.md). The stretch row random_jitter is not
-built. The project's row model_agreement_decided fails where model_agreement's
-figure is a lower bound.
+Missed, and on `signoff/pending` with their reasons: model_agreement at four corners (41.2 to 89.0 %, every figure
+decided, met at tt with 18.8 %: the servoed pump's balance settles over some cycles after a move of vctl, and the
+transistors' static error moves with vctl, both of which the model's first-order loop and one detector offset leave
+out; three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch
+at every corner (18.2 to 50.0 ps, every seed decided: attempt 6, the servoed pump without a follower, in the cells;
+53.8 to 65.5 ps with the follower pump before; A1's offset, carried into vctl by the switch nodes at each turn-on,
+sets most of what is left, doc/pump-slope.md; six attempts recorded). The project's row model_agreement_decided
+fails where model_agreement's figure is a lower bound; it is met at every corner now.
 
-The row supply_ripple_jitter is met on the model at every corner, but transistor ripple runs confirm the model only
-at tt and ss 0 C (within 10 %): at ff 100 C the closed loop on transistors gives 4.39 ps against the model's 0.79 ps
-and the limit's 3 ps, because the model's formula leaves out the detector's offset against vctl and the input
-stage on vctl; and the cold starts' lock points at tt 3.2 GHz and ss 100 C 4.4 GHz, which the model puts 18 and
-2 mV under the pump's compliance top, run away to the pump's rail on transistors under the ripple (doc/ripple.md;
-signoff/pending: supply_ripple_transistors, lock_point_room).
+The row supply_ripple_jitter is met on the model at every corner (1.11 to 2.44 ps). The transistor ripple runs that
+tested the model's formula were of the follower pump (doc/ripple.md): they confirmed it within 10 % at tt and
+ss 0 C, gave 4.39 ps at ff 100 C against the model's 0.79 ps and the limit's 3 ps (the formula left out the
+detector's offset against vctl and the input stage on vctl), and two cold-start lock points ran to the pump's rail
+under the ripple, past the top of a compliance where that pump's restoring slope turned negative. On the servoed
+pump the restoring slope stays above zero over every lock code's whole compliance (least 133.5 ps/V,
+doc/pump-slope.md) and the model puts every cold start's lock point inside its compliance with the ripple (least room
+2.5 mV at ss 0 C); the transistor ripple runs have not been repeated on it (signoff/pending:
+supply_ripple_transistors, lock_point_room).
 
-With every wire load doubled (doc/wire2x.md, from CI's run of 6059897 and the doubled run of the same circuits in two
-parts, every bench in it): lock_corners fails at ss 0.665 V 100 C and ss 0.665 V 0 C, where the lock points lie at
-0.42 to 0.46 V and the pump's dum follower's offset weakens the restoring force, so the runs have not settled by
-44 ns (doc/failures/wire2x-ss100c-lock-after-refpath.md, wire2x-ss0c-lock-near-follower-offset.md; four attempts
-at the follower recorded, doc/attempts/lock_corners_wire2x-1.md .. -4.md); the mismatch bench leaves one or two
-seeds undecided at tt, ff 0 C and ff 100 C there (static_phase_error_mismatch_decided). The other rows' margins at
-both loads are in that file.
+With every wire load doubled (doc/wire2x.md): lock_corners holds at every corner (static error 0.235 to 1.083 ps,
+where the follower pump's loop had not settled by 44 ns at ss 100 C) and the mismatch bench decides every seed
+(static_phase_error_mismatch 14.6 to 45.5 ps); the logic bench fails one case of 56 with the tt block measurements at
+doubled loads (zero_pairing at 4.0 GHz on band 4, as on the follower pump's doubled run), and model_agreement misses
+at tt too (49.1 %). The other rows' margins at both loads are in that file.
 
 The flow's rows are met on the control logic's routed block (source 'layout': the kit's stock OpenROAD flow,
 timed on the kit's slow and fast logic libraries with the extracted wires and the 5 % derate; doc/blocks.md,
-Layout), the least margin the fast corner's hold slack, 38.5 ps.
+Layout), the least margin the fast corner's hold slack, 34.7 ps.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their reasons (CI
 prints that list); the rows missed after three recorded attempts have them in `doc/attempts/`. Every figure above
@@ -38,6 +39,15 @@ transistor; no layout) or from the loop model on block measurements of the schem
 
 
 ### What a sign-off cost, run by run
+
+CI's run of commit 3dc75ed (the servoed pump in cells/cp, the loop-factor deck of 120 cycles; `bash .ci/run` on a
+clean clone with ../shared beside it and an empty HOME, 8 cores) took 62.7 minutes and ended in SIGNOFF OPEN, the
+four planted faults caught (faults: 4 of 4, 20.5 minutes); its `signoff run` took 62.3 minutes and 248.5
+core-minutes; 1185 tests passed and 2 listed misses in 7.4 minutes beside it. make wire2x (on 4 cores) and one
+transistor ripple run ran beside the whole of it. CI's run of 3f96126 earlier the same day (the same cells and
+design inputs, the loop-factor deck of 46 cycles) took 45.5 minutes and 221.1 core-minutes and ended in SIGNOFF FAIL
+(logic_bench and, through it, the logic's fault; the step bench stopped at the ss corners): the repairs are in
+doc/failures/logic-loss-streak-before-jump.md and step-factor-plateaus-servo-settle.md.
 
 The final run: CI's run of commit 0051b27 (`bash .ci/run` on a clean clone with ../shared beside it and an empty
 HOME, 8 cores; its tree that of 1ac46a4 but for the README, signoff/pending, tools/results_table.py and its tests)

@@ -3,20 +3,20 @@
 
 The loop bench's circuit (benches/loop.sp: the closed loop at 4 GHz from its preset codes) at tt_0p70v_25c, each block group of patap_top on its own supply source (a generated copy of spice/patap_top.spice in which only each instance's vdd pin is renamed to its group's supply), each group's power averaged over the loop bench's window for power_mw (34 to 44 ns, the last 40 cycles, locked). Source: schematic (the leaf cells' xschem netlists). The kit buffers that drive the clock and the iref source are on the bench's own supply, as in the loop bench, and are not counted.
 
-Run: make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_blocks --corner tt_0p70v_25c) on commit bd22141.
+Run: make power-blocks (signoff sim build/power_blocks/power_blocks.toml power_blocks --corner tt_0p70v_25c) on commit 3dc75ed.
 
 | block group | power (mW) | share |
 |---|---|---|
-| delay line: input stage, eight stages, dummy, reference stage and its dummy | 0.8729 | 37.1 % |
-| phase buffers | 1.13 | 48.1 % |
-| samplers and sampler loads | 0.06698 | 2.8 % |
-| phase-frequency detector | 0.07176 | 3.1 % |
-| charge pump | 0.1463 | 6.2 % |
-| loop filter | -7.049e-09 | -0.0 % |
-| replica bias | 0.04297 | 1.8 % |
+| delay line: input stage, eight stages, dummy, reference stage and its dummy | 0.8728 | 37.7 % |
+| phase buffers | 1.13 | 48.9 % |
+| samplers and sampler loads | 0.067 | 2.9 % |
+| phase-frequency detector | 0.07179 | 3.1 % |
+| charge pump | 0.1081 | 4.7 % |
+| loop filter | 1.396e-08 | 0.0 % |
+| replica bias | 0.04297 | 1.9 % |
 | divider and its clock-input load on ck_n | 0.0205 | 0.9 % |
-| sum | 2.352 | 100 % |
+| sum | 2.314 | 100 % |
 
 Left on the macro's own vdd port: 0 mW (no instance is on it).
 
-The loop bench's power_mw at tt_0p70v_25c (the row power) in CI's run of 152c0d1 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores): 2.352 mW; the groups' sum differs from it by +4.19e-06 mW (+0.00 %).
+The loop bench's power_mw at tt_0p70v_25c (the row power) in CI's run of 3dc75ed (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`): 2.314 mW; the groups' sum differs from it by +3.91e-06 mW (+0.00 %).

@@ -86,3 +86,34 @@ from the same make design-inputs): locked at every corner, where the follower pu
 | ss_0p665v_0c | 0.884 | 0.069 | 0.150 |
 | ff_0p735v_0c | 1.083 | 0.661 | 0.195 |
 | ff_0p735v_100c | 0.665 | 0.477 | 0.080 |
+
+## CI's run of 3f96126
+`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores (the cell and the design inputs
+made from it; one core of `make pump-sensitivity` beside its first 8 minutes). It ended in SIGNOFF FAIL, on two
+things that this cell brought out in benches, both since repaired: the logic bench's loss-of-lock case read the
+pump's reaction 2 clk early, where a t8 streak ran into the rate jump (logic_bench 1, met before;
+doc/failures/logic-loss-streak-before-jump.md), and the step bench's loop-factor deck read K_PD < 0 at both ss
+corners while the pump's servos settled, so model_agreement had no figure there
+(doc/failures/step-factor-plateaus-servo-settle.md). The rows that the cell moves:
+
+| corner | static_phase_error_mismatch ps (seed) | undecided | tap_spacing ps | static_phase_error ps | band_overlap % | bandwidth_low / high MHz | supply_ripple_jitter ps | random_jitter ps |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 25.65 (101) | 0 | 11.24 | 0.405 | 45.83 | 20.20 / 34.52 | 1.811 | 0.303 |
+| ss_0p665v_100c | 18.22 (97) | 0 | 13.69 | 1.716 | 28.02 | 23.16 / 34.67 | 1.813 | 0.352 |
+| ss_0p665v_0c | 18.32 (101) | 0 | 12.98 | 1.662 | 31.91 | 17.14 / 32.20 | 2.442 | 0.292 |
+| ff_0p735v_0c | 50.04 (199) | 0 | 11.98 | 0.857 | 73.62 | 20.04 / 32.38 | 1.294 | 0.214 |
+| ff_0p735v_100c | 24.93 (101) | 0 | 9.87 | 1.450 | 71.55 | 20.86 / 34.43 | 1.111 | 0.294 |
+
+Every loop locked (lock_corners), power at tt 2.314 mW (2.352 mW with the follower pump), and the pump's two planted
+faults were caught at every corner: the trim bits swapped by bandwidth_low (9.04 to 12.22 MHz), the steering
+reversed by static_phase_error (49.62 to 57.95 ps). Against the follower pump (CI's run of 152c0d1): band_overlap
+lower at tt and both ss corners, about the same at the fast ones, and above 10 % (28.02 against 35.84 % at ss 100 C,
+its least); bandwidth_low higher at tt, ss 100 C and ff 100 C and lower at ss 0 C (17.14 against 17.51 MHz, its
+least) and ff 0 C (20.04 against 21.68); bandwidth_high 32.20 to 34.67 MHz against 32.94 to 36.62;
+supply_ripple_jitter lower at tt and both ss corners (2.442 against 2.579 ps at ss 0 C, its worst) and higher at ff
+0 C (1.294 against 1.139) and ff 100 C (1.111 against 1.056); random_jitter within 0.01 ps but at ss 0 C (0.292
+against 0.394 ps); tap_spacing the same; power 1.6 % lower. model_agreement, in the step bench's runs with the
+repaired factor deck (`signoff sim signoff/patap.toml step --corner C -j 1` on commit 3dc75ed's tree): 18.76 % at tt
+(met), 51.09 % at ss 100 C, 89.02 % at ss 0 C, 67.89 % at ff 0 C and 41.21 % at ff 100 C, every figure decided (the
+follower pump: 27.75 to 41.74 %, three of them lower bounds): the servoed pump's balance settles over some cycles
+after each move of vctl, a second pole that the model's first-order loop leaves out.
