@@ -123,9 +123,9 @@ those of CI's run of commit 3dc75ed unless a line names another run:
   about 200; three attempts recorded.
 - ci_time: CI took 62.7 minutes with make wire2x beside it (45.5 in the run of 3f96126, whose step bench stopped
   early at two corners) against an aim of 30 on 8 cores; three attempts recorded.
-- supply_ripple_transistors: the ripple row stands on the model's formula; the transistor runs that tested it (make
-  ripple, doc/ripple.md) were of the follower pump, which gave 4.39 ps at ff 100 C, and have not been made on the
-  servoed pump.
+- supply_ripple_transistors: the ripple row stands on the model's formula; on transistors (make ripple,
+  doc/ripple.md) the servoed pump gives 1.37 ps at ff 100 C (4.39 ps with the follower pump), inside 3 ps but twice
+  the formula's figure there, and the other corners' runs have not been made on it.
 - lock_point_room: the lock points' room to their code's compliance under the ripple is positive at every corner
   now (least 2.5 mV at ss 0 C, in the model) and the restoring slope stays above zero over the whole compliance,
   but temperature drift after the search is not measured.

@@ -19,7 +19,8 @@ detector's offset against vctl and the input stage on vctl), and two cold-start 
 under the ripple, past the top of a compliance where that pump's restoring slope turned negative. On the servoed
 pump the restoring slope stays above zero over every lock code's whole compliance (least 133.5 ps/V,
 doc/pump-slope.md) and the model puts every cold start's lock point inside its compliance with the ripple (least room
-2.5 mV at ss 0 C); the transistor ripple runs have not been repeated on it (signoff/pending:
+2.5 mV at ss 0 C); on transistors it gives 1.37 ps at ff 100 C (1.70 ps raw pk-pk), inside 3 ps but twice the
+formula's 0.64 ps there, and the other corners' ripple runs have not been repeated on it (signoff/pending:
 supply_ripple_transistors, lock_point_room).
 
 With every wire load doubled (doc/wire2x.md): lock_corners holds at every corner (static error 0.235 to 1.083 ps,

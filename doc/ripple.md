@@ -122,3 +122,18 @@ The transistors' lock vctl differs from the model's (at 4 GHz it lies 13 to 35 m
 the period, with the samplers' aperture on either side, so a lock point may lie up to about 70 mV above vmid; with
 vmid at 3/5 vdd that reaches the compliance's top at tt and ss 100 C. Not repaired here (signoff/pending:
 lock_point_room).
+
+## On the servoed pump, at ff 100 C
+
+`make ripple RIPPLE_CORNERS="ff_0p735v_100c ss_0p665v_0c tt_0p70v_25c"` on the tree of commit 2e6b0cf (its cells, decks
+and design inputs those of 3dc75ed; cells/cp the servoed pump
+of doc/attempts/static_phase_error_mismatch-6.md, no follower; the deck's preset the loop bench's, band 9 / code 7;
+34.6 minutes of wall beside the step bench's runs and CI's run of 3dc75ed); the tt and ss 0 C runs were stopped at their start to keep
+cores for CI and were not made. `python3 benches/ripple_post.py --dir
+build/signoff/ripple-ff_0p735v_100c/spec/ripple/ff_0p735v_100c --params tests/cases/params_ff_0p735v_100c.json`
+(the parameter sets of make design-inputs on 50994ff): at the last tap 1.373 ps fitted (the fundamental) and
+1.700 ps raw pk-pk for the 20 mVpp, against 4.386 ps with the follower pump at the same corner and the
+specification's 3 ps; the loop stayed locked (taps in order every cycle, vctl 0.339 to 0.370 V inside code 7's
+compliance 0.13 .. 0.53 V, static error 1.303 ps). The model's formula gives 0.643 ps there, so the transistors lie
+at 2.1 times the model (diff_pct 113.5): the model still leaves out part of the response at this corner, though the
+follower's offset against vctl, which gave most of the 4.39 ps, is gone.
