@@ -119,10 +119,10 @@ those of CI's run of commit 3dc75ed unless a line names another run:
 - doubled_wire_load_run: with every wire load doubled (make wire2x on 3dc75ed) lock_corners holds at every corner
   and the mismatch bench decides every seed, but the logic bench fails one case of 56 (zero_pairing at 4.0 GHz on
   band 4, as on the follower pump's doubled run) and model_agreement misses at tt too (doc/wire2x.md).
-- bench_cost: a whole signoff run takes 248.5 core-minutes, its four faults' runs among them, against an aim of
-  about 200; three attempts recorded.
-- ci_time: CI took 62.7 minutes with make wire2x beside it (45.5 in the run of 3f96126, whose step bench stopped
-  early at two corners) against an aim of 30 on 8 cores; three attempts recorded.
+- bench_cost: a whole signoff run took 314.1 core-minutes in CI's run of 1a1099d (248.5 in that of 3dc75ed, the
+  same tree), its four faults' runs among them, against an aim of about 200; three attempts recorded.
+- ci_time: CI took 60.0 minutes in CI's run of 1a1099d (62.7 in that of 3dc75ed, with make wire2x beside it)
+  against an aim of 30 on 8 cores; three attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula; on transistors (make ripple,
   doc/ripple.md) the servoed pump gives 1.37 ps at ff 100 C (4.39 ps with the follower pump), inside 3 ps but twice
   the formula's figure there, and the other corners' runs have not been made on it.
@@ -136,36 +136,38 @@ those of CI's run of commit 3dc75ed unless a line names another run:
 
 ## What a sign-off costs
 
-CI's run of commit 3dc75ed (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores)
-took 62.7 minutes (3761 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 62.3 minutes of wall (the
-report's spec check 2503 s, then its fault check 1231 s) and 248.5 core-minutes (aim: about 200), the tests 7.4
-minutes beside it (1185 passed, 2 listed misses). The machine was not idle: make wire2x (four runs of one core at a
-time) and one transistor ripple run (one core) ran beside the whole of it, so its wall times are long; CI's run of
-3f96126 the same day, with one core beside its first 8 minutes only, took 45.5 minutes (221.1 core-minutes), but its
-step bench stopped early at the two ss corners (a failure since repaired: the loop-factor deck now lasts 120 cycles,
-46 before, doc/failures/step-factor-plateaus-servo-settle.md). Each fault's runs in the run of 3dc75ed, by the span
-of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
+CI's run of commit 1a1099d (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
+nothing else running) took 60.0 minutes (3601 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 59.6
+minutes of wall (the report's spec check 2445 s, then its fault check 1131 s) and 314.1 core-minutes (aim: about
+200), the tests 6.7 minutes beside it (1185 passed, 2 listed misses). Every row's figure equals that of CI's run of
+3dc75ed (the same circuits, benches and design inputs; only docs, README and this file's text changed since), which
+took 62.7 minutes and 248.5 core-minutes with make wire2x and a ripple run beside it: the two runs' core-minutes
+differ by a quarter on the same tree, so read either with that spread in mind. CI's run of 3f96126 the same day took
+45.5 minutes (221.1 core-minutes), but its step bench stopped early at the two ss corners (a failure since
+repaired: the loop-factor deck now lasts 120 cycles, 46 before, doc/failures/step-factor-plateaus-servo-settle.md).
+Each fault's runs in the run of 1a1099d, by the span of their run folders (`python3 tools/run_costs.py` on
+faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners | bandwidth_low, 9.044 MHz at ss 0 C (under 15 MHz at every corner) | 35.3 |
-| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 58.0 ps | 30.0 |
-| flow_no_derate | flow | flow_derate, 0 % | 6.1 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 6.5 |
+| cp_trim_bits_swapped | model, five corners | bandwidth_low, 9.044 MHz at ss 0 C (under 15 MHz at every corner) | 31.9 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 58.0 ps | 24.9 |
+| flow_no_derate | flow | flow_derate, 0 % | 4.8 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 5.3 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 6.2 | 6.2 |
-| logic |  |  |  |  | 6.2 | 6.2 |
-| loop | 7.7 | 7.6 | 7.6 | 7.4 | 7.8 | 38.0 |
-| mismatch | 16.8 | 11.0 | 8.9 | 7.8 | 13.1 | 57.5 |
-| model | 9.9 | 9.6 | 9.6 | 9.5 | 9.6 | 48.1 |
-| step | 19.8 | 18.2 | 24.7 | 19.0 | 19.9 | 101.5 |
-| tuning | 3.4 | 3.1 | 4.3 | 4.1 | 3.6 | 18.6 |
-| all |  |  |  |  |  | 276.1 |
+| flow |  |  |  |  | 5.9 | 5.9 |
+| logic |  |  |  |  | 5.5 | 5.5 |
+| loop | 6.5 | 6.8 | 6.6 | 6.4 | 6.6 | 32.9 |
+| mismatch | 18.3 | 12.1 | 8.9 | 8.7 | 12.1 | 60.1 |
+| model | 7.3 | 7.3 | 6.8 | 6.4 | 7.3 | 35.2 |
+| step | 18.5 | 18.6 | 21.3 | 16.5 | 17.7 | 92.5 |
+| tuning | 3.1 | 2.9 | 3.7 | 3.6 | 3.0 | 16.2 |
+| all |  |  |  |  |  | 248.3 |
 
 The step bench's loop-factor deck grew from 46 to 120 cycles, about 3.5 minutes of one core a corner: the servoed
 pump's balance settles over about 7 cycles after each move of vctl, and the deck's plateaus now start 28 cycles
