@@ -44,10 +44,15 @@ CORNER ?= tt_0p70v_25c
 	design-inputs design-inputs-models design-inputs-params design-inputs-trim design-inputs-presets design-inputs-logic \
 	wire2x wire2x-doc power-blocks datasheet readme-table
 
-# Python 3.11 and the packages of requirements.txt, in build/venv.
+# Python 3.11 (the specification's version for the model; PY311, default python3.11, which the machine's image
+# carries beside its newer python3) and the packages of requirements.txt, in build/venv. A venv of another
+# version is made again.
+PY311 ?= python3.11
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
-	python3 -m venv $(VENV)
+	@$(PY311) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "$(PY311) is not Python 3.11"; exit 1; }
+	@if [ -x $(VENV)/bin/python ] && ! $(VENV)/bin/python -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'; then rm -rf $(VENV); fi
+	$(PY311) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 

@@ -13,15 +13,14 @@ C {code_shown.sym} -300 -760 0 0 {name=notes only_toplevel=false value="* lf: ca
 *   the line's varactors on vctl, about 80 to 110 fF at tt; all measured by the model bench). With 250 fF the
 *   pump's top code left the least bandwidth under 15 MHz at 3.2 GHz (the model on the block measurements of tt
 *   and ss 100 C: 14.8 and 13.9 MHz at code 15, taking C1 alone); 200 fF lifts the whole range and the trim
-*   brings the fast rates down. 200 fF is also the floor: the pump's follower needs its 200 fF x cscale on dum
-*   (at 100 fF it rang at ff 0 C and the detector's gain fell to 0.7 x I_CP: doc/failures/cp-follower-cd-100.md),
-*   and no capacitor of the pump may exceed C1. A larger C1 would make the pump's switching charge per cycle a
-*   smaller step on vctl. The pass gate is slvt because vmid sits near
+*   brings the fast rates down. A larger C1 would make the pump's switching charge per cycle a smaller step on
+*   vctl. No capacitor of the pump sits on vctl: its compensation capacitors hang on its servos' outputs and on
+*   its parking node dum, which a long pass gate ties to vctl for DC only. The pass gate is slvt because vmid sits near
 *   mid-supply, where rvt devices would barely conduct; nfin=2 keeps its on-resistance low enough to preset vctl
 *   while its off-leakage stays small against the pump current. The rstb inverter drives only the pmos gate.
 * Figures: the loop bench (benches/loop.sp) simulates this cell in the closed loop with rst = 0 (schematic; that
 *   run presets vctl by its initial condition, so no bench of the project exercises the preset switch yet);
-*   the model bench will measure K.
+*   the model bench measures K at every corner (its kvctl figures).
 * Junction areas come from the symbols' per-fin rule (sym/nfet.sym, sym/pfet.sym); \{cwire\} on rstb and vctl.
 * Known weaknesses: the preset switch cannot hold vctl against the full pump current (rst assumes cp en = 0, or a
 *   balanced pump); its off-leakage adds to the pump's mismatch as a static error."}

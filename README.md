@@ -95,9 +95,11 @@ The tests (the command that `.ci/run` calls, beside `signoff run`):
 
     make test
 
-Both make `build/venv` with the Python packages of `requirements.txt` first. CI is `bash .ci/run`: it installs the
-Debian packages that it uses (make, rsync, git, time, python3, python3-venv; as root, or through sudo), checks for
-every tool, builds the netlists and the trim ROM from source, runs `signoff run` whole on each configuration in
+Both make `build/venv` with the Python packages of `requirements.txt` first, on Python 3.11 (`python3.11`, the
+version that the specification names for the model; the machine's image carries it beside its newer `python3`, and
+the Debian release that apt reaches has no package of it, so CI checks for it and does not install it). CI is
+`bash .ci/run`: it installs the Debian packages that it uses (make, rsync, git, time, python3, python3-venv; as
+root, or through sudo), checks for every tool, builds the netlists and the trim ROM from source, runs `signoff run` whole on each configuration in
 `signoff/` and the tests beside it. `make help` lists a target for each step (each bench at one corner, the logic's
 bench and flow, every bench at every corner, the doubled wire loads, the plots, the power by block, the datasheet,
 the README's table).
