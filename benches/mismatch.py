@@ -46,13 +46,17 @@ the held state of the detector belongs to, and moves to the point's over the fir
 loop moves fb: started at the point's delay, the detector took its other branch at seed 163 at ff 0.735 V 0 C, fb
 57 to 61 ps late, and gave a charge a whole period off; a point whose up pulse less dn pulse a cycle lies more than
 BRANCH_TOL from its fb offset is on that branch and is not taken, the seed undecided, a note for a grid point), a
-run of PUMP_PERIODS with its own operating point (the detector's state held at the seed's saved one; a start
-that fails is tried with it guessed, with KLU, then from scratch), the mean of its cycles 2 and 3 (the charge alternates between cycles), settled when
-the mean of cycles 1 and 2 lies within PUMP_SETTLE of phase error (or 10 % of the charge) of it, else run once more
-for PUMP_ON_PERIODS and judged so on its last three cycles (a point of the nominal's grid, a guide only, is taken as
-it ends). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (from
-its first run, as long as the spacing run) is checked against the spacing run's own (the macro's pump charge
-there): the largest difference over the seeds near their balance there, as phase error, is split_check_ps. The
+run with its own operating point (the detector's state held at the seed's saved one; a start that fails is tried
+with it guessed, with KLU, then from scratch), read once it has settled: the pump's servos ring for some 20
+cycles after fb's move, so no fixed count is read. The charge repeats a pattern of four cycles, so the read is a
+mean of four cycles; the point has settled at the first such block whose last three blocks, from cycle 2 on, lie
+within PUMP_SETTLE of phase error (or PUMP_SETTLE_REL of the charge) of each other (meas/mismatch.pump_settle),
+and the cycle that ends that block is the point's settle figure. A run lasts PUMP_LENGTHS[0] cycles; a point still
+moving at its end runs again from the same start at the next of PUMP_LENGTHS, and a point still moving at the
+last is not taken: the seed is undecided (a point of the nominal's grid, a guide only, is taken as it ends, with
+a note). Each such point costs about a tenth of a macro run. At the lock point the deck's charge (the mean of
+cycles 3 and 4 of its first run, the window of the spacing run) is checked against the spacing run's own (the
+macro's pump charge there): the largest difference over the seeds near their balance there, as phase error, is split_check_ps. The
 search (meas/mismatch.split_step): the nominal's charge along the line's curve on a grid of points GRID_DV apart
 over 0 .. vdd (one ngspice run) guides it; a circuit's charge is taken as that grid plus an offset that is linear
 between its own measured points (constant beyond them); each next point is the first zero of that ahead of the lock
@@ -99,6 +103,27 @@ passes as a figure. Either way the bench ends 0 once the spacing is measured, so
 rows keep their figures (a static part that failed the bench took them with it in CI's run of 0abc4b9:
 doc/failures/mismatch-static-in-signoff.md).
 
+Detector gain and bandwidth under mismatch (the rows bandwidth_low_mismatch and bandwidth_high_mismatch). The pump
+sets the detector's gain K_PD (charge per second of phase error), which sets the loop constant and so the
+bandwidth, and a seed's offsets move it. At each decided seed's balance vctl v* the bench runs one more pair of
+points of the seed's detector-and-pump deck, fb GAIN_DT before and GAIN_DT after the balance's offset (its own
+scale kd of the curve), read as every point (settled); K_PD is their charges' difference over 2 GAIN_DT
+(meas/mismatch.pair_gain, fixed vctl, like the nominal's gain pair at the lock point and the detector bench's
+gain). The balance's own points do not give it: they lie within BALANCE_TOL of e of each other, where their
+settling (PUMP_SETTLE) is of the size of their difference, and the lock point lies up to 60 ps away. The loop
+constant a cycle is the model's (model.loop.loop_k) with the seed's K_PD in place of the nominal's:
+K = K_PD (K_DL + d offset/d vctl) / C_vctl, the line's gain K_DL from the bench's own curve (kd times the slope of
+fb's offset d against vctl, meas/mismatch.curve_slope, at v*), the offset slope and the capacitance on vctl C_vctl
+from the corner's parameter set (the one that the loop bench's preset at the corner names: corner_params); the
+bandwidth is the closed-loop -3 dB frequency of H(z) at the 4 GHz period (model.loop.bandwidth_hz, the model
+bench's computation for bandwidth_low and bandwidth_high; 1e9 where K >= 0.828 leaves no -3 dB point). The
+nominal gets the same at its own balance. A seed whose balance or gain pair is not decided leaves its gain
+undecided: then the figures are the decided seeds' (bw_mismatch_min_mhz an upper bound on the least,
+bw_mismatch_max_mhz a lower bound on the greatest) with bw_mismatch_undecided = N, bw_mismatch_bound = 1 and a
+comment line; with none decided no figure is printed; the project's row bandwidth_mismatch_decided
+(bw_mismatch_undecided at most 0) fails wherever a seed is undecided, as static_undecided does for the static error.
+The model's own loop at the corner is printed beside them for comparison (model_loop_lines).
+
 Runs: the first run starts with every net at 0 V (uic: the kit buffers' operating point does not solve from
 ngspice's own first guess), lasts START_PERIODS and is not measured: it only gives the first nominal run a state to
 start from. Every measured run starts from a saved state at a rising clock edge, solved as an operating point:
@@ -140,8 +165,19 @@ charge at the lock point lies within SPLIT_NEAR of phase error of zero), then st
 over the seeds: the row static_phase_error_mismatch), static_signed_ps (that seed's e*, signed: positive = fb
 late, the line slow), static_median_ps, static_worst_seed, static_worst_vctl_v (its balance vctl),
 static_undecided (0) and static_bound (0); with seeds undecided, as above (static_decided_seeds, the count of
-decided seeds, beside them). Each seed's e*, its balance vctl and its points (vctl, charge per cycle), the split's
-balance before its own points and each own point's e, ke and kd are printed on stderr for reading. Exits 1 when
+decided seeds, beside them); then each decided seed's kpd_seedN_fc_per_ps (K_PD, fC per ps) and k_seedN (K a
+cycle), kpd_nominal_fc_per_ps, k_nominal, bw_nominal_mhz, kdl_curve_ps_per_v and c_vctl_ff (the nominal's, at its
+balance), kpd_lock_fc_per_ps (the nominal's gain pair at the lock point, which scales PUMP_SETTLE), the model's own
+kdl_model_ps_per_v (at vctl_lock_v), model_lock_vctl_v, kpd_model_fc_per_ps, k_model and bw_model_mhz, then
+kpd_min_fc_per_ps, kpd_min_seed, kpd_max_fc_per_ps, kpd_max_seed (the least and greatest K_PD), k_mismatch_min,
+k_mismatch_max, bw_mismatch_min_mhz, bw_mismatch_min_seed (the row bandwidth_low_mismatch), bw_mismatch_max_mhz,
+bw_mismatch_max_seed (the row bandwidth_high_mismatch), gain_decided_seeds, bw_mismatch_undecided and
+bw_mismatch_bound (gain_verdict); pump_settle_cycles and pump_settle_seed (the largest settle figure over the
+seeds' points, and its seed), pump_settle_nominal_cycles (over the nominal's points: its gain pairs and balance;
+the grid's too) and pump_runs_on (points run again, longer, because they were still moving). Each seed's e*, its
+balance vctl and its points (vctl, charge per cycle), the split's balance before its own points, each own point's
+e, ke and kd, and its gain, line gain, C_vctl, K, bandwidth and its points' settle figures are printed on stderr
+for reading. Exits 1 when
 any run or measurement of the spacing part fails; the static part never changes the exit status.
 
     python3 benches/mismatch.py                 the bench (through signoff; it takes no argument)
@@ -161,12 +197,13 @@ sys.path.insert(0, ROOT)
 
 from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import (PH, PHASE_NETS, PHB, NotSettled, OutOfRange, apply_offsets, check_start,  # noqa: E402
-                           closed_macro, curve_at, curve_deck, curve_point, dc_deck, dc_part, deck_body,
+                           closed_macro, curve_at, curve_deck, curve_point, curve_slope, dc_deck, dc_part, deck_body,
                            detector_offset,
                            draw_offsets, edge_chain, edge_time, find_lock, free_guess, line_curve, offset_mask,
-                           op_listing, period_table, pump_deck, pump_lines, pump_part, split_step, state_nets, summary,
-                           tap_spacing, window_charge)
+                           op_listing, pair_gain, period_table, pump_deck, pump_lines, pump_part, pump_settle,
+                           split_step, state_nets, summary, tap_spacing, window_charge)
 from meas.spice import env_path, run_deck, run_folder  # noqa: E402
+from model.loop import offset_slope, vctl_capacitance  # noqa: E402
 from model.trim import TrimError, load_table  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163, 173, 181, 191, 199)
@@ -190,7 +227,8 @@ SEED_PERIODS = 4         # a seed run, from the nominal state: a spacing moves b
                          # 0.03 ps of a 7-period run's at tt and ss 100 C with 4.5 periods, within 0.09 ps with 4
                          # (schematic, this bench with the loop held open and no pump)
 SEED_LONG_PERIODS = 10   # a seed run whose spacings had not settled over SEED_PERIODS runs once more from the same
-                         # start this long (seed 53 at ss 0.665 V 0 C on band 4, the loop bench's preset there: a
+                         # start this long (seed 53 at ss 0.665 V 0 C on band 4, the loop bench's preset there in
+                         # the design inputs of that run; band 3 in the present ones, spice/loop_presets.inc: a
                          # spacing moved by 0.58 ps over the window after 4 periods; schematic, this bench)
 START_TOL = 0.15         # V: a bias net's start may lie this far from its saved value (a seed's offsets move
                          # vbp and vbn by about 20 mV)
@@ -224,20 +262,32 @@ WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
-PUMP_PERIODS = 4         # a run of the detector-and-pump deck (one point): its first cycle carries the start (the
-                         # detector's state from the saved one, fb moved), and its charge alternates by about 0.5 ps
-                         # of phase error between cycles; the mean of cycles 2 and 3 is the figure, and the mean of
-                         # cycles 1 and 2 must lie within PUMP_SETTLE of it (schematic, this bench's deck run alone at
-                         # tt: the means of cycles 1-2 and 2-3 of four points agreed within 0.4 ps)
-PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the two means may differ by this
-PUMP_ON_PERIODS = 8      # a point that had not settled runs once more, this long, judged as a first run on its last
-                         # three cycles (3ee41a3's rule, which decided every seed at tt and ss 100 C; on 9bb861b a
-                         # four-cycle rule decided 16 seeds at ff 0 C where this one decided 18). A point of the
-                         # nominal's grid, which only guides the search, is taken as it ends
+PUMP_LENGTHS = (28, 56)  # cycles of a run of the detector-and-pump deck (one point). Its first cycle carries the start
+                         # (the detector's state from the saved one, fb moved to the point over that cycle); then the
+                         # pump's servos settle with a ring of about 22 cycles, and the charge repeats a pattern of
+                         # four cycles, so no fixed count is read: the read is the first mean of four cycles whose
+                         # last three such blocks (from cycle 2 on: cycle 13 at the earliest) lie within PUMP_SETTLE
+                         # of phase error or PUMP_SETTLE_REL of the charge of each other (meas/mismatch.pump_settle),
+                         # its last cycle the point's settle figure. A point still moving at the end of its run runs
+                         # again from the same start at the next length, and one still moving after the last is not
+                         # taken (the circuit undecided; a point of the nominal's grid, which only guides the search,
+                         # is taken as it ends). Seed 101 at tt (schematic: two points of this bench's decks on
+                         # 82223e7 run on for 60 cycles, and a gain pair for 40): at the lock point, 10.22 ps of phase
+                         # error settled (cycles 45 to 60), read 8.57 ps by the former fixed count (the mean of cycles 2
+                         # and 3 of 4), 10.78 ps by this rule at cycle 17; at 0.500 V, -1.22 ps settled, +0.10 ps by
+                         # the count, -1.19 ps by this rule at cycle 25 (two blocks instead of three read -1.41 ps at
+                         # cycle 15, on the ring); the gain pair at 0.5026 V 0.0343 fC per ps settled, 0.0345 by the
+                         # rule at cycle 25 (GAIN_SETTLE_REL)
+PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the block means may spread by this
+PUMP_SETTLE_REL = 0.1    # or by this share of the charge, where that is more
+GAIN_SETTLE_REL = 0.02   # a gain pair (two points at one vctl, fb 2 GAIN_DT apart) is read once the difference of
+                         # its charges has settled to this share of itself (its block means, as pump_settle): the
+                         # points' own PUMP_SETTLE, 0.75 ps of phase error, is of the size of the pair's 4 ps
 PUMP_MAX_RUNS = 12       # points of one circuit's balance search, at most, its point at the lock point included
 PUMP_STEP_V = 0.3        # V: the largest step of vctl before a bracket (the nominal's grid guides each step)
 GRID_DV = 0.05           # V: the spacing of the nominal's grid of points over 0 .. vdd (its charge along the line)
 GAIN_DT = 2e-12          # s: the nominal's second point at the lock point, fb this much later: the detector's gain
+                         # there (which scales PUMP_SETTLE); a gain pair at a balance has fb this much before and after
 BALANCE_TOL = 0.3e-12    # the balance search stops when its next step would move the static error by less
 CURVE_LEVELS = 7         # the line's curve: the nominal macro held at this many vctl from 0 to vdd (and its lock
                          # run), each with its own operating point, the stage followers solved at that vctl (a ramp
@@ -295,6 +345,94 @@ def preset_band(cscale, temp):
         return find_preset(read_presets(), cwire, cscale=cscale, temp=temp).band
     except PresetsError as exc:
         raise MeasError(f"the loop bench's preset band: {exc}") from None
+
+
+def corner_params(cscale, temp):
+    """The corner's parameter set (model.params.Params: the model bench's block measurements, made by make
+    design-inputs), the one that the loop bench's preset at the corner and at $SIGNOFF_HEADER's cwire names (its
+    set, read from the generated spice/loop_presets.inc): it gives the capacitance on vctl of the seeds' loop
+    constants and the model's own loop constant at the corner. MeasError where the preset, the file or its
+    contents are missing or garbled."""
+    from model.params import Params, ParamsError
+    from tools.loop_presets import PresetsError, find_preset, header_corner, read_presets
+    try:
+        _, _, cwire = header_corner(env_path("SIGNOFF_HEADER"))
+        path = find_preset(read_presets(), cwire, cscale=cscale, temp=temp).set_path
+        return Params.load(os.path.join(ROOT, path)), path
+    except (PresetsError, ParamsError, OSError, KeyError, TypeError) as exc:
+        raise MeasError(f"the corner's parameter set: {exc}") from None
+
+
+def loop_of(kpd_c_per_s, line_s_per_v, c_f, period_s):
+    """(K, f_3dB in Hz) of a circuit's loop: the loop constant a cycle K = K_PD x the line's gain / C_vctl
+    (model.loop.gain_per_cycle, the model's loop_k with this K_PD and line gain) and the closed-loop -3 dB bandwidth
+    of H(z) at the period (model.loop.bandwidth_hz, the model bench's bandwidth_low and bandwidth_high; inf where K
+    is 0.828 or more, which has no -3 dB point below half the rate). MeasError for a factor that is not a positive
+    number, or a K of 2 or more (an unstable loop: no bandwidth)."""
+    from model.loop import bandwidth_hz, gain_per_cycle
+    from model.params import ParamsError
+    try:
+        k = gain_per_cycle(kpd_c_per_s, line_s_per_v, c_f)
+        return k, bandwidth_hz(k, period_s)
+    except ParamsError as exc:
+        raise MeasError(f"the loop constant: {exc}") from None
+
+
+def mhz_text(bw_hz):
+    """A bandwidth as printed (MHz, 3 decimals); 1e9 where it is infinite (no -3 dB point), as the model bench."""
+    return f"{bw_hz / 1e6:.3f}" if np.isfinite(bw_hz) else "1e9"
+
+
+def model_loop_lines(params, band, code, vctl):
+    """The model's own loop at the corner for comparison, from its parameter set (model.loop, as the model bench):
+    its lock vctl of the period on the bench's band and pump code (model_lock_vctl_v), its K_PD there
+    (kpd_model_fc_per_ps), K (k_model) and f_3dB (bw_model_mhz), and its K_DL at the bench's lock point
+    (kdl_model_ps_per_v); a comment line where the model has no lock point on the band. Returns stdout lines."""
+    from model.loop import bandwidth_hz, detector_gain, lock_point, loop_k
+    from model.params import ParamsError
+    try:
+        out = [f"kdl_model_ps_per_v = {params.kdl(band, vctl) * 1e12:.2f}"]
+        v_m = lock_point(params, band, PERIOD, code=code)
+        if v_m is None:
+            return out + [f"# the model has no lock point of {PERIOD * 1e12:.0f} ps on band {band} at code {code}"]
+        k = loop_k(params, band, v_m, code)
+        return out + [f"model_lock_vctl_v = {v_m:.4f}",
+                      f"kpd_model_fc_per_ps = {detector_gain(params, code, v_m) * 1e3:.5f}",
+                      f"k_model = {k:.5f}", f"bw_model_mhz = {mhz_text(bandwidth_hz(k, PERIOD))}"]
+    except ParamsError as exc:
+        return [f"# the model's own loop constant: {exc}"]
+
+
+def gain_verdict(gains, failed):
+    """The lines of the detector gain's and bandwidth's figures from the seeds whose gain is decided [(seed, K_PD
+    C/s, K, f_3dB Hz)] and those whose gain is not [(seed, reason)]: kpd_min_fc_per_ps and kpd_max_fc_per_ps (the
+    least and greatest K_PD, fC per ps) with their seeds, k_mismatch_min and k_mismatch_max, bw_mismatch_min_mhz
+    and bw_mismatch_max_mhz (the least and greatest bandwidth) with their seeds, gain_decided_seeds,
+    bw_mismatch_undecided (N) and bw_mismatch_bound. With seeds undecided and some decided, the figures are the
+    decided seeds' (the least an upper bound on the least, the greatest a lower bound on the greatest), with
+    bw_mismatch_bound = 1 and a comment line that says so; with none decided, no figure, bw_mismatch_undecided = N
+    and a comment line; with no seed at all, a comment line only. No limit is read: signoff judges the figures,
+    and the project's row on bw_mismatch_undecided fails on an undecided seed. Returns stdout lines."""
+    if not gains and not failed:
+        return ["# bw_mismatch_min_mhz: no seed was run"]
+    undecided = f"{len(failed)} of {len(failed) + len(gains)} seeds' gains undecided " \
+                f"({', '.join(str(f[0]) for f in failed)})"
+    if not gains:
+        return [f"bw_mismatch_undecided = {len(failed)}",
+                f"# bw_mismatch_min_mhz and bw_mismatch_max_mhz not printed: {undecided}, none decided"]
+    lo_g, hi_g = min(gains, key=lambda g: g[1]), max(gains, key=lambda g: g[1])
+    lo_b, hi_b = min(gains, key=lambda g: g[3]), max(gains, key=lambda g: g[3])
+    out = [f"kpd_min_fc_per_ps = {lo_g[1] * 1e3:.5f}", f"kpd_min_seed = {lo_g[0]}",
+           f"kpd_max_fc_per_ps = {hi_g[1] * 1e3:.5f}", f"kpd_max_seed = {hi_g[0]}",
+           f"k_mismatch_min = {lo_b[2]:.5f}", f"k_mismatch_max = {hi_b[2]:.5f}",
+           f"bw_mismatch_min_mhz = {mhz_text(lo_b[3])}", f"bw_mismatch_min_seed = {lo_b[0]}",
+           f"bw_mismatch_max_mhz = {mhz_text(hi_b[3])}", f"bw_mismatch_max_seed = {hi_b[0]}",
+           f"gain_decided_seeds = {len(gains)}", f"bw_mismatch_undecided = {len(failed)}",
+           f"bw_mismatch_bound = {int(bool(failed))}"]
+    if failed:
+        out.append(f"# bw_mismatch_min_mhz is an upper bound on the least and bw_mismatch_max_mhz a lower bound on "
+                   f"the greatest: {undecided}; the figures are the decided seeds'")
+    return out
 
 
 def measure(folder, wave_file, vdd, periods):
@@ -575,7 +713,7 @@ def run_bench(seeds, only=None, only_inst=None):
         code = trim[16 * RATE_CODE + band]
 
         # ---- the static error's parts (see the module text): the line's curve, the nominal's grid and balance ----
-        st = {"curve": None, "grid": None, "gain": None, "runs": 0, "own": 0, "reason": None}
+        st = {"curve": None, "grid": None, "gain": None, "runs": 0, "own": 0, "reason": None, "settle": [], "on": 0}
 
         def e_curve(v):
             return curve_at(st["curve"][:2], v)
@@ -630,85 +768,128 @@ def run_bench(seeds, only=None, only_inst=None):
                     "fb": period_table(waves["time"], waves["fb"], t_a, PERIOD),
                     "shift": d_mean - d_last, "d": d_mean, "state": res["state"]}
 
+        def point_runs(name, part, drive, sub, periods, guide):
+            """Each point's charge per cycle (C, cycle 1 first) in one run of the detector-and-pump deck, `periods`
+            long: sub [(vctl, fb's delay)]. The detector's nets held at the saved state first (as on 3ee41a3, which
+            decided every seed at tt and ss 100 C); a start that fails is tried with them guessed, with KLU, then
+            from scratch (the static part's retries). Each point's detector checked for its branch (BRANCH_TOL;
+            MeasError, a note where guide)."""
+            tries = [("", True, name), ("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")]
+            tries.append(("", None, f"{name}_cold"))     # no saved state at all: the operating point from scratch
+            for attempt, (opts, held, run_name) in enumerate(tries):
+                try:
+                    st["runs"] += len(sub)
+                    body = pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code, periods, PERIOD,
+                                     STEP, f"{run_name}_pt", ic=drive["state"] if held is not None else None,
+                                     options=opts, hold_detector=bool(held))
+                    run_deck(run_name, fb_ramp(body, drive["shift"], PERIOD), folder=folder, levels=(),
+                             need=[f"point_done_{k}" for k in range(len(sub))])
+                    break
+                except MeasError as exc:
+                    if attempt == len(tries) - 1 or len(static_retries) >= STATIC_RETRIES:
+                        raise MeasError(f"{run_name}: {exc}") from None
+                    static_retries.append(run_name)
+                    nxt = tries[attempt + 1]
+                    how = ("the operating point from scratch" if nxt[1] is None else
+                           "the detector held" if nxt[1] else "the detector guessed, not held")
+                    print(f"{run_name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static "
+                          f"part's own budget): again{' with KLU' if nxt[0] else ''}, {how}", file=sys.stderr)
+            cycs = []
+            for j, (v, delay) in enumerate(sub):
+                w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl", "up", "dn"])
+                # the detector's branch: its up pulse less its dn pulse, a cycle, must be the point's own offset of
+                # fb against the reference (within BRANCH_TOL), not that a whole period off
+                t_a, t_b = (periods - 3) * PERIOD, periods * PERIOD
+                pulses = (high_time(w["time"], w["up"], vdd / 2, t_a, t_b)
+                          - high_time(w["time"], w["dn"], vdd / 2, t_a, t_b)) / 3
+                d_pt = drive["d"] + delay - drive["shift"]
+                if abs(pulses - d_pt) > BRANCH_TOL:
+                    msg = (f"{run_name} point {j} (vctl {v:.4f} V): the detector's up less dn pulse is "
+                           f"{pulses * 1e12:+.1f} ps a cycle where fb lies {d_pt * 1e12:+.1f} ps from the "
+                           f"reference: the detector runs a period off")
+                    if not guide:
+                        raise MeasError(msg + ", can't decide")
+                    print(msg + " (a point of the nominal's grid only guides the search)", file=sys.stderr)
+                cycs.append(window_charge(w["time"], w["vvctl"], 0.0, periods * PERIOD, periods)[1])
+            return cycs
+
+        def still_moving(run_name, what, periods, c):
+            return (f"{run_name} {what}: the charge per cycle still moves after {periods} cycles (the means of its last "
+                    f"three blocks of four cycles {np.mean(c[-12:-8]):+.3e}, {np.mean(c[-8:-4]):+.3e}, "
+                    f"{np.mean(c[-4:]):+.3e} C)")
+
         def pump_points(tag, part, drive, vs, extra=(), guide=False, kd=1.0):
             """The pump's net charge per cycle (C) at each vctl of vs, fb moved by the line's curve from the lock
             point (kd times the curve's move: a seed's own scale, see own_scale) (and by each extra delay of `extra`,
-            [(vctl, delay)]), in one run of the detector-and-pump deck;
-            each point checked for settling, and run once more (PUMP_ON_PERIODS) when it had not settled. st["first"]
-            keeps each point's figure from its first run (PUMP_PERIODS long, like a seed's spacing run, for the
-            split check)."""
+            [(vctl, delay)]), in one run of the detector-and-pump deck (point_runs). Each point's read is the pair
+            mean at which it settled (meas/mismatch.pump_settle, PUMP_SETTLE of phase error or PUMP_SETTLE_REL of
+            the charge); the points still moving at the end of a run are run again, longer, from the same start
+            (PUMP_LENGTHS), and a point still moving at the last length is not taken (MeasError; a point of the
+            nominal's grid, a guide only, is taken as it ends, with a note). st["first"] keeps each point's mean of
+            cycles 3 and 4 of its first run (the window of a seed's spacing run, for the split check); st["settle"]
+            each point's settle figure (tag, cycles)."""
             pts = [(v, drive["shift"] + kd * (d_curve(v) - d_curve(vctl))) for v in vs]
             pts += [(v, drive["shift"] + kd * (d_curve(v) - d_curve(vctl)) + dt) for v, dt in extra]
             out = [None] * len(pts)
             first = [None] * len(pts)
             todo = list(range(len(pts)))
-            for periods in (PUMP_PERIODS, PUMP_ON_PERIODS):
+            own_gain = None
+            for stage, periods in enumerate(PUMP_LENGTHS):
                 if not todo:
                     break
-                name = tag if periods == PUMP_PERIODS else f"{tag}_on"
-                sub = [pts[k] for k in todo]
-                # the detector's nets held at the saved state first (as on 3ee41a3, which decided every seed at tt
-                # and ss 100 C); a start that fails is tried with them guessed, with KLU, then from scratch
-                tries = [("", True, name), ("", False, f"{name}_free"), ("klu", False, f"{name}_free_klu")]
-                tries.append(("", None, f"{name}_cold"))     # no saved state at all: the operating point from scratch
-                for attempt, (opts, held, run_name) in enumerate(tries):
-                    try:
-                        st["runs"] += len(sub)
-                        body = pump_deck(part, sub, drive["ref"], drive["fb"], drive["state"], code, periods, PERIOD,
-                                         STEP, f"{run_name}_pt", ic=drive["state"] if held is not None else None,
-                                         options=opts, hold_detector=bool(held))
-                        run_deck(run_name, fb_ramp(body, drive["shift"], PERIOD), folder=folder, levels=(),
-                                 need=[f"point_done_{k}" for k in range(len(sub))])
-                        break
-                    except MeasError as exc:
-                        if attempt == len(tries) - 1 or len(static_retries) >= STATIC_RETRIES:
-                            raise MeasError(f"{run_name}: {exc}") from None
-                        static_retries.append(run_name)
-                        nxt = tries[attempt + 1]
-                        how = ("the operating point from scratch" if nxt[1] is None else
-                               "the detector held" if nxt[1] else "the detector guessed, not held")
-                        print(f"{run_name}: {exc}; retry {len(static_retries)} of at most {STATIC_RETRIES} (the static "
-                              f"part's own budget): again{' with KLU' if nxt[0] else ''}, {how}", file=sys.stderr)
+                name = tag if stage == 0 else f"{tag}_on{stage}"
+                cycs = point_runs(name, part, drive, [pts[k] for k in todo], periods, guide)
+                if stage == 0:
+                    for j, k in enumerate(todo):
+                        first[k] = 0.5 * (cycs[j][2] + cycs[j][3])
+                # the tolerance's phase error in charge: the nominal's detector gain; for the nominal's own gain pair,
+                # before it is known, the pair's own (its two points' last reads, GAIN_DT apart)
+                if st["gain"] is None and stage == 0 and extra and len(cycs) == 2:
+                    own_gain = (np.mean(cycs[1][-4:]) - np.mean(cycs[0][-4:])) / GAIN_DT
+                gain = st["gain"] if st["gain"] is not None else own_gain
+                if gain is None or not gain > 0:
+                    raise MeasError(f"{name}: no detector gain to judge the points' settling by")
                 again = []
                 for j, k in enumerate(todo):
-                    w = read_waves(os.path.join(folder, f"{run_name}_pt{j}.txt"), ["vvctl", "up", "dn"])
-                    # the detector's branch: its up pulse less its dn pulse, a cycle, must be the point's own offset
-                    # of fb against the reference (within BRANCH_TOL), not that a whole period off
-                    t_a, t_b = (periods - 3) * PERIOD, periods * PERIOD
-                    pulses = (high_time(w["time"], w["up"], vdd / 2, t_a, t_b)
-                              - high_time(w["time"], w["dn"], vdd / 2, t_a, t_b)) / 3
-                    d_pt = drive["d"] + pts[k][1] - drive["shift"]
-                    if abs(pulses - d_pt) > BRANCH_TOL:
-                        msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the detector's up less dn pulse is "
-                               f"{pulses * 1e12:+.1f} ps a cycle where fb lies {d_pt * 1e12:+.1f} ps from the "
-                               f"reference: the detector runs a period off")
-                        if not guide:
-                            raise MeasError(msg + ", can't decide")
-                        print(msg + " (a point of the nominal's grid only guides the search)", file=sys.stderr)
-                    if periods == PUMP_PERIODS:
-                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
-                        late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
-                    else:
-                        # as the first run, over the run's last three cycles
-                        _, cyc = window_charge(w["time"], w["vvctl"], (periods - 3) * PERIOD, periods * PERIOD, 3)
-                        late, early = 0.5 * (cyc[1] + cyc[2]), 0.5 * (cyc[0] + cyc[1])
-                    s_per_c = 1.0 / st["gain"] if st["gain"] else None
-                    if s_per_c is not None and abs(late - early) * s_per_c > max(PUMP_SETTLE, 0.1 * abs(late) * s_per_c):
-                        if periods == PUMP_ON_PERIODS:
-                            msg = (f"{run_name} point {j} (vctl {pts[k][0]:.4f} V): the charge per cycle moves by "
-                                   f"{abs(late - early) * s_per_c * 1e12:.2f} ps of phase error after running on")
-                            if not guide:
-                                raise MeasError(msg + ": not settled, can't decide")
-                            print(f"{msg}: taken as it ends (a point of the nominal's grid only guides the search)",
-                                  file=sys.stderr)
-                        else:
+                    got = pump_settle(cycs[j], PUMP_SETTLE * gain, PUMP_SETTLE_REL)
+                    if got is None:
+                        if stage < len(PUMP_LENGTHS) - 1:
                             again.append(k)
-                    out[k] = late
-                    if periods == PUMP_PERIODS:
-                        first[k] = late
+                            st["on"] += 1
+                            continue
+                        msg = still_moving(name, f"point {j} (vctl {pts[k][0]:.4f} V)", periods, cycs[j])
+                        if not guide:
+                            raise MeasError(msg + ": not settled, can't decide")
+                        print(f"{msg}: taken as it ends (a point of the nominal's grid only guides the search)",
+                              file=sys.stderr)
+                        got = (float(np.mean(cycs[j][-4:])), None)
+                    out[k] = got[0]
+                    st["settle"].append((tag, got[1]))
                 todo = again
             st["first"] = first
             return out
+
+        def gain_pair(tag, part, drive, v, kd):
+            """The detector's gain (C per s) at vctl v from a pair of points, fb GAIN_DT before and after the
+            balance's offset there (kd: the circuit's own scale of the curve): the difference of the two points'
+            charges per cycle, read once it has settled (meas/mismatch.pump_settle on the difference, GAIN_SETTLE_REL
+            of itself), over 2 GAIN_DT (meas/mismatch.pair_gain); run again, longer (PUMP_LENGTHS), while it moves,
+            MeasError when it still moves at the last length."""
+            base = drive["shift"] + kd * (d_curve(v) - d_curve(vctl))
+            sub = [(v, base - GAIN_DT), (v, base + GAIN_DT)]
+            tol = GAIN_SETTLE_REL * 2 * GAIN_DT * st["gain"]
+            for stage, periods in enumerate(PUMP_LENGTHS):
+                name = f"{tag}_gain" if stage == 0 else f"{tag}_gain_on{stage}"
+                lo, hi = point_runs(name, part, drive, sub, periods, False)
+                diff = np.asarray(hi) - np.asarray(lo)
+                got = pump_settle(diff, tol, GAIN_SETTLE_REL)
+                if got is not None:
+                    st["settle"].append((f"{tag}_gain", got[1]))
+                    return pair_gain(0.0, got[0], GAIN_DT)
+                if stage == len(PUMP_LENGTHS) - 1:
+                    raise MeasError(still_moving(name, f"gain pair at {v:.4f} V (their difference)", periods, diff)
+                                    + ": not settled, can't decide")
+                st["on"] += 2
 
         def balance(tag, part, drive, e_lock, start, model, ke=1.0, kd=1.0):
             """A circuit's balance point (see meas/mismatch.split_step) from its measured points `start` [(vctl,
@@ -779,7 +960,30 @@ def run_bench(seeds, only=None, only_inst=None):
         def pts_text(pts):
             return "; ".join(f"{v:.4f} V: {q:+.3e} C" for v, q in pts)
 
-        bal_nom = None
+        bal_nom = loop_nom = None
+        # the corner's parameter set: the capacitance on vctl of the loop constants (and the model's own K)
+        try:
+            params, params_path = corner_params(cscale, temp)
+            print(f"loop constants: the capacitance on vctl from the corner's parameter set {params_path}, the line's "
+                  "gain from the bench's own curve", file=sys.stderr)
+        except MeasError as exc:
+            params, st["gain_reason"] = None, str(exc)
+            print(f"loop constants: FAIL: {exc}", file=sys.stderr)
+
+        def seed_loop(tag, part, drive, v, kd):
+            """(K_PD C/s, K, f_3dB Hz, line gain s/V, C_vctl F) of a circuit at its balance v: K_PD from a pair of
+            points of its detector-and-pump deck at v, fb GAIN_DT before and after the balance's offset (its own
+            curve's scale kd); the line's gain kd x |d fb offset / d vctl| of the bench's curve at v, plus the
+            parameter set's offset slope (model.loop.offset_slope); C_vctl the parameter set's at v; K and f_3dB by
+            loop_of at the 4 GHz period. MeasError where any is missing or not decided."""
+            if params is None:
+                raise MeasError(st["gain_reason"])
+            kpd = gain_pair(tag, part, drive, v, kd)
+            g_line = kd * abs(curve_slope((st["curve"][0], st["curve"][2]), v)) + offset_slope(params, v)
+            c_f = vctl_capacitance(params, v)
+            k, bw = loop_of(kpd, g_line, c_f, PERIOD)
+            return kpd, k, bw, g_line, c_f
+
         try:
             # the line's curve: the nominal macro held at CURVE_LEVELS vctl from 0 to vdd, and its lock run
             drive_nom = drive_of(nominal)
@@ -810,12 +1014,17 @@ def run_bench(seeds, only=None, only_inst=None):
             bal_nom = (v_n, e_n)
             print(f"nominal: static error {e_n * 1e12:+.2f} ps (balance at vctl {v_n:.4f} V; points "
                   f"{pts_text(pts_n)})", file=sys.stderr)
+            try:
+                loop_nom = seed_loop("nominal", part_nom, drive_nom, v_n, 1.0)
+            except MeasError as exc:
+                print(f"nominal: detector gain: FAIL: {exc}", file=sys.stderr)
         except MeasError as exc:
             # without the line's curve or the nominal's grid no seed's static error is measured: every seed is
             # undecided (the verdict below); the spacing rows keep their figures
             st["reason"] = str(exc)
             print(f"nominal: static error: FAIL: {exc}", file=sys.stderr)
         worst, ph_rise, offsets, static, failed, split_dev = [], [], [], [], [], []
+        gains, gain_failed = [], []    # [(seed, K_PD, K, f_3dB)], [(seed, reason)]
         for seed in seeds:
             off = draw_offsets(seed, len(devices), SIGMA_V) * mask
             lines = apply_offsets(flat, devices, off)
@@ -837,6 +1046,7 @@ def run_bench(seeds, only=None, only_inst=None):
             offsets.append(off[mask > 0])
             if st["reason"] is not None:
                 failed.append((seed, st["reason"]))
+                gain_failed.append((seed, "no balance: " + st["reason"]))
                 continue
             try:
                 drive = drive_of(res)
@@ -870,12 +1080,24 @@ def run_bench(seeds, only=None, only_inst=None):
                                  f"again {e_s * 1e12:+.2f} ps at {v_s:.4f} V (points {pts_text(pts_s)})")
             except MeasError as exc:
                 failed.append((seed, str(exc)))
+                gain_failed.append((seed, "no balance: " + str(exc)))
                 print(f"seed {seed}: static error: FAIL: {exc}", file=sys.stderr)
                 continue
             static.append((abs(e_s), e_s, seed, v_s))
             print(f"seed {seed}: static error {e_s * 1e12:+.2f} ps (balance at vctl {v_s:.4f} V; "
                   f"{'; '.join(notes)}; at the lock point the deck's charge less the macro run's, "
                   f"{dev * 1e12:+.2f} ps of phase error)", file=sys.stderr)
+            try:
+                kpd, k, bw, g_line, c_f = seed_loop(f"seed{seed}", part, drive, v_s, kd)
+                gains.append((seed, kpd, k, bw))
+                settle = [c for t, c in st["settle"] if t.startswith(f"seed{seed}_") and c is not None]
+                print(f"seed {seed}: detector gain {kpd * 1e3:.5f} fC per ps at its balance ({v_s:.4f} V), line gain "
+                      f"{g_line * 1e12:.2f} ps per V, C_vctl {c_f * 1e15:.2f} fF: K {k:.5f} a cycle, "
+                      f"f_3dB {mhz_text(bw)} MHz; its points settled after {min(settle, default=0)} to "
+                      f"{max(settle, default=0)} cycles", file=sys.stderr)
+            except MeasError as exc:
+                gain_failed.append((seed, str(exc)))
+                print(f"seed {seed}: detector gain: FAIL: {exc}", file=sys.stderr)
         fig = summary(worst, offsets)
     except (MeasError, OSError) as exc:
         print(f"mismatch: FAIL: {exc}", file=sys.stderr)
@@ -910,6 +1132,35 @@ def run_bench(seeds, only=None, only_inst=None):
     lines_out = static_verdict(static, failed)
     for ln in lines_out:
         print(ln)
+    # each seed's detector gain and loop constant, then the least and greatest (gain_verdict)
+    for seed, kpd, k, bw in gains:
+        print(f"kpd_seed{seed}_fc_per_ps = {kpd * 1e3:.5f}")
+        print(f"k_seed{seed} = {k:.5f}")
+    if loop_nom is not None:
+        print(f"kpd_nominal_fc_per_ps = {loop_nom[0] * 1e3:.5f}")
+        print(f"k_nominal = {loop_nom[1]:.5f}")
+        print(f"bw_nominal_mhz = {mhz_text(loop_nom[2])}")
+        print(f"kdl_curve_ps_per_v = {loop_nom[3] * 1e12:.2f}")
+        print(f"c_vctl_ff = {loop_nom[4] * 1e15:.2f}")
+    if st["gain"] is not None:
+        print(f"kpd_lock_fc_per_ps = {st['gain'] * 1e3:.5f}")
+    if params is not None:
+        for ln in model_loop_lines(params, band, code, vctl):
+            print(ln)
+    gain_out = gain_verdict(gains, gain_failed)
+    for ln in gain_out:
+        print(ln)
+    seed_settle = [(c, t) for t, c in st["settle"] if t.startswith("seed") and c is not None]
+    if seed_settle:
+        c, t = max(seed_settle)
+        print(f"pump_settle_cycles = {c}")
+        print(f"pump_settle_seed = {int(t[4:].split('_')[0])}")
+    nom_settle = [c for t, c in st["settle"] if not t.startswith("seed") and c is not None]
+    if nom_settle:
+        print(f"pump_settle_nominal_cycles = {max(nom_settle)}")
+    print(f"pump_runs_on = {st['on']}")
+    if gain_failed:
+        print("mismatch: " + gain_out[-1].lstrip("# "), file=sys.stderr)
     if failed:
         # the figure is a lower bound (or absent); the bench still ends 0 so that the spacing, seed and sigma rows
         # keep the figures that it measured, and the row on static_undecided fails on it

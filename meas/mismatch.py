@@ -1103,3 +1103,53 @@ def split_step(points, model, e_of_v, lo, hi, tol_s, max_step):
         x = end
     x = vf + d * min(abs(x - vf), max_step)
     return ("next", float(min(hi, max(lo, x))), None)
+
+
+def pump_settle(cycles, tol_abs, tol_rel, first=1, block=4, blocks=3):
+    """The settled read of one point of the detector-and-pump deck from its charge per cycle (C), cycle 0 first.
+
+    The charge repeats a pattern of two and four cycles on top of its settling, and the pump's servos ring with a
+    period of about 20 cycles as they settle, so the read is a mean over `block` cycles, judged against the blocks
+    before it: at each cycle n (from the first whose `blocks` blocks start at cycle `first` or later: the cycles
+    before it carry the start, fb moved to the point over the first period, fb_ramp), the means of the `blocks`
+    consecutive blocks of `block` cycles that end at cycle n. The point has settled at the first n where they lie
+    within max(tol_abs, tol_rel |b|) of each other (their largest less their least), b the mean of the last block.
+    Returns (b, n + 1): the read and the settle figure, the cycles run to the read's end; None when no cycle of the
+    run passes (the point still moving at its end: never taken). MeasError for a run too short to judge, a charge
+    that is not finite, or a tolerance that is not positive."""
+    c = np.asarray(cycles, dtype=float)
+    if c.ndim != 1 or not np.all(np.isfinite(c)):
+        raise MeasError("pump settle: the charges per cycle must be a table of finite numbers")
+    if not (np.isfinite(tol_abs) and tol_abs > 0 and np.isfinite(tol_rel) and tol_rel >= 0):
+        raise MeasError(f"pump settle: tolerances {tol_abs!r} and {tol_rel!r} must be positive")
+    span = block * blocks
+    if first < 0 or block < 1 or blocks < 2 or c.size < first + span:
+        raise MeasError(f"pump settle: {c.size} cycles, need at least {first + span} to judge {blocks} blocks of "
+                        f"{block} from cycle {first}")
+    for n in range(first + span - 1, c.size):
+        means = [float(c[n - (i + 1) * block + 1:n - i * block + 1].mean()) for i in range(blocks)]
+        if max(means) - min(means) <= max(tol_abs, tol_rel * abs(means[0])):
+            return means[0], n + 1
+    return None
+
+
+def pair_gain(q_below, q_above, dt):
+    """The detector's gain (C per s of phase error) from a pair of points of the detector-and-pump deck at one vctl,
+    fb dt earlier and dt later than a balance: their charges per cycle q_below and q_above (C), the slope
+    (q_above - q_below) / (2 dt). MeasError for a figure that is not finite, a dt that is not positive, or a gain
+    that is not positive (the charge does not rise with fb's delay: not the loop's sign)."""
+    if not all(np.isfinite(x) for x in (q_below, q_above, dt)) or not dt > 0:
+        raise MeasError(f"detector gain: charges {q_below!r}, {q_above!r} C and spacing {dt!r} s must be finite, "
+                        "the spacing positive")
+    gain = (q_above - q_below) / (2 * dt)
+    if not gain > 0:
+        raise MeasError(f"detector gain: the charge does not rise with fb's delay ({q_below:+.3e} C with fb "
+                        f"{dt * 1e12:.1f} ps early, {q_above:+.3e} C with fb {dt * 1e12:.1f} ps late)")
+    return float(gain)
+
+
+def curve_slope(table, v, h=0.005):
+    """The slope (per V) of curve_at(table, .) at v, a central difference over +-h V."""
+    if not h > 0:
+        raise MeasError(f"curve slope: step {h!r} must be positive")
+    return float((curve_at(table, v + h) - curve_at(table, v - h)) / (2 * h))

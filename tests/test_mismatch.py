@@ -4,6 +4,7 @@ Waveforms are synthesised: trapezoids with 20 ps linear edges on irregular, seed
 interpolation gives the edge times exactly. Fixed netlists and operating-point listings are in tests/cases/.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -408,7 +409,7 @@ def _cross(table):
 
 
 def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(), own_line=None, first_edge=0.0,
-           wrong_branch=()):
+           wrong_branch=(), gain_of=None, approach=None):
     """The bench module with closed_macro and run_deck replaced: a three-transistor macro (one device in each of the
     detector, the pump and the filter besides), macro runs that write the phases of chain_waves (both sides; the ph
     side's rising spacings RISE; the phb side's last spacing set by the held vctl as _e_of_v; no other column: the
@@ -422,8 +423,11 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
     at the run's stop time. The detector-and-pump decks write up and dn pulses of the detector's branch: up
     max(d, 0) + 20 ps, dn max(-d, 0) + 20 ps a cycle, d the point's offset; on the other branch (d a period off, and
     its charge likewise) for the tags in wrong_branch and for a point whose deck starts fb more than 20 ps from its
-    lock delay (no ramp, fb_ramp; the synthetic fb moves by 30 ps at most). Returns (module, list of (tag, from 0 V?)
-    of the runs made); module.decks also holds each deck's .options line."""
+    lock delay (no ramp, fb_ramp; the synthetic fb moves by 30 ps at most). gain_of: {deck tag less its _onN, or a
+    circuit's tag (seed23): a factor on the pump's gain G}. approach: {deck tag less its _onN: (A, tau)}, the pump's
+    current of those decks times 1 - A e^(-t / (tau T)) / (tau (1 - r)), r = e^(-1 / tau), so that cycle n (from 0)
+    carries q (1 - A r^n) of its settled charge q: a first-order approach of time constant tau cycles. Returns
+    (module, list of (tag, from 0 V?) of the runs made); module.decks also holds each deck's .options line."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
     bench = importlib.util.module_from_spec(spec)
@@ -458,8 +462,13 @@ def _bench(monkeypatch, tmp_path, bad_starts, d0=None, unsettled=(), bad_pumps=(
             d = d_rec + tau
             if tag in wrong_branch or (not ramp and abs(tau) > 20 * PS):
                 d = d - T if d > 0 else d + T
-            q = G * (d - (d0(base, v) if d0 else 0.0)) / PS
-            i = np.full(t.size, q / T) + (t * 2e3 if tag.split("_pt")[0] in unsettled else 0.0)
+            key = re.sub(r"_on\d+$", "", tag.split("_pt")[0])      # the deck's tag, the same when run on
+            f = (gain_of or {}).get(key, (gain_of or {}).get(base, 1.0))
+            q = f * G * (d - (d0(base, v) if d0 else 0.0)) / PS
+            i = np.full(t.size, q / T) + (t * 2e3 * (k + 1) if key in unsettled else 0.0)   # a pair's unequal
+            if key in (approach or {}):
+                a, tau = approach[key]
+                i = i * (1.0 - a / (tau * (1.0 - np.exp(-1.0 / tau))) * np.exp(-t / (tau * T)))
             starts = np.arange(int(tstop / T)) * T + 60 * PS
             up = trapezoid(t, starts, starts + max(d, 0.0) + 20 * PS)
             dn = trapezoid(t, starts, starts + max(-d, 0.0) + 20 * PS)
@@ -574,6 +583,7 @@ def _main(bench, n_seeds, vctl=0.3, band=5, argv=(), diag=False):
     either). diag: benches/mismatch_diag.py's main with argv on that bench instead of the bench's own."""
     bench.SEEDS = bench.SEEDS[:n_seeds]
     bench.preset_band = lambda cscale, temp: band
+    bench.corner_params = _corner_params
 
     def at_vctl(delay_of, lo, hi, *args):
         delay_of(vctl)
@@ -582,6 +592,16 @@ def _main(bench, n_seeds, vctl=0.3, band=5, argv=(), diag=False):
     if diag:
         return _diag().main(list(argv), bench=bench)
     return bench.main(list(argv))
+
+
+PARAMS_TT = "tests/cases/params_tt_0p70v_25c.json"
+
+
+def _corner_params(cscale, temp):
+    """The typical corner's parameter set, as the bench's corner_params gives it (the synthetic header names no
+    corner)."""
+    from model.params import Params
+    return Params.load(os.path.join(ROOT, PARAMS_TT)), PARAMS_TT
 
 
 def _diag():
@@ -752,13 +772,13 @@ def test_bench_static_lower_bound_over_the_limit_too(monkeypatch, tmp_path, caps
     # does not settle): the figure is printed as a lower bound, flagged, with the count and a comment line, exit 0
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(),
                          d0=lambda tag, v: -7.5 * PS if tag == "seed37" else -2 * PS,
-                         unsettled={"seed11_p0", "seed11_p0_on"})
+                         unsettled={"seed11_p0"})
     assert _main(bench, 3) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 7.500" in out and "static_undecided = 1" in out and "static_bound = 1" in out
     assert "# static_error_ps is a lower bound: 1 of 3 seeds undecided (11)" in out
     assert "seed 11: static error: FAIL:" in err and "not settled, can't decide" in err
-    assert ("seed11_p0_on", "pump") in made
+    assert ("seed11_p0_on1", "pump") in made
 
 
 def test_bench_static_nominal_failure_leaves_every_seed_undecided(monkeypatch, tmp_path, capsys):
@@ -1081,12 +1101,12 @@ def test_bench_static_an_unsettled_grid_point_only_guides(monkeypatch, tmp_path,
     # the nominal's grid drifts and still does after running on (at ss 0 C and ff 0 C on 9c1dd9e, far from a
     # balance): taken as it ends, with a note; the seeds are decided
     bench, made = _bench(monkeypatch, tmp_path, bad_starts=set(), d0=lambda tag, v: -2 * PS,
-                         unsettled={"pump_grid", "pump_grid_on"})
+                         unsettled={"pump_grid"})
     assert _main(bench, 2) == 0
     out, err = capsys.readouterr()
     assert "static_error_ps = 2.000" in out and "static_undecided = 0" in out
     assert "taken as it ends (a point of the nominal's grid only guides the search)" in err
-    assert ("pump_grid_on", "pump") in made
+    assert ("pump_grid_on1", "pump") in made
 
 
 # ---- a seed's own line at its balance, and the settled edge of a held run ----
