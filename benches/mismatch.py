@@ -167,9 +167,11 @@ late, the line slow), static_median_ps, static_worst_seed, static_worst_vctl_v (
 static_undecided (0) and static_bound (0); with seeds undecided, as above (static_decided_seeds, the count of
 decided seeds, beside them); then each decided seed's kpd_seedN_fc_per_ps (K_PD, fC per ps) and k_seedN (K a
 cycle), kpd_nominal_fc_per_ps, k_nominal, bw_nominal_mhz, kdl_curve_ps_per_v and c_vctl_ff (the nominal's, at its
-balance), kpd_lock_fc_per_ps (the nominal's gain pair at the lock point, which scales PUMP_SETTLE), the model's own
+balance), kpd_lock_fc_per_ps (the nominal's pair at the lock point, fb there and GAIN_DT later, each point read on
+its own to PUMP_SETTLE, so coarser than a gain pair: it scales PUMP_SETTLE and a gain pair's floor), the model's own
 kdl_model_ps_per_v (at vctl_lock_v), model_lock_vctl_v, kpd_model_fc_per_ps, k_model and bw_model_mhz, then
-kpd_min_fc_per_ps, kpd_min_seed, kpd_max_fc_per_ps, kpd_max_seed (the least and greatest K_PD), k_mismatch_min,
+kpd_min_fc_per_ps, kpd_min_seed, bw_at_kpd_min_mhz, kpd_max_fc_per_ps, kpd_max_seed, bw_at_kpd_max_mhz (the least
+and greatest K_PD, their seeds and the bandwidth at each), k_mismatch_min,
 k_mismatch_max, bw_mismatch_min_mhz, bw_mismatch_min_seed (the row bandwidth_low_mismatch), bw_mismatch_max_mhz,
 bw_mismatch_max_seed (the row bandwidth_high_mismatch), gain_decided_seeds, bw_mismatch_undecided and
 bw_mismatch_bound (gain_verdict); pump_settle_cycles and pump_settle_seed (the largest settle figure over the
@@ -262,7 +264,8 @@ WINDOW = 2               # periods measured at the end of a run
 STEP = 4e-12             # largest time step (the edge errors move by under 0.1 ps from a 1 ps step)
 SETTLE_TOL = 0.5e-12     # a spacing may move by at most this over the window (else the run had not settled)
 MAX_SEARCH = 7           # nominal runs of the vctl search in one band, at most
-PUMP_LENGTHS = (28, 56)  # cycles of a run of the detector-and-pump deck (one point). Its first cycle carries the start
+PUMP_LENGTHS = (20, 34, 56)
+                         # cycles of a run of the detector-and-pump deck (one point). Its first cycle carries the start
                          # (the detector's state from the saved one, fb moved to the point over that cycle); then the
                          # pump's servos settle with a ring of about 22 cycles, and the charge repeats a pattern of
                          # four cycles, so no fixed count is read: the read is the first mean of four cycles whose
@@ -277,7 +280,10 @@ PUMP_LENGTHS = (28, 56)  # cycles of a run of the detector-and-pump deck (one po
                          # and 3 of 4), 10.78 ps by this rule at cycle 17; at 0.500 V, -1.22 ps settled, +0.10 ps by
                          # the count, -1.19 ps by this rule at cycle 25 (two blocks instead of three read -1.41 ps at
                          # cycle 15, on the ring); the gain pair at 0.5026 V 0.0343 fC per ps settled, 0.0345 by the
-                         # rule at cycle 25 (GAIN_SETTLE_REL)
+                         # rule at cycle 25 (GAIN_SETTLE_REL). The lengths: over the 144 points and gain pairs of
+                         # this bench's run at tt on 9d2b44c (runs of 28 and 56 cycles), 64 settled at cycle 13, 125
+                         # by cycle 20, every point by 28 and every gain pair by 33; runs of 20, 34 and 56 cycles
+                         # simulate a fifth fewer cycles for them than 28 and 56
 PUMP_SETTLE = 0.75e-12   # s of phase error (charge / the nominal's detector gain): the block means may spread by this
 PUMP_SETTLE_REL = 0.1    # or by this share of the charge, where that is more
 GAIN_SETTLE_REL = 0.02   # a gain pair (two points at one vctl, fb 2 GAIN_DT apart) is read once the difference of
@@ -406,7 +412,8 @@ def model_loop_lines(params, band, code, vctl):
 def gain_verdict(gains, failed):
     """The lines of the detector gain's and bandwidth's figures from the seeds whose gain is decided [(seed, K_PD
     C/s, K, f_3dB Hz)] and those whose gain is not [(seed, reason)]: kpd_min_fc_per_ps and kpd_max_fc_per_ps (the
-    least and greatest K_PD, fC per ps) with their seeds, k_mismatch_min and k_mismatch_max, bw_mismatch_min_mhz
+    least and greatest K_PD, fC per ps) with their seeds and the bandwidth there (bw_at_kpd_min_mhz,
+    bw_at_kpd_max_mhz), k_mismatch_min and k_mismatch_max (the least and greatest K), bw_mismatch_min_mhz
     and bw_mismatch_max_mhz (the least and greatest bandwidth) with their seeds, gain_decided_seeds,
     bw_mismatch_undecided (N) and bw_mismatch_bound. With seeds undecided and some decided, the figures are the
     decided seeds' (the least an upper bound on the least, the greatest a lower bound on the greatest), with
@@ -423,7 +430,9 @@ def gain_verdict(gains, failed):
     lo_g, hi_g = min(gains, key=lambda g: g[1]), max(gains, key=lambda g: g[1])
     lo_b, hi_b = min(gains, key=lambda g: g[3]), max(gains, key=lambda g: g[3])
     out = [f"kpd_min_fc_per_ps = {lo_g[1] * 1e3:.5f}", f"kpd_min_seed = {lo_g[0]}",
+           f"bw_at_kpd_min_mhz = {mhz_text(lo_g[3])}",
            f"kpd_max_fc_per_ps = {hi_g[1] * 1e3:.5f}", f"kpd_max_seed = {hi_g[0]}",
+           f"bw_at_kpd_max_mhz = {mhz_text(hi_g[3])}",
            f"k_mismatch_min = {lo_b[2]:.5f}", f"k_mismatch_max = {hi_b[2]:.5f}",
            f"bw_mismatch_min_mhz = {mhz_text(lo_b[3])}", f"bw_mismatch_min_seed = {lo_b[0]}",
            f"bw_mismatch_max_mhz = {mhz_text(hi_b[3])}", f"bw_mismatch_max_seed = {hi_b[0]}",

@@ -163,6 +163,7 @@ def test_gain_verdict_picks_the_least_and_the_most_in_either_order():
     for order in ([a, c, e], [e, c, a]):
         out = bench.gain_verdict(order, [])
         assert "kpd_min_seed = 53" in out and "bw_mismatch_min_seed = 37" in out and "kpd_max_seed = 11" in out
+        assert "bw_at_kpd_min_mhz = 9.000" in out and "bw_at_kpd_max_mhz = 19.000" in out
     # an undecided seed: the decided seeds' figures, as bounds, flagged; never a pass by leaving it out
     out = bench.gain_verdict([a, d], [(79, "x")])
     assert "bw_mismatch_min_mhz = 19.000" in out and "bw_mismatch_max_mhz = 40.000" in out
@@ -289,8 +290,9 @@ def test_bench_gain_undecided_makes_the_figures_bounds(monkeypatch, tmp_path, ca
     assert "# bw_mismatch_min_mhz is an upper bound on the least and bw_mismatch_max_mhz a lower bound on the " \
            "greatest: 2 of 3 seeds' gains undecided (23, 37)" in out
     assert "seed 23: detector gain: FAIL: detector gain: the charge does not rise with fb's delay" in err
-    assert "seed 37: detector gain: FAIL: seed37_gain_on1 gain pair" in err and "not settled, can't decide" in err
-    assert ("seed37_gain_on1", "pump") in made and "k_seed23" not in fig and "k_seed37" not in fig
+    last = f"seed37_gain_on{len(bench.PUMP_LENGTHS) - 1}"
+    assert f"seed 37: detector gain: FAIL: {last} gain pair" in err and "not settled, can't decide" in err
+    assert (last, "pump") in made and "k_seed23" not in fig and "k_seed37" not in fig
 
 
 def test_bench_static_undecided_seed_leaves_its_gain_undecided(monkeypatch, tmp_path, capsys):
