@@ -5,6 +5,7 @@
 #   make model      the blocks measured at one corner, then the loop model (bench model)
 #   make step       model against the transistor loop on a 10 ps reference step at one corner (bench step)
 #   make mismatch   tap spacing over 20 fixed mismatch seeds at one corner (bench mismatch)
+#   make servo      the pump's servo loops at one corner: margins nominal and over the mismatch seeds, parked transient (bench servo)
 #   make mismatch-diag  the mismatch bench through signoff with a narrowed draw (benches/mismatch_diag.py, MM_ARGS, into MM_TAG's folder)
 #   make pfd-detector   the PFD's detector bench through signoff at one corner (CORNER, PFD_ARGS, into its own folder)
 #   make pfd-sensitivity  the PFD's pulse widths and each transistor's shift of its offset at one corner (CORNER, SENS_ARGS)
@@ -40,7 +41,7 @@ CELLS := pfd cp lf dl_stage rbias phase_buf tspc_sampler tspc_div8 sampler_load 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CORNER ?= tt_0p70v_25c
 
-.PHONY: help venv netlists built-netlists loop tuning model step mismatch mismatch-diag mismatch-loop pfd-detector pfd-sensitivity pump-sensitivity pump-slope rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
+.PHONY: help venv netlists built-netlists loop tuning model step mismatch servo mismatch-diag mismatch-loop pfd-detector pfd-sensitivity pump-sensitivity pump-slope rbias pump-mc logic flow loop-point sampler-thresholds trim-rom built-rom ripple ripple-point ripple-blocks signoff plots test clean \
 	design-inputs design-inputs-models design-inputs-params design-inputs-trim design-inputs-presets design-inputs-logic \
 	wire2x wire2x-doc power-blocks datasheet readme-table
 
@@ -77,7 +78,7 @@ loop: venv built-netlists
 	$(PYTHON) benches/loop_post.py --dir build/signoff/patap.sim.loop/spec/loop/$(CORNER) --plot build/plots/lock_$(CORNER).png
 
 # One bench at one corner, through signoff, into a folder of its own.
-tuning model step mismatch: venv built-netlists
+tuning model step mismatch servo: venv built-netlists
 	signoff sim signoff/patap.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # A diagnostic of the mismatch bench through signoff (MM_ARGS, e.g. "--only cp" or "--only-inst xin,xbn0,xbfb"): a copy
