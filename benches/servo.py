@@ -18,16 +18,16 @@ and lock vctl), vctl held by a source, rbias feeding vbcp.
      loop the least margins over the seeds and the seed that sets each.
   3. One transient of the switching pump (ref and fb from PWL sources through 100 ohm into kit buffers, the pfd
      running at 4 GHz at zero phase error, vctl held), 2 ps step, started (uic) from the parked pump's operating
-     point (the pfd's and the buffers' nets from 0 V): START cycles, the
-     charge per cycle into vctl pk-pk over the last PKPK of them and over the run's last PKPK cycles (a limit cycle of a servo shows as a large pk-pk);
-     then vctl steps by +10 mV (a 10 ps ramp at the start of a cycle, whose charge, vctl's capacitance's, is left
-     out), and AFTER_V cycles later fb's edges step 5 ps late. For each step: the charge per cycle before it, in
-     its first cycle and settled (the mean of its last 8 cycles), the cycles until it stays
-     within 10 % of the loop's restoring charge for that step, and the largest excursion from the settled value
-     against it (the servos' extra charge). The phase step's restoring charge is its own settled change (K_PD x 5
-     ps, K_PD the detector and pump's charge per second of error, measured here); the vctl step's is K_PD x K_DL x
-     10 mV, K_DL the line's gain at the lock band and vctl in the preset's parameter set (the model bench's block
-     measurements that made the preset, a design input).
+     point (the pfd's and the buffers' nets from 0 V): START cycles, the charge per cycle into vctl pk-pk over the
+     last PKPK of them and over the run's last PKPK cycles (a servo's limit cycle shows as a large pk-pk); then
+     vctl steps by +10 mV (a 10 ps ramp at the start of a cycle, whose charge, vctl's capacitance's, is left out),
+     and AFTER_V cycles later fb's edges step 5 ps late. For each step: the charge per cycle before it, in its
+     first cycle and settled (the mean of its last 8 cycles), the cycles until it stays within 10 % of the loop's
+     restoring charge for that step, and the largest excursion from the settled value against that charge (the
+     servos' extra charge). The phase step's restoring charge is its own settled change (K_PD x 5 ps, K_PD the
+     detector and pump's charge per second of error, measured here); the vctl step's is K_PD x K_DL x 10 mV, K_DL
+     the line's gain at the lock band and vctl in the preset's parameter set (the model bench's block measurements
+     that made the preset, a design input).
 Prints (name = number):
   NAME_fc_mhz, NAME_pm_deg, NAME_gm_db, NAME_f180_mhz (0 where none), NAME_gm_bound   per loop, nominal
   NAME_pm_seed_min_deg, NAME_pm_seed, NAME_gm_seed_min_db, NAME_gm_seed, NAME_gm_seed_bound   per loop, the seeds
@@ -44,8 +44,9 @@ Prints (name = number):
                                           start's or the steps' kick
   q_pkpk_fc                               the larger of the two (the row servo_parked_charge)
   q_mean_fc                               its mean there
-  vstep_* and pstep_*: _q_before_fc, _q_first_fc, _q_final_fc, _settle_cycles, _extra_ratio; kpd_ua, kdl_ps_per_v,
-  vstep_q_restore_fc
+  vstep_* and pstep_*: _q_before_fc, _q_first_fc, _q_final_fc, _change_fc, _settle_cycles, _settle_bound (1: not
+  settled within 10 % over its last 8 cycles, _settle_cycles is then the cycles run, a bound), _extra_ratio;
+  kpd_ua, kdl_ps_per_v, vstep_q_restore_fc
 Cost: 2.3 to 2.9 minutes of one core a corner (`signoff sim signoff/patap.toml servo --corner C` on the compensated
 cells/cp, three runs at once on a machine shared with other simulations: user time tt 2 m 22 s, ff 0.735 V 0 C
 2 m 55 s, ff 0.735 V 100 C 2 m 17 s): the 42 AC decks 30 to 65 s, the transient (280 cycles at a 2 ps step) about

@@ -1,0 +1,21 @@
+# Pump: A1's zero narrowed the pump's measured compliance at ss 100 C (band_overlap 28.02 -> 22.79 %)
+
+Seen: `signoff sim signoff/patap.toml tuning --corner ss_0p665v_100c` on the compensated cells/cp (commit e6fb105):
+compliance 0.170 .. 0.450 V at pump codes 5 and 12, band_overlap 22.795 %, against 0.150 .. 0.450 V and 28.021 % on
+the cell before (the same tree with cells/cp of 82223e7, run beside it). The row still holds (at least 10 %).
+
+Cause: the pump-currents deck (meas/pump.py) turns one half on for about 110 ps from the parked operating point and
+averages its current from 50 ps on. While up is on alone, dum gets the sink current only and falls (about 0.6 mV a
+ps at ss 100 C on Cdm); behind the new pass gate A1's output oa follows such a step at once (the loop's gain above
+its zero, the pairs' transconductance into the pass gate's resistance) instead of integrating it on Cc, so the
+source current read in the window rises: at code 12, 81.4 uA at the middle of the range against 78.4 uA before,
+while the sink current is the same (79.0 against 78.9 uA). i_mid, the mean of the two at the middle, rises by 1.9 %,
+and the sink current at 0.15 V (75.8 uA, unchanged) falls outside its 5 % band. Runs on copies of the tree with
+one servo's change alone: A1's pass gate alone gives 0.17 V and 22.795 %, A3's alone 0.15 V and 28.021 %; A1 with a
+2-fin pass gate and Cc 300 fF (half the resistance) still 0.17 V.
+
+Not fixed: the locked pump turns a half on alone only for the phase error (a few ps), so its dum moves by far less
+than in the deck's window; the effect is the deck's reading of a lone half's current. Ways not taken for want of
+time: the lead from Cd against a smaller Cdm at dum instead of a zero on oa (larger dum steps: the note 'Pump: dum
+stepped by half a volt in the currents' pulses and narrowed the compliance at ff 0 C'), or a capacitor directly on oa that ends the proportional path above A1's
+crossover (A1 crosses at 1.7 GHz at ff 0 C, so it would cost that corner its margin).
