@@ -249,3 +249,26 @@ def test_pwl_clock():
     pts = sv.pwl_clock(250e-12, 3, 15e-12, "{vdd}", 100e-12, shift_at=2, shift=5e-12)
     rises = [t for t, v in pts[1::4]]
     assert rises == pytest.approx([100e-12, 350e-12, 605e-12])
+
+
+def test_worst_crossing_in_both_orders():
+    # one magnitude with three 0 dB crossings and two phase curves: with the phase falling the last crossing is the
+    # worst, with it rising the first; the same crossing frequencies either way
+    x = np.linspace(6, 10.3, 4301)
+    db = 41 - 20 * (x - 6) + 30 * np.exp(-((x - 8.7) / 0.2) ** 2)
+    fall = -100 - 30 * (x - 6)
+    rise = -170 + 30 * (x - 6)
+    s = np.sign(db)
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    assert len(idx) == 3
+    xc = [x[i] + db[i] / (db[i] - db[i + 1]) * (x[i + 1] - x[i]) for i in idx]
+    for ph, k in ((fall, 2), (rise, 0)):
+        t = 10 ** (db / 20) * np.exp(1j * np.radians(ph))
+        m = sv.margins(10 ** x, t)
+        assert m.n_fc == 3
+        assert m.fc_hz == pytest.approx(10 ** xc[k], rel=1e-3)
+        pm = 180 + (-100 - 30 * (xc[k] - 6) if ph is fall else -170 + 30 * (xc[k] - 6))
+        assert m.pm_deg == pytest.approx(pm, abs=0.05)
+    m = sv.margins(10 ** x, 10 ** (db / 20) * np.exp(1j * np.radians(fall)))
+    assert not m.gm_bound and m.f180_hz == pytest.approx(10 ** (6 + 80 / 30), rel=1e-3)
+    assert sv.margins(10 ** x, 10 ** (db / 20) * np.exp(1j * np.radians(rise))).gm_bound
