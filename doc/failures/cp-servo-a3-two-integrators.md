@@ -29,3 +29,10 @@ at the slow corners (A1's slow start)'); a capacitor on nd lowered A3's crossove
 (35.5 deg at tt with 20 fF). A1 with 2 fins had 44.3 deg at tt's and ff 100 C's seed 199; with 1 fin 53.7 deg at
 worst (ff 0 C, seed 53) and a crossover of 0.6 to 1.7 GHz, which settles a move of vctl sooner. The figures after
 the fix are in cells/cp's opening comment.
+
+After the fix, a +10 mV move of vctl still costs the loop some charge: A1 moves dum after vctl, and of the charge
+that this takes (about Cd + Cdm times the move) the share pumped while both halves overlap goes into vctl, about
+0.4 to 0.5 of the loop's restoring charge in the first cycles, decaying over 4 (ff 0 C) to 18 (ss 0 C) cycles with
+the time constant of A1's zero. Tried on the same decks (tt and ff 0 C, nominal): Cd at 100 or 50 fF, now that oa
+holds A1's zero, shortens that settle at tt from 10 to 6 or 4 cycles and takes A1 at ff 0 C from 68.9 to 65.6 or
+58.7 deg nominal (the seeds take some 17 deg more there); not taken.
