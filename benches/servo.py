@@ -47,10 +47,11 @@ Prints (name = number):
   vstep_* and pstep_*: _q_before_fc, _q_first_fc, _q_final_fc, _change_fc, _settle_cycles, _settle_bound (1: not
   settled within 10 % over its last 8 cycles, _settle_cycles is then the cycles run, a bound), _extra_ratio;
   kpd_ua, kdl_ps_per_v, vstep_q_restore_fc
-Cost: 2.3 to 2.9 minutes of one core a corner (`signoff sim signoff/patap.toml servo --corner C` on the compensated
-cells/cp, three runs at once on a machine shared with other simulations: user time tt 2 m 22 s, ff 0.735 V 0 C
-2 m 55 s, ff 0.735 V 100 C 2 m 17 s): the 42 AC decks 30 to 65 s, the transient (280 cycles at a 2 ps step) about
-110 s; its comment lines give each part's wall seconds.
+Cost: 2.3 to 2.9 minutes of one core a corner, 12.1 for the five (`signoff sim signoff/patap.toml servo --corner C`
+on the compensated cells/cp, up to three runs at once on a machine shared with other simulations; user time tt
+2 m 22 s, ss 0.665 V 100 C 2 m 15 s, ss 0.665 V 0 C 2 m 16 s, ff 0.735 V 0 C 2 m 55 s, ff 0.735 V 100 C 2 m 17 s):
+the 42 AC decks 24 to 65 s, the transient (280 cycles at a 2 ps step) about 110 s; its comment lines give each
+part's wall seconds.
 """
 from __future__ import annotations
 
