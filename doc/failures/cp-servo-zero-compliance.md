@@ -1,4 +1,4 @@
-# Pump: A1's zero narrowed the pump's measured compliance at ss 100 C (band_overlap 28.02 -> 22.79 %)
+# Pump: A1's zero narrowed the pump's measured compliance at ss 100 C (band_overlap 28.02 -> 22.79 %) and moved the loop's static error
 
 Seen: `signoff sim signoff/patap.toml tuning --corner ss_0p665v_100c` on the compensated cells/cp (commit e6fb105):
 compliance 0.170 .. 0.450 V at pump codes 5 and 12, band_overlap 22.795 %, against 0.150 .. 0.450 V and 28.021 % on
@@ -22,3 +22,12 @@ and ff 0 C, short of 45 deg before any seed, with larger dum steps besides (the 
 volt in the currents' pulses and narrowed the compliance at ff 0 C'). Not tried: a capacitor directly on oa that
 ends the proportional path above A1's crossover (A1 crosses at 1.7 GHz at ff 0 C, so it would cost that corner its
 margin).
+
+The loop bench on the two trees side by side (`signoff sim signoff/patap.toml loop --corner C`, the trim table and
+presets of 50994ff in both): static_phase_error 0.405 -> 0.377 ps at tt, 1.716 -> 1.824 at ss 100 C, 1.662 -> 1.771
+at ss 0 C, 0.857 -> 1.020 at ff 0 C and 1.450 -> 2.006 at ff 100 C; error pk-pk 0.676 -> 0.061 ps at ff 0 C (A3's
+limit cycle gone) and 0.090 -> 0.026 ps at ff 100 C; the post script's fitted loop gain 0.109 -> 0.064 a cycle at
+tt, 0.072 -> 0.053 at ff 0 C, 0.069 -> 0.057 at ff 100 C, 0.097 -> 0.080 at ss 0 C. The static error's rise at the
+fast corners and the lower fitted gain are not analysed; the servos' extra charge after a move of vctl (about half
+the loop's restoring charge for some cycles, against it) is one candidate, the same proportional path of A1 under
+the pumps' lone halves another.
