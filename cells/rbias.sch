@@ -10,7 +10,9 @@ C {code_shown.sym} -480 -1350 0 0 {name=notes only_toplevel=false value="* rbias
 * Topology and sizes:
 *   iref (10 uA pushed in) -> diode Nd0 nmos_rvt nfin=2 l=42n; vbcp joins iref through an always-on pass gate
 *     (Ntn/Ntp, no dc current), so vbcp is the gate voltage of a diode-connected nmos_rvt nfin=2 l=42n carrying
-*     10 uA, as the pump expects.
+*     10 uA, as the pump expects. Its density (near weak inversion) is not raised for the pump's matching: Nd0's
+*     gate is also Nm1's (below), and Nm1 runs in triode, so a denser diode would raise Nm1's gate and move vbp
+*     and vbn; the pump's copies of vbcp match Nd0's device (doc/failures/cp-refchain-gain-spread.md).
 *   header replica: Nm1 (nmos_rvt nfin=8 l=42n, gate on the iref diode) sinks through the enable switch Nse1
 *     (nmos_rvt nfin=2 l=21n) from the diode-connected Nrp, pmos_rvt nfin=2 l=42n = 1/32 of a stage header
 *     (nfin=64): vbp.
