@@ -153,9 +153,26 @@ COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
 COMPLIANCE_PASSES = 12      # compliance(): decks of the search after its first deck, at most
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
-DET_SETTLE_CYCLES = 8       # the detector's runs start from the pump's operating point (pump_currents_mid)
-DET_MEAS_CYCLES = 8
+# The detector's runs (meas.pump.detector_settled) start from the pump's operating point (pump_currents_mid) and
+# last DET_MAX_CYCLES cycles each; each is read from its settle figure on (meas.pump.settle_cycle: the first cycle
+# from which every mean of DET_SETTLE_BLOCK cycles lies within DET_SETTLE_TOL_S of phase error, times the runs'
+# own charge per second of error, of every later one, DET_SETTLE_HOLD cycles at least to the run's end); the
+# largest figure over the shifts is printed (det_settle_cycles) and every run's charge is its mean over the whole
+# blocks from there. A run still moving at its end leaves the detector undecided and the bench fails. The servoed
+# pump's charge a cycle rings with a period of about 7 cycles and a slower one of about 20 (8-cycle means) after
+# its start from the operating point: at tt_0p70v_25c, code 7, 0.32 V (96-cycle runs, schematic) the three runs
+# settle to 0.2 ps at cycles 21, 24 and 25 (0.1 ps: 25, 35, 46), and the figures read from there, 75.4 uC/s and
+# +0.05 ps, lie within 0.2 % and 0.01 ps of the 96-cycle runs' last blocks; read at cycles 8..15 (the former fixed
+# count) they were 81.3 uC/s and -0.07 ps.
+DET_MAX_CYCLES = 72
+DET_SETTLE_BLOCK = 8
+DET_SETTLE_HOLD = 16
+DET_SETTLE_TOL_S = 0.2e-12
 DET_STEP_S = 2e-12
+# The former fixed counts (8 cycles from the operating point, 8 measured), which the pump-slope bench
+# (benches/pump_slope.py) still reads for its own detector runs; this bench no longer uses them.
+DET_SETTLE_CYCLES = 8
+DET_MEAS_CYCLES = 8
 LINE_MEAS = 1               # edges measured a stage and vctl value in the delay table (meas.linesweep's MEAS is 2)
 DELAY_SPARSE = True         # bands that lock no input rate: their delay at the two ends of the table only
 DELAY_GUESS_MARGIN = 0.05   # a band predicted (scaled from the two bands before it) more than 5 % outside the input
@@ -252,7 +269,7 @@ def measure(folder, bands=None, codes=None, supply=True):
     detector at the middle one. supply: whether to measure the supply sensitivity (False: Params' supply fields
     stay empty). The defaults are the model bench's; a subset is for another bench that needs one lock point."""
     from meas.linesweep import bias_operating_point, line_delay_table
-    from meas.pump import detector_offset, pump_currents
+    from meas.pump import detector_settled, pump_currents
     from meas.spice import env_path
     from model.measure import c1_from_netlist, preset
 
@@ -293,16 +310,22 @@ def measure(folder, bands=None, codes=None, supply=True):
     say(f"pump currents, {len(cur_codes)} codes at {mid:.3f} V: "
         + " ".join(f"{icp[c] * 1e6:.1f}" for c in cur_codes) + f" uA ({clock() - t0:.0f} s)")
 
-    opts = [mid]
-    det = detector_offset(folder, opts, off_code, PERIOD_S, shifts_s=OFFSET_SHIFTS_S, ic=[cur["state"]],
-                          settle_cycles=DET_SETTLE_CYCLES, meas_cycles=DET_MEAS_CYCLES, tstep_s=DET_STEP_S)
-    say(f"detector offset {', '.join(f'{o * 1e12:+.2f}' for o in det['offset_s'])} ps at "
-        f"{', '.join(f'{v:.3f}' for v in opts)} V, code {off_code}, charge per second of error "
-        f"{det['charge_per_s'][0] * 1e6:.2f} uA, up/dn overlap {det['overlap_s'][0] * 1e12:.1f} ps "
-        f"({clock() - t0:.0f} s)")
+    det = detector_settled(folder, mid, off_code, PERIOD_S, OFFSET_SHIFTS_S, cur["state"], DET_MAX_CYCLES,
+                           DET_SETTLE_BLOCK, DET_SETTLE_HOLD, DET_SETTLE_TOL_S, tstep_s=DET_STEP_S)
+    print(f"det_settle_cycles = {det['settle_cycles']}")
+    say(f"detector offset {det['offset_s'] * 1e12:+.3f} ps at {mid:.3f} V, code {off_code}, charge per second of "
+        f"error {det['charge_per_s'] * 1e6:.2f} uA, up/dn overlap {det['overlap_s'] * 1e12:.1f} ps; each run "
+        f"({', '.join(f'{s * 1e12:+.0f} ps' for s in det['shifts_s'])}) settled to {DET_SETTLE_TOL_S * 1e12:g} ps "
+        f"of error ({DET_SETTLE_BLOCK}-cycle means) at cycle "
+        f"{', '.join(str(c) for c in det['settle_by_shift'])} of {DET_MAX_CYCLES}, its last {DET_SETTLE_HOLD} "
+        f"cycles' spread {', '.join(f'{x * 1e12:.3f}' for x in det['spread_s'])} ps; read from cycle "
+        f"{det['settle_cycles']} ({clock() - t0:.0f} s)")
     src["detector"] = (f"pfd + cp from the pump's operating point at code {off_code}, {mid:.3f} V "
-                       f"(pump_currents_mid), {DET_SETTLE_CYCLES} cycles settled, {DET_MEAS_CYCLES} measured")
-    offset_mid = _interp(mid, opts, det["offset_s"])
+                       f"(pump_currents_mid), {DET_MAX_CYCLES} cycles a run, read from its settle figure, cycle "
+                       f"{det['settle_cycles']} ({DET_SETTLE_TOL_S * 1e12:g} ps of error, {DET_SETTLE_BLOCK}-cycle "
+                       f"means)")
+    src["det_settle_cycles"] = str(det["settle_cycles"])
+    offset_mid = det["offset_s"]
 
     # the table spans the compliance and vmid (where the band search holds vctl), whichever reaches farther
     u_lo, u_hi = min(a for a, _ in comp.values()), max(b for _, b in comp.values())
@@ -355,9 +378,9 @@ def measure(folder, bands=None, codes=None, supply=True):
     params = Params(
         corner=corner, vdd=vdd, temp=temp, cscale=cscale, c1_f=c1, vctl_v=vctl, delay_s=delay,
         vctl_lo_v=lo, vctl_hi_v=hi, vmid_v=pre["vmid_v"], icp_a=icp, offset_s=offset_mid,
-        kpd_c_per_s=_interp(mid, opts, det["charge_per_s"]), kpd_code=off_code,
+        kpd_c_per_s=det["charge_per_s"], kpd_code=off_code,
         compliance_v={str(c): list(r) for c, r in comp.items()}, preset_tau_s=pre["preset_tau_s"],
-        pfd_reset_s=min(det["overlap_s"]), source=src,
+        pfd_reset_s=det["overlap_s"], source=src,
         c_line_vctl_v=c_v, c_line_f_table=c_tab, delay_bands=band_list,
         delay_filled=filled or None, icp_codes=code_list)
     if table is None and code_list is None:
@@ -605,11 +628,6 @@ def _supply_function():
     except ImportError:
         from model.measure import supply_sensitivity
     return supply_sensitivity
-
-
-def _interp(x, xs, ys):
-    import numpy as np
-    return float(np.interp(x, xs, ys))
 
 
 def run_model(params, table, where):

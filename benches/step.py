@@ -124,6 +124,7 @@ from meas.io import MeasError, read_params  # noqa: E402
 from meas.spice import run_deck  # noqa: E402
 from meas.step import (  # noqa: E402
     FACTOR_DV,
+    FACTOR_SETTLE_TOL_S,
     SIGNALS,
     StepDeck,
     analyse_twin,
@@ -143,8 +144,14 @@ PERIOD_S = 1.0 / F_IN_HZ
 STEP_S = 10e-12             # the reference's step (the up run; the dn run has -STEP_S)
 N_RELEASE = 9               # cycles from the run's start (uic) to the pump's release (2.25 ns: after the line
                             # gives regular edges at every corner, as the loop bench's 2.3 ns)
-N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
-                            # the loop need not be settled, the twin holds what it has left)
+# The step comes after the pump has settled from its release, by the settle figure that the loop-factor deck's first
+# plateau measures (meas.step.factor_settling: the pump's charge a cycle after the release at a forced vctl, settled
+# to FACTOR_SETTLE_TOL_S of phase error), plus one cycle (that plateau's first cycle starts within a cycle after the
+# release): step_settle_cycles. The deck's plateaus wait as long as their own settling says (measure_factors):
+FACTOR_GROWTH = 1.5         # a deck whose plateau had not settled runs again with that plateau's wait at least this
+FACTOR_MARGIN = 1.25        # times longer, and at least this times the settle_estimate of its spread's decay
+FACTOR_WAIT_MAX = 128       # cycles: the longest wait; a plateau that has not settled at it leaves the factors undecided
+FACTOR_DECKS = 3            # loop-factor decks at most
 SETTLE_FRAC = 0.05          # a stepped run lasts until the model's (the cycle plant's) response to its sign has
 N_TAU = 3.0                 # fallen to 5 % of the step and 3 loop time constants (3 / K cycles) have passed, the
                             # later of the two (meas.step.settle_cycles): 95 % settled, the two the same for a
@@ -336,28 +343,96 @@ def measure_once_preset(mb, folder, c1, pre, **kw):
 
 # ------------------------------------------------------------------------------------------------ the bench
 
-def measure_factors(folder, band, icp, v_lock):
+def det_settle(params):
+    """The detector's settle figure (cycles) that the block measurements printed (benches/model.py's measure:
+    det_settle_cycles, kept in the parameters' source as det_settle_cycles). MeasError where it is missing or not a
+    whole number of cycles."""
+    val = (params.source or {}).get("det_settle_cycles")
+    try:
+        n = int(str(val).strip())
+    except (TypeError, ValueError):
+        raise MeasError(f"the block measurements give no detector settle figure (det_settle_cycles {val!r})") from None
+    if n < 0 or str(n) != str(val).strip():
+        raise MeasError(f"the detector settle figure {val!r} is not a whole number of cycles")
+    return n
+
+
+def factor_waits(plan, fig, charges, kpd):
+    """The next loop-factor deck's plan where a plateau of this one had not settled (fig: factor_settling's
+    figures, None where undecided): the undecided plateau's wait (the release's for lo1, the ramps' for hi and lo2)
+    grown to the larger of FACTOR_GROWTH times the wait and FACTOR_MARGIN times its settle_estimate plus the
+    cycles that the settle rule holds beyond the measured comparisons, at most FACTOR_WAIT_MAX. None where no wait
+    can grow (every undecided plateau at FACTOR_WAIT_MAX already)."""
+    from meas.step import FACTOR_HOLD, FACTOR_N, FACTOR_SETTLE_TOL_S, FactorPlan, settle_estimate
+    extra = FACTOR_HOLD - FACTOR_N - 1
+
+    def grown(wait, names):
+        want = wait
+        for n in names:
+            if fig[n] is None:
+                est = settle_estimate(charges[n], FACTOR_SETTLE_TOL_S * kpd)
+                want = max(want, math.ceil(FACTOR_GROWTH * wait),
+                           0 if est is None else math.ceil(FACTOR_MARGIN * est) + extra)
+        return min(want, FACTOR_WAIT_MAX)
+
+    rel = grown(plan.settle_release, ("lo1",))
+    ramp = grown(plan.settle_ramp, ("hi", "lo2"))
+    if (rel, ramp) == (plan.settle_release, plan.settle_ramp):
+        return None
+    return FactorPlan(rel, ramp, plan.n_release)
+
+
+def measure_factors(folder, band, icp, v_lock, seed, kpd):
     """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
     (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
     after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
-    factors.sp) runs with that delay, and its low and high plateaus give the alignment's check (pref_offset, their
-    mean: phb0 less pref about v_lock). Returns loop_factors' dict with vctl_release_v, ref_delay_s, the measured
-    offset align_offset_s and the check pref_residual_s."""
-    from meas.step import (FACTOR_DN, FACTOR_HI, FACTOR_LO1, FACTOR_UP, align_deck, align_delay, factor_deck,
-                           loop_factors, pref_offset)
+    factors.sp) runs with that delay, its plateaus waiting seed + FACTOR_HOLD - FACTOR_N - 1 cycles after the
+    release and after each ramp (seed: the detector's settle figure from the block measurements), and each
+    plateau's settle figure is read from its own charge a cycle (plateau_charges, factor_settling with kpd, the
+    detector's charge per second of error); where one has not settled before its measured comparisons, the deck
+    runs again (factors_2.sp, ...) with longer waits (factor_waits), at most FACTOR_DECKS decks; its low and high
+    plateaus give the alignment's check (pref_offset, their mean: phb0 less pref about v_lock). Returns
+    loop_factors' dict with vctl_release_v, ref_delay_s, the measured offset align_offset_s, the check
+    pref_residual_s, settle (each plateau's settle figure), spread (each plateau's last spread, s of error), plan
+    (the last deck's FactorPlan), decks (the decks run) and cycles (their cycles in all). MeasError where a plateau
+    has not settled in the last deck: the factors are undecided."""
+    from meas.step import (FACTOR_HOLD, FACTOR_N, FactorPlan, align_deck, align_delay, factor_deck, factor_settling,
+                           loop_factors, plateau_charges, pref_offset)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
     run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU)), folder)
     delay, offset = align_delay(read_run(folder, "align", ("pref", "phb0")), vdd, PERIOD_S)
-    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE, ref_delay=delay)
-    vals, _ = run_deck("factors", step_deck(d), folder, need=("vctl_release_v",))
-    waves = read_run(folder, "factors", SIGNALS + ("ivf", "phb0"))
-    fac = loop_factors(waves, vdd, PERIOD_S, v_lock)
-    lo = pref_offset(waves, vdd, PERIOD_S, FACTOR_LO1 * PERIOD_S, FACTOR_UP * PERIOD_S)
-    hi = pref_offset(waves, vdd, PERIOD_S, FACTOR_HI * PERIOD_S, FACTOR_DN * PERIOD_S)
+    wait = int(seed) + FACTOR_HOLD - FACTOR_N - 1
+    plan = FactorPlan(wait, wait, N_RELEASE)
+    cycles = 0
+    for k in range(1, FACTOR_DECKS + 1):
+        name = "factors" if k == 1 else f"factors_{k}"
+        d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, plan, out=f"{name}.txt", klu=KLU, ref_delay=delay)
+        vals, _ = run_deck(name, step_deck(d), folder, need=("vctl_release_v",))
+        cycles += plan.cycles
+        waves = read_run(folder, name, SIGNALS + ("ivf", "phb0"))
+        charges = plateau_charges(waves, vdd, PERIOD_S, plan)
+        fig, spread = factor_settling(charges, plan, kpd)
+        say(f"loop-factor deck {name} ({plan.cycles} cycles; waits {plan.settle_release} cycles after the release, "
+            f"{plan.settle_ramp} after each ramp): settled at "
+            + ", ".join(f"{n} {'not settled' if v is None else f'cycle {v}'} (last spread {spread[n] * 1e12:.3f} ps)"
+                        for n, v in fig.items()))
+        if all(v is not None for v in fig.values()):
+            break
+        nxt = factor_waits(plan, fig, charges, kpd) if k < FACTOR_DECKS else None
+        if nxt is None:
+            bad = [n for n, v in fig.items() if v is None]
+            raise MeasError(f"the loop-factor deck's plateaus {', '.join(bad)} had not settled to "
+                            f"{FACTOR_SETTLE_TOL_S * 1e12:g} ps of error before their measured comparisons in "
+                            f"{k} decks (waits up to {plan.settle_release} / {plan.settle_ramp} cycles, at most "
+                            f"{FACTOR_WAIT_MAX}): the loop's factors are undecided")
+        plan = nxt
+    fac = loop_factors(waves, vdd, PERIOD_S, v_lock, plan)
+    lo = pref_offset(waves, vdd, PERIOD_S, plan.lo1 * PERIOD_S, plan.up * PERIOD_S)
+    hi = pref_offset(waves, vdd, PERIOD_S, plan.hi * PERIOD_S, plan.dn * PERIOD_S)
     fac.update(vctl_release_v=vals["vctl_release_v"], ref_delay_s=delay, align_offset_s=offset,
-               pref_residual_s=0.5 * (lo + hi))
+               pref_residual_s=0.5 * (lo + hi), settle=fig, spread=spread, plan=plan, decks=k, cycles=cycles)
     return fac
 
 
@@ -419,13 +494,13 @@ def run_lengths(plant, k):
     return n
 
 
-def run_decks(folder, band, icp, vctl0, n_after, ref_delay):
+def run_decks(folder, band, icp, vctl0, n_after, ref_delay, n_settle):
     """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
     reference's edges from the step on and its length (n_after: cycles after the step, per deck), at the same
     time step and the same delay of the reference's source (ref_delay, from the alignment), so that up to the step
-    they are one simulation."""
+    they are one simulation. n_settle: cycles from the release to the step (the bench's step_settle_cycles)."""
     decks = {}
-    n_step = N_RELEASE + N_SETTLE
+    n_step = N_RELEASE + int(n_settle)
     for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
                                n_step=n_step, n_cycles=n_step + n_after[name[5:]], tstep=TSTEP_S,
@@ -518,7 +593,9 @@ def bench():
         f"{terms_t['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF and the line decks' part): K = {k_table:.5f}; "
         f"block measurements {t_meas:.1f} min")
     t1 = time.monotonic()
-    fac = measure_factors(folder, band, icp, v_lock)
+    seed = det_settle(params)
+    fac = measure_factors(folder, band, icp, v_lock, seed, terms_t["kpd"])
+    n_settle = fac["settle"]["lo1"] + 1
     t_fac = (time.monotonic() - t1) / 60.0
     adj = params_at_factors(params, band, icp, v_lock, fac)
     band2, icp2, v2, k, _, terms = model_at(adj, table, band)
@@ -538,7 +615,7 @@ def bench():
         f"release; the step decks' .ic {ic:.4f} V")
     y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
     n_after = run_lengths(plant, k)
-    n_step = N_RELEASE + N_SETTLE
+    n_step = N_RELEASE + n_settle
     say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, at a "
         f"{TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: release at cycle {N_RELEASE}, step at cycle {n_step}, "
         f"then {n_after['twin']} / {n_after['up']} / {n_after['dn']} cycles (twin / up / dn): each sign's cycle "
@@ -554,7 +631,7 @@ def bench():
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t2 = time.monotonic()
-    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"])
+    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"], n_settle)
     tran_min = (time.monotonic() - t2) / 60.0
     write_params(folder, decks, params.vdd)
     res, rec, p = analyse_folder(folder)
@@ -583,6 +660,14 @@ def bench():
     print(f"pref_delay_ps = {fac['ref_delay_s'] * 1e12:.3f}")
     print(f"pref_residual_ps = {fac['pref_residual_s'] * 1e12:.3f}")
     print(f"tstep_ps = {TSTEP_S * 1e12:g}")
+    for tag, name in (("release", "lo1"), ("up", "hi"), ("dn", "lo2")):
+        print(f"factor_settle_{tag}_cycles = {fac['settle'][name]}")
+    print(f"factor_settle_cycles = {max(fac['settle'].values())}")
+    print(f"factor_wait_release_cycles = {fac['plan'].settle_release}")
+    print(f"factor_wait_ramp_cycles = {fac['plan'].settle_ramp}")
+    print(f"factor_decks = {fac['decks']}")
+    print(f"factor_cycles = {fac['cycles']}")
+    print(f"step_settle_cycles = {n_settle}")
     for tag in ("twin", "up", "dn"):
         print(f"run_cycles_{tag} = {n_after[tag]}")
     print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")

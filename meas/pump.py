@@ -388,6 +388,84 @@ def pump_compliance(folder, code, tol=0.05, header=None, netlist=None, grid=COMP
     return compliance_range(tab["vctl"], tab["i_up"][0], tab["i_dn"][0], tol=tol)
 
 
+class SettleUndecided(MeasError):
+    """A per-cycle sequence that had not settled by its last cycle (settle_cycle): spread, the spread of its last
+    block means (the same unit as the sequence), n, its cycles."""
+
+    def __init__(self, spread, n, text):
+        super().__init__(text)
+        self.spread, self.n = spread, n
+
+
+def settle_cycle(q, tol, block, hold):
+    """The settle figure of a per-cycle sequence q (q[0], the first cycle after the disturbance: a start from the
+    operating point, a release, a ramp of vctl): the first cycle s from which every mean of `block` consecutive
+    cycles (a sliding window; block = one period of a pattern that repeats, or of a ring, cancels it) lies within
+    tol of every other mean from s to the end (their spread, max - min, at most tol), and from which at least
+    `hold` cycles run to the end (hold > block: the spread is taken over hold - block + 1 means at least, so that a
+    single mean can't pass for a settled sequence), and over which the means' trend (their least-squares slope a
+    cycle), carried on for as many cycles as the sequence holds, moves them by at most tol: a slow approach whose
+    means lie within tol over the last cycles but still drift is not settled. Returns s (cycles from q[0]).
+    The rule reads only the cycles that were run: a drift that moves by less than tol over the whole run reads as
+    settled. SettleUndecided where no cycle qualifies (the sequence still moves by more than tol over its last
+    hold cycles, or trends: the read is undecided, never settled at the end); MeasError for a garbled input (not a 1-D table
+    of finite numbers, fewer than hold cycles, a tolerance that is not a positive number, a block or hold that is
+    not a whole number with 1 <= block < hold)."""
+    for name, val in (("block", block), ("hold", hold)):
+        if isinstance(val, bool) or not isinstance(val, (int, np.integer)):
+            raise MeasError(f"settle: {name} {val!r} is not a whole number of cycles")
+    if not 1 <= block < hold:
+        raise MeasError(f"settle: block {block} and hold {hold}: 1 <= block < hold expected")
+    try:
+        tol = float(tol)
+    except (TypeError, ValueError):
+        raise MeasError(f"settle: tolerance {tol!r} is not a number") from None
+    if not (np.isfinite(tol) and tol > 0):
+        raise MeasError(f"settle: tolerance {tol!r} is not a positive number")
+    try:
+        q = np.asarray(q, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasError("settle: the sequence is not a table of numbers") from None
+    if q.ndim != 1:
+        raise MeasError("settle: the sequence is not a 1-D table")
+    if q.size < hold:
+        raise MeasError(f"settle: {q.size} cycles, fewer than the {hold} that the rule holds over")
+    if not np.all(np.isfinite(q)):
+        raise MeasError("settle: a cycle's value is not finite")
+    m = np.convolve(q, np.ones(block) / block, mode="valid")     # m[j]: the mean of q[j:j + block]
+    hi = np.maximum.accumulate(m[::-1])[::-1]                    # the largest and least mean from j on
+    lo = np.minimum.accumulate(m[::-1])[::-1]
+    last = q.size - hold                                         # the latest s with hold cycles after it
+    ok = [j for j in np.nonzero(hi[:last + 1] - lo[:last + 1] <= tol)[0]
+          if abs(_trend(m[j:])) * q.size <= tol]
+    if not ok:
+        spread = max(float(hi[last] - lo[last]), abs(_trend(m[last:])) * q.size)
+        raise SettleUndecided(spread, q.size, f"the sequence's {block}-cycle means still move by {spread:.4g} "
+                                              f"(more than {tol:.4g}) over its last {hold} of {q.size} cycles (their "
+                                              "spread, or their trend over the run): not settled, undecided")
+    return int(ok[0])
+
+
+def _trend(m):
+    """The least-squares slope of a table against its index (per cycle)."""
+    k = np.arange(m.size, dtype=float)
+    k -= k.mean()
+    return float(np.dot(k, m - m.mean()) / np.dot(k, k))
+
+
+def settled_mean(q, s, block):
+    """The mean of q over its last whole blocks from cycle s on (block x floor((n - s) / block) cycles that end at
+    its end): with s from settle_cycle it is a mean of block means that lie within its tolerance. MeasError where
+    fewer than one block lies after s."""
+    q = np.asarray(q, dtype=float)
+    if q.ndim != 1 or not 0 <= int(s) < q.size:
+        raise MeasError(f"settled mean: cycle {s} is not a cycle of the sequence")
+    n = (q.size - int(s)) // int(block) * int(block)
+    if n < 1:
+        raise MeasError(f"settled mean: no whole block of {block} cycles after cycle {s}")
+    return float(np.mean(q[q.size - n:]))
+
+
 def detector_fit(shifts_s, charge_c):
     """Offset and gain of the detector from the net charge per cycle (C) at each phase shift (s).
 
@@ -533,6 +611,66 @@ def detector_offset(folder, vctl_points, code, period_s=250e-12, shifts_s=SHIFTS
         out["charge_per_s"].append(fit["charge_per_s"])
         out["charge_c"].append(q)
     return out
+
+
+def detector_settled(folder, vctl, code, period_s, shifts_s, ic, max_cycles, block, hold, tol_s, tstep_s=TSTEP_S,
+                     header=None, netlist=None, name="detector"):
+    """Offset and gain of pfd + cp at one vctl and code, each run read after its own settling: every shift's
+    run (detector_body from the start state ic, the pump's operating point) lasts max_cycles cycles and prints
+    each cycle's net charge into vctl; its settle figure is settle_cycle's on that sequence, with block and hold
+    as given and the tolerance tol_s of phase error times the detector's charge per second of error, which the
+    runs' own last hold cycles give (the slope of their settled_mean over the shifts). The bench's settle figure
+    is the largest over the runs; every run's charge is its settled_mean from that cycle, and detector_fit gives
+    the offset and the gain. The up/dn overlap is measured at the last cycle of the run at the shift nearest 0.
+    Returns {"offset_s", "charge_per_s", "overlap_s", "shifts_s", "charge_c" (C per cycle, a shift each),
+    "settle_cycles" (the largest), "settle_by_shift", "spread_s" (each run's spread over its last hold cycles, as
+    phase error), "max_cycles"}. MeasError where the runs' last cycles give no positive gain; SettleUndecided
+    (naming the shift) where a run has not settled by its last cycle: the read is undecided."""
+    shifts = [float(x) for x in shifts_s]
+    if len(shifts) < 3:
+        raise MeasError("detector: need at least 3 shifts")
+    if int(max_cycles) < hold:
+        raise MeasError(f"detector: {max_cycles} cycles, fewer than the {hold} that the settle rule holds over")
+    k0 = int(np.argmin(np.abs(np.asarray(shifts))))
+    q, overlap = [], None
+    for k, s in enumerate(shifts):
+        run = f"{name}_c{int(code)}_s{k}"
+        need = ("qcyc", "t_ov") if k == k0 else ("qcyc",)
+        body = detector_body(vctl, code, s, period_s=period_s, settle_cycles=0, meas_cycles=int(max_cycles),
+                             overlap=(k == k0), ic=ic, per_cycle=True, tstep_s=tstep_s)
+        vals, _ = run_deck(run, body, folder=folder, need=need, header=header, netlist=netlist)
+        try:
+            q.append([float(vals[f"q_{j}"]) for j in range(int(max_cycles))])
+        except KeyError as exc:
+            raise MeasError(f"detector {run}: no charge printed for cycle {exc}") from None
+        if k == k0:
+            if not 0 < vals["t_ov"] < period_s / 2:
+                raise MeasError(f"detector {run}: overlap {vals['t_ov']} s is not between 0 and half a period")
+            overlap = vals["t_ov"]
+    last = [settled_mean(r, len(r) - hold, block) for r in q]
+    gain = float(np.polyfit(shifts, last, 1)[0])
+    if not (np.isfinite(gain) and gain > 0):
+        raise MeasError(f"detector: the runs' last {hold} cycles give a charge per second of error {gain!r}, not "
+                        "positive: no tolerance for their settling")
+    tol = float(tol_s) * gain
+    by_shift, spread = [], []
+    for s, r in zip(shifts, q):
+        m = np.convolve(np.asarray(r), np.ones(block) / block, mode="valid")[len(r) - hold:]
+        spread.append(float(np.ptp(m)) / gain)
+        try:
+            by_shift.append(settle_cycle(r, tol, block, hold))
+        except SettleUndecided as exc:
+            raise SettleUndecided(exc.spread, exc.n, f"detector at {s * 1e12:+.2f} ps: its charge a cycle still "
+                                  f"moves by {exc.spread / gain * 1e12:.3f} ps of error (more than "
+                                  f"{tol_s * 1e12:g} ps) over its last {hold} of {exc.n} cycles (the spread of its "
+                                  "means, or their trend over the run): not settled, the detector's read is "
+                                  "undecided") from None
+    settle = max(by_shift)
+    charge = [settled_mean(r, settle, block) for r in q]
+    fit = detector_fit(shifts, charge)
+    return {"offset_s": fit["offset_s"], "charge_per_s": fit["charge_per_s"], "overlap_s": overlap,
+            "shifts_s": shifts, "charge_c": charge, "settle_cycles": settle, "settle_by_shift": by_shift,
+            "spread_s": spread, "max_cycles": int(max_cycles)}
 
 
 # ---- the loop's other two factors at a lock point: line gain K_DL and the load on vctl ----

@@ -531,3 +531,174 @@ def test_compliance_reference_choice_and_garbled_ref():
     assert compliance_range(v, i, i, ref="interp") == pytest.approx((lo, hi))
     with pytest.raises(MeasError, match="ref"):
         compliance_range(v, i, i, ref="middle")
+
+
+# ---- the settle rule (settle_cycle, settled_mean, detector_settled) ----
+
+def _approach(a, tau, n, q_inf=0.0):
+    """A first-order approach: q_k = q_inf + a exp(-k / tau), k = 0 .. n-1."""
+    return q_inf + a * np.exp(-np.arange(n) / tau)
+
+
+def _rule_answer(a, tau, tol, block, n):
+    """settle_cycle's answer for _approach, from its closed form: the block means fall monotonically, so their
+    spread from s on is the mean at s less the last one (at n - block)."""
+    c = np.mean(np.exp(-np.arange(block) / tau))
+    s = 0
+    while abs(a) * c * (np.exp(-s / tau) - np.exp(-(n - block) / tau)) > tol:
+        s += 1
+    return s
+
+
+@pytest.mark.parametrize("tau,want", [(4.0, 16), (8.0, 34)])
+def test_settle_cycle_first_order_known_cycle(tau, want):
+    from meas.pump import settle_cycle
+    q = _approach(100.0, tau, 200, q_inf=-40.0)
+    assert _rule_answer(100.0, tau, 1.0, 8, 200) == want
+    assert settle_cycle(q, 1.0, 8, 16) == want
+    # a falling approach reads alike (the spread is a magnitude)
+    assert settle_cycle(-q, 1.0, 8, 16) == want
+
+
+def test_settle_cycle_tells_a_factor_two_in_the_time_constant():
+    from meas.pump import settle_cycle
+    s1 = settle_cycle(_approach(100.0, 5.0, 300), 1.0, 8, 16)
+    s2 = settle_cycle(_approach(100.0, 10.0, 300), 1.0, 8, 16)
+    assert 1.8 < s2 / s1 < 2.3
+    # and a tolerance ten times looser settles ln(10) time constants sooner
+    s3 = settle_cycle(_approach(100.0, 10.0, 300), 10.0, 8, 16)
+    assert s2 - s3 == pytest.approx(10.0 * np.log(10.0), abs=1.5)
+
+
+def test_settle_cycle_block_cancels_a_ring_of_its_period_not_a_slower_one():
+    from meas.pump import settle_cycle
+    k = np.arange(120)
+    fast = 50.0 * np.cos(2 * np.pi * k / 8)                     # an undamped ring of 8 cycles: the 8-means cancel it
+    assert settle_cycle(fast, 0.5, 8, 16) == 0
+    with pytest.raises(MeasError):
+        settle_cycle(fast, 0.5, 4, 16)                          # 4-means do not
+    slow = 50.0 * np.exp(-k / 10.0) * np.cos(2 * np.pi * k / 20)   # a damped 20-cycle ring: read where it has died
+    s = settle_cycle(slow, 0.5, 8, 16)
+    assert 25 <= s <= 45
+    m = np.convolve(slow, np.ones(8) / 8, mode="valid")
+    assert np.ptp(m[s:]) <= 0.5 < np.ptp(m[s - 1:])
+
+
+def test_settle_cycle_still_moving_at_the_end_is_undecided():
+    from meas.pump import SettleUndecided, settle_cycle
+    q = _approach(100.0, 40.0, 64)              # 40-cycle time constant, 64 cycles: still moving at the end
+    with pytest.raises(SettleUndecided, match="undecided") as err:
+        settle_cycle(q, 1.0, 8, 16)
+    assert err.value.spread > 1.0 and err.value.n == 64
+    ramp = np.arange(64) * 0.2                   # a steady drift of 0.2 a cycle: 1.6 over the last 8 means
+    with pytest.raises(SettleUndecided):
+        settle_cycle(ramp, 1.0, 8, 16)
+    # the same drift twenty times slower moves the means by 0.56 over the whole run, within the tolerance: read as
+    # settled from the first cycle (the rule's stated limit: it reads only the cycles that were run)
+    assert settle_cycle(ramp / 20, 1.0, 8, 16) == 0
+
+
+@pytest.mark.parametrize("args", [
+    ([1.0] * 10, 1.0, 8, 16),                    # fewer cycles than the hold
+    ([1.0] * 40 + [float("nan")], 1.0, 8, 16),   # a value that is not finite
+    (np.ones((4, 20)), 1.0, 8, 16),              # not 1-D
+    ([1.0] * 40, 0.0, 8, 16),                    # no tolerance
+    ([1.0] * 40, -1.0, 8, 16),
+    ([1.0] * 40, float("nan"), 8, 16),
+    ([1.0] * 40, "x", 8, 16),
+    ([1.0] * 40, 1.0, 16, 16),                   # block not under hold
+    ([1.0] * 40, 1.0, 0, 16),
+    ([1.0] * 40, 1.0, 8.5, 16),                  # not whole numbers
+    ([1.0] * 40, 1.0, True, 16),
+    (["a"] * 40, 1.0, 8, 16),                    # not numbers
+    (None, 1.0, 8, 16),
+])
+def test_settle_cycle_garbled_input_raises(args):
+    from meas.pump import SettleUndecided, settle_cycle
+    with pytest.raises(MeasError) as err:
+        settle_cycle(*args)
+    assert not isinstance(err.value, SettleUndecided)
+
+
+def test_settled_mean_takes_whole_blocks_at_the_end():
+    from meas.pump import settled_mean
+    q = np.concatenate([np.full(5, 100.0), np.tile([1.0, 3.0], 10)])     # 25 cycles: a 2-cycle pattern from 5 on
+    assert settled_mean(q, 5, 2) == pytest.approx(2.0)
+    assert settled_mean(q, 6, 2) == pytest.approx(2.0)                   # 19 cycles: the last 18
+    assert settled_mean(q, 4, 2) == pytest.approx(2.0)                   # 21 cycles: the last 20, not the 100
+    with pytest.raises(MeasError):
+        settled_mean(q, 24, 2)
+    with pytest.raises(MeasError):
+        settled_mean(q, 30, 2)
+
+
+def _fake_detector(monkeypatch, gain, offset, lag, tau):
+    """meas.pump.run_deck faked for detector_settled: each run's charge a cycle is gain (shift - offset) times
+    (1 - lag exp(-k / tau)) (the servoed pump's approach to its charge after the start), t_ov 30 ps."""
+    import re
+
+    import meas.pump as mp
+    names = []
+
+    def fake(name, body, folder=None, need=(), header=None, netlist=None):
+        names.append(name)
+        m = re.search(r"fb shifted by ([-+0-9.]+) ps", body)
+        s = float(m.group(1)) * 1e-12
+        n = len(re.findall(r"^meas tran qk ", body, re.M))
+        k = np.arange(n)
+        q = gain * (s - offset) * 250e-12 / 250e-12 * (1 - lag * np.exp(-k / tau))
+        vals = {f"q_{j}": float(x) for j, x in enumerate(q)}
+        vals.update(qcyc=float(np.mean(q)), t_ov=30e-12, deck_done=1.0)
+        return vals, ""
+    monkeypatch.setattr(mp, "run_deck", fake)
+    return names
+
+
+def test_detector_settled_known_answer(monkeypatch, tmp_path):
+    from meas.pump import detector_settled
+    names = _fake_detector(monkeypatch, 75e-6, -0.5e-12, 0.2, 4.0)
+    r = detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), {"xcp.dum": 0.3}, 64, 8, 16,
+                         0.2e-12)
+    assert names == ["detector_c7_s0", "detector_c7_s1", "detector_c7_s2"]
+    # the largest shift's run moves most: 0.2 x 5.5 ps of error, settled to 0.2 ps
+    want = _rule_answer(0.2 * 5.5e-12, 4.0, 0.2e-12, 8, 64)
+    assert r["settle_cycles"] == want == max(r["settle_by_shift"]) == r["settle_by_shift"][2]
+    assert r["settle_by_shift"][0] == _rule_answer(0.2 * 4.5e-12, 4.0, 0.2e-12, 8, 64)
+    assert r["charge_per_s"] == pytest.approx(75e-6, rel=0.005)
+    assert r["offset_s"] == pytest.approx(-0.5e-12, abs=0.01e-12)
+    assert r["overlap_s"] == pytest.approx(30e-12) and r["max_cycles"] == 64
+    # read at cycles 8..15 the approach would have left 0.2 e^-2 = 2.7 % of the gain out
+    slow = detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)
+    assert slow["settle_cycles"] == r["settle_cycles"]
+
+
+def test_detector_settled_tells_a_factor_two(monkeypatch, tmp_path):
+    from meas.pump import detector_settled
+    _fake_detector(monkeypatch, 75e-6, 0.0, 0.5, 3.0)
+    a = detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 96, 8, 16, 0.05e-12)
+    _fake_detector(monkeypatch, 75e-6, 0.0, 0.5, 6.0)
+    b = detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 96, 8, 16, 0.05e-12)
+    assert 1.8 < b["settle_cycles"] / a["settle_cycles"] < 2.3
+
+
+def test_detector_settled_still_moving_or_garbled_fails(monkeypatch, tmp_path):
+    from meas.pump import SettleUndecided, detector_settled
+    _fake_detector(monkeypatch, 75e-6, 0.0, 0.2, 40.0)       # a 40-cycle time constant in a 64-cycle run
+    with pytest.raises(SettleUndecided, match=r"-5.00 ps.*undecided"):
+        detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)
+    _fake_detector(monkeypatch, -75e-6, 0.0, 0.2, 4.0)       # the charge falls with the error: a swapped sign
+    with pytest.raises(MeasError, match="not positive"):
+        detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)
+    _fake_detector(monkeypatch, 75e-6, 0.0, 0.2, 4.0)
+    with pytest.raises(MeasError, match="fewer than"):
+        detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 12, 8, 16, 0.2e-12)
+    with pytest.raises(MeasError, match="3 shifts"):
+        detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 5e-12), None, 64, 8, 16, 0.2e-12)
+
+    import meas.pump as mp
+
+    def missing(name, body, folder=None, need=(), header=None, netlist=None):
+        return {"qcyc": 0.0, "t_ov": 30e-12, "q_0": 1e-16}, ""
+    monkeypatch.setattr(mp, "run_deck", missing)
+    with pytest.raises(MeasError, match="no charge printed"):
+        detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)

@@ -447,26 +447,39 @@ def test_reduced_measure_needs_the_three_arguments():
 
 # ---------------------------------------------------------------- the loop's factors in the macro
 
-def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.0, v_lock=0.3, seed=1):
-    """A loop-factor run with known factors: vctl follows meas.step.factor_force; each cycle's error is
-    e0 - kdl (v - v_lock) + drift t (v half a period before the reference's edge, as the wavefront that the
-    comparison reads), the pump puts kpd x e on vctl in a 40 ps pulse from each fb edge, and the source delivers
-    C dv/dt less the pump's current (ivf = i(vforce), minus what it delivers)."""
-    from meas.step import FACTOR_CYCLES, factor_force
-    tstop = FACTOR_CYCLES * T
+def _plan(wait_release=28, wait_ramp=28):
+    from meas.step import FactorPlan
+    return FactorPlan(wait_release, wait_ramp)
+
+
+def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.0, v_lock=0.3, seed=1, plan=None,
+                 lag_c=0.0, lag_tau=5.0):
+    """A loop-factor run with known factors: vctl follows meas.step.factor_force on plan (default 28 cycles of
+    wait); each cycle's error is e0 - kdl (v - v_lock) + drift t (v half a period before the reference's edge, as
+    the wavefront that the comparison reads), the pump puts kpd x e on vctl in a 40 ps pulse from each fb edge, plus
+    lag_c exp(-k / lag_tau) at the k-th comparison after the release and after each ramp (a pump that settles to
+    its charge a cycle as a first-order approach), and the source delivers C dv/dt less the pump's current (ivf =
+    i(vforce), minus what it delivers)."""
+    from meas.step import factor_force
+    plan = plan or _plan()
+    tstop = plan.cycles * T
     t = sample_times(tstop, seed)
-    pts = factor_force(v_lock, T)
+    pts = factor_force(v_lock, T, plan)
     pv_t, pv_v = [p[0] for p in pts], [p[1] for p in pts]
     v = np.interp(t, pv_t, pv_v)
-    idx = np.arange(FACTOR_CYCLES)
+    idx = np.arange(plan.cycles)
     r = T0 + T * idx
     e = e0 - kdl * (np.interp(r - T / 2, pv_t, pv_v) - v_lock) + drift * r
     f = r + e
+    starts = np.array([a for _, a, _, _ in plan.plateaus()])
+    since = np.array([int(np.floor(x / T)) - starts[starts * T <= x - T / 2].max() if np.any(starts * T <= x - T / 2)
+                      else -1 for x in r])
+    extra = np.where(since >= 0, lag_c * np.exp(-np.maximum(since, 0) / lag_tau), 0.0)
     i_pump = np.zeros_like(t)
     w = 40e-12                                  # a raised-cosine pulse of charge kpd x e from each fb edge on
-    for fe, en in zip(f, e):
+    for fe, en, qx in zip(f, e, extra):
         x = (t - fe) / w
-        i_pump += np.where((x >= 0) & (x < 1), kpd * en / w * (1 - np.cos(2 * np.pi * x)), 0.0)
+        i_pump += np.where((x >= 0) & (x < 1), (kpd * en + qx) / w * (1 - np.cos(2 * np.pi * x)), 0.0)
     dvdt = np.gradient(v, t)
     i_in = c * dvdt - i_pump
     return {"time": t, "pref": square(t, r), "fb": square(t, f), "ivf": -i_in}, v_lock
@@ -476,7 +489,7 @@ def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.
 def test_loop_factors_known(kdl, kpd, c):
     from meas.step import loop_factors
     waves, v = make_factors(kdl, kpd, c, drift=2e-4)       # 0.2 ps a ns of drift, linear: cancels
-    f = loop_factors(waves, VDD, T, v)
+    f = loop_factors(waves, VDD, T, v, _plan())
     assert f["kdl_s_per_v"] == pytest.approx(kdl, rel=0.01)
     assert f["kpd_c_per_s"] == pytest.approx(kpd, rel=0.01)
     assert f["c_f"] == pytest.approx(c, rel=0.02)
@@ -487,24 +500,24 @@ def test_loop_factors_tell_factor_two_and_fail_on_bad_input():
     from meas.step import loop_factors
     w1, v1 = make_factors(kdl=150 * PS)
     w2, v2 = make_factors(kdl=300 * PS)
-    a = loop_factors(w1, VDD, T, v1)
-    b = loop_factors(w2, VDD, T, v2)
+    a = loop_factors(w1, VDD, T, v1, _plan())
+    b = loop_factors(w2, VDD, T, v2, _plan())
     assert b["kdl_s_per_v"] / a["kdl_s_per_v"] == pytest.approx(2.0, rel=0.02)
     waves, v = make_factors()
     with pytest.raises(MeasError, match="no waveform ivf"):
-        loop_factors({n: x for n, x in waves.items() if n != "ivf"}, VDD, T, v)
+        loop_factors({n: x for n, x in waves.items() if n != "ivf"}, VDD, T, v, _plan())
     cut = waves["time"] < 0.7 * waves["time"][-1]
     with pytest.raises(MeasError, match="short of"):
-        loop_factors({n: x[cut] for n, x in waves.items()}, VDD, T, v)
+        loop_factors({n: x[cut] for n, x in waves.items()}, VDD, T, v, _plan())
     # the error rising with vctl (a line whose gain has the wrong sign) gives no positive K_DL
     w3, v3 = make_factors(kdl=-150 * PS)
     with pytest.raises(MeasError, match="K_DL"):
-        loop_factors(w3, VDD, T, v3)
+        loop_factors(w3, VDD, T, v3, _plan())
 
 
 def test_factor_deck_text():
     from meas.step import factor_deck
-    d = factor_deck(5, 9, 0.3, T, 3e-12, klu=True)
+    d = factor_deck(5, 9, 0.3, T, 3e-12, _plan(), klu=True)
     text = step_deck(d)
     assert "vforce vfrc 0 pwl(" in text and "sforce xdut.vctl vfrc swon 0 swforce" in text
     assert ".ic v(xdut.vctl) = 0.300000" in text
@@ -512,12 +525,12 @@ def test_factor_deck_text():
     assert ".options method=trap klu" in text
     assert "tran 3.000p" in text
     with pytest.raises(MeasError):
-        factor_deck(5, 9, 0.01, T, 3e-12)
+        factor_deck(5, 9, 0.01, T, 3e-12, _plan())
 
 
 def test_factor_and_align_decks_carry_the_reference_delay():
     from meas.step import ALIGN_CYCLES, align_deck, factor_deck
-    d = factor_deck(5, 9, 0.3, T, 3e-12, ref_delay=28 * PS)
+    d = factor_deck(5, 9, 0.3, T, 3e-12, _plan(), ref_delay=28 * PS)
     assert d.ref_delay == pytest.approx(28 * PS)
     assert "v(phb0) ivf" in step_deck(d).split("wrdata")[1].splitlines()[0]
     a = align_deck(5, 9, 0.3, T, 3e-12)
@@ -559,12 +572,19 @@ def test_pref_offset_bad_inputs_fail():
         align_delay(_align_waves(27 * PS, drift=0.3 * PS), VDD, T)
 
 
-def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
-    # the alignment deck's phb0 comes 31 ps after pref: the factor deck runs with the reference's source 31 ps
-    # late, and its plateaus' phb0 - pref (0.2 ps here) is the check
-    b = _bench()
+def _fake_factor_decks(monkeypatch, tmp_path, b, **lag):
+    """run_deck of the bench faked: the alignment deck's phb0 31 ps after pref; each loop-factor deck a run of
+    make_factors on that deck's own plan (lag: make_factors' lag_c and lag_tau), its phb0 0.2 ps after pref.
+    Returns ({deck: body}, [plans])."""
+    import meas.step as ms
+    ran, plans = {}, []
+    orig = ms.factor_deck
+
+    def record(*args, **kw):
+        plans.append(args[5])
+        return orig(*args, **kw)
+    monkeypatch.setattr(ms, "factor_deck", record)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    ran = {}
 
     def write(name, cols):
         names = " ".join(k for k, _ in cols)
@@ -579,7 +599,7 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
             write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["pref"]),
                          ("v(xdut.vctl)", np.full(t.size, 0.3)), ("v(phb0)", w["phb0"]), ("ivf", 0 * t)])
             return {"deck_done": 1.0}, ""
-        w, _ = make_factors()
+        w, _ = make_factors(plan=plans[-1], **lag)
         t = w["time"]
         r = crossings_of(w["pref"], t)
         write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["fb"]),
@@ -587,8 +607,20 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
                      ("ivf", w["ivf"])])
         return {"deck_done": 1.0, "vctl_release_v": 0.29}, ""
     monkeypatch.setattr(b, "run_deck", fake_run_deck)
-    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3)
+    return ran, plans
+
+
+def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
+    # the alignment deck's phb0 comes 31 ps after pref: the factor deck runs with the reference's source 31 ps
+    # late, and its plateaus' phb0 - pref (0.2 ps here) is the check; a pump that follows at once settles on the
+    # first deck, whose waits are the seed (5) plus the 7 cycles that the settle rule holds beyond the comparisons
+    b = _bench()
+    ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
     assert list(ran) == ["align", "factors"]
+    assert (plans[0].settle_release, plans[0].settle_ramp) == (12, 12) and fac["decks"] == 1
+    assert fac["cycles"] == plans[0].cycles == 9 + 3 * 21
+    assert all(v is not None and v <= 2 for v in fac["settle"].values())
     assert "the reference's source 0.000 ps after the clock's" in ran["align"].splitlines()[0]
     assert "the reference's source 31.000 ps after the clock's" in ran["factors"].splitlines()[0]
     assert fac["ref_delay_s"] == pytest.approx(31 * PS, abs=0.01 * PS)
@@ -596,16 +628,64 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
     assert fac["kdl_s_per_v"] == pytest.approx(150 * PS, rel=0.01) and fac["vctl_release_v"] == 0.29
 
 
+def _first_order_settle(a, tau, tol, block=8, n=10 ** 4):
+    """The settle rule's answer for q_k = a exp(-k / tau), k = 0 .. n-1: the first s whose block means from s on
+    spread by at most tol (they fall monotonically, so the spread is the first less the last, at n - block) and
+    whose least-squares slope over them, times n, is at most tol."""
+    c = sum(math.exp(-i / tau) for i in range(block)) / block
+    means = a * c * np.exp(-np.arange(n - block + 1) / tau)
+    s = 0
+    while (a * c * (math.exp(-s / tau) - math.exp(-(n - block) / tau)) > tol
+           or abs(np.polyfit(np.arange(means.size - s), means[s:], 1)[0]) * n > tol):
+        s += 1
+    return s
+
+
+def test_bench_factor_deck_runs_again_until_the_pump_settles(monkeypatch, tmp_path):
+    # a pump whose charge a cycle approaches its level with a 5-cycle time constant from 1 fC off: the seed's 12
+    # cycles are too short, the second deck waits longer and reads each plateau's settle figure
+    b = _bench()
+    ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=1e-15, lag_tau=5.0)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
+    assert list(ran) == ["align", "factors", "factors_2"] and fac["decks"] == 2
+    assert _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=200) == 20       # on a long run
+    want = _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=plans[1].settle_release + 9)
+    assert fac["settle"]["lo1"] == want
+    assert abs(fac["settle"]["hi"] - want) <= 1 and abs(fac["settle"]["lo2"] - want) <= 1
+    assert plans[1].settle_release >= want + 7 and plans[1].settle_ramp >= want + 7
+    assert fac["cycles"] == plans[0].cycles + plans[1].cycles
+    # the factors from the settled deck: what is left of the approach is under the tolerance
+    assert fac["kpd_c_per_s"] == pytest.approx(60e-6, rel=0.02)
+
+
+def test_bench_factor_deck_still_moving_is_undecided(monkeypatch, tmp_path):
+    # a pump whose charge a cycle drifts with a 200-cycle time constant from 5 fC off (still 12 aC a cycle at
+    # the longest wait, against a tolerance of 12 aC over 8 cycles): no deck settles, the bench fails
+    b = _bench()
+    _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=5e-15, lag_tau=200.0)
+    with pytest.raises(MeasError, match="undecided"):
+        b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
+
+
+def test_det_settle_reads_the_block_measurements():
+    from types import SimpleNamespace
+    b = _bench()
+    assert b.det_settle(SimpleNamespace(source={"det_settle_cycles": "25"})) == 25
+    for bad in ({}, {"det_settle_cycles": "2.5"}, {"det_settle_cycles": "x"}, {"det_settle_cycles": "-3"}):
+        with pytest.raises(MeasError):
+            b.det_settle(SimpleNamespace(source=bad))
+
+
 def test_bench_step_decks_share_the_reference_delay(monkeypatch, tmp_path):
     b = _bench()
     bodies = {}
     monkeypatch.setattr(b, "run_deck", lambda name, body, folder=None, need=(): bodies.setdefault(name, body))
-    decks = b.run_decks(str(tmp_path), 5, 9, 0.31, {"twin": 12, "up": 10, "dn": 11}, 30 * PS)
+    decks = b.run_decks(str(tmp_path), 5, 9, 0.31, {"twin": 12, "up": 10, "dn": 11}, 30 * PS, 17)
     assert list(bodies) == ["step_twin", "step_up", "step_dn"]
     for name, d in decks.items():
         assert d.ref_delay == pytest.approx(30 * PS)
         assert "the reference's source 30.000 ps after the clock's" in bodies[name].splitlines()[0]
-        assert d.t_step == pytest.approx((b.N_RELEASE + b.N_SETTLE - 0.25) * T + 30 * PS)
+        assert d.t_step == pytest.approx((b.N_RELEASE + 17 - 0.25) * T + 30 * PS)
     assert decks["step_up"].step_s == -decks["step_dn"].step_s == b.STEP_S and decks["step_twin"].step_s == 0.0
 
 
