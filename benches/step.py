@@ -382,7 +382,7 @@ def factor_waits(plan, fig, charges, kpd):
     return FactorPlan(rel, ramp, plan.n_release)
 
 
-def measure_factors(folder, band, icp, v_lock, seed, kpd):
+def measure_factors(folder, band, icp, v_lock, seed, kpd, c_est, c1):
     """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
     (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
     after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
@@ -401,14 +401,17 @@ def measure_factors(folder, band, icp, v_lock, seed, kpd):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
-    run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU)), folder)
+    av, _ = run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU,
+                                                   n_release=N_RELEASE)), folder, need=("vctl_release_v",))
     delay, offset = align_delay(read_run(folder, "align", ("pref", "phb0")), vdd, PERIOD_S)
+    v_ic = preset_ic(v_lock - FACTOR_DV, av["vctl_release_v"] - FACTOR_DV, c_est, c1)
     wait = int(seed) + FACTOR_HOLD - FACTOR_N - 1
     plan = FactorPlan(wait, wait, N_RELEASE)
     cycles = 0
     for k in range(1, FACTOR_DECKS + 1):
         name = "factors" if k == 1 else f"factors_{k}"
-        d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, plan, out=f"{name}.txt", klu=KLU, ref_delay=delay)
+        d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, plan, out=f"{name}.txt", klu=KLU, ref_delay=delay,
+                        vctl_ic=v_ic)
         vals, _ = run_deck(name, step_deck(d), folder, need=("vctl_release_v",))
         cycles += plan.cycles
         waves = read_run(folder, name, SIGNALS + ("ivf", "phb0"))
@@ -431,7 +434,8 @@ def measure_factors(folder, band, icp, v_lock, seed, kpd):
     fac = loop_factors(waves, vdd, PERIOD_S, v_lock, plan)
     lo = pref_offset(waves, vdd, PERIOD_S, plan.lo1 * PERIOD_S, plan.up * PERIOD_S)
     hi = pref_offset(waves, vdd, PERIOD_S, plan.hi * PERIOD_S, plan.dn * PERIOD_S)
-    fac.update(vctl_release_v=vals["vctl_release_v"], ref_delay_s=delay, align_offset_s=offset,
+    fac.update(vctl_release_v=vals["vctl_release_v"], vctl_release_align_v=av["vctl_release_v"], vctl_ic_factor_v=v_ic,
+               ref_delay_s=delay, align_offset_s=offset,
                pref_residual_s=0.5 * (lo + hi), settle=fig, spread=spread, plan=plan, decks=k, cycles=cycles)
     return fac
 
@@ -594,7 +598,7 @@ def bench():
         f"block measurements {t_meas:.1f} min")
     t1 = time.monotonic()
     seed = det_settle(params)
-    fac = measure_factors(folder, band, icp, v_lock, seed, terms_t["kpd"])
+    fac = measure_factors(folder, band, icp, v_lock, seed, terms_t["kpd"], terms_t["c"], params.c1_f)
     n_settle = fac["settle"]["lo1"] + 1
     t_fac = (time.monotonic() - t1) / 60.0
     adj = params_at_factors(params, band, icp, v_lock, fac)
@@ -610,9 +614,11 @@ def bench():
         f"{fac['align_offset_s'] * 1e12:+.3f} ps after pref at {v_lock:.4f} V, so the source follows the clock's by "
         f"{fac['ref_delay_s'] * 1e12:.3f} ps in the factor and step decks; in the factor deck phb0 less pref is "
         f"{fac['pref_residual_s'] * 1e12:+.3f} ps about the lock vctl (its two plateaus' mean)")
-    ic = preset_ic(v_lock, fac["vctl_release_v"], fac["c_f"], params.c1_f)
-    say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
-        f"release; the step decks' .ic {ic:.4f} V")
+    ic = preset_ic(v_lock, fac["vctl_release_align_v"], fac["c_f"], params.c1_f)
+    say(f"preset: from .ic {v_lock:.4f} V the alignment deck's vctl stood at {fac['vctl_release_align_v']:.4f} V at "
+        f"the release; the step decks' .ic {ic:.4f} V; the loop-factor deck's .ic {fac['vctl_ic_factor_v']:.4f} V "
+        f"(for {v_lock - FACTOR_DV:.4f} V at the release, with the block measurements' C_vctl), where it stood at "
+        f"{fac['vctl_release_v']:.4f} V")
     y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
     n_after = run_lengths(plant, k)
     n_step = N_RELEASE + n_settle
@@ -639,6 +645,8 @@ def bench():
     twin_w = read_run(folder, "step_twin")
     k0 = res.signs["up"].t_ref[0]
     print(f"vctl_ic_v = {ic:.4f}")
+    print(f"vctl_release_align_v = {fac['vctl_release_align_v']:.4f}")
+    print(f"vctl_ic_factor_v = {fac['vctl_ic_factor_v']:.4f}")
     print(f"vctl_release_factor_v = {fac['vctl_release_v']:.4f}")
     print(f"vctl_release_v = {run_deck_value(folder, 'step_twin', 'vctl_release_v'):.4f}")
     print(f"vctl_step_v = {float(np.interp(k0, twin_w['time'], twin_w['vctl'])):.4f}")

@@ -60,7 +60,8 @@ the error and the pump's net charge per cycle (the source's charge), over each r
 K_DL, K_PD and C_vctl at the lock point (see loop_factors).
 
 The reference's alignment (align_deck, pref_offset): the same macro and sources with the reference's source at the
-clock's timing (ref_delay 0), vctl forced to the lock vctl from the first period on, ALIGN_CYCLES long; pref_offset
+clock's timing (ref_delay 0), vctl floating from the lock vctl up to the release and forced to it from then on,
+ALIGN_CYCLES long; pref_offset
 gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
 follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
 edge). phb0 in these decks lacks the PFD's input that it carries in patap (16 fins of gate beside its 20 fF), so
@@ -97,8 +98,10 @@ FACTOR_SETTLE_TOL_S = 0.2e-12  # the settle rule's tolerance, as phase error (ti
 FACTOR_RAMP = 0.2      # periods of each ramp (the line's delay follows within about 3 periods)
 HI, LO = 0.9, 0.1
 PREF_LOAD_F = 20e-15   # the lanes' load on phb0, which the deck's pref carries too (unscaled, outside the IP)
-ALIGN_CYCLES = 16      # the alignment deck's length: vctl forced from the first period, the bias up by cycle 9 at
-                       # every corner (the release of the step decks, N_RELEASE in benches/step.py)
+ALIGN_CYCLES = 20      # the alignment deck's length: vctl floating from its .ic (the lock vctl) up to the release
+                       # at cycle 9 (the step decks' N_RELEASE in benches/step.py, the bias up by then at every
+                       # corner), as in the step decks, so that the deck shows where vctl stands at the release;
+                       # forced to the lock vctl from then on, the line's delay following within about 3 periods
 ALIGN_N = 4            # pref edges averaged at its end
 ALIGN_TOL = 0.5e-12    # s: those edges' offsets from phb0 may spread by this at most (else the deck had not settled)
 
@@ -707,21 +710,26 @@ def factor_force(v_lock, period, plan, dv=FACTOR_DV):
     return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((plan.cycles + 1) * period, lo)]
 
 
-def factor_deck(band, icp, v_lock, period, tstep, plan, out="factors.txt", klu=False, ref_delay=0.0):
-    """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (v_lock) up
-    to the release (plan.n_release), as in the step decks, and forced from then on (factor_force on plan); the
-    reference's source ref_delay after the clock's, as in the step decks."""
-    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=plan.n_release,
+def factor_deck(band, icp, v_lock, period, tstep, plan, out="factors.txt", klu=False, ref_delay=0.0, vctl_ic=None):
+    """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (vctl_ic,
+    default v_lock) up to the release (plan.n_release), as in the step decks, and forced from then on (factor_force
+    on plan); the reference's source ref_delay after the clock's, as in the step decks."""
+    return StepDeck(band=band, icp=icp, vctl0=v_lock if vctl_ic is None else float(vctl_ic), step_s=0.0,
+                    period=period, n_release=plan.n_release,
                     n_step=plan.cycles - 1, n_cycles=plan.cycles, tstep=tstep, out=out, klu=klu,
                     force=factor_force(v_lock, period, plan), ref_delay=ref_delay)
 
 
-def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False):
+def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False, n_release=9):
     """The reference's alignment deck: the step deck's macro and sources, no step, the reference's source at the
-    clock's timing (ref_delay 0), vctl forced to v_lock from the end of the first period (the force switch closes
-    there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES long."""
+    clock's timing (ref_delay 0), vctl floating from its .ic (v_lock) up to the release at n_release, as in the step
+    decks (the deck prints where it stands there, vctl_release_v), and forced to v_lock from then on (the force
+    switch closes there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES
+    long."""
+    if not 0 < int(n_release) < ALIGN_CYCLES - ALIGN_N - 3:
+        raise MeasError(f"alignment deck: release at cycle {n_release} leaves no settled cycles to align on")
     end = (ALIGN_CYCLES + 1) * period
-    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=1,
+    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=int(n_release),
                     n_step=ALIGN_CYCLES - 1, n_cycles=ALIGN_CYCLES, tstep=tstep, out=out, klu=klu,
                     force=[(0.0, v_lock), (end, v_lock)])
 

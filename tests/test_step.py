@@ -534,14 +534,19 @@ def test_factor_and_align_decks_carry_the_reference_delay():
     assert d.ref_delay == pytest.approx(28 * PS)
     assert "v(phb0) ivf" in step_deck(d).split("wrdata")[1].splitlines()[0]
     a = align_deck(5, 9, 0.3, T, 3e-12)
-    assert a.ref_delay == 0.0 and a.n_cycles == ALIGN_CYCLES and a.n_release == 1 and a.step_s == 0.0
+    assert a.ref_delay == 0.0 and a.n_cycles == ALIGN_CYCLES and a.n_release == 9 and a.step_s == 0.0
+    assert ".ic v(xdut.vctl) = 0.300000" in step_deck(a)
+    with pytest.raises(MeasError, match="no settled cycles"):
+        align_deck(5, 9, 0.3, T, 3e-12, n_release=ALIGN_CYCLES - 5)
     text = step_deck(a)
     assert f"vforce vfrc 0 pwl(0.000p 0.300000 {(ALIGN_CYCLES + 1) * 250:.3f}p 0.300000)" in text
     assert "wrdata align.txt v(pref) v(xdut.fb) v(xdut.vctl) v(phb0) ivf" in text
 
 
-def _align_waves(off, n=16, drift=0.0, seed=5):
-    """pref rising at T0 + k T, phb0 off later (plus drift per cycle)."""
+def _align_waves(off, n=None, drift=0.0, seed=5):
+    """pref rising at T0 + k T, phb0 off later (plus drift per cycle), n cycles (default the alignment deck's)."""
+    from meas.step import ALIGN_CYCLES
+    n = n or ALIGN_CYCLES
     t = sample_times(n * T, seed)
     r = T0 + T * np.arange(n - 1)
     return {"time": t, "pref": square(t, r), "phb0": square(t, r + off + drift * np.arange(n - 1))}
@@ -598,7 +603,7 @@ def _fake_factor_decks(monkeypatch, tmp_path, b, **lag):
             t = w["time"]
             write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["pref"]),
                          ("v(xdut.vctl)", np.full(t.size, 0.3)), ("v(phb0)", w["phb0"]), ("ivf", 0 * t)])
-            return {"deck_done": 1.0}, ""
+            return {"deck_done": 1.0, "vctl_release_v": 0.25}, ""
         w, _ = make_factors(plan=plans[-1], **lag)
         t = w["time"]
         r = crossings_of(w["pref"], t)
@@ -616,7 +621,7 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
     # first deck, whose waits are the seed (5) plus the 7 cycles that the settle rule holds beyond the comparisons
     b = _bench()
     ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b)
-    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
     assert list(ran) == ["align", "factors"]
     assert (plans[0].settle_release, plans[0].settle_ramp) == (12, 12) and fac["decks"] == 1
     assert fac["cycles"] == plans[0].cycles == 9 + 3 * 21
@@ -626,6 +631,11 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
     assert fac["ref_delay_s"] == pytest.approx(31 * PS, abs=0.01 * PS)
     assert fac["pref_residual_s"] == pytest.approx(0.2 * PS, abs=0.01 * PS)
     assert fac["kdl_s_per_v"] == pytest.approx(150 * PS, rel=0.01) and fac["vctl_release_v"] == 0.29
+    # the alignment deck floats from the lock vctl to 0.25 V at the release: the loop-factor deck's .ic is set for
+    # 0.27 V there (the lock vctl less 30 mV), moved by the 50 mV shortfall times C_vctl / C1 = 1.5
+    assert fac["vctl_release_align_v"] == 0.25 and fac["vctl_ic_factor_v"] == pytest.approx(0.27 + 0.075)
+    assert ".ic v(xdut.vctl) = 0.345000" in ran["factors"]
+    assert "n_release" not in ran["align"] and "pwl(0 0 2250.000p 0" in ran["align"]
 
 
 def _first_order_settle(a, tau, tol, block=8, n=10 ** 4):
@@ -646,7 +656,7 @@ def test_bench_factor_deck_runs_again_until_the_pump_settles(monkeypatch, tmp_pa
     # cycles are too short, the second deck waits longer and reads each plateau's settle figure
     b = _bench()
     ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=1e-15, lag_tau=5.0)
-    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
     assert list(ran) == ["align", "factors", "factors_2"] and fac["decks"] == 2
     assert _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=200) == 20       # on a long run
     want = _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=plans[1].settle_release + 9)
@@ -664,7 +674,7 @@ def test_bench_factor_deck_still_moving_is_undecided(monkeypatch, tmp_path):
     b = _bench()
     _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=5e-15, lag_tau=200.0)
     with pytest.raises(MeasError, match="undecided"):
-        b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6)
+        b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
 
 
 def test_det_settle_reads_the_block_measurements():
