@@ -14,8 +14,10 @@ run_deck. Steps:
   4. pump currents, every code, at the middle of the compliance (meas.pump.pump_currents; the compliance holds
      them within COMPLIANCE_TOL over its range); the same deck prints the pump's operating point at the detector's
      code there
-  5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_offset, started from
-     that operating point), with the PFD's up/dn overlap there (its reset time) and the charge per second of error
+  5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_settled, started from
+     that operating point, each run DET_MAX_CYCLES long and read from its measured settle figure on, the largest
+     printed as det_settle_cycles; a run that has not settled by its end fails the bench), with the PFD's up/dn
+     overlap there (its reset time) and the charge per second of error
   6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period
      of the rate it serves (meas.linesweep.line_delay_table, period "auto"), rbias's outputs clamped at their
      operating point for the run's first LINE_CLAMP_PERIODS periods, the first point read at least LINE_FIRST_MIN
@@ -33,6 +35,10 @@ run_deck. Steps:
      sensitivity, .noise at the cycle's frozen bias points their equivalent noise currents, combined with the loop's
      error transfer at that lock point -> rj_ps and its parts, and $SIGNOFF_DIR/jitter_sources.json.
   The figures:
+  det_settle_cycles         the cycle (from the detector runs' start at the pump's operating point) from which every
+                            run's charge a cycle has settled (meas.pump.settle_cycle, DET_SETTLE_TOL_S of phase
+                            error over DET_SETTLE_BLOCK-cycle means), the largest over the runs: the detector's offset
+                            and gain are read from there
   bw_min_mhz, bw_max_mhz    least / greatest closed-loop -3 dB bandwidth of H(z) over every input rate 3.2..4.8 GHz
                             (0.1 GHz steps) and every band whose fine-tune range within the compliance reaches T,
                             with the trim table's pump code of the band (rtl/icp_trim.memh), each band within the
@@ -86,8 +92,8 @@ settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 ->
     ranges at every code (0.13 .. 0.53 V). Codes whose fine points are the same share a deck.
   - the pump decks go straight to gmin stepping (meas.pump.OP_OPTIONS, the cause of the stop at ss_0p665v_0c)
     and take a 2 ps step: I_CP at the middle (0.330 V) the same to 0.1 uA at all 16 codes (4.3 .. 68.4 uA).
-  - detector: from the pump's operating point, 8 cycles settled and 8 measured at a 2 ps step (16 + 8 at 1 ps from
-    0 V before). Started from 0 V the per-cycle charge still rang by +-0.25 fC in cycles 16..23 (a ring of about
+  - detector (since replaced by runs read from their own settle figure, DET_MAX_CYCLES' comment): from the pump's
+    operating point, 8 cycles settled and 8 measured at a 2 ps step (16 + 8 at 1 ps from 0 V before). Started from 0 V the per-cycle charge still rang by +-0.25 fC in cycles 16..23 (a ring of about
     8 cycles); from the operating point by +-0.1 fC in cycles 8..15. Figures: offset -0.78 ps against -0.61 ps,
     charge per second of error 90.87 uA against 88.22 uA (+3 %), up/dn overlap 34.6 ps at both.
   - delay table: one measured wavefront a vctl value (LINE_MEAS; 2 before) and the bands that lock no rate at their

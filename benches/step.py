@@ -16,13 +16,23 @@ time. Steps:
      the pump code is the table's for the band at the rate code of 4 GHz (model.trim)
   3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements); there the reference's
      alignment (meas.step's align_deck and align_delay: patap_top whole with the step deck's sources, band and
-     pump code, the reference's source at the clock's timing, vctl forced to the lock vctl, ALIGN_CYCLES long:
-     the delay by which the reference's source must follow the clock's for the driven pref to meet phb0 there, so
+     pump code, the reference's source at the clock's timing, vctl floating from .ic = the lock vctl up to the
+     release as in the step decks (where it stands there sets the other decks' .ic) and forced to the lock vctl
+     from then on, ALIGN_CYCLES long: the delay by which the reference's source must follow the clock's for the driven pref to meet phb0 there, so
      that the transistor loop locks where patap, whose PFD's reference is phb0, locks), and the loop's three
      factors, measured in the macro (meas.step's factor deck and loop_factors: the same macro, sources and delay;
-     vctl floats from .ic = the lock vctl up to the release as in the step decks, then, the pump running, a source
-     forces it to the lock vctl - 30 mV, + 30 mV, - 30 mV, eight cycles measured on each plateau, one period of the
-     divider, whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference):
+     vctl floats from its .ic up to the release (the .ic set, from the alignment deck's level at the release, for
+     vctl to stand at the first plateau's level there), then, the pump running, a source forces it to the lock
+     vctl - 30 mV, + 30 mV, - 30 mV, eight cycles measured at the end of each plateau, one period of the divider,
+     whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference; each plateau
+     waits after the release or its ramp until the pump has settled, by the settle figure that its own charge a
+     cycle gives (meas.step.factor_settling: the first cycle from which the 8-cycle means of the pump's charge
+     stay within FACTOR_SETTLE_TOL_S = 0.2 ps of error, at the detector's K_PD, and do not trend). The first deck's
+     waits are the detector's settle figure from the block measurements (det_settle_cycles) plus the 7 cycles that
+     the rule needs beyond the measured comparisons; where a plateau has not settled before its comparisons the deck
+     runs again (factors_2, ...) with that wait grown (factor_waits: 1.5 times, or 1.25 times the decay estimate of
+     meas.step.settle_estimate plus 7, the larger), at most FACTOR_DECKS decks and FACTOR_WAIT_MAX cycles of wait;
+     beyond, the factors are undecided and the bench fails):
        K_DL, the line's gain: the change of the error t_fb - t_pref (the buffered last tap against the driven
          reference, as the detector compares them) between the plateaus, per volt (nine stages on vctl, the input
          stage's and the line's eight: pref passes no stage);
@@ -45,10 +55,11 @@ time. Steps:
   5. the transistor decks (meas/step.py: patap_top whole, the line's clock through kit buffers, the samplers'
      reference input tied to it as in patap, the PFD's reference pref driven from its own source, delayed as the
      alignment found, through 100 ohm, a kit buffer and an IP phase_buf loaded like phb0, vctl preset by .ic
-     (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at the release over
+     (preset_ic: the model's lock vctl, moved by the shortfall that the alignment deck showed at the release over
      C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the line gives regular edges at
-     every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE
-     cycles after the release. The three decks are one deck
+     every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn)
+     step_settle_cycles after the release: the loop-factor deck's settle figure of its first plateau (the pump's
+     charge a cycle after the release at a forced vctl) plus one cycle. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
      simulation (the measurement checks it). Their length follows from the model's loop, never from the row's
      limit (meas.step.settle_cycles): each stepped run lasts, after the step, until its sign's cycle plant has
@@ -92,7 +103,12 @@ Prints `name = number`:
   cycle), t90_10_hz_ns (H(z)'s), t90_10_pair_ns (the antisymmetric part's); twin_pre_max_up/dn_ps (the largest
   difference between a stepped run and the twin before the step), vctl_release_v, vctl_step_v and
   twin_error_at_step_ps (the twin's vctl at the release and at the step, and its error at the step), vctl_ic_v
-  (the step decks' .ic) and vctl_release_factor_v (the factor deck's vctl at the release from .ic = the lock vctl),
+  (the step decks' .ic), vctl_release_align_v (the alignment deck's vctl at the release from .ic = the lock vctl),
+  vctl_ic_factor_v and vctl_release_factor_v (the loop-factor deck's .ic and its vctl at the release);
+  det_settle_cycles (the block measurements' detector settle figure), factor_settle_release_cycles,
+  factor_settle_up_cycles, factor_settle_dn_cycles and factor_settle_cycles (the loop-factor deck's settle figures
+  after the release and each ramp, and the largest), factor_wait_release_cycles and factor_wait_ramp_cycles (the
+  last deck's waits), factor_decks, factor_cycles (the loop-factor decks' cycles in all), step_settle_cycles;
   vctl_move_model_up/dn_mv (the plant's excursion); band, icp_code, trim_from_file (1: the project's table,
   0: generated here), vctl_lock_v (the model's); tran_minutes, factor_minutes, bench_minutes.
 Writes in the run folder: preset.sp/.log, search_b*.sp/.log (the band search), the model bench's block decks,
@@ -384,18 +400,20 @@ def factor_waits(plan, fig, charges, kpd):
 
 def measure_factors(folder, band, icp, v_lock, seed, kpd, c_est, c1):
     """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
-    (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
-    after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
-    factors.sp) runs with that delay, its plateaus waiting seed + FACTOR_HOLD - FACTOR_N - 1 cycles after the
-    release and after each ramp (seed: the detector's settle figure from the block measurements), and each
-    plateau's settle figure is read from its own charge a cycle (plateau_charges, factor_settling with kpd, the
-    detector's charge per second of error); where one has not settled before its measured comparisons, the deck
-    runs again (factors_2.sp, ...) with longer waits (factor_waits), at most FACTOR_DECKS decks; its low and high
-    plateaus give the alignment's check (pref_offset, their mean: phb0 less pref about v_lock). Returns
-    loop_factors' dict with vctl_release_v, ref_delay_s, the measured offset align_offset_s, the check
-    pref_residual_s, settle (each plateau's settle figure), spread (each plateau's last spread, s of error), plan
-    (the last deck's FactorPlan), decks (the decks run) and cycles (their cycles in all). MeasError where a plateau
-    has not settled in the last deck: the factors are undecided."""
+    (meas.step.align_deck and align_delay, align.sp in the run folder; vctl floating from v_lock up to the release,
+    where it prints its level) gives the delay of the reference's source after the clock's for pref to meet phb0
+    at v_lock; the loop-factor deck (factor_deck and loop_factors, factors.sp) runs with that delay, its .ic set by
+    preset_ic (with c_est, the block measurements' C_vctl, and c1) for vctl to stand at its first plateau's level
+    at the release, its plateaus waiting seed + FACTOR_HOLD - FACTOR_N - 1 cycles after the release and after each
+    ramp (seed: the detector's settle figure from the block measurements), and each plateau's settle figure is read
+    from its own charge a cycle (plateau_charges, factor_settling with kpd, the detector's charge per second of
+    error); where one has not settled before its measured comparisons, the deck runs again (factors_2.sp, ...)
+    with longer waits (factor_waits), at most FACTOR_DECKS decks; its low and high plateaus give the alignment's
+    check (pref_offset, their mean: phb0 less pref about v_lock). Returns loop_factors' dict with vctl_release_v
+    (the loop-factor deck's level at the release), vctl_release_align_v, vctl_ic_factor_v, ref_delay_s, the
+    measured offset align_offset_s, the check pref_residual_s, settle (each plateau's settle figure), spread (each
+    plateau's last spread, s of error), plan (the last deck's FactorPlan), decks (the decks run) and cycles (their
+    cycles in all). MeasError where a plateau has not settled in the last deck: the factors are undecided."""
     from meas.step import (FACTOR_HOLD, FACTOR_N, FactorPlan, align_deck, align_delay, factor_deck, factor_settling,
                            loop_factors, plateau_charges, pref_offset)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))

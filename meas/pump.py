@@ -21,6 +21,14 @@ the pump's code bits and enable are DC levels. Every bench net carries {cwire}.
   vctl, integ i(vc), is taken over the next MEAS_CYCLES cycles and divided by their number. The up/dn overlap
   width (both above vdd/2) is measured at the last measured cycle of the run at e = 0 (the shift nearest 0).
   detector_fit gives the zero crossing (the offset) and the gain (charge per second of phase error).
+- detector_settled: the same runs, each read from its own settle figure instead of after fixed counts: every run
+  prints the net charge of each cycle from its start (the pump's operating point), settle_cycle finds the first
+  cycle from which the pump's charge a cycle has settled, and each run's charge is its settled_mean from the
+  largest figure over the shifts on. A run that has not settled by its last cycle leaves the read undecided
+  (SettleUndecided, a MeasError): the bench fails, it never reads an unsettled pump.
+- settle_cycle (the settle rule, also the step bench's on its loop-factor deck): the first cycle from which the
+  means of `block` consecutive cycles stay within a tolerance of each other, `hold` cycles at least to the end;
+  see there.
 - line_gain_and_load: the other two factors of the loop's per-cycle gain K = I x K_DL / C at a lock point: the
   whole macro with the pump disabled and vctl forced by a source (held, ramped by 2 dv, held): K_DL from the
   error of the buffered last tap fb against the detector's reference phb0 (patap ties pref to it) on both plateaus, and the capacitance on vctl (the filter's C1 with every load on
@@ -403,12 +411,13 @@ def settle_cycle(q, tol, block, hold):
     cycles (a sliding window; block = one period of a pattern that repeats, or of a ring, cancels it) lies within
     tol of every other mean from s to the end (their spread, max - min, at most tol), and from which at least
     `hold` cycles run to the end (hold > block: the spread is taken over hold - block + 1 means at least, so that a
-    single mean can't pass for a settled sequence), and over which the means' trend (their least-squares slope a
-    cycle), carried on for as many cycles as the sequence holds, moves them by at most tol: a slow approach whose
-    means lie within tol over the last cycles but still drift is not settled. Returns s (cycles from q[0]).
-    The rule reads only the cycles that were run: a drift that moves by less than tol over the whole run reads as
-    settled. SettleUndecided where no cycle qualifies (the sequence still moves by more than tol over its last
-    hold cycles, or trends: the read is undecided, never settled at the end); MeasError for a garbled input (not a 1-D table
+    single mean can't pass for a settled sequence). Returns s (cycles from q[0]).
+    The rule reads only the cycles that were run: a drift that moves the means by less than tol over the last
+    hold - block cycles, or a ring much slower than hold read near its turn, reads as settled. (A check of the
+    means' trend, carried on for as long as the run, was tried and left out: it read the local slope of a slow ring
+    that had settled within the tolerance, at ss_0p665v_0c, as a drift.) SettleUndecided where no cycle qualifies
+    (the sequence still moves by more than tol over its last hold cycles: the read is undecided, never settled at
+    the end); MeasError for a garbled input (not a 1-D table
     of finite numbers, fewer than hold cycles, a tolerance that is not a positive number, a block or hold that is
     not a whole number with 1 <= block < hold)."""
     for name, val in (("block", block), ("hold", hold)):
@@ -436,21 +445,13 @@ def settle_cycle(q, tol, block, hold):
     hi = np.maximum.accumulate(m[::-1])[::-1]                    # the largest and least mean from j on
     lo = np.minimum.accumulate(m[::-1])[::-1]
     last = q.size - hold                                         # the latest s with hold cycles after it
-    ok = [j for j in np.nonzero(hi[:last + 1] - lo[:last + 1] <= tol)[0]
-          if abs(_trend(m[j:])) * q.size <= tol]
-    if not ok:
-        spread = max(float(hi[last] - lo[last]), abs(_trend(m[last:])) * q.size)
+    ok = np.nonzero(hi[:last + 1] - lo[:last + 1] <= tol)[0]
+    if ok.size == 0:
+        spread = float(hi[last] - lo[last])
         raise SettleUndecided(spread, q.size, f"the sequence's {block}-cycle means still move by {spread:.4g} "
-                                              f"(more than {tol:.4g}) over its last {hold} of {q.size} cycles (their "
-                                              "spread, or their trend over the run): not settled, undecided")
+                                              f"(more than {tol:.4g}) over its last {hold} of {q.size} cycles: not "
+                                              "settled, undecided")
     return int(ok[0])
-
-
-def _trend(m):
-    """The least-squares slope of a table against its index (per cycle)."""
-    k = np.arange(m.size, dtype=float)
-    k -= k.mean()
-    return float(np.dot(k, m - m.mean()) / np.dot(k, k))
 
 
 def settled_mean(q, s, block):
@@ -511,7 +512,7 @@ def detector_body(vctl, code, shift_s, period_s=250e-12, settle_cycles=SETTLE_CY
     and p_cp printed, its mean supply power (W) over the measured cycles.
     ic: {net: V}, start levels (.ic) for the pump's and bias's nets (pump_currents' state_at: the pump's operating
     point at this code and vctl), so that the run starts with the pump settled; every other net starts at 0 V.
-    per_cycle: also print q_K, the net charge of each cycle K from the first (the settling, for development)."""
+    per_cycle: also print q_K, the net charge of each cycle K from the first (detector_settled's settle rule)."""
     code = _check_codes([code])[0]
     vctl = _check_vctl([vctl])[0]
     if not 100e-12 <= period_s <= 1e-9:
@@ -662,9 +663,8 @@ def detector_settled(folder, vctl, code, period_s, shifts_s, ic, max_cycles, blo
         except SettleUndecided as exc:
             raise SettleUndecided(exc.spread, exc.n, f"detector at {s * 1e12:+.2f} ps: its charge a cycle still "
                                   f"moves by {exc.spread / gain * 1e12:.3f} ps of error (more than "
-                                  f"{tol_s * 1e12:g} ps) over its last {hold} of {exc.n} cycles (the spread of its "
-                                  "means, or their trend over the run): not settled, the detector's read is "
-                                  "undecided") from None
+                                  f"{tol_s * 1e12:g} ps) over its last {hold} of {exc.n} cycles: not settled, "
+                                  "the detector's read is undecided") from None
     settle = max(by_shift)
     charge = [settled_mean(r, settle, block) for r in q]
     fit = detector_fit(shifts, charge)

@@ -57,12 +57,15 @@ the measurement: the verdict is signoff's.
 The loop's factors (factor_deck, loop_factors): the same macro and sources, no step, the pump running at its code
 and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
 the error and the pump's net charge per cycle (the source's charge), over each ramp the charge that moves vctl:
-K_DL, K_PD and C_vctl at the lock point (see loop_factors).
+K_DL, K_PD and C_vctl at the lock point (see loop_factors). Each plateau waits a number of cycles after the release
+or its ramp that the bench chooses (FactorPlan), and each plateau's settle figure comes from its own charge a cycle
+(plateau_charges, factor_settling: meas.pump.settle_cycle on FACTOR_N-cycle means, to FACTOR_SETTLE_TOL_S of phase
+error); where one has not settled before its measured comparisons, settle_estimate (the decay of what the rule
+judges) sizes the next deck's wait.
 
 The reference's alignment (align_deck, pref_offset): the same macro and sources with the reference's source at the
 clock's timing (ref_delay 0), vctl floating from the lock vctl up to the release and forced to it from then on,
-ALIGN_CYCLES long; pref_offset
-gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
+ALIGN_CYCLES long; pref_offset gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
 follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
 edge). phb0 in these decks lacks the PFD's input that it carries in patap (16 fins of gate beside its 20 fF), so
 pref is set to meet a phb0 that is that load's delay early (not measured here).
@@ -909,11 +912,10 @@ def factor_settling(charges, plan, kpd, tol_s=FACTOR_SETTLE_TOL_S):
 
 def settle_estimate(q, tol, block=FACTOR_N, hold=FACTOR_HOLD):
     """Cycles from q[0] at which what settle_cycle judges (the spread of a sequence's block means from each cycle
-    to the end, and their trend times the sequence's length, the larger) would fall to tol, from a log-linear fit
-    of it over the cycles that the sequence holds (the envelope of a decaying approach or ring): an estimate for
-    the next run's length where settle_cycle found the sequence undecided. None where it does not fall (no decay
-    to fit). MeasError for fewer than hold cycles or a tolerance that is not positive."""
-    from meas.pump import _trend
+    to the end) would fall to tol, from a log-linear fit of it over the cycles that the sequence holds (the
+    envelope of a decaying approach or ring): an estimate for the next run's length where settle_cycle found the
+    sequence undecided. None where it does not fall (no decay to fit). MeasError for fewer than hold cycles or a
+    tolerance that is not positive."""
     q = np.asarray(q, dtype=float)
     if q.ndim != 1 or q.size < hold or not np.all(np.isfinite(q)):
         raise MeasError(f"settle estimate: {q.size} cycles or a value that is not finite, need {hold}")
@@ -921,7 +923,6 @@ def settle_estimate(q, tol, block=FACTOR_N, hold=FACTOR_HOLD):
         raise MeasError(f"settle estimate: tolerance {tol!r} is not positive")
     m = np.convolve(q, np.ones(block) / block, mode="valid")
     sp = (np.maximum.accumulate(m[::-1]) - np.minimum.accumulate(m[::-1]))[::-1][:q.size - hold + 1]
-    sp = np.maximum(sp, [abs(_trend(m[j:])) * q.size for j in range(sp.size)])
     j = np.arange(sp.size, dtype=float)
     good = sp > 0
     if np.count_nonzero(good) < 2:

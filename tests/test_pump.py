@@ -632,9 +632,10 @@ def test_settled_mean_takes_whole_blocks_at_the_end():
         settled_mean(q, 30, 2)
 
 
-def _fake_detector(monkeypatch, gain, offset, lag, tau):
+def _fake_detector(monkeypatch, gain, offset, lag, tau, ring_s=0.0):
     """meas.pump.run_deck faked for detector_settled: each run's charge a cycle is gain (shift - offset) times
-    (1 - lag exp(-k / tau)) (the servoed pump's approach to its charge after the start), t_ov 30 ps."""
+    (1 - lag exp(-k / tau)) (the servoed pump's approach to its charge after the start), plus an undamped ring of
+    40 cycles of gain x ring_s, t_ov 30 ps."""
     import re
 
     import meas.pump as mp
@@ -646,7 +647,7 @@ def _fake_detector(monkeypatch, gain, offset, lag, tau):
         s = float(m.group(1)) * 1e-12
         n = len(re.findall(r"^meas tran qk ", body, re.M))
         k = np.arange(n)
-        q = gain * (s - offset) * 250e-12 / 250e-12 * (1 - lag * np.exp(-k / tau))
+        q = gain * (s - offset) * (1 - lag * np.exp(-k / tau)) + gain * ring_s * np.cos(2 * np.pi * k / 40)
         vals = {f"q_{j}": float(x) for j, x in enumerate(q)}
         vals.update(qcyc=float(np.mean(q)), t_ov=30e-12, deck_done=1.0)
         return vals, ""
@@ -683,7 +684,7 @@ def test_detector_settled_tells_a_factor_two(monkeypatch, tmp_path):
 
 def test_detector_settled_still_moving_or_garbled_fails(monkeypatch, tmp_path):
     from meas.pump import SettleUndecided, detector_settled
-    _fake_detector(monkeypatch, 75e-6, 0.0, 0.2, 40.0)       # a 40-cycle time constant in a 64-cycle run
+    _fake_detector(monkeypatch, 75e-6, 0.0, 0.2, 4.0, ring_s=1e-12)    # a 40-cycle ring of 1 ps that does not die
     with pytest.raises(SettleUndecided, match=r"-5.00 ps.*undecided"):
         detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)
     _fake_detector(monkeypatch, -75e-6, 0.0, 0.2, 4.0)       # the charge falls with the error: a swapped sign

@@ -640,13 +640,10 @@ def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
 
 def _first_order_settle(a, tau, tol, block=8, n=10 ** 4):
     """The settle rule's answer for q_k = a exp(-k / tau), k = 0 .. n-1: the first s whose block means from s on
-    spread by at most tol (they fall monotonically, so the spread is the first less the last, at n - block) and
-    whose least-squares slope over them, times n, is at most tol."""
+    spread by at most tol (they fall monotonically, so the spread is the first less the last, at n - block)."""
     c = sum(math.exp(-i / tau) for i in range(block)) / block
-    means = a * c * np.exp(-np.arange(n - block + 1) / tau)
     s = 0
-    while (a * c * (math.exp(-s / tau) - math.exp(-(n - block) / tau)) > tol
-           or abs(np.polyfit(np.arange(means.size - s), means[s:], 1)[0]) * n > tol):
+    while a * c * (math.exp(-s / tau) - math.exp(-(n - block) / tau)) > tol:
         s += 1
     return s
 

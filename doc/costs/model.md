@@ -509,3 +509,53 @@ run folder and, at ss 0 C, icp_a[11] (7.49031e-05 against 7.490305e-05 A, one cu
   5.08 s against 5.14 s on a compliance deck, a detector run 11.6 s against 10.6 s, a line deck 20.1 s against
   20.0 s (each alone, the least of two or three runs), with the same figures (currents within 1.4e-6, edges within
   2e-6 ps): no gain worth a change. The decks keep the default solver.
+
+# Fifth pass: the detector read from its own settle figure
+
+## Runs (schematic; `signoff sim signoff/patap.toml model --corner tt_0p70v_25c --out build/signoff/NAME` under `/usr/bin/time -v`, one core each)
+
+| run | NAME | tree | beside it |
+|---|---|---|---|
+| before | model-base | commit 82223e7 (a copy of its tree made by `git archive`) | the step bench's run of the new rule |
+| settle | model-settle | commit 8782d33 (its benches/model.py and meas/pump.py are those of 38d60e7) | the step bench's run of 82223e7, then of 38d60e7 |
+
+The machine's 8 cores were shared with other runs. The detector runs before: 8 cycles from the pump's operating
+point, then 8 measured (16 cycles a run, three shifts). Now: 72 cycles a run, each cycle's charge printed, read
+from the largest settle figure of the three runs (meas.pump.detector_settled, DET_SETTLE_TOL_S = 0.2 ps of phase
+error over 8-cycle means, 16 cycles held; the failure note 'Model and step benches: the servoed pump read before
+its charge a cycle had settled'). The length comes from development runs of 96 cycles at tt (code 7, 0.32 V): the
+runs settled at cycles 21, 24 and 25, and at 48, 56 and 64 cycles the rule gave cycle 25 (at 56 cycles, with the
+trend check, 35), so 72 cycles leave room for a slower corner, not measured.
+
+## Figures (model, on block measurements of the schematic; every other figure the same to its last digit or within the run-to-run spread of the jitter estimate)
+
+| figure | before | settle |
+|---|---|---|
+| det_settle_cycles | (not measured: 8 fixed) | 27 (the runs at -5, 0, +5 ps: 21, 18, 27) |
+| detector at code 8, 0.330 V: offset, charge per second of error, overlap | -0.09 ps, 91.19 uA, 34.6 ps | -0.192 ps, 84.98 uA, 34.6 ps |
+| kpd_over_icp | 1.589 | 1.481 |
+| bw_min_mhz (band 9 at 3.2 GHz) | 20.198 | 18.743 |
+| bw_max_mhz (band 3 at 4.4 GHz) | 34.522 | 32.155 |
+| k_min / k_max | 0.03089 / 0.06098 | 0.02867 / 0.05679 |
+| dj_ripple_ps | 1.8110 | 1.9258 |
+| rj_ps | 0.3026 | 0.3008 |
+| lock_time_us, settle_time_us | 0.3750, 0.2278 | 0.3750, 0.2288 |
+| vctl_room_mv / vctl_room_after_ripple_mv | 139.97 / 124.82 | 139.36 / 124.21 |
+
+The figures before are CI's of 3dc75ed at tt (bandwidth 20.20 / 34.52 MHz, ripple 1.811 ps, random jitter 0.3026
+ps). Read at cycles 8..15 of the new runs, the old rule gives the old figures (91.19 uC/s, -0.090 ps: the runs are
+the same simulation up to cycle 16). The trim table and the loop presets were made from the old detector's gain
+(make design-inputs); they were not made again here.
+
+## Cost (one core each)
+
+| | before | settle |
+|---|---|---|
+| user time (whole run) | 286.9 s (4.8 min) | 351.6 s (5.9 min) |
+| wall time | 4:49 | 5:55 |
+| detector (three runs, wall) | 21 s (16 cycles each) | 90 s (72 cycles each) |
+
+The detector's 69 s more are the whole change (the other stages within a few seconds of each other). At the other
+corners the runs are as long (the length is fixed; the settle figure is read, not run to), about 1 core-minute a
+corner more, 5 in a whole sign-off run and as much again for the fault that reruns the model bench (estimated from
+tt, not measured).

@@ -1,0 +1,40 @@
+# Model and step benches: the servoed pump read before its charge a cycle had settled
+
+Cause: the benches read the pump's net charge a cycle a fixed number of cycles after a disturbance: the model
+bench's detector runs 8 cycles after their start from the pump's operating point (8 cycles measured), the step
+bench's loop-factor deck 28 cycles after the release and after each ramp of vctl, and its step decks stepped 4
+cycles after the release. The servoed pump of cells/cp holds its balance through two integrating servos (A1 on dum,
+A3 on nd), and after each disturbance its charge a cycle rings: a ring of about 7 cycles and a slower one of about
+20 cycles, which 8-cycle means keep, decaying with a time constant of some 12 cycles at tt. The fixed counts read it
+in the middle of the ring:
+
+- detector (tt_0p70v_25c, code 7, 0.32 V, runs of 96 cycles from the operating point, schematic): the three runs'
+  8-cycle means settle to 0.2 ps of phase error at cycles 21, 24 and 25 (to 0.1 ps at 25, 35 and 46); read at cycles
+  8..15 the runs gave K_PD 81.30 uC/s and an offset of -0.07 ps, read from cycle 25 on 75.4 uC/s and within 0.1 ps
+  of zero, the same as their last blocks at cycle 96. In the model bench's own runs at code 8, 0.33 V: 91.19 uC/s
+  and -0.090 ps at cycles 8..15, 84.98 uC/s and -0.192 ps from the settle figure, cycle 27 (7 % less gain: the
+  bandwidth, the ripple and the loop presets follow it).
+- loop-factor deck (tt, band 6, code 7, `signoff sim signoff/patap.toml step --corner tt_0p70v_25c` on 82223e7,
+  factors.txt, the pump's charge of each comparison's cycle): 28 cycles after the release the 8-cycle means still
+  swung between +1.07 and +0.90 fC a cycle (after +3.9 fC and -1.3 fC), so the first low plateau read +0.90 fC
+  against the second's +0.38 fC; 28 cycles after the ramps they still moved by 1.0 to 1.9 ps of phase error over
+  the last 16 cycles. The two low plateaus' mean then put K_PD at 94.3 uC/s; the high plateau against the first low
+  one alone gives 118.6 uC/s, against the second 70.1 uC/s.
+- the step decks' step came 4 cycles after the release, in the first swing of the same ring.
+
+Fix: one settle rule, measured by each bench on its own runs and printed (meas.pump.settle_cycle): a sequence of
+charges a cycle has settled at the first cycle from which its 8-cycle means lie within a tolerance of each other to
+the end and do not trend (their slope, carried on for as long as the run, within the tolerance), with 16 cycles at
+least after it; the tolerance is 0.2 ps of phase error times the detector's charge per second of error. A sequence
+that has not settled by its last cycle is undecided: the bench fails, it never reads it.
+
+- Model bench: every detector run lasts 72 cycles and is read from the largest settle figure of the three runs on
+  (det_settle_cycles, 27 at tt); a run that has not settled fails the bench.
+- Step bench: each plateau of the loop-factor deck waits as long as its own charge a cycle says (factor_settling):
+  the first deck's waits are the detector's settle figure plus 7 (the rule's 16 cycles less the 9 of the measured
+  comparisons), and where a plateau has not settled before its measured comparisons the deck runs again with a
+  longer wait (up to 128 cycles, 3 decks); beyond, the factors are undecided and the bench fails. The step decks
+  step the settle figure of the deck's first plateau (after the release) plus one cycle after the release
+  (step_settle_cycles). The alignment deck now floats vctl up to the release as the step decks do, and the
+  loop-factor deck's .ic is set from where it stands there, so that the release plateau sees the step decks' release
+  and not also a jump of vctl (90 mV at tt before).
