@@ -27,7 +27,7 @@ time. Steps:
      whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference; each plateau
      waits after the release or its ramp until the pump has settled, by the settle figure that its own charge a
      cycle gives (meas.step.factor_settling: the first cycle from which the 8-cycle means of the pump's charge
-     stay within FACTOR_SETTLE_TOL_S = 0.2 ps of error, at the detector's K_PD, and do not trend). The first deck's
+     stay within FACTOR_SETTLE_TOL_S = 0.2 ps of error of each other, at the detector's K_PD). The first deck's
      waits are the detector's settle figure from the block measurements (det_settle_cycles) plus the 7 cycles that
      the rule needs beyond the measured comparisons; where a plateau has not settled before its comparisons the deck
      runs again (factors_2, ...) with that wait grown (factor_waits: 1.5 times, or 1.25 times the decay estimate of

@@ -517,17 +517,18 @@ run folder and, at ss 0 C, icp_a[11] (7.49031e-05 against 7.490305e-05 A, one cu
 | run | NAME | tree | beside it |
 |---|---|---|---|
 | before | model-base | commit 82223e7 (a copy of its tree made by `git archive`) | the step bench's run of the new rule |
-| settle | model-settle | commit 8782d33 (its benches/model.py and meas/pump.py are those of 38d60e7) | the step bench's run of 82223e7, then of 38d60e7 |
+| settle, first | model-settle | commit 8782d33 (the rule with a check of the means' trend, since left out) | the step bench's run of 82223e7, then of 38d60e7 |
+| settle | model-settle2 | commit 3c4b545 | the step bench's run of 3c4b545 |
 
 The machine's 8 cores were shared with other runs. The detector runs before: 8 cycles from the pump's operating
 point, then 8 measured (16 cycles a run, three shifts). Now: 72 cycles a run, each cycle's charge printed, read
 from the largest settle figure of the three runs (meas.pump.detector_settled, DET_SETTLE_TOL_S = 0.2 ps of phase
 error over 8-cycle means, 16 cycles held; the failure note 'Model and step benches: the servoed pump read before
 its charge a cycle had settled'). The length comes from development runs of 96 cycles at tt (code 7, 0.32 V): the
-runs settled at cycles 21, 24 and 25, and at 48, 56 and 64 cycles the rule gave cycle 25 (at 56 cycles, with the
-trend check, 35), so 72 cycles leave room for a slower corner, not measured.
+runs settled at cycles 21, 24 and 25, and on their first 48, 56, 64, 80 or 96 cycles the rule gave cycle 25 each
+time; at ss_0p665v_0c (below) the runs settle at cycles 42, 44 and 52, inside the 72.
 
-## Figures (model, on block measurements of the schematic; every other figure the same to its last digit or within the run-to-run spread of the jitter estimate)
+## Figures (model, on block measurements of the schematic; both settle runs print the same figures to the last digit; every other figure as before within the jitter estimate's third digit)
 
 | figure | before | settle |
 |---|---|---|
@@ -551,11 +552,21 @@ the same simulation up to cycle 16). The trim table and the loop presets were ma
 
 | | before | settle |
 |---|---|---|
-| user time (whole run) | 286.9 s (4.8 min) | 351.6 s (5.9 min) |
-| wall time | 4:49 | 5:55 |
-| detector (three runs, wall) | 21 s (16 cycles each) | 90 s (72 cycles each) |
+| user time (whole run) | 286.9 s (4.8 min) | 351.6 s (5.9 min); model-settle2 381.7 s (6.4 min) |
+| wall time | 4:49 | 5:55; 6:24 |
+| detector (three runs, wall) | 21 s (16 cycles each) | 90 s (72 cycles each); 92 s |
 
-The detector's 69 s more are the whole change (the other stages within a few seconds of each other). At the other
+The detector's 69 s more are the change; the rest of the 65 to 95 s more is the machine's load (the delay table took
+132 s before and 131 and 142 s after). At the other
 corners the runs are as long (the length is fixed; the settle figure is read, not run to), about 1 core-minute a
 corner more, 5 in a whole sign-off run and as much again for the fault that reruns the model bench (estimated from
 tt, not measured).
+
+## Another corner (model-settle-ss0: `signoff sim signoff/patap.toml model --corner ss_0p665v_0c --out build/signoff/model-settle-ss0` on 3c4b545, beside the step bench at tt)
+
+The runs settle at cycles 42, 44 and 52 (det_settle_cycles = 52; the last 16 cycles' spread 0.095, 0.012 and 0.105
+ps of error): the servoed pump's slow ring is longer there (about 40 cycles). The detector at code 8, 0.310 V:
+offset -0.067 ps, 83.59 uC/s, overlap 43.5 ps; read at cycles 8..15 of the same runs -1.090 ps and 73.64 uC/s.
+bw_min_mhz 19.246 and bw_max_mhz 36.821 (CI's run of 3dc75ed: 17.14 and 32.2), dj_ripple_ps 2.4086 (2.442), rj_ps
+0.294 (0.2915), lock_time_us 0.375 (0.375). 364.6 s of user time (6:07 wall). The other three corners were not run.
+

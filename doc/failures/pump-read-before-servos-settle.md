@@ -24,9 +24,11 @@ in the middle of the ring:
 
 Fix: one settle rule, measured by each bench on its own runs and printed (meas.pump.settle_cycle): a sequence of
 charges a cycle has settled at the first cycle from which its 8-cycle means lie within a tolerance of each other to
-the end and do not trend (their slope, carried on for as long as the run, within the tolerance), with 16 cycles at
-least after it; the tolerance is 0.2 ps of phase error times the detector's charge per second of error. A sequence
-that has not settled by its last cycle is undecided: the bench fails, it never reads it.
+the end, with 16 cycles at least after it; the tolerance is 0.2 ps of phase error times the detector's charge per
+second of error. A sequence that has not settled by its last cycle is undecided: the bench fails, it never reads
+it. A check of the means' trend as well (their slope, carried on for as long as the run) was tried and left out: at
+ss_0p665v_0c it read the local slope of a slow ring (about 40 cycles there) that had settled within 0.1 ps as a
+drift, and left the detector undecided at 72 cycles.
 
 - Model bench: every detector run lasts 72 cycles and is read from the largest settle figure of the three runs on
   (det_settle_cycles, 27 at tt); a run that has not settled fails the bench.
