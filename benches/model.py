@@ -93,8 +93,9 @@ settle_time_us 0.2228 and 0.2228, uncovered_rates 0 and 0, kpd_over_icp 1.290 ->
   - the pump decks go straight to gmin stepping (meas.pump.OP_OPTIONS, the cause of the stop at ss_0p665v_0c)
     and take a 2 ps step: I_CP at the middle (0.330 V) the same to 0.1 uA at all 16 codes (4.3 .. 68.4 uA).
   - detector (since replaced by runs read from their own settle figure, DET_MAX_CYCLES' comment): from the pump's
-    operating point, 8 cycles settled and 8 measured at a 2 ps step (16 + 8 at 1 ps from 0 V before). Started from 0 V the per-cycle charge still rang by +-0.25 fC in cycles 16..23 (a ring of about
-    8 cycles); from the operating point by +-0.1 fC in cycles 8..15. Figures: offset -0.78 ps against -0.61 ps,
+    operating point, 8 cycles settled and 8 measured at a 2 ps step (16 + 8 at 1 ps from 0 V before). Started
+    from 0 V the per-cycle charge still rang by +-0.25 fC in cycles 16..23 (a ring of about 8 cycles); from the
+    operating point by +-0.1 fC in cycles 8..15. Figures: offset -0.78 ps against -0.61 ps,
     charge per second of error 90.87 uA against 88.22 uA (+3 %), up/dn overlap 34.6 ps at both.
   - delay table: one measured wavefront a vctl value (LINE_MEAS; 2 before) and the bands that lock no rate at their
     two ends only. The bands run at every point moved by +0.3 .. +1.1 ps (0.1 .. 0.5 %: one period after each

@@ -18,8 +18,9 @@ time. Steps:
      alignment (meas.step's align_deck and align_delay: patap_top whole with the step deck's sources, band and
      pump code, the reference's source at the clock's timing, vctl floating from .ic = the lock vctl up to the
      release as in the step decks (where it stands there sets the other decks' .ic) and forced to the lock vctl
-     from then on, ALIGN_CYCLES long: the delay by which the reference's source must follow the clock's for the driven pref to meet phb0 there, so
-     that the transistor loop locks where patap, whose PFD's reference is phb0, locks), and the loop's three
+     from then on, ALIGN_CYCLES long: the delay by which the reference's source must follow the clock's for the
+     driven pref to meet phb0 there, so that the transistor loop locks where patap, whose PFD's reference is phb0,
+     locks), and the loop's three
      factors, measured in the macro (meas.step's factor deck and loop_factors: the same macro, sources and delay;
      vctl floats from its .ic up to the release (the .ic set, from the alignment deck's level at the release, for
      vctl to stand at the first plateau's level there), then, the pump running, a source forces it to the lock
@@ -166,7 +167,7 @@ N_RELEASE = 9               # cycles from the run's start (uic) to the pump's re
 # release): step_settle_cycles. The deck's plateaus wait as long as their own settling says (measure_factors):
 FACTOR_GROWTH = 1.5         # a deck whose plateau had not settled runs again with that plateau's wait at least this
 FACTOR_MARGIN = 1.25        # times longer, and at least this times the settle_estimate of its spread's decay
-FACTOR_WAIT_MAX = 128       # cycles: the longest wait; a plateau that has not settled at it leaves the factors undecided
+FACTOR_WAIT_MAX = 128       # cycles: the longest wait; a plateau not settled at it leaves the factors undecided
 FACTOR_DECKS = 3            # loop-factor decks at most
 SETTLE_FRAC = 0.05          # a stepped run lasts until the model's (the cycle plant's) response to its sign has
 N_TAU = 3.0                 # fallen to 5 % of the step and 3 loop time constants (3 / K cycles) have passed, the

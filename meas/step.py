@@ -65,10 +65,10 @@ judges) sizes the next deck's wait.
 
 The reference's alignment (align_deck, pref_offset): the same macro and sources with the reference's source at the
 clock's timing (ref_delay 0), vctl floating from the lock vctl up to the release and forced to it from then on,
-ALIGN_CYCLES long; pref_offset gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
-follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
-edge). phb0 in these decks lacks the PFD's input that it carries in patap (16 fins of gate beside its 20 fF), so
-pref is set to meet a phb0 that is that load's delay early (not measured here).
+ALIGN_CYCLES long; pref_offset gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by
+which the reference's source must follow the clock's for pref to meet phb0 there (the input stage's delay and the
+two phase_bufs' difference in input edge). phb0 in these decks lacks the PFD's input that it carries in patap (16
+fins of gate beside its 20 fF), so pref is set to meet a phb0 that is that load's delay early (not measured here).
 """
 import math
 from dataclasses import dataclass

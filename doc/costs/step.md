@@ -334,3 +334,59 @@ the devices' own charges and the integration history at the restart, so the step
 disturbance at the step instead of continuing the twin's simulation, and the bench's check that they are one
 simulation up to the step (twin_pre_max, 0.0000 ps in both runs above) would no longer hold. The three decks
 would save 26 of about 280 cycles (9 %) with a shared prefix.
+
+## The plateaus and the step after the pump's measured settling (commit 3c4b545; model and schematic)
+
+The loop-factor deck's plateaus waited 28 cycles after the release and after each ramp, and the step decks stepped
+4 cycles after the release: fixed counts that the servoed pump outlasts (the failure note 'Model and step benches:
+the servoed pump read before its charge a cycle had settled'). Now each plateau waits as long as its own charge a
+cycle says (meas.step.factor_settling: the first cycle from which the pump's 8-cycle means stay within 0.2 ps of
+phase error of each other, times the detector's K_PD, with 16 cycles after it): the first deck's waits are the
+detector's settle figure from the block measurements plus 7, a plateau that has not settled before its measured
+comparisons makes the bench run the deck again with a longer wait (1.5 times, or 1.25 times the decay estimate of
+meas.step.settle_estimate plus 7; at most 3 decks and 128 cycles of wait, beyond which the factors are undecided
+and the bench fails), and the step decks step the settle figure of the release plateau plus one cycle after the
+release. The alignment deck floats vctl up to the release as the step decks do, and the loop-factor deck's .ic is
+set from where it stands there (vctl 0.3327 V at the release for a first plateau at 0.3379 V; before, it jumped
+from 0.2488 V to 0.3381 V at the release).
+
+The runs, on one machine (8 cores shared with other runs, each run one core): before, `signoff sim
+signoff/patap.toml step --corner tt_0p70v_25c --out build/signoff/step-base` on 82223e7; after, the same (out
+build/signoff/step-settle, under `/usr/bin/time -v`) on 3c4b545, beside the model bench's runs.
+
+| tt_0p70v_25c | before (82223e7) | after (3c4b545) |
+|---|---|---|
+| det_settle_cycles (block measurements, code 7, 0.320 V) | (8 fixed) | 25 |
+| the block measurements' K_PD (detector) | 81.305 uC/s | 75.416 uC/s |
+| loop-factor decks: cycles, waits after the release / the ramps | one of 120: 28 / 28 | 132 (32 / 32: no plateau settled), then 262 (94 / 66) |
+| settle figures after the release / the up ramp / the down ramp | (not measured) | 73 / 47 / 49 cycles |
+| K_DL, K_PD, C_vctl (macro) | 180.469 ps/V, 94.302 uC/s, 320.002 fF | 180.579 ps/V, 70.994 uC/s, 313.768 fF |
+| the model's K (macro's factors) / the block measurements' | 0.05318 / 0.04673 | 0.04086 / 0.04336 |
+| step_settle_cycles (release to step) | 4 | 74 |
+| cycles after the step: twin / +10 / -10 ps | 69 / 63 / 69 | 88 / 80 / 88 |
+| vctl at the release / at the step (twin), its error at the step | 0.3600 / 0.3664 V, +1.179 ps | 0.3586 / 0.3697 V, -0.618 ps |
+| t90_10 model (cycle plant), +10 / -10 ps | 10.048 / 11.258 ns | 13.171 / 14.720 ns |
+| t90_10 transistors, +10 / -10 ps | 8.461 / 10.925 ns | 7.986 / 9.942 ns |
+| agree_up_pct / agree_dn_pct | 18.757 / 3.040 % | 64.925 / 48.063 % |
+| agree_pct (agree_bound) | 18.757 % (0) | 64.925 % (0) |
+| the pair against H(z) | 9.427 / 10.052 ns | 8.769 / 13.167 ns |
+| the transistors' K (fit of the pair; +10 / -10 ps) | 0.03652 (0.02897 / 0.04278) | 0.04557 (0.03732 / 0.05383) |
+| each sign's last cycle (less the twin) | -0.0105 / +0.0386 | -0.0452 / +0.0356 |
+| factor_minutes / tran_minutes / bench_minutes (the bench's clock) | 3.62 / 6.29 / 10.89 | 11.40 / 13.18 / 26.73 |
+| user time of the whole bench | (not timed) | 1602.8 s (26.7 min) |
+
+The loop-factor deck's K_PD before was the unsettled first plateau's: its charge a cycle stood at +0.90 fC 28
+cycles after the release against +0.38 fC on the second low plateau, and the mean of the two put K_PD at 94.3
+uC/s. Read where the pump has settled, K_PD is 71.0 uC/s and the model's K 0.0409; the model's responses are
+then a third slower (13.2 / 14.7 ns), while the transistors', stepped once the pump has settled, are a little
+faster than before (8.0 / 9.9 ns) and their fitted K 0.0456 is 12 % above the model's. The row's figure goes from
+18.8 % (met) to 64.9 % (missed), decided. The transistors' responses overshoot (each ends below its level: the
+antisymmetric part's uncorrected share -0.124), which shortens their 90-10 times beyond what their K gives; the
+model's first-order loop has no second pole (the servos). That the tt figure met the row before came from the
+unsettled K_PD.
+
+The cost is 2.5 times the bench's before at tt, on the pump of this tree: the first deck (132 cycles) settles no
+plateau, so the second (262) runs as well, 394 cycles of the macro against 120, and the step decks carry 70 more
+cycles each before the step and 11 to 19 more after it (a lower K). A pump whose charge a cycle settles sooner
+shortens every part of it: the first deck's waits follow the detector's settle figure, the later ones the
+estimate from the plateaus' own decay, and the step's cycle the release plateau's figure; no count is fixed.
