@@ -377,8 +377,8 @@ build/signoff/step-settle, under `/usr/bin/time -v`) on 3c4b545, beside the mode
 
 The loop-factor deck's K_PD before was the unsettled first plateau's: its charge a cycle stood at +0.90 fC 28
 cycles after the release against +0.38 fC on the second low plateau, and the mean of the two put K_PD at 94.3
-uC/s. Read where the pump has settled, K_PD is 71.0 uC/s and the model's K 0.0409; the model's responses are
-then a third slower (13.2 / 14.7 ns), while the transistors', stepped once the pump has settled, are a little
+uC/s. Read where the pump has settled, K_PD is 71.0 uC/s and the model's K 0.0409; the model's 90-10 times are
+then 13.2 / 14.7 ns (1.31 times its own before), while the transistors', stepped once the pump has settled, are a little
 faster than before (8.0 / 9.9 ns) and their fitted K 0.0456 is 12 % above the model's. The row's figure goes from
 18.8 % (met) to 64.9 % (missed), decided. The transistors' responses overshoot (each ends below its level: the
 antisymmetric part's uncorrected share -0.124), which shortens their 90-10 times beyond what their K gives; the

@@ -40,3 +40,13 @@ drift, and left the detector undecided at 72 cycles.
   (step_settle_cycles). The alignment deck now floats vctl up to the release as the step decks do, and the
   loop-factor deck's .ic is set from where it stands there, so that the release plateau sees the step decks' release
   and not also a jump of vctl (90 mV at tt before).
+
+What the fix gave at tt_0p70v_25c (`signoff sim signoff/patap.toml model|step --corner tt_0p70v_25c` on 3c4b545,
+schematic): det_settle_cycles 27 in the model bench (21, 18 and 27 over the shifts), K_PD 84.98 against 91.19 uC/s,
+bw_min_mhz 18.743 and bw_max_mhz 32.155 against 20.198 and 34.522, dj_ripple_ps 1.9258 against 1.8110; in the step
+bench the loop-factor deck's plateaus settled 73 cycles after the release and 47 and 49 after the ramps (in its
+second deck, waits 94 and 66 cycles; the first, with waits of 32, settled none), K_PD 70.99 uC/s in the macro
+against 94.30, the step 74 cycles after the release, and agree_pct 64.925 % against 18.757 %, decided: the model's
+loop constant read where the pump has settled is 23 % lower than before, and its 90-10 times 1.65 and 1.48 times
+the transistors' (+10 / -10 ps). The costs: the model bench about 1 core-minute more a corner, the step bench 26.7
+minutes at tt against 10.9 (the two benches' costs notes).
