@@ -920,3 +920,91 @@ def test_bench_plot_needs_both_the_folder_and_the_file():
     for args in (["--dir", "x"], ["--plot", "x.png"]):
         with pytest.raises(MeasError, match="--plot and --dir go together"):
             b.main(args)
+
+
+# ---------------------------------------------------------------- the loop-factor deck's settle figures
+
+def test_factor_plan_timing_and_bad_waits():
+    from meas.step import FactorPlan
+    p = FactorPlan(20, 12)
+    assert (p.lo1, p.up, p.hi, p.dn, p.lo2, p.cycles) == (29, 38, 50, 59, 71, 80)
+    assert [x[1:] for x in p.plateaus()] == [(9, 29, 38), (38, 50, 59), (59, 71, 80)]
+    for bad in ((6, 12), (12, 6), (12.0, 12), (True, 12), (0, 12)):
+        with pytest.raises(MeasError):
+            FactorPlan(*bad)
+
+
+def _charges(plan, a=1e-15, tau=5.0, level=(400e-18, -350e-18, 380e-18), extra=8):
+    """plateau_charges' table for plan: each plateau's charge a cycle approaches its level as a exp(-k / tau)
+    over wait + extra cycles."""
+    out = {}
+    for (name, start, first, end), lev in zip(plan.plateaus(), level):
+        k = np.arange(first - start + extra)
+        out[name] = lev + a * np.exp(-k / tau)
+    return out
+
+
+def test_factor_settling_known_figures_and_a_figure_too_late():
+    from meas.step import FactorPlan, factor_settling
+    kpd = 60e-6
+    plan = FactorPlan(40, 40)
+    fig, spread = factor_settling(_charges(plan), plan, kpd)
+    want = _first_order_settle(1e-15, 5.0, 0.2 * PS * kpd, n=48)
+    assert fig == {"lo1": want, "hi": want, "lo2": want} and want == 20
+    assert all(v < 0.2 * PS for v in spread.values())
+    # twice the time constant: twice the figure, more than the 40 cycles of wait of the release plateau
+    slow = _charges(plan)
+    slow["lo1"] = 400e-18 + 1e-15 * np.exp(-np.arange(48) / 10.0)
+    fig2, _ = factor_settling(slow, plan, kpd)
+    assert fig2["lo1"] is None or fig2["lo1"] >= 2 * want - 2
+    # the same approach on a plateau whose wait is shorter than its figure: not settled before its comparisons
+    short = FactorPlan(16, 40)
+    fig3, _ = factor_settling(_charges(short, extra=30), short, kpd)
+    assert fig3["lo1"] is None and fig3["hi"] == want
+
+
+def test_factor_settling_bad_input_fails():
+    from meas.step import FactorPlan, factor_settling
+    plan = FactorPlan(20, 20)
+    ch = _charges(plan)
+    for kpd in (0.0, -60e-6, float("nan"), None):
+        with pytest.raises(MeasError, match="not positive"):
+            factor_settling(ch, plan, kpd)
+    with pytest.raises(MeasError, match="fewer than"):
+        factor_settling(dict(ch, hi=ch["hi"][:10]), plan, 60e-6)
+    with pytest.raises(MeasError, match="fewer than"):
+        factor_settling({k: v for k, v in ch.items() if k != "lo2"}, plan, 60e-6)
+    with pytest.raises(MeasError):
+        factor_settling(dict(ch, hi=np.full(40, np.nan)), plan, 60e-6)
+
+
+def test_settle_estimate_of_a_first_order_approach():
+    from meas.step import settle_estimate
+    tol = 10e-18
+    for tau in (5.0, 10.0):
+        q = 1e-15 * np.exp(-np.arange(40) / tau)             # 40 cycles: the rule finds no cycle for tau = 10
+        want = _first_order_settle(1e-15, tau, tol, n=10 ** 4)
+        est = settle_estimate(q, tol)
+        assert abs(est - want) <= 0.2 * want
+    assert settle_estimate(1e-15 * np.exp(-np.arange(40) / 10.0), tol) > 1.6 * settle_estimate(
+        1e-15 * np.exp(-np.arange(40) / 5.0), tol)
+    assert settle_estimate(np.full(40, 3e-16), tol) is None                # nothing moves: no decay to fit
+    with pytest.raises(MeasError):
+        settle_estimate(np.ones(10), tol)
+    with pytest.raises(MeasError):
+        settle_estimate(np.ones(40), 0.0)
+    with pytest.raises(MeasError):
+        settle_estimate(np.full(40, np.nan), tol)
+
+
+def test_factor_waits_grow_only_the_undecided_plateau():
+    from meas.step import FactorPlan
+    b = _bench()
+    plan = FactorPlan(20, 20)
+    ch = _charges(plan, tau=10.0)
+    nxt = b.factor_waits(plan, {"lo1": None, "hi": 5, "lo2": 6}, ch, 60e-6)
+    assert nxt.settle_ramp == 20 and nxt.settle_release >= 30
+    nxt = b.factor_waits(plan, {"lo1": 4, "hi": None, "lo2": 6}, ch, 60e-6)
+    assert nxt.settle_release == 20 and nxt.settle_ramp >= 30
+    top = FactorPlan(b.FACTOR_WAIT_MAX, 20)
+    assert b.factor_waits(top, {"lo1": None, "hi": 5, "lo2": 6}, _charges(top, tau=10.0), 60e-6) is None
