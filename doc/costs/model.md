@@ -562,11 +562,22 @@ corners the runs are as long (the length is fixed; the settle figure is read, no
 corner more, 5 in a whole sign-off run and as much again for the fault that reruns the model bench (estimated from
 tt, not measured).
 
-## Another corner (model-settle-ss0: `signoff sim signoff/patap.toml model --corner ss_0p665v_0c --out build/signoff/model-settle-ss0` on 3c4b545, beside the step bench at tt)
+## The other corners (`signoff sim signoff/patap.toml model --corner C --out build/signoff/model-settle-C` on 3c4b545, one at a time beside the step bench; ss 0 C's folder model-settle-ss0)
 
-The runs settle at cycles 42, 44 and 52 (det_settle_cycles = 52; the last 16 cycles' spread 0.095, 0.012 and 0.105
-ps of error): the servoed pump's slow ring is longer there (about 40 cycles). The detector at code 8, 0.310 V:
-offset -0.067 ps, 83.59 uC/s, overlap 43.5 ps; read at cycles 8..15 of the same runs -1.090 ps and 73.64 uC/s.
-bw_min_mhz 19.246 and bw_max_mhz 36.821 (CI's run of 3dc75ed: 17.14 and 32.2), dj_ripple_ps 2.4086 (2.442), rj_ps
-0.294 (0.2915), lock_time_us 0.375 (0.375). 364.6 s of user time (6:07 wall). The other three corners were not run.
+| | ss_0p665v_0c | ss_0p665v_100c | ff_0p735v_0c | ff_0p735v_100c |
+|---|---|---|---|---|
+| det_settle_cycles (each shift's) | 52 (42, 44, 52) | 41 (31, 32, 41) | undecided: the -5 ps run still moves by 0.612 ps | undecided: the -5 ps run still moves by 0.445 ps |
+| detector: offset, charge per second of error (code 8) | -0.067 ps, 83.59 uC/s at 0.310 V | -0.157 ps, 83.69 uC/s at 0.300 V | none: the bench fails | none: the bench fails |
+| the old rule on the same runs (cycles 8..15) | -1.090 ps, 73.64 uC/s | -0.999 ps, 79.87 uC/s | +0.388 ps, 76.32 uC/s | -0.113 ps, 82.35 uC/s |
+| bw_min_mhz / bw_max_mhz (CI's run of 3dc75ed) | 19.246 / 36.821 (17.14 / 32.2) | 24.133 / 36.392 (23.16 / 34.67) | none (20.04 / 32.38) | none (20.86 / 34.43) |
+| dj_ripple_ps (CI) | 2.4086 (2.442) | 1.7677 (1.813) | none (1.294) | none (1.111) |
+| rj_ps (CI) | 0.294 (0.2915) | 0.3565 (0.3519) | none | none |
+| user time, wall | 364.6 s, 6:07 | 388.2 s, 6:30 | 137.0 s, 2:19 (stopped at the detector) | 133.0 s, 2:14 |
 
+At both ff corners the detector's read is undecided and the bench fails: the pump's charge a cycle there does
+not settle. A run of 200 cycles at ff_0p735v_0c (code 8, 0.350 V, the same deck at -5 and +5 ps, from the model
+bench's header and netlist of that corner) shows why: from cycle 80 on the charge a cycle swings by 1.4 to 1.6 fC
+peak to peak with a period of 4.17 cycles (0.96 GHz, or its alias), and does not decay; its beat with the clock
+moves the 8-cycle means by 40 aC (0.45 ps of error) over some 100 cycles, at 96, 150 and 200 cycles alike and with
+means of 8 to 32 cycles alike. The fixed count read it without a word. The pump's oscillation at the fast corners
+is a design failure of cells/cp (not looked into here); the bench reports it as undecided, as the rule asks.

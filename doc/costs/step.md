@@ -390,3 +390,12 @@ plateau, so the second (262) runs as well, 394 cycles of the macro against 120, 
 cycles each before the step and 11 to 19 more after it (a lower K). A pump whose charge a cycle settles sooner
 shortens every part of it: the first deck's waits follow the detector's settle figure, the later ones the
 estimate from the plateaus' own decay, and the step's cycle the release plateau's figure; no count is fixed.
+
+At ss_0p665v_0c (`signoff sim signoff/patap.toml step --corner ss_0p665v_0c --out build/signoff/step-settle-ss0`
+on 3c4b545, beside the model bench's runs at the other corners) the bench fails, undecided: the detector settled at
+cycle 55 (code 7, 0.310 V: 73.56 uC/s, +0.089 ps), so the first loop-factor deck waited 62 cycles (222 cycles) and
+settled no plateau (the last 16 cycles' spread 2.280, 0.430 and 0.358 ps of error after the release and the two
+ramps); the second waited 128 cycles after the release and 117 after each ramp (398 cycles): the ramps' plateaus
+settled at cycles 85 and 99, the release plateau had not (0.394 ps) at the longest wait, and the bench stopped
+('the loop's factors are undecided'), after 19.8 minutes (1186.9 s of user time). On this pump the step bench
+gives no figure at ss 0 C; a pump whose charge a cycle settles within the waits gives one.

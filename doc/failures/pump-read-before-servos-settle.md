@@ -50,3 +50,13 @@ against 94.30, the step 74 cycles after the release, and agree_pct 64.925 % agai
 loop constant read where the pump has settled is 23 % lower than before, and its 90-10 times 1.65 and 1.48 times
 the transistors' (+10 / -10 ps). The costs: the model bench about 1 core-minute more a corner, the step bench 26.7
 minutes at tt against 10.9 (the two benches' costs notes).
+
+Not fixed here, and shown by the rule at the other corners (the same commit; the costs notes): at ss_0p665v_0c the
+model bench's detector settles at cycle 52 (K_PD 83.59 uC/s and -0.067 ps, against 73.64 uC/s and -1.090 ps at
+cycles 8..15), and the step bench's release plateau has not settled at its longest wait of 128 cycles (the ramps'
+settle at 85 and 99 cycles), so the step bench stops there, undecided. At ff_0p735v_0c and ff_0p735v_100c the
+model bench's detector is undecided: the pump's charge a cycle keeps an oscillation of 1.4 to 1.6 fC peak to peak
+with a period of about 4.2 cycles that does not decay over 200 cycles (ff 0 C), whose beat with the clock moves
+the 8-cycle means by about 0.45 ps of error. These are the pump's (cells/cp), which the benches now report instead
+of reading through them.
+
