@@ -399,3 +399,8 @@ ramps); the second waited 128 cycles after the release and 117 after each ramp (
 settled at cycles 85 and 99, the release plateau had not (0.394 ps) at the longest wait, and the bench stopped
 ('the loop's factors are undecided'), after 19.8 minutes (1186.9 s of user time). On this pump the step bench
 gives no figure at ss 0 C; a pump whose charge a cycle settles within the waits gives one.
+
+At ff_0p735v_0c (the same command, out build/signoff/step-settle-ff0) the bench stops in its block measurements:
+the detector's read at code 9, 0.340 V is undecided (the -5 ps run still moves by 0.789 ps of error over its last 16
+of 72 cycles: the pump's oscillation at the fast corners, the model bench's costs note, its fifth pass), 1.8 minutes
+in. ss_0p665v_100c and ff_0p735v_100c were not run.
