@@ -509,3 +509,75 @@ run folder and, at ss 0 C, icp_a[11] (7.49031e-05 against 7.490305e-05 A, one cu
   5.08 s against 5.14 s on a compliance deck, a detector run 11.6 s against 10.6 s, a line deck 20.1 s against
   20.0 s (each alone, the least of two or three runs), with the same figures (currents within 1.4e-6, edges within
   2e-6 ps): no gain worth a change. The decks keep the default solver.
+
+# Fifth pass: the detector read from its own settle figure
+
+## Runs (schematic; `signoff sim signoff/patap.toml model --corner tt_0p70v_25c --out build/signoff/NAME` under `/usr/bin/time -v`, one core each)
+
+| run | NAME | tree | beside it |
+|---|---|---|---|
+| before | model-base | commit 82223e7 (a copy of its tree made by `git archive`) | the step bench's run of the new rule |
+| settle, first | model-settle | commit 8782d33 (the rule with a check of the means' trend, since left out) | the step bench's run of 82223e7, then of 38d60e7 |
+| settle | model-settle2 | commit 3c4b545 | the step bench's run of 3c4b545 |
+
+The machine's 8 cores were shared with other runs. The detector runs before: 8 cycles from the pump's operating
+point, then 8 measured (16 cycles a run, three shifts). Now: 72 cycles a run, each cycle's charge printed, read
+from the largest settle figure of the three runs (meas.pump.detector_settled, DET_SETTLE_TOL_S = 0.2 ps of phase
+error over 8-cycle means, 16 cycles held; the failure note 'Model and step benches: the servoed pump read before
+its charge a cycle had settled'). The length comes from development runs of 96 cycles at tt (code 7, 0.32 V): the
+runs settled at cycles 21, 24 and 25, and on their first 48, 56, 64, 80 or 96 cycles the rule gave cycle 25 each
+time; at ss_0p665v_0c (below) the runs settle at cycles 42, 44 and 52, inside the 72.
+
+## Figures (model, on block measurements of the schematic; both settle runs print the same figures to the last digit; every other figure as before within the jitter estimate's third digit)
+
+| figure | before | settle |
+|---|---|---|
+| det_settle_cycles | (not measured: 8 fixed) | 27 (the runs at -5, 0, +5 ps: 21, 18, 27) |
+| detector at code 8, 0.330 V: offset, charge per second of error, overlap | -0.09 ps, 91.19 uA, 34.6 ps | -0.192 ps, 84.98 uA, 34.6 ps |
+| kpd_over_icp | 1.589 | 1.481 |
+| bw_min_mhz (band 9 at 3.2 GHz) | 20.198 | 18.743 |
+| bw_max_mhz (band 3 at 4.4 GHz) | 34.522 | 32.155 |
+| k_min / k_max | 0.03089 / 0.06098 | 0.02867 / 0.05679 |
+| dj_ripple_ps | 1.8110 | 1.9258 |
+| rj_ps | 0.3026 | 0.3008 |
+| lock_time_us, settle_time_us | 0.3750, 0.2278 | 0.3750, 0.2288 |
+| vctl_room_mv / vctl_room_after_ripple_mv | 139.97 / 124.82 | 139.36 / 124.21 |
+
+The figures before are CI's of 3dc75ed at tt (bandwidth 20.20 / 34.52 MHz, ripple 1.811 ps, random jitter 0.3026
+ps). Read at cycles 8..15 of the new runs, the old rule gives the old figures (91.19 uC/s, -0.090 ps: the runs are
+the same simulation up to cycle 16). The trim table and the loop presets were made from the old detector's gain
+(make design-inputs); they were not made again here.
+
+## Cost (one core each)
+
+| | before | settle |
+|---|---|---|
+| user time (whole run) | 286.9 s (4.8 min) | 351.6 s (5.9 min); model-settle2 381.7 s (6.4 min) |
+| wall time | 4:49 | 5:55; 6:24 |
+| detector (three runs, wall) | 21 s (16 cycles each) | 90 s (72 cycles each); 92 s |
+
+The detector's 69 s more are the change; the rest of the 65 to 95 s more is the machine's load (the delay table took
+132 s before and 131 and 142 s after). At the other
+corners the runs are as long (the length is fixed; the settle figure is read, not run to), about 1 core-minute a
+corner more, 5 in a whole sign-off run and as much again for the fault that reruns the model bench (estimated from
+tt, not measured).
+
+## The other corners (`signoff sim signoff/patap.toml model --corner C --out build/signoff/model-settle-C` on 3c4b545, one at a time beside the step bench; ss 0 C's folder model-settle-ss0)
+
+| | ss_0p665v_0c | ss_0p665v_100c | ff_0p735v_0c | ff_0p735v_100c |
+|---|---|---|---|---|
+| det_settle_cycles (each shift's) | 52 (42, 44, 52) | 41 (31, 32, 41) | undecided: the -5 ps run still moves by 0.612 ps | undecided: the -5 ps run still moves by 0.445 ps |
+| detector: offset, charge per second of error (code 8) | -0.067 ps, 83.59 uC/s at 0.310 V | -0.157 ps, 83.69 uC/s at 0.300 V | none: the bench fails | none: the bench fails |
+| the old rule on the same runs (cycles 8..15) | -1.090 ps, 73.64 uC/s | -0.999 ps, 79.87 uC/s | +0.388 ps, 76.32 uC/s | -0.113 ps, 82.35 uC/s |
+| bw_min_mhz / bw_max_mhz (CI's run of 3dc75ed) | 19.246 / 36.821 (17.14 / 32.2) | 24.133 / 36.392 (23.16 / 34.67) | none (20.04 / 32.38) | none (20.86 / 34.43) |
+| dj_ripple_ps (CI) | 2.4086 (2.442) | 1.7677 (1.813) | none (1.294) | none (1.111) |
+| rj_ps (CI) | 0.294 (0.2915) | 0.3565 (0.3519) | none | none |
+| user time, wall | 364.6 s, 6:07 | 388.2 s, 6:30 | 137.0 s, 2:19 (stopped at the detector) | 133.0 s, 2:14 |
+
+At both ff corners the detector's read is undecided and the bench fails: the pump's charge a cycle there does
+not settle. A run of 200 cycles at ff_0p735v_0c (code 8, 0.350 V, the same deck at -5 and +5 ps, from the model
+bench's header and netlist of that corner) shows why: from cycle 80 on the charge a cycle swings by 1.4 to 1.6 fC
+peak to peak with a period of 4.17 cycles (0.96 GHz, or its alias), and does not decay; its beat with the clock
+moves the 8-cycle means by 40 aC (0.45 ps of error) over some 100 cycles, at 96, 150 and 200 cycles alike and with
+means of 8 to 32 cycles alike. The fixed count read it without a word. The pump's oscillation at the fast corners
+is a design failure of cells/cp (not looked into here); the bench reports it as undecided, as the rule asks.
