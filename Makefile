@@ -125,8 +125,8 @@ pfd-sensitivity: venv built-netlists build/pfd-benches.toml
 # The same split for the pump's transistors (benches/pfd_sensitivity.py --pump: each transistor of cells/cp at
 # +15 mV alone, the first-order shift of the detector's offset at pump code 8 and vctl 0.35 V, the rss by the groups
 # of PUMP_GROUPS; PUMP_SENS_ARGS, e.g. "--only N84,N86" or "--code 9 --vctl 0.3"), into
-# build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER). About 10 s of one core a transistor at tt (131 in cells/cp,
-# 18.5 minutes in all: doc/pump-slope.md).
+# build/signoff/pump-sensitivity$(PFD_TAG)-$(CORNER). About 10 s of one core a transistor at tt (122 in cells/cp; 131 in the cell of doc/pump-slope.md, where
+# it took 18.5 minutes in all: doc/pump-slope.md).
 PUMP_GROUPS ?= benches/pump_groups_cp.json
 PUMP_SENS_ARGS ?=
 pump-sensitivity: venv built-netlists build/pfd-benches.toml

@@ -131,3 +131,14 @@ def test_read_groups(tmp_path):
         with pytest.raises(MeasError):
             sens.read_groups(str(p))
 
+
+
+def test_the_pump_groups_file_names_every_transistor_of_cells_cp_once():
+    """make pump-sensitivity's default groups (benches/pump_groups_cp.json) against the committed cells/cp.spice:
+    every group's transistors are the pump's, none in two groups, and every pump transistor in one."""
+    groups = sens.read_groups(os.path.join(ROOT, "benches", "pump_groups_cp.json"))
+    devices = sens.pump_devices(os.path.join(ROOT, "cells", "cp.spice"))
+    named = [d for devs in groups.values() for d in devs]
+    assert sorted(named) == sorted(devices)
+    shifts = {d: 1e-12 for d in devices}
+    assert "other" not in sens.group_rss(shifts, groups, devices)
