@@ -10,14 +10,18 @@ tools/pump_mc.py, 20 seeds, code 8, vctl 0.38 V held, offsets on pfd, cp and rbi
 the same cell with the densest share pair that keeps the compliance (pmos_slvt nfin 8 and 6 at l=126n, 16-fin slvt
 cascode: doc/failures/cp-share-dense-cascode-headroom.md; N132 at gm/Id 10.9 /V at tt against 16.3):
 
-| corner | cell | gain fC/ps nominal | least .. most | log sigma | offset sigma ps | worst ps |
+| corner | cell | gain fC/ps nominal | least .. most | sigma of ln(gain) | offset sigma ps | worst offset ps |
 |---|---|---|---|---|---|---|
 | tt_0p70v_25c | cells/cp | 0.0831 | 0.0362 .. 0.1602 | 42.7 % | 4.156 | 11.147 |
 | tt_0p70v_25c | dense share | 0.0798 | 0.0344 .. 0.1832 | 45.8 % | 4.670 | 14.353 |
+| ss_0p665v_0c | cells/cp | 0.0830 | 0.0396 .. 0.1372 | 38.5 % | 4.870 | 11.346 |
+| ss_0p665v_0c | dense share | 0.0803 | 0.0366 .. 0.1411 | 41.3 % | 5.145 | 14.446 |
 | ff_0p735v_0c | cells/cp | 0.0857 | 0.0328 .. 0.2115 | 50.9 % | 4.183 | 10.865 |
 | ff_0p735v_0c | dense share | 0.0839 | 0.0289 .. 0.1806 | 52.9 % | 4.986 | 13.808 |
 
-The least and most gains come from the same seeds (12 and 3) in both cells. Where the spread comes from, from the
+The least gain comes from seed 12 in both cells at each corner, the most from seed 3 at tt and ff 0 C (19 and 20
+at ss 0 C); at ss 0 C seed 3 leaves A1's output oa at 0.645 V in cells/cp (0.620 V with the dense share), near
+the supply. Where the spread comes from, from the
 pump's operating point with each seed's offsets (tools/pump_mc.py's --op deck, up and dn off, the servos settled,
 vctl 0.38 V, code 8, the seeds' draws of tools/pump_mc.py; the sink legs' current as I_CP), at tt: the share's log
 sigma over the seeds fell from 27.1 % to 21.6 % with the dense pair (32.9 to 26.0 % at ff 0 C), I_CP's did not

@@ -6,9 +6,9 @@ N133 pmos_slvt nfin 6) N132 already runs at the edge at ss 0.665 V 100 C: pcs 0.
 compliance's top there is 0.45 V at every code. A denser pair buys matching with overdrive, and the overdrive comes
 out of that budget:
 - pmos_rvt nfin 4 and 3 at l=84n (the gate area kept; the trims and N32 alike): vbpf fell from 0.312 to 0.197 V at
-  ss 100 C, and with it pcs (0.495 V with the slvt cascode). With a pmos_rvt cascode of 6 or 16 fins to raise pcs
-  again (0.529, 0.482 V) N132 ran in triode: the current at code 8 fell from 54.5 to 43.0 and 49.3 uA and the top
-  to 0.43 V.
+  ss 100 C; a pmos_rvt cascode (a higher threshold than the slvt one, to raise pcs) of 6, 12 or 16 fins gave pcs
+  0.529, 0.495 and 0.482 V, and N132 ran in triode: with the 6- and 16-fin cascodes the current at code 8 fell from
+  54.5 to 43.0 and 49.3 uA and the top to 0.43 V.
 - pmos_slvt nfin 4 and 3 at l=84n: vbpf held (0.314 V), but with the 6-fin slvt cascode N132 ran in triode (the
   current 48.4 uA, the top 0.43 V), with a 16-fin one pcs was 0.482 V, the top 0.43 V and the low end 0.15 V.
 - pmos_lvt nfin 4 and 3 at l=84n under the 6-fin slvt cascode, pmos_slvt nfin 4 and 3 at l=168n under a 12-fin
