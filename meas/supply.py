@@ -4,7 +4,8 @@ supply_sensitivity(folder, band, vctl, period_s) runs the open-loop macro of mea
 flattened with patap's ties, the PFD's reference pref on phb0, pump and filter left out, vctl held by a source,
 every lane phase loaded with 20 fF) at the corner of
 $SIGNOFF_HEADER / $SIGNOFF_NETLIST: first at the corner's vdd from every net at 0 V (COLD_PERIODS), then, each
-from that run's settled state, with the macro's supply stepped by -DV and +DV. The clock drivers (kit buffers)
+from that run's settled state, with the macro's supply stepped by -DV and +DV (a stepped run whose operating point
+from that state fails runs once more from every net at 0 V for COLD_PERIODS + RUN_PERIODS, deck NAME_cold). The clock drivers (kit buffers)
 and iref stay on their own supply at the corner's vdd: the forwarded clock arrives from outside the macro.
 Each run is measured over its last WINDOW periods, both edges, at half of its own supply.
 
@@ -111,11 +112,26 @@ def supply_sensitivity(folder, band, vctl, period_s=250e-12):
     state = None
     for tag, dv in (("supply_nom", 0.0), ("supply_dn", -DV), ("supply_up", +DV)):
         periods = COLD_PERIODS if state is None else RUN_PERIODS
-        vals, _ = run_deck(tag, deck_body(flat, band, vctl, f"{tag}.txt", periods, period_s, STEP, ic=state,
-                                          snap_nets=nets if state is None else (), probes=PROBES,
-                                          vdd_expr=f"{{vdd+{dv:.4f}}}"),
-                           folder=folder, levels=(),
-                           need=[f"state_{i}" for i in range(len(nets))] if state is None else ())
+
+        def run(name, ic, periods):
+            return run_deck(name, deck_body(flat, band, vctl, f"{name}.txt", periods, period_s, STEP, ic=ic,
+                                            snap_nets=nets if state is None else (), probes=PROBES,
+                                            vdd_expr=f"{{vdd+{dv:.4f}}}"),
+                            folder=folder, levels=(),
+                            need=[f"state_{i}" for i in range(len(nets))] if state is None else ())
+        try:
+            vals, _ = run(tag, state, periods)
+        except MeasError as exc:
+            if state is None:
+                raise
+            # a stepped run whose operating point from the first run's state did not solve: once more from every
+            # net at 0 V, as long as the first run and this one together (the note 'Model bench: a supply deck's
+            # operating point from the nominal's state failed at ss 0 C')
+            tag, periods = f"{tag}_cold", COLD_PERIODS + RUN_PERIODS
+            try:
+                vals, _ = run(tag, None, periods)
+            except MeasError as exc2:
+                raise MeasError(f"{exc}; from 0 V as well: {exc2}") from None
         if state is None:
             state = {n: vals[f"state_{i}"] for i, n in enumerate(nets)}
         waves = read_waves(os.path.join(folder, f"{tag}.txt"), names)

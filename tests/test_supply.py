@@ -108,3 +108,52 @@ def test_supply_sensitivity_fails_without_its_environment(monkeypatch, tmp_path)
         supply_sensitivity(str(tmp_path), 16, 0.3)
     with pytest.raises(MeasError, match="SIGNOFF_NETLIST"):
         supply_sensitivity(str(tmp_path), 2, 0.3)
+
+
+def _fake_supply(monkeypatch, fail):
+    """supply_sensitivity with its decks faked: run_deck raises for the deck names in `fail`; every run's timing
+    gives a line delay that falls 300 ps a volt of supply. Returns the list of (deck, ic given, periods) run."""
+    import meas.supply as ms
+    calls = []
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(ms, "env_path", lambda name: "cells.spice")
+    monkeypatch.setattr(ms, "open_loop_macro", lambda path, root: (["n1 a b c d nmos_rvt"], [], {}))
+    monkeypatch.setattr(ms, "state_nets", lambda flat: ["a", "b"])
+
+    def body(flat, band, vctl, wave, periods, period, step, ic=None, snap_nets=(), probes=None, vdd_expr=""):
+        return {"wave": wave, "ic": ic, "periods": periods, "vdd": vdd_expr}
+    monkeypatch.setattr(ms, "deck_body", body)
+
+    def run_deck(name, b, folder=None, levels=(), need=()):
+        calls.append((name, b["ic"] is not None, b["periods"]))
+        if name in fail:
+            raise MeasError(f"deck {name} failed")
+        return {k: 0.1 for k in need}, ""
+    monkeypatch.setattr(ms, "run_deck", run_deck)
+    monkeypatch.setattr(ms, "read_waves", lambda path, names: {})
+    dvs = iter([0.0, -ms.DV, +ms.DV])
+
+    def timing(waves, vdd, vdd_clock, period, periods):
+        d = next(dvs)
+        return {"line": 250e-12 - 300e-12 * d, "buf": 20e-12, "tap": 300e-12}
+    monkeypatch.setattr(ms, "timing", timing)
+    return ms, calls
+
+
+def test_supply_stepped_run_that_fails_runs_again_from_0_v(monkeypatch, tmp_path):
+    ms, calls = _fake_supply(monkeypatch, fail={"supply_dn"})
+    r = ms.supply_sensitivity(str(tmp_path), 2, 0.3)
+    assert [c[0] for c in calls] == ["supply_nom", "supply_dn", "supply_dn_cold", "supply_up"]
+    assert calls[2] == ("supply_dn_cold", False, ms.COLD_PERIODS + ms.RUN_PERIODS)
+    assert calls[3] == ("supply_up", True, ms.RUN_PERIODS)
+    assert r["line_s_per_v"] == pytest.approx(-300e-12)
+
+
+def test_supply_first_run_or_cold_retry_failing_fails(monkeypatch, tmp_path):
+    ms, calls = _fake_supply(monkeypatch, fail={"supply_nom"})
+    with pytest.raises(MeasError, match="supply_nom"):
+        ms.supply_sensitivity(str(tmp_path), 2, 0.3)
+    assert [c[0] for c in calls] == ["supply_nom"]
+    ms, calls = _fake_supply(monkeypatch, fail={"supply_up", "supply_up_cold"})
+    with pytest.raises(MeasError, match="from 0 V as well"):
+        ms.supply_sensitivity(str(tmp_path), 2, 0.3)
