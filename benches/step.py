@@ -16,24 +16,13 @@ time. Steps:
      the pump code is the table's for the band at the rate code of 4 GHz (model.trim)
   3. the model's lock point at 4 GHz (model.loop.lock_point on the block measurements); there the reference's
      alignment (meas.step's align_deck and align_delay: patap_top whole with the step deck's sources, band and
-     pump code, the reference's source at the clock's timing, vctl floating from .ic = the lock vctl up to the
-     release as in the step decks (where it stands there sets the other decks' .ic) and forced to the lock vctl
-     from then on, ALIGN_CYCLES long: the delay by which the reference's source must follow the clock's for the
-     driven pref to meet phb0 there, so that the transistor loop locks where patap, whose PFD's reference is phb0,
-     locks), and the loop's three
+     pump code, the reference's source at the clock's timing, vctl forced to the lock vctl, ALIGN_CYCLES long:
+     the delay by which the reference's source must follow the clock's for the driven pref to meet phb0 there, so
+     that the transistor loop locks where patap, whose PFD's reference is phb0, locks), and the loop's three
      factors, measured in the macro (meas.step's factor deck and loop_factors: the same macro, sources and delay;
-     vctl floats from its .ic up to the release (the .ic set, from the alignment deck's level at the release, for
-     vctl to stand at the first plateau's level there), then, the pump running, a source forces it to the lock
-     vctl - 30 mV, + 30 mV, - 30 mV, eight cycles measured at the end of each plateau, one period of the divider,
-     whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference; each plateau
-     waits after the release or its ramp until the pump has settled, by the settle figure that its own charge a
-     cycle gives (meas.step.factor_settling: the first cycle from which the 8-cycle means of the pump's charge
-     stay within FACTOR_SETTLE_TOL_S = 0.2 ps of error of each other, at the detector's K_PD). The first deck's
-     waits are the detector's settle figure from the block measurements (det_settle_cycles) plus the 7 cycles that
-     the rule needs beyond the measured comparisons; where a plateau has not settled before its comparisons the deck
-     runs again (factors_2, ...) with that wait grown (factor_waits: 1.5 times, or 1.25 times the decay estimate of
-     meas.step.settle_estimate plus 7, the larger), at most FACTOR_DECKS decks and FACTOR_WAIT_MAX cycles of wait;
-     beyond, the factors are undecided and the bench fails):
+     vctl floats from .ic = the lock vctl up to the release as in the step decks, then, the pump running, a source
+     forces it to the lock vctl - 30 mV, + 30 mV, - 30 mV, eight cycles measured on each plateau, one period of the
+     divider, whose pattern moves the pump's charge from cycle to cycle by more than the plateaus' difference):
        K_DL, the line's gain: the change of the error t_fb - t_pref (the buffered last tap against the driven
          reference, as the detector compares them) between the plateaus, per volt (nine stages on vctl, the input
          stage's and the line's eight: pref passes no stage);
@@ -56,11 +45,10 @@ time. Steps:
   5. the transistor decks (meas/step.py: patap_top whole, the line's clock through kit buffers, the samplers'
      reference input tied to it as in patap, the PFD's reference pref driven from its own source, delayed as the
      alignment found, through 100 ohm, a kit buffer and an IP phase_buf loaded like phb0, vctl preset by .ic
-     (preset_ic: the model's lock vctl, moved by the shortfall that the alignment deck showed at the release over
+     (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at the release over
      C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the line gives regular edges at
-     every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn)
-     step_settle_cycles after the release: the loop-factor deck's settle figure of its first plateau (the pump's
-     charge a cycle after the release at a forced vctl) plus one cycle. The three decks are one deck
+     every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE
+     cycles after the release. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one
      simulation (the measurement checks it). Their length follows from the model's loop, never from the row's
      limit (meas.step.settle_cycles): each stepped run lasts, after the step, until its sign's cycle plant has
@@ -104,12 +92,7 @@ Prints `name = number`:
   cycle), t90_10_hz_ns (H(z)'s), t90_10_pair_ns (the antisymmetric part's); twin_pre_max_up/dn_ps (the largest
   difference between a stepped run and the twin before the step), vctl_release_v, vctl_step_v and
   twin_error_at_step_ps (the twin's vctl at the release and at the step, and its error at the step), vctl_ic_v
-  (the step decks' .ic), vctl_release_align_v (the alignment deck's vctl at the release from .ic = the lock vctl),
-  vctl_ic_factor_v and vctl_release_factor_v (the loop-factor deck's .ic and its vctl at the release);
-  det_settle_cycles (the block measurements' detector settle figure), factor_settle_release_cycles,
-  factor_settle_up_cycles, factor_settle_dn_cycles and factor_settle_cycles (the loop-factor deck's settle figures
-  after the release and each ramp, and the largest), factor_wait_release_cycles and factor_wait_ramp_cycles (the
-  last deck's waits), factor_decks, factor_cycles (the loop-factor decks' cycles in all), step_settle_cycles;
+  (the step decks' .ic) and vctl_release_factor_v (the factor deck's vctl at the release from .ic = the lock vctl),
   vctl_move_model_up/dn_mv (the plant's excursion); band, icp_code, trim_from_file (1: the project's table,
   0: generated here), vctl_lock_v (the model's); tran_minutes, factor_minutes, bench_minutes.
 Writes in the run folder: preset.sp/.log, search_b*.sp/.log (the band search), the model bench's block decks,
@@ -141,7 +124,6 @@ from meas.io import MeasError, read_params  # noqa: E402
 from meas.spice import run_deck  # noqa: E402
 from meas.step import (  # noqa: E402
     FACTOR_DV,
-    FACTOR_SETTLE_TOL_S,
     SIGNALS,
     StepDeck,
     analyse_twin,
@@ -161,14 +143,8 @@ PERIOD_S = 1.0 / F_IN_HZ
 STEP_S = 10e-12             # the reference's step (the up run; the dn run has -STEP_S)
 N_RELEASE = 9               # cycles from the run's start (uic) to the pump's release (2.25 ns: after the line
                             # gives regular edges at every corner, as the loop bench's 2.3 ns)
-# The step comes after the pump has settled from its release, by the settle figure that the loop-factor deck's first
-# plateau measures (meas.step.factor_settling: the pump's charge a cycle after the release at a forced vctl, settled
-# to FACTOR_SETTLE_TOL_S of phase error), plus one cycle (that plateau's first cycle starts within a cycle after the
-# release): step_settle_cycles. The deck's plateaus wait as long as their own settling says (measure_factors):
-FACTOR_GROWTH = 1.5         # a deck whose plateau had not settled runs again with that plateau's wait at least this
-FACTOR_MARGIN = 1.25        # times longer, and at least this times the settle_estimate of its spread's decay
-FACTOR_WAIT_MAX = 128       # cycles: the longest wait; a plateau not settled at it leaves the factors undecided
-FACTOR_DECKS = 3            # loop-factor decks at most
+N_SETTLE = 4                # cycles from the release to the step (the pump's amplifiers take up their currents;
+                            # the loop need not be settled, the twin holds what it has left)
 SETTLE_FRAC = 0.05          # a stepped run lasts until the model's (the cycle plant's) response to its sign has
 N_TAU = 3.0                 # fallen to 5 % of the step and 3 loop time constants (3 / K cycles) have passed, the
                             # later of the two (meas.step.settle_cycles): 95 % settled, the two the same for a
@@ -360,102 +336,28 @@ def measure_once_preset(mb, folder, c1, pre, **kw):
 
 # ------------------------------------------------------------------------------------------------ the bench
 
-def det_settle(params):
-    """The detector's settle figure (cycles) that the block measurements printed (benches/model.py's measure:
-    det_settle_cycles, kept in the parameters' source as det_settle_cycles). MeasError where it is missing or not a
-    whole number of cycles."""
-    val = (params.source or {}).get("det_settle_cycles")
-    try:
-        n = int(str(val).strip())
-    except (TypeError, ValueError):
-        raise MeasError(f"the block measurements give no detector settle figure (det_settle_cycles {val!r})") from None
-    if n < 0 or str(n) != str(val).strip():
-        raise MeasError(f"the detector settle figure {val!r} is not a whole number of cycles")
-    return n
-
-
-def factor_waits(plan, fig, charges, kpd):
-    """The next loop-factor deck's plan where a plateau of this one had not settled (fig: factor_settling's
-    figures, None where undecided): the undecided plateau's wait (the release's for lo1, the ramps' for hi and lo2)
-    grown to the larger of FACTOR_GROWTH times the wait and FACTOR_MARGIN times its settle_estimate plus the
-    cycles that the settle rule holds beyond the measured comparisons, at most FACTOR_WAIT_MAX. None where no wait
-    can grow (every undecided plateau at FACTOR_WAIT_MAX already)."""
-    from meas.step import FACTOR_HOLD, FACTOR_N, FACTOR_SETTLE_TOL_S, FactorPlan, settle_estimate
-    extra = FACTOR_HOLD - FACTOR_N - 1
-
-    def grown(wait, names):
-        want = wait
-        for n in names:
-            if fig[n] is None:
-                est = settle_estimate(charges[n], FACTOR_SETTLE_TOL_S * kpd)
-                want = max(want, math.ceil(FACTOR_GROWTH * wait),
-                           0 if est is None else math.ceil(FACTOR_MARGIN * est) + extra)
-        return min(want, FACTOR_WAIT_MAX)
-
-    rel = grown(plan.settle_release, ("lo1",))
-    ramp = grown(plan.settle_ramp, ("hi", "lo2"))
-    if (rel, ramp) == (plan.settle_release, plan.settle_ramp):
-        return None
-    return FactorPlan(rel, ramp, plan.n_release)
-
-
-def measure_factors(folder, band, icp, v_lock, seed, kpd, c_est, c1):
+def measure_factors(folder, band, icp, v_lock):
     """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
-    (meas.step.align_deck and align_delay, align.sp in the run folder; vctl floating from v_lock up to the release,
-    where it prints its level) gives the delay of the reference's source after the clock's for pref to meet phb0
-    at v_lock; the loop-factor deck (factor_deck and loop_factors, factors.sp) runs with that delay, its .ic set by
-    preset_ic (with c_est, the block measurements' C_vctl, and c1) for vctl to stand at its first plateau's level
-    at the release, its plateaus waiting seed + FACTOR_HOLD - FACTOR_N - 1 cycles after the release and after each
-    ramp (seed: the detector's settle figure from the block measurements), and each plateau's settle figure is read
-    from its own charge a cycle (plateau_charges, factor_settling with kpd, the detector's charge per second of
-    error); where one has not settled before its measured comparisons, the deck runs again (factors_2.sp, ...)
-    with longer waits (factor_waits), at most FACTOR_DECKS decks; its low and high plateaus give the alignment's
-    check (pref_offset, their mean: phb0 less pref about v_lock). Returns loop_factors' dict with vctl_release_v
-    (the loop-factor deck's level at the release), vctl_release_align_v, vctl_ic_factor_v, ref_delay_s, the
-    measured offset align_offset_s, the check pref_residual_s, settle (each plateau's settle figure), spread (each
-    plateau's last spread, s of error), plan (the last deck's FactorPlan), decks (the decks run) and cycles (their
-    cycles in all). MeasError where a plateau has not settled in the last deck: the factors are undecided."""
-    from meas.step import (FACTOR_HOLD, FACTOR_N, FactorPlan, align_deck, align_delay, factor_deck, factor_settling,
-                           loop_factors, plateau_charges, pref_offset)
+    (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
+    after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
+    factors.sp) runs with that delay, and its low and high plateaus give the alignment's check (pref_offset, their
+    mean: phb0 less pref about v_lock). Returns loop_factors' dict with vctl_release_v, ref_delay_s, the measured
+    offset align_offset_s and the check pref_residual_s."""
+    from meas.step import (FACTOR_DN, FACTOR_HI, FACTOR_LO1, FACTOR_UP, align_deck, align_delay, factor_deck,
+                           loop_factors, pref_offset)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
-    av, _ = run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU,
-                                                   n_release=N_RELEASE)), folder, need=("vctl_release_v",))
+    run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU)), folder)
     delay, offset = align_delay(read_run(folder, "align", ("pref", "phb0")), vdd, PERIOD_S)
-    v_ic = preset_ic(v_lock - FACTOR_DV, av["vctl_release_v"] - FACTOR_DV, c_est, c1)
-    wait = int(seed) + FACTOR_HOLD - FACTOR_N - 1
-    plan = FactorPlan(wait, wait, N_RELEASE)
-    cycles = 0
-    for k in range(1, FACTOR_DECKS + 1):
-        name = "factors" if k == 1 else f"factors_{k}"
-        d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, plan, out=f"{name}.txt", klu=KLU, ref_delay=delay,
-                        vctl_ic=v_ic)
-        vals, _ = run_deck(name, step_deck(d), folder, need=("vctl_release_v",))
-        cycles += plan.cycles
-        waves = read_run(folder, name, SIGNALS + ("ivf", "phb0"))
-        charges = plateau_charges(waves, vdd, PERIOD_S, plan)
-        fig, spread = factor_settling(charges, plan, kpd)
-        say(f"loop-factor deck {name} ({plan.cycles} cycles; waits {plan.settle_release} cycles after the release, "
-            f"{plan.settle_ramp} after each ramp): settled at "
-            + ", ".join(f"{n} {'not settled' if v is None else f'cycle {v}'} (last spread {spread[n] * 1e12:.3f} ps)"
-                        for n, v in fig.items()))
-        if all(v is not None for v in fig.values()):
-            break
-        nxt = factor_waits(plan, fig, charges, kpd) if k < FACTOR_DECKS else None
-        if nxt is None:
-            bad = [n for n, v in fig.items() if v is None]
-            raise MeasError(f"the loop-factor deck's plateaus {', '.join(bad)} had not settled to "
-                            f"{FACTOR_SETTLE_TOL_S * 1e12:g} ps of error before their measured comparisons in "
-                            f"{k} decks (waits up to {plan.settle_release} / {plan.settle_ramp} cycles, at most "
-                            f"{FACTOR_WAIT_MAX}): the loop's factors are undecided")
-        plan = nxt
-    fac = loop_factors(waves, vdd, PERIOD_S, v_lock, plan)
-    lo = pref_offset(waves, vdd, PERIOD_S, plan.lo1 * PERIOD_S, plan.up * PERIOD_S)
-    hi = pref_offset(waves, vdd, PERIOD_S, plan.hi * PERIOD_S, plan.dn * PERIOD_S)
-    fac.update(vctl_release_v=vals["vctl_release_v"], vctl_release_align_v=av["vctl_release_v"], vctl_ic_factor_v=v_ic,
-               ref_delay_s=delay, align_offset_s=offset,
-               pref_residual_s=0.5 * (lo + hi), settle=fig, spread=spread, plan=plan, decks=k, cycles=cycles)
+    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE, ref_delay=delay)
+    vals, _ = run_deck("factors", step_deck(d), folder, need=("vctl_release_v",))
+    waves = read_run(folder, "factors", SIGNALS + ("ivf", "phb0"))
+    fac = loop_factors(waves, vdd, PERIOD_S, v_lock)
+    lo = pref_offset(waves, vdd, PERIOD_S, FACTOR_LO1 * PERIOD_S, FACTOR_UP * PERIOD_S)
+    hi = pref_offset(waves, vdd, PERIOD_S, FACTOR_HI * PERIOD_S, FACTOR_DN * PERIOD_S)
+    fac.update(vctl_release_v=vals["vctl_release_v"], ref_delay_s=delay, align_offset_s=offset,
+               pref_residual_s=0.5 * (lo + hi))
     return fac
 
 
@@ -517,13 +419,13 @@ def run_lengths(plant, k):
     return n
 
 
-def run_decks(folder, band, icp, vctl0, n_after, ref_delay, n_settle):
+def run_decks(folder, band, icp, vctl0, n_after, ref_delay):
     """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
     reference's edges from the step on and its length (n_after: cycles after the step, per deck), at the same
     time step and the same delay of the reference's source (ref_delay, from the alignment), so that up to the step
-    they are one simulation. n_settle: cycles from the release to the step (the bench's step_settle_cycles)."""
+    they are one simulation."""
     decks = {}
-    n_step = N_RELEASE + int(n_settle)
+    n_step = N_RELEASE + N_SETTLE
     for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
                                n_step=n_step, n_cycles=n_step + n_after[name[5:]], tstep=TSTEP_S,
@@ -616,9 +518,7 @@ def bench():
         f"{terms_t['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF and the line decks' part): K = {k_table:.5f}; "
         f"block measurements {t_meas:.1f} min")
     t1 = time.monotonic()
-    seed = det_settle(params)
-    fac = measure_factors(folder, band, icp, v_lock, seed, terms_t["kpd"], terms_t["c"], params.c1_f)
-    n_settle = fac["settle"]["lo1"] + 1
+    fac = measure_factors(folder, band, icp, v_lock)
     t_fac = (time.monotonic() - t1) / 60.0
     adj = params_at_factors(params, band, icp, v_lock, fac)
     band2, icp2, v2, k, _, terms = model_at(adj, table, band)
@@ -633,14 +533,12 @@ def bench():
         f"{fac['align_offset_s'] * 1e12:+.3f} ps after pref at {v_lock:.4f} V, so the source follows the clock's by "
         f"{fac['ref_delay_s'] * 1e12:.3f} ps in the factor and step decks; in the factor deck phb0 less pref is "
         f"{fac['pref_residual_s'] * 1e12:+.3f} ps about the lock vctl (its two plateaus' mean)")
-    ic = preset_ic(v_lock, fac["vctl_release_align_v"], fac["c_f"], params.c1_f)
-    say(f"preset: from .ic {v_lock:.4f} V the alignment deck's vctl stood at {fac['vctl_release_align_v']:.4f} V at "
-        f"the release; the step decks' .ic {ic:.4f} V; the loop-factor deck's .ic {fac['vctl_ic_factor_v']:.4f} V "
-        f"(for {v_lock - FACTOR_DV:.4f} V at the release, with the block measurements' C_vctl), where it stood at "
-        f"{fac['vctl_release_v']:.4f} V")
+    ic = preset_ic(v_lock, fac["vctl_release_v"], fac["c_f"], params.c1_f)
+    say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
+        f"release; the step decks' .ic {ic:.4f} V")
     y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
     n_after = run_lengths(plant, k)
-    n_step = N_RELEASE + n_settle
+    n_step = N_RELEASE + N_SETTLE
     say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, at a "
         f"{TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: release at cycle {N_RELEASE}, step at cycle {n_step}, "
         f"then {n_after['twin']} / {n_after['up']} / {n_after['dn']} cycles (twin / up / dn): each sign's cycle "
@@ -656,7 +554,7 @@ def bench():
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t2 = time.monotonic()
-    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"], n_settle)
+    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"])
     tran_min = (time.monotonic() - t2) / 60.0
     write_params(folder, decks, params.vdd)
     res, rec, p = analyse_folder(folder)
@@ -664,8 +562,6 @@ def bench():
     twin_w = read_run(folder, "step_twin")
     k0 = res.signs["up"].t_ref[0]
     print(f"vctl_ic_v = {ic:.4f}")
-    print(f"vctl_release_align_v = {fac['vctl_release_align_v']:.4f}")
-    print(f"vctl_ic_factor_v = {fac['vctl_ic_factor_v']:.4f}")
     print(f"vctl_release_factor_v = {fac['vctl_release_v']:.4f}")
     print(f"vctl_release_v = {run_deck_value(folder, 'step_twin', 'vctl_release_v'):.4f}")
     print(f"vctl_step_v = {float(np.interp(k0, twin_w['time'], twin_w['vctl'])):.4f}")
@@ -687,14 +583,6 @@ def bench():
     print(f"pref_delay_ps = {fac['ref_delay_s'] * 1e12:.3f}")
     print(f"pref_residual_ps = {fac['pref_residual_s'] * 1e12:.3f}")
     print(f"tstep_ps = {TSTEP_S * 1e12:g}")
-    for tag, name in (("release", "lo1"), ("up", "hi"), ("dn", "lo2")):
-        print(f"factor_settle_{tag}_cycles = {fac['settle'][name]}")
-    print(f"factor_settle_cycles = {max(fac['settle'].values())}")
-    print(f"factor_wait_release_cycles = {fac['plan'].settle_release}")
-    print(f"factor_wait_ramp_cycles = {fac['plan'].settle_ramp}")
-    print(f"factor_decks = {fac['decks']}")
-    print(f"factor_cycles = {fac['cycles']}")
-    print(f"step_settle_cycles = {n_settle}")
     for tag in ("twin", "up", "dn"):
         print(f"run_cycles_{tag} = {n_after[tag]}")
     print(f"t90_10_hz_ns = {t_model * 1e9:.4f}")

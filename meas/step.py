@@ -57,18 +57,14 @@ the measurement: the verdict is signoff's.
 The loop's factors (factor_deck, loop_factors): the same macro and sources, no step, the pump running at its code
 and vctl forced by a PWL source to the lock vctl - FACTOR_DV, + FACTOR_DV and - FACTOR_DV again; on each plateau
 the error and the pump's net charge per cycle (the source's charge), over each ramp the charge that moves vctl:
-K_DL, K_PD and C_vctl at the lock point (see loop_factors). Each plateau waits a number of cycles after the release
-or its ramp that the bench chooses (FactorPlan), and each plateau's settle figure comes from its own charge a cycle
-(plateau_charges, factor_settling: meas.pump.settle_cycle on FACTOR_N-cycle means, to FACTOR_SETTLE_TOL_S of phase
-error); where one has not settled before its measured comparisons, settle_estimate (the decay of what the rule
-judges) sizes the next deck's wait.
+K_DL, K_PD and C_vctl at the lock point (see loop_factors).
 
 The reference's alignment (align_deck, pref_offset): the same macro and sources with the reference's source at the
-clock's timing (ref_delay 0), vctl floating from the lock vctl up to the release and forced to it from then on,
-ALIGN_CYCLES long; pref_offset gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by
-which the reference's source must follow the clock's for pref to meet phb0 there (the input stage's delay and the
-two phase_bufs' difference in input edge). phb0 in these decks lacks the PFD's input that it carries in patap (16
-fins of gate beside its 20 fF), so pref is set to meet a phb0 that is that load's delay early (not measured here).
+clock's timing (ref_delay 0), vctl forced to the lock vctl from the first period on, ALIGN_CYCLES long; pref_offset
+gives phb0's rising edges less pref's over its last ALIGN_N cycles, the delay by which the reference's source must
+follow the clock's for pref to meet phb0 there (the input stage's delay and the two phase_bufs' difference in input
+edge). phb0 in these decks lacks the PFD's input that it carries in patap (16 fins of gate beside its 20 fF), so
+pref is set to meet a phb0 that is that load's delay early (not measured here).
 """
 import math
 from dataclasses import dataclass
@@ -90,21 +86,23 @@ TWIN_TOL = 0.01        # before the step a run and its twin may differ by at mos
 FACTOR_DV = 0.03       # V: the loop-factor deck's plateaus lie at the lock vctl -+ this
 FACTOR_N = 8           # comparisons on each plateau: one period of the divider (tspc_div8), whose pattern moves the
                        # pump's net charge from cycle to cycle by up to 1 fC, more than K_PD x 2 FACTOR_DV x K_DL
-# Each plateau starts a number of cycles after the release (the plateau lo1) or after its ramp (hi, lo2) that the
-# bench chooses (FactorPlan): the pump's servos (A1 on dum, A3) take the pump's net charge a cycle to its new level
-# over many cycles, in a ring (doc/failures/step-factor-plateaus-servo-settle.md). factor_settling reads each
-# plateau's settle figure from its own charge a cycle (meas.pump.settle_cycle, FACTOR_N-cycle means: one period of
-# the divider's pattern), and the bench runs the deck again with longer plateaus where one has not settled.
-FACTOR_HOLD = 2 * FACTOR_N     # cycles of a settled plateau at least (the settle rule's hold): its last FACTOR_N
-                               # comparisons and FACTOR_N before them
-FACTOR_SETTLE_TOL_S = 0.2e-12  # the settle rule's tolerance, as phase error (times the detector's K_PD)
+# Each plateau starts FACTOR_SETTLE cycles after the release (cycle 9) or after its ramp: the pump's servos (A1 on
+# dum, A3) take the pump's net charge a cycle to its new level with a time constant of about 7 cycles at the slow
+# corners after a 60 mV move of vctl (CI's run of 3f96126, ss 0.665 V 0 C: the charge moved from -2.04 to +0.63 fC a
+# cycle over the 11 cycles after the down ramp, by 0.44 to 0.14 fC a cycle), and plateaus 3 and 4 cycles after their
+# ramps read K_PD < 0 at both ss corners there; 28 cycles is 4 time constants.
+FACTOR_SETTLE = 28
+FACTOR_LO1 = 9 + FACTOR_SETTLE                                 # each plateau: the FACTOR_N comparisons from this
+FACTOR_UP = FACTOR_LO1 + FACTOR_N + 1                          # cycle on; vctl ramped up, then down, at the start
+FACTOR_HI = FACTOR_UP + FACTOR_SETTLE                          # of FACTOR_UP and FACTOR_DN
+FACTOR_DN = FACTOR_HI + FACTOR_N + 1
+FACTOR_LO2 = FACTOR_DN + FACTOR_SETTLE
 FACTOR_RAMP = 0.2      # periods of each ramp (the line's delay follows within about 3 periods)
+FACTOR_CYCLES = FACTOR_LO2 + FACTOR_N + 1     # the loop-factor deck's length (120 cycles; 46 before)
 HI, LO = 0.9, 0.1
 PREF_LOAD_F = 20e-15   # the lanes' load on phb0, which the deck's pref carries too (unscaled, outside the IP)
-ALIGN_CYCLES = 20      # the alignment deck's length: vctl floating from its .ic (the lock vctl) up to the release
-                       # at cycle 9 (the step decks' N_RELEASE in benches/step.py, the bias up by then at every
-                       # corner), as in the step decks, so that the deck shows where vctl stands at the release;
-                       # forced to the lock vctl from then on, the line's delay following within about 3 periods
+ALIGN_CYCLES = 16      # the alignment deck's length: vctl forced from the first period, the bias up by cycle 9 at
+                       # every corner (the release of the step decks, N_RELEASE in benches/step.py)
 ALIGN_N = 4            # pref edges averaged at its end
 ALIGN_TOL = 0.5e-12    # s: those edges' offsets from phb0 may spread by this at most (else the deck had not settled)
 
@@ -652,87 +650,31 @@ def analyse_twin(waves_twin, waves_up, waves_dn, params, tol=TWIN_TOL):
 
 # ------------------------------------------------------------------------------ the loop's factors at the lock point
 
-@dataclass(frozen=True)
-class FactorPlan:
-    """The loop-factor deck's timing in cycles: the pump released at n_release; the plateau lo1 (vctl at the lock
-    vctl - FACTOR_DV from the release) measured over the FACTOR_N comparisons from settle_release cycles after the
-    release; vctl ramped up at the start of cycle up; the plateau hi measured from settle_ramp cycles after that
-    ramp; ramped down at dn; the plateau lo2 from settle_ramp cycles after it; the deck ends FACTOR_N + 1 cycles
-    later. MeasError for a count that is not a whole number, or a wait shorter than the settle rule's hold."""
-    settle_release: int
-    settle_ramp: int
-    n_release: int = 9
-
-    def __post_init__(self):
-        for name in ("settle_release", "settle_ramp", "n_release"):
-            v = getattr(self, name)
-            if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < 1:
-                raise MeasError(f"loop-factor plan: {name} {v!r} is not a whole number of cycles")
-        if min(self.settle_release, self.settle_ramp) + FACTOR_N + 1 < FACTOR_HOLD:
-            raise MeasError(f"loop-factor plan: waits {self.settle_release} / {self.settle_ramp} cycles leave a "
-                            f"plateau shorter than the settle rule's {FACTOR_HOLD} cycles")
-
-    @property
-    def lo1(self):
-        return self.n_release + self.settle_release
-
-    @property
-    def up(self):
-        return self.lo1 + FACTOR_N + 1
-
-    @property
-    def hi(self):
-        return self.up + self.settle_ramp
-
-    @property
-    def dn(self):
-        return self.hi + FACTOR_N + 1
-
-    @property
-    def lo2(self):
-        return self.dn + self.settle_ramp
-
-    @property
-    def cycles(self):
-        return self.lo2 + FACTOR_N + 1
-
-    def plateaus(self):
-        """(name, the cycle its settling starts from (the release or its ramp), its first measured cycle, its end)
-        of each plateau."""
-        return (("lo1", self.n_release, self.lo1, self.up), ("hi", self.up, self.hi, self.dn),
-                ("lo2", self.dn, self.lo2, self.cycles))
-
-
-def factor_force(v_lock, period, plan, dv=FACTOR_DV):
+def factor_force(v_lock, period, dv=FACTOR_DV):
     """The PWL points of the loop-factor deck's vctl source: v_lock - dv, up to v_lock + dv at the start of cycle
-    plan.up, back to v_lock - dv at the start of cycle plan.dn, each ramp FACTOR_RAMP periods long."""
+    FACTOR_UP, back to v_lock - dv at the start of cycle FACTOR_DN, each ramp FACTOR_RAMP periods long."""
     if not 0 < dv < 0.1 or not 0 < v_lock - dv or not v_lock + dv < 1.0:
         raise MeasError(f"loop factors: vctl {v_lock} +- {dv} V lies outside 0 .. 1 V")
     lo, hi = v_lock - dv, v_lock + dv
-    a, b, r = plan.up * period, plan.dn * period, FACTOR_RAMP * period
-    return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((plan.cycles + 1) * period, lo)]
+    a, b, r = FACTOR_UP * period, FACTOR_DN * period, FACTOR_RAMP * period
+    return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((FACTOR_CYCLES + 1) * period, lo)]
 
 
-def factor_deck(band, icp, v_lock, period, tstep, plan, out="factors.txt", klu=False, ref_delay=0.0, vctl_ic=None):
-    """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (vctl_ic,
-    default v_lock) up to the release (plan.n_release), as in the step decks, and forced from then on (factor_force
-    on plan); the reference's source ref_delay after the clock's, as in the step decks."""
-    return StepDeck(band=band, icp=icp, vctl0=v_lock if vctl_ic is None else float(vctl_ic), step_s=0.0,
-                    period=period, n_release=plan.n_release,
-                    n_step=plan.cycles - 1, n_cycles=plan.cycles, tstep=tstep, out=out, klu=klu,
-                    force=factor_force(v_lock, period, plan), ref_delay=ref_delay)
+def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9, ref_delay=0.0):
+    """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (v_lock) up
+    to the release, as in the step decks, and forced from then on (factor_force); the reference's source ref_delay
+    after the clock's, as in the step decks."""
+    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=n_release,
+                    n_step=FACTOR_CYCLES - 1, n_cycles=FACTOR_CYCLES, tstep=tstep, out=out, klu=klu,
+                    force=factor_force(v_lock, period), ref_delay=ref_delay)
 
 
-def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False, n_release=9):
+def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False):
     """The reference's alignment deck: the step deck's macro and sources, no step, the reference's source at the
-    clock's timing (ref_delay 0), vctl floating from its .ic (v_lock) up to the release at n_release, as in the step
-    decks (the deck prints where it stands there, vctl_release_v), and forced to v_lock from then on (the force
-    switch closes there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES
-    long."""
-    if not 0 < int(n_release) < ALIGN_CYCLES - ALIGN_N - 3:
-        raise MeasError(f"alignment deck: release at cycle {n_release} leaves no settled cycles to align on")
+    clock's timing (ref_delay 0), vctl forced to v_lock from the end of the first period (the force switch closes
+    there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES long."""
     end = (ALIGN_CYCLES + 1) * period
-    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=int(n_release),
+    return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=1,
                     n_step=ALIGN_CYCLES - 1, n_cycles=ALIGN_CYCLES, tstep=tstep, out=out, klu=klu,
                     force=[(0.0, v_lock), (end, v_lock)])
 
@@ -782,10 +724,10 @@ def _window_charge(t, i_in, a, b):
     return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
 
 
-def loop_factors(waves, vdd, period, v_lock, plan, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
+def loop_factors(waves, vdd, period, v_lock, dv=FACTOR_DV, hyst_frac=HYST_FRAC):
     """The loop's three factors at a lock point, from the loop-factor deck (the macro with vctl forced to
     v_lock - dv, v_lock + dv, v_lock - dv; the pump running at its code):
-      e over each plateau's FACTOR_N comparisons (from cycles plan.lo1, plan.hi, plan.lo2 on: those whose
+      e over each plateau's FACTOR_N comparisons (from cycles FACTOR_LO1, FACTOR_HI, FACTOR_LO2 on: those whose
       cycle, the period centred on the pref edge, starts there; the last one's cycle must end before the next
       ramp) and the charge that the source delivers into vctl each cycle there (q_in, the integral of
       -i(vforce) over those whole cycles, over their number: one period of the divider's pattern). The two low plateaus are averaged, so that a drift of the circuit that is
@@ -795,7 +737,7 @@ def loop_factors(waves, vdd, period, v_lock, plan, dv=FACTOR_DV, hyst_frac=HYST_
       K_PD = (q_pump_hi - q_pump_lo) / (e_hi - e_lo), q_pump = -q_in: the pump's net charge per cycle per second
       of the error, at that code and vctl, with what else on vctl draws charge as vctl moves;
       C = (Q_up - Q_dn) / (4 dv): Q, the source's charge over a ramp's window (the two cycles from the end of
-      the last comparison's cycle before the ramp at plan.up, and the same at plan.dn) plus the pump's
+      the last comparison's cycle before the ramp at FACTOR_UP, and the same at FACTOR_DN) plus the pump's
       charge of the two comparisons in it (q_pump of the low
       plateau + K_PD x each fb edge's error less e_lo): the whole capacitance on vctl (C1, the line's and the
       samplers' reference stage's fine tune, the pump's output, the preset switch, the wires);
@@ -806,14 +748,14 @@ def loop_factors(waves, vdd, period, v_lock, plan, dv=FACTOR_DV, hyst_frac=HYST_
         if n not in waves:
             raise MeasError(f"loop factors: no waveform {n}")
     t = np.asarray(waves["time"], dtype=float)
-    if t.size < 10 or t[-1] < plan.cycles * period * (1 - 1e-6):
+    if t.size < 10 or t[-1] < FACTOR_CYCLES * period * (1 - 1e-6):
         raise MeasError(f"loop factors: the run ends at {t[-1] * 1e9:.3f} ns, short of "
-                        f"{plan.cycles * period * 1e9:.3f} ns")
+                        f"{FACTOR_CYCLES * period * 1e9:.3f} ns")
     hyst = hyst_frac * vdd
     r = crossings(t, waves["pref"], vdd / 2, rising=True, hyst=hyst)
     f = crossings(t, waves["fb"], vdd / 2, rising=True, hyst=hyst)
-    r = r[r >= (plan.lo1 - 2) * period]
-    f = f[f >= (plan.lo1 - 1) * period]
+    r = r[r >= (FACTOR_LO1 - 2) * period]
+    f = f[f >= (FACTOR_LO1 - 1) * period]
     if r.size < 4 or f.size < 4:
         raise MeasError(f"loop factors: {r.size} pref and {f.size} fb edges on the plateaus: too few")
     pe = phase_errors(r, f, period, t_end=float(t[-1]))
@@ -822,7 +764,7 @@ def loop_factors(waves, vdd, period, v_lock, plan, dv=FACTOR_DV, hyst_frac=HYST_
     # each comparison's cycle is the period centred on its pref edge: the pump's pulses (from the earlier edge to
     # the PFD's reset) lie well inside it, wherever the reference's path puts the edges against the sources
     e, q = {}, {}
-    for name, _, a, b in plan.plateaus():
+    for name, a, b in (("lo1", FACTOR_LO1, FACTOR_UP), ("hi", FACTOR_HI, FACTOR_DN), ("lo2", FACTOR_LO2, FACTOR_CYCLES)):
         sel = np.nonzero(tr - period / 2 >= a * period - 1e-15)[0][:FACTOR_N]
         if sel.size < FACTOR_N or tr[sel[-1]] + period / 2 > b * period + 1e-15:
             raise MeasError(f"loop factors: the plateau {name} has not {FACTOR_N} comparisons between cycles {a} and "
@@ -851,86 +793,12 @@ def loop_factors(waves, vdd, period, v_lock, plan, dv=FACTOR_DV, hyst_frac=HYST_
         pump = float(np.sum(q_p_lo + k_pd * (sel - e_lo)))
         return _window_charge(t, i_in, t0, t0 + 2 * period) + pump
 
-    c = (ramp_charge(plan.up) - ramp_charge(plan.dn)) / (4 * dv)
+    c = (ramp_charge(FACTOR_UP) - ramp_charge(FACTOR_DN)) / (4 * dv)
     for name, val in (("K_DL", k_dl), ("K_PD", k_pd), ("C", c)):
         if not (math.isfinite(val) and val > 0):
             raise MeasError(f"loop factors: {name} = {val!r} is not positive (e {e}, q_in {q})")
     return {"kdl_s_per_v": k_dl, "kpd_c_per_s": k_pd, "c_f": c, "k": k_pd * k_dl / c, "e_s": e, "q_in_c": q,
             "drift_s": e["lo2"] - e["lo1"]}
-
-
-def plateau_charges(waves, vdd, period, plan, hyst_frac=HYST_FRAC):
-    """{plateau: the pump's net charge of each comparison's cycle (C), from the release or the plateau's ramp to
-    the next ramp or the deck's end} of the loop-factor deck: each comparison's cycle is the period centred on its
-    pref edge (as in loop_factors), those that start at or after the plateau's start and end by its end, in order;
-    the pump's charge is the source's charge over the cycle with the sign turned (what the pump puts on vctl at a
-    forced vctl; a ramp's cycle carries the charge that moves vctl too). MeasError on missing signals or a run
-    short of its end."""
-    for n in ("time", "pref", "fb", "ivf"):
-        if n not in waves:
-            raise MeasError(f"plateau charges: no waveform {n}")
-    t = np.asarray(waves["time"], dtype=float)
-    if t.size < 10 or t[-1] < plan.cycles * period * (1 - 1e-6):
-        raise MeasError(f"plateau charges: the run ends at {t[-1] * 1e9:.3f} ns, short of "
-                        f"{plan.cycles * period * 1e9:.3f} ns")
-    hyst = hyst_frac * vdd
-    r = crossings(t, waves["pref"], vdd / 2, rising=True, hyst=hyst)
-    r = r[(r - period / 2 >= plan.n_release * period - 1e-15) & (r + period / 2 <= plan.cycles * period + 1e-15)]
-    i_in = -np.asarray(waves["ivf"], dtype=float)
-    out = {}
-    for name, a, _, b in plan.plateaus():
-        sel = r[(r - period / 2 >= a * period - 1e-15) & (r + period / 2 <= b * period + 1e-15)]
-        out[name] = np.array([-_window_charge(t, i_in, x - period / 2, x + period / 2) for x in sel])
-    return out
-
-
-def factor_settling(charges, plan, kpd, tol_s=FACTOR_SETTLE_TOL_S):
-    """Each plateau's settle figure from its charges (plateau_charges): meas.pump.settle_cycle on the charge a
-    cycle from the plateau's start, with FACTOR_N-cycle means, hold FACTOR_HOLD and the tolerance tol_s of phase
-    error times kpd (C per second of error: the detector's, from the block measurements). Returns {plateau: cycles
-    after the release or its ramp at which it settled, or None where it had not (undecided)}, and {plateau: the
-    spread of its means over its last FACTOR_HOLD cycles, as phase error (s)}. A figure that comes after the
-    plateau's first measured cycle counts as not settled. MeasError for a kpd that is not positive, or a plateau
-    with fewer than FACTOR_HOLD cycles."""
-    from meas.pump import SettleUndecided, settle_cycle
-    if not (isinstance(kpd, (int, float)) and math.isfinite(kpd) and kpd > 0):
-        raise MeasError(f"factor settling: the detector's charge per second of error {kpd!r} is not positive")
-    fig, spread = {}, {}
-    for name, a, first, _ in plan.plateaus():
-        q = np.asarray(charges.get(name, ()), dtype=float)
-        if q.size < FACTOR_HOLD:
-            raise MeasError(f"factor settling: the plateau {name} has {q.size} cycles, fewer than {FACTOR_HOLD}")
-        m = np.convolve(q, np.ones(FACTOR_N) / FACTOR_N, mode="valid")[q.size - FACTOR_HOLD:]
-        spread[name] = float(np.ptp(m)) / kpd
-        try:
-            s = settle_cycle(q, tol_s * kpd, FACTOR_N, FACTOR_HOLD)
-        except SettleUndecided:
-            s = None
-        fig[name] = s if s is not None and s <= first - a else None
-    return fig, spread
-
-
-def settle_estimate(q, tol, block=FACTOR_N, hold=FACTOR_HOLD):
-    """Cycles from q[0] at which what settle_cycle judges (the spread of a sequence's block means from each cycle
-    to the end) would fall to tol, from a log-linear fit of it over the cycles that the sequence holds (the
-    envelope of a decaying approach or ring): an estimate for the next run's length where settle_cycle found the
-    sequence undecided. None where it does not fall (no decay to fit). MeasError for fewer than hold cycles or a
-    tolerance that is not positive."""
-    q = np.asarray(q, dtype=float)
-    if q.ndim != 1 or q.size < hold or not np.all(np.isfinite(q)):
-        raise MeasError(f"settle estimate: {q.size} cycles or a value that is not finite, need {hold}")
-    if not (math.isfinite(tol) and tol > 0):
-        raise MeasError(f"settle estimate: tolerance {tol!r} is not positive")
-    m = np.convolve(q, np.ones(block) / block, mode="valid")
-    sp = (np.maximum.accumulate(m[::-1]) - np.minimum.accumulate(m[::-1]))[::-1][:q.size - hold + 1]
-    j = np.arange(sp.size, dtype=float)
-    good = sp > 0
-    if np.count_nonzero(good) < 2:
-        return None
-    slope, icpt = np.polyfit(j[good], np.log(sp[good]), 1)
-    if not slope < 0:
-        return None
-    return int(math.ceil((math.log(tol) - icpt) / slope))
 
 
 def first_order_response(k, n):

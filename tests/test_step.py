@@ -447,39 +447,26 @@ def test_reduced_measure_needs_the_three_arguments():
 
 # ---------------------------------------------------------------- the loop's factors in the macro
 
-def _plan(wait_release=28, wait_ramp=28):
-    from meas.step import FactorPlan
-    return FactorPlan(wait_release, wait_ramp)
-
-
-def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.0, v_lock=0.3, seed=1, plan=None,
-                 lag_c=0.0, lag_tau=5.0):
-    """A loop-factor run with known factors: vctl follows meas.step.factor_force on plan (default 28 cycles of
-    wait); each cycle's error is e0 - kdl (v - v_lock) + drift t (v half a period before the reference's edge, as
-    the wavefront that the comparison reads), the pump puts kpd x e on vctl in a 40 ps pulse from each fb edge, plus
-    lag_c exp(-k / lag_tau) at the k-th comparison after the release and after each ramp (a pump that settles to
-    its charge a cycle as a first-order approach), and the source delivers C dv/dt less the pump's current (ivf =
-    i(vforce), minus what it delivers)."""
-    from meas.step import factor_force
-    plan = plan or _plan()
-    tstop = plan.cycles * T
+def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.0, v_lock=0.3, seed=1):
+    """A loop-factor run with known factors: vctl follows meas.step.factor_force; each cycle's error is
+    e0 - kdl (v - v_lock) + drift t (v half a period before the reference's edge, as the wavefront that the
+    comparison reads), the pump puts kpd x e on vctl in a 40 ps pulse from each fb edge, and the source delivers
+    C dv/dt less the pump's current (ivf = i(vforce), minus what it delivers)."""
+    from meas.step import FACTOR_CYCLES, factor_force
+    tstop = FACTOR_CYCLES * T
     t = sample_times(tstop, seed)
-    pts = factor_force(v_lock, T, plan)
+    pts = factor_force(v_lock, T)
     pv_t, pv_v = [p[0] for p in pts], [p[1] for p in pts]
     v = np.interp(t, pv_t, pv_v)
-    idx = np.arange(plan.cycles)
+    idx = np.arange(FACTOR_CYCLES)
     r = T0 + T * idx
     e = e0 - kdl * (np.interp(r - T / 2, pv_t, pv_v) - v_lock) + drift * r
     f = r + e
-    starts = np.array([a for _, a, _, _ in plan.plateaus()])
-    since = np.array([int(np.floor(x / T)) - starts[starts * T <= x - T / 2].max() if np.any(starts * T <= x - T / 2)
-                      else -1 for x in r])
-    extra = np.where(since >= 0, lag_c * np.exp(-np.maximum(since, 0) / lag_tau), 0.0)
     i_pump = np.zeros_like(t)
     w = 40e-12                                  # a raised-cosine pulse of charge kpd x e from each fb edge on
-    for fe, en, qx in zip(f, e, extra):
+    for fe, en in zip(f, e):
         x = (t - fe) / w
-        i_pump += np.where((x >= 0) & (x < 1), (kpd * en + qx) / w * (1 - np.cos(2 * np.pi * x)), 0.0)
+        i_pump += np.where((x >= 0) & (x < 1), kpd * en / w * (1 - np.cos(2 * np.pi * x)), 0.0)
     dvdt = np.gradient(v, t)
     i_in = c * dvdt - i_pump
     return {"time": t, "pref": square(t, r), "fb": square(t, f), "ivf": -i_in}, v_lock
@@ -489,7 +476,7 @@ def make_factors(kdl=150 * PS / 1.0, kpd=60e-6, c=300e-15, e0=1.0 * PS, drift=0.
 def test_loop_factors_known(kdl, kpd, c):
     from meas.step import loop_factors
     waves, v = make_factors(kdl, kpd, c, drift=2e-4)       # 0.2 ps a ns of drift, linear: cancels
-    f = loop_factors(waves, VDD, T, v, _plan())
+    f = loop_factors(waves, VDD, T, v)
     assert f["kdl_s_per_v"] == pytest.approx(kdl, rel=0.01)
     assert f["kpd_c_per_s"] == pytest.approx(kpd, rel=0.01)
     assert f["c_f"] == pytest.approx(c, rel=0.02)
@@ -500,24 +487,24 @@ def test_loop_factors_tell_factor_two_and_fail_on_bad_input():
     from meas.step import loop_factors
     w1, v1 = make_factors(kdl=150 * PS)
     w2, v2 = make_factors(kdl=300 * PS)
-    a = loop_factors(w1, VDD, T, v1, _plan())
-    b = loop_factors(w2, VDD, T, v2, _plan())
+    a = loop_factors(w1, VDD, T, v1)
+    b = loop_factors(w2, VDD, T, v2)
     assert b["kdl_s_per_v"] / a["kdl_s_per_v"] == pytest.approx(2.0, rel=0.02)
     waves, v = make_factors()
     with pytest.raises(MeasError, match="no waveform ivf"):
-        loop_factors({n: x for n, x in waves.items() if n != "ivf"}, VDD, T, v, _plan())
+        loop_factors({n: x for n, x in waves.items() if n != "ivf"}, VDD, T, v)
     cut = waves["time"] < 0.7 * waves["time"][-1]
     with pytest.raises(MeasError, match="short of"):
-        loop_factors({n: x[cut] for n, x in waves.items()}, VDD, T, v, _plan())
+        loop_factors({n: x[cut] for n, x in waves.items()}, VDD, T, v)
     # the error rising with vctl (a line whose gain has the wrong sign) gives no positive K_DL
     w3, v3 = make_factors(kdl=-150 * PS)
     with pytest.raises(MeasError, match="K_DL"):
-        loop_factors(w3, VDD, T, v3, _plan())
+        loop_factors(w3, VDD, T, v3)
 
 
 def test_factor_deck_text():
     from meas.step import factor_deck
-    d = factor_deck(5, 9, 0.3, T, 3e-12, _plan(), klu=True)
+    d = factor_deck(5, 9, 0.3, T, 3e-12, klu=True)
     text = step_deck(d)
     assert "vforce vfrc 0 pwl(" in text and "sforce xdut.vctl vfrc swon 0 swforce" in text
     assert ".ic v(xdut.vctl) = 0.300000" in text
@@ -525,28 +512,23 @@ def test_factor_deck_text():
     assert ".options method=trap klu" in text
     assert "tran 3.000p" in text
     with pytest.raises(MeasError):
-        factor_deck(5, 9, 0.01, T, 3e-12, _plan())
+        factor_deck(5, 9, 0.01, T, 3e-12)
 
 
 def test_factor_and_align_decks_carry_the_reference_delay():
     from meas.step import ALIGN_CYCLES, align_deck, factor_deck
-    d = factor_deck(5, 9, 0.3, T, 3e-12, _plan(), ref_delay=28 * PS)
+    d = factor_deck(5, 9, 0.3, T, 3e-12, ref_delay=28 * PS)
     assert d.ref_delay == pytest.approx(28 * PS)
     assert "v(phb0) ivf" in step_deck(d).split("wrdata")[1].splitlines()[0]
     a = align_deck(5, 9, 0.3, T, 3e-12)
-    assert a.ref_delay == 0.0 and a.n_cycles == ALIGN_CYCLES and a.n_release == 9 and a.step_s == 0.0
-    assert ".ic v(xdut.vctl) = 0.300000" in step_deck(a)
-    with pytest.raises(MeasError, match="no settled cycles"):
-        align_deck(5, 9, 0.3, T, 3e-12, n_release=ALIGN_CYCLES - 5)
+    assert a.ref_delay == 0.0 and a.n_cycles == ALIGN_CYCLES and a.n_release == 1 and a.step_s == 0.0
     text = step_deck(a)
     assert f"vforce vfrc 0 pwl(0.000p 0.300000 {(ALIGN_CYCLES + 1) * 250:.3f}p 0.300000)" in text
     assert "wrdata align.txt v(pref) v(xdut.fb) v(xdut.vctl) v(phb0) ivf" in text
 
 
-def _align_waves(off, n=None, drift=0.0, seed=5):
-    """pref rising at T0 + k T, phb0 off later (plus drift per cycle), n cycles (default the alignment deck's)."""
-    from meas.step import ALIGN_CYCLES
-    n = n or ALIGN_CYCLES
+def _align_waves(off, n=16, drift=0.0, seed=5):
+    """pref rising at T0 + k T, phb0 off later (plus drift per cycle)."""
     t = sample_times(n * T, seed)
     r = T0 + T * np.arange(n - 1)
     return {"time": t, "pref": square(t, r), "phb0": square(t, r + off + drift * np.arange(n - 1))}
@@ -577,19 +559,12 @@ def test_pref_offset_bad_inputs_fail():
         align_delay(_align_waves(27 * PS, drift=0.3 * PS), VDD, T)
 
 
-def _fake_factor_decks(monkeypatch, tmp_path, b, **lag):
-    """run_deck of the bench faked: the alignment deck's phb0 31 ps after pref; each loop-factor deck a run of
-    make_factors on that deck's own plan (lag: make_factors' lag_c and lag_tau), its phb0 0.2 ps after pref.
-    Returns ({deck: body}, [plans])."""
-    import meas.step as ms
-    ran, plans = {}, []
-    orig = ms.factor_deck
-
-    def record(*args, **kw):
-        plans.append(args[5])
-        return orig(*args, **kw)
-    monkeypatch.setattr(ms, "factor_deck", record)
+def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
+    # the alignment deck's phb0 comes 31 ps after pref: the factor deck runs with the reference's source 31 ps
+    # late, and its plateaus' phb0 - pref (0.2 ps here) is the check
+    b = _bench()
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    ran = {}
 
     def write(name, cols):
         names = " ".join(k for k, _ in cols)
@@ -603,8 +578,8 @@ def _fake_factor_decks(monkeypatch, tmp_path, b, **lag):
             t = w["time"]
             write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["pref"]),
                          ("v(xdut.vctl)", np.full(t.size, 0.3)), ("v(phb0)", w["phb0"]), ("ivf", 0 * t)])
-            return {"deck_done": 1.0, "vctl_release_v": 0.25}, ""
-        w, _ = make_factors(plan=plans[-1], **lag)
+            return {"deck_done": 1.0}, ""
+        w, _ = make_factors()
         t = w["time"]
         r = crossings_of(w["pref"], t)
         write(name, [("time", t), ("v(pref)", w["pref"]), ("v(xdut.fb)", w["fb"]),
@@ -612,87 +587,25 @@ def _fake_factor_decks(monkeypatch, tmp_path, b, **lag):
                      ("ivf", w["ivf"])])
         return {"deck_done": 1.0, "vctl_release_v": 0.29}, ""
     monkeypatch.setattr(b, "run_deck", fake_run_deck)
-    return ran, plans
-
-
-def test_bench_aligns_the_reference_before_the_factors(monkeypatch, tmp_path):
-    # the alignment deck's phb0 comes 31 ps after pref: the factor deck runs with the reference's source 31 ps
-    # late, and its plateaus' phb0 - pref (0.2 ps here) is the check; a pump that follows at once settles on the
-    # first deck, whose waits are the seed (5) plus the 7 cycles that the settle rule holds beyond the comparisons
-    b = _bench()
-    ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b)
-    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
+    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3)
     assert list(ran) == ["align", "factors"]
-    assert (plans[0].settle_release, plans[0].settle_ramp) == (12, 12) and fac["decks"] == 1
-    assert fac["cycles"] == plans[0].cycles == 9 + 3 * 21
-    assert all(v is not None and v <= 2 for v in fac["settle"].values())
     assert "the reference's source 0.000 ps after the clock's" in ran["align"].splitlines()[0]
     assert "the reference's source 31.000 ps after the clock's" in ran["factors"].splitlines()[0]
     assert fac["ref_delay_s"] == pytest.approx(31 * PS, abs=0.01 * PS)
     assert fac["pref_residual_s"] == pytest.approx(0.2 * PS, abs=0.01 * PS)
     assert fac["kdl_s_per_v"] == pytest.approx(150 * PS, rel=0.01) and fac["vctl_release_v"] == 0.29
-    # the alignment deck floats from the lock vctl to 0.25 V at the release: the loop-factor deck's .ic is set for
-    # 0.27 V there (the lock vctl less 30 mV), moved by the 50 mV shortfall times C_vctl / C1 = 1.5
-    assert fac["vctl_release_align_v"] == 0.25 and fac["vctl_ic_factor_v"] == pytest.approx(0.27 + 0.075)
-    assert ".ic v(xdut.vctl) = 0.345000" in ran["factors"]
-    assert "n_release" not in ran["align"] and "pwl(0 0 2250.000p 0" in ran["align"]
-
-
-def _first_order_settle(a, tau, tol, block=8, n=10 ** 4):
-    """The settle rule's answer for q_k = a exp(-k / tau), k = 0 .. n-1: the first s whose block means from s on
-    spread by at most tol (they fall monotonically, so the spread is the first less the last, at n - block)."""
-    c = sum(math.exp(-i / tau) for i in range(block)) / block
-    s = 0
-    while a * c * (math.exp(-s / tau) - math.exp(-(n - block) / tau)) > tol:
-        s += 1
-    return s
-
-
-def test_bench_factor_deck_runs_again_until_the_pump_settles(monkeypatch, tmp_path):
-    # a pump whose charge a cycle approaches its level with a 5-cycle time constant from 1 fC off: the seed's 12
-    # cycles are too short, the second deck waits longer and reads each plateau's settle figure
-    b = _bench()
-    ran, plans = _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=1e-15, lag_tau=5.0)
-    fac = b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
-    assert list(ran) == ["align", "factors", "factors_2"] and fac["decks"] == 2
-    assert _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=200) == 20       # on a long run
-    want = _first_order_settle(1e-15, 5.0, 0.2 * PS * 60e-6, n=plans[1].settle_release + 9)
-    assert fac["settle"]["lo1"] == want
-    assert abs(fac["settle"]["hi"] - want) <= 1 and abs(fac["settle"]["lo2"] - want) <= 1
-    assert plans[1].settle_release >= want + 7 and plans[1].settle_ramp >= want + 7
-    assert fac["cycles"] == plans[0].cycles + plans[1].cycles
-    # the factors from the settled deck: what is left of the approach is under the tolerance
-    assert fac["kpd_c_per_s"] == pytest.approx(60e-6, rel=0.02)
-
-
-def test_bench_factor_deck_still_moving_is_undecided(monkeypatch, tmp_path):
-    # a pump whose charge a cycle drifts with a 200-cycle time constant from 5 fC off (still 12 aC a cycle at
-    # the longest wait, against a tolerance of 12 aC over 8 cycles): no deck settles, the bench fails
-    b = _bench()
-    _fake_factor_decks(monkeypatch, tmp_path, b, lag_c=5e-15, lag_tau=200.0)
-    with pytest.raises(MeasError, match="undecided"):
-        b.measure_factors(str(tmp_path), 5, 9, 0.3, 5, 60e-6, 300e-15, 200e-15)
-
-
-def test_det_settle_reads_the_block_measurements():
-    from types import SimpleNamespace
-    b = _bench()
-    assert b.det_settle(SimpleNamespace(source={"det_settle_cycles": "25"})) == 25
-    for bad in ({}, {"det_settle_cycles": "2.5"}, {"det_settle_cycles": "x"}, {"det_settle_cycles": "-3"}):
-        with pytest.raises(MeasError):
-            b.det_settle(SimpleNamespace(source=bad))
 
 
 def test_bench_step_decks_share_the_reference_delay(monkeypatch, tmp_path):
     b = _bench()
     bodies = {}
     monkeypatch.setattr(b, "run_deck", lambda name, body, folder=None, need=(): bodies.setdefault(name, body))
-    decks = b.run_decks(str(tmp_path), 5, 9, 0.31, {"twin": 12, "up": 10, "dn": 11}, 30 * PS, 17)
+    decks = b.run_decks(str(tmp_path), 5, 9, 0.31, {"twin": 12, "up": 10, "dn": 11}, 30 * PS)
     assert list(bodies) == ["step_twin", "step_up", "step_dn"]
     for name, d in decks.items():
         assert d.ref_delay == pytest.approx(30 * PS)
         assert "the reference's source 30.000 ps after the clock's" in bodies[name].splitlines()[0]
-        assert d.t_step == pytest.approx((b.N_RELEASE + 17 - 0.25) * T + 30 * PS)
+        assert d.t_step == pytest.approx((b.N_RELEASE + b.N_SETTLE - 0.25) * T + 30 * PS)
     assert decks["step_up"].step_s == -decks["step_dn"].step_s == b.STEP_S and decks["step_twin"].step_s == 0.0
 
 
@@ -920,91 +833,3 @@ def test_bench_plot_needs_both_the_folder_and_the_file():
     for args in (["--dir", "x"], ["--plot", "x.png"]):
         with pytest.raises(MeasError, match="--plot and --dir go together"):
             b.main(args)
-
-
-# ---------------------------------------------------------------- the loop-factor deck's settle figures
-
-def test_factor_plan_timing_and_bad_waits():
-    from meas.step import FactorPlan
-    p = FactorPlan(20, 12)
-    assert (p.lo1, p.up, p.hi, p.dn, p.lo2, p.cycles) == (29, 38, 50, 59, 71, 80)
-    assert [x[1:] for x in p.plateaus()] == [(9, 29, 38), (38, 50, 59), (59, 71, 80)]
-    for bad in ((6, 12), (12, 6), (12.0, 12), (True, 12), (0, 12)):
-        with pytest.raises(MeasError):
-            FactorPlan(*bad)
-
-
-def _charges(plan, a=1e-15, tau=5.0, level=(400e-18, -350e-18, 380e-18), extra=8):
-    """plateau_charges' table for plan: each plateau's charge a cycle approaches its level as a exp(-k / tau)
-    over wait + extra cycles."""
-    out = {}
-    for (name, start, first, end), lev in zip(plan.plateaus(), level):
-        k = np.arange(first - start + extra)
-        out[name] = lev + a * np.exp(-k / tau)
-    return out
-
-
-def test_factor_settling_known_figures_and_a_figure_too_late():
-    from meas.step import FactorPlan, factor_settling
-    kpd = 60e-6
-    plan = FactorPlan(40, 40)
-    fig, spread = factor_settling(_charges(plan), plan, kpd)
-    want = _first_order_settle(1e-15, 5.0, 0.2 * PS * kpd, n=48)
-    assert fig == {"lo1": want, "hi": want, "lo2": want} and want == 20
-    assert all(v < 0.2 * PS for v in spread.values())
-    # twice the time constant: twice the figure, more than the 40 cycles of wait of the release plateau
-    slow = _charges(plan)
-    slow["lo1"] = 400e-18 + 1e-15 * np.exp(-np.arange(48) / 10.0)
-    fig2, _ = factor_settling(slow, plan, kpd)
-    assert fig2["lo1"] is None or fig2["lo1"] >= 2 * want - 2
-    # the same approach on a plateau whose wait is shorter than its figure: not settled before its comparisons
-    short = FactorPlan(16, 40)
-    fig3, _ = factor_settling(_charges(short, extra=30), short, kpd)
-    assert fig3["lo1"] is None and fig3["hi"] == want
-
-
-def test_factor_settling_bad_input_fails():
-    from meas.step import FactorPlan, factor_settling
-    plan = FactorPlan(20, 20)
-    ch = _charges(plan)
-    for kpd in (0.0, -60e-6, float("nan"), None):
-        with pytest.raises(MeasError, match="not positive"):
-            factor_settling(ch, plan, kpd)
-    with pytest.raises(MeasError, match="fewer than"):
-        factor_settling(dict(ch, hi=ch["hi"][:10]), plan, 60e-6)
-    with pytest.raises(MeasError, match="fewer than"):
-        factor_settling({k: v for k, v in ch.items() if k != "lo2"}, plan, 60e-6)
-    with pytest.raises(MeasError):
-        factor_settling(dict(ch, hi=np.full(40, np.nan)), plan, 60e-6)
-
-
-def test_settle_estimate_of_a_first_order_approach():
-    from meas.step import settle_estimate
-    tol = 10e-18
-    for tau in (5.0, 10.0):
-        q = 1e-15 * np.exp(-np.arange(40) / tau)             # 40 cycles: the rule finds no cycle for tau = 10
-        want = _first_order_settle(1e-15, tau, tol, n=10 ** 4)
-        est = settle_estimate(q, tol)
-        assert abs(est - want) <= 0.2 * want
-    assert settle_estimate(1e-15 * np.exp(-np.arange(40) / 10.0), tol) > 1.6 * settle_estimate(
-        1e-15 * np.exp(-np.arange(40) / 5.0), tol)
-    assert settle_estimate(np.full(40, 3e-16), tol) is None                # nothing moves: no decay to fit
-    with pytest.raises(MeasError):
-        settle_estimate(np.ones(10), tol)
-    with pytest.raises(MeasError):
-        settle_estimate(np.ones(40), 0.0)
-    with pytest.raises(MeasError):
-        settle_estimate(np.full(40, np.nan), tol)
-
-
-def test_factor_waits_grow_only_the_undecided_plateau():
-    from meas.step import FactorPlan
-    b = _bench()
-    plan = FactorPlan(20, 20)
-    ch = _charges(plan, tau=10.0)
-    nxt = b.factor_waits(plan, {"lo1": None, "hi": 5, "lo2": 6}, ch, 60e-6)
-    assert nxt.settle_ramp == 20 and nxt.settle_release >= 30
-    nxt = b.factor_waits(plan, {"lo1": 4, "hi": None, "lo2": 6}, ch, 60e-6)
-    assert nxt.settle_release == 20 and nxt.settle_ramp >= 30
-    top = FactorPlan(b.FACTOR_WAIT_MAX, 20)
-    assert b.factor_waits(top, {"lo1": None, "hi": 5, "lo2": 6}, _charges(top, tau=10.0), 60e-6) is None

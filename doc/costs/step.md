@@ -404,3 +404,7 @@ At ff_0p735v_0c (the same command, out build/signoff/step-settle-ff0) the bench 
 the detector's read at code 9, 0.340 V is undecided (the -5 ps run still moves by 0.789 ps of error over its last 16
 of 72 cycles: the pump's oscillation at the fast corners, the model bench's costs note, its fifth pass), 1.8 minutes
 in. ss_0p665v_100c and ff_0p735v_100c were not run.
+
+That rule was withdrawn again (the failure note above, its last section): at ss_0p665v_0c on the cell of 1e6e71e
+the first deck of 213 cycles settled none of its plateaus and the ring needed about 130 cycles of wait; the bench
+keeps its fixed waits, and the costs before this section hold.

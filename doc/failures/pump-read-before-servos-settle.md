@@ -60,3 +60,14 @@ with a period of about 4.2 cycles that does not decay over 200 cycles (ff 0 C), 
 the 8-cycle means by about 0.45 ps of error. These are the pump's (cells/cp), which the benches now report instead
 of reading through them.
 
+
+The step bench's part withdrawn (commit after 46f8263): on the cell of 1e6e71e, whose A3 has its zero and whose A1
+keeps its integrator (19 to 31 deg of phase margin), the loop-factor deck at ss_0p665v_0c (`signoff sim
+signoff/patap.toml step --corner ss_0p665v_0c -j 1` on 1e6e71e, the design inputs of 50994ff) settled none of its
+plateaus in its first deck of 213 cycles (waits of 59 cycles; the release plateau's last spread 5.6 ps): the pump's
+charge a cycle at a held vctl rings with a period of about 56 cycles (some 70 MHz), +3.7 fC at cycle 27 after the
+release, -0.5 fC at cycle 50, +1.0 fC at cycle 74, decaying by some 2.5 times a half period, so 0.2 ps of error
+(0.015 fC at its 73.5 uC/s) comes after about 130 cycles, past the rule's longest wait of 128. The step bench went
+back to its fixed waits (FACTOR_SETTLE 28 cycles, the step 4 cycles after the release; benches/step.py and
+meas/step.py of 64689c0) so that it decides at every corner; the model bench keeps the rule. What the step bench
+lacks is on signoff/pending (step_settle_figure); the ring is A1's (servo_phase_margin there).

@@ -15,6 +15,7 @@ fast corners it gave a value on plateaus that had not settled either (tt: -2.11 
 Fix: each plateau starts FACTOR_SETTLE = 28 cycles (four time constants) after the release or its ramp; the deck is
 120 cycles long (46 before), about 19 ns more of the macro, some 3.5 minutes of one core a corner.
 
-Since replaced: the fixed 28 cycles read the pump in its ring at tt too (the first low plateau +0.90 fC a cycle
-against the second's +0.38 fC); each plateau now waits as long as its own measured settling says ('Model and step
-benches: the servoed pump read before its charge a cycle had settled').
+The fixed 28 cycles read the pump in its ring at tt too (the first low plateau +0.90 fC a cycle against the second's
++0.38 fC). A measured wait for each plateau was built and withdrawn again, since at ss 0 C it outlasted its longest
+wait (the note 'Model and step benches: the servoed pump read before its charge a cycle had settled', its last
+section); the deck keeps FACTOR_SETTLE.
