@@ -32,17 +32,14 @@ C {code_shown.sym} 2050 -300 0 0 {name=notes only_toplevel=false value="* pfd: s
 *   it is not longer because the overlap multiplies any up/down current mismatch into static
 *   offset (offset = mismatch x overlap) and because at 4.8 GHz the PFD must be free again (clock-to-up delay
 *   plus overlap, and the master's recovery) before the next edge.
-* Figures (schematic; bench model (meas/pump.py detector_offset), run here on pfd + cp at pump code 7, vctl
-*   0.3 V held by a source, ref and fb from kit buffers through 100 ohm, phase errors -20, -5, 0, +5, +20 ps):
-*   up/dn overlap at zero error / offset (zero crossing of the net charge) / gain (charge per second of error);
-*   the charge rose monotonically through zero over -20 .. +20 ps in every run below (no dead zone).
-*   4.0 GHz: tt 34.6 ps / -0.18 ps / 42.6 uA; ss 100 C 47.1 / -0.33 / 42.3; ss 0 C 43.5 / -0.78 / 40.6;
-*     ff 0 C 27.1 / -0.02 / 44.3; ff 100 C 29.6 / -0.22 / 46.2.
-*   4.8 GHz: tt 34.6 / -0.36 / 42.5; ss 100 C 47.1 / -0.45 / 42.3; ss 0 C 43.5 / -0.37 / 40.1;
-*     ff 0 C 27.1 / -0.03 / 43.8; ff 100 C 29.6 / -0.22 / 46.0; ss 100 C with cwire doubled (0.3 fF)
-*     50.5 / -0.15 / 43.2.
-*   3.2 GHz: tt 34.6 / -0.22 / 42.8; ss 100 C 47.1 / -0.40 / 42.3; ss 0 C 43.5 / -0.02 / 40.6; ff 0 C 27.1 / -0.02 / 38.3;
-*     ff 100 C 29.6 / -0.20 / 44.4.
+* Figures (schematic; the model bench's detector runs, meas/pump.py: pfd + cp behind kit buffers through 100 ohm at
+*   4.0 GHz, pump code 8, vctl held at the corner's point, phase errors -5, 0, +5 ps, each run read from its own
+*   settle figure; `signoff sim signoff/patap.toml model --corner C -j 1` in make design-inputs on commit 46f8263):
+*   up/dn overlap at zero error / offset (zero crossing of the net charge) / gain (charge per second of error):
+*   tt 34.6 ps / -0.19 ps / 84.8 uA (vctl 0.33 V); ss 100 C 47.1 / -0.15 / 83.7 (0.30 V); ss 0 C 43.5 / -0.05 /
+*   83.6 (0.31 V); ff 0 C 27.1 / +0.16 / 78.1 (0.35 V); ff 100 C 29.6 / +0.19 / 84.5 (0.34 V). The overlap is the
+*   PFD's own and has not moved since the rates 3.2 and 4.8 GHz were run with an earlier pump (34.6 ps at tt at all
+*   three); the offsets and gains at those rates were not measured on the pump as it stands.
 * Junction areas come from the symbols' per-fin rule (sym/nfet.sym, sym/pfet.sym); the \{cwire\} load on every net stands in for the wiring
 *   and the fringe capacitance that the model cards set to zero.
 * Known weaknesses: the master is cleared through its keeper while the clock is high, which finishes only about
