@@ -107,34 +107,43 @@ the README's table).
 ## Pending
 
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
-those of CI's run of commit 3dc75ed unless a line names another run:
+those of the runs that each line names:
 
-- spec:model_agreement: model and transistors differ by 41.2 to 89.0 % on the 10 ps step at four corners
-  (20 % allowed; 18.8 % at tt, met), every figure decided: the
-  transistors' static error moves with vctl, and the servoed pump's balance settles over some cycles after a move of
-  vctl, both of which the model's one detector offset and first-order loop leave out; three attempts recorded.
+- spec:model_agreement: model and transistors differ on the 10 ps step by more than 20 % at four corners in CI's
+  run of 3dc75ed (41.2 to 89.0 %; 18.8 % at tt): the servoed pump's A1 rings after a move of vctl, a second pole
+  that the model's first-order loop leaves out, and the transistors' static error moves with vctl; three attempts
+  recorded, the step bench's run on the cell with A3's zero is attempt 4.
 - spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
   inverters and of the line's single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 18.2 to 50.0 ps against 5 ps under mismatch (53.8 to 65.5 ps with the
-  follower pump before), every seed decided; attempt 6, the servoed pump without a follower, is in cells/cp with its
-  design inputs. A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left.
-- doubled_wire_load_run: with every wire load doubled (make wire2x on 3dc75ed) lock_corners holds at every corner
-  and the mismatch bench decides every seed, but the logic bench fails one case of 56 (zero_pairing at 4.0 GHz on
-  band 4, as on the follower pump's doubled run) and model_agreement misses at tt too (doc/wire2x.md).
-- bench_cost: a whole signoff run took 314.1 core-minutes in CI's run of 1a1099d (248.5 in that of 3dc75ed, the
-  same tree), its four faults' runs among them, against an aim of about 200; three attempts recorded.
-- ci_time: CI took 60.0 minutes in CI's run of 1a1099d (62.7 in that of 3dc75ed, with make wire2x beside it)
-  against an aim of 30 on 8 cores; three attempts recorded.
-- supply_ripple_transistors: the ripple row stands on the model's formula; on transistors (make ripple,
-  doc/ripple.md) the servoed pump gives 1.37 ps at ff 100 C (4.39 ps with the follower pump), inside 3 ps but twice
-  the formula's figure there, and the other corners' runs have not been made on it.
+- spec:static_phase_error_mismatch: 18.2 to 50.0 ps against 5 ps under mismatch in CI's run of 3dc75ed, every
+  seed decided; A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left.
+- spec:servo_phase_margin: A1, the pump's match servo, has 19 to 31 deg of phase margin nominal and down to 8.7 deg
+  under mismatch (the servo bench on 1e6e71e), against 45 deg; A3 meets it since its zero. A zero on A1 met the row
+  but broke the pump's measured compliance; three attempts recorded.
+- spec:servo_gain_margin: A1's gain margin falls to 6.1 dB under mismatch at ff 0 C (10 dB asked); the same cause.
+- spec:servo_seeds_in_range: under two of the mismatch seeds a servo sits at a rail of its output (its trim does
+  not span the reference chain's spread).
+- spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 7.3 MHz at tt
+  and 7.8 MHz at ss 0 C, against 15 MHz: the pump's current spreads under mismatch through single leg devices.
+- spec:bandwidth_high_mismatch: at the seed of greatest gain 48.3 MHz at tt and 50.6 MHz at ss 0 C, against
+  45 MHz; the same cause.
+- doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
+  failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
+- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes; three attempts recorded.
+- ci_time: CI takes longer than its aim of 30 minutes on 8 cores; three attempts recorded.
+- supply_ripple_transistors: the ripple row stands on the model's formula; the transistor ripple runs (make
+  ripple, doc/ripple.md) were made on the cells before A3's zero, at ff 100 C only on the servoed pump.
 - lock_point_room: the lock points' room to their code's compliance under the ripple is positive at every corner
-  now (least 2.5 mV at ss 0 C, in the model) and the restoring slope stays above zero over the whole compliance,
-  but temperature drift after the search is not measured.
+  (least 11.5 mV at ss 0 C, in the model, doc/lock-point-room.md), but temperature drift after the search is not
+  measured.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
+- servo_settling: after a move of vctl the servos' extra charge takes 11 to 35 cycles to settle and reaches 0.7 to
+  1.4 times the loop's own restoring charge (A1's integrator).
+- step_settle_figure: the step bench reads the pump after fixed counts; a measured wait was built and withdrawn,
+  since A1's ring outlasted 128 cycles at ss 0 C.
 - attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells, attempt 4
-  was measured at tt only and attempt 5 left the cells again; attempt 6 is in them.
+  was measured at tt only and attempt 5 left the cells again; attempt 6, with A3's zero since, is in them.
 
 ## What a sign-off costs
 
