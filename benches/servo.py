@@ -36,6 +36,11 @@ Prints (name = number):
                                           rail: no crossover; a comment line names each, its gain margin -max |T|
                                           goes into gm_min_db)
   nogain_seeds                            the count over loops and seeds of those with no loop gain
+  NAME_undecided_seeds, undecided_seeds   per loop and in all, seeds whose AC deck or margins could not be read (a
+                                          comment line gives each one's error, e.g. a loop gain still above 0 dB at
+                                          the sweep's top); they are left out of the least margins, and the row
+                                          servo_seeds_decided judges the count (the nominal's failing fails the
+                                          bench)
   pm_min_deg, gm_min_db, gm_min_bound     the least over loops, nominal and seeds (the rows servo_phase_margin and
                                           servo_gain_margin); pm_min_deg over the loops with gain
   q_pkpk_parked_fc, q_pkpk_end_fc        the charge per cycle pk-pk over the PKPK cycles before the first step
@@ -323,12 +328,19 @@ def main():
         devices = macro_devices(text, folder)
         by_seed = {name: {} for name in loops}
         nogain = {name: {} for name in loops}
+        undecided = {name: {} for name in loops}
         t0 = time.time()
         for seed in SEEDS:
             offs = sv.seed_offsets(devices, draw_offsets(seed, len(devices), SIGMA_V))
             stext = sv.with_offsets(text, offs)
             for name, (net, _) in loops.items():
-                m, vop = ac_margins(folder, stext, code, vctl, name, net, f"s{seed}")
+                try:
+                    m, vop = ac_margins(folder, stext, code, vctl, name, net, f"s{seed}")
+                except MeasError as exc:
+                    # a seed whose deck or margins can't be read (e.g. a loop gain still above 0 dB at the
+                    # sweep's top): its margins are not known, counted in undecided_seeds, never a pass
+                    undecided[name][seed] = str(exc)
+                    continue
                 if isinstance(m, sv.NoGain):
                     nogain[name][seed] = (m.max_db, vop)
                 else:
@@ -339,12 +351,18 @@ def main():
         print(f"seeds = {len(SEEDS)}")
         pm_all, gm_all = [], []
         for name in loops:
+            print(f"{name}_undecided_seeds = {len(undecided[name])}")
+            for k, why in undecided[name].items():
+                say(f"{name} seed {k}: undecided, its margins not known ({why}); left out of the least margins")
             print(f"{name}_nogain_seeds = {len(nogain[name])}")
             for k, (mx, vop) in nogain[name].items():
                 say(f"{name} seed {k}: no loop gain (at most {mx:+.1f} dB; output {loops[name][0]} at {vop:.3f} V, "
                     "the servo at a rail): no crossover, left out of the phase margins; its gain margin "
                     f"{-mx:.1f} dB")
                 gm_all.append((-mx, False))
+            if not by_seed[name]:
+                say(f"{name}: no seed with loop gain and decided margins: no seed figures")
+                continue
             (pm, pk), (gm, gk, gb) = sv.worst(by_seed[name])
             print(f"{name}_pm_seed_min_deg = {pm:.2f}")
             print(f"{name}_pm_seed = {pk}")
@@ -357,6 +375,7 @@ def main():
             pm_all += [(m.pm_deg, name) for m in [nominal[name]] + list(by_seed[name].values())]
             gm_all += [(m.gm_db, m.gm_bound) for m in [nominal[name]] + list(by_seed[name].values())]
         print(f"nogain_seeds = {sum(len(v) for v in nogain.values())}")
+        print(f"undecided_seeds = {sum(len(v) for v in undecided.values())}")
         print(f"pm_min_deg = {min(pm_all)[0]:.2f}")
         gmin = min(gm_all, key=lambda x: (x[0], not x[1]))
         print(f"gm_min_db = {gmin[0]:.2f}")

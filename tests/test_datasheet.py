@@ -321,5 +321,5 @@ def test_the_readme_holds_the_table_and_lists_every_pending_key():
     assert lines.count(results_table.BEGIN) == 1 and lines.count(results_table.END) == 1
     keys = [k.replace("patap:", "", 1) for k, _ in datasheet.read_pending(os.path.join(ROOT, "signoff", "pending"))]
     section = readme.split("\n## Pending\n", 1)[1].split("\n## ", 1)[0]
-    listed = re.findall(r"^- ((?:spec:)?[a-z_0-9]+): ", section, re.M)
+    listed = re.findall(r"^- ((?:spec:|faults:)?[a-z_0-9]+): ", section, re.M)
     assert listed == keys

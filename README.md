@@ -121,12 +121,17 @@ those of the runs that each line names:
   under mismatch (the servo bench on 1e6e71e), against 45 deg; A3 meets it since its zero. A zero on A1 met the row
   but broke the pump's measured compliance; three attempts recorded.
 - spec:servo_gain_margin: A1's gain margin falls to 6.1 dB under mismatch at ff 0 C (10 dB asked); the same cause.
+- spec:servo_seeds_decided: the servo bench cannot read A1's margins at one mismatch seed at ss 0 C (a loop gain
+  above 0 dB at the sweep's top, from an operating point that needed the shunts); counted as undecided.
 - spec:servo_seeds_in_range: under two of the mismatch seeds a servo sits at a rail of its output (its trim does
   not span the reference chain's spread).
 - spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 7.3 MHz at tt
   and 7.8 MHz at ss 0 C, against 15 MHz: the pump's current spreads under mismatch through single leg devices.
 - spec:bandwidth_high_mismatch: at the seed of greatest gain 48.3 MHz at tt and 50.6 MHz at ss 0 C, against
   45 MHz; the same cause.
+- faults:cp_trim_bits_swapped: the trim-bits fault is no longer caught: the patched pump leaves the model bench
+  without a figure at three corners (its detector does not settle at the fast corners, a compliance deck's
+  operating point fails at ss 0 C), though bandwidth_low falls under 15 MHz at the other two.
 - doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
   failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
 - bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes; three attempts recorded.
