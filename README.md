@@ -40,27 +40,27 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of 3dc75ed (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of 2960947 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | lock_start | >= 25 ps | 46.07 | 44.86 | 47.34 | 51.23 | 49.03 | schematic |
-| static_phase_error | <= 5 ps | 0.4049 | 1.716 | 1.662 | 0.8565 | 1.45 | schematic |
+| static_phase_error | <= 5 ps | 0.404 | 1.744 | 1.696 | 0.786 | 1.825 | schematic |
 | power | <= 5 mW | 2.314 |  |  |  |  | schematic |
 | power_stretch | <= 3 mW (stretch) | 2.314 |  |  |  |  | schematic |
 | range_low | <= 3.2 GHz | 1.905 | 1.243 | 1.34 | 2.816 | 2.565 | schematic |
 | range_high | >= 4.8 GHz | 8.155 | 5.985 | 6.699 | 10.17 | 9.097 | schematic |
 | band_overlap | >= 10 % | 45.83 | 28.02 | 31.91 | 73.62 | 71.55 | schematic |
-| bandwidth_low | >= 15 MHz | 20.2 | 23.16 | 17.14 | 20.04 | 20.86 | model |
-| bandwidth_high | <= 45 MHz | 34.52 | 34.67 | 32.2 | 32.38 | 34.43 | model |
-| supply_ripple_jitter | <= 3 ps | 1.811 | 1.813 | 2.442 | 1.294 | 1.111 | model |
+| bandwidth_low | >= 15 MHz | 18.7 | 24.12 | 19.25 | 20.54 | 20.6 | model |
+| bandwidth_high | <= 45 MHz | 31.36 | 33.48 | 33.78 | 30.86 | 35.19 | model |
+| supply_ripple_jitter | <= 3 ps | 1.93 | 1.831 | 2.409 | 1.265 | 1.076 | model |
 | cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
-| random_jitter | <= 1 ps (stretch) | 0.3026 | 0.3519 | 0.2915 | 0.2135 | 0.2941 | model |
-| model_agreement | <= 20 % | 18.76 | 51.09 | 89.02 | 67.89 | 41.21 | model and schematic |
+| random_jitter | <= 1 ps (stretch) | 0.3009 | 0.3559 | 0.2936 | 0.2151 | 0.2995 | model |
+| model_agreement | <= 20 % | 17.02 | 11.09 | 56.02 | 29.55 | 41.27 | model and schematic |
 | tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 25.65 | 18.22 | 18.32 | 50.04 | 24.93 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 24.45 | 18.41 | 17.46 | 52.35 | 25.67 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -69,14 +69,22 @@ Made by CI's run of 3dc75ed (`bash .ci/run` on a clean clone with ../shared besi
 | logic_lock_time | <= 2 us | 0.4275 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
 | flow_drc | <= 0 | 0 |  |  |  |  | layout |
-| flow_setup_slow | >= 0 ns | 0.7994 |  |  |  |  | layout |
-| flow_hold_slow | >= 0 ns | 0.0825 |  |  |  |  | layout |
-| flow_setup_fast | >= 0 ns | 1.089 |  |  |  |  | layout |
-| flow_hold_fast | >= 0 ns | 0.0347 |  |  |  |  | layout |
+| flow_setup_slow | >= 0 ns | 0.8492 |  |  |  |  | layout |
+| flow_hold_slow | >= 0 ns | 0.082 |  |  |  |  | layout |
+| flow_setup_fast | >= 0 ns | 1.105 |  |  |  |  | layout |
+| flow_hold_fast | >= 0 ns | 0.0381 |  |  |  |  | layout |
 | flow_derate | >= 5 % | 5 |  |  |  |  | layout |
 | flow_period | <= 1.6667 ns | 1.6667 |  |  |  |  | layout |
 | model_agreement_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | model and schematic |
 | static_phase_error_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
+| bandwidth_low_mismatch | >= 15 MHz (project's row) | 7.285 | 12.17 | 6.784 | 1.839 | 8.938 | schematic |
+| bandwidth_high_mismatch | <= 45 MHz (project's row) | 48.28 | 52.79 | 47.31 | 78.76 | 49.19 | schematic |
+| bandwidth_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
+| servo_phase_margin | >= 45 deg (project's row) | 16.16 | 22.68 | 18.43 | 10.15 | 15.12 | schematic |
+| servo_gain_margin | >= 10 dB (project's row) | 16.86 | 18.6 | 20.68 | 7.31 | 13.66 | schematic |
+| servo_parked_charge | <= 0.05 fC (project's row) | 0.00072 | 0.007393 | 0.007386 | 3e-06 | 9.9e-05 | schematic |
+| servo_seeds_decided | <= 0 (project's row) | 0 | 0 | 1 | 0 | 0 | schematic |
+| servo_seeds_in_range | <= 0 (project's row) | 1 | 1 | 2 | 1 | 0 | schematic |
 <!-- end of the results table -->
 
 ## Set-up on a fresh machine
@@ -109,33 +117,36 @@ the README's table).
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
 those of the runs that each line names:
 
-- spec:model_agreement: model and transistors differ on the 10 ps step by more than 20 % at four corners in CI's
-  run of 3dc75ed (41.2 to 89.0 %; 18.8 % at tt): the servoed pump's A1 rings after a move of vctl, a second pole
-  that the model's first-order loop leaves out, and the transistors' static error moves with vctl; three attempts
-  recorded, the step bench's run on the cell with A3's zero is attempt 4.
+- spec:model_agreement: model and transistors differ on the 10 ps step by more than 20 % at three corners in CI's
+  run of 2960947 (56.0 % at ss 0 C, 29.6 % at ff 0 C, 41.3 % at ff 100 C; met at tt, 17.0 %, and ss 100 C, 11.1 %;
+  41.2 to 89.0 % at four corners before A3's zero): A1 still rings after a move of vctl, a second pole that the
+  model's first-order loop leaves out; four attempts recorded.
 - spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
   inverters and of the line's single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 18.2 to 50.0 ps against 5 ps under mismatch in CI's run of 3dc75ed, every
-  seed decided; A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left.
-- spec:servo_phase_margin: A1, the pump's match servo, has 19 to 31 deg of phase margin nominal and down to 8.7 deg
-  under mismatch (the servo bench on 1e6e71e), against 45 deg; A3 meets it since its zero. A zero on A1 met the row
-  but broke the pump's measured compliance; three attempts recorded.
-- spec:servo_gain_margin: A1's gain margin falls to 6.1 dB under mismatch at ff 0 C (10 dB asked); the same cause.
+- spec:static_phase_error_mismatch: 17.5 to 52.3 ps against 5 ps under mismatch in CI's run of 2960947, every
+  seed decided; A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left, and
+  seed 199 at ff 0 C is a range failure (its detector gain a ninth of the nominal's); seven attempts recorded.
+- spec:servo_phase_margin: A1, the pump's match servo, has 20.0 to 29.7 deg of phase margin nominal and down to
+  10.2 deg under mismatch (ff 0 C) in CI's run of 2960947, against 45 deg; A3 meets it since its zero (49.8 deg or
+  more). A zero on A1 met the row but broke the pump's measured compliance; three attempts recorded.
+- spec:servo_gain_margin: A1's gain margin falls to 7.3 dB under mismatch at ff 0 C (10 dB asked); the same cause.
 - spec:servo_seeds_decided: the servo bench cannot read A1's margins at one mismatch seed at ss 0 C (a loop gain
   above 0 dB at the sweep's top, from an operating point that needed the shunts); counted as undecided.
 - spec:servo_seeds_in_range: under two of the mismatch seeds a servo sits at a rail of its output (its trim does
   not span the reference chain's spread).
-- spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 7.3 MHz at tt
-  and 7.8 MHz at ss 0 C, against 15 MHz: the pump's current spreads under mismatch through single leg devices.
-- spec:bandwidth_high_mismatch: at the seed of greatest gain 48.3 MHz at tt and 50.6 MHz at ss 0 C, against
-  45 MHz; the same cause.
+- spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 1.8 to 12.2 MHz
+  over the corners (CI's run of 2960947), against 15 MHz: the pump's current spreads under mismatch through single
+  leg devices.
+- spec:bandwidth_high_mismatch: at the seed of greatest gain 47.3 to 78.8 MHz, against 45 MHz; the same cause.
 - faults:cp_trim_bits_swapped: the trim-bits fault is no longer caught: the patched pump leaves the model bench
   without a figure at three corners (its detector does not settle at the fast corners, a compliance deck's
   operating point fails at ss 0 C), though bandwidth_low falls under 15 MHz at the other two.
 - doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
   failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
-- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes; three attempts recorded.
-- ci_time: CI takes longer than its aim of 30 minutes on 8 cores; three attempts recorded.
+- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (277.0 in CI's run of
+  2960947); three attempts recorded.
+- ci_time: CI takes longer than its aim of 30 minutes on 8 cores (45.8 minutes in CI's run of 2960947); three
+  attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula; the transistor ripple runs (make
   ripple, doc/ripple.md) were made on the cells before A3's zero, at ff 100 C only on the servoed pump.
 - lock_point_room: the lock points' room to their code's compliance under the ripple is positive at every corner
@@ -143,8 +154,8 @@ those of the runs that each line names:
   measured.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
-- servo_settling: after a move of vctl the servos' extra charge takes 11 to 35 cycles to settle and reaches 0.7 to
-  1.4 times the loop's own restoring charge (A1's integrator).
+- servo_settling: after a move of vctl the servos' extra charge takes 12 to 38 cycles to settle and reaches 0.75 to
+  1.49 times the loop's own restoring charge (A1's integrator).
 - step_settle_figure: the step bench reads the pump after fixed counts; a measured wait was built and withdrawn,
   since A1's ring outlasted 128 cycles at ss 0 C.
 - attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells, attempt 4
@@ -152,47 +163,40 @@ those of the runs that each line names:
 
 ## What a sign-off costs
 
-CI's run of commit 1a1099d (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
-nothing else running) took 60.0 minutes (3601 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 59.6
-minutes of wall (the report's spec check 2445 s, then its fault check 1131 s) and 314.1 core-minutes (aim: about
-200), the tests 6.7 minutes beside it (1185 passed, 2 listed misses). Every row's figure equals that of CI's run of
-3dc75ed (the same circuits, benches and design inputs; only docs, README and this file's text changed since), which
-took 62.7 minutes and 248.5 core-minutes with make wire2x and a ripple run beside it: the two runs' core-minutes
-differ by a quarter on the same tree, so read either with that spread in mind. CI's run of 3f96126 the same day took
-45.5 minutes (221.1 core-minutes), but its step bench stopped early at the two ss corners (a failure since
-repaired: the loop-factor deck now lasts 120 cycles, 46 before, doc/failures/step-factor-plateaus-servo-settle.md).
-Each fault's runs in the run of 1a1099d, by the span of their run folders (`python3 tools/run_costs.py` on
-faults/NAME/run):
+CI's run of commit 2960947 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
+nothing else running) took 45.8 minutes (2749 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 45.5
+minutes of wall (the report's spec check 2054 s, then its fault check 675 s) and 277.0 core-minutes (aim: about
+200), the tests 5.1 minutes beside it (1241 passed, 2 listed misses). CI's run of 666b7dc before it, the same
+circuits and design inputs, took 47.3 minutes and 287.8 core-minutes and failed on the servo bench at ss 0 C (a
+mismatch seed whose margins could not be read, now counted as undecided). The mismatch bench reads each pump point
+once it has settled, which nearly doubled it; the servo bench is new. Each fault's runs in the run of 2960947, by
+the span of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners | bandwidth_low, 9.044 MHz at ss 0 C (under 15 MHz at every corner) | 31.9 |
-| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 58.0 ps | 24.9 |
-| flow_no_derate | flow | flow_derate, 0 % | 4.8 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 5.3 |
+| cp_trim_bits_swapped | model, five corners | not caught: bandwidth_low 10.699 MHz at tt and 12.750 at ss 100 C, no figure at the other three corners (signoff/pending) | 16.6 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 57.9 ps | 18.8 |
+| flow_no_derate | flow | flow_derate, 0 % | 4.7 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 5.2 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 5.9 | 5.9 |
-| logic |  |  |  |  | 5.5 | 5.5 |
-| loop | 6.5 | 6.8 | 6.6 | 6.4 | 6.6 | 32.9 |
-| mismatch | 18.3 | 12.1 | 8.9 | 8.7 | 12.1 | 60.1 |
-| model | 7.3 | 7.3 | 6.8 | 6.4 | 7.3 | 35.2 |
-| step | 18.5 | 18.6 | 21.3 | 16.5 | 17.7 | 92.5 |
-| tuning | 3.1 | 2.9 | 3.7 | 3.6 | 3.0 | 16.2 |
-| all |  |  |  |  |  | 248.3 |
+| flow |  |  |  |  | 4.0 | 4.0 |
+| logic |  |  |  |  | 4.5 | 4.5 |
+| loop | 4.6 | 4.6 | 4.4 | 4.3 | 4.4 | 22.3 |
+| mismatch | 17.9 | 18.4 | 20.8 | 19.3 | 16.4 | 92.8 |
+| model | 6.1 | 6.1 | 6.7 | 5.8 | 6.0 | 30.7 |
+| servo | 2.2 | 2.2 | 2.8 | 2.4 | 2.5 | 12.1 |
+| step | 11.7 | 11.6 | 12.2 | 9.6 | 11.3 | 56.4 |
+| tuning | 2.0 | 2.0 | 2.5 | 2.5 | 2.2 | 11.1 |
+| all |  |  |  |  |  | 234.0 |
 
-The step bench's loop-factor deck grew from 46 to 120 cycles, about 3.5 minutes of one core a corner: the servoed
-pump's balance settles over about 7 cycles after each move of vctl, and the deck's plateaus now start 28 cycles
-after their ramps. A whole run's cost moves by about 10 % between two runs on one machine (CI's runs of 8c35518 and
-e5559a8, 209.2 and 230.3 core-minutes, the same tree), so a cut is compared with the bench before it on one machine,
-side by side (doc/costs/).
-
-The runs before, and what each bench measures for its cost: the datasheet's last section, doc/costs/ and
-doc/attempts/bench_cost-1.md .. -3.md.
+A whole run's cost moves by 10 to 25 % between two runs on one machine (CI's runs of 8c35518 and e5559a8, 209.2 and
+230.3 core-minutes, and of 3dc75ed and 1a1099d, 248.5 and 314.1, each pair the same tree), so a cut is compared with
+the bench before it on one machine, side by side (doc/costs/).
 
 ## Where things are
 
