@@ -2,7 +2,7 @@
 
 Tried (design runs on the servo bench's AC decks, nominal; the note 'Pump: A1's zero narrowed the pump's measured
 compliance at ss 100 C (band_overlap 28.02 -> 22.79 %) and moved the loop's static error'): Cc 200 fF on oa itself,
-Cdm 50 fF directly on dum and Cd 350 fF behind its pass gate (dz), A3 as compensated, so that the lead of Cd's zero,
+Cdm 50 fF directly on dum and Cd 350 fF behind its pass gate (dz), A3 as compensated, so that the phase lead of Cd's zero,
 at most asin(Cd / (Cd + 2 Cdm)), grows from 30 to about 60 deg.
 
 Figures (schematic): A1 at 42.4 deg at tt, 48.4 at ss 0 C and 36.2 at ff 0 C, short of 45 deg before any seed, and

@@ -15,7 +15,7 @@ one servo's change alone: A1's pass gate alone gives 0.17 V and 22.795 %, A3's a
 2-fin pass gate and Cc 300 fF (half the resistance) still 0.17 V.
 
 Not fixed: the locked pump turns a half on alone only for the phase error (a few ps), so its dum moves by far less
-than in the deck's window; the effect is the deck's reading of a lone half's current. Tried: the lead from Cd
+than in the deck's window; the effect is the deck's reading of a lone half's current. Tried: the phase lead from Cd
 against a smaller Cdm at dum instead of a zero on oa, which leaves oa integrating (Cdm 50 fF, Cd 350 fF, Cc 200 fF
 on oa directly, A3 as compensated; the servo bench's AC decks, nominal): A1 at 42.4, 48.4 and 36.2 deg at tt, ss 0 C
 and ff 0 C, short of 45 deg before any seed, with larger dum steps besides (the note 'Pump: dum stepped by half a
