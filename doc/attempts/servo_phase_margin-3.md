@@ -1,4 +1,4 @@
-# servo_phase_margin, attempt 3: A1's lead from Cd against a smaller Cdm, no zero on oa
+# servo_phase_margin, attempt 3: A1's phase lead from Cd against a smaller Cdm, no zero on oa
 
 Tried (design runs on the servo bench's AC decks, nominal; the note 'Pump: A1's zero narrowed the pump's measured
 compliance at ss 100 C (band_overlap 28.02 -> 22.79 %) and moved the loop's static error'): Cc 200 fF on oa itself,
@@ -11,7 +11,7 @@ narrowed the compliance at ff 0 C'). Not kept.
 
 Analysis of the three attempts: A1's loop has two integrators, dum and oa. A zero on oa gives it margin, but then
 oa follows dum, and dum slews whenever one half pumps alone, so the measured currents of a lone half move with it;
-a lead at dum alone is bounded by Cdm against Cd, and a small Cdm lets dum step further. What would hold both: a
+a phase lead at dum alone is bounded by Cdm against Cd, and a small Cdm lets dum step further. What would hold both: a
 parking node that does not slew while a half pumps alone (a lower-resistance tie of dum to vctl, or a replica half
 that takes the parked half's current), not tried. The cell keeps A1's integrator (attempt 6's A1, 19.2 to 31.2 deg
 nominal, down to 8.7 deg at ff 0 C's seed 191) with A3's zero.

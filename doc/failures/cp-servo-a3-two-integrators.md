@@ -14,7 +14,7 @@ Cause: A3's loop has two integrating nodes, nd (the replica leg's drain between 
 and the leg: a high-impedance node) and ob (Cc3), and no zero; the diode vbn's pole and the pairs' own poles then
 take it past -180 deg below its crossover, the more so at ff, where the pairs' transconductance is highest. A
 larger Cc3 only moves the crossover down (Cc3 x 4 left ff 0 C at +6.4 deg). A1 is two integrators too (dum and oa);
-Cd's zero behind its pass gate gives at most asin(Cd / (Cd + 2 Cdm)), 30 deg, of lead against Cdm =
+Cd's zero behind its pass gate gives at most asin(Cd / (Cd + 2 Cdm)), 30 deg, of phase lead against Cdm =
 100 fF directly on dum.
 
 Fix: a zero on each servo's output: Cc3 (500 fF x cscale) behind an always-on nmos_slvt + pmos_slvt pass gate of 4
