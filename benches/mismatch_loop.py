@@ -53,7 +53,8 @@ def loop_deck(flat, band, code, vctl0, tstop):
     drive = [ln for ln in drive_lines(band, vctl0, PERIOD) if not ln.startswith("vvctl ")]
     pump = [ln for ln in pump_lines(code) if not ln.startswith("vcpen ")]
     pump.append(f"vcpen cp_en 0 pwl(0 0 {T_START:.4g} 0 {T_START + 15e-12:.4g} {{vdd}})")
-    ic = " ".join(f"v({n})={vctl0:.4f}" for n in ("xdut.vctl", "xdut.xcp.dum", "xdut.xcp.px", "xdut.xcp.ny"))
+    ic = " ".join(f"v({n})={vctl0:.4f}" for n in ("xdut.vctl", "xdut.xcp.dum", "xdut.xcp.dz", "xdut.xcp.px",
+                                                 "xdut.xcp.ny", "xdut.xcp.vb"))
     return "\n".join(drive + pump + flat + [
         f".ic {ic}",
         ".options method=trap",

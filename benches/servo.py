@@ -72,7 +72,7 @@ sys.path.insert(0, ROOT)
 from meas import servo as sv  # noqa: E402
 from meas.io import MeasError, read_waves  # noqa: E402
 from meas.mismatch import closed_macro, draw_offsets, parse_subckts  # noqa: E402
-from meas.pump import OP_OPTIONS  # noqa: E402
+from meas.pump import OP_OPTIONS, bench_lines, parked_levels, parked_lines, run_op_tries  # noqa: E402
 from meas.spice import DONE_LINE, env_path, run_deck, run_folder  # noqa: E402
 
 PERIOD_S = 250e-12
@@ -121,42 +121,6 @@ def macro_devices(netlist_text, folder):
     return devices
 
 
-def bench_lines(code, vctl):
-    """The supplies, rbias feeding vbcp, the code bits and the pump (instance xcp), vctl from node vctl."""
-    bits = [(code >> k) & 1 for k in range(4)]
-    return ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "iref vddb iref dc 10u", "ven en 0 {vdd}",
-            "xbias iref en vbn_l vbp_l vbcp vmid vdd 0 rbias",
-            *[f"vi{k} icp{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)],
-            "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
-            "cw3 up 0 {cwire}", "cw4 upb 0 {cwire}", "cw5 dn 0 {cwire}", "cw6 dnb 0 {cwire}"]
-
-
-# The operating point's options, in order: the pump decks' (meas/pump.py's OP_OPTIONS: straight to gmin stepping),
-# then ngspice's own sequence (direct iteration, then gmin and source stepping), which solves some seeds' points
-# that the first does not (a seed of a candidate cell at tt: 'Transient op failed' with OP_OPTIONS).
-OP_TRIES = (OP_OPTIONS, "rshunt=1e12")
-
-
-def parked_lines(code, vctl, options=OP_OPTIONS):
-    """bench_lines with the pump parked (up and dn at 0, upb and dnb at vdd), vctl held, the operating point's
-    options."""
-    return [*bench_lines(code, vctl), "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-            f"vc vctl 0 {vctl:.6f}", f".options {options}"]
-
-
-def run_op_tries(name, make_body, **kw):
-    """run_deck with the body of each of OP_TRIES' options in turn until one runs; the last failure raised."""
-    for k, opt in enumerate(OP_TRIES):
-        try:
-            out = run_deck(name, make_body(opt), **kw)
-            if k:
-                say(f"deck {name}: its operating point solved with options '{opt}' (not with '{OP_TRIES[0]}')")
-            return out
-        except MeasError:
-            if k == len(OP_TRIES) - 1:
-                raise
-
-
 def ac_body(code, vctl, net, table, options=OP_OPTIONS):
     return "\n".join([
         *parked_lines(code, vctl, options),
@@ -179,7 +143,7 @@ def ac_margins(folder, text, code, vctl, name, net, tag):
     if os.path.exists(path):
         os.remove(path)
     vals, _ = run_op_tries(f"ac_{tag}_{name}", lambda opt: ac_body(code, vctl, net, table, opt), folder=folder,
-                           netlist=cells, levels=(), need=("op_out_v",))
+                           netlist=cells, levels=(), need=("op_out_v",), say=say)
     try:
         return sv.margins(*sv.read_ac(path)), vals["op_out_v"]
     except sv.NoGain as exc:
@@ -188,22 +152,10 @@ def ac_margins(folder, text, code, vctl, name, net, tag):
 
 def start_levels(folder, code, vctl):
     """The parked pump's operating point (the AC decks' circuit, unbroken) as `.ic` lines for the transient
-    (ngspice's wrnodev): the transient's own operating point, with the pfd and the kit buffers in, failed at ff
-    0.735 V 0 C ('Transient op failed ... trouble with node iref'), with and without gmin stepping."""
-    name = "start_op"
-    path = os.path.join(folder, f"{name}_nodes.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    run_op_tries(name, lambda opt: "\n".join([*parked_lines(code, vctl, opt), ".control", "set num_threads=1", "op",
-                                             f"wrnodev {name}_nodes.txt", DONE_LINE, ".endc"]) + "\n",
-                 folder=folder, netlist=os.path.join(folder, "cells_tran.spice"), levels=())
-    if not os.path.isfile(path):
-        raise MeasError(f"the parked operating point wrote no node file ({path})")
-    with open(path, encoding="utf-8") as fh:
-        ics = [ln.strip() for ln in fh if ln.lower().startswith(".ic ")]
-    if not any("xcp." in ln for ln in ics):
-        raise MeasError(f"{path}: no pump net in the parked operating point's node file")
-    return ics
+    (meas.pump.parked_levels on this bench's netlist copy): the transient's own operating point, with the pfd and the
+    kit buffers in, failed at ff 0.735 V 0 C ('Transient op failed ... trouble with node iref'), with and without
+    gmin stepping."""
+    return parked_levels(folder, code, vctl, netlist=os.path.join(folder, "cells_tran.spice"), say=say)
 
 
 def tran_body(code, vctl, wave, ics):

@@ -35,13 +35,18 @@ time. Steps:
      The two low plateaus are averaged (a drift of the circuit's coming up, linear in time, cancels). The loop
      constant is K = K_PD K_DL / C_vctl (model.loop.loop_k's factors, printed beside the block measurements'
      K_DL of the delay table, K_PD of the detector bench and C1 + the line decks' part, gain_model_table)
-  4. the model's step responses from its lock point, with the three factors set to the macro's there
-     (params_at_factors: the band's delay table scaled about the lock point to the macro's K_DL, the detector's
-     charge per second to K_PD, the line's capacitance shifted to C_vctl), to a step of the reference of +10 ps
-     and of -10 ps: the cycle plant's (model.plant.Plant: the delay table D(band, vctl), the pump's charge and
-     the capacitance on vctl, the pump's compliance; a 10 ps step moves vctl by some 65 mV, over which K_DL
-     changes, so the large-signal plant is the model that the row compares); and the small-signal one,
-     1 - H(z) of model.loop at K (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step response)
+  4. the model's step responses from its lock point, to a step of the reference of +10 ps and of -10 ps: the
+     cycle plant's (model.plant.Plant: the delay table D(band, vctl), the pump's charge and the capacitance on
+     vctl, the pump's compliance; a 10 ps step moves vctl by some 55 mV, over which K_DL changes, so the
+     large-signal plant is the model that the row compares), on the block measurements themselves, the model
+     of the bandwidth rows and of the trim table, with one change of structure, not of a measured figure: the
+     step decks' loop holds the input stage xin besides the line's eight stages (pref passes no stage), so the
+     band's delay table is scaled about the lock point by DECK_STAGES / LINE_STAGES = 9/8 (params_of_deck: the
+     line's gain of nine stages of the same cell on the same vctl; the macro's K_DL, printed, checks it); and
+     the small-signal one, 1 - H(z) of model.loop at that K (H(z) = K z^-1 / (1 - (1 - K) z^-1), control's step
+     response). Beside it, for information and never for the row, the same plant with the three factors set to
+     the macro's (params_at_factors: the band's delay table scaled about the lock point to the macro's K_DL, the
+     detector's charge per second to K_PD, the line's capacitance shifted to C_vctl)
   5. the transistor decks (meas/step.py: patap_top whole, the line's clock through kit buffers, the samplers'
      reference input tied to it as in patap, the PFD's reference pref driven from its own source, delayed as the
      alignment found, through 100 ohm, a kit buffer and an IP phase_buf loaded like phb0, vctl preset by .ic
@@ -53,7 +58,8 @@ time. Steps:
      simulation (the measurement checks it). Their length follows from the model's loop, never from the row's
      limit (meas.step.settle_cycles): each stepped run lasts, after the step, until its sign's cycle plant has
      settled, its response fallen to SETTLE_FRAC = 5 % of the step, and N_TAU = 3 loop time constants (3 / K
-     cycles, K the model's loop constant per cycle from the macro's factors) have passed, the later of the two
+     cycles, K the model's loop constant per cycle) have passed, the later of the two, on the block measurements'
+     model and on the macro's factors alike, the longer of the two
      (the same for a first-order loop: e^-3 = 5 %), rounded up, plus N_TAIL (the cycle that a 10 % crossing
      interpolates to, the fb edge that the pairing drops at a run's end) and N_LATE90 (the transistors' 90 %
      crossing up to 4 cycles after the model's); the twin as long as the longer stepped run. So a run's length in
@@ -65,7 +71,8 @@ time. Steps:
   6. the comparison (meas/step.py): each sign's response is its stepped run less the twin, cycle by cycle, over
      the step: what the loop does without the step (still settling from the preset, the start-up, the static
      error) cancels, and no baseline before the step is needed. Its 90 % -> 10 % time against the plant's for
-     the same sign, |model - transistors| / transistors x 100, and agree_pct = the worse of the two signs. Where
+     the same sign on the block measurements (step 4), |model - transistors| / transistors x 100, and agree_pct =
+     the worse of the two signs (agree_macro_pct: the same against the plant on the macro's factors). Where
      a sign's response does not fall to 10 % within its run, that sign's figure is the lower bound that the run's
      end gives (meas.step.sign_figure: its 90-10 time is at least the run's last cycle less its 90 % crossing),
      whatever its value: agree_pct is then a lower bound, not an exact figure, and the bench says so with
@@ -76,15 +83,26 @@ time. Steps:
      (before any transistor deck runs), where a run is missing, short or garbled or its response can't be read
      (no step, no twin, no 90 % crossing), and where a run's end gives no bound (it does not reach past the
      model's 90-10 time after the transistors' 90 % crossing).
+  7. the bandwidths beside the row, each the closed-loop -3 dB frequency of H(z) (model.loop.bandwidth_hz) at a
+     loop constant of patap's loop (the line's eight stages): bw_model_mhz at the block measurements' K (what the
+     model bench's bandwidth rows compute at this band, code and rate), bw_macro_mhz at the macro's factors with
+     the line's gain of eight stages (K x 8/9), and bw_tran_up/dn_mhz from each sign's transistor response: its
+     first-order equivalent (equivalent_gain: the K whose (1 - K)^n falls from 90 % to 10 % in the response's own
+     90-10 time) times 8/9; bw_tran_min_mhz and bw_tran_max_mhz where both signs fell to 10 % within their runs
+     (the project's rows bandwidth_step_low and bandwidth_step_high), none where either did not (a comment line
+     bw_tran_undecided). bw_model_deck_mhz and bw_macro_deck_mhz: the same two at the deck's nine stages.
 Prints `name = number`:
   agree_pct and agree_bound (1: agree_pct is a lower bound), t90_10_model_ns and t90_10_tran_ns (the worse
-  sign's; t90_10_tran_ns only where it is a figure), worst_step_ps (+10 or -10); per sign (up, dn):
+  sign's; t90_10_tran_ns only where it is a figure), worst_step_ps (+10 or -10); agree_macro_pct and
+  agree_macro_bound (against the macro's factors; agree_macro_up/dn_pct and _bound, t90_10_macro_up/dn_ns);
+  bw_model_mhz, bw_model_deck_mhz, bw_macro_mhz, bw_macro_deck_mhz, bw_tran_up/dn_mhz, gain_tran_equiv_up/dn,
+  bw_tran_min_mhz, bw_tran_max_mhz; per sign (up, dn):
   agree_up_pct, agree_up_bound, t90_10_model_up_ns, t90_10_tran_up_ns (or t90_10_tran_up_min_ns, the bound
   on it) and the same for dn; tstep_ps, run_cycles_twin/up/dn (each deck's cycles after the step);
   pref_delay_ps (the reference's source after the clock's, from the alignment deck) and pref_residual_ps (phb0
   less pref in the factor deck, the mean of its low and high plateaus': the alignment's check); the loop
-  constant gain_model
-  (K from the macro's factors) and gain_model_table (from the block measurements), its factors
+  constants gain_model (the block measurements' model of the deck's loop, the row's), gain_model_table (the
+  block measurements' K of patap's loop) and gain_macro (from the macro's factors), the factors
   kdl_macro_ps_per_v / kdl_table_ps_per_v, kpd_macro_uc_per_s / kpd_table_uc_per_s, c_vctl_macro_ff /
   c_vctl_table_ff, icp_ua, factor_drift_ps (the loop-factor deck's error, second low plateau less the first);
   gain_tran and tran_uncorrected (K and c of the fit A (1 - K)^k + c of the two signs' antisymmetric part),
@@ -165,6 +183,9 @@ TSTEP_S = 3e-12             # the transient's step, in every deck of the bench, 
                             # gives", section "The time step")
 KLU = False                 # .options klu: the same factors, and no faster on this deck (doc/costs/step.md)
 PLANT_SETTLE = 400          # cycles the plant runs at its lock point before its step
+LINE_STAGES = 8             # stages on vctl between the PFD's two inputs in patap (phb0 -> fb: the line's eight);
+DECK_STAGES = 9             # and in the step decks (pref -> fb: the input stage xin, which pref passes by, and the
+                            # line's eight): the deck's loop has the line's gain of nine stages of the same cell
 MODEL_CYCLES = 400          # cycles of the model's response that are kept
 
 
@@ -336,7 +357,7 @@ def measure_once_preset(mb, folder, c1, pre, **kw):
 
 # ------------------------------------------------------------------------------------------------ the bench
 
-def measure_factors(folder, band, icp, v_lock):
+def measure_factors(folder, band, icp, v_lock, pump_ic=None):
     """The reference's alignment and the loop's factors at the lock point in the macro: the alignment deck
     (meas.step.align_deck and align_delay, align.sp in the run folder) gives the delay of the reference's source
     after the clock's for pref to meet phb0 at v_lock; the loop-factor deck (factor_deck and loop_factors,
@@ -348,9 +369,10 @@ def measure_factors(folder, band, icp, v_lock):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("the corner's vdd is not in the environment ($SIGNOFF_VDD): run through signoff")
-    run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU)), folder)
+    run_deck("align", step_deck(align_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, pump_ic=pump_ic)), folder)
     delay, offset = align_delay(read_run(folder, "align", ("pref", "phb0")), vdd, PERIOD_S)
-    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE, ref_delay=delay)
+    d = factor_deck(band, icp, v_lock, PERIOD_S, TSTEP_S, klu=KLU, n_release=N_RELEASE, ref_delay=delay,
+                    pump_ic=pump_ic)
     vals, _ = run_deck("factors", step_deck(d), folder, need=("vctl_release_v",))
     waves = read_run(folder, "factors", SIGNALS + ("ivf", "phb0"))
     fac = loop_factors(waves, vdd, PERIOD_S, v_lock)
@@ -402,6 +424,37 @@ def params_at_factors(params, band, icp, v_lock, fac):
     return Params(**d)
 
 
+def params_of_deck(params, band, v_lock, stages=DECK_STAGES, line_stages=LINE_STAGES):
+    """The block measurements as the model of the step decks' loop: the same parameter set (the model bench's
+    block measurements, the model of the bandwidth rows and the trim table), with the band's delay table scaled
+    about D(v_lock) by stages / line_stages, so that its slope at the lock point is the line's gain of the deck's
+    nine stages on vctl (the input stage xin lies inside the deck's loop, where patap's loop holds the line's eight;
+    each stage taken as the delay table's mean stage, xin being the same cell on the same vctl and bands). Every
+    other factor (the pump's currents and compliance, the detector's offset and charge per second of error, the
+    capacitance on vctl) is the block measurements' own. The lock point stays where it was (D(v_lock) is
+    unchanged)."""
+    import copy
+    if not (stages > 0 and line_stages > 0):
+        raise MeasError(f"stage counts {stages} and {line_stages} must be positive")
+    d = copy.deepcopy(params.to_dict())
+    d0 = params.delay(band, v_lock)
+    ratio = stages / line_stages
+    d["delay_s"][band] = [d0 + (x - d0) * ratio for x in params.delay_s[band]]
+    d["source"] = dict(d.get("source") or {}, step_deck=(
+        f"the band's delay table scaled about the lock point by {stages}/{line_stages}: the step decks' loop holds "
+        "the input stage besides the line's eight"))
+    return Params(**d)
+
+
+def equivalent_gain(t90_10_s, period_s=PERIOD_S):
+    """The loop constant a cycle of the first-order loop whose response falls from 90 % to 10 % in t90_10_s:
+    (1 - K)^n = 1/9 over n = t90_10_s / T cycles, K = 1 - 9^(-T / t90_10_s). MeasError where the time is not
+    positive."""
+    if t90_10_s is None or not (math.isfinite(t90_10_s) and t90_10_s > 0):
+        raise MeasError(f"a 90-10 time of {t90_10_s!r} s gives no loop constant")
+    return 1.0 - 9.0 ** (-period_s / t90_10_s)
+
+
 def run_lengths(plant, k):
     """Cycles after the step of each deck, {"twin", "up", "dn"}: each stepped run until its sign's cycle plant has
     settled (meas.step.settle_cycles: its response at SETTLE_FRAC of the step and N_TAU loop time constants 1 / k
@@ -419,7 +472,7 @@ def run_lengths(plant, k):
     return n
 
 
-def run_decks(folder, band, icp, vctl0, n_after, ref_delay):
+def run_decks(folder, band, icp, vctl0, n_after, ref_delay, pump_ic=None):
     """The twin (no step), the up (+STEP_S) and the dn (-STEP_S) decks, one after the other: one deck but for the
     reference's edges from the step on and its length (n_after: cycles after the step, per deck), at the same
     time step and the same delay of the reference's source (ref_delay, from the alignment), so that up to the step
@@ -429,7 +482,7 @@ def run_decks(folder, band, icp, vctl0, n_after, ref_delay):
     for name, s in (("step_twin", 0.0), ("step_up", STEP_S), ("step_dn", -STEP_S)):
         decks[name] = StepDeck(band=band, icp=icp, vctl0=vctl0, step_s=s, period=PERIOD_S, n_release=N_RELEASE,
                                n_step=n_step, n_cycles=n_step + n_after[name[5:]], tstep=TSTEP_S,
-                               out=f"{name}.txt", klu=KLU, ref_delay=ref_delay)
+                               out=f"{name}.txt", klu=KLU, ref_delay=ref_delay, pump_ic=pump_ic)
         run_deck(name, step_deck(decks[name]), folder)
     return decks
 
@@ -518,7 +571,12 @@ def bench():
         f"{terms_t['c'] * 1e15:.1f} fF (C1 {params.c1_f * 1e15:.1f} fF and the line decks' part): K = {k_table:.5f}; "
         f"block measurements {t_meas:.1f} min")
     t1 = time.monotonic()
-    fac = measure_factors(folder, band, icp, v_lock)
+    from meas.pump import parked_levels, pump_levels
+    pump_ic = pump_levels(parked_levels(folder, icp, v_lock, say=say))
+    say(f"the pump's own nets start at its parked operating point at {v_lock:.4f} V, code {icp} (pump and bias "
+        f"alone, start_op.sp): {len(pump_ic)} nets, " + ", ".join(
+            f"{n} {pump_ic[n]:.3f} V" for n in ("oa", "ob", "dum", "vb") if n in pump_ic))
+    fac = measure_factors(folder, band, icp, v_lock, pump_ic=pump_ic)
     t_fac = (time.monotonic() - t1) / 60.0
     adj = params_at_factors(params, band, icp, v_lock, fac)
     band2, icp2, v2, k, _, terms = model_at(adj, table, band)
@@ -536,25 +594,37 @@ def bench():
     ic = preset_ic(v_lock, fac["vctl_release_v"], fac["c_f"], params.c1_f)
     say(f"preset: from .ic {v_lock:.4f} V the factor deck's vctl stood at {fac['vctl_release_v']:.4f} V at the "
         f"release; the step decks' .ic {ic:.4f} V")
-    y_model, t_model, km_lo, plant, plant_v = responses(adj, band, icp, v_lock, k)
-    n_after = run_lengths(plant, k)
+    deck = params_of_deck(params, band, v_lock)
+    from model.loop import loop_k
+    k_deck = loop_k(deck, band, v_lock, icp)
+    say(f"the model of the step decks' loop on the block measurements: the line's gain of {DECK_STAGES} stages "
+        f"(the delay table's slope x {DECK_STAGES}/{LINE_STAGES}: {deck.kdl(band, v_lock) * 1e12:.1f} ps/V), every "
+        f"other factor the block measurements': K = {k_deck:.5f} (the macro's factors: {k:.5f})")
+    y_model, t_model, km_lo, plant, plant_v = responses(deck, band, icp, v_lock, k_deck)
+    _, t_model_m, _, plant_m, _ = responses(adj, band, icp, v_lock, k)
+    n_table, n_macro = run_lengths(plant, k_deck), run_lengths(plant_m, k)
+    n_after = {tag: max(n_table[tag], n_macro[tag]) for tag in n_table}
     n_step = N_RELEASE + N_SETTLE
     say(f"transistor decks: twin, +{STEP_S * 1e12:.0f} ps, -{STEP_S * 1e12:.0f} ps, one at a time, at a "
         f"{TSTEP_S * 1e12:g} ps step{' (KLU)' if KLU else ''}: release at cycle {N_RELEASE}, step at cycle {n_step}, "
         f"then {n_after['twin']} / {n_after['up']} / {n_after['dn']} cycles (twin / up / dn): each sign's cycle "
-        f"plant reaches 90 % at cycle {plant['up'][3]:.1f} / {plant['dn'][3]:.1f} after the step and 10 % "
-        f"{plant['up'][1] * 1e9:.2f} / {plant['dn'][1] * 1e9:.2f} ns later; each stepped run lasts until its "
-        f"plant is at {SETTLE_FRAC:g} of the step and {N_TAU:g} loop time constants ({N_TAU / k:.1f} cycles at "
-        f"K = {k:.5f}) have passed, the later, plus {N_TAIL + N_LATE90} cycles")
-    rec = {"corner": corner, "k": k, "k_table": k_table, "band": band, "icp": icp, "vctl_lock_v": v_lock,
-           "t90_10_model_s": t_model, "y_model": y_model.tolist(), "trim": where, "factors": {
-               key: fac[key] for key in ("kdl_s_per_v", "kpd_c_per_s", "c_f", "k")},
+        f"plant on the block measurements reaches 90 % at cycle {plant['up'][3]:.1f} / {plant['dn'][3]:.1f} after "
+        f"the step and 10 % {plant['up'][1] * 1e9:.2f} / {plant['dn'][1] * 1e9:.2f} ns later (on the macro's "
+        f"factors {fmt_ns(plant_m['up'][1])} / {fmt_ns(plant_m['dn'][1])}); each stepped run lasts until both "
+        f"models' plants are at {SETTLE_FRAC:g} of the step and {N_TAU:g} loop time constants ({N_TAU / k_deck:.1f} "
+        f"cycles at K = {k_deck:.5f}, {N_TAU / k:.1f} at {k:.5f}) have passed, the later, plus "
+        f"{N_TAIL + N_LATE90} cycles")
+    rec = {"corner": corner, "k": k_deck, "k_macro": k, "k_table": k_table, "band": band, "icp": icp,
+           "vctl_lock_v": v_lock, "t90_10_model_s": t_model, "y_model": y_model.tolist(), "trim": where,
+           "factors": {key: fac[key] for key in ("kdl_s_per_v", "kpd_c_per_s", "c_f", "k")},
            "t90_10_plant_up_s": plant["up"][1], "t90_10_plant_dn_s": plant["dn"][1],
-           "y_plant_up": plant["up"][0].tolist(), "y_plant_dn": plant["dn"][0].tolist()}
+           "y_plant_up": plant["up"][0].tolist(), "y_plant_dn": plant["dn"][0].tolist(),
+           "t90_10_macro_up_s": plant_m["up"][1], "t90_10_macro_dn_s": plant_m["dn"][1],
+           "y_macro_up": plant_m["up"][0].tolist(), "y_macro_dn": plant_m["dn"][0].tolist()}
     with open(os.path.join(folder, "step_model.json"), "w", encoding="utf-8") as fh:
         json.dump(rec, fh, indent=1)
     t2 = time.monotonic()
-    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"])
+    decks = run_decks(folder, band, icp, ic, n_after, fac["ref_delay_s"], pump_ic=pump_ic)
     tran_min = (time.monotonic() - t2) / 60.0
     write_params(folder, decks, params.vdd)
     res, rec, p = analyse_folder(folder)
@@ -570,8 +640,14 @@ def bench():
     print(f"icp_code = {icp}")
     print(f"trim_from_file = {from_file}")
     print(f"vctl_lock_v = {v_lock:.4f}")
-    print(f"gain_model = {k:.5f}")
+    from model.loop import bandwidth_hz
+    print(f"gain_model = {k_deck:.5f}")
     print(f"gain_model_table = {k_table:.5f}")
+    print(f"gain_macro = {k:.5f}")
+    print(f"bw_model_mhz = {bandwidth_hz(k_table, PERIOD_S) / 1e6:.3f}")
+    print(f"bw_model_deck_mhz = {bandwidth_hz(k_deck, PERIOD_S) / 1e6:.3f}")
+    print(f"bw_macro_deck_mhz = {bandwidth_hz(k, PERIOD_S) / 1e6:.3f}")
+    print(f"bw_macro_mhz = {bandwidth_hz(k * LINE_STAGES / DECK_STAGES, PERIOD_S) / 1e6:.3f}")
     print(f"kdl_macro_ps_per_v = {fac['kdl_s_per_v'] * 1e12:.3f}")
     print(f"kdl_table_ps_per_v = {terms_t['kdl'] * 1e12:.3f}")
     print(f"kpd_macro_uc_per_s = {fac['kpd_c_per_s'] * 1e6:.3f}")
@@ -626,6 +702,34 @@ def bench():
             failure = failure or MeasError(f"{exc} (at the run's last cycle, {n_end} after the step, the response "
                                            f"stands at {r.y[n_end]:.3f} of the step, the model's at "
                                            f"{plant[tag][0][n_end]:.3f})")
+    # beside the row: the model at the macro's factors, and the transistors' own first-order equivalent bandwidth
+    macro = {}
+    bw_tran = {}
+    for tag in ("up", "dn"):
+        r = res.signs[tag]
+        if plant_m[tag][1] is not None:
+            print(f"t90_10_macro_{tag}_ns = {plant_m[tag][1] * 1e9:.4f}")
+            try:
+                macro[tag] = sign_figure(plant_m[tag][1], r, PERIOD_S, f"the {r.step_s * 1e12:+.0f} ps step")[:2]
+                print(f"agree_macro_{tag}_pct = {macro[tag][0]:.3f}")
+                print(f"agree_macro_{tag}_bound = {int(macro[tag][1])}")
+            except MeasError:
+                pass
+        if r.t90_10 is not None:
+            k_eq = equivalent_gain(r.t90_10) * LINE_STAGES / DECK_STAGES
+            bw_tran[tag] = bandwidth_hz(k_eq, PERIOD_S)
+            print(f"gain_tran_equiv_{tag} = {k_eq:.5f}")
+            print(f"bw_tran_{tag}_mhz = {bw_tran[tag] / 1e6:.3f}")
+    if len(macro) == 2:
+        _, agree_m, bound_m = worst_decided(macro)
+        print(f"agree_macro_pct = {agree_m:.3f}")
+        print(f"agree_macro_bound = {int(bound_m)}")
+    if len(bw_tran) == 2:
+        print(f"bw_tran_min_mhz = {min(bw_tran.values()) / 1e6:.3f}")
+        print(f"bw_tran_max_mhz = {max(bw_tran.values()) / 1e6:.3f}")
+    else:
+        say("bw_tran_undecided: a sign's transistor response did not fall to 10 % within its run, so its first-order "
+            "equivalent bandwidth is not known (no bw_tran_min_mhz or bw_tran_max_mhz)")
     print(f"tran_minutes = {tran_min:.2f}")
     print(f"factor_minutes = {t_fac:.2f}")
     print(f"bench_minutes = {(time.monotonic() - t0) / 60:.2f}")
@@ -664,7 +768,12 @@ def plot(folder, png):
     for tag, sign in (("up", "+10"), ("dn", "-10")):
         y = rec.get(f"y_plant_{tag}")
         if y is not None:
-            curves.append((f"model (cycle plant), {sign} ps (90-10 {fmt(rec.get(f't90_10_plant_{tag}_s'))})", y))
+            curves.append((f"model (cycle plant, block measurements), {sign} ps (90-10 "
+                           f"{fmt(rec.get(f't90_10_plant_{tag}_s'))})", y))
+        y = rec.get(f"y_macro_{tag}")
+        if y is not None:
+            curves.append((f"model at the macro's factors, {sign} ps (90-10 "
+                           f"{fmt(rec.get(f't90_10_macro_{tag}_s'))})", y))
     curves.append((f"model H(z), K = {rec['k']:.4f} (90-10 {fmt(rec['t90_10_model_s'])})", rec["y_model"]))
     plot_step(res, curves, png,
               title=f"10 ps step of the reference at 4 GHz, {rec.get('corner', '')} (schematic)\n"

@@ -113,6 +113,88 @@ CUR_STEP = 2e-12        # largest time step (against 1 ps: every current of code
 OP_OPTIONS = "noopiter rshunt=1e12"
 
 
+
+# ---- the parked pump's operating point (the servo bench's AC decks and transient, the step bench's start) ----
+
+def bench_lines(code, vctl):
+    """The supplies, rbias feeding vbcp, the code bits and the pump (instance xcp), vctl from node vctl."""
+    bits = [(code >> k) & 1 for k in range(4)]
+    return ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "iref vddb iref dc 10u", "ven en 0 {vdd}",
+            "xbias iref en vbn_l vbp_l vbcp vmid vdd 0 rbias",
+            *[f"vi{k} icp{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits)],
+            "xcp up upb dn dnb en icp0 icp1 icp2 icp3 vbcp vctl vdd 0 cp",
+            "cw3 up 0 {cwire}", "cw4 upb 0 {cwire}", "cw5 dn 0 {cwire}", "cw6 dnb 0 {cwire}"]
+
+
+# The operating point's options, in order: the pump decks' (OP_OPTIONS: straight to gmin stepping), then ngspice's
+# own sequence (direct iteration, then gmin and source stepping), which solves some seeds' points that the first
+# does not (a seed of a candidate cell at tt: 'Transient op failed' with OP_OPTIONS).
+OP_TRIES = (OP_OPTIONS, "rshunt=1e12")
+
+
+def parked_lines(code, vctl, options=OP_OPTIONS):
+    """bench_lines with the pump parked (up and dn at 0, upb and dnb at vdd), vctl held, the operating point's
+    options."""
+    return [*bench_lines(code, vctl), "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+            f"vc vctl 0 {vctl:.6f}", f".options {options}"]
+
+
+def run_op_tries(name, make_body, say=None, **kw):
+    """run_deck with the body of each of OP_TRIES' options in turn until one runs; the last failure raised. say: a
+    function that is told where a later option solved it."""
+    for k, opt in enumerate(OP_TRIES):
+        try:
+            out = run_deck(name, make_body(opt), **kw)
+            if k and say is not None:
+                say(f"deck {name}: its operating point solved with options '{opt}' (not with '{OP_TRIES[0]}')")
+            return out
+        except MeasError:
+            if k == len(OP_TRIES) - 1:
+                raise
+
+
+def parked_levels(folder, code, vctl, netlist=None, name="start_op", say=None):
+    """The parked pump's operating point (parked_lines: pump and rbias alone, both halves steered into dum, vctl
+    held at `vctl`, the pump code `code`) as the `.ic` lines that ngspice's wrnodev writes, one a net of the deck
+    (the bench's nets and every internal net as xbias.NET and xcp.NET). MeasError where no node file is written or
+    it holds no pump net."""
+    path = os.path.join(folder, f"{name}_nodes.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run_op_tries(name, lambda opt: "\n".join([*parked_lines(code, vctl, opt), ".control", "set num_threads=1", "op",
+                                              f"wrnodev {name}_nodes.txt", DONE_LINE, ".endc"]) + "\n",
+                 folder=folder, netlist=netlist, levels=(), say=say)
+    if not os.path.isfile(path):
+        raise MeasError(f"the parked operating point wrote no node file ({path})")
+    with open(path, encoding="utf-8") as fh:
+        ics = [ln.strip() for ln in fh if ln.lower().startswith(".ic ")]
+    if not any("xcp." in ln for ln in ics):
+        raise MeasError(f"{path}: no pump net in the parked operating point's node file")
+    return ics
+
+
+_IC_LINE = re.compile(r"^\.ic\s+v\((xcp\.[^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def pump_levels(ic_lines):
+    """{NET: V} of the pump's internal nets (xcp.NET, NET without the instance) in `.ic` lines of parked_levels.
+    MeasError where a pump line is not a voltage or none is there."""
+    out = {}
+    for ln in ic_lines:
+        m = _IC_LINE.match(ln.strip())
+        if not m:
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise MeasError(f"parked levels: {ln!r} is not a voltage") from None
+        if not (np.isfinite(v) and -0.1 < v < 1.0):
+            raise MeasError(f"parked levels: {ln!r} is not a voltage")
+        out[m.group(1)[4:].lower()] = v
+    if not out:
+        raise MeasError("parked levels: no pump net (xcp.NET) in the lines")
+    return out
+
 def pump_nets(netlist):
     """The nets of the pump and bias decks whose voltages make the pump's state: vbcp, vbn, vbp, vmid, iref (the
     bench's nets between rbias and cp) and every internal net of the instances xbias (rbias) and xcp (cp), as

@@ -164,6 +164,8 @@ class StepDeck:
                                 # loop-factor deck) and its current written as ivf
     ref_delay: float = 0.0      # the reference's source this much later than the clock's (s, 0 .. one period):
                                 # the bench's alignment of pref with phb0 (align_deck)
+    pump_ic: object = None      # None, or {NET: V}: start levels of the pump's own nets (xdut.xcp.NET), its parked
+                                # operating point at the preset (meas.pump.parked_levels and pump_levels)
 
     @property
     def t_release(self):
@@ -183,6 +185,18 @@ class StepDeck:
         """The measurement's parameters (written to the run folder by the bench)."""
         return {"period": self.period, "t_release": self.t_release, "t_step": self.t_step,
                 "step_s": self.step_s, "tstop": self.tstop, "ref_delay": self.ref_delay}
+
+
+def deck_ic(d):
+    """The .ic card of a deck: vctl at its preset and, where the deck carries them (d.pump_ic), the pump's own nets
+    at their levels (xdut.xcp.NET): the pump's parked operating point at the preset, where its servos stand once the
+    pump has run parked, so that the pump is released from its working state, not from 0 V."""
+    cards = [f"v(xdut.vctl) = {d.vctl0:.6f}"]
+    for net, v in sorted((d.pump_ic or {}).items()):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and -0.1 < v < 1.0):
+            raise MeasError(f"the pump's start level of {net} is not a voltage: {v!r}")
+        cards.append(f"v(xdut.xcp.{net}) = {v:.6f}")
+    return ".ic " + " ".join(cards)
 
 
 def step_deck(d):
@@ -242,8 +256,9 @@ def step_deck(d):
     if d.force is None:
         lines += [
             "* vctl starts at the preset (the model's lock point); the kit buffers do not solve an operating point,",
-            "* so the run starts from 0 V (uic) and the pump waits for the release",
-            f".ic v(xdut.vctl) = {d.vctl0:.6f}",
+            "* so the run starts from 0 V (uic) and the pump waits for the release; the pump's own nets, where given,",
+            "* start at its parked operating point at the preset (its servos' working state)",
+            deck_ic(d),
         ]
     else:
         pts = " ".join(f"{t * 1e12:.3f}p {v:.6f}" for t, v in d.force)
@@ -251,7 +266,7 @@ def step_deck(d):
             "* vctl forced by an ideal source (the loop opened at vctl) from the release on: its current is the",
             "* charge that the line, C1, the pump and the preset switch take, and the pump's net charge each cycle.",
             "* Until the release vctl floats from its .ic as in the step decks (a switch of 1 ohm / 1e15 ohm)",
-            f".ic v(xdut.vctl) = {d.vctl0:.6f}",
+            deck_ic(d),
             f"vforce vfrc 0 pwl({pts})",
             "sforce xdut.vctl vfrc swon 0 swforce",
             f"vswon swon 0 pwl(0 0 {rel * 1e12:.3f}p 0 {rel * 1e12 + e_ps:.3f}p 1)",
@@ -660,23 +675,24 @@ def factor_force(v_lock, period, dv=FACTOR_DV):
     return [(0.0, lo), (a, lo), (a + r, hi), (b, hi), (b + r, lo), ((FACTOR_CYCLES + 1) * period, lo)]
 
 
-def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9, ref_delay=0.0):
+def factor_deck(band, icp, v_lock, period, tstep, out="factors.txt", klu=False, n_release=9, ref_delay=0.0,
+                pump_ic=None):
     """The loop-factor deck: the step deck's macro and sources, no step, vctl floating from its .ic (v_lock) up
     to the release, as in the step decks, and forced from then on (factor_force); the reference's source ref_delay
     after the clock's, as in the step decks."""
     return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=n_release,
                     n_step=FACTOR_CYCLES - 1, n_cycles=FACTOR_CYCLES, tstep=tstep, out=out, klu=klu,
-                    force=factor_force(v_lock, period), ref_delay=ref_delay)
+                    force=factor_force(v_lock, period), ref_delay=ref_delay, pump_ic=pump_ic)
 
 
-def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False):
+def align_deck(band, icp, v_lock, period, tstep, out="align.txt", klu=False, pump_ic=None):
     """The reference's alignment deck: the step deck's macro and sources, no step, the reference's source at the
     clock's timing (ref_delay 0), vctl forced to v_lock from the end of the first period (the force switch closes
     there, and the pump is released there too, which the forced vctl makes no matter), ALIGN_CYCLES long."""
     end = (ALIGN_CYCLES + 1) * period
     return StepDeck(band=band, icp=icp, vctl0=v_lock, step_s=0.0, period=period, n_release=1,
                     n_step=ALIGN_CYCLES - 1, n_cycles=ALIGN_CYCLES, tstep=tstep, out=out, klu=klu,
-                    force=[(0.0, v_lock), (end, v_lock)])
+                    force=[(0.0, v_lock), (end, v_lock)], pump_ic=pump_ic)
 
 
 def pref_offset(waves, vdd, period, t_from, t_to, settle_tol=None, hyst_frac=HYST_FRAC):

@@ -703,3 +703,26 @@ def test_detector_settled_still_moving_or_garbled_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(mp, "run_deck", missing)
     with pytest.raises(MeasError, match="no charge printed"):
         detector_settled(str(tmp_path), 0.33, 7, 250e-12, (-5e-12, 0.0, 5e-12), None, 64, 8, 16, 0.2e-12)
+
+
+def test_pump_levels_reads_the_pump_nets_of_a_node_file():
+    """pump_levels keeps the pump's own nets (xcp.NET, named without the instance) of wrnodev's .ic lines, with
+    their values; the bias's and the bench's nets are left out; a garbled value and a file without a pump net fail."""
+    from meas.pump import pump_levels
+    lines = [".ic v(vbcp) = 0.462341", ".ic v(xcp.oa) = 0.346094", ".ic v(xbias.k1) = 0.5",
+             ".ic v(xcp.DUM) = 3.1e-01", "* a comment"]
+    assert pump_levels(lines) == {"oa": pytest.approx(0.346094), "dum": pytest.approx(0.31)}
+    with pytest.raises(MeasError, match="not a voltage"):
+        pump_levels([".ic v(xcp.oa) = nan"])
+    with pytest.raises(MeasError, match="not a voltage"):
+        pump_levels([".ic v(xcp.oa) = 0.3x"])
+    with pytest.raises(MeasError, match="no pump net"):
+        pump_levels([".ic v(vbcp) = 0.46"])
+
+
+def test_parked_lines_park_both_halves_and_hold_vctl():
+    from meas.pump import parked_lines
+    text = "\n".join(parked_lines(8, 0.3127))
+    for card in ("vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vc vctl 0 0.312700",
+                 "vi3 icp3 0 {vdd*1}", "vi0 icp0 0 {vdd*0}"):
+        assert card in text

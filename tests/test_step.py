@@ -833,3 +833,53 @@ def test_bench_plot_needs_both_the_folder_and_the_file():
     for args in (["--dir", "x"], ["--plot", "x.png"]):
         with pytest.raises(MeasError, match="--plot and --dir go together"):
             b.main(args)
+
+
+# ---------------------------------------------------------------- the model of the step decks' loop, the bandwidths
+
+def test_params_of_deck_scales_only_the_line_gain():
+    """The deck's loop holds nine stages where patap's holds eight: the band's slope at the lock point is 9/8 of the
+    block measurements', its delay there and every other factor the same, so K is 9/8 of the bandwidth rows' K."""
+    from model.loop import loop_k
+    from model.params import Params
+    b = _bench()
+    p = Params.load(os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json"))
+    band, code, v = 5, 6, 0.27
+    q = b.params_of_deck(p, band, v)
+    assert q.kdl(band, v) == pytest.approx(9 / 8 * p.kdl(band, v), rel=1e-6)
+    assert q.delay(band, v) == pytest.approx(p.delay(band, v), rel=1e-9)
+    assert q.c_vctl(v) == pytest.approx(p.c_vctl(v), rel=1e-12)
+    assert q.icp(code, v) == pytest.approx(p.icp(code, v), rel=1e-12)
+    assert loop_k(q, band, v, code) / loop_k(p, band, v, code) == pytest.approx(9 / 8, rel=0.02)
+    # twice the stages, about twice the slope (not the same, not 9/8): a factor of two is seen
+    q2 = b.params_of_deck(p, band, v, stages=16)
+    assert q2.kdl(band, v) == pytest.approx(2 * p.kdl(band, v), rel=1e-6)
+    with pytest.raises(MeasError, match="must be positive"):
+        b.params_of_deck(p, band, v, stages=0)
+
+
+@pytest.mark.parametrize("k", [0.03, 0.06])
+def test_equivalent_gain_of_a_known_first_order_response(k):
+    """The first-order loop (1 - K)^n falls from 90 % to 10 % in ln 9 / -ln(1 - K) cycles: equivalent_gain gives K
+    back, and a time twice as long about half of it."""
+    b = _bench()
+    t = t90_10(first_order_response(k, 400), T)[0]
+    assert b.equivalent_gain(t, T) == pytest.approx(k, rel=0.01)
+    assert b.equivalent_gain(2 * t, T) == pytest.approx(k / 2, rel=0.05)
+    for bad in (None, 0.0, -t, math.nan):
+        with pytest.raises(MeasError, match="no loop constant"):
+            b.equivalent_gain(bad, T)
+
+
+def test_deck_ic_carries_the_pump_levels_and_refuses_a_non_voltage():
+    """The .ic card: vctl at the preset and each given pump net at its level under the macro's instance xcp; with
+    none given, vctl alone (the decks before the pump's levels); a level that is not a voltage fails."""
+    from meas.step import deck_ic
+    d = StepDeck(band=5, icp=9, vctl0=0.31, step_s=0.0, pump_ic={"oa": 0.352, "dum": 0.309})
+    card = deck_ic(d)
+    assert card == ".ic v(xdut.vctl) = 0.310000 v(xdut.xcp.dum) = 0.309000 v(xdut.xcp.oa) = 0.352000"
+    assert deck_ic(StepDeck(band=5, icp=9, vctl0=0.31, step_s=0.0)) == ".ic v(xdut.vctl) = 0.310000"
+    assert card in step_deck(StepDeck(band=5, icp=9, vctl0=0.31, step_s=0.0, pump_ic={"oa": 0.352, "dum": 0.309}))
+    for bad in (math.nan, 3.0, "0.3"):
+        with pytest.raises(MeasError, match="not a voltage"):
+            deck_ic(StepDeck(band=5, icp=9, vctl0=0.31, step_s=0.0, pump_ic={"oa": bad}))
