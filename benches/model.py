@@ -17,7 +17,10 @@ run_deck. Steps:
   5. the detector + pump static offset at the middle of the compliance (meas.pump.detector_settled, started from
      that operating point, each run DET_MAX_CYCLES long and read from its measured settle figure on, the largest
      printed as det_settle_cycles; a run that has not settled by its end fails the bench), with the PFD's up/dn
-     overlap there (its reset time) and the charge per second of error
+     overlap there (its reset time) and the charge per second of error; then the offset at OFFSET_QUARTERS of
+     the compliance besides (meas.pump.detector_offsets: one run at zero shift a point, read from its own settle
+     figure, over the gain of the middle) -> Params.offset_vctl_v / offset_s_table, the offset's dependence on
+     vctl, which the lock points, the loop constant (d offset / d vctl) and the cycle plant take
   6. the line's delay, every band, at VCTL_POINTS points spanning the compliance and vmid, each band at the period
      of the rate it serves (meas.linesweep.line_delay_table, period "auto"), rbias's outputs clamped at their
      operating point for the run's first LINE_CLAMP_PERIODS periods, the first point read at least LINE_FIRST_MIN
@@ -160,6 +163,12 @@ COMPLIANCE_FIRST_TOP_V = 0.57
 COMPLIANCE_FINE_V = 0.02
 COMPLIANCE_PASSES = 12      # compliance(): decks of the search after its first deck, at most
 OFFSET_SHIFTS_S = (-5e-12, 0.0, 5e-12)
+# The offset's dependence on vctl: besides the middle of the compliance, at these shares of it (from its low end).
+# The transistors' static error moves with vctl (at ss_0p665v_100c, code 8, the detector's offset from +0.37 ps at
+# 0.23 V to -0.58 ps at 0.35 V, -7.9 ps/V), which a single offset leaves out: at the step bench's lock point there
+# it moves the response's end by some 0.4 ps of a 10 ps step, and its 10 % crossing by a quarter of a loop time
+# constant (the note 'Step bench: the loop factors and the step read the servos coming up from 0 V').
+OFFSET_QUARTERS = (0.25, 0.75)
 # The detector's runs (meas.pump.detector_settled) start from the pump's operating point (pump_currents_mid) and
 # last DET_MAX_CYCLES cycles each; each is read from its settle figure on (meas.pump.settle_cycle: the first cycle
 # from which every mean of DET_SETTLE_BLOCK cycles lies within DET_SETTLE_TOL_S of phase error, times the runs'
@@ -276,7 +285,7 @@ def measure(folder, bands=None, codes=None, supply=True):
     detector at the middle one. supply: whether to measure the supply sensitivity (False: Params' supply fields
     stay empty). The defaults are the model bench's; a subset is for another bench that needs one lock point."""
     from meas.linesweep import bias_operating_point, line_delay_table
-    from meas.pump import detector_settled, pump_currents
+    from meas.pump import detector_offsets, detector_settled, pump_currents
     from meas.spice import env_path
     from model.measure import c1_from_netlist, preset
 
@@ -333,6 +342,17 @@ def measure(folder, bands=None, codes=None, supply=True):
                        f"means)")
     src["det_settle_cycles"] = str(det["settle_cycles"])
     offset_mid = det["offset_s"]
+    off_pts = [round(lo + f * (hi - lo), 4) for f in OFFSET_QUARTERS]
+    offs = detector_offsets(folder, off_pts, off_code, PERIOD_S, cur["state"], det["charge_per_s"], DET_MAX_CYCLES,
+                            DET_SETTLE_BLOCK, DET_SETTLE_HOLD, DET_SETTLE_TOL_S, tstep_s=DET_STEP_S)
+    table_off = sorted(zip(off_pts + [mid], offs["offset_s"] + [offset_mid]))
+    offset_v, offset_tab = [v for v, _ in table_off], [o for _, o in table_off]
+    say("detector offset against vctl (zero shift, settled at cycle "
+        + ", ".join(str(c) for c in offs["settle_cycles"]) + "): "
+        + ", ".join(f"{o * 1e12:+.3f} ps at {v:.3f} V" for v, o in table_off) + f" ({clock() - t0:.0f} s)")
+    src["offset_table"] = (f"the offset at {', '.join(f'{v:.3f}' for v in off_pts)} V besides the middle: one run at "
+                           f"zero shift each from the same operating point, read from its own settle figure, over "
+                           f"the middle's charge per second of error")
 
     # the table spans the compliance and vmid (where the band search holds vctl), whichever reaches farther
     u_lo, u_hi = min(a for a, _ in comp.values()), max(b for _, b in comp.values())
@@ -385,6 +405,7 @@ def measure(folder, bands=None, codes=None, supply=True):
     params = Params(
         corner=corner, vdd=vdd, temp=temp, cscale=cscale, c1_f=c1, vctl_v=vctl, delay_s=delay,
         vctl_lo_v=lo, vctl_hi_v=hi, vmid_v=pre["vmid_v"], icp_a=icp, offset_s=offset_mid,
+        offset_vctl_v=offset_v, offset_s_table=offset_tab,
         kpd_c_per_s=det["charge_per_s"], kpd_code=off_code,
         compliance_v={str(c): list(r) for c, r in comp.items()}, preset_tau_s=pre["preset_tau_s"],
         pfd_reset_s=det["overlap_s"], source=src,

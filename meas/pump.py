@@ -755,6 +755,44 @@ def detector_settled(folder, vctl, code, period_s, shifts_s, ic, max_cycles, blo
             "spread_s": spread, "max_cycles": int(max_cycles)}
 
 
+def detector_offsets(folder, vctl_points, code, period_s, ic, gain_c_per_s, max_cycles, block, hold, tol_s,
+                     tstep_s=TSTEP_S, header=None, netlist=None, name="detector_off"):
+    """The detector's offset at further vctl points, one run at zero shift a point (detector_body from the start
+    state ic, per-cycle charges, max_cycles long), each read from its own settle figure (settle_cycle with block,
+    hold and the tolerance tol_s of phase error times gain_c_per_s) and taken as offset = -q / gain_c_per_s, q the
+    settled charge a cycle: the gain is the one that detector_settled measured at its own point, so a point's
+    offset is exact where the charge at zero shift is zero and errs by the gain's change where it is not.
+    Returns {"vctl": [V], "offset_s": [s], "charge_c": [C a cycle], "settle_cycles": [n]}. MeasError where the gain
+    is not positive or a run prints no charge; SettleUndecided where a run has not settled by its last cycle."""
+    pts = _check_vctl(vctl_points)
+    if not (np.isfinite(gain_c_per_s) and gain_c_per_s > 0):
+        raise MeasError(f"detector offsets: the gain {gain_c_per_s!r} C/s is not positive")
+    if int(max_cycles) < hold:
+        raise MeasError(f"detector offsets: {max_cycles} cycles, fewer than the {hold} that the settle rule holds "
+                        "over")
+    out = {"vctl": pts, "offset_s": [], "charge_c": [], "settle_cycles": []}
+    for j, v in enumerate(pts):
+        run = f"{name}_c{int(code)}_v{j}"
+        body = detector_body(v, code, 0.0, period_s=period_s, settle_cycles=0, meas_cycles=int(max_cycles),
+                             overlap=False, ic=ic, per_cycle=True, tstep_s=tstep_s)
+        vals, _ = run_deck(run, body, folder=folder, need=("qcyc",), header=header, netlist=netlist)
+        try:
+            q = [float(vals[f"q_{k}"]) for k in range(int(max_cycles))]
+        except KeyError as exc:
+            raise MeasError(f"detector {run}: no charge printed for cycle {exc}") from None
+        try:
+            n = settle_cycle(q, float(tol_s) * gain_c_per_s, block, hold)
+        except SettleUndecided as exc:
+            raise SettleUndecided(exc.spread, exc.n, f"detector at {v:.3f} V, zero shift: its charge a cycle still "
+                                  f"moves by {exc.spread / gain_c_per_s * 1e12:.3f} ps of error over its last {hold} "
+                                  f"of {exc.n} cycles: not settled, the offset there is undecided") from None
+        qs = settled_mean(q, n, block)
+        out["charge_c"].append(qs)
+        out["offset_s"].append(-qs / gain_c_per_s)
+        out["settle_cycles"].append(n)
+    return out
+
+
 # ---- the loop's other two factors at a lock point: line gain K_DL and the load on vctl ----
 
 LG_SETTLE_S = 5e-9      # first plateau (the macro's start from uic: bias, line, pump's own loops)

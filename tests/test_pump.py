@@ -1,5 +1,6 @@
 """Tests of meas/pump.py: the arithmetic of the pump's block measurements on synthetic tables with known answers,
 and the completeness of its deck text (no kit needed)."""
+import math
 import os
 
 import numpy as np
@@ -726,3 +727,60 @@ def test_parked_lines_park_both_halves_and_hold_vctl():
     for card in ("vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vc vctl 0 0.312700",
                  "vi3 icp3 0 {vdd*1}", "vi0 icp0 0 {vdd*0}"):
         assert card in text
+
+
+def _fake_offsets(monkeypatch, gain, offset_of, lag=0.2, tau=4.0, ring_s=0.0):
+    """meas.pump.run_deck faked for detector_offsets: each run at zero shift gives a charge a cycle of
+    -gain offset_of(vctl) (1 - lag exp(-k / tau)), plus an undamped ring of gain x ring_s."""
+    import re
+
+    import meas.pump as mp
+    names = []
+
+    def fake(name, body, folder=None, need=(), header=None, netlist=None):
+        names.append(name)
+        v = float(re.search(r"vctl = ([0-9.]+) V", body).group(1))
+        s = float(re.search(r"fb shifted by ([-+0-9.]+) ps", body).group(1)) * 1e-12
+        n = len(re.findall(r"^meas tran qk ", body, re.M))
+        k = np.arange(n)
+        q = gain * (s - offset_of(v)) * (1 - lag * np.exp(-k / tau)) + gain * ring_s * np.cos(2 * np.pi * k / 40)
+        vals = {f"q_{j}": float(x) for j, x in enumerate(q)}
+        vals.update(qcyc=float(np.mean(q)), deck_done=1.0)
+        return vals, ""
+    monkeypatch.setattr(mp, "run_deck", fake)
+    return names
+
+
+def test_detector_offsets_known_answer_and_order(monkeypatch, tmp_path):
+    """Two points whose offsets differ (+0.4 and -0.6 ps, so that a swapped point or sign shows), each from one run at
+    zero shift over the given gain; twice the gain read as the gain halves the offsets (a factor of two is seen)."""
+    from meas.pump import detector_offsets
+    off = {0.21: 0.4e-12, 0.37: -0.6e-12}
+    names = _fake_offsets(monkeypatch, 88e-6, lambda v: off[round(v, 3)])
+    r = detector_offsets(str(tmp_path), [0.21, 0.37], 8, 250e-12, {"xcp.dum": 0.3}, 88e-6, 72, 8, 16, 0.2e-12)
+    assert names == ["detector_off_c8_v0", "detector_off_c8_v1"]
+    assert r["vctl"] == [0.21, 0.37]
+    assert r["offset_s"][0] == pytest.approx(0.4e-12, abs=0.02e-12)
+    assert r["offset_s"][1] == pytest.approx(-0.6e-12, abs=0.02e-12)
+    assert all(0 <= n < 72 for n in r["settle_cycles"])
+    r2 = detector_offsets(str(tmp_path), [0.37, 0.21], 8, 250e-12, None, 2 * 88e-6, 72, 8, 16, 0.2e-12)
+    assert r2["offset_s"][0] == pytest.approx(-0.3e-12, abs=0.02e-12)
+    assert r2["offset_s"][1] == pytest.approx(0.2e-12, abs=0.02e-12)
+
+
+def test_detector_offsets_unsettled_or_garbled_fail(monkeypatch, tmp_path):
+    from meas.pump import SettleUndecided, detector_offsets
+    _fake_offsets(monkeypatch, 88e-6, lambda v: 0.0, ring_s=1e-12)
+    with pytest.raises(SettleUndecided, match=r"0\.210 V.*undecided"):
+        detector_offsets(str(tmp_path), [0.21], 8, 250e-12, None, 88e-6, 72, 8, 16, 0.2e-12)
+    _fake_offsets(monkeypatch, 88e-6, lambda v: 0.0)
+    for gain in (0.0, -88e-6, math.nan):
+        with pytest.raises(MeasError, match="not positive"):
+            detector_offsets(str(tmp_path), [0.21], 8, 250e-12, None, gain, 72, 8, 16, 0.2e-12)
+    with pytest.raises(MeasError, match="fewer than"):
+        detector_offsets(str(tmp_path), [0.21], 8, 250e-12, None, 88e-6, 12, 8, 16, 0.2e-12)
+    import meas.pump as mp
+    monkeypatch.setattr(mp, "run_deck", lambda name, body, folder=None, need=(), header=None, netlist=None:
+                        ({"qcyc": 0.0, "q_0": 1e-16}, ""))
+    with pytest.raises(MeasError, match="no charge printed"):
+        detector_offsets(str(tmp_path), [0.21], 8, 250e-12, None, 88e-6, 72, 8, 16, 0.2e-12)
