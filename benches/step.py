@@ -51,7 +51,9 @@ time. Steps:
      reference input tied to it as in patap, the PFD's reference pref driven from its own source, delayed as the
      alignment found, through 100 ohm, a kit buffer and an IP phase_buf loaded like phb0, vctl preset by .ic
      (preset_ic: the model's lock vctl, moved by the shortfall that the factor deck showed at the release over
-     C1 / C_vctl), the pump released after start-up at N_RELEASE cycles, once the line gives regular edges at
+     C1 / C_vctl), the pump's own nets by .ic at its parked operating point at the lock vctl and code
+     (meas.pump.parked_levels on the pump and the bias alone, start_op.sp; the alignment and loop-factor decks
+     start the same way), the pump released after start-up at N_RELEASE cycles, once the line gives regular edges at
      every corner): the twin, with no step, and the reference stepped by +10 ps (up) and by -10 ps (dn) N_SETTLE
      cycles after the release. The three decks are one deck
      but for the reference's edges from the step on, at the same time step, so up to the step they are one

@@ -17,7 +17,10 @@ source's edge times: nothing ideal sits inside the IP or between it and the PFD'
 stage xin lies inside the loop here (the clock reaches fb through it, pref does not), so the line's gain in these
 decks is that of nine stages on vctl, xin's and the line's eight, where patap's is the eight's; the factor deck
 measures it. The pump is released (cp_en) at t_release, after the circuit has come up from the run's start (uic)
-with vctl held on the filter at its preset. The decks of one set differ only in the reference's PWL points from
+with vctl held on the filter at its preset and, where the deck is given them (pump_ic, deck_ic), the pump's own
+nets at their levels: the pump's parked operating point at the preset, where its servos stand once it has run
+parked (from 0 V, A1's output needs some 30 cycles to come up, and the loop-factor deck's first plateau and the
+step read that start: doc/failures/step-servos-from-zero-volts.md). The decks of one set differ only in the reference's PWL points from
 the step on, so up to the step they are one simulation (the same time points).
 
 The measurement, per cycle k (one fb edge paired with its nearest pref edge, meas.loop.phase_errors):
