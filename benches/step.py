@@ -403,8 +403,9 @@ def params_at_factors(params, band, icp, v_lock, fac):
     loop_factors): the band's delay table scaled about D(v_lock) so that its slope there is the macro's K_DL (the
     table's shape over the step's excursion kept), the detector's charge per second of error the macro's K_PD at
     the code (kpd_code = icp), and the line's capacitance table shifted so that C1 plus it is the macro's C at
-    v_lock. The lock point stays where it was (D(v_lock) is unchanged). MeasError where the shift would leave a
-    line capacitance that is not positive."""
+    v_lock, and the offset at v_lock alone (the macro's K_PD holds the offset's move with vctl). The lock point
+    stays where it was (D(v_lock) is unchanged). MeasError where the shift would leave a line capacitance that is
+    not positive."""
     import copy
     d = copy.deepcopy(params.to_dict())
     d0 = params.delay(band, v_lock)
@@ -412,6 +413,10 @@ def params_at_factors(params, band, icp, v_lock, fac):
     d["delay_s"][band] = [d0 + (x - d0) * ratio for x in params.delay_s[band]]
     d["kpd_c_per_s"] = fac["kpd_c_per_s"]
     d["kpd_code"] = int(icp)
+    # the macro's K_PD is the change of the pump's charge between plateaus at two vctl, per second of the change of
+    # the error: the offset's move with vctl is in it, so the set keeps the offset at the lock point alone
+    d["offset_s"] = params.offset(v_lock)
+    d["offset_vctl_v"] = d["offset_s_table"] = None
     shift = fac["c_f"] - params.c_vctl(v_lock)
     if params.c_line_f_table is None:
         d["c_line_vctl_v"] = [float(v_lock)]

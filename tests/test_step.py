@@ -883,3 +883,20 @@ def test_deck_ic_carries_the_pump_levels_and_refuses_a_non_voltage():
     for bad in (math.nan, 3.0, "0.3"):
         with pytest.raises(MeasError, match="not a voltage"):
             deck_ic(StepDeck(band=5, icp=9, vctl0=0.31, step_s=0.0, pump_ic={"oa": bad}))
+
+
+def test_params_at_factors_keeps_the_offset_at_the_lock_point_alone():
+    """Where the block measurements hold an offset table, the macro's K_PD already holds its slope: the set on the
+    macro's factors keeps the offset at the lock point alone, so its K is the factors' K_PD K_DL / C."""
+    from model.loop import loop_k
+    from model.params import Params
+    b = _bench()
+    p = Params.load(os.path.join(ROOT, "tests", "cases", "params_tt_0p70v_25c.json"))
+    d = p.to_dict()
+    d.update(offset_vctl_v=[0.2, 0.3, 0.4], offset_s_table=[0.4e-12, 0.0, -0.5e-12])
+    p = Params(**d)
+    band, code, v = 5, 6, 0.27
+    fac = {"kdl_s_per_v": 1.2 * p.kdl(band, v), "kpd_c_per_s": 70e-6, "c_f": 320e-15, "k": None}
+    q = b.params_at_factors(p, band, code, v, fac)
+    assert q.offset_vctl_v is None and q.offset_s == pytest.approx(p.offset(v), abs=1e-18)
+    assert loop_k(q, band, v, code) == pytest.approx(70e-6 * fac["kdl_s_per_v"] / 320e-15, rel=1e-6)
