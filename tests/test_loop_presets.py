@@ -131,7 +131,8 @@ def test_deck_presets_are_the_tools(corner, cwire, folder):
 def test_doubled_load_moves_the_lock_point():
     """Known answers at 0.3 fF: the slower line moves the search from band 3 to band 2 at ss 0 C, and at tt keeps
     band 6 with its lock point higher on the fine tune (0.37 -> 0.43 V in the model), on the parameter sets of
-    make design-inputs on commit 46f8263 (the servoed pump, A3 with its zero)."""
+    make design-inputs on commit 98418c1 (the servoed pump with A3's zero and the bootstrap follower, the
+    detector's offset table)."""
     got = {}
     for folder in (CASES, os.path.join(CASES, "wire2x")):
         for corner in ("ss_0p665v_0c", "tt_0p70v_25c"):
@@ -290,7 +291,7 @@ def test_ngspice_reads_the_include(tmp_path):
     """ngspice itself evaluates the include's functions to the presets at known corners: tt at 0.15 fF band 6 /
     code 7 from 0.1 V, ss 0 C at 0.15 fF band 3 / code 8, and ss 0 C at 0.3 fF band 2 / code 8 from vdd (0.665 V),
     ss 100 C at 0.3 fF band 2 / code 8 from 0.1 V, ff 0 C at 0.15 fF band 11 (the presets of make design-inputs on
-    commit 46f8263)."""
+    commit 98418c1)."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert _ngspice_value(1.0, 25, 0.15e-15, 0.7, tmp_path) == (6, 7, 0.1)
     assert _ngspice_value(1.2, 0, 0.15e-15, 0.665, tmp_path) == (3, 8, 0.1)
@@ -416,12 +417,12 @@ def test_mismatch_bench_starts_in_the_loop_benchs_band(tmp_path, monkeypatch):
 
 def test_rbias_lock_point_is_the_presets(tmp_path):
     """benches/rbias.py's lock point: the preset band and the model's lock vctl (ff 100 C band 9 at 0.377 V in the presets
-    of make design-inputs on 46f8263, no longer the typed band 10 at 0.50 V); an unknown corner fails."""
+    of make design-inputs on 98418c1, no longer the typed band 10 at 0.50 V); an unknown corner fails."""
     bench = _load_bench("rbias")
     band, vctl = bench.lock_point("ff_0p735v_100c", _header(tmp_path, 0.8, 100, 1.5e-16))
     assert band == 9 and vctl == pytest.approx(0.3767, abs=1e-3)
     band, vctl = bench.lock_point("tt_0p70v_25c", _header(tmp_path, 1.0, 25, 3e-16))
-    assert band == 6 and vctl == pytest.approx(0.4340, abs=1e-3)
+    assert band == 6 and vctl == pytest.approx(0.4364, abs=1e-3)
     with pytest.raises(bench.MeasError, match="give --band and --vctl"):
         bench.lock_point("nokit_corner", _header(tmp_path, 1.0, 25, 1.5e-16))
 

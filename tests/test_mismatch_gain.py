@@ -222,11 +222,13 @@ def figures(out):
 
 def expected_loop(factor, vctl):
     """(K_PD fC/ps, K, f_3dB MHz) of a synthetic seed whose pump has `factor` times the synthetic gain G, at its
-    balance vctl: its line falls 100 ps per V, C_vctl is the typical parameter set's there."""
+    balance vctl: its line falls 100 ps per V, to which the typical parameter set's offset slope there adds (the
+    detector's offset against vctl, model.loop.offset_slope), C_vctl is the typical parameter set's there."""
+    from model.loop import offset_slope
     p = Params.load(os.path.join(ROOT, PARAMS_TT))
     c_f = p.c1_f + float(np.interp(vctl, p.c_line_vctl_v, p.c_line_f_table))
     kpd = factor * G / PS
-    k = kpd * 100 * PS / c_f
+    k = kpd * (100 * PS + offset_slope(p, vctl)) / c_f
     return kpd / FC_PER_PS, k, bandwidth_closed_form(k, T) / 1e6
 
 
@@ -252,7 +254,11 @@ def test_bench_gain_and_bandwidth_known_answer_in_either_order(monkeypatch, tmp_
     assert float(fig[f"k_seed{lo}"]) == pytest.approx(k_h, rel=1e-3) and float(fig["k_seed11"]) == \
         pytest.approx(k_1, rel=1e-3)
     assert float(fig["kpd_seed11_fc_per_ps"]) == pytest.approx(0.065, rel=1e-4)
-    assert float(fig["k_nominal"]) == pytest.approx(k_1, rel=2e-3) and fig["kdl_curve_ps_per_v"] == "100.00"
+    # the loop's line gain: the curve's 100 ps/V plus the typical set's offset slope at the balance
+    from model.loop import offset_slope
+    g_ps = 100 + offset_slope(Params.load(os.path.join(ROOT, PARAMS_TT)), v) * 1e12
+    assert float(fig["k_nominal"]) == pytest.approx(k_1, rel=2e-3) and float(fig["kdl_curve_ps_per_v"]) == \
+        pytest.approx(g_ps, abs=0.006)
     # each seed's gain pair ran at its balance, fb 2 ps before and after
     assert all((f"seed{s}_gain", "pump") in made for s in (11, 23, 37)) and ("nominal_gain", "pump") in made
     assert "the line's gain from the bench's own curve" in err
