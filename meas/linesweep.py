@@ -424,6 +424,31 @@ def _fill_ends(vctl, pts):
     return out
 
 
+def _shape_fill(delay, stage, filled, bands):
+    """The filled bands' inner points (filled: {band: [vctl indices]}) again, on the shape of the nearest band of the
+    table that was run at every point (of two as near, the next band code, the slower one): the band's own two ends,
+    with the inner delays set where the reference band's delays lie between its own two ends (the same share of the
+    way at each vctl), each stage's delay alike. A band's chord lies on the wrong side of a bowed curve, by some ps
+    mid-range (ff_0p735v_0c band 3: 148.3 ps at vmid against the measured band 4's 147.7), so the table's delay at
+    vmid did not rise with the band code. delay, stage: line_delay_table's lists, changed in place; a filled band
+    with no band run at every point, or a reference band whose ends are equal, keeps its chord."""
+    full = [i for i, b in enumerate(bands) if b not in filled]
+    for i, b in enumerate(bands):
+        if b not in filled or not full:
+            continue
+        r = min(full, key=lambda j: (abs(j - i), j < i))
+        d_r = np.asarray(delay[r], dtype=float)
+        span_r = d_r[-1] - d_r[0]
+        if span_r == 0:
+            continue
+        w = (d_r - d_r[0]) / span_r
+        d0, d1 = delay[i][0], delay[i][-1]
+        s0, s1 = np.asarray(stage[i][0], dtype=float), np.asarray(stage[i][-1], dtype=float)
+        for k in filled[b]:
+            delay[i][k] = float(d0 + w[k] * (d1 - d0))
+            stage[i][k] = (s0 + w[k] * (s1 - s0)).tolist()
+
+
 def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
                      per_deck=None, header=None, netlist=None, vdd=None, sparse_outside=None, meas=MEAS,
                      capacitance=False, settle_first=SETTLE_FIRST, settle=SETTLE, clamp=None,
@@ -445,7 +470,8 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
     sparse_outside = (t_lo, t_hi), s: a band whose delay, predicted from the band run before it (_predicted_range),
     stays more than SPARSE_GUESS_MARGIN away from t_lo .. t_hi is run at the first and last vctl value only; where
     those two reach within SPARSE_MARGIN of t_lo .. t_hi it is run again at every value, else its other points are
-    filled by linear interpolation in vctl, and "filled" ({band: [vctl indices]}) names them. guess_margin: the
+    filled on the shape of the nearest band run at every value (_shape_fill; linearly in vctl where there is none),
+    and "filled" ({band: [vctl indices]}) names them. guess_margin: the
     margin of that prediction where it is scaled from two bands (_scaled; default SPARSE_GUESS_MARGIN, which an
     unscaled prediction always gets): a tighter one runs a band that locks no rate at its ends only, and costs a
     second run of a band whose ends come within SPARSE_MARGIN after all (the figures are the same). For a model whose
@@ -555,6 +581,8 @@ def line_delay_table(folder, bands, vctl, period_s=250e-12, name="linesweep",
             periods[g + c] = per
             drift[g + c] = dr
             settled[g + c] = counts[0]
+    if filled:
+        _shape_fill(delay, stage, filled, bands)
     return {"bands": bands, "vctl": vctl, "delay_s": delay, "stage_s": stage, "period_s": periods,
             "periods": meas, "edge_spread_s": jitter,
             "bias_v": bias, "c_vctl": cline, "filled": filled,

@@ -889,3 +889,36 @@ def test_guess_margin_out_of_range_fails(monkeypatch, margin):
     with pytest.raises(MeasError, match="guess_margin"):
         line_delay_table("f", [0], [0.1, 0.3, 0.5], 250e-12, vdd=0.7, sparse_outside=(208e-12, 312.5e-12),
                          guess_margin=margin)
+
+
+def test_shape_fill_follows_the_nearest_full_band():
+    """A band run at its two ends only takes the shape of the nearest band run at every point (of two as near, the
+    next band code): a bowed reference (band 4, measured) puts the filled band 3's inner points on the same bow, so
+    that the delay at each vctl rises with the band code where the chord did not; with no full band, or a reference
+    whose ends are equal, the chord stays."""
+    from meas.linesweep import _shape_fill
+    ps = 1e-12
+    # ff 0.735 V 0 C's bands 3 (ends only, chord inside) and 4 (every point), 0.13 .. 0.59 V
+    d3 = [192.2 * ps, 176.0 * ps, 159.8 * ps, 143.5 * ps, 127.3 * ps]
+    d4 = [200.1 * ps, 181.2 * ps, 160.9 * ps, 143.0 * ps, 131.2 * ps]
+    delay = [list(d3), list(d4)]
+    stage = [[[x / 8] * 8 for x in d3], [[x / 8] * 8 for x in d4]]
+    _shape_fill(delay, stage, {3: [1, 2, 3]}, [3, 4])
+    assert delay[1] == d4 and delay[0][0] == d3[0] and delay[0][-1] == d3[-1]
+    w = [(x - d4[0]) / (d4[-1] - d4[0]) for x in d4]
+    for k in (1, 2, 3):
+        assert delay[0][k] == pytest.approx(d3[0] + w[k] * (d3[-1] - d3[0]))
+        assert sum(stage[0][k]) == pytest.approx(delay[0][k])
+        assert delay[0][k] < delay[1][k]                 # the chord had 143.5 ps above band 4's 143.0 at 0.475 V
+    # two as near (bands 2 and 4 run whole, 3 filled): band 4's shape, not band 2's
+    d2 = [180.0 * ps, 150.0 * ps, 140.0 * ps, 135.0 * ps, 130.0 * ps]
+    delay = [list(d2), list(d3), list(d4)]
+    stage = [[[0.0] * 8] * 5 for _ in range(3)]
+    _shape_fill(delay, stage, {3: [1, 2, 3]}, [2, 3, 4])
+    assert delay[1][2] == pytest.approx(d3[0] + w[2] * (d3[-1] - d3[0]))
+    # nothing run whole, or a flat reference: the chord stays
+    for ref in (None, [150.0 * ps] * 5):
+        delay = [list(d3)] + ([list(ref)] if ref else [])
+        stage = [[[0.0] * 8] * 5 for _ in delay]
+        _shape_fill(delay, stage, {3: [1, 2, 3], **({} if ref else {})}, [3, 4][:len(delay)])
+        assert delay[0] == d3

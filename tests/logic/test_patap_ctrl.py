@@ -1195,11 +1195,13 @@ async def case_zero_pairing(rig, case, res, table):
     new_plant(rig, case, f, params.vmid_v)
     await set_rate_code(rig)
     arrived = await forced_start(rig, band)
+    # from the release on, the detector pairs the line's edge with the edge that launched it (n = 0): set before the
+    # release, while the pump is off and vctl held at vmid, so that no cycle of the release pumps on the normal
+    # pairing (a clk of it, set after, moved D past T - t_reset on the tt set of make design-inputs on 98418c1, 3 ps
+    # inside it at vmid); with D short of T - t_reset the pairing holds (model.plant)
+    rig.plant.pairing = 0
     await rig.until(lambda: rig.outs[2] == 1 and rig.clk > arrived, 256, "release on the forced band")
     rel = rig.clk
-    # from the release on, the detector pairs the line's edge with the edge that launched it (n = 0); with D
-    # short of T - t_reset the pairing holds (model.plant)
-    rig.plant.pairing = 0
     await rig.steps(4)
     need(rig.plant.pairing == 0, f"the zero-period pairing did not hold (n = {rig.plant.pairing})")
     await rig.until(lambda: rig.outs[2] == 0 or rig.st()["locked"] == 1, N_ACQ + rig.status_bound_clk() + 8,
