@@ -117,30 +117,28 @@ the README's table).
 What stands in `signoff/pending`, one line a key (the reasons in full there and in the datasheet); the figures are
 those of the runs that each line names:
 
-- spec:model_agreement: model and transistors differ on the 10 ps step by more than 20 % at three corners in CI's
-  run of 2960947 (56.0 % at ss 0 C, 29.6 % at ff 0 C, 41.3 % at ff 100 C; met at tt, 17.0 %, and ss 100 C, 11.1 %;
-  41.2 to 89.0 % at four corners before A3's zero): A1 still rings after a move of vctl, a second pole that the
-  model's first-order loop leaves out; four attempts recorded.
+- spec:model_agreement: judged on the model of the bandwidth rows (the block measurements) since attempt 5, and
+  missed at ff 0.735 V 100 C only (26.8 %; met at tt 7.5 %, ss 100 C 17.8 %, ss 0 C 8.7 %, ff 0 C 13.6 %): there the
+  transistors' static error against vctl does not follow the detector block's three-point offset table, and the
+  pump's lag after a change of the error is not in the model; five attempts recorded.
 - spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
   inverters and of the line's single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 17.5 to 52.3 ps against 5 ps under mismatch in CI's run of 2960947, every
-  seed decided; A1's offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left, and
-  seed 199 at ff 0 C is a range failure (its detector gain a ninth of the nominal's); seven attempts recorded.
-- spec:servo_phase_margin: A1, the pump's match servo, has 20.0 to 29.7 deg of phase margin nominal and down to
-  10.2 deg under mismatch (ff 0 C) in CI's run of 2960947, against 45 deg; A3 meets it since its zero (49.8 deg or
-  more). A zero on A1 met the row but broke the pump's measured compliance; three attempts recorded.
-- spec:servo_gain_margin: A1's gain margin falls to 7.3 dB under mismatch at ff 0 C (10 dB asked); the same cause.
-- spec:servo_seeds_decided: the servo bench cannot read A1's margins at one mismatch seed at ss 0 C (a loop gain
-  above 0 dB at the sweep's top, from an operating point that needed the shunts); counted as undecided.
+- spec:static_phase_error_mismatch: 17.4 to 52.7 ps against 5 ps under mismatch, every seed decided; A1's
+  offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left, and seed 199 at ff 0 C
+  is a range failure (its detector gain a ninth of the nominal's); seven attempts recorded.
+- spec:servo_phase_margin: A1, the pump's match servo, has 35.4 to 55.9 deg of phase margin nominal and down to
+  23.0 deg under mismatch (ff 0 C), against 45 deg (met at ss 100 C, 46.7 deg); the bootstrap follower raised it
+  from 20.0 to 29.7 and 10.2; its crossover spreads fourfold over the corners; A3 meets it (51.3 deg or more);
+  three attempts recorded.
+- spec:servo_gain_margin: A1's gain margin falls to 8.6 dB under mismatch at ff 0 C (10 dB asked); the same cause.
 - spec:servo_seeds_in_range: under two of the mismatch seeds a servo sits at a rail of its output (its trim does
   not span the reference chain's spread).
-- spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 1.8 to 12.2 MHz
-  over the corners (CI's run of 2960947), against 15 MHz: the pump's current spreads under mismatch through single
-  leg devices.
-- spec:bandwidth_high_mismatch: at the seed of greatest gain 47.3 to 78.8 MHz, against 45 MHz; the same cause.
-- faults:cp_trim_bits_swapped: the trim-bits fault is no longer caught: the patched pump leaves the model bench
-  without a figure at three corners (its detector does not settle at the fast corners, a compliance deck's
-  operating point fails at ss 0 C), though bandwidth_low falls under 15 MHz at the other two.
+- spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 2.0 to 11.4 MHz
+  over the corners, against 15 MHz: the pump's current spreads under mismatch through single leg devices.
+- spec:bandwidth_high_mismatch: at the seed of greatest gain 46.7 to 78.7 MHz, against 45 MHz; the same cause.
+- faults:cp_trim_bits_swapped: the trim-bits fault is not caught: the patched pump leaves the model bench without
+  a figure at both fast corners (its detector does not settle within 72 cycles), though bandwidth_low falls under
+  15 MHz at the other three.
 - doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
   failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
 - bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (277.0 in CI's run of
@@ -154,8 +152,11 @@ those of the runs that each line names:
   measured.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
-- servo_settling: after a move of vctl the servos' extra charge takes 12 to 38 cycles to settle and reaches 0.75 to
-  1.49 times the loop's own restoring charge (A1's integrator).
+- servo_settling: after a move of vctl the pump now settles within 0 to 3 cycles (the bootstrap follower); after a
+  change of the phase error A1 still returns the error's share of dum's charge over 1 to 8 cycles, a lag that the
+  model leaves out.
+- pump_servo_windup: with the pump off (cp_en low, through the band search) A1's loop is open, so on release the
+  legs start away from their match; the real sequence's release was not simulated on transistors.
 - step_settle_figure: the step bench reads the pump after fixed counts; a measured wait was built and withdrawn,
   since A1's ring outlasted 128 cycles at ss 0 C.
 - attempts_in_cells: recorded pfd and pump attempts 1 .. 3 are block runs that never reached the cells, attempt 4

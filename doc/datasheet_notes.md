@@ -3,14 +3,16 @@
 
 The doubled-load report doc/wire2x.md is generated from CI's run of 3dc75ed and the doubled run of the same commit (make wire2x on 3dc75ed, every bench in it).
 
-Missed, and on `signoff/pending` with their reasons: model_agreement at four corners (41.2 to 89.0 %, every figure
-decided, met at tt with 18.8 %: the servoed pump's balance settles over some cycles after a move of vctl, and the
-transistors' static error moves with vctl, both of which the model's first-order loop and one detector offset leave
-out; three attempts recorded), tap_spacing at every corner (three attempts recorded), static_phase_error_mismatch
-at every corner (18.2 to 50.0 ps, every seed decided: attempt 6, the servoed pump without a follower, in the cells;
-53.8 to 65.5 ps with the follower pump before; A1's offset, carried into vctl by the switch nodes at each turn-on,
-sets most of what is left, doc/pump-slope.md; six attempts recorded). The project's row model_agreement_decided
-fails where model_agreement's figure is a lower bound; it is met at every corner now.
+Missed, and on `signoff/pending` with their reasons: model_agreement at ff 0.735 V 100 C (26.8 %; met at the other
+four corners, 7.5 to 17.8 %, every figure decided), judged since attempt 5 on the model of the bandwidth rows, the
+block measurements themselves (before, on a model re-fitted to the macro's own factors); the transistors' static
+error against vctl at ff 100 C does not follow the detector block's offset table, and the pump's lag after a change
+of the error is not in the model (five attempts recorded); tap_spacing at every corner (three attempts recorded),
+static_phase_error_mismatch at every corner (17.4 to 52.7 ps, every seed decided; A1's offset, carried into vctl by
+the switch nodes at each turn-on, sets most of what is left, doc/pump-slope.md; seven attempts recorded). The
+project's row model_agreement_decided fails where model_agreement's figure is a lower bound; it is met at every
+corner now. The project's rows bandwidth_step_low and bandwidth_step_high judge the loop's bandwidth on transistors
+at the step bench's point (the first-order equivalent of each sign's step response): 26.0 to 41.0 MHz.
 
 The row supply_ripple_jitter is met on the model at every corner (1.11 to 2.44 ps). The transistor ripple runs that
 tested the model's formula were of the follower pump (doc/ripple.md): they confirmed it within 10 % at tt and
@@ -132,15 +134,18 @@ are not met (signoff/pending, bench_cost and ci_time).
   static_phase_error, not by the lock test.
 - tuning: every band at the two ends of the pump's compliance (a clamped start, a drift check on each reading).
 - model: the blocks on transistors (the pump's compliance at every code of the trim table, found by a search for
-  each code's edges to 20 mV, the currents, the detector's offset and gain, the line's delay table from a clamped
+  each code's edges to 20 mV, the currents, the detector's offset and gain at the compliance's middle and its offset at a quarter and three quarters of it, the line's delay table from a clamped
   start, the line's capacitance on vctl, the supply sensitivity from 14-period stepped runs), then the model's
   bandwidth, ripple jitter and cold start.
 - step: the model against the whole transistor loop on a 10 ps step of the reference; in patap the PFD's reference
   is the line's own buffered input tap, so the bench drives patap_top's pref itself (a stepped source through
   100 ohm, a kit buffer and an IP phase_buf loaded like phb0, its delay set by a short deck so that pref meets phb0
   at the lock point), the line's clock unstepped; each sign's response is its stepped run less a twin run without
-  the step from the same state, and the model's loop constant comes from the loop's factors measured in the macro
-  at the lock point (with the input stage inside the loop there). Each stepped run lasts until the model's response to its
+  the step from the same state; every deck starts the pump's own nets at its parked operating point (the pump and
+  the bias alone at the lock vctl). The model is the block measurements' own (the bandwidth rows' and the trim
+  table's), with the line's gain of the decks' nine stages (the input stage lies inside their loop); the model on
+  the loop's factors measured in the macro at the lock point is printed beside it, with the bandwidths at the block
+  measurements, at the macro's factors and at each sign's transistor response. Each stepped run lasts until the model's response to its
   sign has fallen to 5 % of the step and 3 loop time constants have passed (about 3 / K + 6 cycles after the step,
   K the model's loop constant a cycle), from the loop and never from the row's limit: a sign still above 10 % at its
   run's end gives the lower bound that the end sets, printed as agree_pct with agree_bound = 1 and a comment line;
