@@ -34,12 +34,16 @@ C {code_shown.sym} 2050 -300 0 0 {name=notes only_toplevel=false value="* pfd: s
 *   plus overlap, and the master's recovery) before the next edge.
 * Figures (schematic; the model bench's detector runs, meas/pump.py: pfd + cp behind kit buffers through 100 ohm at
 *   4.0 GHz, pump code 8, vctl held at the corner's point, phase errors -5, 0, +5 ps, each run read from its own
-*   settle figure; `signoff sim signoff/patap.toml model --corner C -j 1` in make design-inputs on commit 46f8263):
+*   settle figure; `signoff sim signoff/patap.toml model --corner C -j 1` in make design-inputs on commit 2aeffb8,
+*   cells/cp with its bootstrap follower):
 *   up/dn overlap at zero error / offset (zero crossing of the net charge) / gain (charge per second of error):
-*   tt 34.6 ps / -0.19 ps / 84.8 uA (vctl 0.33 V); ss 100 C 47.1 / -0.15 / 83.7 (0.30 V); ss 0 C 43.5 / -0.05 /
-*   83.6 (0.31 V); ff 0 C 27.1 / +0.16 / 78.1 (0.35 V); ff 100 C 29.6 / +0.19 / 84.5 (0.34 V). The overlap is the
-*   PFD's own and has not moved since the rates 3.2 and 4.8 GHz were run with an earlier pump (34.6 ps at tt at all
-*   three); the offsets and gains at those rates were not measured on the pump as it stands.
+*   tt 34.6 ps / -0.21 ps / 90.1 uA (vctl 0.33 V); ss 100 C 47.1 / -0.16 / 88.7 (0.30 V); ss 0 C 43.5 / +0.01 /
+*   89.9 (0.31 V); ff 0 C 27.1 / +0.01 / 82.3 (0.36 V); ff 100 C 29.6 / +0.10 / 87.9 (0.34 V). The offset at a
+*   quarter and three quarters of the compliance (zero shift): tt +0.57 / -0.52 ps (0.24 / 0.42 V), ss 100 C
+*   +0.40 / -0.61 (0.225 / 0.375 V), ss 0 C +0.37 / -0.45 (0.23 / 0.39 V), ff 0 C +1.19 / -0.10 (0.265 / 0.455 V),
+*   ff 100 C +0.86 / +0.27 (0.245 / 0.435 V). The overlap is the PFD's own and has not moved since the rates 3.2 and
+*   4.8 GHz were run with an earlier pump (34.6 ps at tt at all three); the offsets and gains at those rates were not
+*   measured on the pump as it stands.
 * Junction areas come from the symbols' per-fin rule (sym/nfet.sym, sym/pfet.sym); the \{cwire\} load on every net stands in for the wiring
 *   and the fringe capacitance that the model cards set to zero.
 * Known weaknesses: the master is cleared through its keeper while the clock is high, which finishes only about

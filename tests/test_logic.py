@@ -528,7 +528,7 @@ def test_load_sampler_thresholds_known_answer(tmp_path):
 def test_committed_thresholds_hold_the_five_corners():
     got = checks.load_sampler_thresholds()
     assert set(got) == {"tt_0p70v_25c", "ss_0p665v_0c", "ss_0p665v_100c", "ff_0p735v_0c", "ff_0p735v_100c"}
-    # tt: 7.13 ps in make design-inputs on 98418c1 (the samplers' thresholds of that chain's loop runs)
+    # tt: 7.13 ps in make design-inputs on 2aeffb8 (the samplers' thresholds of that chain's loop runs)
     assert got["tt_0p70v_25c"]["t8_long_s"] == pytest.approx(7.13e-12, abs=0.01e-12)
     assert [c for c, v in got.items() if v["t4_bound"]] == ["ss_0p665v_100c"]
 

@@ -129,9 +129,9 @@ def test_deck_presets_are_the_tools(corner, cwire, folder):
 
 
 def test_doubled_load_moves_the_lock_point():
-    """Known answers at 0.3 fF: the slower line moves the search from band 3 to band 2 at ss 0 C, and at tt keeps
+    """Known answers at 0.3 fF: the slower line moves the search from band 4 to band 2 at ss 0 C, and at tt keeps
     band 6 with its lock point higher on the fine tune (0.37 -> 0.43 V in the model), on the parameter sets of
-    make design-inputs on commit 98418c1 (the servoed pump with A3's zero and the bootstrap follower, the
+    make design-inputs on commit 2aeffb8 (the servoed pump with A3's zero and the bootstrap follower, the
     detector's offset table)."""
     got = {}
     for folder in (CASES, os.path.join(CASES, "wire2x")):
@@ -139,7 +139,7 @@ def test_doubled_load_moves_the_lock_point():
             got[folder, corner] = presets(Params.load(os.path.join(folder, f"params_{corner}.json")),
                                           load_table(TABLE), 4e9)
     w2 = os.path.join(CASES, "wire2x")
-    assert got[CASES, "ss_0p665v_0c"][0] == 3 and got[w2, "ss_0p665v_0c"][0] == 2
+    assert got[CASES, "ss_0p665v_0c"][0] == 4 and got[w2, "ss_0p665v_0c"][0] == 2
     assert got[CASES, "tt_0p70v_25c"][0] == got[w2, "tt_0p70v_25c"][0] == 6
     assert got[w2, "tt_0p70v_25c"][2] - got[CASES, "tt_0p70v_25c"][2] > 0.04
 
@@ -175,10 +175,10 @@ def test_presets_known_answers_at_doubled_loads():
     """Known answers at 0.3 fF (model, the search's in-window verdict on t8): the band, and the preset that starts
     the run at least 26 ps from lock (the rule's level; the row's 25 ps in the model). At ss 0 C band 2's lock point
     lies at 0.26 V, where 0.1 V starts too near, so the run starts from vdd, above it; elsewhere from 0.1 V, below
-    it. ff 0 C ends on band 10: band 11's delay at vmid lies 2.7 ps over the period, inside the model's aperture of
-    t8, and seed 1 reads it long."""
+    it. ff 0 C ends on band 11, whose delay at vmid lies 2.6 ps over the period, beyond the t8 threshold of the
+    samplers' table (6.50 ps long at ff 0 C)."""
     want = {"ss_0p665v_100c": (2, 0.1), "ss_0p665v_0c": (2, 0.665), "tt_0p70v_25c": (6, 0.1),
-            "ff_0p735v_0c": (10, 0.1), "ff_0p735v_100c": (9, 0.1)}
+            "ff_0p735v_0c": (11, 0.1), "ff_0p735v_100c": (9, 0.1)}
     for corner, (band_want, v_want) in want.items():
         p = Params.load(os.path.join(CASES, "wire2x", f"params_{corner}.json"))
         band, _, vctl = presets(p, load_table(TABLE), 4e9)
@@ -289,12 +289,12 @@ def _ngspice_value(cscale, temp, cwire, vdd, folder):
 
 def test_ngspice_reads_the_include(tmp_path):
     """ngspice itself evaluates the include's functions to the presets at known corners: tt at 0.15 fF band 6 /
-    code 7 from 0.1 V, ss 0 C at 0.15 fF band 3 / code 8, and ss 0 C at 0.3 fF band 2 / code 8 from vdd (0.665 V),
+    code 7 from 0.1 V, ss 0 C at 0.15 fF band 4 / code 7, and ss 0 C at 0.3 fF band 2 / code 8 from vdd (0.665 V),
     ss 100 C at 0.3 fF band 2 / code 8 from 0.1 V, ff 0 C at 0.15 fF band 11 (the presets of make design-inputs on
-    commit 98418c1)."""
+    commit 2aeffb8)."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert _ngspice_value(1.0, 25, 0.15e-15, 0.7, tmp_path) == (6, 7, 0.1)
-    assert _ngspice_value(1.2, 0, 0.15e-15, 0.665, tmp_path) == (3, 8, 0.1)
+    assert _ngspice_value(1.2, 0, 0.15e-15, 0.665, tmp_path) == (4, 7, 0.1)
     assert _ngspice_value(1.2, 0, 0.3e-15, 0.665, tmp_path) == (2, 8, 0.665)
     assert _ngspice_value(1.2, 100, 0.3e-15, 0.665, tmp_path) == (2, 8, 0.1)
     assert _ngspice_value(0.8, 0, 0.15e-15, 0.735, tmp_path)[0] == 11
@@ -401,10 +401,10 @@ def _header(tmp_path, cscale, temp, cwire):
 
 def test_mismatch_bench_starts_in_the_loop_benchs_band(tmp_path, monkeypatch):
     """benches/mismatch.py's preset_band reads the include at the header's load: ss 0 C starts in band 3 at 0.15 fF
-    and band 2 at 0.3 fF; tt in 6, ff 0 C in 11 and 10; no header fails."""
+    and band 2 at 0.3 fF; tt in 6, ff 0 C in 11 at both; no header fails."""
     bench = _load_bench("mismatch")
-    for (cscale, temp, cwire), want in {(1.2, 0, 1.5e-16): 3, (1.2, 0, 3e-16): 2, (1.0, 25, 1.5e-16): 6,
-                                        (0.8, 0, 1.5e-16): 11, (0.8, 0, 3e-16): 10, (1.2, 100, 1.5e-16): 2}.items():
+    for (cscale, temp, cwire), want in {(1.2, 0, 1.5e-16): 4, (1.2, 0, 3e-16): 2, (1.0, 25, 1.5e-16): 6,
+                                        (0.8, 0, 1.5e-16): 11, (0.8, 0, 3e-16): 11, (1.2, 100, 1.5e-16): 2}.items():
         monkeypatch.setenv("SIGNOFF_HEADER", _header(tmp_path, cscale, temp, cwire))
         assert bench.preset_band(cscale, temp) == want
     monkeypatch.setenv("SIGNOFF_HEADER", _header(tmp_path, 1.0, 25, 4.5e-16))
@@ -417,7 +417,7 @@ def test_mismatch_bench_starts_in_the_loop_benchs_band(tmp_path, monkeypatch):
 
 def test_rbias_lock_point_is_the_presets(tmp_path):
     """benches/rbias.py's lock point: the preset band and the model's lock vctl (ff 100 C band 9 at 0.377 V in the presets
-    of make design-inputs on 98418c1, no longer the typed band 10 at 0.50 V); an unknown corner fails."""
+    of make design-inputs on 2aeffb8, no longer the typed band 10 at 0.50 V); an unknown corner fails."""
     bench = _load_bench("rbias")
     band, vctl = bench.lock_point("ff_0p735v_100c", _header(tmp_path, 0.8, 100, 1.5e-16))
     assert band == 9 and vctl == pytest.approx(0.3767, abs=1e-3)

@@ -1197,8 +1197,8 @@ async def case_zero_pairing(rig, case, res, table):
     arrived = await forced_start(rig, band)
     # from the release on, the detector pairs the line's edge with the edge that launched it (n = 0): set before the
     # release, while the pump is off and vctl held at vmid, so that no cycle of the release pumps on the normal
-    # pairing (a clk of it, set after, moved D past T - t_reset on the tt set of make design-inputs on 98418c1, 3 ps
-    # inside it at vmid); with D short of T - t_reset the pairing holds (model.plant)
+    # pairing (a clk of it, set after, moved D past T - t_reset on the tt block measurements of the logic bench's
+    # run on commit ab4b8b8, 3 ps inside it at vmid); with D short of T - t_reset the pairing holds (model.plant)
     rig.plant.pairing = 0
     await rig.until(lambda: rig.outs[2] == 1 and rig.clk > arrived, 256, "release on the forced band")
     rel = rig.clk
