@@ -634,3 +634,21 @@ def test_rig_straddle_plant_needs_its_figures():
     assert kw["tau_s"] == (0.0, 0.0, 0.0, -6.9 * PS)
     assert kw["duty"][1] == pytest.approx(0.5 + 19.0 / (2 * 250.0))
     assert bench.plant_settings({}, 4e9) == {}
+
+
+def test_pick_drift_rate_finds_a_rate_that_rails_and_none_without_a_drift():
+    """On the committed ss 0 C and ss 100 C sets the picked rate is one at which every band that the search can reach
+    at 0 C loses its lock point within its code's compliance at 100 C; with no drift (the same set twice) no rate
+    rails, so there is none."""
+    from model.loop import lock_point
+    from model.params import Params
+    from model.trim import code_of, load_table, rate_code
+    cold = Params.load(os.path.join(ROOT, "tests", "cases", "params_ss_0p665v_0c.json"))
+    hot = Params.load(os.path.join(ROOT, "tests", "cases", "params_ss_0p665v_100c.json"))
+    table = load_table(checks.TRIM_TABLE)
+    f = checks.pick_drift_rate(cold, hot, table, 5e-12)
+    assert f is not None and 3.2e9 <= f <= 4.8e9
+    ends = checks.search_outcomes(cold, f, 5e-12)
+    assert ends and all(lock_point(hot, b, 1 / f, code=int(code_of(table, rate_code(f), b))) is None for b in ends)
+    assert all(lock_point(cold, b, 1 / f, code=int(code_of(table, rate_code(f), b))) is not None for b in ends)
+    assert checks.pick_drift_rate(cold, cold, table, 5e-12) is None

@@ -410,6 +410,25 @@ def mid_gap_rate(params, aperture_s, near_hz=4.0e9, guard_s=2e-12):
 STRADDLE_APERTURE_S = 1e-12   # the straddle plant's sampler aperture (see plan_cases)
 DRIFT_RATE_HZ = 3.57e9
 DRIFT_CLK = 3000
+TRIM_TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "rtl",
+                          "icp_trim.memh")
+
+
+def pick_drift_rate(p_cold, p_hot, table, aperture_s, near_hz=DRIFT_RATE_HZ, step_hz=10e6):
+    """A rate at which a drift from p_cold to p_hot rails the loop whichever band the search ends on: every end that
+    the band search can reach on p_cold at that rate (search_outcomes, with the samplers' aperture_s; an end code
+    'hi' or 'lo' counts as band 0 or 15) has, at the trim table's code for it, no lock point on p_hot within that
+    code's compliance (model.loop.lock_point): the rate of 3.2 .. 4.8 GHz (step_hz apart) nearest near_hz, or None.
+    The drift case at a fixed rate holds the logic to its rule whether the loop rails or not; at this one it rails,
+    so the loss of lock is tested."""
+    from model.loop import lock_point
+    from model.trim import code_of, rate_code
+    rates = [3.2e9 + k * step_hz for k in range(int(round(1.6e9 / step_hz)) + 1)]
+    for f in sorted(rates, key=lambda r: (abs(r - near_hz), r)):
+        ends = {0 if e == "hi" else 15 if e == "lo" else int(e) for e in search_outcomes(p_cold, f, aperture_s)}
+        if all(lock_point(p_hot, b, 1.0 / f, code=int(code_of(table, rate_code(f), b))) is None for b in ends):
+            return round(f / 1e7) * 1e7
+    return None
 THRESHOLDS_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases",
                                "sampler_thresholds.json")
 PHASE_STEP_PS = 10.0      # the phase step's largest size (the step bench's), cut to half the room it has
@@ -486,7 +505,7 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
     test bounds a held offset by design), the register block with the host at 100, 250 and 25 MHz, the rates out of
     range below and above (and 8.7 and 8.9 GHz, the rates of the rules before), the end codes' release, enable = 0
     and a restart mid-search, a restart 10 clk into BIAS, a forced band, a slow drift from ss 0 C to ss 100 C at
-    3.57 GHz, a dead pump, no input clock, a zero-period pairing, t4 or t8 stuck at 0, and t4 stuck at 1 at 260 ps. Returns (cases, notes): a
+    3.57 GHz and at the rate nearest it where the drift rails the loop (pick_drift_rate), a dead pump, no input clock, a zero-period pairing, t4 or t8 stuck at 0, and t4 stuck at 1 at 260 ps. Returns (cases, notes): a
     case that can't be built from the tables is planned as a case of kind 'unbuildable' that fails with its reason;
     notes are lines for the bench's output (each corner's thresholds and their runs)."""
     from model.params import Params
@@ -609,7 +628,17 @@ def plan_cases(tt_path, extra_paths, aperture_s, recover_hz=4.0e9, drift_paths=N
                        os.path.join(cases_dir, "params_ss_0p665v_100c.json"))
     if all(os.path.isfile(x) for x in drift_paths):
         add(name=f"drift_ss_0p665v_0c_to_100c_{DRIFT_RATE_HZ / 1e9:.2f}GHz", kind="drift", params=drift_paths[0],
-            params_to=drift_paths[1], rate_hz=DRIFT_RATE_HZ, drift_clk=DRIFT_CLK)
+            params_to=drift_paths[1], rate_hz=DRIFT_RATE_HZ, drift_clk=DRIFT_CLK, rails=False)
+        from model.trim import load_table
+        f = pick_drift_rate(Params.load(drift_paths[0]), Params.load(drift_paths[1]), load_table(TRIM_TABLE),
+                            aperture_s)
+        if f is None:
+            add(name="drift_ss_0p665v_0c_to_100c_railing", kind="unbuildable", params=tt_path, rate_hz=DRIFT_RATE_HZ,
+                reason="no rate of 3.2 .. 4.8 GHz at which the cold start's band and code lose their lock point "
+                       "within the compliance at 100 C")
+        else:
+            add(name=f"drift_ss_0p665v_0c_to_100c_{f / 1e9:.2f}GHz_railing", kind="drift", params=drift_paths[0],
+                params_to=drift_paths[1], rate_hz=f, drift_clk=DRIFT_CLK, rails=True)
     else:
         add(name="drift_ss_0p665v_0c_to_100c", kind="unbuildable", params=tt_path, rate_hz=DRIFT_RATE_HZ,
             reason=f"the drift's parameter sets are missing: {drift_paths}")

@@ -1060,8 +1060,11 @@ async def case_forced_band(rig, case, res, table):
 
 async def case_drift(rig, case, res, table):
     """A slow drift of the plant's parameters from one set to another over the run (temperature at ss 0.665 V, 0
-    to 100 C) at a fixed rate: the logic must never stay LOCKED with the loop railed; a loss of lock, then a relock
-    or a failure with its reason."""
+    to 100 C) at a fixed rate: the logic must never stay LOCKED with the loop railed, and where the loop rails
+    beyond the samplers' resolution, a loss of lock, then a relock or a failure with its reason, must follow. A case
+    planned to rail (case["rails"]: the rate at which the model's cold-start lock point leaves the compliance at 100
+    C, checks.pick_drift_rate) fails where the loop never rails, since it would then test nothing of the loss of
+    lock."""
     f = case["rate_hz"]
     await rig.reset()
     pa, pb = Params.load(case["params"]), Params.load(case["params_to"])
@@ -1073,6 +1076,7 @@ async def case_drift(rig, case, res, table):
     worst_railed = 0
     lol = relock = fail = 0
     was_locked = False
+    ever_railed = 0
     for _ in range(n + 512):
         await rig.step()
         st = rig.st()
@@ -1083,6 +1087,8 @@ async def case_drift(rig, case, res, table):
         beyond = math.isfinite(pl.delay_s) and any(
             pl.tap_reads(i, pl.delay_s) == 0 and pl.edge_distance_s(i, pl.delay_s) >= pl.aperture_s for i in (1, 3))
         railed = rail and beyond
+        if railed and not ever_railed:
+            ever_railed = rig.clk
         if st["locked"] and railed:
             railed_locked += 1
             worst_railed = max(worst_railed, railed_locked)
@@ -1095,8 +1101,12 @@ async def case_drift(rig, case, res, table):
         if st["cal_fail"] and not fail:
             fail = rig.clk
         was_locked = bool(st["locked"])
-    res.update({"lol_clk": lol, "relock_clk": relock, "fail_clk": fail, "worst_railed_locked_clk": worst_railed})
-    need(lol or fail, "the drift ran from 0 to 100 C with neither a loss of lock nor a failure")
+    res.update({"lol_clk": lol, "relock_clk": relock, "fail_clk": fail, "worst_railed_locked_clk": worst_railed,
+                "railed_clk": ever_railed})
+    if case.get("rails", True):
+        need(ever_railed, "the drift ran from 0 to 100 C without railing the loop: the case tests no loss of lock")
+    if ever_railed:
+        need(lol or fail, "the drift railed the loop with neither a loss of lock nor a failure")
     bound = N_BAL + 2 + rig.status_bound_clk() + 2 * math.ceil(1 + len(rig.meta_events))
     need(worst_railed <= bound, f"STATUS said locked with the loop railed for {worst_railed} clk (bound {bound})")
     if fail:
