@@ -121,13 +121,13 @@ those of the runs that each line names:
   missed at ff 0.735 V 100 C only (26.8 %; met at tt 7.5 %, ss 100 C 17.8 %, ss 0 C 8.7 %, ff 0 C 13.6 %): there the
   transistors' static error against vctl does not follow the detector block's three-point offset table, and the
   pump's lag after a change of the error is not in the model; five attempts recorded.
-- spec:tap_spacing: 9.9 to 13.7 ps against 6 ps at every corner: the random spread of the phase buffers' first
+- spec:tap_spacing: 9.9 to 13.9 ps against 6 ps at every corner: the random spread of the phase buffers' first
   inverters and of the line's single-ended taps against their edges; three attempts recorded.
-- spec:static_phase_error_mismatch: 17.4 to 52.7 ps against 5 ps under mismatch, every seed decided; A1's
+- spec:static_phase_error_mismatch: 18.5 to 52.7 ps against 5 ps under mismatch, every seed decided; A1's
   offset, carried into vctl by the switch nodes at each turn-on, sets most of what is left, and seed 199 at ff 0 C
   is a range failure (its detector gain a ninth of the nominal's); seven attempts recorded.
 - spec:servo_phase_margin: A1, the pump's match servo, has 35.4 to 55.9 deg of phase margin nominal and down to
-  23.0 deg under mismatch (ff 0 C), against 45 deg (met at ss 100 C, 46.7 deg); the bootstrap follower raised it
+  23.0 deg under mismatch (ff 0 C), against 45 deg (met at both ss corners); the bootstrap follower raised it
   from 20.0 to 29.7 and 10.2; its crossover spreads fourfold over the corners; A3 meets it (51.3 deg or more);
   three attempts recorded.
 - spec:servo_gain_margin: A1's gain margin falls to 8.6 dB under mismatch at ff 0 C (10 dB asked); the same cause.
@@ -135,7 +135,8 @@ those of the runs that each line names:
   not span the reference chain's spread).
 - spec:bandwidth_low_mismatch: the loop's bandwidth at the mismatch seed of least detector gain is 2.0 to 11.4 MHz
   over the corners, against 15 MHz: the pump's current spreads under mismatch through single leg devices.
-- spec:bandwidth_high_mismatch: at the seed of greatest gain 46.7 to 78.7 MHz, against 45 MHz; the same cause.
+- spec:bandwidth_high_mismatch: at the seed of greatest gain 44.8 (ss 0 C, met) to 78.7 MHz, against 45 MHz; the same
+  cause.
 - faults:cp_trim_bits_swapped: the trim-bits fault is not caught: the patched pump leaves the model bench without
   a figure at both fast corners (its detector does not settle within 72 cycles), though bandwidth_low falls under
   15 MHz at the other three.

@@ -8,7 +8,7 @@ four corners, 7.5 to 17.8 %, every figure decided), judged since attempt 5 on th
 block measurements themselves (before, on a model re-fitted to the macro's own factors); the transistors' static
 error against vctl at ff 100 C does not follow the detector block's offset table, and the pump's lag after a change
 of the error is not in the model (five attempts recorded); tap_spacing at every corner (three attempts recorded),
-static_phase_error_mismatch at every corner (17.4 to 52.7 ps, every seed decided; A1's offset, carried into vctl by
+static_phase_error_mismatch at every corner (18.5 to 52.7 ps, every seed decided; A1's offset, carried into vctl by
 the switch nodes at each turn-on, sets most of what is left, doc/pump-slope.md; seven attempts recorded). The
 project's row model_agreement_decided fails where model_agreement's figure is a lower bound; it is met at every
 corner now. The project's rows bandwidth_step_low and bandwidth_step_high judge the loop's bandwidth on transistors
