@@ -772,16 +772,17 @@ def plot(folder, png):
     res, rec, _ = analyse_folder(folder)
     fmt = lambda t: "not reached" if t is None else f"{t * 1e9:.2f} ns"  # noqa: E731
     curves = []
-    for tag, sign in (("up", "+10"), ("dn", "-10")):
+    for tag, sign, color in (("up", "+10", "C0"), ("dn", "-10", "C3")):
         y = rec.get(f"y_plant_{tag}")
         if y is not None:
             curves.append((f"model (cycle plant, block measurements), {sign} ps (90-10 "
-                           f"{fmt(rec.get(f't90_10_plant_{tag}_s'))})", y))
+                           f"{fmt(rec.get(f't90_10_plant_{tag}_s'))})", y, ("-", color)))
         y = rec.get(f"y_macro_{tag}")
         if y is not None:
             curves.append((f"model at the macro's factors, {sign} ps (90-10 "
-                           f"{fmt(rec.get(f't90_10_macro_{tag}_s'))})", y))
-    curves.append((f"model H(z), K = {rec['k']:.4f} (90-10 {fmt(rec['t90_10_model_s'])})", rec["y_model"]))
+                           f"{fmt(rec.get(f't90_10_macro_{tag}_s'))})", y, ("--", color)))
+    curves.append((f"model H(z), K = {rec['k']:.4f} (90-10 {fmt(rec['t90_10_model_s'])})", rec["y_model"],
+                   (":", "0.3")))
     plot_step(res, curves, png,
               title=f"10 ps step of the reference at 4 GHz, {rec.get('corner', '')} (schematic)\n"
                     f"band {rec['band']}, pump code {rec['icp']}, the model's lock vctl {rec['vctl_lock_v']:.3f} V")

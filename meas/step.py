@@ -839,8 +839,8 @@ def read_run(folder, name, signals=SIGNALS):
 
 def plot_step(result, curves, path, title="step response"):
     """Write a PNG: each sign's response, the stepped run less its twin (transistors, per cycle; result: a
-    TwinResult), and the model's curves (curves: [(label, y per cycle from the step)]), against the time after the
-    step (ns), with the 90 % and 10 % levels."""
+    TwinResult), and the model's curves (curves: [(label, y per cycle from the step)] or [(label, y, (line style,
+    colour))]), against the time after the step (ns), with the 90 % and 10 % levels."""
     import os
     import matplotlib
     matplotlib.use("Agg")
@@ -861,10 +861,10 @@ def plot_step(result, curves, path, title="step response"):
             t_txt = "not reached"
         ax.plot(np.arange(y.size) * T * 1e9, y, ".", ms=3, color=color, label=f"{label} (90-10 {t_txt})")
     styles = ["-", "--", ":"]
-    for i, (label, y) in enumerate(curves):
-        y = np.asarray(y, dtype=float)[:n]
-        ax.plot(np.arange(y.size) * T * 1e9, y, styles[i % 3], lw=1.1, color=["C0", "C3", "0.3"][i % 3],
-                label=label)
+    for i, curve in enumerate(curves):
+        label, y = curve[0], np.asarray(curve[1], dtype=float)[:n]
+        ls, color = curve[2] if len(curve) > 2 else (styles[i % 3], ["C0", "C3", "0.3"][i % 3])
+        ax.plot(np.arange(y.size) * T * 1e9, y, ls, lw=1.1, color=color, label=label)
     for lev in (HI, LO):
         ax.axhline(lev, color="0.5", lw=0.5, ls="--")
     ax.set_ylim(-0.2, 1.25)

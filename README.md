@@ -40,27 +40,27 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of 2960947 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of f7757fe (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 |  |  |  |  | schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| lock_start | >= 25 ps | 46.07 | 44.86 | 47.34 | 51.23 | 49.03 | schematic |
-| static_phase_error | <= 5 ps | 0.404 | 1.744 | 1.696 | 0.786 | 1.825 | schematic |
-| power | <= 5 mW | 2.314 |  |  |  |  | schematic |
-| power_stretch | <= 3 mW (stretch) | 2.314 |  |  |  |  | schematic |
-| range_low | <= 3.2 GHz | 1.905 | 1.243 | 1.34 | 2.816 | 2.565 | schematic |
+| lock_start | >= 25 ps | 43.16 | 42.95 | 44.67 | 46.87 | 43.85 | schematic |
+| static_phase_error | <= 5 ps | 0.3545 | 1.646 | 1.485 | 0.7685 | 1.831 | schematic |
+| power | <= 5 mW | 2.338 |  |  |  |  | schematic |
+| power_stretch | <= 3 mW (stretch) | 2.338 |  |  |  |  | schematic |
+| range_low | <= 3.2 GHz | 1.905 | 1.243 | 1.34 | 2.842 | 2.565 | schematic |
 | range_high | >= 4.8 GHz | 8.155 | 5.985 | 6.699 | 10.17 | 9.097 | schematic |
-| band_overlap | >= 10 % | 45.83 | 28.02 | 31.91 | 73.62 | 71.55 | schematic |
-| bandwidth_low | >= 15 MHz | 18.7 | 24.12 | 19.25 | 20.54 | 20.6 | model |
-| bandwidth_high | <= 45 MHz | 31.36 | 33.48 | 33.78 | 30.86 | 35.19 | model |
-| supply_ripple_jitter | <= 3 ps | 1.93 | 1.831 | 2.409 | 1.265 | 1.076 | model |
+| band_overlap | >= 10 % | 45.83 | 28.02 | 31.91 | 71.86 | 71.55 | schematic |
+| bandwidth_low | >= 15 MHz | 18.94 | 22.73 | 20.42 | 20.04 | 21.88 | model |
+| bandwidth_high | <= 45 MHz | 31.77 | 34.11 | 33.76 | 32.13 | 34.65 | model |
+| supply_ripple_jitter | <= 3 ps | 1.914 | 1.941 | 2.333 | 1.226 | 1.022 | model |
 | cold_start | <= 2 us | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 | model |
-| random_jitter | <= 1 ps (stretch) | 0.3009 | 0.3559 | 0.2936 | 0.2151 | 0.2995 | model |
-| model_agreement | <= 20 % | 17.02 | 11.09 | 56.02 | 29.55 | 41.27 | model and schematic |
-| tap_spacing | <= 6 ps | 11.24 | 13.69 | 12.98 | 11.98 | 9.869 | schematic |
-| static_phase_error_mismatch | <= 5 ps | 24.45 | 18.41 | 17.46 | 52.35 | 25.67 | schematic |
+| random_jitter | <= 1 ps (stretch) | 0.301 | 0.3561 | 0.3949 | 0.217 | 0.2985 | model |
+| model_agreement | <= 20 % | 7.488 | 17.84 | 8.693 | 13.57 | 26.78 | model and schematic |
+| tap_spacing | <= 6 ps | 11.24 | 13.69 | 13.88 | 11.98 | 9.869 | schematic |
+| static_phase_error_mismatch | <= 5 ps | 25.43 | 18.49 | 26.93 | 52.72 | 26.95 | schematic |
 | mismatch_seeds | >= 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | mismatch_sigma | >= 14 and <= 16 mV | 15.03 | 15.03 | 15.03 | 15.03 | 15.03 | schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | model |
@@ -69,22 +69,24 @@ Made by CI's run of 2960947 (`bash .ci/run` on a clean clone with ../shared besi
 | logic_lock_time | <= 2 us | 0.4275 |  |  |  |  | model |
 | logic_reset | <= 0 | 0 |  |  |  |  | model |
 | flow_drc | <= 0 | 0 |  |  |  |  | layout |
-| flow_setup_slow | >= 0 ns | 0.8492 |  |  |  |  | layout |
-| flow_hold_slow | >= 0 ns | 0.082 |  |  |  |  | layout |
-| flow_setup_fast | >= 0 ns | 1.105 |  |  |  |  | layout |
-| flow_hold_fast | >= 0 ns | 0.0381 |  |  |  |  | layout |
+| flow_setup_slow | >= 0 ns | 0.828 |  |  |  |  | layout |
+| flow_hold_slow | >= 0 ns | 0.0816 |  |  |  |  | layout |
+| flow_setup_fast | >= 0 ns | 1.097 |  |  |  |  | layout |
+| flow_hold_fast | >= 0 ns | 0.0371 |  |  |  |  | layout |
 | flow_derate | >= 5 % | 5 |  |  |  |  | layout |
 | flow_period | <= 1.6667 ns | 1.6667 |  |  |  |  | layout |
 | model_agreement_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | model and schematic |
+| bandwidth_step_low | >= 15 MHz (project's row) | 26.48 | 33.61 | 26.93 | 26.03 | 34.2 | model and schematic |
+| bandwidth_step_high | <= 45 MHz (project's row) | 31.66 | 41.03 | 32.02 | 38.78 | 34.43 | model and schematic |
 | static_phase_error_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
-| bandwidth_low_mismatch | >= 15 MHz (project's row) | 7.285 | 12.17 | 6.784 | 1.839 | 8.938 | schematic |
-| bandwidth_high_mismatch | <= 45 MHz (project's row) | 48.28 | 52.79 | 47.31 | 78.76 | 49.19 | schematic |
+| bandwidth_low_mismatch | >= 15 MHz (project's row) | 6.934 | 11.37 | 6.233 | 1.986 | 8.506 | schematic |
+| bandwidth_high_mismatch | <= 45 MHz (project's row) | 49.89 | 51.79 | 44.82 | 78.7 | 49.87 | schematic |
 | bandwidth_mismatch_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
-| servo_phase_margin | >= 45 deg (project's row) | 16.16 | 22.68 | 18.43 | 10.15 | 15.12 | schematic |
-| servo_gain_margin | >= 10 dB (project's row) | 16.86 | 18.6 | 20.68 | 7.31 | 13.66 | schematic |
-| servo_parked_charge | <= 0.05 fC (project's row) | 0.00072 | 0.007393 | 0.007386 | 3e-06 | 9.9e-05 | schematic |
-| servo_seeds_decided | <= 0 (project's row) | 0 | 0 | 1 | 0 | 0 | schematic |
-| servo_seeds_in_range | <= 0 (project's row) | 1 | 1 | 2 | 1 | 0 | schematic |
+| servo_phase_margin | >= 45 deg (project's row) | 37.53 | 46.66 | 45.42 | 22.96 | 33.82 | schematic |
+| servo_gain_margin | >= 10 dB (project's row) | 13.47 | 17.15 | 17.24 | 8.57 | 13.39 | schematic |
+| servo_parked_charge | <= 0.05 fC (project's row) | 0 | 0.00012 | 0.000352 | 0 | 1.4e-05 | schematic |
+| servo_seeds_decided | <= 0 (project's row) | 0 | 0 | 0 | 0 | 0 | schematic |
+| servo_seeds_in_range | <= 0 (project's row) | 1 | 1 | 1 | 1 | 0 | schematic |
 <!-- end of the results table -->
 
 ## Set-up on a fresh machine
@@ -142,9 +144,9 @@ those of the runs that each line names:
   15 MHz at the other three.
 - doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
   failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
-- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (277.0 in CI's run of
-  2960947); three attempts recorded.
-- ci_time: CI takes longer than its aim of 30 minutes on 8 cores (45.8 minutes in CI's run of 2960947); three
+- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (418.2 in CI's run of
+  f7757fe); three attempts recorded.
+- ci_time: CI takes longer than its aim of 30 minutes on 8 cores (69.7 minutes in CI's run of f7757fe); three
   attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula; the transistor ripple runs (make
   ripple, doc/ripple.md) were made on the cells before A3's zero, at ff 100 C only on the servoed pump.
@@ -165,36 +167,39 @@ those of the runs that each line names:
 
 ## What a sign-off costs
 
-CI's run of commit 2960947 (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
-nothing else running) took 45.8 minutes (2749 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 45.5
-minutes of wall (the report's spec check 2054 s, then its fault check 675 s) and 277.0 core-minutes (aim: about
-200), the tests 5.1 minutes beside it (1241 passed, 2 listed misses). CI's run of 666b7dc before it, the same
-circuits and design inputs, took 47.3 minutes and 287.8 core-minutes and failed on the servo bench at ss 0 C (a
-mismatch seed whose margins could not be read, now counted as undecided). The mismatch bench reads each pump point
-once it has settled, which nearly doubled it; the servo bench is new. Each fault's runs in the run of 2960947, by
-the span of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
+CI's run of commit f7757fe (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
+nothing else running) took 69.7 minutes (4180 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 69.3
+minutes of wall (the report's spec check 2937 s, then its fault check 1217 s) and 418.2 core-minutes (aim: about
+200), the tests 8.6 minutes beside it (1252 passed, 2 listed misses). CI's run of 9a4be7d before it, the same
+circuits and design inputs but for the logic bench's drift cases and the line sweep's fill, took 61.5 minutes and
+368.2 core-minutes and failed on the logic bench (its drift case). Against CI's run of 2960947 (277.0 core-minutes,
+45.8 minutes) the step bench nearly doubled (its runs last until both the block measurements' model and the
+macro's have settled, and its block measurements take the detector's offset at two more points), the model bench
+grew by those two detector runs, and every bench ran some 20 to 30 % longer on this machine in this run (the loop
+bench, unchanged, 29.4 minutes against 22.3). Each fault's runs, by the span of their run folders (`python3
+tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners | not caught: bandwidth_low 10.699 MHz at tt and 12.750 at ss 100 C, no figure at the other three corners (signoff/pending) | 16.6 |
-| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.6 to 57.9 ps | 18.8 |
-| flow_no_derate | flow | flow_derate, 0 % | 4.7 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 5.2 |
+| cp_trim_bits_swapped | model, five corners | not caught: bandwidth_low 10.638 MHz at tt, 13.138 at ss 100 C and 11.434 at ss 0 C, no figure at the two fast corners (signoff/pending) | 36.4 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.8 to 58.0 ps | 29.7 |
+| flow_no_derate | flow | flow_derate, 0 % | 5.3 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 9.5 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 4.0 | 4.0 |
-| logic |  |  |  |  | 4.5 | 4.5 |
-| loop | 4.6 | 4.6 | 4.4 | 4.3 | 4.4 | 22.3 |
-| mismatch | 17.9 | 18.4 | 20.8 | 19.3 | 16.4 | 92.8 |
-| model | 6.1 | 6.1 | 6.7 | 5.8 | 6.0 | 30.7 |
-| servo | 2.2 | 2.2 | 2.8 | 2.4 | 2.5 | 12.1 |
-| step | 11.7 | 11.6 | 12.2 | 9.6 | 11.3 | 56.4 |
-| tuning | 2.0 | 2.0 | 2.5 | 2.5 | 2.2 | 11.1 |
-| all |  |  |  |  |  | 234.0 |
+| flow |  |  |  |  | 5.1 | 5.1 |
+| logic |  |  |  |  | 8.0 | 8.0 |
+| loop | 6.0 | 5.9 | 5.8 | 5.8 | 6.0 | 29.4 |
+| mismatch | 23.1 | 22.4 | 28.8 | 25.0 | 20.1 | 119.4 |
+| model | 8.9 | 9.2 | 9.0 | 9.0 | 8.8 | 44.9 |
+| servo | 3.7 | 3.1 | 3.3 | 3.2 | 3.5 | 16.9 |
+| step | 21.6 | 21.4 | 20.5 | 19.9 | 21.5 | 104.9 |
+| tuning | 2.4 | 2.2 | 3.3 | 3.4 | 2.9 | 14.2 |
+| all |  |  |  |  |  | 342.7 |
 
 A whole run's cost moves by 10 to 25 % between two runs on one machine (CI's runs of 8c35518 and e5559a8, 209.2 and
 230.3 core-minutes, and of 3dc75ed and 1a1099d, 248.5 and 314.1, each pair the same tree), so a cut is compared with

@@ -191,11 +191,11 @@ are not met (signoff/pending, bench_cost and ci_time).
 
 ### The plots before
 
-Two plots that `make plots` does not draw stay committed from earlier runs:
+Two plots that `make plots` does not draw stay committed, each from the run it names:
 
 `doc/plots/model_bw_tt.png`: the model's closed-loop bandwidth of every lock point over 3.2 to 4.8 GHz after the
 trim, at tt (`benches/model.py --params` on the tt parameter file of CI's run of commit cae8cba), model.
 
 `doc/plots/step_ss_0p665v_0c.png`: bench step at ss 0.665 V 0 C, the transistor loop's response to a 10 ps step
-of the reference (each sign less its twin run) against the model's, from CI's run of commit cae8cba
-(`benches/step.py --dir RUN_FOLDER --plot PNG`), schematic and model.
+of the reference (each sign less its twin run) against the model's on the block measurements and on the macro's
+factors, from CI's run of commit f7757fe (`benches/step.py --dir RUN_FOLDER --plot PNG`), schematic and model.
