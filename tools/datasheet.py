@@ -394,9 +394,11 @@ def build(a):
     w("## Operating conditions")
     w("")
     w("The specification's: input clock 3.2 to 4.8 GHz (4 GHz typical), forwarded and differential; supply 0.7 V "
-      "+-5 %; 0 to 100 C; every phase buffer drives 20 fF per phase per side. Capacitors of the IP are ideal with "
-      "a 20 % spread over the corners (cscale); every local net carries 0.15 fF (cwire); mismatch is a 15 mV sigma "
-      "threshold offset (the mismatch bench's fixed seeds). The macro's bias block feeds iref, 10 uA (doc/blocks.md). "
+      "+-5 %; 0 to 100 C at the temperature of the last band search; after a temperature drift the static "
+      "error is not held at every corner (see lock_point_room under Pending); every phase buffer drives 20 fF per "
+      "phase per side. Capacitors of the IP are ideal with a 20 % spread over the corners (cscale); every local net "
+      "carries 0.15 fF (cwire); mismatch is a 15 mV sigma threshold offset (the mismatch bench's fixed seeds). The "
+      "macro's bias block feeds iref, 10 uA (doc/blocks.md). "
       "The locked corners:")
     w("")
     w("| corner | process | vdd (V) | temperature (C) | cscale | cwire (fF) |")

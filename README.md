@@ -151,8 +151,10 @@ those of the runs that each line names:
 - supply_ripple_transistors: the ripple row stands on the model's formula; the transistor ripple runs (make
   ripple, doc/ripple.md) were made on the cells before A3's zero, at ff 100 C only on the servoed pump.
 - lock_point_room: the lock points' room to their code's compliance under the ripple is positive at every corner
-  (least 21.0 mV at ss 0 C, and 15.6 mV at ss 100 C with doubled loads, in the model, doc/lock-point-room.md), but
-  temperature drift after the search is not measured.
+  (least 21.0 mV at ss 0 C, and 15.6 mV at ss 100 C with doubled loads, in the model, doc/lock-point-room.md).
+  Temperature drift after the search fails at the fast corner: with the band and pump code found at 0 C held, the
+  static error at 100 C exceeds the specification's 5 ps while the samplers can read balanced (STATUS.locked stays
+  set); where the error grows beyond the pair test's straddle, the logic reports a loss of lock and searches again.
 - rbias_replica_loop: the bias is a fixed-current mirror with no replica loop, so the starving moves with the
   supply.
 - servo_settling: after a move of vctl the pump now settles within 0 to 3 cycles (the bootstrap follower); after a

@@ -58,7 +58,7 @@ Register map (on the host's clock reg_clk: writes on the reg_clk edge with reg_w
 
 ## Operating conditions
 
-The specification's: input clock 3.2 to 4.8 GHz (4 GHz typical), forwarded and differential; supply 0.7 V +-5 %; 0 to 100 C; every phase buffer drives 20 fF per phase per side. Capacitors of the IP are ideal with a 20 % spread over the corners (cscale); every local net carries 0.15 fF (cwire); mismatch is a 15 mV sigma threshold offset (the mismatch bench's fixed seeds). The macro's bias block feeds iref, 10 uA (doc/blocks.md). The locked corners:
+The specification's: input clock 3.2 to 4.8 GHz (4 GHz typical), forwarded and differential; supply 0.7 V +-5 %; 0 to 100 C at the temperature of the last band search; after a temperature drift the static error is not held at every corner (see lock_point_room under Pending); every phase buffer drives 20 fF per phase per side. Capacitors of the IP are ideal with a 20 % spread over the corners (cscale); every local net carries 0.15 fF (cwire); mismatch is a 15 mV sigma threshold offset (the mismatch bench's fixed seeds). The macro's bias block feeds iref, 10 uA (doc/blocks.md). The locked corners:
 
 | corner | process | vdd (V) | temperature (C) | cscale | cwire (fF) |
 |---|---|---|---|---|---|
@@ -296,7 +296,7 @@ What is not met or not built yet, as signoff/pending says it (a key spec:ROW is 
 - **bench_cost**: the whole signoff run is over its aim of about 200 core-minutes: 418.2 core-minutes in CI's run of f7757fe (the pump with the bootstrap follower; the step bench's runs last until both the block measurements' model and the macro's have settled, and the model bench's block measurements, which the step and logic benches and the trim-bits fault run too, take the detector's offset at two more points: per corner, wall minutes with every core busy, loop 5.8 to 6.0, tuning 2.2 to 3.4, model 8.8 to 9.2, step 19.9 to 21.6, mismatch 20.1 to 28.8, servo 3.1 to 3.7, logic 8.0 and flow 5.1 once, the four faults' runs 80.9 minutes of wall by their run folders' spans), 368.2 in CI's run of 9a4be7d before it. Three attempts recorded (doc/attempts/bench_cost-1.md .. -3.md); before this pump, best figure 209.2 core-minutes (CI's run of 8c35518, below); 336.1 in CI's run of e3b88b3; 350.7 in CI's run of cae8cba (the trim table and presets over both wire loads, the line's follower at 8 fins). Per corner, wall minutes with every core busy in that run (tools/run_costs.py): loop 11.0 to 12.0 (aim 7: 44 ns at 3 ps, 8 to 9 minutes of one core; 42 ns would now do, about 5 % less), tuning 5.1 to 7.8 (aim 5), model 11.6 to 13.6 (aim 8), step 21.6 to 26.9 (aim 10: three transistor runs of 95 to 124 cycles after the step, the row's own figure at a loop constant of 0.025 to 0.045 a cycle), mismatch 12.2 to 15.4 (aim 5), logic 10.2 once (aim 3). The analysis in attempt 3: the loop and step benches alone need 115 to 135 core-minutes at about 11.4 s of one core a simulated nanosecond of patap_top, and the bandwidth rows leave the loop gain no factor of two CI's run of b0fe98a: 465.2 core-minutes (the mismatch bench's own points added about a quarter to that bench). CI's run of 6059897: 432.5 core-minutes (two block runs of 17 minutes beside its start); CI's run of 7549509, nothing else on the machine: 400.3 core-minutes. CI's run of 6ef97b9 (the logic's fault added, about 7 minutes of one core): 323.7 core-minutes. CI's run of 1ac46a4 (the flow bench and the layout's fault added, 11.8 and 10.3 core-minutes): 373.2 core-minutes. CI's run of 0051b27 (the same circuits and benches, some two hours later on the same machine): 420.5 core-minutes. Cuts read and measured at one corner against the bench before them (doc/costs/): taken, the pump's both-off operating point solved once for its up and dn runs (the model bench's figures the same to their last digit, 8 % of its user time at tt, about 4 core-minutes a run), and each mismatch seed's first operating point from its own bias block, pump and filter solved alone (the rows' figures the same at tt, 10 % of that bench's user time there, about 5 core-minutes a run if the other corners save as much); not taken, KLU in the step bench's macro decks (no gain beyond two like runs' spread) and in the model bench's pump and line decks (an operating point failed with it at tt), N_RELEASE 6 (the line gives no regular edges by cycle 6), a shared prefix of the step decks (ngspice can't fork a transient), currents and compliance at fewer codes (the trim table's generator reads every code) and the loop run cut at 42 ns (it moves the lock tests' figures by 32 to 51 % toward their bounds and saves under 2 core-minutes: doc/costs/loop.md). CI's run of 8c35518 (the two circuit faults and the random-jitter estimate added, the two cuts above; nothing else running, on a machine that ran each bench in about half its time in 0051b27's run): 209.2 core-minutes, the four faults' runs 47.9 minutes of it by their run folders' spans; per corner, wall minutes: loop 5.0 to 5.2 (its aim of about 7 met on this machine; 10.5 to 10.8 on the machine of 1ac46a4's run, doc/costs/loop.md), tuning 2.1 to 3.2, model 5.0 to 5.3, step 8.4 to 10.3, mismatch 7.0 to 9.3, logic 4.0 and flow 4.2 once. CI's run of e5559a8 (the same circuits and benches, an hour later on the same machine): 230.3 core-minutes; per corner, wall minutes: loop 5.7 to 6.1, tuning 2.8 to 3.2, model 6.1 to 6.7, step 10.5 to 13.3, mismatch 8.4 to 10.8, logic 4.3 and flow 4.4 once; the four faults' runs 39.2 minutes. CI's run of 152c0d1 (the same circuits; the reversed-pump fault judged by static_phase_error, so it reruns the loop bench at five corners where it ran once; the mismatch bench's start band at ss 0 C 4, was 3; another tree's tests and a power-blocks run beside it for some minutes): 267.8 core-minutes; per corner, wall minutes: loop 5.9 to 6.3, tuning 2.7 to 3.2, model 6.1 to 7.0, step 10.4 to 13.5, mismatch 8.5 to 12.3, logic 4.8 and flow 5.4 once; the four faults' runs 67.2 minutes (the reversed pump's five loop runs 25.4 of them). CI's run of 6fd5e65 (the same circuits and benches; block runs of tools/pump_mc.py beside its rows for some 15 minutes): 270.0 core-minutes; per corner, wall minutes: loop 5.7 to 6.0, tuning 2.6 to 3.2, model 7.0 to 7.7, step 10.7 to 14.6, mismatch 8.4 to 11.0, logic 4.6 and flow 4.7 once; the four faults' runs 67.0 minutes. CI's run of 3f96126 (attempt 6, the servoed pump; its step bench stopped early at the ss corners, 3.6 minutes each, and one core of pump-sensitivity ran beside its first 8 minutes): 221.1 core-minutes; per corner, wall minutes: loop 5.1 to 5.8, tuning 2.2 to 3.1, model 6.2 to 7.0, step 7.9 to 13.4 where it ran whole, mismatch 6.6 to 15.0, logic 4.4 and flow 4.2 once. The step bench's loop-factor deck since lasts 120 cycles (46 before; doc/failures/step-factor-plateaus-servo-settle.md): 12.2 to 15.3 wall minutes a corner, five at once beside other runs. CI's run of 3dc75ed (the loop-factor deck of 120 cycles; make wire2x on 4 cores and one transistor ripple run ran beside the whole of it, so its wall times are long): 248.5 core-minutes; per corner, wall minutes: loop 7.4 to 7.8, tuning 3.1 to 4.3, model 9.5 to 9.9, step 18.2 to 24.7, mismatch 7.8 to 16.8, logic 6.2 and flow 6.2 once; the four faults' runs 77.9 minutes of wall. CI's run of 1a1099d (the same circuits, benches and design inputs, nothing else running): 314.1 core-minutes; per corner, wall minutes: loop 6.4 to 6.8, tuning 2.9 to 3.7, model 6.4 to 7.3, step 16.5 to 21.3, mismatch 8.7 to 18.3, logic 5.5 and flow 5.9 once; the four faults' runs 66.9 minutes of wall. CI's run of 666b7dc (the servoed pump with A3's zero, the mismatch bench's settled reads, the servo bench added): 287.8 core-minutes; CI's run of 2960947 (the same circuits and design inputs; the servo bench's undecided seeds): 277.0 core-minutes, the four faults' runs 45.3 minutes of wall by their run folders' spans; per corner, wall minutes: loop 4.3 to 4.6, tuning 2.0 to 2.5, model 5.8 to 6.7, step 9.6 to 12.2, mismatch 16.4 to 20.8 (8.7 to 18.3 in CI's run of 1a1099d: each pump point now read settled), servo 2.2 to 2.8, logic 4.5 and flow 4.0 once.
 - **ci_time**: CI takes longer than its aim of 30 minutes on 8 cores: 69.7 minutes in CI's run of f7757fe (signoff run 69.3 minutes: the rows 49.0, then the four faults 20.3; the step bench's five runs of 20 to 22 minutes each and the mismatch bench's of 20 to 29 end the rows), 61.5 minutes in CI's run of 9a4be7d. Three attempts recorded (doc/attempts/bench_cost-1.md .. -3.md); before this pump, best figure 42.3 minutes (CI's run of 8c35518, below); 48.1 minutes in CI's run of e3b88b3 (its signoff run 47.4 minutes); CI's run of cae8cba 52.0 minutes (signoff run 51.3 minutes, 350.7 core-minutes). In that run its core-minutes over 8 cores were 42 minutes already, and the step bench's five runs (21.6 to 26.9 minutes each), which signoff starts in the locked rows' order, ended the run. CI's run of b0fe98a: 77.4 minutes (signoff run 76.4 minutes). CI's run of 6059897: 70.8 minutes (signoff run 70.1 minutes); CI's run of 7549509: 61.2 minutes (signoff run 60.5 minutes). CI's run of 6ef97b9: 55.9 minutes (signoff run 55.4 minutes). CI's run of 1ac46a4 (the flow added, 8.0 minutes beside the transistor benches): 61.4 minutes (signoff run 60.8 minutes). CI's run of 0051b27: 70.9 minutes (signoff run 70.2 minutes). CI's run of 8c35518 (four faults; a machine about twice as fast as 0051b27's): 42.3 minutes (signoff run 42.0 minutes: the rows 23.9, then the four faults 18.0). CI's run of e5559a8 (8c35518's circuits, benches and tests; only docs, README and this file's text changed): 44.1 minutes (signoff run 43.8 minutes: the rows 27.8, then the four faults 16.0). CI's run of 152c0d1 (the fault above rerunning five loop runs): 50.0 minutes (signoff run 49.7 minutes: the rows 30.0, then the four faults 19.7). CI's run of 6fd5e65: 48.3 minutes (signoff run 47.8 minutes: the rows 29.5, then the four faults 18.3). CI's run of 3f96126: 45.5 minutes (signoff run 45.1 minutes: the rows 27.0, then the four faults 18.1). CI's run of 3dc75ed, with make wire2x (4 cores) and a ripple run beside it: 62.7 minutes (signoff run 62.3 minutes: the rows 41.7, then the four faults 20.5). CI's run of 1a1099d, nothing else running: 60.0 minutes (signoff run 59.6 minutes: the rows 40.8, then the four faults 18.9); the step bench's longer loop-factor deck and its five runs of 16.5 to 21.3 minutes end the rows. CI's run of 666b7dc: 47.3 minutes (it failed on the servo bench at ss 0 C, since repaired). CI's run of 2960947, nothing else running: 45.8 minutes (signoff run 45.5 minutes: the rows 34.2, then the four faults 11.3); the mismatch bench's five runs of 16.4 to 20.8 minutes end the rows.
 - **supply_ripple_transistors**: the row supply_ripple_jitter stands on the model bench's formula (2A |S_line E + S_out|, supply sensitivities measured with vctl held), which transistor ripple runs do not confirm at every corner: make ripple (the loop bench's deck with 20 mVpp at 5 MHz on the macro's supply, 260 ns, the loop bench's 4 GHz lock points; the cells of 5aeb164, schematic; doc/ripple.md) gives at the last tap 1.278 ps at tt, 1.083 at ss 100 C, 1.926 at ss 0 C, 1.464 at ff 0 C and 4.386 ps at ff 100 C (over the specification's 3 ps), where the formula gives 1.160, 1.454, 2.014, 0.736 and 0.794 ps at the same bands and codes: within 10 % at tt and at the row's worst corner (ss 0 C), 34 % high at ss 100 C, half and a fifth of the transistors at the fast corners; every corner held its lock. What the formula leaves out: the input stage on the loop's vctl and the detector's offset against vctl (doc/failures/ripple-model-input-stage-and-offset.md); model.loop.ripple_tap_per_volt holds both and benches/ripple_blocks.py measures them on the blocks: the corrected formula lies within 14 % of the transistors at tt, ss 100 C and ss 0 C, and gives 0.655 ps at ff 0 C and 1.988 ps at ff 100 C, where the rest is the offset's curvature over the excursion (ff 100 C) and an in-phase term that neither gives (ff 0 C; the detector's offset against the supply itself is not measured) (doc/ripple.md). Not done: the model bench measuring both at each corner's lock points so that the row stands on the corrected formula, and a detector whose offset does not fall against vctl near the fast corners' lock points (the pump's follower) The loop bench's ff 100 C preset has since moved to band 9 / code 7 (the band search's in-window verdict on t8); the ripple runs there were on band 10 / code 8. The transistor runs above are of the follower pump; on the servoed pump (attempt 6) the model bench's formula gives 1.811 ps at tt, 1.813 at ss 100 C, 2.442 at ss 0 C, 1.294 at ff 0 C and 1.111 at ff 100 C (CI's run of 3f96126); make ripple at ff 100 C on the cells of 3dc75ed gives 1.373 ps fitted and 1.700 ps raw pk-pk at the last tap (4.386 ps with the follower pump), inside the specification's 3 ps, but 2.1 times the formula's 0.643 ps there (doc/ripple.md, its section on the servoed pump); the other corners' transistor runs have not been made on it.
-- **lock_point_room**: a lock point needs room to its pump's compliance for the ripple and for temperature drift after the search, and a loop past its compliance must not run away. On the servoed pump with A3's zero the model bench's vctl_room_after_ripple_mv (the least room of a cold start's lock point to its code's compliance, less the ripple's vctl amplitude there) is +124.31 mV at tt, +50.41 at ss 100 C, +21.01 at ss 0 C, +108.62 at ff 0 C and +90.96 at ff 100 C, and with doubled loads +54.46, +15.60, +57.68, +78.91 and +38.15 mV (the ten model runs of make design-inputs on 2aeffb8, cells/cp with the bootstrap follower; doc/lock-point-room.md, with the cells before's figures): positive at every corner, 15.6 mV at ss 100 C with doubled loads. The restoring slope stays above zero over the whole compliance of the loop bench's 4 GHz lock code at every corner (least 133.5 ps/V, make pump-slope on 867f982, doc/pump-slope.md; the other codes' lock points were not measured), where the follower pump's turned negative above about 0.5 V and two loops under the ripple ran to the pump's rail (make ripple-point on the follower pump, doc/failures/ripple-lock-point-runaway.md); make ripple-point was not run on the servoed pump. Not measured: temperature drift after the search. Not repaired: the search holds vctl at vmid = 3/5 vdd and the samplers' aperture lets a lock point lie up to about 70 mV above it; the logic sees no vctl
+- **lock_point_room**: a lock point needs room to its pump's compliance for the ripple and for temperature drift after the search, and a loop past its compliance must not run away. On the servoed pump with A3's zero the model bench's vctl_room_after_ripple_mv (the least room of a cold start's lock point to its code's compliance, less the ripple's vctl amplitude there) is +124.31 mV at tt, +50.41 at ss 100 C, +21.01 at ss 0 C, +108.62 at ff 0 C and +90.96 at ff 100 C, and with doubled loads +54.46, +15.60, +57.68, +78.91 and +38.15 mV (the ten model runs of make design-inputs on 2aeffb8, cells/cp with the bootstrap follower; doc/lock-point-room.md, with the cells before's figures): positive at every corner, 15.6 mV at ss 100 C with doubled loads. The restoring slope stays above zero over the whole compliance of the loop bench's 4 GHz lock code at every corner (least 133.5 ps/V, make pump-slope on 867f982, doc/pump-slope.md; the other codes' lock points were not measured), where the follower pump's turned negative above about 0.5 V and two loops under the ripple ran to the pump's rail (make ripple-point on the follower pump, doc/failures/ripple-lock-point-runaway.md); make ripple-point was not run on the servoed pump. Temperature drift after the search fails at the fast corner: with the band and pump code found at 0 C held, the static error at 100 C exceeds the specification's 5 ps while the samplers can read balanced (STATUS.locked stays set); where the error grows beyond the pair test's straddle, the logic reports a loss of lock and searches again. Not repaired: the search holds vctl at vmid = 3/5 vdd and the samplers' aperture lets a lock point lie up to about 70 mV above it; the logic sees no vctl
 - **rbias_replica_loop**: cells/rbias is a fixed-current mirror into diode-connected replicas of a stage's header and footer, with no loop holding the stage's current; its mirrors run in triode, so the starving limit rises 2.6 to 4.7 % a 10 mV of supply. Measured (make rbias at every corner on the cells of 5aeb164, schematic; doc/rbias.md): the bias follows the supply to 205 MHz or more, so at the ripple's 5 MHz it acts as at DC, and a perfect current replica (vbp and vbn held at a fixed Vsg below vdd and Vgs above vss) would lower the line's supply slope at the 4 GHz lock points by 18.3 to 27.3 % (22.7 % at tt). The replica loop of doc/rbias.md ('A replica loop') is not built: it moves vbp and vbn at every corner and with them every design input (trim table, presets, parameter sets); the row supply_ripple_jitter is met with the mirror (see supply_ripple_transistors for what the transistors say)
 - **servo_settling**: after a move of vctl the pump's charge a cycle now settles within 0 to 3 cycles with an extra charge of at most 0.05 to 0.28 times the loop's restoring charge (the servo bench in CI's run of 9a4be7d, the bootstrap follower A2; 12 to 38 cycles and 0.75 to 1.49 times before it). Left: after a change of the phase error, A1 returns the phase error's share of dum's charge over 1 to 8 cycles (pstep_settle_cycles 3 / 7 / 8 / 1 / 2 at tt, ss 100 C, ss 0 C, ff 0 C, ff 100 C, extra 0.21 to 0.39 of the change), so the pump's charge a cycle reaches the detector's settled gain from about 0.7 of it (the detector bench's own per-cycle charges); the model's pump takes the settled gain at once, which this lag makes the transistors' responses start slower and end faster than (patap:spec:model_agreement)
 - **pump_servo_windup**: with en = 0 (cp_en low: the sequence's BIAS and SEARCH states, and every transistor bench before its release) the pump's legs are off and A1's loop open, so its output oa rests where its offset or its start leaves it, and on release the source legs start far from their match: in the step bench's decks started from 0 V (oa from 0 V, commit 4abf9b4's cells before the decks' parked start) vctl fell from 0.314 V at the release to 0.139 V 12 cycles later at ss 0.665 V 100 C and came back over some 30 more, the parking node's imbalance beyond what the follower A2 carries (doc/failures/step-servos-from-zero-volts.md). The step bench now starts the pump's own nets at its parked operating point; the loop bench starts oa from 0 V and locks at every corner; the real sequence's release after the search was not simulated on transistors. Not repaired: a pump that parks both halves in dum while en = 0, so that A1 stays closed through the search
