@@ -40,7 +40,7 @@ conditions, each row's margin at its worst corner and with every wire load doubl
 area and slack, the plots, the pending rows with their reasons and how each figure was made.
 
 <!-- results table: written by tools/results_table.py (make readme-table); do not edit by hand -->
-Made by CI's run of f7757fe (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
+Made by CI's run of 701291a (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores: `signoff run signoff/patap.toml -j 8`); written by tools/results_table.py from its spec/values.csv (the locked rows, then the configuration's own).
 
 | row | limit | tt 0.70 V 25 C | ss 0.665 V 100 C | ss 0.665 V 0 C | ff 0.735 V 0 C | ff 0.735 V 100 C | source |
 |---|---|---|---|---|---|---|---|
@@ -144,9 +144,9 @@ those of the runs that each line names:
   15 MHz at the other three.
 - doubled_wire_load_run: the doubled run (make wire2x) was made on the cell before A3's zero, where the logic bench
   failed one case of 56 and model_agreement missed at tt too (doc/wire2x.md); not made again on this cell.
-- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (418.2 in CI's run of
-  f7757fe); three attempts recorded.
-- ci_time: CI takes longer than its aim of 30 minutes on 8 cores (69.7 minutes in CI's run of f7757fe); three
+- bench_cost: a whole signoff run costs more than its aim of about 200 core-minutes (397.7 in CI's run of
+  701291a); three attempts recorded.
+- ci_time: CI takes longer than its aim of 30 minutes on 8 cores (65.6 minutes in CI's run of 701291a); three
   attempts recorded.
 - supply_ripple_transistors: the ripple row stands on the model's formula; the transistor ripple runs (make
   ripple, doc/ripple.md) were made on the cells before A3's zero, at ff 100 C only on the servoed pump.
@@ -169,39 +169,40 @@ those of the runs that each line names:
 
 ## What a sign-off costs
 
-CI's run of commit f7757fe (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
-nothing else running) took 69.7 minutes (4180 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 69.3
-minutes of wall (the report's spec check 2937 s, then its fault check 1217 s) and 418.2 core-minutes (aim: about
-200), the tests 8.6 minutes beside it (1252 passed, 2 listed misses). CI's run of 9a4be7d before it, the same
-circuits and design inputs but for the logic bench's drift cases and the line sweep's fill, took 61.5 minutes and
-368.2 core-minutes and failed on the logic bench (its drift case). Against CI's run of 2960947 (277.0 core-minutes,
-45.8 minutes) the step bench nearly doubled (its runs last until both the block measurements' model and the
-macro's have settled, and its block measurements take the detector's offset at two more points), the model bench
-grew by those two detector runs, and every bench ran some 20 to 30 % longer on this machine in this run (the loop
-bench, unchanged, 29.4 minutes against 22.3). Each fault's runs, by the span of their run folders (`python3
-tools/run_costs.py` on faults/NAME/run):
+CI's run of commit 701291a (`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, 8 cores,
+nothing else running) took 65.6 minutes (3935 s; aim: 30) and ended in SIGNOFF OPEN; its `signoff run` took 65.2
+minutes of wall (the report's spec check 2881 s, then its fault check 1028 s) and 397.7 core-minutes (aim: about
+200), the tests 8.5 minutes beside it (1252 passed, 2 listed misses). Its circuits, design inputs and benches are
+those of CI's run of f7757fe before it (69.7 minutes, 418.2 core-minutes), and every figure of the table above is
+the same in both; the two runs' costs differ by 5 %. CI's run of 9a4be7d, the same circuits and design inputs but
+for the logic bench's drift cases and the line sweep's fill, took 61.5 minutes and 368.2 core-minutes and failed
+on the logic bench (its drift case). Against CI's run of 2960947 (277.0 core-minutes, 45.8 minutes) the step bench
+nearly doubled (its runs last until both the block measurements' model and the macro's have settled, and its block
+measurements take the detector's offset at two more points), the model bench grew by those two detector runs, and
+every bench ran some 20 to 30 % longer on this machine (the loop bench, unchanged, 29.0 minutes against 22.3).
+Each fault's runs, by the span of their run folders (`python3 tools/run_costs.py` on faults/NAME/run):
 
 | fault | bench again | caught by | minutes |
 |---|---|---|---|
-| cp_trim_bits_swapped | model, five corners | not caught: bandwidth_low 10.638 MHz at tt, 13.138 at ss 100 C and 11.434 at ss 0 C, no figure at the two fast corners (signoff/pending) | 36.4 |
-| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.8 to 58.0 ps | 29.7 |
-| flow_no_derate | flow | flow_derate, 0 % | 5.3 |
-| search_t8_polarity | logic | logic_bench, 51 failures | 9.5 |
+| cp_trim_bits_swapped | model, five corners | not caught: bandwidth_low 10.638 MHz at tt, 13.138 at ss 100 C and 11.434 at ss 0 C, no figure at the two fast corners (signoff/pending) | 30.8 |
+| cp_steering_up_dn_swapped | loop, five corners | static_phase_error, 49.8 to 58.0 ps | 24.8 |
+| flow_no_derate | flow | flow_derate, 0 % | 4.8 |
+| search_t8_polarity | logic | logic_bench, 51 failures | 7.8 |
 
 Each bench's wall minutes a corner in that run, every run on a core of its own (`python3 tools/run_costs.py` on
 its run folder):
 
 | bench | ff_0p735v_0c | ff_0p735v_100c | ss_0p665v_0c | ss_0p665v_100c | tt_0p70v_25c | sum |
 |---|---|---|---|---|---|---|
-| flow |  |  |  |  | 5.1 | 5.1 |
+| flow |  |  |  |  | 5.2 | 5.2 |
 | logic |  |  |  |  | 8.0 | 8.0 |
-| loop | 6.0 | 5.9 | 5.8 | 5.8 | 6.0 | 29.4 |
-| mismatch | 23.1 | 22.4 | 28.8 | 25.0 | 20.1 | 119.4 |
-| model | 8.9 | 9.2 | 9.0 | 9.0 | 8.8 | 44.9 |
-| servo | 3.7 | 3.1 | 3.3 | 3.2 | 3.5 | 16.9 |
-| step | 21.6 | 21.4 | 20.5 | 19.9 | 21.5 | 104.9 |
-| tuning | 2.4 | 2.2 | 3.3 | 3.4 | 2.9 | 14.2 |
-| all |  |  |  |  |  | 342.7 |
+| loop | 6.1 | 6.0 | 5.7 | 5.5 | 5.7 | 29.0 |
+| mismatch | 22.5 | 21.2 | 27.1 | 23.6 | 19.7 | 114.2 |
+| model | 9.8 | 10.2 | 10.2 | 9.8 | 9.7 | 49.7 |
+| servo | 3.5 | 2.8 | 3.1 | 2.6 | 3.1 | 15.2 |
+| step | 19.0 | 19.8 | 21.1 | 18.7 | 21.1 | 99.6 |
+| tuning | 2.7 | 2.8 | 3.0 | 3.0 | 2.6 | 14.0 |
+| all |  |  |  |  |  | 334.9 |
 
 A whole run's cost moves by 10 to 25 % between two runs on one machine (CI's runs of 8c35518 and e5559a8, 209.2 and
 230.3 core-minutes, and of 3dc75ed and 1a1099d, 248.5 and 314.1, each pair the same tree), so a cut is compared with
